@@ -1,0 +1,80 @@
+ctle_ac: CTLE small-signal transfer and operating point, with its real load
+* What: the differential gain v(outp,outn)/v(padp,padn) of the CTLE from the pads, driven
+* through the transmitter's 50 ohm + 100 nF per leg onto rx_term with 150 fF of pad at each pad,
+* and loaded by four samplers (dummy nmos_lvt gates of 12 fins a side, channel on: the samplers'
+* input pairs, plus 4 x cwire a side) and by din_buf (2 fF on din and dinb). Bias from bias_gen
+* with 20 uA pushed into iref (10 Mohm source resistance); ib_dac into a 4-fin diode.
+* Prints (operating point): ctle_out_cm_v, ctle_in_cm_v, ctle_current_ma (from vdd into the
+* CTLE's loads), bias_gen_ctle_ua; (AC, 40 points a decade) ctle_dc_gain_db (at 1 MHz),
+* ctle_gain_1ghz_db, ctle_gain_4ghz_db, ctle_peak_db (the maximum from 0.1 to 40 GHz),
+* ctle_peak_ghz (geometric middle of the two crossings 0.1 dB under the maximum, f_lo f_hi),
+* ctle_peaking_db (maximum minus DC), pad_4ghz_db (pads from the 1 V EMF: -6 dB is the matched
+* half).
+Vdd vdd 0 {vdd}
+Iref 0 iref dc 20u
+Rref 0 iref 1e7
+Xbias iref ibc ibl ibd vdd 0 bias_gen
+Vmc ibc ibc2 0
+NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n
+* transmitter: 50 ohm + 100 nF per leg, differential AC of 1 V EMF (0.5 V a leg)
+Vtp tp 0 dc 0 ac 0.5
+Vtn tn 0 dc 0 ac 0.5 180
+Rtp tp tp1 50
+Rtn tn tn1 50
+Ctp tp1 padp 100n
+Ctn tn1 padn 100n
+Cpp padp 0 150f
+Cpn padn 0 150f
+Xterm padp padn vcm vdd 0 rx_term
+Vmd vdd vddc 0
+Xctle padp padn outp outn ibc2 vddc 0 ctle
+* four samplers' input pairs: 12 fins a side each, gate on the CTLE output
+NSP1 0 outp 0 0 nmos_lvt nfin=12 l=20n
+NSP2 0 outp 0 0 nmos_lvt nfin=12 l=20n
+NSP3 0 outp 0 0 nmos_lvt nfin=12 l=20n
+NSP4 0 outp 0 0 nmos_lvt nfin=12 l=20n
+NSN1 0 outn 0 0 nmos_lvt nfin=12 l=20n
+NSN2 0 outn 0 0 nmos_lvt nfin=12 l=20n
+NSN3 0 outn 0 0 nmos_lvt nfin=12 l=20n
+NSN4 0 outn 0 0 nmos_lvt nfin=12 l=20n
+Cwl_p outp 0 {4*cwire*cap_scale}
+Cwl_n outn 0 {4*cwire*cap_scale}
+Xdin outp outn ibl din dinb vdd 0 din_buf
+Cdl1 din 0 2f
+Cdl2 dinb 0 2f
+.control
+op
+let ocm = (v(outp)+v(outn))/2
+let icm = (v(padp)+v(padn))/2
+let ictle = i(vmd)*1000
+let ibc = i(vmc)*1e6
+print v(vcm) v(xctle.sa) v(ibc2) v(iref) v(xbias.pg) v(ibl) v(ibd)
+echo "ctle_out_cm_v = $&ocm"
+echo "ctle_in_cm_v = $&icm"
+echo "ctle_current_ma = $&ictle"
+echo "bias_gen_ctle_ua = $&ibc"
+ac dec 40 1e6 50e9
+let h = (v(outp)-v(outn))/(v(padp)-v(padn))
+let hdb = db(h)
+meas ac ctle_dc_gain_db find hdb at=1e6
+meas ac ctle_peak_gain_db max hdb from=1e8 to=40e9
+meas ac ctle_gain_4ghz_db find hdb at=4e9
+meas ac ctle_gain_1ghz_db find hdb at=1e9
+* the peak's frequency: midway (geometric) between the two crossings 0.1 dB below the peak
+let kmax = ctle_peak_gain_db - 0.1
+meas ac f_lo when hdb=kmax rise=1
+meas ac f_hi when hdb=kmax fall=last
+let peakghz = sqrt(f_lo*f_hi)/1e9
+let peaking = ctle_peak_gain_db - ctle_dc_gain_db
+let ctle_peak_db = ctle_peak_gain_db
+echo "ctle_peak_db = $&ctle_peak_db"
+echo "ctle_peak_ghz = $&peakghz"
+echo "ctle_peaking_db = $&peaking"
+let ch = db((v(padp)-v(padn)))
+meas ac pad_4ghz_db find ch at=4e9
+set wr_singlescale
+set wr_vecnames
+wrdata ctle_ac.txt hdb
+echo skacq_run_complete
+.endc
+.end

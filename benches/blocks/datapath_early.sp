@@ -1,0 +1,110 @@
+* datapath_early: four samplers + bbpd + deser on differential NRZ PRBS7 at 8 Gb/s, 4 GHz quadrature clocks, tt.
+* What: votes with the data a quarter UI early (clock late: up words must dominate).
+* Data: PRBS7 (x^7 + x^6 + 1, seed 0x7F, skacq.prbs.prbs7), 72 bits written below as a PWL,
+* 150 mVppd around a 0.47 V common mode, 30 ps transitions, behind 300 ohm per side. Bit i is centred
+* on the rising edge of cki (i even) or ckib (i odd) at the pins, its transitions on ckq/ckqb, the
+* whole pattern shifted by -0.25 UI (positive: data late).
+* Clocks: cki, ckq (+62.5 ps), ckib, ckqb (+187.5 ps) at 4 GHz, each a 15 ps edge PWL pulse behind
+* 200 ohm into two bench inverters (4 and 12 fins); zero-volt sources at the block pins measure the
+* clock charge of each block over one rising edge.
+* Loads: each sampler feeds the bbpd (and d0, d1 the deser); deser outputs carry their wire loads.
+* Prints: tck_dly_ps (clock source 50 % to cki pin 50 %), cclk_*_ff (charge into a clock pin over
+* one rising edge / vdd), i*_ua (average supply current of each block after start-up).
+* Operating point: .option rshunt=1e9 (1 Gohm from every node to ground) is needed for the dynamic
+* C2MOS nodes of bbpd and deser, which float between off devices; it leaks under 1 nA a node.
+* Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words) for the word and vote checks
+* (the check script reads each word 50 ps before each rising edge of clk_word).
+.option rshunt=1e9
+Vdd vdd 0 {vdd}
+Vds vdds 0 {vdd}
+Vdb vddb 0 {vdd}
+Vdx vddx 0 {vdd}
+.subckt bench_ckdrv a y vdd
+Np1 x a vdd vdd pmos_lvt nfin=4 l=20n
+Nn1 x a 0 0 nmos_lvt nfin=4 l=20n
+Np2 y x vdd vdd pmos_lvt nfin=12 l=20n
+Nn2 y x 0 0 nmos_lvt nfin=12 l=20n
+.ends bench_ckdrv
+Vcki  si  0 PULSE(0 {vdd} 200.00p 15p 15p 110p 250p)
+Vckib sib 0 PULSE({vdd} 0 200.00p 15p 15p 110p 250p)
+Vckq  sq  0 PULSE(0 {vdd} 262.50p 15p 15p 110p 250p)
+Vckqb sqb 0 PULSE({vdd} 0 262.50p 15p 15p 110p 250p)
+Rcki  si  gi  200
+Rckib sib gib 200
+Rckq  sq  gq  200
+Rckqb sqb gqb 200
+XKI  gi  cki  vdd bench_ckdrv
+XKIB gib ckib vdd bench_ckdrv
+XKQ  gq  ckq  vdd bench_ckdrv
+XKQB gqb ckqb vdd bench_ckdrv
+* pin sources: clock current into each block
+Vp_s0 cki  cki_s0 0
+Vp_s1 ckib ckib_s1 0
+Vp_s2 ckq  ckq_s2 0
+Vp_s3 ckqb ckqb_s3 0
+Vp_bi cki  cki_b 0
+Vp_bib ckib ckib_b 0
+Vp_xi cki  cki_x 0
+Vp_xib ckib ckib_x 0
+Vip inp0 0 PWL( 0.00p 0.3950 858.75p 0.3950 888.75p 0.5450 983.75p 0.5450 1013.75p 0.3950 1608.75p 0.3950
++ 1638.75p 0.5450 1858.75p 0.5450 1888.75p 0.3950 2358.75p 0.3950 2388.75p 0.5450 2483.75p 0.5450
++ 2513.75p 0.3950 2608.75p 0.3950 2638.75p 0.5450 2733.75p 0.5450 2763.75p 0.3950 3108.75p 0.3950
++ 3138.75p 0.5450 3608.75p 0.5450 3638.75p 0.3950 3858.75p 0.3950 3888.75p 0.5450 3983.75p 0.5450
++ 4013.75p 0.3950 4358.75p 0.3950 4388.75p 0.5450 4483.75p 0.5450 4513.75p 0.3950 4608.75p 0.3950
++ 4638.75p 0.5450 4858.75p 0.5450 4888.75p 0.3950 5108.75p 0.3950 5138.75p 0.5450 5483.75p 0.5450
++ 5513.75p 0.3950 5608.75p 0.3950 5638.75p 0.5450 5733.75p 0.5450 5763.75p 0.3950 5858.75p 0.3950
++ 5888.75p 0.5450 5983.75p 0.5450 6013.75p 0.3950 6233.75p 0.3950 6263.75p 0.5450 6858.75p 0.5450
++ 6888.75p 0.3950 6983.75p 0.3950 7013.75p 0.5450 7108.75p 0.5450 7138.75p 0.3950 7608.75p 0.3950
++ 7638.75p 0.5450 7983.75p 0.5450 8013.75p 0.3950 8358.75p 0.3950 8388.75p 0.5450 8483.75p 0.5450
++ 8513.75p 0.3950 8733.75p 0.3950 8763.75p 0.5450 8858.75p 0.5450 8888.75p 0.3950)
+Vin inn0 0 PWL( 0.00p 0.5450 858.75p 0.5450 888.75p 0.3950 983.75p 0.3950 1013.75p 0.5450 1608.75p 0.5450
++ 1638.75p 0.3950 1858.75p 0.3950 1888.75p 0.5450 2358.75p 0.5450 2388.75p 0.3950 2483.75p 0.3950
++ 2513.75p 0.5450 2608.75p 0.5450 2638.75p 0.3950 2733.75p 0.3950 2763.75p 0.5450 3108.75p 0.5450
++ 3138.75p 0.3950 3608.75p 0.3950 3638.75p 0.5450 3858.75p 0.5450 3888.75p 0.3950 3983.75p 0.3950
++ 4013.75p 0.5450 4358.75p 0.5450 4388.75p 0.3950 4483.75p 0.3950 4513.75p 0.5450 4608.75p 0.5450
++ 4638.75p 0.3950 4858.75p 0.3950 4888.75p 0.5450 5108.75p 0.5450 5138.75p 0.3950 5483.75p 0.3950
++ 5513.75p 0.5450 5608.75p 0.5450 5638.75p 0.3950 5733.75p 0.3950 5763.75p 0.5450 5858.75p 0.5450
++ 5888.75p 0.3950 5983.75p 0.3950 6013.75p 0.5450 6233.75p 0.5450 6263.75p 0.3950 6858.75p 0.3950
++ 6888.75p 0.5450 6983.75p 0.5450 7013.75p 0.3950 7108.75p 0.3950 7138.75p 0.5450 7608.75p 0.5450
++ 7638.75p 0.3950 7983.75p 0.3950 8013.75p 0.5450 8358.75p 0.5450 8388.75p 0.3950 8483.75p 0.3950
++ 8513.75p 0.5450 8733.75p 0.5450 8763.75p 0.3950 8858.75p 0.3950 8888.75p 0.5450)
+Rip inp0 inp 300
+Rin inn0 inn 300
+XS0 inp inn cki_s0  d0 d0b vdds 0 sampler
+XS1 inp inn ckib_s1 d1 d1b vdds 0 sampler
+XS2 inp inn ckq_s2  e0 e0b vdds 0 sampler
+XS3 inp inn ckqb_s3 e1 e1b vdds 0 sampler
+XB d0 d1 e0 e1 cki_b ckib_b upe dne upo dno vddb 0 bbpd
+XD d0 d1 upe dne upo dno cki_x ckib_x data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 clk_word vddx 0 deser
+.tran 1p 8450p 0 1p
+.control
+set noaskquit
+run
+meas tran tsrc when v(si)=0.35 rise=1 td=1000p
+meas tran tpin when v(cki)=0.35 rise=1 td=1000p
+meas tran q_s0 integ i(vp_s0) from=1190p to=1290p
+meas tran q_bi integ i(vp_bi) from=1190p to=1290p
+meas tran q_bib integ i(vp_bib) from=1315p to=1415p
+meas tran q_xi integ i(vp_xi) from=1190p to=1290p
+meas tran q_xib integ i(vp_xib) from=1315p to=1415p
+meas tran vdm find v(vdd) at=10p
+meas tran is avg i(vds) from=2000p to=8350p
+meas tran ib avg i(vdb) from=2000p to=8350p
+meas tran ix avg i(vdx) from=2000p to=8350p
+let tck_dly_ps = (tpin - tsrc)*1e12 - 7.5
+let cclk_sampler_ff = q_s0/vdm*1e15
+let cclk_bbpd_cki_ff = q_bi/vdm*1e15
+let cclk_bbpd_ckib_ff = q_bib/vdm*1e15
+let cclk_deser_cki_ff = q_xi/vdm*1e15
+let cclk_deser_ckib_ff = q_xib/vdm*1e15
+let isamplers_ua = -is*1e6
+let ibbpd_ua = -ib*1e6
+let ideser_ua = -ix*1e6
+print tck_dly_ps cclk_sampler_ff cclk_bbpd_cki_ff cclk_bbpd_ckib_ff cclk_deser_cki_ff cclk_deser_ckib_ff isamplers_ua ibbpd_ua ideser_ua
+set wr_singlescale
+set wr_vecnames
+wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15)
+rusage totaltime
+echo skacq_run_complete
+.endc
+.end

@@ -1,0 +1,43 @@
+"""Eye diagram of a waveform folded on the transmitter's UI, with the measured opening marked."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+
+
+def plot_eye(t, v, ui, t_start, t_stop, result, path: Path, title: str) -> None:
+    """Write a small PNG of v (volts) folded over two UI about the eye centre, in mV and UI.
+
+    result is the skacq.eye result for the same window: its centre phase sets the fold, and its
+    height and width are drawn as a box at the centre.
+    """
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = np.asarray(t)
+    v = np.asarray(v)
+    centre = result.centre_phase_s
+    first = np.ceil((t_start - centre) / ui)
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    k = first
+    while centre + (k + 1) * ui <= t_stop:
+        tc = centre + k * ui
+        sel = (t >= tc - ui) & (t <= tc + ui)
+        ax.plot((t[sel] - tc) / ui, v[sel] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
+        k += 1
+    h = result.height_v * 1e3
+    w = result.width_ui
+    if h > 0 and w > 0:
+        ax.add_patch(plt.Rectangle((-w / 2, -h / 2), w, h, fill=False, ec="tab:red", lw=1.2))
+    ax.set_xlim(-1, 1)
+    ax.set_xlabel("time from eye centre (UI)")
+    ax.set_ylabel("differential voltage (mV)")
+    ax.set_title(title, fontsize=9)
+    ax.text(0.02, 0.02, f"height {h:.0f} mVppd, width {w:.2f} UI", transform=ax.transAxes, fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path)
+    plt.close(fig)

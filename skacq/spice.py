@@ -1,0 +1,162 @@
+"""ngspice plumbing for the project's own benches: the corner header, the cell netlist, one run, its data.
+
+Under signoff a command bench gets $SIGNOFF_HEADER (models, temperature, corner parameters) and
+$SIGNOFF_NETLIST (the leaf cells); both are used as they are. Run by hand, the header is made from
+the corner table of signoff/skacq.limits.toml and the netlist from spice/*.sp, so that a bench
+sees the same circuit either way.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT
+
+LIMITS = ROOT / "signoff" / "skacq.limits.toml"
+LEAF_CELLS = ("rx_term", "bias_gen", "ctle", "sampler", "bbpd", "deser", "din_buf",
+              "fd_faster", "fd_slower", "fd_sw", "ring_stage", "idac", "clk_buf")
+LEVELS = ("ring", "rx_slice")
+"""Subcircuits above the leaf cells: .included by the decks, never listed as cells."""
+
+
+class SpiceError(RuntimeError):
+    """A simulation that failed, stopped early or left a measure without its event."""
+
+
+def corners() -> dict[str, dict]:
+    """The specification's corners, by name: process, vdd (V), temp (C) and params."""
+    table = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner_name() -> str:
+    """The corner that signoff set, else tt."""
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def corner_vdd(name: str | None = None) -> float:
+    """Supply of a corner in volts."""
+    if "SIGNOFF_VDD" in os.environ and name is None:
+        return float(os.environ["SIGNOFF_VDD"])
+    return float(corners()[name or corner_name()]["vdd"])
+
+
+def header(name: str | None = None) -> str:
+    """Models, temperature and parameters of a corner, as SPICE lines."""
+    if name is None and os.environ.get("SIGNOFF_HEADER"):
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    c = corners()[name or corner_name()]
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SpiceError("PDK_ROOT is not set: the ASAP7 models can't be found")
+    model = Path(pdk) / "asap7" / "models" / "ngspice" / f"7nm_{c['process'].upper()}.pm"
+    if not model.exists():
+        raise SpiceError(f"model file missing: {model}")
+    lines = [f".include {model}", ".option seed=1", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
+    lines += [f".param {k}={v}" for k, v in c["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_lines(cells=LEAF_CELLS) -> str:
+    """The leaf cells: $SIGNOFF_NETLIST under signoff, else spice/CELL.sp for each cell."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        return f".include {os.environ['SIGNOFF_NETLIST']}\n"
+    out = []
+    for cell in cells:
+        path = ROOT / "spice" / f"{cell}.sp"
+        if not path.exists():
+            raise SpiceError(f"cell file missing: {path}")
+        out.append(f".include {path}")
+    return "\n".join(out) + "\n"
+
+
+def levels(names=LEVELS) -> str:
+    """.include lines for the subcircuits above the leaf cells."""
+    return "".join(f".include {ROOT / 'spice' / (n + '.sp')}\n" for n in names)
+
+
+def _spiceinit(folder: Path) -> None:
+    pdk = os.environ.get("PDK_ROOT", "")
+    osdi = Path(pdk) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not osdi.exists():
+        raise SpiceError(f"BSIM-CMG OSDI missing: {osdi}")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n" f"osdi {osdi}\n")
+
+
+_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|^Undefined parameter|Unable to open input file|"
+                    r"^Too (few|many) parameters for subcircuit", re.I | re.M)
+END_MARK = "skacq_run_complete"
+
+
+def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = None) -> str:
+    """Run one deck (title line first, .end last) in folder; return the log text.
+
+    The deck's .control block must `echo skacq_run_complete` as its last step: an aborted ASAP7
+    run can exit with code 0, so the mark is the proof that every analysis ran to its end.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, env=env, capture_output=True,
+                              text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as e:
+        raise SpiceError(f"{name}: ngspice did not finish") from e
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [m.group(0) for m in _ERROR.finditer(log)]
+    if done.returncode != 0 or bad or END_MARK not in log:
+        lines = [l for l in log.splitlines() if _ERROR.search(l)][:5]
+        raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}, "
+                         f"{'end reached' if END_MARK in log else 'end not reached'}): {lines}; log {folder / (name + '.log')}")
+    return log
+
+
+_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def values(log: str) -> dict[str, float]:
+    """The `name = number` lines of a log (ngspice's echo and print)."""
+    return {k: float(v) for k, v in _VALUE.findall(log)}
+
+
+def measure(log: str, *names: str) -> dict[str, float]:
+    """The named .meas results of a log; a measure that failed or is absent raises SpiceError."""
+    got = {}
+    for n in names:
+        if re.search(rf"^\s*{n}\b.*failed", log, re.M | re.I):
+            raise SpiceError(f"measure {n} found no event")
+        m = re.search(rf"^\s*{n}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if not m:
+            raise SpiceError(f"measure {n} missing from the log")
+        got[n] = float(m.group(1))
+    return got
+
+
+def read_wrdata(path: Path) -> dict[str, np.ndarray]:
+    """Read an ngspice `wrdata` file written with wr_singlescale and wr_vecnames set.
+
+    Returns one array per column, keyed by the header's names (time first, in seconds).
+    """
+    path = Path(path)
+    if not path.exists() or path.stat().st_size == 0:
+        raise SpiceError(f"waveform file missing or empty: {path}")
+    with path.open() as f:
+        names = f.readline().split()
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as e:
+            raise SpiceError(f"waveform file garbled: {path}: {e}") from e
+    if data.size == 0 or data.shape[1] != len(names):
+        raise SpiceError(f"waveform file garbled: {path}: {len(names)} names, shape {data.shape}")
+    return {n: data[:, i] for i, n in enumerate(names)}

@@ -1,0 +1,108 @@
+* bbpd: half-rate Alexander (bang-bang) phase detector logic. Retimes the four sampler
+* outputs d0 (sampled on cki), e0 (ckq), d1 (ckib) and e1 (ckqb) to cki and forms the early and
+* late votes of the even edge (between d0(n) and d1(n)) and of the odd edge (between d1(n) and
+* d0(n+1)), as the slice's contract defines them:
+*   upe = d0(n) != d1(n) and e0(n) == d1(n)     (clock late on the even edge)
+*   dne = d0(n) != d1(n) and e0(n) == d0(n)     (clock early on the even edge)
+*   upo = d1(n) != d0(n+1) and e1(n) == d0(n+1) (clock late on the odd edge)
+*   dno = d1(n) != d0(n+1) and e1(n) == d1(n)   (clock early on the odd edge)
+* Topology: seven C2MOS master-slave flip-flops (bbpd_dff) clocked by the complementary pair
+* cki/ckib, then four static complex gates (bbpd_vote). Each sampler output is first caught
+* by the clock that lies in the middle of its held window (a sampler output is valid from its
+* clock-to-q, about 35 ps, to one period plus that): d0 and e1 on ckib, e0 and d1 on cki; then
+* d0 and e1 go on to cki, and d1 is delayed by one more cki period for the odd edge:
+*   after cki edge n+1:  even edge n   from (b_d0 = d0(n),   a_e0 = e0(n),   a_d1 = d1(n))
+*                        odd edge n-1  from (c_d1 = d1(n-1), b_e1 = e1(n-1), b_d0 = d0(n))
+* The votes are combinational from cki flip-flops: they settle about 30 ps after each rising cki
+* edge (bench bbpd_votes, tt) and hold for the rest of the period, so the deserialiser catches
+* them on the next rising cki edge. upo/dno come out one cki period later than upe/dne of the
+* same word position; the deserialiser lines them up (deser.sp).
+* Timing at 4 GHz, tt (sampler clock-to-q 26 to 36 ps, bench sampler_res; flip-flop setup about
+* 10 ps and hold about 0 ps, bench bbpd_votes): setup margins d0->ckib 80 ps, e0->cki 140 ps,
+* d1->cki 80 ps, e1->ckib 140 ps, cki->cki stages 200 ps; hold margins at least 25 ps (cki to cki,
+* the flip-flop's own clock-to-q) and 90 ps or more for the first catches.
+* Sizes: flip-flop stages 1 fin (they drive one gate pair of the next stage); the output
+* inverters 2 fins, as each flip-flop output drives up to four vote gates; vote gates 2 fins for
+* edges of about 15 ps through their three-high stacks.
+* Clock load: 4 gate fins of each flip-flop on cki and 4 on ckib... about 1.5 fF on each of cki
+* and ckib (bench bbpd_votes). No .nodeset: every state of the flip-flops is legal and is
+* overwritten within two cki periods.
+.subckt bbpd d0 d1 e0 e1 cki ckib upe dne upo dno vdd vss
+* C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master clocked
+* inverter transparent while ck is low, slave while ck is high; q = d, qb = not d.
+.subckt bbpd_dff d ck ckb q qb vdd vss
+NMP1 n1 d   vdd vdd pmos_lvt nfin=1 l=20n   $ master, data
+NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n   $ master, clock
+NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n   $ master, clock
+NMN1 n2 d   vss vss nmos_lvt nfin=1 l=20n   $ master, data
+NSP1 n3 m   vdd vdd pmos_lvt nfin=1 l=20n   $ slave, data
+NSP2 s  ckb n3  vdd pmos_lvt nfin=1 l=20n   $ slave, clock
+NSN2 s  ck  n4  vss nmos_lvt nfin=1 l=20n   $ slave, clock
+NSN1 n4 m   vss vss nmos_lvt nfin=1 l=20n   $ slave, data
+NOP1 qb s   vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter
+NON1 qb s   vss vss nmos_lvt nfin=2 l=20n
+NOP2 q  qb  vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter
+NON2 q  qb  vss vss nmos_lvt nfin=2 l=20n
+Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
+Cw_n2 n2 vss {cwire*cap_scale}
+Cw_m  m  vss {cwire*cap_scale}
+Cw_n3 n3 vss {cwire*cap_scale}
+Cw_n4 n4 vss {cwire*cap_scale}
+Cw_s  s  vss {cwire*cap_scale}
+.ends bbpd_dff
+* vote gate: y = (f and not e and not s) or (not f and e and s), i.e. f != s and e == s
+* (the edge sample equals the second bit: late). The early vote is the same gate with e and eb
+* swapped. Static complex gate: two series 3-PMOS paths in parallel over two parallel 3-NMOS
+* groups in series.
+.subckt bbpd_vote f fb e eb s sb y vdd vss
+NP1 y  fb pa1 vdd pmos_lvt nfin=2 l=20n   $ path f=1 e=0 s=0
+NP2 pa1 e pa2 vdd pmos_lvt nfin=2 l=20n
+NP3 pa2 s vdd vdd pmos_lvt nfin=2 l=20n
+NP4 y  f  pb1 vdd pmos_lvt nfin=2 l=20n   $ path f=0 e=1 s=1
+NP5 pb1 eb pb2 vdd pmos_lvt nfin=2 l=20n
+NP6 pb2 sb vdd vdd pmos_lvt nfin=2 l=20n
+NN1 y  fb nm vss nmos_lvt nfin=2 l=20n    $ pull-down: (fb or e or s) and (f or eb or sb)
+NN2 y  e  nm vss nmos_lvt nfin=2 l=20n
+NN3 y  s  nm vss nmos_lvt nfin=2 l=20n
+NN4 nm f  vss vss nmos_lvt nfin=2 l=20n
+NN5 nm eb vss vss nmos_lvt nfin=2 l=20n
+NN6 nm sb vss vss nmos_lvt nfin=2 l=20n
+Cw_pa1 pa1 vss {cwire*cap_scale}   $ wire load, every local net
+Cw_pa2 pa2 vss {cwire*cap_scale}
+Cw_pb1 pb1 vss {cwire*cap_scale}
+Cw_pb2 pb2 vss {cwire*cap_scale}
+Cw_nm  nm  vss {cwire*cap_scale}
+.ends bbpd_vote
+* first catches, each in the middle of the sampler output's held window
+XA0 d0   ckib cki  a_d0 a_d0b vdd vss bbpd_dff   $ d0 on ckib
+XAE0 e0  cki  ckib a_e0 a_e0b vdd vss bbpd_dff   $ e0 on cki
+XA1 d1   cki  ckib a_d1 a_d1b vdd vss bbpd_dff   $ d1 on cki
+XAE1 e1  ckib cki  a_e1 a_e1b vdd vss bbpd_dff   $ e1 on ckib
+* second stage, all on cki
+XB0 a_d0 cki  ckib b_d0 b_d0b vdd vss bbpd_dff   $ d0(n) on cki
+XBE1 a_e1 cki ckib b_e1 b_e1b vdd vss bbpd_dff   $ e1(n-1) on cki
+XC1 a_d1 cki  ckib c_d1 c_d1b vdd vss bbpd_dff   $ d1(n-1) on cki
+* votes
+XUE b_d0 b_d0b a_e0 a_e0b a_d1 a_d1b upe vdd vss bbpd_vote   $ even edge, late
+XDE b_d0 b_d0b a_e0b a_e0 a_d1 a_d1b dne vdd vss bbpd_vote   $ even edge, early
+XUO c_d1 c_d1b b_e1 b_e1b b_d0 b_d0b upo vdd vss bbpd_vote   $ odd edge, late
+XDO c_d1 c_d1b b_e1b b_e1 b_d0 b_d0b dno vdd vss bbpd_vote   $ odd edge, early
+Cw_a_d0  a_d0  vss {cwire*cap_scale}   $ wire load, every local net
+Cw_a_d0b a_d0b vss {cwire*cap_scale}
+Cw_a_e0  a_e0  vss {cwire*cap_scale}
+Cw_a_e0b a_e0b vss {cwire*cap_scale}
+Cw_a_d1  a_d1  vss {cwire*cap_scale}
+Cw_a_d1b a_d1b vss {cwire*cap_scale}
+Cw_a_e1  a_e1  vss {cwire*cap_scale}
+Cw_a_e1b a_e1b vss {cwire*cap_scale}
+Cw_b_d0  b_d0  vss {cwire*cap_scale}
+Cw_b_d0b b_d0b vss {cwire*cap_scale}
+Cw_b_e1  b_e1  vss {cwire*cap_scale}
+Cw_b_e1b b_e1b vss {cwire*cap_scale}
+Cw_c_d1  c_d1  vss {cwire*cap_scale}
+Cw_c_d1b c_d1b vss {cwire*cap_scale}
+Cw_upe   upe   vss {cwire*cap_scale}
+Cw_dne   dne   vss {cwire*cap_scale}
+Cw_upo   upo   vss {cwire*cap_scale}
+Cw_dno   dno   vss {cwire*cap_scale}
+.ends bbpd

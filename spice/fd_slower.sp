@@ -1,0 +1,113 @@
+* fd_slower: the half of the bidirectional frequency detector that flags data SLOWER than the
+* clock (Tho, Son, Kang, "A 200Mb/s ~ 3.2Gb/s Referenceless Clock and Data Recovery Circuit With
+* Bidirectional Frequency Detector", IEICE Electronics Express, 2017, section 2.1, Fig. 4).
+* dn goes high when a whole high half period of cki or of ckq lies inside a data '1'
+* (a '010' or '011': the data encloses a clock pulse).
+*
+* Taken from Fig. 4(a)/(b): for each clock phase, D-FF1 (D = VDD) sets Q1 on a clock rising edge
+* while the data is high and is reset while the data is low; D-FF2 passes Q1 to DN on the same
+* clock pulse's falling edge, so DN says that the data stayed high over the whole pulse. Two
+* phases, CKI and CKQ, as the paper uses (DN = DN1 OR DN2); data high only, as in Fig. 4.
+* What changed for a 7 nm, 0.7 V, 8 Gb/s half-rate port, and why:
+* - Each D-FF is built as its function with static set/reset latches (q = rn AND (set OR q),
+*   reset dominant), as in fd_faster: c0 "the clock was seen low while the data was high", q1
+*   "then the clock rose" (= D-FF1's Q1), dn "then the clock fell while q1 held" (= D-FF2). The
+*   data can stay high for 7 bits at PRBS7, so no dynamic storage node is used.
+* - DN is not cleared by the data falling (the paper's DN pulse lasts from the clock's fall to the
+*   data's fall: 0 to 14 ps at 7.2 Gb/s, too short for a 500 MHz reader) but by the quadrature
+*   phase: dni (pulse of cki) is cleared while ckq is low, dnq (pulse of ckq) while cki is high.
+*   Each dn pulse then lasts 62.5 ps (a quarter clock period), whatever the data does.
+* - The falling clock edges come from two local inverters (ckib_l, ckqb_l): the port list carries
+*   only cki and ckq, and an inverter (3 ps) delays the end of the enclosed pulse by less than the
+*   14 ps by which a 7.2 Gb/s bit is longer than a half clock period.
+* - rst (active high) clears every stage (NOR gates on the resets; fd_sw provides it from fd_en).
+* Long runs: a '11' run (250 ps at 8 Gb/s) encloses a clock pulse at any rate, so dn also fires at
+*   lock and when the data is faster (paper Fig. 5); fd_sw's SW latch masks dn once up was seen.
+* Operating point: logic, rail to rail at 0.7 V; no static current (leakage only).
+* Sizes: nfin=2 everywhere, for the reason given in fd_faster: cwire plus two gates on each net,
+*   a few ps per stage through a three-high stack.
+* Devices: 78 transistors.
+.subckt fd_slower din dinb cki ckq rst dn vdd vss
+
+* inverter
+.subckt fd_slower_inv a y vdd vss
+NP y a vdd vdd pmos_lvt nfin=2 l=20n
+NN y a vss vss nmos_lvt nfin=2 l=20n
+.ends fd_slower_inv
+
+* NOR2: reset merging and output OR
+.subckt fd_slower_nor2 a b y vdd vss
+NPA ya a vdd vdd pmos_lvt nfin=2 l=20n
+NPB y b ya vdd pmos_lvt nfin=2 l=20n
+NNA y a vss vss nmos_lvt nfin=2 l=20n
+NNB y b vss vss nmos_lvt nfin=2 l=20n
+Cw_ya ya vss {cwire*cap_scale}
+.ends fd_slower_nor2
+
+* lat1: q = rn AND (s OR q)
+.subckt fd_slower_lat1 s rn q vdd vss
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n      $ reset (rn low) opens the pull-down
+NN2 x s vss vss nmos_lvt nfin=2 l=20n      $ set
+NN3 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
+NP2 qb s y vdd pmos_lvt nfin=2 l=20n
+NP3 y q vdd vdd pmos_lvt nfin=2 l=20n
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n
+Cw_qb qb vss {cwire*cap_scale}
+Cw_x x vss {cwire*cap_scale}
+Cw_y y vss {cwire*cap_scale}
+.ends fd_slower_lat1
+
+* lat2: q = rn AND ((a AND b) OR q)
+.subckt fd_slower_lat2 a b rn q vdd vss
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n
+NN2 x a z vss nmos_lvt nfin=2 l=20n        $ set: a AND b
+NN3 z b vss vss nmos_lvt nfin=2 l=20n
+NN4 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
+NP2 qb a y vdd pmos_lvt nfin=2 l=20n
+NP3 qb b y vdd pmos_lvt nfin=2 l=20n
+NP4 y q vdd vdd pmos_lvt nfin=2 l=20n
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n
+Cw_qb qb vss {cwire*cap_scale}
+Cw_x x vss {cwire*cap_scale}
+Cw_y y vss {cwire*cap_scale}
+Cw_z z vss {cwire*cap_scale}
+.ends fd_slower_lat2
+
+XCKIB cki ckib_l vdd vss fd_slower_inv     $ falling edge of cki
+XCKQB ckq ckqb_l vdd vss fd_slower_inv     $ falling edge of ckq
+XRND dinb rst rnd vdd vss fd_slower_nor2   $ data-side reset: din low or rst
+XRNI ckqb_l rst rndi vdd vss fd_slower_nor2 $ clears dni while ckq is low
+XRNQ cki rst rndq vdd vss fd_slower_nor2   $ clears dnq while cki is high
+
+* phase CKI (paper D-FF1/D-FF2 -> DN1)
+XC0I ckib_l rnd c0i vdd vss fd_slower_lat1    $ cki seen low while din high
+XQ1I c0i cki rnd q1i vdd vss fd_slower_lat2   $ Q1: cki rose while din high
+XDNI q1i ckib_l rndi dni vdd vss fd_slower_lat2 $ DN1: the same pulse ended with din still high
+
+* phase CKQ (paper D-FF1/D-FF2 on CKQ -> DN2)
+XC0Q ckqb_l rnd c0q vdd vss fd_slower_lat1
+XQ1Q c0q ckq rnd q1q vdd vss fd_slower_lat2
+XDNQ q1q ckqb_l rndq dnq vdd vss fd_slower_lat2
+
+* DN = DN1 OR DN2
+XOR dni dnq dnn vdd vss fd_slower_nor2
+XOUT dnn dn vdd vss fd_slower_inv
+
+Cw_ckib_l ckib_l vss {cwire*cap_scale}
+Cw_ckqb_l ckqb_l vss {cwire*cap_scale}
+Cw_rnd rnd vss {cwire*cap_scale}
+Cw_rndi rndi vss {cwire*cap_scale}
+Cw_rndq rndq vss {cwire*cap_scale}
+Cw_c0i c0i vss {cwire*cap_scale}
+Cw_q1i q1i vss {cwire*cap_scale}
+Cw_dni dni vss {cwire*cap_scale}
+Cw_c0q c0q vss {cwire*cap_scale}
+Cw_q1q q1q vss {cwire*cap_scale}
+Cw_dnq dnq vss {cwire*cap_scale}
+Cw_dnn dnn vss {cwire*cap_scale}
+Cw_dn dn vss {cwire*cap_scale}
+.ends fd_slower

@@ -1,0 +1,165 @@
+"""The host channel: its equations against known answers, and the SPICE file against the
+equations (pulse response in the time domain, loss at 4 GHz), and a broken file that must fail."""
+from __future__ import annotations
+
+import shutil
+
+import numpy as np
+import pytest
+
+from skacq import ROOT, channel as ch, spice
+
+LINE = ROOT / "benches" / "channel_line.sp"
+DECK = ROOT / "benches" / "channel.sp"
+PEAK_REL = 0.04
+"""Pulse peak: SPICE within 4 % of the equations. The SPICE form is causal and the equations'
+constant tan_delta is not; that alone makes the causal peak 2.3 % lower (fit_leg's note)."""
+PEAK_T = 3e-12
+"""Pulse peak time: SPICE within 3 ps of the equations."""
+
+AC = """channel loss at 4 GHz, leg p, 50 ohm ports
+.include {line}
+Vs src 0 dc 0 ac 2
+Rs src tp 50
+Rsn tn 0 50
+Xch tp tn rp rn host_channel
+Rl rp 0 50
+Rln rn 0 50
+.control
+ac lin 3 3.9e9 4.1e9
+meas ac s21_4ghz_db find vdb(rp) at=4e9
+echo skacq_run_complete
+.endc
+.end
+"""
+
+
+@pytest.fixture(scope="module")
+def spice_pulse(tmp_path_factory):
+    return ch.run_pulse(tmp_path_factory.mktemp("pulse"), LINE)
+
+
+def _spice_peak(t, v):
+    i = int(np.argmax(v))
+    return t[i], v[i]
+
+
+def _ifft_peak(h_of_f, shift_s=0.0):
+    t, v = ch.pulse_response(h_of_f)
+    tp, vp = ch.peak(t, v)
+    return tp + shift_s, vp
+
+
+def _agrees(sp, eq):
+    return abs(sp[1] / eq[1] - 1) <= PEAK_REL and abs(sp[0] - eq[0]) <= PEAK_T
+
+
+def test_spice_pulse_response_matches_the_ifft_of_the_equations(spice_pulse):
+    sp = _spice_peak(*spice_pulse)
+    eq = _ifft_peak(ch.s21_channel)
+    assert 0.15 < eq[1] < 0.3 and 4.3e-9 < eq[0] < 4.6e-9        # the known answer, roughly
+    assert abs(sp[1] / eq[1] - 1) <= PEAK_REL, (sp, eq)
+    assert abs(sp[0] - eq[0]) <= PEAK_T, (sp, eq)
+    # and the SPICE file follows its own exact ABCD point by point (the netlist is what fit_leg made)
+    t, v = spice_pulse
+    tl, vl = ch.pulse_response(ch.fit_leg().s21)
+    assert np.abs(np.interp(t, tl, vl) - v).max() < 0.01 * eq[1]
+
+
+def test_the_pulse_check_catches_twice_the_loss_and_a_delay_of_5_ps(spice_pulse):
+    sp = _spice_peak(*spice_pulse)
+    assert _agrees(sp, _ifft_peak(ch.s21_channel))
+    t2 = ch.TRACE.with_length(2 * ch.TRACE.length_m)             # twice the loss in dB
+    assert not _agrees(sp, _ifft_peak(lambda f: ch.s21_channel(f, t2)))
+    half = ch.TRACE.with_length(0.5 * ch.TRACE.length_m)         # half the loss
+    assert not _agrees(sp, _ifft_peak(lambda f: ch.s21_channel(f, half)))
+    assert not _agrees(sp, _ifft_peak(ch.s21_channel, shift_s=5e-12))
+    assert not _agrees(sp, _ifft_peak(ch.s21_channel, shift_s=-5e-12))
+
+
+def test_spice_loss_at_4ghz_is_within_0p2_db_of_the_equations_and_in_the_specification(tmp_path):
+    log = spice.run(AC.format(line=LINE), tmp_path, "ac")
+    loss_sp = -spice.measure(log, "s21_4ghz_db")["s21_4ghz_db"]
+    loss_eq = float(ch.loss_db(ch.s21_channel(4e9)))
+    assert loss_eq == pytest.approx(14.25, abs=0.01)
+    assert abs(loss_sp - loss_eq) <= 0.2
+    assert 14.0 <= loss_sp <= 14.5
+
+
+def test_the_bench_deck_prints_the_loss_and_fails_when_its_measure_fails(tmp_path):
+    good = tmp_path / "good"
+    good.mkdir()
+    shutil.copy(LINE, good / "channel_line.sp")
+    log = spice.run(DECK.read_text(), good, "channel")
+    assert 14.0 <= spice.values(log)["loss_4ghz_db"] <= 14.5
+    bad = tmp_path / "bad"
+    bad.mkdir()
+    shutil.copy(LINE, bad / "channel_line.sp")
+    with pytest.raises(spice.SpiceError):
+        spice.run(DECK.read_text().replace("at=4e9", "at=40e9"), bad, "channel")
+    assert "loss_4ghz_db =" not in (bad / "channel.log").read_text()
+
+
+@pytest.mark.parametrize("damage", ["truncated", "missing", "garbled"])
+def test_a_garbled_or_missing_channel_file_fails(tmp_path, damage):
+    text = LINE.read_text()
+    path = tmp_path / "channel_line.sp"
+    if damage == "truncated":
+        path.write_text(text[: len(text) // 2])
+    elif damage == "garbled":
+        path.write_text(text.replace("z0=50", "z0=", 1).replace("rel=10", "rel=", 1))
+    with pytest.raises(spice.SpiceError):
+        spice.run(AC.format(line=path), tmp_path, "ac")
+
+
+def _tokens(text):
+    """Words of a netlist, numbers (also after key=) as floats, for a comparison that does not
+    hang on the last printed digit."""
+    out = []
+    for w in text.split():
+        key, _, val = w.rpartition("=")
+        try:
+            out.append((key, float(val)))
+        except ValueError:
+            out.append((w, None))
+    return out
+
+
+def test_the_channel_file_is_what_the_generator_writes():
+    got, want = _tokens(LINE.read_text()), _tokens(ch.spice_text())
+    assert len(got) == len(want)
+    for (kg, vg), (kw, vw) in zip(got, want):
+        assert kg == kw
+        if vw is not None:
+            assert vg == pytest.approx(vw, rel=1e-4, abs=1e-30)
+    first = LINE.read_text().splitlines()[:3]
+    assert "GENERATED by skacq/channel.py" in first[1]
+    assert "python3 -m skacq.channel --write benches/channel_line.sp" in first[2]
+    text = LINE.read_text()
+    assert "res_scale" not in text and "cap_scale" not in text
+    assert not any(w in text.upper() for w in ("LTRA", "TXL", "CPL"))
+    elements = [l for l in text.splitlines() if l and l[0] in "RLCT"]
+    assert len(elements) == ch.fit_leg().elements() <= 300
+
+
+def test_equations_known_answers():
+    f = np.array([1e8, 1e9, 4e9, 1e10])
+    # a lossless section between its own impedance passes everything: |S21| = 1
+    lossless = ch.Section("x", 50.0, 4.0, 0.0, 1e9, 1e9, 0.0, 0.3)     # no loss: k_r = 0, huge conductor
+    assert np.allclose(np.abs(ch.s21(ch.abcd_line(f, lossless))), 1.0, atol=1e-9)
+    # its phase is the delay ell*sqrt(eps_r)/c
+    ph = np.angle(ch.s21(ch.abcd_line(np.array([1e8]), lossless)))[0]
+    assert -ph == pytest.approx(2 * np.pi * 1e8 * 0.3 * 2 / ch.C0_LIGHT, rel=1e-6)
+    # a lone shunt pad: S21 = 1/(1 + j*omega*C*Z0/2)
+    pad = ch.s21(ch.abcd_shunt(1j * 2 * np.pi * f * ch.C_PAD))
+    assert np.allclose(pad, 1 / (1 + 1j * 2 * np.pi * f * ch.C_PAD * 25.0))
+    # a matched lossy trace loses alpha*ell, alpha = R/(2 Z0) + G Z0/2, within 1 % at 4 GHz
+    s = ch.TRACE
+    a = ((s.R_dc + s.R_s * np.sqrt(4e9)) / 100 + ch.G(4e9, s) * 25) * s.length_m
+    assert -np.log(np.abs(ch.s21(ch.abcd_line(np.array([4e9]), s))))[0] == pytest.approx(a, rel=0.01)
+    # the symbols: R_dc = 1/(sigma*w*t), skin effect equal in resistance and internal reactance
+    assert s.R_dc == pytest.approx(1 / (5.8e7 * 127e-6 * 17.5e-6))
+    z = ch.Z(np.array([1e9]), s)[0] - 1j * 2 * np.pi * 1e9 * s.L - s.R_dc
+    assert z.real == pytest.approx(z.imag)
+    assert ch.Z(np.array([1e9]), s)[0] == pytest.approx(
+        ch.R(1e9, s) + 1j * 2 * np.pi * 1e9 * (ch.L_int(1e9, s) + s.L))

@@ -1,0 +1,145 @@
+"""Known answers and negative controls for the PRBS checker."""
+import numpy as np
+import pytest
+
+from skacq.checker import CheckError, check
+from skacq.prbs import prbs7
+
+SENT = prbs7(600)
+
+
+def cut(bits, offset, n_words):
+    """n_words 16-bit words of bits from offset, column 0 the earliest bit."""
+    return np.array(bits[offset:offset + 16 * n_words], dtype=np.uint8).reshape(n_words, 16)
+
+
+def test_exact_prbs_cut_at_an_arbitrary_offset_has_no_errors_at_that_position():
+    r = check(cut(SENT, 37, 20), SENT)
+    assert r.bit_errors == 0
+    assert r.bits_compared == 20 * 16
+    assert r.position == 37
+    assert np.all(r.word_errors == 0) and r.word_errors.size == 20
+
+
+def test_position_is_the_earliest_of_the_prbs_period_repeats():
+    # 37 + 127 holds the same bits as 37: one alignment, reported at the earliest position.
+    r = check(cut(SENT, 37 + 127, 10), SENT)
+    assert r.position == 37
+    assert r.equivalent_positions[:3] == (37, 164, 291)
+
+
+def test_skipped_settling_words_are_not_compared_and_position_is_of_the_first_kept_word():
+    w = cut(SENT, 50, 12)
+    w[:3] = 1 - w[:3]                      # garbage while settling
+    r = check(w, SENT, skip_words=3)
+    assert (r.bit_errors, r.bits_compared, r.position) == (0, 9 * 16, 50 + 3 * 16)
+
+
+def test_three_planted_errors_are_counted_exactly_in_their_words():
+    w = cut(SENT, 11, 20)
+    for j, b in ((2, 0), (7, 15), (7, 3)):
+        w[j, b] ^= 1
+    r = check(w, SENT)
+    assert r.bit_errors == 3
+    assert r.position == 11
+    assert r.word_errors[2] == 1 and r.word_errors[7] == 2 and r.word_errors.sum() == 3
+
+
+def test_one_bit_per_word_in_error_still_counts_every_error():
+    w = cut(SENT, 5, 20)
+    w[:, 9] ^= 1                           # 1/16 = 6 % errors: under the 10 % limit
+    r = check(w, SENT)
+    assert r.bit_errors == 20 and r.position == 5
+
+
+@pytest.mark.parametrize("taps", [(7, 1), (7, 3), (6, 5)])
+def test_a_wrong_polynomial_never_aligns(taps):
+    other = prbs7(16 * 20, seed=0x3F, taps=taps)
+    with pytest.raises(CheckError, match="never aligns"):
+        check(other.reshape(20, 16), SENT)
+
+
+def test_a_wrong_polynomial_of_two_words_never_aligns():
+    with pytest.raises(CheckError, match="never aligns"):
+        check(prbs7(32, taps=(7, 1)).reshape(2, 16), SENT)
+
+
+def test_a_stream_shifted_by_one_bit_aligns_at_the_shifted_position():
+    r0 = check(cut(SENT, 40, 16), SENT)
+    r1 = check(cut(SENT, 41, 16), SENT)
+    assert r0.bit_errors == r1.bit_errors == 0
+    assert r1.position == r0.position + 1 == 41
+
+
+def test_bit_reversed_words_never_align():
+    w = cut(SENT, 23, 20)[:, ::-1]          # data0 taken as the last bit
+    with pytest.raises(CheckError, match="never aligns"):
+        check(w, SENT)
+
+
+def test_random_words_never_align():
+    rng = np.random.default_rng(7)
+    with pytest.raises(CheckError, match="never aligns"):
+        check(rng.integers(0, 2, (20, 16)), SENT)
+
+
+def test_too_many_errors_never_align():
+    w = cut(SENT, 3, 20)
+    w[:, :2] ^= 1                          # 12.5 % errors
+    with pytest.raises(CheckError, match="more than 10%"):
+        check(w, SENT)
+
+
+def test_sent_too_short_for_the_words_fails():
+    with pytest.raises(CheckError, match="send more bits"):
+        check(cut(SENT, 100, 10), SENT[:100 + 16 * 9])
+
+
+@pytest.mark.parametrize("words, why", [
+    (np.zeros((0, 16)), "empty"),
+    ([], "2-D"),
+    (np.zeros((5, 15)), "16 bits"),
+    (np.zeros(16), "2-D"),
+    (np.full((5, 16), 2), "other than 0/1"),
+    (np.full((5, 16), np.nan), "NaN"),
+    (np.full((5, 16), 0.5), "other than 0/1"),
+    ([[0, 1] * 8, [0, 1] * 7], "numeric|2-D|shape|sequence"),
+])
+def test_garbled_words_fail(words, why):
+    with pytest.raises(CheckError, match=why):
+        check(words, SENT)
+
+
+def test_truncated_last_word_fails():
+    rows = [list(r) for r in cut(SENT, 10, 5)]
+    rows[-1] = rows[-1][:13]               # the last word lost its last 3 bits
+    with pytest.raises(CheckError):
+        check(rows, SENT)
+
+
+def test_fewer_than_two_kept_words_fail():
+    with pytest.raises(CheckError, match="at least 2"):
+        check(cut(SENT, 0, 1), SENT)
+    with pytest.raises(CheckError, match="at least 2"):
+        check(cut(SENT, 0, 4), SENT, skip_words=3)
+
+
+@pytest.mark.parametrize("sent", [np.array([]), np.array([0, 1, 2]), np.array([0.0, np.nan]),
+                                  np.zeros((4, 4))])
+def test_garbled_sent_bits_fail(sent):
+    with pytest.raises(CheckError):
+        check(cut(SENT, 0, 4), sent)
+
+
+def test_negative_skip_fails():
+    with pytest.raises(CheckError, match="skip_words"):
+        check(cut(SENT, 0, 4), SENT, skip_words=-1)
+
+
+def test_alignments_too_close_to_tell_never_align():
+    # Against a stream of zeros with one 1, all-zero words fit many distinct alignments that
+    # differ by a single bit: the margin rule must refuse to choose.
+    sent = np.zeros(400, dtype=np.uint8)
+    sent[200] = 1
+    with pytest.raises(CheckError, match="within 10%"):
+        check(np.zeros((3, 16)), sent)
