@@ -10,7 +10,8 @@ corner that $SIGNOFF_CORNER names (tt when unset) and prints
 Each frequency is measured on cki (clk_buf of ring stage 1) from interpolated rising crossings
 of vdd/2 after the ring has settled (see measure_clock). The deck is clock_path_deck: the bench
 reference current (20 uA with 1 Mohm output resistance) into bias_gen's iref when spice/bias_gen.sp
-exists, else straight into idac's ib_dac; idac; ring; four clk_buf, each loaded with CLOCK_LOAD_F.
+exists, else straight into idac's ib_dac; idac; ring; four clk_buf, each loaded with CLOCK_LOAD_F;
+the ring started by START_IC. Six runs of 4 ns a corner.
 """
 from __future__ import annotations
 
@@ -32,7 +33,8 @@ flip-flops, the deserialiser and the frequency detector, until their inputs are 
 T_SETTLE_S = 1.5e-9
 """Time (s) after which the ring is taken as settled: crossings before it are ignored."""
 T_RUN_S = 4e-9
-"""Length (s) of one bench run of the ring: start-up plus about 9 periods at 3.2 GHz."""
+"""Length (s) of one bench run of the ring: 1.5 ns of start-up, then 2.5 ns measured (7 periods
+or more down to 2.9 GHz). About 7 CPU seconds a run (tt)."""
 MAX_STEP_S = 1e-12
 """Largest transient time step (s)."""
 CODES = (0, 128, 255)
@@ -86,6 +88,7 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
         "Xbi p1p p1n cki vdd 0 clk_buf", "Xbib p1n p1p ckib vdd 0 clk_buf",
         "Xbq p3p p3n ckq vdd 0 clk_buf", "Xbqb p3n p3p ckqb vdd 0 clk_buf",
         *(f"CL{n} {n} 0 {CLOCK_LOAD_F:g}" for n in ("cki", "ckib", "ckq", "ckqb")),
+        "* start-up kick on stage 2 (the balanced operating point would hold): see spice/ring.sp",
         START_IC.format(hi=f"{hi:.3f}", lo=f"{lo:.3f}"),
         ".control",
         f"tran {MAX_STEP_S / 2:g} {t_stop_s:g} 0 {MAX_STEP_S:g}",

@@ -13,20 +13,25 @@
 * d0 and e1 go on to cki, and d1 is delayed by one more cki period for the odd edge:
 *   after cki edge n+1:  even edge n   from (b_d0 = d0(n),   a_e0 = e0(n),   a_d1 = d1(n))
 *                        odd edge n-1  from (c_d1 = d1(n-1), b_e1 = e1(n-1), b_d0 = d0(n))
-* The votes are combinational from cki flip-flops: they settle about 30 ps after each rising cki
-* edge (bench bbpd_votes, tt) and hold for the rest of the period, so the deserialiser catches
-* them on the next rising cki edge. upo/dno come out one cki period later than upe/dne of the
-* same word position; the deserialiser lines them up (deser.sp).
-* Timing at 4 GHz, tt (sampler clock-to-q 26 to 36 ps, bench sampler_res; flip-flop setup about
-* 10 ps and hold about 0 ps, bench bbpd_votes): setup margins d0->ckib 80 ps, e0->cki 140 ps,
-* d1->cki 80 ps, e1->ckib 140 ps, cki->cki stages 200 ps; hold margins at least 25 ps (cki to cki,
-* the flip-flop's own clock-to-q) and 90 ps or more for the first catches.
+* The votes are combinational from cki flip-flops: they settle within about 30 ps of each rising
+* cki edge and hold for the rest of the period, so the deserialiser catches them on the next
+* rising cki edge. upo/dno come out one cki period later than upe/dne of the same cki period; the
+* deserialiser lines them up (deser.sp).
+* Timing at 4 GHz, tt (slack at the 50 % crossings, bench datapath_prbs; the flip-flop needs
+* 9 ps of setup and no hold, 12 ps at ss, 6 ps at ff; sampler clock to q 26 to 36 ps):
+*   d0 on ckib  setup  98 ps, hold 144 ps     e0 on cki   setup 160 ps, hold 78 ps
+*   d1 on cki   setup  96 ps, hold 146 ps     e1 on ckib  setup 161 ps, hold 77 ps
+*   a_d0, a_e1 on cki  setup 103 ps, hold 145 ps;  a_d1 on cki  setup 221 ps, hold 24 ps
+* At ss and ff the same bench gets every word and vote right; the smallest slack is the a_d1
+* hold, 32 ps at ss and 18 ps at ff.
 * Sizes: flip-flop stages 1 fin (they drive one gate pair of the next stage); the output
 * inverters 2 fins, as each flip-flop output drives up to four vote gates; vote gates 2 fins for
 * edges of about 15 ps through their three-high stacks.
-* Clock load: 4 gate fins of each flip-flop on cki and 4 on ckib... about 1.5 fF on each of cki
-* and ckib (bench bbpd_votes). No .nodeset: every state of the flip-flops is legal and is
-* overwritten within two cki periods.
+* Clock input capacitance 0.43 fF on cki, 0.44 fF on ckib (charge over one rising edge / vdd);
+* supply current 15 uA at tt (bench datapath_prbs). 132 transistors.
+* No .ic: every state of the flip-flops is legal and is overwritten within two cki periods; the
+* operating point of the dynamic nodes needs `.option rshunt` in the deck
+* (doc/notes/datapath-operating-point.md).
 .subckt bbpd d0 d1 e0 e1 cki ckib upe dne upo dno vdd vss
 * C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master clocked
 * inverter transparent while ck is low, slave while ck is high; q = d, qb = not d.

@@ -9,11 +9,12 @@
 * Sizes: every device runs at 5 uA a fin (Vgs ~ 0.34 V), the same density as the
 * receiving diodes, so that the mirrors' ratios are fin ratios. 4 fins for 20 uA keeps the
 * diode's Vgs well above the threshold (a stiff reference against the bench source's resistance).
-* ib_ctle = 40 uA (2x) feeds the CTLE's 8-fin diode that sets 2 x 0.3 mA of tail (ideal); ib_lim = 20 uA
-* feeds din_buf's 4-fin diode; ib_dac = 20 uA nominal, as the DAC is designed for.
+* ib_ctle = 40 uA (2x) feeds the CTLE's 8-fin diode that sets 2 x 0.3 mA of tail (ideal);
+* ib_lim = 20 uA feeds din_buf's 4-fin diode; ib_dac = 20 uA nominal, as the DAC is designed for.
 * The PMOS outputs sit at 0.34 V: Vsd = 0.36 V, the same as the PMOS diode's, so the ratios
 * hold at tt (at ss Vsd 0.32 V against the diode's 0.37 V: 5 % low).
-* Total from vdd: 20 (pg branch) + 40 + 20 + 20 = 99.9 uA at tt (bench bias_gen_op), and iref's 20 uA.
+* Total from vdd: 20 (pg branch) + 40 + 20 + 20 = 99.9 uA at tt (bench bias_gen_op), and iref's
+* 20 uA.
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss
 NR  iref iref vss vss nmos_lvt nfin=4 l=20n    $ reference diode, 20 uA
 NM1 pg iref vss vss nmos_lvt nfin=4 l=20n      $ 1:1 copy into the PMOS diode

@@ -11,12 +11,16 @@
 * b1 so that both halves see the same load.
 * Operating point (op of the clock-path deck, tt): a1, b1, b2 at 0.357 V; NA1N carries 13 uA at
 * the trip point (the self-biased stage's standing current), the output stages little.
-* Sizes: CC 5 fF against the inverter's ~0.4 fF of gate passes ~90 % of the swing; with RF the
-* input's high-pass corner sits at ~0.2 GHz (RF / (1 + A) x CC), far below 4 GHz, and the offset
-* that the ring's start-up kick leaves on CC decays in ~1 ns. First inverters 4P/2N (the PMOS
+* Sizes: CC 5 fF against the inverter's ~0.4 fF of gate passes ~90 % of the swing. RF sets the
+* input's high-pass time constant (RF / (1 + A) x CC, A the inverter's gain): the offset that the
+* ring's start-up kick leaves on CC decays in ~1 ns with 150 kohm (clock-path deck, tt), a time
+* constant of a few hundred ps and a corner well below 4 GHz; 1 Mohm took ~6 ns
+* (doc/notes/clock-startup.md). First inverters 4P/2N (the PMOS
 * ~2.4x weaker a fin at 0.7 V) put the trip point near vdd/2; NB2 6P/3N drives NB3; NB3 18P/12N
 * drives 15 fF + wiring with 20-80 % edges of 14 / 16 ps (rise / fall, tt), 21 / 22 ps (ss),
-* and a duty of 50.4 % (tt) to 50.7 % (ss) at 4 GHz (python3 -m skacq.ring's deck, band 1 code 63).
+* 10 / 12 ps (ff), and a duty of 50.3 to 50.7 % on all four clocks at 4.0-4.14 GHz (clock-path
+* deck of skacq.ring, band 1 code 59, tt / ss / ff). Each buffer draws ~73 uA at 4 GHz (tt), of
+* which ~26 uA is the two self-biased input inverters' standing current.
 * The load (15 fF) is an estimate of four StrongARM clock inputs, the Alexander flip-flops, the
 * deserialiser and the frequency detector.
 .subckt clk_buf inp inn out vdd vss

@@ -3,21 +3,36 @@
 * Topology: one shift register per stream on cki (8 stages; 9 for upe and dne), loaded in
 * parallel into 48 load flip-flops on clk_word; all flip-flops are C2MOS master-slave on the
 * complementary pair cki/ckib (no local clock inverters). clk_word is a ripple divide-by-8 of cki
-* retimed to cki and then to ckib, so that the load takes the shift registers half a cki period
-* after they shift.
+* (three toggle flip-flops) retimed to cki and then to ckib, so that the load takes the shift
+* registers half a cki period after they shift. Each stream enters through one inverter, so that
+* the registers hold the complement and the load flip-flops' output inverters give it back true.
 * Word: data(2k) = d0, data(2k+1) = d1 of the k-th cki period of the word (index grows with
-* arrival time); up(2k), dn(2k) the even-edge votes of period k, up(2k+1), dn(2k+1) its odd edge.
+* arrival time); up(2k), dn(2k) the even-edge votes of period k, up(2k+1), dn(2k+1) its odd edge
+* (upe/dne go one stage deeper, as the bbpd gives upo/dno one cki period after upe/dne).
 * The vote word lags the data word by two cki periods (the bbpd's retiming). The words change
-* 20 to 40 ps after each rising edge of clk_word and hold for the rest of its 2 ns period
+* at most 27 ps after each rising edge of clk_word and hold for the rest of its 2 ns period
 * (bench datapath_prbs, tt).
-* Start-up: no reset. The divider's toggle flip-flops have every state in their cycle, so the
-* word clock starts by itself from any operating point; the word alignment is searched downstream.
-* Timing at 4 GHz, tt: d0 from its sampler is caught on ckib (setup about 90 ps, hold about 150 ps);
-* d1 and the votes on cki (setup 80 ps or more, hold the sampler's or the bbpd flip-flop's
-* clock-to-q, 25 ps or more); shift-register stages cki to cki (setup about 220 ps, hold about
-* 20 ps); load about 100 ps of setup and 130 ps of hold either side of clk_word.
-* Sizes: all flip-flop devices 1 fin, as each node drives one or two 1-fin gate pairs; the word
-* clock buffer 6 fins for 96 gate fins on each of clk_word and its complement.
+* Start-up: no reset port. The divider's toggle flip-flops have every state in their cycle, so
+* the word clock starts by itself from any operating point; the word alignment is searched
+* downstream. No .ic needed; the operating point of its dynamic nodes needs `.option rshunt`
+* in the deck (doc/notes/datapath-operating-point.md). The first three words after start-up
+* hold the registers' start states.
+* Timing at 4 GHz, tt (slack at the 50 % crossings, bench datapath_prbs; the flip-flop needs
+* 9 ps of setup and no hold, 12 ps at ss, 6 ps at ff):
+*   d0 on ckib             setup  98 ps, hold 144 ps
+*   d1 on cki (stage 0)    setup  91 ps, hold 153 ps
+*   upe/upo on cki         setup 201 ps, hold  28 ps (the bbpd's clock to vote)
+*   shift stages cki->cki  setup 236 ps, hold   9 ps (the C2MOS slave's own clock to output)
+*   load on clk_word       setup 147 ps, hold 102 ps
+*   divider to R1 (cki)    setup 187 ps, hold  61 ps; R1 to R2 (ckib) setup 114 ps, hold 132 ps
+* At ss and ff the same bench gets every word right; the smallest slack is the shift stages'
+* hold, 12 ps at ss and 7 ps at ff (the flip-flop's hold need is below -5 ps at every corner).
+* Sizes: all flip-flop devices 1 fin, as each node drives one or two 1-fin gate pairs (the
+* shift register's outputs are dynamic: driven while cki is high, held on the next gates while it
+* is low); the toggle flip-flops' output inverters 2 fins, as they clock the next stage; the word
+* clock buffer 6 fins for the 96 gate fins on each of clk_word and its complement.
+* Clock input capacitance 3.4 fF on cki, 3.8 fF on ckib (charge over one rising edge / vdd);
+* supply current 52 uA at tt (bench datapath_prbs). 958 transistors.
 .subckt deser d0 d1 upe dne upo dno cki ckib
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
@@ -82,7 +97,7 @@ Cw_s  s  vss {cwire*cap_scale}
 .ends deser_tff
 * inverter
 .subckt deser_inv a y vdd vss nf=1
-NP y a vdd vdd pmos_lvt nfin={nf} l=20n
+NP y a vdd vdd pmos_lvt nfin={nf} l=20n   $ inverter, nf fins a side
 NN y a vss vss nmos_lvt nfin={nf} l=20n
 .ends deser_inv
 * word clock: ripple divide-by-8 of cki (three toggle flip-flops), retimed to cki (R1), then to
@@ -99,7 +114,7 @@ XB3 clk_word ldb vdd vss deser_inv nf=6   $ complement, one inverter later (C2MO
 * d0 is caught on ckib first (middle of the sampler's held window), d1 and the votes on cki
 XD0R d0 ckib cki d0r vdd vss deser_ff      $ d0 on ckib
 * stream d0: inverter, 8-stage shift register on cki (holds the complement)
-XI_d0 d0r d0_i vdd vss deser_inv nf=1
+XI_d0 d0r d0_i vdd vss deser_inv nf=1   $ stream input, complement
 XS_d0_0 d0_i cki ckib d0_s0 vdd vss deser_ff
 XS_d0_1 d0_s0 cki ckib d0_s1 vdd vss deser_ff
 XS_d0_2 d0_s1 cki ckib d0_s2 vdd vss deser_ff
@@ -109,7 +124,7 @@ XS_d0_5 d0_s4 cki ckib d0_s5 vdd vss deser_ff
 XS_d0_6 d0_s5 cki ckib d0_s6 vdd vss deser_ff
 XS_d0_7 d0_s6 cki ckib d0_s7 vdd vss deser_ff
 * stream d1: inverter, 8-stage shift register on cki (holds the complement)
-XI_d1 d1 d1_i vdd vss deser_inv nf=1
+XI_d1 d1 d1_i vdd vss deser_inv nf=1   $ stream input, complement
 XS_d1_0 d1_i cki ckib d1_s0 vdd vss deser_ff
 XS_d1_1 d1_s0 cki ckib d1_s1 vdd vss deser_ff
 XS_d1_2 d1_s1 cki ckib d1_s2 vdd vss deser_ff
@@ -119,7 +134,7 @@ XS_d1_5 d1_s4 cki ckib d1_s5 vdd vss deser_ff
 XS_d1_6 d1_s5 cki ckib d1_s6 vdd vss deser_ff
 XS_d1_7 d1_s6 cki ckib d1_s7 vdd vss deser_ff
 * stream upe: inverter, 9-stage shift register on cki (holds the complement)
-XI_upe upe upe_i vdd vss deser_inv nf=1
+XI_upe upe upe_i vdd vss deser_inv nf=1   $ stream input, complement
 XS_upe_0 upe_i cki ckib upe_s0 vdd vss deser_ff
 XS_upe_1 upe_s0 cki ckib upe_s1 vdd vss deser_ff
 XS_upe_2 upe_s1 cki ckib upe_s2 vdd vss deser_ff
@@ -130,7 +145,7 @@ XS_upe_6 upe_s5 cki ckib upe_s6 vdd vss deser_ff
 XS_upe_7 upe_s6 cki ckib upe_s7 vdd vss deser_ff
 XS_upe_8 upe_s7 cki ckib upe_s8 vdd vss deser_ff
 * stream dne: inverter, 9-stage shift register on cki (holds the complement)
-XI_dne dne dne_i vdd vss deser_inv nf=1
+XI_dne dne dne_i vdd vss deser_inv nf=1   $ stream input, complement
 XS_dne_0 dne_i cki ckib dne_s0 vdd vss deser_ff
 XS_dne_1 dne_s0 cki ckib dne_s1 vdd vss deser_ff
 XS_dne_2 dne_s1 cki ckib dne_s2 vdd vss deser_ff
@@ -141,7 +156,7 @@ XS_dne_6 dne_s5 cki ckib dne_s6 vdd vss deser_ff
 XS_dne_7 dne_s6 cki ckib dne_s7 vdd vss deser_ff
 XS_dne_8 dne_s7 cki ckib dne_s8 vdd vss deser_ff
 * stream upo: inverter, 8-stage shift register on cki (holds the complement)
-XI_upo upo upo_i vdd vss deser_inv nf=1
+XI_upo upo upo_i vdd vss deser_inv nf=1   $ stream input, complement
 XS_upo_0 upo_i cki ckib upo_s0 vdd vss deser_ff
 XS_upo_1 upo_s0 cki ckib upo_s1 vdd vss deser_ff
 XS_upo_2 upo_s1 cki ckib upo_s2 vdd vss deser_ff
@@ -151,7 +166,7 @@ XS_upo_5 upo_s4 cki ckib upo_s5 vdd vss deser_ff
 XS_upo_6 upo_s5 cki ckib upo_s6 vdd vss deser_ff
 XS_upo_7 upo_s6 cki ckib upo_s7 vdd vss deser_ff
 * stream dno: inverter, 8-stage shift register on cki (holds the complement)
-XI_dno dno dno_i vdd vss deser_inv nf=1
+XI_dno dno dno_i vdd vss deser_inv nf=1   $ stream input, complement
 XS_dno_0 dno_i cki ckib dno_s0 vdd vss deser_ff
 XS_dno_1 dno_s0 cki ckib dno_s1 vdd vss deser_ff
 XS_dno_2 dno_s1 cki ckib dno_s2 vdd vss deser_ff

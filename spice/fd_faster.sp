@@ -6,36 +6,54 @@
 * Taken from Fig. 3(a)/(b): for each of the two clock phases CKI and CKQ, a first element that is
 * set by a data edge inside the clock's high half period and cleared by the clock's other half
 * (D-FF3, D-FF5: D = VDD, clocked by Din, reset by the clock), a second element set by the next,
-* opposite data edge while the first is set (D-FF4, D-FF6: UP1, UP2), and UP = UP1 OR UP2. As in
-* the paper's text both patterns '010' and '101' are caught, on both phases (the factor 4 of its
-* eq. (9)).
+* opposite data edge while the first is set (D-FF4, D-FF6: UP1, UP2), and UP = UP1 OR UP2. As the
+* paper's text says, both '010' and '101' are caught, on both phases (the factor 4 of its eq. (9)).
 * What changed for a 7 nm, 0.7 V, 8 Gb/s half-rate port, and why:
-* - Each edge-clocked D-FF with D = VDD is built as its function: a static set/reset latch that
-*   is set when din is high after it has been low inside the window (a0 "saw 0", then rr "saw a
+* - Each edge-clocked D-FF with D = VDD is built as its function: a static set/reset latch that is
+*   set when din is high after it has been low inside the window (a0 "saw 0", then rr "saw a
 *   rise"), and likewise for the fall (a1, rf). The data edges that clock the paper's D-FFs come
-*   with runs of up to 7 bits (875 ps) at PRBS7; a dynamic TSPC node would have to hold that long
-*   on leaky 7 nm devices, and a static master-slave D-FF costs twice the devices. The latch
-*   q = rn AND (set OR q) is one complex gate and an inverter (lat1: 8 devices, lat2: 10).
-*   Reset dominates set, so that an edge during the cleared half cannot glitch a stage.
-* - '010' and '101' share the final stage: both a rise and a fall inside one window means that a
-*   whole bit lay in it, whatever the order, so UPi = rr AND rf (one lat2 per phase, not two).
-* - UP1/UP2 are not cleared at the end of their own window (the paper's UP pulse lasts from the
-*   second data edge to the window end: 0 to 11 ps at 8.8 Gb/s, too short for a 500 MHz reader)
-*   but by the quadrature phase a quarter period later: upi (window cki high) is cleared while
-*   ckqb is high, upq (window ckq high) while cki is high. The flag then lasts from the second
-*   edge to 62.5 ps past the window end: 62 to 74 ps for 8 to 8.8 Gb/s. This reset is also held
-*   during the first half of its own window, which is harmless while a bit is longer than
-*   62.5 ps (any rate below 16 Gb/s).
-* - The window is the high half period of the rail-to-rail cki (ckq), armed by rni = NOR(ckib, rst)
-*   (rnq = NOR(ckqb, rst)). The NOR's release goes through its series PMOS pair and is slower than
-*   its set through one NMOS, so the effective window is a few ps shorter than Tck/2 = 125 ps:
-*   at lock (Tb = Tck/2, data edges on the ckq edges) no bit fits, and up stays rare.
-* - rst (active high) clears every stage through the same NORs (fd_sw provides it from fd_en).
-* Operating point: logic, rail to rail at 0.7 V; no static current (leakage only).
-* Sizes: nfin=2 for every device: each net carries cwire (0.15 fF) plus at most two gates, and
-* 2 fins charge it in a few ps through a three-high NMOS stack, well inside the 11 ps by which an
-* 8.8 Gb/s bit is shorter than the window. Larger fins would only load din, dinb and the clocks.
-* Devices: 110 transistors.
+*   with runs of up to 7 bits (875 ps) at PRBS7: a dynamic TSPC node would have to hold that long
+*   on leaky 7 nm devices, and a static master-slave D-FF costs about twice the devices. The latch
+*   q = rn AND (set OR q) is one complex gate and an inverter (lat1: 8 devices, lat2: 10). Reset
+*   dominates set, so an edge during the cleared half cannot glitch a stage.
+* - '010' and '101' share the last stage: a rise and a fall inside one window mean that a whole
+*   bit lay in it, whatever the order, so UP1 = rr AND rf (one lat2 a phase, not two).
+* - UP1/UP2 are not cleared at the end of their own window (the paper's UP lasts from the second
+*   data edge to the window end: 0 to 11 ps at 8.8 Gb/s, too short for a reader on a 500 MHz word
+*   clock) but by the quadrature phase a quarter period later: upi (window of cki) is cleared
+*   while ckqb is high, upq (window of ckq) while cki, delayed (dib1), is high. up pulses then
+*   last 52 to 74 ps (fd_rate_fast waveform, tt). This clear is also held over the first half of
+*   its own window, harmless while a bit is longer than 62.5 ps (any rate below 16 Gb/s).
+* - The window: at 0.7 V a bit is taken only after the arming has released and a0/a1 have set
+*   (2 gate delays), and only if its second edge sets rf and the up latch (4 gate delays) before
+*   the arming falls: armed by a plain NOR(ckib, rst) the window came out 108 ps wide, narrower
+*   than an 8.8 Gb/s bit (doc/notes/fd-faster-window.md). The arming is now an AOI21,
+*   rni = NOT(ckib AND dib OR rst), dib being ckib delayed by two inverters with 1.2 fF between
+*   them: it releases on ckib falling through 8-fin PMOS and falls only on the delayed ckib.
+*   Window (bench fd_window, 2 ps steps): 16 to 136 ps after the cki rising edge, 120 ps wide at
+*   tt; 20 to 140 ps at ss, 14 to 134 ps at ff: 120 ps at all three. 120 ps lies between an
+*   8.8 Gb/s bit (113.6 ps) and an 8 Gb/s bit (125 ps): the detector is blind to data less than
+*   4.2 % fast (125/120), and at lock no bit fits, with 5 ps to spare for the data's pulse-width
+*   distortion and jitter; 1.2 fF is the knob (0.5 fF less: 4 ps narrower).
+*   The same arming on ckqb gives the ckq window. So cki and ckq themselves reach no device here:
+*   the windows are armed from their complements (the same edges); the ports stay for the
+*   slice's contract and cost the clock buffers no load.
+* - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
+* Rates (rising crossings of up at vdd/2): fd_rate_fast (8.79 Gb/s, 508 bits): 7 up pulses in
+*   52.06 ns, 0.134 per ns (ideal: a quarter of the bits are isolated, and one fits with probability
+*   (120 - 113.8)/125 per bit: about 0.11 per ns); fd_rate_slow (7.19 Gb/s, 254 bits),
+*   fd_rate_lock (8 Gb/s, lock phase, 254 bits), fd_rate_lock_skew (8 Gb/s, half a UI off lock):
+*   no up pulse in 30.06, 26.06 and 26.06 ns (0 per ns).
+* Operating point: logic, rail to rail at 0.7 V, no static current: 41 uA (supply current
+*   with 8.79 Gb/s data and 4 GHz clocks, fd_rate_fast, tt). Input load (fd_rate_*, tt, charge
+*   over one rising edge / vdd, fd_faster and fd_slower together): cki 0.69 fF,
+*   din 0.83 to 0.87 fF.
+* Sizes: nfin=2 for every device but the arming's PMOS: each net carries cwire (0.15 fF) plus at
+*   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
+*   would only load din, dinb and the clocks. The arming drives 5 latches (20 fins of gates), so
+*   its pull-up has 8 fins, which sets the window's start (16 ps).
+* No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
+* Devices: 122 transistors, 2 capacitors.
 .subckt fd_faster din dinb cki ckib ckq ckqb rst up vdd vss
 
 * inverter
@@ -107,7 +125,7 @@ CDI dib1 vss {1.2e-15*cap_scale}              $ sets the end extension (see head
 CDQ dqb1 vss {1.2e-15*cap_scale}
 XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising to ckib rising + delay
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
-XRNU cki rst rnu vdd vss fd_faster_nor2    $ clears upq while cki is high
+XRNU dib1 rst rnu vdd vss fd_faster_nor2   $ clears upq while cki (delayed, dib1) is high
 
 * phase CKI (paper D-FF3/D-FF4 -> UP1)
 XA0I dinb rni a0i vdd vss fd_faster_lat1   $ din seen low in the window

@@ -11,22 +11,36 @@
 * What changed for a 7 nm, 0.7 V, 8 Gb/s half-rate port, and why:
 * - Each D-FF is built as its function with static set/reset latches (q = rn AND (set OR q),
 *   reset dominant), as in fd_faster: c0 "the clock was seen low while the data was high", q1
-*   "then the clock rose" (= D-FF1's Q1), dn "then the clock fell while q1 held" (= D-FF2). The
-*   data can stay high for 7 bits at PRBS7, so no dynamic storage node is used.
-* - DN is not cleared by the data falling (the paper's DN pulse lasts from the clock's fall to the
+*   "then the clock rose" (D-FF1's Q1), dn "then the clock fell while q1 held" (D-FF2). The data
+*   can stay high for 7 bits at PRBS7, so no dynamic storage node is used.
+* - DN is not cleared by the data falling (the paper's DN lasts from the clock's fall to the
 *   data's fall: 0 to 14 ps at 7.2 Gb/s, too short for a 500 MHz reader) but by the quadrature
 *   phase: dni (pulse of cki) is cleared while ckq is low, dnq (pulse of ckq) while cki is high.
-*   Each dn pulse then lasts 62.5 ps (a quarter clock period), whatever the data does.
-* - The falling clock edges come from two local inverters (ckib_l, ckqb_l): the port list carries
-*   only cki and ckq, and an inverter (3 ps) delays the end of the enclosed pulse by less than the
-*   14 ps by which a 7.2 Gb/s bit is longer than a half clock period.
-* - rst (active high) clears every stage (NOR gates on the resets; fd_sw provides it from fd_en).
-* Long runs: a '11' run (250 ps at 8 Gb/s) encloses a clock pulse at any rate, so dn also fires at
-*   lock and when the data is faster (paper Fig. 5); fd_sw's SW latch masks dn once up was seen.
-* Operating point: logic, rail to rail at 0.7 V; no static current (leakage only).
-* Sizes: nfin=2 everywhere, for the reason given in fd_faster: cwire plus two gates on each net,
-*   a few ps per stage through a three-high stack.
-* Devices: 78 transistors.
+*   dn pulses then last 55 ps, or 119 ps when both phases fire in turn (fd_rate_fast waveform, tt).
+* - Start and end of the enclosed pulse: the port list carries only cki and ckq, so the falling
+*   edges come from local inverters (ckib_l, ckqb_l: fast, the end side). The start side (c0, q1)
+*   sees the clock through a slower pair (ckib_s, cki_s, 1.2 fF on ckib_s), and the data-side reset
+*   NOR has 4-fin PMOS: a first cut with the fast inverter on both sides and a 2-fin NOR needed the
+*   data high 20 ps before the clock edge, so a '1' had to last 146 ps to be flagged, longer than a
+*   7.2 Gb/s bit (bench fd_slower_window). Now (fd_slower_window, tt): the '1' must rise 6 ps
+*   before the cki edge and outlast its fall by 1 ps: a '1' of
+*   132 ps is flagged (136 ps at ss, 132 ps at ff). The paper's analysis (section 2.4)
+*   takes Tck/2 = 125 ps; 132 ps sits between an 8 Gb/s bit (125 ps) and a 7.19 Gb/s bit (139 ps).
+* - rst (active high) clears every stage (NOR gates on the resets; fd_sw's fd_rst drives it).
+* Long runs: a '11' run (250 ps at 8 Gb/s) encloses a clock pulse at any rate near lock, so dn
+*   fires in every case (paper Fig. 5), counted as rising crossings of dn at vdd/2:
+*   fd_rate_slow (7.19 Gb/s, 254 bits): 39 in 30.06 ns, 1.30 per ns; fd_rate_lock (8 Gb/s, lock
+*   phase, 254 bits): 26 in 26.06 ns, 1.00 per ns; fd_rate_lock_skew (half a UI off lock): 28,
+*   1.07 per ns; fd_rate_fast (8.79 Gb/s, 508 bits): 63 in 52.06 ns, 1.21 per ns.
+*   dn hardly depends on the rate at +-10 %: it is a run-length detector there, and fd_sw's SW latch masks it once up was seen.
+* Operating point: logic, rail to rail at 0.7 V, no static current: 31 to 33 uA with 4 GHz clocks
+*   (fd_rate_*, tt); 20 to 21 uA before the start-side pair and its 1.2 fF were added. Clock and
+*   data loads: see fd_faster (measured on both halves together).
+* Sizes: nfin=2 everywhere but the data-side NOR's PMOS, for the reason given in fd_faster (cwire
+*   plus two gates on each net, a few ps a stage through a three-high stack); that NOR drives four
+*   latches and its release starts the enclosure, hence 4 fins.
+* No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
+* Devices: 86 transistors, 2 capacitors.
 .subckt fd_slower din dinb cki ckq rst dn vdd vss
 
 * inverter
@@ -43,6 +57,15 @@ NNA y a vss vss nmos_lvt nfin=2 l=20n
 NNB y b vss vss nmos_lvt nfin=2 l=20n
 Cw_ya ya vss {cwire*cap_scale}
 .ends fd_slower_nor2
+
+* NOR2 with 4-fin PMOS: the data-side reset, whose release starts the enclosure
+.subckt fd_slower_nor2f a b y vdd vss
+NPA ya b vdd vdd pmos_lvt nfin=4 l=20n     $ rst side, always on in use
+NPB y a ya vdd pmos_lvt nfin=4 l=20n       $ dinb side, next to the output
+NNA y a vss vss nmos_lvt nfin=2 l=20n
+NNB y b vss vss nmos_lvt nfin=2 l=20n
+Cw_ya ya vss {cwire*cap_scale}
+.ends fd_slower_nor2f
 
 * lat1: q = rn AND (s OR q)
 .subckt fd_slower_lat1 s rn q vdd vss
@@ -77,20 +100,26 @@ Cw_y y vss {cwire*cap_scale}
 Cw_z z vss {cwire*cap_scale}
 .ends fd_slower_lat2
 
-XCKIB cki ckib_l vdd vss fd_slower_inv     $ falling edge of cki
-XCKQB ckq ckqb_l vdd vss fd_slower_inv     $ falling edge of ckq
-XRND dinb rst rnd vdd vss fd_slower_nor2   $ data-side reset: din low or rst
+XCKIB cki ckib_l vdd vss fd_slower_inv     $ falling edge of cki (end side, fast)
+XCKQB ckq ckqb_l vdd vss fd_slower_inv     $ falling edge of ckq (end side, fast)
+XSIB cki ckib_s vdd vss fd_slower_inv      $ start side: cki delayed (cap on ckib_s), see header
+XSI ckib_s cki_s vdd vss fd_slower_inv
+XSQB ckq ckqb_s vdd vss fd_slower_inv
+XSQ ckqb_s ckq_s vdd vss fd_slower_inv
+CSI ckib_s vss {1.2e-15*cap_scale}            $ sets the start delay
+CSQ ckqb_s vss {1.2e-15*cap_scale}
+XRND dinb rst rnd vdd vss fd_slower_nor2f  $ data-side reset: din low or rst
 XRNI ckqb_l rst rndi vdd vss fd_slower_nor2 $ clears dni while ckq is low
 XRNQ cki rst rndq vdd vss fd_slower_nor2   $ clears dnq while cki is high
 
 * phase CKI (paper D-FF1/D-FF2 -> DN1)
-XC0I ckib_l rnd c0i vdd vss fd_slower_lat1    $ cki seen low while din high
-XQ1I c0i cki rnd q1i vdd vss fd_slower_lat2   $ Q1: cki rose while din high
+XC0I ckib_s rnd c0i vdd vss fd_slower_lat1    $ cki seen low while din high
+XQ1I c0i cki_s rnd q1i vdd vss fd_slower_lat2 $ Q1: cki rose while din high
 XDNI q1i ckib_l rndi dni vdd vss fd_slower_lat2 $ DN1: the same pulse ended with din still high
 
 * phase CKQ (paper D-FF1/D-FF2 on CKQ -> DN2)
-XC0Q ckqb_l rnd c0q vdd vss fd_slower_lat1
-XQ1Q c0q ckq rnd q1q vdd vss fd_slower_lat2
+XC0Q ckqb_s rnd c0q vdd vss fd_slower_lat1
+XQ1Q c0q ckq_s rnd q1q vdd vss fd_slower_lat2
 XDNQ q1q ckqb_l rndq dnq vdd vss fd_slower_lat2
 
 * DN = DN1 OR DN2
@@ -99,6 +128,10 @@ XOUT dnn dn vdd vss fd_slower_inv
 
 Cw_ckib_l ckib_l vss {cwire*cap_scale}
 Cw_ckqb_l ckqb_l vss {cwire*cap_scale}
+Cw_ckib_s ckib_s vss {cwire*cap_scale}
+Cw_cki_s cki_s vss {cwire*cap_scale}
+Cw_ckqb_s ckqb_s vss {cwire*cap_scale}
+Cw_ckq_s ckq_s vss {cwire*cap_scale}
 Cw_rnd rnd vss {cwire*cap_scale}
 Cw_rndi rndi vss {cwire*cap_scale}
 Cw_rndq rndq vss {cwire*cap_scale}

@@ -4,31 +4,42 @@
 * Figs. 2, 5 and 6).
 *
 * Taken from Fig. 2 and its text: a D-FF with D = VDD, clocked by UP and reset while EN is low,
-* gives SW; SW steers a multiplexer that passes DN while SW is low and passes GND once SW is high.
-* So after the first UP the long-run DN of Fig. 5 can no longer pull the frequency down (Fig. 6).
+* gives SW; SW steers a multiplexer that passes DN while SW is low and GND once SW is high, so
+* after the first UP the long-run DN of Fig. 5 can no longer pull the frequency down (Fig. 6).
 * What changed for a 7 nm, 0.7 V, 8 Gb/s half-rate port, and why:
 * - The paper's UP and DN drive a charge pump directly. Here the frequency loop is logic on
-*   clk_word (500 MHz, 2 ns words), and up and dn are pulses of about 62 ps (fd_faster,
-*   fd_slower). Each is caught by a latch (cu, cd: set by the pulse, q = rn AND (set OR q)) that is
-*   cleared by a short pulse (clrn low for about 20 ps) just after each rising edge of clk_word,
-*   after a positive-edge static master-slave D-FF has copied it to fd_up / fd_dn. fd_up and
-*   fd_dn are then levels that change just after a rising edge of clk_word and hold for the whole
-*   word: the logic, which reads them 50 ps before the next rising edge, sees "at least one up (dn)
-*   pulse in the word before". A pulse that overlaps the clear is caught after it (a pulse is
-*   three times longer), so none is lost; it counts in the next word.
-* - SW is the same static latch with D = VDD as its function (set by up, cleared while fd_en is
-*   low), and the multiplexer is the AND of dn with SW's complement inside the dn catcher's set
-*   stack (no separate gate).
+*   clk_word (500 MHz, 2 ns words), and up and dn are pulses of 52 to 119 ps (fd_faster,
+*   fd_slower). Each is caught by a latch (cu, cd: q = rn AND (set OR q)) that is cleared by a
+*   short pulse just after each rising edge of clk_word, once a positive-edge static master-slave
+*   D-FF has copied it to fd_up / fd_dn. Bench fd_sw_clear (from the clk_word edge at vdd/2): the
+*   registers' clock ckw rises at 14.8 ps, clrn is low from 23.4 to 48.6 ps (25 ps) at tt; 18.2
+*   and 31.0 to 70.5 ps (39 ps) at ss; 12.8 and 18.7 to 35.3 ps (17 ps) at ff.
+*   fd_up and fd_dn are levels that change just after a rising edge of clk_word and hold for the
+*   whole word: the logic, reading them 50 ps before the next rising edge, sees "at least one up
+*   (dn) pulse in the word before". A pulse that starts inside the clear is caught after it
+*   (every pulse, 52 ps or more, outlasts the clear) and counts in the next word, so none is lost
+*   (fd_sw_clear: a 60 ps pulse starting 25 ps after the edge is read in the next word).
+* - SW is the same static latch with D = VDD (set by up, cleared while fd_en is low), and the
+*   multiplexer is the AND of dn with SW's complement inside the dn catcher's set stack.
 * - Added port fd_rst (output, active high) = NOT fd_en: the detector halves need an active-high
-*   clear (their rst pins) and the slice's only control is fd_en. In rx_slice wire fd_sw.fd_rst
-*   to both fd_faster.rst and fd_slower.rst. While fd_en is low (before acquisition, and after
-*   lock when the phase loop has control) the halves are then held cleared: they start every
-*   acquisition from a known state and do not toggle their latches when they are not used.
-* Operating point: logic, rail to rail at 0.7 V; no static current (leakage only).
+*   clear (their rst pins) and the slice's only control is fd_en. Wire fd_sw.fd_rst to both
+*   fd_faster.rst and fd_slower.rst (as rx_slice does). While fd_en is low (before acquisition,
+*   and once the phase loop has control) the halves are held cleared: every acquisition starts
+*   from a known state, and no flag reaches the catchers.
+* Figures (tt, 2 fF on each output): fd_rate_fast (8.79 Gb/s, 508 bits): the first up came 0.99 ns
+*   after fd_en rose and set SW; the 63 dn pulses after it gave no fd_dn word, and the 25 words
+*   read gave fd_up in 6 words, each with an up pulse in the word before (no word missed, none
+*   extra). fd_rate_slow, fd_rate_lock, fd_rate_lock_skew: no up, so SW stayed low and fd_dn was
+*   read in 14 of 14, 11 of 12 and 12 of 12 words, each with a dn pulse in the word before.
+*   So, as in the paper's Fig. 6, fd_dn means something only until the first up: the logic should
+*   start each acquisition from a slow clock (data faster), or expect dn at lock.
+* Operating point: logic, rail to rail at 0.7 V, no static current: 3.4 to 3.9 uA (fd_rate_*, tt).
 * Sizes: nfin=2 everywhere (cwire plus two gates on each internal net, the logic's ~2 fF on the
-*   outputs: 2 fins drive 2 fF in about 10 ps, nothing at 500 MHz). The clear pulse's width
-*   comes from 1 fF on each of k1, k3 and k4 of the delay chain (about 6 to 8 ps a stage); k1 also
-*   delays the clear past the D-FFs' capture (their master closes one inverter after clk_word).
+*   outputs: fd_up changes 30 to 34 ps after the clk_word edge, fd_rate_fast waveform, tt). The
+*   clear's width comes from 1 fF on each of k3 and k4 of the delay chain; 1 fF on k1 delays the
+*   clear past the registers' capture (8.6 ps margin at tt, 5.9 ps at ff, fd_sw_clear), and the
+*   width stays under the shortest flag pulse (52 ps) at ss.
+* No .nodeset/.ic needed: static latches and D-FFs; the registers settle within the first word.
 * Devices: 78 transistors, 3 capacitors (1 fF each).
 .subckt fd_sw up dn fd_en clk_word fd_up fd_dn fd_rst vdd vss
 

@@ -1,7 +1,9 @@
 * ring_stage: differential delay cell of the four-stage ring oscillator that makes the 4 GHz
-* half-rate clock. After the delay cell of the ported paper (Tho, Son, Kang, IEICE Electronics
-* Express 2017, section 2.2, Fig. 7): an NMOS pair on a tail biased by vbn, PMOS loads biased by
-* vbp, and a band bit that switches load capacitance.
+* half-rate clock. After the delay cell of the ported paper (Nguyen Huu Tho, Kyung-Sub Son,
+* Jin-Ku Kang, "A 200Mb/s ~ 3.2Gb/s Referenceless Clock and Data Recovery Circuit With
+* Bidirectional Frequency Detector", IEICE Electronics Express, 2017, section 2.2, Fig. 7): an
+* NMOS pair on a tail biased by vbn, PMOS loads biased by vbp, and a band bit (the paper's D0)
+* that here switches load capacitance.
 * Topology: NT1 is the tail (gate vbn, from idac); NM1/NM2 the input pair. Each output has a
 * symmetric load: a diode-connected PMOS (NPD) in parallel with an equal PMOS biased by vbp (NPB).
 * idac's replica half-stage sets vbp to the voltage at which one side's load carries the whole tail
@@ -11,17 +13,20 @@
 * ground while band is low (band 0, the lower band); band = vdd opens them and the floating
 * channel takes the capacitance out (band 1, the upper band). The switch gate needs band's
 * complement: the inverter NIP/NIN makes it locally, so the cell keeps the single band port.
-* Load: NC1/NC2 (MOS capacitors) and CF1/CF2 (ideal capacitors) in a ratio of about 1:1 in fF;
-* the gate capacitance of a MOS capacitor falls at ss and rises at ff (0.052 / 0.045 / 0.062 fF
+* Load: NC1/NC2 (MOS capacitors) and CF1/CF2 (ideal capacitors): about a quarter of each
+* output's capacitance is ideal (1.6 fF), the rest MOS (NC, NCB and the devices' own); the
+* gate capacitance of a MOS capacitor falls at ss and rises at ff (0.052 / 0.045 / 0.062 fF
 * a fin at 0.35 V, tt / ss / ff) while cap_scale moves the ideal one the other way (1.0 / 1.15 /
-* 0.85), so the mix holds the band ranges within about +-7 % over the corners (python3 -m
-* skacq.ring: band 0 code 0 at 3.02 / 3.29 / 2.91 GHz, band 1 code 255 at 4.93 / 4.90 / 5.14 GHz).
-* Operating point (tt, python3 -m skacq.ring): tail 2 x idac's sum, 33 uA at code 0 to 52 uA at
-* code 255; outputs swing from ~0.69 V to vbp ~ 0.37-0.39 V (about 0.3 V a side, 0.6 Vppd);
-* common mode ~0.54 V; the tail node sits at ~0.25 V.
-* Sizes: pair and tail 8 fins: at 33-52 uA (4-7 uA a fin) the pair switches the whole tail
-* with the 0.3 V swing and leaves the tail ~0.25 V of Vds; loads 8 fins each so that the
-* replica's 16-fin diode at the tail current sits at |Vgs| ~ 0.31-0.33 V (the swing).
+* 0.85), so the mix holds the band ends within about +-9 % over the corners (python3 -m
+* skacq.ring: band 0 code 0 at 3.04 / 3.31 / 2.95 GHz, band 1 code 255 at 4.90 / 4.89 / 5.11 GHz,
+* tt / ss / ff).
+* Operating point (tt, op and transient of the clock-path deck): tail 2 x idac's sum, 37 uA at
+* code 0 to 54 uA at code 255 (42.5 uA a stage at 4.0 GHz, band 1 code 59); outputs swing from
+* ~0.69 V down to vbp ~ 0.36-0.39 V (about 0.3 V a side, 0.6 Vppd), midpoint ~0.53 V (the
+* balanced operating point 0.50-0.51 V); the tail node sits at 0.19-0.22 V.
+* Sizes: pair and tail 8 fins: at 37-54 uA (5-7 uA a fin) the pair switches the whole tail
+* with the 0.3 V swing and leaves the tail ~0.2 V of Vds; loads 8 fins each so that the
+* replica's 16-fin diode at the tail current sits at |Vgs| ~ 0.31-0.34 V (the swing).
 * Capacitance per output, band 1: ~1.6 fF ideal + 43 fins of MOS (~2.5 fF) + the devices' own
 * (~2 fF) + clk_buf's input on stages 1 and 3; band 0 adds 22 fins (~1.3 fF), a ratio of
 * about 1.2 between the bands at one code (band ranges and overlap: doc/notes/clock-bands.md).

@@ -25,6 +25,11 @@
 *  - NOR latch: PMOS 2 fins (two in series), NMOS 1 fin; q drives the bbpd and deser
 *    flip-flop inputs. Clock to q 36 ps rising / 26 ps falling for 10 mV, 32 ps rising for
 *    200 mV at tt (50 / 34 / 45 ss, 28 / 21 / 25 ff; bench sampler_res).
+* Common mode: with vcm of sampler_res set to 0.40 and to 0.55 V, every +/-10 and +/-1 mV input is
+* resolved at tt, ss and ff; tres(10 mV) 9.3 to 16.2 ps, tau 1.6 to 3.1 ps, clock to q up to 50 ps (ss).
+* Aperture: the decision instant lies a few ps after the clock's 50 % crossing: with the data
+* transitions exactly on the ckq/ckqb pin crossings every transition votes up (clock late) at tt,
+* ss and ff (bench datapath_prbs), so the phase loop settles with the clocks that much early.
 * Clock input capacitance 1.2 fF (charge over one rising edge / vdd; benches sampler_res and
 * datapath_prbs, tt). No .nodeset needed: the precharge sets the latch, the SR latch settles on
 * the first evaluation.

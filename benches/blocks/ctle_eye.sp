@@ -1,74 +1,115 @@
 ctle_eye: PRBS7 through the channel into rx_term and the CTLE with its real load
-* What: 800 mVppd PRBS7 (seed 0x7F, x^7+x^6+1, 127 bits repeated by the PWL's r=100p; both legs at
-* the mid level at time 0, so that the operating point leaves the 100 nF caps uncharged) from a
-* 50 ohm + 100 nF transmitter per leg (0.8 Vpp EMF per leg, 20 ps 20-80 % linear edges), through
-* the channel into rx_term; the CTLE drives four samplers' input pairs (12 fins a side, channel
-* on) and din_buf (its outputs loaded by 2 fF). Bias from bias_gen, 20 uA into iref (10 Mohm);
-* ib_dac into a 4-fin diode (a DAC reference diode). The PWL is skacq.prbs.prbs7(127), 0.8 Vpp
-* about 0.35 V per leg, written out: a plain deck can't call a Python transmitter.
+* What: 800 mVppd PRBS7 (seed 0x7F, x^7+x^6+1) from the bench transmitter, 50 ohm + 100 nF per
+* leg (0.8 Vpp EMF per leg, 20 ps 20-80 % linear edges, both legs at the mid level until the first
+* bit at 100 ps, so that the operating point leaves the 100 nF caps uncharged), through
+* the channel into rx_term; the CTLE drives four samplers' input pairs (12 fins a side,
+* channel on)
+* and din_buf (its outputs loaded by 2 fF). Bias from bias_gen, 20 uA into iref (10 Mohm);
+* ib_dac into a 4-fin diode (a DAC reference diode). The transmitter lines are
+* skacq.tx.netlist(skacq.tx.bits(212), 100e-12), written out: a plain deck can't call Python.
 * Runs 212 bits. Prints the CTLE's output common mode, the CTLE's and din_buf's mean supply
-* currents, vcm_pp_mv (peak-to-peak of rx_term's vcm after 2 ns). Writes ctle_eye.txt (time, vod =
-* v(outp)-v(outn), vid = v(padp)-v(padn), v(din), v(dinb)) and measures the eye from it with
+* currents, ctle_out_pp_mv (peak-to-peak of v(outp)-v(outn) after 6.5 ns: the samplers take 40 to
+* 400 mVppd), vcm_pp_mv (peak-to-peak of rx_term's vcm after 2 ns). Writes
+* ctle_eye.txt (time, vod = v(outp)-v(outn), vid = v(padp)-v(padn), v(din), v(dinb)) and measures
+* the eye from it with
 * skacq.eye.eye(t, vod, 125e-12, 6.5e-9, t[-1]) (threshold 0; the window opens after the channel's
 * ~4.4 ns delay and 16 bits, and holds 160 bit centres): ctle_eye_height_mv, ctle_eye_width_ui,
 * ctle_eye_centres. .tran max step 1 ps.
 * the project's channel (benches/channel_line.sp), included relative to the run folder
-* build/bench/ctle_eye/CORNER/
+* build/bench/DECK/CORNER/
 .include ../../../../benches/channel_line.sp
 Vdd vdd 0 {vdd}
 Iref 0 iref dc 20u
 Rref 0 iref 1e7
 Xbias iref ibc ibl ibd vdd 0 bias_gen
 NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n
-Vtp tp0 0 pwl(
-+ 0.00p 0.350 100.00p 0.750 133.33p -0.050 850.00p -0.050 883.33p 0.750 975.00p 0.750 1008.33p -0.050 1600.00p -0.050
-+ 1633.33p 0.750 1850.00p 0.750 1883.33p -0.050 2350.00p -0.050 2383.33p 0.750 2475.00p 0.750 2508.33p -0.050 2600.00p -0.050
-+ 2633.33p 0.750 2725.00p 0.750 2758.33p -0.050 3100.00p -0.050 3133.33p 0.750 3600.00p 0.750 3633.33p -0.050 3850.00p -0.050
-+ 3883.33p 0.750 3975.00p 0.750 4008.33p -0.050 4350.00p -0.050 4383.33p 0.750 4475.00p 0.750 4508.33p -0.050 4600.00p -0.050
-+ 4633.33p 0.750 4850.00p 0.750 4883.33p -0.050 5100.00p -0.050 5133.33p 0.750 5475.00p 0.750 5508.33p -0.050 5600.00p -0.050
-+ 5633.33p 0.750 5725.00p 0.750 5758.33p -0.050 5850.00p -0.050 5883.33p 0.750 5975.00p 0.750 6008.33p -0.050 6225.00p -0.050
-+ 6258.33p 0.750 6850.00p 0.750 6883.33p -0.050 6975.00p -0.050 7008.33p 0.750 7100.00p 0.750 7133.33p -0.050 7600.00p -0.050
-+ 7633.33p 0.750 7975.00p 0.750 8008.33p -0.050 8350.00p -0.050 8383.33p 0.750 8475.00p 0.750 8508.33p -0.050 8725.00p -0.050
-+ 8758.33p 0.750 8850.00p 0.750 8883.33p -0.050 9100.00p -0.050 9133.33p 0.750 9350.00p 0.750 9383.33p -0.050 9475.00p -0.050
-+ 9508.33p 0.750 9725.00p 0.750 9758.33p -0.050 9850.00p -0.050 9883.33p 0.750 9975.00p 0.750 10008.33p -0.050 10100.00p -0.050
-+ 10133.33p 0.750 10350.00p 0.750 10383.33p -0.050 10475.00p -0.050 10508.33p 0.750 10975.00p 0.750 11008.33p -0.050 11100.00p -0.050
-+ 11133.33p 0.750 11350.00p 0.750 11383.33p -0.050 11725.00p -0.050 11758.33p 0.750 11975.00p 0.750 12008.33p -0.050 12100.00p -0.050
-+ 12133.33p 0.750 12225.00p 0.750 12258.33p -0.050 12475.00p -0.050 12508.33p 0.750 12600.00p 0.750 12633.33p -0.050 12725.00p -0.050
-+ 12758.33p 0.750 13100.00p 0.750 13133.33p -0.050 13225.00p -0.050 13258.33p 0.750 13600.00p 0.750 13633.33p -0.050 13850.00p -0.050
-+ 13883.33p 0.750 14100.00p 0.750 14133.33p -0.050 14350.00p -0.050 14383.33p 0.750 14475.00p 0.750 14508.33p -0.050 14600.00p -0.050
-+ 14633.33p 0.750 14725.00p 0.750 14758.33p -0.050 14850.00p -0.050 14883.33p 0.750 14975.00p 0.750 15008.33p -0.050 15100.00p -0.050
-+ 15133.33p 0.750 15975.00p 0.750) r=100p
-Vtn tn0 0 pwl(
-+ 0.00p 0.350 100.00p -0.050 133.33p 0.750 850.00p 0.750 883.33p -0.050 975.00p -0.050 1008.33p 0.750 1600.00p 0.750
-+ 1633.33p -0.050 1850.00p -0.050 1883.33p 0.750 2350.00p 0.750 2383.33p -0.050 2475.00p -0.050 2508.33p 0.750 2600.00p 0.750
-+ 2633.33p -0.050 2725.00p -0.050 2758.33p 0.750 3100.00p 0.750 3133.33p -0.050 3600.00p -0.050 3633.33p 0.750 3850.00p 0.750
-+ 3883.33p -0.050 3975.00p -0.050 4008.33p 0.750 4350.00p 0.750 4383.33p -0.050 4475.00p -0.050 4508.33p 0.750 4600.00p 0.750
-+ 4633.33p -0.050 4850.00p -0.050 4883.33p 0.750 5100.00p 0.750 5133.33p -0.050 5475.00p -0.050 5508.33p 0.750 5600.00p 0.750
-+ 5633.33p -0.050 5725.00p -0.050 5758.33p 0.750 5850.00p 0.750 5883.33p -0.050 5975.00p -0.050 6008.33p 0.750 6225.00p 0.750
-+ 6258.33p -0.050 6850.00p -0.050 6883.33p 0.750 6975.00p 0.750 7008.33p -0.050 7100.00p -0.050 7133.33p 0.750 7600.00p 0.750
-+ 7633.33p -0.050 7975.00p -0.050 8008.33p 0.750 8350.00p 0.750 8383.33p -0.050 8475.00p -0.050 8508.33p 0.750 8725.00p 0.750
-+ 8758.33p -0.050 8850.00p -0.050 8883.33p 0.750 9100.00p 0.750 9133.33p -0.050 9350.00p -0.050 9383.33p 0.750 9475.00p 0.750
-+ 9508.33p -0.050 9725.00p -0.050 9758.33p 0.750 9850.00p 0.750 9883.33p -0.050 9975.00p -0.050 10008.33p 0.750 10100.00p 0.750
-+ 10133.33p -0.050 10350.00p -0.050 10383.33p 0.750 10475.00p 0.750 10508.33p -0.050 10975.00p -0.050 11008.33p 0.750 11100.00p 0.750
-+ 11133.33p -0.050 11350.00p -0.050 11383.33p 0.750 11725.00p 0.750 11758.33p -0.050 11975.00p -0.050 12008.33p 0.750 12100.00p 0.750
-+ 12133.33p -0.050 12225.00p -0.050 12258.33p 0.750 12475.00p 0.750 12508.33p -0.050 12600.00p -0.050 12633.33p 0.750 12725.00p 0.750
-+ 12758.33p -0.050 13100.00p -0.050 13133.33p 0.750 13225.00p 0.750 13258.33p -0.050 13600.00p -0.050 13633.33p 0.750 13850.00p 0.750
-+ 13883.33p -0.050 14100.00p -0.050 14133.33p 0.750 14350.00p 0.750 14383.33p -0.050 14475.00p -0.050 14508.33p 0.750 14600.00p 0.750
-+ 14633.33p -0.050 14725.00p -0.050 14758.33p 0.750 14850.00p 0.750 14883.33p -0.050 14975.00p -0.050 15008.33p 0.750 15100.00p 0.750
-+ 15133.33p -0.050 15975.00p -0.050) r=100p
-Rtp tp0 tp1 50
-Rtn tn0 tn1 50
-Ctp tp1 tp 100n
-Ctn tn1 tn 100n
-Xch tp tn rp rn host_channel
-* The channel's constant-resistance sections shunt each leg to ground at DC (Zb = R0^2/Za:
-* ~4 kohm a section): that would pull the pads off rx_term's common mode. 100 nF per leg at the
-* receiver blocks that DC path (a bench part, as the transmitter's 100 nF).
-Crp rp padp 100n
-Crn rn padn 100n
+* bench transmitter (skacq/tx.py): 212 bits, UI 125 ps, first bit at 100 ps,
+* EMF 0.8 Vpp a leg behind 50 ohm (800 mVppd into 100 ohm), 20-80 % edges 20 ps, AC-coupled through 100 nF
+Vtx_p txp_emf 0 pwl(
++ 0.000000000e+00 0 8.333333333e-11 0 1.166666667e-10 -0.4 8.333333333e-10 -0.4 8.666666667e-10 0.4 9.583333333e-10 0.4
++ 9.916666667e-10 -0.4 1.583333333e-09 -0.4 1.616666667e-09 0.4 1.833333333e-09 0.4 1.866666667e-09 -0.4 2.333333333e-09 -0.4
++ 2.366666667e-09 0.4 2.458333333e-09 0.4 2.491666667e-09 -0.4 2.583333333e-09 -0.4 2.616666667e-09 0.4 2.708333333e-09 0.4
++ 2.741666667e-09 -0.4 3.083333333e-09 -0.4 3.116666667e-09 0.4 3.583333333e-09 0.4 3.616666667e-09 -0.4 3.833333333e-09 -0.4
++ 3.866666667e-09 0.4 3.958333333e-09 0.4 3.991666667e-09 -0.4 4.333333333e-09 -0.4 4.366666667e-09 0.4 4.458333333e-09 0.4
++ 4.491666667e-09 -0.4 4.583333333e-09 -0.4 4.616666667e-09 0.4 4.833333333e-09 0.4 4.866666667e-09 -0.4 5.083333333e-09 -0.4
++ 5.116666667e-09 0.4 5.458333333e-09 0.4 5.491666667e-09 -0.4 5.583333333e-09 -0.4 5.616666667e-09 0.4 5.708333333e-09 0.4
++ 5.741666667e-09 -0.4 5.833333333e-09 -0.4 5.866666667e-09 0.4 5.958333333e-09 0.4 5.991666667e-09 -0.4 6.208333333e-09 -0.4
++ 6.241666667e-09 0.4 6.833333333e-09 0.4 6.866666667e-09 -0.4 6.958333333e-09 -0.4 6.991666667e-09 0.4 7.083333333e-09 0.4
++ 7.116666667e-09 -0.4 7.583333333e-09 -0.4 7.616666667e-09 0.4 7.958333333e-09 0.4 7.991666667e-09 -0.4 8.333333333e-09 -0.4
++ 8.366666667e-09 0.4 8.458333333e-09 0.4 8.491666667e-09 -0.4 8.708333333e-09 -0.4 8.741666667e-09 0.4 8.833333333e-09 0.4
++ 8.866666667e-09 -0.4 9.083333333e-09 -0.4 9.116666667e-09 0.4 9.333333333e-09 0.4 9.366666667e-09 -0.4 9.458333333e-09 -0.4
++ 9.491666667e-09 0.4 9.708333333e-09 0.4 9.741666667e-09 -0.4 9.833333333e-09 -0.4 9.866666667e-09 0.4 9.958333333e-09 0.4
++ 9.991666667e-09 -0.4 1.008333333e-08 -0.4 1.011666667e-08 0.4 1.033333333e-08 0.4 1.036666667e-08 -0.4 1.045833333e-08 -0.4
++ 1.049166667e-08 0.4 1.095833333e-08 0.4 1.099166667e-08 -0.4 1.108333333e-08 -0.4 1.111666667e-08 0.4 1.133333333e-08 0.4
++ 1.136666667e-08 -0.4 1.170833333e-08 -0.4 1.174166667e-08 0.4 1.195833333e-08 0.4 1.199166667e-08 -0.4 1.208333333e-08 -0.4
++ 1.211666667e-08 0.4 1.220833333e-08 0.4 1.224166667e-08 -0.4 1.245833333e-08 -0.4 1.249166667e-08 0.4 1.258333333e-08 0.4
++ 1.261666667e-08 -0.4 1.270833333e-08 -0.4 1.274166667e-08 0.4 1.308333333e-08 0.4 1.311666667e-08 -0.4 1.320833333e-08 -0.4
++ 1.324166667e-08 0.4 1.358333333e-08 0.4 1.361666667e-08 -0.4 1.383333333e-08 -0.4 1.386666667e-08 0.4 1.408333333e-08 0.4
++ 1.411666667e-08 -0.4 1.433333333e-08 -0.4 1.436666667e-08 0.4 1.445833333e-08 0.4 1.449166667e-08 -0.4 1.458333333e-08 -0.4
++ 1.461666667e-08 0.4 1.470833333e-08 0.4 1.474166667e-08 -0.4 1.483333333e-08 -0.4 1.486666667e-08 0.4 1.495833333e-08 0.4
++ 1.499166667e-08 -0.4 1.508333333e-08 -0.4 1.511666667e-08 0.4 1.595833333e-08 0.4 1.599166667e-08 -0.4 1.670833333e-08 -0.4
++ 1.674166667e-08 0.4 1.683333333e-08 0.4 1.686666667e-08 -0.4 1.745833333e-08 -0.4 1.749166667e-08 0.4 1.770833333e-08 0.4
++ 1.774166667e-08 -0.4 1.820833333e-08 -0.4 1.824166667e-08 0.4 1.833333333e-08 0.4 1.836666667e-08 -0.4 1.845833333e-08 -0.4
++ 1.849166667e-08 0.4 1.858333333e-08 0.4 1.861666667e-08 -0.4 1.895833333e-08 -0.4 1.899166667e-08 0.4 1.945833333e-08 0.4
++ 1.949166667e-08 -0.4 1.970833333e-08 -0.4 1.974166667e-08 0.4 1.983333333e-08 0.4 1.986666667e-08 -0.4 2.020833333e-08 -0.4
++ 2.024166667e-08 0.4 2.033333333e-08 0.4 2.036666667e-08 -0.4 2.045833333e-08 -0.4 2.049166667e-08 0.4 2.070833333e-08 0.4
++ 2.074166667e-08 -0.4 2.095833333e-08 -0.4 2.099166667e-08 0.4 2.133333333e-08 0.4 2.136666667e-08 -0.4 2.145833333e-08 -0.4
++ 2.149166667e-08 0.4 2.158333333e-08 0.4 2.161666667e-08 -0.4 2.170833333e-08 -0.4 2.174166667e-08 0.4 2.183333333e-08 0.4
++ 2.186666667e-08 -0.4 2.208333333e-08 -0.4 2.211666667e-08 0.4 2.270833333e-08 0.4 2.274166667e-08 -0.4 2.283333333e-08 -0.4
++ 2.286666667e-08 0.4 2.295833333e-08 0.4 2.299166667e-08 -0.4 2.345833333e-08 -0.4 2.349166667e-08 0.4 2.383333333e-08 0.4
++ 2.386666667e-08 -0.4 2.420833333e-08 -0.4 2.424166667e-08 0.4 2.433333333e-08 0.4 2.436666667e-08 -0.4 2.458333333e-08 -0.4
++ 2.461666667e-08 0.4 2.470833333e-08 0.4 2.474166667e-08 -0.4 2.495833333e-08 -0.4 2.499166667e-08 0.4 2.520833333e-08 0.4
++ 2.524166667e-08 -0.4 2.533333333e-08 -0.4 2.536666667e-08 0.4 2.558333333e-08 0.4 2.561666667e-08 -0.4 2.570833333e-08 -0.4
++ 2.574166667e-08 0.4 2.583333333e-08 0.4 2.586666667e-08 -0.4 2.595833333e-08 -0.4 2.599166667e-08 0.4 2.620833333e-08 0.4
++ 2.624166667e-08 -0.4 2.633333333e-08 -0.4 2.636666667e-08 0.4
++ )
+Vtx_n txn_emf 0 pwl(
++ 0.000000000e+00 0 8.333333333e-11 0 1.166666667e-10 0.4 8.333333333e-10 0.4 8.666666667e-10 -0.4 9.583333333e-10 -0.4
++ 9.916666667e-10 0.4 1.583333333e-09 0.4 1.616666667e-09 -0.4 1.833333333e-09 -0.4 1.866666667e-09 0.4 2.333333333e-09 0.4
++ 2.366666667e-09 -0.4 2.458333333e-09 -0.4 2.491666667e-09 0.4 2.583333333e-09 0.4 2.616666667e-09 -0.4 2.708333333e-09 -0.4
++ 2.741666667e-09 0.4 3.083333333e-09 0.4 3.116666667e-09 -0.4 3.583333333e-09 -0.4 3.616666667e-09 0.4 3.833333333e-09 0.4
++ 3.866666667e-09 -0.4 3.958333333e-09 -0.4 3.991666667e-09 0.4 4.333333333e-09 0.4 4.366666667e-09 -0.4 4.458333333e-09 -0.4
++ 4.491666667e-09 0.4 4.583333333e-09 0.4 4.616666667e-09 -0.4 4.833333333e-09 -0.4 4.866666667e-09 0.4 5.083333333e-09 0.4
++ 5.116666667e-09 -0.4 5.458333333e-09 -0.4 5.491666667e-09 0.4 5.583333333e-09 0.4 5.616666667e-09 -0.4 5.708333333e-09 -0.4
++ 5.741666667e-09 0.4 5.833333333e-09 0.4 5.866666667e-09 -0.4 5.958333333e-09 -0.4 5.991666667e-09 0.4 6.208333333e-09 0.4
++ 6.241666667e-09 -0.4 6.833333333e-09 -0.4 6.866666667e-09 0.4 6.958333333e-09 0.4 6.991666667e-09 -0.4 7.083333333e-09 -0.4
++ 7.116666667e-09 0.4 7.583333333e-09 0.4 7.616666667e-09 -0.4 7.958333333e-09 -0.4 7.991666667e-09 0.4 8.333333333e-09 0.4
++ 8.366666667e-09 -0.4 8.458333333e-09 -0.4 8.491666667e-09 0.4 8.708333333e-09 0.4 8.741666667e-09 -0.4 8.833333333e-09 -0.4
++ 8.866666667e-09 0.4 9.083333333e-09 0.4 9.116666667e-09 -0.4 9.333333333e-09 -0.4 9.366666667e-09 0.4 9.458333333e-09 0.4
++ 9.491666667e-09 -0.4 9.708333333e-09 -0.4 9.741666667e-09 0.4 9.833333333e-09 0.4 9.866666667e-09 -0.4 9.958333333e-09 -0.4
++ 9.991666667e-09 0.4 1.008333333e-08 0.4 1.011666667e-08 -0.4 1.033333333e-08 -0.4 1.036666667e-08 0.4 1.045833333e-08 0.4
++ 1.049166667e-08 -0.4 1.095833333e-08 -0.4 1.099166667e-08 0.4 1.108333333e-08 0.4 1.111666667e-08 -0.4 1.133333333e-08 -0.4
++ 1.136666667e-08 0.4 1.170833333e-08 0.4 1.174166667e-08 -0.4 1.195833333e-08 -0.4 1.199166667e-08 0.4 1.208333333e-08 0.4
++ 1.211666667e-08 -0.4 1.220833333e-08 -0.4 1.224166667e-08 0.4 1.245833333e-08 0.4 1.249166667e-08 -0.4 1.258333333e-08 -0.4
++ 1.261666667e-08 0.4 1.270833333e-08 0.4 1.274166667e-08 -0.4 1.308333333e-08 -0.4 1.311666667e-08 0.4 1.320833333e-08 0.4
++ 1.324166667e-08 -0.4 1.358333333e-08 -0.4 1.361666667e-08 0.4 1.383333333e-08 0.4 1.386666667e-08 -0.4 1.408333333e-08 -0.4
++ 1.411666667e-08 0.4 1.433333333e-08 0.4 1.436666667e-08 -0.4 1.445833333e-08 -0.4 1.449166667e-08 0.4 1.458333333e-08 0.4
++ 1.461666667e-08 -0.4 1.470833333e-08 -0.4 1.474166667e-08 0.4 1.483333333e-08 0.4 1.486666667e-08 -0.4 1.495833333e-08 -0.4
++ 1.499166667e-08 0.4 1.508333333e-08 0.4 1.511666667e-08 -0.4 1.595833333e-08 -0.4 1.599166667e-08 0.4 1.670833333e-08 0.4
++ 1.674166667e-08 -0.4 1.683333333e-08 -0.4 1.686666667e-08 0.4 1.745833333e-08 0.4 1.749166667e-08 -0.4 1.770833333e-08 -0.4
++ 1.774166667e-08 0.4 1.820833333e-08 0.4 1.824166667e-08 -0.4 1.833333333e-08 -0.4 1.836666667e-08 0.4 1.845833333e-08 0.4
++ 1.849166667e-08 -0.4 1.858333333e-08 -0.4 1.861666667e-08 0.4 1.895833333e-08 0.4 1.899166667e-08 -0.4 1.945833333e-08 -0.4
++ 1.949166667e-08 0.4 1.970833333e-08 0.4 1.974166667e-08 -0.4 1.983333333e-08 -0.4 1.986666667e-08 0.4 2.020833333e-08 0.4
++ 2.024166667e-08 -0.4 2.033333333e-08 -0.4 2.036666667e-08 0.4 2.045833333e-08 0.4 2.049166667e-08 -0.4 2.070833333e-08 -0.4
++ 2.074166667e-08 0.4 2.095833333e-08 0.4 2.099166667e-08 -0.4 2.133333333e-08 -0.4 2.136666667e-08 0.4 2.145833333e-08 0.4
++ 2.149166667e-08 -0.4 2.158333333e-08 -0.4 2.161666667e-08 0.4 2.170833333e-08 0.4 2.174166667e-08 -0.4 2.183333333e-08 -0.4
++ 2.186666667e-08 0.4 2.208333333e-08 0.4 2.211666667e-08 -0.4 2.270833333e-08 -0.4 2.274166667e-08 0.4 2.283333333e-08 0.4
++ 2.286666667e-08 -0.4 2.295833333e-08 -0.4 2.299166667e-08 0.4 2.345833333e-08 0.4 2.349166667e-08 -0.4 2.383333333e-08 -0.4
++ 2.386666667e-08 0.4 2.420833333e-08 0.4 2.424166667e-08 -0.4 2.433333333e-08 -0.4 2.436666667e-08 0.4 2.458333333e-08 0.4
++ 2.461666667e-08 -0.4 2.470833333e-08 -0.4 2.474166667e-08 0.4 2.495833333e-08 0.4 2.499166667e-08 -0.4 2.520833333e-08 -0.4
++ 2.524166667e-08 0.4 2.533333333e-08 0.4 2.536666667e-08 -0.4 2.558333333e-08 -0.4 2.561666667e-08 0.4 2.570833333e-08 0.4
++ 2.574166667e-08 -0.4 2.583333333e-08 -0.4 2.586666667e-08 0.4 2.595833333e-08 0.4 2.599166667e-08 -0.4 2.620833333e-08 -0.4
++ 2.624166667e-08 0.4 2.633333333e-08 0.4 2.636666667e-08 -0.4
++ )
+Rtx_p txp_emf txp 50
+Rtx_n txn_emf txn 50
+Ctx_p txp tp 1e-07
+Ctx_n txn tn 1e-07
+Xch tp tn padp padn host_channel
 Xterm padp padn vcm vdd 0 rx_term
 Vmd vdd vddc 0
 Xctle padp padn outp outn ibc vddc 0 ctle
+* four samplers' input pairs: 12 fins a side each, gate on the CTLE output, channel on
 NSP1 0 outp 0 0 nmos_lvt nfin=12 l=20n
 NSP2 0 outp 0 0 nmos_lvt nfin=12 l=20n
 NSP3 0 outp 0 0 nmos_lvt nfin=12 l=20n
@@ -93,6 +134,9 @@ let idin = mean(i(vml))*1000
 echo "ctle_out_cm_v = $&ocm"
 echo "ctle_current_ma = $&ictle"
 echo "din_buf_current_ma = $&idin"
+meas tran vod_pp pp vod from=6.5n
+let ctle_out_pp_mv = vod_pp*1000
+echo "ctle_out_pp_mv = $&ctle_out_pp_mv"
 meas tran vcm_pp pp v(vcm) from=2n
 let vcm_pp_mv = vcm_pp*1000
 echo "vcm_pp_mv = $&vcm_pp_mv"

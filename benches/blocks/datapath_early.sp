@@ -1,20 +1,22 @@
-* datapath_early: four samplers + bbpd + deser on differential NRZ PRBS7 at 8 Gb/s, 4 GHz quadrature clocks, tt.
+* datapath_early: four samplers + bbpd + deser on differential NRZ PRBS7 at 8 Gb/s, 4 GHz quadrature clocks.
 * What: votes with the data a quarter UI early (clock late: up words must dominate).
 * Data: PRBS7 (x^7 + x^6 + 1, seed 0x7F, skacq.prbs.prbs7), 72 bits written below as a PWL,
 * 150 mVppd around a 0.47 V common mode, 30 ps transitions, behind 300 ohm per side. Bit i is centred
 * on the rising edge of cki (i even) or ckib (i odd) at the pins, its transitions on ckq/ckqb, the
 * whole pattern shifted by -0.25 UI (positive: data late).
-* Clocks: cki, ckq (+62.5 ps), ckib, ckqb (+187.5 ps) at 4 GHz, each a 15 ps edge PWL pulse behind
+* Clocks: cki, ckq (+62.5 ps), ckib, ckqb (+187.5 ps) at 4 GHz, each a pulse source with 15 ps edges behind
 * 200 ohm into two bench inverters (4 and 12 fins); zero-volt sources at the block pins measure the
 * clock charge of each block over one rising edge.
 * Loads: each sampler feeds the bbpd (and d0, d1 the deser); deser outputs carry their wire loads.
 * Prints: tck_dly_ps (clock source 50 % to cki pin 50 %), cclk_*_ff (charge into a clock pin over
 * one rising edge / vdd), i*_ua (average supply current of each block after start-up).
-* Operating point: .option rshunt=1e9 (1 Gohm from every node to ground) is needed for the dynamic
-* C2MOS nodes of bbpd and deser, which float between off devices; it leaks under 1 nA a node.
-* Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words) for the word and vote checks
-* (the check script reads each word 50 ps before each rising edge of clk_word).
-.option rshunt=1e9
+* Operating point: .option rshunt=1e8 (100 Mohm from every node to ground) is needed for the dynamic
+* C2MOS nodes of bbpd and deser, which float between off devices; it leaks under 7 nA a node
+* (a held 0.3 fF node moves by 12 mV in 1 ns).
+* Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words, a few internal nodes) for
+* the compare of the words with the sent bits, each word read 50 ps before each rising edge of
+* clk_word; the first three words hold start-up states.
+.option rshunt=1e8
 Vdd vdd 0 {vdd}
 Vds vdds 0 {vdd}
 Vdb vddb 0 {vdd}
@@ -46,28 +48,28 @@ Vp_bi cki  cki_b 0
 Vp_bib ckib ckib_b 0
 Vp_xi cki  cki_x 0
 Vp_xib ckib ckib_x 0
-Vip inp0 0 PWL( 0.00p 0.3950 858.75p 0.3950 888.75p 0.5450 983.75p 0.5450 1013.75p 0.3950 1608.75p 0.3950
-+ 1638.75p 0.5450 1858.75p 0.5450 1888.75p 0.3950 2358.75p 0.3950 2388.75p 0.5450 2483.75p 0.5450
-+ 2513.75p 0.3950 2608.75p 0.3950 2638.75p 0.5450 2733.75p 0.5450 2763.75p 0.3950 3108.75p 0.3950
-+ 3138.75p 0.5450 3608.75p 0.5450 3638.75p 0.3950 3858.75p 0.3950 3888.75p 0.5450 3983.75p 0.5450
-+ 4013.75p 0.3950 4358.75p 0.3950 4388.75p 0.5450 4483.75p 0.5450 4513.75p 0.3950 4608.75p 0.3950
-+ 4638.75p 0.5450 4858.75p 0.5450 4888.75p 0.3950 5108.75p 0.3950 5138.75p 0.5450 5483.75p 0.5450
-+ 5513.75p 0.3950 5608.75p 0.3950 5638.75p 0.5450 5733.75p 0.5450 5763.75p 0.3950 5858.75p 0.3950
-+ 5888.75p 0.5450 5983.75p 0.5450 6013.75p 0.3950 6233.75p 0.3950 6263.75p 0.5450 6858.75p 0.5450
-+ 6888.75p 0.3950 6983.75p 0.3950 7013.75p 0.5450 7108.75p 0.5450 7138.75p 0.3950 7608.75p 0.3950
-+ 7638.75p 0.5450 7983.75p 0.5450 8013.75p 0.3950 8358.75p 0.3950 8388.75p 0.5450 8483.75p 0.5450
-+ 8513.75p 0.3950 8733.75p 0.3950 8763.75p 0.5450 8858.75p 0.5450 8888.75p 0.3950)
-Vin inn0 0 PWL( 0.00p 0.5450 858.75p 0.5450 888.75p 0.3950 983.75p 0.3950 1013.75p 0.5450 1608.75p 0.5450
-+ 1638.75p 0.3950 1858.75p 0.3950 1888.75p 0.5450 2358.75p 0.5450 2388.75p 0.3950 2483.75p 0.3950
-+ 2513.75p 0.5450 2608.75p 0.5450 2638.75p 0.3950 2733.75p 0.3950 2763.75p 0.5450 3108.75p 0.5450
-+ 3138.75p 0.3950 3608.75p 0.3950 3638.75p 0.5450 3858.75p 0.5450 3888.75p 0.3950 3983.75p 0.3950
-+ 4013.75p 0.5450 4358.75p 0.5450 4388.75p 0.3950 4483.75p 0.3950 4513.75p 0.5450 4608.75p 0.5450
-+ 4638.75p 0.3950 4858.75p 0.3950 4888.75p 0.5450 5108.75p 0.5450 5138.75p 0.3950 5483.75p 0.3950
-+ 5513.75p 0.5450 5608.75p 0.5450 5638.75p 0.3950 5733.75p 0.3950 5763.75p 0.5450 5858.75p 0.5450
-+ 5888.75p 0.3950 5983.75p 0.3950 6013.75p 0.5450 6233.75p 0.5450 6263.75p 0.3950 6858.75p 0.3950
-+ 6888.75p 0.5450 6983.75p 0.5450 7013.75p 0.3950 7108.75p 0.3950 7138.75p 0.5450 7608.75p 0.5450
-+ 7638.75p 0.3950 7983.75p 0.3950 8013.75p 0.5450 8358.75p 0.5450 8388.75p 0.3950 8483.75p 0.3950
-+ 8513.75p 0.5450 8733.75p 0.5450 8763.75p 0.3950 8858.75p 0.3950 8888.75p 0.5450)
+Vip inp0 0 PWL( 0.00p 0.3950 854.25p 0.3950 884.25p 0.5450 979.25p 0.5450 1009.25p 0.3950 1604.25p 0.3950
++ 1634.25p 0.5450 1854.25p 0.5450 1884.25p 0.3950 2354.25p 0.3950 2384.25p 0.5450 2479.25p 0.5450
++ 2509.25p 0.3950 2604.25p 0.3950 2634.25p 0.5450 2729.25p 0.5450 2759.25p 0.3950 3104.25p 0.3950
++ 3134.25p 0.5450 3604.25p 0.5450 3634.25p 0.3950 3854.25p 0.3950 3884.25p 0.5450 3979.25p 0.5450
++ 4009.25p 0.3950 4354.25p 0.3950 4384.25p 0.5450 4479.25p 0.5450 4509.25p 0.3950 4604.25p 0.3950
++ 4634.25p 0.5450 4854.25p 0.5450 4884.25p 0.3950 5104.25p 0.3950 5134.25p 0.5450 5479.25p 0.5450
++ 5509.25p 0.3950 5604.25p 0.3950 5634.25p 0.5450 5729.25p 0.5450 5759.25p 0.3950 5854.25p 0.3950
++ 5884.25p 0.5450 5979.25p 0.5450 6009.25p 0.3950 6229.25p 0.3950 6259.25p 0.5450 6854.25p 0.5450
++ 6884.25p 0.3950 6979.25p 0.3950 7009.25p 0.5450 7104.25p 0.5450 7134.25p 0.3950 7604.25p 0.3950
++ 7634.25p 0.5450 7979.25p 0.5450 8009.25p 0.3950 8354.25p 0.3950 8384.25p 0.5450 8479.25p 0.5450
++ 8509.25p 0.3950 8729.25p 0.3950 8759.25p 0.5450 8854.25p 0.5450 8884.25p 0.3950)
+Vin inn0 0 PWL( 0.00p 0.5450 854.25p 0.5450 884.25p 0.3950 979.25p 0.3950 1009.25p 0.5450 1604.25p 0.5450
++ 1634.25p 0.3950 1854.25p 0.3950 1884.25p 0.5450 2354.25p 0.5450 2384.25p 0.3950 2479.25p 0.3950
++ 2509.25p 0.5450 2604.25p 0.5450 2634.25p 0.3950 2729.25p 0.3950 2759.25p 0.5450 3104.25p 0.5450
++ 3134.25p 0.3950 3604.25p 0.3950 3634.25p 0.5450 3854.25p 0.5450 3884.25p 0.3950 3979.25p 0.3950
++ 4009.25p 0.5450 4354.25p 0.5450 4384.25p 0.3950 4479.25p 0.3950 4509.25p 0.5450 4604.25p 0.5450
++ 4634.25p 0.3950 4854.25p 0.3950 4884.25p 0.5450 5104.25p 0.5450 5134.25p 0.3950 5479.25p 0.3950
++ 5509.25p 0.5450 5604.25p 0.5450 5634.25p 0.3950 5729.25p 0.3950 5759.25p 0.5450 5854.25p 0.5450
++ 5884.25p 0.3950 5979.25p 0.3950 6009.25p 0.5450 6229.25p 0.5450 6259.25p 0.3950 6854.25p 0.3950
++ 6884.25p 0.5450 6979.25p 0.5450 7009.25p 0.3950 7104.25p 0.3950 7134.25p 0.5450 7604.25p 0.5450
++ 7634.25p 0.3950 7979.25p 0.3950 8009.25p 0.5450 8354.25p 0.5450 8384.25p 0.3950 8479.25p 0.3950
++ 8509.25p 0.5450 8729.25p 0.5450 8759.25p 0.3950 8854.25p 0.3950 8884.25p 0.5450)
 Rip inp0 inp 300
 Rin inn0 inn 300
 XS0 inp inn cki_s0  d0 d0b vdds 0 sampler
@@ -80,14 +82,15 @@ XD d0 d1 upe dne upo dno cki_x ckib_x data0 data1 data2 data3 data4 data5 data6 
 .control
 set noaskquit
 run
-meas tran tsrc when v(si)=0.35 rise=1 td=1000p
-meas tran tpin when v(cki)=0.35 rise=1 td=1000p
+meas tran vdm find v(vdd) at=10p
+let hv = vdm/2
+meas tran tsrc when v(si)=$&hv rise=1 td=1000p
+meas tran tpin when v(cki)=$&hv rise=1 td=1000p
 meas tran q_s0 integ i(vp_s0) from=1190p to=1290p
 meas tran q_bi integ i(vp_bi) from=1190p to=1290p
 meas tran q_bib integ i(vp_bib) from=1315p to=1415p
 meas tran q_xi integ i(vp_xi) from=1190p to=1290p
 meas tran q_xib integ i(vp_xib) from=1315p to=1415p
-meas tran vdm find v(vdd) at=10p
 meas tran is avg i(vds) from=2000p to=8350p
 meas tran ib avg i(vdb) from=2000p to=8350p
 meas tran ix avg i(vdx) from=2000p to=8350p
@@ -103,7 +106,7 @@ let ideser_ua = -ix*1e6
 print tck_dly_ps cclk_sampler_ff cclk_bbpd_cki_ff cclk_bbpd_ckib_ff cclk_deser_cki_ff cclk_deser_ckib_ff isamplers_ua ibbpd_ua ideser_ua
 set wr_singlescale
 set wr_vecnames
-wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15)
+wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0r) v(xd.d0_i) v(xd.d1_i) v(xd.upe_i) v(xd.upo_i) v(xd.d0_s0) v(xd.d1_s6) v(xd.d1_s7) v(xd.upe_s8) v(xd.q3) v(xd.r1) v(xd.r2) v(xd.ldb)
 rusage totaltime
 echo skacq_run_complete
 .endc

@@ -1,20 +1,22 @@
-* datapath_late: four samplers + bbpd + deser on differential NRZ PRBS7 at 8 Gb/s, 4 GHz quadrature clocks, tt.
+* datapath_late: four samplers + bbpd + deser on differential NRZ PRBS7 at 8 Gb/s, 4 GHz quadrature clocks.
 * What: votes with the data a quarter UI late (clock early: dn words must dominate).
 * Data: PRBS7 (x^7 + x^6 + 1, seed 0x7F, skacq.prbs.prbs7), 72 bits written below as a PWL,
 * 150 mVppd around a 0.47 V common mode, 30 ps transitions, behind 300 ohm per side. Bit i is centred
 * on the rising edge of cki (i even) or ckib (i odd) at the pins, its transitions on ckq/ckqb, the
 * whole pattern shifted by +0.25 UI (positive: data late).
-* Clocks: cki, ckq (+62.5 ps), ckib, ckqb (+187.5 ps) at 4 GHz, each a 15 ps edge PWL pulse behind
+* Clocks: cki, ckq (+62.5 ps), ckib, ckqb (+187.5 ps) at 4 GHz, each a pulse source with 15 ps edges behind
 * 200 ohm into two bench inverters (4 and 12 fins); zero-volt sources at the block pins measure the
 * clock charge of each block over one rising edge.
 * Loads: each sampler feeds the bbpd (and d0, d1 the deser); deser outputs carry their wire loads.
 * Prints: tck_dly_ps (clock source 50 % to cki pin 50 %), cclk_*_ff (charge into a clock pin over
 * one rising edge / vdd), i*_ua (average supply current of each block after start-up).
-* Operating point: .option rshunt=1e9 (1 Gohm from every node to ground) is needed for the dynamic
-* C2MOS nodes of bbpd and deser, which float between off devices; it leaks under 1 nA a node.
-* Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words) for the word and vote checks
-* (the check script reads each word 50 ps before each rising edge of clk_word).
-.option rshunt=1e9
+* Operating point: .option rshunt=1e8 (100 Mohm from every node to ground) is needed for the dynamic
+* C2MOS nodes of bbpd and deser, which float between off devices; it leaks under 7 nA a node
+* (a held 0.3 fF node moves by 12 mV in 1 ns).
+* Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words, a few internal nodes) for
+* the compare of the words with the sent bits, each word read 50 ps before each rising edge of
+* clk_word; the first three words hold start-up states.
+.option rshunt=1e8
 Vdd vdd 0 {vdd}
 Vds vdds 0 {vdd}
 Vdb vddb 0 {vdd}
@@ -46,28 +48,28 @@ Vp_bi cki  cki_b 0
 Vp_bib ckib ckib_b 0
 Vp_xi cki  cki_x 0
 Vp_xib ckib ckib_x 0
-Vip inp0 0 PWL( 0.00p 0.3950 921.25p 0.3950 951.25p 0.5450 1046.25p 0.5450 1076.25p 0.3950 1671.25p 0.3950
-+ 1701.25p 0.5450 1921.25p 0.5450 1951.25p 0.3950 2421.25p 0.3950 2451.25p 0.5450 2546.25p 0.5450
-+ 2576.25p 0.3950 2671.25p 0.3950 2701.25p 0.5450 2796.25p 0.5450 2826.25p 0.3950 3171.25p 0.3950
-+ 3201.25p 0.5450 3671.25p 0.5450 3701.25p 0.3950 3921.25p 0.3950 3951.25p 0.5450 4046.25p 0.5450
-+ 4076.25p 0.3950 4421.25p 0.3950 4451.25p 0.5450 4546.25p 0.5450 4576.25p 0.3950 4671.25p 0.3950
-+ 4701.25p 0.5450 4921.25p 0.5450 4951.25p 0.3950 5171.25p 0.3950 5201.25p 0.5450 5546.25p 0.5450
-+ 5576.25p 0.3950 5671.25p 0.3950 5701.25p 0.5450 5796.25p 0.5450 5826.25p 0.3950 5921.25p 0.3950
-+ 5951.25p 0.5450 6046.25p 0.5450 6076.25p 0.3950 6296.25p 0.3950 6326.25p 0.5450 6921.25p 0.5450
-+ 6951.25p 0.3950 7046.25p 0.3950 7076.25p 0.5450 7171.25p 0.5450 7201.25p 0.3950 7671.25p 0.3950
-+ 7701.25p 0.5450 8046.25p 0.5450 8076.25p 0.3950 8421.25p 0.3950 8451.25p 0.5450 8546.25p 0.5450
-+ 8576.25p 0.3950 8796.25p 0.3950 8826.25p 0.5450 8921.25p 0.5450 8951.25p 0.3950)
-Vin inn0 0 PWL( 0.00p 0.5450 921.25p 0.5450 951.25p 0.3950 1046.25p 0.3950 1076.25p 0.5450 1671.25p 0.5450
-+ 1701.25p 0.3950 1921.25p 0.3950 1951.25p 0.5450 2421.25p 0.5450 2451.25p 0.3950 2546.25p 0.3950
-+ 2576.25p 0.5450 2671.25p 0.5450 2701.25p 0.3950 2796.25p 0.3950 2826.25p 0.5450 3171.25p 0.5450
-+ 3201.25p 0.3950 3671.25p 0.3950 3701.25p 0.5450 3921.25p 0.5450 3951.25p 0.3950 4046.25p 0.3950
-+ 4076.25p 0.5450 4421.25p 0.5450 4451.25p 0.3950 4546.25p 0.3950 4576.25p 0.5450 4671.25p 0.5450
-+ 4701.25p 0.3950 4921.25p 0.3950 4951.25p 0.5450 5171.25p 0.5450 5201.25p 0.3950 5546.25p 0.3950
-+ 5576.25p 0.5450 5671.25p 0.5450 5701.25p 0.3950 5796.25p 0.3950 5826.25p 0.5450 5921.25p 0.5450
-+ 5951.25p 0.3950 6046.25p 0.3950 6076.25p 0.5450 6296.25p 0.5450 6326.25p 0.3950 6921.25p 0.3950
-+ 6951.25p 0.5450 7046.25p 0.5450 7076.25p 0.3950 7171.25p 0.3950 7201.25p 0.5450 7671.25p 0.5450
-+ 7701.25p 0.3950 8046.25p 0.3950 8076.25p 0.5450 8421.25p 0.5450 8451.25p 0.3950 8546.25p 0.3950
-+ 8576.25p 0.5450 8796.25p 0.5450 8826.25p 0.3950 8921.25p 0.3950 8951.25p 0.5450)
+Vip inp0 0 PWL( 0.00p 0.3950 916.75p 0.3950 946.75p 0.5450 1041.75p 0.5450 1071.75p 0.3950 1666.75p 0.3950
++ 1696.75p 0.5450 1916.75p 0.5450 1946.75p 0.3950 2416.75p 0.3950 2446.75p 0.5450 2541.75p 0.5450
++ 2571.75p 0.3950 2666.75p 0.3950 2696.75p 0.5450 2791.75p 0.5450 2821.75p 0.3950 3166.75p 0.3950
++ 3196.75p 0.5450 3666.75p 0.5450 3696.75p 0.3950 3916.75p 0.3950 3946.75p 0.5450 4041.75p 0.5450
++ 4071.75p 0.3950 4416.75p 0.3950 4446.75p 0.5450 4541.75p 0.5450 4571.75p 0.3950 4666.75p 0.3950
++ 4696.75p 0.5450 4916.75p 0.5450 4946.75p 0.3950 5166.75p 0.3950 5196.75p 0.5450 5541.75p 0.5450
++ 5571.75p 0.3950 5666.75p 0.3950 5696.75p 0.5450 5791.75p 0.5450 5821.75p 0.3950 5916.75p 0.3950
++ 5946.75p 0.5450 6041.75p 0.5450 6071.75p 0.3950 6291.75p 0.3950 6321.75p 0.5450 6916.75p 0.5450
++ 6946.75p 0.3950 7041.75p 0.3950 7071.75p 0.5450 7166.75p 0.5450 7196.75p 0.3950 7666.75p 0.3950
++ 7696.75p 0.5450 8041.75p 0.5450 8071.75p 0.3950 8416.75p 0.3950 8446.75p 0.5450 8541.75p 0.5450
++ 8571.75p 0.3950 8791.75p 0.3950 8821.75p 0.5450 8916.75p 0.5450 8946.75p 0.3950)
+Vin inn0 0 PWL( 0.00p 0.5450 916.75p 0.5450 946.75p 0.3950 1041.75p 0.3950 1071.75p 0.5450 1666.75p 0.5450
++ 1696.75p 0.3950 1916.75p 0.3950 1946.75p 0.5450 2416.75p 0.5450 2446.75p 0.3950 2541.75p 0.3950
++ 2571.75p 0.5450 2666.75p 0.5450 2696.75p 0.3950 2791.75p 0.3950 2821.75p 0.5450 3166.75p 0.5450
++ 3196.75p 0.3950 3666.75p 0.3950 3696.75p 0.5450 3916.75p 0.5450 3946.75p 0.3950 4041.75p 0.3950
++ 4071.75p 0.5450 4416.75p 0.5450 4446.75p 0.3950 4541.75p 0.3950 4571.75p 0.5450 4666.75p 0.5450
++ 4696.75p 0.3950 4916.75p 0.3950 4946.75p 0.5450 5166.75p 0.5450 5196.75p 0.3950 5541.75p 0.3950
++ 5571.75p 0.5450 5666.75p 0.5450 5696.75p 0.3950 5791.75p 0.3950 5821.75p 0.5450 5916.75p 0.5450
++ 5946.75p 0.3950 6041.75p 0.3950 6071.75p 0.5450 6291.75p 0.5450 6321.75p 0.3950 6916.75p 0.3950
++ 6946.75p 0.5450 7041.75p 0.5450 7071.75p 0.3950 7166.75p 0.3950 7196.75p 0.5450 7666.75p 0.5450
++ 7696.75p 0.3950 8041.75p 0.3950 8071.75p 0.5450 8416.75p 0.5450 8446.75p 0.3950 8541.75p 0.3950
++ 8571.75p 0.5450 8791.75p 0.5450 8821.75p 0.3950 8916.75p 0.3950 8946.75p 0.5450)
 Rip inp0 inp 300
 Rin inn0 inn 300
 XS0 inp inn cki_s0  d0 d0b vdds 0 sampler
@@ -80,14 +82,15 @@ XD d0 d1 upe dne upo dno cki_x ckib_x data0 data1 data2 data3 data4 data5 data6 
 .control
 set noaskquit
 run
-meas tran tsrc when v(si)=0.35 rise=1 td=1000p
-meas tran tpin when v(cki)=0.35 rise=1 td=1000p
+meas tran vdm find v(vdd) at=10p
+let hv = vdm/2
+meas tran tsrc when v(si)=$&hv rise=1 td=1000p
+meas tran tpin when v(cki)=$&hv rise=1 td=1000p
 meas tran q_s0 integ i(vp_s0) from=1190p to=1290p
 meas tran q_bi integ i(vp_bi) from=1190p to=1290p
 meas tran q_bib integ i(vp_bib) from=1315p to=1415p
 meas tran q_xi integ i(vp_xi) from=1190p to=1290p
 meas tran q_xib integ i(vp_xib) from=1315p to=1415p
-meas tran vdm find v(vdd) at=10p
 meas tran is avg i(vds) from=2000p to=8350p
 meas tran ib avg i(vdb) from=2000p to=8350p
 meas tran ix avg i(vdx) from=2000p to=8350p
@@ -103,7 +106,7 @@ let ideser_ua = -ix*1e6
 print tck_dly_ps cclk_sampler_ff cclk_bbpd_cki_ff cclk_bbpd_ckib_ff cclk_deser_cki_ff cclk_deser_ckib_ff isamplers_ua ibbpd_ua ideser_ua
 set wr_singlescale
 set wr_vecnames
-wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15)
+wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0r) v(xd.d0_i) v(xd.d1_i) v(xd.upe_i) v(xd.upo_i) v(xd.d0_s0) v(xd.d1_s6) v(xd.d1_s7) v(xd.upe_s8) v(xd.q3) v(xd.r1) v(xd.r2) v(xd.ldb)
 rusage totaltime
 echo skacq_run_complete
 .endc

@@ -1,20 +1,22 @@
-* datapath_prbs: four samplers + bbpd + deser on differential NRZ PRBS7 at 8 Gb/s, 4 GHz quadrature clocks, tt.
+* datapath_prbs: four samplers + bbpd + deser on differential NRZ PRBS7 at 8 Gb/s, 4 GHz quadrature clocks.
 * What: the words recovered from PRBS7 with the data centred on cki/ckib; clock loads; currents.
 * Data: PRBS7 (x^7 + x^6 + 1, seed 0x7F, skacq.prbs.prbs7), 168 bits written below as a PWL,
 * 150 mVppd around a 0.47 V common mode, 30 ps transitions, behind 300 ohm per side. Bit i is centred
 * on the rising edge of cki (i even) or ckib (i odd) at the pins, its transitions on ckq/ckqb, the
 * whole pattern shifted by +0.00 UI (positive: data late).
-* Clocks: cki, ckq (+62.5 ps), ckib, ckqb (+187.5 ps) at 4 GHz, each a 15 ps edge PWL pulse behind
+* Clocks: cki, ckq (+62.5 ps), ckib, ckqb (+187.5 ps) at 4 GHz, each a pulse source with 15 ps edges behind
 * 200 ohm into two bench inverters (4 and 12 fins); zero-volt sources at the block pins measure the
 * clock charge of each block over one rising edge.
 * Loads: each sampler feeds the bbpd (and d0, d1 the deser); deser outputs carry their wire loads.
 * Prints: tck_dly_ps (clock source 50 % to cki pin 50 %), cclk_*_ff (charge into a clock pin over
 * one rising edge / vdd), i*_ua (average supply current of each block after start-up).
-* Operating point: .option rshunt=1e9 (1 Gohm from every node to ground) is needed for the dynamic
-* C2MOS nodes of bbpd and deser, which float between off devices; it leaks under 1 nA a node.
-* Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words) for the word and vote checks
-* (the check script reads each word 50 ps before each rising edge of clk_word).
-.option rshunt=1e9
+* Operating point: .option rshunt=1e8 (100 Mohm from every node to ground) is needed for the dynamic
+* C2MOS nodes of bbpd and deser, which float between off devices; it leaks under 7 nA a node
+* (a held 0.3 fF node moves by 12 mV in 1 ns).
+* Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words, a few internal nodes) for
+* the compare of the words with the sent bits, each word read 50 ps before each rising edge of
+* clk_word; the first three words hold start-up states.
+.option rshunt=1e8
 Vdd vdd 0 {vdd}
 Vds vdds 0 {vdd}
 Vdb vddb 0 {vdd}
@@ -46,68 +48,68 @@ Vp_bi cki  cki_b 0
 Vp_bib ckib ckib_b 0
 Vp_xi cki  cki_x 0
 Vp_xib ckib ckib_x 0
-Vip inp0 0 PWL( 0.00p 0.3950 890.00p 0.3950 920.00p 0.5450 1015.00p 0.5450 1045.00p 0.3950 1640.00p 0.3950
-+ 1670.00p 0.5450 1890.00p 0.5450 1920.00p 0.3950 2390.00p 0.3950 2420.00p 0.5450 2515.00p 0.5450
-+ 2545.00p 0.3950 2640.00p 0.3950 2670.00p 0.5450 2765.00p 0.5450 2795.00p 0.3950 3140.00p 0.3950
-+ 3170.00p 0.5450 3640.00p 0.5450 3670.00p 0.3950 3890.00p 0.3950 3920.00p 0.5450 4015.00p 0.5450
-+ 4045.00p 0.3950 4390.00p 0.3950 4420.00p 0.5450 4515.00p 0.5450 4545.00p 0.3950 4640.00p 0.3950
-+ 4670.00p 0.5450 4890.00p 0.5450 4920.00p 0.3950 5140.00p 0.3950 5170.00p 0.5450 5515.00p 0.5450
-+ 5545.00p 0.3950 5640.00p 0.3950 5670.00p 0.5450 5765.00p 0.5450 5795.00p 0.3950 5890.00p 0.3950
-+ 5920.00p 0.5450 6015.00p 0.5450 6045.00p 0.3950 6265.00p 0.3950 6295.00p 0.5450 6890.00p 0.5450
-+ 6920.00p 0.3950 7015.00p 0.3950 7045.00p 0.5450 7140.00p 0.5450 7170.00p 0.3950 7640.00p 0.3950
-+ 7670.00p 0.5450 8015.00p 0.5450 8045.00p 0.3950 8390.00p 0.3950 8420.00p 0.5450 8515.00p 0.5450
-+ 8545.00p 0.3950 8765.00p 0.3950 8795.00p 0.5450 8890.00p 0.5450 8920.00p 0.3950 9140.00p 0.3950
-+ 9170.00p 0.5450 9390.00p 0.5450 9420.00p 0.3950 9515.00p 0.3950 9545.00p 0.5450 9765.00p 0.5450
-+ 9795.00p 0.3950 9890.00p 0.3950 9920.00p 0.5450 10015.00p 0.5450 10045.00p 0.3950
-+ 10140.00p 0.3950 10170.00p 0.5450 10390.00p 0.5450 10420.00p 0.3950 10515.00p 0.3950
-+ 10545.00p 0.5450 11015.00p 0.5450 11045.00p 0.3950 11140.00p 0.3950 11170.00p 0.5450
-+ 11390.00p 0.5450 11420.00p 0.3950 11765.00p 0.3950 11795.00p 0.5450 12015.00p 0.5450
-+ 12045.00p 0.3950 12140.00p 0.3950 12170.00p 0.5450 12265.00p 0.5450 12295.00p 0.3950
-+ 12515.00p 0.3950 12545.00p 0.5450 12640.00p 0.5450 12670.00p 0.3950 12765.00p 0.3950
-+ 12795.00p 0.5450 13140.00p 0.5450 13170.00p 0.3950 13265.00p 0.3950 13295.00p 0.5450
-+ 13640.00p 0.5450 13670.00p 0.3950 13890.00p 0.3950 13920.00p 0.5450 14140.00p 0.5450
-+ 14170.00p 0.3950 14390.00p 0.3950 14420.00p 0.5450 14515.00p 0.5450 14545.00p 0.3950
-+ 14640.00p 0.3950 14670.00p 0.5450 14765.00p 0.5450 14795.00p 0.3950 14890.00p 0.3950
-+ 14920.00p 0.5450 15015.00p 0.5450 15045.00p 0.3950 15140.00p 0.3950 15170.00p 0.5450
-+ 16015.00p 0.5450 16045.00p 0.3950 16765.00p 0.3950 16795.00p 0.5450 16890.00p 0.5450
-+ 16920.00p 0.3950 17515.00p 0.3950 17545.00p 0.5450 17765.00p 0.5450 17795.00p 0.3950
-+ 18265.00p 0.3950 18295.00p 0.5450 18390.00p 0.5450 18420.00p 0.3950 18515.00p 0.3950
-+ 18545.00p 0.5450 18640.00p 0.5450 18670.00p 0.3950 19015.00p 0.3950 19045.00p 0.5450
-+ 19515.00p 0.5450 19545.00p 0.3950 19765.00p 0.3950 19795.00p 0.5450 19890.00p 0.5450
-+ 19920.00p 0.3950 20265.00p 0.3950 20295.00p 0.5450 20390.00p 0.5450 20420.00p 0.3950
-+ 20515.00p 0.3950 20545.00p 0.5450 20765.00p 0.5450 20795.00p 0.3950 21015.00p 0.3950
-+ 21045.00p 0.5450)
-Vin inn0 0 PWL( 0.00p 0.5450 890.00p 0.5450 920.00p 0.3950 1015.00p 0.3950 1045.00p 0.5450 1640.00p 0.5450
-+ 1670.00p 0.3950 1890.00p 0.3950 1920.00p 0.5450 2390.00p 0.5450 2420.00p 0.3950 2515.00p 0.3950
-+ 2545.00p 0.5450 2640.00p 0.5450 2670.00p 0.3950 2765.00p 0.3950 2795.00p 0.5450 3140.00p 0.5450
-+ 3170.00p 0.3950 3640.00p 0.3950 3670.00p 0.5450 3890.00p 0.5450 3920.00p 0.3950 4015.00p 0.3950
-+ 4045.00p 0.5450 4390.00p 0.5450 4420.00p 0.3950 4515.00p 0.3950 4545.00p 0.5450 4640.00p 0.5450
-+ 4670.00p 0.3950 4890.00p 0.3950 4920.00p 0.5450 5140.00p 0.5450 5170.00p 0.3950 5515.00p 0.3950
-+ 5545.00p 0.5450 5640.00p 0.5450 5670.00p 0.3950 5765.00p 0.3950 5795.00p 0.5450 5890.00p 0.5450
-+ 5920.00p 0.3950 6015.00p 0.3950 6045.00p 0.5450 6265.00p 0.5450 6295.00p 0.3950 6890.00p 0.3950
-+ 6920.00p 0.5450 7015.00p 0.5450 7045.00p 0.3950 7140.00p 0.3950 7170.00p 0.5450 7640.00p 0.5450
-+ 7670.00p 0.3950 8015.00p 0.3950 8045.00p 0.5450 8390.00p 0.5450 8420.00p 0.3950 8515.00p 0.3950
-+ 8545.00p 0.5450 8765.00p 0.5450 8795.00p 0.3950 8890.00p 0.3950 8920.00p 0.5450 9140.00p 0.5450
-+ 9170.00p 0.3950 9390.00p 0.3950 9420.00p 0.5450 9515.00p 0.5450 9545.00p 0.3950 9765.00p 0.3950
-+ 9795.00p 0.5450 9890.00p 0.5450 9920.00p 0.3950 10015.00p 0.3950 10045.00p 0.5450
-+ 10140.00p 0.5450 10170.00p 0.3950 10390.00p 0.3950 10420.00p 0.5450 10515.00p 0.5450
-+ 10545.00p 0.3950 11015.00p 0.3950 11045.00p 0.5450 11140.00p 0.5450 11170.00p 0.3950
-+ 11390.00p 0.3950 11420.00p 0.5450 11765.00p 0.5450 11795.00p 0.3950 12015.00p 0.3950
-+ 12045.00p 0.5450 12140.00p 0.5450 12170.00p 0.3950 12265.00p 0.3950 12295.00p 0.5450
-+ 12515.00p 0.5450 12545.00p 0.3950 12640.00p 0.3950 12670.00p 0.5450 12765.00p 0.5450
-+ 12795.00p 0.3950 13140.00p 0.3950 13170.00p 0.5450 13265.00p 0.5450 13295.00p 0.3950
-+ 13640.00p 0.3950 13670.00p 0.5450 13890.00p 0.5450 13920.00p 0.3950 14140.00p 0.3950
-+ 14170.00p 0.5450 14390.00p 0.5450 14420.00p 0.3950 14515.00p 0.3950 14545.00p 0.5450
-+ 14640.00p 0.5450 14670.00p 0.3950 14765.00p 0.3950 14795.00p 0.5450 14890.00p 0.5450
-+ 14920.00p 0.3950 15015.00p 0.3950 15045.00p 0.5450 15140.00p 0.5450 15170.00p 0.3950
-+ 16015.00p 0.3950 16045.00p 0.5450 16765.00p 0.5450 16795.00p 0.3950 16890.00p 0.3950
-+ 16920.00p 0.5450 17515.00p 0.5450 17545.00p 0.3950 17765.00p 0.3950 17795.00p 0.5450
-+ 18265.00p 0.5450 18295.00p 0.3950 18390.00p 0.3950 18420.00p 0.5450 18515.00p 0.5450
-+ 18545.00p 0.3950 18640.00p 0.3950 18670.00p 0.5450 19015.00p 0.5450 19045.00p 0.3950
-+ 19515.00p 0.3950 19545.00p 0.5450 19765.00p 0.5450 19795.00p 0.3950 19890.00p 0.3950
-+ 19920.00p 0.5450 20265.00p 0.5450 20295.00p 0.3950 20390.00p 0.3950 20420.00p 0.5450
-+ 20515.00p 0.5450 20545.00p 0.3950 20765.00p 0.3950 20795.00p 0.5450 21015.00p 0.5450
-+ 21045.00p 0.3950)
+Vip inp0 0 PWL( 0.00p 0.3950 885.50p 0.3950 915.50p 0.5450 1010.50p 0.5450 1040.50p 0.3950 1635.50p 0.3950
++ 1665.50p 0.5450 1885.50p 0.5450 1915.50p 0.3950 2385.50p 0.3950 2415.50p 0.5450 2510.50p 0.5450
++ 2540.50p 0.3950 2635.50p 0.3950 2665.50p 0.5450 2760.50p 0.5450 2790.50p 0.3950 3135.50p 0.3950
++ 3165.50p 0.5450 3635.50p 0.5450 3665.50p 0.3950 3885.50p 0.3950 3915.50p 0.5450 4010.50p 0.5450
++ 4040.50p 0.3950 4385.50p 0.3950 4415.50p 0.5450 4510.50p 0.5450 4540.50p 0.3950 4635.50p 0.3950
++ 4665.50p 0.5450 4885.50p 0.5450 4915.50p 0.3950 5135.50p 0.3950 5165.50p 0.5450 5510.50p 0.5450
++ 5540.50p 0.3950 5635.50p 0.3950 5665.50p 0.5450 5760.50p 0.5450 5790.50p 0.3950 5885.50p 0.3950
++ 5915.50p 0.5450 6010.50p 0.5450 6040.50p 0.3950 6260.50p 0.3950 6290.50p 0.5450 6885.50p 0.5450
++ 6915.50p 0.3950 7010.50p 0.3950 7040.50p 0.5450 7135.50p 0.5450 7165.50p 0.3950 7635.50p 0.3950
++ 7665.50p 0.5450 8010.50p 0.5450 8040.50p 0.3950 8385.50p 0.3950 8415.50p 0.5450 8510.50p 0.5450
++ 8540.50p 0.3950 8760.50p 0.3950 8790.50p 0.5450 8885.50p 0.5450 8915.50p 0.3950 9135.50p 0.3950
++ 9165.50p 0.5450 9385.50p 0.5450 9415.50p 0.3950 9510.50p 0.3950 9540.50p 0.5450 9760.50p 0.5450
++ 9790.50p 0.3950 9885.50p 0.3950 9915.50p 0.5450 10010.50p 0.5450 10040.50p 0.3950
++ 10135.50p 0.3950 10165.50p 0.5450 10385.50p 0.5450 10415.50p 0.3950 10510.50p 0.3950
++ 10540.50p 0.5450 11010.50p 0.5450 11040.50p 0.3950 11135.50p 0.3950 11165.50p 0.5450
++ 11385.50p 0.5450 11415.50p 0.3950 11760.50p 0.3950 11790.50p 0.5450 12010.50p 0.5450
++ 12040.50p 0.3950 12135.50p 0.3950 12165.50p 0.5450 12260.50p 0.5450 12290.50p 0.3950
++ 12510.50p 0.3950 12540.50p 0.5450 12635.50p 0.5450 12665.50p 0.3950 12760.50p 0.3950
++ 12790.50p 0.5450 13135.50p 0.5450 13165.50p 0.3950 13260.50p 0.3950 13290.50p 0.5450
++ 13635.50p 0.5450 13665.50p 0.3950 13885.50p 0.3950 13915.50p 0.5450 14135.50p 0.5450
++ 14165.50p 0.3950 14385.50p 0.3950 14415.50p 0.5450 14510.50p 0.5450 14540.50p 0.3950
++ 14635.50p 0.3950 14665.50p 0.5450 14760.50p 0.5450 14790.50p 0.3950 14885.50p 0.3950
++ 14915.50p 0.5450 15010.50p 0.5450 15040.50p 0.3950 15135.50p 0.3950 15165.50p 0.5450
++ 16010.50p 0.5450 16040.50p 0.3950 16760.50p 0.3950 16790.50p 0.5450 16885.50p 0.5450
++ 16915.50p 0.3950 17510.50p 0.3950 17540.50p 0.5450 17760.50p 0.5450 17790.50p 0.3950
++ 18260.50p 0.3950 18290.50p 0.5450 18385.50p 0.5450 18415.50p 0.3950 18510.50p 0.3950
++ 18540.50p 0.5450 18635.50p 0.5450 18665.50p 0.3950 19010.50p 0.3950 19040.50p 0.5450
++ 19510.50p 0.5450 19540.50p 0.3950 19760.50p 0.3950 19790.50p 0.5450 19885.50p 0.5450
++ 19915.50p 0.3950 20260.50p 0.3950 20290.50p 0.5450 20385.50p 0.5450 20415.50p 0.3950
++ 20510.50p 0.3950 20540.50p 0.5450 20760.50p 0.5450 20790.50p 0.3950 21010.50p 0.3950
++ 21040.50p 0.5450)
+Vin inn0 0 PWL( 0.00p 0.5450 885.50p 0.5450 915.50p 0.3950 1010.50p 0.3950 1040.50p 0.5450 1635.50p 0.5450
++ 1665.50p 0.3950 1885.50p 0.3950 1915.50p 0.5450 2385.50p 0.5450 2415.50p 0.3950 2510.50p 0.3950
++ 2540.50p 0.5450 2635.50p 0.5450 2665.50p 0.3950 2760.50p 0.3950 2790.50p 0.5450 3135.50p 0.5450
++ 3165.50p 0.3950 3635.50p 0.3950 3665.50p 0.5450 3885.50p 0.5450 3915.50p 0.3950 4010.50p 0.3950
++ 4040.50p 0.5450 4385.50p 0.5450 4415.50p 0.3950 4510.50p 0.3950 4540.50p 0.5450 4635.50p 0.5450
++ 4665.50p 0.3950 4885.50p 0.3950 4915.50p 0.5450 5135.50p 0.5450 5165.50p 0.3950 5510.50p 0.3950
++ 5540.50p 0.5450 5635.50p 0.5450 5665.50p 0.3950 5760.50p 0.3950 5790.50p 0.5450 5885.50p 0.5450
++ 5915.50p 0.3950 6010.50p 0.3950 6040.50p 0.5450 6260.50p 0.5450 6290.50p 0.3950 6885.50p 0.3950
++ 6915.50p 0.5450 7010.50p 0.5450 7040.50p 0.3950 7135.50p 0.3950 7165.50p 0.5450 7635.50p 0.5450
++ 7665.50p 0.3950 8010.50p 0.3950 8040.50p 0.5450 8385.50p 0.5450 8415.50p 0.3950 8510.50p 0.3950
++ 8540.50p 0.5450 8760.50p 0.5450 8790.50p 0.3950 8885.50p 0.3950 8915.50p 0.5450 9135.50p 0.5450
++ 9165.50p 0.3950 9385.50p 0.3950 9415.50p 0.5450 9510.50p 0.5450 9540.50p 0.3950 9760.50p 0.3950
++ 9790.50p 0.5450 9885.50p 0.5450 9915.50p 0.3950 10010.50p 0.3950 10040.50p 0.5450
++ 10135.50p 0.5450 10165.50p 0.3950 10385.50p 0.3950 10415.50p 0.5450 10510.50p 0.5450
++ 10540.50p 0.3950 11010.50p 0.3950 11040.50p 0.5450 11135.50p 0.5450 11165.50p 0.3950
++ 11385.50p 0.3950 11415.50p 0.5450 11760.50p 0.5450 11790.50p 0.3950 12010.50p 0.3950
++ 12040.50p 0.5450 12135.50p 0.5450 12165.50p 0.3950 12260.50p 0.3950 12290.50p 0.5450
++ 12510.50p 0.5450 12540.50p 0.3950 12635.50p 0.3950 12665.50p 0.5450 12760.50p 0.5450
++ 12790.50p 0.3950 13135.50p 0.3950 13165.50p 0.5450 13260.50p 0.5450 13290.50p 0.3950
++ 13635.50p 0.3950 13665.50p 0.5450 13885.50p 0.5450 13915.50p 0.3950 14135.50p 0.3950
++ 14165.50p 0.5450 14385.50p 0.5450 14415.50p 0.3950 14510.50p 0.3950 14540.50p 0.5450
++ 14635.50p 0.5450 14665.50p 0.3950 14760.50p 0.3950 14790.50p 0.5450 14885.50p 0.5450
++ 14915.50p 0.3950 15010.50p 0.3950 15040.50p 0.5450 15135.50p 0.5450 15165.50p 0.3950
++ 16010.50p 0.3950 16040.50p 0.5450 16760.50p 0.5450 16790.50p 0.3950 16885.50p 0.3950
++ 16915.50p 0.5450 17510.50p 0.5450 17540.50p 0.3950 17760.50p 0.3950 17790.50p 0.5450
++ 18260.50p 0.5450 18290.50p 0.3950 18385.50p 0.3950 18415.50p 0.5450 18510.50p 0.5450
++ 18540.50p 0.3950 18635.50p 0.3950 18665.50p 0.5450 19010.50p 0.5450 19040.50p 0.3950
++ 19510.50p 0.3950 19540.50p 0.5450 19760.50p 0.5450 19790.50p 0.3950 19885.50p 0.3950
++ 19915.50p 0.5450 20260.50p 0.5450 20290.50p 0.3950 20385.50p 0.3950 20415.50p 0.5450
++ 20510.50p 0.5450 20540.50p 0.3950 20760.50p 0.3950 20790.50p 0.5450 21010.50p 0.5450
++ 21040.50p 0.3950)
 Rip inp0 inp 300
 Rin inn0 inn 300
 XS0 inp inn cki_s0  d0 d0b vdds 0 sampler
@@ -120,14 +122,15 @@ XD d0 d1 upe dne upo dno cki_x ckib_x data0 data1 data2 data3 data4 data5 data6 
 .control
 set noaskquit
 run
-meas tran tsrc when v(si)=0.35 rise=1 td=1000p
-meas tran tpin when v(cki)=0.35 rise=1 td=1000p
+meas tran vdm find v(vdd) at=10p
+let hv = vdm/2
+meas tran tsrc when v(si)=$&hv rise=1 td=1000p
+meas tran tpin when v(cki)=$&hv rise=1 td=1000p
 meas tran q_s0 integ i(vp_s0) from=1190p to=1290p
 meas tran q_bi integ i(vp_bi) from=1190p to=1290p
 meas tran q_bib integ i(vp_bib) from=1315p to=1415p
 meas tran q_xi integ i(vp_xi) from=1190p to=1290p
 meas tran q_xib integ i(vp_xib) from=1315p to=1415p
-meas tran vdm find v(vdd) at=10p
 meas tran is avg i(vds) from=2000p to=20350p
 meas tran ib avg i(vdb) from=2000p to=20350p
 meas tran ix avg i(vdx) from=2000p to=20350p

@@ -1,8 +1,8 @@
 din_buf_tran: din_buf's rail-to-rail outputs from a 140 mVppd CML input, isolated bits at 8 Gb/s
 * What: a 64-bit pattern (isolated '1' at bit 8, '11', runs of 6 to 8, isolated '0' at bit 32,
 * 0101 at 8 Gb/s from bit 48), bit k from 100 ps + k * 125 ps, 33 ps linear edges (20 ps 20-80 %),
-* 140 mVppd differential (the slicer-input eye's lower limit) at a common mode of vic = 0.46 V (the
-* CTLE's output common mode at ss, the lowest; bench ctle_ac), through 750 ohm per leg (the
+* 140 mVppd differential (the slicer-input eye's lower limit) at a common mode of vic = 0.44 V (the
+* CTLE's output common mode at ss, the lowest; bench ctle_ac), through 760 ohm per leg (the
 * CTLE's load resistance, its output impedance). Bias: 20 uA from a source of 10 Mohm into ib
 * (bias_gen's ib_lim). Loads: 2 fF on din and dinb (about four flip-flop inputs).
 * Prints (threshold vdd/2 on the outputs, input crossing = the differential zero):
@@ -13,7 +13,7 @@ din_buf_tran: din_buf's rail-to-rail outputs from a 140 mVppd CML input, isolate
 *   din_high_v, din_low_v: din at the middle of the run of 8 ones and of the run of 6 zeros
 *   din_buf_current_ua: mean supply current over the pattern
 * .tran max step 1 ps.
-.param vic=0.46
+.param vic=0.44
 Vdd vdd 0 {vdd}
 Iib 0 ib dc 20u
 Rib 0 ib 1e7
@@ -43,8 +43,8 @@ Vn sn 0 pwl(
 + 7133.33p {vic+0.035} 7225.00p {vic+0.035} 7258.33p {vic-0.035} 7350.00p {vic-0.035}
 + 7383.33p {vic+0.035} 7475.00p {vic+0.035} 7508.33p {vic-0.035} 7600.00p {vic-0.035}
 + 7633.33p {vic+0.035})
-Rsp sp inp 750
-Rsn sn inn 750
+Rsp sp inp 760
+Rsn sn inn 760
 Vml vdd vddl 0
 Xdin inp inn ib din dinb vddl 0 din_buf
 Cl1 din 0 2f
