@@ -73,6 +73,10 @@ def eye(t, v, ui: float, t_start: float, t_stop: float, threshold: float = 0.0) 
     increasing, ui <= 0, a window that is reversed or outside the waveform, and fewer than
     MIN_CROSSINGS crossings in the window. A closed eye is reported, not raised.
     """
+    return eye_of_runs([(t, v, t_start, t_stop)], ui, threshold)
+
+
+def _checked(t, v, t_start, t_stop):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or v.ndim != 1 or t.size < 2 or t.size != v.size:
@@ -81,21 +85,36 @@ def eye(t, v, ui: float, t_start: float, t_stop: float, threshold: float = 0.0) 
         raise EyeError("waveform holds NaN or infinite values")
     if not np.all(np.diff(t) > 0):
         raise EyeError("time is not increasing")
-    if not (np.isfinite(ui) and ui > 0):
-        raise EyeError(f"ui must be a positive time, got {ui!r}")
     if not (np.isfinite(t_start) and np.isfinite(t_stop)) or t_stop <= t_start:
         raise EyeError(f"window [{t_start!r}, {t_stop!r}] s is empty or reversed")
     if t_start < t[0] or t_stop > t[-1]:
         raise EyeError(f"window [{t_start:.6g}, {t_stop:.6g}] s is outside the waveform "
                        f"[{t[0]:.6g}, {t[-1]:.6g}] s")
+    return t, v
+
+
+def eye_of_runs(runs, ui: float, threshold: float = 0.0) -> EyeResult:
+    """One eye over several runs on the same time base: runs = [(t, v, t_start, t_stop), ...].
+
+    The runs' crossings are folded together (the runs must share the bit grid: the same
+    transmitter timing on the same clock, as the lane's segments do), and the centre values of
+    every run's window count, so the eye is that of all the bits together: the smallest height
+    and the widest crossing spread among them. Same errors as eye(), for any run.
+    """
+    if not (np.isfinite(ui) and ui > 0):
+        raise EyeError(f"ui must be a positive time, got {ui!r}")
     if not np.isfinite(threshold):
         raise EyeError(f"threshold must be finite, got {threshold!r}")
-
-    tc = crossings(t, v, threshold)
-    tc = tc[(tc >= t_start) & (tc <= t_stop)]
+    if not runs:
+        raise EyeError("no run to measure")
+    checked = [(*_checked(t, v, t0, t1), t0, t1) for t, v, t0, t1 in runs]
+    parts = []
+    for t, v, t0, t1 in checked:
+        c = crossings(t, v, threshold)
+        parts.append(c[(c >= t0) & (c <= t1)])
+    tc = np.concatenate(parts)
     if tc.size < MIN_CROSSINGS:
-        raise EyeError(f"only {tc.size} threshold crossings in [{t_start:.6g}, {t_stop:.6g}] s; "
-                       f"need {MIN_CROSSINGS}")
+        raise EyeError(f"only {tc.size} threshold crossings in the window(s); need {MIN_CROSSINGS}")
     # phi0: circular mean of the crossing phases.
     theta = 2 * np.pi * np.mod(tc, ui) / ui
     phi0 = np.mod(np.arctan2(np.mean(np.sin(theta)), np.mean(np.cos(theta))) / (2 * np.pi) * ui, ui)
@@ -104,10 +123,14 @@ def eye(t, v, ui: float, t_start: float, t_stop: float, threshold: float = 0.0) 
     width_ui = 1.0 - spread / ui
 
     centre = np.mod(phi0 + ui / 2, ui)
-    n0 = np.ceil((t_start - centre) / ui)
-    n1 = np.floor((t_stop - centre) / ui)
-    tcentres = centre + ui * np.arange(n0, n1 + 1)
-    vc = np.interp(tcentres, t, v)
+    vcs, n_centres = [], 0
+    for t, v, t0, t1 in checked:
+        n0 = np.ceil((t0 - centre) / ui)
+        n1 = np.floor((t1 - centre) / ui)
+        tcentres = centre + ui * np.arange(n0, n1 + 1)
+        vcs.append(np.interp(tcentres, t, v))
+        n_centres += tcentres.size
+    vc = np.concatenate(vcs)
     upper = vc[vc > threshold]
     lower = vc[vc < threshold]
     upper_min = float(upper.min()) if upper.size else float("nan")
@@ -118,5 +141,5 @@ def eye(t, v, ui: float, t_start: float, t_stop: float, threshold: float = 0.0) 
         is_open, height = False, min(height, 0.0)
     return EyeResult(height_v=float(height), width_ui=float(width_ui), open=is_open,
                      centre_phase_s=float(centre), crossing_phase_s=float(phi0), spread_s=spread,
-                     upper_min_v=upper_min, lower_max_v=lower_max, n_centres=int(tcentres.size),
+                     upper_min_v=upper_min, lower_max_v=lower_max, n_centres=int(n_centres),
                      crossings_s=tc)

@@ -12,21 +12,27 @@ def plot_eye(t, v, ui, t_start, t_stop, result, path: Path, title: str) -> None:
     result is the skacq.eye result for the same window: its centre phase sets the fold, and its
     height and width are drawn as a box at the centre.
     """
+    plot_eye_runs([(t, v, t_start, t_stop)], ui, result, path, title)
+
+
+def plot_eye_runs(runs, ui, result, path: Path, title: str) -> None:
+    """plot_eye over several runs on one bit grid, runs = [(t, v, t_start, t_stop), ...]
+    (the result of skacq.eye.eye_of_runs for the same runs)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    t = np.asarray(t)
-    v = np.asarray(v)
     centre = result.centre_phase_s
-    first = np.ceil((t_start - centre) / ui)
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    k = first
-    while centre + (k + 1) * ui <= t_stop:
-        tc = centre + k * ui
-        sel = (t >= tc - ui) & (t <= tc + ui)
-        ax.plot((t[sel] - tc) / ui, v[sel] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
-        k += 1
+    for t, v, t_start, t_stop in runs:
+        t = np.asarray(t)
+        v = np.asarray(v)
+        k = np.ceil((t_start - centre) / ui)
+        while centre + (k + 1) * ui <= t_stop:
+            tc = centre + k * ui
+            sel = (t >= tc - ui) & (t <= tc + ui)
+            ax.plot((t[sel] - tc) / ui, v[sel] * 1e3, color="tab:blue", lw=0.5, alpha=0.5)
+            k += 1
     h = result.height_v * 1e3
     w = result.width_ui
     if h > 0 and w > 0:

@@ -15,7 +15,9 @@ the ring started by START_IC. Six runs of 4 ns a corner.
 """
 from __future__ import annotations
 
+import os
 import resource
+from concurrent.futures import ThreadPoolExecutor
 import sys
 from pathlib import Path
 
@@ -218,43 +220,79 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
 
 
 def find_code(corner: str | None = None, f_target: float = 4e9, folder: Path | None = None,
-              max_runs: int = 14) -> tuple[int, int, float]:
+              max_runs: int = 14, runner=None, seen: dict | None = None) -> tuple[int, int, float]:
     """Band and DAC code whose ring frequency is nearest f_target (Hz), and that frequency (Hz).
 
-    A coarse sweep of codes 0, 128 and 255 in each band (6 runs), then a bisection on the code
-    in the band whose range holds f_target (the one where it sits nearest the middle when both
-    do), at most max_runs runs in all, each in its own subfolder of folder.
+    A coarse sweep of codes 0, 128 and 255 in each band (6 runs, side by side), then, in the band
+    whose range holds f_target (the one where it sits nearest the middle when both do), a
+    search on the code inside the bracketing half: each step runs the code that a straight line
+    through the bracket's ends puts at f_target (the frequency rises with the code), and a plain
+    halving when that step left more than half the bracket. At most max_runs runs in all.
+    runner(band, code) -> f (Hz) stands in for the clock-path run (run_clock, each in its own
+    subfolder of folder) in tests. seen, when given, is filled with every {(band, code): f} run.
     """
     folder = Path(folder) if folder else ROOT / "build" / "ring" / (corner or spice.corner_name()) / "find_code"
-    runs = 0
-    seen: dict[tuple[int, int], float] = {}
+    if runner is None:
+        def runner(band, code):
+            return run_clock(band, code, folder / f"b{band}_c{code}", corner)["f_hz"]
+    seen = {} if seen is None else seen
+    seen.clear()
 
     def f_of(band, code):
-        nonlocal runs
         if (band, code) not in seen:
-            if runs >= max_runs:
+            if len(seen) >= max_runs:
                 raise RuntimeError("find_code: run budget spent")
-            runs += 1
-            seen[(band, code)] = run_clock(band, code, folder / f"b{band}_c{code}", corner)["f_hz"]
+            seen[(band, code)] = float(runner(band, code))
         return seen[(band, code)]
 
-    lo_c, hi_c = 0, 2 ** BITS - 1
-    coarse = {b: [f_of(b, c) for c in (lo_c, 128, hi_c)] for b in (0, 1)}
+    lo_c, mid_c, hi_c = 0, 2 ** (BITS - 1), 2 ** BITS - 1
+    points = [(b, c) for b in (0, 1) for c in (lo_c, mid_c, hi_c)]
+    with ThreadPoolExecutor(len(points)) as pool:
+        for bc, f in zip(points, pool.map(lambda bc: runner(*bc), points)):
+            seen[bc] = float(f)
+    coarse = {b: [seen[(b, c)] for c in (lo_c, mid_c, hi_c)] for b in (0, 1)}
+    for b, (f0, f1, f2) in coarse.items():
+        if not f0 < f1 < f2:
+            raise RuntimeError(f"find_code: band {b} is not monotonic in the code: {f0:.4g} {f1:.4g} {f2:.4g} Hz")
     holding = [b for b in (0, 1) if coarse[b][0] <= f_target <= coarse[b][2]]
     if holding:
         band = min(holding, key=lambda b: abs(f_target - 0.5 * (coarse[b][0] + coarse[b][2])))
     else:
         band = min((0, 1), key=lambda b: min(abs(f_target - coarse[b][0]), abs(f_target - coarse[b][2])))
-    lo, hi = (lo_c, 128) if f_target <= coarse[band][1] else (128, hi_c)
-    while hi - lo > 1 and runs < max_runs:
-        mid = (lo + hi) // 2
-        if f_of(band, mid) <= f_target:
-            lo = mid
+    lo, hi = (lo_c, mid_c) if f_target <= coarse[band][1] else (mid_c, hi_c)
+    while hi - lo > 1 and seen[(band, lo)] < f_target < seen[(band, hi)] and len(seen) < max_runs:
+        f_lo, f_hi = seen[(band, lo)], seen[(band, hi)]
+        guess = lo + round((f_target - f_lo) / (f_hi - f_lo) * (hi - lo))
+        guess = min(max(guess, lo + 1), hi - 1)
+        width = hi - lo
+        if f_of(band, guess) <= f_target:
+            lo = guess
         else:
-            hi = mid
+            hi = guess
+        if hi - lo > width // 2 and hi - lo > 1 and len(seen) < max_runs:
+            mid = (lo + hi) // 2
+            if f_of(band, mid) <= f_target:
+                lo = mid
+            else:
+                hi = mid
     cands = {c: f for (b, c), f in seen.items() if b == band}
     code = min(cands, key=lambda c: abs(cands[c] - f_target))
     return band, code, cands[code]
+
+
+def relative_slope(seen: dict, band: int, code: int) -> float:
+    """Relative frequency step per DAC LSB near code in band, 1/LSB, from runs {(band, code): f}.
+
+    From the nearest run below code and the nearest above it (code itself counts on one side
+    when the other side has none): (f_above - f_below) / (code_above - code_below) / f(code).
+    """
+    codes = sorted(c for b, c in seen if b == band)
+    below = [c for c in codes if c < code] or [c for c in codes if c <= code]
+    above = [c for c in codes if c > code] or [c for c in codes if c >= code]
+    if not below or not above or below[-1] == above[0] or (band, code) not in seen:
+        raise ValueError(f"no runs either side of code {code} in band {band}")
+    lo, hi = below[-1], above[0]
+    return (seen[(band, hi)] - seen[(band, lo)]) / (hi - lo) / seen[(band, code)]
 
 
 def band_figures(freqs: dict[int, list[float]]) -> dict[str, float]:
@@ -277,7 +315,7 @@ def main(argv=None) -> int:
     """Ring bench: both bands at CODES, at $SIGNOFF_CORNER (tt when unset)."""
     corner = None
     name = spice.corner_name()
-    folder = ROOT / "build" / "ring" / name
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ring" / name)
     freqs: dict[int, list[float]] = {0: [], 1: []}
     try:
         for band in (0, 1):

@@ -101,7 +101,7 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
     The deck's .control block must `echo skacq_run_complete` as its last step: an aborted ASAP7
     run can exit with code 0, so the mark is the proof that every analysis ran to its end.
     """
-    folder = Path(folder)
+    folder = Path(folder).absolute()  # ngspice runs in folder: a relative path would point elsewhere
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)
     path = folder / f"{name}.sp"

@@ -1,301 +1,349 @@
 * deser: 1:16 deserialiser of the data (d0, d1) and of the votes (upe/upo, dne/dno), with the
 * divide-by-8 word clock clk_word (500 MHz).
-* Topology: one shift register per stream on cki (8 stages; 9 for upe and dne), loaded in
-* parallel into 48 load flip-flops on clk_word; all flip-flops are C2MOS master-slave on the
-* complementary pair cki/ckib (no local clock inverters). clk_word is a ripple divide-by-8 of cki
-* (three toggle flip-flops) retimed to cki and then to ckib, so that the load takes the shift
-* registers half a cki period after they shift. Each stream enters through one inverter, so that
-* the registers hold the complement and the load flip-flops' output inverters give it back true.
-* Word: data(2k) = d0, data(2k+1) = d1 of the k-th cki period of the word (index grows with
-* arrival time); up(2k), dn(2k) the even-edge votes of period k, up(2k+1), dn(2k+1) its odd edge
-* (upe/dne go one stage deeper, as the bbpd gives upo/dno one cki period after upe/dne).
-* The vote word lags the data word by two cki periods (the bbpd's retiming). The words change
-* at most 27 ps after each rising edge of clk_word and hold for the rest of its 2 ns period
-* (bench datapath_prbs, tt).
-* Start-up: no reset port. The divider's toggle flip-flops have every state in their cycle, so
-* the word clock starts by itself from any operating point; the word alignment is searched
-* downstream. No .ic needed; the operating point of its dynamic nodes needs `.option rshunt`
-* in the deck (doc/notes/datapath-operating-point.md). The first three words after start-up
-* hold the registers' start states.
-* Timing at 4 GHz, tt (slack at the 50 % crossings, bench datapath_prbs; the flip-flop needs
-* 9 ps of setup and no hold, 12 ps at ss, 6 ps at ff):
-*   d0 on ckib             setup  98 ps, hold 144 ps
-*   d1 on cki (stage 0)    setup  91 ps, hold 153 ps
-*   upe/upo on cki         setup 201 ps, hold  28 ps (the bbpd's clock to vote)
-*   shift stages cki->cki  setup 236 ps, hold   9 ps (the C2MOS slave's own clock to output)
-*   load on clk_word       setup 147 ps, hold 102 ps
-*   divider to R1 (cki)    setup 187 ps, hold  61 ps; R1 to R2 (ckib) setup 114 ps, hold 132 ps
-* At ss and ff the same bench gets every word right; the smallest slack is the shift stages'
-* hold, 12 ps at ss and 7 ps at ff (the flip-flop's hold need is below -5 ps at every corner).
-* Sizes: all flip-flop devices 1 fin, as each node drives one or two 1-fin gate pairs (the
-* shift register's outputs are dynamic: driven while cki is high, held on the next gates while it
-* is low); the toggle flip-flops' output inverters 2 fins, as they clock the next stage; the word
-* clock buffer 6 fins for the 96 gate fins on each of clk_word and its complement.
-* Clock input capacitance 3.4 fF on cki, 3.8 fF on ckib (charge over one rising edge / vdd);
-* supply current 52 uA at tt (bench datapath_prbs). 958 transistors.
+* Topology: no shift registers. A 4-bit Johnson counter on ckib (self-correcting feedback) names
+* the eight cki periods of a word (slots 0..7); its state changes 16 to 40 ps after cki falls, so
+* each slot's window is its state gated with cki: w<k> is high in the high half of cki period k.
+* Each bit is captured once, straight from its stream, by a transmission gate opened by its
+* slot's window (42 captures, slots 0..6), and held there. In the high half of slot 7 the retime
+* pulse p opens one clocked-inverter latch per output (48): every capture is closed and stable
+* then (slot 0 reopens half a period after p closes), and the six bits of slot 7 pass straight
+* from their streams through the retime latches. The outputs are the retime latches' own nodes,
+* driven rail to rail while p is high and held for the rest of the word (no output inverter).
+* Streams: d0 and the four votes enter through one inverter each; d1 through an inverter and one
+* flip-flop on cki (d1 of period n is on the cki grid in period n+1). Bit 0 of each word (data0,
+* up0, dn0) comes from slot 7 of the previous word: a clocked inverter on p holds it, an inverter
+* and a capture in slot 1 (up0: 3, dn0: 5) bring it into this word.
+* Word at a rising edge of clk_word (index grows with arrival time): data(2k) = d0 and
+* data(2k+1) = d1 of the k-th cki period of the word; data0 is the d0 decided on the cki edge
+* eight periods before the cki edge that raises clk_word, data15 the d1 decided on the ckib edge
+* half a period before it. up(2k), dn(2k) are the even-edge votes (upe, dne) of period k, up(2k+1),
+* dn(2k+1) its odd edge (upo, dno, which the bbpd gives one cki period after upe/dne). The vote
+* word lags the data word by ONE cki period (the old shift-register cell: two).
+* Word clock: bit x2 of the counter's next state on a flip-flop on cki, inverted: clk_word is high
+* in slots 7, 0, 1, 2 (duty 0.50), rises 17 ps after the cki edge that starts slot 7 (22 ss,
+* 14 ff), and p = cki and x3 and clk_word, so p can't open before clk_word rises. The words
+* change 24 to 34 ps after each rising edge of clk_word at tt (32 to 47 ss, 19 to 26 ff) and hold
+* rail to rail for the rest of the 2 ns word; at the read instant (50 ps before the next edge)
+* the last change is more than 1.9 ns old, lows under 0.02 V and highs over 0.52 V at every
+* corner (bench datapath_prbs).
+* Start-up: no reset port. The counter's feedback x0 <- not((x2 and not x0) or x3) equals
+* not x3 on the 8-state cycle and brings each of the 8 other states into it within 5 cki periods,
+* so clk_word starts by itself from any operating point; every capture and retime latch is
+* rewritten once a word. No .ic needed; the operating point of its dynamic nodes needs
+* `.option rshunt` in the deck (doc/notes/datapath-operating-point.md). The first two words read
+* hold start states (bench datapath_prbs, every corner).
+* Timing at 4 GHz, slack at the 50 % crossings (bench datapath_prbs; tt / ss / ff, ps):
+*   captures (window closes on the cki fall) d0, upe, dne    setup  89 /  75 /  97, hold 136 / 140 / 133
+*   captures of d1 (flip-flop), upo, dno                     setup  94 /  78 / 102, hold 117 / 114 / 119
+*   d1 flip-flop on cki                                       setup  93 /  80 / 100, hold 151 / 161 / 145
+*   retime on p, captured bits (slot 0 reopens after p)     hold 126 / 127 / 125 (setup > 1.5 ns)
+*   retime on p, slot-7 bits straight from the streams      setup 109 / 100 / 114, hold 111 / 107 / 113
+*   bit-0 latch on p (d0, upe, dne)                           setup 104 /  92 / 111, hold 133 / 137 / 130
+*   counter state after the cki fall that closes a window     22 / 31 / 16, settled 97 / 85 / 104 before cki rises
+* The race between the counter and the falling cki edge can only open the next slot's window
+* for an instant at the end of a window; that is harmless for captures (rewritten in their own
+* slot) and is removed where it is not: the slot-0 window is also held shut by pb while p is
+* high, and p needs clk_word, which rises only with the cki edge that starts slot 7. Every
+* window and p give one full pulse a word, no partial pulse (bench datapath_prbs, every corner).
+* Sizes: transmission gates 1 fin: a capture node is one 1-fin gate pair and its wire (about
+* 0.3 fF), charged within the 125 ps window from a 1-fin inverter; stream inverters 1 fin, so the
+* samplers and the bbpd see one 1-fin gate pair as before, and only one capture gate of a stream
+* is open at a time. Retime latches 1 fin: each drives its output wire. p and pb inverters
+* 6 fins: 51 one-fin gates each (about 1.7 fF), so that p closes within about 20 ps of the cki
+* fall; the p gate 2 fins drives them. Window gates and counter 1 fin: each drives at most seven
+* 1-fin gates. clk_word inverter 4 fins for the slice's word-clock net and the p gate.
+* Clock input capacitance 0.99 fF on cki, 0.44 fF on ckib at tt (charge over one rising edge /
+* vdd; 0.90/0.39 ss, 1.13/0.51 ff); supply current 17.9 uA at tt (17.9 ss, 19.1 ff; bench
+* datapath_prbs). 452 transistors.
 .subckt deser d0 d1 upe dne upo dno cki ckib
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 clk_word vdd vss
-* C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement); s = d, driven while
-* ck is high and held on its node while ck is low (it drives one or two gate pairs only).
-.subckt deser_ff d ck ckb s vdd vss
+* inverter
+.subckt deser_inv a y vdd vss nf=1
+NP y a vdd vdd pmos_lvt nfin={nf} l=20n   $ nf fins a side
+NN y a vss vss nmos_lvt nfin={nf} l=20n
+.ends deser_inv
+* clocked inverter (C2MOS latch stage): y = not a while en is high (enb low), held on y otherwise
+.subckt deser_cinv a en enb y vdd vss nf=1
+NP1 n1 a   vdd vdd pmos_lvt nfin={nf} l=20n   $ data
+NP2 y  enb n1  vdd pmos_lvt nfin={nf} l=20n   $ clock, next to the output
+NN2 y  en  n2  vss nmos_lvt nfin={nf} l=20n   $ clock, next to the output
+NN1 n2 a   vss vss nmos_lvt nfin={nf} l=20n   $ data
+Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
+Cw_n2 n2 vss {cwire*cap_scale}
+.ends deser_cinv
+* transmission gate: a and b joined while en is high (enb low)
+.subckt deser_tg a b en enb vdd vss
+NN a en  b vss nmos_lvt nfin=1 l=20n
+NP a enb b vdd pmos_lvt nfin=1 l=20n
+.ends deser_tg
+* C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master transparent
+* while ck is low, slave while ck is high; s = d, driven while ck is high, held while ck is low.
+.subckt deser_ff d ck ckb s vdd vss nf=1
 NMP1 n1 d   vdd vdd pmos_lvt nfin=1 l=20n   $ master, data
 NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n   $ master, clock
 NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n   $ master, clock
 NMN1 n2 d   vss vss nmos_lvt nfin=1 l=20n   $ master, data
-NSP1 n3 m   vdd vdd pmos_lvt nfin=1 l=20n   $ slave, data
-NSP2 s  ckb n3  vdd pmos_lvt nfin=1 l=20n   $ slave, clock
-NSN2 s  ck  n4  vss nmos_lvt nfin=1 l=20n   $ slave, clock
-NSN1 n4 m   vss vss nmos_lvt nfin=1 l=20n   $ slave, data
+NSP1 n3 m   vdd vdd pmos_lvt nfin={nf} l=20n   $ slave, data
+NSP2 s  ckb n3  vdd pmos_lvt nfin={nf} l=20n   $ slave, clock
+NSN2 s  ck  n4  vss nmos_lvt nfin={nf} l=20n   $ slave, clock
+NSN1 n4 m   vss vss nmos_lvt nfin={nf} l=20n   $ slave, data
 Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_n2 n2 vss {cwire*cap_scale}
 Cw_m  m  vss {cwire*cap_scale}
 Cw_n3 n3 vss {cwire*cap_scale}
 Cw_n4 n4 vss {cwire*cap_scale}
 .ends deser_ff
-* the same flip-flop with a static output inverter: qb = not d, held rail to rail all word long
-.subckt deser_ffo d ck ckb qb vdd vss
-NMP1 n1 d   vdd vdd pmos_lvt nfin=1 l=20n   $ master, data
-NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n   $ master, clock
-NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n   $ master, clock
-NMN1 n2 d   vss vss nmos_lvt nfin=1 l=20n   $ master, data
-NSP1 n3 m   vdd vdd pmos_lvt nfin=1 l=20n   $ slave, data
-NSP2 s  ckb n3  vdd pmos_lvt nfin=1 l=20n   $ slave, clock
-NSN2 s  ck  n4  vss nmos_lvt nfin=1 l=20n   $ slave, clock
-NSN1 n4 m   vss vss nmos_lvt nfin=1 l=20n   $ slave, data
-NOP  qb s   vdd vdd pmos_lvt nfin=1 l=20n   $ output inverter
-NON  qb s   vss vss nmos_lvt nfin=1 l=20n
-Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
-Cw_n2 n2 vss {cwire*cap_scale}
-Cw_m  m  vss {cwire*cap_scale}
-Cw_n3 n3 vss {cwire*cap_scale}
-Cw_n4 n4 vss {cwire*cap_scale}
-Cw_s  s  vss {cwire*cap_scale}
-.ends deser_ffo
-* toggle flip-flop (divide by two): the C2MOS flip-flop with d = qb; every state is in the
-* cycle, so the divider needs no reset.
-.subckt deser_tff ck ckb q qb vdd vss
-NMP1 n1 qb  vdd vdd pmos_lvt nfin=1 l=20n   $ master, data
-NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n   $ master, clock
-NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n   $ master, clock
-NMN1 n2 qb  vss vss nmos_lvt nfin=1 l=20n   $ master, data
-NSP1 n3 m   vdd vdd pmos_lvt nfin=1 l=20n   $ slave, data
-NSP2 s  ckb n3  vdd pmos_lvt nfin=1 l=20n   $ slave, clock
-NSN2 s  ck  n4  vss nmos_lvt nfin=1 l=20n   $ slave, clock
-NSN1 n4 m   vss vss nmos_lvt nfin=1 l=20n   $ slave, data
-NOP1 qb s   vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter (clocks the next stage)
-NON1 qb s   vss vss nmos_lvt nfin=2 l=20n
-NOP2 q  qb  vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter
-NON2 q  qb  vss vss nmos_lvt nfin=2 l=20n
-Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
-Cw_n2 n2 vss {cwire*cap_scale}
-Cw_m  m  vss {cwire*cap_scale}
-Cw_n3 n3 vss {cwire*cap_scale}
-Cw_n4 n4 vss {cwire*cap_scale}
-Cw_s  s  vss {cwire*cap_scale}
-.ends deser_tff
-* inverter
-.subckt deser_inv a y vdd vss nf=1
-NP y a vdd vdd pmos_lvt nfin={nf} l=20n   $ inverter, nf fins a side
-NN y a vss vss nmos_lvt nfin={nf} l=20n
-.ends deser_inv
-* word clock: ripple divide-by-8 of cki (three toggle flip-flops), retimed to cki (R1), then to
-* ckib (R2), so that the parallel load falls in the middle of the cki period, half a period away
-* from the shift registers' changes; clk_word = ld, buffered for the 48 load flip-flops.
-XT1 cki ckib q1 q1b vdd vss deser_tff     $ 2 GHz
-XT2 q1 q1b q2 q2b vdd vss deser_tff       $ 1 GHz
-XT3 q2 q2b q3 q3b vdd vss deser_tff       $ 500 MHz, phase anywhere among the 8 cki periods
-XR1 q3 cki ckib r1 vdd vss deser_ff       $ retimed to cki: the ripple delay is taken out
-XR2 r1 ckib cki r2 vdd vss deser_ff       $ retimed to ckib: ld rises half a period after the shifts
-XB1 r2 ldb0 vdd vss deser_inv nf=2        $ load clock buffer
-XB2 ldb0 clk_word vdd vss deser_inv nf=6  $ ld = clk_word drives 48 load flip-flops (96 gate fins)
-XB3 clk_word ldb vdd vss deser_inv nf=6   $ complement, one inverter later (C2MOS tolerates the overlap)
-* d0 is caught on ckib first (middle of the sampler's held window), d1 and the votes on cki
-XD0R d0 ckib cki d0r vdd vss deser_ff      $ d0 on ckib
-* stream d0: inverter, 8-stage shift register on cki (holds the complement)
-XI_d0 d0r d0_i vdd vss deser_inv nf=1   $ stream input, complement
-XS_d0_0 d0_i cki ckib d0_s0 vdd vss deser_ff
-XS_d0_1 d0_s0 cki ckib d0_s1 vdd vss deser_ff
-XS_d0_2 d0_s1 cki ckib d0_s2 vdd vss deser_ff
-XS_d0_3 d0_s2 cki ckib d0_s3 vdd vss deser_ff
-XS_d0_4 d0_s3 cki ckib d0_s4 vdd vss deser_ff
-XS_d0_5 d0_s4 cki ckib d0_s5 vdd vss deser_ff
-XS_d0_6 d0_s5 cki ckib d0_s6 vdd vss deser_ff
-XS_d0_7 d0_s6 cki ckib d0_s7 vdd vss deser_ff
-* stream d1: inverter, 8-stage shift register on cki (holds the complement)
-XI_d1 d1 d1_i vdd vss deser_inv nf=1   $ stream input, complement
-XS_d1_0 d1_i cki ckib d1_s0 vdd vss deser_ff
-XS_d1_1 d1_s0 cki ckib d1_s1 vdd vss deser_ff
-XS_d1_2 d1_s1 cki ckib d1_s2 vdd vss deser_ff
-XS_d1_3 d1_s2 cki ckib d1_s3 vdd vss deser_ff
-XS_d1_4 d1_s3 cki ckib d1_s4 vdd vss deser_ff
-XS_d1_5 d1_s4 cki ckib d1_s5 vdd vss deser_ff
-XS_d1_6 d1_s5 cki ckib d1_s6 vdd vss deser_ff
-XS_d1_7 d1_s6 cki ckib d1_s7 vdd vss deser_ff
-* stream upe: inverter, 9-stage shift register on cki (holds the complement)
-XI_upe upe upe_i vdd vss deser_inv nf=1   $ stream input, complement
-XS_upe_0 upe_i cki ckib upe_s0 vdd vss deser_ff
-XS_upe_1 upe_s0 cki ckib upe_s1 vdd vss deser_ff
-XS_upe_2 upe_s1 cki ckib upe_s2 vdd vss deser_ff
-XS_upe_3 upe_s2 cki ckib upe_s3 vdd vss deser_ff
-XS_upe_4 upe_s3 cki ckib upe_s4 vdd vss deser_ff
-XS_upe_5 upe_s4 cki ckib upe_s5 vdd vss deser_ff
-XS_upe_6 upe_s5 cki ckib upe_s6 vdd vss deser_ff
-XS_upe_7 upe_s6 cki ckib upe_s7 vdd vss deser_ff
-XS_upe_8 upe_s7 cki ckib upe_s8 vdd vss deser_ff
-* stream dne: inverter, 9-stage shift register on cki (holds the complement)
-XI_dne dne dne_i vdd vss deser_inv nf=1   $ stream input, complement
-XS_dne_0 dne_i cki ckib dne_s0 vdd vss deser_ff
-XS_dne_1 dne_s0 cki ckib dne_s1 vdd vss deser_ff
-XS_dne_2 dne_s1 cki ckib dne_s2 vdd vss deser_ff
-XS_dne_3 dne_s2 cki ckib dne_s3 vdd vss deser_ff
-XS_dne_4 dne_s3 cki ckib dne_s4 vdd vss deser_ff
-XS_dne_5 dne_s4 cki ckib dne_s5 vdd vss deser_ff
-XS_dne_6 dne_s5 cki ckib dne_s6 vdd vss deser_ff
-XS_dne_7 dne_s6 cki ckib dne_s7 vdd vss deser_ff
-XS_dne_8 dne_s7 cki ckib dne_s8 vdd vss deser_ff
-* stream upo: inverter, 8-stage shift register on cki (holds the complement)
-XI_upo upo upo_i vdd vss deser_inv nf=1   $ stream input, complement
-XS_upo_0 upo_i cki ckib upo_s0 vdd vss deser_ff
-XS_upo_1 upo_s0 cki ckib upo_s1 vdd vss deser_ff
-XS_upo_2 upo_s1 cki ckib upo_s2 vdd vss deser_ff
-XS_upo_3 upo_s2 cki ckib upo_s3 vdd vss deser_ff
-XS_upo_4 upo_s3 cki ckib upo_s4 vdd vss deser_ff
-XS_upo_5 upo_s4 cki ckib upo_s5 vdd vss deser_ff
-XS_upo_6 upo_s5 cki ckib upo_s6 vdd vss deser_ff
-XS_upo_7 upo_s6 cki ckib upo_s7 vdd vss deser_ff
-* stream dno: inverter, 8-stage shift register on cki (holds the complement)
-XI_dno dno dno_i vdd vss deser_inv nf=1   $ stream input, complement
-XS_dno_0 dno_i cki ckib dno_s0 vdd vss deser_ff
-XS_dno_1 dno_s0 cki ckib dno_s1 vdd vss deser_ff
-XS_dno_2 dno_s1 cki ckib dno_s2 vdd vss deser_ff
-XS_dno_3 dno_s2 cki ckib dno_s3 vdd vss deser_ff
-XS_dno_4 dno_s3 cki ckib dno_s4 vdd vss deser_ff
-XS_dno_5 dno_s4 cki ckib dno_s5 vdd vss deser_ff
-XS_dno_6 dno_s5 cki ckib dno_s6 vdd vss deser_ff
-XS_dno_7 dno_s6 cki ckib dno_s7 vdd vss deser_ff
-* parallel load on clk_word: index grows with arrival time (the oldest bit is word bit 0).
-* data(2k) = d0 and data(2k+1) = d1 of period k; up/dn(2k) from the even edge and (2k+1) from
-* the odd edge of the same period: upe/dne are taken one stage deeper, as the bbpd gives
-* upo/dno one cki period after upe/dne.
-XL_data0 d0_s7 clk_word ldb data0 vdd vss deser_ffo
-XL_data1 d1_s7 clk_word ldb data1 vdd vss deser_ffo
-XL_data2 d0_s6 clk_word ldb data2 vdd vss deser_ffo
-XL_data3 d1_s6 clk_word ldb data3 vdd vss deser_ffo
-XL_data4 d0_s5 clk_word ldb data4 vdd vss deser_ffo
-XL_data5 d1_s5 clk_word ldb data5 vdd vss deser_ffo
-XL_data6 d0_s4 clk_word ldb data6 vdd vss deser_ffo
-XL_data7 d1_s4 clk_word ldb data7 vdd vss deser_ffo
-XL_data8 d0_s3 clk_word ldb data8 vdd vss deser_ffo
-XL_data9 d1_s3 clk_word ldb data9 vdd vss deser_ffo
-XL_data10 d0_s2 clk_word ldb data10 vdd vss deser_ffo
-XL_data11 d1_s2 clk_word ldb data11 vdd vss deser_ffo
-XL_data12 d0_s1 clk_word ldb data12 vdd vss deser_ffo
-XL_data13 d1_s1 clk_word ldb data13 vdd vss deser_ffo
-XL_data14 d0_s0 clk_word ldb data14 vdd vss deser_ffo
-XL_data15 d1_s0 clk_word ldb data15 vdd vss deser_ffo
-XL_up0 upe_s8 clk_word ldb up0 vdd vss deser_ffo
-XL_up1 upo_s7 clk_word ldb up1 vdd vss deser_ffo
-XL_up2 upe_s7 clk_word ldb up2 vdd vss deser_ffo
-XL_up3 upo_s6 clk_word ldb up3 vdd vss deser_ffo
-XL_up4 upe_s6 clk_word ldb up4 vdd vss deser_ffo
-XL_up5 upo_s5 clk_word ldb up5 vdd vss deser_ffo
-XL_up6 upe_s5 clk_word ldb up6 vdd vss deser_ffo
-XL_up7 upo_s4 clk_word ldb up7 vdd vss deser_ffo
-XL_up8 upe_s4 clk_word ldb up8 vdd vss deser_ffo
-XL_up9 upo_s3 clk_word ldb up9 vdd vss deser_ffo
-XL_up10 upe_s3 clk_word ldb up10 vdd vss deser_ffo
-XL_up11 upo_s2 clk_word ldb up11 vdd vss deser_ffo
-XL_up12 upe_s2 clk_word ldb up12 vdd vss deser_ffo
-XL_up13 upo_s1 clk_word ldb up13 vdd vss deser_ffo
-XL_up14 upe_s1 clk_word ldb up14 vdd vss deser_ffo
-XL_up15 upo_s0 clk_word ldb up15 vdd vss deser_ffo
-XL_dn0 dne_s8 clk_word ldb dn0 vdd vss deser_ffo
-XL_dn1 dno_s7 clk_word ldb dn1 vdd vss deser_ffo
-XL_dn2 dne_s7 clk_word ldb dn2 vdd vss deser_ffo
-XL_dn3 dno_s6 clk_word ldb dn3 vdd vss deser_ffo
-XL_dn4 dne_s6 clk_word ldb dn4 vdd vss deser_ffo
-XL_dn5 dno_s5 clk_word ldb dn5 vdd vss deser_ffo
-XL_dn6 dne_s5 clk_word ldb dn6 vdd vss deser_ffo
-XL_dn7 dno_s4 clk_word ldb dn7 vdd vss deser_ffo
-XL_dn8 dne_s4 clk_word ldb dn8 vdd vss deser_ffo
-XL_dn9 dno_s3 clk_word ldb dn9 vdd vss deser_ffo
-XL_dn10 dne_s3 clk_word ldb dn10 vdd vss deser_ffo
-XL_dn11 dno_s2 clk_word ldb dn11 vdd vss deser_ffo
-XL_dn12 dne_s2 clk_word ldb dn12 vdd vss deser_ffo
-XL_dn13 dno_s1 clk_word ldb dn13 vdd vss deser_ffo
-XL_dn14 dne_s1 clk_word ldb dn14 vdd vss deser_ffo
-XL_dn15 dno_s0 clk_word ldb dn15 vdd vss deser_ffo
+* window gate: yb = not (a and b and ck); ck on the NMOS next to the output, so that the window
+* opens as soon as ck rises (a and b settled half a period before)
+.subckt deser_nand3 a b ck yb vdd vss nf=1
+NPA yb a  vdd vdd pmos_lvt nfin={nf} l=20n
+NPB yb b  vdd vdd pmos_lvt nfin={nf} l=20n
+NPC yb ck vdd vdd pmos_lvt nfin={nf} l=20n   $ closes the window on the falling ck edge
+NNC yb ck x1  vss nmos_lvt nfin={nf} l=20n
+NNB x1 b  x2  vss nmos_lvt nfin={nf} l=20n
+NNA x2 a  vss vss nmos_lvt nfin={nf} l=20n
+Cw_x1 x1 vss {cwire*cap_scale}   $ wire load, every local net
+Cw_x2 x2 vss {cwire*cap_scale}
+.ends deser_nand3
+* slot-0 window gate: yb = not (a and b and m and ck); m = pb holds it shut while the retime
+* latches are still open at the end of period 7, whatever the race between the counter and cki
+.subckt deser_nand4 a b m ck yb vdd vss nf=1
+NPA yb a  vdd vdd pmos_lvt nfin={nf} l=20n
+NPB yb b  vdd vdd pmos_lvt nfin={nf} l=20n
+NPM yb m  vdd vdd pmos_lvt nfin={nf} l=20n
+NPC yb ck vdd vdd pmos_lvt nfin={nf} l=20n
+NNC yb ck x1  vss nmos_lvt nfin={nf} l=20n
+NNM x1 m  x2  vss nmos_lvt nfin={nf} l=20n
+NNB x2 b  x3  vss nmos_lvt nfin={nf} l=20n
+NNA x3 a  vss vss nmos_lvt nfin={nf} l=20n
+Cw_x1 x1 vss {cwire*cap_scale}   $ wire load, every local net
+Cw_x2 x2 vss {cwire*cap_scale}
+Cw_x3 x3 vss {cwire*cap_scale}
+.ends deser_nand4
+* y = not ((a and b) or c): the counter's feedback, which folds every illegal state into the cycle
+.subckt deser_aoi21 a b c y vdd vss
+NPA xp a vdd vdd pmos_lvt nfin=1 l=20n
+NPB xp b vdd vdd pmos_lvt nfin=1 l=20n
+NPC y  c xp  vdd pmos_lvt nfin=1 l=20n
+NNA y  a xn  vss nmos_lvt nfin=1 l=20n
+NNB xn b vss vss nmos_lvt nfin=1 l=20n
+NNC y  c vss vss nmos_lvt nfin=1 l=20n
+Cw_xp xp vss {cwire*cap_scale}   $ wire load, every local net
+Cw_xn xn vss {cwire*cap_scale}
+.ends deser_aoi21
+* word counter: 4-stage Johnson counter on ckib (state changes just after each falling cki edge),
+* static true and complement of every bit; feedback d0 = not((x2 and not x0) or x3), equal to
+* not x3 on the 8-state cycle, returns every one of the 8 illegal states to it within 5 periods.
+XJF jx2 jxb0 jx3 jd0 vdd vss deser_aoi21
+XJ0 jd0 ckib cki js0 vdd vss deser_ff        $ bit 0
+XJI0 js0 jxb0 vdd vss deser_inv nf=1        $ static complement
+XJB0 jxb0 jx0 vdd vss deser_inv nf=1        $ static true
+XJ1 jx0 ckib cki js1 vdd vss deser_ff        $ bit 1
+XJI1 js1 jxb1 vdd vss deser_inv nf=1        $ static complement
+XJB1 jxb1 jx1 vdd vss deser_inv nf=1        $ static true
+XJ2 jx1 ckib cki js2 vdd vss deser_ff        $ bit 2
+XJI2 js2 jxb2 vdd vss deser_inv nf=1        $ static complement
+XJB2 jxb2 jx2 vdd vss deser_inv nf=1        $ static true
+XJ3 jx2 ckib cki js3 vdd vss deser_ff        $ bit 3
+XJI3 js3 jxb3 vdd vss deser_inv nf=1        $ static complement
+XJB3 jxb3 jx3 vdd vss deser_inv nf=1        $ static true
+* capture windows: w<k> high during the high half of cki period k of the word (k = 0..6),
+* wb<k> its complement; the state is settled half a period before cki rises, so no glitch.
+XW0 jxb0 jxb3 pb cki wb0 vdd vss deser_nand4 nf=1   $ slot 0, shut while p is high
+XWI0 wb0 w0 vdd vss deser_inv nf=1
+XW1 jx0 jxb1 cki wb1 vdd vss deser_nand3 nf=1   $ slot 1
+XWI1 wb1 w1 vdd vss deser_inv nf=1
+XW2 jx1 jxb2 cki wb2 vdd vss deser_nand3 nf=1   $ slot 2
+XWI2 wb2 w2 vdd vss deser_inv nf=1
+XW3 jx2 jxb3 cki wb3 vdd vss deser_nand3 nf=1   $ slot 3
+XWI3 wb3 w3 vdd vss deser_inv nf=1
+XW4 jx0 jx3 cki wb4 vdd vss deser_nand3 nf=1   $ slot 4
+XWI4 wb4 w4 vdd vss deser_inv nf=1
+XW5 jxb0 jx1 cki wb5 vdd vss deser_nand3 nf=1   $ slot 5
+XWI5 wb5 w5 vdd vss deser_inv nf=1
+XW6 jxb1 jx2 cki wb6 vdd vss deser_nand3 nf=1   $ slot 6
+XWI6 wb6 w6 vdd vss deser_inv nf=1
+* retime pulse p: the high half of cki period 7 (x3 and clk_word both high only in slot 7; clk_word
+* rises with cki, so p can't open early); every capture of the word is closed and holds, and the
+* bits of period 7 pass straight through the retime latches
+XP jx3 cki clk_word pwb vdd vss deser_nand3 nf=2
+XPI pwb p vdd vss deser_inv nf=6          $ p drives 51 NMOS gates
+XPB p pb vdd vss deser_inv nf=6           $ pb drives 51 PMOS gates
+* word clock: x2 of the next state, on a flip-flop on cki (the counter changes half a period
+* away from either cki edge), inverted: clk_word is high in slots 7, 0, 1, 2 and rises with cki
+XCW jx2 cki ckib cws vdd vss deser_ff nf=1
+XCWI cws clk_word vdd vss deser_inv nf=4   $ drives the slice's word-clock net and the p gate
+* stream inputs: one inverter each (the load on the sampler and bbpd outputs stays one 1-fin gate
+* pair); the captures hold the complement and the retime latches give it back true.
+XI_d0 d0 d0n vdd vss deser_inv nf=1
+XI_d1 d1 d1n vdd vss deser_inv nf=1
+XI_upe upe upen vdd vss deser_inv nf=1
+XI_dne dne dnen vdd vss deser_inv nf=1
+XI_upo upo upon vdd vss deser_inv nf=1
+XI_dno dno dnon vdd vss deser_inv nf=1
+* d1 moves to the cki grid: one flip-flop on cki (d1f = not d1 of the previous period)
+XF_d1 d1n cki ckib d1f vdd vss deser_ff nf=1
+* word data: even bits from d0n, odd bits from d1f
+XC1_data0 d0n p pb c1_data0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
+XC1I_data0 c1_data0 c1b_data0 vdd vss deser_inv nf=1
+XT_data0 c1b_data0 c_data0 w1 wb1 vdd vss deser_tg       $ slot 1
+XT_data2 d0n c_data2 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_data4 d0n c_data4 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_data6 d0n c_data6 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_data8 d0n c_data8 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_data10 d0n c_data10 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_data12 d0n c_data12 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_data14 d0n c_data14 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_data1 d1f c_data1 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_data3 d1f c_data3 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_data5 d1f c_data5 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_data7 d1f c_data7 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_data9 d1f c_data9 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_data11 d1f c_data11 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_data13 d1f c_data13 w6 wb6 vdd vss deser_tg   $ slot 6
+XR_data0 c_data0 p pb data0 vdd vss deser_cinv nf=1
+XR_data1 c_data1 p pb data1 vdd vss deser_cinv nf=1
+XR_data2 c_data2 p pb data2 vdd vss deser_cinv nf=1
+XR_data3 c_data3 p pb data3 vdd vss deser_cinv nf=1
+XR_data4 c_data4 p pb data4 vdd vss deser_cinv nf=1
+XR_data5 c_data5 p pb data5 vdd vss deser_cinv nf=1
+XR_data6 c_data6 p pb data6 vdd vss deser_cinv nf=1
+XR_data7 c_data7 p pb data7 vdd vss deser_cinv nf=1
+XR_data8 c_data8 p pb data8 vdd vss deser_cinv nf=1
+XR_data9 c_data9 p pb data9 vdd vss deser_cinv nf=1
+XR_data10 c_data10 p pb data10 vdd vss deser_cinv nf=1
+XR_data11 c_data11 p pb data11 vdd vss deser_cinv nf=1
+XR_data12 c_data12 p pb data12 vdd vss deser_cinv nf=1
+XR_data13 c_data13 p pb data13 vdd vss deser_cinv nf=1
+XR_data14 c_data14 p pb data14 vdd vss deser_cinv nf=1
+XR_data15 d1f p pb data15 vdd vss deser_cinv nf=1
+* word up: even bits from upen, odd bits from upon
+XC1_up0 upen p pb c1_up0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
+XC1I_up0 c1_up0 c1b_up0 vdd vss deser_inv nf=1
+XT_up0 c1b_up0 c_up0 w3 wb3 vdd vss deser_tg       $ slot 3
+XT_up2 upen c_up2 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_up4 upen c_up4 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_up6 upen c_up6 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_up8 upen c_up8 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_up10 upen c_up10 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_up12 upen c_up12 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_up14 upen c_up14 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_up1 upon c_up1 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_up3 upon c_up3 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_up5 upon c_up5 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_up7 upon c_up7 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_up9 upon c_up9 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_up11 upon c_up11 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_up13 upon c_up13 w6 wb6 vdd vss deser_tg   $ slot 6
+XR_up0 c_up0 p pb up0 vdd vss deser_cinv nf=1
+XR_up1 c_up1 p pb up1 vdd vss deser_cinv nf=1
+XR_up2 c_up2 p pb up2 vdd vss deser_cinv nf=1
+XR_up3 c_up3 p pb up3 vdd vss deser_cinv nf=1
+XR_up4 c_up4 p pb up4 vdd vss deser_cinv nf=1
+XR_up5 c_up5 p pb up5 vdd vss deser_cinv nf=1
+XR_up6 c_up6 p pb up6 vdd vss deser_cinv nf=1
+XR_up7 c_up7 p pb up7 vdd vss deser_cinv nf=1
+XR_up8 c_up8 p pb up8 vdd vss deser_cinv nf=1
+XR_up9 c_up9 p pb up9 vdd vss deser_cinv nf=1
+XR_up10 c_up10 p pb up10 vdd vss deser_cinv nf=1
+XR_up11 c_up11 p pb up11 vdd vss deser_cinv nf=1
+XR_up12 c_up12 p pb up12 vdd vss deser_cinv nf=1
+XR_up13 c_up13 p pb up13 vdd vss deser_cinv nf=1
+XR_up14 c_up14 p pb up14 vdd vss deser_cinv nf=1
+XR_up15 upon p pb up15 vdd vss deser_cinv nf=1
+* word dn: even bits from dnen, odd bits from dnon
+XC1_dn0 dnen p pb c1_dn0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
+XC1I_dn0 c1_dn0 c1b_dn0 vdd vss deser_inv nf=1
+XT_dn0 c1b_dn0 c_dn0 w5 wb5 vdd vss deser_tg       $ slot 5
+XT_dn2 dnen c_dn2 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_dn4 dnen c_dn4 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_dn6 dnen c_dn6 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_dn8 dnen c_dn8 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_dn10 dnen c_dn10 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_dn12 dnen c_dn12 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_dn14 dnen c_dn14 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_dn1 dnon c_dn1 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_dn3 dnon c_dn3 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_dn5 dnon c_dn5 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_dn7 dnon c_dn7 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_dn9 dnon c_dn9 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_dn11 dnon c_dn11 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_dn13 dnon c_dn13 w6 wb6 vdd vss deser_tg   $ slot 6
+XR_dn0 c_dn0 p pb dn0 vdd vss deser_cinv nf=1
+XR_dn1 c_dn1 p pb dn1 vdd vss deser_cinv nf=1
+XR_dn2 c_dn2 p pb dn2 vdd vss deser_cinv nf=1
+XR_dn3 c_dn3 p pb dn3 vdd vss deser_cinv nf=1
+XR_dn4 c_dn4 p pb dn4 vdd vss deser_cinv nf=1
+XR_dn5 c_dn5 p pb dn5 vdd vss deser_cinv nf=1
+XR_dn6 c_dn6 p pb dn6 vdd vss deser_cinv nf=1
+XR_dn7 c_dn7 p pb dn7 vdd vss deser_cinv nf=1
+XR_dn8 c_dn8 p pb dn8 vdd vss deser_cinv nf=1
+XR_dn9 c_dn9 p pb dn9 vdd vss deser_cinv nf=1
+XR_dn10 c_dn10 p pb dn10 vdd vss deser_cinv nf=1
+XR_dn11 c_dn11 p pb dn11 vdd vss deser_cinv nf=1
+XR_dn12 c_dn12 p pb dn12 vdd vss deser_cinv nf=1
+XR_dn13 c_dn13 p pb dn13 vdd vss deser_cinv nf=1
+XR_dn14 c_dn14 p pb dn14 vdd vss deser_cinv nf=1
+XR_dn15 dnon p pb dn15 vdd vss deser_cinv nf=1
 * wire load, every local and output net
-Cw_q1 q1 vss {cwire*cap_scale}
-Cw_q1b q1b vss {cwire*cap_scale}
-Cw_q2 q2 vss {cwire*cap_scale}
-Cw_q2b q2b vss {cwire*cap_scale}
-Cw_q3 q3 vss {cwire*cap_scale}
-Cw_q3b q3b vss {cwire*cap_scale}
-Cw_r1 r1 vss {cwire*cap_scale}
-Cw_r2 r2 vss {cwire*cap_scale}
-Cw_ldb0 ldb0 vss {cwire*cap_scale}
-Cw_ldb ldb vss {cwire*cap_scale}
-Cw_d0r d0r vss {cwire*cap_scale}
-Cw_d0_i d0_i vss {cwire*cap_scale}
-Cw_d0_s0 d0_s0 vss {cwire*cap_scale}
-Cw_d0_s1 d0_s1 vss {cwire*cap_scale}
-Cw_d0_s2 d0_s2 vss {cwire*cap_scale}
-Cw_d0_s3 d0_s3 vss {cwire*cap_scale}
-Cw_d0_s4 d0_s4 vss {cwire*cap_scale}
-Cw_d0_s5 d0_s5 vss {cwire*cap_scale}
-Cw_d0_s6 d0_s6 vss {cwire*cap_scale}
-Cw_d0_s7 d0_s7 vss {cwire*cap_scale}
-Cw_d1_i d1_i vss {cwire*cap_scale}
-Cw_d1_s0 d1_s0 vss {cwire*cap_scale}
-Cw_d1_s1 d1_s1 vss {cwire*cap_scale}
-Cw_d1_s2 d1_s2 vss {cwire*cap_scale}
-Cw_d1_s3 d1_s3 vss {cwire*cap_scale}
-Cw_d1_s4 d1_s4 vss {cwire*cap_scale}
-Cw_d1_s5 d1_s5 vss {cwire*cap_scale}
-Cw_d1_s6 d1_s6 vss {cwire*cap_scale}
-Cw_d1_s7 d1_s7 vss {cwire*cap_scale}
-Cw_upe_i upe_i vss {cwire*cap_scale}
-Cw_upe_s0 upe_s0 vss {cwire*cap_scale}
-Cw_upe_s1 upe_s1 vss {cwire*cap_scale}
-Cw_upe_s2 upe_s2 vss {cwire*cap_scale}
-Cw_upe_s3 upe_s3 vss {cwire*cap_scale}
-Cw_upe_s4 upe_s4 vss {cwire*cap_scale}
-Cw_upe_s5 upe_s5 vss {cwire*cap_scale}
-Cw_upe_s6 upe_s6 vss {cwire*cap_scale}
-Cw_upe_s7 upe_s7 vss {cwire*cap_scale}
-Cw_upe_s8 upe_s8 vss {cwire*cap_scale}
-Cw_dne_i dne_i vss {cwire*cap_scale}
-Cw_dne_s0 dne_s0 vss {cwire*cap_scale}
-Cw_dne_s1 dne_s1 vss {cwire*cap_scale}
-Cw_dne_s2 dne_s2 vss {cwire*cap_scale}
-Cw_dne_s3 dne_s3 vss {cwire*cap_scale}
-Cw_dne_s4 dne_s4 vss {cwire*cap_scale}
-Cw_dne_s5 dne_s5 vss {cwire*cap_scale}
-Cw_dne_s6 dne_s6 vss {cwire*cap_scale}
-Cw_dne_s7 dne_s7 vss {cwire*cap_scale}
-Cw_dne_s8 dne_s8 vss {cwire*cap_scale}
-Cw_upo_i upo_i vss {cwire*cap_scale}
-Cw_upo_s0 upo_s0 vss {cwire*cap_scale}
-Cw_upo_s1 upo_s1 vss {cwire*cap_scale}
-Cw_upo_s2 upo_s2 vss {cwire*cap_scale}
-Cw_upo_s3 upo_s3 vss {cwire*cap_scale}
-Cw_upo_s4 upo_s4 vss {cwire*cap_scale}
-Cw_upo_s5 upo_s5 vss {cwire*cap_scale}
-Cw_upo_s6 upo_s6 vss {cwire*cap_scale}
-Cw_upo_s7 upo_s7 vss {cwire*cap_scale}
-Cw_dno_i dno_i vss {cwire*cap_scale}
-Cw_dno_s0 dno_s0 vss {cwire*cap_scale}
-Cw_dno_s1 dno_s1 vss {cwire*cap_scale}
-Cw_dno_s2 dno_s2 vss {cwire*cap_scale}
-Cw_dno_s3 dno_s3 vss {cwire*cap_scale}
-Cw_dno_s4 dno_s4 vss {cwire*cap_scale}
-Cw_dno_s5 dno_s5 vss {cwire*cap_scale}
-Cw_dno_s6 dno_s6 vss {cwire*cap_scale}
-Cw_dno_s7 dno_s7 vss {cwire*cap_scale}
+Cw_jd0 jd0 vss {cwire*cap_scale}
+Cw_js0 js0 vss {cwire*cap_scale}
+Cw_jxb0 jxb0 vss {cwire*cap_scale}
+Cw_jx0 jx0 vss {cwire*cap_scale}
+Cw_js1 js1 vss {cwire*cap_scale}
+Cw_jxb1 jxb1 vss {cwire*cap_scale}
+Cw_jx1 jx1 vss {cwire*cap_scale}
+Cw_js2 js2 vss {cwire*cap_scale}
+Cw_jxb2 jxb2 vss {cwire*cap_scale}
+Cw_jx2 jx2 vss {cwire*cap_scale}
+Cw_js3 js3 vss {cwire*cap_scale}
+Cw_jxb3 jxb3 vss {cwire*cap_scale}
+Cw_jx3 jx3 vss {cwire*cap_scale}
+Cw_wb0 wb0 vss {cwire*cap_scale}
+Cw_w0 w0 vss {cwire*cap_scale}
+Cw_wb1 wb1 vss {cwire*cap_scale}
+Cw_w1 w1 vss {cwire*cap_scale}
+Cw_wb2 wb2 vss {cwire*cap_scale}
+Cw_w2 w2 vss {cwire*cap_scale}
+Cw_wb3 wb3 vss {cwire*cap_scale}
+Cw_w3 w3 vss {cwire*cap_scale}
+Cw_wb4 wb4 vss {cwire*cap_scale}
+Cw_w4 w4 vss {cwire*cap_scale}
+Cw_wb5 wb5 vss {cwire*cap_scale}
+Cw_w5 w5 vss {cwire*cap_scale}
+Cw_wb6 wb6 vss {cwire*cap_scale}
+Cw_w6 w6 vss {cwire*cap_scale}
+Cw_pwb pwb vss {cwire*cap_scale}
+Cw_p p vss {cwire*cap_scale}
+Cw_pb pb vss {cwire*cap_scale}
+Cw_cws cws vss {cwire*cap_scale}
 Cw_clk_word clk_word vss {cwire*cap_scale}
+Cw_d0n d0n vss {cwire*cap_scale}
+Cw_d1n d1n vss {cwire*cap_scale}
+Cw_upen upen vss {cwire*cap_scale}
+Cw_dnen dnen vss {cwire*cap_scale}
+Cw_upon upon vss {cwire*cap_scale}
+Cw_dnon dnon vss {cwire*cap_scale}
+Cw_d1f d1f vss {cwire*cap_scale}
+Cw_c1_data0 c1_data0 vss {cwire*cap_scale}
+Cw_c1b_data0 c1b_data0 vss {cwire*cap_scale}
+Cw_c_data0 c_data0 vss {cwire*cap_scale}
+Cw_c_data2 c_data2 vss {cwire*cap_scale}
+Cw_c_data4 c_data4 vss {cwire*cap_scale}
+Cw_c_data6 c_data6 vss {cwire*cap_scale}
+Cw_c_data8 c_data8 vss {cwire*cap_scale}
+Cw_c_data10 c_data10 vss {cwire*cap_scale}
+Cw_c_data12 c_data12 vss {cwire*cap_scale}
+Cw_c_data14 c_data14 vss {cwire*cap_scale}
+Cw_c_data1 c_data1 vss {cwire*cap_scale}
+Cw_c_data3 c_data3 vss {cwire*cap_scale}
+Cw_c_data5 c_data5 vss {cwire*cap_scale}
+Cw_c_data7 c_data7 vss {cwire*cap_scale}
+Cw_c_data9 c_data9 vss {cwire*cap_scale}
+Cw_c_data11 c_data11 vss {cwire*cap_scale}
+Cw_c_data13 c_data13 vss {cwire*cap_scale}
 Cw_data0 data0 vss {cwire*cap_scale}
 Cw_data1 data1 vss {cwire*cap_scale}
 Cw_data2 data2 vss {cwire*cap_scale}
@@ -312,6 +360,23 @@ Cw_data12 data12 vss {cwire*cap_scale}
 Cw_data13 data13 vss {cwire*cap_scale}
 Cw_data14 data14 vss {cwire*cap_scale}
 Cw_data15 data15 vss {cwire*cap_scale}
+Cw_c1_up0 c1_up0 vss {cwire*cap_scale}
+Cw_c1b_up0 c1b_up0 vss {cwire*cap_scale}
+Cw_c_up0 c_up0 vss {cwire*cap_scale}
+Cw_c_up2 c_up2 vss {cwire*cap_scale}
+Cw_c_up4 c_up4 vss {cwire*cap_scale}
+Cw_c_up6 c_up6 vss {cwire*cap_scale}
+Cw_c_up8 c_up8 vss {cwire*cap_scale}
+Cw_c_up10 c_up10 vss {cwire*cap_scale}
+Cw_c_up12 c_up12 vss {cwire*cap_scale}
+Cw_c_up14 c_up14 vss {cwire*cap_scale}
+Cw_c_up1 c_up1 vss {cwire*cap_scale}
+Cw_c_up3 c_up3 vss {cwire*cap_scale}
+Cw_c_up5 c_up5 vss {cwire*cap_scale}
+Cw_c_up7 c_up7 vss {cwire*cap_scale}
+Cw_c_up9 c_up9 vss {cwire*cap_scale}
+Cw_c_up11 c_up11 vss {cwire*cap_scale}
+Cw_c_up13 c_up13 vss {cwire*cap_scale}
 Cw_up0 up0 vss {cwire*cap_scale}
 Cw_up1 up1 vss {cwire*cap_scale}
 Cw_up2 up2 vss {cwire*cap_scale}
@@ -328,6 +393,23 @@ Cw_up12 up12 vss {cwire*cap_scale}
 Cw_up13 up13 vss {cwire*cap_scale}
 Cw_up14 up14 vss {cwire*cap_scale}
 Cw_up15 up15 vss {cwire*cap_scale}
+Cw_c1_dn0 c1_dn0 vss {cwire*cap_scale}
+Cw_c1b_dn0 c1b_dn0 vss {cwire*cap_scale}
+Cw_c_dn0 c_dn0 vss {cwire*cap_scale}
+Cw_c_dn2 c_dn2 vss {cwire*cap_scale}
+Cw_c_dn4 c_dn4 vss {cwire*cap_scale}
+Cw_c_dn6 c_dn6 vss {cwire*cap_scale}
+Cw_c_dn8 c_dn8 vss {cwire*cap_scale}
+Cw_c_dn10 c_dn10 vss {cwire*cap_scale}
+Cw_c_dn12 c_dn12 vss {cwire*cap_scale}
+Cw_c_dn14 c_dn14 vss {cwire*cap_scale}
+Cw_c_dn1 c_dn1 vss {cwire*cap_scale}
+Cw_c_dn3 c_dn3 vss {cwire*cap_scale}
+Cw_c_dn5 c_dn5 vss {cwire*cap_scale}
+Cw_c_dn7 c_dn7 vss {cwire*cap_scale}
+Cw_c_dn9 c_dn9 vss {cwire*cap_scale}
+Cw_c_dn11 c_dn11 vss {cwire*cap_scale}
+Cw_c_dn13 c_dn13 vss {cwire*cap_scale}
 Cw_dn0 dn0 vss {cwire*cap_scale}
 Cw_dn1 dn1 vss {cwire*cap_scale}
 Cw_dn2 dn2 vss {cwire*cap_scale}

@@ -1,10 +1,13 @@
 """Known answers and garbled inputs for the eye measurement."""
+import os
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from skacq.eye import EyeError, eye
+from skacq.eye import EyeError, eye, eye_of_runs
 from skacq.prbs import prbs7
 from skacq.spice import read_wrdata
 
@@ -245,8 +248,13 @@ def exact_rc(t_end=100 * UI, a=0.2, rise=20e-12):
     return t, y
 
 
-def test_eye_of_an_ngspice_rc_waveform_matches_the_exact_rc_response():
-    d = read_wrdata(CASES / "eye_rc_prbs7.txt")
+def test_eye_of_an_ngspice_rc_waveform_matches_the_exact_rc_response(tmp_path):
+    deck = tmp_path / "eye_rc_prbs7.sp"
+    shutil.copy(CASES / "eye_rc_prbs7.sp", deck)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(tmp_path)))
+    assert done.returncode == 0 and "skacq_run_complete" in done.stdout, done.stdout[-2000:]
+    d = read_wrdata(tmp_path / "eye_rc_prbs7.txt")
     t, v = d["time"], d["v(out)"]
     assert np.ptp(np.diff(t)) > 1e-12           # the simulator's step is not uniform
     r = eye(t, v, UI, 2 * UI, 98 * UI)
@@ -257,3 +265,29 @@ def test_eye_of_an_ngspice_rc_waveform_matches_the_exact_rc_response():
     assert r.crossing_phase_s == pytest.approx(want.crossing_phase_s, abs=0.5e-12)
     # The RC closes the eye by inter-symbol interference: well under the 0.4 V of the source.
     assert 0.2 < r.height_v < 0.35
+
+
+def test_eye_of_two_runs_is_the_eye_of_all_their_bits_in_either_order():
+    t = random_points()
+    small = trapezoid(t, levels(BITS, 0.10, -0.10))                     # 200 mV eye, no jitter
+    wide = trapezoid(t, levels(BITS, 0.15, -0.15), jitter=alternating_jitter(N, 10e-12))  # 300 mV, 10 ps
+    for runs in ([(t, small, T_START, T_STOP), (t, wide, T_START, T_STOP)],
+                 [(t, wide, T_START, T_STOP), (t, small, T_START, T_STOP)]):
+        r = eye_of_runs(runs, UI)
+        assert r.height_v == pytest.approx(0.20, rel=0.01)               # the smaller run's height
+        assert r.width_ui == pytest.approx(1 - 10 / 125, abs=0.005)      # the other run's jitter
+    one = eye(t, wide, UI, T_START, T_STOP)
+    halves = eye_of_runs([(t, wide, T_START, 60 * UI), (t, wide, 60 * UI, T_STOP)], UI)
+    assert halves.height_v == pytest.approx(one.height_v, rel=1e-6)
+    assert halves.width_ui == pytest.approx(one.width_ui, abs=1e-6)
+
+
+def test_eye_of_runs_fails_on_no_run_or_a_garbled_one():
+    t = random_points()
+    good = (t, trapezoid(t, levels(BITS, 0.15, -0.15)), T_START, T_STOP)
+    with pytest.raises(EyeError):
+        eye_of_runs([], UI)
+    with pytest.raises(EyeError):
+        eye_of_runs([good, (t[:-3], good[1], T_START, T_STOP)], UI)
+    with pytest.raises(EyeError):
+        eye_of_runs([good, (t, good[1], T_STOP, T_START)], UI)

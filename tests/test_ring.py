@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from skacq.ring import band_figures, measure_clock
+from skacq.ring import band_figures, find_code, measure_clock, relative_slope
 
 VDD = 0.7
 
@@ -56,9 +56,9 @@ def test_frequency_duty_and_iq_delay_of_a_known_clock():
 def test_a_lagging_quarter_and_a_leading_quarter_are_told_apart():
     T = 1 / 4e9
     lag = measure_clock(clocks(f_hz=4e9, duty=0.5, iq_s=0.25 * T, n=20000), vdd=VDD, t_settle_s=1e-9)
-    lead = measure_clock(clocks(f_hz=4e9, duty=0.5, iq_s=-0.25 * T, n=20000), vdd=VDD, t_settle_s=1e-9)
+    ahead = measure_clock(clocks(f_hz=4e9, duty=0.5, iq_s=-0.25 * T, n=20000), vdd=VDD, t_settle_s=1e-9)
     assert lag["iq_deg"] == pytest.approx(90.0, abs=0.5)
-    assert lead["iq_deg"] == pytest.approx(270.0, abs=0.5)
+    assert ahead["iq_deg"] == pytest.approx(270.0, abs=0.5)
 
 
 def test_duty_above_and_below_half_in_both_orders():
@@ -122,3 +122,47 @@ def test_band_figures_in_both_orders():
     b = band_figures({0: a[1], 1: a[0]})
     assert b == pytest.approx(f)
     assert band_figures({0: [3e9, 3.5e9], 1: [3.6e9, 4.5e9]})["overlap_pct"] == 0.0
+
+
+def _ring_like(band, code):
+    """A known answer: band 0 from 3.0 to 4.2 GHz, band 1 from 3.6 to 4.9 GHz, slightly bowed."""
+    x = code / 255
+    lo, hi = (3.0e9, 4.2e9) if band == 0 else (3.6e9, 4.9e9)
+    return lo + (hi - lo) * (0.8 * x + 0.2 * x * x)
+
+
+def _nearest(band, f):
+    return min(range(256), key=lambda c: abs(_ring_like(band, c) - f))
+
+
+def test_find_code_gives_the_nearest_code_in_the_middle_band():
+    calls = []
+    band, code, f = find_code(f_target=4.0e9, runner=lambda b, c: calls.append((b, c)) or _ring_like(b, c))
+    # 4 GHz sits nearer the middle of band 1 (3.6 to 4.9) than of band 0 (3.0 to 4.2)
+    assert band == 1
+    assert code == _nearest(1, 4.0e9)
+    assert f == pytest.approx(_ring_like(1, code))
+    assert len(calls) <= 14 and len(set(calls)) == len(calls)
+
+
+def test_find_code_at_other_targets_and_bands():
+    # 3.9 GHz: 0.30 GHz from band 0's middle, 0.35 GHz from band 1's; 4.1 GHz: 0.50 and 0.15
+    for target, want_band in ((3.2e9, 0), (4.7e9, 1), (3.9e9, 0), (4.1e9, 1)):
+        band, code, _ = find_code(f_target=target, runner=_ring_like)
+        assert band == want_band
+        assert code == _nearest(band, target)
+
+
+def test_find_code_fails_on_a_ring_that_does_not_tune():
+    with pytest.raises(RuntimeError):
+        find_code(f_target=4e9, runner=lambda b, c: 4e9 - 1e6 * c)
+
+
+def test_relative_slope_from_the_runs_either_side():
+    seen = {(1, 50): 3.90e9, (1, 59): 4.00e9, (1, 64): 4.05e9, (0, 60): 3.0e9}
+    assert relative_slope(seen, 1, 59) == pytest.approx((4.05e9 - 3.90e9) / 14 / 4.00e9)
+    assert relative_slope(seen, 1, 64) == pytest.approx((4.05e9 - 4.00e9) / 5 / 4.05e9)
+    with pytest.raises(ValueError):
+        relative_slope(seen, 0, 60)  # one run only in band 0
+    with pytest.raises(ValueError):
+        relative_slope(seen, 1, 61)  # no run at the code itself

@@ -15,7 +15,7 @@
 * (a held 0.3 fF node moves by 12 mV in 1 ns).
 * Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words, a few internal nodes) for
 * the compare of the words with the sent bits, each word read 50 ps before each rising edge of
-* clk_word; the first three words hold start-up states.
+* clk_word; the first two words hold start-up states.
 .option rshunt=1e8
 Vdd vdd 0 {vdd}
 Vds vdds 0 {vdd}
@@ -106,8 +106,8 @@ let ideser_ua = -ix*1e6
 print tck_dly_ps cclk_sampler_ff cclk_bbpd_cki_ff cclk_bbpd_ckib_ff cclk_deser_cki_ff cclk_deser_ckib_ff isamplers_ua ibbpd_ua ideser_ua
 set wr_singlescale
 set wr_vecnames
-wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0r) v(xd.d0_i) v(xd.d1_i) v(xd.upe_i) v(xd.upo_i) v(xd.d0_s0) v(xd.d1_s6) v(xd.d1_s7) v(xd.upe_s8) v(xd.q3) v(xd.r1) v(xd.r2) v(xd.ldb)
-rusage totaltime
+wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0n) v(xd.d1n) v(xd.d1f) v(xd.upen) v(xd.dnen) v(xd.upon) v(xd.dnon) v(xd.c_data0) v(xd.c_data2) v(xd.c_data3) v(xd.c_up2) v(xd.c_up3) v(xd.c1_data0) v(xd.c1b_data0) v(xd.jx0) v(xd.jx1) v(xd.jx2) v(xd.jx3) v(xd.w0) v(xd.wb0) v(xd.w1) v(xd.w6) v(xd.p) v(xd.pb)
+rusage all
 echo skacq_run_complete
 .endc
 .end

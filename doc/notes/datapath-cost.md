@@ -18,3 +18,5 @@ Where more can come from, not done in this first cut:
   inside the cki low phase, in place of the 10-device load flip-flop: about 190 devices less;
 - load latches without the output inverter (dynamic outputs held 2 ns): about 100 less again;
 - a larger maximum step in the lane deck where no edge is near (the deck's choice, not the cells').
+
+Since then: the deserialiser was redesigned with 452 transistors (doc/notes/datapath-deser-cost.md).
