@@ -20,6 +20,7 @@ import json
 import subprocess
 import sys
 import tomllib
+from datetime import datetime, timezone
 from pathlib import Path
 
 from . import ROOT
@@ -83,21 +84,38 @@ def limit_text(row: dict) -> str:
     return "none (printed)"
 
 
-def table(rows: list[dict], judged: dict[str, dict[str, str]], pending: set[str]) -> str:
-    """The Markdown table: one line per row of the limits, in their order."""
-    out = ["| Row | What | Limit | Value | Unit | Corner | Source | Status |",
+def source_of(figure: str) -> str:
+    """What made a figure, from its bench (see the module doc)."""
+    if figure.endswith("_error_pct"):
+        return "model against transistors"
+    bench = figure.split(".")[0]
+    return SOURCE.get(bench, bench)
+
+
+def table(rows: list[dict], judged: dict[str, dict[str, str]], pending: set[str],
+          corners: dict[str, list[str]] | None = None) -> str:
+    """The Markdown table: one line per row of the limits, in their order.
+
+    corners: the corners at which each row was run ({row name: [corner, ...]}, from values.csv);
+    the Corner column gives the worst one first and the others after it.
+    """
+    corners = corners or {}
+    out = ["| Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |",
            "|---|---|---|---|---|---|---|---|"]
     for r in rows:
         j = judged.get(r.get("about", ""), {})
         status = j.get("Status", "not judged")
         if r["name"] in pending:
             status += " (pending)"
-        if r.get("stretch"):
+        if r.get("stretch") and "stretch" not in status:
             status += " (stretch)"
-        source = SOURCE.get(r["figure"].split(".")[0], r["figure"].split(".")[0])
+        where = j.get("Where", "") or "-"
+        ran = corners.get(r["name"], [])
+        if len(ran) > 1:
+            where = f"{where}; {', '.join(ran)}"
         out.append("| " + " | ".join([
             r["name"], r.get("about", ""), limit_text(r), j.get("Worst", "-") or "-",
-            j.get("Unit", r.get("unit", "")), j.get("Where", "-") or "-", source, status]) + " |")
+            j.get("Unit", r.get("unit", "")), where, source_of(r["figure"]), status]) + " |")
     return "\n".join(out)
 
 
@@ -105,12 +123,12 @@ def run_line(run_dir: Path, report: dict) -> str:
     """Which run made the table: command, date, commit, and its verdict as signoff printed it."""
     commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    date = report.get("date") or report.get("started") or ""
+    finished = datetime.fromtimestamp((run_dir / "report.json").stat().st_mtime, timezone.utc)
     verdict = report.get("verdict", "")
     if not verdict:
         raise ResultsError(f"{run_dir / 'report.json'}: no verdict")
-    return (f"From `signoff run signoff/skacq.toml`{', ' + str(date) if date else ''}, on commit `{commit}`; "
-            f"its verdict: **{verdict}**.")
+    return (f"From `signoff run signoff/skacq.toml` (signoff {report.get('version', '?')}), finished "
+            f"{finished:%Y-%m-%d %H:%M} UTC, on commit `{commit}`; its last line: **SIGNOFF {verdict}**.")
 
 
 def render(run_dir: Path, limits: Path, pending_file: Path) -> str:
@@ -119,11 +137,18 @@ def render(run_dir: Path, limits: Path, pending_file: Path) -> str:
     except (OSError, json.JSONDecodeError) as e:
         raise ResultsError(f"no report of the run: {e}") from e
     judged = read_table(run_dir / "spec" / "table.md")
-    with open(run_dir / "spec" / "values.csv", newline="") as f:
-        if not list(csv.DictReader(f)):
-            raise ResultsError(f"{run_dir / 'spec' / 'values.csv'}: no values")
+    try:
+        with open(run_dir / "spec" / "values.csv", newline="") as f:
+            values = list(csv.DictReader(f))
+    except OSError as e:
+        raise ResultsError(f"no values of the run: {e}") from e
+    if not values or not {"row", "where"} <= set(values[0]):
+        raise ResultsError(f"{run_dir / 'spec' / 'values.csv'}: no values")
+    corners: dict[str, list[str]] = {}
+    for v in values:
+        corners.setdefault(v["row"], []).append(v["where"])
     text = [run_line(run_dir, report), "",
-            table(spec_rows(limits), judged, read_pending(pending_file)), "",
+            table(spec_rows(limits), judged, read_pending(pending_file), corners), "",
             "Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); "
             "RLGC ladder = ngspice on the channel's SPICE model; model = the link model; logic = the "
             "logic's bench or flow. Value is the worst over the corners listed."]

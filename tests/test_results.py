@@ -18,7 +18,8 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 def test_each_row_gets_its_own_value_source_and_status(tmp_path):
     (tmp_path / "t.md").write_text(TABLE)
     (tmp_path / "pending").write_text("# open\nskacq:spec:lock_time   no model yet\nmodel   not built\n")
-    lines = table(ROWS, read_table(tmp_path / "t.md"), read_pending(tmp_path / "pending")).splitlines()
+    lines = table(ROWS, read_table(tmp_path / "t.md"), read_pending(tmp_path / "pending"),
+                  {"prbs_typical": ["tt"], "channel_loss": ["tt"]}).splitlines()
     assert lines[2].startswith("| prbs_typical |") and "| transistors | met |" in lines[2]
     assert "| model | not judged (pending) |" in lines[3]
     assert "| 14.244 | dB | tt | RLGC ladder | met |" in lines[4]
@@ -44,3 +45,12 @@ def test_splice_needs_both_markers_in_order(tmp_path):
     doc.write_text("a\n<!-- results:end -->\n<!-- results:begin -->\n")
     with pytest.raises(ResultsError):
         splice(doc, "new")
+
+
+def test_a_row_run_at_several_corners_lists_them_after_the_worst(tmp_path):
+    (tmp_path / "t.md").write_text(TABLE.replace("| 0 | | tt | 0 | 0 | met |", "| 0 | | ss | 0 | 0 | met |"))
+    rows = [{"name": "prbs_typical", "figure": "lane.bit_errors", "max": 0, "about": "PRBS7 errors, tt"},
+            {"name": "agree", "figure": "lane.eye_height_error_pct", "max": 20, "about": "agreement"}]
+    lines = table(rows, read_table(tmp_path / "t.md"), set(), {"prbs_typical": ["tt", "ss", "ff"]}).splitlines()
+    assert "| ss; tt, ss, ff |" in lines[2]
+    assert "| model against transistors | not judged |" in lines[3]
