@@ -80,8 +80,8 @@ make lane      # installs the package, runs the whole transistor lane at tt, pri
 make test      # installs the package, runs the unit tests, then signoff run whole, then prints signoff/pending
 ```
 
-`make lane` takes about half an hour of one core at tt (the lane's transistor decks cost about
-30 CPU s per simulated ns; doc/notes/lane-cost.md). `make test` runs the lane at tt, ss and
+`make lane` takes about 25 minutes at tt on two cores: its two lane runs go side by side, and
+the lane costs about 4.6 CPU s a simulated bit (doc/notes/lane-cost.md). `make test` runs the lane at tt, ss and
 ff side by side with the other benches. `.ci/run` installs what the project uses and runs
 `make test`. `make` alone lists every target; `make results` writes the results table above
 from the last `signoff run`.
