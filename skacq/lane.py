@@ -85,7 +85,9 @@ into the phase run, whatever the cells left out); 1.5 ps passed, at 1.3 times th
 FALLBACK_STEP = "1p"
 """A lane deck that still stops on "Timestep too small" is run once more at this step."""
 WORDS = 16
-"""Words compared in all: 16 x 16 = 256 bits, at least the 254 of the specification."""
+"""Words asked for in all (16 x 16 = 256 bits, at least the 254 of the specification), 8 a
+segment. Each segment compares every word presented from t_first - 2 ns to its end, which is one
+word more: 9 words, 144 bits a segment, 288 in all."""
 
 
 def _child_cpu() -> float:
@@ -112,7 +114,7 @@ def controls(band: int, code: int) -> str:
 def reference_current() -> str:
     """The one reference current: 20 uA pushed into iref from vdd, with 1 Mohm of output resistance
     across the source, as the clock-path search has it (skacq.ring), so that both see one current."""
-    return f"Iref vdd iref {ring.IREF_A:g}\nRref vdd iref {ring.IREF_ROUT_OHM:g}\n"
+    return "\n".join(ring.reference_source("iref")) + "\n"
 
 
 LANE_VECTORS = ("v(xs.slp) v(xs.sln) v(padp) v(padn) v(xs.cki) v(clk_word) i(vdd) "
@@ -194,9 +196,25 @@ def start_state(band: int, code: int, corner: str | None, folder: Path) -> str:
             *_bench(band, code, prbs.prbs7(16), 0.5e-9, corner, "rx_slice_bias"), kick,
             ".control", "op", "print all", "echo skacq_run_complete", ".endc", ".end", ""]
     log = spice.run("\n".join(deck), folder, "op")
+    try:
+        return ic_lines(log)
+    except ValueError as err:
+        raise spice.SpiceError(f"lane operating point, {folder / 'op.log'}: {err}") from err
+
+
+def ic_lines(log: str) -> str:
+    """.ic lines, eight nodes a line, from the `print all` of an operating point in an ngspice log.
+
+    Every `name = value` line whose name is a node is taken: branch currents (name#branch) and the
+    devices' internal nodes (n.DEVICE#..., which .ic can't reach) are left out. Raises ValueError
+    when no node is found or any node is NaN (an operating point that failed).
+    """
     nodes = [(n, v) for n, v in _NODE.findall(log) if "#" not in n and not n.startswith("n.")]
-    if not nodes or any(v.lower().endswith("nan") for _, v in nodes):
-        raise spice.SpiceError(f"lane operating point: no solution in {folder / 'op.log'}")
+    if not nodes:
+        raise ValueError("no node voltages in the log")
+    bad = [n for n, v in nodes if v.lower().endswith("nan")]
+    if bad:
+        raise ValueError(f"no solution: {len(bad)} nodes are NaN ({', '.join(bad[:3])}, ...)")
     ics = [f"v({n})={float(v):.6g}" for n, v in nodes]
     return "".join(".ic " + " ".join(ics[i:i + 8]) + "\n" for i in range(0, len(ics), 8))
 
@@ -334,7 +352,8 @@ def main(argv=None) -> int:
             band, code0, f_found = found.result()
             d_slicer, d_pad = delays.result()
         slope = ring.relative_slope(seen, band, code0)
-        t_first = max(SETTLE, 0.5e-9 + d_slicer + PIPELINE)  # first compared word's edge
+        # Settling: words presented by clk_word edges from t_first - 2 ns on are compared.
+        t_first = max(SETTLE, 0.5e-9 + d_slicer + PIPELINE)
         per = -(-a.words // SEGMENTS)  # words a segment compares
         t_stop = t_first + (per + 0.5) * 16 * UI
         n_bits = int(t_stop / UI) + 16

@@ -53,6 +53,13 @@ def _corner_vdd(corner: str | None) -> float:
     return spice.corner_vdd(corner)
 
 
+def reference_source(node: str) -> list[str]:
+    """The bench's one reference current, as SPICE lines: IREF_A pushed into node from vdd, with
+    IREF_ROUT_OHM across the source (its output resistance). Every bench that feeds bias_gen takes
+    it from here, so that the clock-path search and the lane see the same current."""
+    return [f"Iref vdd {node} {IREF_A:g}", f"Rref vdd {node} {IREF_ROUT_OHM:g}"]
+
+
 def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str | None = None,
                     wrdata: str = "clocks.dat") -> str:
     """The clock-path deck: reference, (bias_gen), idac, ring, four clk_buf with 15 fF loads.
@@ -72,13 +79,13 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
     bits = [f"Vc{i} code{i} 0 {{{'vdd' if (code >> i) & 1 else 0}}}" for i in range(BITS)]
     if has_bias_gen:
         ref = ["* bench reference: 20 uA with 1 Mohm output resistance into bias_gen's iref",
-               f"Iref vdd iref {IREF_A:g}", f"Rref vdd iref {IREF_ROUT_OHM:g}",
+               *reference_source("iref"),
                "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
                "* the CTLE and limiter mirrors go into bench diodes, as their blocks would take them",
                "NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n", "NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n"]
     else:
         ref = ["* bench reference in place of bias_gen: 20 uA sourced into ib_dac, 1 Mohm output resistance",
-               f"Iref vdd ib_dac {IREF_A:g}", f"Rref vdd ib_dac {IREF_ROUT_OHM:g}"]
+               *reference_source("ib_dac")]
     hi, lo = vdd - 0.05, vdd - 0.25
     lines = [
         f"clock path: idac, ring and four clk_buf, band {band} code {code}",

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from skacq.lane import UI, align, bias_slice, segment_bits, trim_step
+from skacq.lane import UI, align, bias_slice, ic_lines, segment_bits, trim_step
 from skacq.prbs import prbs7
 
 
@@ -53,3 +53,30 @@ def test_the_logic_free_slice_drops_exactly_the_clocked_logic():
     for kept in ("rx_term", "bias_gen", "ctle", "sampler", "din_buf", "idac", "ring", "clk_buf"):
         assert kept in cells
     assert cells.count("sampler") == 4 and cells.count("clk_buf") == 4
+
+
+LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
+band = 6.9999299694e-01
+iref = 3.2356098331e-01
+n.xs.xbi.na1n#di = 1.2997125476e-08
+vdd#branch = -1.821e-03
+xs.slp = 4.8180732137e-01
+xs.xring.x2.tail = -1.5e-02
+"""
+
+
+def test_ic_lines_take_every_node_and_nothing_else():
+    ic = ic_lines(LOG)
+    assert ic == ".ic v(band)=0.699993 v(iref)=0.323561 v(xs.slp)=0.481807 v(xs.xring.x2.tail)=-0.015\n"
+    many = "".join(f"n{k} = {k / 100}\n" for k in range(17))
+    lines = ic_lines(many).splitlines()
+    assert [len(l.split()) - 1 for l in lines] == [8, 8, 1]
+
+
+def test_ic_lines_fail_on_a_failed_or_empty_operating_point():
+    with pytest.raises(ValueError):
+        ic_lines(LOG.replace("3.2356098331e-01", "nan"))
+    with pytest.raises(ValueError):
+        ic_lines("")
+    with pytest.raises(ValueError):
+        ic_lines("vdd#branch = -1e-3\nn.x1#di = 0.1\n")

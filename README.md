@@ -81,7 +81,8 @@ make test      # installs the package, runs the unit tests, then signoff run who
 ```
 
 `make lane` takes about 25 minutes at tt on two cores: its two lane runs go side by side, and
-the lane costs about 4.6 CPU s a simulated bit (doc/notes/lane-cost.md). `make test` runs the lane at tt, ss and
+the lane cost 4.61 CPU s a simulated bit at tt in the signoff run of the table above
+(doc/notes/lane-cost.md). `make test` runs the lane at tt, ss and
 ff side by side with the other benches. `.ci/run` installs what the project uses and runs
 `make test`. `make` alone lists every target; `make results` writes the results table above
 from the last `signoff run`.

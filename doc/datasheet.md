@@ -2,8 +2,9 @@
 
 8 Gb/s referenceless NRZ receiver slice, pad to 16-bit word, ASAP7 7 nm FinFET predictive
 models, 0.7 V. Pre-layout: every figure below is from ngspice on the transistor netlists
-(schematic) or from the channel's SPICE ladder, never from an extracted layout, and none yet
-from the link model, which is not built. This edition covers the first whole lane at the
+(schematic), or from the channel's equations and its SPICE ladder, never from an extracted
+layout, and none yet from the link model, which is not built. Each names the bench or run
+that gave it. This edition covers the first whole lane at the
 typical corner; the logic (cdr_ctrl), the link model and the signed other corners come next.
 
 ## Blocks, as built
@@ -15,7 +16,7 @@ the flattened netlist.
 |---|---|---|---|
 | rx_term | 50 ohm from each pad to vcm; vcm from a divider, decoupled by 2 pF | inp inn vcm | 0 |
 | bias_gen | mirrors of the 20 uA reference for the CTLE (40 uA), the limiter (20 uA) and the DAC (20 uA) | iref ib_ctle ib_lim ib_dac | 6 |
-| ctle | one source-degenerated CML stage: 13.0 dB of boost from DC to 4 GHz at tt | inp inn outp outn ib | 5 |
+| ctle | one source-degenerated CML stage: 13.0 dB of boost from DC to 4 GHz at tt (bench ctle_ac, transistors) | inp inn outp outn ib | 5 |
 | sampler | StrongARM latch and NOR SR latch: data on cki and ckib, edges on ckq and ckqb | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes, retimed to cki: seven C2MOS flip-flops, four vote gates | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
 | deser | 1:16 of the data and of the four vote streams, word clock cki / 8 | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 452 |
@@ -59,8 +60,9 @@ skin-effect and dielectric branches, 139 elements a leg.
 | SPICE ladder | 5.00 | 8.39 | 14.24 | 25.81 | 31.34 |
 
 (`python3 -m skacq.channel`; the channel bench prints 14.24 dB at 4 GHz between 50 ohm ports.)
-The pulse response of the SPICE ladder peaks at 207.5 mV at 4.425 ns against 213.5 mV from an
-inverse FFT of the equations' S21 (tests/test_channel.py holds the two together).
+The pulse response of the SPICE ladder (one 125 ps bit of 1 V) peaks at 207.5 mV at 4.425 ns,
+against 213.5 mV at 4.425 ns from an inverse FFT of the equations' S21 (skacq.channel.run_pulse
+and pulse_response, run for this edition; tests/test_channel.py holds the two within 4 % and 3 ps).
 
 ![Channel insertion loss to 10 GHz, equations and SPICE ladder (make channel-plots)](plots/channel_loss.png)
 ![Pulse response of one 125 ps bit, equations and SPICE ladder (make channel-plots)](plots/channel_pulse.png)
@@ -69,7 +71,7 @@ The bench transmitter (skacq.tx) sends PRBS7 (x^7 + x^6 + 1, seed 0x7F) at exact
 each leg a PWL EMF of 0.8 Vpp about 0 V behind 50 ohm (800 mVppd into a matched load), 20 ps
 20-80 % edges, then 100 nF of bench AC coupling. The link is AC-coupled, as a module's host-side
 input is: the receiver cannot rely on the host's common mode and sets its own (rx_term's vcm,
-0.54 V at tt). The EMF starts at its mid level, so the coupling capacitors hold the pattern's
+0.540 V at tt, bench bias_gen_op, transistors). The EMF starts at its mid level, so the coupling capacitors hold the pattern's
 average from t = 0; their 10 us time constant droops by about 0.01 % over PRBS7's longest run.
 
 ## The lane at the typical corner
@@ -88,9 +90,10 @@ whole transistor slice, rx_slice, through the channel from the bench transmitter
    slicer input meets the cki and ckib edges at the middle of the compared window;
 3. runs the lane deck twice side by side, sending PRBS7 from bit 0 and from bit 64 of the
    pattern, and compares every bit of every 16-bit word read 50 ps before each rising edge of
-   clk_word, from the first word whose bits reached the slicer input at least 5 ns after the
-   start (about 10 ns at tt), with the bits sent (skacq.checker: alignment search over word and
-   bit offsets, then a count of every bit).
+   clk_word with the bits sent (skacq.checker: alignment search over word and bit offsets, then
+   a count of every bit). Settling: the words presented from t_first - 2 ns on are compared,
+   t_first = max(6 ns, 0.5 ns + the transmitter-to-slicer delay + 5 ns), about 10 ns at tt (the
+   channel's delay is about 4.4 ns); each run compares 9 words, 144 bits.
 
 It prints bit_errors and bits_compared (summed), eye_height_mv and eye_width_ui at the slicer
 input (the CTLE output, differential, from interpolated crossings over both runs' compared
@@ -152,12 +155,12 @@ off-chip loop filter.
   D = VDD are built as their function with static set/reset latches, because PRBS7's runs of up
   to 875 ps would have to be held on leaky dynamic nodes; '010' and '101' share the last stage;
   the UP pulse is held a quarter period longer (cleared by the quadrature phase) so that a reader
-  on a 2 ns word clock can catch it; the window is 120 ps wide at every corner, between an
+  on a 2 ns word clock can catch it; the window is 120 ps wide at every corner (bench fd_window, transistors), between an
   8.8 Gb/s bit and an 8 Gb/s bit, so that no bit fits at lock.
 - Frequency detector, slower half (Fig. 4): the same latch style, for the same reason (a '1' can
   last 7 bits). DN is cleared by the quadrature phase, not by the data's fall (the paper's DN would
   last 0 to 14 ps here); the start side of the enclosed pulse sees the clock through a slower
-  inverter pair, so that a '1' of 132 ps is flagged at tt, between an 8 Gb/s bit and a 7.19 Gb/s one.
+  inverter pair, so that a '1' of 132 ps is flagged at tt (bench fd_slower_window, transistors), between an 8 Gb/s bit and a 7.19 Gb/s one.
 - SW latch (Fig. 2): kept as the paper has it (set by UP, cleared while EN is low, masks DN once
   set); its outputs become flags caught over each word and handed to the logic on clk_word, in
   place of pulses into a charge pump.

@@ -12,8 +12,15 @@ settings; runs side by side on the 8-core machine, so each figure is within abou
 | without bbpd, deser and the fd (analog part and samplers) | 5.5 | 3.7 |
 
 - Maximum step: 1 ps cost 1.6 times 2 ps (2 ns: 136 s against 82 s), and moved the cki edges by
-  under 0.2 ps; 3 ps and 4 ps failed at 24 ps with "Timestep too small" (trouble at iref). The
-  lane uses 2 ps.
+  under 0.2 ps; 3 ps and 4 ps failed at 24 ps with "Timestep too small" (trouble at iref).
+- 2 ps then failed at ff: the phase run stopped 0.39 ns in with "Timestep too small", trouble
+  reported at iref, with every clocked block left out in turn, with 100 fF on iref, with
+  itl4=100, gmin=1e-10, rshunt 1e9 or none, and with method=gear. 1.5 ps and 1 ps passed. So the
+  lane uses 1.5 ps (1.3 times the cost of 2 ps), and a deck that still stops on the step is run
+  once more at 1 ps (skacq.lane.run_lane_deck). The cause was not found: the uic start leaves the
+  devices' internal nodes at 0 V (vbp read 0.95 V at the first point of a 1 ps run at ff and
+  settled by 0.1 ns), and a state taken from a running transient and set back with `.ic` without
+  `uic` failed at once (0.19 ps), so a cleaner start was not found either.
 - `.option reltol=2e-3` and `method=gear` were no faster; KLU was 10 % faster side by side (not
   taken: within the spread of these runs); `bypass=1` did not help (the BSIM-CMG devices are
   OSDI models).
