@@ -215,7 +215,7 @@ def placeholder_params() -> LinkParams:
     """
     dt = 1e-12
     t0 = 3.5e-9
-    tau = t0 + dt * np.arange(2000)
+    tau = t0 + dt * np.arange(2400)          # to 5.9 ns: the last tail bump ends at 5.675 ns
     t_pk = 4.425e-9
     x = (tau - t_pk) / UI_S
 
@@ -780,7 +780,6 @@ class Link:
         self._pend_up: list[tuple[float, float]] = []   # flag pulses not yet read
         self._pend_dn: list[tuple[float, float]] = []
         self._nz, self._nz_i = np.empty((0, 4 * CKI_PER_WORD)), 0
-        self.sigma_t_max = 6 * self.sigma_t + 1e-12
         self._lookahead_bits = int(math.ceil((self.fe.tau_x - self.fe.t0 + ui_tx_max(tx)) / tx.ui_tx_s)) + 2 + self._sj_bits
         self._ahead_s = (2 * self._lookahead_bits + 2 * self._sj_bits + 64) * tx.ui_tx_s
         self._t_sw = None            # time SW was set, None while clear
@@ -854,8 +853,8 @@ class Link:
         horizon = c_end + 0.5 * T                        # din edges are needed up to here
         if fd_en_k and not self._fd_on:                  # din's edges from 1 ns before the period
             self._x, self._xr = np.empty(0), np.empty(0, dtype=bool)
-            self._next_tr = max(self._next_tr, tx.first_bit_at(float(c_nom[0]) - fe.tau_x - 1e-9))
-        t_min = float(c_nom[0]) - 2 * self.sigma_t_max
+            self._next_tr = max(1, tx.first_bit_at(float(c_nom[0]) - fe.tau_x - 1e-9))
+        t_min = float(t_smp.min())
         if fd_en_k:
             t_min = min(t_min, float(tx.edge_times(self._next_tr)) + fe.tau_x - ui_tx)
         t_edge, a, da, from_start, lo = self._bits_covering(t_min, horizon + self._ahead_s)
@@ -981,6 +980,16 @@ RNG_BLOCK = 256
 _W8 = (1 << np.arange(CKI_PER_WORD)).astype(np.int64)
 _SPREAD = [sum(((b >> j) & 1) << (2 * j) for j in range(8)) for b in range(256)]
 """_SPREAD[b]: the 8 bits of b moved to the even bit positions of a 16-bit word."""
+
+
+def ber_estimate(words) -> float:
+    """The run's error-rate estimate: the mean error probability over its compared data samples,
+    sum(p_err) / sum(bits_compared) over the words (an estimate from the stated noise and jitter,
+    not a count)."""
+    n = sum(w.bits_compared for w in words)
+    if n == 0:
+        raise ValueError("no data sample was compared")
+    return math.fsum(w.p_err for w in words) / n
 
 
 def ui_tx_max(tx: Tx) -> float:

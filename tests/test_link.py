@@ -1,22 +1,427 @@
-"""The link model (skacq.link): known answers of each block, the loop's timing, garbled parameters."""
+"""The link model (skacq.link): known answers of each block, the loop's timing, garbled parameters.
+
+Most tests use a clean front end (`_clean`): a pulse that is a 10 ps linear rise, a flat top of
+A = 0.1 V for one UI, and a 10 ps fall, starting D = 1 ns after the bit's start. Its step response
+is 2A times a 10 ps ramp, so each transmitted edge crosses zero exactly D + 5 ps after it starts at
+the transmitter, and a sample inside the flat part sees exactly dc + A a_k.
+"""
 from __future__ import annotations
+
+import dataclasses
+import json
+import math
 
 import numpy as np
 import pytest
 
-from skacq import link
+from skacq import link, prbs
+
+UI = 125e-12
+A = 0.1
+D = 1e-9
+RAMP = 10e-12
 
 
-def test_placeholder_params_round_trip_through_json():
+def _ramp(x):
+    return np.clip(x / RAMP, 0.0, 1.0)
+
+
+def _clean(**kw) -> link.LinkParams:
+    """Placeholder parameters with the clean front end, no noise, no offsets, no jitter (unless
+    overridden)."""
+    dt = 1e-12
+    t0 = 0.8e-9
+    tau = t0 + dt * np.arange(600)
+    v = A * (_ramp(tau - D) - _ramp(tau - D - UI))
+    base = dict(dt_s=dt, t0_s=t0, v=v, dc_v=0.0, noise_v_rms=0.0, sampler_sigma_v=0.0, rj_ui_rms=0.0,
+                aperture_s=5e-12, din_delay_rise_s=20e-12, din_delay_fall_s=20e-12)
+    base.update(kw)
+    return dataclasses.replace(link.placeholder_params(), **base)
+
+
+CROSS = D + RAMP / 2          # a transmitted edge's zero crossing after its start, s
+
+
+def _t_first(p: link.LinkParams, phase_ui: float, k0: int = 40) -> float:
+    """The first cki edge that puts d0's sampling instant phase_ui into bit k0 (0 = its crossing)."""
+    return k0 * UI + CROSS + phase_ui * UI - p.aperture_s
+
+
+# ---- parameters ------------------------------------------------------------------------------
+
+def test_params_round_trip_through_json():
     p = link.placeholder_params()
     q = link.LinkParams.from_json(p.to_json())
     assert np.array_equal(p.v, q.v) and np.array_equal(p.f_hz, q.f_hz)
-    assert q.sw_capture == p.sw_capture and q.rj_ui_rms == p.rj_ui_rms
+    assert q.sw_capture == p.sw_capture and q.rj_ui_rms == p.rj_ui_rms and q.iq_s == p.iq_s
 
 
-def test_a_locked_link_at_the_data_rate_makes_no_errors_and_no_slips():
+@pytest.mark.parametrize("field,value", [("noise_v_rms", float("nan")), ("aperture_s", float("inf")),
+                                         ("dt_s", 0.0), ("noise_v_rms", -1e-3), ("fdf_end_s", 10e-12),
+                                         ("duty", 1.0), ("iq_s", "62p")])
+def test_garbled_scalar_parameters_fail(field, value):
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(link.placeholder_params(), **{field: value})
+
+
+def test_a_ring_table_of_the_wrong_shape_or_with_nan_fails():
     p = link.placeholder_params()
-    lk = link.Link(p, link.Tx("prbs7"), seed=1, clock_hz=4e9)
-    ws = [lk.word(0, 0, False) for _ in range(50)]
-    assert sum(w.bit_errors for w in ws) == 0 and sum(w.slips for w in ws) == 0
-    assert sum(w.bits_compared for w in ws) == 800
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, f_hz=p.f_hz[:, :255])
+    bad = p.f_hz.copy()
+    bad[1, 7] = np.nan
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, f_hz=bad)
+
+
+def test_a_pulse_with_nan_or_of_the_wrong_rank_fails():
+    p = link.placeholder_params()
+    v = p.v.copy()
+    v[3] = np.nan
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, v=v)
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, v=np.vstack([p.v, p.v]))
+
+
+def test_sw_capture_needs_both_thresholds():
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(link.placeholder_params(), sw_capture={"capture_s": 15e-12})
+
+
+def test_json_with_a_missing_or_unknown_field_fails():
+    d = json.loads(link.placeholder_params().to_json())
+    missing = dict(d)
+    del missing["fds_lead_s"]
+    with pytest.raises(link.LinkParamsError, match="missing"):
+        link.LinkParams.from_json(json.dumps(missing))
+    extra = dict(d, fds_lead_ps=6)
+    with pytest.raises(link.LinkParamsError, match="unknown"):
+        link.LinkParams.from_json(json.dumps(extra))
+    with pytest.raises(link.LinkParamsError):
+        link.LinkParams.from_json("{not json")
+
+
+# ---- transmitter -----------------------------------------------------------------------------
+
+def test_a_ppm_offset_moves_bit_k_to_k_ui_over_one_plus_ppm():
+    tx = link.Tx("prbs7", ppm=1000.0)
+    k = np.array([0, 1, 1000, 100000])
+    assert np.allclose(tx.edge_times(k), k * UI / 1.001, rtol=0, atol=1e-18)
+    # 1000 ppm fast: bit 1000 starts 0.999 UI early
+    assert (1000 * UI - tx.edge_times(1000)) / UI == pytest.approx(1000 * (1 - 1 / 1.001), rel=1e-9)
+    assert link.Tx("prbs7", ppm=-500.0).edge_times(2000) == pytest.approx(2000 * UI / (1 - 5e-4), rel=1e-12)
+
+
+def test_sinusoidal_jitter_has_its_peak_to_peak_amplitude_and_frequency():
+    tx = link.Tx("prbs7", sj_uipp=0.4, sj_hz=5e6)
+    k = np.arange(16000)                                   # 2 us: ten periods of 5 MHz
+    dev = (tx.edge_times(k) - k * UI) / UI
+    assert np.ptp(dev) == pytest.approx(0.4, rel=1e-4)
+    assert np.mean(dev) == pytest.approx(0.0, abs=1e-3)
+    rising = np.flatnonzero((dev[:-1] < 0) & (dev[1:] >= 0))
+    assert np.diff(rising) * UI == pytest.approx(np.full(rising.size - 1, 200e-9), abs=UI)
+
+
+def test_the_phase_shifts_every_edge_by_its_fraction_of_a_ui():
+    assert link.Tx("prbs7", phase_ui=0.25).edge_times(8) == pytest.approx(8.25 * UI, abs=1e-18)
+
+
+def test_tx_sends_prbs7_and_prbs31_from_their_seeds():
+    assert np.array_equal(link.Tx("prbs7").bits(0, 300), prbs.prbs7(300))
+    assert np.array_equal(link.Tx("prbs31").bits(5000, 9100), prbs.prbs31(9100)[5000:])
+    with pytest.raises(ValueError):
+        link.Tx("prbs9")
+
+
+# ---- front end -------------------------------------------------------------------------------
+
+def _one_cursor_params(h=0.05, j=300):
+    """A pulse with a single cursor: h at sample j (a 2 dt wide triangle), zero elsewhere."""
+    p = link.placeholder_params()
+    v = np.zeros(800)
+    v[j] = h
+    return dataclasses.replace(p, v=v, dt_s=1e-12, t0_s=1e-9, dc_v=0.02)
+
+
+def test_a_pulse_with_one_cursor_gives_its_amplitude_at_its_instant_for_each_bit():
+    p = _one_cursor_params()
+    bits = np.array([1, 0, 0, 1, 1, 0, 1, 0, 0, 0])
+    t_c = p.t0_s + 300 * p.dt_s                             # the cursor, after each bit's start
+    t = t_c + UI * np.arange(bits.size)
+    v = link.slicer_waveform(p, bits, 0.0, t)
+    assert v == pytest.approx(0.02 + 0.05 * (2 * bits - 1), abs=1e-12)
+    between = link.slicer_waveform(p, bits, 0.0, t + UI / 2)
+    assert between == pytest.approx(np.full(bits.size, 0.02), abs=1e-12)
+
+
+def test_the_step_response_reproduces_the_sum_of_pulses_at_the_measured_rate():
+    p = link.placeholder_params()
+    bits = prbs.prbs7(300)
+    t = np.linspace(0.0, 36e-9, 4001) + 0.3e-12
+    v = link.slicer_waveform(p, bits, 0.0, t)
+    grid = p.t0_s + p.dt_s * np.arange(p.v.size)
+    a = 2.0 * bits - 1.0
+    direct = p.dc_v + sum(a[k] * np.interp(t - k * UI, grid, p.v, left=0.0, right=0.0) for k in range(bits.size))
+    # past the last bit the model holds its level; compare while the pattern lasts
+    keep = t < 300 * UI + p.t0_s
+    assert np.max(np.abs(v - direct)[keep]) < 1e-12
+
+
+def test_a_late_edge_moves_only_its_own_transition():
+    """Bit 5 starting 20 ps late shifts its rising crossing by 20 ps and nothing else."""
+    p = _clean()
+    bits = np.array([0, 0, 0, 0, 0, 1, 1, 1, 0, 0, 0, 0])
+    t_e = UI * np.arange(bits.size)
+    t_late = t_e.copy()
+    t_late[5] += 20e-12
+    t = np.arange(0.0, 3e-9, 0.25e-12)
+    from skacq import eye
+    x0 = eye.crossings(t, link.slicer_waveform(p, bits, t_e, t))
+    x1 = eye.crossings(t, link.slicer_waveform(p, bits, t_late, t))
+    assert x0[-2:] == pytest.approx([5 * UI + CROSS, 8 * UI + CROSS], abs=0.01e-12)
+    assert x1[-2:] == pytest.approx([5 * UI + CROSS + 20e-12, 8 * UI + CROSS], abs=0.01e-12)
+
+
+def test_slicer_waveform_refuses_garbled_bits_and_times():
+    p = _clean()
+    with pytest.raises(ValueError):
+        link.slicer_waveform(p, [0, 1, 2], 0.0, np.linspace(0, 1e-9, 10))
+    with pytest.raises(ValueError):
+        link.slicer_waveform(p, [0, 1, 1], [0.0, 2 * UI, UI], np.linspace(0, 1e-9, 10))
+    with pytest.raises(ValueError):
+        link.slicer_waveform(p, [0, 1, 1], 0.0, np.array([0.0, np.nan]))
+
+
+# ---- samplers, votes, words ------------------------------------------------------------------
+
+def test_votes_follow_the_bbpd_equations_in_each_case():
+    # d0 d1 e0 e1 d0_next -> upe dne upo dno
+    cases = {(0, 1, 1, 1, 1): (1, 0, 0, 0), (0, 1, 0, 1, 1): (0, 1, 0, 0),
+             (1, 1, 0, 0, 0): (0, 0, 1, 0), (1, 1, 0, 1, 0): (0, 0, 0, 1),
+             (1, 0, 0, 1, 1): (1, 0, 1, 0), (1, 0, 1, 0, 1): (0, 1, 0, 1),
+             (1, 1, 0, 0, 1): (0, 0, 0, 0), (0, 0, 1, 1, 1): (0, 0, 1, 0)}
+    for (d0, d1, e0, e1, dn_), want in cases.items():
+        assert link.votes(d0, d1, e0, e1, dn_) == want
+    # the packed form (one period a bit) gives the same votes bit by bit
+    keys = list(cases)
+    pack = [sum(k[i] << j for j, k in enumerate(keys)) for i in range(5)]
+    got = link.votes(*pack, mask=(1 << len(keys)) - 1)
+    for j, k in enumerate(keys):
+        assert tuple((g >> j) & 1 for g in got) == cases[k]
+
+
+def test_deserialise_puts_d0_on_even_bits_and_the_oldest_first():
+    d0 = np.array([1, 0, 0, 0, 0, 0, 0, 1])
+    d1 = np.array([0, 0, 0, 0, 0, 0, 0, 0])
+    data, up, dn = link.deserialise(d0, d1, d1, d1, d0, d1)
+    assert data == (1 << 0) | (1 << 14)
+    assert up == (1 << 1) | (1 << 15) and dn == 0
+
+
+def _run(p, tx, n, phase_ui, **kw):
+    lk = link.Link(p, tx, seed=1, t_first_s=_t_first(p, phase_ui), clock_hz=4e9, **kw)
+    return lk, [lk.word(0, 0, False) for _ in range(n)]
+
+
+def test_a_clock_known_late_votes_up_and_one_known_early_votes_dn():
+    p = _clean()
+    _, late = _run(p, link.Tx("prbs7"), 20, 0.5 + 0.3)
+    _, early = _run(p, link.Tx("prbs7"), 20, 0.5 - 0.3)
+    n_up_late = sum(bin(w.up).count("1") for w in late[1:])
+    n_dn_late = sum(bin(w.dn).count("1") for w in late[1:])
+    n_up_early = sum(bin(w.up).count("1") for w in early[1:])
+    n_dn_early = sum(bin(w.dn).count("1") for w in early[1:])
+    assert n_up_late > 100 and n_dn_late == 0
+    assert n_dn_early > 100 and n_up_early == 0
+    assert sum(w.bit_errors for w in late + early) == 0
+
+
+def test_the_word_holds_the_bits_sent_oldest_first_and_the_votes_one_period_behind():
+    p = _clean()
+    _, ws = _run(p, link.Tx("prbs7"), 12, 0.5 + 0.3)       # late: every transition votes up
+    stream = np.array([(w.data >> i) & 1 for w in ws for i in range(16)])
+    sent = prbs.prbs7(2000)
+    k0 = 40                                                # data0 of word 0 is bit 40
+    assert np.array_equal(stream, sent[k0:k0 + stream.size])
+    assert all(w.sent == w.data for w in ws)
+    for n, w in enumerate(ws[1:], start=1):
+        for i in range(16):                                # up(i): the edge before stream[16n+i-1]
+            want = stream[16 * n + i - 2] ^ stream[16 * n + i - 1]
+            assert (w.up >> i) & 1 == want, (n, i)
+
+
+def test_a_sample_on_the_flat_top_has_the_pulse_amplitude_as_its_margin():
+    p = _clean(sampler_sigma_v=0.0)
+    _, ws = _run(p, link.Tx("prbs7"), 5, 0.5)
+    m = np.concatenate([w.margins_v for w in ws])
+    assert m == pytest.approx(np.full(m.size, A), abs=1e-12)
+
+
+def test_sampler_offsets_are_drawn_once_per_link_from_their_sigma_with_a_fixed_seed():
+    p = _clean(sampler_sigma_v=12e-3)
+    offs = np.array([link.Link(p, link.Tx("prbs7"), seed=s).offsets_v for s in range(400)])
+    assert offs.std() == pytest.approx(12e-3, rel=0.06)
+    assert np.array_equal(link.Link(p, link.Tx("prbs7"), seed=7).offsets_v,
+                          link.Link(p, link.Tx("prbs7"), seed=7).offsets_v)
+
+
+def test_noise_errors_match_the_error_probability_estimate():
+    """Noise of A/2 rms on a flat eye of +-A: each sample errs with Q(2) = 0.02275."""
+    p = _clean(noise_v_rms=A / 2)
+    _, ws = _run(p, link.Tx("prbs31"), 1500, 0.5)
+    n = sum(w.bits_compared for w in ws)
+    errs = sum(w.bit_errors for w in ws)
+    q2 = 0.5 * math.erfc(2 / math.sqrt(2))
+    assert link.ber_estimate(ws) == pytest.approx(q2, rel=1e-9)
+    assert errs / n == pytest.approx(q2, rel=4 * math.sqrt(1 / (q2 * n)))
+
+
+def test_error_probability_known_answers():
+    # noise 3 mV and slope * jitter 4 mV make sigma 5 mV
+    assert link.error_probability(0.005, 0.0, 3e-3, 4e9, 1e-12) == pytest.approx(0.158655, rel=1e-5)
+    assert link.error_probability(0.0, 0.0, 1e-3, 0.0, 0.0) == pytest.approx(0.5)
+    # an offset is taken from the voltage: 12 mV above an offset of 2 mV is 10 mV of margin
+    assert link.error_probability(0.012, 0.002, 5e-3, 0.0, 0.0) == pytest.approx(0.02275, rel=1e-3)
+    # the bit sent signs the margin: the wrong side is 1 - Q
+    assert link.error_probability(-0.005, 0.0, 5e-3, 0.0, 0.0, sent=1) == pytest.approx(1 - 0.158655, rel=1e-5)
+    assert link.error_probability(-0.005, 0.0, 5e-3, 0.0, 0.0, sent=0) == pytest.approx(0.158655, rel=1e-5)
+    with pytest.raises(ValueError):
+        link.error_probability(np.nan, 0.0, 1e-3, 0.0, 0.0)
+    with pytest.raises(ValueError):
+        link.error_probability(0.01, 0.0, -1e-3, 0.0, 0.0)
+
+
+def test_a_clock_off_the_data_rate_slips_bits():
+    p = _clean()
+    lk = link.Link(p, link.Tx("prbs7", ppm=2000.0), seed=1, t_first_s=_t_first(p, 0.5), clock_hz=4e9)
+    ws = [lk.word(0, 0, False) for _ in range(200)]       # 2000 ppm over 3200 bits: 6.4 bits
+    assert sum(w.slips for w in ws) == pytest.approx(6.4, abs=1.5)
+
+
+# ---- ring ------------------------------------------------------------------------------------
+
+def test_the_ring_runs_at_its_table_frequency_and_a_code_takes_effect_one_word_later():
+    p = _clean()
+    lk = link.Link(p, link.Tx("prbs7"), seed=1)
+    w0 = lk.word(10, 1, False)                 # sets period 0 (the reset values) and period 1
+    w1 = lk.word(200, 0, False)                # period 2 on: band 0 code 200
+    w2 = lk.word(200, 0, False)
+    w3 = lk.word(200, 0, False)
+    assert w0.f_ck_hz == w1.f_ck_hz == p.f_hz[1, 10]
+    assert w2.f_ck_hz == w3.f_ck_hz == p.f_hz[0, 200]
+    assert (w1.t_s - w0.t_s) == pytest.approx(8 / p.f_hz[1, 10], abs=1e-16)
+    assert (w3.t_s - w2.t_s) == pytest.approx(8 / p.f_hz[0, 200], abs=1e-16)
+    with pytest.raises(ValueError):
+        lk.word(256, 0, False)
+    with pytest.raises(ValueError):
+        lk.word(3, 2, False)
+
+
+def test_the_clock_edges_carry_the_stated_random_jitter():
+    p = _clean(rj_ui_rms=0.02)
+    ring = link.Ring(p, 0.0, np.random.default_rng(5))
+    dev = []
+    for _ in range(500):
+        ck = ring.period(4e9)
+        nominal = ck["c_nom"][:-1] + np.array([[0.0], [125e-12], [p.iq_s], [p.iq_s + 125e-12]])
+        dev.append(ck["edges"] - nominal)
+    dev = np.array(dev)
+    assert dev.std() == pytest.approx(0.02 * UI, rel=0.04)
+    assert abs(dev.mean()) < 0.1 * 0.02 * UI
+    assert np.corrcoef(dev[:, 0, :].ravel(), dev[:, 1, :].ravel())[0, 1] == pytest.approx(0.0, abs=0.1)
+
+
+# ---- frequency detector ----------------------------------------------------------------------
+
+def test_fd_faster_flags_a_lone_bit_inside_the_window_and_not_one_1_ps_too_wide():
+    ws, we = np.array([16e-12]), np.array([136e-12])
+    inside = np.array([16e-12, 136e-12])
+    assert link.fd_faster(inside, ws, we) == pytest.approx([136e-12])
+    wide = np.array([15.5e-12, 136.5e-12])                 # 1 ps wider, centred on the window
+    assert link.fd_faster(wide, ws, we).size == 0
+    late = np.array([20e-12, 136.5e-12])                   # narrower, but ends outside
+    assert link.fd_faster(late, ws, we).size == 0
+    assert link.fd_faster(np.array([40e-12, 153e-12, 400e-12]), ws, we).size == 0
+
+
+def test_fd_slower_flags_a_one_that_encloses_the_clock_pulse_with_its_lead_and_lag():
+    rise, fall = np.array([100e-12]), np.array([225e-12])
+    x = np.array([94e-12, 226e-12])
+    r = np.array([True, False])
+    assert link.fd_slower(x, r, rise, fall, 6e-12, 1e-12) == pytest.approx([225e-12])
+    assert link.fd_slower(np.array([94.5e-12, 226e-12]), r, rise, fall, 6e-12, 1e-12).size == 0
+    assert link.fd_slower(np.array([94e-12, 225.5e-12]), r, rise, fall, 6e-12, 1e-12).size == 0
+    assert link.fd_slower(x, ~r, rise, fall, 6e-12, 1e-12).size == 0   # a '0' encloses nothing
+
+
+def test_fd_sw_reads_a_pulse_in_the_word_whose_capture_it_reaches():
+    cap = {"capture_s": 15e-12, "clear_end_s": 48e-12}
+    # word presented at the edge at 2 ns, the one before at 0 ns
+    assert link.fd_sw_flags([(1.0e-9, 1.06e-9)], 0.0, 2e-9, cap)
+    assert link.fd_sw_flags([(2.01e-9, 2.07e-9)], 0.0, 2e-9, cap)          # before the capture
+    assert not link.fd_sw_flags([(2.02e-9, 2.07e-9)], 0.0, 2e-9, cap)      # after it: next word
+    assert not link.fd_sw_flags([(0.0, 0.04e-9)], 0.0, 2e-9, cap)          # cleared at 48 ps
+    assert link.fd_sw_flags([(0.0, 0.05e-9)], 0.0, 2e-9, cap)              # outlasts the clear
+
+
+def _lone_bit_rate(f_bit, w_fdf, t_ck, iq):
+    """Ideal up rate (per s) of a clean PRBS7: 32 lone bits in 127, each of width 1/f_bit fits in
+    the cki or the ckq window (w_fdf long, iq apart) over a share of clock phases."""
+    w = 1.0 / f_bit
+    fit = max(0.0, w_fdf - w)
+    share = (2 * fit - max(0.0, fit - iq)) / t_ck if fit < iq else min(1.0, (fit + iq) / t_ck)
+    return f_bit * 32 / 127 * share
+
+
+def test_the_model_up_rate_of_a_clean_front_end_is_the_lone_bit_fit_rate():
+    p = _clean()
+    # 10.37 % fast: not a ratio of small integers to the clock, so the lone bits meet the windows
+    # at phases spread over the clock period (at exactly 10 % PRBS7 meets 11 phases only)
+    r = link.fd_flag_rates(p, [-10.0, 0.0, 10.37], bits=48000)
+    want = _lone_bit_rate(8.8296e9, p.fdf_end_s - p.fdf_start_s, 250e-12, p.iq_s) * 1e-9
+    assert want == pytest.approx(0.120, abs=0.002)
+    assert r["up_per_ns"][2] == pytest.approx(want, rel=0.15)
+    assert r["up_per_ns"][0] == 0.0 and r["up_per_ns"][1] == 0.0
+    assert r["dn_per_ns"][0] > 0.5                          # long runs flag dn at any rate near lock
+    assert r["fd_dn_per_word"][2] < r["fd_dn_per_word_sw_unset"][2]   # SW masks dn after the first up
+
+
+def test_sw_masks_dn_after_the_first_up_until_fd_en_falls():
+    p = _clean()
+    lk = link.Link(p, link.Tx("prbs7", ppm=1e5), seed=1, clock_hz=4e9)
+    ws = [lk.word(0, 0, True) for _ in range(120)]
+    first_up = next(i for i, w in enumerate(ws) if w.fd_up)
+    assert any(w.fd_dn for w in ws[:first_up])
+    assert not any(w.fd_dn for w in ws[first_up + 2:])     # dn pulses from before the up may land
+    assert sum(w.n_dn_pulses for w in ws[first_up + 2:]) > 50   # fd_slower still fires: masked
+    ws += [lk.word(0, 0, False) for _ in range(3)]          # fd_en low clears SW and both halves
+    assert not any(w.fd_up or w.fd_dn for w in ws[-1:])
+    assert lk._t_sw is None
+    again = [lk.word(0, 0, True) for _ in range(10)]
+    assert any(w.n_up_pulses for w in again) and any(w.fd_up for w in again)
+
+
+def test_without_an_up_sw_stays_clear_and_dn_is_read_in_nearly_every_word():
+    p = _clean()
+    lk = link.Link(p, link.Tx("prbs7", ppm=-1e5), seed=1, clock_hz=4e9)
+    ws = [lk.word(0, 0, True) for _ in range(100)]
+    assert not any(w.fd_up for w in ws) and lk._t_sw is None
+    assert sum(w.fd_dn for w in ws[1:]) >= 90
+
+
+def test_fd_en_low_gives_no_flags():
+    p = _clean()
+    lk = link.Link(p, link.Tx("prbs7", ppm=1e5), seed=1, clock_hz=4e9)
+    ws = [lk.word(0, 0, False) for _ in range(60)]
+    assert not any(w.fd_up or w.fd_dn for w in ws)
+    assert all(w.n_up_pulses == 0 and w.n_dn_pulses == 0 for w in ws)
+
+
+def test_fd_flag_rates_refuses_a_garbled_run():
+    with pytest.raises(ValueError):
+        link.fd_flag_rates(_clean(), [float("nan")])
+    with pytest.raises(ValueError):
+        link.fd_flag_rates(_clean(), [], bits=1000)
+    with pytest.raises(ValueError):
+        link.fd_flag_rates(_clean(), [1.0], bits=16)
