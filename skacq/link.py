@@ -200,7 +200,7 @@ class LinkParams:
 
 
 def placeholder_params() -> LinkParams:
-    """Parameters for the model's own tests ONLY, typed in from doc/datasheet.md and the cells'
+    """Parameters for the model's own tests ONLY, typed in from the datasheet and the cells'
     headers; the benches always use measured ones (skacq.blocks.measure).
 
     Pulse: a smooth main cursor of 150 mV peaking 4.425 ns after the bit's start (the delay of the
@@ -315,52 +315,76 @@ class Tx:
 # Front end
 
 
+STEP_GRID_S = 1e-12
+"""Largest grid step of the model's step response: a coarser pulse grid is refined by cubic
+(Catmull-Rom) interpolation of s to dt / ceil(dt / 1 ps)."""
+WINDOW_S = 2e-9
+"""Instants are evaluated in groups that span at most this long (one bit window a group)."""
+
+
 class FrontEnd:
     """Slicer-input voltage from the measured pulse response, through the step response.
 
-    The pulse p(tau) is given on tau_i = t0 + i dt (p = 0 before t0 and after the last sample) for
-    a bit of the measurement's UI. Its step response (a transition from a = -1 to a = +1 at
-    tau = 0) is
+    The pulse p(tau) is given on tau_i = t0 + i dt for a bit of the measurement's UI (p = 0 before
+    t0). Its step response (a transition from a = -1 to a = +1 at tau = 0) is
 
         s(tau) = sum_{j >= 0} 2 p(tau - j UI),
 
-    evaluated on the same grid. s is exactly periodic (period UI) past tau_end, the last sample of
-    p, and is continued so. With transitions at the bit starts t_m,
+    on the same grid (refined to 1 ps or finer by cubic interpolation when dt is coarser: STEP_GRID_S),
+    0 before t0 (the grid opens with one zero sample at t0 - dt), linear between grid points. s is
+    exactly periodic (period UI) past tau_end, the last sample of p, and is continued so for
+    WINDOW_S + 1 ns. With transitions at the bit starts t_m,
 
         v(t) = dc + sum_m (a_m - a_{m-1}) / 2 * s(t - t_m),     a_{-1} = 0 (the mid level),
 
     which equals dc + sum_k a_k p(t - t_k) when every t_m = m UI (the definition of p). A jittered
     or rate-offset edge moves its own transition only, so a bit between two edges lasts t_{k+1} -
-    t_k. Truncation: every transition older than tau_end (t - t_m > tau_end) is settled; the model
-    keeps the transient ones exactly and sums the settled ones as a_M / 2 * s(t - t_M), M the
-    latest settled bit. That is exact without jitter at the measurement's rate, and otherwise
-    takes the settled transitions at bit M's phase within s's periodic ripple (the pulse tail's
-    truncation and fit error, not a property of a linear front end, whose settled step is flat).
-    Between grid points s and ds/dtau are interpolated linearly.
+    t_k. Truncation: for a group of instants (at most WINDOW_S apart) every bit from M0, the latest
+    bit settled (t - t_m > tau_end) at the group's first instant, is summed with its own s; the
+    bits before M0 are summed as a_{M0} / 2 * s(t - t_{M0}), i.e. at bit M0's phase of s's periodic
+    part. That is exact without jitter at the measurement's rate; otherwise it differs by the
+    ripple of s's periodic part (the pulse tail's truncation and fit error: a linear front end's
+    settled step is flat) over the jitter of bits settled for more than tau_end.
     """
 
     def __init__(self, params: LinkParams):
         p = params.v
         self.dt, self.t0, self.dc, self.ui = params.dt_s, params.t0_s, params.dc_v, params.ui_s
-        n_ui = int(math.ceil(self.ui / self.dt))
-        tau = self.t0 + self.dt * np.arange(p.size + n_ui)
         self.tau_end = self.t0 + self.dt * (p.size - 1)
-        s = np.zeros(tau.size)
+        n_ui = int(math.ceil(self.ui / self.dt))
         grid = self.t0 + self.dt * np.arange(p.size)
+        tau = self.t0 + self.dt * np.arange(p.size + n_ui)
+        s = np.zeros(tau.size)
         for j in range(int((tau[-1] - self.t0) / self.ui) + 2):
             s += 2.0 * np.interp(tau - j * self.ui, grid, p, left=0.0, right=0.0)
-        self.s = s
-        self.seg = np.append(np.diff(s), 0.0)                      # s[i+1] - s[i]
-        self.n_grid = s.size
-        self._cols = np.arange(s.size // max(1, int(self.ui / self.dt)) + 64)[None, :]
+        up = int(math.ceil(self.dt / STEP_GRID_S - 1e-9))
+        if up > 1:                                           # Catmull-Rom refinement of s
+            sp = np.concatenate([[0.0], s, [s[-1]]])
+            u = np.arange(up) / up
+            c = np.stack([-0.5 * u ** 3 + u ** 2 - 0.5 * u, 1.5 * u ** 3 - 2.5 * u ** 2 + 1.0,
+                          -1.5 * u ** 3 + 2.0 * u ** 2 + 0.5 * u, 0.5 * u ** 3 - 0.5 * u ** 2])
+            seg4 = np.stack([sp[:-3], sp[1:-2], sp[2:-1], sp[3:]], axis=1)  # points i-1 .. i+2
+            s = np.append((seg4 @ c).reshape(-1), s[-1])
+        self.dt_m = self.dt / up
+        # periodic continuation past tau_end, far enough for a group of instants
+        tau_m = self.t0 + self.dt_m * np.arange(s.size)
+        n_ext = int(math.ceil((self.tau_end + WINDOW_S + 1e-9 - self.t0) / self.dt_m)) + 1
+        tau_x_grid = self.t0 + self.dt_m * np.arange(n_ext)
+        fold = tau_x_grid - self.ui * np.ceil(np.maximum(tau_x_grid - self.tau_end, 0.0) / self.ui)
+        s_ext = np.interp(fold, tau_m, s)
+        self.s = np.concatenate([[0.0], s_ext])              # index 0: tau = t0 - dt_m, s = 0
+        self.seg = np.append(np.diff(self.s), 0.0)           # s[i+1] - s[i]
+        self.n_grid = self.s.size
+        self.tau_max = self.t0 + self.dt_m * (n_ext - 1)
         # a transition's own crossing: the first tau at which s reaches half its settled value
-        s_inf = float(np.mean(s[-n_ui:]))
+        s_inf = float(np.mean(s[-int(round(self.ui / self.dt_m)):]))
         if s_inf <= 0:
             raise LinkParamsError("the pulse's settled step is not positive: no NRZ eye")
-        i = int(np.argmax(s >= 0.5 * s_inf))
-        self.tau_x = float(tau[i - 1] + (0.5 * s_inf - s[i - 1]) / (s[i] - s[i - 1]) * self.dt) if i else float(tau[0])
+        k = int(np.argmax(s >= 0.5 * s_inf))
+        self.tau_x = float(tau_m[k - 1] + (0.5 * s_inf - s[k - 1]) / (s[k] - s[k - 1]) * self.dt_m) if k else float(tau_m[0])
         self.s_inf = s_inf
-        self.span_bits = int(math.ceil((self.tau_end - self.t0) / self.ui)) + 3
+        self.truncation_v = 2.0 * abs(float(p[-1]))
+        """The step's jump where the pulse's grid ends (2 |p(tau_end)|, V): its truncated tail."""
 
     def voltage(self, t, t_edge: np.ndarray, a: np.ndarray, da: np.ndarray, from_start: bool,
                 with_slope: bool = False):
@@ -368,36 +392,37 @@ class FrontEnd:
 
         t_edge[i], a[i]: start time (s) and level (+1/-1) of consecutive bits; da = half_steps(a,
         from_start), (a_i - a_{i-1}) / 2. from_start: the first of them is bit 0 of the pattern
-        (a_{-1} = 0, the mid level); otherwise the run must begin at or before the latest settled
-        bit of every instant (ValueError if not).
-        Column 0 of the sum is the settled part a_M / 2 * s(t - t_M) (s folded by its period past
-        tau_end), columns 1.. the transient bits M+1 .. (the last bit begun).
+        (a_{-1} = 0, the mid level); otherwise the run must reach back to the latest bit settled at
+        the earliest instant (ValueError if not), and it must hold a bit not yet begun at the
+        latest one (ValueError if not).
         """
         t = np.asarray(t, dtype=float).reshape(-1)
         if t.size == 0:
             return (np.empty(0), np.empty(0)) if with_slope else np.empty(0)
-        if t_edge[-1] <= t.max() - self.t0:
+        t_lo, t_hi = float(t.min()), float(t.max())
+        if t_hi - t_lo <= WINDOW_S:
+            return self._group(t, t_lo, t_hi, t_edge, a, da, from_start, with_slope)
+        return self._rows(t, t_hi, t_edge, a, da, from_start, with_slope)
+
+    def _rows(self, t, t_hi, t_edge, a, da, from_start, with_slope):
+        """voltage() for instants spread wider than WINDOW_S: each instant its own bits M .. m_hi,
+        M its latest settled bit (carrying a_M / 2, every bit up to M at M's phase)."""
+        if t_edge[-1] <= t_hi - self.t0:
             raise ValueError("the bits given end before the latest instant: a later bit has begun")
-        m_set = t_edge.searchsorted(t - self.tau_end) - 1            # M (side left)
-        m_hi = t_edge.searchsorted(t - self.t0, side="right") - 1    # the last bit begun
-        lo_, n_col = m_set.min(), int((m_hi - m_set).max()) + 1
-        if lo_ < 0 and not from_start:
+        m_set = t_edge.searchsorted(t - self.tau_end, side="right") - 1   # M
+        m_hi = t_edge.searchsorted(t - self.t0, side="right") - 1         # the last bit begun
+        early = m_set < 0
+        if early.any() and not from_start:
             raise ValueError("the bits given do not reach back to the latest settled bit")
-        m = m_set[:, None] + self._cols[:, :n_col]
-        if lo_ < 0:
-            np.maximum(m, 0, out=m)
+        n_col = int((m_hi - m_set).max()) + 1
+        m = m_set[:, None] + np.arange(n_col)
+        np.maximum(m, 0, out=m)
         np.minimum(m, t_edge.size - 1, out=m)
-        w = da[m]                                   # (a_m - a_{m-1}) / 2 for the transient bits
-        w[m > m_hi[:, None]] = 0.0
-        w[:, 0] = a[m[:, 0]] * 0.5                  # a_M / 2 for the settled part
-        if lo_ < 0:
-            w[m_set < 0, 0] = 0.0                   # none before bit 0 settles
-        tau = t[:, None] - t_edge[m]
-        tau0 = tau[:, 0]
-        fold = tau0 > self.tau_end
-        if fold.any():                              # s periodic past tau_end
-            tau0[fold] -= self.ui * np.ceil((tau0[fold] - self.tau_end) * (1.0 / self.ui))
-        x = (tau - self.t0) * (1.0 / self.dt)
+        w = da[m] * (m <= m_hi[:, None])                    # (a_m - a_{m-1}) / 2, bits begun only
+        w[:, 0] = np.where(early, da[0] * (m_hi >= 0), 0.5 * a[m[:, 0]])   # a_M / 2 (or a_0 / 2)
+        if early.any():                                     # rows without a settled bit: bit 0 is
+            w[early, 1:] = np.where(m[early, 1:] == m[early, :1], 0.0, w[early, 1:])   # counted once
+        x = (t[:, None] - t_edge[m]) * (1.0 / self.dt_m) + (1.0 - self.t0 / self.dt_m)
         np.maximum(x, 0.0, out=x)
         np.minimum(x, self.n_grid - 1.000001, out=x)
         i = x.astype(np.intp)
@@ -406,7 +431,31 @@ class FrontEnd:
         v = (w * self.s[i] + (x - i) * sw).sum(1) + self.dc
         if not with_slope:
             return v
-        return v, sw.sum(1) * (1.0 / self.dt)
+        return v, sw.sum(1) * (1.0 / self.dt_m)
+
+    def _group(self, t, t_lo, t_hi, t_edge, a, da, from_start, with_slope):
+        """voltage() for instants within WINDOW_S: one matrix of s over the bits M0 .. M1."""
+        if t_edge[-1] <= t_hi - self.t0:
+            raise ValueError("the bits given end before the latest instant: a later bit has begun")
+        m0, m1 = (t_edge.searchsorted([t_lo - self.tau_end, t_hi - self.t0], side="right") - 1).tolist()
+        if m0 < 0:
+            if not from_start:
+                raise ValueError("the bits given do not reach back to the latest settled bit")
+            m0 = 0
+            w = da[: m1 + 1]                                  # from the mid level: (a_0 - 0) / 2 first
+        else:
+            w = da[m0:m1 + 1].copy()
+            w[0] = 0.5 * a[m0]                                # a_M0 / 2: every bit up to M0, settled
+        if t_hi - t_edge[m0] > self.tau_max:
+            raise ValueError("instants too far apart for the step's periodic continuation")
+        x = (t[:, None] - t_edge[m0:m1 + 1]) * (1.0 / self.dt_m) + (1.0 - self.t0 / self.dt_m)
+        np.maximum(x, 0.0, out=x)                             # before t0 - dt: s = 0
+        i = x.astype(np.intp)
+        seg = self.seg[i]
+        v = (self.s[i] + (x - i) * seg) @ w + self.dc
+        if not with_slope:
+            return v
+        return v, (seg @ w) * (1.0 / self.dt_m)
 
 
 def half_steps(a: np.ndarray, from_start: bool) -> np.ndarray:
@@ -1053,48 +1102,58 @@ def slicer_waveform(params: LinkParams, bits, t_tx_s, t) -> np.ndarray:
 
 
 def fd_flag_rates(params: LinkParams, offsets_pct, bits: int = 16000, pattern: str = "prbs7",
-                  seed: int = 1, clock_hz: float = 4e9) -> dict:
+                  seed: int = 1, clock_hz: float = 4e9, phases: int = 1) -> dict:
     """The model's frequency-detector flag rates against frequency offset, beside
     skacq.fdmeas.flag_rates (the transistors').
 
     For each offset (%), the data rate is (2 clock_hz) (1 + offset/100) (ppm = offset * 1e4: a
     positive offset is data faster than the clock), the clock fixed at clock_hz, fd_en high from
-    the start; `bits` is the run's length in the clock's bit slots (bits / 16 words). Returns
-    lists over the offsets:
-      up_per_ns: fd_faster's pulses (merge_pulses) per ns of the run;
-      dn_per_ns: fd_slower's pulses per ns with the SW latch held unset (no mask);
+    the start; `bits` is each run's length in the clock's bit slots (bits / 16 words). With
+    phases > 1 each offset is run that many times, the first cki edge moved by 1/phases of a cki
+    period each time, and the counts summed: at an offset that makes the pattern's period a ratio
+    of small integers to the clock's (PRBS7 at exactly 10 % fast meets 11 clock phases only) one
+    run sees a few phases, not all. Returns lists over the offsets:
+      up_per_ns: fd_faster's pulses (merge_pulses) per ns;
+      dn_per_ns: fd_slower's pulses per ns (SW does not act on the halves);
       fd_up_per_word, fd_dn_per_word: the share of words read with fd_up, fd_dn, the SW latch
         working (set by the first up, masking dn from then on);
-      fd_dn_per_word_sw_unset: the share of words that would carry fd_dn with SW never set;
-    and 'offsets_pct', 'ns' (the run's length), 'words', 'cpu_s'.
+      fd_dn_per_word_sw_unset: the share of words read with fd_dn with SW held unset;
+    and 'offsets_pct', 'ns' (summed run length), 'words' (per offset), 'cpu_s'.
     """
     import time
-    t0 = time.process_time()
+    t_cpu = time.process_time()
     offs = [float(o) for o in offsets_pct]
     if not offs or not all(math.isfinite(o) and o > -100 for o in offs):
         raise ValueError("offsets_pct must be finite offsets above -100 %")
+    if int(phases) != phases or phases < 1:
+        raise ValueError("phases must be a positive integer")
     n_words = int(bits) // WORD_BITS
     if n_words < 2:
         raise ValueError("bits must cover at least two words")
     out = {k: [] for k in ("up_per_ns", "dn_per_ns", "fd_up_per_word", "fd_dn_per_word",
                            "fd_dn_per_word_sw_unset")}
+    ui = 1.0 / (2 * clock_hz)
+    ns = phases * n_words * CKI_PER_WORD / clock_hz * 1e9
     for off in offs:
-        ui = 1.0 / (2 * clock_hz)
-        tx = Tx(pattern, ppm=off * 1e4, ui_s=ui)
-        link = Link(params, tx, seed=seed, clock_hz=clock_hz)
-        ws = [link.word(0, 0, True) for _ in range(n_words)]
-        ns = n_words * CKI_PER_WORD / clock_hz * 1e9
-        n_up = sum(w.n_up_pulses for w in ws)
-        n_dn = sum(w.n_dn_pulses for w in ws)
-        # SW never set: the same run's dn pulses, each read by fd_sw's capture rule
-        link_u = Link(params, Tx(pattern, ppm=off * 1e4, ui_s=ui), seed=seed, clock_hz=clock_hz)
-        link_u._sw_hold_unset = True
-        ws_u = [link_u.word(0, 0, True) for _ in range(n_words)]
+        n_up = n_dn = fd_up = fd_dn = fd_dn_u = 0
+        for ph in range(int(phases)):
+            runs = []
+            for hold in (False, True):
+                tx = Tx(pattern, ppm=off * 1e4, ui_s=ui)
+                lk = Link(params, tx, seed=seed, clock_hz=clock_hz)
+                lk.ring.t_next += ph / phases / clock_hz
+                lk._sw_hold_unset = hold
+                runs.append([lk.word(0, 0, True) for _ in range(n_words)])
+            ws, ws_u = runs
+            n_up += sum(w.n_up_pulses for w in ws)
+            n_dn += sum(w.n_dn_pulses for w in ws)
+            fd_up += sum(w.fd_up for w in ws)
+            fd_dn += sum(w.fd_dn for w in ws)
+            fd_dn_u += sum(w.fd_dn for w in ws_u)
         out["up_per_ns"].append(n_up / ns)
         out["dn_per_ns"].append(n_dn / ns)
-        out["fd_up_per_word"].append(sum(w.fd_up for w in ws) / n_words)
-        out["fd_dn_per_word"].append(sum(w.fd_dn for w in ws) / n_words)
-        out["fd_dn_per_word_sw_unset"].append(sum(w.fd_dn for w in ws_u) / n_words)
-    out.update(offsets_pct=offs, ns=n_words * CKI_PER_WORD / clock_hz * 1e9, words=n_words,
-               cpu_s=time.process_time() - t0)
+        out["fd_up_per_word"].append(fd_up / (phases * n_words))
+        out["fd_dn_per_word"].append(fd_dn / (phases * n_words))
+        out["fd_dn_per_word_sw_unset"].append(fd_dn_u / (phases * n_words))
+    out.update(offsets_pct=offs, ns=ns, words=n_words, cpu_s=time.process_time() - t_cpu)
     return out

@@ -377,14 +377,27 @@ def _lone_bit_rate(f_bit, w_fdf, t_ck, iq):
 def test_the_model_up_rate_of_a_clean_front_end_is_the_lone_bit_fit_rate():
     p = _clean()
     # 10.37 % fast: not a ratio of small integers to the clock, so the lone bits meet the windows
-    # at phases spread over the clock period (at exactly 10 % PRBS7 meets 11 phases only)
-    r = link.fd_flag_rates(p, [-10.0, 0.0, 10.37], bits=48000)
+    # at phases spread over the clock period
+    r = link.fd_flag_rates(p, [-10.0, 0.0, 10.37], bits=32000)
     want = _lone_bit_rate(8.8296e9, p.fdf_end_s - p.fdf_start_s, 250e-12, p.iq_s) * 1e-9
     assert want == pytest.approx(0.120, abs=0.002)
     assert r["up_per_ns"][2] == pytest.approx(want, rel=0.15)
     assert r["up_per_ns"][0] == 0.0 and r["up_per_ns"][1] == 0.0
     assert r["dn_per_ns"][0] > 0.5                          # long runs flag dn at any rate near lock
     assert r["fd_dn_per_word"][2] < r["fd_dn_per_word_sw_unset"][2]   # SW masks dn after the first up
+
+
+def test_clock_phases_average_out_a_commensurate_offset():
+    """At exactly 10 % fast PRBS7 meets 11 clock phases (127 bits are 635/11 cki periods); eight
+    starting phases 31.25 ps apart spread them over the period."""
+    p = _clean()
+    want = _lone_bit_rate(8.8e9, p.fdf_end_s - p.fdf_start_s, 250e-12, p.iq_s) * 1e-9
+    assert want == pytest.approx(0.113, abs=0.002)
+    one = link.fd_flag_rates(p, [10.0], bits=8000)
+    eight = link.fd_flag_rates(p, [10.0], bits=8000, phases=8)
+    assert eight["up_per_ns"][0] == pytest.approx(want, rel=0.15)
+    assert abs(one["up_per_ns"][0] / want - 1) > 0.3
+    assert eight["ns"] == 8 * one["ns"]
 
 
 def test_sw_masks_dn_after_the_first_up_until_fd_en_falls():
@@ -425,3 +438,5 @@ def test_fd_flag_rates_refuses_a_garbled_run():
         link.fd_flag_rates(_clean(), [], bits=1000)
     with pytest.raises(ValueError):
         link.fd_flag_rates(_clean(), [1.0], bits=16)
+    with pytest.raises(ValueError):
+        link.fd_flag_rates(_clean(), [1.0], phases=0)
