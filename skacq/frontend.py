@@ -7,9 +7,15 @@ made as the slice makes them, so that every deck built on it sees the same front
 """
 from __future__ import annotations
 
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
 import numpy as np
 
-from . import ROOT, ring, spice, tx
+from . import ROOT, measure, ring, spice, tx
 
 UI = tx.UI
 """Bit time, s (8 Gb/s)."""
@@ -38,7 +44,7 @@ SAMPLER_OUT = {"cki": "d0", "ckib": "d1", "ckq": "e0", "ckqb": "e1"}
 
 
 def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
-                extra_f: float = CLOCK_EXTRA_F) -> list[str]:
+                extra_f: float = CLOCK_EXTRA_F, clocks=CLOCKS) -> list[str]:
     """Bench clocks cki, ckib, ckq, ckqb made by four real clk_buf cells from bench ring phases.
 
     The ring's two phases that the slice buffers (p1 for cki/ckib, p3 for ckq/ckqb) are bench
@@ -53,8 +59,11 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     waveform), and the clocks' duty settles within about 1 ns. The clocks can't be held still
     before a start: a clk_buf whose inputs stand still free-runs near 1.8 GHz (its self-biased
     inverters and their cross-coupling; seen at tt), so they run from t = 0. extra_f: bench
-    capacitor on each clock (F), see CLOCK_EXTRA_F.
+    capacitor on each clock (F), see CLOCK_EXTRA_F. clocks: the clocks to make (a subset of
+    CLOCKS; the phase sources that they need only).
     """
+    if not set(clocks) <= set(CLOCKS) or not clocks:
+        raise ValueError(f"clocks must be a subset of {CLOCKS}")
     if not f_hz > 0:
         raise ValueError("clock frequency must be positive")
     period = 1.0 / f_hz
@@ -63,15 +72,20 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     mid = vdd - RING_DROP_V
     a = RING_SWING_V
     out = [f"* bench clocks: ring phases p1, p3 as sines of {a:g} V a side about {mid:.3f} V behind "
-           f"{RING_R_OHM:g} ohm, {f_hz / 1e9:g} GHz, p1p rising at {td1 * 1e12:.3f} ps, into four clk_buf"]
+           f"{RING_R_OHM:g} ohm, {f_hz / 1e9:g} GHz, p1p rising at {td1 * 1e12:.3f} ps, into clk_buf"]
+    phases = [ph for ph, cks in (("p1", ("cki", "ckib")), ("p3", ("ckq", "ckqb")))
+              if set(cks) & set(clocks)]
     for ph, td in (("p1", td1), ("p3", td3)):
+        if ph not in phases:
+            continue
         out += [f"Vs{ph}p {ph}p_s 0 sin({mid:.4f} {a:g} {f_hz:.9g} {td:.6e})",
                 f"Vs{ph}n {ph}n_s 0 sin({mid:.4f} {-a:g} {f_hz:.9g} {td:.6e})",
                 f"Rs{ph}p {ph}p_s {ph}p {RING_R_OHM:g}", f"Rs{ph}n {ph}n_s {ph}n {RING_R_OHM:g}"]
-    out += ["Xbi p1p p1n cki vdd 0 clk_buf", "Xbib p1n p1p ckib vdd 0 clk_buf",
-            "Xbq p3p p3n ckq vdd 0 clk_buf", "Xbqb p3n p3p ckqb vdd 0 clk_buf"]
+    buffers = {"cki": "Xbi p1p p1n cki vdd 0 clk_buf", "ckib": "Xbib p1n p1p ckib vdd 0 clk_buf",
+               "ckq": "Xbq p3p p3n ckq vdd 0 clk_buf", "ckqb": "Xbqb p3n p3p ckqb vdd 0 clk_buf"}
+    out += [buffers[c] for c in CLOCKS if c in clocks]
     if extra_f > 0:
-        out += [f"Cl_{c} {c} 0 {extra_f:g}" for c in CLOCKS]
+        out += [f"Cl_{c} {c} 0 {extra_f:g}" for c in CLOCKS if c in clocks]
     return out
 
 
@@ -152,3 +166,991 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
     out += clock_lines(vdd, clock_phase_s, f_ck_hz, clock_extra_f)
     out += sampler_load_lines(sampler_load)
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Pulse response and din timing: one transistor run of PRBS7 through the channel and front end
+
+PULSE_T0_S = 31 * UI
+"""Start of the fitted pulse response, s after the start of the bit at the transmitter EMF:
+3.875 ns, under the channel's T-line delay (4.08 ns) and about 4.4 UI before the main cursor
+(the channel's pulse peaks 4.425 ns after the bit starts, benches/channel_line.sp)."""
+PULSE_SPAN_UI = 32
+"""Length of the fitted pulse response, UI: to about 28 UI after the main cursor. The tail is
+still 0.2 to 0.7 mV from 15 to 28 UI at tt; a 24 UI span left 3.02 mV rms of residual against
+2.85 mV for 32 UI (the same tt waveform, a 120 UI window)."""
+OVERSAMPLE = 32
+"""Points of the pulse response a UI (dt = UI/32 = 3.906 ps)."""
+PR_DELAY_S = 0.2e-9
+"""First bit at the transmitter EMF, s."""
+PR_WINDOW_UI = 128
+"""Fitted window, UI: one PRBS7 period (127 bits) and one more, starting once every cursor of the
+fitted span sees a bit that was sent (PR_DELAY_S + PULSE_T0_S + PULSE_SPAN_UI UI)."""
+PR_MAX_STEP = "2p"
+"""Largest time step of the pulse-response run; FALLBACK_STEP if ngspice's step control gives up."""
+FALLBACK_STEP = "1p"
+PR_VECTORS = "v(slp) v(sln) v(din) v(dinb) v(cki)"
+
+
+def pulse_window(delay_s: float = PR_DELAY_S) -> tuple[float, float]:
+    """The fitted window [t_a, t_b] of the pulse-response run, s."""
+    t_a = delay_s + PULSE_T0_S + PULSE_SPAN_UI * UI
+    return t_a, t_a + PR_WINDOW_UI * UI
+
+
+def pulse_run_bits(delay_s: float = PR_DELAY_S) -> int:
+    """Bits the pulse-response run sends: every bit that starts before the window ends."""
+    return int(np.ceil((pulse_window(delay_s)[1] - delay_s) / UI)) + 1
+
+
+def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP) -> str:
+    """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S, no uic, to the window's end."""
+    n = pulse_run_bits()
+    t_stop = pulse_window()[1] + 10e-12
+    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner)
+    return "\n".join([f"skacq front-end pulse response at {corner or spice.corner_name()}", *lines,
+                      f".tran 0.5p {t_stop:.5g} 0 {max_step}", ".control", "set wr_singlescale",
+                      "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}", "echo skacq_run_complete",
+                      ".endc", ".end", ""])
+
+
+class FrontEndError(ValueError):
+    """A front-end measurement that can't be made: missing, garbled or out-of-window input."""
+
+
+@dataclass
+class PulseResponse:
+    """The slicer-input pulse response and din's timing, at one corner (SI units: s, V).
+
+    v(t) = dc_v + sum_k a_k p(t - k UI), a_k = +1 for a one and -1 for a zero, t from the start of
+    bit 0 at the transmitter EMF; p is sampled as v[j] = p(t0_s + j dt_s). Fields may also be read
+    as items (pr['dt_s']).
+    dt_s, t0_s: grid step and the time of v[0] after the start of the bit at the EMF (s).
+    v: p on the grid (V, differential, ctle outp - outn). dc_v: the fitted mean (V).
+    residual_v_rms: rms of the waveform minus the fit over the fitted window (V).
+    main_index, main_cursor_v, main_s: the largest sample of p, its value (V) and its time (s after
+    the bit's start at the EMF). cursors_v: p at the main cursor's phase, n UI away, n = -1..+3.
+    din_delay_rise_s, din_delay_fall_s: mean delay from a slicer-input zero crossing (rising,
+    falling) to din's vdd/2 crossing of the same sense; _min/_max their extremes.
+    din_lone_bit_min_s: narrowest interval between din crossings that rounds to one UI (a lone
+    bit, '010' or '101'); din_lone_high_min_s, din_lone_low_min_s: the same for din high / low.
+    cpu_s: CPU seconds of the simulations.
+    """
+    dt_s: float
+    t0_s: float
+    v: np.ndarray
+    dc_v: float
+    residual_v_rms: float
+    main_index: int = 0
+    main_cursor_v: float = 0.0
+    main_s: float = 0.0
+    cursors_v: dict = field(default_factory=dict)
+    din_delay_rise_s: float = float("nan")
+    din_delay_fall_s: float = float("nan")
+    din_delay_rise_min_s: float = float("nan")
+    din_delay_rise_max_s: float = float("nan")
+    din_delay_fall_min_s: float = float("nan")
+    din_delay_fall_max_s: float = float("nan")
+    din_lone_bit_min_s: float = float("nan")
+    din_lone_high_min_s: float = float("nan")
+    din_lone_low_min_s: float = float("nan")
+    cpu_s: float = 0.0
+
+    def __getitem__(self, key: str):
+        return getattr(self, key)
+
+
+MAX_RESIDUAL_FRACTION = 0.25
+"""A fit whose residual rms exceeds this share of its main cursor did not describe the waveform
+(wrong bits, wrong timing or a garbled waveform) and is refused."""
+
+
+def _finite_time(t, v, name: str) -> tuple[np.ndarray, np.ndarray]:
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
+        raise FrontEndError(f"{name}: time {t.shape} and signal {v.shape} must be equal 1-D arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise FrontEndError(f"{name}: NaN or infinite values")
+    if not np.all(np.diff(t) > 0):
+        raise FrontEndError(f"{name}: time is not increasing")
+    return t, v
+
+
+def fit_pulse(t, v, bits, delay_s: float, t_a: float, t_b: float, ui_s: float = UI,
+              t0_s: float = PULSE_T0_S, span_ui: int = PULSE_SPAN_UI,
+              oversample: int = OVERSAMPLE) -> PulseResponse:
+    """Least-squares pulse response of a waveform driven by known bits.
+
+    Model: v(t) = dc + sum_k a_k p(t - delay_s - k ui_s), a_k = 2 b_k - 1 for the bits sent
+    (k = 0 .. n-1), a_k = 0 before the first bit (the transmitter's EMF sits at its mid level),
+    a_k = a_{n-1} after the last (the EMF holds its last level). p is unknown on the grid
+    tau_j = t0_s + j dt, dt = ui_s / oversample, j = 0 .. span_ui*oversample - 1, and zero
+    outside it. The waveform is read (linear interpolation between its own time points) at
+    t_i = delay_s + t0_s + i dt within [t_a, t_b); each row holds the a_k that meet the grid
+    there, and dc and p come from one linear least-squares solve.
+    Raises FrontEndError on a garbled waveform, a window that the waveform does not cover, a
+    rank-deficient system (too few bits) or a fit whose residual exceeds MAX_RESIDUAL_FRACTION of
+    its main cursor, or whose largest sample is negative (a polarity slip).
+    """
+    t, v = _finite_time(t, v, "pulse fit")
+    b = np.asarray(bits)
+    if b.ndim != 1 or b.size == 0 or not np.isin(b, (0, 1)).all():
+        raise FrontEndError("bits must be a non-empty sequence of 0 and 1")
+    if not (t[0] <= t_a < t_b <= t[-1]):
+        raise FrontEndError(f"window [{t_a:.4g}, {t_b:.4g}] s is not inside the waveform "
+                            f"[{t[0]:.4g}, {t[-1]:.4g}] s")
+    dt = ui_s / oversample
+    m = span_ui * oversample
+    i0 = int(np.ceil((t_a - delay_s - t0_s) / dt - 1e-9))
+    i1 = int(np.floor((t_b - delay_s - t0_s) / dt - 1e-9))
+    rows = np.arange(i0, i1 + 1)
+    a = 2.0 * b - 1.0
+    if rows.size <= m + 1:
+        raise FrontEndError(f"{rows.size} samples for {m + 1} unknowns: the window is too short")
+    # Row i meets p only at j = i - k*oversample: the rows of one phase (i mod oversample) hold
+    # the columns of that phase alone, and the phases share dc. Per phase: A_r p_r = y_r - dc;
+    # dc from the parts of y_r and of the ones that no A_r explains (exact least squares).
+    p = np.zeros(m)
+    blocks = []
+    for r in range(oversample):
+        ri = rows[(rows - r) % oversample == 0]
+        jr = np.arange(r, m, oversample)
+        k = (ri[:, None] - jr[None, :]) // oversample
+        ar = np.where(k < 0, 0.0, a[np.clip(k, 0, b.size - 1)])
+        yr = np.interp(delay_s + t0_s + ri * dt, t, v)
+        q, rr = np.linalg.qr(ar)
+        if ar.shape[0] <= ar.shape[1] or np.min(np.abs(np.diag(rr))) < 1e-9 * np.max(np.abs(np.diag(rr))):
+            raise FrontEndError(f"the fit is not well posed at phase {r}: too few bits in the window")
+        blocks.append((jr, q, rr, yr, ar))
+    num = den = 0.0
+    for jr, q, rr, yr, ar in blocks:
+        ones = np.ones(yr.size)
+        e1 = ones - q @ (q.T @ ones)
+        ey = yr - q @ (q.T @ yr)
+        num += e1 @ ey
+        den += e1 @ e1
+    if den < 1e-9 * rows.size:
+        raise FrontEndError("the fit is not well posed: the mean can't be told from the pulse")
+    dc = float(num / den)
+    sq = 0.0
+    for jr, q, rr, yr, ar in blocks:
+        pr = np.linalg.solve(rr, q.T @ (yr - dc))
+        p[jr] = pr
+        sq += float(np.sum((ar @ pr + dc - yr) ** 2))
+    resid = float(np.sqrt(sq / rows.size))
+    jm = int(np.argmax(p))
+    if not p[jm] > -p.min():
+        raise FrontEndError("the fitted pulse's largest sample is negative (a sign or polarity slip)")
+    if resid > MAX_RESIDUAL_FRACTION * p[jm]:
+        raise FrontEndError(f"the fit does not describe the waveform: residual {resid * 1e3:.2f} mV rms "
+                            f"against a main cursor of {p[jm] * 1e3:.2f} mV")
+    curs = {n: float(p[jm + n * oversample]) for n in range(-1, 4) if 0 <= jm + n * oversample < m}
+    return PulseResponse(dt_s=dt, t0_s=t0_s, v=p, dc_v=dc, residual_v_rms=resid, main_index=jm,
+                         main_cursor_v=float(p[jm]), main_s=t0_s + jm * dt, cursors_v=curs)
+
+
+def din_timing(t, v_slicer, din, vdd: float, t_a: float, t_b: float, ui_s: float = UI,
+               max_delay_s: float | None = None) -> dict:
+    """din's timing against the slicer input, within [t_a, t_b] (s).
+
+    Crossings: v_slicer (V, differential) through 0, din through vdd/2, by linear interpolation.
+    Each slicer crossing in [t_a, t_b - max_delay_s] is paired with din's first crossing after it,
+    which must have the same sense (din rises when the slicer input does) and come within
+    max_delay_s (UI/2 unless given); the count of din crossings over those pairs must equal the
+    slicer's (no extra or missing din edges). Returns (s): delay_rise_s, delay_fall_s (means),
+    delay_rise_min_s, delay_rise_max_s, delay_fall_min_s, delay_fall_max_s; lone_bit_min_s: the
+    narrowest interval between consecutive din crossings that rounds to one UI, and
+    lone_high_min_s / lone_low_min_s for din high / low; n_rise, n_fall, n_lone.
+    Raises FrontEndError when a crossing has no partner of its sense in time, or on garbled input.
+    """
+    t, vs = _finite_time(t, v_slicer, "slicer input")
+    _, d = _finite_time(t, din, "din")
+    if max_delay_s is None:
+        max_delay_s = ui_s / 2
+    tc = measure.crossings(t, vs, 0.0, t_start=t_a, t_stop=t_b - max_delay_s)
+    td = measure.crossings(t, d, vdd / 2, t_start=t_a, t_stop=t_b)
+    if tc.size < 2:
+        raise FrontEndError(f"{tc.size} slicer-input crossings in the window")
+    s_up = np.interp(tc + 1e-15, t, vs) > 0
+    d_up = np.interp(td + 1e-15, t, d) > vdd / 2
+    idx = np.searchsorted(td, tc, side="right")
+    if idx[-1] >= td.size:
+        raise FrontEndError("the last slicer-input crossing has no din crossing after it")
+    delay = td[idx] - tc
+    bad = (d_up[idx] != s_up) | (delay > max_delay_s)
+    if bad.any():
+        i = int(np.argmax(bad))
+        raise FrontEndError(f"slicer crossing at {tc[i] * 1e9:.4f} ns ({'rising' if s_up[i] else 'falling'}): "
+                            f"din's next crossing is {'rising' if d_up[idx[i]] else 'falling'}, "
+                            f"{delay[i] * 1e12:.1f} ps later (limit {max_delay_s * 1e12:.1f} ps)")
+    inside = td[(td > tc[0]) & (td <= td[idx[-1]])]
+    if inside.size != tc.size or np.unique(idx).size != idx.size:
+        raise FrontEndError(f"{inside.size} din crossings against {tc.size} slicer-input crossings")
+    gaps = np.diff(td)
+    lone = np.round(gaps / ui_s) == 1
+    if not lone.any():
+        raise FrontEndError("no lone bit at din in the window")
+    high = lone & d_up[:-1]
+    low = lone & ~d_up[:-1]
+    rise, fall = delay[s_up], delay[~s_up]
+    if rise.size == 0 or fall.size == 0:
+        raise FrontEndError("the window holds edges of one sense only")
+    return {"delay_rise_s": float(rise.mean()), "delay_fall_s": float(fall.mean()),
+            "delay_rise_min_s": float(rise.min()), "delay_rise_max_s": float(rise.max()),
+            "delay_fall_min_s": float(fall.min()), "delay_fall_max_s": float(fall.max()),
+            "lone_bit_min_s": float(gaps[lone].min()),
+            "lone_high_min_s": float(gaps[high].min()) if high.any() else float("nan"),
+            "lone_low_min_s": float(gaps[low].min()) if low.any() else float("nan"),
+            "n_rise": int(rise.size), "n_fall": int(fall.size), "n_lone": int(lone.sum())}
+
+
+# ---------------------------------------------------------------------------------------------
+# Aperture: the instant after the clock's rising vdd/2 crossing at which a sampler samples
+
+SAMPLER_R_OHM = 760.0
+"""Source resistance of the bench inputs of a sampler (ohm): the ctle's load resistor RL, its
+output impedance at low frequency."""
+SAMPLER_PIN_F = 1.2e-15
+"""A sampler's clock input capacitance (F; bench sampler_res, tt)."""
+APERTURE_SERIES = (("small_rise", -0.010, 0.010), ("small_fall", 0.010, -0.010),
+                   ("large_rise", -0.100, 0.100), ("large_fall", 0.100, -0.100),
+                   ("w10", -0.018, 0.002), ("w90", -0.002, 0.018))
+"""Aperture series: name, differential input before the step L0 and after it L1 (V). The
+sampler decides as sign(L0 F(delta) + L1 (1 - F(delta))), F the share of its sampling weight
+(its impulse sensitivity) that lies before the step: the decision flips where
+F(delta) = L1 / (L1 - L0), 0.5 for the symmetric steps; w10 and w90 (-18 to +2 mV and -2 to
++18 mV) flip at F = 0.1 and 0.9, and their distance is the aperture's 10-90 % width."""
+AP_WARM = 4
+"""Clock periods before the first trial (the clocks' duty settles within about 1 ns)."""
+AP_TRIALS = 15
+"""Trials a series a round (one a clock period)."""
+AP_ROUNDS = 2
+"""Rounds: 80 ps / 14 = 5.7 ps between trials, then 0.36 ps: the flip is known to +/-0.18 ps.
+Three rounds (to 0.03 ps) cost 64 CPU s at tt against 43 for two."""
+AP_BRACKET_S = (-40e-12, 40e-12)
+"""First bracket of the step's time against the clock's rising vdd/2 crossing, s."""
+AP_T_RAMP_S = 10e-12
+"""0-100 % ramp of the bench input steps, s."""
+AP_READ_S = 180e-12
+"""A decision is read this long after its clock edge (q holds until the next evaluation), s."""
+CLK_BUF_DELAY_S = 40e-12
+"""Nominal delay from a bench ring phase's rising mid-level crossing to cki's vdd/2 crossing, s
+(about 40 ps at tt): used only to place the first round's steps; every offset is measured."""
+
+
+def bisect_flips(decide, brackets: dict, n: int = AP_TRIALS, rounds: int = AP_ROUNDS) -> dict:
+    """Find, for each series, the offset at which a decision flips, by an n-ary bisection.
+
+    decide(trials) takes {name: array of requested offsets (s)} and returns {name: (offsets (s)
+    as applied, decisions)}, a decision True when the sampler took the level after the step
+    (the step came before the sampling instant, i.e. at a small offset). Round 1 tries n offsets
+    from lo to hi inclusive, later rounds n offsets inside the last bracket; each round keeps the
+    pair of neighbours either side of the first False. Returns {name: dict(flip_s, lo_s, hi_s,
+    monotonic)}, flip_s the middle of the last bracket. Raises FrontEndError when the first
+    round's ends do not differ (True at lo, False at hi: no flip inside the bracket).
+    """
+    if n < 2 or rounds < 1:
+        raise ValueError("need at least 2 trials a round and 1 round")
+    br = {k: (float(lo), float(hi)) for k, (lo, hi) in brackets.items()}
+    mono = {k: True for k in br}
+    for r in range(rounds):
+        req = {}
+        for k, (lo, hi) in br.items():
+            req[k] = np.linspace(lo, hi, n) if r == 0 else lo + (hi - lo) * np.arange(1, n + 1) / (n + 1)
+        got = decide(req)
+        for k in br:
+            offs, dec = (np.asarray(x) for x in got[k])
+            order = np.argsort(offs)
+            offs, dec = offs[order].astype(float), dec[order].astype(bool)
+            lo, hi = br[k]
+            if r == 0 and not (dec[0] and not dec[-1]):
+                raise FrontEndError(f"{k}: no flip between {lo * 1e12:.1f} and {hi * 1e12:.1f} ps "
+                                    f"(decisions {dec[0]} at the start, {dec[-1]} at the end)")
+            if not dec.all():
+                i = int(np.argmax(~dec))
+                if dec[i:].any():
+                    mono[k] = False
+                new_lo = offs[i - 1] if i > 0 else lo
+                new_hi = offs[i]
+            else:
+                new_lo, new_hi = offs[-1], hi
+            br[k] = (float(new_lo), float(new_hi))
+    return {k: {"flip_s": 0.5 * (lo + hi), "lo_s": lo, "hi_s": hi, "monotonic": mono[k]}
+            for k, (lo, hi) in br.items()}
+
+
+def _pwl(name: str, node: str, pts) -> list[str]:
+    txt = [f"{t:.6e} {v:.6g}" for t, v in pts]
+    return [f"{name} {node} 0 pwl("] + ["+ " + " ".join(txt[i:i + 6]) for i in range(0, len(txt), 6)] + ["+ )"]
+
+
+def step_points(edges, offsets, l0: float, l1: float, t_ramp: float = AP_T_RAMP_S, period: float = 1 / F_CK):
+    """Corner points (t, v) of a differential input that takes l0 from 110 ps before each clock
+    edge, steps to l1 at the edge plus its offset (the ramp's middle), and returns to l0 at
+    110 ps before the next edge. edges: clock edges (s) of the trials, one a period; offsets (s)
+    within +/-(110 ps - t_ramp)."""
+    pts = [(0.0, l0)]
+    half = t_ramp / 2
+    for e, o in zip(edges, offsets):
+        if not abs(o) < 0.11e-9 - t_ramp:
+            raise ValueError(f"offset {o * 1e12:.1f} ps is outside the trial window")
+        pts += [(e + o - half, l0), (e + o + half, l1), (e + period - 0.11e-9 - half, l1),
+                (e + period - 0.11e-9 + half, l0)]
+    return pts
+
+
+def read_wave(path: Path) -> dict:
+    """spice.read_wrdata, less any time point that does not come after the one before it (ngspice
+    writes a point twice, to the 10 digits it prints, at some breakpoints): the time is then
+    strictly increasing, as the crossing measures need."""
+    w = spice.read_wrdata(path)
+    t = w["time"]
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    if keep.all():
+        return w
+    t_kept = t[keep]
+    if not np.all(np.diff(t_kept) > 0):
+        raise FrontEndError(f"time goes backwards in {path}")
+    return {k: v[keep] for k, v in w.items()}
+
+
+def _child_cpu() -> float:
+    """CPU seconds (user + system) of the simulations this process has run and waited for."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def slicer_common_mode(corner: str | None, folder: Path) -> float:
+    """Common mode of the slicer input (V): (slp + sln) / 2 at the operating point of front_end_lines."""
+    deck = "\n".join([f"skacq slicer common mode at {corner or spice.corner_name()}",
+                      *front_end_lines(tx.bits(8), 1e-9, corner), ".control", "op",
+                      "let slicer_cm_v = (v(slp) + v(sln)) / 2", "print slicer_cm_v",
+                      "echo skacq_run_complete", ".endc", ".end", ""])
+    vals = spice.values(spice.run(deck, folder, "slicer_cm"))
+    if "slicer_cm_v" not in vals:
+        raise FrontEndError(f"slicer common mode not printed: {Path(folder) / 'slicer_cm.log'}")
+    return vals["slicer_cm_v"]
+
+
+def sampler_bench_lines(vdd: float, cm: float, inputs: dict, clock_extra_f: float | None = None) -> list[str]:
+    """Samplers on one bench clock cki (one real clk_buf from the bench ring phase p1), each with
+    its own differential input, loaded as in the slice.
+
+    inputs: {name: corner points [(t, v_diff), ...]}: each input is cm +/- v_diff/2 behind
+    SAMPLER_R_OHM a leg (nets inp_NAME, inn_NAME); sampler Xap_NAME decides into q_NAME, which
+    drives two 1-fin inverters (a bbpd flip-flop input and a deserialiser input, as d0 does).
+    The clock carries the samplers' pins and a bench capacitor that makes up clk_buf's 15 fF
+    (skacq.ring.CLOCK_LOAD_F) unless clock_extra_f (F) is given.
+    """
+    if clock_extra_f is None:
+        clock_extra_f = max(ring.CLOCK_LOAD_F - len(inputs) * SAMPLER_PIN_F, 0.0)
+    out = ["Vdd vdd 0 {vdd}", *clock_lines(vdd, 0.0, clocks=("cki",), extra_f=clock_extra_f)]
+    for k, pts in inputs.items():
+        out += _pwl(f"Vp_{k}", f"inp_{k}_s", [(t, cm + v / 2) for t, v in pts])
+        out += _pwl(f"Vn_{k}", f"inn_{k}_s", [(t, cm - v / 2) for t, v in pts])
+        out += [f"Rp_{k} inp_{k}_s inp_{k} {SAMPLER_R_OHM:g}", f"Rn_{k} inn_{k}_s inn_{k} {SAMPLER_R_OHM:g}",
+                f"Xap_{k} inp_{k} inn_{k} cki q_{k} qb_{k} vdd 0 sampler",
+                *_inverter(f"lpd_{k}", f"q_{k}"), *_inverter(f"ldes_{k}", f"q_{k}")]
+    return out
+
+
+def _decisions(t, q, edges, vdd: float, read_s: float = AP_READ_S) -> np.ndarray:
+    """q read read_s after each edge: True when high; an unresolved level raises FrontEndError."""
+    v = np.interp(np.asarray(edges) + read_s, t, q)
+    if np.any(np.abs(v - vdd / 2) < 0.4 * vdd):
+        i = int(np.argmax(np.abs(v - vdd / 2) < 0.4 * vdd))
+        raise FrontEndError(f"sampler output unresolved ({v[i]:.3f} V) {read_s * 1e12:.0f} ps after "
+                            f"the clock edge at {edges[i] * 1e9:.4f} ns")
+    return v > vdd / 2
+
+
+def match_edges(measured, nominal, tol_s: float = 60e-12) -> np.ndarray:
+    """The measured clock edge (s) nearest each nominal one; FrontEndError when none within tol_s."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.size == 0:
+        raise FrontEndError("no clock edges in the waveform")
+    i = np.clip(np.searchsorted(measured, nominal), 1, measured.size - 1)
+    left, right = measured[i - 1], measured[i]
+    pick = np.where(np.abs(nominal - left) <= np.abs(right - nominal), left, right)
+    if np.any(np.abs(pick - nominal) > tol_s):
+        j = int(np.argmax(np.abs(pick - nominal) > tol_s))
+        raise FrontEndError(f"no clock edge within {tol_s * 1e12:.0f} ps of {nominal[j] * 1e9:.4f} ns")
+    return pick
+
+
+def aperture(corner: str | None, folder: Path) -> dict:
+    """The sampler's aperture: the instant after the clock's rising vdd/2 crossing at which it samples.
+
+    Deck (sampler_bench_lines): six samplers on one clock cki from a real clk_buf (bench ring
+    phase p1 at 4 GHz, as front_end_lines makes it), each loaded by two 1-fin inverters (its bbpd
+    and deserialiser inputs), each input from a bench source behind 760 ohm a leg (the ctle's
+    output resistance) at the slicer's common mode (slicer_common_mode, an operating point of the
+    front end at the corner). Each clock period after AP_WARM is a trial: the input sits at L0
+    from 110 ps before the edge and steps (10 ps ramp) to L1 at the edge plus an offset; the
+    sampler's q, read 180 ps after the edge, tells which level it took. The offset is that of
+    the step's zero crossing at the bench source (the ramp's middle) after cki's measured rising
+    vdd/2 crossing of that period; the 760 ohm and the pins delay the pins' crossing by a ps or
+    two more. bisect_flips finds where each decision flips: AP_ROUNDS runs of AP_TRIALS trials,
+    the series of APERTURE_SERIES side by side in each run, to +/-0.18 ps.
+    Returns (s): aperture_s, the mean of the +/-10 mV rising and falling flips (the figure the
+    link model uses: the effective sampling instant after cki's rising vdd/2 crossing);
+    aperture_small_rise_s, aperture_small_fall_s, aperture_large_rise_s, aperture_large_fall_s,
+    aperture_large_s (mean of the +/-100 mV ones); aperture_width_s, the 10-90 % width of the
+    sampling weight (flip of w90 minus flip of w10, -18/+2 and -2/+18 mV steps), and
+    aperture_w10_s, aperture_w90_s; monotonic (1.0 when every series flipped once); cpu_s.
+    """
+    folder = Path(folder)
+    cpu0 = _child_cpu()
+    vdd = spice.corner_vdd(corner)
+    cm = slicer_common_mode(corner, folder)
+    period = 1 / F_CK
+    nominal = np.arange(AP_WARM, AP_WARM + AP_TRIALS) * period + CLK_BUF_DELAY_S
+    state = {"edges": nominal, "round": 0}
+    levels = {k: (l0, l1) for k, l0, l1 in APERTURE_SERIES}
+
+    def decide(req: dict) -> dict:
+        edges = state["edges"]
+        inputs = {k: step_points(edges, req[k], *levels[k]) for k in req}
+        t_stop = edges[-1] + period
+        name = f"aperture_{state['round']}"
+        deck = "\n".join([f"skacq sampler aperture at {corner or spice.corner_name()}, round {state['round']}",
+                          spice.header(corner), spice.netlist_lines(), *sampler_bench_lines(vdd, cm, inputs),
+                          f".tran 0.5p {t_stop:.5g} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
+                          "run", f"wrdata {name}.txt v(cki) " + " ".join(f"v(q_{k})" for k in req),
+                          "echo skacq_run_complete", ".endc", ".end", ""])
+        spice.run(deck, folder, name)
+        w = read_wave(folder / f"{name}.txt")
+        meas = match_edges(measure.rising_crossings(w["time"], w["v(cki)"], vdd / 2), edges)
+        state["edges"], state["round"] = meas, state["round"] + 1
+        out = {}
+        for k in req:
+            took_l1 = _decisions(w["time"], w[f"v(q_{k})"], meas, vdd) == (levels[k][1] > 0)
+            out[k] = (edges + np.asarray(req[k]) - meas, took_l1)
+        return out
+
+    flips = bisect_flips(decide, {k: AP_BRACKET_S for k in levels})
+    f = {k: v["flip_s"] for k, v in flips.items()}
+    return {"aperture_s": 0.5 * (f["small_rise"] + f["small_fall"]),
+            "aperture_small_rise_s": f["small_rise"], "aperture_small_fall_s": f["small_fall"],
+            "aperture_large_rise_s": f["large_rise"], "aperture_large_fall_s": f["large_fall"],
+            "aperture_large_s": 0.5 * (f["large_rise"] + f["large_fall"]),
+            "aperture_w10_s": f["w10"], "aperture_w90_s": f["w90"],
+            "aperture_width_s": f["w90"] - f["w10"],
+            "monotonic": float(all(v["monotonic"] for v in flips.values())),
+            "slicer_cm_v": cm, "cpu_s": _child_cpu() - cpu0}
+
+
+# ---------------------------------------------------------------------------------------------
+# Noise: the front end's output noise at the slicer input (.noise) and the sampler's own
+
+K_BOLTZMANN = 1.380649e-23
+"""J/K."""
+NOISE_F_START_HZ = 1e6
+NOISE_F_STOP_HZ = 50e9
+"""Band of the front end's noise integral, Hz: from 1 MHz (slower wander is the offset's, and
+below the loop's reach over a lock) to 50 GHz (the ctle's output pole is near 9 GHz: above it
+the density falls; the sampler's own aperture, ~9 ps wide, passes far more than that)."""
+NOISE_POINTS = 20
+"""Points a decade of the .noise sweep."""
+GAMMA_F_HZ = 1e9
+"""Frequency (Hz) at which the input pair's channel noise is read for its noise factor gamma:
+above the flicker corner."""
+_NOISE_GROUPS = (("ctle", ("xctle",)), ("rx_term", ("xterm",)), ("channel", ("xch",)),
+                 ("source", ("rtx_",)), ("din_buf", ("xlim",)), ("samplers", ("xs_",)),
+                 ("bias", ("xbias", "rref", "nddac")))
+"""Blocks of the front end, by the instance names in their noise sources' names."""
+
+
+def _temperature(corner: str | None) -> float:
+    """Temperature of the corner in C, read from its header's .temp line."""
+    m = re.search(r"^\s*\.temp\s+([-+0-9.eE]+)", spice.header(corner), re.M | re.I)
+    if not m:
+        raise FrontEndError("the corner's header has no .temp line")
+    return float(m.group(1))
+
+
+def noise_parts(log: str) -> dict:
+    """The integrated output noise of an ngspice .noise run, and its parts by block (V rms).
+
+    Reads onoise_total and every onoise_total_SOURCE of the integrated-noise plot (printed by
+    `print all` of noise2); a source is a leaf when no other name extends it by '_...'. The
+    leaves' squares must add up to onoise_total's square within 1 %. Parts: _NOISE_GROUPS, and
+    'other' for any leaf that none names. Raises FrontEndError when the total or the leaves are
+    missing or do not add up.
+    """
+    m = re.search(r"^onoise_total\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    pairs = re.findall(r"^onoise_total_(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not m or not pairs:
+        raise FrontEndError("integrated output noise not found in the log")
+    total = float(m.group(1))
+    names = {k for k, _ in pairs}
+    leaves = [(k, float(v)) for k, v in pairs if not any(n.startswith(k + "_") for n in names)]
+    sq = sum(v * v for _, v in leaves)
+    if not total > 0 or abs(sq - total ** 2) > 0.01 * total ** 2:
+        raise FrontEndError(f"noise parts ({np.sqrt(sq):.4g} V) do not add up to the total ({total:.4g} V)")
+    parts = {g: 0.0 for g, _ in _NOISE_GROUPS}
+    parts["other"] = 0.0
+    for k, v in leaves:
+        g = next((g for g, keys in _NOISE_GROUPS if any(s in k for s in keys)), "other")
+        parts[g] += v * v
+    return {"total_v_rms": total, **{g: float(np.sqrt(v)) for g, v in parts.items()}}
+
+
+def front_end_noise_deck(corner: str | None) -> str:
+    """.noise of the front end at the slicer input v(slp, sln), KLU off (.option sparse).
+
+    The transmitter as a small-signal source (each leg's EMF 0 V DC, 0.5 V AC, opposite phases,
+    behind its 50 ohm and 100 nF), the channel, rx_term, bias_gen (from the bench reference),
+    ctle, and its loads: four samplers with their clocks held at 0 V (the precharge phase, tails
+    off) and din_buf with 2 fF on each output. Every resistor and transistor is a noise source
+    (the channel's resistors too: a lossy line at its temperature is one). NOISE_POINTS a decade
+    from NOISE_F_START_HZ to NOISE_F_STOP_HZ.
+    """
+    lines = [f"skacq front-end noise at {corner or spice.corner_name()}", spice.header(corner),
+             spice.netlist_lines(), f".include {CHANNEL}", ".option sparse",
+             "Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
+             "Vtx_p txp_emf 0 dc 0 ac 0.5", "Vtx_n txn_emf 0 dc 0 ac 0.5 180",
+             f"Rtx_p txp_emf txp {tx.R_S:g}", f"Rtx_n txn_emf txn {tx.R_S:g}",
+             f"Ctx_p txp tp {tx.C_AC:g}", f"Ctx_n txn tn {tx.C_AC:g}",
+             "Xch tp tn padp padn host_channel", "Xterm padp padn vcm vdd 0 rx_term",
+             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", "NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n",
+             "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
+             *[f"Xs_{q} slp sln {c} {q} {q}b vdd 0 sampler" for c, q in SAMPLER_OUT.items()],
+             *[f"Vck_{c} {c} 0 0" for c in CLOCKS],
+             "Xlim slp sln ib_lim din dinb vdd 0 din_buf",
+             f"Cl_din din 0 {DIN_LOAD_F:g}", f"Cl_dinb dinb 0 {DIN_LOAD_F:g}",
+             ".control",
+             f"noise v(slp,sln) vtx_p dec {NOISE_POINTS} {NOISE_F_START_HZ:g} {NOISE_F_STOP_HZ:g} 1",
+             "setplot noise2", "print all", "echo skacq_run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def gamma_deck(corner: str | None, vg: float) -> str:
+    """One input-pair device of the sampler (nmos_lvt, 12 fins) at Vgs = vg, Vds = vdd/2, source
+    at 0: .noise at GAMMA_F_HZ at its drain, which a 1 H choke biases and a 1 F capacitor ties to
+    1 ohm (a short for its channel noise at 1 GHz), KLU off. Prints gm (its op variable)."""
+    return "\n".join([
+        f"skacq sampler pair gamma at {corner or spice.corner_name()}", spice.header(corner), ".option sparse",
+        "Vdd vdd 0 {vdd}", f"Vg g 0 dc {vg:.6g} ac 1", "Vd dd 0 {vdd/2}", "Lch dd d 1", "Cm d m 1",
+        "Rm m 0 1", "Npair d g 0 0 nmos_lvt nfin=12 l=20n",
+        ".control", "op", "let pair_gm = @npair[gm]", "print pair_gm",
+        f"noise v(d) vg lin 1 {GAMMA_F_HZ:g} {GAMMA_F_HZ:g} 1", "setplot noise1", "print all",
+        "echo skacq_run_complete", ".endc", ".end", ""])
+
+
+def gamma_from_log(log: str, temp_c: float) -> tuple[float, float]:
+    """The pair device's channel-noise factor gamma = S_id / (4 k T gm) and gm (S) from gamma_deck's log.
+
+    S_id / gm^2 is the device's own drain-noise contribution referred to its gate:
+    (onoise of its 'id' sources / gain)^2, the gain being onoise_spectrum / inoise_spectrum.
+    """
+    gm = spice.values(log).get("pair_gm")
+    on = re.search(r"^onoise_spectrum\s*=\s*([-+0-9.eE]+)", log, re.M)
+    inn = re.search(r"^inoise_spectrum\s*=\s*([-+0-9.eE]+)", log, re.M)
+    ids = [float(v) for v in re.findall(r"^onoise_npair_id\s*=\s*([-+0-9.eE]+)", log, re.M)]
+    if not gm or not on or not inn or not ids:
+        raise FrontEndError("gamma deck: gm, the spectra or the device's drain noise not found")
+    gain = float(on.group(1)) / float(inn.group(1))
+    s_vin = sum(v * v for v in ids) / gain ** 2
+    return s_vin * gm / (4 * K_BOLTZMANN * (temp_c + 273.15)), gm
+
+
+def integrated_gm(t, gm_sum, cm_out, vth_p, vdd: float, edge: float, period: float = 1 / F_CK) -> tuple[float, float]:
+    """G = integral of gm1 + gm2 (S s = C/V) over the sampler's integration phase, and its end (s).
+
+    From a quarter period before the clock edge (the tail is off until the clock nears its
+    threshold) to the first instant after the edge at which the outputs' common mode cm_out
+    ((on + op)/2, V) falls to vdd - |vth_p| (the cross-coupled PMOS turn on and regeneration
+    takes over). Trapezoids on the waveform's own points. Raises FrontEndError when the common
+    mode never gets there within half a period.
+    """
+    t, g = _finite_time(t, gm_sum, "gm")
+    _, c = _finite_time(t, cm_out, "output common mode")
+    _, vp = _finite_time(t, vth_p, "vth")
+    after = (t > edge) & (t < edge + period / 2)
+    below = after & (c < vdd - np.abs(vp))
+    if not below.any():
+        raise FrontEndError("the sampler's outputs never reach the PMOS threshold after the edge")
+    i = int(np.argmax(below))
+    t_end = t[i - 1] + (t[i] - t[i - 1]) * ((vdd - abs(vp[i])) - c[i - 1]) / (c[i] - c[i - 1])
+    t_start = edge - period / 4
+    m = (t >= t_start) & (t <= t_end)
+    tt = np.concatenate([[t_start], t[m], [t_end]])
+    gg = np.interp(tt, t, g)
+    return float(np.sum(0.5 * (gg[1:] + gg[:-1]) * np.diff(tt))), float(t_end)
+
+
+def sampler_noise_v_rms(g_cs: float, gamma: float, temp_c: float) -> float:
+    """Input-referred rms noise (V) of a sampler's input pair over its integration phase.
+
+    The pair's drain noise currents (one-sided density 4 k T gamma gm each) are integrated with the
+    signal current (gm1 + gm2)/2 * vin over the same window: the differential charge's noise
+    variance is 2 k T gamma G, its signal vin G / 2, G = integral of (gm1 + gm2) dt, so
+    sigma_vin^2 = 8 k T gamma / G (4 k T gamma / (gm T) for a constant gm over a time T).
+    """
+    if not (g_cs > 0 and gamma > 0):
+        raise FrontEndError("G and gamma must be positive")
+    return float(np.sqrt(8 * K_BOLTZMANN * (temp_c + 273.15) * gamma / g_cs))
+
+
+GM_INPUT_V = -0.010
+"""Static differential input of the sampler in the integration-phase run (V): small, as near a
+decision threshold, and large enough that the latch leaves its balance on every edge."""
+GM_PERIODS = 5
+"""Clock periods of the integration-phase run; the fourth rising edge is measured."""
+
+
+def integration_deck(corner: str | None, cm: float) -> str:
+    """One sampler (as in sampler_bench_lines) at a static GM_INPUT_V, saving its pair's gm, its
+    outputs on/op and the threshold of its cross-coupled PMOS NP3."""
+    vdd = spice.corner_vdd(corner)
+    vec = "v(cki) v(xap_g.on) v(xap_g.op) @n.xap_g.n1[gm] @n.xap_g.n2[gm] @n.xap_g.np3[vth]"
+    return "\n".join([f"skacq sampler integration phase at {corner or spice.corner_name()}",
+                      spice.header(corner), spice.netlist_lines(),
+                      *sampler_bench_lines(vdd, cm, {"g": [(0.0, GM_INPUT_V)]}),
+                      f".save {vec}", f".tran 0.5p {GM_PERIODS / F_CK:.5g} 0 1p", ".control",
+                      "set wr_singlescale", "set wr_vecnames", "run", f"wrdata integration.txt {vec}",
+                      "echo skacq_run_complete", ".endc", ".end", ""])
+
+
+def _run_all(jobs: dict, workers: int = 2) -> dict:
+    """Run {name: (deck, folder)} side by side (one ngspice process each, own folder); logs by name."""
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = {k: ex.submit(spice.run, deck, fold, k) for k, (deck, fold) in jobs.items()}
+        return {k: f.result() for k, f in futs.items()}
+
+
+def noise(corner: str | None, folder: Path) -> dict:
+    """Input-referred noise at the slicer input (V rms): the front end's output noise and the sampler's own.
+
+    Front end: ngspice .noise of front_end_noise_deck (KLU off), the output noise of v(slp, sln)
+    integrated from NOISE_F_START_HZ to NOISE_F_STOP_HZ, with its parts by block (noise_parts):
+    the ctle, rx_term, the channel's resistors, the 50 ohm source, din_buf, the samplers' loads,
+    bias_gen. Sampler: the thermal noise of its input pair over its integration phase,
+    sigma^2 = 8 k T gamma / G (sampler_noise_v_rms), where G = integral of gm1 + gm2 over the
+    phase (integrated_gm), read from a transient of one sampler as the slice clocks and loads it
+    (integration_deck: gm is the devices' op variable at each time point), and gamma is the pair
+    device's channel-noise factor from .noise at Vgs = the slicer's common mode, Vds = vdd/2
+    (gamma_deck). Left out: the flicker noise of the pair (a slow offset, not a decision's noise),
+    the noise of the tail (common mode) and of the cross-coupled devices and the regeneration
+    phase (divided by the gain that the pair has built by then), and any time-varying shaping
+    of the front end's noise by the sampler (its 9 ps aperture passes the whole band).
+    noise_v_rms = sqrt(front end^2 + sampler^2). Also: front_end_v_rms, fe_<block>_v_rms,
+    sampler_v_rms, sampler_gamma, sampler_g_cs (C/V), sampler_t_int_s (edge to the end of the
+    integration phase), slicer_cm_v, cpu_s.
+    """
+    folder = Path(folder)
+    cpu0 = _child_cpu()
+    vdd = spice.corner_vdd(corner)
+    temp = _temperature(corner)
+    cm = slicer_common_mode(corner, folder / "cm")
+    logs = _run_all({"noise_fe": (front_end_noise_deck(corner), folder / "fe"),
+                     "gamma": (gamma_deck(corner, cm), folder / "gamma"),
+                     "integration": (integration_deck(corner, cm), folder / "integration")})
+    fe = noise_parts(logs["noise_fe"])
+    gamma, _ = gamma_from_log(logs["gamma"], temp)
+    w = read_wave(folder / "integration" / "integration.txt")
+    t = w["time"]
+    edges = measure.rising_crossings(t, w["v(cki)"], vdd / 2)
+    if edges.size < GM_PERIODS - 1:
+        raise FrontEndError(f"integration run: {edges.size} clock edges")
+    edge = edges[3]
+    g_cs, t_end = integrated_gm(t, w["@n.xap_g.n1[gm]"] + w["@n.xap_g.n2[gm]"],
+                                0.5 * (w["v(xap_g.on)"] + w["v(xap_g.op)"]), w["@n.xap_g.np3[vth]"], vdd, edge)
+    s = sampler_noise_v_rms(g_cs, gamma, temp)
+    out = {"noise_v_rms": float(np.hypot(fe["total_v_rms"], s)), "front_end_v_rms": fe["total_v_rms"]}
+    out.update({f"fe_{k}_v_rms": v for k, v in fe.items() if k != "total_v_rms"})
+    out.update({"sampler_v_rms": s, "sampler_gamma": gamma, "sampler_g_cs": g_cs,
+                "sampler_t_int_s": t_end - edge, "slicer_cm_v": cm, "cpu_s": _child_cpu() - cpu0})
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# Votes: the four samplers and the bbpd on data whose edges sit early and late against the clock
+
+VOTE_AMPLITUDE_V = 0.100
+"""Differential data at the slicer input, +/- this (V): about the eye's half height."""
+VOTE_T_RAMP_S = 30e-12
+"""0-100 % ramp of the bench data's edges, s."""
+VOTE_SHIFT_S = 25e-12
+"""Data edges sit this far (s) after the edge clocks' rising vdd/2 crossings (the clock early)
+in the first segment and this far before them (the clock late) in the second."""
+VOTE_WARM = 4
+"""cki periods before the first data bit."""
+VOTE_PERIODS = 10
+"""cki periods (20 bits) of each segment: 12 cost 64 CPU s at tt for the run."""
+VOTE_C_F = 20e-15
+"""Capacitor on slp and on sln (F): the ctle's CLP/CLN."""
+VOTE_RC_S = SAMPLER_R_OHM * VOTE_C_F
+"""The bench data's edges are placed this much (s) early at the source, so that they reach the
+samplers' pins about on time (760 ohm into 20 fF and the pins)."""
+VOTE_SKIP = 3
+"""cki periods at the start of each segment whose votes are not counted: the bbpd's votes
+after cki edge m concern the even edge of period m - 1 and the odd edge of period m - 2."""
+VOTE_READ_S = 150e-12
+"""Votes are read this long after each rising cki crossing (they settle within ~30 ps and hold
+for the rest of the period), s."""
+VOTES = ("upe", "dne", "upo", "dno")
+RSHUNT = ".option rshunt=1e8"
+"""The bbpd's dynamic nodes need it for the operating point (doc/notes/datapath-operating-point.md)."""
+
+
+def vote_bits() -> tuple[np.ndarray, np.ndarray, float, float]:
+    """Bits of the votes run and their boundaries (s): PRBS7, 2 VOTE_PERIODS bits a segment.
+
+    Boundary k (start of bit k) sits on the nominal edge clock (ckq after bit 2j, ckqb after bit
+    2j+1: nominal cki edge of period VOTE_WARM + j plus (k mod 2 + 1/2) UI) plus VOTE_SHIFT_S in
+    the first segment and minus it in the second, less VOTE_RC_S. Returns bits, boundaries, the time at which the
+    second segment begins, and the end of the data.
+    """
+    n = 4 * VOTE_PERIODS
+    bits = tx.bits(n)
+    t_ck0 = VOTE_WARM / F_CK + CLK_BUF_DELAY_S
+    k = np.arange(n)
+    shift = np.where(k < n // 2, VOTE_SHIFT_S, -VOTE_SHIFT_S)
+    bounds = t_ck0 + (k + 0.5) * UI + shift - VOTE_RC_S
+    return bits, bounds, float(bounds[n // 2]), float(bounds[-1] + UI)
+
+
+def data_points(bits, bounds, amp: float = VOTE_AMPLITUDE_V, t_ramp: float = VOTE_T_RAMP_S):
+    """Corner points (t, v) of NRZ data: -amp before the first boundary, then +amp for a one and -amp
+    for a zero from each boundary (ramps centred on the boundaries, only where the level changes)."""
+    pts, prev = [(0.0, -amp)], -amp
+    for b, tb in zip(bits, bounds):
+        lv = amp if b else -amp
+        if lv != prev:
+            pts += [(tb - t_ramp / 2, prev), (tb + t_ramp / 2, lv)]
+            prev = lv
+    return pts
+
+
+def vote_deck(corner: str | None, cm: float, start: str | None = None) -> str:
+    """The four samplers on slp/sln (bench data behind 760 ohm a leg with the ctle's 20 fF a side),
+    clocked by four real clk_buf (clock_lines), into the real bbpd (votes loaded by the
+    deserialiser's input inverters, d0/d1 also by theirs): sampler_load_lines('bbpd').
+
+    start None: the deck's operating point without the bbpd and its loads (the whole deck's does
+    not converge, with rshunt or without: gmin and source stepping fail on slp), printed for
+    ic_lines. start (.ic lines): the transient from that state under uic, the bbpd's nodes from
+    0 V as at power-on; its first cki edges set them, and the first VOTE_SKIP periods of each
+    segment are not counted."""
+    vdd = spice.corner_vdd(corner)
+    bits, bounds, _, t_end = vote_bits()
+    pts = data_points(bits, bounds)
+    t_stop = t_end + (VOTE_SKIP + 1) / F_CK
+    vec = "v(slp) v(sln) v(cki) v(ckq) v(ckqb) " + " ".join(f"v({v})" for v in VOTES)
+    loads = sampler_load_lines("bbpd")
+    if start is None:
+        loads = [ln for ln in loads if not ln.startswith(("Xpd", "Nldes_"))]
+    lines = [f"skacq votes at {corner or spice.corner_name()}", spice.header(corner),
+             spice.netlist_lines(), RSHUNT, "Vdd vdd 0 {vdd}",
+             *_pwl("Vdp", "slp_s", [(t, cm + v / 2) for t, v in pts]),
+             *_pwl("Vdn", "sln_s", [(t, cm - v / 2) for t, v in pts]),
+             f"Rdp slp_s slp {SAMPLER_R_OHM:g}", f"Rdn sln_s sln {SAMPLER_R_OHM:g}",
+             f"Cdp slp 0 {VOTE_C_F:g}", f"Cdn sln 0 {VOTE_C_F:g}",
+             *[f"Xs_{SAMPLER_OUT[c]} slp sln {c} {SAMPLER_OUT[c]} {SAMPLER_OUT[c]}b vdd 0 sampler"
+               for c in CLOCKS],
+             *clock_lines(vdd, 0.0), *loads]
+    if start is None:
+        lines += [".control", "op", "print all"]
+    else:
+        lines += [start, f".tran 0.5p {t_stop:.5g} 0 2p uic", ".control", "set wr_singlescale",
+                  "set wr_vecnames", "run", f"wrdata votes.txt {vec}"]
+    return "\n".join(lines + ["echo skacq_run_complete", ".endc", ".end", ""])
+
+
+_NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|-?nan)\s*$", re.M | re.I)
+
+
+def ic_lines(log: str) -> str:
+    """.ic lines for every node of an operating point printed by `print all` (branch currents and
+    devices' internal nodes left out); FrontEndError when none is found or any is NaN."""
+    nodes = [(n, v) for n, v in _NODE.findall(log) if "#" not in n and not n.lower().startswith("n.")]
+    if not nodes:
+        raise FrontEndError("no node voltages in the operating point's log")
+    if any(v.lower().endswith("nan") for _, v in nodes):
+        raise FrontEndError("the operating point has NaN nodes")
+    ics = [f"v({n})={float(v):.6g}" for n, v in nodes]
+    return "".join(".ic " + " ".join(ics[i:i + 8]) + "\n" for i in range(0, len(ics), 8))
+
+
+def count_votes(t, votes: dict, read_times, vdd: float) -> dict:
+    """Votes high at each read instant (s), by stream: {name: count}; levels read by interpolation.
+
+    A level within 10 % of vdd of vdd/2 at a read raises FrontEndError (a vote still moving).
+    """
+    out = {}
+    for name, v in votes.items():
+        t, v = _finite_time(t, v, name)
+        x = np.interp(np.asarray(read_times, dtype=float), t, v)
+        if np.any(np.abs(x - vdd / 2) < 0.1 * vdd):
+            raise FrontEndError(f"{name} unresolved at a read ({x[np.argmin(np.abs(x - vdd / 2))]:.3f} V)")
+        out[name] = int(np.sum(x > vdd / 2))
+    return out
+
+
+def vote_direction(up_early: int, dn_early: int, up_late: int, dn_late: int) -> bool:
+    """True when up votes mean 'clock late': more up than dn with the clock late and more dn than
+    up with it early; False for the reverse. Raises FrontEndError when the counts don't tell."""
+    if up_late > dn_late and dn_early > up_early:
+        return True
+    if dn_late > up_late and up_early > dn_early:
+        return False
+    raise FrontEndError(f"votes don't tell the direction: early up {up_early} dn {dn_early}, "
+                        f"late up {up_late} dn {dn_late}")
+
+
+def votes(corner: str | None, folder: Path) -> dict:
+    """Alexander votes on transistors with the clock early and with it late by a known amount.
+
+    Deck (vote_deck): the four samplers and the bbpd clocked by four real clk_buf at 4 GHz, data
+    PRBS7 at 8 Gb/s (+/-100 mV, 30 ps ramps) on slp/sln from bench sources behind 760 ohm and the
+    ctle's 20 fF a side, at the slicer's common mode; the first 24 bits' edges sit VOTE_SHIFT_S
+    after the edge clocks' nominal crossings (clock early), the next 24 bits' before them (clock
+    late). upe, dne, upo, dno are read once a cki period, VOTE_READ_S after each rising vdd/2
+    crossing of cki, skipping VOTE_SKIP periods at the start of each segment. The offsets as
+    applied are measured: each slicer-input zero crossing against the nearest rising vdd/2
+    crossing of ckq or ckqb (positive: the data after the clock, i.e. the clock early). The
+    transient starts from the operating point of the deck without the bbpd (vote_deck).
+    Returns: upe_early, dne_early, upo_early, dno_early (and _late), up_early = upe + upo,
+    dn_early = dne + dno (and _late), transitions_early / _late (data edges whose edge-clock
+    crossing the counted reads cover: the most votes there can be), offset_early_s / offset_late_s (mean), up_means_late (bool, vote_direction), cpu_s.
+    """
+    folder = Path(folder)
+    cpu0 = _child_cpu()
+    vdd = spice.corner_vdd(corner)
+    cm = slicer_common_mode(corner, folder / "cm")
+    start = ic_lines(spice.run(vote_deck(corner, cm), folder, "votes_op"))
+    spice.run(vote_deck(corner, cm, start), folder, "votes")
+    w = read_wave(folder / "votes.txt")
+    t = w["time"]
+    bits, bounds, t_switch, t_end = vote_bits()
+    cki = measure.rising_crossings(t, w["v(cki)"], vdd / 2)
+    ckq = measure.rising_crossings(t, w["v(ckq)"], vdd / 2)
+    ckqb = measure.rising_crossings(t, w["v(ckqb)"], vdd / 2)
+    eck = np.sort(np.concatenate([ckq, ckqb]))
+    x = measure.crossings(t, w["v(slp)"] - w["v(sln)"], 0.0, t_start=bounds[0] - UI / 2)
+    if x.size < 4 or eck.size < 4:
+        raise FrontEndError(f"votes run: {x.size} data crossings, {eck.size} edge-clock crossings")
+    off = x - match_edges(eck, x, tol_s=UI / 2)
+    out = {}
+    for seg, t0, t1 in (("early", bounds[0], t_switch), ("late", t_switch, t_end)):
+        reads = cki[(cki > t0 + VOTE_SKIP / F_CK) & (cki <= t1 + UI)] + VOTE_READ_S
+        if reads.size < 4:
+            raise FrontEndError(f"votes run: {reads.size} reads in the {seg} segment")
+        c = count_votes(t, {v: w[f"v({v})"] for v in VOTES}, reads, vdd)
+        out.update({f"{v}_{seg}": c[v] for v in VOTES})
+        out[f"up_{seg}"] = c["upe"] + c["upo"]
+        out[f"dn_{seg}"] = c["dne"] + c["dno"]
+        # read at cki edge T_m: the even edge of period m-1 (a ckq crossing in (T_m - 250 ps, T_m))
+        # and the odd edge of period m-2 (a ckqb crossing in (T_m - 500 ps, T_m - 250 ps))
+        edge_m = reads - VOTE_READ_S
+        covered = np.concatenate([ckq[(ckq > e - 1 / F_CK) & (ckq < e)] for e in edge_m]
+                                 + [ckqb[(ckqb > e - 2 / F_CK) & (ckqb < e - 1 / F_CK)] for e in edge_m])
+        out[f"transitions_{seg}"] = int(np.isin(match_edges(eck, x, tol_s=UI / 2), np.unique(covered)).sum())
+        out[f"offset_{seg}_s"] = float(off[(x > t0) & (x < t1)].mean())
+    out["up_means_late"] = vote_direction(out["up_early"], out["dn_early"], out["up_late"], out["dn_late"])
+    out["slicer_cm_v"] = cm
+    out["cpu_s"] = _child_cpu() - cpu0
+    return out
+
+
+def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
+    """The slicer-input pulse response and din's timing at a corner, from one transistor run.
+
+    Deck (pulse_deck): front_end_lines with PRBS7 (seed 0x7F) from the bench transmitter (800
+    mVppd, 20 ps edges, 50 ohm) from PR_DELAY_S, through the channel, the front end with its four
+    samplers clocked at 4 GHz (free-running, fixed phase) and din_buf; no uic, so the operating
+    point holds the T line and vcm in their state and the EMF's mid level until the first bit.
+    Max step PR_MAX_STEP (FALLBACK_STEP if ngspice's step control gives up); 2 ps moved p by at
+    most 0.23 mV from 1 ps at tt, for 90 CPU s against 131.
+    Fit (fit_pulse): v = slp - sln over pulse_window(), 128 UI that start once every cursor of the
+    32 UI span sees a sent bit; p on a UI/32 grid from PULSE_T0_S. residual_v_rms holds what is
+    not linear in the bits (the ctle's compression, the samplers' kickback at the clock rate).
+    din timing (din_timing): the same window, din at vdd/2 against the slicer input's zero.
+    """
+    folder = Path(folder)
+    cpu0 = _child_cpu()
+    vdd = spice.corner_vdd(corner)
+    try:
+        spice.run(pulse_deck(corner, "pulse.txt"), folder, "pulse")
+    except spice.SpiceError as err:
+        if "Timestep too small" not in str(err):
+            raise
+        spice.run(pulse_deck(corner, "pulse.txt", FALLBACK_STEP), folder, "pulse")
+    w = read_wave(folder / "pulse.txt")
+    t, v = w["time"], w["v(slp)"] - w["v(sln)"]
+    t_a, t_b = pulse_window()
+    pr = fit_pulse(t, v, tx.bits(pulse_run_bits()), PR_DELAY_S, t_a, t_b)
+    d = din_timing(t, v, w["v(din)"], vdd, t_a, t_b)
+    pr.din_delay_rise_s, pr.din_delay_fall_s = d["delay_rise_s"], d["delay_fall_s"]
+    pr.din_delay_rise_min_s, pr.din_delay_rise_max_s = d["delay_rise_min_s"], d["delay_rise_max_s"]
+    pr.din_delay_fall_min_s, pr.din_delay_fall_max_s = d["delay_fall_min_s"], d["delay_fall_max_s"]
+    pr.din_lone_bit_min_s = d["lone_bit_min_s"]
+    pr.din_lone_high_min_s, pr.din_lone_low_min_s = d["lone_high_min_s"], d["lone_low_min_s"]
+    pr.cpu_s = _child_cpu() - cpu0
+    return pr
+
+
+def _job(name: str, corner: str | None, folder: str):
+    """One measurement by name, for a worker process (its CPU count then holds its own runs only)."""
+    fn = {"pulse": pulse_response, "noise": noise, "aperture": aperture, "votes": votes}[name]
+    return fn(corner, Path(folder) / name)
+
+
+def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
+    """`name = number` lines of the four measurements, in ps, mV and counts."""
+    out = [f"pulse_main_cursor_mv = {pr.main_cursor_v * 1e3:.3f}",
+           f"pulse_main_ps = {pr.main_s * 1e12:.2f}",
+           *[f"pulse_cursor_{'m' if n < 0 else 'p'}{abs(n)}_mv = {v * 1e3:.3f}"
+             for n, v in sorted(pr.cursors_v.items()) if n != 0],
+           f"pulse_dc_mv = {pr.dc_v * 1e3:.3f}", f"pulse_residual_mv_rms = {pr.residual_v_rms * 1e3:.3f}",
+           f"din_delay_rise_ps = {pr.din_delay_rise_s * 1e12:.2f}",
+           f"din_delay_fall_ps = {pr.din_delay_fall_s * 1e12:.2f}",
+           f"din_lone_bit_min_ps = {pr.din_lone_bit_min_s * 1e12:.2f}",
+           f"din_lone_high_min_ps = {pr.din_lone_high_min_s * 1e12:.2f}",
+           f"din_lone_low_min_ps = {pr.din_lone_low_min_s * 1e12:.2f}",
+           f"pulse_cpu_s = {pr.cpu_s:.1f}"]
+    out += [f"{k.replace('_v_rms', '_mv_rms')} = {v * 1e3:.4f}" for k, v in nz.items() if k.endswith("_v_rms")]
+    out += [f"sampler_gamma = {nz['sampler_gamma']:.3f}", f"sampler_t_int_ps = {nz['sampler_t_int_s'] * 1e12:.2f}",
+            f"noise_cpu_s = {nz['cpu_s']:.1f}"]
+    out += [f"{k[:-2]}_ps = {v * 1e12:.3f}" for k, v in ap.items() if k.startswith("aperture")]
+    out += [f"aperture_monotonic = {ap['monotonic']:.0f}", f"aperture_cpu_s = {ap['cpu_s']:.1f}"]
+    out += [f"votes_{k} = {v}" for k, v in vt.items() if isinstance(v, int) and not isinstance(v, bool)]
+    out += [f"votes_offset_early_ps = {vt['offset_early_s'] * 1e12:.2f}",
+            f"votes_offset_late_ps = {vt['offset_late_s'] * 1e12:.2f}",
+            f"votes_up_means_late = {int(vt['up_means_late'])}", f"votes_cpu_s = {vt['cpu_s']:.1f}"]
+    return out
+
+
+def main(argv=None) -> int:
+    """`python3 -m skacq.frontend --corner tt`: the four measurements at a corner, `name = number` lines."""
+    import argparse
+    import os
+    import sys
+    from concurrent.futures import ProcessPoolExecutor
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--corner", default=None, help="corner name (default: the one signoff set, else tt)")
+    ap.add_argument("--folder", default=None, help="run folder (default $SIGNOFF_DIR or build/frontend/CORNER)")
+    ap.add_argument("--jobs", type=int, default=2, help="measurements side by side (one process each)")
+    a = ap.parse_args(argv)
+    name = a.corner or spice.corner_name()
+    folder = Path(a.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "frontend" / name)
+    names = ("pulse", "noise", "aperture", "votes")
+    try:
+        with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as ex:
+            futs = {n: ex.submit(_job, n, a.corner, str(folder)) for n in names}
+            res = {n: f.result() for n, f in futs.items()}
+    except (spice.SpiceError, FrontEndError, measure.MeasureError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(f"# skacq front end and samplers at {name}, runs in {folder}")
+    for line in report_lines(res["pulse"], res["noise"], res["aperture"], res["votes"]):
+        print(line)
+    print(f"frontend_cpu_s = {sum(r['cpu_s'] for r in res.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

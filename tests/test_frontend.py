@@ -1,0 +1,356 @@
+"""Known answers for the front end's and samplers' measurements (skacq.frontend), no simulation."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from skacq import frontend as fe
+from skacq import tx
+
+CASES = Path(__file__).parent / "cases"
+UI = fe.UI
+DELAY = 0.2e-9
+
+
+def pulse_true(tau, t_main=4.30e-9, amp=0.13):
+    """A smooth pulse: main lobe at t_main, an undershoot after it and a slow smooth tail."""
+    tail = 0.004 * np.exp(-((tau - 5.0e-9) / 0.6e-9) ** 2)
+    return amp * np.exp(-((tau - t_main) / 45e-12) ** 2) - 0.12 * amp * np.exp(-((tau - t_main - 110e-12) / 60e-12) ** 2) + tail
+
+
+def synthetic_run(bits, p, dc=0.002, t_stop=None, seed=3):
+    """v(t) = dc + sum_k a_k p(t - DELAY - k UI) on irregular time points (as ngspice's)."""
+    t_stop = t_stop or DELAY + bits.size * UI
+    rng = np.random.default_rng(seed)
+    t = np.unique(np.concatenate([np.linspace(0, t_stop, int(t_stop / 0.8e-12)), rng.uniform(0, t_stop, 4000)]))
+    a = 2.0 * bits - 1.0
+    v = dc + sum(a[k] * p(t - DELAY - k * UI) for k in range(bits.size))
+    return t, v
+
+
+@pytest.fixture(scope="module")
+def run():
+    bits = tx.bits(fe.pulse_run_bits(DELAY))
+    t, v = synthetic_run(bits, pulse_true)
+    return bits, t, v
+
+
+def test_pulse_fit_recovers_a_known_pulse_its_amplitude_and_its_time(run):
+    bits, t, v = run
+    ta, tb = fe.pulse_window(DELAY)
+    r = fe.fit_pulse(t, v, bits, DELAY, ta, tb)
+    tau = r.t0_s + r.dt_s * np.arange(r.v.size)
+    assert np.max(np.abs(r.v - pulse_true(tau))) < 0.002 * 0.13
+    peak = pulse_true(tau).max()  # 0.13 V and the tail's 1 mV
+    assert r.main_cursor_v == pytest.approx(peak, rel=0.002)
+    assert 0.128 < r.main_cursor_v < 0.133
+    assert abs(r.main_s - 4.30e-9) <= r.dt_s / 2
+    assert r.dc_v == pytest.approx(0.002, abs=2e-5)
+    assert r.residual_v_rms < 1e-4
+    assert r.cursors_v[1] == pytest.approx(pulse_true(r.main_s + UI), abs=3e-4)
+    assert r.cursors_v[-1] == pytest.approx(pulse_true(r.main_s - UI), abs=3e-4)
+    assert r["dt_s"] == pytest.approx(UI / 32)
+
+
+def test_pulse_fit_follows_a_later_pulse_by_its_delay():
+    bits = tx.bits(fe.pulse_run_bits(DELAY))
+    t, v = synthetic_run(bits, lambda tau: pulse_true(tau, t_main=4.35e-9, amp=0.065))
+    r = fe.fit_pulse(t, v, bits, DELAY, *fe.pulse_window(DELAY))
+    assert abs(r.main_s - 4.35e-9) <= r.dt_s / 2
+    tau = r.t0_s + r.dt_s * np.arange(r.v.size)
+    assert r.main_cursor_v == pytest.approx(pulse_true(tau, t_main=4.35e-9, amp=0.065).max(), rel=0.002)
+
+
+def test_pulse_fit_refuses_a_waveform_of_other_bits(run):
+    bits, t, v = run
+    with pytest.raises(fe.FrontEndError, match="does not describe"):
+        fe.fit_pulse(t, v, np.roll(bits, 5), DELAY, *fe.pulse_window(DELAY))
+
+
+def test_pulse_fit_refuses_an_inverted_waveform(run):
+    bits, t, v = run
+    with pytest.raises(fe.FrontEndError, match="polarity"):
+        fe.fit_pulse(t, -v, bits, DELAY, *fe.pulse_window(DELAY))
+
+
+def test_pulse_fit_refuses_garbled_and_short_input(run):
+    bits, t, v = run
+    ta, tb = fe.pulse_window(DELAY)
+    bad = v.copy()
+    bad[1000] = np.nan
+    with pytest.raises(fe.FrontEndError, match="NaN"):
+        fe.fit_pulse(t, bad, bits, DELAY, ta, tb)
+    with pytest.raises(fe.FrontEndError, match="not inside"):
+        fe.fit_pulse(t, v, bits, DELAY, ta, tb + 2e-9)
+    with pytest.raises(fe.FrontEndError, match="too short|not well posed"):
+        fe.fit_pulse(t, v, bits, DELAY, ta, ta + 20 * UI)
+    with pytest.raises(fe.FrontEndError):
+        fe.fit_pulse(t[::-1], v, bits, DELAY, ta, tb)
+
+
+def pwl_wave(times, levels, v0, t_ramp, t_stop):
+    """A waveform that starts at v0 and ramps linearly (t_ramp, centred) to each level at each time."""
+    pts_t, pts_v, prev = [0.0], [v0], v0
+    for tc, lv in zip(times, levels):
+        pts_t += [tc - t_ramp / 2, tc + t_ramp / 2]
+        pts_v += [prev, lv]
+        prev = lv
+    pts_t.append(t_stop)
+    pts_v.append(prev)
+    t = np.linspace(0, t_stop, int(t_stop / 0.5e-12) + 1)
+    return t, np.interp(t, pts_t, pts_v)
+
+
+def din_case(rise_delay, fall_delay):
+    """Slicer input and din for 64 bits of PRBS7: din follows each crossing by its edge's delay."""
+    bits = tx.bits(64)
+    change = np.flatnonzero(np.diff(bits)) + 1
+    times = 1e-9 + change * UI
+    up = bits[change] == 1
+    t_stop = 1e-9 + 66 * UI
+    t, vs = pwl_wave(times, np.where(up, 0.1, -0.1), 0.2 * bits[0] - 0.1, 40e-12, t_stop)
+    dt = times + np.where(up, rise_delay, fall_delay)
+    _, din = pwl_wave(dt, np.where(up, 0.7, 0.0), 0.7 * bits[0], 10e-12, t_stop)
+    return t, vs, din, bits
+
+
+def test_din_timing_tells_the_rising_delay_from_the_falling_one():
+    t, vs, din, _ = din_case(30e-12, 20e-12)
+    d = fe.din_timing(t, vs, din, 0.7, 1.5e-9, 1e-9 + 64 * UI)
+    assert d["delay_rise_s"] == pytest.approx(30e-12, abs=0.05e-12)
+    assert d["delay_fall_s"] == pytest.approx(20e-12, abs=0.05e-12)
+    d2 = fe.din_timing(t, *din_case(20e-12, 30e-12)[1:3], 0.7, 1.5e-9, 1e-9 + 64 * UI)
+    assert d2["delay_rise_s"] == pytest.approx(20e-12, abs=0.05e-12)
+    assert d2["delay_fall_s"] == pytest.approx(30e-12, abs=0.05e-12)
+
+
+def test_lone_bits_at_din_are_narrowed_by_the_edge_skew():
+    """Rising 30 ps, falling 20 ps late: a lone '1' at din is UI - 10 ps, a lone '0' UI + 10 ps."""
+    t, vs, din, _ = din_case(30e-12, 20e-12)
+    d = fe.din_timing(t, vs, din, 0.7, 1.5e-9, 1e-9 + 64 * UI)
+    assert d["lone_high_min_s"] == pytest.approx(UI - 10e-12, abs=0.05e-12)
+    assert d["lone_low_min_s"] == pytest.approx(UI + 10e-12, abs=0.05e-12)
+    assert d["lone_bit_min_s"] == pytest.approx(UI - 10e-12, abs=0.05e-12)
+    t, vs, din, _ = din_case(20e-12, 30e-12)
+    d = fe.din_timing(t, vs, din, 0.7, 1.5e-9, 1e-9 + 64 * UI)
+    assert d["lone_high_min_s"] == pytest.approx(UI + 10e-12, abs=0.05e-12)
+    assert d["lone_bit_min_s"] == pytest.approx(UI - 10e-12, abs=0.05e-12)
+
+
+def test_din_timing_refuses_an_inverted_din_and_a_missing_edge():
+    t, vs, din, _ = din_case(30e-12, 20e-12)
+    with pytest.raises(fe.FrontEndError):
+        fe.din_timing(t, vs, 0.7 - din, 0.7, 1.5e-9, 1e-9 + 64 * UI)
+    late = din.copy()
+    i = np.searchsorted(t, 3.0e-9)
+    late[i:] = np.interp(t[i:] - 0.2e-9, t, din)  # din falls 200 ps behind from 3 ns on
+    with pytest.raises(fe.FrontEndError):
+        fe.din_timing(t, vs, late, 0.7, 1.5e-9, 1e-9 + 64 * UI)
+    with pytest.raises(fe.FrontEndError):
+        fe.din_timing(t, vs, np.full_like(din, 0.7), 0.7, 1.5e-9, 1e-9 + 64 * UI)
+
+
+def synthetic_decide(flips, skew=0.3e-12):
+    """A decision function: the offset as applied is the requested one plus skew; True below the flip."""
+    calls = []
+
+    def decide(req):
+        calls.append(req)
+        return {k: (np.asarray(o) + skew, np.asarray(o) + skew < flips[k]) for k, o in req.items()}
+    return decide, calls
+
+
+def test_bisection_finds_each_flip_within_its_last_bracket():
+    flips = {"a": 1.7e-12, "b": -13.2e-12, "c": 22.9e-12}
+    decide, calls = synthetic_decide(flips)
+    got = fe.bisect_flips(decide, {k: (-40e-12, 40e-12) for k in flips}, n=15, rounds=2)
+    for k, f in flips.items():
+        assert got[k]["lo_s"] < f <= got[k]["hi_s"]
+        assert got[k]["hi_s"] - got[k]["lo_s"] < 0.4e-12
+        assert got[k]["flip_s"] == pytest.approx(f, abs=0.2e-12)
+        assert got[k]["monotonic"]
+    assert len(calls) == 2
+    assert got["a"]["flip_s"] > got["b"]["flip_s"]
+
+
+def test_plain_bisection_is_the_case_of_one_interior_trial():
+    decide, _ = synthetic_decide({"a": 7.3e-12}, skew=0.0)
+    got = fe.bisect_flips(decide, {"a": (-40e-12, 40e-12)}, n=2, rounds=1)
+    assert (got["a"]["lo_s"], got["a"]["hi_s"]) == (-40e-12, 40e-12)
+    decide, _ = synthetic_decide({"a": 7.3e-12}, skew=0.0)
+    got = fe.bisect_flips(decide, {"a": (-40e-12, 40e-12)}, n=3, rounds=12)
+    assert got["a"]["flip_s"] == pytest.approx(7.3e-12, abs=0.01e-12)
+
+
+def test_bisection_refuses_a_bracket_without_a_flip_and_a_reversed_sense():
+    decide, _ = synthetic_decide({"a": 70e-12})
+    with pytest.raises(fe.FrontEndError, match="no flip"):
+        fe.bisect_flips(decide, {"a": (-40e-12, 40e-12)})
+
+    def reversed_sense(req):
+        return {k: (np.asarray(o), np.asarray(o) > 0) for k, o in req.items()}
+    with pytest.raises(fe.FrontEndError, match="no flip"):
+        fe.bisect_flips(reversed_sense, {"a": (-40e-12, 40e-12)})
+
+
+def test_step_points_put_each_step_at_its_edge_plus_offset():
+    edges = np.array([1.0e-9, 1.25e-9])
+    pts = fe.step_points(edges, [5e-12, -7e-12], -0.01, 0.01)
+    t = np.array([p[0] for p in pts])
+    v = np.array([p[1] for p in pts])
+    tt = np.linspace(0.9e-9, 1.4e-9, 50001)
+    vv = np.interp(tt, t, v)
+    up = tt[1:][(vv[:-1] < 0) & (vv[1:] >= 0)]
+    assert up == pytest.approx([1.005e-9, 1.243e-9], abs=0.02e-12)
+    with pytest.raises(ValueError):
+        fe.step_points(edges, [105e-12, 0.0], -0.01, 0.01)
+
+
+def test_sampler_decisions_are_read_after_the_edge_and_refuse_a_middle_level():
+    t = np.linspace(0, 1e-9, 1001)
+    q = np.where(t > 0.5e-9, 0.7, 0.0)
+    assert list(fe._decisions(t, q, [0.1e-9, 0.4e-9], 0.7)) == [False, True]
+    with pytest.raises(fe.FrontEndError, match="unresolved"):
+        fe._decisions(t, np.full_like(t, 0.35), [0.1e-9], 0.7)
+
+
+def test_match_edges_picks_the_nearest_and_refuses_a_missing_edge():
+    meas = np.array([40e-12, 290e-12, 540e-12])
+    assert fe.match_edges(meas, np.array([50e-12, 530e-12])) == pytest.approx([40e-12, 540e-12])
+    with pytest.raises(fe.FrontEndError):
+        fe.match_edges(meas, np.array([900e-12]))
+
+
+def vote_streams():
+    """Votes held for a cki period after each edge (4 GHz): upe high in periods 2, 3, 7; dno in 5."""
+    t = np.linspace(0, 10 / fe.F_CK, 10001)
+    edges = np.arange(10) / fe.F_CK + 20e-12
+    k = np.clip(np.searchsorted(edges, t, side="right") - 1, 0, None)
+    upe = np.where(np.isin(k, (2, 3, 7)), 0.7, 0.0)
+    dno = np.where(k == 5, 0.7, 0.0)
+    zero = np.zeros_like(t)
+    return t, edges, {"upe": upe, "dne": zero, "upo": zero, "dno": dno}
+
+
+def test_vote_counter_counts_levels_once_a_period():
+    t, edges, v = vote_streams()
+    c = fe.count_votes(t, v, edges + fe.VOTE_READ_S, 0.7)
+    assert c == {"upe": 3, "dne": 0, "upo": 0, "dno": 1}
+    c = fe.count_votes(t, v, edges[:4] + fe.VOTE_READ_S, 0.7)
+    assert c["upe"] == 2 and c["dno"] == 0
+
+
+def test_vote_counter_refuses_a_vote_in_mid_swing():
+    t, edges, v = vote_streams()
+    v["upe"] = np.full_like(t, 0.33)
+    with pytest.raises(fe.FrontEndError, match="unresolved"):
+        fe.count_votes(t, v, edges + fe.VOTE_READ_S, 0.7)
+
+
+def test_vote_direction_in_both_orders_and_when_it_cannot_tell():
+    assert fe.vote_direction(up_early=1, dn_early=9, up_late=8, dn_late=2) is True
+    assert fe.vote_direction(up_early=9, dn_early=1, up_late=2, dn_late=8) is False
+    with pytest.raises(fe.FrontEndError):
+        fe.vote_direction(up_early=5, dn_early=1, up_late=6, dn_late=1)
+    with pytest.raises(fe.FrontEndError):
+        fe.vote_direction(0, 0, 0, 0)
+
+
+def test_vote_data_edges_sit_after_the_edge_clock_then_before_it():
+    bits, bounds, t_switch, _ = fe.vote_bits()
+    k = np.arange(bits.size)
+    nominal = fe.VOTE_WARM / fe.F_CK + fe.CLK_BUF_DELAY_S + (k + 0.5) * UI - fe.VOTE_RC_S
+    half = bits.size // 2
+    assert bounds[:half] - nominal[:half] == pytest.approx(np.full(half, fe.VOTE_SHIFT_S))
+    assert bounds[half:] - nominal[half:] == pytest.approx(np.full(half, -fe.VOTE_SHIFT_S))
+    assert t_switch == bounds[half]
+
+
+def test_sampler_noise_of_a_constant_gm_is_4kT_gamma_over_gm_T():
+    vdd, edge, t_int = 0.7, 1e-9, 5e-12
+    t = np.linspace(0.8e-9, 1.2e-9, 40001)
+    gm_sum = np.where((t >= edge) & (t <= edge + t_int), 2e-3, 0.0)  # 1 mS a side
+    cm = np.where(t < edge, vdd, vdd - (t - edge) * (0.3 / t_int))  # reaches vdd - 0.3 V at edge + t_int
+    g, t_end = fe.integrated_gm(t, gm_sum, cm, np.full_like(t, -0.3), vdd, edge)
+    assert t_end == pytest.approx(edge + t_int, abs=0.02e-12)
+    assert g == pytest.approx(2e-3 * t_int, rel=0.01)
+    s = fe.sampler_noise_v_rms(g, 1.0, 26.85)
+    assert s == pytest.approx(np.sqrt(4 * fe.K_BOLTZMANN * 300.0 / (1e-3 * t_int)), rel=0.01)
+    assert s == pytest.approx(1.82e-3, rel=0.01)
+    g2, _ = fe.integrated_gm(t, 2 * gm_sum, cm, np.full_like(t, -0.3), vdd, edge)
+    assert fe.sampler_noise_v_rms(g2, 1.0, 26.85) == pytest.approx(s / np.sqrt(2), rel=0.01)
+    with pytest.raises(fe.FrontEndError):
+        fe.integrated_gm(t, gm_sum, np.full_like(t, vdd), np.full_like(t, -0.3), vdd, edge)
+
+
+def test_noise_parts_add_up_by_block_and_refuse_a_log_that_does_not():
+    log = (CASES / "frontend_noise2.log").read_text()
+    p = fe.noise_parts(log)
+    assert p["total_v_rms"] == pytest.approx(1.0e-3)
+    assert p["ctle"] == pytest.approx(np.sqrt(0.8e-3 ** 2 + 0.4e-3 ** 2 + 0.2e-3 ** 2), rel=1e-6)
+    assert p["rx_term"] == pytest.approx(0.2e-3)
+    assert p["channel"] == pytest.approx(np.sqrt(0.2e-3 ** 2 + 0.1e-3 ** 2 + 0.1e-3 ** 2), rel=1e-6)
+    assert p["source"] == pytest.approx(0.1e-3)
+    assert p["other"] == 0.0
+    with pytest.raises(fe.FrontEndError, match="add up"):
+        fe.noise_parts(log.replace("onoise_total = 1.0000000000e-03", "onoise_total = 2.0000000000e-03"))
+    with pytest.raises(fe.FrontEndError, match="not found"):
+        fe.noise_parts("onoise_spectrum = 1e-9\n")
+
+
+def test_gamma_is_the_drain_noise_over_4kT_gm():
+    log = (CASES / "frontend_gamma.log").read_text()
+    gamma, gm = fe.gamma_from_log(log, 26.85)
+    # S_id = (4.8e-12 V/rtHz / 1 ohm)^2 = 2.304e-23 A^2/Hz; 4 k T gm = 6.627e-24 at 300 K, gm 1.6 mS
+    assert gm == pytest.approx(1.6e-3)
+    assert gamma == pytest.approx(2.304e-23 / (4 * fe.K_BOLTZMANN * 300.0 * 1.6e-3), rel=1e-3)
+    with pytest.raises(fe.FrontEndError):
+        fe.gamma_from_log(log.replace("onoise_npair_id", "onoise_other"), 26.85)
+
+
+def test_ic_lines_take_nodes_only_and_refuse_a_failed_operating_point():
+    log = "slp = 4.8e-01\nxs_d0.on = 7.0e-01\nvdd#branch = -1e-3\nn.xs_d0.n1#dint = 0.1\n"
+    ic = fe.ic_lines(log)
+    assert "v(slp)=0.48" in ic and "v(xs_d0.on)=0.7" in ic
+    assert "branch" not in ic and "n.xs_d0" not in ic
+    with pytest.raises(fe.FrontEndError):
+        fe.ic_lines("slp = nan\n")
+    with pytest.raises(fe.FrontEndError):
+        fe.ic_lines("nothing here\n")
+
+
+def test_read_wave_drops_a_repeated_time_point(tmp_path):
+    f = tmp_path / "w.txt"
+    f.write_text(" time v(a)\n 0 0\n 1e-12 1\n 1e-12 1.5\n 2e-12 2\n")
+    w = fe.read_wave(f)
+    assert list(w["time"]) == [0, 1e-12, 2e-12]
+    assert np.all(np.diff(w["time"]) > 0)
+
+
+def test_front_end_lines_have_the_slice_cells_and_no_ideal_controlled_sources():
+    lines = fe.front_end_lines(tx.bits(16), 0.2e-9, "tt", models=False, sampler_load="bbpd")
+    text = "\n".join(lines)
+    assert sum(1 for ln in lines if ln.endswith(" sampler") and ln[0] == "X") == 4
+    assert sum(1 for ln in lines if ln.endswith(" clk_buf") and ln[0] == "X") == 4
+    for cell in ("rx_term", "bias_gen", "ctle", "din_buf", "bbpd"):
+        assert any(ln.endswith(" " + cell) and ln[0] == "X" for ln in lines), cell
+    assert "Xch tp tn padp padn host_channel" in text
+    assert not any(ln[:1].upper() in "BEFGH" for ln in lines if ln and ln[0] not in "*+.")
+    assert "uic" not in text
+    for c, q in fe.SAMPLER_OUT.items():
+        assert f"Xs_{q} slp sln {c} {q} {q}b vdd 0 sampler" in lines
+    with pytest.raises(ValueError):
+        fe.front_end_lines(tx.bits(16), 0.2e-9, "tt", models=False, sampler_load="none")
+
+
+def test_clock_phases_start_where_asked_and_ckq_lags_a_quarter_period():
+    lines = fe.clock_lines(0.7, phase_s=300e-12)
+    p1 = next(ln for ln in lines if ln.startswith("Vsp1p"))
+    p3 = next(ln for ln in lines if ln.startswith("Vsp3p"))
+    td1 = float(p1.split()[-1].rstrip(")"))
+    td3 = float(p3.split()[-1].rstrip(")"))
+    assert td1 == pytest.approx(50e-12)
+    assert td3 - td1 == pytest.approx(62.5e-12)
+    only = fe.clock_lines(0.7, clocks=("cki",))
+    assert not any(ln.startswith("Vsp3") for ln in only)
+    assert sum(1 for ln in only if ln.endswith(" clk_buf") and ln[0] == "X") == 1
