@@ -7,14 +7,16 @@ Signal path, one function or class per block, in this order:
                   pulse response p(t) at the slicer input, measured on transistors at the corner
     sample        four samplers (d0 on cki, d1 on ckib, e0 on ckq, e1 on ckqb): offset, noise,
                   aperture
-    votes         the half-rate Alexander votes as bbpd.sp defines them
+    votes         the half-rate Alexander votes as bbpd's header defines them
     din_edges,    the frequency detector at bit level: din from the slicer-input crossings,
     fd_faster,    fd_faster's windows, fd_slower's enclosure,
     fd_slower,
     fd_sw_flags   fd_sw's SW latch and its capture of flag pulses into words
     deserialise   the 1:16 words with the vote word one cki period behind
+    error_probability  the estimated error probability of each data sample
     Ring          f(band, code) as a phase accumulator, with a stated random jitter on each edge
     Link          the loop of the above, driven word by word: link.word(code, band, fd_en)
+    slicer_waveform, fd_flag_rates   the model's figures beside the transistors' (eye, flag rates)
 
 Units: s, V, Hz throughout; UI = 125 ps (8 Gb/s). Every figure the model takes is a field of
 LinkParams, measured by the benches at the corner (skacq.blocks.measure) except the stated
@@ -27,13 +29,13 @@ the start of a bit (PulseResponse's t0_s is the tau of its first sample).
 
 Timing of one call (one clk_word period, the k-th call, k = 0, 1, ...):
     cki rising edges c_{8k} .. c_{8k+7} take the data word's samples: data(2j) = d0 at c_{8k+j},
-    data(2j+1) = d1 at the ckib edge half a period later (deser.sp); data0 is the oldest.
+    data(2j+1) = d1 at the ckib edge half a period later (deser's header); data0 is the oldest.
     The word is presented at the clk_word edge E_{k+1} = c_{8k+8} + clk_word_delay_s (the cki edge
-    that raises clk_word, deser.sp: 17 ps at tt), and the logic reads it 50 ps before E_{k+2}.
+    that raises clk_word, deser's header: 17 ps at tt), and the logic reads it 50 ps before E_{k+2}.
     The vote word presented with it holds the votes of cki periods 8k-1 .. 8k+6 (one period
-    behind: deser.sp): up(2j) = upe(8k-1+j), up(2j+1) = upo(8k-1+j), and likewise dn.
+    behind: deser's header): up(2j) = upe(8k-1+j), up(2j+1) = upo(8k-1+j), and likewise dn.
     fd_up, fd_dn of the word: at least one flag pulse caught between E_k + clear_end and
-    E_{k+1} + capture (fd_sw.sp; LinkParams.sw_capture).
+    E_{k+1} + capture (fd_sw's header; LinkParams.sw_capture).
     code, band, fd_en given to call k are the logic's outputs after it has read this call's word
     (on a bench that clocks the logic once between calls): they take effect at the end of this
     call's period, i.e. for period k+1, which in the slice's time is the clk_word edge E_{k+2} at
@@ -104,7 +106,7 @@ class LinkParams:
     Stated assumptions and constants:
       rj_ui_rms: random jitter of each clock edge (UI rms), independent from edge to edge.
       ui_s: the unit interval at which the pulse was measured (125 ps).
-      clk_word_delay_s: clk_word's delay after the cki edge that raises it (deser.sp).
+      clk_word_delay_s: clk_word's delay after the cki edge that raises it (deser's header).
     """
     dt_s: float
     t0_s: float
@@ -205,7 +207,8 @@ def placeholder_params() -> LinkParams:
 
     Pulse: a smooth main cursor of 150 mV peaking 4.425 ns after the bit's start (the delay of the
     channel's pulse peak in the datasheet), 12 mV of first post-cursor, 5 mV of pre-cursor and a
-    decaying tail, which gives an eye of about 215 mVppd at 8 Gb/s (the datasheet's tt eye).
+    decaying tail: an eye of 241 mVppd and 0.90 UI at 8 Gb/s (PRBS7, skacq.eye on slicer_waveform),
+    near the datasheet's 215 mVppd and 0.91 UI at tt.
     din delays 28 ps (din_buf.sp, tt). Noise 1 mV rms and aperture 5 ps: no figure exists yet
     ("a few ps", sampler.sp). fd_faster window 16 to 136 ps after cki and after ckq (fd_faster.sp,
     tt); fd_slower lead 6 ps, lag 1 ps (fd_slower.sp, tt); up 63 ps (52 to 74 ps), dn 55 ps
@@ -468,6 +471,37 @@ def half_steps(a: np.ndarray, from_start: bool) -> np.ndarray:
     return da
 
 
+# --------------------------------------------------------------------------------------------
+# Samplers and votes
+
+
+def sample(v: np.ndarray, n: np.ndarray, offset: np.ndarray) -> np.ndarray:
+    """The samplers' decisions d = sign(v(t_clk + aperture) + n - offset) as 0/1 (1: v above)."""
+    return (v + n - offset > 0).astype(np.uint8)
+
+
+def votes(d0, d1, e0, e1, d0_next, mask: int = 1):
+    """The half-rate Alexander votes of cki periods n, as bbpd.sp defines them:
+
+        upe = d0(n) != d1(n)   and e0(n) == d1(n)      (clock late on the even edge)
+        dne = d0(n) != d1(n)   and e0(n) == d0(n)      (clock early on the even edge)
+        upo = d1(n) != d0(n+1) and e1(n) == d0(n+1)    (clock late on the odd edge)
+        dno = d1(n) != d0(n+1) and e1(n) == d1(n)      (clock early on the odd edge)
+    A vote up means the clock is late. The samples are 0/1 (ints or integer arrays), or
+    bit-packed integers with one period a bit and `mask` the bits in use: != is xor and == is
+    its complement. Returns (upe, dne, upo, dno) in the same form.
+    """
+    upe = (d0 ^ d1) & ~(e0 ^ d1) & mask
+    dne = (d0 ^ d1) & ~(e0 ^ d0) & mask
+    upo = (d1 ^ d0_next) & ~(e1 ^ d0_next) & mask
+    dno = (d1 ^ d0_next) & ~(e1 ^ d1) & mask
+    return upe, dne, upo, dno
+
+
+# --------------------------------------------------------------------------------------------
+# Frequency detector at bit level
+
+
 NEWTON_STEPS = 3
 """Newton steps of the din edge search (each but the last with one evaluation of v and dv/dt)."""
 NEWTON_TOL_S = 0.1e-12
@@ -604,34 +638,15 @@ def fd_sw_flags(pulses: list[tuple[float, float]], e_prev: float, e_word: float,
     return any(te > lo and ts <= hi for ts, te in pulses)
 
 
-def sample(v: np.ndarray, n: np.ndarray, offset: np.ndarray) -> np.ndarray:
-    """The samplers' decisions d = sign(v(t_clk + aperture) + n - offset) as 0/1 (1: v above)."""
-    return (v + n - offset > 0).astype(np.uint8)
-
-
-def votes(d0, d1, e0, e1, d0_next, mask: int = 1):
-    """The half-rate Alexander votes of cki periods n, as bbpd.sp defines them:
-
-        upe = d0(n) != d1(n)   and e0(n) == d1(n)      (clock late on the even edge)
-        dne = d0(n) != d1(n)   and e0(n) == d0(n)      (clock early on the even edge)
-        upo = d1(n) != d0(n+1) and e1(n) == d0(n+1)    (clock late on the odd edge)
-        dno = d1(n) != d0(n+1) and e1(n) == d1(n)      (clock early on the odd edge)
-    A vote up means the clock is late. The samples are 0/1 (ints or integer arrays), or
-    bit-packed integers with one period a bit and `mask` the bits in use: != is xor and == is
-    its complement. Returns (upe, dne, upo, dno) in the same form.
-    """
-    upe = (d0 ^ d1) & ~(e0 ^ d1) & mask
-    dne = (d0 ^ d1) & ~(e0 ^ d0) & mask
-    upo = (d1 ^ d0_next) & ~(e1 ^ d0_next) & mask
-    dno = (d1 ^ d0_next) & ~(e1 ^ d1) & mask
-    return upe, dne, upo, dno
+# --------------------------------------------------------------------------------------------
+# Deserialiser and the error-rate estimate
 
 
 _WEIGHTS = (1 << np.arange(WORD_BITS)).astype(np.int64)
 
 
 def deserialise(d0, d1, upe, dne, upo, dno) -> tuple[int, int, int]:
-    """The 1:16 words (deser.sp), bit i = data{i}, data0 the oldest:
+    """The 1:16 words (deser's header), bit i = data{i}, data0 the oldest:
 
         data(2j) = d0(8k + j),  data(2j+1) = d1(8k + j)          j = 0..7, cki periods of the word
         up(2j) = upe(8k - 1 + j), up(2j+1) = upo(8k - 1 + j)     the vote word one period behind
@@ -643,12 +658,6 @@ def deserialise(d0, d1, upe, dne, upo, dno) -> tuple[int, int, int]:
         b[0::2], b[1::2] = even, odd
         return int(b @ _WEIGHTS)
     return word(d0, d1), word(upe, upo), word(dne, dno)
-
-
-def q_function(x):
-    """Q(x) = P(N(0, 1) > x) = erfc(x / sqrt 2) / 2, elementwise."""
-    x = np.asarray(x, dtype=float)
-    return 0.5 * np.vectorize(math.erfc, otypes=[float])(x / math.sqrt(2.0))
 
 
 def error_probability(v_det_v, offset_v, noise_v_rms: float, slope_v_per_s, sigma_t_s: float, sent=None):
@@ -908,7 +917,7 @@ class Link:
             t_min = min(t_min, float(tx.edge_times(self._next_tr)) + fe.tau_x - ui_tx)
         t_edge, a, da, from_start, lo = self._bits_covering(t_min, horizon + self._ahead_s)
         v, dvdt = fe.voltage(t_smp, t_edge, a, da, from_start, with_slope=True)
-        d = (v + self._noise() - self._off32 > 0).reshape(4, CKI_PER_WORD) @ _W8     # sample()
+        d = sample(v, self._noise(), self._off32).reshape(4, CKI_PER_WORD) @ _W8
         d0, d1, e0, e1 = d.tolist()                      # 8-bit integers, bit j = cki period j
 
         # ---- votes of periods 8k-1 .. 8k+6 (one behind), then the words

@@ -10,6 +10,7 @@ from __future__ import annotations
 import dataclasses
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -87,6 +88,27 @@ def test_a_pulse_with_nan_or_of_the_wrong_rank_fails():
 def test_sw_capture_needs_both_thresholds():
     with pytest.raises(link.LinkParamsError):
         dataclasses.replace(link.placeholder_params(), sw_capture={"capture_s": 15e-12})
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_a_parameter_file_of_the_json_form_loads_with_its_values():
+    """tests/cases/link_params_short_pulse.json: an 8-sample pulse on a 31.25 ps grid from 1 ns."""
+    q = link.LinkParams.from_json((CASES / "link_params_short_pulse.json").read_text())
+    assert q.v == pytest.approx([0.0, 0.01, 0.06, 0.1, 0.06, 0.02, 0.005, 0.0])
+    assert (q.dt_s, q.t0_s) == (31.25e-12, 1e-9)
+    assert q.f_hz.shape == (2, 256) and q.f_hz[1, 59] == 3.764e9 + 4.0e6 * 59
+    lk = link.Link(q, link.Tx("prbs7"), seed=1)            # a coarse grid is refined and runs
+    assert lk.fe.dt_m == pytest.approx(31.25e-12 / 32)
+    assert lk.word(59, 1, True).bits_compared == 16
+
+
+@pytest.mark.parametrize("name,match", [("link_params_nan_noise.json", "noise_v_rms"),
+                                        ("link_params_no_iq.json", "missing")])
+def test_a_garbled_parameter_file_fails(name, match):
+    with pytest.raises(link.LinkParamsError, match=match):
+        link.LinkParams.from_json((CASES / name).read_text())
 
 
 def test_json_with_a_missing_or_unknown_field_fails():
@@ -440,3 +462,32 @@ def test_fd_flag_rates_refuses_a_garbled_run():
         link.fd_flag_rates(_clean(), [1.0], bits=16)
     with pytest.raises(ValueError):
         link.fd_flag_rates(_clean(), [1.0], phases=0)
+
+
+def test_a_coarse_pulse_grid_is_refined_by_cubic_interpolation_through_its_points():
+    """A Gaussian bit response on the front end fit's grid (UI/32 = 3.9 ps): the model passes
+    through the grid's sums and, between them, stays within 0.05 % of the peak of the response
+    that a 0.1 ps grid gives (linear interpolation of the coarse grid misses by about 10 times
+    more)."""
+    def gauss(tau):
+        return 0.1 * np.exp(-0.5 * ((tau - 1.5e-9) / 40e-12) ** 2)
+    dt = UI / 32
+    coarse = dataclasses.replace(link.placeholder_params(), dt_s=dt, t0_s=1e-9, v=gauss(1e-9 + dt * np.arange(320)))
+    fine = dataclasses.replace(coarse, dt_s=0.1e-12, v=gauss(1e-9 + 0.1e-12 * np.arange(12500)))
+    bits = prbs.prbs7(40)
+    on_grid = 1e-9 + 40 * UI + dt * np.arange(64)
+    assert link.slicer_waveform(coarse, bits, 0.0, on_grid) == pytest.approx(
+        link.slicer_waveform(fine, bits, 0.0, on_grid), abs=1e-7)
+    t = 1e-9 + 40 * UI + np.linspace(0, 4 * UI, 997)
+    err = np.max(np.abs(link.slicer_waveform(coarse, bits, 0.0, t) - link.slicer_waveform(fine, bits, 0.0, t)))
+    assert err < 0.0005 * 0.1
+    grid = 1e-9 + dt * np.arange(320)
+    a = 2.0 * bits - 1.0
+    linear = sum(a[k] * np.interp(t - k * UI, grid, coarse.v, left=0, right=0) for k in range(40))
+    assert np.max(np.abs(linear - link.slicer_waveform(fine, bits, 0.0, t))) > 5 * err
+
+
+def test_a_pulse_of_the_wrong_sign_fails():
+    p = link.placeholder_params()
+    with pytest.raises(link.LinkParamsError):
+        link.FrontEnd(dataclasses.replace(p, v=-p.v))
