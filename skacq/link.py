@@ -760,8 +760,11 @@ class Word:
     """One clk_word period of the model: what the logic reads, and the truth for judging it.
 
     data, up, dn: the 16-bit words, bit i = data{i} (up{i}, dn{i}); fd_up, fd_dn: fd_sw's flags.
-    t_s: the clk_word rising edge that presents the word (s). f_ck_hz: cki's frequency during the
-    period; band, code, fd_en: what the period ran with.
+    t_s: the clk_word rising edge E_{k+1} after which the word stands on the outputs (s; it is
+    c_{8k+8} + clk_word_delay_s, so the period after it starts at the cki edge t_s -
+    clk_word_delay_s). t_read_s: the next rising edge E_{k+2}, 50 ps before which the logic reads
+    the word (the lane's "edge that presents" a word, from which its latency is counted).
+    f_ck_hz: cki's frequency during the period; band, code, fd_en: what the period ran with.
     sent: the bits the data samples belong to (bit i for data{i}; the sample at t belongs to the
     bit k with t_k + tau_x <= t < t_{k+1} + tau_x). bit_errors: data bits that differ from them,
     over bits_compared samples (samples before the first bit arrives are not compared).
@@ -778,6 +781,7 @@ class Word:
     fd_up: bool
     fd_dn: bool
     t_s: float
+    t_read_s: float
     f_ck_hz: float
     band: int
     code: int
@@ -994,7 +998,8 @@ class Link:
             pe = [x for x, ok in zip(pe, valid) if ok]
             phase = [x for x, ok in zip(phase, valid) if ok]
         self.n_words += 1
-        return Word(data=data, up=up, dn=dn, fd_up=bool(fd_up), fd_dn=bool(fd_dn), t_s=e_word,
+        t_read = e_word + CKI_PER_WORD / self.ring.frequency(band, code)   # at the next period's rate
+        return Word(data=data, up=up, dn=dn, fd_up=bool(fd_up), fd_dn=bool(fd_dn), t_s=e_word, t_read_s=t_read,
                     f_ck_hz=f, band=int(band_k), code=int(code_k), fd_en=bool(fd_en_k), sent=sent,
                     bit_errors=int(errs), bits_compared=n_cmp, slips=int(slips), p_err=math.fsum(pe),
                     phase_ui=(sum(phase) / len(phase)) if phase else float("nan"),

@@ -334,10 +334,22 @@ def test_the_ring_runs_at_its_table_frequency_and_a_code_takes_effect_one_word_l
     assert w2.f_ck_hz == w3.f_ck_hz == p.f_hz[0, 200]
     assert (w1.t_s - w0.t_s) == pytest.approx(8 / p.f_hz[1, 10], abs=1e-16)
     assert (w3.t_s - w2.t_s) == pytest.approx(8 / p.f_hz[0, 200], abs=1e-16)
+    assert w1.t_read_s == pytest.approx(w2.t_s, abs=1e-16) and w2.t_read_s == pytest.approx(w3.t_s, abs=1e-16)
     with pytest.raises(ValueError):
         lk.word(256, 0, False)
     with pytest.raises(ValueError):
         lk.word(3, 2, False)
+
+
+def test_data0_is_sampled_16_ui_before_the_edge_after_which_the_word_stands_and_read_32_later():
+    """The latency the lane counts: data0's sampling instant to the edge of the read is 32 UI and
+    the clk_word delay (at 4 GHz)."""
+    p = _clean()
+    lk = link.Link(p, link.Tx("prbs7"), seed=1, t_first_s=1e-9, clock_hz=4e9)
+    w = lk.word(0, 0, False)
+    t_data0 = 1e-9 + p.aperture_s
+    assert (w.t_s - t_data0) == pytest.approx(16 * UI + p.clk_word_delay_s - p.aperture_s, abs=1e-16)
+    assert (w.t_read_s - t_data0) == pytest.approx(32 * UI + p.clk_word_delay_s - p.aperture_s, abs=1e-16)
 
 
 def test_the_clock_edges_carry_the_stated_random_jitter():
