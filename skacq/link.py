@@ -542,6 +542,7 @@ def din_edges(fe: FrontEnd, t_edge: np.ndarray, a: np.ndarray, da: np.ndarray, f
         step = np.where(ok, -w / np.where(ok, dw, 1.0), 0.0)
         x = x + step
         ok &= np.abs(x - x_start) < 0.5 * ui
+        x = np.where(ok, x, x_start)               # a lost one waits for the bracketing search
         if it < NEWTON_STEPS - 1:
             v, dv = fe.voltage(x, t_edge, a, da, from_start, with_slope=True)
             w, dw = v * sgn, dv * sgn

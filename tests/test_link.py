@@ -503,3 +503,33 @@ def test_a_pulse_of_the_wrong_sign_fails():
     p = link.placeholder_params()
     with pytest.raises(link.LinkParamsError):
         link.FrontEnd(dataclasses.replace(p, v=-p.v))
+
+
+class _StubFrontEnd:
+    """A front end whose v(t) rises through zero 40 ps after x0 = t_edge[1] + tau_x from a nearly flat
+    -61 mV at x0 itself (Newton's first step would leave by 60 ns); it refuses instants outside
+    x0 +- 0.6 UI (the bits' reach), as FrontEnd.voltage refuses instants past its bits."""
+    tau_x = 1e-9
+
+    def __init__(self, x0):
+        self.x0 = x0
+        self.pts_t = x0 + np.array([-100e-12, 5e-12, 40e-12, 100e-12])
+        self.pts_v = np.array([-0.0611, -0.061, 0.0, 0.1])
+
+    def voltage(self, t, t_edge, a, da, from_start, with_slope=False):
+        t = np.asarray(t, dtype=float)
+        if np.any(np.abs(t - self.x0) > 0.6 * UI):
+            raise ValueError("instant outside the bits given")
+        v = np.interp(t, self.pts_t, self.pts_v)
+        dv = (np.interp(t + 1e-15, self.pts_t, self.pts_v) - np.interp(t - 1e-15, self.pts_t, self.pts_v)) / 2e-15
+        return (v, dv) if with_slope else v
+
+
+def test_a_din_edge_where_newton_would_leave_its_bracket_is_found_by_the_bracket():
+    t_edge = np.array([0.0, UI, 2 * UI])
+    a = np.array([-1.0, 1.0, 1.0])
+    fe = _StubFrontEnd(UI + _StubFrontEnd.tau_x)
+    p = _clean(din_delay_rise_s=20e-12)
+    x, rising = link.din_edges(fe, t_edge, a, link.half_steps(a, True), True, np.array([1]), p, UI)
+    assert rising.tolist() == [True]
+    assert x[0] == pytest.approx(fe.x0 + 40e-12 + 20e-12, abs=0.01e-12)
