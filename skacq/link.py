@@ -616,7 +616,7 @@ def merge_pulses(starts: np.ndarray, width_s: float) -> list[tuple[float, float]
     """The flag's pulses [start, start + width] as (start, end), overlapping or nearly touching
     ones (gap under MERGE_GAP_S) merged into one, in time order."""
     out: list[list[float]] = []
-    for s in np.sort(starts):
+    for s in sorted(np.asarray(starts, dtype=float).tolist()):
         e = s + width_s
         if out and s <= out[-1][1] + MERGE_GAP_S:
             out[-1][1] = max(out[-1][1], e)
@@ -827,6 +827,8 @@ class Link:
         self._off16 = np.empty(WORD_BITS)
         self._off16[0::2], self._off16[1::2] = self.offsets_v[0], self.offsets_v[1]
         self._off32 = np.repeat(self.offsets_v, CKI_PER_WORD)
+        self._fdf_start = np.repeat([params.fdf_start_s, params.fdfq_start_s], CKI_PER_WORD)
+        self._fdf_end = np.repeat([params.fdf_end_s, params.fdfq_end_s], CKI_PER_WORD)
         # bit buffer: bits lo .. lo + len - 1 (start times, levels, half steps)
         self._lo = 0
         self._t = np.empty(0)
@@ -938,11 +940,8 @@ class Link:
             self._fd_on = True
             self._din_batch(horizon, t_edge, a, da, from_start, lo, ui_tx)
             x, xr = self._x, self._xr
-            cki, ckq = ck["edges"][0], ck["edges"][2]
-            ws = np.concatenate([cki + p.fdf_start_s, ckq + p.fdfq_start_s])
-            we = np.concatenate([cki + p.fdf_end_s, ckq + p.fdfq_end_s])
-            ups = merge_pulses(fd_faster(x, ws, we), p.up_width_s)
-            ck_rise = np.concatenate([cki, ckq])
+            ck_rise = ck["edges"][0::2].reshape(-1)     # cki then ckq rising edges
+            ups = merge_pulses(fd_faster(x, ck_rise + self._fdf_start, ck_rise + self._fdf_end), p.up_width_s)
             dns = merge_pulses(fd_slower(x, xr, ck_rise, ck_rise + p.duty * T, p.fds_lead_s, p.fds_lag_s),
                                p.dn_width_s)
             n_up, n_dn = len(ups), len(dns)

@@ -22,7 +22,9 @@ instants of a word are evaluated as one matrix of the step response over the bit
 words at a time (the same numbers in the same order); the votes and the words are formed with
 bitwise operations on 8-bit integers; the column slice is `cols[:, :n]`.
 
-**Result** (same host, 2000 words, PRBS7 and PRBS31, 100 ppm and 0.3 UIpp SJ): 310 to 400 us a word
-with the frequency detector off, 535 to 610 us with it on, on the placeholder's 1 ps pulse grid
-and on the front end fit's grid (UI/32, 24 UI). A 2000-word lock with the detector on costs about
-1.1 CPU s of model here.
+**Result** (same host, shared with other runs at a load average of 5 to 7 on its 8 cores;
+2000 words, PRBS7 and PRBS31, 100 ppm and 0.3 UIpp SJ, on the placeholder's 1 ps pulse grid, the
+front end fit's grid (UI/32, 24 UI) and the pulse fitted at tt): 350 to 400 us a word with the
+frequency detector off, 610 to 720 us with it on. A 2000-word lock with the detector on costs
+about 1.3 CPU s of model here; the same code on a host where `sum(range(1000))` takes 15 us would
+take about a third of that.
