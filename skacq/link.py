@@ -30,19 +30,21 @@ the start of a bit (PulseResponse's t0_s is the tau of its first sample).
 Timing of one call (one clk_word period, the k-th call, k = 0, 1, ...):
     cki rising edges c_{8k} .. c_{8k+7} take the data word's samples: data(2j) = d0 at c_{8k+j},
     data(2j+1) = d1 at the ckib edge half a period later (deser's header); data0 is the oldest.
-    The word is presented at the clk_word edge E_{k+1} = c_{8k+8} + clk_word_delay_s (the cki edge
-    that raises clk_word, deser's header: 17 ps at tt), and the logic reads it 50 ps before E_{k+2}.
-    The vote word presented with it holds the votes of cki periods 8k-1 .. 8k+6 (one period
+    The word stands on the outputs from just after the clk_word edge E_{k+1} = c_{8k+8} +
+    clk_word_delay_s (Word.t_s; c_{8k+8} is the cki edge that raises clk_word, deser's header:
+    17 ps at tt), and the logic reads it 50 ps before E_{k+2} (Word.t_read_s, the edge from which
+    the lane counts its latency). The vote word beside it holds the votes of cki periods 8k-1 .. 8k+6 (one period
     behind: deser's header): up(2j) = upe(8k-1+j), up(2j+1) = upo(8k-1+j), and likewise dn.
     fd_up, fd_dn of the word: at least one flag pulse caught between E_k + clear_end and
     E_{k+1} + capture (fd_sw's header; LinkParams.sw_capture).
-    code, band, fd_en given to call k are the logic's outputs after it has read this call's word
-    (on a bench that clocks the logic once between calls): they take effect at the end of this
-    call's period, i.e. for period k+1, which in the slice's time is the clk_word edge E_{k+2} at
-    which the logic registers word k and presents its new outputs (one word of latency: the
-    word presented at E_{k+1} is read before E_{k+2}, the code changes just after E_{k+2}; the
-    model puts the change on the cki edge c_{8k+16}, 17 ps earlier, and takes the DAC and the ring
-    to settle at once). The first call's values also set period 0 (the logic's reset values).
+    code, band, fd_en given to call k are the logic's outputs after it has read the word of call
+    k-1 (on a bench that clocks the logic once between calls). They set period k+1, the cki
+    periods from c_{8k+8}: on the slice, word k-1 stands on the outputs from E_k, is read 50 ps
+    before E_{k+1} and registered at E_{k+1}, and the new outputs reach the DAC just after E_{k+1};
+    the model changes the ring's frequency at the cki edge c_{8k+8}, clk_word_delay_s before
+    E_{k+1}, and lets the DAC and the ring settle at once. So the samples of period k act on the
+    clock from period k+2 on, as on the slice. The first call's values also set period 0 (the
+    logic's reset values).
 """
 from __future__ import annotations
 
