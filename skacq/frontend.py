@@ -3,7 +3,21 @@
 The front end is the path from the pads to the slicer input and to din: rx_term, bias_gen, ctle,
 the four samplers (the ctle's load, with their kickback) and din_buf. front_end_lines gives its
 SPICE lines, with the bench transmitter and the project's channel ahead of it and bench clocks
-made as the slice makes them, so that every deck built on it sees the same front end.
+made as the slice makes them (four real clk_buf from bench ring phases), so that every deck
+built on it sees the same front end.
+
+Measurements, each simulating what it needs at the corner in its own folder (SI units):
+  pulse_response(corner, folder) -> PulseResponse   slicer-input pulse response (least squares on
+                                                    one PRBS7 run) and din's timing
+  noise(corner, folder) -> dict                     input-referred noise at the slicer input:
+                                                    front end (.noise) and sampler
+  aperture(corner, folder) -> dict                  the sampler's effective sampling instant after
+                                                    the clock's rising vdd/2 crossing, its width
+  votes(corner, folder) -> dict                     Alexander votes with the clock early and late
+Each returns cpu_s, the CPU seconds of the simulations it waited for (getrusage of the process's
+children: exact when the measurements of a process run one at a time, as main runs each in a
+process of its own). `python3 -m skacq.frontend --corner tt` runs all four and prints
+`name = number` lines (ps, mV, counts).
 """
 from __future__ import annotations
 
@@ -37,6 +51,9 @@ DIN_LOAD_F = 2e-15
 """Bench capacitor on din and on dinb (F), about four flip-flop inputs, as the block benches load
 din_buf; pass 0 when the frequency detector's cells are put on din and dinb."""
 CHANNEL = ROOT / "benches" / "channel_line.sp"
+FRONT_END_CELLS = ("rx_term", "bias_gen", "ctle", "sampler", "din_buf", "clk_buf")
+"""The leaf cells that front_end_lines instantiates (and bbpd with sampler_load='bbpd'). A deck
+includes only the cells it uses (under signoff, $SIGNOFF_NETLIST holds them all)."""
 SAMPLER_LOADS = ("gates", "bbpd", "open")
 CLOCKS = ("cki", "ckib", "ckq", "ckqb")
 SAMPLER_OUT = {"cki": "d0", "ckib": "d1", "ckq": "e0", "ckqb": "e1"}
@@ -117,14 +134,15 @@ def sampler_load_lines(kind: str = "gates") -> list[str]:
 
 def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: float = 0.0,
                     f_ck_hz: float = F_CK, sampler_load: str = "gates", din_load_f: float = DIN_LOAD_F,
-                    clock_extra_f: float = CLOCK_EXTRA_F, models: bool = True,
+                    clock_extra_f: float = CLOCK_EXTRA_F, models: bool = True, cells=(),
                     rj_rms_s: float = 0.0, seed: int = 1) -> list[str]:
     """SPICE lines of the front end behind the bench transmitter and the channel, clocked as in the slice.
 
     What is in (nets as in rx_slice, at the top level of the deck):
-      - models=True: the corner's header (spice.header(corner)), every leaf cell
-        (spice.netlist_lines()) and the channel (benches/channel_line.sp); models=False leaves them
-        to the caller.
+      - models=True: the corner's header (spice.header(corner)), the leaf cells that it uses
+        (FRONT_END_CELLS, bbpd for sampler_load='bbpd') and those named in cells (a deck that adds
+        the frequency detector passes its cells), by spice.netlist_lines, and the channel
+        (benches/channel_line.sp); models=False leaves them to the caller.
       - Vdd vdd 0 {vdd}; the bench reference current into iref (skacq.ring.reference_source).
       - the bench transmitter skacq.tx.netlist(bits, delay_s): bit k starts at delay_s + k UI at the
         EMF; 800 mVppd, 20 ps edges, 50 ohm a leg, 100 nF of bench coupling; then
@@ -149,8 +167,12 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
     """
     vdd = spice.corner_vdd(corner)
     out: list[str] = []
+    if not set(cells) <= set(spice.LEAF_CELLS):
+        raise ValueError(f"not leaf cells: {sorted(set(cells) - set(spice.LEAF_CELLS))}")
     if models:
-        out += [spice.header(corner), spice.netlist_lines(), f".include {CHANNEL}"]
+        need = set(FRONT_END_CELLS) | set(cells) | ({"bbpd"} if sampler_load == "bbpd" else set())
+        out += [spice.header(corner), spice.netlist_lines([c for c in spice.LEAF_CELLS if c in need]),
+                f".include {CHANNEL}"]
     out += ["Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
             tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
             "Xch tp tn padp padn host_channel",
@@ -423,11 +445,12 @@ F(delta) = L1 / (L1 - L0), 0.5 for the symmetric steps; w10 and w90 (-18 to +2 m
 +18 mV) flip at F = 0.1 and 0.9, and their distance is the aperture's 10-90 % width."""
 AP_WARM = 4
 """Clock periods before the first trial (the clocks' duty settles within about 1 ns)."""
-AP_TRIALS = 15
+AP_TRIALS = 13
 """Trials a series a round (one a clock period)."""
 AP_ROUNDS = 2
-"""Rounds: 80 ps / 14 = 5.7 ps between trials, then 0.36 ps: the flip is known to +/-0.18 ps.
-Three rounds (to 0.03 ps) cost 64 CPU s at tt against 43 for two."""
+"""Rounds: 80 ps / 12 = 6.7 ps between trials, then 0.48 ps: the flip is known to +/-0.24 ps.
+Three rounds of 15 trials (to 0.03 ps) cost 64 CPU s at tt, two rounds of 15 (0.36 ps) 43 s; the
+flips agreed (1.62 and 1.80 ps)."""
 AP_BRACKET_S = (-40e-12, 40e-12)
 """First bracket of the step's time against the clock's rising vdd/2 crossing, s."""
 AP_T_RAMP_S = 10e-12
@@ -592,7 +615,9 @@ def aperture(corner: str | None, folder: Path) -> dict:
     the step's zero crossing at the bench source (the ramp's middle) after cki's measured rising
     vdd/2 crossing of that period; the 760 ohm and the pins delay the pins' crossing by a ps or
     two more. bisect_flips finds where each decision flips: AP_ROUNDS runs of AP_TRIALS trials,
-    the series of APERTURE_SERIES side by side in each run, to +/-0.18 ps.
+    the series of APERTURE_SERIES side by side in each run, to +/-0.24 ps. A
+    decision does not depend on the one before (tt: the same flips, to 1 ps, after a preset period
+    at either level).
     Returns (s): aperture_s, the mean of the +/-10 mV rising and falling flips (the figure the
     link model uses: the effective sampling instant after cki's rising vdd/2 crossing);
     aperture_small_rise_s, aperture_small_fall_s, aperture_large_rise_s, aperture_large_fall_s,
@@ -615,7 +640,8 @@ def aperture(corner: str | None, folder: Path) -> dict:
         t_stop = edges[-1] + period
         name = f"aperture_{state['round']}"
         deck = "\n".join([f"skacq sampler aperture at {corner or spice.corner_name()}, round {state['round']}",
-                          spice.header(corner), spice.netlist_lines(), *sampler_bench_lines(vdd, cm, inputs),
+                          spice.header(corner), spice.netlist_lines(("sampler", "clk_buf")),
+                          *sampler_bench_lines(vdd, cm, inputs),
                           f".tran 0.5p {t_stop:.5g} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
                           "run", f"wrdata {name}.txt v(cki) " + " ".join(f"v(q_{k})" for k in req),
                           "echo skacq_run_complete", ".endc", ".end", ""])
@@ -708,7 +734,8 @@ def front_end_noise_deck(corner: str | None) -> str:
     from NOISE_F_START_HZ to NOISE_F_STOP_HZ.
     """
     lines = [f"skacq front-end noise at {corner or spice.corner_name()}", spice.header(corner),
-             spice.netlist_lines(), f".include {CHANNEL}", ".option sparse",
+             spice.netlist_lines(("rx_term", "bias_gen", "ctle", "sampler", "din_buf")),
+             f".include {CHANNEL}", ".option sparse",
              "Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
              "Vtx_p txp_emf 0 dc 0 ac 0.5", "Vtx_n txn_emf 0 dc 0 ac 0.5 180",
              f"Rtx_p txp_emf txp {tx.R_S:g}", f"Rtx_n txn_emf txn {tx.R_S:g}",
@@ -807,7 +834,7 @@ def integration_deck(corner: str | None, cm: float) -> str:
     vdd = spice.corner_vdd(corner)
     vec = "v(cki) v(xap_g.on) v(xap_g.op) @n.xap_g.n1[gm] @n.xap_g.n2[gm] @n.xap_g.np3[vth]"
     return "\n".join([f"skacq sampler integration phase at {corner or spice.corner_name()}",
-                      spice.header(corner), spice.netlist_lines(),
+                      spice.header(corner), spice.netlist_lines(("sampler", "clk_buf")),
                       *sampler_bench_lines(vdd, cm, {"g": [(0.0, GM_INPUT_V)]}),
                       f".save {vec}", f".tran 0.5p {GM_PERIODS / F_CK:.5g} 0 1p", ".control",
                       "set wr_singlescale", "set wr_vecnames", "run", f"wrdata integration.txt {vec}",
@@ -878,8 +905,8 @@ VOTE_SHIFT_S = 25e-12
 in the first segment and this far before them (the clock late) in the second."""
 VOTE_WARM = 4
 """cki periods before the first data bit."""
-VOTE_PERIODS = 10
-"""cki periods (20 bits) of each segment: 12 cost 64 CPU s at tt for the run."""
+VOTE_PERIODS = 8
+"""cki periods (16 bits) of each segment: 12 cost 64 CPU s at tt for the run, 10 cost 50 s."""
 VOTE_C_F = 20e-15
 """Capacitor on slp and on sln (F): the ctle's CLP/CLN."""
 VOTE_RC_S = SAMPLER_R_OHM * VOTE_C_F
@@ -944,7 +971,7 @@ def vote_deck(corner: str | None, cm: float, start: str | None = None) -> str:
     if start is None:
         loads = [ln for ln in loads if not ln.startswith(("Xpd", "Nldes_"))]
     lines = [f"skacq votes at {corner or spice.corner_name()}", spice.header(corner),
-             spice.netlist_lines(), RSHUNT, "Vdd vdd 0 {vdd}",
+             spice.netlist_lines(("sampler", "bbpd", "clk_buf")), RSHUNT, "Vdd vdd 0 {vdd}",
              *_pwl("Vdp", "slp_s", [(t, cm + v / 2) for t, v in pts]),
              *_pwl("Vdn", "sln_s", [(t, cm - v / 2) for t, v in pts]),
              f"Rdp slp_s slp {SAMPLER_R_OHM:g}", f"Rdn sln_s sln {SAMPLER_R_OHM:g}",
@@ -1006,8 +1033,8 @@ def votes(corner: str | None, folder: Path) -> dict:
 
     Deck (vote_deck): the four samplers and the bbpd clocked by four real clk_buf at 4 GHz, data
     PRBS7 at 8 Gb/s (+/-100 mV, 30 ps ramps) on slp/sln from bench sources behind 760 ohm and the
-    ctle's 20 fF a side, at the slicer's common mode; the first 24 bits' edges sit VOTE_SHIFT_S
-    after the edge clocks' nominal crossings (clock early), the next 24 bits' before them (clock
+    ctle's 20 fF a side, at the slicer's common mode; the first 16 bits' edges sit VOTE_SHIFT_S
+    after the edge clocks' nominal crossings (clock early), the next 16 bits' before them (clock
     late). upe, dne, upo, dno are read once a cki period, VOTE_READ_S after each rising vdd/2
     crossing of cki, skipping VOTE_SKIP periods at the start of each segment. The offsets as
     applied are measured: each slicer-input zero crossing against the nearest rising vdd/2

@@ -354,3 +354,43 @@ def test_clock_phases_start_where_asked_and_ckq_lags_a_quarter_period():
     only = fe.clock_lines(0.7, clocks=("cki",))
     assert not any(ln.startswith("Vsp3") for ln in only)
     assert sum(1 for ln in only if ln.endswith(" clk_buf") and ln[0] == "X") == 1
+
+
+def test_front_end_lines_refuse_a_cell_that_is_not_a_leaf_cell():
+    with pytest.raises(ValueError, match="not leaf cells"):
+        fe.front_end_lines(tx.bits(16), 0.2e-9, "tt", models=False, cells=("fd_fastr",))
+
+
+def _fails(corner, folder):
+    raise fe.FrontEndError("a measure found nothing")
+
+
+def _pulse(corner, folder):
+    return fe.PulseResponse(dt_s=UI / 32, t0_s=3.875e-9, v=np.ones(4), dc_v=0.0, residual_v_rms=1e-3,
+                            main_cursor_v=0.1, main_s=4.3e-9, cursors_v={-1: 0.0, 0: 0.1, 1: -0.01},
+                            din_delay_rise_s=29e-12, din_delay_fall_s=28e-12, din_lone_bit_min_s=120e-12,
+                            din_lone_high_min_s=120e-12, din_lone_low_min_s=123e-12, cpu_s=1.0)
+
+
+def test_main_fails_when_a_measurement_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(fe, "pulse_response", _pulse)
+    monkeypatch.setattr(fe, "noise", _fails)
+    monkeypatch.setattr(fe, "aperture", _fails)
+    monkeypatch.setattr(fe, "votes", _fails)
+    assert fe.main(["--corner", "tt", "--jobs", "1", "--folder", str(tmp_path)]) == 1
+    assert "a measure found nothing" in capsys.readouterr().err
+
+
+def test_report_lines_give_ps_mv_and_counts():
+    nz = {"noise_v_rms": 2.4e-3, "front_end_v_rms": 1.0e-3, "sampler_v_rms": 2.2e-3, "sampler_gamma": 1.2,
+          "sampler_t_int_s": 5.7e-12, "cpu_s": 5.0}
+    ap = {"aperture_s": 1.8e-12, "aperture_width_s": 8.9e-12, "monotonic": 1.0, "cpu_s": 40.0}
+    vt = {"up_early": 0, "dn_early": 5, "up_late": 7, "dn_late": 0, "offset_early_s": 24e-12,
+          "offset_late_s": -26e-12, "up_means_late": True, "cpu_s": 50.0}
+    lines = fe.report_lines(_pulse(None, None), nz, ap, vt)
+    assert "pulse_main_cursor_mv = 100.000" in lines
+    assert "din_lone_bit_min_ps = 120.00" in lines
+    assert "noise_mv_rms = 2.4000" in lines
+    assert "aperture_ps = 1.800" in lines and "aperture_width_ps = 8.900" in lines
+    assert "votes_dn_early = 5" in lines and "votes_up_means_late = 1" in lines
+    assert "pulse_cursor_m1_mv = 0.000" in lines and "pulse_cursor_p1_mv = -10.000" in lines

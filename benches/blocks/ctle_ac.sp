@@ -3,16 +3,18 @@ ctle_ac: CTLE small-signal transfer and operating point, with its real load
 * through the transmitter's 50 ohm + 100 nF per leg onto rx_term with 150 fF of pad at each pad,
 * and loaded by four samplers (dummy nmos_lvt gates of 12 fins a side, channel on: the samplers'
 * input pairs, plus 4 x cwire a side) and by din_buf (2 fF on din and dinb). Bias from bias_gen
-* with 20 uA pushed into iref (10 Mohm source resistance); ib_dac into a 4-fin diode.
+* with the project's one bench reference (skacq.ring.reference_source: 20 uA pushed into iref from
+* vdd, 1 Mohm across the source); ib_dac into a 4-fin diode.
 * Prints (operating point): ctle_out_cm_v, ctle_in_cm_v, ctle_current_ma (from vdd into the
 * CTLE's loads), bias_gen_ctle_ua; (AC, 40 points a decade) ctle_dc_gain_db (at 1 MHz),
 * ctle_gain_1ghz_db, ctle_gain_4ghz_db, ctle_peak_db (the maximum from 0.1 to 40 GHz),
 * ctle_peak_ghz (geometric middle of the two crossings 0.1 dB under the maximum, f_lo f_hi),
-* ctle_peaking_db (maximum minus DC), pad_4ghz_db (pads from the 1 V EMF: -6 dB is the matched
+* ctle_peaking_db (maximum minus DC), ctle_boost_4ghz_db (gain at 4 GHz minus DC: the datasheet's
+* block table), pad_4ghz_db (pads from the 1 V EMF: -6 dB is the matched
 * half).
 Vdd vdd 0 {vdd}
-Iref 0 iref dc 20u
-Rref 0 iref 1e7
+Iref vdd iref 2e-05
+Rref vdd iref 1e+06
 Xbias iref ibc ibl ibd vdd 0 bias_gen
 Vmc ibc ibc2 0
 NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n
@@ -66,6 +68,8 @@ meas ac f_lo when hdb=kmax rise=1
 meas ac f_hi when hdb=kmax fall=last
 let peakghz = sqrt(f_lo*f_hi)/1e9
 let peaking = ctle_peak_gain_db - ctle_dc_gain_db
+let boost4 = ctle_gain_4ghz_db - ctle_dc_gain_db
+echo "ctle_boost_4ghz_db = $&boost4"
 let ctle_peak_db = ctle_peak_gain_db
 echo "ctle_peak_db = $&ctle_peak_db"
 echo "ctle_peak_ghz = $&peakghz"
