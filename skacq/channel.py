@@ -594,10 +594,13 @@ def spice_text(trace: Section = TRACE, connector: Section = CONNECTOR, leg: Spic
     a(f"* 125 ps pulse, 20 ps edges, 1 V EMF, 50 ohm ports: peak {v_eq * 1e3:.1f} mV at {t_eq * 1e12:.1f} ps (equations), "
       f"{v_sp * 1e3:.1f} mV at {t_sp * 1e12:.1f} ps (this netlist), pulse start 100 ps.")
     a(f"* Elements: {leg.elements()} a leg.")
-    a(".subckt host_channel tp tn rp rn")
-    a(".subckt host_channel_leg a b")
+    a("* Start: a lossless T line ignores .ic under uic and would start at 0 V. vicp, vicn (V) set the")
+    a("* initial state of each leg's T lines (both ends at that level, no current: the DC state of a")
+    a("* leg, where no DC current flows); they act only under uic, and default to 0 V.")
+    a(".subckt host_channel tp tn rp rn vicp=0 vicn=0")
+    a(".subckt host_channel_leg a b vic=0")
     a(f"Cpad_a a 0 {_g(leg.c_pad)}")
-    a(f"Tt a 0 s0 0 z0={_g(leg.z0_t)} td={_g(leg.td_t)} rel=10")
+    a(f"Tt a 0 s0 0 z0={_g(leg.z0_t)} td={_g(leg.td_t)} rel=10 ic={{vic}}, 0, {{vic}}, 0")
     for k, s in enumerate(leg.sections):
         i, o, m = f"s{k}", f"s{k + 1}", f"m{k}"
         a(f"* loss section {k + 1}: series DC resistance, then the bridged T")
@@ -612,11 +615,11 @@ def spice_text(trace: Section = TRACE, connector: Section = CONNECTOR, leg: Spic
             a(f"R{k}_y{j} {m} {m}_y{j} {_g(s.R0 ** 2 / Rj)}")
             a(f"C{k}_y{j} {m}_y{j} 0 {_g(Lj / s.R0 ** 2)}")
             za = nz
-    a(f"Tc s{n} 0 b 0 z0={_g(leg.z0_c)} td={_g(leg.td_c)} rel=10")
+    a(f"Tc s{n} 0 b 0 z0={_g(leg.z0_c)} td={_g(leg.td_c)} rel=10 ic={{vic}}, 0, {{vic}}, 0")
     a(f"Cpad_b b 0 {_g(leg.c_pad)}")
     a(".ends host_channel_leg")
-    a("Xp tp rp host_channel_leg")
-    a("Xn tn rn host_channel_leg")
+    a("Xp tp rp host_channel_leg vic={vicp}")
+    a("Xn tn rn host_channel_leg vic={vicn}")
     a(".ends host_channel")
     return "\n".join(L) + "\n"
 
@@ -656,7 +659,7 @@ def ac_deck(line: Path, out: Path, f_start: float = 10e6, f_stop: float = 10e9, 
 def run_pulse(folder: Path, line: Path = LINE_FILE):
     """Simulate pulse_deck in folder (skacq.spice.run); returns (t in s, v(rp) in V)."""
     from . import spice
-    folder = Path(folder)
+    folder = Path(folder).absolute()   # ngspice runs in folder: the output path must not be relative
     spice.run(pulse_deck(line, folder / "pulse.txt"), folder, "pulse")
     d = spice.read_wrdata(folder / "pulse.txt")
     return d["time"], d["v(rp)"]
@@ -665,7 +668,7 @@ def run_pulse(folder: Path, line: Path = LINE_FILE):
 def run_ac(folder: Path, line: Path = LINE_FILE, **kw):
     """Simulate ac_deck in folder; returns (f in Hz, S21 in dB)."""
     from . import spice
-    folder = Path(folder)
+    folder = Path(folder).absolute()   # ngspice runs in folder: the output path must not be relative
     spice.run(ac_deck(line, folder / "ac.txt", **kw), folder, "ac")
     d = spice.read_wrdata(folder / "ac.txt")
     return d["frequency"], d["s21db"]

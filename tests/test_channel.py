@@ -1,5 +1,6 @@
-"""The host channel: its equations against known answers, and the SPICE file against the
-equations (pulse response in the time domain, loss at 4 GHz), and a broken file that must fail."""
+"""The host channel: its equations against known answers; the SPICE file's transient against the
+inverse FFT of the netlist's own S21 (cursors -1 to +3) and its ac sweep against the equations
+over frequency and at 4 GHz; and a broken file that must fail."""
 from __future__ import annotations
 
 import shutil
@@ -11,12 +12,6 @@ from skacq import ROOT, channel as ch, spice
 
 LINE = ROOT / "benches" / "channel_line.sp"
 DECK = ROOT / "benches" / "channel.sp"
-PEAK_REL = 0.04
-"""Pulse peak: SPICE within 4 % of the equations. The SPICE form is causal and the equations'
-constant tan_delta is not; that alone makes the causal peak 2.3 % lower (fit_leg's note)."""
-PEAK_T = 3e-12
-"""Pulse peak time: SPICE within 3 ps of the equations."""
-
 AC = """channel loss at 4 GHz, leg p, 50 ohm ports
 .include {line}
 Vs src 0 dc 0 ac 2
@@ -39,42 +34,63 @@ def spice_pulse(tmp_path_factory):
     return ch.run_pulse(tmp_path_factory.mktemp("pulse"), LINE)
 
 
-def _spice_peak(t, v):
-    i = int(np.argmax(v))
-    return t[i], v[i]
+UI = 125e-12
+CURSORS = range(-1, 4)
+CURSOR_TOL_V = 0.5e-3
+"""Each cursor of the SPICE transient within 0.5 mV (a quarter of a percent of the main cursor)
+of the inverse FFT of the netlist's own S21; they agree to about 0.06 mV."""
+S21_TOL_DB = 0.4
+"""|S21| of the SPICE ladder within 0.4 dB of the equations from 50 MHz to 10 GHz (the ladder
+is 0.35 dB lossier near 10 GHz: the bridged Ts follow the causal form of the loss)."""
 
 
-def _ifft_peak(h_of_f, shift_s=0.0):
+def _cursors(t, v, t_main):
+    """v at the main cursor's time t_main and at whole UIs either side (CURSORS), V."""
+    return np.array([np.interp(t_main + k * UI, t, v) for k in CURSORS])
+
+
+def _ifft_cursors(h_of_f, t_main=None, shift_s=0.0):
     t, v = ch.pulse_response(h_of_f)
-    tp, vp = ch.peak(t, v)
-    return tp + shift_s, vp
+    if t_main is None:
+        t_main = ch.peak(t, v)[0]
+    return _cursors(t + shift_s, v, t_main)
 
 
-def _agrees(sp, eq):
-    return abs(sp[1] / eq[1] - 1) <= PEAK_REL and abs(sp[0] - eq[0]) <= PEAK_T
+def _main_time():
+    return ch.peak(*ch.pulse_response(ch.s21_netlist))[0]
 
 
-def test_spice_pulse_response_matches_the_ifft_of_the_equations(spice_pulse):
-    sp = _spice_peak(*spice_pulse)
-    eq = _ifft_peak(ch.s21_channel)
-    assert 0.15 < eq[1] < 0.3 and 4.3e-9 < eq[0] < 4.6e-9        # the known answer, roughly
-    assert abs(sp[1] / eq[1] - 1) <= PEAK_REL, (sp, eq)
-    assert abs(sp[0] - eq[0]) <= PEAK_T, (sp, eq)
-    # and the SPICE file follows its own exact ABCD point by point (the netlist is what fit_leg made)
-    t, v = spice_pulse
-    tl, vl = ch.pulse_response(ch.fit_leg().s21)
-    assert np.abs(np.interp(t, tl, vl) - v).max() < 0.01 * eq[1]
+def test_spice_pulse_cursors_match_the_ifft_of_the_netlists_own_s21(spice_pulse):
+    t0 = _main_time()
+    sp = _cursors(*spice_pulse, t0)
+    nl = _ifft_cursors(ch.s21_netlist, t0)
+    assert 0.15 < nl[1] < 0.3 and 4.3e-9 < t0 < 4.6e-9             # the known answer, roughly
+    assert np.abs(sp - nl).max() <= CURSOR_TOL_V, (sp, nl)
+    # the pre-cursor is the causal one (about 22 mV), not the equations' (about 50 mV)
+    assert 0.015 < sp[0] < 0.03
 
 
-def test_the_pulse_check_catches_twice_the_loss_and_a_delay_of_5_ps(spice_pulse):
-    sp = _spice_peak(*spice_pulse)
-    assert _agrees(sp, _ifft_peak(ch.s21_channel))
-    t2 = ch.TRACE.with_length(2 * ch.TRACE.length_m)             # twice the loss in dB
-    assert not _agrees(sp, _ifft_peak(lambda f: ch.s21_channel(f, t2)))
-    half = ch.TRACE.with_length(0.5 * ch.TRACE.length_m)         # half the loss
-    assert not _agrees(sp, _ifft_peak(lambda f: ch.s21_channel(f, half)))
-    assert not _agrees(sp, _ifft_peak(ch.s21_channel, shift_s=5e-12))
-    assert not _agrees(sp, _ifft_peak(ch.s21_channel, shift_s=-5e-12))
+def test_the_cursor_check_catches_more_loss_a_shift_of_5_ps_and_the_equations(spice_pulse):
+    t0 = _main_time()
+    sp = _cursors(*spice_pulse, t0)
+    leg = ch.netlist_leg()
+    more = ch.SpiceLeg(leg.z0_t, leg.td_t, leg.z0_c, leg.td_c, leg.c_pad, leg.sections + leg.sections[:1])
+    fewer = ch.SpiceLeg(leg.z0_t, leg.td_t, leg.z0_c, leg.td_c, leg.c_pad, leg.sections[:-1])
+    for wrong in (_ifft_cursors(more.s21, t0), _ifft_cursors(fewer.s21, t0),
+                  _ifft_cursors(ch.s21_netlist, t0, shift_s=5e-12), _ifft_cursors(ch.s21_netlist, t0, shift_s=-5e-12),
+                  _ifft_cursors(ch.s21_channel, t0)):
+        assert np.abs(sp - wrong).max() > CURSOR_TOL_V, (sp, wrong)
+
+
+def test_spice_s21_follows_the_equations_and_its_own_abcd_over_frequency(tmp_path):
+    f, db = ch.run_ac(tmp_path, LINE, f_start=50e6, f_stop=10e9, points=200)
+    eq = 20 * np.log10(np.abs(ch.s21_channel(f)))
+    own = 20 * np.log10(np.abs(ch.s21_netlist(f)))
+    assert np.abs(db - own).max() <= 0.01
+    assert np.abs(db - eq).max() <= S21_TOL_DB
+    longer = ch.TRACE.with_length(1.05 * ch.TRACE.length_m)          # 5 % more line
+    assert np.abs(db - 20 * np.log10(np.abs(ch.s21_channel(f, longer)))).max() > S21_TOL_DB
+    assert np.abs(db + 2 * ch.loss_db(ch.s21_channel(f))).max() > S21_TOL_DB   # twice the loss in dB
 
 
 def test_spice_loss_at_4ghz_is_within_0p2_db_of_the_equations_and_in_the_specification(tmp_path):
@@ -163,3 +179,37 @@ def test_equations_known_answers():
     assert z.real == pytest.approx(z.imag)
     assert ch.Z(np.array([1e9]), s)[0] == pytest.approx(
         ch.R(1e9, s) + 1j * 2 * np.pi * 1e9 * (ch.L_int(1e9, s) + s.L))
+
+
+UIC = """channel between 50 ohm to a 0.54 V source at each end, {what}
+.include {line}
+Vb bias 0 0.54
+Rs bias tp 50
+Rsn bias tn 50
+Xch tp tn rp rn host_channel {params}
+Rl rp bias 50
+Rln rn bias 50
+{ic}
+.control
+{analysis}
+echo skacq_run_complete
+.endc
+.end
+"""
+TRAN = """tran 5p 10n 0 5p uic
+meas tran rp_min min v(rp) from=0 to=10n
+meas tran rp_max max v(rp) from=0 to=10n"""
+
+
+def test_the_lines_initial_state_holds_the_pads_under_uic_and_its_absence_does_not(tmp_path):
+    """Every node but the T lines' state starts from the operating point (.ic, as the lane's
+    start_state gives it); the lines start at vicp, vicn, or at 0 V when they are not given."""
+    from skacq.lane import ic_lines
+    op = spice.run(UIC.format(what="op", line=LINE, params="", ic="", analysis="op\nprint all"), tmp_path / "op", "op")
+    ic = ic_lines(op)
+    held = spice.measure(spice.run(UIC.format(what="uic", line=LINE, params="vicp=0.54 vicn=0.54", ic=ic,
+                                              analysis=TRAN), tmp_path / "ic", "uic"), "rp_min", "rp_max")
+    assert held["rp_min"] == pytest.approx(0.54, abs=1e-4) and held["rp_max"] == pytest.approx(0.54, abs=1e-4)
+    dropped = spice.measure(spice.run(UIC.format(what="uic", line=LINE, params="", ic=ic, analysis=TRAN),
+                                      tmp_path / "none", "uic"), "rp_min")
+    assert dropped["rp_min"] < 0.4            # started at 0 V, the line drains the pad for its delay
