@@ -143,3 +143,26 @@ def test_alignments_too_close_to_tell_never_align():
     sent[200] = 1
     with pytest.raises(CheckError, match="within 10%"):
         check(np.zeros((3, 16)), sent)
+
+
+def test_an_inverted_stream_never_aligns():
+    # the complement of PRBS7 is not a shift of it (63 ones a period against 64): every
+    # alignment is wrong in about half its bits
+    with pytest.raises(CheckError, match="never aligns"):
+        check(1 - cut(SENT, 29, 20), SENT)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_a_stuck_stream_never_aligns(level):
+    with pytest.raises(CheckError, match="never aligns"):
+        check(np.full((20, 16), level, dtype=np.uint8), SENT)
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_one_stuck_data_line_counts_exactly_the_bits_it_gets_wrong(level):
+    good = cut(SENT, 61, 20)
+    w = good.copy()
+    w[:, 6] = level                        # data6 stuck
+    r = check(w, SENT)
+    assert r.position == 61
+    assert r.bit_errors == int(np.count_nonzero(good[:, 6] != level)) > 0
