@@ -79,6 +79,19 @@ def crossings(t, x, level: float = 0.0, t_start: float | None = None, t_stop: fl
     return tc
 
 
+def frequency_hz(t_edges) -> float:
+    """Frequency (Hz) of a clock from its rising edges (s): (n - 1) / (last - first).
+
+    Raises MeasureError on fewer than 3 edges, non-finite edges or edges not increasing.
+    """
+    e = np.asarray(t_edges, dtype=float)
+    if e.ndim != 1 or e.size < 3 or not np.all(np.isfinite(e)):
+        raise MeasureError(f"need at least 3 finite edges for a frequency, got shape {e.shape}")
+    if not np.all(np.diff(e) > 0):
+        raise MeasureError("clock edges are not increasing")
+    return float((e.size - 1) / (e[-1] - e[0]))
+
+
 def sample_phase_ui(t_clock_edges, t_bit0_start: float, ui: float) -> float:
     """Phase (UI, in [0, 1)) of sampling-clock edges within the bits: 0.5 is the bit centre.
 
@@ -340,3 +353,60 @@ def causal_position(equivalent_positions, skip_words: int, edge_times, t_bit0_pa
     if not np.any(ok):
         raise MeasureError("no equivalent position has its first kept word at the pads before its edge")
     return int(cand[ok].max())
+
+
+def levels_at(t, lines, t_read) -> np.ndarray:
+    """Values (V) of each line at each read instant, by linear interpolation on the exact points.
+
+    t: time points (s), strictly increasing. lines: list of arrays (V) on t. t_read: instants (s)
+    inside [t[0], t[-1]]. Returns an array of shape (len(t_read), len(lines)).
+    Raises MeasureError on garbled input or a read instant outside the waveform.
+    """
+    t = _time(t)
+    if lines is None or len(lines) == 0:
+        raise MeasureError("no lines to read")
+    x = np.stack([_signal(v, t.size, f"line {i}") for i, v in enumerate(lines)])
+    r = np.asarray(t_read, dtype=float)
+    if r.ndim != 1 or r.size == 0 or not np.all(np.isfinite(r)):
+        raise MeasureError("t_read: need a non-empty finite 1-D array")
+    if r.min() < t[0] or r.max() > t[-1]:
+        raise MeasureError(f"a read instant lies outside the waveform [{t[0]:.6g}, {t[-1]:.6g}] s")
+    return np.stack([np.interp(r, t, v) for v in x], axis=1)
+
+
+def held_levels(t, lines, t_read, vdd: float) -> tuple[float, float]:
+    """(lowest high, highest low), V, of the lines at the read instants (levels_at).
+
+    A value above vdd/2 is a high, below it a low. Either is NaN when no value fell on its side.
+    Raises MeasureError as levels_at does, and on a non-positive vdd.
+    """
+    if vdd is None or not np.isfinite(vdd) or vdd <= 0:
+        raise MeasureError(f"vdd must be a positive voltage, got {vdd!r}")
+    v = levels_at(t, lines, t_read)
+    hi, lo = v[v > vdd / 2], v[v <= vdd / 2]
+    return (float(hi.min()) if hi.size else float("nan"), float(lo.max()) if lo.size else float("nan"))
+
+
+def setup_hold(t_edges, t_changes) -> tuple[float, float]:
+    """Worst setup and hold slack (s) of a data node's changes around a clock's capturing edges.
+
+    t_edges: the instants (s) at which the data are taken (a flip-flop's clock edge, the closing
+    edge of a latch or a window), each at its 50 % crossing. t_changes: the data's 50 % crossings
+    (s), either way. Setup of an edge = edge - the last change before it; hold = the first change
+    after it - edge. Edges with no change before them (or after them) give no setup (or hold).
+    Returns (min setup, min hold); either is NaN when no edge had a change on that side.
+    Raises MeasureError on no edges or non-finite input.
+    """
+    e = np.asarray(t_edges, dtype=float)
+    c = np.sort(np.asarray(t_changes, dtype=float))
+    if e.ndim != 1 or e.size == 0 or not np.all(np.isfinite(e)):
+        raise MeasureError(f"t_edges: need a non-empty finite 1-D array, got shape {e.shape}")
+    if c.ndim != 1 or not np.all(np.isfinite(c)):
+        raise MeasureError("t_changes: need a finite 1-D array")
+    i = np.searchsorted(c, e, side="left")          # c[i-1] < e <= c[i]
+    before = i > 0
+    after = i < c.size
+    setup = e[before] - c[i[before] - 1]
+    hold = c[i[after]] - e[after]
+    return (float(setup.min()) if setup.size else float("nan"),
+            float(hold.min()) if hold.size else float("nan"))

@@ -3,7 +3,11 @@ from __future__ import annotations
 
 from pathlib import Path
 
+import matplotlib
 import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402  (imported with the module: a missing package fails early)
 
 
 def plot_eye(t, v, ui, t_start, t_stop, result, path: Path, title: str) -> None:
@@ -16,15 +20,11 @@ def plot_eye(t, v, ui, t_start, t_stop, result, path: Path, title: str) -> None:
 
 
 def plot_eye_runs(runs, ui, result, path: Path, title: str) -> None:
-    """plot_eye over several runs on one bit grid, runs = [(t, v, t_start, t_stop), ...]
-    (the result of skacq.eye.eye_of_runs for the same runs)."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
+    """plot_eye over several runs on one bit grid, runs = [skacq.eye.Window or (t, v, t_start,
+    t_stop[, bits, t_bit0]), ...] (the result of skacq.eye.eye_of_runs for the same runs)."""
     centre = result.centre_phase_s
     fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for t, v, t_start, t_stop in runs:
+    for t, v, t_start, t_stop, *_ in runs:
         t = np.asarray(t)
         v = np.asarray(v)
         k = np.ceil((t_start - centre) / ui)

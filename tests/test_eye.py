@@ -291,3 +291,48 @@ def test_eye_of_runs_fails_on_no_run_or_a_garbled_one():
         eye_of_runs([good, (t[:-3], good[1], T_START, T_STOP)], UI)
     with pytest.raises(EyeError):
         eye_of_runs([good, (t, good[1], T_STOP, T_START)], UI)
+
+
+# ---- classing the centres by the bits sent (a labelled window) ---------------------------------
+
+def test_a_labelled_eye_of_a_clean_pattern_is_the_unlabelled_one():
+    t = random_points()
+    v = trapezoid(t, levels(BITS, 0.15, -0.15))
+    a = eye(t, v, UI, T_START, T_STOP)
+    b = eye(t, v, UI, T_START, T_STOP, bits=BITS, t_bit0=0.0)
+    assert b.height_v == pytest.approx(a.height_v, rel=1e-12) == pytest.approx(0.30, rel=0.01)
+    assert b.width_ui == a.width_ui
+
+
+def test_a_one_received_below_the_threshold_closes_the_labelled_eye_not_the_signed_one():
+    t = random_points()
+    lv = levels(BITS, 0.15, -0.15)
+    k = int(np.flatnonzero(BITS[10:] == 1)[0]) + 10
+    lv[k] = -0.05                                   # a one received at -50 mV
+    v = trapezoid(t, lv)
+    signed = eye(t, v, UI, T_START, T_STOP)
+    sent = eye(t, v, UI, T_START, T_STOP, bits=BITS, t_bit0=0.0)
+    assert signed.height_v == pytest.approx(0.15 + 0.05, rel=0.01)    # classed by sign: a zero
+    assert sent.height_v == pytest.approx(-0.05 + 0.15, rel=0.01)     # classed by the bit sent
+    assert sent.upper_min_v == pytest.approx(-0.05, rel=0.01)
+    lv[k] = -0.30                                   # below every zero: closed
+    r = eye(t, trapezoid(t, lv), UI, T_START, T_STOP, bits=BITS, t_bit0=0.0)
+    assert not r.open and r.height_v == pytest.approx(-0.15, rel=0.01)
+
+
+def test_labels_out_of_step_with_the_waveform_fail():
+    t = random_points()
+    v = trapezoid(t, levels(BITS, 0.15, -0.15))
+    with pytest.raises(EyeError, match="out of step"):
+        eye(t, v, UI, T_START, T_STOP, bits=BITS, t_bit0=0.5 * UI)
+    # one whole bit late: in step, but classed by the wrong bits, so closed
+    r = eye(t, v, UI, T_START, T_STOP, bits=np.roll(BITS, 1), t_bit0=0.0)
+    assert not r.open
+    with pytest.raises(EyeError, match="only bits"):
+        eye(t, v, UI, T_START, T_STOP, bits=BITS[:50], t_bit0=0.0)
+    with pytest.raises(EyeError, match="both bits and t_bit0"):
+        eye(t, v, UI, T_START, T_STOP, bits=BITS)
+    with pytest.raises(EyeError, match="every run"):
+        eye_of_runs([(t, v, T_START, T_STOP), (t, v, T_START, T_STOP, BITS, 0.0)], UI)
+    with pytest.raises(EyeError, match="0/1"):
+        eye(t, v, UI, T_START, T_STOP, bits=np.full(BITS.size, 2), t_bit0=0.0)

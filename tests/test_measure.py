@@ -3,8 +3,9 @@ import numpy as np
 import pytest
 
 from skacq.checker import check
-from skacq.measure import (MeasureError, transition_delay, cursor_delay, energy_pj_per_bit, latency_ui,
-                           present_edge, word_index_of_bit, words_from_waveforms)
+from skacq.measure import (MeasureError, transition_delay, cursor_delay, energy_pj_per_bit, frequency_hz,
+                           held_levels, latency_ui, levels_at, present_edge, setup_hold, word_index_of_bit,
+                           words_from_waveforms)
 from skacq.prbs import prbs7
 
 VDD = 0.7
@@ -407,3 +408,62 @@ def test_cursor_delay_with_garbled_input_fails():
                  (t[:0], y[:0], bits, 0.1e-9, 125e-12, 1.1e-9, 2e-9)):
         with pytest.raises(MeasureError):
             cursor_delay(*args)
+
+
+# clock frequency, held levels, setup and hold ---------------------------------------------------
+
+def test_frequency_of_known_edges_and_of_a_clock_at_twice_the_rate():
+    e = 1e-9 + np.arange(40) / 4.00121e9
+    assert frequency_hz(e) == pytest.approx(4.00121e9, rel=1e-12)
+    assert frequency_hz(np.sort(np.concatenate([e, e + 0.5 / 4.00121e9]))) == pytest.approx(8.00242e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9, 2e-9], [1e-9, np.nan, 3e-9], [3e-9, 2e-9, 1e-9], np.zeros((2, 3))])
+def test_frequency_of_too_few_or_garbled_edges_fails(edges):
+    with pytest.raises(MeasureError):
+        frequency_hz(edges)
+
+
+def test_levels_at_read_instants_are_interpolated_on_the_exact_points():
+    t = np.array([0.0, 1.0, 3.0, 4.0]) * 1e-9
+    a = np.array([0.0, 0.7, 0.7, 0.1])
+    got = levels_at(t, [a, 0.7 - a], [0.5e-9, 2e-9, 3.5e-9])
+    assert np.allclose(got, [[0.35, 0.35], [0.7, 0.0], [0.4, 0.3]])
+    with pytest.raises(MeasureError, match="outside"):
+        levels_at(t, [a], [5e-9])
+    with pytest.raises(MeasureError):
+        levels_at(t, [a[:-1]], [1e-9])
+    with pytest.raises(MeasureError):
+        levels_at(t, [], [1e-9])
+
+
+def test_held_levels_are_the_lowest_high_and_the_highest_low_whatever_the_line_order():
+    t = np.linspace(0, 10e-9, 101)
+    hi_droop = 0.7 - 0.02 * t / 10e-9          # a high drooping by 20 mV
+    lo_rise = 0.01 + 0.03 * t / 10e-9          # a low rising by 30 mV
+    flat_hi, flat_lo = np.full_like(t, 0.7), np.zeros_like(t)
+    reads = [2e-9, 5e-9, 9e-9]
+    for lines in ([hi_droop, lo_rise, flat_hi, flat_lo], [flat_lo, flat_hi, lo_rise, hi_droop]):
+        hi, lo = held_levels(t, lines, reads, 0.7)
+        assert hi == pytest.approx(0.7 - 0.018) and lo == pytest.approx(0.01 + 0.027)
+    hi, lo = held_levels(t, [flat_lo], reads, 0.7)
+    assert np.isnan(hi) and lo == 0.0
+    with pytest.raises(MeasureError):
+        held_levels(t, [flat_lo], reads, 0.0)
+
+
+def test_setup_and_hold_of_known_changes_around_known_edges():
+    edges = np.array([1.0, 2.0, 3.0]) * 1e-9
+    changes = np.array([0.5, 1.2, 1.9, 2.3, 2.95]) * 1e-9
+    su, ho = setup_hold(edges, changes)
+    assert su == pytest.approx(0.05e-9) and ho == pytest.approx(0.2e-9)
+    # the data moved later by 30 ps: setup shrinks, hold grows, by 30 ps each (a swapped sign fails)
+    su2, ho2 = setup_hold(edges, changes + 30e-12)
+    assert su2 == pytest.approx(su - 30e-12) and ho2 == pytest.approx(ho + 30e-12)
+    assert setup_hold(edges, changes[::-1]) == (su, ho)          # order of the changes does not matter
+    su3, ho3 = setup_hold(edges, [])
+    assert np.isnan(su3) and np.isnan(ho3)
+    with pytest.raises(MeasureError):
+        setup_hold([], changes)
+    with pytest.raises(MeasureError):
+        setup_hold(edges, [np.nan])
