@@ -1,0 +1,310 @@
+// cdr_ctrl: the slice's control logic on clk_word (500 MHz): band selection, the frequency loop
+// on the bidirectional frequency detector's flags, the frequency lock, an upward sweep that
+// brings the phase loop in, a check that the phase loop holds the data, the second-order phase
+// loop on the Alexander votes, lock, its watch and calibration failure. It drives the ring's
+// band and DAC code and the detector's fd_en.
+//
+// Acquisition, state by state (state output, 4 bits):
+//   0 IDLE    en low: fd_en 0, lock 0, band and code held at the last starting point (band 1
+//             code 0 after reset).
+//   1 CLEAR   N_CLR words with fd_en low, at the starting point (band 1 code 0, or init_band and
+//             init_code as read when en started a warm acquisition): the detector's SW latch and
+//             both halves are cleared, so every acquisition starts from a known detector.
+//   2 BAND    fd_en 1, band 1 code 0 (band_select, the paper's section 2.2): an up flag within
+//             N_BAND words keeps band 1, none takes band 0 at code 255. A warm start skips it.
+//   3 FREQ    fd_en 1, freq_loop: +K_F,up a word with fd_up, -K_F,dn a word with fd_dn (which
+//             the detector masks once an up has come). A code that saturates with the flags
+//             still pushing moves once to the other band, or fails (band_select). lock_detect
+//             counts words with no flag; at N_FLOCK (the paper's frequency lock, section 2.3)
+//             the code goes to the phase loop. fd_faster gives no up until the data are faster
+//             than the clock by its dead zone, and fd_slower's dn is masked after the first up,
+//             so this hand-over lands with the clock slow by 0 to the dead zone.
+//   4 SWEEP   fd_en 0 (the detector is cleared), phase loop with its integral swept
+//             upwards by K_S a word (coarse). Once the clock passes the data rate the votes
+//             fight the sweep (lock_detect.catch): the integral backs off by K_B -> FINE. At
+//             the top of band 0 the sweep goes on from band 1 code 0; at the top of band 1, or
+//             after SWEEP_MAX LSB without a catch -> CLEAR (acquisition again, cold); a sweep
+//             that reaches the top of band 1 in two acquisitions in a row -> FAIL (the data are
+//             faster than band 1's top by less than the detector's dead zone).
+//   9 FINE    the same with the fine sweep K_S,fine, from K_B below the coarse catch: it meets
+//             the data rate slowly enough for the loop to hold the phase at once -> SETTLE on
+//             its catch; FINE_MAX LSB without a catch (the coarse catch came by chance below
+//             the data rate) -> SWEEP, on from there.
+//   5 SETTLE  phase loop alone for N_SETTLE words -> CHECK.
+//   6 CHECK   phase loop, and lock_detect's lock check: an offset of -K_PR and then
+//             +K_PR on the code, each W_CHECK words, must each be answered by T_CHECK
+//             proportional steps summed over it, against the offset.
+//             Passed -> LOCK; failed (the loop slips, a catch by chance) -> back-off by K_B
+//             and FINE.
+//   7 LOCK    lock 1, phase loop; the check again when the votes turn over T_REV times or
+//             more in a block of W_REV words (and every N_CHECK words if N_CHECK > 0); lock
+//             stays 1 during a check. lock_detect.lost (integral drift beyond M_LOST, votes pushing one way
+//             for N_LOST words, or two failed checks in a row) -> CLEAR (acquisition again,
+//             cold, lock 0).
+//   8 FAIL    cal_fail 1, lock 0, fd_en 0, code and band held: no band reaches the data rate
+//             (band_select.fail, or the sweep topped band 1 twice); left only through en low or
+//             reset.
+// en low in any state -> IDLE.
+//
+// Ports (all on the rising edge of clk = clk_word; inputs read at that edge):
+//   data[15:0]  the data word (bit i = data{i}, data0 the oldest); not used by the loops, kept
+//               for the slice's contract
+//   up[15:0], dn[15:0]  Alexander votes of the word (one a transition; up = clock late)
+//   fd_up, fd_dn  the frequency detector's flags (at least one pulse in the word before)
+//   en     1 = acquire and track; 0 = idle
+//   warm, init_band, init_code[7:0]  starting point of an acquisition that en starts: warm 0 =
+//          the paper's band selection from band 1 code 0; warm 1 = the frequency loop from
+//          init_band (1 = upper) and init_code (LSB). Added to the block list's ports: the
+//          bidirectional detector can acquire from any code, and the model's starting points
+//          (both ends of each band) and a host that keeps the last lock's code use it. An
+//          acquisition restarted after a lost lock or a failed sweep is always cold.
+//   rst_n  asynchronous reset, active low
+//   code[7:0]  ring DAC code (LSB, about 0.1 % of the ring's frequency near 4 GHz)
+//   band   1 = upper band
+//   fd_en  frequency detector enable (0 clears it)
+//   lock   1 = the phase loop holds the data (state LOCK)
+//   cal_fail  1 = no band reaches the data rate (state FAIL)
+//   state[3:0]  the acquisition state above. Added to the block list's ports: the bench prints
+//               it at a failing word, and a status register can read it.
+//
+// Loop equations (datasheet gains; FB fractional bits, 1 LSB = one DAC code):
+//   frequency loop  f[n+1] = f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])
+//   phase loop      v[n] = sum(up[n]) - sum(dn[n])   (votes a word, -16 .. 16)
+//                   i[n+1] = i[n] + K_I v[n] + K_S sweep[n]
+//                   y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n]   (K_P,sweep in SWEEP)
+//                   code[n+1] = sigma-delta(y[n+1])  (first order on clk_word, dithers the LSB)
+// Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,
+// KS and KS_FINE a word).
+// Every output is decoded from registers only (no path from an input to an output).
+// Reset values (rst_n low): state IDLE, code 0, band 1, fd_en 0, lock 0, cal_fail 0; every
+// register of the submodules as stated in their headers.
+module cdr_ctrl #(
+    parameter int FB        = 8,     // fractional bits of the code registers
+    parameter int KF_UP     = 2048,  // K_F,up: 8 LSB a word with fd_up
+    parameter int KF_DN     = 512,   // K_F,dn: 2 LSB a word with fd_dn
+    parameter int KP        = 512,   // K_P: proportional step, 2 LSB
+    parameter int KP_SWEEP  = 1024,  // K_P,sweep: proportional step of the coarse sweep, 4 LSB
+    parameter int KPR       = 384,   // K_PR: the lock check's offset, 1.5 LSB
+    parameter int KI        = 8,     // K_I: integral gain, 1/32 LSB a vote
+    parameter int KS        = 128,   // K_S: coarse sweep, 1/2 LSB a word
+    parameter int KS_FINE   = 32,    // K_S,fine: fine sweep, 1/8 LSB a word
+    parameter int KB        = 1024,  // K_B: back-off after the coarse catch, 4 LSB
+    parameter int N_CLR     = 2,     // words of fd_en low before each acquisition
+    parameter int N_BAND    = 48,    // words waited for an up flag at band 1 code 0
+    parameter int N_SAT_UP  = 8,     // up pushes at the top of a band before a band move or failure
+    parameter int N_SAT_DN  = 96,    // dn pushes at the bottom of a band before a band move or failure
+    parameter int N_FLOCK   = 16,    // flag-free words for frequency lock
+    parameter int SWEEP_MAX = 255,   // LSB swept without a catch before acquiring again
+    parameter int FINE_MAX  = 24,    // LSB of fine sweep without a catch before the coarse sweep again
+    parameter int LK        = 3,     // vote average over 2^LK words
+    parameter int T_CATCH   = 3,     // votes a word against the sweep that are a catch
+    parameter int N_SETTLE  = 64,    // words from the catch to the check
+    parameter int W_CHECK   = 32,    // words of each phase of the lock check (a power of two)
+    parameter int T_CHECK   = 12,    // proportional steps summed over a check's phase that answer it
+    parameter int N_CHECK   = 0,     // words of lock between periodic checks (0: none)
+    parameter int W_REV     = 64,    // words of a block of the reversal count (a power of two)
+    parameter int T_REV     = 24,    // vote sign reversals in a block that start a check
+    parameter int M_LOST    = 24,    // LSB of integral drift from the lock code that is lost lock
+    parameter int T_LOST    = 6,     // votes a word, one way ...
+    parameter int N_LOST    = 64     // ... for this many words in a row, that is lost lock
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] data,
+    input  logic [15:0] up,
+    input  logic [15:0] dn,
+    input  logic        fd_up,
+    input  logic        fd_dn,
+    input  logic        en,
+    input  logic        warm,
+    input  logic        init_band,
+    input  logic [7:0]  init_code,
+    output logic [7:0]  code,
+    output logic        band,
+    output logic        fd_en,
+    output logic        lock,
+    output logic        cal_fail,
+    output logic [3:0]  state
+);
+    localparam logic [3:0] S_IDLE = 4'd0, S_CLEAR = 4'd1, S_BAND = 4'd2, S_FREQ = 4'd3,
+                           S_SWEEP = 4'd4, S_SETTLE = 4'd5, S_CHECK = 4'd6, S_LOCK = 4'd7,
+                           S_FAIL = 4'd8, S_FINE = 4'd9;
+    localparam int CW = $clog2(N_CLR + 1);
+    localparam logic [7:0] KB_CODE = 8'(KB >> FB);   // the back-off in whole LSB
+
+    logic [3:0]        st;
+    logic [CW-1:0]     clr_count;
+    logic [7:0]        sweep_start;  // integral code where the sweep began (or wrapped)
+    logic              warm_go;      // this acquisition starts warm (latched when en starts it)
+    logic              warm_band;    // init_band and init_code, latched with warm_go
+    logic [7:0]        warm_code;
+    logic signed [5:0] v;
+    logic [4:0]        n_up, n_dn;
+    logic              wrap;         // the sweep goes on from band 1 code 0
+    logic signed [9:0] swept;        // integral code above sweep_start (LSB)
+
+    // submodule wires
+    logic       bs_start, bs_start_warm, bs_band, bs_preset, bs_selecting, bs_fail;
+    logic [7:0] bs_preset_code;
+    logic       fl_active, fl_sat_up, fl_sat_dn;
+    logic [7:0] fl_code;
+    logic [8+FB-1:0] fl_f, pl_preset_f;
+    logic       pl_preset, pl_active, pl_sweep, pl_fine, pl_back, pl_i_top;
+    logic       topped;       // the last acquisition's sweep reached the top of band 1
+    logic [7:0] pl_code, pl_i_code;
+    logic       ld_flock, ld_catch, ld_settled, ld_lost, ld_check_go;
+    logic       ld_probe_dn, ld_probe_up, ld_check_busy, ld_check_done, ld_check_ok;
+
+    // summed votes of the word
+    always_comb begin
+        n_up = '0;
+        n_dn = '0;
+        for (int j = 0; j < 16; j++) begin
+            n_up = n_up + 5'(up[j]);
+            n_dn = n_dn + 5'(dn[j]);
+        end
+        v = $signed({1'b0, n_up}) - $signed({1'b0, n_dn});
+    end
+
+    assign swept         = $signed({2'b00, pl_i_code}) - $signed({2'b00, sweep_start});
+    assign wrap          = (st == S_SWEEP || st == S_FINE) && pl_i_top && !ld_catch && bs_band == 1'b0;
+    assign bs_start      = (st == S_CLEAR) && (clr_count == CW'(1)) && !warm_go;
+    assign bs_start_warm = (st == S_CLEAR) && (clr_count == CW'(1)) && warm_go;
+    assign fl_active     = (st == S_FREQ);
+    assign pl_preset     = ((st == S_FREQ) && ld_flock) || wrap;
+    assign pl_preset_f   = wrap ? '0 : fl_f;
+    assign pl_active     = (st == S_SWEEP) || (st == S_FINE) || (st == S_SETTLE) || (st == S_CHECK) ||
+                           (st == S_LOCK);
+    assign pl_sweep      = (st == S_SWEEP) && !ld_catch;
+    assign pl_fine       = (st == S_FINE) && !ld_catch;
+    assign pl_back       = ((st == S_SWEEP) && ld_catch) || ((st == S_CHECK) && ld_check_done && !ld_check_ok);
+    assign ld_check_go   = (st == S_SETTLE) && ld_settled;
+
+    band_select #(.N_BAND(N_BAND)) u_band (
+        .clk(clk), .rst_n(rst_n), .start(bs_start), .start_warm(bs_start_warm),
+        .warm_band(warm_band), .warm_code(warm_code), .fd_up(fd_up), .sat_up(fl_sat_up),
+        .sat_dn(fl_sat_dn), .wrap(wrap), .band(bs_band), .preset(bs_preset),
+        .preset_code(bs_preset_code), .selecting(bs_selecting), .fail(bs_fail));
+
+    freq_loop #(.FB(FB), .KF_UP(KF_UP), .KF_DN(KF_DN), .N_SAT_UP(N_SAT_UP), .N_SAT_DN(N_SAT_DN)) u_freq (
+        .clk(clk), .rst_n(rst_n), .preset(bs_preset), .preset_code(bs_preset_code),
+        .active(fl_active), .fd_up(fd_up), .fd_dn(fd_dn), .code(fl_code), .f(fl_f),
+        .sat_up(fl_sat_up), .sat_dn(fl_sat_dn));
+
+    phase_loop #(.FB(FB), .KP(KP), .KP_SWEEP(KP_SWEEP), .KPR(KPR), .KI(KI), .KS(KS), .KS_FINE(KS_FINE),
+                 .KB(KB)) u_phase (
+        .clk(clk), .rst_n(rst_n), .preset(pl_preset), .preset_f(pl_preset_f),
+        .active(pl_active), .sweep(pl_sweep), .fine(pl_fine), .coarse(st == S_SWEEP), .back(pl_back),
+        .hold(ld_check_busy),
+        .probe_dn(ld_probe_dn),
+        .probe_up(ld_probe_up), .v(v), .code(pl_code), .i_code(pl_i_code), .i_top(pl_i_top));
+
+    lock_detect #(.N_FLOCK(N_FLOCK), .LK(LK), .T_CATCH(T_CATCH), .N_SETTLE(N_SETTLE),
+                  .W_CHECK(W_CHECK), .T_CHECK(T_CHECK), .N_CHECK(N_CHECK), .W_REV(W_REV),
+                  .T_REV(T_REV), .M_LOST(M_LOST),
+                  .T_LOST(T_LOST), .N_LOST(N_LOST)) u_lock (
+        .clk(clk), .rst_n(rst_n), .fd_run((st == S_FREQ) && !bs_preset), .fd_up(fd_up),
+        .fd_dn(fd_dn), .ph_run(pl_active), .v(v), .avg_clear(pl_back), .settle_run(st == S_SETTLE),
+        .check_go(ld_check_go), .lock_run(st == S_LOCK), .i_code(pl_i_code), .flock(ld_flock),
+        .catch(ld_catch), .settled(ld_settled), .lost(ld_lost),
+        .probe_dn(ld_probe_dn), .probe_up(ld_probe_up), .check_busy(ld_check_busy),
+        .check_done(ld_check_done), .check_ok(ld_check_ok));
+
+    // state machine
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            st          <= S_IDLE;
+            clr_count   <= '0;
+            sweep_start <= 8'd0;
+            warm_go     <= 1'b0;
+            warm_band   <= 1'b1;
+            warm_code   <= 8'd0;
+            topped      <= 1'b0;
+        end else if (!en) begin
+            st      <= S_IDLE;
+            warm_go <= 1'b0;
+            topped  <= 1'b0;
+        end else begin
+            case (st)
+                S_IDLE: begin
+                    st        <= S_CLEAR;
+                    clr_count <= CW'(N_CLR);
+                    warm_go   <= warm;
+                    warm_band <= warm ? init_band : 1'b1;
+                    warm_code <= warm ? init_code : 8'd0;
+                end
+                S_CLEAR: begin
+                    if (clr_count == CW'(1)) st <= warm_go ? S_FREQ : S_BAND;
+                    else clr_count <= clr_count - 1'b1;
+                end
+                S_BAND:
+                    if (!bs_selecting && !bs_start) st <= S_FREQ;
+                S_FREQ: begin
+                    if (bs_fail) st <= S_FAIL;
+                    else if (ld_flock) begin
+                        st          <= S_SWEEP;
+                        sweep_start <= fl_code;
+                    end
+                end
+                S_SWEEP, S_FINE: begin
+                    if (ld_catch) begin
+                        st          <= (st == S_SWEEP) ? S_FINE : S_SETTLE;
+                        sweep_start <= (st != S_SWEEP) ? sweep_start :
+                                       (pl_i_code > KB_CODE) ? pl_i_code - KB_CODE : 8'd0;
+                    end
+                    else if (wrap) sweep_start <= 8'd0;
+                    else if ((st == S_FINE) && !pl_i_top && swept >= 10'(FINE_MAX)) st <= S_SWEEP;
+                    else if (pl_i_top || swept >= 10'(SWEEP_MAX)) begin
+                        topped    <= pl_i_top && bs_band;
+                        st        <= (pl_i_top && bs_band && topped) ? S_FAIL : S_CLEAR;
+                        clr_count <= CW'(N_CLR);
+                        warm_go   <= 1'b0;
+                        warm_band <= 1'b1;
+                        warm_code <= 8'd0;
+                    end
+                end
+                S_SETTLE:
+                    if (ld_settled) st <= S_CHECK;
+                S_CHECK: begin
+                    topped <= 1'b0;
+                    if (ld_check_done) begin
+                        st          <= ld_check_ok ? S_LOCK : S_FINE;
+                        sweep_start <= (pl_i_code > KB_CODE) ? pl_i_code - KB_CODE : 8'd0;
+                    end
+                end
+                S_LOCK: begin
+                    if (ld_lost) begin
+                        st        <= S_CLEAR;
+                        clr_count <= CW'(N_CLR);
+                        warm_go   <= 1'b0;
+                        warm_band <= 1'b1;
+                        warm_code <= 8'd0;
+                    end
+                end
+                default: ;                        // S_FAIL: until en low or reset
+            endcase
+        end
+    end
+
+    // outputs: decoded from registered state and registered submodule outputs
+    always_comb begin
+        state    = st;
+        fd_en    = (st == S_BAND) || (st == S_FREQ);
+        lock     = (st == S_LOCK);
+        cal_fail = (st == S_FAIL);
+        case (st)
+            S_IDLE, S_CLEAR: begin
+                code = warm_code;
+                band = warm_band;
+            end
+            S_BAND, S_FREQ, S_FAIL: begin
+                code = bs_preset ? bs_preset_code : fl_code;   // band and code change together
+                band = bs_band;
+            end
+            default: begin
+                code = pl_code;
+                band = bs_band;
+            end
+        endcase
+    end
+endmodule

@@ -1,0 +1,237 @@
+// lock_detect: the slice's lock detection, on clk_word: the frequency lock of the detector (Tho,
+// Son, Kang, "A 200Mb/s ~ 3.2Gb/s Referenceless Clock and Data Recovery Circuit With
+// Bidirectional Frequency Detector", IEICE Electronics Express, 2017, section 2.3, Fig. 9), the
+// catch of the phase loop during the sweep, the lock check that proves a phase lock, and the
+// watch over a held lock.
+//
+// What it does, and the equation of each part:
+// - Frequency lock (while fd_run): counts words with neither fd_up nor fd_dn; any flag resets
+//   the count to zero (as the paper's counter is reset by UP or DN). flock = 1 once the count
+//   reaches N_FLOCK words: the clock is within the detector's dead zone, slow by less than its
+//   width (the detector gives no up inside it, and its dn flags are masked after the first up).
+// - Vote average (while ph_run): a[n+1] = a[n] + v[n] - a[n] / 2^LK (arithmetic shift), the mean
+//   of the summed votes v over about 2^LK words, times 2^LK; cleared while ph_run is 0 or by
+//   avg_clear. catch = (a <= -T_CATCH * 2^LK): the votes pull the clock down by T_CATCH votes a
+//   word or more: the loop holds the phase against the upward sweep (far from the data rate
+//   the votes of a word cancel, so the average stays small).
+// - Settling (while settle_run): counts words; settled = 1 at N_SETTLE words.
+// - Reversals (while lock_run): r counts the words whose vote sign (of a non-zero v) differs
+//   from that of the last word with a non-zero v, in blocks of W_REV words. A held lock
+//   reverses every few words (the bang-bang loop's own cycle); a loop that slips through the
+//   data turns its votes over with every half unit interval of phase, several times faster.
+//   r >= T_REV at the end of a block starts a lock check at once.
+// - Lock check (started by check_go, every N_CHECK words of lock_run, or by the reversals):
+//   four phases of W_CHECK
+//   words, probe = -1, 0, +1, 0 (the phase loop adds probe * K_PR to its code: a deliberate
+//   frequency offset, down and then up), with the phase loop's integral held (check_busy), so
+//   that only its proportional path answers. A loop that holds the phase against an offset of
+//   K_PR must step against it, sign(v) = +1 in a share (1 + K_PR/K_P)/2 of the words, whatever
+//   the size of its votes (which the eye's noise sets): with s = sign(v) and s_dn, s_up the
+//   sums of s over the -1 and the +1 phase, the check passes when s_dn >= T_CHECK and
+//   s_up <= -T_CHECK. A loop that slips through the data does not answer: its steps average
+//   out whatever the clock does. check_done is 1 for the word after the last phase, with
+//   check_ok the result.
+// - Lost lock (while lock_run): ref = the integral code at the word lock_run rose; lost = 1 when
+//   the integral code leaves ref +- M_LOST LSB, when |a| stays at or above T_LOST * 2^LK for
+//   N_LOST words in a row (the votes keep pushing one way: the loop does not keep up), or when
+//   two checks in a row fail in lock (a check started in lock that fails starts another at
+//   once; one that passes clears the strike).
+//
+// Ports (sampled and changed on the rising edge of clk):
+//   fd_run, fd_up, fd_dn   count flag-free words (fd_run 0 clears the count)
+//   ph_run, v              run the vote average (v: votes a word, -16 .. 16)
+//   avg_clear              clear the vote average (after a back-off of the sweep)
+//   settle_run             count settling words (0 clears)
+//   check_go               1 for one word: start a lock check (ignored while one runs)
+//   lock_run, i_code       watch the held lock; i_code the phase loop's integral code (LSB)
+//   flock, catch, settled, lost   as above (levels)
+//   probe_dn, probe_up     the check's offset of this word (-1: probe_dn, +1: probe_up)
+//   check_busy, check_done, check_ok   a check runs / has just ended / passed
+//
+// Parameters: N_FLOCK words; LK (average over 2^LK words); T_CATCH votes a word; N_SETTLE words;
+//   W_CHECK words a phase (a power of two); T_CHECK steps (a sum over one phase); N_CHECK words
+//   (0: no periodic check); N_CHECK words between checks in lock;
+//   W_REV words a block (a power of two); T_REV reversals a block; M_LOST LSB; T_LOST votes a
+//   word; N_LOST words.
+// Reset values (rst_n low, asynchronous): every count 0, a 0, ref 0; every output 0.
+module lock_detect #(
+    parameter int N_FLOCK  = 64,
+    parameter int LK       = 3,
+    parameter int T_CATCH  = 3,
+    parameter int N_SETTLE = 64,
+    parameter int W_CHECK  = 32,
+    parameter int T_CHECK  = 10,
+    parameter int N_CHECK  = 4096,
+    parameter int W_REV    = 64,
+    parameter int T_REV    = 32,
+    parameter int M_LOST   = 24,
+    parameter int T_LOST   = 6,
+    parameter int N_LOST   = 64
+) (
+    input  logic              clk,
+    input  logic              rst_n,
+    input  logic              fd_run,
+    input  logic              fd_up,
+    input  logic              fd_dn,
+    input  logic              ph_run,
+    input  logic signed [5:0] v,
+    input  logic              avg_clear,
+    input  logic              settle_run,
+    input  logic              check_go,
+    input  logic              lock_run,
+    input  logic [7:0]        i_code,
+    output logic              flock,
+    output logic              catch,
+    output logic              settled,
+    output logic              lost,
+    output logic              probe_dn,
+    output logic              probe_up,
+    output logic              check_busy,
+    output logic              check_done,
+    output logic              check_ok
+);
+    localparam int AW  = LK + 7;                          // |a| <= 16 * 2^LK, signed
+    localparam int FW  = $clog2(N_FLOCK + 1);
+    localparam int SCW = $clog2(N_SETTLE + 1);
+    localparam int LW  = $clog2(N_LOST + 1);
+    localparam int WL  = $clog2(W_CHECK);                 // W_CHECK = 2^WL words a phase
+    localparam int KW  = WL + 2;
+    localparam int PW  = $clog2(N_CHECK + 2);              // at least one bit (N_CHECK = 0: none)
+    localparam int RL  = $clog2(W_REV);                   // W_REV = 2^RL words a block
+    localparam logic signed [AW-1:0] A_CATCH = AW'(T_CATCH << LK);
+    localparam int SUW = $clog2(W_CHECK + 1) + 1;        // |s_dn|, |s_up| <= W_CHECK, signed
+    localparam logic signed [SUW-1:0] S_CHECK = SUW'(T_CHECK);
+    localparam logic signed [AW-1:0] A_LOST  = AW'(T_LOST << LK);
+    localparam logic signed [9:0]    D_LOST  = 10'(M_LOST);
+
+    logic [FW-1:0]        quiet;      // flag-free words in a row
+    logic signed [AW-1:0] a;          // vote average * 2^LK
+    logic [SCW-1:0]       settle;
+    logic [LW-1:0]        pushing;    // words in a row with |a| >= T_LOST * 2^LK
+    logic [7:0]           ref_code;
+    logic                 watching;   // ref_code holds the code at lock
+    logic signed [9:0]    drift;
+    logic [KW-1:0]        k;          // words of the running check, 0 .. 4 W_CHECK - 1
+    logic signed [SUW-1:0] s_dn, s_up;        // sums of s over the -1 and the +1 phase
+    logic signed [1:0]    sg;                 // s = sign(v)
+    logic [PW-1:0]        since;      // words of lock since the last check
+    logic                 start_check;
+    logic [1:0]           ph;         // phase of the running check
+    logic [RL-1:0]        rw;         // word of the reversal block
+    logic [RL:0]          r;          // reversals in the block
+    logic                 last_pos;   // the sign of the last non-zero v was positive
+    logic                 rev_go;     // the block just ended with T_REV reversals or more
+    logic                 strike;     // the last check in lock failed
+    logic                 recheck;    // start the second check
+
+    assign sg      = (v > 0) ? 2'sd1 : (v < 0) ? -2'sd1 : 2'sd0;
+    assign flock   = (quiet == FW'(N_FLOCK));
+    assign catch   = (a <= -A_CATCH);
+    assign settled = (settle == SCW'(N_SETTLE));
+    assign drift   = $signed({2'b00, i_code}) - $signed({2'b00, ref_code});
+    assign ph      = k[KW-1:WL];
+    assign probe_dn = check_busy && ph == 2'd0;
+    assign probe_up = check_busy && ph == 2'd2;
+    assign start_check = !check_busy && (check_go || (lock_run && watching &&
+                                          ((N_CHECK > 0 && since == PW'(N_CHECK)) || rev_go ||
+                                           recheck)));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            quiet      <= '0;
+            a          <= '0;
+            settle     <= '0;
+            pushing    <= '0;
+            ref_code   <= 8'd0;
+            watching   <= 1'b0;
+            lost       <= 1'b0;
+            k          <= '0;
+            s_dn       <= '0;
+            s_up       <= '0;
+            since      <= '0;
+            check_busy <= 1'b0;
+            check_done <= 1'b0;
+            check_ok   <= 1'b0;
+            rw         <= '0;
+            r          <= '0;
+            last_pos   <= 1'b0;
+            rev_go     <= 1'b0;
+            strike     <= 1'b0;
+            recheck    <= 1'b0;
+        end else begin
+            // reversals of the vote sign, in blocks of W_REV words
+            rev_go <= 1'b0;
+            if (!lock_run) begin
+                rw <= '0;
+                r  <= '0;
+            end else begin
+                rw <= rw + 1'b1;
+                if (rw == {RL{1'b1}}) begin
+                    rev_go <= (r >= (RL + 1)'(T_REV));
+                    r      <= '0;
+                end else if (v != 0 && (v > 0) != last_pos) begin
+                    r <= r + 1'b1;
+                end
+            end
+            if (v != 0) last_pos <= (v > 0);
+            // frequency lock: flag-free words in a row
+            if (!fd_run || fd_up || fd_dn) quiet <= '0;
+            else if (!flock)               quiet <= quiet + 1'b1;
+            // vote average
+            if (!ph_run || avg_clear) a <= '0;
+            else         a <= a + AW'(v) - (a >>> LK);
+            // settling
+            if (!settle_run)   settle <= '0;
+            else if (!settled) settle <= settle + 1'b1;
+            // lock check
+            check_done <= 1'b0;
+            if (!ph_run) begin
+                check_busy <= 1'b0;
+                k          <= '0;
+            end else if (start_check) begin
+                check_busy <= 1'b1;
+                k          <= '0;
+                s_dn       <= '0;
+                s_up       <= '0;
+            end else if (check_busy) begin
+                if (ph == 2'd0) s_dn <= s_dn + SUW'(sg);
+                if (ph == 2'd2) s_up <= s_up + SUW'(sg);
+                if (k == {KW{1'b1}}) begin
+                    check_busy <= 1'b0;
+                    check_done <= 1'b1;
+                    check_ok   <= (s_dn >= S_CHECK) && (s_up <= -S_CHECK);
+                end else begin
+                    k <= k + 1'b1;
+                end
+            end
+            // lost lock
+            recheck <= 1'b0;
+            if (!lock_run) begin
+                watching <= 1'b0;
+                pushing  <= '0;
+                lost     <= 1'b0;
+                since    <= '0;
+                strike   <= 1'b0;
+            end else if (!watching) begin
+                watching <= 1'b1;
+                ref_code <= i_code;
+                since    <= '0;
+            end else begin
+                if (start_check)            since <= '0;
+                else if (!check_busy)       since <= since + 1'b1;
+                if (a >= A_LOST || a <= -A_LOST) begin
+                    if (pushing != LW'(N_LOST)) pushing <= pushing + 1'b1;
+                end else begin
+                    pushing <= '0;
+                end
+                if (check_done) begin
+                    strike  <= !check_ok;
+                    recheck <= !check_ok && !strike;
+                end
+                if (drift > D_LOST || drift < -D_LOST || pushing == LW'(N_LOST) ||
+                    (check_done && !check_ok && strike))
+                    lost <= 1'b1;
+            end
+        end
+    end
+endmodule

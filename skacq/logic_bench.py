@@ -1,0 +1,261 @@
+"""The logic bench: `python3 -m skacq.logic_bench`, the self-checking cocotb bench that closes the
+loops of cdr_ctrl (rtl/) around the link model at the typical corner.
+
+It measures the model's parameters at tt (skacq.blocks.measure: the blocks on transistors, in
+subfolders of its run folder build/logic_bench/), builds the logic once in Icarus, runs the
+Icarus reset test and then the cases below in one cocotb run, judges each case on its trace
+(skacq.acquire's judgement), and prints
+
+    failures          cases that failed (the reset test counts as a case)
+    cases             cases run
+    cal_fail_flagged  cases where no band reaches the data rate that end with cal_fail 1 and lock 0
+    unknown_outputs   output samples that were X or Z in the reset test
+
+A failing case prints its reason and the logic's outputs, the detector's flags and the clock's
+frequency error at the word where it failed. Exit status 0 when every figure could be made (the
+figures themselves are judged by signoff), 1 when a simulation or a measurement failed.
+
+Cases (CASES), all PRBS31 unless stated, one Link seed each:
+    band0_bottom, band0_top, band1_bottom, band1_top   warm starts at codes 0 and 255 of each band
+        (rate offsets -300, 0, +300, 0 ppm): lock within LOCK_LIMIT_S, held to the end, no false
+        lock (acquire.judge_lock)
+    long_runs      warm start at band 0 code 0 (the clock far slower than the data), 0 ppm: as
+        above, and once the first up flag has set the detector's SW latch the frequency loop never
+        steps the code down while it has control, although fd_slower fires on PRBS31's long runs
+        (n_dn_pulses > 0 in those words): the runs do not reverse the detector
+    no_band        data at CAL_FAIL_RATIO of band 0's lowest frequency: cal_fail 1 and lock 0 at
+        the end, lock never raised
+    track          cold start at +300 ppm; at word TRACK_AT sinusoidal jitter of TRACK_SJ_UIPP at
+        TRACK_SJ_HZ comes on (at a zero of the sine): lock within LOCK_LIMIT_S, held to the end,
+        no bit error or slip while locked
+    lost_lock      cold start at 0 ppm; at word LOST_AT the far end restarts at LOST_PPM: lock
+        must fall within LOSS_LIMIT_S, rise again within LOCK_LIMIT_S of the fall, and hold to
+        the end without a false lock
+    reset          cold start; rst_n low for RESET_WORDS words at word RESET_AT: lock low in the
+        reset, up again within LOCK_LIMIT_S of its release, held, no false lock
+"""
+from __future__ import annotations
+
+import os
+import resource
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, acquire, loop
+
+LOCK_LIMIT_S = 4e-6
+"""The specification's lock_time row: lock within 4 us of every start."""
+LOSS_LIMIT_S = 1e-6
+"""The bench's limit for noticing a lost lock: lock must fall within 1 us of the far end's rate
+change (the logic's watch; no row of the specification states it)."""
+CAL_FAIL_RATIO = 0.85
+"""The no_band case's data rate, as a share of band 0's lowest cki frequency (f_hz[0, 0])."""
+TRACK_AT, TRACK_SJ_UIPP, TRACK_SJ_HZ = 2500, 0.3, 5e6
+LOST_AT, LOST_PPM = 2000, -20000.0
+RESET_AT, RESET_WORDS = 1800, 4
+LOCK_CASE_WORDS = 3000
+
+
+@dataclass(frozen=True)
+class CaseResult:
+    """One case's verdict: ok, the word where it failed (None when it passed or has no word), and
+    the reason."""
+    name: str
+    ok: bool
+    word: int | None
+    reason: str
+
+
+def cases(f_hz) -> list[dict]:
+    """The bench's cases (module docstring) for a ring table f_hz (2, 256), Hz. Each case is a
+    loop case (skacq.loop) with a `judge` entry: the judgement and its arguments."""
+    f_hz = np.asarray(f_hz, dtype=float)
+    if f_hz.shape != (2, 256) or not np.all(np.isfinite(f_hz)) or not np.all(f_hz > 0):
+        raise ValueError("f_hz must be a finite, positive (2, 256) table")
+    ppm_low = (CAL_FAIL_RATIO * float(f_hz[0, 0]) / 4e9 - 1.0) * 1e6
+    out = []
+    for i, (band, code, ppm) in enumerate(((0, 0, -300.0), (0, 255, 0.0), (1, 0, 300.0), (1, 255, 0.0))):
+        out.append(dict(name=f"band{band}_{'bottom' if code == 0 else 'top'}", words=LOCK_CASE_WORDS,
+                        warm=1, init_band=band, init_code=code, seed=11 + i,
+                        tx=dict(pattern="prbs31", ppm=ppm, phase_ui=0.21 * i), judge=dict(kind="lock")))
+    out.append(dict(name="long_runs", words=LOCK_CASE_WORDS, warm=1, init_band=0, init_code=0, seed=21,
+                    tx=dict(pattern="prbs31", ppm=0.0, phase_ui=0.4), judge=dict(kind="long_runs")))
+    out.append(dict(name="no_band", words=1500, seed=22, tx=dict(pattern="prbs31", ppm=ppm_low),
+                    judge=dict(kind="cal_fail")))
+    out.append(dict(name="track", words=TRACK_AT + 1500, seed=23, tx=dict(pattern="prbs31", ppm=300.0),
+                    events=[{"at": TRACK_AT, "do": "tx_sj_at_zero",
+                             "tx": dict(pattern="prbs31", ppm=300.0, sj_uipp=TRACK_SJ_UIPP, sj_hz=TRACK_SJ_HZ)}],
+                    judge=dict(kind="lock")))
+    out.append(dict(name="lost_lock", words=LOST_AT + 3000, seed=24, tx=dict(pattern="prbs31", ppm=0.0),
+                    events=[{"at": LOST_AT, "do": "tx", "tx": dict(pattern="prbs31", ppm=LOST_PPM, phase_ui=0.3)}],
+                    judge=dict(kind="relock", at=LOST_AT)))
+    out.append(dict(name="reset", words=RESET_AT + 2500, seed=25, tx=dict(pattern="prbs31", ppm=-300.0),
+                    events=[{"at": RESET_AT, "do": "reset", "words": RESET_WORDS}],
+                    judge=dict(kind="reset", at=RESET_AT)))
+    return out
+
+
+def _word_s(a: dict) -> float:
+    return float(a["t_s"][1] - a["t_s"][0])
+
+
+def _limit_words(a: dict, seconds: float) -> int:
+    return int(round(seconds / _word_s(a)))
+
+
+def judge_case(case: dict, trace: dict) -> CaseResult:
+    """The verdict of one case on its trace (module docstring). JudgeError (skacq.acquire) when the
+    trace can't be judged."""
+    a = acquire.check_trace(trace)
+    kind = case["judge"]["kind"]
+    name = case["name"]
+    n = a["lock"].size
+    if kind in ("lock", "long_runs"):
+        v = acquire.judge_lock(trace)
+        if v.lock_word is None:
+            return CaseResult(name, False, _limit_words(a, LOCK_LIMIT_S) - 1, v.reason)
+        if v.lock_time_s > LOCK_LIMIT_S:
+            return CaseResult(name, False, v.lock_word, f"lock after {v.lock_time_s * 1e6:.2f} us")
+        if not v.locked:
+            return CaseResult(name, False, _first_bad_word(a, v.lock_word), v.reason)
+        if kind == "long_runs":
+            return _judge_long_runs(name, trace, a)
+        return CaseResult(name, True, None, f"locked after {v.lock_time_s * 1e6:.2f} us")
+    if kind == "cal_fail":
+        if np.any(a["lock"] == 1):
+            return CaseResult(name, False, int(np.flatnonzero(a["lock"] == 1)[0]), "lock raised")
+        if a["cal_fail"][-1] != 1:
+            return CaseResult(name, False, n - 1, "cal_fail low at the end")
+        return CaseResult(name, True, None, f"cal_fail from word {int(np.flatnonzero(a['cal_fail'] == 1)[0])}")
+    if kind == "relock":
+        at = int(case["judge"]["at"])
+        v0 = acquire.judge_lock(trace, 0, at)
+        if not v0.locked or v0.lock_time_s > LOCK_LIMIT_S:
+            return CaseResult(name, False, v0.lock_word or at - 1, f"before the rate change: {v0.reason}")
+        low = np.flatnonzero(a["lock"][at:] == 0)
+        if low.size == 0 or low[0] > _limit_words(a, LOSS_LIMIT_S):
+            return CaseResult(name, False, min(n - 1, at + _limit_words(a, LOSS_LIMIT_S)),
+                              "the lost lock was not noticed in time")
+        fall = at + int(low[0])
+        v1 = acquire.judge_lock(trace, fall, n)
+        if v1.lock_word is None or v1.lock_time_s > LOCK_LIMIT_S or not v1.locked:
+            return CaseResult(name, False, _first_bad_word(a, v1.lock_word) if v1.lock_word else n - 1,
+                              f"after the loss at word {fall}: {v1.reason}")
+        return CaseResult(name, True, None, f"lock fell {(fall - at) * _word_s(a) * 1e6:.2f} us after the "
+                          f"change, again {v1.lock_time_s * 1e6:.2f} us later")
+    if kind == "reset":
+        at = int(case["judge"]["at"])
+        v0 = acquire.judge_lock(trace, 0, at)
+        if not v0.locked:
+            return CaseResult(name, False, v0.lock_word or at - 1, f"before the reset: {v0.reason}")
+        rst = np.flatnonzero(np.asarray(trace["rst_n"]) == 0)
+        if rst.size == 0:
+            return CaseResult(name, False, at, "the reset was not applied")
+        if np.any(a["lock"][rst] == 1):
+            return CaseResult(name, False, int(rst[a["lock"][rst] == 1][0]), "lock high during reset")
+        start = int(rst[-1]) + 1
+        v1 = acquire.judge_lock(trace, start, n)
+        if v1.lock_word is None or v1.lock_time_s > LOCK_LIMIT_S or not v1.locked:
+            return CaseResult(name, False, _first_bad_word(a, v1.lock_word) if v1.lock_word else n - 1,
+                              f"after the reset: {v1.reason}")
+        return CaseResult(name, True, None, f"locked again {v1.lock_time_s * 1e6:.2f} us after the reset")
+    raise acquire.JudgeError(f"case {name}: unknown judgement {kind!r}")
+
+
+def _first_bad_word(a: dict, lock_word: int | None) -> int:
+    """The first word from lock_word on with lock 1 and a bit error or slip, or with lock 0."""
+    k0 = lock_word or 0
+    bad = (a["lock"][k0:] == 0) | ((a["lock"][k0:] == 1) & ((a["bit_errors"][k0:] > 0) | (a["slips"][k0:] > 0)))
+    idx = np.flatnonzero(bad)
+    return k0 + int(idx[0]) if idx.size else a["lock"].size - 1
+
+
+def _judge_long_runs(name: str, trace: dict, a: dict) -> CaseResult:
+    """Once the first fd_up of the acquisition has come (SW set), the code never steps down in
+    the words where the frequency detector has control (fd_en 1, same band), and fd_slower fired
+    in some of those words."""
+    fd_en = np.asarray(trace["fd_en"], dtype=float)
+    dn_pulses = np.asarray(trace["n_dn_pulses"], dtype=float)
+    ups = np.flatnonzero((fd_en == 1) & (a["code"] >= 0) & (np.asarray(trace["fd_up"]) == 1))
+    if ups.size == 0:
+        return CaseResult(name, False, None, "no up flag while the detector had control")
+    k0 = int(ups[0])
+    k1 = k0 + int(np.flatnonzero(np.append(fd_en[k0:], 0) == 0)[0])     # the detector's control ends
+    code, band = a["code"][k0:k1], a["band"][k0:k1]
+    down = np.flatnonzero((np.diff(code) < 0) & (np.diff(band) == 0))
+    if down.size:
+        return CaseResult(name, False, k0 + int(down[0]) + 1, "the code stepped down after SW was set")
+    fired = int(dn_pulses[k0:k1].sum())
+    if fired == 0:
+        return CaseResult(name, False, k0, "fd_slower never fired after SW was set: the case proves nothing")
+    return CaseResult(name, True, None, f"{fired} dn pulses masked after the first up, code never down")
+
+
+def _failure_line(res: CaseResult, trace: dict) -> str:
+    line = f"FAIL {res.name}: {res.reason}"
+    if res.word is None:
+        return line
+    k = max(0, min(res.word, len(trace["code"]) - 1))
+    err = (trace["f_ck_hz"][k] / trace["f_data_hz"][k] - 1.0) * 1e6
+    return (line + f"; at word {k} ({trace['t_s'][k] * 1e6:.3f} us): state {trace['state'][k]} code "
+            f"{trace['code'][k]} band {trace['band'][k]} fd_en {trace['fd_en'][k]} fd_up {trace['fd_up'][k]} "
+            f"fd_dn {trace['fd_dn'][k]} lock {trace['lock'][k]} cal_fail {trace['cal_fail'][k]} "
+            f"votes up {trace['n_up'][k]} dn {trace['n_dn'][k]}, clock {err:+.0f} ppm from the data")
+
+
+def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict:
+    """Build, run the reset test and the cases on the model with params, judge them.
+
+    Returns failures, cases, cal_fail_flagged, unknown_outputs, results (CaseResult list) and
+    lines (the failure lines to print)."""
+    folder = Path(folder)
+    b = loop.build(folder / "build")
+    unknown = loop.reset_test(b, folder / "reset")
+    case_list = cases(params.f_hz) if case_list is None else case_list
+    traces = loop.run_cases(b, folder / "cases", params, [{k: v for k, v in c.items() if k != "judge"}
+                                                          for c in case_list])
+    results, lines = [], []
+    for c in case_list:
+        r = judge_case(c, traces[c["name"]])
+        results.append(r)
+        if not r.ok:
+            lines.append(_failure_line(r, traces[c["name"]]))
+    if unknown:
+        lines.append(f"FAIL reset_test: {unknown} output samples X or Z")
+    flagged = sum(r.ok for c, r in zip(case_list, results) if c["judge"]["kind"] == "cal_fail")
+    failures = sum(not r.ok for r in results) + (unknown > 0)
+    return {"failures": failures, "cases": len(results) + 1, "cal_fail_flagged": flagged,
+            "unknown_outputs": unknown, "results": results, "lines": lines, "traces": traces}
+
+
+def main(argv=None) -> int:
+    t0 = time.time()
+    folder = ROOT / "build" / "logic_bench"
+    corner = None if os.environ.get("SIGNOFF_HEADER") else "tt"
+    try:
+        from . import blocks
+        params = blocks.measure(corner, folder / "blocks")
+        r = run_bench(params, folder)
+    except Exception as e:          # a check that can't run fails: no figure is printed
+        print(f"error: {type(e).__name__}: {e}", file=sys.stderr)
+        return 1
+    for line in r["lines"]:
+        print(line)
+    for res in r["results"]:
+        print(f"# {res.name}: {'pass' if res.ok else 'FAIL'}: {res.reason}")
+    cpu = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"failures = {r['failures']}")
+    print(f"cases = {r['cases']}")
+    print(f"cal_fail_flagged = {r['cal_fail_flagged']}")
+    print(f"unknown_outputs = {r['unknown_outputs']}")
+    print(f"bench_cpu_s = {cpu:.0f}")
+    print(f"bench_wall_s = {time.time() - t0:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,473 @@
+"""Each module of rtl/ alone in Icarus under cocotb, driven by hand-made flag and vote sequences.
+
+The pytest functions (test_*) build one module with small parameters and run the cocotb tests of
+this same file (cocotb_*) against it; a cocotb test that fails fails its pytest function.
+"""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import cocotb
+import pytest
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
+
+from skacq import ROOT
+
+RTL = ROOT / "rtl"
+HERE = Path(__file__).resolve().parent
+
+
+def _run(tmp_path: Path, top: str, parameters: dict, test: str) -> None:
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    runner.build(sources=[RTL / f"{top}.sv"], hdl_toplevel=top, build_dir=tmp_path / "sim_build",
+                 build_args=["-g2012"], timescale=("1ns", "1ps"), parameters=parameters, always=True,
+                 log_file=tmp_path / "build.log")
+    xml = tmp_path / "results.xml"
+    if str(HERE) not in sys.path:          # the runner hands sys.path to the simulator's Python
+        sys.path.insert(0, str(HERE))
+    runner.test(test_module="test_logic_rtl", hdl_toplevel=top, hdl_toplevel_lang="verilog",
+                build_dir=tmp_path / "sim_build", test_dir=tmp_path, testcase=test,
+                results_xml=str(xml), log_file=tmp_path / "test.log")
+    text = xml.read_text()
+    assert "<testcase" in text, f"no result: {tmp_path / 'test.log'}"
+    assert "<failure" not in text and "<error" not in text, (tmp_path / "test.log").read_text()[-3000:]
+
+
+async def _start(dut, inputs: dict) -> None:
+    Clock(dut.clk, 2, unit="ns").start()
+    for k, v in inputs.items():
+        getattr(dut, k).value = v
+    dut.rst_n.value = 0
+    await RisingEdge(dut.clk)
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def _cycle(dut, **inputs) -> None:
+    """Apply inputs after the falling edge, clock once, wait until the outputs are settled."""
+    await FallingEdge(dut.clk)
+    for k, v in inputs.items():
+        getattr(dut, k).value = v
+    await RisingEdge(dut.clk)
+    await ReadOnly()
+
+
+def _s(handle, bits: int) -> int:
+    """A two's complement value of a handle."""
+    x = int(handle.value)
+    return x - (1 << bits) if x >> (bits - 1) else x
+
+
+# ------------------------------------------------------------------------------------------
+# band_select (N_BAND = 5)
+
+BS_IN = dict(start=0, start_warm=0, warm_band=0, warm_code=0, fd_up=0, sat_up=0, sat_dn=0, wrap=0)
+
+
+@cocotb.test()
+async def cocotb_band_select_up_within_the_window_keeps_band_1_at_code_0(dut):
+    await _start(dut, BS_IN)
+    assert int(dut.band.value) == 1 and int(dut.fail.value) == 0 and int(dut.selecting.value) == 0
+    await _cycle(dut, start=1)
+    assert int(dut.preset.value) == 1 and int(dut.preset_code.value) == 0 and int(dut.band.value) == 1
+    assert int(dut.selecting.value) == 1
+    await _cycle(dut, start=0)
+    assert int(dut.preset.value) == 0
+    for _ in range(2):
+        await _cycle(dut)
+        assert int(dut.selecting.value) == 1
+    await _cycle(dut, fd_up=1)
+    assert int(dut.selecting.value) == 0 and int(dut.band.value) == 1 and int(dut.preset.value) == 0
+    for _ in range(10):
+        await _cycle(dut, fd_up=0)
+        assert int(dut.band.value) == 1 and int(dut.preset.value) == 0
+
+
+@cocotb.test()
+async def cocotb_band_select_no_up_in_n_band_words_takes_band_0_at_code_255(dut):
+    await _start(dut, BS_IN)
+    await _cycle(dut, start=1)
+    await _cycle(dut, start=0)
+    seen = []
+    for _ in range(8):
+        await _cycle(dut)
+        seen.append((int(dut.selecting.value), int(dut.band.value), int(dut.preset.value)))
+    # N_BAND = 5 words selecting (the start word's edge and four more), then band 0 with a preset
+    assert seen[:3] == [(1, 1, 0)] * 3, seen
+    assert seen[3] == (0, 0, 1), seen
+    assert int(dut.preset_code.value) == 255
+    assert seen[4:] == [(0, 0, 0)] * 4, seen
+
+
+@cocotb.test()
+async def cocotb_band_select_moves_once_then_fails(dut):
+    await _start(dut, BS_IN)
+    await _cycle(dut, start=1)
+    await _cycle(dut, start=0, fd_up=1)          # keeps band 1
+    await _cycle(dut, fd_up=0, sat_dn=1)         # bottom of band 1 still too fast: top of band 0
+    assert int(dut.band.value) == 0 and int(dut.preset.value) == 1 and int(dut.preset_code.value) == 255
+    assert int(dut.fail.value) == 0
+    await _cycle(dut, sat_dn=0)
+    await _cycle(dut, sat_up=1)                  # a second saturation: no band reaches the rate
+    assert int(dut.fail.value) == 1 and int(dut.band.value) == 0
+    await _cycle(dut, sat_up=0)
+    assert int(dut.fail.value) == 1
+    await _cycle(dut, start=1)                   # a new start clears the failure
+    assert int(dut.fail.value) == 0 and int(dut.band.value) == 1
+
+
+@cocotb.test()
+async def cocotb_band_select_top_of_band_1_pushing_up_fails_at_once(dut):
+    await _start(dut, BS_IN)
+    await _cycle(dut, start=1)
+    await _cycle(dut, start=0, fd_up=1)
+    await _cycle(dut, fd_up=0, sat_up=1)
+    assert int(dut.fail.value) == 1 and int(dut.band.value) == 1 and int(dut.preset.value) == 0
+
+
+@cocotb.test()
+async def cocotb_band_select_warm_start_takes_band_and_code_as_given(dut):
+    await _start(dut, BS_IN)
+    await _cycle(dut, start_warm=1, warm_band=0, warm_code=17)
+    assert int(dut.band.value) == 0 and int(dut.preset.value) == 1 and int(dut.preset_code.value) == 17
+    assert int(dut.selecting.value) == 0
+    await _cycle(dut, start_warm=0, sat_dn=1)     # bottom of band 0 pushing down: fail
+    assert int(dut.fail.value) == 1
+
+
+@cocotb.test()
+async def cocotb_band_select_wrap_takes_band_1_without_a_preset(dut):
+    await _start(dut, BS_IN)
+    await _cycle(dut, start_warm=1, warm_band=0, warm_code=200)
+    await _cycle(dut, start_warm=0)
+    assert int(dut.band.value) == 0
+    await _cycle(dut, wrap=1)
+    assert int(dut.band.value) == 1 and int(dut.preset.value) == 0 and int(dut.fail.value) == 0
+
+
+@pytest.mark.parametrize("test", [
+    "cocotb_band_select_wrap_takes_band_1_without_a_preset",
+    "cocotb_band_select_up_within_the_window_keeps_band_1_at_code_0",
+    "cocotb_band_select_no_up_in_n_band_words_takes_band_0_at_code_255",
+    "cocotb_band_select_moves_once_then_fails",
+    "cocotb_band_select_top_of_band_1_pushing_up_fails_at_once",
+    "cocotb_band_select_warm_start_takes_band_and_code_as_given"])
+def test_band_select(tmp_path, test):
+    _run(tmp_path, "band_select", {"N_BAND": 5}, test)
+
+
+# ------------------------------------------------------------------------------------------
+# freq_loop (FB = 8, KF_UP = 384: 1.5 LSB, KF_DN = 256: 1 LSB, N_SAT_UP = 3, N_SAT_DN = 4)
+
+FL_IN = dict(preset=0, preset_code=0, active=0, fd_up=0, fd_dn=0)
+FL_PARAMS = {"FB": 8, "KF_UP": 384, "KF_DN": 256, "N_SAT_UP": 3, "N_SAT_DN": 4}
+
+
+@cocotb.test()
+async def cocotb_freq_loop_steps_kf_up_on_up_and_kf_dn_down_on_dn_only(dut):
+    await _start(dut, FL_IN)
+    assert int(dut.code.value) == 0 and int(dut.f.value) == 0
+    await _cycle(dut, preset=1, preset_code=100)
+    assert int(dut.f.value) == 100 * 256
+    await _cycle(dut, preset=0, active=1, fd_up=1)
+    assert int(dut.f.value) == 100 * 256 + 384 and int(dut.code.value) == 101
+    await _cycle(dut, fd_up=1, fd_dn=1)            # both: the up counts
+    assert int(dut.f.value) == 100 * 256 + 768 and int(dut.code.value) == 103
+    await _cycle(dut, fd_up=0, fd_dn=1)
+    await _cycle(dut, fd_dn=1)
+    await _cycle(dut, fd_dn=1)
+    assert int(dut.f.value) == 100 * 256 + 768 - 3 * 256
+    await _cycle(dut, fd_dn=0)
+    assert int(dut.f.value) == 100 * 256              # no flag: no step
+    await _cycle(dut, active=0, fd_up=1)
+    assert int(dut.f.value) == 100 * 256              # inactive: holds
+
+
+@cocotb.test()
+async def cocotb_freq_loop_saturates_and_pulses_after_n_sat_up_pushes_at_the_top(dut):
+    await _start(dut, FL_IN)
+    await _cycle(dut, preset=1, preset_code=254)
+    await _cycle(dut, preset=0, active=1, fd_up=1)   # 254 + 1.5 = 255.5: no push yet
+    assert int(dut.code.value) == 255 and int(dut.sat_up.value) == 0
+    pulses = []
+    for _ in range(7):
+        await _cycle(dut, fd_up=1)
+        pulses.append(int(dut.sat_up.value))
+        assert int(dut.f.value) == (256 << 8) - 1 and int(dut.code.value) == 255
+    assert pulses == [0, 0, 1, 0, 0, 1, 0], pulses    # every N_SAT_UP = 3 pushes, one word each
+    assert int(dut.sat_dn.value) == 0
+
+
+@cocotb.test()
+async def cocotb_freq_loop_a_flag_the_other_way_restarts_the_push_count(dut):
+    await _start(dut, FL_IN)
+    await _cycle(dut, preset=1, preset_code=0)
+    await _cycle(dut, preset=0, active=1, fd_dn=1)   # below 0: held at 0, push 1
+    assert int(dut.f.value) == 0
+    await _cycle(dut, fd_dn=1)                       # push 2
+    await _cycle(dut, fd_dn=1)                       # push 3
+    await _cycle(dut, fd_dn=0, fd_up=1)              # the other way: count restarts, f = 1.5
+    assert int(dut.f.value) == 384 and int(dut.sat_dn.value) == 0
+    await _cycle(dut, fd_up=0, fd_dn=1)              # 1.5 - 1 = 0.5: not a push
+    assert int(dut.f.value) == 128
+    got = []
+    for _ in range(5):                               # pushes 1 .. 4, then 1 again
+        await _cycle(dut, fd_dn=1)
+        got.append(int(dut.sat_dn.value))
+    assert got == [0, 0, 0, 1, 0], got               # N_SAT_DN = 4, not N_SAT_UP = 3
+    assert int(dut.sat_up.value) == 0
+
+
+@pytest.mark.parametrize("test", [
+    "cocotb_freq_loop_steps_kf_up_on_up_and_kf_dn_down_on_dn_only",
+    "cocotb_freq_loop_saturates_and_pulses_after_n_sat_up_pushes_at_the_top",
+    "cocotb_freq_loop_a_flag_the_other_way_restarts_the_push_count"])
+def test_freq_loop(tmp_path, test):
+    _run(tmp_path, "freq_loop", FL_PARAMS, test)
+
+
+# ------------------------------------------------------------------------------------------
+# phase_loop (FB = 8, KP = 512: 2 LSB, KP_SWEEP = 1024: 4 LSB, KPR = 384: 1.5 LSB,
+# KI = 4: 1/64 LSB a vote, KS = 32: 1/8 LSB a word, KS_FINE = 8: 1/32, KB = 1280: 5 LSB)
+
+PL_IN = dict(preset=0, preset_f=0, active=0, sweep=0, fine=0, coarse=0, back=0, hold=0, probe_dn=0,
+             probe_up=0, v=0)
+PL_PARAMS = {"FB": 8, "KP": 512, "KP_SWEEP": 1024, "KPR": 384, "KI": 4, "KS": 32, "KS_FINE": 8, "KB": 1280}
+
+
+@cocotb.test()
+async def cocotb_phase_loop_integral_moves_ki_a_vote_and_the_step_follows_the_sign(dut):
+    await _start(dut, PL_IN)
+    await _cycle(dut, preset=1, preset_f=100 * 256)
+    assert int(dut.code.value) == 100 and int(dut.i_code.value) == 100
+    await _cycle(dut, preset=0, active=1, v=8)       # i = 100 + 32/256; y = i + 2
+    assert int(dut.code.value) == 102 and int(dut.i_code.value) == 100
+    await _cycle(dut, v=-8)                          # i back to 100; y = 98
+    assert int(dut.code.value) == 98
+    await _cycle(dut, v=0)                           # no vote: no step, i holds
+    assert int(dut.code.value) == 100
+    for _ in range(64):                              # 64 words of +16 votes: +16 LSB of integral
+        await _cycle(dut, v=16)
+    assert int(dut.i_code.value) == 116 and int(dut.code.value) == 118
+    for _ in range(32):                              # 32 words of -16: -8 LSB
+        await _cycle(dut, v=-16)
+    assert int(dut.i_code.value) == 108 and int(dut.code.value) == 106
+
+
+@cocotb.test()
+async def cocotb_phase_loop_coarse_step_probe_and_hold(dut):
+    await _start(dut, PL_IN)
+    await _cycle(dut, preset=1, preset_f=100 * 256)
+    await _cycle(dut, preset=0, active=1, coarse=1, v=-1)   # KP_SWEEP: 100 - 1/64 - 4
+    assert int(dut.code.value) == 95 and int(dut.i_code.value) == 99
+    await _cycle(dut, coarse=0, v=1)                         # back to 100; KP: + 2
+    assert int(dut.code.value) == 102
+    await _cycle(dut, v=0, probe_dn=1, hold=1)               # -1.5 (residue 0.5 carried)
+    codes = [int(dut.code.value)]
+    await _cycle(dut, probe_dn=0, probe_up=1)                # +1.5
+    codes.append(int(dut.code.value))
+    assert codes[0] in (98, 99) and codes[1] in (101, 102), codes
+    for _ in range(16):                                      # hold: votes leave i alone
+        await _cycle(dut, probe_up=0, v=16)
+    assert int(dut.i_code.value) == 100
+
+
+@cocotb.test()
+async def cocotb_phase_loop_sigma_delta_mean_is_the_fraction(dut):
+    await _start(dut, PL_IN)
+    await _cycle(dut, preset=1, preset_f=50 * 256 + 64)   # 50.25 LSB
+    codes = []
+    for _ in range(256):
+        await _cycle(dut, preset=0, active=1, v=0)
+        codes.append(int(dut.code.value))
+    assert set(codes) == {50, 51}
+    assert sum(codes) == 256 * 50 + 64                   # mean 50.25 exactly over 256 words
+    assert codes.count(51) == 64
+
+
+@cocotb.test()
+async def cocotb_phase_loop_sweeps_fine_back_off_and_top(dut):
+    await _start(dut, PL_IN)
+    await _cycle(dut, preset=1, preset_f=200 * 256)
+    for _ in range(80):                                   # 80 words of 1/8 LSB: +10 LSB
+        await _cycle(dut, preset=0, sweep=1)
+    assert int(dut.i_code.value) == 210 and int(dut.i_top.value) == 0
+    for _ in range(64):                                   # 64 words of 1/32 LSB: +2 LSB
+        await _cycle(dut, sweep=0, fine=1)
+    assert int(dut.i_code.value) == 212
+    await _cycle(dut, fine=0, back=1)                     # -5 LSB once
+    await _cycle(dut, back=0)
+    assert int(dut.i_code.value) == 207
+    for _ in range(400):                                  # +50 LSB more: held at the top
+        await _cycle(dut, sweep=1)
+    assert int(dut.i_code.value) == 255 and int(dut.i_top.value) == 1 and int(dut.code.value) == 255
+
+
+@cocotb.test()
+async def cocotb_phase_loop_code_is_held_within_0_and_255(dut):
+    await _start(dut, PL_IN)
+    await _cycle(dut, preset=1, preset_f=1 * 256)
+    await _cycle(dut, preset=0, active=1, v=-16)         # 1 - 0.25 - 2 < 0
+    assert int(dut.code.value) == 0
+    await _cycle(dut, preset=1, preset_f=255 * 256)
+    await _cycle(dut, preset=0, active=1, v=16)          # 255 + 0.25 + 2 > 255
+    assert int(dut.code.value) == 255
+
+
+@pytest.mark.parametrize("test", [
+    "cocotb_phase_loop_integral_moves_ki_a_vote_and_the_step_follows_the_sign",
+    "cocotb_phase_loop_coarse_step_probe_and_hold",
+    "cocotb_phase_loop_sigma_delta_mean_is_the_fraction",
+    "cocotb_phase_loop_sweeps_fine_back_off_and_top",
+    "cocotb_phase_loop_code_is_held_within_0_and_255"])
+def test_phase_loop(tmp_path, test):
+    _run(tmp_path, "phase_loop", PL_PARAMS, test)
+
+
+# ------------------------------------------------------------------------------------------
+# lock_detect (N_FLOCK = 6, LK = 2, T_CATCH = 3, N_SETTLE = 5, W_CHECK = 4, T_CHECK = 3, N_CHECK = 0,
+# W_REV = 8, T_REV = 5, M_LOST = 4, T_LOST = 5, N_LOST = 6)
+
+LD_IN = dict(fd_run=0, fd_up=0, fd_dn=0, ph_run=0, v=0, avg_clear=0, settle_run=0, check_go=0, lock_run=0,
+             i_code=0)
+LD_PARAMS = {"N_FLOCK": 6, "LK": 2, "T_CATCH": 3, "N_SETTLE": 5, "W_CHECK": 4, "T_CHECK": 3, "N_CHECK": 0,
+             "W_REV": 8, "T_REV": 5, "M_LOST": 4, "T_LOST": 5, "N_LOST": 6}
+
+
+@cocotb.test()
+async def cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag_restarts(dut):
+    await _start(dut, LD_IN)
+    got = []
+    for n in range(14):
+        await _cycle(dut, fd_run=1, fd_up=int(n == 3), fd_dn=int(n == 5))
+        got.append(int(dut.flock.value))
+    # quiet words 6..11 are the first six in a row after the dn at 5
+    assert got == [0] * 11 + [1, 1, 1], got
+    await _cycle(dut, fd_run=0)
+    assert int(dut.flock.value) == 0
+
+
+@cocotb.test()
+async def cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch(dut):
+    await _start(dut, LD_IN)
+    a = 0
+    for n in range(12):                     # a = a + v - a/4 with v = -4: a -> -16, catch at -12
+        await _cycle(dut, ph_run=1, v=-4)
+        a = a - 4 - (a >> 2)
+        assert int(dut.catch.value) == int(a <= -12), (n, a)
+    assert int(dut.catch.value) == 1
+    await _cycle(dut, avg_clear=1)
+    await _cycle(dut, avg_clear=0, v=0)
+    assert int(dut.catch.value) == 0
+    for _ in range(12):                     # v = +4: the other way, no catch
+        await _cycle(dut, ph_run=1, v=4)
+        assert int(dut.catch.value) == 0
+    for _ in range(12):                     # v = -2: average -8 > -12, no catch
+        await _cycle(dut, ph_run=1, v=-2)
+    assert int(dut.catch.value) == 0
+
+
+@cocotb.test()
+async def cocotb_lock_detect_settled_after_n_settle_words(dut):
+    await _start(dut, LD_IN)
+    got = []
+    for _ in range(7):
+        await _cycle(dut, settle_run=1)
+        got.append(int(dut.settled.value))
+    assert got == [0, 0, 0, 0, 1, 1, 1], got
+
+
+async def _check(dut, answer_dn: int, answer_up: int, **held) -> tuple[int, list]:
+    """Start a check and answer its -1 phase with votes answer_dn and its +1 phase with
+    answer_up; return check_ok and the probe seen at each word."""
+    await _cycle(dut, ph_run=1, check_go=1, v=0, **held)
+    probes = []
+    for k in range(16):
+        ph = k // 4
+        probes.append(int(dut.probe_dn.value) - int(dut.probe_up.value) * 1)
+        v = answer_dn if ph == 0 else answer_up if ph == 2 else 0
+        await _cycle(dut, check_go=0, v=v)
+        if k == 15:
+            break
+    assert int(dut.check_done.value) == 1 and int(dut.check_busy.value) == 0
+    return int(dut.check_ok.value), probes
+
+
+@cocotb.test()
+async def cocotb_lock_detect_check_passes_only_when_both_offsets_are_answered(dut):
+    await _start(dut, LD_IN)
+    ok, probes = await _check(dut, 2, -2)           # signs answer: +4 and -4 >= T_CHECK = 3
+    assert probes == [1] * 4 + [0] * 4 + [-1] * 4 + [0] * 4, probes
+    assert ok == 1
+    ok, _ = await _check(dut, 2, 2)                 # the +1 phase not answered
+    assert ok == 0
+    ok, _ = await _check(dut, -3, -3)               # the -1 phase answered the wrong way
+    assert ok == 0
+    ok, _ = await _check(dut, 16, -1)               # sizes do not count, signs do: +4 and -4
+    assert ok == 1
+
+
+@cocotb.test()
+async def cocotb_lock_detect_lost_on_a_drift_beyond_m_lost_either_way(dut):
+    await _start(dut, LD_IN)
+    await _cycle(dut, lock_run=1, i_code=100)          # reference 100
+    for c in (101, 104, 96, 100):                      # within +-4: held
+        await _cycle(dut, i_code=c)
+        assert int(dut.lost.value) == 0
+    await _cycle(dut, i_code=105)
+    await _cycle(dut, i_code=100)
+    assert int(dut.lost.value) == 1
+    await _cycle(dut, lock_run=0)
+    assert int(dut.lost.value) == 0
+    await _cycle(dut, lock_run=1, i_code=50)           # new reference 50
+    await _cycle(dut, i_code=45)
+    await _cycle(dut, i_code=50)
+    assert int(dut.lost.value) == 1
+
+
+@cocotb.test()
+async def cocotb_lock_detect_lost_on_votes_pushing_one_way_for_n_lost_words(dut):
+    await _start(dut, LD_IN)
+    await _cycle(dut, lock_run=1, ph_run=1, i_code=100, v=0)
+    got = []
+    for _ in range(16):                                # a -> 8 * 4 = 32 >= 20 from the 4th word
+        await _cycle(dut, v=8)
+        got.append(int(dut.lost.value))
+    assert got[:6] == [0] * 6 and got[-1] == 1, got
+
+
+@cocotb.test()
+async def cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lock(dut):
+    await _start(dut, LD_IN)
+    await _cycle(dut, lock_run=1, ph_run=1, i_code=100, v=0)
+    busy = []
+    for k in range(10):                                # sign turns every word: 7 reversals >= 5
+        await _cycle(dut, v=1 if k % 2 else -1)
+        busy.append(int(dut.check_busy.value))
+    assert busy[-1] == 1, busy                         # a block of 8 words ended: a check runs
+    lost = []
+    for _ in range(40):                                # unanswered: two checks fail, lost
+        await _cycle(dut, v=0)
+        lost.append(int(dut.lost.value))
+    assert lost[-1] == 1 and lost.index(1) > 16, lost  # not after the first failed check
+    await _cycle(dut, lock_run=0)
+    await _cycle(dut, lock_run=1, v=0)
+    for k in range(40):                                # a lock whose votes turn over seldom
+        await _cycle(dut, v=1 if (k // 8) % 2 else -1)
+        assert int(dut.check_busy.value) == 0 and int(dut.lost.value) == 0
+
+
+@pytest.mark.parametrize("test", [
+    "cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag_restarts",
+    "cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch",
+    "cocotb_lock_detect_settled_after_n_settle_words",
+    "cocotb_lock_detect_check_passes_only_when_both_offsets_are_answered",
+    "cocotb_lock_detect_lost_on_a_drift_beyond_m_lost_either_way",
+    "cocotb_lock_detect_lost_on_votes_pushing_one_way_for_n_lost_words",
+    "cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lock"])
+def test_lock_detect(tmp_path, test):
+    _run(tmp_path, "lock_detect", LD_PARAMS, test)
