@@ -44,9 +44,9 @@ RING_R_OHM = 1e3
 """Source resistance of each bench ring phase (ohm), into the two clk_buf inputs it drives."""
 CLOCK_EXTRA_F = 13.8e-15
 """Bench capacitor on each clock (F): the rest of clk_buf's 15 fF load estimate
-(skacq.ring.CLOCK_LOAD_F) beyond the one sampler clock pin (1.2 fF, bench sampler_res) that the
-front end puts on each clock; it stands for the Alexander flip-flops, the deserialiser and the
-frequency detector."""
+(skacq.ring.CLOCK_LOAD_F) beyond the one sampler clock pin (1.2 fF, spice/sampler.sp's header)
+that the front end puts on each clock; it stands for the Alexander flip-flops, the deserialiser
+and the frequency detector."""
 DIN_LOAD_F = 2e-15
 """Bench capacitor on din and on dinb (F), about four flip-flop inputs, as the block benches load
 din_buf; pass 0 when the frequency detector's cells are put on din and dinb."""
@@ -434,7 +434,7 @@ SAMPLER_R_OHM = 760.0
 """Source resistance of the bench inputs of a sampler (ohm): the ctle's load resistor RL, its
 output impedance at low frequency."""
 SAMPLER_PIN_F = 1.2e-15
-"""A sampler's clock input capacitance (F; bench sampler_res, tt)."""
+"""A sampler's clock input capacitance (F; spice/sampler.sp's header, tt)."""
 APERTURE_SERIES = (("small_rise", -0.010, 0.010), ("small_fall", 0.010, -0.010),
                    ("large_rise", -0.100, 0.100), ("large_fall", 0.100, -0.100),
                    ("w10", -0.018, 0.002), ("w90", -0.002, 0.018))
@@ -923,20 +923,52 @@ RSHUNT = ".option rshunt=1e8"
 """The bbpd's dynamic nodes need it for the operating point (doc/notes/datapath-operating-point.md)."""
 
 
-def vote_bits() -> tuple[np.ndarray, np.ndarray, float, float]:
+CLOCK_RUN_PERIODS = 6
+"""Length of the clock-phase run, cki periods; the last three are measured."""
+
+
+def clock_phase_deck(corner: str | None) -> str:
+    """The bench clocks alone (clock_lines), each loaded by its bench capacitor and a capacitor for
+    its sampler's pin (SAMPLER_PIN_F), for CLOCK_RUN_PERIODS periods."""
+    vdd = spice.corner_vdd(corner)
+    return "\n".join([f"skacq bench clock phases at {corner or spice.corner_name()}", spice.header(corner),
+                      spice.netlist_lines(("clk_buf",)), "Vdd vdd 0 {vdd}",
+                      *clock_lines(vdd, 0.0, extra_f=CLOCK_EXTRA_F + SAMPLER_PIN_F),
+                      f".tran 0.5p {CLOCK_RUN_PERIODS / F_CK:.5g} 0 2p", ".control", "set wr_singlescale",
+                      "set wr_vecnames", "run", "wrdata clocks.txt v(cki) v(ckq) v(ckqb)",
+                      "echo skacq_run_complete", ".endc", ".end", ""])
+
+
+def clock_phases(t, waves: dict, vdd: float, t_from: float, period: float = 1 / F_CK) -> dict:
+    """Phase (s, in [0, period)) of each clock's rising vdd/2 crossings after t_from: the circular
+    mean of the crossings modulo the period. FrontEndError when a clock has fewer than 2."""
+    out = {}
+    for name, v in waves.items():
+        x = measure.rising_crossings(t, v, vdd / 2)
+        x = x[x > t_from]
+        if x.size < 2:
+            raise FrontEndError(f"{name}: {x.size} rising crossings after {t_from * 1e9:.3f} ns")
+        ang = np.angle(np.mean(np.exp(2j * np.pi * x / period)))
+        out[name] = float((ang / (2 * np.pi) * period) % period)
+    return out
+
+
+def vote_bits(ckq_s: float = CLK_BUF_DELAY_S + UI / 2,
+              ckqb_s: float = CLK_BUF_DELAY_S + 1.5 * UI) -> tuple[np.ndarray, np.ndarray, float, float]:
     """Bits of the votes run and their boundaries (s): PRBS7, 2 VOTE_PERIODS bits a segment.
 
-    Boundary k (start of bit k) sits on the nominal edge clock (ckq after bit 2j, ckqb after bit
-    2j+1: nominal cki edge of period VOTE_WARM + j plus (k mod 2 + 1/2) UI) plus VOTE_SHIFT_S in
-    the first segment and minus it in the second, less VOTE_RC_S. Returns bits, boundaries, the time at which the
-    second segment begins, and the end of the data.
+    ckq_s, ckqb_s: phases (s, within a cki period from t = 0) of ckq's and ckqb's rising vdd/2
+    crossings (clock_phases of the bench clocks; nominal values by default). Boundary k (the start
+    of bit k) sits on an edge clock of cki period VOTE_WARM + k // 2, ckq for even k and ckqb for
+    odd k, plus VOTE_SHIFT_S in the first segment and minus it in the second, less VOTE_RC_S.
+    Returns bits, boundaries, the time at which the second segment begins, and the end of the data.
     """
     n = 4 * VOTE_PERIODS
     bits = tx.bits(n)
-    t_ck0 = VOTE_WARM / F_CK + CLK_BUF_DELAY_S
     k = np.arange(n)
+    edge = np.where(k % 2 == 0, ckq_s, ckqb_s) + (VOTE_WARM + k // 2) / F_CK
     shift = np.where(k < n // 2, VOTE_SHIFT_S, -VOTE_SHIFT_S)
-    bounds = t_ck0 + (k + 0.5) * UI + shift - VOTE_RC_S
+    bounds = edge + shift - VOTE_RC_S
     return bits, bounds, float(bounds[n // 2]), float(bounds[-1] + UI)
 
 
@@ -952,7 +984,7 @@ def data_points(bits, bounds, amp: float = VOTE_AMPLITUDE_V, t_ramp: float = VOT
     return pts
 
 
-def vote_deck(corner: str | None, cm: float, start: str | None = None) -> str:
+def vote_deck(corner: str | None, cm: float, start: str | None = None, phases: tuple = ()) -> str:
     """The four samplers on slp/sln (bench data behind 760 ohm a leg with the ctle's 20 fF a side),
     clocked by four real clk_buf (clock_lines), into the real bbpd (votes loaded by the
     deserialiser's input inverters, d0/d1 also by theirs): sampler_load_lines('bbpd').
@@ -961,9 +993,9 @@ def vote_deck(corner: str | None, cm: float, start: str | None = None) -> str:
     not converge, with rshunt or without: gmin and source stepping fail on slp), printed for
     ic_lines. start (.ic lines): the transient from that state under uic, the bbpd's nodes from
     0 V as at power-on; its first cki edges set them, and the first VOTE_SKIP periods of each
-    segment are not counted."""
+    segment are not counted. phases: (ckq_s, ckqb_s) for vote_bits."""
     vdd = spice.corner_vdd(corner)
-    bits, bounds, _, t_end = vote_bits()
+    bits, bounds, _, t_end = vote_bits(*phases)
     pts = data_points(bits, bounds)
     t_stop = t_end + (VOTE_SKIP + 1) / F_CK
     vec = "v(slp) v(sln) v(cki) v(ckq) v(ckqb) " + " ".join(f"v({v})" for v in VOTES)
@@ -1035,24 +1067,31 @@ def votes(corner: str | None, folder: Path) -> dict:
     PRBS7 at 8 Gb/s (+/-100 mV, 30 ps ramps) on slp/sln from bench sources behind 760 ohm and the
     ctle's 20 fF a side, at the slicer's common mode; the first 16 bits' edges sit VOTE_SHIFT_S
     after the edge clocks' nominal crossings (clock early), the next 16 bits' before them (clock
-    late). upe, dne, upo, dno are read once a cki period, VOTE_READ_S after each rising vdd/2
+    late), placed on the phases of ckq and ckqb measured in a run of the bench clocks alone
+    (clock_phase_deck, clock_phases). upe, dne, upo, dno are read once a cki period, VOTE_READ_S after each rising vdd/2
     crossing of cki, skipping VOTE_SKIP periods at the start of each segment. The offsets as
     applied are measured: each slicer-input zero crossing against the nearest rising vdd/2
     crossing of ckq or ckqb (positive: the data after the clock, i.e. the clock early). The
     transient starts from the operating point of the deck without the bbpd (vote_deck).
     Returns: upe_early, dne_early, upo_early, dno_early (and _late), up_early = upe + upo,
     dn_early = dne + dno (and _late), transitions_early / _late (data edges whose edge-clock
-    crossing the counted reads cover: the most votes there can be), offset_early_s / offset_late_s (mean), up_means_late (bool, vote_direction), cpu_s.
+    crossing the counted reads cover: the most votes there can be), offset_early_s /
+    offset_late_s (mean), up_means_late (bool, vote_direction), cpu_s.
     """
     folder = Path(folder)
     cpu0 = _child_cpu()
     vdd = spice.corner_vdd(corner)
     cm = slicer_common_mode(corner, folder / "cm")
-    start = ic_lines(spice.run(vote_deck(corner, cm), folder, "votes_op"))
-    spice.run(vote_deck(corner, cm, start), folder, "votes")
+    spice.run(clock_phase_deck(corner), folder / "clocks", "clocks")
+    wc = read_wave(folder / "clocks" / "clocks.txt")
+    ph = clock_phases(wc["time"], {"ckq": wc["v(ckq)"], "ckqb": wc["v(ckqb)"]}, vdd,
+                      (CLOCK_RUN_PERIODS - 3) / F_CK)
+    phases = (ph["ckq"], ph["ckqb"])
+    start = ic_lines(spice.run(vote_deck(corner, cm, phases=phases), folder, "votes_op"))
+    spice.run(vote_deck(corner, cm, start, phases), folder, "votes")
     w = read_wave(folder / "votes.txt")
     t = w["time"]
-    bits, bounds, t_switch, t_end = vote_bits()
+    bits, bounds, t_switch, t_end = vote_bits(*phases)
     cki = measure.rising_crossings(t, w["v(cki)"], vdd / 2)
     ckq = measure.rising_crossings(t, w["v(ckq)"], vdd / 2)
     ckqb = measure.rising_crossings(t, w["v(ckqb)"], vdd / 2)
@@ -1090,8 +1129,9 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     mVppd, 20 ps edges, 50 ohm) from PR_DELAY_S, through the channel, the front end with its four
     samplers clocked at 4 GHz (free-running, fixed phase) and din_buf; no uic, so the operating
     point holds the T line and vcm in their state and the EMF's mid level until the first bit.
-    Max step PR_MAX_STEP (FALLBACK_STEP if ngspice's step control gives up); 2 ps moved p by at
-    most 0.23 mV from 1 ps at tt, for 90 CPU s against 131.
+    Max step PR_MAX_STEP (FALLBACK_STEP if ngspice's step control gives up): 2 ps moved p by at
+    most 0.23 mV and the narrowest lone din bit by 0.1 ps from 1 ps at tt (a run to 23.1 ns, 24
+    UI span: 90 CPU s against 131); 3 ps stopped on "Timestep too small" 77 ps into the run.
     Fit (fit_pulse): v = slp - sln over pulse_window(), 128 UI that start once every cursor of the
     32 UI span sees a sent bit; p on a UI/32 grid from PULSE_T0_S. residual_v_rms holds what is
     not linear in the bits (the ctle's compression, the samplers' kickback at the clock rate).

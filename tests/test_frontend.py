@@ -257,9 +257,9 @@ def test_vote_direction_in_both_orders_and_when_it_cannot_tell():
 
 
 def test_vote_data_edges_sit_after_the_edge_clock_then_before_it():
-    bits, bounds, t_switch, _ = fe.vote_bits()
+    bits, bounds, t_switch, _ = fe.vote_bits(70e-12, 190e-12)
     k = np.arange(bits.size)
-    nominal = fe.VOTE_WARM / fe.F_CK + fe.CLK_BUF_DELAY_S + (k + 0.5) * UI - fe.VOTE_RC_S
+    nominal = fe.VOTE_WARM / fe.F_CK + np.where(k % 2 == 0, 70e-12, 190e-12) + (k // 2) / fe.F_CK - fe.VOTE_RC_S
     half = bits.size // 2
     assert bounds[:half] - nominal[:half] == pytest.approx(np.full(half, fe.VOTE_SHIFT_S))
     assert bounds[half:] - nominal[half:] == pytest.approx(np.full(half, -fe.VOTE_SHIFT_S))
@@ -394,3 +394,14 @@ def test_report_lines_give_ps_mv_and_counts():
     assert "aperture_ps = 1.800" in lines and "aperture_width_ps = 8.900" in lines
     assert "votes_dn_early = 5" in lines and "votes_up_means_late = 1" in lines
     assert "pulse_cursor_m1_mv = 0.000" in lines and "pulse_cursor_p1_mv = -10.000" in lines
+
+
+def test_clock_phases_are_the_circular_mean_of_the_crossings():
+    t = np.linspace(0, 2e-9, 200001)
+    period = 1 / fe.F_CK
+    ck = 0.35 + 0.35 * np.sin(2 * np.pi * (t - 245e-12) / period)  # rises through 0.35 V at 245 ps + n T
+    ph = fe.clock_phases(t, {"a": ck, "b": 0.35 + 0.35 * np.sin(2 * np.pi * (t - 10e-12) / period)}, 0.7, 0.5e-9)
+    assert ph["a"] == pytest.approx(245e-12, abs=0.05e-12)  # wraps near the period's end
+    assert ph["b"] == pytest.approx(10e-12, abs=0.05e-12)
+    with pytest.raises(fe.FrontEndError):
+        fe.clock_phases(t, {"a": np.zeros_like(t)}, 0.7, 0.5e-9)
