@@ -38,9 +38,9 @@
 //             and FINE.
 //   7 LOCK    lock 1, phase loop; the check again when the votes turn over T_REV times or
 //             more in a block of W_REV words (and every N_CHECK words if N_CHECK > 0); lock
-//             stays 1 during a check. lock_detect.lost (integral drift beyond M_LOST, votes pushing one way
-//             for N_LOST words, or two failed checks in a row) -> CLEAR (acquisition again,
-//             cold, lock 0).
+//             stays 1 during a check. lock_detect.lost (integral drift beyond M_LOST, votes
+//             pushing one way for N_LOST words, or two failed checks in a row) -> CLEAR
+//             (acquisition again, cold, lock 0).
 //   8 FAIL    cal_fail 1, lock 0, fd_en 0, code and band held: no band reaches the data rate
 //             (band_select.fail, or the sweep topped band 1 twice); left only through en low or
 //             reset.
@@ -70,9 +70,14 @@
 // Loop equations (datasheet gains; FB fractional bits, 1 LSB = one DAC code):
 //   frequency loop  f[n+1] = f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])
 //   phase loop      v[n] = sum(up[n]) - sum(dn[n])   (votes a word, -16 .. 16)
-//                   i[n+1] = i[n] + K_I v[n] + K_S sweep[n]
+//                   i[n+1] = i[n] + K_I v[n] + K_S sweep[n]   (K_S,fine in FINE; K_I held in a check)
 //                   y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n]   (K_P,sweep in SWEEP)
 //                   code[n+1] = sigma-delta(y[n+1])  (first order on clk_word, dithers the LSB)
+// The code LSB (about 0.1 %) is far coarser than an integral path needs: the loops carry FB
+// fractional bits and a first-order sigma-delta dithers the LSB, in place of a wider DAC (the
+// idac cell stays 8 bits; a held code LSB for one 2 ns word moves the phase by about 0.016 UI).
+// Latency: the votes of the word read at an edge set the code presented after that edge; in the
+// slice (and the model) that code acts from the second period after the one whose votes it took.
 // Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,
 // KS and KS_FINE a word).
 // Every output is decoded from registers only (no path from an input to an output).

@@ -30,7 +30,7 @@
 // Reset values (rst_n low, asynchronous): f 0 (code 0), push counts 0, sat_up 0, sat_dn 0.
 module freq_loop #(
     parameter int FB    = 8,
-    parameter int KF_UP = 1024,
+    parameter int KF_UP = 2048,
     parameter int KF_DN = 512,
     parameter int N_SAT_UP = 8,
     parameter int N_SAT_DN = 96

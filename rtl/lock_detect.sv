@@ -55,15 +55,15 @@
 //   word; N_LOST words.
 // Reset values (rst_n low, asynchronous): every count 0, a 0, ref 0; every output 0.
 module lock_detect #(
-    parameter int N_FLOCK  = 64,
+    parameter int N_FLOCK  = 16,
     parameter int LK       = 3,
     parameter int T_CATCH  = 3,
     parameter int N_SETTLE = 64,
     parameter int W_CHECK  = 32,
-    parameter int T_CHECK  = 10,
-    parameter int N_CHECK  = 4096,
+    parameter int T_CHECK  = 12,
+    parameter int N_CHECK  = 0,
     parameter int W_REV    = 64,
-    parameter int T_REV    = 32,
+    parameter int T_REV    = 24,
     parameter int M_LOST   = 24,
     parameter int T_LOST   = 6,
     parameter int N_LOST   = 64

@@ -44,10 +44,10 @@ module phase_loop #(
     parameter int KP = 512,
     parameter int KP_SWEEP = 1024,
     parameter int KPR = 384,
-    parameter int KI = 4,
-    parameter int KS = 32,
-    parameter int KS_FINE = 16,
-    parameter int KB = 2048
+    parameter int KI = 8,
+    parameter int KS = 128,
+    parameter int KS_FINE = 32,
+    parameter int KB = 1024
 ) (
     input  logic              clk,
     input  logic              rst_n,

@@ -82,22 +82,24 @@ class LoopError(RuntimeError):
 # The bench side: build once, run many cases
 
 
-def build(folder: Path, parameters: dict | None = None) -> Path:
+def build(folder: Path, parameters: dict | None = None, rtl: Path | None = None) -> Path:
     """Build cdr_ctrl with Icarus (-g2012, timescale 1 ns / 1 ps) in folder/sim_build.
 
     parameters: overrides of cdr_ctrl's parameters (name: int), for design studies only; the
-    benches build the design as written. Returns the build folder. Raises LoopError when a source
-    is missing or the build fails.
+    benches build the design as written. rtl: the folder of the sources (default rtl/; a test's
+    altered copy). Returns the build folder. Raises LoopError when a source is missing or the build
+    fails.
     """
     from cocotb_tools.runner import get_runner
+    rtl = Path(rtl) if rtl is not None else RTL
     for s in SOURCES:
-        if not (RTL / s).exists():
-            raise LoopError(f"source missing: {RTL / s}")
+        if not (rtl / s).exists():
+            raise LoopError(f"source missing: {rtl / s}")
     folder = Path(folder).absolute()
     build_dir = folder / "sim_build"
     runner = get_runner("icarus")
     try:
-        runner.build(sources=[RTL / s for s in SOURCES], hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+        runner.build(sources=[rtl / s for s in SOURCES], hdl_toplevel=TOPLEVEL, build_dir=build_dir,
                      build_args=["-g2012"], timescale=("1ns", "1ps"), parameters=parameters or {},
                      always=True, log_file=folder / "build.log")
     except Exception as e:  # the runner raises on a failing compile
@@ -118,8 +120,8 @@ def _run(build_dir: Path, folder: Path, test: str) -> None:
                     test_dir=folder, testcase=test, results_xml=str(results_xml),
                     extra_env={ENV_DIR: str(folder), "PYTHONHASHSEED": "0"},
                     log_file=folder / f"{test}.log")
-    except Exception as e:
-        raise LoopError(f"cocotb run {test} failed: {e}; log {folder / (test + '.log')}") from e
+    except (Exception, SystemExit) as e:   # the runner exits when a cocotb test fails
+        raise LoopError(f"cocotb run {test} failed: {e!r}; log {folder / (test + '.log')}") from e
     text = results_xml.read_text() if results_xml.exists() else ""
     if "<testcase" not in text:
         raise LoopError(f"cocotb run {test} left no result ({results_xml})")

@@ -1,0 +1,182 @@
+"""Known answers and garbled inputs for the lock, false-lock, lock-time and jitter-tolerance
+judgement of skacq.acquire, on traces written here."""
+import math
+
+import numpy as np
+import pytest
+
+from skacq import acquire
+from skacq.acquire import JudgeError, LockVerdict
+
+WORD_S = 2e-9
+F_DATA = 4e9
+
+
+def trace(n=100, lock_from=None, lock_until=None, err_words=(), slip_words=(), ppm=0.0, p_err=0.0):
+    """A trace of n words, 2 ns apart, lock 1 in [lock_from, lock_until), cki at ppm from the data."""
+    lock = np.zeros(n, dtype=int)
+    if lock_from is not None:
+        lock[lock_from:lock_until] = 1
+    errs = np.zeros(n, dtype=int)
+    errs[list(err_words)] = 3
+    slips = np.zeros(n, dtype=int)
+    slips[list(slip_words)] = 1
+    return {"lock": lock.tolist(), "t_s": (WORD_S * (np.arange(n) + 1)).tolist(),
+            "f_ck_hz": [F_DATA * (1 + ppm * 1e-6)] * n, "f_data_hz": [F_DATA] * n,
+            "bit_errors": errs.tolist(), "slips": slips.tolist(), "p_err": [p_err] * n,
+            "bits_compared": [16] * n, "code": [100] * n, "band": [1] * n, "cal_fail": [0] * n,
+            "state": [7] * n, "unknown": [0] * n}
+
+
+def test_lock_time_is_from_the_span_start_to_the_word_that_presents_lock():
+    v = acquire.judge_lock(trace(lock_from=40))
+    assert v.lock_word == 40
+    assert v.lock_time_s == pytest.approx(41 * WORD_S)          # words 0..40 inclusive
+    assert v.locked and v.held and not v.false_lock and v.reason == "locked"
+
+
+def test_lock_time_of_a_later_span_counts_from_that_span():
+    v = acquire.judge_lock(trace(n=200, lock_from=150), start=100)
+    assert v.lock_time_s == pytest.approx(51 * WORD_S)
+
+
+def test_never_raised_is_not_locked_and_not_false():
+    v = acquire.judge_lock(trace())
+    assert v.lock_word is None and not v.locked and not v.false_lock
+
+
+def test_bit_errors_while_locked_make_a_false_lock():
+    v = acquire.judge_lock(trace(lock_from=20, err_words=(30,)))
+    assert v.false_lock and not v.locked and v.errors_after_lock == 3
+
+
+def test_errors_before_lock_or_while_lock_is_low_do_not_count():
+    v = acquire.judge_lock(trace(lock_from=20, err_words=(5, 19)))
+    assert v.locked and v.errors_after_lock == 0
+    v = acquire.judge_lock(trace(lock_from=20, lock_until=60, err_words=(70,)))
+    assert not v.false_lock and not v.held and not v.locked and "fell at word 60" in v.reason
+
+
+def test_slips_while_locked_make_a_false_lock():
+    v = acquire.judge_lock(trace(lock_from=20, slip_words=(50, 51)))
+    assert v.false_lock and v.slips_after_lock == 2
+
+
+@pytest.mark.parametrize("ppm,false", [(499.0, False), (-499.0, False), (501.0, True), (-501.0, True),
+                                       (-500000.0, True)])
+def test_a_lock_at_a_wrong_rate_or_a_harmonic_is_false(ppm, false):
+    v = acquire.judge_lock(trace(lock_from=20, ppm=ppm))
+    assert v.false_lock is false
+    assert v.freq_error_ppm == pytest.approx(ppm, abs=1e-6)
+
+
+@pytest.mark.parametrize("bad,match", [
+    ({"lock": None}, "not a number|missing"),
+    ({"lock": [0, 1]}, "unequal"),
+    ({"p_err": [float("nan")] * 100}, "not finite"),
+    ({"unknown": [0] * 50 + [1] + [0] * 49}, "X or Z at word 50"),
+    ({"lock": [2] * 100}, "other than 0 and 1"),
+])
+def test_a_garbled_trace_fails(bad, match):
+    t = trace()
+    for k, v in bad.items():
+        if v is None:
+            del t[k]
+        else:
+            t[k] = v
+    with pytest.raises(JudgeError, match=match):
+        acquire.judge_lock(t)
+
+
+def test_a_span_that_does_not_fit_fails():
+    with pytest.raises(JudgeError):
+        acquire.judge_lock(trace(n=10), start=9)
+
+
+def _v(t):
+    return LockVerdict(1, t, True, False, True, 0, 0, 0.0, "locked")
+
+
+def test_lock_figures_take_the_worst_start_in_either_order():
+    a = acquire.lock_figures([_v(1e-6), _v(3e-6)], [6e-6, 6e-6])
+    b = acquire.lock_figures([_v(3e-6), _v(1e-6)], [6e-6, 6e-6])
+    assert a["lock_time_us"] == pytest.approx(3.0) and b["lock_time_us"] == pytest.approx(3.0)
+    assert (a["worst_start"], b["worst_start"]) == (1, 0)
+    assert a["lock_starts"] == 2 and a["false_locks"] == 0 and a["unlocked"] == 0
+
+
+def test_a_start_that_did_not_lock_counts_as_its_whole_run_and_a_false_lock_is_counted():
+    never = LockVerdict(None, None, False, False, False, 0, 0, None, "lock never raised")
+    false = LockVerdict(5, 1e-6, True, True, False, 9, 0, 0.0, "9 bit errors after lock")
+    f = acquire.lock_figures([_v(1e-6), never, false], [6e-6, 7e-6, 6e-6])
+    assert f["lock_time_us"] == pytest.approx(7.0) and f["worst_start"] == 1
+    assert f["false_locks"] == 1 and f["unlocked"] == 2
+
+
+def test_lock_figures_of_nothing_fail():
+    with pytest.raises(JudgeError):
+        acquire.lock_figures([], [])
+    with pytest.raises(JudgeError):
+        acquire.lock_figures([_v(1e-6)], [])
+
+
+def test_error_rate_is_the_summed_probability_over_the_bits_compared():
+    t = trace(p_err=1.6e-11)                     # 16 bits a word: 1e-12 a bit
+    assert acquire.error_rate(t, 0, 100) == pytest.approx(1e-12)
+    t["p_err"] = [0.0] * 90 + [1.6e-10] * 10    # only the last ten words
+    assert acquire.error_rate(t, 90, 100) == pytest.approx(1e-11)
+    assert acquire.error_rate(t, 0, 90) == 0.0
+
+
+def test_error_rate_with_no_bit_compared_or_a_negative_probability_fails():
+    t = trace()
+    t["bits_compared"] = [0] * 100
+    with pytest.raises(JudgeError):
+        acquire.error_rate(t, 0, 100)
+    t = trace(p_err=-1e-3)
+    with pytest.raises(JudgeError):
+        acquire.error_rate(t, 0, 100)
+
+
+def test_largest_passing_is_the_last_of_an_unbroken_run_from_the_smallest():
+    assert acquire.largest_passing([0.2, 0.3, 0.5, 0.8], [True, True, False, True]) == 0.3
+    assert acquire.largest_passing([0.8, 0.5, 0.3, 0.2], [True, False, True, True]) == 0.3   # order
+    assert acquire.largest_passing([0.2, 0.3], [True, True]) == 0.3
+    assert acquire.largest_passing([0.2, 0.3], [False, True]) == 0.0
+
+
+@pytest.mark.parametrize("amps,passed", [([], []), ([0.2, 0.2], [True, True]), ([0.2], [1]),
+                                         ([0.2, float("nan")], [True, True]), ([0.2], [True, False])])
+def test_largest_passing_of_garbled_input_fails(amps, passed):
+    with pytest.raises(JudgeError):
+        acquire.largest_passing(amps, passed)
+
+
+def test_rtl_parameter_reads_the_design_as_written(tmp_path):
+    p = tmp_path / "top.sv"
+    p.write_text("module m #(\n    parameter int KP = 512,   // 2 LSB\n    parameter int FB = 8\n) ();\nendmodule\n")
+    assert acquire.rtl_parameter("KP", p) == 512 and acquire.rtl_parameter("FB", p) == 8
+    with pytest.raises(JudgeError):
+        acquire.rtl_parameter("KI", p)
+    assert acquire.rtl_parameter("FB") >= 4                  # the project's own cdr_ctrl
+
+
+def test_kp_step_is_the_code_step_times_the_local_slope_over_f():
+    f = np.vstack([3e9 + 4e6 * np.arange(256), 3.5e9 + 5e6 * np.arange(256)])
+    got = acquire.kp_step_ppm(f, 1, 100, 2.0)
+    assert got == pytest.approx(2 * 5e6 / (3.5e9 + 5e8) * 1e6)            # 2500 ppm
+    assert acquire.kp_step_ppm(f, 0, 100, 2.0) == pytest.approx(2 * 4e6 / 3.4e9 * 1e6)
+    with pytest.raises(JudgeError):
+        acquire.kp_step_ppm(f[:1], 0, 100, 2.0)
+
+
+def test_default_starts_hold_both_ends_of_each_band_at_three_rates_and_are_twenty_or_more():
+    s = acquire.default_starts()
+    assert len(s) >= 20 and len({x["name"] for x in s}) == len(s)
+    ends = {(x["init_band"], x["init_code"], x["tx"]["ppm"]) for x in s if x["warm"]}
+    for band in (0, 1):
+        for code in (0, 255):
+            for ppm in (-300.0, 0.0, 300.0):
+                assert (band, code, ppm) in ends
+    assert sum(1 for x in s if not x["warm"]) >= 3
+    assert all(math.isfinite(x["tx"]["ppm"]) for x in s)

@@ -1,0 +1,122 @@
+"""The logic bench's case list and case judgements (skacq.logic_bench) on traces written here."""
+import numpy as np
+import pytest
+
+from skacq import logic_bench as lb
+from skacq.acquire import JudgeError
+
+W = 2e-9            # one word
+
+
+def tr(n, lock=None, errors=(), cal_fail=None, fd_en=None, fd_up=(), code=None, dn_pulses=None, rst=()):
+    t = {"lock": [0] * n, "t_s": list(W * (np.arange(n) + 1)), "f_ck_hz": [4e9] * n, "f_data_hz": [4e9] * n,
+         "bit_errors": [0] * n, "slips": [0] * n, "p_err": [0.0] * n, "bits_compared": [16] * n,
+         "code": [100] * n, "band": [1] * n, "cal_fail": [0] * n, "state": [7] * n, "unknown": [0] * n,
+         "fd_en": [0] * n, "fd_up": [0] * n, "fd_dn": [0] * n, "n_up": [3] * n, "n_dn": [4] * n,
+         "n_dn_pulses": [0] * n, "n_up_pulses": [0] * n, "rst_n": [1] * n}
+    for a, b in (lock or ()):
+        t["lock"][a:b] = [1] * (b - a)
+    for k in errors:
+        t["bit_errors"][k] = 2
+    if cal_fail is not None:
+        t["cal_fail"][cal_fail:] = [1] * (n - cal_fail)
+    if fd_en is not None:
+        t["fd_en"][fd_en[0]:fd_en[1]] = [1] * (fd_en[1] - fd_en[0])
+    for k in fd_up:
+        t["fd_up"][k] = 1
+    if code is not None:
+        t["code"] = list(code)
+    if dn_pulses is not None:
+        t["n_dn_pulses"] = list(dn_pulses)
+    for k in rst:
+        t["rst_n"][k] = 0
+    return t
+
+
+LOCK = {"name": "c", "judge": {"kind": "lock"}}
+
+
+def test_a_lock_within_4_us_held_and_clean_passes():
+    r = lb.judge_case(LOCK, tr(3000, lock=[(1000, 3000)]))
+    assert r.ok and "2.00 us" in r.reason
+
+
+def test_a_lock_after_4_us_fails_at_its_word():
+    r = lb.judge_case(LOCK, tr(3000, lock=[(2001, 3000)]))
+    assert not r.ok and r.word == 2001
+
+
+def test_errors_while_locked_fail_at_the_first_bad_word():
+    r = lb.judge_case(LOCK, tr(3000, lock=[(500, 3000)], errors=(900, 1200)))
+    assert not r.ok and r.word == 900
+
+
+def test_a_trace_with_an_unknown_output_can_not_be_judged():
+    t = tr(100)
+    t["unknown"][7] = 1
+    with pytest.raises(JudgeError):
+        lb.judge_case(LOCK, t)
+
+
+def test_no_band_passes_with_cal_fail_and_no_lock_and_fails_otherwise():
+    c = {"name": "nb", "judge": {"kind": "cal_fail"}}
+    assert lb.judge_case(c, tr(500, cal_fail=300)).ok
+    r = lb.judge_case(c, tr(500, cal_fail=300, lock=[(100, 120)]))
+    assert not r.ok and r.word == 100
+    r = lb.judge_case(c, tr(500))
+    assert not r.ok and r.word == 499
+
+
+def test_long_runs_pass_when_the_code_never_steps_down_after_the_first_up():
+    code = [0] * 20 + [8] * 30 + [16] * 50 + [100] * 400
+    ok = tr(500, lock=[(300, 500)], fd_en=(5, 100), fd_up=(19, 49), code=code, dn_pulses=[1] * 500)
+    c = {"name": "lr", "judge": {"kind": "long_runs"}}
+    assert lb.judge_case(c, ok).ok
+    down = list(code)
+    down[70] = 12                                       # a step down while the detector has control
+    r = lb.judge_case(c, tr(500, lock=[(300, 500)], fd_en=(5, 100), fd_up=(19, 49), code=down,
+                            dn_pulses=[1] * 500))
+    assert not r.ok and r.word == 70
+    r = lb.judge_case(c, tr(500, lock=[(300, 500)], fd_en=(5, 100), fd_up=(19, 49), code=code,
+                            dn_pulses=[0] * 500))
+    assert not r.ok and "proves nothing" in r.reason
+
+
+def test_lost_lock_must_fall_within_1_us_and_lock_again():
+    c = {"name": "ll", "judge": {"kind": "relock", "at": 2000}}
+    assert lb.judge_case(c, tr(5000, lock=[(600, 2300), (3000, 5000)])).ok
+    r = lb.judge_case(c, tr(5000, lock=[(600, 2600), (3000, 5000)]))     # fell 600 words = 1.2 us late
+    assert not r.ok and "not noticed" in r.reason and r.word == 2500
+    r = lb.judge_case(c, tr(5000, lock=[(600, 2300)]))                    # never again
+    assert not r.ok and "after the loss" in r.reason
+
+
+def test_reset_must_drop_lock_and_lock_again():
+    c = {"name": "rs", "judge": {"kind": "reset", "at": 1800}}
+    assert lb.judge_case(c, tr(4300, lock=[(600, 1800), (2500, 4300)], rst=range(1800, 1804))).ok
+    r = lb.judge_case(c, tr(4300, lock=[(600, 1802), (2500, 4300)], rst=range(1800, 1804)))
+    assert not r.ok and r.word == 1800 and "during reset" in r.reason
+    r = lb.judge_case(c, tr(4300, lock=[(600, 1800), (2500, 4300)]))
+    assert not r.ok and "not applied" in r.reason
+
+
+def test_the_case_list_has_six_kinds_and_a_rate_below_band_0():
+    f = np.vstack([3e9 + 4e6 * np.arange(256), 3.6e9 + 5e6 * np.arange(256)])
+    cs = lb.cases(f)
+    assert len(cs) >= 6 and len({c["name"] for c in cs}) == len(cs)
+    kinds = {c["judge"]["kind"] for c in cs}
+    assert kinds == {"lock", "long_runs", "cal_fail", "relock", "reset"}
+    nb = [c for c in cs if c["judge"]["kind"] == "cal_fail"][0]
+    assert nb["tx"]["ppm"] == pytest.approx((0.85 * 3e9 / 4e9 - 1) * 1e6)     # -362500 ppm
+    ends = {(c["init_band"], c["init_code"]) for c in cs if c.get("warm")}
+    assert {(0, 0), (0, 255), (1, 0), (1, 255)} <= ends
+    with pytest.raises(ValueError):
+        lb.cases(f[:1])
+
+
+def test_a_failure_line_names_the_code_and_the_flags_at_its_word():
+    t = tr(3000, lock=[(2001, 3000)])
+    t["code"][2001], t["fd_up"][2001] = 77, 1
+    r = lb.judge_case(LOCK, t)
+    line = lb._failure_line(r, t)
+    assert line.startswith("FAIL c:") and "code 77" in line and "fd_up 1" in line and "word 2001" in line
