@@ -17,21 +17,25 @@
 * cki edge and hold for the rest of the period, so the deserialiser catches them on the next
 * rising cki edge. upo/dno come out one cki period later than upe/dne of the same cki period; the
 * deserialiser lines them up (deser.sp).
-* Timing at 4 GHz, tt (slack at the 50 % crossings, bench datapath_prbs; the flip-flop needs
-* 9 ps of setup and no hold, 12 ps at ss, 6 ps at ff; sampler clock to q 26 to 36 ps):
-*   d0 on ckib  setup  98 ps, hold 144 ps     e0 on cki   setup 160 ps, hold 78 ps
-*   d1 on cki   setup  96 ps, hold 146 ps     e1 on ckib  setup 161 ps, hold 77 ps
-*   a_d0, a_e1 on cki  setup 103 ps, hold 145 ps;  a_d1 on cki  setup 221 ps, hold 24 ps
-* At ss and ff the same bench gets every word and vote right; the smallest slack is the a_d1
-* hold, 32 ps at ss and 18 ps at ff.
+* Timing at 4 GHz, slack at the 50 % crossings (bench datapath_prbs, python3 -m skacq.datapath;
+* tt / ss / ff, ps; the samplers' clock to q 19 to 27 / 25 to 35 / 16 to 23 ps):
+*   d0 on ckib      setup  97 /  89 / 101, hold 146 / 152 / 143
+*   e0 on cki       setup 162 / 155 / 166, hold  80 /  85 /  77
+*   d1 on cki       setup  98 /  91 / 103, hold 145 / 150 / 141
+*   e1 on ckib      setup 161 / 154 / 165, hold  81 /  86 /  78
+*   a_d0 on cki     setup 104 /  97 / 108, hold 142 / 147 / 139
+*   a_e1 on cki     setup 104 /  97 / 108, hold 142 / 147 / 139
+*   a_d1 on cki     setup 224 / 216 / 228, hold  23 /  29 /  20
 * Sizes: flip-flop stages 1 fin (they drive one gate pair of the next stage); the output
 * inverters 2 fins, as each flip-flop output drives up to four vote gates; vote gates 2 fins for
 * edges of about 15 ps through their three-high stacks.
-* Clock input capacitance 0.43 fF on cki, 0.44 fF on ckib (charge over one rising edge / vdd);
-* supply current 15 uA at tt (bench datapath_prbs). 132 transistors.
-* No .ic: every state of the flip-flops is legal and is overwritten within two cki periods; the
-* operating point of the dynamic nodes needs `.option rshunt` in the deck
-* (doc/notes/datapath-operating-point.md).
+* Clock input capacitance on cki/ckib 0.43/0.44 fF tt, 0.37/0.40 fF ss, 0.50/0.51 fF ff (charge over one rising
+* edge / vdd); supply current 15.1 uA tt, 13.8 uA ss, 17.7 uA ff
+* (bench datapath_prbs). 132 transistors.
+* No .ic: every state of the flip-flops is legal and is overwritten within two cki periods. The
+* C2MOS nodes are dynamic, but each is rewritten every cki period (held a half period at most),
+* so device leakage alone holds them; no `.option rshunt` (decks start the logic with `uic`: its
+* operating point with static clocks does not converge, doc/notes/datapath-operating-point.md).
 .subckt bbpd d0 d1 e0 e1 cki ckib upe dne upo dno vdd vss
 * C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master clocked
 * inverter transparent while ck is low, slave while ck is high; q = d, qb = not d.

@@ -7,12 +7,15 @@
 * slot's window (42 captures, slots 0..6), and held there. In the high half of slot 7 the retime
 * pulse p opens one clocked-inverter latch per output (48): every capture is closed and stable
 * then (slot 0 reopens half a period after p closes), and the six bits of slot 7 pass straight
-* from their streams through the retime latches. The outputs are the retime latches' own nodes,
-* driven rail to rail while p is high and held for the rest of the word (no output inverter).
-* Streams: d0 and the four votes enter through one inverter each; d1 through an inverter and one
-* flip-flop on cki (d1 of period n is on the cki grid in period n+1). Bit 0 of each word (data0,
-* up0, dn0) comes from slot 7 of the previous word: a clocked inverter on p holds it, an inverter
-* and a capture in slot 1 (up0: 3, dn0: 5) bring it into this word.
+* from their streams through the retime latches. Each retime latch drives an inner node r_<out>,
+* held for the rest of the word, and an inverter drives the output from it: the 48 outputs are
+* static (driven rail to rail at every instant), not the held nodes themselves.
+* Streams: d0, d1 and the four votes enter through a buffer of two inverters each (d0s, d1s,
+* upes ...: the captures hold the bits true, the retime latch inverts, the output inverter
+* restores); d1 then goes through one flip-flop on cki (d1 of period n is on the cki grid in
+* period n+1). Bit 0 of each word (data0, up0, dn0) comes from slot 7 of the previous word: a
+* clocked inverter on p holds it, an inverter and a capture in slot 1 (up0: 3, dn0: 5) bring it
+* into this word.
 * Word at a rising edge of clk_word (index grows with arrival time): data(2k) = d0 and
 * data(2k+1) = d1 of the k-th cki period of the word; data0 is the d0 decided on the cki edge
 * eight periods before the cki edge that raises clk_word, data15 the d1 decided on the ckib edge
@@ -20,41 +23,48 @@
 * dn(2k+1) its odd edge (upo, dno, which the bbpd gives one cki period after upe/dne). The vote
 * word lags the data word by ONE cki period (the old shift-register cell: two).
 * Word clock: bit x2 of the counter's next state on a flip-flop on cki, inverted: clk_word is high
-* in slots 7, 0, 1, 2 (duty 0.50), rises 17 ps after the cki edge that starts slot 7 (22 ss,
-* 14 ff), and p = cki and x3 and clk_word, so p can't open before clk_word rises. The words
-* change 24 to 34 ps after each rising edge of clk_word at tt (32 to 47 ss, 19 to 26 ff) and hold
-* rail to rail for the rest of the 2 ns word; at the read instant (50 ps before the next edge)
-* the last change is more than 1.9 ns old, lows under 0.02 V and highs over 0.52 V at every
-* corner (bench datapath_prbs).
+* in slots 7, 0, 1, 2 (duty 0.50) and rises with the cki edge that starts slot 7, and
+* p = cki and x3 and clk_word, so p can't open before clk_word rises. The words change 33 to
+* 41 ps after each rising edge of clk_word at tt (43 to 53 ss, 28 to 35 ff) and hold rail to
+* rail for the rest of the 2 ns word: at the read instant (50 ps before the next edge) highs are
+* within 0.04 mV of vdd and lows within 0.02 mV of 0 V at every corner (bench datapath_prbs).
+* Dynamic nodes that remain: the capture nodes (held up to 1.6 ns, from the slot-0 window to p),
+* the retime latches' inner nodes r_<out> (held a word, each before one inverter) and the C2MOS
+* nodes of the flip-flops (a half period). Held by device leakage alone, a capture's high has
+* drooped by at most 14 / 11 / 54 mV (tt / ss / ff; leakage grows hot) and its low risen by at
+* most 0 / 0 / 35 mV when p closes on it; the inner nodes stay between -6 mV and 0.743 V, lows
+* under 28 mV at ff (the edges of p couple onto them) (bench datapath_prbs, no shunt).
 * Start-up: no reset port. The counter's feedback x0 <- not((x2 and not x0) or x3) equals
 * not x3 on the 8-state cycle and brings each of the 8 other states into it within 5 cki periods,
-* so clk_word starts by itself from any operating point; every capture and retime latch is
-* rewritten once a word. No .ic needed; the operating point of its dynamic nodes needs
-* `.option rshunt` in the deck (doc/notes/datapath-operating-point.md). The first two words read
-* hold start states (bench datapath_prbs, every corner).
-* Timing at 4 GHz, slack at the 50 % crossings (bench datapath_prbs; tt / ss / ff, ps):
-*   captures (window closes on the cki fall) d0, upe, dne    setup  89 /  75 /  97, hold 136 / 140 / 133
-*   captures of d1 (flip-flop), upo, dno                     setup  94 /  78 / 102, hold 117 / 114 / 119
-*   d1 flip-flop on cki                                       setup  93 /  80 / 100, hold 151 / 161 / 145
-*   retime on p, captured bits (slot 0 reopens after p)     hold 126 / 127 / 125 (setup > 1.5 ns)
-*   retime on p, slot-7 bits straight from the streams      setup 109 / 100 / 114, hold 111 / 107 / 113
-*   bit-0 latch on p (d0, upe, dne)                           setup 104 /  92 / 111, hold 133 / 137 / 130
-*   counter state after the cki fall that closes a window     22 / 31 / 16, settled 97 / 85 / 104 before cki rises
+* so clk_word starts by itself from any state; every capture and retime latch is rewritten once
+* a word. No .ic and no `.option rshunt`: decks start it with `uic` from 0 V (its operating point
+* with static clocks does not converge: doc/notes/datapath-operating-point.md). The two words read
+* in the first 4.5 ns hold start states (bench datapath_prbs, every corner).
+* Timing at 4 GHz, slack at the 50 % crossings (bench datapath_prbs, python3 -m skacq.datapath;
+* tt / ss / ff, ps):
+*   captures (window closes on the cki fall) d0, upe, dne    setup  84 /  72 /  90, hold 141 / 146 / 138
+*   captures of d1 (flip-flop), upo, dno                     setup  88 /  77 /  94, hold 119 / 117 / 119
+*   d1 flip-flop on cki                                       setup  88 /  77 /  94, hold 156 / 165 / 151
+*   retime on p, captured bits (slot 0 reopens after p)     hold 133 / 137 / 129 (setup > 1.5 ns)
+*   retime on p, slot-7 bits straight from the streams      setup  97 /  87 / 103, hold 119 / 118 / 119
+*   bit-0 latch on p (d0, upe, dne)                           setup  92 /  80 /  99, hold 144 / 151 / 140
+*   counter state after the cki fall that closes a window      28 /  36 /  23, settled  97 /  88 / 101 before cki rises
 * The race between the counter and the falling cki edge can only open the next slot's window
 * for an instant at the end of a window; that is harmless for captures (rewritten in their own
 * slot) and is removed where it is not: the slot-0 window is also held shut by pb while p is
-* high, and p needs clk_word, which rises only with the cki edge that starts slot 7. Every
-* window and p give one full pulse a word, no partial pulse (bench datapath_prbs, every corner).
+* high, and p needs clk_word, which rises only with the cki edge that starts slot 7.
 * Sizes: transmission gates 1 fin: a capture node is one 1-fin gate pair and its wire (about
-* 0.3 fF), charged within the 125 ps window from a 1-fin inverter; stream inverters 1 fin, so the
+* 0.3 fF), charged within the 125 ps window from a 1-fin inverter; stream buffers 1 fin, so the
 * samplers and the bbpd see one 1-fin gate pair as before, and only one capture gate of a stream
-* is open at a time. Retime latches 1 fin: each drives its output wire. p and pb inverters
-* 6 fins: 51 one-fin gates each (about 1.7 fF), so that p closes within about 20 ps of the cki
-* fall; the p gate 2 fins drives them. Window gates and counter 1 fin: each drives at most seven
-* 1-fin gates. clk_word inverter 4 fins for the slice's word-clock net and the p gate.
-* Clock input capacitance 0.99 fF on cki, 0.44 fF on ckib at tt (charge over one rising edge /
-* vdd; 0.90/0.39 ss, 1.13/0.51 ff); supply current 17.9 uA at tt (17.9 ss, 19.1 ff; bench
-* datapath_prbs). 452 transistors.
+* is open at a time. Retime latches 1 fin: each drives one 1-fin inverter; output inverters 1 fin:
+* each drives its output wire and the consumer's gate. p and pb inverters 6 fins: 51 one-fin gates
+* each (about 1.7 fF), so that p closes within about 20 ps of the cki fall; the p gate 2 fins
+* drives them. Window gates and counter 1 fin: each drives at most seven 1-fin gates. clk_word
+* inverter 4 fins for the slice's word-clock net and the p gate.
+* Clock input capacitance on cki/ckib 1.04/0.39 fF tt, 0.92/0.35 fF ss, 1.21/0.46 fF ff (charge over one rising edge /
+* vdd); supply current 16.5 uA tt, 15.3 uA ss, 19.2 uA ff
+* (bench datapath_prbs). 560 transistors: 452 before the output inverters (96) and the stream
+* buffers' second inverters (12).
 .subckt deser d0 d1 upe dne upo dno cki ckib
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
@@ -175,27 +185,34 @@ XPB p pb vdd vss deser_inv nf=6           $ pb drives 51 PMOS gates
 * away from either cki edge), inverted: clk_word is high in slots 7, 0, 1, 2 and rises with cki
 XCW jx2 cki ckib cws vdd vss deser_ff nf=1
 XCWI cws clk_word vdd vss deser_inv nf=4   $ drives the slice's word-clock net and the p gate
-* stream inputs: one inverter each (the load on the sampler and bbpd outputs stays one 1-fin gate
-* pair); the captures hold the complement and the retime latches give it back true.
-XI_d0 d0 d0n vdd vss deser_inv nf=1
-XI_d1 d1 d1n vdd vss deser_inv nf=1
-XI_upe upe upen vdd vss deser_inv nf=1
-XI_dne dne dnen vdd vss deser_inv nf=1
-XI_upo upo upon vdd vss deser_inv nf=1
-XI_dno dno dnon vdd vss deser_inv nf=1
-* d1 moves to the cki grid: one flip-flop on cki (d1f = not d1 of the previous period)
-XF_d1 d1n cki ckib d1f vdd vss deser_ff nf=1
-* word data: even bits from d0n, odd bits from d1f
-XC1_data0 d0n p pb c1_data0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
+* stream inputs: a buffer of two inverters each (the load on the sampler and bbpd outputs stays
+* one 1-fin gate pair); the captures hold the bits true, the retime latches invert them onto
+* their inner nodes r_<out>, and the output inverters give them back true.
+XI_d0 d0 d0x vdd vss deser_inv nf=1
+XI2_d0 d0x d0s vdd vss deser_inv nf=1
+XI_d1 d1 d1x vdd vss deser_inv nf=1
+XI2_d1 d1x d1s vdd vss deser_inv nf=1
+XI_upe upe upex vdd vss deser_inv nf=1
+XI2_upe upex upes vdd vss deser_inv nf=1
+XI_dne dne dnex vdd vss deser_inv nf=1
+XI2_dne dnex dnes vdd vss deser_inv nf=1
+XI_upo upo upox vdd vss deser_inv nf=1
+XI2_upo upox upos vdd vss deser_inv nf=1
+XI_dno dno dnox vdd vss deser_inv nf=1
+XI2_dno dnox dnos vdd vss deser_inv nf=1
+* d1 moves to the cki grid: one flip-flop on cki (d1f = d1 of the previous period)
+XF_d1 d1s cki ckib d1f vdd vss deser_ff nf=1
+* word data: even bits from d0s, odd bits from d1f; retime latch onto r_dataK, inverter to dataK
+XC1_data0 d0s p pb c1_data0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
 XC1I_data0 c1_data0 c1b_data0 vdd vss deser_inv nf=1
 XT_data0 c1b_data0 c_data0 w1 wb1 vdd vss deser_tg       $ slot 1
-XT_data2 d0n c_data2 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_data4 d0n c_data4 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_data6 d0n c_data6 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_data8 d0n c_data8 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_data10 d0n c_data10 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_data12 d0n c_data12 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_data14 d0n c_data14 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_data2 d0s c_data2 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_data4 d0s c_data4 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_data6 d0s c_data6 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_data8 d0s c_data8 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_data10 d0s c_data10 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_data12 d0s c_data12 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_data14 d0s c_data14 w6 wb6 vdd vss deser_tg   $ slot 6
 XT_data1 d1f c_data1 w0 wb0 vdd vss deser_tg   $ slot 0
 XT_data3 d1f c_data3 w1 wb1 vdd vss deser_tg   $ slot 1
 XT_data5 d1f c_data5 w2 wb2 vdd vss deser_tg   $ slot 2
@@ -203,90 +220,138 @@ XT_data7 d1f c_data7 w3 wb3 vdd vss deser_tg   $ slot 3
 XT_data9 d1f c_data9 w4 wb4 vdd vss deser_tg   $ slot 4
 XT_data11 d1f c_data11 w5 wb5 vdd vss deser_tg   $ slot 5
 XT_data13 d1f c_data13 w6 wb6 vdd vss deser_tg   $ slot 6
-XR_data0 c_data0 p pb data0 vdd vss deser_cinv nf=1
-XR_data1 c_data1 p pb data1 vdd vss deser_cinv nf=1
-XR_data2 c_data2 p pb data2 vdd vss deser_cinv nf=1
-XR_data3 c_data3 p pb data3 vdd vss deser_cinv nf=1
-XR_data4 c_data4 p pb data4 vdd vss deser_cinv nf=1
-XR_data5 c_data5 p pb data5 vdd vss deser_cinv nf=1
-XR_data6 c_data6 p pb data6 vdd vss deser_cinv nf=1
-XR_data7 c_data7 p pb data7 vdd vss deser_cinv nf=1
-XR_data8 c_data8 p pb data8 vdd vss deser_cinv nf=1
-XR_data9 c_data9 p pb data9 vdd vss deser_cinv nf=1
-XR_data10 c_data10 p pb data10 vdd vss deser_cinv nf=1
-XR_data11 c_data11 p pb data11 vdd vss deser_cinv nf=1
-XR_data12 c_data12 p pb data12 vdd vss deser_cinv nf=1
-XR_data13 c_data13 p pb data13 vdd vss deser_cinv nf=1
-XR_data14 c_data14 p pb data14 vdd vss deser_cinv nf=1
-XR_data15 d1f p pb data15 vdd vss deser_cinv nf=1
-* word up: even bits from upen, odd bits from upon
-XC1_up0 upen p pb c1_up0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
+XR_data0 c_data0 p pb r_data0 vdd vss deser_cinv nf=1
+XO_data0 r_data0 data0 vdd vss deser_inv nf=1
+XR_data1 c_data1 p pb r_data1 vdd vss deser_cinv nf=1
+XO_data1 r_data1 data1 vdd vss deser_inv nf=1
+XR_data2 c_data2 p pb r_data2 vdd vss deser_cinv nf=1
+XO_data2 r_data2 data2 vdd vss deser_inv nf=1
+XR_data3 c_data3 p pb r_data3 vdd vss deser_cinv nf=1
+XO_data3 r_data3 data3 vdd vss deser_inv nf=1
+XR_data4 c_data4 p pb r_data4 vdd vss deser_cinv nf=1
+XO_data4 r_data4 data4 vdd vss deser_inv nf=1
+XR_data5 c_data5 p pb r_data5 vdd vss deser_cinv nf=1
+XO_data5 r_data5 data5 vdd vss deser_inv nf=1
+XR_data6 c_data6 p pb r_data6 vdd vss deser_cinv nf=1
+XO_data6 r_data6 data6 vdd vss deser_inv nf=1
+XR_data7 c_data7 p pb r_data7 vdd vss deser_cinv nf=1
+XO_data7 r_data7 data7 vdd vss deser_inv nf=1
+XR_data8 c_data8 p pb r_data8 vdd vss deser_cinv nf=1
+XO_data8 r_data8 data8 vdd vss deser_inv nf=1
+XR_data9 c_data9 p pb r_data9 vdd vss deser_cinv nf=1
+XO_data9 r_data9 data9 vdd vss deser_inv nf=1
+XR_data10 c_data10 p pb r_data10 vdd vss deser_cinv nf=1
+XO_data10 r_data10 data10 vdd vss deser_inv nf=1
+XR_data11 c_data11 p pb r_data11 vdd vss deser_cinv nf=1
+XO_data11 r_data11 data11 vdd vss deser_inv nf=1
+XR_data12 c_data12 p pb r_data12 vdd vss deser_cinv nf=1
+XO_data12 r_data12 data12 vdd vss deser_inv nf=1
+XR_data13 c_data13 p pb r_data13 vdd vss deser_cinv nf=1
+XO_data13 r_data13 data13 vdd vss deser_inv nf=1
+XR_data14 c_data14 p pb r_data14 vdd vss deser_cinv nf=1
+XO_data14 r_data14 data14 vdd vss deser_inv nf=1
+XR_data15 d1f p pb r_data15 vdd vss deser_cinv nf=1
+XO_data15 r_data15 data15 vdd vss deser_inv nf=1
+* word up: even bits from upes, odd bits from upos
+XC1_up0 upes p pb c1_up0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
 XC1I_up0 c1_up0 c1b_up0 vdd vss deser_inv nf=1
 XT_up0 c1b_up0 c_up0 w3 wb3 vdd vss deser_tg       $ slot 3
-XT_up2 upen c_up2 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_up4 upen c_up4 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_up6 upen c_up6 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_up8 upen c_up8 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_up10 upen c_up10 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_up12 upen c_up12 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_up14 upen c_up14 w6 wb6 vdd vss deser_tg   $ slot 6
-XT_up1 upon c_up1 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_up3 upon c_up3 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_up5 upon c_up5 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_up7 upon c_up7 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_up9 upon c_up9 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_up11 upon c_up11 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_up13 upon c_up13 w6 wb6 vdd vss deser_tg   $ slot 6
-XR_up0 c_up0 p pb up0 vdd vss deser_cinv nf=1
-XR_up1 c_up1 p pb up1 vdd vss deser_cinv nf=1
-XR_up2 c_up2 p pb up2 vdd vss deser_cinv nf=1
-XR_up3 c_up3 p pb up3 vdd vss deser_cinv nf=1
-XR_up4 c_up4 p pb up4 vdd vss deser_cinv nf=1
-XR_up5 c_up5 p pb up5 vdd vss deser_cinv nf=1
-XR_up6 c_up6 p pb up6 vdd vss deser_cinv nf=1
-XR_up7 c_up7 p pb up7 vdd vss deser_cinv nf=1
-XR_up8 c_up8 p pb up8 vdd vss deser_cinv nf=1
-XR_up9 c_up9 p pb up9 vdd vss deser_cinv nf=1
-XR_up10 c_up10 p pb up10 vdd vss deser_cinv nf=1
-XR_up11 c_up11 p pb up11 vdd vss deser_cinv nf=1
-XR_up12 c_up12 p pb up12 vdd vss deser_cinv nf=1
-XR_up13 c_up13 p pb up13 vdd vss deser_cinv nf=1
-XR_up14 c_up14 p pb up14 vdd vss deser_cinv nf=1
-XR_up15 upon p pb up15 vdd vss deser_cinv nf=1
-* word dn: even bits from dnen, odd bits from dnon
-XC1_dn0 dnen p pb c1_dn0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
+XT_up2 upes c_up2 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_up4 upes c_up4 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_up6 upes c_up6 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_up8 upes c_up8 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_up10 upes c_up10 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_up12 upes c_up12 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_up14 upes c_up14 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_up1 upos c_up1 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_up3 upos c_up3 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_up5 upos c_up5 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_up7 upos c_up7 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_up9 upos c_up9 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_up11 upos c_up11 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_up13 upos c_up13 w6 wb6 vdd vss deser_tg   $ slot 6
+XR_up0 c_up0 p pb r_up0 vdd vss deser_cinv nf=1
+XO_up0 r_up0 up0 vdd vss deser_inv nf=1
+XR_up1 c_up1 p pb r_up1 vdd vss deser_cinv nf=1
+XO_up1 r_up1 up1 vdd vss deser_inv nf=1
+XR_up2 c_up2 p pb r_up2 vdd vss deser_cinv nf=1
+XO_up2 r_up2 up2 vdd vss deser_inv nf=1
+XR_up3 c_up3 p pb r_up3 vdd vss deser_cinv nf=1
+XO_up3 r_up3 up3 vdd vss deser_inv nf=1
+XR_up4 c_up4 p pb r_up4 vdd vss deser_cinv nf=1
+XO_up4 r_up4 up4 vdd vss deser_inv nf=1
+XR_up5 c_up5 p pb r_up5 vdd vss deser_cinv nf=1
+XO_up5 r_up5 up5 vdd vss deser_inv nf=1
+XR_up6 c_up6 p pb r_up6 vdd vss deser_cinv nf=1
+XO_up6 r_up6 up6 vdd vss deser_inv nf=1
+XR_up7 c_up7 p pb r_up7 vdd vss deser_cinv nf=1
+XO_up7 r_up7 up7 vdd vss deser_inv nf=1
+XR_up8 c_up8 p pb r_up8 vdd vss deser_cinv nf=1
+XO_up8 r_up8 up8 vdd vss deser_inv nf=1
+XR_up9 c_up9 p pb r_up9 vdd vss deser_cinv nf=1
+XO_up9 r_up9 up9 vdd vss deser_inv nf=1
+XR_up10 c_up10 p pb r_up10 vdd vss deser_cinv nf=1
+XO_up10 r_up10 up10 vdd vss deser_inv nf=1
+XR_up11 c_up11 p pb r_up11 vdd vss deser_cinv nf=1
+XO_up11 r_up11 up11 vdd vss deser_inv nf=1
+XR_up12 c_up12 p pb r_up12 vdd vss deser_cinv nf=1
+XO_up12 r_up12 up12 vdd vss deser_inv nf=1
+XR_up13 c_up13 p pb r_up13 vdd vss deser_cinv nf=1
+XO_up13 r_up13 up13 vdd vss deser_inv nf=1
+XR_up14 c_up14 p pb r_up14 vdd vss deser_cinv nf=1
+XO_up14 r_up14 up14 vdd vss deser_inv nf=1
+XR_up15 upos p pb r_up15 vdd vss deser_cinv nf=1
+XO_up15 r_up15 up15 vdd vss deser_inv nf=1
+* word dn: even bits from dnes, odd bits from dnos
+XC1_dn0 dnes p pb c1_dn0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
 XC1I_dn0 c1_dn0 c1b_dn0 vdd vss deser_inv nf=1
 XT_dn0 c1b_dn0 c_dn0 w5 wb5 vdd vss deser_tg       $ slot 5
-XT_dn2 dnen c_dn2 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_dn4 dnen c_dn4 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_dn6 dnen c_dn6 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_dn8 dnen c_dn8 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_dn10 dnen c_dn10 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_dn12 dnen c_dn12 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_dn14 dnen c_dn14 w6 wb6 vdd vss deser_tg   $ slot 6
-XT_dn1 dnon c_dn1 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_dn3 dnon c_dn3 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_dn5 dnon c_dn5 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_dn7 dnon c_dn7 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_dn9 dnon c_dn9 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_dn11 dnon c_dn11 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_dn13 dnon c_dn13 w6 wb6 vdd vss deser_tg   $ slot 6
-XR_dn0 c_dn0 p pb dn0 vdd vss deser_cinv nf=1
-XR_dn1 c_dn1 p pb dn1 vdd vss deser_cinv nf=1
-XR_dn2 c_dn2 p pb dn2 vdd vss deser_cinv nf=1
-XR_dn3 c_dn3 p pb dn3 vdd vss deser_cinv nf=1
-XR_dn4 c_dn4 p pb dn4 vdd vss deser_cinv nf=1
-XR_dn5 c_dn5 p pb dn5 vdd vss deser_cinv nf=1
-XR_dn6 c_dn6 p pb dn6 vdd vss deser_cinv nf=1
-XR_dn7 c_dn7 p pb dn7 vdd vss deser_cinv nf=1
-XR_dn8 c_dn8 p pb dn8 vdd vss deser_cinv nf=1
-XR_dn9 c_dn9 p pb dn9 vdd vss deser_cinv nf=1
-XR_dn10 c_dn10 p pb dn10 vdd vss deser_cinv nf=1
-XR_dn11 c_dn11 p pb dn11 vdd vss deser_cinv nf=1
-XR_dn12 c_dn12 p pb dn12 vdd vss deser_cinv nf=1
-XR_dn13 c_dn13 p pb dn13 vdd vss deser_cinv nf=1
-XR_dn14 c_dn14 p pb dn14 vdd vss deser_cinv nf=1
-XR_dn15 dnon p pb dn15 vdd vss deser_cinv nf=1
+XT_dn2 dnes c_dn2 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_dn4 dnes c_dn4 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_dn6 dnes c_dn6 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_dn8 dnes c_dn8 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_dn10 dnes c_dn10 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_dn12 dnes c_dn12 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_dn14 dnes c_dn14 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_dn1 dnos c_dn1 w0 wb0 vdd vss deser_tg   $ slot 0
+XT_dn3 dnos c_dn3 w1 wb1 vdd vss deser_tg   $ slot 1
+XT_dn5 dnos c_dn5 w2 wb2 vdd vss deser_tg   $ slot 2
+XT_dn7 dnos c_dn7 w3 wb3 vdd vss deser_tg   $ slot 3
+XT_dn9 dnos c_dn9 w4 wb4 vdd vss deser_tg   $ slot 4
+XT_dn11 dnos c_dn11 w5 wb5 vdd vss deser_tg   $ slot 5
+XT_dn13 dnos c_dn13 w6 wb6 vdd vss deser_tg   $ slot 6
+XR_dn0 c_dn0 p pb r_dn0 vdd vss deser_cinv nf=1
+XO_dn0 r_dn0 dn0 vdd vss deser_inv nf=1
+XR_dn1 c_dn1 p pb r_dn1 vdd vss deser_cinv nf=1
+XO_dn1 r_dn1 dn1 vdd vss deser_inv nf=1
+XR_dn2 c_dn2 p pb r_dn2 vdd vss deser_cinv nf=1
+XO_dn2 r_dn2 dn2 vdd vss deser_inv nf=1
+XR_dn3 c_dn3 p pb r_dn3 vdd vss deser_cinv nf=1
+XO_dn3 r_dn3 dn3 vdd vss deser_inv nf=1
+XR_dn4 c_dn4 p pb r_dn4 vdd vss deser_cinv nf=1
+XO_dn4 r_dn4 dn4 vdd vss deser_inv nf=1
+XR_dn5 c_dn5 p pb r_dn5 vdd vss deser_cinv nf=1
+XO_dn5 r_dn5 dn5 vdd vss deser_inv nf=1
+XR_dn6 c_dn6 p pb r_dn6 vdd vss deser_cinv nf=1
+XO_dn6 r_dn6 dn6 vdd vss deser_inv nf=1
+XR_dn7 c_dn7 p pb r_dn7 vdd vss deser_cinv nf=1
+XO_dn7 r_dn7 dn7 vdd vss deser_inv nf=1
+XR_dn8 c_dn8 p pb r_dn8 vdd vss deser_cinv nf=1
+XO_dn8 r_dn8 dn8 vdd vss deser_inv nf=1
+XR_dn9 c_dn9 p pb r_dn9 vdd vss deser_cinv nf=1
+XO_dn9 r_dn9 dn9 vdd vss deser_inv nf=1
+XR_dn10 c_dn10 p pb r_dn10 vdd vss deser_cinv nf=1
+XO_dn10 r_dn10 dn10 vdd vss deser_inv nf=1
+XR_dn11 c_dn11 p pb r_dn11 vdd vss deser_cinv nf=1
+XO_dn11 r_dn11 dn11 vdd vss deser_inv nf=1
+XR_dn12 c_dn12 p pb r_dn12 vdd vss deser_cinv nf=1
+XO_dn12 r_dn12 dn12 vdd vss deser_inv nf=1
+XR_dn13 c_dn13 p pb r_dn13 vdd vss deser_cinv nf=1
+XO_dn13 r_dn13 dn13 vdd vss deser_inv nf=1
+XR_dn14 c_dn14 p pb r_dn14 vdd vss deser_cinv nf=1
+XO_dn14 r_dn14 dn14 vdd vss deser_inv nf=1
+XR_dn15 dnos p pb r_dn15 vdd vss deser_cinv nf=1
+XO_dn15 r_dn15 dn15 vdd vss deser_inv nf=1
 * wire load, every local and output net
 Cw_jd0 jd0 vss {cwire*cap_scale}
 Cw_js0 js0 vss {cwire*cap_scale}
@@ -320,12 +385,12 @@ Cw_p p vss {cwire*cap_scale}
 Cw_pb pb vss {cwire*cap_scale}
 Cw_cws cws vss {cwire*cap_scale}
 Cw_clk_word clk_word vss {cwire*cap_scale}
-Cw_d0n d0n vss {cwire*cap_scale}
-Cw_d1n d1n vss {cwire*cap_scale}
-Cw_upen upen vss {cwire*cap_scale}
-Cw_dnen dnen vss {cwire*cap_scale}
-Cw_upon upon vss {cwire*cap_scale}
-Cw_dnon dnon vss {cwire*cap_scale}
+Cw_d0n d0s vss {cwire*cap_scale}
+Cw_d1n d1s vss {cwire*cap_scale}
+Cw_upen upes vss {cwire*cap_scale}
+Cw_dnen dnes vss {cwire*cap_scale}
+Cw_upon upos vss {cwire*cap_scale}
+Cw_dnon dnos vss {cwire*cap_scale}
 Cw_d1f d1f vss {cwire*cap_scale}
 Cw_c1_data0 c1_data0 vss {cwire*cap_scale}
 Cw_c1b_data0 c1b_data0 vss {cwire*cap_scale}
@@ -344,6 +409,60 @@ Cw_c_data7 c_data7 vss {cwire*cap_scale}
 Cw_c_data9 c_data9 vss {cwire*cap_scale}
 Cw_c_data11 c_data11 vss {cwire*cap_scale}
 Cw_c_data13 c_data13 vss {cwire*cap_scale}
+Cw_d0x d0x vss {cwire*cap_scale}
+Cw_d1x d1x vss {cwire*cap_scale}
+Cw_upex upex vss {cwire*cap_scale}
+Cw_dnex dnex vss {cwire*cap_scale}
+Cw_upox upox vss {cwire*cap_scale}
+Cw_dnox dnox vss {cwire*cap_scale}
+Cw_r_data0 r_data0 vss {cwire*cap_scale}
+Cw_r_data1 r_data1 vss {cwire*cap_scale}
+Cw_r_data2 r_data2 vss {cwire*cap_scale}
+Cw_r_data3 r_data3 vss {cwire*cap_scale}
+Cw_r_data4 r_data4 vss {cwire*cap_scale}
+Cw_r_data5 r_data5 vss {cwire*cap_scale}
+Cw_r_data6 r_data6 vss {cwire*cap_scale}
+Cw_r_data7 r_data7 vss {cwire*cap_scale}
+Cw_r_data8 r_data8 vss {cwire*cap_scale}
+Cw_r_data9 r_data9 vss {cwire*cap_scale}
+Cw_r_data10 r_data10 vss {cwire*cap_scale}
+Cw_r_data11 r_data11 vss {cwire*cap_scale}
+Cw_r_data12 r_data12 vss {cwire*cap_scale}
+Cw_r_data13 r_data13 vss {cwire*cap_scale}
+Cw_r_data14 r_data14 vss {cwire*cap_scale}
+Cw_r_data15 r_data15 vss {cwire*cap_scale}
+Cw_r_up0 r_up0 vss {cwire*cap_scale}
+Cw_r_up1 r_up1 vss {cwire*cap_scale}
+Cw_r_up2 r_up2 vss {cwire*cap_scale}
+Cw_r_up3 r_up3 vss {cwire*cap_scale}
+Cw_r_up4 r_up4 vss {cwire*cap_scale}
+Cw_r_up5 r_up5 vss {cwire*cap_scale}
+Cw_r_up6 r_up6 vss {cwire*cap_scale}
+Cw_r_up7 r_up7 vss {cwire*cap_scale}
+Cw_r_up8 r_up8 vss {cwire*cap_scale}
+Cw_r_up9 r_up9 vss {cwire*cap_scale}
+Cw_r_up10 r_up10 vss {cwire*cap_scale}
+Cw_r_up11 r_up11 vss {cwire*cap_scale}
+Cw_r_up12 r_up12 vss {cwire*cap_scale}
+Cw_r_up13 r_up13 vss {cwire*cap_scale}
+Cw_r_up14 r_up14 vss {cwire*cap_scale}
+Cw_r_up15 r_up15 vss {cwire*cap_scale}
+Cw_r_dn0 r_dn0 vss {cwire*cap_scale}
+Cw_r_dn1 r_dn1 vss {cwire*cap_scale}
+Cw_r_dn2 r_dn2 vss {cwire*cap_scale}
+Cw_r_dn3 r_dn3 vss {cwire*cap_scale}
+Cw_r_dn4 r_dn4 vss {cwire*cap_scale}
+Cw_r_dn5 r_dn5 vss {cwire*cap_scale}
+Cw_r_dn6 r_dn6 vss {cwire*cap_scale}
+Cw_r_dn7 r_dn7 vss {cwire*cap_scale}
+Cw_r_dn8 r_dn8 vss {cwire*cap_scale}
+Cw_r_dn9 r_dn9 vss {cwire*cap_scale}
+Cw_r_dn10 r_dn10 vss {cwire*cap_scale}
+Cw_r_dn11 r_dn11 vss {cwire*cap_scale}
+Cw_r_dn12 r_dn12 vss {cwire*cap_scale}
+Cw_r_dn13 r_dn13 vss {cwire*cap_scale}
+Cw_r_dn14 r_dn14 vss {cwire*cap_scale}
+Cw_r_dn15 r_dn15 vss {cwire*cap_scale}
 Cw_data0 data0 vss {cwire*cap_scale}
 Cw_data1 data1 vss {cwire*cap_scale}
 Cw_data2 data2 vss {cwire*cap_scale}

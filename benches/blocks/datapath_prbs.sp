@@ -10,16 +10,19 @@
 * Loads: each sampler feeds the bbpd (and d0, d1 the deser); deser outputs carry their wire loads.
 * Prints: tck_dly_ps (clock source 50 % to cki pin 50 %), cclk_*_ff (charge into a clock pin over
 * one rising edge / vdd), i*_ua (average supply current of each block after start-up).
-* Operating point: .option rshunt=1e8 (100 Mohm from every node to ground) is needed for the dynamic
-* C2MOS nodes of bbpd and deser and the deser's capture nodes, which float between off devices; it
-* leaks under 7 nA a node (a held 0.3 fF node moves by 12 mV in 1 ns).
+* Start: `uic`, every node at 0 V, as at power-on (no operating point: with static clocks the
+* dynamic C2MOS nodes of bbpd and deser and the deser's capture nodes float between off devices,
+* and the operating point does not converge without a shunt to ground on every node:
+* doc/notes/datapath-operating-point.md). No .option rshunt: the deser's outputs are static.
 * Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words, and of the deser its stream
-* inverters d0n d1n upen dnen upon dnon, the d1 flip-flop d1f, capture nodes c_data0 c_data2
-* c_data3 c_up2 c_up3, the bit-0 latch c1_data0 / c1b_data0, counter bits jx0..jx3, windows
-* w0 wb0 w1 w6 and the retime pulse p pb) for the compare of the words with the sent bits and the
-* votes, each word read 50 ps before each rising edge of clk_word; the first two words hold
-* start-up states.
-.option rshunt=1e8
+* buffers d0s d1s upes dnes upos dnos, the d1 flip-flop d1f, retime inner nodes r_data0 r_data2
+* r_data15 r_up2 r_dn3, capture nodes c_data0 c_data2 c_data3 c_up2 c_up3, the bit-0 latch
+* c1_data0 / c1b_data0, counter bits jx0..jx3, windows w0 wb0 w1 w6 and the retime pulse p pb).
+* `python3 -m skacq.datapath --corner CORNER` runs this deck and measures datapath.txt: the words
+* (each read 50 ps before each rising edge of clk_word; the two read in the first 4.5 ns hold
+* start states) against the bits sent, the held levels at the read instant, and the setup and
+* hold slack of each path of the deser and the bbpd; those figures are the ones in the headers of
+* spice/deser.sp and spice/bbpd.sp.
 Vdd vdd 0 {vdd}
 Vds vdds 0 {vdd}
 Vdb vddb 0 {vdd}
@@ -121,7 +124,7 @@ XS2 inp inn ckq_s2  e0 e0b vdds 0 sampler
 XS3 inp inn ckqb_s3 e1 e1b vdds 0 sampler
 XB d0 d1 e0 e1 cki_b ckib_b upe dne upo dno vddb 0 bbpd
 XD d0 d1 upe dne upo dno cki_x ckib_x data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15 up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 clk_word vddx 0 deser
-.tran 1p 20450p 0 1p
+.tran 1p 20450p 0 1p uic
 .control
 set noaskquit
 run
@@ -149,7 +152,7 @@ let ideser_ua = -ix*1e6
 print tck_dly_ps cclk_sampler_ff cclk_bbpd_cki_ff cclk_bbpd_ckib_ff cclk_deser_cki_ff cclk_deser_ckib_ff isamplers_ua ibbpd_ua ideser_ua
 set wr_singlescale
 set wr_vecnames
-wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0n) v(xd.d1n) v(xd.d1f) v(xd.upen) v(xd.dnen) v(xd.upon) v(xd.dnon) v(xd.c_data0) v(xd.c_data2) v(xd.c_data3) v(xd.c_up2) v(xd.c_up3) v(xd.c1_data0) v(xd.c1b_data0) v(xd.jx0) v(xd.jx1) v(xd.jx2) v(xd.jx3) v(xd.w0) v(xd.wb0) v(xd.w1) v(xd.w6) v(xd.p) v(xd.pb)
+wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0s) v(xd.d1s) v(xd.d1f) v(xd.upes) v(xd.dnes) v(xd.upos) v(xd.dnos) v(xd.r_data0) v(xd.r_data2) v(xd.r_data15) v(xd.r_up2) v(xd.r_dn3) v(xd.c_data0) v(xd.c_data2) v(xd.c_data3) v(xd.c_up2) v(xd.c_up3) v(xd.c1_data0) v(xd.c1b_data0) v(xd.jx0) v(xd.jx1) v(xd.jx2) v(xd.jx3) v(xd.w0) v(xd.wb0) v(xd.w1) v(xd.w6) v(xd.p) v(xd.pb)
 rusage all
 echo skacq_run_complete
 .endc

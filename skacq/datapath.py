@@ -1,0 +1,179 @@
+"""The data path's timing bench: benches/blocks/datapath_prbs.sp run and measured at a corner.
+
+`python3 -m skacq.datapath --corner tt` composes the deck with the corner's header and the cells
+(skacq.bench.compose), runs it in build/datapath/CORNER (or --folder), and prints, as `name =
+number` lines:
+
+  the deck's own prints     tck_dly_ps, cclk_*_ff (clock input capacitance), i*_ua (supply currents)
+  words_bit_errors,         the 16-bit data words read 50 ps before each rising clk_word edge after
+  words_bits_compared       T_STARTUP (the two before hold start states), against the PRBS7 sent
+                            (skacq.checker)
+  held_high_min_v,          the lowest high and the highest low of all 48 outputs (data, up, dn) at
+  held_low_max_v            those read instants (skacq.measure.held_levels)
+  inner_high_min_v,         the same for the dynamic inner nodes of the retime latches in INNER
+  inner_low_max_v
+  capture_high_min_v,       the capture nodes in CAPTURES at the instants p falls (the end of their
+  capture_low_max_v         hold, up to 1.6 ns after their window closed)
+  word_change_min_ps,       the first and the last change of any output after each rising clk_word
+  word_change_max_ps        edge (50 % crossings), over the compared words
+  setup_<path>_ps,          the worst setup and hold slack of each path of PATHS (skacq.measure.
+  hold_<path>_ps            setup_hold: data node's 50 % crossings around its clock's capturing
+                            edges, after the start states)
+  counter_delay_ps,         the counter's last change after the cki fall that closes a window, and
+  counter_settled_ps        how long before the next rising cki edge it is settled
+  sampler_clk_to_q_min_ps,  each sampler output's change after the latest rising edge of its clock
+  sampler_clk_to_q_max_ps   (d0 cki, d1 ckib, e0 ckq, e1 ckqb)
+
+Options --rshunt R (adds `.option rshunt=R`) and --stop T (a shorter transient, s) make the
+comparison runs of doc/notes/datapath-operating-point.md. Exits non-zero when ngspice fails, a
+waveform is missing or a measure finds nothing.
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, bench, checker, measure, prbs, spice
+
+DECK = ROOT / "benches" / "blocks" / "datapath_prbs.sp"
+BITS = 168
+"""PRBS7 bits in the deck's PWL."""
+T_READ = 50e-12
+"""A word is read this long before each rising clk_word edge, s."""
+T_STARTUP = 4.5e-9
+"""Start-up (s): the words read before it (two) hold start states, and no slack is taken from the
+clock edges before it."""
+OUTPUTS = [f"{w}{i}" for w in ("data", "up", "dn") for i in range(16)]
+INNER = ["xd.r_data0", "xd.r_data2", "xd.r_data15", "xd.r_up2", "xd.r_dn3"]
+"""Inner (dynamic) nodes of retime latches that the deck writes: each held for a word."""
+CAPTURES = ["xd.c_data0", "xd.c_data2", "xd.c_data3", "xd.c_up2", "xd.c_up3"]
+"""Capture nodes that the deck writes (c_data2, c_up2 in slot 0: the longest held, 1.6 ns)."""
+
+PATHS = {
+    # name: (data nodes, clock node, capturing edge: 'rise' or 'fall')
+    "capture_d0_upe_dne": (["xd.d0s", "xd.upes", "xd.dnes"], ["xd.w0", "xd.w1", "xd.w6"], "fall"),
+    "capture_d1_upo_dno": (["xd.d1f", "xd.upos", "xd.dnos"], ["xd.w0", "xd.w1", "xd.w6"], "fall"),
+    "deser_d1_ff": (["xd.d1s"], ["cki"], "rise"),
+    "retime_captured": (["xd.c_data0", "xd.c_data2", "xd.c_data3", "xd.c_up2", "xd.c_up3"], ["xd.p"], "fall"),
+    "retime_slot7": (["xd.d1f", "xd.upos", "xd.dnos"], ["xd.p"], "fall"),
+    "bit0_latch": (["xd.d0s", "xd.upes", "xd.dnes"], ["xd.p"], "fall"),
+    "bbpd_d0_on_ckib": (["d0"], ["ckib"], "rise"),
+    "bbpd_e0_on_cki": (["e0"], ["cki"], "rise"),
+    "bbpd_d1_on_cki": (["d1"], ["cki"], "rise"),
+    "bbpd_e1_on_ckib": (["e1"], ["ckib"], "rise"),
+    "bbpd_a_d0_on_cki": (["xb.a_d0"], ["cki"], "rise"),
+    "bbpd_a_d1_on_cki": (["xb.a_d1"], ["cki"], "rise"),
+    "bbpd_a_e1_on_cki": (["xb.a_e1"], ["cki"], "rise"),
+}
+"""Each path: the data nodes, the clock (or window) nodes whose edges capture them, and the edge."""
+
+
+def _edges(t, v, vdd, direction):
+    """Rising or falling 50 % crossings (s) of v after T_STARTUP."""
+    if direction == "rise":
+        return measure.crossings(t, v, vdd / 2, t_start=T_STARTUP, rising=True)
+    return measure.crossings(t, -v, -vdd / 2, t_start=T_STARTUP, rising=True)
+
+
+def figures(w: dict, vdd: float) -> dict:
+    """The bench's figures (module doc) from the deck's wrdata waveforms w (read_wrdata's dict)."""
+    t = w["time"]
+    v = {k[2:-1] if k.startswith("v(") else k: x for k, x in w.items()}
+    # the words read from T_STARTUP on: the two before it hold start states
+    words, edges = measure.words_from_waveforms(t, [v[f"data{i}"] for i in range(16)], v["clk_word"], vdd,
+                                                T_READ, t_start=T_STARTUP)
+    res = checker.check(words, prbs.prbs7(BITS))
+    reads = edges - T_READ
+    hi, lo = measure.held_levels(t, [v[o] for o in OUTPUTS], reads, vdd)
+    out = {"words_bit_errors": res.bit_errors, "words_bits_compared": res.bits_compared,
+           "held_high_min_v": hi, "held_low_max_v": lo}
+    # the dynamic nodes that remain: the retime latches' inner nodes at the same read instants,
+    # and the capture nodes when p closes on them (the end of their hold)
+    out["inner_high_min_v"], out["inner_low_max_v"] = measure.held_levels(t, [v[n] for n in INNER], reads, vdd)
+    p_fall = _edges(t, v["xd.p"], vdd, "fall")
+    out["capture_high_min_v"], out["capture_low_max_v"] = measure.held_levels(
+        t, [v[n] for n in CAPTURES], p_fall, vdd)
+    changes = np.sort(np.concatenate([measure.crossings(t, v[o], vdd / 2) for o in OUTPUTS]))
+    after = []
+    for e0, e1 in zip(edges[:-1], edges[1:]):
+        c = changes[(changes > e0) & (changes < e1 - T_READ)]
+        if c.size:
+            after.append((c[0] - e0, c[-1] - e0))
+    if not after:
+        raise measure.MeasureError("no output changed after any clk_word edge")
+    out["word_change_min_ps"] = 1e12 * min(a for a, _ in after)
+    out["word_change_max_ps"] = 1e12 * max(b for _, b in after)
+    for name, (data, clocks, direction) in PATHS.items():
+        ck = np.sort(np.concatenate([_edges(t, v[c], vdd, direction) for c in clocks]))
+        su, ho = zip(*(measure.setup_hold(ck, measure.crossings(t, v[d], vdd / 2)) for d in data))
+        if np.all(np.isnan(su)) or np.all(np.isnan(ho)):
+            raise measure.MeasureError(f"path {name}: no data change around its clock edges")
+        out[f"setup_{name}_ps"] = 1e12 * float(np.nanmin(su))
+        out[f"hold_{name}_ps"] = 1e12 * float(np.nanmin(ho))
+    cq = []
+    for q, ck in (("d0", "cki"), ("d1", "ckib"), ("e0", "ckq"), ("e1", "ckqb")):
+        edges_q = _edges(t, v[ck], vdd, "rise")
+        ch = measure.crossings(t, v[q], vdd / 2, t_start=T_STARTUP)
+        i = np.searchsorted(edges_q, ch) - 1
+        cq.append(ch[i >= 0] - edges_q[i[i >= 0]])
+    cq = np.concatenate(cq)
+    if cq.size == 0:
+        raise measure.MeasureError("no sampler output changed after a clock edge")
+    out["sampler_clk_to_q_min_ps"] = 1e12 * float(cq.min())
+    out["sampler_clk_to_q_max_ps"] = 1e12 * float(cq.max())
+    cki_fall = _edges(t, v["cki"], vdd, "fall")
+    cki_rise = _edges(t, v["cki"], vdd, "rise")
+    jx = np.sort(np.concatenate([measure.crossings(t, v[f"xd.jx{i}"], vdd / 2, t_start=T_STARTUP)
+                                 for i in range(4)]))
+    delay, settled = [], []
+    for f in cki_fall:
+        nxt = cki_rise[cki_rise > f]
+        c = jx[(jx > f) & (jx < (nxt[0] if nxt.size else np.inf))]
+        if c.size and nxt.size:
+            delay.append(c[-1] - f)
+            settled.append(nxt[0] - c[-1])
+    if not delay:
+        raise measure.MeasureError("the word counter never changed after a cki fall")
+    out["counter_delay_ps"] = 1e12 * max(delay)
+    out["counter_settled_ps"] = 1e12 * min(settled)
+    return out
+
+
+def deck(corner: str, rshunt: float | None = None, stop_s: float | None = None) -> str:
+    """The composed deck at corner; with `.option rshunt` and a shorter stop when asked."""
+    text = DECK.read_text()
+    if rshunt is not None:
+        text = text.replace("\nVdd vdd 0 {vdd}\n", f"\n.option rshunt={rshunt:g}\nVdd vdd 0 {{vdd}}\n", 1)
+    if stop_s is not None:
+        old = ".tran 1p 20450p 0 1p uic"
+        if old not in text:
+            raise spice.SpiceError(f"{DECK}: no line '{old}' to shorten")
+        text = text.replace(old, f".tran 1p {stop_s * 1e12:.0f}p 0 1p uic")
+    return bench.compose(text, corner)
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    p.add_argument("--rshunt", type=float, help="add .option rshunt=R (ohm) for a comparison run")
+    p.add_argument("--stop", type=float, help="stop the transient at this time (s)")
+    p.add_argument("--folder", type=Path)
+    a = p.parse_args(argv)
+    folder = a.folder or ROOT / "build" / "datapath" / a.corner
+    try:
+        log = spice.run(deck(a.corner, a.rshunt, a.stop), folder, "datapath_prbs")
+        vals = spice.values(log)
+        fig = figures(spice.read_wrdata(folder / "datapath.txt"), spice.corner_vdd(a.corner))
+    except (spice.SpiceError, checker.CheckError, measure.MeasureError, OSError, KeyError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    for k, x in {**vals, **fig}.items():
+        print(f"{k} = {x:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,3 +17,10 @@ bench at each corner). It leaks at most 7 nA from a node; the longest-held dynam
 flip-flop's slave, 1 ns) of about 0.3 fF moves by about 12 mV. Every deck that instantiates bbpd
 or deser (the lane too) needs it, or a .nodeset on the dynamic nodes. No .ic is needed: every
 state of the flip-flops and of the divider is legal.
+
+Since then: the shunt drained the deser's held outputs by over 100 mV a word, and it is gone
+(doc/notes/datapath-rshunt.md). The deser's outputs are static; the decks start the data path
+with `uic` from 0 V (datapath_prbs) or from the operating point of the slice without its clocked
+logic (the lane), so no operating point of the dynamic nodes is solved. An op of datapath_prbs
+at ss without the shunt, and with rshunt 1e10, still did not converge (gmin and source stepping
+failed; stopped after 220 s in the transient operating point).
