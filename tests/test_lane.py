@@ -32,16 +32,24 @@ def test_segments_send_prbs7_from_their_own_place_in_the_pattern():
     assert not np.array_equal(a[:127], b[:127])
 
 
-def test_align_puts_the_eye_centre_on_a_cki_edge_near_the_middle():
-    f_ck = 4.0e9
-    edges = 1e-9 + np.arange(8) / f_ck           # cki rising edges at 1 ns + k * 250 ps
+def _misalignment_ui(delay, d_slicer, f_ck, t0, t):
+    """Distance (UI) from the cki rising edge nearest t to the nearest bit centre at the slicer input."""
+    t_ck = t0 + round((t - t0) * f_ck) / f_ck
+    x = (t_ck - (delay + 0.5 * UI + d_slicer)) / UI          # bit centres at integer x
+    return abs(x - round(x))
+
+
+def test_align_puts_the_eye_centre_on_a_cki_edge_at_t_mid_and_not_elsewhere():
+    f_ck = 4.01e9                                 # 0.25 % fast: the phase drifts 0.0025 UI a bit
+    edges = 1e-9 + np.arange(8) / f_ck            # cki rising edges of the phase run
     d_slicer = 4.43e-9
-    delay = align(edges, f_ck, d_slicer, t_mid=25.06e-9)
-    assert UI <= delay < 2 * UI
-    centre = delay + 0.5 * UI + d_slicer         # bit 0's centre at the slicer input
-    # some bit centre, k UI later, falls on a cki edge (every 2 UI, from 1 ns)
-    phase = np.mod(centre - 1e-9, 2 * UI)
-    assert min(phase, 2 * UI - phase) < 1e-15 or abs(phase - UI) < 1e-15
+    for t_mid in (17.3e-9, 25.06e-9):
+        delay = align(edges, f_ck, d_slicer, t_mid=t_mid)
+        assert UI <= delay < 2 * UI
+        assert _misalignment_ui(delay, d_slicer, f_ck, 1e-9, t_mid) < 0.01
+        # 8 ns (64 bits) away the drift has moved the edge by 0.16 UI
+        assert _misalignment_ui(delay, d_slicer, f_ck, 1e-9, t_mid + 8e-9) > 0.12
+    assert abs(align(edges, f_ck, d_slicer, 17.3e-9) - align(edges, f_ck, d_slicer, 25.06e-9)) > 0.1 * UI
 
 
 def test_the_logic_free_slice_drops_exactly_the_clocked_logic():
@@ -80,3 +88,177 @@ def test_ic_lines_fail_on_a_failed_or_empty_operating_point():
         ic_lines("")
     with pytest.raises(ValueError):
         ic_lines("vdd#branch = -1e-3\nn.x1#di = 0.1\n")
+
+
+# ---- the figures of the lane runs, through the path that combines them (lane_figures) ----------
+
+from skacq import lane  # noqa: E402
+from skacq.lane import lane_figures, line_ic  # noqa: E402
+
+VDD = 0.7
+DELAY = 0.17e-9              # transmitter: sent bit k starts at the EMF at DELAY + k UI
+D_SLICER = 4.43e-9           # boundary to boundary, transmitter to slicer input
+D_PAD = 4.31e-9              # centre to centre, transmitter to pads
+T_FIRST = max(lane.SETTLE, 0.5e-9 + D_SLICER + lane.PIPELINE)
+T_STOP = T_FIRST + 8.5 * 16 * UI
+N_BITS = int(T_STOP / UI) + 16
+
+
+def _grid(t_end, seed):
+    rng = np.random.default_rng(seed)
+    t = np.cumsum(rng.uniform(0.4, 3.6, int(t_end / 2e-12) + 10) * 1e-12)
+    return np.concatenate([[0.0], t[t < t_end], [t_end]])
+
+
+def _nrz(t, t_bit0, levels, ramp=20e-12):
+    """Level levels[k] over [t_bit0 + k UI, t_bit0 + (k+1) UI), linear ramps centred on the boundaries."""
+    bt, bv = [0.0], [levels[0]]
+    for k in range(1, len(levels)):
+        e = t_bit0 + k * UI
+        bt += [e - ramp / 2, e + ramp / 2]
+        bv += [levels[k - 1], levels[k]]
+    return np.interp(t, bt, bv)
+
+
+def _square(f, n, t0=0.1e-9, ramp=15e-12):
+    """Corner points of a 0/VDD clock at f (Hz): rising through VDD/2 at t0 + k/f, 50 % duty."""
+    bt, bv = [0.0], [0.0]
+    for k in range(n):
+        r = t0 + k / f
+        bt += [r - ramp / 2, r + ramp / 2, r + 0.5 / f - ramp / 2, r + 0.5 / f + ramp / 2]
+        bv += [0.0, VDD, VDD, 0.0]
+    return np.array(bt), np.array(bv)
+
+
+def _run(seg, latency_ui=31.98, f_ck=4.00121e9, bad=None, vcm_step=0.0, seed=1):
+    """A lane run's waveforms with known answers: words whose data0 is read latency_ui after its
+    centre at the pads, the slicer input +-0.1 V on the bits sent (bad = {bit: level} overrides),
+    cki at f_ck, 1.5 mA of supply current, vcm 0.54 V (+ vcm_step from the middle of the run)."""
+    sent = lane.segment_bits(seg, N_BITS)
+    t = _grid(T_STOP, seed)
+    lv = np.where(sent > 0, 0.1, -0.1)
+    for k, x in (bad or {}).items():
+        lv[k] = x
+    slicer = _nrz(t, DELAY + D_SLICER, lv)
+    # word m: data0 = sent bit 16 m + c, read at E_m = its centre at the pads + latency
+    c = -48
+    m = np.arange(int(T_STOP / (16 * UI)) + 4)
+    k0 = 16 * m + c
+    edges = DELAY + (k0 + 0.5) * UI + D_PAD + latency_ui * UI
+    keep = (edges > 0.3e-9) & (edges < T_STOP - 0.1e-9)
+    k0, edges = k0[keep], edges[keep]
+    words = np.array([[sent[k + b] if 0 <= k + b < sent.size else 0 for b in range(16)] for k in k0])
+    w = {"time": t}
+    for b in range(16):
+        bt, bv = [0.0], [VDD * words[0, b]]
+        for j in range(1, len(edges)):
+            ch = edges[j - 1] + 30e-12
+            bt += [ch, ch + 20e-12]
+            bv += [VDD * words[j - 1, b], VDD * words[j, b]]
+        w[f"v(data{b})"] = np.interp(t, bt, bv)
+    ck_t, ck_v = [0.0], [0.0]
+    for e in edges:
+        ck_t += [e - 10e-12, e + 10e-12, e + 1e-9 - 10e-12, e + 1e-9 + 10e-12]
+        ck_v += [0.0, VDD, VDD, 0.0]
+    w["v(clk_word)"] = np.interp(t, ck_t, ck_v)
+    n_ck = int(T_STOP * f_ck) + 2
+    # cki rises 0.75 UI into a bit at the slicer input at the middle of the run
+    t_mid = 0.5 * T_STOP
+    k_mid = round((t_mid - DELAY - D_SLICER) / UI)
+    t_edge = DELAY + D_SLICER + (k_mid + 0.75) * UI
+    w["v(xs.cki)"] = np.interp(t, *_square(f_ck, n_ck, t0=t_edge - round(t_edge * f_ck - 1) / f_ck))
+    w["v(xs.slp)"] = 0.45 + slicer / 2
+    w["v(xs.sln)"] = 0.45 - slicer / 2
+    w["i(vdd)"] = np.full_like(t, -1.5e-3)
+    w["v(xs.vcm)"] = 0.54 + vcm_step * (t > T_STOP / 2)
+    return sent, w
+
+
+def _bits_window_end(seg):
+    """Index (in sent) one past the last compared bit of a run made by _run: the checker's
+    position p plus the bits compared, computed from the same construction."""
+    f = lane_figures([_run(seg)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    (win,) = f["windows"]
+    return int(round((win.t_stop - (DELAY + D_SLICER)) / UI))
+
+
+def test_lane_figures_of_runs_with_known_answers():
+    f = lane_figures([_run(0), _run(1, seed=2)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    assert f["bit_errors"] == 0 and f["bits_compared"] == 2 * 9 * 16
+    assert f["latency_ui"] == pytest.approx(31.98, abs=1e-3)      # not 32.48: the bit's centre at the pads
+    assert f["f_ck_hz"] == pytest.approx(4.00121e9, rel=1e-6)     # the runs' own cki, not a trim figure
+    assert f["eye_height_mv"] == pytest.approx(200.0, rel=0.005)
+    assert f["eye_width_ui"] == pytest.approx(1.0, abs=0.01)
+    assert f["energy_pj_per_bit"] == pytest.approx(0.7 * 1.5e-3 * UI * 1e12, rel=1e-6)
+    assert f["vcm_mv"] == pytest.approx(540.0) and f["vcm_span_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert f["sample_phase_ui"] == pytest.approx(0.75, abs=0.03)    # cki 0.75 UI into the bits at the slicer
+    for win, seg in zip(f["windows"], (0, 1)):
+        p = int(round((win.t_start - (DELAY + D_SLICER)) / UI))
+        assert win.t_bit0 == win.t_start
+        assert np.array_equal(win.bits, lane.segment_bits(seg, N_BITS)[p:p + 144])
+        # the compared bits' own window: their first bit passed the slicer about 4 ns before its word is read
+        assert 3.5e-9 < (DELAY + (p + 0.5) * UI + D_PAD + 31.98 * UI) - win.t_start < 4.5e-9
+
+
+def test_lane_figures_take_the_eye_over_the_compared_bits_not_the_words_read_window():
+    end = _bits_window_end(0)
+    # bits after the compared ones, inside the words' read window, received at +-30 mV only
+    small = {k: (0.03 if b else -0.03) for k, b in zip(range(end, end + 20), lane.segment_bits(0, N_BITS)[end:])}
+    f = lane_figures([_run(0, bad=small)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    assert f["eye_height_mv"] == pytest.approx(200.0, rel=0.005)
+    small_inside = {end - 10: (0.03 if lane.segment_bits(0, N_BITS)[end - 10] else -0.03)}
+    f = lane_figures([_run(0, bad=small_inside)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    assert f["eye_height_mv"] == pytest.approx(130.0, rel=0.01)
+
+
+def test_lane_eye_classes_each_centre_by_the_bit_sent_not_by_its_sign():
+    end = _bits_window_end(0)
+    sent = lane.segment_bits(0, N_BITS)
+    k = next(i for i in range(end - 40, end) if sent[i] == 1)
+    f = lane_figures([_run(0, bad={k: -0.04})], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    # a one received at -40 mV: min(ones) - max(zeros) = -40 - (-100) mV; by sign it would be 140 mV
+    assert f["eye_height_mv"] == pytest.approx(60.0, rel=0.01)
+    f = lane_figures([_run(0, bad={k: -0.15})], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    assert not f["eye"].open and f["eye_height_mv"] < 0
+
+
+def test_lane_figures_pick_the_worst_segment_in_either_order():
+    a, b = _run(0), _run(1, latency_ui=32.10, vcm_step=2e-3, seed=3)
+    for runs in ([a, b], [b, a]):
+        f = lane_figures(runs, DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+        assert f["latency_ui"] == pytest.approx(32.10, abs=1e-3)
+        assert f["vcm_span_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_lane_figures_fail_on_missing_or_garbled_runs():
+    sent, w = _run(0)
+    with pytest.raises(ValueError):
+        lane_figures([], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    broken = dict(w)
+    del broken["v(xs.vcm)"]
+    with pytest.raises(KeyError):
+        lane_figures([(sent, broken)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    stuck = dict(w, **{f"v(data{b})": np.zeros_like(w["time"]) for b in range(16)})
+    with pytest.raises(ValueError):
+        lane_figures([(sent, stuck)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    nan = dict(w, **{"v(xs.slp)": np.full_like(w["time"], np.nan)})
+    with pytest.raises(ValueError):
+        lane_figures([(sent, nan)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+
+
+def test_line_ic_takes_the_pads_levels_and_fails_without_them():
+    log = "padp = 5.4012e-01\npadn = 5.4008e-01\nxs.vcm = 5.401e-01\n"
+    assert line_ic(log) == ".param ch_vicp=0.54012 ch_vicn=0.54008\n"
+    with pytest.raises(ValueError):
+        line_ic("padp = 5.4e-01\n")
+    with pytest.raises(ValueError):
+        line_ic("padp = nan\npadn = 5.4e-01\n")
+
+
+def test_the_lane_bench_fails_at_import_when_its_plotting_package_is_missing():
+    """A missing matplotlib must stop the bench before its 20 minutes of runs, not after them."""
+    import subprocess
+    import sys
+    code = ("import sys; sys.modules['matplotlib'] = None\n"
+            "try:\n    import skacq.lane\nexcept ImportError:\n    sys.exit(3)\nsys.exit(0)\n")
+    assert subprocess.run([sys.executable, "-c", code]).returncode == 3
