@@ -94,7 +94,11 @@ class LinkParams:
         measured).
     Frequency detector (skacq.fdmeas.windows):
       fdf_start_s, fdf_end_s: fd_faster's window after cki rising (both din edges of a lone bit
-        inside it flag up); fdfq_start_s, fdfq_end_s: the same after ckq rising.
+        inside it flag up); fdfq_start_s, fdfq_end_s: the same after ckq rising; all four measured
+        with a clock of period fd_period_s. The cell arms its window on ckib's fall (cki's rise)
+        and ends it on a delayed ckib rise (cki's fall), so the model starts a window at
+        c + fdf_start and ends it at c + duty T + (fdf_end - duty fd_period): the window is the
+        clock's high half less a fixed deficit, and widens as the clock slows.
       fds_lead_s, fds_lag_s: fd_slower flags dn when din rises at least fds_lead before a cki
         (ckq) rising edge and falls at least fds_lag after that clock's falling edge.
       up_width_s, dn_width_s: widths of the up and dn pulses.
@@ -134,6 +138,7 @@ class LinkParams:
     ui_s: float = UI_S
     duty: float = 0.5
     clk_word_delay_s: float = CLK_WORD_DELAY_S
+    fd_period_s: float = 250e-12
 
     def __post_init__(self):
         for f in dataclasses.fields(self):
@@ -164,7 +169,7 @@ class LinkParams:
         if not all(math.isfinite(x) for x in cap.values()):
             raise LinkParamsError(f"sw_capture holds a non-finite value: {cap}")
         self.sw_capture = cap
-        positive = ("dt_s", "ui_s", "up_width_s", "dn_width_s")
+        positive = ("dt_s", "ui_s", "up_width_s", "dn_width_s", "fd_period_s")
         for name in positive:
             if getattr(self, name) <= 0:
                 raise LinkParamsError(f"{name} must be positive, got {getattr(self, name)!r}")
@@ -574,7 +579,8 @@ def fd_faster(x: np.ndarray, win_start: np.ndarray, win_end: np.ndarray) -> np.n
     """fd_faster: up when a whole lone din bit lies inside a window.
 
     x: din's edge times (sorted, alternating direction); windows [win_start, win_end] (s), one
-    per cki (and ckq) rising edge: [c + fdf_start, c + fdf_end], [q + fdfq_start, q + fdfq_end].
+    per cki (and ckq) rising edge c: [c + fdf_start, c + duty T + fdf_end - duty fd_period] (and
+    the same from ckq's edge q with fdfq_*): the end follows the clock's fall (LinkParams).
     A window flags when two consecutive din edges x_i, x_{i+1} both lie in it
     (win_start <= x_i and x_{i+1} <= win_end); the up pulse starts at x_{i+1}, the edge that
     completes the bit. Returns the start times of the up pulses (one per flagging window).
@@ -830,7 +836,9 @@ class Link:
         self._off16[0::2], self._off16[1::2] = self.offsets_v[0], self.offsets_v[1]
         self._off32 = np.repeat(self.offsets_v, CKI_PER_WORD)
         self._fdf_start = np.repeat([params.fdf_start_s, params.fdfq_start_s], CKI_PER_WORD)
-        self._fdf_end = np.repeat([params.fdf_end_s, params.fdfq_end_s], CKI_PER_WORD)
+        # the windows' ends, counted from the clock's fall: fixed delays after the delayed ckib rise
+        self._fdf_end = np.repeat([params.fdf_end_s, params.fdfq_end_s], CKI_PER_WORD) \
+            - params.duty * params.fd_period_s
         # bit buffer: bits lo .. lo + len - 1 (start times, levels, half steps)
         self._lo = 0
         self._t = np.empty(0)
@@ -943,8 +951,9 @@ class Link:
             self._din_batch(horizon, t_edge, a, da, from_start, lo, ui_tx)
             x, xr = self._x, self._xr
             ck_rise = ck["edges"][0::2].reshape(-1)     # cki then ckq rising edges
-            ups = merge_pulses(fd_faster(x, ck_rise + self._fdf_start, ck_rise + self._fdf_end), p.up_width_s)
-            dns = merge_pulses(fd_slower(x, xr, ck_rise, ck_rise + p.duty * T, p.fds_lead_s, p.fds_lag_s),
+            ck_fall = ck_rise + p.duty * T
+            ups = merge_pulses(fd_faster(x, ck_rise + self._fdf_start, ck_fall + self._fdf_end), p.up_width_s)
+            dns = merge_pulses(fd_slower(x, xr, ck_rise, ck_fall, p.fds_lead_s, p.fds_lag_s),
                                p.dn_width_s)
             n_up, n_dn = len(ups), len(dns)
             if self._sw_hold_unset:

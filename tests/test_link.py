@@ -533,3 +533,18 @@ def test_a_din_edge_where_newton_would_leave_its_bracket_is_found_by_the_bracket
     x, rising = link.din_edges(fe, t_edge, a, link.half_steps(a, True), True, np.array([1]), p, UI)
     assert rising.tolist() == [True]
     assert x[0] == pytest.approx(fe.x0 + 40e-12 + 20e-12, abs=0.01e-12)
+
+
+def test_the_fd_faster_window_widens_as_the_clock_slows():
+    """The window ends on the clock's fall (fd_faster.sp): 8 Gb/s data flag up against a clock
+    10 % slow, at the lone-bit fit rate of the widened window, and not against 4 GHz."""
+    p = _clean()
+    t_ck = 1 / 3.6e9
+    width = (p.fdf_end_s - p.fdf_start_s) + p.duty * (t_ck - p.fd_period_s)
+    assert width == pytest.approx(120e-12 + 0.5 * (t_ck - 250e-12))
+    # 8.02 Gb/s against 3.6 GHz (not the exact ratio 10/9, which meets few clock phases)
+    slow = link.fd_flag_rates(p, [(8.02e9 / 7.2e9 - 1) * 100], bits=32000, clock_hz=3.6e9)
+    want = _lone_bit_rate(8.02e9, width, t_ck, p.iq_s) * 1e-9
+    assert want > 0.05
+    assert slow["up_per_ns"][0] == pytest.approx(want, rel=0.2)
+    assert link.fd_flag_rates(p, [0.0], bits=32000, clock_hz=4e9)["up_per_ns"][0] == 0.0
