@@ -38,6 +38,12 @@ is set so that the pulse response peaks at the same time as the equations'
 (doc/notes/channel-causality.md). All elements are ideal R, L, C and T: a board model, so no
 on-die corner parameter (res_scale, cap_scale) moves it.
 
+Start under `uic`: an ideal T line ignores .ic there and would start with no charge, draining
+the pads for its delay. host_channel's parameters vicp and vicn (V) give each leg's T lines
+their initial state (both ends at that level, no current: a leg's DC state, since no DC current
+flows in it); they act only under `uic` and default to 0 V, so a deck that starts a transient
+with `uic` passes its pads' operating-point levels (skacq.lane.line_ic).
+
 Run `python3 -m skacq.channel --write benches/channel_line.sp` to regenerate the SPICE file and
 `python3 -m skacq.channel` to print the figures.
 """
