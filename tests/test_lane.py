@@ -196,7 +196,7 @@ def test_lane_figures_of_runs_with_known_answers():
         p = int(round((win.t_start - (DELAY + D_SLICER)) / UI))
         assert win.t_bit0 == win.t_start
         assert np.array_equal(win.bits, lane.segment_bits(seg, N_BITS)[p:p + 144])
-        # the compared bits' own window: their first bit passed the slicer about 4 ns before its word is read
+        # the compared bits' own window: their first bit (data0) passed the slicer about 4 ns before its word is read
         assert 3.5e-9 < (DELAY + (p + 0.5) * UI + D_PAD + 31.98 * UI) - win.t_start < 4.5e-9
 
 

@@ -33,3 +33,11 @@ settings; runs side by side on the 8-core machine, so each figure is within abou
   deserialiser was redesigned with 452 transistors in place of 958 (doc/notes/datapath-deser-cost.md),
   which leaves 1133 in the slice; and the 16 words are split over two lane runs side by side
   (skacq.lane.SEGMENTS), each from the same start state and clock.
+
+Since then: the deser's outputs became static (doc/notes/datapath-rshunt.md: 108 transistors
+more, 1241 in the slice) and `.option rshunt` left the lane decks. The whole lane at tt
+(`SIGNOFF_CORNER=tt python3 -m skacq.lane`, band 1 code 59, its processes held to two cores with
+taskset beside other runs on the machine) cost 4.59 CPU s per simulated bit (two runs of 214 bits),
+against 4.61 for 1133 transistors with the shunt in the signoff run on 929e7c6a9f9f: no measurable
+change at this spread (about 30 %, above). The bench took 2429 CPU s in all and 1350 s of wall
+time. The budget of about one CPU second a bit is still not met (signoff/pending, lane-cpu-budget).

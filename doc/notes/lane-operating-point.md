@@ -29,3 +29,8 @@ and its first clock edges set it; its DC load on the analog part is none (gate l
 the analog nets start where they would settle. A 2 ns run from this start (tt) had the ring at
 3.94 GHz after 1 ns and clk_word toggling by 1 ns. The device-internal nodes of BSIM-CMG (drain
 and source prime, thermal) are not given: they start at 0 V and settle in the first steps.
+
+Since then: the lane decks carry no `.option rshunt` (doc/notes/datapath-rshunt.md); the
+operating point of the slice without its clocked logic converges without it at tt, ss (0 C) and
+ff (100 C) (short lane starts, doc/notes/lane-line-start.md), and the channel's T lines take their
+state from the same operating point.

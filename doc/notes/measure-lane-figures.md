@@ -8,10 +8,11 @@ What failed, and the cause of each:
   already gives the delay from a bit's centre at the transmitter to its centre at the pads; the
   lane took half a UI off it and then added the half UI back for the centre, so the centre of
   data0 at the pads came out half a UI early.
-- **The eye was taken over the words' read window**, the 2 ns words read 50 ps before each
-  clk_word edge, which lies about 4 ns after the compared bits passed the slicer input (a bit
-  waits in the deserialiser and is presented a word later). Over the compared bits' own window
-  the same tt waveforms give 216.2 mV / 0.865 UI, against the 215.0 / 0.912 that were printed.
+- **The eye was taken over the words' read window** (from 2 ns before the first compared word's
+  read edge to the last one's), while each compared bit passed the slicer input 2 to 4 ns before
+  the edge that reads it (a bit waits in the deserialiser and is presented a word later). Over
+  the compared bits' own window the same tt waveforms give 216.2 mV / 0.865 UI, against the
+  215.0 / 0.912 that were printed.
 - **The eye height classed the bit centres by their sign** at the eye's centre phase, so a bit
   received on the wrong side of the threshold counted in the other class and left the eye open.
 - **f_ck_ghz was the trim run's** (its 4 ns phase run), not the clock of the lane runs: 4.00121 GHz
@@ -37,3 +38,10 @@ Fix:
   compared ones (must not count), a one planted below the threshold (must close the labelled
   eye), two segments in both orders (the worst latency and vcm span), and missing or garbled
   waveforms (must fail). Each fault above, put back in the code, fails one of these tests.
+
+Result: the lane at tt after the fix (commit of this note's fix, `SIGNOFF_CORNER=tt python3 -m
+skacq.lane`, 288 bits over two runs of 214 bits) prints latency_ui = 31.90, eye 204.9 mV /
+0.905 UI over the compared bits' windows (4.99 to 22.99 ns; the words' read window was 7.07 to
+25.08 ns, over which the old definition gives 204.7 mV / 0.908 UI on the same waveforms), and
+f_ck_ghz = 3.99720 against the trim run's 3.99760 (f_trim_ghz). No bit lay beyond the other
+class there, so the labelled and the signed heights agree in this run (204.9 mV both).
