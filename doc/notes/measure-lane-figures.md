@@ -39,7 +39,7 @@ Fix:
   eye), two segments in both orders (the worst latency and vcm span), and missing or garbled
   waveforms (must fail). Each fault above, put back in the code, fails one of these tests.
 
-Result: the lane at tt after the fix (commit of this note's fix, `SIGNOFF_CORNER=tt python3 -m
+Result: the lane at tt after the fix (on commit 9669112, `SIGNOFF_CORNER=tt python3 -m
 skacq.lane`, 288 bits over two runs of 214 bits) prints latency_ui = 31.90, eye 204.9 mV /
 0.905 UI over the compared bits' windows (4.99 to 22.99 ns; the words' read window was 7.07 to
 25.08 ns, over which the old definition gives 204.7 mV / 0.908 UI on the same waveforms), and
