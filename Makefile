@@ -3,17 +3,30 @@ PY ?= python3
 CORNER ?= tt
 export MPLBACKEND := Agg
 
-.PHONY: help setup lane test unit signoff pending results plots channel-plots eye-plot ring
+.PHONY: help setup lane model logic logic-synth test unit signoff pending results plots channel-plots \
+	eye-plot model-plots ring corners-cross frontend fd datapath
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
-setup:  ## install the Python package and its test and plot dependencies
-	$(PY) -m pip install --no-cache-dir --quiet -e '.[test,plot]'
+setup:  ## install the Python package and its test dependencies
+	$(PY) -m pip install --no-cache-dir --quiet -e '.[test]'
 
-lane: setup  ## the whole transistor lane at CORNER (tt): prints its figures, writes doc/plots/eye_$(CORNER).png
-	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --plot doc/plots/eye_$(CORNER).png
+lane: setup  ## the lane bench at CORNER (tt): blocks, training on the model, the transistor lane; writes doc/plots/eye_$(CORNER).png
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench lane --plot doc/plots/eye_$(CORNER).png
 
-unit: setup  ## the unit tests of the measurements, channel, transmitter, ring search, lane arithmetic and results table
+model: setup  ## the model bench at CORNER: blocks, lock from every start, jitter tolerance, flag rates
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model
+
+model-plots: setup  ## doc/plots/training.png, jtol.png and fd_rates.png from the model bench at tt
+	SIGNOFF_CORNER=tt $(PY) -m skacq.lane --bench model --plots doc/plots
+
+logic: setup  ## the logic's self-checking bench and reset test around the model at tt
+	$(PY) -m skacq.logic_bench
+
+logic-synth:  ## synthesis of rtl/ with yosys: fails on a latch or a multiple driver
+	yosys -q -s rtl/synth.ys
+
+unit: setup  ## the unit tests of the measurements, model, logic, channel, transmitter, ring search, lane arithmetic and results table
 	$(PY) -m pytest -q
 
 signoff:  ## signoff run, whole, on every configuration in signoff/ (minutes: run it in the background)
@@ -28,7 +41,7 @@ results:  ## the results table of README.md and doc/datasheet.md from the last s
 test: unit  ## the unit tests, then signoff run whole, then the open items (printed whatever the verdict)
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-plots: channel-plots eye-plot  ## every plot of doc/plots
+plots: channel-plots eye-plot model-plots  ## every plot of doc/plots
 
 channel-plots: setup  ## doc/plots/channel_loss.png and channel_pulse.png from the channel model and its SPICE ladder
 	$(PY) -m skacq.plot_channel doc/plots
@@ -38,3 +51,12 @@ eye-plot:  ## doc/plots/eye_tt.png from the lane at tt of the last signoff run (
 
 ring: setup  ## the ring bench at CORNER: both bands' lowest and highest frequency and their overlap
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.ring
+
+frontend: setup  ## the front end's and sampler's block measurements at CORNER
+	$(PY) -m skacq.frontend --corner $(CORNER)
+
+fd: setup  ## the frequency detector's block measurements at CORNER, with its flag rates
+	$(PY) -m skacq.fdmeas --corner $(CORNER) --rates
+
+datapath: setup  ## the bbpd and deser timing bench at CORNER (datapath_prbs)
+	$(PY) -m skacq.datapath --corner $(CORNER)

@@ -56,7 +56,7 @@ class Window(NamedTuple):
 class EyeResult:
     """The eye as measured.
 
-    height_v: eye height (V); 0.0 when closed. width_ui: eye width (UI). open: both classes of
+    height_v: eye height (V); negative when the classes overlap, 0.0 when one is empty. width_ui: eye width (UI). open: both classes of
     centre values present. centre_phase_s: eye centre (s) within the UI, relative to t = 0
     modulo ui. crossing_phase_s: mean crossing phase (s) modulo ui. crossings_s: the crossing
     times (s). spread_s: peak-to-peak spread of the folded crossings (s). upper_min_v,

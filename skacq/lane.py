@@ -1,30 +1,40 @@
-"""The lane bench: PRBS7 from the bench transmitter, through the channel, into the whole transistor slice.
+"""The lane and model benches: one script, two command benches, both on every leaf cell.
 
-`python3 -m skacq.lane` at the corner that $SIGNOFF_CORNER names (tt when unset), in $SIGNOFF_DIR
-(build/lane/CORNER when unset). The lane itself is run_lane(band, code, corner, folder): it takes
-the band and DAC code as given. Until the logic gives them from the link model, main() finds them
-first, each step a simulation of its own at that corner:
+`python3 -m skacq.lane --bench lane` (the default) and `python3 -m skacq.lane --bench model`, at
+the corner that signoff set ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER; tt by hand), in
+$SIGNOFF_DIR (build/lane/CORNER or build/model/CORNER by hand). Both start with the block
+measurements of the corner (skacq.blocks.measure: the front end's pulse response, noise and
+aperture, the votes' sign, the frequency detector's windows and capture, the ring's f(band, code)
+on the slice's own clock), made here, and fit the link model (skacq.link) with them.
 
-1. Clock: a short search of the ring's two bands and DAC codes, on the clock path alone
-   (bias_gen, idac, ring, four clk_buf with bench loads), for the band and code nearest 4 GHz
-   (skacq.ring.find_code), side by side with a short run of the front end (transmitter, channel,
-   rx_term, bias_gen, ctle, with the four samplers and the limiter as its load), which gives the
-   delays from the transmitter to the slicer input and to the pads (data_path_delay).
-2. Trim: the operating point of the slice without its clocked logic gives the start state of
-   every lane deck (start_state: the whole slice's operating point does not converge). Phase
-   runs of the whole lane deck, 4 ns each, measure the clock in the slice itself and trim the
-   code until it is within 0.15 % of 4 GHz (trim_clock).
-Then run_lane, with that band and code:
+model: the model with the real logic (cdr_ctrl in Icarus, driven word by word by cocotb:
+skacq.loop, skacq.acquire) from every starting point (both band edges among them, data at 8 Gb/s
+and 300 ppm either side), then the jitter-tolerance search at 5 MHz; and the model's frequency
+detector against the transistors' (skacq.fdmeas.flag_rates, with the channel's data). Prints
+lock_time_us, lock_starts, false_locks, jtol_5mhz_uipp with its assumptions jtol_rj_ui_rms,
+jtol_noise_mv_rms, jtol_kp_step_ppm, and the block figures (blk_*) and flag rates (fdr_*).
+
+lane: the logic trains on the model at the corner (skacq.acquire.train: a cold acquisition from
+the band select); the transistor slice then runs open-loop at the band and code it found
+(run_lane), each step a simulation of its own at that corner:
+1. Delays: a short run of the front end (transmitter, channel, rx_term, bias_gen, ctle, with the
+   four samplers and the limiter as its load) gives the delays from the transmitter to the slicer
+   input and to the pads (data_path_delay), side by side with the block measurements.
+2. Start: the operating point of the slice without its clocked logic gives the start state of
+   every lane deck (start_state: the whole slice's operating point does not converge), and a
+   4 ns phase run of the whole lane deck gives the phase of cki's edges.
 3. Alignment: the transmitter is delayed so that the centre of the data eye at the slicer input
    meets the rising edges of cki and ckib at the middle of the compared window (the clock runs
    open-loop, so the phase drifts by (2 f_ck - 8 GHz) / 8 GHz UI a bit; the middle halves the
-   worst drift), from the cki edges of a phase run (the trim's last one, when main passes it).
-   This stands in for the phase loop, which stays open in the transistor run.
+   worst drift). This stands in for the phase loop, which stays open in the transistor run.
 4. Lane: the whole deck, rx_slice driven through the channel by the transmitter at exactly
    8 Gb/s, in SEGMENTS runs side by side from the same start state and clock, each sending PRBS7
    from its own place in the pattern. In each, every bit of every 16-bit word read 50 ps before
    each rising edge of clk_word after the settling time is compared with the bits it sent
    (skacq.checker); the counts are summed (lane_figures).
+5. The model's slicer-input eye over the same bits (skacq.link.slicer_waveform from the same
+   bits and transmitter delay, measured by skacq.eye over the same windows) against the
+   transistors'.
 
 Start: every lane deck starts with `uic` from the operating point of the slice without its
 clocked logic (the logic from 0 V). The channel's lossless T lines ignore `.ic` under `uic`; they
@@ -32,7 +42,7 @@ are started in their state by their own initial condition (the pads' level of th
 point, host_channel's vicp and vicn), so that the pads and vcm hold from t = 0. No `.option
 rshunt`: the deserialiser's outputs are static, and no operating point of the logic is solved.
 
-Prints, in the units of the specification:
+The lane prints, in the units of the specification:
   bit_errors, bits_compared          the PRBS check of the 16-bit words, summed over the segments
   eye_height_mv, eye_width_ui        at the slicer input (CTLE output, differential), over the
                                      compared bits' own windows there (each segment from the start
@@ -45,12 +55,15 @@ Prints, in the units of the specification:
                                      word was launched by the edge before it); the worst segment
   energy_pj_per_bit                  all supply current of the slice over the compared words'
                                      read window, times vdd, divided by the bits (all segments)
-and diagnostics: band, code_search, code, f_ck_ghz (cki's frequency in the lane runs, over the
-compared bits' windows), tx_delay_ps, sample_phase_ui (cki's rising edges within the bits at the
-slicer input, 0.5 = centre), vcm_mv and vcm_span_mv (rx_term's vcm: mean and peak to peak over
-the compared bits' windows), segments, bits_simulated, lane_cpu_s_per_bit, bench_cpu_s.
-Exits non-zero when a simulation fails or a measure finds nothing. Phase tracking and training
-are not in this run: they belong to the link model.
+  eye_height_error_pct,              100 |model - transistors| / transistors, the model's eye
+  eye_width_error_pct                over the same bits and windows
+and diagnostics: band, code (from the logic on the model), train_lock_time_us, f_model_ghz (the
+model's ring table at that code), f_ck_ghz (cki's frequency in the lane runs, over the compared
+bits' windows), tx_delay_ps, sample_phase_ui (cki's rising edges within the bits at the slicer
+input, 0.5 = centre), vcm_mv and vcm_span_mv (rx_term's vcm: mean and peak to peak over the
+compared bits' windows), model_eye_height_mv, model_eye_width_ui, segments, bits_simulated,
+lane_cpu_s_per_bit, bench_cpu_s. Exits non-zero when a simulation fails or a measure finds
+nothing.
 """
 from __future__ import annotations
 
@@ -84,13 +97,6 @@ MAX_DELAY = 6e-9
 FRONT_END_SETTLE = 5.5e-9
 """Crossings of the front-end run before this time after the first bit are not used, s: the
 channel delays the pattern by about 4.4 ns."""
-F_TARGET = 4e9
-"""Clock frequency for exactly 8 Gb/s at half rate, Hz."""
-TRIM_TOL = 1.5e-3
-"""Largest relative clock error that the lane accepts after the trim: over the 17 ns from the
-aligned middle of a segment to its end, 0.15 % drifts the sampling phase by 0.2 UI."""
-TRIMS = 3
-"""Phase runs that the trim may take."""
 SEGMENTS = 2
 """The compared words are split over this many lane runs side by side, each from the same start
 state and clock, each sending PRBS7 from its own place in the pattern (segment_bits)."""
@@ -336,43 +342,6 @@ def align(edges: np.ndarray, f_ck: float, d_slicer: float, t_mid: float) -> floa
     return float((t_ck - 0.5 * UI - d_slicer) % UI + UI)
 
 
-def trim_step(f_ck: float, slope: float, f_target: float = F_TARGET) -> int:
-    """DAC code step that moves a ring at f_ck (Hz) to f_target, given its relative slope (1/LSB).
-
-    The nearest whole step; at least one LSB towards f_target, so that a trim always moves.
-    """
-    if not (f_ck > 0 and slope > 0):
-        raise ValueError(f"need a positive frequency and slope, got {f_ck!r} Hz and {slope!r} per LSB")
-    err = f_ck / f_target - 1.0
-    step = -round(err / slope)
-    return step if step else (-1 if err > 0 else 1)
-
-
-def trim_clock(band: int, code: int, slope: float, bits: np.ndarray, corner: str | None,
-               folder: Path) -> tuple[int, str, float, np.ndarray]:
-    """Trim the DAC code on the lane deck's own clock; return (code, start, f_ck, cki rising edges).
-
-    The clock-path search (ring.find_code) runs the ring with bench loads; in the whole slice its
-    frequency comes out up to about 2 % away (doc/notes/lane-clock-trim.md), while the open-loop
-    lane can afford only about 0.15 %: an error e drifts the sampling phase by 2 e UI a bit. So
-    each phase run (the lane deck to PHASE_STOP, from start_state) measures f_ck, and the code
-    steps by trim_step until |f_ck / F_TARGET - 1| <= TRIM_TOL, in at most TRIMS runs.
-    """
-    vdd = spice.corner_vdd(corner)
-    for _ in range(TRIMS):
-        start = start_state(band, code, corner, folder / f"op_c{code}")
-        ph = folder / f"phase_c{code}"
-        run_lane_deck(ph, "phase", band=band, code=code, bits=bits, delay=0.5e-9, t_stop=PHASE_STOP,
-                      corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS)
-        w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(ph / "phase.txt").items()}
-        ck = ring.measure_clock(w, vdd=vdd, t_settle_s=2e-9)
-        if abs(ck["f_hz"] / F_TARGET - 1) <= TRIM_TOL:
-            return code, start, ck["f_hz"], ck["rise_s"]
-        code = min(max(code + trim_step(ck["f_hz"], slope), 0), 2 ** ring.BITS - 1)
-    raise RuntimeError(f"clock not within {TRIM_TOL:.2%} of {F_TARGET / 1e9:g} GHz after {TRIMS} phase runs "
-                       f"(last {ck['f_hz'] / 1e9:.5f} GHz)")
-
-
 def segment_bits(segment: int, n: int) -> np.ndarray:
     """The n bits that segment sends: PRBS7 from bit SEGMENT_OFFSET * segment of the pattern."""
     return prbs.prbs7(n + SEGMENT_OFFSET * segment)[SEGMENT_OFFSET * segment:]
@@ -459,13 +428,14 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
     """The lane at a given band and DAC code: alignment, SEGMENTS lane runs, their figures.
 
     band (0 or 1) and code (0..255): the static control inputs, as given (by the logic on the
-    link model, or by main's search and trim). corner: a corner name, or None for the one signoff
+    link model). corner: a corner name, or None for the one signoff
     set. folder: where every simulation of the lane runs, each in its own subfolder. words: 16-bit
     words asked for in all. The rest is what this lane would otherwise simulate itself, passed
     when the caller has just made it at the same corner and code: delays (data_path_delay),
     start (start_state) and phase (f_ck in Hz and cki's rising edges in s, of a phase run from
     that start). Returns lane_figures' dict plus band, code, tx_delay_s, f_phase_hz (the phase
-    run's clock, which sets the alignment only), segments, bits_simulated and lane_cpu_s (the
+    run's clock, which sets the alignment only), segments, sent (each segment's bits, from bit 0
+    at tx_delay_s), bits_simulated and lane_cpu_s (the
     CPU seconds of the lane runs). f_ck_hz is the lane runs' own clock.
     """
     folder = Path(folder)
@@ -504,62 +474,153 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
     lane_cpu = _child_cpu() - cpu0
     fig = lane_figures(runs, delay, d_slicer, d_pad_centre, vdd, t_first)
     fig.update(band=band, code=code, tx_delay_s=delay, f_phase_hz=f_phase, segments=SEGMENTS,
+               sent=[r[0] for r in runs],
                bits_simulated=SEGMENTS * t_stop / UI, lane_cpu_s=lane_cpu)
     return fig
 
 
+
+MODEL_EYE_STEP_S = 0.5e-12
+"""Time step of the model's slicer-input waveform for its eye, s (the eye interpolates crossings)."""
+
+
+def model_windows(params, sent, delay: float, windows) -> list:
+    """The model's slicer-input waveform over each lane window, as eye.Window with the same bits.
+
+    sent[i]: the bits of segment i from bit 0, which starts at the transmitter's EMF at delay (s);
+    windows[i]: the lane's eye.Window of that segment. The model's waveform
+    (link.slicer_waveform) is taken on a uniform grid of MODEL_EYE_STEP_S over the window.
+    """
+    from . import link
+    if len(sent) != len(windows) or not windows:
+        raise eye.EyeError(f"model eye: {len(sent)} segments of bits against {len(windows)} windows")
+    out = []
+    for bits, w in zip(sent, windows):
+        t = np.arange(w.t_start - 2 * UI, w.t_stop + 2 * UI, MODEL_EYE_STEP_S)
+        v = link.slicer_waveform(params, np.asarray(bits), delay, t)
+        out.append(eye.Window(t, v, w.t_start, w.t_stop, w.bits, w.t_bit0))
+    return out
+
+
+def error_pct(model: float, transistors: float) -> float:
+    """100 |model - transistors| / transistors (%); transistors must be positive."""
+    if not (np.isfinite(model) and np.isfinite(transistors)) or transistors <= 0:
+        raise ValueError(f"error_pct needs a positive transistor figure, got {transistors!r} (model {model!r})")
+    return 100.0 * abs(model - transistors) / transistors
+
+
+def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path | None = None) -> list[str]:
+    """The lane bench (module docstring): its `name = number` lines."""
+    from . import acquire, blocks
+    with ThreadPoolExecutor(2) as pool:
+        meas = pool.submit(blocks.measure, corner, folder / "blocks")
+        delays = pool.submit(data_path_delay, folder / "front_end", corner)
+        params, res = meas.result()
+        d_slicer, d_pad_centre = delays.result()
+    tr = acquire.train(params, folder / "train")
+    band, code = int(tr["band"]), int(tr["code"])
+    fig = run_lane(band, code, corner, folder, words=words, delays=(d_slicer, d_pad_centre))
+    model_eye = eye.eye_of_runs(model_windows(params, fig["sent"], fig["tx_delay_s"], fig["windows"]), UI)
+    lines = blocks.figure_lines(params, res) + [
+        f"band = {band}", f"code = {code}", f"train_lock_time_us = {tr['lock_time_us']:.3f}",
+        f"f_model_ghz = {params.f_hz[band, code] / 1e9:.5f}",
+        f"f_ck_ghz = {fig['f_ck_hz'] / 1e9:.5f}",
+        f"f_phase_ghz = {fig['f_phase_hz'] / 1e9:.5f}",
+        f"tx_delay_ps = {fig['tx_delay_s'] * 1e12:.2f}",
+        f"sample_phase_ui = {fig['sample_phase_ui']:.3f}",
+        f"bit_errors = {fig['bit_errors']}",
+        f"bits_compared = {fig['bits_compared']}",
+        f"eye_height_mv = {fig['eye_height_mv']:.1f}",
+        f"eye_width_ui = {fig['eye_width_ui']:.3f}",
+        f"model_eye_height_mv = {model_eye.height_v * 1e3:.1f}",
+        f"model_eye_width_ui = {model_eye.width_ui:.3f}",
+        f"eye_height_error_pct = {error_pct(model_eye.height_v * 1e3, fig['eye_height_mv']):.2f}",
+        f"eye_width_error_pct = {error_pct(model_eye.width_ui, fig['eye_width_ui']):.2f}",
+        f"latency_ui = {fig['latency_ui']:.2f}",
+        f"energy_pj_per_bit = {fig['energy_pj_per_bit']:.3f}",
+        f"vcm_mv = {fig['vcm_mv']:.2f}",
+        f"vcm_span_mv = {fig['vcm_span_mv']:.3f}",
+        f"segments = {fig['segments']}",
+        f"bits_simulated = {fig['bits_simulated']:.0f}",
+        f"lane_cpu_s_per_bit = {fig['lane_cpu_s'] / fig['bits_simulated']:.2f}",
+    ]
+    name = spice.corner_name()
+    for png in [folder / "eye.png"] + ([plot] if plot else []):
+        plot_eye_runs(fig["windows"], UI, fig["eye"], png, f"slicer-input eye, transistors, {name}, "
+                      f"{fig['bits_compared']} bits, {fig['segments']} lane runs")
+    return lines
+
+
+def _tag(x: float) -> str:
+    """An offset in % as part of a figure's name: -10 -> m10, 3.5 -> p3p5."""
+    s = f"{abs(x):g}".replace(".", "p")
+    return ("m" if x < 0 else "p") + s
+
+
+def fd_rate_lines(params, rates: dict) -> list[str]:
+    """The frequency detector's flag rates against offset: transistors (skacq.fdmeas.flag_rates,
+    the clock swept with the data at 8 Gb/s) and the model (skacq.link.fd_flag_rates with the same
+    parameters, the clock at 4 GHz / (1 + x) against 8 Gb/s data, as on the transistors)."""
+    from . import link
+    lines = []
+    for i, x in enumerate(np.asarray(rates["offsets_pct"], dtype=float)):
+        f_ck = 4e9 / (1 + x / 100)
+        m = link.fd_flag_rates(params, [x], bits=8000, clock_hz=f_ck, phases=2)
+        lines += [f"fdr_up_per_ns_tr_{_tag(x)} = {float(rates['up_per_ns'][i]):.4f}",
+                  f"fdr_up_per_ns_model_{_tag(x)} = {float(m['up_per_ns'][0]):.4f}",
+                  f"fdr_dn_per_ns_tr_{_tag(x)} = {float(rates['dn_per_ns'][i]):.4f}",
+                  f"fdr_dn_per_ns_model_{_tag(x)} = {float(m['dn_per_ns'][0]):.4f}"]
+    return lines
+
+
+def model_bench(corner: str | None, folder: Path, plots: Path | None = None) -> list[str]:
+    """The model bench (module docstring): its `name = number` lines."""
+    from . import acquire, blocks
+    params, res = blocks.measure(corner, folder / "blocks", fd_rates=True)
+    lines = blocks.figure_lines(params, res) + fd_rate_lines(params, res["rates"])
+    lk = acquire.lock_runs(params, folder / "lock")
+    jt = acquire.jtol(params, folder / "jtol")
+    lines += [f"lock_time_us = {lk['lock_time_us']:.3f}", f"lock_starts = {lk['lock_starts']}",
+              f"false_locks = {lk['false_locks']}", f"unlocked = {lk['unlocked']}",
+              f"# worst start: {lk['worst_start']}",
+              f"jtol_5mhz_uipp = {jt['jtol_5mhz_uipp']:.3f}",
+              f"jtol_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
+              f"jtol_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
+              f"jtol_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}"]
+    for name, v in lk["verdicts"].items():
+        lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
+                     f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}")
+    for A, ok, ber in zip(jt["amplitudes"], jt["passed"], jt["rates"]):
+        lines.append(f"# jtol {A:.2f} UIpp: {'pass' if ok else 'fail'}, estimated error rate {ber:.3g}")
+    if plots is not None:
+        from . import plot_model
+        plot_model.training_trace(lk["traces"], params, plots / "training.png", spice.corner_name())
+        plot_model.jtol_curve(jt, plots / "jtol.png", spice.corner_name())
+        plot_model.flag_rates(res["rates"], params, plots / "fd_rates.png", spice.corner_name())
+    return lines
+
+
 def main(argv=None) -> int:
-    p = argparse.ArgumentParser(description="the lane bench: PRBS7 through the channel into the transistor slice")
-    p.add_argument("--words", type=int, default=WORDS, help="16-bit words compared in all, over the segments")
-    p.add_argument("--plot", type=Path, help="also write the slicer-input eye to this PNG (it always goes to eye.png in the run's folder)")
+    p = argparse.ArgumentParser(description="the lane and model benches of the slice")
+    p.add_argument("--bench", choices=("lane", "model"), default="lane")
+    p.add_argument("--words", type=int, default=WORDS, help="lane: 16-bit words compared in all, over the segments")
+    p.add_argument("--plot", type=Path, help="lane: also write the slicer-input eye to this PNG (always eye.png in the run's folder)")
+    p.add_argument("--plots", type=Path, help="model: write the training trace, jitter tolerance and flag-rate plots into this folder")
     a = p.parse_args(argv)
     corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / spice.corner_name())
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spice.corner_name())
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        # The clock search and the front-end run are independent: each its own folder and thread.
-        seen: dict = {}
-        with ThreadPoolExecutor(2) as pool:
-            found = pool.submit(ring.find_code, corner, F_TARGET, folder / "ring", seen=seen)
-            delays = pool.submit(data_path_delay, folder / "front_end", corner)
-            band, code0, f_found = found.result()
-            d_slicer, d_pad_centre = delays.result()
-        slope = ring.relative_slope(seen, band, code0)
-        t_first = max(SETTLE, 0.5e-9 + d_slicer + PIPELINE)
-        n_bits = int((t_first + (-(-a.words // SEGMENTS) + 0.5) * 16 * UI) / UI) + 16
-        code, start, f_trim, edges = trim_clock(band, code0, slope, segment_bits(0, n_bits), corner, folder / "trim")
-        fig = run_lane(band, code, corner, folder, words=a.words, delays=(d_slicer, d_pad_centre), start=start,
-                       phase=(f_trim, edges))
-    except (spice.SpiceError, checker.CheckError, measure.MeasureError, eye.EyeError, RuntimeError,
-            OSError, KeyError, ValueError) as err:
-        print(f"error: {err}", file=sys.stderr)
+        if a.bench == "lane":
+            lines = lane_bench(corner, folder, a.words, a.plot)
+        else:
+            lines = model_bench(corner, folder, a.plots)
+    except Exception as err:  # a check that can't run fails: nothing is printed as a figure
+        print(f"error: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
-    print(f"band = {band}")
-    print(f"code_search = {code0}")
-    print(f"code = {code}")
-    print(f"f_ck_ghz = {fig['f_ck_hz'] / 1e9:.5f}")
-    print(f"f_trim_ghz = {f_trim / 1e9:.5f}")
-    print(f"tx_delay_ps = {fig['tx_delay_s'] * 1e12:.2f}")
-    print(f"sample_phase_ui = {fig['sample_phase_ui']:.3f}")
-    print(f"bit_errors = {fig['bit_errors']}")
-    print(f"bits_compared = {fig['bits_compared']}")
-    print(f"eye_height_mv = {fig['eye_height_mv']:.1f}")
-    print(f"eye_width_ui = {fig['eye_width_ui']:.3f}")
-    print(f"latency_ui = {fig['latency_ui']:.2f}")
-    print(f"energy_pj_per_bit = {fig['energy_pj_per_bit']:.3f}")
-    print(f"vcm_mv = {fig['vcm_mv']:.2f}")
-    print(f"vcm_span_mv = {fig['vcm_span_mv']:.3f}")
-    print(f"segments = {fig['segments']}")
-    print(f"bits_simulated = {fig['bits_simulated']:.0f}")
-    print(f"lane_cpu_s_per_bit = {fig['lane_cpu_s'] / fig['bits_simulated']:.2f}")
+    for line in lines:
+        print(line)
     print(f"bench_cpu_s = {_child_cpu():.0f}")
-    try:
-        for png in [folder / "eye.png"] + ([a.plot] if a.plot else []):
-            plot_eye_runs(fig["windows"], UI, fig["eye"], png, f"slicer-input eye, transistors, "
-                          f"{spice.corner_name()}, {fig['bits_compared']} bits, {fig['segments']} lane runs")
-    except (OSError, ValueError) as err:
-        print(f"error: eye plot: {err}", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -234,11 +234,11 @@ def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict
 
 def main(argv=None) -> int:
     t0 = time.time()
-    folder = ROOT / "build" / "logic_bench"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
     corner = None if os.environ.get("SIGNOFF_HEADER") else "tt"
     try:
         from . import blocks
-        params = blocks.measure(corner, folder / "blocks")
+        params, _ = blocks.measure(corner, folder / "blocks")
         r = run_bench(params, folder)
     except Exception as e:          # a check that can't run fails: no figure is printed
         print(f"error: {type(e).__name__}: {e}", file=sys.stderr)

@@ -1,27 +1,67 @@
-"""The lane bench's own arithmetic: the clock trim, the segments' bits, the transmitter alignment, the slice's logic-free copy."""
+"""The lane bench's own arithmetic: the model's eye over the lane's bits, the segments' bits, the transmitter alignment, the slice's logic-free copy."""
 import numpy as np
 import pytest
 
-from skacq.lane import UI, align, bias_slice, ic_lines, segment_bits, trim_step
+from skacq import eye, link
+from skacq.lane import UI, align, bias_slice, error_pct, ic_lines, model_windows, segment_bits
 from skacq.prbs import prbs7
 
 
-def test_trim_step_moves_towards_4_ghz_by_the_error_over_the_slope():
-    assert trim_step(3.9340e9, 0.00115) == 14    # 1.65 % slow: 14.3 LSB up
-    assert trim_step(4.0400e9, 0.00115) == -9    # 1 % fast: 8.7 LSB down
-    assert trim_step(3.9340e9, 0.00230) == 7     # twice the slope, half the step
+def _clean_params(**kw) -> link.LinkParams:
+    """Placeholder parameters with a clean pulse: a 10 ps rise, A = 0.1 V flat for one UI, a 10 ps
+    fall, D = 1 ns after the bit's start; no noise, offsets or jitter."""
+    dt, t0, a_v, d = 1e-12, 0.8e-9, 0.1, 1e-9
+    tau = t0 + dt * np.arange(600)
+    ramp = lambda x: np.clip(x / 10e-12, 0.0, 1.0)
+    v = a_v * (ramp(tau - d) - ramp(tau - d - UI))
+    base = dict(dt_s=dt, t0_s=t0, v=v, dc_v=0.0, noise_v_rms=0.0, sampler_sigma_v=0.0, rj_ui_rms=0.0)
+    return link.LinkParams(**{**vars(link.placeholder_params()), **base, **kw})
 
 
-def test_trim_step_always_moves_at_least_one_lsb_the_right_way():
-    assert trim_step(4.0e9 * (1 + 1e-4), 0.00115) == -1
-    assert trim_step(4.0e9 * (1 - 1e-4), 0.00115) == 1
+def test_the_model_eye_over_the_lane_windows_of_a_clean_pulse_is_its_flat_top_and_ramp():
+    """Height 2A (the bits sent class each centre); width one UI (every crossing at one phase)."""
+    p = _clean_params()
+    bits = segment_bits(0, 120)
+    delay = 0.3e-9
+    t_b0 = delay + 1e-9 + 20 * UI                         # bit 20 starts at the slicer input
+    lane_w = eye.Window(np.array([0.0, 1.0]), np.array([0.0, 0.0]), t_b0, t_b0 + 64 * UI, bits[20:84], t_b0)
+    ws = model_windows(p, [bits], delay, [lane_w])
+    assert ws[0].t_start == t_b0 and ws[0].t_stop == t_b0 + 64 * UI and ws[0].bits is lane_w.bits
+    e = eye.eye_of_runs(ws, UI)
+    assert e.height_v == pytest.approx(0.2, abs=2e-3)
+    assert e.width_ui == pytest.approx(1.0, abs=1e-3)
 
 
-def test_trim_step_rejects_a_dead_clock_or_a_flat_dac():
-    with pytest.raises(ValueError):
-        trim_step(0.0, 0.00115)
-    with pytest.raises(ValueError):
-        trim_step(4.0e9, 0.0)
+def test_the_model_eye_follows_the_transmitter_delay_it_is_given():
+    """Bits one UI late against the labels: each centre is classed by its neighbour, the eye
+    closes; half a UI: the bits' grid is out of step with the crossings, which fails."""
+    p = _clean_params()
+    bits = segment_bits(0, 120)
+    t_b0 = 0.3e-9 + 1e-9 + 20 * UI
+    lane_w = eye.Window(np.array([0.0, 1.0]), np.array([0.0, 0.0]), t_b0, t_b0 + 64 * UI, bits[20:84], t_b0)
+    on = eye.eye_of_runs(model_windows(p, [bits], 0.3e-9, [lane_w]), UI)
+    off = eye.eye_of_runs(model_windows(p, [bits], 0.3e-9 + UI, [lane_w]), UI)
+    assert on.height_v > 0.15 and off.height_v < 0 and not off.open
+    with pytest.raises(eye.EyeError):
+        eye.eye_of_runs(model_windows(p, [bits], 0.3e-9 + 0.5 * UI, [lane_w]), UI)
+
+
+def test_the_model_eye_fails_when_bits_and_windows_do_not_pair():
+    p = _clean_params()
+    w = eye.Window(np.array([0.0, 1.0]), np.array([0.0, 0.0]), 2e-9, 4e-9)
+    with pytest.raises(eye.EyeError):
+        model_windows(p, [segment_bits(0, 50), segment_bits(1, 50)], 0.3e-9, [w])
+    with pytest.raises(eye.EyeError):
+        model_windows(p, [], 0.3e-9, [])
+
+
+def test_error_pct_is_the_distance_over_the_transistors_figure_in_either_direction():
+    assert error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert error_pct(90.0, 100.0) == pytest.approx(10.0)
+    assert error_pct(100.0, 50.0) == pytest.approx(100.0)   # not over the model's figure (50 %)
+    for bad in ((1.0, 0.0), (1.0, -2.0), (float("nan"), 1.0), (1.0, float("inf"))):
+        with pytest.raises(ValueError):
+            error_pct(*bad)
 
 
 def test_segments_send_prbs7_from_their_own_place_in_the_pattern():
