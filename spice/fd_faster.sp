@@ -22,38 +22,45 @@
 *   data edge to the window end: 0 to 11 ps at 8.8 Gb/s, too short for a reader on a 500 MHz word
 *   clock) but by the quadrature phase a quarter period later: upi (window of cki) is cleared
 *   while ckqb is high, upq (window of ckq) while cki, delayed (dib1), is high. up pulses then
-*   last 52 to 74 ps (fd_rate_fast waveform, tt). This clear is also held over the first half of
-*   its own window, harmless while a bit is longer than 62.5 ps (any rate below 16 Gb/s).
+*   last 50 to 110 ps at tt (42 to 111 ps at ss, 48 to 110 ps at ff; the shortest from a bit that
+*   ends at the window's end), skacq.fdmeas.windows. This clear is also held over the first half
+*   of its own window, harmless while a bit is longer than 62.5 ps (any rate below 16 Gb/s).
 * - The window: at 0.7 V a bit is taken only after the arming has released and a0/a1 have set
 *   (2 gate delays), and only if its second edge sets rf and the up latch (4 gate delays) before
-*   the arming falls: armed by a plain NOR(ckib, rst) the window came out 108 ps wide, narrower
-*   than an 8.8 Gb/s bit (doc/notes/fd-faster-window.md). The arming is now an AOI21,
-*   rni = NOT(ckib AND dib OR rst), dib being ckib delayed by two inverters with 1.2 fF between
-*   them: it releases on ckib falling through 8-fin PMOS and falls only on the delayed ckib.
-*   Window (bench fd_window, 2 ps steps): 16 to 136 ps after the cki rising edge, 120 ps wide at
-*   tt; 20 to 140 ps at ss, 14 to 134 ps at ff: 120 ps at all three. 120 ps lies between an
-*   8.8 Gb/s bit (113.6 ps) and an 8 Gb/s bit (125 ps): the detector is blind to data less than
-*   4.2 % fast (125/120), and at lock no bit fits, with 5 ps to spare for the data's pulse-width
-*   distortion and jitter; 1.2 fF is the knob (0.5 fF less: 4 ps narrower).
+*   the arming falls: armed by a plain NOR(ckib, rst) with 2-fin PMOS the window came out 108 ps
+*   wide (doc/notes/fd-faster-window.md). The arming is an AOI21, rni = NOT(ckib AND dib OR rst),
+*   dib being ckib delayed by two inverters: it releases on ckib falling through 7-fin PMOS and
+*   falls only on the delayed ckib. The window is a high half period less the start delay plus
+*   the end delay, so it widens as the clock slows (that is how it measures frequency).
+*   Window of cki (skacq.fdmeas.windows, bisection to 0.8 ps; a lone bit's first din edge at least
+*   the start after cki's rising vdd/2 crossing, its second at most the end after it; '010' and
+*   '101' within 0.9 ps of each other): 16.2 to 128.9 ps at tt (112.7 ps wide), 19.7 to 128.8 ps
+*   at ss (109.2), 13.5 to 129.8 ps at ff (116.3); the ckq window (after ckq's rising edge) 0.7 to
+*   1.4 ps later at its start and 0.8 ps earlier at its end. The narrowest lone bit that this
+*   half sees at lock (din's rise to dinb's rise over one PRBS7 period with the channel's data,
+*   skacq.fdmeas.flag_rates; within 0.5 ps from one clock sweep to another) is 120.4 ps at tt,
+*   119.6 at ss, 120.6 at ff: every window is at least 4.2 ps narrower (ff), for jitter
+*   (doc/notes/fd-faster-dead-zone.md). So no up comes at lock, and none until the data are
+*   (narrowest lone bit - window) / 125 ps fast: the dead zone, 6.1 % at tt, 8.4 % at ss, 3.4 %
+*   at ff (skacq.fdmeas.dead_zone_edge_pct). The knobs: the arming PMOS (8 fins: the window
+*   1.5 ps wider at tt and 0.8 ps at ff, 3.4 ps of margin left at ff) and a capacitor on dib1
+*   (1.2 fF: the end 8 ps later at tt, the window as wide as the data at ff).
+*   The start lies 13 to 20 ps after the clock's edge: at lock, where the data's edges sit near
+*   ckq's and ckqb's, the windows are shifted against the data, which changes no width.
 *   The same arming on ckqb gives the ckq window. So cki and ckq themselves reach no device here:
 *   the windows are armed from their complements (the same edges); the ports stay for the
 *   slice's contract and cost the clock buffers no load.
 * - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
-* Rates (rising crossings of up at vdd/2): fd_rate_fast (8.79 Gb/s, 508 bits): 7 up pulses in
-*   52.06 ns, 0.134 per ns (ideal: a quarter of the bits are isolated, and one fits with probability
-*   (120 - 113.8)/125 per bit: about 0.11 per ns); fd_rate_slow (7.19 Gb/s, 254 bits),
-*   fd_rate_lock (8 Gb/s, lock phase, 254 bits), fd_rate_lock_skew (8 Gb/s, half a UI off lock):
-*   no up pulse in 30.06, 26.06 and 26.06 ns (0 per ns).
-* Operating point: logic, rail to rail at 0.7 V, no static current: 41 uA (supply current
-*   with 8.79 Gb/s data and 4 GHz clocks, fd_rate_fast, tt). Input load (fd_rate_*, tt, charge
-*   over one rising edge / vdd, fd_faster and fd_slower together): cki 0.69 fF,
-*   din 0.83 to 0.87 fF.
+* Flags with the channel's data (skacq.fdmeas.flag_rates: one sweep of the clock over offsets from
+*   -10 to +15 % in 16 ns, 127 bits at din): see fd_sw.sp; the counts are a few pulses a bin, not
+*   rates (doc/notes/fd-rates-cost.md).
+* Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
 * Sizes: nfin=2 for every device but the arming's PMOS: each net carries cwire (0.15 fF) plus at
 *   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
 *   would only load din, dinb and the clocks. The arming drives 5 latches (20 fins of gates), so
-*   its pull-up has 8 fins, which sets the window's start (16 ps).
+*   its pull-up has 7 fins, which sets the window's start.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
-* Devices: 122 transistors, 2 capacitors.
+* Devices: 122 transistors.
 .subckt fd_faster din dinb cki ckib ckq ckqb rst up vdd vss
 
 * inverter
@@ -76,9 +83,9 @@ Cw_ya ya vss {cwire*cap_scale}
 NNA y a za vss nmos_lvt nfin=2 l=20n
 NNB za b vss vss nmos_lvt nfin=2 l=20n
 NNC y c vss vss nmos_lvt nfin=2 l=20n
-NPC wc c vdd vdd pmos_lvt nfin=8 l=20n     $ rst side, always on in use
-NPA y a wc vdd pmos_lvt nfin=8 l=20n       $ 8 fins: quick release of the window
-NPB y b wc vdd pmos_lvt nfin=8 l=20n
+NPC wc c vdd vdd pmos_lvt nfin=7 l=20n     $ rst side, always on in use
+NPA y a wc vdd pmos_lvt nfin=7 l=20n       $ 7 fins: sets the window's start (header)
+NPB y b wc vdd pmos_lvt nfin=7 l=20n
 Cw_za za vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
 .ends fd_faster_aoi21
@@ -121,8 +128,6 @@ XDI1 ckib dib1 vdd vss fd_faster_inv       $ ckib delayed by two inverters: the 
 XDI2 dib1 dib vdd vss fd_faster_inv
 XDQ1 ckqb dqb1 vdd vss fd_faster_inv
 XDQ2 dqb1 dqb vdd vss fd_faster_inv
-CDI dib1 vss {1.2e-15*cap_scale}              $ sets the end extension (see header)
-CDQ dqb1 vss {1.2e-15*cap_scale}
 XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising to ckib rising + delay
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
 XRNU dib1 rst rnu vdd vss fd_faster_nor2   $ clears upq while cki (delayed, dib1) is high

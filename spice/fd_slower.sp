@@ -16,26 +16,28 @@
 * - DN is not cleared by the data falling (the paper's DN lasts from the clock's fall to the
 *   data's fall: 0 to 14 ps at 7.2 Gb/s, too short for a 500 MHz reader) but by the quadrature
 *   phase: dni (pulse of cki) is cleared while ckq is low, dnq (pulse of ckq) while cki is high.
-*   dn pulses then last 55 ps, or 119 ps when both phases fire in turn (fd_rate_fast waveform, tt).
+*   dn pulses then last 55 to 65 ps at tt (48 to 66 ps at ss, 54 to 65 ps at ff), or 120 ps when
+*   both phases fire in turn (118 ps ss, 121 ps ff), skacq.fdmeas.windows.
 * - Start and end of the enclosed pulse: the port list carries only cki and ckq, so the falling
 *   edges come from local inverters (ckib_l, ckqb_l: fast, the end side). The start side (c0, q1)
 *   sees the clock through a slower pair (ckib_s, cki_s, 1.2 fF on ckib_s), and the data-side reset
 *   NOR has 4-fin PMOS: a first cut with the fast inverter on both sides and a 2-fin NOR needed the
 *   data high 20 ps before the clock edge, so a '1' had to last 146 ps to be flagged, longer than a
-*   7.2 Gb/s bit (bench fd_slower_window). Now (fd_slower_window, tt): the '1' must rise 6 ps
-*   before the cki edge and outlast its fall by 1 ps: a '1' of
-*   132 ps is flagged (136 ps at ss, 132 ps at ff). The paper's analysis (section 2.4)
-*   takes Tck/2 = 125 ps; 132 ps sits between an 8 Gb/s bit (125 ps) and a 7.19 Gb/s bit (139 ps).
+*   7.2 Gb/s bit (doc/notes/fd-slower-enclosure.md). Now (skacq.fdmeas.windows, bisection to
+*   0.6 ps): din must rise 5.6 ps before cki's rising vdd/2 crossing and fall 0.0 ps after its
+*   falling one at tt (6.8 and 1.3 ps at ss, 5.7 and -0.7 ps at ff), and 5.5 and 2.6 ps for ckq
+*   (6.1 and 3.3 at ss, 5.6 and 1.3 at ff): a '1' of at least 130.6 ps can be flagged at tt
+*   (133.1 at ss, 130.0 at ff; half a period plus the smaller phase's margins), between an 8 Gb/s
+*   bit (125 ps) and a 7.19 Gb/s bit (139 ps); the paper's analysis (section 2.4) takes
+*   Tck/2 = 125 ps.
 * - rst (active high) clears every stage (NOR gates on the resets; fd_sw's fd_rst drives it).
+* - Only dinb reaches a device (the data-side reset); the din port stays for the slice's contract.
 * Long runs: a '11' run (250 ps at 8 Gb/s) encloses a clock pulse at any rate near lock, so dn
-*   fires in every case (paper Fig. 5), counted as rising crossings of dn at vdd/2:
-*   fd_rate_slow (7.19 Gb/s, 254 bits): 39 in 30.06 ns, 1.30 per ns; fd_rate_lock (8 Gb/s, lock
-*   phase, 254 bits): 26 in 26.06 ns, 1.00 per ns; fd_rate_lock_skew (half a UI off lock): 28,
-*   1.07 per ns; fd_rate_fast (8.79 Gb/s, 508 bits): 63 in 52.06 ns, 1.21 per ns.
-*   dn hardly depends on the rate at +-10 %: it is a run-length detector there, and fd_sw's SW latch masks it once up was seen.
-* Operating point: logic, rail to rail at 0.7 V, no static current: 31 to 33 uA with 4 GHz clocks
-*   (fd_rate_*, tt); 20 to 21 uA before the start-side pair and its 1.2 fF were added. Clock and
-*   data loads: see fd_faster (measured on both halves together).
+*   fires at any offset (paper Fig. 5), with SW clear also at lock: 24 pulses in 16 ns at tt
+*   (23 ss, 24 ff) with the channel's data and the clock swept from -10 to +15 %, 2 to 7 in each
+*   of six bins, at lock as elsewhere (skacq.fdmeas.flag_rates). fd_sw's SW latch masks dn once
+*   up was seen.
+* Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
 * Sizes: nfin=2 everywhere but the data-side NOR's PMOS, for the reason given in fd_faster (cwire
 *   plus two gates on each net, a few ps a stage through a three-high stack); that NOR drives four
 *   latches and its release starts the enclosure, hence 4 fins.

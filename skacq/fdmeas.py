@@ -1,0 +1,1147 @@
+"""The frequency detector's block measurements for the link model, on transistors at a corner.
+
+Two functions, each running its own ngspice decks in subfolders of the folder it is given:
+
+    windows(corner, folder)                  fd_faster's windows, fd_slower's enclosure, the flag
+                                             pulse widths and fd_sw's capture of a flag into a word
+                                             (about 145 CPU s at tt, two runs side by side)
+    flag_rates(corner, folder, offsets_pct)  flag counts over a sweep of the clock's frequency with
+                                             the channel's data (front end, din_buf, both halves,
+                                             fd_sw), and din's lone bits (about 410 CPU s at tt)
+
+and dead_zone_edge_pct(lone_bit_min_s, window_s), the offset below which fd_faster can flag no up.
+`python3 -m skacq.fdmeas --corner tt [--rates]` prints their figures as `name = number` lines
+(seconds as ps, rates per ns), at the corner that signoff set when --corner is not given.
+
+Conventions (spice/fd_faster.sp, fd_slower.sp, fd_sw.sp): every time is taken at vdd/2 at the
+cells' pins and interpolated between ngspice's points. An offset x (%) means the data faster than
+the clock by x: the clock at 4 GHz / (1 + x / 100), the data at 8 Gb/s. In the window and
+capture decks every clock, din, dinb, clk_word, fd_en and bench flag is a PWL or PULSE source
+with linear 20 ps (0-100 %) edges behind R_SRC_OHM, the halves' rst is held low, their outputs are
+loaded with fd_sw's input gates (sw_input_load) and fd_up, fd_dn with LOGIC_LOAD_F each (the
+logic's input). In the rates run the clocks come from four clk_buf (frontend.front_end_lines) and
+din, dinb from din_buf.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import resource
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, spice
+
+TCK_S = 250e-12
+"""Period of the 4 GHz half-rate clock, s."""
+UI_S = 125e-12
+"""Bit time at 8 Gb/s, s."""
+TW_S = 2e-9
+"""Period of clk_word (cki / 8, 500 MHz), s."""
+R_SRC_OHM = 500.0
+"""Source resistance of every bench source (clocks, din, dinb, clk_word, fd_en, bench flags), ohm."""
+T_RAMP_S = 20e-12
+"""0-100 % ramp of every bench edge (16 ps 10-90 %), s."""
+LOGIC_LOAD_F = 2e-15
+"""Load on fd_up and on fd_dn (the logic's input), F."""
+MAX_STEP_S = 2e-12
+"""Largest time step of the window and capture decks, s (doc/notes/fd-window-benches.md)."""
+T_READ_S = 50e-12
+"""The logic reads fd_up and fd_dn this long before each rising edge of clk_word, s."""
+ITERATIONS = 6
+"""Bisection steps of every search in windows(): the bracket shrinks by 2**6 = 64."""
+MAX_WORKERS = 2
+"""ngspice runs side by side at most (one thread each)."""
+
+
+class FdMeasError(RuntimeError):
+    """A measurement that can't be made: a failed run, a missing or garbled waveform, a search
+    whose threshold is not inside its range, a flag lost or counted twice."""
+
+
+def _cpu() -> float:
+    """CPU seconds (user + system) of the simulations this process has waited for."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+# --------------------------------------------------------------------------------------------
+# Waveform measurements (pure functions, tested on synthetic waveforms)
+
+
+def _wave(t, v, name: str = "signal") -> tuple[np.ndarray, np.ndarray]:
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
+        raise FdMeasError(f"{name}: need equal 1-D time and value arrays, got {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise FdMeasError(f"{name}: holds NaN or infinite values")
+    if not np.all(np.diff(t) > 0):
+        raise FdMeasError(f"{name}: time is not strictly increasing")
+    return t, v
+
+
+def edges(t, v, level: float, rising: bool) -> np.ndarray:
+    """Times (s) where v crosses level rising (a step from below to at or above) or falling (from at
+    or above to below), by linear interpolation; FdMeasError on garbled input."""
+    t, v = _wave(t, v)
+    if not np.isfinite(level):
+        raise FdMeasError(f"level must be finite, got {level!r}")
+    x, lv = (v, level) if rising else (-v, -level)
+    below = x < lv if rising else x <= lv
+    i = np.flatnonzero(below[:-1] & ~below[1:])
+    return t[i] + (lv - x[i]) * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+
+
+def pulses(t, v, level: float, t_start: float | None = None, t_stop: float | None = None):
+    """High pulses of v through level: (rises, falls) arrays (s) of the pulses that rise inside
+    [t_start, t_stop) and fall before the waveform ends (a pulse still high at the end is left
+    out; one already high at t_start is left out too)."""
+    t, v = _wave(t, v)
+    r = edges(t, v, level, True)
+    f = edges(t, v, level, False)
+    lo = t[0] if t_start is None else t_start
+    hi = t[-1] if t_stop is None else t_stop
+    rises, falls = [], []
+    for tr in r[(r >= lo) & (r < hi)]:
+        nxt = f[f > tr]
+        if nxt.size:
+            rises.append(tr)
+            falls.append(nxt[0])
+    return np.array(rises), np.array(falls)
+
+
+def first_rise(t, v, level: float, t0: float, t1: float) -> float | None:
+    """The first rising crossing (s) of level inside [t0, t1), or None."""
+    r = edges(t, v, level, True)
+    r = r[(r >= t0) & (r < t1)]
+    return float(r[0]) if r.size else None
+
+
+def high_within(t, v, level: float, t0: float, t1: float) -> bool:
+    """True when v rises through level inside [t0, t1) or is above it at t0."""
+    t, v = _wave(t, v)
+    if t0 < t[0] or t1 > t[-1] or t1 <= t0:
+        raise FdMeasError(f"span [{t0:.6g}, {t1:.6g}] s is empty or outside the waveform")
+    return bool(np.interp(t0, t, v) > level or first_rise(t, v, level, t0, t1) is not None)
+
+
+def reads(t, v, clk, level: float, t_read_s: float = T_READ_S, t_start: float = 0.0):
+    """Levels of v (1 above level, else 0) read t_read_s before each rising crossing of clk after
+    t_start: (bits, edge_times). A read outside the waveform or within 10 % of level of it fails."""
+    t, v = _wave(t, v, "flag")
+    _, c = _wave(t, clk, "clk_word")
+    e = edges(t, c, level, True)
+    e = e[e >= t_start]
+    if e.size == 0:
+        raise FdMeasError("clk_word has no rising edge")
+    tr = e - t_read_s
+    if tr[0] < t[0]:
+        raise FdMeasError("a read instant lies before the waveform")
+    x = np.interp(tr, t, v)
+    bad = np.abs(x - level) < 0.2 * level
+    if np.any(bad):
+        k = int(np.argmax(bad))
+        raise FdMeasError(f"flag unresolved at the read {tr[k]:.6g} s ({x[k]:.3g} V)")
+    return (x > level).astype(int), e
+
+
+# --------------------------------------------------------------------------------------------
+# Bisection
+
+
+@dataclass
+class Bisection:
+    """Search for the threshold of a test that flags at one end of a range and not at the other.
+
+    flags_at: a value where the test is expected to flag; quiet_at: one where it is expected not
+    to. Each step tests the middle (next()) and record(x, flagged) moves the matching end there.
+    threshold() is the middle of the last bracket; it fails when one kind of result was never
+    seen (the threshold lies outside the range, or the circuit never or always flags), so a
+    search never returns an untested end.
+    """
+    name: str
+    flags_at: float
+    quiet_at: float
+    seen_flag: bool = False
+    seen_quiet: bool = False
+    steps: int = 0
+
+    def next(self) -> float:
+        return 0.5 * (self.flags_at + self.quiet_at)
+
+    def record(self, x: float, flagged: bool) -> None:
+        lo, hi = sorted((self.flags_at, self.quiet_at))
+        if not lo < x < hi:
+            raise FdMeasError(f"{self.name}: {x!r} is outside the bracket [{lo!r}, {hi!r}]")
+        if flagged:
+            self.flags_at, self.seen_flag = x, True
+        else:
+            self.quiet_at, self.seen_quiet = x, True
+        self.steps += 1
+
+    def threshold(self) -> float:
+        if not (self.seen_flag and self.seen_quiet):
+            what = "never flagged" if not self.seen_flag else "always flagged"
+            raise FdMeasError(f"{self.name}: {what} in {self.steps} steps: the threshold is not inside "
+                              f"the searched range")
+        return 0.5 * (self.flags_at + self.quiet_at)
+
+    def resolution(self) -> float:
+        return abs(self.flags_at - self.quiet_at)
+
+
+# --------------------------------------------------------------------------------------------
+# Bench sources
+
+
+def pwl_source(name: str, node: str, level0: int, changes, r_ohm: float = R_SRC_OHM,
+               ramp_s: float = T_RAMP_S) -> list[str]:
+    """A bench PWL source behind r_ohm: level0 (0 or 1, times {vdd}) at t = 0, then a linear ramp of
+    ramp_s centred on each (t_mid, level) of changes (times in s, increasing)."""
+    pts = [(0.0, level0)]
+    lv = level0
+    last = 0.0
+    for tm, new in changes:
+        if new == lv:
+            continue
+        a, b = tm - ramp_s / 2, tm + ramp_s / 2
+        if a <= last:
+            raise FdMeasError(f"{name}: edges at {tm:.6g} s overlap the one before")
+        pts += [(a, lv), (b, new)]
+        lv, last = new, b
+    words = [f"{t * 1e12:.4f}p {'{vdd}' if v else '0'}" for t, v in pts]
+    out, line = [], f"V{name} s_{name} 0 pwl("
+    for w in words:
+        if len(line) > 100:
+            out.append(line)
+            line = "+ "
+        line += w + " "
+    out.append(line.rstrip() + ")")
+    out.append(f"R{name} s_{name} {node} {r_ohm:g}")
+    return out
+
+
+def pulse_source(name: str, node: str, t_rise: float, period: float, high: float,
+                 r_ohm: float = R_SRC_OHM) -> list[str]:
+    """A bench clock: 0 at t = 0, rising through {vdd}/2 at t_rise + k period, high for `high` between
+    the 50 % points, linear T_RAMP_S edges, behind r_ohm."""
+    td = t_rise - T_RAMP_S / 2
+    if td < 0:
+        raise FdMeasError(f"{name}: first edge at {t_rise:.6g} s is too early for its ramp")
+    return [f"V{name} s_{name} 0 pulse(0 {{vdd}} {td * 1e12:.4f}p {T_RAMP_S * 1e12:g}p {T_RAMP_S * 1e12:g}p "
+            f"{(high - T_RAMP_S) * 1e12:.4f}p {period * 1e12:.4f}p)",
+            f"R{name} s_{name} {node} {r_ohm:g}"]
+
+
+def clock_sources(t_cki: float, suffix: str = "") -> list[str]:
+    """Bench quadrature clocks at 4 GHz: cki rising at t_cki + k TCK, ckq a quarter period later,
+    ckib and ckqb their complements (rising half a period later); nets cki{suffix} ... ."""
+    out = []
+    for nm, dt in (("cki", 0.0), ("ckq", TCK_S / 4), ("ckib", TCK_S / 2), ("ckqb", 3 * TCK_S / 4)):
+        out += pulse_source(f"{nm}{suffix}", f"{nm}{suffix}", t_cki + dt, TCK_S, TCK_S / 2)
+    return out
+
+
+def sw_input_load(node: str, fins: int, tag: str) -> list[str]:
+    """fd_sw's input gates on a halves' output, as bench inverters of 1 + 1 fins each: `fins` fins of
+    gate in all (up: 12 fins, the SW latch's set pair, the input inverter, the decision latch's
+    input gate and keeper; dn: 8)."""
+    out = [f"* fd_sw's input gates on {node}: {fins} fins"]
+    for k in range(fins // 2):
+        out += [f"NL{tag}{k}p ld{tag}{k} {node} vdd vdd pmos_lvt nfin=1 l=20n",
+                f"NL{tag}{k}n ld{tag}{k} {node} 0 0 nmos_lvt nfin=1 l=20n",
+                f"Cw_ld{tag}{k} ld{tag}{k} 0 {{cwire*cap_scale}}"]
+    return out
+
+
+UP_LOAD_FINS = 12
+DN_LOAD_FINS = 8
+
+
+def _deck(title: str, corner: str | None, cells, body: list[str], t_stop: float, wave: str,
+          vectors: list[str], uic: bool = False) -> str:
+    return "\n".join([title, spice.header(corner), spice.netlist_lines(cells),
+                      "Vdd vdd 0 {vdd}", *body, ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran {MAX_STEP_S / 4 * 1e12:g}p {t_stop * 1e12:.3f}p 0 {MAX_STEP_S * 1e12:g}p"
+                      + (" uic" if uic else ""),
+                      f"wrdata {wave} " + " ".join(f"v({v})" for v in vectors),
+                      "echo skacq_run_complete", ".endc", ".end", ""])
+
+
+def _run(deck: str, folder: Path, name: str, wave: str) -> dict[str, np.ndarray]:
+    try:
+        spice.run(deck, folder, name)
+        return spice.read_wrdata(Path(folder) / wave)
+    except spice.SpiceError as e:
+        raise FdMeasError(str(e)) from e
+
+
+def _v(w: dict, node: str) -> np.ndarray:
+    key = f"v({node})"
+    if key not in w:
+        raise FdMeasError(f"waveform lacks {key}")
+    return w[key]
+
+
+# --------------------------------------------------------------------------------------------
+# fd_sw: how a flag pulse is read into a word
+
+CAP_E0_S = 500e-12
+"""Rising edge of clk_word in the capture decks (50 % point of the bench source), s."""
+CAP_EN_S = 100e-12
+"""fd_en rises here in the capture decks, s (fd_sw starts cleared: p = 0, catchers and registers 0)."""
+CAP_TAU_RANGE_S = (75e-12, 25e-12)
+"""Search range of the capture boundary: (flags_at, quiet_at) = (read in the word that starts at the
+edge, read in the word before), start of the pulse after the clk_word edge, s."""
+CAP_PULSE_S = 40e-12
+"""Width of the bench flag pulses of the boundary search, s: shorter than any flag of the halves."""
+LONG_PULSE_S = 250e-12
+"""Width of the long bench flag pulses of the read check, s: longer than any flag of the halves."""
+WIDTH_UP_AT_S = 200e-12
+"""The shortest-up search puts its pulse this long after the clk_word edge (word 0), s."""
+WIDTH_DN_AT_S = -250e-12
+"""The shortest-dn search puts its pulse this long after the clk_word edge (word -1), s."""
+WIDTH_RANGE_S = (40e-12, 5e-12)
+"""Search range of the shortest flag pulse that is caught: (flags_at, quiet_at), s."""
+WIDTH_RAMP_S = 5e-12
+"""0-100 % ramp of the width searches' pulses, s (short pulses need short ramps)."""
+READ_E0_S = 300e-12
+"""First rising edge of clk_word in the read check, s."""
+READ_SIDE_S = 5e-12
+"""The read check puts its pulses this far (plus the searches' resolution) either side of the
+boundaries found, s: the boundary found with one flag stands for both (up and dn differ by a few ps)."""
+
+
+PRE_EDGE_S = -400e-12
+"""Instance b of the capture search has an extra rising edge of clk_word this long before CAP_E0_S,
+so that p falls (1 to 0) at CAP_E0_S there, where it rises in instance a, s."""
+
+
+def _sw_instance(k: str, up_changes, dn_changes, clk) -> list[str]:
+    """One fd_sw with its own bench sources: fd_en (rising at CAP_EN_S), clk_word (clk: a float e0 for
+    rising edges at e0 + n TW_S, or a list of (t, level) changes), up, dn (lists of (t, level), or
+    (list, ramp) for a ramp other than T_RAMP_S)."""
+    out = [f"* fd_sw instance {k}"]
+    out += pwl_source(f"en_{k}", f"en_{k}", 0, [(CAP_EN_S, 1)])
+    if isinstance(clk, (int, float)):
+        out += pulse_source(f"ck_{k}", f"ck_{k}", clk, TW_S, TW_S / 2)
+    else:
+        out += pwl_source(f"ck_{k}", f"ck_{k}", 0, clk)
+    for pin, ch in (("up", up_changes), ("dn", dn_changes)):
+        if isinstance(ch, tuple):
+            out += pwl_source(f"{pin}_{k}", f"{pin}_{k}", 0, ch[0], ramp_s=ch[1])
+        else:
+            out += pwl_source(f"{pin}_{k}", f"{pin}_{k}", 0, ch)
+    out += [f"X{k} up_{k} dn_{k} en_{k} ck_{k} fu_{k} fdn_{k} rst_{k} vdd 0 fd_sw",
+            f"Cfu_{k} fu_{k} 0 {{{LOGIC_LOAD_F:g}*cap_scale}}", f"Cfd_{k} fdn_{k} 0 {{{LOGIC_LOAD_F:g}*cap_scale}}",
+            f"Crst_{k} rst_{k} 0 {{{LOGIC_LOAD_F:g}*cap_scale}}   $ the halves' rst gates (static here)"]
+    return out
+
+
+def _pulse(t0: float, w: float):
+    return [(t0, 1), (t0 + w, 0)]
+
+
+def catch_search_deck(corner: str | None, tau_rise: float, tau_fall: float, w_up: float, w_dn: float) -> str:
+    """One step of the four capture searches, on two fd_sw, each cleared until CAP_EN_S:
+      a: clk_word rises once, at CAP_E0_S (p rises there, 0 to 1). A dn pulse of width w_dn starting
+         WIDTH_DN_AT_S after the edge (the shortest dn caught: into the word before), then an up
+         pulse of CAP_PULSE_S starting tau_rise after the edge (the boundary where p rises).
+      b: clk_word rises PRE_EDGE_S before CAP_E0_S and again at it (p falls there, 1 to 0). A dn
+         pulse of CAP_PULSE_S starting tau_fall after the edge (the boundary where p falls), then an
+         up pulse of width w_up starting WIDTH_UP_AT_S after it (the shortest up: into the new word).
+    Each dn pulse comes before its instance's up pulse sets SW. Each pulse sets the catcher of the
+    word that starts at the edge (A in a, B in b), that of the word before, or neither."""
+    e0 = CAP_E0_S
+    t_stop = e0 + max(tau_rise + CAP_PULSE_S, WIDTH_UP_AT_S + w_up) + 150e-12
+    body = _sw_instance("a", _pulse(e0 + tau_rise, CAP_PULSE_S),
+                        (_pulse(e0 + WIDTH_DN_AT_S, w_dn), WIDTH_RAMP_S), e0)
+    clk_b = [(e0 + PRE_EDGE_S, 1), (e0 + PRE_EDGE_S / 2, 0), (e0, 1), (e0 + TW_S / 2, 0)]
+    body += _sw_instance("b", (_pulse(e0 + WIDTH_UP_AT_S, w_up), WIDTH_RAMP_S),
+                         _pulse(e0 + tau_fall, CAP_PULSE_S), clk_b)
+    vec = []
+    for k in ("a", "b"):
+        vec += [f"ck_{k}", f"up_{k}", f"dn_{k}", f"x{k}.cua", f"x{k}.cub", f"x{k}.cda", f"x{k}.cdb"]
+    return _deck(f"fd_sw capture search at {corner or spice.corner_name()}", corner, ["fd_sw"], body,
+                 t_stop, "catch.dat", vec, uic=True)
+
+
+def caught(w: dict, k: str, flag: str, vdd: float, new: str) -> tuple[bool, bool, float, float]:
+    """Which word took instance k's one `flag` pulse: (into the word that starts at the last clk_word
+    edge, into the word before, start of the pulse after that edge (s), its width (s)), all at vdd/2,
+    from a waveform of catch_search_deck; new names the catcher of the new word ('A' or 'B')."""
+    t = w["time"]
+    lv = vdd / 2
+    ck = edges(t, _v(w, f"ck_{k}"), lv, True)
+    r, f = pulses(t, _v(w, f"{flag}_{k}"), lv)
+    if ck.size == 0 or r.size != 1:
+        raise FdMeasError(f"instance {k}: {ck.size} clk_word edges and {r.size} {flag} pulses")
+    cat = "cu" if flag == "up" else "cd"
+    a = high_within(t, _v(w, f"x{k}.{cat}a"), lv, r[0], t[-1])
+    b = high_within(t, _v(w, f"x{k}.{cat}b"), lv, r[0], t[-1])
+    into_new, into_old = (a, b) if new == "A" else (b, a)
+    return into_new, into_old, float(r[0] - ck[-1]), float(f[0] - r[0])
+
+
+def read_check_deck(corner: str | None, pulses_up, pulses_dn) -> str:
+    """fd_sw read at 500 MHz: one fd_sw, clk_word rising at READ_E0_S + n TW_S; pulses_* are lists
+    of (m, tau, width): a pulse starting tau after the m-th rising edge (m >= 1). The run ends just
+    after the edge two words past the last pulse's, so every word a pulse can land in is read."""
+    m_max = max(m for m, _, _ in list(pulses_up) + list(pulses_dn))
+    t_stop = READ_E0_S + (m_max + 2) * TW_S + 20e-12
+
+    def changes(slots):
+        ch = []
+        for m, tau, wd in sorted(slots):
+            ch += _pulse(READ_E0_S + m * TW_S + tau, wd)
+        return ch
+    body = _sw_instance("v", changes(pulses_up), changes(pulses_dn), READ_E0_S)
+    vec = ["ck_v", "up_v", "dn_v", "fu_v", "fdn_v"]
+    return _deck(f"fd_sw read check at {corner or spice.corner_name()}", corner, ["fd_sw"], body, t_stop,
+                 "reads.dat", vec, uic=True)
+
+
+def word_of_pulse(tau: float, boundary: float) -> int:
+    """The word in which fd_sw counts a flag pulse starting tau (s) after a rising clk_word edge E_m:
+    0 (the word from E_m + boundary to E_m+1 + boundary, read 50 ps before E_m+2) when tau >= boundary,
+    -1 (the word before, read before E_m+1) when tau < boundary. |tau| under half a word."""
+    if not abs(tau) < TW_S / 2 or not math.isfinite(boundary):
+        raise FdMeasError(f"tau {tau!r} s is not within half a word of the edge, or the boundary is not finite")
+    return 0 if tau >= boundary else -1
+
+
+def check_reads(bits, pulse_slots) -> list[str]:
+    """Faults in a read check: bits[n-1] is the flag read before the n-th rising clk_word edge
+    (n = 1, 2, ...); pulse_slots the (m, tau, boundary) of the pulses that must be counted (a pulse
+    starting tau after edge m, s). Each must be read exactly once, in the word that word_of_pulse
+    gives, and no other read may show a flag. Returns the faults (empty when each was read once)."""
+    want = np.zeros(len(bits), dtype=int)
+    for m, tau, boundary in pulse_slots:
+        n = m + 2 + word_of_pulse(tau, boundary)          # read before E_n
+        if not 1 <= n <= len(bits):
+            raise FdMeasError(f"pulse at edge {m} is read before edge {n}, outside the {len(bits)} reads")
+        want[n - 1] += 1
+    faults = []
+    for n, (got, exp) in enumerate(zip(bits, want), start=1):
+        if exp > 1:
+            raise FdMeasError(f"two pulses fall in the word read before edge {n}: the slots are too close")
+        if got != exp:
+            faults.append(f"read before edge {n}: {got}, expected {exp}")
+    return faults
+
+
+def capture(corner: str | None, folder: Path, iterations: int = ITERATIONS) -> dict:
+    """fd_sw's capture figures at a corner (see windows() for their definitions)."""
+    folder = Path(folder)
+    vdd = spice.corner_vdd(corner)
+    s_r = Bisection("sw boundary, p rising (up)", *CAP_TAU_RANGE_S)
+    s_f = Bisection("sw boundary, p falling (dn)", *CAP_TAU_RANGE_S)
+    s_wu = Bisection("sw shortest up", *WIDTH_RANGE_S)
+    s_wd = Bisection("sw shortest dn", *WIDTH_RANGE_S)
+    table, meas = [], {}
+    # (search, instance, flag, catcher of the new word, kind)
+    plan = ((s_r, "a", "up", "A", "boundary"), (s_wd, "a", "dn", "A", "old"),
+            (s_f, "b", "dn", "B", "boundary"), (s_wu, "b", "up", "B", "new"))
+    for it in range(iterations):
+        x = {s.name: s.next() for s, *_ in plan}
+        w = _run(catch_search_deck(corner, x[s_r.name], x[s_f.name], x[s_wu.name], x[s_wd.name]),
+                 folder / f"step{it}", "catch", "catch.dat")
+        for s, k, flag, new, kind in plan:
+            into_new, into_old, tau, wid = caught(w, k, flag, vdd, new)
+            what = f"{s.name}: a {flag} pulse {tau * 1e12:.2f} ps after the edge, {wid * 1e12:.1f} ps wide,"
+            if into_new and into_old:
+                raise FdMeasError(f"{what} was caught for two words")
+            if kind == "boundary":
+                if not (into_new or into_old):
+                    raise FdMeasError(f"{what} was lost")
+                table.append((flag, "rise" if new == "A" else "fall", tau, 0 if into_new else -1))
+                meas[s.name] = tau - x[s.name]
+                s.record(x[s.name], into_new)
+            else:
+                if (kind == "new" and into_old) or (kind == "old" and into_new):
+                    raise FdMeasError(f"{what} went to the wrong word")
+                meas[s.name] = wid - x[s.name]
+                s.record(x[s.name], into_new or into_old)
+    out = {"sw_boundary_rise_s": s_r.threshold() + meas[s_r.name],
+           "sw_boundary_fall_s": s_f.threshold() + meas[s_f.name],
+           "sw_min_width_up_s": s_wu.threshold() + meas[s_wu.name],
+           "sw_min_width_dn_s": s_wd.threshold() + meas[s_wd.name],
+           "sw_resolution_s": max(s_r.resolution(), s_f.resolution())}
+    # read check at 500 MHz on one fd_sw (p rises at edges 0 and 2, falls at 1 and 3), each pulse
+    # read in exactly one word: a short dn just before the boundary at edge 1 (read before edge 2);
+    # a long dn just after it at edge 2 and a short up mid-word after edge 2 (both read before edge
+    # 4); a long up just after the boundary at edge 3 (read before edge 5); a long dn just before
+    # it at edge 3, after SW was set (masked: never read)
+    br, bf = out["sw_boundary_rise_s"], out["sw_boundary_fall_s"]
+    side = READ_SIDE_S + out["sw_resolution_s"]
+    p_dn = [(1, bf - side, CAP_PULSE_S), (2, br + side, LONG_PULSE_S), (3, bf - side, LONG_PULSE_S)]
+    p_up = [(2, 400e-12, CAP_PULSE_S), (3, bf + side, LONG_PULSE_S)]
+    bnd = {1: bf, 2: br, 3: bf}
+    w = _run(read_check_deck(corner, p_up, p_dn), folder / "reads", "reads", "reads.dat")
+    t = w["time"]
+    lv = vdd / 2
+    ck = edges(t, _v(w, "ck_v"), lv, True)
+    r_up, _ = pulses(t, _v(w, "up_v"), lv)
+    if r_up.size != len(p_up):
+        raise FdMeasError(f"read check: {r_up.size} up pulses, not {len(p_up)}")
+    faults = []
+    for flag, out_pin, plist in (("up", "fu_v", p_up), ("dn", "fdn_v", p_dn)):
+        r, _ = pulses(t, _v(w, f"{flag}_v"), lv)
+        if r.size != len(plist):
+            raise FdMeasError(f"read check: {r.size} {flag} pulses, not {len(plist)}")
+        counted = []
+        for (m, _, _), tr in zip(sorted(plist), r):
+            tau = float(tr - ck[m])
+            if flag == "dn" and tr > r_up[0]:
+                continue                           # SW is set: masked, must not be read
+            counted.append((m, tau, bnd[m]))
+            table.append((flag, "fall" if m % 2 else "rise", tau, word_of_pulse(tau, bnd[m])))
+        bits, _ = reads(t, _v(w, out_pin), _v(w, "ck_v"), lv, t_start=ck[0] + 1e-12)
+        faults += [f"{flag}: {f}" for f in check_reads(bits, counted)]
+    if faults:
+        raise FdMeasError("fd_sw read check: " + "; ".join(faults))
+    table.sort()
+    out["sw_table"] = table
+    b = 0.5 * (br + bf)
+    out["sw_capture"] = {"capture_s": b, "clear_end_s": b}
+    return out
+
+
+# --------------------------------------------------------------------------------------------
+# fd_faster's windows and fd_slower's enclosure
+
+WIN_T0_S = 100e-12
+"""First cki rising edge (50 % point) of the window decks, s; test slot j starts at the cki edge
+WIN_T0_S + (2 + 2 j) TCK_S and lasts two cki periods (a cki test in the first, a ckq test in the
+second), so that every test stands alone with din at rest around it."""
+FDF_START_RANGE_S = (45e-12, 0.0)
+"""fd_faster start search: the lone bit's first edge after the clock's rise, (flags_at, quiet_at), s."""
+FDF_END_RANGE_S = (100e-12, 150e-12)
+"""fd_faster end search: its second edge after the clock's rise, (flags_at, quiet_at), s."""
+FDF_FIRST_IN_S = 35e-12
+"""First edge of the end searches' bits, after the clock's rise (inside every window), s."""
+FDF_SECOND_IN_S = 85e-12
+"""Second edge of the start searches' bits, after the clock's rise (inside every window), s."""
+FDS_RANGE_S = (20e-12, -20e-12)
+"""fd_slower searches: how long din rises before the clock's rise (lead) or falls after its fall
+(lag), (flags_at, quiet_at), s; the other side is held at the flags_at end."""
+FDF_SEARCHES = (  # name, clock phase, pattern, which end, slot, cycle of the slot
+    ("fdf_start_010", "i", "010", "start", 0, 0), ("fdfq_start_010", "q", "010", "start", 0, 1),
+    ("fdf_end_010", "i", "010", "end", 1, 0), ("fdfq_end_010", "q", "010", "end", 1, 1),
+    ("fdf_start_101", "i", "101", "start", 3, 0), ("fdfq_start_101", "q", "101", "start", 3, 1),
+    ("fdf_end_101", "i", "101", "end", 4, 0), ("fdfq_end_101", "q", "101", "end", 4, 1))
+FDF_TRANSITION_SLOT = 2
+"""Slot in which din goes from its '010' rest level (0) to its '101' rest level (1)."""
+FDS_SEARCHES = (  # name, clock phase, which side, slot, cycle of the slot
+    ("fds_lead_q", "q", "lead", 0, 0), ("fds_lead_i", "i", "lead", 0, 1),
+    ("fds_lag_q", "q", "lag", 1, 0), ("fds_lag_i", "i", "lag", 1, 1))
+FDS_LONG_SLOT = 2
+"""Slot of the extra long '1' (over a cki and a ckq pulse) of fd_slower's last step: both phases'
+dn in turn, for the longest dn pulse."""
+
+
+def _slot_edge(j: int) -> float:
+    return WIN_T0_S + (2 + 2 * j) * TCK_S
+
+
+def _ref(j: int, cycle: int, phase: str) -> float:
+    """Nominal rising edge (s) of the tested clock (cki, or ckq a quarter period later) in a slot's cycle."""
+    return _slot_edge(j) + cycle * TCK_S + (TCK_S / 4 if phase == "q" else 0.0)
+
+
+def _win_body(din_level0: int, din_changes, cell: str, stop: float) -> list[str]:
+    body = clock_sources(WIN_T0_S)
+    body += pwl_source("din", "din", din_level0, din_changes)
+    body += pwl_source("dinb", "dinb", 1 - din_level0, [(t, 1 - v) for t, v in din_changes])
+    body += ["Vrst s_rst 0 0", f"Rrst s_rst rst {R_SRC_OHM:g}"]
+    if cell == "fd_faster":
+        body += ["XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster", *sw_input_load("up", UP_LOAD_FINS, "u")]
+    else:
+        body += ["XS din dinb cki ckq rst dn vdd 0 fd_slower", *sw_input_load("dn", DN_LOAD_FINS, "d")]
+    return body
+
+
+def fdf_deck(corner: str | None, x: dict) -> tuple[str, dict]:
+    """One step of fd_faster's eight window searches (FDF_SEARCHES), x the tested value of each.
+    Returns the deck and, for each search, its nominal (first edge, second edge) times (s)."""
+    tests, changes = {}, []
+    for name, ph, pat, which, j, c in FDF_SEARCHES:
+        ref = _ref(j, c, ph)
+        a, b = (ref + x[name], ref + FDF_SECOND_IN_S) if which == "start" else (ref + FDF_FIRST_IN_S, ref + x[name])
+        lone = 1 if pat == "010" else 0
+        tests[name] = (a, b)
+        changes.append((j, c, [(a, lone), (b, 1 - lone)]))
+    changes.append((FDF_TRANSITION_SLOT, 0, [(_slot_edge(FDF_TRANSITION_SLOT) + 100e-12, 1)]))
+    ch = [e for _, _, evs in sorted(changes, key=lambda z: (z[0], z[1])) for e in evs]
+    stop = _slot_edge(max(j for *_, j, _ in FDF_SEARCHES) + 1) + 40e-12
+    body = _win_body(0, ch, "fd_faster", stop)
+    vec = ["cki", "ckq", "din", "up", "xf.upi", "xf.upq"]
+    return _deck(f"fd_faster windows at {corner or spice.corner_name()}", corner, ["fd_faster"], body, stop,
+                 "win.dat", vec), tests
+
+
+def fds_deck(corner: str | None, x: dict, long_one: bool = False) -> tuple[str, dict]:
+    """One step of fd_slower's four enclosure searches (FDS_SEARCHES), x the tested value of each;
+    long_one adds a '1' over a cki and the next ckq pulse (FDS_LONG_SLOT). Returns the deck and, for
+    each search, its nominal (din rise, din fall, clock rise) times (s)."""
+    tests, changes = {}, []
+    safe = FDS_RANGE_S[0]
+    for name, ph, which, j, c in FDS_SEARCHES:
+        ref = _ref(j, c, ph)
+        lead, lag = (x[name], safe) if which == "lead" else (safe, x[name])
+        r, f = ref - lead, ref + TCK_S / 2 + lag
+        tests[name] = (r, f, ref)
+        changes.append((j, c, [(r, 1), (f, 0)]))
+    last = max(j for *_, j, _ in FDS_SEARCHES)
+    if long_one:
+        t = _slot_edge(FDS_LONG_SLOT)
+        changes.append((FDS_LONG_SLOT, 0, [(t - 40e-12, 1), (t + TCK_S / 4 + TCK_S / 2 + 40e-12, 0)]))
+        last = FDS_LONG_SLOT
+    ch = [e for _, _, evs in sorted(changes, key=lambda z: (z[0], z[1])) for e in evs]
+    stop = _slot_edge(last + 1) + 40e-12
+    body = _win_body(0, ch, "fd_slower", stop)
+    vec = ["cki", "ckq", "din", "dn", "xs.dni", "xs.dnq"]
+    return _deck(f"fd_slower enclosure at {corner or spice.corner_name()}", corner, ["fd_slower"], body, stop,
+                 "win.dat", vec), tests
+
+
+def _near(times: np.ndarray, t: float, what: str, tol: float = 15e-12) -> float:
+    k = times[np.abs(times - t) < tol]
+    if k.size != 1:
+        raise FdMeasError(f"{what}: {k.size} crossings within {tol * 1e12:g} ps of {t * 1e12:.2f} ps, not one")
+    return float(k[0])
+
+
+def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERATIONS) -> dict:
+    """fd_faster's windows (see windows())."""
+    folder = Path(folder)
+    lv = spice.corner_vdd(corner) / 2
+    s = {n: Bisection(n, *(FDF_START_RANGE_S if w == "start" else FDF_END_RANGE_S))
+         for n, _, _, w, _, _ in FDF_SEARCHES}
+    corr, widths = {}, []
+    for it in range(iterations):
+        x = {n: b.next() for n, b in s.items()}
+        deck, tests = fdf_deck(corner, x)
+        w = _run(deck, folder / f"step{it}", "win", "win.dat")
+        t = w["time"]
+        din_r, din_f = edges(t, _v(w, "din"), lv, True), edges(t, _v(w, "din"), lv, False)
+        ck = {p: edges(t, _v(w, "cki" if p == "i" else "ckq"), lv, True) for p in "iq"}
+        for name, ph, pat, which, j, c in FDF_SEARCHES:
+            a, b = tests[name]
+            ref = _ref(j, c, ph)
+            t_ck = _near(ck[ph], ref, f"{name}: clock")
+            first = _near(din_r if pat == "010" else din_f, a, f"{name}: first din edge")
+            second = _near(din_f if pat == "010" else din_r, b, f"{name}: second din edge")
+            t0 = _slot_edge(j) + c * TCK_S
+            hit = first_rise(t, _v(w, "xf.up" + ph), lv, t0, t0 + TCK_S + 40e-12) is not None
+            tested = (first if which == "start" else second) - t_ck
+            corr[name] = tested - x[name]
+            s[name].record(x[name], hit)
+            if hit:
+                r, f = pulses(t, _v(w, "up"), lv, t0, t0 + TCK_S + 40e-12)
+                widths += list(f - r)
+    out = {n: b.threshold() + corr[n] for n, b in s.items()}
+    out["fdf_resolution_s"] = max(b.resolution() for b in s.values())
+    if not widths:
+        raise FdMeasError("fd_faster: no up pulse at its output in any test")
+    out["up_width_s"], out["up_width_max_s"] = float(min(widths)), float(max(widths))
+    return out
+
+
+def fd_slower_enclosure(corner: str | None, folder: Path, iterations: int = ITERATIONS) -> dict:
+    """fd_slower's enclosure margins (see windows())."""
+    folder = Path(folder)
+    lv = spice.corner_vdd(corner) / 2
+    s = {n: Bisection(n, *FDS_RANGE_S) for n, *_ in FDS_SEARCHES}
+    corr, widths, long_w = {}, [], None
+    for it in range(iterations):
+        last = it == iterations - 1
+        x = {n: b.next() for n, b in s.items()}
+        deck, tests = fds_deck(corner, x, long_one=last)
+        w = _run(deck, folder / f"step{it}", "win", "win.dat")
+        t = w["time"]
+        din_r, din_f = edges(t, _v(w, "din"), lv, True), edges(t, _v(w, "din"), lv, False)
+        ckr = {p: edges(t, _v(w, "cki" if p == "i" else "ckq"), lv, True) for p in "iq"}
+        ckf = {p: edges(t, _v(w, "cki" if p == "i" else "ckq"), lv, False) for p in "iq"}
+        for name, ph, which, j, c in FDS_SEARCHES:
+            r_nom, f_nom, ref = tests[name]
+            rise = _near(din_r, r_nom, f"{name}: din rise")
+            fall = _near(din_f, f_nom, f"{name}: din fall")
+            c_r = _near(ckr[ph], ref, f"{name}: clock rise")
+            c_f = _near(ckf[ph], ref + TCK_S / 2, f"{name}: clock fall")
+            t0 = _slot_edge(j) + c * TCK_S
+            hit = first_rise(t, _v(w, "xs.dn" + ph), lv, t0, t0 + TCK_S + 40e-12) is not None
+            tested = (c_r - rise) if which == "lead" else (fall - c_f)
+            corr[name] = tested - x[name]
+            s[name].record(x[name], hit)
+            if hit:
+                r, f = pulses(t, _v(w, "dn"), lv, t0, t0 + TCK_S + 40e-12)
+                widths += list(f - r)
+        if last:
+            t0 = _slot_edge(FDS_LONG_SLOT)
+            r, f = pulses(t, _v(w, "dn"), lv, t0, t0 + 2 * TCK_S)
+            if r.size == 0:
+                raise FdMeasError("fd_slower: no dn pulse from a '1' over a cki and a ckq pulse")
+            long_w = float(np.max(f - r))
+            n_long = int(r.size)
+    out = {n: b.threshold() + corr[n] for n, b in s.items()}
+    out["fds_resolution_s"] = max(b.resolution() for b in s.values())
+    if not widths:
+        raise FdMeasError("fd_slower: no dn pulse at its output in any test")
+    out["dn_width_s"], out["dn_width_one_max_s"] = float(min(widths)), float(max(widths))
+    out["dn_width_max_s"], out["dn_long_pulses"] = long_w, n_long
+    return out
+
+
+# --------------------------------------------------------------------------------------------
+# Flag rates with the channel's data
+
+RATE_OFFSETS_PCT = (-10.0, -5.0, 0.0, 5.0, 10.0, 15.0)
+"""Default offsets (%): the data faster than the clock by this much (clock frequency
+4 GHz / (1 + offset / 100), the data at exactly 8 Gb/s). The sweep ends at 15 % so that it shows
+up flags beyond the dead zone (3.9 to 8.3 %) and SW set."""
+RATE_TX_DELAY_S = 0.2e-9
+"""First bit at the transmitter's EMF, s."""
+RATE_T_START_S = 5.2e-9
+"""The counted sweep starts here, s: the channel's delay is about 4.4 ns, din carries data from
+about 4.7 ns, and the bench clocks have settled; fd_en rises RATE_EN_LEAD_S before."""
+RATE_SWEEP_S = 16e-9
+"""Length of the counted sweep, s: one period of PRBS7 (15.9 ns), so that din shows every lone
+bit of the pattern once."""
+RATE_EN_LEAD_S = 0.1e-9
+RATE_MAX_STEP = "1.5p"
+"""Largest time step of the rates run (the lane's: doc/notes/lane-cost.md)."""
+CLK_WORD_LAG_S = 57e-12
+"""The bench clk_word rises this long after a rising mid crossing of p1p (about clk_buf's 40 ps and
+the divider's 17 ps, deser.sp), every eighth period."""
+AMBIGUOUS_S = 20e-12
+"""A flag pulse starting within this of the nominal capture boundary NOMINAL_BOUNDARY_S may be read
+in either word when the reads are checked against the pulses, s."""
+NOMINAL_BOUNDARY_S = 50e-12
+
+
+def clock_freqs(offsets_pct) -> np.ndarray:
+    """The clock frequency (Hz) of each offset: 4 GHz / (1 + offset / 100)."""
+    x = np.asarray(offsets_pct, dtype=float)
+    if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)) or np.any(x <= -50) or np.any(x >= 100):
+        raise FdMeasError(f"offsets must be a list of finite percentages in (-50, 100), got {offsets_pct!r}")
+    return 4e9 / (1 + x / 100)
+
+
+@dataclass
+class Sweep:
+    """The rates run's clock: a frequency-modulated sine (ngspice SFFM), its frequency
+    f(t) = fc + dev cos(2 pi fm t + theta), falling from f_first at t_a to f_last at t_end
+    (fm = 1 / (2 (t_end - t_a)), theta = -2 pi fm t_a), and rising towards f_first before t_a.
+    Its phase in cycles: fc t + dev / (2 pi fm) (sin(2 pi fm t + theta) - sin(theta)), 0 at t = 0."""
+    f_first: float
+    f_last: float
+    t_a: float
+    t_end: float
+
+    def __post_init__(self):
+        if not (self.f_first > self.f_last > 0 and self.t_end > self.t_a > 0):
+            raise FdMeasError(f"sweep must fall in frequency over a positive span: {self!r}")
+        self.fm = 1.0 / (2 * (self.t_end - self.t_a))
+        self.theta = -2 * np.pi * self.fm * self.t_a
+        self.fc = 0.5 * (self.f_first + self.f_last)
+        self.dev = 0.5 * (self.f_first - self.f_last)
+        self.mdi = self.dev / self.fm
+
+    def freq(self, t):
+        return self.fc + self.dev * np.cos(2 * np.pi * self.fm * np.asarray(t, dtype=float) + self.theta)
+
+    def cycles(self, t):
+        t = np.asarray(t, dtype=float)
+        return self.fc * t + self.mdi / (2 * np.pi) * (np.sin(2 * np.pi * self.fm * t + self.theta) - np.sin(self.theta))
+
+    def offset_pct(self, t):
+        return 100.0 * (4e9 / self.freq(t) - 1.0)
+
+    def time_of_offset(self, x_pct: float) -> float:
+        """When (s, within [t_a, t_end]) the sweep passes the offset x_pct."""
+        f = 4e9 / (1 + x_pct / 100)
+        c = (f - self.fc) / self.dev
+        if not -1 - 1e-12 <= c <= 1 + 1e-12:
+            raise FdMeasError(f"offset {x_pct} % is outside the sweep")
+        return self.t_a + float(np.arccos(np.clip(c, -1, 1))) / (2 * np.pi * self.fm)
+
+    def source(self, name: str, node: str, mid: float, amp: float, quarter_late: bool) -> str:
+        """The SFFM line: ngspice's SFFM(VO VA FM MDI FC TD PHASEM PHASEC), phases in degrees; the
+        carrier phase starts p1 at its mid level, and p3 (quarter_late) a quarter cycle behind."""
+        pc = -np.degrees(self.mdi * np.sin(self.theta)) - (90.0 if quarter_late else 0.0)
+        return (f"{name} {node} 0 sffm({mid:.5f} {amp:g} {self.fm:.9g} {self.mdi:.9g} {self.fc:.9g} 0 "
+                f"{np.degrees(self.theta):.9g} {pc:.9g})")
+
+
+def swept_clock_lines(lines: list[str], vdd: float, sweep: Sweep) -> list[str]:
+    """front_end_lines with its four bench ring phase sources (Vsp1p Vsp1n Vsp3p Vsp3n, sines)
+    replaced by the sweep's SFFM sources, at the levels of frontend.clock_lines (p3 a quarter of
+    the instantaneous period behind p1). Fails unless exactly those four sources are found."""
+    from . import frontend
+    mid, a = vdd - frontend.RING_DROP_V, frontend.RING_SWING_V
+    want = {"Vsp1p": (a, False), "Vsp1n": (-a, False), "Vsp3p": (a, True), "Vsp3n": (-a, True)}
+    out, found = [], set()
+    for line in lines:
+        tok = line.split()
+        if tok and tok[0] in want and "sin(" in line:
+            node = tok[0][2:] + "_s"
+            if tok[1] != node:
+                raise FdMeasError(f"front end: {tok[0]} drives {tok[1]}, not {node}")
+            out.append(sweep.source(tok[0], node, mid, *want[tok[0]]))
+            found.add(tok[0])
+        else:
+            out.append(line)
+    if found != set(want):
+        raise FdMeasError(f"front end: the bench ring phase sources were not found (found {sorted(found)})")
+    return out
+
+
+def word_clock_changes(t_stop: float, cycles) -> list[tuple[float, int]]:
+    """Rising and falling times of the bench clk_word: rising CLK_WORD_LAG_S after every eighth
+    rising mid crossing of p1p (cycles(t) = 8 n + 1), falling four periods later; cycles is the
+    clock's phase in cycles, increasing."""
+    t = np.arange(0.0, t_stop + 1e-12, 0.25e-12)
+    ph = cycles(t)
+    out = []
+    for k in range(1, int(ph[-1]) + 1, 4):
+        tm = float(np.interp(k, ph, t)) + CLK_WORD_LAG_S
+        if tm >= t_stop - 60e-12:
+            break
+        out.append((tm, 1 if (k - 1) % 8 == 0 else 0))
+    return out
+
+
+def rates_deck(corner: str | None, offsets_pct, sweep_s: float = RATE_SWEEP_S) -> tuple[str, dict]:
+    """The rates run: front end (frontend.front_end_lines: transmitter, channel, rx_term, bias_gen,
+    ctle, four samplers, din_buf, four clk_buf from bench ring phases) with fd_faster, fd_slower and
+    fd_sw wired as in rx_slice, fd_up and fd_dn loaded with LOGIC_LOAD_F. The data at exactly
+    8 Gb/s; the clock's frequency sweeps (Sweep) from the first offset of offsets_pct at
+    RATE_T_START_S to the last at RATE_T_START_S + sweep_s. Returns the deck and its timing."""
+    from . import frontend
+    from .prbs import prbs7
+    x = np.asarray(offsets_pct, dtype=float)
+    if x.size < 2 or np.any(np.diff(x) <= 0):
+        raise FdMeasError(f"offsets must rise, at least two: {offsets_pct!r}")
+    f = clock_freqs(x)
+    t_end = RATE_T_START_S + sweep_s
+    sw = Sweep(float(f[0]), float(f[-1]), RATE_T_START_S, t_end)
+    vdd = spice.corner_vdd(corner)
+    nbits = int(math.ceil((t_end - RATE_TX_DELAY_S) / UI_S)) + 2
+    lines = frontend.front_end_lines(prbs7(nbits), RATE_TX_DELAY_S, corner, f_ck_hz=4e9,
+                                     din_load_f=0.0, cells=("fd_faster", "fd_slower", "fd_sw"))
+    lines = swept_clock_lines(lines, vdd, sw)
+    t_en = RATE_T_START_S - RATE_EN_LEAD_S
+    lines += ["* the frequency detector, wired as in rx_slice",
+              "Vddfd vddfd 0 {vdd}   $ the detector's own supply, for its current",
+              "Xfdf din dinb cki ckib ckq ckqb fd_rst fd_upr vddfd 0 fd_faster",
+              "Xfds din dinb cki ckq fd_rst fd_dnr vddfd 0 fd_slower",
+              "Xfsw fd_upr fd_dnr fd_en clk_word fd_up fd_dn fd_rst vddfd 0 fd_sw",
+              f"Cfu fd_up 0 {{{LOGIC_LOAD_F:g}*cap_scale}}", f"Cfd fd_dn 0 {{{LOGIC_LOAD_F:g}*cap_scale}}",
+              *pwl_source("en", "fd_en", 0, [(t_en, 1)]),
+              *pwl_source("clkw", "clk_word", 0, word_clock_changes(t_end, sw.cycles))]
+    vec = "v(din) v(dinb) v(cki) v(ckq) v(clk_word) v(fd_upr) v(fd_dnr) v(fd_up) v(fd_dn) v(xfsw.sw) i(vddfd)"
+    title = f"fd flag rates at {corner or spice.corner_name()}: clock swept over {list(map(float, x))} %"
+    deck = "\n".join([title, *lines, ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"tran 0.5p {t_end * 1e12:.1f}p 0 {RATE_MAX_STEP}",
+                      f"wrdata rates.dat {vec}", "echo skacq_run_complete", ".endc", ".end", ""])
+    edges_pct = np.concatenate([[x[0]], 0.5 * (x[1:] + x[:-1]), [x[-1]]])
+    bins_t = np.array([sw.time_of_offset(e) for e in edges_pct])
+    return deck, {"sweep": sw, "bin_edges_pct": edges_pct, "seg_starts_s": bins_t[:-1],
+                  "seg_ends_s": bins_t[1:], "t_en_s": t_en, "offsets_pct": x}
+
+
+def lone_bits(t, din, level: float, ui_s: float = UI_S, t_start: float | None = None, dinb=None):
+    """Widths (s) of the lone bits after t_start: (lone highs '010', lone lows '101'), each an
+    interval between consecutive data edges that rounds to one UI. Without dinb the edges are din's
+    crossings of level both ways; with dinb they are the edges that fd_faster's latches take: a data
+    rise where din rises through level, a data fall where dinb does, so a lone '1' runs from din's
+    rise to dinb's rise and a lone '0' from dinb's rise to din's rise."""
+    r = edges(t, din, level, True)
+    f = edges(t, din if dinb is None else dinb, level, dinb is not None)
+    c = np.concatenate([r, f])
+    up = np.concatenate([np.ones(r.size, bool), np.zeros(f.size, bool)])
+    o = np.argsort(c)
+    c, up = c[o], up[o]
+    if t_start is not None:
+        keep = c >= t_start
+        c, up = c[keep], up[keep]
+    if c.size < 3 or np.any(up[1:] == up[:-1]):
+        raise FdMeasError("din: too few edges, or two data edges of one sense in a row")
+    gaps = np.diff(c)
+    lone = np.round(gaps / ui_s) == 1
+    return gaps[lone & up[:-1]], gaps[lone & ~up[:-1]]
+
+
+def segment_counts(t, w: dict, timing: dict, vdd: float) -> list[dict]:
+    """Per bin of the rates run (timing["seg_starts_s"], ["seg_ends_s"]): flag pulses at the
+    halves' outputs and words read (see flag_rates for each figure)."""
+    lv = vdd / 2
+    up_r = edges(t, _v(w, "fd_upr"), lv, True)
+    dn_r = edges(t, _v(w, "fd_dnr"), lv, True)
+    sw = _v(w, "xfsw.sw")
+    sw_set = edges(t, sw, lv, True)
+    t_sw = float(sw_set[0]) if sw_set.size else math.inf
+    fu, ek = reads(t, _v(w, "fd_up"), _v(w, "clk_word"), lv, t_start=timing["t_en_s"])
+    fdd, _ = reads(t, _v(w, "fd_dn"), _v(w, "clk_word"), lv, t_start=timing["t_en_s"])
+    out = []
+    for k, (a, b) in enumerate(zip(timing["seg_starts_s"], timing["seg_ends_s"])):
+        a0 = a
+        span = b - a0
+        n_up = int(np.sum((up_r >= a0) & (up_r < b)))
+        n_dn = int(np.sum((dn_r >= a0) & (dn_r < b)))
+        # the read before edge n reports the word [e(n-2) + boundary, e(n-1) + boundary)
+        words = up_words = dn_words = 0
+        up_missed = up_extra = dn_missed = dn_extra = 0
+        for n in range(2, ek.size):
+            w0, w1 = ek[n - 2], ek[n - 1]
+            if not a0 <= 0.5 * (w0 + w1) < b:           # a word belongs to the bin of its middle
+                continue
+            words += 1
+            up_words += fu[n]
+            dn_words += fdd[n]
+            lo_sure, hi_sure = w0 + NOMINAL_BOUNDARY_S + AMBIGUOUS_S, w1 + NOMINAL_BOUNDARY_S - AMBIGUOUS_S
+            lo_may, hi_may = w0 + NOMINAL_BOUNDARY_S - AMBIGUOUS_S, w1 + NOMINAL_BOUNDARY_S + AMBIGUOUS_S
+            for pulses_r, got, masked in ((up_r, fu[n], False), (dn_r, fdd[n], True)):
+                sure = np.sum((pulses_r >= lo_sure) & (pulses_r < hi_sure) & ((pulses_r < t_sw) | (not masked)))
+                may = np.sum((pulses_r >= lo_may) & (pulses_r < hi_may) & ((pulses_r < t_sw) | (not masked)))
+                if masked and w0 > t_sw + 2 * TW_S:
+                    sure = may = 0                      # SW set: every dn masked
+                if got and not may:
+                    if masked:
+                        dn_extra += 1
+                    else:
+                        up_extra += 1
+                if not got and sure:
+                    if masked:
+                        dn_missed += 1
+                    else:
+                        up_missed += 1
+        out.append({"offset_pct": None, "offset_lo_pct": float(timing["bin_edges_pct"][k]),
+                    "offset_hi_pct": float(timing["bin_edges_pct"][k + 1]), "span_s": span,
+                    "up_pulses": n_up, "dn_pulses": n_dn, "up_per_ns": n_up / span * 1e-9,
+                    "dn_per_ns": n_dn / span * 1e-9, "words": words, "fd_up_words": int(up_words),
+                    "fd_dn_words": int(dn_words),
+                    "fd_up_per_word": up_words / words if words else math.nan,
+                    "fd_dn_per_word": dn_words / words if words else math.nan,
+                    "sw_set": bool(t_sw < a0), "up_words_missed": up_missed, "up_words_extra": up_extra,
+                    "dn_words_missed": dn_missed, "dn_words_extra": dn_extra})
+    return out
+
+
+# --------------------------------------------------------------------------------------------
+# The two functions the link model's block measurements call
+
+
+def windows(corner: str | None, folder) -> dict:
+    """fd_faster's windows, fd_slower's enclosure, the flag widths and fd_sw's capture, at a corner.
+
+    Decks (each a bisection of ITERATIONS steps, every step one ngspice run; two runs side by side):
+      fd_faster alone (its up loaded with fd_sw's input gates) under bench quadrature clocks and
+      din/dinb; fd_slower alone likewise (dn loaded); fd_sw alone under bench flag pulses.
+    Figures (s; every time at vdd/2 at the cells' pins):
+      fdf_start_s, fdf_end_s    fd_faster's window of cki: a lone bit whose first din edge comes at
+                                least fdf_start_s after cki's rising edge and whose second comes at
+                                most fdf_end_s after it flags up (xf.upi). The earlier start and the
+                                later end of the '010' and '101' windows, which are also given as
+                                fdf_start_010_s, fdf_end_010_s, fdf_start_101_s, fdf_end_101_s.
+      fdfq_start_s, fdfq_end_s  the same for the window of ckq, after ckq's rising edge (xf.upq).
+      fdf_width_s               the widest of the four windows (end - start): at the 4 GHz clock no
+                                lone bit longer than this flags; fdf_width_min_s the narrowest.
+      fds_lead_s, fds_lag_s     fd_slower flags dn when din rises at least fds_lead_s before a
+                                clock's rising edge and falls at least fds_lag_s after its falling
+                                edge; the larger of the cki (xs.dni) and ckq (xs.dnq) margins, also
+                                given as fds_lead_i_s, fds_lead_q_s, fds_lag_i_s, fds_lag_q_s.
+      up_width_s, up_width_max_s   shortest and longest up pulse at fd_faster's output in the window
+                                tests (the shortest comes from a bit that ends at the window's end).
+      dn_width_s, dn_width_one_max_s  shortest and longest dn pulse from one clock phase;
+      dn_width_max_s            the dn pulse of a '1' that encloses a cki and the next ckq pulse
+                                (both phases in turn: the longest dn).
+      sw_capture                {'capture_s': b, 'clear_end_s': b}: a flag pulse that starts at least
+                                b after a rising clk_word edge is read in the word that starts at
+                                that edge (read 50 ps before the edge two later), an earlier one in
+                                the word before; b is the mean of the two boundaries below.
+      sw_boundary_rise_s, sw_boundary_fall_s  that boundary in the words where fd_sw's word parity
+                                rises and where it falls (alternate words), from up and dn pulses.
+      sw_min_width_up_s, sw_min_width_dn_s  the shortest flag pulse that fd_sw still catches.
+      sw_table                  every capture test: (flag, parity, start after the edge (s), word
+                                0 or -1), from the searches and a read check at 500 MHz.
+      cpu_s                     CPU seconds of the simulations.
+    Fails (FdMeasError) when a run fails, a waveform is missing or garbled, a threshold lies outside
+    its search range, or a flag pulse is lost or read in two words.
+    """
+    folder = Path(folder)
+    cpu0 = _cpu()
+
+    def halves():
+        return {**fd_faster_windows(corner, folder / "fd_faster"), **fd_slower_enclosure(corner, folder / "fd_slower")}
+
+    with ThreadPoolExecutor(MAX_WORKERS) as pool:
+        jobs = [pool.submit(halves), pool.submit(capture, corner, folder / "fd_sw")]
+        parts = [j.result() for j in jobs]
+    out = combine_windows({**parts[0], **parts[1]})
+    out["cpu_s"] = _cpu() - cpu0
+    return out
+
+
+def combine_windows(r: dict) -> dict:
+    """windows()' figures from the searches' results r (keys fdf_start_010, ..., fds_lead_i, ...,
+    in s): per-pattern and per-phase values get an _s, and the interface's values are the widest
+    window (the earlier start and the later end of '010' and '101'), the widest and narrowest of
+    the four windows, and the larger of the cki and ckq enclosure margins."""
+    out = dict(r)
+    for pre in ("fdf", "fdfq"):
+        for pat in ("010", "101"):
+            for e in ("start", "end"):
+                out[f"{pre}_{e}_{pat}_s"] = out.pop(f"{pre}_{e}_{pat}")
+        out[f"{pre}_start_s"] = min(out[f"{pre}_start_010_s"], out[f"{pre}_start_101_s"])
+        out[f"{pre}_end_s"] = max(out[f"{pre}_end_010_s"], out[f"{pre}_end_101_s"])
+    widths = [out[f"{p}_end_{pat}_s"] - out[f"{p}_start_{pat}_s"] for p in ("fdf", "fdfq") for pat in ("010", "101")]
+    out["fdf_width_s"], out["fdf_width_min_s"] = max(widths), min(widths)
+    for side in ("lead", "lag"):
+        for ph in "iq":
+            out[f"fds_{side}_{ph}_s"] = out.pop(f"fds_{side}_{ph}")
+        out[f"fds_{side}_s"] = max(out[f"fds_{side}_i_s"], out[f"fds_{side}_q_s"])
+    return out
+
+
+def dead_zone_edge_pct(lone_bit_min_s: float, window_s: float, tck_s: float = TCK_S) -> float:
+    """Offset (%, data faster than the clock) below which fd_faster can flag no up.
+
+    fd_faster's window is a clock's high half period less the start delay plus the end delay, so at
+    a clock period T = tck_s (1 + x) it is window_s + (T - tck_s) / 2 wide (window_s measured at
+    tck_s); with the data at their own rate, the narrowest lone bit at din stays lone_bit_min_s. A
+    bit fits only if it is no wider than the window: x >= (lone_bit_min_s - window_s) / (tck_s / 2).
+    Negative: the window takes the narrowest lone bit at lock, so up can come at lock."""
+    if not (math.isfinite(lone_bit_min_s) and math.isfinite(window_s) and lone_bit_min_s > 0
+            and window_s > 0 and tck_s > 0):
+        raise FdMeasError(f"need positive finite widths, got {lone_bit_min_s!r} and {window_s!r}")
+    return 100.0 * (lone_bit_min_s - window_s) / (tck_s / 2)
+
+
+def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s: float = RATE_SWEEP_S) -> dict:
+    """Flag rates against frequency offset on transistors, with the channel's data, at a corner.
+
+    One run (rates_deck): the bench transmitter's PRBS7 at exactly 8 Gb/s through the channel and
+    the front end (frontend.front_end_lines) into din_buf, fd_faster, fd_slower and fd_sw wired as in
+    rx_slice, fd_en rising just before the sweep. The clock (the bench ring phases, then four
+    clk_buf) sweeps in frequency, smoothly (Sweep), from the first offset of offsets_pct (rising,
+    the data slower than the clock first: SW, once set by the first up, stays set, as in an
+    acquisition from a fast clock) to the last, over sweep_s. The clock is offset, not the data: in
+    acquisition the data rate is fixed and the ring is off, so the channel's ISI and din's lone bits
+    are those of 8 Gb/s at every offset. The sweep is split into bins around each offset (edges
+    half-way between them); each bin's figures hold over its span.
+    Figures, each an array over offsets_pct:
+      offsets_pct, offset_lo_pct, offset_hi_pct, span_s   the bin: its offset, its range, its time
+      up_pulses, up_per_ns             rising crossings of fd_faster's up (net fd_upr) at vdd/2
+      dn_pulses, dn_per_ns             of fd_slower's dn (fd_dnr): unmasked (SW acts in fd_sw)
+      words, fd_up_words, fd_dn_words, fd_up_per_word, fd_dn_per_word   words whose middle lies in
+                                       the bin, and those read with fd_up (fd_dn) high 50 ps
+                                       before the clk_word edge (dn masked once SW is set)
+      sw_set                           SW was set before the bin
+      up_words_missed, up_words_extra, dn_words_missed, dn_words_extra   reads that disagree with
+                                       the pulses (a pulse within AMBIGUOUS_S of the nominal capture
+                                       boundary may go to either word): 0 expected
+    and, over the whole sweep: din_lone_high_min_s, din_lone_low_min_s, din_lone_bit_min_s
+    (narrowest lone '1', '0' and either, with the edges that fd_faster takes: din's and dinb's rising
+    crossings of vdd/2, lone_bits), din_lone_bits (how many), up_times_s and
+    dn_times_s (every flag pulse's start) with up_offset_pct and dn_offset_pct (the sweep's offset
+    then), t_first_up_s (inf if none), bits (simulated), i_fd_a (mean supply current of fd_faster,
+    fd_slower and fd_sw over the sweep, A), cpu_s.
+    The counts are those of one sweep of about 16 ns, a few words a bin: at the rates of this
+    detector (tenths of a pulse per ns near the dead zone) they are samples, not rates, and say so
+    with their counts; the bit-level model takes its curve from windows() and din's lone bits.
+    """
+    folder = Path(folder)
+    cpu0 = _cpu()
+    deck, timing = rates_deck(corner, offsets_pct, sweep_s)
+    w = _run(deck, folder, "rates", "rates.dat")
+    vdd = spice.corner_vdd(corner)
+    t = w["time"]
+    segs = segment_counts(t, w, timing, vdd)
+    out = {"offsets_pct": np.array(timing["offsets_pct"])}
+    for key in segs[0]:
+        if key != "offset_pct":
+            out[key] = np.array([s[key] for s in segs])
+    t_a, t_b = timing["seg_starts_s"][0], timing["seg_ends_s"][-1]
+    hi, lo = lone_bits(t, _v(w, "din"), vdd / 2, t_start=t_a, dinb=_v(w, "dinb"))
+    if hi.size == 0 or lo.size == 0:
+        raise FdMeasError("din: no lone '1' or no lone '0' in the sweep")
+    out["din_lone_high_min_s"], out["din_lone_low_min_s"] = float(hi.min()), float(lo.min())
+    out["din_lone_bit_min_s"] = min(out["din_lone_high_min_s"], out["din_lone_low_min_s"])
+    out["din_lone_bits"] = int(hi.size + lo.size)
+    sw = timing["sweep"]
+    for flag, node in (("up", "fd_upr"), ("dn", "fd_dnr")):
+        r = edges(t, _v(w, node), vdd / 2, True)
+        r = r[(r >= t_a) & (r < t_b)]
+        out[f"{flag}_times_s"], out[f"{flag}_offset_pct"] = r, sw.offset_pct(r)
+    ups = edges(t, _v(w, "fd_upr"), vdd / 2, True)
+    ups = ups[ups >= timing["t_en_s"]]
+    out["t_first_up_s"] = float(ups[0]) if ups.size else math.inf
+    out["bits"] = int(round((t_b - RATE_TX_DELAY_S) / UI_S))
+    if "i(vddfd)" not in w:
+        raise FdMeasError("waveform lacks i(vddfd)")
+    keep = (t >= t_a) & (t <= t_b)
+    out["i_fd_a"] = float(-np.trapezoid(w["i(vddfd)"][keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+    out["cpu_s"] = _cpu() - cpu0
+    return out
+
+
+# --------------------------------------------------------------------------------------------
+# Command line
+
+
+def _print(out: dict, prefix: str = "") -> None:
+    for k, v in out.items():
+        if k == "sw_table":
+            for flag, par, tau, word in v:
+                print(f"# sw capture: {flag} pulse {tau * 1e12:8.3f} ps after a clk_word edge where p {par}s: word {word:+d}")
+        elif k == "sw_capture":
+            print(f"{prefix}sw_capture_ps = {v['capture_s'] * 1e12:.3f}")
+        elif isinstance(v, np.ndarray):
+            continue
+        elif k.endswith("_s") and k != "cpu_s":
+            print(f"{prefix}{k[:-2]}_ps = {v * 1e12:.3f}")
+        elif isinstance(v, (bool, np.bool_)):
+            print(f"{prefix}{k} = {int(v)}")
+        else:
+            print(f"{prefix}{k} = {v:.6g}")
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(description="The frequency detector's block measurements at a corner.")
+    p.add_argument("--corner", default=None, choices=sorted(spice.corners()),
+                   help="a corner by name (default: the one that signoff set, else tt)")
+    p.add_argument("--rates", action="store_true", help="also run flag_rates (about 400 CPU s)")
+    p.add_argument("--folder", type=Path, default=None)
+    a = p.parse_args(argv)
+    name = a.corner or spice.corner_name()
+    folder = a.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "fd" / name)
+    try:
+        win = windows(a.corner, folder / "windows")
+        _print(win)
+        if a.rates:
+            r = flag_rates(a.corner, folder / "rates")
+            for k, off in enumerate(r["offsets_pct"]):
+                tag = f"{'m' if off < 0 else 'p'}{abs(off):g}".replace(".", "_")
+                for key in ("up_per_ns", "dn_per_ns", "fd_up_per_word", "fd_dn_per_word", "up_pulses",
+                            "dn_pulses", "words", "up_words_missed", "up_words_extra", "dn_words_missed",
+                            "dn_words_extra"):
+                    print(f"{key}_{tag} = {r[key][k]:.6g}")
+            _print({k: v for k, v in r.items() if not isinstance(v, np.ndarray)}, "rates_")
+            for key, wnd in (("dead_zone_edge_pct", win["fdf_width_s"]),):
+                print(f"{key} = {dead_zone_edge_pct(r['din_lone_bit_min_s'], wnd):.3f}")
+    except (FdMeasError, spice.SpiceError, OSError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -13,3 +13,6 @@ PRBS7 bits that a window of given start and end would enclose.
   does. fd_rate_fast runs 508 bits for statistics (about 0.02 fits per bit are expected).
 - Also met: ngspice's `compose NAME values` reads a list with negative numbers such as `-10 -8` as
   subtractions (85 values came back from 94); the window decks store positions offset by +100 ps.
+
+Later: the rate decks were removed; `skacq.fdmeas.flag_rates` sweeps the clock's frequency instead
+(doc/notes/fd-rates-cost.md), which visits every phase.

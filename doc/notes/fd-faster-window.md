@@ -19,3 +19,7 @@ swept across the cki window, 2 ps steps), all at tt.
   134 ps at ff): 6 ps wider than an 8.79 Gb/s bit and 5 ps narrower than an 8 Gb/s bit.
 - The width, not the position, sets the rate at which bits fit; the 16 ps shift is harmless at lock,
   where the data edges sit on the ckq edges and one of them is always outside the shifted ckq window.
+
+Later: this window was too wide for the channel's data at ff and was narrowed (no end capacitor,
+6-fin arming PMOS: doc/notes/fd-faster-dead-zone.md); fd_window was replaced by the searches of
+`skacq.fdmeas.windows`.

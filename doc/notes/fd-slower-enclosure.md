@@ -16,3 +16,6 @@ What was run: `benches/blocks/fd_slower_window.sp` (isolated data '1's swept aro
   supply current of fd_slower rose from 20 to 21 uA to 31 to 33 uA (fd_rate_*, tt).
 - What stays: dn per ns hardly moves with the rate (1.30 at 7.19 Gb/s, 1.00 to 1.07 at 8 Gb/s,
   1.21 at 8.79 Gb/s: fd_rate_*, tt): near lock the '11' runs dominate, as the paper's Fig. 5 says.
+
+Later: fd_slower_window and the rate decks were replaced by `skacq.fdmeas` (windows and
+flag_rates), which measure the same margins by bisection at every corner.
