@@ -35,8 +35,8 @@ Timing of one call (one clk_word period, the k-th call, k = 0, 1, ...):
     17 ps at tt), and the logic reads it 50 ps before E_{k+2} (Word.t_read_s, the edge from which
     the lane counts its latency). The vote word beside it holds the votes of cki periods 8k-1 .. 8k+6 (one period
     behind: deser's header): up(2j) = upe(8k-1+j), up(2j+1) = upo(8k-1+j), and likewise dn.
-    fd_up, fd_dn of the word: at least one flag pulse caught between E_k + clear_end and
-    E_{k+1} + capture (fd_sw's header; LinkParams.sw_capture).
+    fd_up, fd_dn of the word: at least one flag pulse that started after E_k + clear_end and no
+    later than E_{k+1} + capture (fd_sw's header; LinkParams.sw_capture).
     code, band, fd_en given to call k are the logic's outputs after it has read the word of call
     k-1 (on a bench that clocks the logic once between calls). They set period k+1, the cki
     periods from c_{8k+8}: on the slice, word k-1 stands on the outputs from E_k, is read 50 ps
@@ -102,10 +102,12 @@ class LinkParams:
       fds_lead_s, fds_lag_s: fd_slower flags dn when din rises at least fds_lead before a cki
         (ckq) rising edge and falls at least fds_lag after that clock's falling edge.
       up_width_s, dn_width_s: widths of the up and dn pulses.
-      sw_capture: fd_sw's capture, two thresholds after each rising clk_word edge:
-        {'capture_s': the word registers' clock (a pulse high before it is read in this word),
-         'clear_end_s': the end of the catchers' clear (a pulse still high after it is caught
-         for the next word)}.
+      sw_capture: fd_sw's capture, two thresholds after each rising clk_word edge, on the time at
+        which a flag pulse starts (fd_sw.sp: a latch takes the word's parity as the pulse rises):
+        {'capture_s': a pulse that starts no later than this after the edge belongs to the word
+         before it, 'clear_end_s': one that starts later than this belongs to the word after};
+        equal for a cell that loses no pulse (skacq.fdmeas.windows gives them so), while a pulse
+        that starts between the two would be lost.
     Clock (skacq.ring.table):
       f_hz: (2, 256) frequency of cki at (band, code); iq_s: cki rising to ckq rising;
       duty: share of the period that cki (and ckq) is high.
@@ -242,7 +244,7 @@ def placeholder_params() -> LinkParams:
                       din_delay_rise_s=28e-12, din_delay_fall_s=28e-12,
                       fdf_start_s=16e-12, fdf_end_s=136e-12, fdfq_start_s=16e-12, fdfq_end_s=136e-12,
                       fds_lead_s=6e-12, fds_lag_s=1e-12, up_width_s=63e-12, dn_width_s=55e-12,
-                      sw_capture={"capture_s": 14.8e-12, "clear_end_s": 48.6e-12},
+                      sw_capture={"capture_s": 47e-12, "clear_end_s": 47e-12},
                       f_hz=f_hz, iq_s=62.5e-12)
 
 
@@ -636,15 +638,14 @@ def merge_pulses(starts: np.ndarray, width_s: float) -> list[tuple[float, float]
 def fd_sw_flags(pulses: list[tuple[float, float]], e_prev: float, e_word: float, sw_capture: dict) -> bool:
     """fd_sw's flag of one word: at least one pulse caught for the word presented at e_word.
 
-    The catcher is cleared from just after e_prev until e_prev + clear_end, and the word register
-    reads it at e_word + capture (sw_capture, after each rising clk_word edge), so a pulse
-    [ts, te] is read in this word when
-        te > e_prev + clear_end   and   ts <= e_word + capture.
-    (A pulse that spans a clear is caught in both words.)
+    fd_sw takes each pulse into a word by the time at which it starts, ts (sw_capture, after each
+    rising clk_word edge): a pulse [ts, te] is read in this word when
+        e_prev + clear_end  <  ts  <=  e_word + capture,
+    so each pulse counts in one word; one that starts in (e + capture, e + clear_end] is lost.
     """
     lo = e_prev + sw_capture["clear_end_s"]
     hi = e_word + sw_capture["capture_s"]
-    return any(te > lo and ts <= hi for ts, te in pulses)
+    return any(lo < ts <= hi for ts, _ in pulses)
 
 
 # --------------------------------------------------------------------------------------------
@@ -970,9 +971,9 @@ class Link:
         cap = p.sw_capture
         fd_up = fd_sw_flags(self._pend_up, e_prev, e_word, cap)
         fd_dn = fd_sw_flags(self._pend_dn, e_prev, e_word, cap)
-        keep = e_word + cap["clear_end_s"]               # read again only if it outlasts the clear
-        self._pend_up = [pl for pl in self._pend_up if pl[1] > keep]
-        self._pend_dn = [pl for pl in self._pend_dn if pl[1] > keep]
+        keep = e_word + cap["capture_s"]                 # pulses that start later belong to later words
+        self._pend_up = [pl for pl in self._pend_up if pl[0] > keep]
+        self._pend_dn = [pl for pl in self._pend_dn if pl[0] > keep]
 
         # ---- truth: the bit of each data sample, errors, slips, error probability
         t_data = t_smp[_DATA_ORDER]

@@ -389,14 +389,23 @@ def test_fd_slower_flags_a_one_that_encloses_the_clock_pulse_with_its_lead_and_l
     assert link.fd_slower(x, ~r, rise, fall, 6e-12, 1e-12).size == 0   # a '0' encloses nothing
 
 
-def test_fd_sw_reads_a_pulse_in_the_word_whose_capture_it_reaches():
-    cap = {"capture_s": 15e-12, "clear_end_s": 48e-12}
+def test_fd_sw_reads_a_pulse_in_the_word_of_its_start_and_in_one_word_only():
+    cap = {"capture_s": 47e-12, "clear_end_s": 47e-12}
     # word presented at the edge at 2 ns, the one before at 0 ns
     assert link.fd_sw_flags([(1.0e-9, 1.06e-9)], 0.0, 2e-9, cap)
-    assert link.fd_sw_flags([(2.01e-9, 2.07e-9)], 0.0, 2e-9, cap)          # before the capture
-    assert not link.fd_sw_flags([(2.02e-9, 2.07e-9)], 0.0, 2e-9, cap)      # after it: next word
-    assert not link.fd_sw_flags([(0.0, 0.04e-9)], 0.0, 2e-9, cap)          # cleared at 48 ps
-    assert link.fd_sw_flags([(0.0, 0.05e-9)], 0.0, 2e-9, cap)              # outlasts the clear
+    assert link.fd_sw_flags([(2.046e-9, 2.1e-9)], 0.0, 2e-9, cap)         # starts before the boundary
+    assert not link.fd_sw_flags([(2.048e-9, 2.1e-9)], 0.0, 2e-9, cap)     # after it: the next word
+    assert link.fd_sw_flags([(2.048e-9, 2.1e-9)], 2e-9, 4e-9, cap)        # ... which reads it
+    spans = [(0.040e-9, 0.100e-9)]                                         # spans the boundary at 47 ps
+    assert link.fd_sw_flags(spans, -2e-9, 0.0, cap) and not link.fd_sw_flags(spans, 0.0, 2e-9, cap)
+
+
+def test_fd_sw_loses_a_pulse_that_starts_between_capture_and_clear_end():
+    """The old cell's fault, as the rule models it: capture at 15 ps, clear until 48 ps."""
+    cap = {"capture_s": 15e-12, "clear_end_s": 48e-12}
+    lost = [(0.030e-9, 0.090e-9)]
+    assert not link.fd_sw_flags(lost, -2e-9, 0.0, cap) and not link.fd_sw_flags(lost, 0.0, 2e-9, cap)
+    assert link.fd_sw_flags([(0.050e-9, 0.1e-9)], 0.0, 2e-9, cap)
 
 
 def _lone_bit_rate(f_bit, w_fdf, t_ck, iq):
