@@ -1,4 +1,4 @@
-"""The clock path on transistors: idac, four-stage ring and four clk_buf, their decks and measures.
+"""The clock path on transistors: bias_gen, idac, four-stage ring and four clk_buf, their decks and measures.
 
 `python3 -m skacq.ring` is the ring bench: it sweeps both bands over a few DAC codes at the
 corner that $SIGNOFF_CORNER names (tt when unset) and prints
@@ -9,13 +9,20 @@ corner that $SIGNOFF_CORNER names (tt when unset) and prints
 
 Each frequency is measured on cki (clk_buf of ring stage 1) from interpolated rising crossings
 of vdd/2 after the ring has settled (see measure_clock). The deck is clock_path_deck: the bench
-reference current (20 uA with 1 Mohm output resistance) into bias_gen's iref when spice/bias_gen.sp
-exists, else straight into idac's ib_dac; idac; ring; four clk_buf, each loaded with CLOCK_LOAD_F;
-the ring started by START_IC. Six runs of 4 ns a corner.
+reference current (20 uA with 1 Mohm output resistance) into bias_gen's iref; idac; ring; four
+clk_buf, each loaded with the slice's own load of that clock (CLOCK_LOADS_F); the ring started
+from its balanced operating point by a kick on stage 2 with stages 1 and 3 held balanced
+(start_ic). Six runs of 4 ns a corner, each after an operating point for the kick.
+
+`table(corner, folder)` is the ring table that the link model takes: f(band, code) at every
+code of both bands, from runs at TABLE_CODES of each band interpolated by a monotone cubic, and
+cki's duty, the I/Q delay and each clock's duty at the measured point nearest 4 GHz.
 """
 from __future__ import annotations
 
+import argparse
 import os
+import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 import sys
@@ -26,31 +33,64 @@ import numpy as np
 from . import ROOT, spice
 
 IREF_A = 20e-6
-"""Bench reference current (A), pushed into bias_gen's iref (or idac's ib_dac) through 1 Mohm."""
+"""Bench reference current (A), pushed into bias_gen's iref, 1 Mohm across the source."""
 IREF_ROUT_OHM = 1e6
 """Output resistance of the bench reference current source (ohm)."""
 CLOCK_LOAD_F = 15e-15
-"""Load on each clock (F): an estimate of four StrongARM clock inputs, the Alexander
-flip-flops, the deserialiser and the frequency detector, until their inputs are measured."""
+"""An estimate of one clock's load (F), which benches of the front end take for cki. The clock
+path itself takes CLOCK_LOADS_F, the slice's own loads."""
+CLOCKS = ("cki", "ckib", "ckq", "ckqb")
+CLOCK_LOADS_F = {"cki": 3.7e-15, "ckib": 2.8e-15, "ckq": 2.1e-15, "ckqb": 2.1e-15}
+"""Load on each clock in the slice (F): the charge that each clock's loads draw per cycle, over
+vdd, in the whole slice with PRBS7 at the samplers (slice_clock, tt, band 1 code 57: 3.67, 2.76,
+2.07, 2.11 fF; doc/notes/clock-table.md). cki carries a sampler, the Alexander flip-flops, the
+deserialiser and both detector halves; ckqb only a sampler and fd_faster. The ring's frequency
+does not depend on them (clk_buf isolates it: 5, 15 and 30 fF on each clock read the same
+frequency to 0.001 %), its duty and I/Q delay do a little."""
 T_SETTLE_S = 1.5e-9
 """Time (s) after which the ring is taken as settled: crossings before it are ignored."""
 T_RUN_S = 4e-9
 """Length (s) of one bench run of the ring: 1.5 ns of start-up, then 2.5 ns measured (7 periods
-or more down to 2.9 GHz). About 7 CPU seconds a run (tt)."""
+or more down to 2.9 GHz). About 14 CPU seconds a run at tt with the machine nearly idle, 19-27
+with it shared (python3 -m skacq.ring)."""
 MAX_STEP_S = 1e-12
 """Largest transient time step (s)."""
 CODES = (0, 128, 255)
 """DAC codes swept in each band by the ring bench (the ends and the middle)."""
+TABLE_CODES = (0, 64, 160, 255)
+"""DAC codes run in each band for the ring table. A monotone cubic through these four misses runs
+at 21 other codes of band 1 by at most 0.012 % (a tenth of a code) at tt
+(doc/notes/clock-table.md)."""
+TABLE_T_RUN_S = 3e-9
+"""Length of each table run (s): 1.5 ns of start-up, then 1.5 ns measured; 4 ns read the same
+frequency to 0.005 % at 1.4 times the CPU time (tt, band 1 code 64)."""
+F_LANE_HZ = 4e9
+"""The lane's clock (Hz): the table's duty and I/Q delay are taken at the measured point nearest it."""
 BITS = 8
 """Width of the DAC code."""
 START_IC = ".ic v(p2p)={hi} v(p2n)={lo}"
-"""Start-up kick: stage 2's outputs (the bench nets p2p, p2n on the ring's ports) set 0.2 V apart.
-The balanced operating point of a symmetric differential ring is an equilibrium that ngspice
-(which has no device noise) would keep; the .ic unbalances it for the first step only."""
+"""Start-up kick on stage 2 alone (the bench nets p2p, p2n on the ring's ports) set 0.2 V apart,
+as the lane starts its slice. The balanced operating point of a symmetric differential ring is an
+equilibrium that ngspice (which has no device noise) would keep; the .ic unbalances it for the
+first step only. Held through the operating point, it also switches stages 3, 4 and 1, whose
+clk_buf input capacitors then charge to an unbalanced level and take ~3 ns to settle at ss (the
+frequency 0.1 % low at 1.5 ns): the clock path uses start_ic, which holds stages 1 and 3."""
+START_IC_HELD = START_IC + " v(p1p)={cm} v(p1n)={cm} v(p3p)={cm} v(p3n)={cm}"
+"""Kick on stage 2 with stages 1 and 3 held at the balanced common mode cm, so that the four
+clk_buf inputs start from the balanced operating point: the frequency settles to 0.01 % within
+1.5 ns at ss (doc/notes/clock-startup.md)."""
 
 
 def _corner_vdd(corner: str | None) -> float:
     return spice.corner_vdd(corner)
+
+
+def start_ic(vdd: float, cm: float | None = None, prefix: str = "") -> str:
+    """The ring's start-up .ic line: stage 2 kicked to vdd - 0.05 / vdd - 0.25 V and, when cm (V)
+    is given, stages 1 and 3 held at cm (START_IC_HELD), else stage 2 alone (START_IC). prefix is
+    the instance path of the ring's ports (e.g. "xs." for an rx_slice instance Xs)."""
+    text = (START_IC if cm is None else START_IC_HELD).replace("v(p", f"v({prefix}p")
+    return text.format(hi=f"{vdd - 0.05:.3f}", lo=f"{vdd - 0.25:.3f}", cm=f"{cm:.4f}" if cm is not None else "")
 
 
 def reference_source(node: str) -> list[str]:
@@ -61,52 +101,80 @@ def reference_source(node: str) -> list[str]:
 
 
 def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str | None = None,
-                    wrdata: str = "clocks.dat") -> str:
-    """The clock-path deck: reference, (bias_gen), idac, ring, four clk_buf with 15 fF loads.
+                    wrdata: str = "clocks.dat", cm: float | None = None, loads: dict | None = None) -> str:
+    """The clock-path deck: reference, bias_gen, idac, ring, four clk_buf with the slice's loads.
 
     band: 0 (lower) or 1 (upper, band = vdd); code: DAC code 0..255 (code0 the LSB);
     t_stop_s: transient length (s). corner: a corner name, or None for $SIGNOFF_CORNER/tt (and
-    $SIGNOFF_HEADER/$SIGNOFF_NETLIST when signoff sets them). The deck writes time, cki, ckib,
-    ckq, ckqb (V) to `wrdata` and ends its control block with the run's end mark.
+    $SIGNOFF_HEADER/$SIGNOFF_NETLIST when signoff sets them). cm: the ring's balanced common mode
+    (V, balanced_cm) that start_ic holds stages 1 and 3 at; None kicks stage 2 alone. loads: F on
+    each clock (CLOCK_LOADS_F when None). t_stop_s = 0 gives the deck of the balanced operating
+    point alone (no kick, `op`, v(p1p) printed).
+    bias_gen, idac with the ring, and the four clk_buf each have their own supply (vdd, vddr,
+    vddb), so the deck measures their currents apart: iavg (all), iring (idac and ring), ibuf
+    (clk_buf), ibias (bias_gen, with the CTLE's and limiter's mirrors into bench diodes).
+    The transient writes time, cki, ckib, ckq, ckqb (V) to `wrdata`; every control block ends
+    with the run's end mark.
     """
     if band not in (0, 1):
         raise ValueError(f"band must be 0 or 1, not {band}")
     if not 0 <= code < 2 ** BITS:
         raise ValueError(f"code must be in 0..{2 ** BITS - 1}, not {code}")
+    loads = dict(CLOCK_LOADS_F if loads is None else loads)
+    if set(loads) != set(CLOCKS) or not all(v >= 0 for v in loads.values()):
+        raise ValueError(f"loads must give a load of at least 0 F for each of {CLOCKS}: {loads!r}")
     vdd = _corner_vdd(corner)
-    has_bias_gen = (ROOT / "spice" / "bias_gen.sp").exists()
-    cells = (["bias_gen"] if has_bias_gen else []) + ["idac", "ring_stage", "clk_buf"]
+    cells = ["bias_gen", "idac", "ring_stage", "clk_buf"]
     bits = [f"Vc{i} code{i} 0 {{{'vdd' if (code >> i) & 1 else 0}}}" for i in range(BITS)]
-    if has_bias_gen:
-        ref = ["* bench reference: 20 uA with 1 Mohm output resistance into bias_gen's iref",
-               *reference_source("iref"),
-               "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
-               "* the CTLE and limiter mirrors go into bench diodes, as their blocks would take them",
-               "NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n", "NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n"]
-    else:
-        ref = ["* bench reference in place of bias_gen: 20 uA sourced into ib_dac, 1 Mohm output resistance",
-               *reference_source("ib_dac")]
-    hi, lo = vdd - 0.05, vdd - 0.25
     lines = [
-        f"clock path: idac, ring and four clk_buf, band {band} code {code}",
+        f"clock path: bias_gen, idac, ring and four clk_buf, band {band} code {code}",
         spice.header(corner), spice.netlist_lines(cells), spice.levels(["ring"]),
-        "Vdd vdd 0 {vdd}", *ref, *bits,
-        f"Vband band 0 {{{'vdd' if band else 0}}}",
-        "Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd 0 idac",
-        "Xring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vdd 0 ring",
-        "Xbi p1p p1n cki vdd 0 clk_buf", "Xbib p1n p1p ckib vdd 0 clk_buf",
-        "Xbq p3p p3n ckq vdd 0 clk_buf", "Xbqb p3n p3p ckqb vdd 0 clk_buf",
-        *(f"CL{n} {n} 0 {CLOCK_LOAD_F:g}" for n in ("cki", "ckib", "ckq", "ckqb")),
-        "* start-up kick on stage 2 (the balanced operating point would hold): see spice/ring.sp",
-        START_IC.format(hi=f"{hi:.3f}", lo=f"{lo:.3f}"),
+        "Vdd vdd 0 {vdd}", "Vddr vddr 0 {vdd}", "Vddb vddb 0 {vdd}",
+        "* bench reference: 20 uA with 1 Mohm output resistance into bias_gen's iref",
+        *reference_source("iref"),
+        "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
+        "* the CTLE and limiter mirrors go into bench diodes, as their blocks would take them",
+        "NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n", "NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n",
+        *bits, f"Vband band 0 {{{'vdd' if band else 0}}}",
+        "Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vddr 0 idac",
+        "Xring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vddr 0 ring",
+        "Xbi p1p p1n cki vddb 0 clk_buf", "Xbib p1n p1p ckib vddb 0 clk_buf",
+        "Xbq p3p p3n ckq vddb 0 clk_buf", "Xbqb p3n p3p ckqb vddb 0 clk_buf",
+        *(f"CL{n} {n} 0 {loads[n]:g}" for n in CLOCKS)]
+    if t_stop_s == 0:
+        return "\n".join(lines + [".control", "op", "print v(p1p)", "echo skacq_run_complete",
+                                  ".endc", ".end", ""])
+    if t_stop_s <= T_SETTLE_S:
+        raise ValueError(f"t_stop_s must exceed the settling time {T_SETTLE_S:g} s")
+    lines += [
+        "* start-up kick on stage 2, stages 1 and 3 held balanced (see start_ic and spice/ring.sp)",
+        start_ic(vdd, cm),
         ".control",
         f"tran {MAX_STEP_S / 2:g} {t_stop_s:g} 0 {MAX_STEP_S:g}",
         f"meas tran iavg avg i(vdd) from={T_SETTLE_S:g} to={t_stop_s:g}",
+        f"meas tran iring avg i(vddr) from={T_SETTLE_S:g} to={t_stop_s:g}",
+        f"meas tran ibuf avg i(vddb) from={T_SETTLE_S:g} to={t_stop_s:g}",
         "set wr_singlescale", "set wr_vecnames",
         f"wrdata {wrdata} v(cki) v(ckib) v(ckq) v(ckqb)",
         "echo skacq_run_complete",
         ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+_P1P = re.compile(r"^\s*v\(p1p\)\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
+
+
+def balanced_cm(band: int, code: int, folder: Path, corner: str | None = None) -> float:
+    """The ring's balanced common mode (V): v(p1p) at the operating point of the clock-path deck
+    without a kick (the symmetric ring's equilibrium, where every output sits at one level)."""
+    log = spice.run(clock_path_deck(band, code, 0, corner), Path(folder), "balanced_op")
+    m = _P1P.search(log)
+    if not m:
+        raise spice.SpiceError(f"balanced operating point: v(p1p) not printed: {Path(folder) / 'balanced_op.log'}")
+    cm = float(m.group(1))
+    if not 0 < cm < _corner_vdd(corner):
+        raise spice.SpiceError(f"balanced operating point: v(p1p) = {cm} V lies outside the rails")
+    return cm
 
 
 def _crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
@@ -213,15 +281,21 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
 
 
 def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
-              t_stop_s: float = T_RUN_S) -> dict:
-    """Simulate the clock path once in folder and measure it (measure_clock's dict, plus
-    'idd_a': mean supply current after settling (A), 'cpu_s': ngspice's CPU time (s))."""
+              t_stop_s: float = T_RUN_S, loads: dict | None = None) -> dict:
+    """Simulate the clock path once in folder (the balanced operating point, then the transient)
+    and measure it: measure_clock's dict, plus 'idd_a' (mean supply current of the deck after
+    settling, bias_gen's CTLE and limiter mirrors included), 'idd_ring_a' (idac and ring),
+    'idd_buf_a' (the four clk_buf), in A, and 'cpu_s' (ngspice's CPU time, both runs, s)."""
     folder = Path(folder)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = spice.run(clock_path_deck(band, code, t_stop_s, corner), folder, "clock_path")
+    cm = balanced_cm(band, code, folder, corner)
+    log = spice.run(clock_path_deck(band, code, t_stop_s, corner, cm=cm, loads=loads), folder, "clock_path")
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     m = measure_clock(spice.read_wrdata(folder / "clocks.dat"), vdd=_corner_vdd(corner))
-    m["idd_a"] = -spice.measure(log, "iavg")["iavg"]
+    i = spice.measure(log, "iavg", "iring", "ibuf")
+    m["idd_ring_a"], m["idd_buf_a"] = -i["iring"], -i["ibuf"]
+    m["idd_a"] = -(i["iavg"] + i["iring"] + i["ibuf"])
+    m["cm_v"] = cm
     m["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     return m
 
@@ -318,11 +392,299 @@ def band_figures(freqs: dict[int, list[float]]) -> dict[str, float]:
             "overlap_pct": 100.0 * overlap / narrow}
 
 
+def pchip(x, y, xi) -> np.ndarray:
+    """Monotone piecewise-cubic interpolation (Fritsch and Carlson) of y(x) at xi.
+
+    x: strictly increasing points; y: their values. Between two points the curve stays within
+    their values, so a rising y gives a rising curve; the slope at an inner point is the weighted
+    harmonic mean of its two secants (0 where they differ in sign), at an end point the
+    three-point estimate limited to keep that. xi outside [x[0], x[-1]] raises ValueError.
+    """
+    x, y, xi = (np.asarray(v, dtype=float) for v in (x, y, xi))
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2:
+        raise ValueError("pchip needs x and y of one length, at least 2 points")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.isfinite(xi))):
+        raise ValueError("pchip: a point is not finite")
+    h = np.diff(x)
+    if np.any(h <= 0):
+        raise ValueError("pchip: x must be strictly increasing")
+    if np.any(xi < x[0]) or np.any(xi > x[-1]):
+        raise ValueError("pchip: a point to interpolate lies outside the data")
+    d = np.diff(y) / h
+    m = np.zeros_like(x)
+    if x.size == 2:
+        m[:] = d[0]
+    else:
+        for k in range(1, x.size - 1):
+            if d[k - 1] * d[k] > 0:
+                w1, w2 = 2 * h[k] + h[k - 1], h[k] + 2 * h[k - 1]
+                m[k] = (w1 + w2) / (w1 / d[k - 1] + w2 / d[k])
+
+        def end(h0, h1, d0, d1):
+            e = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+            if np.sign(e) != np.sign(d0):
+                return 0.0
+            if np.sign(d0) != np.sign(d1) and abs(e) > abs(3 * d0):
+                return 3 * d0
+            return e
+        m[0] = end(h[0], h[1], d[0], d[1])
+        m[-1] = end(h[-1], h[-2], d[-1], d[-2])
+    k = np.clip(np.searchsorted(x, xi, side="right") - 1, 0, x.size - 2)
+    t = (xi - x[k]) / h[k]
+    return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h[k] * m[k]
+            + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h[k] * m[k + 1])
+
+
+def band_table(codes, f_hz) -> np.ndarray:
+    """f (Hz) at every code 0..255 of one band from runs at `codes` (which must hold 0 and 255),
+    by pchip. Raises ValueError unless the codes are distinct whole codes in range and the runs
+    rise strictly with the code (a DAC that is not monotonic, or a garbled run, fails here)."""
+    codes = np.asarray(codes)
+    f = np.asarray(f_hz, dtype=float)
+    if codes.ndim != 1 or codes.shape != f.shape or codes.size < 2:
+        raise ValueError("band_table: one frequency for each code")
+    if not np.all(np.isfinite(f)) or np.any(f <= 0):
+        raise ValueError(f"band_table: a frequency is not a positive number: {f}")
+    order = np.argsort(codes)
+    codes, f = codes[order], f[order]
+    if codes[0] != 0 or codes[-1] != 2 ** BITS - 1 or np.any(np.diff(codes) <= 0) \
+            or np.any(codes != np.round(codes)):
+        raise ValueError(f"band_table: codes must be distinct whole codes from 0 to {2 ** BITS - 1}: {codes}")
+    if np.any(np.diff(f) <= 0):
+        raise ValueError(f"band_table: the frequency does not rise with the code: {dict(zip(codes.tolist(), f))}")
+    return pchip(codes, f, np.arange(2 ** BITS))
+
+
+def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
+    """The ring table from clock-path runs {(band, code): run_clock's dict}.
+
+    Returns 'f_hz' (2, 256) (band_table of each band), 'codes' (the codes run in each band, as a
+    tuple), 'f_meas_hz' (2, n), and from the run nearest f_lane_hz: 'iq_s' (cki rising to the
+    next ckq rising, s), 'duty' ({clock: share of the period high}), 'point' ((band, code)).
+    Raises ValueError when both bands were not run at the same codes.
+    """
+    bands = sorted({b for b, _ in runs})
+    if bands != [0, 1]:
+        raise ValueError(f"table: runs of both bands needed, got bands {bands}")
+    codes = [sorted(c for b, c in runs if b == band) for band in (0, 1)]
+    if codes[0] != codes[1]:
+        raise ValueError(f"table: the bands were run at different codes: {codes}")
+    f_meas = np.array([[runs[(b, c)]["f_hz"] for c in codes[0]] for b in (0, 1)])
+    f_tab = np.vstack([band_table(codes[0], f_meas[b]) for b in (0, 1)])
+    point = min(runs, key=lambda bc: abs(runs[bc]["f_hz"] - f_lane_hz))
+    r = runs[point]
+    try:
+        duty = {"cki": r["duty"], **{n: r[f"duty_{n}"] for n in CLOCKS[1:]}}
+        iq = r["delay_iq_s"]
+    except KeyError as e:
+        raise ValueError(f"table: the run at {point} lacks {e}") from e
+    return {"f_hz": f_tab, "codes": tuple(codes[0]), "f_meas_hz": f_meas, "iq_s": float(iq),
+            "duty": {k: float(v) for k, v in duty.items()}, "point": point}
+
+
+def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runner=None) -> dict:
+    """The ring table for the link model at a corner, from clock-path runs made here.
+
+    Runs run_clock at `codes` of both bands (8 runs of TABLE_T_RUN_S, `workers` side by side, each in its own
+    subfolder of folder) and returns table_from_runs' dict with 'cpu_s' (the CPU seconds of
+    those runs) and 'idd_a' ({(band, code): the deck's supply current, A}). The clock-path deck
+    has the slice's own clock loads; its frequency agrees with the whole slice's within a
+    code at tt, ss and ff (doc/notes/clock-table.md), so the runs are not recalibrated.
+    runner(band, code) -> run_clock's dict stands in for the runs in tests.
+    """
+    folder = Path(folder)
+    points = [(b, c) for b in (0, 1) for c in codes]
+    if runner is None:
+        def runner(band, code):
+            return run_clock(band, code, folder / f"b{band}_c{code}", corner, t_stop_s=TABLE_T_RUN_S)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        got = list(pool.map(lambda bc: runner(*bc), points))
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs = dict(zip(points, got))
+    out = table_from_runs(runs)
+    out["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+    out["idd_a"] = {bc: r["idd_a"] for bc, r in runs.items()}
+    return out
+
+
+def code_near(f_tab: np.ndarray, f_target: float = F_LANE_HZ) -> tuple[int, int, float]:
+    """(band, code, relative step per code there) of the table entry nearest f_target (Hz), in the
+    band where f_target sits farthest inside the band's range (relative distance to the nearer end).
+    The step is (f[code + 1] - f[code - 1]) / 2 / f[code] (one side at the ends)."""
+    f_tab = np.asarray(f_tab, dtype=float)
+    if f_tab.shape != (2, 2 ** BITS):
+        raise ValueError(f"code_near: a table of shape (2, {2 ** BITS}), not {f_tab.shape}")
+
+    def room(b):
+        lo, hi = f_tab[b, 0], f_tab[b, -1]
+        return min(f_target / lo - 1, 1 - f_target / hi)
+    band = max((0, 1), key=room)
+    code = int(np.argmin(np.abs(f_tab[band] - f_target)))
+    a, b = max(code - 1, 0), min(code + 1, 2 ** BITS - 1)
+    return band, code, float((f_tab[band, b] - f_tab[band, a]) / (b - a) / f_tab[band, code])
+
+
+SLICE_T_STOP_S = 7e-9
+"""Length of the slice run of slice_clock (s): the channel delays the data by ~4.4 ns, so the
+last 2 ns carry data through the samplers and the logic whose clock loads are measured."""
+SLICE_T_CLOCK_S = 3.5e-9
+"""The slice's clock is measured after this time (s): started as the lane starts it (stage 2
+kicked alone), its frequency settles to 0.01 % by ~3.5 ns at ss."""
+SLICE_T_LOAD_S = 5e-9
+"""The clock loads are measured after this time (s), when the data have reached the samplers."""
+SENSED = "_drv"
+"""Suffix of the net between a clk_buf and its clock in rx_slice_sense (sense_slice)."""
+
+
+def sense_slice(text: str) -> str:
+    """rx_slice (spice/rx_slice.sp's text) as rx_slice_sense: each of the four clk_buf drives its
+    clock (cki ckib ckq ckqb) through a 0 V source Vs_<clock>, whose current is the charge that the
+    clock's loads draw. Everything else is the slice's own wiring. Raises ValueError unless the
+    subcircuit and one clk_buf instance for each clock are found."""
+    joined: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    out, found, named = [], set(), False
+    for line in joined:
+        tok = line.split()
+        if tok[:2] == [".subckt", "rx_slice"]:
+            line, named = line.replace("rx_slice", "rx_slice_sense", 1), True
+        elif tok[:2] == [".ends", "rx_slice"]:
+            line = ".ends rx_slice_sense"
+        elif tok and tok[0][0] in "Xx" and tok[-1] == "clk_buf" and len(tok) == 7 and tok[3] in CLOCKS:
+            ck = tok[3]
+            if ck in found:
+                raise ValueError(f"rx_slice: two clk_buf drive {ck}")
+            found.add(ck)
+            tok[3] = ck + SENSED
+            line = " ".join(tok) + f"\nVs_{ck} {ck}{SENSED} {ck} 0"
+        out.append(line)
+    if not named or found != set(CLOCKS):
+        raise ValueError(f"rx_slice: subcircuit or clk_buf instances not found (clocks found: {sorted(found)})")
+    return "\n".join(out) + "\n"
+
+
+def charge_per_cycle(t: np.ndarray, i: np.ndarray, edges: np.ndarray) -> float:
+    """Mean charge (C) that a current i (A, into the load) delivers per cycle while positive:
+    the integral of max(i, 0) from each edge to the next, averaged over the cycles. A capacitor C
+    charged from 0 to vdd once a cycle gives C vdd. Raises ValueError on a malformed waveform or
+    fewer than two edges inside it."""
+    t, i, edges = (np.asarray(v, dtype=float) for v in (t, i, edges))
+    if t.ndim != 1 or t.shape != i.shape or t.size < 3 or np.any(np.diff(t) < 0) \
+            or not np.all(np.isfinite(t)) or not np.all(np.isfinite(i)):
+        raise ValueError("charge_per_cycle: time and current must be finite, equal-length, time ordered")
+    edges = edges[(edges >= t[0]) & (edges <= t[-1])]
+    if edges.size < 2:
+        raise ValueError("charge_per_cycle: fewer than two edges inside the waveform")
+    # cumulative integral of the positive part (trapezoids, split where i changes sign)
+    ip = np.maximum(i, 0.0)
+    dt = np.diff(t)
+    seg = 0.5 * (ip[:-1] + ip[1:]) * dt
+    cross = (i[:-1] > 0) != (i[1:] > 0)
+    if np.any(cross):
+        a, b = i[:-1][cross], i[1:][cross]
+        frac = a / (a - b)   # share of the step before the zero
+        pos = np.where(a > 0, a * frac, b * (1 - frac))
+        seg[cross] = 0.5 * pos * dt[cross]
+    q = np.concatenate([[0.0], np.cumsum(seg)])
+    qe = np.interp(edges, t, q)
+    return float(np.mean(np.diff(qe)))
+
+
+def slice_clock(band: int, code: int, corner: str | None, folder, t_stop_s: float = SLICE_T_STOP_S) -> dict:
+    """The whole slice's own clock and clock loads at (band, code), from one run of the lane's deck.
+
+    The lane's start (skacq.lane.start_state: the analog part's operating point, the ring kicked
+    as the lane kicks it) and the lane's deck (skacq.lane.lane_deck: transmitter, channel,
+    rx_slice, controls) with rx_slice as rx_slice_sense (sense_slice), PRBS7 from bit 0, to
+    t_stop_s. Returns measure_clock's dict of the slice's four clocks after SLICE_T_CLOCK_S,
+    'load_f' ({clock: charge per cycle after SLICE_T_LOAD_S / vdd, F}) and 'cpu_s'.
+    """
+    from . import lane
+    folder = Path(folder)
+    vdd = _corner_vdd(corner)
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = lane.start_state(band, code, corner, folder / "op")
+    extra = []
+    for ck in CLOCKS:
+        m = re.search(rf"v\(xs\.{ck}\)=([-+0-9.eE]+)", start)
+        if not m:
+            raise spice.SpiceError(f"slice_clock: the start state has no v(xs.{ck})")
+        extra.append(f"v(xs.{ck}{SENSED})={m.group(1)}")
+    start += ".ic " + " ".join(extra) + "\n"
+    vectors = " ".join([f"v(xs.{ck})" for ck in CLOCKS] + [f"i(v.xs.vs_{ck})" for ck in CLOCKS])
+    n_bits = int(t_stop_s / lane.UI) + 16
+    deck = lane.lane_deck(band=band, code=code, bits=lane.segment_bits(0, n_bits), delay=0.5e-9,
+                          t_stop=t_stop_s, corner=corner, wave="slice.txt", start=start, vectors=vectors)
+    deck, n = re.subn(r"^(Xs .* )rx_slice$", r"\1rx_slice_sense", deck, flags=re.M)
+    if n != 1:
+        raise RuntimeError("slice_clock: the lane deck's slice instance (Xs ... rx_slice) not found once")
+    sub = sense_slice((ROOT / "spice" / "rx_slice.sp").read_text())
+    deck = deck.replace("\n.tran ", "\n" + sub + ".tran ", 1)
+    spice.run(deck, folder / "slice", "slice")
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(folder / "slice" / "slice.txt").items()}
+    out = measure_clock(w, vdd=vdd, t_settle_s=SLICE_T_CLOCK_S)
+    t = w["time"]
+    keep = t >= SLICE_T_LOAD_S
+    edges = out["rise_s"][out["rise_s"] >= SLICE_T_LOAD_S]
+    out["load_f"] = {}
+    for ck in CLOCKS:
+        key = next((k for k in w if k.lower() in (f"i(v.vs_{ck})", f"v.vs_{ck}#branch")), None)
+        if key is None:
+            raise spice.SpiceError(f"slice_clock: the current of Vs_{ck} was not written")
+        out["load_f"][ck] = charge_per_cycle(t[keep], w[key][keep], edges) / vdd
+    out["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+    return out
+
+
+def table_main(corner: str | None, folder: Path) -> int:
+    """`python3 -m skacq.ring --table`: the ring table at the corner, its runs and its cost."""
+    t = table(corner, folder)
+    for b in (0, 1):
+        print(f"# band {b}: " + ", ".join(f"code {c} {f / 1e9:.5f} GHz" for c, f in zip(t["codes"], t["f_meas_hz"][b])))
+    band, code, step = code_near(t["f_hz"])
+    print(f"# nearest 4 GHz: band {band} code {code}, {t['f_hz'][band, code] / 1e9:.5f} GHz, "
+          f"{100 * step:.4f} % a code; iq {1e12 * t['iq_s']:.2f} ps, duty "
+          + ", ".join(f"{k} {100 * v:.2f} %" for k, v in t["duty"].items())
+          + f" (at band {t['point'][0]} code {t['point'][1]}); {t['cpu_s']:.0f} CPU s")
+    return 0
+
+
+def slice_main(corner: str | None, folder: Path, band: int, code: int) -> int:
+    """`python3 -m skacq.ring --slice BAND CODE`: the slice's own clock and clock loads at (band,
+    code), beside the clock path's run at the same code (as the table runs it)."""
+    s_ = slice_clock(band, code, corner, folder / "slice")
+    c = run_clock(band, code, folder / "clock_path", corner, t_stop_s=TABLE_T_RUN_S)
+    print(f"# slice: {s_['f_hz'] / 1e9:.5f} GHz, duty {100 * s_['duty']:.2f} %, iq {1e12 * s_['delay_iq_s']:.2f} ps, "
+          "loads " + ", ".join(f"{k} {1e15 * v:.2f} fF" for k, v in s_["load_f"].items())
+          + f", {s_['cpu_s']:.0f} CPU s")
+    print(f"# clock path: {c['f_hz'] / 1e9:.5f} GHz, duty {100 * c['duty']:.2f} %, iq {1e12 * c['delay_iq_s']:.2f} ps")
+    print(f"# slice against clock path: {100 * (s_['f_hz'] / c['f_hz'] - 1):+.4f} %")
+    return 0
+
+
 def main(argv=None) -> int:
-    """Ring bench: both bands at CODES, at $SIGNOFF_CORNER (tt when unset)."""
+    """Ring bench: both bands at CODES, at $SIGNOFF_CORNER (tt when unset). With --table, the ring
+    table (table_main); with --slice BAND CODE, the slice's own clock (slice_main)."""
+    p = argparse.ArgumentParser(description="the ring bench; --table or --slice for the link model's ring table")
+    p.add_argument("--table", action="store_true", help="the ring table at the corner")
+    p.add_argument("--slice", nargs=2, type=int, metavar=("BAND", "CODE"),
+                   help="the whole slice's own clock and clock loads at BAND, CODE against the clock path")
+    a = p.parse_args(argv)
     corner = None
     name = spice.corner_name()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "ring" / name)
+    if a.table or a.slice:
+        try:
+            return table_main(corner, folder / "table") if a.table else slice_main(corner, folder, *a.slice)
+        except (spice.SpiceError, ValueError, RuntimeError, OSError) as e:
+            print(f"error: {e}", file=sys.stderr)
+            return 1
     freqs: dict[int, list[float]] = {0: [], 1: []}
     try:
         for band in (0, 1):
@@ -331,7 +693,8 @@ def main(argv=None) -> int:
                 freqs[band].append(m["f_hz"])
                 print(f"# band {band} code {code:3d}: f = {m['f_hz'] / 1e9:.4f} GHz, "
                       f"duty = {100 * m['duty']:.2f} %, iq = {m.get('iq_deg', float('nan')):.1f} deg, "
-                      f"idd = {1e3 * m['idd_a']:.3f} mA")
+                      f"idd = {1e3 * m['idd_a']:.3f} mA (idac and ring {1e6 * m['idd_ring_a']:.0f} uA, "
+                      f"clk_buf {1e6 * m['idd_buf_a']:.0f} uA), cpu = {m['cpu_s']:.1f} s")
         figs = band_figures(freqs)
     except (spice.SpiceError, ValueError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)

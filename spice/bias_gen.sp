@@ -1,29 +1,48 @@
-* bias_gen: mirrors of the 20 uA reference current for the CTLE, the limiter and the ring's DAC.
+* bias_gen: mirrors of the 20 uA reference current for the CTLE and the limiter, and the ring
+* DAC's reference current, a |Vgs|/R current that rises cold and at the slow process.
 * Topology: the bench pushes iref into the diode-connected NMOS NR; NM1 copies it (1:1) out of
-* the diode-connected PMOS NPD at node pg; PMOS mirrors NPC, NPL and NPA source the output
-* currents out of ib_ctle, ib_lim and ib_dac into the diode-connected NMOS of each receiving block.
-* Operating point (bench bias_gen_op): v(iref) = 0.337 V, v(pg) = 0.338 V at tt; outputs into the
-* receivers' diodes (0.337 V): ib_ctle 39.96 uA, ib_lim 19.98 uA, ib_dac 19.98 uA at tt; 38.1 /
-* 19.06 / 19.06 uA at ss, 42.4 / 21.2 / 21.2 uA at ff. Compliance of ib_dac (tt): 20.9 uA with
-* the pin at 0.25 V, 18.5 uA at 0.45 V.
-* Sizes: every device runs at 5 uA a fin (Vgs ~ 0.34 V), the same density as the
-* receiving diodes, so that the mirrors' ratios are fin ratios. 4 fins for 20 uA keeps the
-* diode's Vgs well above the threshold (a stiff reference against the bench source's resistance).
-* ib_ctle = 40 uA (2x) feeds the CTLE's 8-fin diode that sets 2 x 0.3 mA of tail (ideal);
-* ib_lim = 20 uA feeds din_buf's 4-fin diode; ib_dac = 20 uA nominal, as the DAC is designed for.
-* The PMOS outputs sit at 0.34 V: Vsd = 0.36 V, the same as the PMOS diode's, so the ratios
-* hold at tt (at ss Vsd 0.32 V against the diode's 0.37 V: 5 % low).
-* Total from vdd: 20 (pg branch) + 40 + 20 + 20 = 99.9 uA at tt (bench bias_gen_op), and iref's
-* 20 uA.
+* the diode-connected PMOS NPD at node pg; PMOS mirrors NPC and NPL source ib_ctle and ib_lim into
+* the diode-connected NMOS of the CTLE and of din_buf. The DAC's current is made apart from them:
+* NMB copies a quarter of iref (5 uA) out of node vb; NP1 (PMOS, gate va) must carry it, so its
+* |Vgs| at 0.42 uA a fin stands across RV (vdd to va); NP2 (PMOS, gate vb, source va) passes
+* RV's current, |Vgs(NP1)| / RV, out of ib_dac into idac's input diode. The loop NP1-NP2 is a
+* source follower around NP1's gate: if NP1 carries less than NMB takes, vb falls, NP2 opens
+* and va falls until NP1's |Vgs| carries it. NMB forces a current, so there is no zero-current
+* state and no start-up circuit.
+* Why |Vgs|/R: at 0.7 V these models are slower cold (a fin's threshold rises), and the ring's
+* delay C (vdd - vbp) / I grows cold as its loads' |Vgs| (the swing) grows. A current that
+* follows a PMOS |Vgs| does the same, and rises at the slow process for the same reason; RV's
+* res_scale (1.15 at ss) and the ring's MOS load capacitance (lower at ss) cancel between them.
+* 0.42 uA a fin (12 fins at 5 uA) sets the temperature slope: with the reference PMOS at 1 uA a
+* fin the ring ran 5.9 % faster at ss 100 C than at ss 0 C (band 0 code 128), at 0.5 uA a fin
+* 2.2 %; at 0.42 uA a fin 3.7 % at code 0 and -0.1 % at code 255 (band 0, python3 -m skacq.ring;
+* doc/notes/clock-corners.md).
+* Operating point (bench bias_gen_op, into idac at code 0): ib_dac 14.80 uA at tt, 14.11 uA at ss
+* (0 C), 13.41 uA at ff (100 C), with the pin at 0.24 / 0.26 / 0.19 V; 14.80 uA at 0.25 V and
+* 14.66 uA at 0.45 V (tt). ib_ctle and ib_lim are as they were before this reference was added
+* (NR, NM1, NPD, NPC, NPL unchanged; the earlier cell reads the same at these corners):
+* 39.96 / 19.98 uA at tt, 36.97 / 18.48 uA at ss, 44.41 / 22.21 uA at ff (bench bias_gen_op).
+* Sizes: NR, NM1, NPD, NPC, NPL at 5 uA a fin (Vgs ~ 0.34 V), the density of the receiving
+* diodes, so the mirrors' ratios are fin ratios; NMB one fin of NR's four. NP2 is a pmos_slvt
+* of 20 fins (0.74 uA a fin) so that vb = va - |Vgs(NP2)| leaves NMB 0.20 V of drain at ss
+* (0.665 V, 0 C; clock-path deck); RV 15.2 kohm gives 14.8 uA at tt, the current that idac's 32-fin input diode
+* (0.46 uA a fin) is sized for.
+* Total from vdd: 20 (pg branch) + 40 + 20 + 5 (NMB) + ib_dac (14.8) = 99.6 uA at tt (bench
+* bias_gen_op), and iref's 20 uA.
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss
 NR  iref iref vss vss nmos_lvt nfin=4 l=20n    $ reference diode, 20 uA
 NM1 pg iref vss vss nmos_lvt nfin=4 l=20n      $ 1:1 copy into the PMOS diode
 NPD pg pg vdd vdd pmos_lvt nfin=4 l=20n        $ PMOS diode, 20 uA
 NPC ib_ctle pg vdd vdd pmos_lvt nfin=8 l=20n   $ 2x: 40 uA to the CTLE
 NPL ib_lim pg vdd vdd pmos_lvt nfin=4 l=20n    $ 1x: 20 uA to din_buf
-NPA ib_dac pg vdd vdd pmos_lvt nfin=4 l=20n    $ 1x: 20 uA to the ring's DAC
+NMB vb iref vss vss nmos_lvt nfin=1 l=20n      $ 5 uA that NP1 must carry
+NP1 vb va vdd vdd pmos_lvt nfin=12 l=20n       $ its |Vgs| at 0.42 uA a fin is the reference voltage
+RV vdd va {15.2e3*res_scale}                   $ |Vgs(NP1)| / RV = ib_dac
+NP2 ib_dac vb va vdd pmos_slvt nfin=20 l=20n   $ follower: passes RV's current to ib_dac
 Cw_pg pg vss {cwire*cap_scale}                 $ wire load, every local net
 Cw_ib_ctle ib_ctle vss {cwire*cap_scale}
 Cw_ib_lim ib_lim vss {cwire*cap_scale}
 Cw_ib_dac ib_dac vss {cwire*cap_scale}
+Cw_va va vss {cwire*cap_scale}
+Cw_vb vb vss {cwire*cap_scale}
 .ends bias_gen

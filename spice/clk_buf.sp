@@ -17,12 +17,14 @@
 * constant of a few hundred ps and a corner well below 4 GHz; 1 Mohm took ~6 ns
 * (doc/notes/clock-startup.md). First inverters 4P/2N (the PMOS
 * ~2.4x weaker a fin at 0.7 V) put the trip point near vdd/2; NB2 6P/3N drives NB3; NB3 18P/12N
-* drives 15 fF + wiring with 20-80 % edges of 14 / 16 ps (rise / fall, tt), 21 / 22 ps (ss),
-* 10 / 12 ps (ff), and a duty of 50.3 to 50.7 % on all four clocks at 4.0-4.14 GHz (clock-path
-* deck of skacq.ring, band 1 code 59, tt / ss / ff). Each buffer draws ~73 uA at 4 GHz (tt), of
-* which ~26 uA is the two self-biased input inverters' standing current.
-* The load (15 fF) is an estimate of four StrongARM clock inputs, the Alexander flip-flops, the
-* deserialiser and the frequency detector.
+* was sized for an estimated 15 fF (14 / 16 ps rise / fall at tt). The slice's own clock loads
+* are smaller (charge per cycle over vdd in the whole slice, skacq.ring.slice_clock, tt): cki
+* 3.7 fF (a sampler, the Alexander flip-flops, the deserialiser, both detector halves), ckib 2.7,
+* ckq 2.2, ckqb 1.9 fF. There cki's 20-80 % edges are 5.3 / 4.9 ps (tt), 5.8 / 5.3 ps (ss),
+* 5.4 / 5.0 ps (ff), the duty of the four clocks 49.85-49.94 % and cki to ckq 87.3-87.8 degrees
+* at 4.00 GHz (band 1, codes 57 / 74 / 62). The four buffers draw ~150 uA at 4 GHz at tt
+* (python3 -m skacq.ring with the slice's loads), of which ~100 uA is the self-biased input
+* inverters' standing current; NB3 could be smaller for these loads.
 .subckt clk_buf inp inn out vdd vss
 CC1 inp a1 {5e-15*cap_scale}                    $ AC coupling of inp
 CC2 inn a2 {5e-15*cap_scale}                    $ AC coupling of inn

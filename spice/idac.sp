@@ -1,70 +1,119 @@
-* idac: the ring's 8-bit current DAC. It takes the 20 uA that bias_gen sources into ib_dac, adds
-* binary-weighted copies of it under code0..code7 (code0 the LSB) to a fixed base, and makes of
-* the sum the ring's tail bias vbn and, from a replica half-stage, the loads' bias vbp. The ring's
-* frequency rises monotonically with the code.
-* Topology: ND0 is the diode that receives ib_dac (32 fins, ~0.63 uA a fin, v(ib_dac) ~ 0.24 V
-* at tt). Sinks from its gate, each behind an NMOS switch driven by its code bit, pull from the
-* summing node sum, a PMOS diode NPS: the base NB0 (26 fins, always on) and the high nibble
-* NU4..NU7 (1, 2, 4, 8 fins: 16 to 128 LSB). The low nibble NU0..NU3 (1, 2, 4, 8 fins) hangs on
-* a divided reference gl: NL0 (1 fin, one high-nibble unit) through the PMOS 1:1 mirror NL1/NL2
-* into the diode NL3; its switches meet at suml, which the cascode NCL (gate on ib_dac) holds
-* low and away from sum. Without NCL the low-nibble sinks, in weak inversion (~40 nA a fin), sat
-* ~0.2 V above NL3's drain, and drain-induced barrier lowering made each carry ~1.6x its share,
-* by an amount that moved with temperature (the nibble boundary was not monotonic at ff with
-* NL3 sized to fit tt). With NCL, NL3 is 19 fins (not 16) for the remaining excess of the
-* NL0/NL2 mirror, and every step of the tail current from code 0 to 255 is positive at tt, ss
-* and ff (0.84-1.80 LSB tt, 0.42-1.90 ss, 0.68-1.21 ff; a DC sweep of all 256 codes, one ring
-* tail as the load: doc/notes/clock-idac.md). The bit switches are nmos_rvt, whose leakage at
-* 100 C is small against a 40 nA LSB.
-* NPM mirrors the sum 2:1 (16 fins against 8) into the diode NDN, which makes vbn for the ring's
-* 8-fin tails: each tail carries ~2x the sum, 37 uA at code 0 to 54 uA at code 255 (op, tt).
+* idac: the ring's 8-bit current DAC. It takes the current that bias_gen sources into ib_dac
+* (15 uA at tt), adds binary-weighted copies of it under code0..code7 (code0 the LSB) to a fixed
+* base, and makes of the sum the ring's tail bias vbn and, from a replica half-stage, the loads'
+* bias vbp. The ring's frequency rises monotonically with the code.
+* Why every mirror is Vds-matched: a 20 nm fin in weak or moderate inversion carries several per
+* cent more for 0.1 V more drain, by an amount that moves with supply and temperature. The first
+* DAC mirrored with drains 0.1-0.2 V apart at each of its stages, and its tail current ran 19 %
+* low at ss (0 C) and 32 % high at ff (100 C) against tt for the same input, most of the ring's
+* spread over the corners (doc/notes/clock-corners.md). Now the sum is the input's copy to 0.1 LSB
+* rms of the code's straight line (bench idac_dnl), and at code 0 the ring's tail carries 2.29 (tt),
+* 2.21 (ss) and 2.48 (ff) times ib_dac against 2 x 36/32 = 2.25: what remains is the ring's tail
+* node (0.15-0.3 V in oscillation), which moves with the corner more than the replica's.
+* Topology: ND0 receives ib_dac under its cascode NC0 (gate and drain on ib_dac: a low-voltage
+* cascode), which holds ND0's drain at k0 ~ 0.09 V. Every sink (the base NB0, 36 units; the high
+* nibble NU4..NU7, 1 to 8 units; NL0, one unit for the low nibble) has its own cascode on ib_dac at
+* NC0's density, so each sink's drain sits at k0's voltage whatever its switch drops; the bit
+* switches NW4..NW7 sit above the cascodes and meet at sum. The low nibble NU0..NU3 (1 to 8 fins,
+* one LSB a fin) hangs on a divided reference gl: NL0's unit through the cascoded PMOS 1:1 mirror
+* NL1/NL2 into the diode NL3 (16 fins), whose cascode NCL3 has its drain y held at gl + Vgs(NF) by
+* the follower NF, near where the NK0..NK3 drains sit (sum): with NCL3's drain at its own gate, the
+* low nibble's cascodes had their sources 24 mV apart from NCL3's at ff (their own barrier
+* lowering) and the DAC was not monotonic at ff and at ss 100 C. CY compensates the loop y-NF-gl
+* (its unity gain near 1.1 GHz, below the gl pole that NFB's 1.9 uA sets near 1.7 GHz): with 5 fF
+* and a 0.47 uA follower, the lane's start (uic, every device's inner nodes at 0 V) knocked gl
+* to 0.02 V and it took 3 ns to slew back; now 2 ns.
+* The sum's PMOS diode NPS and its 2x copy NPM are cascoded alike (NCPS, NCPM, gates on sum), so
+* their drains match whatever vbn and sum are. vbn's diode is a stack that copies a ring stage's
+* on side: NDN (the tail) under NRX (the input device, gate at vdd), so that NDN carries the
+* current at the tail's Vds (0.15-0.3 V), not at its own Vgs (0.35 V).
 * Replica: NRT (the tail, 8 fins on vbn), NRM (an input device held on by vdd) and NRP, a 16-fin
 * PMOS diode that stands for one side's symmetric load (diode half + biased half, both with the
 * gate at vbp). vbp is thus the voltage at which one side of a ring stage carries the whole
-* tail: the low level of the ring's swing (0.39 V at code 0, 0.36 V at code 255, op, tt).
-* Operating point (op of the clock-path deck, tt): sum 0.39-0.36 V (the high-nibble sinks' Vds),
-* gl 0.17 V, suml 0.06 V at code 255; base sink 18.8 uA, one high-nibble unit 0.71 uA, one LSB
-* ~43 nA. Tail current step: 0.157 % of the mid-scale current per LSB (tt).
-* Sizes: the base of 26 fins against 16 x 15.9 fins of full-scale code gives a tail range of
-* ~1.5:1, the ~1.35:1 frequency range that each band needs to cover 3.5 to 4.5 GHz over the
-* corners with the other band; switches 2 fins (4 and 8 for the two largest bits) keep their
-* drop under 10 mV. Draws 20 uA (ND0) + the sum (19-28 uA) + 2x sum (vbn) + the replica's tail
-* (about 0.11 to 0.16 mA in all, code 0 to 255, tt).
+* tail: the low level of the ring's swing.
+* Steps (bench idac_dnl, all 256 codes, the tail current): monotonic at every corner, smallest
+* step 0.81 LSB (tt), 0.97 (ss), 0.35 (ff), 0.56 (ss 100 C), 0.82 (ff 0 C), all at code 128 (the
+* low nibble's full scale against one unit), largest 1.01-1.14; one LSB is 0.14 % of the
+* mid-scale tail current. Tail 32.7 uA at code 0 to 46.8 uA at code 255 (tt; one ring tail at
+* 0.22 V as the load).
+* Sizes: one unit 0.47 uA (ND0 32 fins for 15 uA), the base of 36 units against 15.94 units of
+* full-scale code gives a tail range of 1.44:1, the 1.28:1 frequency range that each band needs
+* to cover 3.5 to 4.5 GHz with the other band and a margin of about 5 % at every corner. Cascodes
+* at half a sink's density (twice its fins) in nmos_slvt, whose lower threshold leaves the sinks
+* ~0.09 V of drain; bit switches nmos_rvt, whose leakage at 100 C is small against a 30 nA LSB.
+* Draws ib_dac + the sum (17-24 uA, code 0 to 255) + 2 x sum (vbn) + the replica's tail + 3 uA
+* (the low nibble's reference and the follower): about 0.10 to 0.14 mA at tt, from vdd and
+* bias_gen's ib_dac.
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss
-ND0 ib_dac ib_dac vss vss nmos_lvt nfin=32 l=20n  $ receiving diode for bias_gen's 20 uA
-NB0 sum ib_dac vss vss nmos_lvt nfin=26 l=20n     $ fixed base of the sum (code 0)
-NL0 pl ib_dac vss vss nmos_lvt nfin=1 l=20n       $ one high-nibble unit for the divided reference
-NL1 pl pl vdd vdd pmos_lvt nfin=2 l=20n           $ PMOS mirror of the unit
-NL2 gl pl vdd vdd pmos_lvt nfin=2 l=20n           $ PMOS mirror of the unit
-NL3 gl gl vss vss nmos_lvt nfin=19 l=20n          $ divided-reference diode (LSB per fin)
-NU0 d0 gl vss vss nmos_lvt nfin=1 l=20n           $ code0: 1 LSB
-NU1 d1 gl vss vss nmos_lvt nfin=2 l=20n           $ code1: 2 LSB
-NU2 d2 gl vss vss nmos_lvt nfin=4 l=20n           $ code2: 4 LSB
-NU3 d3 gl vss vss nmos_lvt nfin=8 l=20n           $ code3: 8 LSB
-NU4 d4 ib_dac vss vss nmos_lvt nfin=1 l=20n       $ code4: 16 LSB
-NU5 d5 ib_dac vss vss nmos_lvt nfin=2 l=20n       $ code5: 32 LSB
-NU6 d6 ib_dac vss vss nmos_lvt nfin=4 l=20n       $ code6: 64 LSB
-NU7 d7 ib_dac vss vss nmos_lvt nfin=8 l=20n       $ code7: 128 LSB
-NW0 suml code0 d0 vss nmos_rvt nfin=2 l=20n        $ bit switches
-NW1 suml code1 d1 vss nmos_rvt nfin=2 l=20n
-NW2 suml code2 d2 vss nmos_rvt nfin=2 l=20n
-NW3 suml code3 d3 vss nmos_rvt nfin=2 l=20n
-NW4 sum code4 d4 vss nmos_rvt nfin=2 l=20n
+NC0 ib_dac ib_dac k0 vss nmos_slvt nfin=64 l=20n    $ input cascode: holds ND0's drain at k0 (~0.09 V), as every sink's
+ND0 k0 ib_dac vss vss nmos_lvt nfin=32 l=20n        $ receiving diode for bias_gen's 15 uA (0.47 uA a fin)
+NB0 kb ib_dac vss vss nmos_lvt nfin=36 l=20n        $ fixed base of the sum (code 0): 36 units
+NCB0 sum ib_dac kb vss nmos_slvt nfin=72 l=20n      $ its cascode, at NC0's density
+NU4 k4 ib_dac vss vss nmos_lvt nfin=1 l=20n         $ code4: 1 unit (16 LSB)
+NU5 k5 ib_dac vss vss nmos_lvt nfin=2 l=20n         $ code5: 2 units
+NU6 k6 ib_dac vss vss nmos_lvt nfin=4 l=20n         $ code6: 4 units
+NU7 k7 ib_dac vss vss nmos_lvt nfin=8 l=20n         $ code7: 8 units
+NK4 d4 ib_dac k4 vss nmos_slvt nfin=2 l=20n         $ bit cascodes at NC0's density: each sink's drain at k0's voltage,
+NK5 d5 ib_dac k5 vss nmos_slvt nfin=4 l=20n         $ whatever the switch above it drops
+NK6 d6 ib_dac k6 vss nmos_slvt nfin=8 l=20n
+NK7 d7 ib_dac k7 vss nmos_slvt nfin=16 l=20n
+NW4 sum code4 d4 vss nmos_rvt nfin=2 l=20n          $ bit switches above the cascodes (nmos_rvt: little leakage at 100 C)
 NW5 sum code5 d5 vss nmos_rvt nfin=2 l=20n
-NW6 sum code6 d6 vss nmos_rvt nfin=4 l=20n
-NW7 sum code7 d7 vss nmos_rvt nfin=8 l=20n
-NCL sum ib_dac suml vss nmos_lvt nfin=8 l=20n          $ low-nibble cascode
-NPS sum sum vdd vdd pmos_lvt nfin=8 l=20n         $ summing PMOS diode
-NPM vbn sum vdd vdd pmos_lvt nfin=16 l=20n        $ 2x copy of the sum into vbn's diode
-NDN vbn vbn vss vss nmos_lvt nfin=8 l=20n         $ vbn diode, matched to the ring's 8-fin tails
-NRT rt vbn vss vss nmos_lvt nfin=8 l=20n          $ replica tail
-NRM vbp vdd rt vss nmos_lvt nfin=8 l=20n          $ replica input device, fully on
-NRP vbp vbp vdd vdd pmos_lvt nfin=16 l=20n        $ replica of one side's load (8 + 8 fins)
-Cw_ib_dac ib_dac vss {cwire*cap_scale}            $ wire load, every local net
-Cw_sum sum vss {cwire*cap_scale}
+NW6 sum code6 d6 vss nmos_rvt nfin=2 l=20n
+NW7 sum code7 d7 vss nmos_rvt nfin=2 l=20n
+NL0 kl ib_dac vss vss nmos_lvt nfin=1 l=20n         $ one unit for the low nibble's divided reference
+NCL0 pl ib_dac kl vss nmos_slvt nfin=2 l=20n        $ its cascode
+NL1 xl1 pl vdd vdd pmos_lvt nfin=1 l=20n            $ PMOS 1:1 mirror of the unit, both halves at 0.47 uA a fin
+NCL1 pl pl xl1 vdd pmos_slvt nfin=8 l=20n           $ and cascoded at 0.06 uA a fin (Vsd of NL1/NL2 ~0.15 V, saturated)
+NL2 xl2 pl vdd vdd pmos_lvt nfin=1 l=20n
+NCL2 y pl xl2 vdd pmos_slvt nfin=8 l=20n
+NCL3 y gl kg vss nmos_slvt nfin=32 l=20n            $ cascode of the divided-reference diode; its drain y is held near sum
+NF vdd y gl vss nmos_lvt nfin=1 l=20n               $ follower: y = gl + Vgs(NF), so NCL3's drain sits where the NK0..NK3 drains sit
+NFB gl ib_dac vss vss nmos_lvt nfin=4 l=20n         $ the follower's 1.9 uA (the gl pole near 1.7 GHz)
+CY y vss {1e-15*cap_scale}                          $ compensation: the y loop crosses unity near 1.1 GHz, below the gl pole
+NL3 kg gl vss vss nmos_lvt nfin=16 l=20n            $ divided-reference diode: 16 fins, one unit over 16 (LSB per fin)
+NU0 k0l gl vss vss nmos_lvt nfin=1 l=20n            $ code0: 1 LSB
+NU1 k1l gl vss vss nmos_lvt nfin=2 l=20n            $ code1: 2 LSB
+NU2 k2l gl vss vss nmos_lvt nfin=4 l=20n            $ code2: 4 LSB
+NU3 k3l gl vss vss nmos_lvt nfin=8 l=20n            $ code3: 8 LSB
+NK0 d0 gl k0l vss nmos_slvt nfin=2 l=20n            $ their cascodes, at NCL3's density
+NK1 d1 gl k1l vss nmos_slvt nfin=4 l=20n
+NK2 d2 gl k2l vss nmos_slvt nfin=8 l=20n
+NK3 d3 gl k3l vss nmos_slvt nfin=16 l=20n
+NW0 sum code0 d0 vss nmos_rvt nfin=1 l=20n          $ bit switches
+NW1 sum code1 d1 vss nmos_rvt nfin=1 l=20n
+NW2 sum code2 d2 vss nmos_rvt nfin=1 l=20n
+NW3 sum code3 d3 vss nmos_rvt nfin=1 l=20n
+NPS xs sum vdd vdd pmos_lvt nfin=8 l=20n            $ summing PMOS, low-voltage cascoded (NCPS, gate on sum: Sooch)
+NCPS sum sum xs vdd pmos_slvt nfin=28 l=20n
+NPM xm sum vdd vdd pmos_lvt nfin=16 l=20n           $ 2x copy of the sum, cascoded as NPS, into vbn
+NCPM vbn sum xm vdd pmos_slvt nfin=56 l=20n
+NRX vbn vdd m vss nmos_lvt nfin=8 l=20n             $ vbn's diode is a stack that copies a ring stage's on side: NRX stands for the input device
+NDN m vbn vss vss nmos_lvt nfin=8 l=20n             $ and NDN for the tail, so NDN works at the tail's Vds
+NRT rt vbn vss vss nmos_lvt nfin=8 l=20n            $ replica tail
+NRM vbp vdd rt vss nmos_lvt nfin=8 l=20n            $ replica input device, fully on
+NRP vbp vbp vdd vdd pmos_lvt nfin=16 l=20n          $ replica of one side's load (8 + 8 fins)
+Cw_ib_dac ib_dac vss {cwire*cap_scale}              $ wire load, every local net
+Cw_k0 k0 vss {cwire*cap_scale}
+Cw_kb kb vss {cwire*cap_scale}
+Cw_k4 k4 vss {cwire*cap_scale}
+Cw_k5 k5 vss {cwire*cap_scale}
+Cw_k6 k6 vss {cwire*cap_scale}
+Cw_k7 k7 vss {cwire*cap_scale}
+Cw_kl kl vss {cwire*cap_scale}
 Cw_pl pl vss {cwire*cap_scale}
+Cw_xl1 xl1 vss {cwire*cap_scale}
+Cw_xl2 xl2 vss {cwire*cap_scale}
 Cw_gl gl vss {cwire*cap_scale}
-Cw_suml suml vss {cwire*cap_scale}
+Cw_y y vss {cwire*cap_scale}
+Cw_kg kg vss {cwire*cap_scale}
+Cw_k0l k0l vss {cwire*cap_scale}
+Cw_k1l k1l vss {cwire*cap_scale}
+Cw_k2l k2l vss {cwire*cap_scale}
+Cw_k3l k3l vss {cwire*cap_scale}
+Cw_sum sum vss {cwire*cap_scale}
+Cw_xs xs vss {cwire*cap_scale}
+Cw_xm xm vss {cwire*cap_scale}
 Cw_d0 d0 vss {cwire*cap_scale}
 Cw_d1 d1 vss {cwire*cap_scale}
 Cw_d2 d2 vss {cwire*cap_scale}
@@ -73,6 +122,7 @@ Cw_d4 d4 vss {cwire*cap_scale}
 Cw_d5 d5 vss {cwire*cap_scale}
 Cw_d6 d6 vss {cwire*cap_scale}
 Cw_d7 d7 vss {cwire*cap_scale}
+Cw_m m vss {cwire*cap_scale}
 Cw_vbn vbn vss {cwire*cap_scale}
 Cw_vbp vbp vss {cwire*cap_scale}
 Cw_rt rt vss {cwire*cap_scale}

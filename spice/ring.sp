@@ -14,8 +14,12 @@
 * instance above: in a bench that instantiates `Xring ... p2p p2n ...`, use
 * `.ic v(p2p)={vdd-0.05} v(p2n)={vdd-0.25}` (written as numbers); inside rx_slice, as
 * `Xslice` in a lane deck, v(xslice.p2p) and v(xslice.p2n). Stage 2 is kicked because no clk_buf
-* hangs on it. The frequency settles within ~1 ns and clk_buf's duty within ~2 ns (the settling
-* of its 150 kohm x 5 fF input coupling after the kick): doc/notes/clock-startup.md.
+* hangs on it. Held through the operating point, that kick also switches stages 3, 4 and 1, and
+* clk_buf's input capacitors charge to the unbalanced level: the frequency then takes ~3 ns to
+* settle to 0.01 % at ss (2.5 ns at tt). Holding stages 1 and 3 at the balanced common mode as
+* well (`.ic ... v(p1p)=cm v(p1n)=cm v(p3p)=cm v(p3n)=cm`, cm = v(p1p) of the operating point
+* without a kick; skacq.ring.start_ic) starts the buffers balanced: 0.01 % within 1.5 ns at ss
+* (doc/notes/clock-startup.md).
 .subckt ring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vdd vss
 X1 p4n p4p p1p p1n vbn vbp band vdd vss ring_stage   $ stage 1 (cki phase), the crossed pair at its input
 X2 p1p p1n p2p p2n vbn vbp band vdd vss ring_stage   $ stage 2

@@ -9,30 +9,43 @@
 * idac's replica half-stage sets vbp to the voltage at which one side's load carries the whole tail
 * current, so the low level of each output is vbp and the swing vdd - vbp tracks the current: the
 * delay goes as C * (vdd - vbp) / I and the frequency rises with the tail current.
-* Band: NCB1/NCB2 are MOS capacitors (gate on the output) whose channel nodes cbn/cbp NS1/NS2
-* ground while band is low (band 0, the lower band); band = vdd opens them and the floating
-* channel takes the capacitance out (band 1, the upper band). The switch gate needs band's
-* complement: the inverter NIP/NIN makes it locally, so the cell keeps the single band port.
-* Load: NC1/NC2 (MOS capacitors) and CF1/CF2 (ideal capacitors): about a quarter of each
-* output's capacitance is ideal (1.6 fF), the rest MOS (NC, NCB and the devices' own); the
-* gate capacitance of a MOS capacitor falls at ss and rises at ff (0.052 / 0.045 / 0.062 fF
-* a fin at 0.35 V, tt / ss / ff) while cap_scale moves the ideal one the other way (1.0 / 1.15 /
-* 0.85), so the mix holds the band ends within about +-9 % over the corners (python3 -m
-* skacq.ring: band 0 code 0 at 3.04 / 3.31 / 2.95 GHz, band 1 code 255 at 4.90 / 4.89 / 5.11 GHz,
-* tt / ss / ff).
-* Operating point (tt, op and transient of the clock-path deck): tail 2 x idac's sum, 37 uA at
-* code 0 to 54 uA at code 255 (42.5 uA a stage at 4.0 GHz, band 1 code 59); outputs swing from
-* ~0.69 V down to vbp ~ 0.36-0.39 V (about 0.3 V a side, 0.6 Vppd), midpoint ~0.53 V (the
-* balanced operating point 0.50-0.51 V); the tail node sits at 0.19-0.22 V.
-* Sizes: pair and tail 8 fins: at 37-54 uA (5-7 uA a fin) the pair switches the whole tail
-* with the 0.3 V swing and leaves the tail ~0.2 V of Vds; loads 8 fins each so that the
-* replica's 16-fin diode at the tail current sits at |Vgs| ~ 0.31-0.34 V (the swing).
-* Capacitance per output, band 1: ~1.6 fF ideal + 43 fins of MOS (~2.5 fF) + the devices' own
-* (~2 fF) + clk_buf's input on stages 1 and 3; band 0 adds 22 fins (~1.3 fF), a ratio of
-* about 1.2 between the bands at one code (band ranges and overlap: doc/notes/clock-bands.md).
-* The ring's four stages see unequal loads (clk_buf hangs on stages 1 and 3 only); the
-* quarter-period delay from stage 1 to stage 3 is still one light and one heavy stage, so the
-* cki-to-ckq phase stays 90 degrees (python3 -m skacq.ring: 90.0-90.5 deg).
+* Corners: at 0.7 V these models are slower cold, and at one tail current the ring runs faster
+* hot (the loads' |Vgs|, the swing, falls) and at the slow process (its MOS capacitance falls).
+* The frequency at a code holds over the corners because idac's tail current follows its input
+* within a few per cent (Vds-matched mirrors) and bias_gen makes that input a |Vgs|/R current,
+* which rises cold and at the slow process as this delay does; the fixed load is all MOS, whose
+* capacitance falls at ss as the reference's 1/res_scale does (doc/notes/clock-corners.md).
+* Band: band 0 (band low): NS1/NS2 ground the channel of the MOS capacitors NCB1/NCB2 and NSI1/NSI2
+* the bottom plate of the ideal capacitors CFB1/CFB2. Band 1 (band = vdd): NSP1/NSP2 tie NCB's
+* channel to vdd, which turns the MOS capacitor off (no floating node, whose level would follow
+* leakage or a bench's shunt), and CFB floats in series with the off NSI (a linear capacitor: its
+* level does not matter). The inverter NIP/NIN makes band's complement, so the cell keeps one band port.
+* The band capacitor is 12 fins of MOS and 0.33 fF ideal: all MOS (22 fins), band 0 ran 4-5 %
+* slower at ff than at ss while band 1 held; the ideal share balances it.
+* Figures (python3 -m skacq.ring, codes 0, 128, 255 in each band, the slice's clock loads;
+* limits: fmin at most 3.5 GHz, fmax at least 4.5 GHz, overlap at least 10 %):
+*   corner           band 0 (GHz)   band 1 (GHz)   fmin (margin)    fmax (margin)    overlap
+*   tt 0.70 V 25 C   3.274-4.229    3.749-4.816    3.274 (6.5 %)    4.816 (7.0 %)    50.3 %
+*   ss 0.665 V 0 C   3.217-4.144    3.681-4.728    3.217 (8.1 %)    4.728 (5.1 %)    49.9 %
+*   ff 0.735 V 100 C 3.209-4.154    3.735-4.757    3.209 (8.3 %)    4.757 (5.7 %)    44.3 %
+*   ss 0.665 V 100 C 3.336-4.139    3.823-4.725    3.336 (4.7 %)    4.725 (5.0 %)    39.4 %
+*   ff 0.735 V 0 C   3.146-4.179    3.634-4.775    3.146 (10.1 %)   4.775 (6.1 %)    52.8 %
+*   (margins: 3.5 GHz over fmin, fmax over 4.5 GHz; the last two rows are the cross pairings).
+* 4 GHz sits in band 1, 6.7-8.7 % above its bottom and 18-20 % below its top at tt, ss and ff
+* (4.6 % above the bottom at ss 100 C), at code 57 (tt), 74 (ss), 62 (ff), 0.104-0.108 % a code
+* there (skacq.ring.table).
+* Operating point (clock-path deck, the ring on a supply of its own): tail 33.9 uA at code 0 to
+* 48.0 uA at code 255 (tt), 31.2-44.1 (ss), 33.3-46.9 (ff); outputs swing 0.23-0.26 V a side (tt),
+* 0.26-0.29 (ss), 0.17-0.20 (ff), from ~vdd - 0.04 V down to vbp.
+* Sizes: pair and tail 8 fins: at 31-59 uA (4-7 uA a fin) the pair switches the whole tail
+* with the swing and leaves the tail ~0.15-0.3 V of Vds; loads 8 fins each so that the
+* replica's 16-fin diode at the tail current sits at |Vgs| ~ 0.23-0.29 V (the swing).
+* Capacitance per output, band 1, at tt (from frequency against added fins): ~0.84 fF of the
+* devices' own and wiring, 58 fins of NC (~0.062 fF a fin in oscillation, 3.6 fF), 12 fins of
+* NCB off (~0.018 fF a fin), clk_buf's input on stages 1 and 3; band 0 adds ~0.049 fF a fin of
+* NCB on and CFB, a band ratio of 1.145 at code 0 and 1.139 at code 255 (tt).
+* The ring's four stages see unequal loads (clk_buf hangs on stages 1 and 3 only); cki to ckq is
+* 87-89 degrees (skacq.ring.table: the slice's clock loads, cki the heaviest).
 .subckt ring_stage inp inn outp outn vbn vbp band vdd vss
 NT1 tail vbn vss vss nmos_lvt nfin=8 l=20n        $ tail current source, 2x idac's sum
 NM1 outn inp tail vss nmos_lvt nfin=8 l=20n       $ input pair
@@ -41,20 +54,26 @@ NPD1 outn outn vdd vdd pmos_lvt nfin=8 l=20n      $ symmetric load: diode half
 NPB1 outn vbp vdd vdd pmos_lvt nfin=8 l=20n       $ symmetric load: biased half
 NPD2 outp outp vdd vdd pmos_lvt nfin=8 l=20n      $ symmetric load: diode half
 NPB2 outp vbp vdd vdd pmos_lvt nfin=8 l=20n       $ symmetric load: biased half
-NC1 vss outn vss vss nmos_lvt nfin=43 l=20n       $ MOS load capacitor, ~2.5 fF at tt
-NC2 vss outp vss vss nmos_lvt nfin=43 l=20n       $ MOS load capacitor, ~2.5 fF at tt
-CF1 outn vss {1.6e-15*cap_scale}                  $ ideal load capacitor (corner balance with NC1)
-CF2 outp vss {1.6e-15*cap_scale}                  $ ideal load capacitor (corner balance with NC2)
-NCB1 cbn outn cbn vss nmos_lvt nfin=22 l=20n      $ band-0 MOS capacitor, ~1.3 fF when grounded
-NCB2 cbp outp cbp vss nmos_lvt nfin=22 l=20n      $ band-0 MOS capacitor, ~1.3 fF when grounded
-NS1 cbn bandb vss vss nmos_lvt nfin=12 l=20n      $ band switch: on in band 0; 12 fins keep its on-resistance
-NS2 cbp bandb vss vss nmos_lvt nfin=12 l=20n      $ (a few hundred ohm) far below the capacitor's ~30 kohm at 4 GHz
-NIP bandb band vdd vdd pmos_lvt nfin=1 l=20n      $ local inverter: band complement for NS1/NS2
+NC1 vss outn vss vss nmos_lvt nfin=58 l=20n       $ MOS load capacitor (the fixed load, all MOS)
+NC2 vss outp vss vss nmos_lvt nfin=58 l=20n       $ MOS load capacitor
+NCB1 cbn outn cbn vss nmos_lvt nfin=12 l=20n      $ band-0 MOS capacitor: on with cbn at vss, off with cbn at vdd
+NCB2 cbp outp cbp vss nmos_lvt nfin=12 l=20n      $ band-0 MOS capacitor
+NS1 cbn bandb vss vss nmos_lvt nfin=12 l=20n      $ band 0: grounds NCB's channel (a few hundred ohm
+NS2 cbp bandb vss vss nmos_lvt nfin=12 l=20n      $ against the capacitor's ~60 kohm at 4 GHz)
+NSP1 cbn bandb vdd vdd pmos_lvt nfin=1 l=20n      $ band 1: ties NCB's channel to vdd (no floating node)
+NSP2 cbp bandb vdd vdd pmos_lvt nfin=1 l=20n      $ band 1: ties NCB's channel to vdd
+CFB1 outn fbn {0.33e-15*cap_scale}                $ band-0 ideal capacitor (corner balance of band 0)
+CFB2 outp fbp {0.33e-15*cap_scale}                $ band-0 ideal capacitor
+NSI1 fbn bandb vss vss nmos_lvt nfin=4 l=20n      $ band 0: grounds CFB; band 1: CFB floats in series
+NSI2 fbp bandb vss vss nmos_lvt nfin=4 l=20n      $ with the off switch
+NIP bandb band vdd vdd pmos_lvt nfin=1 l=20n      $ local inverter: band's complement for the switches
 NIN bandb band vss vss nmos_lvt nfin=1 l=20n      $ local inverter
 Cw_tail tail vss {cwire*cap_scale}                $ wire load, every local net
 Cw_outp outp vss {cwire*cap_scale}
 Cw_outn outn vss {cwire*cap_scale}
 Cw_cbn cbn vss {cwire*cap_scale}
 Cw_cbp cbp vss {cwire*cap_scale}
+Cw_fbn fbn vss {cwire*cap_scale}
+Cw_fbp fbp vss {cwire*cap_scale}
 Cw_bandb bandb vss {cwire*cap_scale}
 .ends ring_stage

@@ -166,3 +166,206 @@ def test_relative_slope_from_the_runs_either_side():
         relative_slope(seen, 0, 60)  # one run only in band 0
     with pytest.raises(ValueError):
         relative_slope(seen, 1, 61)  # no run at the code itself
+
+
+# ---- the ring table, its interpolation, the slice's clock loads ----
+
+from skacq.ring import (CLOCKS, band_table, charge_per_cycle, clock_path_deck, code_near, pchip,
+                        sense_slice, start_ic, table_from_runs)
+
+
+def test_pchip_reproduces_a_straight_line_and_passes_through_its_points():
+    x = [0, 64, 160, 255]
+    y = [3.0, 3.64, 4.6, 5.55]            # 3 + 0.01 x
+    xi = np.arange(256)
+    assert pchip(x, y, xi) == pytest.approx(3.0 + 0.01 * xi, abs=1e-12)
+    assert pchip(x, [1.0, 2.0, 7.0, 7.5], x) == pytest.approx([1.0, 2.0, 7.0, 7.5])
+
+
+def test_pchip_of_a_known_concave_curve_is_close_and_stays_monotonic():
+    # a ring-like law f = 3.7 (1 + 0.0016 c)^0.73: four points give it to 0.02 %
+    f = lambda c: 3.7e9 * (1 + 0.0016 * np.asarray(c, float)) ** 0.73
+    x = [0, 64, 160, 255]
+    got = pchip(x, f(x), np.arange(256))
+    assert np.max(np.abs(got / f(np.arange(256)) - 1)) < 2e-4
+    assert np.all(np.diff(got) > 0)
+    # a step in the data does not overshoot (monotone): values stay within each interval's ends
+    z = pchip([0, 1, 2, 3], [0.0, 0.0, 1.0, 1.0], np.linspace(0, 3, 301))
+    assert z.min() >= 0.0 and z.max() <= 1.0 and np.all(np.diff(z) >= -1e-15)
+
+
+def test_pchip_refuses_points_outside_or_unordered():
+    with pytest.raises(ValueError):
+        pchip([0, 1, 2], [0, 1, 2], [2.5])
+    with pytest.raises(ValueError):
+        pchip([0, 2, 1], [0, 1, 2], [1.0])
+    with pytest.raises(ValueError):
+        pchip([0, 1, 2], [0, np.nan, 2], [1.0])
+
+
+def test_band_table_has_every_code_and_fails_on_a_falling_or_incomplete_band():
+    codes = (0, 64, 160, 255)
+    f = [3.7e9, 4.0e9, 4.4e9, 4.8e9]
+    tab = band_table(codes, f)
+    assert tab.shape == (256,)
+    assert tab[[0, 64, 160, 255]] == pytest.approx(f)
+    assert np.all(np.diff(tab) > 0)
+    with pytest.raises(ValueError, match="rise"):
+        band_table(codes, [3.7e9, 4.1e9, 4.0e9, 4.8e9])
+    with pytest.raises(ValueError):
+        band_table((0, 64, 160), f[:3])          # no run at code 255
+    with pytest.raises(ValueError):
+        band_table(codes, [3.7e9, 4.0e9, np.nan, 4.8e9])
+    with pytest.raises(ValueError):
+        band_table(codes, f[:3])
+
+
+def _run(f, duty=0.503, iq=62e-12):
+    return {"f_hz": f, "duty": duty, "duty_ckib": duty + 0.001, "duty_ckq": duty + 0.002,
+            "duty_ckqb": duty + 0.003, "delay_iq_s": iq}
+
+
+def test_table_from_runs_takes_duty_and_iq_from_the_run_nearest_4_ghz():
+    f0 = {0: 3.2e9, 64: 3.45e9, 160: 3.8e9, 255: 4.15e9}
+    f1 = {0: 3.75e9, 64: 4.03e9, 160: 4.43e9, 255: 4.82e9}
+    runs = {(0, c): _run(f, iq=70e-12) for c, f in f0.items()}
+    runs.update({(1, c): _run(f, iq=70e-12) for c, f in f1.items()})
+    runs[(1, 64)] = _run(f1[64], duty=0.48, iq=61e-12)     # 4.03 GHz: the nearest
+    t = table_from_runs(runs)
+    assert t["f_hz"].shape == (2, 256)
+    assert t["f_hz"][1, 64] == pytest.approx(4.03e9) and t["f_hz"][0, 255] == pytest.approx(4.15e9)
+    assert t["point"] == (1, 64)
+    assert t["iq_s"] == pytest.approx(61e-12)
+    assert t["duty"] == pytest.approx({"cki": 0.48, "ckib": 0.481, "ckq": 0.482, "ckqb": 0.483})
+    assert t["codes"] == (0, 64, 160, 255)
+
+
+def test_table_from_runs_fails_on_missing_band_or_unequal_codes():
+    runs = {(0, c): _run(3e9 + c * 4e6) for c in (0, 128, 255)}
+    with pytest.raises(ValueError):
+        table_from_runs(runs)
+    runs.update({(1, c): _run(3.6e9 + c * 4e6) for c in (0, 100, 255)})
+    with pytest.raises(ValueError):
+        table_from_runs(runs)
+    bad = {(b, c): _run(3e9 + b * 5e8 + c * 4e6) for b in (0, 1) for c in (0, 128, 255)}
+    del bad[(1, 128)]["delay_iq_s"]
+    bad[(1, 128)]["f_hz"] = 4.0e9
+    with pytest.raises(ValueError):
+        table_from_runs(bad)
+
+
+def test_code_near_picks_the_band_with_room_and_the_local_step():
+    c = np.arange(256)
+    f = np.vstack([3.2e9 * (1 + 0.0012 * c), 3.75e9 * (1 + 0.0011 * c)])
+    band, code, step = code_near(f, 4e9)
+    # 4 GHz: band 0 ends at 4.18 GHz (4.3 % of room), band 1 starts at 3.75 (6.7 %)
+    assert band == 1
+    assert code == int(np.argmin(np.abs(f[1] - 4e9)))
+    assert step == pytest.approx(0.0011 * 3.75e9 / f[1, code], rel=1e-9)
+    # lower the target: band 0 has the room
+    assert code_near(f, 3.6e9)[0] == 0
+    with pytest.raises(ValueError):
+        code_near(f[:, :100], 4e9)
+
+
+def test_charge_per_cycle_of_a_known_capacitor_and_of_the_reverse_current():
+    # a capacitor of 12 fF charged to 0.7 V once a cycle: i = C dv/dt on a trapezoidal clock
+    f = 4e9
+    t = np.linspace(0, 4e-9, 40001)
+    v = square(t, f, 0.5, 50e-12, edge_s=20e-12)
+    i = 12e-15 * np.gradient(v, t)
+    edges = 50e-12 - 10e-12 + np.arange(16) / f        # just before each rising edge
+    assert charge_per_cycle(t, i, edges) == pytest.approx(12e-15 * VDD, rel=1e-3)
+    # only the positive part counts: the whole |i| would read 2 C vdd; a capacitor returns on its
+    # falling edge what it took on its rising one, so the reversed current reads the same C vdd
+    assert charge_per_cycle(t, -i, edges) == pytest.approx(12e-15 * VDD, rel=1e-3)
+    assert charge_per_cycle(t, 2 * i, edges) == pytest.approx(24e-15 * VDD, rel=1e-3)
+
+
+def test_charge_per_cycle_fails_on_a_garbled_waveform():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(ValueError):
+        charge_per_cycle(t, np.zeros(99), [0.1e-9, 0.5e-9])
+    with pytest.raises(ValueError):
+        charge_per_cycle(t, np.zeros(100), [0.5e-9])
+    i = np.zeros(100)
+    i[3] = np.nan
+    with pytest.raises(ValueError):
+        charge_per_cycle(t, i, [0.1e-9, 0.5e-9])
+
+
+SLICE = """* a slice
+.subckt rx_slice padp padn iref vdd vss
+Xring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vdd vss ring
+Xbi p1p p1n cki vdd vss clk_buf
+Xbib p1n p1p ckib
++ vdd vss clk_buf
+Xbq p3p p3n ckq vdd vss clk_buf
+Xbqb p3n p3p ckqb vdd vss clk_buf
+Xsd0 slp sln cki d0 d0b vdd vss sampler
+.ends rx_slice
+"""
+
+
+def test_sense_slice_puts_a_zero_volt_source_between_each_buffer_and_its_clock():
+    out = sense_slice(SLICE)
+    assert ".subckt rx_slice_sense padp padn iref vdd vss" in out
+    assert ".ends rx_slice_sense" in out
+    for ck, inp in (("cki", "p1p p1n"), ("ckib", "p1n p1p"), ("ckq", "p3p p3n"), ("ckqb", "p3n p3p")):
+        assert f"{inp} {ck}_drv vdd vss clk_buf" in out
+        assert f"Vs_{ck} {ck}_drv {ck} 0" in out
+    # the loads stay on the clock itself
+    assert "Xsd0 slp sln cki d0 d0b vdd vss sampler" in out
+
+
+def test_sense_slice_fails_without_its_four_buffers():
+    with pytest.raises(ValueError):
+        sense_slice(SLICE.replace("Xbqb p3n p3p ckqb vdd vss clk_buf\n", ""))
+    with pytest.raises(ValueError):
+        sense_slice(SLICE.replace("rx_slice", "other"))
+
+
+def test_start_ic_holds_stages_1_and_3_only_when_asked():
+    held = start_ic(0.7, 0.4712)
+    assert held == (".ic v(p2p)=0.650 v(p2n)=0.450 v(p1p)=0.4712 v(p1n)=0.4712"
+                    " v(p3p)=0.4712 v(p3n)=0.4712")
+    assert start_ic(0.665, None, "xs.") == ".ic v(xs.p2p)=0.615 v(xs.p2n)=0.415"
+
+
+def test_clock_path_deck_puts_each_clock_load_on_its_clock_and_refuses_a_bad_one(monkeypatch):
+    monkeypatch.setattr("skacq.spice.header", lambda corner=None: "* header\n")
+    monkeypatch.setattr("skacq.spice.netlist_lines", lambda cells=None: "* cells\n")
+    monkeypatch.setattr("skacq.ring._corner_vdd", lambda corner=None: 0.7)
+    loads = {"cki": 11e-15, "ckib": 12e-15, "ckq": 13e-15, "ckqb": 14e-15}
+    deck = clock_path_deck(1, 57, 3e-9, None, cm=0.47, loads=loads)
+    for ck, c in loads.items():
+        assert f"CL{ck} {ck} 0 {c:g}" in deck
+    assert "v(p1p)=0.4700" in deck and "Vband band 0 {vdd}" in deck
+    assert "Vc0 code0 0 {vdd}" in deck and "Vc1 code1 0 {0}" in deck
+    op = clock_path_deck(0, 0, 0, None)
+    assert "\nop\n" in op and ".ic" not in op and "tran" not in op
+    with pytest.raises(ValueError):
+        clock_path_deck(1, 57, 3e-9, None, loads={"cki": 1e-15})
+    with pytest.raises(ValueError):
+        clock_path_deck(1, 256, 3e-9, None)
+    with pytest.raises(ValueError):
+        clock_path_deck(2, 0, 3e-9, None)
+
+
+def test_table_of_a_known_ring_matches_it_at_every_code():
+    # the ring-like law of _ring_like, sampled at the table's codes, gives it back within 0.05 %
+    def runner(band, code):
+        return {**_run(_ring_like(band, code)), "idd_a": 5e-4}
+    t = __import__("skacq.ring", fromlist=["table"]).table(None, "unused", workers=1, runner=runner)
+    want = np.array([[_ring_like(b, c) for c in range(256)] for b in (0, 1)])
+    assert t["f_hz"].shape == (2, 256)
+    assert np.max(np.abs(t["f_hz"] / want - 1)) < 5e-4
+    assert t["point"] == (1, 64)  # of the runs, band 1 code 64 (3.88 GHz) is the nearest to 4 GHz
+    assert set(t["duty"]) == set(CLOCKS) and t["idd_a"][(0, 0)] == 5e-4
+
+
+def test_table_fails_on_a_band_that_falls():
+    def runner(band, code):
+        return _run(4.0e9 - 1e6 * code if band else 3.5e9 + 1e6 * code)
+    with pytest.raises(ValueError, match="rise"):
+        __import__("skacq.ring", fromlist=["table"]).table(None, "unused", workers=1, runner=runner)

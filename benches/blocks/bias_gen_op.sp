@@ -1,7 +1,7 @@
 bias_gen_op: bias_gen's output currents into the receiving blocks, and rx_term's common mode
 * What: 20 uA pushed into iref from a source of 10 Mohm; ib_ctle into the CTLE, ib_lim into
-* din_buf (their own diode-connected NMOS), ib_dac into a stand-in diode (nmos_lvt, 4 fins, as
-* a DAC reference diode at 20 uA would be). rx_term with its pads open (AC-coupled link).
+* din_buf (their own diode-connected NMOS), ib_dac into idac (its cascoded input diode; code 0,
+* vbn and vbp unloaded). rx_term with its pads open (AC-coupled link).
 * Prints (operating point): ib_ctle_ua, ib_lim_ua, ib_dac_ua, v_iref, v_ib_ctle, v_ib_lim,
 * v_ib_dac, bias_gen_vdd_ua (bias_gen's own supply current), rx_term_vcm_v, rx_term_vdd_ua,
 * ctle_vdd_ma, din_buf_vdd_ua; then the compliance of ib_dac: ib_dac_at_0v25_ua and
@@ -18,7 +18,7 @@ Vmct vdd vddc 0
 Xctle vcm vcm outp outn ibc2 vddc 0 ctle
 Vmdl vdd vddl 0
 Xdin outp outn ibl2 din dinb vddl 0 din_buf
-NDAC ibd2 ibd2 0 0 nmos_lvt nfin=4 l=20n
+Xdac ibd2 0 0 0 0 0 0 0 0 vbn vbp vdd 0 idac
 Vmt vdd vddt 0
 Xterm padp padn vcm vddt 0 rx_term
 * a second copy for the compliance of ib_dac, its pin forced by Vfd

@@ -1,16 +1,26 @@
 idac_dnl: the tail current that idac sets, over all 256 codes (monotonic check, DNL)
-* What: idac fed 20 uA from a bench source with 1 Mohm output resistance into ib_dac; its vbn
-* drives one ring tail (NMOS 8 fins, as in ring_stage) held at 0.22 V, the tail node's voltage
-* in the ring (op of the clock-path deck, tt). Each code is set on code0..code7 (code0 the LSB,
-* rail-to-rail levels) and an operating point is solved.
+* What: bias_gen, fed the bench reference (20 uA pushed into iref, 1 Mohm across the source, as
+* every bench has it), sources ib_dac into idac; the CTLE's and limiter's mirrors go into bench
+* diodes. idac's vbn drives one ring tail (NMOS 8 fins, as in ring_stage) held at 0.22 V, the
+* tail node's voltage in the ring. Each code is set on code0..code7 (code0 the LSB, rail-to-rail
+* levels) and an operating point is solved.
+* Tolerance: one LSB is ~0.14 % of the tail current, and ngspice's default reltol (1e-3) accepts
+* an operating point whose branch currents are ~0.1 % off, about an LSB: with it this bench reads
+* steps of 0.61 to 1.39 LSB at tt where reltol 1e-5 reads 0.81 to 1.01 (and read -4.2 and +6.5 LSB
+* at codes 5 and 6 on an earlier candidate of the DAC, 1.0 and 1.0 at 1e-5). reltol 1e-5 costs
+* 60-80 CPU s a corner (python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner tt).
 * Prints: idac_tail_code0_ua and idac_tail_code255_ua (the tail current at the ends, uA),
 * idac_lsb_pct (the mean step, as % of the mid-scale current), idac_min_step_lsb and
 * idac_max_step_lsb (the smallest and largest of the 255 steps, in mean steps: the code is
 * monotonic when the smallest is above 0), idac_min_step_code (the code the smallest step
 * leads to).
+.option reltol=1e-5 abstol=1e-15 itl1=400 gminsteps=0
 Vdd vdd 0 {vdd}
-Iref vdd ib_dac 20u
-Rref vdd ib_dac 1e6
+Iref vdd iref 20u
+Rref vdd iref 1e6
+Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen
+NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n
+NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n
 Vc0 code0 0 0
 Vc1 code1 0 0
 Vc2 code2 0 0

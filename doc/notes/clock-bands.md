@@ -32,3 +32,6 @@ at tt, ss and ff (codes 0, 128 and 255 in each band).
 - With the wire load doubled (cwire 0.3 fF, same decks): tt 2.941 to 4.626 GHz (overlap 45 %),
   ss 3.165 to 4.562 GHz (overlap 46 %): the frequencies fall by 3 to 7 %, and ss's highest
   keeps 1.4 % over 4.5 GHz. ff not run.
+
+At the corners as locked now (ss 0 C, ff 100 C) these bands missed the range; the redesign is in
+doc/notes/clock-corners.md.

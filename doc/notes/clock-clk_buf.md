@@ -13,3 +13,6 @@ code 63.
 - The load is an estimate (15 fF on each clock). Of the circuits on the clocks, only the
   sampler states its clock input (1.2 fF, in its header); the flip-flops of bbpd and deser and
   the frequency detector add theirs.
+
+The 15 fF load was an estimate; the slice's own clock loads (2-4 fF) and the buffer's edges with
+them are in doc/notes/clock-table.md and clk_buf.sp's header.

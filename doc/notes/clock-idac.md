@@ -24,3 +24,6 @@ tail's current per code) at tt, ss and ff.
   ~30 % too large with NL3 at 16-17 fins, with no smaller spread over the corners.
 - Not tried: a Vds-matched PMOS mirror NL1/NL2, which would take the remaining calibration
   (19 fins in place of 16) out.
+
+The DAC was rebuilt with every mirror Vds-matched for the corners as locked now (ss 0 C, ff 100 C):
+doc/notes/clock-corners.md.

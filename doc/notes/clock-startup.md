@@ -23,3 +23,22 @@ tt, band 0 code 128 and band 1 code 63, 4 to 10 ns.
   `.ic v(xslice.p2p)=0.65 v(xslice.p2n)=0.45`: ngspice took the names (no warning; the initial
   solution lists xslice.p2p 0.65, xslice.p2n 0.45) and the ring ran at 3.993 GHz over 1-2 ns
   (tt, band 1 code 59).
+
+## The kick at the new corners (ss at 0 C)
+
+Runs: the clock-path deck, band 1 code 128, ss (0.665 V, 0 C), 5 ns, the rising crossings of cki
+one by one.
+
+- With stage 2 kicked alone, the frequency read 4.1951 GHz at 1.4 ns, 4.2169 at 2.1 ns, 4.2222 at
+  3.0 ns and 4.2230 from 4 ns on: the bench's mean over 1.5-4 ns sat ~0.1 % low, a code. The same
+  slow rise is in the first design at ss (3.5486 GHz at 1.0 ns to 3.6102 at 3.8 ns). Cause: held
+  through the operating point, the kick on stage 2 switches stages 3, 4 and 1 as well, and each
+  clk_buf's input capacitor charges to that unbalanced level; it settles through the 150 kohm
+  self-bias, slower cold.
+- Kept: stages 1 and 3 held at the ring's balanced common mode too (cm = v(p1p) of the
+  operating point without a kick, a second short run; skacq.ring.start_ic): 4.2227 GHz at 1.6 ns,
+  4.2233 at 2.1 ns, 4.2230 from 4 ns (ss). A kick of +-10 mV about cm with stages 1 and 3 held
+  settled as fast.
+- The lane starts its slice with stage 2 alone (skacq.lane.start_state takes START_IC), so its
+  phase run, measured from 2 ns, still sees the slow part; start_ic(vdd, cm, "xs.") gives the
+  held kick for an rx_slice instance Xs.
