@@ -149,6 +149,10 @@ PHASE_VECTORS = "v(xs.cki) v(xs.ckib) v(xs.ckq) v(xs.ckqb)"
 PHASE_STOP = 4e-9
 """Length of the phase run, s: the ring settles by ~1.5 ns, and the data reach the slicer input
 only after the channel's delay (about 4.4 ns), so the clock of this run is that of the lane run."""
+PHASE_SETTLE = 2.5e-9
+"""cki's edges of the phase run count from this time, s: after the uic start with the ring kicked
+on stage 2 the slice's clock runs up to 0.8 % slow around 1.1 to 1.6 ns and is within 0.02 % of
+its own frequency from about 2.4 ns (skacq.ring.slice_clock, doc/notes/clock-table.md)."""
 
 
 LOGIC_CELLS = ("bbpd", "deser", "fd_faster", "fd_slower", "fd_sw")
@@ -455,7 +459,7 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
         run_lane_deck(ph, "phase", band=band, code=code, bits=segment_bits(0, n_bits), delay=0.5e-9,
                       t_stop=PHASE_STOP, corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS)
         w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(ph / "phase.txt").items()}
-        ck = ring.measure_clock(w, vdd=vdd, t_settle_s=2e-9)
+        ck = ring.measure_clock(w, vdd=vdd, t_settle_s=PHASE_SETTLE)
         phase = (ck["f_hz"], ck["rise_s"])
     f_phase, edges = phase
     t_mid = 0.5 * (t_first - 16 * UI + t_stop)
