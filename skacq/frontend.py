@@ -162,8 +162,10 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
     Start: run the transient WITHOUT uic. The operating point then holds the channel's T line in
     its state (an ideal T line ignores .ic under uic), the coupling capacitors at the pattern's
     mid level (the EMF is 0 V until the first bit) and vcm at its value, so nothing settles in
-    the run but clk_buf's coupling (under a ns). With sampler_load='bbpd' the bbpd's dynamic nodes
-    need `.option rshunt` or a .nodeset for the operating point (doc/notes/datapath-operating-point.md).
+    the run but clk_buf's coupling (under a ns). With sampler_load='bbpd' the operating point of
+    the whole deck does not converge (the bbpd's dynamic C2MOS nodes): solve it without the bbpd
+    and start the transient from it under uic, as votes does (vote_deck); no `.option rshunt`
+    (doc/notes/datapath-rshunt.md).
     """
     vdd = spice.corner_vdd(corner)
     out: list[str] = []
@@ -919,8 +921,6 @@ VOTE_READ_S = 150e-12
 """Votes are read this long after each rising cki crossing (they settle within ~30 ps and hold
 for the rest of the period), s."""
 VOTES = ("upe", "dne", "upo", "dno")
-RSHUNT = ".option rshunt=1e8"
-"""The bbpd's dynamic nodes need it for the operating point (doc/notes/datapath-operating-point.md)."""
 
 
 CLOCK_RUN_PERIODS = 6
@@ -990,10 +990,12 @@ def vote_deck(corner: str | None, cm: float, start: str | None = None, phases: t
     deserialiser's input inverters, d0/d1 also by theirs): sampler_load_lines('bbpd').
 
     start None: the deck's operating point without the bbpd and its loads (the whole deck's does
-    not converge, with rshunt or without: gmin and source stepping fail on slp), printed for
-    ic_lines. start (.ic lines): the transient from that state under uic, the bbpd's nodes from
-    0 V as at power-on; its first cki edges set them, and the first VOTE_SKIP periods of each
-    segment are not counted. phases: (ckq_s, ckqb_s) for vote_bits."""
+    not converge: gmin and source stepping fail on slp), printed for ic_lines. start (.ic lines):
+    the transient from that state under uic, the bbpd's nodes from 0 V as at power-on; its first
+    cki edges set them, and the first VOTE_SKIP periods of each segment are not counted. No
+    `.option rshunt` in either: no operating point of the bbpd's dynamic nodes is solved, and in
+    the transient each of them is rewritten every cki period (doc/notes/frontend-bench-clocks.md).
+    phases: (ckq_s, ckqb_s) for vote_bits."""
     vdd = spice.corner_vdd(corner)
     bits, bounds, _, t_end = vote_bits(*phases)
     pts = data_points(bits, bounds)
@@ -1003,7 +1005,7 @@ def vote_deck(corner: str | None, cm: float, start: str | None = None, phases: t
     if start is None:
         loads = [ln for ln in loads if not ln.startswith(("Xpd", "Nldes_"))]
     lines = [f"skacq votes at {corner or spice.corner_name()}", spice.header(corner),
-             spice.netlist_lines(("sampler", "bbpd", "clk_buf")), RSHUNT, "Vdd vdd 0 {vdd}",
+             spice.netlist_lines(("sampler", "bbpd", "clk_buf")), "Vdd vdd 0 {vdd}",
              *_pwl("Vdp", "slp_s", [(t, cm + v / 2) for t, v in pts]),
              *_pwl("Vdn", "sln_s", [(t, cm - v / 2) for t, v in pts]),
              f"Rdp slp_s slp {SAMPLER_R_OHM:g}", f"Rdn sln_s sln {SAMPLER_R_OHM:g}",

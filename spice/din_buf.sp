@@ -3,26 +3,30 @@
 * tail mirrored from the diode NB that takes ib_lim, PMOS current-mirror load), each followed by
 * one CMOS inverter: amplifier A's output ya falls when inp > inn and its inverter gives din;
 * amplifier B, inputs swapped, gives dinb, so din and dinb are complementary by construction.
-* The chain is DC-coupled: a balanced amplifier's output sits at vdd - Vsg of its mirror diode
-* (0.347 V at tt, bench ctle_ac), close to the output inverter's trip point (PMOS 5 : NMOS 3
-* fins, set for equal '1' and '0' pulses), so there is no start-up state and no droop on PRBS runs.
-* Operating point (bench ctle_ac): tails 2 x 36 uA from ib_lim = 20 uA at tt, sources 0.151 V with
-* the inputs at the CTLE's 0.485 V; at ss the inputs sit at 0.436 V and the tails at 0.108 V, under
-* their Vdsat of 0.136 V (2 x 30 uA): it still switches (below). Supply: 69 uA average on the
-* din_buf_tran pattern at tt (64 ss, 73 ff); 108 uA with the inputs held balanced, the inverters
-* then at their trip (bench bias_gen_op, tt).
-* Behaviour (bench din_buf_tran, 140 mVppd at 0.44 V through 760 ohm a leg, 2 fF loads): outputs
-* rail to rail (0.700 V / 0.00001 V at tt); the isolated '1' (125 ps) gives din a 124.6 ps pulse
-* and dinb 125.4 ps at tt (126.5/123.5 ps ss, 123.1/126.9 ps ff); delay from the input crossing to
-* din at vdd/2 28 ps tt, 33 ps ss, 26 ps ff. Behind the CTLE (bench ctle_eye, project channel,
-* 160 bits after 6.5 ns) din crosses mid-rail 83 times, as often as the CTLE output crosses zero;
-* its one-bit intervals are 120 to 137 ps at tt, 119 to 135 ps at ss, 115 to 138 ps at ff.
-* Sizes: pairs 4 fins a side (4.5 uA a fin, gm/ID = 14.4 at tt): each CTLE output sees two 4-fin
-* gates (cgg 0.16 fF each) next to the samplers' 48 fins. Tails 8 fins, twice the 4-fin diode: the
-* 40 uA ideal comes out as 36 uA (tails at Vds 0.151 V against the diode's 0.34 V). Mirrors 4 fins
-* (5 uA a fin, Vsg 0.35 V). Output inverters PMOS 5 / NMOS 3 fins: 3/3 gave a 118.6 ps '1'
-* and 131.4 ps '0' (the trip below the amplifier's balance), 4/3 121.9/128.1 ps, 5/3 124.1/125.9
-* ps (din_buf_tran, tt, at 0.46 V through 750 ohm). Each inverter drives its 2 fF load and the wire.
+* The chain is DC-coupled: a balanced amplifier's output sits at vdd - Vsg of its mirror diode,
+* close to the output inverter's trip point (PMOS 5 : NMOS 3 fins, set for equal '1' and '0'
+* pulses), so there is no start-up state and no droop on PRBS runs.
+* Corners as run: tt 0.70 V 25 C, ss 0.665 V 0 C, ff 0.735 V 100 C; figures below are tt / ss / ff.
+* Operating point: inputs at the CTLE's outputs, 0.482 / 0.442 / 0.520 V (bench ctle_ac:
+* python3 -m skacq.bench benches/blocks/ctle_ac.sp --corner C); 107.8 / 69.3 / 146.0 uA from vdd
+* with the inputs held balanced, the inverters then at their trip (bench bias_gen_op: python3 -m
+* skacq.bench benches/blocks/bias_gen_op.sp --corner C). No bench prints the tails' current or
+* headroom now; at ss, where the inputs sit lowest, din still follows every crossing (below).
+* Behaviour behind the CTLE (skacq.frontend's pulse-response run: python3 -m skacq.frontend
+* --corner C; PRBS7 of 800 mVppd from the bench transmitter through the channel and the front
+* end, 2 fF on din and on dinb, over the fitted 128 UI): din crosses vdd/2 once for each zero
+* crossing of the slicer input, in the same sense (the measurement fails otherwise). Delay from
+* the slicer input's zero crossing to din's vdd/2 crossing, rising / falling: 29.4 / 28.0 ps at
+* tt, 30.5 / 31.8 ps at ss, 32.2 / 24.4 ps at ff. Narrowest lone bit at din: 120.2 ps at tt (a
+* '1'; the narrowest lone '0' 122.9 ps), 119.1 ps at ss (a '0'; '1' 121.7 ps), 112.9 ps at ff
+* (a '1'; '0' 130.8 ps): at ff din rises 7.8 ps later than it falls, which narrows the ones and
+* widens the zeros.
+* Sizes: pairs 4 fins a side: each CTLE output sees two 4-fin gates next to the samplers' 48
+* fins. Tails 8 fins, twice the 4-fin diode: 40 uA ideal, less as built, since the tails sit at
+* a lower Vds than the diode. Mirrors 4 fins (5 uA a fin at the ideal current). Output inverters
+* PMOS 5 / NMOS 3 fins, the ratio that gave equal lone '1' and '0' pulses at tt among those
+* tried (on a bench since removed: doc/notes/frontend-din_buf.md). Each inverter drives its 2 fF
+* load and the wire.
 * Ports: inp inn from the CTLE outputs, ib: ib_lim (20 uA sourced by bias_gen into NB), din dinb
 * to the frequency detector, vdd vss.
 .subckt din_buf inp inn ib din dinb vdd vss

@@ -4,14 +4,20 @@
 * AC-coupled at the transmitter, so the pads have no DC of their own: the divider RT/RB from vdd
 * to vss sets vcm, and through R1/R2 the pads, at the CTLE's input common mode. CD decouples vcm
 * so that the differential signal sees a quiet centre tap and common-mode noise is shunted.
-* Operating point (bench bias_gen_op): vcm = 0.540 V at tt (0.513 V ss, 0.567 V ff); the divider
-* draws 20 uA at tt (16.5 uA ss, 24.7 uA ff).
-* Sizes: vcm = vdd * RB / (RT + RB) = 0.771 vdd puts the CTLE pair's sources at 0.217 V (bench
-* ctle_ac, tt), the CTLE tails' headroom (see ctle.sp; 0.657 vdd left them under Vdsat at ss).
+* Corners as run: tt 0.70 V 25 C, ss 0.665 V 0 C, ff 0.735 V 100 C.
+* Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp
+* --corner C): vcm = 0.540 V at tt (0.513 V ss, 0.567 V ff); the divider draws 20.0 uA at tt
+* (16.5 uA ss, 24.7 uA ff).
+* Sizes: vcm = vdd * RB / (RT + RB) = 0.771 vdd puts the CTLE pair's sources at 0.216 V at tt
+* (0.170 V ss, 0.269 V ff; bench ctle_ac: python3 -m skacq.bench benches/blocks/ctle_ac.sp
+* --corner C), the CTLE tails' headroom (see ctle.sp; 0.657 vdd left them under Vdsat at ss,
+* then 100 C: doc/notes/frontend-ctle.md).
 * 8k + 27k draws 20 uA: small next to the CTLE and stiff enough for the pair's gate leakage (none
 * in these models), but not for a channel that conducts to ground at DC (an early version of
-* benches/channel_line.sp did: doc/notes/frontend-benches.md). CD = 2 pF with the divider's 6.2 kohm gives a 12 ns
-* settling and holds vcm to 0.007 mV peak to peak under the PRBS (bench ctle_eye, tt; 0.013 mV ss).
+* benches/channel_line.sp did: doc/notes/frontend-benches.md). CD = 2 pF with the divider's
+* 6.2 kohm gives a 12 ns settling; under the PRBS the lane at tt holds vcm to 0.009 mV peak to
+* peak over its compared bits (vcm_span_mv of python3 -m skacq.lane at tt, on commit 9669112:
+* doc/notes/lane-line-start.md); no lane figure at ss or ff is quoted here.
 * Ports: inp inn (pads), vcm (the common-mode node, a port for observation and for an external
 * decoupling capacitor; leave it open in the slice), vdd vss.
 .subckt rx_term inp inn vcm vdd vss

@@ -1,4 +1,5 @@
 """Known answers for the front end's and samplers' measurements (skacq.frontend), no simulation."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -264,6 +265,26 @@ def test_vote_data_edges_sit_after_the_edge_clock_then_before_it():
     assert bounds[:half] - nominal[:half] == pytest.approx(np.full(half, fe.VOTE_SHIFT_S))
     assert bounds[half:] - nominal[half:] == pytest.approx(np.full(half, -fe.VOTE_SHIFT_S))
     assert t_switch == bounds[half]
+
+
+def test_vote_deck_has_no_shunt_and_starts_the_bbpd_under_uic_from_the_deck_without_it():
+    op = fe.vote_deck("tt", 0.48)
+    start = fe.ic_lines("slp = 4.3e-01\nsln = 5.3e-01\ncki = 0\n")
+    tran = fe.vote_deck("tt", 0.48, start)
+    for deck in (op, tran):
+        assert not re.search(r"^\s*\.option\b.*\brshunt", deck, re.M | re.I)
+        netlist = deck.split("\n.control\n")[0].splitlines()[1:]
+        assert not any(ln[:1].upper() in "BEFGH" for ln in netlist if ln and ln[0] not in "*+.")
+        assert sum(1 for ln in deck.splitlines() if ln.startswith("Xs_") and ln.endswith(" sampler")) == 4
+    # the operating point: without the bbpd and its loads, no transient
+    assert "bbpd" not in " ".join(ln for ln in op.splitlines() if ln.startswith("X"))
+    assert not any(ln.startswith("Nldes_") for ln in op.splitlines())
+    assert re.search(r"^op$", op, re.M) and "uic" not in op and ".tran" not in op
+    # the transient: the real bbpd, loaded, started from those nodes under uic
+    assert "Xpd d0 d1 e0 e1 cki ckib upe dne upo dno vdd 0 bbpd" in tran.splitlines()
+    assert sum(1 for ln in tran.splitlines() if ln.startswith("Nldes_")) == 8  # the four votes' loads
+    assert start in tran and re.search(r"^\.tran .* uic$", tran, re.M)
+    assert tran.rstrip().endswith(".end") and "echo skacq_run_complete" in tran
 
 
 def test_sampler_noise_of_a_constant_gm_is_4kT_gamma_over_gm_T():

@@ -1,6 +1,8 @@
 # Front-end benches: two slips in the stimulus, the channel's DC path and its delay
 
-Runs: ctle_ac, ctle_eye, ctle_eye_samplers and bias_gen_op at tt, ss and ff.
+Runs: ctle_ac, ctle_eye, ctle_eye_samplers and bias_gen_op at tt, ss and ff (ss then 0.665 V
+100 C, ff 0.735 V 0 C; ctle_eye and ctle_eye_samplers have since been removed, and
+skacq.frontend runs the front end through the channel).
 
 - Reference source resistance. With 100 kohm across the iref source, 3.3 uA of the 20 uA went
   into the resistor (iref sat at 0.325 V), and every mirror came out 14 % low (ctle_ac:

@@ -28,3 +28,36 @@ LC ladder with R || L losses), then on benches/channel_line.sp.
 - The cost is at ff (163 mVppd, 233 mVppd outer): the corner of least gain swings 1.7 x under the samplers' ceiling.
   A tail current that tracks the load resistor (a bias from a resistor rather than from iref)
   would narrow that spread; not done.
+
+## The trials behind RS, CS and CL, and where the cell's figures come from now
+
+The runs above and below were made with ctle_eye (the front end on the project's channel, the
+samplers as dummy gates, 160 bits after 6.5 ns, skacq.eye) and ctle_eye_samplers (the same with
+the four real samplers clocked at 4 GHz at a fixed phase), two block benches since removed, at the
+corners of that time: tt 0.70 V 25 C as now, ss 0.665 V 100 C and ff 0.735 V 0 C (now ss is 0 C
+and ff 100 C). So their ss and ff figures are not those of the present corners. The cell's
+first header gave these, and they set the sizes:
+
+- The inner eye came out at 0.64 to 0.69 of the outer swing for every RS, CS and CL tried, so the
+  samplers' 400 mVppd ceiling at ss capped the eye near 270 mVppd there.
+- Points at ss (eye mVppd / outer swing mVppd): RS 8 kohm, CS 50 fF, no CL: 255 / 382 (tt 194);
+  RS 6 kohm, 60 fF, 20 fF: 274 / 402; RS 4 kohm, 80 fF, 20 fF: 309 / 471; the cell (RS 6.8 kohm,
+  55 fF, 20 fF): 262.5 / 381. CL of 20 fF a side moved the maximum of the response from 18 GHz
+  (no CL, RS 8 kohm, CS 50 fF) to 7.7 GHz (ctle_ac, tt) and let RS come down to 6.8 kohm for
+  8 to 13 mV more eye at the same outer swing.
+- The cell: 207.0 mVppd / 0.906 UI at tt, 262.5 / 0.914 at ss, 162.4 / 0.925 at ff (ctle_eye),
+  224.5 / 0.918 at tt and 263.4 / 0.914 at ss with the real samplers (ctle_eye_samplers); with
+  cwire doubled (0.3 fF) 207.0 / 0.905 at tt and 262.3 / 0.914 at ss.
+- The same header also gave, naming no run: the pair at gm/ID 15.9 (tt; 12.9 ss, 17.8 ff),
+  3.9 uA a fin, gm*RL = 3.4; one nmos_lvt fin at Vds 0.3 V at gm/ID 19 for 2.7 uA and 12.8 for
+  5.9 uA (tt); Vdsat 0.11 V for the pair and the tails at tt, 0.14 V for the tails at ss (100 C);
+  the pair's cgg 2.8 fF a side.
+
+Since the benches went, the header of spice/ctle.sp takes its figures from ctle_ac (operating
+point, response, boost) and from skacq.frontend's pulse response and noise runs (`python3 -m
+skacq.frontend --corner C`, at the present corners), and quotes the eye at tt only, from the lane
+on commit 9669112. What no run gives now, and the header no longer states: the eye and the outer
+swing at the present ss and ff (the header gives the five printed cursors' sum instead: 378
+mVppd at ss, under the 400 mVppd ceiling, the tail beyond +3 UI not counted), the eye with cwire
+doubled, the pair's gm/ID and the tails' Vdsat (the tails sit at 0.170 V at ss, 0 C, in ctle_ac,
+against 0.19 V at the ss of that time).
