@@ -218,10 +218,12 @@ def placeholder_params() -> LinkParams:
     channel's pulse peak in the datasheet), 12 mV of first post-cursor, 5 mV of pre-cursor and a
     decaying tail: an eye of 241 mVppd and 0.90 UI at 8 Gb/s (PRBS7, skacq.eye on slicer_waveform),
     near the datasheet's 215 mVppd and 0.91 UI at tt.
-    din delays 28 ps (din_buf.sp, tt). Noise 1 mV rms and aperture 5 ps: no figure exists yet
-    ("a few ps", sampler.sp). fd_faster window 16 to 136 ps after cki and after ckq (fd_faster.sp,
-    tt); fd_slower lead 6 ps, lag 1 ps (fd_slower.sp, tt); up 63 ps (52 to 74 ps), dn 55 ps
-    (fd_faster.sp, fd_slower.sp); capture 14.8 ps, clear end 48.6 ps (fd_sw.sp, tt).
+    din delays 28 ps (din_buf.sp, tt, as first written). Noise 1 mV rms and aperture 5 ps, round
+    figures below the measured ones (skacq.frontend at tt: 2.45 mV rms, 1.85 ps). fd_faster window
+    16 to 136 ps after cki and after ckq (the first fd_faster.sp; now 16 to 129 ps); fd_slower
+    lead 6 ps, lag 1 ps (fd_slower.sp, tt); up 63 ps, dn 55 ps; fd_sw's word boundary 47 ps after
+    the clk_word edge (skacq.fdmeas at tt: 46.6 to 49.8 ps). Not the slice at any corner: only the
+    tests' known answers rest on these.
     Ring: band 1 3.764 GHz + 4.0 MHz a code (4.0 GHz at code 59, the lane's tt code; code LSB
     about 0.1 %), band 0 3.33 GHz + 3.3 MHz a code; iq 62.5 ps (a quarter period).
     """

@@ -32,7 +32,8 @@ def training_trace(traces: dict, params, path: Path, corner: str) -> None:
         f = params.f_hz[band, code] / 1e9
         ax_f.plot(t, f, lw=0.8, label=name.replace("_+0ppm", ""))
         ax_l.step(t, np.asarray(tr["lock"], dtype=float), lw=0.8, where="post")
-    ax_f.axhline(float(np.asarray(traces[TRACE_STARTS[0]]["f_data_hz"], dtype=float)[-1]) / 2e9,
+    # f_data_hz: the cki frequency that the data's rate asks for (half the bit rate)
+    ax_f.axhline(float(np.asarray(traces[TRACE_STARTS[0]]["f_data_hz"], dtype=float)[-1]) / 1e9,
                  color="k", lw=0.5, ls=":")
     ax_f.set_ylabel("ring at band, code (GHz)")
     ax_f.legend(fontsize=7, loc="lower right")
@@ -47,7 +48,7 @@ def training_trace(traces: dict, params, path: Path, corner: str) -> None:
 def jtol_curve(jt: dict, path: Path, corner: str) -> None:
     """The estimated error rate at each sinusoidal-jitter amplitude of the search at 5 MHz (model)."""
     a = np.asarray(jt["amplitudes"], dtype=float)
-    ber = np.maximum(np.asarray(jt["rates"], dtype=float), 1e-30)
+    ber = np.maximum(np.asarray(jt["rates"], dtype=float), 1e-30)   # drawn at 1e-30 when below
     ok = np.asarray(jt["passed"], dtype=bool)
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     ax.semilogy(a, ber, "-", color="0.6", lw=0.8)
@@ -56,7 +57,7 @@ def jtol_curve(jt: dict, path: Path, corner: str) -> None:
     ax.axhline(1e-12, color="k", lw=0.5, ls=":")
     ax.axvline(0.3, color="k", lw=0.5, ls="--")
     ax.set_xlabel("sinusoidal jitter at 5 MHz (UIpp)")
-    ax.set_ylabel("estimated error rate")
+    ax.set_ylabel("estimated error rate (floor 1e-30)")
     ax.set_title(f"jitter tolerance, model estimate, {corner}: {jt['jtol_5mhz_uipp']:.2f} UIpp "
                  f"(RJ {jt['jtol_rj_ui_rms']:.3f} UI rms, noise {jt['jtol_noise_mv_rms']:.2f} mV rms)", fontsize=8)
     ax.legend(fontsize=7)
