@@ -52,6 +52,10 @@ eye-plot:  ## doc/plots/eye_tt.png from the lane at tt of the last signoff run (
 ring: setup  ## the ring bench at CORNER: both bands' lowest and highest frequency and their overlap
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.ring
 
+corners-cross:  ## the ring bench at the pairings that the corners leave out, ss at 100 C and ff at 0 C (not in CI; the datasheet's clock table)
+	signoff sim signoff/skacq.toml ring --corner ss --at temp=100
+	signoff sim signoff/skacq.toml ring --corner ff --at temp=0
+
 frontend: setup  ## the front end's and sampler's block measurements at CORNER
 	$(PY) -m skacq.frontend --corner $(CORNER)
 

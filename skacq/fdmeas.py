@@ -35,7 +35,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, spice
+from . import ROOT, measure, spice
 
 TCK_S = 250e-12
 """Period of the 4 GHz half-rate clock, s."""
@@ -75,15 +75,7 @@ def _cpu() -> float:
 
 
 def _wave(t, v, name: str = "signal") -> tuple[np.ndarray, np.ndarray]:
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
-        raise FdMeasError(f"{name}: need equal 1-D time and value arrays, got {t.shape} and {v.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise FdMeasError(f"{name}: holds NaN or infinite values")
-    if not np.all(np.diff(t) > 0):
-        raise FdMeasError(f"{name}: time is not strictly increasing")
-    return t, v
+    return measure.waveform(t, v, name, FdMeasError)
 
 
 def edges(t, v, level: float, rising: bool) -> np.ndarray:

@@ -290,15 +290,7 @@ MAX_RESIDUAL_FRACTION = 0.25
 
 
 def _finite_time(t, v, name: str) -> tuple[np.ndarray, np.ndarray]:
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
-        raise FrontEndError(f"{name}: time {t.shape} and signal {v.shape} must be equal 1-D arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise FrontEndError(f"{name}: NaN or infinite values")
-    if not np.all(np.diff(t) > 0):
-        raise FrontEndError(f"{name}: time is not increasing")
-    return t, v
+    return measure.waveform(t, v, name, FrontEndError)
 
 
 def fit_pulse(t, v, bits, delay_s: float, t_a: float, t_b: float, ui_s: float = UI,

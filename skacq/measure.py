@@ -43,6 +43,20 @@ def _signal(x, n: int, name: str) -> np.ndarray:
     return x
 
 
+def waveform(t, v, name: str = "signal", error: type[Exception] = MeasureError) -> tuple[np.ndarray, np.ndarray]:
+    """(t, v) as float arrays, checked: equal 1-D arrays of at least 2 points, finite, t strictly
+    increasing (s). Raises `error` (MeasureError unless a module gives its own) naming `name`."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 2 or v.shape != t.shape:
+        raise error(f"{name}: need equal 1-D time and value arrays, got {t.shape} and {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise error(f"{name}: holds NaN or infinite values")
+    if not np.all(np.diff(t) > 0):
+        raise error(f"{name}: time is not strictly increasing")
+    return t, v
+
+
 def rising_crossings(t: np.ndarray, x: np.ndarray, level: float) -> np.ndarray:
     """Times (s) where x rises through level, by linear interpolation between the exact points.
 

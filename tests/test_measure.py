@@ -467,3 +467,18 @@ def test_setup_and_hold_of_known_changes_around_known_edges():
         setup_hold([], changes)
     with pytest.raises(MeasureError):
         setup_hold(edges, [np.nan])
+
+
+def test_waveform_checks_shape_values_and_order_and_raises_the_error_it_is_given():
+    from skacq.measure import waveform
+    t, v = waveform([0.0, 1e-12, 2e-12], [0.1, 0.2, 0.3], "x")
+    assert t.dtype == float and v.tolist() == [0.1, 0.2, 0.3]
+
+    class Own(ValueError):
+        pass
+    for tt, vv in (([0.0, 1e-12], [0.1]), ([0.0], [0.1]), ([0.0, float("nan")], [0.1, 0.2]),
+                   ([0.0, 1e-12], [0.1, float("inf")]), ([1e-12, 0.0], [0.1, 0.2]), ([0.0, 0.0], [0.1, 0.2])):
+        with pytest.raises(MeasureError):
+            waveform(tt, vv, "x")
+        with pytest.raises(Own):
+            waveform(tt, vv, "x", Own)

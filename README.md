@@ -5,7 +5,10 @@ optical module's retimer, pre-layout on the ASAP7 7 nm FinFET predictive kit at 
 published 180 nm half-rate referenceless CDR with a bidirectional frequency detector: 50 ohm
 termination, one CTLE stage, four StrongARM samplers in a half-rate Alexander detector, the
 bidirectional frequency detector with its SW latch, a two-band four-stage ring with a current DAC,
-and a 1:16 deserialiser, all as hand-written transistor netlists.
+and a 1:16 deserialiser, all as hand-written transistor netlists; band selection, the frequency
+loop, the lock counter and a second-order phase loop in SystemVerilog on the 500 MHz word clock;
+and a bit-by-bit link model in Python that closes the loop around the real logic (cocotb on
+Icarus) for training and long runs.
 
 ```
  padp/padn ─ rx_term ─ ctle ─┬─ sampler ×4 (cki ckib: data; ckq ckqb: edges) ─ bbpd ─ deser 1:16 ─ data, up, dn words ─┐
@@ -13,8 +16,42 @@ and a 1:16 deserialiser, all as hand-written transistor netlists.
     150 fF pads)                        fd_slower ───┴─ fd_sw (SW latch, flags) ─ fd_up fd_dn ─────────────────────────┤
  iref ─ bias_gen ─ idac ─ vbn vbp ─ ring (4 × ring_stage, bands) ─ clk_buf ×4 ─ cki ckib ckq ckqb                     │
                      ▲ code, band                                                                                     │
-                     └─────────────── cdr_ctrl (SystemVerilog, on clk_word; not built yet) ◄──────────────────────────┘
+                     └─────────────── cdr_ctrl (rtl/, on clk_word): band select, frequency loop, sweep, ◄─────────────┘
+                                      lock check, phase loop, fd_en, lock, cal_fail
 ```
+
+How the slice trains: the band selector tries band 1 code 0 for an up flag of the frequency
+detector; the frequency loop steps the code on the flags until 16 words pass with none (the
+paper's frequency lock); the detector's window is set narrower than the channel's lone bits at
+lock, so it hands over with the clock a few percent slow, and the phase loop's integral then
+sweeps up until the votes fight the sweep, sweeps again slowly, and checks that the phase holds
+before it raises lock. The datasheet (doc/datasheet.md) has the states, the loop equations, every
+block figure and the lane at each corner.
+
+What stands in for what in the transistor lane: the lane runs the whole transistor slice
+open-loop at the band and DAC code that the logic found on the link model at that corner, with
+the bench transmitter's phase aligned to the clock (the stand-in for the phase loop, which is
+closed only in the model). Training, tracking, jitter tolerance and long runs are the model's.
+
+## Blocks and ports, as built
+
+| cell (spice/) | ports (then vdd vss) |
+|---|---|
+| rx_term | inp inn vcm |
+| bias_gen | iref ib_ctle ib_lim ib_dac |
+| ctle | inp inn outp outn ib |
+| sampler | inp inn clk q qb |
+| bbpd | d0 d1 e0 e1 cki ckib upe dne upo dno |
+| deser | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word |
+| din_buf | inp inn ib din dinb |
+| fd_faster | din dinb cki ckib ckq ckqb rst up |
+| fd_slower | din dinb cki ckq rst dn |
+| fd_sw | up dn fd_en clk_word fd_up fd_dn fd_rst (fd_rst added: the clear of both halves while fd_en is low) |
+| ring_stage | inp inn outp outn vbn vbp band |
+| idac | ib_dac code0…7 vbn vbp |
+| clk_buf | inp inn out |
+| ring, rx_slice (levels above) | vbn vbp band p1p…p4n; padp padn iref code0…7 band fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word |
+| cdr_ctrl (rtl/) | in: clk rst_n en data[15:0] up[15:0] dn[15:0] fd_up fd_dn, and warm init_band init_code[7:0] (added: an acquisition from a given band and code); out: code[7:0] band fd_en lock cal_fail, and state[3:0] (added: the acquisition state) |
 
 ## Results
 
@@ -66,34 +103,36 @@ Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre
 
 The project needs the sign-off command `signoff` (installed on the project's machines; `signoff
 help`). `signoff run signoff/skacq.toml` runs every bench of the specification at the typical,
-slow and fast corners and holds each figure to its row; its last line is the verdict. Only
-**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list of
-open items, `signoff/pending`, which CI prints; the slice is not signed off while that list has rows.
+slow and fast corners (lane, model, ring; channel at tt; the logic bench once) and holds each
+figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
+OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
+prints; the slice is not signed off while that list has rows. The configuration also plants one
+slip in the logic (tests/faults/logic_vote_sign.patch), which must turn the logic bench's
+failures row from pass to fail.
 
 ## Set-up on a fresh machine
 
-Two commands, from a clone, on a machine with ngspice 45, the ASAP7 kit under `$PDK_ROOT` and
-`signoff` on the path:
+Two commands, from a clone, on a machine with ngspice 45, the ASAP7 kit under `$PDK_ROOT`,
+Icarus Verilog, Yosys and `signoff` on the path:
 
 ```
-make lane      # installs the package, runs the whole transistor lane at tt, prints its figures, writes doc/plots/eye_tt.png
+make lane      # installs the package, runs the lane bench at tt (blocks, training on the model, the transistor lane), writes doc/plots/eye_tt.png
 make test      # installs the package, runs the unit tests, then signoff run whole, then prints signoff/pending
 ```
 
-`make lane` takes about 25 minutes at tt on two cores: its two lane runs go side by side, and
-the lane cost 4.61 CPU s a simulated bit at tt in the signoff run of the table above
-(doc/notes/lane-cost.md). `make test` runs the lane at tt, ss and
-ff side by side with the other benches. `.ci/run` installs what the project uses and runs
-`make test`. `make` alone lists every target; `make results` writes the results table above
-from the last `signoff run`.
+@@COST@@ `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
+target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
+the ring at ss 100 C and ff 0 C); `make results` writes the results table above from the last
+`signoff run`.
 
 ## Repository
 
 | path | what |
 |---|---|
 | `spice/` | the IP: one leaf cell a file (rx_term, bias_gen, ctle, sampler, bbpd, deser, din_buf, fd_faster, fd_slower, fd_sw, ring_stage, idac, clk_buf), and the levels above (ring, rx_slice) |
-| `benches/` | the channel (`channel_line.sp`, generated by `python3 -m skacq.channel`), the channel deck, and block decks under `benches/blocks/` |
-| `skacq/` | the Python package: channel equations, transmitter, PRBS and its checker, eye, latency and energy measurements, the ring search, the lane bench |
+| `rtl/` | the logic: cdr_ctrl, band_select, freq_loop, lock_detect, phase_loop (SystemVerilog, one module a file) and the synthesis check `synth.ys` |
+| `benches/` | the channel (`channel_line.sp`, generated by `python3 -m skacq.channel`), the channel deck, and block decks under `benches/blocks/` (ctle_ac, bias_gen_op, idac_dnl, datapath_prbs) |
+| `skacq/` | the Python package: channel equations, transmitter, PRBS and its checkers, eye, latency and energy measurements; the block measurements (frontend, fdmeas, ring, datapath, gathered by blocks); the link model (link); the cocotb loop (loop), the lock and jitter-tolerance judgement (acquire); the lane and model benches (lane), the logic bench (logic_bench); plots and the results table |
 | `tests/` | pytest: `tests/cases/` inputs written here, `tests/fixtures/` inputs taken from elsewhere, `tests/faults/` planted bugs |
-| `signoff/` | `skacq.toml` (cells and benches), `skacq.limits.toml` (the locked rows, copied unchanged), `pending` (open items) |
+| `signoff/` | `skacq.toml` (cells, benches, the planted fault), `skacq.limits.toml` (the locked rows, copied unchanged), `pending` (open items) |
 | `doc/` | `datasheet.md`, `notes/` (design failures: what failed, why, the fix), `plots/` |
