@@ -56,7 +56,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.1), finished 2026-12-19 01:08 UTC, on commit `929e7c6a9f9f`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:01 UTC, on commit `b02809de6cb9`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,30 +64,30 @@ From `signoff run signoff/skacq.toml` (signoff 1.1), finished 2026-12-19 01:08 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 271.1 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.899 | UI | ss | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.59 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.115 | pJ/bit | tt | transistors | met on the schematic |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | - | % | - | model against transistors | not measured (pending) |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | - | % | - | model against transistors | not measured (pending) |
-| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.3066 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.8873 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 28.279 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 288.4 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.897 | UI | ss | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.05 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.114 | pJ/bit | tt | transistors | met on the schematic |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 10.15 | % | ff; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.26 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2739 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7279 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.34 | % | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | - | mV | - | transistors | not measured (pending) |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | - |  | - | transistors | not measured (pending) |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | - | us | - | model | not measured (pending) |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | - | us | - | model | not measured (stretch) |
-| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | - |  | - | model | not measured (pending) |
-| false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | - |  | - | model | not measured (pending) |
-| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | - | UIpp | - | model | not measured (pending) |
-| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | - | UI rms | - | model | not measured (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | - | mV rms | - | model | not measured (stretch) |
-| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | - | ppm | - | model | not measured (stretch) |
-| logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | - |  | - | logic | not measured (pending) |
-| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | - |  | - | logic | not measured (pending) |
-| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | - |  | - | logic | not measured (pending) |
-| logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | - |  | - | logic | not measured (pending) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.319 | us | ss; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.319 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
+| false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
+| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
+| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 2.453 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 1815 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
+| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
+| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 1 |  | tt | logic | met on the schematic |
+| logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | - |  | - | logic | not measured (pending) |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | - | ns | - | logic | not measured (pending) |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | - | % | - | logic | not measured (pending) |
@@ -120,7 +120,12 @@ make lane      # installs the package, runs the lane bench at tt (blocks, traini
 make test      # installs the package, runs the unit tests, then signoff run whole, then prints signoff/pending
 ```
 
-@@COST@@ `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
+`make lane` takes about 25 minutes at tt on three cores (the block measurements, the training
+on the model, then two lane runs side by side at about 5.3 CPU s a simulated bit;
+doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by side: on a clean
+clone with an empty HOME, `.ci/run` took 32 min 49 s on 8 cores and 12,440 CPU s in all (user
+time; 29 min 13 s of it the specification's benches), over the 30 minutes that CI aims at
+(signoff/pending: ci-time). The signoff run of the table above is that run. `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C); `make results` writes the results table above from the last
 `signoff run`.

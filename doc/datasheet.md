@@ -2,10 +2,10 @@
 
 8 Gb/s referenceless NRZ receiver slice, pad to 16-bit word, ASAP7 7 nm FinFET predictive
 models, 0.7 V. Pre-layout: every figure below is from ngspice on the transistor netlists
-(schematic), or from the channel's equations and its SPICE ladder, never from an extracted
-layout, and none yet from the link model, which is not built. Each names the bench or run
-that gave it. This edition covers the first whole lane at the
-typical corner; the logic (cdr_ctrl), the link model and the signed other corners come next.
+(schematic), from the channel's equations and its SPICE ladder, or from the bit-by-bit link model
+(model) with the real logic in Icarus; none is from an extracted layout. Each names the bench or
+run that gave it. Corners: tt (0.70 V, 25 C), ss (0.665 V, 0 C), ff (0.735 V, 100 C): at 0.7 V
+these FinFET models are slower cold than hot, so the slow corner is cold and the fast one hot.
 
 ## Blocks, as built
 
@@ -15,34 +15,246 @@ the flattened netlist.
 | cell | what it does | ports | transistors |
 |---|---|---|---|
 | rx_term | 50 ohm from each pad to vcm; vcm from a divider, decoupled by 2 pF | inp inn vcm | 0 |
-| bias_gen | mirrors of the 20 uA reference for the CTLE (40 uA), the limiter (20 uA) and the DAC (20 uA) | iref ib_ctle ib_lim ib_dac | 6 |
-| ctle | one source-degenerated CML stage: 13.0 dB of boost from DC to 4 GHz at tt (bench ctle_ac, transistors) | inp inn outp outn ib | 5 |
+| bias_gen | mirrors of the 20 uA reference for the CTLE (40 uA) and the limiter (20 uA); the DAC's reference as a PMOS's \|Vgs\|/R, which rises cold and at ss (14.80 / 14.11 / 13.41 uA, tt / ss / ff, bench bias_gen_op) | iref ib_ctle ib_lim ib_dac | 8 (1 resistor) |
+| ctle | one source-degenerated CML stage: 12.95 / 12.52 / 11.70 dB of boost from DC to 4 GHz (bench ctle_ac) | inp inn outp outn ib | 5 |
 | sampler | StrongARM latch and NOR SR latch: data on cki and ckib, edges on ckq and ckqb | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes, retimed to cki: seven C2MOS flip-flops, four vote gates | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
-| deser | 1:16 of the data and of the four vote streams, word clock cki / 8 | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 452 |
+| deser | 1:16 of the data and of the four vote streams, word clock cki / 8; every output driven statically | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
 | din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector | inp inn ib din dinb | 15 |
-| fd_faster | flags data faster than the clock: a whole bit inside a window of cki or ckq | din dinb cki ckib ckq ckqb rst up | 122 |
+| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq | din dinb cki ckib ckq ckqb rst up | 122 |
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1' | din dinb cki ckq rst dn | 86 |
-| fd_sw | the SW latch (masks dn after the first up), flags for clk_word, and the clear of both halves | up dn fd_en clk_word fd_up fd_dn fd_rst | 78 |
-| ring_stage | differential delay cell, PMOS loads on vbp, band switch of MOS load capacitors | inp inn outp outn vbn vbp band | 15 |
-| idac | 8-bit current DAC to the ring's tail bias vbn; vbp from a replica half-stage | ib_dac code0…7 vbn vbp | 29 |
+| fd_sw | the SW latch (masks dn after the first up), flags for clk_word counted once each, and the clear of both halves | up dn fd_en clk_word fd_up fd_dn fd_rst | 180 |
+| ring_stage | differential delay cell, PMOS loads on vbp, all-MOS fixed load, band capacitor switched | inp inn outp outn vbn vbp band | 19 |
+| idac | 8-bit current DAC to the ring's tail bias vbn, every mirror at matched drain voltage; vbp from a replica half-stage | ib_dac code0…7 vbn vbp | 47 |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled, self-biased, duty near 50 % | inp inn out | 14 |
-| ring | four ring_stage, the last pair crossed | vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n | (4 x 15) |
-| rx_slice | the whole slice: wiring of all the above | padp padn iref code0…7 band fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1133 |
+| ring | four ring_stage, the last pair crossed | vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n | (4 x 19) |
+| rx_slice | the whole slice: wiring of all the above | padp padn iref code0…7 band fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1379 |
 
-Where a port differs from the block list of the design: fd_sw has one more output, fd_rst,
-the active-high clear of fd_faster and fd_slower (their `rst`) while fd_en is low. The block
-list gives the halves a reset but no source for it; fd_sw, which already takes fd_en, makes it
-with one inverter, so no device sits outside a leaf cell.
+| logic (rtl/, SystemVerilog, on clk_word) | what it does |
+|---|---|
+| cdr_ctrl | top: the acquisition's states, lock, its watch, calibration failure (below) |
+| band_select | the paper's frequency band selector: band 1 code 0 first; an up flag keeps band 1, none takes band 0 at code 255; a saturated code with flags still pushing moves once to the other band or fails |
+| freq_loop | integrates fd_up and fd_dn into the code while the detector has control |
+| lock_detect | the paper's frequency lock (words with no flag), the sweep's catch, the lock check, the reversal watch and lost lock |
+| phase_loop | second order: proportional step on the sign of the summed votes plus their integral, fractional bits and a first-order sigma-delta on the code's LSB, the sweeps |
+
+Where a port differs from the block list of the design:
+- fd_sw has one more output, fd_rst, the active-high clear of fd_faster and fd_slower (their
+  `rst`) while fd_en is low. The block list gives the halves a reset but no source for it; fd_sw,
+  which already takes fd_en, makes it with one inverter, so no device sits outside a leaf cell.
+- cdr_ctrl has the inputs warm, init_band and init_code[7:0] (an acquisition from a given band and
+  code, skipping the band selection: the model's starting points at both band edges, and a host
+  that keeps the last lock's code, use it; in the slice warm is tied to 0) and the output
+  state[3:0] (the acquisition state, which the logic bench prints at a failing word).
+- Unused pins, kept for the slice's contract: fd_faster's cki and ckq reach no device (its windows
+  are armed from ckib and ckqb, the same edges), nor does fd_slower's din (it uses dinb); cdr_ctrl
+  does not use data[15:0].
 
 Inner nets that the benches probe: slp/sln (the slicer input, the CTLE's output), cki ckib ckq
-ckqb, d0 d1 e0 e1 (sampler outputs), upe dne upo dno (votes), din dinb, fd_upr fd_dnr fd_rst.
+ckqb, d0 d1 e0 e1 (sampler outputs), upe dne upo dno (votes), din dinb, fd_upr fd_dnr fd_rst, vcm.
 
 Clock contract: data are sampled on the rising edges of cki (even bits) and ckib (odd bits),
-edges on ckq and ckqb. A vote up means the clock is late. Words are read 50 ps before each
-rising edge of clk_word; the vote word lags the data word by one cki period. The reference
-current, 20 uA, is pushed into iref; bias currents flow out of bias_gen's ib_* into the
-receiving blocks' diodes.
+edges on ckq and ckqb. A vote up means the clock is late (measured on transistors at every corner:
+skacq.frontend.votes, clock 24 ps early: 4 of 4 transitions dn, none up; 26 ps late: 4 of 4 up,
+none dn). Words are read 50 ps before each rising edge of clk_word; the vote word lags the data
+word by one cki period. fd_up and fd_dn change just after the falling edge of clk_word and mean
+"at least one flag pulse in the word before". The reference current, 20 uA, is pushed into iref;
+bias currents flow out of bias_gen's ib_* into the receiving blocks' diodes.
+
+## Block figures that feed the link model
+
+Each bench that uses the model (lane, model, logic) measures these at its own corner through
+skacq.blocks.measure, on transistors; none reads another bench's figures. The tables give the
+runs named under each (schematic, pre-layout).
+
+Front end and samplers (`python3 -m skacq.frontend --corner C`, commit 302e941; the pulse from a
+least-squares fit of one 193-bit PRBS7 run through the channel, rx_term, ctle and the four
+samplers clocked by four real clk_buf, with din_buf; the noise from `.noise` with KLU off,
+1 MHz to 50 GHz; the aperture by bisection on a step through zero at the sampler's input):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| main cursor at the slicer input, mV (after the bit leaves the transmitter, ps) | 130.33 (4300.8) | 168.36 (4312.5) | 97.21 (4296.9) |
+| cursors -1 / +1 / +2 / +3, mV | 1.81 / -13.00 / -6.11 / -0.44 | 5.47 / -9.02 / -6.13 / -0.01 | 1.15 / -4.94 / -0.91 / 1.17 |
+| fit residual, mV rms (the CTLE is not linear) | 2.87 | 6.01 | 1.40 |
+| din delay after the slicer-input crossing, rising / falling, ps | 29.37 / 28.04 | 30.48 / 31.82 | 32.21 / 24.41 |
+| input-referred noise at the slicer input, mV rms (front end; sampler) | 2.45 (1.01; 2.24) | 2.05 (0.92; 1.83) | 3.11 (1.15; 2.89) |
+| sampler aperture after the clock's rising mid-rail crossing, +-10 mV, ps (10-90 % width) | 1.85 (9.06) | 3.69 (9.53) | 0.15 (8.57) |
+
+The sampler's noise is an estimate: 8kT gamma over the integral of the input pair's gm over the
+integration phase, gm from the devices' operating point in a transient of the real sampler and
+gamma from `.noise` on one pair device; flicker noise, the tail, the cross-coupled devices and the
+regeneration are left out. The samplers' offsets in the model are drawn from the specification's
+12 mV sigma with a fixed seed: the sampler's own mismatch bench is not built.
+
+Frequency detector (`python3 -m skacq.fdmeas --corner C`, commit 81feb50; windows by bisection
+of isolated '010' and '101' bits under bench quadrature clocks, fd_sw under bench flag pulses):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| fd_faster window after cki rises, ps (at 4 GHz) | 16.2 - 128.9 | 19.7 - 128.8 | 13.5 - 129.8 |
+| fd_faster window after ckq rises, ps | 16.9 - 128.1 | 20.4 - 128.1 | 14.8 - 129.0 |
+| widest window, ps | 112.7 | 109.2 | 116.3 |
+| narrowest lone bit that fd_faster sees at lock, ps (flag_rates) | 120.4 | 119.6 | 120.6 |
+| margin at lock, ps | 7.7 | 10.4 | 4.2 |
+| dead zone: no up while the data are faster than the clock by less than | 6.1 % | 8.4 % | 3.4 % |
+| fd_slower: din rises before cki (ckq) rises by at least, ps | 5.6 (5.5) | 6.8 (6.1) | 5.7 (5.6) |
+| fd_slower: din falls after cki (ckq) falls by at least, ps | 0.0 (2.6) | 1.3 (3.3) | -0.7 (1.3) |
+| up pulse width, ps | 49.7 - 110 | 41.9 - 111 | 47.7 - 110 |
+| dn pulse width, one phase (both phases in turn), ps | 55 - 65 (120) | 48 - 66 (118) | 54 - 65 (121) |
+| fd_sw's word boundary after the rising clk_word edge, ps (words of rising / falling parity) | 49.8 / 46.6 | 59.9 / 56.0 | 44.4 / 42.7 |
+| shortest flag pulse still caught, up / dn, ps | 14.0 / 17.3 | 17.9 / 21.7 | 12.4 / 15.7 |
+
+- The window starts 13.5 to 20.4 ps after the clock's rising edge (the arming's release and a
+  latch) and ends on ckib's (ckqb's) rise plus a gate delay, so at a clock of period T it is
+  T/2 less a fixed deficit: it widens as the clock slows, which is how the detector measures
+  frequency. The model takes it so.
+- The dead zone is set against real data: the window is narrower than the narrowest lone bit
+  that the channel's data give at lock at every corner, so no up comes at lock (none came in any
+  sweep, up to 15 % fast, whose counts are too few to show the rate: below), and the frequency
+  detector always hands over with the clock slow, by less than the dead zone. The logic acquires
+  the rest (below).
+- dn comes at lock and at any rate, about 1 to 2 pulses a ns, from PRBS's '11' runs (fd_slower
+  flags a whole clock pulse inside a '1'), until the first up sets SW: as in the paper's Fig. 5,
+  dn means something only before the first up.
+- fd_sw counts each flag pulse in exactly one word: a latch on each flag takes the word's parity
+  as the pulse rises, two catchers a flag take turns, and a register reads the finished one at
+  the falling edge of clk_word. Every pulse of every capture test, at every corner, was read in
+  one word; a pulse of the old cell that started -10 to +2 ps from the clk_word edge at tt was
+  lost (doc/notes/fd-sw-capture.md).
+- One flag a word: the logic sees "at least one up (dn) in the word", not how many pulses nor how
+  long they were. The paper's analysis of the detector (section 2.4) rests on the pulse count and
+  width (the charge that DN and UP pump); here the frequency loop steps a fixed K_F a flagged
+  word, so that analysis does not carry over, and the lock time comes from the model instead.
+
+The frequency detector's flag rates against offset: on transistors (skacq.fdmeas.flag_rates, the
+clock swept from 10 % fast to 15 % slow against the channel's data at 8 Gb/s in one 16 ns run,
+about 2.7 ns an offset) the counts are a few pulses an offset, no up at all; the model's curve
+(skacq.link.fd_flag_rates from the same windows) is printed beside it by the model bench at each
+corner (fdr_* lines) and plotted below. The transistor counts are samples, not rates: a rate
+curve near the dead zone (a few hundredths of a pulse a ns) needs microseconds a point, which is
+on signoff/pending (fd-rates-transistors).
+
+![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots)](plots/fd_rates.png)
+
+Clock (`python3 -m skacq.ring`, commit 4890b7b; six runs of 4 ns a corner; the ring table for the
+model from codes 0, 64, 160 and 255 of each band by a monotone cubic, skacq.ring.table):
+
+| condition | band 0, GHz | band 1, GHz | fmin (margin to 3.5) | fmax (margin to 4.5) | overlap | code for 4 GHz | step a code at 4 GHz |
+|---|---|---|---|---|---|---|---|
+| tt | 3.274 - 4.229 | 3.749 - 4.816 | 3.274 (6.5 %) | 4.816 (7.0 %) | 50.3 % | band 1, 57 | 0.108 % |
+| ss (0 C) | 3.217 - 4.144 | 3.681 - 4.728 | 3.217 (8.1 %) | 4.728 (5.1 %) | 49.9 % | band 1, 74 | 0.105 % |
+| ff (100 C) | 3.209 - 4.154 | 3.735 - 4.757 | 3.209 (8.3 %) | 4.757 (5.7 %) | 44.3 % | band 1, 62 | 0.104 % |
+| ss at 100 C (make corners-cross) | 3.336 - 4.139 | 3.823 - 4.725 | 3.336 (4.7 %) | 4.725 (5.0 %) | 39.4 % | | |
+| ff at 0 C (make corners-cross) | 3.146 - 4.179 | 3.634 - 4.775 | 3.146 (10.1 %) | 4.775 (6.1 %) | 52.8 % | | |
+
+- The two pairings that the corners leave out (ss hot, ff cold) are run by `make corners-cross`,
+  which CI does not run; the ss 100 C row is from `signoff sim signoff/skacq.toml ring --corner ss
+  --at temp=100`, the ff 0 C row from the same bench with the header's temperature at 0 C.
+- The table against the slice's own clock (skacq.ring.slice_clock, the whole slice at the table's
+  code for 4 GHz): -0.024 % (tt), -0.028 % (ss), +0.033 % (ff), within a third of a code, so the
+  model's ring table is made on the clock path alone (doc/notes/clock-table.md). The clock loads
+  in the slice, measured as charge a cycle over vdd: cki 3.7 fF, ckib 2.8, ckq 2.1, ckqb 2.1 (tt);
+  cki duty 49.8 to 49.9 %, cki to ckq 87 to 89 degrees.
+- The DAC is monotonic at every condition (bench idac_dnl, all 256 codes, reltol 1e-5): smallest
+  step 0.81 / 0.97 / 0.35 LSB (tt / ss / ff), 0.56 at ss 100 C, 0.82 at ff 0 C.
+- Supply of the clock path at 4 GHz, tt: about 0.42 mA (idac and ring 224 to 271 uA over the
+  codes of band 1, four clk_buf about 150 uA, bias_gen's DAC branch about 20 uA).
+
+## The logic
+
+cdr_ctrl (rtl/cdr_ctrl.sv and its four modules) runs on clk_word (500 MHz); 1 LSB is one DAC code,
+about 0.1 % of the ring's frequency near 4 GHz; the code registers carry 8 fractional bits.
+Synthesis (`make logic-synth`: yosys with read_slang, synth) passes with no latch and no multiple
+driver, 1681 generic cells.
+
+States (the state output):
+
+```
+ reset / en low ─► IDLE ─en─► CLEAR (fd_en 0, 2 words) ─► BAND (band 1 code 0, 48 words: up? keep band 1 : band 0 code 255)
+                                 ▲                            │ (a warm start skips BAND)
+                                 │                            ▼
+                                 │                          FREQ (fd_en 1: +K_F,up a word with fd_up, -K_F,dn with fd_dn)
+                                 │      saturated, flags still pushing: the other band once, else ─► FAIL (cal_fail 1)
+                                 │                            │ 16 words with no flag (the paper's frequency lock)
+                                 │                            ▼
+                                 ├── no catch ◄──────────── SWEEP (fd_en 0; integral swept up K_S a word, K_P,sweep)
+                                 │   (top of band 1 twice ─► FAIL)   │ votes fight the sweep (catch): back off K_B
+                                 │                            ▼
+                                 │                          FINE (sweep K_S,fine a word) ─ no catch in 24 LSB ─► SWEEP
+                                 │                            │ catch
+                                 │                            ▼
+                                 │                          SETTLE (64 words) ─► CHECK (offsets -K_PR, +K_PR, integral held)
+                                 │                                                 │ answered        │ not answered: back off, FINE
+                                 │                                                 ▼
+                                 └──── lost lock (integral drift > 24 LSB, ──── LOCK (lock 1; a check when the votes'
+                                        votes one way 64 words, 2 failed checks)      sign turns over 24 times in 64 words)
+```
+
+Loop equations (gains as the parameters of rtl/cdr_ctrl.sv):
+
+| loop | equation | gains |
+|---|---|---|
+| frequency | f[n+1] = f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n]) | K_F,up = 8 LSB, K_F,dn = 2 LSB |
+| phase, votes | v[n] = sum(up[n]) - sum(dn[n]) (-16 to 16 a word) | |
+| phase, integral | i[n+1] = i[n] + K_I v[n] + K_S s[n] (the sweep s only in SWEEP and FINE; held in CHECK) | K_I = 1/32 LSB a vote; K_S = 1/2 LSB (coarse), 1/8 LSB (fine) a word |
+| phase, output | y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n] | K_P = 2 LSB (4 LSB in the coarse sweep), K_PR = 1.5 LSB |
+| code | code[n+1] = first-order sigma-delta of y[n+1] on clk_word (dithers the LSB) | 8 fractional bits |
+
+- Fractional bits and a sigma-delta, not a wider DAC: the idac stays 8 bits (its monotonic steps
+  were hard enough to hold over the corners), and the dither moves the phase by about 0.016 UI a
+  word a code, far inside the eye.
+- Latency: the votes of the word read at a clk_word edge set the code presented after that edge,
+  which acts from the second cki period after the one whose votes it took: two words from a
+  vote to its effect on the clock (the model has the same).
+- Bandwidth: a bang-bang loop has no linear bandwidth. Its proportional step, 2 LSB, is about
+  0.2 % (1815 ppm at the lock code at tt, the model bench's jtol_kp_step_ppm), which slews the
+  phase by about 0.03 UI a word, 1.6e7 UI/s: enough alone to follow 1 UIpp of sinusoidal jitter
+  up to about 5 MHz; the integral adds to it.
+- The detector's dead zone is acquired by the upward sweep: the frequency detector hands over
+  with the clock slow by up to the dead zone; the integral then sweeps up, 1/2 LSB a word, until
+  the votes fight the sweep (the clock has passed the data rate and the phase loop holds it);
+  it backs off 4 LSB and sweeps again at 1/8 LSB a word, slowly enough for the loop to hold the
+  phase at once; after 64 words a check offsets the code by -1.5 and +1.5 LSB with the integral
+  held, and a held phase answers each with its proportional steps against it. Only then is lock
+  raised, so lock means that the phase loop holds the data.
+- Lost lock: with fd_en low the detector is cleared and can't see the rate, and balanced votes
+  look alike in a held lock and in a slip, so the logic watches the votes' sign: a held loop turns
+  it over 0.2 to 0.25 times a word, a slipping one 0.45 to 0.7; 24 turns in 64 words start a check,
+  and two failed checks in a row, an integral 24 LSB from the lock code, or votes one way for 64
+  words restart the acquisition. A step of the far end's rate under about 1 % is not noticed: the
+  loop pulls itself in, with up to about 200 words of errors while lock stays high (on
+  signoff/pending, lost-lock-small-steps).
+- Calibration failure: a code saturated with the flags still pushing (8 up pushes at a top, 96 dn
+  pushes at a bottom: dn before the first up means little) moves once to the other band or fails;
+  a sweep that tops band 1 in two acquisitions in a row fails. FAIL holds cal_fail 1 and lock 0
+  until en falls or reset. A data rate less than the dead zone above band 0's bottom gets no up
+  even at band 0 code 0 and also ends in FAIL; at 8 Gb/s the clock is 22 % or more above band 0's
+  bottom at every corner.
+
+## The link model
+
+skacq/link.py, bit by bit, one clk_word period a call, in the order of the signal path (each
+equation in its function's docstring):
+
+| block | equation |
+|---|---|
+| transmitter | bit k's edge at t_k = (k + phase) UI / (1 + ppm 1e-6) + (A/2) UI sin(2 pi f_sj t_k); PRBS7 or PRBS31 |
+| front end | v(t) = dc + sum_k (a_k - a_k-1)/2 s(t - t_k), a_k = +-1, s the step response made of the measured pulse, s(t) = sum_j>=0 2 p(t - j UI): each jittered or offset edge moves only its own transition |
+| samplers | d = sign(v(t_clk + t_ap) + n - o_i), n ~ N(0, sigma_n) seeded, o_i ~ N(0, 12 mV) once a run, seeded |
+| votes | upe = d0(n) != d1(n) and e0(n) == d1(n), ..., as bbpd.sp; up = clock late |
+| detector | din's edges at the slicer-input zero crossings plus the din delays; up when both edges of a lone bit lie in [c + t_fs, c + T/2 + t_fe - T0/2]; dn when din is high from t_lead before a clock's rise to t_lag after its fall; SW set by the first up masks dn; fd_en low clears both |
+| fd_sw | a pulse counts in the word whose boundary window holds its start |
+| deserialiser | data(2j) = d0, data(2j+1) = d1 of cki period j of the word; the vote word one cki period behind |
+| ring | a phase accumulator at f(band, code) from the ring table, each edge with random jitter sigma_t = 0.01 UI rms (stated, independent from edge to edge); ckq from cki by the measured I/Q delay; a new code acts from the clk_word edge at which the logic presents it |
+| error-rate estimate | P = Q(\|v_det - o\| / sqrt(sigma_n^2 + (dv/dt sigma_t)^2)) a data sample, the run's estimate the mean of P |
+
+The cocotb driver (skacq/loop.py, cocotb 2.1 on Icarus 13) applies each word to cdr_ctrl, clocks
+it once, and gives its band, code and fd_en to the next word. A word of the model costs about
+0.4 to 0.7 ms of CPU (doc/notes/model-word-cost.md). The stated assumptions: the clock's random
+jitter (0.01 UI rms an edge), the samplers' offset sigma (the specification's 12 mV), the
+input-referred noise (from `.noise` at the corner), and the noiseless transistor runs behind the
+pulse; an error rate from the model is an estimate at those.
 
 ## Channel and transmitter
 
@@ -62,7 +274,11 @@ skin-effect and dielectric branches, 139 elements a leg.
 (`python3 -m skacq.channel`; the channel bench prints 14.24 dB at 4 GHz between 50 ohm ports.)
 The pulse response of the SPICE ladder (one 125 ps bit of 1 V) peaks at 207.5 mV at 4.425 ns,
 against 213.5 mV at 4.425 ns from an inverse FFT of the equations' S21 (skacq.channel.run_pulse
-and pulse_response, run for this edition; tests/test_channel.py holds the two within 4 % and 3 ps).
+and pulse_response). The ladder's pre-cursor is 21.7 mV against the equations' 50.4 mV: the
+ladder is a fit of the line's loss, not of its phase. tests/test_channel.py holds the ladder's
+transient to an inverse FFT of the netlist's own S21 at cursors -1 to +3 (0.06 mV apart; the
+test allows 0.5 mV) and |S21| of the ladder to the equations' within 0.4 dB up to 10 GHz (0.35 dB
+apart), with negative controls (a loss section more or fewer, a 5 ps shift, twice the loss).
 
 ![Channel insertion loss to 10 GHz, equations and SPICE ladder (make channel-plots)](plots/channel_loss.png)
 ![Pulse response of one 125 ps bit, equations and SPICE ladder (make channel-plots)](plots/channel_pulse.png)
@@ -74,67 +290,99 @@ input is: the receiver cannot rely on the host's common mode and sets its own (r
 0.540 V at tt, bench bias_gen_op, transistors). The EMF starts at its mid level, so the coupling capacitors hold the pattern's
 average from t = 0; their 10 us time constant droops by about 0.01 % over PRBS7's longest run.
 
-## The lane at the typical corner
+## The lane and the model at each corner
 
-The lane bench (`python3 -m skacq.lane`, the `lane` bench of signoff; skacq/lane.py) drives the
-whole transistor slice, rx_slice, through the channel from the bench transmitter at exactly
-8 Gb/s. At each corner it:
+The lane bench (`python3 -m skacq.lane --bench lane`, the `lane` bench of signoff; skacq/lane.py)
+measures the blocks at its corner, fits the link model, lets the logic train on it (a cold
+acquisition from the band selection, PRBS31 at 8 Gb/s; skacq.acquire.train), and runs the whole
+transistor slice, rx_slice, at the band and the code the logic found (the mean of the last
+256 locked words, rounded: the DAC pins are static in the transistor run):
 
-1. searches the ring's bands and DAC codes on the clock path alone for the code nearest 4 GHz,
-   and, side by side, runs the front end alone to find the delay from the transmitter to the
-   slicer input (160 bits);
-2. solves the operating point of the slice without its clocked logic (the whole slice's does
-   not converge: doc/notes/lane-operating-point.md) and starts every lane deck from it, the logic
-   at 0 V; trims the code on the lane deck's own clock, with 4 ns phase runs, to within 0.15 % of
-   4 GHz (doc/notes/lane-clock-trim.md); delays the transmitter so that the eye centre at the
-   slicer input meets the cki and ckib edges at the middle of the compared window;
-3. runs the lane deck twice side by side, sending PRBS7 from bit 0 and from bit 64 of the
-   pattern, and compares every bit of every 16-bit word read 50 ps before each rising edge of
-   clk_word with the bits sent (skacq.checker: alignment search over word and bit offsets, then
-   a count of every bit). Settling: the words presented from t_first - 2 ns on are compared,
-   t_first = max(6 ns, 0.5 ns + the transmitter-to-slicer delay + 5 ns), about 10 ns at tt (the
-   channel's delay is about 4.4 ns); each run compares 9 words, 144 bits.
+1. the front end alone gives the delays from the transmitter to the slicer input and to the pads
+   (160 bits), side by side with the block measurements;
+2. the operating point of the slice without its clocked logic gives the start state of every
+   lane deck (the whole slice's operating point does not converge: doc/notes/lane-operating-point.md),
+   the channel's lines start at the pads' level of that state, and no `.option rshunt` is used
+   (the deserialiser's outputs are static: doc/notes/datapath-rshunt.md); a 4 ns phase run gives
+   the phase of cki's edges;
+3. the transmitter is delayed so that the eye centre at the slicer input meets cki's and ckib's
+   edges at the middle of the compared window: the stand-in for the phase loop, which is closed
+   only in the model; the clock runs open-loop at the trained code;
+4. two lane runs side by side send PRBS7 from bit 0 and from bit 64, and every bit of every
+   16-bit word read 50 ps before each rising clk_word edge is compared with the bits sent
+   (skacq.checker); each run compares 9 words, 144 bits;
+5. the model's slicer-input eye is taken over the same bits and windows and compared with the
+   transistors'.
 
 It prints bit_errors and bits_compared (summed), eye_height_mv and eye_width_ui at the slicer
-input (the CTLE output, differential, from interpolated crossings over both runs' compared
-windows), latency_ui (the centre of data0's bit at the pads to the clk_word edge that presents
-it), energy_pj_per_bit (all supply current of the slice over the compared bits, times vdd, over
-the bits), and the diagnostics band, code, f_ck_ghz, tx_delay_ps, sample_phase_ui,
-bits_simulated, lane_cpu_s_per_bit.
+input over the compared bits' own windows (each centre classed by the bit sent), latency_ui (the
+centre of data0's bit at the pads to the rising clk_word edge at which the logic reads its word),
+energy_pj_per_bit (all supply current of the slice over the compared words, times vdd, over the
+bits), eye_height_error_pct and eye_width_error_pct (model against transistors), and the block
+figures (blk_*).
 
-Figures of the lane, from `signoff run signoff/skacq.toml` on commit `929e7c6a9f9f` (finished
-2026-12-19 01:08 UTC), transistors (schematic, pre-layout), each corner's bench log as printed:
+The model bench (`python3 -m skacq.lane --bench model`) measures the same blocks and the
+detector's flag rates, then runs the model with the real logic from 23 starting points (codes 0
+and 255 of each band and two mid-band codes as warm starts, and the paper's cold start with three
+seeds, at -300, 0 and +300 ppm; 3000 words each, PRBS31) and the jitter-tolerance search (after a
+lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
+lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
+
+Figures of the lane and the model, from `signoff run signoff/skacq.toml` on commit `b02809de6cb9`
+(finished 2026-12-19 08:01 UTC, the run of the results table below), each corner's bench log as
+printed; the lane and the eyes on transistors (schematic, pre-layout), the training, lock and
+jitter tolerance on the model with the real logic:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| band; code from the search, after the trim | 1; 59, 58 | 0; 191, 189 | 1; 40, 40 |
-| f_ck in the slice, GHz | 4.00172 | 4.00144 | 4.00570 |
-| bit errors / bits compared | 0 / 288 | 0 / 288 | 0 / 288 |
-| slicer-input eye, mVppd / UI | 215.0 / 0.912 | 271.1 / 0.899 | 165.0 / 0.930 |
-| sampling phase in the eye, UI | 0.515 | 0.500 | 0.511 |
-| latency, UI | 32.48 | 32.59 | 32.44 |
-| energy, pJ/bit | 0.115 | 0.104 | 0.136 |
-| bits simulated (two runs of 214) | 428 | 428 | 428 |
-| lane CPU s per simulated bit | 4.61 | 4.11 | 4.68 |
+| band; code that the logic trained to on the model (its lock time, model) | 0; 191 (1.50 us) | 0; 213 (1.63 us) | 0; 210 (0.83 us) |
+| the model's ring table at that code / cki in the lane runs, GHz | 4.00036 / 3.99961 | 3.99971 / 3.99932 | 4.00091 / 3.99931 |
+| bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 |
+| slicer-input eye, transistors, mVppd / UI | 226.1 / 0.912 | 288.4 / 0.897 | 154.3 / 0.918 |
+| the same bits' eye, model, mVppd / UI | 207.8 / 0.907 | 288.2 / 0.917 | 170.0 / 0.919 |
+| model against transistors, height / width | 8.08 % / 0.47 % | 0.07 % / 2.26 % | 10.15 % / 0.02 % |
+| sampling phase in the eye, UI | 0.508 | 0.510 | 0.504 |
+| latency, UI | 31.94 | 32.05 | 31.87 |
+| energy, pJ/bit | 0.114 | 0.095 | 0.146 |
+| vcm over the compared bits, mV (doc/notes/lane-vcm-level.md) | 516.21 | 513.00 | 567.00 |
+| bits simulated (two runs of 214) / lane CPU s per simulated bit | 428 / 5.30 | 428 / 5.18 | 428 / 5.45 |
+| lock from 23 starting points, worst (start), model | 2.255 us (band 0 code 255, -300 ppm) | 3.319 us (band 1 code 255, -300 ppm) | 2.404 us (band 0 code 0, +300 ppm) |
+| false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 |
+| jitter tolerance at 5 MHz, estimate at 1e-12, model | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp |
+| its assumptions: clock RJ / input-referred noise / proportional step | 0.01 UI rms / 2.45 mV rms / 1815 ppm | 0.01 / 2.05 / 1739 | 0.01 / 3.11 / 1730 |
+| block measurements' CPU s, lane / model bench | 447 / 695 | 462 / 722 | 440 / 728 |
 
-The three corners ran side by side on an 8-core machine with the other benches; the spec check
-took 1538 s. The eye is largest at ss because the CTLE's DC gain is highest there (ctle.sp).
+- The jitter tolerance is the largest amplitude of the search that passed with every smaller
+  one: 1.5 UIpp passed at every corner (estimated error rates below 1e-88), 2.0 UIpp failed (bit
+  errors, an estimate of about 4e-3). No amplitude between them was run.
+- The eye is largest at ss, where the CTLE's gain is highest (main cursor 168 mV against 130 at
+  tt and 97 at ff).
+- The logic bench (no corner, around the model fitted at tt by its own block measurements): 10
+  cases, 0 failures, cal_fail raised and lock low in the case of a rate below both bands, no X or
+  Z output after reset in Icarus (453 CPU s). The planted vote-sign slip turned its failures row
+  to a fail (the run's faults check).
+- Two figures of these logs read wrongly, and stand on signoff/pending: blk_dead_zone_edge_pct
+  (-2.71 % at ff) takes the narrowest lone bit of din alone, which din_buf's rise and fall
+  delays narrow at ff, while fd_faster takes a data fall on dinb's rise and sees 120.6 ps (the
+  detector's own measurement gives 3.4 %, above); and the model takes din's own rise and fall
+  delays for both halves (model-din-edges).
+
+So 0 errors in a few hundred bits says that the lane carries data at the trained code, not that
+its error rate is low: the run is far too short for that, and no error rate is claimed from the
+transistors. The transistor lane has no noise (ngspice's devices are silent in a transient), no
+supply noise, no sampler offsets and no transmitter jitter; the model's error-rate estimate
+states its noise and jitter.
 
 ![Slicer-input eye at tt, 288 bits over two lane runs, transistors, the run above (make eye-plot)](plots/eye_tt.png)
+![Training from both band edges and a cold start: the ring's frequency at the band and code, and lock, model, tt (make model-plots)](plots/training.png)
+![Jitter tolerance at 5 MHz: the estimated error rate at each amplitude, model, tt (make model-plots)](plots/jtol.png)
 
-What the lane leaves out: phase tracking and frequency acquisition (the clock runs open-loop at
-the trimmed code; fd_en is held low, so the frequency detector sits cleared, and its flags and
-the votes are not read); the logic that will drive the code, band and fd_en (static bench
-levels through 1 kohm here); training and long runs, which belong to the link model (not built);
-random jitter, device noise and supply noise (no noise source, an ideal vdd, a transmitter
-without jitter); sampler offsets (no mismatch). So 0 errors in a few hundred bits says that
-the lane carries data at a trimmed clock, not that its error rate is low: the run is far too
-short for that, and no error rate is claimed here.
+The plots of the model come from `make model-plots` (the model bench at tt, commit 7237af3), the
+eye from the signoff run of the table.
 
-Cost: the lane decks take 4.1 to 4.7 CPU s per simulated bit at 1.5 ps of maximum step (1133
-transistors; doc/notes/lane-cost.md), against a budget of about one CPU second a bit (350 bits);
-the excess stands in signoff/pending (lane-cpu-budget).
-
+Cost: the lane decks take about 5 CPU s per simulated bit at 1.5 ps of maximum step (1379
+transistors; doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess
+stands in signoff/pending (lane-cpu-budget).
 
 ## What changed from the 180 nm paper, and why
 
@@ -148,25 +396,34 @@ off-chip loop filter.
   (4 GHz), as in the paper; one rate, not a continuous range (a third band for 4 to 8 Gb/s is
   later work).
 - Loop filter and charge pumps: the paper's two charge pumps and off-chip 1.5 nF filter become a
-  second-order digital loop on the 500 MHz word clock (logic, not built yet) driving an 8-bit
-  current DAC (idac) in place of a control voltage. A 7 nm chip has no room for nanofarads, and
-  the digital loop's gains are exact at every corner.
+  second-order digital loop on the 500 MHz word clock (cdr_ctrl) driving an 8-bit current DAC
+  (idac) in place of a control voltage, with fractional bits and a sigma-delta on the LSB. A 7 nm
+  chip has no room for nanofarads, and the digital loop's gains are exact at every corner.
 - Frequency detector, faster half (section 2.1, Fig. 3): the paper's edge-clocked D-FFs with
   D = VDD are built as their function with static set/reset latches, because PRBS7's runs of up
   to 875 ps would have to be held on leaky dynamic nodes; '010' and '101' share the last stage;
   the UP pulse is held a quarter period longer (cleared by the quadrature phase) so that a reader
-  on a 2 ns word clock can catch it; the window is 120 ps wide at every corner (bench fd_window, transistors), between an
-  8.8 Gb/s bit and an 8 Gb/s bit, so that no bit fits at lock.
+  on a 2 ns word clock can catch it. The window is set against the channel's data: narrower than
+  the narrowest lone bit at lock at every corner (109 to 116 ps at 4 GHz against 120 ps), so no up
+  comes at lock; the price is a dead zone of 3.4 to 8.4 % that the logic's sweep acquires. The
+  paper's window is the whole half period; at 8 Gb/s after 14 dB of channel a lone bit at din is
+  5 to 10 ps narrower than a bit, and that window would flag at lock.
 - Frequency detector, slower half (Fig. 4): the same latch style, for the same reason (a '1' can
   last 7 bits). DN is cleared by the quadrature phase, not by the data's fall (the paper's DN would
   last 0 to 14 ps here); the start side of the enclosed pulse sees the clock through a slower
-  inverter pair, so that a '1' of 132 ps is flagged at tt (bench fd_slower_window, transistors), between an 8 Gb/s bit and a 7.19 Gb/s one.
+  inverter pair, so that the enclosure needs only 5.5 to 6.8 ps of lead (skacq.fdmeas.windows).
 - SW latch (Fig. 2): kept as the paper has it (set by UP, cleared while EN is low, masks DN once
-  set); its outputs become flags caught over each word and handed to the logic on clk_word, in
-  place of pulses into a charge pump.
-- Lock detector and band selector (sections 2.2 and 2.3): become logic on clk_word (not built yet).
+  set); its outputs become flags, each pulse counted in exactly one word, handed to the logic on
+  clk_word, in place of pulses into a charge pump. One flag a word loses the pulse count and
+  width on which the paper's acquisition analysis (section 2.4) rests.
+- Band selector and lock detector (sections 2.2 and 2.3): logic on clk_word, as the paper draws
+  them (band 2 first, kept on up; the lock counter reset by any flag), plus what the digital loop
+  and the dead zone need: the sweep and its catch, the lock check, the lost-lock watch and
+  calibration failure.
 - VCO (section 2.2, Fig. 7): the same delay cell (NMOS pair, PMOS loads biased by a replica), with
-  the band bit switching MOS load capacitors; the four phases go to four clock buffers that make
+  the band bit switching load capacitance; the tail current is a |Vgs|/R reference that rises
+  cold and at the slow process, through mirrors at matched drain voltages, so that the bands
+  cover 3.5 to 4.5 GHz over the corners; the four phases go to four clock buffers that make
   rail-to-rail clocks for the StrongARM samplers and the CMOS logic, which the paper's CML-level
   clocks could drive directly at 1.8 V.
 - Front end: the paper takes data at the chip's input; this slice has a 50 ohm termination and a
@@ -177,7 +434,7 @@ off-chip loop filter.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.1), finished 2026-12-19 01:08 UTC, on commit `929e7c6a9f9f`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:01 UTC, on commit `b02809de6cb9`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -185,30 +442,30 @@ From `signoff run signoff/skacq.toml` (signoff 1.1), finished 2026-12-19 01:08 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 271.1 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.899 | UI | ss | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.59 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.115 | pJ/bit | tt | transistors | met on the schematic |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | - | % | - | model against transistors | not measured (pending) |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | - | % | - | model against transistors | not measured (pending) |
-| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.3066 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.8873 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 28.279 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 288.4 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.897 | UI | ss | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.05 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.114 | pJ/bit | tt | transistors | met on the schematic |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 10.15 | % | ff; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.26 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2739 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7279 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.34 | % | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | - | mV | - | transistors | not measured (pending) |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | - |  | - | transistors | not measured (pending) |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | - | us | - | model | not measured (pending) |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | - | us | - | model | not measured (stretch) |
-| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | - |  | - | model | not measured (pending) |
-| false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | - |  | - | model | not measured (pending) |
-| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | - | UIpp | - | model | not measured (pending) |
-| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | - | UI rms | - | model | not measured (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | - | mV rms | - | model | not measured (stretch) |
-| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | - | ppm | - | model | not measured (stretch) |
-| logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | - |  | - | logic | not measured (pending) |
-| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | - |  | - | logic | not measured (pending) |
-| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | - |  | - | logic | not measured (pending) |
-| logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | - |  | - | logic | not measured (pending) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.319 | us | ss; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.319 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
+| false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
+| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
+| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 2.453 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 1815 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
+| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
+| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 1 |  | tt | logic | met on the schematic |
+| logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | - |  | - | logic | not measured (pending) |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | - | ns | - | logic | not measured (pending) |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | - | % | - | logic | not measured (pending) |
