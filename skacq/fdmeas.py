@@ -850,25 +850,9 @@ def rates_deck(corner: str | None, offsets_pct, sweep_s: float = RATE_SWEEP_S) -
 
 
 def lone_bits(t, din, level: float, ui_s: float = UI_S, t_start: float | None = None, dinb=None):
-    """Widths (s) of the lone bits after t_start: (lone highs '010', lone lows '101'), each an
-    interval between consecutive data edges that rounds to one UI. Without dinb the edges are din's
-    crossings of level both ways; with dinb they are the edges that fd_faster's latches take: a data
-    rise where din rises through level, a data fall where dinb does, so a lone '1' runs from din's
-    rise to dinb's rise and a lone '0' from dinb's rise to din's rise."""
-    r = edges(t, din, level, True)
-    f = edges(t, din if dinb is None else dinb, level, dinb is not None)
-    c = np.concatenate([r, f])
-    up = np.concatenate([np.ones(r.size, bool), np.zeros(f.size, bool)])
-    o = np.argsort(c)
-    c, up = c[o], up[o]
-    if t_start is not None:
-        keep = c >= t_start
-        c, up = c[keep], up[keep]
-    if c.size < 3 or np.any(up[1:] == up[:-1]):
-        raise FdMeasError("din: too few edges, or two data edges of one sense in a row")
-    gaps = np.diff(c)
-    lone = np.round(gaps / ui_s) == 1
-    return gaps[lone & up[:-1]], gaps[lone & ~up[:-1]]
+    """measure.lone_bits with this module's error: (lone highs, lone lows) widths (s); with dinb,
+    as fd_faster's latches take the data edges (din's rise, dinb's rise)."""
+    return measure.lone_bits(t, din, level, ui_s, t_start, dinb, FdMeasError)
 
 
 def segment_counts(t, w: dict, timing: dict, vdd: float) -> list[dict]:

@@ -258,6 +258,12 @@ class PulseResponse:
     falling) to din's vdd/2 crossing of the same sense; _min/_max their extremes.
     din_lone_bit_min_s: narrowest interval between din crossings that rounds to one UI (a lone
     bit, '010' or '101'); din_lone_high_min_s, din_lone_low_min_s: the same for din high / low.
+    dinb_delay_rise_s: mean delay from a falling slicer-input zero crossing (a data fall) to
+    dinb's rising vdd/2 crossing; dinb_delay_fall_s: from a rising one (a data rise) to dinb's
+    fall. fd_faster takes a data rise on din's rise and a data fall on dinb's rise; fd_slower
+    takes both on dinb (its din pin reaches no device).
+    fdf_lone_bit_min_s: the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise,
+    dinb's rise to din's rise: measure.lone_bits with dinb).
     cpu_s: CPU seconds of the simulations.
     """
     dt_s: float
@@ -278,6 +284,9 @@ class PulseResponse:
     din_lone_bit_min_s: float = float("nan")
     din_lone_high_min_s: float = float("nan")
     din_lone_low_min_s: float = float("nan")
+    dinb_delay_rise_s: float = float("nan")
+    dinb_delay_fall_s: float = float("nan")
+    fdf_lone_bit_min_s: float = float("nan")
     cpu_s: float = 0.0
 
     def __getitem__(self, key: str):
@@ -1150,6 +1159,13 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     pr.din_delay_fall_min_s, pr.din_delay_fall_max_s = d["delay_fall_min_s"], d["delay_fall_max_s"]
     pr.din_lone_bit_min_s = d["lone_bit_min_s"]
     pr.din_lone_high_min_s, pr.din_lone_low_min_s = d["lone_high_min_s"], d["lone_low_min_s"]
+    # dinb against the inverted slicer input: its rise follows a data fall, its fall a data rise
+    db = din_timing(t, -v, w["v(dinb)"], vdd, t_a, t_b)
+    pr.dinb_delay_rise_s, pr.dinb_delay_fall_s = db["delay_rise_s"], db["delay_fall_s"]
+    hi, lo = measure.lone_bits(t, w["v(din)"], vdd / 2, UI, t_a, w["v(dinb)"], FrontEndError)
+    if hi.size + lo.size == 0:
+        raise FrontEndError("no lone bit as fd_faster takes the data edges")
+    pr.fdf_lone_bit_min_s = float(np.concatenate([hi, lo]).min())
     pr.cpu_s = _child_cpu() - cpu0
     return pr
 
@@ -1172,6 +1188,9 @@ def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
            f"din_lone_bit_min_ps = {pr.din_lone_bit_min_s * 1e12:.2f}",
            f"din_lone_high_min_ps = {pr.din_lone_high_min_s * 1e12:.2f}",
            f"din_lone_low_min_ps = {pr.din_lone_low_min_s * 1e12:.2f}",
+           f"dinb_delay_rise_ps = {pr.dinb_delay_rise_s * 1e12:.2f}",
+           f"dinb_delay_fall_ps = {pr.dinb_delay_fall_s * 1e12:.2f}",
+           f"fdf_lone_bit_min_ps = {pr.fdf_lone_bit_min_s * 1e12:.2f}",
            f"pulse_cpu_s = {pr.cpu_s:.1f}"]
     out += [f"{k.replace('_v_rms', '_mv_rms')} = {v * 1e3:.4f}" for k, v in nz.items() if k.endswith("_v_rms")]
     out += [f"sampler_gamma = {nz['sampler_gamma']:.3f}", f"sampler_t_int_ps = {nz['sampler_t_int_s'] * 1e12:.2f}",

@@ -87,7 +87,10 @@ class LinkParams:
     Front end (skacq.frontend.pulse_response, noise, aperture):
       dt_s, t0_s, v, dc_v: the pulse response p(t0_s + i dt_s) = v[i] (V) at the slicer input
         (differential) to one bit a_k = +1 against the mean: v(t) = dc + sum_k a_k p(t - t_k).
-      din_delay_rise_s, din_delay_fall_s: slicer-input zero crossing to din's vdd/2 crossing.
+      din_delay_rise_s: a rising slicer-input zero crossing (a data rise) to din's rising vdd/2
+        crossing, where fd_faster takes a data rise; dinb_delay_rise_s: a falling one (a data
+        fall) to dinb's rise, where both halves take a data fall; dinb_delay_fall_s: a data rise
+        to dinb's fall, where fd_slower takes it (its din pin reaches no device).
       noise_v_rms: input-referred noise at the slicer input (front end and sampler), V rms.
       aperture_s: effective sampling instant after the clock's rising vdd/2 crossing.
       sampler_sigma_v: sigma of the four samplers' offsets (the specification's 12 mV until
@@ -123,7 +126,8 @@ class LinkParams:
     noise_v_rms: float
     aperture_s: float
     din_delay_rise_s: float
-    din_delay_fall_s: float
+    dinb_delay_rise_s: float
+    dinb_delay_fall_s: float
     fdf_start_s: float
     fdf_end_s: float
     fdfq_start_s: float
@@ -243,7 +247,7 @@ def placeholder_params() -> LinkParams:
     code = np.arange(256)
     f_hz = np.vstack([3.33e9 + 3.3e6 * code, 3.764e9 + 4.0e6 * code])
     return LinkParams(dt_s=dt, t0_s=t0, v=v, dc_v=0.0, noise_v_rms=1e-3, aperture_s=5e-12,
-                      din_delay_rise_s=28e-12, din_delay_fall_s=28e-12,
+                      din_delay_rise_s=28e-12, dinb_delay_rise_s=28e-12, dinb_delay_fall_s=28e-12,
                       fdf_start_s=16e-12, fdf_end_s=136e-12, fdfq_start_s=16e-12, fdfq_end_s=136e-12,
                       fds_lead_s=6e-12, fds_lag_s=1e-12, up_width_s=63e-12, dn_width_s=55e-12,
                       sw_capture={"capture_s": 47e-12, "clear_end_s": 47e-12},
@@ -531,7 +535,9 @@ def din_edges(fe: FrontEnd, t_edge: np.ndarray, a: np.ndarray, da: np.ndarray, f
     points across t_m + tau_x +- UI_tx/2, the sign change in the transition's direction nearest
     the middle, linear interpolation, one regula-falsi step. din then crosses vdd/2 at
 
-        t_din = x_m + din_delay_rise   (rising, a_m = +1),   x_m + din_delay_fall   (falling).
+        t_din = x_m + din_delay_rise   (rising, a_m = +1),   x_m + dinb_delay_rise   (falling),
+
+    the edges as fd_faster takes them (din's rise, dinb's rise); fd_slower's are slower_edges'.
 
     A transition with no crossing in its bracket (an eye closed at the crossing) gives no din edge.
     Returns (t_din, rising) as arrays, in time order of the transitions.
@@ -575,7 +581,7 @@ def din_edges(fe: FrontEnd, t_edge: np.ndarray, a: np.ndarray, da: np.ndarray, f
         wa, wb = np.where(lo, wx, w1), np.where(lo, w2, wx)
         x[bad] = ta - wa * (tb - ta) / np.where(wb == wa, 1.0, wb - wa)
         found[bad] = cross[r, j]
-    t_din = x + np.where(rising, params.din_delay_rise_s, params.din_delay_fall_s)
+    t_din = x + np.where(rising, params.din_delay_rise_s, params.dinb_delay_rise_s)
     return t_din[found], rising[found]
 
 
@@ -596,6 +602,14 @@ def fd_faster(x: np.ndarray, win_start: np.ndarray, win_end: np.ndarray) -> np.n
     i1 = np.minimum(i + 1, x.size - 1)
     flag = ok & (x[i1] <= win_end)
     return x[i1[flag]]
+
+
+def slower_edges(x: np.ndarray, rising: np.ndarray, params: "LinkParams") -> np.ndarray:
+    """fd_slower's data edges from fd_faster's (din_edges): it takes a data rise on dinb's fall,
+
+        x_s = x + (dinb_delay_fall - din_delay_rise)   (rising),   x   (falling: dinb's rise for both).
+    """
+    return x + np.where(rising, params.dinb_delay_fall_s - params.din_delay_rise_s, 0.0)
 
 
 def fd_slower(x: np.ndarray, rising: np.ndarray, ck_rise: np.ndarray, ck_fall: np.ndarray,
@@ -956,7 +970,7 @@ class Link:
             ck_rise = ck["edges"][0::2].reshape(-1)     # cki then ckq rising edges
             ck_fall = ck_rise + p.duty * T
             ups = merge_pulses(fd_faster(x, ck_rise + self._fdf_start, ck_fall + self._fdf_end), p.up_width_s)
-            dns = merge_pulses(fd_slower(x, xr, ck_rise, ck_fall, p.fds_lead_s, p.fds_lag_s),
+            dns = merge_pulses(fd_slower(slower_edges(x, xr, p), xr, ck_rise, ck_fall, p.fds_lead_s, p.fds_lag_s),
                                p.dn_width_s)
             n_up, n_dn = len(ups), len(dns)
             if self._sw_hold_unset:

@@ -57,6 +57,38 @@ def waveform(t, v, name: str = "signal", error: type[Exception] = MeasureError) 
     return t, v
 
 
+def lone_bits(t, din, level: float, ui_s: float, t_start: float | None = None, dinb=None,
+              error: type[Exception] = MeasureError) -> tuple[np.ndarray, np.ndarray]:
+    """Widths (s) of the lone bits after t_start: (lone highs '010', lone lows '101'), each an
+    interval between consecutive data edges that rounds to one UI (ui_s). Without dinb the edges
+    are din's crossings of level both ways; with dinb they are the edges that fd_faster's latches
+    take: a data rise where din rises through level, a data fall where dinb does, so a lone '1'
+    runs from din's rise to dinb's rise and a lone '0' from dinb's rise to din's rise. Raises
+    `error` on too few edges or two data edges of one sense in a row."""
+    t, din = waveform(t, din, "din", error)
+    if dinb is not None:
+        _, dinb = waveform(t, dinb, "dinb", error)
+    below = din < level
+    i_r = np.flatnonzero(below[:-1] & ~below[1:])
+    r = t[i_r] + (level - din[i_r]) * (t[i_r + 1] - t[i_r]) / (din[i_r + 1] - din[i_r])
+    g = din if dinb is None else dinb
+    gb = g < level
+    i_f = np.flatnonzero(~gb[:-1] & gb[1:]) if dinb is None else np.flatnonzero(gb[:-1] & ~gb[1:])
+    f = t[i_f] + (level - g[i_f]) * (t[i_f + 1] - t[i_f]) / (g[i_f + 1] - g[i_f])
+    c = np.concatenate([r, f])
+    up = np.concatenate([np.ones(r.size, bool), np.zeros(f.size, bool)])
+    o = np.argsort(c)
+    c, up = c[o], up[o]
+    if t_start is not None:
+        keep = c >= t_start
+        c, up = c[keep], up[keep]
+    if c.size < 3 or np.any(up[1:] == up[:-1]):
+        raise error("din: too few edges, or two data edges of one sense in a row")
+    gaps = np.diff(c)
+    lone = np.round(gaps / ui_s) == 1
+    return gaps[lone & up[:-1]], gaps[lone & ~up[:-1]]
+
+
 def rising_crossings(t: np.ndarray, x: np.ndarray, level: float) -> np.ndarray:
     """Times (s) where x rises through level, by linear interpolation between the exact points.
 

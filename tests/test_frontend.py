@@ -390,7 +390,8 @@ def _pulse(corner, folder):
     return fe.PulseResponse(dt_s=UI / 32, t0_s=3.875e-9, v=np.ones(4), dc_v=0.0, residual_v_rms=1e-3,
                             main_cursor_v=0.1, main_s=4.3e-9, cursors_v={-1: 0.0, 0: 0.1, 1: -0.01},
                             din_delay_rise_s=29e-12, din_delay_fall_s=28e-12, din_lone_bit_min_s=120e-12,
-                            din_lone_high_min_s=120e-12, din_lone_low_min_s=123e-12, cpu_s=1.0)
+                            din_lone_high_min_s=120e-12, din_lone_low_min_s=123e-12, dinb_delay_rise_s=29e-12,
+                            dinb_delay_fall_s=27e-12, fdf_lone_bit_min_s=121e-12, cpu_s=1.0)
 
 
 def test_main_fails_when_a_measurement_fails(monkeypatch, tmp_path, capsys):

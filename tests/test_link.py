@@ -35,7 +35,8 @@ def _clean(**kw) -> link.LinkParams:
     tau = t0 + dt * np.arange(600)
     v = A * (_ramp(tau - D) - _ramp(tau - D - UI))
     base = dict(dt_s=dt, t0_s=t0, v=v, dc_v=0.0, noise_v_rms=0.0, sampler_sigma_v=0.0, rj_ui_rms=0.0,
-                aperture_s=5e-12, din_delay_rise_s=20e-12, din_delay_fall_s=20e-12)
+                aperture_s=5e-12, din_delay_rise_s=20e-12, dinb_delay_rise_s=20e-12,
+                dinb_delay_fall_s=20e-12)
     base.update(kw)
     return dataclasses.replace(link.placeholder_params(), **base)
 
@@ -557,3 +558,12 @@ def test_the_fd_faster_window_widens_as_the_clock_slows():
     assert want > 0.05
     assert slow["up_per_ns"][0] == pytest.approx(want, rel=0.2)
     assert link.fd_flag_rates(p, [0.0], bits=32000, clock_hz=4e9)["up_per_ns"][0] == 0.0
+
+
+def test_fd_slower_takes_a_data_rise_on_dinb_fall_and_a_fall_as_fd_faster():
+    p = _clean(din_delay_rise_s=32e-12, dinb_delay_rise_s=32e-12, dinb_delay_fall_s=24e-12)
+    x = np.array([1.0e-9, 1.125e-9, 1.5e-9])
+    r = np.array([True, False, True])
+    assert link.slower_edges(x, r, p) == pytest.approx([1.0e-9 - 8e-12, 1.125e-9, 1.5e-9 - 8e-12])
+    q = _clean(din_delay_rise_s=24e-12, dinb_delay_rise_s=32e-12, dinb_delay_fall_s=32e-12)
+    assert link.slower_edges(x, r, q) == pytest.approx([1.0e-9 + 8e-12, 1.125e-9, 1.5e-9 + 8e-12])

@@ -482,3 +482,36 @@ def test_waveform_checks_shape_values_and_order_and_raises_the_error_it_is_given
             waveform(tt, vv, "x")
         with pytest.raises(Own):
             waveform(tt, vv, "x", Own)
+
+
+def _square(t, edges, rising_first=True):
+    """0/0.7 V square wave with instant edges at `edges` (s), low before the first if rising_first."""
+    v = np.zeros_like(t)
+    level = 0.0 if rising_first else 0.7
+    k = 0
+    for i, x in enumerate(t):
+        while k < len(edges) and x >= edges[k]:
+            level = 0.7 - level
+            k += 1
+        v[i] = level
+    return v
+
+
+def test_lone_bits_as_fd_faster_takes_them_ignore_dins_own_fall():
+    """din falls 8 ps early (its own distortion); dinb rises on time: a lone '1' of 125 ps on
+    din alone reads 117 ps, as fd_faster takes it (din's rise to dinb's rise) 125 ps."""
+    from skacq.measure import lone_bits
+    ui = 125e-12
+    t = np.arange(0, 2e-9, 0.25e-12)
+    rises = np.array([0.2e-9, 0.7e-9, 1.2e-9])            # '1' lone, then runs of two
+    falls = rises + ui                                    # data falls one UI later
+    din = _square(t, np.sort(np.concatenate([rises, falls - 8e-12])))
+    dinb = 0.7 - _square(t, np.sort(np.concatenate([rises + 1e-12, falls])))
+    hi, lo = lone_bits(t, din, 0.35, ui)
+    assert hi.min() == pytest.approx(117e-12, abs=0.3e-12)
+    hi_f, _ = lone_bits(t, din, 0.35, ui, dinb=dinb)
+    assert hi_f.min() == pytest.approx(125e-12, abs=0.3e-12)
+    with pytest.raises(MeasureError):
+        lone_bits(t, din, 0.35, ui, dinb=np.zeros_like(t))  # dinb stuck: data rises in a row
+    with pytest.raises(MeasureError):
+        lone_bits(t[:5], din[:5], 0.35, ui)

@@ -166,7 +166,7 @@ model from codes 0, 64, 160 and 255 of each band by a monotone cubic, skacq.ring
 cdr_ctrl (rtl/cdr_ctrl.sv and its four modules) runs on clk_word (500 MHz); 1 LSB is one DAC code,
 about 0.1 % of the ring's frequency near 4 GHz; the code registers carry 8 fractional bits.
 Synthesis (`make logic-synth`: yosys with read_slang, synth) passes with no latch and no multiple
-driver, 1681 generic cells.
+driver, 1681 generic cells (run on commit 936c11f).
 
 States (the state output):
 
@@ -243,7 +243,7 @@ equation in its function's docstring):
 | front end | v(t) = dc + sum_k (a_k - a_k-1)/2 s(t - t_k), a_k = +-1, s the step response made of the measured pulse, s(t) = sum_j>=0 2 p(t - j UI): each jittered or offset edge moves only its own transition |
 | samplers | d = sign(v(t_clk + t_ap) + n - o_i), n ~ N(0, sigma_n) seeded, o_i ~ N(0, 12 mV) once a run, seeded |
 | votes | upe = d0(n) != d1(n) and e0(n) == d1(n), ..., as bbpd.sp; up = clock late |
-| detector | din's edges at the slicer-input zero crossings plus the din delays; up when both edges of a lone bit lie in [c + t_fs, c + T/2 + t_fe - T0/2]; dn when din is high from t_lead before a clock's rise to t_lag after its fall; SW set by the first up masks dn; fd_en low clears both |
+| detector | the data edges at the slicer-input zero crossings plus the limiter's delays, as each half takes them (fd_faster: a data rise on din's rise, a fall on dinb's rise; fd_slower: both on dinb); up when both edges of a lone bit lie in [c + t_fs, c + T/2 + t_fe - T0/2]; dn when din is high from t_lead before a clock's rise to t_lag after its fall; SW set by the first up masks dn; fd_en low clears both |
 | fd_sw | a pulse counts in the word whose boundary window holds its start |
 | deserialiser | data(2j) = d0, data(2j+1) = d1 of cki period j of the word; the vote word one cki period behind |
 | ring | a phase accumulator at f(band, code) from the ring table, each edge with random jitter sigma_t = 0.01 UI rms (stated, independent from edge to edge); ckq from cki by the measured I/Q delay; a new code acts from the clk_word edge at which the logic presents it |
@@ -361,11 +361,6 @@ jitter tolerance on the model with the real logic:
   cases, 0 failures, cal_fail raised and lock low in the case of a rate below both bands, no X or
   Z output after reset in Icarus (453 CPU s). The planted vote-sign slip turned its failures row
   to a fail (the run's faults check).
-- Two figures of these logs read wrongly, and stand on signoff/pending: blk_dead_zone_edge_pct
-  (-2.71 % at ff) takes the narrowest lone bit of din alone, which din_buf's rise and fall
-  delays narrow at ff, while fd_faster takes a data fall on dinb's rise and sees 120.6 ps (the
-  detector's own measurement gives 3.4 %, above); and the model takes din's own rise and fall
-  delays for both halves (model-din-edges).
 
 So 0 errors in a few hundred bits says that the lane carries data at the trained code, not that
 its error rate is low: the run is far too short for that, and no error rate is claimed from the
