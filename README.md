@@ -56,7 +56,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:01 UTC, on commit `b02809de6cb9`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:45 UTC, on commit `9a9f27513d42`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,8 +76,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:01 U
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | - | mV | - | transistors | not measured (pending) |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | - |  | - | transistors | not measured (pending) |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.319 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.319 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.258 | us | ss; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.258 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
@@ -121,10 +121,10 @@ make test      # installs the package, runs the unit tests, then signoff run who
 ```
 
 `make lane` takes about 25 minutes at tt on three cores (the block measurements, the training
-on the model, then two lane runs side by side at about 5.3 CPU s a simulated bit;
+on the model, then two lane runs side by side at about 4.9 CPU s a simulated bit;
 doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by side: on a clean
-clone with an empty HOME, `.ci/run` took 32 min 49 s on 8 cores and 12,440 CPU s in all (user
-time; 29 min 13 s of it the specification's benches), over the 30 minutes that CI aims at
+clone with an empty HOME, `.ci/run` took 31 min 52 s on 8 cores and 12,380 CPU s in all (user
+time; 28 min 37 s of it the specification's benches), over the 30 minutes that CI aims at
 (signoff/pending: ci-time). The signoff run of the table above is that run. `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C); `make results` writes the results table above from the last

@@ -67,7 +67,8 @@ Each bench that uses the model (lane, model, logic) measures these at its own co
 skacq.blocks.measure, on transistors; none reads another bench's figures. The tables give the
 runs named under each (schematic, pre-layout).
 
-Front end and samplers (`python3 -m skacq.frontend --corner C`, commit 302e941; the pulse from a
+Front end and samplers (`python3 -m skacq.frontend --corner C`, commit 302e941; the dinb rows from
+the lane benches' block measurements of the signoff run below, commit 9a9f275; the pulse from a
 least-squares fit of one 193-bit PRBS7 run through the channel, rx_term, ctle and the four
 samplers clocked by four real clk_buf, with din_buf; the noise from `.noise` with KLU off,
 1 MHz to 50 GHz; the aperture by bisection on a step through zero at the sampler's input):
@@ -78,6 +79,8 @@ samplers clocked by four real clk_buf, with din_buf; the noise from `.noise` wit
 | cursors -1 / +1 / +2 / +3, mV | 1.81 / -13.00 / -6.11 / -0.44 | 5.47 / -9.02 / -6.13 / -0.01 | 1.15 / -4.94 / -0.91 / 1.17 |
 | fit residual, mV rms (the CTLE is not linear) | 2.87 | 6.01 | 1.40 |
 | din delay after the slicer-input crossing, rising / falling, ps | 29.37 / 28.04 | 30.48 / 31.82 | 32.21 / 24.41 |
+| dinb delay after a data fall (its rise) / a data rise (its fall), ps | 29.36 / 28.05 | 30.46 / 31.83 | 32.19 / 24.42 |
+| narrowest lone bit as fd_faster takes it (din's rise to dinb's rise), ps | 121.52 | 120.26 | 120.52 |
 | input-referred noise at the slicer input, mV rms (front end; sampler) | 2.45 (1.01; 2.24) | 2.05 (0.92; 1.83) | 3.11 (1.15; 2.89) |
 | sampler aperture after the clock's rising mid-rail crossing, +-10 mV, ps (10-90 % width) | 1.85 (9.06) | 3.69 (9.53) | 0.15 (8.57) |
 
@@ -109,6 +112,9 @@ of isolated '010' and '101' bits under bench quadrature clocks, fd_sw under benc
   latch) and ends on ckib's (ckqb's) rise plus a gate delay, so at a clock of period T it is
   T/2 less a fixed deficit: it widens as the clock slows, which is how the detector measures
   frequency. The model takes it so.
+- The benches print the dead zone from their own pulse run (blk_dead_zone_edge_pct: the widest
+  window against the narrowest lone bit as fd_faster takes it in 128 UI of PRBS7): 7.05 / 8.87 /
+  3.36 % in the signoff run below, against 6.1 / 8.4 / 3.4 % from the longer sweep of the table.
 - The dead zone is set against real data: the window is narrower than the narrowest lone bit
   that the channel's data give at lock at every corner, so no up comes at lock (none came in any
   sweep, up to 15 % fast, whose counts are too few to show the rate: below), and the frequency
@@ -328,14 +334,14 @@ seeds, at -300, 0 and +300 ppm; 3000 words each, PRBS31) and the jitter-toleranc
 lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
-Figures of the lane and the model, from `signoff run signoff/skacq.toml` on commit `b02809de6cb9`
-(finished 2026-12-19 08:01 UTC, the run of the results table below), each corner's bench log as
+Figures of the lane and the model, from `signoff run signoff/skacq.toml` on commit `9a9f275`
+(finished 2026-12-19 08:45 UTC, the run of the results table below), each corner's bench log as
 printed; the lane and the eyes on transistors (schematic, pre-layout), the training, lock and
 jitter tolerance on the model with the real logic:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| band; code that the logic trained to on the model (its lock time, model) | 0; 191 (1.50 us) | 0; 213 (1.63 us) | 0; 210 (0.83 us) |
+| band; code that the logic trained to on the model (its lock time, model) | 0; 191 (1.50 us) | 0; 213 (1.78 us) | 0; 210 (1.22 us) |
 | the model's ring table at that code / cki in the lane runs, GHz | 4.00036 / 3.99961 | 3.99971 / 3.99932 | 4.00091 / 3.99931 |
 | bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 |
 | slicer-input eye, transistors, mVppd / UI | 226.1 / 0.912 | 288.4 / 0.897 | 154.3 / 0.918 |
@@ -345,21 +351,21 @@ jitter tolerance on the model with the real logic:
 | latency, UI | 31.94 | 32.05 | 31.87 |
 | energy, pJ/bit | 0.114 | 0.095 | 0.146 |
 | vcm over the compared bits, mV (doc/notes/lane-vcm-level.md) | 516.21 | 513.00 | 567.00 |
-| bits simulated (two runs of 214) / lane CPU s per simulated bit | 428 / 5.30 | 428 / 5.18 | 428 / 5.45 |
-| lock from 23 starting points, worst (start), model | 2.255 us (band 0 code 255, -300 ppm) | 3.319 us (band 1 code 255, -300 ppm) | 2.404 us (band 0 code 0, +300 ppm) |
+| bits simulated (two runs of 214) / lane CPU s per simulated bit | 428 / 4.94 | 428 / 4.74 | 428 / 4.88 |
+| lock from 23 starting points, worst (start), model | 2.703 us (band 1 code 128, 0 ppm) | 3.258 us (band 1 code 0, +300 ppm) | 2.571 us (band 1 code 255, +300 ppm) |
 | false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 |
 | jitter tolerance at 5 MHz, estimate at 1e-12, model | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp |
 | its assumptions: clock RJ / input-referred noise / proportional step | 0.01 UI rms / 2.45 mV rms / 1815 ppm | 0.01 / 2.05 / 1739 | 0.01 / 3.11 / 1730 |
-| block measurements' CPU s, lane / model bench | 447 / 695 | 462 / 722 | 440 / 728 |
+| block measurements' CPU s, lane / model bench | 549 / 821 | 552 / 827 | 532 / 765 |
 
 - The jitter tolerance is the largest amplitude of the search that passed with every smaller
   one: 1.5 UIpp passed at every corner (estimated error rates below 1e-88), 2.0 UIpp failed (bit
-  errors, an estimate of about 4e-3). No amplitude between them was run.
+  errors, an estimate of 2e-3 to 5e-3). No amplitude between them was run.
 - The eye is largest at ss, where the CTLE's gain is highest (main cursor 168 mV against 130 at
   tt and 97 at ff).
 - The logic bench (no corner, around the model fitted at tt by its own block measurements): 10
   cases, 0 failures, cal_fail raised and lock low in the case of a rate below both bands, no X or
-  Z output after reset in Icarus (453 CPU s). The planted vote-sign slip turned its failures row
+  Z output after reset in Icarus (468 CPU s). The planted vote-sign slip turned its failures row
   to a fail (the run's faults check).
 
 So 0 errors in a few hundred bits says that the lane carries data at the trained code, not that
@@ -375,7 +381,7 @@ states its noise and jitter.
 The plots of the model come from `make model-plots` (the model bench at tt, commit 7237af3), the
 eye from the signoff run of the table.
 
-Cost: the lane decks take about 5 CPU s per simulated bit at 1.5 ps of maximum step (1379
+Cost: the lane decks take 4.7 to 4.9 CPU s per simulated bit at 1.5 ps of maximum step (1379
 transistors; doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess
 stands in signoff/pending (lane-cpu-budget).
 
@@ -429,7 +435,7 @@ off-chip loop filter.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:01 UTC, on commit `b02809de6cb9`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:45 UTC, on commit `9a9f27513d42`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -449,8 +455,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:01 U
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | - | mV | - | transistors | not measured (pending) |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | - |  | - | transistors | not measured (pending) |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.319 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.319 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.258 | us | ss; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.258 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
