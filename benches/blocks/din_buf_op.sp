@@ -1,0 +1,77 @@
+din_buf_op: din_buf's tails and pairs at their operating point, in the front end's context
+* What: the bench reference (20 uA pushed into iref from vdd, 1 Mohm across the source) into
+* bias_gen; rx_term with its pads open behind 150 fF of pad each (the link is AC-coupled), the
+* ctle on the pads, loaded by the four samplers (real cells, clocks held low: precharge, their
+* input pairs' gates on slp/sln) and by din_buf; din_buf's outputs into 2 fF each (the
+* detector's gates; no DC current). ib_dac into a 4-fin diode.
+* Operating point with the pads balanced, then a DC sweep of a differential current Ipad
+* (0 to 2 mA) pushed from padn into padp through the termination's 100 ohm: the slicer input's
+* differential voltage from 0 to the limiter's full switch. The worst headroom of a tail is where
+* Vds - Vdsat is least over the sweep (the tail of amplifier B is the mirror image at -Ipad).
+* Prints (op): dinbuf_in_cm_v (slp, sln mean), dinbuf_tail_a_vds_v / _vdsat_v / _ua, the same for
+* tail B, dinbuf_tail_margin_v (Vds - Vdsat, the lesser of A and B), dinbuf_pair_vds_v (NA2's),
+* dinbuf_pair_vdsat_v, dinbuf_ya_v (amplifier A's output at balance), din_v, dinb_v;
+* (DC sweep) dinbuf_tail_margin_min_v (the least Vds - Vdsat of tail A over the sweep, either
+* sign of Ipad), dinbuf_sweep_vd_max_mv (the slicer input's differential at the sweep's end).
+Vdd vdd 0 {vdd}
+Iref vdd iref 20u
+Rref vdd iref 1e6
+Xbias iref ibc ibl ibd vdd 0 bias_gen
+NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n
+Cpp padp 0 150f
+Cpn padn 0 150f
+Ipad padn padp dc 0
+Xterm padp padn vcm vdd 0 rx_term
+Xctle padp padn slp sln ibc vdd 0 ctle
+Vck ck 0 0
+Xs0 slp sln ck d0 d0b vdd 0 sampler
+Xs1 slp sln ck d1 d1b vdd 0 sampler
+Xs2 slp sln ck e0 e0b vdd 0 sampler
+Xs3 slp sln ck e1 e1b vdd 0 sampler
+Xlim slp sln ibl din dinb vdd 0 din_buf
+Cdl1 din 0 2f
+Cdl2 dinb 0 2f
+.control
+op
+let dinbuf_in_cm_v = (v(slp)+v(sln))/2
+let dinbuf_tail_a_vds_v = v(xlim.sta)
+let dinbuf_tail_a_vdsat_v = @n.xlim.nta[vdssat]
+let dinbuf_tail_a_ua = @n.xlim.nta[ids]*1e6
+let dinbuf_tail_b_vds_v = v(xlim.stb)
+let dinbuf_tail_b_vdsat_v = @n.xlim.ntb[vdssat]
+let dinbuf_tail_b_ua = @n.xlim.ntb[ids]*1e6
+let ma = dinbuf_tail_a_vds_v - dinbuf_tail_a_vdsat_v
+let mb = dinbuf_tail_b_vds_v - dinbuf_tail_b_vdsat_v
+let dinbuf_tail_margin_v = ma
+if mb < ma
+  let dinbuf_tail_margin_v = mb
+end
+let dinbuf_pair_vds_v = v(xlim.ya) - v(xlim.sta)
+let dinbuf_pair_vdsat_v = @n.xlim.na2[vdssat]
+let dinbuf_ya_v = v(xlim.ya)
+let din_v = v(din)
+let dinb_v = v(dinb)
+echo "dinbuf_in_cm_v = $&dinbuf_in_cm_v"
+echo "dinbuf_tail_a_vds_v = $&dinbuf_tail_a_vds_v"
+echo "dinbuf_tail_a_vdsat_v = $&dinbuf_tail_a_vdsat_v"
+echo "dinbuf_tail_a_ua = $&dinbuf_tail_a_ua"
+echo "dinbuf_tail_b_vds_v = $&dinbuf_tail_b_vds_v"
+echo "dinbuf_tail_b_vdsat_v = $&dinbuf_tail_b_vdsat_v"
+echo "dinbuf_tail_b_ua = $&dinbuf_tail_b_ua"
+echo "dinbuf_tail_margin_v = $&dinbuf_tail_margin_v"
+echo "dinbuf_pair_vds_v = $&dinbuf_pair_vds_v"
+echo "dinbuf_pair_vdsat_v = $&dinbuf_pair_vdsat_v"
+echo "dinbuf_ya_v = $&dinbuf_ya_v"
+echo "din_v = $&din_v"
+echo "dinb_v = $&dinb_v"
+save all @n.xlim.nta[vdssat] @n.xlim.ntb[vdssat]
+dc Ipad 0 2m 50u
+let m = v(xlim.sta) - @n.xlim.nta[vdssat]
+let dinbuf_tail_margin_min_v = vecmin(m)
+let vd = v(slp) - v(sln)
+let dinbuf_sweep_vd_max_mv = vd[length(vd)-1]*1e3
+echo "dinbuf_tail_margin_min_v = $&dinbuf_tail_margin_min_v"
+echo "dinbuf_sweep_vd_max_mv = $&dinbuf_sweep_vd_max_mv"
+echo skacq_run_complete
+.endc
+.end

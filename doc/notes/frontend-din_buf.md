@@ -42,3 +42,31 @@ the header no longer states: din's levels, the tails' current and headroom (the 
 had them under Vdsat), the amplifiers' output level at balance, and the supply on a pattern.
 At ff (100 C) din rises 7.8 ps later than it falls behind the CTLE (32.2 against 24.4 ps), and
 the narrowest lone '1' is 112.9 ps against 130.8 ps for the narrowest lone '0'.
+
+## The tails sat in triode at ss (0.665 V, 0 C)
+
+Runs: bench din_buf_op (rx_term, bias_gen, the ctle loaded by four samplers and din_buf; the
+operating point with the pads balanced and a DC sweep of a differential current into the pads)
+and skacq.frontend.pulse_response (the pulse run of `python3 -m skacq.frontend`) with the tail
+nodes written, at tt, ss and ff, on commit 8f987da.
+
+- Failure: with lvt pairs of 4 fins and 8-fin tails mirrored at 5 uA a fin, the tails sat at
+  Vds 0.147 / 0.096 / 0.209 V (tt / ss / ff) against a Vdsat of 0.115 / 0.116 / 0.125 V: at ss
+  in triode, 29.1 uA a tail against 40 uA. In the pulse run the tail node was at 0.088 V at the
+  slicer input's zero crossings at ss (0.141 V at tt), and the ctle's compression pulls it lower
+  between crossings (0.085 V at tt, 0.034 V at ss).
+- Cause: the tail's Vds is the ctle's output common mode (0.442 V at ss) less the pair's Vgs;
+  the ss input common mode sits 40 mV under tt, the lvt pair's Vgs does not fall with it, and at
+  5 uA a fin the tail's Vdsat is ~0.12 V.
+- Fix: pairs in nmos_slvt (4 fins, the same fin count on the ctle), which lifts the tail node,
+  and tails at 2.5 uA a fin (16 fins on an 8-fin diode), which lowers their Vdsat to ~0.095 V.
+  Tails now at Vds 0.199 / 0.143 / 0.260 V against 0.095 / 0.095 / 0.107 V (39.3 / 34.5 /
+  46.1 uA), and at 0.192 / 0.133 / 0.254 V or more at every crossing of the pulse run. The
+  timing figures moved little (din delay rising / falling 29.8 / 27.3, 30.2 / 31.4, 34.0 / 22.5
+  ps against 29.4 / 28.0, 30.5 / 31.8, 32.2 / 24.4 ps; fd_faster's narrowest lone bit 121.5 /
+  120.3 / 120.8 ps against 121.5 / 120.3 / 120.5 ps). At ff din's rise-fall skew grew from 7.8 to
+  11.5 ps and the slicer input's main cursor fell from 97.2 to 93.9 mV (the slvt gates' larger
+  charge at ff); tt and ss main cursors are unchanged.
+- Not run: either change alone. One nmos_lvt fin at ss read a Vdsat of 0.120 V at 5 uA and
+  0.097 V at 2.5 uA (a diode-connected device, op), so the tails' density alone would leave them
+  at the edge of saturation at ss; an slvt fin's Vgs read 61 mV under lvt's at 5 uA.
