@@ -29,6 +29,14 @@
 * Sizes: flip-flop stages 1 fin (they drive one gate pair of the next stage); the output
 * inverters 2 fins, as each flip-flop output drives up to four vote gates; vote gates 2 fins for
 * edges of about 15 ps through their three-high stacks.
+* Outputs that reach no vote: a_d0b and a_e1b (the first catches of d0 and e1 feed only the
+* second stage). They stay: in bbpd_dff qb is the first of the two output inverters and q is made
+* from it (q = NOT qb), so a_d0b and a_e1b are the inner node of the non-inverting output, not an
+* extra buffer, and carry no clock (the output inverters are not clocked). Dropping them would take
+* an inverting flip-flop for XA0 and XAE1 (qb alone) with XB0 and XBE1 fed from qb and their outputs
+* swapped: 4 transistors of 132 (2 inverters), and a_d0, a_e1, which skacq.datapath measures (the
+* paths a_d0 and a_e1 on cki, from benches/blocks/datapath_prbs.sp's waveform), would become
+* a_d0b, a_e1b. Not done; nothing else uses a_d0b or a_e1b (grep of the project).
 * Clock input capacitance on cki/ckib 0.43/0.44 fF tt, 0.37/0.40 fF ss, 0.50/0.51 fF ff (charge over one rising
 * edge / vdd); supply current 15.1 uA tt, 13.8 uA ss, 17.7 uA ff
 * (bench datapath_prbs). 132 transistors.

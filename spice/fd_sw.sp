@@ -59,6 +59,11 @@
 *   itself, closes an inverter before the NMOS, and with 2 + 2 fins the boundaries of the two
 *   parities lay 7 ps apart at tt (3.2 ps now). 1 fF on ckd1 holds the clears past the
 *   registers' capture.
+* Outputs that reach no gate outside their latch: cua, cub, cda, cdb (the catchers' q; the
+*   registers take cuab, cubb, cdab, cdbb through mu, md). They stay: in fd_sw_lat2/lat3 q is the
+*   latch's own state, the output inverter NPO/NNO that feeds the hold devices (NN4/NP4, NN5/NP5),
+*   not a buffer; without it a catcher would not hold. skacq.fdmeas's capture search writes and reads
+*   them (x*.cua, x*.cub, x*.cda, x*.cdb in catch_search_deck).
 * No .nodeset/.ic needed: fd_en low clears every latch; the benches start under fd_en low.
 * Devices: 180 transistors, 1 capacitor (1 fF).
 .subckt fd_sw up dn fd_en clk_word fd_up fd_dn fd_rst vdd vss
