@@ -1,10 +1,11 @@
 # skacq: make alone lists the targets.
 PY ?= python3
 CORNER ?= tt
+JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
 .PHONY: help setup lane model logic logic-synth test unit signoff pending results plots channel-plots \
-	eye-plot model-plots ring corners-cross frontend fd datapath
+	eye-plot model-plots ring corners-cross frontend fd datapath wires2x margins
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
@@ -55,6 +56,18 @@ ring: setup  ## the ring bench at CORNER: both bands' lowest and highest frequen
 corners-cross:  ## the ring bench at the pairings that the corners leave out, ss at 100 C and ff at 0 C (not in CI; the datasheet's clock table)
 	signoff sim signoff/skacq.toml ring --corner ss --at temp=100
 	signoff sim signoff/skacq.toml ring --corner ff --at temp=0
+
+wires2x: setup  ## every transistor bench (lane ring sampler model) at tt ss ff with the wire loads doubled (cwire 0.3 fF), then the datasheet's margins table and plot against the last signoff run (not in CI)
+	@rm -rf build/wires2x; mkdir -p build/wires2x
+	@echo "\`signoff sim signoff/skacq.toml lane ring sampler model --at cwire=0.3e-15 -j $(JOBS)\` (make wires2x), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit \`$$(git rev-parse --short=12 HEAD)\`$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/wires2x/run.txt
+	@status=0; signoff sim signoff/skacq.toml lane ring sampler model --at cwire=0.3e-15 -j $(JOBS) \
+	  --out build/wires2x/sim > build/wires2x/sim.log 2>&1 || status=$$?; echo $$status > build/wires2x/status.txt; \
+	  echo "Finished $$(date -u '+%Y-%m-%d %H:%M') UTC; signoff sim exited $$status." >> build/wires2x/run.txt; \
+	  echo "signoff sim exited $$status (build/wires2x/sim.log)"
+	$(MAKE) --no-print-directory margins
+
+margins: setup  ## the datasheet's wires-doubled table and doc/plots/margins.png from build/wires2x and the last signoff run (build/signoff/skacq)
+	$(PY) -m skacq.margins
 
 frontend: setup  ## the front end's and sampler's block measurements at CORNER
 	$(PY) -m skacq.frontend --corner $(CORNER)

@@ -517,7 +517,7 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     """The lane bench (module docstring): its `name = number` lines."""
     from . import acquire, blocks
     with ThreadPoolExecutor(2) as pool:
-        meas = pool.submit(blocks.measure, corner, folder / "blocks")
+        meas = pool.submit(blocks.measure, corner, folder / "blocks", shared=True)
         delays = pool.submit(data_path_delay, folder / "front_end", corner)
         params, res = meas.result()
         d_slicer, d_pad_centre = delays.result()
@@ -579,8 +579,12 @@ def fd_rate_lines(params, rates: dict) -> list[str]:
 
 def model_bench(corner: str | None, folder: Path, plots: Path | None = None) -> list[str]:
     """The model bench (module docstring): its `name = number` lines."""
-    from . import acquire, blocks
-    params, res = blocks.measure(corner, folder / "blocks", fd_rates=True)
+    from . import acquire, blocks, fdmeas
+    with ThreadPoolExecutor(2) as pool:
+        meas = pool.submit(blocks.measure, corner, folder / "blocks", shared=True)
+        rates = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates")
+        params, res = meas.result()
+        res = dict(res, rates=rates.result())
     lines = blocks.figure_lines(params, res) + fd_rate_lines(params, res["rates"])
     lk = acquire.lock_runs(params, folder / "lock")
     jt = acquire.jtol(params, folder / "jtol")
