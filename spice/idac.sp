@@ -1,20 +1,23 @@
 * idac: the ring's 8-bit current DAC. It takes the current that bias_gen sources into ib_dac
-* (15 uA at tt), adds binary-weighted copies of it under code0..code7 (code0 the LSB) to a fixed
+* (14.8 uA at tt), adds binary-weighted copies of it under code0..code7 (code0 the LSB) to a fixed
 * base, and makes of the sum the ring's tail bias vbn and, from a replica half-stage, the loads'
 * bias vbp. The ring's frequency rises monotonically with the code.
 * Why every mirror is Vds-matched: a 20 nm fin in weak or moderate inversion carries several per
 * cent more for 0.1 V more drain, by an amount that moves with supply and temperature. The first
 * DAC mirrored with drains 0.1-0.2 V apart at each of its stages, and its tail current ran 19 %
 * low at ss (0 C) and 32 % high at ff (100 C) against tt for the same input, most of the ring's
-* spread over the corners (doc/notes/clock-corners.md). Now the sum is the input's copy to 0.1 LSB
-* rms of the code's straight line (bench idac_dnl), and at code 0 the ring's tail carries 2.29 (tt),
-* 2.21 (ss) and 2.48 (ff) times ib_dac against 2 x 36/32 = 2.25: what remains is the ring's tail
-* node (0.15-0.3 V in oscillation), which moves with the corner more than the replica's.
+* spread over the corners (doc/notes/clock-corners.md). Then the sum was the input's copy to 0.1 LSB
+* rms of the code's straight line (bench idac_dnl), and at code 0 the ring's tail carried 2.29 (tt),
+* 2.21 (ss) and 2.48 (ff) times ib_dac against 2 x 36/32 = 2.25 (clock-path deck): what remains is
+* the ring's tail node (0.15-0.3 V in oscillation), which moves with the corner more than the
+* replica's. Both figures are from before the switches and cascodes were resized (below) and were
+* not remeasured; idac_dnl's tail at code 0 moved by -0.2 % (tt), -0.1 % (ss), -0.4 % (ff) with it.
 * Topology: ND0 receives ib_dac under its cascode NC0 (gate and drain on ib_dac: a low-voltage
-* cascode), which holds ND0's drain at k0 ~ 0.09 V. Every sink (the base NB0, 36 units; the high
+* cascode), which holds ND0's drain at k0 ~ 0.10 V. Every sink (the base NB0, 36 units; the high
 * nibble NU4..NU7, 1 to 8 units; NL0, one unit for the low nibble) has its own cascode on ib_dac at
-* NC0's density, so each sink's drain sits at k0's voltage whatever its switch drops; the bit
-* switches NW4..NW7 sit above the cascodes and meet at sum. The low nibble NU0..NU3 (1 to 8 fins,
+* NC0's density, so each sink's drain sits at k0's voltage (within 3 mV at tt, 9 mV at ff, bench
+* idac_op) whatever its switch drops; the bit switches NW4..NW7 sit above the cascodes and meet at
+* sum. The low nibble NU0..NU3 (1 to 8 fins,
 * one LSB a fin) hangs on a divided reference gl: NL0's unit through the cascoded PMOS 1:1 mirror
 * NL1/NL2 into the diode NL3 (16 fins), whose cascode NCL3 has its drain y held at gl + Vgs(NF) by
 * the follower NF, near where the NK0..NK3 drains sit (sum): with NCL3's drain at its own gate, the
@@ -31,38 +34,60 @@
 * PMOS diode that stands for one side's symmetric load (diode half + biased half, both with the
 * gate at vbp). vbp is thus the voltage at which one side of a ring stage carries the whole
 * tail: the low level of the ring's swing.
-* Steps (bench idac_dnl, all 256 codes, the tail current): monotonic at every corner, smallest
-* step 0.81 LSB (tt), 0.97 (ss), 0.35 (ff), 0.56 (ss 100 C), 0.82 (ff 0 C), all at code 128 (the
-* low nibble's full scale against one unit), largest 1.01-1.14; one LSB is 0.14 % of the
-* mid-scale tail current. Tail 32.7 uA at code 0 to 46.8 uA at code 255 (tt; one ring tail at
-* 0.22 V as the load).
+* Steps (bench idac_dnl: python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner C; all 256
+* codes, the tail current): monotonic at tt, ss and ff; smallest step 0.99 LSB (tt, code 240),
+* 0.99 (ss, code 8), 0.52 (ff, code 32: the low nibble's full scale against one unit), largest
+* 1.00 / 1.15 / 1.06; one LSB is 0.14 % of the mid-scale tail current. Tail 32.6 uA at code 0 to
+* 46.7 uA at code 255 (tt; one ring tail at 0.22 V as the load), 30.9-44.5 (ss), 30.7-43.7 (ff).
+* With 2-fin high-nibble switches and cascodes at half their sinks' density the smallest steps
+* were 0.81 / 0.97 / 0.35 LSB, all at code 128, and at ss 100 C and ff 0 C 0.56 / 0.82 (those two
+* conditions not rerun since).
+* Operating point (bench idac_op: python3 -m skacq.bench benches/blocks/idac_op.sp --corner C;
+* as idac_dnl, at code 255 and at code 0; tt / ss / ff): ib_dac 14.84 / 14.14 / 13.48 uA with the
+* pin at 0.236 / 0.259 / 0.186 V; sum at 0.361 / 0.304 / 0.448 V. The sinks are in weak inversion,
+* where the model's Vdsat is a few kT/q: at code 255 the high nibble's, the base's and NL0's drains
+* sit 30-35 / 32-34 / 31-34 mV over their Vdsat (0.107 / 0.104 / 0.118 V against 0.074 / 0.072 /
+* 0.087 V), ND0's 30 / 31 / 22 mV; the low nibble's sinks and NL3 18-20 / 20-23 / 9-12 mV (0.086
+* / 0.083 / 0.094 V against 0.068 / 0.063 / 0.082 V). The bit cascodes keep 178 / 129 / 240 mV
+* or more over their Vdsat. Each bit switch, on at code 255, drops 1.0, 1.9, 3.7, 7.3 mV (NW0..NW3)
+* and 7.3 mV (each of NW4..NW7) at tt, at most 7.3 mV at ss and 9.1 mV at ff; their Vgs (0.34-0.35
+* / 0.36-0.37 / 0.29-0.30 V) is at or under the rvt threshold (0.357 / 0.363 / 0.351 V): they work
+* in weak inversion, so the drop goes with each switch's current a fin, and the cascodes under them
+* take it. Off (code 0) each leaks 0.008 / 0.001 / 0.30 nA a fin: at ff 4.9 nA for NW7's 16 fins,
+* against a 30 nA LSB.
 * Sizes: one unit 0.47 uA (ND0 32 fins for 15 uA), the base of 36 units against 15.94 units of
 * full-scale code gives a tail range of 1.44:1, the 1.28:1 frequency range that each band needs
 * to cover 3.5 to 4.5 GHz with the other band and a margin of about 5 % at every corner. Cascodes
-* at half a sink's density (twice its fins) in nmos_slvt, whose lower threshold leaves the sinks
-* ~0.09 V of drain; bit switches nmos_rvt, whose leakage at 100 C is small against a 30 nA LSB.
+* in nmos_slvt, whose lower threshold leaves the sinks their drain voltage: those on ib_dac (NC0,
+* NCB0, NK4..NK7, NCL0) at a quarter of their sinks' density (four times their fins), ~0.10-0.12 V
+* of drain (at half, 0.086-0.098 V, and ND0 then 1.9 mV over its Vdsat at ff); the low nibble's
+* (NK0..NK3, NCL3, gates on gl) at half (twice the fins), since more gate on gl would lower the gl
+* pole that the y loop's compensation sits under (not tried). Bit switches nmos_rvt, whose leakage
+* at 100 C is small against a 30 nA LSB, with fins in proportion to their current from NW3 up (NW4
+* 2 fins for one unit, NW5 4, NW6 8, NW7 16: 0.24 uA a fin, as NW3's 8 LSB on one fin): with 2
+* fins each NW4..NW7 dropped 7.3, 13.8, 25.2 and 44.3 mV at tt and NW7 50.2 mV at ff (idac_op).
 * Draws ib_dac + the sum (17-24 uA, code 0 to 255) + 2 x sum (vbn) + the replica's tail + 3 uA
 * (the low nibble's reference and the follower): about 0.10 to 0.14 mA at tt, from vdd and
 * bias_gen's ib_dac.
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss
-NC0 ib_dac ib_dac k0 vss nmos_slvt nfin=64 l=20n    $ input cascode: holds ND0's drain at k0 (~0.09 V), as every sink's
+NC0 ib_dac ib_dac k0 vss nmos_slvt nfin=128 l=20n   $ input cascode, 4x ND0's fins: holds ND0's drain at k0 (~0.10 V), as every sink's
 ND0 k0 ib_dac vss vss nmos_lvt nfin=32 l=20n        $ receiving diode for bias_gen's 15 uA (0.47 uA a fin)
 NB0 kb ib_dac vss vss nmos_lvt nfin=36 l=20n        $ fixed base of the sum (code 0): 36 units
-NCB0 sum ib_dac kb vss nmos_slvt nfin=72 l=20n      $ its cascode, at NC0's density
+NCB0 sum ib_dac kb vss nmos_slvt nfin=144 l=20n     $ its cascode, at NC0's density
 NU4 k4 ib_dac vss vss nmos_lvt nfin=1 l=20n         $ code4: 1 unit (16 LSB)
 NU5 k5 ib_dac vss vss nmos_lvt nfin=2 l=20n         $ code5: 2 units
 NU6 k6 ib_dac vss vss nmos_lvt nfin=4 l=20n         $ code6: 4 units
 NU7 k7 ib_dac vss vss nmos_lvt nfin=8 l=20n         $ code7: 8 units
-NK4 d4 ib_dac k4 vss nmos_slvt nfin=2 l=20n         $ bit cascodes at NC0's density: each sink's drain at k0's voltage,
-NK5 d5 ib_dac k5 vss nmos_slvt nfin=4 l=20n         $ whatever the switch above it drops
-NK6 d6 ib_dac k6 vss nmos_slvt nfin=8 l=20n
-NK7 d7 ib_dac k7 vss nmos_slvt nfin=16 l=20n
-NW4 sum code4 d4 vss nmos_rvt nfin=2 l=20n          $ bit switches above the cascodes (nmos_rvt: little leakage at 100 C)
-NW5 sum code5 d5 vss nmos_rvt nfin=2 l=20n
-NW6 sum code6 d6 vss nmos_rvt nfin=2 l=20n
-NW7 sum code7 d7 vss nmos_rvt nfin=2 l=20n
+NK4 d4 ib_dac k4 vss nmos_slvt nfin=4 l=20n         $ bit cascodes at NC0's density: each sink's drain at k0's voltage,
+NK5 d5 ib_dac k5 vss nmos_slvt nfin=8 l=20n         $ whatever the switch above it drops
+NK6 d6 ib_dac k6 vss nmos_slvt nfin=16 l=20n
+NK7 d7 ib_dac k7 vss nmos_slvt nfin=32 l=20n
+NW4 sum code4 d4 vss nmos_rvt nfin=2 l=20n          $ bit switches above the cascodes (nmos_rvt: little leakage at 100 C), 0.24 uA a fin
+NW5 sum code5 d5 vss nmos_rvt nfin=4 l=20n
+NW6 sum code6 d6 vss nmos_rvt nfin=8 l=20n
+NW7 sum code7 d7 vss nmos_rvt nfin=16 l=20n
 NL0 kl ib_dac vss vss nmos_lvt nfin=1 l=20n         $ one unit for the low nibble's divided reference
-NCL0 pl ib_dac kl vss nmos_slvt nfin=2 l=20n        $ its cascode
+NCL0 pl ib_dac kl vss nmos_slvt nfin=4 l=20n        $ its cascode
 NL1 xl1 pl vdd vdd pmos_lvt nfin=1 l=20n            $ PMOS 1:1 mirror of the unit, both halves at 0.47 uA a fin
 NCL1 pl pl xl1 vdd pmos_slvt nfin=8 l=20n           $ and cascoded at 0.06 uA a fin (Vsd of NL1/NL2 ~0.15 V, saturated)
 NL2 xl2 pl vdd vdd pmos_lvt nfin=1 l=20n
