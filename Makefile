@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
 .PHONY: help setup lane model logic logic-synth test unit signoff pending results plots channel-plots \
-	eye-plot model-plots ring corners-cross frontend fd datapath wires2x margins
+	eye-plot model-plots ring corners-cross frontend fd datapath wires2x margins fd-rates
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
@@ -17,6 +17,9 @@ lane: setup  ## the lane bench at CORNER (tt): blocks, training on the model, th
 
 model: setup  ## the model bench at CORNER: blocks, lock from every start, jitter tolerance, flag rates
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model
+
+fd-rates: setup  ## the model bench at CORNER with the detector's flag rates on transistors against the model's (fdr_* lines; not in CI)
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model --rates
 
 model-plots: setup  ## doc/plots/training.png, jtol.png and fd_rates.png from the model bench at tt
 	SIGNOFF_CORNER=tt $(PY) -m skacq.lane --bench model --plots doc/plots

@@ -9,10 +9,12 @@ on the slice's own clock), made here, and fit the link model (skacq.link) with t
 
 model: the model with the real logic (cdr_ctrl in Icarus, driven word by word by cocotb:
 skacq.loop, skacq.acquire) from every starting point (both band edges among them, data at 8 Gb/s
-and 300 ppm either side), then the jitter-tolerance search at 5 MHz; and the model's frequency
-detector against the transistors' (skacq.fdmeas.flag_rates, with the channel's data). Prints
+and 300 ppm either side), then the jitter-tolerance search at 5 MHz; with --rates (make fd-rates
+and make model-plots, not CI: about 450 CPU s a corner), also the model's frequency detector
+against the transistors' (skacq.fdmeas.flag_rates, with the channel's data). Prints
 lock_time_us, lock_starts, false_locks, jtol_5mhz_uipp with its assumptions jtol_rj_ui_rms,
-jtol_noise_mv_rms, jtol_kp_step_ppm, and the block figures (blk_*) and flag rates (fdr_*).
+jtol_noise_mv_rms, jtol_kp_step_ppm, and the block figures (blk_*) and with --rates the flag
+rates (fdr_*).
 
 lane: the logic trains on the model at the corner (skacq.acquire.train: a cold acquisition from
 the band select); the transistor slice then runs open-loop at the band and code it found
@@ -577,15 +579,19 @@ def fd_rate_lines(params, rates: dict) -> list[str]:
     return lines
 
 
-def model_bench(corner: str | None, folder: Path, plots: Path | None = None) -> list[str]:
-    """The model bench (module docstring): its `name = number` lines."""
+def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rates: bool = False) -> list[str]:
+    """The model bench (module docstring): its `name = number` lines. rates: also the detector's
+    flag rates on transistors against the model's (fd_rate_lines; about 450 CPU s a corner, so a
+    make target's, not CI's); plots needs them."""
     from . import acquire, blocks, fdmeas
+    rates = rates or plots is not None
     with ThreadPoolExecutor(2) as pool:
         meas = pool.submit(blocks.measure, corner, folder / "blocks", shared=True)
-        rates = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates")
+        fdr = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates") if rates else None
         params, res = meas.result()
-        res = dict(res, rates=rates.result())
-    lines = blocks.figure_lines(params, res) + fd_rate_lines(params, res["rates"])
+        if fdr is not None:
+            res = dict(res, rates=fdr.result())
+    lines = blocks.figure_lines(params, res) + (fd_rate_lines(params, res["rates"]) if rates else [])
     lk = acquire.lock_runs(params, folder / "lock")
     jt = acquire.jtol(params, folder / "jtol")
     lines += [f"lock_time_us = {lk['lock_time_us']:.3f}", f"lock_starts = {lk['lock_starts']}",
@@ -614,6 +620,7 @@ def main(argv=None) -> int:
     p.add_argument("--words", type=int, default=WORDS, help="lane: 16-bit words compared in all, over the segments")
     p.add_argument("--plot", type=Path, help="lane: also write the slicer-input eye to this PNG (always eye.png in the run's folder)")
     p.add_argument("--plots", type=Path, help="model: write the training trace, jitter tolerance and flag-rate plots into this folder")
+    p.add_argument("--rates", action="store_true", help="model: also the detector's flag rates on transistors against the model's")
     a = p.parse_args(argv)
     corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spice.corner_name())
@@ -622,7 +629,7 @@ def main(argv=None) -> int:
         if a.bench == "lane":
             lines = lane_bench(corner, folder, a.words, a.plot)
         else:
-            lines = model_bench(corner, folder, a.plots)
+            lines = model_bench(corner, folder, a.plots, a.rates)
     except Exception as err:  # a check that can't run fails: nothing is printed as a figure
         print(f"error: {type(err).__name__}: {err}", file=sys.stderr)
         return 1
