@@ -17,18 +17,24 @@
 * fin the ring ran 5.9 % faster at ss 100 C than at ss 0 C (band 0 code 128), at 0.5 uA a fin
 * 2.2 %; at 0.42 uA a fin 3.7 % at code 0 and -0.1 % at code 255 (band 0, python3 -m skacq.ring;
 * doc/notes/clock-corners.md).
-* Operating point (bench bias_gen_op, into idac at code 0): ib_dac 14.80 uA at tt, 14.11 uA at ss
-* (0 C), 13.41 uA at ff (100 C), with the pin at 0.24 / 0.26 / 0.19 V; 14.80 uA at 0.25 V and
-* 14.66 uA at 0.45 V (tt). ib_ctle and ib_lim are as they were before this reference was added
-* (NR, NM1, NPD, NPC, NPL unchanged; the earlier cell reads the same at these corners):
-* 39.96 / 19.98 uA at tt, 36.97 / 18.48 uA at ss, 44.41 / 22.21 uA at ff (bench bias_gen_op).
-* Sizes: NR, NM1, NPD, NPC, NPL at 5 uA a fin (Vgs ~ 0.34 V), the density of the receiving
-* diodes, so the mirrors' ratios are fin ratios; NMB one fin of NR's four. NP2 is a pmos_slvt
+* Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner
+* C, into idac at code 0, on commit 8e9e3a7): ib_dac 14.80 uA at tt, 14.11 uA at ss (0 C), 13.41 uA
+* at ff (100 C), with the pin at 0.236 / 0.259 / 0.186 V; into idac at code 255 (bench idac_op)
+* 14.84 / 14.14 / 13.48 uA at the same pin levels. Compliance, the pin forced: 14.80 uA at 0.25 V
+* and 14.66 uA at 0.45 V at tt, 14.11 / 11.87 uA at ss, 13.40 / 13.36 uA at ff (at ss the current falls
+* between 0.25 and 0.45 V; idac's pin sits at 0.26 V). ib_ctle 39.96 / 36.97 / 44.41 uA into the
+* CTLE's 8-fin diode at 0.337 / 0.358 / 0.309 V; ib_lim 20.41 / 18.93 / 22.71 uA into din_buf's
+* 8-fin diode at 0.298 / 0.319 / 0.266 V (bench bias_gen_op; before din_buf's diode went from 4 to
+* 8 fins, 19.98 / 18.48 / 22.21 uA: the pin sits ~0.04 V lower, so NPL works at more drain
+* voltage and carries ~2 % more).
+* Sizes: NR, NM1, NPD, NPC, NPL at 5 uA a fin (Vgs ~ 0.34 V), the density of the CTLE's receiving
+* diode, so the mirrors' ratios are fin ratios (din_buf's diode runs at 2.5 uA a fin, for its tails'
+* headroom: din_buf.sp); NMB one fin of NR's four. NP2 is a pmos_slvt
 * of 20 fins (0.74 uA a fin) so that vb = va - |Vgs(NP2)| leaves NMB 0.20 V of drain at ss
 * (0.665 V, 0 C; clock-path deck); RV 15.2 kohm gives 14.8 uA at tt, the current that idac's 32-fin input diode
 * (0.46 uA a fin) is sized for.
-* Total from vdd: 20 (pg branch) + 40 + 20 + 5 (NMB) + ib_dac (14.8) = 99.6 uA at tt (bench
-* bias_gen_op), and iref's 20 uA.
+* Total from vdd: 20 (pg branch) + 40 + 20.4 + 5 (NMB) + ib_dac (14.8) = 100.0 uA at tt (bench
+* bias_gen_op: 100.03 uA; 93.96 ss, 106.66 ff), and iref's 20 uA.
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss
 NR  iref iref vss vss nmos_lvt nfin=4 l=20n    $ reference diode, 20 uA
 NM1 pg iref vss vss nmos_lvt nfin=4 l=20n      $ 1:1 copy into the PMOS diode

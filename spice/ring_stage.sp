@@ -22,21 +22,30 @@
 * level does not matter). The inverter NIP/NIN makes band's complement, so the cell keeps one band port.
 * The band capacitor is 12 fins of MOS and 0.33 fF ideal: all MOS (22 fins), band 0 ran 4-5 %
 * slower at ff than at ss while band 1 held; the ideal share balances it.
-* Figures (python3 -m skacq.ring, codes 0, 128, 255 in each band, the slice's clock loads;
-* limits: fmin at most 3.5 GHz, fmax at least 4.5 GHz, overlap at least 10 %):
+* Figures (SIGNOFF_CORNER=C python3 -m skacq.ring, codes 0, 128, 255 in each band, the slice's
+* clock loads; limits: fmin at most 3.5 GHz, fmax at least 4.5 GHz, overlap at least 10 %; the
+* first three rows on commit 8e9e3a7, idac's present switches and cascodes):
 *   corner           band 0 (GHz)   band 1 (GHz)   fmin (margin)    fmax (margin)    overlap
-*   tt 0.70 V 25 C   3.274-4.229    3.749-4.816    3.274 (6.5 %)    4.816 (7.0 %)    50.3 %
-*   ss 0.665 V 0 C   3.217-4.144    3.681-4.728    3.217 (8.1 %)    4.728 (5.1 %)    49.9 %
-*   ff 0.735 V 100 C 3.209-4.154    3.735-4.757    3.209 (8.3 %)    4.757 (5.7 %)    44.3 %
+*   tt 0.70 V 25 C   3.269-4.225    3.744-4.812    3.269 (6.6 %)    4.812 (6.9 %)    50.3 %
+*   ss 0.665 V 0 C   3.216-4.144    3.679-4.727    3.216 (8.1 %)    4.727 (5.1 %)    50.0 %
+*   ff 0.735 V 100 C 3.199-4.144    3.725-4.746    3.199 (8.6 %)    4.746 (5.5 %)    44.4 %
 *   ss 0.665 V 100 C 3.336-4.139    3.823-4.725    3.336 (4.7 %)    4.725 (5.0 %)    39.4 %
 *   ff 0.735 V 0 C   3.146-4.179    3.634-4.775    3.146 (10.1 %)   4.775 (6.1 %)    52.8 %
-*   (margins: 3.5 GHz over fmin, fmax over 4.5 GHz; the last two rows are the cross pairings).
+*   (margins: 3.5 GHz over fmin, fmax over 4.5 GHz; the last two rows are the cross pairings, run
+*   with idac's earlier switches and cascodes and not since: at tt, ss and ff the change moved
+*   the band ends by -0.3 % to 0.0 %).
 * 4 GHz sits in band 1, 6.7-8.7 % above its bottom and 18-20 % below its top at tt, ss and ff
 * (4.6 % above the bottom at ss 100 C), at code 57 (tt), 74 (ss), 62 (ff), 0.104-0.108 % a code
-* there (skacq.ring.table).
+* there (skacq.ring.table, with idac's earlier switches and cascodes; with the present ones those
+* codes read 3.994 / 3.997 / 3.993 GHz in the clock-path deck, 1.2 / 0.5 / 2 codes lower).
 * Operating point (clock-path deck, the ring on a supply of its own): tail 33.9 uA at code 0 to
-* 48.0 uA at code 255 (tt), 31.2-44.1 (ss), 33.3-46.9 (ff); outputs swing 0.23-0.26 V a side (tt),
-* 0.26-0.29 (ss), 0.17-0.20 (ff), from ~vdd - 0.04 V down to vbp.
+* 48.0 uA at code 255 (tt), 31.2-44.1 (ss), 33.3-46.9 (ff) (with idac's earlier switches and
+* cascodes). Swing near 4 GHz (clock-path deck with the slice's clock loads, band 1, codes 57 / 74
+* / 62 at tt / ss / ff, 2.5 ns after settling, peak to peak of each output, on commit 8e9e3a7):
+* 0.240 / 0.267 / 0.175 V a side on stages 1 and 3 (clk_buf's inputs load them), 0.293 / 0.317 /
+* 0.225 V on stages 2 and 4; the outputs run from ~vdd - 0.03 V (0.673 / 0.642 / 0.698 V, the
+* mean top of the eight) down to ~0.02 V over vbp (0.407 / 0.350 / 0.498 V against vbp at 0.390 /
+* 0.334 / 0.473 V).
 * Sizes: pair and tail 8 fins: at 31-59 uA (4-7 uA a fin) the pair switches the whole tail
 * with the swing and leaves the tail ~0.15-0.3 V of Vds; loads 8 fins each so that the
 * replica's 16-fin diode at the tail current sits at |Vgs| ~ 0.23-0.29 V (the swing).

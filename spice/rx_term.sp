@@ -12,8 +12,11 @@
 * (0.170 V ss, 0.269 V ff; bench ctle_ac: python3 -m skacq.bench benches/blocks/ctle_ac.sp
 * --corner C), the CTLE tails' headroom (see ctle.sp; 0.657 vdd left them under Vdsat at ss,
 * then 100 C: doc/notes/frontend-ctle.md).
-* 8k + 27k draws 20 uA: small next to the CTLE and stiff enough for the pair's gate leakage (none
-* in these models), but not for a channel that conducts to ground at DC (an early version of
+* 8k + 27k draws 20 uA: small next to the CTLE and stiff enough for the pair's gate leakage, 1.09
+* / 1.05 / 1.45 pA into each of the ctle's 72-fin inputs at tt / ss / ff (1.5 / 1.5 / 2.0e-14 A a
+* fin: gate tunnelling is on in these models; bench rx_term_load: python3 -m skacq.bench
+* benches/blocks/rx_term_load.sp --corner C), which moves vcm by under 0.1 uV through the divider's
+* 6.2 kohm; but not for a channel that conducts to ground at DC (an early version of
 * benches/channel_line.sp did: doc/notes/frontend-benches.md). CD = 2 pF with the divider's
 * 6.2 kohm gives a 12 ns settling; under the PRBS the lane at tt holds vcm to 0.009 mV peak to
 * peak over its compared bits (vcm_span_mv of python3 -m skacq.lane at tt, on commit 9669112:
