@@ -593,17 +593,21 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
             res = dict(res, rates=fdr.result())
     lines = blocks.figure_lines(params, res) + (fd_rate_lines(params, res["rates"]) if rates else [])
     lk = acquire.lock_runs(params, folder / "lock")
-    jt = acquire.jtol(params, folder / "jtol")
     lines += [f"lock_time_us = {lk['lock_time_us']:.3f}", f"lock_starts = {lk['lock_starts']}",
               f"false_locks = {lk['false_locks']}", f"unlocked = {lk['unlocked']}",
-              f"# worst start: {lk['worst_start']}",
-              f"jtol_5mhz_uipp = {jt['jtol_5mhz_uipp']:.3f}",
-              f"jtol_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
-              f"jtol_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
-              f"jtol_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}"]
+              f"# worst start: {lk['worst_start']}"]
     for name, v in lk["verdicts"].items():
         lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
                      f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}")
+    try:
+        jt = acquire.jtol(params, folder / "jtol")
+    except acquire.JudgeError:
+        print("\n".join(lines), flush=True)   # the lock figures stand; the bench still fails
+        raise
+    lines += [f"jtol_5mhz_uipp = {jt['jtol_5mhz_uipp']:.3f}",
+              f"jtol_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
+              f"jtol_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
+              f"jtol_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}"]
     for A, ok, ber in zip(jt["amplitudes"], jt["passed"], jt["rates"]):
         lines.append(f"# jtol {A:.2f} UIpp: {'pass' if ok else 'fail'}, estimated error rate {ber:.3g}")
     if plots is not None:
