@@ -26,6 +26,9 @@
 *   a_d0 on cki     setup 104 /  97 / 108, hold 142 / 147 / 139
 *   a_e1 on cki     setup 104 /  97 / 108, hold 142 / 147 / 139
 *   a_d1 on cki     setup 224 / 216 / 228, hold  23 /  29 /  20
+*   (a_d1 to c_d1, XA1 and XC1 both on cki: with four clk_buf from bench ring phases in place of the
+*   bench drivers, at the slice's clock loads, 29.5 ps at ss and 19.7 ps at ff against 29.2 / 19.6 ps
+*   with the bench drivers over the same 10 ns: doc/notes/clock-clk_buf.md)
 * Sizes: flip-flop stages 1 fin (they drive one gate pair of the next stage); the output
 * inverters 2 fins, as each flip-flop output drives up to four vote gates; vote gates 2 fins for
 * edges of about 15 ps through their three-high stacks.

@@ -1,4 +1,4 @@
-* clk_buf: one ring phase (CML, ~0.3 V a side around ~0.53 V) to a rail-to-rail clock with a
+* clk_buf: one ring phase (CML, 0.24 V a side around ~0.54 V at 4 GHz, tt) to a rail-to-rail clock with a
 * duty cycle near 50 %, for the samplers, the Alexander flip-flops, the deserialiser and the
 * frequency detector. Four instances: cki = clk_buf(p1p, p1n), ckib = clk_buf(p1n, p1p),
 * ckq = clk_buf(p3p, p3n), ckqb = clk_buf(p3n, p3p); out is in phase with inp.
@@ -17,14 +17,26 @@
 * constant of a few hundred ps and a corner well below 4 GHz; 1 Mohm took ~6 ns
 * (doc/notes/clock-startup.md). First inverters 4P/2N (the PMOS
 * ~2.4x weaker a fin at 0.7 V) put the trip point near vdd/2; NB2 6P/3N drives NB3; NB3 18P/12N
-* was sized for an estimated 15 fF (14 / 16 ps rise / fall at tt). The slice's own clock loads
-* are smaller (charge per cycle over vdd in the whole slice, skacq.ring.slice_clock, tt): cki
-* 3.7 fF (a sampler, the Alexander flip-flops, the deserialiser, both detector halves), ckib 2.7,
-* ckq 2.2, ckqb 1.9 fF. There cki's 20-80 % edges are 5.3 / 4.9 ps (tt), 5.8 / 5.3 ps (ss),
-* 5.4 / 5.0 ps (ff), the duty of the four clocks 49.85-49.94 % and cki to ckq 87.3-87.8 degrees
-* at 4.00 GHz (band 1, codes 57 / 74 / 62). The four buffers draw ~150 uA at 4 GHz at tt
-* (python3 -m skacq.ring with the slice's loads), of which ~100 uA is the self-biased input
-* inverters' standing current; NB3 could be smaller for these loads.
+* was sized for an estimated 15 fF on each clock.
+* Clocks (the clock-path deck of skacq.ring, band 1 at codes 57 / 74 / 62 for 3.994 / 3.997 / 3.993
+* GHz at tt / ss / ff, 2.5 ns after settling, on commit 8e9e3a7; skew: each clock's rising vdd/2
+* crossing against its place a quarter, a half and three quarters of a period after cki's):
+*   load                         cki edges 20-80 %   duty, four clocks   skew ckib / ckq / ckqb   four buffers
+*   the slice's (3.7, 2.8, 2.1,  5.3 / 5.2 ps tt     49.77-49.82 % tt    -0.7 / -1.3 / -1.3 ps    154 uA tt
+*   2.1 fF: skacq.ring.          6.5 / 6.3 ps ss     49.75-49.85 % ss    -0.8 / -1.6 / -1.6 ps    111 uA ss
+*   CLOCK_LOADS_F)               4.8 / 4.6 ps ff     49.78-49.82 % ff    -0.6 / -1.1 / -1.1 ps    280 uA ff
+*   15 fF on each clock          14.1 / 16.0 ps tt   50.36-50.37 % tt    0.0 / 0.0 / 0.0 ps       294 uA tt
+*                                17.9 / 20.1 ps ss   50.48-50.54 % ss    +0.1 / 0.0 / 0.0 ps      244 uA ss
+*                                11.9 / 13.4 ps ff   50.25 % ff          0.0 / 0.0 / 0.0 ps       424 uA ff
+* (rise / fall). With the slice's loads cki, the heaviest, comes last: ckq and ckqb lead their
+* places by 1.1-1.6 ps and cki to ckq is 88.2 / 87.7 / 88.5 degrees; the lighter clocks' edges are
+* faster (ckq 4.1 / 3.7 ps at tt). Of the four buffers' supply at tt about 100 uA is the
+* self-biased input inverters' standing current (13 uA in NA1N at the trip point, op of the
+* clock-path deck at tt, an earlier run); the rest goes with the load and NB3's own capacitance,
+* which is oversized for 2-4 fF (not resized here). The ring phases feeding these runs swing
+* 0.240 / 0.267 / 0.175 V a side (ring_stage.sp).
+* bbpd's a_d1 to c_d1 shift (the one hold race of the cki flip-flops) with these clocks:
+* doc/notes/clock-clk_buf.md.
 .subckt clk_buf inp inn out vdd vss
 CC1 inp a1 {5e-15*cap_scale}                    $ AC coupling of inp
 CC2 inn a2 {5e-15*cap_scale}                    $ AC coupling of inn
