@@ -15,7 +15,7 @@
 * Topology: ND0 receives ib_dac under its cascode NC0 (gate and drain on ib_dac: a low-voltage
 * cascode), which holds ND0's drain at k0 ~ 0.10 V. Every sink (the base NB0, 36 units; the high
 * nibble NU4..NU7, 1 to 8 units; NL0, one unit for the low nibble) has its own cascode on ib_dac at
-* NC0's density, so each sink's drain sits at k0's voltage (within 3 mV at tt, 9 mV at ff, bench
+* NC0's density, so each sink's drain sits at k0's voltage (within 5 mV at tt, 11 mV at ff, bench
 * idac_op) whatever its switch drops; the bit switches NW4..NW7 sit above the cascodes and meet at
 * sum. The low nibble NU0..NU3 (1 to 8 fins,
 * one LSB a fin) hangs on a divided reference gl: NL0's unit through the cascoded PMOS 1:1 mirror
@@ -62,7 +62,8 @@
 * NCB0, NK4..NK7, NCL0) at a quarter of their sinks' density (four times their fins), ~0.10-0.12 V
 * of drain (at half, 0.086-0.098 V, and ND0 then 1.9 mV over its Vdsat at ff); the low nibble's
 * (NK0..NK3, NCL3, gates on gl) at half (twice the fins), since more gate on gl would lower the gl
-* pole that the y loop's compensation sits under (not tried). Bit switches nmos_rvt, whose leakage
+* pole that the y loop's compensation sits under (not tried). The cascodes on ib_dac add 168 fins
+* of gate there: the lane's start with them was not run. Bit switches nmos_rvt, whose leakage
 * at 100 C is small against a 30 nA LSB, with fins in proportion to their current from NW3 up (NW4
 * 2 fins for one unit, NW5 4, NW6 8, NW7 16: 0.24 uA a fin, as NW3's 8 LSB on one fin): with 2
 * fins each NW4..NW7 dropped 7.3, 13.8, 25.2 and 44.3 mV at tt and NW7 50.2 mV at ff (idac_op).
