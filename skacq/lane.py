@@ -94,6 +94,10 @@ PIPELINE = 5e-9
 waits up to a word (2 ns) in the deserialiser and is presented a word later; the rest is margin."""
 T_READ = 50e-12
 """A word is read this long before each rising edge of clk_word, s."""
+WORD_SLOW = 0.005
+"""The word clock may run this much slower than 16 UI a word, and each lane run still reads all
+the words asked of it (lane_times): the ring runs open-loop at the trained code (0.02 % slow at
+ff in the signoff run on 9a9f275)."""
 MAX_DELAY = 6e-9
 """Longest delay from the transmitter to the slicer input that the delay searches consider, s."""
 FRONT_END_SETTLE = 5.5e-9
@@ -106,15 +110,19 @@ SEGMENT_OFFSET = 64
 """Segment s sends PRBS7 from bit 64 s: half the pattern's period (127) apart, so that the two
 segments meet the clock's drift with other bits."""
 MAX_STEP = "1.5p"
-"""Largest time step of the lane's transients. 2 ps failed at ff ("Timestep too small" 0.39 ns
-into the phase run, whatever the cells left out); 1.5 ps passed, at 1.3 times the cost of 2 ps
-(1 ps costs 1.6 times 2 ps); doc/notes/lane-cost.md."""
+"""Largest time step of the lane's transients. A larger one stops on "Timestep too small": a
+Newton iterate turns NaN, and ngspice evaluates the OSDI transistors at that iterate again at
+every shorter step (3 ps stopped 0.70 ns into the deck at ff, 2 ps 0.39 ns into the phase run at
+ff on earlier cells; doc/notes/lane-step-nan.md). And the clocks move with the step: within 2 ns
+at ff cki's crossings are up to 0.83 ps off a 1 ps run at 2 ps, 0.22 ps at 1.5 ps. 1.5 ps costs
+1.44 times 2 ps, 1 ps 1.98 times (2 ns of the deck at ff; doc/notes/lane-cost.md)."""
 FALLBACK_STEP = "1p"
 """A lane deck that still stops on "Timestep too small" is run once more at this step."""
 WORDS = 16
 """Words asked for in all (16 x 16 = 256 bits, at least the 254 of the specification), 8 a
-segment. Each segment compares every word presented from t_first - 2 ns to its end, which is one
-word more: 9 words, 144 bits a segment, 288 in all."""
+segment. Each segment compares every word read from t_first - 1 ns to its end, at least one word
+more (lane_times): 9 words, 144 bits a segment, 288 in all (a tenth word at about one phase of
+clk_word in 23)."""
 
 
 def _child_cpu() -> float:
@@ -428,6 +436,30 @@ def lane_figures(runs, delay: float, d_slicer: float, d_pad_centre: float, vdd: 
     }
 
 
+def lane_times(d_slicer: float, words: int, segments: int | None = None) -> tuple[float, float, int]:
+    """(t_first, t_stop, per): the settling time and the end of each lane run (s), and the words
+    asked of each of the `segments` runs (SEGMENTS when None), per = ceil(words / segments).
+
+    t_first = max(SETTLE, 0.5 ns + d_slicer + PIPELINE), d_slicer (s) the delay from the
+    transmitter to the slicer input (data_path_delay): lane_figures reads the words at the
+    clk_word edges from t_first - 1 ns to the run's end. t_stop = t_first + (per + 1/2) 16 UI +
+    (per + 1) 16 UI WORD_SLOW, so that per + 1 word periods of a word clock up to WORD_SLOW slow
+    fit between t_first - 1 ns and t_stop: each run reads at least per + 1 words (16 (per + 1)
+    bits) whatever clk_word's phase. Without the WORD_SLOW term a clock 0.02 % slow left one
+    phase in 600 with a word fewer. Raises ValueError on a d_slicer that is not a finite
+    positive time, or words or segments under 1.
+    """
+    n_seg = SEGMENTS if segments is None else segments
+    if not (np.isfinite(d_slicer) and 0 < d_slicer < MAX_DELAY):
+        raise ValueError(f"d_slicer must be a delay in (0, {MAX_DELAY:g}) s, got {d_slicer!r}")
+    if int(words) != words or int(n_seg) != n_seg or words < 1 or n_seg < 1:
+        raise ValueError(f"words and segments must be whole numbers of at least 1, got {words!r}, {n_seg!r}")
+    t_first = max(SETTLE, 0.5e-9 + d_slicer + PIPELINE)
+    per = -(-int(words) // int(n_seg))
+    t_stop = t_first + (per + 0.5) * 16 * UI + (per + 1) * 16 * UI * WORD_SLOW
+    return t_first, t_stop, per
+
+
 def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: int = WORDS,
              delays: tuple[float, float] | None = None, start: str | None = None,
              phase: tuple[float, np.ndarray] | None = None) -> dict:
@@ -449,10 +481,7 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
     if delays is None:
         delays = data_path_delay(folder / "front_end", corner)
     d_slicer, d_pad_centre = delays
-    # Settling: words presented by clk_word edges from t_first - 2 ns on are compared.
-    t_first = max(SETTLE, 0.5e-9 + d_slicer + PIPELINE)
-    per = -(-words // SEGMENTS)  # words a segment compares
-    t_stop = t_first + (per + 0.5) * 16 * UI
+    t_first, t_stop, per = lane_times(d_slicer, words)
     n_bits = int(t_stop / UI) + 16
     if start is None:
         start = start_state(band, code, corner, folder / "op")

@@ -302,3 +302,47 @@ def test_the_lane_bench_fails_at_import_when_its_plotting_package_is_missing():
     code = ("import sys; sys.modules['matplotlib'] = None\n"
             "try:\n    import skacq.lane\nexcept ImportError:\n    sys.exit(3)\nsys.exit(0)\n")
     assert subprocess.run([sys.executable, "-c", code]).returncode == 3
+
+
+# ---- the lane runs' settling time and end (lane_times) ------------------------------------------
+
+from skacq.lane import lane_times  # noqa: E402
+
+
+def test_lane_times_of_the_ff_run_are_its_settling_and_end():
+    """d_slicer 4.23 ns (ff): t_first = 0.5 ns + d_slicer + PIPELINE, 8.5 words more and the slack."""
+    t_first, t_stop, per = lane_times(4.23e-9, 16, 2)
+    assert per == 8
+    assert t_first == pytest.approx(9.73e-9, abs=1e-15)
+    assert t_stop == pytest.approx(9.73e-9 + 17e-9 + 9 * 2e-9 * lane.WORD_SLOW, abs=1e-15)
+    assert lane_times(0.2e-9, 16, 2)[0] == lane.SETTLE          # a short path: the least settling time
+    assert lane_times(4.23e-9, 17, 2)[2] == 9 and lane_times(4.23e-9, 17, 1)[2] == 17
+    assert lane_times(4.23e-9, 16)[2] == -(-16 // lane.SEGMENTS)
+
+
+def _edges_read(t_first, t_stop, period, phase):
+    """How many rising clk_word edges lane_figures reads: from t_first - 1 ns to the run's end."""
+    e = t_first - 1e-9 + phase + period * np.arange(40)
+    return int(np.sum(e <= t_stop))
+
+
+def test_each_run_reads_a_word_more_than_asked_at_every_phase_of_a_slow_word_clock():
+    t_first, t_stop, per = lane_times(4.23e-9, 16, 2)
+    for slow in (0.0, 2e-4, 0.003, lane.WORD_SLOW):
+        p = 16 * UI * (1 + slow)
+        counts = [_edges_read(t_first, t_stop, p, ph) for ph in np.linspace(0, p, 2000, endpoint=False)]
+        assert min(counts) == per + 1
+    # negative control: without the slack a word clock 0.02 % slow reads a word fewer at some phases
+    bare = t_first + (per + 0.5) * 16 * UI
+    p = 16 * UI * 1.0002
+    counts = [_edges_read(t_first, bare, p, ph) for ph in np.linspace(0, p, 2000, endpoint=False)]
+    assert min(counts) == per
+
+
+def test_lane_times_fail_on_garbled_input():
+    for bad in (float("nan"), float("inf"), -1e-9, 0.0, 7e-9):
+        with pytest.raises(ValueError):
+            lane_times(bad, 16, 2)
+    for words, segments in ((0, 2), (16, 0), (2.5, 2), (16, -1)):
+        with pytest.raises(ValueError):
+            lane_times(4.23e-9, words, segments)
