@@ -40,10 +40,11 @@ CLOCK_LOAD_F = 15e-15
 """An estimate of one clock's load (F), which benches of the front end take for cki. The clock
 path itself takes CLOCK_LOADS_F, the slice's own loads."""
 CLOCKS = ("cki", "ckib", "ckq", "ckqb")
-CLOCK_LOADS_F = {"cki": 3.7e-15, "ckib": 2.8e-15, "ckq": 2.1e-15, "ckqb": 2.1e-15}
+CLOCK_LOADS_F = {"cki": 4.0e-15, "ckib": 3.1e-15, "ckq": 2.3e-15, "ckqb": 2.2e-15}
 """Load on each clock in the slice (F): the charge that each clock's loads draw per cycle, over
-vdd, in the whole slice with PRBS7 at the samplers (slice_clock, tt, band 1 code 57: 3.67, 2.76,
-2.07, 2.11 fF; doc/notes/clock-table.md). cki carries a sampler, the Alexander flip-flops, the
+vdd, in the whole slice with PRBS7 at the samplers (slice_clock, tt, band 1 code 57, with the
+samplers of 32-fin pairs: 4.04, 3.11, 2.27, 2.23 fF; with the 12-fin pairs before them 3.67,
+2.76, 2.07, 2.11 fF, doc/notes/clock-table.md). cki carries a sampler, the Alexander flip-flops, the
 deserialiser and both detector halves; ckqb only a sampler and fd_faster. The ring's frequency
 does not depend on them (clk_buf isolates it: 5, 15 and 30 fF on each clock read the same
 frequency to 0.001 %), its duty and I/Q delay do a little."""

@@ -106,9 +106,10 @@ RING_R_OHM = frontend.RING_R_OHM
 """The bench ring phase p1 that drives each clk_buf, as skacq.frontend.clock_lines makes it: sines
 of RING_SWING_V a side about vdd - RING_DROP_V, behind RING_R_OHM a side."""
 CLOCK_REST_F = 2.5e-15
-"""Capacitor on each sampler's clock (F): cki's load in the slice apart from its sampler, 3.67 fF
-(skacq.ring.slice_clock, tt) less the 1.17 fF of the sampler's clock pin that it held then
-(datapath_prbs, tt): the Alexander flip-flops, the deserialiser and the frequency detector."""
+"""Capacitor on each sampler's clock (F): cki's load in the slice apart from its sampler, the
+Alexander flip-flops, the deserialiser and the frequency detector. At tt, cki's whole load
+(skacq.ring.slice_clock) less the sampler's clock pin (datapath_prbs): 3.67 - 1.17 = 2.50 fF with
+the samplers' 12-fin pairs, 4.04 - 1.51 = 2.53 fF with their 32-fin pairs."""
 Q_LOAD_FINS = (1, 1)
 """q's load: 1-fin inverters, one for the bbpd flip-flop's input and one for the deserialiser's."""
 MAX_STEP = "2p"

@@ -7,59 +7,97 @@
 * Evaluates on the RISING edge of clk: q -> vdd when inp > inn, else 0; qb the complement.
 * on falls when inp > inn, op when inp < inn. While clk is low (precharge) on = op = vdd,
 * s = r = 0 and the SR latch holds the last decision.
-* Corners as run: tt 0.70 V 25 C, ss 0.665 V 0 C, ff 0.735 V 100 C; figures below are tt / ss / ff.
+* Corners as run: tt 0.70 V 25 C, ss 0.665 V 0 C, ff 0.735 V 100 C; figures below are tt / ss / ff,
+* all from runs of these sizes with the ctle's CL at 18 fF a side, unless marked as the first sizes.
 * Operating point: designed for an input common mode of 0.40 to 0.55 V and 40 to 400 mVppd; run
 * at the ctle's output common mode, 0.482 / 0.442 / 0.520 V (bench ctle_ac; skacq.frontend's
-* runs), and at 0.47 V (bench datapath_prbs). No static current; the four samplers draw 33.3 /
-* 30.2 / 39.0 uA from vdd at 4 GHz on 150 mVppd PRBS7, 8.3 / 7.5 / 9.8 uA each (bench
-* datapath_prbs: python3 -m skacq.datapath --corner C).
+* runs; the sampler bench), and at 0.47 V (bench datapath_prbs). No static current; the four
+* samplers draw 54.1 / 47.7 / 64.8 uA from vdd at 4 GHz on 150 mVppd PRBS7, 13.5 / 11.9 / 16.2 uA
+* each (bench datapath_prbs: python3 -m skacq.datapath --corner C; for the first sizes this header
+* gave 33.3 / 30.2 / 39.0 uA from the same bench).
+* Offset (the sampler bench, python3 -m skacq.sampler --corner C: 50 seeds of delvtrand =
+* z sigma_vt_fin / sqrt(fins), sigma_vt_fin = 25 mV, each offset bisected to 0.1 mV at the slicer's
+* common mode behind the ctle's output R and C, its own clk_buf at 4 GHz): offset_sigma_mv (rms
+* about zero) 7.06 / 6.91 / 8.05 mV, against the specification's 12 mV; mean -0.47 / -0.42 /
+* -0.61 mV, std 7.11 / 6.96 / 8.11 mV, largest -14.2 / -13.5 / -17.2 mV. The first sizes (pair
+* 12, N latch 6, P latch 4, precharge 2 / 1 fins, the ctle's CL at 20 fF) gave 14.14 / 10.65 /
+* 16.43 mV on the same bench (doc/notes/sampler-offset.md).
+* Each device's share (python3 -m skacq.sampler --corner C --sensitivity 0.02: the nominal sampler
+* and one copy a device with delvtrand = 20 mV on that device alone, each offset bisected as
+* above; offset per volt of threshold shift, times sigma_vt_fin / sqrt(fins), squared, over the
+* sum): the pair N1/N2 -1.00 V/V, 4.41 mV a device, 65 / 69 / 53 % of the variance; the latch
+* NMOS N3/N4 0.42 / 0.39 / 0.53 V/V, 3.07 / 2.84 / 3.82 mV a device, 31 / 28 / 40 %; the latch
+* PMOS NP3/NP4 0.11 / 0.09 / 0.17 V/V, 3 / 2 / 6 %; the precharge PMOS 0.02 to 0.03 V/V and the
+* on/op inverters 0.01 V/V, under 1 % together; NT and the SR latch 0. Linear estimate of the rms
+* 7.73 / 7.52 / 8.57 mV. The first sizes: pair 49 / 75 / 37 %, N latch 0.69 / 0.40 / 0.86 V/V and
+* 47 / 24 / 55 %, P latch 4 / 2 / 8 %, estimate 14.60 / 11.80 / 16.83 mV: ff, hot with the highest
+* common mode, is the worst corner, and the latch NMOS nearly half of it.
 * Sizes:
-*  - N1/N2 12 fins each, the most the ctle may see: the pair's own threshold offset is
-*    sqrt(2)*sigma_vt_fin/sqrt(12) = 10.2 mV sigma (sigma_vt_fin = 25 mV), and a wide pair sets
-*    the initial imbalance quickly before regeneration.
-*  - NT 16 fins, wider than one side of the pair, so that the pair's sources fall fast and the
-*    integration phase is short: it ends (the outputs' common mode down to vdd - |Vth| of NP3)
-*    5.7 / 9.3 / 3.5 ps after the clock's rising vdd/2 crossing (skacq.frontend's noise run:
-*    python3 -m skacq.frontend --corner C).
-*  - cross-coupled N3/N4 6 fins, NP3/NP4 4 fins: regeneration gm over the output nodes. Every
-*    trial of the aperture run (below) was resolved to within 10 % of a rail 180 ps after its
-*    clock edge, the trials next to each flip (where the input the latch takes is near zero)
-*    among them.
-*  - precharge PMOS 2 fins on on/op and 1 fin on xp/xn: they recharge these nodes within the
-*    125 ps low phase; small to keep the clock load low.
+*  - N1/N2 32 fins each: the pair's own share is sigma_vt_fin / sqrt(32) = 4.4 mV a device, 6.25
+*    mV for the two; sized with the latch below for about 8 mV at ff. Their gates add about 0.45 fF
+*    to each ctle output a sampler over the 12-fin pair (ac of the ctle's output with three
+*    samplers, clocks low: skacq.sampler.ctle_output_deck), which the ctle's CL gave up.
+*  - NT 16 fins, as before, now half a side of the pair: the tail sets the pair's current and so
+*    its density; at the same tail the 32-fin pair runs at a lower density, builds more of the
+*    difference on xp/xn before N3/N4 conduct, and the latch NMOS's share falls (0.65 V/V at ff
+*    with a 24-fin latch, against 0.99 with a 32-fin tail and 1.09 with a 48-fin tail; sensitivity
+*    runs at ff, doc/notes/sampler-offset.md). The cost is time: the integration phase ends (the
+*    outputs' common mode down to vdd - |Vth| of NP3) 7.00 / 10.64 / 4.76 ps after the clock's
+*    rising vdd/2 crossing, against 5.74 / 9.26 / 3.55 ps for the first sizes in the same runs
+*    (skacq.frontend's noise run: python3 -m skacq.frontend --corner C), and the pair's noise
+*    falls with the longer integration.
+*  - cross-coupled N3/N4 12 fins, NP3/NP4 8 fins, twice the first sizes: the latch NMOS's share
+*    a device falls with sqrt(fins) while its sensitivity moves little (0.53 V/V at 12 fins, 0.56
+*    at 16, 0.65 at 24, ff), and the PMOS keep the regeneration gm in proportion to the heavier
+*    on/op nodes. Every trial of the aperture run (below) was resolved to within 10 % of a rail
+*    180 ps after its clock edge, the trials next to each flip (where the input the latch takes is
+*    near zero) among them, and every read of the sampler bench (its final inputs within 0.1 mV of
+*    each seed's offset) was too.
+*  - precharge PMOS 4 fins on on/op and 2 fins on xp/xn, twice the first sizes for the nodes they
+*    recharge within the 125 ps low phase (on/op carry the doubled latch, xp/xn the 32-fin pair's
+*    drains). Their own shares are under 1 %, but their drive moves the latch NMOS's: with 2 / 1
+*    fins these sizes read N3/N4 at 0.76 V/V and an estimate of 10.61 mV at ff, against 0.53 V/V
+*    and 8.57 mV (sensitivity runs at ff). Why was not isolated; they turn off while the tail turns
+*    on, so a stronger precharge may hold xp/xn up longer while the pair integrates. The clock pin
+*    grows from 22 to 28 fins of gate.
 *  - the on/op inverters 1 fin: equal, state-independent loads on on/op (a NAND SR latch on on/op
 *    directly gave more than 10 mV of hysteresis: doc/notes/datapath-sampler-hysteresis.md).
 *  - NOR latch: PMOS 2 fins (two in series), NMOS 1 fin; q drives the bbpd and deser
 *    flip-flop inputs. Clock to q (the clock's rising vdd/2 crossing to each change of d0, d1,
-*    e0, e1 at vdd/2, 150 mVppd PRBS7): 19.4 to 27.2 / 24.8 to 35.0 / 16.4 to 23.2 ps (bench
-*    datapath_prbs).
+*    e0, e1 at vdd/2, 150 mVppd PRBS7): 20.4 to 28.4 / 25.9 to 36.3 / 17.3 to 23.9 ps (bench
+*    datapath_prbs; for the first sizes this header gave 19.4 to 27.2 / 24.8 to 35.0 / 16.4 to
+*    23.2 ps); the bbpd's tightest setup, d0 on ckib, 95 / 88 / 100 ps (97 / 89 / 101 in the
+*    bbpd's header, the first sizes).
 * Aperture (skacq.frontend's aperture run: input steps from bench sources behind 760 ohm, each
 * step's middle at the source timed against the rising vdd/2 crossing of cki from a real
-* clk_buf): the sampler takes its input 1.85 / 3.69 / 0.15 ps after that crossing for +/-10 mV
-* steps, rising and falling alike (1.85 / 4.17 / 0.15 ps for +/-100 mV); the 10-90 % width of
-* its sampling weight is 9.06 / 9.53 / 8.57 ps. A loop that puts the edge samplers' instants on
-* the data edges so holds the clock crossings that much early.
+* clk_buf): the sampler takes its input 2.09 / 4.71 / 0.87 ps after that crossing for +/-10 mV
+* steps, rising and falling alike (2.54 / 4.71 / 0.87 ps for +/-100 mV); the 10-90 % width of
+* its sampling weight is 9.50 / 10.49 / 9.02 ps (the first sizes in the same runs: 1.85 / 3.69 /
+* 0.15 ps, 9.06 / 9.53 / 8.57 ps). A loop that puts the edge samplers' instants on the data edges
+* so holds the clock crossings that much early.
 * Votes (skacq.frontend's votes run: four samplers and the bbpd on bench data): with the data
-* edges 24 ps after the edge clocks' crossings every covered transition votes dn (clock early),
-* with them 26 ps before it votes up, at tt, ss and ff.
-* Noise (skacq.frontend's noise run): the input pair over its integration phase, 2.24 / 1.83 /
-* 2.89 mV rms referred to the input; with the front end's 1.01 / 0.92 / 1.15 mV rms, 2.45 / 2.05
-* / 3.11 mV rms at the slicer input.
-* Clock input capacitance (charge over one rising edge / vdd, bench datapath_prbs): 1.17 / 1.01 /
-* 1.41 fF. No .nodeset needed: the precharge sets the latch, the SR latch settles on the first
-* evaluation.
+* edges 25 ps after the edge clocks' crossings every covered transition votes dn (clock early),
+* with them 25 ps before it votes up, at tt, ss and ff.
+* Noise (skacq.frontend's noise run): the input pair over its integration phase, 1.51 / 1.26 /
+* 1.93 mV rms referred to the input (2.24 / 1.83 / 2.87 for the first sizes); with the front
+* end's 1.01 / 0.93 / 1.15 mV rms, 1.82 / 1.57 / 2.25 mV rms at the slicer input. The run's
+* noise factor gamma is read on a 12-fin pair device (skacq.frontend.gamma_deck).
+* Clock input capacitance (charge over one rising edge / vdd, bench datapath_prbs): 1.51 / 1.30 /
+* 1.81 fF (this header gave 1.17 / 1.01 / 1.41 fF for the first sizes); in the slice cki's whole
+* load is 4.04 fF (skacq.ring.slice_clock, tt). No .nodeset needed: the precharge sets the latch,
+* the SR latch settles on the first evaluation.
 .subckt sampler inp inn clk q qb vdd vss
 NT  ts  clk vss vss nmos_lvt nfin=16 l=20n   $ clocked tail
-N1  xp  inp ts  vss nmos_lvt nfin=12 l=20n   $ input pair, inp side
-N2  xn  inn ts  vss nmos_lvt nfin=12 l=20n   $ input pair, inn side
-N3  on  op  xp  vss nmos_lvt nfin=6 l=20n    $ cross-coupled NMOS
-N4  op  on  xn  vss nmos_lvt nfin=6 l=20n    $ cross-coupled NMOS
-NP3 on  op  vdd vdd pmos_lvt nfin=4 l=20n    $ cross-coupled PMOS
-NP4 op  on  vdd vdd pmos_lvt nfin=4 l=20n    $ cross-coupled PMOS
-NR1 on  clk vdd vdd pmos_lvt nfin=2 l=20n    $ precharge of the outputs
-NR2 op  clk vdd vdd pmos_lvt nfin=2 l=20n    $ precharge of the outputs
-NR3 xp  clk vdd vdd pmos_lvt nfin=1 l=20n    $ precharge of the internal nodes
-NR4 xn  clk vdd vdd pmos_lvt nfin=1 l=20n    $ precharge of the internal nodes
+N1  xp  inp ts  vss nmos_lvt nfin=32 l=20n   $ input pair, inp side
+N2  xn  inn ts  vss nmos_lvt nfin=32 l=20n   $ input pair, inn side
+N3  on  op  xp  vss nmos_lvt nfin=12 l=20n    $ cross-coupled NMOS
+N4  op  on  xn  vss nmos_lvt nfin=12 l=20n    $ cross-coupled NMOS
+NP3 on  op  vdd vdd pmos_lvt nfin=8 l=20n    $ cross-coupled PMOS
+NP4 op  on  vdd vdd pmos_lvt nfin=8 l=20n    $ cross-coupled PMOS
+NR1 on  clk vdd vdd pmos_lvt nfin=4 l=20n    $ precharge of the outputs
+NR2 op  clk vdd vdd pmos_lvt nfin=4 l=20n    $ precharge of the outputs
+NR3 xp  clk vdd vdd pmos_lvt nfin=2 l=20n    $ precharge of the internal nodes
+NR4 xn  clk vdd vdd pmos_lvt nfin=2 l=20n    $ precharge of the internal nodes
 * on/op buffered by inverters so that the SR latch's state does not load on and op unequally
 * (a NAND latch on on/op directly gave a hysteresis of more than 10 mV:
 * doc/notes/datapath-sampler-hysteresis.md)

@@ -1,0 +1,83 @@
+# Sampler: the first sizes missed the offset row; pair, latch and precharge resized
+
+Runs: the sampler bench (`python3 -m skacq.sampler --corner C`: 50 seeds of delvtrand = z
+sigma_vt_fin / sqrt(fins) at sigma_vt_fin = 25 mV, each seed's offset bisected to 0.1 mV within
++/-100 mV at the slicer's common mode behind the ctle's output R and C, each sampler with its own
+clk_buf at 4 GHz) and its sensitivity run (`--sensitivity 0.02`: the nominal sampler and one copy
+a device with delvtrand = 20 mV on that device alone; each device's offset per volt of threshold
+shift, its rms share sens x sigma_vt_fin / sqrt(fins), and the linear estimate of the rms,
+sqrt(offset0^2 + sum of the shares squared)). Sizes below are tail NT / pair N1,N2 / latch NMOS
+N3,N4 / latch PMOS NP3,NP4 / precharge NR1,NR2 on on-op and NR3,NR4 on xp-xn, in fins. The trial
+sizes were run as copies of spice/sampler.sp with the other cells unchanged; the linear
+estimates read within 0.5 mV of the 50-seed runs where both were made (14.60 against 14.14 mV for
+the first sizes at tt; 7.73 / 7.52 / 8.57 against 7.06 / 6.91 / 8.05 mV for the final ones).
+
+## What failed
+
+The first sizes, 16 / 12 / 6 / 4 / 2 / 1 (the ctle's CL at 20 fF): offset_sigma_mv 14.14 /
+10.65 / 16.43 mV at tt / ss / ff over 50 seeds (mean -0.90 / -0.66 / -1.26, std 14.26 / 10.74 /
+16.55, largest +27.7 / -21.7 / +35.4 mV), against the specification's 12 mV at every corner.
+Linear estimates 14.60 / 11.80 / 16.83 mV: ff, hot with the highest common mode (0.520 V), is
+the worst corner.
+
+## Cause
+
+Shares of the first sizes (sensitivity runs, tt / ss / ff):
+
+| device | V of offset per V of threshold | mV rms a device | share of the variance |
+|---|---|---|---|
+| pair N1/N2, 12 fins | 1.00 / 1.00 / 1.00 | 7.21 | 49 / 75 / 37 % |
+| latch NMOS N3/N4, 6 fins | 0.69 / 0.40 / 0.86 | 7.05 / 4.06 / 8.80 | 47 / 24 / 55 % |
+| latch PMOS NP3/NP4, 4 fins | 0.17 / 0.09 / 0.26 | 2.17 / 1.07 / 3.27 | 4 / 2 / 8 % |
+| precharge, on/op inverters | under 0.05 | under 0.8 | under 1 % |
+| NT, the SR latch | 0 | 0 | 0 |
+
+The pair alone is sqrt(2) x 7.21 = 10.2 mV, and the latch NMOS add as much again at tt and more
+at ff. A threshold shift in N3/N4 acts against the difference that the pair has built on xp/xn
+by the time N3/N4 conduct; its sensitivity is that difference's inverse gain, and it grows hot
+and at the higher common mode (the pair runs at a higher current density, lower gm/ID).
+
+## Attempts (linear estimates at ff, the worst corner, unless marked)
+
+1. Pair 24 fins with the rest unchanged (16 / 24 / 6 / 4 / 2 / 1): 15.10 mV; the tail with it
+   (24 / 24 / 6 / 4 / 2 / 1): 14.95; the latch doubled too (16 / 24 / 12 / 8 / 2 / 1): 12.55.
+   Failed: the latch NMOS's sensitivity stayed at 0.86 to 0.90 V/V, so the pair's share fell
+   and the latch's did not.
+2. Everything scaled, precharge doubled: 32 / 32 / 24 / 8 / 4 / 2: 10.75 mV; 24 / 24 / 24 / 8 /
+   4 / 2: 11.12; 32 / 32 / 32 / 8 / 4 / 2: 10.82; 48 / 32 / 24 / 8 / 4 / 2: 11.57. Failed (over
+   the 10 mV aimed at): with the tail scaled the pair keeps its density, and the latch NMOS's
+   sensitivity rose with the latch and the tail (0.93 to 1.09 V/V), the PMOS's to 0.38 to 0.44.
+3. The tail kept at 16 fins with the 32-fin pair: 16 / 32 / 24 / 8 / 4 / 2: 8.43 mV (latch NMOS
+   0.65 V/V); 12 / 32 / 24 / 8 / 4 / 2: 8.52; 16 / 32 / 24 / 6 / 4 / 2: 8.58; 16 / 32 / 16 / 8 /
+   4 / 2: 8.37 (tt 7.72, ss 7.47); 16 / 32 / 12 / 8 / 4 / 2: 8.59 (0.53 V/V). Met with margin.
+   Kept: 16 / 32 / 12 / 8 / 4 / 2, the smallest latch of these (its on/op nodes the lightest,
+   its clock to q the shortest at ss of the two run: 30.8 against 31.2 ps for +/-75 mV inputs,
+   a speed probe of one sampler on a bench clk_buf).
+
+Checks on the kept sizes at ff: the precharge back at 2 / 1 fins (16 / 32 / 12 / 8 / 2 / 1) reads
+the latch NMOS at 0.76 V/V and 10.61 mV, so the doubled precharge is part of the fix (why was not
+isolated); the pair of 24 with the doubled precharge (16 / 24 / 6 / 4 / 4 / 2) reads 0.68 V/V and
+12.54 mV, against 0.88 and 15.10 with the first precharge.
+
+## Fix
+
+spice/sampler.sp: pair 32 fins, latch NMOS 12, latch PMOS 8, precharge 4 and 2, tail 16 as
+before. The ctle's CL from 20 to 18 fF a side: the four 32-fin pairs add about 1.8 fF to each
+output (spice/ctle.sp's header). skacq.ring.CLOCK_LOADS_F from the slice run at tt (cki 4.04 fF,
+was 3.67).
+
+| | tt | ss | ff |
+|---|---|---|---|
+| offset_sigma_mv, first sizes (50 seeds) | 14.14 | 10.65 | 16.43 |
+| offset_sigma_mv, kept sizes (50 seeds) | 7.06 | 6.91 | 8.05 |
+| mean / std / largest, kept (mV) | -0.47 / 7.11 / -14.2 | -0.42 / 6.96 / -13.5 | -0.61 / 8.11 / -17.2 |
+| linear estimate, first / kept (mV) | 14.60 / 7.73 | 11.80 / 7.52 | 16.83 / 8.57 |
+| clock to q, datapath_prbs (ps), kept | 20.4-28.4 | 25.9-36.3 | 17.3-23.9 |
+| integration phase (ps), first / kept, skacq.frontend | 5.74 / 7.00 | 9.26 / 10.64 | 3.55 / 4.76 |
+| clock pin (fF), datapath_prbs, kept | 1.51 | 1.30 | 1.81 |
+
+What it cost: clock to q 0.7 to 1.3 ps longer than the first sizes' header gave from the same
+bench; the integration phase 1.2 to 1.4 ps longer, the aperture 0.2 to 1.0 ps later and its
+10-90 % width 0.4 to 1.0 ps wider; the four samplers draw 54 / 48 / 65 uA against 33 / 30 / 39;
+each clock pin carries 0.3 to 0.4 fF more. The ring bench at ss and ff with the new clock loads:
+fmin 3.216 / 3.199 GHz, fmax 4.727 / 4.746 GHz, overlap 50.0 / 44.4 %.
