@@ -772,12 +772,13 @@ class Sweep:
                 f"{np.degrees(self.theta):.9g} {pc:.9g})")
 
 
-def swept_clock_lines(lines: list[str], vdd: float, sweep: Sweep) -> list[str]:
+def swept_clock_lines(lines: list[str], vdd: float, sweep: Sweep, corner: str | None = None) -> list[str]:
     """front_end_lines with its four bench ring phase sources (Vsp1p Vsp1n Vsp3p Vsp3n, sines)
     replaced by the sweep's SFFM sources, at the levels of frontend.clock_lines (p3 a quarter of
     the instantaneous period behind p1). Fails unless exactly those four sources are found."""
     from . import frontend
-    mid, a = vdd - frontend.RING_DROP_V, frontend.RING_SWING_V
+    drop, a = frontend.ring_phase(corner)
+    mid = vdd - drop
     want = {"Vsp1p": (a, False), "Vsp1n": (-a, False), "Vsp3p": (a, True), "Vsp3n": (-a, True)}
     out, found = [], set()
     for line in lines:
@@ -828,7 +829,7 @@ def rates_deck(corner: str | None, offsets_pct, sweep_s: float = RATE_SWEEP_S) -
     nbits = int(math.ceil((t_end - RATE_TX_DELAY_S) / UI_S)) + 2
     lines = frontend.front_end_lines(prbs7(nbits), RATE_TX_DELAY_S, corner, f_ck_hz=4e9,
                                      din_load_f=0.0, cells=("fd_faster", "fd_slower", "fd_sw"))
-    lines = swept_clock_lines(lines, vdd, sw)
+    lines = swept_clock_lines(lines, vdd, sw, corner)
     t_en = RATE_T_START_S - RATE_EN_LEAD_S
     lines += ["* the frequency detector, wired as in rx_slice",
               "Vddfd vddfd 0 {vdd}   $ the detector's own supply, for its current",

@@ -35,18 +35,31 @@ UI = tx.UI
 """Bit time, s (8 Gb/s)."""
 F_CK = 4e9
 """Half-rate clock frequency, Hz."""
-RING_SWING_V = 0.15
-"""Amplitude (V, each side) of the bench sources that stand in for the ring's phases: the ring's
-outputs swing about 0.3 V a side from ~0.69 V down to vbp (spice/ring_stage.sp)."""
-RING_DROP_V = 0.17
-"""The bench ring phases' mid level sits this far under vdd (V): ~0.53 V at tt, as the ring's."""
+RING_PHASE_LEVELS = {"tt": (0.167, 0.120), "ss": (0.169, 0.134), "ff": (0.137, 0.0875)}
+"""The bench ring phases at each corner: (drop of the mid level under vdd, amplitude a side), V.
+From the ring in the clock-path deck with the slice's clock loads near 4 GHz (spice/ring_stage.sp:
+stages 1 and 3, which clk_buf takes, 0.240 / 0.267 / 0.175 V peak to peak a side at tt / ss / ff;
+the outputs run from 0.673 / 0.642 / 0.698 V down to 0.407 / 0.350 / 0.498 V), so that clk_buf
+sees the input that it sees in the slice."""
 RING_R_OHM = 1e3
 """Source resistance of each bench ring phase (ohm), into the two clk_buf inputs it drives."""
-CLOCK_EXTRA_F = 13.8e-15
-"""Bench capacitor on each clock (F): the rest of clk_buf's 15 fF load estimate
-(skacq.ring.CLOCK_LOAD_F) beyond the one sampler clock pin (1.2 fF, spice/sampler.sp's header)
-that the front end puts on each clock; it stands for the Alexander flip-flops, the deserialiser
-and the frequency detector."""
+SAMPLER_PIN_F = 1.5e-15
+"""A sampler's clock input capacitance (F; spice/sampler.sp's header: 1.51 fF at tt)."""
+CLOCK_EXTRA_F = {c: max(ring.CLOCK_LOADS_F[c] - SAMPLER_PIN_F, 0.0) for c in ring.CLOCKS}
+"""Bench capacitor on each clock (F): the slice's own load on that clock (skacq.ring.CLOCK_LOADS_F,
+measured in the whole slice) less the one sampler's clock pin that the front end puts on it; it
+stands for the Alexander flip-flops, the deserialiser and the frequency detector."""
+
+
+def ring_phase(corner: str | None = None) -> tuple[float, float]:
+    """(mid level's drop under vdd, amplitude a side) of the bench ring phases at a corner (V);
+    corner None: the one signoff set, else tt. ValueError for a corner not in the table."""
+    name = corner or spice.corner_name()
+    if name not in RING_PHASE_LEVELS:
+        raise ValueError(f"no bench ring phase levels for corner {name!r}")
+    return RING_PHASE_LEVELS[name]
+
+
 DIN_LOAD_F = 2e-15
 """Bench capacitor on din and on dinb (F), about four flip-flop inputs, as the block benches load
 din_buf; pass 0 when the frequency detector's cells are put on din and dinb."""
@@ -61,11 +74,12 @@ SAMPLER_OUT = {"cki": "d0", "ckib": "d1", "ckq": "e0", "ckqb": "e1"}
 
 
 def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
-                extra_f: float = CLOCK_EXTRA_F, clocks=CLOCKS) -> list[str]:
+                extra_f: float | dict | None = None, clocks=CLOCKS, corner: str | None = None) -> list[str]:
     """Bench clocks cki, ckib, ckq, ckqb made by four real clk_buf cells from bench ring phases.
 
     The ring's two phases that the slice buffers (p1 for cki/ckib, p3 for ckq/ckqb) are bench
-    sines, each side vdd - RING_DROP_V +/- RING_SWING_V, behind RING_R_OHM; p3 lags p1 by a
+    sines at the corner's ring_phase levels (vdd less the drop, plus or minus the amplitude),
+    behind RING_R_OHM; p3 lags p1 by a
     quarter period. The clk_buf cells are wired as in rx_slice: cki = clk_buf(p1p, p1n),
     ckib = clk_buf(p1n, p1p), ckq = clk_buf(p3p, p3n), ckqb = clk_buf(p3n, p3p). So the clocks
     have clk_buf's own edges, duty and drive, and the samplers' kickback into them is that of the
@@ -76,18 +90,23 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     waveform), and the clocks' duty settles within about 1 ns. The clocks can't be held still
     before a start: a clk_buf whose inputs stand still free-runs near 1.8 GHz (its self-biased
     inverters and their cross-coupling; seen at tt), so they run from t = 0. extra_f: bench
-    capacitor on each clock (F), see CLOCK_EXTRA_F. clocks: the clocks to make (a subset of
-    CLOCKS; the phase sources that they need only).
+    capacitor on each clock (F: the same on each, or a dict by clock; None: CLOCK_EXTRA_F).
+    clocks: the clocks to make (a subset of CLOCKS; the phase sources that they need only).
     """
     if not set(clocks) <= set(CLOCKS) or not clocks:
         raise ValueError(f"clocks must be a subset of {CLOCKS}")
     if not f_hz > 0:
         raise ValueError("clock frequency must be positive")
+    if extra_f is None:
+        extra_f = CLOCK_EXTRA_F
+    extra = extra_f if isinstance(extra_f, dict) else {c: float(extra_f) for c in CLOCKS}
+    if not set(clocks) <= set(extra) or any(not extra[c] >= 0 for c in clocks):
+        raise ValueError(f"extra_f must give a load of at least 0 F for each clock: {extra_f!r}")
     period = 1.0 / f_hz
     td1 = phase_s % period
     td3 = td1 + period / 4
-    mid = vdd - RING_DROP_V
-    a = RING_SWING_V
+    drop, a = ring_phase(corner)
+    mid = vdd - drop
     out = [f"* bench clocks: ring phases p1, p3 as sines of {a:g} V a side about {mid:.3f} V behind "
            f"{RING_R_OHM:g} ohm, {f_hz / 1e9:g} GHz, p1p rising at {td1 * 1e12:.3f} ps, into clk_buf"]
     phases = [ph for ph, cks in (("p1", ("cki", "ckib")), ("p3", ("ckq", "ckqb")))
@@ -101,8 +120,7 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     buffers = {"cki": "Xbi p1p p1n cki vdd 0 clk_buf", "ckib": "Xbib p1n p1p ckib vdd 0 clk_buf",
                "ckq": "Xbq p3p p3n ckq vdd 0 clk_buf", "ckqb": "Xbqb p3n p3p ckqb vdd 0 clk_buf"}
     out += [buffers[c] for c in CLOCKS if c in clocks]
-    if extra_f > 0:
-        out += [f"Cl_{c} {c} 0 {extra_f:g}" for c in CLOCKS if c in clocks]
+    out += [f"Cl_{c} {c} 0 {extra[c]:g}" for c in CLOCKS if c in clocks and extra[c] > 0]
     return out
 
 
@@ -134,7 +152,7 @@ def sampler_load_lines(kind: str = "gates") -> list[str]:
 
 def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: float = 0.0,
                     f_ck_hz: float = F_CK, sampler_load: str = "gates", din_load_f: float = DIN_LOAD_F,
-                    clock_extra_f: float = CLOCK_EXTRA_F, models: bool = True, cells=(),
+                    clock_extra_f: float | dict | None = None, models: bool = True, cells=(),
                     rj_rms_s: float = 0.0, seed: int = 1) -> list[str]:
     """SPICE lines of the front end behind the bench transmitter and the channel, clocked as in the slice.
 
@@ -187,7 +205,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
             "Xlim slp sln ib_lim din dinb vdd 0 din_buf"]
     if din_load_f > 0:
         out += [f"Cl_din din 0 {din_load_f:g}", f"Cl_dinb dinb 0 {din_load_f:g}"]
-    out += clock_lines(vdd, clock_phase_s, f_ck_hz, clock_extra_f)
+    out += clock_lines(vdd, clock_phase_s, f_ck_hz, clock_extra_f, corner=corner)
     out += sampler_load_lines(sampler_load)
     return out
 
@@ -436,8 +454,6 @@ def din_timing(t, v_slicer, din, vdd: float, t_a: float, t_b: float, ui_s: float
 SAMPLER_R_OHM = 760.0
 """Source resistance of the bench inputs of a sampler (ohm): the ctle's load resistor RL, its
 output impedance at low frequency."""
-SAMPLER_PIN_F = 1.2e-15
-"""A sampler's clock input capacitance (F; spice/sampler.sp's header, tt)."""
 APERTURE_SERIES = (("small_rise", -0.010, 0.010), ("small_fall", 0.010, -0.010),
                    ("large_rise", -0.100, 0.100), ("large_fall", 0.100, -0.100),
                    ("w10", -0.018, 0.002), ("w90", -0.002, 0.018))
@@ -559,19 +575,21 @@ def slicer_common_mode(corner: str | None, folder: Path) -> float:
     return vals["slicer_cm_v"]
 
 
-def sampler_bench_lines(vdd: float, cm: float, inputs: dict, clock_extra_f: float | None = None) -> list[str]:
+def sampler_bench_lines(vdd: float, cm: float, inputs: dict, clock_extra_f: float | None = None,
+                        corner: str | None = None) -> list[str]:
     """Samplers on one bench clock cki (one real clk_buf from the bench ring phase p1), each with
     its own differential input, loaded as in the slice.
 
     inputs: {name: corner points [(t, v_diff), ...]}: each input is cm +/- v_diff/2 behind
     SAMPLER_R_OHM a leg (nets inp_NAME, inn_NAME); sampler Xap_NAME decides into q_NAME, which
     drives two 1-fin inverters (a bbpd flip-flop input and a deserialiser input, as d0 does).
-    The clock carries the samplers' pins and a bench capacitor that makes up clk_buf's 15 fF
-    (skacq.ring.CLOCK_LOAD_F) unless clock_extra_f (F) is given.
+    The clock carries the samplers' pins and a bench capacitor that makes up cki's load in the
+    slice (skacq.ring.CLOCK_LOADS_F; none when the pins alone exceed it) unless clock_extra_f (F)
+    is given.
     """
     if clock_extra_f is None:
-        clock_extra_f = max(ring.CLOCK_LOAD_F - len(inputs) * SAMPLER_PIN_F, 0.0)
-    out = ["Vdd vdd 0 {vdd}", *clock_lines(vdd, 0.0, clocks=("cki",), extra_f=clock_extra_f)]
+        clock_extra_f = max(ring.CLOCK_LOADS_F["cki"] - len(inputs) * SAMPLER_PIN_F, 0.0)
+    out = ["Vdd vdd 0 {vdd}", *clock_lines(vdd, 0.0, clocks=("cki",), extra_f=clock_extra_f, corner=corner)]
     for k, pts in inputs.items():
         out += _pwl(f"Vp_{k}", f"inp_{k}_s", [(t, cm + v / 2) for t, v in pts])
         out += _pwl(f"Vn_{k}", f"inn_{k}_s", [(t, cm - v / 2) for t, v in pts])
@@ -644,7 +662,7 @@ def aperture(corner: str | None, folder: Path) -> dict:
         name = f"aperture_{state['round']}"
         deck = "\n".join([f"skacq sampler aperture at {corner or spice.corner_name()}, round {state['round']}",
                           spice.header(corner), spice.netlist_lines(("sampler", "clk_buf")),
-                          *sampler_bench_lines(vdd, cm, inputs),
+                          *sampler_bench_lines(vdd, cm, inputs, corner=corner),
                           f".tran 0.5p {t_stop:.5g} 0 2p", ".control", "set wr_singlescale", "set wr_vecnames",
                           "run", f"wrdata {name}.txt v(cki) " + " ".join(f"v(q_{k})" for k in req),
                           "echo skacq_run_complete", ".endc", ".end", ""])
@@ -757,13 +775,13 @@ def front_end_noise_deck(corner: str | None) -> str:
 
 
 def gamma_deck(corner: str | None, vg: float) -> str:
-    """One input-pair device of the sampler (nmos_lvt, 12 fins) at Vgs = vg, Vds = vdd/2, source
+    """One input-pair device of the sampler (nmos_lvt, 32 fins, as spice/sampler.sp's N1) at Vgs = vg, Vds = vdd/2, source
     at 0: .noise at GAMMA_F_HZ at its drain, which a 1 H choke biases and a 1 F capacitor ties to
     1 ohm (a short for its channel noise at 1 GHz), KLU off. Prints gm (its op variable)."""
     return "\n".join([
         f"skacq sampler pair gamma at {corner or spice.corner_name()}", spice.header(corner), ".option sparse",
         "Vdd vdd 0 {vdd}", f"Vg g 0 dc {vg:.6g} ac 1", "Vd dd 0 {vdd/2}", "Lch dd d 1", "Cm d m 1",
-        "Rm m 0 1", "Npair d g 0 0 nmos_lvt nfin=12 l=20n",
+        "Rm m 0 1", "Npair d g 0 0 nmos_lvt nfin=32 l=20n",
         ".control", "op", "let pair_gm = @npair[gm]", "print pair_gm",
         f"noise v(d) vg lin 1 {GAMMA_F_HZ:g} {GAMMA_F_HZ:g} 1", "setplot noise1", "print all",
         "echo skacq_run_complete", ".endc", ".end", ""])
@@ -838,7 +856,7 @@ def integration_deck(corner: str | None, cm: float) -> str:
     vec = "v(cki) v(xap_g.on) v(xap_g.op) @n.xap_g.n1[gm] @n.xap_g.n2[gm] @n.xap_g.np3[vth]"
     return "\n".join([f"skacq sampler integration phase at {corner or spice.corner_name()}",
                       spice.header(corner), spice.netlist_lines(("sampler", "clk_buf")),
-                      *sampler_bench_lines(vdd, cm, {"g": [(0.0, GM_INPUT_V)]}),
+                      *sampler_bench_lines(vdd, cm, {"g": [(0.0, GM_INPUT_V)]}, corner=corner),
                       f".save {vec}", f".tran 0.5p {GM_PERIODS / F_CK:.5g} 0 1p", ".control",
                       "set wr_singlescale", "set wr_vecnames", "run", f"wrdata integration.txt {vec}",
                       "echo skacq_run_complete", ".endc", ".end", ""])
@@ -910,11 +928,13 @@ VOTE_WARM = 4
 """cki periods before the first data bit."""
 VOTE_PERIODS = 8
 """cki periods (16 bits) of each segment: 12 cost 64 CPU s at tt for the run, 10 cost 50 s."""
-VOTE_C_F = 20e-15
-"""Capacitor on slp and on sln (F): the ctle's CLP/CLN."""
+VOTE_C_F = 24e-15
+"""Capacitor on slp and on sln (F): the ctle's output capacitance with its other loads, 24.1 fF
+at tt (its CLP/CLN of 18 fF, din_buf, the wires and the ctle's own drains; the ac run of
+skacq.sampler's ctle_output)."""
 VOTE_RC_S = SAMPLER_R_OHM * VOTE_C_F
 """The bench data's edges are placed this much (s) early at the source, so that they reach the
-samplers' pins about on time (760 ohm into 20 fF and the pins)."""
+samplers' pins about on time (760 ohm into 24 fF and the pins)."""
 VOTE_SKIP = 3
 """cki periods at the start of each segment whose votes are not counted: the bbpd's votes
 after cki edge m concern the even edge of period m - 1 and the odd edge of period m - 2."""
@@ -930,11 +950,13 @@ CLOCK_RUN_PERIODS = 6
 
 def clock_phase_deck(corner: str | None) -> str:
     """The bench clocks alone (clock_lines), each loaded by its bench capacitor and a capacitor for
-    its sampler's pin (SAMPLER_PIN_F), for CLOCK_RUN_PERIODS periods."""
+    its sampler's pin (SAMPLER_PIN_F): the slice's own load on each clock, for CLOCK_RUN_PERIODS
+    periods."""
     vdd = spice.corner_vdd(corner)
     return "\n".join([f"skacq bench clock phases at {corner or spice.corner_name()}", spice.header(corner),
                       spice.netlist_lines(("clk_buf",)), "Vdd vdd 0 {vdd}",
-                      *clock_lines(vdd, 0.0, extra_f=CLOCK_EXTRA_F + SAMPLER_PIN_F),
+                      *clock_lines(vdd, 0.0, extra_f={c: CLOCK_EXTRA_F[c] + SAMPLER_PIN_F for c in CLOCKS},
+                                   corner=corner),
                       f".tran 0.5p {CLOCK_RUN_PERIODS / F_CK:.5g} 0 2p", ".control", "set wr_singlescale",
                       "set wr_vecnames", "run", "wrdata clocks.txt v(cki) v(ckq) v(ckqb)",
                       "echo skacq_run_complete", ".endc", ".end", ""])
@@ -1013,7 +1035,7 @@ def vote_deck(corner: str | None, cm: float, start: str | None = None, phases: t
              f"Cdp slp 0 {VOTE_C_F:g}", f"Cdn sln 0 {VOTE_C_F:g}",
              *[f"Xs_{SAMPLER_OUT[c]} slp sln {c} {SAMPLER_OUT[c]} {SAMPLER_OUT[c]}b vdd 0 sampler"
                for c in CLOCKS],
-             *clock_lines(vdd, 0.0), *loads]
+             *clock_lines(vdd, 0.0, corner=corner), *loads]
     if start is None:
         lines += [".control", "op", "print all"]
     else:

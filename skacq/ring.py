@@ -36,9 +36,6 @@ IREF_A = 20e-6
 """Bench reference current (A), pushed into bias_gen's iref, 1 Mohm across the source."""
 IREF_ROUT_OHM = 1e6
 """Output resistance of the bench reference current source (ohm)."""
-CLOCK_LOAD_F = 15e-15
-"""An estimate of one clock's load (F), which benches of the front end take for cki. The clock
-path itself takes CLOCK_LOADS_F, the slice's own loads."""
 CLOCKS = ("cki", "ckib", "ckq", "ckqb")
 CLOCK_LOADS_F = {"cki": 4.0e-15, "ckib": 3.1e-15, "ckq": 2.3e-15, "ckqb": 2.2e-15}
 """Load on each clock in the slice (F): the charge that each clock's loads draw per cycle, over

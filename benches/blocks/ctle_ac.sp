@@ -1,7 +1,7 @@
 ctle_ac: CTLE small-signal transfer and operating point, with its real load
 * What: the differential gain v(outp,outn)/v(padp,padn) of the CTLE from the pads, driven
 * through the transmitter's 50 ohm + 100 nF per leg onto rx_term with 150 fF of pad at each pad,
-* and loaded by four samplers (dummy nmos_lvt gates of 12 fins a side, channel on: the samplers'
+* and loaded by four samplers (dummy nmos_lvt gates of 32 fins a side, channel on: the samplers'
 * input pairs, plus 4 x cwire a side) and by din_buf (2 fF on din and dinb). Bias from bias_gen
 * with the project's one bench reference (skacq.ring.reference_source: 20 uA pushed into iref from
 * vdd, 1 Mohm across the source); ib_dac into a 4-fin diode.
@@ -30,15 +30,15 @@ Cpn padn 0 150f
 Xterm padp padn vcm vdd 0 rx_term
 Vmd vdd vddc 0
 Xctle padp padn outp outn ibc2 vddc 0 ctle
-* four samplers' input pairs: 12 fins a side each, gate on the CTLE output
-NSP1 0 outp 0 0 nmos_lvt nfin=12 l=20n
-NSP2 0 outp 0 0 nmos_lvt nfin=12 l=20n
-NSP3 0 outp 0 0 nmos_lvt nfin=12 l=20n
-NSP4 0 outp 0 0 nmos_lvt nfin=12 l=20n
-NSN1 0 outn 0 0 nmos_lvt nfin=12 l=20n
-NSN2 0 outn 0 0 nmos_lvt nfin=12 l=20n
-NSN3 0 outn 0 0 nmos_lvt nfin=12 l=20n
-NSN4 0 outn 0 0 nmos_lvt nfin=12 l=20n
+* four samplers' input pairs: 32 fins a side each (spice/sampler.sp N1, N2), gate on the CTLE output
+NSP1 0 outp 0 0 nmos_lvt nfin=32 l=20n
+NSP2 0 outp 0 0 nmos_lvt nfin=32 l=20n
+NSP3 0 outp 0 0 nmos_lvt nfin=32 l=20n
+NSP4 0 outp 0 0 nmos_lvt nfin=32 l=20n
+NSN1 0 outn 0 0 nmos_lvt nfin=32 l=20n
+NSN2 0 outn 0 0 nmos_lvt nfin=32 l=20n
+NSN3 0 outn 0 0 nmos_lvt nfin=32 l=20n
+NSN4 0 outn 0 0 nmos_lvt nfin=32 l=20n
 Cwl_p outp 0 {4*cwire*cap_scale}
 Cwl_n outn 0 {4*cwire*cap_scale}
 Xdin outp outn ibl din dinb vdd 0 din_buf
