@@ -225,14 +225,6 @@ def render(base_dir: Path, doubled_dir: Path, limits: Path) -> tuple[str, list[d
     return "\n".join(text), items
 
 
-def splice_datasheet(path: Path, block: str) -> None:
-    s = path.read_text()
-    if s.count(BEGIN) != 1 or s.count(END) != 1 or s.index(BEGIN) > s.index(END):
-        raise MarginError(f"{path}: the wires2x markers are missing or out of order")
-    a, b = s.index(BEGIN) + len(BEGIN), s.index(END)
-    path.write_text(s[:a] + "\n" + block + "\n" + s[b:])
-
-
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--base", type=Path, default=ROOT / "build" / "signoff" / "skacq")
@@ -242,7 +234,7 @@ def main(argv=None) -> int:
     a = p.parse_args(argv)
     try:
         block, items = render(a.base, a.doubled, ROOT / "signoff" / "skacq.limits.toml")
-        splice_datasheet(a.datasheet, block)
+        splice(a.datasheet, block, BEGIN, END)
         plot(items, a.plot, "Margins with the wire loads doubled (make wires2x; transistors and model)")
     except (MarginError, ResultsError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)

@@ -155,12 +155,12 @@ def render(run_dir: Path, limits: Path, pending_file: Path) -> str:
     return "\n".join(text)
 
 
-def splice(path: Path, block: str) -> None:
-    """Put block between the markers of path."""
+def splice(path: Path, block: str, begin: str = BEGIN, end: str = END) -> None:
+    """Put block between the markers begin and end of path (the results table's by default)."""
     s = path.read_text()
-    if s.count(BEGIN) != 1 or s.count(END) != 1 or s.index(BEGIN) > s.index(END):
-        raise ResultsError(f"{path}: the results markers are missing or out of order")
-    a, b = s.index(BEGIN) + len(BEGIN), s.index(END)
+    if s.count(begin) != 1 or s.count(end) != 1 or s.index(begin) > s.index(end):
+        raise ResultsError(f"{path}: the markers {begin} and {end} are missing or out of order")
+    a, b = s.index(begin) + len(begin), s.index(end)
     path.write_text(s[:a] + "\n" + block + "\n" + s[b:])
 
 
