@@ -24,9 +24,10 @@ from 0.290 to 0.240 V, on a 4-fin pmos_lvt from -0.260 to -0.210 V (op at |Vgs| 
 
 Offset: the differential DC input v(inp) - v(inn) at which the decision flips; q goes high for
 an input above it (a positive offset asks for inp above inn). Found for every seed at once by
-bisection from OFFSET_BOUNDS_V to RESOLUTION_V: one deck a step holds the seeds' samplers
-(copies sampler_s<k> of the subcircuit, delvtrand on every device line), each with its own DC
-input and its own clock driver, and the seeds are split over --jobs decks run side by side.
+bisection from OFFSET_BOUNDS_V to RESOLUTION_V (10 steps from +/-64 mV to 0.125 mV): one deck a
+step holds the seeds' samplers (copies sampler_s<k> of the subcircuit, delvtrand on every device
+line), each with its own DC input and its own clock behind its own source resistance, and the
+seeds are split over --jobs decks run side by side.
 A seed whose offset lies outside the bounds (its decisions never flip inside them) fails the
 bench.
 
@@ -35,17 +36,29 @@ the ctle's output resistance, with the ctle's output capacitance on each input (
 an ac run of rx_term, bias_gen and the ctle with its other loads, din_buf and three samplers with
 their clocks low; about 750 ohm and 24 fF at tt); cm is the slicer's common mode at the corner
 (skacq.frontend.slicer_common_mode: the operating point of the front end behind the bench
-transmitter and the channel; 0.482 / 0.442 / 0.520 V at tt / ss / ff). Each sampler's clock is its
-own real clk_buf, driven as skacq.frontend drives the bench clocks (ring phase p1 as sines behind
-1 kohm a side, 4 GHz), loaded by its sampler's clock pin and CLOCK_REST_F (the rest of cki's load
-in the slice); every clk_buf starts in the state that a clk_buf reaches after WARM_PERIODS in the
-same circuit (clock_start, .ic), so its edges are steady from the first. q drives two 1-fin
+transmitter and the channel; 0.482 / 0.442 / 0.520 V at tt / ss / ff). q drives two 1-fin
 inverters (the bbpd flip-flop's and the deserialiser's inputs, as d0 does); qb drives nothing, as
-in the slice. Not in the bench: the ctle's own offset (its devices get no delvtrand), the
-clk_buf's mismatch, and the common mode's spread over a lock.
+in the slice.
+
+Clock: each sampler's clock pin is driven as clk_buf drives cki in the slice, by a bench edge
+source through a real source impedance: a 0 to vdd trapezoid at F_CK, 50 % duty at its vdd/2
+crossings, with linear ramps of CLOCK_RAMP_S[corner] (0 to 100 %), behind CLOCK_R_OHM (one
+resistor a sampler), loaded by the sampler's clock pin and CLOCK_REST_F (the rest of cki's load in
+the slice). CLOCK_R_OHM is about the resistance of clk_buf's output inverter NB3 where the clock
+settles, so that the sampler's kickback on its clock meets an impedance like the one it meets in
+the slice, and the ramp stands for NB3's gate ramp. The sampler's offset follows the shape of the
+edge, not only its 20-80 % time (CLOCK_R_OHM's note), so resistance and ramps are set to give the
+pin the edges that a clk_buf gives it in the same circuit (CLOCK_EDGES_S; within 13 % of cki's at
+the slice's loads in clk_buf's header), and the bench checks every sampler's clock on its first
+step against them (check_clock_edges: within CLOCK_EDGE_TOL, else the bench fails).
+Why not a clk_buf a sampler, as before: 14 transistors each (about 40 % of the deck), a run to
+start their self-bias, and 680 to 900 CPU s a corner. Not in the bench: the ctle's own offset
+(its devices get no delvtrand), clk_buf's mismatch and the jitter of a real clock, and the common
+mode's spread over a lock.
 
 Decision (decide_from_wave): q read READ_S after each of the last N_READ rising vdd/2 crossings
-of the sampler's own clock in a run of RUN_PERIODS clock periods. All N_READ reads high: 1; all
+of the sampler's own clock in a run of RUN_EDGES rising clock edges (the first at
+CLOCK_FIRST_EDGE_S, the run ending READ_S + RUN_TAIL_S after the last). All N_READ reads high: 1; all
 low: 0; resolved but not all equal: FLIP, the input sits on the threshold to within what still
 moves it from cycle to cycle, and the bisection closes that seed's bracket on that input (its
 offset) and prints it as flipped. That movement is under the resolution: one seed of the first
@@ -55,8 +68,10 @@ from the 5th on; the first edge, from the operating point, decided otherwise up 
 read within UNRESOLVED_FRACTION of vdd of vdd/2 fails the bench (the sampler did not regenerate
 within READ_S).
 
-Cost: 11 runs of 1 ns at a corner, each of three decks of 16 or 17 samplers side by side; 680 to
-900 CPU s and 4.6 to 5.6 minutes on 3 cores at tt, ss and ff (the machine shared).
+Cost: 10 runs of 0.71 ns at a corner, each of three decks of 16 or 17 samplers side by side, after
+the ctle output and common-mode runs (about a CPU second each): 273 / 209 / 228 CPU s and 107 /
+79 / 93 s of wall time on 3 cores at tt / ss / ff (the machine shared). With a clk_buf a sampler,
+11 runs of 1 ns over four edges cost 680 to 900 CPU s a corner.
 
 `python3 -m skacq.sampler --sensitivity DV` is the design run behind the sizes: the nominal
 sampler and one copy a device with delvtrand = DV on that device alone; it prints each device's
@@ -82,29 +97,53 @@ SEED = 20261218
 """The bench's fixed seed: seed k draws from numpy.random.default_rng([SEED, k])."""
 SAMPLES = 50
 """Seeds of the bench (the specification asks at least 50)."""
-OFFSET_BOUNDS_V = (-0.100, 0.100)
-"""Bisection bounds of the differential input (V)."""
-RESOLUTION_V = 0.1e-3
-"""Bisection stops when every seed's bracket is at most this wide (V): 11 steps from +/-100 mV."""
+OFFSET_BOUNDS_V = (-0.064, 0.064)
+"""Bisection bounds of the differential input (V): the largest offset of the 50 seeds was 17.2 mV
+(ff) with the kept sizes; a seed outside them fails the bench."""
+RESOLUTION_V = 0.125e-3
+"""Bisection stops when every seed's bracket is at most this wide (V): 10 steps from +/-64 mV."""
 F_CK = 4e9
 """The sampler's clock (Hz): half rate of 8 Gb/s."""
-RUN_PERIODS = 4
-"""Clock periods of each bisection run (1 ns). The clocks start in their steady state
-(clock_start), and the first decision comes from the operating point: 10 periods at inputs 0.5 mV
-apart around two seeds' thresholds (tt) gave the same decision on every edge from the second on,
-and on the first edge a decision 0.5 to 1 mV off the threshold of the others."""
-N_READ = 3
-"""Decisions read, one a clock period, over the last clock edges of a run (edges 2 to 4)."""
+RUN_EDGES = 3
+"""Rising clock edges of each bisection run. The first decision comes from the operating point:
+with the clk_buf clock, 10 periods at inputs 0.5 mV apart around two seeds' thresholds (tt) gave
+the same decision on every edge from the second on, and on the first edge a decision 0.5 to 1 mV
+off the threshold of the others; so the first edge is not read."""
+N_READ = 2
+"""Decisions read, one a clock period, over the last clock edges of a run (edges 2 and 3)."""
+CLOCK_FIRST_EDGE_S = 20e-12
+"""The first rising vdd/2 crossing of the bench clock (s); the clock is low (precharge) before."""
+RUN_TAIL_S = 10e-12
+"""A run ends this long after the last read (s)."""
 READ_S = 180e-12
 """q is read this long after its clock's rising vdd/2 crossing (s): the sampler's header claims
 every decision resolved within 10 % of a rail by then."""
 UNRESOLVED_FRACTION = 0.10
 """A read within this share of vdd of vdd/2 is unresolved, and fails the bench."""
-RING_SWING_V = frontend.RING_SWING_V
-RING_DROP_V = frontend.RING_DROP_V
-RING_R_OHM = frontend.RING_R_OHM
-"""The bench ring phase p1 that drives each clk_buf, as skacq.frontend.clock_lines makes it: sines
-of RING_SWING_V a side about vdd - RING_DROP_V, behind RING_R_OHM a side."""
+CLOCK_R_OHM = 300.0
+"""Source resistance of each sampler's clock (ohm), one resistor a sampler. About the resistance of
+clk_buf's output inverter NB3 (pmos_lvt 18 fins, nmos_lvt 12 fins) where the clock settles: NB3's
+NMOS and PMOS read 452 and 409 ohm at |Vds| = 50 mV, 773 and 644 ohm at vdd/2, 1346 and 999 ohm
+at vdd, with |Vgs| = vdd (op of the two devices alone, tt). Taken at the low end because the
+sampler's offset follows the shape of its clock edge, not only its 20-80 % time: a fast ramp
+behind NB3's mean resistance over the swing (941 ohm) gave the same 20-80 % edges at the pin as
+clk_buf and moved 17 seeds' offsets by up to 1.8 mV (the rms over them 6.63 to 7.16 mV, tt); with
+300 ohm and the ramps of CLOCK_RAMP_S (an edge nearer clk_buf's, whose own output current rises
+with its gate's ramp) the same seeds moved by at most 0.22 mV (rms 0.13 mV; their rms 6.63 with clk_buf, 6.65 mV with
+this clock, tt). Both runs: python3 -m skacq.sampler --corner tt --samples 17 --jobs 1, seeds 0 to
+16, before and after the change."""
+CLOCK_RAMP_S = {"tt": (9.5e-12, 9.0e-12), "ss": (10.9e-12, 10.4e-12), "ff": (8.5e-12, 8.2e-12)}
+"""The clock source's rising and falling ramps, 0 to 100 % (s), at each corner: chosen with
+CLOCK_R_OHM so that the pin's 20-80 % edges are CLOCK_EDGES_S, by a sweep of one nominal sampler's
+clock over the ramps at CLOCK_R_OHM at each corner."""
+CLOCK_EDGES_S = {"tt": (5.85e-12, 5.50e-12), "ss": (6.70e-12, 6.30e-12), "ff": (5.40e-12, 5.07e-12)}
+"""20-80 % rise and fall times (s) at the pin of a sampler driven by its own clk_buf with
+CLOCK_REST_F, as the clk_buf version of this bench drove it (its clock-start run, 8 periods, the
+last edges; 10-90 %: 8.73 / 8.19, 10.19 / 9.39, 8.48 / 7.75 ps at tt / ss / ff). cki driven by
+clk_buf at the slice's loads reads 5.3 / 5.2, 6.5 / 6.3, 4.8 / 4.6 ps (spice/clk_buf.sp's header,
+at 3.7 fF on cki; 4.04 fF now): these are within 13 % of them."""
+CLOCK_EDGE_TOL = 0.15
+"""check_clock_edges' bound: each pin's mean 20-80 % rise and fall within this share of CLOCK_EDGES_S."""
 CLOCK_REST_F = 2.5e-15
 """Capacitor on each sampler's clock (F): cki's load in the slice apart from its sampler, the
 Alexander flip-flops, the deserialiser and the frequency detector. At tt, cki's whole load
@@ -218,21 +257,6 @@ def devices(body: list[str]) -> dict[str, int]:
     if not out:
         raise SamplerError("no transistor in the subcircuit")
     return out
-
-
-def inner_nodes(body: list[str]) -> list[str]:
-    """The nets of a subcircuit body (subckt_lines) that are not its ports, in their first order:
-    the nodes of its R, C and transistor lines (two and four nodes)."""
-    ports = {w.lower() for w in body[0].split()[2:]}
-    seen: list[str] = []
-    for line in body[1:-1]:
-        w = line.split()
-        c = w[0][0].upper()
-        nodes = w[1:3] if c in "RC" else w[1:5] if c in "NM" else []
-        for n in nodes:
-            if n.lower() not in ports and n != "0" and n.lower() not in (x.lower() for x in seen):
-                seen.append(n)
-    return seen
 
 
 def seed_copy(body: list[str], new_name: str, delvt: dict[str, float]) -> str:
@@ -502,34 +526,103 @@ def corner_load(corner: str | None, folder: Path) -> Load:
     return Load(r_ohm=r, c_f=c, cm_v=cm)
 
 
+def clock_corner(corner: str | None) -> str:
+    """The corner whose clock figures apply: corner, else the one signoff set (tt by hand).
+    Raises SamplerError for a corner with no clock figures."""
+    name = corner or spice.corner_name()
+    if name not in CLOCK_RAMP_S or name not in CLOCK_EDGES_S:
+        raise SamplerError(f"no clock source figures for corner {name!r}")
+    return name
+
+
+def clock_pulse(vdd: float, ramps_s, f_hz: float = F_CK, first_edge_s: float = CLOCK_FIRST_EDGE_S) -> str:
+    """The bench clock as an ngspice pulse: 0 to vdd at f_hz, linear rise and fall ramps (0 to 100 %,
+    s), the first rising vdd/2 crossing at first_edge_s, and 50 % duty at the vdd/2 crossings
+    (high from each rising to the next falling crossing for half a period).
+
+    pulse(0 vdd TD TR TF PW PER): TD = first_edge_s - TR/2, PW = PER/2 - (TR + TF)/2. Raises
+    SamplerError for ramps that don't fit in half a period or a first edge before half its ramp."""
+    tr, tf = (float(x) for x in ramps_s)
+    if not (vdd > 0 and f_hz > 0 and math.isfinite(vdd) and math.isfinite(f_hz)):
+        raise SamplerError(f"clock: vdd {vdd}, f {f_hz}")
+    per = 1 / f_hz
+    if not (tr > 0 and tf > 0 and (tr + tf) / 2 < per / 2):
+        raise SamplerError(f"clock ramps {tr:g}, {tf:g} s don't fit a period of {per:g} s")
+    td = first_edge_s - tr / 2
+    if not td >= 0:
+        raise SamplerError(f"first clock edge at {first_edge_s:g} s, before half its ramp")
+    pw = per / 2 - (tr + tf) / 2
+    return f"pulse(0 {vdd:.6g} {td:.6g} {tr:.6g} {tf:.6g} {pw:.6g} {per:.9g})"
+
+
+def _crossings(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> np.ndarray:
+    s = v - level if rising else level - v
+    i = np.flatnonzero((s[:-1] < 0) & (s[1:] >= 0))
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def edge_times(t, v, vdd: float, lo: float = 0.2, hi: float = 0.8) -> tuple[float, float]:
+    """Mean rise and fall times (s) of a clock from lo x vdd to hi x vdd (20-80 % by default), over
+    every whole edge of the waveform: a rise from its lo crossing to the next rising hi crossing, a
+    fall from its hi crossing to the next falling lo crossing. Raises SamplerError on a garbled
+    waveform or one without a whole rising and a whole falling edge."""
+    t, v = _checked(t, v, "clock")
+    if not (vdd > 0 and 0 < lo < hi < 1):
+        raise SamplerError(f"edge_times: vdd {vdd}, levels {lo}, {hi}")
+    out = []
+    for rising in (True, False):
+        a = _crossings(t, v, (lo if rising else hi) * vdd, rising)
+        b = _crossings(t, v, (hi if rising else lo) * vdd, rising)
+        d = [float(b[np.searchsorted(b, x, side="right")] - x) for x in a if np.any(b > x)]
+        if not d:
+            raise SamplerError(f"clock: no whole {'rising' if rising else 'falling'} edge")
+        out.append(float(np.mean(d)))
+    return out[0], out[1]
+
+
+def check_clock_edges(rise_s: float, fall_s: float, corner: str | None, what: str = "clock") -> None:
+    """Raises SamplerError unless a pin's 20-80 % rise and fall (s) are each within CLOCK_EDGE_TOL
+    of the corner's CLOCK_EDGES_S."""
+    want = CLOCK_EDGES_S[clock_corner(corner)]
+    for got, w, name in ((rise_s, want[0], "rise"), (fall_s, want[1], "fall")):
+        if not (math.isfinite(got) and abs(got - w) <= CLOCK_EDGE_TOL * w):
+            raise SamplerError(f"{what}: 20-80 % {name} {got * 1e12:.2f} ps against a clk_buf's "
+                               f"{w * 1e12:.2f} ps +/- {100 * CLOCK_EDGE_TOL:g} %")
+
+
+def run_stop_s(edges: int = RUN_EDGES) -> float:
+    """A run's length (s): the last rising edge's read READ_S after it, and RUN_TAIL_S more."""
+    if edges < N_READ + 1:
+        raise SamplerError(f"{edges} clock edges: the first is not read, {N_READ} are")
+    return CLOCK_FIRST_EDGE_S + (edges - 1) / F_CK + READ_S + RUN_TAIL_S
+
+
 def offset_deck(corner: str | None, defs: list[str], cells: dict[str, str], vd: dict[str, float], load: Load,
-                wave: str, periods: int = RUN_PERIODS, clock_ic: dict[str, float] | None = None,
-                extra: tuple = ()) -> str:
+                wave: str, edges: int = RUN_EDGES, extra: tuple = ()) -> str:
     """One bisection run: a sampler for each key of cells (cells[key]: the name of its subcircuit,
     one of those defined in defs, the subcircuits' texts) with its own DC input vd[key] (V,
-    differential), clk_buf and loads, for `periods` clock periods.
+    differential), clock and loads, for `edges` rising clock edges (run_stop_s).
 
-    Per key: inputs cm +/- vd/2 behind load.r_ohm with load.c_f on each input; clk_buf from the
-    shared bench ring phase p1 behind its own RING_R_OHM a side, CLOCK_REST_F on its output; the
-    sampler; two 1-fin inverters on q. Writes time, ck_<key>, q_<key> and the vectors in extra to
-    `wave`. clock_ic ({net: V}, nets as clock_start names them: p1p, p1n, ck and clk_buf's inner
-    nets) starts every clk_buf in that state (.ic: held through the operating point, then free)."""
+    Per key: inputs cm +/- vd/2 behind load.r_ohm with load.c_f on each input; the clock from the
+    shared bench edge source (clock_pulse, CLOCK_RAMP_S[corner]) behind its own CLOCK_R_OHM, CLOCK_REST_F on the
+    sampler's clock pin; the sampler; two 1-fin inverters on q. Writes time, ck_<key>, q_<key> and
+    the vectors in extra to `wave`."""
     if set(cells) != set(vd) or not cells:
         raise SamplerError("offset_deck: one input for each sampler")
     vdd = spice.corner_vdd(corner)
-    mid = vdd - RING_DROP_V
+    r_ck = CLOCK_R_OHM
+    ramps = CLOCK_RAMP_S[clock_corner(corner)]
     lines = [f"skacq sampler offset at {corner or spice.corner_name()}", spice.header(corner),
-             spice.netlist_lines(("sampler", "clk_buf")), *defs, "Vdd vdd 0 {vdd}",
-             f"* bench ring phase p1: sines of {RING_SWING_V:g} V a side about {mid:.3f} V, {F_CK / 1e9:g} GHz",
-             f"Vs1p p1p_s 0 sin({mid:.4f} {RING_SWING_V:g} {F_CK:.9g} 0)",
-             f"Vs1n p1n_s 0 sin({mid:.4f} {-RING_SWING_V:g} {F_CK:.9g} 0)"]
+             spice.netlist_lines(("sampler",)), *defs, "Vdd vdd 0 {vdd}",
+             f"* bench clock: 0 to vdd at {F_CK / 1e9:g} GHz, ramps {ramps[0] * 1e12:g} / "
+             f"{ramps[1] * 1e12:g} ps, behind {r_ck:g} ohm a sampler (clk_buf's output stage)",
+             f"Vclk ck_s 0 {clock_pulse(vdd, ramps)}"]
     vecs = []
     for key, sub in cells.items():
         v = float(vd[key])
         if not math.isfinite(v):
             raise SamplerError(f"input of {key}: {v}")
-        lines += [f"Rckp_{key} p1p_s p1p_{key} {RING_R_OHM:g}", f"Rckn_{key} p1n_s p1n_{key} {RING_R_OHM:g}",
-                  f"Xck_{key} p1p_{key} p1n_{key} ck_{key} vdd 0 clk_buf", f"Cck_{key} ck_{key} 0 {CLOCK_REST_F:g}",
+        lines += [f"Rck_{key} ck_s ck_{key} {r_ck:g}", f"Cck_{key} ck_{key} 0 {CLOCK_REST_F:g}",
                   f"Vip_{key} inp_{key}_s 0 {load.cm_v + v / 2:.9f}", f"Vin_{key} inn_{key}_s 0 {load.cm_v - v / 2:.9f}",
                   f"Rip_{key} inp_{key}_s inp_{key} {load.r_ohm:.6g}", f"Rin_{key} inn_{key}_s inn_{key} {load.r_ohm:.6g}",
                   f"Cip_{key} inp_{key} 0 {load.c_f:.6g}", f"Cin_{key} inn_{key} 0 {load.c_f:.6g}",
@@ -538,53 +631,12 @@ def offset_deck(corner: str | None, defs: list[str], cells: dict[str, str], vd: 
             lines += [f"Nl{j}p_{key} ql{j}_{key} q_{key} vdd vdd pmos_lvt nfin={nf} l=20n",
                       f"Nl{j}n_{key} ql{j}_{key} q_{key} 0 0 nmos_lvt nfin={nf} l=20n"]
         vecs += [f"v(ck_{key})", f"v(q_{key})"]
-        if clock_ic:
-            ics = [f"v({_clock_net(n, key)})={v:.6g}" for n, v in clock_ic.items()]
-            lines += [".ic " + " ".join(ics[i:i + 6]) for i in range(0, len(ics), 6)]
     vecs += list(extra)
-    t_stop = periods / F_CK
+    t_stop = run_stop_s(edges)
     lines += [f".save {' '.join(vecs)}", f".tran 0.5p {t_stop:.6g} 0 {MAX_STEP}", ".control", "set wr_singlescale",
               "set wr_vecnames", "run", f"wrdata {wave} {' '.join(vecs)}", "echo skacq_run_complete", ".endc",
               ".end", ""]
     return "\n".join(lines)
-
-
-WARM_PERIODS = 8
-"""Clock periods of the clock-start run (clock_start): clk_buf's coupling and self-bias settle
-within about 1 ns (skacq.frontend's bench clocks)."""
-PORT_NETS = ("p1p", "p1n", "ck")
-"""clk_buf's nets at the deck's top level, by their name in offset_deck: <net>_<key>."""
-
-
-def _clock_net(net: str, key: str) -> str:
-    return f"{net}_{key}" if net in PORT_NETS else f"xck_{key}.{net}"
-
-
-def clock_start(corner: str | None, folder: Path, load: Load, sampler_sub: str) -> dict[str, float]:
-    """The state of a clk_buf in its steady run, for offset_deck's clock_ic: {net: V}.
-
-    One sampler (sampler_sub, its text) at 0 V input with its clk_buf, as offset_deck wires them,
-    run for WARM_PERIODS periods from the operating point; the clk_buf's input pins (p1p, p1n),
-    output (ck) and inner nets at the run's end, WARM_PERIODS whole periods of the bench ring
-    phase, where it starts again at its mid level, rising. Started so, every clock of a bisection
-    run is in its steady state from its first edge, and the operating point does not have to find
-    the self-biased clk_buf's balance (50 of them in one deck failed to converge)."""
-    inner = inner_nodes(subckt_lines(cell_text("clk_buf"), "clk_buf"))
-    nets = list(PORT_NETS) + inner
-    vecs = [f"v({_clock_net(n, 'w')})" for n in nets]
-    deck = offset_deck(corner, [sampler_sub], {"w": sampler_sub.split()[1]}, {"w": 0.0}, load, "warm.txt",
-                       periods=WARM_PERIODS, extra=tuple(v for v in vecs if v != "v(ck_w)"))
-    spice.run(deck, Path(folder), "warm")
-    w = spice.read_wrdata(Path(folder) / "warm.txt")
-    t_end = WARM_PERIODS / F_CK
-    if abs(w["time"][-1] - t_end) > 1e-15:
-        raise SamplerError(f"clock-start run ended at {w['time'][-1]:.6g} s, not {t_end:.6g} s")
-    out = {}
-    for n, v in zip(nets, vecs):
-        if v not in w:
-            raise SamplerError(f"clock-start run: {v} not written")
-        out[n] = float(w[v][-1])
-    return out
 
 
 def _child_cpu() -> float:
@@ -594,12 +646,12 @@ def _child_cpu() -> float:
 
 class OffsetRunner:
     """Runs the bisection's decks: the seeds' copies split over `jobs` decks side by side, one
-    step at a time, each in folder/step<N>/g<j>."""
+    step at a time, each in folder/step<N>/g<j>. On the first step every clock pin's 20-80 % edges
+    are measured (edges: {key: (rise, fall) s}) and checked against clk_buf's (check_clock_edges)."""
 
-    def __init__(self, corner: str | None, folder: Path, copies: dict[str, str], load: Load, jobs: int = 3,
-                 clock_ic: dict[str, float] | None = None):
+    def __init__(self, corner: str | None, folder: Path, copies: dict[str, str], load: Load, jobs: int = 3):
         self.corner, self.folder, self.copies, self.load = corner, Path(folder), copies, load
-        self.clock_ic = clock_ic
+        self.edges: dict[str, tuple[float, float]] = {}
         self.keys = list(copies)
         self.groups = [self.keys[j::max(1, jobs)] for j in range(max(1, jobs))]
         self.groups = [g for g in self.groups if g]
@@ -611,13 +663,16 @@ class OffsetRunner:
         folder = self.folder / f"step{self.step}" / f"g{j}"
         deck = offset_deck(self.corner, [self.copies[k] for k in keys],
                            {k: self.copies[k].split()[1] for k in keys}, {k: vd[k] for k in keys},
-                           self.load, "offset.txt", clock_ic=self.clock_ic)
+                           self.load, "offset.txt")
         spice.run(deck, folder, "offset")
         w = spice.read_wrdata(folder / "offset.txt")
         out = {}
         for k in keys:
             if f"v(ck_{k})" not in w or f"v(q_{k})" not in w:
                 raise SamplerError(f"the run did not write ck_{k} and q_{k}: {folder}")
+            if self.step == 0:      # every clock pin's edges against clk_buf's, once
+                self.edges[k] = edge_times(w["time"], w[f"v(ck_{k})"], self.vdd)
+                check_clock_edges(*self.edges[k], self.corner, f"clock of {k} ({folder})")
             try:
                 out[k] = decide_from_wave(w["time"], w[f"v(ck_{k})"], w[f"v(q_{k})"], self.vdd)
             except SamplerError as e:
@@ -668,9 +723,8 @@ def main(argv=None) -> int:
             if a.samples < 2:
                 raise SamplerError("at least 2 seeds")
             copies, _ = seed_copies(body, a.samples, sigma)
-        nominal = seed_copy(body, "sampler_nom", {n: 0.0 for n in devs})
-        clock_ic = clock_start(a.corner, folder / "clock", load, nominal)
-        run = OffsetRunner(a.corner, folder / "runs", copies, load, a.jobs, clock_ic)
+        ck_name = clock_corner(a.corner)
+        run = OffsetRunner(a.corner, folder / "runs", copies, load, a.jobs)
         res = bisect(run, len(copies))
     except (spice.SpiceError, SamplerError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
@@ -682,6 +736,12 @@ def main(argv=None) -> int:
     print(f"# inputs: cm {load.cm_v:.4f} V (slicer common mode), behind {load.r_ohm:.1f} ohm with "
           f"{load.c_f * 1e15:.2f} fF a side (ctle output); bisection {OFFSET_BOUNDS_V[0] * 1e3:g} to "
           f"{OFFSET_BOUNDS_V[1] * 1e3:g} mV in {res.steps} steps to {RESOLUTION_V * 1e3:g} mV")
+    er = np.array(list(run.edges.values())) * 1e12
+    want = CLOCK_EDGES_S[ck_name]
+    print(f"# clock: 0 to vdd at {F_CK / 1e9:g} GHz, ramps {CLOCK_RAMP_S[ck_name][0] * 1e12:g} / "
+          f"{CLOCK_RAMP_S[ck_name][1] * 1e12:g} ps behind {CLOCK_R_OHM:g} ohm, {CLOCK_REST_F * 1e15:g} fF besides the pin; pins' 20-80 % rise "
+          f"{er[:, 0].min():.2f}-{er[:, 0].max():.2f} ps, fall {er[:, 1].min():.2f}-{er[:, 1].max():.2f} ps "
+          f"(clk_buf's {want[0] * 1e12:g} / {want[1] * 1e12:g} ps)")
     print(f"# {int(res.flipped.sum())} of {len(copies)} samplers flipped from cycle to cycle at a step's "
           "input, which was then taken as the offset")
     if a.sensitivity is not None:

@@ -28,18 +28,18 @@ def test_bisection_finds_a_known_threshold_to_the_resolution():
     th = 0.023456
     r = sm.bisect(threshold_decide(th), 1)
     assert abs(r.offsets[0] - th) <= RES / 2
-    assert r.hi[0] - r.lo[0] <= RES
+    assert r.hi[0] - r.lo[0] <= RES * (1 + 1e-9)   # 128 mV / 2**10 in floating point
     assert r.lo[0] <= th <= r.hi[0]
     # tight enough that a factor of 2 or a sign slip can't pass
     assert abs(r.offsets[0] - th / 2) > 10 * RES and abs(r.offsets[0] + th) > 10 * RES
 
 
 def test_bisection_of_many_seeds_at_once_keeps_each_threshold_and_its_sign():
-    th = np.array([-0.0371, 0.0, 0.0052, -0.0899, 0.0641])
+    th = np.array([-0.0371, 0.0, 0.0052, -0.0599, 0.0611])
     d = threshold_decide(th)
     r = sm.bisect(d, th.size)
     assert np.all(np.abs(r.offsets - th) <= RES / 2)
-    assert r.steps == sm.steps_needed() == 11 == len(d.calls)
+    assert r.steps == sm.steps_needed() == 10 == len(d.calls)
     assert not r.flipped.any()
 
 
@@ -47,6 +47,8 @@ def test_steps_bring_the_bounds_to_the_resolution():
     n = sm.steps_needed((-0.1, 0.1), 1e-4)
     assert 0.2 / 2 ** n <= 1e-4 < 0.2 / 2 ** (n - 1)
     assert sm.steps_needed((-0.1, 0.1), 0.05e-3) == 12
+    # the bench's bounds: 128 mV halved 10 times is 0.125 mV
+    assert sm.steps_needed(sm.OFFSET_BOUNDS_V, sm.RESOLUTION_V) == 10
 
 
 def test_a_decision_that_flips_closes_the_bracket_on_that_input():
@@ -60,7 +62,7 @@ def test_a_decision_that_flips_closes_the_bracket_on_that_input():
     assert np.all(r.lo == r.hi)
 
 
-@pytest.mark.parametrize("th", [0.150, -0.150, 0.09999, -0.09999])
+@pytest.mark.parametrize("th", [0.100, -0.100, 0.06399, -0.06399])
 def test_a_threshold_outside_the_bounds_raises(th):
     with pytest.raises(sm.SamplerError, match="outside the bounds"):
         sm.bisect(threshold_decide([0.01, th]), 2)
@@ -112,9 +114,9 @@ def test_decision_is_read_after_the_rising_edge_not_the_falling_one():
 
 def test_a_decision_that_changes_over_the_last_cycles_is_a_flip():
     t, ck = clock_wave(periods=5)
-    q = np.where(t < 3 * T, 0.0, VDD)   # low on the early edges, high on the last ones
+    q = np.where(t < 4 * T, 0.0, VDD)   # low on the early edges, high on the last one
     assert sm.decide_from_wave(t, ck, q, VDD) == sm.FLIP
-    # the same change before the last three read edges is not a flip
+    # the same change before the last two read edges is not a flip
     q2 = np.where(t < 1.5 * T, 0.0, VDD)
     assert sm.decide_from_wave(t, ck, q2, VDD) == 1
 
@@ -252,11 +254,6 @@ def test_a_missing_or_hiding_subcircuit_raises():
         sm.devices(sm.subckt_lines(SUB.replace("R1 x y 1k", "Bx x 0 v=1"), "cell"))
 
 
-def test_inner_nodes_of_the_clock_buffer():
-    body = sm.subckt_lines((ROOT / "spice" / "clk_buf.sp").read_text(), "clk_buf")
-    assert set(sm.inner_nodes(body)) == {"a1", "a2", "b1", "b2", "c", "d"}
-
-
 # ---- the ctle's output impedance and the sensitivity shares ----------------------------------
 
 def impedance_log(r, c):
@@ -295,3 +292,110 @@ def test_sensitivity_shares_of_a_known_sampler():
         sm.sensitivity_shares(off0, {"N1": 0.0}, dv, devs, 0.025)
     with pytest.raises(sm.SamplerError):
         sm.sensitivity_shares(float("nan"), offs, dv, devs, 0.025)
+
+
+# ---- the bench clock -------------------------------------------------------------------------
+
+def pulse_wave(spec, t_stop=1e-9, dt=0.05e-12):
+    """The waveform of an ngspice pulse(V1 V2 TD TR TF PW PER) string, sampled every dt (s)."""
+    w = spec[spec.index("(") + 1:spec.index(")")].split()
+    v1, v2, td, tr, tf, pw, per = (float(x) for x in w)
+    t = np.arange(0, t_stop, dt)
+    ph = np.where(t < td, -1.0, (t - td) % per)
+    v = np.full(t.size, v1)
+    v = np.where((ph >= 0) & (ph < tr), v1 + (v2 - v1) * ph / tr, v)
+    v = np.where((ph >= tr) & (ph < tr + pw), v2, v)
+    v = np.where((ph >= tr + pw) & (ph < tr + pw + tf), v2 - (v2 - v1) * (ph - tr - pw) / tf, v)
+    return t, v
+
+
+def test_the_clock_pulse_has_its_period_duty_first_edge_and_ramps():
+    spec = sm.clock_pulse(0.7, (2e-12, 6e-12), 4e9, 20e-12)
+    t, v = pulse_wave(spec)
+    rise = sm.rising_edges(t, v, 0.35)
+    fall = sm.rising_edges(t, 0.7 - v, 0.35)
+    assert rise[0] == pytest.approx(20e-12, abs=0.05e-12)
+    assert np.diff(rise) == pytest.approx(np.full(rise.size - 1, 250e-12), abs=0.05e-12)
+    # 50 % duty at vdd/2 with unequal ramps: high 125 ps from each rise to the next fall
+    assert fall[0] - rise[0] == pytest.approx(125e-12, abs=0.05e-12)
+    # 20-80 % of a linear ramp is 0.6 of it: 1.2 ps rising, 3.6 ps falling (not swapped)
+    tr, tf = sm.edge_times(t, v, 0.7)
+    assert tr == pytest.approx(1.2e-12, rel=0.01) and tf == pytest.approx(3.6e-12, rel=0.01)
+    tr9, tf9 = sm.edge_times(t, v, 0.7, 0.1, 0.9)
+    assert tr9 == pytest.approx(1.6e-12, rel=0.01) and tf9 == pytest.approx(4.8e-12, rel=0.01)
+
+
+def test_the_edge_times_of_an_rc_edge_are_its_time_constant_times_ln4():
+    tau_r, tau_f = 3e-12, 6e-12
+    t = np.arange(0, 1e-9, 0.05e-12)
+    ph = t % 250e-12
+    v = np.where(ph < 125e-12, 0.7 * (1 - np.exp(-ph / tau_r)), 0.7 * np.exp(-(ph - 125e-12) / tau_f))
+    tr, tf = sm.edge_times(t, v, 0.7)
+    assert tr == pytest.approx(math.log(4) * tau_r, rel=0.01)
+    assert tf == pytest.approx(math.log(4) * tau_f, rel=0.01)
+
+
+def test_garbled_clocks_and_pulses_raise():
+    t = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(sm.SamplerError, match="no whole"):
+        sm.edge_times(t, np.zeros(t.size), 0.7)
+    v = np.full(t.size, 0.7)
+    v[t > 0.5e-9] = 0.0       # one fall, no rise
+    with pytest.raises(sm.SamplerError, match="no whole rising"):
+        sm.edge_times(t, v, 0.7)
+    v = np.sin(2 * np.pi * 4e9 * t)
+    v[10] = np.nan
+    with pytest.raises(sm.SamplerError, match="NaN"):
+        sm.edge_times(t, v, 0.7)
+    with pytest.raises(sm.SamplerError):
+        sm.edge_times(t, v[:-3], 0.7)
+    with pytest.raises(sm.SamplerError, match="fit"):
+        sm.clock_pulse(0.7, (130e-12, 130e-12))
+    with pytest.raises(sm.SamplerError):
+        sm.clock_pulse(0.7, (0.0, 2e-12))
+    with pytest.raises(sm.SamplerError, match="before"):
+        sm.clock_pulse(0.7, (2e-12, 2e-12), 4e9, 0.5e-12)
+
+
+def test_clock_edges_are_checked_against_clk_bufs_at_the_corner():
+    tr, tf = sm.CLOCK_EDGES_S["ss"]
+    sm.check_clock_edges(tr * 1.1, tf * 0.9, "ss")
+    with pytest.raises(sm.SamplerError, match="rise"):
+        sm.check_clock_edges(tr * 1.2, tf, "ss")
+    with pytest.raises(sm.SamplerError, match="fall"):
+        sm.check_clock_edges(tr, tf * 0.8, "ss")
+    # a swapped pair fails where rise and fall differ by more than the bound: ss's edges against ff's
+    tr_ff, tf_ff = sm.CLOCK_EDGES_S["ff"]
+    with pytest.raises(sm.SamplerError):
+        sm.check_clock_edges(tr_ff, tf_ff, "ss")
+    with pytest.raises(sm.SamplerError):
+        sm.check_clock_edges(float("nan"), tf, "ss")
+    with pytest.raises(sm.SamplerError, match="corner"):
+        sm.check_clock_edges(tr, tf, "nokit")
+
+
+def test_a_run_ends_after_the_last_read():
+    assert sm.run_stop_s() == pytest.approx(20e-12 + 2 * 250e-12 + 180e-12 + 10e-12)
+    t, ck = pulse_wave(sm.clock_pulse(0.7, sm.CLOCK_RAMP_S["tt"]), t_stop=sm.run_stop_s())
+    q = np.full(t.size, 0.69)
+    assert sm.decide_from_wave(t, ck, q, 0.7) == 1
+    with pytest.raises(sm.SamplerError):
+        sm.run_stop_s(sm.N_READ)
+
+
+def test_the_offset_deck_drives_each_clock_through_its_own_resistor(monkeypatch):
+    monkeypatch.setattr(sm.spice, "header", lambda corner=None: "* header\n")
+    monkeypatch.setattr(sm.spice, "corner_vdd", lambda corner=None: 0.7)
+    monkeypatch.setattr(sm.spice, "netlist_lines", lambda cells: "* cells " + " ".join(cells) + "\n")
+    load = sm.Load(r_ohm=750.0, c_f=24e-15, cm_v=0.48)
+    deck = sm.offset_deck("ff", [], {"a": "sa", "b": "sb"}, {"a": 0.001, "b": -0.002}, load, "w.txt")
+    lines = deck.splitlines()
+    assert "clk_buf" not in " ".join(l for l in lines if not l.startswith("*"))
+    assert [l for l in lines if l.startswith("Vclk")] == [f"Vclk ck_s 0 {sm.clock_pulse(0.7, sm.CLOCK_RAMP_S['ff'])}"]
+    assert "Rck_a ck_s ck_a 300" in lines and "Rck_b ck_s ck_b 300" in lines
+    assert f"Cck_a ck_a 0 {sm.CLOCK_REST_F:g}" in lines
+    assert "Xs_b inp_b inn_b ck_b q_b qb_b vdd 0 sb" in lines
+    assert "Vip_b inp_b_s 0 0.479000000" in lines and "Vin_b inn_b_s 0 0.481000000" in lines
+    assert any(l.startswith(".tran 0.5p 7.1e-10 ") for l in lines)
+    with pytest.raises(sm.SamplerError, match="corner"):
+        sm.offset_deck("nokit", [], {"a": "sa"}, {"a": 0.0}, load, "w.txt")

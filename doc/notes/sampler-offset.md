@@ -81,3 +81,65 @@ bench; the integration phase 1.2 to 1.4 ps longer, the aperture 0.2 to 1.0 ps la
 10-90 % width 0.4 to 1.0 ps wider; the four samplers draw 54 / 48 / 65 uA against 33 / 30 / 39;
 each clock pin carries 0.3 to 0.4 fF more. The ring bench at ss and ff with the new clock loads:
 fmin 3.216 / 3.199 GHz, fmax 4.727 / 4.746 GHz, overlap 50.0 / 44.4 %.
+
+## A bench clock in place of clk_buf: the first one moved the offsets by up to 1.8 mV
+
+The sampler bench gave each seed's sampler its own clk_buf (14 transistors, about 40 % of the
+deck) and cost 680 to 900 CPU s a corner. Each clk_buf was replaced by a bench edge source (0 to
+vdd, 4 GHz, 50 % duty, linear ramps) behind a resistor of its own into the sampler's clock pin and
+the 2.5 fF of the rest of cki's load.
+
+What failed: the first source, a 2 / 3.5 ps ramp behind 941 ohm (the mean of clk_buf's output
+inverter NB3's NMOS and PMOS V/I at |Vds| = vdd and vdd/2, |Vgs| = vdd, tt), gave the pin the
+20-80 % edges of cki in clk_buf's header (5.33-5.40 / 5.33-5.38 ps against 5.3 / 5.2 ps, tt), and
+still moved seeds 0 to 16 by -1.81 to +1.47 mV against the clk_buf version (rms of the 17
+offsets 6.63 mV with clk_buf, 7.16 mV with this clock; the 50 seeds 7.86 against 7.06 mV). Runs:
+`python3 -m skacq.sampler --corner tt --samples 17 --jobs 1` on the clk_buf version and `--jobs 2`
+on the new one, then `--jobs 3` on 50 seeds.
+
+Cause: the offset follows the shape of the clock edge, not only its 20-80 % time. Against the
+clk_buf pin, the fast ramp behind a large resistor rises steeply to mid-swing and then slowly
+(an RC top), where clk_buf's edge is closer to a ramp (its output current grows as its gate
+ramps). Six seeds (4, 7, 8, 10, 14, 16) at tt, offset moves against clk_buf (mV):
+
+| source | pin 20-80 % rise / fall (ps) | moves (mV) |
+|---|---|---|
+| 941 ohm, ramps 2 / 3.5 ps | 5.36 / 5.36 | -1.81 to +1.47 over all 17 seeds |
+| same, reading edges 2-4 in 4 (as before) instead of 2-3 in 3 | 5.36 / 5.36 | the six offsets identical to the line above's |
+| 941 ohm, 5 / 5 ps | 5.95 / 5.61 | -1.31 to +1.04 |
+| 600 ohm, 7 / 7 ps | 5.15 / 4.95 | -0.68 to +0.22 |
+| 600 ohm, 8.8 / 8.4 ps | 6.04 / 5.61 | -0.67 to +2.20 |
+| 300 ohm, 8 / 8 ps | 5.04 / 4.92 | -1.05 to +0.07 |
+| 300 ohm, 9.5 / 9 ps | 5.89 / 5.47 | -0.19 to +0.22 |
+
+The clk_buf itself gives this pin 5.85 / 5.50 ps (20-80 %) and 8.73 / 8.19 ps (10-90 %) at tt.
+Fewer clock edges a run and reads did not move any offset (line 2).
+
+Fix: 300 ohm (about NB3's resistance where the clock settles: 452 and 409 ohm for its NMOS and
+PMOS at |Vds| = 50 mV, tt) and ramps set at each corner to give the pin clk_buf's edges in the
+same circuit (clk_buf's clock-start runs: 5.85 / 5.50, 6.70 / 6.30, 5.40 / 5.07 ps at tt / ss /
+ff; ramps 9.5 / 9.0, 10.9 / 10.4, 8.5 / 8.2 ps from a sweep of one nominal sampler's clock at
+each corner). Seeds 0 to 16 at tt then moved by -0.185 to +0.224 mV (rms 0.126 mV), their rms
+6.63 to 6.65 mV. The bench checks every pin's 20-80 % edges at its first step against those
+clk_buf edges, within 15 % (they are within 13 % of cki's at the slice's loads in clk_buf's
+header: 5.3 / 5.2, 6.5 / 6.3, 4.8 / 4.6 ps). With it, runs end 180 + 10 ps after the third clock edge (0.71 ns, was 1
+ns over four edges), read edges 2 and 3, and bisect from +/-64 mV to 0.125 mV in 10 steps (was
++/-100 mV to 0.1 mV in 11; the largest offset of the 50 seeds was 17.2 mV).
+
+The whole bench with this clock (`python3 -m skacq.sampler --corner C --jobs 3`, 50 seeds, one
+corner at a time, the machine shared):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| offset_sigma_mv, bench clock / clk_buf | 7.13 / 7.06 | 6.59 / 6.91 | 7.94 / 8.05 |
+| mean / std / largest (mV), bench clock | -0.48 / 7.19 / -14.19 | -0.42 / 6.64 / -13.19 | -0.62 / 8.00 / -17.19 |
+| samplers flipped at a step's input | 0 of 50 | 1 of 50 | 1 of 50 |
+| pins' 20-80 % rise / fall (ps) | 5.89-5.90 / 5.47-5.48 | 6.68-6.70 / 6.25-6.27 | 5.37-5.39 / 5.04-5.06 |
+| CPU s / wall s | 273 / 107 | 209 / 79 | 228 / 93 |
+
+The clk_buf figures are the 50-seed runs of the sizes above (680 to 900 CPU s a corner).
+
+Seeds 0 to 16 at ss against the clk_buf version (`--corner ss --samples 17 --jobs 3` before the
+change, the 50-seed run after): moves -1.28 to +0.52 mV (rms 0.46 mV), their rms 6.48 with
+clk_buf and 6.21 mV with the bench clock. The edge's shape is matched less well at ss than at tt
+with the same 300 ohm; not yet fixed. ff was not compared seed by seed.
