@@ -97,7 +97,7 @@ module cdr_ctrl #(
     parameter int N_CLR     = 2,     // words of fd_en low before each acquisition
     parameter int N_BAND    = 48,    // words waited for an up flag at band 1 code 0
     parameter int N_SAT_UP  = 8,     // up pushes at the top of a band before a band move or failure
-    parameter int N_SAT_DN  = 96,    // dn pushes at the bottom of a band before a band move or failure
+    parameter int N_SAT_DN  = 512,   // dn pushes at the bottom of a band before a band move or failure
     parameter int N_FLOCK   = 16,    // flag-free words for frequency lock
     parameter int SWEEP_MAX = 255,   // LSB swept without a catch before acquiring again
     parameter int FINE_MAX  = 24,    // LSB of fine sweep without a catch before the coarse sweep again

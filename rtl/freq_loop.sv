@@ -12,7 +12,10 @@
 // that the data are faster than the clock by the detector's dead zone or more, so a few of them
 // at the top suffice; dn flags come from '11' runs at any rate until the first up sets SW, so
 // dn pushes at the bottom say only that no up has come yet: N_SAT_DN words give the up flags,
-// rare just beyond the dead zone, time to come.
+// rare just beyond the dead zone, time to come. They are also rare where the clock sits near a
+// simple ratio to the data: band 0's bottom at ff is 3.1995 GHz, 2.5004 bits a clock period, so
+// the lone bits drift past fd_faster's windows by 1 UI in about 400 words, and the model saw no up
+// in the first 100 words from there at -300 ppm; 512 words let the drift cover more than a UI.
 //
 // Ports (sampled and changed on the rising edge of clk):
 //   preset, preset_code  load f = preset_code (LSB) with zero fraction; clears the push counts
@@ -33,7 +36,7 @@ module freq_loop #(
     parameter int KF_UP = 2048,
     parameter int KF_DN = 512,
     parameter int N_SAT_UP = 8,
-    parameter int N_SAT_DN = 96
+    parameter int N_SAT_DN = 512
 ) (
     input  logic              clk,
     input  logic              rst_n,

@@ -21,8 +21,9 @@ header and netlist). The lane, model and logic benches take the same measurement
 and keeps them under build/blocks/KEY/, and a bench that asks later, or while they are being made,
 waits for them and reads them there. KEY (shared_key) is a hash of every text the measurements
 depend on: the corner's header and every environment setting of the corner, the cell netlist
-(with what it includes), spice/ and benches/blocks/, and the code of this package. Any change to
-one of them (a planted fault, a wire load, a cell) gives another key and new measurements.
+(with what it includes; SPICE comment lines left out), spice/ and benches/blocks/, and the code
+of this package. Any change to one of them (a planted fault, a wire load, a cell) gives another
+key and new measurements.
 """
 from __future__ import annotations
 
@@ -88,8 +89,14 @@ SHARED = ROOT / "build" / "blocks"
 _INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.M | re.I)
 
 
+def _uncommented(text: str) -> str:
+    """SPICE text without its whole-line comments (a line whose first character is '*'): the
+    netlists that signoff writes for each bench differ in their first comment line only."""
+    return "\n".join(l for l in text.splitlines() if not l.lstrip().startswith("*"))
+
+
 def _text_with_includes(path: Path, depth: int = 0) -> str:
-    text = path.read_text()
+    text = _uncommented(path.read_text())
     if depth < 3:
         for inc in _INCLUDE.findall(text):
             q = Path(inc.strip("'\""))
@@ -108,7 +115,7 @@ def shared_key(corner: str | None, fd_rates: bool = False) -> str:
         h.update(text.encode())
     put("corner", repr(corner))
     put("fd_rates", repr(bool(fd_rates)))
-    put("header", spice.header(corner))
+    put("header", _uncommented(spice.header(corner)))
     for k in sorted(os.environ):
         if k.startswith("SIGNOFF_") and k not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             put(k, os.environ[k])

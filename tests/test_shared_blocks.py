@@ -46,7 +46,10 @@ def test_the_key_follows_every_input(root, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(net))
     k4 = blocks.shared_key("tt")
     inc.write_text(".subckt a\nR1 a 0 1\n.ends\n")                                     # what it includes
-    assert blocks.shared_key("tt") != k4
+    k5 = blocks.shared_key("tt")
+    assert k5 != k4
+    net.write_text(f"* The cells of bench model\n.include {inc}\n")                    # a comment alone
+    assert blocks.shared_key("tt") == k5
 
 
 def test_a_second_call_reads_what_the_first_made(root, monkeypatch, tmp_path):
