@@ -142,4 +142,11 @@ The clk_buf figures are the 50-seed runs of the sizes above (680 to 900 CPU s a 
 Seeds 0 to 16 at ss against the clk_buf version (`--corner ss --samples 17 --jobs 3` before the
 change, the 50-seed run after): moves -1.28 to +0.52 mV (rms 0.46 mV), their rms 6.48 with
 clk_buf and 6.21 mV with the bench clock. The edge's shape is matched less well at ss than at tt
-with the same 300 ohm; not yet fixed. ff was not compared seed by seed.
+with the same 300 ohm; not yet fixed. Two attempts on seeds 4, 7, 8, 10, 14, 16 at ss (ramps set
+for the same 20-80 % edges, 6.68-6.75 / 6.29-6.35 ps): 450 ohm with 10.6 / 10.2 ps moved them by
+-1.28 to +0.31 mV against clk_buf (300 ohm: -1.28 to +0.52), 600 ohm with 10.3 / 9.95 ps by -1.78
+to +0.65 mV. Positive offsets come out lower and negative ones higher with either source, a gain
+of about 0.96 on the 17 seeds, and a larger resistor does not help; the cause was not found
+(clk_buf's 10-90 % edges at ss, 10.19 / 9.39 ps, have longer tails than the bench clock's, 8.99 /
+8.87 ps, but the 600 ohm source, nearer in its tails, moved the seeds more). ff was not compared
+seed by seed.
