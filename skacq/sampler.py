@@ -91,7 +91,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, frontend, ring, spice
+from . import ROOT, frontend, measure, ring, spice
 
 SEED = 20261218
 """The bench's fixed seed: seed k draws from numpy.random.default_rng([SEED, k])."""
@@ -321,14 +321,9 @@ def rising_edges(t: np.ndarray, v: np.ndarray, level: float) -> np.ndarray:
 
 
 def _checked(t, v, name: str) -> tuple[np.ndarray, np.ndarray]:
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.size < 3 or v.shape != t.shape:
-        raise SamplerError(f"{name}: need equal 1-D time and value arrays, got {t.shape} and {v.shape}")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise SamplerError(f"{name}: holds NaN or infinite values")
-    if not np.all(np.diff(t) > 0):
-        raise SamplerError(f"{name}: time is not strictly increasing")
+    t, v = measure.waveform(t, v, name, SamplerError)
+    if t.size < 3:
+        raise SamplerError(f"{name}: need at least 3 time points, got {t.size}")
     return t, v
 
 
