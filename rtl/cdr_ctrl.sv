@@ -108,7 +108,7 @@ module cdr_ctrl #(
     parameter int T_CHECK   = 12,    // proportional steps summed over a check's phase that answer it
     parameter int N_CHECK   = 0,     // words of lock between periodic checks (0: none)
     parameter int W_REV     = 64,    // words of a block of the reversal count (a power of two)
-    parameter int T_REV     = 24,    // vote sign reversals in a block that start a check
+    parameter int T_REV     = 28,    // vote sign reversals in a block that start a check
     parameter int M_LOST    = 24,    // LSB of integral drift from the lock code that is lost lock
     parameter int T_LOST    = 6,     // votes a word, one way ...
     parameter int N_LOST    = 64     // ... for this many words in a row, that is lost lock

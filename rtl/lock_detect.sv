@@ -19,7 +19,11 @@
 //   from that of the last word with a non-zero v, in blocks of W_REV words. A held lock
 //   reverses every few words (the bang-bang loop's own cycle); a loop that slips through the
 //   data turns its votes over with every half unit interval of phase, several times faster.
-//   r >= T_REV at the end of a block starts a lock check at once.
+//   r >= T_REV at the end of a block starts a lock check at once. T_REV = 28 in 64 words (0.44
+//   a word): a held lock on the model at tt turned over 0.22 to 0.35 times a word with the
+//   sampler and front end of its present sizes, and at 24 a run of reversals started checks in a
+//   held lock that failed twice and dropped it (warm start at band 0 code 0, tt); a slipping
+//   loop turns over 0.45 to 0.7 times a word.
 // - Lock check (started by check_go, every N_CHECK words of lock_run, or by the reversals):
 //   four phases of W_CHECK
 //   words, probe = -1, 0, +1, 0 (the phase loop adds probe * K_PR to its code: a deliberate
@@ -63,7 +67,7 @@ module lock_detect #(
     parameter int T_CHECK  = 12,
     parameter int N_CHECK  = 0,
     parameter int W_REV    = 64,
-    parameter int T_REV    = 24,
+    parameter int T_REV    = 28,
     parameter int M_LOST   = 24,
     parameter int T_LOST   = 6,
     parameter int N_LOST   = 64

@@ -24,7 +24,7 @@ from 0.290 to 0.240 V, on a 4-fin pmos_lvt from -0.260 to -0.210 V (op at |Vgs| 
 
 Offset: the differential DC input v(inp) - v(inn) at which the decision flips; q goes high for
 an input above it (a positive offset asks for inp above inn). Found for every seed at once by
-bisection from OFFSET_BOUNDS_V to RESOLUTION_V (10 steps from +/-64 mV to 0.125 mV): one deck a
+bisection from OFFSET_BOUNDS_V to RESOLUTION_V (11 steps from +/-128 mV to 0.125 mV): one deck a
 step holds the seeds' samplers (copies sampler_s<k> of the subcircuit, delvtrand on every device
 line), each with its own DC input and its own clock behind its own source resistance, and the
 seeds are split over --jobs decks run side by side.
@@ -97,11 +97,13 @@ SEED = 20261218
 """The bench's fixed seed: seed k draws from numpy.random.default_rng([SEED, k])."""
 SAMPLES = 50
 """Seeds of the bench (the specification asks at least 50)."""
-OFFSET_BOUNDS_V = (-0.064, 0.064)
+OFFSET_BOUNDS_V = (-0.128, 0.128)
 """Bisection bounds of the differential input (V): the largest offset of the 50 seeds was 17.2 mV
-(ff) with the kept sizes; a seed outside them fails the bench."""
+(ff) with the kept sizes, but a sampler with a systematic offset must still be measured, not
+refused (one side of the pair at 12 fins put 13 of 50 seeds beyond -64 mV at ff); a seed outside
+the bounds fails the bench."""
 RESOLUTION_V = 0.125e-3
-"""Bisection stops when every seed's bracket is at most this wide (V): 10 steps from +/-64 mV."""
+"""Bisection stops when every seed's bracket is at most this wide (V): 11 steps from +/-128 mV."""
 F_CK = 4e9
 """The sampler's clock (Hz): half rate of 8 Gb/s."""
 RUN_EDGES = 3

@@ -28,7 +28,7 @@ def test_bisection_finds_a_known_threshold_to_the_resolution():
     th = 0.023456
     r = sm.bisect(threshold_decide(th), 1)
     assert abs(r.offsets[0] - th) <= RES / 2
-    assert r.hi[0] - r.lo[0] <= RES * (1 + 1e-9)   # 128 mV / 2**10 in floating point
+    assert r.hi[0] - r.lo[0] <= RES * (1 + 1e-9)   # 256 mV / 2**11 in floating point
     assert r.lo[0] <= th <= r.hi[0]
     # tight enough that a factor of 2 or a sign slip can't pass
     assert abs(r.offsets[0] - th / 2) > 10 * RES and abs(r.offsets[0] + th) > 10 * RES
@@ -39,7 +39,7 @@ def test_bisection_of_many_seeds_at_once_keeps_each_threshold_and_its_sign():
     d = threshold_decide(th)
     r = sm.bisect(d, th.size)
     assert np.all(np.abs(r.offsets - th) <= RES / 2)
-    assert r.steps == sm.steps_needed() == 10 == len(d.calls)
+    assert r.steps == sm.steps_needed() == 11 == len(d.calls)
     assert not r.flipped.any()
 
 
@@ -47,8 +47,8 @@ def test_steps_bring_the_bounds_to_the_resolution():
     n = sm.steps_needed((-0.1, 0.1), 1e-4)
     assert 0.2 / 2 ** n <= 1e-4 < 0.2 / 2 ** (n - 1)
     assert sm.steps_needed((-0.1, 0.1), 0.05e-3) == 12
-    # the bench's bounds: 128 mV halved 10 times is 0.125 mV
-    assert sm.steps_needed(sm.OFFSET_BOUNDS_V, sm.RESOLUTION_V) == 10
+    # the bench's bounds: 256 mV halved 11 times is 0.125 mV
+    assert sm.steps_needed(sm.OFFSET_BOUNDS_V, sm.RESOLUTION_V) == 11
 
 
 def test_a_decision_that_flips_closes_the_bracket_on_that_input():
@@ -62,7 +62,7 @@ def test_a_decision_that_flips_closes_the_bracket_on_that_input():
     assert np.all(r.lo == r.hi)
 
 
-@pytest.mark.parametrize("th", [0.100, -0.100, 0.06399, -0.06399])
+@pytest.mark.parametrize("th", [0.200, -0.200, 0.12799, -0.12799])
 def test_a_threshold_outside_the_bounds_raises(th):
     with pytest.raises(sm.SamplerError, match="outside the bounds"):
         sm.bisect(threshold_decide([0.01, th]), 2)
