@@ -121,7 +121,8 @@ def table(rows: list[dict], judged: dict[str, dict[str, str]], pending: set[str]
 
 def run_line(run_dir: Path, report: dict) -> str:
     """Which run made the table: command, date, commit, and its verdict as signoff printed it."""
-    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=ROOT, capture_output=True,
+    # the commit of the checkout that holds the run (a clean clone's, for a CI run)
+    commit = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], cwd=run_dir, capture_output=True,
                             text=True).stdout.strip() or "unknown"
     finished = datetime.fromtimestamp((run_dir / "report.json").stat().st_mtime, timezone.utc)
     verdict = report.get("verdict", "")
