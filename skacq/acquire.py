@@ -303,9 +303,9 @@ def jtol(params, folder: Path, seed: int = 7) -> dict:
         at += JTOL_WORDS
     case = dict(name="jtol", words=at, tx=dict(pattern="prbs31", ppm=JTOL_PPM), seed=seed, events=events)
     tr = loop.run_cases(b, folder / "run", params, [case])["jtol"]
+    # A run that did not lock before the jitter is judged as any other: every amplitude needs lock
+    # held through its words, so none passes and the tolerance is 0 (below the smallest run).
     v = judge_lock(tr, 0, JTOL_LOCK_WORDS)
-    if not v.locked:
-        raise JudgeError(f"the jitter-tolerance run did not lock before the jitter: {v.reason}")
     a = check_trace(tr)
     passed, rates = [], []
     for j, A in enumerate(amps):
@@ -324,6 +324,7 @@ def jtol(params, folder: Path, seed: int = 7) -> dict:
             "jtol_noise_mv_rms": float(params.noise_v_rms) * 1e3,
             "jtol_kp_step_ppm": kp_step_ppm(params.f_hz, band, code, kp_lsb),
             "amplitudes": amps, "passed": passed, "rates": rates, "lock_word": v.lock_word,
+            "locked_before": v.locked,
             "cpu_s": time.process_time() - t0 + float(tr.get("cpu_s", 0.0)), "trace": tr}
 
 

@@ -637,6 +637,8 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
               f"jtol_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
               f"jtol_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
               f"jtol_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}"]
+    if not jt["locked_before"]:
+        lines.append("# jtol: no lock before the jitter, so no amplitude passed")
     for A, ok, ber in zip(jt["amplitudes"], jt["passed"], jt["rates"]):
         lines.append(f"# jtol {A:.2f} UIpp: {'pass' if ok else 'fail'}, estimated error rate {ber:.3g}")
     if plots is not None:

@@ -15,13 +15,15 @@
 * samplers draw 54.1 / 47.7 / 64.8 uA from vdd at 4 GHz on 150 mVppd PRBS7, 13.5 / 11.9 / 16.2 uA
 * each (bench datapath_prbs: python3 -m skacq.datapath --corner C; for the first sizes this header
 * gave 33.3 / 30.2 / 39.0 uA from the same bench).
-* Offset (the sampler bench, python3 -m skacq.sampler --corner C: 50 seeds of delvtrand =
-* z sigma_vt_fin / sqrt(fins), sigma_vt_fin = 25 mV, each offset bisected to 0.1 mV at the slicer's
-* common mode behind the ctle's output R and C, its own clk_buf at 4 GHz): offset_sigma_mv (rms
-* about zero) 7.06 / 6.91 / 8.05 mV, against the specification's 12 mV; mean -0.47 / -0.42 /
-* -0.61 mV, std 7.11 / 6.96 / 8.11 mV, largest -14.2 / -13.5 / -17.2 mV. The first sizes (pair
-* 12, N latch 6, P latch 4, precharge 2 / 1 fins, the ctle's CL at 20 fF) gave 14.14 / 10.65 /
-* 16.43 mV on the same bench (doc/notes/sampler-offset.md).
+* Offset (the sampler bench, python3 -m skacq.sampler --corner C, and the signoff run on commit
+* 848d4af: 50 seeds of delvtrand = z sigma_vt_fin / sqrt(fins), sigma_vt_fin = 25 mV, each offset
+* bisected from +/-128 mV to 0.125 mV at the slicer's common mode behind the ctle's output R and C,
+* clocked at 4 GHz by a pulse with clk_buf's edges behind 300 ohm): offset_sigma_mv (rms about
+* zero) 7.13 / 6.59 / 7.94 mV, against the specification's 12 mV; mean -0.48 / -0.42 / -0.62 mV,
+* std 7.19 / 6.64 / 8.00 mV, largest -14.2 / -13.2 / -17.2 mV. With a real clk_buf for each
+* seed's clock the same seeds gave 7.06 / 6.91 / 8.05 mV. The first sizes (pair 12, N latch 6, P
+* latch 4, precharge 2 / 1 fins, the ctle's CL at 20 fF) gave 14.14 / 10.65 / 16.43 mV on the
+* clk_buf version of the bench (doc/notes/sampler-offset.md).
 * Each device's share (python3 -m skacq.sampler --corner C --sensitivity 0.02: the nominal sampler
 * and one copy a device with delvtrand = 20 mV on that device alone, each offset bisected as
 * above; offset per volt of threshold shift, times sigma_vt_fin / sqrt(fins), squared, over the

@@ -56,7 +56,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:45 UTC, on commit `9a9f27513d42`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:55 UTC, on commit `848d4afbdd0c`; its last line: **SIGNOFF FAIL**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -64,25 +64,25 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:45 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 288.4 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.897 | UI | ss | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.05 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.114 | pJ/bit | tt | transistors | met on the schematic |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 10.15 | % | ff; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.26 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2739 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7279 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.34 | % | ff; tt, ss, ff | transistors | met on the schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | - | mV | - | transistors | not measured (pending) |
-| sampler_seeds | seeds behind sampler_offset | at least 50 | - |  | - | transistors | not measured (pending) |
+| eye_height | slicer-input eye height, transistors | at least 140 | 287.4 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.895 | UI | ss | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.03 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.118 | pJ/bit | tt | transistors | met on the schematic |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.36 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.16 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2693 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7274 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.381 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 7.9395 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.258 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.258 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.623 | us | ff; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.623 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 2.453 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.881 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 1815 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
 | logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
@@ -103,12 +103,14 @@ Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre
 
 The project needs the sign-off command `signoff` (installed on the project's machines; `signoff
 help`). `signoff run signoff/skacq.toml` runs every bench of the specification at the typical,
-slow and fast corners (lane, model, ring; channel at tt; the logic bench once) and holds each
-figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
+slow and fast corners (lane, model, ring, sampler; channel at tt; the logic bench once) and holds
+each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints; the slice is not signed off while that list has rows. The configuration also plants one
-slip in the logic (tests/faults/logic_vote_sign.patch), which must turn the logic bench's
-failures row from pass to fail.
+prints; the slice is not signed off while that list has rows. The configuration also plants three
+slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
+to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), bias_gen's
+RV at half its value (the model's lock_time), and one side of the sampler's input pair left at
+its earlier 12 fins (the sampler bench's offset row).
 
 ## Set-up on a fresh machine
 
@@ -121,14 +123,22 @@ make test      # installs the package, runs the unit tests, then signoff run who
 ```
 
 `make lane` takes about 25 minutes at tt on three cores (the block measurements, the training
-on the model, then two lane runs side by side at about 4.9 CPU s a simulated bit;
-doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by side: on a clean
-clone with an empty HOME, `.ci/run` took 31 min 52 s on 8 cores and 12,380 CPU s in all (user
-time; 28 min 37 s of it the specification's benches), over the 30 minutes that CI aims at
-(signoff/pending: ci-time). The signoff run of the table above is that run. `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
+on the model, then two lane runs side by side at about 4.5 to 5.3 CPU s a simulated bit;
+doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by side, then the
+three planted faults: on a clean clone of commit 848d4af with an empty HOME, `.ci/run` took 49 min
+59 s on 8 cores (the specification's benches 38 min 39 s, the faults 9 min 1 s; `make wires2x`
+ran beside it for its first 28 minutes) and 12,792 CPU s of user time in all, so on 2 cores its
+CPU seconds alone come to about 1 h 47 min. That is over the 30 minutes that CI aims at
+(signoff/pending: ci-time). The signoff run of the table above is that run; its verdict was FAIL
+because one planted fault (bias_dac_resistor) was not caught: its bench stopped with an error in
+place of a failing figure. The change that makes the bench print its lock figures and a jitter
+tolerance of 0 when it finds no lock came after that run and has not been through `.ci/run`.
+`.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
-the ring at ss 100 C and ff 0 C); `make results` writes the results table above from the last
-`signoff run`.
+the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads
+doubled and `make margins` for its datasheet table and plot, `make fd-rates` for the detector's
+flag rates on transistors against the model's); `make results` writes the results table above
+from the last `signoff run`.
 
 ## Repository
 
@@ -136,8 +146,8 @@ the ring at ss 100 C and ff 0 C); `make results` writes the results table above 
 |---|---|
 | `spice/` | the IP: one leaf cell a file (rx_term, bias_gen, ctle, sampler, bbpd, deser, din_buf, fd_faster, fd_slower, fd_sw, ring_stage, idac, clk_buf), and the levels above (ring, rx_slice) |
 | `rtl/` | the logic: cdr_ctrl, band_select, freq_loop, lock_detect, phase_loop (SystemVerilog, one module a file) and the synthesis check `synth.ys` |
-| `benches/` | the channel (`channel_line.sp`, generated by `python3 -m skacq.channel`), the channel deck, and block decks under `benches/blocks/` (ctle_ac, bias_gen_op, idac_dnl, datapath_prbs) |
-| `skacq/` | the Python package: channel equations, transmitter, PRBS and its checkers, eye, latency and energy measurements; the block measurements (frontend, fdmeas, ring, datapath, gathered by blocks); the link model (link); the cocotb loop (loop), the lock and jitter-tolerance judgement (acquire); the lane and model benches (lane), the logic bench (logic_bench); plots and the results table |
+| `benches/` | the channel (`channel_line.sp`, generated by `python3 -m skacq.channel`), the channel deck, and block decks under `benches/blocks/` (ctle_ac, bias_gen_op, din_buf_op, idac_dnl, idac_op, rx_term_load, datapath_prbs) |
+| `skacq/` | the Python package: channel equations, transmitter, PRBS and its checkers, eye, latency and energy measurements; the block measurements (frontend, fdmeas, ring, datapath, gathered by blocks, which the lane, model and logic benches share at a corner); the sampler's offset bench (sampler); the margins with doubled wire loads (margins); the link model (link); the cocotb loop (loop), the lock and jitter-tolerance judgement (acquire); the lane and model benches (lane), the logic bench (logic_bench); plots and the results table |
 | `tests/` | pytest: `tests/cases/` inputs written here, `tests/fixtures/` inputs taken from elsewhere, `tests/faults/` planted bugs |
-| `signoff/` | `skacq.toml` (cells, benches, the planted fault), `skacq.limits.toml` (the locked rows, copied unchanged), `pending` (open items) |
+| `signoff/` | `skacq.toml` (cells, benches, the planted faults), `skacq.limits.toml` (the locked rows, copied unchanged), `pending` (open items) |
 | `doc/` | `datasheet.md`, `notes/` (design failures: what failed, why, the fix), `plots/` |

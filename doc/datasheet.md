@@ -63,8 +63,44 @@ bias currents flow out of bias_gen's ib_* into the receiving blocks' diodes.
 
 ## Block figures that feed the link model
 
-Each bench that uses the model (lane, model, logic) measures these at its own corner through
-skacq.blocks.measure, on transistors; none reads another bench's figures. The tables give the
+The benches that use the model (lane, model, logic) take these at their corner through
+skacq.blocks.measure, on transistors. At a corner the first of them to ask makes the measurements
+and the others wait for them and read the same results, kept by a hash of every text that they
+depend on (the cells, the corner's header and settings, the code; skacq.blocks.shared_key), so
+that the three benches' models stand on one set of measurements a corner and a planted fault or a
+changed wire load gets measurements of its own.
+
+<!-- blocks:begin -->
+Block figures as the lane bench of the signoff run on commit `848d4af` measured them at each
+corner (its blk_* lines; transistors, schematic; the model and logic benches read the same
+measurements), and the ring bench's figures of that run:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| main cursor at the slicer input, mV | 129.76 | 168.73 | 93.02 |
+| fit residual, mV rms (the CTLE is not linear) | 2.86 | 6.01 | 1.29 |
+| din delay after the slicer-input crossing, rising / falling, ps | 29.90 / 27.41 | 30.22 / 31.46 | 34.13 / 22.56 |
+| dinb delay after a data fall (its rise) / a data rise (its fall), ps | 29.89 / 27.42 | 30.21 / 31.47 | 34.10 / 22.56 |
+| narrowest lone bit, din's own / as fd_faster takes it, ps | 118.98 / 121.44 | 119.25 / 120.24 | 109.45 / 120.84 |
+| input-referred noise at the slicer input, mV rms | 1.881 | 1.606 | 2.369 |
+| sampler aperture after the clock's rising mid-rail crossing, ps | 2.44 | 4.07 | 0.78 |
+| fd_faster window after cki rises / after ckq rises, ps (at 4 GHz) | 16.21 - 128.92 / 16.88 - 128.13 | 19.67 - 128.84 / 20.35 - 128.06 | 13.47 - 129.80 / 14.83 - 129.01 |
+| widest window, ps | 112.71 | 109.17 | 116.32 |
+| dead zone: no up while the data are faster than the clock by less than, % | 6.99 | 8.85 | 3.61 |
+| fd_slower: din rises before / falls after the clock pulse by at least, ps | 5.64 / 2.61 | 6.83 / 3.27 | 5.72 / 1.31 |
+| up / dn pulse width (shortest), ps | 49.69 / 54.94 | 41.89 / 47.71 | 47.72 / 53.50 |
+| fd_sw's word boundary after the rising clk_word edge, ps | 48.21 | 57.95 | 43.55 |
+| ring band 0, GHz (code 0 to 255) | 3.2695 - 4.2252 | 3.2156 - 4.1437 | 3.1995 - 4.1439 |
+| ring band 1, GHz (code 0 to 255) | 3.7442 - 4.8120 | 3.6795 - 4.7274 | 3.7248 - 4.7457 |
+| cki rising to ckq rising, ps | 60.81 | 61.60 | 61.41 |
+| ring bench: fmin / fmax, GHz; overlap | 3.269 / 4.812; 50.3 % | 3.216 / 4.727; 50.0 % | 3.199 / 4.746; 44.4 % |
+| band; code that the logic trained to for 8 Gb/s (lane bench) | 0; 192 | 0; 213 | 0; 213 |
+<!-- blocks:end -->
+
+The tables below hold more figures of each block, from the block benches' own runs named under
+each; they were made on earlier commits, and where a figure differs from the table above (the
+sampler's resize, din_buf's and idac's repairs and the front-end benches' clocks came after
+them), the table above is the present design's. The tables give the
 runs named under each (schematic, pre-layout).
 
 Front end and samplers (`python3 -m skacq.frontend --corner C`, commit 302e941; the dinb rows from
@@ -88,7 +124,7 @@ The sampler's noise is an estimate: 8kT gamma over the integral of the input pai
 integration phase, gm from the devices' operating point in a transient of the real sampler and
 gamma from `.noise` on one pair device; flicker noise, the tail, the cross-coupled devices and the
 regeneration are left out. The samplers' offsets in the model are drawn from the specification's
-12 mV sigma with a fixed seed: the sampler's own mismatch bench is not built.
+limit, 12 mV sigma, with a fixed seed: more than the sampler bench measures (below).
 
 Frequency detector (`python3 -m skacq.fdmeas --corner C`, commit 81feb50; windows by bisection
 of isolated '010' and '101' bits under bench quadrature clocks, fd_sw under bench flag pulses):
@@ -136,8 +172,9 @@ of isolated '010' and '101' bits under bench quadrature clocks, fd_sw under benc
 The frequency detector's flag rates against offset: on transistors (skacq.fdmeas.flag_rates, the
 clock swept from 10 % fast to 15 % slow against the channel's data at 8 Gb/s in one 16 ns run,
 about 2.7 ns an offset) the counts are a few pulses an offset, no up at all; the model's curve
-(skacq.link.fd_flag_rates from the same windows) is printed beside it by the model bench at each
-corner (fdr_* lines) and plotted below. The transistor counts are samples, not rates: a rate
+(skacq.link.fd_flag_rates from the same windows) is printed beside it by `make fd-rates` (the
+model bench with --rates, about 450 CPU s a corner, which CI does not run; fdr_* lines) and
+plotted below. The transistor counts are samples, not rates: a rate
 curve near the dead zone (a few hundredths of a pulse a ns) needs microseconds a point, which is
 on signoff/pending (fd-rates-transistors).
 
@@ -167,6 +204,44 @@ model from codes 0, 64, 160 and 255 of each band by a monotone cubic, skacq.ring
 - Supply of the clock path at 4 GHz, tt: about 0.42 mA (idac and ring 224 to 271 uA over the
   codes of band 1, four clk_buf about 150 uA, bias_gen's DAC branch about 20 uA).
 
+## The sampler's offset
+
+The sampler bench (`python3 -m skacq.sampler`, the signoff bench `sampler`, at tt, ss and ff)
+gives each of the sampler's 23 transistors a threshold offset delvtrand = z sigma_vt_fin /
+sqrt(fins), z a standard normal draw and fins = nfin x nf x m of that device, with sigma_vt_fin =
+25 mV (the specification's stated mismatch) and 50 fixed seeds (numpy's default_rng([20261218,
+k]) for seed k). In these models a positive delvtrand lowers the threshold's magnitude. Each
+seed's input offset is found by bisection of a differential DC input, from +/-128 mV to 0.125 mV,
+at the slicer's common mode of the corner, behind the ctle's output resistance and capacitance,
+with q loaded as in the slice. The 4 GHz clock is a pulse with clk_buf's edges in the slice behind
+300 ohm; the bench checks its edges at the pin against a real clk_buf's in the same deck.
+offset_sigma_mv is the rms of the 50 offsets about zero, so a systematic offset counts in it.
+
+| sampler bench, transistors (the signoff run of the results table, commit 848d4af) | tt | ss | ff |
+|---|---|---|---|
+| offset_sigma_mv, rms about zero (limit 12) | 7.13 | 6.59 | 7.94 |
+| mean / std / largest, mV | -0.48 / 7.19 / -14.19 | -0.42 / 6.64 / -13.19 | -0.62 / 8.00 / -17.19 |
+| samples (seeds) | 50 | 50 | 50 |
+
+- The first sizes (pair 12 fins, latch 6 and 4, precharge 2 and 1) gave 14.14 / 10.65 / 16.43 mV
+  on the same bench with a real clk_buf for each seed's clock: tt and ff over the limit. Each
+  device's share, from a run that shifts one device's threshold by 20 mV at a time
+  (`--sensitivity 0.02`): the pair 49 / 75 / 37 % of the variance, the latch NMOS 47 / 24 / 55 %
+  (0.69 / 0.40 / 0.86 mV of offset a mV of threshold), the latch PMOS 4 / 2 / 8 %.
+- The kept sizes: pair 32 fins, latch NMOS 12 and PMOS 8, precharge 4 and 2, the tail left at 16
+  fins, so that the pair runs at a lower density and builds more of the difference before the
+  latch takes it: the pair's share is now 65 / 69 / 53 %, the latch NMOS's 31 / 28 / 40 % (0.42 /
+  0.39 / 0.53 mV a mV). Three attempts (13 sizes) are in doc/notes/sampler-offset.md. What it
+  cost: clock to q 20.4 - 28.4 / 25.9 - 36.3 / 17.3 - 23.9 ps (0.7 to 1.3 ps longer), the four
+  samplers' supply 54.1 / 47.7 / 64.8 uA at 4 GHz (from 33.3 / 30.2 / 39.0), the clock pin 1.51 /
+  1.30 / 1.81 fF (bench datapath_prbs); the ctle's ideal output capacitors went from 20 to 18 fF a
+  side, the 1.8 fF that the larger pairs' gates add.
+- The bench clock in place of a real clk_buf a seed cut the bench from 680 - 900 to 219 - 289 CPU
+  s a corner (the signoff run); against the clk_buf version the figures moved by +0.07 / -0.32 / -0.11 mV (at ss
+  single seeds by up to 1.3 mV; the cause was not found: doc/notes/sampler-offset.md).
+- The link model draws its samplers' offsets from the specification's 12 mV, not from these
+  figures: its error-rate estimates assume more offset than the bench measures.
+
 ## The logic
 
 cdr_ctrl (rtl/cdr_ctrl.sv and its four modules) runs on clk_word (500 MHz); 1 LSB is one DAC code,
@@ -194,7 +269,7 @@ States (the state output):
                                  │                                                 │ answered        │ not answered: back off, FINE
                                  │                                                 ▼
                                  └──── lost lock (integral drift > 24 LSB, ──── LOCK (lock 1; a check when the votes'
-                                        votes one way 64 words, 2 failed checks)      sign turns over 24 times in 64 words)
+                                        votes one way 64 words, 2 failed checks)      sign turns over 28 times in 64 words)
 ```
 
 Loop equations (gains as the parameters of rtl/cdr_ctrl.sv):
@@ -226,13 +301,19 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv):
   raised, so lock means that the phase loop holds the data.
 - Lost lock: with fd_en low the detector is cleared and can't see the rate, and balanced votes
   look alike in a held lock and in a slip, so the logic watches the votes' sign: a held loop turns
-  it over 0.2 to 0.25 times a word, a slipping one 0.45 to 0.7; 24 turns in 64 words start a check,
+  it over 0.2 to 0.35 times a word, a slipping one 0.45 to 0.7; 28 turns in 64 words start a check,
   and two failed checks in a row, an integral 24 LSB from the lock code, or votes one way for 64
-  words restart the acquisition. A step of the far end's rate under about 1 % is not noticed: the
+  words restart the acquisition (28 turns in 64 words since commit 848d4af: with 24, on the
+  present sampler and front end, a held lock from band 0 code 0 at tt started checks that failed
+  twice and dropped it; doc/notes/logic-lock-check-reversals.md). A step of the far end's rate under about 1 % is not noticed: the
   loop pulls itself in, with up to about 200 words of errors while lock stays high (on
   signoff/pending, lost-lock-small-steps).
-- Calibration failure: a code saturated with the flags still pushing (8 up pushes at a top, 96 dn
-  pushes at a bottom: dn before the first up means little) moves once to the other band or fails;
+- Calibration failure: a code saturated with the flags still pushing (8 up pushes at a top, 512 dn
+  pushes at a bottom: dn before the first up means little, and near a simple ratio of clock to
+  data the first up comes late: band 0's bottom at ff is 3.1995 GHz, 2.5004 bits a clock period,
+  where the lone bits drift past the windows by 1 UI in about 400 words; with 96 the model found
+  no up there in time and failed at -300 ppm: doc/notes/logic-sat-dn.md) moves once to the other
+  band or fails;
   a sweep that tops band 1 in two acquisitions in a row fails. FAIL holds cal_fail 1 and lock 0
   until en falls or reset. A data rate less than the dead zone above band 0's bottom gets no up
   even at band 0 code 0 and also ends in FAIL; at 8 Gb/s the clock is 22 % or more above band 0's
@@ -327,42 +408,43 @@ energy_pj_per_bit (all supply current of the slice over the compared words, time
 bits), eye_height_error_pct and eye_width_error_pct (model against transistors), and the block
 figures (blk_*).
 
-The model bench (`python3 -m skacq.lane --bench model`) measures the same blocks and the
-detector's flag rates, then runs the model with the real logic from 23 starting points (codes 0
+The model bench (`python3 -m skacq.lane --bench model`) takes the same block measurements (made
+once a corner for the lane, model and logic benches), then runs the model with the real logic from 23 starting points (codes 0
 and 255 of each band and two mid-band codes as warm starts, and the paper's cold start with three
 seeds, at -300, 0 and +300 ppm; 3000 words each, PRBS31) and the jitter-tolerance search (after a
 lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
-Figures of the lane and the model, from `signoff run signoff/skacq.toml` on commit `9a9f275`
-(finished 2026-12-19 08:45 UTC, the run of the results table below), each corner's bench log as
+Figures of the lane and the model, from `signoff run signoff/skacq.toml` on commit `848d4af`
+(finished 2026-12-19 13:55 UTC, the run of the results table below), each corner's bench log as
 printed; the lane and the eyes on transistors (schematic, pre-layout), the training, lock and
 jitter tolerance on the model with the real logic:
 
 | | tt | ss | ff |
 |---|---|---|---|
-| band; code that the logic trained to on the model (its lock time, model) | 0; 191 (1.50 us) | 0; 213 (1.78 us) | 0; 210 (1.22 us) |
-| the model's ring table at that code / cki in the lane runs, GHz | 4.00036 / 3.99961 | 3.99971 / 3.99932 | 4.00091 / 3.99931 |
+| band; code that the logic trained to on the model (its lock time, model) | 0; 192 (1.70 us) | 0; 213 (1.67 us) | 0; 213 (1.50 us) |
+| the model's ring table at that code / cki in the lane runs, GHz | 4.00014 / 3.99919 | 3.99923 / 3.99883 | 4.00159 / 4.00024 |
 | bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 |
-| slicer-input eye, transistors, mVppd / UI | 226.1 / 0.912 | 288.4 / 0.897 | 154.3 / 0.918 |
-| the same bits' eye, model, mVppd / UI | 207.8 / 0.907 | 288.2 / 0.917 | 170.0 / 0.919 |
-| model against transistors, height / width | 8.08 % / 0.47 % | 0.07 % / 2.26 % | 10.15 % / 0.02 % |
-| sampling phase in the eye, UI | 0.508 | 0.510 | 0.504 |
-| latency, UI | 31.94 | 32.05 | 31.87 |
-| energy, pJ/bit | 0.114 | 0.095 | 0.146 |
-| vcm over the compared bits, mV (doc/notes/lane-vcm-level.md) | 516.21 | 513.00 | 567.00 |
-| bits simulated (two runs of 214) / lane CPU s per simulated bit | 428 / 4.94 | 428 / 4.74 | 428 / 4.88 |
-| lock from 23 starting points, worst (start), model | 2.703 us (band 1 code 128, 0 ppm) | 3.258 us (band 1 code 0, +300 ppm) | 2.571 us (band 1 code 255, +300 ppm) |
+| slicer-input eye, transistors, mVppd / UI | 205.5 / 0.903 | 287.4 / 0.895 | 158.4 / 0.917 |
+| the same bits' eye, model, mVppd / UI | 208.3 / 0.906 | 289.5 / 0.914 | 157.2 / 0.917 |
+| model against transistors, height / width | 1.36 % / 0.25 % | 0.72 % / 2.16 % | 0.78 % / 0.02 % |
+| sampling phase in the eye, UI | 0.505 | 0.500 | 0.498 |
+| latency, UI | 31.93 | 32.03 | 31.88 |
+| energy, pJ/bit | 0.118 | 0.098 | 0.149 |
+| vcm over the compared bits, mV (doc/notes/lane-vcm-level.md) | 540.00 | 513.00 | 534.86 |
+| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.70 | 429 / 5.27 | 429 / 4.52 |
+| lock from 23 starting points, worst (start), model | 3.226 us (band 1 code 255, +300 ppm) | 2.892 us (band 1 code 255, +300 ppm) | 3.623 us (band 0 code 0, -300 ppm) |
 | false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 |
-| jitter tolerance at 5 MHz, estimate at 1e-12, model | 1.5 UIpp | 1.5 UIpp | 1.5 UIpp |
-| its assumptions: clock RJ / input-referred noise / proportional step | 0.01 UI rms / 2.45 mV rms / 1815 ppm | 0.01 / 2.05 / 1739 | 0.01 / 3.11 / 1730 |
-| block measurements' CPU s, lane / model bench | 549 / 821 | 552 / 827 | 532 / 765 |
+| jitter tolerance at 5 MHz, estimate at 1e-12, model | 1.5 UIpp | 1.5 UIpp | 2.0 UIpp |
+| its assumptions: clock RJ / input-referred noise / proportional step | 0.0100 UI rms / 1.88 mV rms / 1815 ppm | 0.0100 UI rms / 1.61 mV rms / 1740 ppm | 0.0100 UI rms / 2.37 mV rms / 2081 ppm |
+| block measurements' CPU s (made by the lane bench, read by the model bench) | 496 (read: lane 0, model 1) | 515 (read: lane 0, model 1) | 493 (read: lane 0, model 1) |
+| bench CPU s, lane / model | 2682 / 90 | 3169 / 84 | 2602 / 83 |
 
 - The jitter tolerance is the largest amplitude of the search that passed with every smaller
-  one: 1.5 UIpp passed at every corner (estimated error rates below 1e-88), 2.0 UIpp failed (bit
-  errors, an estimate of 2e-3 to 5e-3). No amplitude between them was run.
-- The eye is largest at ss, where the CTLE's gain is highest (main cursor 168 mV against 130 at
-  tt and 97 at ff).
+  one: 1.5 UIpp at tt and ss (2.0 UIpp failed there), and at ff every amplitude of the search
+  passed, up to its largest, 2.0 UIpp. No amplitude between them was run.
+- The eye is largest at ss, where the CTLE's gain is highest (main cursor 168.7 mV against 129.8
+  at tt and 93.0 at ff).
 - The logic bench (no corner, around the model fitted at tt by its own block measurements): 10
   cases, 0 failures, cal_fail raised and lock low in the case of a rate below both bands, no X or
   Z output after reset in Icarus (468 CPU s). The planted vote-sign slip turned its failures row
@@ -384,6 +466,107 @@ eye from the signoff run of the table.
 Cost: the lane decks take 4.7 to 4.9 CPU s per simulated bit at 1.5 ps of maximum step (1379
 transistors; doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess
 stands in signoff/pending (lane-cpu-budget).
+
+## Margins with the wire loads doubled
+
+On ASAP7 no analog block is drawn, so a layout's effect is estimated by doubling the wire load
+that every local net of every block carries, from the specification's 0.15 fF to 0.3 fF (the
+parameter cwire), and rerunning every transistor bench and the model fitted to them at tt, ss
+and ff (`make wires2x`, which CI does not run; then `make margins`). The table gives each row's
+figure at 1x, from the signoff run of the results table, and at 2x, from that run; the margin is
+a share of the limit (for a limit of 0, in the row's unit), and the move is 2x less 1x.
+
+<!-- wires2x:begin -->
+1x: From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:04 UTC, on commit `d49d6b9ba42d`; its last line: **SIGNOFF FAIL**.
+
+2x: `signoff sim signoff/skacq.toml lane ring sampler model --at cwire=0.3e-15 -j 8` (make wires2x), started 2026-12-19 12:52 UTC on commit `d49d6b9ba42d`
+Finished 2026-12-19 13:33 UTC; signoff sim exited 1.
+
+| row | corner | limit | 1x (0.15 fF) | 2x (0.3 fF) | margin 1x | margin 2x | move |
+|---|---|---|---|---|---|---|---|
+| prbs_typical | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| prbs_typical_bits | tt | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
+| prbs_corners | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| prbs_corners | ss | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| prbs_corners | ff | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| prbs_corners_bits | tt | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
+| prbs_corners_bits | ss | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
+| prbs_corners_bits | ff | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
+| eye_height | ss | at least 140 mVppd | 287.4 mVppd | 288.3 mVppd | +105.3 % | +105.9 % | +0.9 mVppd; margin +0.6 % |
+| eye_width | ss | at least 0.55 UI | 0.895 UI | 0.897 UI | +62.7 % | +63.1 % | +0.002 UI; margin +0.4 % |
+| latency | tt | at most 48 UI | 31.93 UI | 31.99 UI | +33.5 % | +33.4 % | +0.06 UI; margin -0.1 % |
+| latency | ss | at most 48 UI | 32.03 UI | 32.11 UI | +33.3 % | +33.1 % | +0.08 UI; margin -0.2 % |
+| latency | ff | at most 48 UI | 31.88 UI | 31.86 UI | +33.6 % | +33.6 % | -0.02 UI; margin +0.0 % |
+| energy | tt | at most 1.5 pJ/bit | 0.118 pJ/bit | 0.123 pJ/bit | +92.1 % | +91.8 % | +0.005 pJ/bit; margin -0.3 % |
+| agree_height | tt | at most 20 % | 1.36 % | 0.08 % | +93.2 % | +99.6 % | -1.28 %; margin +6.4 % |
+| agree_height | ss | at most 20 % | 0.72 % | 0.52 % | +96.4 % | +97.4 % | -0.2 %; margin +1.0 % |
+| agree_height | ff | at most 20 % | 0.78 % | 4.74 % | +96.1 % | +76.3 % | +3.96 %; margin -19.8 % |
+| agree_width | tt | at most 20 % | 0.25 % | 0.11 % | +98.8 % | +99.5 % | -0.14 %; margin +0.7 % |
+| agree_width | ss | at most 20 % | 2.16 % | 2.22 % | +89.2 % | +88.9 % | +0.06 %; margin -0.3 % |
+| agree_width | ff | at most 20 % | 0.02 % | 0.43 % | +99.9 % | +97.9 % | +0.41 %; margin -2.0 % |
+| ring_low | tt | at most 3.5 GHz | 3.269 GHz | 3.147 GHz | +6.6 % | +10.1 % | -0.1223 GHz; margin +3.5 % |
+| ring_low | ss | at most 3.5 GHz | 3.216 GHz | 3.051 GHz | +8.1 % | +12.8 % | -0.1647 GHz; margin +4.7 % |
+| ring_low | ff | at most 3.5 GHz | 3.199 GHz | 3.131 GHz | +8.6 % | +10.5 % | -0.0684 GHz; margin +2.0 % |
+| ring_high | tt | at least 4.5 GHz | 4.812 GHz | 4.556 GHz | +6.9 % | +1.2 % | -0.2558 GHz; margin -5.7 % |
+| ring_high | ss | at least 4.5 GHz | 4.727 GHz | 4.396 GHz | +5.1 % | -2.3 % (missed) | -0.3313 GHz; margin -7.4 % |
+| ring_high | ff | at least 4.5 GHz | 4.746 GHz | 4.568 GHz | +5.5 % | +1.5 % | -0.1773 GHz; margin -3.9 % |
+| ring_overlap | tt | at least 10 % | 50.34 % | 55.83 % | +403.4 % | +458.3 % | +5.489 %; margin +54.9 % |
+| ring_overlap | ss | at least 10 % | 50.02 % | 57.21 % | +400.2 % | +472.1 % | +7.189 %; margin +71.9 % |
+| ring_overlap | ff | at least 10 % | 44.38 % | 48.48 % | +343.8 % | +384.8 % | +4.096 %; margin +41.0 % |
+| sampler_offset | tt | at most 12 mV | 7.129 mV | 6.733 mV | +40.6 % | +43.9 % | -0.396 mV; margin +3.3 % |
+| sampler_offset | ss | at most 12 mV | 6.586 mV | 6.267 mV | +45.1 % | +47.8 % | -0.3187 mV; margin +2.7 % |
+| sampler_offset | ff | at most 12 mV | 7.939 mV | 7.395 mV | +33.8 % | +38.4 % | -0.5447 mV; margin +4.5 % |
+| sampler_seeds | tt | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
+| sampler_seeds | ss | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
+| sampler_seeds | ff | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
+| lock_time | tt | at most 4 us | 6.116 us | 3.962 us | -52.9 % | +0.9 % | -2.154 us; margin +53.8 % |
+| lock_time | ss | at most 4 us | 2.892 us | 4.661 us | +27.7 % | -16.5 % (missed) | +1.769 us; margin -44.2 % |
+| lock_time | ff | at most 4 us | 3.623 us | 3.063 us | +9.4 % | +23.4 % | -0.56 us; margin +14.0 % |
+| lock_time_stretch (stretch) | tt | at most 2 us | 6.116 us | 3.962 us | -205.8 % | -98.1 % (missed) | -2.154 us; margin +107.7 % |
+| lock_time_stretch (stretch) | ss | at most 2 us | 2.892 us | 4.661 us | -44.6 % | -133.0 % (missed) | +1.769 us; margin -88.4 % |
+| lock_time_stretch (stretch) | ff | at most 2 us | 3.623 us | 3.063 us | -81.2 % | -53.2 % (missed) | -0.56 us; margin +28.0 % |
+| lock_starts | tt | at least 20 | 23 | 23 | +15.0 % | +15.0 % | +0; margin +0.0 % |
+| lock_starts | ss | at least 20 | 23 | 23 | +15.0 % | +15.0 % | +0; margin +0.0 % |
+| lock_starts | ff | at least 20 | 23 | 23 | +15.0 % | +15.0 % | +0; margin +0.0 % |
+| false_locks | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| false_locks | ss | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| false_locks | ff | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| jtol_5mhz | tt | at least 0.3 UIpp | 1.5 UIpp | 2 UIpp | +400.0 % | +566.7 % | +0.5 UIpp; margin +166.7 % |
+| jtol_5mhz | ss | at least 0.3 UIpp | 1.5 UIpp | 2 UIpp | +400.0 % | +566.7 % | +0.5 UIpp; margin +166.7 % |
+| jtol_5mhz | ff | at least 0.3 UIpp | 2 UIpp | 2 UIpp | +566.7 % | +566.7 % | +0 UIpp; margin +0.0 % |
+
+Margins as a share of the limit (a limit of 0: in the row's unit); negative is a miss; the move is the 2x figure less the 1x figure, and the margin's change. Figures from ngspice on the cells' transistor netlists (schematic, pre-layout) and from the link model fitted to block simulations at the same wire load (model rows).
+<!-- wires2x:end -->
+
+Both runs are on commit d49d6b9, so that the move is the wire load's alone; the 1x run is the
+clean-clone CI run of that commit, whose verdict was FAIL for lock_time at tt (a held lock that
+dropped) and for two faults that this caused or that the sampler bench's narrower bounds of that
+commit refused. The logic's lock check changed after it (848d4af: T_REV 28 in place of 24,
+doc/notes/logic-lock-check-reversals.md); the model rows at 2x were not rerun with it, and the
+results table below is the run of that later commit at 1x.
+
+- Two rows miss at 2x: ring_high at ss, 4.396 GHz against 4.5 (the ring's top falls 5 to 7 % with
+  the wires, the loads on its own nodes), and lock_time at ss, 4.66 us against 4 (model, with the
+  lock check of d49d6b9). A layout would need the ring's top back, by about 2.3 % at ss.
+- The eye, latency, energy, sampler offset and jitter tolerance barely move; the ring's bottom
+  and the overlap gain; agree_height at ff moves from 0.78 to 4.74 %, still well inside 20 %.
+
+![Each row's margin at 1x and 2x wire load, worst corner, as a share of its limit (make margins)](plots/margins.png)
+
+## Planted faults
+
+Three slips that a designer could make are planted by `signoff run` (its faults check), each a
+patch under tests/faults/ applied to a copy of the project; each must turn a row that passes into
+a fail. In the signoff run of the results table (commit 848d4af):
+
+| fault | the slip | row it must fail | result |
+|---|---|---|---|
+| logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: the failures row failed |
+| bias_dac_resistor | bias_gen's RV at half its value (7.6 in place of 15.2 kohm): ib_dac doubles, the ring runs far above its bands (5.11 to 7.07 GHz at ss, ring bench with the slip), and no band and code reaches 4 GHz | lock_time (model) | not caught in that run: the model bench under the slip exited with an error (no lock, so its jitter-tolerance search refused to run) and gave no figure, which signoff does not count as a fail; since then (commit after 848d4af) a search with no lock before the jitter passes no amplitude and the bench prints its figures; not yet rerun by signoff (below) |
+| sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 45.8 / 40.5 / 57.5 mV (mean -44.9 / -39.6 / -56.6 mV) at tt / ss / ff |
+
+The fourth fault of the specification, a slip in the layout, waits for the logic's flow
+(signoff/pending: fault-layout).
 
 ## What changed from the 180 nm paper, and why
 
@@ -435,7 +618,7 @@ off-chip loop filter.
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:45 UTC, on commit `9a9f27513d42`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:55 UTC, on commit `848d4afbdd0c`; its last line: **SIGNOFF FAIL**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -443,25 +626,25 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 08:45 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 288.4 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.897 | UI | ss | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.05 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.114 | pJ/bit | tt | transistors | met on the schematic |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 10.15 | % | ff; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.26 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2739 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7279 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.34 | % | ff; tt, ss, ff | transistors | met on the schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | - | mV | - | transistors | not measured (pending) |
-| sampler_seeds | seeds behind sampler_offset | at least 50 | - |  | - | transistors | not measured (pending) |
+| eye_height | slicer-input eye height, transistors | at least 140 | 287.4 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.895 | UI | ss | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.03 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.118 | pJ/bit | tt | transistors | met on the schematic |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.36 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.16 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2693 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7274 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.381 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 7.9395 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.258 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.258 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.623 | us | ff; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.623 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 2.453 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.881 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 1815 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
 | logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
