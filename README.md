@@ -132,7 +132,9 @@ CPU seconds alone come to about 1 h 47 min. That is over the 30 minutes that CI 
 (signoff/pending: ci-time). The signoff run of the table above is that run; its verdict was FAIL
 because one planted fault (bias_dac_resistor) was not caught: its bench stopped with an error in
 place of a failing figure. The change that makes the bench print its lock figures and a jitter
-tolerance of 0 when it finds no lock came after that run and has not been through `.ci/run`.
+tolerance of 0 when it finds no lock came after that run (f3f3098): under `signoff run --only
+faults` on that commit the faulted model benches printed lock_time 4.57 to 4.72 us with every
+start unlocked; a whole `.ci/run` has not been run on it.
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

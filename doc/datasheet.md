@@ -562,7 +562,7 @@ a fail. In the signoff run of the results table (commit 848d4af):
 | fault | the slip | row it must fail | result |
 |---|---|---|---|
 | logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: the failures row failed |
-| bias_dac_resistor | bias_gen's RV at half its value (7.6 in place of 15.2 kohm): ib_dac doubles, the ring runs far above its bands (5.11 to 7.07 GHz at ss, ring bench with the slip), and no band and code reaches 4 GHz | lock_time (model) | not caught in that run: the model bench under the slip exited with an error (no lock, so its jitter-tolerance search refused to run) and gave no figure, which signoff does not count as a fail; since then (commit after 848d4af) a search with no lock before the jitter passes no amplitude and the bench prints its figures; not yet rerun by signoff (below) |
+| bias_dac_resistor | bias_gen's RV at half its value (7.6 in place of 15.2 kohm): ib_dac doubles, the ring runs far above its bands (5.11 to 7.07 GHz at ss, ring bench with the slip), and no band and code reaches 4 GHz | lock_time (model) | not caught in that run: the model bench under the slip exited with an error (no lock, so its jitter-tolerance search refused to run) and gave no figure, which signoff does not count as a fail; since then (f3f3098) a search with no lock before the jitter passes no amplitude and the bench prints its figures: in `signoff run --only faults` on f3f3098 the faulted model benches printed lock_time 4.57 / 4.70 / 4.72 us at tt / ss / ff, all 23 starts unlocked, jitter tolerance 0 (that run's clean baseline had not finished when this was written, so its verdict is not given here) |
 | sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 45.8 / 40.5 / 57.5 mV (mean -44.9 / -39.6 / -56.6 mV) at tt / ss / ff |
 
 The fourth fault of the specification, a slip in the layout, waits for the logic's flow
