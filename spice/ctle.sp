@@ -9,8 +9,7 @@
 * inputs at rx_term's vcm, 0.540 / 0.513 / 0.567 V; sources 0.216 / 0.170 / 0.269 V; outputs
 * 0.482 / 0.442 / 0.520 V, inside the 0.40 to 0.55 V that the samplers are designed for;
 * 0.575 / 0.509 / 0.666 mA from vdd into the loads, so tails of 2 x 0.287 / 0.255 / 0.333 mA.
-* Response (bench ctle_ac, pads to outputs, run with its four dummy sampler gates a side at 32
-* fins; benches/blocks/ctle_ac.sp itself still has 12): DC -9.96 / -8.38 / -10.84 dB; at 1 GHz
+* Response (bench ctle_ac, pads to outputs, its four dummy sampler gates a side at 32 fins): DC -9.96 / -8.38 / -10.84 dB; at 1 GHz
 * -5.28 / -3.31 / -7.38 dB; at 4 GHz +2.82 / +4.03 / +0.68 dB; maximum +4.16 dB at 7.4 GHz /
 * +4.60 dB at 5.9 GHz / +2.96 dB at 9.0 GHz, 14.1 / 13.0 / 13.8 dB over DC. The boost from DC to
 * 4 GHz is 12.77 / 12.41 / 11.52 dB, against the channel's 14.2 dB. That bench's dummies are
@@ -31,8 +30,10 @@
 * 2 x (p0 - |p-1| - |p1| - |p2| - |p3|) at the phase where it is largest: 222.2 / 307.8 /
 * 168.6 mVppd, against 222.4 / 309.3 / 167.7 mVppd with the first sizes. Eye at tt in the lane,
 * with the samplers' first sizes and CL at 20 fF: 204.9 mVppd, 0.905 UI over 288 compared bits
-* (python3 -m skacq.lane at tt, on commit 9669112: doc/notes/measure-lane-figures.md); the lane
-* has not been run with these sizes, and no lane figure at ss or ff is quoted here.
+* (python3 -m skacq.lane at tt, on commit 9669112: doc/notes/measure-lane-figures.md). With these
+* sizes, in the signoff run on commit 848d4af (lane bench, transistors, 288 bits a corner): 205.5 /
+* 287.4 / 158.4 mVppd and 0.903 / 0.895 / 0.917 UI, 0 bit errors at each corner; the main cursor
+* there 129.8 / 168.7 / 93.0 mV (the front-end benches then clocked at the slice's own loads).
 * Why the gain is spent so: the samplers are designed for 40 to 400 mVppd, and ss is the corner of
 * most gain (R +15 %). The five cursors above set the slicer input's outer swing for the
 * five-bit pattern that meets them all (PRBS7 holds every five-bit pattern), the tail beyond

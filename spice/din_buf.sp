@@ -44,7 +44,10 @@
 * diode. Mirrors 4 fins (5 uA a fin at the ideal current). Output inverters PMOS 5 / NMOS 3 fins,
 * the ratio that gave equal lone '1' and '0' pulses at tt among those tried (on a bench since
 * removed: doc/notes/frontend-din_buf.md). Each inverter drives its 2 fF load and the wire.
-* Not run with this sizing: the lane, skacq.frontend's noise, aperture and votes runs, skacq.fdmeas.
+* With this sizing, in the signoff run on commit 848d4af (the lane bench's block measurements,
+* transistors): din's delay 29.90 / 27.41, 30.22 / 31.46, 34.13 / 22.56 ps (rise / fall, tt / ss /
+* ff), the narrowest lone bit as fd_faster takes it 121.4 / 120.2 / 120.8 ps, and the lane 0 errors
+* in 288 bits at each corner. The detector's flag-rate sweep (make fd-rates) was not run with it.
 * Ports: inp inn from the CTLE outputs, ib: ib_lim (20 uA sourced by bias_gen into NB), din dinb
 * to the frequency detector, vdd vss.
 .subckt din_buf inp inn ib din dinb vdd vss

@@ -63,7 +63,9 @@
 * of drain (at half, 0.086-0.098 V, and ND0 then 1.9 mV over its Vdsat at ff); the low nibble's
 * (NK0..NK3, NCL3, gates on gl) at half (twice the fins), since more gate on gl would lower the gl
 * pole that the y loop's compensation sits under (not tried). The cascodes on ib_dac add 168 fins
-* of gate there: the lane's start with them was not run. Bit switches nmos_rvt, whose leakage
+* of gate there; the lane with them (signoff run on commit 848d4af, transistors) ran 0 errors in
+* 288 bits at tt, ss and ff, and the ring bench read 3.269 - 4.812 / 3.216 - 4.727 / 3.199 - 4.746
+* GHz. Bit switches nmos_rvt, whose leakage
 * at 100 C is small against a 30 nA LSB, with fins in proportion to their current from NW3 up (NW4
 * 2 fins for one unit, NW5 4, NW6 8, NW7 16: 0.24 uA a fin, as NW3's 8 LSB on one fin): with 2
 * fins each NW4..NW7 dropped 7.3, 13.8, 25.2 and 44.3 mV at tt and NW7 50.2 mV at ff (idac_op).

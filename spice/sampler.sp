@@ -76,14 +76,18 @@
 * steps, rising and falling alike (2.54 / 4.71 / 0.87 ps for +/-100 mV); the 10-90 % width of
 * its sampling weight is 9.50 / 10.49 / 9.02 ps (the first sizes in the same runs: 1.85 / 3.69 /
 * 0.15 ps, 9.06 / 9.53 / 8.57 ps). A loop that puts the edge samplers' instants on the data edges
-* so holds the clock crossings that much early.
+* so holds the clock crossings that much early. In the signoff run on commit 848d4af, with the
+* front-end benches' clocks at the slice's own loads (not 15 fF) and the ring's measured swing,
+* the aperture read 2.44 / 4.07 / 0.78 ps (lane bench's block measurements).
 * Votes (skacq.frontend's votes run: four samplers and the bbpd on bench data): with the data
 * edges 25 ps after the edge clocks' crossings every covered transition votes dn (clock early),
 * with them 25 ps before it votes up, at tt, ss and ff.
 * Noise (skacq.frontend's noise run): the input pair over its integration phase, 1.51 / 1.26 /
 * 1.93 mV rms referred to the input (2.24 / 1.83 / 2.87 for the first sizes); with the front
 * end's 1.01 / 0.93 / 1.15 mV rms, 1.82 / 1.57 / 2.25 mV rms at the slicer input. The run's
-* noise factor gamma is read on a 12-fin pair device (skacq.frontend.gamma_deck).
+* noise factor gamma was read on a 12-fin pair device in those runs; skacq.frontend.gamma_deck now
+* reads it on a 32-fin one, and the signoff run on commit 848d4af read 1.88 / 1.61 / 2.37 mV rms
+* at the slicer input.
 * Clock input capacitance (charge over one rising edge / vdd, bench datapath_prbs): 1.51 / 1.30 /
 * 1.81 fF (this header gave 1.17 / 1.01 / 1.41 fF for the first sizes); in the slice cki's whole
 * load is 4.04 fF (skacq.ring.slice_clock, tt). No .nodeset needed: the precharge sets the latch,

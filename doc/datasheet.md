@@ -16,7 +16,7 @@ the flattened netlist.
 |---|---|---|---|
 | rx_term | 50 ohm from each pad to vcm; vcm from a divider, decoupled by 2 pF | inp inn vcm | 0 |
 | bias_gen | mirrors of the 20 uA reference for the CTLE (40 uA) and the limiter (20 uA); the DAC's reference as a PMOS's \|Vgs\|/R, which rises cold and at ss (14.80 / 14.11 / 13.41 uA, tt / ss / ff, bench bias_gen_op) | iref ib_ctle ib_lim ib_dac | 8 (1 resistor) |
-| ctle | one source-degenerated CML stage: 12.95 / 12.52 / 11.70 dB of boost from DC to 4 GHz (bench ctle_ac) | inp inn outp outn ib | 5 |
+| ctle | one source-degenerated CML stage: 12.77 / 12.41 / 11.52 dB of boost from DC to 4 GHz (bench ctle_ac, its sampler dummies at 32 fins) | inp inn outp outn ib | 5 |
 | sampler | StrongARM latch and NOR SR latch: data on cki and ckib, edges on ckq and ckqb | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes, retimed to cki: seven C2MOS flip-flops, four vote gates | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
 | deser | 1:16 of the data and of the four vote streams, word clock cki / 8; every output driven statically | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
