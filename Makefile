@@ -1,10 +1,11 @@
 # skacq: make alone lists the targets.
 PY ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
-.PHONY: help setup lane model logic logic-synth test unit signoff pending results plots channel-plots \
+.PHONY: help setup lane model logic logic-synth flow layout-plot test unit signoff pending results plots channel-plots \
 	eye-plot model-plots ring corners-cross frontend fd datapath wires2x margins fd-rates
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -29,6 +30,12 @@ logic: setup  ## the logic's self-checking bench and reset test around the model
 
 logic-synth:  ## synthesis of rtl/ with yosys: fails on a latch or a multiple driver
 	yosys -q -s rtl/synth.ys
+
+flow: setup  ## cdr_ctrl through the stock OpenROAD flow (asap7) and its timing at slow and fast, in build/flow
+	$(PY) -m skacq.flow --cores $(JOBS)
+
+layout-plot:  ## doc/plots/layout.png from the routed cdr_ctrl of the last signoff run (or of make flow)
+	$(PYTHON_EXE) flow/plot_layout.py $$(ls -d build/signoff/skacq/spec/flow/tt/work build/flow/work 2>/dev/null | head -1) doc/plots/layout.png
 
 unit: setup  ## the unit tests of the measurements, model, logic, channel, transmitter, ring search, lane arithmetic and results table
 	$(PY) -m pytest -q

@@ -160,14 +160,22 @@ module cdr_ctrl #(
     logic       ld_flock, ld_catch, ld_settled, ld_lost, ld_check_go;
     logic       ld_probe_dn, ld_probe_up, ld_check_busy, ld_check_done, ld_check_ok;
 
-    // summed votes of the word
+    // summed votes of the word: each count a balanced tree of adds (pairs, fours, eights, the
+    // word), four adds deep in place of a chain of sixteen, so that the word's votes reach the
+    // phase loop's registers within the 2 ns word at the slow corner (the flow's setup slack)
+    function automatic logic [4:0] count16(input logic [15:0] x);
+        logic [1:0] c2 [8];
+        logic [2:0] c4 [4];
+        logic [3:0] c8 [2];
+        for (int j = 0; j < 8; j++) c2[j] = 2'(x[2*j]) + 2'(x[2*j+1]);
+        for (int j = 0; j < 4; j++) c4[j] = 3'(c2[2*j]) + 3'(c2[2*j+1]);
+        for (int j = 0; j < 2; j++) c8[j] = 4'(c4[2*j]) + 4'(c4[2*j+1]);
+        return 5'(c8[0]) + 5'(c8[1]);
+    endfunction
+
     always_comb begin
-        n_up = '0;
-        n_dn = '0;
-        for (int j = 0; j < 16; j++) begin
-            n_up = n_up + 5'(up[j]);
-            n_dn = n_dn + 5'(dn[j]);
-        end
+        n_up = count16(up);
+        n_dn = count16(dn);
         v = $signed({1'b0, n_up}) - $signed({1'b0, n_dn});
     end
 

@@ -72,25 +72,37 @@ module phase_loop #(
 
     logic [W-1:0]          i;                        // integral path, LSB * 2^FB
     logic [FB-1:0]         e;                        // sigma-delta residue
-    logic signed [SW-1:0]  i_sum, i_next, p, y;
+    logic signed [SW-1:0]  kv, c, pe, i_sum, i_next, y_mid, y_top, y;
     logic signed [SW-FB-1:0] y_int;
     logic [7:0]            code_next;
 
+    // The equations above, arranged for a short path from v to the registers: the sweeps' and
+    // back-off's constants c come from the controls alone, the proportional step and residue pe
+    // from the sign of v and e, both beside the integral's sum; y is then one of i + kv + c + pe
+    // (no saturation), pe (i_sum under 0) and I_MAX + pe (i_sum over I_MAX), which are the same
+    // values as saturating i_sum first and adding pe after.
     always_comb begin
-        i_sum = $signed({{(SW-W){1'b0}}, i});
-        if (active && !hold) i_sum = i_sum + SW'(KI) * SW'(v);
-        if (sweep)  i_sum = i_sum + SW'(KS);
-        if (fine)   i_sum = i_sum + SW'(KS_FINE);
-        if (back)   i_sum = i_sum - SW'(KB);
-        if (i_sum < 0)          i_next = '0;
-        else if (i_sum > I_MAX) i_next = I_MAX;
-        else                    i_next = i_sum;
-        if (active && v > 0)      p = coarse ? SW'(KP_SWEEP) : SW'(KP);
-        else if (active && v < 0) p = coarse ? -SW'(KP_SWEEP) : -SW'(KP);
-        else                      p = '0;
-        if (active && probe_dn)      p = p - SW'(KPR);
-        else if (active && probe_up) p = p + SW'(KPR);
-        y     = i_next + p + $signed({{(SW-FB){1'b0}}, e});
+        kv = (active && !hold) ? SW'(KI) * SW'(v) : '0;
+        c  = (sweep ? SW'(KS) : '0) + (fine ? SW'(KS_FINE) : '0) - (back ? SW'(KB) : '0);
+        if (active && v > 0)      pe = coarse ? SW'(KP_SWEEP) : SW'(KP);
+        else if (active && v < 0) pe = coarse ? -SW'(KP_SWEEP) : -SW'(KP);
+        else                      pe = '0;
+        if (active && probe_dn)      pe = pe - SW'(KPR);
+        else if (active && probe_up) pe = pe + SW'(KPR);
+        pe    = pe + $signed({{(SW-FB){1'b0}}, e});
+        i_sum = $signed({{(SW-W){1'b0}}, i}) + kv + c;
+        y_mid = $signed({{(SW-W){1'b0}}, i}) + kv + c + pe;
+        y_top = I_MAX + pe;
+        if (i_sum < 0) begin
+            i_next = '0;
+            y      = pe;
+        end else if (i_sum > I_MAX) begin
+            i_next = I_MAX;
+            y      = y_top;
+        end else begin
+            i_next = i_sum;
+            y      = y_mid;
+        end
         y_int = y[SW-1:FB];                          // floor(y / 2^FB), arithmetic
         if (y_int < 0)         code_next = 8'd0;
         else if (y_int > 255)  code_next = 8'd255;

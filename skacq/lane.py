@@ -555,7 +555,8 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     tr = acquire.train(params, folder / "train")
     band, code = int(tr["band"]), int(tr["code"])
     fig = run_lane(band, code, corner, folder, words=words, delays=(d_slicer, d_pad_centre))
-    model_eye = eye.eye_of_runs(model_windows(params, fig["sent"], fig["tx_delay_s"], fig["windows"]), UI)
+    m_windows = model_windows(params, fig["sent"], fig["tx_delay_s"], fig["windows"])
+    model_eye = eye.eye_of_runs(m_windows, UI)
     lines = blocks.figure_lines(params, res) + [
         f"band = {band}", f"code = {code}", f"train_lock_time_us = {tr['lock_time_us']:.3f}",
         f"f_model_ghz = {params.f_hz[band, code] / 1e9:.5f}",
@@ -582,7 +583,8 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     name = spice.corner_name()
     for png in [folder / "eye.png"] + ([plot] if plot else []):
         plot_eye_runs(fig["windows"], UI, fig["eye"], png, f"slicer-input eye, transistors, {name}, "
-                      f"{fig['bits_compared']} bits, {fig['segments']} lane runs")
+                      f"{fig['bits_compared']} bits, {fig['segments']} lane runs",
+                      beside=(m_windows, model_eye, f"the link model at {name}, the same bits"))
     return lines
 
 

@@ -103,14 +103,15 @@ Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre
 
 The project needs the sign-off command `signoff` (installed on the project's machines; `signoff
 help`). `signoff run signoff/skacq.toml` runs every bench of the specification at the typical,
-slow and fast corners (lane, model, ring, sampler; channel at tt; the logic bench once) and holds
+slow and fast corners (lane, model, ring, sampler; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints; the slice is not signed off while that list has rows. The configuration also plants three
+prints; the slice is not signed off while that list has rows. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), bias_gen's
-RV at half its value (the model's lock_time), and one side of the sampler's input pair left at
-its earlier 12 fins (the sampler bench's offset row).
+RV at half its value (the model's lock_time), one side of the sampler's input pair left at its
+earlier 12 fins (the sampler bench's offset row), and the flow's hold repair dropped (the flow
+bench's hold slack at the fast corner).
 
 ## Set-up on a fresh machine
 
