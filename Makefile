@@ -57,8 +57,8 @@ plots: channel-plots eye-plot model-plots  ## every plot of doc/plots
 channel-plots: setup  ## doc/plots/channel_loss.png and channel_pulse.png from the channel model and its SPICE ladder
 	$(PY) -m skacq.plot_channel doc/plots
 
-eye-plot:  ## doc/plots/eye_tt.png from the lane at tt of the last signoff run (make lane makes its own)
-	cp build/signoff/skacq/spec/lane/tt/eye.png doc/plots/eye_tt.png
+eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png (transistors, the model beside) from the lanes of the last signoff run
+	for c in tt ss ff; do cp build/signoff/skacq/spec/lane/$$c/eye.png doc/plots/eye_$$c.png || exit 1; done
 
 ring: setup  ## the ring bench at CORNER: both bands' lowest and highest frequency and their overlap
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.ring

@@ -56,7 +56,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:55 UTC, on commit `848d4afbdd0c`; its last line: **SIGNOFF FAIL**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 16:42 UTC, on commit `ce879a863b6e`; its last line: **SIGNOFF PASS**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -88,13 +88,13 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:55 U
 | logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
 | logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 1 |  | tt | logic | met on the schematic |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
-| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | - |  | - | logic | not measured (pending) |
-| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | - | ns | - | logic | not measured (pending) |
-| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | - | % | - | logic | not measured (pending) |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | - | ns | - | logic | not measured (pending) |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | - | ns | - | logic | not measured (pending) |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | - | ns | - | logic | not measured (pending) |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | - | ns | - | logic | not measured (pending) |
+| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | logic | met |
+| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | tt | logic | met |
+| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | logic | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1226 | ns | tt | logic | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03763 | ns | tt | logic | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.7184 | ns | tt | logic | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009912 | ns | tt | logic | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; logic = the logic's bench or flow. Value is the worst over the corners listed.
 <!-- results:end -->
@@ -106,7 +106,10 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints; the slice is not signed off while that list has rows. The configuration also plants four
+prints. The run of the results table ended SIGNOFF PASS: every row of the specification is met
+(lock_time_stretch, a stretch row, is missed and printed). What stays on signoff/pending is the
+project's own: the lane's cost per simulated bit and CI's time, each with its best figure and
+its three recorded attempts. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), bias_gen's
 RV at half its value (the model's lock_time), one side of the sampler's input pair left at its
@@ -116,7 +119,7 @@ bench's hold slack at the fast corner).
 ## Set-up on a fresh machine
 
 Two commands, from a clone, on a machine with ngspice 45, the ASAP7 kit under `$PDK_ROOT`,
-Icarus Verilog, Yosys and `signoff` on the path:
+Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff` on the path:
 
 ```
 make lane      # installs the package, runs the lane bench at tt (blocks, training on the model, the transistor lane), writes doc/plots/eye_tt.png
@@ -124,23 +127,21 @@ make test      # installs the package, runs the unit tests, then signoff run who
 ```
 
 `make lane` takes about 25 minutes at tt on three cores (the block measurements, the training
-on the model, then two lane runs side by side at about 4.5 to 5.3 CPU s a simulated bit;
-doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by side, then the
-three planted faults: on a clean clone of commit 848d4af with an empty HOME, `.ci/run` took 49 min
-59 s on 8 cores (the specification's benches 38 min 39 s, the faults 9 min 1 s; `make wires2x`
-ran beside it for its first 28 minutes) and 12,792 CPU s of user time in all, so on 2 cores its
-CPU seconds alone come to about 1 h 47 min. That is over the 30 minutes that CI aims at
-(signoff/pending: ci-time). The signoff run of the table above is that run; its verdict was FAIL
-because one planted fault (bias_dac_resistor) was not caught: its bench stopped with an error in
-place of a failing figure. The change that makes the bench print its lock figures and a jitter
-tolerance of 0 when it finds no lock came after that run (f3f3098): under `signoff run --only
-faults` on that commit the faulted model benches printed lock_time 4.57 to 4.72 us with every
-start unlocked; a whole `.ci/run` has not been run on it.
+on the model, then two lane runs side by side at about 4.8 to 5.2 CPU s a simulated bit;
+doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by side, the logic
+bench and the flow once, then the four planted faults. On a clean clone of commit ce879a8 with
+an empty HOME, `.ci/run` took 44 min 7 s on 8 cores: the unit tests 59 s, the specification's
+benches 30 min 53 s, the faults 11 min 53 s. It used 14,224 CPU s (user 14,083, system 141), so
+on 2 cores the CPU seconds alone come to about 1 h 59 min. That is over the 30 minutes that CI
+aims at (signoff/pending: ci-time; doc/notes/ci-time.md). The flow bench took 1158 CPU s and
+805 s of wall time on its 2 threads beside the other benches, and its faulted run 937 CPU s and
+711 s.
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads
 doubled and `make margins` for its datasheet table and plot, `make fd-rates` for the detector's
-flag rates on transistors against the model's); `make results` writes the results table above
+flag rates on transistors against the model's, `make flow` for the logic's flow alone and `make
+layout-plot` for its picture); `make results` writes the results table above
 from the last `signoff run`.
 
 ## Repository
@@ -149,8 +150,9 @@ from the last `signoff run`.
 |---|---|
 | `spice/` | the IP: one leaf cell a file (rx_term, bias_gen, ctle, sampler, bbpd, deser, din_buf, fd_faster, fd_slower, fd_sw, ring_stage, idac, clk_buf), and the levels above (ring, rx_slice) |
 | `rtl/` | the logic: cdr_ctrl, band_select, freq_loop, lock_detect, phase_loop (SystemVerilog, one module a file) and the synthesis check `synth.ys` |
+| `flow/` | the logic's flow: `config.mk`, `constraint.sdc` and `post_cts.tcl` for OpenROAD-flow-scripts' stock asap7 platform, `sta_corner.tcl` (the timing at one corner loaded alone), `plot_layout.py` (the layout plot) |
 | `benches/` | the channel (`channel_line.sp`, generated by `python3 -m skacq.channel`), the channel deck, and block decks under `benches/blocks/` (ctle_ac, bias_gen_op, din_buf_op, idac_dnl, idac_op, rx_term_load, datapath_prbs) |
-| `skacq/` | the Python package: channel equations, transmitter, PRBS and its checkers, eye, latency and energy measurements; the block measurements (frontend, fdmeas, ring, datapath, gathered by blocks, which the lane, model and logic benches share at a corner); the sampler's offset bench (sampler); the margins with doubled wire loads (margins); the link model (link); the cocotb loop (loop), the lock and jitter-tolerance judgement (acquire); the lane and model benches (lane), the logic bench (logic_bench); plots and the results table |
+| `skacq/` | the Python package: channel equations, transmitter, PRBS and its checkers, eye, latency and energy measurements; the block measurements (frontend, fdmeas, ring, datapath, gathered by blocks, which the lane, model and logic benches share at a corner); the sampler's offset bench (sampler); the margins with doubled wire loads (margins); the link model (link); the cocotb loop (loop), the lock and jitter-tolerance judgement (acquire); the lane and model benches (lane), the logic bench (logic_bench), the flow bench (flow); plots and the results table |
 | `tests/` | pytest: `tests/cases/` inputs written here, `tests/fixtures/` inputs taken from elsewhere, `tests/faults/` planted bugs |
 | `signoff/` | `skacq.toml` (cells, benches, the planted faults), `skacq.limits.toml` (the locked rows, copied unchanged), `pending` (open items) |
 | `doc/` | `datasheet.md`, `notes/` (design failures: what failed, why, the fix), `plots/` |

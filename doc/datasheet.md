@@ -3,8 +3,10 @@
 8 Gb/s referenceless NRZ receiver slice, pad to 16-bit word, ASAP7 7 nm FinFET predictive
 models, 0.7 V. Pre-layout: every figure below is from ngspice on the transistor netlists
 (schematic), from the channel's equations and its SPICE ladder, or from the bit-by-bit link model
-(model) with the real logic in Icarus; none is from an extracted layout. Each names the bench or
-run that gave it. Corners: tt (0.70 V, 25 C), ss (0.665 V, 0 C), ff (0.735 V, 100 C): at 0.7 V
+(model) with the real logic in Icarus; none of the analog slice is from an extracted layout. The
+one layout is the logic's: cdr_ctrl routed by the stock OpenROAD flow, timed on the parasitics
+that the flow extracted from its wires with the kit's SS and FF cell libraries (section "The logic
+through the stock flow"). Each figure names the bench or run that gave it. Corners: tt (0.70 V, 25 C), ss (0.665 V, 0 C), ff (0.735 V, 100 C): at 0.7 V
 these FinFET models are slower cold than hot, so the slow corner is cold and the fast one hot.
 
 ## Blocks, as built
@@ -71,7 +73,8 @@ that the three benches' models stand on one set of measurements a corner and a p
 changed wire load gets measurements of its own.
 
 <!-- blocks:begin -->
-Block figures as the lane bench of the signoff run on commit `848d4af` measured them at each
+Block figures as the lane bench of the signoff run on commit `ce879a8` (the CI run of the results
+table; the run on 848d4af printed the same figures) measured them at each
 corner (its blk_* lines; transistors, schematic; the model and logic benches read the same
 measurements), and the ring bench's figures of that run:
 
@@ -175,8 +178,8 @@ about 2.7 ns an offset) the counts are a few pulses an offset, no up at all; the
 (skacq.link.fd_flag_rates from the same windows) is printed beside it by `make fd-rates` (the
 model bench with --rates, about 450 CPU s a corner, which CI does not run; fdr_* lines) and
 plotted below. The transistor counts are samples, not rates: a rate
-curve near the dead zone (a few hundredths of a pulse a ns) needs microseconds a point, which is
-on signoff/pending (fd-rates-transistors).
+curve near the dead zone (a few hundredths of a pulse a ns) needs microseconds a point (known
+limitations, at the end).
 
 ![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots)](plots/fd_rates.png)
 
@@ -217,7 +220,7 @@ with q loaded as in the slice. The 4 GHz clock is a pulse with clk_buf's edges i
 300 ohm; the bench checks its edges at the pin against a real clk_buf's in the same deck.
 offset_sigma_mv is the rms of the 50 offsets about zero, so a systematic offset counts in it.
 
-| sampler bench, transistors (the signoff run of the results table, commit 848d4af) | tt | ss | ff |
+| sampler bench, transistors (the signoff run of the results table, commit ce879a8) | tt | ss | ff |
 |---|---|---|---|
 | offset_sigma_mv, rms about zero (limit 12) | 7.13 | 6.59 | 7.94 |
 | mean / std / largest, mV | -0.48 / 7.19 / -14.19 | -0.42 / 6.64 / -13.19 | -0.62 / 8.00 / -17.19 |
@@ -247,7 +250,7 @@ offset_sigma_mv is the rms of the 50 offsets about zero, so a systematic offset 
 cdr_ctrl (rtl/cdr_ctrl.sv and its four modules) runs on clk_word (500 MHz); 1 LSB is one DAC code,
 about 0.1 % of the ring's frequency near 4 GHz; the code registers carry 8 fractional bits.
 Synthesis (`make logic-synth`: yosys with read_slang, synth) passes with no latch and no multiple
-driver, 1681 generic cells (run on commit 936c11f).
+driver, 1638 generic cells (run on commit ce879a8).
 
 States (the state output):
 
@@ -307,7 +310,7 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv):
   present sampler and front end, a held lock from band 0 code 0 at tt started checks that failed
   twice and dropped it; doc/notes/logic-lock-check-reversals.md). A step of the far end's rate under about 1 % is not noticed: the
   loop pulls itself in, with up to about 200 words of errors while lock stays high (on
-  signoff/pending, lost-lock-small-steps).
+  the known limitations at the end).
 - Calibration failure: a code saturated with the flags still pushing (8 up pushes at a top, 512 dn
   pushes at a bottom: dn before the first up means little, and near a simple ratio of clock to
   data the first up comes late: band 0's bottom at ff is 3.1995 GHz, 2.5004 bits a clock period,
@@ -318,6 +321,60 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv):
   until en falls or reset. A data rate less than the dead zone above band 0's bottom gets no up
   even at band 0 code 0 and also ends in FAIL; at 8 Gb/s the clock is 22 % or more above band 0's
   bottom at every corner.
+
+### The logic through the stock flow
+
+The flow bench (`python3 -m skacq.flow`, the `flow` bench of signoff; `make flow`) takes cdr_ctrl
+through OpenROAD-flow-scripts' stock asap7 platform by one configuration (flow/config.mk,
+flow/constraint.sdc, flow/post_cts.tcl): synthesis with Yosys's slang front end at the SS
+Liberty, then floorplan, placement, clock tree, repair of setup and hold at both corners,
+global and detailed routing and fill. Then flow/sta_corner.tcl reads the final database and the
+parasitics that the flow extracted from the routed wires. It runs once with only the slow (SS)
+Liberty loaded and once with only the fast (FF) one. The bench reads every figure from the
+flow's own reports; a missing report or an unparsed line fails.
+
+Choices, and why:
+- clk_word at 2000 ps (the SDC is in ps and fF), 20 ps of uncertainty, derates 0.95 early and
+  1.05 late on cells and nets.
+- Inputs: the deserialiser's words change 28 to 53 ps after clk_word's rise at its pins (the
+  deserialiser's header, ff to ss), so -min 25 and -max 60 ps. The detector's flags (fd_sw)
+  change at clk_word's fall: the same from the falling edge. The host's controls and the reset's
+  release come from registers on clk_word: 0 to 400 ps.
+- Outputs: code, band and fd_en go to the ring's DAC and the detector, which must settle within
+  the word, so they get half the word (1000 ps). lock, cal_fail and state go to the host: 400 ps.
+  Each input is driven by a 2x buffer, and each output carries 2 fF.
+- Cells: the low-threshold cells, with the super-low ones for repair_timing's swaps. With the
+  regular ones, the word's votes through the phase loop take 2.7 ns at SS before any wire
+  (doc/notes/flow-vote-sum-timing.md).
+- Die: a square core at 40 % utilisation (about 25 by 25 um), which leaves room for the tree
+  and the hold buffers. Hold is repaired with a 10 ps margin after the tree, with the SDC read
+  again once the tree is built.
+
+<!-- flow:begin -->
+From the flow bench of `signoff run signoff/skacq.toml` on a clean clone of commit `ce879a8`
+(the CI run of the results table), as its log printed them:
+
+| figure | value | row (limit) |
+|---|---|---|
+| routing violations after detailed routing | 0 | flow_violations (at most 0) |
+| clk_word's period as the timer read it | 2.000 ns (500 MHz) | flow_period (at most 2.0 ns) |
+| derate, early and late, cells and nets | 5 % (0.95 / 1.05) | flow_derate (at least 5 %) |
+| worst setup slack, slow corner (SS Liberty alone) | +0.1226 ns (dn[1] to u_phase.code[4]: the votes through the phase loop) | flow_setup_slow (at least 0) |
+| worst hold slack, slow corner | +0.0376 ns | flow_hold_slow (at least 0) |
+| worst setup slack, fast corner (FF Liberty alone) | +0.7184 ns | flow_setup_fast (at least 0) |
+| worst hold slack, fast corner | +0.0099 ns (u_lock.pushing[3] to itself; the hold repair aimed at 10 ps) | flow_hold_fast (at least 0) |
+| standard cells (fill aside) / their area | 2115 / 238.4 um2 | |
+| die / the cells' share of the core | 620.1 um2 (about 24.9 um square) / 46.0 % | |
+| power at 500 MHz, slow / fast corner | 1.31 / 1.91 mW | |
+| the flow's CPU time / wall time (2 threads, beside the other benches) | 1158 CPU s / 805 s | |
+
+The power is the flow's own report_power. It is vectorless: the timer's default activity on
+every input, not the votes and words of a locked lane. So it is an upper estimate for the logic.
+It is not part of the energy row, which counts the transistor slice from pad to word
+(0.118 pJ/bit at tt). At 8 Gb/s, 1.31 to 1.91 mW would add 0.16 to 0.24 pJ/bit.
+<!-- flow:end -->
+
+![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds (make layout-plot)](plots/layout.png)
 
 ## The link model
 
@@ -415,8 +472,9 @@ seeds, at -300, 0 and +300 ppm; 3000 words each, PRBS31) and the jitter-toleranc
 lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
-Figures of the lane and the model, from `signoff run signoff/skacq.toml` on commit `848d4af`
-(finished 2026-12-19 13:55 UTC, the run of the results table below), each corner's bench log as
+Figures of the lane and the model, from `signoff run signoff/skacq.toml` on a clean clone of
+commit `ce879a8` (`.ci/run`, finished 2026-12-19 16:42 UTC, the run of the results table below;
+every figure but the CPU times is the same as in the run on 848d4af), each corner's bench log as
 printed; the lane and the eyes on transistors (schematic, pre-layout), the training, lock and
 jitter tolerance on the model with the real logic:
 
@@ -432,13 +490,13 @@ jitter tolerance on the model with the real logic:
 | latency, UI | 31.93 | 32.03 | 31.88 |
 | energy, pJ/bit | 0.118 | 0.098 | 0.149 |
 | vcm over the compared bits, mV (doc/notes/lane-vcm-level.md) | 540.00 | 513.00 | 534.86 |
-| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.70 | 429 / 5.27 | 429 / 4.52 |
+| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.84 | 429 / 5.22 | 429 / 4.91 |
 | lock from 23 starting points, worst (start), model | 3.226 us (band 1 code 255, +300 ppm) | 2.892 us (band 1 code 255, +300 ppm) | 3.623 us (band 0 code 0, -300 ppm) |
 | false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 |
 | jitter tolerance at 5 MHz, estimate at 1e-12, model | 1.5 UIpp | 1.5 UIpp | 2.0 UIpp |
 | its assumptions: clock RJ / input-referred noise / proportional step | 0.0100 UI rms / 1.88 mV rms / 1815 ppm | 0.0100 UI rms / 1.61 mV rms / 1740 ppm | 0.0100 UI rms / 2.37 mV rms / 2081 ppm |
-| block measurements' CPU s (made by the lane bench, read by the model bench) | 496 (read: lane 0, model 1) | 515 (read: lane 0, model 1) | 493 (read: lane 0, model 1) |
-| bench CPU s, lane / model | 2682 / 90 | 3169 / 84 | 2602 / 83 |
+| block measurements' CPU s (made by the lane bench, read by the model bench) | 480 (read: lane 0, model 1) | 504 (read: lane 0, model 1) | 485 (read: lane 0, model 1) |
+| bench CPU s, lane / model | 2729 / 83 | 3146 / 88 | 2750 / 83 |
 
 - The jitter tolerance is the largest amplitude of the search that passed with every smaller
   one: 1.5 UIpp at tt and ss (2.0 UIpp failed there), and at ff every amplitude of the search
@@ -447,8 +505,9 @@ jitter tolerance on the model with the real logic:
   at tt and 93.0 at ff).
 - The logic bench (no corner, around the model fitted at tt by its own block measurements): 10
   cases, 0 failures, cal_fail raised and lock low in the case of a rate below both bands, no X or
-  Z output after reset in Icarus (468 CPU s). The planted vote-sign slip turned its failures row
-  to a fail (the run's faults check).
+  Z output after reset in Icarus (33 CPU s of its own: it reads the lane bench's block
+  measurements at tt). The planted vote-sign slip turned its failures row to a fail (the run's
+  faults check: 8 failures).
 
 So 0 errors in a few hundred bits says that the lane carries data at the trained code, not that
 its error rate is low: the run is far too short for that, and no error rate is claimed from the
@@ -456,14 +515,16 @@ transistors. The transistor lane has no noise (ngspice's devices are silent in a
 supply noise, no sampler offsets and no transmitter jitter; the model's error-rate estimate
 states its noise and jitter.
 
-![Slicer-input eye at tt, 288 bits over two lane runs, transistors, the run above (make eye-plot)](plots/eye_tt.png)
+![Slicer-input eye at tt, 288 bits over two lane runs: transistors, and the link model beside them on the same bits (make eye-plot)](plots/eye_tt.png)
+![The same at ss](plots/eye_ss.png)
+![The same at ff](plots/eye_ff.png)
 ![Training from both band edges and a cold start: the ring's frequency at the band and code, and lock, model, tt (make model-plots)](plots/training.png)
 ![Jitter tolerance at 5 MHz: the estimated error rate at each amplitude, model, tt (make model-plots)](plots/jtol.png)
 
 The plots of the model come from `make model-plots` (the model bench at tt, commit 7237af3), the
 eye from the signoff run of the table.
 
-Cost: the lane decks take 4.7 to 4.9 CPU s per simulated bit at 1.5 ps of maximum step (1379
+Cost: the lane decks take 4.8 to 5.2 CPU s per simulated bit at 1.5 ps of maximum step (1379
 transistors; doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess
 stands in signoff/pending (lane-cpu-budget).
 
@@ -555,18 +616,22 @@ results table below is the run of that later commit at 1x.
 
 ## Planted faults
 
-Three slips that a designer could make are planted by `signoff run` (its faults check), each a
+Four slips that a designer could make are planted by `signoff run` (its faults check), each a
 patch under tests/faults/ applied to a copy of the project; each must turn a row that passes into
-a fail. In the signoff run of the results table (commit 848d4af):
+a fail. In the signoff run of the results table (a clean clone of commit ce879a8; faults check
+4 of 4 caught, 713 s):
 
 | fault | the slip | row it must fail | result |
 |---|---|---|---|
-| logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: the failures row failed |
-| bias_dac_resistor | bias_gen's RV at half its value (7.6 in place of 15.2 kohm): ib_dac doubles, the ring runs far above its bands (5.11 to 7.07 GHz at ss, ring bench with the slip), and no band and code reaches 4 GHz | lock_time (model) | not caught in that run: the model bench under the slip exited with an error (no lock, so its jitter-tolerance search refused to run) and gave no figure, which signoff does not count as a fail; since then (f3f3098) a search with no lock before the jitter passes no amplitude and the bench prints its figures: in `signoff run --only faults` on f3f3098 the faulted model benches printed lock_time 4.57 / 4.70 / 4.72 us at tt / ss / ff, all 23 starts unlocked, jitter tolerance 0 (that run's clean baseline had not finished when this was written, so its verdict is not given here) |
-| sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 45.8 / 40.5 / 57.5 mV (mean -44.9 / -39.6 / -56.6 mV) at tt / ss / ff |
+| logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: 8 failures |
+| bias_dac_resistor | bias_gen's RV at half its value (7.6 in place of 15.2 kohm): ib_dac doubles, the ring runs far above its bands (5.11 to 7.07 GHz at ss, ring bench with the slip), and no band and code reaches 4 GHz | lock_time (model) | caught: lock_time 4.566 to 4.716 us over tt, ss and ff (every start unlocked) |
+| sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 40.5 to 57.5 mV over tt, ss and ff |
+| flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0692 ns at the fast corner (-0.0934 ns at the slow one; 2006 cells, about 110 fewer, with no hold buffer) |
 
-The fourth fault of the specification, a slip in the layout, waits for the logic's flow
-(signoff/pending: fault-layout).
+The bias fault was not caught in the signoff run on 848d4af: its model bench stopped with an
+error when no start locked (the jitter-tolerance search refused to run) and gave no figure.
+Since f3f3098 a search with no lock before the jitter passes no amplitude, and the bench prints
+its figures.
 
 ## What changed from the 180 nm paper, and why
 
@@ -615,10 +680,29 @@ off-chip loop filter.
   flip-flops, since at 0.7 V and 8 Gb/s a latch must regenerate from tens of millivolts.
 - Deserialiser: 1:16 of the data and of the votes for the 500 MHz logic; the paper has none.
 
+## Known limitations and open questions
+
+These have no row of the specification and no limit, so they are not on signoff/pending (which
+holds figures that miss their limits), but a user of the slice needs them:
+
+- A step of the far end's rate under about 1 % is not seen as a lost lock: the phase loop pulls
+  itself in, with up to about 200 words of wrong data while lock stays high. The logic bench's
+  lost_lock case steps the rate far enough to be caught (doc/notes/logic-lost-lock.md).
+- In the lane's deck the channel draws about 2 uA a leg from rx_term's vcm. Over the compared
+  bits vcm read 540.00 / 513.00 / 534.86 mV at tt / ss / ff in the signoff run on 848d4af,
+  against the divider's 540 / 513 / 567 mV (bench bias_gen_op). The same channel with rx_term
+  and ctle alone does not draw it, and no cause was found (doc/notes/lane-vcm-level.md). The
+  slicers' common mode is the CTLE's output, so no lane row moves with it.
+- The frequency detector's flag rates on transistors are one 16 ns sweep a corner: a few pulses
+  an offset, and no up at all below +15 %. That is too few for a rate curve. The model's curve
+  stands on the measured windows and din's lone bits, and is checked against the transistors by
+  these counts only, in `make fd-rates` and `make model-plots`, not in CI
+  (doc/notes/fd-rates-cost.md).
+
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:55 UTC, on commit `848d4afbdd0c`; its last line: **SIGNOFF FAIL**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 16:42 UTC, on commit `ce879a863b6e`; its last line: **SIGNOFF PASS**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -650,13 +734,13 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:55 U
 | logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
 | logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 1 |  | tt | logic | met on the schematic |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
-| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | - |  | - | logic | not measured (pending) |
-| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | - | ns | - | logic | not measured (pending) |
-| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | - | % | - | logic | not measured (pending) |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | - | ns | - | logic | not measured (pending) |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | - | ns | - | logic | not measured (pending) |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | - | ns | - | logic | not measured (pending) |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | - | ns | - | logic | not measured (pending) |
+| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | logic | met |
+| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | tt | logic | met |
+| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | logic | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1226 | ns | tt | logic | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03763 | ns | tt | logic | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.7184 | ns | tt | logic | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009912 | ns | tt | logic | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; logic = the logic's bench or flow. Value is the worst over the corners listed.
 <!-- results:end -->

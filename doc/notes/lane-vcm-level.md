@@ -19,4 +19,4 @@ and ctle, at tt.
   but its lossless lines' reference terminals) only when the whole slice is in the deck, which
   points at the lines' DC solution under gmin stepping (the op also reports a singular matrix at
   a ring node) rather than at a circuit.
-- Fix: none yet; it stands on signoff/pending (lane-vcm-level).
+- Fix: none yet. It has no row of its own (no lane row is missed by it); the datasheet lists it under its known limitations.

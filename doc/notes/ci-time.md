@@ -1,0 +1,37 @@
+# CI: `.ci/run` takes 44 minutes on 8 cores, against the 30 that CI aims at
+
+What was run: `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, under
+`/usr/bin/time -v`; each bench's time from its run folder (the start of its command file to the
+end of its log).
+
+Best figure: 44 min 7 s on a clean clone of commit ce879a8 (SIGNOFF PASS), 14,224 CPU s
+(user 14,083, system 141), so about 1 h 59 min on 2 cores from the CPU seconds alone. Before:
+49 min 59 s on 848d4af (with `make wires2x` beside it for 28 minutes), 42 min 48 s on b5ed42b
+(three faults, no flow).
+
+Where the time goes (ce879a8):
+- unit tests 59 s;
+- the specification's benches 30 min 53 s, all started together: the lane at ss 30 min 52 s
+  (tt 25 min 22 s, ff 25 min 21 s), the flow 13 min 25 s, the ring 5 min 16 s a corner, the
+  sampler 2 to 5 min, the model 1 min 36 s to 1 min 40 s a corner, the logic 40 s;
+- the faults 11 min 53 s, which the sign-off command runs after the specification's benches:
+  the flow with its hold repair dropped 11 min 52 s, the others 1 to 4 min.
+So CI is the lane at ss plus the faulted flow: at least 42 minutes with nothing else.
+
+Three attempts:
+1. Block measurements shared by the lane, model and logic benches at a corner (skacq.blocks,
+   shared=True): the model and logic benches read the lane bench's (blk_read_shared = 1), 480
+   to 504 CPU s a corner made once in place of three times. The model bench now takes about
+   85 CPU s a corner and the logic bench 33 CPU s; about 2,000 CPU s less in all. The wall
+   time hardly moved, since the lane, which makes them, is the longest path.
+2. The lane's bits in one run in place of two side by side (doc/notes/lane-cost.md, attempt 2):
+   4.84 CPU s a simulated bit at ff, 20 % less CPU but 56 % more wall time. Not taken: the lane
+   is CI's longest path.
+3. A larger step in the lane's decks (doc/notes/lane-cost.md, attempt 1; lane-step-nan.md): at
+   2 ps cki's edges moved 0.83 ps against a 1 ps run, and 3 ps and more stop on a NaN Newton
+   iterate. Not taken.
+
+The lane's cost per simulated bit, 4.8 to 5.2 CPU s, is the lever left (signoff/pending,
+lane-cpu-budget): at ss its two runs of 214 bits side by side take about 19 of its 31 minutes.
+At one CPU second a bit they would take about 4, the lane about 16 minutes, and CI about 30
+(the lane or the flow, then the faulted flow's 12 minutes).
