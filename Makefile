@@ -1,6 +1,7 @@
 # skacq: make alone lists the targets.
 PY ?= python3
-PYTHON_EXE ?= /opt/eda/bin/python3
+# the layout plot needs the Python that has the klayout module
+PYTHON_EXE ?= python3
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg

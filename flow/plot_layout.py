@@ -17,7 +17,9 @@ def main(argv):
     if len(argv) != 2:
         sys.exit("usage: plot_layout.py WORK_HOME OUT.png")
     gds = Path(argv[0]) / "results" / "asap7" / "cdr_ctrl" / "base" / "6_final.gds"
-    lyp = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
+    if not os.environ.get("FLOW_HOME"):
+        sys.exit("FLOW_HOME is not set: the asap7 platform's layer colours can't be found")
+    lyp = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
     for f in (gds, lyp):
         if not f.is_file():
             sys.exit(f"missing: {f}")

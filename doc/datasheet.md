@@ -374,7 +374,7 @@ It is not part of the energy row, which counts the transistor slice from pad to 
 (0.118 pJ/bit at tt). At 8 Gb/s, 1.31 to 1.91 mW would add 0.16 to 0.24 pJ/bit.
 <!-- flow:end -->
 
-![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds (make layout-plot)](plots/layout.png)
+![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on ce879a8 (make layout-plot)](plots/layout.png)
 
 ## The link model
 
