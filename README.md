@@ -132,7 +132,8 @@ doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by s
 bench and the flow once, then the four planted faults. On a clean clone of commit ce879a8 with
 an empty HOME, `.ci/run` took 44 min 7 s on 8 cores: the unit tests 59 s, the specification's
 benches 30 min 53 s, the faults 11 min 53 s. It used 14,224 CPU s (user 14,083, system 141), so
-on 2 cores the CPU seconds alone come to about 1 h 59 min. That is over the 30 minutes that CI
+on 2 cores the CPU seconds alone come to about 1 h 59 min (a second run, on f65f7a8, took 51 min
+31 s and 15,944 CPU s, with the same verdict and figures). That is over the 30 minutes that CI
 aims at (signoff/pending: ci-time; doc/notes/ci-time.md). The flow bench took 1158 CPU s and
 805 s of wall time on its 2 threads beside the other benches, and its faulted run 937 CPU s and
 711 s.

@@ -5,7 +5,10 @@ What was run: `.ci/run` on a clean clone with an empty HOME, on the 8-core machi
 end of its log).
 
 Best figure: 44 min 7 s on a clean clone of commit ce879a8 (SIGNOFF PASS), 14,224 CPU s
-(user 14,083, system 141), so about 1 h 59 min on 2 cores from the CPU seconds alone. Before:
+(user 14,083, system 141), so about 1 h 59 min on 2 cores from the CPU seconds alone. The same
+run on f65f7a8 (the same benches; only docs and the layout plot's script changed) took 51 min
+31 s and 15,944 CPU s, also SIGNOFF PASS with the same figures: the lane at ss 34 min 16 s, the
+faulted flow 15 min 58 s. So the times here move by about 15 % from run to run. Before:
 49 min 59 s on 848d4af (with `make wires2x` beside it for 28 minutes), 42 min 48 s on b5ed42b
 (three faults, no flow).
 
