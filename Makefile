@@ -58,6 +58,8 @@ plots: channel-plots eye-plot model-plots  ## every plot of doc/plots
 channel-plots: setup  ## doc/plots/channel_loss.png and channel_pulse.png from the channel model and its SPICE ladder
 	$(PY) -m skacq.plot_channel doc/plots
 
+eyes: eye-plot  ## the same as eye-plot
+
 eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png (transistors, the model beside) from the lanes of the last signoff run
 	for c in tt ss ff; do cp build/signoff/skacq/spec/lane/$$c/eye.png doc/plots/eye_$$c.png || exit 1; done
 
