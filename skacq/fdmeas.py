@@ -246,8 +246,8 @@ def sw_input_load(node: str, fins: int, tag: str) -> list[str]:
     input gate and keeper; dn: 8)."""
     out = [f"* fd_sw's input gates on {node}: {fins} fins"]
     for k in range(fins // 2):
-        out += [f"NL{tag}{k}p ld{tag}{k} {node} vdd vdd pmos_lvt nfin=1 l=20n",
-                f"NL{tag}{k}n ld{tag}{k} {node} 0 0 nmos_lvt nfin=1 l=20n",
+        out += [f"NL{tag}{k}p ld{tag}{k} {node} vdd vdd pmos_lvt nfin=1 l=20n {spice.junction(1)}",
+                f"NL{tag}{k}n ld{tag}{k} {node} 0 0 nmos_lvt nfin=1 l=20n {spice.junction(1)}",
                 f"Cw_ld{tag}{k} ld{tag}{k} 0 {{cwire*cap_scale}}"]
     return out
 

@@ -125,8 +125,8 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
 
 
 def _inverter(name: str, inp: str, n: int = 1) -> list[str]:
-    return [f"N{name}p {name} {inp} vdd vdd pmos_lvt nfin={n} l=20n",
-            f"N{name}n {name} {inp} 0 0 nmos_lvt nfin={n} l=20n"]
+    return [f"N{name}p {name} {inp} vdd vdd pmos_lvt nfin={n} l=20n {spice.junction(n)}",
+            f"N{name}n {name} {inp} 0 0 nmos_lvt nfin={n} l=20n {spice.junction(n)}"]
 
 
 def sampler_load_lines(kind: str = "gates") -> list[str]:
@@ -198,7 +198,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
             "Xch tp tn padp padn host_channel",
             "Xterm padp padn vcm vdd 0 rx_term",
             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
-            "NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n",
+            f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
             "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
             *[f"Xs_{SAMPLER_OUT[c]} slp sln {c} {SAMPLER_OUT[c]} {SAMPLER_OUT[c]}b vdd 0 sampler"
               for c in CLOCKS],
@@ -762,7 +762,7 @@ def front_end_noise_deck(corner: str | None) -> str:
              f"Rtx_p txp_emf txp {tx.R_S:g}", f"Rtx_n txn_emf txn {tx.R_S:g}",
              f"Ctx_p txp tp {tx.C_AC:g}", f"Ctx_n txn tn {tx.C_AC:g}",
              "Xch tp tn padp padn host_channel", "Xterm padp padn vcm vdd 0 rx_term",
-             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", "NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n",
+             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
              "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
              *[f"Xs_{q} slp sln {c} {q} {q}b vdd 0 sampler" for c, q in SAMPLER_OUT.items()],
              *[f"Vck_{c} {c} 0 0" for c in CLOCKS],
@@ -781,7 +781,7 @@ def gamma_deck(corner: str | None, vg: float) -> str:
     return "\n".join([
         f"skacq sampler pair gamma at {corner or spice.corner_name()}", spice.header(corner), ".option sparse",
         "Vdd vdd 0 {vdd}", f"Vg g 0 dc {vg:.6g} ac 1", "Vd dd 0 {vdd/2}", "Lch dd d 1", "Cm d m 1",
-        "Rm m 0 1", "Npair d g 0 0 nmos_lvt nfin=32 l=20n",
+        "Rm m 0 1", f"Npair d g 0 0 nmos_lvt nfin=32 l=20n {spice.junction(32)}",
         ".control", "op", "let pair_gm = @npair[gm]", "print pair_gm",
         f"noise v(d) vg lin 1 {GAMMA_F_HZ:g} {GAMMA_F_HZ:g} 1", "setplot noise1", "print all",
         "echo skacq_run_complete", ".endc", ".end", ""])

@@ -132,7 +132,7 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
         *reference_source("iref"),
         "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
         "* the CTLE and limiter mirrors go into bench diodes, as their blocks would take them",
-        "NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n", "NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n",
+        f"NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}", f"NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
         *bits, f"Vband band 0 {{{'vdd' if band else 0}}}",
         "Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vddr 0 idac",
         "Xring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vddr 0 ring",

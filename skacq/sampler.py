@@ -486,7 +486,7 @@ def ctle_output_deck(corner: str | None) -> str:
              spice.netlist_lines(("rx_term", "bias_gen", "ctle", "sampler", "din_buf")),
              "Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
              "Xterm padp padn vcm vdd 0 rx_term", "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
-             "NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n",
+             f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
              "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
              "Xlim slp sln ib_lim din dinb vdd 0 din_buf", "Cl_din din 0 2f", "Cl_dinb dinb 0 2f",
              *[f"Xs{k} slp sln ck{k} q{k} qb{k} vdd 0 sampler\nVck{k} ck{k} 0 0" for k in range(3)],
@@ -625,8 +625,8 @@ def offset_deck(corner: str | None, defs: list[str], cells: dict[str, str], vd: 
                   f"Cip_{key} inp_{key} 0 {load.c_f:.6g}", f"Cin_{key} inn_{key} 0 {load.c_f:.6g}",
                   f"Xs_{key} inp_{key} inn_{key} ck_{key} q_{key} qb_{key} vdd 0 {sub}"]
         for j, nf in enumerate(Q_LOAD_FINS):
-            lines += [f"Nl{j}p_{key} ql{j}_{key} q_{key} vdd vdd pmos_lvt nfin={nf} l=20n",
-                      f"Nl{j}n_{key} ql{j}_{key} q_{key} 0 0 nmos_lvt nfin={nf} l=20n"]
+            lines += [f"Nl{j}p_{key} ql{j}_{key} q_{key} vdd vdd pmos_lvt nfin={nf} l=20n {spice.junction(nf)}",
+                      f"Nl{j}n_{key} ql{j}_{key} q_{key} 0 0 nmos_lvt nfin={nf} l=20n {spice.junction(nf)}"]
         vecs += [f"v(ck_{key})", f"v(q_{key})"]
     vecs += list(extra)
     t_stop = run_stop_s(edges)

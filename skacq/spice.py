@@ -22,6 +22,15 @@ LEAF_CELLS = ("rx_term", "bias_gen", "ctle", "sampler", "bbpd", "deser", "din_bu
               "fd_faster", "fd_slower", "fd_sw", "ring_stage", "idac", "clk_buf")
 LEVELS = ("ring", "rx_slice")
 """Subcircuits above the leaf cells: .included by the decks, never listed as cells."""
+JUNCTION = ROOT / "spice" / "junction.spice"
+"""The per-fin junction rule (.param a_fin, p_fin) that every transistor line reads."""
+
+
+def junction(nfin) -> str:
+    """The junction areas and perimeters of a transistor of nfin fins (a number or a SPICE
+    expression), by the rule of spice/junction.spice: asej, adej = nfin a_fin; psej, pdej = nfin p_fin."""
+    return (f"asej={{{nfin}*a_fin}} adej={{{nfin}*a_fin}} "
+            f"psej={{{nfin}*p_fin}} pdej={{{nfin}*p_fin}}")
 
 
 class SpiceError(RuntimeError):
@@ -47,9 +56,11 @@ def corner_vdd(name: str | None = None) -> float:
 
 
 def header(name: str | None = None) -> str:
-    """Models, temperature and parameters of a corner, as SPICE lines."""
+    """Models, temperature and parameters of a corner, as SPICE lines, and the junction rule
+    (spice/junction.spice), which a deck's own transistors read as the cells' do."""
+    rule = f".include {JUNCTION}\n"
     if name is None and os.environ.get("SIGNOFF_HEADER"):
-        return Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n" + rule
     c = corners()[name or corner_name()]
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
@@ -59,7 +70,7 @@ def header(name: str | None = None) -> str:
         raise SpiceError(f"model file missing: {model}")
     lines = [f".include {model}", ".option seed=1", f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     lines += [f".param {k}={v}" for k, v in c["params"].items()]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + rule
 
 
 def netlist_lines(cells=LEAF_CELLS) -> str:

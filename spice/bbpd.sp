@@ -47,22 +47,24 @@
 * C2MOS nodes are dynamic, but each is rewritten every cki period (held a half period at most),
 * so device leakage alone holds them; no `.option rshunt` (decks start the logic with `uic`: its
 * operating point with static clocks does not converge, doc/notes/datapath-operating-point.md).
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt bbpd d0 d1 e0 e1 cki ckib upe dne upo dno vdd vss
 * C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master clocked
 * inverter transparent while ck is low, slave while ck is high; q = d, qb = not d.
 .subckt bbpd_dff d ck ckb q qb vdd vss
-NMP1 n1 d   vdd vdd pmos_lvt nfin=1 l=20n   $ master, data
-NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n   $ master, clock
-NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n   $ master, clock
-NMN1 n2 d   vss vss nmos_lvt nfin=1 l=20n   $ master, data
-NSP1 n3 m   vdd vdd pmos_lvt nfin=1 l=20n   $ slave, data
-NSP2 s  ckb n3  vdd pmos_lvt nfin=1 l=20n   $ slave, clock
-NSN2 s  ck  n4  vss nmos_lvt nfin=1 l=20n   $ slave, clock
-NSN1 n4 m   vss vss nmos_lvt nfin=1 l=20n   $ slave, data
-NOP1 qb s   vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter
-NON1 qb s   vss vss nmos_lvt nfin=2 l=20n
-NOP2 q  qb  vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter
-NON2 q  qb  vss vss nmos_lvt nfin=2 l=20n
+NMP1 n1 d   vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, data
+NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, clock
+NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, clock
+NMN1 n2 d   vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, data
+NSP1 n3 m   vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ slave, data
+NSP2 s  ckb n3  vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ slave, clock
+NSN2 s  ck  n4  vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ slave, clock
+NSN1 n4 m   vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ slave, data
+NOP1 qb s   vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ output inverter
+NON1 qb s   vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NOP2 q  qb  vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ output inverter
+NON2 q  qb  vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_n2 n2 vss {cwire*cap_scale}
 Cw_m  m  vss {cwire*cap_scale}
@@ -75,18 +77,18 @@ Cw_s  s  vss {cwire*cap_scale}
 * swapped. Static complex gate: two series 3-PMOS paths in parallel over two parallel 3-NMOS
 * groups in series.
 .subckt bbpd_vote f fb e eb s sb y vdd vss
-NP1 y  fb pa1 vdd pmos_lvt nfin=2 l=20n   $ path f=1 e=0 s=0
-NP2 pa1 e pa2 vdd pmos_lvt nfin=2 l=20n
-NP3 pa2 s vdd vdd pmos_lvt nfin=2 l=20n
-NP4 y  f  pb1 vdd pmos_lvt nfin=2 l=20n   $ path f=0 e=1 s=1
-NP5 pb1 eb pb2 vdd pmos_lvt nfin=2 l=20n
-NP6 pb2 sb vdd vdd pmos_lvt nfin=2 l=20n
-NN1 y  fb nm vss nmos_lvt nfin=2 l=20n    $ pull-down: (fb or e or s) and (f or eb or sb)
-NN2 y  e  nm vss nmos_lvt nfin=2 l=20n
-NN3 y  s  nm vss nmos_lvt nfin=2 l=20n
-NN4 nm f  vss vss nmos_lvt nfin=2 l=20n
-NN5 nm eb vss vss nmos_lvt nfin=2 l=20n
-NN6 nm sb vss vss nmos_lvt nfin=2 l=20n
+NP1 y  fb pa1 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ path f=1 e=0 s=0
+NP2 pa1 e pa2 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 pa2 s vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP4 y  f  pb1 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ path f=0 e=1 s=1
+NP5 pb1 eb pb2 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP6 pb2 sb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN1 y  fb nm vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ pull-down: (fb or e or s) and (f or eb or sb)
+NN2 y  e  nm vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN3 y  s  nm vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN4 nm f  vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN5 nm eb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN6 nm sb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_pa1 pa1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_pa2 pa2 vss {cwire*cap_scale}
 Cw_pb1 pb1 vss {cwire*cap_scale}

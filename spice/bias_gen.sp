@@ -35,16 +35,18 @@
 * (0.46 uA a fin) is sized for.
 * Total from vdd: 20 (pg branch) + 40 + 20.4 + 5 (NMB) + ib_dac (14.8) = 100.0 uA at tt (bench
 * bias_gen_op: 100.03 uA; 93.96 ss, 106.66 ff), and iref's 20 uA.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss
-NR  iref iref vss vss nmos_lvt nfin=4 l=20n    $ reference diode, 20 uA
-NM1 pg iref vss vss nmos_lvt nfin=4 l=20n      $ 1:1 copy into the PMOS diode
-NPD pg pg vdd vdd pmos_lvt nfin=4 l=20n        $ PMOS diode, 20 uA
-NPC ib_ctle pg vdd vdd pmos_lvt nfin=8 l=20n   $ 2x: 40 uA to the CTLE
-NPL ib_lim pg vdd vdd pmos_lvt nfin=4 l=20n    $ 1x: 20 uA to din_buf
-NMB vb iref vss vss nmos_lvt nfin=1 l=20n      $ 5 uA that NP1 must carry
-NP1 vb va vdd vdd pmos_lvt nfin=12 l=20n       $ its |Vgs| at 0.42 uA a fin is the reference voltage
+NR  iref iref vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}    $ reference diode, 20 uA
+NM1 pg iref vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}      $ 1:1 copy into the PMOS diode
+NPD pg pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ PMOS diode, 20 uA
+NPC ib_ctle pg vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}   $ 2x: 40 uA to the CTLE
+NPL ib_lim pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}    $ 1x: 20 uA to din_buf
+NMB vb iref vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ 5 uA that NP1 must carry
+NP1 vb va vdd vdd pmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}       $ its |Vgs| at 0.42 uA a fin is the reference voltage
 RV vdd va {15.2e3*res_scale}                   $ |Vgs(NP1)| / RV = ib_dac
-NP2 ib_dac vb va vdd pmos_slvt nfin=20 l=20n   $ follower: passes RV's current to ib_dac
+NP2 ib_dac vb va vdd pmos_slvt nfin=20 l=20n asej={20*a_fin} adej={20*a_fin} psej={20*p_fin} pdej={20*p_fin}   $ follower: passes RV's current to ib_dac
 Cw_pg pg vss {cwire*cap_scale}                 $ wire load, every local net
 Cw_ib_ctle ib_ctle vss {cwire*cap_scale}
 Cw_ib_lim ib_lim vss {cwire*cap_scale}

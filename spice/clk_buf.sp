@@ -37,25 +37,27 @@
 * 0.240 / 0.267 / 0.175 V a side (ring_stage.sp).
 * bbpd's a_d1 to c_d1 shift (the one hold race of the cki flip-flops) with these clocks:
 * doc/notes/clock-clk_buf.md.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt clk_buf inp inn out vdd vss
 CC1 inp a1 {5e-15*cap_scale}                    $ AC coupling of inp
 CC2 inn a2 {5e-15*cap_scale}                    $ AC coupling of inn
 RF1 a1 b1 {150e3*res_scale}                     $ self-bias of NA1 at its trip point
 RF2 a2 b2 {150e3*res_scale}                     $ self-bias of NA2 at its trip point
-NA1P b1 a1 vdd vdd pmos_lvt nfin=4 l=20n        $ input inverter on inp
-NA1N b1 a1 vss vss nmos_lvt nfin=2 l=20n
-NA2P b2 a2 vdd vdd pmos_lvt nfin=4 l=20n        $ input inverter on inn
-NA2N b2 a2 vss vss nmos_lvt nfin=2 l=20n
-NX1P b2 b1 vdd vdd pmos_lvt nfin=1 l=20n        $ weak cross-coupling b1 -> b2
-NX1N b2 b1 vss vss nmos_lvt nfin=1 l=20n
-NX2P b1 b2 vdd vdd pmos_lvt nfin=1 l=20n        $ weak cross-coupling b2 -> b1
-NX2N b1 b2 vss vss nmos_lvt nfin=1 l=20n
-NB2P c b2 vdd vdd pmos_lvt nfin=6 l=20n         $ output driver, first stage
-NB2N c b2 vss vss nmos_lvt nfin=3 l=20n
-NB3P out c vdd vdd pmos_lvt nfin=18 l=20n       $ output driver into the clock load
-NB3N out c vss vss nmos_lvt nfin=12 l=20n
-NDP d b1 vdd vdd pmos_lvt nfin=6 l=20n          $ dummy of NB2 on b1 (equal loads)
-NDN d b1 vss vss nmos_lvt nfin=3 l=20n
+NA1P b1 a1 vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ input inverter on inp
+NA1N b1 a1 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NA2P b2 a2 vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ input inverter on inn
+NA2N b2 a2 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NX1P b2 b1 vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}        $ weak cross-coupling b1 -> b2
+NX1N b2 b1 vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NX2P b1 b2 vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}        $ weak cross-coupling b2 -> b1
+NX2N b1 b2 vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NB2P c b2 vdd vdd pmos_lvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}         $ output driver, first stage
+NB2N c b2 vss vss nmos_lvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}
+NB3P out c vdd vdd pmos_lvt nfin=18 l=20n asej={18*a_fin} adej={18*a_fin} psej={18*p_fin} pdej={18*p_fin}       $ output driver into the clock load
+NB3N out c vss vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}
+NDP d b1 vdd vdd pmos_lvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}          $ dummy of NB2 on b1 (equal loads)
+NDN d b1 vss vss nmos_lvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}
 Cw_a1 a1 vss {cwire*cap_scale}                  $ wire load, every local net
 Cw_a2 a2 vss {cwire*cap_scale}
 Cw_b1 b1 vss {cwire*cap_scale}

@@ -68,12 +68,14 @@
 * (skacq.frontend's pulse response).
 * Ports: inp inn from rx_term, outp outn to the samplers and din_buf, ib: ib_ctle (40 uA sourced
 * by bias_gen into NB), vdd vss.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt ctle inp inn outp outn ib vdd vss
-NB  ib ib vss vss nmos_lvt nfin=8 l=20n         $ diode: ib_ctle = 40 uA, 5 uA a fin
-NT1 sa ib vss vss nmos_lvt nfin=60 l=20n        $ tail, 7.5 x 40 uA = 0.3 mA
-NT2 sb ib vss vss nmos_lvt nfin=60 l=20n        $ tail, 0.3 mA
-NM1 outn inp sa vss nmos_lvt nfin=72 l=20n      $ input pair
-NM2 outp inn sb vss nmos_lvt nfin=72 l=20n      $ input pair
+NB  ib ib vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}         $ diode: ib_ctle = 40 uA, 5 uA a fin
+NT1 sa ib vss vss nmos_lvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}        $ tail, 7.5 x 40 uA = 0.3 mA
+NT2 sb ib vss vss nmos_lvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}        $ tail, 0.3 mA
+NM1 outn inp sa vss nmos_lvt nfin=72 l=20n asej={72*a_fin} adej={72*a_fin} psej={72*p_fin} pdej={72*p_fin}      $ input pair
+NM2 outp inn sb vss nmos_lvt nfin=72 l=20n asej={72*a_fin} adej={72*a_fin} psej={72*p_fin} pdej={72*p_fin}      $ input pair
 RL1 vdd outn {760*res_scale}                    $ load
 RL2 vdd outp {760*res_scale}                    $ load
 RS sa sb {6800*res_scale}                       $ degeneration

@@ -65,40 +65,42 @@
 * vdd); supply current 16.5 uA tt, 15.3 uA ss, 19.2 uA ff
 * (bench datapath_prbs). 560 transistors: 452 before the output inverters (96) and the stream
 * buffers' second inverters (12).
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt deser d0 d1 upe dne upo dno cki ckib
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15 clk_word vdd vss
 * inverter
 .subckt deser_inv a y vdd vss nf=1
-NP y a vdd vdd pmos_lvt nfin={nf} l=20n   $ nf fins a side
-NN y a vss vss nmos_lvt nfin={nf} l=20n
+NP y a vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ nf fins a side
+NN y a vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
 .ends deser_inv
 * clocked inverter (C2MOS latch stage): y = not a while en is high (enb low), held on y otherwise
 .subckt deser_cinv a en enb y vdd vss nf=1
-NP1 n1 a   vdd vdd pmos_lvt nfin={nf} l=20n   $ data
-NP2 y  enb n1  vdd pmos_lvt nfin={nf} l=20n   $ clock, next to the output
-NN2 y  en  n2  vss nmos_lvt nfin={nf} l=20n   $ clock, next to the output
-NN1 n2 a   vss vss nmos_lvt nfin={nf} l=20n   $ data
+NP1 n1 a   vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ data
+NP2 y  enb n1  vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ clock, next to the output
+NN2 y  en  n2  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ clock, next to the output
+NN1 n2 a   vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ data
 Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_n2 n2 vss {cwire*cap_scale}
 .ends deser_cinv
 * transmission gate: a and b joined while en is high (enb low)
 .subckt deser_tg a b en enb vdd vss
-NN a en  b vss nmos_lvt nfin=1 l=20n
-NP a enb b vdd pmos_lvt nfin=1 l=20n
+NN a en  b vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NP a enb b vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
 .ends deser_tg
 * C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master transparent
 * while ck is low, slave while ck is high; s = d, driven while ck is high, held while ck is low.
 .subckt deser_ff d ck ckb s vdd vss nf=1
-NMP1 n1 d   vdd vdd pmos_lvt nfin=1 l=20n   $ master, data
-NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n   $ master, clock
-NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n   $ master, clock
-NMN1 n2 d   vss vss nmos_lvt nfin=1 l=20n   $ master, data
-NSP1 n3 m   vdd vdd pmos_lvt nfin={nf} l=20n   $ slave, data
-NSP2 s  ckb n3  vdd pmos_lvt nfin={nf} l=20n   $ slave, clock
-NSN2 s  ck  n4  vss nmos_lvt nfin={nf} l=20n   $ slave, clock
-NSN1 n4 m   vss vss nmos_lvt nfin={nf} l=20n   $ slave, data
+NMP1 n1 d   vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, data
+NMP2 m  ck  n1  vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, clock
+NMN2 m  ckb n2  vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, clock
+NMN1 n2 d   vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ master, data
+NSP1 n3 m   vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ slave, data
+NSP2 s  ckb n3  vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ slave, clock
+NSN2 s  ck  n4  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ slave, clock
+NSN1 n4 m   vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ slave, data
 Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_n2 n2 vss {cwire*cap_scale}
 Cw_m  m  vss {cwire*cap_scale}
@@ -108,38 +110,38 @@ Cw_n4 n4 vss {cwire*cap_scale}
 * window gate: yb = not (a and b and ck); ck on the NMOS next to the output, so that the window
 * opens as soon as ck rises (a and b settled half a period before)
 .subckt deser_nand3 a b ck yb vdd vss nf=1
-NPA yb a  vdd vdd pmos_lvt nfin={nf} l=20n
-NPB yb b  vdd vdd pmos_lvt nfin={nf} l=20n
-NPC yb ck vdd vdd pmos_lvt nfin={nf} l=20n   $ closes the window on the falling ck edge
-NNC yb ck x1  vss nmos_lvt nfin={nf} l=20n
-NNB x1 b  x2  vss nmos_lvt nfin={nf} l=20n
-NNA x2 a  vss vss nmos_lvt nfin={nf} l=20n
+NPA yb a  vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NPB yb b  vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NPC yb ck vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ closes the window on the falling ck edge
+NNC yb ck x1  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NNB x1 b  x2  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NNA x2 a  vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
 Cw_x1 x1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_x2 x2 vss {cwire*cap_scale}
 .ends deser_nand3
 * slot-0 window gate: yb = not (a and b and m and ck); m = pb holds it shut while the retime
 * latches are still open at the end of period 7, whatever the race between the counter and cki
 .subckt deser_nand4 a b m ck yb vdd vss nf=1
-NPA yb a  vdd vdd pmos_lvt nfin={nf} l=20n
-NPB yb b  vdd vdd pmos_lvt nfin={nf} l=20n
-NPM yb m  vdd vdd pmos_lvt nfin={nf} l=20n
-NPC yb ck vdd vdd pmos_lvt nfin={nf} l=20n
-NNC yb ck x1  vss nmos_lvt nfin={nf} l=20n
-NNM x1 m  x2  vss nmos_lvt nfin={nf} l=20n
-NNB x2 b  x3  vss nmos_lvt nfin={nf} l=20n
-NNA x3 a  vss vss nmos_lvt nfin={nf} l=20n
+NPA yb a  vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NPB yb b  vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NPM yb m  vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NPC yb ck vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NNC yb ck x1  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NNM x1 m  x2  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NNB x2 b  x3  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NNA x3 a  vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
 Cw_x1 x1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_x2 x2 vss {cwire*cap_scale}
 Cw_x3 x3 vss {cwire*cap_scale}
 .ends deser_nand4
 * y = not ((a and b) or c): the counter's feedback, which folds every illegal state into the cycle
 .subckt deser_aoi21 a b c y vdd vss
-NPA xp a vdd vdd pmos_lvt nfin=1 l=20n
-NPB xp b vdd vdd pmos_lvt nfin=1 l=20n
-NPC y  c xp  vdd pmos_lvt nfin=1 l=20n
-NNA y  a xn  vss nmos_lvt nfin=1 l=20n
-NNB xn b vss vss nmos_lvt nfin=1 l=20n
-NNC y  c vss vss nmos_lvt nfin=1 l=20n
+NPA xp a vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NPB xp b vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NPC y  c xp  vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NNA y  a xn  vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NNB xn b vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NNC y  c vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
 Cw_xp xp vss {cwire*cap_scale}   $ wire load, every local net
 Cw_xn xn vss {cwire*cap_scale}
 .ends deser_aoi21

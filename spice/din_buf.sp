@@ -50,24 +50,26 @@
 * in 288 bits at each corner. The detector's flag-rate sweep (make fd-rates) was not run with it.
 * Ports: inp inn from the CTLE outputs, ib: ib_lim (20 uA sourced by bias_gen into NB), din dinb
 * to the frequency detector, vdd vss.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt din_buf inp inn ib din dinb vdd vss
-NB  ib ib vss vss nmos_lvt nfin=8 l=20n         $ diode: ib_lim = 20 uA, 2.5 uA a fin
+NB  ib ib vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}         $ diode: ib_lim = 20 uA, 2.5 uA a fin
 * amplifier A (for din): out ya falls when inp > inn
-NTA sta ib vss vss nmos_lvt nfin=16 l=20n       $ tail, 2 x 20 uA at 2.5 uA a fin (low Vdsat)
-NA1 ma inn sta vss nmos_slvt nfin=4 l=20n       $ input pair, small: it loads the CTLE; slvt: tail headroom
-NA2 ya inp sta vss nmos_slvt nfin=4 l=20n
-NA3 ma ma vdd vdd pmos_lvt nfin=4 l=20n         $ mirror load, diode
-NA4 ya ma vdd vdd pmos_lvt nfin=4 l=20n         $ mirror load, output
-NA5 din ya vdd vdd pmos_lvt nfin=5 l=20n        $ output inverter
-NA6 din ya vss vss nmos_lvt nfin=3 l=20n
+NTA sta ib vss vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}       $ tail, 2 x 20 uA at 2.5 uA a fin (low Vdsat)
+NA1 ma inn sta vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}       $ input pair, small: it loads the CTLE; slvt: tail headroom
+NA2 ya inp sta vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+NA3 ma ma vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ mirror load, diode
+NA4 ya ma vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ mirror load, output
+NA5 din ya vdd vdd pmos_lvt nfin=5 l=20n asej={5*a_fin} adej={5*a_fin} psej={5*p_fin} pdej={5*p_fin}        $ output inverter
+NA6 din ya vss vss nmos_lvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}
 * amplifier B (for dinb): the mirror image, out yb falls when inn > inp
-NTB stb ib vss vss nmos_lvt nfin=16 l=20n       $ tail, 2 x 20 uA
-NB1 mb inp stb vss nmos_slvt nfin=4 l=20n       $ input pair
-NB2 yb inn stb vss nmos_slvt nfin=4 l=20n
-NB3 mb mb vdd vdd pmos_lvt nfin=4 l=20n         $ mirror load, diode
-NB4 yb mb vdd vdd pmos_lvt nfin=4 l=20n         $ mirror load, output
-NB5 dinb yb vdd vdd pmos_lvt nfin=5 l=20n       $ output inverter
-NB6 dinb yb vss vss nmos_lvt nfin=3 l=20n
+NTB stb ib vss vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}       $ tail, 2 x 20 uA
+NB1 mb inp stb vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}       $ input pair
+NB2 yb inn stb vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+NB3 mb mb vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ mirror load, diode
+NB4 yb mb vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ mirror load, output
+NB5 dinb yb vdd vdd pmos_lvt nfin=5 l=20n asej={5*a_fin} adej={5*a_fin} psej={5*p_fin} pdej={5*p_fin}       $ output inverter
+NB6 dinb yb vss vss nmos_lvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}
 Cw_sta sta vss {cwire*cap_scale}                $ wire load, every local net
 Cw_ma ma vss {cwire*cap_scale}
 Cw_ya ya vss {cwire*cap_scale}

@@ -61,45 +61,47 @@
 *   its pull-up has 7 fins, which sets the window's start.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
 * Devices: 122 transistors.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt fd_faster din dinb cki ckib ckq ckqb rst up vdd vss
 
 * inverter
 .subckt fd_faster_inv a y vdd vss
-NP y a vdd vdd pmos_lvt nfin=2 l=20n
-NN y a vss vss nmos_lvt nfin=2 l=20n
+NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 .ends fd_faster_inv
 
 * NOR2: window arming and output OR
 .subckt fd_faster_nor2 a b y vdd vss
-NPA ya a vdd vdd pmos_lvt nfin=2 l=20n     $ series pull-up: slow release of rn
-NPB y b ya vdd pmos_lvt nfin=2 l=20n
-NNA y a vss vss nmos_lvt nfin=2 l=20n
-NNB y b vss vss nmos_lvt nfin=2 l=20n
+NPA ya a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ series pull-up: slow release of rn
+NPB y b ya vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNA y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB y b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_ya ya vss {cwire*cap_scale}
 .ends fd_faster_nor2
 
 * AOI21: y = NOT(a AND b OR c); window arming with a late end
 .subckt fd_faster_aoi21 a b c y vdd vss
-NNA y a za vss nmos_lvt nfin=2 l=20n
-NNB za b vss vss nmos_lvt nfin=2 l=20n
-NNC y c vss vss nmos_lvt nfin=2 l=20n
-NPC wc c vdd vdd pmos_lvt nfin=7 l=20n     $ rst side, always on in use
-NPA y a wc vdd pmos_lvt nfin=7 l=20n       $ 7 fins: sets the window's start (header)
-NPB y b wc vdd pmos_lvt nfin=7 l=20n
+NNA y a za vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB za b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNC y c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPC wc c vdd vdd pmos_lvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}     $ rst side, always on in use
+NPA y a wc vdd pmos_lvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}       $ 7 fins: sets the window's start (header)
+NPB y b wc vdd pmos_lvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}
 Cw_za za vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
 .ends fd_faster_aoi21
 
 * lat1: q = rn AND (s OR q); qb = NOT q
 .subckt fd_faster_lat1 s rn q vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n      $ reset (rn low) opens the pull-down
-NN2 x s vss vss nmos_lvt nfin=2 l=20n      $ set
-NN3 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
-NP2 qb s y vdd pmos_lvt nfin=2 l=20n
-NP3 y q vdd vdd pmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
+NN2 x s vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ set
+NN3 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb s y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_qb qb vss {cwire*cap_scale}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
@@ -107,16 +109,16 @@ Cw_y y vss {cwire*cap_scale}
 
 * lat2: q = rn AND ((a AND b) OR q); qb = NOT q
 .subckt fd_faster_lat2 a b rn q vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n      $ reset (rn low) opens the pull-down
-NN2 x a z vss nmos_lvt nfin=2 l=20n        $ set: a AND b
-NN3 z b vss vss nmos_lvt nfin=2 l=20n
-NN4 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
-NP2 qb a y vdd pmos_lvt nfin=2 l=20n
-NP3 qb b y vdd pmos_lvt nfin=2 l=20n
-NP4 y q vdd vdd pmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
+NN2 x a z vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}        $ set: a AND b
+NN3 z b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN4 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb a y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 qb b y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP4 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_qb qb vss {cwire*cap_scale}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}

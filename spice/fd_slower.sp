@@ -43,42 +43,44 @@
 *   latches and its release starts the enclosure, hence 4 fins.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
 * Devices: 86 transistors, 2 capacitors.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt fd_slower din dinb cki ckq rst dn vdd vss
 
 * inverter
 .subckt fd_slower_inv a y vdd vss
-NP y a vdd vdd pmos_lvt nfin=2 l=20n
-NN y a vss vss nmos_lvt nfin=2 l=20n
+NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 .ends fd_slower_inv
 
 * NOR2: reset merging and output OR
 .subckt fd_slower_nor2 a b y vdd vss
-NPA ya a vdd vdd pmos_lvt nfin=2 l=20n
-NPB y b ya vdd pmos_lvt nfin=2 l=20n
-NNA y a vss vss nmos_lvt nfin=2 l=20n
-NNB y b vss vss nmos_lvt nfin=2 l=20n
+NPA ya a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPB y b ya vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNA y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB y b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_ya ya vss {cwire*cap_scale}
 .ends fd_slower_nor2
 
 * NOR2 with 4-fin PMOS: the data-side reset, whose release starts the enclosure
 .subckt fd_slower_nor2f a b y vdd vss
-NPA ya b vdd vdd pmos_lvt nfin=4 l=20n     $ rst side, always on in use
-NPB y a ya vdd pmos_lvt nfin=4 l=20n       $ dinb side, next to the output
-NNA y a vss vss nmos_lvt nfin=2 l=20n
-NNB y b vss vss nmos_lvt nfin=2 l=20n
+NPA ya b vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}     $ rst side, always on in use
+NPB y a ya vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}       $ dinb side, next to the output
+NNA y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB y b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_ya ya vss {cwire*cap_scale}
 .ends fd_slower_nor2f
 
 * lat1: q = rn AND (s OR q)
 .subckt fd_slower_lat1 s rn q vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n      $ reset (rn low) opens the pull-down
-NN2 x s vss vss nmos_lvt nfin=2 l=20n      $ set
-NN3 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
-NP2 qb s y vdd pmos_lvt nfin=2 l=20n
-NP3 y q vdd vdd pmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
+NN2 x s vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ set
+NN3 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb s y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_qb qb vss {cwire*cap_scale}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
@@ -86,16 +88,16 @@ Cw_y y vss {cwire*cap_scale}
 
 * lat2: q = rn AND ((a AND b) OR q)
 .subckt fd_slower_lat2 a b rn q vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n
-NN2 x a z vss nmos_lvt nfin=2 l=20n        $ set: a AND b
-NN3 z b vss vss nmos_lvt nfin=2 l=20n
-NN4 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
-NP2 qb a y vdd pmos_lvt nfin=2 l=20n
-NP3 qb b y vdd pmos_lvt nfin=2 l=20n
-NP4 y q vdd vdd pmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN2 x a z vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}        $ set: a AND b
+NN3 z b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN4 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb a y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 qb b y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP4 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_qb qb vss {cwire*cap_scale}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}

@@ -66,36 +66,38 @@
 *   them (x*.cua, x*.cub, x*.cda, x*.cdb in catch_search_deck).
 * No .nodeset/.ic needed: fd_en low clears every latch; the benches start under fd_en low.
 * Devices: 180 transistors, 1 capacitor (1 fF).
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt fd_sw up dn fd_en clk_word fd_up fd_dn fd_rst vdd vss
 
 * inverter
 .subckt fd_sw_inv a y vdd vss
-NP y a vdd vdd pmos_lvt nfin=2 l=20n
-NN y a vss vss nmos_lvt nfin=2 l=20n
+NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 .ends fd_sw_inv
 
 * AOI21: y = NOT(a AND b OR c)
 .subckt fd_sw_aoi21 a b c y vdd vss
-NNA y a za vss nmos_lvt nfin=2 l=20n
-NNB za b vss vss nmos_lvt nfin=2 l=20n
-NNC y c vss vss nmos_lvt nfin=2 l=20n
-NPC wc c vdd vdd pmos_lvt nfin=2 l=20n
-NPA y a wc vdd pmos_lvt nfin=2 l=20n
-NPB y b wc vdd pmos_lvt nfin=2 l=20n
+NNA y a za vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB za b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNC y c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPC wc c vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPA y a wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPB y b wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_za za vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
 .ends fd_sw_aoi21
 
 * OAI22: y = NOT((a OR b) AND (c OR d))
 .subckt fd_sw_oai22 a b c d y vdd vss
-NNA y a zn vss nmos_lvt nfin=2 l=20n
-NNB y b zn vss nmos_lvt nfin=2 l=20n
-NNC zn c vss vss nmos_lvt nfin=2 l=20n
-NND zn d vss vss nmos_lvt nfin=2 l=20n
-NPA wa a vdd vdd pmos_lvt nfin=2 l=20n
-NPB y b wa vdd pmos_lvt nfin=2 l=20n
-NPC wc c vdd vdd pmos_lvt nfin=2 l=20n
-NPD y d wc vdd pmos_lvt nfin=2 l=20n
+NNA y a zn vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB y b zn vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNC zn c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NND zn d vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPA wa a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPB y b wa vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPC wc c vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPD y d wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_zn zn vss {cwire*cap_scale}
 Cw_wa wa vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
@@ -103,30 +105,30 @@ Cw_wc wc vss {cwire*cap_scale}
 
 * lat1: q = rn AND (s OR q), qb = NOT q
 .subckt fd_sw_lat1 s rn q qb vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n      $ reset (rn low) opens the pull-down
-NN2 x s vss vss nmos_lvt nfin=2 l=20n      $ set
-NN3 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
-NP2 qb s y vdd pmos_lvt nfin=2 l=20n
-NP3 y q vdd vdd pmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
+NN2 x s vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ set
+NN3 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb s y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
 .ends fd_sw_lat1
 
 * lat2: q = rn AND ((a AND b) OR q), qb = NOT q
 .subckt fd_sw_lat2 a b rn q qb vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n
-NN2 x a z vss nmos_lvt nfin=2 l=20n        $ set: a AND b
-NN3 z b vss vss nmos_lvt nfin=2 l=20n
-NN4 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
-NP2 qb a y vdd pmos_lvt nfin=2 l=20n
-NP3 qb b y vdd pmos_lvt nfin=2 l=20n
-NP4 y q vdd vdd pmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN2 x a z vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}        $ set: a AND b
+NN3 z b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN4 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb a y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 qb b y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP4 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
 Cw_z z vss {cwire*cap_scale}
@@ -134,18 +136,18 @@ Cw_z z vss {cwire*cap_scale}
 
 * lat3: q = rn AND ((a AND b AND c) OR q), qb = NOT q
 .subckt fd_sw_lat3 a b c rn q qb vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n
-NN2 x a z1 vss nmos_lvt nfin=2 l=20n       $ set: a AND b AND c
-NN3 z1 b z2 vss nmos_lvt nfin=2 l=20n
-NN4 z2 c vss vss nmos_lvt nfin=2 l=20n
-NN5 x q vss vss nmos_lvt nfin=2 l=20n      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n    $ reset pull-up, dominant
-NP2 qb a y vdd pmos_lvt nfin=2 l=20n
-NP3 qb b y vdd pmos_lvt nfin=2 l=20n
-NP4 qb c y vdd pmos_lvt nfin=2 l=20n
-NP5 y q vdd vdd pmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN2 x a z1 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}       $ set: a AND b AND c
+NN3 z1 b z2 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN4 z2 c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN5 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb a y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 qb b y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP4 qb c y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP5 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
 Cw_z1 z1 vss {cwire*cap_scale}
@@ -154,16 +156,16 @@ Cw_z2 z2 vss {cwire*cap_scale}
 
 * D-latch, transparent while g is low: the decision of one flag pulse
 .subckt fd_sw_dlat d g gb q qb vdd vss
-NTN t1 gb d vss nmos_lvt nfin=1 l=20n      $ input gate, open while g is low
-NTP t1 g d vdd pmos_lvt nfin=4 l=20n
-NPI qb t1 vdd vdd pmos_lvt nfin=2 l=20n    $ qb = NOT t1
-NNI qb t1 vss vss nmos_lvt nfin=2 l=20n
-NPK1 pk qb vdd vdd pmos_lvt nfin=2 l=20n   $ keeper, on while g is high
-NPK2 t1 gb pk vdd pmos_lvt nfin=2 l=20n
-NNK2 t1 g nk vss nmos_lvt nfin=2 l=20n
-NNK1 nk qb vss vss nmos_lvt nfin=2 l=20n
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n     $ q = t1, buffered
-NNO q qb vss vss nmos_lvt nfin=2 l=20n
+NTN t1 gb d vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ input gate, open while g is low
+NTP t1 g d vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+NPI qb t1 vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ qb = NOT t1
+NNI qb t1 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPK1 pk qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ keeper, on while g is high
+NPK2 t1 gb pk vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNK2 t1 g nk vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNK1 nk qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ q = t1, buffered
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_t1 t1 vss {cwire*cap_scale}
 Cw_pk pk vss {cwire*cap_scale}
 Cw_nk nk vss {cwire*cap_scale}
@@ -171,26 +173,26 @@ Cw_nk nk vss {cwire*cap_scale}
 
 * positive-edge static master-slave D-FF with an active-high clear: q = 0 while rst is high
 .subckt fd_sw_dffr d ck ckb rst q vdd vss
-NTN1 m1 ckb d vss nmos_lvt nfin=2 l=20n    $ master input gate, open while ck is low
-NTP1 m1 ck d vdd pmos_lvt nfin=2 l=20n
-NPM1 xm m1 vdd vdd pmos_lvt nfin=2 l=20n   $ master: m2 = NOR(m1, rst)
-NPM2 m2 rst xm vdd pmos_lvt nfin=2 l=20n
-NNM1 m2 m1 vss vss nmos_lvt nfin=2 l=20n
-NNM2 m2 rst vss vss nmos_lvt nfin=2 l=20n
-NPF1 p1 m2 vdd vdd pmos_lvt nfin=2 l=20n   $ master keeper, on while ck is high
-NPF2 m1 ckb p1 vdd pmos_lvt nfin=2 l=20n
-NNF2 m1 ck n1 vss nmos_lvt nfin=2 l=20n
-NNF1 n1 m2 vss vss nmos_lvt nfin=2 l=20n
-NTN2 s1 ck m2 vss nmos_lvt nfin=2 l=20n    $ slave input gate, open while ck is high
-NTP2 s1 ckb m2 vdd pmos_lvt nfin=2 l=20n
-NPS1 xs s1 vdd vdd pmos_lvt nfin=4 l=20n   $ slave: q = NOR(s1, rst), drives the output; 4-fin
-NPS2 q rst xs vdd pmos_lvt nfin=4 l=20n    $ series pull-up: q rises about as fast as it falls
-NNS1 q s1 vss vss nmos_lvt nfin=2 l=20n
-NNS2 q rst vss vss nmos_lvt nfin=2 l=20n
-NPG1 p2 q vdd vdd pmos_lvt nfin=2 l=20n    $ slave keeper, on while ck is low
-NPG2 s1 ck p2 vdd pmos_lvt nfin=2 l=20n
-NNG2 s1 ckb n2 vss nmos_lvt nfin=2 l=20n
-NNG1 n2 q vss vss nmos_lvt nfin=2 l=20n
+NTN1 m1 ckb d vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ master input gate, open while ck is low
+NTP1 m1 ck d vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPM1 xm m1 vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ master: m2 = NOR(m1, rst)
+NPM2 m2 rst xm vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNM1 m2 m1 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNM2 m2 rst vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPF1 p1 m2 vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ master keeper, on while ck is high
+NPF2 m1 ckb p1 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNF2 m1 ck n1 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNF1 n1 m2 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NTN2 s1 ck m2 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ slave input gate, open while ck is high
+NTP2 s1 ckb m2 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPS1 xs s1 vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}   $ slave: q = NOR(s1, rst), drives the output; 4-fin
+NPS2 q rst xs vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}    $ series pull-up: q rises about as fast as it falls
+NNS1 q s1 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNS2 q rst vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPG1 p2 q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ slave keeper, on while ck is low
+NPG2 s1 ck p2 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNG2 s1 ckb n2 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNG1 n2 q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_m1 m1 vss {cwire*cap_scale}
 Cw_m2 m2 vss {cwire*cap_scale}
 Cw_xm xm vss {cwire*cap_scale}

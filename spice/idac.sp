@@ -72,55 +72,57 @@
 * Draws ib_dac + the sum (17-24 uA, code 0 to 255) + 2 x sum (vbn) + the replica's tail + 3 uA
 * (the low nibble's reference and the follower): about 0.10 to 0.14 mA at tt, from vdd and
 * bias_gen's ib_dac.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss
-NC0 ib_dac ib_dac k0 vss nmos_slvt nfin=128 l=20n   $ input cascode, 4x ND0's fins: holds ND0's drain at k0 (~0.10 V), as every sink's
-ND0 k0 ib_dac vss vss nmos_lvt nfin=32 l=20n        $ receiving diode for bias_gen's 15 uA (0.47 uA a fin)
-NB0 kb ib_dac vss vss nmos_lvt nfin=36 l=20n        $ fixed base of the sum (code 0): 36 units
-NCB0 sum ib_dac kb vss nmos_slvt nfin=144 l=20n     $ its cascode, at NC0's density
-NU4 k4 ib_dac vss vss nmos_lvt nfin=1 l=20n         $ code4: 1 unit (16 LSB)
-NU5 k5 ib_dac vss vss nmos_lvt nfin=2 l=20n         $ code5: 2 units
-NU6 k6 ib_dac vss vss nmos_lvt nfin=4 l=20n         $ code6: 4 units
-NU7 k7 ib_dac vss vss nmos_lvt nfin=8 l=20n         $ code7: 8 units
-NK4 d4 ib_dac k4 vss nmos_slvt nfin=4 l=20n         $ bit cascodes at NC0's density: each sink's drain at k0's voltage,
-NK5 d5 ib_dac k5 vss nmos_slvt nfin=8 l=20n         $ whatever the switch above it drops
-NK6 d6 ib_dac k6 vss nmos_slvt nfin=16 l=20n
-NK7 d7 ib_dac k7 vss nmos_slvt nfin=32 l=20n
-NW4 sum code4 d4 vss nmos_rvt nfin=2 l=20n          $ bit switches above the cascodes (nmos_rvt: little leakage at 100 C), 0.24 uA a fin
-NW5 sum code5 d5 vss nmos_rvt nfin=4 l=20n
-NW6 sum code6 d6 vss nmos_rvt nfin=8 l=20n
-NW7 sum code7 d7 vss nmos_rvt nfin=16 l=20n
-NL0 kl ib_dac vss vss nmos_lvt nfin=1 l=20n         $ one unit for the low nibble's divided reference
-NCL0 pl ib_dac kl vss nmos_slvt nfin=4 l=20n        $ its cascode
-NL1 xl1 pl vdd vdd pmos_lvt nfin=1 l=20n            $ PMOS 1:1 mirror of the unit, both halves at 0.47 uA a fin
-NCL1 pl pl xl1 vdd pmos_slvt nfin=8 l=20n           $ and cascoded at 0.06 uA a fin (Vsd of NL1/NL2 ~0.15 V, saturated)
-NL2 xl2 pl vdd vdd pmos_lvt nfin=1 l=20n
-NCL2 y pl xl2 vdd pmos_slvt nfin=8 l=20n
-NCL3 y gl kg vss nmos_slvt nfin=32 l=20n            $ cascode of the divided-reference diode; its drain y is held near sum
-NF vdd y gl vss nmos_lvt nfin=1 l=20n               $ follower: y = gl + Vgs(NF), so NCL3's drain sits where the NK0..NK3 drains sit
-NFB gl ib_dac vss vss nmos_lvt nfin=4 l=20n         $ the follower's 1.9 uA (the gl pole near 1.7 GHz)
+NC0 ib_dac ib_dac k0 vss nmos_slvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ input cascode, 4x ND0's fins: holds ND0's drain at k0 (~0.10 V), as every sink's
+ND0 k0 ib_dac vss vss nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}        $ receiving diode for bias_gen's 15 uA (0.47 uA a fin)
+NB0 kb ib_dac vss vss nmos_lvt nfin=36 l=20n asej={36*a_fin} adej={36*a_fin} psej={36*p_fin} pdej={36*p_fin}        $ fixed base of the sum (code 0): 36 units
+NCB0 sum ib_dac kb vss nmos_slvt nfin=144 l=20n asej={144*a_fin} adej={144*a_fin} psej={144*p_fin} pdej={144*p_fin}     $ its cascode, at NC0's density
+NU4 k4 ib_dac vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}         $ code4: 1 unit (16 LSB)
+NU5 k5 ib_dac vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}         $ code5: 2 units
+NU6 k6 ib_dac vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ code6: 4 units
+NU7 k7 ib_dac vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}         $ code7: 8 units
+NK4 d4 ib_dac k4 vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ bit cascodes at NC0's density: each sink's drain at k0's voltage,
+NK5 d5 ib_dac k5 vss nmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}         $ whatever the switch above it drops
+NK6 d6 ib_dac k6 vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
+NK7 d7 ib_dac k7 vss nmos_slvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NW4 sum code4 d4 vss nmos_rvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}          $ bit switches above the cascodes (nmos_rvt: little leakage at 100 C), 0.24 uA a fin
+NW5 sum code5 d5 vss nmos_rvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+NW6 sum code6 d6 vss nmos_rvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
+NW7 sum code7 d7 vss nmos_rvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
+NL0 kl ib_dac vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}         $ one unit for the low nibble's divided reference
+NCL0 pl ib_dac kl vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ its cascode
+NL1 xl1 pl vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}            $ PMOS 1:1 mirror of the unit, both halves at 0.47 uA a fin
+NCL1 pl pl xl1 vdd pmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}           $ and cascoded at 0.06 uA a fin (Vsd of NL1/NL2 ~0.15 V, saturated)
+NL2 xl2 pl vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NCL2 y pl xl2 vdd pmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
+NCL3 y gl kg vss nmos_slvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}            $ cascode of the divided-reference diode; its drain y is held near sum
+NF vdd y gl vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}               $ follower: y = gl + Vgs(NF), so NCL3's drain sits where the NK0..NK3 drains sit
+NFB gl ib_dac vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ the follower's 1.9 uA (the gl pole near 1.7 GHz)
 CY y vss {1e-15*cap_scale}                          $ compensation: the y loop crosses unity near 1.1 GHz, below the gl pole
-NL3 kg gl vss vss nmos_lvt nfin=16 l=20n            $ divided-reference diode: 16 fins, one unit over 16 (LSB per fin)
-NU0 k0l gl vss vss nmos_lvt nfin=1 l=20n            $ code0: 1 LSB
-NU1 k1l gl vss vss nmos_lvt nfin=2 l=20n            $ code1: 2 LSB
-NU2 k2l gl vss vss nmos_lvt nfin=4 l=20n            $ code2: 4 LSB
-NU3 k3l gl vss vss nmos_lvt nfin=8 l=20n            $ code3: 8 LSB
-NK0 d0 gl k0l vss nmos_slvt nfin=2 l=20n            $ their cascodes, at NCL3's density
-NK1 d1 gl k1l vss nmos_slvt nfin=4 l=20n
-NK2 d2 gl k2l vss nmos_slvt nfin=8 l=20n
-NK3 d3 gl k3l vss nmos_slvt nfin=16 l=20n
-NW0 sum code0 d0 vss nmos_rvt nfin=1 l=20n          $ bit switches
-NW1 sum code1 d1 vss nmos_rvt nfin=1 l=20n
-NW2 sum code2 d2 vss nmos_rvt nfin=1 l=20n
-NW3 sum code3 d3 vss nmos_rvt nfin=1 l=20n
-NPS xs sum vdd vdd pmos_lvt nfin=8 l=20n            $ summing PMOS, low-voltage cascoded (NCPS, gate on sum: Sooch)
-NCPS sum sum xs vdd pmos_slvt nfin=28 l=20n
-NPM xm sum vdd vdd pmos_lvt nfin=16 l=20n           $ 2x copy of the sum, cascoded as NPS, into vbn
-NCPM vbn sum xm vdd pmos_slvt nfin=56 l=20n
-NRX vbn vdd m vss nmos_lvt nfin=8 l=20n             $ vbn's diode is a stack that copies a ring stage's on side: NRX stands for the input device
-NDN m vbn vss vss nmos_lvt nfin=8 l=20n             $ and NDN for the tail, so NDN works at the tail's Vds
-NRT rt vbn vss vss nmos_lvt nfin=8 l=20n            $ replica tail
-NRM vbp vdd rt vss nmos_lvt nfin=8 l=20n            $ replica input device, fully on
-NRP vbp vbp vdd vdd pmos_lvt nfin=16 l=20n          $ replica of one side's load (8 + 8 fins)
+NL3 kg gl vss vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}            $ divided-reference diode: 16 fins, one unit over 16 (LSB per fin)
+NU0 k0l gl vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}            $ code0: 1 LSB
+NU1 k1l gl vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}            $ code1: 2 LSB
+NU2 k2l gl vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}            $ code2: 4 LSB
+NU3 k3l gl vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ code3: 8 LSB
+NK0 d0 gl k0l vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}            $ their cascodes, at NCL3's density
+NK1 d1 gl k1l vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+NK2 d2 gl k2l vss nmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
+NK3 d3 gl k3l vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
+NW0 sum code0 d0 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}          $ bit switches
+NW1 sum code1 d1 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NW2 sum code2 d2 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NW3 sum code3 d3 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NPS xs sum vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ summing PMOS, low-voltage cascoded (NCPS, gate on sum: Sooch)
+NCPS sum sum xs vdd pmos_slvt nfin=28 l=20n asej={28*a_fin} adej={28*a_fin} psej={28*p_fin} pdej={28*p_fin}
+NPM xm sum vdd vdd pmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}           $ 2x copy of the sum, cascoded as NPS, into vbn
+NCPM vbn sum xm vdd pmos_slvt nfin=56 l=20n asej={56*a_fin} adej={56*a_fin} psej={56*p_fin} pdej={56*p_fin}
+NRX vbn vdd m vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}             $ vbn's diode is a stack that copies a ring stage's on side: NRX stands for the input device
+NDN m vbn vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}             $ and NDN for the tail, so NDN works at the tail's Vds
+NRT rt vbn vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ replica tail
+NRM vbp vdd rt vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ replica input device, fully on
+NRP vbp vbp vdd vdd pmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}          $ replica of one side's load (8 + 8 fins)
 Cw_ib_dac ib_dac vss {cwire*cap_scale}              $ wire load, every local net
 Cw_k0 k0 vss {cwire*cap_scale}
 Cw_kb kb vss {cwire*cap_scale}

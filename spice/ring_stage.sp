@@ -55,28 +55,30 @@
 * NCB on and CFB, a band ratio of 1.145 at code 0 and 1.139 at code 255 (tt).
 * The ring's four stages see unequal loads (clk_buf hangs on stages 1 and 3 only); cki to ckq is
 * 87-89 degrees (skacq.ring.table: the slice's clock loads, cki the heaviest).
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt ring_stage inp inn outp outn vbn vbp band vdd vss
-NT1 tail vbn vss vss nmos_lvt nfin=8 l=20n        $ tail current source, 2x idac's sum
-NM1 outn inp tail vss nmos_lvt nfin=8 l=20n       $ input pair
-NM2 outp inn tail vss nmos_lvt nfin=8 l=20n       $ input pair
-NPD1 outn outn vdd vdd pmos_lvt nfin=8 l=20n      $ symmetric load: diode half
-NPB1 outn vbp vdd vdd pmos_lvt nfin=8 l=20n       $ symmetric load: biased half
-NPD2 outp outp vdd vdd pmos_lvt nfin=8 l=20n      $ symmetric load: diode half
-NPB2 outp vbp vdd vdd pmos_lvt nfin=8 l=20n       $ symmetric load: biased half
-NC1 vss outn vss vss nmos_lvt nfin=58 l=20n       $ MOS load capacitor (the fixed load, all MOS)
-NC2 vss outp vss vss nmos_lvt nfin=58 l=20n       $ MOS load capacitor
-NCB1 cbn outn cbn vss nmos_lvt nfin=12 l=20n      $ band-0 MOS capacitor: on with cbn at vss, off with cbn at vdd
-NCB2 cbp outp cbp vss nmos_lvt nfin=12 l=20n      $ band-0 MOS capacitor
-NS1 cbn bandb vss vss nmos_lvt nfin=12 l=20n      $ band 0: grounds NCB's channel (a few hundred ohm
-NS2 cbp bandb vss vss nmos_lvt nfin=12 l=20n      $ against the capacitor's ~60 kohm at 4 GHz)
-NSP1 cbn bandb vdd vdd pmos_lvt nfin=1 l=20n      $ band 1: ties NCB's channel to vdd (no floating node)
-NSP2 cbp bandb vdd vdd pmos_lvt nfin=1 l=20n      $ band 1: ties NCB's channel to vdd
+NT1 tail vbn vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}        $ tail current source, 2x idac's sum
+NM1 outn inp tail vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}       $ input pair
+NM2 outp inn tail vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}       $ input pair
+NPD1 outn outn vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}      $ symmetric load: diode half
+NPB1 outn vbp vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}       $ symmetric load: biased half
+NPD2 outp outp vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}      $ symmetric load: diode half
+NPB2 outp vbp vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}       $ symmetric load: biased half
+NC1 vss outn vss vss nmos_lvt nfin=58 l=20n asej={58*a_fin} adej={58*a_fin} psej={58*p_fin} pdej={58*p_fin}       $ MOS load capacitor (the fixed load, all MOS)
+NC2 vss outp vss vss nmos_lvt nfin=58 l=20n asej={58*a_fin} adej={58*a_fin} psej={58*p_fin} pdej={58*p_fin}       $ MOS load capacitor
+NCB1 cbn outn cbn vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}      $ band-0 MOS capacitor: on with cbn at vss, off with cbn at vdd
+NCB2 cbp outp cbp vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}      $ band-0 MOS capacitor
+NS1 cbn bandb vss vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}      $ band 0: grounds NCB's channel (a few hundred ohm
+NS2 cbp bandb vss vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}      $ against the capacitor's ~60 kohm at 4 GHz)
+NSP1 cbn bandb vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ band 1: ties NCB's channel to vdd (no floating node)
+NSP2 cbp bandb vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ band 1: ties NCB's channel to vdd
 CFB1 outn fbn {0.33e-15*cap_scale}                $ band-0 ideal capacitor (corner balance of band 0)
 CFB2 outp fbp {0.33e-15*cap_scale}                $ band-0 ideal capacitor
-NSI1 fbn bandb vss vss nmos_lvt nfin=4 l=20n      $ band 0: grounds CFB; band 1: CFB floats in series
-NSI2 fbp bandb vss vss nmos_lvt nfin=4 l=20n      $ with the off switch
-NIP bandb band vdd vdd pmos_lvt nfin=1 l=20n      $ local inverter: band's complement for the switches
-NIN bandb band vss vss nmos_lvt nfin=1 l=20n      $ local inverter
+NSI1 fbn bandb vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}      $ band 0: grounds CFB; band 1: CFB floats in series
+NSI2 fbp bandb vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}      $ with the off switch
+NIP bandb band vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ local inverter: band's complement for the switches
+NIN bandb band vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ local inverter
 Cw_tail tail vss {cwire*cap_scale}                $ wire load, every local net
 Cw_outp outp vss {cwire*cap_scale}
 Cw_outn outn vss {cwire*cap_scale}

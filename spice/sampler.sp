@@ -92,34 +92,36 @@
 * 1.81 fF (this header gave 1.17 / 1.01 / 1.41 fF for the first sizes); in the slice cki's whole
 * load is 4.04 fF (skacq.ring.slice_clock, tt). No .nodeset needed: the precharge sets the latch,
 * the SR latch settles on the first evaluation.
+* the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
+.include junction.spice
 .subckt sampler inp inn clk q qb vdd vss
-NT  ts  clk vss vss nmos_lvt nfin=16 l=20n   $ clocked tail
-N1  xp  inp ts  vss nmos_lvt nfin=32 l=20n   $ input pair, inp side
-N2  xn  inn ts  vss nmos_lvt nfin=32 l=20n   $ input pair, inn side
-N3  on  op  xp  vss nmos_lvt nfin=12 l=20n    $ cross-coupled NMOS
-N4  op  on  xn  vss nmos_lvt nfin=12 l=20n    $ cross-coupled NMOS
-NP3 on  op  vdd vdd pmos_lvt nfin=8 l=20n    $ cross-coupled PMOS
-NP4 op  on  vdd vdd pmos_lvt nfin=8 l=20n    $ cross-coupled PMOS
-NR1 on  clk vdd vdd pmos_lvt nfin=4 l=20n    $ precharge of the outputs
-NR2 op  clk vdd vdd pmos_lvt nfin=4 l=20n    $ precharge of the outputs
-NR3 xp  clk vdd vdd pmos_lvt nfin=2 l=20n    $ precharge of the internal nodes
-NR4 xn  clk vdd vdd pmos_lvt nfin=2 l=20n    $ precharge of the internal nodes
+NT  ts  clk vss vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ clocked tail
+N1  xp  inp ts  vss nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}   $ input pair, inp side
+N2  xn  inn ts  vss nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}   $ input pair, inn side
+N3  on  op  xp  vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}    $ cross-coupled NMOS
+N4  op  on  xn  vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}    $ cross-coupled NMOS
+NP3 on  op  vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}    $ cross-coupled PMOS
+NP4 op  on  vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}    $ cross-coupled PMOS
+NR1 on  clk vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}    $ precharge of the outputs
+NR2 op  clk vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}    $ precharge of the outputs
+NR3 xp  clk vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ precharge of the internal nodes
+NR4 xn  clk vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ precharge of the internal nodes
 * on/op buffered by inverters so that the SR latch's state does not load on and op unequally
 * (a NAND latch on on/op directly gave a hysteresis of more than 10 mV:
 * doc/notes/datapath-sampler-hysteresis.md)
-NIP1 s  on  vdd vdd pmos_lvt nfin=1 l=20n    $ set = not on
-NIN1 s  on  vss vss nmos_lvt nfin=1 l=20n
-NIP2 r  op  vdd vdd pmos_lvt nfin=1 l=20n    $ reset = not op
-NIN2 r  op  vss vss nmos_lvt nfin=1 l=20n
+NIP1 s  on  vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}    $ set = not on
+NIN1 s  on  vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NIP2 r  op  vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}    $ reset = not op
+NIN2 r  op  vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
 * NOR SR latch: q = nor(r, qb), qb = nor(s, q)
-NSP1 sq r   vdd vdd pmos_lvt nfin=2 l=20n    $ nor q: reset input
-NSP2 q  qb  sq  vdd pmos_lvt nfin=2 l=20n    $ nor q: feedback
-NSN1 q  r   vss vss nmos_lvt nfin=1 l=20n    $ nor q: reset input
-NSN2 q  qb  vss vss nmos_lvt nfin=1 l=20n    $ nor q: feedback
-NSP3 sqb s  vdd vdd pmos_lvt nfin=2 l=20n    $ nor qb: set input
-NSP4 qb q   sqb vdd pmos_lvt nfin=2 l=20n    $ nor qb: feedback
-NSN3 qb s   vss vss nmos_lvt nfin=1 l=20n    $ nor qb: set input
-NSN4 qb q   vss vss nmos_lvt nfin=1 l=20n    $ nor qb: feedback
+NSP1 sq r   vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ nor q: reset input
+NSP2 q  qb  sq  vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ nor q: feedback
+NSN1 q  r   vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}    $ nor q: reset input
+NSN2 q  qb  vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}    $ nor q: feedback
+NSP3 sqb s  vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ nor qb: set input
+NSP4 qb q   sqb vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ nor qb: feedback
+NSN3 qb s   vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}    $ nor qb: set input
+NSN4 qb q   vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}    $ nor qb: feedback
 Cw_ts  ts  vss {cwire*cap_scale}   $ wire load, every local net
 Cw_xp  xp  vss {cwire*cap_scale}
 Cw_xn  xn  vss {cwire*cap_scale}

@@ -25,8 +25,8 @@ Xterm padp padn vcm vddt 0 rx_term
 Iref2 0 iref2 dc 20u
 Rref2 0 iref2 1e7
 Xbias2 iref2 ibc_2 ibl_2 ibd_2 vdd 0 bias_gen
-NDC2 ibc_2 ibc_2 0 0 nmos_lvt nfin=8 l=20n
-NDL2 ibl_2 ibl_2 0 0 nmos_lvt nfin=4 l=20n
+NDC2 ibc_2 ibc_2 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
+NDL2 ibl_2 ibl_2 0 0 nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
 Vfd ibd_2 0 0.35
 .control
 op

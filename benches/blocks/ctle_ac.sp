@@ -17,7 +17,7 @@ Iref vdd iref 2e-05
 Rref vdd iref 1e+06
 Xbias iref ibc ibl ibd vdd 0 bias_gen
 Vmc ibc ibc2 0
-NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n
+NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
 * transmitter: 50 ohm + 100 nF per leg, differential AC of 1 V EMF (0.5 V a leg)
 Vtp tp 0 dc 0 ac 0.5
 Vtn tn 0 dc 0 ac 0.5 180
@@ -31,14 +31,14 @@ Xterm padp padn vcm vdd 0 rx_term
 Vmd vdd vddc 0
 Xctle padp padn outp outn ibc2 vddc 0 ctle
 * four samplers' input pairs: 32 fins a side each (spice/sampler.sp N1, N2), gate on the CTLE output
-NSP1 0 outp 0 0 nmos_lvt nfin=32 l=20n
-NSP2 0 outp 0 0 nmos_lvt nfin=32 l=20n
-NSP3 0 outp 0 0 nmos_lvt nfin=32 l=20n
-NSP4 0 outp 0 0 nmos_lvt nfin=32 l=20n
-NSN1 0 outn 0 0 nmos_lvt nfin=32 l=20n
-NSN2 0 outn 0 0 nmos_lvt nfin=32 l=20n
-NSN3 0 outn 0 0 nmos_lvt nfin=32 l=20n
-NSN4 0 outn 0 0 nmos_lvt nfin=32 l=20n
+NSP1 0 outp 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NSP2 0 outp 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NSP3 0 outp 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NSP4 0 outp 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NSN1 0 outn 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NSN2 0 outn 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NSN3 0 outn 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NSN4 0 outn 0 0 nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
 Cwl_p outp 0 {4*cwire*cap_scale}
 Cwl_n outn 0 {4*cwire*cap_scale}
 Xdin outp outn ibl din dinb vdd 0 din_buf

@@ -28,10 +28,10 @@ Vds vdds 0 {vdd}
 Vdb vddb 0 {vdd}
 Vdx vddx 0 {vdd}
 .subckt bench_ckdrv a y vdd
-Np1 x a vdd vdd pmos_lvt nfin=4 l=20n
-Nn1 x a 0 0 nmos_lvt nfin=4 l=20n
-Np2 y x vdd vdd pmos_lvt nfin=12 l=20n
-Nn2 y x 0 0 nmos_lvt nfin=12 l=20n
+Np1 x a vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+Nn1 x a 0 0 nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+Np2 y x vdd vdd pmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}
+Nn2 y x 0 0 nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}
 .ends bench_ckdrv
 Vcki  si  0 PULSE(0 {vdd} 200.00p 15p 15p 110p 250p)
 Vckib sib 0 PULSE({vdd} 0 200.00p 15p 15p 110p 250p)

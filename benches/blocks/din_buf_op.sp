@@ -17,7 +17,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Rref vdd iref 1e6
 Xbias iref ibc ibl ibd vdd 0 bias_gen
-NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n
+NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
 Cpp padp 0 150f
 Cpn padn 0 150f
 Ipad padn padp dc 0

@@ -17,8 +17,8 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Rref vdd iref 1e6
 Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen
-NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n
-NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n
+NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
+NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
 Vc0 code0 0 {vdd}
 Vc1 code1 0 {vdd}
 Vc2 code2 0 {vdd}
@@ -30,7 +30,7 @@ Vc7 code7 0 {vdd}
 Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd 0 idac
 Vt tl 0 0.22
 Vm tl2 tl 0
-NTL tl2 vbn 0 0 nmos_lvt nfin=8 l=20n
+NTL tl2 vbn 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
 .control
 op
 let idac_sum_v = v(xdac.sum)

@@ -9,8 +9,8 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Rref vdd iref 1e6
 Xbias iref ibc ibl ibd vdd 0 bias_gen
-NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n
-NDL ibl ibl 0 0 nmos_lvt nfin=8 l=20n
+NDAC ibd ibd 0 0 nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
+NDL ibl ibl 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
 Xterm padp padn vcm vdd 0 rx_term
 Vgp padp gp 0
 Vgn padn gn 0
