@@ -229,8 +229,8 @@ PR_WINDOW_UI = 128
 """Fitted window, UI: one PRBS7 period (127 bits) and one more, starting once every cursor of the
 fitted span sees a bit that was sent (PR_DELAY_S + PULSE_T0_S + PULSE_SPAN_UI UI)."""
 PR_MAX_STEP = "2p"
-"""Largest time step of the pulse-response run; FALLBACK_STEP if ngspice's step control gives up."""
-FALLBACK_STEP = "1p"
+"""Largest time step of the pulse-response run (skacq.spice.run runs it once more at a finer step
+if ngspice's step control gives up)."""
 PR_VECTORS = "v(slp) v(sln) v(din) v(dinb) v(cki)"
 
 
@@ -1154,7 +1154,7 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     mVppd, 20 ps edges, 50 ohm) from PR_DELAY_S, through the channel, the front end with its four
     samplers clocked at 4 GHz (free-running, fixed phase) and din_buf; no uic, so the operating
     point holds the T line and vcm in their state and the EMF's mid level until the first bit.
-    Max step PR_MAX_STEP (FALLBACK_STEP if ngspice's step control gives up): 2 ps moved p by at
+    Max step PR_MAX_STEP (a finer one if ngspice's step control gives up: skacq.spice.run): 2 ps moved p by at
     most 0.23 mV and the narrowest lone din bit by 0.1 ps from 1 ps at tt (a run to 23.1 ns, 24
     UI span: 90 CPU s against 131); 3 ps stopped on "Timestep too small" 77 ps into the run.
     Fit (fit_pulse): v = slp - sln over pulse_window(), 128 UI that start once every cursor of the
@@ -1165,12 +1165,7 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     folder = Path(folder)
     cpu0 = _child_cpu()
     vdd = spice.corner_vdd(corner)
-    try:
-        spice.run(pulse_deck(corner, "pulse.txt"), folder, "pulse")
-    except spice.SpiceError as err:
-        if "Timestep too small" not in str(err):
-            raise
-        spice.run(pulse_deck(corner, "pulse.txt", FALLBACK_STEP), folder, "pulse")
+    spice.run(pulse_deck(corner, "pulse.txt"), folder, "pulse")
     w = read_wave(folder / "pulse.txt")
     t, v = w["time"], w["v(slp)"] - w["v(sln)"]
     t_a, t_b = pulse_window()

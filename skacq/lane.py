@@ -115,9 +115,8 @@ Newton iterate turns NaN, and ngspice evaluates the OSDI transistors at that ite
 every shorter step (3 ps stopped 0.70 ns into the deck at ff, 2 ps 0.39 ns into the phase run at
 ff on earlier cells; doc/notes/lane-step-nan.md). And the clocks move with the step: within 2 ns
 at ff cki's crossings are up to 0.83 ps off a 1 ps run at 2 ps, 0.22 ps at 1.5 ps. 1.5 ps costs
-1.44 times 2 ps, 1 ps 1.98 times (2 ns of the deck at ff; doc/notes/lane-cost.md)."""
-FALLBACK_STEP = "1p"
-"""A lane deck that still stops on "Timestep too small" is run once more at this step."""
+1.44 times 2 ps, 1 ps 1.98 times (2 ns of the deck at ff; doc/notes/lane-cost.md). A deck that
+still stops on "Timestep too small" is run once more at 1 ps (skacq.spice.run, as every deck)."""
 WORDS = 16
 """Words asked for in all (16 x 16 = 256 bits, at least the 254 of the specification), 8 a
 segment. Each segment compares every word read from t_first - 1 ns to its end, at least one word
@@ -282,14 +281,9 @@ def ic_lines(log: str) -> str:
 
 
 def run_lane_deck(folder: Path, name: str, **deck) -> str:
-    """Run lane_deck(**deck) in folder; once more at FALLBACK_STEP if ngspice's step control gives up."""
-    try:
-        return spice.run(lane_deck(**deck), folder, name)
-    except spice.SpiceError as err:
-        if "Timestep too small" not in str(err):
-            raise
-        print(f"# {name}: timestep too small at {MAX_STEP}; run again at {FALLBACK_STEP}", file=sys.stderr)
-        return spice.run(lane_deck(**deck, max_step=FALLBACK_STEP), folder, name)
+    """Run lane_deck(**deck) in folder (skacq.spice.run: once more at a finer step if ngspice's
+    step control gives up)."""
+    return spice.run(lane_deck(**deck), folder, name)
 
 
 def lane_deck(band: int, code: int, bits: np.ndarray, delay: float, t_stop: float,

@@ -10,6 +10,7 @@ from __future__ import annotations
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -106,12 +107,80 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abo
 END_MARK = "skacq_run_complete"
 
 
+RETRY_STEP = 2 / 3
+"""A deck that stops on "Timestep too small" runs once more with its transients' largest step
+at this share of the one it asked for (1.5 ps -> 1 ps, 2 ps -> 1.33 ps): ASAP7's OSDI devices can
+turn a Newton iterate NaN at one step and not at a finer one (doc/notes/lane-step-nan.md; the votes
+deck at ff 0 C stopped at 2 ps and ran at 1.5 ps)."""
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
+_TRAN = re.compile(r"^(\s*\.?tran)\s+(.*)$", re.M | re.I)
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with its scale suffix (1.5p, 2e-12, 10meg), as a float; ValueError otherwise."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
+def finer_step(deck: str, share: float = RETRY_STEP) -> tuple[str, list[tuple[float, float]]]:
+    """The deck with the largest step of each transient (`tran` or `.tran` TSTEP TSTOP [TSTART
+    [TMAX]] [uic]) at share of what it asked; a transient that gives no TMAX gets share x TSTEP
+    (ngspice's own limit is then (TSTOP - TSTART) / 50, far coarser). Returns the new deck and
+    each transient's (old, new) largest step in s. ValueError when the deck has no transient or
+    a transient's numbers can't be read."""
+    changes: list[tuple[float, float]] = []
+
+    def one(m: re.Match) -> str:
+        words = m.group(2).split()
+        uic = [w for w in words if w.lower() == "uic"]
+        nums = [w for w in words if w.lower() != "uic"]
+        if len(nums) < 2 or len(nums) > 4:
+            raise ValueError(f"a transient line that can't be read: {m.group(0).strip()!r}")
+        vals = [spice_number(w) for w in nums]
+        old = vals[3] if len(vals) == 4 else vals[0]
+        new = old * share
+        nums = nums[:2] + [nums[2] if len(nums) > 2 else "0", f"{new:.4g}"]
+        changes.append((old, new))
+        return " ".join([m.group(1)] + nums + uic)
+
+    out = _TRAN.sub(one, deck)
+    if not changes:
+        raise ValueError("the deck has no transient to run at a finer step")
+    return out, changes
+
+
 def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = None) -> str:
     """Run one deck (title line first, .end last) in folder; return the log text.
 
     The deck's .control block must `echo skacq_run_complete` as its last step: an aborted ASAP7
     run can exit with code 0, so the mark is the proof that every analysis ran to its end.
+    A run that stops on "Timestep too small" is run once more at a finer step (finer_step, RETRY_STEP
+    of the largest step it asked), in the same folder, and says so on stderr; the first run's log
+    is kept as NAME.coarse.log. A second stop, or any other failure, raises SpiceError.
     """
+    try:
+        return _run_once(deck, folder, name, timeout_s)
+    except SpiceError as err:
+        if "Timestep too small" not in str(err):
+            raise
+        first = err
+    try:
+        finer, steps = finer_step(deck)
+    except ValueError as e:
+        raise SpiceError(f"{name}: timestep too small, and no finer step to try: {e}") from first
+    folder = Path(folder).absolute()
+    (folder / f"{name}.log").replace(folder / f"{name}.coarse.log")
+    said = ", ".join(f"{a * 1e12:.4g} ps -> {b * 1e12:.4g} ps" for a, b in steps)
+    print(f"# {name}: timestep too small in {folder}; run again once at a finer largest step ({said})",
+          file=sys.stderr, flush=True)
+    return _run_once(finer, folder, name, timeout_s)
+
+
+def _run_once(deck: str, folder: Path, name: str, timeout_s: float | None) -> str:
+    """One ngspice run of deck in folder (run, without the retry)."""
     folder = Path(folder).absolute()  # ngspice runs in folder: a relative path would point elsewhere
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)

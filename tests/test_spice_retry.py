@@ -1,0 +1,76 @@
+"""skacq.spice.run's one retry at a finer step on "Timestep too small", and the step arithmetic it uses."""
+import pytest
+
+from skacq import spice
+
+
+@pytest.mark.parametrize("text, value", [("1.5p", 1.5e-12), ("2e-12", 2e-12), ("0.5P", 0.5e-12), ("20450p", 20.45e-9),
+                                         ("4n", 4e-9), ("10meg", 1e7), ("3", 3.0), ("1ps", 1e-12)])
+def test_spice_numbers_read_with_their_scale(text, value):
+    assert spice.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "p1", "1..5p", "{tstop}"])
+def test_a_garbled_number_fails(text):
+    with pytest.raises(ValueError):
+        spice.spice_number(text)
+
+
+def test_the_finer_step_is_two_thirds_of_each_transient_max_step_and_keeps_uic():
+    deck = "t\n.tran 0.5p 4n 0 1.5p uic\n.control\ntran 0.25p 3e-9 0 2p\nmeas tran a avg v(x) from=1n to=2n\n.endc\n.end\n"
+    out, steps = spice.finer_step(deck)
+    assert [pytest.approx(s) for s in steps[0]] == [1.5e-12, 1e-12]
+    assert [pytest.approx(s) for s in steps[1]] == [2e-12, 2e-12 * 2 / 3]
+    assert ".tran 0.5p 4n 0 1e-12 uic" in out
+    assert "\ntran 0.25p 3e-9 0 1.333e-12\n" in out
+    assert "meas tran a avg v(x) from=1n to=2n" in out          # a measure is no transient
+
+
+def test_a_transient_with_no_max_step_gets_two_thirds_of_its_print_step():
+    out, steps = spice.finer_step("t\n.tran 1p 20450p uic\n")
+    assert ".tran 1p 20450p 0 6.667e-13 uic" in out
+    assert steps[0][0] == pytest.approx(1e-12)
+
+
+@pytest.mark.parametrize("deck", ["t\n.op\n.end\n", "t\n.tran 1p\n", "t\n.tran 1p 2n 0 1p 5 6\n", "t\n.tran a b\n"])
+def test_a_deck_with_no_readable_transient_fails(deck):
+    with pytest.raises(ValueError):
+        spice.finer_step(deck)
+
+
+def test_run_retries_once_at_the_finer_step_and_says_so(tmp_path, monkeypatch, capsys):
+    seen = []
+
+    def fake(deck, folder, name, timeout_s):
+        seen.append(deck)
+        (tmp_path / f"{name}.log").write_text("log")
+        if len(seen) == 1:
+            raise spice.SpiceError(f"{name}: ngspice failed: ['Timestep too small; time = 4.3e-09']")
+        return "done"
+    monkeypatch.setattr(spice, "_run_once", fake)
+    assert spice.run("t\n.tran 0.5p 5n 0 2p\n.end\n", tmp_path, "votes") == "done"
+    assert len(seen) == 2 and "0 1.333e-12" in seen[1]
+    assert "votes: timestep too small" in capsys.readouterr().err
+    assert (tmp_path / "votes.coarse.log").exists()
+
+
+def test_run_fails_on_a_second_stop_and_does_not_retry_other_errors(tmp_path, monkeypatch):
+    calls = []
+
+    def stops(deck, folder, name, timeout_s):
+        calls.append(deck)
+        (tmp_path / f"{name}.log").write_text("log")
+        raise spice.SpiceError("run: Timestep too small")
+    monkeypatch.setattr(spice, "_run_once", stops)
+    with pytest.raises(spice.SpiceError):
+        spice.run("t\n.tran 0.5p 5n 0 2p\n.end\n", tmp_path)
+    assert len(calls) == 2
+
+    def other(deck, folder, name, timeout_s):
+        calls.append(deck)
+        raise spice.SpiceError("run: Undefined parameter")
+    calls.clear()
+    monkeypatch.setattr(spice, "_run_once", other)
+    with pytest.raises(spice.SpiceError):
+        spice.run("t\n.tran 0.5p 5n 0 2p\n.end\n", tmp_path)
+    assert len(calls) == 1
