@@ -16,23 +16,13 @@ and, with fd_rates=True (the model bench), skacq.fdmeas.flag_rates: the transist
 against frequency offset with the channel's data, for the check of the model's detector.
 
 Every figure comes from a simulation at the corner (corner None: the one signoff set, with its
-header and netlist). The lane, model and logic benches take the same measurements at a corner, so
-`measure(..., shared=True)` makes them once: the first bench to ask makes them in its own folder
-and keeps them under build/blocks/KEY/, and a bench that asks later, or while they are being made,
-waits for them and reads them there. KEY (shared_key) is a hash of every text the measurements
-depend on: the corner's header and every environment setting of the corner, the cell netlist
-(with what it includes; SPICE comment lines left out), spice/ and benches/blocks/, and the code
-of this package. Any change to one of them (a planted fault, a wire load, a cell) gives another
-key and new measurements.
+header and netlist), made by the bench that asks, in its own run folder: benches share no results
+and nothing keeps them, so the lane, model and logic benches each make their own (what this costs:
+doc/notes/ci-time.md).
 """
 from __future__ import annotations
 
-import fcntl
-import hashlib
 import math
-import os
-import pickle
-import re
 import resource
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -84,62 +74,14 @@ def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, 
     return p
 
 
-SHARED = ROOT / "build" / "blocks"
-"""Where measure(..., shared=True) keeps each key's measurements."""
-_INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.M | re.I)
-
-
-def _uncommented(text: str) -> str:
-    """SPICE text without its whole-line comments (a line whose first character is '*'): the
-    netlists that signoff writes for each bench differ in their first comment line only."""
-    return "\n".join(l for l in text.splitlines() if not l.lstrip().startswith("*"))
-
-
-def _text_with_includes(path: Path, depth: int = 0) -> str:
-    text = _uncommented(path.read_text())
-    if depth < 3:
-        for inc in _INCLUDE.findall(text):
-            q = Path(inc.strip("'\""))
-            q = q if q.is_absolute() else path.parent / q
-            if q.suffix != ".pm":          # the kit's model cards: named by the header's path
-                text += f"\n* {q}\n" + _text_with_includes(q, depth + 1)
-    return text
-
-
-def shared_key(corner: str | None, fd_rates: bool = False) -> str:
-    """The hash of every text that the measurements at the corner depend on (module docstring)."""
-    h = hashlib.sha256()
-
-    def put(tag: str, text: str) -> None:
-        h.update(f"\0{tag}\0{len(text)}\0".encode())
-        h.update(text.encode())
-    put("corner", repr(corner))
-    put("fd_rates", repr(bool(fd_rates)))
-    put("header", _uncommented(spice.header(corner)))
-    for k in sorted(os.environ):
-        if k.startswith("SIGNOFF_") and k not in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-            put(k, os.environ[k])
-    if os.environ.get("SIGNOFF_NETLIST"):
-        put("netlist", _text_with_includes(Path(os.environ["SIGNOFF_NETLIST"])))
-    for pattern in ("spice/*.sp", "benches/blocks/*.sp", "skacq/*.py"):
-        for f in sorted(ROOT.glob(pattern)):
-            put(str(f.relative_to(ROOT)), f.read_text())
-    return h.hexdigest()[:24]
-
-
-def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3,
-            shared: bool = False) -> tuple[link.LinkParams, dict]:
+def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3) -> tuple[link.LinkParams, dict]:
     """Every block measurement at the corner, `workers` side by side; returns (params, results).
 
     results holds each measurement's own dict under its name ('pulse', 'noise', 'aperture',
     'votes', 'windows', 'table' and, with fd_rates, 'rates'), and 'cpu_s': the CPU seconds of all
-    the simulations that made them. shared: make them once for all benches (module docstring);
-    results then also holds 'made_in' (the folder where they were made) and 'read' (True when this
-    call read them from build/blocks rather than making them).
+    the simulations that made them.
     """
     folder = Path(folder)
-    if shared:
-        return _measure_shared(corner, folder, fd_rates, workers)
     cpu0 = _child_cpu()
     jobs = {"table": (ring.table, folder / "ring"),
             "pulse": (frontend.pulse_response, folder / "pulse"),
@@ -154,31 +96,6 @@ def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3
         res = {k: f.result() for k, f in futs.items()}
     params = params_from(res["pulse"], res["noise"], res["aperture"], res["votes"], res["windows"], res["table"])
     res["cpu_s"] = _child_cpu() - cpu0
-    return params, res
-
-
-def _measure_shared(corner, folder: Path, fd_rates: bool, workers: int):
-    key = shared_key(corner, fd_rates)
-    home = SHARED / key
-    home.mkdir(parents=True, exist_ok=True)
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(home / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)           # held while they are made; others wait here
-        store = home / "measurements.pickle"
-        if store.exists():
-            with open(store, "rb") as f:
-                params, res = pickle.load(f)
-            res = dict(res, read=True)
-        else:
-            params, res = measure(corner, folder, fd_rates, workers)
-            res = dict(res, made_in=str(folder.resolve()), read=False)
-            tmp = home / "measurements.pickle.tmp"
-            with open(tmp, "wb") as f:
-                pickle.dump((params, res), f)
-            tmp.replace(store)
-    (folder / "shared.txt").write_text(
-        f"key {key}: {'read from' if res['read'] else 'made here and kept in'} {home}; "
-        f"made in {res['made_in']}\n")
     return params, res
 
 
@@ -219,7 +136,6 @@ def figure_lines(params: link.LinkParams, res: dict) -> list[str]:
         f"blk_ring_band1_ghz_hi = {f[1, -1] / 1e9:.4f}",
         f"blk_iq_ps = {1e12 * params.iq_s:.2f}",
         f"blk_cpu_s = {res['cpu_s']:.0f}",
-        f"blk_read_shared = {int(bool(res.get('read', False)))}",
     ]
     for line in lines:
         if not math.isfinite(float(line.split("=")[1])):

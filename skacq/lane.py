@@ -542,7 +542,7 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     """The lane bench (module docstring): its `name = number` lines."""
     from . import acquire, blocks
     with ThreadPoolExecutor(2) as pool:
-        meas = pool.submit(blocks.measure, corner, folder / "blocks", shared=True)
+        meas = pool.submit(blocks.measure, corner, folder / "blocks")
         delays = pool.submit(data_path_delay, folder / "front_end", corner)
         params, res = meas.result()
         d_slicer, d_pad_centre = delays.result()
@@ -611,7 +611,7 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
     from . import acquire, blocks, fdmeas
     rates = rates or plots is not None
     with ThreadPoolExecutor(2) as pool:
-        meas = pool.submit(blocks.measure, corner, folder / "blocks", shared=True)
+        meas = pool.submit(blocks.measure, corner, folder / "blocks")
         fdr = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates") if rates else None
         params, res = meas.result()
         if fdr is not None:

@@ -238,7 +238,7 @@ def main(argv=None) -> int:
     corner = None if os.environ.get("SIGNOFF_HEADER") else "tt"
     try:
         from . import blocks
-        params, _ = blocks.measure(corner, folder / "blocks", shared=True)
+        params, _ = blocks.measure(corner, folder / "blocks")
         r = run_bench(params, folder)
     except Exception as e:          # a check that can't run fails: no figure is printed
         print(f"error: {type(e).__name__}: {e}", file=sys.stderr)
