@@ -16,10 +16,10 @@ Judgement of one acquisition (judge_lock), over a span of words [start, end) of 
 A trace that can't be judged (a field missing, lengths unequal, a value not finite, an output
 that was X or Z) raises JudgeError: a check that can't run fails.
 
-Figures over many starts (lock_figures): lock_time_us the worst (largest) lock time of the starts,
-a start that did not lock counting as its whole run (so that the row fails); lock_starts the number
-of starts judged; false_locks the number of starts judged a false lock; unlocked the number that
-did not lock (or did not hold it).
+Figures over many starts (lock_figures): lock_time_us the worst (largest) lock time of the starts
+that locked (None when none did: then no lock time is printed, and its row fails); lock_starts the
+number of starts judged; false_locks the number of starts judged a false lock; unlocked_starts the
+number that end the run with no lock (lock never raised, or raised and not held to the end).
 
 Jitter tolerance (jtol): after lock, sinusoidal jitter at JTOL_SJ_HZ is switched on at a zero of the
 sine and stepped up through JTOL_AMPLITUDES_UIPP, JTOL_WORDS words at each; an amplitude passes
@@ -150,20 +150,20 @@ def judge_lock(trace: dict, start: int = 0, end: int | None = None,
                        "; ".join(why) if why else "locked")
 
 
-def lock_figures(verdicts: list[LockVerdict], run_s: list[float]) -> dict:
-    """lock_time_us (the worst start; one that did not lock counts as its whole run run_s),
-    lock_starts, false_locks, unlocked (module docstring). JudgeError on an empty or unequal
-    input."""
-    if not verdicts or len(verdicts) != len(run_s):
-        raise JudgeError("need one run length for each verdict, and at least one verdict")
-    times = [v.lock_time_s if v.locked else float(r) for v, r in zip(verdicts, run_s)]
-    if not all(math.isfinite(t) and t > 0 for t in times):
+def lock_figures(verdicts: list[LockVerdict]) -> dict:
+    """lock_time_us (the worst start of those that locked; None when none locked), worst_start (its
+    index, None with it), lock_starts, false_locks, unlocked_starts (module docstring). JudgeError on
+    an empty input or a locked start without a positive, finite lock time."""
+    if not verdicts:
+        raise JudgeError("need at least one verdict")
+    times = {i: v.lock_time_s for i, v in enumerate(verdicts) if v.locked}
+    if not all(t is not None and math.isfinite(t) and t > 0 for t in times.values()):
         raise JudgeError(f"lock times must be positive and finite: {times}")
-    worst = int(np.argmax(times))
-    return {"lock_time_us": times[worst] * 1e6, "worst_start": worst,
+    worst = max(times, key=times.get) if times else None
+    return {"lock_time_us": times[worst] * 1e6 if times else None, "worst_start": worst,
             "lock_starts": len(verdicts),
             "false_locks": sum(v.false_lock for v in verdicts),
-            "unlocked": sum(not v.locked for v in verdicts)}
+            "unlocked_starts": sum(not v.held for v in verdicts)}
 
 
 def error_rate(trace: dict, start: int, end: int) -> float:
@@ -254,16 +254,11 @@ def default_starts(ppm=(-300.0, 0.0, 300.0)) -> list[dict]:
     return starts
 
 
-def _words_s(trace: dict) -> float:
-    t = np.asarray(trace["t_s"], dtype=float)
-    return float(t[-1] - t[0] + (t[1] - t[0]))
-
-
 def lock_runs(params, folder: Path, starts: list[dict] | None = None, words: int = LOCK_WORDS) -> dict:
     """Run each starting point for `words` words on the model with `params` and judge it.
 
-    Returns lock_time_us, lock_starts, false_locks, unlocked, worst_start (its name), verdicts
-    (name: LockVerdict), cpu_s. The cocotb run is one Icarus build and one simulator process.
+    Returns lock_time_us (None when no start locked), lock_starts, false_locks, unlocked_starts,
+    worst_start (its name, None with lock_time_us), verdicts (name: LockVerdict), cpu_s. The cocotb run is one Icarus build and one simulator process.
     """
     from . import loop
     folder = Path(folder)
@@ -274,8 +269,8 @@ def lock_runs(params, folder: Path, starts: list[dict] | None = None, words: int
     traces = loop.run_cases(b, folder / "run", params, cases)
     verdicts = {c["name"]: judge_lock(traces[c["name"]]) for c in cases}
     names = [c["name"] for c in cases]
-    figs = lock_figures([verdicts[n] for n in names], [_words_s(traces[n]) for n in names])
-    figs["worst_start"] = names[figs["worst_start"]]
+    figs = lock_figures([verdicts[n] for n in names])
+    figs["worst_start"] = None if figs["worst_start"] is None else names[figs["worst_start"]]
     figs["verdicts"] = verdicts
     figs["cpu_s"] = time.process_time() - t0 + sum(float(traces[n].get("cpu_s", 0.0)) for n in names)
     figs["traces"] = traces

@@ -618,9 +618,11 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
             res = dict(res, rates=fdr.result())
     lines = blocks.figure_lines(params, res) + (fd_rate_lines(params, res["rates"]) if rates else [])
     lk = acquire.lock_runs(params, folder / "lock")
-    lines += [f"lock_time_us = {lk['lock_time_us']:.3f}", f"lock_starts = {lk['lock_starts']}",
-              f"false_locks = {lk['false_locks']}", f"unlocked = {lk['unlocked']}",
-              f"# worst start: {lk['worst_start']}"]
+    # lock_time_us holds over the starts that locked; with none, no lock time is printed (its row fails)
+    lines += ([f"lock_time_us = {lk['lock_time_us']:.3f}"] if lk["lock_time_us"] is not None
+              else ["# lock_time_us: no start locked, so no lock time"])
+    lines += [f"lock_starts = {lk['lock_starts']}", f"false_locks = {lk['false_locks']}",
+              f"unlocked_starts = {lk['unlocked_starts']}", f"# worst start: {lk['worst_start']}"]
     for name, v in lk["verdicts"].items():
         lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
                      f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}")

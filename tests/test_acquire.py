@@ -98,26 +98,35 @@ def _v(t):
 
 
 def test_lock_figures_take_the_worst_start_in_either_order():
-    a = acquire.lock_figures([_v(1e-6), _v(3e-6)], [6e-6, 6e-6])
-    b = acquire.lock_figures([_v(3e-6), _v(1e-6)], [6e-6, 6e-6])
+    a = acquire.lock_figures([_v(1e-6), _v(3e-6)])
+    b = acquire.lock_figures([_v(3e-6), _v(1e-6)])
     assert a["lock_time_us"] == pytest.approx(3.0) and b["lock_time_us"] == pytest.approx(3.0)
     assert (a["worst_start"], b["worst_start"]) == (1, 0)
-    assert a["lock_starts"] == 2 and a["false_locks"] == 0 and a["unlocked"] == 0
+    assert a["lock_starts"] == 2 and a["false_locks"] == 0 and a["unlocked_starts"] == 0
 
 
-def test_a_start_that_did_not_lock_counts_as_its_whole_run_and_a_false_lock_is_counted():
-    never = LockVerdict(None, None, False, False, False, 0, 0, None, "lock never raised")
-    false = LockVerdict(5, 1e-6, True, True, False, 9, 0, 0.0, "9 bit errors after lock")
-    f = acquire.lock_figures([_v(1e-6), never, false], [6e-6, 7e-6, 6e-6])
-    assert f["lock_time_us"] == pytest.approx(7.0) and f["worst_start"] == 1
-    assert f["false_locks"] == 1 and f["unlocked"] == 2
+NEVER = LockVerdict(None, None, False, False, False, 0, 0, None, "lock never raised")
+DROPPED = LockVerdict(5, 0.5e-6, False, False, False, 0, 0, 0.0, "lock fell at word 90")
+FALSE = LockVerdict(5, 5e-6, True, True, False, 9, 0, 0.0, "9 bit errors after lock")
 
 
-def test_lock_figures_of_nothing_fail():
+def test_lock_time_holds_over_the_starts_that_locked_and_the_others_are_counted():
+    f = acquire.lock_figures([_v(1e-6), NEVER, FALSE, DROPPED, _v(2e-6)])
+    assert f["lock_time_us"] == pytest.approx(2.0) and f["worst_start"] == 4
+    assert f["false_locks"] == 1 and f["unlocked_starts"] == 2 and f["lock_starts"] == 5
+
+
+def test_with_no_start_locked_there_is_no_lock_time():
+    f = acquire.lock_figures([NEVER, DROPPED])
+    assert f["lock_time_us"] is None and f["worst_start"] is None
+    assert f["unlocked_starts"] == 2
+
+
+def test_lock_figures_of_nothing_or_a_locked_start_without_a_time_fail():
     with pytest.raises(JudgeError):
-        acquire.lock_figures([], [])
+        acquire.lock_figures([])
     with pytest.raises(JudgeError):
-        acquire.lock_figures([_v(1e-6)], [])
+        acquire.lock_figures([LockVerdict(1, None, True, False, True, 0, 0, 0.0, "locked")])
 
 
 def test_error_rate_is_the_summed_probability_over_the_bits_compared():
