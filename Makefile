@@ -14,8 +14,8 @@ help:  ## list the targets
 setup:  ## install the Python package and its test dependencies
 	$(PY) -m pip install --no-cache-dir --quiet -e '.[test]'
 
-lane: setup  ## the lane bench at CORNER (tt): blocks, training on the model, the transistor lane; writes doc/plots/eye_$(CORNER).png
-	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench lane --plot doc/plots/eye_$(CORNER).png
+lane: setup  ## the lane bench at CORNER (tt): blocks, training on the model, the transistor lane; results and plots in build/lane/CORNER
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench lane
 
 model: setup  ## the model bench at CORNER: blocks, lock from every start, jitter tolerance, flag rates
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model
@@ -58,9 +58,9 @@ plots: channel-plots eye-plot model-plots  ## every plot of doc/plots
 channel-plots: setup  ## doc/plots/channel_loss.png and channel_pulse.png from the channel model and its SPICE ladder
 	$(PY) -m skacq.plot_channel doc/plots
 
-eyes: eye-plot  ## the same as eye-plot
+eyes: eye-plot  ## copy the eyes of the last signoff run into doc/plots (the same as eye-plot)
 
-eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png (transistors, the model beside) from the lanes of the last signoff run
+eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png (transistors, the model beside) copied from the lanes of the last signoff run
 	for c in tt ss ff; do cp build/signoff/skacq/spec/lane/$$c/eye.png doc/plots/eye_$$c.png || exit 1; done
 
 ring: setup  ## the ring bench at CORNER: both bands' lowest and highest frequency and their overlap

@@ -124,6 +124,14 @@ more (lane_times): 9 words, 144 bits a segment, 288 in all (a tenth word at abou
 clk_word in 23)."""
 
 
+def stage(what: str) -> None:
+    """One line on stderr as a stage of the bench starts or ends (the wall clock, UTC, and the CPU
+    seconds of the simulations so far), so that a user of `make lane` sees where the run is."""
+    import time
+    print(f"[{time.strftime('%H:%M:%S', time.gmtime())} UTC, {_child_cpu():.0f} CPU s] {what}",
+          file=sys.stderr, flush=True)
+
+
 def _child_cpu() -> float:
     """CPU seconds (user + system) of the simulations this process has run and waited for."""
     r = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -478,14 +486,18 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
     t_first, t_stop, per = lane_times(d_slicer, words)
     n_bits = int(t_stop / UI) + 16
     if start is None:
+        stage("the lane's start state (operating point of the slice's analog part): start")
         start = start_state(band, code, corner, folder / "op")
+        stage("the lane's start state: end")
     if phase is None:
+        stage(f"phase run of the whole slice, {PHASE_STOP * 1e9:g} ns simulated: start")
         ph = folder / "phase"
         run_lane_deck(ph, "phase", band=band, code=code, bits=segment_bits(0, n_bits), delay=0.5e-9,
                       t_stop=PHASE_STOP, corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS)
         w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(ph / "phase.txt").items()}
         ck = ring.measure_clock(w, vdd=vdd, t_settle_s=PHASE_SETTLE)
         phase = (ck["f_hz"], ck["rise_s"])
+        stage(f"phase run: end, cki at {ck['f_hz'] / 1e9:.5f} GHz")
     f_phase, edges = phase
     t_mid = 0.5 * (t_first - 16 * UI + t_stop)
     delay = align(np.asarray(edges), f_phase, d_slicer, t_mid)
@@ -493,8 +505,10 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
     def lane_run(seg: int):
         sent = segment_bits(seg, n_bits)
         sub = folder / f"segment{seg}"
+        stage(f"lane segment {seg} of {SEGMENTS}, {t_stop * 1e9:.3f} ns simulated ({t_stop / UI:.0f} bits): start")
         run_lane_deck(sub, "lane", band=band, code=code, bits=sent, delay=delay, t_stop=t_stop,
                       corner=corner, wave="lane.txt", start=start)
+        stage(f"lane segment {seg}: end")
         return sent, spice.read_wrdata(sub / "lane.txt")
 
     cpu0 = _child_cpu()
@@ -541,13 +555,17 @@ def error_pct(model: float, transistors: float) -> float:
 def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path | None = None) -> list[str]:
     """The lane bench (module docstring): its `name = number` lines."""
     from . import acquire, blocks
+    stage(f"block measurements and the data-path delay: start (in {folder})")
     with ThreadPoolExecutor(2) as pool:
         meas = pool.submit(blocks.measure, corner, folder / "blocks")
         delays = pool.submit(data_path_delay, folder / "front_end", corner)
         params, res = meas.result()
         d_slicer, d_pad_centre = delays.result()
+    stage("block measurements and the data-path delay: end")
+    stage("training on the model (cdr_ctrl in Icarus): start")
     tr = acquire.train(params, folder / "train")
     band, code = int(tr["band"]), int(tr["code"])
+    stage(f"training on the model: end, lock in {tr['lock_time_us']:.3f} us at band {band} code {code}")
     fig = run_lane(band, code, corner, folder, words=words, delays=(d_slicer, d_pad_centre))
     m_windows = model_windows(params, fig["sent"], fig["tx_delay_s"], fig["windows"])
     model_eye = eye.eye_of_runs(m_windows, UI)
@@ -610,14 +628,18 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
     make target's, not CI's); plots needs them."""
     from . import acquire, blocks, fdmeas
     rates = rates or plots is not None
+    stage(f"block measurements{' and the flag rates on transistors' if rates else ''}: start (in {folder})")
     with ThreadPoolExecutor(2) as pool:
         meas = pool.submit(blocks.measure, corner, folder / "blocks")
         fdr = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates") if rates else None
         params, res = meas.result()
         if fdr is not None:
             res = dict(res, rates=fdr.result())
+    stage("block measurements: end")
     lines = blocks.figure_lines(params, res) + (fd_rate_lines(params, res["rates"]) if rates else [])
+    stage("lock from every starting point on the model: start")
     lk = acquire.lock_runs(params, folder / "lock")
+    stage("lock from every starting point: end")
     # lock_time_us holds over the starts that locked; with none, no lock time is printed (its row fails)
     lines += ([f"lock_time_us = {lk['lock_time_us']:.3f}"] if lk["lock_time_us"] is not None
               else ["# lock_time_us: no start locked, so no lock time"])
@@ -626,11 +648,13 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
     for name, v in lk["verdicts"].items():
         lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
                      f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}")
+    stage("jitter tolerance at 5 MHz on the model: start")
     try:
         jt = acquire.jtol(params, folder / "jtol")
     except acquire.JudgeError:
         print("\n".join(lines), flush=True)   # the lock figures stand; the bench still fails
         raise
+    stage("jitter tolerance: end")
     lines += [f"jtol_5mhz_uipp = {jt['jtol_5mhz_uipp']:.3f}",
               f"jtol_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
               f"jtol_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
