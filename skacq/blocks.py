@@ -130,10 +130,8 @@ def figure_lines(params: link.LinkParams, res: dict) -> list[str]:
         f"blk_dn_width_ps = {1e12 * params.dn_width_s:.2f}",
         f"blk_sw_capture_ps = {1e12 * params.sw_capture['capture_s']:.2f}",
         f"blk_dead_zone_edge_pct = {fdmeas.dead_zone_edge_pct(pr['fdf_lone_bit_min_s'], w['fdf_width_s']):.2f}",
-        f"blk_ring_band0_ghz_lo = {f[0, 0] / 1e9:.4f}",
-        f"blk_ring_band0_ghz_hi = {f[0, -1] / 1e9:.4f}",
-        f"blk_ring_band1_ghz_lo = {f[1, 0] / 1e9:.4f}",
-        f"blk_ring_band1_ghz_hi = {f[1, -1] / 1e9:.4f}",
+        *(f"blk_ring_band{b}_ghz_{end} = {f[b, k] / 1e9:.4f}"
+          for b in range(f.shape[0]) for end, k in (("lo", 0), ("hi", -1))),
         f"blk_iq_ps = {1e12 * params.iq_s:.2f}",
         f"blk_cpu_s = {res['cpu_s']:.0f}",
     ]
