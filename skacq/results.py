@@ -8,9 +8,12 @@ the locked limits (signoff/skacq.limits.toml), and rewrites the text between the
 The table has the form of a specification table: row, limit, value (the worst over the corners),
 corner, source, status. The source says what made the figure: `transistors` (ngspice on the
 transistor netlists of the cells), `RLGC ladder` (ngspice on the channel's SPICE model), `model`
-(the link model), `logic` (the logic's own bench or flow). The status is signoff's, word for
-word; a row that signoff did not judge is shown as `not judged`. Rows on signoff/pending are
-marked so.
+(the link model), `logic` (the logic's own bench on the model), `layout (flow)` (the routed
+cdr_ctrl with the parasitics that the stock flow extracted, timed with the kit's SS and FF
+libraries: its rows' corner is the flow's slow and fast, not a transistor corner), and for the
+model's assumed random jitter `model (assumed)`: a stated assumption, not a measurement. The status
+is signoff's, word for word; a row that signoff did not judge is shown as `not judged`. Rows on
+signoff/pending are marked so.
 """
 from __future__ import annotations
 
@@ -27,7 +30,11 @@ from . import ROOT
 
 BEGIN, END = "<!-- results:begin -->", "<!-- results:end -->"
 SOURCE = {"lane": "transistors", "ring": "transistors", "sampler": "transistors",
-          "channel": "RLGC ladder", "model": "model", "logic": "logic", "flow": "logic"}
+          "channel": "RLGC ladder", "model": "model", "logic": "logic", "flow": "layout (flow)"}
+SOURCE_OF_FIGURE = {"model.jtol_rj_ui_rms": "model (assumed)"}
+"""Figures whose source is not their bench's: the random jitter is an assumption of the model."""
+WHERE = {"flow": "the kit's slow and fast (the flow's own)"}
+"""Benches whose corner is not a transistor corner: the flow times at the kit's SS and FF libraries."""
 
 
 class ResultsError(RuntimeError):
@@ -88,6 +95,8 @@ def source_of(figure: str) -> str:
     """What made a figure, from its bench (see the module doc)."""
     if figure.endswith("_error_pct"):
         return "model against transistors"
+    if figure in SOURCE_OF_FIGURE:
+        return SOURCE_OF_FIGURE[figure]
     bench = figure.split(".")[0]
     return SOURCE.get(bench, bench)
 
@@ -113,6 +122,9 @@ def table(rows: list[dict], judged: dict[str, dict[str, str]], pending: set[str]
         ran = corners.get(r["name"], [])
         if len(ran) > 1:
             where = f"{where}; {', '.join(ran)}"
+        bench = r["figure"].split(".")[0]
+        if bench in WHERE and j:
+            where = WHERE[bench]
         out.append("| " + " | ".join([
             r["name"], r.get("about", ""), limit_text(r), j.get("Worst", "-") or "-",
             j.get("Unit", r.get("unit", "")), where, source_of(r["figure"]), status]) + " |")
@@ -151,8 +163,11 @@ def render(run_dir: Path, limits: Path, pending_file: Path) -> str:
     text = [run_line(run_dir, report), "",
             table(spec_rows(limits), judged, read_pending(pending_file), corners), "",
             "Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); "
-            "RLGC ladder = ngspice on the channel's SPICE model; model = the link model; logic = the "
-            "logic's bench or flow. Value is the worst over the corners listed."]
+            "RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) "
+            "= an assumption that the model states, not a measurement; logic = the logic's own bench "
+            "on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, "
+            "timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst "
+            "over the corners listed."]
     return "\n".join(text)
 
 

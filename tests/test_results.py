@@ -54,3 +54,15 @@ def test_a_row_run_at_several_corners_lists_them_after_the_worst(tmp_path):
     lines = table(rows, read_table(tmp_path / "t.md"), set(), {"prbs_typical": ["tt", "ss", "ff"]}).splitlines()
     assert "| ss; tt, ss, ff |" in lines[2]
     assert "| model against transistors | not judged |" in lines[3]
+
+
+def test_flow_rows_are_the_routed_layout_at_the_flows_corners_and_the_jitter_an_assumption(tmp_path):
+    (tmp_path / "t.md").write_text(TABLE + "| hold fast | at least 0 | 0.0099 | ns | tt | 0.0099 | 0.0099 | met |\n"
+                                   "| rj | none | 0.01 | UI rms | tt | 0.01 | 0.01 | measured |\n")
+    rows = [{"name": "flow_hold_fast", "figure": "flow.hold_slack_fast_ns", "min": 0, "about": "hold fast"},
+            {"name": "jtol_assumed_rj", "figure": "model.jtol_rj_ui_rms", "stretch": True, "about": "rj"},
+            {"name": "channel_loss", "figure": "channel.loss_4ghz_db", "min": 14.0, "max": 14.5, "about": "loss"}]
+    lines = table(rows, read_table(tmp_path / "t.md"), set(), {}).splitlines()
+    assert "| the kit's slow and fast (the flow's own) | layout (flow) | met |" in lines[2]
+    assert "| tt | model (assumed) |" in lines[3]
+    assert "| tt | RLGC ladder | met |" in lines[4]
