@@ -14,7 +14,8 @@ Signal path, one function or class per block, in this order:
     fd_sw_flags   fd_sw's SW latch and its capture of flag pulses into words
     deserialise   the 1:16 words with the vote word one cki period behind
     error_probability  the estimated error probability of each data sample
-    Ring          f(band, code) as a phase accumulator, with a stated random jitter on each edge
+    Ring          f(band, code) of the three-band ring as a phase accumulator, with a stated
+                  random jitter on each edge
     Link          the loop of the above, driven word by word: link.word(code, band, fd_en)
     slicer_waveform, fd_flag_rates   the model's figures beside the transistors' (eye, flag rates)
 
@@ -67,6 +68,10 @@ RJ_UI_RMS_ASSUMED = 0.01
 SAMPLER_SIGMA_V_SPEC = 12e-3
 """The specification's limit of the sampler offset sigma, V: the model's offsets are drawn from it
 until the sampler's own bench measures the sigma."""
+N_BANDS = 3
+"""Bands of the ring: 0 the lowest, 1 the middle, 2 the top (cdr_ctrl's band[1:0]; 3 is never driven)."""
+CODES = 256
+"""DAC codes of each band (8 bits)."""
 CLK_WORD_DELAY_S = 17e-12
 """clk_word rises this long after the cki edge that raises it (deser.sp header, bench
 datapath_prbs, tt: 17 ps; 22 ps ss, 14 ps ff)."""
@@ -112,7 +117,8 @@ class LinkParams:
         equal for a cell that loses no pulse (skacq.fdmeas.windows gives them so), while a pulse
         that starts between the two would be lost.
     Clock (skacq.ring.table):
-      f_hz: (2, 256) frequency of cki at (band, code); iq_s: cki rising to ckq rising;
+      f_hz: (3, 256) frequency of cki at (band, code), band 0 the lowest .. 2 the top, rising
+        with the code in each band; iq_s: cki rising to ckq rising;
       duty: share of the period that cki (and ckq) is high.
     Stated assumptions and constants:
       rj_ui_rms: random jitter of each clock edge (UI rms), independent from edge to edge.
@@ -162,12 +168,7 @@ class LinkParams:
         if not np.all(np.isfinite(v)):
             raise LinkParamsError("v holds NaN or infinite values")
         self.v = v
-        f_hz = np.asarray(self.f_hz, dtype=float)
-        if f_hz.shape != (2, 256):
-            raise LinkParamsError(f"f_hz must have shape (2, 256), got {f_hz.shape}")
-        if not np.all(np.isfinite(f_hz)) or not np.all(f_hz > 0):
-            raise LinkParamsError("f_hz must be finite and positive")
-        self.f_hz = f_hz
+        self.f_hz = check_ring_table(self.f_hz)
         if not isinstance(self.sw_capture, dict) or set(self.sw_capture) != {"capture_s", "clear_end_s"}:
             raise LinkParamsError("sw_capture must be a dict with exactly 'capture_s' and 'clear_end_s', "
                                   f"got {self.sw_capture!r}")
@@ -214,6 +215,52 @@ class LinkParams:
         return cls(**d)
 
 
+def check_ring_table(f_hz) -> np.ndarray:
+    """The ring table f_hz as a float array of shape (N_BANDS, CODES) = (3, 256), Hz: finite,
+    positive and strictly rising with the code in each band. LinkParamsError otherwise (a table
+    of the two-band ring, (2, 256), is refused). The bands' overlap is the ring bench's row, not
+    the model's: a table that misses it still runs."""
+    try:
+        f = np.asarray(f_hz, dtype=float)
+    except (TypeError, ValueError) as e:
+        raise LinkParamsError(f"f_hz is not a table of numbers: {e}") from e
+    if f.shape != (N_BANDS, CODES):
+        raise LinkParamsError(f"f_hz must have shape ({N_BANDS}, {CODES}) (band, code), got {f.shape}")
+    if not np.all(np.isfinite(f)) or not np.all(f > 0):
+        raise LinkParamsError("f_hz must be finite and positive")
+    falls = np.argwhere(np.diff(f, axis=1) <= 0)
+    if falls.size:
+        b, c = (int(x) for x in falls[0])
+        raise LinkParamsError(f"f_hz must rise with the code in each band: band {b} code {c + 1} "
+                              f"({f[b, c + 1]:.6g} Hz) is not above code {c} ({f[b, c]:.6g} Hz)")
+    return f
+
+
+SYNTHETIC_BANDS_HZ = ((1.60e9, 2.50e9), (2.35e9, 3.55e9), (3.35e9, 4.75e9))
+"""The synthetic three-band table's (lowest, highest) frequency of bands 0, 1, 2 (Hz): a stand-in
+for the three-band ring until its table is measured, not the ring. Neighbouring bands overlap by
+16.7 % of the narrower band's range (0.15 of 0.90 GHz, 0.20 of 1.20 GHz); band 2's bottom is 16 %
+below 4 GHz, more than the frequency detector's dead zone (a few per cent to about 10 %)."""
+SYNTHETIC_STEP_RATIO = 1.5
+"""The synthetic table's code step at code 255 over that at code 0, in each band (the step rises
+along the band, as a current DAC into a ring does)."""
+
+
+def synthetic_ring_table(bands_hz=SYNTHETIC_BANDS_HZ, step_ratio: float = SYNTHETIC_STEP_RATIO) -> np.ndarray:
+    """A (3, 256) ring table for tests and design studies, not a measurement:
+
+        f(b, c) = lo_b + (hi_b - lo_b) * ((1 - a) x + a x^2),  x = c / 255,  a = (r - 1) / (r + 1)
+
+    so that f(b, 0) = lo_b, f(b, 255) = hi_b and the step df/dc at code 255 is r = step_ratio
+    times that at code 0. bands_hz: (lo_b, hi_b) of each band, Hz."""
+    if len(bands_hz) != N_BANDS or not step_ratio > 0:
+        raise LinkParamsError(f"need {N_BANDS} bands and a positive step ratio")
+    a = (step_ratio - 1.0) / (step_ratio + 1.0)
+    x = np.arange(CODES) / (CODES - 1.0)
+    shape = (1.0 - a) * x + a * x * x
+    return check_ring_table(np.vstack([lo + (hi - lo) * shape for lo, hi in bands_hz]))
+
+
 def placeholder_params() -> LinkParams:
     """Parameters for the model's own tests ONLY, typed in from the datasheet and the cells'
     headers; the benches always use measured ones (skacq.blocks.measure).
@@ -228,8 +275,9 @@ def placeholder_params() -> LinkParams:
     lead 6 ps, lag 1 ps (fd_slower.sp, tt); up 63 ps, dn 55 ps; fd_sw's word boundary 47 ps after
     the clk_word edge (skacq.fdmeas at tt: 46.6 to 49.8 ps). Not the slice at any corner: only the
     tests' known answers rest on these.
-    Ring: band 1 3.764 GHz + 4.0 MHz a code (4.0 GHz at code 59, the lane's tt code; code LSB
-    about 0.1 %), band 0 3.33 GHz + 3.3 MHz a code; iq 62.5 ps (a quarter period).
+    Ring: the synthetic three-band table (synthetic_ring_table: bands 1.60 - 2.50, 2.35 - 3.55 and
+    3.35 - 4.75 GHz, 4.0 GHz near band 2 code 131, about 0.14 % a code there); iq 62.5 ps (a
+    quarter period).
     """
     dt = 1e-12
     t0 = 3.5e-9
@@ -244,8 +292,7 @@ def placeholder_params() -> LinkParams:
     v = 0.150 * bump(0) + 0.005 * bump(-1) + 0.012 * bump(1)
     for j in range(2, 10):
         v = v + 0.006 * 0.6 ** (j - 2) * bump(j)
-    code = np.arange(256)
-    f_hz = np.vstack([3.33e9 + 3.3e6 * code, 3.764e9 + 4.0e6 * code])
+    f_hz = synthetic_ring_table()
     return LinkParams(dt_s=dt, t0_s=t0, v=v, dc_v=0.0, noise_v_rms=1e-3, aperture_s=5e-12,
                       din_delay_rise_s=28e-12, dinb_delay_rise_s=28e-12, dinb_delay_fall_s=28e-12,
                       fdf_start_s=16e-12, fdf_end_s=136e-12, fdfq_start_s=16e-12, fdfq_end_s=136e-12,
@@ -727,7 +774,8 @@ def error_probability(v_det_v, offset_v, noise_v_rms: float, slope_v_per_s, sigm
 class Ring:
     """cki from the ring's f(band, code) as a phase accumulator, and the other three clocks.
 
-        phi(t) = phi(t_a) + f(band, code) * (t - t_a)    (phi in cki periods, f from f_hz[band, code])
+        phi(t) = phi(t_a) + f(band, code) * (t - t_a)    (phi in cki periods, f from f_hz[band, code],
+                                                          band 0 .. 2, code 0 .. 255)
 
     cki's n-th rising edge lies at the jitter-free instant c_n where phi = n; a code given for a
     period changes f from the period's first edge on (Link's module docstring: the latency). Each
@@ -748,11 +796,12 @@ class Ring:
         self._j, self._j_i = np.empty((0, 4, CKI_PER_WORD)), 0
 
     def frequency(self, band: int, code: int) -> float:
-        """f (Hz) of cki at (band, code); the DAC takes the integer code only."""
+        """f (Hz) of cki at (band, code): band 0, 1 or 2 (0 the lowest), code 0 .. 255; the DAC takes
+        the integer code only. ValueError on a band or code outside those (band 3 is never driven)."""
         if self.clock_hz is not None:
             return float(self.clock_hz)
-        if band not in (0, 1) or isinstance(band, bool):
-            raise ValueError(f"band must be 0 or 1, not {band!r}")
+        if isinstance(band, bool) or band not in range(N_BANDS):
+            raise ValueError(f"band must be 0, 1 or 2, not {band!r}")
         if int(code) != code or not 0 <= code <= 255:
             raise ValueError(f"code must be an integer 0..255, not {code!r}")
         return float(self.p.f_hz[band, int(code)])

@@ -70,10 +70,45 @@ def test_a_ring_table_of_the_wrong_shape_or_with_nan_fails():
     p = link.placeholder_params()
     with pytest.raises(link.LinkParamsError):
         dataclasses.replace(p, f_hz=p.f_hz[:, :255])
+    with pytest.raises(link.LinkParamsError, match=r"shape \(3, 256\)"):
+        dataclasses.replace(p, f_hz=p.f_hz[1:])              # the two-band ring's table
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, f_hz=np.vstack([p.f_hz, p.f_hz[2:] + 1e9]))   # four bands
     bad = p.f_hz.copy()
     bad[1, 7] = np.nan
     with pytest.raises(link.LinkParamsError):
         dataclasses.replace(p, f_hz=bad)
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, f_hz="a table")
+
+
+@pytest.mark.parametrize("band,code", [(0, 1), (1, 128), (2, 255)])
+def test_a_ring_table_that_does_not_rise_with_the_code_in_a_band_fails(band, code):
+    p = link.placeholder_params()
+    flat = p.f_hz.copy()
+    flat[band, code] = flat[band, code - 1]                  # one flat step
+    with pytest.raises(link.LinkParamsError, match=f"band {band} code {code}"):
+        dataclasses.replace(p, f_hz=flat)
+    down = p.f_hz.copy()
+    down[band] = down[band][::-1]                            # the band falling with the code
+    with pytest.raises(link.LinkParamsError, match=f"band {band} code 1 "):
+        dataclasses.replace(p, f_hz=down)
+
+
+def test_the_synthetic_three_band_table_has_its_ends_step_ratio_and_overlaps():
+    f = link.synthetic_ring_table()
+    assert f.shape == (3, 256)
+    assert f[:, 0] == pytest.approx([1.60e9, 2.35e9, 3.35e9]) and f[:, 255] == pytest.approx([2.50e9, 3.55e9, 4.75e9])
+    step = np.diff(f, axis=1)
+    assert step[:, -1] / step[:, 0] == pytest.approx([1.5] * 3, rel=0.01)   # df/dc at 255 over at 0
+    assert np.all(step > 0)
+    for lo, hi in ((0, 1), (1, 2)):                          # overlap over the narrower band's range
+        share = (f[lo, -1] - f[hi, 0]) / min(np.ptp(f[lo]), np.ptp(f[hi]))
+        assert share == pytest.approx(1 / 6, abs=1e-3) and share >= 0.10
+    g = link.synthetic_ring_table(((1e9, 2e9), (2e9, 3e9), (3e9, 4e9)), step_ratio=1.0)
+    assert g[0, 51] == pytest.approx(1e9 + 1e9 * 51 / 255)          # ratio 1: a straight line
+    with pytest.raises(link.LinkParamsError):
+        link.synthetic_ring_table(((1e9, 2e9), (2e9, 3e9)))
 
 
 def test_a_pulse_with_nan_or_of_the_wrong_rank_fails():
@@ -99,10 +134,11 @@ def test_a_parameter_file_of_the_json_form_loads_with_its_values():
     q = link.LinkParams.from_json((CASES / "link_params_short_pulse.json").read_text())
     assert q.v == pytest.approx([0.0, 0.01, 0.06, 0.1, 0.06, 0.02, 0.005, 0.0])
     assert (q.dt_s, q.t0_s) == (31.25e-12, 1e-9)
-    assert q.f_hz.shape == (2, 256) and q.f_hz[1, 59] == 3.764e9 + 4.0e6 * 59
+    assert q.f_hz.shape == (3, 256) and q.f_hz[2, 59] == 3.764e9 + 4.0e6 * 59
+    assert q.f_hz[0, 0] == 1.6e9 and q.f_hz[1, 255] == 2.35e9 + 4.7e6 * 255
     lk = link.Link(q, link.Tx("prbs7"), seed=1)            # a coarse grid is refined and runs
     assert lk.fe.dt_m == pytest.approx(31.25e-12 / 32)
-    assert lk.word(59, 1, True).bits_compared == 16
+    assert lk.word(59, 2, True).bits_compared == 16
 
 
 @pytest.mark.parametrize("name,match", [("link_params_nan_noise.json", "noise_v_rms"),
@@ -339,7 +375,20 @@ def test_the_ring_runs_at_its_table_frequency_and_a_code_takes_effect_one_word_l
     with pytest.raises(ValueError):
         lk.word(256, 0, False)
     with pytest.raises(ValueError):
-        lk.word(3, 2, False)
+        lk.word(3, 3, False)                   # band 3 is never driven
+    with pytest.raises(ValueError):
+        lk.word(3, -1, False)
+
+
+def test_each_of_the_three_bands_runs_at_its_own_table_frequency():
+    p = _clean()
+    lk = link.Link(p, link.Tx("prbs7"), seed=1)
+    got = []
+    for band in (2, 0, 1, 2):
+        lk.word(77, band, False)
+        got.append(lk.word(77, band, False).f_ck_hz)         # the setting of the call before
+    assert got == [p.f_hz[2, 77], p.f_hz[0, 77], p.f_hz[1, 77], p.f_hz[2, 77]]
+    assert len(set(got[:3])) == 3
 
 
 def test_data0_is_sampled_16_ui_before_the_edge_after_which_the_word_stands_and_read_32_later():
