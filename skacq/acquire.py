@@ -21,6 +21,14 @@ that locked (None when none did: then no lock time is printed, and its row fails
 number of starts judged; false_locks the number of starts judged a false lock; unlocked_starts the
 number that end the run with no lock (lock never raised, or raised and not held to the end).
 
+Hand-over (handovers): the words at which cdr_ctrl's state goes from FREQ to SWEEP, the frequency
+loop handing the code to the phase loop, and at each the clock's frequency error against the data,
+    error_pct = (f_hz[band, code] / f_data - 1) * 100
+with band and code the logic's outputs at that word (the code that the frequency loop handed
+over, which the ring runs two words later) in the ring table of the run, and f_data the cki
+frequency that the data's rate asks for at that word: negative when the clock is slow. Over many
+starts (handover_range) the slowest and the fastest first hand-over of an acquisition.
+
 Jitter tolerance (jtol): after lock, sinusoidal jitter at JTOL_SJ_HZ is switched on at a zero of the
 sine and stepped up through JTOL_AMPLITUDES_UIPP, JTOL_WORDS words at each; an amplitude passes
 when lock stays 1, no bit is in error, none slips, and the estimated error rate (error_rate: the
@@ -40,7 +48,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT
+from . import ROOT, link
 
 FREQ_TOL_PPM = 500.0
 """Largest mean frequency error of a lock (ppm): a lock at a wrong rate or a harmonic is off by
@@ -50,6 +58,8 @@ TRACE_NEEDS = ("lock", "t_s", "f_ck_hz", "f_data_hz", "bit_errors", "slips", "p_
 """Fields of a loop trace that the judgement reads."""
 LOCK_WORDS = 3000
 """Words each starting point runs (6 us; the lock_time row asks for lock within 4 us)."""
+S_FREQ, S_SWEEP = 3, 4
+"""cdr_ctrl's state codes of the frequency loop and of the coarse sweep (its state output)."""
 JTOL_SJ_HZ = 5e6
 JTOL_BER = 1e-12
 JTOL_AMPLITUDES_UIPP = (0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5, 2.0)
@@ -214,15 +224,60 @@ def rtl_parameter(name: str, path: Path | None = None) -> int:
 
 def kp_step_ppm(f_hz: np.ndarray, band: int, code: float, kp_lsb: float) -> float:
     """The proportional path's frequency step (ppm): kp_lsb codes times the ring's local slope
-    at (band, code), over f there. f_hz: the (2, 256) table (Hz); the slope is taken over the
-    codes within 2 of code."""
+    at (band, code), over f there. f_hz: the (3, 256) table (Hz), band 0, 1 or 2; the slope is
+    taken over the codes within 2 of code."""
     f_hz = np.asarray(f_hz, dtype=float)
-    if f_hz.shape != (2, 256) or band not in (0, 1) or not 0 <= code <= 255 or not kp_lsb > 0:
-        raise JudgeError("f_hz must be (2, 256), band 0 or 1, code within 0..255, kp positive")
+    if (f_hz.shape != (link.N_BANDS, link.CODES) or band not in range(link.N_BANDS)
+            or not 0 <= code <= 255 or not kp_lsb > 0):
+        raise JudgeError("f_hz must be (3, 256), band 0, 1 or 2, code within 0..255, kp positive")
     c0, c1 = max(0, int(math.floor(code)) - 2), min(255, int(math.floor(code)) + 2)
     slope = (f_hz[band, c1] - f_hz[band, c0]) / (c1 - c0)
     f = float(np.interp(code, np.arange(256), f_hz[band]))
     return float(kp_lsb * slope / f * 1e6)
+
+
+def handovers(trace: dict, f_hz) -> list[dict]:
+    """Every hand-over of the trace from the frequency loop to the phase loop (module docstring):
+    a list, in the order of the trace, of {'word', 't_s', 'band', 'code', 'error_pct'}. f_hz: the
+    ring table of the run, (3, 256) Hz. JudgeError when the trace can't be judged, a band or code
+    at a hand-over is outside the table, or the table is not a ring table."""
+    a = check_trace(trace)
+    try:
+        f_hz = link.check_ring_table(f_hz)
+    except link.LinkParamsError as e:
+        raise JudgeError(f"not a ring table: {e}") from e
+    st = a["state"]
+    out = []
+    for k in (np.flatnonzero((st[1:] == S_SWEEP) & (st[:-1] == S_FREQ)) + 1).tolist():
+        band, code = a["band"][k], a["code"][k]
+        if band not in range(link.N_BANDS) or code not in range(link.CODES):
+            raise JudgeError(f"hand-over at word {k} at band {band} code {code}: not in the table")
+        f = float(f_hz[int(band), int(code)])
+        out.append({"word": k, "t_s": float(a["t_s"][k]), "band": int(band), "code": int(code),
+                    "error_pct": (f / float(a["f_data_hz"][k]) - 1.0) * 100.0})
+    return out
+
+
+def handover_range(errors_pct) -> dict:
+    """The slowest (most negative) and the fastest hand-over error (%) of a set, and where each is:
+    {'slowest_pct', 'slowest', 'fastest_pct', 'fastest'} (the indices or keys of errors_pct, a list
+    or a dict). JudgeError on an empty set or a value that is not finite."""
+    try:
+        items = list(errors_pct.items()) if isinstance(errors_pct, dict) else list(enumerate(errors_pct))
+    except TypeError as e:
+        raise JudgeError(f"hand-over errors must be a list or a dict: {e}") from e
+    if not items:
+        raise JudgeError("no hand-over to judge")
+    try:
+        vals = [float(v) for _, v in items]
+    except (TypeError, ValueError) as e:
+        raise JudgeError(f"a hand-over error is not a number: {e}") from e
+    if not all(math.isfinite(v) for v in vals):
+        raise JudgeError(f"a hand-over error is not finite: {vals}")
+    i_lo = min(range(len(vals)), key=vals.__getitem__)
+    i_hi = max(range(len(vals)), key=vals.__getitem__)
+    return {"slowest_pct": vals[i_lo], "slowest": items[i_lo][0],
+            "fastest_pct": vals[i_hi], "fastest": items[i_hi][0]}
 
 
 # --------------------------------------------------------------------------------------------
@@ -230,26 +285,29 @@ def kp_step_ppm(f_hz: np.ndarray, band: int, code: float, kp_lsb: float) -> floa
 
 
 def default_starts(ppm=(-300.0, 0.0, 300.0)) -> list[dict]:
-    """The starting points of lock_runs: both ends of each band as warm starts (cdr_ctrl's warm
-    start: band 0 code 0, band 0 code 255, band 1 code 0, band 1 code 255) at each rate offset,
-    the cold start (the paper's band selection from band 1 code 0) at each rate offset with
-    three seeds, and two mid-band warm starts: 4 x 3 + 3 x 3 + 2 = 23 starts. Each gets its own
-    Link seed and transmitter phase (fixed)."""
+    """The starting points of lock_runs, 30 with the default offsets:
+    - both ends of each band as warm starts (cdr_ctrl's warm start at codes 0 and 255 of bands 0,
+      1 and 2) at each rate offset: 6 x 3, PRBS31;
+    - the cold start (the band selection from band 2 code 0) at each rate offset with three
+      seeds of the transmitter's PRBS31: 3 x 3;
+    - a mid-band warm start in each band (code 128) at 0 ppm: 3, PRBS7 (the lane's pattern).
+    Each gets its own Link seed and transmitter phase (fixed)."""
     starts = []
     i = 0
     for p in ppm:
-        for band, code in ((0, 0), (0, 255), (1, 0), (1, 255)):
-            i += 1
-            starts.append(dict(name=f"warm_b{band}_c{code}_{p:+.0f}ppm", warm=1, init_band=band,
-                               init_code=code, tx=dict(pattern="prbs31", ppm=p, phase_ui=(0.37 * i) % 1),
-                               seed=100 + i))
+        for band in range(link.N_BANDS):
+            for code in (0, 255):
+                i += 1
+                starts.append(dict(name=f"warm_b{band}_c{code}_{p:+.0f}ppm", warm=1, init_band=band,
+                                   init_code=code, tx=dict(pattern="prbs31", ppm=p, phase_ui=(0.37 * i) % 1),
+                                   seed=100 + i))
         for s in range(3):
             i += 1
             starts.append(dict(name=f"cold_s{s}_{p:+.0f}ppm", warm=0, tx=dict(pattern="prbs31", ppm=p,
                                phase_ui=(0.37 * i) % 1, seed=0x1000 + 7919 * i), seed=100 + i))
-    for band, code in ((0, 128), (1, 128)):
+    for band in range(link.N_BANDS):
         i += 1
-        starts.append(dict(name=f"warm_b{band}_c{code}_+0ppm", warm=1, init_band=band, init_code=code,
+        starts.append(dict(name=f"warm_b{band}_c128_+0ppm", warm=1, init_band=band, init_code=128,
                            tx=dict(pattern="prbs7", ppm=0.0, phase_ui=(0.37 * i) % 1), seed=100 + i))
     return starts
 
@@ -258,7 +316,10 @@ def lock_runs(params, folder: Path, starts: list[dict] | None = None, words: int
     """Run each starting point for `words` words on the model with `params` and judge it.
 
     Returns lock_time_us (None when no start locked), lock_starts, false_locks, unlocked_starts,
-    worst_start (its name, None with lock_time_us), verdicts (name: LockVerdict), cpu_s. The cocotb run is one Icarus build and one simulator process.
+    worst_start (its name, None with lock_time_us), verdicts (name: LockVerdict), handover_pct
+    (name: the error of the start's first hand-over, %, None for a start that never handed over),
+    handover (handover_range of those that did, None when none did), traces, cpu_s. The cocotb
+    run is one Icarus build and one simulator process.
     """
     from . import loop
     folder = Path(folder)
@@ -272,6 +333,10 @@ def lock_runs(params, folder: Path, starts: list[dict] | None = None, words: int
     figs = lock_figures([verdicts[n] for n in names])
     figs["worst_start"] = None if figs["worst_start"] is None else names[figs["worst_start"]]
     figs["verdicts"] = verdicts
+    first = {n: handovers(traces[n], params.f_hz) for n in names}
+    figs["handover_pct"] = {n: (h[0]["error_pct"] if h else None) for n, h in first.items()}
+    done = {n: e for n, e in figs["handover_pct"].items() if e is not None}
+    figs["handover"] = handover_range(done) if done else None
     figs["cpu_s"] = time.process_time() - t0 + sum(float(traces[n].get("cpu_s", 0.0)) for n in names)
     figs["traces"] = traces
     return figs

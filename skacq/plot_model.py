@@ -13,8 +13,9 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402  (imported with the module: a missing package fails early)
 
-TRACE_STARTS = ("warm_b0_c0_+0ppm", "warm_b1_c255_+0ppm", "cold_s0_+0ppm")
-"""The starting points drawn in the training trace: both band edges and a cold start."""
+TRACE_STARTS = ("warm_b0_c0_+0ppm", "warm_b2_c255_+0ppm", "cold_s0_+0ppm")
+"""The starting points drawn in the training trace: the lowest and the highest end of the three
+bands and a cold start."""
 
 
 def training_trace(traces: dict, params, path: Path, corner: str) -> None:

@@ -1,11 +1,12 @@
 """Known answers and garbled inputs for the lock, false-lock, lock-time and jitter-tolerance
 judgement of skacq.acquire, on traces written here."""
 import math
+import re
 
 import numpy as np
 import pytest
 
-from skacq import acquire
+from skacq import ROOT, acquire
 from skacq.acquire import JudgeError, LockVerdict
 
 WORD_S = 2e-9
@@ -170,22 +171,94 @@ def test_rtl_parameter_reads_the_design_as_written(tmp_path):
     assert acquire.rtl_parameter("FB") >= 4                  # the project's own cdr_ctrl
 
 
+def _table():
+    """Three straight bands: 1.5 GHz + 3 MHz, 2.4 GHz + 4 MHz, 3.5 GHz + 5 MHz a code."""
+    c = np.arange(256)
+    return np.vstack([1.5e9 + 3e6 * c, 2.4e9 + 4e6 * c, 3.5e9 + 5e6 * c])
+
+
 def test_kp_step_is_the_code_step_times_the_local_slope_over_f():
-    f = np.vstack([3e9 + 4e6 * np.arange(256), 3.5e9 + 5e6 * np.arange(256)])
-    got = acquire.kp_step_ppm(f, 1, 100, 2.0)
+    f = _table()
+    got = acquire.kp_step_ppm(f, 2, 100, 2.0)
     assert got == pytest.approx(2 * 5e6 / (3.5e9 + 5e8) * 1e6)            # 2500 ppm
-    assert acquire.kp_step_ppm(f, 0, 100, 2.0) == pytest.approx(2 * 4e6 / 3.4e9 * 1e6)
+    assert acquire.kp_step_ppm(f, 1, 100, 2.0) == pytest.approx(2 * 4e6 / 2.8e9 * 1e6)
+    assert acquire.kp_step_ppm(f, 0, 100, 2.0) == pytest.approx(2 * 3e6 / 1.8e9 * 1e6)
     with pytest.raises(JudgeError):
-        acquire.kp_step_ppm(f[:1], 0, 100, 2.0)
+        acquire.kp_step_ppm(f[:2], 0, 100, 2.0)                           # the two-band table
+    with pytest.raises(JudgeError):
+        acquire.kp_step_ppm(f, 3, 100, 2.0)
 
 
 def test_default_starts_hold_both_ends_of_each_band_at_three_rates_and_are_twenty_or_more():
     s = acquire.default_starts()
-    assert len(s) >= 20 and len({x["name"] for x in s}) == len(s)
+    assert len(s) == 30 and len(s) >= 20 and len({x["name"] for x in s}) == len(s)
     ends = {(x["init_band"], x["init_code"], x["tx"]["ppm"]) for x in s if x["warm"]}
-    for band in (0, 1):
+    for band in (0, 1, 2):
         for code in (0, 255):
             for ppm in (-300.0, 0.0, 300.0):
                 assert (band, code, ppm) in ends
-    assert sum(1 for x in s if not x["warm"]) >= 3
+        assert (band, 128, 0.0) in ends                                   # mid-band
+    cold = [x for x in s if not x["warm"]]
+    assert len(cold) == 9 and {x["tx"]["ppm"] for x in cold} == {-300.0, 0.0, 300.0}
+    assert len({x["tx"]["seed"] for x in cold}) == 9                      # three seeds an offset
     assert all(math.isfinite(x["tx"]["ppm"]) for x in s)
+    prbs7 = {x["name"] for x in s if x["tx"]["pattern"] == "prbs7"}
+    assert prbs7 == {"warm_b0_c128_+0ppm", "warm_b1_c128_+0ppm", "warm_b2_c128_+0ppm"}
+    assert all(x["tx"]["pattern"] == "prbs31" for x in s if x["name"] not in prbs7)
+    assert len({x["seed"] for x in s}) == len(s)
+
+
+def _handover_trace(states, band, code, f_data=4e9):
+    n = len(states)
+    t = trace(n)
+    t["state"], t["band"], t["code"] = list(states), list(band), list(code)
+    t["f_data_hz"] = [f_data] * n
+    return t
+
+
+def test_a_hand_over_is_the_step_from_freq_to_sweep_with_its_clock_error():
+    f = _table()
+    # FREQ at band 2 code 80 (3.9 GHz), then SWEEP from word 5 at code 80: 2.5 % slow of 4 GHz
+    st = [2, 3, 3, 3, 3, 4, 4, 9, 5, 6, 7, 7]
+    h = acquire.handovers(_handover_trace(st, [2] * 12, [0, 10, 40, 70, 80, 80, 81, 82, 83, 83, 83, 83]), f)
+    assert len(h) == 1 and h[0]["word"] == 5 and (h[0]["band"], h[0]["code"]) == (2, 80)
+    assert h[0]["error_pct"] == pytest.approx(-2.5)
+    assert h[0]["t_s"] == pytest.approx(6 * WORD_S)
+    # fast of the data: positive; in band 1
+    h = acquire.handovers(_handover_trace([3, 3, 4, 4], [1] * 4, [150] * 4, f_data=2.9e9), f)
+    assert h[0]["error_pct"] == pytest.approx((3.0e9 / 2.9e9 - 1) * 100)
+    # two acquisitions (a CLEAR between): two hand-overs, in order; a SWEEP not after FREQ is none
+    st = [3, 4, 4, 1, 2, 3, 3, 4, 4, 4, 4, 4]
+    h = acquire.handovers(_handover_trace(st, [2] * 12, [100] * 5 + [60] * 7), f)
+    assert [x["word"] for x in h] == [1, 7]
+    assert acquire.handovers(_handover_trace([4, 4, 9, 4], [2] * 4, [50] * 4), f) == []
+
+
+def test_a_hand_over_that_can_not_be_judged_fails():
+    f = _table()
+    with pytest.raises(JudgeError, match="ring table"):
+        acquire.handovers(_handover_trace([3, 4], [2, 2], [5, 5]), f[:2])
+    with pytest.raises(JudgeError, match="not in the table"):
+        acquire.handovers(_handover_trace([3, 4], [3, 3], [5, 5]), f)
+    t = _handover_trace([3, 4], [2, 2], [5, 5])
+    t["unknown"][1] = 1
+    with pytest.raises(JudgeError):
+        acquire.handovers(t, f)
+
+
+def test_handover_range_takes_the_slowest_and_the_fastest_in_either_order():
+    a = acquire.handover_range({"x": -12.0, "y": -3.0, "z": -7.5})
+    b = acquire.handover_range({"z": -7.5, "y": -3.0, "x": -12.0})
+    for r in (a, b):
+        assert (r["slowest_pct"], r["slowest"], r["fastest_pct"], r["fastest"]) == (-12.0, "x", -3.0, "y")
+    c = acquire.handover_range([0.5, -9.0])
+    assert (c["slowest"], c["fastest"]) == (1, 0)
+    for bad in ([], {"x": float("nan")}, ["slow"], None):
+        with pytest.raises(JudgeError):
+            acquire.handover_range(bad)
+
+
+def test_the_hand_over_state_codes_are_cdr_ctrls():
+    text = (ROOT / "rtl" / "cdr_ctrl.sv").read_text()
+    code = {m.group(1): int(m.group(2)) for m in re.finditer(r"(S_[A-Z]+) = 4'd(\d+)", text)}
+    assert (code["S_FREQ"], code["S_SWEEP"]) == (acquire.S_FREQ, acquire.S_SWEEP) == (3, 4)
