@@ -4,28 +4,43 @@
 // loop on the Alexander votes, lock, its watch and calibration failure. It drives the ring's
 // band and DAC code and the detector's fd_en.
 //
-// Acquisition, state by state (state output, 4 bits):
-//   0 IDLE    en low: fd_en 0, lock 0, band and code held at the last starting point (band 1
+// Acquisition, state by state (state output, 4 bits). Bands: 0 the lowest, 1 the middle, 2 the
+// top (it holds 4 GHz at 8 Gb/s); band is a two-bit code and is never 3.
+//   0 IDLE    en low: fd_en 0, lock 0, band and code held at the last starting point (band 2
 //             code 0 after reset).
-//   1 CLEAR   N_CLR words with fd_en low, at the starting point (band 1 code 0, or init_band and
-//             init_code as read when en started a warm acquisition): the detector's SW latch and
-//             both halves are cleared, so every acquisition starts from a known detector.
-//   2 BAND    fd_en 1, band 1 code 0 (band_select, the paper's section 2.2): an up flag within
-//             N_BAND words keeps band 1, none takes band 0 at code 255. A warm start skips it.
+//   1 CLEAR   N_CLR words with fd_en low, at the starting point (band 2 code 0, or init_band and
+//             init_code as read when en started a warm acquisition, or the band and code of a
+//             warm restart below): the detector's SW latch and both halves are cleared, so every
+//             acquisition starts from a known detector.
+//   2 BAND    fd_en 1, the band selection (band_select, the paper's section 2.2 extended to three
+//             bands): band 2 code 0; an up flag within N_BAND words keeps band 2; none: band 1
+//             code 0 and the same wait, an up keeps band 1; none again: band 0 code 0. A warm
+//             start skips it.
 //   3 FREQ    fd_en 1, freq_loop: +K_F,up a word with fd_up, -K_F,dn a word with fd_dn (which
 //             the detector masks once an up has come). A code that saturates with the flags
-//             still pushing moves once to the other band, or fails (band_select). lock_detect
-//             counts words with no flag; at N_FLOCK (the paper's frequency lock, section 2.3)
-//             the code goes to the phase loop. fd_faster gives no up until the data are faster
-//             than the clock by its dead zone, and fd_slower's dn is masked after the first up,
-//             so this hand-over lands with the clock slow by 0 to the dead zone.
+//             still pushing (N_SAT_UP up pushes at a top, N_SAT_DN dn pushes at a bottom) moves
+//             to the next band that way, or fails (band_select). lock_detect counts words with no
+//             flag; at N_FLOCK (the paper's frequency lock, section 2.3) the code goes to the
+//             phase loop (the hand-over), except at code 255 of band 0 or 1 with no move down
+//             made, where a quiet top moves up to the next band's code 0 instead (the phase loop
+//             would only sweep past that top). fd_faster gives no up until the data are faster
+//             than the clock by its dead zone, and its up flags come seldom and in bursts near
+//             the dead zone, so the hand-over lands with the clock slow by more than the dead
+//             zone: on the link model, from every start of skacq.acquire.default_starts (band 2,
+//             the synthetic three-band table, dead zones of about 2, 5 and 9 %), 2.6 to 9.8,
+//             6.3 to 15.3 and 8.4 to 14.9 % slow of the data rate (doc/notes/logic-three-bands.md;
+//             with 16 words in place of 32, 2.6 to 32 % slow: a 17-word gap between up flags at
+//             32 % slow; 7.9 to 17.6 % at tt on the two-band ring). The upward sweep acquires the
+//             rest, at about 25 words (50 ns) of lock time for each % of the hand-over's error.
 //   4 SWEEP   fd_en 0 (the detector is cleared), phase loop with its integral swept
 //             upwards by K_S a word (coarse). Once the clock passes the data rate the votes
 //             fight the sweep (lock_detect.catch): the integral backs off by K_B -> FINE. At
-//             the top of band 0 the sweep goes on from band 1 code 0; at the top of band 1, or
-//             after SWEEP_MAX LSB without a catch -> CLEAR (acquisition again, cold); a sweep
-//             that reaches the top of band 1 in two acquisitions in a row -> FAIL (the data are
-//             faster than band 1's top by less than the detector's dead zone).
+//             the top of band 0 or 1 the sweep goes on from the next band's code 0; at the top of
+//             band 2, or after SWEEP_MAX LSB without a catch -> CLEAR (acquisition again, cold);
+//             a sweep that reaches the top of band 2 in N_TOPPED acquisitions in a row -> FAIL
+//             (the data are faster than band 2's top by less than the detector's dead zone; one
+//             coarse sweep in some tens on the model misses its catch, so two in a row are not
+//             taken as a failure).
 //   9 FINE    the same with the fine sweep K_S,fine, from K_B below the coarse catch: it meets
 //             the data rate slowly enough for the loop to hold the phase at once -> SETTLE on
 //             its catch; FINE_MAX LSB without a catch (the coarse catch came by chance below
@@ -35,15 +50,19 @@
 //             +K_PR on the code, each W_CHECK words, must each be answered by T_CHECK
 //             proportional steps summed over it, against the offset.
 //             Passed -> LOCK; failed (the loop slips, a catch by chance) -> back-off by K_B
-//             and FINE.
+//             and FINE, N_RETRY times after a hand-over; the next failure -> CLEAR and the
+//             frequency loop again from the band and the integral's code (a warm restart: a
+//             catch by chance far below the data rate, where the votes of a slipping loop can
+//             pull down for many words, is left by the detector's up flags, not by more fine
+//             sweeps).
 //   7 LOCK    lock 1, phase loop; the check again when the votes turn over T_REV times or
 //             more in a block of W_REV words (and every N_CHECK words if N_CHECK > 0); lock
 //             stays 1 during a check. lock_detect.lost (integral drift beyond M_LOST, votes
 //             pushing one way for N_LOST words, or two failed checks in a row) -> CLEAR
 //             (acquisition again, cold, lock 0).
 //   8 FAIL    cal_fail 1, lock 0, fd_en 0, code and band held: no band reaches the data rate
-//             (band_select.fail, or the sweep topped band 1 twice); left only through en low or
-//             reset.
+//             (band_select.fail, or the sweep topped band 2 N_TOPPED times); left only through en
+//             low or reset.
 // en low in any state -> IDLE.
 //
 // Ports (all on the rising edge of clk = clk_word; inputs read at that edge):
@@ -52,15 +71,17 @@
 //   up[15:0], dn[15:0]  Alexander votes of the word (one a transition; up = clock late)
 //   fd_up, fd_dn  the frequency detector's flags (at least one pulse in the word before)
 //   en     1 = acquire and track; 0 = idle
-//   warm, init_band, init_code[7:0]  starting point of an acquisition that en starts: warm 0 =
-//          the paper's band selection from band 1 code 0; warm 1 = the frequency loop from
-//          init_band (1 = upper) and init_code (LSB). Added to the block list's ports: the
+//   warm, init_band[1:0], init_code[7:0]  starting point of an acquisition that en starts: warm
+//          0 = the band selection from band 2 code 0; warm 1 = the frequency loop from init_band
+//          (0 .. 2; 3 is taken as 2) and init_code (LSB). Added to the block list's ports: the
 //          bidirectional detector can acquire from any code, and the model's starting points
 //          (both ends of each band) and a host that keeps the last lock's code use it. An
-//          acquisition restarted after a lost lock or a failed sweep is always cold.
+//          acquisition restarted after a lost lock or a failed sweep is cold; one restarted
+//          after failed checks is warm (CHECK above).
 //   rst_n  asynchronous reset, active low
 //   code[7:0]  ring DAC code (LSB, about 0.1 % of the ring's frequency near 4 GHz)
-//   band   1 = upper band
+//   band[1:0]  the ring's band (band[0] to the ring's band0, band[1] to band1): 0 the lowest,
+//          1 the middle, 2 the top; never 3
 //   fd_en  frequency detector enable (0 clears it)
 //   lock   1 = the phase loop holds the data (state LOCK)
 //   cal_fail  1 = no band reaches the data rate (state FAIL)
@@ -81,8 +102,12 @@
 // Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,
 // KS and KS_FINE a word).
 // Every output is decoded from registers only (no path from an input to an output).
-// Reset values (rst_n low): state IDLE, code 0, band 1, fd_en 0, lock 0, cal_fail 0; every
-// register of the submodules as stated in their headers.
+// Parameters that depend on the ring's table (its code step in ppm, its bands' reach) are the
+// gains above and N_BAND, N_SAT_UP, N_SAT_DN, N_FLOCK, SWEEP_MAX, FINE_MAX, M_LOST; they were set
+// on the synthetic three-band table (skacq.link.synthetic_ring_table: about 0.14 % a code near
+// 4 GHz) and are retuned on the ring's measured one.
+// Reset values (rst_n low): state IDLE, code 0, band 2, fd_en 0, lock 0, cal_fail 0, topped 0,
+// retries 0; every register of the submodules as stated in their headers.
 module cdr_ctrl #(
     parameter int FB        = 8,     // fractional bits of the code registers
     parameter int KF_UP     = 2048,  // K_F,up: 8 LSB a word with fd_up
@@ -95,12 +120,14 @@ module cdr_ctrl #(
     parameter int KS_FINE   = 32,    // K_S,fine: fine sweep, 1/8 LSB a word
     parameter int KB        = 1024,  // K_B: back-off after the coarse catch, 4 LSB
     parameter int N_CLR     = 2,     // words of fd_en low before each acquisition
-    parameter int N_BAND    = 48,    // words waited for an up flag at band 1 code 0
-    parameter int N_SAT_UP  = 8,     // up pushes at the top of a band before a band move or failure
+    parameter int N_BAND    = 48,    // words waited for an up flag at each band's bottom
+    parameter int N_SAT_UP  = 2,     // up pushes at the top of a band before a band move or failure
     parameter int N_SAT_DN  = 512,   // dn pushes at the bottom of a band before a band move or failure
-    parameter int N_FLOCK   = 16,    // flag-free words for frequency lock
+    parameter int N_FLOCK   = 32,    // flag-free words for frequency lock
     parameter int SWEEP_MAX = 255,   // LSB swept without a catch before acquiring again
     parameter int FINE_MAX  = 24,    // LSB of fine sweep without a catch before the coarse sweep again
+    parameter int N_RETRY   = 1,     // failed checks after a hand-over that go back to the fine sweep
+    parameter int N_TOPPED  = 3,     // acquisitions in a row whose sweep tops band 2 that are a failure
     parameter int LK        = 3,     // vote average over 2^LK words
     parameter int T_CATCH   = 3,     // votes a word against the sweep that are a catch
     parameter int N_SETTLE  = 64,    // words from the catch to the check
@@ -122,10 +149,10 @@ module cdr_ctrl #(
     input  logic        fd_dn,
     input  logic        en,
     input  logic        warm,
-    input  logic        init_band,
+    input  logic [1:0]  init_band,
     input  logic [7:0]  init_code,
     output logic [7:0]  code,
-    output logic        band,
+    output logic [1:0]  band,
     output logic        fd_en,
     output logic        lock,
     output logic        cal_fail,
@@ -136,26 +163,31 @@ module cdr_ctrl #(
                            S_FAIL = 4'd8, S_FINE = 4'd9;
     localparam int CW = $clog2(N_CLR + 1);
     localparam logic [7:0] KB_CODE = 8'(KB >> FB);   // the back-off in whole LSB
+    localparam logic [1:0] BAND_TOP = 2'd2;           // the top band (bands 0, 1, 2; never 3)
 
     logic [3:0]        st;
     logic [CW-1:0]     clr_count;
     logic [7:0]        sweep_start;  // integral code where the sweep began (or wrapped)
     logic              warm_go;      // this acquisition starts warm (latched when en starts it)
-    logic              warm_band;    // init_band and init_code, latched with warm_go
+    logic [1:0]        warm_band;    // init_band and init_code, latched with warm_go
     logic [7:0]        warm_code;
     logic signed [5:0] v;
     logic [4:0]        n_up, n_dn;
-    logic              wrap;         // the sweep goes on from band 1 code 0
+    logic              wrap;         // the sweep goes on from the band above, code 0
     logic signed [9:0] swept;        // integral code above sweep_start (LSB)
 
     // submodule wires
-    logic       bs_start, bs_start_warm, bs_band, bs_preset, bs_selecting, bs_fail;
+    logic       bs_start, bs_start_warm, bs_preset, bs_selecting, bs_fail, bs_can_rise;
+    logic       top_move;     // a quiet top of a lower band: move up, no hand-over
+    logic       handover;     // the frequency loop hands the code to the phase loop
+    logic [1:0] bs_band;
     logic [7:0] bs_preset_code;
     logic       fl_active, fl_sat_up, fl_sat_dn;
     logic [7:0] fl_code;
     logic [8+FB-1:0] fl_f, pl_preset_f;
     logic       pl_preset, pl_active, pl_sweep, pl_fine, pl_back, pl_i_top;
-    logic       topped;       // the last acquisition's sweep reached the top of band 1
+    logic [1:0] topped;       // acquisitions in a row whose sweep reached the top of band 2
+    logic [1:0] retries;      // failed checks since the frequency loop's last hand-over
     logic [7:0] pl_code, pl_i_code;
     logic       ld_flock, ld_catch, ld_settled, ld_lost, ld_check_go;
     logic       ld_probe_dn, ld_probe_up, ld_check_busy, ld_check_done, ld_check_ok;
@@ -180,11 +212,13 @@ module cdr_ctrl #(
     end
 
     assign swept         = $signed({2'b00, pl_i_code}) - $signed({2'b00, sweep_start});
-    assign wrap          = (st == S_SWEEP || st == S_FINE) && pl_i_top && !ld_catch && bs_band == 1'b0;
+    assign wrap          = (st == S_SWEEP || st == S_FINE) && pl_i_top && !ld_catch && bs_band != BAND_TOP;
     assign bs_start      = (st == S_CLEAR) && (clr_count == CW'(1)) && !warm_go;
     assign bs_start_warm = (st == S_CLEAR) && (clr_count == CW'(1)) && warm_go;
     assign fl_active     = (st == S_FREQ);
-    assign pl_preset     = ((st == S_FREQ) && ld_flock) || wrap;
+    assign top_move      = (st == S_FREQ) && ld_flock && !bs_preset && fl_code == 8'd255 && bs_can_rise;
+    assign handover      = (st == S_FREQ) && ld_flock && !bs_preset && !top_move && !bs_fail;
+    assign pl_preset     = handover || wrap;
     assign pl_preset_f   = wrap ? '0 : fl_f;
     assign pl_active     = (st == S_SWEEP) || (st == S_FINE) || (st == S_SETTLE) || (st == S_CHECK) ||
                            (st == S_LOCK);
@@ -193,11 +227,11 @@ module cdr_ctrl #(
     assign pl_back       = ((st == S_SWEEP) && ld_catch) || ((st == S_CHECK) && ld_check_done && !ld_check_ok);
     assign ld_check_go   = (st == S_SETTLE) && ld_settled;
 
-    band_select #(.N_BAND(N_BAND)) u_band (
+    band_select #(.N_BAND(N_BAND), .BAND_TOP(BAND_TOP)) u_band (
         .clk(clk), .rst_n(rst_n), .start(bs_start), .start_warm(bs_start_warm),
         .warm_band(warm_band), .warm_code(warm_code), .fd_up(fd_up), .sat_up(fl_sat_up),
-        .sat_dn(fl_sat_dn), .wrap(wrap), .band(bs_band), .preset(bs_preset),
-        .preset_code(bs_preset_code), .selecting(bs_selecting), .fail(bs_fail));
+        .sat_dn(fl_sat_dn), .quiet_top(top_move), .wrap(wrap), .band(bs_band), .preset(bs_preset),
+        .preset_code(bs_preset_code), .selecting(bs_selecting), .can_rise(bs_can_rise), .fail(bs_fail));
 
     freq_loop #(.FB(FB), .KF_UP(KF_UP), .KF_DN(KF_DN), .N_SAT_UP(N_SAT_UP), .N_SAT_DN(N_SAT_DN)) u_freq (
         .clk(clk), .rst_n(rst_n), .preset(bs_preset), .preset_code(bs_preset_code),
@@ -230,20 +264,21 @@ module cdr_ctrl #(
             clr_count   <= '0;
             sweep_start <= 8'd0;
             warm_go     <= 1'b0;
-            warm_band   <= 1'b1;
+            warm_band   <= BAND_TOP;
             warm_code   <= 8'd0;
-            topped      <= 1'b0;
+            topped      <= 2'd0;
+            retries     <= 2'd0;
         end else if (!en) begin
             st      <= S_IDLE;
             warm_go <= 1'b0;
-            topped  <= 1'b0;
+            topped  <= 2'd0;
         end else begin
             case (st)
                 S_IDLE: begin
                     st        <= S_CLEAR;
                     clr_count <= CW'(N_CLR);
                     warm_go   <= warm;
-                    warm_band <= warm ? init_band : 1'b1;
+                    warm_band <= (warm && init_band <= BAND_TOP) ? init_band : BAND_TOP;
                     warm_code <= warm ? init_code : 8'd0;
                 end
                 S_CLEAR: begin
@@ -254,9 +289,10 @@ module cdr_ctrl #(
                     if (!bs_selecting && !bs_start) st <= S_FREQ;
                 S_FREQ: begin
                     if (bs_fail) st <= S_FAIL;
-                    else if (ld_flock) begin
+                    else if (handover) begin
                         st          <= S_SWEEP;
                         sweep_start <= fl_code;
+                        retries     <= 2'd0;
                     end
                 end
                 S_SWEEP, S_FINE: begin
@@ -268,21 +304,29 @@ module cdr_ctrl #(
                     else if (wrap) sweep_start <= 8'd0;
                     else if ((st == S_FINE) && !pl_i_top && swept >= 10'(FINE_MAX)) st <= S_SWEEP;
                     else if (pl_i_top || swept >= 10'(SWEEP_MAX)) begin
-                        topped    <= pl_i_top && bs_band;
-                        st        <= (pl_i_top && bs_band && topped) ? S_FAIL : S_CLEAR;
+                        topped    <= (pl_i_top && bs_band == BAND_TOP) ? topped + 2'd1 : 2'd0;
+                        st        <= (pl_i_top && bs_band == BAND_TOP && topped == 2'(N_TOPPED - 1)) ?
+                                     S_FAIL : S_CLEAR;
                         clr_count <= CW'(N_CLR);
                         warm_go   <= 1'b0;
-                        warm_band <= 1'b1;
+                        warm_band <= BAND_TOP;
                         warm_code <= 8'd0;
                     end
                 end
                 S_SETTLE:
                     if (ld_settled) st <= S_CHECK;
                 S_CHECK: begin
-                    topped <= 1'b0;
-                    if (ld_check_done) begin
+                    topped <= 2'd0;
+                    if (ld_check_done && !ld_check_ok && retries == 2'(N_RETRY)) begin
+                        st        <= S_CLEAR;        // the frequency loop again, from here (warm)
+                        clr_count <= CW'(N_CLR);
+                        warm_go   <= 1'b1;
+                        warm_band <= bs_band;
+                        warm_code <= pl_i_code;
+                    end else if (ld_check_done) begin
                         st          <= ld_check_ok ? S_LOCK : S_FINE;
                         sweep_start <= (pl_i_code > KB_CODE) ? pl_i_code - KB_CODE : 8'd0;
+                        retries     <= retries + 2'(!ld_check_ok);
                     end
                 end
                 S_LOCK: begin
@@ -290,7 +334,7 @@ module cdr_ctrl #(
                         st        <= S_CLEAR;
                         clr_count <= CW'(N_CLR);
                         warm_go   <= 1'b0;
-                        warm_band <= 1'b1;
+                        warm_band <= BAND_TOP;
                         warm_code <= 8'd0;
                     end
                 end

@@ -9,13 +9,16 @@
 // Saturation: a flag that would carry f past an end counts as a push; N_SAT_UP pushes at the
 // top or N_SAT_DN at the bottom, in a row (a flag the other way restarts the count), give one
 // word of sat_up or sat_dn: the band selector's cue to change band or to fail. Up flags mean
-// that the data are faster than the clock by the detector's dead zone or more, so a few of them
-// at the top suffice; dn flags come from '11' runs at any rate until the first up sets SW, so
-// dn pushes at the bottom say only that no up has come yet: N_SAT_DN words give the up flags,
-// rare just beyond the dead zone, time to come. They are also rare where the clock sits near a
-// simple ratio to the data: band 0's bottom at ff is 3.1995 GHz, 2.5004 bits a clock period, so
-// the lone bits drift past fd_faster's windows by 1 UI in about 400 words, and the model saw no up
-// in the first 100 words from there at -300 ppm; 512 words let the drift cover more than a UI.
+// that the data are faster than the clock by the detector's dead zone or more, so two of them
+// at the top suffice (they come seldom near the dead zone: with 8, a band's top 11 % under the
+// data rate waited long enough for the frequency lock to hand over there; the link model on the
+// synthetic three-band table). dn flags come from '11' runs at any rate until the first up sets
+// SW, so dn pushes at the bottom say only that no up has come yet: N_SAT_DN words give the up
+// flags, rare just beyond the dead zone, time to come. They are also rare where the clock sits
+// near a simple ratio to the data: the two-band ring's band 0 bottom at ff was 3.1995 GHz, 2.5004
+// bits a clock period, so the lone bits drift past fd_faster's windows by 1 UI in about 400 words,
+// and the model saw no up in the first 100 words from there at -300 ppm; 512 words let the drift
+// cover more than a UI.
 //
 // Ports (sampled and changed on the rising edge of clk):
 //   preset, preset_code  load f = preset_code (LSB) with zero fraction; clears the push counts
@@ -35,7 +38,7 @@ module freq_loop #(
     parameter int FB    = 8,
     parameter int KF_UP = 2048,
     parameter int KF_DN = 512,
-    parameter int N_SAT_UP = 8,
+    parameter int N_SAT_UP = 2,
     parameter int N_SAT_DN = 512
 ) (
     input  logic              clk,

@@ -7,8 +7,11 @@
 // What it does, and the equation of each part:
 // - Frequency lock (while fd_run): counts words with neither fd_up nor fd_dn; any flag resets
 //   the count to zero (as the paper's counter is reset by UP or DN). flock = 1 once the count
-//   reaches N_FLOCK words: the clock is within the detector's dead zone, slow by less than its
-//   width (the detector gives no up inside it, and its dn flags are masked after the first up).
+//   reaches N_FLOCK words: no up flag for that long (the detector's dn flags are masked after the
+//   first up). The up flags thin out towards the detector's dead zone and come in bursts, with
+//   gaps of up to some tens of words at 10 to 30 % slow (the link model), so the count is reached
+//   with the clock slow by the dead zone or more: cdr_ctrl's header gives the measured range. 32
+//   words in place of 16 keep the hand-over within about 15 % slow.
 // - Vote average (while ph_run): a[n+1] = a[n] + v[n] - a[n] / 2^LK (arithmetic shift), the mean
 //   of the summed votes v over about 2^LK words, times 2^LK; cleared while ph_run is 0 or by
 //   avg_clear. catch = (a <= -T_CATCH * 2^LK): the votes pull the clock down by T_CATCH votes a
@@ -59,7 +62,7 @@
 //   word; N_LOST words.
 // Reset values (rst_n low, asynchronous): every count 0, a 0, ref 0; every output 0.
 module lock_detect #(
-    parameter int N_FLOCK  = 16,
+    parameter int N_FLOCK  = 32,
     parameter int LK       = 3,
     parameter int T_CATCH  = 3,
     parameter int N_SETTLE = 64,

@@ -19,7 +19,8 @@ A case is a dict:
     words     clk_word cycles run after the reset
     tx        keyword arguments of skacq.link.Tx (pattern, ppm, sj_uipp, sj_hz, seed, phase_ui)
     seed      the Link's seed
-    warm, init_band, init_code   the logic's starting point (cdr_ctrl's ports; warm 0 = cold)
+    warm, init_band, init_code   the logic's starting point (cdr_ctrl's ports; warm 0 = cold;
+              init_band 0, 1 or 2, band 0 the lowest)
     events    list of dicts, each at word `at` (the cycle index, 0 = first after reset):
         {"at": n, "do": "tx", "tx": {...}}      the transmitter changes from word n on: a new Link
               with that Tx (and the case's seed) continues from the next cki edge, so the pattern
@@ -33,8 +34,9 @@ A trace is a dict of equal-length lists, one entry a word, see TRACE_FIELDS.
 
 `reset_test` is the Icarus reset test: every output sampled while rst_n is held low with every
 other input undriven, and for RESET_TEST_WORDS words after its release with the inputs driven
-by a fixed-seed random stream, must be 0 or 1; it returns the number of (word, output) samples
-that were X or Z, and the cocotb test fails when that number is not zero.
+by a fixed-seed random stream (init_band 3 among them), must be 0 or 1, and band must never be 3;
+it returns the number of (word, output) samples that were X or Z and the number of words with
+band 3, and the cocotb test fails when either is not zero.
 """
 from __future__ import annotations
 
@@ -160,10 +162,10 @@ def run_cases(build_dir: Path, folder: Path, params, cases: list[dict]) -> dict[
     return traces
 
 
-def reset_test(build_dir: Path, folder: Path) -> int:
-    """Run the Icarus reset test; return the number of X or Z output samples (0 to pass).
-    Raises LoopError when the run leaves no count (a count that is not zero is returned, and the
-    cocotb test itself fails too)."""
+def reset_test(build_dir: Path, folder: Path) -> dict:
+    """Run the Icarus reset test; return {'unknown_outputs': X or Z output samples, 'band_3':
+    words with band 3} (both 0 to pass). Raises LoopError when the run leaves no count (counts
+    that are not zero are returned, and the cocotb test itself fails too)."""
     folder = Path(folder).absolute()
     folder.mkdir(parents=True, exist_ok=True)
     out = folder / "reset_test.json"
@@ -176,7 +178,7 @@ def reset_test(build_dir: Path, folder: Path) -> int:
             raise
     try:
         got = json.loads(out.read_text())
-        return int(got["unknown_outputs"])
+        return {"unknown_outputs": int(got["unknown_outputs"]), "band_3": int(got["band_3"])}
     except (OSError, json.JSONDecodeError, KeyError, TypeError, ValueError) as e:
         raise LoopError(f"the reset test left no count: {e}") from e
 
@@ -255,7 +257,7 @@ async def _play(dut, params, case: dict) -> dict:
     dut.rst_n.value = 1
     await _reset(dut, RESET_HOLD_WORDS)
     dut.warm.value = int(case.get("warm", 0))
-    dut.init_band.value = int(case.get("init_band", 1))
+    dut.init_band.value = int(case.get("init_band", 2))
     dut.init_code.value = int(case.get("init_code", 0))
     en = 1
     dut.en.value = en
@@ -286,7 +288,7 @@ async def _play(dut, params, case: dict) -> dict:
                 pending_swap["_at_zero"] = True
         unknown = [k for k in ("code", "band", "fd_en") if out[k] is None]
         code = out["code"] if out["code"] is not None else 0
-        band = out["band"] if out["band"] is not None else 1
+        band = out["band"] if out["band"] is not None else 2
         fd_en = bool(out["fd_en"]) if out["fd_en"] is not None else False
         w = lk.word(code, band, fd_en)
         last_t = w.t_s
@@ -350,23 +352,27 @@ async def run_cases_test(dut):
 async def reset_unknowns_test(dut):
     """Every output is 0 or 1 while rst_n is low with the other inputs undriven, and for
     RESET_TEST_WORDS words after its release under a fixed-seed random input stream (en on after
-    2 words, off for one word at 120; warm starts between words 100 and 150)."""
+    2 words, off for one word at 120 and at 135, so that warm starts begin at words 121 and 136:
+    the first from init_band 3, which the logic must take as band 2, the second from a random
+    init_band); band is never 3."""
     from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
     folder = Path(os.environ[ENV_DIR])
     Clock(dut.clk, CLOCK_NS, unit="ns").start()
-    unknown = 0
+    unknown = band_3 = 0
     dut.rst_n.value = 0
     for _ in range(RESET_HOLD_WORDS):
         await RisingEdge(dut.clk)
         await ReadOnly()
         unknown += sum(_bits(getattr(dut, k)) is None for k in OUTPUTS)
+        band_3 += _bits(dut.band) == 3
     rng = random.Random(1)
     for n in range(RESET_TEST_WORDS):
         await FallingEdge(dut.clk)
         dut.rst_n.value = 1
-        dut.en.value = 1 if n >= 2 and n != 120 else 0
+        dut.en.value = 1 if n >= 2 and n not in (120, 135) else 0
         dut.warm.value = 1 if 100 <= n < 150 else 0
-        dut.init_band.value = rng.getrandbits(1)
+        b = rng.getrandbits(2)
+        dut.init_band.value = 3 if n == 121 else b        # 3: the logic must never drive it
         dut.init_code.value = rng.getrandbits(8)
         up = rng.getrandbits(16)
         dut.up.value = up
@@ -377,5 +383,7 @@ async def reset_unknowns_test(dut):
         await RisingEdge(dut.clk)
         await ReadOnly()
         unknown += sum(_bits(getattr(dut, k)) is None for k in OUTPUTS)
-    (folder / "reset_test.json").write_text(json.dumps({"unknown_outputs": unknown}))
+        band_3 += _bits(dut.band) == 3
+    (folder / "reset_test.json").write_text(json.dumps({"unknown_outputs": unknown, "band_3": band_3}))
     assert unknown == 0, f"{unknown} output samples were X or Z"
+    assert band_3 == 0, f"band was 3 in {band_3} words"

@@ -36,30 +36,42 @@ def built(tmp_path_factory):
     return loop.build(folder / "build"), folder
 
 
-def test_the_reset_test_finds_no_unknown_output(built):
+def test_the_reset_test_finds_no_unknown_output_and_never_band_3(built):
     b, folder = built
-    assert loop.reset_test(b, folder / "reset") == 0
+    assert loop.reset_test(b, folder / "reset") == {"unknown_outputs": 0, "band_3": 0}
 
 
 def test_the_reset_test_counts_an_output_left_without_a_reset_value(tmp_path):
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
     top = (rtl / "cdr_ctrl.sv").read_text()
-    reset_line = "            warm_code   <= 8'd0;\n            topped      <= 1'b0;\n"
+    reset_line = "            warm_code   <= 8'd0;\n            topped      <= 2'd0;\n"
     assert reset_line in top
-    (rtl / "cdr_ctrl.sv").write_text(top.replace(reset_line, "            topped      <= 1'b0;\n", 1))
+    (rtl / "cdr_ctrl.sv").write_text(top.replace(reset_line, "            topped      <= 2'd0;\n", 1))
     b = loop.build(tmp_path / "build", rtl=rtl)
-    assert loop.reset_test(b, tmp_path / "reset") > 0
+    assert loop.reset_test(b, tmp_path / "reset")["unknown_outputs"] > 0
+
+
+def test_the_reset_test_counts_band_3_passed_through_from_init_band(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", rtl)
+    top = (rtl / "cdr_ctrl.sv").read_text()
+    clamp = "warm_band <= (warm && init_band <= BAND_TOP) ? init_band : BAND_TOP;"
+    assert clamp in top
+    (rtl / "cdr_ctrl.sv").write_text(top.replace(clamp, "warm_band <= warm ? init_band : BAND_TOP;", 1))
+    b = loop.build(tmp_path / "build", rtl=rtl)
+    got = loop.reset_test(b, tmp_path / "reset")
+    assert got["band_3"] > 0 and got["unknown_outputs"] == 0
 
 
 def test_a_short_run_hands_the_logic_outputs_to_the_model(built):
     b, folder = built
     p = link.placeholder_params()
-    case = dict(name="warm", words=60, warm=1, init_band=0, init_code=17, seed=3,
+    case = dict(name="warm", words=60, warm=1, init_band=2, init_code=17, seed=3,
                 tx=dict(pattern="prbs7", ppm=0.0))
     tr = loop.run_cases(b, folder / "run", p, [case])["warm"]
     assert set(loop.TRACE_FIELDS) <= set(tr) and all(len(tr[k]) == 60 for k in loop.TRACE_FIELDS)
-    assert tr["band"][0] == 0 and tr["code"][0] == 17 and sum(tr["unknown"]) == 0
+    assert tr["band"][0] == 2 and tr["code"][0] == 17 and sum(tr["unknown"]) == 0
     code, band, f = np.array(tr["code"]), np.array(tr["band"]), np.array(tr["f_ck_hz"])
     # the model runs each period with the outputs read two words earlier (skacq.link: latency)
     for k in range(2, 60):

@@ -19,10 +19,10 @@ RTL = ROOT / "rtl"
 HERE = Path(__file__).resolve().parent
 
 
-def _run(tmp_path: Path, top: str, parameters: dict, test: str) -> None:
+def _run(tmp_path: Path, top: str, parameters: dict, test: str, sources=None) -> None:
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    runner.build(sources=[RTL / f"{top}.sv"], hdl_toplevel=top, build_dir=tmp_path / "sim_build",
+    runner.build(sources=[RTL / f for f in sources] if sources else [RTL / f"{top}.sv"], hdl_toplevel=top, build_dir=tmp_path / "sim_build",
                  build_args=["-g2012"], timescale=("1ns", "1ps"), parameters=parameters, always=True,
                  log_file=tmp_path / "build.log")
     xml = tmp_path / "results.xml"
@@ -63,99 +63,189 @@ def _s(handle, bits: int) -> int:
 
 
 # ------------------------------------------------------------------------------------------
-# band_select (N_BAND = 5)
+# band_select (N_BAND = 5, three bands: 0 the lowest, 2 the top)
 
-BS_IN = dict(start=0, start_warm=0, warm_band=0, warm_code=0, fd_up=0, sat_up=0, sat_dn=0, wrap=0)
+BS_IN = dict(start=0, start_warm=0, warm_band=0, warm_code=0, fd_up=0, sat_up=0, sat_dn=0, quiet_top=0, wrap=0)
+
+
+def _bs(dut):
+    """(selecting, band, preset, preset_code, fail) as the module shows them."""
+    return (int(dut.selecting.value), int(dut.band.value), int(dut.preset.value), int(dut.preset_code.value),
+            int(dut.fail.value))
 
 
 @cocotb.test()
-async def cocotb_band_select_up_within_the_window_keeps_band_1_at_code_0(dut):
+async def cocotb_band_select_up_within_the_window_keeps_band_2_at_code_0(dut):
+    """Reset shows band 2; a start presets band 2 code 0 and selects; an up in the window keeps
+    band 2 with no further preset."""
     await _start(dut, BS_IN)
-    assert int(dut.band.value) == 1 and int(dut.fail.value) == 0 and int(dut.selecting.value) == 0
+    assert int(dut.band.value) == 2 and int(dut.fail.value) == 0 and int(dut.selecting.value) == 0
     await _cycle(dut, start=1)
-    assert int(dut.preset.value) == 1 and int(dut.preset_code.value) == 0 and int(dut.band.value) == 1
-    assert int(dut.selecting.value) == 1
+    assert _bs(dut) == (1, 2, 1, 0, 0)
     await _cycle(dut, start=0)
     assert int(dut.preset.value) == 0
     for _ in range(2):
         await _cycle(dut)
         assert int(dut.selecting.value) == 1
     await _cycle(dut, fd_up=1)
-    assert int(dut.selecting.value) == 0 and int(dut.band.value) == 1 and int(dut.preset.value) == 0
-    for _ in range(10):
+    assert _bs(dut)[:3] == (0, 2, 0)
+    for _ in range(12):
         await _cycle(dut, fd_up=0)
-        assert int(dut.band.value) == 1 and int(dut.preset.value) == 0
+        assert int(dut.band.value) == 2 and int(dut.preset.value) == 0
 
 
 @cocotb.test()
-async def cocotb_band_select_no_up_in_n_band_words_takes_band_0_at_code_255(dut):
+async def cocotb_band_select_walks_down_the_bottoms_and_keeps_band_0_at_code_0(dut):
+    """No up at band 2's bottom in N_BAND = 5 words: band 1 code 0 and the same wait; none there
+    either: band 0 code 0, kept (selecting ends), no failure."""
     await _start(dut, BS_IN)
     await _cycle(dut, start=1)
     await _cycle(dut, start=0)
     seen = []
-    for _ in range(8):
+    for _ in range(14):
         await _cycle(dut)
-        seen.append((int(dut.selecting.value), int(dut.band.value), int(dut.preset.value)))
-    # N_BAND = 5 words selecting (the start word's edge and four more), then band 0 with a preset
-    assert seen[:3] == [(1, 1, 0)] * 3, seen
-    assert seen[3] == (0, 0, 1), seen
-    assert int(dut.preset_code.value) == 255
-    assert seen[4:] == [(0, 0, 0)] * 4, seen
+        seen.append(_bs(dut))
+    # the start word's edge and four more at band 2, then band 1 code 0 with a preset, five words
+    # there, then band 0 code 0 with a preset and the selection done
+    assert seen[:3] == [(1, 2, 0, 0, 0)] * 3, seen
+    assert seen[3] == (1, 1, 1, 0, 0), seen
+    assert seen[4:8] == [(1, 1, 0, 0, 0)] * 4, seen
+    assert seen[8] == (0, 0, 1, 0, 0), seen
+    assert seen[9:] == [(0, 0, 0, 0, 0)] * 5, seen
 
 
 @cocotb.test()
-async def cocotb_band_select_moves_once_then_fails(dut):
+async def cocotb_band_select_an_up_at_band_1s_bottom_keeps_band_1(dut):
+    """No up at band 2's bottom, an up at band 1's: band 1 is kept, band 0 never shown."""
     await _start(dut, BS_IN)
     await _cycle(dut, start=1)
-    await _cycle(dut, start=0, fd_up=1)          # keeps band 1
-    await _cycle(dut, fd_up=0, sat_dn=1)         # bottom of band 1 still too fast: top of band 0
-    assert int(dut.band.value) == 0 and int(dut.preset.value) == 1 and int(dut.preset_code.value) == 255
-    assert int(dut.fail.value) == 0
-    await _cycle(dut, sat_dn=0)
-    await _cycle(dut, sat_up=1)                  # a second saturation: no band reaches the rate
-    assert int(dut.fail.value) == 1 and int(dut.band.value) == 0
+    await _cycle(dut, start=0)
+    for _ in range(4):
+        await _cycle(dut)
+    assert _bs(dut)[:3] == (1, 1, 1)
+    await _cycle(dut, fd_up=1)
+    assert _bs(dut)[:3] == (0, 1, 0)
+    for _ in range(12):
+        await _cycle(dut, fd_up=0)
+        assert _bs(dut)[:3] == (0, 1, 0)
+
+
+@cocotb.test()
+async def cocotb_band_select_moves_up_twice_then_fails_at_the_top(dut):
+    """From band 0: sat_up takes band 1 code 0, sat_up again band 2 code 0, and sat_up at band
+    2's top fails (band held at 2)."""
+    await _start(dut, BS_IN)
+    await _cycle(dut, start_warm=1, warm_band=0, warm_code=255)
+    await _cycle(dut, start_warm=0, sat_up=1)
+    assert _bs(dut) == (0, 1, 1, 0, 0)
+    await _cycle(dut, sat_up=0)
+    await _cycle(dut, sat_up=1)
+    assert _bs(dut) == (0, 2, 1, 0, 0)
+    await _cycle(dut, sat_up=0)
+    await _cycle(dut, sat_up=1)
+    assert int(dut.fail.value) == 1 and int(dut.band.value) == 2 and int(dut.preset.value) == 0
     await _cycle(dut, sat_up=0)
     assert int(dut.fail.value) == 1
     await _cycle(dut, start=1)                   # a new start clears the failure
+    assert int(dut.fail.value) == 0 and int(dut.band.value) == 2
+
+
+@cocotb.test()
+async def cocotb_band_select_moves_down_twice_then_fails_at_the_bottom(dut):
+    """From band 2: sat_dn takes band 1 code 255, again band 0 code 255, and sat_dn at band 0's
+    bottom fails."""
+    await _start(dut, BS_IN)
+    await _cycle(dut, start_warm=1, warm_band=2, warm_code=0)
+    await _cycle(dut, start_warm=0, sat_dn=1)
+    assert _bs(dut) == (0, 1, 1, 255, 0)
+    await _cycle(dut, sat_dn=0)
+    await _cycle(dut, sat_dn=1)
+    assert _bs(dut) == (0, 0, 1, 255, 0)
+    await _cycle(dut, sat_dn=0)
+    await _cycle(dut, sat_dn=1)
+    assert int(dut.fail.value) == 1 and int(dut.band.value) == 0
+
+
+@cocotb.test()
+async def cocotb_band_select_a_move_back_against_an_earlier_move_fails(dut):
+    """Round in circles: from band 1, up to band 2 then sat_dn fails (no move back to band 1);
+    from band 1, down to band 0 then sat_up fails."""
+    await _start(dut, BS_IN)
+    await _cycle(dut, start_warm=1, warm_band=1, warm_code=255)
+    await _cycle(dut, start_warm=0, sat_up=1)
+    assert _bs(dut) == (0, 2, 1, 0, 0)
+    await _cycle(dut, sat_up=0)
+    await _cycle(dut, sat_dn=1)
+    assert int(dut.fail.value) == 1 and int(dut.band.value) == 2 and int(dut.preset.value) == 0
+    await _cycle(dut, sat_dn=0, start_warm=1, warm_band=1, warm_code=0)   # a new acquisition
     assert int(dut.fail.value) == 0 and int(dut.band.value) == 1
+    await _cycle(dut, start_warm=0, sat_dn=1)
+    assert _bs(dut) == (0, 0, 1, 255, 0)
+    await _cycle(dut, sat_dn=0)
+    await _cycle(dut, sat_up=1)
+    assert int(dut.fail.value) == 1 and int(dut.band.value) == 0
 
 
 @cocotb.test()
-async def cocotb_band_select_top_of_band_1_pushing_up_fails_at_once(dut):
+async def cocotb_band_select_warm_start_takes_band_and_code_as_given_and_3_as_2(dut):
     await _start(dut, BS_IN)
-    await _cycle(dut, start=1)
-    await _cycle(dut, start=0, fd_up=1)
-    await _cycle(dut, fd_up=0, sat_up=1)
-    assert int(dut.fail.value) == 1 and int(dut.band.value) == 1 and int(dut.preset.value) == 0
-
-
-@cocotb.test()
-async def cocotb_band_select_warm_start_takes_band_and_code_as_given(dut):
-    await _start(dut, BS_IN)
-    await _cycle(dut, start_warm=1, warm_band=0, warm_code=17)
-    assert int(dut.band.value) == 0 and int(dut.preset.value) == 1 and int(dut.preset_code.value) == 17
-    assert int(dut.selecting.value) == 0
+    await _cycle(dut, start_warm=1, warm_band=1, warm_code=17)
+    assert _bs(dut) == (0, 1, 1, 17, 0)
+    await _cycle(dut, start_warm=1, warm_band=3, warm_code=99)
+    assert _bs(dut) == (0, 2, 1, 99, 0)
+    await _cycle(dut, start_warm=1, warm_band=0, warm_code=5)
+    assert _bs(dut) == (0, 0, 1, 5, 0)
     await _cycle(dut, start_warm=0, sat_dn=1)     # bottom of band 0 pushing down: fail
     assert int(dut.fail.value) == 1
 
 
 @cocotb.test()
-async def cocotb_band_select_wrap_takes_band_1_without_a_preset(dut):
+async def cocotb_band_select_wrap_takes_the_band_above_without_a_preset_and_stops_at_2(dut):
     await _start(dut, BS_IN)
     await _cycle(dut, start_warm=1, warm_band=0, warm_code=200)
     await _cycle(dut, start_warm=0)
     assert int(dut.band.value) == 0
-    await _cycle(dut, wrap=1)
-    assert int(dut.band.value) == 1 and int(dut.preset.value) == 0 and int(dut.fail.value) == 0
+    for want in (1, 2, 2):
+        await _cycle(dut, wrap=1)
+        assert _bs(dut)[1:3] == (want, 0) and int(dut.fail.value) == 0
+        await _cycle(dut, wrap=0)
+
+
+@cocotb.test()
+async def cocotb_band_select_a_quiet_top_moves_up_while_it_can_and_never_fails(dut):
+    """can_rise is 1 only while running below band 2 with no move down made; quiet_top then moves
+    up as sat_up does (band b+1 code 0); at band 2, or after a move down, it does nothing, and it
+    never fails."""
+    await _start(dut, BS_IN)
+    assert int(dut.can_rise.value) == 0                           # not running after reset
+    await _cycle(dut, start_warm=1, warm_band=0, warm_code=255)
+    assert int(dut.can_rise.value) == 1
+    await _cycle(dut, start_warm=0, quiet_top=1)
+    assert _bs(dut) == (0, 1, 1, 0, 0)
+    await _cycle(dut, quiet_top=0)
+    await _cycle(dut, quiet_top=1)
+    assert _bs(dut) == (0, 2, 1, 0, 0) and int(dut.can_rise.value) == 0
+    await _cycle(dut, quiet_top=1)                                # at band 2: nothing, no failure
+    assert _bs(dut) == (0, 2, 0, 0, 0)
+    await _cycle(dut, quiet_top=0, start_warm=1, warm_band=2, warm_code=0)
+    await _cycle(dut, start_warm=0, sat_dn=1)                     # a move down ...
+    assert _bs(dut) == (0, 1, 1, 255, 0) and int(dut.can_rise.value) == 0
+    await _cycle(dut, sat_dn=0, quiet_top=1)                      # ... then no move back up
+    assert _bs(dut) == (0, 1, 0, 255, 0)
+    await _cycle(dut, quiet_top=0, start=1)                       # selecting: can't rise
+    assert int(dut.can_rise.value) == 0
 
 
 @pytest.mark.parametrize("test", [
-    "cocotb_band_select_wrap_takes_band_1_without_a_preset",
-    "cocotb_band_select_up_within_the_window_keeps_band_1_at_code_0",
-    "cocotb_band_select_no_up_in_n_band_words_takes_band_0_at_code_255",
-    "cocotb_band_select_moves_once_then_fails",
-    "cocotb_band_select_top_of_band_1_pushing_up_fails_at_once",
-    "cocotb_band_select_warm_start_takes_band_and_code_as_given"])
+    "cocotb_band_select_a_quiet_top_moves_up_while_it_can_and_never_fails",
+    "cocotb_band_select_up_within_the_window_keeps_band_2_at_code_0",
+    "cocotb_band_select_walks_down_the_bottoms_and_keeps_band_0_at_code_0",
+    "cocotb_band_select_an_up_at_band_1s_bottom_keeps_band_1",
+    "cocotb_band_select_moves_up_twice_then_fails_at_the_top",
+    "cocotb_band_select_moves_down_twice_then_fails_at_the_bottom",
+    "cocotb_band_select_a_move_back_against_an_earlier_move_fails",
+    "cocotb_band_select_warm_start_takes_band_and_code_as_given_and_3_as_2",
+    "cocotb_band_select_wrap_takes_the_band_above_without_a_preset_and_stops_at_2"])
 def test_band_select(tmp_path, test):
     _run(tmp_path, "band_select", {"N_BAND": 5}, test)
 
@@ -471,3 +561,107 @@ async def cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lo
     "cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lock"])
 def test_lock_detect(tmp_path, test):
     _run(tmp_path, "lock_detect", LD_PARAMS, test)
+
+
+# ------------------------------------------------------------------------------------------
+# cdr_ctrl, the whole logic (N_BAND = 3, N_FLOCK = 4, N_SETTLE = 4, W_CHECK = 4, T_CHECK = 2,
+# N_SAT_DN = 4, N_RETRY = 1): the band walk, band 3, a quiet top, the escape after failed checks
+
+CC_SOURCES = ("cdr_ctrl.sv", "band_select.sv", "freq_loop.sv", "phase_loop.sv", "lock_detect.sv")
+CC_PARAMS = {"N_BAND": 3, "N_FLOCK": 4, "N_SETTLE": 4, "W_CHECK": 4, "T_CHECK": 2, "N_SAT_DN": 4, "N_RETRY": 1}
+CC_IN = dict(data=0, up=0, dn=0, fd_up=0, fd_dn=0, en=0, warm=0, init_band=0, init_code=0)
+
+
+def _cc(dut):
+    """(state, band, code, fd_en, lock, cal_fail) as cdr_ctrl shows them."""
+    return tuple(int(getattr(dut, k).value) for k in ("state", "band", "code", "fd_en", "lock", "cal_fail"))
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_cold_start_tests_each_bands_bottom_from_the_top_down(dut):
+    """With no flag at all: reset shows band 2 code 0; a cold start clears the detector at band 2
+    code 0, then shows band 2 code 0 for N_BAND words, band 1 code 0 for N_BAND words and keeps
+    band 0 at code 0 with the frequency loop running (fd_en 1); band never 3."""
+    await _start(dut, CC_IN)
+    assert _cc(dut)[:3] == (0, 2, 0)
+    await _cycle(dut, en=1)
+    seen = []
+    for _ in range(12):
+        await _cycle(dut)
+        seen.append(_cc(dut)[:4])
+    assert seen[0] == (1, 2, 0, 0), seen                      # CLEAR, fd_en low
+    bands = [b for st, b, c, en in seen if st in (2, 3)]      # BAND (the selection), then FREQ
+    assert bands[:6] == [2, 2, 2, 1, 1, 1] and set(bands[6:]) == {0}, seen
+    assert all(c == 0 and en == 1 for st, b, c, en in seen if st == 2), seen
+    assert seen[-1][:2] == (3, 0) and seen[-1][3] == 1, seen  # FREQ in band 0
+    assert all(b != 3 for _, b, _, _ in seen)
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_a_warm_start_at_band_3_runs_in_band_2(dut):
+    """init_band 3 is never shown: the warm start clears and runs at band 2 with its code."""
+    await _start(dut, CC_IN)
+    await _cycle(dut, en=1, warm=1, init_band=3, init_code=77)
+    for _ in range(4):
+        await _cycle(dut)
+        assert _cc(dut)[1] == 2 and _cc(dut)[2] == 77, _cc(dut)
+    assert _cc(dut)[0] == 3
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_a_quiet_top_of_a_lower_band_moves_up_and_hands_over_there(dut):
+    """Warm at band 0 code 255 with no flag: after N_FLOCK quiet words at that top the logic shows
+    band 1 code 0 (no hand-over at band 0's top); code 0 is not a top, so after N_FLOCK more quiet
+    words it hands over there: the first SWEEP word is in band 1."""
+    await _start(dut, CC_IN)
+    await _cycle(dut, en=1, warm=1, init_band=0, init_code=255)
+    seen = []
+    for _ in range(20):
+        await _cycle(dut)
+        seen.append(_cc(dut)[:3])
+    assert (3, 0, 255) in seen and (3, 1, 0) in seen, seen
+    assert all(not (st == 4 and b == 0) for st, b, c in seen), seen      # no hand-over in band 0
+    first_sweep = next(x for x in seen if x[0] == 4)
+    assert first_sweep[1] == 1, seen
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_two_failed_checks_after_a_hand_over_restart_the_frequency_loop_warm(dut):
+    """Votes that pull down (8 dn a word) catch the coarse and the fine sweep; votes of 0 answer no
+    check. The first failed check goes back to the fine sweep; the second (N_RETRY = 1) clears the
+    detector and runs the frequency loop again from the band and the integral's code: CLEAR then
+    FREQ, fd_en 1, warm at that code, never LOCK."""
+    await _start(dut, CC_IN)
+    await _cycle(dut, en=1, warm=1, init_band=2, init_code=100)
+    states, codes = [], []
+    clear_at = None
+    for n in range(400):
+        st = int(dut.state.value)
+        pull = st in (4, 9, 5)                                # sweeps and settling: votes pull down
+        await _cycle(dut, warm=0, dn=0x00FF if pull else 0, up=0)
+        states.append(_cc(dut)[0])
+        codes.append(_cc(dut)[2])
+        if clear_at is None and len(states) > 20 and states[-1] == 1:
+            clear_at = len(states) - 1
+            break
+    seq = [states[0]] + [x for i, x in enumerate(states[1:], 1) if x != states[i - 1]]
+    assert 7 not in seq and 8 not in seq, seq
+    assert seq.count(6) == 2, seq                             # two checks, both failed
+    i6 = seq.index(6)
+    assert seq[i6 + 1] == 9, seq                              # the first: back to the fine sweep
+    assert seq[-1] == 1 and seq[-2] == 6, seq                 # the second: CLEAR
+    await _cycle(dut, dn=0)
+    await _cycle(dut)
+    await _cycle(dut)
+    st, band, code, fd_en, lock, _ = _cc(dut)
+    assert (st, band, fd_en, lock) == (3, 2, 1, 0), _cc(dut)
+    assert abs(code - codes[clear_at - 1]) <= 3, (code, codes[clear_at - 3:clear_at + 1])
+
+
+@pytest.mark.parametrize("test", [
+    "cocotb_cdr_ctrl_cold_start_tests_each_bands_bottom_from_the_top_down",
+    "cocotb_cdr_ctrl_a_warm_start_at_band_3_runs_in_band_2",
+    "cocotb_cdr_ctrl_a_quiet_top_of_a_lower_band_moves_up_and_hands_over_there",
+    "cocotb_cdr_ctrl_two_failed_checks_after_a_hand_over_restart_the_frequency_loop_warm"])
+def test_cdr_ctrl(tmp_path, test):
+    _run(tmp_path, "cdr_ctrl", CC_PARAMS, test, sources=CC_SOURCES)
