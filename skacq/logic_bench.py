@@ -6,7 +6,8 @@ subfolders of its run folder build/logic_bench/), builds the logic once in Icaru
 Icarus reset test and then the cases below in one cocotb run, judges each case on its trace
 (skacq.acquire's judgement), and prints
 
-    failures          cases that failed (the reset test counts as a case)
+    failures          cases that failed (the reset test counts as a case: an output X or Z, or
+                      band 3, fails it)
     cases             cases run
     cal_fail_flagged  cases where no band reaches the data rate that end with cal_fail 1 and lock 0
     unknown_outputs   output samples that were X or Z in the reset test
@@ -15,16 +16,20 @@ A failing case prints its reason and the logic's outputs, the detector's flags a
 frequency error at the word where it failed. Exit status 0 when every figure could be made (the
 figures themselves are judged by signoff), 1 when a simulation or a measurement failed.
 
-Cases (CASES), all PRBS31 unless stated, one Link seed each:
-    band0_bottom, band0_top, band1_bottom, band1_top   warm starts at codes 0 and 255 of each band
-        (rate offsets -300, 0, +300, 0 ppm): lock within LOCK_LIMIT_S, held to the end, no false
-        lock (acquire.judge_lock)
+Cases (cases()), all PRBS31 at 8 Gb/s with a rate offset unless stated, one Link seed each:
+    band0_bottom, band0_top, band1_bottom, band1_top, band2_bottom, band2_top   warm starts at
+        codes 0 and 255 of each of the three bands (EDGE_PPM: -300, 0, +300, 0, -300, +300 ppm):
+        lock within LOCK_LIMIT_S, held to the end, no false lock (acquire.judge_lock); from bands
+        0 and 1 the logic must walk up to band 2 (its saturation moves)
     long_runs      warm start at band 0 code 0 (the clock far slower than the data), 0 ppm: as
         above, and once the first up flag has set the detector's SW latch the frequency loop never
-        steps the code down while it has control, although fd_slower fires on PRBS31's long runs
-        (n_dn_pulses > 0 in those words): the runs do not reverse the detector
-    no_band        data at CAL_FAIL_RATIO of band 0's lowest frequency: cal_fail 1 and lock 0 at
+        steps the code down within a band while it has control, although fd_slower fires on
+        PRBS31's long runs (n_dn_pulses > 0 in those words): the runs do not reverse the detector
+    no_band_low    a cold start with the data at CAL_FAIL_LOW of band 0's lowest frequency (the
+        cki frequency that the data ask for, 15 % under band 0's bottom): cal_fail 1 and lock 0 at
         the end, lock never raised
+    no_band_high   the same with the data at CAL_FAIL_HIGH of band 2's highest frequency (15 %
+        over band 2's top)
     track          cold start at +300 ppm; at word TRACK_AT sinusoidal jitter of TRACK_SJ_UIPP at
         TRACK_SJ_HZ comes on (at a zero of the sine): lock within LOCK_LIMIT_S, held to the end,
         no bit error or slip while locked
@@ -45,15 +50,21 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, acquire, loop
+from . import ROOT, acquire, link, loop
 
 LOCK_LIMIT_S = 4e-6
 """The specification's lock_time row: lock within 4 us of every start."""
 LOSS_LIMIT_S = 1e-6
 """The bench's limit for noticing a lost lock: lock must fall within 1 us of the far end's rate
 change (the logic's watch; no row of the specification states it)."""
-CAL_FAIL_RATIO = 0.85
-"""The no_band case's data rate, as a share of band 0's lowest cki frequency (f_hz[0, 0])."""
+CAL_FAIL_LOW = 0.85
+"""The no_band_low case's data rate, as a share of band 0's lowest cki frequency (f_hz[0, 0])."""
+CAL_FAIL_HIGH = 1.15
+"""The no_band_high case's data rate, as a share of band 2's highest cki frequency (f_hz[2, 255])."""
+EDGE_PPM = {(0, 0): -300.0, (0, 255): 0.0, (1, 0): 300.0, (1, 255): 0.0, (2, 0): -300.0, (2, 255): 300.0}
+"""The rate offset of each band-edge case, (band, code): ppm."""
+CAL_FAIL_WORDS = 2000
+"""Words of each no_band case (4 us)."""
 TRACK_AT, TRACK_SJ_UIPP, TRACK_SJ_HZ = 2500, 0.3, 5e6
 LOST_AT, LOST_PPM = 2000, -20000.0
 RESET_AT, RESET_WORDS = 1800, 4
@@ -71,21 +82,22 @@ class CaseResult:
 
 
 def cases(f_hz) -> list[dict]:
-    """The bench's cases (module docstring) for a ring table f_hz (2, 256), Hz. Each case is a
-    loop case (skacq.loop) with a `judge` entry: the judgement and its arguments."""
-    f_hz = np.asarray(f_hz, dtype=float)
-    if f_hz.shape != (2, 256) or not np.all(np.isfinite(f_hz)) or not np.all(f_hz > 0):
-        raise ValueError("f_hz must be a finite, positive (2, 256) table")
-    ppm_low = (CAL_FAIL_RATIO * float(f_hz[0, 0]) / 4e9 - 1.0) * 1e6
+    """The bench's cases (module docstring) for a ring table f_hz (3, 256), Hz. Each case is a
+    loop case (skacq.loop) with a `judge` entry: the judgement and its arguments. ValueError
+    (skacq.link.LinkParamsError) when f_hz is not a ring table."""
+    f_hz = link.check_ring_table(f_hz)
+    f_data = 0.5 / link.UI_S                    # the cki frequency that 8 Gb/s asks for
     out = []
-    for i, (band, code, ppm) in enumerate(((0, 0, -300.0), (0, 255, 0.0), (1, 0, 300.0), (1, 255, 0.0))):
+    for i, ((band, code), ppm) in enumerate(sorted(EDGE_PPM.items())):
         out.append(dict(name=f"band{band}_{'bottom' if code == 0 else 'top'}", words=LOCK_CASE_WORDS,
                         warm=1, init_band=band, init_code=code, seed=11 + i,
-                        tx=dict(pattern="prbs31", ppm=ppm, phase_ui=0.21 * i), judge=dict(kind="lock")))
+                        tx=dict(pattern="prbs31", ppm=ppm, phase_ui=(0.21 * i) % 1), judge=dict(kind="lock")))
     out.append(dict(name="long_runs", words=LOCK_CASE_WORDS, warm=1, init_band=0, init_code=0, seed=21,
                     tx=dict(pattern="prbs31", ppm=0.0, phase_ui=0.4), judge=dict(kind="long_runs")))
-    out.append(dict(name="no_band", words=1500, seed=22, tx=dict(pattern="prbs31", ppm=ppm_low),
-                    judge=dict(kind="cal_fail")))
+    for name, f, seed in (("no_band_low", CAL_FAIL_LOW * float(f_hz[0, 0]), 22),
+                          ("no_band_high", CAL_FAIL_HIGH * float(f_hz[-1, -1]), 26)):
+        out.append(dict(name=name, words=CAL_FAIL_WORDS, seed=seed,
+                        tx=dict(pattern="prbs31", ppm=(f / f_data - 1.0) * 1e6), judge=dict(kind="cal_fail")))
     out.append(dict(name="track", words=TRACK_AT + 1500, seed=23, tx=dict(pattern="prbs31", ppm=300.0),
                     events=[{"at": TRACK_AT, "do": "tx_sj_at_zero",
                              "tx": dict(pattern="prbs31", ppm=300.0, sj_uipp=TRACK_SJ_UIPP, sj_hz=TRACK_SJ_HZ)}],
@@ -214,7 +226,8 @@ def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict
     lines (the failure lines to print)."""
     folder = Path(folder)
     b = loop.build(folder / "build")
-    unknown = loop.reset_test(b, folder / "reset")
+    reset = loop.reset_test(b, folder / "reset")
+    unknown, band_3 = reset["unknown_outputs"], reset["band_3"]
     case_list = cases(params.f_hz) if case_list is None else case_list
     traces = loop.run_cases(b, folder / "cases", params, [{k: v for k, v in c.items() if k != "judge"}
                                                           for c in case_list])
@@ -226,19 +239,33 @@ def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict
             lines.append(_failure_line(r, traces[c["name"]]))
     if unknown:
         lines.append(f"FAIL reset_test: {unknown} output samples X or Z")
+    if band_3:
+        lines.append(f"FAIL reset_test: band 3 in {band_3} words")
     flagged = sum(r.ok for c, r in zip(case_list, results) if c["judge"]["kind"] == "cal_fail")
-    failures = sum(not r.ok for r in results) + (unknown > 0)
+    failures = sum(not r.ok for r in results) + (unknown > 0 or band_3 > 0)
     return {"failures": failures, "cases": len(results) + 1, "cal_fail_flagged": flagged,
             "unknown_outputs": unknown, "results": results, "lines": lines, "traces": traces}
 
 
 def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("--params", type=Path,
+                    help="a LinkParams JSON file (LinkParams.to_json) in place of the block measurements: "
+                         "a design study on parameters that are not the slice's (the run says so in "
+                         "its first line); signoff runs without it")
+    ap.add_argument("--folder", type=Path, help="run folder (default $SIGNOFF_DIR or build/logic_bench)")
+    a = ap.parse_args(argv)
     t0 = time.time()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
+    folder = a.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
     corner = None if os.environ.get("SIGNOFF_HEADER") else "tt"
     try:
-        from . import blocks
-        params, _ = blocks.measure(corner, folder / "blocks")
+        if a.params is not None:
+            params = link.LinkParams.from_json(a.params.read_text())
+            print(f"# params_source = file {a.params.name}: not the slice's block measurements")
+        else:
+            from . import blocks
+            params, _ = blocks.measure(corner, folder / "blocks")
         r = run_bench(params, folder)
     except Exception as e:          # a check that can't run fails: no figure is printed
         print(f"error: {type(e).__name__}: {e}", file=sys.stderr)

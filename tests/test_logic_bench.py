@@ -100,18 +100,26 @@ def test_reset_must_drop_lock_and_lock_again():
     assert not r.ok and "not applied" in r.reason
 
 
-def test_the_case_list_has_six_kinds_and_a_rate_below_band_0():
-    f = np.vstack([3e9 + 4e6 * np.arange(256), 3.6e9 + 5e6 * np.arange(256)])
+def test_the_case_list_has_every_kind_both_edges_of_each_band_and_rates_outside_the_bands():
+    f = np.vstack([1.5e9 + 4e6 * np.arange(256), 2.4e9 + 5e6 * np.arange(256), 3.4e9 + 6e6 * np.arange(256)])
     cs = lb.cases(f)
     assert len(cs) >= 6 and len({c["name"] for c in cs}) == len(cs)
     kinds = {c["judge"]["kind"] for c in cs}
     assert kinds == {"lock", "long_runs", "cal_fail", "relock", "reset"}
-    nb = [c for c in cs if c["judge"]["kind"] == "cal_fail"][0]
-    assert nb["tx"]["ppm"] == pytest.approx((0.85 * 3e9 / 4e9 - 1) * 1e6)     # -362500 ppm
+    nb = {c["name"]: c for c in cs if c["judge"]["kind"] == "cal_fail"}
+    assert set(nb) == {"no_band_low", "no_band_high"}
+    assert nb["no_band_low"]["tx"]["ppm"] == pytest.approx((0.85 * 1.5e9 / 4e9 - 1) * 1e6)    # -681250 ppm
+    top = 3.4e9 + 6e6 * 255                                                                  # 4.93 GHz
+    assert nb["no_band_high"]["tx"]["ppm"] == pytest.approx((1.15 * top / 4e9 - 1) * 1e6)     # +417375 ppm
+    assert all(not c.get("warm") for c in nb.values())                    # cold: the band selection
     ends = {(c["init_band"], c["init_code"]) for c in cs if c.get("warm")}
-    assert {(0, 0), (0, 255), (1, 0), (1, 255)} <= ends
+    assert {(b, c) for b in (0, 1, 2) for c in (0, 255)} <= ends
+    edges = [c for c in cs if c["name"].startswith("band")]
+    assert len(edges) == 6 and {c["tx"]["ppm"] for c in edges} == {-300.0, 0.0, 300.0}
     with pytest.raises(ValueError):
-        lb.cases(f[:1])
+        lb.cases(f[:2])                                                   # the two-band table
+    with pytest.raises(ValueError):
+        lb.cases(f[:, ::-1])                                              # falling with the code
 
 
 def test_a_failure_line_names_the_code_and_the_flags_at_its_word():
