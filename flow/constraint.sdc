@@ -23,13 +23,14 @@ set flags [get_ports {fd_up fd_dn}]
 set_input_delay -clock clk_word -clock_fall -max 60 $flags
 set_input_delay -clock clk_word -clock_fall -min 25 $flags
 # The host's controls and the reset's release come from registers on clk_word: a fifth of the word.
-set host [get_ports {en warm init_band init_code[*] rst_n}]
+set host [get_ports {en warm init_band[*] init_code[*] rst_n}]
 set_input_delay -clock clk_word -max 400 $host
 set_input_delay -clock clk_word -min 0 $host
 
-# The ring's DAC code and band, and fd_en, go to analog blocks that settle within the word: half
-# the word is theirs. lock, cal_fail and state go to the host's registers: a fifth of the word.
-set analog [get_ports {code[*] band fd_en}]
+# The ring's DAC code and band (band[1:0], the ring's band0 and band1), and fd_en, go to analog
+# blocks that settle within the word: half the word is theirs. lock, cal_fail and state go to the
+# host's registers: a fifth of the word.
+set analog [get_ports {code[*] band[*] fd_en}]
 set_output_delay -clock clk_word -max 1000 $analog
 set_output_delay -clock clk_word -min 0 $analog
 set status [get_ports {lock cal_fail state[*]}]

@@ -22,7 +22,9 @@ database and the parasitics that the flow extracted. It prints
     flow_cpu_s           CPU seconds of the flow and the two timing runs
 
 A missing report, a report line that does not parse or a failed step is an error: exit status 1
-and no figure. The figures are judged by signoff.
+and no figure; so is an input without its delay or an endpoint left unconstrained at either
+corner (OpenSTA's check_setup in the timing report), since the slack figures would not cover its
+paths. The figures are judged by signoff.
 """
 from __future__ import annotations
 
@@ -116,6 +118,40 @@ def derate_pct(sdc: str) -> float:
     return round(min(pct), 6)          # 0.95 and 1.05 read as 5 %, not 4.999999
 
 
+def unconstrained(report: str) -> list[str]:
+    """The ports and endpoints that OpenSTA's check_setup (-no_input_delay -unconstrained_endpoints
+    -verbose) listed between the report's 'check_setup begin' and 'check_setup end' lines (each
+    once): every 'Warning: There is 1 ... / There are N ...' line with its N indented names. An
+    empty list when everything is constrained; FlowError when the section is missing or repeated,
+    or a warning's count and its names disagree or do not parse."""
+    lines = report.splitlines()
+    if lines.count("check_setup begin") != 1 or lines.count("check_setup end") != 1:
+        raise FlowError("the timing report has no single check_setup section")
+    i0, i1 = lines.index("check_setup begin"), lines.index("check_setup end")
+    if i1 < i0:
+        raise FlowError("the check_setup section ends before it begins")
+    names: list[str] = []
+    want = None
+    for ln in lines[i0 + 1:i1]:
+        if not ln.strip():
+            continue
+        if ln.startswith("Warning:"):
+            if want not in (None, 0):
+                raise FlowError(f"check_setup listed fewer names than it counted before: {ln!r}")
+            m = re.fullmatch(r"Warning: There (?:is|are) (\d+) .+\.", ln.strip())
+            if not m or int(m.group(1)) == 0:
+                raise FlowError(f"unparsed check_setup line: {ln!r}")
+            want = int(m.group(1))
+        elif ln.startswith(" ") and want:
+            names.append(ln.strip())
+            want -= 1
+        else:
+            raise FlowError(f"unparsed check_setup line: {ln!r}")
+    if want not in (None, 0):
+        raise FlowError("check_setup listed fewer names than it counted")
+    return names
+
+
 def route_violations(route_log: str, drc_report: str) -> int:
     """The detailed router's last 'Number of violations = N' in its log, which must equal the
     count of entries ('violation type:' lines) in its violation report."""
@@ -179,6 +215,9 @@ def figures(reports: Path, logs: Path) -> dict:
     for c in CORNERS:
         rpt = _read(reports / f"7_sta_{c}.rpt")
         sdc = _read(reports / f"7_sta_{c}.sdc")
+        loose = unconstrained(rpt)
+        if loose:
+            raise FlowError(f"unconstrained at the {c} corner (the slack does not cover them): {loose}")
         periods.append(clock_period_ps(rpt))
         derates.append(derate_pct(sdc))
         fig[f"setup_slack_{c}_ns"] = worst_slack_ps(rpt, "max") / 1000.0

@@ -67,6 +67,37 @@ def test_derate_missing_or_garbled_fails():
             flow.derate_pct(bad)
 
 
+def test_check_setup_names_each_unconstrained_port_and_nothing_when_clean():
+    rpt = (CASE / "reports" / "7_sta_slow.rpt").read_text()
+    assert flow.unconstrained(rpt) == []
+    loose = rpt.replace("check_setup begin\n", "check_setup begin\n"
+                        "Warning: There are 2 input ports missing set_input_delay.\n  init_band[0]\n  init_band[1]\n"
+                        "Warning: There is 1 unconstrained endpoint.\n  band[1]\n")
+    assert flow.unconstrained(loose) == ["init_band[0]", "init_band[1]", "band[1]"]
+
+
+@pytest.mark.parametrize("bad", [
+    "Warning: There are 2 input ports missing set_input_delay.\n  init_band[0]\n",   # one name short
+    "Warning: There are two unconstrained endpoints.\n  band[0]\n  band[1]\n",       # count garbled
+    "band[0]\n",                                                                     # a name with no warning
+])
+def test_a_garbled_check_setup_section_fails(bad):
+    rpt = (CASE / "reports" / "7_sta_slow.rpt").read_text().replace("check_setup begin\n", "check_setup begin\n" + bad)
+    with pytest.raises(flow.FlowError):
+        flow.unconstrained(rpt)
+
+
+def test_a_report_without_its_check_setup_section_fails_and_one_that_is_loose_stops_the_figures(tmp_path):
+    rpt = (CASE / "reports" / "7_sta_fast.rpt").read_text()
+    with pytest.raises(flow.FlowError, match="check_setup"):
+        flow.unconstrained(rpt.replace("check_setup end\n", ""))
+    shutil.copytree(CASE, tmp_path / "run")
+    p = tmp_path / "run" / "reports" / "7_sta_fast.rpt"
+    p.write_text(rpt.replace("check_setup begin\n", "check_setup begin\nWarning: There is 1 unconstrained endpoint.\n  band[1]\n"))
+    with pytest.raises(flow.FlowError, match=r"fast corner.*band\[1\]"):
+        flow.figures(tmp_path / "run" / "reports", tmp_path / "run" / "logs")
+
+
 def test_route_violations():
     log = (CASE / "logs" / "5_2_route.log").read_text()
     drc = (CASE / "reports" / "5_route_drc.rpt").read_text()
