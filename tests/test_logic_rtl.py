@@ -188,6 +188,8 @@ async def cocotb_band_select_a_move_back_against_an_earlier_move_fails(dut):
 
 @cocotb.test()
 async def cocotb_band_select_warm_start_takes_band_and_code_as_given_and_3_as_2(dut):
+    """A warm start shows its band and code at once with a preset and no selection;
+    warm_band 3 is shown as band 2; sat_dn at band 0 then fails."""
     await _start(dut, BS_IN)
     await _cycle(dut, start_warm=1, warm_band=1, warm_code=17)
     assert _bs(dut) == (0, 1, 1, 17, 0)
@@ -201,6 +203,8 @@ async def cocotb_band_select_warm_start_takes_band_and_code_as_given_and_3_as_2(
 
 @cocotb.test()
 async def cocotb_band_select_wrap_takes_the_band_above_without_a_preset_and_stops_at_2(dut):
+    """wrap takes band 0 to 1 and 1 to 2 with no preset, and does nothing at band 2 (no
+    failure either)."""
     await _start(dut, BS_IN)
     await _cycle(dut, start_warm=1, warm_band=0, warm_code=200)
     await _cycle(dut, start_warm=0)
@@ -259,6 +263,8 @@ FL_PARAMS = {"FB": 8, "KF_UP": 384, "KF_DN": 256, "N_SAT_UP": 3, "N_SAT_DN": 4}
 
 @cocotb.test()
 async def cocotb_freq_loop_steps_kf_up_on_up_and_kf_dn_down_on_dn_only(dut):
+    """f steps +KF_UP on a word with fd_up (also with fd_dn), -KF_DN on fd_dn alone, not at
+    all with no flag or while inactive; code = floor(f)."""
     await _start(dut, FL_IN)
     assert int(dut.code.value) == 0 and int(dut.f.value) == 0
     await _cycle(dut, preset=1, preset_code=100)
@@ -279,6 +285,8 @@ async def cocotb_freq_loop_steps_kf_up_on_up_and_kf_dn_down_on_dn_only(dut):
 
 @cocotb.test()
 async def cocotb_freq_loop_saturates_and_pulses_after_n_sat_up_pushes_at_the_top(dut):
+    """At the top f holds at 256 - 2^-FB and sat_up comes for one word every N_SAT_UP
+    pushes; sat_dn stays 0."""
     await _start(dut, FL_IN)
     await _cycle(dut, preset=1, preset_code=254)
     await _cycle(dut, preset=0, active=1, fd_up=1)   # 254 + 1.5 = 255.5: no push yet
@@ -294,6 +302,8 @@ async def cocotb_freq_loop_saturates_and_pulses_after_n_sat_up_pushes_at_the_top
 
 @cocotb.test()
 async def cocotb_freq_loop_a_flag_the_other_way_restarts_the_push_count(dut):
+    """A flag the other way restarts the push count; sat_dn comes after N_SAT_DN (not
+    N_SAT_UP) pushes at the bottom."""
     await _start(dut, FL_IN)
     await _cycle(dut, preset=1, preset_code=0)
     await _cycle(dut, preset=0, active=1, fd_dn=1)   # below 0: held at 0, push 1
@@ -331,6 +341,8 @@ PL_PARAMS = {"FB": 8, "KP": 512, "KP_SWEEP": 1024, "KPR": 384, "KI": 4, "KS": 32
 
 @cocotb.test()
 async def cocotb_phase_loop_integral_moves_ki_a_vote_and_the_step_follows_the_sign(dut):
+    """The integral moves KI a vote, the code adds KP times the sign of the word's votes; no
+    vote, no step."""
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=100 * 256)
     assert int(dut.code.value) == 100 and int(dut.i_code.value) == 100
@@ -350,6 +362,8 @@ async def cocotb_phase_loop_integral_moves_ki_a_vote_and_the_step_follows_the_si
 
 @cocotb.test()
 async def cocotb_phase_loop_coarse_step_probe_and_hold(dut):
+    """coarse uses KP_SWEEP; a probe adds -KPR or +KPR; hold keeps the integral whatever the
+    votes."""
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=100 * 256)
     await _cycle(dut, preset=0, active=1, coarse=1, v=-1)   # KP_SWEEP: 100 - 1/64 - 4
@@ -368,6 +382,8 @@ async def cocotb_phase_loop_coarse_step_probe_and_hold(dut):
 
 @cocotb.test()
 async def cocotb_phase_loop_sigma_delta_mean_is_the_fraction(dut):
+    """The sigma-delta's codes average the fractional integral exactly: 50.25 LSB gives 51
+    in 64 of 256 words."""
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=50 * 256 + 64)   # 50.25 LSB
     codes = []
@@ -381,6 +397,8 @@ async def cocotb_phase_loop_sigma_delta_mean_is_the_fraction(dut):
 
 @cocotb.test()
 async def cocotb_phase_loop_sweeps_fine_back_off_and_top(dut):
+    """sweep adds KS a word, fine KS_FINE, back subtracts KB once, and the integral stops at
+    its top with i_top 1."""
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=200 * 256)
     for _ in range(80):                                   # 80 words of 1/8 LSB: +10 LSB
@@ -399,6 +417,7 @@ async def cocotb_phase_loop_sweeps_fine_back_off_and_top(dut):
 
 @cocotb.test()
 async def cocotb_phase_loop_code_is_held_within_0_and_255(dut):
+    """The code saturates at 0 and 255 when the step would carry it past them."""
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=1 * 256)
     await _cycle(dut, preset=0, active=1, v=-16)         # 1 - 0.25 - 2 < 0
@@ -430,6 +449,8 @@ LD_PARAMS = {"N_FLOCK": 6, "LK": 2, "T_CATCH": 3, "N_SETTLE": 5, "W_CHECK": 4, "
 
 @cocotb.test()
 async def cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag_restarts(dut):
+    """flock rises after N_FLOCK flag-free words in a row; any flag restarts the count;
+    fd_run 0 clears it."""
     await _start(dut, LD_IN)
     got = []
     for n in range(14):
@@ -443,6 +464,8 @@ async def cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag
 
 @cocotb.test()
 async def cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch(dut):
+    """catch follows a = a + v - a/2^LK reaching -T_CATCH 2^LK; avg_clear clears it; votes
+    the other way or too small never catch."""
     await _start(dut, LD_IN)
     a = 0
     for n in range(12):                     # a = a + v - a/4 with v = -4: a -> -16, catch at -12
@@ -463,6 +486,7 @@ async def cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch(d
 
 @cocotb.test()
 async def cocotb_lock_detect_settled_after_n_settle_words(dut):
+    """settled rises after N_SETTLE words of settle_run and stays."""
     await _start(dut, LD_IN)
     got = []
     for _ in range(7):
@@ -489,6 +513,8 @@ async def _check(dut, answer_dn: int, answer_up: int, **held) -> tuple[int, list
 
 @cocotb.test()
 async def cocotb_lock_detect_check_passes_only_when_both_offsets_are_answered(dut):
+    """A check probes -1, 0, +1, 0 for W_CHECK words each and passes only when the signs of
+    the votes answer both offsets by T_CHECK; their sizes do not count."""
     await _start(dut, LD_IN)
     ok, probes = await _check(dut, 2, -2)           # signs answer: +4 and -4 >= T_CHECK = 3
     assert probes == [1] * 4 + [0] * 4 + [-1] * 4 + [0] * 4, probes
@@ -503,6 +529,8 @@ async def cocotb_lock_detect_check_passes_only_when_both_offsets_are_answered(du
 
 @cocotb.test()
 async def cocotb_lock_detect_lost_on_a_drift_beyond_m_lost_either_way(dut):
+    """lost rises when the integral code leaves the code at lock by more than M_LOST either
+    way; a new lock takes a new reference."""
     await _start(dut, LD_IN)
     await _cycle(dut, lock_run=1, i_code=100)          # reference 100
     for c in (101, 104, 96, 100):                      # within +-4: held
@@ -521,6 +549,8 @@ async def cocotb_lock_detect_lost_on_a_drift_beyond_m_lost_either_way(dut):
 
 @cocotb.test()
 async def cocotb_lock_detect_lost_on_votes_pushing_one_way_for_n_lost_words(dut):
+    """lost rises when the vote average stays at T_LOST or more for N_LOST words, not
+    before."""
     await _start(dut, LD_IN)
     await _cycle(dut, lock_run=1, ph_run=1, i_code=100, v=0)
     got = []
@@ -532,6 +562,8 @@ async def cocotb_lock_detect_lost_on_votes_pushing_one_way_for_n_lost_words(dut)
 
 @cocotb.test()
 async def cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lock(dut):
+    """T_REV reversals in a block start a check; the second failed check in a row loses the
+    lock, the first does not; seldom reversals start none."""
     await _start(dut, LD_IN)
     await _cycle(dut, lock_run=1, ph_run=1, i_code=100, v=0)
     busy = []
