@@ -31,10 +31,11 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # tree inside cdr_ctrl delays its registers by about 50 ps at the fast corner.
 export HOLD_SLACK_MARGIN = 10
 
-# Floorplan: about 1,640 generic cells of synthesis (rtl/synth.ys) map to about 1,610 asap7 cells
-# (210 um2 after synthesis; 2,115 cells and 238 um2 once the flow has added the tree, the ports'
-# buffers, the ties and about 110 hold buffers). A core at 40 % leaves room for those and keeps
-# the routing short and on the lower layers; square, with 1 um between core and die for the pins.
+# Floorplan: about 1,750 generic cells of synthesis (rtl/synth.ys) map to about 1,710 asap7 cells
+# (222 um2 after synthesis; 2,240 cells and 251 um2 once the flow has added the tree, the ports'
+# buffers, the ties and about 110 hold buffers: the flow bench on the three-band logic). A core
+# at 40 % leaves room for those and keeps the routing short and on the lower layers; square,
+# with 1 um between core and die for the pins.
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 1
