@@ -74,6 +74,49 @@ passed; the placeholder pulse's eye (241 mVppd) is larger than the slice's, so t
 not the slice's. With the vote-sign fault applied to a copy, the logic bench (5 % dead zone) gave
 10 failures of 13.
 
+Each start (`skacq.acquire.default_starts`: warm_bB_cC_P at band B, code C and P ppm; cold_sS_P the
+band selection with seed S), its lock time and its first hand-over (the clock's error against the
+data in %, negative when slow, and the band and code handed over; `skacq.acquire.handovers`):
+
+| start | dead zone about 2 % | about 5 % | about 9 % |
+|---|---|---|---|
+| warm_b0_c0_-300ppm | 1.440 us; -3.6 (band 2 code 104) | 1.396 us; -10.7 (band 2 code 48) | 1.743 us; -12.2 (band 1 code 248) |
+| warm_b0_c255_-300ppm | 1.199 us; -4.7 (band 2 code 96) | 1.492 us; -10.7 (band 2 code 48) | 1.611 us; -11.7 (band 2 code 40) |
+| warm_b1_c0_-300ppm | 1.256 us; -8.8 (band 2 code 64) | 1.355 us; -10.7 (band 2 code 48) | 1.564 us; -12.2 (band 1 code 248) |
+| warm_b1_c255_-300ppm | 1.066 us; -5.7 (band 2 code 88) | 2.520 us; -15.3 (band 2 code 8), acquired twice | 3.201 us; -14.0 (band 1 code 235), acquired twice |
+| warm_b2_c0_-300ppm | 1.045 us; -8.8 (band 2 code 64) | 1.090 us; -13.5 (band 2 code 24) | 1.264 us; -12.6 (band 2 code 32) |
+| warm_b2_c255_-300ppm | 0.821 us; -3.2 (band 2 code 107) | 1.033 us; -8.4 (band 2 code 67) | 1.018 us; -9.4 (band 2 code 59) |
+| cold_s0_-300ppm | 0.954 us; -4.7 (band 2 code 96) | 1.408 us; -6.8 (band 2 code 80) | 1.040 us; -13.5 (band 2 code 24) |
+| cold_s1_-300ppm | 0.851 us; -4.7 (band 2 code 96) | 1.004 us; -9.7 (band 2 code 56) | 1.119 us; -12.6 (band 2 code 32) |
+| cold_s2_-300ppm | 0.877 us; -3.6 (band 2 code 104) | 0.961 us; -6.8 (band 2 code 80) | 1.077 us; -12.6 (band 2 code 32) |
+| warm_b0_c0_+0ppm | 1.398 us; -9.8 (band 2 code 56) | 2.644 us; -9.8 (band 2 code 56), acquired twice | 1.736 us; -11.7 (band 2 code 40) |
+| warm_b0_c255_+0ppm | 1.212 us; -7.8 (band 2 code 72) | 1.265 us; -8.8 (band 2 code 64) | 1.692 us; -12.2 (band 1 code 248) |
+| warm_b1_c0_+0ppm | 1.312 us; -6.8 (band 2 code 80) | 2.089 us; -11.7 (band 2 code 40) | 1.554 us; -11.7 (band 2 code 40) |
+| warm_b1_c255_+0ppm | 1.060 us; -7.8 (band 2 code 72) | 1.466 us; -9.8 (band 2 code 56) | 1.315 us; -14.9 (band 1 code 229) |
+| warm_b2_c0_+0ppm | 1.466 us; -9.8 (band 2 code 56) | 1.059 us; -9.8 (band 2 code 56) | 1.178 us; -12.6 (band 2 code 32) |
+| warm_b2_c255_+0ppm | 2.126 us; -6.1 (band 2 code 85), acquired twice | 1.096 us; -6.7 (band 2 code 81) | 1.285 us; -11.3 (band 2 code 43) |
+| cold_s0_+0ppm | 0.856 us; -3.7 (band 2 code 104) | 0.944 us; -6.8 (band 2 code 80) | 1.160 us; -9.8 (band 2 code 56) |
+| cold_s1_+0ppm | 1.310 us; -3.7 (band 2 code 104) | 0.984 us; -10.7 (band 2 code 48) | 1.059 us; -11.7 (band 2 code 40) |
+| cold_s2_+0ppm | 0.902 us; -4.7 (band 2 code 96) | 1.828 us; -7.8 (band 2 code 72), acquired twice | 2.723 us; -10.7 (band 2 code 48), acquired twice |
+| warm_b0_c0_+300ppm | 1.494 us; -4.8 (band 2 code 96) | 1.628 us; -8.8 (band 2 code 64) | 2.460 us; -12.3 (band 1 code 248) |
+| warm_b0_c255_+300ppm | 2.001 us; -9.8 (band 2 code 56) | 1.982 us; -9.8 (band 2 code 56) | 1.594 us; -12.3 (band 1 code 248) |
+| warm_b1_c0_+300ppm | 1.178 us; -5.8 (band 2 code 88) | 1.502 us; -11.7 (band 2 code 40) | 1.731 us; -12.3 (band 1 code 248) |
+| warm_b1_c255_+300ppm | 1.056 us; -9.8 (band 2 code 56) | 1.185 us; -9.8 (band 2 code 56) | 1.272 us; -13.0 (band 1 code 243) |
+| warm_b2_c0_+300ppm | 0.961 us; -5.8 (band 2 code 88) | 1.188 us; -14.5 (band 2 code 16) | 1.199 us; -13.6 (band 2 code 24) |
+| warm_b2_c255_+300ppm | 1.045 us; -7.2 (band 2 code 77) | 2.218 us; -6.9 (band 2 code 79), acquired twice | 2.552 us; -8.4 (band 2 code 67), acquired twice |
+| cold_s0_+300ppm | 0.845 us; -5.8 (band 2 code 88) | 0.962 us; -9.8 (band 2 code 56) | 1.089 us; -10.8 (band 2 code 48) |
+| cold_s1_+300ppm | 0.843 us; -6.8 (band 2 code 80) | 0.914 us; -6.8 (band 2 code 80) | 1.165 us; -12.7 (band 2 code 32) |
+| cold_s2_+300ppm | 0.814 us; -3.7 (band 2 code 104) | 1.004 us; -8.8 (band 2 code 64) | 1.499 us; -11.7 (band 2 code 40) |
+| warm_b0_c128_+0ppm | 1.077 us; -2.6 (band 2 code 112) | 1.174 us; -6.8 (band 2 code 80) | 1.419 us; -12.2 (band 1 code 248) |
+| warm_b1_c128_+0ppm | 0.912 us; -4.7 (band 2 code 96) | 1.033 us; -6.8 (band 2 code 80) | 2.023 us; -13.6 (band 1 code 238) |
+| warm_b2_c128_+0ppm | 0.602 us; -2.6 (band 2 code 112) | 0.855 us; -6.3 (band 2 code 84) | 1.684 us; -9.8 (band 2 code 56) |
+
+At the 9 % dead zone eleven starts hand over in band 1 at codes 229 to 248, 12 to 15 % slow
+(band 1's top is 11.3 % under 4 GHz, within the soft edge of this dead zone); seven of them at
+code 248, where the next up step (8 LSB) would saturate the top. The phase loop then sweeps past
+the top into band 2 from its code 0 (16 % slow). Moving up from code 248 as from a quiet code 255
+would save part of that sweep; not tried.
+
 What the hand-over costs: over the starts with one hand-over, the words from the hand-over to lock
 fit 190 to 205 words plus 23 to 27 words for each % of the hand-over's error, so a hand-over 15 %
 slow costs about 0.8 us of the lock time (the coarse sweep at 1/2 LSB a word). The worst starts
