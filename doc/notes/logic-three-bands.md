@@ -126,3 +126,13 @@ What stays open: a coarse sweep misses its catch about once in some tens, which 
 acquisition; the 2 us of the stretch row is missed by the worst start at every dead zone; every
 gain is in LSB, so on the ring's measured table (its step in ppm) the gains, N_FLOCK, N_SAT_UP
 and the hand-over figures are to be measured and retuned again.
+
+## The three-band logic through the flow
+
+`python3 -m skacq.flow --cores 2` on commit 0f6f86d (band[1:0] and init_band[1:0] in the SDC,
+OpenSTA's check_setup in each corner's report): 0 routing violations, clk_word 2.000 ns, derate
+5 %, setup / hold slack +0.1232 / +0.0337 ns at the slow corner (dn[1] to u_phase.code[2]; rst_n
+to u_band.count[2]) and +0.7154 / +0.0083 ns at the fast one, nothing unconstrained at either;
+2,240 cells, 251.3 um2, die 651.9 um2 (46.1 %), 1474 CPU s and 1017 s of wall time. With the
+hold-repair fault (tests/faults/flow_hold_repair.patch) applied to a copy of commit 2bd0abb: hold
+slack -0.0714 ns fast and -0.0970 ns slow, 2,129 cells, 1450 CPU s: caught.
