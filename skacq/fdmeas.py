@@ -242,8 +242,8 @@ def clock_sources(t_cki: float, suffix: str = "") -> list[str]:
 
 def sw_input_load(node: str, fins: int, tag: str) -> list[str]:
     """fd_sw's input gates on a halves' output, as bench inverters of 1 + 1 fins each: `fins` fins of
-    gate in all (up: 12 fins, the SW latch's set pair, the input inverter, the decision latch's
-    input gate and keeper; dn: 8)."""
+    gate in all (up: 8 fins, the SW latch's set pair and the input inverter; dn: 4, one input of
+    the mask's NAND)."""
     out = [f"* fd_sw's input gates on {node}: {fins} fins"]
     for k in range(fins // 2):
         out += [f"NL{tag}{k}p ld{tag}{k} {node} vdd vdd pmos_lvt nfin=1 l=20n {spice.junction(1)}",
@@ -252,8 +252,8 @@ def sw_input_load(node: str, fins: int, tag: str) -> list[str]:
     return out
 
 
-UP_LOAD_FINS = 12
-DN_LOAD_FINS = 8
+UP_LOAD_FINS = 8
+DN_LOAD_FINS = 4
 
 
 def _deck(title: str, corner: str | None, cells, body: list[str], t_stop: float, wave: str,
@@ -284,35 +284,62 @@ def _v(w: dict, node: str) -> np.ndarray:
 # --------------------------------------------------------------------------------------------
 # fd_sw: how a flag pulse is read into a word
 
-CAP_E0_S = 500e-12
-"""Rising edge of clk_word in the capture decks (50 % point of the bench source), s."""
 CAP_EN_S = 100e-12
-"""fd_en rises here in the capture decks, s (fd_sw starts cleared: p = 0, catchers and registers 0)."""
-CAP_TAU_RANGE_S = (75e-12, 25e-12)
-"""Search range of the capture boundary: (flags_at, quiet_at) = (read in the word that starts at the
-edge, read in the word before), start of the pulse after the clk_word edge, s."""
+"""fd_en rises here in the capture decks, s (every fd_sw starts cleared: requests, acknowledges,
+registers 0)."""
+CAP_E0_S = 350e-12
+"""First rising edge of clk_word in the search decks (50 % point of the bench source), s."""
+CAP_WORD_S = 250e-12
+"""clk_word's period in the search decks, s (high for half of it), but for the edges that a
+boundary test's pulse sits at, which stay high for CAP_HOLD_S. Shorter than the slice's 2 ns words;
+what the slice has and a short word would not is the time that a slow decision of fd_sw (whether
+a request was sampled at an edge) has to resolve before the falling edge registers it: 1 ns in the
+slice, CAP_HOLD_S here, against about 100 ps that the decision takes at ss when it is not slow."""
+CAP_HOLD_S = 300e-12
+"""High time of clk_word after the edges of the boundary tests (CAP_TESTS), s."""
+CAP_EDGES = 9
+"""Rising edges of clk_word in a boundary deck (E0 .. E8)."""
+SIDE_EDGES = 10
+"""Rising edges of clk_word in a side deck (E0 .. E9)."""
+CAP_TESTS = (("dn", "rise", 0), ("dn", "fall", 2), ("up", "rise", 4), ("up", "fall", 6))
+"""The boundary tests of each search instance: (flag, the request's change, edge m of the pulse).
+A pulse at E_m + tau is read before E_m+1 (the word before the edge, -1) or before E_m+2 (the
+word from the edge, 0). dn first: up sets SW, which masks dn from then on."""
+CAP_CASES = tuple((f, d) for f, d, _ in CAP_TESTS)
+CAP_RANGE_S = (-75e-12, 5e-12)
+"""Start of the boundary searches: (a tau read in the word before, one read in the word from
+the edge), pulse start after the clk_word edge, s."""
+CAP_FIRST_POINTS = 5
+"""Pulses a case in the first round, evenly over CAP_RANGE_S (its ends among them); then one a
+round, at the middle of the bracket."""
+CAP_STEP_S = 0.005e-12
+"""The searches stop once each case's bracket (a tau read in the word before to one read in the
+word from the edge) is no wider than this, s: the finest step of the search."""
+CAP_MAX_ROUNDS = 16
 CAP_PULSE_S = 40e-12
-"""Width of the bench flag pulses of the boundary search, s: shorter than any flag of the halves."""
+"""Width of the boundary tests' pulses (50 % to 50 %), s."""
 LONG_PULSE_S = 250e-12
 """Width of the long bench flag pulses of the read check, s: longer than any flag of the halves."""
-WIDTH_UP_AT_S = 200e-12
-"""The shortest-up search puts its pulse this long after the clk_word edge (word 0), s."""
-WIDTH_DN_AT_S = -250e-12
-"""The shortest-dn search puts its pulse this long after the clk_word edge (word -1), s."""
+WIDTH_AT_S = 100e-12
+"""The shortest-pulse searches put their pulse this long after a clk_word edge (word 0), s."""
 WIDTH_RANGE_S = (40e-12, 5e-12)
 """Search range of the shortest flag pulse that is caught: (flags_at, quiet_at), s."""
 WIDTH_RAMP_S = 5e-12
 """0-100 % ramp of the width searches' pulses, s (short pulses need short ramps)."""
+MERGE_FIRST_S = -100e-12
+"""The merge searches' first pulse starts this long after (before) the clk_word edge, s: it is
+waiting to be read at that edge."""
+MERGE_RANGE_S = (-10e-12, 130e-12)
+"""Search range of the merge boundary: (merged into the word before, read in the word from the
+edge), the second pulse's start after the edge, s."""
+MERGE_TESTS = (("dn", "merge", 1), ("dn", "width", 3), ("up", "merge", 5), ("up", "width", 7))
+"""The tests of the search decks' last instance: (flag, kind, edge m)."""
+SW_ITERATIONS = 5
+"""Bisection steps of the shortest-pulse and merge searches (the brackets shrink by 2**5 = 32)."""
 READ_E0_S = 300e-12
 """First rising edge of clk_word in the read check, s."""
 READ_SIDE_S = 5e-12
-"""The read check puts its pulses this far (plus the searches' resolution) either side of the
-boundaries found, s: the boundary found with one flag stands for both (up and dn differ by a few ps)."""
-
-
-PRE_EDGE_S = -400e-12
-"""Instance b of the capture search has an extra rising edge of clk_word this long before CAP_E0_S,
-so that p falls (1 to 0) at CAP_E0_S there, where it rises in instance a, s."""
+"""The read check puts its pulses this far either side of the boundaries found, s."""
 
 
 def _sw_instance(k: str, up_changes, dn_changes, clk) -> list[str]:
@@ -340,53 +367,246 @@ def _pulse(t0: float, w: float):
     return [(t0, 1), (t0 + w, 0)]
 
 
-def catch_search_deck(corner: str | None, tau_rise: float, tau_fall: float, w_up: float, w_dn: float) -> str:
-    """One step of the four capture searches, on two fd_sw, each cleared until CAP_EN_S:
-      a: clk_word rises once, at CAP_E0_S (p rises there, 0 to 1). A dn pulse of width w_dn starting
-         WIDTH_DN_AT_S after the edge (the shortest dn caught: into the word before), then an up
-         pulse of CAP_PULSE_S starting tau_rise after the edge (the boundary where p rises).
-      b: clk_word rises PRE_EDGE_S before CAP_E0_S and again at it (p falls there, 1 to 0). A dn
-         pulse of CAP_PULSE_S starting tau_fall after the edge (the boundary where p falls), then an
-         up pulse of width w_up starting WIDTH_UP_AT_S after it (the shortest up: into the new word).
-    Each dn pulse comes before its instance's up pulse sets SW. Each pulse sets the catcher of the
-    word that starts at the edge (A in a, B in b), that of the word before, or neither."""
-    e0 = CAP_E0_S
-    t_stop = e0 + max(tau_rise + CAP_PULSE_S, WIDTH_UP_AT_S + w_up) + 150e-12
-    body = _sw_instance("a", _pulse(e0 + tau_rise, CAP_PULSE_S),
-                        (_pulse(e0 + WIDTH_DN_AT_S, w_dn), WIDTH_RAMP_S), e0)
-    clk_b = [(e0 + PRE_EDGE_S, 1), (e0 + PRE_EDGE_S / 2, 0), (e0, 1), (e0 + TW_S / 2, 0)]
-    body += _sw_instance("b", (_pulse(e0 + WIDTH_UP_AT_S, w_up), WIDTH_RAMP_S),
-                         _pulse(e0 + tau_fall, CAP_PULSE_S), clk_b)
-    vec = []
-    for k in ("a", "b"):
-        vec += [f"ck_{k}", f"up_{k}", f"dn_{k}", f"x{k}.cua", f"x{k}.cub", f"x{k}.cda", f"x{k}.cdb"]
-    return _deck(f"fd_sw capture search at {corner or spice.corner_name()}", corner, ["fd_sw"], body,
-                 t_stop, "catch.dat", vec, uic=True)
+def cap_edges(hold=(), n_edges: int = CAP_EDGES) -> list[float]:
+    """Rising edges E_0 .. E_(n_edges-1) of clk_word in a search deck (50 % points of the bench
+    source), s: from CAP_E0_S, CAP_WORD_S apart, and CAP_HOLD_S - CAP_WORD_S / 2 later after each
+    edge in hold (whose high time is CAP_HOLD_S)."""
+    e = [CAP_E0_S]
+    for n in range(n_edges - 1):
+        e.append(e[-1] + CAP_WORD_S + (CAP_HOLD_S - CAP_WORD_S / 2 if n in hold else 0.0))
+    return e
 
 
-def caught(w: dict, k: str, flag: str, vdd: float, new: str) -> tuple[bool, bool, float, float]:
-    """Which word took instance k's one `flag` pulse: (into the word that starts at the last clk_word
-    edge, into the word before, start of the pulse after that edge (s), its width (s)), all at vdd/2,
-    from a waveform of catch_search_deck; new names the catcher of the new word ('A' or 'B')."""
+def cap_clock(hold=(), n_edges: int = CAP_EDGES) -> list[tuple[float, int]]:
+    """clk_word's changes in a search deck: rising at cap_edges(hold, n_edges), high for CAP_HOLD_S
+    after an edge in hold and for CAP_WORD_S / 2 after the others."""
+    return [c for n, e in enumerate(cap_edges(hold, n_edges))
+            for c in ((e, 1), (e + (CAP_HOLD_S if n in hold else CAP_WORD_S / 2), 0))]
+
+
+BOUNDARY_HOLD = tuple(m for _, _, m in CAP_TESTS)
+"""The edges of the boundary decks that stay high for CAP_HOLD_S."""
+
+
+def search_deck(corner: str | None, rows, extra: dict | None = None) -> str:
+    """A deck of the capture searches. With rows (boundary_search): an fd_sw for each row (a dict of
+    tau (s) for each case of CAP_CASES: a CAP_PULSE_S pulse at E_m + tau, m as CAP_TESTS gives),
+    clk_word as cap_clock(BOUNDARY_HOLD). With extra and no rows (side_search: a dict of MERGE_TESTS'
+    values, a width (s) for 'width', the second pulse's tau (s) for 'merge'): one fd_sw 'w' with
+    the shortest-pulse and merge tests, clk_word as cap_clock()."""
+    if bool(rows) == (extra is not None):
+        raise FdMeasError("a search deck takes rows (the boundary tests) or extra (the side tests)")
+    body = []
+    hold, n_edges = (BOUNDARY_HOLD, CAP_EDGES) if rows else ((), SIDE_EDGES)
+    e = cap_edges(hold, n_edges)
+    for j, taus in enumerate(rows):
+        ch = {"up": [], "dn": []}
+        for flag, d, m in CAP_TESTS:
+            ch[flag] += _pulse(e[m] + taus[(flag, d)], CAP_PULSE_S)
+        body += _sw_instance(f"c{j}", ch["up"], ch["dn"], cap_clock(hold, n_edges))
+    if extra is not None:
+        ch = {"up": [], "dn": []}
+        for flag, kind, m in MERGE_TESTS:
+            if kind == "width":
+                ch[flag] += _pulse(e[m] + WIDTH_AT_S, extra[(flag, kind)])
+            else:
+                ch[flag] += _pulse(e[m] + MERGE_FIRST_S, CAP_PULSE_S) + _pulse(e[m] + extra[(flag, kind)], CAP_PULSE_S)
+        body += _sw_instance("w", (ch["up"], WIDTH_RAMP_S), (ch["dn"], WIDTH_RAMP_S), cap_clock((), n_edges))
+    names = [f"c{j}" for j in range(len(rows))] + (["w"] if extra is not None else [])
+    vec = [f"{v}_{k}" for k in names for v in ("ck", "up", "dn", "fu", "fdn")]
+    stop = e[-1] + 20e-12
+    return _deck(f"fd_sw capture search at {corner or spice.corner_name()}", corner, ["fd_sw"], body, stop,
+                 "search.dat", vec, uic=True)
+
+
+def word_of_reads(r_before: int, r_from: int) -> int | None:
+    """The word a flag pulse was read in, from the reads before E_m+1 and before E_m+2 (pulse at
+    E_m + tau): -1 (the word before the edge), 0 (the word from it), None (in neither: lost) or 2
+    (in both)."""
+    return {(1, 0): -1, (0, 1): 0, (0, 0): None, (1, 1): 2}[(int(r_before), int(r_from))]
+
+
+def instance_reads(w: dict, k: str, vdd: float, tests, n_edges: int = CAP_EDGES) -> list[tuple[str, str, float, float, int | None]]:
+    """Instance k of a search deck: for each (flag, kind, m) of tests, (flag, kind, start of its last
+    pulse after E_m (s, vdd/2 at the pins), width (s), word_of_reads). Every read of fd_up (fd_dn)
+    that no test of that flag explains must be 0, and the flag's pulses must be those the tests put
+    there; FdMeasError otherwise."""
     t = w["time"]
     lv = vdd / 2
     ck = edges(t, _v(w, f"ck_{k}"), lv, True)
-    r, f = pulses(t, _v(w, f"{flag}_{k}"), lv)
-    if ck.size == 0 or r.size != 1:
-        raise FdMeasError(f"instance {k}: {ck.size} clk_word edges and {r.size} {flag} pulses")
-    cat = "cu" if flag == "up" else "cd"
-    a = high_within(t, _v(w, f"x{k}.{cat}a"), lv, r[0], t[-1])
-    b = high_within(t, _v(w, f"x{k}.{cat}b"), lv, r[0], t[-1])
-    into_new, into_old = (a, b) if new == "A" else (b, a)
-    return into_new, into_old, float(r[0] - ck[-1]), float(f[0] - r[0])
+    if ck.size != n_edges:
+        raise FdMeasError(f"instance {k}: {ck.size} clk_word edges, not {n_edges}")
+    out = []
+    for flag, pin in (("up", "fu"), ("dn", "fdn")):
+        bits, _ = reads(t, _v(w, f"{pin}_{k}"), _v(w, f"ck_{k}"), lv, t_start=ck[0] - 1e-12)
+        mine = [(kind, m) for f, kind, m in tests if f == flag]
+        r, f = pulses(t, _v(w, f"{flag}_{k}"), lv)
+        want = sum(2 if kind == "merge" else 1 for kind, _ in mine)
+        if r.size != want:
+            raise FdMeasError(f"instance {k}: {r.size} {flag} pulses, not {want}")
+        explained = set()
+        for kind, m in mine:
+            after = r[(r > ck[m] - 0.5 * CAP_WORD_S) & (r < ck[m] + 0.5 * CAP_WORD_S)]
+            if after.size == 0:
+                raise FdMeasError(f"instance {k}: no {flag} pulse near edge {m}")
+            i = int(np.flatnonzero(r == after[-1])[0])
+            out.append((flag, kind, float(r[i] - ck[m]), float(f[i] - r[i]), word_of_reads(bits[m + 1], bits[m + 2])))
+            explained |= {m + 1, m + 2}
+        stray = [n for n, b in enumerate(bits) if b and n not in explained]
+        if stray:
+            raise FdMeasError(f"instance {k}: fd_{flag} read high before edge(s) {stray}, where no pulse can be")
+    return out
 
 
-def read_check_deck(corner: str | None, pulses_up, pulses_dn) -> str:
+CAP_MIXED_S = 0.1e-12
+"""Pulses this close to each other may be read in either order of the two words (a -1 after a 0):
+ngspice's time steps move the point at which a decision resolves either way by a few hundredths of
+a ps. A word that changes more than once over a longer span fails, s."""
+
+
+def refine(name: str, points, mixed_s: float = CAP_MIXED_S) -> tuple[float, float]:
+    """The span over which the word changes, from every (tau, word) tested so far (any order):
+    (the earliest tau read in the word from the edge, the latest read in the word before), so
+    lo > hi when the words are in order. Fails (FdMeasError) when a pulse was read in no word or in
+    two, when one of the two words never came, or when the word changes back and forth over more
+    than mixed_s (a word from the edge before one read in the word before, further apart)."""
+    pts = sorted((float(x), w) for x, w in points)
+    for x, w in pts:
+        if w is None:
+            raise FdMeasError(f"{name}: a pulse {x * 1e12:.4f} ps after the edge was read in no word")
+        if w == 2:
+            raise FdMeasError(f"{name}: a pulse {x * 1e12:.4f} ps after the edge was read in two words")
+        if w not in (-1, 0):
+            raise FdMeasError(f"{name}: word {w!r} for the pulse at {x * 1e12:.4f} ps")
+    before = [x for x, w in pts if w == -1]
+    after = [x for x, w in pts if w == 0]
+    if not before or not after:
+        raise FdMeasError(f"{name}: every pulse was read in the word {'from' if not before else 'before'} "
+                          f"the edge: the boundary is not inside the searched range")
+    first0, last1 = min(after), max(before)
+    if last1 - first0 > mixed_s:
+        raise FdMeasError(f"{name}: the word changes back and forth over {(last1 - first0) * 1e12:.4f} ps "
+                          f"(from {first0 * 1e12:.4f} to {last1 * 1e12:.4f} ps), more than {mixed_s * 1e12:g} ps")
+    return first0, last1
+
+
+def boundary_search(corner: str | None, folder: Path) -> dict:
+    """fd_sw's word boundary for each case of CAP_CASES, by a search that reads every pulse it puts
+    (see windows() for the figures). First round: CAP_FIRST_POINTS pulses a case over CAP_RANGE_S,
+    each in its own fd_sw (the range's ends among them); then one fd_sw a round, with each case's
+    pulse at the middle of its bracket, until every bracket is CAP_STEP_S or less. Every pulse of
+    every round must be read in exactly one word, and the words must change once (refine)."""
+    folder = Path(folder)
+    vdd = spice.corner_vdd(corner)
+    names = {c: f"sw boundary, {c[0]}, request {c[1]}" for c in CAP_CASES}
+    lo_hi = {c: list(CAP_RANGE_S) for c in CAP_CASES}           # (a tau read -1, a tau read 0)
+    seen = {c: [] for c in CAP_CASES}
+    corr = {c: [] for c in CAP_CASES}
+    table, rounds = [], 0
+    while True:
+        if rounds == 0:
+            a, b = CAP_RANGE_S
+            n = CAP_FIRST_POINTS
+            offs = {c: [a + (b - a) * k / (n - 1) for k in range(n)] for c in CAP_CASES}
+            step = (b - a) / (n - 1)
+        else:
+            offs = {c: [0.5 * (lo_hi[c][0] + lo_hi[c][1])] for c in CAP_CASES}
+            step = max(0.5 * abs(lo_hi[c][1] - lo_hi[c][0]) for c in CAP_CASES)
+        rows = [{c: offs[c][j] for c in CAP_CASES} for j in range(len(offs[CAP_CASES[0]]))]
+        w = _run(search_deck(corner, rows), folder / f"round{rounds}", "search", "search.dat")
+        for j, row in enumerate(rows):
+            for flag, d, tau, _, word in instance_reads(w, f"c{j}", vdd, CAP_TESTS):
+                c = (flag, d)
+                seen[c].append((row[c], word))
+                corr[c].append(tau - row[c])
+                table.append((flag, d, tau, word))
+        for c in CAP_CASES:
+            first0, _ = refine(names[c], seen[c])
+            if rounds == 0:      # the first pulse read in the word from the edge and the one before it
+                lo_hi[c] = [max(x for x, wd in seen[c] if wd == -1 and x < first0), first0]
+            else:
+                x, wd = seen[c][-1]
+                lo_hi[c][0 if wd == -1 else 1] = x
+        rounds += 1
+        if all(abs(lo_hi[c][1] - lo_hi[c][0]) <= CAP_STEP_S for c in CAP_CASES):
+            break
+        if rounds >= CAP_MAX_ROUNDS:
+            raise FdMeasError(f"sw boundary: not within {CAP_STEP_S * 1e12:g} ps after {rounds} rounds")
+    bnd = {c: 0.5 * (lo_hi[c][0] + lo_hi[c][1]) + float(np.mean(corr[c])) for c in CAP_CASES}
+    out = {f"sw_boundary_{f}_{d}_s": bnd[(f, d)] for f, d in CAP_CASES}
+    out["sw_boundary_rise_s"] = 0.5 * (bnd[("up", "rise")] + bnd[("dn", "rise")])
+    out["sw_boundary_fall_s"] = 0.5 * (bnd[("up", "fall")] + bnd[("dn", "fall")])
+    out["sw_resolution_s"] = max(abs(lo_hi[c][1] - lo_hi[c][0]) for c in CAP_CASES)
+    out["sw_finest_step_s"] = step
+    spans = [refine(names[c], seen[c]) for c in CAP_CASES]
+    out["sw_mixed_s"] = max(max(0.0, last1 - first0) for first0, last1 in spans)
+    out["sw_search_pulses"] = int(sum(len(v) for v in seen.values()))
+    out["sw_search_rounds"] = rounds
+    out["_table"] = table
+    return out
+
+
+def side_search(corner: str | None, folder: Path, iterations: int = SW_ITERATIONS) -> dict:
+    """The shortest up and dn pulses that fd_sw reads, and the merge boundaries (see windows()): four
+    bisections of `iterations` steps, one fd_sw a step (MERGE_TESTS)."""
+    folder = Path(folder)
+    vdd = spice.corner_vdd(corner)
+    ex = {("dn", "width"): Bisection("sw shortest dn", *WIDTH_RANGE_S),
+          ("up", "width"): Bisection("sw shortest up", *WIDTH_RANGE_S),
+          ("dn", "merge"): Bisection("sw merge boundary, dn", *MERGE_RANGE_S),
+          ("up", "merge"): Bisection("sw merge boundary, up", *MERGE_RANGE_S)}
+    corr, table = {}, []
+    for it in range(iterations):
+        x = {k: b.next() for k, b in ex.items()}
+        w = _run(search_deck(corner, [], x), folder / f"step{it}", "search", "search.dat")
+        for flag, kind, tau, wid, word in instance_reads(w, "w", vdd, MERGE_TESTS, SIDE_EDGES):
+            b = ex[(flag, kind)]
+            what = f"{b.name}: a {flag} pulse {tau * 1e12:.2f} ps after the edge, {wid * 1e12:.1f} ps wide,"
+            if kind == "width":
+                if word in (-1, 2):
+                    raise FdMeasError(f"{what} was read in {'two words' if word == 2 else 'the word before'}")
+                corr[(flag, kind)] = wid - x[(flag, kind)]
+                b.record(x[(flag, kind)], word == 0)
+            else:
+                if word in (None, 0):
+                    raise FdMeasError(f"{what} after one waiting to be read: the first was lost")
+                corr[(flag, kind)] = tau - x[(flag, kind)]
+                b.record(x[(flag, kind)], word == -1)        # -1: merged; 2: read in the word from the edge
+                table.append((flag, "merge", tau, -1 if word == -1 else 0))
+    out = {f"sw_min_width_{f}_s": ex[(f, "width")].threshold() + corr[(f, "width")] for f in ("up", "dn")}
+    out.update({f"sw_merge_end_{f}_s": ex[(f, "merge")].threshold() + corr[(f, "merge")] for f in ("up", "dn")})
+    out["sw_side_resolution_s"] = max(b.resolution() for b in ex.values())
+    out["_table"] = table
+    return out
+
+
+def capture_figures(bound: dict, side: dict, reads: dict) -> dict:
+    """capture()'s figures from the results of boundary_search, side_search and read_check: the
+    tables joined and sorted, and sw_capture = the mean of the four boundaries."""
+    out = {k: v for k, v in {**bound, **side}.items() if k != "_table"}
+    out["sw_table"] = sorted(bound["_table"] + side["_table"] + reads["_table"])
+    b = float(np.mean([bound[f"sw_boundary_{f}_{d}_s"] for f, d in CAP_CASES]))
+    out["sw_capture"] = {"capture_s": b, "clear_end_s": b}
+    return out
+
+
+def capture(corner: str | None, folder: Path) -> dict:
+    """fd_sw's capture figures at a corner (see windows() for their definitions): boundary_search,
+    side_search, then read_check of the boundaries found, one after the other."""
+    folder = Path(folder)
+    bound = boundary_search(corner, folder)
+    side = side_search(corner, folder / "side")
+    return capture_figures(bound, side, read_check(corner, folder / "reads", bound))
+
+
+def read_check_deck(corner: str | None, pulses_up, pulses_dn, last_edge: int) -> str:
     """fd_sw read at 500 MHz: one fd_sw, clk_word rising at READ_E0_S + n TW_S; pulses_* are lists
     of (m, tau, width): a pulse starting tau after the m-th rising edge (m >= 1). The run ends just
-    after the edge two words past the last pulse's, so every word a pulse can land in is read."""
+    after edge last_edge, which must lie past every word that a pulse can be read in."""
     m_max = max(m for m, _, _ in list(pulses_up) + list(pulses_dn))
-    t_stop = READ_E0_S + (m_max + 2) * TW_S + 20e-12
+    if last_edge <= m_max:
+        raise FdMeasError(f"read check: the run ends at edge {last_edge}, before the reads of edge {m_max}")
+    t_stop = READ_E0_S + last_edge * TW_S + 20e-12
 
     def changes(slots):
         ch = []
@@ -428,61 +648,30 @@ def check_reads(bits, pulse_slots) -> list[str]:
     return faults
 
 
-def capture(corner: str | None, folder: Path, iterations: int = ITERATIONS) -> dict:
-    """fd_sw's capture figures at a corner (see windows() for their definitions)."""
-    folder = Path(folder)
-    vdd = spice.corner_vdd(corner)
-    s_r = Bisection("sw boundary, p rising (up)", *CAP_TAU_RANGE_S)
-    s_f = Bisection("sw boundary, p falling (dn)", *CAP_TAU_RANGE_S)
-    s_wu = Bisection("sw shortest up", *WIDTH_RANGE_S)
-    s_wd = Bisection("sw shortest dn", *WIDTH_RANGE_S)
-    table, meas = [], {}
-    # (search, instance, flag, catcher of the new word, kind)
-    plan = ((s_r, "a", "up", "A", "boundary"), (s_wd, "a", "dn", "A", "old"),
-            (s_f, "b", "dn", "B", "boundary"), (s_wu, "b", "up", "B", "new"))
-    for it in range(iterations):
-        x = {s.name: s.next() for s, *_ in plan}
-        w = _run(catch_search_deck(corner, x[s_r.name], x[s_f.name], x[s_wu.name], x[s_wd.name]),
-                 folder / f"step{it}", "catch", "catch.dat")
-        for s, k, flag, new, kind in plan:
-            into_new, into_old, tau, wid = caught(w, k, flag, vdd, new)
-            what = f"{s.name}: a {flag} pulse {tau * 1e12:.2f} ps after the edge, {wid * 1e12:.1f} ps wide,"
-            if into_new and into_old:
-                raise FdMeasError(f"{what} was caught for two words")
-            if kind == "boundary":
-                if not (into_new or into_old):
-                    raise FdMeasError(f"{what} was lost")
-                table.append((flag, "rise" if new == "A" else "fall", tau, 0 if into_new else -1))
-                meas[s.name] = tau - x[s.name]
-                s.record(x[s.name], into_new)
-            else:
-                if (kind == "new" and into_old) or (kind == "old" and into_new):
-                    raise FdMeasError(f"{what} went to the wrong word")
-                meas[s.name] = wid - x[s.name]
-                s.record(x[s.name], into_new or into_old)
-    out = {"sw_boundary_rise_s": s_r.threshold() + meas[s_r.name],
-           "sw_boundary_fall_s": s_f.threshold() + meas[s_f.name],
-           "sw_min_width_up_s": s_wu.threshold() + meas[s_wu.name],
-           "sw_min_width_dn_s": s_wd.threshold() + meas[s_wd.name],
-           "sw_resolution_s": max(s_r.resolution(), s_f.resolution())}
-    # read check at 500 MHz on one fd_sw (p rises at edges 0 and 2, falls at 1 and 3), each pulse
-    # read in exactly one word: a short dn just before the boundary at edge 1 (read before edge 2);
-    # a long dn just after it at edge 2 and a short up mid-word after edge 2 (both read before edge
-    # 4); a long up just after the boundary at edge 3 (read before edge 5); a long dn just before
-    # it at edge 3, after SW was set (masked: never read)
-    br, bf = out["sw_boundary_rise_s"], out["sw_boundary_fall_s"]
-    side = READ_SIDE_S + out["sw_resolution_s"]
-    p_dn = [(1, bf - side, CAP_PULSE_S), (2, br + side, LONG_PULSE_S), (3, bf - side, LONG_PULSE_S)]
-    p_up = [(2, 400e-12, CAP_PULSE_S), (3, bf + side, LONG_PULSE_S)]
-    bnd = {1: bf, 2: br, 3: bf}
-    w = _run(read_check_deck(corner, p_up, p_dn), folder / "reads", "reads", "reads.dat")
+def read_check(corner: str | None, folder: Path, found: dict) -> dict:
+    """The boundaries that the searches found (found: capture()'s sw_boundary_* figures), read at
+    500 MHz on one fd_sw: dn pulses READ_SIDE_S (plus the searches' resolution) before the boundary
+    at edge 1 (the request rising; read before edge 2) and after it at edge 2 (falling, 250 ps long;
+    before edge 4); up pulses before the boundary at edge 3 (rising; before edge 4) and at edge 4
+    (falling, 250 ps; before edge 5); a 250 ps dn mid-word after edge 3, SW being set by then
+    (masked: never read; it would be read before edge 5). Each pulse must be read in exactly one word, the one the boundary gives.
+    Returns {'_table': the (flag, change, tau, word) of each pulse read}; FdMeasError on a fault."""
+    side = READ_SIDE_S + found["sw_resolution_s"]
+    b = {(f, d): found[f"sw_boundary_{f}_{d}_s"] for f, d in CAP_CASES}
+    p_dn = [(1, b[("dn", "rise")] - side, CAP_PULSE_S), (2, b[("dn", "fall")] + side, LONG_PULSE_S),
+            (3, 500e-12, LONG_PULSE_S)]
+    p_up = [(3, b[("up", "rise")] - side, CAP_PULSE_S), (4, b[("up", "fall")] - side, LONG_PULSE_S)]
+    bnd = {("dn", 1): b[("dn", "rise")], ("dn", 2): b[("dn", "fall")],
+           ("up", 3): b[("up", "rise")], ("up", 4): b[("up", "fall")]}
+    change = {("dn", 1): "rise", ("dn", 2): "fall", ("up", 3): "rise", ("up", 4): "fall"}
+    w = _run(read_check_deck(corner, p_up, p_dn, 5), folder, "reads", "reads.dat")
     t = w["time"]
-    lv = vdd / 2
+    lv = spice.corner_vdd(corner) / 2
     ck = edges(t, _v(w, "ck_v"), lv, True)
     r_up, _ = pulses(t, _v(w, "up_v"), lv)
     if r_up.size != len(p_up):
         raise FdMeasError(f"read check: {r_up.size} up pulses, not {len(p_up)}")
-    faults = []
+    faults, table = [], []
     for flag, out_pin, plist in (("up", "fu_v", p_up), ("dn", "fdn_v", p_dn)):
         r, _ = pulses(t, _v(w, f"{flag}_v"), lv)
         if r.size != len(plist):
@@ -492,17 +681,13 @@ def capture(corner: str | None, folder: Path, iterations: int = ITERATIONS) -> d
             tau = float(tr - ck[m])
             if flag == "dn" and tr > r_up[0]:
                 continue                           # SW is set: masked, must not be read
-            counted.append((m, tau, bnd[m]))
-            table.append((flag, "fall" if m % 2 else "rise", tau, word_of_pulse(tau, bnd[m])))
+            counted.append((m, tau, bnd[(flag, m)]))
+            table.append((flag, change[(flag, m)], tau, word_of_pulse(tau, bnd[(flag, m)])))
         bits, _ = reads(t, _v(w, out_pin), _v(w, "ck_v"), lv, t_start=ck[0] + 1e-12)
         faults += [f"{flag}: {f}" for f in check_reads(bits, counted)]
     if faults:
         raise FdMeasError("fd_sw read check: " + "; ".join(faults))
-    table.sort()
-    out["sw_table"] = table
-    b = 0.5 * (br + bf)
-    out["sw_capture"] = {"capture_s": b, "clear_end_s": b}
-    return out
+    return {"_table": table}
 
 
 # --------------------------------------------------------------------------------------------
@@ -712,10 +897,16 @@ RATE_MAX_STEP = "1.5p"
 CLK_WORD_LAG_S = 57e-12
 """The bench clk_word rises this long after a rising mid crossing of p1p (about clk_buf's 40 ps and
 the divider's 17 ps, deser.sp), every eighth period."""
-AMBIGUOUS_S = 20e-12
-"""A flag pulse starting within this of the nominal capture boundary NOMINAL_BOUNDARY_S may be read
-in either word when the reads are checked against the pulses, s."""
-NOMINAL_BOUNDARY_S = 50e-12
+AMBIGUOUS_S = 25e-12
+"""A flag pulse starting within this of the nominal capture boundary NOMINAL_BOUNDARY_S (or of the
+merge end NOMINAL_MERGE_END_S) may be read in either word when the reads are checked against the
+pulses, s: the boundaries move with the corner by up to about 15 ps (fd_sw's header)."""
+NOMINAL_BOUNDARY_S = -37e-12
+"""fd_sw's word boundary at tt (skacq.fdmeas.windows: sw_capture), s."""
+NOMINAL_MERGE_END_S = 58e-12
+"""fd_sw's merge end at tt (windows: sw_merge_end_*), s: a pulse that starts between the boundary
+and this after an edge, while one of its flag from the word before waits to be read, is read with
+that one."""
 
 
 def clock_freqs(offsets_pct) -> np.ndarray:
@@ -883,11 +1074,18 @@ def segment_counts(t, w: dict, timing: dict, vdd: float) -> list[dict]:
             words += 1
             up_words += fu[n]
             dn_words += fdd[n]
+            wp = ek[n - 3] if n >= 3 else -math.inf
             lo_sure, hi_sure = w0 + NOMINAL_BOUNDARY_S + AMBIGUOUS_S, w1 + NOMINAL_BOUNDARY_S - AMBIGUOUS_S
             lo_may, hi_may = w0 + NOMINAL_BOUNDARY_S - AMBIGUOUS_S, w1 + NOMINAL_BOUNDARY_S + AMBIGUOUS_S
             for pulses_r, got, masked in ((up_r, fu[n], False), (dn_r, fdd[n], True)):
-                sure = np.sum((pulses_r >= lo_sure) & (pulses_r < hi_sure) & ((pulses_r < t_sw) | (not masked)))
-                may = np.sum((pulses_r >= lo_may) & (pulses_r < hi_may) & ((pulses_r < t_sw) | (not masked)))
+                live = (pulses_r < t_sw) | (not masked)
+                in_sure = (pulses_r >= lo_sure) & (pulses_r < hi_sure) & live
+                # a pulse of the word before waiting at w0 takes those up to the merge end with it
+                if np.any((pulses_r >= wp + NOMINAL_BOUNDARY_S - AMBIGUOUS_S)
+                          & (pulses_r < w0 + NOMINAL_BOUNDARY_S + AMBIGUOUS_S) & live):
+                    in_sure &= pulses_r >= w0 + NOMINAL_MERGE_END_S + AMBIGUOUS_S
+                sure = np.sum(in_sure)
+                may = np.sum((pulses_r >= lo_may) & (pulses_r < hi_may) & live)
                 if masked and w0 > t_sw + 2 * TW_S:
                     sure = may = 0                      # SW set: every dn masked
                 if got and not may:
@@ -919,9 +1117,11 @@ def segment_counts(t, w: dict, timing: dict, vdd: float) -> list[dict]:
 def windows(corner: str | None, folder) -> dict:
     """fd_faster's windows, fd_slower's enclosure, the flag widths and fd_sw's capture, at a corner.
 
-    Decks (each a bisection of ITERATIONS steps, every step one ngspice run; two runs side by side):
-      fd_faster alone (its up loaded with fd_sw's input gates) under bench quadrature clocks and
-      din/dinb; fd_slower alone likewise (dn loaded); fd_sw alone under bench flag pulses.
+    Decks (two runs side by side): fd_faster alone (its up loaded with fd_sw's input gates) under
+    bench quadrature clocks and din/dinb, and fd_slower alone likewise (dn loaded), each a
+    bisection of ITERATIONS steps, then fd_sw's side searches (shortest pulses, merge boundaries:
+    side_search); beside them fd_sw's boundary search (boundary_search); then fd_sw's read check at
+    500 MHz of the boundaries found (read_check).
     Figures (s; every time at vdd/2 at the cells' pins):
       fdf_start_s, fdf_end_s    fd_faster's window of cki: a lone bit whose first din edge comes at
                                 least fdf_start_s after cki's rising edge and whose second comes at
@@ -943,12 +1143,27 @@ def windows(corner: str | None, folder) -> dict:
       sw_capture                {'capture_s': b, 'clear_end_s': b}: a flag pulse that starts at least
                                 b after a rising clk_word edge is read in the word that starts at
                                 that edge (read 50 ps before the edge two later), an earlier one in
-                                the word before; b is the mean of the two boundaries below.
-      sw_boundary_rise_s, sw_boundary_fall_s  that boundary in the words where fd_sw's word parity
-                                rises and where it falls (alternate words), from up and dn pulses.
-      sw_min_width_up_s, sw_min_width_dn_s  the shortest flag pulse that fd_sw still catches.
-      sw_table                  every capture test: (flag, parity, start after the edge (s), word
-                                0 or -1), from the searches and a read check at 500 MHz.
+                                the word before; b is the mean of the four boundaries below. (A
+                                pulse that starts after b but before sw_merge_end_*_s, while one of
+                                its flag from the word before is still waiting to be read, is read
+                                with that one, in the word before.)
+      sw_boundary_up_rise_s, sw_boundary_up_fall_s, sw_boundary_dn_rise_s, sw_boundary_dn_fall_s
+                                that boundary for each flag, where the pulse turns its request
+                                register from 0 to 1 (rise) and from 1 to 0 (fall), with no pulse of
+                                that flag waiting; sw_boundary_rise_s, sw_boundary_fall_s the means
+                                of up's and dn's.
+      sw_resolution_s           the widest of the four brackets at the end (a pulse read in the word
+                                before to one read in the word from the edge); sw_finest_step_s the
+                                step of the last round; sw_search_pulses, sw_search_rounds the
+                                pulses read and the rounds of the search; sw_mixed_s the widest span
+                                over which the word changed back and forth (0 when in order).
+      sw_merge_end_up_s, sw_merge_end_dn_s  with a pulse of the flag waiting to be read at an edge, a
+                                second pulse that starts before this after the edge is read with it,
+                                in the word before; a later one in the word from the edge.
+      sw_min_width_up_s, sw_min_width_dn_s  the shortest flag pulse that fd_sw still reads;
+                                sw_side_resolution_s the bracket of those and the merge searches.
+      sw_table                  every capture test: (flag, rise/fall/merge, start after the edge (s),
+                                word 0 or -1), from the searches and the read check.
       cpu_s                     CPU seconds of the simulations.
     Fails (FdMeasError) when a run fails, a waveform is missing or garbled, a threshold lies outside
     its search range, or a flag pulse is lost or read in two words.
@@ -956,13 +1171,16 @@ def windows(corner: str | None, folder) -> dict:
     folder = Path(folder)
     cpu0 = _cpu()
 
-    def halves():
-        return {**fd_faster_windows(corner, folder / "fd_faster"), **fd_slower_enclosure(corner, folder / "fd_slower")}
+    def halves_then_side():
+        r = {**fd_faster_windows(corner, folder / "fd_faster"), **fd_slower_enclosure(corner, folder / "fd_slower")}
+        return r, side_search(corner, folder / "fd_sw" / "side")
 
     with ThreadPoolExecutor(MAX_WORKERS) as pool:
-        jobs = [pool.submit(halves), pool.submit(capture, corner, folder / "fd_sw")]
-        parts = [j.result() for j in jobs]
-    out = combine_windows({**parts[0], **parts[1]})
+        j1 = pool.submit(halves_then_side)
+        j2 = pool.submit(boundary_search, corner, folder / "fd_sw")
+        (halves, side), bound = j1.result(), j2.result()
+    sw = capture_figures(bound, side, read_check(corner, folder / "fd_sw" / "reads", bound))
+    out = combine_windows({**halves, **sw})
     out["cpu_s"] = _cpu() - cpu0
     return out
 
@@ -1077,14 +1295,14 @@ def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s
 def _print(out: dict, prefix: str = "") -> None:
     for k, v in out.items():
         if k == "sw_table":
-            for flag, par, tau, word in v:
-                print(f"# sw capture: {flag} pulse {tau * 1e12:8.3f} ps after a clk_word edge where p {par}s: word {word:+d}")
+            for flag, kind, tau, word in v:
+                print(f"# sw capture: {flag} pulse {tau * 1e12:9.4f} ps after a clk_word edge ({kind}): word {word:+d}")
         elif k == "sw_capture":
             print(f"{prefix}sw_capture_ps = {v['capture_s'] * 1e12:.3f}")
         elif isinstance(v, np.ndarray):
             continue
         elif k.endswith("_s") and k != "cpu_s":
-            print(f"{prefix}{k[:-2]}_ps = {v * 1e12:.3f}")
+            print(f"{prefix}{k[:-2]}_ps = {v * 1e12:.{4 if k.startswith('sw_') else 3}f}")
         elif isinstance(v, (bool, np.bool_)):
             print(f"{prefix}{k} = {int(v)}")
         else:

@@ -92,6 +92,18 @@ Cw_za za vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
 .ends fd_faster_aoi21
 
+* AOI21 with 2-fin devices: the up latches' clears
+.subckt fd_faster_aoi21s a b c y vdd vss
+NNA y a za vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB za b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNC y c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPC wc c vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPA y a wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPB y b wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+Cw_za za vss {cwire*cap_scale}
+Cw_wc wc vss {cwire*cap_scale}
+.ends fd_faster_aoi21s
+
 * lat1: q = rn AND (s OR q); qb = NOT q
 .subckt fd_faster_lat1 s rn q vdd vss
 NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
@@ -132,21 +144,24 @@ XDQ1 ckqb dqb1 vdd vss fd_faster_inv
 XDQ2 dqb1 dqb vdd vss fd_faster_inv
 XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising to ckib rising + delay
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
-XRNU dib1 rst rnu vdd vss fd_faster_nor2   $ clears upq while cki (delayed, dib1) is high
+XRNUI dib1 ckqb rst rnui vdd vss fd_faster_aoi21s $ clears upi while cki (delayed, dib1) is high and ckq low
+XRNUQ dib1 dqb1 rst rnuq vdd vss fd_faster_aoi21s $ clears upq while cki and ckq (delayed) are high
+CEI dib1 vss {1.0e-15*cap_scale}           $ the end delay of the cki window (header)
+CEQ dqb1 vss {1.0e-15*cap_scale}           $ and of the ckq window
 
 * phase CKI (paper D-FF3/D-FF4 -> UP1)
 XA0I dinb rni a0i vdd vss fd_faster_lat1   $ din seen low in the window
 XA1I din rni a1i vdd vss fd_faster_lat1    $ din seen high in the window
 XRRI a0i din rni rri vdd vss fd_faster_lat2 $ a rise in the window
 XRFI a1i dinb rni rfi vdd vss fd_faster_lat2 $ a fall in the window
-XUPI rri rfi rnq upi vdd vss fd_faster_lat2  $ rise and fall: a whole bit; held to 62.5 ps past the window
+XUPI rri rfi rnui upi vdd vss fd_faster_lat2 $ rise and fall: a whole bit; held until the next cki pulse
 
 * phase CKQ (paper D-FF5/D-FF6 -> UP2)
 XA0Q dinb rnq a0q vdd vss fd_faster_lat1
 XA1Q din rnq a1q vdd vss fd_faster_lat1
 XRRQ a0q din rnq rrq vdd vss fd_faster_lat2
 XRFQ a1q dinb rnq rfq vdd vss fd_faster_lat2
-XUPQ rrq rfq rnu upq vdd vss fd_faster_lat2
+XUPQ rrq rfq rnuq upq vdd vss fd_faster_lat2
 
 * UP = UP1 OR UP2
 XOR upi upq upn vdd vss fd_faster_nor2
@@ -158,7 +173,8 @@ Cw_dib dib vss {cwire*cap_scale}
 Cw_dqb1 dqb1 vss {cwire*cap_scale}
 Cw_dqb dqb vss {cwire*cap_scale}
 Cw_rnq rnq vss {cwire*cap_scale}
-Cw_rnu rnu vss {cwire*cap_scale}
+Cw_rnui rnui vss {cwire*cap_scale}
+Cw_rnuq rnuq vss {cwire*cap_scale}
 Cw_a0i a0i vss {cwire*cap_scale}
 Cw_a1i a1i vss {cwire*cap_scale}
 Cw_rri rri vss {cwire*cap_scale}

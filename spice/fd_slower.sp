@@ -71,6 +71,18 @@ NNB y b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fi
 Cw_ya ya vss {cwire*cap_scale}
 .ends fd_slower_nor2f
 
+* AOI21: y = NOT(a AND b OR c): the dn latches' clears
+.subckt fd_slower_aoi21 a b c y vdd vss
+NNA y a za vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB za b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNC y c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPC wc c vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPA y a wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPB y b wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+Cw_za za vss {cwire*cap_scale}
+Cw_wc wc vss {cwire*cap_scale}
+.ends fd_slower_aoi21
+
 * lat1: q = rn AND (s OR q)
 .subckt fd_slower_lat1 s rn q vdd vss
 NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
@@ -110,11 +122,11 @@ XSIB cki ckib_s vdd vss fd_slower_inv      $ start side: cki delayed (cap on cki
 XSI ckib_s cki_s vdd vss fd_slower_inv
 XSQB ckq ckqb_s vdd vss fd_slower_inv
 XSQ ckqb_s ckq_s vdd vss fd_slower_inv
-CSI ckib_s vss {1.2e-15*cap_scale}            $ sets the start delay
-CSQ ckqb_s vss {1.2e-15*cap_scale}
+CSI ckib_s vss {2.4e-15*cap_scale}            $ sets the start delay
+CSQ ckqb_s vss {2.4e-15*cap_scale}
 XRND dinb rst rnd vdd vss fd_slower_nor2f  $ data-side reset: din low or rst
-XRNI ckqb_l rst rndi vdd vss fd_slower_nor2 $ clears dni while ckq is low
-XRNQ cki rst rndq vdd vss fd_slower_nor2   $ clears dnq while cki is high
+XRNI cki ckqb_l rst rndi vdd vss fd_slower_aoi21 $ clears dni while cki is high and ckq low
+XRNQ cki ckq rst rndq vdd vss fd_slower_aoi21   $ clears dnq while cki and ckq are high
 
 * phase CKI (paper D-FF1/D-FF2 -> DN1)
 XC0I ckib_s rnd c0i vdd vss fd_slower_lat1    $ cki seen low while din high

@@ -8,100 +8,90 @@
 * after the first UP the long-run DN of Fig. 5 can no longer pull the frequency down (Fig. 6).
 * What changed for a 7 nm, 0.7 V, 8 Gb/s half-rate port, and why:
 * - The paper's UP and DN drive a charge pump directly. Here the frequency loop is logic on
-*   clk_word (500 MHz, 2 ns words), and up and dn are pulses of 42 to 121 ps (fd_faster,
-*   fd_slower). fd_up and fd_dn say "at least one up (dn) pulse in the word before": each pulse
-*   is counted in exactly one word. A catcher set by the flag's level and cleared after each
-*   word edge lost a pulse that straddled the clear and counted one that outlasted it twice
-*   (doc/notes/fd-sw-capture.md), so the word of a pulse is decided once, by a latch:
-*   - p, the word parity, toggles just after each rising edge of clk_word (a D-FF on ckw with its
-*     complement fed back; 0 while fd_en is low).
-*   - Each flag has a decision latch (transparent while the flag is low, holding while it is
-*     high: tu, td) that takes p as the pulse rises, and two catchers: A takes the pulses that
-*     found p = 1, B those that found p = 0 (each set by the flag two inverters late, u2 or d2,
-*     so that the decision has settled, AND the latch's output). A pulse sets one catcher only,
-*     whatever its length.
-*   - At the falling edge of clk_word a register takes the catcher that has stopped collecting
-*     (A once p is 0, B once p is 1: mux mu, md), a nanosecond after its last pulse could come;
-*     that catcher is then cleared until p changes back (rna, rnb, on ckbd, the falling edge a
-*     little later), so it is empty when it collects again. fd_up and fd_dn change just after
-*     each falling edge of clk_word and hold for a word.
-*   Capture (skacq.fdmeas.windows: bisections to 0.8 ps on catchers A and B, then a read check at
-*   500 MHz of short and long pulses either side of the boundary, each read in exactly one word):
-*   a pulse that starts at least 49.8 ps after a rising clk_word edge (vdd/2 at the pins) in the
-*   words where p rises, 46.6 ps where it falls, is read in the word that starts at that edge
-*   (read 50 ps before the edge two later), an earlier one in the word before: at tt; 59.9 and
-*   56.0 ps at ss, 44.4 and 42.7 ps at ff. The shortest pulse still caught: up 14.0 ps, dn
-*   17.3 ps at tt (17.9 and 21.7 ps at ss, 12.4 and 15.7 ps at ff), against at least 42 ps
-*   from the halves (fd_faster.sp, fd_slower.sp).
+*   clk_word (500 MHz, 2 ns words), and up and dn are pulses of about 100 to 190 ps (fd_faster,
+*   fd_slower). fd_up and fd_dn say "at least one up (dn) pulse in the word before", and each
+*   pulse is read in exactly one word, wherever it falls against clk_word's edge.
+* - Each flag has a request and an acknowledge (a two-phase handshake), so that the one decision
+*   that can be slow (is this pulse in this word or the next) is made by a register with a
+*   nanosecond to settle, never by a gate that must settle within the pulse:
+*   - rq (request) is a D-FF clocked by the flag's rising edge with D = NOT s: a pulse toggles it
+*     when no pulse of that flag is waiting (rq = s), and leaves it when one is (rq /= s).
+*   - s (acknowledge) samples rq at each rising edge of clk_word: a waiting pulse is taken into
+*     the word that ends at that edge, and rq = s again.
+*   - so is s one edge before; the word's flag is s XOR so (an AOI22 on s, so and their
+*     complements), registered at the falling edge of clk_word (fd_up, fd_dn): they change just
+*     after each falling edge, half a word before the logic reads them, and hold for a word.
+*   When a pulse toggles rq just as s samples it, s may resolve slowly either way; whichever way,
+*   rq and s agree after it, so the pulse is read in one word, the one that ended at the edge or
+*   the next. s has 1 ns, to the falling edge, to resolve.
+* - Earlier designs and why they went: one catcher a flag, set by the flag's level and cleared
+*   after each word edge, lost a pulse that straddled the clear and read a long one twice; two
+*   catchers a flag chosen by a latch on the word parity at the pulse's rise lost a pulse when the
+*   latch took longer to decide than the pulse lasted (a hole of about 0.065 ps at the boundary
+*   once every device carried its junction areas): doc/notes/fd-sw-capture.md.
+* - A pulse that comes while another of its flag waits to be read adds nothing: a second pulse
+*   that starts after the boundary but before the acknowledge has come back (sw_merge_end) is read
+*   with the waiting one, in the word before.
 * - SW is a static latch with D = VDD (set by up, cleared while fd_en is low), and the
-*   multiplexer is the AND of dn with SW's complement inside the dn catchers' set stacks.
+*   multiplexer is dn AND NOT sw (a NAND, dnmb, and an inverter) on dn's request clock. up's clock
+*   goes through a NAND with fd_en as well, so that both flags reach their registers through the
+*   same gates (their boundaries 4.5 ps apart at tt with an inverter for up, within 1.4 ps now).
+* - The registers' master gates close on ckw rising (PMOS) and ckbw falling (NMOS); ckbw is cb0
+*   through an open pass gate, so that it falls as ckw rises: with ckbw as ckw's inverse the NMOS
+*   closed 8 ps after the PMOS and a request that rose had to come 5.5 ps earlier than one that
+*   fell (skacq.fdmeas.capture at tt, before that change).
 * - Added port fd_rst (output, active high) = NOT fd_en: the detector halves need an active-high
 *   clear (their rst pins) and the slice's only control is fd_en. Wire fd_sw.fd_rst to both
 *   fd_faster.rst and fd_slower.rst (as rx_slice does). While fd_en is low (before acquisition,
-*   and once the phase loop has control) the halves, p, the catchers and the registers are held
-*   cleared (fd_up = fd_dn = 0): every acquisition starts from a known state.
+*   and once the phase loop has control) the halves, SW, the requests, the acknowledges and the
+*   registers are held cleared (fd_up = fd_dn = 0): every acquisition starts from a known state.
+*   The registers' clear acts on both latches (master NAND with fd_en, slave NOR with fd_rst), so
+*   they leave the clear at 0 whatever clk_word is doing then.
 * - One flag per word: the logic sees whether a word held a pulse, not how many or how long they
 *   were. The paper's analysis of the detector (section 2.4) rests on the pulse count and width
 *   (the charge that UP and DN pump); here that count is lost.
-* With the channel's data (skacq.fdmeas.flag_rates: the front end, din_buf, both halves and this
-*   cell as in rx_slice; the clock swept once over offsets from -10 to +15 % in 16 ns): no up at
-*   any corner (so SW stayed clear), 24 dn pulses at tt (23 ss, 24 ff), fd_dn read in each of
-*   the 6 words, fd_up in none, and every read as the pulses say (0 words missed, 0 extra).
-*   Those are a sample, not rates: near the dead zone an up comes a few hundredths of a pulse per
-*   ns (doc/notes/fd-rates-cost.md).
-* Supply: 70 uA at tt (63 uA ss, 83 uA ff) for fd_faster, fd_slower and fd_sw together, with the
-*   channel's data and the swept clock (flag_rates).
+* FIGURES
 * Operating point: logic, rail to rail at 0.7 V, no static current.
 * Sizes: nfin=2 almost everywhere (cwire plus two gates on each internal net, the logic's ~2 fF on
-*   the outputs). The output NOR of each D-FF has 4-fin series PMOS: with 2 fins p rose 15 ps
-*   later than it fell (49.8 against 35.1 ps after clk_word at tt), with 4 fins 38.8 ps both
-*   ways. The decision latch's pass gate is PMOS 4 fins, NMOS 1 fin: its PMOS, on the flag
-*   itself, closes an inverter before the NMOS, and with 2 + 2 fins the boundaries of the two
-*   parities lay 7 ps apart at tt (3.2 ps now). 1 fF on ckd1 holds the clears past the
-*   registers' capture.
-* Outputs that reach no gate outside their latch: cua, cub, cda, cdb (the catchers' q; the
-*   registers take cuab, cubb, cdab, cdbb through mu, md). They stay: in fd_sw_lat2/lat3 q is the
-*   latch's own state, the output inverter NPO/NNO that feeds the hold devices (NN4/NP4, NN5/NP5),
-*   not a buffer; without it a catcher would not hold. skacq.fdmeas's capture search writes and reads
-*   them (x*.cua, x*.cub, x*.cda, x*.cdb in catch_search_deck).
+*   the outputs). Each register's slave NOR has 4-fin series PMOS, so that q rises about as fast
+*   as it falls. The clock: clk_word sees one 4 + 4-fin inverter (cb0), which drives a 6-fin
+*   inverter (ckw) and a 6 + 6-fin pass gate (ckbw) into the clock gates of six registers (48 fins
+*   on each of ckw and ckbw).
 * No .nodeset/.ic needed: fd_en low clears every latch; the benches start under fd_en low.
-* Devices: 180 transistors, 1 capacitor (1 fF).
+* Devices: 228 transistors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt fd_sw up dn fd_en clk_word fd_up fd_dn fd_rst vdd vss
 
-* inverter
-.subckt fd_sw_inv a y vdd vss
-NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+* inverter of nf fins a side
+.subckt fd_sw_inv a y vdd vss nf=2
+NP y a vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
+NN y a vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
 .ends fd_sw_inv
 
-* AOI21: y = NOT(a AND b OR c)
-.subckt fd_sw_aoi21 a b c y vdd vss
+* NAND2: y = NOT(a AND b)
+.subckt fd_sw_nand2 a b y vdd vss
+NPA y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPB y b vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNA y a z vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB z b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+Cw_z z vss {cwire*cap_scale}
+.ends fd_sw_nand2
+
+* AOI22: y = NOT(a AND b OR c AND d); with c = NOT a, d = NOT b it is a XOR b
+.subckt fd_sw_aoi22 a b c d y vdd vss
 NNA y a za vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NNB za b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NNC y c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPC wc c vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPA y a wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPB y b wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNC y c zc vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NND zc d vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPA w a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPB w b vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPC y c w vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPD y d w vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_za za vss {cwire*cap_scale}
-Cw_wc wc vss {cwire*cap_scale}
-.ends fd_sw_aoi21
-
-* OAI22: y = NOT((a OR b) AND (c OR d))
-.subckt fd_sw_oai22 a b c d y vdd vss
-NNA y a zn vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NNB y b zn vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NNC zn c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NND zn d vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPA wa a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPB y b wa vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPC wc c vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPD y d wc vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-Cw_zn zn vss {cwire*cap_scale}
-Cw_wa wa vss {cwire*cap_scale}
-Cw_wc wc vss {cwire*cap_scale}
-.ends fd_sw_oai22
+Cw_zc zc vss {cwire*cap_scale}
+Cw_w w vss {cwire*cap_scale}
+.ends fd_sw_aoi22
 
 * lat1: q = rn AND (s OR q), qb = NOT q
 .subckt fd_sw_lat1 s rn q qb vdd vss
@@ -117,68 +107,15 @@ Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
 .ends fd_sw_lat1
 
-* lat2: q = rn AND ((a AND b) OR q), qb = NOT q
-.subckt fd_sw_lat2 a b rn q qb vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NN2 x a z vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}        $ set: a AND b
-NN3 z b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NN4 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
-NP2 qb a y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP3 qb b y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP4 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-Cw_x x vss {cwire*cap_scale}
-Cw_y y vss {cwire*cap_scale}
-Cw_z z vss {cwire*cap_scale}
-.ends fd_sw_lat2
-
-* lat3: q = rn AND ((a AND b AND c) OR q), qb = NOT q
-.subckt fd_sw_lat3 a b c rn q qb vdd vss
-NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NN2 x a z1 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}       $ set: a AND b AND c
-NN3 z1 b z2 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NN4 z2 c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NN5 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
-NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
-NP2 qb a y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP3 qb b y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP4 qb c y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP5 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
-NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-Cw_x x vss {cwire*cap_scale}
-Cw_y y vss {cwire*cap_scale}
-Cw_z1 z1 vss {cwire*cap_scale}
-Cw_z2 z2 vss {cwire*cap_scale}
-.ends fd_sw_lat3
-
-* D-latch, transparent while g is low: the decision of one flag pulse
-.subckt fd_sw_dlat d g gb q qb vdd vss
-NTN t1 gb d vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ input gate, open while g is low
-NTP t1 g d vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
-NPI qb t1 vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ qb = NOT t1
-NNI qb t1 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPK1 pk qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ keeper, on while g is high
-NPK2 t1 gb pk vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NNK2 t1 g nk vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NNK1 nk qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ q = t1, buffered
-NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-Cw_t1 t1 vss {cwire*cap_scale}
-Cw_pk pk vss {cwire*cap_scale}
-Cw_nk nk vss {cwire*cap_scale}
-.ends fd_sw_dlat
-
-* positive-edge static master-slave D-FF with an active-high clear: q = 0 while rst is high
-.subckt fd_sw_dffr d ck ckb rst q vdd vss
+* positive-edge static master-slave D-FF with a clear: q = 0 while rst is high and rn (= NOT rst) low;
+* the master is cleared too (m2 = 1, a stored 0), so q stays 0 when the clear ends with ck high
+.subckt fd_sw_dffr d ck ckb rst rn q vdd vss
 NTN1 m1 ckb d vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ master input gate, open while ck is low
 NTP1 m1 ck d vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPM1 xm m1 vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ master: m2 = NOR(m1, rst)
-NPM2 m2 rst xm vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NNM1 m2 m1 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NNM2 m2 rst vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPM1 m2 m1 vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ master: m2 = NAND(m1, rn); cleared to m2 = 1 (a stored 0)
+NPM2 m2 rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNM1 m2 m1 zm vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNM2 zm rn vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NPF1 p1 m2 vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}   $ master keeper, on while ck is high
 NPF2 m1 ckb p1 vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NNF2 m1 ck n1 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
@@ -195,7 +132,7 @@ NNG2 s1 ckb n2 vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p
 NNG1 n2 q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_m1 m1 vss {cwire*cap_scale}
 Cw_m2 m2 vss {cwire*cap_scale}
-Cw_xm xm vss {cwire*cap_scale}
+Cw_zm zm vss {cwire*cap_scale}
 Cw_s1 s1 vss {cwire*cap_scale}
 Cw_xs xs vss {cwire*cap_scale}
 Cw_p1 p1 vss {cwire*cap_scale}
@@ -209,73 +146,58 @@ XRST fd_en fd_rst vdd vss fd_sw_inv        $ active-high clear for fd_faster, fd
 * SW (paper Fig. 2): set by up, cleared while fd_en is low
 XSW up fd_en sw swb vdd vss fd_sw_lat1
 
-* local word clock: ckw follows clk_word, ckbw is its complement; ckbd = ckbw, later
-XCKB clk_word ckbw vdd vss fd_sw_inv
-XCKW ckbw ckw vdd vss fd_sw_inv
-XCD1 ckbw ckd1 vdd vss fd_sw_inv
-XCD2 ckd1 ckbd vdd vss fd_sw_inv
-CCD ckd1 vss {1e-15*cap_scale}             $ holds the clears past the registers' capture
+* word clock: ckw follows clk_word (its rising edge samples the requests), ckbw is its complement
+XCK0 clk_word cb0 vdd vss fd_sw_inv nf=4     $ clk_word's only load here: 4 + 4 fins
+XCKW cb0 ckw vdd vss fd_sw_inv nf=6          $ drives 6 registers' clock gates
+NCTN ckbw vdd cb0 vss nmos_lvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}   $ ckbw = cb0 through an open pass gate: it falls as ckw rises
+NCTP ckbw vss cb0 vdd pmos_lvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
 
-* word parity p: toggles at each rising edge of clk_word; 0 while fd_en is low
-XP pb ckw ckbw fd_rst p vdd vss fd_sw_dffr
-XPB p pb vdd vss fd_sw_inv
+* up: a request register clocked by the flag's rising edge toggles (rq = NOT s) when no request
+* is pending; s, the acknowledge, samples rq at each rising edge of clk_word; the word's flag is
+* s XOR so (so: s one edge before), registered at the falling edge of clk_word
+XUB up fd_en upb vdd vss fd_sw_nand2           $ up's clock, through the same NAND as dn's
+XUC upb upc vdd vss fd_sw_inv
+XRQU sub upc upb fd_rst fd_en rqu vdd vss fd_sw_dffr   $ request: rq = NOT s at each up
+XSU rqu ckw ckbw fd_rst fd_en su vdd vss fd_sw_dffr    $ acknowledge: s = rq at each clk_word edge
+XSUB su sub vdd vss fd_sw_inv
+XOU su ckw ckbw fd_rst fd_en sou vdd vss fd_sw_dffr    $ s one edge before
+XOUB sou soub vdd vss fd_sw_inv
+XXU su sou sub soub xu vdd vss fd_sw_aoi22      $ xu = s XOR so: a pulse taken at the last edge
+XFU xu ckbw ckw fd_rst fd_en fd_up vdd vss fd_sw_dffr  $ the flag, at clk_word's falling edge
 
-* catchers' clears: A (collects while p = 1) after the falling edge of clk_word that follows p = 0,
-* until p rises; B likewise with p = 1
-XRNA pb ckbd fd_rst rna vdd vss fd_sw_aoi21
-XRNB p ckbd fd_rst rnb vdd vss fd_sw_aoi21
+* dn: the same, clocked by dn AND NOT sw (the multiplexer of the paper: dn passes only while SW is low)
+XDM dn swb dnmb vdd vss fd_sw_nand2             $ the paper's multiplexer: dn while SW is low
+XDC dnmb dnm vdd vss fd_sw_inv
+XRQD sdb dnm dnmb fd_rst fd_en rqd vdd vss fd_sw_dffr
+XSD rqd ckw ckbw fd_rst fd_en sd vdd vss fd_sw_dffr
+XSDB sd sdb vdd vss fd_sw_inv
+XOD sd ckw ckbw fd_rst fd_en sod vdd vss fd_sw_dffr
+XODB sod sodb vdd vss fd_sw_inv
+XXD sd sod sdb sodb xd vdd vss fd_sw_aoi22
+XFD xd ckbw ckw fd_rst fd_en fd_dn vdd vss fd_sw_dffr
 
-* up: the decision latch takes p as the pulse rises and holds it for the pulse; u2 (up, later)
-* sets catcher A (decision 1) or B (decision 0)
-XUB up upb vdd vss fd_sw_inv
-XU2 upb u2 vdd vss fd_sw_inv
-XTU p up upb tu tub vdd vss fd_sw_dlat
-XCUA u2 tu rna cua cuab vdd vss fd_sw_lat2
-XCUB u2 tub rnb cub cubb vdd vss fd_sw_lat2
-
-* dn: the same, with the multiplexer of the paper (dn passes only while SW is low) in the set
-XDB dn dnb vdd vss fd_sw_inv
-XD2 dnb d2 vdd vss fd_sw_inv
-XTD p dn dnb td tdb vdd vss fd_sw_dlat
-XCDA d2 td swb rna cda cdab vdd vss fd_sw_lat3
-XCDB d2 tdb swb rnb cdb cdbb vdd vss fd_sw_lat3
-
-* registers: at the falling edge of clk_word, the catcher that has stopped collecting
-* (A when p = 0, B when p = 1): d = p ? B : A
-XMU p cuab pb cubb mu vdd vss fd_sw_oai22
-XMD p cdab pb cdbb md vdd vss fd_sw_oai22
-XFU mu ckbw ckw fd_rst fd_up vdd vss fd_sw_dffr
-XFD md ckbw ckw fd_rst fd_dn vdd vss fd_sw_dffr
-
-Cw_fd_rst fd_rst vss {cwire*cap_scale}
+Cw_fd_rst fd_rst vss {cwire*cap_scale}                $ wire load, every local net
 Cw_sw sw vss {cwire*cap_scale}
 Cw_swb swb vss {cwire*cap_scale}
-Cw_ckbw ckbw vss {cwire*cap_scale}
+Cw_cb0 cb0 vss {cwire*cap_scale}
 Cw_ckw ckw vss {cwire*cap_scale}
-Cw_ckd1 ckd1 vss {cwire*cap_scale}
-Cw_ckbd ckbd vss {cwire*cap_scale}
-Cw_p p vss {cwire*cap_scale}
-Cw_pb pb vss {cwire*cap_scale}
-Cw_rna rna vss {cwire*cap_scale}
-Cw_rnb rnb vss {cwire*cap_scale}
+Cw_ckbw ckbw vss {cwire*cap_scale}
 Cw_upb upb vss {cwire*cap_scale}
-Cw_u2 u2 vss {cwire*cap_scale}
-Cw_tu tu vss {cwire*cap_scale}
-Cw_tub tub vss {cwire*cap_scale}
-Cw_cua cua vss {cwire*cap_scale}
-Cw_cuab cuab vss {cwire*cap_scale}
-Cw_cub cub vss {cwire*cap_scale}
-Cw_cubb cubb vss {cwire*cap_scale}
-Cw_dnb dnb vss {cwire*cap_scale}
-Cw_d2 d2 vss {cwire*cap_scale}
-Cw_td td vss {cwire*cap_scale}
-Cw_tdb tdb vss {cwire*cap_scale}
-Cw_cda cda vss {cwire*cap_scale}
-Cw_cdab cdab vss {cwire*cap_scale}
-Cw_cdb cdb vss {cwire*cap_scale}
-Cw_cdbb cdbb vss {cwire*cap_scale}
-Cw_mu mu vss {cwire*cap_scale}
-Cw_md md vss {cwire*cap_scale}
+Cw_upc upc vss {cwire*cap_scale}
+Cw_rqu rqu vss {cwire*cap_scale}
+Cw_su su vss {cwire*cap_scale}
+Cw_sub sub vss {cwire*cap_scale}
+Cw_sou sou vss {cwire*cap_scale}
+Cw_soub soub vss {cwire*cap_scale}
+Cw_xu xu vss {cwire*cap_scale}
+Cw_dnmb dnmb vss {cwire*cap_scale}
+Cw_dnm dnm vss {cwire*cap_scale}
+Cw_rqd rqd vss {cwire*cap_scale}
+Cw_sd sd vss {cwire*cap_scale}
+Cw_sdb sdb vss {cwire*cap_scale}
+Cw_sod sod vss {cwire*cap_scale}
+Cw_sodb sodb vss {cwire*cap_scale}
+Cw_xd xd vss {cwire*cap_scale}
 Cw_fd_up fd_up vss {cwire*cap_scale}
 Cw_fd_dn fd_dn vss {cwire*cap_scale}
 .ends fd_sw

@@ -153,39 +153,170 @@ def test_a_flag_that_is_moving_at_the_read_fails():
         F.reads(t, flag, clk, LV)
 
 
-def catch_wave(t, tau, width, new="A", into="new", flag="up", k="a"):
-    """A catch_search_deck-like waveform: one clk_word edge at 0.5 ns, one flag pulse, the catchers."""
-    e0 = 0.5e-9
-    t0 = e0 + tau
-    w = {"time": t, f"v(ck_{k})": wave(t, [(e0, 1)]), f"v({flag}_{k})": wave(t, [(t0, 1), (t0 + width, 0)])}
-    cat = "cu" if flag == "up" else "cd"
-    old = "B" if new == "A" else "A"
-    for c in "AB":
-        sets = (into == "new" and c == new) or (into == "old" and c == old) or into == "both"
-        w[f"v(x{k}.{cat}{c.lower()})"] = wave(t, [(t0 + 30e-12, 1)] if sets else [])
-    return w
+def test_the_two_reads_of_a_pulse_name_its_word():
+    assert F.word_of_reads(1, 0) == -1 and F.word_of_reads(0, 1) == 0
+    assert F.word_of_reads(0, 0) is None and F.word_of_reads(1, 1) == 2
 
 
-@pytest.mark.parametrize("new", ["A", "B"])
-def test_caught_names_the_word_whichever_catcher_holds_the_new_word(new):
-    t = grid(1.2e-9)
-    for into, want in (("new", (True, False)), ("old", (False, True)), ("both", (True, True))):
-        n, o, tau, wid = F.caught(catch_wave(t, 47e-12, 40e-12, new, into), "a", "up", VDD, new)
-        assert (n, o) == want
-        assert tau == pytest.approx(47e-12, abs=0.05e-12)
-        assert wid == pytest.approx(40e-12, abs=0.05e-12)
+def pattern(b, hole=None, double=None, taus=None):
+    """(tau, word) of pulses at taus (s) for a boundary b: -1 before it, 0 from it; None (read in no
+    word) inside hole = (lo, hi), 2 (in two) inside double."""
+    taus = np.linspace(-75e-12, 5e-12, 81) if taus is None else taus
+    out = []
+    for x in taus:
+        w = -1 if x < b else 0
+        if hole and hole[0] <= x < hole[1]:
+            w = None
+        if double and double[0] <= x < double[1]:
+            w = 2
+        out.append((float(x), w))
+    return out
 
 
-def test_caught_fails_on_a_missing_catcher_or_a_second_pulse():
-    t = grid(1.2e-9)
-    w = catch_wave(t, 47e-12, 40e-12)
-    del w["v(xa.cub)"]
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_read_pattern_in_order_gives_the_span_of_its_change_in_either_order(order):
+    pts = pattern(-36.4e-12)[::order]
+    first0, last1 = F.refine("x", pts)
+    assert first0 == pytest.approx(-36e-12) and last1 == pytest.approx(-37e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("kind", ["hole", "double"])
+def test_a_read_pattern_with_a_pulse_read_in_no_word_or_in_two_fails_in_either_order(order, kind):
+    pts = pattern(-36.4e-12, **{kind: (-36.45e-12, -36.4e-12)}, taus=np.linspace(-37e-12, -36e-12, 201))[::order]
+    with pytest.raises(FdMeasError, match="no word" if kind == "hole" else "two words"):
+        F.refine("x", pts)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_words_that_change_back_and_forth_pass_only_within_the_mixed_span(order):
+    near = [(-36.42e-12, -1), (-36.41e-12, 0), (-36.40e-12, -1), (-36.39e-12, 0)]
+    first0, last1 = F.refine("x", (pattern(-36.4e-12) + near)[::order])
+    assert (first0, last1) == (pytest.approx(-36.41e-12), pytest.approx(-36.40e-12))
+    far = [(-40e-12, 0), (-30e-12, -1)]
+    with pytest.raises(FdMeasError, match="back and forth"):
+        F.refine("x", (pattern(-36.4e-12) + far)[::order])
+
+
+def test_a_read_pattern_with_one_word_only_fails():
+    with pytest.raises(FdMeasError, match="not inside"):
+        F.refine("x", pattern(10e-12))
+    with pytest.raises(FdMeasError, match="not inside"):
+        F.refine("x", pattern(-80e-12))
+
+
+def fake_fd_sw(monkeypatch, bounds, hole_s=0.0):
+    """boundary_search against a stand-in for the simulation: every pulse read in the word its
+    case's boundary gives (bounds: case -> s), or in no word within hole_s after the boundary."""
+    def run(deck, folder, name, wave):
+        return {"deck": deck}
+
+    def reads(w, k, vdd, tests):
+        rows = fake_fd_sw.rows
+        out = []
+        for flag, d, m in tests:
+            x = rows[int(k[1:])][(flag, d)]
+            b = bounds[(flag, d)]
+            word = None if b <= x < b + hole_s else (-1 if x < b else 0)
+            out.append((flag, d, x + 0.25e-12, 40e-12, word))
+        return out
+
+    def deck(corner, rows, extra=None):
+        fake_fd_sw.rows = rows
+        return "deck"
+    monkeypatch.setattr(F, "_run", run)
+    monkeypatch.setattr(F, "instance_reads", reads)
+    monkeypatch.setattr(F, "search_deck", deck)
+
+
+BOUNDS = {("dn", "rise"): -38.123e-12, ("dn", "fall"): -36.5e-12, ("up", "rise"): -33.3e-12, ("up", "fall"): -37.7e-12}
+
+
+def test_the_boundary_search_finds_each_boundary_to_its_finest_step(monkeypatch, tmp_path):
+    fake_fd_sw(monkeypatch, BOUNDS)
+    out = F.boundary_search("tt", tmp_path)
+    for (f, d), b in BOUNDS.items():
+        assert out[f"sw_boundary_{f}_{d}_s"] == pytest.approx(b + 0.25e-12, abs=F.CAP_STEP_S)
+    assert out["sw_resolution_s"] <= F.CAP_STEP_S and out["sw_finest_step_s"] <= F.CAP_STEP_S
+    assert out["sw_mixed_s"] == 0.0
+    assert out["sw_search_pulses"] == 4 * (F.CAP_FIRST_POINTS + out["sw_search_rounds"] - 1)
+    assert out["sw_boundary_rise_s"] == pytest.approx(0.5 * (BOUNDS[("dn", "rise")] + BOUNDS[("up", "rise")]) + 0.25e-12,
+                                                      abs=F.CAP_STEP_S)
+
+
+@pytest.mark.parametrize("hole_s", [0.012e-12, 0.065e-12, 2e-12])
+def test_the_boundary_search_finds_a_hole_at_the_boundary(monkeypatch, tmp_path, hole_s):
+    fake_fd_sw(monkeypatch, BOUNDS, hole_s=hole_s)
+    with pytest.raises(FdMeasError, match="no word"):
+        F.boundary_search("tt", tmp_path)
+
+
+def search_wave(reads_up, reads_dn, up_starts, dn_starts):
+    """A boundary deck's instance: clk_word as cap_clock(BOUNDARY_HOLD), flag pulses (40 ps) at the
+    given starts (s), fd_up / fd_dn high over the reads listed (n: the read before E_n), changing
+    40 ps after clk_word's falling edges as fd_sw's registers do."""
+    clock = F.cap_clock(F.BOUNDARY_HOLD)
+    falls = [tm for tm, lv in clock if lv == 0]
+    t = grid(F.cap_edges(F.BOUNDARY_HOLD)[-1] + 30e-12, step=1e-12)
+
+    def flag(ns):
+        ch = []
+        for n in sorted(ns):
+            ch += [(falls[n - 1] + 40e-12, 1), (falls[n] + 40e-12, 0)]
+        return wave(t, ch, ramp=10e-12)
+
+    def pul(starts):
+        ch = []
+        for x in sorted(starts):
+            ch += [(x, 1), (x + 40e-12, 0)]
+        return wave(t, ch, ramp=10e-12)
+    return {"time": t, "v(ck_c0)": wave(t, clock), "v(up_c0)": pul(up_starts), "v(dn_c0)": pul(dn_starts),
+            "v(fu_c0)": flag(reads_up), "v(fdn_c0)": flag(reads_dn)}
+
+
+def test_the_boundary_decks_hold_clk_word_high_after_each_tested_edge():
+    e = F.cap_edges(F.BOUNDARY_HOLD)
+    assert len(e) == F.CAP_EDGES and e[0] == F.CAP_E0_S
+    assert np.diff(e)[list(F.BOUNDARY_HOLD)] == pytest.approx(F.CAP_HOLD_S + F.CAP_WORD_S / 2)
+    assert np.diff(e)[[1, 3, 5, 7]] == pytest.approx(F.CAP_WORD_S)
+    assert np.diff(F.cap_edges((), F.SIDE_EDGES)) == pytest.approx(F.CAP_WORD_S)
+    highs = np.diff([tm for tm, _ in F.cap_clock(F.BOUNDARY_HOLD)])[0::2]
+    assert highs[0] == pytest.approx(F.CAP_HOLD_S) and highs[1] == pytest.approx(F.CAP_WORD_S / 2)
+
+
+def test_instance_reads_give_each_tests_word_and_start():
+    e = F.cap_edges(F.BOUNDARY_HOLD).__getitem__
+    w = search_wave([5, 8], [1, 4], [e(4) - 30e-12, e(6) - 40e-12], [e(0) - 50e-12, e(2) - 20e-12])
+    got = F.instance_reads(w, "c0", VDD, F.CAP_TESTS)
+    assert [(f, d, word) for f, d, _, _, word in got] == [
+        ("up", "rise", -1), ("up", "fall", 0), ("dn", "rise", -1), ("dn", "fall", 0)]
+    assert [x for _, _, x, _, _ in got] == pytest.approx([-30e-12, -40e-12, -50e-12, -20e-12], abs=0.3e-12)
+
+
+def test_instance_reads_catch_a_lost_a_double_and_a_stray_read():
+    e = F.cap_edges(F.BOUNDARY_HOLD).__getitem__
+    pulses_up, pulses_dn = [e(4) - 30e-12, e(6) - 40e-12], [e(0) - 50e-12, e(2) - 20e-12]
+    lost = F.instance_reads(search_wave([5, 8], [4], pulses_up, pulses_dn), "c0", VDD, F.CAP_TESTS)
+    assert [word for *_, word in lost] == [-1, 0, None, 0]
+    both = F.instance_reads(search_wave([5, 6, 8], [1, 4], pulses_up, pulses_dn), "c0", VDD, F.CAP_TESTS)
+    assert [word for *_, word in both] == [2, 0, -1, 0]
+    with pytest.raises(FdMeasError, match="where no pulse can be"):
+        F.instance_reads(search_wave([2, 5, 8], [1, 4], pulses_up, pulses_dn), "c0", VDD, F.CAP_TESTS)
+    with pytest.raises(FdMeasError, match="pulses"):
+        F.instance_reads(search_wave([5, 8], [1, 4], pulses_up[:1], pulses_dn), "c0", VDD, F.CAP_TESTS)
+    w = search_wave([5, 8], [1, 4], pulses_up, pulses_dn)
+    del w["v(fdn_c0)"]
     with pytest.raises(FdMeasError):
-        F.caught(w, "a", "up", VDD, "A")
-    w = catch_wave(t, 47e-12, 40e-12)
-    w["v(up_a)"] = wave(t, [(0.55e-9, 1), (0.6e-9, 0), (0.8e-9, 1), (0.85e-9, 0)])
-    with pytest.raises(FdMeasError):
-        F.caught(w, "a", "up", VDD, "A")
+        F.instance_reads(w, "c0", VDD, F.CAP_TESTS)
+
+
+def test_the_capture_is_the_mean_of_the_four_boundaries():
+    bound = {f"sw_boundary_{f}_{d}_s": b for (f, d), b in BOUNDS.items()}
+    bound["_table"] = [("up", "rise", -30e-12, 0)]
+    out = F.capture_figures(bound, {"_table": [("dn", "merge", 50e-12, -1)]}, {"_table": []})
+    assert out["sw_capture"]["capture_s"] == pytest.approx(np.mean(list(BOUNDS.values())))
+    assert out["sw_capture"]["clear_end_s"] == out["sw_capture"]["capture_s"]
+    assert len(out["sw_table"]) == 2 and "_table" not in out
 
 
 # ---- din's lone bits and the dead zone
@@ -374,3 +505,17 @@ def test_the_command_prints_name_number_lines_and_fails_when_a_search_fails(monk
         raise FdMeasError("fd_faster start 010: never flagged")
     monkeypatch.setattr(F, "windows", broken)
     assert F.main(["--corner", "tt", "--folder", str(tmp_path)]) == 1
+
+
+def test_a_pulse_just_after_an_edge_goes_with_one_waiting_from_the_word_before():
+    # up at 1.5 ns waits at the edge at 3 ns; one 10 ps after that edge is read with it (before 5 ns)
+    w = rates_wave([1.5e-9, 3.01e-9], [], fd_up_words=(2,))
+    s = F.segment_counts(w["time"], w, TIMING, VDD)[0]
+    assert s["up_words_missed"] == 0 and s["up_words_extra"] == 0
+    # alone, it belongs to the word from the edge (read before 7 ns): reading it before 5 ns is wrong
+    w = rates_wave([3.01e-9], [], fd_up_words=(2,))
+    s = F.segment_counts(w["time"], w, TIMING, VDD)[0]
+    assert s["up_words_missed"] == 1 and s["up_words_extra"] == 1
+    w = rates_wave([3.01e-9], [], fd_up_words=(3,))
+    s = F.segment_counts(w["time"], w, TIMING, VDD)[0]
+    assert s["up_words_missed"] == 0 and s["up_words_extra"] == 0

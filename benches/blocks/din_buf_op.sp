@@ -28,7 +28,8 @@ Xs0 slp sln ck d0 d0b vdd 0 sampler
 Xs1 slp sln ck d1 d1b vdd 0 sampler
 Xs2 slp sln ck e0 e0b vdd 0 sampler
 Xs3 slp sln ck e1 e1b vdd 0 sampler
-Xlim slp sln ibl din dinb vdd 0 din_buf
+Vdl vddl 0 {vdd}                   $ din_buf's own supply, for its current
+Xlim slp sln ibl din dinb vddl 0 din_buf
 Cdl1 din 0 2f
 Cdl2 dinb 0 2f
 .control
@@ -51,6 +52,7 @@ let dinbuf_pair_vdsat_v = @n.xlim.na2[vdssat]
 let dinbuf_ya_v = v(xlim.ya)
 let din_v = v(din)
 let dinb_v = v(dinb)
+let dinbuf_supply_ua = -i(vdl)*1e6
 echo "dinbuf_in_cm_v = $&dinbuf_in_cm_v"
 echo "dinbuf_tail_a_vds_v = $&dinbuf_tail_a_vds_v"
 echo "dinbuf_tail_a_vdsat_v = $&dinbuf_tail_a_vdsat_v"
@@ -64,6 +66,7 @@ echo "dinbuf_pair_vdsat_v = $&dinbuf_pair_vdsat_v"
 echo "dinbuf_ya_v = $&dinbuf_ya_v"
 echo "din_v = $&din_v"
 echo "dinb_v = $&dinb_v"
+echo "dinbuf_supply_ua = $&dinbuf_supply_ua"
 save all @n.xlim.nta[vdssat] @n.xlim.ntb[vdssat]
 dc Ipad 0 2m 50u
 let m = v(xlim.sta) - @n.xlim.nta[vdssat]
