@@ -3,8 +3,10 @@
 Two functions, each running its own ngspice decks in subfolders of the folder it is given:
 
     windows(corner, folder)                  fd_faster's windows, fd_slower's enclosure, the flag
-                                             pulse widths and fd_sw's capture of a flag into a word
-                                             (about 145 CPU s at tt, two runs side by side)
+                                             pulse widths and fd_sw's capture of a flag into a word,
+                                             with a search of its word boundary to 0.005 ps that
+                                             reads every pulse it puts (about 370 CPU s at tt, two
+                                             runs side by side, about 5 min)
     flag_rates(corner, folder, offsets_pct)  flag counts over a sweep of the clock's frequency with
                                              the channel's data (front end, din_buf, both halves,
                                              fd_sw), and din's lone bits (about 410 CPU s at tt)
@@ -17,7 +19,7 @@ Conventions (spice/fd_faster.sp, fd_slower.sp, fd_sw.sp): every time is taken at
 cells' pins and interpolated between ngspice's points. An offset x (%) means the data faster than
 the clock by x: the clock at 4 GHz / (1 + x / 100), the data at 8 Gb/s. In the window and
 capture decks every clock, din, dinb, clk_word, fd_en and bench flag is a PWL or PULSE source
-with linear 20 ps (0-100 %) edges behind R_SRC_OHM, the halves' rst is held low, their outputs are
+with linear 20 ps (0-100 %) edges behind R_SRC_OHM (5 ps for the shortest-pulse searches), the halves' rst is held low, their outputs are
 loaded with fd_sw's input gates (sw_input_load) and fd_up, fd_dn with LOGIC_LOAD_F each (the
 logic's input). In the rates run the clocks come from four clk_buf (frontend.front_end_lines) and
 din, dinb from din_buf.
@@ -125,7 +127,8 @@ def high_within(t, v, level: float, t0: float, t1: float) -> bool:
 
 def reads(t, v, clk, level: float, t_read_s: float = T_READ_S, t_start: float = 0.0):
     """Levels of v (1 above level, else 0) read t_read_s before each rising crossing of clk after
-    t_start: (bits, edge_times). A read outside the waveform or within 10 % of level of it fails."""
+    t_start (after it when t_read_s < 0): (bits, edge_times). A read outside the waveform or within
+    20 % of level of it fails."""
     t, v = _wave(t, v, "flag")
     _, c = _wave(t, clk, "clk_word")
     e = edges(t, c, level, True)
@@ -133,8 +136,8 @@ def reads(t, v, clk, level: float, t_read_s: float = T_READ_S, t_start: float = 
     if e.size == 0:
         raise FdMeasError("clk_word has no rising edge")
     tr = e - t_read_s
-    if tr[0] < t[0]:
-        raise FdMeasError("a read instant lies before the waveform")
+    if tr[0] < t[0] or tr[-1] > t[-1]:
+        raise FdMeasError("a read instant lies outside the waveform")
     x = np.interp(tr, t, v)
     bad = np.abs(x - level) < 0.2 * level
     if np.any(bad):
@@ -289,27 +292,37 @@ CAP_EN_S = 100e-12
 registers 0)."""
 CAP_E0_S = 350e-12
 """First rising edge of clk_word in the search decks (50 % point of the bench source), s."""
-CAP_WORD_S = 250e-12
-"""clk_word's period in the search decks, s (high for half of it), but for the edges that a
-boundary test's pulse sits at, which stay high for CAP_HOLD_S. Shorter than the slice's 2 ns words;
-what the slice has and a short word would not is the time that a slow decision of fd_sw (whether
-a request was sampled at an edge) has to resolve before the falling edge registers it: 1 ns in the
-slice, CAP_HOLD_S here, against about 100 ps that the decision takes at ss when it is not slow."""
+CAP_HIGH_S = 175e-12
+"""clk_word's high time in the search decks, s, but after the edges that a boundary test's pulse
+sits at (CAP_HOLD_S)."""
+CAP_LOW_S = 125e-12
+"""clk_word's low time in the search decks, s."""
+CAP_WORD_S = CAP_HIGH_S + CAP_LOW_S
+"""clk_word's period in the search decks but after a boundary test's edge, s. Shorter than the
+slice's 2 ns words; what the slice has and a short word would not is the time that a slow
+decision of fd_sw (whether a request was sampled at an edge) has to resolve before the falling
+edge registers it: 1 ns in the slice, CAP_HOLD_S here, against about 100 ps that the decision
+takes at ss 100 C when it is not slow (doc/notes/fd-sw-hole-search.md)."""
 CAP_HOLD_S = 300e-12
 """High time of clk_word after the edges of the boundary tests (CAP_TESTS), s."""
+CAP_READ_S = -60e-12
+"""The search decks read fd_up and fd_dn 60 ps after each rising edge of clk_word (reads with
+t_read_s = CAP_READ_S), where they hold the word registered at the falling edge before: the short
+words leave fd_sw's registers too little time to settle by 50 ps before the edge at ss 100 C
+(the read check at 500 MHz reads, as the logic does, 50 ps before it)."""
 CAP_EDGES = 9
 """Rising edges of clk_word in a boundary deck (E0 .. E8)."""
 SIDE_EDGES = 10
 """Rising edges of clk_word in a side deck (E0 .. E9)."""
 CAP_TESTS = (("dn", "rise", 0), ("dn", "fall", 2), ("up", "rise", 4), ("up", "fall", 6))
 """The boundary tests of each search instance: (flag, the request's change, edge m of the pulse).
-A pulse at E_m + tau is read before E_m+1 (the word before the edge, -1) or before E_m+2 (the
-word from the edge, 0). dn first: up sets SW, which masks dn from then on."""
+A pulse at E_m + tau is read at E_m+1 (the word before the edge, -1) or at E_m+2 (the word from
+the edge, 0), CAP_READ_S after those edges. dn first: up sets SW, which masks dn from then on."""
 CAP_CASES = tuple((f, d) for f, d, _ in CAP_TESTS)
 CAP_RANGE_S = (-75e-12, 5e-12)
 """Start of the boundary searches: (a tau read in the word before, one read in the word from
 the edge), pulse start after the clk_word edge, s."""
-CAP_FIRST_POINTS = 5
+CAP_FIRST_POINTS = 3
 """Pulses a case in the first round, evenly over CAP_RANGE_S (its ends among them); then one a
 round, at the middle of the bracket."""
 CAP_STEP_S = 0.005e-12
@@ -369,19 +382,19 @@ def _pulse(t0: float, w: float):
 
 def cap_edges(hold=(), n_edges: int = CAP_EDGES) -> list[float]:
     """Rising edges E_0 .. E_(n_edges-1) of clk_word in a search deck (50 % points of the bench
-    source), s: from CAP_E0_S, CAP_WORD_S apart, and CAP_HOLD_S - CAP_WORD_S / 2 later after each
-    edge in hold (whose high time is CAP_HOLD_S)."""
+    source), s: from CAP_E0_S, each a high time (CAP_HOLD_S after an edge in hold, CAP_HIGH_S after
+    the others) and CAP_LOW_S after the one before."""
     e = [CAP_E0_S]
     for n in range(n_edges - 1):
-        e.append(e[-1] + CAP_WORD_S + (CAP_HOLD_S - CAP_WORD_S / 2 if n in hold else 0.0))
+        e.append(e[-1] + (CAP_HOLD_S if n in hold else CAP_HIGH_S) + CAP_LOW_S)
     return e
 
 
 def cap_clock(hold=(), n_edges: int = CAP_EDGES) -> list[tuple[float, int]]:
     """clk_word's changes in a search deck: rising at cap_edges(hold, n_edges), high for CAP_HOLD_S
-    after an edge in hold and for CAP_WORD_S / 2 after the others."""
+    after an edge in hold and for CAP_HIGH_S after the others."""
     return [c for n, e in enumerate(cap_edges(hold, n_edges))
-            for c in ((e, 1), (e + (CAP_HOLD_S if n in hold else CAP_WORD_S / 2), 0))]
+            for c in ((e, 1), (e + (CAP_HOLD_S if n in hold else CAP_HIGH_S), 0))]
 
 
 BOUNDARY_HOLD = tuple(m for _, _, m in CAP_TESTS)
@@ -414,15 +427,16 @@ def search_deck(corner: str | None, rows, extra: dict | None = None) -> str:
         body += _sw_instance("w", (ch["up"], WIDTH_RAMP_S), (ch["dn"], WIDTH_RAMP_S), cap_clock((), n_edges))
     names = [f"c{j}" for j in range(len(rows))] + (["w"] if extra is not None else [])
     vec = [f"{v}_{k}" for k in names for v in ("ck", "up", "dn", "fu", "fdn")]
-    stop = e[-1] + 20e-12
+    stop = e[-1] - CAP_READ_S + 20e-12
     return _deck(f"fd_sw capture search at {corner or spice.corner_name()}", corner, ["fd_sw"], body, stop,
                  "search.dat", vec, uic=True)
 
 
 def word_of_reads(r_before: int, r_from: int) -> int | None:
-    """The word a flag pulse was read in, from the reads before E_m+1 and before E_m+2 (pulse at
-    E_m + tau): -1 (the word before the edge), 0 (the word from it), None (in neither: lost) or 2
-    (in both)."""
+    """The word a flag pulse was read in, from the reads of the word before the edge and of the
+    word from it (a pulse at E_m + tau: the reads at E_m+1 and at E_m+2 in a search deck, before
+    them at 500 MHz): -1 (the word before the edge), 0 (the word from it), None (in neither: lost)
+    or 2 (in both)."""
     return {(1, 0): -1, (0, 1): 0, (0, 0): None, (1, 1): 2}[(int(r_before), int(r_from))]
 
 
@@ -438,7 +452,7 @@ def instance_reads(w: dict, k: str, vdd: float, tests, n_edges: int = CAP_EDGES)
         raise FdMeasError(f"instance {k}: {ck.size} clk_word edges, not {n_edges}")
     out = []
     for flag, pin in (("up", "fu"), ("dn", "fdn")):
-        bits, _ = reads(t, _v(w, f"{pin}_{k}"), _v(w, f"ck_{k}"), lv, t_start=ck[0] - 1e-12)
+        bits, _ = reads(t, _v(w, f"{pin}_{k}"), _v(w, f"ck_{k}"), lv, t_read_s=CAP_READ_S, t_start=ck[0] - 1e-12)
         mine = [(kind, m) for f, kind, m in tests if f == flag]
         r, f = pulses(t, _v(w, f"{flag}_{k}"), lv)
         want = sum(2 if kind == "merge" else 1 for kind, _ in mine)
@@ -1242,7 +1256,9 @@ def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s
       sw_set                           SW was set before the bin
       up_words_missed, up_words_extra, dn_words_missed, dn_words_extra   reads that disagree with
                                        the pulses (a pulse within AMBIGUOUS_S of the nominal capture
-                                       boundary may go to either word): 0 expected
+                                       boundary may go to either word, and one before the merge end
+                                       goes with a pulse that waits from the word before): 0
+                                       expected
     and, over the whole sweep: din_lone_high_min_s, din_lone_low_min_s, din_lone_bit_min_s
     (narrowest lone '1', '0' and either, with the edges that fd_faster takes: din's and dinb's rising
     crossings of vdd/2, lone_bits), din_lone_bits (how many), up_times_s and

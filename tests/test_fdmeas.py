@@ -253,11 +253,11 @@ def test_the_boundary_search_finds_a_hole_at_the_boundary(monkeypatch, tmp_path,
 
 def search_wave(reads_up, reads_dn, up_starts, dn_starts):
     """A boundary deck's instance: clk_word as cap_clock(BOUNDARY_HOLD), flag pulses (40 ps) at the
-    given starts (s), fd_up / fd_dn high over the reads listed (n: the read before E_n), changing
+    given starts (s), fd_up / fd_dn high over the reads listed (n: the read at E_n), changing
     40 ps after clk_word's falling edges as fd_sw's registers do."""
     clock = F.cap_clock(F.BOUNDARY_HOLD)
     falls = [tm for tm, lv in clock if lv == 0]
-    t = grid(F.cap_edges(F.BOUNDARY_HOLD)[-1] + 30e-12, step=1e-12)
+    t = grid(F.cap_edges(F.BOUNDARY_HOLD)[-1] - F.CAP_READ_S + 30e-12, step=1e-12)
 
     def flag(ns):
         ch = []
@@ -277,11 +277,11 @@ def search_wave(reads_up, reads_dn, up_starts, dn_starts):
 def test_the_boundary_decks_hold_clk_word_high_after_each_tested_edge():
     e = F.cap_edges(F.BOUNDARY_HOLD)
     assert len(e) == F.CAP_EDGES and e[0] == F.CAP_E0_S
-    assert np.diff(e)[list(F.BOUNDARY_HOLD)] == pytest.approx(F.CAP_HOLD_S + F.CAP_WORD_S / 2)
+    assert np.diff(e)[list(F.BOUNDARY_HOLD)] == pytest.approx(F.CAP_HOLD_S + F.CAP_LOW_S)
     assert np.diff(e)[[1, 3, 5, 7]] == pytest.approx(F.CAP_WORD_S)
     assert np.diff(F.cap_edges((), F.SIDE_EDGES)) == pytest.approx(F.CAP_WORD_S)
     highs = np.diff([tm for tm, _ in F.cap_clock(F.BOUNDARY_HOLD)])[0::2]
-    assert highs[0] == pytest.approx(F.CAP_HOLD_S) and highs[1] == pytest.approx(F.CAP_WORD_S / 2)
+    assert highs[0] == pytest.approx(F.CAP_HOLD_S) and highs[1] == pytest.approx(F.CAP_HIGH_S)
 
 
 def test_instance_reads_give_each_tests_word_and_start():
@@ -519,3 +519,13 @@ def test_a_pulse_just_after_an_edge_goes_with_one_waiting_from_the_word_before()
     w = rates_wave([3.01e-9], [], fd_up_words=(3,))
     s = F.segment_counts(w["time"], w, TIMING, VDD)[0]
     assert s["up_words_missed"] == 0 and s["up_words_extra"] == 0
+
+
+def test_reads_after_the_edge_take_the_level_then_and_a_read_past_the_end_fails():
+    t = grid(4e-9, step=2e-12)
+    clk = wave(t, [(1e-9, 1), (2e-9, 0), (3e-9, 1)])
+    flag = wave(t, [(1.03e-9, 1)])                       # rises 30 ps after edge 1
+    assert list(F.reads(t, flag, clk, LV, t_read_s=-60e-12)[0]) == [1, 1]
+    assert list(F.reads(t, flag, clk, LV)[0]) == [0, 1]
+    with pytest.raises(FdMeasError, match="outside"):
+        F.reads(t[t < 3.05e-9], flag[t < 3.05e-9], clk[t < 3.05e-9], LV, t_read_s=-60e-12)
