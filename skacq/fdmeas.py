@@ -329,8 +329,13 @@ CAP_STEP_S = 0.005e-12
 """The searches stop once each case's bracket (a tau read in the word before to one read in the
 word from the edge) is no wider than this, s: the finest step of the search."""
 CAP_MAX_ROUNDS = 16
-CAP_PULSE_S = 40e-12
-"""Width of the boundary tests' pulses (50 % to 50 %), s."""
+CAP_PULSE_S = 80e-12
+"""Width of the boundary tests' pulses (50 % to 50 %), s: shorter than any flag of the halves
+(99 ps, up at ss), and long enough that the request register's slave has switched before the flag
+falls; with 40 ps pulses at ss 100 C the request fell slowly and the boundary came 5 ps earlier
+than with 60, 80 or 250 ps pulses (doc/notes/fd-sw-hole-search.md)."""
+MERGE_PULSE_S = 60e-12
+"""Width of the merge searches' two pulses, s (the first ends 40 ps before the edge)."""
 LONG_PULSE_S = 250e-12
 """Width of the long bench flag pulses of the read check, s: longer than any flag of the halves."""
 WIDTH_AT_S = 100e-12
@@ -423,7 +428,7 @@ def search_deck(corner: str | None, rows, extra: dict | None = None) -> str:
             if kind == "width":
                 ch[flag] += _pulse(e[m] + WIDTH_AT_S, extra[(flag, kind)])
             else:
-                ch[flag] += _pulse(e[m] + MERGE_FIRST_S, CAP_PULSE_S) + _pulse(e[m] + extra[(flag, kind)], CAP_PULSE_S)
+                ch[flag] += _pulse(e[m] + MERGE_FIRST_S, MERGE_PULSE_S) + _pulse(e[m] + extra[(flag, kind)], MERGE_PULSE_S)
         body += _sw_instance("w", (ch["up"], WIDTH_RAMP_S), (ch["dn"], WIDTH_RAMP_S), cap_clock((), n_edges))
     names = [f"c{j}" for j in range(len(rows))] + (["w"] if extra is not None else [])
     vec = [f"{v}_{k}" for k in names for v in ("ck", "up", "dn", "fu", "fdn")]
