@@ -20,47 +20,65 @@
 *   bit lay in it, whatever the order, so UP1 = rr AND rf (one lat2 a phase, not two).
 * - UP1/UP2 are not cleared at the end of their own window (the paper's UP lasts from the second
 *   data edge to the window end: 0 to 11 ps at 8.8 Gb/s, too short for a reader on a 500 MHz word
-*   clock) but by the quadrature phase a quarter period later: upi (window of cki) is cleared
-*   while ckqb is high, upq (window of ckq) while cki, delayed (dib1), is high. up pulses then
-*   last 50 to 110 ps at tt (42 to 111 ps at ss, 48 to 110 ps at ff; the shortest from a bit that
-*   ends at the window's end), skacq.fdmeas.windows. This clear is also held over the first half
-*   of its own window, harmless while a bit is longer than 62.5 ps (any rate below 16 Gb/s).
+*   clock) but at the next pulse of the clock: upi (window of cki) while cki, delayed (dib1), is
+*   high and ckq low, upq (window of ckq) while both are high (AOI21 gates rnui, rnuq). Cleared
+*   at ckqb's rise, a quarter period earlier, the shortest up came to 31 ps at tt once the window's
+*   end had moved later (doc/notes/fd-faster-junctions.md). This clear spans the first quarter
+*   period of the next window of its clock, harmless while a bit is longer than 62.5 ps (any rate
+*   below 16 Gb/s).
 * - The window: at 0.7 V a bit is taken only after the arming has released and a0/a1 have set
 *   (2 gate delays), and only if its second edge sets rf and the up latch (4 gate delays) before
 *   the arming falls: armed by a plain NOR(ckib, rst) with 2-fin PMOS the window came out 108 ps
 *   wide (doc/notes/fd-faster-window.md). The arming is an AOI21, rni = NOT(ckib AND dib OR rst),
-*   dib being ckib delayed by two inverters: it releases on ckib falling through 7-fin PMOS and
-*   falls only on the delayed ckib. The window is a high half period less the start delay plus
-*   the end delay, so it widens as the clock slows (that is how it measures frequency).
-*   Window of cki (skacq.fdmeas.windows, bisection to 0.8 ps; a lone bit's first din edge at least
-*   the start after cki's rising vdd/2 crossing, its second at most the end after it; '010' and
-*   '101' within 0.9 ps of each other): 16.2 to 128.9 ps at tt (112.7 ps wide), 19.7 to 128.8 ps
-*   at ss (109.2), 13.5 to 129.8 ps at ff (116.3); the ckq window (after ckq's rising edge) 0.7 to
-*   1.4 ps later at its start and 0.8 ps earlier at its end. The narrowest lone bit that this
-*   half sees at lock (din's rise to dinb's rise over one PRBS7 period with the channel's data,
-*   skacq.fdmeas.flag_rates; within 0.5 ps from one clock sweep to another) is 120.4 ps at tt,
-*   119.6 at ss, 120.6 at ff: every window is at least 4.2 ps narrower (ff), for jitter
-*   (doc/notes/fd-faster-dead-zone.md). So no up comes at lock, and none until the data are
-*   (narrowest lone bit - window) / 125 ps fast: the dead zone, 6.1 % at tt, 8.4 % at ss, 3.4 %
-*   at ff (skacq.fdmeas.dead_zone_edge_pct). The knobs: the arming PMOS (8 fins: the window
-*   1.5 ps wider at tt and 0.8 ps at ff, 3.4 ps of margin left at ff) and a capacitor on dib1
-*   (1.2 fF: the end 8 ps later at tt, the window as wide as the data at ff).
-*   The start lies 13 to 20 ps after the clock's edge: at lock, where the data's edges sit near
-*   ckq's and ckqb's, the windows are shifted against the data, which changes no width.
-*   The same arming on ckqb gives the ckq window. So cki and ckq themselves reach no device here:
-*   the windows are armed from their complements (the same edges); the ports stay for the
-*   slice's contract and cost the clock buffers no load.
+*   dib being ckib delayed by two inverters with 1.0 fF (CEI) on the node between them: it
+*   releases on ckib falling through 7-fin PMOS and falls only on the delayed ckib. The window is
+*   a high half period less the start delay plus the end delay, so it widens as the clock slows
+*   (that is how it measures frequency). With junction areas on every device and no capacitor the
+*   start came 4.9 ps later and the end 2.3 ps earlier than without them at tt (105.4 ps wide);
+*   the capacitor's delay grows at ss (cap_scale 1.15, weaker gates) and shrinks at ff, against
+*   the start's gate delays, so the windows now spread by 6 ps over the corners and pairings
+*   (doc/notes/fd-faster-junctions.md). The same arming on ckqb (CEQ on dqb1) gives the ckq window.
+*   So cki and ckq themselves reach no device here: the windows are armed from their complements
+*   (the same edges); the ports stay for the slice's contract and cost the clock buffers no load.
+* Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on
+*   commit 4e9f95e; ss 100 C, ff 0 C and the doubled wires as the same command with $SIGNOFF_HEADER
+*   set to the corner's header with its .temp or cwire changed; bisection to 0.8 ps; a lone bit's
+*   first din edge at least the start after cki's rising vdd/2 crossing, its second at most the
+*   end after it; '010' and '101' within 0.9 ps of each other). The narrowest lone bit that this
+*   half sees (din's rise to dinb's rise, fdf_lone_bit_min of skacq.frontend.pulse_response, the
+*   pulse run of `python3 -m skacq.frontend`, 128 UI of PRBS7 through the channel, on 8117fb4):
+*                    tt      ss      ff    ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
+*   cki window, ps  21.1-   26.0-   17.7-   26.7-    17.0-  |               23.2-  29.5-  19.1-
+*                   134.4   137.4   132.9   136.7    132.9  |               132.0  134.3  130.5
+*   ckq window, ps  21.1-   26.0-   17.7-   26.7-    17.0-  |               23.2-  29.5-  19.8-
+*                   133.6   136.6   132.1   136.6    132.1  |               131.3  133.5  129.8
+*   widest, ps      113.2   111.4   115.2   109.9    115.9  |               108.8  104.8  111.4
+*   lone bit, ps    121.3   119.4   121.1   119.4    121.6  |               121.3  119.3  121.1
+*   margin, ps        8.1     8.0     5.9     9.5      5.7  |                12.5   14.5    9.6
+*   dead zone, %      6.5     6.4     4.7     7.6      4.6  |                10.0   11.6    7.7
+*   So no up comes at lock, and none until the data are (lone bit - widest window) / 125 ps fast:
+*   the dead zone (skacq.fdmeas.dead_zone_edge_pct). The narrowest lone bit of the clock sweep of
+*   `python3 -m skacq.fdmeas --corner C --rates` (flag_rates, on 8117fb4) was 120.0 / 118.7 /
+*   120.5 ps at tt / ss / ff, dead zones 5.4 / 5.8 / 4.2 %. With the wire loads doubled the start
+*   comes 1.4 to 3.5 ps later and the end 2.4 to 3.1 ps earlier. The start lies 17 to 27 ps after
+*   the clock's edge: at lock, where the data's edges sit near ckq's and ckqb's, the windows are
+*   shifted against the data, which changes no width.
+*   up pulses (at fd_faster's output in the window tests) last 106 to 163 ps at tt, 99 to 165 at
+*   ss, 101 to 162 at ff, 104 to 167 at ss 100 C, 109 to 162 at ff 0 C (93 to 164 ps with the wire
+*   loads doubled): the shortest from a bit that ends at the window's end.
 * - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
 * Flags with the channel's data (skacq.fdmeas.flag_rates: one sweep of the clock over offsets from
-*   -10 to +15 % in 16 ns, 127 bits at din): see fd_sw.sp; the counts are a few pulses a bin, not
-*   rates (doc/notes/fd-rates-cost.md).
+*   -10 to +15 % in 16 ns, 168 bits at din, on 8117fb4): no up at any corner; see fd_sw.sp; the
+*   counts are a few pulses a bin, not rates (doc/notes/fd-rates-cost.md).
 * Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
 * Sizes: nfin=2 for every device but the arming's PMOS: each net carries cwire (0.15 fF) plus at
 *   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
 *   would only load din, dinb and the clocks. The arming drives 5 latches (20 fins of gates), so
-*   its pull-up has 7 fins, which sets the window's start.
+*   its pull-up has 7 fins, which sets the window's start. CEI, CEQ set the end: with 1.0 / 1.2 /
+*   1.4 fF the widest window at tt was 113.2 / 114.0 / 115.6 ps, and 1.0 fF keeps at least 5.7 ps
+*   of margin at every corner and pairing (1.2 fF: 4.95 ps at ff 0 C), doc/notes/fd-faster-junctions.md.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
-* Devices: 122 transistors.
+* Devices: 130 transistors, 2 capacitors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt fd_faster din dinb cki ckib ckq ckqb rst up vdd vss
@@ -137,7 +155,7 @@ Cw_y y vss {cwire*cap_scale}
 Cw_z z vss {cwire*cap_scale}
 .ends fd_faster_lat2
 
-* window arming: rni high while cki is high, rnq while ckq is high, rnu while cki is low
+* window arming: rni high while cki is high, rnq while ckq is high; the up latches' clears rnui, rnuq
 XDI1 ckib dib1 vdd vss fd_faster_inv       $ ckib delayed by two inverters: the window's late end
 XDI2 dib1 dib vdd vss fd_faster_inv
 XDQ1 ckqb dqb1 vdd vss fd_faster_inv

@@ -14,35 +14,52 @@
 *   "then the clock rose" (D-FF1's Q1), dn "then the clock fell while q1 held" (D-FF2). The data
 *   can stay high for 7 bits at PRBS7, so no dynamic storage node is used.
 * - DN is not cleared by the data falling (the paper's DN lasts from the clock's fall to the
-*   data's fall: 0 to 14 ps at 7.2 Gb/s, too short for a 500 MHz reader) but by the quadrature
-*   phase: dni (pulse of cki) is cleared while ckq is low, dnq (pulse of ckq) while cki is high.
-*   dn pulses then last 55 to 65 ps at tt (48 to 66 ps at ss, 54 to 65 ps at ff), or 120 ps when
-*   both phases fire in turn (118 ps ss, 121 ps ff), skacq.fdmeas.windows.
+*   data's fall: 0 to 14 ps at 7.2 Gb/s, too short for a 500 MHz reader) but by the next pulse
+*   of the clock: dni (pulse of cki) is cleared while cki is high and ckq low, dnq (pulse of ckq)
+*   while cki and ckq are high (AOI21 gates). Cleared at ckq's fall, a quarter period after the
+*   set, the shortest dn came to 30 ps at tt once every device carried its junction areas (a '1'
+*   that ends near cki's fall sets dni late; doc/notes/fd-slower-junctions.md).
 * - Start and end of the enclosed pulse: the port list carries only cki and ckq, so the falling
 *   edges come from local inverters (ckib_l, ckqb_l: fast, the end side). The start side (c0, q1)
-*   sees the clock through a slower pair (ckib_s, cki_s, 1.2 fF on ckib_s), and the data-side reset
+*   sees the clock through a slower pair (ckib_s, cki_s, 2.4 fF on ckib_s), and the data-side reset
 *   NOR has 4-fin PMOS: a first cut with the fast inverter on both sides and a 2-fin NOR needed the
 *   data high 20 ps before the clock edge, so a '1' had to last 146 ps to be flagged, longer than a
-*   7.2 Gb/s bit (doc/notes/fd-slower-enclosure.md). Now (skacq.fdmeas.windows, bisection to
-*   0.6 ps): din must rise 5.6 ps before cki's rising vdd/2 crossing and fall 0.0 ps after its
-*   falling one at tt (6.8 and 1.3 ps at ss, 5.7 and -0.7 ps at ff), and 5.5 and 2.6 ps for ckq
-*   (6.1 and 3.3 at ss, 5.6 and 1.3 at ff): a '1' of at least 130.6 ps can be flagged at tt
-*   (133.1 at ss, 130.0 at ff; half a period plus the smaller phase's margins), between an 8 Gb/s
-*   bit (125 ps) and a 7.19 Gb/s bit (139 ps); the paper's analysis (section 2.4) takes
-*   Tck/2 = 125 ps.
+*   7.2 Gb/s bit (doc/notes/fd-slower-enclosure.md); with 1.2 fF and junction areas din had to
+*   rise 9.5 ps before cki at tt and a '1' last 139.4 ps at ss (doc/notes/fd-slower-junctions.md).
+* Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on
+*   commit 4e9f95e; ss 100 C, ff 0 C and the doubled wires as the same command with $SIGNOFF_HEADER
+*   set to the corner's header with its .temp or cwire changed; bisection to 0.6 ps). din must
+*   rise at least the lead before the clock's rising vdd/2 crossing and fall at least the lag after
+*   its falling one; the shortest '1' flagged is half a period plus the smaller phase's lead + lag:
+*                    tt      ss      ff    ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
+*   lead cki (ckq)  5.1     5.0     5.8     5.0      5.2    |               7.0    7.5    7.0
+*                   (5.0)   (4.9)   (5.1)   (5.6)    (5.1)  |               (6.9)  (8.1)  (6.9)
+*   lag cki (ckq)   2.4     3.7     1.7     4.4      1.7    |               4.3    5.6    3.6
+*                   (5.0)   (6.3)   (4.3)   (6.9)    (3.7)  |               (6.9)  (8.2)  (6.2)
+*   shortest '1'    132.5   133.8   132.5   134.4    131.9  |               136.3  138.1  135.7
+*   dn, one phase   109-125 112-125 112-125 115-127  119-124 |              115-125 94-126 117-124
+*   dn, both phases 186     187     186     187      185    |               185    187    185
+*   (ps). The shortest '1' flagged lies between an 8 Gb/s bit (125 ps) and a 7.19 Gb/s bit (139 ps)
+*   everywhere; the paper's analysis (section 2.4) takes Tck/2 = 125 ps. The shortest dn (a '1'
+*   that ends near the clock's fall) is 84 to 101 ps longer than the shortest pulse that fd_sw
+*   reads (sw_min_width_dn: 22.0 / 25.2 / 19.8 / 30.7 / 18.7 ps; 63 ps at ss with the wires
+*   doubled, 94.1 against 30.7 ps), fd_sw.sp.
 * - rst (active high) clears every stage (NOR gates on the resets; fd_sw's fd_rst drives it).
 * - Only dinb reaches a device (the data-side reset); the din port stays for the slice's contract.
 * Long runs: a '11' run (250 ps at 8 Gb/s) encloses a clock pulse at any rate near lock, so dn
-*   fires at any offset (paper Fig. 5), with SW clear also at lock: 24 pulses in 16 ns at tt
-*   (23 ss, 24 ff) with the channel's data and the clock swept from -10 to +15 %, 2 to 7 in each
-*   of six bins, at lock as elsewhere (skacq.fdmeas.flag_rates). fd_sw's SW latch masks dn once
-*   up was seen.
+*   fires at any offset (paper Fig. 5), with SW clear also at lock: 20 pulses in 16 ns at tt
+*   (19 ss, 22 ff) with the channel's data and the clock swept from -10 to +15 %, 2 to 6 in each
+*   of six bins, at lock as elsewhere (skacq.fdmeas.flag_rates, `python3 -m skacq.fdmeas --corner C
+*   --rates` on 8117fb4). fd_sw's SW latch masks dn once up was seen.
 * Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
 * Sizes: nfin=2 everywhere but the data-side NOR's PMOS, for the reason given in fd_faster (cwire
 *   plus two gates on each net, a few ps a stage through a three-high stack); that NOR drives four
-*   latches and its release starts the enclosure, hence 4 fins.
+*   latches and its release starts the enclosure, hence 4 fins. CSI, CSQ (2.4 fF) set the start
+*   delay: 1.2 fF gave a lead of 9.5 ps at tt, 1.8 fF 7.0 ps, 2.4 fF 5.1 ps (fd_slower_enclosure
+*   at tt, doc/notes/fd-slower-junctions.md). The clears' AOI21 gates add 2 + 2 fins of gate on
+*   cki and on ckq.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
-* Devices: 86 transistors, 2 capacitors.
+* Devices: 90 transistors, 2 capacitors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt fd_slower din dinb cki ckq rst dn vdd vss

@@ -8,7 +8,7 @@
 * after the first UP the long-run DN of Fig. 5 can no longer pull the frequency down (Fig. 6).
 * What changed for a 7 nm, 0.7 V, 8 Gb/s half-rate port, and why:
 * - The paper's UP and DN drive a charge pump directly. Here the frequency loop is logic on
-*   clk_word (500 MHz, 2 ns words), and up and dn are pulses of about 100 to 190 ps (fd_faster,
+*   clk_word (500 MHz, 2 ns words), and up and dn are pulses of about 95 to 190 ps (fd_faster,
 *   fd_slower). fd_up and fd_dn say "at least one up (dn) pulse in the word before", and each
 *   pulse is read in exactly one word, wherever it falls against clk_word's edge.
 * - Each flag has a request and an acknowledge (a two-phase handshake), so that the one decision
@@ -28,18 +28,20 @@
 *   after each word edge, lost a pulse that straddled the clear and read a long one twice; two
 *   catchers a flag chosen by a latch on the word parity at the pulse's rise lost a pulse when the
 *   latch took longer to decide than the pulse lasted (a hole of about 0.065 ps at the boundary
-*   once every device carried its junction areas): doc/notes/fd-sw-capture.md.
+*   once every device carried its junction areas): doc/notes/fd-sw-capture.md,
+*   doc/notes/fd-sw-handshake.md.
 * - A pulse that comes while another of its flag waits to be read adds nothing: a second pulse
-*   that starts after the boundary but before the acknowledge has come back (sw_merge_end) is read
-*   with the waiting one, in the word before.
+*   that starts after the boundary but before the acknowledge has come back (the merge end,
+*   below: 95 ps after the boundary at tt) is read with the waiting one, in the word before.
 * - SW is a static latch with D = VDD (set by up, cleared while fd_en is low), and the
 *   multiplexer is dn AND NOT sw (a NAND, dnmb, and an inverter) on dn's request clock. up's clock
 *   goes through a NAND with fd_en as well, so that both flags reach their registers through the
-*   same gates (their boundaries 4.5 ps apart at tt with an inverter for up, within 1.4 ps now).
+*   same gates (their boundaries lay 4.5 ps apart at tt with two inverters for up; the four
+*   boundaries lie within 1.5 ps now, below).
 * - The registers' master gates close on ckw rising (PMOS) and ckbw falling (NMOS); ckbw is cb0
-*   through an open pass gate, so that it falls as ckw rises: with ckbw as ckw's inverse the NMOS
-*   closed 8 ps after the PMOS and a request that rose had to come 5.5 ps earlier than one that
-*   fell (skacq.fdmeas.capture at tt, before that change).
+*   through an open pass gate, so that it falls close to ckw's rise (6 ps before it at tt): with
+*   ckbw as ckw's inverse the NMOS closed 8 ps after the PMOS and a request that rose had to come 5.5 ps earlier than one that
+*   fell (skacq.fdmeas's capture search at tt, before that change: doc/notes/fd-sw-handshake.md).
 * - Added port fd_rst (output, active high) = NOT fd_en: the detector halves need an active-high
 *   clear (their rst pins) and the slice's only control is fd_en. Wire fd_sw.fd_rst to both
 *   fd_faster.rst and fd_slower.rst (as rx_slice does). While fd_en is low (before acquisition,
@@ -50,7 +52,43 @@
 * - One flag per word: the logic sees whether a word held a pulse, not how many or how long they
 *   were. The paper's analysis of the detector (section 2.4) rests on the pulse count and width
 *   (the charge that UP and DN pump); here that count is lost.
-* FIGURES
+* Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on
+*   commit 4e9f95e; ss 100 C, ff 0 C and the doubled wires as the same command with $SIGNOFF_HEADER
+*   set to the corner's header with its .temp or cwire changed). Boundary: a pulse that starts at
+*   least this long after a rising clk_word edge (vdd/2 at the pins; negative: before it) is read in
+*   the word that starts at that edge (read 50 ps before the edge two later), an earlier one in the
+*   word before; for each flag with its request rising (0 to 1) and falling, and with no pulse of
+*   the flag waiting. Merge end: with one waiting, a second pulse that starts before this is read
+*   with it, in the word before. Shortest: the narrowest pulse still read.
+*                    tt      ss      ff    ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
+*   up rise / fall  -37.8   -49.5   -31.4   -55.0    -28.0  |               -46.1  -62.4  -37.1
+*                   -36.9   -48.0   -30.5   -51.8    -28.2  |               -44.2  -59.2  -35.5
+*   dn rise / fall  -36.3   -47.7   -29.9   -52.3    -26.9  |               -44.7  -60.7  -35.6
+*                   -36.9   -48.0   -30.5   -51.8    -28.1  |               -44.2  -59.2  -35.5
+*   mean (the model's sw_capture)
+*                   -36.9   -48.3   -30.6   -52.7    -27.8  |               -44.8  -60.4  -35.9
+*   merge end up/dn  57.8    70.9    49.0    75.3     44.6  |                66.5   84.0   53.4
+*                    57.7    70.9    48.9    75.2     44.6  |                62.1   84.0   53.3
+*   shortest up/dn   22.0    25.2    19.8    30.7     18.7  |                24.2   30.7   20.9
+*   (ps; boundaries from 80 ps pulses, the merge ends to 4.4 ps, the shortest to 1.1 ps). At
+*   every corner and pairing the boundary search read each of its 64 pulses (16 a case over 14
+*   rounds, the last bracket 0.0049 ps wide in each case) in exactly one word, the words in order
+*   (no change back and forth), and the read check at 500 MHz (pulses 5 ps either side of the
+*   boundaries, 80 and 250 ps long, and a dn after SW was set) read each as the boundaries say
+*   (doc/notes/fd-sw-hole-search.md). The shortest flags of the halves (93 ps up and 94 ps dn, at
+*   ss with the wires doubled; 99 and 109 ps with single wires) are at least 3 times what fd_sw
+*   reads there. skacq.fdmeas.windows took
+*   287 / 351 / 317 / 326 / 266 CPU s at tt / ss / ff / ss 100 C / ff 0 C (two runs side by side,
+*   about 3 to 4 min), 145 CPU s with the earlier fd_sw and its coarse search.
+* With the channel's data (skacq.fdmeas.flag_rates, `python3 -m skacq.fdmeas --corner C --rates` on
+*   8117fb4: the front end, din_buf, both halves and this cell as in rx_slice; the clock swept once
+*   over offsets from -10 to +15 % in 16 ns, 168 bits): no up at any corner (so SW stayed clear),
+*   20 dn pulses at tt (19 ss, 22 ff), fd_dn read in each of the 6 words, fd_up in none, and every
+*   read as the pulses say (0 words missed, 0 extra). Those are a sample, not rates: near the dead
+*   zone an up comes a few hundredths of a pulse per ns (doc/notes/fd-rates-cost.md).
+* Supply: 109 uA at tt (101 uA ss, 123 uA ff) for fd_faster, fd_slower and fd_sw together, with
+*   the channel's data and the swept clock (flag_rates, on 8117fb4; 70 / 63 / 83 uA before the
+*   junction areas and the handshake).
 * Operating point: logic, rail to rail at 0.7 V, no static current.
 * Sizes: nfin=2 almost everywhere (cwire plus two gates on each internal net, the logic's ~2 fF on
 *   the outputs). Each register's slave NOR has 4-fin series PMOS, so that q rises about as fast

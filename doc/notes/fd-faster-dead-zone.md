@@ -38,3 +38,6 @@ lone-bit transient of din_buf alone (bench input of +-40 and +-80 mV, 40 ps edge
   (start delay less end delay of about 11.6 ps at tt) still leaves about 6 % at tt and 8 % at ss.
   Over the 16 ns sweep no up came at any corner, up to 15 % fast: at the rates this gives
   (a few hundredths of a pulse per ns) the sweep shows that none comes at lock, not the curve.
+
+Later: with junction areas on every device the window narrowed to 105.4 ps at tt and got an end
+capacitor of 1.0 fF (doc/notes/fd-faster-junctions.md).

@@ -36,3 +36,6 @@ fd_sw_clear, removed since); then the new fd_sw under `skacq.fdmeas.capture` at 
   (49.8 against 35.1 ps after clk_word), 4-fin PMOS made it 38.8 ps both ways.
 - Cost: 180 transistors in place of 78 (two catchers, a decision latch and a register per flag,
   the parity toggle); about 9 % more devices in the slice.
+
+Later: with junction areas on every device this latch's slow decision lost a pulse at the
+boundary, and fd_sw became a request/acknowledge handshake (doc/notes/fd-sw-handshake.md).
