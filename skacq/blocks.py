@@ -63,7 +63,8 @@ def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, 
             fdfq_start_s=windows["fdfq_start_s"], fdfq_end_s=windows["fdfq_end_s"],
             fds_lead_s=windows["fds_lead_s"], fds_lag_s=windows["fds_lag_s"],
             up_width_s=windows["up_width_s"], dn_width_s=windows["dn_width_s"],
-            sw_capture=dict(windows["sw_capture"]),
+            sw_capture=dict(windows["sw_capture"],
+                            merge_end_s=max(windows["sw_merge_end_up_s"], windows["sw_merge_end_dn_s"])),
             f_hz=np.asarray(table["f_hz"], dtype=float), iq_s=table["iq_s"],
             duty=float(np.mean(list(table["duty"].values()))) if isinstance(table["duty"], dict) else table["duty"],
             fd_period_s=FD_PERIOD_S)
@@ -129,6 +130,7 @@ def figure_lines(params: link.LinkParams, res: dict) -> list[str]:
         f"blk_up_width_ps = {1e12 * params.up_width_s:.2f}",
         f"blk_dn_width_ps = {1e12 * params.dn_width_s:.2f}",
         f"blk_sw_capture_ps = {1e12 * params.sw_capture['capture_s']:.2f}",
+        f"blk_sw_merge_end_ps = {1e12 * params.sw_capture['merge_end_s']:.2f}",
         f"blk_dead_zone_edge_pct = {fdmeas.dead_zone_edge_pct(pr['fdf_lone_bit_min_s'], w['fdf_width_s']):.2f}",
         *(f"blk_ring_band{b}_ghz_{end} = {f[b, k] / 1e9:.4f}"
           for b in range(f.shape[0]) for end, k in (("lo", 0), ("hi", -1))),

@@ -37,7 +37,8 @@ Timing of one call (one clk_word period, the k-th call, k = 0, 1, ...):
     the lane counts its latency). The vote word beside it holds the votes of cki periods 8k-1 .. 8k+6 (one period
     behind: deser's header): up(2j) = upe(8k-1+j), up(2j+1) = upo(8k-1+j), and likewise dn.
     fd_up, fd_dn of the word: at least one flag pulse that started after E_k + clear_end and no
-    later than E_{k+1} + capture (fd_sw's header; LinkParams.sw_capture).
+    later than E_{k+1} + capture, less those that went with the word before (fd_sw's merge:
+    fd_sw_flags; fd_sw's header; LinkParams.sw_capture).
     code, band, fd_en given to call k are the logic's outputs after it has read the word of call
     k-1 (on a bench that clocks the logic once between calls). They set period k+1, the cki
     periods from c_{8k+8}: on the slice, word k-1 stands on the outputs from E_k, is read 50 ps
@@ -110,12 +111,17 @@ class LinkParams:
       fds_lead_s, fds_lag_s: fd_slower flags dn when din rises at least fds_lead before a cki
         (ckq) rising edge and falls at least fds_lag after that clock's falling edge.
       up_width_s, dn_width_s: widths of the up and dn pulses.
-      sw_capture: fd_sw's capture, two thresholds after each rising clk_word edge, on the time at
-        which a flag pulse starts (fd_sw.sp: a latch takes the word's parity as the pulse rises):
-        {'capture_s': a pulse that starts no later than this after the edge belongs to the word
-         before it, 'clear_end_s': one that starts later than this belongs to the word after};
-        equal for a cell that loses no pulse (skacq.fdmeas.windows gives them so), while a pulse
-        that starts between the two would be lost.
+      sw_capture: fd_sw's capture, thresholds after each rising clk_word edge on the time at which
+        a flag pulse starts (fd_sw.sp: a request register toggles on the flag, an acknowledge
+        register takes it at each rising clk_word edge, the word's flag is the acknowledge's
+        change): {'capture_s': a pulse that starts no later than this after the edge belongs to the
+        word before it (negative: before the edge), 'clear_end_s': one that starts later than this
+        belongs to the word after}, equal for a cell that loses no pulse (skacq.fdmeas.windows
+        gives them so; a pulse that starts between the two would be lost), and optionally
+        'merge_end_s' (not before capture_s): a pulse that starts after clear_end_s and no later
+        than merge_end_s while the word before was flagged by that flag is taken into that word
+        (its request is still waiting to be acknowledged) and flags no word of its own; without
+        it, merge_end_s = capture_s (no merge).
     Clock (skacq.ring.table):
       f_hz: (3, 256) frequency of cki at (band, code), band 0 the lowest .. 2 the top, rising
         with the code in each band; iq_s: cki rising to ckq rising;
@@ -169,12 +175,16 @@ class LinkParams:
             raise LinkParamsError("v holds NaN or infinite values")
         self.v = v
         self.f_hz = check_ring_table(self.f_hz)
-        if not isinstance(self.sw_capture, dict) or set(self.sw_capture) != {"capture_s", "clear_end_s"}:
-            raise LinkParamsError("sw_capture must be a dict with exactly 'capture_s' and 'clear_end_s', "
-                                  f"got {self.sw_capture!r}")
+        if not isinstance(self.sw_capture, dict) or not (
+                {"capture_s", "clear_end_s"} <= set(self.sw_capture) <= {"capture_s", "clear_end_s", "merge_end_s"}):
+            raise LinkParamsError("sw_capture must be a dict with 'capture_s' and 'clear_end_s' and at most "
+                                  f"'merge_end_s', got {self.sw_capture!r}")
         cap = {k: float(x) for k, x in self.sw_capture.items()}
         if not all(math.isfinite(x) for x in cap.values()):
             raise LinkParamsError(f"sw_capture holds a non-finite value: {cap}")
+        cap.setdefault("merge_end_s", cap["capture_s"])
+        if cap["merge_end_s"] < cap["capture_s"]:
+            raise LinkParamsError(f"sw_capture's merge end lies before its capture: {cap}")
         self.sw_capture = cap
         positive = ("dt_s", "ui_s", "up_width_s", "dn_width_s", "fd_period_s")
         for name in positive:
@@ -698,17 +708,22 @@ def merge_pulses(starts: np.ndarray, width_s: float) -> list[tuple[float, float]
     return [(s, e) for s, e in out]
 
 
-def fd_sw_flags(pulses: list[tuple[float, float]], e_prev: float, e_word: float, sw_capture: dict) -> bool:
+def fd_sw_flags(pulses: list[tuple[float, float]], e_prev: float, e_word: float, sw_capture: dict,
+                prev_flag: bool = False) -> bool:
     """fd_sw's flag of one word: at least one pulse caught for the word presented at e_word.
 
     fd_sw takes each pulse into a word by the time at which it starts, ts (sw_capture, after each
     rising clk_word edge): a pulse [ts, te] is read in this word when
         e_prev + clear_end  <  ts  <=  e_word + capture,
     so each pulse counts in one word; one that starts in (e + capture, e + clear_end] is lost.
+    Merge: when the word before was flagged (prev_flag), a pulse with
+        e_prev + clear_end  <  ts  <=  e_prev + merge_end
+    went with it (fd_sw's request was still waiting for its acknowledge) and flags nothing here.
     """
     lo = e_prev + sw_capture["clear_end_s"]
     hi = e_word + sw_capture["capture_s"]
-    return any(lo < ts <= hi for ts, _ in pulses)
+    merged = e_prev + sw_capture.get("merge_end_s", sw_capture["capture_s"]) if prev_flag else lo
+    return any(max(lo, merged) < ts <= hi for ts, _ in pulses)
 
 
 # --------------------------------------------------------------------------------------------
@@ -919,6 +934,7 @@ class Link:
         self._prev = (0, 0, 0, 0)    # d0, d1, e0, e1 of the previous word's last cki period
         self._prev_bit = None        # bit index of the previous data sample
         self._pend_up: list[tuple[float, float]] = []   # flag pulses not yet read
+        self._flag_before = (False, False)               # fd_up, fd_dn of the word before (fd_sw's merge)
         self._pend_dn: list[tuple[float, float]] = []
         self._nz, self._nz_i = np.empty((0, 4 * CKI_PER_WORD)), 0
         self._lookahead_bits = int(math.ceil((self.fe.tau_x - self.fe.t0 + ui_tx_max(tx)) / tx.ui_tx_s)) + 2 + self._sj_bits
@@ -1034,8 +1050,11 @@ class Link:
             self._t_sw = None                            # fd_en low: SW and both halves cleared
             self._fd_on = False                          # (din's edges are not sought meanwhile)
         cap = p.sw_capture
-        fd_up = fd_sw_flags(self._pend_up, e_prev, e_word, cap)
-        fd_dn = fd_sw_flags(self._pend_dn, e_prev, e_word, cap)
+        if not fd_en_k:
+            self._flag_before = (False, False)           # fd_en low clears fd_sw's requests too
+        fd_up = fd_sw_flags(self._pend_up, e_prev, e_word, cap, self._flag_before[0])
+        fd_dn = fd_sw_flags(self._pend_dn, e_prev, e_word, cap, self._flag_before[1])
+        self._flag_before = (fd_up, fd_dn)
         keep = e_word + cap["capture_s"]                 # pulses that start later belong to later words
         self._pend_up = [pl for pl in self._pend_up if pl[0] > keep]
         self._pend_dn = [pl for pl in self._pend_dn if pl[0] > keep]

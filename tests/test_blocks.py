@@ -17,7 +17,8 @@ def _results():
     votes = {"up_means_late": True, "up_late": 4, "dn_late": 0, "up_early": 0, "dn_early": 4}
     windows = {"fdf_start_s": 16e-12, "fdf_end_s": 129e-12, "fdfq_start_s": 17e-12, "fdfq_end_s": 128e-12,
                "fds_lead_s": 5.6e-12, "fds_lag_s": 2.6e-12, "up_width_s": 50e-12, "dn_width_s": 55e-12,
-               "sw_capture": {"capture_s": 48e-12, "clear_end_s": 48e-12}, "fdf_width_s": 112.7e-12}
+               "sw_capture": {"capture_s": -37e-12, "clear_end_s": -37e-12}, "fdf_width_s": 112.7e-12,
+               "sw_merge_end_up_s": 57.7e-12, "sw_merge_end_dn_s": 55.1e-12}
     table = {"f_hz": PH.f_hz, "iq_s": 61e-12, "duty": {"cki": 0.498, "ckib": 0.502, "ckq": 0.5, "ckqb": 0.5}}
     return pulse, noise, aperture, votes, windows, table
 
@@ -30,6 +31,8 @@ def test_params_take_each_figure_from_its_measurement():
     assert (p.fdf_start_s, p.fdf_end_s, p.fdfq_start_s, p.fdfq_end_s) == (16e-12, 129e-12, 17e-12, 128e-12)
     assert (p.fds_lead_s, p.fds_lag_s, p.up_width_s, p.dn_width_s) == (5.6e-12, 2.6e-12, 50e-12, 55e-12)
     assert p.iq_s == 61e-12 and p.duty == pytest.approx(0.5) and p.fd_period_s == 250e-12
+    # fd_sw's merge end: the later of the two flags'
+    assert p.sw_capture == {"capture_s": -37e-12, "clear_end_s": -37e-12, "merge_end_s": 57.7e-12}
     lines = dict(l.split(" = ") for l in blocks.figure_lines(p, {"pulse": pulse, "windows": windows,
                  "aperture": aperture, "noise": noise, "votes": votes, "cpu_s": 1.0}))
     # the dead zone from the lone bit as fd_faster takes it: (120.6 - 112.7) / 125 ps

@@ -616,3 +616,25 @@ def test_fd_slower_takes_a_data_rise_on_dinb_fall_and_a_fall_as_fd_faster():
     assert link.slower_edges(x, r, p) == pytest.approx([1.0e-9 - 8e-12, 1.125e-9, 1.5e-9 - 8e-12])
     q = _clean(din_delay_rise_s=24e-12, dinb_delay_rise_s=32e-12, dinb_delay_fall_s=32e-12)
     assert link.slower_edges(x, r, q) == pytest.approx([1.0e-9 + 8e-12, 1.125e-9, 1.5e-9 + 8e-12])
+
+
+def test_a_pulse_just_after_the_boundary_goes_with_a_flagged_word_before_it_and_flags_nothing():
+    cap = {"capture_s": -37e-12, "clear_end_s": -37e-12, "merge_end_s": 58e-12}
+    just_after = [(0.0, 0.1e-9)]                         # starts 37 ps after the boundary at -37 ps
+    assert not link.fd_sw_flags(just_after, 0.0, 2e-9, cap, prev_flag=True)
+    assert link.fd_sw_flags(just_after, 0.0, 2e-9, cap, prev_flag=False)
+    later = [(0.059e-9, 0.16e-9)]                        # starts after the merge end: a word of its own
+    assert link.fd_sw_flags(later, 0.0, 2e-9, cap, prev_flag=True)
+    no_merge = {"capture_s": -37e-12, "clear_end_s": -37e-12}
+    assert link.fd_sw_flags(just_after, 0.0, 2e-9, no_merge, prev_flag=True)
+
+
+def test_sw_capture_takes_a_merge_end_not_before_its_capture_and_nothing_else():
+    p = link.placeholder_params()
+    q = dataclasses.replace(p, sw_capture={"capture_s": -37e-12, "clear_end_s": -37e-12, "merge_end_s": 58e-12})
+    assert q.sw_capture["merge_end_s"] == pytest.approx(58e-12)
+    assert p.sw_capture["merge_end_s"] == p.sw_capture["capture_s"]      # no merge unless measured
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, sw_capture={"capture_s": 10e-12, "clear_end_s": 10e-12, "merge_end_s": 5e-12})
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, sw_capture={"capture_s": 10e-12, "clear_end_s": 10e-12, "other": 5e-12})
