@@ -67,8 +67,12 @@ ring: setup  ## the ring bench at CORNER: both bands' lowest and highest frequen
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.ring
 
 corners-cross:  ## the ring bench at the pairings that the corners leave out, ss at 100 C and ff at 0 C (not in CI; the datasheet's clock table)
-	signoff sim signoff/skacq.toml ring --corner ss --at temp=100
-	signoff sim signoff/skacq.toml ring --corner ff --at temp=0
+	@mkdir -p build/corners-cross
+	@echo "make corners-cross, started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/corners-cross/run.txt
+	@worst=0; for point in ss:100 ff:0; do corner=$${point%%:*}; temp=$${point##*:}; out=build/corners-cross/$$corner-$${temp}c; \
+	  status=0; signoff sim signoff/skacq.toml ring --corner $$corner --at temp=$$temp --out $$out > $$out.log 2>&1 || status=$$?; \
+	  echo $$status > $$out.status; echo "ring at $$corner, $$temp C: signoff sim exited $$status ($$out.log)" | tee -a build/corners-cross/run.txt; \
+	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 
 wires2x: setup  ## every transistor bench (lane ring sampler model) at tt ss ff with the wire loads doubled (cwire 0.3 fF), then the datasheet's margins table and plot against the last signoff run (not in CI)
 	@rm -rf build/wires2x; mkdir -p build/wires2x

@@ -135,12 +135,17 @@ def _bus(name: str, n: int = 16) -> str:
 
 
 def controls(band: int, code: int) -> str:
-    """Bench sources for the static control inputs: rail-to-rail levels through 1 kohm."""
+    """Bench sources for the static control inputs: rail-to-rail levels through 1 kohm, the DAC
+    code on code0..code7 and the band (0, 1 or 2) on band0 (its LSB) and band1."""
+    if band not in (0, 1, 2) or not 0 <= code <= 255:
+        raise ValueError(f"controls: band 0..2 and code 0..255, not band {band} code {code}")
     lines = []
     for i in range(8):
         lvl = "{vdd}" if (code >> i) & 1 else "0"
         lines.append(f"Vc{i} c{i}_s 0 {lvl}\nRc{i} c{i}_s code{i} 1k")
-    lines.append(f"Vband band_s 0 {'{vdd}' if band else '0'}\nRband band_s band 1k")
+    for i in range(2):
+        lvl = "{vdd}" if (band >> i) & 1 else "0"
+        lines.append(f"Vband{i} band{i}_s 0 {lvl}\nRband{i} band{i}_s band{i} 1k")
     lines.append("Vfden fden_s 0 0\nRfden fden_s fd_en 1k")
     return "\n".join(lines) + "\n"
 
@@ -206,7 +211,7 @@ def _bench(band: int, code: int, bits: np.ndarray, delay: float, corner: str | N
     line_ic: start the channel's T lines at ch_vicp, ch_vicn (LINE_IC; a transient under `uic`)."""
     return ["Vdd vdd 0 {vdd}", reference_current(), controls(band, code),
             tx.netlist(bits, delay), "Xch tp tn padp padn host_channel" + (f" {LINE_IC}" if line_ic else ""),
-            f"Xs padp padn iref {_bus('code', 8)} band fd_en {_bus('data')} {_bus('up')} {_bus('dn')}"
+            f"Xs padp padn iref {_bus('code', 8)} band0 band1 fd_en {_bus('data')} {_bus('up')} {_bus('dn')}"
             f" fd_up fd_dn clk_word vdd 0 {top}"]
 
 

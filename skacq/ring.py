@@ -1,21 +1,27 @@
 """The clock path on transistors: bias_gen, idac, four-stage ring and four clk_buf, their decks and measures.
 
-`python3 -m skacq.ring` is the ring bench: it sweeps both bands over a few DAC codes at the
+`python3 -m skacq.ring` is the ring bench: it sweeps the three bands over a few DAC codes at the
 corner that $SIGNOFF_CORNER names (tt when unset) and prints
 
-    fmin_ghz     lowest ring frequency of the two bands (GHz), band 0 at code 0 in practice
-    fmax_ghz     highest ring frequency of the two bands (GHz), band 1 at code 255 in practice
-    overlap_pct  overlap of the two bands' ranges, as a share (%) of the narrower band's range
+    fmin_ghz     lowest ring frequency of the three bands (GHz), band 0 at code 0 in practice
+    fmax_ghz     highest ring frequency of the three bands (GHz), band 2 at code 255 in practice
+    overlap_pct  the smallest overlap of two neighbouring bands (bands ordered by frequency), as a
+                 share (%) of the narrower of the two bands' ranges
 
 Each frequency is measured on cki (clk_buf of ring stage 1) from interpolated rising crossings
 of vdd/2 after the ring has settled (see measure_clock). The deck is clock_path_deck: the bench
 reference current (20 uA with 1 Mohm output resistance) into bias_gen's iref; idac; ring; four
 clk_buf, each loaded with the slice's own load of that clock (CLOCK_LOADS_F); the ring started
 from its balanced operating point by a kick on stage 2 with stages 1 and 3 held balanced
-(start_ic). Six runs of 4 ns a corner, each after an operating point for the kick.
+(start_ic). Nine runs of 4 ns a corner (three bands at CODES), each after an operating point for
+the kick, BENCH_WORKERS side by side.
+
+The band is a two-bit code band1 band0 (band0 the LSB) on the ring's band0 and band1 ports:
+band 0 the lowest (down to 1.75 GHz, for the continuous-rate mode), band 1 the middle, band 2
+the top (4 GHz at 8 Gb/s). The logic never drives 3 (ring_stage.sp says what it does).
 
 `table(corner, folder)` is the ring table that the link model takes: f(band, code) at every
-code of both bands, from runs at TABLE_CODES of each band interpolated by a monotone cubic, and
+code of the three bands, from runs at TABLE_CODES of each band interpolated by a monotone cubic, and
 cki's duty, the I/Q delay and each clock's duty at the measured point nearest 4 GHz.
 """
 from __future__ import annotations
@@ -48,9 +54,13 @@ frequency to 0.001 %), its duty and I/Q delay do a little."""
 T_SETTLE_S = 1.5e-9
 """Time (s) after which the ring is taken as settled: crossings before it are ignored."""
 T_RUN_S = 4e-9
-"""Length (s) of one bench run of the ring: 1.5 ns of start-up, then 2.5 ns measured (7 periods
-or more down to 2.9 GHz). About 14 CPU seconds a run at tt with the machine nearly idle, 19-27
-with it shared (python3 -m skacq.ring)."""
+"""Default length (s) of a clock-path deck's transient (clock_path_deck)."""
+T_RUN_BAND_S = (5.5e-9, 4e-9, 3.5e-9)
+"""Length (s) of one bench run of the ring in each band: 1.5 ns of start-up, then 4, 2.5 and 2 ns
+measured in bands 0, 1 and 2, 4.6 periods or more at the lowest frequency that each band reached
+over the specification's range (1.16, 1.92 and 2.69 GHz at ff 0 C, code 0). The frequency has
+settled by 1.5 ns: measured from 2.8 ns instead, it reads the same within 0.008 % (band 0 code 0
+at tt, ss and ff 0 C, band 1 at ff, band 2 at ss 100 C and tt; doc/notes/clock-three-bands.md)."""
 MAX_STEP_S = 1e-12
 """Largest transient time step (s)."""
 CODES = (0, 128, 255)
@@ -59,13 +69,17 @@ TABLE_CODES = (0, 64, 160, 255)
 """DAC codes run in each band for the ring table. A monotone cubic through these four misses runs
 at 21 other codes of band 1 by at most 0.012 % (a tenth of a code) at tt
 (doc/notes/clock-table.md)."""
-TABLE_T_RUN_S = 3e-9
-"""Length of each table run (s): 1.5 ns of start-up, then 1.5 ns measured; 4 ns read the same
-frequency to 0.005 % at 1.4 times the CPU time (tt, band 1 code 64)."""
+TABLE_T_RUN_S = (5e-9, 4e-9, 3e-9)
+"""Length of each table run (s) in each band: 1.5 ns of start-up, then 3.5, 2.5 and 1.5 ns
+measured (4 periods or more at each band's lowest frequency)."""
 F_LANE_HZ = 4e9
 """The lane's clock (Hz): the table's duty and I/Q delay are taken at the measured point nearest it."""
 BITS = 8
 """Width of the DAC code."""
+BANDS = 3
+"""Bands of the ring: 0 (lowest) to 2 (top), driven on band0 (LSB) and band1."""
+BENCH_WORKERS = 3
+"""Clock-path runs of the ring bench side by side (one ngspice process a core)."""
 START_IC = ".ic v(p2p)={hi} v(p2n)={lo}"
 """Start-up kick on stage 2 alone (the bench nets p2p, p2n on the ring's ports) set 0.2 V apart,
 as the lane starts its slice. The balanced operating point of a symmetric differential ring is an
@@ -102,7 +116,8 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
                     wrdata: str = "clocks.dat", cm: float | None = None, loads: dict | None = None) -> str:
     """The clock-path deck: reference, bias_gen, idac, ring, four clk_buf with the slice's loads.
 
-    band: 0 (lower) or 1 (upper, band = vdd); code: DAC code 0..255 (code0 the LSB);
+    band: 0, 1 or 2 (band0 its LSB, band1 its MSB, each at vdd for a 1); code: DAC code 0..255
+    (code0 the LSB);
     t_stop_s: transient length (s). corner: a corner name, or None for $SIGNOFF_CORNER/tt (and
     $SIGNOFF_HEADER/$SIGNOFF_NETLIST when signoff sets them). cm: the ring's balanced common mode
     (V, balanced_cm) that start_ic holds stages 1 and 3 at; None kicks stage 2 alone. loads: F on
@@ -114,8 +129,8 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
     The transient writes time, cki, ckib, ckq, ckqb (V) to `wrdata`; every control block ends
     with the run's end mark.
     """
-    if band not in (0, 1):
-        raise ValueError(f"band must be 0 or 1, not {band}")
+    if band not in range(BANDS):
+        raise ValueError(f"band must be one of 0..{BANDS - 1}, not {band}")
     if not 0 <= code < 2 ** BITS:
         raise ValueError(f"code must be in 0..{2 ** BITS - 1}, not {code}")
     loads = dict(CLOCK_LOADS_F if loads is None else loads)
@@ -133,9 +148,9 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
         "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
         "* the CTLE and limiter mirrors go into bench diodes, as their blocks would take them",
         f"NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}", f"NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
-        *bits, f"Vband band 0 {{{'vdd' if band else 0}}}",
+        *bits, *(f"Vband{i} band{i} 0 {{{'vdd' if (band >> i) & 1 else 0}}}" for i in range(2)),
         "Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vddr 0 idac",
-        "Xring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vddr 0 ring",
+        "Xring vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n vddr 0 ring",
         "Xbi p1p p1n cki vddb 0 clk_buf", "Xbib p1n p1p ckib vddb 0 clk_buf",
         "Xbq p3p p3n ckq vddb 0 clk_buf", "Xbqb p3n p3p ckqb vddb 0 clk_buf",
         *(f"CL{n} {n} 0 {loads[n]:g}" for n in CLOCKS)]
@@ -279,12 +294,18 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
 
 
 def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
-              t_stop_s: float = T_RUN_S, loads: dict | None = None) -> dict:
+              t_stop_s: float | None = None, loads: dict | None = None) -> dict:
     """Simulate the clock path once in folder (the balanced operating point, then the transient)
     and measure it: measure_clock's dict, plus 'idd_a' (mean supply current of the deck after
     settling, bias_gen's CTLE and limiter mirrors included), 'idd_ring_a' (idac and ring),
-    'idd_buf_a' (the four clk_buf), in A, and 'cpu_s' (ngspice's CPU time, both runs, s)."""
+    'idd_buf_a' (the four clk_buf), in A, and 'cpu_s' (the CPU time of the ngspice runs that
+    ended while it ran, s: its own two runs when nothing else runs beside it).
+    t_stop_s: the transient's length (s); None takes the band's bench length (T_RUN_BAND_S)."""
     folder = Path(folder)
+    if t_stop_s is None:
+        if band not in range(BANDS):
+            raise ValueError(f"band must be one of 0..{BANDS - 1}, not {band}")
+        t_stop_s = T_RUN_BAND_S[band]
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cm = balanced_cm(band, code, folder, corner)
     log = spice.run(clock_path_deck(band, code, t_stop_s, corner, cm=cm, loads=loads), folder, "clock_path")
@@ -299,11 +320,12 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
 
 
 def find_code(corner: str | None = None, f_target: float = 4e9, folder: Path | None = None,
-              max_runs: int = 14, runner=None, seen: dict | None = None) -> tuple[int, int, float]:
+              max_runs: int = 17, runner=None, seen: dict | None = None) -> tuple[int, int, float]:
     """Band and DAC code whose ring frequency is nearest f_target (Hz), and that frequency (Hz).
 
-    A coarse sweep of codes 0, 128 and 255 in each band (6 runs, side by side), then, in the band
-    whose range holds f_target (the one where it sits nearest the middle when both do), a
+    A coarse sweep of codes 0, 128 and 255 in each of the three bands (9 runs, BENCH_WORKERS side
+    by side), then, in the band whose range holds f_target (the one where it sits nearest the
+    middle when more than one does), a
     search on the code inside the bracketing half: each step runs the code that a straight line
     through the bracket's ends puts at f_target (the frequency rises with the code), and a plain
     halving when that step left more than half the bracket. At most max_runs runs in all.
@@ -325,19 +347,19 @@ def find_code(corner: str | None = None, f_target: float = 4e9, folder: Path | N
         return seen[(band, code)]
 
     lo_c, mid_c, hi_c = 0, 2 ** (BITS - 1), 2 ** BITS - 1
-    points = [(b, c) for b in (0, 1) for c in (lo_c, mid_c, hi_c)]
-    with ThreadPoolExecutor(len(points)) as pool:
+    points = [(b, c) for b in range(BANDS) for c in (lo_c, mid_c, hi_c)]
+    with ThreadPoolExecutor(BENCH_WORKERS) as pool:
         for bc, f in zip(points, pool.map(lambda bc: runner(*bc), points)):
             seen[bc] = float(f)
-    coarse = {b: [seen[(b, c)] for c in (lo_c, mid_c, hi_c)] for b in (0, 1)}
+    coarse = {b: [seen[(b, c)] for c in (lo_c, mid_c, hi_c)] for b in range(BANDS)}
     for b, (f0, f1, f2) in coarse.items():
         if not f0 < f1 < f2:
             raise RuntimeError(f"find_code: band {b} is not monotonic in the code: {f0:.4g} {f1:.4g} {f2:.4g} Hz")
-    holding = [b for b in (0, 1) if coarse[b][0] <= f_target <= coarse[b][2]]
+    holding = [b for b in range(BANDS) if coarse[b][0] <= f_target <= coarse[b][2]]
     if holding:
         band = min(holding, key=lambda b: abs(f_target - 0.5 * (coarse[b][0] + coarse[b][2])))
     else:
-        band = min((0, 1), key=lambda b: min(abs(f_target - coarse[b][0]), abs(f_target - coarse[b][2])))
+        band = min(range(BANDS), key=lambda b: min(abs(f_target - coarse[b][0]), abs(f_target - coarse[b][2])))
     lo, hi = (lo_c, mid_c) if f_target <= coarse[band][1] else (mid_c, hi_c)
     while hi - lo > 1 and seen[(band, lo)] < f_target < seen[(band, hi)] and len(seen) < max_runs:
         f_lo, f_hi = seen[(band, lo)], seen[(band, hi)]
@@ -377,17 +399,33 @@ def relative_slope(seen: dict, band: int, code: int) -> float:
 def band_figures(freqs: dict[int, list[float]]) -> dict[str, float]:
     """fmin_ghz, fmax_ghz and overlap_pct from each band's frequencies (Hz) over its codes.
 
-    overlap_pct = 100 * (overlap of the two bands' [min, max] ranges) / (narrower range);
-    0 when they do not overlap.
+    freqs: {band: frequencies at its codes} for the bands 0..BANDS-1, each with at least two
+    finite, positive frequencies. The bands are ordered by frequency (by the middle of each
+    band's [min, max] range), and each neighbouring pair's overlap is
+    100 * (overlap of their [min, max] ranges) / (the narrower of their two ranges), 0 when they
+    do not overlap; overlap_pct is the smallest of them. Raises ValueError when a band is missing
+    or extra, a frequency is not a positive number, or a band has no tuning range.
     """
-    r = {b: (min(f), max(f)) for b, f in freqs.items()}
-    (a0, a1), (b0, b1) = r[0], r[1]
-    overlap = max(0.0, min(a1, b1) - max(a0, b0))
-    narrow = min(a1 - a0, b1 - b0)
-    if narrow <= 0:
-        raise ValueError("a band has no tuning range")
-    return {"fmin_ghz": min(a0, b0) / 1e9, "fmax_ghz": max(a1, b1) / 1e9,
-            "overlap_pct": 100.0 * overlap / narrow}
+    if not isinstance(freqs, dict) or sorted(freqs) != list(range(BANDS)):
+        raise ValueError(f"band_figures: frequencies of bands 0..{BANDS - 1} needed, got "
+                         f"{sorted(freqs) if isinstance(freqs, dict) else type(freqs).__name__}")
+    r = {}
+    for b, f in freqs.items():
+        a = np.asarray(f, dtype=float)
+        if a.ndim != 1 or a.size < 2 or not np.all(np.isfinite(a)) or np.any(a <= 0):
+            raise ValueError(f"band_figures: band {b} needs two or more positive frequencies, got {f!r}")
+        r[b] = (float(a.min()), float(a.max()))
+        if r[b][1] <= r[b][0]:
+            raise ValueError(f"band_figures: band {b} has no tuning range")
+    order = sorted(r, key=lambda b: 0.5 * (r[b][0] + r[b][1]))
+    overlaps = []
+    for lo_b, hi_b in zip(order, order[1:]):
+        (a0, a1), (b0, b1) = r[lo_b], r[hi_b]
+        overlap = max(0.0, min(a1, b1) - max(a0, b0))
+        overlaps.append(100.0 * overlap / min(a1 - a0, b1 - b0))
+    return {"fmin_ghz": min(v[0] for v in r.values()) / 1e9,
+            "fmax_ghz": max(v[1] for v in r.values()) / 1e9,
+            "overlap_pct": min(overlaps)}
 
 
 def pchip(x, y, xi) -> np.ndarray:
@@ -456,19 +494,19 @@ def band_table(codes, f_hz) -> np.ndarray:
 def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
     """The ring table from clock-path runs {(band, code): run_clock's dict}.
 
-    Returns 'f_hz' (2, 256) (band_table of each band), 'codes' (the codes run in each band, as a
-    tuple), 'f_meas_hz' (2, n), and from the run nearest f_lane_hz: 'iq_s' (cki rising to the
-    next ckq rising, s), 'duty' ({clock: share of the period high}), 'point' ((band, code)).
-    Raises ValueError when both bands were not run at the same codes.
+    Returns 'f_hz' (BANDS, 256) (band_table of each band), 'codes' (the codes run in each band,
+    as a tuple), 'f_meas_hz' (BANDS, n), and from the run nearest f_lane_hz: 'iq_s' (cki rising to
+    the next ckq rising, s), 'duty' ({clock: share of the period high}), 'point' ((band, code)).
+    Raises ValueError unless every band 0..BANDS-1 was run, all at the same codes.
     """
     bands = sorted({b for b, _ in runs})
-    if bands != [0, 1]:
-        raise ValueError(f"table: runs of both bands needed, got bands {bands}")
-    codes = [sorted(c for b, c in runs if b == band) for band in (0, 1)]
-    if codes[0] != codes[1]:
+    if bands != list(range(BANDS)):
+        raise ValueError(f"table: runs of bands 0..{BANDS - 1} needed, got bands {bands}")
+    codes = [sorted(c for b, c in runs if b == band) for band in range(BANDS)]
+    if any(c != codes[0] for c in codes):
         raise ValueError(f"table: the bands were run at different codes: {codes}")
-    f_meas = np.array([[runs[(b, c)]["f_hz"] for c in codes[0]] for b in (0, 1)])
-    f_tab = np.vstack([band_table(codes[0], f_meas[b]) for b in (0, 1)])
+    f_meas = np.array([[runs[(b, c)]["f_hz"] for c in codes[0]] for b in range(BANDS)])
+    f_tab = np.vstack([band_table(codes[0], f_meas[b]) for b in range(BANDS)])
     point = min(runs, key=lambda bc: abs(runs[bc]["f_hz"] - f_lane_hz))
     r = runs[point]
     try:
@@ -483,7 +521,7 @@ def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
 def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runner=None) -> dict:
     """The ring table for the link model at a corner, from clock-path runs made here.
 
-    Runs run_clock at `codes` of both bands (8 runs of TABLE_T_RUN_S, `workers` side by side, each in its own
+    Runs run_clock at `codes` of every band (12 runs of TABLE_T_RUN_S, `workers` side by side, each in its own
     subfolder of folder) and returns table_from_runs' dict with 'cpu_s' (the CPU seconds of
     those runs) and 'idd_a' ({(band, code): the deck's supply current, A}). The clock-path deck
     has the slice's own clock loads; its frequency agrees with the whole slice's within a
@@ -491,10 +529,10 @@ def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runne
     runner(band, code) -> run_clock's dict stands in for the runs in tests.
     """
     folder = Path(folder)
-    points = [(b, c) for b in (0, 1) for c in codes]
+    points = [(b, c) for b in range(BANDS) for c in codes]
     if runner is None:
         def runner(band, code):
-            return run_clock(band, code, folder / f"b{band}_c{code}", corner, t_stop_s=TABLE_T_RUN_S)
+            return run_clock(band, code, folder / f"b{band}_c{code}", corner, t_stop_s=TABLE_T_RUN_S[band])
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max(1, workers)) as pool:
         got = list(pool.map(lambda bc: runner(*bc), points))
@@ -508,16 +546,20 @@ def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runne
 
 def code_near(f_tab: np.ndarray, f_target: float = F_LANE_HZ) -> tuple[int, int, float]:
     """(band, code, relative step per code there) of the table entry nearest f_target (Hz), in the
-    band where f_target sits farthest inside the band's range (relative distance to the nearer end).
-    The step is (f[code + 1] - f[code - 1]) / 2 / f[code] (one side at the ends)."""
+    band where f_target sits farthest inside the band's range (relative distance to the nearer end),
+    of the BANDS bands. The step is (f[code + 1] - f[code - 1]) / 2 / f[code] (one side at the
+    ends). Raises ValueError on a table of another shape or with a value that is not a positive
+    number."""
     f_tab = np.asarray(f_tab, dtype=float)
-    if f_tab.shape != (2, 2 ** BITS):
-        raise ValueError(f"code_near: a table of shape (2, {2 ** BITS}), not {f_tab.shape}")
+    if f_tab.shape != (BANDS, 2 ** BITS):
+        raise ValueError(f"code_near: a table of shape ({BANDS}, {2 ** BITS}), not {f_tab.shape}")
+    if not np.all(np.isfinite(f_tab)) or np.any(f_tab <= 0):
+        raise ValueError("code_near: a table value is not a positive number")
 
     def room(b):
         lo, hi = f_tab[b, 0], f_tab[b, -1]
         return min(f_target / lo - 1, 1 - f_target / hi)
-    band = max((0, 1), key=room)
+    band = max(range(BANDS), key=room)
     code = int(np.argmin(np.abs(f_tab[band] - f_target)))
     a, b = max(code - 1, 0), min(code + 1, 2 ** BITS - 1)
     return band, code, float((f_tab[band, b] - f_tab[band, a]) / (b - a) / f_tab[band, code])
@@ -643,7 +685,7 @@ def slice_clock(band: int, code: int, corner: str | None, folder, t_stop_s: floa
 def table_main(corner: str | None, folder: Path) -> int:
     """`python3 -m skacq.ring --table`: the ring table at the corner, its runs and its cost."""
     t = table(corner, folder)
-    for b in (0, 1):
+    for b in range(BANDS):
         print(f"# band {b}: " + ", ".join(f"code {c} {f / 1e9:.5f} GHz" for c, f in zip(t["codes"], t["f_meas_hz"][b])))
     band, code, step = code_near(t["f_hz"])
     print(f"# nearest 4 GHz: band {band} code {code}, {t['f_hz'][band, code] / 1e9:.5f} GHz, "
@@ -657,7 +699,7 @@ def slice_main(corner: str | None, folder: Path, band: int, code: int) -> int:
     """`python3 -m skacq.ring --slice BAND CODE`: the slice's own clock and clock loads at (band,
     code), beside the clock path's run at the same code (as the table runs it)."""
     s_ = slice_clock(band, code, corner, folder / "slice")
-    c = run_clock(band, code, folder / "clock_path", corner, t_stop_s=TABLE_T_RUN_S)
+    c = run_clock(band, code, folder / "clock_path", corner, t_stop_s=TABLE_T_RUN_S[band])
     print(f"# slice: {s_['f_hz'] / 1e9:.5f} GHz, duty {100 * s_['duty']:.2f} %, iq {1e12 * s_['delay_iq_s']:.2f} ps, "
           "loads " + ", ".join(f"{k} {1e15 * v:.2f} fF" for k, v in s_["load_f"].items())
           + f", {s_['cpu_s']:.0f} CPU s")
@@ -667,7 +709,7 @@ def slice_main(corner: str | None, folder: Path, band: int, code: int) -> int:
 
 
 def main(argv=None) -> int:
-    """Ring bench: both bands at CODES, at $SIGNOFF_CORNER (tt when unset). With --table, the ring
+    """Ring bench: the three bands at CODES, at $SIGNOFF_CORNER (tt when unset). With --table, the ring
     table (table_main); with --slice BAND CODE, the slice's own clock (slice_main)."""
     p = argparse.ArgumentParser(description="the ring bench; --table or --slice for the link model's ring table")
     p.add_argument("--table", action="store_true", help="the ring table at the corner")
@@ -683,20 +725,27 @@ def main(argv=None) -> int:
         except (spice.SpiceError, ValueError, RuntimeError, OSError) as e:
             print(f"error: {e}", file=sys.stderr)
             return 1
-    freqs: dict[int, list[float]] = {0: [], 1: []}
+    points = [(b, c) for b in range(BANDS) for c in CODES]
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        for band in (0, 1):
-            for code in CODES:
-                m = run_clock(band, code, folder / f"b{band}_c{code}", corner)
-                freqs[band].append(m["f_hz"])
-                print(f"# band {band} code {code:3d}: f = {m['f_hz'] / 1e9:.4f} GHz, "
-                      f"duty = {100 * m['duty']:.2f} %, iq = {m.get('iq_deg', float('nan')):.1f} deg, "
-                      f"idd = {1e3 * m['idd_a']:.3f} mA (idac and ring {1e6 * m['idd_ring_a']:.0f} uA, "
-                      f"clk_buf {1e6 * m['idd_buf_a']:.0f} uA), cpu = {m['cpu_s']:.1f} s")
+        with ThreadPoolExecutor(BENCH_WORKERS) as pool:
+            got = list(pool.map(lambda bc: run_clock(*bc, folder / f"b{bc[0]}_c{bc[1]}", corner), points))
+        freqs: dict[int, list[float]] = {b: [] for b in range(BANDS)}
+        for (band, code), m in zip(points, got):
+            freqs[band].append(m["f_hz"])
+            print(f"# band {band} code {code:3d}: f = {m['f_hz'] / 1e9:.4f} GHz, "
+                  f"duty = {100 * m['duty']:.2f} %, iq = {m.get('iq_deg', float('nan')):.1f} deg, "
+                  f"idd = {1e3 * m['idd_a']:.3f} mA (idac and ring {1e6 * m['idd_ring_a']:.0f} uA, "
+                  f"clk_buf {1e6 * m['idd_buf_a']:.0f} uA)")
         figs = band_figures(freqs)
     except (spice.SpiceError, ValueError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for band in range(BANDS):
+        print(f"# band {band}: {min(freqs[band]) / 1e9:.4f} - {max(freqs[band]) / 1e9:.4f} GHz")
+    print(f"# {len(points)} runs ({BENCH_WORKERS} side by side): "
+          f"{(cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime):.0f} CPU s of ngspice")
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
     return 0

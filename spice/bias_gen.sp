@@ -1,40 +1,30 @@
-* bias_gen: mirrors of the 20 uA reference current for the CTLE and the limiter, and the ring
-* DAC's reference current, a |Vgs|/R current that rises cold and at the slow process.
+* bias_gen: mirrors of the bench's 20 uA reference current for the CTLE and the limiter, and the
+* ring DAC's reference current, a Vds-matched copy of the same external current.
 * Topology: the bench pushes iref into the diode-connected NMOS NR; NM1 copies it (1:1) out of
 * the diode-connected PMOS NPD at node pg; PMOS mirrors NPC and NPL source ib_ctle and ib_lim into
 * the diode-connected NMOS of the CTLE and of din_buf. The DAC's current is made apart from them:
-* NMB copies a quarter of iref (5 uA) out of node vb; NP1 (PMOS, gate va) must carry it, so its
-* |Vgs| at 0.42 uA a fin stands across RV (vdd to va); NP2 (PMOS, gate vb, source va) passes
-* RV's current, |Vgs(NP1)| / RV, out of ib_dac into idac's input diode. The loop NP1-NP2 is a
-* source follower around NP1's gate: if NP1 carries less than NMB takes, vb falls, NP2 opens
-* and va falls until NP1's |Vgs| carries it. NMB forces a current, so there is no zero-current
-* state and no start-up circuit.
-* Why |Vgs|/R: at 0.7 V these models are slower cold (a fin's threshold rises), and the ring's
-* delay C (vdd - vbp) / I grows cold as its loads' |Vgs| (the swing) grows. A current that
-* follows a PMOS |Vgs| does the same, and rises at the slow process for the same reason; RV's
-* res_scale (1.15 at ss) and the ring's MOS load capacitance (lower at ss) cancel between them.
-* 0.42 uA a fin (12 fins at 5 uA) sets the temperature slope: with the reference PMOS at 1 uA a
-* fin the ring ran 5.9 % faster at ss 100 C than at ss 0 C (band 0 code 128), at 0.5 uA a fin
-* 2.2 %; at 0.42 uA a fin 3.7 % at code 0 and -0.1 % at code 255 (band 0, python3 -m skacq.ring;
-* doc/notes/clock-corners.md).
-* Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner
-* C, into idac at code 0, on commit 8e9e3a7): ib_dac 14.80 uA at tt, 14.11 uA at ss (0 C), 13.41 uA
-* at ff (100 C), with the pin at 0.236 / 0.259 / 0.186 V; into idac at code 255 (bench idac_op)
-* 14.84 / 14.14 / 13.48 uA at the same pin levels. Compliance, the pin forced: 14.80 uA at 0.25 V
-* and 14.66 uA at 0.45 V at tt, 14.11 / 11.87 uA at ss, 13.40 / 13.36 uA at ff (at ss the current falls
-* between 0.25 and 0.45 V; idac's pin sits at 0.26 V). ib_ctle 39.96 / 36.97 / 44.41 uA into the
-* CTLE's 8-fin diode at 0.337 / 0.358 / 0.309 V; ib_lim 20.41 / 18.93 / 22.71 uA into din_buf's
-* 8-fin diode at 0.298 / 0.319 / 0.266 V (bench bias_gen_op; before din_buf's diode went from 4 to
-* 8 fins, 19.98 / 18.48 / 22.21 uA: the pin sits ~0.04 V lower, so NPL works at more drain
-* voltage and carries ~2 % more).
-* Sizes: NR, NM1, NPD, NPC, NPL at 5 uA a fin (Vgs ~ 0.34 V), the density of the CTLE's receiving
-* diode, so the mirrors' ratios are fin ratios (din_buf's diode runs at 2.5 uA a fin, for its tails'
-* headroom: din_buf.sp); NMB one fin of NR's four. NP2 is a pmos_slvt
-* of 20 fins (0.74 uA a fin) so that vb = va - |Vgs(NP2)| leaves NMB 0.20 V of drain at ss
-* (0.665 V, 0 C; clock-path deck); RV 15.2 kohm gives 14.8 uA at tt, the current that idac's 32-fin input diode
-* (0.46 uA a fin) is sized for.
-* Total from vdd: 20 (pg branch) + 40 + 20.4 + 5 (NMB) + ib_dac (14.8) = 100.0 uA at tt (bench
-* bias_gen_op: 100.03 uA; 93.96 ss, 106.66 ff), and iref's 20 uA.
+* NMD copies three quarters of NR (15 uA) under its cascode NCD, whose gate gx is set by a replica
+* stack (NRR, a one-fin copy of NR at its density, under NCDR, a copy of NCD at its density, fed 5 uA
+* by NPX from pg), so that NMD's drain kd sits at v(iref), NR's drain: NMD and NR carry their
+* currents at one Vds. NMD's current comes out of the pmos_slvt diode NPD2 (node xn), and NPA
+* copies it 1:1 into ib_dac under the cascode NCPA, whose gate vcp is set by a second replica (NPR2,
+* a diode at NPD2's density, over NCPR2, a diode at NCPA's density, both carrying the 5 uA of NMR
+* under its own cascode NCM at NCD's density) so that NPA's drain xa sits at NPD2's (xn).
+* Why no resistor: the ring's current used to be |Vgs(NP1)| / RV, which rose cold and at the slow
+* process as the ring's delay does, but followed RV's res_scale: with the passives set against the
+* process (ss with res_scale 0.85, ff with 1.15) the ring moved by +23 % and -19 % at one code, more
+* than any band could hold (doc/notes/clock-sensitivity.md). The bench's reference current does
+* not move with the on-die passives, so a copy of it makes the ring's current independent of them;
+* ring_stage's loads are sized so that the ring's own temperature slope stays small without the
+* |Vgs|/R slope (doc/notes/clock-three-bands.md).
+* Why the replicas: a 20 nm fin in weak or moderate inversion carries several per cent more for
+* 0.1 V more drain (doc/notes/clock-corners.md); a first cut with NMD uncascoded, its drain on a
+* cascoded 3-fin pmos_lvt diode (about 0.28 V at ss and 0.42 V at ff; v(iref) 0.36 / 0.30 V),
+* read ib_dac 15.24 / 14.59 / 16.15 uA at tt / ss / ff, -4.3 % and +6.0 % (clock-path deck's
+* operating point; doc/notes/clock-three-bands.md). pmos_slvt at 0.31 uA a fin
+* for NPD2 and NPA keeps xn 0.1 V or more above kd at ss (0.665 V, 0 C), where NCD needs its Vdsat.
+* The two replicas' own currents (NPX's and NMR's 5 uA) set levels only: a few per cent on them
+* moves kd and xa by a millivolt or two.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss
@@ -43,14 +33,28 @@ NM1 pg iref vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*
 NPD pg pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ PMOS diode, 20 uA
 NPC ib_ctle pg vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}   $ 2x: 40 uA to the CTLE
 NPL ib_lim pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}    $ 1x: 20 uA to din_buf
-NMB vb iref vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}      $ 5 uA that NP1 must carry
-NP1 vb va vdd vdd pmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}       $ its |Vgs| at 0.42 uA a fin is the reference voltage
-RV vdd va {15.2e3*res_scale}                   $ |Vgs(NP1)| / RV = ib_dac
-NP2 ib_dac vb va vdd pmos_slvt nfin=20 l=20n asej={20*a_fin} adej={20*a_fin} psej={20*p_fin} pdej={20*p_fin}   $ follower: passes RV's current to ib_dac
+NMD kd iref vss vss nmos_lvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}       $ 3/4 of NR: 15 uA for the DAC, its drain held at NR's (kd = v(iref))
+NCD xn gx kd vss nmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}      $ its cascode, 0.63 uA a fin
+NPX gx pg vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}        $ 5 uA (a quarter of NPD) for the cascode's gate
+NCDR gx gx r1 vss nmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}       $ NCD's replica at its density: gx = r1 + Vgs(NCD)
+NRR r1 r1 vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}        $ NR's replica at its density: r1 = v(iref)
+NPD2 xn xn vdd vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}    $ PMOS diode of the DAC current, 0.31 uA a fin (|Vgs| ~0.2 V)
+NPA xa xn vdd vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}     $ 1:1 copy: sources ib_dac
+NCPA ib_dac vcp xa vdd pmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}    $ its cascode: holds NPA's drain xa at NPD2's (xn)
+NPR2 r3 r3 vdd vdd pmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}    $ NPD2's replica, a diode at its density (5 uA): r3 = xn
+NCPR2 vcp vcp r3 vdd pmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}    $ NCPA's replica at its density: vcp = r3 - |Vgs(NCPA)|
+NMR km iref vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}       $ the PMOS replicas' 5 uA, its drain held at NR's as NMD's
+NCM vcp gx km vss nmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}        $ its cascode, at NCD's density
 Cw_pg pg vss {cwire*cap_scale}                 $ wire load, every local net
 Cw_ib_ctle ib_ctle vss {cwire*cap_scale}
 Cw_ib_lim ib_lim vss {cwire*cap_scale}
 Cw_ib_dac ib_dac vss {cwire*cap_scale}
-Cw_va va vss {cwire*cap_scale}
-Cw_vb vb vss {cwire*cap_scale}
+Cw_xn xn vss {cwire*cap_scale}
+Cw_kd kd vss {cwire*cap_scale}
+Cw_gx gx vss {cwire*cap_scale}
+Cw_r1 r1 vss {cwire*cap_scale}
+Cw_xa xa vss {cwire*cap_scale}
+Cw_vcp vcp vss {cwire*cap_scale}
+Cw_r3 r3 vss {cwire*cap_scale}
+Cw_km km vss {cwire*cap_scale}
 .ends bias_gen

@@ -7,12 +7,12 @@
 *             -> din_buf (limiter to rail-to-rail din/dinb) -> fd_faster (up) and fd_slower (dn)
 *                -> fd_sw (SW latch, masks dn after up; flags for clk_word) -> fd_up, fd_dn
 *   iref -> bias_gen -> ib_ctle, ib_lim, ib_dac -> idac (code0..7) -> vbn, vbp
-*        -> ring (four ring_stage, two bands on band) -> p1 (cki phase), p3 (ckq phase)
+*        -> ring (four ring_stage, three bands on band0 band1) -> p1 (cki phase), p3 (ckq phase)
 *        -> four clk_buf -> cki ckib ckq ckqb
-* The control inputs code0..7, band and fd_en are static levels in the first lane; the logic
-* (cdr_ctrl on clk_word) drives them later.
+* The control inputs code0..7, band0 band1 (the band, band0 its LSB) and fd_en are static levels
+* in the first lane; the logic (cdr_ctrl on clk_word) drives them later.
 * Inner nets named here are probed by the lane bench: slp sln (slicer input), cki ckib ckq ckqb.
-.subckt rx_slice padp padn iref code0 code1 code2 code3 code4 code5 code6 code7 band fd_en
+.subckt rx_slice padp padn iref code0 code1 code2 code3 code4 code5 code6 code7 band0 band1 fd_en
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
 + up0 up1 up2 up3 up4 up5 up6 up7 up8 up9 up10 up11 up12 up13 up14 up15
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15
@@ -35,7 +35,7 @@ Xfdf din dinb cki ckib ckq ckqb fd_rst fd_upr vdd vss fd_faster
 Xfds din dinb cki ckq fd_rst fd_dnr vdd vss fd_slower
 Xfsw fd_upr fd_dnr fd_en clk_word fd_up fd_dn fd_rst vdd vss fd_sw
 Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss idac
-Xring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vdd vss ring
+Xring vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n vdd vss ring
 Xbi p1p p1n cki vdd vss clk_buf
 Xbib p1n p1p ckib vdd vss clk_buf
 Xbq p3p p3n ckq vdd vss clk_buf

@@ -68,6 +68,6 @@ def test_idac_op_drop_is_sum_less_the_switch_source_and_off_switches_carry_littl
     # low nibble: 1, 2, 4, 8 LSB on one fin each, so the drop doubles from bit to bit
     for k in range(3):
         assert 1.7 < drops[k + 1] / drops[k] < 2.3
-    # code 0 carries the base alone: 36 units against 36 + 15.94 at code 255
-    assert 0.6 < v["idac_tail_code0_ua"] / v["idac_tail_ua"] < 0.8
+    # code 0 carries the base alone: 12 units against 12 + 15.94 at code 255 (0.43)
+    assert 0.38 < v["idac_tail_code0_ua"] / v["idac_tail_ua"] < 0.48
     assert all(abs(v[f"idac_sw{k}_off_na"]) < 30 for k in range(8))

@@ -113,21 +113,63 @@ def test_a_garbled_waveform_fails():
         measure_clock(w, vdd=VDD)
 
 
-def test_band_figures_in_both_orders():
-    a = {0: [3.2e9, 3.7e9, 4.1e9], 1: [3.9e9, 4.4e9, 4.8e9]}
-    f = band_figures(a)
-    assert f["fmin_ghz"] == pytest.approx(3.2)
-    assert f["fmax_ghz"] == pytest.approx(4.8)
-    assert f["overlap_pct"] == pytest.approx(100 * 0.2 / 0.9)
-    b = band_figures({0: a[1], 1: a[0]})
-    assert b == pytest.approx(f)
-    assert band_figures({0: [3e9, 3.5e9], 1: [3.6e9, 4.5e9]})["overlap_pct"] == 0.0
+BANDS3 = {0: [1.6e9, 2.2e9, 2.8e9], 1: [2.3e9, 3.1e9, 3.9e9], 2: [3.0e9, 4.0e9, 5.0e9]}
+"""Three bands with known figures: 1.6 to 5.0 GHz; band 0 and band 1 overlap by 0.5 GHz of band
+0's 1.2 GHz (41.7 %), band 1 and band 2 by 0.9 GHz of band 1's 1.6 GHz (56.25 %)."""
+
+
+def test_three_band_figures_are_the_ends_and_the_smaller_neighbouring_overlap():
+    f = band_figures(BANDS3)
+    assert f["fmin_ghz"] == pytest.approx(1.6)
+    assert f["fmax_ghz"] == pytest.approx(5.0)
+    assert f["overlap_pct"] == pytest.approx(100 * 0.5 / 1.2)
+
+
+def test_the_smaller_neighbouring_overlap_is_picked_in_both_orders():
+    # the same bands with the two overlaps swapped: band 1 and band 2 now overlap least
+    swapped = {0: [1.6e9, 2.4e9, 3.2e9], 1: [2.3e9, 3.15e9, 4.0e9], 2: [3.6e9, 4.3e9, 5.0e9]}
+    g = band_figures(swapped)
+    # band 0 - band 1: 3.2 - 2.3 = 0.9 of 1.6 (56.25 %); band 1 - band 2: 4.0 - 3.6 = 0.4 of 1.4 (28.6 %)
+    assert g["overlap_pct"] == pytest.approx(100 * 0.4 / 1.4)
+    assert band_figures(BANDS3)["overlap_pct"] == pytest.approx(100 * 0.5 / 1.2)
+
+
+def test_bands_are_ordered_by_frequency_not_by_their_number():
+    # the band numbers shuffled: the neighbours are still 1.6-2.8 / 2.3-3.9 / 3.0-5.0 GHz, and
+    # bands 0 and 2 of the shuffle (the lowest and the top) are not neighbours
+    shuffled = {0: BANDS3[2], 1: BANDS3[0], 2: BANDS3[1]}
+    assert band_figures(shuffled) == pytest.approx(band_figures(BANDS3))
+    # the codes' order does not matter either (each band's range is its [min, max])
+    assert band_figures({b: f[::-1] for b, f in BANDS3.items()}) == pytest.approx(band_figures(BANDS3))
+
+
+def test_neighbours_that_do_not_overlap_give_zero():
+    gap = {0: [1.6e9, 2.2e9], 1: [2.3e9, 3.4e9], 2: [3.3e9, 5.0e9]}
+    assert band_figures(gap)["overlap_pct"] == 0.0
+
+
+def test_band_figures_refuse_a_missing_band_or_a_garbled_frequency():
+    with pytest.raises(ValueError):
+        band_figures({0: BANDS3[0], 1: BANDS3[1]})                  # band 2 missing
+    with pytest.raises(ValueError):
+        band_figures({**BANDS3, 3: [5e9, 6e9]})                      # a band too many
+    with pytest.raises(ValueError):
+        band_figures({**BANDS3, 1: [2.3e9, float("nan"), 3.9e9]})
+    with pytest.raises(ValueError):
+        band_figures({**BANDS3, 2: [3.0e9]})                         # one frequency: no range
+    with pytest.raises(ValueError):
+        band_figures({**BANDS3, 2: [4.0e9, 4.0e9]})                  # no tuning range
+    with pytest.raises(ValueError):
+        band_figures({**BANDS3, 0: [-1.6e9, 2.8e9]})
+    with pytest.raises(ValueError):
+        band_figures([BANDS3[0], BANDS3[1], BANDS3[2]])
 
 
 def _ring_like(band, code):
-    """A known answer: band 0 from 3.0 to 4.2 GHz, band 1 from 3.6 to 4.9 GHz, slightly bowed."""
+    """A known answer: band 0 from 1.6 to 2.8 GHz, band 1 from 2.3 to 3.9 GHz, band 2 from 3.2
+    to 5.0 GHz, each slightly bowed."""
     x = code / 255
-    lo, hi = (3.0e9, 4.2e9) if band == 0 else (3.6e9, 4.9e9)
+    lo, hi = ((1.6e9, 2.8e9), (2.3e9, 3.9e9), (3.2e9, 5.0e9))[band]
     return lo + (hi - lo) * (0.8 * x + 0.2 * x * x)
 
 
@@ -135,21 +177,22 @@ def _nearest(band, f):
     return min(range(256), key=lambda c: abs(_ring_like(band, c) - f))
 
 
-def test_find_code_gives_the_nearest_code_in_the_middle_band():
+def test_find_code_gives_the_nearest_code_in_the_top_band():
     calls = []
     band, code, f = find_code(f_target=4.0e9, runner=lambda b, c: calls.append((b, c)) or _ring_like(b, c))
-    # 4 GHz sits nearer the middle of band 1 (3.6 to 4.9) than of band 0 (3.0 to 4.2)
-    assert band == 1
-    assert code == _nearest(1, 4.0e9)
-    assert f == pytest.approx(_ring_like(1, code))
-    assert len(calls) <= 14 and len(set(calls)) == len(calls)
+    # 4 GHz lies in band 2 (3.2 to 5.0) alone
+    assert band == 2
+    assert code == _nearest(2, 4.0e9)
+    assert f == pytest.approx(_ring_like(2, code))
+    assert len(calls) <= 17 and len(set(calls)) == len(calls)
 
 
 def test_find_code_at_other_targets_and_bands():
-    # 3.9 GHz: 0.30 GHz from band 0's middle, 0.35 GHz from band 1's; 4.1 GHz: 0.50 and 0.15
-    for target, want_band in ((3.2e9, 0), (4.7e9, 1), (3.9e9, 0), (4.1e9, 1)):
+    # 1.8 GHz: band 0 alone; 3.5 GHz: bands 1 (middle 3.1) and 2 (middle 4.1), 0.4 and 0.6 GHz
+    # from their middles; 2.5 GHz: bands 0 (middle 2.2) and 1 (middle 3.1), 0.3 and 0.6; 4.8: band 2
+    for target, want_band in ((1.8e9, 0), (3.5e9, 1), (2.5e9, 0), (4.8e9, 2), (3.7e9, 2)):
         band, code, _ = find_code(f_target=target, runner=_ring_like)
-        assert band == want_band
+        assert band == want_band, target
         assert code == _nearest(band, target)
 
 
@@ -226,46 +269,60 @@ def _run(f, duty=0.503, iq=62e-12):
 
 
 def test_table_from_runs_takes_duty_and_iq_from_the_run_nearest_4_ghz():
-    f0 = {0: 3.2e9, 64: 3.45e9, 160: 3.8e9, 255: 4.15e9}
-    f1 = {0: 3.75e9, 64: 4.03e9, 160: 4.43e9, 255: 4.82e9}
+    f0 = {0: 1.7e9, 64: 1.95e9, 160: 2.4e9, 255: 2.9e9}
+    f1 = {0: 2.3e9, 64: 2.6e9, 160: 3.2e9, 255: 3.96e9}
+    f2 = {0: 3.2e9, 64: 3.6e9, 160: 4.03e9, 255: 5.0e9}
     runs = {(0, c): _run(f, iq=70e-12) for c, f in f0.items()}
     runs.update({(1, c): _run(f, iq=70e-12) for c, f in f1.items()})
-    runs[(1, 64)] = _run(f1[64], duty=0.48, iq=61e-12)     # 4.03 GHz: the nearest
+    runs.update({(2, c): _run(f, iq=70e-12) for c, f in f2.items()})
+    runs[(2, 160)] = _run(f2[160], duty=0.48, iq=61e-12)     # 4.03 GHz: the nearest (band 1's 3.96 is farther)
     t = table_from_runs(runs)
-    assert t["f_hz"].shape == (2, 256)
-    assert t["f_hz"][1, 64] == pytest.approx(4.03e9) and t["f_hz"][0, 255] == pytest.approx(4.15e9)
-    assert t["point"] == (1, 64)
+    assert t["f_hz"].shape == (3, 256)
+    assert t["f_hz"][2, 160] == pytest.approx(4.03e9) and t["f_hz"][0, 255] == pytest.approx(2.9e9)
+    assert t["f_hz"][1, 64] == pytest.approx(2.6e9)
+    assert t["point"] == (2, 160)
     assert t["iq_s"] == pytest.approx(61e-12)
     assert t["duty"] == pytest.approx({"cki": 0.48, "ckib": 0.481, "ckq": 0.482, "ckqb": 0.483})
     assert t["codes"] == (0, 64, 160, 255)
 
 
 def test_table_from_runs_fails_on_missing_band_or_unequal_codes():
-    runs = {(0, c): _run(3e9 + c * 4e6) for c in (0, 128, 255)}
+    runs = {(b, c): _run(2e9 + b * 7e8 + c * 4e6) for b in (0, 1) for c in (0, 128, 255)}
     with pytest.raises(ValueError):
-        table_from_runs(runs)
-    runs.update({(1, c): _run(3.6e9 + c * 4e6) for c in (0, 100, 255)})
+        table_from_runs(runs)                                   # band 2 missing
+    runs.update({(2, c): _run(3.4e9 + c * 4e6) for c in (0, 100, 255)})
     with pytest.raises(ValueError):
-        table_from_runs(runs)
-    bad = {(b, c): _run(3e9 + b * 5e8 + c * 4e6) for b in (0, 1) for c in (0, 128, 255)}
-    del bad[(1, 128)]["delay_iq_s"]
-    bad[(1, 128)]["f_hz"] = 4.0e9
+        table_from_runs(runs)                                   # band 2 run at other codes
+    bad = {(b, c): _run(2e9 + b * 7e8 + c * 4e6) for b in (0, 1, 2) for c in (0, 128, 255)}
+    del bad[(2, 128)]["delay_iq_s"]
+    bad[(2, 128)]["f_hz"] = 4.0e9
     with pytest.raises(ValueError):
         table_from_runs(bad)
 
 
 def test_code_near_picks_the_band_with_room_and_the_local_step():
     c = np.arange(256)
-    f = np.vstack([3.2e9 * (1 + 0.0012 * c), 3.75e9 * (1 + 0.0011 * c)])
-    band, code, step = code_near(f, 4e9)
-    # 4 GHz: band 0 ends at 4.18 GHz (4.3 % of room), band 1 starts at 3.75 (6.7 %)
-    assert band == 1
-    assert code == int(np.argmin(np.abs(f[1] - 4e9)))
-    assert step == pytest.approx(0.0011 * 3.75e9 / f[1, code], rel=1e-9)
-    # lower the target: band 0 has the room
-    assert code_near(f, 3.6e9)[0] == 0
+    f = np.vstack([1.7e9 * (1 + 0.0028 * c), 2.4e9 * (1 + 0.0024 * c), 3.1e9 * (1 + 0.0024 * c)])
+    # band 1 runs from 2.4 to 3.87 GHz, band 2 from 3.1 to 5.0 GHz: 3.8 GHz is 1.8 % under band
+    # 1's top and 22.6 % over band 2's bottom, so band 2 has the room
+    band, code, step = code_near(f, 3.8e9)
+    assert band == 2
+    assert code == int(np.argmin(np.abs(f[2] - 3.8e9)))
+    assert step == pytest.approx(0.0024 * 3.1e9 / f[2, code], rel=1e-9)
+    # 3.1 GHz: band 1 (29 % over its bottom, 20 % under its top) against band 2's bottom
+    assert code_near(f, 3.1e9)[0] == 1
+    # 2.0 GHz: band 0 alone (band 1 starts at 2.4)
+    assert code_near(f, 2.0e9)[0] == 0
+    # the same table with the bands in the other order gives the other band numbers
+    assert code_near(f[::-1], 3.8e9)[0] == 0
     with pytest.raises(ValueError):
         code_near(f[:, :100], 4e9)
+    with pytest.raises(ValueError):
+        code_near(f[:2], 4e9)                                   # two bands: not this ring's table
+    bad = f.copy()
+    bad[1, 7] = np.nan
+    with pytest.raises(ValueError):
+        code_near(bad, 4e9)
 
 
 def test_charge_per_cycle_of_a_known_capacitor_and_of_the_reverse_current():
@@ -296,7 +353,7 @@ def test_charge_per_cycle_fails_on_a_garbled_waveform():
 
 SLICE = """* a slice
 .subckt rx_slice padp padn iref vdd vss
-Xring vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n vdd vss ring
+Xring vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n vdd vss ring
 Xbi p1p p1n cki vdd vss clk_buf
 Xbib p1n p1p ckib
 + vdd vss clk_buf
@@ -340,7 +397,12 @@ def test_clock_path_deck_puts_each_clock_load_on_its_clock_and_refuses_a_bad_one
     deck = clock_path_deck(1, 57, 3e-9, None, cm=0.47, loads=loads)
     for ck, c in loads.items():
         assert f"CL{ck} {ck} 0 {c:g}" in deck
-    assert "v(p1p)=0.4700" in deck and "Vband band 0 {vdd}" in deck
+    assert "v(p1p)=0.4700" in deck and "Vband0 band0 0 {vdd}" in deck and "Vband1 band1 0 {0}" in deck
+    assert "Xring vbn vbp band0 band1 p1p" in deck
+    top = clock_path_deck(2, 57, 3e-9, None, cm=0.47, loads=loads)
+    assert "Vband0 band0 0 {0}" in top and "Vband1 band1 0 {vdd}" in top
+    low = clock_path_deck(0, 57, 3e-9, None, cm=0.47, loads=loads)
+    assert "Vband0 band0 0 {0}" in low and "Vband1 band1 0 {0}" in low
     assert "Vc0 code0 0 {vdd}" in deck and "Vc1 code1 0 {0}" in deck
     op = clock_path_deck(0, 0, 0, None)
     assert "\nop\n" in op and ".ic" not in op and "tran" not in op
@@ -349,7 +411,9 @@ def test_clock_path_deck_puts_each_clock_load_on_its_clock_and_refuses_a_bad_one
     with pytest.raises(ValueError):
         clock_path_deck(1, 256, 3e-9, None)
     with pytest.raises(ValueError):
-        clock_path_deck(2, 0, 3e-9, None)
+        clock_path_deck(3, 0, 3e-9, None)           # the logic never drives band 3
+    with pytest.raises(ValueError):
+        clock_path_deck(-1, 0, 3e-9, None)
 
 
 def test_table_of_a_known_ring_matches_it_at_every_code():
@@ -357,15 +421,17 @@ def test_table_of_a_known_ring_matches_it_at_every_code():
     def runner(band, code):
         return {**_run(_ring_like(band, code)), "idd_a": 5e-4}
     t = __import__("skacq.ring", fromlist=["table"]).table(None, "unused", workers=1, runner=runner)
-    want = np.array([[_ring_like(b, c) for c in range(256)] for b in (0, 1)])
-    assert t["f_hz"].shape == (2, 256)
+    want = np.array([[_ring_like(b, c) for c in range(256)] for b in (0, 1, 2)])
+    assert t["f_hz"].shape == (3, 256)
     assert np.max(np.abs(t["f_hz"] / want - 1)) < 5e-4
-    assert t["point"] == (1, 64)  # of the runs, band 1 code 64 (3.88 GHz) is the nearest to 4 GHz
+    # of the runs, band 1 code 255 (3.90 GHz) is the nearest to 4 GHz (band 2 code 64: 3.58 GHz,
+    # code 160: 4.25 GHz)
+    assert t["point"] == (1, 255)
     assert set(t["duty"]) == set(CLOCKS) and t["idd_a"][(0, 0)] == 5e-4
 
 
 def test_table_fails_on_a_band_that_falls():
     def runner(band, code):
-        return _run(4.0e9 - 1e6 * code if band else 3.5e9 + 1e6 * code)
+        return _run(4.0e9 - 1e6 * code if band == 1 else 2.5e9 + band * 1e9 + 1e6 * code)
     with pytest.raises(ValueError, match="rise"):
         __import__("skacq.ring", fromlist=["table"]).table(None, "unused", workers=1, runner=runner)

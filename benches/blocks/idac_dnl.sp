@@ -1,7 +1,7 @@
 idac_dnl: the tail current that idac sets, over all 256 codes (monotonic check, DNL)
 * What: bias_gen, fed the bench reference (20 uA pushed into iref, 1 Mohm across the source, as
 * every bench has it), sources ib_dac into idac; the CTLE's and limiter's mirrors go into bench
-* diodes. idac's vbn drives one ring tail (NMOS 8 fins, as in ring_stage) held at 0.22 V, the
+* diodes. idac's vbn drives one ring tail (NMOS 16 fins, as in ring_stage) held at 0.22 V, the
 * tail node's voltage in the ring. Each code is set on code0..code7 (code0 the LSB, rail-to-rail
 * levels) and an operating point is solved.
 * Tolerance: one LSB is ~0.14 % of the tail current, and ngspice's default reltol (1e-3) accepts
@@ -32,7 +32,7 @@ Vc7 code7 0 0
 Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd 0 idac
 Vt tl 0 0.22
 Vm tl2 tl 0
-NTL tl2 vbn 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
+NTL tl2 vbn 0 0 nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
 .control
 * ngspice starts a new plot with each op: the results live in a plot of their own ($keep)
 op

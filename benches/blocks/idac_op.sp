@@ -1,5 +1,5 @@
 idac_op: idac's switches, sinks and cascodes at their operating point, code 255 and code 0
-* What: as idac_dnl (the bench reference into bias_gen, ib_dac into idac; vbn drives one 8-fin
+* What: as idac_dnl (the bench reference into bias_gen, ib_dac into idac; vbn drives one 16-fin
 * ring tail held at 0.22 V, the tail node's level in the ring; the CTLE's and limiter's mirrors
 * into bench diodes); code0..code7 from rail-to-rail sources. Two operating points: code 255
 * (every bit switch on, each carrying its whole weight: the largest drops) and code 0 (every
@@ -30,13 +30,13 @@ Vc7 code7 0 {vdd}
 Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd 0 idac
 Vt tl 0 0.22
 Vm tl2 tl 0
-NTL tl2 vbn 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
+NTL tl2 vbn 0 0 nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
 .control
 op
 let idac_sum_v = v(xdac.sum)
 let idac_k0_v = v(xdac.k0)
 let idac_tail_ua = -i(vm)*1e6
-let idac_ib_dac_ua = -@n.xbias.np2[ids]*1e6
+let idac_ib_dac_ua = -@n.xbias.npa[ids]*1e6
 let idac_ib_dac_v = v(ib_dac)
 echo "idac_ib_dac_ua = $&idac_ib_dac_ua"
 echo "idac_ib_dac_v = $&idac_ib_dac_v"
