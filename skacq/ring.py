@@ -13,8 +13,8 @@ of vdd/2 after the ring has settled (see measure_clock). The deck is clock_path_
 reference current (20 uA with 1 Mohm output resistance) into bias_gen's iref; idac; ring; four
 clk_buf, each loaded with the slice's own load of that clock (CLOCK_LOADS_F); the ring started
 from its balanced operating point by a kick on stage 2 with stages 1 and 3 held balanced
-(start_ic). Nine runs of 4 ns a corner (three bands at CODES), each after an operating point for
-the kick, BENCH_WORKERS side by side.
+(start_ic). Six runs a corner (three bands at CODES, T_RUN_BAND_S long), each after an operating
+point for the kick, BENCH_WORKERS side by side.
 
 The band is a two-bit code band1 band0 (band0 the LSB) on the ring's band0 and band1 ports:
 band 0 the lowest (down to 1.75 GHz, for the continuous-rate mode), band 1 the middle, band 2
@@ -22,7 +22,8 @@ the top (4 GHz at 8 Gb/s). The logic never drives 3 (ring_stage.sp says what it 
 
 `table(corner, folder)` is the ring table that the link model takes: f(band, code) at every
 code of the three bands, from runs at TABLE_CODES of each band interpolated by a monotone cubic, and
-cki's duty, the I/Q delay and each clock's duty at the measured point nearest 4 GHz.
+cki's duty, the I/Q delay and each clock's duty at the measured point nearest 4 GHz in the band
+that holds 4 GHz.
 """
 from __future__ import annotations
 
@@ -63,12 +64,15 @@ settled by 1.5 ns: measured from 2.8 ns instead, it reads the same within 0.008 
 at tt, ss and ff 0 C, band 1 at ff, band 2 at ss 100 C and tt; doc/notes/clock-three-bands.md)."""
 MAX_STEP_S = 1e-12
 """Largest transient time step (s)."""
-CODES = (0, 128, 255)
-"""DAC codes swept in each band by the ring bench (the ends and the middle)."""
-TABLE_CODES = (0, 64, 160, 255)
-"""DAC codes run in each band for the ring table. A monotone cubic through these four misses runs
-at 21 other codes of band 1 by at most 0.012 % (a tenth of a code) at tt
-(doc/notes/clock-table.md)."""
+CODES = (0, 255)
+"""DAC codes swept in each band by the ring bench: its ends, which give the bench's three figures
+(the middle code, run until commit 3dd6bbe, moved none of them and cost a third of the runs)."""
+TABLE_CODES = (0, 100, 180, 255)
+"""DAC codes run in each band for the ring table: the ends, and code 100, near which band 2 holds
+4 GHz at tt, ss and ff, so that the duty and I/Q delay come from a run within a few per cent of
+it. On the two-band ring a monotone cubic through four codes (0, 64, 160, 255) missed runs at 21
+other codes of band 1 by at most 0.012 % (a tenth of a code) at tt (doc/notes/clock-table.md);
+for the three bands: doc/notes/clock-three-bands.md."""
 TABLE_T_RUN_S = (5e-9, 4e-9, 3e-9)
 """Length of each table run (s) in each band: 1.5 ns of start-up, then 3.5, 2.5 and 1.5 ns
 measured (4 periods or more at each band's lowest frequency)."""
@@ -495,8 +499,9 @@ def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
     """The ring table from clock-path runs {(band, code): run_clock's dict}.
 
     Returns 'f_hz' (BANDS, 256) (band_table of each band), 'codes' (the codes run in each band,
-    as a tuple), 'f_meas_hz' (BANDS, n), and from the run nearest f_lane_hz: 'iq_s' (cki rising to
-    the next ckq rising, s), 'duty' ({clock: share of the period high}), 'point' ((band, code)).
+    as a tuple), 'f_meas_hz' (BANDS, n), and from the run nearest f_lane_hz in the band that holds
+    it (code_near's band): 'iq_s' (cki rising to the next ckq rising, s), 'duty' ({clock: share of
+    the period high}), 'point' ((band, code)).
     Raises ValueError unless every band 0..BANDS-1 was run, all at the same codes.
     """
     bands = sorted({b for b, _ in runs})
@@ -507,7 +512,8 @@ def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
         raise ValueError(f"table: the bands were run at different codes: {codes}")
     f_meas = np.array([[runs[(b, c)]["f_hz"] for c in codes[0]] for b in range(BANDS)])
     f_tab = np.vstack([band_table(codes[0], f_meas[b]) for b in range(BANDS)])
-    point = min(runs, key=lambda bc: abs(runs[bc]["f_hz"] - f_lane_hz))
+    lane_band = code_near(f_tab, f_lane_hz)[0]
+    point = min((bc for bc in runs if bc[0] == lane_band), key=lambda bc: abs(runs[bc]["f_hz"] - f_lane_hz))
     r = runs[point]
     try:
         duty = {"cki": r["duty"], **{n: r[f"duty_{n}"] for n in CLOCKS[1:]}}

@@ -275,7 +275,7 @@ def test_table_from_runs_takes_duty_and_iq_from_the_run_nearest_4_ghz():
     runs = {(0, c): _run(f, iq=70e-12) for c, f in f0.items()}
     runs.update({(1, c): _run(f, iq=70e-12) for c, f in f1.items()})
     runs.update({(2, c): _run(f, iq=70e-12) for c, f in f2.items()})
-    runs[(2, 160)] = _run(f2[160], duty=0.48, iq=61e-12)     # 4.03 GHz: the nearest (band 1's 3.96 is farther)
+    runs[(2, 160)] = _run(f2[160], duty=0.48, iq=61e-12)     # 4.03 GHz: the nearest in band 2, the band of 4 GHz
     t = table_from_runs(runs)
     assert t["f_hz"].shape == (3, 256)
     assert t["f_hz"][2, 160] == pytest.approx(4.03e9) and t["f_hz"][0, 255] == pytest.approx(2.9e9)
@@ -284,6 +284,10 @@ def test_table_from_runs_takes_duty_and_iq_from_the_run_nearest_4_ghz():
     assert t["iq_s"] == pytest.approx(61e-12)
     assert t["duty"] == pytest.approx({"cki": 0.48, "ckib": 0.481, "ckq": 0.482, "ckqb": 0.483})
     assert t["codes"] == (0, 64, 160, 255)
+    # a run nearer 4 GHz in a band that does not hold 4 GHz is not taken: band 1's top at 3.99
+    runs[(1, 255)] = _run(3.99e9, duty=0.40, iq=50e-12)
+    t = table_from_runs(runs)
+    assert t["point"] == (2, 160) and t["iq_s"] == pytest.approx(61e-12)
 
 
 def test_table_from_runs_fails_on_missing_band_or_unequal_codes():
@@ -424,9 +428,9 @@ def test_table_of_a_known_ring_matches_it_at_every_code():
     want = np.array([[_ring_like(b, c) for c in range(256)] for b in (0, 1, 2)])
     assert t["f_hz"].shape == (3, 256)
     assert np.max(np.abs(t["f_hz"] / want - 1)) < 5e-4
-    # of the runs, band 1 code 255 (3.90 GHz) is the nearest to 4 GHz (band 2 code 64: 3.58 GHz,
-    # code 160: 4.25 GHz)
-    assert t["point"] == (1, 255)
+    # 4 GHz lies in band 2 alone (band 1 ends at 3.9 GHz); of band 2's runs code 100 (3.82 GHz) is
+    # the nearest (code 180: 4.40 GHz), though band 1's code 255 is nearer still
+    assert t["point"] == (2, 100)
     assert set(t["duty"]) == set(CLOCKS) and t["idd_a"][(0, 0)] == 5e-4
 
 
