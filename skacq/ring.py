@@ -44,14 +44,15 @@ IREF_A = 20e-6
 IREF_ROUT_OHM = 1e6
 """Output resistance of the bench reference current source (ohm)."""
 CLOCKS = ("cki", "ckib", "ckq", "ckqb")
-CLOCK_LOADS_F = {"cki": 4.0e-15, "ckib": 3.1e-15, "ckq": 2.3e-15, "ckqb": 2.2e-15}
+CLOCK_LOADS_F = {"cki": 4.0e-15, "ckib": 2.9e-15, "ckq": 2.5e-15, "ckqb": 2.3e-15}
 """Load on each clock in the slice (F): the charge that each clock's loads draw per cycle, over
-vdd, in the whole slice with PRBS7 at the samplers (slice_clock, tt, band 1 code 57, with the
-samplers of 32-fin pairs: 4.04, 3.11, 2.27, 2.23 fF; with the 12-fin pairs before them 3.67,
-2.76, 2.07, 2.11 fF, doc/notes/clock-table.md). cki carries a sampler, the Alexander flip-flops, the
-deserialiser and both detector halves; ckqb only a sampler and fd_faster. The ring's frequency
-does not depend on them (clk_buf isolates it: 5, 15 and 30 fF on each clock read the same
-frequency to 0.001 %), its duty and I/Q delay do a little."""
+vdd, in the whole slice with PRBS7 at the samplers (`SIGNOFF_CORNER=tt python3 -m skacq.ring
+--slice 2 104` on commit 77a5608, the three-band ring at 4.002 GHz: 3.98, 2.91, 2.50, 2.29 fF; on
+the two-band ring, band 1 code 57: 4.04, 3.11, 2.27, 2.23 fF, doc/notes/clock-table.md; the loads
+move by 0.1-0.2 fF with the data's phase against the clock). cki carries a sampler, the Alexander
+flip-flops, the deserialiser and both detector halves; ckqb only a sampler and fd_faster. The
+ring's frequency does not depend on them (clk_buf isolates it: 5, 15 and 30 fF on each clock read
+the same frequency to 0.001 % on the two-band ring), its duty and I/Q delay do a little."""
 T_SETTLE_S = 1.5e-9
 """Time (s) after which the ring is taken as settled: crossings before it are ignored."""
 T_RUN_S = 4e-9
@@ -530,8 +531,10 @@ def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runne
     Runs run_clock at `codes` of every band (12 runs of TABLE_T_RUN_S, `workers` side by side, each in its own
     subfolder of folder) and returns table_from_runs' dict with 'cpu_s' (the CPU seconds of
     those runs) and 'idd_a' ({(band, code): the deck's supply current, A}). The clock-path deck
-    has the slice's own clock loads; its frequency agrees with the whole slice's within a
-    code at tt, ss and ff (doc/notes/clock-table.md), so the runs are not recalibrated.
+    has the slice's own clock loads; its frequency agreed with the whole slice's within a third
+    of a code at tt, ss and ff on the two-band ring (doc/notes/clock-table.md) and within 0.016 %
+    at tt on the three bands (band 2 code 104; doc/notes/clock-three-bands.md; ss and ff not run),
+    so the runs are not recalibrated.
     runner(band, code) -> run_clock's dict stands in for the runs in tests.
     """
     folder = Path(folder)

@@ -25,6 +25,28 @@
 * for NPD2 and NPA keeps xn 0.1 V or more above kd at ss (0.665 V, 0 C), where NCD needs its Vdsat.
 * The two replicas' own currents (NPX's and NMR's 5 uA) set levels only: a few per cent on them
 * moves kd and xa by a millivolt or two.
+* Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner
+* C, on commit 77a5608; its reference 20 uA with 10 Mohm to ground; into idac at code 0; tt / ss /
+* ff): ib_dac 14.95 / 14.78 / 15.37 uA (0.749 / 0.740 / 0.769 of iref's current), the pin at 0.236 /
+* 0.260 / 0.191 V; compliance, the pin forced: 14.95 / 14.79 / 15.31 uA at 0.25 V and 14.81 / 14.55
+* / 15.10 uA at 0.45 V. Into idac from the ring bench's reference (20 uA with 1 Mohm across the
+* source, about 20.35 uA into iref): 15.25 / 15.03 / 15.71 uA (bench idac_op, same commit). What
+* remains at ff (+2 % on the ratio) is NPA's drain, 10 mV under NPD2's there: NCPA's Vds (0.4 V)
+* is not its replica's (its |Vgs|). ib_ctle 39.96 / 36.97 / 44.41 uA into the CTLE's 8-fin diode
+* at 0.337 / 0.358 / 0.309 V and ib_lim 20.41 / 18.93 / 22.71 uA into din_buf's 8-fin diode at
+* 0.298 / 0.319 / 0.266 V, as before this DAC branch (its devices do not touch pg's or iref's
+* level: NPX is one more copy of NPD, NMD and NMR of NR).
+* Sizes: NR, NM1, NPD, NPC, NPL at 5 uA a fin (Vgs ~ 0.34 V), the density of the CTLE's receiving
+* diode, so the mirrors' ratios are fin ratios (din_buf's diode runs at 2.5 uA a fin, for its tails'
+* headroom: din_buf.sp); NMD 3 fins of NR's 4 for 15 uA, the current that idac's 32-fin input diode
+* (0.47 uA a fin) is sized for; NCD (nmos_slvt, 0.63 uA a fin) keeps 75 mV of drain over its Vdsat
+* at ss; NPD2 and NPA 48 fins of pmos_slvt (|Vgs| about 0.2 V). NCM saturates at ff, where NMR's
+* drain (vcp, 0.49 V) would otherwise sit 0.19 V over NR's; at tt and ss vcp (0.35 / 0.27 V) is
+* under NCM's saturation and NCM is a switch: NMR then carries 5.03 / 4.87 / 5.12 uA at tt / ss / ff
+* (an operating point of bias_gen alone into a 0.23 V pin), within 4 % of NR's quarter; it sets
+* levels only (above).
+* Total from vdd: 20 (pg branch) + 40 + 20.4 + 15 (NMD) + 5 (NPX) + 5 (NMR) + ib_dac (15) = 120
+* uA at tt (bench bias_gen_op: 119.5 uA; 113.2 ss, 128.5 ff), and iref's 20 uA.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss

@@ -1,4 +1,4 @@
-* clk_buf: one ring phase (CML, 0.24 V a side around ~0.54 V at 4 GHz, tt) to a rail-to-rail clock with a
+* clk_buf: one ring phase (CML, 0.26 V a side around ~0.50 V at 4 GHz, tt) to a rail-to-rail clock with a
 * duty cycle near 50 %, for the samplers, the Alexander flip-flops, the deserialiser and the
 * frequency detector. Four instances: cki = clk_buf(p1p, p1n), ckib = clk_buf(p1n, p1p),
 * ckq = clk_buf(p3p, p3n), ckqb = clk_buf(p3n, p3p); out is in phase with inp.
@@ -15,26 +15,30 @@
 * input's high-pass time constant (RF / (1 + A) x CC, A the inverter's gain): the offset that the
 * ring's start-up kick leaves on CC decays in ~1 ns with 150 kohm (clock-path deck, tt), a time
 * constant of a few hundred ps and a corner well below 4 GHz; 1 Mohm took ~6 ns
-* (doc/notes/clock-startup.md). First inverters 4P/2N (the PMOS
-* ~2.4x weaker a fin at 0.7 V) put the trip point near vdd/2; NB2 6P/3N drives NB3; NB3 18P/12N
-* was sized for an estimated 15 fF on each clock.
-* Clocks (the clock-path deck of skacq.ring, band 1 at codes 57 / 74 / 62 for 3.994 / 3.997 / 3.993
-* GHz at tt / ss / ff, 2.5 ns after settling, on commit 8e9e3a7; skew: each clock's rising vdd/2
-* crossing against its place a quarter, a half and three quarters of a period after cki's):
-*   load                         cki edges 20-80 %   duty, four clocks   skew ckib / ckq / ckqb   four buffers
-*   the slice's (3.7, 2.8, 2.1,  5.3 / 5.2 ps tt     49.77-49.82 % tt    -0.7 / -1.3 / -1.3 ps    154 uA tt
-*   2.1 fF: skacq.ring.          6.5 / 6.3 ps ss     49.75-49.85 % ss    -0.8 / -1.6 / -1.6 ps    111 uA ss
-*   CLOCK_LOADS_F)               4.8 / 4.6 ps ff     49.78-49.82 % ff    -0.6 / -1.1 / -1.1 ps    280 uA ff
-*   15 fF on each clock          14.1 / 16.0 ps tt   50.36-50.37 % tt    0.0 / 0.0 / 0.0 ps       294 uA tt
-*                                17.9 / 20.1 ps ss   50.48-50.54 % ss    +0.1 / 0.0 / 0.0 ps      244 uA ss
-*                                11.9 / 13.4 ps ff   50.25 % ff          0.0 / 0.0 / 0.0 ps       424 uA ff
-* (rise / fall). With the slice's loads cki, the heaviest, comes last: ckq and ckqb lead their
-* places by 1.1-1.6 ps and cki to ckq is 88.2 / 87.7 / 88.5 degrees; the lighter clocks' edges are
-* faster (ckq 4.1 / 3.7 ps at tt). Of the four buffers' supply at tt about 100 uA is the
-* self-biased input inverters' standing current (13 uA in NA1N at the trip point, op of the
-* clock-path deck at tt, an earlier run); the rest goes with the load and NB3's own capacitance,
-* which is oversized for 2-4 fF (not resized here). The ring phases feeding these runs swing
-* 0.240 / 0.267 / 0.175 V a side (ring_stage.sp).
+* (doc/notes/clock-startup.md). First inverters 4P/2N (the PMOS ~2.4x weaker a fin at 0.7 V) put
+* the trip point near vdd/2; NB2 6P/3N drives NB3.
+* NB3 (18P/12N) was sized for an estimated 15 fF on each clock; its load in the slice is 2 to 4 fF
+* (skacq.ring.CLOCK_LOADS_F: 4.0, 2.9, 2.5, 2.3 fF on cki, ckib, ckq, ckqb, from the whole slice at
+* tt), so it is oversized about fourfold. It stays: the samplers' aperture and offset and bbpd's
+* hold race were measured with these edges, the four buffers draw 136-300 uA (below), 0.016-0.028
+* pJ a bit at 8 Gb/s against the specification's 1.5 for the slice, and the ring's frequency does
+* not see them.
+* Clocks (the ring table's run nearest 4 GHz: `SIGNOFF_CORNER=C python3 -m skacq.ring --table`,
+* band 2 code 100, 3.969 / 3.870 / 4.218 GHz at tt / ss / ff, 1.5 ns after settling, with the
+* slice's clock loads, on commit 77a5608; skew: each clock's rising vdd/2 crossing against its
+* place a quarter, a half and three quarters of a period after cki's):
+*   corner   cki edges 20-80 %   duty, four clocks   skew ckib / ckq / ckqb   four buffers
+*   tt       6.6 / 6.6 ps        49.82-49.88 %       -0.6 / -1.3 / -1.4 ps    181 uA
+*   ss       8.2 / 8.2 ps        49.83-49.94 %       -0.8 / -1.6 / -1.7 ps    136 uA
+*   ff       5.9 / 5.8 ps        49.83-49.88 %       -0.5 / -1.1 / -1.1 ps    300 uA
+* (rise / fall). cki, the heaviest, comes last: ckq and ckqb lead their places by 1.1-1.7 ps and
+* cki to ckq is 88.2 / 87.8 / 88.4 degrees. The ring phases feeding these runs swing 0.260 / 0.294
+* / 0.212 V a side at 4 GHz (ring_stage.sp). On the two-band ring (commit 8e9e3a7, band 1 near
+* 4 GHz, loads 3.7, 2.8, 2.1, 2.1 fF) cki's edges were 5.3 / 5.2 ps at tt with the slice's loads
+* and 14.1 / 16.0 ps with 15 fF on each clock (duty 50.36-50.37 %, 294 uA for the four buffers).
+* Of the four buffers' supply at tt about 100 uA is the self-biased input inverters' standing
+* current (13 uA in NA1N at the trip point, op of the clock-path deck at tt, an earlier run); the
+* rest goes with the load, the frequency and NB3's own capacitance.
 * bbpd's a_d1 to c_d1 shift (the one hold race of the cki flip-flops) with these clocks:
 * doc/notes/clock-clk_buf.md.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice

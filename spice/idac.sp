@@ -44,6 +44,25 @@
 * from NW3 up (NW4 2 fins for one unit, NW5 4, NW6 8, NW7 16: 0.24 uA a fin, as NW3's 8 LSB on one
 * fin): with 2 fins each NW4..NW7 dropped 7.3, 13.8, 25.2 and 44.3 mV at tt and NW7 50.2 mV at ff
 * (bench idac_op, on the earlier DAC; doc/notes/clock-idac-switches.md).
+* Steps (bench idac_dnl: python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner C, on commit
+* 77a5608; all 256 codes, the current of one 16-fin ring tail held at 0.22 V): monotonic at tt, ss
+* and ff; smallest step 0.98 LSB (tt, code 192), 0.98 (ss, code 8), 0.56 (ff, code 240), largest
+* 1.01 / 1.17 / 1.05 LSB; one LSB is 0.31 / 0.31 / 0.30 % of the mid-scale tail current. Tail
+* 39.4 uA at code 0 to 90.7 uA at code 255 (tt), 38.5-89.4 (ss), 42.3-96.0 (ff). With the present
+* switches the smallest step at ff is at code 240 (0.52 LSB at code 32 on the earlier DAC of 36 base
+* units); ss 100 C and ff 0 C were not run.
+* Operating point (bench idac_op: python3 -m skacq.bench benches/blocks/idac_op.sp --corner C, on
+* commit 77a5608; as idac_dnl, at code 255 and at code 0; tt / ss / ff): ib_dac 15.25 / 15.03 /
+* 15.71 uA with the pin at 0.236 / 0.261 / 0.192 V; sum at 0.399 / 0.341 / 0.481 V; tail 90.7 /
+* 89.4 / 96.0 uA at code 255. The sinks are in weak inversion: at code 255 the high nibble's, the
+* base's and NL0's drains sit 33-35 / 32-34 / 31-33 mV over their Vdsat (0.108 / 0.104 / 0.119 V),
+* ND0's 30 / 31 / 23 mV; the low nibble's sinks and NL3 19-20 / 20-23 / 9-12 mV. The bit cascodes
+* keep 208 / 158 / 262 mV or more over their Vdsat. Each bit switch, on at code 255, drops 2.2,
+* 4.3, 8.2, 15.1 mV (NW0..NW3) and 15.1 mV (each of NW4..NW7) at tt, at most 15.2 mV at ss and
+* 18.3 mV at ff (twice the drops of the earlier DAC: the smaller sum current puts sum higher, 0.40
+* V at tt against 0.36, and the switches' Vgs lower, 0.30-0.32 V against the rvt threshold 0.357
+* V); the cascodes under them take it. Off (code 0) each leaks 0.008 / 0.001 / 0.31 nA a fin: at ff
+* 5.1 nA for NW7's 16 fins, against a 30 nA LSB.
 * Draws ib_dac + the sum (5.7-13 uA, code 0 to 255) + 3.5 x sum (vbn) + the replica's half tail
 * (20-45 uA) + 3 uA (the low nibble's reference and the follower), from vdd and bias_gen's ib_dac.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice

@@ -35,3 +35,6 @@ at tt, ss and ff (codes 0, 128 and 255 in each band).
 
 At the corners as locked now (ss 0 C, ff 100 C) these bands missed the range; the redesign is in
 doc/notes/clock-corners.md.
+
+The two bands were replaced by three for the junction areas and the spread rows:
+doc/notes/clock-three-bands.md.

@@ -93,3 +93,6 @@ tt, ss, ff, ss100, ff0).
   nodes at 0 V), gl was knocked to 0.02 V and took 3 ns to slew back, so the low nibble and the
   clock sat 1 % low until 4 ns (tt, band 1 code 57). With 1 fF and a 1.9 uA follower it is back
   by 2 ns (ss: 1.8 ns) and the frequency within 0.01 % by 2.5 ns.
+
+With junction areas on every transistor the two bands lost their reach; the ring now has three
+bands (doc/notes/clock-three-bands.md).
