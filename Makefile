@@ -63,7 +63,7 @@ eyes: eye-plot  ## the same as eye-plot
 eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png (transistors, the model beside) from the lanes of the last signoff run
 	for c in tt ss ff; do cp build/signoff/skacq/spec/lane/$$c/eye.png doc/plots/eye_$$c.png || exit 1; done
 
-ring: setup  ## the ring bench at CORNER: both bands' lowest and highest frequency and their overlap
+ring: setup  ## the ring bench at CORNER: the three bands' lowest and highest frequency and the smallest overlap of neighbouring bands
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.ring
 
 corners-cross:  ## the ring bench at the pairings that the corners leave out, ss at 100 C and ff at 0 C (not in CI; the datasheet's clock table)
