@@ -181,7 +181,7 @@ thirteenth of a code); duty 49.86 %, cki to ckq 60.95 ps; the clock loads cki 3.
 
 ## The planted bias fault
 
-bias_gen's RV is gone, so tests/faults/bias_dac_resistor.patch now draws NMD (the DAC current's
+bias_gen's RV is gone, so tests/faults/bias_dac_mirror.patch (before, bias_dac_resistor.patch) now draws NMD (the DAC current's
 copy of NR) at one fin in place of three: ib_dac 5.48 uA against 14.95 (bench bias_gen_op at tt
 with the patch), and the clock-path deck at tt with the patch (9 ns runs) read band 0 0.518-1.353,
 band 1 0.685-2.101 and band 2 0.958-2.732 GHz: no band reaches 4 GHz. The ring bench at tt with the
