@@ -98,6 +98,18 @@ clk_buf inputs start from the balanced operating point: the frequency settles to
 1.5 ns at ss (doc/notes/clock-startup.md)."""
 
 
+class TooFewEdges(ValueError):
+    """A clock run that ended with fewer edges than the measurement needs (a ring far slower than
+    the run was sized for, or one that does not oscillate)."""
+
+
+LONGER_RUNS = 2
+"""A clock-path run with too few edges is run again this many times at most, each time with its
+measured part (after T_SETTLE_S) LONGER_FACTOR times longer: a ring far below its bands (a slip in
+its bias) is measured, not refused, and a ring that does not oscillate still fails."""
+LONGER_FACTOR = 4
+
+
 def _corner_vdd(corner: str | None) -> float:
     return spice.corner_vdd(corner)
 
@@ -254,7 +266,7 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
     rise = rise[rise >= t_settle_s]
     fall = _crossings(t, v, level, False)
     if rise.size < min_edges:
-        raise ValueError(f"too few rising edges of cki after {t_settle_s:g} s: {rise.size} < {min_edges}")
+        raise TooFewEdges(f"too few rising edges of cki after {t_settle_s:g} s: {rise.size} < {min_edges}")
     period = float(np.mean(np.diff(rise)))
     out = {"f_hz": 1.0 / period, "period_s": period, "rise_s": rise}
 
@@ -283,7 +295,7 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
         r = _crossings(t, w, level, True)
         r = r[r >= t_settle_s]
         if r.size < 2:
-            raise ValueError(f"too few rising edges of {name}")
+            raise TooFewEdges(f"too few rising edges of {name}")
         out[f"duty_{name}"] = duty_of(r, _crossings(t, w, level, False))
         if name == "ckq":
             d = []
@@ -305,7 +317,8 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
     settling, bias_gen's CTLE and limiter mirrors included), 'idd_ring_a' (idac and ring),
     'idd_buf_a' (the four clk_buf), in A, and 'cpu_s' (the CPU time of the ngspice runs that
     ended while it ran, s: its own two runs when nothing else runs beside it).
-    t_stop_s: the transient's length (s); None takes the band's bench length (T_RUN_BAND_S)."""
+    t_stop_s: the transient's length (s); None takes the band's bench length (T_RUN_BAND_S). A run
+    with too few edges is run again longer, LONGER_RUNS times at most (LONGER_FACTOR)."""
     folder = Path(folder)
     if t_stop_s is None:
         if band not in range(BANDS):
@@ -313,9 +326,19 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
         t_stop_s = T_RUN_BAND_S[band]
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cm = balanced_cm(band, code, folder, corner)
-    log = spice.run(clock_path_deck(band, code, t_stop_s, corner, cm=cm, loads=loads), folder, "clock_path")
+    for attempt in range(LONGER_RUNS + 1):
+        log = spice.run(clock_path_deck(band, code, t_stop_s, corner, cm=cm, loads=loads), folder, "clock_path")
+        try:
+            m = measure_clock(spice.read_wrdata(folder / "clocks.dat"), vdd=_corner_vdd(corner))
+            break
+        except TooFewEdges as err:
+            if attempt == LONGER_RUNS:
+                raise
+            longer = T_SETTLE_S + LONGER_FACTOR * (t_stop_s - T_SETTLE_S)
+            print(f"# clock path band {band} code {code}: {err} in a run of {t_stop_s * 1e9:g} ns; run again "
+                  f"for {longer * 1e9:g} ns", file=sys.stderr, flush=True)
+            t_stop_s = longer
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    m = measure_clock(spice.read_wrdata(folder / "clocks.dat"), vdd=_corner_vdd(corner))
     i = spice.measure(log, "iavg", "iring", "ibuf")
     m["idd_ring_a"], m["idd_buf_a"] = -i["iring"], -i["ibuf"]
     m["idd_a"] = -(i["iavg"] + i["iring"] + i["ibuf"])

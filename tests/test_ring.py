@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from skacq import ring
 from skacq.ring import band_figures, find_code, measure_clock, relative_slope
 
 VDD = 0.7
@@ -439,3 +440,33 @@ def test_table_fails_on_a_band_that_falls():
         return _run(4.0e9 - 1e6 * code if band == 1 else 2.5e9 + band * 1e9 + 1e6 * code)
     with pytest.raises(ValueError, match="rise"):
         __import__("skacq.ring", fromlist=["table"]).table(None, "unused", workers=1, runner=runner)
+
+
+def _square(f_hz, t_stop, vdd=0.7, dt=1e-12):
+    t = np.arange(0.0, t_stop, dt)
+    v = np.where((t * f_hz) % 1.0 < 0.5, vdd, 0.0)
+    return {"time": t, "v(cki)": v}
+
+
+def test_a_clock_run_with_too_few_edges_is_run_again_longer_until_it_has_them(monkeypatch, tmp_path):
+    """A ring at 0.8 GHz in a 3 ns run (1 edge after settling) is measured in a 4x longer one."""
+    stops = []
+    monkeypatch.setattr(ring, "balanced_cm", lambda *a, **k: 0.4)
+    monkeypatch.setattr(ring, "clock_path_deck", lambda band, code, t_stop, *a, **k: stops.append(t_stop) or "deck")
+    monkeypatch.setattr(ring.spice, "run", lambda *a, **k: "iavg = -1e-4\niring = -2e-4\nibuf = -1e-4\n")
+    monkeypatch.setattr(ring.spice, "read_wrdata", lambda path: _square(0.8e9, stops[-1]))
+    m = ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=3e-9)
+    assert stops == [pytest.approx(3e-9), pytest.approx(1.5e-9 + 4 * 1.5e-9)]
+    assert m["f_hz"] == pytest.approx(0.8e9, rel=1e-3)
+
+
+def test_a_clock_that_never_oscillates_still_fails_after_the_longer_runs(monkeypatch, tmp_path):
+    stops = []
+    monkeypatch.setattr(ring, "balanced_cm", lambda *a, **k: 0.4)
+    monkeypatch.setattr(ring, "clock_path_deck", lambda band, code, t_stop, *a, **k: stops.append(t_stop) or "deck")
+    monkeypatch.setattr(ring.spice, "run", lambda *a, **k: "iavg = -1e-4\niring = -2e-4\nibuf = -1e-4\n")
+    monkeypatch.setattr(ring.spice, "read_wrdata",
+                        lambda path: {"time": np.arange(0, stops[-1], 1e-12), "v(cki)": np.zeros(int(round(stops[-1] / 1e-12)))})
+    with pytest.raises(ring.TooFewEdges):
+        ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=3e-9)
+    assert len(stops) == ring.LONGER_RUNS + 1
