@@ -63,6 +63,29 @@ def ring_phase(corner: str | None = None) -> tuple[float, float]:
 DIN_LOAD_F = 2e-15
 """Bench capacitor on din and on dinb (F), about four flip-flop inputs, as the block benches load
 din_buf; pass 0 when the frequency detector's cells are put on din and dinb."""
+VCM_SHARE = 27.0 / 35.0
+"""rx_term's common mode as a share of vdd: its divider RB / (RT + RB) = 27 k / (8 k + 27 k)."""
+
+
+def vcm_nodeset(vdd: float) -> str:
+    """A .nodeset of vcm and the pads at rx_term's divider (VCM_SHARE vdd), V.
+
+    Why: with the channel behind the pads, the operating point is not always the circuit's. In the
+    pulse-response deck at tt (ctle RS 6.8 kohm) gmin stepping ended with vcm at 0.5161 V and
+    1.94 uA in each 50 ohm leg, into a channel that has no DC path (every node of a leg at
+    0.51601 V), where the same deck with RS at 6.7 kohm, or with this .nodeset, or with gmin at
+    1e-15, gave 0.5400 V and 1.09 pA (the ctle's gates): a spurious solution of the lines, not a
+    current of the circuit. It moved the ctle's input common mode by 24 mV and the eye by 8 %
+    (doc/notes/frontend-pulse-vcm.md). A .nodeset only starts the Newton iterations there; the
+    solution is still the circuit's, and pulse_response checks vcm (VCM_TOL_V)."""
+    v = VCM_SHARE * vdd
+    return f".nodeset v(vcm)={v:.6g} v(padp)={v:.6g} v(padn)={v:.6g}"
+
+
+VCM_TOL_V = 2e-3
+"""pulse_response refuses a run whose vcm, over the fitted window, sits more than this (V) from
+rx_term's divider: the operating point's spurious state (vcm_nodeset), or a DC current drawn from
+vcm by the bench."""
 CHANNEL = ROOT / "benches" / "channel_line.sp"
 FRONT_END_CELLS = ("rx_term", "bias_gen", "ctle", "sampler", "din_buf", "clk_buf")
 """The leaf cells that front_end_lines instantiates (and bbpd with sampler_load='bbpd'). A deck
@@ -165,7 +188,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
       - the bench transmitter skacq.tx.netlist(bits, delay_s): bit k starts at delay_s + k UI at the
         EMF; 800 mVppd, 20 ps edges, 50 ohm a leg, 100 nF of bench coupling; then
         `Xch tp tn padp padn host_channel`.
-      - rx_term (vcm), bias_gen (ib_ctle, ib_lim; ib_dac into a 4-fin diode, as the DAC's input
+      - rx_term (vcm, with vcm_nodeset for the operating point), bias_gen (ib_ctle, ib_lim; ib_dac into a 4-fin diode, as the DAC's input
         would take it), ctle (slp sln, the slicer input), four samplers
         (d0 on cki, d1 on ckib, e0 on ckq, e1 on ckqb; complements d0b d1b e0b e1b), and din_buf
         (din dinb) with din_load_f on each output.
@@ -196,7 +219,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
     out += ["Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
             tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
             "Xch tp tn padp padn host_channel",
-            "Xterm padp padn vcm vdd 0 rx_term",
+            "Xterm padp padn vcm vdd 0 rx_term", vcm_nodeset(vdd),
             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
             f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
             "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
@@ -231,7 +254,17 @@ fitted span sees a bit that was sent (PR_DELAY_S + PULSE_T0_S + PULSE_SPAN_UI UI
 PR_MAX_STEP = "2p"
 """Largest time step of the pulse-response run (skacq.spice.run runs it once more at a finer step
 if ngspice's step control gives up)."""
-PR_VECTORS = "v(slp) v(sln) v(din) v(dinb) v(cki)"
+PR_VECTORS = "v(slp) v(sln) v(din) v(dinb) v(cki) v(vcm)"
+PR_CLOCK_PHASE_S = 83e-12
+"""Phase of the pulse-response run's bench clocks (clock_lines' phase_s), s: puts cki's and ckib's
+rising vdd/2 crossings on the slicer input's eye centres, where the lane (skacq.lane.align) and a
+locked phase loop put them, and ckq's and ckqb's on its crossings. With phase 0 cki rose 40.2 to
+44.4 ps after the eye centre (pulse runs at tt, ss, ff, ff 0 C and ss 100 C: the clk_buf delay and
+the front end's move together), so the data samplers decided about 12 ps before the next
+crossing, where a small change of the circuit flips a marginal decision and with it the kickback
+that the fit takes into the pulse (doc/notes/frontend-pulse-phase.md); -42 ps, taken here modulo
+a UI (cki then on the odd bits, ckib on the even ones), so that the sines start within a third of
+a period."""
 
 
 def pulse_window(delay_s: float = PR_DELAY_S) -> tuple[float, float]:
@@ -246,10 +279,11 @@ def pulse_run_bits(delay_s: float = PR_DELAY_S) -> int:
 
 
 def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP) -> str:
-    """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S, no uic, to the window's end."""
+    """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S and the clocks at
+    PR_CLOCK_PHASE_S, no uic, to the window's end."""
     n = pulse_run_bits()
     t_stop = pulse_window()[1] + 10e-12
-    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner)
+    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S)
     return "\n".join([f"skacq front-end pulse response at {corner or spice.corner_name()}", *lines,
                       f".tran 0.5p {t_stop:.5g} 0 {max_step}", ".control", "set wr_singlescale",
                       "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}", "echo skacq_run_complete",
@@ -282,6 +316,7 @@ class PulseResponse:
     takes both on dinb (its din pin reaches no device).
     fdf_lone_bit_min_s: the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise,
     dinb's rise to din's rise: measure.lone_bits with dinb).
+    vcm_v: rx_term's common mode over the fitted window (V; check_vcm).
     cpu_s: CPU seconds of the simulations.
     """
     dt_s: float
@@ -305,6 +340,7 @@ class PulseResponse:
     dinb_delay_rise_s: float = float("nan")
     dinb_delay_fall_s: float = float("nan")
     fdf_lone_bit_min_s: float = float("nan")
+    vcm_v: float = float("nan")
     cpu_s: float = 0.0
 
     def __getitem__(self, key: str):
@@ -762,6 +798,7 @@ def front_end_noise_deck(corner: str | None) -> str:
              f"Rtx_p txp_emf txp {tx.R_S:g}", f"Rtx_n txn_emf txn {tx.R_S:g}",
              f"Ctx_p txp tp {tx.C_AC:g}", f"Ctx_n txn tn {tx.C_AC:g}",
              "Xch tp tn padp padn host_channel", "Xterm padp padn vcm vdd 0 rx_term",
+             vcm_nodeset(spice.corner_vdd(corner)),
              "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
              "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
              *[f"Xs_{q} slp sln {c} {q} {q}b vdd 0 sampler" for c, q in SAMPLER_OUT.items()],
@@ -1161,6 +1198,7 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     32 UI span sees a sent bit; p on a UI/32 grid from PULSE_T0_S. residual_v_rms holds what is
     not linear in the bits (the ctle's compression, the samplers' kickback at the clock rate).
     din timing (din_timing): the same window, din at vdd/2 against the slicer input's zero.
+    vcm over the window must sit at rx_term's divider (check_vcm).
     """
     folder = Path(folder)
     cpu0 = _child_cpu()
@@ -1183,8 +1221,24 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     if hi.size + lo.size == 0:
         raise FrontEndError("no lone bit as fd_faster takes the data edges")
     pr.fdf_lone_bit_min_s = float(np.concatenate([hi, lo]).min())
+    pr.vcm_v = check_vcm(t, w["v(vcm)"], vdd, t_a, t_b)
     pr.cpu_s = _child_cpu() - cpu0
     return pr
+
+
+def check_vcm(t, vcm, vdd: float, t_a: float, t_b: float) -> float:
+    """vcm's mean over [t_a, t_b] (V); FrontEndError when any of it lies more than VCM_TOL_V from
+    rx_term's divider, VCM_SHARE vdd (a spurious operating point: vcm_nodeset), or it is garbled."""
+    t, v = _finite_time(t, vcm, "vcm")
+    m = (t >= t_a) & (t <= t_b)
+    if not m.any():
+        raise FrontEndError("vcm: no point in the window")
+    want = VCM_SHARE * vdd
+    dev = float(np.max(np.abs(v[m] - want)))
+    if dev > VCM_TOL_V:
+        raise FrontEndError(f"vcm is {dev * 1e3:.2f} mV from rx_term's divider ({want * 1e3:.2f} mV): "
+                            "the operating point is not the circuit's, or the bench draws current from vcm")
+    return float(np.mean(v[m]))
 
 
 def _job(name: str, corner: str | None, folder: str):
@@ -1208,6 +1262,7 @@ def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
            f"dinb_delay_rise_ps = {pr.dinb_delay_rise_s * 1e12:.2f}",
            f"dinb_delay_fall_ps = {pr.dinb_delay_fall_s * 1e12:.2f}",
            f"fdf_lone_bit_min_ps = {pr.fdf_lone_bit_min_s * 1e12:.2f}",
+           f"pulse_vcm_mv = {pr.vcm_v * 1e3:.2f}",
            f"pulse_cpu_s = {pr.cpu_s:.1f}"]
     out += [f"{k.replace('_v_rms', '_mv_rms')} = {v * 1e3:.4f}" for k, v in nz.items() if k.endswith("_v_rms")]
     out += [f"sampler_gamma = {nz['sampler_gamma']:.3f}", f"sampler_t_int_ps = {nz['sampler_t_int_s'] * 1e12:.2f}",

@@ -427,3 +427,47 @@ def test_clock_phases_are_the_circular_mean_of_the_crossings():
     assert ph["b"] == pytest.approx(10e-12, abs=0.05e-12)
     with pytest.raises(fe.FrontEndError):
         fe.clock_phases(t, {"a": np.zeros_like(t)}, 0.7, 0.5e-9)
+
+
+def _divider_share():
+    """RB / (RT + RB) as spice/rx_term.sp writes them (ohm before res_scale)."""
+    text = (Path(fe.ROOT) / "spice" / "rx_term.sp").read_text()
+    r = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(RT|RB) \S+ \S+ \{([0-9.eE+-]+)\*res_scale\}", text, re.M)}
+    return r["RB"] / (r["RT"] + r["RB"])
+
+
+def test_the_vcm_nodeset_sits_at_rx_terms_divider_on_vcm_and_both_pads():
+    assert fe.VCM_SHARE == pytest.approx(_divider_share(), rel=1e-9)
+    line = fe.vcm_nodeset(0.665)
+    assert line.startswith(".nodeset ")
+    got = dict(re.findall(r"v\((\w+)\)=([0-9.]+)", line))
+    assert set(got) == {"vcm", "padp", "padn"}
+    assert all(float(v) == pytest.approx(0.665 * 27 / 35, abs=1e-6) for v in got.values())
+    lines = fe.front_end_lines(tx.bits(16), 0.2e-9, "ss", models=False)
+    assert fe.vcm_nodeset(fe.spice.corner_vdd("ss")) in lines
+
+
+def test_check_vcm_takes_the_mean_and_refuses_a_spurious_level_or_a_garbled_wave():
+    t = np.linspace(0, 10e-9, 2001)
+    want = fe.VCM_SHARE * 0.7
+    v = want + 0.5e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert fe.check_vcm(t, v, 0.7, 2e-9, 8e-9) == pytest.approx(want, abs=0.02e-3)
+    with pytest.raises(fe.FrontEndError, match="divider"):
+        fe.check_vcm(t, v - 0.024, 0.7, 2e-9, 8e-9)          # the state that gmin stepping left
+    with pytest.raises(fe.FrontEndError, match="divider"):
+        fe.check_vcm(t, np.where(t > 7e-9, want + 0.005, v), 0.7, 2e-9, 8e-9)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(fe.FrontEndError):
+        fe.check_vcm(t, bad, 0.7, 2e-9, 8e-9)
+    with pytest.raises(fe.FrontEndError, match="window"):
+        fe.check_vcm(t, v, 0.7, 11e-9, 12e-9)
+
+
+def test_the_pulse_run_puts_cki_on_the_eye_centres():
+    deck = fe.pulse_deck("tt", "pulse.txt")
+    p1 = next(ln for ln in deck.splitlines() if ln.startswith("Vsp1p"))
+    assert float(p1.split()[-1].rstrip(")")) == pytest.approx(fe.PR_CLOCK_PHASE_S % (1 / fe.F_CK))
+    # cki rose 40 to 44 ps after the eye centre with phase 0: the phase takes that back, modulo a UI
+    assert abs((fe.PR_CLOCK_PHASE_S + 42e-12 + UI / 2) % UI - UI / 2) < 1e-15
+    assert "v(vcm)" in fe.PR_VECTORS and "v(cki)" in fe.PR_VECTORS
