@@ -27,6 +27,15 @@ number` lines:
 Options --rshunt R (adds `.option rshunt=R`) and --stop T (a shorter transient, s) make the
 comparison runs of doc/notes/datapath-operating-point.md. Exits non-zero when ngspice fails, a
 waveform is missing or a measure finds nothing.
+
+`clk_word_delay(corner, folder) -> dict` is the word clock's delay for the link model: clk_word's
+rising vdd/2 crossing after the rising vdd/2 crossing of cki (at the deserialiser's pin) that
+raises it, from a short deck of the deserialiser clocked as in the slice (clk_word_deck: cki and
+ckib from two real clk_buf on the bench ring phase, with the slice's other loads on them; clk_word
+loaded by the real fd_sw, as in rx_slice). `python3 -m skacq.datapath --clk-word --corner tt`
+runs it alone and prints clk_word_delay_ps (mean), clk_word_delay_min_ps, clk_word_delay_max_ps,
+clk_word_fall_delay_ps (clk_word's fall after the cki edge that lowers it), clk_word_edges and
+clk_word_cpu_s.
 """
 from __future__ import annotations
 
@@ -36,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, bench, checker, measure, prbs, spice
+from . import ROOT, bench, checker, frontend, measure, prbs, ring, spice
 
 DECK = ROOT / "benches" / "blocks" / "datapath_prbs.sp"
 BITS = 168
@@ -142,6 +151,125 @@ def figures(w: dict, vdd: float) -> dict:
     return out
 
 
+# ---------------------------------------------------------------------------------------------
+# The word clock's delay after cki, for the link model
+
+DESER_CLOCK_PIN_F = {"cki": 1.05e-15, "ckib": 0.39e-15}
+"""The deserialiser's own clock pins (F): charge over one rising edge over vdd in bench
+datapath_prbs (spice/deser.sp's header: 1.04 / 0.39 fF at tt). clk_word_deck puts the rest of the
+slice's load on each clock (skacq.ring.CLOCK_LOADS_F less these) as a bench capacitor."""
+CW_T_START_S = 2.5e-9
+"""clk_word_deck: edges are measured from this time on (s). The clocks' duty settles within
+about 1 ns (skacq.frontend.clock_lines), the word counter folds any start state into its cycle
+within 5 cki periods (spice/deser.sp)."""
+CW_WORDS = 2
+"""Rising clk_word edges that clk_word_deck's run holds after CW_T_START_S (one a 2 ns word)."""
+CW_T_STOP_S = CW_T_START_S + CW_WORDS * 8 / frontend.F_CK + 0.1e-9
+"""End of clk_word_deck's transient (s)."""
+CW_PERIOD_TOL = 0.01
+"""clk_word_from_wave: each interval between rising clk_word edges must be 8 cki periods to this share."""
+
+
+def clk_word_deck(corner: str | None, start: str | None = None) -> str:
+    """The deserialiser on cki and ckib from two real clk_buf (skacq.frontend.clock_lines: the bench
+    ring phase p1 behind its resistors, at 4 GHz, as the slice's ring drives them), each clock with
+    the rest of the slice's load (CLOCK_LOADS_F less DESER_CLOCK_PIN_F); its data and vote inputs
+    held low (their streams do not reach the counter and the word clock); clk_word loaded by the
+    real fd_sw (fd_en low, no flag: its clk_word pin is gates only) and its wire, as in rx_slice.
+
+    start None: the operating point of the clocks alone (the deserialiser's and fd_sw's dynamic
+    nodes have none: doc/notes/datapath-operating-point.md), `print all` for
+    skacq.frontend.ic_lines. start (.ic lines): the transient to CW_T_STOP_S under `uic`, the
+    logic from 0 V as at power-on; writes clk_word.txt (cki, ckib, clk_word)."""
+    vdd = spice.corner_vdd(corner)
+    extra = {c: max(ring.CLOCK_LOADS_F[c] - DESER_CLOCK_PIN_F[c], 0.0) for c in ("cki", "ckib")}
+    lines = [f"skacq word clock delay at {corner or spice.corner_name()}", spice.header(corner),
+             spice.netlist_lines(("deser", "fd_sw", "clk_buf")), "Vdd vdd 0 {vdd}",
+             *frontend.clock_lines(vdd, 0.0, clocks=("cki", "ckib"), extra_f=extra, corner=corner)]
+    if start is None:
+        return "\n".join(lines + [".control", "op", "print all", "echo skacq_run_complete", ".endc",
+                                   ".end", ""])
+    outs = " ".join(f"{w}{i}" for w in ("data", "up", "dn") for i in range(16))
+    lines += ["* data and votes held low",
+              f"Xd 0 0 0 0 0 0 cki ckib {outs} clk_word vdd 0 deser",
+              "* clk_word's load in the slice: fd_sw (fd_en low, no flag)",
+              "Xfsw 0 0 0 clk_word fd_up fd_dn fd_rst vdd 0 fd_sw",
+              start.rstrip("\n"),
+              f".tran 0.5p {CW_T_STOP_S:.6g} 0 2p uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata clk_word.txt v(cki) v(ckib) v(clk_word)", "echo skacq_run_complete",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def clk_word_from_wave(t, cki, clk_word, vdd: float, t_start: float = CW_T_START_S,
+                       f_ck: float = frontend.F_CK) -> dict:
+    """clk_word's delays after cki (s), from waveforms on the time points t (s).
+
+    Every rising vdd/2 crossing of clk_word after t_start is paired with the last rising vdd/2
+    crossing of cki before it (the edge that raises it), every falling one with the last falling
+    crossing of cki before it. Returns delay_s (mean of the rising pairs), delay_min_s,
+    delay_max_s, fall_delay_s (mean of the falling pairs), edges (rising clk_word edges). Raises
+    measure.MeasureError on a garbled waveform, fewer than two rising clk_word edges, an interval
+    between them that is not 8 cki periods (CW_PERIOD_TOL), or a clk_word edge that comes half a
+    cki period or more after its cki edge (or before any)."""
+    t, ck = measure.waveform(t, cki, "cki", measure.MeasureError)
+    _, cw = measure.waveform(t, clk_word, "clk_word", measure.MeasureError)
+    if not (vdd > 0 and f_ck > 0):
+        raise measure.MeasureError(f"clk_word delay: vdd {vdd}, f_ck {f_ck}")
+    half = 0.5 / f_ck
+    out = {}
+    for sense, rising in (("rise", True), ("fall", False)):
+        s = 1.0 if rising else -1.0
+        c_ck = measure.crossings(t, s * ck, s * vdd / 2, rising=True)
+        c_cw = measure.crossings(t, s * cw, s * vdd / 2, t_start=t_start, rising=True)
+        if c_cw.size < 2:
+            raise measure.MeasureError(f"clk_word: {c_cw.size} {'rising' if rising else 'falling'} edges "
+                                       f"after {t_start * 1e9:.3g} ns")
+        per = np.diff(c_cw)
+        if np.any(np.abs(per * f_ck / 8 - 1) > CW_PERIOD_TOL):
+            raise measure.MeasureError(f"clk_word's period {per.min() * 1e12:.1f} to {per.max() * 1e12:.1f} ps "
+                                       f"is not 8 cki periods ({8e12 / f_ck:.1f} ps)")
+        i = np.searchsorted(c_ck, c_cw) - 1
+        if np.any(i < 0):
+            raise measure.MeasureError("a clk_word edge before any cki edge")
+        d = c_cw - c_ck[i]
+        if np.any(d >= half):
+            raise measure.MeasureError(f"clk_word {sense}s {d.max() * 1e12:.1f} ps after its cki edge: "
+                                       f"half a cki period or more")
+        if rising:
+            out.update(delay_s=float(d.mean()), delay_min_s=float(d.min()), delay_max_s=float(d.max()),
+                       edges=int(d.size))
+        else:
+            out["fall_delay_s"] = float(d.mean())
+    return out
+
+
+def _child_cpu() -> float:
+    import resource
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def clk_word_delay(corner: str | None, folder) -> dict:
+    """The word clock's delay after the cki edge that raises it, on transistors at the corner (the
+    link model's clk_word_delay_s): clk_word_deck's operating point, then its transient, measured
+    by clk_word_from_wave. Returns clk_word_delay_s (mean), clk_word_delay_min_s,
+    clk_word_delay_max_s, clk_word_fall_delay_s, clk_word_edges, cpu_s (the CPU seconds of the two
+    runs, as the process's children; exact when nothing else runs in the process)."""
+    folder = Path(folder)
+    cpu0 = _child_cpu()
+    start = frontend.ic_lines(spice.run(clk_word_deck(corner), folder, "clk_word_op"))
+    spice.run(clk_word_deck(corner, start), folder, "clk_word")
+    w = frontend.read_wave(folder / "clk_word.txt")
+    for k in ("v(cki)", "v(clk_word)"):
+        if k not in w:
+            raise measure.MeasureError(f"the word clock run did not write {k}: {folder}")
+    d = clk_word_from_wave(w["time"], w["v(cki)"], w["v(clk_word)"], spice.corner_vdd(corner))
+    return {"clk_word_delay_s": d["delay_s"], "clk_word_delay_min_s": d["delay_min_s"],
+            "clk_word_delay_max_s": d["delay_max_s"], "clk_word_fall_delay_s": d["fall_delay_s"],
+            "clk_word_edges": d["edges"], "cpu_s": _child_cpu() - cpu0}
+
+
 def deck(corner: str, rshunt: float | None = None, stop_s: float | None = None) -> str:
     """The composed deck at corner; with `.option rshunt` and a shorter stop when asked."""
     text = DECK.read_text()
@@ -161,8 +289,20 @@ def main(argv=None) -> int:
     p.add_argument("--rshunt", type=float, help="add .option rshunt=R (ohm) for a comparison run")
     p.add_argument("--stop", type=float, help="stop the transient at this time (s)")
     p.add_argument("--folder", type=Path)
+    p.add_argument("--clk-word", action="store_true", help="measure the word clock's delay alone")
     a = p.parse_args(argv)
     folder = a.folder or ROOT / "build" / "datapath" / a.corner
+    if a.clk_word:
+        try:
+            r = clk_word_delay(a.corner, folder / "clk_word")
+        except (spice.SpiceError, measure.MeasureError, frontend.FrontEndError, OSError, KeyError) as err:
+            print(f"error: {err}", file=sys.stderr)
+            return 1
+        for k in ("clk_word_delay", "clk_word_delay_min", "clk_word_delay_max", "clk_word_fall_delay"):
+            print(f"{k}_ps = {r[k + '_s'] * 1e12:.3f}")
+        print(f"clk_word_edges = {r['clk_word_edges']}")
+        print(f"clk_word_cpu_s = {r['cpu_s']:.1f}")
+        return 0
     try:
         log = spice.run(deck(a.corner, a.rshunt, a.stop), folder, "datapath_prbs")
         vals = spice.values(log)
