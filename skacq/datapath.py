@@ -34,7 +34,7 @@ raises it, from a short deck of the deserialiser clocked as in the slice (clk_wo
 ckib from two real clk_buf on the bench ring phase, with the slice's other loads on them; clk_word
 loaded by the real fd_sw, as in rx_slice). `python3 -m skacq.datapath --clk-word --corner tt`
 runs it alone and prints clk_word_delay_ps (mean), clk_word_delay_min_ps, clk_word_delay_max_ps,
-clk_word_fall_delay_ps (clk_word's fall after the cki edge that lowers it), clk_word_edges and
+clk_word_fall_delay_ps (clk_word's fall after the rising cki edge that lowers it), clk_word_edges and
 clk_word_cpu_s.
 """
 from __future__ import annotations
@@ -206,9 +206,10 @@ def clk_word_from_wave(t, cki, clk_word, vdd: float, t_start: float = CW_T_START
     """clk_word's delays after cki (s), from waveforms on the time points t (s).
 
     Every rising vdd/2 crossing of clk_word after t_start is paired with the last rising vdd/2
-    crossing of cki before it (the edge that raises it), every falling one with the last falling
-    crossing of cki before it. Returns delay_s (mean of the rising pairs), delay_min_s,
-    delay_max_s, fall_delay_s (mean of the falling pairs), edges (rising clk_word edges). Raises
+    crossing of cki before it (the edge that raises it), and every falling one likewise (clk_word
+    is a flip-flop on cki's rising edge: it falls after a rising cki edge too). Returns delay_s
+    (mean of the rising pairs), delay_min_s, delay_max_s, fall_delay_s (mean of the falling
+    pairs), edges (rising clk_word edges). Raises
     measure.MeasureError on a garbled waveform, fewer than two rising clk_word edges, an interval
     between them that is not 8 cki periods (CW_PERIOD_TOL), or a clk_word edge that comes half a
     cki period or more after its cki edge (or before any)."""
@@ -220,7 +221,7 @@ def clk_word_from_wave(t, cki, clk_word, vdd: float, t_start: float = CW_T_START
     out = {}
     for sense, rising in (("rise", True), ("fall", False)):
         s = 1.0 if rising else -1.0
-        c_ck = measure.crossings(t, s * ck, s * vdd / 2, rising=True)
+        c_ck = measure.crossings(t, ck, vdd / 2, rising=True)
         c_cw = measure.crossings(t, s * cw, s * vdd / 2, t_start=t_start, rising=True)
         if c_cw.size < 2:
             raise measure.MeasureError(f"clk_word: {c_cw.size} {'rising' if rising else 'falling'} edges "

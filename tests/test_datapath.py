@@ -41,23 +41,22 @@ def test_a_waveform_without_the_measured_nodes_fails():
 def _clocks(d_rise, d_fall, every=8, t_stop=8e-9, dt=0.25e-12, f=4e9, ramp=6e-12, vdd=0.7):
     """cki: a 4 GHz trapezoid, rising through vdd/2 a quarter period into each period and falling
     half a period later; clk_word: rising d_rise after every `every`-th cki rise (d_rise one value
-    or one a rise), falling d_fall after the cki fall `every`/2 periods later."""
+    or one a rise), falling d_fall after the cki rise `every`/2 periods later."""
     from skacq import measure
     t = np.arange(0, t_stop, dt)
     per = 1 / f
     ph = t % per
     ck = np.clip(vdd / 2 + vdd * np.where(ph < per / 2, ph - per / 4, 3 * per / 4 - ph) / ramp, 0, vdd)
     r = measure.crossings(t, ck, vdd / 2, rising=True)
-    fl = measure.crossings(t, -ck, -vdd / 2, rising=True)
     rises = r[::every]
     d = np.broadcast_to(np.asarray(d_rise, dtype=float), rises.shape) if np.ndim(d_rise) == 0 else np.asarray(d_rise)
     cw = np.zeros_like(t)
     for k, e in enumerate(rises[: d.size]):
         up = e + d[k]
-        j = np.searchsorted(fl, e + every / 2 * per)
-        if j >= fl.size:
+        j = np.searchsorted(r, e + (every / 2 - 0.5) * per)
+        if j >= r.size:
             break
-        dn = fl[j] + d_fall
+        dn = r[j] + d_fall
         cw = np.where((t >= up) & (t < dn), vdd, cw)
     return t, ck, cw, r
 
