@@ -78,8 +78,8 @@ NM1 outn inp sa vss nmos_lvt nfin=72 l=20n asej={72*a_fin} adej={72*a_fin} psej=
 NM2 outp inn sb vss nmos_lvt nfin=72 l=20n asej={72*a_fin} adej={72*a_fin} psej={72*p_fin} pdej={72*p_fin}      $ input pair
 RL1 vdd outn {760*res_scale}                    $ load
 RL2 vdd outp {760*res_scale}                    $ load
-RS sa sb {6800*res_scale}                       $ degeneration
-CS sa sb {55e-15*cap_scale}                    $ zero
+RS sa sb {4800*res_scale}                       $ degeneration
+CS sa sb {58e-15*cap_scale}                    $ zero
 CLP outp vss {18e-15*cap_scale}                 $ output pole: trims the boost above 4 GHz
 CLN outn vss {18e-15*cap_scale}
 Cw_outp outp vss {cwire*cap_scale}              $ wire load, every local net
