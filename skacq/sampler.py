@@ -48,9 +48,11 @@ the slice). CLOCK_R_OHM is about the resistance of clk_buf's output inverter NB3
 settles, so that the sampler's kickback on its clock meets an impedance like the one it meets in
 the slice, and the ramp stands for NB3's gate ramp. The sampler's offset follows the shape of the
 edge, not only its 20-80 % time (CLOCK_R_OHM's note), so resistance and ramps are set to give the
-pin the edges that a clk_buf gives it in the same circuit (CLOCK_EDGES_S; within 13 % of cki's at
-the slice's loads in clk_buf's header), and the bench checks every sampler's clock on its first
-step against them (check_clock_edges: within CLOCK_EDGE_TOL, else the bench fails).
+pin the edges that a clk_buf gives it in the same circuit. The bench measures those first, in a
+run of its own (clk_buf_edges: a real clk_buf from the bench ring phase, as skacq.frontend makes
+the clocks, on one sampler's pin and CLOCK_REST_F), and checks every sampler's clock on its first
+step against them (check_clock_edges: within CLOCK_EDGE_TOL, else the bench fails), so a change
+of clk_buf or of the junction rule that the ramps no longer follow fails the bench.
 Why not a clk_buf a sampler, as before: 14 transistors each (about 40 % of the deck), a run to
 start their self-bias, and 680 to 900 CPU s a corner. Not in the bench: the ctle's own offset
 (its devices get no delvtrand), clk_buf's mismatch and the jitter of a real clock, and the common
@@ -134,18 +136,21 @@ clk_buf and moved 17 seeds' offsets by up to 1.8 mV (the rms over them 6.63 to 7
 with its gate's ramp) the same seeds moved by at most 0.22 mV (rms 0.13 mV; their rms 6.63 with clk_buf, 6.65 mV with
 this clock, tt). Both runs: python3 -m skacq.sampler --corner tt --samples 17 --jobs 1, seeds 0 to
 16, before and after the change."""
-CLOCK_RAMP_S = {"tt": (9.5e-12, 9.0e-12), "ss": (10.9e-12, 10.4e-12), "ff": (8.5e-12, 8.2e-12)}
+CLOCK_RAMP_S = {"tt": (10.7e-12, 10.6e-12), "ss": (12.9e-12, 12.8e-12), "ff": (9.8e-12, 9.65e-12)}
 """The clock source's rising and falling ramps, 0 to 100 % (s), at each corner: chosen with
-CLOCK_R_OHM so that the pin's 20-80 % edges are CLOCK_EDGES_S, by a sweep of one nominal sampler's
-clock over the ramps at CLOCK_R_OHM at each corner."""
-CLOCK_EDGES_S = {"tt": (5.85e-12, 5.50e-12), "ss": (6.70e-12, 6.30e-12), "ff": (5.40e-12, 5.07e-12)}
-"""20-80 % rise and fall times (s) at the pin of a sampler driven by its own clk_buf with
-CLOCK_REST_F, as the clk_buf version of this bench drove it (its clock-start run, 8 periods, the
-last edges; 10-90 %: 8.73 / 8.19, 10.19 / 9.39, 8.48 / 7.75 ps at tt / ss / ff). cki driven by
-clk_buf at the slice's loads reads 5.3 / 5.2, 6.5 / 6.3, 4.8 / 4.6 ps (spice/clk_buf.sp's header,
-at 3.7 fF on cki; 4.04 fF now): these are within 13 % of them."""
+CLOCK_R_OHM so that the pin's 20-80 % edges are clk_buf's (clk_buf_edges), by a sweep of one
+nominal sampler's clock over the ramps at CLOCK_R_OHM at each corner. With junction areas on every
+device clk_buf's edges at a sampler's pin read 6.55 / 6.38, 7.84 / 7.67 and 6.06 / 5.84 ps (rise /
+fall at tt / ss / ff; 5.51 / 5.21, 6.49 / 6.18, 5.22 / 4.86 ps without them), and these ramps give
+the pin 6.55 / 6.38, 7.83 / 7.67 and 6.07 / 5.85 ps (the ramps of the cells without junction
+areas, 9.5 / 9.0, 10.9 / 10.4 and 8.5 / 8.2 ps, gave 5.84 / 5.46 ps at tt): doc/notes/sampler-offset.md."""
+CLOCK_REF_S = 2e-9
+"""Length of clk_buf_edges' run (s); its edges are taken after CLOCK_REF_SETTLE_S."""
+CLOCK_REF_SETTLE_S = 1e-9
+"""clk_buf's coupling and duty settle within about 1 ns of the bench phases' start (s)."""
 CLOCK_EDGE_TOL = 0.15
-"""check_clock_edges' bound: each pin's mean 20-80 % rise and fall within this share of CLOCK_EDGES_S."""
+"""check_clock_edges' bound: each pin's mean 20-80 % rise and fall within this share of clk_buf's
+(clk_buf_edges, measured in the same bench run)."""
 CLOCK_REST_F = 2.5e-15
 """Capacitor on each sampler's clock (F): cki's load in the slice apart from its sampler, the
 Alexander flip-flops, the deserialiser and the frequency detector. At tt, cki's whole load
@@ -527,7 +532,7 @@ def clock_corner(corner: str | None) -> str:
     """The corner whose clock figures apply: corner, else the one signoff set (tt by hand).
     Raises SamplerError for a corner with no clock figures."""
     name = corner or spice.corner_name()
-    if name not in CLOCK_RAMP_S or name not in CLOCK_EDGES_S:
+    if name not in CLOCK_RAMP_S:
         raise SamplerError(f"no clock source figures for corner {name!r}")
     return name
 
@@ -577,14 +582,49 @@ def edge_times(t, v, vdd: float, lo: float = 0.2, hi: float = 0.8) -> tuple[floa
     return out[0], out[1]
 
 
-def check_clock_edges(rise_s: float, fall_s: float, corner: str | None, what: str = "clock") -> None:
+def check_clock_edges(rise_s: float, fall_s: float, want_s, what: str = "clock") -> None:
     """Raises SamplerError unless a pin's 20-80 % rise and fall (s) are each within CLOCK_EDGE_TOL
-    of the corner's CLOCK_EDGES_S."""
-    want = CLOCK_EDGES_S[clock_corner(corner)]
-    for got, w, name in ((rise_s, want[0], "rise"), (fall_s, want[1], "fall")):
+    of want_s = (rise, fall) of a clk_buf's (clk_buf_edges)."""
+    w_r, w_f = (float(x) for x in want_s)
+    if not (w_r > 0 and w_f > 0):
+        raise SamplerError(f"{what}: clk_buf's edges {want_s!r} are not positive times")
+    for got, w, name in ((rise_s, w_r, "rise"), (fall_s, w_f, "fall")):
         if not (math.isfinite(got) and abs(got - w) <= CLOCK_EDGE_TOL * w):
             raise SamplerError(f"{what}: 20-80 % {name} {got * 1e12:.2f} ps against a clk_buf's "
                                f"{w * 1e12:.2f} ps +/- {100 * CLOCK_EDGE_TOL:g} %")
+
+
+def clk_buf_edge_deck(corner: str | None, load: "Load") -> str:
+    """A real clk_buf driving one sampler's clock pin as in the slice: the bench ring phase p1 into
+    clk_buf (skacq.frontend.clock_lines, cki alone), CLOCK_REST_F beside the pin, the sampler (the
+    cell itself) at load.cm_v +/- 5 mV behind load.r_ohm with load.c_f on each input, q loaded by
+    Q_LOAD_FINS; CLOCK_REF_S of transient, cki written to clk_buf.txt."""
+    vdd = spice.corner_vdd(corner)
+    lines = [f"skacq sampler bench: clk_buf's edges at a sampler's pin, {corner or spice.corner_name()}",
+             spice.header(corner), spice.netlist_lines(("sampler", "clk_buf")), "Vdd vdd 0 {vdd}",
+             *frontend.clock_lines(vdd, 0.0, clocks=("cki",), extra_f=CLOCK_REST_F, corner=corner),
+             f"Vip inp_s 0 {load.cm_v + 0.0025:.9f}", f"Vin inn_s 0 {load.cm_v - 0.0025:.9f}",
+             f"Rip inp_s inp {load.r_ohm:.6g}", f"Rin inn_s inn {load.r_ohm:.6g}",
+             f"Cip inp 0 {load.c_f:.6g}", f"Cin inn 0 {load.c_f:.6g}",
+             "Xs inp inn cki q qb vdd 0 sampler"]
+    for j, nf in enumerate(Q_LOAD_FINS):
+        lines += [f"Nl{j}p ql{j} q vdd vdd pmos_lvt nfin={nf} l=20n {spice.junction(nf)}",
+                  f"Nl{j}n ql{j} q 0 0 nmos_lvt nfin={nf} l=20n {spice.junction(nf)}"]
+    lines += [f".tran 0.25p {CLOCK_REF_S:.6g} 0 0.5p", ".control", "set wr_singlescale", "set wr_vecnames",
+              "run", "wrdata clk_buf.txt v(cki)", "echo skacq_run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def clk_buf_edges(corner: str | None, folder: Path, load: "Load") -> tuple[float, float]:
+    """clk_buf's 20-80 % rise and fall (s) at a sampler's clock pin (clk_buf_edge_deck), over the
+    edges after CLOCK_REF_SETTLE_S: the edges that the bench's clock must give each pin."""
+    folder = Path(folder)
+    spice.run(clk_buf_edge_deck(corner, load), folder, "clk_buf")
+    w = spice.read_wrdata(folder / "clk_buf.txt")
+    if "v(cki)" not in w:
+        raise SamplerError(f"the clk_buf run did not write cki: {folder}")
+    m = w["time"] > CLOCK_REF_SETTLE_S
+    return edge_times(w["time"][m], w["v(cki)"][m], spice.corner_vdd(corner))
 
 
 def run_stop_s(edges: int = RUN_EDGES) -> float:
@@ -646,8 +686,12 @@ class OffsetRunner:
     step at a time, each in folder/step<N>/g<j>. On the first step every clock pin's 20-80 % edges
     are measured (edges: {key: (rise, fall) s}) and checked against clk_buf's (check_clock_edges)."""
 
-    def __init__(self, corner: str | None, folder: Path, copies: dict[str, str], load: Load, jobs: int = 3):
+    def __init__(self, corner: str | None, folder: Path, copies: dict[str, str], load: Load, jobs: int = 3,
+                 clk_buf_s: tuple[float, float] | None = None):
         self.corner, self.folder, self.copies, self.load = corner, Path(folder), copies, load
+        if clk_buf_s is None:
+            raise SamplerError("the offset runs need clk_buf's edges to check their clocks against")
+        self.clk_buf_s = clk_buf_s
         self.edges: dict[str, tuple[float, float]] = {}
         self.keys = list(copies)
         self.groups = [self.keys[j::max(1, jobs)] for j in range(max(1, jobs))]
@@ -669,7 +713,7 @@ class OffsetRunner:
                 raise SamplerError(f"the run did not write ck_{k} and q_{k}: {folder}")
             if self.step == 0:      # every clock pin's edges against clk_buf's, once
                 self.edges[k] = edge_times(w["time"], w[f"v(ck_{k})"], self.vdd)
-                check_clock_edges(*self.edges[k], self.corner, f"clock of {k} ({folder})")
+                check_clock_edges(*self.edges[k], self.clk_buf_s, f"clock of {k} ({folder})")
             try:
                 out[k] = decide_from_wave(w["time"], w[f"v(ck_{k})"], w[f"v(q_{k})"], self.vdd)
             except SamplerError as e:
@@ -721,7 +765,8 @@ def main(argv=None) -> int:
                 raise SamplerError("at least 2 seeds")
             copies, _ = seed_copies(body, a.samples, sigma)
         ck_name = clock_corner(a.corner)
-        run = OffsetRunner(a.corner, folder / "runs", copies, load, a.jobs)
+        want = clk_buf_edges(a.corner, folder / "clk_buf", load)
+        run = OffsetRunner(a.corner, folder / "runs", copies, load, a.jobs, want)
         res = bisect(run, len(copies))
     except (spice.SpiceError, SamplerError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
@@ -734,11 +779,10 @@ def main(argv=None) -> int:
           f"{load.c_f * 1e15:.2f} fF a side (ctle output); bisection {OFFSET_BOUNDS_V[0] * 1e3:g} to "
           f"{OFFSET_BOUNDS_V[1] * 1e3:g} mV in {res.steps} steps to {RESOLUTION_V * 1e3:g} mV")
     er = np.array(list(run.edges.values())) * 1e12
-    want = CLOCK_EDGES_S[ck_name]
     print(f"# clock: 0 to vdd at {F_CK / 1e9:g} GHz, ramps {CLOCK_RAMP_S[ck_name][0] * 1e12:g} / "
           f"{CLOCK_RAMP_S[ck_name][1] * 1e12:g} ps behind {CLOCK_R_OHM:g} ohm, {CLOCK_REST_F * 1e15:g} fF besides the pin; pins' 20-80 % rise "
           f"{er[:, 0].min():.2f}-{er[:, 0].max():.2f} ps, fall {er[:, 1].min():.2f}-{er[:, 1].max():.2f} ps "
-          f"(clk_buf's {want[0] * 1e12:g} / {want[1] * 1e12:g} ps)")
+          f"(clk_buf's {want[0] * 1e12:.2f} / {want[1] * 1e12:.2f} ps, measured in {folder / 'clk_buf'})")
     print(f"# {int(res.flipped.sum())} of {len(copies)} samplers flipped from cycle to cycle at a step's "
           "input, which was then taken as the offset")
     if a.sensitivity is not None:

@@ -357,21 +357,39 @@ def test_garbled_clocks_and_pulses_raise():
         sm.clock_pulse(0.7, (2e-12, 2e-12), 4e9, 0.5e-12)
 
 
-def test_clock_edges_are_checked_against_clk_bufs_at_the_corner():
-    tr, tf = sm.CLOCK_EDGES_S["ss"]
-    sm.check_clock_edges(tr * 1.1, tf * 0.9, "ss")
+def test_clock_edges_are_checked_against_clk_bufs_as_measured():
+    tr, tf = 7.8e-12, 7.6e-12
+    sm.check_clock_edges(tr * 1.1, tf * 0.9, (tr, tf))
     with pytest.raises(sm.SamplerError, match="rise"):
-        sm.check_clock_edges(tr * 1.2, tf, "ss")
+        sm.check_clock_edges(tr * 1.2, tf, (tr, tf))
     with pytest.raises(sm.SamplerError, match="fall"):
-        sm.check_clock_edges(tr, tf * 0.8, "ss")
-    # a swapped pair fails where rise and fall differ by more than the bound: ss's edges against ff's
-    tr_ff, tf_ff = sm.CLOCK_EDGES_S["ff"]
+        sm.check_clock_edges(tr, tf * 0.8, (tr, tf))
+    # a swapped pair fails where rise and fall differ by more than the bound, in both orders
     with pytest.raises(sm.SamplerError):
-        sm.check_clock_edges(tr_ff, tf_ff, "ss")
+        sm.check_clock_edges(5e-12, 8e-12, (8e-12, 5e-12))
     with pytest.raises(sm.SamplerError):
-        sm.check_clock_edges(float("nan"), tf, "ss")
+        sm.check_clock_edges(8e-12, 5e-12, (5e-12, 8e-12))
+    with pytest.raises(sm.SamplerError):
+        sm.check_clock_edges(float("nan"), tf, (tr, tf))
+    with pytest.raises(sm.SamplerError, match="positive"):
+        sm.check_clock_edges(tr, tf, (0.0, tf))
     with pytest.raises(sm.SamplerError, match="corner"):
-        sm.check_clock_edges(tr, tf, "nokit")
+        sm.clock_corner("nokit")
+
+
+def test_the_clk_buf_reference_is_a_real_clk_buf_on_a_real_sampler_pin(monkeypatch):
+    monkeypatch.setattr(sm.spice, "header", lambda corner=None: "* header\n")
+    monkeypatch.setattr(sm.spice, "corner_vdd", lambda corner=None: 0.7)
+    monkeypatch.setattr(sm.spice, "netlist_lines", lambda cells: "* cells " + " ".join(cells) + "\n")
+    load = sm.Load(r_ohm=750.0, c_f=24e-15, cm_v=0.48)
+    lines = sm.clk_buf_edge_deck("tt", load).splitlines()
+    assert "* cells sampler clk_buf" in lines
+    assert "Xbi p1p p1n cki vdd 0 clk_buf" in lines and "Xs inp inn cki q qb vdd 0 sampler" in lines
+    assert f"Cl_cki cki 0 {sm.CLOCK_REST_F:g}" in lines
+    assert any(l.startswith("Rsp1p ") for l in lines)                # the phase behind a resistor
+    netlist = lines[:lines.index(".control")]
+    assert not any(l.split()[0][0].upper() in "EGFHB" for l in netlist if l and not l.startswith(("*", ".", "+")))
+    assert any(l.startswith(".tran") and f"{sm.CLOCK_REF_S:.6g}" in l for l in lines)
 
 
 def test_a_run_ends_after_the_last_read():
