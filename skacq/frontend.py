@@ -87,6 +87,55 @@ VCM_TOL_V = 2e-3
 rx_term's divider: the operating point's spurious state (vcm_nodeset), or a DC current drawn from
 vcm by the bench."""
 CHANNEL = ROOT / "benches" / "channel_line.sp"
+
+
+def channel_leg_nodes(text: str | None = None) -> list[str]:
+    """The inner nodes of the channel's leg (host_channel_leg in benches/channel_line.sp): every
+    node of its element lines but its ports and ground, in order of appearance. FrontEndError
+    when the leg is not found or has no inner node."""
+    text = CHANNEL.read_text() if text is None else text
+    m = re.search(r"^\.subckt\s+host_channel_leg\s+(\S+)\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise FrontEndError("no subcircuit host_channel_leg in the channel's netlist")
+    ports = {m.group(1).lower(), m.group(2).lower(), "0"}
+    nodes: list[str] = []
+    for line in m.group(3).splitlines():
+        w = line.split()
+        if not w or w[0][0] in "*.+":
+            continue
+        k = {"r": 2, "l": 2, "c": 2, "t": 4}.get(w[0][0].lower())
+        if k is None:
+            raise FrontEndError(f"channel leg: element {w[0]} of a kind the start does not know")
+        nodes += [n.lower() for n in w[1:1 + k] if n.lower() not in ports and n.lower() not in nodes]
+    if not nodes:
+        raise FrontEndError("the channel's leg has no inner node")
+    return nodes
+
+
+def channel_start_lines(log: str) -> tuple[float, str]:
+    """(pads' level V, .ic lines) for a transient under `uic` from the receiver's own operating point.
+
+    log: the `print all` of an operating point of front_end_lines(channel='none'): the receiver
+    with its pads open. The channel carries no DC current (the transmitter's coupling capacitors
+    and its loss sections' R-C arms block it), so in the whole circuit's operating point every node
+    of a leg, both ends of its lines among them, sits at its pad's level, and the transmitter's
+    side of each coupling capacitor at the EMF's 0 V: .ic lines for the receiver's nodes
+    (ic_lines), for every inner node of each leg and its transmitter end (tp, tn) at the pads'
+    level, and for txp, txn at 0 V. The legs' lines start at that level through host_channel's
+    vicp and vicn (front_end_lines' channel): an ideal line ignores .ic under `uic`.
+    Why not the operating point of the whole deck: ngspice's solution of the lines' DC is not
+    reliable here (doc/notes/frontend-pulse-vcm.md). FrontEndError when the pads differ (the
+    receiver is symmetric at DC) or are missing."""
+    ics = ic_lines(log)
+    vals = {n.lower(): float(v) for n, v in _NODE.findall(log) if "#" not in n}
+    if "padp" not in vals or "padn" not in vals:
+        raise FrontEndError("the receiver's operating point has no pads")
+    vp, vn = vals["padp"], vals["padn"]
+    if abs(vp - vn) > 1e-6:
+        raise FrontEndError(f"the pads' levels differ at the operating point: {vp:.6g} and {vn:.6g} V")
+    ch = [f"v(xch.x{leg}.{n})={vp:.6g}" for leg in ("p", "n") for n in channel_leg_nodes()]
+    ch += [f"v(tp)={vp:.6g}", f"v(tn)={vp:.6g}", "v(txp)=0", "v(txn)=0"]
+    return vp, ics + "".join(".ic " + " ".join(ch[i:i + 8]) + "\n" for i in range(0, len(ch), 8))
 FRONT_END_CELLS = ("rx_term", "bias_gen", "ctle", "sampler", "din_buf", "clk_buf")
 """The leaf cells that front_end_lines instantiates (and bbpd with sampler_load='bbpd'). A deck
 includes only the cells it uses (under signoff, $SIGNOFF_NETLIST holds them all)."""
@@ -176,8 +225,13 @@ def sampler_load_lines(kind: str = "gates") -> list[str]:
 def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: float = 0.0,
                     f_ck_hz: float = F_CK, sampler_load: str = "gates", din_load_f: float = DIN_LOAD_F,
                     clock_extra_f: float | dict | None = None, models: bool = True, cells=(),
-                    rj_rms_s: float = 0.0, seed: int = 1) -> list[str]:
+                    rj_rms_s: float = 0.0, seed: int = 1, channel: str = "op") -> list[str]:
     """SPICE lines of the front end behind the bench transmitter and the channel, clocked as in the slice.
+
+    channel: 'op' (the transmitter and the channel in the deck, solved by its operating point, with
+    vcm_nodeset), 'none' (neither: the receiver alone, for the operating point that
+    channel_start_lines takes) or a float, the pads' level (V): the channel's lines start there
+    (host_channel's vicp and vicn, for a transient under `uic` from channel_start_lines).
 
     What is in (nets as in rx_slice, at the top level of the deck):
       - models=True: the corner's header (spice.header(corner)), the leaf cells that it uses
@@ -216,10 +270,18 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
         need = set(FRONT_END_CELLS) | set(cells) | ({"bbpd"} if sampler_load == "bbpd" else set())
         out += [spice.header(corner), spice.netlist_lines([c for c in spice.LEAF_CELLS if c in need]),
                 f".include {CHANNEL}"]
-    out += ["Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
-            tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
-            "Xch tp tn padp padn host_channel",
-            "Xterm padp padn vcm vdd 0 rx_term", vcm_nodeset(vdd),
+    if channel == "op":
+        link = [tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
+                "Xch tp tn padp padn host_channel"]
+    elif channel == "none":
+        link = []
+    elif isinstance(channel, float) and np.isfinite(channel):
+        link = [tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
+                f"Xch tp tn padp padn host_channel vicp={channel:.6g} vicn={channel:.6g}"]
+    else:
+        raise ValueError(f"channel must be 'op', 'none' or the pads' level in V, not {channel!r}")
+    out += ["Vdd vdd 0 {vdd}", *ring.reference_source("iref"), *link,
+            "Xterm padp padn vcm vdd 0 rx_term", *([vcm_nodeset(vdd)] if channel == "op" else []),
             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
             f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
             "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
@@ -278,16 +340,25 @@ def pulse_run_bits(delay_s: float = PR_DELAY_S) -> int:
     return int(np.ceil((pulse_window(delay_s)[1] - delay_s) / UI)) + 1
 
 
-def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP) -> str:
+def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start: tuple | None = None) -> str:
     """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S and the clocks at
-    PR_CLOCK_PHASE_S, no uic, to the window's end."""
+    PR_CLOCK_PHASE_S, to the window's end.
+
+    start None: the operating point of the receiver alone (channel 'none'), `print all` for
+    channel_start_lines. start (pads' level V, .ic lines) from it: the transient under `uic`, the
+    channel's lines at the pads' level."""
     n = pulse_run_bits()
     t_stop = pulse_window()[1] + 10e-12
-    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S)
-    return "\n".join([f"skacq front-end pulse response at {corner or spice.corner_name()}", *lines,
-                      f".tran 0.5p {t_stop:.5g} 0 {max_step}", ".control", "set wr_singlescale",
-                      "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}", "echo skacq_run_complete",
-                      ".endc", ".end", ""])
+    name = f"skacq front-end pulse response at {corner or spice.corner_name()}"
+    if start is None:
+        lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S, channel="none")
+        return "\n".join([name, *lines, ".control", "op", "print all", "echo skacq_run_complete", ".endc",
+                          ".end", ""])
+    v_pad, ics = start
+    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S, channel=float(v_pad))
+    return "\n".join([name, *lines, ics.rstrip("\n"), f".tran 0.5p {t_stop:.5g} 0 {max_step} uic", ".control",
+                      "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}",
+                      "echo skacq_run_complete", ".endc", ".end", ""])
 
 
 class FrontEndError(ValueError):
@@ -600,9 +671,11 @@ def _child_cpu() -> float:
 
 
 def slicer_common_mode(corner: str | None, folder: Path) -> float:
-    """Common mode of the slicer input (V): (slp + sln) / 2 at the operating point of front_end_lines."""
+    """Common mode of the slicer input (V): (slp + sln) / 2 at the operating point of the receiver
+    (front_end_lines with channel 'none': the channel carries no DC current, and ngspice's solution
+    of its lines at DC is not reliable, doc/notes/frontend-pulse-vcm.md)."""
     deck = "\n".join([f"skacq slicer common mode at {corner or spice.corner_name()}",
-                      *front_end_lines(tx.bits(8), 1e-9, corner), ".control", "op",
+                      *front_end_lines(tx.bits(8), 1e-9, corner, channel="none"), ".control", "op",
                       "let slicer_cm_v = (v(slp) + v(sln)) / 2", "print slicer_cm_v",
                       "echo skacq_run_complete", ".endc", ".end", ""])
     vals = spice.values(spice.run(deck, folder, "slicer_cm"))
@@ -780,7 +853,15 @@ def noise_parts(log: str) -> dict:
     return {"total_v_rms": total, **{g: float(np.sqrt(v)) for g, v in parts.items()}}
 
 
-def front_end_noise_deck(corner: str | None) -> str:
+NOISE_OP_VARIANTS = ("", ".option gmin=1e-15", ".option gmin=1e-13", ".option noopiter")
+"""The noise deck's operating point holds the channel (a .noise needs it), whose DC ngspice does not
+solve reliably (doc/notes/frontend-pulse-vcm.md): the deck prints vcm at its operating point, and
+noise runs it with each of these options in turn until vcm sits within VCM_TOL_V of rx_term's
+divider (none of them moves the circuit: gmin is a conductance to ground on every node, 1e-12 S
+by default)."""
+
+
+def front_end_noise_deck(corner: str | None, option: str = "") -> str:
     """.noise of the front end at the slicer input v(slp, sln), KLU off (.option sparse).
 
     The transmitter as a small-signal source (each leg's EMF 0 V DC, 0.5 V AC, opposite phases,
@@ -798,14 +879,14 @@ def front_end_noise_deck(corner: str | None) -> str:
              f"Rtx_p txp_emf txp {tx.R_S:g}", f"Rtx_n txn_emf txn {tx.R_S:g}",
              f"Ctx_p txp tp {tx.C_AC:g}", f"Ctx_n txn tn {tx.C_AC:g}",
              "Xch tp tn padp padn host_channel", "Xterm padp padn vcm vdd 0 rx_term",
-             vcm_nodeset(spice.corner_vdd(corner)),
+             vcm_nodeset(spice.corner_vdd(corner)), *([option] if option else []),
              "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
              "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
              *[f"Xs_{q} slp sln {c} {q} {q}b vdd 0 sampler" for c, q in SAMPLER_OUT.items()],
              *[f"Vck_{c} {c} 0 0" for c in CLOCKS],
              "Xlim slp sln ib_lim din dinb vdd 0 din_buf",
              f"Cl_din din 0 {DIN_LOAD_F:g}", f"Cl_dinb dinb 0 {DIN_LOAD_F:g}",
-             ".control",
+             ".control", "op", "let noise_vcm_v = v(vcm)", "print noise_vcm_v",
              f"noise v(slp,sln) vtx_p dec {NOISE_POINTS} {NOISE_F_START_HZ:g} {NOISE_F_STOP_HZ:g} 1",
              "setplot noise2", "print all", "echo skacq_run_complete", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -930,10 +1011,10 @@ def noise(corner: str | None, folder: Path) -> dict:
     vdd = spice.corner_vdd(corner)
     temp = _temperature(corner)
     cm = slicer_common_mode(corner, folder / "cm")
-    logs = _run_all({"noise_fe": (front_end_noise_deck(corner), folder / "fe"),
-                     "gamma": (gamma_deck(corner, cm), folder / "gamma"),
+    logs = _run_all({"gamma": (gamma_deck(corner, cm), folder / "gamma"),
                      "integration": (integration_deck(corner, cm), folder / "integration")})
-    fe = noise_parts(logs["noise_fe"])
+    fe_log, variant = noise_run(corner, folder / "fe")
+    fe = noise_parts(fe_log)
     gamma, _ = gamma_from_log(logs["gamma"], temp)
     w = read_wave(folder / "integration" / "integration.txt")
     t = w["time"]
@@ -947,8 +1028,27 @@ def noise(corner: str | None, folder: Path) -> dict:
     out = {"noise_v_rms": float(np.hypot(fe["total_v_rms"], s)), "front_end_v_rms": fe["total_v_rms"]}
     out.update({f"fe_{k}_v_rms": v for k, v in fe.items() if k != "total_v_rms"})
     out.update({"sampler_v_rms": s, "sampler_gamma": gamma, "sampler_g_cs": g_cs,
-                "sampler_t_int_s": t_end - edge, "slicer_cm_v": cm, "cpu_s": _child_cpu() - cpu0})
+                "sampler_t_int_s": t_end - edge, "slicer_cm_v": cm, "noise_op_variant": variant,
+                "cpu_s": _child_cpu() - cpu0})
     return out
+
+
+def noise_run(corner: str | None, folder: Path) -> tuple[str, int]:
+    """The front end's .noise (front_end_noise_deck), run with each of NOISE_OP_VARIANTS in turn
+    until its operating point's vcm sits within VCM_TOL_V of rx_term's divider; (log, the variant's
+    index). FrontEndError when vcm is not printed or no variant gets there."""
+    want = VCM_SHARE * spice.corner_vdd(corner)
+    seen = []
+    for k, option in enumerate(NOISE_OP_VARIANTS):
+        log = spice.run(front_end_noise_deck(corner, option), Path(folder) / f"op{k}", "noise_fe")
+        v = spice.values(log).get("noise_vcm_v")
+        if v is None:
+            raise FrontEndError(f"the noise deck did not print vcm: {Path(folder) / f'op{k}'}")
+        if abs(v - want) <= VCM_TOL_V:
+            return log, k
+        seen.append(f"{option or 'as written'}: {v * 1e3:.2f} mV")
+    raise FrontEndError(f"the noise deck's vcm never came to rx_term's divider ({want * 1e3:.2f} mV): "
+                        + "; ".join(seen))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1203,7 +1303,8 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     folder = Path(folder)
     cpu0 = _child_cpu()
     vdd = spice.corner_vdd(corner)
-    spice.run(pulse_deck(corner, "pulse.txt"), folder, "pulse")
+    start = channel_start_lines(spice.run(pulse_deck(corner, "pulse.txt"), folder, "pulse_op"))
+    spice.run(pulse_deck(corner, "pulse.txt", start=start), folder, "pulse")
     w = read_wave(folder / "pulse.txt")
     t, v = w["time"], w["v(slp)"] - w["v(sln)"]
     t_a, t_b = pulse_window()
@@ -1266,6 +1367,7 @@ def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
            f"pulse_cpu_s = {pr.cpu_s:.1f}"]
     out += [f"{k.replace('_v_rms', '_mv_rms')} = {v * 1e3:.4f}" for k, v in nz.items() if k.endswith("_v_rms")]
     out += [f"sampler_gamma = {nz['sampler_gamma']:.3f}", f"sampler_t_int_ps = {nz['sampler_t_int_s'] * 1e12:.2f}",
+            *([f"noise_op_variant = {nz['noise_op_variant']}"] if "noise_op_variant" in nz else []),
             f"noise_cpu_s = {nz['cpu_s']:.1f}"]
     out += [f"{k[:-2]}_ps = {v * 1e12:.3f}" for k, v in ap.items() if k.startswith("aperture")]
     out += [f"aperture_monotonic = {ap['monotonic']:.0f}", f"aperture_cpu_s = {ap['cpu_s']:.1f}"]

@@ -471,3 +471,84 @@ def test_the_pulse_run_puts_cki_on_the_eye_centres():
     # cki rose 40 to 44 ps after the eye centre with phase 0: the phase takes that back, modulo a UI
     assert abs((fe.PR_CLOCK_PHASE_S + 42e-12 + UI / 2) % UI - UI / 2) < 1e-15
     assert "v(vcm)" in fe.PR_VECTORS and "v(cki)" in fe.PR_VECTORS
+
+
+LEG = """* a leg
+.subckt host_channel_leg a b vic=0
+Cpad_a a 0 1.5e-13
+Tt a 0 s0 0 z0=50 td=1n rel=10 ic={vic}, 0, {vic}, 0
+R0 s0 m0 50
+L0 m0 s1 1n
+C0 m0 0 1p
+Tc s1 0 b 0 z0=45 td=1p rel=10 ic={vic}, 0, {vic}, 0
+.ends host_channel_leg
+"""
+
+
+def test_the_channel_legs_inner_nodes_are_read_without_ports_or_ground():
+    assert fe.channel_leg_nodes(LEG) == ["s0", "m0", "s1"]
+    nodes = fe.channel_leg_nodes()
+    assert "s0" in nodes and "m0_y0" in nodes and "a" not in nodes and "b" not in nodes and "0" not in nodes
+    with pytest.raises(fe.FrontEndError, match="host_channel_leg"):
+        fe.channel_leg_nodes("* nothing\n")
+    with pytest.raises(fe.FrontEndError, match="kind"):
+        fe.channel_leg_nodes(LEG.replace("R0 s0 m0 50", "E0 s0 m0 x y 1"))
+
+
+def test_the_channel_starts_at_the_pads_level_and_the_transmitter_side_at_zero():
+    log = "\n".join(["vcm = 5.4000e-01", "padp = 5.4000e-01", "padn = 5.4000e-01", "slp = 4.8e-01",
+                     "vdd#branch = -1e-3", ""])
+    v, ics = fe.channel_start_lines(log)
+    assert v == pytest.approx(0.54)
+    assert "v(padp)=0.54" in ics and "v(slp)=0.48" in ics and "branch" not in ics
+    assert "v(xch.xp.s0)=0.54" in ics and "v(xch.xn.s0)=0.54" in ics
+    assert "v(tp)=0.54" in ics and "v(txp)=0" in ics and "v(txn)=0" in ics
+    with pytest.raises(fe.FrontEndError, match="differ"):
+        fe.channel_start_lines(log.replace("padn = 5.4000e-01", "padn = 5.1000e-01"))
+    with pytest.raises(fe.FrontEndError):
+        fe.channel_start_lines(log.replace("padp = 5.4000e-01", "padp = nan"))
+    with pytest.raises(fe.FrontEndError, match="pads"):
+        fe.channel_start_lines("vcm = 5.4e-01\n")
+
+
+def test_front_end_lines_put_the_channel_in_or_out_as_asked():
+    def xch(ch):
+        lines = fe.front_end_lines(tx.bits(16), 0.2e-9, "tt", models=False, channel=ch)
+        return [ln for ln in lines if ln.startswith("Xch ")], any(ln.startswith(".nodeset") for ln in lines), lines
+    a, ns_a, _ = xch("op")
+    assert a == ["Xch tp tn padp padn host_channel"] and ns_a
+    b, ns_b, lines_b = xch("none")
+    assert b == [] and not ns_b and not any(ln.startswith("Vtx_p") for ln in lines_b)
+    c, ns_c, _ = xch(0.54)
+    assert c == ["Xch tp tn padp padn host_channel vicp=0.54 vicn=0.54"] and not ns_c
+    with pytest.raises(ValueError):
+        xch("open")
+    with pytest.raises(ValueError):
+        xch(float("nan"))
+
+
+def test_the_pulse_deck_solves_the_receiver_alone_then_starts_the_channel_in_state():
+    op = fe.pulse_deck("tt", "w.txt")
+    assert "Xch " not in op and "\nop\n" in op and "uic" not in op
+    run = fe.pulse_deck("tt", "w.txt", start=(0.54, ".ic v(vcm)=0.54\n"))
+    assert "host_channel vicp=0.54 vicn=0.54" in run and ".ic v(vcm)=0.54" in run
+    assert any(ln.startswith(".tran") and ln.endswith(" uic") for ln in run.splitlines())
+
+
+def test_the_noise_run_takes_the_first_variant_whose_vcm_is_the_dividers(monkeypatch, tmp_path):
+    want = fe.VCM_SHARE * fe.spice.corner_vdd("tt")
+    got = iter([want - 0.024, want + 0.011, want + 0.0005])
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return f"noise_vcm_v = {next(got):.6f}\nonoise_total = 1e-3\n"
+    monkeypatch.setattr(fe.spice, "run", run)
+    log, k = fe.noise_run("tt", tmp_path)
+    assert k == 2 and fe.NOISE_OP_VARIANTS[2] in decks[2] and fe.NOISE_OP_VARIANTS[1] not in decks[2]
+    got = iter([want - 0.03] * len(fe.NOISE_OP_VARIANTS))
+    with pytest.raises(fe.FrontEndError, match="never"):
+        fe.noise_run("tt", tmp_path)
+    monkeypatch.setattr(fe.spice, "run", lambda deck, folder, name: "onoise_total = 1e-3\n")
+    with pytest.raises(fe.FrontEndError, match="did not print"):
+        fe.noise_run("tt", tmp_path)
