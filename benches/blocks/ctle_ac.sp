@@ -10,8 +10,8 @@ ctle_ac: CTLE small-signal transfer and operating point, with its real load
 * ctle_gain_1ghz_db, ctle_gain_4ghz_db, ctle_peak_db (the maximum from 0.1 to 40 GHz),
 * ctle_peak_ghz (geometric middle of the two crossings 0.1 dB under the maximum, f_lo f_hi),
 * ctle_peaking_db (maximum minus DC), ctle_boost_4ghz_db (gain at 4 GHz minus DC: the datasheet's
-* block table), pad_4ghz_db (pads from the 1 V EMF: -6 dB is the matched
-* half).
+* block table), ctle_bw_3db_ghz (where the gain falls 3 dB under its maximum, above the peak),
+* pad_4ghz_db (pads from the 1 V EMF: -6 dB is the matched half).
 Vdd vdd 0 {vdd}
 Iref vdd iref 2e-05
 Rref vdd iref 1e+06
@@ -74,6 +74,11 @@ let ctle_peak_db = ctle_peak_gain_db
 echo "ctle_peak_db = $&ctle_peak_db"
 echo "ctle_peak_ghz = $&peakghz"
 echo "ctle_peaking_db = $&peaking"
+* bandwidth: where the gain falls 3 dB under its maximum, above the peak (the last fall through it)
+let k3 = ctle_peak_gain_db - 3
+meas ac f_3db when hdb=k3 fall=last
+let bw3 = f_3db/1e9
+echo "ctle_bw_3db_ghz = $&bw3"
 let ch = db((v(padp)-v(padn)))
 meas ac pad_4ghz_db find ch at=4e9
 set wr_singlescale
