@@ -154,9 +154,9 @@ def figures(w: dict, vdd: float) -> dict:
 # ---------------------------------------------------------------------------------------------
 # The word clock's delay after cki, for the link model
 
-DESER_CLOCK_PIN_F = {"cki": 1.05e-15, "ckib": 0.39e-15}
+DESER_CLOCK_PIN_F = {"cki": 1.09e-15, "ckib": 0.42e-15}
 """The deserialiser's own clock pins (F): charge over one rising edge over vdd in bench
-datapath_prbs (spice/deser.sp's header: 1.04 / 0.39 fF at tt). clk_word_deck puts the rest of the
+datapath_prbs (spice/deser.sp's header: 1.09 / 0.42 fF at tt). clk_word_deck puts the rest of the
 slice's load on each clock (skacq.ring.CLOCK_LOADS_F less these) as a bench capacitor."""
 CW_T_START_S = 2.5e-9
 """clk_word_deck: edges are measured from this time on (s). The clocks' duty settles within

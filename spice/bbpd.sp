@@ -13,22 +13,31 @@
 * d0 and e1 go on to cki, and d1 is delayed by one more cki period for the odd edge:
 *   after cki edge n+1:  even edge n   from (b_d0 = d0(n),   a_e0 = e0(n),   a_d1 = d1(n))
 *                        odd edge n-1  from (c_d1 = d1(n-1), b_e1 = e1(n-1), b_d0 = d0(n))
-* The votes are combinational from cki flip-flops: they settle within about 30 ps of each rising
-* cki edge and hold for the rest of the period, so the deserialiser catches them on the next
-* rising cki edge. upo/dno come out one cki period later than upe/dne of the same cki period; the
-* deserialiser lines them up (deser.sp).
-* Timing at 4 GHz, slack at the 50 % crossings (bench datapath_prbs, python3 -m skacq.datapath;
-* tt / ss / ff, ps; the samplers' clock to q 19 to 27 / 25 to 35 / 16 to 23 ps):
-*   d0 on ckib      setup  97 /  89 / 101, hold 146 / 152 / 143
-*   e0 on cki       setup 162 / 155 / 166, hold  80 /  85 /  77
-*   d1 on cki       setup  98 /  91 / 103, hold 145 / 150 / 141
-*   e1 on ckib      setup 161 / 154 / 165, hold  81 /  86 /  78
-*   a_d0 on cki     setup 104 /  97 / 108, hold 142 / 147 / 139
-*   a_e1 on cki     setup 104 /  97 / 108, hold 142 / 147 / 139
-*   a_d1 on cki     setup 224 / 216 / 228, hold  23 /  29 /  20
+* The votes are combinational from cki flip-flops: they change 28.5 to 56.7 / 36.8 to 72.1 / 23.7
+* to 47.8 ps after each rising cki edge (tt / ss / ff: every vdd/2 crossing of upe, dne, upo, dno
+* after the latest rising vdd/2 crossing of cki in the waveform of bench datapath_prbs, commit
+* 909ddb0) and hold for the rest of the period. The deserialiser takes the votes on cki's FALL: each of its capture windows is a slot's
+* state gated with cki, so it is open in the high half of a cki period and closes on cki's falling
+* edge, half a period after the rising edge that launched the votes (spice/deser.sp; the bench
+* measures that path as capture_d0_upe_dne and capture_d1_upo_dno, on the windows' falling edges,
+* and the slot-7 votes on the retime pulse p, which also closes on cki's fall). upo/dno come out one
+* cki period later than upe/dne of the same cki period; the deserialiser lines them up (deser.sp).
+* Timing at 4 GHz, slack at the 50 % crossings, junction areas on every device (bench
+* datapath_prbs, python3 -m skacq.datapath --corner C, commit 909ddb0; tt / ss / ff, ps; the
+* samplers' clock to q 30.8 to 41.0 / 39.3 to 52.6 / 25.9 to 34.3 ps):
+*   d0 on ckib      setup  83 /  71 /  90, hold 158 / 166 / 152
+*   e0 on cki       setup 149 / 138 / 155, hold  92 / 100 /  87
+*   d1 on cki       setup  85 /  73 /  91, hold 156 / 165 / 151
+*   e1 on ckib      setup 148 / 137 / 154, hold  92 / 101 /  87
+*   a_d0 on cki     setup  98 /  89 / 103, hold 147 / 154 / 143
+*   a_e1 on cki     setup  98 /  89 / 103, hold 147 / 154 / 143
+*   a_d1 on cki     setup 218 / 209 / 224, hold  28 /  36 /  24
+*   votes into the deserialiser's captures (its header): setup 65 / 46 / 75 ps at the windows' close
+*   Without junction areas the same bench read d0 on ckib setup 97 / 89 / 101 and a_d1 hold
+*   23 / 29 / 20 ps.
 *   (a_d1 to c_d1, XA1 and XC1 both on cki: with four clk_buf from bench ring phases in place of the
 *   bench drivers, at the slice's clock loads, 29.5 ps at ss and 19.7 ps at ff against 29.2 / 19.6 ps
-*   with the bench drivers over the same 10 ns: doc/notes/clock-clk_buf.md)
+*   with the bench drivers over the same 10 ns, without junction areas: doc/notes/clock-clk_buf.md)
 * Sizes: flip-flop stages 1 fin (they drive one gate pair of the next stage); the output
 * inverters 2 fins, as each flip-flop output drives up to four vote gates; vote gates 2 fins for
 * edges of about 15 ps through their three-high stacks.
@@ -40,9 +49,9 @@
 * swapped: 4 transistors of 132 (2 inverters), and a_d0, a_e1, which skacq.datapath measures (the
 * paths a_d0 and a_e1 on cki, from benches/blocks/datapath_prbs.sp's waveform), would become
 * a_d0b, a_e1b. Not done; nothing else uses a_d0b or a_e1b (grep of the project).
-* Clock input capacitance on cki/ckib 0.43/0.44 fF tt, 0.37/0.40 fF ss, 0.50/0.51 fF ff (charge over one rising
-* edge / vdd); supply current 15.1 uA tt, 13.8 uA ss, 17.7 uA ff
-* (bench datapath_prbs). 132 transistors.
+* Clock input capacitance on cki/ckib 0.43/0.45 fF tt, 0.39/0.40 fF ss, 0.51/0.52 fF ff (charge over one rising
+* edge / vdd); supply current 20.0 uA tt, 18.3 uA ss, 23.1 uA ff (bench datapath_prbs, commit
+* 909ddb0; 15.1 / 13.8 / 17.7 uA without junction areas). 132 transistors.
 * No .ic: every state of the flip-flops is legal and is overwritten within two cki periods. The
 * C2MOS nodes are dynamic, but each is rewritten every cki period (held a half period at most),
 * so device leakage alone holds them; no `.option rshunt` (decks start the logic with `uic`: its

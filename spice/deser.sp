@@ -24,47 +24,60 @@
 * word lags the data word by ONE cki period (the old shift-register cell: two).
 * Word clock: bit x2 of the counter's next state on a flip-flop on cki, inverted: clk_word is high
 * in slots 7, 0, 1, 2 (duty 0.50) and rises with the cki edge that starts slot 7, and
-* p = cki and x3 and clk_word, so p can't open before clk_word rises. The words change 33 to
-* 41 ps after each rising edge of clk_word at tt (43 to 53 ss, 28 to 35 ff) and hold rail to
-* rail for the rest of the 2 ns word: at the read instant (50 ps before the next edge) highs are
-* within 0.04 mV of vdd and lows within 0.02 mV of 0 V at every corner (bench datapath_prbs).
+* p = cki and x3 and clk_word, so p can't open before clk_word rises. clk_word rises 22.0 / 28.0 /
+* 18.8 ps after the rising vdd/2 crossing of cki (at this cell's pin) that raises it, and falls
+* 23.2 / 30.7 / 19.1 ps after the one that lowers it (tt / ss / ff; skacq.datapath.clk_word_delay:
+* python3 -m skacq.datapath --clk-word --corner C, this cell on two real clk_buf with the slice's
+* other clock loads, clk_word loaded by the real fd_sw; the link model's clk_word_delay_s).
+* Figures from here on: junction areas on every device, bench datapath_prbs (python3 -m
+* skacq.datapath --corner C, commit 909ddb0), tt / ss / ff, unless marked otherwise. The words
+* change 42.5 to 52.3 ps after each rising edge of clk_word at tt (55.1 to 68.5 ss, 34.9 to 43.4
+* ff) and hold rail to rail for the rest of the 2 ns word: at the read instant (50 ps before the
+* next edge) highs are within 0.03 mV of vdd and lows within 0.02 mV of 0 V at every corner.
 * Dynamic nodes that remain: the capture nodes (held up to 1.6 ns, from the slot-0 window to p),
 * the retime latches' inner nodes r_<out> (held a word, each before one inverter) and the C2MOS
-* nodes of the flip-flops (a half period). Held by device leakage alone, a capture's high has
-* drooped by at most 14 / 11 / 54 mV (tt / ss / ff; leakage grows hot) and its low risen by at
-* most 0 / 0 / 35 mV when p closes on it; the inner nodes stay between -6 mV and 0.743 V, lows
-* under 28 mV at ff (the edges of p couple onto them) (bench datapath_prbs, no shunt).
+* nodes of the flip-flops (a half period). Held by device leakage alone, a capture's high sits at
+* most 14 / 24 / 44 mV under vdd (leakage grows hot; at ss a vote captured late in its window
+* charges the node less) and its low at most -4 / -5 / +27 mV from 0 V when p closes on it; the
+* inner nodes stay between -5 mV and 0.745 V, lows under 21 mV at ff (the edges of p couple onto
+* them) (no shunt).
 * Start-up: no reset port. The counter's feedback x0 <- not((x2 and not x0) or x3) equals
 * not x3 on the 8-state cycle and brings each of the 8 other states into it within 5 cki periods,
 * so clk_word starts by itself from any state; every capture and retime latch is rewritten once
 * a word. No .ic and no `.option rshunt`: decks start it with `uic` from 0 V (its operating point
 * with static clocks does not converge: doc/notes/datapath-operating-point.md). The two words read
 * in the first 4.5 ns hold start states (bench datapath_prbs, every corner).
-* Timing at 4 GHz, slack at the 50 % crossings (bench datapath_prbs, python3 -m skacq.datapath;
-* tt / ss / ff, ps):
-*   captures (window closes on the cki fall) d0, upe, dne    setup  84 /  72 /  90, hold 141 / 146 / 138
-*   captures of d1 (flip-flop), upo, dno                     setup  88 /  77 /  94, hold 119 / 117 / 119
-*   d1 flip-flop on cki                                       setup  88 /  77 /  94, hold 156 / 165 / 151
-*   retime on p, captured bits (slot 0 reopens after p)     hold 133 / 137 / 129 (setup > 1.5 ns)
-*   retime on p, slot-7 bits straight from the streams      setup  97 /  87 / 103, hold 119 / 118 / 119
-*   bit-0 latch on p (d0, upe, dne)                           setup  92 /  80 /  99, hold 144 / 151 / 140
-*   counter state after the cki fall that closes a window      28 /  36 /  23, settled  97 /  88 / 101 before cki rises
+* Timing at 4 GHz, slack at the 50 % crossings (tt / ss / ff, ps):
+*   captures (window closes on the cki fall) d0, upe, dne    setup  65 /  46 /  75, hold 155 / 165 / 150
+*   captures of d1 (flip-flop), upo, dno                     setup  68 /  49 /  79, hold 118 / 116 / 119
+*   d1 flip-flop on cki                                       setup  71 /  55 /  81, hold 170 / 184 / 162
+*   retime on p, captured bits (slot 0 reopens after p)     hold 135 / 139 / 130 (setup > 1.5 ns)
+*   retime on p, slot-7 bits straight from the streams      setup  87 /  74 /  94, hold 117 / 116 / 118
+*   bit-0 latch on p (d0, upe, dne)                           setup  71 /  53 /  82, hold 156 / 166 / 150
+*   counter state after the cki fall that closes a window      33 /  44 /  27, settled  91 /  80 /  97 before cki rises
+* Without junction areas the captures' setups read 84 / 72 / 90 and 88 / 77 / 94 ps; with them and
+* the stream buffers at 1 fin, 60 / 40 / 72 and 64 / 43 / 75 ps, and a vote's capture at ss reached
+* only 0.549 V (same bench, commit 2b761d2): the seven capture gates on each stream add their
+* junctions to its buffer's load.
 * The race between the counter and the falling cki edge can only open the next slot's window
 * for an instant at the end of a window; that is harmless for captures (rewritten in their own
 * slot) and is removed where it is not: the slot-0 window is also held shut by pb while p is
 * high, and p needs clk_word, which rises only with the cki edge that starts slot 7.
 * Sizes: transmission gates 1 fin: a capture node is one 1-fin gate pair and its wire (about
-* 0.3 fF), charged within the 125 ps window from a 1-fin inverter; stream buffers 1 fin, so the
-* samplers and the bbpd see one 1-fin gate pair as before, and only one capture gate of a stream
+* 0.3 fF), charged within the 125 ps window from its stream; stream buffers' first inverters 1
+* fin, so the samplers and the bbpd see one 1-fin gate pair as before, the second inverters 2 fins
+* (d0, upe, dne, upo, dno: each drives seven capture gates, whose junctions load it, and a bit-0 or
+* slot-7 latch; d1's drives only its flip-flop and stays at 1 fin), and the d1 flip-flop's slave
+* 2 fins (d1f drives seven capture gates and a retime latch); only one capture gate of a stream
 * is open at a time. Retime latches 1 fin: each drives one 1-fin inverter; output inverters 1 fin:
 * each drives its output wire and the consumer's gate. p and pb inverters 6 fins: 51 one-fin gates
 * each (about 1.7 fF), so that p closes within about 20 ps of the cki fall; the p gate 2 fins
 * drives them. Window gates and counter 1 fin: each drives at most seven 1-fin gates. clk_word
 * inverter 4 fins for the slice's word-clock net and the p gate.
-* Clock input capacitance on cki/ckib 1.04/0.39 fF tt, 0.92/0.35 fF ss, 1.21/0.46 fF ff (charge over one rising edge /
-* vdd); supply current 16.5 uA tt, 15.3 uA ss, 19.2 uA ff
-* (bench datapath_prbs). 560 transistors: 452 before the output inverters (96) and the stream
-* buffers' second inverters (12).
+* Clock input capacitance on cki/ckib 1.09/0.42 fF tt, 0.96/0.37 fF ss, 1.28/0.48 fF ff (charge over one rising edge /
+* vdd); supply current 23.3 uA tt, 21.5 uA ss, 26.7 uA ff (16.5 / 15.3 / 19.2 uA without junction
+* areas). 560 transistors: 452 before the output inverters (96) and the stream buffers' second
+* inverters (12).
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt deser d0 d1 upe dne upo dno cki ckib
