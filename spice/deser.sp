@@ -25,10 +25,12 @@
 * Word clock: bit x2 of the counter's next state on a flip-flop on cki, inverted: clk_word is high
 * in slots 7, 0, 1, 2 (duty 0.50) and rises with the cki edge that starts slot 7, and
 * p = cki and x3 and clk_word, so p can't open before clk_word rises. clk_word rises 22.0 / 28.0 /
-* 18.8 ps after the rising vdd/2 crossing of cki (at this cell's pin) that raises it, and falls
+* 18.7 ps after the rising vdd/2 crossing of cki (at this cell's pin) that raises it, and falls
 * 23.2 / 30.7 / 19.1 ps after the one that lowers it (tt / ss / ff; skacq.datapath.clk_word_delay:
 * python3 -m skacq.datapath --clk-word --corner C, this cell on two real clk_buf with the slice's
-* other clock loads, clk_word loaded by the real fd_sw; the link model's clk_word_delay_s).
+* other clock loads, clk_word loaded by the real fd_sw, commit d1df416; the link model's
+* clk_word_delay_s); 17.3 ps rising at ff 0 C and 29.9 ps at ss 100 C (the same function with
+* the header's temperature changed). About 80 to 115 CPU s a corner.
 * Figures from here on: junction areas on every device, bench datapath_prbs (python3 -m
 * skacq.datapath --corner C, commit 909ddb0), tt / ss / ff, unless marked otherwise. The words
 * change 42.5 to 52.3 ps after each rising edge of clk_word at tt (55.1 to 68.5 ss, 34.9 to 43.4
