@@ -1348,8 +1348,53 @@ def _job(name: str, corner: str | None, folder: str):
     return fn(corner, Path(folder) / name)
 
 
+EYE_BITS = 254
+"""Bits of PRBS7 over which pulse_eye takes the model's eye: two periods, every pattern of the
+pattern's length twice."""
+EYE_SETTLE_UI = 40
+"""Bits sent before pulse_eye's window opens (more than the fitted pulse's span)."""
+EYE_STEP_S = 0.5e-12
+"""pulse_eye's time step, s (skacq.eye interpolates the crossings)."""
+
+
+def pulse_eye(pr, bits: int = EYE_BITS) -> dict:
+    """The link model's slicer-input eye from a pulse response, as the lane bench takes the model's:
+    skacq.link.slicer_waveform of the pulse (its front end alone: dt_s, t0_s, v, dc_v) over PRBS7
+    from the transmitter (seed 0x7F), measured by skacq.eye over `bits` bits after EYE_SETTLE_UI,
+    at the centre of the crossings, each centre classed by the bit sent (bit k at the slicer from
+    half a UI before its main cursor, the pulse's largest sample), as the lane classes them.
+    Returns height_v (V; negative when a bit lands on the wrong side) and width_ui (0 for a closed
+    eye). Raises FrontEndError on a pulse the model can't take or an eye that can't be measured."""
+    from types import SimpleNamespace
+    from . import eye, link
+    pd = pr if isinstance(pr, dict) else vars(pr)
+    try:
+        v = np.asarray(pd["v"], dtype=float)
+        fe = SimpleNamespace(dt_s=float(pd["dt_s"]), t0_s=float(pd["t0_s"]), v=v, dc_v=float(pd["dc_v"]), ui_s=UI)
+    except (KeyError, TypeError, ValueError) as e:
+        raise FrontEndError(f"pulse_eye: not a pulse response ({e})") from None
+    if v.ndim != 1 or v.size < 4 or not np.all(np.isfinite(v)) or not fe.dt_s > 0:
+        raise FrontEndError("pulse_eye: the pulse must be a finite 1-D array on a positive step")
+    n = EYE_SETTLE_UI + bits + 8
+    b = tx.bits(n)
+    t_a = EYE_SETTLE_UI * UI + fe.t0_s
+    t_b = t_a + bits * UI
+    t = np.arange(t_a - 2 * UI, t_b + 2 * UI, EYE_STEP_S)
+    try:
+        w = link.slicer_waveform(fe, b, 0.0, t)
+        t_main = fe.t0_s + fe.dt_s * int(np.argmax(v))
+        e = eye.eye(t, w, UI, t_a, t_b, bits=b, t_bit0=t_main - UI / 2)
+    except (ValueError, eye.EyeError) as err:
+        raise FrontEndError(f"pulse_eye: {err}") from None
+    if not e.open:
+        return {"height_v": float(e.height_v), "width_ui": 0.0}
+    return {"height_v": float(e.height_v), "width_ui": float(e.width_ui)}
+
+
 def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
-    """`name = number` lines of the four measurements, in ps, mV and counts."""
+    """`name = number` lines of the four measurements, in ps, mV and counts; the model's eye from
+    the pulse (pulse_eye)."""
+    pe = pulse_eye(pr)
     out = [f"pulse_main_cursor_mv = {pr.main_cursor_v * 1e3:.3f}",
            f"pulse_main_ps = {pr.main_s * 1e12:.2f}",
            *[f"pulse_cursor_{'m' if n < 0 else 'p'}{abs(n)}_mv = {v * 1e3:.3f}"
@@ -1364,6 +1409,8 @@ def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
            f"dinb_delay_fall_ps = {pr.dinb_delay_fall_s * 1e12:.2f}",
            f"fdf_lone_bit_min_ps = {pr.fdf_lone_bit_min_s * 1e12:.2f}",
            f"pulse_vcm_mv = {pr.vcm_v * 1e3:.2f}",
+           *[f"pulse_model_eye_{k} = {v:.{n}f}" for k, v, n in
+             (("height_mv", pe["height_v"] * 1e3, 1), ("width_ui", pe["width_ui"], 3))],
            f"pulse_cpu_s = {pr.cpu_s:.1f}"]
     out += [f"{k.replace('_v_rms', '_mv_rms')} = {v * 1e3:.4f}" for k, v in nz.items() if k.endswith("_v_rms")]
     out += [f"sampler_gamma = {nz['sampler_gamma']:.3f}", f"sampler_t_int_ps = {nz['sampler_t_int_s'] * 1e12:.2f}",

@@ -387,7 +387,7 @@ def _fails(corner, folder):
 
 
 def _pulse(corner, folder):
-    return fe.PulseResponse(dt_s=UI / 32, t0_s=3.875e-9, v=np.ones(4), dc_v=0.0, residual_v_rms=1e-3,
+    return fe.PulseResponse(dt_s=UI / 32, t0_s=3.875e-9, v=_bump_pulse(0.1)["v"], dc_v=0.0, residual_v_rms=1e-3,
                             main_cursor_v=0.1, main_s=4.3e-9, cursors_v={-1: 0.0, 0: 0.1, 1: -0.01},
                             din_delay_rise_s=29e-12, din_delay_fall_s=28e-12, din_lone_bit_min_s=120e-12,
                             din_lone_high_min_s=120e-12, din_lone_low_min_s=123e-12, dinb_delay_rise_s=29e-12,
@@ -411,6 +411,8 @@ def test_report_lines_give_ps_mv_and_counts():
           "offset_late_s": -26e-12, "up_means_late": True, "cpu_s": 50.0}
     lines = fe.report_lines(_pulse(None, None), nz, ap, vt)
     assert "pulse_main_cursor_mv = 100.000" in lines
+    eye_mv = next(float(l.split("=")[1]) for l in lines if l.startswith("pulse_model_eye_height_mv"))
+    assert eye_mv == pytest.approx(200.0, abs=0.5)                       # twice the lone cursor
     assert "din_lone_bit_min_ps = 120.00" in lines
     assert "noise_mv_rms = 2.4000" in lines
     assert "aperture_ps = 1.800" in lines and "aperture_width_ps = 8.900" in lines
@@ -552,3 +554,38 @@ def test_the_noise_run_takes_the_first_variant_whose_vcm_is_the_dividers(monkeyp
     monkeypatch.setattr(fe.spice, "run", lambda deck, folder, name: "onoise_total = 1e-3\n")
     with pytest.raises(fe.FrontEndError, match="did not print"):
         fe.noise_run("tt", tmp_path)
+
+
+def _bump_pulse(amp=0.1, post=0.0, dt=UI / 32, pre=0.0):
+    """A raised-cosine main cursor of amp (one UI half width) at 4.3 ns, a post-cursor of post and a
+    pre-cursor of pre."""
+    tau = 3.875e-9 + dt * np.arange(32 * 32)
+    x = (tau - 4.3e-9) / UI
+    def bump(c):
+        y = np.abs(x - c)
+        return np.where(y < 1.0, 0.5 * (1 + np.cos(np.pi * y)), 0.0)
+    return {"dt_s": dt, "t0_s": 3.875e-9, "v": amp * bump(0) + post * bump(1) + pre * bump(-1), "dc_v": 0.0}
+
+
+def test_the_model_eye_of_a_lone_cursor_is_twice_it_and_a_post_cursor_takes_twice_its_own():
+    e = fe.pulse_eye(_bump_pulse(0.1))
+    assert e["height_v"] == pytest.approx(0.2, abs=0.5e-3)
+    assert e["width_ui"] == pytest.approx(1.0, abs=0.01)
+    e2 = fe.pulse_eye(_bump_pulse(0.2))
+    assert e2["height_v"] == pytest.approx(2 * e["height_v"], rel=0.01)
+    neg = fe.pulse_eye(_bump_pulse(0.1, post=-0.02))
+    pos = fe.pulse_eye(_bump_pulse(0.1, post=+0.02))
+    assert neg["height_v"] == pytest.approx(0.2 - 0.04, abs=1e-3)
+    assert pos["height_v"] == pytest.approx(0.2 - 0.04, abs=1e-3)     # either sign closes it alike
+    assert neg["width_ui"] < 1.0 and pos["width_ui"] < 1.0
+
+
+def test_the_model_eye_refuses_a_garbled_pulse_and_reports_a_closed_one():
+    with pytest.raises(fe.FrontEndError):
+        fe.pulse_eye({"dt_s": UI / 32, "t0_s": 3.875e-9, "v": [0.1, np.nan, 0.1, 0.1], "dc_v": 0.0})
+    with pytest.raises(fe.FrontEndError):
+        fe.pulse_eye({"dt_s": UI / 32, "t0_s": 3.875e-9, "dc_v": 0.0})
+    closed = fe.pulse_eye(_bump_pulse(0.1, post=+0.06, pre=+0.06))
+    assert closed["height_v"] <= 0 and closed["width_ui"] == 0.0
+    with pytest.raises(fe.FrontEndError, match="settled step"):
+        fe.pulse_eye(_bump_pulse(0.1, post=-0.12))                     # a step that settles negative
