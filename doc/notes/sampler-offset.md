@@ -150,3 +150,27 @@ of about 0.96 on the 17 seeds, and a larger resistor does not help; the cause wa
 (clk_buf's 10-90 % edges at ss, 10.19 / 9.39 ps, have longer tails than the bench clock's, 8.99 /
 8.87 ps, but the 600 ohm source, nearer in its tails, moved the seeds more). ff was not compared
 seed by seed.
+
+## With junction areas: the bench clock follows clk_buf's slower edges
+
+What failed: with the junction rule on every device, the clk_buf cells' own drains (NB3's 30 fins
+on the clock) slowed the edges at a sampler's pin, while the bench clock's source still had the
+ramps tuned to the cells without it. A real clk_buf from the bench ring phase on one sampler's pin
+and 2.5 fF (the deck of skacq.sampler.clk_buf_edge_deck) read 20-80 % rise / fall 6.55 / 6.38,
+7.84 / 7.67 and 6.06 / 5.84 ps at tt / ss / ff, against 5.51 / 5.21, 6.49 / 6.18 and 5.22 / 4.86
+ps for the same deck on the cells without junction areas (commit b16597d); the bench's pins read
+5.84 / 5.46 ps at tt, and at ss the fall would have been 18 % off a clk_buf's, outside the
+bench's 15 %. The figures the bench checked against were typed in, so the check still passed.
+
+Fix: the bench measures clk_buf's edges in its own run (clk_buf_edges, about 2 CPU s) and checks
+every pin against them; the ramps go to 10.7 / 10.6, 12.9 / 12.8 and 9.8 / 9.65 ps (a sweep of
+one nominal sampler's clock at 300 ohm at each corner), which give the pins 6.55 / 6.38, 7.82 to
+7.84 / 7.66 to 7.67 and 6.06 to 6.08 / 5.84 to 5.85 ps (python3 -m skacq.sampler --corner C
+--jobs 2, commit cf77f1c at tt, 1f8440d at ss and ff). A later change of clk_buf that the ramps
+do not follow now fails the bench.
+
+Offsets with junction areas, on those runs: offset_sigma_mv 6.08 / 5.85 / 6.60 mV (mean -0.34 /
+-0.32 / -0.40, std 6.14 / 5.90 / 6.65, largest -12.6 / -11.9 / -13.8 mV), against 7.13 / 6.59 /
+7.94 mV without them (signoff run on 848d4af). The sizes were kept. With the old ramps and the
+junction areas the tt run read 6.10 mV (commit 2b761d2), so the offset's fall comes with the
+junctions, not with the clock. The sensitivity run (--sensitivity) was not repeated.
