@@ -209,14 +209,14 @@ XI_d0 d0 d0x vdd vss deser_inv nf=1
 XI2_d0 d0x d0s vdd vss deser_inv nf=2   $ drives the stream's seven capture gates and its bit-0 latch
 XI_d1 d1 d1x vdd vss deser_inv nf=1
 XI2_d1 d1x d1s vdd vss deser_inv nf=1
-XI_upe upe upex vdd vss deser_inv nf=1
-XI2_upe upex upes vdd vss deser_inv nf=2   $ drives the stream's seven capture gates and its bit-0 latch
-XI_dne dne dnex vdd vss deser_inv nf=1
-XI2_dne dnex dnes vdd vss deser_inv nf=2   $ drives the stream's seven capture gates and its bit-0 latch
-XI_upo upo upox vdd vss deser_inv nf=1
-XI2_upo upox upos vdd vss deser_inv nf=2   $ drives the stream's seven capture gates and its slot-7 retime latch
-XI_dno dno dnox vdd vss deser_inv nf=1
-XI2_dno dnox dnos vdd vss deser_inv nf=2   $ drives the stream's seven capture gates and its slot-7 retime latch
+XI_upe upe upex vdd vss deser_inv nf=2   $ the vote streams' buffers 2 and 4 fins: their captures close half a period after the votes' launch
+XI2_upe upex upes vdd vss deser_inv nf=4   $ drives the stream's seven capture gates and its bit-0 latch
+XI_dne dne dnex vdd vss deser_inv nf=2   $ the vote streams' buffers 2 and 4 fins: their captures close half a period after the votes' launch
+XI2_dne dnex dnes vdd vss deser_inv nf=4   $ drives the stream's seven capture gates and its bit-0 latch
+XI_upo upo upox vdd vss deser_inv nf=2   $ the vote streams' buffers 2 and 4 fins: their captures close half a period after the votes' launch
+XI2_upo upox upos vdd vss deser_inv nf=4   $ drives the stream's seven capture gates and its slot-7 retime latch
+XI_dno dno dnox vdd vss deser_inv nf=2   $ the vote streams' buffers 2 and 4 fins: their captures close half a period after the votes' launch
+XI2_dno dnox dnos vdd vss deser_inv nf=4   $ drives the stream's seven capture gates and its slot-7 retime latch
 * d1 moves to the cki grid: one flip-flop on cki (d1f = d1 of the previous period)
 XF_d1 d1s cki ckib d1f vdd vss deser_ff nf=2   $ slave 2 fins: d1f drives seven capture gates and a retime latch
 * word data: even bits from d0s, odd bits from d1f; retime latch onto r_dataK, inverter to dataK
