@@ -13,17 +13,19 @@
 * d0 and e1 go on to cki, and d1 is delayed by one more cki period for the odd edge:
 *   after cki edge n+1:  even edge n   from (b_d0 = d0(n),   a_e0 = e0(n),   a_d1 = d1(n))
 *                        odd edge n-1  from (c_d1 = d1(n-1), b_e1 = e1(n-1), b_d0 = d0(n))
-* The votes are combinational from cki flip-flops: they change 28.5 to 56.7 / 36.8 to 72.1 / 23.7
-* to 47.8 ps after each rising cki edge (tt / ss / ff: every vdd/2 crossing of upe, dne, upo, dno
+* The votes are combinational from cki flip-flops: they change 29.1 to 58.0 / 37.4 to 73.6 / 24.3
+* to 49.1 ps after each rising cki edge (tt / ss / ff: every vdd/2 crossing of upe, dne, upo, dno
 * after the latest rising vdd/2 crossing of cki in the waveform of bench datapath_prbs, commit
-* 909ddb0) and hold for the rest of the period. The deserialiser takes the votes on cki's FALL: each of its capture windows is a slot's
-* state gated with cki, so it is open in the high half of a cki period and closes on cki's falling
-* edge, half a period after the rising edge that launched the votes (spice/deser.sp; the bench
+* e2f1323) and hold for the rest of the period. The deserialiser takes the votes on cki's FALL:
+* each of its capture windows is a slot's state gated with cki, so it is open in the high half of
+* a cki period and closes on cki's falling edge, half a period after the rising edge that
+* launched the votes (spice/deser.sp; the bench
 * measures that path as capture_d0_upe_dne and capture_d1_upo_dno, on the windows' falling edges,
 * and the slot-7 votes on the retime pulse p, which also closes on cki's fall). upo/dno come out one
 * cki period later than upe/dne of the same cki period; the deserialiser lines them up (deser.sp).
 * Timing at 4 GHz, slack at the 50 % crossings, junction areas on every device (bench
-* datapath_prbs, python3 -m skacq.datapath --corner C, commit 909ddb0; tt / ss / ff, ps; the
+* datapath_prbs, python3 -m skacq.datapath --corner C, commits 909ddb0 and e2f1323, the same for
+* these paths; tt / ss / ff, ps; the
 * samplers' clock to q 30.8 to 41.0 / 39.3 to 52.6 / 25.9 to 34.3 ps):
 *   d0 on ckib      setup  83 /  71 /  90, hold 158 / 166 / 152
 *   e0 on cki       setup 149 / 138 / 155, hold  92 / 100 /  87
@@ -32,7 +34,7 @@
 *   a_d0 on cki     setup  98 /  89 / 103, hold 147 / 154 / 143
 *   a_e1 on cki     setup  98 /  89 / 103, hold 147 / 154 / 143
 *   a_d1 on cki     setup 218 / 209 / 224, hold  28 /  36 /  24
-*   votes into the deserialiser's captures (its header): setup 65 / 46 / 75 ps at the windows' close
+*   votes into the deserialiser's captures (its header): setup 68 / 51 / 77 ps at the windows' close
 *   Without junction areas the same bench read d0 on ckib setup 97 / 89 / 101 and a_d1 hold
 *   23 / 29 / 20 ps.
 *   (a_d1 to c_d1, XA1 and XC1 both on cki: with four clk_buf from bench ring phases in place of the
@@ -50,8 +52,9 @@
 * paths a_d0 and a_e1 on cki, from benches/blocks/datapath_prbs.sp's waveform), would become
 * a_d0b, a_e1b. Not done; nothing else uses a_d0b or a_e1b (grep of the project).
 * Clock input capacitance on cki/ckib 0.43/0.45 fF tt, 0.39/0.40 fF ss, 0.51/0.52 fF ff (charge over one rising
-* edge / vdd); supply current 20.0 uA tt, 18.3 uA ss, 23.1 uA ff (bench datapath_prbs, commit
-* 909ddb0; 15.1 / 13.8 / 17.7 uA without junction areas). 132 transistors.
+* edge / vdd); supply current 20.2 uA tt, 18.5 uA ss, 23.4 uA ff (bench datapath_prbs, commit
+* e2f1323, its vote outputs on the deserialiser's 2-fin buffers; 15.1 / 13.8 / 17.7 uA without
+* junction areas). 132 transistors.
 * No .ic: every state of the flip-flops is legal and is overwritten within two cki periods. The
 * C2MOS nodes are dynamic, but each is rewritten every cki period (held a half period at most),
 * so device leakage alone holds them; no `.option rshunt` (decks start the logic with `uic`: its

@@ -32,16 +32,16 @@
 * clk_word_delay_s); 17.3 ps rising at ff 0 C and 29.9 ps at ss 100 C (the same function with
 * the header's temperature changed). About 80 to 115 CPU s a corner.
 * Figures from here on: junction areas on every device, bench datapath_prbs (python3 -m
-* skacq.datapath --corner C, commit 909ddb0), tt / ss / ff, unless marked otherwise. The words
-* change 42.5 to 52.3 ps after each rising edge of clk_word at tt (55.1 to 68.5 ss, 34.9 to 43.4
+* skacq.datapath --corner C, commit e2f1323), tt / ss / ff, unless marked otherwise. The words
+* change 42.5 to 52.4 ps after each rising edge of clk_word at tt (55.1 to 67.7 ss, 34.9 to 43.5
 * ff) and hold rail to rail for the rest of the 2 ns word: at the read instant (50 ps before the
 * next edge) highs are within 0.03 mV of vdd and lows within 0.02 mV of 0 V at every corner.
 * Dynamic nodes that remain: the capture nodes (held up to 1.6 ns, from the slot-0 window to p),
 * the retime latches' inner nodes r_<out> (held a word, each before one inverter) and the C2MOS
 * nodes of the flip-flops (a half period). Held by device leakage alone, a capture's high sits at
-* most 14 / 24 / 44 mV under vdd (leakage grows hot; at ss a vote captured late in its window
-* charges the node less) and its low at most -4 / -5 / +27 mV from 0 V when p closes on it; the
-* inner nodes stay between -5 mV and 0.745 V, lows under 21 mV at ff (the edges of p couple onto
+* most 15 / 12 / 45 mV under vdd (leakage grows hot; a vote captured late in its window charges
+* the node less) and its low at most -3 / -4 / +27 mV from 0 V when p closes on it; the inner
+* nodes stay between -5 mV and 0.745 V, lows under 21 mV at ff (the edges of p couple onto
 * them) (no shunt).
 * Start-up: no reset port. The counter's feedback x0 <- not((x2 and not x0) or x3) equals
 * not x3 on the 8-state cycle and brings each of the 8 other states into it within 5 cki periods,
@@ -50,34 +50,41 @@
 * with static clocks does not converge: doc/notes/datapath-operating-point.md). The two words read
 * in the first 4.5 ns hold start states (bench datapath_prbs, every corner).
 * Timing at 4 GHz, slack at the 50 % crossings (tt / ss / ff, ps):
-*   captures (window closes on the cki fall) d0, upe, dne    setup  65 /  46 /  75, hold 155 / 165 / 150
-*   captures of d1 (flip-flop), upo, dno                     setup  68 /  49 /  79, hold 118 / 116 / 119
+*   captures (window closes on the cki fall) d0, upe, dne    setup  68 /  51 /  77, hold 152 / 161 / 148
+*   captures of d1 (flip-flop), upo, dno                     setup  71 /  54 /  81, hold 118 / 116 / 119
 *   d1 flip-flop on cki                                       setup  71 /  55 /  81, hold 170 / 184 / 162
-*   retime on p, captured bits (slot 0 reopens after p)     hold 135 / 139 / 130 (setup > 1.5 ns)
-*   retime on p, slot-7 bits straight from the streams      setup  87 /  74 /  94, hold 117 / 116 / 118
-*   bit-0 latch on p (d0, upe, dne)                           setup  71 /  53 /  82, hold 156 / 166 / 150
+*   retime on p, captured bits (slot 0 reopens after p)     hold 134 / 139 / 130 (setup > 1.5 ns)
+*   retime on p, slot-7 bits straight from the streams      setup  90 /  78 /  96, hold 117 / 116 / 118
+*   bit-0 latch on p (d0, upe, dne)                           setup  73 /  56 /  83, hold 153 / 161 / 148
 *   counter state after the cki fall that closes a window      33 /  44 /  27, settled  91 /  80 /  97 before cki rises
-* Without junction areas the captures' setups read 84 / 72 / 90 and 88 / 77 / 94 ps; with them and
-* the stream buffers at 1 fin, 60 / 40 / 72 and 64 / 43 / 75 ps, and a vote's capture at ss reached
-* only 0.549 V (same bench, commit 2b761d2): the seven capture gates on each stream add their
-* junctions to its buffer's load.
+* At ss 100 C (the header's temperature changed) the captures' setups read 44 / 45 ps and every
+* output is at its rail at the read instant; at ss with every wire load doubled (cwire 0.3 fF, a
+* copy of these cells, commit 940947f with the vote buffers of e2f1323) 34 / 35 ps, the bit-0
+* latch 34 ps, every output at its rail, the lowest capture high 0.511 V. Without junction areas
+* the captures' setups read 84 / 72 / 90 and 88 / 77 / 94 ps; with them and the stream buffers at 1
+* fin, 60 / 40 / 72 and 64 / 43 / 75 ps, and a vote's capture at ss reached only 0.549 V (same
+* bench, commit 2b761d2): the seven capture gates on each stream add their junctions to its
+* buffer's load (doc/notes/datapath-junctions.md).
 * The race between the counter and the falling cki edge can only open the next slot's window
 * for an instant at the end of a window; that is harmless for captures (rewritten in their own
 * slot) and is removed where it is not: the slot-0 window is also held shut by pb while p is
 * high, and p needs clk_word, which rises only with the cki edge that starts slot 7.
 * Sizes: transmission gates 1 fin: a capture node is one 1-fin gate pair and its wire (about
-* 0.3 fF), charged within the 125 ps window from its stream; stream buffers' first inverters 1
-* fin, so the samplers and the bbpd see one 1-fin gate pair as before, the second inverters 2 fins
-* (d0, upe, dne, upo, dno: each drives seven capture gates, whose junctions load it, and a bit-0 or
-* slot-7 latch; d1's drives only its flip-flop and stays at 1 fin), and the d1 flip-flop's slave
-* 2 fins (d1f drives seven capture gates and a retime latch); only one capture gate of a stream
-* is open at a time. Retime latches 1 fin: each drives one 1-fin inverter; output inverters 1 fin:
+* 0.3 fF), charged within the 125 ps window from its stream. Stream buffers: for d0 and d1 a
+* 1-fin first inverter, so the samplers see one 1-fin gate pair as before, then 2 fins for d0
+* (it drives seven capture gates, whose junctions load it, and the bit-0 latch) and 1 fin for d1
+* (its flip-flop only); for the four votes 2 fins, then 4 fins: a vote is launched by the rising
+* cki edge and captured before the falling one, a half period, and with every wire load doubled
+* at ss the 1- and 2-fin buffers delivered it after the window had closed
+* (doc/notes/datapath-junctions.md), so the bbpd's vote gates see a 2-fin gate pair. The d1
+* flip-flop's slave is 2 fins (d1f drives seven capture gates and a retime latch). Only one
+* capture gate of a stream is open at a time. Retime latches 1 fin: each drives one 1-fin inverter; output inverters 1 fin:
 * each drives its output wire and the consumer's gate. p and pb inverters 6 fins: 51 one-fin gates
 * each (about 1.7 fF), so that p closes within about 20 ps of the cki fall; the p gate 2 fins
 * drives them. Window gates and counter 1 fin: each drives at most seven 1-fin gates. clk_word
 * inverter 4 fins for the slice's word-clock net and the p gate.
 * Clock input capacitance on cki/ckib 1.09/0.42 fF tt, 0.96/0.37 fF ss, 1.28/0.48 fF ff (charge over one rising edge /
-* vdd); supply current 23.3 uA tt, 21.5 uA ss, 26.7 uA ff (16.5 / 15.3 / 19.2 uA without junction
+* vdd); supply current 24.2 uA tt, 22.3 uA ss, 28.0 uA ff (16.5 / 15.3 / 19.2 uA without junction
 * areas). 560 transistors: 452 before the output inverters (96) and the stream buffers' second
 * inverters (12).
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
