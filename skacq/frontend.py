@@ -204,8 +204,9 @@ def _inverter(name: str, inp: str, n: int = 1) -> list[str]:
 def sampler_load_lines(kind: str = "gates") -> list[str]:
     """The samplers' next stage. gates: the slice's input gates as bench 1-fin inverters (d0 and
     d1 each drive a bbpd flip-flop input and a deserialiser input inverter, e0 and e1 a bbpd
-    flip-flop input); bbpd: the real bbpd on cki/ckib, with 1-fin inverters for the deserialiser's
-    inputs on d0, d1 and the four votes; open: nothing (the caller loads d0 d1 e0 e1)."""
+    flip-flop input); bbpd: the real bbpd on cki/ckib, with inverters for the deserialiser's
+    inputs, 1 fin on d0 and d1 and 2 fins on the four votes (spice/deser.sp's stream buffers);
+    open: nothing (the caller loads d0 d1 e0 e1)."""
     if kind not in SAMPLER_LOADS:
         raise ValueError(f"sampler load must be one of {SAMPLER_LOADS}, not {kind!r}")
     if kind == "open":
@@ -218,7 +219,7 @@ def sampler_load_lines(kind: str = "gates") -> list[str]:
     else:
         out.append("Xpd d0 d1 e0 e1 cki ckib upe dne upo dno vdd 0 bbpd")
         for v in ("upe", "dne", "upo", "dno"):
-            out += _inverter(f"ldes_{v}", v)
+            out += _inverter(f"ldes_{v}", v, 2)      # the deserialiser's 2-fin vote buffers
     return out
 
 
