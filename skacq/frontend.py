@@ -63,7 +63,79 @@ def ring_phase(corner: str | None = None) -> tuple[float, float]:
 DIN_LOAD_F = 2e-15
 """Bench capacitor on din and on dinb (F), about four flip-flop inputs, as the block benches load
 din_buf; pass 0 when the frequency detector's cells are put on din and dinb."""
+VCM_SHARE = 27.0 / 35.0
+"""rx_term's common mode as a share of vdd: its divider RB / (RT + RB) = 27 k / (8 k + 27 k)."""
+
+
+def vcm_nodeset(vdd: float) -> str:
+    """A .nodeset of vcm and the pads at rx_term's divider (VCM_SHARE vdd), V.
+
+    Why: with the channel behind the pads, the operating point is not always the circuit's. In the
+    pulse-response deck at tt (ctle RS 6.8 kohm) gmin stepping ended with vcm at 0.5161 V and
+    1.94 uA in each 50 ohm leg, into a channel that has no DC path (every node of a leg at
+    0.51601 V), where the same deck with RS at 6.7 kohm, or with this .nodeset, or with gmin at
+    1e-15, gave 0.5400 V and 1.09 pA (the ctle's gates): a spurious solution of the lines, not a
+    current of the circuit. It moved the ctle's input common mode by 24 mV and the eye by 8 %
+    (doc/notes/frontend-pulse-vcm.md). A .nodeset only starts the Newton iterations there; the
+    solution is still the circuit's, and pulse_response checks vcm (VCM_TOL_V)."""
+    v = VCM_SHARE * vdd
+    return f".nodeset v(vcm)={v:.6g} v(padp)={v:.6g} v(padn)={v:.6g}"
+
+
+VCM_TOL_V = 2e-3
+"""pulse_response refuses a run whose vcm, over the fitted window, sits more than this (V) from
+rx_term's divider: the operating point's spurious state (vcm_nodeset), or a DC current drawn from
+vcm by the bench."""
 CHANNEL = ROOT / "benches" / "channel_line.sp"
+
+
+def channel_leg_nodes(text: str | None = None) -> list[str]:
+    """The inner nodes of the channel's leg (host_channel_leg in benches/channel_line.sp): every
+    node of its element lines but its ports and ground, in order of appearance. FrontEndError
+    when the leg is not found or has no inner node."""
+    text = CHANNEL.read_text() if text is None else text
+    m = re.search(r"^\.subckt\s+host_channel_leg\s+(\S+)\s+(\S+)[^\n]*\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise FrontEndError("no subcircuit host_channel_leg in the channel's netlist")
+    ports = {m.group(1).lower(), m.group(2).lower(), "0"}
+    nodes: list[str] = []
+    for line in m.group(3).splitlines():
+        w = line.split()
+        if not w or w[0][0] in "*.+":
+            continue
+        k = {"r": 2, "l": 2, "c": 2, "t": 4}.get(w[0][0].lower())
+        if k is None:
+            raise FrontEndError(f"channel leg: element {w[0]} of a kind the start does not know")
+        nodes += [n.lower() for n in w[1:1 + k] if n.lower() not in ports and n.lower() not in nodes]
+    if not nodes:
+        raise FrontEndError("the channel's leg has no inner node")
+    return nodes
+
+
+def channel_start_lines(log: str) -> tuple[float, str]:
+    """(pads' level V, .ic lines) for a transient under `uic` from the receiver's own operating point.
+
+    log: the `print all` of an operating point of front_end_lines(channel='none'): the receiver
+    with its pads open. The channel carries no DC current (the transmitter's coupling capacitors
+    and its loss sections' R-C arms block it), so in the whole circuit's operating point every node
+    of a leg, both ends of its lines among them, sits at its pad's level, and the transmitter's
+    side of each coupling capacitor at the EMF's 0 V: .ic lines for the receiver's nodes
+    (ic_lines), for every inner node of each leg and its transmitter end (tp, tn) at the pads'
+    level, and for txp, txn at 0 V. The legs' lines start at that level through host_channel's
+    vicp and vicn (front_end_lines' channel): an ideal line ignores .ic under `uic`.
+    Why not the operating point of the whole deck: ngspice's solution of the lines' DC is not
+    reliable here (doc/notes/frontend-pulse-vcm.md). FrontEndError when the pads differ (the
+    receiver is symmetric at DC) or are missing."""
+    ics = ic_lines(log)
+    vals = {n.lower(): float(v) for n, v in _NODE.findall(log) if "#" not in n}
+    if "padp" not in vals or "padn" not in vals:
+        raise FrontEndError("the receiver's operating point has no pads")
+    vp, vn = vals["padp"], vals["padn"]
+    if abs(vp - vn) > 1e-6:
+        raise FrontEndError(f"the pads' levels differ at the operating point: {vp:.6g} and {vn:.6g} V")
+    ch = [f"v(xch.x{leg}.{n})={vp:.6g}" for leg in ("p", "n") for n in channel_leg_nodes()]
+    ch += [f"v(tp)={vp:.6g}", f"v(tn)={vp:.6g}", "v(txp)=0", "v(txn)=0"]
+    return vp, ics + "".join(".ic " + " ".join(ch[i:i + 8]) + "\n" for i in range(0, len(ch), 8))
 FRONT_END_CELLS = ("rx_term", "bias_gen", "ctle", "sampler", "din_buf", "clk_buf")
 """The leaf cells that front_end_lines instantiates (and bbpd with sampler_load='bbpd'). A deck
 includes only the cells it uses (under signoff, $SIGNOFF_NETLIST holds them all)."""
@@ -132,8 +204,9 @@ def _inverter(name: str, inp: str, n: int = 1) -> list[str]:
 def sampler_load_lines(kind: str = "gates") -> list[str]:
     """The samplers' next stage. gates: the slice's input gates as bench 1-fin inverters (d0 and
     d1 each drive a bbpd flip-flop input and a deserialiser input inverter, e0 and e1 a bbpd
-    flip-flop input); bbpd: the real bbpd on cki/ckib, with 1-fin inverters for the deserialiser's
-    inputs on d0, d1 and the four votes; open: nothing (the caller loads d0 d1 e0 e1)."""
+    flip-flop input); bbpd: the real bbpd on cki/ckib, with inverters for the deserialiser's
+    inputs, 1 fin on d0 and d1 and 2 fins on the four votes (spice/deser.sp's stream buffers);
+    open: nothing (the caller loads d0 d1 e0 e1)."""
     if kind not in SAMPLER_LOADS:
         raise ValueError(f"sampler load must be one of {SAMPLER_LOADS}, not {kind!r}")
     if kind == "open":
@@ -146,15 +219,20 @@ def sampler_load_lines(kind: str = "gates") -> list[str]:
     else:
         out.append("Xpd d0 d1 e0 e1 cki ckib upe dne upo dno vdd 0 bbpd")
         for v in ("upe", "dne", "upo", "dno"):
-            out += _inverter(f"ldes_{v}", v)
+            out += _inverter(f"ldes_{v}", v, 2)      # the deserialiser's 2-fin vote buffers
     return out
 
 
 def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: float = 0.0,
                     f_ck_hz: float = F_CK, sampler_load: str = "gates", din_load_f: float = DIN_LOAD_F,
                     clock_extra_f: float | dict | None = None, models: bool = True, cells=(),
-                    rj_rms_s: float = 0.0, seed: int = 1) -> list[str]:
+                    rj_rms_s: float = 0.0, seed: int = 1, channel: str = "op") -> list[str]:
     """SPICE lines of the front end behind the bench transmitter and the channel, clocked as in the slice.
+
+    channel: 'op' (the transmitter and the channel in the deck, solved by its operating point, with
+    vcm_nodeset), 'none' (neither: the receiver alone, for the operating point that
+    channel_start_lines takes) or a float, the pads' level (V): the channel's lines start there
+    (host_channel's vicp and vicn, for a transient under `uic` from channel_start_lines).
 
     What is in (nets as in rx_slice, at the top level of the deck):
       - models=True: the corner's header (spice.header(corner)), the leaf cells that it uses
@@ -165,7 +243,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
       - the bench transmitter skacq.tx.netlist(bits, delay_s): bit k starts at delay_s + k UI at the
         EMF; 800 mVppd, 20 ps edges, 50 ohm a leg, 100 nF of bench coupling; then
         `Xch tp tn padp padn host_channel`.
-      - rx_term (vcm), bias_gen (ib_ctle, ib_lim; ib_dac into a 4-fin diode, as the DAC's input
+      - rx_term (vcm, with vcm_nodeset for the operating point), bias_gen (ib_ctle, ib_lim; ib_dac into a 4-fin diode, as the DAC's input
         would take it), ctle (slp sln, the slicer input), four samplers
         (d0 on cki, d1 on ckib, e0 on ckq, e1 on ckqb; complements d0b d1b e0b e1b), and din_buf
         (din dinb) with din_load_f on each output.
@@ -193,10 +271,18 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
         need = set(FRONT_END_CELLS) | set(cells) | ({"bbpd"} if sampler_load == "bbpd" else set())
         out += [spice.header(corner), spice.netlist_lines([c for c in spice.LEAF_CELLS if c in need]),
                 f".include {CHANNEL}"]
-    out += ["Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
-            tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
-            "Xch tp tn padp padn host_channel",
-            "Xterm padp padn vcm vdd 0 rx_term",
+    if channel == "op":
+        link = [tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
+                "Xch tp tn padp padn host_channel"]
+    elif channel == "none":
+        link = []
+    elif isinstance(channel, float) and np.isfinite(channel):
+        link = [tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
+                f"Xch tp tn padp padn host_channel vicp={channel:.6g} vicn={channel:.6g}"]
+    else:
+        raise ValueError(f"channel must be 'op', 'none' or the pads' level in V, not {channel!r}")
+    out += ["Vdd vdd 0 {vdd}", *ring.reference_source("iref"), *link,
+            "Xterm padp padn vcm vdd 0 rx_term", *([vcm_nodeset(vdd)] if channel == "op" else []),
             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
             f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
             "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
@@ -231,7 +317,17 @@ fitted span sees a bit that was sent (PR_DELAY_S + PULSE_T0_S + PULSE_SPAN_UI UI
 PR_MAX_STEP = "2p"
 """Largest time step of the pulse-response run (skacq.spice.run runs it once more at a finer step
 if ngspice's step control gives up)."""
-PR_VECTORS = "v(slp) v(sln) v(din) v(dinb) v(cki)"
+PR_VECTORS = "v(slp) v(sln) v(din) v(dinb) v(cki) v(vcm)"
+PR_CLOCK_PHASE_S = 83e-12
+"""Phase of the pulse-response run's bench clocks (clock_lines' phase_s), s: puts cki's and ckib's
+rising vdd/2 crossings on the slicer input's eye centres, where the lane (skacq.lane.align) and a
+locked phase loop put them, and ckq's and ckqb's on its crossings. With phase 0 cki rose 40.2 to
+44.4 ps after the eye centre (pulse runs at tt, ss, ff, ff 0 C and ss 100 C: the clk_buf delay and
+the front end's move together), so the data samplers decided about 12 ps before the next
+crossing, where a small change of the circuit flips a marginal decision and with it the kickback
+that the fit takes into the pulse (doc/notes/frontend-pulse-phase.md); -42 ps, taken here modulo
+a UI (cki then on the odd bits, ckib on the even ones), so that the sines start within a third of
+a period."""
 
 
 def pulse_window(delay_s: float = PR_DELAY_S) -> tuple[float, float]:
@@ -245,15 +341,25 @@ def pulse_run_bits(delay_s: float = PR_DELAY_S) -> int:
     return int(np.ceil((pulse_window(delay_s)[1] - delay_s) / UI)) + 1
 
 
-def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP) -> str:
-    """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S, no uic, to the window's end."""
+def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start: tuple | None = None) -> str:
+    """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S and the clocks at
+    PR_CLOCK_PHASE_S, to the window's end.
+
+    start None: the operating point of the receiver alone (channel 'none'), `print all` for
+    channel_start_lines. start (pads' level V, .ic lines) from it: the transient under `uic`, the
+    channel's lines at the pads' level."""
     n = pulse_run_bits()
     t_stop = pulse_window()[1] + 10e-12
-    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner)
-    return "\n".join([f"skacq front-end pulse response at {corner or spice.corner_name()}", *lines,
-                      f".tran 0.5p {t_stop:.5g} 0 {max_step}", ".control", "set wr_singlescale",
-                      "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}", "echo skacq_run_complete",
-                      ".endc", ".end", ""])
+    name = f"skacq front-end pulse response at {corner or spice.corner_name()}"
+    if start is None:
+        lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S, channel="none")
+        return "\n".join([name, *lines, ".control", "op", "print all", "echo skacq_run_complete", ".endc",
+                          ".end", ""])
+    v_pad, ics = start
+    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S, channel=float(v_pad))
+    return "\n".join([name, *lines, ics.rstrip("\n"), f".tran 0.5p {t_stop:.5g} 0 {max_step} uic", ".control",
+                      "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}",
+                      "echo skacq_run_complete", ".endc", ".end", ""])
 
 
 class FrontEndError(ValueError):
@@ -282,6 +388,7 @@ class PulseResponse:
     takes both on dinb (its din pin reaches no device).
     fdf_lone_bit_min_s: the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise,
     dinb's rise to din's rise: measure.lone_bits with dinb).
+    vcm_v: rx_term's common mode over the fitted window (V; check_vcm).
     cpu_s: CPU seconds of the simulations.
     """
     dt_s: float
@@ -305,6 +412,7 @@ class PulseResponse:
     dinb_delay_rise_s: float = float("nan")
     dinb_delay_fall_s: float = float("nan")
     fdf_lone_bit_min_s: float = float("nan")
+    vcm_v: float = float("nan")
     cpu_s: float = 0.0
 
     def __getitem__(self, key: str):
@@ -564,9 +672,11 @@ def _child_cpu() -> float:
 
 
 def slicer_common_mode(corner: str | None, folder: Path) -> float:
-    """Common mode of the slicer input (V): (slp + sln) / 2 at the operating point of front_end_lines."""
+    """Common mode of the slicer input (V): (slp + sln) / 2 at the operating point of the receiver
+    (front_end_lines with channel 'none': the channel carries no DC current, and ngspice's solution
+    of its lines at DC is not reliable, doc/notes/frontend-pulse-vcm.md)."""
     deck = "\n".join([f"skacq slicer common mode at {corner or spice.corner_name()}",
-                      *front_end_lines(tx.bits(8), 1e-9, corner), ".control", "op",
+                      *front_end_lines(tx.bits(8), 1e-9, corner, channel="none"), ".control", "op",
                       "let slicer_cm_v = (v(slp) + v(sln)) / 2", "print slicer_cm_v",
                       "echo skacq_run_complete", ".endc", ".end", ""])
     vals = spice.values(spice.run(deck, folder, "slicer_cm"))
@@ -744,7 +854,15 @@ def noise_parts(log: str) -> dict:
     return {"total_v_rms": total, **{g: float(np.sqrt(v)) for g, v in parts.items()}}
 
 
-def front_end_noise_deck(corner: str | None) -> str:
+NOISE_OP_VARIANTS = ("", ".option gmin=1e-15", ".option gmin=1e-13", ".option noopiter")
+"""The noise deck's operating point holds the channel (a .noise needs it), whose DC ngspice does not
+solve reliably (doc/notes/frontend-pulse-vcm.md): the deck prints vcm at its operating point, and
+noise runs it with each of these options in turn until vcm sits within VCM_TOL_V of rx_term's
+divider (none of them moves the circuit: gmin is a conductance to ground on every node, 1e-12 S
+by default)."""
+
+
+def front_end_noise_deck(corner: str | None, option: str = "") -> str:
     """.noise of the front end at the slicer input v(slp, sln), KLU off (.option sparse).
 
     The transmitter as a small-signal source (each leg's EMF 0 V DC, 0.5 V AC, opposite phases,
@@ -762,13 +880,14 @@ def front_end_noise_deck(corner: str | None) -> str:
              f"Rtx_p txp_emf txp {tx.R_S:g}", f"Rtx_n txn_emf txn {tx.R_S:g}",
              f"Ctx_p txp tp {tx.C_AC:g}", f"Ctx_n txn tn {tx.C_AC:g}",
              "Xch tp tn padp padn host_channel", "Xterm padp padn vcm vdd 0 rx_term",
+             vcm_nodeset(spice.corner_vdd(corner)), *([option] if option else []),
              "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", f"NDdac ib_dac ib_dac 0 0 nmos_lvt nfin=4 l=20n {spice.junction(4)}",
              "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
              *[f"Xs_{q} slp sln {c} {q} {q}b vdd 0 sampler" for c, q in SAMPLER_OUT.items()],
              *[f"Vck_{c} {c} 0 0" for c in CLOCKS],
              "Xlim slp sln ib_lim din dinb vdd 0 din_buf",
              f"Cl_din din 0 {DIN_LOAD_F:g}", f"Cl_dinb dinb 0 {DIN_LOAD_F:g}",
-             ".control",
+             ".control", "op", "let noise_vcm_v = v(vcm)", "print noise_vcm_v",
              f"noise v(slp,sln) vtx_p dec {NOISE_POINTS} {NOISE_F_START_HZ:g} {NOISE_F_STOP_HZ:g} 1",
              "setplot noise2", "print all", "echo skacq_run_complete", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -893,10 +1012,10 @@ def noise(corner: str | None, folder: Path) -> dict:
     vdd = spice.corner_vdd(corner)
     temp = _temperature(corner)
     cm = slicer_common_mode(corner, folder / "cm")
-    logs = _run_all({"noise_fe": (front_end_noise_deck(corner), folder / "fe"),
-                     "gamma": (gamma_deck(corner, cm), folder / "gamma"),
+    logs = _run_all({"gamma": (gamma_deck(corner, cm), folder / "gamma"),
                      "integration": (integration_deck(corner, cm), folder / "integration")})
-    fe = noise_parts(logs["noise_fe"])
+    fe_log, variant = noise_run(corner, folder / "fe")
+    fe = noise_parts(fe_log)
     gamma, _ = gamma_from_log(logs["gamma"], temp)
     w = read_wave(folder / "integration" / "integration.txt")
     t = w["time"]
@@ -910,8 +1029,27 @@ def noise(corner: str | None, folder: Path) -> dict:
     out = {"noise_v_rms": float(np.hypot(fe["total_v_rms"], s)), "front_end_v_rms": fe["total_v_rms"]}
     out.update({f"fe_{k}_v_rms": v for k, v in fe.items() if k != "total_v_rms"})
     out.update({"sampler_v_rms": s, "sampler_gamma": gamma, "sampler_g_cs": g_cs,
-                "sampler_t_int_s": t_end - edge, "slicer_cm_v": cm, "cpu_s": _child_cpu() - cpu0})
+                "sampler_t_int_s": t_end - edge, "slicer_cm_v": cm, "noise_op_variant": variant,
+                "cpu_s": _child_cpu() - cpu0})
     return out
+
+
+def noise_run(corner: str | None, folder: Path) -> tuple[str, int]:
+    """The front end's .noise (front_end_noise_deck), run with each of NOISE_OP_VARIANTS in turn
+    until its operating point's vcm sits within VCM_TOL_V of rx_term's divider; (log, the variant's
+    index). FrontEndError when vcm is not printed or no variant gets there."""
+    want = VCM_SHARE * spice.corner_vdd(corner)
+    seen = []
+    for k, option in enumerate(NOISE_OP_VARIANTS):
+        log = spice.run(front_end_noise_deck(corner, option), Path(folder) / f"op{k}", "noise_fe")
+        v = spice.values(log).get("noise_vcm_v")
+        if v is None:
+            raise FrontEndError(f"the noise deck did not print vcm: {Path(folder) / f'op{k}'}")
+        if abs(v - want) <= VCM_TOL_V:
+            return log, k
+        seen.append(f"{option or 'as written'}: {v * 1e3:.2f} mV")
+    raise FrontEndError(f"the noise deck's vcm never came to rx_term's divider ({want * 1e3:.2f} mV): "
+                        + "; ".join(seen))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -1161,11 +1299,13 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     32 UI span sees a sent bit; p on a UI/32 grid from PULSE_T0_S. residual_v_rms holds what is
     not linear in the bits (the ctle's compression, the samplers' kickback at the clock rate).
     din timing (din_timing): the same window, din at vdd/2 against the slicer input's zero.
+    vcm over the window must sit at rx_term's divider (check_vcm).
     """
     folder = Path(folder)
     cpu0 = _child_cpu()
     vdd = spice.corner_vdd(corner)
-    spice.run(pulse_deck(corner, "pulse.txt"), folder, "pulse")
+    start = channel_start_lines(spice.run(pulse_deck(corner, "pulse.txt"), folder, "pulse_op"))
+    spice.run(pulse_deck(corner, "pulse.txt", start=start), folder, "pulse")
     w = read_wave(folder / "pulse.txt")
     t, v = w["time"], w["v(slp)"] - w["v(sln)"]
     t_a, t_b = pulse_window()
@@ -1183,8 +1323,24 @@ def pulse_response(corner: str | None, folder: Path) -> PulseResponse:
     if hi.size + lo.size == 0:
         raise FrontEndError("no lone bit as fd_faster takes the data edges")
     pr.fdf_lone_bit_min_s = float(np.concatenate([hi, lo]).min())
+    pr.vcm_v = check_vcm(t, w["v(vcm)"], vdd, t_a, t_b)
     pr.cpu_s = _child_cpu() - cpu0
     return pr
+
+
+def check_vcm(t, vcm, vdd: float, t_a: float, t_b: float) -> float:
+    """vcm's mean over [t_a, t_b] (V); FrontEndError when any of it lies more than VCM_TOL_V from
+    rx_term's divider, VCM_SHARE vdd (a spurious operating point: vcm_nodeset), or it is garbled."""
+    t, v = _finite_time(t, vcm, "vcm")
+    m = (t >= t_a) & (t <= t_b)
+    if not m.any():
+        raise FrontEndError("vcm: no point in the window")
+    want = VCM_SHARE * vdd
+    dev = float(np.max(np.abs(v[m] - want)))
+    if dev > VCM_TOL_V:
+        raise FrontEndError(f"vcm is {dev * 1e3:.2f} mV from rx_term's divider ({want * 1e3:.2f} mV): "
+                            "the operating point is not the circuit's, or the bench draws current from vcm")
+    return float(np.mean(v[m]))
 
 
 def _job(name: str, corner: str | None, folder: str):
@@ -1193,8 +1349,53 @@ def _job(name: str, corner: str | None, folder: str):
     return fn(corner, Path(folder) / name)
 
 
+EYE_BITS = 254
+"""Bits of PRBS7 over which pulse_eye takes the model's eye: two periods, every pattern of the
+pattern's length twice."""
+EYE_SETTLE_UI = 40
+"""Bits sent before pulse_eye's window opens (more than the fitted pulse's span)."""
+EYE_STEP_S = 0.5e-12
+"""pulse_eye's time step, s (skacq.eye interpolates the crossings)."""
+
+
+def pulse_eye(pr, bits: int = EYE_BITS) -> dict:
+    """The link model's slicer-input eye from a pulse response, as the lane bench takes the model's:
+    skacq.link.slicer_waveform of the pulse (its front end alone: dt_s, t0_s, v, dc_v) over PRBS7
+    from the transmitter (seed 0x7F), measured by skacq.eye over `bits` bits after EYE_SETTLE_UI,
+    at the centre of the crossings, each centre classed by the bit sent (bit k at the slicer from
+    half a UI before its main cursor, the pulse's largest sample), as the lane classes them.
+    Returns height_v (V; negative when a bit lands on the wrong side) and width_ui (0 for a closed
+    eye). Raises FrontEndError on a pulse the model can't take or an eye that can't be measured."""
+    from types import SimpleNamespace
+    from . import eye, link
+    pd = pr if isinstance(pr, dict) else vars(pr)
+    try:
+        v = np.asarray(pd["v"], dtype=float)
+        fe = SimpleNamespace(dt_s=float(pd["dt_s"]), t0_s=float(pd["t0_s"]), v=v, dc_v=float(pd["dc_v"]), ui_s=UI)
+    except (KeyError, TypeError, ValueError) as e:
+        raise FrontEndError(f"pulse_eye: not a pulse response ({e})") from None
+    if v.ndim != 1 or v.size < 4 or not np.all(np.isfinite(v)) or not fe.dt_s > 0:
+        raise FrontEndError("pulse_eye: the pulse must be a finite 1-D array on a positive step")
+    n = EYE_SETTLE_UI + bits + 8
+    b = tx.bits(n)
+    t_a = EYE_SETTLE_UI * UI + fe.t0_s
+    t_b = t_a + bits * UI
+    t = np.arange(t_a - 2 * UI, t_b + 2 * UI, EYE_STEP_S)
+    try:
+        w = link.slicer_waveform(fe, b, 0.0, t)
+        t_main = fe.t0_s + fe.dt_s * int(np.argmax(v))
+        e = eye.eye(t, w, UI, t_a, t_b, bits=b, t_bit0=t_main - UI / 2)
+    except (ValueError, eye.EyeError) as err:
+        raise FrontEndError(f"pulse_eye: {err}") from None
+    if not e.open:
+        return {"height_v": float(e.height_v), "width_ui": 0.0}
+    return {"height_v": float(e.height_v), "width_ui": float(e.width_ui)}
+
+
 def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
-    """`name = number` lines of the four measurements, in ps, mV and counts."""
+    """`name = number` lines of the four measurements, in ps, mV and counts; the model's eye from
+    the pulse (pulse_eye)."""
+    pe = pulse_eye(pr)
     out = [f"pulse_main_cursor_mv = {pr.main_cursor_v * 1e3:.3f}",
            f"pulse_main_ps = {pr.main_s * 1e12:.2f}",
            *[f"pulse_cursor_{'m' if n < 0 else 'p'}{abs(n)}_mv = {v * 1e3:.3f}"
@@ -1208,9 +1409,13 @@ def report_lines(pr: PulseResponse, nz: dict, ap: dict, vt: dict) -> list[str]:
            f"dinb_delay_rise_ps = {pr.dinb_delay_rise_s * 1e12:.2f}",
            f"dinb_delay_fall_ps = {pr.dinb_delay_fall_s * 1e12:.2f}",
            f"fdf_lone_bit_min_ps = {pr.fdf_lone_bit_min_s * 1e12:.2f}",
+           f"pulse_vcm_mv = {pr.vcm_v * 1e3:.2f}",
+           *[f"pulse_model_eye_{k} = {v:.{n}f}" for k, v, n in
+             (("height_mv", pe["height_v"] * 1e3, 1), ("width_ui", pe["width_ui"], 3))],
            f"pulse_cpu_s = {pr.cpu_s:.1f}"]
     out += [f"{k.replace('_v_rms', '_mv_rms')} = {v * 1e3:.4f}" for k, v in nz.items() if k.endswith("_v_rms")]
     out += [f"sampler_gamma = {nz['sampler_gamma']:.3f}", f"sampler_t_int_ps = {nz['sampler_t_int_s'] * 1e12:.2f}",
+            *([f"noise_op_variant = {nz['noise_op_variant']}"] if "noise_op_variant" in nz else []),
             f"noise_cpu_s = {nz['cpu_s']:.1f}"]
     out += [f"{k[:-2]}_ps = {v * 1e12:.3f}" for k, v in ap.items() if k.startswith("aperture")]
     out += [f"aperture_monotonic = {ap['monotonic']:.0f}", f"aperture_cpu_s = {ap['cpu_s']:.1f}"]

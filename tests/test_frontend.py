@@ -387,7 +387,7 @@ def _fails(corner, folder):
 
 
 def _pulse(corner, folder):
-    return fe.PulseResponse(dt_s=UI / 32, t0_s=3.875e-9, v=np.ones(4), dc_v=0.0, residual_v_rms=1e-3,
+    return fe.PulseResponse(dt_s=UI / 32, t0_s=3.875e-9, v=_bump_pulse(0.1)["v"], dc_v=0.0, residual_v_rms=1e-3,
                             main_cursor_v=0.1, main_s=4.3e-9, cursors_v={-1: 0.0, 0: 0.1, 1: -0.01},
                             din_delay_rise_s=29e-12, din_delay_fall_s=28e-12, din_lone_bit_min_s=120e-12,
                             din_lone_high_min_s=120e-12, din_lone_low_min_s=123e-12, dinb_delay_rise_s=29e-12,
@@ -411,6 +411,8 @@ def test_report_lines_give_ps_mv_and_counts():
           "offset_late_s": -26e-12, "up_means_late": True, "cpu_s": 50.0}
     lines = fe.report_lines(_pulse(None, None), nz, ap, vt)
     assert "pulse_main_cursor_mv = 100.000" in lines
+    eye_mv = next(float(l.split("=")[1]) for l in lines if l.startswith("pulse_model_eye_height_mv"))
+    assert eye_mv == pytest.approx(200.0, abs=0.5)                       # twice the lone cursor
     assert "din_lone_bit_min_ps = 120.00" in lines
     assert "noise_mv_rms = 2.4000" in lines
     assert "aperture_ps = 1.800" in lines and "aperture_width_ps = 8.900" in lines
@@ -427,3 +429,163 @@ def test_clock_phases_are_the_circular_mean_of_the_crossings():
     assert ph["b"] == pytest.approx(10e-12, abs=0.05e-12)
     with pytest.raises(fe.FrontEndError):
         fe.clock_phases(t, {"a": np.zeros_like(t)}, 0.7, 0.5e-9)
+
+
+def _divider_share():
+    """RB / (RT + RB) as spice/rx_term.sp writes them (ohm before res_scale)."""
+    text = (Path(fe.ROOT) / "spice" / "rx_term.sp").read_text()
+    r = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(RT|RB) \S+ \S+ \{([0-9.eE+-]+)\*res_scale\}", text, re.M)}
+    return r["RB"] / (r["RT"] + r["RB"])
+
+
+def test_the_vcm_nodeset_sits_at_rx_terms_divider_on_vcm_and_both_pads():
+    assert fe.VCM_SHARE == pytest.approx(_divider_share(), rel=1e-9)
+    line = fe.vcm_nodeset(0.665)
+    assert line.startswith(".nodeset ")
+    got = dict(re.findall(r"v\((\w+)\)=([0-9.]+)", line))
+    assert set(got) == {"vcm", "padp", "padn"}
+    assert all(float(v) == pytest.approx(0.665 * 27 / 35, abs=1e-6) for v in got.values())
+    lines = fe.front_end_lines(tx.bits(16), 0.2e-9, "ss", models=False)
+    assert fe.vcm_nodeset(fe.spice.corner_vdd("ss")) in lines
+
+
+def test_check_vcm_takes_the_mean_and_refuses_a_spurious_level_or_a_garbled_wave():
+    t = np.linspace(0, 10e-9, 2001)
+    want = fe.VCM_SHARE * 0.7
+    v = want + 0.5e-3 * np.sin(2 * np.pi * 1e9 * t)
+    assert fe.check_vcm(t, v, 0.7, 2e-9, 8e-9) == pytest.approx(want, abs=0.02e-3)
+    with pytest.raises(fe.FrontEndError, match="divider"):
+        fe.check_vcm(t, v - 0.024, 0.7, 2e-9, 8e-9)          # the state that gmin stepping left
+    with pytest.raises(fe.FrontEndError, match="divider"):
+        fe.check_vcm(t, np.where(t > 7e-9, want + 0.005, v), 0.7, 2e-9, 8e-9)
+    bad = v.copy()
+    bad[100] = np.nan
+    with pytest.raises(fe.FrontEndError):
+        fe.check_vcm(t, bad, 0.7, 2e-9, 8e-9)
+    with pytest.raises(fe.FrontEndError, match="window"):
+        fe.check_vcm(t, v, 0.7, 11e-9, 12e-9)
+
+
+def test_the_pulse_run_puts_cki_on_the_eye_centres():
+    deck = fe.pulse_deck("tt", "pulse.txt")
+    p1 = next(ln for ln in deck.splitlines() if ln.startswith("Vsp1p"))
+    assert float(p1.split()[-1].rstrip(")")) == pytest.approx(fe.PR_CLOCK_PHASE_S % (1 / fe.F_CK))
+    # cki rose 40 to 44 ps after the eye centre with phase 0: the phase takes that back, modulo a UI
+    assert abs((fe.PR_CLOCK_PHASE_S + 42e-12 + UI / 2) % UI - UI / 2) < 1e-15
+    assert "v(vcm)" in fe.PR_VECTORS and "v(cki)" in fe.PR_VECTORS
+
+
+LEG = """* a leg
+.subckt host_channel_leg a b vic=0
+Cpad_a a 0 1.5e-13
+Tt a 0 s0 0 z0=50 td=1n rel=10 ic={vic}, 0, {vic}, 0
+R0 s0 m0 50
+L0 m0 s1 1n
+C0 m0 0 1p
+Tc s1 0 b 0 z0=45 td=1p rel=10 ic={vic}, 0, {vic}, 0
+.ends host_channel_leg
+"""
+
+
+def test_the_channel_legs_inner_nodes_are_read_without_ports_or_ground():
+    assert fe.channel_leg_nodes(LEG) == ["s0", "m0", "s1"]
+    nodes = fe.channel_leg_nodes()
+    assert "s0" in nodes and "m0_y0" in nodes and "a" not in nodes and "b" not in nodes and "0" not in nodes
+    with pytest.raises(fe.FrontEndError, match="host_channel_leg"):
+        fe.channel_leg_nodes("* nothing\n")
+    with pytest.raises(fe.FrontEndError, match="kind"):
+        fe.channel_leg_nodes(LEG.replace("R0 s0 m0 50", "E0 s0 m0 x y 1"))
+
+
+def test_the_channel_starts_at_the_pads_level_and_the_transmitter_side_at_zero():
+    log = "\n".join(["vcm = 5.4000e-01", "padp = 5.4000e-01", "padn = 5.4000e-01", "slp = 4.8e-01",
+                     "vdd#branch = -1e-3", ""])
+    v, ics = fe.channel_start_lines(log)
+    assert v == pytest.approx(0.54)
+    assert "v(padp)=0.54" in ics and "v(slp)=0.48" in ics and "branch" not in ics
+    assert "v(xch.xp.s0)=0.54" in ics and "v(xch.xn.s0)=0.54" in ics
+    assert "v(tp)=0.54" in ics and "v(txp)=0" in ics and "v(txn)=0" in ics
+    with pytest.raises(fe.FrontEndError, match="differ"):
+        fe.channel_start_lines(log.replace("padn = 5.4000e-01", "padn = 5.1000e-01"))
+    with pytest.raises(fe.FrontEndError):
+        fe.channel_start_lines(log.replace("padp = 5.4000e-01", "padp = nan"))
+    with pytest.raises(fe.FrontEndError, match="pads"):
+        fe.channel_start_lines("vcm = 5.4e-01\n")
+
+
+def test_front_end_lines_put_the_channel_in_or_out_as_asked():
+    def xch(ch):
+        lines = fe.front_end_lines(tx.bits(16), 0.2e-9, "tt", models=False, channel=ch)
+        return [ln for ln in lines if ln.startswith("Xch ")], any(ln.startswith(".nodeset") for ln in lines), lines
+    a, ns_a, _ = xch("op")
+    assert a == ["Xch tp tn padp padn host_channel"] and ns_a
+    b, ns_b, lines_b = xch("none")
+    assert b == [] and not ns_b and not any(ln.startswith("Vtx_p") for ln in lines_b)
+    c, ns_c, _ = xch(0.54)
+    assert c == ["Xch tp tn padp padn host_channel vicp=0.54 vicn=0.54"] and not ns_c
+    with pytest.raises(ValueError):
+        xch("open")
+    with pytest.raises(ValueError):
+        xch(float("nan"))
+
+
+def test_the_pulse_deck_solves_the_receiver_alone_then_starts_the_channel_in_state():
+    op = fe.pulse_deck("tt", "w.txt")
+    assert "Xch " not in op and "\nop\n" in op and "uic" not in op
+    run = fe.pulse_deck("tt", "w.txt", start=(0.54, ".ic v(vcm)=0.54\n"))
+    assert "host_channel vicp=0.54 vicn=0.54" in run and ".ic v(vcm)=0.54" in run
+    assert any(ln.startswith(".tran") and ln.endswith(" uic") for ln in run.splitlines())
+
+
+def test_the_noise_run_takes_the_first_variant_whose_vcm_is_the_dividers(monkeypatch, tmp_path):
+    want = fe.VCM_SHARE * fe.spice.corner_vdd("tt")
+    got = iter([want - 0.024, want + 0.011, want + 0.0005])
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        return f"noise_vcm_v = {next(got):.6f}\nonoise_total = 1e-3\n"
+    monkeypatch.setattr(fe.spice, "run", run)
+    log, k = fe.noise_run("tt", tmp_path)
+    assert k == 2 and fe.NOISE_OP_VARIANTS[2] in decks[2] and fe.NOISE_OP_VARIANTS[1] not in decks[2]
+    got = iter([want - 0.03] * len(fe.NOISE_OP_VARIANTS))
+    with pytest.raises(fe.FrontEndError, match="never"):
+        fe.noise_run("tt", tmp_path)
+    monkeypatch.setattr(fe.spice, "run", lambda deck, folder, name: "onoise_total = 1e-3\n")
+    with pytest.raises(fe.FrontEndError, match="did not print"):
+        fe.noise_run("tt", tmp_path)
+
+
+def _bump_pulse(amp=0.1, post=0.0, dt=UI / 32, pre=0.0):
+    """A raised-cosine main cursor of amp (one UI half width) at 4.3 ns, a post-cursor of post and a
+    pre-cursor of pre."""
+    tau = 3.875e-9 + dt * np.arange(32 * 32)
+    x = (tau - 4.3e-9) / UI
+    def bump(c):
+        y = np.abs(x - c)
+        return np.where(y < 1.0, 0.5 * (1 + np.cos(np.pi * y)), 0.0)
+    return {"dt_s": dt, "t0_s": 3.875e-9, "v": amp * bump(0) + post * bump(1) + pre * bump(-1), "dc_v": 0.0}
+
+
+def test_the_model_eye_of_a_lone_cursor_is_twice_it_and_a_post_cursor_takes_twice_its_own():
+    e = fe.pulse_eye(_bump_pulse(0.1))
+    assert e["height_v"] == pytest.approx(0.2, abs=0.5e-3)
+    assert e["width_ui"] == pytest.approx(1.0, abs=0.01)
+    e2 = fe.pulse_eye(_bump_pulse(0.2))
+    assert e2["height_v"] == pytest.approx(2 * e["height_v"], rel=0.01)
+    neg = fe.pulse_eye(_bump_pulse(0.1, post=-0.02))
+    pos = fe.pulse_eye(_bump_pulse(0.1, post=+0.02))
+    assert neg["height_v"] == pytest.approx(0.2 - 0.04, abs=1e-3)
+    assert pos["height_v"] == pytest.approx(0.2 - 0.04, abs=1e-3)     # either sign closes it alike
+    assert neg["width_ui"] < 1.0 and pos["width_ui"] < 1.0
+
+
+def test_the_model_eye_refuses_a_garbled_pulse_and_reports_a_closed_one():
+    with pytest.raises(fe.FrontEndError):
+        fe.pulse_eye({"dt_s": UI / 32, "t0_s": 3.875e-9, "v": [0.1, np.nan, 0.1, 0.1], "dc_v": 0.0})
+    with pytest.raises(fe.FrontEndError):
+        fe.pulse_eye({"dt_s": UI / 32, "t0_s": 3.875e-9, "dc_v": 0.0})
+    closed = fe.pulse_eye(_bump_pulse(0.1, post=+0.06, pre=+0.06))
+    assert closed["height_v"] <= 0 and closed["width_ui"] == 0.0
+    with pytest.raises(fe.FrontEndError, match="settled step"):
+        fe.pulse_eye(_bump_pulse(0.1, post=-0.12))                     # a step that settles negative
