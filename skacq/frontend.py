@@ -35,12 +35,12 @@ UI = tx.UI
 """Bit time, s (8 Gb/s)."""
 F_CK = 4e9
 """Half-rate clock frequency, Hz."""
-RING_PHASE_LEVELS = {"tt": (0.167, 0.120), "ss": (0.169, 0.134), "ff": (0.137, 0.0875)}
+RING_PHASE_LEVELS = {"tt": (0.198, 0.130), "ss": (0.212, 0.147), "ff": (0.177, 0.106)}
 """The bench ring phases at each corner: (drop of the mid level under vdd, amplitude a side), V.
-From the ring in the clock-path deck with the slice's clock loads near 4 GHz (spice/ring_stage.sp:
-stages 1 and 3, which clk_buf takes, 0.240 / 0.267 / 0.175 V peak to peak a side at tt / ss / ff;
-the outputs run from 0.673 / 0.642 / 0.698 V down to 0.407 / 0.350 / 0.498 V), so that clk_buf
-sees the input that it sees in the slice."""
+From the three-band ring in the clock-path deck with the slice's clock loads near 4 GHz (band 2 at
+the table's code; spice/ring_stage.sp, commit 77a5608: stage 1, which clk_buf takes, swings
+0.372-0.633 / 0.306-0.600 / 0.452-0.665 V at tt / ss / ff, 0.260 / 0.294 / 0.212 V peak to peak a
+side), so that clk_buf sees the input that it sees in the slice."""
 RING_R_OHM = 1e3
 """Source resistance of each bench ring phase (ohm), into the two clk_buf inputs it drives."""
 SAMPLER_PIN_F = 1.5e-15
