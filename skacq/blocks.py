@@ -12,6 +12,7 @@ figures each measurement printed:
     skacq.fdmeas.windows            fd_faster's windows, fd_slower's enclosure, the flag widths and
                                     fd_sw's capture
     skacq.ring.table                f(band, code) of the ring on the slice's own clock, I/Q, duty
+    skacq.datapath.clk_word_delay   the word clock's delay after the cki edge that raises it
 and, with fd_rates=True (the model bench), skacq.fdmeas.flag_rates: the transistors' flag rates
 against frequency offset with the channel's data, for the check of the model's detector.
 
@@ -29,7 +30,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, fdmeas, frontend, link, ring, spice
+from . import ROOT, datapath, fdmeas, frontend, link, ring, spice
 
 FD_PERIOD_S = 250e-12
 """Clock period at which skacq.fdmeas.windows measures the detector's windows (4 GHz), s."""
@@ -44,8 +45,10 @@ def _child_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
-def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, table: dict) -> link.LinkParams:
-    """LinkParams from the measurements' results (each as its function returns it).
+def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, table: dict,
+                clk_word: dict) -> link.LinkParams:
+    """LinkParams from the measurements' results (each as its function returns it; clk_word is
+    skacq.datapath.clk_word_delay's, the word clock's delay after the cki edge that raises it).
 
     Raises BlockError when the votes say that up does not mean "clock late" (the model's and the
     logic's convention), or when a figure is missing or not finite (LinkParams checks the rest).
@@ -67,7 +70,7 @@ def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, 
                             merge_end_s=max(windows["sw_merge_end_up_s"], windows["sw_merge_end_dn_s"])),
             f_hz=np.asarray(table["f_hz"], dtype=float), iq_s=table["iq_s"],
             duty=float(np.mean(list(table["duty"].values()))) if isinstance(table["duty"], dict) else table["duty"],
-            fd_period_s=FD_PERIOD_S)
+            clk_word_delay_s=clk_word["clk_word_delay_s"], fd_period_s=FD_PERIOD_S)
     except KeyError as e:
         raise BlockError(f"a block measurement lacks the figure {e}") from e
     except link.LinkParamsError as e:
@@ -85,6 +88,7 @@ def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3
     folder = Path(folder)
     cpu0 = _child_cpu()
     jobs = {"table": (ring.table, folder / "ring"),
+            "clk_word": (datapath.clk_word_delay, folder / "clk_word"),
             "pulse": (frontend.pulse_response, folder / "pulse"),
             "windows": (fdmeas.windows, folder / "fd_windows"),
             "aperture": (frontend.aperture, folder / "aperture"),
@@ -95,7 +99,8 @@ def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3
     with ThreadPoolExecutor(max(1, workers)) as pool:
         futs = {k: pool.submit(fn, corner, sub) for k, (fn, sub) in jobs.items()}
         res = {k: f.result() for k, f in futs.items()}
-    params = params_from(res["pulse"], res["noise"], res["aperture"], res["votes"], res["windows"], res["table"])
+    params = params_from(res["pulse"], res["noise"], res["aperture"], res["votes"], res["windows"], res["table"],
+                         res["clk_word"])
     res["cpu_s"] = _child_cpu() - cpu0
     return params, res
 
@@ -135,6 +140,7 @@ def figure_lines(params: link.LinkParams, res: dict) -> list[str]:
         *(f"blk_ring_band{b}_ghz_{end} = {f[b, k] / 1e9:.4f}"
           for b in range(f.shape[0]) for end, k in (("lo", 0), ("hi", -1))),
         f"blk_iq_ps = {1e12 * params.iq_s:.2f}",
+        f"blk_clk_word_delay_ps = {1e12 * params.clk_word_delay_s:.2f}",
         f"blk_cpu_s = {res['cpu_s']:.0f}",
     ]
     for line in lines:

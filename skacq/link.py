@@ -73,9 +73,10 @@ N_BANDS = 3
 """Bands of the ring: 0 the lowest, 1 the middle, 2 the top (cdr_ctrl's band[1:0]; 3 is never driven)."""
 CODES = 256
 """DAC codes of each band (8 bits)."""
-CLK_WORD_DELAY_S = 17e-12
-"""clk_word rises this long after the cki edge that raises it (deser.sp header, bench
-datapath_prbs, tt: 17 ps; 22 ps ss, 14 ps ff)."""
+CLK_WORD_DELAY_S = 22e-12
+"""clk_word rises this long after the cki edge that raises it: the placeholder's figure (tt,
+skacq.datapath.clk_word_delay, deser.sp's header: 22.0 ps; 28.0 ss, 18.7 ff). The benches take
+the one measured at their corner (skacq.blocks.measure)."""
 
 
 class LinkParamsError(ValueError):

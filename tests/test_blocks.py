@@ -20,17 +20,19 @@ def _results():
                "sw_capture": {"capture_s": -37e-12, "clear_end_s": -37e-12}, "fdf_width_s": 112.7e-12,
                "sw_merge_end_up_s": 57.7e-12, "sw_merge_end_dn_s": 55.1e-12}
     table = {"f_hz": PH.f_hz, "iq_s": 61e-12, "duty": {"cki": 0.498, "ckib": 0.502, "ckq": 0.5, "ckqb": 0.5}}
-    return pulse, noise, aperture, votes, windows, table
+    clk_word = {"clk_word_delay_s": 22e-12, "cpu_s": 90.0}
+    return pulse, noise, aperture, votes, windows, table, clk_word
 
 
 def test_params_take_each_figure_from_its_measurement():
-    pulse, noise, aperture, votes, windows, table = _results()
-    p = blocks.params_from(pulse, noise, aperture, votes, windows, table)
+    pulse, noise, aperture, votes, windows, table, clk_word = _results()
+    p = blocks.params_from(pulse, noise, aperture, votes, windows, table, clk_word)
     assert (p.din_delay_rise_s, p.dinb_delay_rise_s, p.dinb_delay_fall_s) == (31e-12, 33e-12, 25e-12)
     assert (p.noise_v_rms, p.aperture_s, p.dc_v) == (2.5e-3, 1.9e-12, 1e-3)
     assert (p.fdf_start_s, p.fdf_end_s, p.fdfq_start_s, p.fdfq_end_s) == (16e-12, 129e-12, 17e-12, 128e-12)
     assert (p.fds_lead_s, p.fds_lag_s, p.up_width_s, p.dn_width_s) == (5.6e-12, 2.6e-12, 50e-12, 55e-12)
     assert p.iq_s == 61e-12 and p.duty == pytest.approx(0.5) and p.fd_period_s == 250e-12
+    assert p.clk_word_delay_s == 22e-12                  # measured at the corner, not tt's constant
     # fd_sw's merge end: the later of the two flags'
     assert p.sw_capture == {"capture_s": -37e-12, "clear_end_s": -37e-12, "merge_end_s": 57.7e-12}
     lines = dict(l.split(" = ") for l in blocks.figure_lines(p, {"pulse": pulse, "windows": windows,
@@ -41,12 +43,18 @@ def test_params_take_each_figure_from_its_measurement():
 
 
 def test_params_refuse_votes_of_the_other_sense_and_a_missing_figure():
-    pulse, noise, aperture, votes, windows, table = _results()
+    pulse, noise, aperture, votes, windows, table, clk_word = _results()
     with pytest.raises(blocks.BlockError, match="up = clock late"):
-        blocks.params_from(pulse, noise, aperture, dict(votes, up_means_late=False), windows, table)
+        blocks.params_from(pulse, noise, aperture, dict(votes, up_means_late=False), windows, table, clk_word)
     del pulse["dinb_delay_fall_s"]
     with pytest.raises(blocks.BlockError, match="dinb_delay_fall_s"):
-        blocks.params_from(pulse, noise, aperture, votes, windows, table)
+        blocks.params_from(pulse, noise, aperture, votes, windows, table, clk_word)
     pulse, *_ = _results()
     with pytest.raises(blocks.BlockError):
-        blocks.params_from(dict(pulse, dt_s=float("nan")), noise, aperture, votes, windows, table)
+        blocks.params_from(dict(pulse, dt_s=float("nan")), noise, aperture, votes, windows, table, clk_word)
+
+
+def test_params_refuse_a_missing_word_clock_delay():
+    pulse, noise, aperture, votes, windows, table, clk_word = _results()
+    with pytest.raises(blocks.BlockError, match="clk_word_delay_s"):
+        blocks.params_from(pulse, noise, aperture, votes, windows, table, {"cpu_s": 1.0})
