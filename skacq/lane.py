@@ -168,13 +168,34 @@ LANE_VECTORS = ("v(xs.slp) v(xs.sln) v(padp) v(padn) v(xs.vcm) v(xs.cki) v(clk_w
                 + " ".join(f"v(data{i})" for i in range(16)))
 """What the lane run writes: slicer input, pads, vcm, cki, the word clock, supply current, the word."""
 PHASE_VECTORS = "v(xs.cki) v(xs.ckib) v(xs.ckq) v(xs.ckqb)"
-PHASE_STOP = 4e-9
-"""Length of the phase run, s: the ring settles by ~1.5 ns, and the data reach the slicer input
-only after the channel's delay (about 4.4 ns), so the clock of this run is that of the lane run."""
-PHASE_SETTLE = 2.5e-9
-"""cki's edges of the phase run count from this time, s: after the uic start with the ring kicked
-on stage 2 the slice's clock runs up to 0.8 % slow around 1.1 to 1.6 ns and is within 0.02 % of
-its own frequency from about 2.4 ns (skacq.ring.slice_clock, doc/notes/clock-table.md)."""
+PHASE_STOP = 6.5e-9
+"""Length of the phase run, s: PHASE_SETTLE, then 2 ns (8 cki periods) measured."""
+PHASE_SETTLE = 4.5e-9
+"""cki's edges of the phase run count from this time, s. After the uic start with the ring kicked
+on stage 2, the three-band ring's slice clock at tt (band 2 code 104) ran 1.6 % slow from 1 to 3 ns,
+0.2 % slow from 3 to 4 ns and within 0.01 % of its own 4.0022 GHz from 4 ns on (the lane run on
+e67c212, doc/notes/lane-phase-settle.md); with the phase run's clock taken from 2.5 ns it was
+0.56 % slow, and the alignment, which extrapolates it to the compared window's middle, missed the
+eye centre by most of a UI."""
+PHASE_SETTLED = 2e-4
+"""The phase run's clock must have settled: the frequencies of the first and the second half of
+its measured edges agree within this share, or the lane stops (settled_frequency)."""
+
+
+def settled_frequency(edges: np.ndarray, tol: float = PHASE_SETTLED) -> float:
+    """The frequency (Hz) of rising edges (s) that hold one settled clock: 1 / their mean period,
+    once the mean periods of the first and the second half of them agree within tol (a share).
+    MeasureError with fewer than 5 edges, edges that do not rise in time, or halves that disagree
+    (a clock still settling, whose extrapolation would misalign the transmitter)."""
+    e = np.asarray(edges, dtype=float)
+    if e.ndim != 1 or e.size < 5 or not np.all(np.isfinite(e)) or np.any(np.diff(e) <= 0):
+        raise measure.MeasureError(f"settled_frequency needs at least 5 increasing edges, got {e.size}")
+    half = e.size // 2
+    p1, p2 = np.mean(np.diff(e[:half + 1])), np.mean(np.diff(e[half:]))
+    if abs(p1 / p2 - 1.0) > tol:
+        raise measure.MeasureError(f"the clock has not settled: {1e-9 / p1:.5f} GHz then {1e-9 / p2:.5f} GHz "
+                                   f"({100 * (p1 / p2 - 1):+.3f} %) over the phase run's edges")
+    return float(1.0 / np.mean(np.diff(e)))
 
 
 LOGIC_CELLS = ("bbpd", "deser", "fd_faster", "fd_slower", "fd_sw")
@@ -231,66 +252,53 @@ def _models(corner: str | None) -> list[str]:
 _NODE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|-?nan)\s*$", re.M | re.I)
 
 
+VCM_TOL_V = 2e-3
+"""The start state's vcm must lie this close to rx_term's divider (V): the receiver's DC has one
+solution, and a start elsewhere would be a solver's artefact (doc/notes/frontend-pulse-vcm.md)."""
+
+
 def start_state(band: int, code: int, corner: str | None, folder: Path) -> str:
-    """The lane's start: .ic lines for every net of the slice's analog part, solved as one operating point.
+    """The lane's start: .ic lines for every net of the slice's analog part and of the channel,
+    and the .param line of the channel's lines' initial state.
 
     The operating point of the whole slice does not converge: with the bbpd and the deserialiser
     in, gmin and source stepping and ngspice's transient operating point all fail (every node
     NaN), with or without the clocks held at the rails, rshunt 1e7 or 1e8
-    (doc/notes/lane-operating-point.md). So the analog part (rx_term, bias_gen, ctle, samplers,
-    din_buf, idac, ring, clk_buf, with the transmitter at its mid level, the channel and the ring's
-    start-up kick on stage 2) is solved alone, and the lane's transients start from that state
-    with `uic`: the clocked logic starts from 0 V, as at power-on, and its first clock edges set
-    it. Its first words are start states, which the settling time covers. The transmitter's EMF
-    is 0 V at t = 0 whatever its delay, so one state serves every lane deck at a corner.
-
-    The channel's T lines are not reached by .ic under `uic`: the returned text ends with the
-    .param line of their initial state (line_ic), which the lane decks pass to host_channel.
-    No `.option rshunt`: the analog part has no floating node.
+    (doc/notes/lane-operating-point.md). And ngspice's DC solution of the channel's lines is not
+    reliable: in some decks it leaves vcm 24 to 32 mV off rx_term's divider with a few uA into a
+    channel that has no DC path (doc/notes/frontend-pulse-vcm.md). So the receiver's analog part
+    (rx_term, bias_gen, ctle, samplers, din_buf, idac, ring, clk_buf, with the ring's start-up kick
+    on stage 2) is solved alone, its pads open (the link is AC-coupled), and the channel is started
+    at the pads' level (skacq.frontend.channel_start_lines: every inner node of each leg and its
+    transmitter end at the pads' level, the transmitter's side of the coupling capacitors at the
+    EMF's 0 V, and the lines through host_channel's vicp and vicn, line_ic), as the front end's
+    pulse run is. The lane's transients start from that state with `uic`: the clocked logic starts
+    from 0 V, as at power-on, and its first clock edges set it; its first words are start states,
+    which the settling time covers. The transmitter's EMF is 0 V at t = 0 whatever its delay, so one
+    state serves every lane deck at a corner. No `.option rshunt`: the analog part has no floating
+    node. SpiceError when vcm lies more than VCM_TOL_V from rx_term's divider.
     """
+    from . import frontend
     vdd = spice.corner_vdd(corner)
     kick = ring.START_IC.replace("v(p2", "v(xs.p2").format(hi=f"{vdd - 0.05:.3f}", lo=f"{vdd - 0.25:.3f}")
-    deck = [f"skacq lane operating point at {corner or spice.corner_name()}", *_models(corner), bias_slice(),
-            *_bench(band, code, prbs.prbs7(16), 0.5e-9, corner, "rx_slice_bias"), kick,
+    deck = [f"skacq lane operating point at {corner or spice.corner_name()}, the receiver alone",
+            spice.header(corner), spice.netlist_lines(), spice.levels(), bias_slice(),
+            "Vdd vdd 0 {vdd}", reference_current(), controls(band, code),
+            f"Xs padp padn iref {_bus('code', 8)} band0 band1 fd_en {_bus('data')} {_bus('up')} {_bus('dn')}"
+            " fd_up fd_dn clk_word vdd 0 rx_slice_bias", kick,
             ".control", "op", "print all", "echo skacq_run_complete", ".endc", ".end", ""]
     log = spice.run("\n".join(deck), folder, "op")
     try:
-        return ic_lines(log) + line_ic(log)
-    except ValueError as err:
+        vp, ics = frontend.channel_start_lines(log)
+        nodes = {n.lower(): float(v) for n, v in _NODE.findall(log) if "#" not in n}
+        vcm = nodes["xs.vcm"]
+    except (frontend.FrontEndError, KeyError, ValueError) as err:
         raise spice.SpiceError(f"lane operating point, {folder / 'op.log'}: {err}") from err
-
-
-def line_ic(log: str) -> str:
-    """The .param line of the channel's initial state from an operating point's `print all`:
-    ch_vicp = v(padp), ch_vicn = v(padn) (V). At the operating point no DC current flows in the
-    channel (the transmitter's coupling capacitors and the loss sections' R-C arms block it), so
-    every node of a leg, both ends of its T lines among them, sits at its pad's level.
-    Raises ValueError when a pad is missing or NaN."""
-    nodes = {n.lower(): v for n, v in _NODE.findall(log)}
-    out = []
-    for pad, name in (("padp", "ch_vicp"), ("padn", "ch_vicn")):
-        v = nodes.get(pad)
-        if v is None or v.lower().endswith("nan"):
-            raise ValueError(f"{pad} is {'NaN' if v else 'missing'} in the operating point")
-        out.append(f"{name}={float(v):.6g}")
-    return ".param " + " ".join(out) + "\n"
-
-
-def ic_lines(log: str) -> str:
-    """.ic lines, eight nodes a line, from the `print all` of an operating point in an ngspice log.
-
-    Every `name = value` line whose name is a node is taken: branch currents (name#branch) and the
-    devices' internal nodes (n.DEVICE#..., which .ic can't reach) are left out. Raises ValueError
-    when no node is found or any node is NaN (an operating point that failed).
-    """
-    nodes = [(n, v) for n, v in _NODE.findall(log) if "#" not in n and not n.startswith("n.")]
-    if not nodes:
-        raise ValueError("no node voltages in the log")
-    bad = [n for n, v in nodes if v.lower().endswith("nan")]
-    if bad:
-        raise ValueError(f"no solution: {len(bad)} nodes are NaN ({', '.join(bad[:3])}, ...)")
-    ics = [f"v({n})={float(v):.6g}" for n, v in nodes]
-    return "".join(".ic " + " ".join(ics[i:i + 8]) + "\n" for i in range(0, len(ics), 8))
+    want = frontend.VCM_SHARE * vdd
+    if abs(vcm - want) > VCM_TOL_V:
+        raise spice.SpiceError(f"lane operating point, {folder / 'op.log'}: vcm {vcm:.6g} V, not at rx_term's "
+                               f"divider {want:.6g} V")
+    return ics + f".param ch_vicp={vp:.6g} ch_vicn={vp:.6g}\n"
 
 
 def run_lane_deck(folder: Path, name: str, **deck) -> str:
@@ -501,6 +509,7 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
                       t_stop=PHASE_STOP, corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS)
         w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(ph / "phase.txt").items()}
         ck = ring.measure_clock(w, vdd=vdd, t_settle_s=PHASE_SETTLE)
+        ck["f_hz"] = settled_frequency(ck["rise_s"])
         phase = (ck["f_hz"], ck["rise_s"])
         stage(f"phase run: end, cki at {ck['f_hz'] / 1e9:.5f} GHz")
     f_phase, edges = phase

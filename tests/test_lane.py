@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from skacq import eye, link
-from skacq.lane import UI, align, bias_slice, error_pct, ic_lines, model_windows, segment_bits
+from skacq.lane import UI, align, bias_slice, error_pct, model_windows, segment_bits
 from skacq.prbs import prbs7
 
 
@@ -103,37 +103,10 @@ def test_the_logic_free_slice_drops_exactly_the_clocked_logic():
     assert cells.count("sampler") == 4 and cells.count("clk_buf") == 4
 
 
-LOG = """Doing analysis at TEMP = 25.000000 and TNOM = 27.000000
-band = 6.9999299694e-01
-iref = 3.2356098331e-01
-n.xs.xbi.na1n#di = 1.2997125476e-08
-vdd#branch = -1.821e-03
-xs.slp = 4.8180732137e-01
-xs.xring.x2.tail = -1.5e-02
-"""
-
-
-def test_ic_lines_take_every_node_and_nothing_else():
-    ic = ic_lines(LOG)
-    assert ic == ".ic v(band)=0.699993 v(iref)=0.323561 v(xs.slp)=0.481807 v(xs.xring.x2.tail)=-0.015\n"
-    many = "".join(f"n{k} = {k / 100}\n" for k in range(17))
-    lines = ic_lines(many).splitlines()
-    assert [len(l.split()) - 1 for l in lines] == [8, 8, 1]
-
-
-def test_ic_lines_fail_on_a_failed_or_empty_operating_point():
-    with pytest.raises(ValueError):
-        ic_lines(LOG.replace("3.2356098331e-01", "nan"))
-    with pytest.raises(ValueError):
-        ic_lines("")
-    with pytest.raises(ValueError):
-        ic_lines("vdd#branch = -1e-3\nn.x1#di = 0.1\n")
-
-
 # ---- the figures of the lane runs, through the path that combines them (lane_figures) ----------
 
 from skacq import lane  # noqa: E402
-from skacq.lane import lane_figures, line_ic  # noqa: E402
+from skacq.lane import lane_figures  # noqa: E402
 
 VDD = 0.7
 DELAY = 0.17e-9              # transmitter: sent bit k starts at the EMF at DELAY + k UI
@@ -286,15 +259,6 @@ def test_lane_figures_fail_on_missing_or_garbled_runs():
         lane_figures([(sent, nan)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
 
 
-def test_line_ic_takes_the_pads_levels_and_fails_without_them():
-    log = "padp = 5.4012e-01\npadn = 5.4008e-01\nxs.vcm = 5.401e-01\n"
-    assert line_ic(log) == ".param ch_vicp=0.54012 ch_vicn=0.54008\n"
-    with pytest.raises(ValueError):
-        line_ic("padp = 5.4e-01\n")
-    with pytest.raises(ValueError):
-        line_ic("padp = nan\npadn = 5.4e-01\n")
-
-
 def test_the_lane_bench_fails_at_import_when_its_plotting_package_is_missing():
     """A missing matplotlib must stop the bench before its 20 minutes of runs, not after them."""
     import subprocess
@@ -346,3 +310,17 @@ def test_lane_times_fail_on_garbled_input():
     for words, segments in ((0, 2), (16, 0), (2.5, 2), (16, -1)):
         with pytest.raises(ValueError):
             lane_times(4.23e-9, words, segments)
+
+
+def test_a_settled_clock_gives_its_frequency_and_one_still_settling_stops_the_lane():
+    settled = 1e-9 + np.arange(9) / 4.0022e9
+    assert lane.settled_frequency(settled) == pytest.approx(4.0022e9, rel=1e-9)
+    periods = np.r_[np.full(4, 1 / 3.990e9), np.full(4, 1 / 4.0022e9)]     # 0.3 % slow, then settled
+    with pytest.raises(lane.measure.MeasureError):
+        lane.settled_frequency(np.r_[0.0, np.cumsum(periods)])
+    with pytest.raises(lane.measure.MeasureError):
+        lane.settled_frequency(np.r_[0.0, np.cumsum(periods[::-1])])       # and the other way round
+    with pytest.raises(lane.measure.MeasureError):
+        lane.settled_frequency(settled[:4])
+    with pytest.raises(lane.measure.MeasureError):
+        lane.settled_frequency(settled[::-1])
