@@ -659,6 +659,10 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
               else ["# lock_time_us: no start locked, so no lock time"])
     lines += [f"lock_starts = {lk['lock_starts']}", f"false_locks = {lk['false_locks']}",
               f"unlocked_starts = {lk['unlocked_starts']}", f"# worst start: {lk['worst_start']}"]
+    if lk["handover"] is not None:                   # the first hand-over of each start: clock against data
+        h = lk["handover"]
+        lines += [f"handover_slowest_pct = {h['slowest_pct']:.2f}", f"handover_fastest_pct = {h['fastest_pct']:.2f}",
+                  f"# hand-over: slowest at {h['slowest']}, fastest at {h['fastest']}"]
     for name, v in lk["verdicts"].items():
         lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
                      f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}")
