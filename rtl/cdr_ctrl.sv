@@ -26,12 +26,12 @@
 //             would only sweep past that top). fd_faster gives no up until the data are faster
 //             than the clock by its dead zone, and its up flags come seldom and in bursts near
 //             the dead zone, so the hand-over lands with the clock slow by more than the dead
-//             zone: on the link model, from every start of skacq.acquire.default_starts (band 2,
-//             the synthetic three-band table, dead zones of about 2, 5 and 9 %), 2.6 to 9.8,
-//             6.3 to 15.3 and 8.4 to 14.9 % slow of the data rate (doc/notes/logic-three-bands.md;
-//             with 16 words in place of 32, 2.6 to 32 % slow: a 17-word gap between up flags at
-//             32 % slow; 7.9 to 17.6 % at tt on the two-band ring). The upward sweep acquires the
-//             rest, at about 25 words (50 ns) of lock time for each % of the hand-over's error.
+//             zone: on the link model with the ring's measured table, from every start of
+//             skacq.acquire.default_starts, 5.1 to 16.3 % slow of the data rate at tt, 7.3 to
+//             16.1 % at ss and 2.7 to 16.5 % at ff (doc/notes/logic-ff-false-catch.md; with 16
+//             words in place of 32, 2.6 to 32 % slow on the synthetic table:
+//             doc/notes/logic-three-bands.md). The upward sweep acquires the rest, at about 50
+//             words (100 ns) of lock time for each % of the hand-over's error.
 //   4 SWEEP   fd_en 0 (the detector is cleared), phase loop with its integral swept
 //             upwards by K_S a word (coarse). Once the clock passes the data rate the votes
 //             fight the sweep (lock_detect.catch): the integral backs off by K_B -> FINE. At
@@ -102,6 +102,13 @@
 // Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,
 // KS and KS_FINE a word).
 // Every output is decoded from registers only (no path from an input to an output).
+// The phase loop's gains (K_P, K_P,sweep, K_PR, K_I, K_S, K_S,fine, K_B, with FINE_MAX and
+// M_LOST in LSB) are half of what they were on the two-band ring: with the three-band ring's
+// code step at ff (about 0.2 % a code near 4 GHz) a 4 LSB sweep step and its two words of
+// latency made a limit cycle of about +-0.3 UI, the coarse sweep passed the data rate without a
+// catch, and the votes of the loop slipping 1.3 to 2.5 % below the data rate averaged against the
+// sweep (a catch by chance, inside the detector's dead zone, so that a warm restart came back
+// to it): one start of thirty never locked at ff (doc/notes/logic-ff-false-catch.md).
 // Parameters that depend on the ring's table (its code step in ppm, its bands' reach) are the
 // gains above and N_BAND, N_SAT_UP, N_SAT_DN, N_FLOCK, SWEEP_MAX, FINE_MAX, M_LOST; they were set
 // on the synthetic three-band table (skacq.link.synthetic_ring_table: about 0.14 % a code near
@@ -112,20 +119,20 @@ module cdr_ctrl #(
     parameter int FB        = 8,     // fractional bits of the code registers
     parameter int KF_UP     = 2048,  // K_F,up: 8 LSB a word with fd_up
     parameter int KF_DN     = 512,   // K_F,dn: 2 LSB a word with fd_dn
-    parameter int KP        = 512,   // K_P: proportional step, 2 LSB
-    parameter int KP_SWEEP  = 1024,  // K_P,sweep: proportional step of the coarse sweep, 4 LSB
-    parameter int KPR       = 384,   // K_PR: the lock check's offset, 1.5 LSB
-    parameter int KI        = 8,     // K_I: integral gain, 1/32 LSB a vote
-    parameter int KS        = 128,   // K_S: coarse sweep, 1/2 LSB a word
-    parameter int KS_FINE   = 32,    // K_S,fine: fine sweep, 1/8 LSB a word
-    parameter int KB        = 1024,  // K_B: back-off after the coarse catch, 4 LSB
+    parameter int KP        = 256,   // K_P: proportional step, 1 LSB
+    parameter int KP_SWEEP  = 512,   // K_P,sweep: proportional step of the coarse sweep, 2 LSB
+    parameter int KPR       = 192,   // K_PR: the lock check's offset, 0.75 LSB
+    parameter int KI        = 4,     // K_I: integral gain, 1/64 LSB a vote
+    parameter int KS        = 64,    // K_S: coarse sweep, 1/4 LSB a word
+    parameter int KS_FINE   = 16,    // K_S,fine: fine sweep, 1/16 LSB a word
+    parameter int KB        = 512,   // K_B: back-off after the coarse catch, 2 LSB
     parameter int N_CLR     = 2,     // words of fd_en low before each acquisition
     parameter int N_BAND    = 48,    // words waited for an up flag at each band's bottom
     parameter int N_SAT_UP  = 2,     // up pushes at the top of a band before a band move or failure
     parameter int N_SAT_DN  = 512,   // dn pushes at the bottom of a band before a band move or failure
     parameter int N_FLOCK   = 32,    // flag-free words for frequency lock
     parameter int SWEEP_MAX = 255,   // LSB swept without a catch before acquiring again
-    parameter int FINE_MAX  = 24,    // LSB of fine sweep without a catch before the coarse sweep again
+    parameter int FINE_MAX  = 12,    // LSB of fine sweep without a catch before the coarse sweep again
     parameter int N_RETRY   = 1,     // failed checks after a hand-over that go back to the fine sweep
     parameter int N_TOPPED  = 3,     // acquisitions in a row whose sweep tops band 2 that are a failure
     parameter int LK        = 3,     // vote average over 2^LK words
@@ -136,7 +143,7 @@ module cdr_ctrl #(
     parameter int N_CHECK   = 0,     // words of lock between periodic checks (0: none)
     parameter int W_REV     = 64,    // words of a block of the reversal count (a power of two)
     parameter int T_REV     = 28,    // vote sign reversals in a block that start a check
-    parameter int M_LOST    = 24,    // LSB of integral drift from the lock code that is lost lock
+    parameter int M_LOST    = 12,    // LSB of integral drift from the lock code that is lost lock
     parameter int T_LOST    = 6,     // votes a word, one way ...
     parameter int N_LOST    = 64     // ... for this many words in a row, that is lost lock
 ) (

@@ -204,7 +204,7 @@ meas tran rp_max max v(rp) from=0 to=10n"""
 def test_the_lines_initial_state_holds_the_pads_under_uic_and_its_absence_does_not(tmp_path):
     """Every node but the T lines' state starts from the operating point (.ic, as the lane's
     start_state gives it); the lines start at vicp, vicn, or at 0 V when they are not given."""
-    from skacq.lane import ic_lines
+    from skacq.frontend import ic_lines
     op = spice.run(UIC.format(what="op", line=LINE, params="", ic="", analysis="op\nprint all"), tmp_path / "op", "op")
     ic = ic_lines(op)
     held = spice.measure(spice.run(UIC.format(what="uic", line=LINE, params="vicp=0.54 vicn=0.54", ic=ic,
