@@ -11,66 +11,106 @@ these FinFET models are slower cold than hot, so the slow corner is cold and the
 
 ## Blocks, as built
 
-Ports in the order of each `.subckt`; every cell also has `vdd vss` last. Transistors counted in
-the flattened netlist.
+Ports in the order of each `.subckt` line of spice/; every cell also has `vdd vss` last.
+Transistors: the device lines whose name begins with N (every transistor, the ring stage's six
+MOS capacitors among them) in the flattened netlist of each cell, counted on commit b6fa3cf by a
+short script that expands each subcircuit, its nested subcircuits and the cells it instantiates;
+resistors and capacitors beside them, the wire loads (one Cw_ capacitor a local net) left out.
+Figures are tt / ss / ff on transistors (schematic), each with its run; the sections below give
+the rest and the conditions.
 
 | cell | what it does | ports | transistors |
 |---|---|---|---|
-| rx_term | 50 ohm from each pad to vcm; vcm from a divider, decoupled by 2 pF | inp inn vcm | 0 |
-| bias_gen | mirrors of the 20 uA reference for the CTLE (40 uA) and the limiter (20 uA); the DAC's reference as a PMOS's \|Vgs\|/R, which rises cold and at ss (14.80 / 14.11 / 13.41 uA, tt / ss / ff, bench bias_gen_op) | iref ib_ctle ib_lim ib_dac | 8 (1 resistor) |
-| ctle | one source-degenerated CML stage: 12.77 / 12.41 / 11.52 dB of boost from DC to 4 GHz (bench ctle_ac, its sampler dummies at 32 fins) | inp inn outp outn ib | 5 |
-| sampler | StrongARM latch and NOR SR latch: data on cki and ckib, edges on ckq and ckqb | inp inn clk q qb | 23 |
-| bbpd | half-rate Alexander votes, retimed to cki: seven C2MOS flip-flops, four vote gates | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
-| deser | 1:16 of the data and of the four vote streams, word clock cki / 8; every output driven statically | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
-| din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector | inp inn ib din dinb | 15 |
-| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq | din dinb cki ckib ckq ckqb rst up | 122 |
-| fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1' | din dinb cki ckq rst dn | 86 |
-| fd_sw | the SW latch (masks dn after the first up), flags for clk_word counted once each, and the clear of both halves | up dn fd_en clk_word fd_up fd_dn fd_rst | 180 |
-| ring_stage | differential delay cell, PMOS loads on vbp, all-MOS fixed load, band capacitor switched | inp inn outp outn vbn vbp band | 19 |
-| idac | 8-bit current DAC to the ring's tail bias vbn, every mirror at matched drain voltage; vbp from a replica half-stage | ib_dac code0…7 vbn vbp | 47 |
-| clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled, self-biased, duty near 50 % | inp inn out | 14 |
-| ring | four ring_stage, the last pair crossed | vbn vbp band p1p p1n p2p p2n p3p p3n p4p p4n | (4 x 19) |
-| rx_slice | the whole slice: wiring of all the above | padp padn iref code0…7 band fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1379 |
+| rx_term | 50 ohm from each pad to vcm; vcm from an 8 k / 27 k divider (0.771 vdd: 540.00 / 513.00 / 567.00 mV in the front end's pulse run, `python3 -m skacq.frontend` on 1f8440d), decoupled by 2 pF | inp inn vcm | 0 (4 resistors, 1 capacitor) |
+| bias_gen | mirrors of the 20 uA reference for the CTLE (39.96 / 36.97 / 44.41 uA) and the limiter (20.41 / 18.93 / 22.71 uA); the DAC's reference a cascoded, Vds-matched copy of three quarters of it with no resistor in its path, 14.95 / 14.78 / 15.37 uA into idac (bench bias_gen_op on 77a5608) | iref ib_ctle ib_lim ib_dac | 17 |
+| ctle | one source-degenerated CML stage, RS 4.8 kohm in parallel with CS 58 fF (zero at 0.57 GHz): 11.33 / 11.15 / 10.08 dB of boost from DC to 4 GHz, bandwidth 17.1 / 13.8 / 21.0 GHz (bench ctle_ac on cf77f1c) | inp inn outp outn ib | 5 (3 resistors, 3 capacitors) |
+| sampler | StrongARM latch (32-fin input pair) and NOR SR latch, deciding on clk's rise: aperture 7.04 / 10.05 / 4.92 ps after the clock's mid-rail crossing (1f8440d), clock to q 30.8-41.0 / 39.3-52.6 / 25.9-34.3 ps (bench datapath_prbs on 909ddb0), offset 6.08 / 5.85 / 6.60 mV rms (the sampler bench, below) | inp inn clk q qb | 23 |
+| bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
+| deser | 1:16 of the data and of the four vote streams: each bit captured once by a gate opened in its slot of a Johnson counter, retimed once a word; word clock cki / 8; every output driven statically; clk_word rises 22.0 / 28.0 / 18.7 ps after cki (skacq.datapath.clk_word_delay on d1df416); tightest capture setup 68 / 51 / 77 ps, d0's and the even votes' (datapath_prbs on e2f1323) | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
+| din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector: din 36.0 / 32.2, 37.0 / 37.6, 39.7 / 26.4 ps (rising / falling) after the slicer input's zero crossing (the front end's pulse run on 8117fb4) | inp inn ib din dinb | 15 |
+| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq; widest window 113.2 / 111.4 / 115.2 ps at 4 GHz, dead zone 6.5 / 6.4 / 4.7 % (`python3 -m skacq.fdmeas` on 4e9f95e) | din dinb cki ckib ckq ckqb rst up | 130 (2 capacitors) |
+| fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
+| fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
+| ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor and two switched ones, decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
+| idac | 8-bit current DAC: a base of 12 units and binary-weighted units of 0.47 uA (one code 0.31 / 0.31 / 0.30 % of the mid-scale tail current), every sink cascoded at one drain voltage; the ring's tail 39.4-90.7 uA at tt; vbp from a replica half-stage; monotonic at tt, ss and ff (bench idac_dnl on 77a5608) | ib_dac code0…7 vbn vbp | 47 (1 capacitor) |
+| clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
+| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.560-2.873, 2.355-4.099 and 3.032-5.141 GHz at tt (ring bench on 3dd6bbe) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
+| rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1464 (15 resistors, 17 capacitors) |
 
 | logic (rtl/, SystemVerilog, on clk_word) | what it does |
 |---|---|
-| cdr_ctrl | top: the acquisition's states, lock, its watch, calibration failure (below) |
-| band_select | the paper's frequency band selector: band 1 code 0 first; an up flag keeps band 1, none takes band 0 at code 255; a saturated code with flags still pushing moves once to the other band or fails |
-| freq_loop | integrates fd_up and fd_dn into the code while the detector has control |
-| lock_detect | the paper's frequency lock (words with no flag), the sweep's catch, the lock check, the reversal watch and lost lock |
-| phase_loop | second order: proportional step on the sign of the summed votes plus their integral, fractional bits and a first-order sigma-delta on the code's LSB, the sweeps |
+| cdr_ctrl | top: the acquisition's states (below), the hand-over from the frequency loop to the phase loop, lock, its watch and calibration failure; drives band[1:0], code[7:0] and fd_en |
+| band_select | the paper's frequency band selector extended to three bands: each band's bottom tested from the top down (band 2 code 0 first; an up flag within N_BAND words keeps the band, none takes band 1 code 0 and the same wait, none again band 0 code 0); a code saturated with the flags still pushing moves to the facing end of the next band that way (up: band b+1 code 0; down: band b-1 code 255), one way only in an acquisition; saturation at an outer end, or a move back, fails; a quiet code 255 of band 0 or 1 moves up |
+| freq_loop | steps the code by +K_F,up for a word with fd_up and -K_F,dn for a word with fd_dn alone while the detector has control, and counts the pushes against either end |
+| lock_detect | the paper's frequency lock (N_FLOCK words with no flag), the sweep's catch (a vote average against the sweep), the lock check, the reversal watch and lost lock |
+| phase_loop | second order: a proportional step on the sign of the summed votes plus their integral, the two sweeps and the back-off, 8 fractional bits and a first-order sigma-delta on the code's LSB |
 
 Where a port differs from the block list of the design:
 - fd_sw has one more output, fd_rst, the active-high clear of fd_faster and fd_slower (their
   `rst`) while fd_en is low. The block list gives the halves a reset but no source for it; fd_sw,
   which already takes fd_en, makes it with one inverter, so no device sits outside a leaf cell.
-- cdr_ctrl has the inputs warm, init_band and init_code[7:0] (an acquisition from a given band and
-  code, skipping the band selection: the model's starting points at both band edges, and a host
-  that keeps the last lock's code, use it; in the slice warm is tied to 0) and the output
-  state[3:0] (the acquisition state, which the logic bench prints at a failing word).
-- Unused pins, kept for the slice's contract: fd_faster's cki and ckq reach no device (its windows
-  are armed from ckib and ckqb, the same edges), nor does fd_slower's din (it uses dinb); cdr_ctrl
-  does not use data[15:0].
+- cdr_ctrl has the inputs warm, init_band[1:0] and init_code[7:0] (an acquisition from a given
+  band and code, skipping the band selection; init_band 3 is taken as 2: the model's starting
+  points at both ends of each band, and a host that keeps the last lock's code, use it) and the
+  output state[3:0] (the acquisition state, which the logic bench prints at a failing word).
+- Unused pins, kept for the slice's contract (a script listed the devices on each pin): fd_faster's
+  cki and ckq reach no device (its windows are armed from ckib and ckqb, the same edges), nor does
+  fd_slower's din (it uses dinb); cdr_ctrl does not use data[15:0].
 
-Inner nets that the benches probe: slp/sln (the slicer input, the CTLE's output), cki ckib ckq
-ckqb, d0 d1 e0 e1 (sampler outputs), upe dne upo dno (votes), din dinb, fd_upr fd_dnr fd_rst, vcm.
+Inner nets of rx_slice that the lane bench probes: slp/sln (the slicer input, the CTLE's output),
+vcm, cki ckib ckq ckqb, and the ring's p2p/p2n, which its start kicks by an initial condition. The
+block benches (skacq.frontend, skacq.fdmeas, skacq.datapath) build their decks with the nets of
+rx_slice at their top level under the same names: d0 d1 e0 e1 (sampler outputs), upe dne upo dno
+(votes), din dinb, fd_upr fd_dnr fd_rst, clk_word.
 
-Clock contract: data are sampled on the rising edges of cki (even bits) and ckib (odd bits),
-edges on ckq and ckqb. A vote up means the clock is late (measured on transistors at every corner:
-skacq.frontend.votes, clock 24 ps early: 4 of 4 transitions dn, none up; 26 ps late: 4 of 4 up,
-none dn). Words are read 50 ps before each rising edge of clk_word; the vote word lags the data
-word by one cki period. fd_up and fd_dn change just after the falling edge of clk_word and mean
-"at least one flag pulse in the word before". The reference current, 20 uA, is pushed into iref;
-bias currents flow out of bias_gen's ib_* into the receiving blocks' diodes.
+Clock contract (each line from the cells and the run named):
+- Data are sampled on the rising edges of cki (d0, even bits) and ckib (d1, odd bits), edges on
+  ckq (e0) and ckqb (e1) (rx_slice's instances; the sampler decides on its clock's rise). cki =
+  clk_buf(p1p, p1n), ckib = clk_buf(p1n, p1p), ckq = clk_buf(p3p, p3n), ckqb = clk_buf(p3n,
+  p3p): ckq lags cki by two stages, 61.72 / 63.03 / 58.21 ps at band 2 code 100 (3.969 / 3.870 /
+  4.218 GHz; 88.2 / 87.8 / 88.4 degrees), cki's duty 49.88 / 49.94 / 49.88 % (the ring table on
+  77a5608).
+- A vote up means the clock is late: with the data edges 24.6 to 24.9 ps after the edge clocks'
+  crossings (clock early) 4 of 4 covered transitions vote dn and none up, with them 25.4 to
+  25.5 ps before (clock late) 4 of 4 vote up and none dn, at tt, ss and ff (skacq.frontend's
+  votes run on 1f8440d; at tt with the deserialiser's 2-fin vote buffers as the load, 24.6 and
+  25.5 ps, e639773).
+- band0 band1: the band as a binary code, band0 its LSB; 0 the lowest band, 2 the top (it holds
+  4 GHz); 3, which the logic never drives, runs as band 2. code0…7: code0 the LSB; the frequency
+  rises with the code in each band.
+- clk_word is cki / 8, high in slots 7, 0, 1 and 2 (duty 0.50), and rises 22.0 / 28.0 / 18.7 ps
+  after the rising mid-rail crossing of cki that raises it (d1df416). The words change 42.5-52.4 /
+  55.1-67.7 / 34.9-43.5 ps after clk_word rises and are at their rails when read, 50 ps before
+  the next rising edge (datapath_prbs on e2f1323); data0 is the oldest bit; the vote word lags the
+  data word by one cki period.
+- fd_up and fd_dn are registered at the falling edge of clk_word, change just after it and hold
+  for a word: "at least one flag pulse in the word that ended at the rising edge before". While
+  fd_en is low, fd_rst holds both halves, SW, the requests and the registers cleared (fd_up = fd_dn
+  = 0).
+- The reference current, 20 uA, is pushed into iref (by a bench source); bias currents flow out of
+  bias_gen's ib_* into the receiving blocks' diodes (the CTLE's and din_buf's NB, idac's ND0).
 
 ## Block figures that feed the link model
 
-The benches that use the model (lane, model, logic) take these at their corner through
-skacq.blocks.measure, on transistors. At a corner the first of them to ask makes the measurements
-and the others wait for them and read the same results, kept by a hash of every text that they
-depend on (the cells, the corner's header and settings, the code; skacq.blocks.shared_key), so
-that the three benches' models stand on one set of measurements a corner and a planted fault or a
-changed wire load gets measurements of its own.
+No results are shared between benches: the lane and model benches (at their corner) and the
+logic bench (at tt) each measure, on transistors, the block figures that the link model needs,
+in their own run folder, through skacq.blocks.measure: the front end's pulse response with din's
+and dinb's delays and lone bits (skacq.frontend.pulse_response), its input-referred noise, the
+sampler's aperture and the votes' sign (skacq.frontend), the detector's windows, enclosure, flag
+widths and fd_sw's capture (skacq.fdmeas.windows), the ring table (skacq.ring.table) and the word
+clock's delay after cki (skacq.datapath.clk_word_delay); the model bench with --rates also runs
+the detector's flag rates. A planted fault or a changed wire load is so measured in the run that
+has it. The lane and model benches print the figures as blk_* lines (skacq.blocks.figure_lines):
+blk_pulse_main_mv, blk_pulse_residual_mv_rms, blk_din_delay_rise_ps, blk_din_delay_fall_ps,
+blk_dinb_delay_rise_ps, blk_dinb_delay_fall_ps, blk_din_lone_bit_min_ps, blk_fdf_lone_bit_min_ps,
+blk_noise_mv_rms, blk_aperture_ps, blk_votes_up_when_late, blk_votes_dn_when_late,
+blk_votes_up_when_early, blk_votes_dn_when_early, blk_fdf_start_ps, blk_fdf_end_ps,
+blk_fdfq_start_ps, blk_fdfq_end_ps, blk_fdf_width_max_ps, blk_fds_lead_ps, blk_fds_lag_ps,
+blk_up_width_ps, blk_dn_width_ps, blk_sw_capture_ps, blk_sw_merge_end_ps, blk_dead_zone_edge_pct,
+blk_ring_band0_ghz_lo and _hi (and band1, band2), blk_iq_ps, blk_clk_word_delay_ps and blk_cpu_s.
+The table between the markers below is from the last signoff run that it names: the two-band
+ring, without junction areas, with the shared measurements of that time. The tables after it are
+the present cells'.
 
 <!-- blocks:begin -->
 Block figures as the lane bench of the signoff run on commit `ce879a8` (the CI run of the results
@@ -100,112 +140,219 @@ measurements), and the ring bench's figures of that run:
 | band; code that the logic trained to for 8 Gb/s (lane bench) | 0; 192 | 0; 213 | 0; 213 |
 <!-- blocks:end -->
 
-The tables below hold more figures of each block, from the block benches' own runs named under
-each; they were made on earlier commits, and where a figure differs from the table above (the
-sampler's resize, din_buf's and idac's repairs and the front-end benches' clocks came after
-them), the table above is the present design's. The tables give the
-runs named under each (schematic, pre-layout).
+The tables below are the present cells' (every transistor with its junction areas; transistors,
+schematic, pre-layout), from the runs named under each, tt / ss / ff unless marked. The
+pairings ss 100 C and ff 0 C are the same command with the corner's header at that temperature,
+and "wires 2x" the same with every wire load doubled (cwire 0.3 fF), given to the command as
+$SIGNOFF_HEADER. The front-end, detector and data-path runs were made before the three-band ring
+joined them: their benches clocked the cells from bench ring phases at the two-band ring's levels
+(the front-end benches take the three-band ring's levels since 31b7a60). The clock's runs are on
+the three-band ring.
 
-Front end and samplers (`python3 -m skacq.frontend --corner C`, commit 302e941; the dinb rows from
-the lane benches' block measurements of the signoff run below, commit 9a9f275; the pulse from a
-least-squares fit of one 193-bit PRBS7 run through the channel, rx_term, ctle and the four
-samplers clocked by four real clk_buf, with din_buf; the noise from `.noise` with KLU off,
-1 MHz to 50 GHz; the aperture by bisection on a step through zero at the sampler's input):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| main cursor at the slicer input, mV (after the bit leaves the transmitter, ps) | 130.33 (4300.8) | 168.36 (4312.5) | 97.21 (4296.9) |
-| cursors -1 / +1 / +2 / +3, mV | 1.81 / -13.00 / -6.11 / -0.44 | 5.47 / -9.02 / -6.13 / -0.01 | 1.15 / -4.94 / -0.91 / 1.17 |
-| fit residual, mV rms (the CTLE is not linear) | 2.87 | 6.01 | 1.40 |
-| din delay after the slicer-input crossing, rising / falling, ps | 29.37 / 28.04 | 30.48 / 31.82 | 32.21 / 24.41 |
-| dinb delay after a data fall (its rise) / a data rise (its fall), ps | 29.36 / 28.05 | 30.46 / 31.83 | 32.19 / 24.42 |
-| narrowest lone bit as fd_faster takes it (din's rise to dinb's rise), ps | 121.52 | 120.26 | 120.52 |
-| input-referred noise at the slicer input, mV rms (front end; sampler) | 2.45 (1.01; 2.24) | 2.05 (0.92; 1.83) | 3.11 (1.15; 2.89) |
-| sampler aperture after the clock's rising mid-rail crossing, +-10 mV, ps (10-90 % width) | 1.85 (9.06) | 3.69 (9.53) | 0.15 (8.57) |
-
-The sampler's noise is an estimate: 8kT gamma over the integral of the input pair's gm over the
-integration phase, gm from the devices' operating point in a transient of the real sampler and
-gamma from `.noise` on one pair device; flicker noise, the tail, the cross-coupled devices and the
-regeneration are left out. The samplers' offsets in the model are drawn from the specification's
-limit, 12 mV sigma, with a fixed seed: more than the sampler bench measures (below).
-
-Frequency detector (`python3 -m skacq.fdmeas --corner C`, commit 81feb50; windows by bisection
-of isolated '010' and '101' bits under bench quadrature clocks, fd_sw under bench flag pulses):
+Front end (ctle_ac: `python3 -m skacq.bench benches/blocks/ctle_ac.sp --corner C` on cf77f1c, its
+four dummy sampler gates a side at 32 fins; the pulse, noise and votes runs of `python3 -m
+skacq.frontend --corner C` on 1f8440d: PRBS7 of 800 mVppd from the bench transmitter through the
+channel into rx_term, ctle, four clocked samplers and din_buf, a least-squares fit over 128 UI,
+and `.noise` from 1 MHz to 50 GHz; the model's eye from that pulse by skacq.frontend.pulse_eye on
+c46543f, over 254 bits of PRBS7; din's timing from the same pulse run on 8117fb4, 2 fF on din and
+dinb; din_buf_op on 4e9f95e; bias_gen_op on 77a5608):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| fd_faster window after cki rises, ps (at 4 GHz) | 16.2 - 128.9 | 19.7 - 128.8 | 13.5 - 129.8 |
-| fd_faster window after ckq rises, ps | 16.9 - 128.1 | 20.4 - 128.1 | 14.8 - 129.0 |
-| widest window, ps | 112.7 | 109.2 | 116.3 |
-| narrowest lone bit that fd_faster sees at lock, ps (flag_rates) | 120.4 | 119.6 | 120.6 |
-| margin at lock, ps | 7.7 | 10.4 | 4.2 |
-| dead zone: no up while the data are faster than the clock by less than | 6.1 % | 8.4 % | 3.4 % |
-| fd_slower: din rises before cki (ckq) rises by at least, ps | 5.6 (5.5) | 6.8 (6.1) | 5.7 (5.6) |
-| fd_slower: din falls after cki (ckq) falls by at least, ps | 0.0 (2.6) | 1.3 (3.3) | -0.7 (1.3) |
-| up pulse width, ps | 49.7 - 110 | 41.9 - 111 | 47.7 - 110 |
-| dn pulse width, one phase (both phases in turn), ps | 55 - 65 (120) | 48 - 66 (118) | 54 - 65 (121) |
-| fd_sw's word boundary after the rising clk_word edge, ps (words of rising / falling parity) | 49.8 / 46.6 | 59.9 / 56.0 | 44.4 / 42.7 |
-| shortest flag pulse still caught, up / dn, ps | 14.0 / 17.3 | 17.9 / 21.7 | 12.4 / 15.7 |
+| ctle: input / output common mode, V | 0.540 / 0.482 | 0.513 / 0.442 | 0.567 / 0.520 |
+| ctle: supply into the loads, mA (tails 2 x) | 0.575 (0.287) | 0.509 (0.255) | 0.666 (0.333) |
+| ctle: gain at DC / 1 GHz / 4 GHz, dB | -8.21 / -4.30 / +3.13 | -6.94 / -2.51 / +4.21 | -8.95 / -6.17 / +1.12 |
+| ctle: boost from DC to 4 GHz, dB | 11.33 | 11.15 | 10.08 |
+| ctle: maximum over DC, dB (at GHz) | 12.34 (6.78) | 11.51 (5.47) | 11.90 (8.28) |
+| ctle: bandwidth, 3 dB under the maximum, GHz | 17.1 | 13.8 | 21.0 |
+| main cursor at the slicer input, mV | 139.1 | 177.1 | 102.6 |
+| cursors -1 / +1 / +2 / +3, mV | +1.6 / -4.7 / -5.0 / +0.3 | +5.0 / -0.8 / -5.4 / +0.4 | +3.6 / -2.8 / -0.4 / +1.4 |
+| waveform not linear in the bits, mV rms (the stage's compression, the samplers' kickback) | 2.8 | 5.7 | 1.5 |
+| outer swing / inner eye of the five cursors, mVppd | 301.2 / 255.1 | 377.3 / 331.0 | 221.6 / 188.8 |
+| the model's eye from the pulse, mVppd / UI | 239.5 / 0.919 | 316.9 / 0.925 | 181.9 / 0.922 |
+| the same runs' transistor waveform over its 128 UI, mVppd / UI | 240.8 / 0.919 | 314.9 / 0.903 | 181.7 / 0.914 |
+| vcm in the pulse run, mV | 540.00 | 513.00 | 567.00 |
+| noise at the slicer input: front end / sampler pair / both, mV rms | 0.97 / 0.90 / 1.32 | 0.90 / 0.73 / 1.16 | 1.09 / 1.20 / 1.62 |
+| din after the slicer-input crossing, rising / falling, ps (dinb within 0.05 ps of din's opposite edge) | 36.0 / 32.2 | 37.0 / 37.6 | 39.7 / 26.4 |
+| narrowest lone bit, at din / as fd_faster takes it (din's rise to dinb's rise), ps | 117.6 / 121.3 | 119.3 / 119.4 | 108.0 / 121.1 |
+| din_buf: tails' margin over Vdsat at balance / least over its DC sweep, mV | 104 / 81 | 48 / 20 | 153 / 136 |
+| din_buf: supply with the inputs balanced, uA | 112.1 | 77.2 | 158.7 |
+| bias_gen: ib_ctle / ib_lim / ib_dac, uA (all from vdd, uA) | 39.96 / 20.41 / 14.95 (119.5) | 36.97 / 18.93 / 14.78 (113.2) | 44.41 / 22.71 / 15.37 (128.5) |
 
-- The window starts 13.5 to 20.4 ps after the clock's rising edge (the arming's release and a
-  latch) and ends on ckib's (ckqb's) rise plus a gate delay, so at a clock of period T it is
-  T/2 less a fixed deficit: it widens as the clock slows, which is how the detector measures
-  frequency. The model takes it so.
-- The benches print the dead zone from their own pulse run (blk_dead_zone_edge_pct: the widest
-  window against the narrowest lone bit as fd_faster takes it in 128 UI of PRBS7): 7.05 / 8.87 /
-  3.36 % in the signoff run below, against 6.1 / 8.4 / 3.4 % from the longer sweep of the table.
-- The dead zone is set against real data: the window is narrower than the narrowest lone bit
-  that the channel's data give at lock at every corner, so no up comes at lock (none came in any
-  sweep, up to 15 % fast, whose counts are too few to show the rate: below), and the frequency
-  detector always hands over with the clock slow, by less than the dead zone. The logic acquires
-  the rest (below).
-- dn comes at lock and at any rate, about 1 to 2 pulses a ns, from PRBS's '11' runs (fd_slower
-  flags a whole clock pulse inside a '1'), until the first up sets SW: as in the paper's Fig. 5,
-  dn means something only before the first up.
-- fd_sw counts each flag pulse in exactly one word: a latch on each flag takes the word's parity
-  as the pulse rises, two catchers a flag take turns, and a register reads the finished one at
-  the falling edge of clk_word. Every pulse of every capture test, at every corner, was read in
-  one word; a pulse of the old cell that started -10 to +2 ps from the clk_word edge at tt was
-  lost (doc/notes/fd-sw-capture.md).
+At the pairings and with the wires doubled (same commands): the model's eye 285.5 mVppd and
+0.932 UI at ss 100 C, 193.0 mVppd and 0.925 UI at ff 0 C, 185.6 mVppd and 0.922 UI at ff with the
+wires doubled (1f8440d); din's delays 39.3 / 40.8 ps at ss 100 C, 36.5 / 26.6 ps at ff 0 C, and
+39.0 / 34.6, 40.9 / 41.2, 42.0 / 28.0 ps at tt / ss / ff with the wires doubled; the narrowest lone
+bit as fd_faster takes it 119.4 ps at ss 100 C, 121.6 ps at ff 0 C, and 121.3 / 119.3 / 121.1 ps
+with the wires doubled (8117fb4); din_buf's tails 34 mV over Vdsat at balance at ss 100 C and 9 mV
+at the least over the DC sweep (171 / 152 mV at ff 0 C; 4e9f95e).
+
+Samplers (the aperture, noise and votes runs of `python3 -m skacq.frontend --corner C` on
+1f8440d: the aperture by input steps from bench sources behind 760 ohm timed against the rising
+mid-rail crossing of cki from a real clk_buf at the slice's clock loads; bench datapath_prbs,
+`python3 -m skacq.datapath --corner C` on 909ddb0, 150 mVppd PRBS7 at 4 GHz; the offset from the
+sampler bench, below):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| aperture after the clock's rising mid-rail crossing, +-10 mV / +-100 mV steps, ps | 7.04 / 7.50 | 10.05 / 10.53 | 4.92 / 4.92 |
+| 10-90 % width of the sampling weight, ps | 11.36 | 13.81 | 10.89 |
+| integration phase ends after the clock's crossing, ps | 15.95 | 23.36 | 11.36 |
+| input pair's noise referred to the input, mV rms (gamma) | 0.90 (1.24) | 0.73 (1.02) | 1.20 (1.45) |
+| clock to q, ps | 30.8-41.0 | 39.3-52.6 | 25.9-34.3 |
+| four samplers' supply at 4 GHz, uA | 123.2 | 113.0 | 138.4 |
+| clock pin, fF (charge over one rising edge / vdd) | 1.50 | 1.29 | 1.80 |
+| offset_sigma_mv, 50 seeds (sampler bench: cf77f1c at tt, 1f8440d at ss and ff) | 6.08 | 5.85 | 6.60 |
+
+The aperture at ff 0 C is 4.46 ps and at ss 100 C 10.29 ps (1f8440d). The sampler's noise is an
+estimate: 8kT gamma over the integral of the input pair's gm over the integration phase, gm from
+the devices' operating point in a transient of the real sampler and gamma from `.noise` on one
+32-fin pair device; flicker noise, the tail, the cross-coupled devices and the regeneration are
+left out. The model draws its samplers' offsets from the specification's limit, 12 mV sigma, with
+a fixed seed: about twice what the sampler bench measures.
+
+Frequency detector (skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on 4e9f95e, the
+pairings and the doubled wires as above; fd_faster's windows by bisection to 0.8 ps of lone '010'
+and '101' bits under bench quadrature clocks at 4 GHz: a lone bit's first din edge at least the
+start after cki's (ckq's) rising mid-rail crossing and its second at most the end after it, the
+two patterns within 0.9 ps of each other; fd_slower's enclosure by bisection to 0.6 ps: din rises
+at least the lead before the clock's rising crossing and falls at least the lag after its falling
+one; fd_sw under bench flag pulses, its boundaries with 80 ps pulses, the merge ends to 4.4 ps,
+the shortest pulse to 1.1 ps; the narrowest lone bit from the front end's pulse run on 8117fb4;
+all in ps unless marked):
+
+| figure | tt | ss | ff | ss 100 C | ff 0 C | tt, wires 2x | ss, wires 2x | ff, wires 2x |
+|---|---|---|---|---|---|---|---|---|
+| fd_faster window after cki rises | 21.1-134.4 | 26.0-137.4 | 17.7-132.9 | 26.7-136.7 | 17.0-132.9 | 23.2-132.0 | 29.5-134.3 | 19.1-130.5 |
+| fd_faster window after ckq rises | 21.1-133.6 | 26.0-136.6 | 17.7-132.1 | 26.7-136.6 | 17.0-132.1 | 23.2-131.3 | 29.5-133.5 | 19.8-129.8 |
+| widest window | 113.2 | 111.4 | 115.2 | 109.9 | 115.9 | 108.8 | 104.8 | 111.4 |
+| narrowest lone bit as fd_faster takes it | 121.3 | 119.4 | 121.1 | 119.4 | 121.6 | 121.3 | 119.3 | 121.1 |
+| margin at lock | 8.1 | 8.0 | 5.9 | 9.5 | 5.7 | 12.5 | 14.5 | 9.6 |
+| dead zone: no up while the data are faster than the clock by less than, % | 6.5 | 6.4 | 4.7 | 7.6 | 4.6 | 10.0 | 11.6 | 7.7 |
+| up pulse width | 106-163 | 99-165 | 101-162 | 104-167 | 109-162 | 93-164 over the three | | |
+| fd_slower lead, cki (ckq) | 5.1 (5.0) | 5.0 (4.9) | 5.8 (5.1) | 5.0 (5.6) | 5.2 (5.1) | 7.0 (6.9) | 7.5 (8.1) | 7.0 (6.9) |
+| fd_slower lag, cki (ckq) | 2.4 (5.0) | 3.7 (6.3) | 1.7 (4.3) | 4.4 (6.9) | 1.7 (3.7) | 4.3 (6.9) | 5.6 (8.2) | 3.6 (6.2) |
+| the shortest '1' that fd_slower flags | 132.5 | 133.8 | 132.5 | 134.4 | 131.9 | 136.3 | 138.1 | 135.7 |
+| dn pulse width, one phase (both phases in turn) | 109-125 (186) | 112-125 (187) | 112-125 (186) | 115-127 (187) | 119-124 (185) | 115-125 (185) | 94-126 (187) | 117-124 (185) |
+| fd_sw boundary after a rising clk_word edge, up with its request rising / falling | -37.8 / -36.9 | -49.5 / -48.0 | -31.4 / -30.5 | -55.0 / -51.8 | -28.0 / -28.2 | -46.1 / -44.2 | -62.4 / -59.2 | -37.1 / -35.5 |
+| the same, dn | -36.3 / -36.9 | -47.7 / -48.0 | -29.9 / -30.5 | -52.3 / -51.8 | -26.9 / -28.1 | -44.7 / -44.2 | -60.7 / -59.2 | -35.6 / -35.5 |
+| mean of the four (the model's sw_capture) | -36.9 | -48.3 | -30.6 | -52.7 | -27.8 | -44.8 | -60.4 | -35.9 |
+| merge end, up / dn | 57.8 / 57.7 | 70.9 / 70.9 | 49.0 / 48.9 | 75.3 / 75.2 | 44.6 / 44.6 | 66.5 / 62.1 | 84.0 / 84.0 | 53.4 / 53.3 |
+| shortest flag pulse that fd_sw reads | 22.0 | 25.2 | 19.8 | 30.7 | 18.7 | 24.2 | 30.7 | 20.9 |
+
+- The window starts 17 to 27 ps after the clock's rising edge (the arming's release and a latch)
+  and ends on the delayed ckib (ckqb) rise, so at a clock of period T it is T/2 less a fixed
+  deficit: it widens as the clock slows, which is how the detector measures frequency. The model
+  takes it so.
+- The dead zone is set against real data: the widest window is narrower than the narrowest lone
+  bit that the channel's data give at lock, by 5.7 ps or more at every corner and pairing, so no
+  up comes at lock, and the detector hands over with the clock slow by more than the dead zone
+  (its up flags come seldom and in bursts near it; the logic's hand-over, below). With the wires
+  doubled the dead zone grows to 10.0 / 11.6 / 7.7 %, against the 10 % that the band plan takes
+  (below); band 2's bottom then lies 26.5 / 28.5 / 20.2 % under 4 GHz.
+- dn comes at any rate, at lock too, from PRBS's '11' runs (fd_slower flags a whole clock pulse
+  inside a '1'), until the first up sets SW: as in the paper's Fig. 5, dn means something only
+  before the first up. fd_slower's shortest dn is 84 to 101 ps longer than the shortest pulse
+  that fd_sw reads; fd_faster's and fd_slower's shortest flags (93 ps up and 94 ps dn at ss with
+  the wires doubled, 99 and 109 ps with single wires) are at least three times what fd_sw reads
+  there.
+- fd_sw reads each flag pulse in exactly one word: a request register toggled by the flag, an
+  acknowledge register that takes it at each rising clk_word edge, and the word's flag, the
+  acknowledge's change, registered at the falling edge; the one decision that can be slow has a
+  nanosecond. At every corner and pairing the boundary search read each of its 64 pulses in
+  exactly one word, its last bracket 0.0049 ps wide, the words in order, and the read check at
+  500 MHz (pulses 5 ps either side of the boundaries, 80 and 250 ps long, and a dn after SW was
+  set) read each as the boundaries say (doc/notes/fd-sw-handshake.md,
+  doc/notes/fd-sw-hole-search.md). A pulse that starts after the boundary while a pulse of its
+  flag from the word before still waits for its acknowledge, up to the merge end, is read with
+  it in the word before; the model takes the mean of the four boundaries and the later of the
+  two merge ends.
 - One flag a word: the logic sees "at least one up (dn) in the word", not how many pulses nor how
   long they were. The paper's analysis of the detector (section 2.4) rests on the pulse count and
   width (the charge that DN and UP pump); here the frequency loop steps a fixed K_F a flagged
   word, so that analysis does not carry over, and the lock time comes from the model instead.
+- skacq.fdmeas.windows took 287 / 351 / 317 / 326 / 266 CPU s at tt / ss / ff / ss 100 C / ff 0 C.
 
-The frequency detector's flag rates against offset: on transistors (skacq.fdmeas.flag_rates, the
-clock swept from 10 % fast to 15 % slow against the channel's data at 8 Gb/s in one 16 ns run,
-about 2.7 ns an offset) the counts are a few pulses an offset, no up at all; the model's curve
-(skacq.link.fd_flag_rates from the same windows) is printed beside it by `make fd-rates` (the
-model bench with --rates, about 450 CPU s a corner, which CI does not run; fdr_* lines) and
-plotted below. The transistor counts are samples, not rates: a rate
+The frequency detector's flag rates against offset: on transistors (skacq.fdmeas.flag_rates,
+`python3 -m skacq.fdmeas --corner C --rates` on 8117fb4: the front end, din_buf, both halves and
+fd_sw as in rx_slice, the clock swept once from 10 % fast to 15 % slow against the channel's data
+at 8 Gb/s in one 16 ns run, 168 bits at din) no up came at any corner, so SW stayed clear; 20 dn
+pulses at tt (19 ss, 22 ff), fd_dn read in each of the 6 words and fd_up in none, every read as
+the pulses say. The narrowest lone bit of that sweep was 120.0 / 118.7 / 120.5 ps (dead zones
+5.4 / 5.8 / 4.2 %), and fd_faster, fd_slower and fd_sw drew 109 / 101 / 123 uA together. The
+model's curve (skacq.link.fd_flag_rates from the measured windows) is printed beside the
+transistors' by `make fd-rates` (the model bench with --rates, about 450 CPU s a corner, which CI
+does not run; fdr_* lines) and plotted below. The transistor counts are samples, not rates: a rate
 curve near the dead zone (a few hundredths of a pulse a ns) needs microseconds a point (known
 limitations, at the end).
 
 ![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots)](plots/fd_rates.png)
 
-Clock (`python3 -m skacq.ring`, commit 4890b7b; six runs of 4 ns a corner; the ring table for the
-model from codes 0, 64, 160 and 255 of each band by a monotone cubic, skacq.ring.table):
+Clock (the ring bench on 3dd6bbe: `signoff sim signoff/skacq.toml ring -j 1 --corner tt,ss,ff`,
+which ran every row's point at the three corners, and `make corners-cross` for ss 100 C and ff
+0 C, which CI does not run; codes 0, 128 and 255 of each band, the slice's clock loads; since
+77a5608 the bench runs codes 0 and 255 alone, with the same figures. The code for 4 GHz and its
+step at tt, ss and ff from the ring table, `SIGNOFF_CORNER=C python3 -m skacq.ring --table` on
+77a5608 (codes 0, 100, 180 and 255 of each band, a monotone cubic between them); elsewhere from
+the bench's codes 0, 128 and 255 of band 2 by skacq.ring.pchip, within about a code. Band ends in
+GHz; "passives" sets res_scale and cap_scale together):
 
-| condition | band 0, GHz | band 1, GHz | fmin (margin to 3.5) | fmax (margin to 4.5) | overlap | code for 4 GHz | step a code at 4 GHz |
-|---|---|---|---|---|---|---|---|
-| tt | 3.274 - 4.229 | 3.749 - 4.816 | 3.274 (6.5 %) | 4.816 (7.0 %) | 50.3 % | band 1, 57 | 0.108 % |
-| ss (0 C) | 3.217 - 4.144 | 3.681 - 4.728 | 3.217 (8.1 %) | 4.728 (5.1 %) | 49.9 % | band 1, 74 | 0.105 % |
-| ff (100 C) | 3.209 - 4.154 | 3.735 - 4.757 | 3.209 (8.3 %) | 4.757 (5.7 %) | 44.3 % | band 1, 62 | 0.104 % |
-| ss at 100 C (make corners-cross) | 3.336 - 4.139 | 3.823 - 4.725 | 3.336 (4.7 %) | 4.725 (5.0 %) | 39.4 % | | |
-| ff at 0 C (make corners-cross) | 3.146 - 4.179 | 3.634 - 4.775 | 3.146 (10.1 %) | 4.775 (6.1 %) | 52.8 % | | |
+| condition | band 0 | band 1 | band 2 | fmin / fmax | overlap | code for 4 GHz (band 2) | step a code there | band 2's bottom under / top over 4 GHz |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.5595-2.8732 | 2.3552-4.0992 | 3.0321-5.1412 | 1.5595 / 5.1412 | 39.4 % | 104 | 0.213 % | 24.2 / 28.5 % |
+| ss | 1.6862-2.9520 | 2.3953-4.0305 | 2.9776-4.8882 | 1.6862 / 4.8882 | 44.0 % | 117 | 0.192 % | 25.6 / 22.2 % |
+| ff | 1.4789-2.8148 | 2.3995-4.1818 | 3.2589-5.4094 | 1.4789 / 5.4094 | 31.1 % | 76 | 0.229 % | 18.5 / 35.2 % |
+| ss, passives 0.85 | 1.6169-3.0114 | 2.4550-4.1481 | 3.1106-5.0532 | 1.6169 / 5.0532 | 39.9 % | 96 | 0.205 % | 22.2 / 26.3 % |
+| ff, passives 1.15 | 1.6045-2.7946 | 2.4341-4.0976 | 3.1916-5.2683 | 1.6045 / 5.2683 | 30.3 % | 89 | 0.214 % | 20.2 / 31.7 % |
+| tt, wires 2x | 1.5431-2.8232 | 2.3025-3.9945 | 2.9388-4.9754 | 1.5431 / 4.9754 | 40.7 % | 119 | 0.201 % | 26.5 / 24.4 % |
+| ss, wires 2x | 1.6505-2.8790 | 2.3184-3.8941 | 2.8581-4.6870 | 1.6505 / 4.6870 | 45.6 % | 140 | 0.171 % | 28.5 / 17.2 % |
+| ff, wires 2x | 1.4739-2.7838 | 2.3713-4.1060 | 3.1909-5.2787 | 1.4739 / 5.2787 | 31.5 % | 87 | 0.218 % | 20.2 / 32.0 % |
+| ss 100 C | 1.9154-3.0882 | 2.6934-4.1732 | 3.3189-5.0198 | 1.9154 / 5.0198 | 33.7 % | 82 | 0.188 % | 17.0 / 25.5 % |
+| ff 0 C | 1.1605-2.4920 | 1.9205-3.7666 | 2.6872-4.9399 | 1.1605 / 4.9399 | 42.9 % | 136 | 0.216 % | 32.8 / 23.5 % |
 
-- The two pairings that the corners leave out (ss hot, ff cold) are run by `make corners-cross`,
-  which CI does not run; the ss 100 C row is from `signoff sim signoff/skacq.toml ring --corner ss
-  --at temp=100`, the ff 0 C row from the same bench with the header's temperature at 0 C.
-- The table against the slice's own clock (skacq.ring.slice_clock, the whole slice at the table's
-  code for 4 GHz): -0.024 % (tt), -0.028 % (ss), +0.033 % (ff), within a third of a code, so the
-  model's ring table is made on the clock path alone (doc/notes/clock-table.md). The clock loads
-  in the slice, measured as charge a cycle over vdd: cki 3.7 fF, ckib 2.8, ckq 2.1, ckqb 2.1 (tt);
-  cki duty 49.8 to 49.9 %, cki to ckq 87 to 89 degrees.
-- The DAC is monotonic at every condition (bench idac_dnl, all 256 codes, reltol 1e-5): smallest
-  step 0.81 / 0.97 / 0.35 LSB (tt / ss / ff), 0.56 at ss 100 C, 0.82 at ff 0 C.
-- Supply of the clock path at 4 GHz, tt: about 0.42 mA (idac and ring 224 to 271 uA over the
-  codes of band 1, four clk_buf about 150 uA, bias_gen's DAC branch about 20 uA).
+- fmin is band 0's bottom and fmax band 2's top; the overlap is the smallest of two neighbouring
+  bands', as a share of the narrower band's range: band 0's with band 1 at every condition (band
+  1's with band 2 is 51.8 % or more). Against the rows: ring_low_third_band (at most 1.75 GHz at
+  tt, ss and ff) 3.7 % of margin (ss, 1.686 GHz); ring_high (at least 4.5 GHz) 8.6 % (ss),
+  ring_high_wires2x 4.2 % (ss, 4.687 GHz), ring_high_spread 17 % (ff, passives 1.15); the smallest
+  overlap 30.3 % (ff, passives 1.15) against 10 %; ring_low and ring_low_spread over 50 %.
+- The band plan (spice/ring_stage.sp, doc/notes/clock-three-bands.md): band 2 must hold 4 GHz
+  with room at every corner and pairing, its bottom at or under 3.45 GHz (the detector's dead
+  zone, taken as 10 %, and 3 % more under 4 GHz, so that band_select's up flag comes from band 2's
+  bottom) and its top at or over 4.5 GHz (the specification's rows); its bottom is set by the fast
+  conditions (ff, ss 100 C), its top by the slow ones (ss with the wires doubled). Band 0 must
+  reach 1.75 GHz at tt, ss and ff (4 Gb/s at half rate with 12.5 % to spare, for the later
+  continuous-rate mode): its bottom is set by ss. Band 1 overlaps both by 30 % or more. Band 2's
+  bottom is at most 3.319 GHz (ss 100 C, 17 % under 4 GHz) at every condition of the table.
+- Why it moves so little with the passives: the ring's current is a copy of the bench's
+  external reference with no on-die resistor in its path (bias_gen), and every capacitor of the
+  ring is MOS, so res_scale and cap_scale reach the ring only through the wire loads and
+  clk_buf's coupling. The two-band ring's current was |Vgs|/R and moved by +23 % and -19 % with
+  the passives against the process (doc/notes/clock-sensitivity.md).
+- Not met, and not rows: at ss 100 C band 0 comes down only to 1.915 GHz (2 GHz, 4 Gb/s at half
+  rate, is reached; 1.75 GHz, 12.5 % under it, is not), and at ss 100 C with the passives at 0.85 (a
+  point that no row or pairing names) band 2's bottom is 3.471 GHz, 13.2 % under 4 GHz, just over
+  3.45 GHz.
+- The ring table against runs at other codes: band 2 at tt at eight more codes (3 ns runs on
+  77a5608) lies within 0.100 % of the table's cubic, half a code, and within 0.006 % at the code
+  for 4 GHz. The slice's own clock at band 2 code 104, tt (`SIGNOFF_CORNER=tt python3 -m skacq.ring
+  --slice 2 104` on 77a5608): 4.00223 GHz against the clock path's 4.00287 GHz (-0.016 %, a
+  thirteenth of a code), duty 49.86 %, cki to ckq 60.95 ps; the clock loads cki 3.98, ckib 2.91,
+  ckq 2.50, ckqb 2.29 fF.
+- The DAC (bench idac_dnl, `python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner C` on
+  77a5608, all 256 codes, one 16-fin ring tail held at 0.22 V), with the present bit switches
+  (NW4 to NW7 at 2, 4, 8 and 16 fins): monotonic at tt, ss and ff; smallest step 0.98 LSB (tt,
+  code 192), 0.98 (ss, code 8), 0.56 (ff, code 240), largest 1.01 / 1.17 / 1.05 LSB; one LSB is
+  0.31 / 0.31 / 0.30 % of the mid-scale tail current; the tail 39.4-90.7 / 38.5-89.4 / 42.3-96.0 uA
+  from code 0 to 255. At code 255 each bit switch drops 2.2 to 15.1 mV at tt, at most 15.2 mV at ss
+  and 18.3 mV at ff; off, NW7 leaks 5.1 nA at ff against a 30 nA LSB (bench idac_op, same commit).
+  ss 100 C and ff 0 C were not run.
+- The ring's phases at 4 GHz (band 2 at the table's codes, 77a5608): stage 1, which the clock
+  buffers take, swings 0.260 / 0.294 / 0.212 V a side; vbp 0.324 / 0.258 / 0.400 V. The four
+  clk_buf draw 181 / 136 / 300 uA, their cki edges 6.6 / 8.2 / 5.9 ps (20-80 %); ckq and ckqb lead
+  their places by 1.1 to 1.7 ps. No supply figure of the whole clock path at 4 GHz is recorded for
+  the three-band ring.
+- Cost: the bench's six runs take 172 CPU s at tt (77a5608); the ring table 308 / 380 / 350 CPU s.
 
 ## The sampler's offset
 
@@ -214,113 +361,200 @@ gives each of the sampler's 23 transistors a threshold offset delvtrand = z sigm
 sqrt(fins), z a standard normal draw and fins = nfin x nf x m of that device, with sigma_vt_fin =
 25 mV (the specification's stated mismatch) and 50 fixed seeds (numpy's default_rng([20261218,
 k]) for seed k). In these models a positive delvtrand lowers the threshold's magnitude. Each
-seed's input offset is found by bisection of a differential DC input, from +/-128 mV to 0.125 mV,
-at the slicer's common mode of the corner, behind the ctle's output resistance and capacitance,
-with q loaded as in the slice. The 4 GHz clock is a pulse with clk_buf's edges in the slice behind
-300 ohm; the bench checks its edges at the pin against a real clk_buf's in the same deck.
-offset_sigma_mv is the rms of the 50 offsets about zero, so a systematic offset counts in it.
+seed's input offset is found by bisection of a differential DC input, from +/-128 mV to 0.125 mV
+in 11 steps, at the slicer's common mode of the corner (0.482 / 0.442 / 0.520 V), behind the
+ctle's output resistance and capacitance (750.8 / 862.7 / 636.8 ohm and 26.65 / 28.96 / 24.51 fF
+a side with junction areas, from an ac run of the front end in the same bench), with q loaded by
+two 1-fin inverters as in the slice. The 4 GHz clock is a bench trapezoid behind 300 ohm with
+2.5 fF of the rest of cki's load, its ramps set so that the pin gets a real clk_buf's edges; the
+bench measures those edges in the same run (a clk_buf from the bench ring phase on one sampler's
+pin: 6.55 / 6.38, 7.84 / 7.67 and 6.06 / 5.84 ps rising / falling, 20-80 %, at tt / ss / ff with
+junction areas) and fails when a pin's edges are more than 15 % off them. offset_sigma_mv is the
+rms of the 50 offsets about zero, so a systematic offset counts in it.
 
-| sampler bench, transistors (the signoff run of the results table, commit ce879a8) | tt | ss | ff |
+| sampler bench, transistors (`python3 -m skacq.sampler --corner C --jobs 2`, every device with its junction areas: commit cf77f1c at tt, 1f8440d at ss and ff) | tt | ss | ff |
 |---|---|---|---|
-| offset_sigma_mv, rms about zero (limit 12) | 7.13 | 6.59 | 7.94 |
-| mean / std / largest, mV | -0.48 / 7.19 / -14.19 | -0.42 / 6.64 / -13.19 | -0.62 / 8.00 / -17.19 |
+| offset_sigma_mv, rms about zero (limit 12) | 6.08 | 5.85 | 6.60 |
+| mean / std / largest, mV | -0.34 / 6.14 / -12.6 | -0.32 / 5.90 / -11.9 | -0.40 / 6.65 / -13.8 |
 | samples (seeds) | 50 | 50 | 50 |
 
+No signoff run of the sampler bench with junction areas is recorded yet: the results table's
+sampler rows (7.13 / 6.59 / 7.94 mV, commit ce879a8, the same figures as the run on 848d4af) are
+from the cells without them. The offset fell with the junctions, not with the bench's clock: with
+the ramps of the cells without junctions and the junction areas on, tt read 6.10 mV (2b761d2).
+
 - The first sizes (pair 12 fins, latch 6 and 4, precharge 2 and 1) gave 14.14 / 10.65 / 16.43 mV
-  on the same bench with a real clk_buf for each seed's clock: tt and ff over the limit. Each
-  device's share, from a run that shifts one device's threshold by 20 mV at a time
-  (`--sensitivity 0.02`): the pair 49 / 75 / 37 % of the variance, the latch NMOS 47 / 24 / 55 %
-  (0.69 / 0.40 / 0.86 mV of offset a mV of threshold), the latch PMOS 4 / 2 / 8 %.
+  on the same bench with a real clk_buf for each seed's clock (without junction areas): tt and ff
+  over the limit. Each device's share, from a run that shifts one device's threshold by 20 mV at a
+  time (`--sensitivity 0.02`): the pair 49 / 75 / 37 % of the variance, the latch NMOS 47 / 24 /
+  55 % (0.69 / 0.40 / 0.86 mV of offset a mV of threshold), the latch PMOS 4 / 2 / 8 %.
 - The kept sizes: pair 32 fins, latch NMOS 12 and PMOS 8, precharge 4 and 2, the tail left at 16
   fins, so that the pair runs at a lower density and builds more of the difference before the
-  latch takes it: the pair's share is now 65 / 69 / 53 %, the latch NMOS's 31 / 28 / 40 % (0.42 /
-  0.39 / 0.53 mV a mV). Three attempts (13 sizes) are in doc/notes/sampler-offset.md. What it
-  cost: clock to q 20.4 - 28.4 / 25.9 - 36.3 / 17.3 - 23.9 ps (0.7 to 1.3 ps longer), the four
-  samplers' supply 54.1 / 47.7 / 64.8 uA at 4 GHz (from 33.3 / 30.2 / 39.0), the clock pin 1.51 /
-  1.30 / 1.81 fF (bench datapath_prbs); the ctle's ideal output capacitors went from 20 to 18 fF a
-  side, the 1.8 fF that the larger pairs' gates add.
-- The bench clock in place of a real clk_buf a seed cut the bench from 680 - 900 to 219 - 289 CPU
-  s a corner (the signoff run); against the clk_buf version the figures moved by +0.07 / -0.32 / -0.11 mV (at ss
-  single seeds by up to 1.3 mV; the cause was not found: doc/notes/sampler-offset.md).
+  latch takes it: the pair's share 65 / 69 / 53 %, the latch NMOS's 31 / 28 / 40 % (0.42 / 0.39 /
+  0.53 mV a mV), without junction areas; the sensitivity run was not repeated with them. Three
+  attempts (13 sizes) are in doc/notes/sampler-offset.md. The sizes were kept for the junction
+  areas: the offset, the eye's margin and the data path's slacks still hold.
+- What the sizes and the junctions cost (bench datapath_prbs on 909ddb0): clock to q 30.8-41.0 /
+  39.3-52.6 / 25.9-34.3 ps (20.4-28.4 / 25.9-36.3 / 17.3-23.9 ps without junction areas); the four
+  samplers' supply 123.2 / 113.0 / 138.4 uA at 4 GHz (54.1 / 47.7 / 64.8 uA without them: the
+  junctions of the tail node, xp/xn and on/op are charged every cycle); the clock pin 1.50 / 1.29
+  / 1.80 fF, as before (gates). The ctle's output capacitors went from 20 to 18 fF a side, the
+  1.8 fF that the larger pairs' gates add.
+- The bench clock in place of a real clk_buf for each seed cut the bench from 680-900 to 209-273
+  CPU s a corner (without junction areas). Against the clk_buf version, seeds 0 to 16 moved by
+  -0.19 to +0.22 mV at tt, and by -1.28 to +0.52 mV at ss, where positive offsets came out lower
+  and negative ones higher (a gain of about 0.96); the cause was not found, and ff was not
+  compared seed by seed (doc/notes/sampler-offset.md).
 - The link model draws its samplers' offsets from the specification's 12 mV, not from these
-  figures: its error-rate estimates assume more offset than the bench measures.
+  figures: its error-rate estimates assume about twice the offset that the bench measures.
 
 ## The logic
 
-cdr_ctrl (rtl/cdr_ctrl.sv and its four modules) runs on clk_word (500 MHz); 1 LSB is one DAC code,
-about 0.1 % of the ring's frequency near 4 GHz; the code registers carry 8 fractional bits.
-Synthesis (`make logic-synth`: yosys with read_slang, synth) passes with no latch and no multiple
-driver, 1638 generic cells (run on commit ce879a8).
+cdr_ctrl (rtl/cdr_ctrl.sv and its four modules) runs on clk_word (500 MHz); 1 LSB is one DAC
+code, which near 4 GHz in band 2 is 0.213 / 0.192 / 0.229 % of the ring's frequency at tt / ss /
+ff (the ring table's step at the code nearest 4 GHz, spice/ring_stage.sp's header: `SIGNOFF_CORNER=C
+python3 -m skacq.ring --table` on 77a5608; 0.171 to 0.218 % with the wires doubled, ring bench on
+3dd6bbe); the code registers carry 8 fractional bits. Synthesis (`make logic-synth`: yosys 0.69
+with read_slang, `check -assert` before and after `synth`) passes with no latch and no multiple
+driver, 1765 generic cells (run on commit b6fa3cf).
 
-States (the state output):
+States (the state output), as rtl/cdr_ctrl.sv's header gives them:
 
 ```
- reset / en low ─► IDLE ─en─► CLEAR (fd_en 0, 2 words) ─► BAND (band 1 code 0, 48 words: up? keep band 1 : band 0 code 255)
-                                 ▲                            │ (a warm start skips BAND)
-                                 │                            ▼
-                                 │                          FREQ (fd_en 1: +K_F,up a word with fd_up, -K_F,dn with fd_dn)
-                                 │      saturated, flags still pushing: the other band once, else ─► FAIL (cal_fail 1)
-                                 │                            │ 16 words with no flag (the paper's frequency lock)
-                                 │                            ▼
-                                 ├── no catch ◄──────────── SWEEP (fd_en 0; integral swept up K_S a word, K_P,sweep)
-                                 │   (top of band 1 twice ─► FAIL)   │ votes fight the sweep (catch): back off K_B
-                                 │                            ▼
-                                 │                          FINE (sweep K_S,fine a word) ─ no catch in 24 LSB ─► SWEEP
-                                 │                            │ catch
-                                 │                            ▼
-                                 │                          SETTLE (64 words) ─► CHECK (offsets -K_PR, +K_PR, integral held)
-                                 │                                                 │ answered        │ not answered: back off, FINE
-                                 │                                                 ▼
-                                 └──── lost lock (integral drift > 24 LSB, ──── LOCK (lock 1; a check when the votes'
-                                        votes one way 64 words, 2 failed checks)      sign turns over 28 times in 64 words)
+ reset / en low ─► IDLE (0) ─en─► CLEAR (1; fd_en 0 for N_CLR = 2 words, at band 2 code 0 or a warm start's band and code)
+                                      │
+                                      ▼
+ BAND (2; fd_en 1): band 2 code 0, N_BAND = 48 words ── up? keep band 2 : band 1 code 0, 48 words ── up? keep band 1 : band 0 code 0
+                                      │ (a warm start skips BAND)
+                                      ▼
+ FREQ (3): +K_F,up a word with fd_up, -K_F,dn with fd_dn alone. A code saturated with the flags still pushing
+           (N_SAT_UP = 2 up pushes at a top, N_SAT_DN = 512 dn pushes at a bottom) moves to the next band that way,
+           one way only, or ─► FAIL; a quiet code 255 of band 0 or 1 (no move down made) moves up to the next band's code 0
+                                      │ N_FLOCK = 32 words with no flag (the paper's frequency lock): the hand-over
+                                      ▼
+ SWEEP (4; fd_en 0): integral swept up K_S a word, proportional step K_P,sweep; at the top of band 0 or 1 on from the
+           next band's code 0; at band 2's top, or SWEEP_MAX = 255 LSB with no catch ─► CLEAR (cold);
+           N_TOPPED = 3 such acquisitions in a row ─► FAIL
+                                      │ catch (the votes' 8-word average pulls down by T_CATCH = 3 votes a word): back off K_B
+                                      ▼
+ FINE (9): sweep K_S,fine a word ── FINE_MAX = 12 LSB with no catch ─► SWEEP
+                                      │ catch
+                                      ▼
+ SETTLE (5): N_SETTLE = 64 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
+           passed when each is answered by T_CHECK = 12 proportional steps against it. Failed: back off K_B and FINE
+           (N_RETRY = 1 time after a hand-over); the next failure ─► CLEAR, a warm restart of the frequency loop
+           from the band and the integral's code
+                                      │ passed
+                                      ▼
+ LOCK (7): lock 1; a check again when the votes' sign turns over T_REV = 28 times in W_REV = 64 words.
+           Lost (the integral M_LOST = 12 LSB from the lock code, the votes' average T_LOST = 6 a word one way for
+           N_LOST = 64 words, or two failed checks in a row) ─► CLEAR (cold, lock 0)
+
+ FAIL (8): cal_fail 1, lock 0, fd_en 0, band and code held; left only through en low or reset.
 ```
 
-Loop equations (gains as the parameters of rtl/cdr_ctrl.sv):
+Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
 
 | loop | equation | gains |
 |---|---|---|
-| frequency | f[n+1] = f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n]) | K_F,up = 8 LSB, K_F,dn = 2 LSB |
+| frequency | f[n+1] = sat(f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])) | K_F,up = 8 LSB (KF_UP 2048), K_F,dn = 2 LSB (KF_DN 512) |
 | phase, votes | v[n] = sum(up[n]) - sum(dn[n]) (-16 to 16 a word) | |
-| phase, integral | i[n+1] = i[n] + K_I v[n] + K_S s[n] (the sweep s only in SWEEP and FINE; held in CHECK) | K_I = 1/32 LSB a vote; K_S = 1/2 LSB (coarse), 1/8 LSB (fine) a word |
-| phase, output | y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n] | K_P = 2 LSB (4 LSB in the coarse sweep), K_PR = 1.5 LSB |
-| code | code[n+1] = first-order sigma-delta of y[n+1] on clk_word (dithers the LSB) | 8 fractional bits |
+| phase, integral | i[n+1] = sat(i[n] + K_I v[n] + K_S s[n] + K_S,fine s_fine[n] - K_B b[n]) (s in SWEEP, s_fine in FINE, b once on a catch or a failed check; the K_I term held in CHECK) | K_I = 1/64 LSB a vote (KI 4); K_S = 1/4 LSB a word (KS 64); K_S,fine = 1/16 LSB a word (KS_FINE 16); K_B = 2 LSB (KB 512) |
+| phase, output | y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n] (probe -1, 0, +1 in CHECK) | K_P = 1 LSB (KP 256), K_P,sweep = 2 LSB in SWEEP (KP_SWEEP 512); K_PR = 0.75 LSB (KPR 192) |
+| code | code[n+1] = sat(floor(y[n+1] + e[n])), e[n+1] = frac(y[n+1] + e[n]): a first-order sigma-delta on clk_word that dithers the LSB | 8 fractional bits (FB) |
+| limits | the fine sweep gives up after FINE_MAX, the lock is lost at an integral drift of M_LOST, the coarse sweep gives up after SWEEP_MAX | FINE_MAX = 12 LSB, M_LOST = 12 LSB, SWEEP_MAX = 255 LSB |
 
+- The phase loop's gains were halved on b6fa3cf (K_P 2 to 1 LSB, K_P,sweep 4 to 2, K_PR 1.5 to
+  0.75, K_I 1/32 to 1/64, K_S 1/2 to 1/4, K_S,fine 1/8 to 1/16, K_B 4 to 2, FINE_MAX and M_LOST
+  24 to 12 LSB), so that their ratios hold: with the three-band ring's code step at ff (about 0.2 %
+  a code) a 4 LSB sweep step and the loop's two words of latency made a limit cycle of about
+  +-0.3 UI, the coarse sweep passed the data rate without a catch, and one start of thirty never
+  locked at ff. On the link model with the model bench's block measurements on e67c212 and every
+  start of skacq.acquire.default_starts: 30, 30 and 29 of 30 starts locked at tt, ss and ff
+  (worst 3.717 / 2.230 / 5.196 us) with the earlier gains, and 30 of 30 at each corner with the
+  halved ones (worst 2.694 / 3.245 / 3.817 us; jitter tolerance 1.5 / 2.0 / 2.0 UIpp), with three
+  other attempts in doc/notes/logic-ff-false-catch.md. No model bench run of the committed design
+  is recorded yet.
 - Fractional bits and a sigma-delta, not a wider DAC: the idac stays 8 bits (its monotonic steps
-  were hard enough to hold over the corners), and the dither moves the phase by about 0.016 UI a
-  word a code, far inside the eye.
+  were hard enough to hold over the corners). One code held for a word moves the phase by 16 UI x
+  0.213 % = 0.034 UI at tt (0.031 at ss, 0.037 at ff), inside the eye; the dither's phase error
+  stays under that.
 - Latency: the votes of the word read at a clk_word edge set the code presented after that edge,
-  which acts from the second cki period after the one whose votes it took: two words from a
-  vote to its effect on the clock (the model has the same).
-- Bandwidth: a bang-bang loop has no linear bandwidth. Its proportional step, 2 LSB, is about
-  0.2 % (1815 ppm at the lock code at tt, the model bench's jtol_kp_step_ppm), which slews the
-  phase by about 0.03 UI a word, 1.6e7 UI/s: enough alone to follow 1 UIpp of sinusoidal jitter
-  up to about 5 MHz; the integral adds to it.
-- The detector's dead zone is acquired by the upward sweep: the frequency detector hands over
-  with the clock slow by up to the dead zone; the integral then sweeps up, 1/2 LSB a word, until
-  the votes fight the sweep (the clock has passed the data rate and the phase loop holds it);
-  it backs off 4 LSB and sweeps again at 1/8 LSB a word, slowly enough for the loop to hold the
-  phase at once; after 64 words a check offsets the code by -1.5 and +1.5 LSB with the integral
-  held, and a held phase answers each with its proportional steps against it. Only then is lock
-  raised, so lock means that the phase loop holds the data.
+  which acts from the second cki period after the one whose votes it took: two words from a vote
+  to its effect on the clock (the model has the same).
+- Bandwidth: a bang-bang loop has no linear bandwidth. Its proportional step, K_P = 1 LSB, is
+  0.213 % of the clock at tt near 4 GHz (2130 ppm; 1920 at ss, 2290 at ff, from the ring table's
+  step above). A word is 16 UI, so the step slews the phase by 2130e-6 x 16 = 0.034 UI a word, and
+  over the 2 ns word by 0.034 / 2e-9 = 1.7e7 UI/s. Sinusoidal jitter of A UIpp at f asks for at
+  most pi A f UI/s, so the step alone follows 1 UIpp up to f = 1.7e7 / pi = 5.4 MHz at tt (4.9 MHz
+  at ss, 5.8 MHz at ff); the integral adds to it. The model bench prints the step at its own lock
+  code (jtol_kp_step_ppm, the table's local slope there).
+- The hand-over: fd_faster gives no up until the data are faster than the clock by its dead zone,
+  and its up flags come seldom and in bursts near the dead zone, so the frequency loop hands over
+  with the clock slow by more than the dead zone: on the link model with the ring's measured table,
+  from every start of skacq.acquire.default_starts, 5.1 to 16.3 % slow of the data rate at tt,
+  7.3 to 16.1 % at ss and 2.7 to 16.5 % at ff (rtl/cdr_ctrl.sv's header; with 16 flag-free words in
+  place of 32, 2.6 to 32 % slow on the synthetic table: doc/notes/logic-three-bands.md). The
+  upward sweep acquires the rest, at about 50 words (100 ns) of lock time for each % of the
+  hand-over's error. The model bench prints the slowest and the fastest first hand-over
+  (handover_slowest_pct, handover_fastest_pct).
+- The sweep and the check: the integral sweeps up 1/4 LSB a word until the votes fight the sweep
+  (the clock has passed the data rate and the phase loop holds it); it backs off 2 LSB and sweeps
+  again at 1/16 LSB a word, slowly enough for the loop to hold the phase at once; 64 words after
+  that catch a check offsets the code by -0.75 and then +0.75 LSB for 32 words each with the
+  integral held, and a held phase answers each with at least 12 proportional steps against it.
+  Only then is lock raised, so lock means that the phase loop holds the data. A check that fails
+  backs off and sweeps fine again once; the next failure restarts the frequency loop warm from the
+  band and the integral's code (a catch by chance far below the data rate is left by the
+  detector's up flags, not by more fine sweeps).
 - Lost lock: with fd_en low the detector is cleared and can't see the rate, and balanced votes
-  look alike in a held lock and in a slip, so the logic watches the votes' sign: a held loop turns
-  it over 0.2 to 0.35 times a word, a slipping one 0.45 to 0.7; 28 turns in 64 words start a check,
-  and two failed checks in a row, an integral 24 LSB from the lock code, or votes one way for 64
-  words restart the acquisition (28 turns in 64 words since commit 848d4af: with 24, on the
-  present sampler and front end, a held lock from band 0 code 0 at tt started checks that failed
-  twice and dropped it; doc/notes/logic-lock-check-reversals.md). A step of the far end's rate under about 1 % is not noticed: the
-  loop pulls itself in, with up to about 200 words of errors while lock stays high (on
-  the known limitations at the end).
-- Calibration failure: a code saturated with the flags still pushing (8 up pushes at a top, 512 dn
-  pushes at a bottom: dn before the first up means little, and near a simple ratio of clock to
-  data the first up comes late: band 0's bottom at ff is 3.1995 GHz, 2.5004 bits a clock period,
-  where the lone bits drift past the windows by 1 UI in about 400 words; with 96 the model found
-  no up there in time and failed at -300 ppm: doc/notes/logic-sat-dn.md) moves once to the other
-  band or fails;
-  a sweep that tops band 1 in two acquisitions in a row fails. FAIL holds cal_fail 1 and lock 0
-  until en falls or reset. A data rate less than the dead zone above band 0's bottom gets no up
-  even at band 0 code 0 and also ends in FAIL; at 8 Gb/s the clock is 22 % or more above band 0's
-  bottom at every corner.
+  look alike in a held lock and in a slip, so the logic watches the votes' sign: a held loop on the
+  model turned it over 0.22 to 0.35 times a word, a slipping one 0.45 to 0.7 (the two-band design
+  with the earlier gains: doc/notes/logic-lock-check-reversals.md, doc/notes/logic-lost-lock.md);
+  28 turns in 64 words start a check, and two failed checks in a row, an integral 12 LSB from the
+  lock code, or votes averaging 6 a word one way for 64 words restart the acquisition. A step of
+  the far end's rate under about 1 % was not noticed there: the loop pulled itself in, with up to
+  about 200 words of errors while lock stayed high (known limitations, at the end).
+- Calibration failure: a code saturated with the flags still pushing (2 up pushes at a top, 512 dn
+  pushes at a bottom) moves to the facing end of the next band that way (at most two moves in an
+  acquisition, all one way), or fails at an outer end (band 2's top, band 0's bottom). dn before the
+  first up means little, and near a simple ratio of clock to data the first up comes late: the
+  two-band ring's band 0 bottom at ff was 3.1995 GHz, 2.5004 bits a clock period, where the lone
+  bits drift past the windows by 1 UI in about 400 words, and with 96 pushes the model found no up
+  there in time (doc/notes/logic-sat-dn.md). Up flags mean that the data are faster by the dead
+  zone or more, so two at a top suffice (with 8 the loop handed over at band 1's top, 11 % under
+  the data, on the synthetic table: doc/notes/logic-three-bands.md). A move against the way of an
+  earlier move of the same acquisition fails (no band holds the rate), and so does a sweep that
+  tops band 2 in three acquisitions in a row (one coarse sweep in some tens on the model misses
+  its catch, so two in a row are not taken as a failure). FAIL holds cal_fail 1 and lock 0 until
+  en falls or reset.
+- The parameters that depend on the ring's table (the gains, N_BAND, N_SAT_UP, N_SAT_DN,
+  N_FLOCK, SWEEP_MAX, FINE_MAX, M_LOST) were set on a synthetic three-band table
+  (skacq.link.synthetic_ring_table, about 0.14 % a code near 4 GHz); the halved gains were then
+  set on the measured blocks of e67c212, as above.
+
+The logic bench (`python3 -m skacq.logic_bench`, the `logic` bench of signoff, no corner) measures
+the model's parameters at tt itself (skacq.blocks.measure in its own run folder,
+build/logic_bench/ by hand), builds the logic once in Icarus, runs the Icarus reset test (every
+output sampled while rst_n is low with the other inputs undriven, and for 200 words after its
+release with fixed-seed random inputs, init_band 3 among them, must be 0 or 1, and band never
+3), then twelve cases in one cocotb run, each judged on its trace, all PRBS31: band0_bottom, band0_top, band1_bottom, band1_top, band2_bottom and band2_top (warm starts at
+codes 0 and 255 of each band at -300, 0, +300, 0, -300 and +300 ppm: lock within 4 us, held to the
+end, no false lock; from bands 0 and 1 the logic must walk up to band 2); long_runs (warm start
+at band 0 code 0, 0 ppm: once the first up has set SW the code never steps down within a band
+while the detector has control, although fd_slower fires on the long runs); no_band_low and
+no_band_high (cold starts with the data at 0.85 of band 0's lowest and 1.15 of band 2's highest
+frequency: cal_fail 1 and lock 0 at the end, lock never raised); track (cold start at +300 ppm,
+0.3 UIpp of 5 MHz jitter from word 2500: lock held, no bit error or slip); lost_lock (at word
+2000 the far end restarts at -2 %: lock must fall within 1 us and rise again within 4 us); and
+reset (rst_n low for 4 words at word 1800: lock low in the reset and again within 4 us of its
+release). It prints failures, cases (13 with the reset test), cal_fail_flagged and
+unknown_outputs, and a failing case's reason with the logic's outputs at the word where it failed.
+Recorded runs: on the synthetic three-band table at dead zones of about 2, 5 and 9 %, with the
+earlier gains, 0 failures of 13 cases, cal_fail flagged 2, 0 unknown outputs at each, and 10
+failures of 13 with the planted vote-sign slip at the 5 % dead zone
+(doc/notes/logic-three-bands.md). No run of the logic bench
+with the halved gains is recorded yet.
 
 ### The logic through the stock flow
 
@@ -331,18 +565,22 @@ Liberty, then floorplan, placement, clock tree, repair of setup and hold at both
 global and detailed routing and fill. Then flow/sta_corner.tcl reads the final database and the
 parasitics that the flow extracted from the routed wires. It runs once with only the slow (SS)
 Liberty loaded and once with only the fast (FF) one. The bench reads every figure from the
-flow's own reports; a missing report or an unparsed line fails.
+flow's own reports; a missing report or an unparsed line fails, and so does an input without its
+delay or an endpoint left unconstrained at either corner (OpenSTA's check_setup in each corner's
+report).
 
 Choices, and why:
 - clk_word at 2000 ps (the SDC is in ps and fF), 20 ps of uncertainty, derates 0.95 early and
   1.05 late on cells and nets.
-- Inputs: the deserialiser's words change 28 to 53 ps after clk_word's rise at its pins (the
-  deserialiser's header, ff to ss), so -min 25 and -max 60 ps. The detector's flags (fd_sw)
-  change at clk_word's fall: the same from the falling edge. The host's controls and the reset's
-  release come from registers on clk_word: 0 to 400 ps.
-- Outputs: code, band and fd_en go to the ring's DAC and the detector, which must settle within
-  the word, so they get half the word (1000 ps). lock, cal_fail and state go to the host: 400 ps.
-  Each input is driven by a 2x buffer, and each output carries 2 fF.
+- Inputs: the SDC takes the deserialiser's words as changing 28 to 53 ps after clk_word's rise at
+  its pins, so -min 25 and -max 60 ps. The deserialiser's present header gives 34.9 ps (ff) to
+  67.7 ps (ss) with junction areas (bench datapath_prbs on e2f1323), past the SDC's -max at ss;
+  the SDC has not been brought to it. The detector's flags (fd_sw) change at clk_word's fall: the
+  same from the falling edge. The host's controls and the reset's release come from registers on
+  clk_word: 0 to 400 ps.
+- Outputs: code, band[1:0] and fd_en go to the ring's DAC and band switches and to the detector,
+  which must settle within the word, so they get half the word (1000 ps). lock, cal_fail and
+  state go to the host: 400 ps. Each input is driven by a 2x buffer, and each output carries 2 fF.
 - Cells: the low-threshold cells, with the super-low ones for repair_timing's swaps. With the
   regular ones, the word's votes through the phase loop take 2.7 ns at SS before any wire
   (doc/notes/flow-vote-sum-timing.md).
@@ -351,27 +589,28 @@ Choices, and why:
   again once the tree is built.
 
 <!-- flow:begin -->
-From the flow bench of `signoff run signoff/skacq.toml` on a clean clone of commit `ce879a8`
-(the CI run of the results table), as its log printed them:
+Every figure below is from before the phase loop's gains were halved (b6fa3cf), each column
+from the commit it names; the flow has not been run on b6fa3cf:
 
-| figure | value | row (limit) |
-|---|---|---|
-| routing violations after detailed routing | 0 | flow_violations (at most 0) |
-| clk_word's period as the timer read it | 2.000 ns (500 MHz) | flow_period (at most 2.0 ns) |
-| derate, early and late, cells and nets | 5 % (0.95 / 1.05) | flow_derate (at least 5 %) |
-| worst setup slack, slow corner (SS Liberty alone) | +0.1226 ns (dn[1] to u_phase.code[4]: the votes through the phase loop) | flow_setup_slow (at least 0) |
-| worst hold slack, slow corner | +0.0376 ns | flow_hold_slow (at least 0) |
-| worst setup slack, fast corner (FF Liberty alone) | +0.7184 ns | flow_setup_fast (at least 0) |
-| worst hold slack, fast corner | +0.0099 ns (u_lock.pushing[3] to itself; the hold repair aimed at 10 ps) | flow_hold_fast (at least 0) |
-| standard cells (fill aside) / their area | 2115 / 238.4 um2 | |
-| die / the cells' share of the core | 620.1 um2 (about 24.9 um square) / 46.0 % | |
-| power at 500 MHz, slow / fast corner | 1.31 / 1.91 mW | |
-| the flow's CPU time / wall time (2 threads, beside the other benches) | 1158 CPU s / 805 s | |
+| figure | commit 0f6f86d: the three-band logic, `python3 -m skacq.flow --cores 2` (doc/notes/logic-three-bands.md) | commit ce879a8: the two-band logic, the flow bench of `signoff run signoff/skacq.toml` on a clean clone (the CI run of the results table) | row (limit) |
+|---|---|---|---|
+| routing violations after detailed routing | 0 | 0 | flow_violations (at most 0) |
+| clk_word's period as the timer read it | 2.000 ns (500 MHz) | 2.000 ns (500 MHz) | flow_period (at most 2.0 ns) |
+| derate, early and late, cells and nets | 5 % (0.95 / 1.05) | 5 % (0.95 / 1.05) | flow_derate (at least 5 %) |
+| worst setup slack, slow corner (SS Liberty alone) | +0.1232 ns (dn[1] to u_phase.code[2]) | +0.1226 ns (dn[1] to u_phase.code[4]: the votes through the phase loop) | flow_setup_slow (at least 0) |
+| worst hold slack, slow corner | +0.0337 ns (rst_n to u_band.count[2]) | +0.0376 ns | flow_hold_slow (at least 0) |
+| worst setup slack, fast corner (FF Liberty alone) | +0.7154 ns | +0.7184 ns | flow_setup_fast (at least 0) |
+| worst hold slack, fast corner | +0.0083 ns | +0.0099 ns (u_lock.pushing[3] to itself; the hold repair aimed at 10 ps) | flow_hold_fast (at least 0) |
+| inputs without a delay, unconstrained endpoints (check_setup) | none at either corner | not checked (the check came with 0f6f86d) | |
+| standard cells (fill aside) / their area | 2,240 / 251.3 um2 (1,714 cells and 222 um2 after synthesis; about 109 hold buffers) | 2115 / 238.4 um2 | |
+| die / the cells' share of the core | 651.9 um2 (about 25.5 um square) / 46.1 % | 620.1 um2 (about 24.9 um square) / 46.0 % | |
+| power at 500 MHz, slow / fast corner | not recorded | 1.31 / 1.91 mW | |
+| the flow's CPU time / wall time | 1474 CPU s / 1017 s (2 cores) | 1158 CPU s / 805 s (2 threads, beside the other benches) | |
 
-The power is the flow's own report_power. It is vectorless: the timer's default activity on
-every input, not the votes and words of a locked lane. So it is an upper estimate for the logic.
-It is not part of the energy row, which counts the transistor slice from pad to word
-(0.118 pJ/bit at tt). At 8 Gb/s, 1.31 to 1.91 mW would add 0.16 to 0.24 pJ/bit.
+The power is the flow's own report_power (run on ce879a8). It is vectorless: the timer's default
+activity on every input, not the votes and words of a locked lane. So it is an upper estimate for
+the logic. It is not part of the energy row, which counts the transistor slice from pad to word
+(0.118 pJ/bit at tt in the same run). At 8 Gb/s, 1.31 to 1.91 mW would add 0.16 to 0.24 pJ/bit.
 <!-- flow:end -->
 
 ![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on ce879a8 (make layout-plot)](plots/layout.png)
@@ -379,26 +618,55 @@ It is not part of the energy row, which counts the transistor slice from pad to 
 ## The link model
 
 skacq/link.py, bit by bit, one clk_word period a call, in the order of the signal path (each
-equation in its function's docstring):
+equation in its function's docstring). Every figure it takes is a field of LinkParams, measured at
+the bench's corner by skacq.blocks.measure (above), except the stated assumptions below.
 
 | block | equation |
 |---|---|
-| transmitter | bit k's edge at t_k = (k + phase) UI / (1 + ppm 1e-6) + (A/2) UI sin(2 pi f_sj t_k); PRBS7 or PRBS31 |
-| front end | v(t) = dc + sum_k (a_k - a_k-1)/2 s(t - t_k), a_k = +-1, s the step response made of the measured pulse, s(t) = sum_j>=0 2 p(t - j UI): each jittered or offset edge moves only its own transition |
-| samplers | d = sign(v(t_clk + t_ap) + n - o_i), n ~ N(0, sigma_n) seeded, o_i ~ N(0, 12 mV) once a run, seeded |
+| transmitter | bit k starts at the EMF at t_k = t0_k + (A/2) UI sin(2 pi f_sj t0_k), t0_k = (k + phase) UI / (1 + ppm 1e-6); PRBS7 (x^7 + x^6 + 1, seed 0x7F) or PRBS31 (x^31 + x^28 + 1, seed 0x7FFFFFFF); the EMF at its mid level before bit 0 |
+| front end | v(t) = dc + sum_m (a_m - a_m-1)/2 s(t - t_m), a_m = +-1, s the step response made of the measured pulse, s(tau) = sum_j>=0 2 p(tau - j UI): each jittered or offset edge moves only its own transition |
+| samplers | d = sign(v(t_clk + t_ap) + n - o_i) on the jittered edges of cki, ckib (data), ckq, ckqb (edges); n ~ N(0, sigma_n) a decision, seeded; o_i ~ N(0, 12 mV) for each of the four, drawn once a run, seeded |
 | votes | upe = d0(n) != d1(n) and e0(n) == d1(n), ..., as bbpd.sp; up = clock late |
-| detector | the data edges at the slicer-input zero crossings plus the limiter's delays, as each half takes them (fd_faster: a data rise on din's rise, a fall on dinb's rise; fd_slower: both on dinb); up when both edges of a lone bit lie in [c + t_fs, c + T/2 + t_fe - T0/2]; dn when din is high from t_lead before a clock's rise to t_lag after its fall; SW set by the first up masks dn; fd_en low clears both |
-| fd_sw | a pulse counts in the word whose boundary window holds its start |
-| deserialiser | data(2j) = d0, data(2j+1) = d1 of cki period j of the word; the vote word one cki period behind |
-| ring | a phase accumulator at f(band, code) from the ring table, each edge with random jitter sigma_t = 0.01 UI rms (stated, independent from edge to edge); ckq from cki by the measured I/Q delay; a new code acts from the clk_word edge at which the logic presents it |
-| error-rate estimate | P = Q(\|v_det - o\| / sqrt(sigma_n^2 + (dv/dt sigma_t)^2)) a data sample, the run's estimate the mean of P |
+| detector | din's edges at the slicer-input zero crossings plus the limiter's measured delays, as each half takes them (fd_faster: a data rise on din's rise, a fall on dinb's rise; fd_slower: both on dinb); up when both edges of a lone bit lie in [c + t_fs, c + duty T + t_fe - duty T0] (c a rising cki or ckq edge, T the clock's period, T0 = 250 ps the period of the measurement), the pulse from the second edge; dn when din rose at least t_lead before a clock's rise and does not fall before t_lag after its fall, the pulse from the fall; pulses of one flag less than 12.5 ps apart make one; SW, set by the first up, masks the dn pulses that start after it; while fd_en is low no pulse is made, SW is clear and fd_sw's merge starts afresh, and din's edges are sought again from 1 ns before the period in which fd_en rises |
+| fd_sw | a pulse starting at ts is read in the word presented at the clk_word edge E_k+1 when E_k + t_b < ts <= E_k+1 + t_b (t_b the mean measured boundary, blk_sw_capture_ps); when the word before was flagged by the same flag, a pulse with E_k + t_b < ts <= E_k + t_merge goes with that word and flags nothing (t_merge the later of the up and dn merge ends, blk_sw_merge_end_ps) |
+| deserialiser | data(2j) = d0, data(2j+1) = d1 of cki period j of the word; up(2j) = upe, up(2j+1) = upo (dn alike) of periods 8k-1 .. 8k+6: the vote word one cki period behind |
+| ring | a phase accumulator at f(band, code) from the (3, 256) ring table (skacq.ring.table at the corner, band 0 the lowest); each edge of cki, ckib, ckq and ckqb with its own Gaussian draw of 0.01 UI rms (stated, independent from edge to edge and clock to clock); ckib half a period after cki, ckq the measured I/Q delay after it, cki and ckq high for the measured duty |
+| timing | the word stands from E_k+1 = c_8k+8 + clk_word_delay_s (c the cki edge that raises clk_word; clk_word_delay_s measured at the corner by skacq.datapath.clk_word_delay, blk_clk_word_delay_ps: 22.0 / 28.0 / 18.7 ps at tt / ss / ff on d1df416) and is read 50 ps before E_k+2; the band, code and fd_en that the logic presents after registering word k-1 at E_k+1 change the ring from the cki edge c_8k+8 that raised E_k+1 (on the slice the DAC takes them just after E_k+1; the model lets the DAC and the ring settle at once), so the samples of period k act on the clock from period k+2, as on the slice |
+| error-rate estimate | P = Q(m / sqrt(sigma_n^2 + (dv/dt sigma_t)^2)) a data sample, m = (v_det - o)(2 b - 1) the margin signed by the bit b sent (a sample whose noise-free decision is wrong counts near 1); the run's estimate is the mean of P over the samples compared |
 
-The cocotb driver (skacq/loop.py, cocotb 2.1 on Icarus 13) applies each word to cdr_ctrl, clocks
-it once, and gives its band, code and fd_en to the next word. A word of the model costs about
-0.4 to 0.7 ms of CPU (doc/notes/model-word-cost.md). The stated assumptions: the clock's random
-jitter (0.01 UI rms an edge), the samplers' offset sigma (the specification's 12 mV), the
-input-referred noise (from `.noise` at the corner), and the noiseless transistor runs behind the
-pulse; an error rate from the model is an estimate at those.
+The cocotb driver (skacq/loop.py, cocotb 2.1 on Icarus 13) applies each word to cdr_ctrl after
+the clock's falling edge, clocks it once, and gives its band, code and fd_en to the next word. A
+word of the model costs about 0.35 to 0.72 ms of CPU (doc/notes/model-word-cost.md, on the
+placeholder parameters). The stated assumptions: the clock's random jitter (0.01 UI rms an edge),
+the samplers' offset sigma (the specification's 12 mV), the input-referred noise (from `.noise`
+at the corner), and the noiseless transistor runs behind the pulse; an error rate from the model
+is an estimate at those.
+
+The model bench's figures (skacq.acquire, on the traces of skacq.loop):
+- Starting points (skacq.acquire.default_starts), 30, each run for 3000 words (6 us) with its own
+  Link seed and transmitter phase: for each of -300, 0 and +300 ppm, warm starts at codes 0 and 255
+  of bands 0, 1 and 2 with PRBS31 (18 in all) and the cold start (the band selection from band 2
+  code 0) with three seeds of the transmitter's PRBS31 (9); and warm starts at code 128 of each
+  band at 0 ppm with PRBS7, the lane's pattern (3).
+- lock_time_us: the worst lock time over the starts that lock (from the logic's first word to the
+  clk_word edge that presents lock 1); when none locks no lock time is printed and its row fails.
+  lock_starts: the starts judged. false_locks: the starts whose lock was raised while a data bit
+  was in error or slipped in a word with lock 1, or while the clock's mean frequency over the
+  locked words was more than 500 ppm from the data's. unlocked_starts: the starts that end with no
+  lock (lock never raised, or raised and not held to the end).
+- handover_slowest_pct and handover_fastest_pct: each start's first hand-over from the frequency
+  loop to the phase loop (the state going from FREQ to SWEEP), as the ring table's frequency at
+  the band and code handed over against the cki frequency that the data ask for, in % (negative:
+  the clock slow), the slowest and the fastest over the starts that handed over
+  (skacq.acquire.handover_range).
+- jtol_5mhz_uipp: after 2500 words at 0 ppm (PRBS31), 5 MHz sinusoidal jitter is switched on at a
+  zero of the sine and stepped through 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 1.0, 1.2, 1.5 and 2.0
+  UIpp, 500 words each; an amplitude passes when lock stays 1, no bit is in error or slips and the
+  estimated error rate stays at or below 1e-12 over its words from the tenth on; the tolerance is
+  the largest amplitude that passed with every smaller one passing (0 when the run did not lock
+  first). jtol_rj_ui_rms and jtol_noise_mv_rms are the model's assumptions, jtol_kp_step_ppm the
+  proportional step K_P in ppm at the lock code (the table's slope over the codes within 2 of the
+  mean code of the 200 words before the jitter).
 
 ## Channel and transmitter
 
@@ -642,39 +910,56 @@ for a two-band four-stage ring VCO, a frequency lock detector and two charge pum
 off-chip loop filter.
 
 - Rate and supply: 8 Gb/s at 0.7 V in place of 0.2 to 3.2 Gb/s at 1.8 V. The clock is half rate
-  (4 GHz), as in the paper; one rate, not a continuous range (a third band for 4 to 8 Gb/s is
-  later work).
+  (4 GHz), as in the paper. One rate is built and signed off; the ring's third band already
+  reaches 1.75 GHz at tt, ss and ff (4 Gb/s at half rate with 12.5 % to spare) for the later
+  continuous-rate mode from 4 to 8 Gb/s, whose logic and detector at other rates are later work.
+- Junction areas: the paper's circuits are silicon; this kit's models give a transistor no
+  junction capacitance unless its areas and perimeters are given, and the kit gives none. Every
+  transistor here carries them from one per-fin rule (spice/junction.spice: the fin 6.5 nm wide,
+  34 nm of diffusion each side of a 20 nm gate at a 54 nm pitch, every diffusion unshared: 2.21e-16
+  m2 and 81 nm a fin a terminal, 0.0406 fF a fin at zero bias; bench junction_cap,
+  tests/test_junction.py). The cells were re-sized for it: the ctle's RS and CS, fd_faster's window
+  end, fd_slower's start side and both halves' clears, fd_sw's capture (a handshake), the
+  deserialiser's stream buffers and the ring (three bands).
 - Loop filter and charge pumps: the paper's two charge pumps and off-chip 1.5 nF filter become a
   second-order digital loop on the 500 MHz word clock (cdr_ctrl) driving an 8-bit current DAC
   (idac) in place of a control voltage, with fractional bits and a sigma-delta on the LSB. A 7 nm
-  chip has no room for nanofarads, and the digital loop's gains are exact at every corner.
+  chip has no room for nanofarads, and the digital loop's gains are exact at every corner. The
+  phase loop's gains were halved for the three-band ring, whose code step (about 0.2 % of the
+  clock near 4 GHz) is about twice the two-band ring's: K_P is now 1 LSB.
 - Frequency detector, faster half (section 2.1, Fig. 3): the paper's edge-clocked D-FFs with
   D = VDD are built as their function with static set/reset latches, because PRBS7's runs of up
   to 875 ps would have to be held on leaky dynamic nodes; '010' and '101' share the last stage;
-  the UP pulse is held a quarter period longer (cleared by the quadrature phase) so that a reader
+  the UP pulse is held until the next pulse of its clock (106 to 163 ps at tt) so that a reader
   on a 2 ns word clock can catch it. The window is set against the channel's data: narrower than
-  the narrowest lone bit at lock at every corner (109 to 116 ps at 4 GHz against 120 ps), so no up
-  comes at lock; the price is a dead zone of 3.4 to 8.4 % that the logic's sweep acquires. The
-  paper's window is the whole half period; at 8 Gb/s after 14 dB of channel a lone bit at din is
-  5 to 10 ps narrower than a bit, and that window would flag at lock.
+  the narrowest lone bit at lock at every corner and pairing (109.9 to 115.9 ps at 4 GHz against
+  119.4 to 121.6 ps), so no up comes at lock; the price is a dead zone of 4.6 to 7.6 % (10.0 to
+  11.6 % at tt and ss with the wires doubled) that the logic's sweep acquires. The paper's window
+  is the whole half period; at 8 Gb/s after 14 dB of channel a lone bit as this half takes it is
+  3.4 to 5.6 ps narrower than a bit, and that window would flag at lock.
 - Frequency detector, slower half (Fig. 4): the same latch style, for the same reason (a '1' can
-  last 7 bits). DN is cleared by the quadrature phase, not by the data's fall (the paper's DN would
-  last 0 to 14 ps here); the start side of the enclosed pulse sees the clock through a slower
-  inverter pair, so that the enclosure needs only 5.5 to 6.8 ps of lead (skacq.fdmeas.windows).
+  last 7 bits). DN is cleared by the next pulse of the clock, not by the data's fall (the paper's
+  DN would last 0 to 14 ps here); the start side of the enclosed pulse sees the clock through a
+  slower inverter pair with 2.4 fF, so that the enclosure needs only 5.0 to 5.8 ps of lead
+  (skacq.fdmeas.windows on 4e9f95e).
 - SW latch (Fig. 2): kept as the paper has it (set by UP, cleared while EN is low, masks DN once
-  set); its outputs become flags, each pulse counted in exactly one word, handed to the logic on
-  clk_word, in place of pulses into a charge pump. One flag a word loses the pulse count and
-  width on which the paper's acquisition analysis (section 2.4) rests.
-- Band selector and lock detector (sections 2.2 and 2.3): logic on clk_word, as the paper draws
-  them (band 2 first, kept on up; the lock counter reset by any flag), plus what the digital loop
-  and the dead zone need: the sweep and its catch, the lock check, the lost-lock watch and
+  set); its outputs become flags for clk_word in place of pulses into a charge pump, each pulse
+  read in exactly one word through a request/acknowledge handshake (a latch that had to decide
+  the word within the pulse lost pulses once the junctions slowed it). One flag a word loses the
+  pulse count and width on which the paper's acquisition analysis (section 2.4) rests.
+- Band selector and lock detector (sections 2.2 and 2.3): logic on clk_word. The paper's test of
+  the upper band's bottom (kept on UP, else the lower band) is made on each of three bands from
+  the top down (band 2 code 0 first), with moves to the next band when the code saturates; the
+  lock counter is reset by any flag, as in the paper, and counts 32 words. Added for the digital
+  loop and the dead zone: the sweep and its catch, the lock check, the lost-lock watch and
   calibration failure.
-- VCO (section 2.2, Fig. 7): the same delay cell (NMOS pair, PMOS loads biased by a replica), with
-  the band bit switching load capacitance; the tail current is a |Vgs|/R reference that rises
-  cold and at the slow process, through mirrors at matched drain voltages, so that the bands
-  cover 3.5 to 4.5 GHz over the corners; the four phases go to four clock buffers that make
-  rail-to-rail clocks for the StrongARM samplers and the CMOS logic, which the paper's CML-level
-  clocks could drive directly at 1.8 V.
+- VCO (section 2.2, Fig. 7): the same delay cell (NMOS pair, PMOS loads biased by a replica),
+  with three bands from two bits that switch MOS load capacitance (the paper's one bit, two
+  bands). The tail current is a Vds-matched copy of the external reference through mirrors at
+  matched drain voltages, with no on-die resistor in its path: an earlier |Vgs|/R current moved
+  the ring with the on-die resistors' spread by more than a band could hold. The four phases go
+  to four clock buffers that make rail-to-rail clocks for the StrongARM samplers and the CMOS
+  logic, which the paper's CML-level clocks could drive directly at 1.8 V.
 - Front end: the paper takes data at the chip's input; this slice has a 50 ohm termination and a
   CTLE against the host channel's 14 dB at 4 GHz, and StrongARM samplers in place of the paper's
   flip-flops, since at 0.7 V and 8 Gb/s a latch must regenerate from tens of millivolts.
@@ -686,18 +971,48 @@ These have no row of the specification and no limit, so they are not on signoff/
 holds figures that miss their limits), but a user of the slice needs them:
 
 - A step of the far end's rate under about 1 % is not seen as a lost lock: the phase loop pulls
-  itself in, with up to about 200 words of wrong data while lock stays high. The logic bench's
-  lost_lock case steps the rate far enough to be caught (doc/notes/logic-lost-lock.md).
-- In the lane's deck the channel draws about 2 uA a leg from rx_term's vcm. Over the compared
-  bits vcm read 540.00 / 513.00 / 534.86 mV at tt / ss / ff in the signoff run on 848d4af,
-  against the divider's 540 / 513 / 567 mV (bench bias_gen_op). The same channel with rx_term
-  and ctle alone does not draw it, and no cause was found (doc/notes/lane-vcm-level.md). The
-  slicers' common mode is the CTLE's output, so no lane row moves with it.
+  itself in, with up to about 200 words of wrong data while lock stays high. That is from the
+  two-band design with the earlier gains (doc/notes/logic-lost-lock.md) and was not rerun on the
+  three-band ring with the halved gains; the logic bench's lost_lock case steps the rate by 2 %.
+- The vote-reversal watch has a small margin: a held loop turned its votes over 0.22 to 0.35
+  times a word on the model, a slipping one 0.45 to 0.7, and the check starts at 0.44 (the
+  two-band design; why checks in a held lock had failed was not found:
+  doc/notes/logic-lock-check-reversals.md).
+- The logic's parameters that depend on the ring's table were set on a synthetic table; the
+  halved gains were set on the measured blocks of one commit (e67c212), where the worst start
+  locked in 2.694 / 3.245 / 3.817 us at tt / ss / ff: within the 4 us row, near it at ff, and past
+  the 2 us of the stretch row at every corner. No model or logic bench run of the committed logic
+  (b6fa3cf) is recorded yet.
+- The lane's operating point: in the signoff run of the results table vcm read 534.86 mV at ff
+  against the divider's 567 mV, a spurious DC solution of the channel's lines that ngspice's
+  gmin stepping leaves (doc/notes/lane-vcm-level.md, doc/notes/frontend-pulse-vcm.md). Since
+  6f8a1f4 the lane's start solves the receiver alone, starts the channel at the pads' level and
+  fails when vcm is off rx_term's divider; no lane run since then is recorded here. The slicers'
+  common mode is the CTLE's output, so no lane row moved with it.
 - The frequency detector's flag rates on transistors are one 16 ns sweep a corner: a few pulses
   an offset, and no up at all below +15 %. That is too few for a rate curve. The model's curve
   stands on the measured windows and din's lone bits, and is checked against the transistors by
   these counts only, in `make fd-rates` and `make model-plots`, not in CI
   (doc/notes/fd-rates-cost.md).
+- With the wires doubled the detector's dead zone reaches 10.0 / 11.6 / 7.7 % at tt / ss / ff,
+  against the 10 % that the band plan takes; band 2's bottom still lies 26.5 / 28.5 / 20.2 % under
+  4 GHz there.
+- The ring at ss 100 C: band 0 comes down only to 1.915 GHz (the 1.75 GHz of the continuous-rate
+  mode's reach is a row at tt, ss and ff only), and with the passives at 0.85 as well band 2's
+  bottom is 3.471 GHz, just over the 3.45 GHz of the band plan. The DAC's steps were not run at
+  ss 100 C or ff 0 C.
+- din_buf's tails keep 34 mV over their Vdsat at balance at ss 100 C and 9 mV at the least over
+  its DC sweep of the slicer input (bench din_buf_op on 4e9f95e): the tails were not re-sized for
+  the junction areas, since the lone bits as the detector takes them moved by under a ps.
+- The votes' half-period path into the deserialiser is the data path's tightest: 34 ps of setup
+  at ss with the wires doubled (datapath_prbs on e2f1323); the doubled wires at tt and ff, and ff
+  0 C, were not run (doc/notes/datapath-junctions.md).
+- The sampler: each device's share of its offset was not measured again with junction areas,
+  the bench clock moves single seeds at ss by up to 1.3 mV against a real clk_buf for a cause not
+  found, and no run measures the resolution of small inputs at the ends of the 0.40 to 0.55 V
+  common-mode range that it is designed for (doc/notes/frontend-sampler-figures.md).
+- The flow's input delays (-max 60 ps) were set from the deserialiser's earlier figures; with
+  junction areas its words change up to 67.7 ps after clk_word's rise at ss.
 
 ## Results
 
