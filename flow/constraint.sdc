@@ -13,10 +13,12 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The deserialiser's words change 28 to 53 ps after the rising edge of clk_word at its pins
-# (28 to 35 ff, 43 to 53 ss: the deserialiser's header), rail to rail for the rest of the word.
+# The deserialiser's words change 34.9 to 67.7 ps after the rising edge of clk_word at its pins
+# (34.9 to 43.5 ff, 42.5 to 52.4 tt, 55.1 to 67.7 ss, with junction areas: the deserialiser's
+# header), rail to rail for the rest of the word; the latest is taken as 80 ps, about 12 ps for the
+# cross pairings and the doubled wires, which that bench has not run.
 set words [get_ports {data[*] up[*] dn[*]}]
-set_input_delay -clock clk_word -max 60 $words
+set_input_delay -clock clk_word -max 80 $words
 set_input_delay -clock clk_word -min 25 $words
 # The frequency detector's flags (fd_sw) change at the falling edge of clk_word and hold a word.
 set flags [get_ports {fd_up fd_dn}]

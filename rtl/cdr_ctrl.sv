@@ -79,7 +79,7 @@
 //          acquisition restarted after a lost lock or a failed sweep is cold; one restarted
 //          after failed checks is warm (CHECK above).
 //   rst_n  asynchronous reset, active low
-//   code[7:0]  ring DAC code (LSB, about 0.1 % of the ring's frequency near 4 GHz)
+//   code[7:0]  ring DAC code (LSB, about 0.2 % of the ring's frequency near 4 GHz)
 //   band[1:0]  the ring's band (band[0] to the ring's band0, band[1] to band1): 0 the lowest,
 //          1 the middle, 2 the top; never 3
 //   fd_en  frequency detector enable (0 clears it)
@@ -94,9 +94,9 @@
 //                   i[n+1] = i[n] + K_I v[n] + K_S sweep[n]   (K_S,fine in FINE; K_I held in a check)
 //                   y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n]   (K_P,sweep in SWEEP)
 //                   code[n+1] = sigma-delta(y[n+1])  (first order on clk_word, dithers the LSB)
-// The code LSB (about 0.1 %) is far coarser than an integral path needs: the loops carry FB
+// The code LSB (about 0.2 %) is far coarser than an integral path needs: the loops carry FB
 // fractional bits and a first-order sigma-delta dithers the LSB, in place of a wider DAC (the
-// idac cell stays 8 bits; a held code LSB for one 2 ns word moves the phase by about 0.016 UI).
+// idac cell stays 8 bits; a held code LSB for one 2 ns word moves the phase by about 0.03 UI).
 // Latency: the votes of the word read at an edge set the code presented after that edge; in the
 // slice (and the model) that code acts from the second period after the one whose votes it took.
 // Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,

@@ -71,7 +71,7 @@ module lock_detect #(
     parameter int N_CHECK  = 0,
     parameter int W_REV    = 64,
     parameter int T_REV    = 28,
-    parameter int M_LOST   = 24,
+    parameter int M_LOST   = 12,
     parameter int T_LOST   = 6,
     parameter int N_LOST   = 64
 ) (

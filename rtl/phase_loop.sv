@@ -10,10 +10,10 @@
 // (KP_SWEEP in place of KP while coarse is 1; probe = -1, 0, +1 from lock_detect's check)
 //     code[n+1] = sat( floor(y[n+1] + e[n]) ),  e[n+1] = frac(y[n+1] + e[n])   sigma-delta
 // so the mean of code over words is y to 2^-FB LSB, and each word's code is within one LSB of y.
-// The code LSB is about 0.1 % of the ring's frequency near 4 GHz; a CDR's integral path needs
+// The code LSB is about 0.2 % of the ring's frequency near 4 GHz (0.19 to 0.23 %: ring.sp); a CDR's integral path needs
 // steps of a few ppm. The DAC keeps its 8 bits and the loop carries FB fractional bits, whose
 // value the sigma-delta turns into the share of words at the next code: one code LSB held for a
-// 2 ns word moves the sampling phase by about 0.016 UI, and the first-order sigma-delta's phase
+// 2 ns word moves the sampling phase by about 0.03 UI (16 UI x 0.2 %), and the first-order sigma-delta's phase
 // error stays under that. sat() holds i within 0 .. 256 - 2^-FB and code within 0 .. 255.
 // Latency: the votes of the word read at a rising clk edge set the code presented after that
 // same edge (one word from vote to code).
@@ -41,13 +41,13 @@
 // Reset values (rst_n low, asynchronous): i 0, e 0, code 0.
 module phase_loop #(
     parameter int FB = 8,
-    parameter int KP = 512,
-    parameter int KP_SWEEP = 1024,
-    parameter int KPR = 384,
-    parameter int KI = 8,
-    parameter int KS = 128,
-    parameter int KS_FINE = 32,
-    parameter int KB = 1024
+    parameter int KP = 256,
+    parameter int KP_SWEEP = 512,
+    parameter int KPR = 192,
+    parameter int KI = 4,
+    parameter int KS = 64,
+    parameter int KS_FINE = 16,
+    parameter int KB = 512
 ) (
     input  logic              clk,
     input  logic              rst_n,

@@ -12,7 +12,8 @@ skacq.loop, skacq.acquire) from every starting point (both band edges among them
 and 300 ppm either side), then the jitter-tolerance search at 5 MHz; with --rates (make fd-rates
 and make model-plots, not CI: about 450 CPU s a corner), also the model's frequency detector
 against the transistors' (skacq.fdmeas.flag_rates, with the channel's data). Prints
-lock_time_us, lock_starts, false_locks, jtol_5mhz_uipp with its assumptions jtol_rj_ui_rms,
+lock_time_us (the worst over the starts that lock; none printed when none locks), lock_starts,
+false_locks, unlocked_starts, handover_slowest_pct and handover_fastest_pct, jtol_5mhz_uipp with its assumptions jtol_rj_ui_rms,
 jtol_noise_mv_rms, jtol_kp_step_ppm, and the block figures (blk_*) and with --rates the flag
 rates (fdr_*).
 
@@ -23,8 +24,10 @@ the band select); the transistor slice then runs open-loop at the band and code 
    four samplers and the limiter as its load) gives the delays from the transmitter to the slicer
    input and to the pads (data_path_delay), side by side with the block measurements.
 2. Start: the operating point of the slice without its clocked logic gives the start state of
-   every lane deck (start_state: the whole slice's operating point does not converge), and a
-   4 ns phase run of the whole lane deck gives the phase of cki's edges.
+   every lane deck (start_state: the receiver's own operating point, the channel started at its
+   pads' level; the whole slice's operating point does not converge), and a 6.5 ns phase run of
+   the whole lane deck gives the phase and frequency of cki's edges from 4.5 ns on, once the
+   clock has settled (settled_frequency).
 3. Alignment: the transmitter is delayed so that the centre of the data eye at the slicer input
    meets the rising edges of cki and ckib at the middle of the compared window (the clock runs
    open-loop, so the phase drifts by (2 f_ck - 8 GHz) / 8 GHz UI a bit; the middle halves the

@@ -96,7 +96,7 @@
 *   inverter (ckw) and a 6 + 6-fin pass gate (ckbw) into the clock gates of six registers (48 fins
 *   on each of ckw and ckbw).
 * No .nodeset/.ic needed: fd_en low clears every latch; the benches start under fd_en low.
-* Devices: 228 transistors.
+* Devices: 212 transistors (device lines of the flattened netlist).
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt fd_sw up dn fd_en clk_word fd_up fd_dn fd_rst vdd vss

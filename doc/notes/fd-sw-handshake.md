@@ -36,7 +36,7 @@ side_search, read_check) at every corner and pairing.
     a request that rose had to come 5.5 ps before one that fell. ckbw is now cb0 through an open
     pass gate (it now falls 6 ps before ckw rises at tt, where it fell 8 ps after): the four boundaries
     lie within 1.5 ps at tt on 4e9f95e (spice/fd_sw.sp's header).
-- What the handshake costs: 228 transistors in place of 180; and a pulse that starts after the
+- What the handshake costs: 212 transistors (device lines of the flattened netlist) in place of 180; and a pulse that starts after the
   boundary while one of its flag from the word before still waits is read with that one (the
   acknowledge comes back about 58 ps after the edge at tt: sw_merge_end, 95 ps after the
   boundary), where a lone pulse at that time is read in the word from the edge.

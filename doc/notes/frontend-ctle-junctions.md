@@ -36,7 +36,7 @@ commit 2b761d2 with the fixes above). Model eye height, mVppd:
 | | CS 62 f | 237.8 | 318.1 | 181.6 | 399.6 | at the ceiling |
 | | CS 70 f | 241.6 | 321.6 | 184.7 | 438.1 | over the ceiling |
 | | RS 4.6 k, CS 62 f | | 324.3 | 186.7 | 393.7 | |
-| kept | RS 4.8 k, CS 58 f, CL 18 f | 239.5 | 316.9 | 181.9 | 377.3 | ff 0 C 198.2, ss 100 C 285.5 |
+| kept | RS 4.8 k, CS 58 f, CL 18 f | 239.5 | 316.9 | 181.9 | 377.3 | ff 0 C 198.2 (from a spurious operating point; 193.0 from the circuit's own: frontend-pulse-vcm.md), ss 100 C 285.5 |
 
 - Attempt 2 works through the tails: a lower vcm puts them nearer their triode edge, where their
   output resistance falls, the degeneration falls with it and so does the boost; the same move

@@ -35,6 +35,10 @@ corner on e67c212; every start of skacq.acquire.default_starts, 30 a corner):
 | 3 | all halved, K_S 3/8 LSB | 2 unlocked, 5.811 us | 2 unlocked, 5.664 us | 1 unlocked, 5.149 us |
 | taken | all halved (K_S 1/4 LSB) | 30 lock, 2.694 us, jtol 1.5 UIpp | 30 lock, 3.245 us, jtol 2.0 | 30 lock, 3.817 us, jtol 2.0 |
 
+The first hand-over's error over the starts in the taken runs (skacq.acquire.handover_range):
+the clock 5.1 to 16.3 % slow of the data rate at tt, 7.3 to 16.1 % at ss and 2.7 to 16.5 % at ff
+(the same in every attempt: the frequency loop did not change).
+
 With a halved K_S the sweep's answer to the hand-over's error costs about 50 words (100 ns) a %
 in place of 25; the worst start at ff, cold_s2_-300ppm at 3.817 us, is one whose first sweep
 missed its catch. The figures of the design as committed are the model bench's, in the
