@@ -119,25 +119,37 @@ bench's hold slack at the fast corner).
 
 ## Set-up on a fresh machine
 
-Two commands, from a clone, on a machine with ngspice 45, the ASAP7 kit under `$PDK_ROOT`,
-Icarus Verilog, Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and `signoff` on the path:
+Two commands, from a clone:
 
 ```
-make lane      # installs the package, runs the lane bench at tt (blocks, training on the model, the transistor lane), writes doc/plots/eye_tt.png
+make lane      # installs the package, runs the lane bench at tt (blocks, training on the model, the transistor lane)
 make test      # installs the package, runs the unit tests, then signoff run whole, then prints signoff/pending
 ```
 
-`make lane` takes about 25 minutes at tt on three cores (the block measurements, the training
-on the model, then two lane runs side by side at about 4.8 to 5.2 CPU s a simulated bit;
-doc/notes/lane-cost.md). `make test` runs every bench at tt, ss and ff side by side, the logic
-bench and the flow once, then the four planted faults. On a clean clone of commit ce879a8 with
-an empty HOME, `.ci/run` took 44 min 7 s on 8 cores: the unit tests 59 s, the specification's
-benches 30 min 53 s, the faults 11 min 53 s. It used 14,224 CPU s (user 14,083, system 141), so
-on 2 cores the CPU seconds alone come to about 1 h 59 min (a second run, on f65f7a8, took 51 min
-31 s and 15,944 CPU s, with the same verdict and figures). That is over the 30 minutes that CI
-aims at (signoff/pending: ci-time; doc/notes/ci-time.md). The flow bench took 1158 CPU s and
-805 s of wall time on its 2 threads beside the other benches, and its faulted run 937 CPU s and
-711 s.
+What each needs (the versions on the project's machines; `.ci/run` checks for each and installs the
+Python packages):
+
+| | make lane | make test |
+|---|---|---|
+| Python 3.11 or later, with numpy, matplotlib and cocotb 2.1.0 (installed by both from pyproject.toml) | yes | yes |
+| ngspice 45 (KLU built in) | yes | yes |
+| the ASAP7 kit under `$PDK_ROOT`: the BSIM-CMG OSDI (`asap7/models/osdi/bsimcmg.osdi`) and the model cards (`asap7/models/ngspice/7nm_TT.pm`, `_SS`, `_FF`) | yes | yes |
+| Icarus Verilog 13 (cocotb's simulator for the logic) | yes | yes |
+| pytest | | yes |
+| `signoff` 1.4 (the project's sign-off command), Yosys 0.69 (with read_slang), OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD | | yes |
+
+Where the results go: every bench runs in a folder of its own under `build/` (by hand
+`build/BENCH/CORNER/`, under signoff `build/signoff/skacq/spec/BENCH/CORNER/`), one subfolder a
+simulation. A bench prints its figures as `name = number` lines on stdout and its stages on
+stderr; each simulation leaves its deck (`NAME.sp`), its log (`NAME.log`) and its waveforms as
+ngspice `wrdata` text tables (`*.txt` or `*.dat`: a header line of vector names, then one row a
+time point, time first, in seconds and volts or amperes). `make lane` writes the lane's eye plot to
+`build/lane/tt/eye.png`; nothing is written into the tree (`make eyes` copies the eyes of the last
+signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
+table in `spec/table.md`.
+
+`make lane` took 45 minutes at tt (the lane bench under `signoff sim` on b6fa3cf, 4362 CPU s, on a machine shared with two more lane benches). `make test` runs every bench at tt, ss and ff side by side, the
+logic bench and the flow once, then the four planted faults. On a clean clone of commit ce879a8, before the junction areas, `.ci/run` took 44 min 7 s on 8 cores and 14,224 CPU s (signoff/pending: ci-time; doc/notes/ci-time.md).
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

@@ -712,11 +712,14 @@ transistor slice, rx_slice, at the band and the code the logic found (the mean o
 
 1. the front end alone gives the delays from the transmitter to the slicer input and to the pads
    (160 bits), side by side with the block measurements;
-2. the operating point of the slice without its clocked logic gives the start state of every
-   lane deck (the whole slice's operating point does not converge: doc/notes/lane-operating-point.md),
-   the channel's lines start at the pads' level of that state, and no `.option rshunt` is used
-   (the deserialiser's outputs are static: doc/notes/datapath-rshunt.md); a 4 ns phase run gives
-   the phase of cki's edges;
+2. the operating point of the receiver alone (its pads open) gives the start state of every
+   lane deck (the whole slice's operating point does not converge: doc/notes/lane-operating-point.md,
+   frontend-pulse-vcm.md); the channel's lines start at the pads' level of that state, the bench
+   fails when vcm is more than 2 mV off rx_term's divider, and no `.option rshunt` is used (the
+   deserialiser's outputs are static: doc/notes/datapath-rshunt.md); a 6.5 ns phase run gives the
+   phase and frequency of cki's edges from 4.5 ns on, and fails unless the first and second half
+   of those edges agree within 0.02 % (the clock settles about 4 ns after the start:
+   doc/notes/lane-phase-settle.md);
 3. the transmitter is delayed so that the eye centre at the slicer input meets cki's and ckib's
    edges at the middle of the compared window: the stand-in for the phase loop, which is closed
    only in the model; the clock runs open-loop at the trained code;
@@ -733,10 +736,14 @@ energy_pj_per_bit (all supply current of the slice over the compared words, time
 bits), eye_height_error_pct and eye_width_error_pct (model against transistors), and the block
 figures (blk_*).
 
-The model bench (`python3 -m skacq.lane --bench model`) takes the same block measurements (made
-once a corner for the lane, model and logic benches), then runs the model with the real logic from 23 starting points (codes 0
-and 255 of each band and two mid-band codes as warm starts, and the paper's cold start with three
-seeds, at -300, 0 and +300 ppm; 3000 words each, PRBS31) and the jitter-tolerance search (after a
+The model bench (`python3 -m skacq.lane --bench model`) makes the same block measurements at its
+corner in its own run folder (no bench reads another's), then runs the model with the real logic
+from 30 starting points (skacq.acquire.default_starts: warm starts at codes 0 and 255 of each of
+the three bands and the paper's cold start from band 2 code 0 with three seeds, each at -300, 0
+and +300 ppm, all sending PRBS31; and a warm start at code 128 of each band at 0 ppm sending
+PRBS7, the lane's pattern; 3000 words each). It prints lock_time_us, the worst over the starts
+that lock (none when none locks), unlocked_starts, false_locks and the first hand-over's error
+(handover_slowest_pct, handover_fastest_pct), then the jitter-tolerance search (after a
 lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
