@@ -35,8 +35,11 @@
 //   4 SWEEP   fd_en 0 (the detector is cleared), phase loop with its integral swept
 //             upwards by K_S a word (coarse). Once the clock passes the data rate the votes
 //             fight the sweep (lock_detect.catch): the integral backs off by K_B -> FINE. At
-//             the top of band 0 or 1 the sweep goes on from the next band's code 0; at the top of
-//             band 2, or after SWEEP_MAX LSB without a catch -> CLEAR (acquisition again, cold);
+//             the top of band 0 or 1 -> CLEAR and the frequency loop again from the next band's
+//             code 0 (warm): the detector's up flags take that band's bottom to within its dead
+//             zone faster than a sweep from there, which would also pass through the slips far
+//             below the data rate where a catch comes by chance; at the top of band 2, or after
+//             SWEEP_MAX LSB without a catch -> CLEAR (acquisition again, cold);
 //             a sweep that reaches the top of band 2 in N_TOPPED acquisitions in a row -> FAIL
 //             (the data are faster than band 2's top by less than the detector's dead zone; one
 //             coarse sweep in some tens on the model misses its catch, so two in a row are not
@@ -50,8 +53,8 @@
 //             +K_PR on the code, each W_CHECK words, must each be answered by T_CHECK
 //             proportional steps summed over it, against the offset.
 //             Passed -> LOCK; failed (the loop slips, a catch by chance) -> back-off by K_B
-//             and FINE, N_RETRY times after a hand-over; the next failure -> CLEAR and the
-//             frequency loop again from the band and the integral's code (a warm restart: a
+//             and FINE, N_RETRY times after a hand-over (none as set); the next failure -> CLEAR
+//             and the frequency loop again from the band and the integral's code (a warm restart: a
 //             catch by chance far below the data rate, where the votes of a slipping loop can
 //             pull down for many words, is left by the detector's up flags, not by more fine
 //             sweeps).
@@ -133,11 +136,11 @@ module cdr_ctrl #(
     parameter int N_FLOCK   = 32,    // flag-free words for frequency lock
     parameter int SWEEP_MAX = 255,   // LSB swept without a catch before acquiring again
     parameter int FINE_MAX  = 12,    // LSB of fine sweep without a catch before the coarse sweep again
-    parameter int N_RETRY   = 1,     // failed checks after a hand-over that go back to the fine sweep
+    parameter int N_RETRY   = 0,     // failed checks after a hand-over that go back to the fine sweep
     parameter int N_TOPPED  = 3,     // acquisitions in a row whose sweep tops band 2 that are a failure
     parameter int LK        = 3,     // vote average over 2^LK words
     parameter int T_CATCH   = 3,     // votes a word against the sweep that are a catch
-    parameter int N_SETTLE  = 64,    // words from the catch to the check
+    parameter int N_SETTLE  = 32,    // words from the catch to the check
     parameter int W_CHECK   = 32,    // words of each phase of the lock check (a power of two)
     parameter int T_CHECK   = 12,    // proportional steps summed over a check's phase that answer it
     parameter int N_CHECK   = 0,     // words of lock between periodic checks (0: none)
@@ -308,7 +311,13 @@ module cdr_ctrl #(
                         sweep_start <= (st != S_SWEEP) ? sweep_start :
                                        (pl_i_code > KB_CODE) ? pl_i_code - KB_CODE : 8'd0;
                     end
-                    else if (wrap) sweep_start <= 8'd0;
+                    else if (wrap) begin             // the frequency loop again, from the next band's code 0
+                        st        <= S_CLEAR;
+                        clr_count <= CW'(N_CLR);
+                        warm_go   <= 1'b1;
+                        warm_band <= bs_band + 2'd1;
+                        warm_code <= 8'd0;
+                    end
                     else if ((st == S_FINE) && !pl_i_top && swept >= 10'(FINE_MAX)) st <= S_SWEEP;
                     else if (pl_i_top || swept >= 10'(SWEEP_MAX)) begin
                         topped    <= (pl_i_top && bs_band == BAND_TOP) ? topped + 2'd1 : 2'd0;

@@ -432,18 +432,18 @@ States (the state output), as rtl/cdr_ctrl.sv's header gives them:
            one way only, or ─► FAIL; a quiet code 255 of band 0 or 1 (no move down made) moves up to the next band's code 0
                                       │ N_FLOCK = 32 words with no flag (the paper's frequency lock): the hand-over
                                       ▼
- SWEEP (4; fd_en 0): integral swept up K_S a word, proportional step K_P,sweep; at the top of band 0 or 1 on from the
-           next band's code 0; at band 2's top, or SWEEP_MAX = 255 LSB with no catch ─► CLEAR (cold);
+ SWEEP (4; fd_en 0): integral swept up K_S a word, proportional step K_P,sweep; at the top of band 0 or 1 ─► CLEAR and
+           FREQ again from the next band's code 0 (warm); at band 2's top, or SWEEP_MAX = 255 LSB with no catch ─► CLEAR (cold);
            N_TOPPED = 3 such acquisitions in a row ─► FAIL
                                       │ catch (the votes' 8-word average pulls down by T_CATCH = 3 votes a word): back off K_B
                                       ▼
  FINE (9): sweep K_S,fine a word ── FINE_MAX = 12 LSB with no catch ─► SWEEP
                                       │ catch
                                       ▼
- SETTLE (5): N_SETTLE = 64 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
-           passed when each is answered by T_CHECK = 12 proportional steps against it. Failed: back off K_B and FINE
-           (N_RETRY = 1 time after a hand-over); the next failure ─► CLEAR, a warm restart of the frequency loop
-           from the band and the integral's code
+ SETTLE (5): N_SETTLE = 32 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
+           passed when each is answered by T_CHECK = 12 proportional steps against it. Failed ─► CLEAR, a warm
+           restart of the frequency loop from the band and the integral's code (N_RETRY = 0: no fine sweep
+           again first)
                                       │ passed
                                       ▼
  LOCK (7): lock 1; a check again when the votes' sign turns over T_REV = 28 times in W_REV = 64 words.
@@ -500,13 +500,17 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   (handover_slowest_pct, handover_fastest_pct).
 - The sweep and the check: the integral sweeps up 1/4 LSB a word until the votes fight the sweep
   (the clock has passed the data rate and the phase loop holds it); it backs off 2 LSB and sweeps
-  again at 1/16 LSB a word, slowly enough for the loop to hold the phase at once; 64 words after
+  again at 1/16 LSB a word, slowly enough for the loop to hold the phase at once; 32 words after
   that catch a check offsets the code by -0.75 and then +0.75 LSB for 32 words each with the
   integral held, and a held phase answers each with at least 12 proportional steps against it.
   Only then is lock raised, so lock means that the phase loop holds the data. A check that fails
-  backs off and sweeps fine again once; the next failure restarts the frequency loop warm from the
-  band and the integral's code (a catch by chance far below the data rate is left by the
-  detector's up flags, not by more fine sweeps).
+  restarts the frequency loop warm from the band and the integral's code (a catch by chance below
+  the data rate is left by the detector's up flags and a new sweep, not by more fine sweeps), and
+  a sweep that reaches the top of band 0 or 1 restarts it warm from the next band's code 0 (the
+  flags bring that band's bottom within the dead zone faster than a sweep, which would also pass
+  through the slips far below the data rate where catches by chance come): both from
+  doc/notes/logic-ff-false-catch.md, whose runs gave the worst start 4.107 us at tt with a fine
+  sweep again after a failed check and the sweep going on into the next band, 3.075 us without.
 - Lost lock: with fd_en low the detector is cleared and can't see the rate, and balanced votes
   look alike in a held lock and in a slip, so the logic watches the votes' sign: a held loop on the
   model turned it over 0.22 to 0.35 times a word, a slipping one 0.45 to 0.7 (the two-band design
@@ -990,12 +994,6 @@ holds figures that miss their limits), but a user of the slice needs them:
   locked in 2.694 / 3.245 / 3.817 us at tt / ss / ff: within the 4 us row, near it at ff, and past
   the 2 us of the stretch row at every corner. No model or logic bench run of the committed logic
   (b6fa3cf) is recorded yet.
-- The lane's operating point: in the signoff run of the results table vcm read 534.86 mV at ff
-  against the divider's 567 mV, a spurious DC solution of the channel's lines that ngspice's
-  gmin stepping leaves (doc/notes/lane-vcm-level.md, doc/notes/frontend-pulse-vcm.md). Since
-  6f8a1f4 the lane's start solves the receiver alone, starts the channel at the pads' level and
-  fails when vcm is off rx_term's divider; no lane run since then is recorded here. The slicers'
-  common mode is the CTLE's output, so no lane row moved with it.
 - The frequency detector's flag rates on transistors are one 16 ns sweep a corner: a few pulses
   an offset, and no up at all below +15 %. That is too few for a rate curve. The model's curve
   stands on the measured windows and din's lone bits, and is checked against the transistors by
@@ -1018,8 +1016,9 @@ holds figures that miss their limits), but a user of the slice needs them:
   the bench clock moves single seeds at ss by up to 1.3 mV against a real clk_buf for a cause not
   found, and no run measures the resolution of small inputs at the ends of the 0.40 to 0.55 V
   common-mode range that it is designed for (doc/notes/frontend-sampler-figures.md).
-- The flow's input delays (-max 60 ps) were set from the deserialiser's earlier figures; with
-  junction areas its words change up to 67.7 ps after clk_word's rise at ss.
+- The flow's input delays: the words' latest change is taken as 80 ps after clk_word's rise
+  (the deserialiser's 34.9 to 67.7 ps over tt, ss and ff with junction areas, and about 12 ps for
+  the cross pairings and the doubled wires, which the deserialiser's bench has not run).
 
 ## Results
 

@@ -19,4 +19,11 @@ and ctle, at tt.
   but its lossless lines' reference terminals) only when the whole slice is in the deck, which
   points at the lines' DC solution under gmin stepping (the op also reports a singular matrix at
   a ring node) rather than at a circuit.
-- Fix: none yet. It has no row of its own (no lane row is missed by it); the datasheet lists it under its known limitations.
+- First fix: none. It has no row of its own (no lane row is missed by it); the datasheet listed it under its known limitations.
+- Fix (6f8a1f4): the lane's start no longer solves the whole deck's DC. It solves the receiver
+  alone with its pads open, starts the channel's lines at the pads' level through their own
+  initial condition, and fails when vcm is more than 2 mV off rx_term's divider
+  (skacq.frontend.channel_start_lines, doc/notes/frontend-pulse-vcm.md). With it the lane benches
+  on b6fa3cf (`signoff sim signoff/skacq.toml lane --corner C`, schematic) read vcm 540.00 /
+  513.00 / 567.00 mV over the compared bits at tt / ss / ff, the divider's own levels, with
+  0.011 / 0.012 / 0.018 mV peak to peak.

@@ -43,3 +43,50 @@ With a halved K_S the sweep's answer to the hand-over's error costs about 50 wor
 in place of 25; the worst start at ff, cold_s2_-300ppm at 3.817 us, is one whose first sweep
 missed its catch. The figures of the design as committed are the model bench's, in the
 datasheet.
+
+## Then: lock_time at tt, 4.107 us, with the halved gains
+
+What failed: the model bench of the signoff run on b82c1e6 (the halved gains, block measurements
+made by the bench at each corner) read lock_time 4.107 / 3.245 / 3.817 us at tt / ss / ff: tt
+over the 4 us row (worst start warm_b1_c0_-300ppm; every start locked). The design runs above
+had used tt's block measurements of e67c212, before the word clock's delay was measured at the
+corner (22.8 ps in place of 17) and the bench ring phases moved to the three-band ring's levels.
+
+Why (that start's trace, read state by state): the frequency loop handed over in band 1 with the
+clock 10.4 % slow; the coarse sweep passed the data rate near band 1's top (code 237 of 255)
+without a catch: the votes fought the sweep for 15 words, but the vote average had been charged
+the other way by the words before the crossing and did not reach the catch before the loop
+slipped. The sweep went on from band 2's code 0, 24 % slow, and caught by chance 20 % slow; the
+check failed, the fine sweep again and its check failed, and the warm restart then locked at
+4.107 us. At ff the worst start (cold_s2_-300ppm, 3.817 us) caught by chance 1 % slow twice over,
+each time a catch, a failed check, a fine sweep again and a failed check before the warm
+restart: about 620 words a round.
+
+Fix: a sweep that tops band 0 or 1 restarts the frequency loop warm from the next band's code 0
+(the detector's up flags bring that band's bottom within the dead zone in about 150 words, where
+a sweep from it takes about 460 and passes through the slips far below the data rate), a failed
+check restarts the frequency loop warm at once (N_RETRY 0 in place of 1), and the check comes 32
+words after the catch in place of 64 (N_SETTLE).
+
+Runs (as above, on the block measurements of the model bench of the signoff run on b82c1e6 at
+each corner, read from its run folders; worst start over the 30, every start locked unless said):
+
+| attempt | change | tt | ss | ff |
+|---|---|---|---|---|
+| as on b82c1e6 | | 4.107 us | 3.245 us | 3.817 us |
+| 1 | K_S 1/8 LSB a word | 3.334 us | 3.527 us | 4.590 us, 2 unlocked |
+| 2 | T_CATCH 2 | 5.459 us, 15 unlocked | 6.418 us, 8 unlocked | 28 unlocked |
+| 3 | LK 2 (a 4-word average) | 29 unlocked | 28 unlocked | 29 unlocked |
+| 4 | N_RETRY 0 | 3.654 us | 4.240 us | 3.630 us |
+| 5 | N_RETRY 0, N_SETTLE 32 | 3.590 us | 2.896 us | 3.883 us |
+| 6 | the warm restart at a band's top | 3.150 us | 2.292 us | 3.817 us |
+| 7 | 6 and N_RETRY 0 | 3.551 us | 4.240 us | 3.630 us |
+| 8 | 6 and N_SETTLE 32 | 2.538 us | 4.165 us | 4.656 us |
+| taken | 6, N_RETRY 0 and N_SETTLE 32 | 3.075 us | 2.896 us | 3.343 us |
+
+Jitter tolerance with the change taken: 2.0 UIpp at every corner (the search's largest), no false
+lock. The lock times move by a microsecond between neighbouring designs: the worst start is
+always one whose first catch came by chance or was missed, and the sweep's catch (an 8-word
+average of the votes against a 3-vote threshold) is the part that decides it. A catch that reads
+the votes' run against the sweep, not their average, is the next thing to try if the row is
+missed again.
