@@ -77,6 +77,7 @@ import os
 import re
 import resource
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -127,12 +128,19 @@ more (lane_times): 9 words, 144 bits a segment, 288 in all (a tenth word at abou
 clk_word in 23)."""
 
 
+_STAGE_LOCK = threading.Lock()
+
+
 def stage(what: str) -> None:
     """One line on stderr as a stage of the bench starts or ends (the wall clock, UTC, and the CPU
-    seconds of the simulations so far), so that a user of `make lane` sees where the run is."""
+    seconds of the simulations so far), so that a user of `make lane` sees where the run is. The
+    line is written whole, under a lock: the lane's segments start and end in threads side by side
+    (print's text and its newline are two writes, and two such lines ran together)."""
     import time
-    print(f"[{time.strftime('%H:%M:%S', time.gmtime())} UTC, {_child_cpu():.0f} CPU s] {what}",
-          file=sys.stderr, flush=True)
+    line = f"[{time.strftime('%H:%M:%S', time.gmtime())} UTC, {_child_cpu():.0f} CPU s] {what}\n"
+    with _STAGE_LOCK:
+        sys.stderr.write(line)
+        sys.stderr.flush()
 
 
 def _child_cpu() -> float:

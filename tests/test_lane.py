@@ -324,3 +324,32 @@ def test_a_settled_clock_gives_its_frequency_and_one_still_settling_stops_the_la
         lane.settled_frequency(settled[:4])
     with pytest.raises(lane.measure.MeasureError):
         lane.settled_frequency(settled[::-1])
+
+
+def test_stage_lines_from_threads_side_by_side_stay_whole_lines(capsys):
+    """The lane's segments report their stages from threads side by side: every stage line must
+    come out whole, one to a line, with its time and CPU stamp (two once ran together). A race:
+    with print's two writes (the text, then the newline) in place of one, it failed 2 of 3 runs
+    here, so a pass is not proof that no two lines can run together."""
+    import re
+    import sys
+    import threading
+    from skacq import lane
+    def report(k):
+        for i in range(200):
+            lane.stage(f"segment {k} step {i}")
+    threads = [threading.Thread(target=report, args=(k,)) for k in range(4)]
+    old = sys.getswitchinterval()
+    sys.setswitchinterval(1e-6)      # switch threads as often as the interpreter can
+    try:
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+    finally:
+        sys.setswitchinterval(old)
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 800
+    pat = re.compile(r"^\[\d\d:\d\d:\d\d UTC, \d+ CPU s\] segment [0-3] step \d+$")
+    assert all(pat.match(l) for l in lines)
+    assert len({l.split("] ")[1] for l in lines}) == 800

@@ -989,11 +989,11 @@ holds figures that miss their limits), but a user of the slice needs them:
   times a word on the model, a slipping one 0.45 to 0.7, and the check starts at 0.44 (the
   two-band design; why checks in a held lock had failed was not found:
   doc/notes/logic-lock-check-reversals.md).
-- The logic's parameters that depend on the ring's table were set on a synthetic table; the
-  halved gains were set on the measured blocks of one commit (e67c212), where the worst start
-  locked in 2.694 / 3.245 / 3.817 us at tt / ss / ff: within the 4 us row, near it at ff, and past
-  the 2 us of the stretch row at every corner. No model or logic bench run of the committed logic
-  (b6fa3cf) is recorded yet.
+- The worst lock time is decided by the sweep's catch, an 8-word average of the votes against a
+  3-vote threshold, which a sweep can pass without a catch and which can fire by chance below the
+  data rate: the worst start is always one of those, and the worst lock time moved by about a
+  microsecond between neighbouring designs of the logic (doc/notes/logic-ff-false-catch.md). A
+  catch that reads the votes' run against the sweep, not their average, was not tried.
 - The frequency detector's flag rates on transistors are one 16 ns sweep a corner: a few pulses
   an offset, and no up at all below +15 %. That is too few for a rate curve. The model's curve
   stands on the measured windows and din's lone bits, and is checked against the transistors by
