@@ -25,10 +25,11 @@
 //             made, where a quiet top moves up to the next band's code 0 instead (the phase loop
 //             would only sweep past that top). fd_faster gives no up until the data are faster
 //             than the clock by its dead zone, and its up flags come seldom and in bursts near
-//             the dead zone, so the hand-over lands with the clock slow by more than the dead
-//             zone: on the link model with the ring's measured table, from every start of
-//             skacq.acquire.default_starts, 5.1 to 16.3 % slow of the data rate at tt, 7.3 to
-//             16.1 % at ss and 2.7 to 16.5 % at ff (doc/notes/logic-ff-false-catch.md; with 16
+//             the dead zone, so the hand-over lands with the clock slow by about the dead zone
+//             or more: on the link model with the ring's measured table, from every start of
+//             skacq.acquire.default_starts, 6.9 to 14.4 % slow of the data rate at tt, 7.3 to
+//             16.1 % at ss and 2.7 to 16.5 % at ff (the model bench of the signoff run on
+//             4cbdd1a, handover_fastest_pct and handover_slowest_pct; with 16
 //             words in place of 32, 2.6 to 32 % slow on the synthetic table:
 //             doc/notes/logic-three-bands.md). The upward sweep acquires the rest, at about 50
 //             words (100 ns) of lock time for each % of the hand-over's error.

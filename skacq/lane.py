@@ -193,6 +193,33 @@ PHASE_SETTLED = 2e-4
 its measured edges agree within this share, or the lane stops (settled_frequency)."""
 
 
+PHASE_LONGER_S = 4e-9
+"""A phase run whose clock has not settled is run once more, this much longer, with its edges
+counted this much later (phase_edges): at ss 100 C (band 2 code 82) the 6.5 ns run read 3.99997 GHz
+then 4.00112 GHz over its two halves (+0.029 %; the lane on 4cbdd1a), where tt, ss and ff settle
+within 0.01 %."""
+
+
+class NotSettledError(measure.MeasureError):
+    """The clock's frequency still moves over the measured edges (settled_frequency)."""
+
+
+def phase_edges(attempt, stop_s: float = PHASE_STOP, settle_s: float = PHASE_SETTLE,
+                longer_s: float = PHASE_LONGER_S) -> tuple[float, np.ndarray, float]:
+    """(frequency Hz, rising edges s, the run's length s) of the phase run's settled clock.
+
+    attempt(t_stop, t_settle) runs the phase deck for t_stop and returns cki's rising edges from
+    t_settle on. A clock that has not settled (NotSettledError from settled_frequency) is run once
+    more, longer_s longer and counted longer_s later, and that run's verdict stands."""
+    try:
+        edges = np.asarray(attempt(stop_s, settle_s), dtype=float)
+        return settled_frequency(edges), edges, stop_s
+    except NotSettledError as e:
+        stage(f"phase run: {e}; once more, {(stop_s + longer_s) * 1e9:g} ns simulated")
+    edges = np.asarray(attempt(stop_s + longer_s, settle_s + longer_s), dtype=float)
+    return settled_frequency(edges), edges, stop_s + longer_s
+
+
 def settled_frequency(edges: np.ndarray, tol: float = PHASE_SETTLED) -> float:
     """The frequency (Hz) of rising edges (s) that hold one settled clock: 1 / their mean period,
     once the mean periods of the first and the second half of them agree within tol (a share).
@@ -204,7 +231,7 @@ def settled_frequency(edges: np.ndarray, tol: float = PHASE_SETTLED) -> float:
     half = e.size // 2
     p1, p2 = np.mean(np.diff(e[:half + 1])), np.mean(np.diff(e[half:]))
     if abs(p1 / p2 - 1.0) > tol:
-        raise measure.MeasureError(f"the clock has not settled: {1e-9 / p1:.5f} GHz then {1e-9 / p2:.5f} GHz "
+        raise NotSettledError(f"the clock has not settled: {1e-9 / p1:.5f} GHz then {1e-9 / p2:.5f} GHz "
                                    f"({100 * (p1 / p2 - 1):+.3f} %) over the phase run's edges")
     return float(1.0 / np.mean(np.diff(e)))
 
@@ -515,14 +542,15 @@ def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: i
         stage("the lane's start state: end")
     if phase is None:
         stage(f"phase run of the whole slice, {PHASE_STOP * 1e9:g} ns simulated: start")
-        ph = folder / "phase"
-        run_lane_deck(ph, "phase", band=band, code=code, bits=segment_bits(0, n_bits), delay=0.5e-9,
-                      t_stop=PHASE_STOP, corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS)
-        w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(ph / "phase.txt").items()}
-        ck = ring.measure_clock(w, vdd=vdd, t_settle_s=PHASE_SETTLE)
-        ck["f_hz"] = settled_frequency(ck["rise_s"])
-        phase = (ck["f_hz"], ck["rise_s"])
-        stage(f"phase run: end, cki at {ck['f_hz'] / 1e9:.5f} GHz")
+        def attempt(t_stop: float, t_settle: float) -> np.ndarray:
+            ph = folder / ("phase" if t_stop == PHASE_STOP else "phase_longer")
+            run_lane_deck(ph, "phase", band=band, code=code, bits=segment_bits(0, n_bits), delay=0.5e-9,
+                          t_stop=t_stop, corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS)
+            w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(ph / "phase.txt").items()}
+            return ring.measure_clock(w, vdd=vdd, t_settle_s=t_settle)["rise_s"]
+        f_ck, rise, _ = phase_edges(attempt)
+        phase = (f_ck, rise)
+        stage(f"phase run: end, cki at {f_ck / 1e9:.5f} GHz")
     f_phase, edges = phase
     t_mid = 0.5 * (t_first - 16 * UI + t_stop)
     delay = align(np.asarray(edges), f_phase, d_slicer, t_mid)

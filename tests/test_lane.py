@@ -353,3 +353,39 @@ def test_stage_lines_from_threads_side_by_side_stay_whole_lines(capsys):
     pat = re.compile(r"^\[\d\d:\d\d:\d\d UTC, \d+ CPU s\] segment [0-3] step \d+$")
     assert all(pat.match(l) for l in lines)
     assert len({l.split("] ")[1] for l in lines}) == 800
+
+
+def _edges(t_stop, t_settle, f_end=4.0e9, settle_at=5.5e-9, slow=0.01):
+    """Rising edges from t_settle to t_stop of a clock 1 % slow until settle_at, then at f_end."""
+    t, out = 0.0, []
+    while t < t_stop:
+        t += (1.0 / f_end) * ((1 + slow) if t < settle_at else 1.0)
+        if t_settle <= t <= t_stop:
+            out.append(t)
+    return np.array(out)
+
+
+def test_phase_edges_runs_an_unsettled_clock_once_more_longer_and_counts_it_later():
+    """A clock that settles after the first run's count starts is run once more, PHASE_LONGER_S
+    longer and counted that much later; a settled one is run once; one that never settles fails."""
+    calls = []
+    def attempt(t_stop, t_settle, **kw):
+        calls.append((t_stop, t_settle))
+        return _edges(t_stop, t_settle, **kw)
+    f, edges, stop = lane.phase_edges(lambda a, b: attempt(a, b, settle_at=5.5e-9))
+    assert calls == [(lane.PHASE_STOP, lane.PHASE_SETTLE),
+                     (lane.PHASE_STOP + lane.PHASE_LONGER_S, lane.PHASE_SETTLE + lane.PHASE_LONGER_S)]
+    assert f == pytest.approx(4.0e9, rel=1e-6) and stop == lane.PHASE_STOP + lane.PHASE_LONGER_S
+    assert edges[0] >= lane.PHASE_SETTLE + lane.PHASE_LONGER_S
+    calls.clear()
+    f, edges, stop = lane.phase_edges(lambda a, b: attempt(a, b, settle_at=2e-9))
+    assert len(calls) == 1 and stop == lane.PHASE_STOP and f == pytest.approx(4.0e9, rel=1e-6)
+    def drifting(t_stop, t_settle):          # a clock whose period keeps growing, 0.1 % a ns
+        t, out = 0.0, []
+        while t < t_stop:
+            t += 0.25e-9 * (1 + 1e6 * t)
+            if t >= t_settle:
+                out.append(t)
+        return np.array(out)
+    with pytest.raises(lane.NotSettledError):
+        lane.phase_edges(drifting)

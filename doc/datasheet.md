@@ -108,36 +108,44 @@ blk_votes_up_when_early, blk_votes_dn_when_early, blk_fdf_start_ps, blk_fdf_end_
 blk_fdfq_start_ps, blk_fdfq_end_ps, blk_fdf_width_max_ps, blk_fds_lead_ps, blk_fds_lag_ps,
 blk_up_width_ps, blk_dn_width_ps, blk_sw_capture_ps, blk_sw_merge_end_ps, blk_dead_zone_edge_pct,
 blk_ring_band0_ghz_lo and _hi (and band1, band2), blk_iq_ps, blk_clk_word_delay_ps and blk_cpu_s.
-The table between the markers below is from the last signoff run that it names: the two-band
-ring, without junction areas, with the shared measurements of that time. The tables after it are
-the present cells'.
+The table between the markers below is from the signoff run of the results table; the model and
+logic benches of that run measured the same blocks again in their own folders, with the same
+figures at the same corner (the model bench's blk_* lines). The tables after it are each cell's
+own benches'.
 
 <!-- blocks:begin -->
-Block figures as the lane bench of the signoff run on commit `ce879a8` (the CI run of the results
-table; the run on 848d4af printed the same figures) measured them at each
-corner (its blk_* lines; transistors, schematic; the model and logic benches read the same
-measurements), and the ring bench's figures of that run:
+Block figures as the lane bench of `signoff run signoff/skacq.toml` on a clean clone of commit
+`4cbdd1a` (`.ci/run`, the run of the results table) measured them at each corner, in its own run
+folder (its blk_* lines; transistors, schematic, junction areas on every device), and the ring
+bench's figures of that run. fd_sw's capture: a flag pulse that starts no later than this after a
+rising clk_word edge belongs to the word before it (negative: before the edge); one that starts
+up to the merge end after it, while the word before was flagged by that flag, joins that word
+(skacq.link, LinkParams.sw_capture).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| main cursor at the slicer input, mV | 129.76 | 168.73 | 93.02 |
-| fit residual, mV rms (the CTLE is not linear) | 2.86 | 6.01 | 1.29 |
-| din delay after the slicer-input crossing, rising / falling, ps | 29.90 / 27.41 | 30.22 / 31.46 | 34.13 / 22.56 |
-| dinb delay after a data fall (its rise) / a data rise (its fall), ps | 29.89 / 27.42 | 30.21 / 31.47 | 34.10 / 22.56 |
-| narrowest lone bit, din's own / as fd_faster takes it, ps | 118.98 / 121.44 | 119.25 / 120.24 | 109.45 / 120.84 |
-| input-referred noise at the slicer input, mV rms | 1.881 | 1.606 | 2.369 |
-| sampler aperture after the clock's rising mid-rail crossing, ps | 2.44 | 4.07 | 0.78 |
-| fd_faster window after cki rises / after ckq rises, ps (at 4 GHz) | 16.21 - 128.92 / 16.88 - 128.13 | 19.67 - 128.84 / 20.35 - 128.06 | 13.47 - 129.80 / 14.83 - 129.01 |
-| widest window, ps | 112.71 | 109.17 | 116.32 |
-| dead zone: no up while the data are faster than the clock by less than, % | 6.99 | 8.85 | 3.61 |
-| fd_slower: din rises before / falls after the clock pulse by at least, ps | 5.64 / 2.61 | 6.83 / 3.27 | 5.72 / 1.31 |
-| up / dn pulse width (shortest), ps | 49.69 / 54.94 | 41.89 / 47.71 | 47.72 / 53.50 |
-| fd_sw's word boundary after the rising clk_word edge, ps | 48.21 | 57.95 | 43.55 |
-| ring band 0, GHz (code 0 to 255) | 3.2695 - 4.2252 | 3.2156 - 4.1437 | 3.1995 - 4.1439 |
-| ring band 1, GHz (code 0 to 255) | 3.7442 - 4.8120 | 3.6795 - 4.7274 | 3.7248 - 4.7457 |
-| cki rising to ckq rising, ps | 60.81 | 61.60 | 61.41 |
-| ring bench: fmin / fmax, GHz; overlap | 3.269 / 4.812; 50.3 % | 3.216 / 4.727; 50.0 % | 3.199 / 4.746; 44.4 % |
-| band; code that the logic trained to for 8 Gb/s (lane bench) | 0; 192 | 0; 213 | 0; 213 |
+| main cursor at the slicer input, mV | 138.66 | 176.72 | 102.90 |
+| fit residual, mV rms (the CTLE is not linear) | 2.78 | 5.67 | 1.49 |
+| din delay after the slicer-input crossing, rising / falling, ps | 36.01 / 32.24 | 36.96 / 37.52 | 39.67 / 26.60 |
+| dinb delay after a data fall (its rise) / a data rise (its fall), ps | 35.99 / 32.26 | 36.95 / 37.52 | 39.64 / 26.60 |
+| narrowest lone bit, din's own / as fd_faster takes it, ps | 117.14 / 120.89 | 119.99 / 120.60 | 106.18 / 119.13 |
+| input-referred noise at the slicer input, mV rms | 1.324 | 1.157 | 1.624 |
+| sampler aperture after the clock's rising mid-rail crossing, ps | 6.92 | 10.08 | 4.69 |
+| votes: clock late, up / dn of 4 transitions; clock early, up / dn | 4 / 0; 0 / 4 | 4 / 0; 0 / 4 | 4 / 0; 0 / 4 |
+| fd_faster window after cki rises / after ckq rises, ps (at 4 GHz) | 21.13 - 134.37 / 21.11 - 133.59 | 26.00 - 137.42 / 25.98 - 136.64 | 17.70 - 132.89 / 17.65 - 132.11 |
+| widest window, ps | 113.23 | 111.43 | 115.20 |
+| dead zone: no up while the data are faster than the clock by less than, % | 6.13 | 7.34 | 3.15 |
+| fd_slower: din rises before / falls after the clock pulse by at least, ps | 5.08 / 5.00 | 5.02 / 6.31 | 5.79 / 4.31 |
+| up / dn pulse width (shortest), ps | 106.41 / 109.34 | 99.15 / 112.08 | 101.03 / 111.76 |
+| fd_sw: capture / merge end after the rising clk_word edge, ps | -36.94 / 57.77 | -48.31 / 70.90 | -30.55 / 49.00 |
+| ring band 0, GHz (code 0 to 255) | 1.5596 - 2.8732 | 1.6862 - 2.9520 | 1.4789 - 2.8149 |
+| ring band 1, GHz (code 0 to 255) | 2.3552 - 4.0992 | 2.3953 - 4.0305 | 2.3995 - 4.1818 |
+| ring band 2, GHz (code 0 to 255) | 3.0322 - 5.1412 | 2.9775 - 4.8881 | 3.2590 - 5.4094 |
+| cki rising to ckq rising, ps | 61.88 | 63.23 | 58.34 |
+| word clock's delay after cki, ps | 22.83 | 28.88 | 19.47 |
+| ring bench: fmin / fmax, GHz; smallest overlap | 1.560 / 5.141; 39.4 % | 1.686 / 4.888; 44.0 % | 1.479 / 5.409; 31.1 % |
+| band; code that the logic trained to for 8 Gb/s (lane bench) | 2; 104 | 2; 117 | 2; 76 |
+| block measurements' CPU s (lane bench) | 1239 | 1250 | 1232 |
 <!-- blocks:end -->
 
 The tables below are the present cells' (every transistor with its junction areas; transistors,
@@ -491,9 +499,10 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   code (jtol_kp_step_ppm, the table's local slope there).
 - The hand-over: fd_faster gives no up until the data are faster than the clock by its dead zone,
   and its up flags come seldom and in bursts near the dead zone, so the frequency loop hands over
-  with the clock slow by more than the dead zone: on the link model with the ring's measured table,
-  from every start of skacq.acquire.default_starts, 5.1 to 16.3 % slow of the data rate at tt,
-  7.3 to 16.1 % at ss and 2.7 to 16.5 % at ff (rtl/cdr_ctrl.sv's header; with 16 flag-free words in
+  with the clock slow by about the dead zone or more: on the link model with the ring's measured table,
+  from every start of skacq.acquire.default_starts, 6.9 to 14.4 % slow of the data rate at tt,
+  7.3 to 16.1 % at ss and 2.7 to 16.5 % at ff (the model bench of the signoff run of the results
+  table, on 4cbdd1a; with 16 flag-free words in
   place of 32, 2.6 to 32 % slow on the synthetic table: doc/notes/logic-three-bands.md). The
   upward sweep acquires the rest, at about 50 words (100 ns) of lock time for each % of the
   hand-over's error. The model bench prints the slowest and the fastest first hand-over

@@ -31,3 +31,17 @@ PHASE_SETTLE), and its frequency is taken only once it has settled: the first an
 of its edges must agree within 0.02 % (skacq.lane.settled_frequency), else the lane stops with the
 two figures, rather than aligning on a clock that is still moving. The phase run costs about 60 %
 more (one 6.5 ns run in place of 4 ns, about 100 CPU s at tt).
+
+## Then: at ss 100 C the clock had not settled by 6.5 ns
+
+What failed: the lane bench at ss 100 C (`signoff sim signoff/skacq.toml lane --corner ss --at
+temp=100` on 4cbdd1a, band 2 code 82) stopped in its phase run: "the clock has not settled:
+3.99997 GHz then 4.00112 GHz (+0.029 %)" over the edges from 4.5 to 6.5 ns, against the 0.02 %
+that settled_frequency allows. tt, ss and ff settle within it in the same run.
+
+Why: the hot slow corner's bias and ring settle more slowly from the uic start; the check did its
+job (the alignment would have extrapolated a clock still moving).
+
+Fix: a phase run whose clock has not settled runs once more, 4 ns longer, counted from 8.5 ns
+(skacq.lane.phase_edges; PHASE_LONGER_S), at the cost of one more phase run at such a point
+only; the settled corners are run as before.
