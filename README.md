@@ -57,7 +57,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 16:42 UTC, on commit `ce879a863b6e`; its last line: **SIGNOFF PASS**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 UTC, on commit `4cbdd1a22ff0`; its last line: **SIGNOFF FAIL**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -65,39 +65,49 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 16:42 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 287.4 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.895 | UI | ss | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.03 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.118 | pJ/bit | tt | transistors | met on the schematic |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.36 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.16 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2693 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7274 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.381 | % | ff; tt, ss, ff | transistors | met on the schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 7.9395 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 314.6 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.89 | UI | ss | transistors | met on the schematic |
+| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 183.2 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.89 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.15 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.133 | pJ/bit | tt | transistors | met on the schematic |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 2.98 | % | ff; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 3.35 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.6862 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8882 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 31.09 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| ring_low_third_band | ring with its current DAC: lowest frequency of its bands, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.6862 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_low_spread | lowest frequency with the passives against the process (ss, res_scale and cap_scale 0.85), transistors | at most 3.5 | 1.6169 | GHz | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_overlap_spread_ss | smallest band overlap with the passives against the process (ss, 0.85), transistors | at least 10 | 39.899 | % | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_high_spread | highest frequency with the passives against the process (ff, res_scale and cap_scale 1.15), transistors | at least 4.5 | 5.2683 | GHz | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 30.29 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.687 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 31.492 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.5982 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.623 | us | ff; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.623 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
-| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.343 | us | ff; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.343 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 30 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
-| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
-| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.881 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 1815 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
+| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 2 | UIpp | tt; tt, ss, ff | model | met on the schematic |
+| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.324 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2140 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
-| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
-| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 1 |  | tt | logic | met on the schematic |
+| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 13 |  | tt | logic | met on the schematic |
+| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 2 |  | tt | logic | met on the schematic |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
-| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | logic | met |
-| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | tt | logic | met |
-| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | logic | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1226 | ns | tt | logic | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03763 | ns | tt | logic | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.7184 | ns | tt | logic | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009912 | ns | tt | logic | met |
+| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1054 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03764 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.737 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009901 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
-Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; logic = the logic's bench or flow. Value is the worst over the corners listed.
+Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->
 
 ## Sign-off
@@ -107,10 +117,13 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table ended SIGNOFF PASS: every row of the specification is met
-(lock_time_stretch, a stretch row, is missed and printed). What stays on signoff/pending is the
-project's own: the lane's cost per simulated bit and CI's time, each with its best figure and
-its three recorded attempts. The configuration also plants four
+prints. The run of the results table (a clean clone of 4cbdd1a) met every row of the specification
+(lock_time_stretch, a stretch row, is missed and printed) and ended SIGNOFF FAIL on one of its
+planted faults: the DAC mirror's slip is caught at tt and ss, but at ff its model bench stops
+before it gives a figure (signoff/pending: skacq:faults:bias_dac_mirror); with that row on the
+list of open items. The rest of signoff/pending is the project's own: lock_time at ss
+100 C (a point of the specification's range that no row names), the lane's cost per simulated
+bit and CI's time, each with its figure. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), the
 mirror that gives the DAC its reference at a third of its fins (the model's unlocked_starts), one side of the sampler's input pair left at its
@@ -148,8 +161,15 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` took 45 minutes at tt (the lane bench under `signoff sim` on b6fa3cf, 4362 CPU s, on a machine shared with two more lane benches). `make test` runs every bench at tt, ss and ff side by side, the
-logic bench and the flow once, then the four planted faults. On a clean clone of commit ce879a8, before the junction areas, `.ci/run` took 44 min 7 s on 8 cores and 14,224 CPU s (signoff/pending: ci-time; doc/notes/ci-time.md).
+`make lane` runs the lane bench at tt: under `signoff run` on 4cbdd1a, beside every other bench,
+that bench took 55 min 32 s and 3946 CPU s (block measurements 1239 CPU s, two lane runs of 215
+simulated bits at 5.68 CPU s a bit); alone on b6fa3cf with two more lane benches beside it, 45
+minutes. `make lane` itself was not timed on the final commit. `make test` runs every bench at
+tt, ss and ff side by side, the logic bench and the flow once, then the four planted faults. On
+a clean clone of 4cbdd1a with an empty HOME, `.ci/run` took 1 h 24 min 46 s on 8 cores and
+27,202 CPU s (user 26,985, system 217), with the lane and model benches at ff 0 C and ss 100 C
+and `make wires2x` running beside it: the unit tests about 2 minutes, the specification's
+benches 55 min 46 s, the faults 26 min 48 s (signoff/pending: ci-time; doc/notes/ci-time.md).
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

@@ -585,12 +585,12 @@ report).
 Choices, and why:
 - clk_word at 2000 ps (the SDC is in ps and fF), 20 ps of uncertainty, derates 0.95 early and
   1.05 late on cells and nets.
-- Inputs: the SDC takes the deserialiser's words as changing 28 to 53 ps after clk_word's rise at
-  its pins, so -min 25 and -max 60 ps. The deserialiser's present header gives 34.9 ps (ff) to
-  67.7 ps (ss) with junction areas (bench datapath_prbs on e2f1323), past the SDC's -max at ss;
-  the SDC has not been brought to it. The detector's flags (fd_sw) change at clk_word's fall: the
-  same from the falling edge. The host's controls and the reset's release come from registers on
-  clk_word: 0 to 400 ps.
+- Inputs: the deserialiser's words change 34.9 ps (ff) to 67.7 ps (ss) after clk_word's rise at
+  its pins with junction areas (its header, bench datapath_prbs on e2f1323); the SDC takes -min 25
+  and -max 80 ps, about 12 ps over the latest for the cross pairings and the doubled wires, which
+  that bench has not run. The detector's flags (fd_sw) change at clk_word's fall: -min 25 and
+  -max 60 ps from the falling edge. The host's controls and the reset's release come from
+  registers on clk_word: 0 to 400 ps.
 - Outputs: code, band[1:0] and fd_en go to the ring's DAC and band switches and to the detector,
   which must settle within the word, so they get half the word (1000 ps). lock, cal_fail and
   state go to the host: 400 ps. Each input is driven by a 2x buffer, and each output carries 2 fF.
@@ -602,31 +602,33 @@ Choices, and why:
   again once the tree is built.
 
 <!-- flow:begin -->
-Every figure below is from before the phase loop's gains were halved (b6fa3cf), each column
-from the commit it names; the flow has not been run on b6fa3cf:
+The flow bench of `signoff run signoff/skacq.toml` on a clean clone of commit 4cbdd1a (the CI
+run of the results table; the logic as committed, routed and extracted at the kit's slow and fast
+corners):
 
-| figure | commit 0f6f86d: the three-band logic, `python3 -m skacq.flow --cores 2` (doc/notes/logic-three-bands.md) | commit ce879a8: the two-band logic, the flow bench of `signoff run signoff/skacq.toml` on a clean clone (the CI run of the results table) | row (limit) |
-|---|---|---|---|
-| routing violations after detailed routing | 0 | 0 | flow_violations (at most 0) |
-| clk_word's period as the timer read it | 2.000 ns (500 MHz) | 2.000 ns (500 MHz) | flow_period (at most 2.0 ns) |
-| derate, early and late, cells and nets | 5 % (0.95 / 1.05) | 5 % (0.95 / 1.05) | flow_derate (at least 5 %) |
-| worst setup slack, slow corner (SS Liberty alone) | +0.1232 ns (dn[1] to u_phase.code[2]) | +0.1226 ns (dn[1] to u_phase.code[4]: the votes through the phase loop) | flow_setup_slow (at least 0) |
-| worst hold slack, slow corner | +0.0337 ns (rst_n to u_band.count[2]) | +0.0376 ns | flow_hold_slow (at least 0) |
-| worst setup slack, fast corner (FF Liberty alone) | +0.7154 ns | +0.7184 ns | flow_setup_fast (at least 0) |
-| worst hold slack, fast corner | +0.0083 ns | +0.0099 ns (u_lock.pushing[3] to itself; the hold repair aimed at 10 ps) | flow_hold_fast (at least 0) |
-| inputs without a delay, unconstrained endpoints (check_setup) | none at either corner | not checked (the check came with 0f6f86d) | |
-| standard cells (fill aside) / their area | 2,240 / 251.3 um2 (1,714 cells and 222 um2 after synthesis; about 109 hold buffers) | 2115 / 238.4 um2 | |
-| die / the cells' share of the core | 651.9 um2 (about 25.5 um square) / 46.1 % | 620.1 um2 (about 24.9 um square) / 46.0 % | |
-| power at 500 MHz, slow / fast corner | not recorded | 1.31 / 1.91 mW | |
-| the flow's CPU time / wall time | 1474 CPU s / 1017 s (2 cores) | 1158 CPU s / 805 s (2 threads, beside the other benches) | |
+| figure | 4cbdd1a | row (limit) |
+|---|---|---|
+| routing violations after detailed routing | 0 | flow_violations (at most 0) |
+| clk_word's period as the timer read it | 2.000 ns (500 MHz) | flow_period (at most 2.0 ns) |
+| derate, early and late, cells and nets | 5 % (0.95 / 1.05) | flow_derate (at least 5 %) |
+| worst setup slack, slow corner (SS Liberty alone) | +0.1054 ns | flow_setup_slow (at least 0) |
+| worst hold slack, slow corner | +0.0376 ns | flow_hold_slow (at least 0) |
+| worst setup slack, fast corner (FF Liberty alone) | +0.7370 ns | flow_setup_fast (at least 0) |
+| worst hold slack, fast corner | +0.0099 ns (the hold repair aims at 10 ps) | flow_hold_fast (at least 0) |
+| standard cells (fill aside) / their area | 2,228 / 252.2 um2 | |
+| die / the cells' share of the core | 650.6 um2 (about 25.5 um square) / 46.4 % | |
+| power at 500 MHz, slow / fast corner | 1.37 / 2.02 mW | |
+| the flow's CPU time / wall time | 1144 CPU s / 1300 s (2 threads, beside the other benches) | |
 
-The power is the flow's own report_power (run on ce879a8). It is vectorless: the timer's default
-activity on every input, not the votes and words of a locked lane. So it is an upper estimate for
-the logic. It is not part of the energy row, which counts the transistor slice from pad to word
-(0.118 pJ/bit at tt in the same run). At 8 Gb/s, 1.31 to 1.91 mW would add 0.16 to 0.24 pJ/bit.
+The power is the flow's own report_power. It is vectorless: the timer's default activity on every
+input, not the votes and words of a locked lane. So it is an upper estimate for the logic. It is
+not part of the energy row, which counts the transistor slice from pad to word (0.133 pJ/bit at tt
+in the same run). At 8 Gb/s, 1.37 to 2.02 mW would add 0.17 to 0.25 pJ/bit. The same flow on
+b6fa3cf (the halved gains, the words' -max at 60 ps; `signoff sim signoff/skacq.toml flow`) gave
++0.1267 / +0.0374 / +0.7207 / +0.0099 ns and 2,292 cells.
 <!-- flow:end -->
 
-![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on ce879a8 (make layout-plot)](plots/layout.png)
+![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on 4cbdd1a (make layout-plot)](plots/layout.png)
 
 ## The link model
 
@@ -906,20 +908,23 @@ results table below is the run of that later commit at 1x.
 
 Four slips that a designer could make are planted by `signoff run` (its faults check), each a
 patch under tests/faults/ applied to a copy of the project; each must turn a row that passes into
-a fail. In the signoff run of the results table (a clean clone of commit ce879a8; faults check
-4 of 4 caught, 713 s):
+a fail. In the signoff run of the results table (a clean clone of commit 4cbdd1a; faults check
+3 of 4 caught, 1608 s):
 
 | fault | the slip | row it must fail | result |
 |---|---|---|---|
-| logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: 8 failures |
-| bias_dac_resistor | bias_gen's RV at half its value (7.6 in place of 15.2 kohm): ib_dac doubles, the ring runs far above its bands (5.11 to 7.07 GHz at ss, ring bench with the slip), and no band and code reaches 4 GHz | lock_time (model) | caught: lock_time 4.566 to 4.716 us over tt, ss and ff (every start unlocked) |
-| sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 40.5 to 57.5 mV over tt, ss and ff |
-| flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0692 ns at the fast corner (-0.0934 ns at the slow one; 2006 cells, about 110 fewer, with no hold buffer) |
+| logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: 10 failures of 13 cases |
+| bias_dac_mirror | bias_gen's NMD, the mirror that copies the reference into the DAC's current, at one fin in place of three: ib_dac is about a third, and the ring runs far below its bands (0.50 to 2.73 GHz over tt and ss) | unlocked_starts (model) | caught at tt and ss (unlocked_starts 30 of 30); at ff not caught: the faulted model bench stopped before it gave a figure (below) |
+| sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 37.2 to 53.4 mV over tt, ss and ff |
+| flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0664 ns at the fast corner (-0.0930 ns at the slow one) |
 
-The bias fault was not caught in the signoff run on 848d4af: its model bench stopped with an
-error when no start locked (the jitter-tolerance search refused to run) and gave no figure.
-Since f3f3098 a search with no lock before the jitter passes no amplitude, and the bench prints
-its figures.
+The DAC mirror's slip at ff: with a third of the DAC's current at 100 C, cki at band 0 code 0
+toggles irregularly (rising edges 254 to 797 ps apart, their mean 1.956 GHz, against 0.896 GHz at
+code 100), so the ring table does not rise with the code, and the link model refuses it
+(skacq.link.band_table); the bench stops with that error. The faulted slice has no regular
+clock there, so the stop is right for the bench, but the sign-off command counts a run with no
+figure as not caught: the fault stands on signoff/pending (skacq:faults:bias_dac_mirror) until
+the ring table can record a code with no regular clock and the model can take it.
 
 ## What changed from the 180 nm paper, and why
 
@@ -1032,7 +1037,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 16:42 UTC, on commit `ce879a863b6e`; its last line: **SIGNOFF PASS**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 UTC, on commit `4cbdd1a22ff0`; its last line: **SIGNOFF FAIL**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -1040,37 +1045,47 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 16:42 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 287.4 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.895 | UI | ss | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.03 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.118 | pJ/bit | tt | transistors | met on the schematic |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.36 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 2.16 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| ring_low | ring with its current DAC: lowest frequency of the two bands, transistors | at most 3.5 | 3.2693 | GHz | tt; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of the two bands, transistors | at least 4.5 | 4.7274 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | overlap of the two bands, as a share of the narrower band's tuning range, transistors | at least 10 | 44.381 | % | ff; tt, ss, ff | transistors | met on the schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 7.9395 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 314.6 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.89 | UI | ss | transistors | met on the schematic |
+| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 183.2 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.89 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.15 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.133 | pJ/bit | tt | transistors | met on the schematic |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 2.98 | % | ff; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 3.35 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.6862 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8882 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 31.09 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| ring_low_third_band | ring with its current DAC: lowest frequency of its bands, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.6862 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_low_spread | lowest frequency with the passives against the process (ss, res_scale and cap_scale 0.85), transistors | at most 3.5 | 1.6169 | GHz | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_overlap_spread_ss | smallest band overlap with the passives against the process (ss, 0.85), transistors | at least 10 | 39.899 | % | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_high_spread | highest frequency with the passives against the process (ff, res_scale and cap_scale 1.15), transistors | at least 4.5 | 5.2683 | GHz | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 30.29 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.687 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 31.492 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.5982 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.623 | us | ff; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.623 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
-| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 23 |  | tt; tt, ss, ff | model | met on the schematic |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.343 | us | ff; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.343 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 30 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
-| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
-| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.881 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 1815 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
+| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 2 | UIpp | tt; tt, ss, ff | model | met on the schematic |
+| jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.324 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2140 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
-| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 10 |  | tt | logic | met on the schematic |
-| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 1 |  | tt | logic | met on the schematic |
+| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 13 |  | tt | logic | met on the schematic |
+| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 2 |  | tt | logic | met on the schematic |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
-| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | tt | logic | met |
-| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | tt | logic | met |
-| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | tt | logic | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1226 | ns | tt | logic | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03763 | ns | tt | logic | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.7184 | ns | tt | logic | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009912 | ns | tt | logic | met |
+| flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1054 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03764 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.737 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009901 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
-Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; logic = the logic's bench or flow. Value is the worst over the corners listed.
+Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->

@@ -1,8 +1,38 @@
-# CI: `.ci/run` takes 44 minutes on 8 cores, against the 30 that CI aims at
+# CI: `.ci/run` takes 1 h 25 min on 8 cores, against the 30 minutes that CI aims at
 
 What was run: `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, under
-`/usr/bin/time -v`; each bench's time from its run folder (the start of its command file to the
-end of its log).
+`/usr/bin/time -v`; each bench's time from its run folder (its command file to the end of its
+log).
+
+Latest (4cbdd1a, junction areas on every device, the three-band ring, no shared block store):
+1 h 24 min 46 s and 27,202 CPU s (user 26,985, system 217), SIGNOFF FAIL on the faults check (the
+DAC mirror's slip not caught at ff: signoff/pending). Not alone on the machine: the lane and
+model benches at ff 0 C and ss 100 C ran beside it at nice 5, and `make wires2x` at nice 19
+until the specification's benches ended (55 min), then at nice 0. So this is an upper bound of
+CI's time on 8 cores; the CPU seconds are CI's own.
+- unit tests about 2 minutes;
+- the specification's benches 55 min 46 s, all started together: the lane 55 min 32 s at tt
+  (its block measurements 24 min of it, against about 12 alone; two lane runs of 215 simulated
+  bits at 5.1 to 5.7 CPU s a bit, 23 min), the flow 21 min 41 s, the model 19 to 20 min a
+  corner, the logic bench 16 min 28 s, the sampler 8 min, the ring 6 min a point (eight points);
+- the faults 26 min 48 s, after the specification's benches: the DAC mirror's slip, whose model
+  benches measure a ring that runs far below its bands in runs three times as long, the longest.
+
+What removing the shared block store cost (the store let the model and logic benches read the
+lane bench's block measurements at a corner): the model bench took 83 to 88 CPU s a corner on
+ce879a8 and 1041 to 1064 on 4cbdd1a, of which its block measurements 920 to 953; the logic
+bench 33 CPU s then and 972 now; the planted vote-sign slip's logic bench measures the blocks
+too. In all about 4,800 CPU s more a CI run, about 37 % of the 4cbdd1a run's growth over
+ce879a8 (12,978 CPU s; the rest: the junction areas, about 1.2 times the lane's CPU a simulated
+bit, and the ring's three bands and eight points). In wall time the model benches' measurements run beside
+the lanes' and slow them: the lane's own block measurements took 24 minutes in place of 12.
+
+Before it: 4cbdd1a's predecessor b82c1e6 ran `.ci/run` for 58 min 32 s (14,295 CPU s) with
+design runs of the logic beside it, until it was stopped in its faults check: its lane benches
+had not finished after their 50-minute time-out (3000 s of specification benches), so the
+lane's time-out went to 120 minutes (signoff/skacq.toml).
+
+Earlier runs (before the junction areas):
 
 Best figure: 44 min 7 s on a clean clone of commit ce879a8 (SIGNOFF PASS), 14,224 CPU s
 (user 14,083, system 141), so about 1 h 59 min on 2 cores from the CPU seconds alone. The same
@@ -26,7 +56,8 @@ Three attempts:
    shared=True): the model and logic benches read the lane bench's (blk_read_shared = 1), 480
    to 504 CPU s a corner made once in place of three times. The model bench now takes about
    85 CPU s a corner and the logic bench 33 CPU s; about 2,000 CPU s less in all. The wall
-   time hardly moved, since the lane, which makes them, is the longest path.
+   time hardly moved, since the lane, which makes them, is the longest path. Since removed:
+   benches share no results, and nothing writes a cache (above, for what that cost).
 2. The lane's bits in one run in place of two side by side (doc/notes/lane-cost.md, attempt 2):
    4.84 CPU s a simulated bit at ff, 20 % less CPU but 56 % more wall time. Not taken: the lane
    is CI's longest path.
