@@ -29,7 +29,7 @@
 * Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on
 *   commit 4e9f95e; ss 100 C, ff 0 C and the doubled wires as the same command with $SIGNOFF_HEADER
 *   set to the corner's header with its .temp or cwire changed; bisection to 0.6 ps). din must
-*   rise at least the lead before the clock's rising vdd/2 crossing and fall at least the lag after
+*   rise at least its lead (fds_lead) before the clock's rising vdd/2 crossing and fall at least the lag after
 *   its falling one; the shortest '1' flagged is half a period plus the smaller phase's lead + lag:
 *                    tt      ss      ff    ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
 *   lead cki (ckq)  5.1     5.0     5.8     5.0      5.2    |               7.0    7.5    7.0

@@ -24,9 +24,10 @@ How the slice trains: the band selector tries the bottom of each band, from the 
 code 0) down, for an up flag of the frequency detector, and keeps the first band that gives one;
 the frequency loop steps the code on the flags until 32 words pass with none (the paper's
 frequency lock); the detector's window is set narrower than the channel's lone bits at
-lock, so it hands over with the clock a few percent slow, and the phase loop's integral then
+lock, so it hands over with the clock 3 to 16 % slow, and the phase loop's integral then
 sweeps up until the votes fight the sweep, sweeps again slowly, and checks that the phase holds
-before it raises lock. The datasheet (doc/datasheet.md) has the states, the loop equations, every
+before it raises lock (a failed check, or a sweep that tops a band, starts the frequency loop
+again from there). The datasheet (doc/datasheet.md) has the states, the loop equations, every
 block figure and the lane at each corner.
 
 What stands in for what in the transistor lane: the lane runs the whole transistor slice
@@ -121,9 +122,9 @@ prints. The run of the results table (a clean clone of 4cbdd1a) met every row of
 (lock_time_stretch, a stretch row, is missed and printed) and ended SIGNOFF FAIL on one of its
 planted faults: the DAC mirror's slip is caught at tt and ss, but at ff its model bench stops
 before it gives a figure (signoff/pending: skacq:faults:bias_dac_mirror); with that row on the
-list of open items. The rest of signoff/pending is the project's own: lock_time at ss
-100 C (a point of the specification's range that no row names), the lane's cost per simulated
-bit and CI's time, each with its figure. The configuration also plants four
+list of open items. The rest of signoff/pending is the project's own: the model at ss
+100 C (a point of the specification's range that no row names: lock_time 5.609 us and one false
+lock), the lane's cost per simulated bit and CI's time, each with its figure. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), the
 mirror that gives the DAC its reference at a third of its fins (the model's unlocked_starts), one side of the sampler's input pair left at its

@@ -224,7 +224,7 @@ pairings and the doubled wires as above; fd_faster's windows by bisection to 0.8
 and '101' bits under bench quadrature clocks at 4 GHz: a lone bit's first din edge at least the
 start after cki's (ckq's) rising mid-rail crossing and its second at most the end after it, the
 two patterns within 0.9 ps of each other; fd_slower's enclosure by bisection to 0.6 ps: din rises
-at least the lead before the clock's rising crossing and falls at least the lag after its falling
+at least its lead (fds_lead) before the clock's rising crossing and falls at least the lag after its falling
 one; fd_sw under bench flag pulses, its boundaries with 80 ps pulses, the merge ends to 4.4 ps,
 the shortest pulse to 1.1 ps; the narrowest lone bit from the front end's pulse run on 8117fb4;
 all in ps unless marked):
@@ -762,42 +762,51 @@ that lock (none when none locks), unlocked_starts, false_locks and the first han
 lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
-Figures of the lane and the model, from `signoff run signoff/skacq.toml` on a clean clone of
-commit `ce879a8` (`.ci/run`, finished 2026-12-19 16:42 UTC, the run of the results table below;
-every figure but the CPU times is the same as in the run on 848d4af), each corner's bench log as
-printed; the lane and the eyes on transistors (schematic, pre-layout), the training, lock and
-jitter tolerance on the model with the real logic:
+Figures of the lane and the model at tt, ss and ff from `signoff run signoff/skacq.toml` on a
+clean clone of commit `4cbdd1a` (`.ci/run`, finished 2026-12-20 06:04 UTC, the run of the results
+table below), and at the two pairings that the corners leave out, ff at 0 C and ss at 100 C, from
+`signoff sim signoff/skacq.toml lane model --corner ff --at temp=0` (and `--corner ss --at
+temp=100`) on the same commit (the ss 100 C lane on 61291ad, whose phase run goes on longer when
+the clock has not settled: doc/notes/lane-phase-settle.md); each bench log as printed; the lane
+and the eyes on transistors (schematic, pre-layout, junction areas on every device), the
+training, lock and jitter tolerance on the model with the real logic:
 
-| | tt | ss | ff |
-|---|---|---|---|
-| band; code that the logic trained to on the model (its lock time, model) | 0; 192 (1.70 us) | 0; 213 (1.67 us) | 0; 213 (1.50 us) |
-| the model's ring table at that code / cki in the lane runs, GHz | 4.00014 / 3.99919 | 3.99923 / 3.99883 | 4.00159 / 4.00024 |
-| bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 |
-| slicer-input eye, transistors, mVppd / UI | 205.5 / 0.903 | 287.4 / 0.895 | 158.4 / 0.917 |
-| the same bits' eye, model, mVppd / UI | 208.3 / 0.906 | 289.5 / 0.914 | 157.2 / 0.917 |
-| model against transistors, height / width | 1.36 % / 0.25 % | 0.72 % / 2.16 % | 0.78 % / 0.02 % |
-| sampling phase in the eye, UI | 0.505 | 0.500 | 0.498 |
-| latency, UI | 31.93 | 32.03 | 31.88 |
-| energy, pJ/bit | 0.118 | 0.098 | 0.149 |
-| vcm over the compared bits, mV (doc/notes/lane-vcm-level.md) | 540.00 | 513.00 | 534.86 |
-| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.84 | 429 / 5.22 | 429 / 4.91 |
-| lock from 23 starting points, worst (start), model | 3.226 us (band 1 code 255, +300 ppm) | 2.892 us (band 1 code 255, +300 ppm) | 3.623 us (band 0 code 0, -300 ppm) |
-| false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 |
-| jitter tolerance at 5 MHz, estimate at 1e-12, model | 1.5 UIpp | 1.5 UIpp | 2.0 UIpp |
-| its assumptions: clock RJ / input-referred noise / proportional step | 0.0100 UI rms / 1.88 mV rms / 1815 ppm | 0.0100 UI rms / 1.61 mV rms / 1740 ppm | 0.0100 UI rms / 2.37 mV rms / 2081 ppm |
-| block measurements' CPU s (made by the lane bench, read by the model bench) | 480 (read: lane 0, model 1) | 504 (read: lane 0, model 1) | 485 (read: lane 0, model 1) |
-| bench CPU s, lane / model | 2729 / 83 | 3146 / 88 | 2750 / 83 |
+| | tt | ss | ff | ff 0 C | ss 100 C |
+|---|---|---|---|---|---|
+| band; code that the logic trained to on the model (its lock time, model) | 2; 104 (1.177 us) | 2; 117 (1.198 us) | 2; 76 (0.915 us) | 2; 136 (0.940 us) | 2; 82 (2.173 us) |
+| the model's ring table at that code / cki in the lane runs, GHz | 4.00310 / 4.00235 | 4.00299 / 4.00262 | 4.00369 / 4.00924 | 4.00417 / 4.00190 | 4.00114 / 4.00067 |
+| bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 |
+| slicer-input eye, transistors, mVppd / UI | 238.9 / 0.912 | 314.6 / 0.890 | 183.2 / 0.904 | 187.8 / 0.916 | 279.5 / 0.901 |
+| the same bits' eye, model, mVppd / UI | 237.6 / 0.916 | 315.8 / 0.920 | 177.7 / 0.918 | 187.1 / 0.918 | 280.7 / 0.927 |
+| model against transistors, height / width | 0.52 % / 0.42 % | 0.36 % / 3.35 % | 2.98 % / 1.49 % | 0.40 % / 0.19 % | 0.44 % / 2.93 % |
+| sampling phase in the eye, UI | 0.505 | 0.513 | 0.557 | 0.505 | 0.501 |
+| latency, UI | 32.03 | 32.15 | 32.09 | 31.93 | 32.15 |
+| energy, pJ/bit | 0.133 | 0.113 | 0.166 | 0.158 | 0.116 |
+| vcm over the compared bits, mV | 540.00 | 513.00 | 567.00 | 567.00 | 513.00 |
+| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 5.68 | 429 / 5.09 | 429 / 5.71 | 429 / 6.13 | 429 / 5.13 |
+| lock from 30 starting points, worst (start), model | 3.075 us (warm_b1_c0_-300ppm) | 2.896 us (warm_b0_c0_+0ppm) | 3.343 us (cold_s2_+0ppm) | 3.530 us (warm_b2_c0_-300ppm) | 5.609 us (warm_b1_c0_+0ppm) |
+| false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 |
+| first hand-over, the clock slow of the data rate by, model | 6.93 to 14.40 % | 7.31 to 16.10 % | 2.71 to 16.48 % | 5.05 to 14.13 % | 8.54 to 15.25 % |
+| jitter tolerance at 5 MHz, estimate at 1e-12, model | 2.0 UIpp | 2.0 UIpp | 2.0 UIpp | 2.0 UIpp | 2.0 UIpp |
+| its assumptions: clock RJ / input-referred noise / proportional step | 0.0100 UI rms / 1.324 mV rms / 2140 ppm | 0.0100 UI rms / 1.157 mV rms / 1925 ppm | 0.0100 UI rms / 1.624 mV rms / 2292 ppm | 0.0100 UI rms / 1.366 mV rms / 2113 ppm | 0.0100 UI rms / 1.383 mV rms / 1882 ppm |
+| block measurements' CPU s, lane / model | 1239 / 953 | 1250 / 943 | 1232 / 920 | 1156 / 1056 | 1079 / 1045 |
+| bench CPU s, lane / model | 3946 / 1064 | 3703 / 1058 | 3940 / 1041 | 4106 / 1199 | 4038 / 1190 |
 
+- At ss 100 C the model misses two rows that are asked at tt, ss and ff (neither names a cross
+  pairing): lock_time, 5.609 us against 4 us (worst start warm_b1_c0_+0ppm), and false_locks,
+  1 against 0: warm_b0_c0_+0ppm raised lock at 6.379 us with the clock 1222 ppm fast of the data
+  on average after it, a loop that slips while the lock check passed. Neither start was traced;
+  both stand on signoff/pending (model-ss-100c), and the logic has not been worked on for them.
 - The jitter tolerance is the largest amplitude of the search that passed with every smaller
-  one: 1.5 UIpp at tt and ss (2.0 UIpp failed there), and at ff every amplitude of the search
-  passed, up to its largest, 2.0 UIpp. No amplitude between them was run.
-- The eye is largest at ss, where the CTLE's gain is highest (main cursor 168.7 mV against 129.8
-  at tt and 93.0 at ff).
-- The logic bench (no corner, around the model fitted at tt by its own block measurements): 10
-  cases, 0 failures, cal_fail raised and lock low in the case of a rate below both bands, no X or
-  Z output after reset in Icarus (33 CPU s of its own: it reads the lane bench's block
-  measurements at tt). The planted vote-sign slip turned its failures row to a fail (the run's
-  faults check: 8 failures).
+  one: every amplitude passed at every point, up to the search's largest, 2.0 UIpp, so the
+  figure is a floor. No amplitude above it was run.
+- The eye is largest at ss, where the CTLE's gain is highest (main cursor 176.7 mV against 138.7
+  at tt and 102.9 at ff), and smallest at ff: 183.2 mVppd, 31 % over the 140 mVppd of
+  eye_height_corners.
+- The logic bench (no corner, around the model fitted at tt by its own block measurements, 972
+  CPU s in the same run): 13 cases, 0 failures, cal_fail raised and lock low in the two cases of
+  a rate outside the bands, no X or Z output after reset in Icarus. The planted vote-sign slip
+  turned its failures row to a fail (the run's faults check: 10 failures).
 
 So 0 errors in a few hundred bits says that the lane carries data at the trained code, not that
 its error rate is low: the run is far too short for that, and no error rate is claimed from the
@@ -811,12 +820,14 @@ states its noise and jitter.
 ![Training from both band edges and a cold start: the ring's frequency at the band and code, and lock, model, tt (make model-plots)](plots/training.png)
 ![Jitter tolerance at 5 MHz: the estimated error rate at each amplitude, model, tt (make model-plots)](plots/jtol.png)
 
-The plots of the model come from `make model-plots` (the model bench at tt, commit 7237af3), the
-eye from the signoff run of the table.
+The eyes come from the signoff run of the table (`make eyes`). The plots of the model come from
+`make model-plots` on commit 7237af3: the two-band ring and the logic before the three bands, not
+redrawn since (the model bench's figures in the table above are the present design's).
 
-Cost: the lane decks take 4.8 to 5.2 CPU s per simulated bit at 1.5 ps of maximum step (1379
-transistors; doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess
-stands in signoff/pending (lane-cpu-budget).
+Cost: the lane decks take 5.1 to 5.7 CPU s per simulated bit at 1.5 ps of maximum step (1464
+transistors with junction areas, in the run of the table with other benches beside them;
+doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess stands in
+signoff/pending (lane-cpu-budget).
 
 ## Margins with the wire loads doubled
 
