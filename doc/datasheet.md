@@ -839,79 +839,108 @@ figure at 1x, from the signoff run of the results table, and at 2x, from that ru
 a share of the limit (for a limit of 0, in the row's unit), and the move is 2x less 1x.
 
 <!-- wires2x:begin -->
-1x: From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-19 13:04 UTC, on commit `d49d6b9ba42d`; its last line: **SIGNOFF FAIL**.
+1x: From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 UTC, on commit `4cbdd1a22ff0`; its last line: **SIGNOFF FAIL**.
 
-2x: `signoff sim signoff/skacq.toml lane ring sampler model --at cwire=0.3e-15 -j 8` (make wires2x), started 2026-12-19 12:52 UTC on commit `d49d6b9ba42d`
-Finished 2026-12-19 13:33 UTC; signoff sim exited 1.
+2x: `signoff sim signoff/skacq.toml lane ring sampler model --at cwire=0.3e-15 -j 8` (make wires2x), started 2026-12-20 04:40 UTC on commit `4cbdd1a22ff0`
+Finished 2026-12-20 06:39 UTC; signoff sim exited 1.
 
 | row | corner | limit | 1x (0.15 fF) | 2x (0.3 fF) | margin 1x | margin 2x | move |
 |---|---|---|---|---|---|---|---|
 | prbs_typical | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
 | prbs_typical_bits | tt | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
-| prbs_corners | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
-| prbs_corners | ss | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
-| prbs_corners | ff | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
-| prbs_corners_bits | tt | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
-| prbs_corners_bits | ss | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
-| prbs_corners_bits | ff | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
-| eye_height | ss | at least 140 mVppd | 287.4 mVppd | 288.3 mVppd | +105.3 % | +105.9 % | +0.9 mVppd; margin +0.6 % |
-| eye_width | ss | at least 0.55 UI | 0.895 UI | 0.897 UI | +62.7 % | +63.1 % | +0.002 UI; margin +0.4 % |
-| latency | tt | at most 48 UI | 31.93 UI | 31.99 UI | +33.5 % | +33.4 % | +0.06 UI; margin -0.1 % |
-| latency | ss | at most 48 UI | 32.03 UI | 32.11 UI | +33.3 % | +33.1 % | +0.08 UI; margin -0.2 % |
-| latency | ff | at most 48 UI | 31.88 UI | 31.86 UI | +33.6 % | +33.6 % | -0.02 UI; margin +0.0 % |
-| energy | tt | at most 1.5 pJ/bit | 0.118 pJ/bit | 0.123 pJ/bit | +92.1 % | +91.8 % | +0.005 pJ/bit; margin -0.3 % |
-| agree_height | tt | at most 20 % | 1.36 % | 0.08 % | +93.2 % | +99.6 % | -1.28 %; margin +6.4 % |
-| agree_height | ss | at most 20 % | 0.72 % | 0.52 % | +96.4 % | +97.4 % | -0.2 %; margin +1.0 % |
-| agree_height | ff | at most 20 % | 0.78 % | 4.74 % | +96.1 % | +76.3 % | +3.96 %; margin -19.8 % |
-| agree_width | tt | at most 20 % | 0.25 % | 0.11 % | +98.8 % | +99.5 % | -0.14 %; margin +0.7 % |
-| agree_width | ss | at most 20 % | 2.16 % | 2.22 % | +89.2 % | +88.9 % | +0.06 %; margin -0.3 % |
-| agree_width | ff | at most 20 % | 0.02 % | 0.43 % | +99.9 % | +97.9 % | +0.41 %; margin -2.0 % |
-| ring_low | tt | at most 3.5 GHz | 3.269 GHz | 3.147 GHz | +6.6 % | +10.1 % | -0.1223 GHz; margin +3.5 % |
-| ring_low | ss | at most 3.5 GHz | 3.216 GHz | 3.051 GHz | +8.1 % | +12.8 % | -0.1647 GHz; margin +4.7 % |
-| ring_low | ff | at most 3.5 GHz | 3.199 GHz | 3.131 GHz | +8.6 % | +10.5 % | -0.0684 GHz; margin +2.0 % |
-| ring_high | tt | at least 4.5 GHz | 4.812 GHz | 4.556 GHz | +6.9 % | +1.2 % | -0.2558 GHz; margin -5.7 % |
-| ring_high | ss | at least 4.5 GHz | 4.727 GHz | 4.396 GHz | +5.1 % | -2.3 % (missed) | -0.3313 GHz; margin -7.4 % |
-| ring_high | ff | at least 4.5 GHz | 4.746 GHz | 4.568 GHz | +5.5 % | +1.5 % | -0.1773 GHz; margin -3.9 % |
-| ring_overlap | tt | at least 10 % | 50.34 % | 55.83 % | +403.4 % | +458.3 % | +5.489 %; margin +54.9 % |
-| ring_overlap | ss | at least 10 % | 50.02 % | 57.21 % | +400.2 % | +472.1 % | +7.189 %; margin +71.9 % |
-| ring_overlap | ff | at least 10 % | 44.38 % | 48.48 % | +343.8 % | +384.8 % | +4.096 %; margin +41.0 % |
-| sampler_offset | tt | at most 12 mV | 7.129 mV | 6.733 mV | +40.6 % | +43.9 % | -0.396 mV; margin +3.3 % |
-| sampler_offset | ss | at most 12 mV | 6.586 mV | 6.267 mV | +45.1 % | +47.8 % | -0.3187 mV; margin +2.7 % |
-| sampler_offset | ff | at most 12 mV | 7.939 mV | 7.395 mV | +33.8 % | +38.4 % | -0.5447 mV; margin +4.5 % |
-| sampler_seeds | tt | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
-| sampler_seeds | ss | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
-| sampler_seeds | ff | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
-| lock_time | tt | at most 4 us | 6.116 us | 3.962 us | -52.9 % | +0.9 % | -2.154 us; margin +53.8 % |
-| lock_time | ss | at most 4 us | 2.892 us | 4.661 us | +27.7 % | -16.5 % (missed) | +1.769 us; margin -44.2 % |
-| lock_time | ff | at most 4 us | 3.623 us | 3.063 us | +9.4 % | +23.4 % | -0.56 us; margin +14.0 % |
-| lock_time_stretch (stretch) | tt | at most 2 us | 6.116 us | 3.962 us | -205.8 % | -98.1 % (missed) | -2.154 us; margin +107.7 % |
-| lock_time_stretch (stretch) | ss | at most 2 us | 2.892 us | 4.661 us | -44.6 % | -133.0 % (missed) | +1.769 us; margin -88.4 % |
-| lock_time_stretch (stretch) | ff | at most 2 us | 3.623 us | 3.063 us | -81.2 % | -53.2 % (missed) | -0.56 us; margin +28.0 % |
-| lock_starts | tt | at least 20 | 23 | 23 | +15.0 % | +15.0 % | +0; margin +0.0 % |
-| lock_starts | ss | at least 20 | 23 | 23 | +15.0 % | +15.0 % | +0; margin +0.0 % |
-| lock_starts | ff | at least 20 | 23 | 23 | +15.0 % | +15.0 % | +0; margin +0.0 % |
-| false_locks | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
-| false_locks | ss | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
-| false_locks | ff | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
-| jtol_5mhz | tt | at least 0.3 UIpp | 1.5 UIpp | 2 UIpp | +400.0 % | +566.7 % | +0.5 UIpp; margin +166.7 % |
-| jtol_5mhz | ss | at least 0.3 UIpp | 1.5 UIpp | 2 UIpp | +400.0 % | +566.7 % | +0.5 UIpp; margin +166.7 % |
-| jtol_5mhz | ff | at least 0.3 UIpp | 2 UIpp | 2 UIpp | +566.7 % | +566.7 % | +0 UIpp; margin +0.0 % |
+| prbs_corners | tt | at most 0 | 0 | no figure (lane bench; signoff sim exit 1) | +0 | - | - |
+| prbs_corners | ss | at most 0 | 0 | no figure (lane bench; signoff sim exit 1) | +0 | - | - |
+| prbs_corners | ff | at most 0 | 0 | no figure (lane bench; signoff sim exit 1) | +0 | - | - |
+| prbs_corners_bits | tt | at least 254 bits | 288 bits | no figure (lane bench; signoff sim exit 1) | +13.4 % | - | - |
+| prbs_corners_bits | ss | at least 254 bits | 288 bits | no figure (lane bench; signoff sim exit 1) | +13.4 % | - | - |
+| prbs_corners_bits | ff | at least 254 bits | 288 bits | no figure (lane bench; signoff sim exit 1) | +13.4 % | - | - |
+| eye_height | ss | at least 140 mVppd | 314.6 mVppd | no figure (lane bench; signoff sim exit 1) | +124.7 % | - | - |
+| eye_width | ss | at least 0.55 UI | 0.89 UI | no figure (lane bench; signoff sim exit 1) | +61.8 % | - | - |
+| eye_height_corners | tt | at least 140 mVppd | 238.9 mVppd | no figure (lane bench; signoff sim exit 1) | +70.6 % | - | - |
+| eye_height_corners | ss | at least 140 mVppd | 314.6 mVppd | no figure (lane bench; signoff sim exit 1) | +124.7 % | - | - |
+| eye_height_corners | ff | at least 140 mVppd | 183.2 mVppd | no figure (lane bench; signoff sim exit 1) | +30.9 % | - | - |
+| eye_width_corners | tt | at least 0.55 UI | 0.912 UI | no figure (lane bench; signoff sim exit 1) | +65.8 % | - | - |
+| eye_width_corners | ss | at least 0.55 UI | 0.89 UI | no figure (lane bench; signoff sim exit 1) | +61.8 % | - | - |
+| eye_width_corners | ff | at least 0.55 UI | 0.904 UI | no figure (lane bench; signoff sim exit 1) | +64.4 % | - | - |
+| latency | tt | at most 48 UI | 32.03 UI | no figure (lane bench; signoff sim exit 1) | +33.3 % | - | - |
+| latency | ss | at most 48 UI | 32.15 UI | no figure (lane bench; signoff sim exit 1) | +33.0 % | - | - |
+| latency | ff | at most 48 UI | 32.09 UI | no figure (lane bench; signoff sim exit 1) | +33.1 % | - | - |
+| energy | tt | at most 1.5 pJ/bit | 0.133 pJ/bit | 0.138 pJ/bit | +91.1 % | +90.8 % | +0.005 pJ/bit; margin -0.3 % |
+| agree_height | tt | at most 20 % | 0.52 % | no figure (lane bench; signoff sim exit 1) | +97.4 % | - | - |
+| agree_height | ss | at most 20 % | 0.36 % | no figure (lane bench; signoff sim exit 1) | +98.2 % | - | - |
+| agree_height | ff | at most 20 % | 2.98 % | no figure (lane bench; signoff sim exit 1) | +85.1 % | - | - |
+| agree_width | tt | at most 20 % | 0.42 % | no figure (lane bench; signoff sim exit 1) | +97.9 % | - | - |
+| agree_width | ss | at most 20 % | 3.35 % | no figure (lane bench; signoff sim exit 1) | +83.2 % | - | - |
+| agree_width | ff | at most 20 % | 1.49 % | no figure (lane bench; signoff sim exit 1) | +92.6 % | - | - |
+| ring_low | tt | at most 3.5 GHz | 1.56 GHz | no figure (ring bench; signoff sim exit 1) | +55.4 % | - | - |
+| ring_low | ss | at most 3.5 GHz | 1.686 GHz | no figure (ring bench; signoff sim exit 1) | +51.8 % | - | - |
+| ring_low | ff | at most 3.5 GHz | 1.479 GHz | no figure (ring bench; signoff sim exit 1) | +57.7 % | - | - |
+| ring_high | tt | at least 4.5 GHz | 5.141 GHz | no figure (ring bench; signoff sim exit 1) | +14.2 % | - | - |
+| ring_high | ss | at least 4.5 GHz | 4.888 GHz | no figure (ring bench; signoff sim exit 1) | +8.6 % | - | - |
+| ring_high | ff | at least 4.5 GHz | 5.409 GHz | no figure (ring bench; signoff sim exit 1) | +20.2 % | - | - |
+| ring_overlap | tt | at least 10 % | 39.43 % | no figure (ring bench; signoff sim exit 1) | +294.3 % | - | - |
+| ring_overlap | ss | at least 10 % | 43.98 % | no figure (ring bench; signoff sim exit 1) | +339.8 % | - | - |
+| ring_overlap | ff | at least 10 % | 31.09 % | no figure (ring bench; signoff sim exit 1) | +210.9 % | - | - |
+| ring_low_third_band | tt | at most 1.75 GHz | 1.56 GHz | no figure (ring bench; signoff sim exit 1) | +10.9 % | - | - |
+| ring_low_third_band | ss | at most 1.75 GHz | 1.686 GHz | no figure (ring bench; signoff sim exit 1) | +3.6 % | - | - |
+| ring_low_third_band | ff | at most 1.75 GHz | 1.479 GHz | no figure (ring bench; signoff sim exit 1) | +15.5 % | - | - |
+| ring_low_spread | ss | at most 3.5 GHz | 1.617 GHz | no figure (ring bench; signoff sim exit 1) | +53.8 % | - | - |
+| ring_overlap_spread_ss | ss | at least 10 % | 39.9 % | no figure (ring bench; signoff sim exit 1) | +299.0 % | - | - |
+| ring_high_spread | ff | at least 4.5 GHz | 5.268 GHz | no figure (ring bench; signoff sim exit 1) | +17.1 % | - | - |
+| ring_overlap_spread_ff | ff | at least 10 % | 30.29 % | no figure (ring bench; signoff sim exit 1) | +202.9 % | - | - |
+| ring_high_wires2x | tt | at least 4.5 GHz | 4.975 GHz | no figure (ring bench; signoff sim exit 1) | +10.6 % | - | - |
+| ring_high_wires2x | ss | at least 4.5 GHz | 4.687 GHz | no figure (ring bench; signoff sim exit 1) | +4.2 % | - | - |
+| ring_high_wires2x | ff | at least 4.5 GHz | 5.279 GHz | no figure (ring bench; signoff sim exit 1) | +17.3 % | - | - |
+| ring_overlap_wires2x | tt | at least 10 % | 40.68 % | no figure (ring bench; signoff sim exit 1) | +306.8 % | - | - |
+| ring_overlap_wires2x | ss | at least 10 % | 45.64 % | no figure (ring bench; signoff sim exit 1) | +356.4 % | - | - |
+| ring_overlap_wires2x | ff | at least 10 % | 31.49 % | no figure (ring bench; signoff sim exit 1) | +214.9 % | - | - |
+| sampler_offset | tt | at most 12 mV | 6.083 mV | no figure (sampler bench; signoff sim exit 1) | +49.3 % | - | - |
+| sampler_offset | ss | at most 12 mV | 5.851 mV | no figure (sampler bench; signoff sim exit 1) | +51.2 % | - | - |
+| sampler_offset | ff | at most 12 mV | 6.598 mV | no figure (sampler bench; signoff sim exit 1) | +45.0 % | - | - |
+| sampler_seeds | tt | at least 50 | 50 | no figure (sampler bench; signoff sim exit 1) | +0.0 % | - | - |
+| sampler_seeds | ss | at least 50 | 50 | no figure (sampler bench; signoff sim exit 1) | +0.0 % | - | - |
+| sampler_seeds | ff | at least 50 | 50 | no figure (sampler bench; signoff sim exit 1) | +0.0 % | - | - |
+| lock_time | tt | at most 4 us | 3.075 us | no figure (model bench; signoff sim exit 1) | +23.1 % | - | - |
+| lock_time | ss | at most 4 us | 2.896 us | no figure (model bench; signoff sim exit 1) | +27.6 % | - | - |
+| lock_time | ff | at most 4 us | 3.343 us | no figure (model bench; signoff sim exit 1) | +16.4 % | - | - |
+| lock_time_stretch (stretch) | tt | at most 2 us | 3.075 us | no figure (model bench; signoff sim exit 1) | -53.8 % | - | - |
+| lock_time_stretch (stretch) | ss | at most 2 us | 2.896 us | no figure (model bench; signoff sim exit 1) | -44.8 % | - | - |
+| lock_time_stretch (stretch) | ff | at most 2 us | 3.343 us | no figure (model bench; signoff sim exit 1) | -67.2 % | - | - |
+| lock_starts | tt | at least 20 | 30 | no figure (model bench; signoff sim exit 1) | +50.0 % | - | - |
+| lock_starts | ss | at least 20 | 30 | no figure (model bench; signoff sim exit 1) | +50.0 % | - | - |
+| lock_starts | ff | at least 20 | 30 | no figure (model bench; signoff sim exit 1) | +50.0 % | - | - |
+| false_locks | tt | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
+| false_locks | ss | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
+| false_locks | ff | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
+| unlocked_starts | tt | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
+| unlocked_starts | ss | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
+| unlocked_starts | ff | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
+| jtol_5mhz | tt | at least 0.3 UIpp | 2 UIpp | no figure (model bench; signoff sim exit 1) | +566.7 % | - | - |
+| jtol_5mhz | ss | at least 0.3 UIpp | 2 UIpp | no figure (model bench; signoff sim exit 1) | +566.7 % | - | - |
+| jtol_5mhz | ff | at least 0.3 UIpp | 2 UIpp | no figure (model bench; signoff sim exit 1) | +566.7 % | - | - |
 
 Margins as a share of the limit (a limit of 0: in the row's unit); negative is a miss; the move is the 2x figure less the 1x figure, and the margin's change. Figures from ngspice on the cells' transistor netlists (schematic, pre-layout) and from the link model fitted to block simulations at the same wire load (model rows).
 <!-- wires2x:end -->
 
-Both runs are on commit d49d6b9, so that the move is the wire load's alone; the 1x run is the
-clean-clone CI run of that commit, whose verdict was FAIL for lock_time at tt (a held lock that
-dropped) and for two faults that this caused or that the sampler bench's narrower bounds of that
-commit refused. The logic's lock check changed after it (848d4af: T_REV 28 in place of 24,
-doc/notes/logic-lock-check-reversals.md); the model rows at 2x were not rerun with it, and the
-results table below is the run of that later commit at 1x.
-
-- Two rows miss at 2x: ring_high at ss, 4.396 GHz against 4.5 (the ring's top falls 5 to 7 % with
-  the wires, the loads on its own nodes), and lock_time at ss, 4.66 us against 4 (model, with the
-  lock check of d49d6b9). A layout would need the ring's top back, by about 2.3 % at ss.
-- The eye, latency, energy, sampler offset and jitter tolerance barely move; the ring's bottom
-  and the overlap gain; agree_height at ff moves from 0.78 to 4.74 %, still well inside 20 %.
+The 2x run (`make wires2x` on 4cbdd1a) ran beside the signoff run of the results table, first at
+the lowest priority, and most of its benches hit their time-outs: the ring and sampler benches at
+every corner (30 minutes) and the model bench at tt and ss (60 minutes) gave no figure. A row
+whose figure at one corner is missing shows no figure in the table (the run's values are the
+worst over its corners). What the 2x benches did print, each from its own log (schematic, with
+the wire loads doubled):
+- lane at tt: 0 errors in 288 bits, eye 230.8 mVppd / 0.912 UI (238.9 / 0.912 at 1x), latency
+  31.98 UI, 0.138 pJ/bit, model against transistors 4.47 % / 0.21 %; trained to band 2 code 119
+  (104 at 1x);
+- lane at ff: 0 errors in 288 bits, eye 181.5 mVppd / 0.904 UI (183.2 / 0.904), latency 31.99 UI,
+  0.171 pJ/bit, 0.13 % / 1.25 %; band 2 code 86 (76);
+- lane at ss: no figure: its training on the model did not lock (a cold start, "lock never
+  raised"), so the transistor lane was not run. Not traced; on the list of open items
+  (wires2x-ss-training);
+- model at ff: lock_time 3.782 us over 30 starts, none unlocked, no false lock, jitter tolerance
+  2.0 UIpp; its dead zone 5.90 % (3.15 % at 1x).
+The ring's own runs with the wires doubled (the ring bench's figures in the clock table above,
+and the signoff run's ring_high_wires2x and ring_overlap_wires2x rows at every corner: 4.975 /
+4.687 / 5.279 GHz, 40.7 / 45.6 / 31.5 %) stand for the ring at 2x.
 
 ![Each row's margin at 1x and 2x wire load, worst corner, as a share of its limit (make margins)](plots/margins.png)
 
