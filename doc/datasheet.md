@@ -938,9 +938,14 @@ the wire loads doubled):
   (wires2x-ss-training);
 - model at ff: lock_time 3.782 us over 30 starts, none unlocked, no false lock, jitter tolerance
   2.0 UIpp; its dead zone 5.90 % (3.15 % at 1x).
-The ring's own runs with the wires doubled (the ring bench's figures in the clock table above,
-and the signoff run's ring_high_wires2x and ring_overlap_wires2x rows at every corner: 4.975 /
-4.687 / 5.279 GHz, 40.7 / 45.6 / 31.5 %) stand for the ring at 2x.
+The ring and sampler benches at 2x were run again alone afterwards (`signoff sim
+signoff/skacq.toml ring sampler model --at cwire=0.3e-15 -j 8` on 4cbdd1a; schematic):
+- ring, fmin / fmax, GHz; smallest overlap: tt 1.543 / 4.975, 40.7 % (1.560 / 5.141, 39.4 % at
+  1x); ss 1.651 / 4.687, 45.6 % (1.686 / 4.888, 44.0 %); ff 1.474 / 5.279, 31.5 % (1.479 /
+  5.409, 31.1 %); ss with the passives at 0.85: 1.607 / 4.894, 41.1 %; ff with them at 1.15:
+  1.584 / 5.099, 31.7 %. Every ring row holds at 2x: the top falls 3 to 4 % with the wires, the
+  least margin is ring_high at ss, 4.2 % over 4.5 GHz, and band 0's bottom stays under 1.75 GHz;
+- sampler_offset: 6.06 / 5.84 / 6.56 mV at tt / ss / ff (6.08 / 5.85 / 6.60 at 1x), 50 seeds.
 
 ![Each row's margin at 1x and 2x wire load, worst corner, as a share of its limit (make margins)](plots/margins.png)
 
