@@ -943,7 +943,7 @@ signoff/skacq.toml ring sampler model --at cwire=0.3e-15 -j 8` on 4cbdd1a; schem
 - ring, fmin / fmax, GHz; smallest overlap: tt 1.543 / 4.975, 40.7 % (1.560 / 5.141, 39.4 % at
   1x); ss 1.651 / 4.687, 45.6 % (1.686 / 4.888, 44.0 %); ff 1.474 / 5.279, 31.5 % (1.479 /
   5.409, 31.1 %); ss with the passives at 0.85: 1.607 / 4.894, 41.1 %; ff with them at 1.15:
-  1.584 / 5.099, 31.7 %. Every ring row holds at 2x: the top falls 3 to 4 % with the wires, the
+  1.584 / 5.099, 31.7 %. Every ring row holds at 2x: the top falls 2 to 4 % with the wires, the
   least margin is ring_high at ss, 4.2 % over 4.5 GHz, and band 0's bottom stays under 1.75 GHz;
 - sampler_offset: 6.06 / 5.84 / 6.56 mV at tt / ss / ff (6.08 / 5.85 / 6.60 at 1x), 50 seeds.
 
