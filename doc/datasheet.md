@@ -934,8 +934,7 @@ the wire loads doubled):
 - lane at ff: 0 errors in 288 bits, eye 181.5 mVppd / 0.904 UI (183.2 / 0.904), latency 31.99 UI,
   0.171 pJ/bit, 0.13 % / 1.25 %; band 2 code 86 (76);
 - lane at ss: no figure: its training on the model did not lock (a cold start, "lock never
-  raised"), so the transistor lane was not run. Not traced; on the list of open items
-  (wires2x-ss-training);
+  raised"), so the transistor lane was not run (the model at ss, below);
 - model at ff: lock_time 3.782 us over 30 starts, none unlocked, no false lock, jitter tolerance
   2.0 UIpp; its dead zone 5.90 % (3.15 % at 1x).
 The ring and sampler benches at 2x were run again alone afterwards (`signoff sim
@@ -945,7 +944,12 @@ signoff/skacq.toml ring sampler model --at cwire=0.3e-15 -j 8` on 4cbdd1a; schem
   5.409, 31.1 %); ss with the passives at 0.85: 1.607 / 4.894, 41.1 %; ff with them at 1.15:
   1.584 / 5.099, 31.7 %. Every ring row holds at 2x: the top falls 2 to 4 % with the wires, the
   least margin is ring_high at ss, 4.2 % over 4.5 GHz, and band 0's bottom stays under 1.75 GHz;
-- sampler_offset: 6.06 / 5.84 / 6.56 mV at tt / ss / ff (6.08 / 5.85 / 6.60 at 1x), 50 seeds.
+- sampler_offset: 6.06 / 5.84 / 6.56 mV at tt / ss / ff (6.08 / 5.85 / 6.60 at 1x), 50 seeds;
+- model (the same run): lock_time 3.882 / 6.102 / 3.782 us at tt / ss / ff, unlocked_starts 0 /
+  3 / 0, no false lock, jitter tolerance 2.0 / 1.5 / 2.0 UIpp. At ss with the wires doubled the
+  training misses: 3 of 30 starts never lock and the worst that does takes 6.1 us (worst start
+  warm_b2_c0_-300ppm), which is also why the lane's training failed there. Not traced; on the
+  list of open items (wires2x-ss-training).
 
 ![Each row's margin at 1x and 2x wire load, worst corner, as a share of its limit (make margins)](plots/margins.png)
 
