@@ -65,7 +65,7 @@ module lock_detect #(
     parameter int N_FLOCK  = 32,
     parameter int LK       = 3,
     parameter int T_CATCH  = 3,
-    parameter int N_SETTLE = 64,
+    parameter int N_SETTLE = 32,
     parameter int W_CHECK  = 32,
     parameter int T_CHECK  = 12,
     parameter int N_CHECK  = 0,
