@@ -47,8 +47,13 @@
 //             taken as a failure).
 //   9 FINE    the same with the fine sweep K_S,fine, from K_B below the coarse catch: it meets
 //             the data rate slowly enough for the loop to hold the phase at once -> SETTLE on
-//             its catch; FINE_MAX LSB without a catch (the coarse catch came by chance below
-//             the data rate) -> SWEEP, on from there.
+//             its catch, which reads a 32-word vote average (lock_detect.catch_fine) in place
+//             of the coarse catch's 8 words: near the data rate a loop that still slips gives
+//             its votes in runs of a few words, which the 8-word average took for a hold (the
+//             check failed and the restart cost about 400 words); FINE_MAX LSB without a catch
+//             (the coarse catch came by chance below the data rate) -> SWEEP, on from there.
+//             K_B is 4 LSB: the coarse catch comes some words after the sweep has passed the
+//             data rate, and from 2 LSB below it the fine sweep could start above the rate.
 //   5 SETTLE  phase loop alone for N_SETTLE words -> CHECK.
 //   6 CHECK   phase loop, and lock_detect's lock check: an offset of -K_PR and then
 //             +K_PR on the code, each W_CHECK words, must each be answered by T_CHECK
@@ -112,7 +117,9 @@
 // latency made a limit cycle of about +-0.3 UI, the coarse sweep passed the data rate without a
 // catch, and the votes of the loop slipping 1.3 to 2.5 % below the data rate averaged against the
 // sweep (a catch by chance, inside the detector's dead zone, so that a warm restart came back
-// to it): one start of thirty never locked at ff (doc/notes/logic-ff-false-catch.md).
+// to it): one start of thirty never locked at ff (doc/notes/logic-ff-false-catch.md). The
+// fine sweep's own catch and K_B of 4 LSB followed, for the slow corner hot and doubled wires
+// (doc/notes/logic-fine-catch.md).
 // Parameters that depend on the ring's table (its code step in ppm, its bands' reach) are the
 // gains above and N_BAND, N_SAT_UP, N_SAT_DN, N_FLOCK, SWEEP_MAX, FINE_MAX, M_LOST; they were set
 // on the synthetic three-band table (skacq.link.synthetic_ring_table: about 0.14 % a code near
@@ -129,7 +136,7 @@ module cdr_ctrl #(
     parameter int KI        = 4,     // K_I: integral gain, 1/64 LSB a vote
     parameter int KS        = 64,    // K_S: coarse sweep, 1/4 LSB a word
     parameter int KS_FINE   = 16,    // K_S,fine: fine sweep, 1/16 LSB a word
-    parameter int KB        = 512,   // K_B: back-off after the coarse catch, 2 LSB
+    parameter int KB        = 1024,  // K_B: back-off after the coarse catch, 4 LSB
     parameter int N_CLR     = 2,     // words of fd_en low before each acquisition
     parameter int N_BAND    = 48,    // words waited for an up flag at each band's bottom
     parameter int N_SAT_UP  = 2,     // up pushes at the top of a band before a band move or failure
@@ -141,6 +148,8 @@ module cdr_ctrl #(
     parameter int N_TOPPED  = 3,     // acquisitions in a row whose sweep tops band 2 that are a failure
     parameter int LK        = 3,     // vote average over 2^LK words
     parameter int T_CATCH   = 3,     // votes a word against the sweep that are a catch
+    parameter int LKF       = 5,     // the fine sweep's catch: vote average over 2^LKF words ...
+    parameter int T_CATCH_F = 3,     // ... and the votes a word against the sweep that are its catch
     parameter int N_SETTLE  = 32,    // words from the catch to the check
     parameter int W_CHECK   = 32,    // words of each phase of the lock check (a power of two)
     parameter int T_CHECK   = 12,    // proportional steps summed over a check's phase that answer it
@@ -200,7 +209,8 @@ module cdr_ctrl #(
     logic [1:0] topped;       // acquisitions in a row whose sweep reached the top of band 2
     logic [1:0] retries;      // failed checks since the frequency loop's last hand-over
     logic [7:0] pl_code, pl_i_code;
-    logic       ld_flock, ld_catch, ld_settled, ld_lost, ld_check_go;
+    logic       ld_flock, ld_catch, ld_catch_f, ld_settled, ld_lost, ld_check_go;
+    logic       catch_now;    // the catch of the present sweep: coarse (8 words) or fine (32)
     logic       ld_probe_dn, ld_probe_up, ld_check_busy, ld_check_done, ld_check_ok;
 
     // summed votes of the word: each count a balanced tree of adds (pairs, fours, eights, the
@@ -222,8 +232,9 @@ module cdr_ctrl #(
         v = $signed({1'b0, n_up}) - $signed({1'b0, n_dn});
     end
 
+    assign catch_now     = (st == S_FINE) ? ld_catch_f : ld_catch;
     assign swept         = $signed({2'b00, pl_i_code}) - $signed({2'b00, sweep_start});
-    assign wrap          = (st == S_SWEEP || st == S_FINE) && pl_i_top && !ld_catch && bs_band != BAND_TOP;
+    assign wrap          = (st == S_SWEEP || st == S_FINE) && pl_i_top && !catch_now && bs_band != BAND_TOP;
     assign bs_start      = (st == S_CLEAR) && (clr_count == CW'(1)) && !warm_go;
     assign bs_start_warm = (st == S_CLEAR) && (clr_count == CW'(1)) && warm_go;
     assign fl_active     = (st == S_FREQ);
@@ -233,9 +244,9 @@ module cdr_ctrl #(
     assign pl_preset_f   = wrap ? '0 : fl_f;
     assign pl_active     = (st == S_SWEEP) || (st == S_FINE) || (st == S_SETTLE) || (st == S_CHECK) ||
                            (st == S_LOCK);
-    assign pl_sweep      = (st == S_SWEEP) && !ld_catch;
-    assign pl_fine       = (st == S_FINE) && !ld_catch;
-    assign pl_back       = ((st == S_SWEEP) && ld_catch) || ((st == S_CHECK) && ld_check_done && !ld_check_ok);
+    assign pl_sweep      = (st == S_SWEEP) && !catch_now;
+    assign pl_fine       = (st == S_FINE) && !catch_now;
+    assign pl_back       = ((st == S_SWEEP) && catch_now) || ((st == S_CHECK) && ld_check_done && !ld_check_ok);
     assign ld_check_go   = (st == S_SETTLE) && ld_settled;
 
     band_select #(.N_BAND(N_BAND), .BAND_TOP(BAND_TOP)) u_band (
@@ -257,14 +268,14 @@ module cdr_ctrl #(
         .probe_dn(ld_probe_dn),
         .probe_up(ld_probe_up), .v(v), .code(pl_code), .i_code(pl_i_code), .i_top(pl_i_top));
 
-    lock_detect #(.N_FLOCK(N_FLOCK), .LK(LK), .T_CATCH(T_CATCH), .N_SETTLE(N_SETTLE),
+    lock_detect #(.N_FLOCK(N_FLOCK), .LK(LK), .T_CATCH(T_CATCH), .LKF(LKF), .T_CATCH_F(T_CATCH_F), .N_SETTLE(N_SETTLE),
                   .W_CHECK(W_CHECK), .T_CHECK(T_CHECK), .N_CHECK(N_CHECK), .W_REV(W_REV),
                   .T_REV(T_REV), .M_LOST(M_LOST),
                   .T_LOST(T_LOST), .N_LOST(N_LOST)) u_lock (
         .clk(clk), .rst_n(rst_n), .fd_run((st == S_FREQ) && !bs_preset), .fd_up(fd_up),
         .fd_dn(fd_dn), .ph_run(pl_active), .v(v), .avg_clear(pl_back), .settle_run(st == S_SETTLE),
         .check_go(ld_check_go), .lock_run(st == S_LOCK), .i_code(pl_i_code), .flock(ld_flock),
-        .catch(ld_catch), .settled(ld_settled), .lost(ld_lost),
+        .catch(ld_catch), .catch_fine(ld_catch_f), .settled(ld_settled), .lost(ld_lost),
         .probe_dn(ld_probe_dn), .probe_up(ld_probe_up), .check_busy(ld_check_busy),
         .check_done(ld_check_done), .check_ok(ld_check_ok));
 
@@ -307,7 +318,7 @@ module cdr_ctrl #(
                     end
                 end
                 S_SWEEP, S_FINE: begin
-                    if (ld_catch) begin
+                    if (catch_now) begin
                         st          <= (st == S_SWEEP) ? S_FINE : S_SETTLE;
                         sweep_start <= (st != S_SWEEP) ? sweep_start :
                                        (pl_i_code > KB_CODE) ? pl_i_code - KB_CODE : 8'd0;

@@ -15,8 +15,17 @@
 // - Vote average (while ph_run): a[n+1] = a[n] + v[n] - a[n] / 2^LK (arithmetic shift), the mean
 //   of the summed votes v over about 2^LK words, times 2^LK; cleared while ph_run is 0 or by
 //   avg_clear. catch = (a <= -T_CATCH * 2^LK): the votes pull the clock down by T_CATCH votes a
-//   word or more: the loop holds the phase against the upward sweep (far from the data rate
-//   the votes of a word cancel, so the average stays small).
+//   word or more: the loop holds the phase against the upward sweep. Far from the data rate the
+//   votes of a slipping loop nearly cancel: on the link model with the clock 3 to 30 % slow they
+//   average 0.5 to 2.4 votes a word down (against the sweep, more at the slow corner hot or with
+//   doubled wires), which is why a catch by chance comes at all. The fine sweep's catch reads a
+//   second, longer average the same way: af[n+1] = af[n] + v[n] - af[n] / 2^LKF, cleared with a,
+//   catch_fine = (af <= -T_CATCH_F * 2^LKF). A loop that holds the phase against the fine sweep
+//   must pull its integral down by K_S,fine a word, K_S,fine / K_I = 4 votes a word for as long
+//   as it holds; a loop that slips within about 1 % of the data rate (a slip every 6 to 20 words)
+//   gives its votes in runs of a few words each way: a run against the sweep reaches the 8-word
+//   average's threshold by chance, but over 32 words the runs average to about 1 to 2 votes a
+//   word down, short of T_CATCH_F (doc/notes/logic-fine-catch.md).
 // - Settling (while settle_run): counts words; settled = 1 at N_SETTLE words.
 // - Reversals (while lock_run): r counts the words whose vote sign (of a non-zero v) differs
 //   from that of the last word with a non-zero v, in blocks of W_REV words. A held lock
@@ -51,20 +60,23 @@
 //   settle_run             count settling words (0 clears)
 //   check_go               1 for one word: start a lock check (ignored while one runs)
 //   lock_run, i_code       watch the held lock; i_code the phase loop's integral code (LSB)
-//   flock, catch, settled, lost   as above (levels)
+//   flock, catch, catch_fine, settled, lost   as above (levels)
 //   probe_dn, probe_up     the check's offset of this word (-1: probe_dn, +1: probe_up)
 //   check_busy, check_done, check_ok   a check runs / has just ended / passed
 //
-// Parameters: N_FLOCK words; LK (average over 2^LK words); T_CATCH votes a word; N_SETTLE words;
+// Parameters: N_FLOCK words; LK (average over 2^LK words); T_CATCH votes a word; LKF and
+//   T_CATCH_F the same for the fine sweep's catch; N_SETTLE words;
 //   W_CHECK words a phase (a power of two); T_CHECK steps (a sum over one phase); N_CHECK words
 //   (0: no periodic check); N_CHECK words between checks in lock;
 //   W_REV words a block (a power of two); T_REV reversals a block; M_LOST LSB; T_LOST votes a
 //   word; N_LOST words.
-// Reset values (rst_n low, asynchronous): every count 0, a 0, ref 0; every output 0.
+// Reset values (rst_n low, asynchronous): every count 0, a 0, af 0, ref 0; every output 0.
 module lock_detect #(
     parameter int N_FLOCK  = 32,
     parameter int LK       = 3,
     parameter int T_CATCH  = 3,
+    parameter int LKF      = 5,
+    parameter int T_CATCH_F = 3,
     parameter int N_SETTLE = 32,
     parameter int W_CHECK  = 32,
     parameter int T_CHECK  = 12,
@@ -89,6 +101,7 @@ module lock_detect #(
     input  logic [7:0]        i_code,
     output logic              flock,
     output logic              catch,
+    output logic              catch_fine,
     output logic              settled,
     output logic              lost,
     output logic              probe_dn,
@@ -98,6 +111,7 @@ module lock_detect #(
     output logic              check_ok
 );
     localparam int AW  = LK + 7;                          // |a| <= 16 * 2^LK, signed
+    localparam int AFW = LKF + 7;                         // |af| <= 16 * 2^LKF, signed
     localparam int FW  = $clog2(N_FLOCK + 1);
     localparam int SCW = $clog2(N_SETTLE + 1);
     localparam int LW  = $clog2(N_LOST + 1);
@@ -106,6 +120,7 @@ module lock_detect #(
     localparam int PW  = $clog2(N_CHECK + 2);              // at least one bit (N_CHECK = 0: none)
     localparam int RL  = $clog2(W_REV);                   // W_REV = 2^RL words a block
     localparam logic signed [AW-1:0] A_CATCH = AW'(T_CATCH << LK);
+    localparam logic signed [AFW-1:0] A_CATCH_F = AFW'(T_CATCH_F << LKF);
     localparam int SUW = $clog2(W_CHECK + 1) + 1;        // |s_dn|, |s_up| <= W_CHECK, signed
     localparam logic signed [SUW-1:0] S_CHECK = SUW'(T_CHECK);
     localparam logic signed [AW-1:0] A_LOST  = AW'(T_LOST << LK);
@@ -113,6 +128,7 @@ module lock_detect #(
 
     logic [FW-1:0]        quiet;      // flag-free words in a row
     logic signed [AW-1:0] a;          // vote average * 2^LK
+    logic signed [AFW-1:0] af;        // the fine sweep's vote average * 2^LKF
     logic [SCW-1:0]       settle;
     logic [LW-1:0]        pushing;    // words in a row with |a| >= T_LOST * 2^LK
     logic [7:0]           ref_code;
@@ -134,6 +150,7 @@ module lock_detect #(
     assign sg      = (v > 0) ? 2'sd1 : (v < 0) ? -2'sd1 : 2'sd0;
     assign flock   = (quiet == FW'(N_FLOCK));
     assign catch   = (a <= -A_CATCH);
+    assign catch_fine = (af <= -A_CATCH_F);
     assign settled = (settle == SCW'(N_SETTLE));
     assign drift   = $signed({2'b00, i_code}) - $signed({2'b00, ref_code});
     assign ph      = k[KW-1:WL];
@@ -147,6 +164,7 @@ module lock_detect #(
         if (!rst_n) begin
             quiet      <= '0;
             a          <= '0;
+            af         <= '0;
             settle     <= '0;
             pushing    <= '0;
             ref_code   <= 8'd0;
@@ -185,8 +203,13 @@ module lock_detect #(
             if (!fd_run || fd_up || fd_dn) quiet <= '0;
             else if (!flock)               quiet <= quiet + 1'b1;
             // vote average
-            if (!ph_run || avg_clear) a <= '0;
-            else         a <= a + AW'(v) - (a >>> LK);
+            if (!ph_run || avg_clear) begin
+                a  <= '0;
+                af <= '0;
+            end else begin
+                a  <= a + AW'(v) - (a >>> LK);
+                af <= af + AFW'(v) - (af >>> LKF);
+            end
             // settling
             if (!settle_run)   settle <= '0;
             else if (!settled) settle <= settle + 1'b1;

@@ -47,7 +47,7 @@ module phase_loop #(
     parameter int KI = 4,
     parameter int KS = 64,
     parameter int KS_FINE = 16,
-    parameter int KB = 512
+    parameter int KB = 1024
 ) (
     input  logic              clk,
     input  logic              rst_n,

@@ -438,12 +438,12 @@ def test_phase_loop(tmp_path, test):
 
 
 # ------------------------------------------------------------------------------------------
-# lock_detect (N_FLOCK = 6, LK = 2, T_CATCH = 3, N_SETTLE = 5, W_CHECK = 4, T_CHECK = 3, N_CHECK = 0,
-# W_REV = 8, T_REV = 5, M_LOST = 4, T_LOST = 5, N_LOST = 6)
+# lock_detect (N_FLOCK = 6, LK = 2, T_CATCH = 3, LKF = 3, T_CATCH_F = 2, N_SETTLE = 5, W_CHECK = 4,
+# T_CHECK = 3, N_CHECK = 0, W_REV = 8, T_REV = 5, M_LOST = 4, T_LOST = 5, N_LOST = 6)
 
 LD_IN = dict(fd_run=0, fd_up=0, fd_dn=0, ph_run=0, v=0, avg_clear=0, settle_run=0, check_go=0, lock_run=0,
              i_code=0)
-LD_PARAMS = {"N_FLOCK": 6, "LK": 2, "T_CATCH": 3, "N_SETTLE": 5, "W_CHECK": 4, "T_CHECK": 3, "N_CHECK": 0,
+LD_PARAMS = {"N_FLOCK": 6, "LK": 2, "T_CATCH": 3, "LKF": 3, "T_CATCH_F": 2, "N_SETTLE": 5, "W_CHECK": 4, "T_CHECK": 3, "N_CHECK": 0,
              "W_REV": 8, "T_REV": 5, "M_LOST": 4, "T_LOST": 5, "N_LOST": 6}
 
 
@@ -482,6 +482,39 @@ async def cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch(d
     for _ in range(12):                     # v = -2: average -8 > -12, no catch
         await _cycle(dut, ph_run=1, v=-2)
     assert int(dut.catch.value) == 0
+
+
+@cocotb.test()
+async def cocotb_lock_detect_fine_catch_reads_its_own_longer_average(dut):
+    """catch_fine follows af = af + v - af/2^LKF reaching -T_CATCH_F 2^LKF (8 words, -16 here),
+    beside the 4-word catch: a short run of votes down catches the short average only, a
+    steady pull catches both; avg_clear clears af; votes up never catch."""
+    await _start(dut, LD_IN)
+    a = af = 0
+    for n in range(4):                      # -6 a word: a = -6, -10, -13 catches, af = -6, -11, -15, -19 catches
+        await _cycle(dut, ph_run=1, v=-6)
+        a, af = a - 6 - (a >> 2), af - 6 - (af >> 3)
+        assert int(dut.catch.value) == int(a <= -12), (n, a)
+        assert int(dut.catch_fine.value) == int(af <= -16), (n, af)
+    assert (int(dut.catch.value), int(dut.catch_fine.value)) == (1, 1)
+    await _cycle(dut, avg_clear=1)
+    await _cycle(dut, avg_clear=0, v=0)
+    assert (int(dut.catch.value), int(dut.catch_fine.value)) == (0, 0)
+    a = af = 0
+    for n in range(3):                      # a run of three words of -6: a = -13 catches, af = -15 does not
+        await _cycle(dut, ph_run=1, v=-6)
+        a, af = a - 6 - (a >> 2), af - 6 - (af >> 3)
+    assert (a, af) == (-13, -15)
+    assert (int(dut.catch.value), int(dut.catch_fine.value)) == (1, 0)
+    for n in range(12):                     # then -3 a word: af falls to -16 and catches
+        await _cycle(dut, ph_run=1, v=-3)
+        a, af = a - 3 - (a >> 2), af - 3 - (af >> 3)
+        assert int(dut.catch_fine.value) == int(af <= -16), (n, af)
+    assert int(dut.catch_fine.value) == 1
+    await _cycle(dut, ph_run=0)
+    for _ in range(16):                     # v = +4: the other way, no catch
+        await _cycle(dut, ph_run=1, v=4)
+        assert int(dut.catch_fine.value) == 0
 
 
 @cocotb.test()
@@ -586,6 +619,7 @@ async def cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lo
 @pytest.mark.parametrize("test", [
     "cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag_restarts",
     "cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch",
+    "cocotb_lock_detect_fine_catch_reads_its_own_longer_average",
     "cocotb_lock_detect_settled_after_n_settle_words",
     "cocotb_lock_detect_check_passes_only_when_both_offsets_are_answered",
     "cocotb_lock_detect_lost_on_a_drift_beyond_m_lost_either_way",

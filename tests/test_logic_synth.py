@@ -23,8 +23,8 @@ def test_cdr_ctrl_synthesises_with_no_latch_and_no_multiple_driver():
     # a latch: code not assigned in IDLE/CLEAR
     ("            S_IDLE, S_CLEAR: begin\n                code = warm_code;\n", "            S_IDLE, S_CLEAR: begin\n"),
     # a second driver of one net
-    ("    assign pl_sweep      = (st == S_SWEEP) && !ld_catch;\n",
-     "    assign pl_sweep      = (st == S_SWEEP) && !ld_catch;\n    assign pl_sweep      = (st == S_LOCK);\n"),
+    ("    assign pl_sweep      = (st == S_SWEEP) && !catch_now;\n",
+     "    assign pl_sweep      = (st == S_SWEEP) && !catch_now;\n    assign pl_sweep      = (st == S_LOCK);\n"),
 ])
 def test_a_latch_or_a_second_driver_fails_the_check(tmp_path, old, new):
     shutil.copytree(ROOT / "rtl", tmp_path / "rtl")

@@ -446,7 +446,7 @@ States (the state output), as rtl/cdr_ctrl.sv's header gives them:
                                       │ catch (the votes' 8-word average pulls down by T_CATCH = 3 votes a word): back off K_B
                                       ▼
  FINE (9): sweep K_S,fine a word ── FINE_MAX = 12 LSB with no catch ─► SWEEP
-                                      │ catch
+                                      │ fine catch (the votes' 32-word average pulls down by T_CATCH_F = 3 votes a word)
                                       ▼
  SETTLE (5): N_SETTLE = 32 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
            passed when each is answered by T_CHECK = 12 proportional steps against it. Failed ─► CLEAR, a warm
@@ -467,7 +467,7 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
 |---|---|---|
 | frequency | f[n+1] = sat(f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])) | K_F,up = 8 LSB (KF_UP 2048), K_F,dn = 2 LSB (KF_DN 512) |
 | phase, votes | v[n] = sum(up[n]) - sum(dn[n]) (-16 to 16 a word) | |
-| phase, integral | i[n+1] = sat(i[n] + K_I v[n] + K_S s[n] + K_S,fine s_fine[n] - K_B b[n]) (s in SWEEP, s_fine in FINE, b once on a catch or a failed check; the K_I term held in CHECK) | K_I = 1/64 LSB a vote (KI 4); K_S = 1/4 LSB a word (KS 64); K_S,fine = 1/16 LSB a word (KS_FINE 16); K_B = 2 LSB (KB 512) |
+| phase, integral | i[n+1] = sat(i[n] + K_I v[n] + K_S s[n] + K_S,fine s_fine[n] - K_B b[n]) (s in SWEEP, s_fine in FINE, b once on a catch or a failed check; the K_I term held in CHECK) | K_I = 1/64 LSB a vote (KI 4); K_S = 1/4 LSB a word (KS 64); K_S,fine = 1/16 LSB a word (KS_FINE 16); K_B = 4 LSB (KB 1024) |
 | phase, output | y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n] (probe -1, 0, +1 in CHECK) | K_P = 1 LSB (KP 256), K_P,sweep = 2 LSB in SWEEP (KP_SWEEP 512); K_PR = 0.75 LSB (KPR 192) |
 | code | code[n+1] = sat(floor(y[n+1] + e[n])), e[n+1] = frac(y[n+1] + e[n]): a first-order sigma-delta on clk_word that dithers the LSB | 8 fractional bits (FB) |
 | limits | the fine sweep gives up after FINE_MAX, the lock is lost at an integral drift of M_LOST, the coarse sweep gives up after SWEEP_MAX | FINE_MAX = 12 LSB, M_LOST = 12 LSB, SWEEP_MAX = 255 LSB |
@@ -481,8 +481,17 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   start of skacq.acquire.default_starts: 30, 30 and 29 of 30 starts locked at tt, ss and ff
   (worst 3.717 / 2.230 / 5.196 us) with the earlier gains, and 30 of 30 at each corner with the
   halved ones (worst 2.694 / 3.245 / 3.817 us; jitter tolerance 1.5 / 2.0 / 2.0 UIpp), with three
-  other attempts in doc/notes/logic-ff-false-catch.md. No model bench run of the committed design
-  is recorded yet.
+  other attempts in doc/notes/logic-ff-false-catch.md.
+- The fine sweep's catch reads its own vote average over 32 words (LKF 5) in place of the coarse
+  catch's 8, and K_B went back from 2 to 4 LSB (on the commit after 9a082bd): near the data rate a
+  loop that still slips gives its votes in runs of a few words each way, which the 8-word average
+  took for a hold, and the restart after the failed check cost about 400 words. On the link model
+  with block measurements made at each point from the cells of 9a082bd, the worst start over 30
+  went from 3.075 / 2.896 / 3.343 us to 2.845 / 2.323 / 2.776 us at tt / ss / ff, from 3.530 to
+  3.632 us at ff 0 C, from 5.609 us with one false lock to 3.471 us at ss 100 C, and with doubled
+  wires at ss from 6.102 us with 3 starts unlocked to 5.626 us with all 30 locked (still over the
+  4 us row: signoff/pending); eleven attempts in doc/notes/logic-fine-catch.md. The model bench's
+  own figures are in the results table.
 - Fractional bits and a sigma-delta, not a wider DAC: the idac stays 8 bits (its monotonic steps
   were hard enough to hold over the corners). One code held for a word moves the phase by 16 UI x
   0.213 % = 0.034 UI at tt (0.031 at ss, 0.037 at ff), inside the eye; the dither's phase error
@@ -1052,11 +1061,14 @@ holds figures that miss their limits), but a user of the slice needs them:
   times a word on the model, a slipping one 0.45 to 0.7, and the check starts at 0.44 (the
   two-band design; why checks in a held lock had failed was not found:
   doc/notes/logic-lock-check-reversals.md).
-- The worst lock time is decided by the sweep's catch, an 8-word average of the votes against a
-  3-vote threshold, which a sweep can pass without a catch and which can fire by chance below the
-  data rate: the worst start is always one of those, and the worst lock time moved by about a
-  microsecond between neighbouring designs of the logic (doc/notes/logic-ff-false-catch.md). A
-  catch that reads the votes' run against the sweep, not their average, was not tried.
+- The worst lock time is decided by the sweeps' catches, vote averages against a 3-vote
+  threshold (8 words for the coarse sweep, 32 for the fine one), which a sweep can pass without a
+  catch and which can fire by chance below the data rate, where the votes of a slipping loop lean
+  down by 0.5 to 2.4 votes a word: the worst start is always one of those, and the worst lock
+  time moved by about a microsecond between neighbouring designs of the logic
+  (doc/notes/logic-ff-false-catch.md, doc/notes/logic-fine-catch.md). With doubled wires at ss it
+  misses the 4 us row (5.626 us, signoff/pending). A catch that reads the votes' run against the
+  sweep, not their average, was not tried.
 - The frequency detector's flag rates on transistors are one 16 ns sweep a corner: a few pulses
   an offset, and no up at all below +15 %. That is too few for a rate curve. The model's curve
   stands on the measured windows and din's lone bits, and is checked against the transistors by
