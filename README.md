@@ -58,7 +58,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 UTC, on commit `4cbdd1a22ff0`; its last line: **SIGNOFF FAIL**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 10:57 UTC, on commit `6ead29d81bff`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -87,8 +87,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 U
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.5982 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.343 | us | ff; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.343 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.845 | us | tt; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.845 | us | tt; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 30 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
@@ -103,10 +103,10 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 U
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1054 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03764 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.737 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009901 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1149 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.02993 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.707 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.00987 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->
@@ -118,13 +118,12 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table (a clean clone of 4cbdd1a) met every row of the specification
-(lock_time_stretch, a stretch row, is missed and printed) and ended SIGNOFF FAIL on one of its
-planted faults: the DAC mirror's slip is caught at tt and ss, but at ff its model bench stops
-before it gives a figure (signoff/pending: skacq:faults:bias_dac_mirror); with that row on the
-list of open items. The rest of signoff/pending is the project's own: the model at ss
-100 C (a point of the specification's range that no row names: lock_time 5.609 us and one false
-lock), the lane's cost per simulated bit and CI's time, each with its figure. The configuration also plants four
+prints. The run of the results table (a clean clone of 6ead29d) met every row of the specification
+(lock_time_stretch, a stretch row, is missed and printed) and ended SIGNOFF OPEN: the one item
+that failed is one of its planted faults, the DAC mirror's slip, which is caught at tt and ss,
+but at ff its model bench stops before it gives a figure (signoff/pending:
+skacq:faults:bias_dac_mirror). The rest of signoff/pending is the project's own: the model with
+every wire load doubled at ss (all 30 starts lock, the worst in 5.626 us against 4 us), the lane's cost per simulated bit and CI's time, each with its figure. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), the
 mirror that gives the DAC its reference at a third of its fins (the model's unlocked_starts), one side of the sampler's input pair left at its
@@ -162,15 +161,17 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on 4cbdd1a, beside every other bench,
-that bench took 55 min 32 s and 3946 CPU s (block measurements 1239 CPU s, two lane runs of 215
-simulated bits at 5.68 CPU s a bit); alone on b6fa3cf with two more lane benches beside it, 45
-minutes. `make lane` itself was not timed on the final commit. `make test` runs every bench at
-tt, ss and ff side by side, the logic bench and the flow once, then the four planted faults. On
-a clean clone of 4cbdd1a with an empty HOME, `.ci/run` took 1 h 24 min 46 s on 8 cores and
-27,202 CPU s (user 26,985, system 217), with the lane and model benches at ff 0 C and ss 100 C
-and `make wires2x` running beside it: the unit tests about 2 minutes, the specification's
-benches 55 min 46 s, the faults 26 min 48 s (signoff/pending: ci-time; doc/notes/ci-time.md).
+`make lane` runs the lane bench at tt: under `signoff run` on 6ead29d, beside every other bench,
+that bench took 57 min 57 s and 3602 CPU s (block measurements 1255 CPU s, two lane runs of 215
+simulated bits at 4.86 CPU s a bit); alone on b6fa3cf with two more lane benches beside it, 45
+minutes. `make lane` itself was not timed on the final commit: it runs the same command as that
+bench. `make test` runs every bench at tt, ss and ff side by side, the logic bench and the flow
+once, then the four planted faults. On a clean clone of 6ead29d with an empty HOME, `.ci/run`
+took 1 h 18 min 05 s on 8 cores and 25,636 CPU s (user 25,428, system 208), with `make
+wires2x` beside it for its first 13 minutes (then stopped), and the model plots' command and the
+lane and model benches at ff 0 C and ss 100 C beside it at nice 5:
+the unit tests about 2 minutes, the specification's benches 59 min 18 s, the faults 17 min 14 s
+(signoff/pending: ci-time; doc/notes/ci-time.md).
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

@@ -115,7 +115,8 @@ own benches'.
 
 <!-- blocks:begin -->
 Block figures as the lane bench of `signoff run signoff/skacq.toml` on a clean clone of commit
-`4cbdd1a` (`.ci/run`, the run of the results table) measured them at each corner, in its own run
+`6ead29d` (`.ci/run`, the run of the results table; every figure the same as on 4cbdd1a, whose
+cells it has) measured them at each corner, in its own run
 folder (its blk_* lines; transistors, schematic, junction areas on every device), and the ring
 bench's figures of that run. fd_sw's capture: a flag pulse that starts no later than this after a
 rising clk_word edge belongs to the word before it (negative: before the edge); one that starts
@@ -145,7 +146,7 @@ up to the merge end after it, while the word before was flagged by that flag, jo
 | word clock's delay after cki, ps | 22.83 | 28.88 | 19.47 |
 | ring bench: fmin / fmax, GHz; smallest overlap | 1.560 / 5.141; 39.4 % | 1.686 / 4.888; 44.0 % | 1.479 / 5.409; 31.1 % |
 | band; code that the logic trained to for 8 Gb/s (lane bench) | 2; 104 | 2; 117 | 2; 76 |
-| block measurements' CPU s (lane bench) | 1239 | 1250 | 1232 |
+| block measurements' CPU s (lane bench) | 1255 | 1251 | 1240 |
 <!-- blocks:end -->
 
 The tables below are the present cells' (every transistor with its junction areas; transistors,
@@ -294,7 +295,7 @@ does not run; fdr_* lines) and plotted below. The transistor counts are samples,
 curve near the dead zone (a few hundredths of a pulse a ns) needs microseconds a point (known
 limitations, at the end).
 
-![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots)](plots/fd_rates.png)
+![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots on 6ead29d)](plots/fd_rates.png)
 
 Clock (the ring bench on 3dd6bbe: `signoff sim signoff/skacq.toml ring -j 1 --corner tt,ss,ff`,
 which ran every row's point at the three corners, and `make corners-cross` for ss 100 C and ff
@@ -511,7 +512,7 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   with the clock slow by about the dead zone or more: on the link model with the ring's measured table,
   from every start of skacq.acquire.default_starts, 6.9 to 14.4 % slow of the data rate at tt,
   7.3 to 16.1 % at ss and 2.7 to 16.5 % at ff (the model bench of the signoff run of the results
-  table, on 4cbdd1a; with 16 flag-free words in
+  table, on 6ead29d, the same as on 4cbdd1a; with 16 flag-free words in
   place of 32, 2.6 to 32 % slow on the synthetic table: doc/notes/logic-three-bands.md). The
   upward sweep acquires the rest, at about 50 words (100 ns) of lock time for each % of the
   hand-over's error. The model bench prints the slowest and the fastest first hand-over
@@ -611,33 +612,35 @@ Choices, and why:
   again once the tree is built.
 
 <!-- flow:begin -->
-The flow bench of `signoff run signoff/skacq.toml` on a clean clone of commit 4cbdd1a (the CI
+The flow bench of `signoff run signoff/skacq.toml` on a clean clone of commit 6ead29d (the CI
 run of the results table; the logic as committed, routed and extracted at the kit's slow and fast
 corners):
 
-| figure | 4cbdd1a | row (limit) |
+| figure | 6ead29d | row (limit) |
 |---|---|---|
 | routing violations after detailed routing | 0 | flow_violations (at most 0) |
 | clk_word's period as the timer read it | 2.000 ns (500 MHz) | flow_period (at most 2.0 ns) |
 | derate, early and late, cells and nets | 5 % (0.95 / 1.05) | flow_derate (at least 5 %) |
-| worst setup slack, slow corner (SS Liberty alone) | +0.1054 ns | flow_setup_slow (at least 0) |
-| worst hold slack, slow corner | +0.0376 ns | flow_hold_slow (at least 0) |
-| worst setup slack, fast corner (FF Liberty alone) | +0.7370 ns | flow_setup_fast (at least 0) |
+| worst setup slack, slow corner (SS Liberty alone) | +0.1149 ns | flow_setup_slow (at least 0) |
+| worst hold slack, slow corner | +0.0299 ns | flow_hold_slow (at least 0) |
+| worst setup slack, fast corner (FF Liberty alone) | +0.7070 ns | flow_setup_fast (at least 0) |
 | worst hold slack, fast corner | +0.0099 ns (the hold repair aims at 10 ps) | flow_hold_fast (at least 0) |
-| standard cells (fill aside) / their area | 2,228 / 252.2 um2 | |
-| die / the cells' share of the core | 650.6 um2 (about 25.5 um square) / 46.4 % | |
-| power at 500 MHz, slow / fast corner | 1.37 / 2.02 mW | |
-| the flow's CPU time / wall time | 1144 CPU s / 1300 s (2 threads, beside the other benches) | |
+| standard cells (fill aside) / their area | 2,426 / 270.5 um2 | |
+| die / the cells' share of the core | 702.6 um2 (about 26.5 um square) / 45.5 % | |
+| power at 500 MHz, slow / fast corner | 1.71 / 2.59 mW | |
+| the flow's CPU time / wall time | 1190 CPU s / 1348 s (2 threads, beside the other benches) | |
 
 The power is the flow's own report_power. It is vectorless: the timer's default activity on every
 input, not the votes and words of a locked lane. So it is an upper estimate for the logic. It is
 not part of the energy row, which counts the transistor slice from pad to word (0.133 pJ/bit at tt
-in the same run). At 8 Gb/s, 1.37 to 2.02 mW would add 0.17 to 0.25 pJ/bit. The same flow on
+in the same run). At 8 Gb/s, 1.71 to 2.59 mW would add 0.21 to 0.32 pJ/bit. The logic of 6ead29d,
+with the fine sweep's second vote average (a 12-bit register and its adder), has 198 cells more
+than that of 4cbdd1a (2,228). The same flow on
 b6fa3cf (the halved gains, the words' -max at 60 ps; `signoff sim signoff/skacq.toml flow`) gave
 +0.1267 / +0.0374 / +0.7207 / +0.0099 ns and 2,292 cells.
 <!-- flow:end -->
 
-![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on 4cbdd1a (make layout-plot)](plots/layout.png)
+![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on 6ead29d (make layout-plot)](plots/layout.png)
 
 ## The link model
 
@@ -772,17 +775,16 @@ lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplit
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
 Figures of the lane and the model at tt, ss and ff from `signoff run signoff/skacq.toml` on a
-clean clone of commit `4cbdd1a` (`.ci/run`, finished 2026-12-20 06:04 UTC, the run of the results
+clean clone of commit `6ead29d` (`.ci/run`, finished 2026-12-20 10:57 UTC, the run of the results
 table below), and at the two pairings that the corners leave out, ff at 0 C and ss at 100 C, from
 `signoff sim signoff/skacq.toml lane model --corner ff --at temp=0` (and `--corner ss --at
-temp=100`) on the same commit (the ss 100 C lane on 61291ad, whose phase run goes on longer when
-the clock has not settled: doc/notes/lane-phase-settle.md); each bench log as printed; the lane
-and the eyes on transistors (schematic, pre-layout, junction areas on every device), the
-training, lock and jitter tolerance on the model with the real logic:
+temp=100`) on a clean clone of the same commit, at nice 5 beside that run and `make wires2x`;
+each bench log as printed; the lane and the eyes on transistors (schematic, pre-layout, junction
+areas on every device), the training, lock and jitter tolerance on the model with the real logic:
 
 | | tt | ss | ff | ff 0 C | ss 100 C |
 |---|---|---|---|---|---|
-| band; code that the logic trained to on the model (its lock time, model) | 2; 104 (1.177 us) | 2; 117 (1.198 us) | 2; 76 (0.915 us) | 2; 136 (0.940 us) | 2; 82 (2.173 us) |
+| band; code that the logic trained to on the model (its lock time, model) | 2; 104 (1.426 us) | 2; 117 (1.384 us) | 2; 76 (1.067 us) | 2; 136 (1.070 us) | 2; 82 (1.521 us) |
 | the model's ring table at that code / cki in the lane runs, GHz | 4.00310 / 4.00235 | 4.00299 / 4.00262 | 4.00369 / 4.00924 | 4.00417 / 4.00190 | 4.00114 / 4.00067 |
 | bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 | 0 / 288 |
 | slicer-input eye, transistors, mVppd / UI | 238.9 / 0.912 | 314.6 / 0.890 | 183.2 / 0.904 | 187.8 / 0.916 | 279.5 / 0.901 |
@@ -792,27 +794,26 @@ training, lock and jitter tolerance on the model with the real logic:
 | latency, UI | 32.03 | 32.15 | 32.09 | 31.93 | 32.15 |
 | energy, pJ/bit | 0.133 | 0.113 | 0.166 | 0.158 | 0.116 |
 | vcm over the compared bits, mV | 540.00 | 513.00 | 567.00 | 567.00 | 513.00 |
-| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 5.68 | 429 / 5.09 | 429 / 5.71 | 429 / 6.13 | 429 / 5.13 |
-| lock from 30 starting points, worst (start), model | 3.075 us (warm_b1_c0_-300ppm) | 2.896 us (warm_b0_c0_+0ppm) | 3.343 us (cold_s2_+0ppm) | 3.530 us (warm_b2_c0_-300ppm) | 5.609 us (warm_b1_c0_+0ppm) |
-| false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 1 / 0 |
+| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.86 | 429 / 4.94 | 429 / 5.10 | 429 / 5.89 | 429 / 5.36 |
+| lock from 30 starting points, worst (start), model | 2.845 us (warm_b0_c0_+0ppm) | 2.323 us (warm_b1_c255_-300ppm) | 2.776 us (warm_b1_c0_+0ppm) | 3.632 us (warm_b2_c0_-300ppm) | 3.471 us (warm_b0_c128_+0ppm) |
+| false locks / starts that did not lock, model | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 |
 | first hand-over, the clock slow of the data rate by, model | 6.93 to 14.40 % | 7.31 to 16.10 % | 2.71 to 16.48 % | 5.05 to 14.13 % | 8.54 to 15.25 % |
 | jitter tolerance at 5 MHz, estimate at 1e-12, model | 2.0 UIpp | 2.0 UIpp | 2.0 UIpp | 2.0 UIpp | 2.0 UIpp |
 | its assumptions: clock RJ / input-referred noise / proportional step | 0.0100 UI rms / 1.324 mV rms / 2140 ppm | 0.0100 UI rms / 1.157 mV rms / 1925 ppm | 0.0100 UI rms / 1.624 mV rms / 2292 ppm | 0.0100 UI rms / 1.366 mV rms / 2113 ppm | 0.0100 UI rms / 1.383 mV rms / 1882 ppm |
-| block measurements' CPU s, lane / model | 1239 / 953 | 1250 / 943 | 1232 / 920 | 1156 / 1056 | 1079 / 1045 |
-| bench CPU s, lane / model | 3946 / 1064 | 3703 / 1058 | 3940 / 1041 | 4106 / 1199 | 4038 / 1190 |
+| block measurements' CPU s, lane / model | 1255 / 1007 | 1251 / 1001 | 1240 / 963 | 1087 / 1022 | 1065 / 992 |
+| bench CPU s, lane / model | 3602 / 1115 | 3630 / 1109 | 3689 / 1072 | 3881 / 1127 | 4012 / 1092 |
 
-- At ss 100 C the model misses two rows that are asked at tt, ss and ff (neither names a cross
-  pairing): lock_time, 5.609 us against 4 us (worst start warm_b1_c0_+0ppm), and false_locks,
-  1 against 0: warm_b0_c0_+0ppm raised lock at 6.379 us with the clock 1222 ppm fast of the data
-  on average after it, a loop that slips while the lock check passed. Neither start was traced;
-  both stand on signoff/pending (model-ss-100c), and the logic has not been worked on for them.
+- At ss 100 C the model met the lock rows that are asked at tt, ss and ff (3.471 us, no false
+  lock), which it had missed with the logic before the fine sweep's own catch (5.609 us and one
+  false lock on 4cbdd1a: doc/notes/logic-fine-catch.md). The trained codes, and so every lane
+  figure, are those of the run on 4cbdd1a at every point; the training's lock times moved.
 - The jitter tolerance is the largest amplitude of the search that passed with every smaller
   one: every amplitude passed at every point, up to the search's largest, 2.0 UIpp, so the
   figure is a floor. No amplitude above it was run.
 - The eye is largest at ss, where the CTLE's gain is highest (main cursor 176.7 mV against 138.7
   at tt and 102.9 at ff), and smallest at ff: 183.2 mVppd, 31 % over the 140 mVppd of
   eye_height_corners.
-- The logic bench (no corner, around the model fitted at tt by its own block measurements, 972
+- The logic bench (no corner, around the model fitted at tt by its own block measurements, 1002
   CPU s in the same run): 13 cases, 0 failures, cal_fail raised and lock low in the two cases of
   a rate outside the bands, no X or Z output after reset in Icarus. The planted vote-sign slip
   turned its failures row to a fail (the run's faults check: 10 failures).
@@ -829,11 +830,13 @@ states its noise and jitter.
 ![Training from both band edges and a cold start: the ring's frequency at the band and code, and lock, model, tt (make model-plots)](plots/training.png)
 ![Jitter tolerance at 5 MHz: the estimated error rate at each amplitude, model, tt (make model-plots)](plots/jtol.png)
 
-The eyes come from the signoff run of the table (`make eyes`). The plots of the model come from
-`make model-plots` on commit 7237af3: the two-band ring and the logic before the three bands, not
-redrawn since (the model bench's figures in the table above are the present design's).
+The eyes come from the signoff run of the table (`make eyes`). The plots of the model, and the
+flag-rate plot of the detector's section, come from the command of `make model-plots`
+(`SIGNOFF_CORNER=tt python3 -m skacq.lane --bench model --plots doc/plots`) run on a clean clone
+of commit 6ead29d, the logic of the table (its lock figures at tt as the table's: 2.845 us,
+every start locked, 2.0 UIpp).
 
-Cost: the lane decks take 5.1 to 5.7 CPU s per simulated bit at 1.5 ps of maximum step (1464
+Cost: the lane decks take 4.9 to 5.1 CPU s per simulated bit at 1.5 ps of maximum step (1464
 transistors with junction areas, in the run of the table with other benches beside them;
 doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess stands in
 signoff/pending (lane-cpu-budget).
@@ -848,117 +851,106 @@ figure at 1x, from the signoff run of the results table, and at 2x, from that ru
 a share of the limit (for a limit of 0, in the row's unit), and the move is 2x less 1x.
 
 <!-- wires2x:begin -->
-1x: From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 UTC, on commit `4cbdd1a22ff0`; its last line: **SIGNOFF FAIL**.
+1x: From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 10:57 UTC, on commit `6ead29d81bff`; its last line: **SIGNOFF OPEN**.
 
-2x: `signoff sim signoff/skacq.toml lane ring sampler model --at cwire=0.3e-15 -j 8` (make wires2x), started 2026-12-20 04:40 UTC on commit `4cbdd1a22ff0`
-Finished 2026-12-20 06:39 UTC; signoff sim exited 1.
+2x: `signoff sim signoff/skacq.toml lane ring sampler model --at cwire=0.3e-15 -j 8` (make wires2x), started 2026-12-20 11:03 UTC on commit `6ead29d81bff`
+Finished 2026-12-20 11:55 UTC; signoff sim exited 1.
 
 | row | corner | limit | 1x (0.15 fF) | 2x (0.3 fF) | margin 1x | margin 2x | move |
 |---|---|---|---|---|---|---|---|
 | prbs_typical | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
 | prbs_typical_bits | tt | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
-| prbs_corners | tt | at most 0 | 0 | no figure (lane bench; signoff sim exit 1) | +0 | - | - |
-| prbs_corners | ss | at most 0 | 0 | no figure (lane bench; signoff sim exit 1) | +0 | - | - |
-| prbs_corners | ff | at most 0 | 0 | no figure (lane bench; signoff sim exit 1) | +0 | - | - |
-| prbs_corners_bits | tt | at least 254 bits | 288 bits | no figure (lane bench; signoff sim exit 1) | +13.4 % | - | - |
-| prbs_corners_bits | ss | at least 254 bits | 288 bits | no figure (lane bench; signoff sim exit 1) | +13.4 % | - | - |
-| prbs_corners_bits | ff | at least 254 bits | 288 bits | no figure (lane bench; signoff sim exit 1) | +13.4 % | - | - |
-| eye_height | ss | at least 140 mVppd | 314.6 mVppd | no figure (lane bench; signoff sim exit 1) | +124.7 % | - | - |
-| eye_width | ss | at least 0.55 UI | 0.89 UI | no figure (lane bench; signoff sim exit 1) | +61.8 % | - | - |
-| eye_height_corners | tt | at least 140 mVppd | 238.9 mVppd | no figure (lane bench; signoff sim exit 1) | +70.6 % | - | - |
-| eye_height_corners | ss | at least 140 mVppd | 314.6 mVppd | no figure (lane bench; signoff sim exit 1) | +124.7 % | - | - |
-| eye_height_corners | ff | at least 140 mVppd | 183.2 mVppd | no figure (lane bench; signoff sim exit 1) | +30.9 % | - | - |
-| eye_width_corners | tt | at least 0.55 UI | 0.912 UI | no figure (lane bench; signoff sim exit 1) | +65.8 % | - | - |
-| eye_width_corners | ss | at least 0.55 UI | 0.89 UI | no figure (lane bench; signoff sim exit 1) | +61.8 % | - | - |
-| eye_width_corners | ff | at least 0.55 UI | 0.904 UI | no figure (lane bench; signoff sim exit 1) | +64.4 % | - | - |
-| latency | tt | at most 48 UI | 32.03 UI | no figure (lane bench; signoff sim exit 1) | +33.3 % | - | - |
-| latency | ss | at most 48 UI | 32.15 UI | no figure (lane bench; signoff sim exit 1) | +33.0 % | - | - |
-| latency | ff | at most 48 UI | 32.09 UI | no figure (lane bench; signoff sim exit 1) | +33.1 % | - | - |
+| prbs_corners | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| prbs_corners | ss | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| prbs_corners | ff | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| prbs_corners_bits | tt | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
+| prbs_corners_bits | ss | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
+| prbs_corners_bits | ff | at least 254 bits | 288 bits | 288 bits | +13.4 % | +13.4 % | +0 bits; margin +0.0 % |
+| eye_height | ss | at least 140 mVppd | 314.6 mVppd | 304.6 mVppd | +124.7 % | +117.6 % | -10 mVppd; margin -7.1 % |
+| eye_width | ss | at least 0.55 UI | 0.89 UI | 0.896 UI | +61.8 % | +62.9 % | +0.006 UI; margin +1.1 % |
+| eye_height_corners | tt | at least 140 mVppd | 238.9 mVppd | 230.8 mVppd | +70.6 % | +64.9 % | -8.1 mVppd; margin -5.8 % |
+| eye_height_corners | ss | at least 140 mVppd | 314.6 mVppd | 304.6 mVppd | +124.7 % | +117.6 % | -10 mVppd; margin -7.1 % |
+| eye_height_corners | ff | at least 140 mVppd | 183.2 mVppd | 181.5 mVppd | +30.9 % | +29.6 % | -1.7 mVppd; margin -1.2 % |
+| eye_width_corners | tt | at least 0.55 UI | 0.912 UI | 0.912 UI | +65.8 % | +65.8 % | +0 UI; margin +0.0 % |
+| eye_width_corners | ss | at least 0.55 UI | 0.89 UI | 0.896 UI | +61.8 % | +62.9 % | +0.006 UI; margin +1.1 % |
+| eye_width_corners | ff | at least 0.55 UI | 0.904 UI | 0.904 UI | +64.4 % | +64.4 % | +0 UI; margin +0.0 % |
+| latency | tt | at most 48 UI | 32.03 UI | 31.98 UI | +33.3 % | +33.4 % | -0.05 UI; margin +0.1 % |
+| latency | ss | at most 48 UI | 32.15 UI | 32.12 UI | +33.0 % | +33.1 % | -0.03 UI; margin +0.1 % |
+| latency | ff | at most 48 UI | 32.09 UI | 31.99 UI | +33.1 % | +33.4 % | -0.1 UI; margin +0.2 % |
 | energy | tt | at most 1.5 pJ/bit | 0.133 pJ/bit | 0.138 pJ/bit | +91.1 % | +90.8 % | +0.005 pJ/bit; margin -0.3 % |
-| agree_height | tt | at most 20 % | 0.52 % | no figure (lane bench; signoff sim exit 1) | +97.4 % | - | - |
-| agree_height | ss | at most 20 % | 0.36 % | no figure (lane bench; signoff sim exit 1) | +98.2 % | - | - |
-| agree_height | ff | at most 20 % | 2.98 % | no figure (lane bench; signoff sim exit 1) | +85.1 % | - | - |
-| agree_width | tt | at most 20 % | 0.42 % | no figure (lane bench; signoff sim exit 1) | +97.9 % | - | - |
-| agree_width | ss | at most 20 % | 3.35 % | no figure (lane bench; signoff sim exit 1) | +83.2 % | - | - |
-| agree_width | ff | at most 20 % | 1.49 % | no figure (lane bench; signoff sim exit 1) | +92.6 % | - | - |
-| ring_low | tt | at most 3.5 GHz | 1.56 GHz | no figure (ring bench; signoff sim exit 1) | +55.4 % | - | - |
-| ring_low | ss | at most 3.5 GHz | 1.686 GHz | no figure (ring bench; signoff sim exit 1) | +51.8 % | - | - |
-| ring_low | ff | at most 3.5 GHz | 1.479 GHz | no figure (ring bench; signoff sim exit 1) | +57.7 % | - | - |
-| ring_high | tt | at least 4.5 GHz | 5.141 GHz | no figure (ring bench; signoff sim exit 1) | +14.2 % | - | - |
-| ring_high | ss | at least 4.5 GHz | 4.888 GHz | no figure (ring bench; signoff sim exit 1) | +8.6 % | - | - |
-| ring_high | ff | at least 4.5 GHz | 5.409 GHz | no figure (ring bench; signoff sim exit 1) | +20.2 % | - | - |
-| ring_overlap | tt | at least 10 % | 39.43 % | no figure (ring bench; signoff sim exit 1) | +294.3 % | - | - |
-| ring_overlap | ss | at least 10 % | 43.98 % | no figure (ring bench; signoff sim exit 1) | +339.8 % | - | - |
-| ring_overlap | ff | at least 10 % | 31.09 % | no figure (ring bench; signoff sim exit 1) | +210.9 % | - | - |
-| ring_low_third_band | tt | at most 1.75 GHz | 1.56 GHz | no figure (ring bench; signoff sim exit 1) | +10.9 % | - | - |
-| ring_low_third_band | ss | at most 1.75 GHz | 1.686 GHz | no figure (ring bench; signoff sim exit 1) | +3.6 % | - | - |
-| ring_low_third_band | ff | at most 1.75 GHz | 1.479 GHz | no figure (ring bench; signoff sim exit 1) | +15.5 % | - | - |
-| ring_low_spread | ss | at most 3.5 GHz | 1.617 GHz | no figure (ring bench; signoff sim exit 1) | +53.8 % | - | - |
-| ring_overlap_spread_ss | ss | at least 10 % | 39.9 % | no figure (ring bench; signoff sim exit 1) | +299.0 % | - | - |
-| ring_high_spread | ff | at least 4.5 GHz | 5.268 GHz | no figure (ring bench; signoff sim exit 1) | +17.1 % | - | - |
-| ring_overlap_spread_ff | ff | at least 10 % | 30.29 % | no figure (ring bench; signoff sim exit 1) | +202.9 % | - | - |
-| ring_high_wires2x | tt | at least 4.5 GHz | 4.975 GHz | no figure (ring bench; signoff sim exit 1) | +10.6 % | - | - |
-| ring_high_wires2x | ss | at least 4.5 GHz | 4.687 GHz | no figure (ring bench; signoff sim exit 1) | +4.2 % | - | - |
-| ring_high_wires2x | ff | at least 4.5 GHz | 5.279 GHz | no figure (ring bench; signoff sim exit 1) | +17.3 % | - | - |
-| ring_overlap_wires2x | tt | at least 10 % | 40.68 % | no figure (ring bench; signoff sim exit 1) | +306.8 % | - | - |
-| ring_overlap_wires2x | ss | at least 10 % | 45.64 % | no figure (ring bench; signoff sim exit 1) | +356.4 % | - | - |
-| ring_overlap_wires2x | ff | at least 10 % | 31.49 % | no figure (ring bench; signoff sim exit 1) | +214.9 % | - | - |
-| sampler_offset | tt | at most 12 mV | 6.083 mV | no figure (sampler bench; signoff sim exit 1) | +49.3 % | - | - |
-| sampler_offset | ss | at most 12 mV | 5.851 mV | no figure (sampler bench; signoff sim exit 1) | +51.2 % | - | - |
-| sampler_offset | ff | at most 12 mV | 6.598 mV | no figure (sampler bench; signoff sim exit 1) | +45.0 % | - | - |
-| sampler_seeds | tt | at least 50 | 50 | no figure (sampler bench; signoff sim exit 1) | +0.0 % | - | - |
-| sampler_seeds | ss | at least 50 | 50 | no figure (sampler bench; signoff sim exit 1) | +0.0 % | - | - |
-| sampler_seeds | ff | at least 50 | 50 | no figure (sampler bench; signoff sim exit 1) | +0.0 % | - | - |
-| lock_time | tt | at most 4 us | 3.075 us | no figure (model bench; signoff sim exit 1) | +23.1 % | - | - |
-| lock_time | ss | at most 4 us | 2.896 us | no figure (model bench; signoff sim exit 1) | +27.6 % | - | - |
-| lock_time | ff | at most 4 us | 3.343 us | no figure (model bench; signoff sim exit 1) | +16.4 % | - | - |
-| lock_time_stretch (stretch) | tt | at most 2 us | 3.075 us | no figure (model bench; signoff sim exit 1) | -53.8 % | - | - |
-| lock_time_stretch (stretch) | ss | at most 2 us | 2.896 us | no figure (model bench; signoff sim exit 1) | -44.8 % | - | - |
-| lock_time_stretch (stretch) | ff | at most 2 us | 3.343 us | no figure (model bench; signoff sim exit 1) | -67.2 % | - | - |
-| lock_starts | tt | at least 20 | 30 | no figure (model bench; signoff sim exit 1) | +50.0 % | - | - |
-| lock_starts | ss | at least 20 | 30 | no figure (model bench; signoff sim exit 1) | +50.0 % | - | - |
-| lock_starts | ff | at least 20 | 30 | no figure (model bench; signoff sim exit 1) | +50.0 % | - | - |
-| false_locks | tt | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
-| false_locks | ss | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
-| false_locks | ff | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
-| unlocked_starts | tt | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
-| unlocked_starts | ss | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
-| unlocked_starts | ff | at most 0 | 0 | no figure (model bench; signoff sim exit 1) | +0 | - | - |
-| jtol_5mhz | tt | at least 0.3 UIpp | 2 UIpp | no figure (model bench; signoff sim exit 1) | +566.7 % | - | - |
-| jtol_5mhz | ss | at least 0.3 UIpp | 2 UIpp | no figure (model bench; signoff sim exit 1) | +566.7 % | - | - |
-| jtol_5mhz | ff | at least 0.3 UIpp | 2 UIpp | no figure (model bench; signoff sim exit 1) | +566.7 % | - | - |
+| agree_height | tt | at most 20 % | 0.52 % | 4.47 % | +97.4 % | +77.7 % | +3.95 %; margin -19.7 % |
+| agree_height | ss | at most 20 % | 0.36 % | 4.03 % | +98.2 % | +79.8 % | +3.67 %; margin -18.4 % |
+| agree_height | ff | at most 20 % | 2.98 % | 0.13 % | +85.1 % | +99.4 % | -2.85 %; margin +14.3 % |
+| agree_width | tt | at most 20 % | 0.42 % | 0.21 % | +97.9 % | +98.9 % | -0.21 %; margin +1.1 % |
+| agree_width | ss | at most 20 % | 3.35 % | 2.71 % | +83.2 % | +86.4 % | -0.64 %; margin +3.2 % |
+| agree_width | ff | at most 20 % | 1.49 % | 1.25 % | +92.6 % | +93.8 % | -0.24 %; margin +1.2 % |
+| ring_low | tt | at most 3.5 GHz | 1.56 GHz | 1.543 GHz | +55.4 % | +55.9 % | -0.0164 GHz; margin +0.5 % |
+| ring_low | ss | at most 3.5 GHz | 1.686 GHz | 1.651 GHz | +51.8 % | +52.8 % | -0.0357 GHz; margin +1.0 % |
+| ring_low | ff | at most 3.5 GHz | 1.479 GHz | 1.474 GHz | +57.7 % | +57.9 % | -0.005 GHz; margin +0.1 % |
+| ring_high | tt | at least 4.5 GHz | 5.141 GHz | 4.975 GHz | +14.2 % | +10.6 % | -0.1658 GHz; margin -3.7 % |
+| ring_high | ss | at least 4.5 GHz | 4.888 GHz | 4.687 GHz | +8.6 % | +4.2 % | -0.2012 GHz; margin -4.5 % |
+| ring_high | ff | at least 4.5 GHz | 5.409 GHz | 5.279 GHz | +20.2 % | +17.3 % | -0.1307 GHz; margin -2.9 % |
+| ring_overlap | tt | at least 10 % | 39.43 % | 40.68 % | +294.3 % | +306.8 % | +1.243 %; margin +12.4 % |
+| ring_overlap | ss | at least 10 % | 43.98 % | 45.64 % | +339.8 % | +356.4 % | +1.653 %; margin +16.5 % |
+| ring_overlap | ff | at least 10 % | 31.09 % | 31.49 % | +210.9 % | +214.9 % | +0.4013 %; margin +4.0 % |
+| ring_low_third_band | tt | at most 1.75 GHz | 1.56 GHz | 1.543 GHz | +10.9 % | +11.8 % | -0.0164 GHz; margin +0.9 % |
+| ring_low_third_band | ss | at most 1.75 GHz | 1.686 GHz | 1.651 GHz | +3.6 % | +5.7 % | -0.0357 GHz; margin +2.0 % |
+| ring_low_third_band | ff | at most 1.75 GHz | 1.479 GHz | 1.474 GHz | +15.5 % | +15.8 % | -0.005 GHz; margin +0.3 % |
+| ring_low_spread | ss | at most 3.5 GHz | 1.617 GHz | 1.607 GHz | +53.8 % | +54.1 % | -0.0102 GHz; margin +0.3 % |
+| ring_overlap_spread_ss | ss | at least 10 % | 39.9 % | 41.1 % | +299.0 % | +311.0 % | +1.2 %; margin +12.0 % |
+| ring_high_spread | ff | at least 4.5 GHz | 5.268 GHz | 5.099 GHz | +17.1 % | +13.3 % | -0.1689 GHz; margin -3.8 % |
+| ring_overlap_spread_ff | ff | at least 10 % | 30.29 % | 31.74 % | +202.9 % | +217.4 % | +1.445 %; margin +14.5 % |
+| ring_high_wires2x | tt | at least 4.5 GHz | 4.975 GHz | 4.975 GHz | +10.6 % | +10.6 % | +0 GHz; margin +0.0 % |
+| ring_high_wires2x | ss | at least 4.5 GHz | 4.687 GHz | 4.687 GHz | +4.2 % | +4.2 % | +0 GHz; margin +0.0 % |
+| ring_high_wires2x | ff | at least 4.5 GHz | 5.279 GHz | 5.279 GHz | +17.3 % | +17.3 % | +0 GHz; margin +0.0 % |
+| ring_overlap_wires2x | tt | at least 10 % | 40.68 % | 40.68 % | +306.8 % | +306.8 % | +0 %; margin +0.0 % |
+| ring_overlap_wires2x | ss | at least 10 % | 45.64 % | 45.64 % | +356.4 % | +356.4 % | +0 %; margin +0.0 % |
+| ring_overlap_wires2x | ff | at least 10 % | 31.49 % | 31.49 % | +214.9 % | +214.9 % | +0 %; margin +0.0 % |
+| sampler_offset | tt | at most 12 mV | 6.083 mV | 6.064 mV | +49.3 % | +49.5 % | -0.0191 mV; margin +0.2 % |
+| sampler_offset | ss | at most 12 mV | 5.851 mV | 5.843 mV | +51.2 % | +51.3 % | -0.0087 mV; margin +0.1 % |
+| sampler_offset | ff | at most 12 mV | 6.598 mV | 6.558 mV | +45.0 % | +45.3 % | -0.0398 mV; margin +0.3 % |
+| sampler_seeds | tt | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
+| sampler_seeds | ss | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
+| sampler_seeds | ff | at least 50 | 50 | 50 | +0.0 % | +0.0 % | +0; margin +0.0 % |
+| lock_time | tt | at most 4 us | 2.845 us | 2.779 us | +28.9 % | +30.5 % | -0.066 us; margin +1.7 % |
+| lock_time | ss | at most 4 us | 2.323 us | 5.626 us | +41.9 % | -40.7 % (missed) | +3.303 us; margin -82.6 % |
+| lock_time | ff | at most 4 us | 2.776 us | 2.671 us | +30.6 % | +33.2 % | -0.105 us; margin +2.6 % |
+| lock_time_stretch (stretch) | tt | at most 2 us | 2.845 us | 2.779 us | -42.3 % | -38.9 % (missed) | -0.066 us; margin +3.3 % |
+| lock_time_stretch (stretch) | ss | at most 2 us | 2.323 us | 5.626 us | -16.1 % | -181.3 % (missed) | +3.303 us; margin -165.2 % |
+| lock_time_stretch (stretch) | ff | at most 2 us | 2.776 us | 2.671 us | -38.8 % | -33.5 % (missed) | -0.105 us; margin +5.2 % |
+| lock_starts | tt | at least 20 | 30 | 30 | +50.0 % | +50.0 % | +0; margin +0.0 % |
+| lock_starts | ss | at least 20 | 30 | 30 | +50.0 % | +50.0 % | +0; margin +0.0 % |
+| lock_starts | ff | at least 20 | 30 | 30 | +50.0 % | +50.0 % | +0; margin +0.0 % |
+| false_locks | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| false_locks | ss | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| false_locks | ff | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| unlocked_starts | tt | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| unlocked_starts | ss | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| unlocked_starts | ff | at most 0 | 0 | 0 | +0 | +0 | +0; margin +0 |
+| jtol_5mhz | tt | at least 0.3 UIpp | 2 UIpp | 2 UIpp | +566.7 % | +566.7 % | +0 UIpp; margin +0.0 % |
+| jtol_5mhz | ss | at least 0.3 UIpp | 2 UIpp | 1.5 UIpp | +566.7 % | +400.0 % | -0.5 UIpp; margin -166.7 % |
+| jtol_5mhz | ff | at least 0.3 UIpp | 2 UIpp | 2 UIpp | +566.7 % | +566.7 % | +0 UIpp; margin +0.0 % |
 
 Margins as a share of the limit (a limit of 0: in the row's unit); negative is a miss; the move is the 2x figure less the 1x figure, and the margin's change. Figures from ngspice on the cells' transistor netlists (schematic, pre-layout) and from the link model fitted to block simulations at the same wire load (model rows).
 <!-- wires2x:end -->
 
-The 2x run (`make wires2x` on 4cbdd1a) ran beside the signoff run of the results table, first at
-the lowest priority, and most of its benches hit their time-outs: the ring and sampler benches at
-every corner (30 minutes) and the model bench at tt and ss (60 minutes) gave no figure. A row
-whose figure at one corner is missing shows no figure in the table (the run's values are the
-worst over its corners). What the 2x benches did print, each from its own log (schematic, with
-the wire loads doubled):
-- lane at tt: 0 errors in 288 bits, eye 230.8 mVppd / 0.912 UI (238.9 / 0.912 at 1x), latency
-  31.98 UI, 0.138 pJ/bit, model against transistors 4.47 % / 0.21 %; trained to band 2 code 119
-  (104 at 1x);
-- lane at ff: 0 errors in 288 bits, eye 181.5 mVppd / 0.904 UI (183.2 / 0.904), latency 31.99 UI,
-  0.171 pJ/bit, 0.13 % / 1.25 %; band 2 code 86 (76);
-- lane at ss: no figure: its training on the model did not lock (a cold start, "lock never
-  raised"), so the transistor lane was not run (the model at ss, below);
-- model at ff: lock_time 3.782 us over 30 starts, none unlocked, no false lock, jitter tolerance
-  2.0 UIpp; its dead zone 5.90 % (3.15 % at 1x).
-The ring and sampler benches at 2x were run again alone afterwards (`signoff sim
-signoff/skacq.toml ring sampler model --at cwire=0.3e-15 -j 8` on 4cbdd1a; schematic):
-- ring, fmin / fmax, GHz; smallest overlap: tt 1.543 / 4.975, 40.7 % (1.560 / 5.141, 39.4 % at
-  1x); ss 1.651 / 4.687, 45.6 % (1.686 / 4.888, 44.0 %); ff 1.474 / 5.279, 31.5 % (1.479 /
-  5.409, 31.1 %); ss with the passives at 0.85: 1.607 / 4.894, 41.1 %; ff with them at 1.15:
-  1.584 / 5.099, 31.7 %. Every ring row holds at 2x: the top falls 2 to 4 % with the wires, the
-  least margin is ring_high at ss, 4.2 % over 4.5 GHz, and band 0's bottom stays under 1.75 GHz;
-- sampler_offset: 6.06 / 5.84 / 6.56 mV at tt / ss / ff (6.08 / 5.85 / 6.60 at 1x), 50 seeds;
-- model (the same run): lock_time 3.882 / 6.102 / 3.782 us at tt / ss / ff, unlocked_starts 0 /
-  3 / 0, no false lock, jitter tolerance 2.0 / 1.5 / 2.0 UIpp. At ss with the wires doubled the
-  training misses: 3 of 30 starts never lock and the worst that does takes 6.1 us (worst start
-  warm_b2_c0_-300ppm), which is also why the lane's training failed there. Not traced; on the
-  list of open items (wires2x-ss-training).
+The 2x run (`make wires2x` on a clean clone of 6ead29d, the commit of the results table) ran
+in 52 minutes, its first 35 beside the lane benches at ff 0 C and ss 100 C (nice 5), then alone; every bench gave its figures (schematic, with the wire
+loads doubled; each from its own log):
+- every lane row holds at every corner: 0 errors in 288 bits at tt, ss and ff; eye 230.8 / 304.6
+  / 181.5 mVppd (238.9 / 314.6 / 183.2 at 1x) and 0.912 / 0.896 / 0.904 UI; the logic trained to
+  band 2 codes 119 / 139 / 86 (104 / 117 / 76 at 1x) in 1.381 / 1.765 / 1.181 us on the model;
+  0.138 / 0.118 / 0.171 pJ/bit. The lane at ss, whose training had not locked with the logic
+  before the fine sweep's own catch (on 4cbdd1a), carries data;
+- every ring row holds at 2x: the top falls 2 to 4 % with the wires, the least margin is
+  ring_high at ss, 4.687 GHz, 4.2 % over 4.5 GHz, and band 0's bottom stays under 1.75 GHz;
+- sampler_offset 6.06 / 5.84 / 6.56 mV at tt / ss / ff (6.08 / 5.85 / 6.60 at 1x), 50 seeds;
+- the model: lock_time 2.779 / 5.626 / 2.671 us at tt / ss / ff, every start locked at every
+  corner, no false lock, jitter tolerance 2.0 / 1.5 / 2.0 UIpp. At ss the worst start
+  (warm_b1_c0_-300ppm) misses the 4 us row, with 6 of 30 starts over 4 us: the detector's dead
+  zone there is 12.63 % (7.34 % at 1x), the hand-over lands 16 to 20 % slow, and the coarse sweep
+  catches by chance on its way up (doc/notes/logic-fine-catch.md; signoff/pending:
+  wires2x-ss-training). signoff sim exited 1 for that row and the stretch row alone.
 
 ![Each row's margin at 1x and 2x wire load, worst corner, as a share of its limit (make margins)](plots/margins.png)
 
@@ -966,15 +958,15 @@ signoff/skacq.toml ring sampler model --at cwire=0.3e-15 -j 8` on 4cbdd1a; schem
 
 Four slips that a designer could make are planted by `signoff run` (its faults check), each a
 patch under tests/faults/ applied to a copy of the project; each must turn a row that passes into
-a fail. In the signoff run of the results table (a clean clone of commit 4cbdd1a; faults check
-3 of 4 caught, 1608 s):
+a fail. In the signoff run of the results table (a clean clone of commit 6ead29d; faults check
+3 of 4 caught, 1034 s; the same three as on 4cbdd1a):
 
 | fault | the slip | row it must fail | result |
 |---|---|---|---|
 | logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: 10 failures of 13 cases |
 | bias_dac_mirror | bias_gen's NMD, the mirror that copies the reference into the DAC's current, at one fin in place of three: ib_dac is about a third, and the ring runs far below its bands (0.50 to 2.73 GHz over tt and ss) | unlocked_starts (model) | caught at tt and ss (unlocked_starts 30 of 30); at ff not caught: the faulted model bench stopped before it gave a figure (below) |
 | sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 37.2 to 53.4 mV over tt, ss and ff |
-| flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0664 ns at the fast corner (-0.0930 ns at the slow one) |
+| flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0714 ns at the fast corner (-0.0982 ns at the slow one) |
 
 The DAC mirror's slip at ff: with a third of the DAC's current at 100 C, cki at band 0 code 0
 toggles irregularly (rising edges 254 to 797 ps apart, their mean 1.956 GHz, against 0.896 GHz at
@@ -1098,7 +1090,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 UTC, on commit `4cbdd1a22ff0`; its last line: **SIGNOFF FAIL**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 10:57 UTC, on commit `6ead29d81bff`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -1127,8 +1119,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 U
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.5982 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.343 | us | ff; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.343 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.845 | us | tt; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.845 | us | tt; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 30 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
@@ -1143,10 +1135,10 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 06:04 U
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1054 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03764 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.737 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009901 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1149 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.02993 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.707 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.00987 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->

@@ -1,10 +1,20 @@
-# CI: `.ci/run` takes 1 h 25 min on 8 cores, against the 30 minutes that CI aims at
+# CI: `.ci/run` takes 1 h 18 min on 8 cores, against the 30 minutes that CI aims at
 
 What was run: `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, under
 `/usr/bin/time -v`; each bench's time from its run folder (its command file to the end of its
 log).
 
-Latest (4cbdd1a, junction areas on every device, the three-band ring, no shared block store):
+Latest (6ead29d, the fine sweep's own catch): 1 h 18 min 05 s and 25,636 CPU s (user 25,428,
+system 208), SIGNOFF OPEN: the specification's benches 41 of 41 in 59 min 18 s (3558 s), the
+faults 3 of 4 in 17 min 14 s (1034 s; the DAC mirror's slip at ff is on signoff/pending), the
+unit tests about 2 minutes. Not alone on the machine either: `make wires2x` ran beside it for its
+first 13 minutes and was then stopped, the command of `make model-plots` ran at nice 5 from its
+3rd to its 58th minute, and the lane and model benches at ff 0 C and ss 100 C at nice 5 from its
+40th minute to its end. The lane at tt took 57 min 57 s and 3602 CPU s (block measurements
+1255 CPU s; two lane runs of 215 simulated bits at 4.86 CPU s a bit), the model 1072 to 1115
+CPU s a corner.
+
+Before it (4cbdd1a, junction areas on every device, the three-band ring, no shared block store):
 1 h 24 min 46 s and 27,202 CPU s (user 26,985, system 217), SIGNOFF FAIL on the faults check (the
 DAC mirror's slip not caught at ff: signoff/pending). Not alone on the machine: the lane and
 model benches at ff 0 C and ss 100 C ran beside it at nice 5, and `make wires2x` at nice 19

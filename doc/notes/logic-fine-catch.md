@@ -77,3 +77,10 @@ words before it gave up. T_CATCH 4 (attempt 6) stops those catches but misses re
 0 C, where the code step is largest; the next thing to try is a coarse catch that asks more of
 the votes the slower the clock is known to be (the hand-over's band and code), or a narrower dead
 zone with doubled wires (fd_faster's window).
+
+The benches on the committed change (6ead29d): the model bench of `signoff run` (`.ci/run` on a
+clean clone) gave the taken row's figures at tt, ss and ff (2.845 / 2.323 / 2.776 us, every start
+locked, 2.0 UIpp), `signoff sim ... lane model --corner ff --at temp=0` and `--corner ss --at
+temp=100` gave 3.632 and 3.471 us with no false lock, and `make wires2x` gave 2.779 / 5.626 /
+2.671 us with every start locked, its lane at ss now trained and carried data (0 errors in 288
+bits, 304.6 mVppd).
