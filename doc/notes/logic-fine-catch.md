@@ -12,16 +12,17 @@ Why (the traces of those starts, read state by state and, in the fine sweeps, wo
   slips: the phase runs through the unit interval in 6 to 20 words, the votes come in runs of a
   few words each way, and a run against the sweep brought the 8-word vote average to the catch's
   -3 votes a word. The check then failed (correctly), the warm restart put the frequency loop
-  inside the detector's dead zone, where its dn flags (the long runs of the data) took the clock
+  inside the detector's dead zone, where its dn flags (40 to 59 in those rounds) took the clock
   down to 8 to 14 % slow before the up flags came, and the sweep came up again: about 400 words a
   round, three to five rounds in the starts that missed.
 - Slipping or not, the votes of the loop lean down when the clock is slow: over all the starts'
-  sweeps and checks the summed votes averaged 0.5 to 0.8 votes a word down at ss with the clock
-  3 to 20 % slow, 1.1 to 1.6 at ss 100 C and 1.3 to 2.1 with doubled wires (of about 7.5 votes a
-  word), and 1.2 to 2.0 votes a word down within 0.75 to 1.5 % slow, where the proportional step
-  comes two words after its votes and the phase crosses the half of the interval that votes down
-  faster than the other. So the fine sweep rose at about half its rate and a catch by chance
-  needed only a short run down.
+  sweeps and checks the summed votes averaged 0.5 to 1.4 votes a word down at ss with the clock
+  3 to 20 % slow, 1.1 to 1.6 at ss 100 C, 1.1 to 1.5 at ff and 1.3 to 2.1 with doubled wires (of
+  about 7.5 votes a word), and 1.4 to 2.0 votes a word down within 0.75 to 1.5 % slow (averages
+  over the words of each band of the clock's error, read from the traces). Why they lean down was
+  not traced; near the rate, where the proportional step comes two words after its votes, the
+  loop's own steps may be part of it. So the fine sweep rose at about half its rate and a catch by
+  chance needed only a short run down.
 - With the fine catch right, the fine sweep could still start above the data rate: the coarse
   catch comes some words after the sweep has passed the rate, and with K_B = 2 LSB (0.36 % there)
   one start with doubled wires began its fine sweep 0.3 % fast and swept away from the rate.
