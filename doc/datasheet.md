@@ -518,9 +518,9 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   hand-over's error. The model bench prints the slowest and the fastest first hand-over
   (handover_slowest_pct, handover_fastest_pct).
 - The sweep and the check: the integral sweeps up 1/4 LSB a word until the votes fight the sweep
-  (the clock has passed the data rate and the phase loop holds it); it backs off 2 LSB and sweeps
-  again at 1/16 LSB a word, slowly enough for the loop to hold the phase at once; 32 words after
-  that catch a check offsets the code by -0.75 and then +0.75 LSB for 32 words each with the
+  (the clock has passed the data rate and the phase loop holds it: the votes' 8-word average);
+  it backs off 4 LSB and sweeps again at 1/16 LSB a word, slowly enough for the loop to hold the
+  phase at once, until the votes' 32-word average fights it; 32 words after that catch a check offsets the code by -0.75 and then +0.75 LSB for 32 words each with the
   integral held, and a held phase answers each with at least 12 proportional steps against it.
   Only then is lock raised, so lock means that the phase loop holds the data. A check that fails
   restarts the frequency loop warm from the band and the integral's code (a catch by chance below
