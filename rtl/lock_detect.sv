@@ -56,7 +56,7 @@
 // Ports (sampled and changed on the rising edge of clk):
 //   fd_run, fd_up, fd_dn   count flag-free words (fd_run 0 clears the count)
 //   ph_run, v              run the vote average (v: votes a word, -16 .. 16)
-//   avg_clear              clear the vote average (after a back-off of the sweep)
+//   avg_clear              clear both vote averages (after a back-off of the sweep)
 //   settle_run             count settling words (0 clears)
 //   check_go               1 for one word: start a lock check (ignored while one runs)
 //   lock_run, i_code       watch the held lock; i_code the phase loop's integral code (LSB)
