@@ -171,7 +171,9 @@ took 1 h 18 min 05 s on 8 cores and 25,636 CPU s (user 25,428, system 208), with
 wires2x` beside it for its first 13 minutes (then stopped), and the model plots' command and the
 lane and model benches at ff 0 C and ss 100 C beside it at nice 5:
 the unit tests about 2 minutes, the specification's benches 59 min 18 s, the faults 17 min 14 s
-(signoff/pending: ci-time; doc/notes/ci-time.md).
+(signoff/pending: ci-time; doc/notes/ci-time.md). Alone on the machine, on a clean clone of
+fecfd32 (the same design, docs after it), it took 1 h 06 min 08 s and 26,937 CPU s, with the
+same figures and verdict.
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

@@ -1,10 +1,15 @@
-# CI: `.ci/run` takes 1 h 18 min on 8 cores, against the 30 minutes that CI aims at
+# CI: `.ci/run` takes 1 h 06 min on 8 cores alone, against the 30 minutes that CI aims at
 
 What was run: `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, under
 `/usr/bin/time -v`; each bench's time from its run folder (its command file to the end of its
 log).
 
-Latest (6ead29d, the fine sweep's own catch): 1 h 18 min 05 s and 25,636 CPU s (user 25,428,
+Latest (fecfd32: the design of 6ead29d, with docs after it), alone on the machine: 1 h 06 min
+08 s and 26,937 CPU s (user 26,720, system 217), SIGNOFF OPEN with the same figures: the
+specification's benches 41 of 41 in 46 min 24 s (2784 s; the lane at tt 46 min 05 s, at 5.42 to
+5.53 CPU s a simulated bit), the faults 3 of 4 in 17 min 49 s (1069 s).
+
+On 6ead29d, the fine sweep's own catch: 1 h 18 min 05 s and 25,636 CPU s (user 25,428,
 system 208), SIGNOFF OPEN: the specification's benches 41 of 41 in 59 min 18 s (3558 s), the
 faults 3 of 4 in 17 min 14 s (1034 s; the DAC mirror's slip at ff is on signoff/pending), the
 unit tests about 2 minutes. Not alone on the machine either: `make wires2x` ran beside it for its
