@@ -83,8 +83,10 @@ BITS = 8
 """Width of the DAC code."""
 BANDS = 3
 """Bands of the ring: 0 (lowest) to 2 (top), driven on band0 (LSB) and band1."""
-BENCH_WORKERS = 3
-"""Clock-path runs of the ring bench side by side (one ngspice process a core)."""
+BENCH_WORKERS = 2
+"""Clock-path runs of the ring bench side by side (one ngspice process a core): two, so that the
+bench fits a machine of two cores; its six runs go in three pairs of one band each (codes 0 and
+255 of a band take about the same time), the same CPU seconds as three side by side."""
 START_IC = ".ic v(p2p)={hi} v(p2n)={lo}"
 """Start-up kick on stage 2 alone (the bench nets p2p, p2n on the ring's ports) set 0.2 V apart,
 as the lane starts its slice. The balanced operating point of a symmetric differential ring is an

@@ -10,9 +10,10 @@
 * current, so the low level of each output is vbp and the swing vdd - vbp tracks the current: the
 * delay goes as C * swing / I and the frequency rises with the tail current.
 * Bands: a two-bit code band1 band0 (band0 the LSB). Each output carries a fixed MOS capacitor
-* (NC, 58 fins) and two switched MOS capacitors: A (NCA, 49 fins) on in bands 0 and 1, B (NCB, 100
-* fins) on in band 0 alone. A switched capacitor is on when its channel (can, cbn, ...) is pulled
-* to vss by its NMOS switch (NSA, NSB: half its fins, 260 and 125 ohm on at ss, 0 C, against the
+* (NC, 48 fins of nmos_lvt) and two switched MOS capacitors of nmos_slvt: A (NCA, 70 fins) on in
+* bands 0 and 1, B (NCB, 115 fins) on in band 0 alone. A switched capacitor is on when its channel
+* (can, cbn, ...) is pulled to vss by its NMOS switch (NSA, NSB: half its fins, 35 and 58; the 24-
+* and 50-fin switches of the earlier 49- and 100-fin capacitors were 260 and 125 ohm on at ss, 0 C, against the
 * capacitors' 13-18 kohm at 2-3 GHz), and off when its channel is tied to vdd by a one-fin PMOS
 * (NTA, NTB): the gate then sits at or under its channel, no channel forms, and no node floats (its
 * level would follow leakage). Off, an nmos_lvt fin still loads the output with about 0.023 fF,
@@ -95,18 +96,18 @@ NPD1 outn outn vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej
 NPB1 outn vbp vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ symmetric load: biased half
 NPD2 outp outp vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ symmetric load: diode half
 NPB2 outp vbp vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ symmetric load: biased half
-NC1 vss outn vss vss nmos_lvt nfin=58 l=20n asej={58*a_fin} adej={58*a_fin} psej={58*p_fin} pdej={58*p_fin}   $ fixed MOS load capacitor
-NC2 vss outp vss vss nmos_lvt nfin=58 l=20n asej={58*a_fin} adej={58*a_fin} psej={58*p_fin} pdej={58*p_fin}   $ fixed MOS load capacitor
-NCA1 can outn can vss nmos_lvt nfin=49 l=20n asej={49*a_fin} adej={49*a_fin} psej={49*p_fin} pdej={49*p_fin}   $ capacitor A (bands 0 and 1): on with can at vss, off with can at vdd
-NCA2 cap outp cap vss nmos_lvt nfin=49 l=20n asej={49*a_fin} adej={49*a_fin} psej={49*p_fin} pdej={49*p_fin}   $ capacitor A
-NSA1 can b1b vss vss nmos_lvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}   $ A's switch to vss (band1 low)
-NSA2 cap b1b vss vss nmos_lvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}   $ A's switch to vss
+NC1 vss outn vss vss nmos_lvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ fixed MOS load capacitor
+NC2 vss outp vss vss nmos_lvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ fixed MOS load capacitor
+NCA1 can outn can vss nmos_slvt nfin=70 l=20n asej={70*a_fin} adej={70*a_fin} psej={70*p_fin} pdej={70*p_fin}   $ capacitor A (bands 0 and 1): on with can at vss, off with can at vdd
+NCA2 cap outp cap vss nmos_slvt nfin=70 l=20n asej={70*a_fin} adej={70*a_fin} psej={70*p_fin} pdej={70*p_fin}   $ capacitor A
+NSA1 can b1b vss vss nmos_lvt nfin=35 l=20n asej={35*a_fin} adej={35*a_fin} psej={35*p_fin} pdej={35*p_fin}   $ A's switch to vss (band1 low)
+NSA2 cap b1b vss vss nmos_lvt nfin=35 l=20n asej={35*a_fin} adej={35*a_fin} psej={35*p_fin} pdej={35*p_fin}   $ A's switch to vss
 NTA1 can b1b vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ A's tie to vdd (band1 high): no floating node
 NTA2 cap b1b vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ A's tie to vdd
-NCB1 cbn outn cbn vss nmos_lvt nfin=100 l=20n asej={100*a_fin} adej={100*a_fin} psej={100*p_fin} pdej={100*p_fin}   $ capacitor B (band 0 alone)
-NCB2 cbp outp cbp vss nmos_lvt nfin=100 l=20n asej={100*a_fin} adej={100*a_fin} psej={100*p_fin} pdej={100*p_fin}   $ capacitor B
-NSB1 cbn en0 vss vss nmos_lvt nfin=50 l=20n asej={50*a_fin} adej={50*a_fin} psej={50*p_fin} pdej={50*p_fin}   $ B's switch to vss (band0 and band1 low)
-NSB2 cbp en0 vss vss nmos_lvt nfin=50 l=20n asej={50*a_fin} adej={50*a_fin} psej={50*p_fin} pdej={50*p_fin}   $ B's switch to vss
+NCB1 cbn outn cbn vss nmos_slvt nfin=115 l=20n asej={115*a_fin} adej={115*a_fin} psej={115*p_fin} pdej={115*p_fin}   $ capacitor B (band 0 alone)
+NCB2 cbp outp cbp vss nmos_slvt nfin=115 l=20n asej={115*a_fin} adej={115*a_fin} psej={115*p_fin} pdej={115*p_fin}   $ capacitor B
+NSB1 cbn en0 vss vss nmos_lvt nfin=58 l=20n asej={58*a_fin} adej={58*a_fin} psej={58*p_fin} pdej={58*p_fin}   $ B's switch to vss (band0 and band1 low)
+NSB2 cbp en0 vss vss nmos_lvt nfin=58 l=20n asej={58*a_fin} adej={58*a_fin} psej={58*p_fin} pdej={58*p_fin}   $ B's switch to vss
 NTB1 cbn en0 vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ B's tie to vdd (band0 or band1 high)
 NTB2 cbp en0 vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ B's tie to vdd
 NIP b1b band1 vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ local inverter: b1b = not band1
