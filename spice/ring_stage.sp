@@ -1,5 +1,6 @@
 * ring_stage: differential delay cell of the four-stage ring oscillator that makes the half-rate
-* clock (4 GHz at 8 Gb/s, down to 1.75 GHz for the later continuous-rate mode). After the delay
+* clock (4 GHz at 8 Gb/s, down to 1.75 GHz for the later continuous-rate mode, at every corner and
+* pairing, ss at 100 C among them). After the delay
 * cell of the ported paper (Nguyen Huu Tho, Kyung-Sub Son, Jin-Ku Kang, "A 200Mb/s ~ 3.2Gb/s
 * Referenceless Clock and Data Recovery Circuit With Bidirectional Frequency Detector", IEICE
 * Electronics Express, 2017, section 2.2, Fig. 7): an NMOS pair on a tail biased by vbn, PMOS
@@ -12,13 +13,17 @@
 * Bands: a two-bit code band1 band0 (band0 the LSB). Each output carries a fixed MOS capacitor
 * (NC, 48 fins of nmos_lvt) and two switched MOS capacitors of nmos_slvt: A (NCA, 70 fins) on in
 * bands 0 and 1, B (NCB, 115 fins) on in band 0 alone. A switched capacitor is on when its channel
-* (can, cbn, ...) is pulled to vss by its NMOS switch (NSA, NSB: half its fins, 35 and 58; the 24-
-* and 50-fin switches of the earlier 49- and 100-fin capacitors were 260 and 125 ohm on at ss, 0 C, against the
-* capacitors' 13-18 kohm at 2-3 GHz), and off when its channel is tied to vdd by a one-fin PMOS
-* (NTA, NTB): the gate then sits at or under its channel, no channel forms, and no node floats (its
-* level would follow leakage). Off, an nmos_lvt fin still loads the output with about 0.023 fF,
-* against about 0.06 fF on (an ac run of one 10-fin device at 4 GHz, tt, at the swing's levels):
-* A's and B's 149 fins off add an estimated 3.4 fF to each output in band 2. The local inverter
+* (can, cbn, ...) is pulled to vss by its NMOS switch (NSA, NSB: half its fins, 35 and 58; about
+* 180 and 110 ohm on at ss, 0 C, scaled by the fins from the 260 and 125 ohm of the earlier 24- and
+* 50-fin switches, against the capacitors' 14 and 11 kohm at 2.5 and 2 GHz, tt, by bench mos_cap's
+* capacitance below), and off when its channel is
+* tied to vdd by a one-fin PMOS (NTA, NTB): the gate then sits at or under its channel, no channel
+* forms, and no node floats (its level would follow leakage). Off, a fin still loads the output
+* with its gate's fringe to its own channel: 0.0211 / 0.0226 / 0.0240 fF at ss / tt / ff, the same
+* for nmos_lvt and nmos_slvt and at every gate level, against 0.053 / 0.062 / 0.072 fF on at 0.5 V
+* for nmos_lvt and 0.055 / 0.064 / 0.075 fF for nmos_slvt (bench mos_cap, `python3 -m skacq.bench
+* benches/blocks/mos_cap.sp --corner C` on commit 68b4ed8: one 10-fin device at 4 GHz): A's and
+* B's 185 fins off add an estimated 4.2 fF to each output in band 2. The local inverter
 * NIP/NIN makes b1b = not band1 (A's switches), the local NOR NQP1/NQP2/NQN1/NQN2 makes en0 = not
 * (band0 or band1) (B's), so the cell needs only its two band ports:
 *   band 0 (band1 band0 = 0 0): A and B on, the lowest band (down to 1.75 GHz);
@@ -38,54 +43,85 @@
 * 3.45 GHz (the frequency detector's dead zone, taken as 10 %, and 3 % more under 4 GHz) and its
 * top at or over 4.5 GHz (the specification's rows); its bottom is set by the fast conditions (ff,
 * ss at 100 C), its top by the slow ones (ss with the wires doubled). Band 0 must reach 1.75 GHz at
-* tt, ss and ff: its bottom is set by ss. Band 1 overlaps both by 30 % or more.
+* every corner and pairing: its bottom is set by ss at 100 C (the slow devices hot, where the MOS
+* capacitance a fin is small and the ring runs fast), held at or under about 1.68 GHz there to leave
+* room for mismatch. Band 1 overlaps both by 20 % or more at every condition.
 * Figures (the ring bench, codes 0 and 255 of each band, the slice's clock loads: `signoff sim
 * signoff/skacq.toml ring -j 1 --corner tt,ss,ff`, which ran every row's point at the three corners,
-* and `make corners-cross`, on commit 3dd6bbe, whose bench also ran code 128; transistors,
-* schematic; band ends in GHz; limits: fmin at most 3.5 GHz and 1.75 GHz at tt, ss and ff, fmax at
-* least 4.5 GHz, overlap at least 10 %):
+* and the same with `--corner ss --at temp=100` and `--corner ff --at temp=0` (the pairings of
+* `make corners-cross`), on commit 243f74c; transistors, schematic; band ends in GHz; limits: fmin
+* at most 3.5 GHz, and 1.75 GHz at tt, ss, ff and ss 100 C, fmax at least 4.5 GHz, overlap at
+* least 10 %):
 *   condition                   band 0         band 1         band 2         fmin    fmax    overlap
-*   tt 0.70 V 25 C              1.560-2.873    2.355-4.099    3.032-5.141    1.560   5.141   39.4 %
-*   ss 0.665 V 0 C              1.686-2.952    2.395-4.031    2.978-4.888    1.686   4.888   44.0 %
-*   ff 0.735 V 100 C            1.479-2.815    2.400-4.182    3.259-5.409    1.479   5.409   31.1 %
-*   ss, passives 0.85           1.617-3.011    2.455-4.148    3.111-5.053    1.617   5.053   39.9 %
-*   ff, passives 1.15           1.605-2.795    2.434-4.098    3.192-5.268    1.605   5.268   30.3 %
-*   tt, wires 0.3 fF            1.543-2.823    2.303-3.995    2.939-4.975    1.543   4.975   40.7 %
-*   ss, wires 0.3 fF            1.651-2.879    2.318-3.894    2.858-4.687    1.651   4.687   45.6 %
-*   ff, wires 0.3 fF            1.474-2.784    2.371-4.106    3.191-5.279    1.474   5.279   31.5 %
-*   ss 0.665 V 100 C            1.915-3.088    2.693-4.173    3.319-5.020    1.915   5.020   33.7 %
-*   ff 0.735 V 0 C              1.161-2.492    1.921-3.767    2.687-4.940    1.161   4.940   42.9 %
-* Margins: ring_low_third_band 3.7 % (ss: 1.686 against 1.75 GHz); ring_high 8.6 % (ss), with the
-* wires doubled 4.2 % (ss, 4.687 GHz), with the passives against the process 17 % (ff, 1.15); the
-* smallest overlap 30.3 % (ff, 1.15); the smallest is band 0's with band 1 at every condition, band
-* 1's with band 2 is 51.8 % or more. At ss 100 C band 0 comes down only to 1.915 GHz (not a row there:
-* 4 Gb/s at half rate, 2 GHz, is reached, the 1.75 GHz margin is not), and with the passives at
-* 0.85 as well (a point no row names) band 2's bottom is 3.471 GHz, 13.2 % under 4 GHz.
+*   tt 0.70 V 25 C              1.337-2.504    2.108-3.693    3.045-5.133    1.337   5.133   34.0 %
+*   ss 0.665 V 0 C              1.466-2.553    2.157-3.620    2.958-4.823    1.466   4.823   36.4 %
+*   ff 0.735 V 100 C            1.262-2.448    2.120-3.765    3.318-5.468    1.262   5.468   27.2 %
+*   ss, passives 0.85           1.355-2.592    2.179-3.717    3.089-4.985    1.355   4.985   33.3 %
+*   ff, passives 1.15           1.394-2.445    2.190-3.699    3.244-5.324    1.394   5.324   24.2 %
+*   tt, wires 0.3 fF            1.327-2.466    2.067-3.608    2.950-4.968    1.327   4.968   35.0 %
+*   ss, wires 0.3 fF            1.441-2.498    2.095-3.509    2.839-4.627    1.441   4.627   38.2 %
+*   ff, wires 0.3 fF            1.259-2.426    2.101-3.704    3.246-5.334    1.259   5.334   27.8 %
+*   ss 0.665 V 100 C            1.674-2.689    2.433-3.764    3.287-4.940    1.674   4.940   25.2 %
+*   ff 0.735 V 0 C              0.993-2.161    1.680-3.385    2.744-5.019    0.993   5.019   37.6 %
+* Margins: ring_low_third_band_hot 4.3 % (ss 100 C: 1.674 against 1.75 GHz); ring_low_third_band
+* 16.2 % (ss, 1.466 GHz); ring_high 7.2 % (ss, 4.823 GHz), with the wires doubled 2.8 % (ss, 4.627
+* GHz), with the passives against the process 18.3 % (ff, 1.15); the smallest overlap 24.2 % (ff,
+* 1.15, band 0's with band 1; band 1's with band 2 is 27.2 % or more, at ff); ring_low and
+* ring_low_spread over 50 %. The same runs at points no row names: tt 100 C 1.537-2.669,
+* 2.376-3.894, 3.381-5.341 GHz (overlap 25.9 %); ss 100 C with the passives at 0.85, band 0 down to
+* 1.588 GHz, overlap 22.5 %, band 2's bottom 3.436 GHz (14.1 % under 4 GHz); ss 100 C with the
+* wires doubled 1.644 GHz and 27.3 %.
 * Where 4 GHz sits (band 2; the table's code nearest 4 GHz, `SIGNOFF_CORNER=C python3 -m skacq.ring
-* --table` on commit 77a5608, at tt, ss and ff; elsewhere the bench's codes 0, 128 and 255 of band
-* 2 interpolated by skacq.ring.pchip, within about a code; % under 4 GHz of band 2's bottom and
-* over 4 GHz of its top; step a code near 4 GHz):
-*   tt band 2 code 104 (4.0031 GHz), bottom 24.2 % under, top 28.5 % over, 0.213 % a code
-*   ss code 117 (4.0030 GHz), 25.6 / 22.2 %, 0.192 % a code; ff code 76 (4.0037 GHz), 18.5 /
-*   35.2 %, 0.229 % a code; ss passives 0.85 code 96, 22.2 / 26.3 %; ff passives 1.15 code 89,
-*   20.2 / 31.7 %; wires doubled: tt code 119, 26.5 / 24.4 %; ss code 140, 28.5 / 17.2 %; ff code
-*   87, 20.2 / 32.0 %; ss 100 C code 82, 17.0 / 25.5 %; ff 0 C code 136, 32.8 / 23.5 %.
+* --table` on commit 243f74c, at tt, ss and ff; elsewhere the bench's codes 0 and 255 of band 2 and
+* a clock-path run at code 128 (skacq.ring.run_clock, same commit) interpolated by
+* skacq.ring.pchip, within about a code; % under 4 GHz of band 2's bottom and over 4 GHz of its
+* top; step a code near 4 GHz):
+*   tt band 2 code 103 (4.0017 GHz), bottom 23.9 % under, top 28.3 % over, 0.212 % a code
+*   ss code 122 (4.0010 GHz), 26.1 / 20.6 %, 0.185 % a code; ff code 69 (4.0003 GHz), 17.1 /
+*   36.7 %, 0.232 % a code; ss passives 0.85 code 101, 22.8 / 24.6 %; ff passives 1.15 code 82,
+*   18.9 / 33.1 %; wires doubled: tt code 119, 26.2 / 24.2 %; ss code 146, 29.0 / 15.7 %; ff code
+*   80, 18.9 / 33.4 %; ss 100 C code 88, 17.8 / 23.5 %; ff 0 C code 127, 31.4 / 25.5 %; and at
+*   the extremes of the pairings with the passives: ss 100 C, 0.85, code 67 (14.1 / 27.5 %); ff
+*   0 C, 1.15, code 141 (32.0 / 22.1 %). 4 GHz lies at codes 67 to 146 over these conditions (61
+*   to 149 with the earlier capacitors).
 * Operating point (idac_dnl's tail, one 16-fin tail at 0.22 V: 39.4-90.7 uA at tt, 38.5-89.4 ss,
 * 42.3-96.0 ff, code 0 to 255, commit 77a5608). At 4 GHz (skacq.ring's clock-path deck with the
-* ring's nodes written out, band 2 at the table's codes, from 1.5 to 3 ns, commit 77a5608): stage 1
-* (clk_buf's inputs on it) swings
+* ring's nodes written out, band 2 at the table's codes, from 1.5 to 3 ns, commit 77a5608, with the
+* earlier capacitors, NC 58 and A and B 49 and 100 fins of nmos_lvt, whose band 2 load the present
+* ones match within 2 % of frequency; not run again): stage 1 (clk_buf's inputs on it) swings
 * 0.372-0.633 V (0.260 V peak to peak a side) at tt, 0.306-0.600 (0.294) at ss, 0.452-0.665
 * (0.212) at ff; stage 2 0.306 / 0.338 / 0.254 V; vbp 0.324 / 0.258 / 0.400 V; the tail node 0.26 /
-* 0.19 / 0.34 V on average. cki to ckq is 88.2 / 87.8 / 88.4 degrees (clk_buf hangs on stages 1
-* and 3 only; the table's run at band 2 code 100).
+* 0.19 / 0.34 V on average. cki to ckq is 88.4 / 88.1 / 88.6 degrees (clk_buf hangs on stages 1
+* and 3 only; the table's run at band 2 code 100 on commit 243f74c: 61.76 / 63.84 / 57.49 ps at
+* 3.976 / 3.834 / 4.280 GHz).
 * Sizes: pair and tail 16 fins: at 41-90 uA (2.6-5.6 uA a fin) the pair switches the whole tail
 * and leaves the tail 0.14-0.36 V of Vds at 4 GHz; loads 3 + 3 fins of pmos_slvt (with 2 + 2 fins
 * the swing at the top codes reached 0.51 V at ss and the tail lost its drain voltage; with 4 + 4
-* at this size ss 100 C ran 8.5 % over tt at one current, with 3 + 3 6.2 %); NC 58 fins, A 49 and
-* B 100, sized by the band plan above
-* (doc/notes/clock-three-bands.md has the steps). Cost: the bench's six runs take 172 CPU s at tt
-* (`SIGNOFF_CORNER=tt python3 -m skacq.ring` on commit 77a5608; its nine runs on 3dd6bbe 268-340
-* CPU s a point).
+* at this size ss 100 C ran 8.5 % over tt at one current, with 3 + 3 6.2 %). The capacitors
+* (doc/notes/clock-band0-hot.md has the runs; clock-path runs at one band and code, every other
+* cell as on 34104e8):
+*   - band 0's bottom at ss 100 C had to come from 1.915 to about 1.68 GHz: 14 % more period. There
+*     each fin on (NC, A or B alike) adds 0.44 % of period to band 0, so about 32 fins more on;
+*   - each fin of A or B adds 0.21 % of period to band 2 off, each fin of NC 0.65 % (band 2's top,
+*     ss, wires doubled) to 0.95 % (its bottom, ff): NC loses about a quarter of the fins that A
+*     and B gain. No one cut holds band 2 at both ends, since the fringe moves less with the
+*     process than the channel (0.0211 to 0.0240 fF against 0.053 to 0.072 fF): with 46 fins added
+*     and NC 12 fewer (all nmos_lvt) band 2's top fell 2.2 % at ss with doubled wires and its bottom
+*     rose 1.5 % at ff, and that split grows with the fins added;
+*   - so A and B are nmos_slvt: the same fringe off, and on 3 to 5 % more capacitance over the
+*     swing at ss 100 C (its lower threshold inverts the channel further at the swing's low
+*     levels): 2.5 % off band 0's bottom there at no cost in band 2 (1.6754 against 1.6331 GHz,
+*     band 2 the same to 0.01 %), which takes 36 added fins in place of 46;
+*   - A 70 (+21) and B 115 (+15): A, on in band 1 too, brings band 1 down with band 0, so that
+*     their overlap stays at 24 % or more (ff, passives 1.15), while band 1's overlap with band 2
+*     stays at 27 % or more (ff);
+*   - NC 48 (-10): with 49, band 2's top at ss with doubled wires fell 1.9 % and its bottom at ff
+*     rose 0.8 %; with 48, 1.3 % and 1.8 %: band 2's highest bottom stays where it was (3.318 GHz
+*     at ff, against 3.319 at ss 100 C before) and its top with the wires doubled keeps 2.8 % over
+*     4.5 GHz.
+* Cost: the bench's six runs, two side by side, take 231 / 230 / 241 CPU s at tt / ss / ff and
+* 169 to 260 CPU s at the other points (the signoff sim runs on commit 243f74c); the ring table
+* 366 / 357 / 348 CPU s.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt ring_stage inp inn outp outn vbn vbp band0 band1 vdd vss

@@ -156,7 +156,8 @@ Not met, and not rows: at ss 100 C band 0 comes down to 1.915 GHz only (2 GHz, 4
 rate, is reached; the 12.5 % margin to 1.75 GHz is not), and at ss 100 C with the passives at
 0.85 (a point no row or pairing names) band 2's bottom is 3.471 GHz, 13.2 % under 4 GHz, just over
 3.45 GHz. Band 0 could be taken lower only by more of capacitor B, whose off fins slow band 2,
-and band 2's top with the wires doubled at ss keeps 4.2 % now.
+and band 2's top with the wires doubled at ss keeps 4.2 % now. (Later a locked row, ring_low_third_band_hot, held band 0 at
+ss 100 C too: doc/notes/clock-band0-hot.md has the failure and the capacitors that meet it.)
 
 ## The ring table for the link model
 
