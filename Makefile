@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
 .PHONY: help setup lane model logic logic-synth flow layout-plot test unit signoff pending results plots channel-plots \
-	eye-plot model-plots ring corners-cross frontend fd datapath wires2x margins fd-rates
+	eye-plot model-plots ring mismatch corners-cross frontend fd datapath wires2x margins fd-rates
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
@@ -65,6 +65,9 @@ eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png (transistors, the mod
 
 ring: setup  ## the ring bench at CORNER: the three bands' lowest and highest frequency and the smallest overlap of neighbouring bands
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.ring
+
+mismatch: setup  ## the mismatch bench at CORNER: the DAC's DNL over 50 seeds at every code, and the ring's band ends over 10 seeds where a row names them (ss, ff)
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.mismatch
 
 corners-cross:  ## the ring bench at the pairings that the corners leave out, ss at 100 C and ff at 0 C (not in CI; the datasheet's clock table)
 	@mkdir -p build/corners-cross

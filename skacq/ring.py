@@ -122,15 +122,17 @@ def start_ic(vdd: float, cm: float | None = None, prefix: str = "") -> str:
     return text.format(hi=f"{vdd - 0.05:.3f}", lo=f"{vdd - 0.25:.3f}", cm=f"{cm:.4f}" if cm is not None else "")
 
 
-def reference_source(node: str) -> list[str]:
+def reference_source(node: str, suffix: str = "") -> list[str]:
     """The bench's one reference current, as SPICE lines: IREF_A pushed into node from vdd, with
     IREF_ROUT_OHM across the source (its output resistance). Every bench that feeds bias_gen takes
-    it from here, so that the clock-path search and the lane see the same current."""
-    return [f"Iref vdd {node} {IREF_A:g}", f"Rref vdd {node} {IREF_ROUT_OHM:g}"]
+    it from here, so that the clock-path search and the lane see the same current. suffix names
+    the two elements apart (Iref<suffix>, Rref<suffix>) where a deck holds several bias_gen."""
+    return [f"Iref{suffix} vdd {node} {IREF_A:g}", f"Rref{suffix} vdd {node} {IREF_ROUT_OHM:g}"]
 
 
 def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str | None = None,
-                    wrdata: str = "clocks.dat", cm: float | None = None, loads: dict | None = None) -> str:
+                    wrdata: str = "clocks.dat", cm: float | None = None, loads: dict | None = None,
+                    subckts: dict | None = None, defs: str = "") -> str:
     """The clock-path deck: reference, bias_gen, idac, ring, four clk_buf with the slice's loads.
 
     band: 0, 1 or 2 (band0 its LSB, band1 its MSB, each at vdd for a 1); code: DAC code 0..255
@@ -140,6 +142,10 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
     (V, balanced_cm) that start_ic holds stages 1 and 3 at; None kicks stage 2 alone. loads: F on
     each clock (CLOCK_LOADS_F when None). t_stop_s = 0 gives the deck of the balanced operating
     point alone (no kick, `op`, v(p1p) printed).
+    subckts: {part: subcircuit name} to instantiate in place of the cell of that part (the parts
+    bias_gen, idac, ring, clk_buf; the others keep their cells' names), whose definitions defs
+    (SPICE text) holds, after the cells and levels: the mismatch bench's seed copies
+    (skacq.mismatch) run in this same deck.
     bias_gen, idac with the ring, and the four clk_buf each have their own supply (vdd, vddr,
     vddb), so the deck measures their currents apart: iavg (all), iring (idac and ring), ibuf
     (clk_buf), ibias (bias_gen, with the CTLE's and limiter's mirrors into bench diodes).
@@ -155,21 +161,26 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
         raise ValueError(f"loads must give a load of at least 0 F for each of {CLOCKS}: {loads!r}")
     vdd = _corner_vdd(corner)
     cells = ["bias_gen", "idac", "ring_stage", "clk_buf"]
+    sub = {"bias_gen": "bias_gen", "idac": "idac", "ring": "ring", "clk_buf": "clk_buf"}
+    if set(subckts or {}) - set(sub):
+        raise ValueError(f"subckts: parts {sorted(set(subckts) - set(sub))} are none of {sorted(sub)}")
+    sub.update(subckts or {})
     bits = [f"Vc{i} code{i} 0 {{{'vdd' if (code >> i) & 1 else 0}}}" for i in range(BITS)]
     lines = [
-        f"clock path: bias_gen, idac, ring and four clk_buf, band {band} code {code}",
-        spice.header(corner), spice.netlist_lines(cells), spice.levels(["ring"]),
+        f"clock path: bias_gen, idac, ring and four clk_buf, band {band} code {code}"
+        + ("" if sub["ring"] == "ring" else f" ({', '.join(sub.values())})"),
+        spice.header(corner), spice.netlist_lines(cells), spice.levels(["ring"]), *([defs] if defs else []),
         "Vdd vdd 0 {vdd}", "Vddr vddr 0 {vdd}", "Vddb vddb 0 {vdd}",
         "* bench reference: 20 uA with 1 Mohm output resistance into bias_gen's iref",
         *reference_source("iref"),
-        "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
+        f"Xbias iref ib_ctle ib_lim ib_dac vdd 0 {sub['bias_gen']}",
         "* the CTLE and limiter mirrors go into bench diodes, as their blocks would take them",
         f"NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}", f"NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
         *bits, *(f"Vband{i} band{i} 0 {{{'vdd' if (band >> i) & 1 else 0}}}" for i in range(2)),
-        "Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vddr 0 idac",
-        "Xring vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n vddr 0 ring",
-        "Xbi p1p p1n cki vddb 0 clk_buf", "Xbib p1n p1p ckib vddb 0 clk_buf",
-        "Xbq p3p p3n ckq vddb 0 clk_buf", "Xbqb p3n p3p ckqb vddb 0 clk_buf",
+        f"Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vddr 0 {sub['idac']}",
+        f"Xring vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n vddr 0 {sub['ring']}",
+        f"Xbi p1p p1n cki vddb 0 {sub['clk_buf']}", f"Xbib p1n p1p ckib vddb 0 {sub['clk_buf']}",
+        f"Xbq p3p p3n ckq vddb 0 {sub['clk_buf']}", f"Xbqb p3n p3p ckqb vddb 0 {sub['clk_buf']}",
         *(f"CL{n} {n} 0 {loads[n]:g}" for n in CLOCKS)]
     if t_stop_s == 0:
         return "\n".join(lines + [".control", "op", "print v(p1p)", "echo skacq_run_complete",
@@ -194,10 +205,12 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
 _P1P = re.compile(r"^\s*v\(p1p\)\s*=\s*([-+0-9.eE]+)\s*$", re.M | re.I)
 
 
-def balanced_cm(band: int, code: int, folder: Path, corner: str | None = None) -> float:
+def balanced_cm(band: int, code: int, folder: Path, corner: str | None = None,
+                subckts: dict | None = None, defs: str = "") -> float:
     """The ring's balanced common mode (V): v(p1p) at the operating point of the clock-path deck
-    without a kick (the symmetric ring's equilibrium, where every output sits at one level)."""
-    log = spice.run(clock_path_deck(band, code, 0, corner), Path(folder), "balanced_op")
+    without a kick (the symmetric ring's equilibrium, where every output sits at one level).
+    subckts, defs: as clock_path_deck's."""
+    log = spice.run(clock_path_deck(band, code, 0, corner, subckts=subckts, defs=defs), Path(folder), "balanced_op")
     m = _P1P.search(log)
     if not m:
         raise spice.SpiceError(f"balanced operating point: v(p1p) not printed: {Path(folder) / 'balanced_op.log'}")
@@ -311,23 +324,26 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
 
 
 def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
-              t_stop_s: float | None = None, loads: dict | None = None) -> dict:
+              t_stop_s: float | None = None, loads: dict | None = None,
+              subckts: dict | None = None, defs: str = "") -> dict:
     """Simulate the clock path once in folder (the balanced operating point, then the transient)
     and measure it: measure_clock's dict, plus 'idd_a' (mean supply current of the deck after
     settling, bias_gen's CTLE and limiter mirrors included), 'idd_ring_a' (idac and ring),
     'idd_buf_a' (the four clk_buf), in A, and 'cpu_s' (the CPU time of the ngspice runs that
     ended while it ran, s: its own two runs when nothing else runs beside it).
     t_stop_s: the transient's length (s); None takes the band's bench length (T_RUN_BAND_S). A run
-    with too few edges is run again longer, LONGER_RUNS times at most (LONGER_FACTOR)."""
+    with too few edges is run again longer, LONGER_RUNS times at most (LONGER_FACTOR). subckts,
+    defs: the subcircuits that stand in for the cells (clock_path_deck), e.g. a seed's copies."""
     folder = Path(folder)
     if t_stop_s is None:
         if band not in range(BANDS):
             raise ValueError(f"band must be one of 0..{BANDS - 1}, not {band}")
         t_stop_s = T_RUN_BAND_S[band]
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cm = balanced_cm(band, code, folder, corner)
+    cm = balanced_cm(band, code, folder, corner, subckts, defs)
     for attempt in range(LONGER_RUNS + 1):
-        log = spice.run(clock_path_deck(band, code, t_stop_s, corner, cm=cm, loads=loads), folder, "clock_path")
+        log = spice.run(clock_path_deck(band, code, t_stop_s, corner, cm=cm, loads=loads, subckts=subckts, defs=defs),
+                        folder, "clock_path")
         try:
             m = measure_clock(spice.read_wrdata(folder / "clocks.dat"), vdd=_corner_vdd(corner))
             break

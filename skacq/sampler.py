@@ -10,10 +10,11 @@ SAMPLES fixed seeds of threshold mismatch, and prints
     offset_std_mv     their standard deviation about the mean (mV, n - 1 in the denominator)
     offset_max_mv     the largest magnitude of a seed's offset (mV; its sign is the seed's)
 
-Mismatch law: each transistor i of the sampler gets the instance parameter delvtrand_i = z_i *
-sigma_vt_fin / sqrt(fins_i), z_i a standard normal draw and fins_i = nfin x nf x m of that
-device, read from the sampler subcircuit's text (the netlist that the bench simulates); a device
-whose nfin, nf or m can't be read as a whole number fails the bench. sigma_vt_fin is the corner
+Mismatch law (skacq.seeds, which the clock path's mismatch bench shares): each transistor i of
+the sampler gets the instance parameter delvtrand_i = z_i * sigma_vt_fin / sqrt(fins_i), z_i a
+standard normal draw and fins_i = nfin x nf x m of that device, read from the sampler
+subcircuit's text (the netlist that the bench simulates); a device whose nfin, nf or m can't be
+read as a whole number fails the bench. sigma_vt_fin is the corner
 parameter (the header's `.param sigma_vt_fin`; $SIGNOFF_SIGMA_VT_FIN under signoff). Seed k draws
 its z from numpy's default_rng([SEED, k]) (PCG64), one value a device in the order of the
 subcircuit's device lines, so a seed's draw does not depend on how many seeds run. In ASAP7's
@@ -84,7 +85,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -94,9 +94,9 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, frontend, measure, ring, spice
+from .seeds import (SEED, SeedError, cell_text, device_fins, devices, draw_delvtrand,  # noqa: F401  (the law, shared)
+                    seed_copy, sigma_vt_fin, subckt_lines)
 
-SEED = 20261218
-"""The bench's fixed seed: seed k draws from numpy.random.default_rng([SEED, k])."""
 SAMPLES = 50
 """Seeds of the bench (the specification asks at least 50)."""
 OFFSET_BOUNDS_V = (-0.128, 0.128)
@@ -167,153 +167,8 @@ FLIP = -1
 """decide_from_wave's value for reads that are resolved but not all equal."""
 
 
-class SamplerError(ValueError):
+class SamplerError(SeedError):
     """A sampler measurement that can't be made: missing, garbled or out-of-bounds input."""
-
-
-# ---------------------------------------------------------------------------------------------
-# The netlist: the sampler subcircuit, its devices' sizes, per-seed copies
-
-
-def _logical_lines(text: str) -> list[str]:
-    """SPICE text as logical lines: continuations joined, comments ($ and whole-line *) dropped."""
-    out: list[str] = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise SamplerError("a continuation line with nothing before it")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
-def subckt_lines(text: str, name: str = "sampler") -> list[str]:
-    """The logical lines of subcircuit `name` in a netlist text, from .subckt to .ends.
-
-    Raises SamplerError when it is missing, appears twice, is not closed, or holds a subcircuit
-    instance (its devices would escape the mismatch)."""
-    lines = _logical_lines(text)
-    starts = [i for i, l in enumerate(lines) if l.split()[:2] == [".subckt", name] or
-              [w.lower() for w in l.split()[:2]] == [".subckt", name.lower()]]
-    if len(starts) != 1:
-        raise SamplerError(f"subcircuit {name}: found {len(starts)} times in the netlist")
-    i = starts[0]
-    for j in range(i + 1, len(lines)):
-        w = lines[j].split()
-        if w[0].lower() == ".subckt":
-            raise SamplerError(f"subcircuit {name}: a nested subcircuit")
-        if w[0].lower() == ".ends":
-            body = lines[i:j + 1]
-            if any(l[0] in "xX" for l in body[1:-1]):
-                raise SamplerError(f"subcircuit {name}: holds a subcircuit instance")
-            return body
-    raise SamplerError(f"subcircuit {name}: no .ends")
-
-
-_PARAM = re.compile(r"(\w+)\s*=\s*(\S+)")
-
-
-def _whole(value: str, what: str) -> int:
-    try:
-        f = float(value)
-    except ValueError:
-        raise SamplerError(f"{what} = {value!r} is not a number") from None
-    if not (math.isfinite(f) and f == int(f) and f >= 1):
-        raise SamplerError(f"{what} = {value!r} is not a whole number of at least 1")
-    return int(f)
-
-
-def device_fins(line: str) -> tuple[str, int]:
-    """(name, fins) of one transistor line: fins = nfin x nf x m (nf and m default to 1).
-
-    Raises SamplerError when nfin is missing or any of nfin, nf, m is not a whole number."""
-    head = line.split("=")[0].split()
-    if len(head) < 6:
-        raise SamplerError(f"transistor line too short: {line!r}")
-    name = head[0]
-    params = {k.lower(): v for k, v in _PARAM.findall(line)}
-    if "nfin" not in params:
-        raise SamplerError(f"{name}: no nfin")
-    fins = _whole(params["nfin"], f"{name} nfin")
-    for k in ("nf", "m"):
-        if k in params:
-            fins *= _whole(params[k], f"{name} {k}")
-    return name, fins
-
-
-def devices(body: list[str]) -> dict[str, int]:
-    """Transistors of a subcircuit body (subckt_lines) in their order: {name: fins}.
-
-    A transistor is a line whose name starts with N or M (ASAP7's BSIM-CMG instances start with N);
-    R, C, L, V, I lines are passives and sources. Any other element fails."""
-    out: dict[str, int] = {}
-    for line in body[1:-1]:
-        c = line[0].upper()
-        if c in "NM":
-            name, fins = device_fins(line)
-            if name.lower() in (n.lower() for n in out):
-                raise SamplerError(f"device {name} twice")
-            out[name] = fins
-        elif c not in "RCLVI":
-            raise SamplerError(f"element the bench can't give mismatch to: {line!r}")
-    if not out:
-        raise SamplerError("no transistor in the subcircuit")
-    return out
-
-
-def seed_copy(body: list[str], new_name: str, delvt: dict[str, float]) -> str:
-    """The subcircuit as `new_name`, with delvtrand=<V> on each transistor named in delvt.
-
-    Every transistor must be given one, and none may carry delvtrand already."""
-    devs = devices(body)
-    if set(delvt) != set(devs):
-        raise SamplerError(f"delvtrand for {sorted(delvt)} against devices {sorted(devs)}")
-    head = body[0].split()
-    out = [" ".join([head[0], new_name] + head[2:])]
-    for line in body[1:-1]:
-        name = line.split()[0]
-        if name in delvt:
-            if "delvtrand" in line.lower():
-                raise SamplerError(f"{name} already carries delvtrand")
-            v = float(delvt[name])
-            if not math.isfinite(v):
-                raise SamplerError(f"{name}: delvtrand {v}")
-            line = f"{line} delvtrand={v:.6e}"
-        out.append(line)
-    out.append(f".ends {new_name}")
-    return "\n".join(out) + "\n"
-
-
-def draw_delvtrand(devs: dict[str, int], sigma_vt_fin: float, k: int, seed: int = SEED) -> dict[str, float]:
-    """Seed k's threshold shifts (V): z_i sigma_vt_fin / sqrt(fins_i), z from default_rng([seed, k])
-    in the order of devs."""
-    if not (math.isfinite(sigma_vt_fin) and sigma_vt_fin >= 0):
-        raise SamplerError(f"sigma_vt_fin = {sigma_vt_fin}")
-    z = np.random.default_rng([seed, k]).standard_normal(len(devs))
-    return {n: float(zi * sigma_vt_fin / math.sqrt(f)) for zi, (n, f) in zip(z, devs.items())}
-
-
-def cell_text(cell: str = "sampler") -> str:
-    """The text that holds a cell's subcircuit: $SIGNOFF_NETLIST under signoff, else spice/CELL.sp."""
-    path = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else ROOT / "spice" / f"{cell}.sp"
-    if not path.exists():
-        raise SamplerError(f"netlist missing: {path}")
-    return path.read_text()
-
-
-def sigma_vt_fin(corner: str | None) -> float:
-    """The corner's sigma_vt_fin (V): $SIGNOFF_SIGMA_VT_FIN under signoff, else the header's .param."""
-    if corner is None and os.environ.get("SIGNOFF_SIGMA_VT_FIN"):
-        return float(os.environ["SIGNOFF_SIGMA_VT_FIN"])
-    m = re.findall(r"^\s*\.param\s+sigma_vt_fin\s*=\s*([-+0-9.eE]+)\s*$", spice.header(corner), re.M | re.I)
-    if len(m) != 1:
-        raise SamplerError(f"the corner's header gives sigma_vt_fin {len(m)} times")
-    return float(m[0])
 
 
 # ---------------------------------------------------------------------------------------------
@@ -751,7 +606,7 @@ def main(argv=None) -> int:
     folder = Path(a.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sampler" / name)
     cpu0 = _child_cpu()
     try:
-        body = subckt_lines(cell_text())
+        body = subckt_lines(cell_text("sampler"), "sampler")
         devs = devices(body)
         sigma = sigma_vt_fin(a.corner)
         load = corner_load(a.corner, folder)
@@ -768,7 +623,7 @@ def main(argv=None) -> int:
         want = clk_buf_edges(a.corner, folder / "clk_buf", load)
         run = OffsetRunner(a.corner, folder / "runs", copies, load, a.jobs, want)
         res = bisect(run, len(copies))
-    except (spice.SpiceError, SamplerError, OSError) as err:
+    except (spice.SpiceError, SeedError, OSError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     off = dict(zip(copies, res.offsets))

@@ -152,7 +152,8 @@ def finer_step(deck: str, share: float = RETRY_STEP) -> tuple[str, list[tuple[fl
     return out, changes
 
 
-def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = None) -> str:
+def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = None,
+        tolerate: re.Pattern | None = None) -> str:
     """Run one deck (title line first, .end last) in folder; return the log text.
 
     The deck's .control block must `echo skacq_run_complete` as its last step: an aborted ASAP7
@@ -160,9 +161,12 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
     A run that stops on "Timestep too small" is run once more at a finer step (finer_step, RETRY_STEP
     of the largest step it asked), in the same folder, and says so on stderr; the first run's log
     is kept as NAME.coarse.log. A second stop, or any other failure, raises SpiceError.
+    tolerate: a pattern of whole log lines that the deck handles itself (a deck that retries a
+    failed operating point another way and marks each result it got); such lines are not errors.
     """
+    kw = {} if tolerate is None else {"tolerate": tolerate}
     try:
-        return _run_once(deck, folder, name, timeout_s)
+        return _run_once(deck, folder, name, timeout_s, **kw)
     except SpiceError as err:
         if "Timestep too small" not in str(err):
             raise
@@ -176,10 +180,16 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
     said = ", ".join(f"{a * 1e12:.4g} ps -> {b * 1e12:.4g} ps" for a, b in steps)
     print(f"# {name}: timestep too small in {folder}; run again once at a finer largest step ({said})",
           file=sys.stderr, flush=True)
-    return _run_once(finer, folder, name, timeout_s)
+    return _run_once(finer, folder, name, timeout_s, **kw)
 
 
-def _run_once(deck: str, folder: Path, name: str, timeout_s: float | None) -> str:
+def _error_lines(log: str, tolerate: re.Pattern | None) -> list[str]:
+    """The log's lines that hold an error (_ERROR), less those that tolerate matches whole."""
+    return [l for l in log.splitlines() if _ERROR.search(l) and not (tolerate and tolerate.fullmatch(l))]
+
+
+def _run_once(deck: str, folder: Path, name: str, timeout_s: float | None,
+              tolerate: re.Pattern | None = None) -> str:
     """One ngspice run of deck in folder (run, without the retry)."""
     folder = Path(folder).absolute()  # ngspice runs in folder: a relative path would point elsewhere
     folder.mkdir(parents=True, exist_ok=True)
@@ -194,9 +204,9 @@ def _run_once(deck: str, folder: Path, name: str, timeout_s: float | None) -> st
         raise SpiceError(f"{name}: ngspice did not finish") from e
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [m.group(0) for m in _ERROR.finditer(log)]
+    bad = _error_lines(log, tolerate)
     if done.returncode != 0 or bad or END_MARK not in log:
-        lines = [l for l in log.splitlines() if _ERROR.search(l)][:5]
+        lines = bad[:5]
         raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}, "
                          f"{'end reached' if END_MARK in log else 'end not reached'}): {lines}; log {folder / (name + '.log')}")
     return log

@@ -193,7 +193,7 @@ def test_fins_are_nfin_times_fingers_times_multiplier():
                                   "N1 a b c d nmos_lvt nfin=4 nf=1.5 l=20n", "N1 a b c d nmos_lvt nfin=0",
                                   "N1 a b c d nmos_lvt nfin=4 m=x"])
 def test_a_device_whose_size_cant_be_read_raises(line):
-    with pytest.raises(sm.SamplerError):
+    with pytest.raises(sm.SeedError):
         sm.device_fins(line)
 
 
@@ -221,7 +221,7 @@ def test_the_law_reads_fins_through_nf_and_m():
 
 
 def test_the_project_sampler_parses_and_every_device_is_sized():
-    body = sm.subckt_lines((ROOT / "spice" / "sampler.sp").read_text())
+    body = sm.subckt_lines((ROOT / "spice" / "sampler.sp").read_text(), "sampler")
     devs = sm.devices(body)
     assert {"NT", "N1", "N2", "N3", "N4", "NP3", "NP4"} <= set(devs)
     assert devs["N1"] == devs["N2"] and devs["N3"] == devs["N4"] and devs["NP3"] == devs["NP4"]
@@ -236,21 +236,21 @@ def test_a_seed_copy_puts_delvtrand_on_every_device():
     dev = [l for l in lines if l.startswith("N")]
     assert len(dev) == 3 and all("delvtrand=" in l for l in dev)
     assert "delvtrand=-2.000000e-03" in dev[1] and "nf=2" in dev[1]
-    with pytest.raises(sm.SamplerError):
+    with pytest.raises(sm.SeedError):
         sm.seed_copy(body, "x", {"NA": 0.001})
-    with pytest.raises(sm.SamplerError):
+    with pytest.raises(sm.SeedError):
         sm.seed_copy(sm.subckt_lines(SUB.replace("l=20n   $", "l=20n delvtrand=0.01 $"), "cell"), "x",
                      {"NA": 0.0, "NB": 0.0, "NC": 0.0})
 
 
 def test_a_missing_or_hiding_subcircuit_raises():
-    with pytest.raises(sm.SamplerError, match="found 0"):
+    with pytest.raises(sm.SeedError, match="found 0"):
         sm.subckt_lines(SUB, "sampler")
-    with pytest.raises(sm.SamplerError, match="instance"):
+    with pytest.raises(sm.SeedError, match="instance"):
         sm.subckt_lines(SUB.replace("R1 x y 1k", "X1 x y inv"), "cell")
-    with pytest.raises(sm.SamplerError, match="no .ends"):
+    with pytest.raises(sm.SeedError, match="no .ends"):
         sm.subckt_lines(SUB.replace(".ends cell", ""), "cell")
-    with pytest.raises(sm.SamplerError, match="element"):
+    with pytest.raises(sm.SeedError, match="element"):
         sm.devices(sm.subckt_lines(SUB.replace("R1 x y 1k", "Bx x 0 v=1"), "cell"))
 
 

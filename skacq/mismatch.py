@@ -1,0 +1,696 @@
+"""The clock path over seeded mismatch: the mismatch bench (`python3 -m skacq.mismatch`).
+
+What it measures, at the corner that $SIGNOFF_CORNER names (tt by hand), with each seed's own copy
+of bias_gen, of idac and of the ring's four ring_stage, and prints
+
+    idac_dnl_min_lsb   the smallest DNL of the DAC over every code and DAC seed (LSB)
+    idac_dnl_max_lsb   the largest (LSB)
+    idac_seeds         the DAC seeds behind them (DAC_SEEDS, at least 50)
+    ring_fmax_ghz      the lowest over the ring seeds of each seed's highest band end (band 2 code 255, GHz)
+    ring_fmin_ghz      the highest over the ring seeds of each seed's lowest band end (band 0 code 0, GHz)
+    ring_overlap_pct   the smallest over the ring seeds of each seed's smallest overlap of neighbouring
+                       bands (skacq.ring.band_figures' definition, from all six runs, %)
+    ring_seeds         the ring seeds behind them (RING_SEEDS, at least 10)
+
+and, for the designer, the worst seed and code of each DNL figure (idac_dnl_min_seed,
+idac_dnl_min_code, idac_dnl_max_seed, idac_dnl_max_code), the seeds whose DAC has a falling step
+(idac_falling_seeds: a DNL under -1 LSB) and that miss either DNL row (idac_failing_seeds), the
+spread of the tail current over the DAC seeds at codes 0, 128 and 255 (idac_tail_cCODE_ua, the
+mean, and idac_tail_cCODE_sigma_pct, its standard deviation as a share of it), the worst ring seed
+of each ring figure (ring_fmax_seed, ring_fmin_seed, ring_overlap_seed), each seed's DNL ends
+and band ends on stderr, and the CPU seconds of the DAC part and of the ring part. Stages go to
+stderr. The cells are $SIGNOFF_NETLIST's under signoff, else spice/*.sp; the ring level is
+spice/ring.sp; the corner is $SIGNOFF_HEADER / $SIGNOFF_CORNER (skacq.spice.header).
+
+Mismatch law: the sampler bench's (skacq.seeds: delvtrand = z sigma_vt_fin / sqrt(nfin nf m) on
+every transistor of a fixed-seed copy). Seed k copies bias_gen as bias_gen_s<k>, idac as idac_s<k>
+and ring_stage once for each stage of the ring (ring_stage_s<k>_1 .. _4, each its own draw), and the
+ring level as ring_s<k> with its four stages renamed to them (ring_copy). Each copy draws stream j
+of seed k, default_rng([SEED, k, j]) with j = STREAMS[cell] (STAGE_STREAM + i for stage i), so a
+seed's draws are reproducible, are independent between cells, and do not depend on how many seeds
+run or on the other cells' devices. The DAC of ring seed k is DAC seed k's copy, the same draw.
+clk_buf stays nominal: it takes the ring's phases after the frequency is set (its input is
+AC-coupled and self-biased, spice/clk_buf.sp), so its mismatch moves duty and phase, not the band
+ends that the rows hold; and the bench reference and the bench diodes on ib_ctle and ib_lim are
+the bench's, not the IP's.
+
+The DAC's steps (dac_deck, over DAC_SEEDS seeds): "the DAC's output current into the ring's tails
+at every code; an LSB is that seed's own mean step, (I(255) - I(0)) / 255" (the specification's
+rows). DNL at code k = (I(k+1) - I(k)) / LSB - 1, for k = 0 .. 254 (the step from code k to k + 1);
+idac_dnl_min_lsb and _max_lsb are the smallest and largest over every code and seed. The current
+into the ring's tails is that of the seed's four tails alone, held at the ring's tail voltage: the
+seed's bias_gen copy, fed the bench reference, sources ib_dac into its idac copy, whose vbn drives
+the tail devices of the seed's four ring_stage copies (tail_lines: each with its own stage's draw,
+the draw that the ring part's stage has), their drains held at TAIL_V by one source whose current
+is the figure. Why the tails alone and not the four whole stages at DC (each input held so that
+one side carries the tail, on a supply of their own): the stages draw no DC current into vbn or
+vbp, so the DAC's operating point and each tail's current are the same either way but for the
+tail's drain voltage, which a held stage sets by its input device (a nominal stage's tail node at
+0.33 to 0.23 V from code 0 to 255 at tt, 0.27 to 0.16 V at ss, 0.40 to 0.29 V at ff) and TAIL_V
+holds at 0.22 V; the DNL hardly moves with it (TAIL_V at 0.19 and 0.34 V moved each DNL end of five
+seeds by under 0.6 %); and the 27 devices of each stage cost four times the CPU: one seed's 256
+codes took 55 CPU s with its four stages, 13 CPU s with its four tails (tt;
+doc/notes/mismatch-bench.md). The tails are picked out by the cell's ports, not
+by name: every transistor of ring_stage with its gate on vbn, which must have its source and bulk
+on vss (tail_lines refuses another tail, so a redesign that changes it fails the bench, it is not
+measured wrong). bias_gen and idac are copied whole, whatever devices they hold.
+The codes come from DC operating points in a `.control` loop with `alter` on the code sources (as
+benches/blocks/idac_dnl.sp does), with reltol 1e-5 (idac_dnl's note: ngspice's default 1e-3
+accepts branch currents about 0.1 % off, about an LSB, and read steps of 0.61 to 1.39 LSB where
+1e-5 read 0.81 to 1.01). Seeds may sit side by side in one deck sharing the code sources
+(--seeds-per-deck), but one seed a deck costs least and converges best (SEEDS_PER_DECK), and the
+decks run --jobs side by side. Each op tries the methods of OP_LADDER until one converges and marks
+its code; a code that none converges, or a current that is not finite, fails the bench
+(read_dac_table). A seed whose current falls or is flat over the codes gives its failing DNL
+(dnl), not a crash.
+
+The ring's band ends (over RING_SEEDS seeds): skacq.ring's clock-path deck (clock_path_deck with
+the seed's copies in place of the cells, measure_clock, band_figures), run only at the codes and
+bands that the locked rows need at the corner (ring_points: read from the locked rows whose
+figure is mismatch.ring_*): ring_fmax_ghz (band 2 code 255) and ring_fmin_ghz (band 0 code 0) at
+ss, ring_overlap_pct (all six runs) at ff; at tt no ring row is named, so the ring part does not
+run there and its figures are not printed. signoff run judges each row at the corners the row
+names only (`signoff sim ... --corner C` is another matter: it holds every row of the bench at C,
+and at tt it listed the four ring rows as not measured; doc/notes/mismatch-bench.md). --ring-runs
+all runs all six at any corner. The runs are T_RUN_S long (the code 0 runs as
+skacq.ring.T_RUN_BAND_S, the code 255 runs shorter: T_RUN_TOP_S' note). A seed whose ring does not
+oscillate at a point (skacq.ring.TooFewEdges after the longer runs) or whose band does not tune
+gives a figure that fails its row (seed_ring_figures: 0 GHz for its highest band end,
+NO_LOW_END_GHZ for its lowest, 0 % overlap), and the bench says on stderr what it saw.
+
+Cost (doc/notes/ci-time.md and doc/notes/mismatch-bench.md have the runs): see CPU_NOTE.
+"""
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ROOT, ring, spice
+from .seeds import SEED, SeedError, cell_text, devices, draw_delvtrand, seed_copy, sigma_vt_fin, subckt_lines
+
+DAC_SEEDS = 50
+"""DAC seeds of the bench (the specification's rows ask at least 50)."""
+RING_SEEDS = 10
+"""Ring seeds of the bench (at least 10): seeds 0 .. RING_SEEDS - 1, each with its DAC seed's copies."""
+CELLS = ("bias_gen", "idac", "ring_stage")
+"""The cells that get mismatch; clk_buf stays nominal (the module's docstring says why)."""
+STREAMS = {"bias_gen": 1, "idac": 2}
+"""Stream j of seed k (default_rng([SEED, k, j])) that each cell's copy draws from."""
+STAGE_STREAM = 10
+"""Ring stage i (1 .. 4) of seed k draws stream STAGE_STREAM + i."""
+BITS = ring.BITS
+CODES = 2 ** BITS
+TAIL_V = 0.22
+"""The voltage (V) at which the DAC part holds the drains of each seed's four tails: the hold of
+benches/blocks/idac_dnl.sp. In the ring the tail node sits at 0.26 / 0.19 / 0.34 V on average at
+4 GHz (tt / ss / ff; spice/ring_stage.sp's header); the DNL, a ratio of steps of one current, moves
+little with it (TAIL_V's check in doc/notes/mismatch-bench.md)."""
+TAIL_GATE = "vbn"
+"""The port of ring_stage that biases its tail: a transistor of ring_stage whose gate is on it,
+source and bulk on vss, is a tail (tail_lines)."""
+R_CODE_OHM = 1e3
+"""Source resistance of each code line (ohm), as a logic output drives it."""
+OP_LADDER = ("optran 0 0 1 0 0 0", "optran 0 1 0 0 0 0", "optran 1 1 1 100n 10u 0")
+"""How each code's operating point is tried (ngspice's optran: direct iteration, gmin stepping,
+source stepping on or off, then the transient op's step and length, 0 for none): source stepping
+alone, gmin stepping alone, ngspice's whole procedure with a 10 us transient op. Each code tries
+first the one of the first two that last converged in the deck, then the other, then the third.
+On the present cells source stepping alone costs least (about 100 Newton iterations a code at tt,
+a third of gmin stepping's), but at ss it failed at most codes of some seeds (a NaN iterate),
+where gmin stepping converged: with the two always in that order, ss seed 0 failed source
+stepping at 251 of 256 codes and its deck took about 200 CPU s; taking the last that converged
+first, 3 codes took a second try (doc/notes/mismatch-bench.md). A code that no try converges
+fails the bench (its ok stays 0)."""
+OP_FAILED = re.compile(r"\s*(Error: The operating point could not be simulated successfully\.|"
+                       r"Error: Transient op failed, timestep too small|doAnalyses: OP: .*|op simulation\(s\) aborted)\s*")
+"""The log lines of an op that failed, which the DAC deck retries (OP_LADDER) and marks itself:
+skacq.spice.run does not count them as errors."""
+SEEDS_PER_DECK = 1
+"""DAC seeds in one deck. Source stepping shares its steps over the whole deck, and each step must
+converge for every seed in it: at tt, ten seeds in one deck took 275 Newton iterations an op
+against 95 for one seed alone, about 3.3 times the CPU a seed, and five seeds with their four ring
+stages each did not converge at code 0 at all (a NaN iterate, then no operating point:
+doc/notes/mismatch-bench.md). One seed a deck costs least and converges; --seeds-per-deck sets
+more."""
+DC_OPTIONS = ".option reltol=1e-5 abstol=1e-15 itl1=400"
+"""The DAC decks' options: reltol 1e-5 for the steps (the module's docstring, as idac_dnl). Which
+methods each op tries is OP_LADDER's (optran sets them, over noopiter, gminsteps and srcsteps)."""
+T_RUN_TOP_S = (3.5e-9, 3e-9, 2.5e-9)
+"""Length (s) of a code-255 run in each band: skacq.ring.T_SETTLE_S (1.5 ns) of start-up, then 2.0,
+1.5 and 1.0 ns measured, 4.6 periods or more at the lowest code-255 frequency that each band
+reached over the specification's range (2.49, 3.77 and 4.69 GHz: band 0 at ff 0 C, bands 1 and 2
+at ss with the wires doubled; spice/ring_stage.sp's table) and a few per cent under it (mismatch
+moves a band end by about 1 %). skacq.ring.T_RUN_BAND_S (5.5, 4 and 3.5 ns) is sized for each
+band's code 0; the code 0 runs take it as it is."""
+RING_FIGURES = {"ring_fmax_ghz": [(2, 255)], "ring_fmin_ghz": [(0, 0)],
+                "ring_overlap_pct": [(b, c) for b in range(ring.BANDS) for c in (0, 2 ** BITS - 1)]}
+"""The (band, code) runs that each ring figure needs."""
+TAIL_CODES = (0, 128, 255)
+"""Codes at which the bench prints the spread of the tail current over the DAC seeds."""
+CPU_NOTE = "doc/notes/mismatch-bench.md"
+
+
+class MismatchError(ValueError):
+    """A mismatch measurement that can't be made: a missing or garbled table or run."""
+
+
+def _cpu() -> float:
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def stage(text: str) -> None:
+    """A stage line on stderr."""
+    print(f"# mismatch: {text}", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------------------------------------
+# The netlist: each seed's copies of bias_gen, idac and the ring
+
+
+def instance_cell(line: str) -> str:
+    """The subcircuit an X line instantiates: its last word that is not a parameter."""
+    words = [w for w in line.split() if "=" not in w]
+    if len(words) < 2 or words[0][0] not in "xX":
+        raise SeedError(f"not a subcircuit instance: {line!r}")
+    return words[-1]
+
+
+def ring_copy(body: list[str], new_name: str, stage_names: list[str], cell: str = "ring_stage") -> str:
+    """The ring level (subckt_lines(..., instances=True) of spice/ring.sp) as new_name, its
+    instances of `cell` renamed in their order to stage_names (one name an instance).
+
+    Raises SeedError when the level holds another subcircuit instance or a transistor (either would
+    escape the seed's draws), or when the number of stages is not len(stage_names)."""
+    head = body[0].split()
+    out = [" ".join([head[0], new_name] + head[2:])]
+    names = list(stage_names)
+    found = 0
+    for line in body[1:-1]:
+        c = line[0].upper()
+        if c == "X":
+            sub = instance_cell(line)
+            if sub.lower() != cell.lower():
+                raise SeedError(f"the ring level instantiates {sub}, not only {cell}: {line!r}")
+            if found >= len(names):
+                raise SeedError(f"the ring level has more than {len(names)} {cell} instances")
+            words = line.split()
+            i = max(j for j, w in enumerate(words) if "=" not in w)
+            words[i] = names[found]
+            line = " ".join(words)
+            found += 1
+        elif c in "NM":
+            raise SeedError(f"a transistor in the ring level, which its copy would not give a draw: {line!r}")
+        out.append(line)
+    if found != len(names):
+        raise SeedError(f"the ring level has {found} {cell} instances, {len(names)} stage copies given")
+    out.append(f".ends {new_name}")
+    return "\n".join(out) + "\n"
+
+
+def stage_count(body: list[str], cell: str = "ring_stage") -> int:
+    """The number of `cell` instances in the ring level."""
+    return sum(1 for l in body[1:-1] if l[0] in "xX" and instance_cell(l).lower() == cell.lower())
+
+
+def read_bodies() -> dict[str, list[str]]:
+    """The subcircuits that get mismatch, as subckt_lines: bias_gen, idac and ring_stage from
+    $SIGNOFF_NETLIST (else spice/CELL.sp), and the ring level (spice/ring.sp)."""
+    out = {c: subckt_lines(cell_text(c), c) for c in CELLS}
+    path = ROOT / "spice" / "ring.sp"
+    if not path.exists():
+        raise SeedError(f"the ring level is missing: {path}")
+    out["ring"] = subckt_lines(path.read_text(), "ring", instances=True)
+    return out
+
+
+@dataclass
+class SeedCopy:
+    """Seed k's copies: names {part: subcircuit} for bias_gen, idac and ring (skacq.ring's
+    clock_path_deck takes them as its subckts), stages (the ring's stage copies in order), defs
+    (the SPICE text of every copy) and draws ({subcircuit: {device: delvtrand, V}})."""
+    k: int
+    names: dict
+    stages: list
+    defs: str
+    draws: dict = field(default_factory=dict)
+
+
+def seed_copies(k: int, bodies: dict[str, list[str]], sigma: float) -> SeedCopy:
+    """Seed k's copies of bias_gen, idac, each ring stage and the ring level (module docstring)."""
+    if not (isinstance(k, (int, np.integer)) and k >= 0):
+        raise SeedError(f"seed {k!r} is not a whole number of at least 0")
+    draws, defs = {}, []
+    names = {"bias_gen": f"bias_gen_s{k}", "idac": f"idac_s{k}", "ring": f"ring_s{k}"}
+    for cell in ("bias_gen", "idac"):
+        d = draw_delvtrand(devices(bodies[cell]), sigma, (k, STREAMS[cell]))
+        draws[names[cell]] = d
+        defs.append(seed_copy(bodies[cell], names[cell], d))
+    n = stage_count(bodies["ring"])
+    if n < 1:
+        raise SeedError("the ring level has no ring_stage instance")
+    stages = [f"ring_stage_s{k}_{i}" for i in range(1, n + 1)]
+    st_devs = devices(bodies["ring_stage"])
+    for i, name in enumerate(stages, start=1):
+        d = draw_delvtrand(st_devs, sigma, (k, STAGE_STREAM + i))
+        draws[name] = d
+        defs.append(seed_copy(bodies["ring_stage"], name, d))
+    defs.append(ring_copy(bodies["ring"], names["ring"], stages))
+    return SeedCopy(k=k, names=names, stages=stages, defs="".join(defs), draws=draws)
+
+
+# ---------------------------------------------------------------------------------------------
+# The DAC part: the tail current at every code, its DNL
+
+
+def tail_lines(body: list[str], draw: dict[str, float], suffix: str, drain: str, gate: str) -> list[str]:
+    """The tails of one ring_stage copy as device lines of their own: each transistor of the cell
+    (body, subckt_lines) whose gate is the TAIL_GATE port, renamed <name><suffix>, its drain on
+    `drain`, its gate on `gate`, its source and bulk on ground (0), with its delvtrand from the
+    copy's draw ({device: V}) and its other parameters as the cell has them.
+
+    Raises SeedError when the cell has no such transistor, or one whose source or bulk is not the
+    cell's vss port (a tail that is not a plain device to ground can't be held alone)."""
+    ports = [w.lower() for w in body[0].split()[2:]]
+    if TAIL_GATE not in ports or "vss" not in ports:
+        raise SeedError(f"ring_stage has no {TAIL_GATE} or vss port: {body[0]!r}")
+    out = []
+    for line in body[1:-1]:
+        w = line.split()
+        if w[0][0] not in "NMnm" or len(w) < 6 or w[2].lower() != TAIL_GATE:
+            continue
+        if w[3].lower() != "vss" or w[4].lower() != "vss":
+            raise SeedError(f"a tail of ring_stage whose source or bulk is not vss: {line!r}")
+        if w[0] not in draw:
+            raise SeedError(f"no draw for ring_stage's {w[0]}")
+        out.append(" ".join([w[0] + suffix, drain, gate, "0", "0"] + w[5:]) + f" delvtrand={draw[w[0]]:.6e}")
+    if not out:
+        raise SeedError(f"ring_stage has no transistor with its gate on {TAIL_GATE}")
+    return out
+
+
+def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[str]], codes: int = CODES,
+             table: str = "dac.txt", tail_v: float = TAIL_V) -> str:
+    """One DAC deck: the seeds' copies side by side, all sharing the code sources; `codes` codes
+    (0 .. codes - 1; CODES for the bench) from DC operating points in a .control loop with alter,
+    each op checked; writes code, ok (1 where the op converged) and itail_s<k> (A, into seed k's
+    four tails) to `table`.
+
+    Per seed: the bench reference (skacq.ring.reference_source) into bias_gen_s<k>'s iref; its
+    CTLE and limiter mirrors into bench diodes (as the clock-path deck); ib_dac into idac_s<k>;
+    vbn on the tails of the seed's ring stage copies (tail_lines, each stage's own draw), their
+    drains held at tail_v by Vt_s<k>, whose current is the DAC's output into the ring's tails."""
+    if not copies or codes < 2 or codes > CODES:
+        raise MismatchError(f"dac_deck: {len(copies)} seeds, {codes} codes")
+    if not (math.isfinite(tail_v) and tail_v > 0):
+        raise MismatchError(f"dac_deck: tail voltage {tail_v}")
+    lines = [f"skacq mismatch: the DAC's tail current at every code, seeds "
+             + " ".join(str(c.k) for c in copies) + f", {corner or spice.corner_name()}",
+             spice.header(corner), spice.netlist_lines(CELLS), *[c.defs for c in copies],
+             DC_OPTIONS, "Vdd vdd 0 {vdd}",
+             *(f"Vc{i} cs{i} 0 0\nRc{i} cs{i} code{i} {R_CODE_OHM:g}" for i in range(BITS))]
+    code_pins = " ".join(f"code{i}" for i in range(BITS))
+    for c in copies:
+        s = f"s{c.k}"
+        lines += [f"* seed {c.k}", *ring.reference_source(f"iref_{s}", f"_{s}"),
+                  f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.names['bias_gen']}",
+                  f"NDc_{s} ibc_{s} ibc_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
+                  f"NDl_{s} ibl_{s} ibl_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
+                  f"Xdac_{s} ibd_{s} {code_pins} vbn_{s} vbp_{s} vdd 0 {c.names['idac']}",
+                  f"Vt_{s} tl_{s} 0 {tail_v:g}   $ the tails' drains, held at the ring's tail voltage"]
+        for i, st in enumerate(c.stages, start=1):
+            lines += tail_lines(bodies["ring_stage"], c.draws[st], f"_{s}_{i}", f"tl_{s}", f"vbn_{s}")
+    bits = []
+    for i in range(BITS):
+        bits += [f"  let b{i} = floor(c/{2 ** i}) - 2*floor(c/{2 ** (i + 1)})", f"  let v{i} = b{i}*vddv",
+                 f"  alter vc{i} dc = $&v{i}"]
+    keep = [f"        let {{$keep}}.itail_s{c.k}[{{$keep}}.c] = -i(vt_s{c.k})" for c in copies]
+    vecs = " ".join(f"itail_s{c.k}" for c in copies)
+    lines += [f"Vlevel level 0 {{vdd}}   $ the code lines' high level, read by the loop",
+              ".control",
+              "* the results live in a plot of their own ($keep); each op's plot is dropped once read.",
+              "* Each code tries OP_LADDER until one converges: the one of source stepping alone and gmin",
+              "* stepping alone that last converged (m: 0 or 1), then the other, then ngspice's whole",
+              "* procedure with its transient op; an op that fails sets sim_status, and a code that no try",
+              "* converged keeps ok 0",
+              "let vddv = @vlevel[dc]", "setplot new", "set keep = $curplot",
+              f"let code = vector({codes})   $ the plot's scale: its first vector",
+              f"let ok = vector({codes})*0", f"let tries = vector({codes})*0",
+              *(f"let itail_s{c.k} = vector({codes})*0" for c in copies),
+              "let m = 0", "let c = 0", f"while c < {codes}", *bits,
+              "  let t = 0", "  let done = 0", "  while t < 3", "    if done = 0",
+              "      let g = t", "      if t < 2", "        let g = abs(t - m)", "      end",
+              *[x for j, o in enumerate(OP_LADDER) for x in (f"      if g = {j}", f"        {o}", "      end")],
+              "      op", "      set st = $sim_status", "      if $st = 0", *keep, "      end",
+              "      set now = $curplot", "      setplot $keep", "      destroy $now",
+              "      if $st = 0", "        let done = 1", "        let ok[c] = 1", "        let tries[c] = t + 1",
+              "        if t = 1", "          let m = 1 - m", "        end", "      else",
+              "        echo skacq_op_retry code $&c try $&t", "      end",
+              "    end", "    let t = t + 1", "  end", "  let c = c + 1", "end",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {table} ok tries {vecs}",
+              "echo skacq_run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_dac_table(path: Path, seeds: list[int], codes: int = CODES) -> tuple[dict[int, np.ndarray], int]:
+    """({seed: tail current at each code (A)}, the number of codes whose op needed a second try or
+    more) from dac_deck's table. Raises MismatchError unless the table has codes 0 .. codes - 1 in
+    order, every op converged (ok 1 at every code) and every current of every seed is there and
+    finite."""
+    try:
+        w = spice.read_wrdata(path)
+    except spice.SpiceError as e:
+        raise MismatchError(str(e)) from None
+    t = dac_table(w, seeds, codes, str(path))
+    tries = np.asarray(w.get("tries", np.ones(codes)), dtype=float)
+    return t, int(np.sum(tries > 1))
+
+
+def dac_table(w: dict, seeds: list[int], codes: int = CODES, what: str = "DAC table") -> dict[int, np.ndarray]:
+    """dac_deck's table as read by spice.read_wrdata ({column: array}), checked (read_dac_table)."""
+    for key in ["code", "ok"] + [f"itail_s{k}" for k in seeds]:
+        if key not in w:
+            raise MismatchError(f"{what}: no column {key}")
+    code = np.asarray(w["code"], dtype=float)
+    if code.shape != (codes,) or not np.array_equal(code, np.arange(codes)):
+        raise MismatchError(f"{what}: codes are not 0 .. {codes - 1} in order (shape {code.shape})")
+    ok = np.asarray(w["ok"], dtype=float)
+    if ok.shape != (codes,) or not np.all(ok == 1):
+        bad = np.flatnonzero(ok != 1) if ok.shape == (codes,) else []
+        raise MismatchError(f"{what}: the operating point did not converge at codes {list(bad)[:10]}")
+    out = {}
+    for k in seeds:
+        i = np.asarray(w[f"itail_s{k}"], dtype=float)
+        if i.shape != (codes,) or not np.all(np.isfinite(i)):
+            raise MismatchError(f"{what}: seed {k}'s currents are not {codes} finite values")
+        out[k] = i
+    return out
+
+
+def dnl(i_a) -> tuple[np.ndarray, float]:
+    """DNL at each code k = 0 .. n - 2 (LSB) of a DAC's currents i_a at codes 0 .. n - 1 (A), and
+    its LSB, the mean step (I(n-1) - I(0)) / (n - 1) (A): DNL(k) = (I(k+1) - I(k)) / LSB - 1.
+
+    A DAC whose mean step is not positive (its current falls or stays flat from the first code to
+    the last) has no LSB to read its steps in: they are read in |LSB| (or, for a mean step of
+    exactly 0, in its largest step; 0 for every step if none moves), so its smallest DNL is -1 or
+    less (-2 or less for a falling DAC) and fails the -0.5 LSB row; its LSB is returned as it is.
+    Raises MismatchError on fewer than 3 codes, a value that is not finite, or a non-finite LSB."""
+    i = np.asarray(i_a, dtype=float)
+    if i.ndim != 1 or i.size < 3:
+        raise MismatchError(f"dnl: need the currents at 3 or more codes, got shape {i.shape}")
+    if not np.all(np.isfinite(i)):
+        raise MismatchError("dnl: a current is NaN or infinite")
+    with np.errstate(over="ignore"):
+        lsb = (i[-1] - i[0]) / (i.size - 1)
+    if not math.isfinite(lsb):
+        raise MismatchError(f"dnl: the LSB is not finite ({lsb})")
+    step = np.diff(i)
+    if lsb > 0:
+        return step / lsb - 1.0, float(lsb)
+    ref = abs(lsb) if lsb != 0 else float(np.max(np.abs(step)))
+    if ref == 0:
+        return np.full(step.size, -1.0), float(lsb)
+    return step / ref - 1.0, float(lsb)
+
+
+def dnl_figures(tables: dict[int, np.ndarray]) -> dict:
+    """The DAC rows' figures over seeds {seed: currents at every code (A)}: idac_dnl_min_lsb (the
+    smallest DNL of every code and seed) with its seed and code (idac_dnl_min_seed, _code: the step
+    from that code to the next), idac_dnl_max_lsb with idac_dnl_max_seed and _code, idac_seeds,
+    idac_falling_seeds (seeds with a DNL under -1: a step down) and idac_failing_seeds (seeds with a
+    DNL under -0.5 or over 1, the rows' limits). The first seed in the table's order wins a tie.
+    Raises MismatchError on no seeds or on a table that dnl refuses."""
+    if not tables:
+        raise MismatchError("dnl_figures: no seeds")
+    lo = hi = None
+    falling = failing = 0
+    for k, i in tables.items():
+        try:
+            d, _ = dnl(i)
+        except MismatchError as e:
+            raise MismatchError(f"seed {k}: {e}") from None
+        a, b = int(np.argmin(d)), int(np.argmax(d))
+        if lo is None or d[a] < lo[0]:
+            lo = (float(d[a]), k, a)
+        if hi is None or d[b] > hi[0]:
+            hi = (float(d[b]), k, b)
+        falling += int(d[a] < -1)
+        failing += int(d[a] < -0.5 or d[b] > 1.0)
+    return {"idac_dnl_min_lsb": lo[0], "idac_dnl_max_lsb": hi[0], "idac_seeds": len(tables),
+            "idac_dnl_min_seed": lo[1], "idac_dnl_min_code": lo[2],
+            "idac_dnl_max_seed": hi[1], "idac_dnl_max_code": hi[2],
+            "idac_falling_seeds": falling, "idac_failing_seeds": failing}
+
+
+def tail_spread(tables: dict[int, np.ndarray], codes=TAIL_CODES) -> dict:
+    """The tail current's spread over seeds at each of codes: idac_tail_c<code>_ua (the mean, uA)
+    and idac_tail_c<code>_sigma_pct (the standard deviation over seeds, n - 1, as % of the mean).
+    Raises MismatchError on fewer than 2 seeds."""
+    if len(tables) < 2:
+        raise MismatchError("tail_spread: need 2 seeds or more")
+    out = {}
+    for c in codes:
+        x = np.array([i[c] for i in tables.values()], dtype=float)
+        out[f"idac_tail_c{c}_ua"] = float(x.mean() * 1e6)
+        out[f"idac_tail_c{c}_sigma_pct"] = float(100 * x.std(ddof=1) / abs(x.mean()))
+    return out
+
+
+def run_dac(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[str]], folder: Path, jobs: int,
+            per_deck: int = SEEDS_PER_DECK, tail_v: float = TAIL_V) -> dict[int, np.ndarray]:
+    """The DAC decks: per_deck seeds a deck (SEEDS_PER_DECK), `jobs` decks side by side, each in
+    folder/g<j>. Returns {seed: tail current at every code (A)}."""
+    per_deck = max(1, per_deck)
+    groups = [copies[j:j + per_deck] for j in range(0, len(copies), per_deck)]
+
+    def one(j):
+        f = Path(folder) / f"g{j}"
+        spice.run(dac_deck(corner, groups[j], bodies, tail_v=tail_v), f, "dac", tolerate=OP_FAILED)
+        t, retried = read_dac_table(f / "dac.txt", [c.k for c in groups[j]])
+        if retried:
+            stage(f"DAC seeds {', '.join(str(c.k) for c in groups[j])}: {retried} of {CODES} codes took a second "
+                  f"or third try of OP_LADDER ({f})")
+        return t
+    out = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(groups)))) as ex:
+        for r in ex.map(one, range(len(groups))):
+            out.update(r)
+    return {c.k: out[c.k] for c in copies}
+
+
+# ---------------------------------------------------------------------------------------------
+# The ring part: each seed's band ends
+
+
+def figures_at(corner: str, limits: Path = spice.LIMITS) -> list[str]:
+    """The ring figures (RING_FIGURES' keys) that the locked rows hold at `corner`: the rows whose
+    figure is mismatch.<name>, at the corners they name (every corner of the table when they name
+    none)."""
+    t = tomllib.loads(Path(limits).read_text())
+    all_corners = [c["name"] for c in t.get("corner", [])]
+    out = []
+    for row in t.get("spec", []):
+        bench, _, name = row.get("figure", "").partition(".")
+        if bench == "mismatch" and name in RING_FIGURES and corner in row.get("corners", all_corners) \
+                and name not in out:
+            out.append(name)
+    return [n for n in RING_FIGURES if n in out]
+
+
+def ring_points(names) -> list[tuple[int, int]]:
+    """The (band, code) runs that the ring figures `names` need, in band and code order."""
+    pts = {p for n in names for p in RING_FIGURES[n]}
+    return sorted(pts)
+
+
+def t_run_s(band: int, code: int) -> float:
+    """Length (s) of the run of (band, code): T_RUN_TOP_S at code 255, skacq.ring.T_RUN_BAND_S else."""
+    return T_RUN_TOP_S[band] if code == 2 ** BITS - 1 else ring.T_RUN_BAND_S[band]
+
+
+def seed_ring_figures(freqs: dict, names) -> tuple[dict, list[str]]:
+    """One seed's ring figures from its runs {(band, code): f (Hz), or None where the ring did not
+    oscillate}, for the figures `names`: ring_fmax_ghz = f(2, 255), ring_fmin_ghz = f(0, 0), both in
+    GHz, and ring_overlap_pct = skacq.ring.band_figures' overlap_pct of all six runs. Returns the
+    figures and what it saw (a line each).
+
+    A figure whose runs are missing (the ring did not oscillate) or do not give it fails its row:
+    0 GHz for the highest band end, NO_LOW_END_GHZ for the lowest, 0 % overlap (also for a band with
+    no tuning range, one frequency at both codes, which band_figures refuses). Raises MismatchError on a name it does not
+    know or a frequency that is not a positive number."""
+    out, said = {}, []
+    for n in names:
+        if n not in RING_FIGURES:
+            raise MismatchError(f"no ring figure {n!r}")
+    for bc, f in freqs.items():
+        if f is not None and not (isinstance(f, (int, float)) and math.isfinite(f) and f > 0):
+            raise MismatchError(f"run {bc}: frequency {f!r} is not a positive number")
+    missing = [bc for bc in ring_points(names) if freqs.get(bc) is None]
+    for bc in missing:
+        said.append(f"band {bc[0]} code {bc[1]}: no oscillation" if bc in freqs else f"band {bc[0]} code {bc[1]}: not run")
+    if "ring_fmax_ghz" in names:
+        f = freqs.get((2, 255))
+        out["ring_fmax_ghz"] = 0.0 if f is None else f / 1e9
+    if "ring_fmin_ghz" in names:
+        f = freqs.get((0, 0))
+        out["ring_fmin_ghz"] = NO_LOW_END_GHZ if f is None else f / 1e9
+    if "ring_overlap_pct" in names:
+        pts = RING_FIGURES["ring_overlap_pct"]
+        if any(freqs.get(bc) is None for bc in pts):
+            out["ring_overlap_pct"] = 0.0
+        else:
+            try:
+                out["ring_overlap_pct"] = ring.band_figures(
+                    {b: [freqs[(b, c)] for (bb, c) in pts if bb == b] for b in range(ring.BANDS)})["overlap_pct"]
+            except ValueError as e:
+                out["ring_overlap_pct"] = 0.0
+                said.append(f"no overlap: {e}")
+    return out, said
+
+
+NO_LOW_END_GHZ = 1000.0
+"""The lowest band end (GHz) given to a seed whose ring reached none (it did not oscillate at band 0
+code 0): above any row's limit, so that it fails ring_low_third_band_seeds' max, and finite, since
+signoff reads a figure that is not a finite number as no figure at all (0 GHz would pass a max)."""
+WORST = {"ring_fmax_ghz": min, "ring_fmin_ghz": max, "ring_overlap_pct": min}
+"""How each ring figure's worst is picked over seeds: the lowest top, the highest bottom, the
+smallest overlap."""
+
+
+def worst_ring(per_seed: dict[int, dict]) -> dict:
+    """The ring rows' figures over seeds {seed: seed_ring_figures' figures}: for each figure the
+    worst seed's value (WORST) and ring_<figure's stem>_seed, and ring_seeds. The first seed in
+    order wins a tie. Raises MismatchError on no seeds or seeds with unequal figures."""
+    if not per_seed:
+        raise MismatchError("worst_ring: no seeds")
+    names = set(next(iter(per_seed.values())))
+    if any(set(v) != names for v in per_seed.values()):
+        raise MismatchError("worst_ring: the seeds do not all have the same figures")
+    out = {}
+    for n in RING_FIGURES:
+        if n not in names:
+            continue
+        vals = {k: v[n] for k, v in per_seed.items()}
+        for k, x in vals.items():
+            if not isinstance(x, (int, float)) or math.isnan(x):
+                raise MismatchError(f"seed {k}: {n} = {x!r}")
+        best = WORST[n](vals.values())
+        k = next(k for k, x in vals.items() if x == best)
+        out[n] = float(best)
+        out[n.rsplit("_", 1)[0] + "_seed"] = k
+    out["ring_seeds"] = len(per_seed)
+    return out
+
+
+def run_ring_seed(corner: str | None, copy: SeedCopy, points, folder: Path) -> dict:
+    """Seed `copy`'s clock path at each (band, code) of points: {(band, code): f (Hz), or None where
+    the ring did not oscillate after skacq.ring's longer runs}, each run in folder/b<band>_c<code>."""
+    out = {}
+    for b, c in points:
+        try:
+            out[(b, c)] = ring.run_clock(b, c, Path(folder) / f"b{b}_c{c}", corner, t_stop_s=t_run_s(b, c),
+                                         subckts=copy.names, defs=copy.defs)["f_hz"]
+        except ring.TooFewEdges as e:
+            stage(f"ring seed {copy.k} band {b} code {c}: no oscillation ({e})")
+            out[(b, c)] = None
+    return out
+
+
+def run_ring(corner: str | None, copies: list[SeedCopy], points, folder: Path, jobs: int) -> dict[int, dict]:
+    """run_ring_seed for each seed, `jobs` seeds side by side (one ngspice process each)."""
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        got = list(ex.map(lambda c: run_ring_seed(corner, c, points, Path(folder) / f"s{c.k}"), copies))
+    return {c.k: g for c, g in zip(copies, got)}
+
+
+# ---------------------------------------------------------------------------------------------
+# The bench
+
+
+def _fmt(v) -> str:
+    return str(v) if isinstance(v, (int, np.integer)) else f"{v:.4f}"
+
+
+def main(argv=None) -> int:
+    """The mismatch bench at a corner: `name = number` lines; non-zero exit when a run fails."""
+    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    p.add_argument("--corner", default=None, help="corner name (default: the one signoff set, else tt)")
+    p.add_argument("--folder", default=None, help="run folder (default $SIGNOFF_DIR or build/mismatch/CORNER)")
+    p.add_argument("--jobs", type=int, default=2, help="decks side by side (one ngspice process each)")
+    p.add_argument("--seeds", type=int, default=DAC_SEEDS, help="DAC seeds (0 .. N-1)")
+    p.add_argument("--ring-seeds", type=int, default=RING_SEEDS, help="ring seeds (0 .. N-1)")
+    p.add_argument("--dac-only", action="store_true", help="the DAC part alone (no ring runs)")
+    p.add_argument("--ring-runs", choices=("rows", "all"), default="rows",
+                   help="rows: the runs that the locked rows need at the corner; all: all six")
+    p.add_argument("--seeds-per-deck", type=int, default=SEEDS_PER_DECK, help="DAC seeds in one deck")
+    p.add_argument("--tail-v", type=float, default=TAIL_V, help="the DAC part's hold of the tails' drains (V)")
+    a = p.parse_args(argv)
+    name = a.corner or spice.corner_name()
+    folder = Path(a.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "mismatch" / name)
+    try:
+        if a.seeds < 2 or a.ring_seeds < 1 or a.jobs < 1:
+            raise MismatchError("at least 2 DAC seeds, 1 ring seed and 1 job")
+        bodies = read_bodies()
+        sigma = sigma_vt_fin(a.corner)
+        n_copies = max(a.seeds, 0 if a.dac_only else a.ring_seeds)
+        copies = [seed_copies(k, bodies, sigma) for k in range(n_copies)]
+        stage(f"corner {name}, sigma_vt_fin {sigma * 1e3:g} mV, devices: "
+              + ", ".join(f"{c} {len(devices(bodies[c]))}" for c in CELLS)
+              + f"; {len(copies[0].stages)} ring stages a seed; runs in {folder}")
+        stage(f"DAC part: {a.seeds} seeds, {CODES} codes, {a.seeds_per_deck} seeds a deck, {a.jobs} decks "
+              f"side by side, the tails held at {a.tail_v:g} V")
+        cpu0 = _cpu()
+        tables = run_dac(a.corner, copies[:a.seeds], bodies, folder / "dac", a.jobs, a.seeds_per_deck, a.tail_v)
+        cpu_dac = _cpu() - cpu0
+        dac = dnl_figures(tables)
+        spread = tail_spread(tables)
+        for k, i in tables.items():
+            d, lsb = dnl(i)
+            print(f"# DAC seed {k}: tail {i[0] * 1e6:.3f} to {i[-1] * 1e6:.3f} uA, LSB {lsb * 1e9:.3f} nA, "
+                  f"DNL {d.min():+.3f} (code {int(np.argmin(d))}) to {d.max():+.3f} LSB (code {int(np.argmax(d))})",
+                  file=sys.stderr)
+        stage(f"DAC part done: {cpu_dac:.0f} CPU s")
+        ring_names = [] if a.dac_only else (list(RING_FIGURES) if a.ring_runs == "all" else figures_at(name))
+        rfig, cpu_ring = {}, 0.0
+        if ring_names:
+            pts = ring_points(ring_names)
+            stage(f"ring part: {', '.join(ring_names)} from band/code {pts}, {a.ring_seeds} seeds, "
+                  f"{a.jobs} side by side")
+            cpu0 = _cpu()
+            freqs = run_ring(a.corner, copies[:a.ring_seeds], pts, folder / "ring", a.jobs)
+            cpu_ring = _cpu() - cpu0
+            per_seed = {}
+            for k, fr in freqs.items():
+                per_seed[k], said = seed_ring_figures(fr, ring_names)
+                ends = ", ".join(f"b{b} c{c} " + ("none" if f is None else f"{f / 1e9:.4f}") for (b, c), f in fr.items())
+                print(f"# ring seed {k}: {ends} GHz; " + ", ".join(f"{n} {v:.4f}" for n, v in per_seed[k].items())
+                      + ("; " + "; ".join(said) if said else ""), file=sys.stderr)
+            rfig = worst_ring(per_seed)
+            stage(f"ring part done: {cpu_ring:.0f} CPU s")
+        elif not a.dac_only:
+            stage(f"ring part: no locked row names a ring figure of this bench at {name}; not run")
+    except (spice.SpiceError, SeedError, ValueError, OSError) as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 1
+    print(f"# skacq mismatch bench at {name}, runs in {folder}")
+    print(f"# law: delvtrand = z sigma_vt_fin / sqrt(nfin nf m), sigma_vt_fin = {sigma * 1e3:g} mV, z from "
+          f"numpy default_rng([{SEED}, k, j]); clk_buf nominal")
+    for k, v in {**dac, **spread, **rfig}.items():
+        print(f"{k} = {_fmt(v)}")
+    print(f"# CPU s of simulation: DAC part {cpu_dac:.0f}, ring part {cpu_ring:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
