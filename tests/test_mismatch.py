@@ -1,0 +1,320 @@
+"""Known answers for the mismatch bench (skacq.mismatch): the DAC's DNL, the seed copies, the ring's
+worst seeds. No simulation."""
+import math
+
+import numpy as np
+import pytest
+
+from skacq import ROOT
+from skacq import mismatch as mm
+from skacq.seeds import SEED, SeedError, devices, subckt_lines
+
+N = mm.CODES
+
+
+def ramp(lsb=0.2e-6, base=40e-6, n=N):
+    """A perfect DAC: base + code x lsb (A)."""
+    return base + lsb * np.arange(n)
+
+
+# ---- the DAC's DNL ---------------------------------------------------------------------------
+
+def test_dnl_of_a_known_ramp_is_zero_and_its_lsb_the_step():
+    d, lsb = mm.dnl(ramp())
+    assert d.shape == (N - 1,)
+    assert lsb == pytest.approx(0.2e-6, rel=1e-12)
+    assert np.max(np.abs(d)) < 1e-9
+
+
+def test_a_ramp_with_a_falling_step_gives_its_code_and_value():
+    i = ramp()
+    i[101:] -= 0.5e-6          # the step from code 100 to 101: 0.2 - 0.5 = -0.3 uA
+    d, lsb = mm.dnl(i)
+    # the mean step over 255 codes: (255 * 0.2 - 0.5) / 255 uA
+    want_lsb = (255 * 0.2e-6 - 0.5e-6) / 255
+    assert lsb == pytest.approx(want_lsb, rel=1e-9)
+    assert int(np.argmin(d)) == 100
+    assert d[100] == pytest.approx(-0.3e-6 / want_lsb - 1, rel=1e-9)
+    assert d[100] == pytest.approx(-2.5149, abs=1e-3)       # -0.3 / 0.19804 - 1 LSB
+    # every other step is one true step in a slightly smaller LSB: +0.0020 LSB
+    others = np.delete(d, 100)
+    assert np.allclose(others, 0.2e-6 / want_lsb - 1, rtol=1e-9) and np.all(others > 0)
+    f = mm.dnl_figures({7: i})
+    assert (f["idac_dnl_min_lsb"], f["idac_dnl_min_seed"], f["idac_dnl_min_code"]) == (d[100], 7, 100)
+    assert f["idac_falling_seeds"] == 1 and f["idac_failing_seeds"] == 1
+
+
+def test_a_double_step_reads_plus_one_lsb():
+    i = ramp()
+    i[31:] += 0.2e-6           # the step from code 30 to 31 twice as large
+    d, lsb = mm.dnl(i)
+    assert int(np.argmax(d)) == 30
+    assert d[30] == pytest.approx(0.4e-6 / lsb - 1, rel=1e-9) and d[30] == pytest.approx(0.992, abs=1e-3)
+
+
+def test_the_worst_seed_and_code_are_picked_in_both_orders():
+    a, b = ramp(), ramp()
+    a[51:] -= 0.3e-6           # seed 3: the step 50 -> 51 of -0.1 uA
+    b[201:] -= 0.1e-6          # seed 8: the step 200 -> 201 of +0.1 uA
+    b[11:] += 0.6e-6           # and 10 -> 11 of 0.8 uA
+    for order in ((3, 8), (8, 3)):
+        t = {k: {3: a, 8: b}[k] for k in order}
+        f = mm.dnl_figures(t)
+        assert (f["idac_dnl_min_seed"], f["idac_dnl_min_code"]) == (3, 50)
+        assert (f["idac_dnl_max_seed"], f["idac_dnl_max_code"]) == (8, 10)
+        assert f["idac_dnl_min_lsb"] == pytest.approx(mm.dnl(a)[0][50])
+        assert f["idac_dnl_max_lsb"] == pytest.approx(mm.dnl(b)[0][10])
+        assert f["idac_seeds"] == 2 and f["idac_falling_seeds"] == 1 and f["idac_failing_seeds"] == 2
+
+
+def test_a_falling_or_flat_dac_gives_a_failing_dnl_and_no_crash():
+    down = ramp()[::-1].copy()           # falls by one step a code
+    d, lsb = mm.dnl(down)
+    assert lsb < 0 and d.min() <= -2 + 1e-9
+    flat = np.full(N, 50e-6)
+    d, lsb = mm.dnl(flat)
+    assert lsb == 0 and np.all(d == -1.0)
+    bumpy = np.full(N, 50e-6)
+    bumpy[10] += 1e-9                   # flat ends, one bump: a mean step of 0
+    d, _ = mm.dnl(bumpy)
+    assert d.min() <= -1 and d.max() <= 0
+    f = mm.dnl_figures({0: ramp(), 1: down})
+    assert f["idac_dnl_min_lsb"] < -0.5 and f["idac_dnl_min_seed"] == 1
+
+
+@pytest.mark.parametrize("bad", [
+    np.where(np.arange(N) == 77, np.nan, ramp()),                       # a NaN
+    np.where(np.arange(N) == 255, np.inf, ramp()),                      # an infinite current
+    ramp()[:2],                                                          # too short
+    np.array([[1.0, 2.0, 3.0]]),                                         # not one row
+])
+def test_a_garbled_dac_table_fails(bad):
+    with pytest.raises(mm.MismatchError):
+        mm.dnl(bad)
+    with pytest.raises(mm.MismatchError):
+        mm.dnl_figures({0: ramp(), 1: bad})
+
+
+def test_a_non_finite_lsb_fails():
+    with pytest.raises(mm.MismatchError, match="LSB"):
+        mm.dnl(np.array([-1.7e308, 0.0, 1.7e308]))      # each finite, the mean step overflows
+    with pytest.raises(mm.MismatchError):
+        mm.dnl_figures({})
+
+
+def test_the_table_must_have_every_code_every_seed_and_converged_ops():
+    good = {"code": np.arange(N, dtype=float), "ok": np.ones(N), "itail_s0": ramp(), "itail_s4": ramp(0.3e-6)}
+    t = mm.dac_table(good, [0, 4])
+    assert set(t) == {0, 4} and np.array_equal(t[4], ramp(0.3e-6))
+    for change in ({"ok": np.where(np.arange(N) == 9, 0.0, 1.0)},           # one op did not converge
+                   {"code": np.arange(N)[::-1].astype(float)},               # codes out of order
+                   {"code": np.arange(N - 1, dtype=float)},                  # a code missing
+                   {"itail_s4": ramp()[:-1]},                                # a short column
+                   {"itail_s4": np.where(np.arange(N) == 3, np.nan, ramp())}):
+        with pytest.raises(mm.MismatchError):
+            mm.dac_table({**good, **change}, [0, 4])
+    with pytest.raises(mm.MismatchError, match="itail_s5"):
+        mm.dac_table(good, [0, 5])
+
+
+def test_the_tail_spread_is_the_mean_and_the_relative_sigma():
+    t = {0: ramp(base=40e-6), 1: ramp(base=44e-6)}
+    s = mm.tail_spread(t)
+    assert s["idac_tail_c0_ua"] == pytest.approx(42.0)
+    assert s["idac_tail_c0_sigma_pct"] == pytest.approx(100 * math.sqrt(8) / 42, rel=1e-9)   # 6.73 %
+    assert s["idac_tail_c255_ua"] == pytest.approx(42.0 + 255 * 0.2)
+
+
+# ---- the seed copies -------------------------------------------------------------------------
+
+RING = """* a test ring level
+.subckt ring vbn vbp band0 band1 p1p p1n p2p p2n vdd vss
+X1 p2n p2p p1p p1n vbn vbp band0 band1 vdd vss ring_stage   $ stage 1
+X2 p1p p1n p2p p2n vbn vbp band0 band1 vdd vss ring_stage
+Cw p1p vss 1f
+.ends ring
+"""
+
+STAGE = """* a test stage
+.subckt ring_stage inp inn outp outn vbn vbp band0 band1 vdd vss
+NT1 tail vbn vss vss nmos_lvt nfin=16 l=20n
+NM1 outn inp tail vss nmos_lvt nfin=16 l=20n
+NM2 outp inn tail vss nmos_lvt nfin=16 l=20n
+NP1 outn vbp vdd vdd pmos_slvt nfin=3 l=20n
+.ends ring_stage
+"""
+
+CELL = """.subckt {name} a b vdd vss
+NA x a vss vss nmos_lvt nfin=4 l=20n
+NB x b vdd vdd pmos_lvt nfin=1 l=20n
+.ends {name}
+"""
+
+
+def bodies():
+    return {"bias_gen": subckt_lines(CELL.format(name="bias_gen"), "bias_gen"),
+            "idac": subckt_lines(CELL.format(name="idac"), "idac"),
+            "ring_stage": subckt_lines(STAGE, "ring_stage"),
+            "ring": subckt_lines(RING, "ring", instances=True)}
+
+
+def test_the_ring_level_copy_renames_its_stages_in_order():
+    txt = mm.ring_copy(bodies()["ring"], "ring_s3", ["st_a", "st_b"])
+    lines = txt.splitlines()
+    assert lines[0].split()[:2] == [".subckt", "ring_s3"] and lines[-1] == ".ends ring_s3"
+    x = [l for l in lines if l.startswith("X")]
+    assert [l.split()[-1] for l in x] == ["st_a", "st_b"]
+    assert x[0].split()[1:5] == ["p2n", "p2p", "p1p", "p1n"]        # the wiring kept
+    assert "Cw p1p vss 1f" in lines
+
+
+def test_the_ring_level_copy_refuses_what_would_escape_the_draws():
+    b = bodies()["ring"]
+    with pytest.raises(SeedError, match="2 ring_stage"):
+        mm.ring_copy(b, "r", ["a", "b", "c"])
+    with pytest.raises(SeedError, match="more than"):
+        mm.ring_copy(b, "r", ["a"])
+    with pytest.raises(SeedError, match="instantiates"):
+        mm.ring_copy(subckt_lines(RING.replace("ring_stage   $ stage 1", "other_cell"), "ring", instances=True),
+                     "r", ["a", "b"])
+    with pytest.raises(SeedError, match="transistor"):
+        mm.ring_copy(subckt_lines(RING.replace("Cw p1p vss 1f", "NX p1p vbn vss vss nmos_lvt nfin=2"), "ring",
+                                  instances=True), "r", ["a", "b"])
+    with pytest.raises(SeedError, match="instance"):
+        subckt_lines(RING, "ring")          # without instances=True a level is refused
+
+
+def test_each_stage_of_a_seed_gets_its_own_reproducible_draw():
+    b = bodies()
+    c = mm.seed_copies(5, b, 0.025)
+    assert c.stages == ["ring_stage_s5_1", "ring_stage_s5_2"]
+    assert c.names == {"bias_gen": "bias_gen_s5", "idac": "idac_s5", "ring": "ring_s5"}
+    d1, d2 = c.draws["ring_stage_s5_1"], c.draws["ring_stage_s5_2"]
+    assert set(d1) == set(d2) == {"NT1", "NM1", "NM2", "NP1"}
+    assert all(d1[n] != d2[n] for n in d1)                     # each stage its own draw
+    # the law: stream 10 + i of seed 5, sigma / sqrt(fins) in the order of the device lines
+    z = np.random.default_rng([SEED, 5, mm.STAGE_STREAM + 2]).standard_normal(4)
+    assert d2["NT1"] == pytest.approx(z[0] * 0.025 / 4) and d2["NP1"] == pytest.approx(z[3] * 0.025 / math.sqrt(3))
+    zd = np.random.default_rng([SEED, 5, mm.STREAMS["idac"]]).standard_normal(2)
+    assert c.draws["idac_s5"]["NB"] == pytest.approx(zd[1] * 0.025)
+    # reproducible, and independent of how many seeds run or of other seeds
+    again = [mm.seed_copies(k, b, 0.025) for k in range(7)][5]
+    assert again.defs == c.defs and again.draws == c.draws
+    assert mm.seed_copies(6, b, 0.025).draws["ring_stage_s6_1"] != d1
+    # the texts: every copy present, the level wired to this seed's stages
+    for name in ("bias_gen_s5", "idac_s5", "ring_stage_s5_1", "ring_stage_s5_2", "ring_s5"):
+        assert f".subckt {name} " in c.defs and f".ends {name}" in c.defs
+    ring_txt = c.defs[c.defs.index(".subckt ring_s5 "):]
+    assert "ring_stage_s5_1" in ring_txt.splitlines()[1] and "ring_stage_s5_2" in ring_txt.splitlines()[2]
+    st = [l for l in c.defs.splitlines() if l.startswith("NT1 ")]
+    assert len(st) == 2 and all("delvtrand=" in l for l in st)
+
+
+def test_the_tails_come_out_of_the_stage_with_their_draw():
+    b = bodies()
+    c = mm.seed_copies(2, b, 0.025)
+    lines = mm.tail_lines(b["ring_stage"], c.draws["ring_stage_s2_1"], "_s2_1", "tl_s2", "vbn_s2")
+    assert len(lines) == 1
+    w = lines[0].split()
+    assert w[:5] == ["NT1_s2_1", "tl_s2", "vbn_s2", "0", "0"] and "nfin=16" in w
+    assert w[-1] == f"delvtrand={c.draws['ring_stage_s2_1']['NT1']:.6e}"
+    bad = subckt_lines(STAGE.replace("NT1 tail vbn vss vss", "NT1 tail vbn src vss"), "ring_stage")
+    with pytest.raises(SeedError, match="source or bulk"):
+        mm.tail_lines(bad, {n: 0.0 for n in devices(bad)}, "_x", "d", "g")
+    none = subckt_lines(STAGE.replace("NT1 tail vbn", "NT1 tail vbp"), "ring_stage")
+    with pytest.raises(SeedError, match="no transistor"):
+        mm.tail_lines(none, {n: 0.0 for n in devices(none)}, "_x", "d", "g")
+
+
+def test_the_project_cells_give_each_seed_its_copies():
+    b = mm.read_bodies()
+    c = mm.seed_copies(0, b, 0.025)
+    assert len(c.stages) == 4
+    assert set(c.draws) == {"bias_gen_s0", "idac_s0", *c.stages}
+    assert set(c.draws["idac_s0"]) == set(devices(b["idac"]))
+    tails = mm.tail_lines(b["ring_stage"], c.draws[c.stages[0]], "_s0_1", "tl", "vbn")
+    assert len(tails) >= 1
+
+
+# ---- the ring part ---------------------------------------------------------------------------
+
+def test_the_locked_rows_name_the_ring_figures_at_ss_and_ff_only():
+    assert mm.figures_at("ss") == ["ring_fmax_ghz", "ring_fmin_ghz"]
+    assert mm.figures_at("ff") == ["ring_overlap_pct"]
+    assert mm.figures_at("tt") == []
+    assert mm.ring_points(["ring_fmax_ghz", "ring_fmin_ghz"]) == [(0, 0), (2, 255)]
+    assert len(mm.ring_points(["ring_overlap_pct"])) == 6
+
+
+def six(f0=(1.6e9, 2.9e9), f1=(2.4e9, 4.1e9), f2=(3.0e9, 5.0e9)):
+    return {(0, 0): f0[0], (0, 255): f0[1], (1, 0): f1[0], (1, 255): f1[1], (2, 0): f2[0], (2, 255): f2[1]}
+
+
+ALL = list(mm.RING_FIGURES)
+
+
+def test_a_seed_s_band_ends_and_overlap():
+    f, said = mm.seed_ring_figures(six(), ALL)
+    assert f["ring_fmax_ghz"] == pytest.approx(5.0) and f["ring_fmin_ghz"] == pytest.approx(1.6)
+    # band 0 1.6-2.9 against band 1 2.4-4.1: 0.5 of the narrower 1.3 GHz; band 1 against 2: 1.1 of 1.7
+    assert f["ring_overlap_pct"] == pytest.approx(100 * 0.5 / 1.3)
+    assert said == []
+    only, _ = mm.seed_ring_figures({(0, 0): 1.7e9, (2, 255): 4.6e9}, ["ring_fmax_ghz", "ring_fmin_ghz"])
+    assert only == {"ring_fmax_ghz": pytest.approx(4.6), "ring_fmin_ghz": pytest.approx(1.7)}
+
+
+def test_the_worst_ring_seed_is_picked_in_both_orders():
+    a, _ = mm.seed_ring_figures(six(f0=(1.7e9, 2.9e9), f2=(3.0e9, 4.8e9)), ALL)   # higher bottom, lower top
+    b, _ = mm.seed_ring_figures(six(f0=(1.6e9, 2.5e9)), ALL)                       # smaller overlap
+    for order in ((1, 4), (4, 1)):
+        w = mm.worst_ring({k: {1: a, 4: b}[k] for k in order})
+        assert w["ring_fmax_ghz"] == pytest.approx(4.8) and w["ring_fmax_seed"] == 1
+        assert w["ring_fmin_ghz"] == pytest.approx(1.7) and w["ring_fmin_seed"] == 1
+        assert w["ring_overlap_pct"] == pytest.approx(100 * 0.1 / 0.9) and w["ring_overlap_seed"] == 4
+        assert w["ring_seeds"] == 2
+
+
+def test_a_seed_that_does_not_oscillate_gives_figures_that_fail_their_rows():
+    dead = six()
+    dead[(2, 255)] = None
+    dead[(0, 0)] = None
+    f, said = mm.seed_ring_figures(dead, ALL)
+    assert f["ring_fmax_ghz"] == 0.0 and f["ring_fmax_ghz"] < 4.5       # fails the min row
+    assert f["ring_fmin_ghz"] == mm.NO_LOW_END_GHZ and math.isfinite(f["ring_fmin_ghz"])
+    assert f["ring_fmin_ghz"] > 1.75                                     # fails the max row (0 would pass)
+    assert f["ring_overlap_pct"] == 0.0 and f["ring_overlap_pct"] < 10
+    assert len(said) == 2 and all("no oscillation" in s for s in said)
+    good, _ = mm.seed_ring_figures(six(), ALL)
+    for order in ((0, 9), (9, 0)):
+        w = mm.worst_ring({k: {0: good, 9: f}[k] for k in order})
+        assert w["ring_fmax_seed"] == w["ring_fmin_seed"] == w["ring_overlap_seed"] == 9
+        assert w["ring_fmax_ghz"] == 0.0 and w["ring_fmin_ghz"] == mm.NO_LOW_END_GHZ
+
+
+def test_a_band_that_does_not_tune_gives_no_overlap():
+    f, said = mm.seed_ring_figures(six(f1=(3.0e9, 3.0e9)), ["ring_overlap_pct"])   # band 1 does not move
+    assert f["ring_overlap_pct"] == 0.0 and "no overlap" in said[0]
+    # a band that falls with the code keeps its range (band_figures' definition: min to max)
+    f, said = mm.seed_ring_figures(six(f1=(4.1e9, 2.4e9)), ["ring_overlap_pct"])
+    assert f["ring_overlap_pct"] == pytest.approx(100 * 0.5 / 1.3) and said == []
+
+
+def test_garbled_ring_runs_fail():
+    with pytest.raises(mm.MismatchError):
+        mm.seed_ring_figures({**six(), (1, 0): float("nan")}, ALL)
+    with pytest.raises(mm.MismatchError):
+        mm.seed_ring_figures({**six(), (1, 0): -1.0}, ALL)
+    with pytest.raises(mm.MismatchError):
+        mm.seed_ring_figures(six(), ["ring_fmid_ghz"])
+    with pytest.raises(mm.MismatchError):
+        mm.worst_ring({})
+    a, _ = mm.seed_ring_figures(six(), ALL)
+    with pytest.raises(mm.MismatchError):
+        mm.worst_ring({0: a, 1: {"ring_fmax_ghz": 5.0}})
+
+
+def test_code_255_runs_are_shorter_and_code_0_runs_as_the_ring_bench():
+    for b in range(3):
+        assert mm.t_run_s(b, 0) == mm.ring.T_RUN_BAND_S[b]
+        assert mm.ring.T_SETTLE_S < mm.t_run_s(b, 255) <= mm.ring.T_RUN_BAND_S[b]
+    assert (ROOT / "spice" / "ring.sp").exists()
