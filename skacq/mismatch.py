@@ -72,13 +72,18 @@ ss, ring_overlap_pct (all six runs) at ff; at tt no ring row is named, so the ri
 run there and its figures are not printed. signoff run judges each row at the corners the row
 names only (`signoff sim ... --corner C` is another matter: it holds every row of the bench at C,
 and at tt it listed the four ring rows as not measured; doc/notes/mismatch-bench.md). --ring-runs
-all runs all six at any corner. The runs are T_RUN_S long (the code 0 runs as
+all runs all six at any corner. A run's length is t_run_s' (the code 0 runs as
 skacq.ring.T_RUN_BAND_S, the code 255 runs shorter: T_RUN_TOP_S' note). A seed whose ring does not
-oscillate at a point (skacq.ring.TooFewEdges after the longer runs) or whose band does not tune
-gives a figure that fails its row (seed_ring_figures: 0 GHz for its highest band end,
+oscillate at a point (skacq.ring.TooFewEdges after the longer runs), whose clock can't be measured
+there, or whose band has no tuning range gives a figure that fails its row (seed_ring_figures: 0 GHz for its highest band end,
 NO_LOW_END_GHZ for its lowest, 0 % overlap), and the bench says on stderr what it saw.
 
-Cost (doc/notes/ci-time.md and doc/notes/mismatch-bench.md have the runs): see CPU_NOTE.
+Cost, the CPU seconds of ngspice, two decks side by side, on the cells of commit 34104e8 (the runs
+on commit 25cceb9; doc/notes/mismatch-bench.md): the DAC part 1109 / 1992 / 859 CPU s at tt / ss /
+ff (17 to 40 CPU s a seed on average; at ss more seeds need gmin stepping, OP_LADDER); the ring
+part 721 CPU s at ss (20 runs) and 1920 at ff (60 runs), none at tt (all six runs there, by
+--ring-runs all: 2010 CPU s); 1109 / 2713 / 2779 CPU s in all, and 23 to 25 minutes of wall time at
+ss and ff.
 """
 from __future__ import annotations
 
@@ -157,7 +162,6 @@ RING_FIGURES = {"ring_fmax_ghz": [(2, 255)], "ring_fmin_ghz": [(0, 0)],
 """The (band, code) runs that each ring figure needs."""
 TAIL_CODES = (0, 128, 255)
 """Codes at which the bench prints the spread of the tail current over the DAC seeds."""
-CPU_NOTE = "doc/notes/mismatch-bench.md"
 
 
 class MismatchError(ValueError):
@@ -595,7 +599,9 @@ def worst_ring(per_seed: dict[int, dict]) -> dict:
 
 def run_ring_seed(corner: str | None, copy: SeedCopy, points, folder: Path) -> dict:
     """Seed `copy`'s clock path at each (band, code) of points: {(band, code): f (Hz), or None where
-    the ring did not oscillate after skacq.ring's longer runs}, each run in folder/b<band>_c<code>."""
+    the ring did not oscillate after skacq.ring's longer runs (TooFewEdges) or its clock could not be
+    measured (measure_clock's ValueError)}, each run in folder/b<band>_c<code>. A simulation that
+    fails (SpiceError) fails the bench."""
     out = {}
     for b, c in points:
         try:
@@ -603,6 +609,9 @@ def run_ring_seed(corner: str | None, copy: SeedCopy, points, folder: Path) -> d
                                          subckts=copy.names, defs=copy.defs)["f_hz"]
         except ring.TooFewEdges as e:
             stage(f"ring seed {copy.k} band {b} code {c}: no oscillation ({e})")
+            out[(b, c)] = None
+        except ValueError as e:
+            stage(f"ring seed {copy.k} band {b} code {c}: no band end, the clock could not be measured ({e})")
             out[(b, c)] = None
     return out
 

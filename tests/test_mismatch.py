@@ -291,6 +291,26 @@ def test_a_seed_that_does_not_oscillate_gives_figures_that_fail_their_rows():
         assert w["ring_fmax_ghz"] == 0.0 and w["ring_fmin_ghz"] == mm.NO_LOW_END_GHZ
 
 
+def test_a_run_with_no_oscillation_is_no_band_end_and_the_others_are_kept(monkeypatch, tmp_path):
+    seen = []
+
+    def fake(band, code, folder, corner=None, t_stop_s=None, loads=None, subckts=None, defs=""):
+        seen.append((band, code, t_stop_s, subckts["ring"]))
+        if (band, code) == (0, 0):
+            raise mm.ring.TooFewEdges("too few rising edges of cki after 1.5e-09 s: 0 < 4")
+        if (band, code) == (1, 0):
+            raise ValueError("no falling edge between rising edges")
+        return {"f_hz": 1e9 * (band + 1) + code * 1e7}
+    monkeypatch.setattr(mm.ring, "run_clock", fake)
+    c = mm.seed_copies(3, bodies(), 0.025)
+    got = mm.run_ring_seed(None, c, mm.ring_points(ALL), tmp_path)
+    assert got[(0, 0)] is None and got[(1, 0)] is None and got[(2, 255)] == pytest.approx(5.55e9)
+    assert all(r == "ring_s3" for *_, r in seen) and (2, 255, mm.T_RUN_TOP_S[2], "ring_s3") in seen
+    f, said = mm.seed_ring_figures(got, ALL)
+    assert f == {"ring_fmax_ghz": pytest.approx(5.55), "ring_fmin_ghz": mm.NO_LOW_END_GHZ, "ring_overlap_pct": 0.0}
+    assert len(said) == 2
+
+
 def test_a_band_that_does_not_tune_gives_no_overlap():
     f, said = mm.seed_ring_figures(six(f1=(3.0e9, 3.0e9)), ["ring_overlap_pct"])   # band 1 does not move
     assert f["ring_overlap_pct"] == 0.0 and "no overlap" in said[0]

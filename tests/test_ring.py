@@ -421,6 +421,27 @@ def test_clock_path_deck_puts_each_clock_load_on_its_clock_and_refuses_a_bad_one
         clock_path_deck(-1, 0, 3e-9, None)
 
 
+def test_clock_path_deck_takes_other_subcircuits_for_its_parts(monkeypatch):
+    monkeypatch.setattr("skacq.spice.header", lambda corner=None: "* header\n")
+    monkeypatch.setattr("skacq.spice.netlist_lines", lambda cells=None: "* cells\n")
+    monkeypatch.setattr("skacq.ring._corner_vdd", lambda corner=None: 0.7)
+    names = {"bias_gen": "bias_gen_s3", "idac": "idac_s3", "ring": "ring_s3"}
+    defs = ".subckt ring_s3 a b\n.ends ring_s3\n"
+    for t in (3e-9, 0):
+        deck = clock_path_deck(2, 255, t, None, cm=0.47 if t else None, subckts=names, defs=defs)
+        lines = deck.splitlines()
+        assert next(l for l in lines if l.startswith("Xbias")).split()[-1] == "bias_gen_s3"
+        assert next(l for l in lines if l.startswith("Xdac")).split()[-1] == "idac_s3"
+        assert next(l for l in lines if l.startswith("Xring")).split()[-1] == "ring_s3"
+        bufs = [l for l in lines if l.split()[:1] in (["Xbi"], ["Xbib"], ["Xbq"], ["Xbqb"])]
+        assert len(bufs) == 4 and all(l.split()[-1] == "clk_buf" for l in bufs)    # clk_buf as it is
+        assert ".subckt ring_s3 a b" in deck and deck.index(".subckt ring_s3") < deck.index("Xring")
+    plain = clock_path_deck(2, 255, 3e-9, None, cm=0.47)
+    assert next(l for l in plain.splitlines() if l.startswith("Xring")).split()[-1] == "ring"
+    with pytest.raises(ValueError, match="none of"):
+        clock_path_deck(2, 255, 3e-9, None, subckts={"sampler": "x"})
+
+
 def test_table_of_a_known_ring_matches_it_at_every_code():
     # the ring-like law of _ring_like, sampled at the table's codes, gives it back within 0.05 %
     def runner(band, code):

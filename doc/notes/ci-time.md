@@ -84,3 +84,12 @@ The lane's cost per simulated bit, 4.8 to 5.2 CPU s, is the lever left (signoff/
 lane-cpu-budget): at ss its two runs of 214 bits side by side take about 19 of its 31 minutes.
 At one CPU second a bit they would take about 4, the lane about 16 minutes, and CI about 30
 (the lane or the flow, then the faulted flow's 12 minutes).
+
+The mismatch bench (skacq/mismatch.py, added on 25cceb9; not in any `.ci/run` above): run alone
+at each corner on 25cceb9 with two decks side by side (`python3 -m skacq.mismatch --corner tt
+--ring-runs all`, `signoff sim signoff/skacq.toml mismatch --corner ss` and `--corner ff`), its
+ngspice took 1109 CPU s at tt (the DAC part alone: no row names a ring figure there), 2713 at ss
+(DAC part 1992, the ring's band 2 code 255 and band 0 code 0 over 10 seeds 721) and 2779 at ff (DAC
+part 859, the ring's six runs over 10 seeds 1920): 6601 CPU s over the three corners, about a
+quarter more on CI's 26,937, and 23 to 25 minutes of wall time each at ss and ff on two cores
+(doc/notes/mismatch-bench.md). `.ci/run` was not run with it.

@@ -82,3 +82,31 @@ run, not committed) judged the three DAC rows and listed the four ring rows as n
 tt: signoff's sim sets every row of the bench to the corners asked, while signoff run judges each
 row at its own corners. So the bench runs at each corner only what that corner's rows need: the
 DAC part everywhere, the ring's band 2 code 255 and band 0 code 0 at ss, all six runs at ff.
+
+## 7. Results on the present cells, and the bench's cost
+
+Commit 25cceb9, cells of 34104e8; `python3 -m skacq.mismatch --corner tt --ring-runs all` (the
+ring's six runs at tt too, which no row asks there) and `signoff sim signoff/skacq.toml mismatch
+--corner ss` and `--corner ff`; 50 DAC seeds, 10 ring seeds; transistors, schematic. Every DAC row
+is missed and every ring row but the seed counts, as the pending list had it expected:
+
+| corner | DNL min (seed, code) | DNL max (seed, code) | falling seeds | tail sigma at code 0 / 128 / 255 | ring fmax (seed) | ring fmin (seed) | overlap (seed) |
+|---|---|---|---|---|---|---|---|
+| tt | -145.36 LSB (46, 127) | +95.98 LSB (31, 127) | 48 of 50 | 44.7 / 39.6 / 37.0 % | 3.293 GHz (7) | 2.728 GHz (4) | 0 % (4) |
+| ss | -150.62 LSB (46, 127) | +100.44 LSB (31, 127) | 48 of 50 | 44.6 / 39.5 / 36.7 % | 3.249 GHz (7) | 2.743 GHz (4) | not run |
+| ff | -124.18 LSB (46, 127) | +79.87 LSB (31, 127) | 48 of 50 | 39.3 / 34.9 / 32.7 % | not run | not run | 0 % (4) |
+
+Limits: DNL at least -0.5 and at most 1 LSB at every corner; fmax at least 4.5 GHz and fmin at
+most 1.75 GHz at ss; overlap at least 10 % at ff. The mean tail current over the four tails is
+177 / 172 / 186 uA at code 0 and 399 / 392 / 413 uA at code 255 (nominal 158 and 363 uA at tt).
+The ring follows the DAC's current: seed 7 (84 to 185 uA at tt) runs 0.96 to 3.25 GHz at ss, seed
+4 (348 to 569 uA, a range of 1.6:1 against 2.3:1) leaves a gap between bands 0 and 1 (2.607-3.708
+and 3.886-5.373 GHz at ff). No ring stopped oscillating; the slow seeds' runs were run again
+longer (5 at tt, 1 at ss, 2 at ff). Seeds that needed a second method at some code (OP_LADDER):
+9 at tt, 34 at ss, 2 at ff.
+
+CPU seconds of ngspice (the bench's own count), two decks side by side, on a machine shared with
+other runs: the DAC part 1109 / 1992 / 859 at tt / ss / ff; the ring part none at tt, 721 at ss
+(20 runs), 1920 at ff (60 runs); 1109 / 2713 / 2779 CPU s a corner, 6601 over the three. The
+design run's six ring runs at tt took 2010 CPU s. Wall time: 23 min 21 s at ss, 24 min 38 s at ff
+(signoff sim), 26 min 34 s at tt with the ring's six runs, of which the DAC part about 11 minutes.
