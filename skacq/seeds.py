@@ -114,7 +114,8 @@ def devices(body: list[str]) -> dict[str, int]:
     """Transistors of a subcircuit body (subckt_lines) in their order: {name: fins}.
 
     A transistor is a line whose name starts with N or M (ASAP7's BSIM-CMG instances start with N);
-    R, C, L, V, I lines are passives and sources. Any other element fails."""
+    R, C, L, V, I lines are passives and sources, and a .param line inside the subcircuit is kept as
+    it is. Any other element fails."""
     out: dict[str, int] = {}
     for line in body[1:-1]:
         c = line[0].upper()
@@ -123,7 +124,7 @@ def devices(body: list[str]) -> dict[str, int]:
             if name.lower() in (n.lower() for n in out):
                 raise SeedError(f"device {name} twice")
             out[name] = fins
-        elif c not in "RCLVI":
+        elif c not in "RCLVI" and line.split()[0].lower() != ".param":
             raise SeedError(f"element the bench can't give mismatch to: {line!r}")
     if not out:
         raise SeedError("no transistor in the subcircuit")

@@ -226,6 +226,28 @@ def test_the_tails_come_out_of_the_stage_with_their_draw():
         mm.tail_lines(none, {n: 0.0 for n in devices(none)}, "_x", "d", "g")
 
 
+def test_a_redesigned_dac_with_resistors_stacks_gates_and_params_is_copied_whole():
+    dac = """.subckt idac ib_dac code0 vbn vbp vdd vss
+.param r_unit=10k
+NA1 k1 ib_dac x1 vss nmos_lvt nfin=4 l=20n   $ a stack of two
+NA2 x1 ib_dac vss vss nmos_lvt nfin=4 nf=2 l=20n
+R1 k1 vbn {r_unit*res_scale}
+NG1 cb code0 vdd vdd pmos_lvt nfin=1 l=20n   $ a static gate of the decoder
+NG2 cb code0 vss vss nmos_lvt nfin=1 m=2 l=20n
+C1 vbn vss {1f*cap_scale}
+.ends idac
+"""
+    b = {**bodies(), "idac": subckt_lines(dac, "idac")}
+    c = mm.seed_copies(1, b, 0.025)
+    assert set(c.draws["idac_s1"]) == {"NA1", "NA2", "NG1", "NG2"}
+    z = np.random.default_rng([SEED, 1, mm.STREAMS["idac"]]).standard_normal(4)
+    assert c.draws["idac_s1"]["NA2"] == pytest.approx(z[1] * 0.025 / math.sqrt(8))
+    assert c.draws["idac_s1"]["NG2"] == pytest.approx(z[3] * 0.025 / math.sqrt(2))
+    txt = c.defs[c.defs.index(".subckt idac_s1 "):c.defs.index(".ends idac_s1")]
+    assert ".param r_unit=10k" in txt and "R1 k1 vbn {r_unit*res_scale}" in txt
+    assert sum("delvtrand=" in l for l in txt.splitlines()) == 4
+
+
 def test_the_project_cells_give_each_seed_its_copies():
     b = mm.read_bodies()
     c = mm.seed_copies(0, b, 0.025)
