@@ -367,7 +367,7 @@ def front_end_deck(bits: np.ndarray, delay: float, t_stop: float, corner: str | 
            "Vdd vdd 0 {vdd}", reference_current(), tx.netlist(bits, delay),
            "Xch tp tn padp padn host_channel",
            "Xterm padp padn vcm vdd 0 rx_term", "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
-           "Rdac ib_dac 0 15k", "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
+           "Rdac vdd ib_dac 1.2k", "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
            *[f"Xs{k} slp sln 0 q{k} qb{k} vdd 0 sampler" for k in range(4)],
            "Xlim slp sln ib_lim din dinb vdd 0 din_buf",
            f".tran 0.5p {t_stop:.4g} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",

@@ -1,151 +1,213 @@
-* idac: the ring's 8-bit current DAC. It takes the current that bias_gen sources into ib_dac
-* (15 uA, three quarters of the bench's external reference), adds binary-weighted copies of it
-* under code0..code7 (code0 the LSB) to a fixed base, and makes of the sum the ring's tail bias vbn
-* and, from a replica half-stage, the loads' bias vbp. The ring's frequency rises monotonically
-* with the code. Code width and ports as before (8 bits, ib_dac code0..code7 vbn vbp).
-* Why every mirror is Vds-matched: a 20 nm fin in weak or moderate inversion carries several per
-* cent more for 0.1 V more drain, by an amount that moves with supply and temperature. The first
-* DAC mirrored with drains 0.1-0.2 V apart at each of its stages, and its tail current ran 19 %
-* low at ss (0 C) and 32 % high at ff (100 C) against tt for the same input, most of the ring's
-* spread over the corners (doc/notes/clock-corners.md). What remains is the ring's tail node, which
-* in oscillation sits lower than vbn's stack at ss and higher at ff (doc/notes/clock-three-bands.md).
-* Topology: ND0 receives ib_dac under its cascode NC0 (gate and drain on ib_dac: a low-voltage
-* cascode), which holds ND0's drain at k0 ~ 0.10 V. Every sink (the base NB0, 12 units; the high
-* nibble NU4..NU7, 1 to 8 units; NL0, one unit for the low nibble) has its own cascode on ib_dac at
-* NC0's density, so each sink's drain sits at k0's voltage whatever its switch drops; the bit
-* switches NW4..NW7 sit above the cascodes and meet at sum. The low nibble NU0..NU3 (1 to 8 fins,
-* one LSB a fin) hangs on a divided reference gl: NL0's unit through the cascoded PMOS 1:1 mirror
-* NL1/NL2 into the diode NL3 (16 fins), whose cascode NCL3 has its drain y held at gl + Vgs(NF) by
-* the follower NF, near where the NK0..NK3 drains sit (sum): with NCL3's drain at its own gate, the
-* low nibble's cascodes had their sources 24 mV apart from NCL3's at ff (their own barrier
-* lowering) and the DAC was not monotonic at ff and at ss 100 C. CY compensates the loop y-NF-gl
-* (its unity gain near 1.1 GHz, below the gl pole that NFB's 1.9 uA sets near 1.7 GHz): with 5 fF
-* and a 0.47 uA follower, the lane's start (uic, every device's inner nodes at 0 V) knocked gl
-* to 0.02 V and it took 3 ns to slew back; with 1 fF and 1.9 uA, 2 ns (doc/notes/clock-corners.md).
-* The sum's PMOS diode NPS and its 3.5x copy NPM are cascoded alike (NCPS, NCPM, gates on sum), so
-* their drains match whatever vbn and sum are. vbn's diode is a stack that copies a ring stage's
-* on side: NDN (8 fins, for the ring's 16-fin tail: the tail carries twice the stack's current)
-* under NRX (the input device, gate at vdd), so that NDN carries the current near the tail's Vds,
-* not at its own Vgs. The ring's tail current is thus 2 x 3.5 = 7 times the sum.
-* Replica: NRT (the tail at half size, 8 fins on vbn), NRM (an input device at half size, held on
-* by vdd) and NRP, a 3-fin pmos_slvt diode that stands for half of one side's symmetric load (diode
-* half + biased half, 3 + 3 fins, both with the gate at vbp), all at the ring's densities: vbp is
-* the voltage at which one side of a ring stage carries the whole tail, the low level of the swing.
-* Sizes: one unit 0.47 uA (ND0 32 fins for 15 uA); the base of 12 units against 15.94 units of
-* full-scale code gives a tail range of 2.33:1 (41 to 90 uA in the ring at tt), the 1.70:1
-* frequency range that band 2 needs to span 3.45 to 4.5 GHz at every corner and pairing
-* (ring_stage.sp). The width stays 8 bits: the bands need no more; one LSB is then 0.30 % of the
-* mid-scale current, about 0.2 % of the frequency near 4 GHz (twice the earlier DAC's step). Cascodes
-* in nmos_slvt, whose lower threshold leaves the sinks their drain voltage: those on ib_dac (NC0,
-* NCB0, NK4..NK7, NCL0) at a quarter of their sinks' density (four times their fins); the low
-* nibble's (NK0..NK3, NCL3, gates on gl) at half (twice the fins), since more gate on gl would
-* lower the gl pole that the y loop's compensation sits under (not tried). Bit switches nmos_rvt,
-* whose leakage at 100 C is small against a 30 nA LSB, with fins in proportion to their current
-* from NW3 up (NW4 2 fins for one unit, NW5 4, NW6 8, NW7 16: 0.24 uA a fin, as NW3's 8 LSB on one
-* fin): with 2 fins each NW4..NW7 dropped 7.3, 13.8, 25.2 and 44.3 mV at tt and NW7 50.2 mV at ff
-* (bench idac_op, on the earlier DAC; doc/notes/clock-idac-switches.md).
-* Steps (bench idac_dnl: python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner C, on commit
-* 77a5608; all 256 codes, the current of one 16-fin ring tail held at 0.22 V): monotonic at tt, ss
-* and ff; smallest step 0.98 LSB (tt, code 192), 0.98 (ss, code 8), 0.56 (ff, code 240), largest
-* 1.01 / 1.17 / 1.05 LSB; one LSB is 0.31 / 0.31 / 0.30 % of the mid-scale tail current. Tail
-* 39.4 uA at code 0 to 90.7 uA at code 255 (tt), 38.5-89.4 (ss), 42.3-96.0 (ff). With the present
-* switches the smallest step at ff is at code 240 (0.52 LSB at code 32 on the earlier DAC of 36 base
-* units); ss 100 C and ff 0 C were not run.
-* Operating point (bench idac_op: python3 -m skacq.bench benches/blocks/idac_op.sp --corner C, on
-* commit 77a5608; as idac_dnl, at code 255 and at code 0; tt / ss / ff): ib_dac 15.25 / 15.03 /
-* 15.71 uA with the pin at 0.236 / 0.261 / 0.192 V; sum at 0.399 / 0.341 / 0.481 V; tail 90.7 /
-* 89.4 / 96.0 uA at code 255. The sinks are in weak inversion: at code 255 the high nibble's, the
-* base's and NL0's drains sit 33-35 / 32-34 / 31-33 mV over their Vdsat (0.108 / 0.104 / 0.119 V),
-* ND0's 30 / 31 / 23 mV; the low nibble's sinks and NL3 19-20 / 20-23 / 9-12 mV. The bit cascodes
-* keep 208 / 158 / 262 mV or more over their Vdsat. Each bit switch, on at code 255, drops 2.2,
-* 4.3, 8.2, 15.1 mV (NW0..NW3) and 15.1 mV (each of NW4..NW7) at tt, at most 15.2 mV at ss and
-* 18.3 mV at ff (twice the drops of the earlier DAC: the smaller sum current puts sum higher, 0.40
-* V at tt against 0.36, and the switches' Vgs lower, 0.30-0.32 V against the rvt threshold 0.357
-* V); the cascodes under them take it. Off (code 0) each leaks 0.008 / 0.001 / 0.31 nA a fin: at ff
-* 5.1 nA for NW7's 16 fins, against a 30 nA LSB.
-* Draws ib_dac + the sum (5.7-13 uA, code 0 to 255) + 3.5 x sum (vbn) + the replica's half tail
-* (20-45 uA) + 3 uA (the low nibble's reference and the follower), from vdd and bias_gen's ib_dac.
+* idac: the ring's 8-bit current DAC, drawn for matching. bias_gen sinks the DAC's reference from
+* ib_dac (25 times the bench's external 20 uA, about 510 uA): idac's PMOS reference diode carries
+* it, a PMOS array of the same density steers 191 + code LSB into vbn's stack, and vbn's stack and a
+* replica half-stage make of that the ring's tail bias vbn and the loads' bias vbp. The ring's
+* frequency rises with the code on every seed. Code width and ports as before (8 bits, ib_dac
+* code0..code7 vbn vbp); the reference now flows out of idac into bias_gen.
+* Why: the earlier DAC was binary-weighted with its units at 0.47 uA a fin in weak inversion and its
+* high nibble down to one fin; by the specification's mismatch law (delvtrand on every device,
+* sigma_vt_fin / sqrt(fins), 25 mV a fin) one unit's current sigma was tens of per cent and its steps
+* fell by tens of LSB at its carries (doc/notes/clock-idac-matching.md).
+* Topology: a 4 + 4 segmented, current-steering array of degenerated pmos_lvt, every gate on ib_dac:
+*   NPR      reference diode, 9728 fins over RR = R_U x 2048/9728, carrying bias_gen's reference
+*   NB       base, 191 LSB (191 x 128 fins over R_U x 2048/24448), always into vbn (code 0)
+*   NU1..15  unary units of 16 LSB (2048 fins over R_U = 1.3 kohm); unit k into vbn while code7..4
+*            >= k, into the dump otherwise
+*   NL0..3   the low nibble, 1, 2, 4 and 8 LSB at the units' density (128 to 1024 fins over 16, 8, 4, 2
+*            R_U), each into vbn (NS0..3) while its bit is 1 and into the dump (NQ0..3) while it is 0
+* Every PMOS of the array carries the same current a fin and drops the same V_R across its resistor,
+* so its currents stand in fin and resistor ratios whatever res_scale is (the passives' 15 % spread is
+* common to all): the steps and the base follow the reference, and the reference follows the
+* external current (bias_gen).
+* Selection without logic gates: each unit's drain reaches vbn through an NMOS network gated by the
+* code bits (NW.., conducting iff code7..4 >= k) and the dump diode NDD through its dual, a PMOS
+* network gated by the same bits (NP.., conducting iff code7..4 < k), so one of the two always
+* conducts and a unit's current never stops. Every inner node of both networks is a unit's drain:
+* units 9..15 hang on unit 8's node, which reaches vbn through code7; 5..7 on 4's, which reaches it
+* through code6; and so down, so that no node floats between two off switches (such a node stalled
+* ngspice's operating point at ss). Static gates (a thermometer decoder, and a row-and-column
+* predecode of about 36 transistors) were drawn and dropped: their outputs, flipping between
+* successive operating points, ended ngspice's op on a NaN iterate on about one seed in twenty
+* (doc/notes/clock-idac-logic-op.md). Steering keeps each unit's source and drain where they are:
+* with the units switched off instead, an off unit's drain rose to vdd, its channel came to strong
+* inversion, and turning 15 units on pulled the gate line by 94 mV; the tail took 7.4 ns to settle
+* from code 0 to 255 (doc/notes/clock-idac-settling.md). The dump diode NDD (384 fins) holds the
+* dumped drains near vbn's level for the same reason.
+* vbn's stack is the earlier one (NRX, the input device held on by vdd, over NDN, the tail) at 32
+* times a ring tail (512 fins each): the ring's 16-fin tail carries 1/32 of the array's current into
+* vbn. The replica (NRT on vbn, NRM held on, NRP a pmos_slvt diode of half a side's load) is the
+* earlier half-stage at 16 times its size: vbp is the level at which one side of a stage carries the
+* whole tail.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss
-NC0 ib_dac ib_dac k0 vss nmos_slvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ input cascode, 4x ND0's fins: holds ND0's drain at k0 (~0.10 V), as every sink's
-ND0 k0 ib_dac vss vss nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}        $ receiving diode for bias_gen's 15 uA (0.47 uA a fin)
-NB0 kb ib_dac vss vss nmos_lvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}        $ fixed base of the sum (code 0): 12 units
-NCB0 sum ib_dac kb vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}     $ its cascode, at NC0's density
-NU4 k4 ib_dac vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}         $ code4: 1 unit (16 LSB)
-NU5 k5 ib_dac vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}         $ code5: 2 units
-NU6 k6 ib_dac vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ code6: 4 units
-NU7 k7 ib_dac vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}         $ code7: 8 units
-NK4 d4 ib_dac k4 vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ bit cascodes at NC0's density: each sink's drain at k0's voltage,
-NK5 d5 ib_dac k5 vss nmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}         $ whatever the switch above it drops
-NK6 d6 ib_dac k6 vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
-NK7 d7 ib_dac k7 vss nmos_slvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
-NW4 sum code4 d4 vss nmos_rvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}          $ bit switches above the cascodes (nmos_rvt: little leakage at 100 C), 0.24 uA a fin
-NW5 sum code5 d5 vss nmos_rvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
-NW6 sum code6 d6 vss nmos_rvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
-NW7 sum code7 d7 vss nmos_rvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
-NL0 kl ib_dac vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}         $ one unit for the low nibble's divided reference
-NCL0 pl ib_dac kl vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ its cascode
-NL1 xl1 pl vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}            $ PMOS 1:1 mirror of the unit, both halves at 0.47 uA a fin
-NCL1 pl pl xl1 vdd pmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}           $ and cascoded at 0.06 uA a fin (Vsd of NL1/NL2 ~0.15 V, saturated)
-NL2 xl2 pl vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
-NCL2 y pl xl2 vdd pmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
-NCL3 y gl kg vss nmos_slvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}            $ cascode of the divided-reference diode; its drain y is held near sum
-NF vdd y gl vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}               $ follower: y = gl + Vgs(NF), so NCL3's drain sits where the NK0..NK3 drains sit
-NFB gl ib_dac vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}         $ the follower's 1.9 uA (the gl pole near 1.7 GHz)
-CY y vss {1e-15*cap_scale}                          $ compensation: the y loop crosses unity near 1.1 GHz, below the gl pole
-NL3 kg gl vss vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}            $ divided-reference diode: 16 fins, one unit over 16 (LSB per fin)
-NU0 k0l gl vss vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}            $ code0: 1 LSB
-NU1 k1l gl vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}            $ code1: 2 LSB
-NU2 k2l gl vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}            $ code2: 4 LSB
-NU3 k3l gl vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ code3: 8 LSB
-NK0 d0 gl k0l vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}            $ their cascodes, at NCL3's density
-NK1 d1 gl k1l vss nmos_slvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
-NK2 d2 gl k2l vss nmos_slvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
-NK3 d3 gl k3l vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
-NW0 sum code0 d0 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}          $ bit switches
-NW1 sum code1 d1 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
-NW2 sum code2 d2 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
-NW3 sum code3 d3 vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
-NPS xs sum vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ summing PMOS, low-voltage cascoded (NCPS, gate on sum: Sooch)
-NCPS sum sum xs vdd pmos_slvt nfin=28 l=20n asej={28*a_fin} adej={28*a_fin} psej={28*p_fin} pdej={28*p_fin}
-NPM xm sum vdd vdd pmos_lvt nfin=28 l=20n asej={28*a_fin} adej={28*a_fin} psej={28*p_fin} pdej={28*p_fin}           $ 3.5x copy of the sum, cascoded as NPS, into vbn
-NCPM vbn sum xm vdd pmos_slvt nfin=98 l=20n asej={98*a_fin} adej={98*a_fin} psej={98*p_fin} pdej={98*p_fin}
-NRX vbn vdd m vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}             $ vbn's diode is a stack that copies a ring stage's on side: NRX stands for the input device
-NDN m vbn vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}             $ and NDN for the tail, so NDN works at the tail's Vds
-NRT rt vbn vss vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ replica tail, half the ring's (8 of 16 fins)
-NRM vbp vdd rt vss nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}            $ replica input device, half the ring's, fully on
-NRP vbp vbp vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}          $ replica of half of one side's load (3 + 3 fins of pmos_slvt)
-Cw_k0 k0 vss {cwire*cap_scale}                      $ wire load, every local net (ib_dac's is bias_gen's)
-Cw_kb kb vss {cwire*cap_scale}
-Cw_k4 k4 vss {cwire*cap_scale}
-Cw_k5 k5 vss {cwire*cap_scale}
-Cw_k6 k6 vss {cwire*cap_scale}
-Cw_k7 k7 vss {cwire*cap_scale}
-Cw_kl kl vss {cwire*cap_scale}
-Cw_pl pl vss {cwire*cap_scale}
-Cw_xl1 xl1 vss {cwire*cap_scale}
-Cw_xl2 xl2 vss {cwire*cap_scale}
-Cw_gl gl vss {cwire*cap_scale}
-Cw_y y vss {cwire*cap_scale}
-Cw_kg kg vss {cwire*cap_scale}
-Cw_k0l k0l vss {cwire*cap_scale}
-Cw_k1l k1l vss {cwire*cap_scale}
-Cw_k2l k2l vss {cwire*cap_scale}
-Cw_k3l k3l vss {cwire*cap_scale}
-Cw_sum sum vss {cwire*cap_scale}
-Cw_xs xs vss {cwire*cap_scale}
-Cw_xm xm vss {cwire*cap_scale}
-Cw_d0 d0 vss {cwire*cap_scale}
-Cw_d1 d1 vss {cwire*cap_scale}
-Cw_d2 d2 vss {cwire*cap_scale}
-Cw_d3 d3 vss {cwire*cap_scale}
-Cw_d4 d4 vss {cwire*cap_scale}
-Cw_d5 d5 vss {cwire*cap_scale}
-Cw_d6 d6 vss {cwire*cap_scale}
-Cw_d7 d7 vss {cwire*cap_scale}
+NPR ib_dac ib_dac sr vdd pmos_lvt nfin=9728 l=20n asej={9728*a_fin} adej={9728*a_fin} psej={9728*p_fin} pdej={9728*p_fin}   $ reference diode: bias_gen sinks the DAC's reference (about 510 uA) from it
+RR vdd sr {273.7*res_scale}   $ R_U x 2048 / 9728: every PMOS of the array drops the units' V_R
+NB vbn ib_dac sb vdd pmos_lvt nfin=24448 l=20n asej={24448*a_fin} adej={24448*a_fin} psej={24448*p_fin} pdej={24448*p_fin}   $ base, always on: 191 LSB of 128 fins (code 0's current)
+RB vdd sb {108.9*res_scale}   $ R_U x 2048 / 24448
+NU1 u1 ib_dac s1 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 1: 16 LSB, 16 x 128 fins, into vbn from code 16
+RU1 vdd s1 {1300*res_scale}   $ R_U: 0.14 V at the unit's 107 uA
+NU2 u2 ib_dac s2 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU2 vdd s2 {1300*res_scale}
+NU3 u3 ib_dac s3 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU3 vdd s3 {1300*res_scale}
+NU4 u4 ib_dac s4 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU4 vdd s4 {1300*res_scale}
+NU5 u5 ib_dac s5 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU5 vdd s5 {1300*res_scale}
+NU6 u6 ib_dac s6 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU6 vdd s6 {1300*res_scale}
+NU7 u7 ib_dac s7 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU7 vdd s7 {1300*res_scale}
+NU8 u8 ib_dac s8 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 8: 16 LSB, 16 x 128 fins, into vbn from code 128
+RU8 vdd s8 {1300*res_scale}
+NU9 u9 ib_dac s9 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU9 vdd s9 {1300*res_scale}
+NU10 u10 ib_dac s10 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU10 vdd s10 {1300*res_scale}
+NU11 u11 ib_dac s11 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU11 vdd s11 {1300*res_scale}
+NU12 u12 ib_dac s12 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU12 vdd s12 {1300*res_scale}
+NU13 u13 ib_dac s13 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU13 vdd s13 {1300*res_scale}
+NU14 u14 ib_dac s14 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
+RU14 vdd s14 {1300*res_scale}
+NU15 u15 ib_dac s15 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 15: 16 LSB, 16 x 128 fins, into vbn from code 240
+RU15 vdd s15 {1300*res_scale}
+NL0 l0 ib_dac sl0 vdd pmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ low nibble, code0: 1 LSB at the units' density
+RL0 vdd sl0 {20800*res_scale}   $ R_U x 16 / 1
+NS0 l0 code0 vbn vss nmos_slvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}   $ to vbn while the bit is 1
+NQ0 l0 code0 dmp vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ to the dump while the bit is 0
+NL1 l1 ib_dac sl1 vdd pmos_lvt nfin=256 l=20n asej={256*a_fin} adej={256*a_fin} psej={256*p_fin} pdej={256*p_fin}   $ low nibble, code1: 2 LSB at the units' density
+RL1 vdd sl1 {10400*res_scale}   $ R_U x 16 / 2
+NS1 l1 code1 vbn vss nmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}
+NQ1 l1 code1 dmp vdd pmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
+NL2 l2 ib_dac sl2 vdd pmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ low nibble, code2: 4 LSB at the units' density
+RL2 vdd sl2 {5200*res_scale}   $ R_U x 16 / 4
+NS2 l2 code2 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NQ2 l2 code2 dmp vdd pmos_slvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}
+NL3 l3 ib_dac sl3 vdd pmos_lvt nfin=1024 l=20n asej={1024*a_fin} adej={1024*a_fin} psej={1024*p_fin} pdej={1024*p_fin}   $ low nibble, code3: 8 LSB at the units' density
+RL3 vdd sl3 {2600*res_scale}   $ R_U x 16 / 8
+NS3 l3 code3 vbn vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NQ3 l3 code3 dmp vdd pmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}
+* the units' NMOS network to vbn (gates on the code bits; on iff code7..4 >= k): units 1..7 each
+* with a code7 bypass; 4 on code6, 5 to 7 behind 4; 1 to 3 on code6 or the code5..4 pair; units 8..15
+* behind 8's code7 switch, as 1..7 are behind vbn
+NW1A u1 code7 vbn vss nmos_slvt nfin=576 l=20n asej={576*a_fin} adej={576*a_fin} psej={576*p_fin} pdej={576*p_fin}   $ code7 bypasses of units 1..7, sized to drop at code 128 what 1..7 dropped at 127
+NW2A u2 code7 vbn vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
+NW3A u3 code7 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW4A u4 code7 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW5A u5 code7 vbn vss nmos_slvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}
+NW6A u6 code7 vbn vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NW7A u7 code7 vbn vss nmos_slvt nfin=64 l=20n asej={64*a_fin} adej={64*a_fin} psej={64*p_fin} pdej={64*p_fin}
+NW4B u4 code6 vbn vss nmos_slvt nfin=1536 l=20n asej={1536*a_fin} adej={1536*a_fin} psej={1536*p_fin} pdej={1536*p_fin}   $ unit 4 on code6; 5..7 reach vbn through 4's node
+NW6B u6 code5 u4 vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
+NW7B u7 code4 u6 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW5B u5 code5 u4 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW5C u5 code4 u4 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW1B u1 code6 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}   $ units 1..3: code6 bypasses
+NW2B u2 code6 vbn vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
+NW3B u3 code6 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW2C u2 code5 vbn vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
+NW3C u3 code4 u2 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW1C u1 code5 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW1D u1 code4 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW8A u8 code7 vbn vss nmos_slvt nfin=3072 l=20n asej={3072*a_fin} adej={3072*a_fin} psej={3072*p_fin} pdej={3072*p_fin}   $ units 8..15 behind code7 (16 units' size)
+NW12A u12 code6 u8 vss nmos_slvt nfin=1536 l=20n asej={1536*a_fin} adej={1536*a_fin} psej={1536*p_fin} pdej={1536*p_fin}   $ units 12..15 behind code6
+NW14A u14 code5 u12 vss nmos_slvt nfin=768 l=20n asej={768*a_fin} adej={768*a_fin} psej={768*p_fin} pdej={768*p_fin}
+NW15A u15 code4 u14 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW13A u13 code5 u12 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW13B u13 code4 u12 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW9A u9 code6 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}   $ units 9..11: code6 into 8's node
+NW10A u10 code6 u8 vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
+NW11A u11 code6 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW10B u10 code5 u8 vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
+NW11B u11 code4 u10 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW9B u9 code5 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NW9C u9 code4 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+* the units' PMOS network to the dump (the dual: on iff code7..4 < k), a quarter of the NMOS fins
+NP8A u8 code7 dmp vdd pmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}   $ units 1..8 dump behind 8's node on code7 = 0
+NP4A u4 code6 u8 vdd pmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NP2A u2 code5 u4 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP1A u1 code4 u2 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP3A u3 code5 u4 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP3B u3 code4 u4 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP5A u5 code6 u8 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP6A u6 code6 u8 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP7A u7 code6 u8 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP6B u6 code5 u8 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP5B u5 code4 u6 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP7B u7 code5 u8 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP7C u7 code4 u8 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP9A u9 code7 dmp vdd pmos_slvt nfin=144 l=20n asej={144*a_fin} adej={144*a_fin} psej={144*p_fin} pdej={144*p_fin}   $ units 9..15: code7 = 0 bypasses to the dump
+NP10A u10 code7 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP11A u11 code7 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP12A u12 code7 dmp vdd pmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NP13A u13 code7 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP14A u14 code7 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP15A u15 code7 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP12B u12 code6 dmp vdd pmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
+NP10B u10 code5 u12 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP9B u9 code4 u10 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP11B u11 code5 u12 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP11C u11 code4 u12 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP13B u13 code6 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP14B u14 code6 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP15B u15 code6 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP14C u14 code5 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NP13C u13 code4 u14 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP15C u15 code5 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NP15D u15 code4 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NDD dmp dmp vss vss nmos_lvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}   $ dump diode: holds the dumped units' drains near vbn's level
+NRX vbn vdd m vss nmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ vbn's stack: NRX stands for a ring stage's input device (gate at vdd)
+NDN m vbn vss vss nmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ and NDN for its tail, at 32 x 16 fins: the tail carries 1/32 of the DAC's current
+NRT rt vbn vss vss nmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ replica tail on vbn, 8 x a ring tail's half (8 fins)
+NRM vbp vdd rt vss nmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ replica input device, held on by vdd
+NRP vbp vbp vdd vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ replica of half of one side's load (3 + 3 fins): 16 x 3 fins of pmos_slvt
+Cw_sr sr vss {cwire*cap_scale}                 $ wire load, every local net (ib_dac's is bias_gen's)
+Cw_sb sb vss {cwire*cap_scale}
+Cw_u1 u1 vss {cwire*cap_scale}
+Cw_s1 s1 vss {cwire*cap_scale}
+Cw_u2 u2 vss {cwire*cap_scale}
+Cw_s2 s2 vss {cwire*cap_scale}
+Cw_u3 u3 vss {cwire*cap_scale}
+Cw_s3 s3 vss {cwire*cap_scale}
+Cw_u4 u4 vss {cwire*cap_scale}
+Cw_s4 s4 vss {cwire*cap_scale}
+Cw_u5 u5 vss {cwire*cap_scale}
+Cw_s5 s5 vss {cwire*cap_scale}
+Cw_u6 u6 vss {cwire*cap_scale}
+Cw_s6 s6 vss {cwire*cap_scale}
+Cw_u7 u7 vss {cwire*cap_scale}
+Cw_s7 s7 vss {cwire*cap_scale}
+Cw_u8 u8 vss {cwire*cap_scale}
+Cw_s8 s8 vss {cwire*cap_scale}
+Cw_u9 u9 vss {cwire*cap_scale}
+Cw_s9 s9 vss {cwire*cap_scale}
+Cw_u10 u10 vss {cwire*cap_scale}
+Cw_s10 s10 vss {cwire*cap_scale}
+Cw_u11 u11 vss {cwire*cap_scale}
+Cw_s11 s11 vss {cwire*cap_scale}
+Cw_u12 u12 vss {cwire*cap_scale}
+Cw_s12 s12 vss {cwire*cap_scale}
+Cw_u13 u13 vss {cwire*cap_scale}
+Cw_s13 s13 vss {cwire*cap_scale}
+Cw_u14 u14 vss {cwire*cap_scale}
+Cw_s14 s14 vss {cwire*cap_scale}
+Cw_u15 u15 vss {cwire*cap_scale}
+Cw_s15 s15 vss {cwire*cap_scale}
+Cw_dmp dmp vss {cwire*cap_scale}
+Cw_l0 l0 vss {cwire*cap_scale}
+Cw_sl0 sl0 vss {cwire*cap_scale}
+Cw_l1 l1 vss {cwire*cap_scale}
+Cw_sl1 sl1 vss {cwire*cap_scale}
+Cw_l2 l2 vss {cwire*cap_scale}
+Cw_sl2 sl2 vss {cwire*cap_scale}
+Cw_l3 l3 vss {cwire*cap_scale}
+Cw_sl3 sl3 vss {cwire*cap_scale}
 Cw_m m vss {cwire*cap_scale}
+Cw_rt rt vss {cwire*cap_scale}
 Cw_vbn vbn vss {cwire*cap_scale}
 Cw_vbp vbp vss {cwire*cap_scale}
-Cw_rt rt vss {cwire*cap_scale}
 .ends idac

@@ -58,16 +58,34 @@ def test_a_deck_that_reads_a_missing_device_fails(tmp_path):
         _run(tmp_path, text)
 
 
-def test_idac_op_drop_is_sum_less_the_switch_source_and_off_switches_carry_little(tmp_path):
+def test_idac_op_margins_drops_and_currents_hold_together(tmp_path):
     v = _run(tmp_path, (ROOT / "benches" / "blocks" / "idac_op.sp").read_text())
-    drops = [v[f"idac_sw{k}_drop_mv"] for k in range(8)]
-    assert v["idac_sw_drop_max_mv"] == pytest.approx(max(drops), abs=1e-4)
-    # the switch's Vgs and its drop add up to vdd less sum
-    for k in range(8):
-        assert v[f"idac_sw{k}_vgs_v"] - v[f"idac_sw{k}_drop_mv"] / 1e3 == pytest.approx(0.70 - v["idac_sum_v"], abs=1e-5)
-    # low nibble: 1, 2, 4, 8 LSB on one fin each, so the drop doubles from bit to bit
-    for k in range(3):
-        assert 1.7 < drops[k + 1] / drops[k] < 2.3
-    # code 0 carries the base alone: 12 units against 12 + 15.94 at code 255 (0.43)
+    units = [f"idac_unit{k}" for k in range(1, 16)]
+    lows = [f"idac_low{i}" for i in range(4)]
+    drops = [v[f"idac_path{k}_drop_mv"] for k in range(1, 16)] + [v[f"{n}_drop_mv"] for n in lows]
+    assert v["idac_path_drop_max_mv"] == pytest.approx(max(drops), abs=1e-4)
+    margins = [v[f"{n}_vsd_v"] - v[f"{n}_vdsat_v"] for n in units + lows + ["idac_base"]]
+    assert v["idac_sink_margin_min_mv"] == pytest.approx(1e3 * min(margins), abs=1e-3)
+    # every unit, low-nibble element and the base is saturated at code 255 (tt)
+    assert min(margins) > 0.05
+    # a unit's drain sits over vbn by its switches' drop: unit 15 behind four switches in series, unit 8
+    # behind one, so 15's drop is the larger; the low nibble's switches carry their currents at one drop
+    assert v["idac_path15_drop_mv"] > 2 * v["idac_path8_drop_mv"] > 0
+    low = [v[f"{n}_drop_mv"] for n in lows]
+    assert max(low) / min(low) < 1.2
+    # the reference: 25 x the bench's 20 uA (ib_dac), and code 0 carries the base alone, 191 LSB
+    # against 191 + 255 at code 255 (0.43)
+    assert 460 < v["idac_ib_dac_ua"] < 560
     assert 0.38 < v["idac_tail_code0_ua"] / v["idac_tail_ua"] < 0.48
-    assert all(abs(v[f"idac_sw{k}_off_na"]) < 30 for k in range(8))
+    # idac's supply: the reference, then 32 ring tails' worth into vbn's stack and 8 into the replica
+    assert 36 < (v["idac_vdd_ua"] - v["idac_ib_dac_ua"]) / v["idac_tail_ua"] < 46
+    # steering: a unit dumped at code 0 carries what it carries into vbn at code 255 (within 3 %),
+    # the dump diode takes the 15 units and the low nibble's 15 LSB (255 / 240 of the units), and what
+    # the off switches leak into vbn is under 1.5 % of an LSB (6.6 uA into vbn's stack)
+    for k in range(1, 16):
+        assert v[f"idac_unit{k}_dump_ua"] == pytest.approx(v[f"idac_unit{k}_ua"], rel=0.03)
+    dumped = sum(v[f"idac_unit{k}_dump_ua"] for k in range(1, 16))
+    assert v["idac_dump_ua"] == pytest.approx(dumped * 255 / 240, rel=0.01)
+    assert abs(v["idac_leak_na"]) < 100
+    # code7's gates: more in strong inversion (code 255) than off (code 0)
+    assert v["idac_code7_cin_ff"] > v["idac_code7_cin_code0_ff"] > 10

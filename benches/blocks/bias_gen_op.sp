@@ -1,11 +1,12 @@
 bias_gen_op: bias_gen's output currents into the receiving blocks, and rx_term's common mode
 * What: 20 uA pushed into iref from a source of 10 Mohm; ib_ctle into the CTLE, ib_lim into
-* din_buf (their own diode-connected NMOS), ib_dac into idac (its cascoded input diode; code 0,
-* vbn and vbp unloaded). rx_term with its pads open (AC-coupled link).
+* din_buf (their own diode-connected NMOS), ib_dac sunk from idac's reference diode (code 0, vbn
+* and vbp unloaded). rx_term with its pads open (AC-coupled link).
 * Prints (operating point): ib_ctle_ua, ib_lim_ua, ib_dac_ua, v_iref, v_ib_ctle, v_ib_lim,
-* v_ib_dac, bias_gen_vdd_ua (bias_gen's own supply current), rx_term_vcm_v, rx_term_vdd_ua,
+* v_ib_dac (ib_dac_ua is the current that bias_gen sinks from idac, which idac's own supply carries),
+* bias_gen_vdd_ua (bias_gen's own supply current), rx_term_vcm_v, rx_term_vdd_ua,
 * ctle_vdd_ma, din_buf_vdd_ua; then the compliance of ib_dac: ib_dac_at_0v25_ua and
-* ib_dac_at_0v45_ua with the pin forced to 0.25 V and 0.45 V.
+* ib_dac_at_0v45_ua with the pin forced to 0.25 V and 0.45 V (the current sunk from the forcing source).
 Vdd vdd 0 {vdd}
 Iref 0 iref dc 20u
 Rref 0 iref 1e7
@@ -32,7 +33,7 @@ Vfd ibd_2 0 0.35
 op
 let ib_ctle_ua = i(vmc)*1e6
 let ib_lim_ua = i(vml)*1e6
-let ib_dac_ua = i(vma)*1e6
+let ib_dac_ua = -i(vma)*1e6
 let bias_gen_vdd_ua = i(vmb)*1e6
 let rx_term_vdd_ua = i(vmt)*1e6
 let ctle_vdd_ma = i(vmct)*1e3
@@ -57,7 +58,7 @@ echo "ctle_vdd_ma = $&ctle_vdd_ma"
 echo "ctle_out_cm_v = $&ctle_out_cm_v"
 echo "din_buf_vdd_ua = $&din_buf_vdd_ua"
 dc Vfd 0.25 0.45 0.2
-let idac = i(vfd)*1e6
+let idac = -i(vfd)*1e6
 let ib_dac_at_0v25_ua = idac[0]
 let ib_dac_at_0v45_ua = idac[1]
 echo "ib_dac_at_0v25_ua = $&ib_dac_at_0v25_ua"

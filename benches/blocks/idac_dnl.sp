@@ -1,14 +1,13 @@
 idac_dnl: the tail current that idac sets, over all 256 codes (monotonic check, DNL)
 * What: bias_gen, fed the bench reference (20 uA pushed into iref, 1 Mohm across the source, as
-* every bench has it), sources ib_dac into idac; the CTLE's and limiter's mirrors go into bench
-* diodes. idac's vbn drives one ring tail (NMOS 16 fins, as in ring_stage) held at 0.22 V, the
-* tail node's voltage in the ring. Each code is set on code0..code7 (code0 the LSB, rail-to-rail
-* levels) and an operating point is solved.
-* Tolerance: one LSB is ~0.14 % of the tail current, and ngspice's default reltol (1e-3) accepts
-* an operating point whose branch currents are ~0.1 % off, about an LSB: with it this bench reads
-* steps of 0.61 to 1.39 LSB at tt where reltol 1e-5 reads 0.81 to 1.01 (and read -4.2 and +6.5 LSB
-* at codes 5 and 6 on an earlier candidate of the DAC, 1.0 and 1.0 at 1e-5). reltol 1e-5 costs
-* 60-80 CPU s a corner (python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner tt).
+* every bench has it), and idac, bias_gen sinking the DAC's reference from idac's ib_dac; the
+* CTLE's and limiter's mirrors go into bench diodes. idac's vbn drives one ring tail (NMOS 16 fins,
+* as in ring_stage) held at 0.22 V, the tail node's voltage in the ring. Each code is set on
+* code0..code7 (code0 the LSB, rail-to-rail levels) and an operating point is solved.
+* Tolerance: one LSB is ~0.3 % of the mid-scale tail current, and ngspice's default reltol (1e-3)
+* accepts an operating point whose branch currents are ~0.1 % off, a third of an LSB: with it an
+* earlier DAC read steps of 0.61 to 1.39 LSB at tt where reltol 1e-5 read 0.81 to 1.01. reltol
+* 1e-5 costs about 90 CPU s a corner (python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner tt).
 * Prints: idac_tail_code0_ua and idac_tail_code255_ua (the tail current at the ends, uA),
 * idac_lsb_pct (the mean step, as % of the mid-scale current), idac_min_step_lsb and
 * idac_max_step_lsb (the smallest and largest of the 255 steps, in mean steps: the code is

@@ -1,289 +1,364 @@
-idac_op: idac's switches, sinks and cascodes at their operating point, code 255 and code 0
-* What: as idac_dnl (the bench reference into bias_gen, ib_dac into idac; vbn drives one 16-fin
-* ring tail held at 0.22 V, the tail node's level in the ring; the CTLE's and limiter's mirrors
-* into bench diodes); code0..code7 from rail-to-rail sources. Two operating points: code 255
-* (every bit switch on, each carrying its whole weight: the largest drops) and code 0 (every
-* switch off: what flows is the switches' leakage).
-* Prints, code 255: for each bit switch NWk (k = 0..7) idac_sw{k}_drop_mv (sum minus its source
-* dk), idac_sw{k}_vgs_v and idac_sw{k}_vth_v (the model's threshold at that bias); for each sink
-* (NU0..NU7, the base NB0, the input diode ND0, the low nibble's reference NL3 and unit NL0)
-* idac_sink_X_vds_v and idac_sink_X_vdsat_v; for each bit cascode NKk idac_casc{k}_vds_v and
-* idac_casc{k}_vdsat_v; idac_sum_v, idac_k0_v, idac_tail_ua; idac_ib_dac_ua and idac_ib_dac_v (bias_gen's
-* current into idac and the pin's level); the least margins (Vds - Vdsat)
-* idac_sink_margin_min_mv, idac_casc_margin_min_mv, and idac_sw_drop_max_mv.
-* Code 0: idac_sw{k}_off_na (the current of NWk off), idac_tail_code0_ua.
+idac_op: idac's units, switches and reference at their operating point, code 255 and code 0
+* What: as idac_dnl (the bench reference, 20 uA with 1 Mohm across the source, into bias_gen; ib_dac
+* between bias_gen's sink and idac's reference diode through Vmi; vbn drives one 16-fin ring tail held at
+* 0.22 V, the tail node's level in the ring; the CTLE's and limiter's mirrors into bench diodes);
+* code0..code7 from rail-to-rail sources; idac on its own supply Vddd. Two operating points and a
+* small-signal run at each:
+* code 255 (every unit into vbn, every switch to vbn carrying its whole current: the least headroom)
+* and code 0 (every unit into the dump: what reaches vbn beyond the base is the switches' leakage).
+* Prints, code 255: for each unit NUk (k = 1..15) idac_unit{k}_vsd_v (its source less its drain) and
+* idac_unit{k}_vdsat_v (the model's Vdsat there), idac_path{k}_drop_mv (its drain less vbn: the drop of
+* its switches); the same for the low nibble NL0..NL3 (idac_low{i}_vsd_v, _vdsat_v, _drop_mv), the base
+* NB (idac_base_vsd_v, _vdsat_v) and the reference diode NPR (idac_ref_vsd_v, _vdsat_v: a diode's Vsd is
+* its |Vgs|); the least margin idac_sink_margin_min_mv (Vsd less Vdsat over the units, the low nibble and
+* the base, the mirror's outputs) and the largest drop
+* idac_path_drop_max_mv; idac_vbn_v, idac_vbp_v, idac_tail_ua; idac_ib_dac_ua and idac_ib_dac_v (the
+* reference current that bias_gen sinks and the pin's level); bias_gen's sink NMD and its cascode NCD
+* (idac_nmd_vds_v, idac_nmd_vdsat_v, idac_ncd_vds_v); idac_vdd_ua (idac's supply current);
+* idac_code7_cin_ff (code7's input capacitance, from a 1 GHz small-signal run).
+* idac_unit{k}_ua (each unit's current).
+* Code 0: idac_unit{k}_dump_ua (each unit's current, now into the dump), idac_dump_ua (the dump
+* diode's current), idac_leak_na (what the off switches to vbn pass, beyond the base),
+* idac_tail_code0_ua, idac_vbn_code0_v, idac_vdd_code0_ua, idac_code7_cin_code0_ff.
 .option reltol=1e-5 abstol=1e-15 itl1=400 gminsteps=0
 Vdd vdd 0 {vdd}
+Vddd vddd 0 {vdd}
 Iref vdd iref 20u
 Rref vdd iref 1e6
-Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen
+Xbias iref ib_ctle ib_lim ib_dac_b vdd 0 bias_gen
+Vmi ib_dac ib_dac_b 0
 NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
 NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
-Vc0 code0 0 {vdd}
-Vc1 code1 0 {vdd}
-Vc2 code2 0 {vdd}
-Vc3 code3 0 {vdd}
-Vc4 code4 0 {vdd}
-Vc5 code5 0 {vdd}
-Vc6 code6 0 {vdd}
-Vc7 code7 0 {vdd}
-Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd 0 idac
+Vc0 code0 0 dc {vdd}
+Vc1 code1 0 dc {vdd}
+Vc2 code2 0 dc {vdd}
+Vc3 code3 0 dc {vdd}
+Vc4 code4 0 dc {vdd}
+Vc5 code5 0 dc {vdd}
+Vc6 code6 0 dc {vdd}
+Vc7 code7 0 dc {vdd} ac 1
+Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vddd 0 idac
 Vt tl 0 0.22
 Vm tl2 tl 0
 NTL tl2 vbn 0 0 nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
 .control
 op
-let idac_sum_v = v(xdac.sum)
-let idac_k0_v = v(xdac.k0)
 let idac_tail_ua = -i(vm)*1e6
-let idac_ib_dac_ua = -@n.xbias.npa[ids]*1e6
+let idac_ib_dac_ua = i(vmi)*1e6
 let idac_ib_dac_v = v(ib_dac)
+let idac_vbn_v = v(vbn)
+let idac_vbp_v = v(vbp)
+let idac_vdd_ua = -i(vddd)*1e6
+let idac_nmd_vds_v = v(xbias.kd) - v(xbias.sd)
+let idac_nmd_vdsat_v = @n.xbias.nmd[vdssat]
+let idac_ncd_vds_v = v(ib_dac) - v(xbias.kd)
+echo "idac_tail_ua = $&idac_tail_ua"
 echo "idac_ib_dac_ua = $&idac_ib_dac_ua"
 echo "idac_ib_dac_v = $&idac_ib_dac_v"
-echo "idac_sum_v = $&idac_sum_v"
-echo "idac_k0_v = $&idac_k0_v"
-echo "idac_tail_ua = $&idac_tail_ua"
-let dmax = -1
+echo "idac_vbn_v = $&idac_vbn_v"
+echo "idac_vbp_v = $&idac_vbp_v"
+echo "idac_vdd_ua = $&idac_vdd_ua"
+echo "idac_nmd_vds_v = $&idac_nmd_vds_v"
+echo "idac_nmd_vdsat_v = $&idac_nmd_vdsat_v"
+echo "idac_ncd_vds_v = $&idac_ncd_vds_v"
 let smin = 1
-let cmin = 1
-let idac_sw0_drop_mv = (v(xdac.sum) - v(xdac.d0))*1e3
-let idac_sw0_vgs_v = v(vdd) - v(xdac.d0)
-let idac_sw0_vth_v = @n.xdac.nw0[vth]
-echo "idac_sw0_drop_mv = $&idac_sw0_drop_mv"
-echo "idac_sw0_vgs_v = $&idac_sw0_vgs_v"
-echo "idac_sw0_vth_v = $&idac_sw0_vth_v"
-if idac_sw0_drop_mv > dmax
-  let dmax = idac_sw0_drop_mv
-end
-let idac_casc0_vds_v = v(xdac.d0) - v(xdac.k0l)
-let idac_casc0_vdsat_v = @n.xdac.nk0[vdssat]
-echo "idac_casc0_vds_v = $&idac_casc0_vds_v"
-echo "idac_casc0_vdsat_v = $&idac_casc0_vdsat_v"
-let m = idac_casc0_vds_v - idac_casc0_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sw1_drop_mv = (v(xdac.sum) - v(xdac.d1))*1e3
-let idac_sw1_vgs_v = v(vdd) - v(xdac.d1)
-let idac_sw1_vth_v = @n.xdac.nw1[vth]
-echo "idac_sw1_drop_mv = $&idac_sw1_drop_mv"
-echo "idac_sw1_vgs_v = $&idac_sw1_vgs_v"
-echo "idac_sw1_vth_v = $&idac_sw1_vth_v"
-if idac_sw1_drop_mv > dmax
-  let dmax = idac_sw1_drop_mv
-end
-let idac_casc1_vds_v = v(xdac.d1) - v(xdac.k1l)
-let idac_casc1_vdsat_v = @n.xdac.nk1[vdssat]
-echo "idac_casc1_vds_v = $&idac_casc1_vds_v"
-echo "idac_casc1_vdsat_v = $&idac_casc1_vdsat_v"
-let m = idac_casc1_vds_v - idac_casc1_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sw2_drop_mv = (v(xdac.sum) - v(xdac.d2))*1e3
-let idac_sw2_vgs_v = v(vdd) - v(xdac.d2)
-let idac_sw2_vth_v = @n.xdac.nw2[vth]
-echo "idac_sw2_drop_mv = $&idac_sw2_drop_mv"
-echo "idac_sw2_vgs_v = $&idac_sw2_vgs_v"
-echo "idac_sw2_vth_v = $&idac_sw2_vth_v"
-if idac_sw2_drop_mv > dmax
-  let dmax = idac_sw2_drop_mv
-end
-let idac_casc2_vds_v = v(xdac.d2) - v(xdac.k2l)
-let idac_casc2_vdsat_v = @n.xdac.nk2[vdssat]
-echo "idac_casc2_vds_v = $&idac_casc2_vds_v"
-echo "idac_casc2_vdsat_v = $&idac_casc2_vdsat_v"
-let m = idac_casc2_vds_v - idac_casc2_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sw3_drop_mv = (v(xdac.sum) - v(xdac.d3))*1e3
-let idac_sw3_vgs_v = v(vdd) - v(xdac.d3)
-let idac_sw3_vth_v = @n.xdac.nw3[vth]
-echo "idac_sw3_drop_mv = $&idac_sw3_drop_mv"
-echo "idac_sw3_vgs_v = $&idac_sw3_vgs_v"
-echo "idac_sw3_vth_v = $&idac_sw3_vth_v"
-if idac_sw3_drop_mv > dmax
-  let dmax = idac_sw3_drop_mv
-end
-let idac_casc3_vds_v = v(xdac.d3) - v(xdac.k3l)
-let idac_casc3_vdsat_v = @n.xdac.nk3[vdssat]
-echo "idac_casc3_vds_v = $&idac_casc3_vds_v"
-echo "idac_casc3_vdsat_v = $&idac_casc3_vdsat_v"
-let m = idac_casc3_vds_v - idac_casc3_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sw4_drop_mv = (v(xdac.sum) - v(xdac.d4))*1e3
-let idac_sw4_vgs_v = v(vdd) - v(xdac.d4)
-let idac_sw4_vth_v = @n.xdac.nw4[vth]
-echo "idac_sw4_drop_mv = $&idac_sw4_drop_mv"
-echo "idac_sw4_vgs_v = $&idac_sw4_vgs_v"
-echo "idac_sw4_vth_v = $&idac_sw4_vth_v"
-if idac_sw4_drop_mv > dmax
-  let dmax = idac_sw4_drop_mv
-end
-let idac_casc4_vds_v = v(xdac.d4) - v(xdac.k4)
-let idac_casc4_vdsat_v = @n.xdac.nk4[vdssat]
-echo "idac_casc4_vds_v = $&idac_casc4_vds_v"
-echo "idac_casc4_vdsat_v = $&idac_casc4_vdsat_v"
-let m = idac_casc4_vds_v - idac_casc4_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sw5_drop_mv = (v(xdac.sum) - v(xdac.d5))*1e3
-let idac_sw5_vgs_v = v(vdd) - v(xdac.d5)
-let idac_sw5_vth_v = @n.xdac.nw5[vth]
-echo "idac_sw5_drop_mv = $&idac_sw5_drop_mv"
-echo "idac_sw5_vgs_v = $&idac_sw5_vgs_v"
-echo "idac_sw5_vth_v = $&idac_sw5_vth_v"
-if idac_sw5_drop_mv > dmax
-  let dmax = idac_sw5_drop_mv
-end
-let idac_casc5_vds_v = v(xdac.d5) - v(xdac.k5)
-let idac_casc5_vdsat_v = @n.xdac.nk5[vdssat]
-echo "idac_casc5_vds_v = $&idac_casc5_vds_v"
-echo "idac_casc5_vdsat_v = $&idac_casc5_vdsat_v"
-let m = idac_casc5_vds_v - idac_casc5_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sw6_drop_mv = (v(xdac.sum) - v(xdac.d6))*1e3
-let idac_sw6_vgs_v = v(vdd) - v(xdac.d6)
-let idac_sw6_vth_v = @n.xdac.nw6[vth]
-echo "idac_sw6_drop_mv = $&idac_sw6_drop_mv"
-echo "idac_sw6_vgs_v = $&idac_sw6_vgs_v"
-echo "idac_sw6_vth_v = $&idac_sw6_vth_v"
-if idac_sw6_drop_mv > dmax
-  let dmax = idac_sw6_drop_mv
-end
-let idac_casc6_vds_v = v(xdac.d6) - v(xdac.k6)
-let idac_casc6_vdsat_v = @n.xdac.nk6[vdssat]
-echo "idac_casc6_vds_v = $&idac_casc6_vds_v"
-echo "idac_casc6_vdsat_v = $&idac_casc6_vdsat_v"
-let m = idac_casc6_vds_v - idac_casc6_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sw7_drop_mv = (v(xdac.sum) - v(xdac.d7))*1e3
-let idac_sw7_vgs_v = v(vdd) - v(xdac.d7)
-let idac_sw7_vth_v = @n.xdac.nw7[vth]
-echo "idac_sw7_drop_mv = $&idac_sw7_drop_mv"
-echo "idac_sw7_vgs_v = $&idac_sw7_vgs_v"
-echo "idac_sw7_vth_v = $&idac_sw7_vth_v"
-if idac_sw7_drop_mv > dmax
-  let dmax = idac_sw7_drop_mv
-end
-let idac_casc7_vds_v = v(xdac.d7) - v(xdac.k7)
-let idac_casc7_vdsat_v = @n.xdac.nk7[vdssat]
-echo "idac_casc7_vds_v = $&idac_casc7_vds_v"
-echo "idac_casc7_vdsat_v = $&idac_casc7_vdsat_v"
-let m = idac_casc7_vds_v - idac_casc7_vdsat_v
-if m < cmin
-  let cmin = m
-end
-let idac_sink_u0_vds_v = v(xdac.k0l)
-let idac_sink_u0_vdsat_v = @n.xdac.nu0[vdssat]
-echo "idac_sink_u0_vds_v = $&idac_sink_u0_vds_v"
-echo "idac_sink_u0_vdsat_v = $&idac_sink_u0_vdsat_v"
-let m = idac_sink_u0_vds_v - idac_sink_u0_vdsat_v
+let dmax = -1
+let idac_unit1_vsd_v = v(xdac.s1) - v(xdac.u1)
+let idac_unit1_vdsat_v = @n.xdac.nu1[vdssat]
+echo "idac_unit1_vsd_v = $&idac_unit1_vsd_v"
+echo "idac_unit1_vdsat_v = $&idac_unit1_vdsat_v"
+let m = idac_unit1_vsd_v - idac_unit1_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_u1_vds_v = v(xdac.k1l)
-let idac_sink_u1_vdsat_v = @n.xdac.nu1[vdssat]
-echo "idac_sink_u1_vds_v = $&idac_sink_u1_vds_v"
-echo "idac_sink_u1_vdsat_v = $&idac_sink_u1_vdsat_v"
-let m = idac_sink_u1_vds_v - idac_sink_u1_vdsat_v
+let idac_path1_drop_mv = (v(xdac.u1) - v(vbn))*1e3
+echo "idac_path1_drop_mv = $&idac_path1_drop_mv"
+if idac_path1_drop_mv > dmax
+  let dmax = idac_path1_drop_mv
+end
+let idac_unit2_vsd_v = v(xdac.s2) - v(xdac.u2)
+let idac_unit2_vdsat_v = @n.xdac.nu2[vdssat]
+echo "idac_unit2_vsd_v = $&idac_unit2_vsd_v"
+echo "idac_unit2_vdsat_v = $&idac_unit2_vdsat_v"
+let m = idac_unit2_vsd_v - idac_unit2_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_u2_vds_v = v(xdac.k2l)
-let idac_sink_u2_vdsat_v = @n.xdac.nu2[vdssat]
-echo "idac_sink_u2_vds_v = $&idac_sink_u2_vds_v"
-echo "idac_sink_u2_vdsat_v = $&idac_sink_u2_vdsat_v"
-let m = idac_sink_u2_vds_v - idac_sink_u2_vdsat_v
+let idac_path2_drop_mv = (v(xdac.u2) - v(vbn))*1e3
+echo "idac_path2_drop_mv = $&idac_path2_drop_mv"
+if idac_path2_drop_mv > dmax
+  let dmax = idac_path2_drop_mv
+end
+let idac_unit3_vsd_v = v(xdac.s3) - v(xdac.u3)
+let idac_unit3_vdsat_v = @n.xdac.nu3[vdssat]
+echo "idac_unit3_vsd_v = $&idac_unit3_vsd_v"
+echo "idac_unit3_vdsat_v = $&idac_unit3_vdsat_v"
+let m = idac_unit3_vsd_v - idac_unit3_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_u3_vds_v = v(xdac.k3l)
-let idac_sink_u3_vdsat_v = @n.xdac.nu3[vdssat]
-echo "idac_sink_u3_vds_v = $&idac_sink_u3_vds_v"
-echo "idac_sink_u3_vdsat_v = $&idac_sink_u3_vdsat_v"
-let m = idac_sink_u3_vds_v - idac_sink_u3_vdsat_v
+let idac_path3_drop_mv = (v(xdac.u3) - v(vbn))*1e3
+echo "idac_path3_drop_mv = $&idac_path3_drop_mv"
+if idac_path3_drop_mv > dmax
+  let dmax = idac_path3_drop_mv
+end
+let idac_unit4_vsd_v = v(xdac.s4) - v(xdac.u4)
+let idac_unit4_vdsat_v = @n.xdac.nu4[vdssat]
+echo "idac_unit4_vsd_v = $&idac_unit4_vsd_v"
+echo "idac_unit4_vdsat_v = $&idac_unit4_vdsat_v"
+let m = idac_unit4_vsd_v - idac_unit4_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_u4_vds_v = v(xdac.k4)
-let idac_sink_u4_vdsat_v = @n.xdac.nu4[vdssat]
-echo "idac_sink_u4_vds_v = $&idac_sink_u4_vds_v"
-echo "idac_sink_u4_vdsat_v = $&idac_sink_u4_vdsat_v"
-let m = idac_sink_u4_vds_v - idac_sink_u4_vdsat_v
+let idac_path4_drop_mv = (v(xdac.u4) - v(vbn))*1e3
+echo "idac_path4_drop_mv = $&idac_path4_drop_mv"
+if idac_path4_drop_mv > dmax
+  let dmax = idac_path4_drop_mv
+end
+let idac_unit5_vsd_v = v(xdac.s5) - v(xdac.u5)
+let idac_unit5_vdsat_v = @n.xdac.nu5[vdssat]
+echo "idac_unit5_vsd_v = $&idac_unit5_vsd_v"
+echo "idac_unit5_vdsat_v = $&idac_unit5_vdsat_v"
+let m = idac_unit5_vsd_v - idac_unit5_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_u5_vds_v = v(xdac.k5)
-let idac_sink_u5_vdsat_v = @n.xdac.nu5[vdssat]
-echo "idac_sink_u5_vds_v = $&idac_sink_u5_vds_v"
-echo "idac_sink_u5_vdsat_v = $&idac_sink_u5_vdsat_v"
-let m = idac_sink_u5_vds_v - idac_sink_u5_vdsat_v
+let idac_path5_drop_mv = (v(xdac.u5) - v(vbn))*1e3
+echo "idac_path5_drop_mv = $&idac_path5_drop_mv"
+if idac_path5_drop_mv > dmax
+  let dmax = idac_path5_drop_mv
+end
+let idac_unit6_vsd_v = v(xdac.s6) - v(xdac.u6)
+let idac_unit6_vdsat_v = @n.xdac.nu6[vdssat]
+echo "idac_unit6_vsd_v = $&idac_unit6_vsd_v"
+echo "idac_unit6_vdsat_v = $&idac_unit6_vdsat_v"
+let m = idac_unit6_vsd_v - idac_unit6_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_u6_vds_v = v(xdac.k6)
-let idac_sink_u6_vdsat_v = @n.xdac.nu6[vdssat]
-echo "idac_sink_u6_vds_v = $&idac_sink_u6_vds_v"
-echo "idac_sink_u6_vdsat_v = $&idac_sink_u6_vdsat_v"
-let m = idac_sink_u6_vds_v - idac_sink_u6_vdsat_v
+let idac_path6_drop_mv = (v(xdac.u6) - v(vbn))*1e3
+echo "idac_path6_drop_mv = $&idac_path6_drop_mv"
+if idac_path6_drop_mv > dmax
+  let dmax = idac_path6_drop_mv
+end
+let idac_unit7_vsd_v = v(xdac.s7) - v(xdac.u7)
+let idac_unit7_vdsat_v = @n.xdac.nu7[vdssat]
+echo "idac_unit7_vsd_v = $&idac_unit7_vsd_v"
+echo "idac_unit7_vdsat_v = $&idac_unit7_vdsat_v"
+let m = idac_unit7_vsd_v - idac_unit7_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_u7_vds_v = v(xdac.k7)
-let idac_sink_u7_vdsat_v = @n.xdac.nu7[vdssat]
-echo "idac_sink_u7_vds_v = $&idac_sink_u7_vds_v"
-echo "idac_sink_u7_vdsat_v = $&idac_sink_u7_vdsat_v"
-let m = idac_sink_u7_vds_v - idac_sink_u7_vdsat_v
+let idac_path7_drop_mv = (v(xdac.u7) - v(vbn))*1e3
+echo "idac_path7_drop_mv = $&idac_path7_drop_mv"
+if idac_path7_drop_mv > dmax
+  let dmax = idac_path7_drop_mv
+end
+let idac_unit8_vsd_v = v(xdac.s8) - v(xdac.u8)
+let idac_unit8_vdsat_v = @n.xdac.nu8[vdssat]
+echo "idac_unit8_vsd_v = $&idac_unit8_vsd_v"
+echo "idac_unit8_vdsat_v = $&idac_unit8_vdsat_v"
+let m = idac_unit8_vsd_v - idac_unit8_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_b0_vds_v = v(xdac.kb)
-let idac_sink_b0_vdsat_v = @n.xdac.nb0[vdssat]
-echo "idac_sink_b0_vds_v = $&idac_sink_b0_vds_v"
-echo "idac_sink_b0_vdsat_v = $&idac_sink_b0_vdsat_v"
-let m = idac_sink_b0_vds_v - idac_sink_b0_vdsat_v
+let idac_path8_drop_mv = (v(xdac.u8) - v(vbn))*1e3
+echo "idac_path8_drop_mv = $&idac_path8_drop_mv"
+if idac_path8_drop_mv > dmax
+  let dmax = idac_path8_drop_mv
+end
+let idac_unit9_vsd_v = v(xdac.s9) - v(xdac.u9)
+let idac_unit9_vdsat_v = @n.xdac.nu9[vdssat]
+echo "idac_unit9_vsd_v = $&idac_unit9_vsd_v"
+echo "idac_unit9_vdsat_v = $&idac_unit9_vdsat_v"
+let m = idac_unit9_vsd_v - idac_unit9_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_d0_vds_v = v(xdac.k0)
-let idac_sink_d0_vdsat_v = @n.xdac.nd0[vdssat]
-echo "idac_sink_d0_vds_v = $&idac_sink_d0_vds_v"
-echo "idac_sink_d0_vdsat_v = $&idac_sink_d0_vdsat_v"
-let m = idac_sink_d0_vds_v - idac_sink_d0_vdsat_v
+let idac_path9_drop_mv = (v(xdac.u9) - v(vbn))*1e3
+echo "idac_path9_drop_mv = $&idac_path9_drop_mv"
+if idac_path9_drop_mv > dmax
+  let dmax = idac_path9_drop_mv
+end
+let idac_unit10_vsd_v = v(xdac.s10) - v(xdac.u10)
+let idac_unit10_vdsat_v = @n.xdac.nu10[vdssat]
+echo "idac_unit10_vsd_v = $&idac_unit10_vsd_v"
+echo "idac_unit10_vdsat_v = $&idac_unit10_vdsat_v"
+let m = idac_unit10_vsd_v - idac_unit10_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_l3_vds_v = v(xdac.kg)
-let idac_sink_l3_vdsat_v = @n.xdac.nl3[vdssat]
-echo "idac_sink_l3_vds_v = $&idac_sink_l3_vds_v"
-echo "idac_sink_l3_vdsat_v = $&idac_sink_l3_vdsat_v"
-let m = idac_sink_l3_vds_v - idac_sink_l3_vdsat_v
+let idac_path10_drop_mv = (v(xdac.u10) - v(vbn))*1e3
+echo "idac_path10_drop_mv = $&idac_path10_drop_mv"
+if idac_path10_drop_mv > dmax
+  let dmax = idac_path10_drop_mv
+end
+let idac_unit11_vsd_v = v(xdac.s11) - v(xdac.u11)
+let idac_unit11_vdsat_v = @n.xdac.nu11[vdssat]
+echo "idac_unit11_vsd_v = $&idac_unit11_vsd_v"
+echo "idac_unit11_vdsat_v = $&idac_unit11_vdsat_v"
+let m = idac_unit11_vsd_v - idac_unit11_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sink_l0_vds_v = v(xdac.kl)
-let idac_sink_l0_vdsat_v = @n.xdac.nl0[vdssat]
-echo "idac_sink_l0_vds_v = $&idac_sink_l0_vds_v"
-echo "idac_sink_l0_vdsat_v = $&idac_sink_l0_vdsat_v"
-let m = idac_sink_l0_vds_v - idac_sink_l0_vdsat_v
+let idac_path11_drop_mv = (v(xdac.u11) - v(vbn))*1e3
+echo "idac_path11_drop_mv = $&idac_path11_drop_mv"
+if idac_path11_drop_mv > dmax
+  let dmax = idac_path11_drop_mv
+end
+let idac_unit12_vsd_v = v(xdac.s12) - v(xdac.u12)
+let idac_unit12_vdsat_v = @n.xdac.nu12[vdssat]
+echo "idac_unit12_vsd_v = $&idac_unit12_vsd_v"
+echo "idac_unit12_vdsat_v = $&idac_unit12_vdsat_v"
+let m = idac_unit12_vsd_v - idac_unit12_vdsat_v
 if m < smin
   let smin = m
 end
-let idac_sw_drop_max_mv = dmax
+let idac_path12_drop_mv = (v(xdac.u12) - v(vbn))*1e3
+echo "idac_path12_drop_mv = $&idac_path12_drop_mv"
+if idac_path12_drop_mv > dmax
+  let dmax = idac_path12_drop_mv
+end
+let idac_unit13_vsd_v = v(xdac.s13) - v(xdac.u13)
+let idac_unit13_vdsat_v = @n.xdac.nu13[vdssat]
+echo "idac_unit13_vsd_v = $&idac_unit13_vsd_v"
+echo "idac_unit13_vdsat_v = $&idac_unit13_vdsat_v"
+let m = idac_unit13_vsd_v - idac_unit13_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_path13_drop_mv = (v(xdac.u13) - v(vbn))*1e3
+echo "idac_path13_drop_mv = $&idac_path13_drop_mv"
+if idac_path13_drop_mv > dmax
+  let dmax = idac_path13_drop_mv
+end
+let idac_unit14_vsd_v = v(xdac.s14) - v(xdac.u14)
+let idac_unit14_vdsat_v = @n.xdac.nu14[vdssat]
+echo "idac_unit14_vsd_v = $&idac_unit14_vsd_v"
+echo "idac_unit14_vdsat_v = $&idac_unit14_vdsat_v"
+let m = idac_unit14_vsd_v - idac_unit14_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_path14_drop_mv = (v(xdac.u14) - v(vbn))*1e3
+echo "idac_path14_drop_mv = $&idac_path14_drop_mv"
+if idac_path14_drop_mv > dmax
+  let dmax = idac_path14_drop_mv
+end
+let idac_unit15_vsd_v = v(xdac.s15) - v(xdac.u15)
+let idac_unit15_vdsat_v = @n.xdac.nu15[vdssat]
+echo "idac_unit15_vsd_v = $&idac_unit15_vsd_v"
+echo "idac_unit15_vdsat_v = $&idac_unit15_vdsat_v"
+let m = idac_unit15_vsd_v - idac_unit15_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_path15_drop_mv = (v(xdac.u15) - v(vbn))*1e3
+echo "idac_path15_drop_mv = $&idac_path15_drop_mv"
+if idac_path15_drop_mv > dmax
+  let dmax = idac_path15_drop_mv
+end
+let idac_low0_vsd_v = v(xdac.sl0) - v(xdac.l0)
+let idac_low0_vdsat_v = @n.xdac.nl0[vdssat]
+echo "idac_low0_vsd_v = $&idac_low0_vsd_v"
+echo "idac_low0_vdsat_v = $&idac_low0_vdsat_v"
+let m = idac_low0_vsd_v - idac_low0_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_low0_drop_mv = (v(xdac.l0) - v(vbn))*1e3
+echo "idac_low0_drop_mv = $&idac_low0_drop_mv"
+if idac_low0_drop_mv > dmax
+  let dmax = idac_low0_drop_mv
+end
+let idac_low1_vsd_v = v(xdac.sl1) - v(xdac.l1)
+let idac_low1_vdsat_v = @n.xdac.nl1[vdssat]
+echo "idac_low1_vsd_v = $&idac_low1_vsd_v"
+echo "idac_low1_vdsat_v = $&idac_low1_vdsat_v"
+let m = idac_low1_vsd_v - idac_low1_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_low1_drop_mv = (v(xdac.l1) - v(vbn))*1e3
+echo "idac_low1_drop_mv = $&idac_low1_drop_mv"
+if idac_low1_drop_mv > dmax
+  let dmax = idac_low1_drop_mv
+end
+let idac_low2_vsd_v = v(xdac.sl2) - v(xdac.l2)
+let idac_low2_vdsat_v = @n.xdac.nl2[vdssat]
+echo "idac_low2_vsd_v = $&idac_low2_vsd_v"
+echo "idac_low2_vdsat_v = $&idac_low2_vdsat_v"
+let m = idac_low2_vsd_v - idac_low2_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_low2_drop_mv = (v(xdac.l2) - v(vbn))*1e3
+echo "idac_low2_drop_mv = $&idac_low2_drop_mv"
+if idac_low2_drop_mv > dmax
+  let dmax = idac_low2_drop_mv
+end
+let idac_low3_vsd_v = v(xdac.sl3) - v(xdac.l3)
+let idac_low3_vdsat_v = @n.xdac.nl3[vdssat]
+echo "idac_low3_vsd_v = $&idac_low3_vsd_v"
+echo "idac_low3_vdsat_v = $&idac_low3_vdsat_v"
+let m = idac_low3_vsd_v - idac_low3_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_low3_drop_mv = (v(xdac.l3) - v(vbn))*1e3
+echo "idac_low3_drop_mv = $&idac_low3_drop_mv"
+if idac_low3_drop_mv > dmax
+  let dmax = idac_low3_drop_mv
+end
+let idac_unit1_ua = -@n.xdac.nu1[ids]*1e6
+echo "idac_unit1_ua = $&idac_unit1_ua"
+let idac_unit2_ua = -@n.xdac.nu2[ids]*1e6
+echo "idac_unit2_ua = $&idac_unit2_ua"
+let idac_unit3_ua = -@n.xdac.nu3[ids]*1e6
+echo "idac_unit3_ua = $&idac_unit3_ua"
+let idac_unit4_ua = -@n.xdac.nu4[ids]*1e6
+echo "idac_unit4_ua = $&idac_unit4_ua"
+let idac_unit5_ua = -@n.xdac.nu5[ids]*1e6
+echo "idac_unit5_ua = $&idac_unit5_ua"
+let idac_unit6_ua = -@n.xdac.nu6[ids]*1e6
+echo "idac_unit6_ua = $&idac_unit6_ua"
+let idac_unit7_ua = -@n.xdac.nu7[ids]*1e6
+echo "idac_unit7_ua = $&idac_unit7_ua"
+let idac_unit8_ua = -@n.xdac.nu8[ids]*1e6
+echo "idac_unit8_ua = $&idac_unit8_ua"
+let idac_unit9_ua = -@n.xdac.nu9[ids]*1e6
+echo "idac_unit9_ua = $&idac_unit9_ua"
+let idac_unit10_ua = -@n.xdac.nu10[ids]*1e6
+echo "idac_unit10_ua = $&idac_unit10_ua"
+let idac_unit11_ua = -@n.xdac.nu11[ids]*1e6
+echo "idac_unit11_ua = $&idac_unit11_ua"
+let idac_unit12_ua = -@n.xdac.nu12[ids]*1e6
+echo "idac_unit12_ua = $&idac_unit12_ua"
+let idac_unit13_ua = -@n.xdac.nu13[ids]*1e6
+echo "idac_unit13_ua = $&idac_unit13_ua"
+let idac_unit14_ua = -@n.xdac.nu14[ids]*1e6
+echo "idac_unit14_ua = $&idac_unit14_ua"
+let idac_unit15_ua = -@n.xdac.nu15[ids]*1e6
+echo "idac_unit15_ua = $&idac_unit15_ua"
+let idac_base_vsd_v = v(xdac.sb) - v(vbn)
+let idac_base_vdsat_v = @n.xdac.nb[vdssat]
+echo "idac_base_vsd_v = $&idac_base_vsd_v"
+echo "idac_base_vdsat_v = $&idac_base_vdsat_v"
+let m = idac_base_vsd_v - idac_base_vdsat_v
+if m < smin
+  let smin = m
+end
+let idac_ref_vsd_v = v(xdac.sr) - v(ib_dac)
+let idac_ref_vdsat_v = @n.xdac.npr[vdssat]
+echo "idac_ref_vsd_v = $&idac_ref_vsd_v"
+echo "idac_ref_vdsat_v = $&idac_ref_vdsat_v"
 let idac_sink_margin_min_mv = smin*1e3
-let idac_casc_margin_min_mv = cmin*1e3
-echo "idac_sw_drop_max_mv = $&idac_sw_drop_max_mv"
+let idac_path_drop_max_mv = dmax
 echo "idac_sink_margin_min_mv = $&idac_sink_margin_min_mv"
-echo "idac_casc_margin_min_mv = $&idac_casc_margin_min_mv"
+echo "idac_path_drop_max_mv = $&idac_path_drop_max_mv"
+ac lin 1 1e9 1e9
+let idac_code7_cin_ff = abs(imag(i(vc7)))/(2*pi*1e9)*1e15
+echo "idac_code7_cin_ff = $&idac_code7_cin_ff"
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -293,24 +368,49 @@ alter vc5 dc = 0
 alter vc6 dc = 0
 alter vc7 dc = 0
 op
-let idac_sw0_off_na = @n.xdac.nw0[ids]*1e9
-echo "idac_sw0_off_na = $&idac_sw0_off_na"
-let idac_sw1_off_na = @n.xdac.nw1[ids]*1e9
-echo "idac_sw1_off_na = $&idac_sw1_off_na"
-let idac_sw2_off_na = @n.xdac.nw2[ids]*1e9
-echo "idac_sw2_off_na = $&idac_sw2_off_na"
-let idac_sw3_off_na = @n.xdac.nw3[ids]*1e9
-echo "idac_sw3_off_na = $&idac_sw3_off_na"
-let idac_sw4_off_na = @n.xdac.nw4[ids]*1e9
-echo "idac_sw4_off_na = $&idac_sw4_off_na"
-let idac_sw5_off_na = @n.xdac.nw5[ids]*1e9
-echo "idac_sw5_off_na = $&idac_sw5_off_na"
-let idac_sw6_off_na = @n.xdac.nw6[ids]*1e9
-echo "idac_sw6_off_na = $&idac_sw6_off_na"
-let idac_sw7_off_na = @n.xdac.nw7[ids]*1e9
-echo "idac_sw7_off_na = $&idac_sw7_off_na"
 let idac_tail_code0_ua = -i(vm)*1e6
+let idac_vbn_code0_v = v(vbn)
+let idac_vdd_code0_ua = -i(vddd)*1e6
 echo "idac_tail_code0_ua = $&idac_tail_code0_ua"
+echo "idac_vbn_code0_v = $&idac_vbn_code0_v"
+echo "idac_vdd_code0_ua = $&idac_vdd_code0_ua"
+let idac_unit1_dump_ua = -@n.xdac.nu1[ids]*1e6
+echo "idac_unit1_dump_ua = $&idac_unit1_dump_ua"
+let idac_unit2_dump_ua = -@n.xdac.nu2[ids]*1e6
+echo "idac_unit2_dump_ua = $&idac_unit2_dump_ua"
+let idac_unit3_dump_ua = -@n.xdac.nu3[ids]*1e6
+echo "idac_unit3_dump_ua = $&idac_unit3_dump_ua"
+let idac_unit4_dump_ua = -@n.xdac.nu4[ids]*1e6
+echo "idac_unit4_dump_ua = $&idac_unit4_dump_ua"
+let idac_unit5_dump_ua = -@n.xdac.nu5[ids]*1e6
+echo "idac_unit5_dump_ua = $&idac_unit5_dump_ua"
+let idac_unit6_dump_ua = -@n.xdac.nu6[ids]*1e6
+echo "idac_unit6_dump_ua = $&idac_unit6_dump_ua"
+let idac_unit7_dump_ua = -@n.xdac.nu7[ids]*1e6
+echo "idac_unit7_dump_ua = $&idac_unit7_dump_ua"
+let idac_unit8_dump_ua = -@n.xdac.nu8[ids]*1e6
+echo "idac_unit8_dump_ua = $&idac_unit8_dump_ua"
+let idac_unit9_dump_ua = -@n.xdac.nu9[ids]*1e6
+echo "idac_unit9_dump_ua = $&idac_unit9_dump_ua"
+let idac_unit10_dump_ua = -@n.xdac.nu10[ids]*1e6
+echo "idac_unit10_dump_ua = $&idac_unit10_dump_ua"
+let idac_unit11_dump_ua = -@n.xdac.nu11[ids]*1e6
+echo "idac_unit11_dump_ua = $&idac_unit11_dump_ua"
+let idac_unit12_dump_ua = -@n.xdac.nu12[ids]*1e6
+echo "idac_unit12_dump_ua = $&idac_unit12_dump_ua"
+let idac_unit13_dump_ua = -@n.xdac.nu13[ids]*1e6
+echo "idac_unit13_dump_ua = $&idac_unit13_dump_ua"
+let idac_unit14_dump_ua = -@n.xdac.nu14[ids]*1e6
+echo "idac_unit14_dump_ua = $&idac_unit14_dump_ua"
+let idac_unit15_dump_ua = -@n.xdac.nu15[ids]*1e6
+echo "idac_unit15_dump_ua = $&idac_unit15_dump_ua"
+let idac_leak_na = (@n.xdac.nw1a[ids] + @n.xdac.nw2a[ids] + @n.xdac.nw3a[ids] + @n.xdac.nw4a[ids] + @n.xdac.nw5a[ids] + @n.xdac.nw6a[ids] + @n.xdac.nw7a[ids] + @n.xdac.nw4b[ids] + @n.xdac.nw1b[ids] + @n.xdac.nw2b[ids] + @n.xdac.nw3b[ids] + @n.xdac.nw2c[ids] + @n.xdac.nw1c[ids] + @n.xdac.nw1d[ids] + @n.xdac.nw8a[ids] + @n.xdac.ns0[ids] + @n.xdac.ns1[ids] + @n.xdac.ns2[ids] + @n.xdac.ns3[ids])*1e9
+echo "idac_leak_na = $&idac_leak_na"
+let idac_dump_ua = @n.xdac.ndd[ids]*1e6
+echo "idac_dump_ua = $&idac_dump_ua"
+ac lin 1 1e9 1e9
+let idac_code7_cin_code0_ff = abs(imag(i(vc7)))/(2*pi*1e9)*1e15
+echo "idac_code7_cin_code0_ff = $&idac_code7_cin_code0_ff"
 echo skacq_run_complete
 .endc
 .end
