@@ -22,6 +22,22 @@
 * Why the DAC's reference is a sink: idac's reference diode is a PMOS, so that its array sources
 * into vbn's stack with no second mirror; a PMOS copy of NMD's current in bias_gen (as before) would
 * add a mirror, and its drain would leave NMD no room at ss.
+* Sizes: NR, NM1 at 1024 fins and NMD at 25600 (25 x 20 uA = 0.5 mA, the current that idac's reference
+* diode is sized for: twice what its gate line's 1.4 pF needs to settle in about a word), each over
+* 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 800 fins, 0.64 uA a fin) leaves NMD its drain where the
+* pin allows, in triode at ss where the pin (0.31 V) sits under v(iref) (0.38 V); NRR and NCDR at 10
+* uA, NR's and NCD's densities; RX 26 kohm. The CTLE's and limiter's path (NPD, NPC, NPL) is as before.
+* Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner C,
+* on bfb66d5; its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff): ib_ctle 39.99
+* / 37.64 / 43.97 uA (before, 77a5608: 39.96 / 36.97 / 44.41) and ib_lim 20.43 / 19.28 / 22.48 uA (20.41
+* / 18.93 / 22.71): within 2 %; ib_dac 496.7 / 492.8 / 506.0 uA sunk from idac, the pin at 0.396 /
+* 0.317 / 0.515 V, v(iref) 0.330 / 0.378 / 0.248 V; compliance, the pin forced: 491.1 / 489.1 / 497.6
+* uA at 0.25 V and 496.9 / 493.7 / 505.8 uA at 0.45 V. Into idac from the ring bench's reference (20
+* uA with 1 Mohm across the source): 506 / 500 / 518 uA (bench idac_op, same commit). bias_gen's own
+* supply 88.8 / 82.4 / 100.4 uA (the DAC's reference now comes out of idac's supply).
+* Matching (linear sensitivities, 5 mV on one device at a time, code 0; a scratch deck on a candidate
+* with NMD at 12.8 x NR, doc/notes/clock-idac-matching.md): the DAC's reference spreads by 0.48 % at ff
+* and 0.45 % at ss, NR's 0.46 % most of it (NMD 0.14 %, the replica under 0.07 %).
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss

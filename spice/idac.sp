@@ -38,6 +38,60 @@
 * vbn. The replica (NRT on vbn, NRM held on, NRP a pmos_slvt diode of half a side's load) is the
 * earlier half-stage at 16 times its size: vbp is the level at which one side of a stage carries the
 * whole tail.
+* Sizes, matching: under degeneration a copy's current sigma is sigma_vt / (V_R + n kT/q) in weak
+* inversion (the array runs at 52 nA a fin; n kT/q about 26 / 24 / 33 mV at tt / ss / ff, the
+* devices' weak-inversion gm/I being 38 / 41 / 30 per V). V_R = 107 uA x 1.3 kohm = 0.14 V (0.16 V
+* at ss with res_scale 1.15, 0.12 V at ff with 0.85). One LSB of 128 fins: 25 mV / sqrt(128) = 2.21
+* mV, 2.21 / (140 + 26) = 1.33 % (1.20 % at ss, 1.46 % at ff); a 16-LSB carry, a unit against the low
+* nibble's 15 LSB, has sqrt(16 + 15) of those: 0.074 / 0.067 / 0.081 LSB, and the worst of 50 seeds x
+* 15 carries sits near 3.1 sigma of it, 0.23 / 0.21 / 0.25 LSB. (At 96 fins an LSB the carries read
+* 0.08 to 0.11 LSB of sigma over 30 seeds, and 0.37 LSB at worst: doc/notes/clock-idac-matching.md.)
+* Sizes, headroom: at ss (0.665 V, 0 C, res_scale 1.15) vbn sits at 0.377 V at code 255 and unit 15's
+* four series switches drop 25 mV, which leaves unit 15 0.108 V of Vsd (Vdsat 0.070 V); V_R is what
+* that allows. The NMOS switches are nmos_slvt (Vgs = vdd less vbn, 0.29 V at ss) at 192 fins a
+* unit's current (a switch carrying several units in proportion: code7's of units 8..15 at 16 units,
+* code6's of 12..15 and of 4..7 at 8), the low nibble's at 12 fins an LSB; the code7 bypasses of
+* units 1..7 are weighted 3, 2, 1, 1, 2/3, 1/2 and 1/3 units, so that at code 128 each of 1..7 drops
+* about what it dropped through its own network at 127. The PMOS dump switches (pmos_slvt) are a
+* quarter of their NMOS twins: they only need to hold the dumped drains, and as links between units'
+* drains they move the steps at the carries less.
+* Sizes, gain over seeds: the ring's tail copies vbn's stack, so NDN's 512 fins (25 / sqrt(512) =
+* 1.10 mV) times the tail's gm/I (about 19 at code 0, tt) set the tail current's spread at a code,
+* about 2 %; the array adds its reference NPR against the whole array (9728 fins, 0.25 mV: 0.15 %) and
+* bias_gen its 0.5 % (bias_gen.sp). 1.5 % would take NDN about 1000 fins and 64 tails' current (5.8
+* mA at code 255 in place of 2.9). The replica's NRT at 128 fins (2.2 mV) moves the ring by about
+* 0.4 % a mV (doc/notes/clock-idac-matching.md), NRP at 48 fins (3.6 mV) by about 0.13 % a mV.
+* Figures (bfb66d5; transistors, schematic):
+*   Steps over seeds (the mismatch bench: python3 -m skacq.mismatch --corner C --dac-only --seeds 50,
+*   all 256 codes, each seed its own bias_gen, idac and ring-tail copies; an LSB each seed's own (I(255)
+*   - I(0)) / 255 of its four tails): DNL -0.232 / +0.175 LSB at tt, -0.227 / +0.180 at ss, -0.238 /
+*   +0.185 at ff, no seed falling; the worst step is seed 24's into code 111 at each corner. The four
+*   seeded tails' current spreads by 7.6 / 6.0 / 5.0 % at codes 0 / 128 / 255 at tt (7.4 / 5.7 / 4.6 at
+*   ss, 6.9 / 5.6 / 4.7 at ff), most of it ring_stage's own 16-fin tails; with a nominal tail, by 1.94
+*   / 1.51 / 1.23 % at ss over 30 seeds (a scratch deck, doc/notes/clock-idac-matching.md).
+*   Nominal steps (bench idac_dnl, python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner C; one
+*   16-fin tail at 0.22 V): tail 39.31 to 90.34 uA at tt, 38.02 to 88.45 at ss, 42.74 to 96.95 at ff
+*   (the earlier DAC: 39.44-90.72, 38.5-89.4, 42.3-96.0); steps 0.977 to 1.030 LSB (tt), 0.964 to 1.051
+*   (ss), 0.975 to 1.034 (ff), the smallest into codes 176 / 240 / 240; an LSB 0.31 / 0.31 / 0.30 % of
+*   the mid-scale tail current.
+*   Operating point (bench idac_op, as idac_dnl, codes 255 and 0; tt / ss / ff): ib_dac 506 / 500 /
+*   518 uA with the pin at 0.393 / 0.314 / 0.512 V; vbn 0.350 / 0.377 / 0.320 V and vbp 0.274 / 0.212 /
+*   0.335 V at code 255; every unit, low-nibble element and the base 123 / 38 / 187 mV or more over
+*   its Vdsat (unit 15's 0.198 / 0.108 / 0.279 V of Vsd against 0.074 / 0.070 / 0.092); the deepest
+*   path (unit 15's) drops 12.6 / 24.6 / 9.7 mV, the low nibble's 5.0 / 9.1 / 3.8 mV; a unit dumped at
+*   code 0 carries within 4 % of what it carries into vbn; the off switches pass 0.08 / 0.006 / 28.8
+*   nA into vbn (an LSB is 6.7 uA there). code7's input is 287 / 232 / 351 fF at code 255 and 164 /
+*   151 / 179 fF at code 0: the logic drives it.
+*   Settling (bench idac_settle: the ring's four tails and eight load halves on vbn and vbp, the code
+*   through 1 kohm with 20 ps edges; within one LSB of the final tail current): 127 -> 128 in 1.05 /
+*   0.95 / 1.35 ns, 128 -> 127 2.18 / 2.08 / 2.28, 127 -> 0 1.65 / 1.48 / 1.78, 0 -> 255 2.28 / 2.29 /
+*   2.34, 255 -> 0 1.16 / 1.30 / 0.69 ns (the earlier DAC: 0.54 to 0.96 ns at tt,
+*   doc/notes/clock-idac-settling.md).
+*   The ring (python3 -m skacq.ring, tt): band 0 1.5550-2.8653 GHz, band 1 2.3495-4.0887, band 2
+*   3.0254-5.1287 GHz, overlap 39.36 % (3dd6bbe's cells: 1.560-2.873, 2.355-4.099, 3.032-5.141).
+* Cost: 99 transistors (47 before) and 21 resistors. idac draws 3.84 mA at code 0 to 4.23 mA at code
+* 255 at tt (idac_op: 3.73-4.08 ss, 4.11-4.53 ff), against about 0.3 mA before: the reference 0.51 mA,
+* the array's constant 2.95 mA (base and every unit, steered), the replica's 8 tails 0.31-0.72 mA.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss

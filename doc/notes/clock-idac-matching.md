@@ -68,3 +68,20 @@ tails (6.25 mV each) give about 3.5 % and its 3-fin loads about 1.8 %, against r
 3.7 % of room at ss. The tail current's spread at a fixed code is NDN's 1.10 mV times the tail's
 gm/I (about 19 at code 0, tt): about 2 %; 1.5 % would take NDN about 1000 fins, 64 tails' current
 (5.8 mA at code 255 in place of 2.9).
+
+## Result (the cells of bfb66d5)
+
+The mismatch bench (python3 -m skacq.mismatch --corner C --dac-only --seeds 50, all 256 codes):
+DNL -0.232 / +0.175 LSB at tt, -0.227 / +0.180 at ss, -0.238 / +0.185 at ff, no seed falling (the
+locked rows: at least -0.5 and at most +1.0); 1340 / 1381 / 1198 CPU s. idac_dnl (nominal): tail
+39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA, steps 0.964 to 1.051 LSB. The ring at tt: 1.5550 to
+5.1287 GHz, overlap 39.36 %, within 0.3 % of 3dd6bbe's band ends. The cost: 99 transistors in idac
+and 9 in bias_gen (64 before: +44 on the slice's 1464), and idac's 3.8 to 4.2 mA at tt (about 0.3
+mA before), most of it vbn's stack at 32 tails (2.95 mA steered) for the gain's spread.
+
+The ring rows over seeds (python3 -m skacq.mismatch --corner C --seeds 2 --ring-seeds 10, the ring
+part at the rows' corners; 874 / 1929 CPU s at ss / ff): ring_high_seeds 4.6730 GHz at ss (seed 2;
+the ten band-2 tops spread by 2.4 %), met; ring_overlap_seeds 24.82 % at ff (seed 9), met;
+ring_low_third_band_seeds 1.8347 GHz at ss (seed 9; seed 4 1.7608, the other eight 1.5589 to
+1.7023), missed: band 0's bottom spreads by 5.5 % over the ten seeds against the 3.7 % of room
+at its nominal 1.686 GHz, most of it ring_stage's own tails and loads (above).
