@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
 .PHONY: help setup lane model logic logic-synth flow layout-plot test unit signoff pending results plots channel-plots \
-	eye-plot model-plots ring corners-cross frontend fd datapath wires2x margins fd-rates
+	eye-plot model-plots ring corners-cross frontend fd datapath wires2x margins fd-rates fd-seeds iref-ends
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
@@ -72,6 +72,18 @@ corners-cross:  ## the ring bench at the pairings that the corners leave out, ss
 	@worst=0; for point in ss:100 ff:0; do corner=$${point%%:*}; temp=$${point##*:}; out=build/corners-cross/$$corner-$${temp}c; \
 	  status=0; signoff sim signoff/skacq.toml ring --corner $$corner --at temp=$$temp --out $$out > $$out.log 2>&1 || status=$$?; \
 	  echo $$status > $$out.status; echo "ring at $$corner, $$temp C: signoff sim exited $$status ($$out.log)" | tee -a build/corners-cross/run.txt; \
+	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
+
+FD_SEEDS_AT ?= $(if $(filter ff,$(CORNER)),temp=0,$(if $(filter ss,$(CORNER)),temp=100,))
+fd-seeds: CORNER = ff
+fd-seeds:  ## fd_faster's windows over 10 seeds of threshold mismatch against the narrowest lone bit, at CORNER (ff) and CORNER at FD_SEEDS_AT (ff: temp=0); recorded in build/fd-seeds/run.txt (not in CI)
+	@mkdir -p build/fd-seeds
+	@echo "make fd-seeds CORNER=$(CORNER) FD_SEEDS_AT='$(FD_SEEDS_AT)', started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/fd-seeds/run.txt
+	@worst=0; for at in - $(FD_SEEDS_AT); do \
+	  if [ "$$at" = - ]; then args=""; out=build/fd-seeds/$(CORNER); else args="--at $$at"; out=build/fd-seeds/$(CORNER)_$$at; fi; \
+	  status=0; $(PY) -m skacq.fdseeds --corner $(CORNER) $$args --folder $$out > $$out.log 2>&1 || status=$$?; \
+	  echo "python3 -m skacq.fdseeds --corner $(CORNER) $$args: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
+	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/fd-seeds/run.txt; \
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 
 wires2x: setup  ## every transistor bench (lane ring sampler model) at tt ss ff with the wire loads doubled (cwire 0.3 fF), then the datasheet's margins table and plot against the last signoff run (not in CI)

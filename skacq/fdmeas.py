@@ -751,20 +751,31 @@ def _ref(j: int, cycle: int, phase: str) -> float:
     return _slot_edge(j) + cycle * TCK_S + (TCK_S / 4 if phase == "q" else 0.0)
 
 
-def _win_body(din_level0: int, din_changes, cell: str, stop: float) -> list[str]:
+def _win_body(din_level0: int, din_changes, cell: str, stop: float, subckt: str = "fd_faster") -> list[str]:
     body = clock_sources(WIN_T0_S)
     body += pwl_source("din", "din", din_level0, din_changes)
     body += pwl_source("dinb", "dinb", 1 - din_level0, [(t, 1 - v) for t, v in din_changes])
     body += ["Vrst s_rst 0 0", f"Rrst s_rst rst {R_SRC_OHM:g}"]
     if cell == "fd_faster":
-        body += ["XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster", *sw_input_load("up", UP_LOAD_FINS, "u")]
+        body += [f"XF din dinb cki ckib ckq ckqb rst up vdd 0 {subckt}", *sw_input_load("up", UP_LOAD_FINS, "u")]
     else:
         body += ["XS din dinb cki ckq rst dn vdd 0 fd_slower", *sw_input_load("dn", DN_LOAD_FINS, "d")]
     return body
 
 
-def fdf_deck(corner: str | None, x: dict) -> tuple[str, dict]:
+def copy_name(cell: str) -> str:
+    """The name of the subcircuit that a text defines on its first line (`.subckt NAME ...`);
+    FdMeasError when the first line is not a .subckt line."""
+    head = cell.lstrip().split("\n", 1)[0].split()
+    if len(head) < 2 or head[0].lower() != ".subckt":
+        raise FdMeasError(f"a copy of fd_faster must start with its .subckt line, not {head[:2]!r}")
+    return head[1]
+
+
+def fdf_deck(corner: str | None, x: dict, cell: str | None = None) -> tuple[str, dict]:
     """One step of fd_faster's eight window searches (FDF_SEARCHES), x the tested value of each.
+    cell: the text of a subcircuit with fd_faster's ports (a copy of it, say with threshold
+    offsets: skacq.fdseeds), defined in the deck and tested in fd_faster's place; None: fd_faster.
     Returns the deck and, for each search, its nominal (first edge, second edge) times (s)."""
     tests, changes = {}, []
     for name, ph, pat, which, j, c in FDF_SEARCHES:
@@ -776,7 +787,9 @@ def fdf_deck(corner: str | None, x: dict) -> tuple[str, dict]:
     changes.append((FDF_TRANSITION_SLOT, 0, [(_slot_edge(FDF_TRANSITION_SLOT) + 100e-12, 1)]))
     ch = [e for _, _, evs in sorted(changes, key=lambda z: (z[0], z[1])) for e in evs]
     stop = _slot_edge(max(j for *_, j, _ in FDF_SEARCHES) + 1) + 40e-12
-    body = _win_body(0, ch, "fd_faster", stop)
+    body = _win_body(0, ch, "fd_faster", stop, "fd_faster" if cell is None else copy_name(cell))
+    if cell is not None:
+        body = [cell.rstrip("\n"), *body]
     vec = ["cki", "ckq", "din", "up", "xf.upi", "xf.upq"]
     return _deck(f"fd_faster windows at {corner or spice.corner_name()}", corner, ["fd_faster"], body, stop,
                  "win.dat", vec), tests
@@ -814,8 +827,10 @@ def _near(times: np.ndarray, t: float, what: str, tol: float = 15e-12) -> float:
     return float(k[0])
 
 
-def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERATIONS) -> dict:
-    """fd_faster's windows (see windows())."""
+def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERATIONS, cell: str | None = None) -> dict:
+    """fd_faster's windows (see windows()): the searches' results, keys fdf_start_010 ... (s, no
+    _s: window_figures names them), fdf_resolution_s, up_width_s, up_width_max_s. cell: a copy of
+    fd_faster to search in its place (fdf_deck)."""
     folder = Path(folder)
     lv = spice.corner_vdd(corner) / 2
     s = {n: Bisection(n, *(FDF_START_RANGE_S if w == "start" else FDF_END_RANGE_S))
@@ -823,7 +838,7 @@ def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERAT
     corr, widths = {}, []
     for it in range(iterations):
         x = {n: b.next() for n, b in s.items()}
-        deck, tests = fdf_deck(corner, x)
+        deck, tests = fdf_deck(corner, x, cell)
         w = _run(deck, folder / f"step{it}", "win", "win.dat")
         t = w["time"]
         din_r, din_f = edges(t, _v(w, "din"), lv, True), edges(t, _v(w, "din"), lv, False)
@@ -1209,19 +1224,42 @@ def combine_windows(r: dict) -> dict:
     in s): per-pattern and per-phase values get an _s, and the interface's values are the widest
     window (the earlier start and the later end of '010' and '101'), the widest and narrowest of
     the four windows, and the larger of the cki and ckq enclosure margins."""
-    out = dict(r)
-    for pre in ("fdf", "fdfq"):
-        for pat in ("010", "101"):
-            for e in ("start", "end"):
-                out[f"{pre}_{e}_{pat}_s"] = out.pop(f"{pre}_{e}_{pat}")
-        out[f"{pre}_start_s"] = min(out[f"{pre}_start_010_s"], out[f"{pre}_start_101_s"])
-        out[f"{pre}_end_s"] = max(out[f"{pre}_end_010_s"], out[f"{pre}_end_101_s"])
-    widths = [out[f"{p}_end_{pat}_s"] - out[f"{p}_start_{pat}_s"] for p in ("fdf", "fdfq") for pat in ("010", "101")]
-    out["fdf_width_s"], out["fdf_width_min_s"] = max(widths), min(widths)
+    out = window_figures(r)
     for side in ("lead", "lag"):
         for ph in "iq":
             out[f"fds_{side}_{ph}_s"] = out.pop(f"fds_{side}_{ph}")
         out[f"fds_{side}_s"] = max(out[f"fds_{side}_i_s"], out[f"fds_{side}_q_s"])
+    return out
+
+
+FDF_WINDOWS = tuple((pre, pat) for pre in ("fdf", "fdfq") for pat in ("010", "101"))
+"""fd_faster's four windows: (the cki window 'fdf' or the ckq window 'fdfq', the pattern)."""
+
+
+def window_figures(r: dict) -> dict:
+    """fd_faster's window figures from its searches' results r (fd_faster_windows: keys fdf_start_010,
+    fdf_end_010, ..., fdfq_end_101, in s; other keys are kept as they are): each start and end with
+    an _s; fdf_start_s, fdf_end_s (and fdfq_...) the earlier start and the later end of '010' and
+    '101'; fdf_width_s and fdf_width_min_s the widest and narrowest of the four windows (end -
+    start of one pattern on one phase). FdMeasError when a start or end is missing or not finite,
+    or a window is not positive."""
+    out = dict(r)
+    for pre, pat in FDF_WINDOWS:
+        for e in ("start", "end"):
+            key = f"{pre}_{e}_{pat}"
+            if key not in out:
+                raise FdMeasError(f"fd_faster's searches lack {key}")
+            v = out.pop(key)
+            if not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise FdMeasError(f"fd_faster's {key} is {v!r}, not a finite time")
+            out[f"{key}_s"] = float(v)
+    for pre in ("fdf", "fdfq"):
+        out[f"{pre}_start_s"] = min(out[f"{pre}_start_010_s"], out[f"{pre}_start_101_s"])
+        out[f"{pre}_end_s"] = max(out[f"{pre}_end_010_s"], out[f"{pre}_end_101_s"])
+    widths = [out[f"{p}_end_{pat}_s"] - out[f"{p}_start_{pat}_s"] for p, pat in FDF_WINDOWS]
+    if min(widths) <= 0:
+        raise FdMeasError(f"fd_faster: a window ends before it starts ({min(widths) * 1e12:.2f} ps)")
+    out["fdf_width_s"], out["fdf_width_min_s"] = max(widths), min(widths)
     return out
 
 

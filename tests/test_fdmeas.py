@@ -529,3 +529,37 @@ def test_reads_after_the_edge_take_the_level_then_and_a_read_past_the_end_fails(
     assert list(F.reads(t, flag, clk, LV)[0]) == [0, 1]
     with pytest.raises(FdMeasError, match="outside"):
         F.reads(t[t < 3.05e-9], flag[t < 3.05e-9], clk[t < 3.05e-9], LV, t_read_s=-60e-12)
+
+
+@pytest.mark.parametrize("bad", ["missing", "nan", "backwards"])
+def test_window_figures_of_a_missing_garbled_or_backward_window_fail(bad):
+    r = searches()
+    if bad == "missing":
+        del r["fdfq_end_101"]
+    elif bad == "nan":
+        r["fdf_start_010"] = float("nan")
+    else:
+        r["fdf_end_101"] = 10e-12
+    with pytest.raises(FdMeasError):
+        F.window_figures(r)
+
+
+def test_window_figures_give_the_widest_and_narrowest_of_the_four_windows():
+    out = F.window_figures(searches(start_010=20e-12, end_010=130e-12))
+    assert out["fdf_width_s"] == pytest.approx(114e-12)            # 101 on cki: 15 to 129 ps
+    assert out["fdf_width_min_s"] == pytest.approx(108.6e-12)      # 010 on ckq: 20.7 to 129.3 ps
+    assert out["fds_lead_i"] == 6e-12                              # other keys are kept as they are
+
+
+def test_a_copy_of_fd_faster_is_defined_in_the_window_deck_and_tested_in_its_place(monkeypatch):
+    monkeypatch.setattr(F.spice, "header", lambda corner=None: "* header\n")
+    x = {n: 0.5 * (a + b) for n, _, _, w, _, _ in F.FDF_SEARCHES
+         for a, b in [F.FDF_START_RANGE_S if w == "start" else F.FDF_END_RANGE_S]}
+    copy = ".subckt fd_faster_s3 din dinb cki ckib ckq ckqb rst up vdd vss\nR1 up 0 1k\n.ends fd_faster_s3\n"
+    deck, _ = F.fdf_deck("tt", x, copy)
+    assert ".subckt fd_faster_s3 din dinb" in deck
+    assert "XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster_s3" in deck.splitlines()
+    plain, _ = F.fdf_deck("tt", x)
+    assert "XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster" in plain.splitlines() and "fd_faster_s3" not in plain
+    with pytest.raises(FdMeasError):
+        F.fdf_deck("tt", x, "R1 up 0 1k\n")
