@@ -82,8 +82,19 @@ fd-seeds:  ## fd_faster's windows over 10 seeds of threshold mismatch against th
 	@worst=0; for at in - $(FD_SEEDS_AT); do \
 	  if [ "$$at" = - ]; then args=""; out=build/fd-seeds/$(CORNER); else args="--at $$at"; out=build/fd-seeds/$(CORNER)_$$at; fi; \
 	  status=0; $(PY) -m skacq.fdseeds --corner $(CORNER) $$args --folder $$out > $$out.log 2>&1 || status=$$?; \
-	  echo "python3 -m skacq.fdseeds --corner $(CORNER) $$args: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
+	  echo "python3 -m skacq.fdseeds --corner $(CORNER)$${args:+ $$args}: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
 	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/fd-seeds/run.txt; \
+	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
+
+IREF_TOL_PCT ?= 5
+iref-ends:  ## the ring bench (every ring row, at tt ss ff and the rows' own points) with the reference current at both ends of its tolerance, 20 uA -/+ IREF_TOL_PCT % (5), JOBS ngspice at once; recorded in build/iref-ends/run.txt (not in CI)
+	@mkdir -p build/iref-ends
+	@echo "make iref-ends IREF_TOL_PCT=$(IREF_TOL_PCT) JOBS=$(JOBS), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/iref-ends/run.txt
+	@worst=0; for scale in $$(awk 'BEGIN { printf "%.6g %.6g", 1 - $(IREF_TOL_PCT) / 100, 1 + $(IREF_TOL_PCT) / 100 }'); do \
+	  out=build/iref-ends/iref_scale_$$scale; status=0; \
+	  SKACQ_SPICE_JOBS=$(JOBS) signoff sim signoff/skacq.toml ring --at iref_scale=$$scale -j $(JOBS) --out $$out > $$out.log 2>&1 || status=$$?; \
+	  echo "signoff sim signoff/skacq.toml ring --at iref_scale=$$scale -j $(JOBS): exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/iref-ends/run.txt; \
+	  grep -E '^(ring |row )' $$out.log | tee -a build/iref-ends/run.txt; \
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 
 wires2x: setup  ## every transistor bench (lane ring sampler model) at tt ss ff with the wire loads doubled (cwire 0.3 fF), then the datasheet's margins table and plot against the last signoff run (not in CI)

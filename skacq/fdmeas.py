@@ -12,8 +12,11 @@ Two functions, each running its own ngspice decks in subfolders of the folder it
                                              fd_sw), and din's lone bits (about 410 CPU s at tt)
 
 and dead_zone_edge_pct(lone_bit_min_s, window_s), the offset below which fd_faster can flag no up.
-`python3 -m skacq.fdmeas --corner tt [--rates]` prints their figures as `name = number` lines
-(seconds as ps, rates per ns), at the corner that signoff set when --corner is not given.
+`python3 -m skacq.fdmeas --corner tt [--rates] [--lone-bit] [--at temp=0]` prints their figures as
+`name = number` lines (seconds as ps, rates per ns), at the corner that signoff set when --corner is
+not given; --lone-bit adds the front end's pulse run (the narrowest lone bit that fd_faster takes,
+skacq.frontend.pulse_response) and the dead zone against it; --at sets a point of the corner as
+signoff's --at does (skacq.fdseeds.set_point: the corner's header with its .temp or .param changed).
 
 Conventions (spice/fd_faster.sp, fd_slower.sp, fd_sw.sp): every time is taken at vdd/2 at the
 cells' pins and interpolated between ngspice's points. An offset x (%) means the data faster than
@@ -1373,13 +1376,37 @@ def main(argv=None) -> int:
     p.add_argument("--corner", default=None, choices=sorted(spice.corners()),
                    help="a corner by name (default: the one that signoff set, else tt)")
     p.add_argument("--rates", action="store_true", help="also run flag_rates (about 400 CPU s)")
+    p.add_argument("--lone-bit", action="store_true",
+                   help="also the front end's pulse run (skacq.frontend.pulse_response, about 150 CPU s): the narrowest "
+                        "lone bit that fd_faster takes, the margin and the dead zone of the widest window against it")
+    p.add_argument("--at", action="append", default=[], metavar="NAME=VALUE",
+                   help="with --corner: temp, vdd or a corner parameter at this value, as signoff sim --at "
+                        "(skacq.fdseeds.header_at), any number of times")
     p.add_argument("--folder", type=Path, default=None)
     a = p.parse_args(argv)
     name = a.corner or spice.corner_name()
-    folder = a.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "fd" / name)
+    corner = a.corner
     try:
-        win = windows(a.corner, folder / "windows")
+        if a.at:
+            from . import fdseeds
+            at = fdseeds.parse_at(a.at)
+            name = fdseeds.point_label(name, at).replace(" ", "_")
+        folder = a.folder or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "fd" / name)
+        if a.at:
+            fdseeds.set_point(a.corner or spice.corner_name(), at, folder)
+            corner = None
+    except (ValueError, OSError, spice.SpiceError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    try:
+        win = windows(corner, folder / "windows")
         _print(win)
+        if a.lone_bit:
+            from . import frontend
+            lone = frontend.pulse_response(corner, folder / "pulse").fdf_lone_bit_min_s
+            print(f"fdf_lone_bit_min_ps = {lone * 1e12:.2f}")
+            print(f"lone_bit_margin_ps = {(lone - win['fdf_width_s']) * 1e12:.2f}")
+            print(f"dead_zone_pulse_pct = {dead_zone_edge_pct(lone, win['fdf_width_s']):.3f}")
         if a.rates:
             r = flag_rates(a.corner, folder / "rates")
             for k, off in enumerate(r["offsets_pct"]):
@@ -1391,7 +1418,7 @@ def main(argv=None) -> int:
             _print({k: v for k, v in r.items() if not isinstance(v, np.ndarray)}, "rates_")
             for key, wnd in (("dead_zone_edge_pct", win["fdf_width_s"]),):
                 print(f"{key} = {dead_zone_edge_pct(r['din_lone_bit_min_s'], wnd):.3f}")
-    except (FdMeasError, spice.SpiceError, OSError) as e:
+    except (FdMeasError, spice.SpiceError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     return 0

@@ -171,7 +171,8 @@ def controls(band: int, code: int) -> str:
 
 def reference_current() -> str:
     """The one reference current: 20 uA pushed into iref from vdd, with 1 Mohm of output resistance
-    across the source, as the clock-path search has it (skacq.ring), so that both see one current."""
+    across the source, as the clock-path search has it (skacq.ring.reference_source, which also
+    takes a run's scale of it), so that both see one current."""
     return "\n".join(ring.reference_source("iref")) + "\n"
 
 

@@ -10,7 +10,8 @@ corner that $SIGNOFF_CORNER names (tt when unset) and prints
 
 Each frequency is measured on cki (clk_buf of ring stage 1) from interpolated rising crossings
 of vdd/2 after the ring has settled (see measure_clock). The deck is clock_path_deck: the bench
-reference current (20 uA with 1 Mohm output resistance) into bias_gen's iref; idac; ring; four
+reference current (20 uA with 1 Mohm output resistance; IREF_A times $SIGNOFF_IREF_SCALE, which
+`--at iref_scale=X` sets, for a run at an end of its tolerance) into bias_gen's iref; idac; ring; four
 clk_buf, each loaded with the slice's own load of that clock (CLOCK_LOADS_F); the ring started
 from its balanced operating point by a kick on stage 2 with stages 1 and 3 held balanced
 (start_ic). Six runs a corner (three bands at CODES, T_RUN_BAND_S long), each after an operating
@@ -40,7 +41,15 @@ import numpy as np
 from . import ROOT, spice
 
 IREF_A = 20e-6
-"""Bench reference current (A), pushed into bias_gen's iref, 1 Mohm across the source."""
+"""Bench reference current (A), pushed into bias_gen's iref, 1 Mohm across the source: the nominal
+value that the slice's user supplies (its tolerance, and the ring at both ends of it: make iref-ends)."""
+IREF_SCALE_ENV = "SIGNOFF_IREF_SCALE"
+"""The environment variable that scales the bench reference for a run: `signoff sim ... --at
+iref_scale=0.95` sets it (signoff gives a command bench each parameter of its point as
+SIGNOFF_<NAME>), and a run by hand may set it likewise. Unset: IREF_A."""
+IREF_SCALE_RANGE = (0.5, 1.5)
+"""Scales outside this range are refused: a reference off by more than a half is a slip (a value
+given in per cent, or as a current), not a tolerance."""
 IREF_ROUT_OHM = 1e6
 """Output resistance of the bench reference current source (ohm)."""
 CLOCKS = ("cki", "ckib", "ckq", "ckqb")
@@ -122,11 +131,36 @@ def start_ic(vdd: float, cm: float | None = None, prefix: str = "") -> str:
     return text.format(hi=f"{vdd - 0.05:.3f}", lo=f"{vdd - 0.25:.3f}", cm=f"{cm:.4f}" if cm is not None else "")
 
 
+def iref_scale() -> float:
+    """The bench reference's scale for this run: $SIGNOFF_IREF_SCALE (IREF_SCALE_ENV) when set, else 1.
+    Raises ValueError when it is not a number, or outside IREF_SCALE_RANGE."""
+    text = os.environ.get(IREF_SCALE_ENV, "").strip()
+    if not text:
+        return 1.0
+    try:
+        x = float(text)
+    except ValueError:
+        raise ValueError(f"{IREF_SCALE_ENV} = {text!r} is not a number") from None
+    lo, hi = IREF_SCALE_RANGE
+    if not lo <= x <= hi:      # NaN fails here too
+        raise ValueError(f"{IREF_SCALE_ENV} = {text!r}: the reference's scale must lie in [{lo:g}, {hi:g}]")
+    return x
+
+
+def iref_a() -> float:
+    """The bench reference current of this run (A): IREF_A times iref_scale()."""
+    return IREF_A * iref_scale()
+
+
 def reference_source(node: str) -> list[str]:
-    """The bench's one reference current, as SPICE lines: IREF_A pushed into node from vdd, with
-    IREF_ROUT_OHM across the source (its output resistance). Every bench that feeds bias_gen takes
-    it from here, so that the clock-path search and the lane see the same current."""
-    return [f"Iref vdd {node} {IREF_A:g}", f"Rref vdd {node} {IREF_ROUT_OHM:g}"]
+    """The bench's one reference current, as SPICE lines: iref_a() (IREF_A, or IREF_A times
+    $SIGNOFF_IREF_SCALE for a run at an end of its tolerance) pushed into node from vdd, with
+    IREF_ROUT_OHM across the source (its output resistance), after a comment that gives it. Every
+    bench that feeds bias_gen takes it from here, so that the clock-path search and the lane see the
+    same current. ValueError on a garbled scale (iref_scale)."""
+    i, x = iref_a(), iref_scale()
+    return [f"* bench reference: {i * 1e6:.4g} uA (IREF_A x {x:g}) with {IREF_ROUT_OHM / 1e6:g} Mohm output "
+            f"resistance into {node}", f"Iref vdd {node} {i:.6g}", f"Rref vdd {node} {IREF_ROUT_OHM:g}"]
 
 
 def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str | None = None,
@@ -160,7 +194,6 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
         f"clock path: bias_gen, idac, ring and four clk_buf, band {band} code {code}",
         spice.header(corner), spice.netlist_lines(cells), spice.levels(["ring"]),
         "Vdd vdd 0 {vdd}", "Vddr vddr 0 {vdd}", "Vddb vddb 0 {vdd}",
-        "* bench reference: 20 uA with 1 Mohm output resistance into bias_gen's iref",
         *reference_source("iref"),
         "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
         "* the CTLE and limiter mirrors go into bench diodes, as their blocks would take them",

@@ -11,6 +11,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -179,8 +180,44 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
     return _run_once(finer, folder, name, timeout_s)
 
 
+JOBS_ENV = "SKACQ_SPICE_JOBS"
+"""At most this many ngspice processes at once from one Python process, when set (a whole number of
+at least 1): a bench's own workers (the ring bench's three, the detector's two) wait for a slot, so
+a run can be held to the cores it was given (`make iref-ends JOBS=1`). Unset: each bench's own
+count. It does not reach across processes (skacq.frontend's main runs its four measurements in
+processes of their own)."""
+_SLOTS: dict[int, threading.BoundedSemaphore] = {}
+_SLOTS_LOCK = threading.Lock()
+
+
+def slots() -> threading.BoundedSemaphore | None:
+    """The semaphore of $SKACQ_SPICE_JOBS (one for each count, shared by the threads of this process),
+    or None when it is unset. SpiceError when it is not a whole number of at least 1."""
+    text = os.environ.get(JOBS_ENV, "").strip()
+    if not text:
+        return None
+    try:
+        n = int(text)
+    except ValueError:
+        n = 0
+    if n < 1:
+        raise SpiceError(f"{JOBS_ENV} = {text!r}: need a whole number of ngspice processes, at least 1")
+    with _SLOTS_LOCK:
+        return _SLOTS.setdefault(n, threading.BoundedSemaphore(n))
+
+
 def _run_once(deck: str, folder: Path, name: str, timeout_s: float | None) -> str:
-    """One ngspice run of deck in folder (run, without the retry)."""
+    """One ngspice run of deck in folder (run, without the retry), in one of the slots of
+    $SKACQ_SPICE_JOBS when it is set."""
+    sem = slots()
+    if sem is None:
+        return _run_now(deck, folder, name, timeout_s)
+    with sem:
+        return _run_now(deck, folder, name, timeout_s)
+
+
+def _run_now(deck: str, folder: Path, name: str, timeout_s: float | None) -> str:
+    """One ngspice run of deck in folder, at once."""
     folder = Path(folder).absolute()  # ngspice runs in folder: a relative path would point elsewhere
     folder.mkdir(parents=True, exist_ok=True)
     _spiceinit(folder)

@@ -30,7 +30,7 @@
 *   (2 gate delays), and only if its second edge sets rf and the up latch (4 gate delays) before
 *   the arming falls: armed by a plain NOR(ckib, rst) with 2-fin PMOS the window came out 108 ps
 *   wide (doc/notes/fd-faster-window.md). The arming is an AOI21, rni = NOT(ckib AND dib OR rst),
-*   dib being ckib delayed by two inverters with 1.0 fF (CEI) on the node between them: it
+*   dib being ckib delayed by two inverters with 0.8 fF (CEI) on the node between them: it
 *   releases on ckib falling through 7-fin PMOS and falls only on the delayed ckib. The window is
 *   a high half period less the start delay plus the end delay, so it widens as the clock slows
 *   (that is how it measures frequency). With junction areas on every device and no capacitor the
@@ -75,8 +75,15 @@
 *   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
 *   would only load din, dinb and the clocks. The arming drives 5 latches (20 fins of gates), so
 *   its pull-up has 7 fins, which sets the window's start. CEI, CEQ set the end: with 1.0 / 1.2 /
-*   1.4 fF the widest window at tt was 113.2 / 114.0 / 115.6 ps, and 1.0 fF keeps at least 5.7 ps
-*   of margin at every corner and pairing (1.2 fF: 4.95 ps at ff 0 C), doc/notes/fd-faster-junctions.md.
+*   1.4 fF the widest window at tt was 113.2 / 114.0 / 115.6 ps (4e9f95e), and 1.0 fF kept at
+*   least 5.7 ps of margin at every corner and pairing against the lone bits of 8117fb4
+*   (doc/notes/fd-faster-junctions.md). With threshold mismatch (the sampler bench's law, 10 fixed
+*   seeds, skacq.fdseeds: make fd-seeds on d0b6b70) 1.0 fF let the widest window of seed 4 reach
+*   118.20 ps at ff 0 C against a narrowest lone bit of 119.54 ps (1.34 ps, under the window's
+*   1.8 ps rms jitter; seed 5: 1.78 ps; at ff 117.50 against 119.13 ps, 1.63 ps). 0.8 fF ends the
+*   windows 0.8 to 1.0 ps earlier (ff 0 C: the cell alone 115.51 -> 114.73 ps, seed 4 118.20 ->
+*   117.22 ps, seed 5 117.76 -> 116.98 ps, window searches of skacq.fdseeds on the working state
+*   after d0b6b70), which leaves seed 4 2.32 ps at ff 0 C: doc/notes/fd-faster-seeds.md.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
 * Devices: 130 transistors, 2 capacitors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
@@ -164,8 +171,8 @@ XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising t
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
 XRNUI dib1 ckqb rst rnui vdd vss fd_faster_aoi21s $ clears upi while cki (delayed, dib1) is high and ckq low
 XRNUQ dib1 dqb1 rst rnuq vdd vss fd_faster_aoi21s $ clears upq while cki and ckq (delayed) are high
-CEI dib1 vss {1.0e-15*cap_scale}           $ the end delay of the cki window (header)
-CEQ dqb1 vss {1.0e-15*cap_scale}           $ and of the ckq window
+CEI dib1 vss {0.8e-15*cap_scale}           $ the end delay of the cki window (header)
+CEQ dqb1 vss {0.8e-15*cap_scale}           $ and of the ckq window
 
 * phase CKI (paper D-FF3/D-FF4 -> UP1)
 XA0I dinb rni a0i vdd vss fd_faster_lat1   $ din seen low in the window

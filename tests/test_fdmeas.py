@@ -563,3 +563,26 @@ def test_a_copy_of_fd_faster_is_defined_in_the_window_deck_and_tested_in_its_pla
     assert "XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster" in plain.splitlines() and "fd_faster_s3" not in plain
     with pytest.raises(FdMeasError):
         F.fdf_deck("tt", x, "R1 up 0 1k\n")
+
+
+def test_the_command_gives_the_dead_zone_against_the_pulse_runs_lone_bit_and_takes_a_point(monkeypatch, capsys, tmp_path):
+    from types import SimpleNamespace
+    from skacq import fdseeds, frontend
+    fake = F.combine_windows(searches())                           # widest window 114 ps
+    fake.update({"sw_capture": {"capture_s": 48e-12, "clear_end_s": 48e-12}, "cpu_s": 1.0, "sw_table": []})
+    seen = {}
+
+    def windows(corner, folder):
+        seen["corner"] = corner
+        return fake
+    monkeypatch.setattr(F, "windows", windows)
+    monkeypatch.setattr(frontend, "pulse_response", lambda corner, folder: SimpleNamespace(fdf_lone_bit_min_s=119e-12))
+    monkeypatch.setattr(fdseeds, "set_point", lambda corner, at, folder: seen.update(point=(corner, at)))
+    assert F.main(["--corner", "ff", "--at", "temp=0", "--lone-bit", "--folder", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "fdf_lone_bit_min_ps = 119.00" in lines and "lone_bit_margin_ps = 5.00" in lines
+    assert "dead_zone_pulse_pct = 4.000" in lines                   # 5 ps over half of 250 ps
+    assert seen["point"] == ("ff", {"temp": 0.0}) and seen["corner"] is None
+    assert F.main(["--corner", "ff", "--at", "temp=cold", "--folder", str(tmp_path)]) == 1
+    monkeypatch.setattr(frontend, "pulse_response", lambda corner, folder: SimpleNamespace(fdf_lone_bit_min_s=float("nan")))
+    assert F.main(["--corner", "ff", "--lone-bit", "--folder", str(tmp_path)]) == 1

@@ -470,3 +470,30 @@ def test_a_clock_that_never_oscillates_still_fails_after_the_longer_runs(monkeyp
     with pytest.raises(ring.TooFewEdges):
         ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=3e-9)
     assert len(stops) == ring.LONGER_RUNS + 1
+
+
+# ---- the bench reference and its tolerance
+
+
+def _iref_line(lines):
+    (line,) = [l for l in lines if l.startswith("Iref ")]
+    return line
+
+
+def test_the_bench_reference_is_20_uA_unless_a_run_scales_it(monkeypatch):
+    monkeypatch.delenv(ring.IREF_SCALE_ENV, raising=False)
+    assert _iref_line(ring.reference_source("iref")) == "Iref vdd iref 2e-05"
+    for scale, want in (("0.95", "Iref vdd iref 1.9e-05"), ("1.05", "Iref vdd iref 2.1e-05")):
+        monkeypatch.setenv(ring.IREF_SCALE_ENV, scale)
+        lines = ring.reference_source("iref")
+        assert _iref_line(lines) == want and "Rref vdd iref 1e+06" in lines
+        assert ring.iref_a() == pytest.approx(float(scale) * 20e-6, rel=1e-12)
+    monkeypatch.setenv(ring.IREF_SCALE_ENV, "0.95")
+    assert "1.9e-05" in ring.clock_path_deck(2, 0, corner="tt")
+
+
+@pytest.mark.parametrize("bad", ["x", "nan", "95", "0.3", "19e-6"])
+def test_a_garbled_or_unlikely_reference_scale_fails(monkeypatch, bad):
+    monkeypatch.setenv(ring.IREF_SCALE_ENV, bad)
+    with pytest.raises(ValueError):
+        ring.reference_source("iref")

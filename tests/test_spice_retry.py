@@ -1,4 +1,5 @@
-"""skacq.spice.run's one retry at a finer step on "Timestep too small", and the step arithmetic it uses."""
+"""skacq.spice.run's one retry at a finer step on "Timestep too small", the step arithmetic it uses, and its
+limit on ngspice processes at once (SKACQ_SPICE_JOBS)."""
 import pytest
 
 from skacq import spice
@@ -74,3 +75,40 @@ def test_run_fails_on_a_second_stop_and_does_not_retry_other_errors(tmp_path, mo
     with pytest.raises(spice.SpiceError):
         spice.run("t\n.tran 0.5p 5n 0 2p\n.end\n", tmp_path)
     assert len(calls) == 1
+
+
+def test_spice_jobs_holds_the_runs_of_a_process_to_its_count(tmp_path, monkeypatch):
+    """With SKACQ_SPICE_JOBS = 1, four threads' runs go one at a time; with 2, two at once at most."""
+    import threading
+    import time
+    for n in (1, 2):
+        monkeypatch.setenv(spice.JOBS_ENV, str(n))
+        now, most, lock = [0], [0], threading.Lock()
+
+        def fake(deck, folder, name, timeout_s):
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+            time.sleep(0.05)
+            with lock:
+                now[0] -= 1
+            return spice.END_MARK
+        monkeypatch.setattr(spice, "_run_now", fake)
+        threads = [threading.Thread(target=spice.run, args=("t\n.end\n", tmp_path, f"r{k}")) for k in range(4)]
+        for t in threads:
+            t.start()
+        for t in threads:
+            t.join()
+        assert most[0] == n
+
+
+@pytest.mark.parametrize("bad", ["0", "x", "1.5", "-2"])
+def test_a_garbled_spice_jobs_fails(tmp_path, monkeypatch, bad):
+    monkeypatch.setenv(spice.JOBS_ENV, bad)
+    with pytest.raises(spice.SpiceError):
+        spice.run("t\n.end\n", tmp_path, "r")
+
+
+def test_no_spice_jobs_means_no_limit(monkeypatch):
+    monkeypatch.delenv(spice.JOBS_ENV, raising=False)
+    assert spice.slots() is None
