@@ -36,40 +36,57 @@
 *   (that is how it measures frequency). With junction areas on every device and no capacitor the
 *   start came 4.9 ps later and the end 2.3 ps earlier than without them at tt (105.4 ps wide);
 *   the capacitor's delay grows at ss (cap_scale 1.15, weaker gates) and shrinks at ff, against
-*   the start's gate delays, so the windows now spread by 6 ps over the corners and pairings
+*   the start's gate delays, so the windows now spread by 7 ps over the corners and pairings
 *   (doc/notes/fd-faster-junctions.md). The same arming on ckqb (CEQ on dqb1) gives the ckq window.
 *   So cki and ckq themselves reach no device here: the windows are armed from their complements
 *   (the same edges); the ports stay for the slice's contract and cost the clock buffers no load.
-* Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on
-*   commit 4e9f95e; ss 100 C, ff 0 C and the doubled wires as the same command with $SIGNOFF_HEADER
-*   set to the corner's header with its .temp or cwire changed; bisection to 0.8 ps; a lone bit's
-*   first din edge at least the start after cki's rising vdd/2 crossing, its second at most the
-*   end after it; '010' and '101' within 0.9 ps of each other). The narrowest lone bit that this
-*   half sees (din's rise to dinb's rise, fdf_lone_bit_min of skacq.frontend.pulse_response, the
-*   pulse run of `python3 -m skacq.frontend`, 128 UI of PRBS7 through the channel, on 8117fb4):
+* Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C
+*   --lone-bit [--at temp=T | --at cwire=0.3e-15]` on commit c9c4507, the --at points being the
+*   corner's header with its .temp or cwire changed, as signoff's --at; bisection to 0.8 ps; a lone
+*   bit's first din edge at least the start after cki's rising vdd/2 crossing, its second at most
+*   the end after it; '010' and '101' within 0.9 ps of each other). The narrowest lone bit that
+*   this half sees (din's rise to dinb's rise, fdf_lone_bit_min of skacq.frontend.pulse_response,
+*   128 UI of PRBS7 through the channel, at the same point in the same command):
 *                    tt      ss      ff    ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
 *   cki window, ps  21.1-   26.0-   17.7-   26.7-    17.0-  |               23.2-  29.5-  19.1-
-*                   134.4   137.4   132.9   136.7    132.9  |               132.0  134.3  130.5
+*                   132.8   135.1   131.3   135.1    132.1  |               130.5  132.0  129.8
 *   ckq window, ps  21.1-   26.0-   17.7-   26.7-    17.0-  |               23.2-  29.5-  19.8-
-*                   133.6   136.6   132.1   136.6    132.1  |               131.3  133.5  129.8
-*   widest, ps      113.2   111.4   115.2   109.9    115.9  |               108.8  104.8  111.4
-*   lone bit, ps    121.3   119.4   121.1   119.4    121.6  |               121.3  119.3  121.1
-*   margin, ps        8.1     8.0     5.9     9.5      5.7  |                12.5   14.5    9.6
-*   dead zone, %      6.5     6.4     4.7     7.6      4.6  |                10.0   11.6    7.7
-*   So no up comes at lock, and none until the data are (lone bit - widest window) / 125 ps fast:
-*   the dead zone (skacq.fdmeas.dead_zone_edge_pct). The narrowest lone bit of the clock sweep of
-*   `python3 -m skacq.fdmeas --corner C --rates` (flag_rates, on 8117fb4) was 120.0 / 118.7 /
-*   120.5 ps at tt / ss / ff, dead zones 5.4 / 5.8 / 4.2 %. With the wire loads doubled the start
-*   comes 1.4 to 3.5 ps later and the end 2.4 to 3.1 ps earlier. The start lies 17 to 27 ps after
-*   the clock's edge: at lock, where the data's edges sit near ckq's and ckqb's, the windows are
-*   shifted against the data, which changes no width.
-*   up pulses (at fd_faster's output in the window tests) last 106 to 163 ps at tt, 99 to 165 at
-*   ss, 101 to 162 at ff, 104 to 167 at ss 100 C, 109 to 162 at ff 0 C (93 to 164 ps with the wire
-*   loads doubled): the shortest from a bit that ends at the window's end.
+*                   132.8   134.3   131.3   134.3    131.3  |               130.4  132.0  129.0
+*   widest, ps      111.7   109.1   113.7   108.4    115.1  |               107.2  102.4  110.7
+*   lone bit, ps    120.9   120.6   119.1   120.1    119.5  |               121.3  120.6  118.8
+*   margin, ps        9.2    11.5     5.5    11.7      4.4  |                14.1   18.1    8.2
+*   dead zone, %      7.4     9.2     4.4     9.4      3.5  |                11.2   14.5    6.5
+*   (With 1.0 fF, on 4e9f95e against the lone bits of 8117fb4: widest 113.2 / 111.4 / 115.2 /
+*   109.9 / 115.9 ps; the signoff run on 6ead29d read lone bits of 120.89 / 120.60 / 119.13 ps and
+*   dead zones of 6.13 / 7.34 / 3.15 % at tt / ss / ff.) So no up comes at lock, and none until the
+*   data are (lone bit - widest window) / 125 ps fast: the dead zone
+*   (skacq.fdmeas.dead_zone_edge_pct). With the wire loads doubled the start comes 1.4 to 3.5 ps
+*   later and the end 1.6 to 3.1 ps earlier. The start lies 17 to 27 ps after the clock's edge: at
+*   lock, where the data's edges sit near ckq's and ckqb's, the windows are shifted against the
+*   data, which changes no width.
+*   Over 10 seeds of threshold mismatch (skacq.fdseeds: the cell flattened, delvtrand = z
+*   sigma_vt_fin / sqrt(fins) on every device by the sampler bench's law and draws; each copy's
+*   widest window by the same searches to 0.2 ps; make fd-seeds on c9c4507):
+*                   seed 0     1     2     3     4     5     6     7     8     9 | none | lone bit
+*   ff      widest  115.5 114.3 115.1 114.3 116.5 116.2 115.2 114.3 113.5 113.6 | 113.8 | 119.13
+*           margin    3.6   4.9   4.0   4.8   2.6   2.9   4.0   4.8   5.7   5.5 |   5.3 |
+*   ff 0 C  widest  116.2 115.0 116.2 115.0 117.2 117.0 116.3 115.0 114.6 114.6 | 114.7 | 119.54
+*           margin    3.3   4.6   3.4   4.5   2.3   2.6   3.3   4.5   5.0   5.0 |   4.8 |
+*   (ps). The seeds' widest windows spread by 1.03 / 0.98 ps (standard deviation) at ff / ff 0 C;
+*   the worst, seed 4, leaves 2.61 / 2.32 ps (dead zone 2.09 / 1.85 %), more than the window's
+*   1.8 ps rms jitter. With 1.0 fF seed 4 left 1.63 / 1.34 ps (make fd-seeds on d0b6b70).
+*   up pulses (at fd_faster's output in the window tests) last 86 to 162 ps at tt, 104 to 163 at
+*   ss, 108 to 161 at ff, 81 to 165 at ss 100 C, 110 to 161 at ff 0 C (94 to 162 ps with the wire
+*   loads doubled): the shortest from a bit that ends at the window's end; the 86 ps at tt and 81
+*   ps at ss 100 C from bits that end just inside it (0.4 ps at tt), whose up latch resolves slowly
+*   (88 ps after that edge at tt; every other up pulse there lasted 109 ps or more), against the
+*   22 to 31 ps that fd_sw reads.
 * - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
 * Flags with the channel's data (skacq.fdmeas.flag_rates: one sweep of the clock over offsets from
-*   -10 to +15 % in 16 ns, 168 bits at din, on 8117fb4): no up at any corner; see fd_sw.sp; the
-*   counts are a few pulses a bin, not rates (doc/notes/fd-rates-cost.md).
+*   -10 to +15 % in 16 ns, 168 bits at din, on 8117fb4, with 1.0 fF and so a wider window): no up
+*   at any corner; see fd_sw.sp; the counts are a few pulses a bin, not rates
+*   (doc/notes/fd-rates-cost.md). The narrowest lone bit of that sweep was 120.0 / 118.7 / 120.5 ps
+*   at tt / ss / ff (not run on c9c4507).
 * Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
 * Sizes: nfin=2 for every device but the arming's PMOS: each net carries cwire (0.15 fF) plus at
 *   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
@@ -81,9 +98,12 @@
 *   seeds, skacq.fdseeds: make fd-seeds on d0b6b70) 1.0 fF let the widest window of seed 4 reach
 *   118.20 ps at ff 0 C against a narrowest lone bit of 119.54 ps (1.34 ps, under the window's
 *   1.8 ps rms jitter; seed 5: 1.78 ps; at ff 117.50 against 119.13 ps, 1.63 ps). 0.8 fF ends the
-*   windows 0.8 to 1.0 ps earlier (ff 0 C: the cell alone 115.51 -> 114.73 ps, seed 4 118.20 ->
-*   117.22 ps, seed 5 117.76 -> 116.98 ps, window searches of skacq.fdseeds on the working state
-*   after d0b6b70), which leaves seed 4 2.32 ps at ff 0 C: doc/notes/fd-faster-seeds.md.
+*   windows 0.8 to 1.0 ps earlier at ff and ff 0 C (ff 0 C: the cell alone 115.51 -> 114.73 ps,
+*   seed 4 118.20 -> 117.22 ps, seed 5 117.76 -> 116.98 ps, make fd-seeds on c9c4507), which
+*   leaves every seed more than the jitter (seed 4: 2.32 ps at ff 0 C); 0.9 fF, half the step,
+*   would leave seed 4 about the jitter itself. The price: the capacitor's delay is longest at ss,
+*   so the window narrowed by 1.6 ps at tt and 2.4 ps at ss, and the dead zone is 7.4 / 9.2 / 4.4 %
+*   at tt / ss / ff against 6.1 / 7.3 / 3.2 % with 1.0 fF (doc/notes/fd-faster-seeds.md).
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
 * Devices: 130 transistors, 2 capacitors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
