@@ -30,7 +30,7 @@
 *   (2 gate delays), and only if its second edge sets rf and the up latch (4 gate delays) before
 *   the arming falls: armed by a plain NOR(ckib, rst) with 2-fin PMOS the window came out 108 ps
 *   wide (doc/notes/fd-faster-window.md). The arming is an AOI21, rni = NOT(ckib AND dib OR rst),
-*   dib being ckib delayed by two inverters with 0.8 fF (CEI) on the node between them: it
+*   dib being ckib delayed by two inverters with 0.85 fF (CEI) on the node between them: it
 *   releases on ckib falling through 7-fin PMOS and falls only on the delayed ckib. The window is
 *   a high half period less the start delay plus the end delay, so it widens as the clock slows
 *   (that is how it measures frequency). With junction areas on every device and no capacitor the
@@ -41,7 +41,8 @@
 *   So cki and ckq themselves reach no device here: the windows are armed from their complements
 *   (the same edges); the ports stay for the slice's contract and cost the clock buffers no load.
 * Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C
-*   --lone-bit [--at temp=T | --at cwire=0.3e-15]` on commit c9c4507, the --at points being the
+*   --lone-bit [--at temp=T | --at cwire=0.3e-15]` on commit c9c4507, with CEI and CEQ at 0.8 fF,
+*   to be run again with 0.85 fF; the --at points being the
 *   corner's header with its .temp or cwire changed, as signoff's --at; bisection to 0.8 ps; a lone
 *   bit's first din edge at least the start after cki's rising vdd/2 crossing, its second at most
 *   the end after it; '010' and '101' within 0.9 ps of each other). The narrowest lone bit that
@@ -97,13 +98,14 @@
 *   (doc/notes/fd-faster-junctions.md). With threshold mismatch (the sampler bench's law, 10 fixed
 *   seeds, skacq.fdseeds: make fd-seeds on d0b6b70) 1.0 fF let the widest window of seed 4 reach
 *   118.20 ps at ff 0 C against a narrowest lone bit of 119.54 ps (1.34 ps, under the window's
-*   1.8 ps rms jitter; seed 5: 1.78 ps; at ff 117.50 against 119.13 ps, 1.63 ps). 0.8 fF ends the
-*   windows 0.8 to 1.0 ps earlier at ff and ff 0 C (ff 0 C: the cell alone 115.51 -> 114.73 ps,
-*   seed 4 118.20 -> 117.22 ps, seed 5 117.76 -> 116.98 ps, make fd-seeds on c9c4507), which
-*   leaves every seed more than the jitter (seed 4: 2.32 ps at ff 0 C); 0.9 fF, half the step,
-*   would leave seed 4 about the jitter itself. The price: the capacitor's delay is longest at ss,
-*   so the window narrowed by 1.6 ps at tt and 2.4 ps at ss, and the dead zone is 7.4 / 9.2 / 4.4 %
-*   at tt / ss / ff against 6.1 / 7.3 / 3.2 % with 1.0 fF (doc/notes/fd-faster-seeds.md).
+*   1.8 ps rms jitter; seed 5: 1.78 ps; at ff 117.50 against 119.13 ps, 1.63 ps). Less capacitor
+*   ends every window earlier, most at ss, where the capacitor's delay is longest, and a wider
+*   dead zone at ss slows the model's lock there: with 0.8 fF seed 4 left 2.32 ps at ff 0 C, but
+*   the ss window narrowed by 2.4 ps (dead zone 9.2 %) and the model bench's lock_time at ss came
+*   to 4.801 us against 4 us (signoff sim model --corner ss on c9c4507); with 0.9 fF seed 4 left
+*   1.73 ps at ff 0 C. 0.85 fF: seed 4 1.93 ps at ff 0 C and 2.42 ps at ff, the ss dead zone 8.6 %
+*   and lock_time 3.334 us at ss (design runs on the working state after 4f7d08a);
+*   doc/notes/fd-faster-seeds.md has every attempt.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
 * Devices: 130 transistors, 2 capacitors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
@@ -191,8 +193,8 @@ XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising t
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
 XRNUI dib1 ckqb rst rnui vdd vss fd_faster_aoi21s $ clears upi while cki (delayed, dib1) is high and ckq low
 XRNUQ dib1 dqb1 rst rnuq vdd vss fd_faster_aoi21s $ clears upq while cki and ckq (delayed) are high
-CEI dib1 vss {0.8e-15*cap_scale}           $ the end delay of the cki window (header)
-CEQ dqb1 vss {0.8e-15*cap_scale}           $ and of the ckq window
+CEI dib1 vss {0.85e-15*cap_scale}           $ the end delay of the cki window (header)
+CEQ dqb1 vss {0.85e-15*cap_scale}           $ and of the ckq window
 
 * phase CKI (paper D-FF3/D-FF4 -> UP1)
 XA0I dinb rni a0i vdd vss fd_faster_lat1   $ din seen low in the window
