@@ -529,3 +529,60 @@ def test_reads_after_the_edge_take_the_level_then_and_a_read_past_the_end_fails(
     assert list(F.reads(t, flag, clk, LV)[0]) == [0, 1]
     with pytest.raises(FdMeasError, match="outside"):
         F.reads(t[t < 3.05e-9], flag[t < 3.05e-9], clk[t < 3.05e-9], LV, t_read_s=-60e-12)
+
+
+@pytest.mark.parametrize("bad", ["missing", "nan", "backwards"])
+def test_window_figures_of_a_missing_garbled_or_backward_window_fail(bad):
+    r = searches()
+    if bad == "missing":
+        del r["fdfq_end_101"]
+    elif bad == "nan":
+        r["fdf_start_010"] = float("nan")
+    else:
+        r["fdf_end_101"] = 10e-12
+    with pytest.raises(FdMeasError):
+        F.window_figures(r)
+
+
+def test_window_figures_give_the_widest_and_narrowest_of_the_four_windows():
+    out = F.window_figures(searches(start_010=20e-12, end_010=130e-12))
+    assert out["fdf_width_s"] == pytest.approx(114e-12)            # 101 on cki: 15 to 129 ps
+    assert out["fdf_width_min_s"] == pytest.approx(108.6e-12)      # 010 on ckq: 20.7 to 129.3 ps
+    assert out["fds_lead_i"] == 6e-12                              # other keys are kept as they are
+
+
+def test_a_copy_of_fd_faster_is_defined_in_the_window_deck_and_tested_in_its_place(monkeypatch):
+    monkeypatch.setattr(F.spice, "header", lambda corner=None: "* header\n")
+    x = {n: 0.5 * (a + b) for n, _, _, w, _, _ in F.FDF_SEARCHES
+         for a, b in [F.FDF_START_RANGE_S if w == "start" else F.FDF_END_RANGE_S]}
+    copy = ".subckt fd_faster_s3 din dinb cki ckib ckq ckqb rst up vdd vss\nR1 up 0 1k\n.ends fd_faster_s3\n"
+    deck, _ = F.fdf_deck("tt", x, copy)
+    assert ".subckt fd_faster_s3 din dinb" in deck
+    assert "XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster_s3" in deck.splitlines()
+    plain, _ = F.fdf_deck("tt", x)
+    assert "XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster" in plain.splitlines() and "fd_faster_s3" not in plain
+    with pytest.raises(FdMeasError):
+        F.fdf_deck("tt", x, "R1 up 0 1k\n")
+
+
+def test_the_command_gives_the_dead_zone_against_the_pulse_runs_lone_bit_and_takes_a_point(monkeypatch, capsys, tmp_path):
+    from types import SimpleNamespace
+    from skacq import fdseeds, frontend
+    fake = F.combine_windows(searches())                           # widest window 114 ps
+    fake.update({"sw_capture": {"capture_s": 48e-12, "clear_end_s": 48e-12}, "cpu_s": 1.0, "sw_table": []})
+    seen = {}
+
+    def windows(corner, folder):
+        seen["corner"] = corner
+        return fake
+    monkeypatch.setattr(F, "windows", windows)
+    monkeypatch.setattr(frontend, "pulse_response", lambda corner, folder: SimpleNamespace(fdf_lone_bit_min_s=119e-12))
+    monkeypatch.setattr(fdseeds, "set_point", lambda corner, at, folder: seen.update(point=(corner, at)))
+    assert F.main(["--corner", "ff", "--at", "temp=0", "--lone-bit", "--folder", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert "fdf_lone_bit_min_ps = 119.00" in lines and "lone_bit_margin_ps = 5.00" in lines
+    assert "dead_zone_pulse_pct = 4.000" in lines                   # 5 ps over half of 250 ps
+    assert seen["point"] == ("ff", {"temp": 0.0}) and seen["corner"] is None
+    assert F.main(["--corner", "ff", "--at", "temp=cold", "--folder", str(tmp_path)]) == 1
+    monkeypatch.setattr(frontend, "pulse_response", lambda corner, folder: SimpleNamespace(fdf_lone_bit_min_s=float("nan")))
+    assert F.main(["--corner", "ff", "--lone-bit", "--folder", str(tmp_path)]) == 1
