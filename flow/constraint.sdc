@@ -39,7 +39,14 @@ set status [get_ports {lock cal_fail state[*]}]
 set_output_delay -clock clk_word -max 400 $status
 set_output_delay -clock clk_word -min 0 $status
 
-# Drive and load: a 2x buffer behind every input, and about 2 fF of wire and gate on each output
-# (the DAC's switches, fd_sw's gates, a host register).
+# Drive and load: a 2x buffer behind every input, and about 2 fF of wire on each output with the
+# gate it drives (fd_sw's gates, a host register, the band switches). The code pins drive idac's
+# switch networks, whose gates are far larger: each code pin's input capacitance at ff, the largest
+# of the three corners, at code 255 (bench idac_op, `python3 -m skacq.bench
+# benches/blocks/idac_op.sp --corner ff`: code0..3 0.93 / 1.85 / 3.71 / 7.41 fF, code4..7 117.2 /
+# 201.6 / 339.8 / 351.2 fF; at code 0 about half), plus the 2 fF of wire.
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [all_inputs -no_clocks]
 set_load 2 [all_outputs]
+foreach {pin cin} {0 0.93 1 1.85 2 3.71 3 7.41 4 117.2 5 201.6 6 339.8 7 351.2} {
+    set_load [expr {2 + $cin}] [get_ports "code\[$pin\]"]
+}

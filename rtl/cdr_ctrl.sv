@@ -120,6 +120,11 @@
 // to it): one start of thirty never locked at ff (doc/notes/logic-ff-false-catch.md). The
 // fine sweep's own catch and K_B of 4 LSB followed, for the slow corner hot and doubled wires
 // (doc/notes/logic-fine-catch.md).
+// K_I is 1/128 LSB a vote (it was 1/64): with the DAC drawn for matching and the band plan that
+// reaches 1.75 GHz hot, the model at ff saw the locked phase wander 0.070 UI rms, 0.32 UI from
+// the eye's middle at worst, and one start of thirty took a bit error after lock (a false lock);
+// at 1/128 the wander is 0.060 UI rms and 0.18 UI at worst, and every start locks at tt, ss and
+// ff (doc/notes/logic-ki-wander.md).
 // Parameters that depend on the ring's table (its code step in ppm, its bands' reach) are the
 // gains above and N_BAND, N_SAT_UP, N_SAT_DN, N_FLOCK, SWEEP_MAX, FINE_MAX, M_LOST; they were set
 // on the synthetic three-band table (skacq.link.synthetic_ring_table: about 0.14 % a code near
@@ -133,7 +138,7 @@ module cdr_ctrl #(
     parameter int KP        = 256,   // K_P: proportional step, 1 LSB
     parameter int KP_SWEEP  = 512,   // K_P,sweep: proportional step of the coarse sweep, 2 LSB
     parameter int KPR       = 192,   // K_PR: the lock check's offset, 0.75 LSB
-    parameter int KI        = 4,     // K_I: integral gain, 1/64 LSB a vote
+    parameter int KI        = 2,     // K_I: integral gain, 1/128 LSB a vote
     parameter int KS        = 64,    // K_S: coarse sweep, 1/4 LSB a word
     parameter int KS_FINE   = 16,    // K_S,fine: fine sweep, 1/16 LSB a word
     parameter int KB        = 1024,  // K_B: back-off after the coarse catch, 4 LSB

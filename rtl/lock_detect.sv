@@ -21,7 +21,7 @@
 //   doubled wires), which is why a catch by chance comes at all. The fine sweep's catch reads a
 //   second, longer average the same way: af[n+1] = af[n] + v[n] - af[n] / 2^LKF, cleared with a,
 //   catch_fine = (af <= -T_CATCH_F * 2^LKF). A loop that holds the phase against the fine sweep
-//   must pull its integral down by K_S,fine a word, K_S,fine / K_I = 4 votes a word for as long
+//   must pull its integral down by K_S,fine a word, K_S,fine / K_I = 8 votes a word for as long
 //   as it holds; a loop that slips within about 1 % of the data rate (a slip every 6 to 20 words)
 //   gives its votes in runs of a few words each way: a run against the sweep reaches the 8-word
 //   average's threshold by chance, but over 32 words the runs average to about 1 to 2 votes a

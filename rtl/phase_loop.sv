@@ -44,7 +44,7 @@ module phase_loop #(
     parameter int KP = 256,
     parameter int KP_SWEEP = 512,
     parameter int KPR = 192,
-    parameter int KI = 4,
+    parameter int KI = 2,
     parameter int KS = 64,
     parameter int KS_FINE = 16,
     parameter int KB = 1024

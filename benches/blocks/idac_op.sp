@@ -15,11 +15,12 @@ idac_op: idac's units, switches and reference at their operating point, code 255
 * idac_path_drop_max_mv; idac_vbn_v, idac_vbp_v, idac_tail_ua; idac_ib_dac_ua and idac_ib_dac_v (the
 * reference current that bias_gen sinks and the pin's level); bias_gen's sink NMD and its cascode NCD
 * (idac_nmd_vds_v, idac_nmd_vdsat_v, idac_ncd_vds_v); idac_vdd_ua (idac's supply current);
-* idac_code7_cin_ff (code7's input capacitance, from a 1 GHz small-signal run).
+* idac_code{i}_cin_ff (i = 0..7: each code pin's input capacitance, from a 1 GHz small-signal run a
+* pin, that pin's source alone driven: the load that the logic's output drives).
 * idac_unit{k}_ua (each unit's current).
 * Code 0: idac_unit{k}_dump_ua (each unit's current, now into the dump), idac_dump_ua (the dump
 * diode's current), idac_leak_na (what the off switches to vbn pass, beyond the base),
-* idac_tail_code0_ua, idac_vbn_code0_v, idac_vdd_code0_ua, idac_code7_cin_code0_ff.
+* idac_tail_code0_ua, idac_vbn_code0_v, idac_vdd_code0_ua, idac_code{i}_cin_code0_ff.
 .option reltol=1e-5 abstol=1e-15 itl1=400 gminsteps=0
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vdd}
@@ -29,14 +30,14 @@ Xbias iref ib_ctle ib_lim ib_dac_b vdd 0 bias_gen
 Vmi ib_dac ib_dac_b 0
 NDc ib_ctle ib_ctle 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
 NDl ib_lim ib_lim 0 0 nmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}
-Vc0 code0 0 dc {vdd}
-Vc1 code1 0 dc {vdd}
-Vc2 code2 0 dc {vdd}
-Vc3 code3 0 dc {vdd}
-Vc4 code4 0 dc {vdd}
-Vc5 code5 0 dc {vdd}
-Vc6 code6 0 dc {vdd}
-Vc7 code7 0 dc {vdd} ac 1
+Vc0 code0 0 dc {vdd} ac 0
+Vc1 code1 0 dc {vdd} ac 0
+Vc2 code2 0 dc {vdd} ac 0
+Vc3 code3 0 dc {vdd} ac 0
+Vc4 code4 0 dc {vdd} ac 0
+Vc5 code5 0 dc {vdd} ac 0
+Vc6 code6 0 dc {vdd} ac 0
+Vc7 code7 0 dc {vdd} ac 0
 Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vddd 0 idac
 Vt tl 0 0.22
 Vm tl2 tl 0
@@ -356,9 +357,46 @@ let idac_sink_margin_min_mv = smin*1e3
 let idac_path_drop_max_mv = dmax
 echo "idac_sink_margin_min_mv = $&idac_sink_margin_min_mv"
 echo "idac_path_drop_max_mv = $&idac_path_drop_max_mv"
+alter @vc0[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code0_cin_ff = abs(imag(i(vc0)))/(2*pi*1e9)*1e15
+echo "idac_code0_cin_ff = $&idac_code0_cin_ff"
+alter @vc0[acmag] = 0
+alter @vc1[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code1_cin_ff = abs(imag(i(vc1)))/(2*pi*1e9)*1e15
+echo "idac_code1_cin_ff = $&idac_code1_cin_ff"
+alter @vc1[acmag] = 0
+alter @vc2[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code2_cin_ff = abs(imag(i(vc2)))/(2*pi*1e9)*1e15
+echo "idac_code2_cin_ff = $&idac_code2_cin_ff"
+alter @vc2[acmag] = 0
+alter @vc3[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code3_cin_ff = abs(imag(i(vc3)))/(2*pi*1e9)*1e15
+echo "idac_code3_cin_ff = $&idac_code3_cin_ff"
+alter @vc3[acmag] = 0
+alter @vc4[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code4_cin_ff = abs(imag(i(vc4)))/(2*pi*1e9)*1e15
+echo "idac_code4_cin_ff = $&idac_code4_cin_ff"
+alter @vc4[acmag] = 0
+alter @vc5[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code5_cin_ff = abs(imag(i(vc5)))/(2*pi*1e9)*1e15
+echo "idac_code5_cin_ff = $&idac_code5_cin_ff"
+alter @vc5[acmag] = 0
+alter @vc6[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code6_cin_ff = abs(imag(i(vc6)))/(2*pi*1e9)*1e15
+echo "idac_code6_cin_ff = $&idac_code6_cin_ff"
+alter @vc6[acmag] = 0
+alter @vc7[acmag] = 1
 ac lin 1 1e9 1e9
 let idac_code7_cin_ff = abs(imag(i(vc7)))/(2*pi*1e9)*1e15
 echo "idac_code7_cin_ff = $&idac_code7_cin_ff"
+alter @vc7[acmag] = 0
 alter vc0 dc = 0
 alter vc1 dc = 0
 alter vc2 dc = 0
@@ -408,9 +446,46 @@ let idac_leak_na = (@n.xdac.nw1a[ids] + @n.xdac.nw2a[ids] + @n.xdac.nw3a[ids] + 
 echo "idac_leak_na = $&idac_leak_na"
 let idac_dump_ua = @n.xdac.ndd[ids]*1e6
 echo "idac_dump_ua = $&idac_dump_ua"
+alter @vc0[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code0_cin_code0_ff = abs(imag(i(vc0)))/(2*pi*1e9)*1e15
+echo "idac_code0_cin_code0_ff = $&idac_code0_cin_code0_ff"
+alter @vc0[acmag] = 0
+alter @vc1[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code1_cin_code0_ff = abs(imag(i(vc1)))/(2*pi*1e9)*1e15
+echo "idac_code1_cin_code0_ff = $&idac_code1_cin_code0_ff"
+alter @vc1[acmag] = 0
+alter @vc2[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code2_cin_code0_ff = abs(imag(i(vc2)))/(2*pi*1e9)*1e15
+echo "idac_code2_cin_code0_ff = $&idac_code2_cin_code0_ff"
+alter @vc2[acmag] = 0
+alter @vc3[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code3_cin_code0_ff = abs(imag(i(vc3)))/(2*pi*1e9)*1e15
+echo "idac_code3_cin_code0_ff = $&idac_code3_cin_code0_ff"
+alter @vc3[acmag] = 0
+alter @vc4[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code4_cin_code0_ff = abs(imag(i(vc4)))/(2*pi*1e9)*1e15
+echo "idac_code4_cin_code0_ff = $&idac_code4_cin_code0_ff"
+alter @vc4[acmag] = 0
+alter @vc5[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code5_cin_code0_ff = abs(imag(i(vc5)))/(2*pi*1e9)*1e15
+echo "idac_code5_cin_code0_ff = $&idac_code5_cin_code0_ff"
+alter @vc5[acmag] = 0
+alter @vc6[acmag] = 1
+ac lin 1 1e9 1e9
+let idac_code6_cin_code0_ff = abs(imag(i(vc6)))/(2*pi*1e9)*1e15
+echo "idac_code6_cin_code0_ff = $&idac_code6_cin_code0_ff"
+alter @vc6[acmag] = 0
+alter @vc7[acmag] = 1
 ac lin 1 1e9 1e9
 let idac_code7_cin_code0_ff = abs(imag(i(vc7)))/(2*pi*1e9)*1e15
 echo "idac_code7_cin_code0_ff = $&idac_code7_cin_code0_ff"
+alter @vc7[acmag] = 0
 echo skacq_run_complete
 .endc
 .end
