@@ -11,9 +11,9 @@ mean, where the model's error probability was 0.48). The same start with the arm
 Why: the locked phase wanders, the bang-bang loop's own limit cycle on a code LSB of 0.23 % at ff
 (a held LSB moves the phase by about 0.037 UI a word) plus the integral path's wander: 0.070 UI rms
 at ff over the thirty starts, 0.054 at tt. The new ring table moved the code of 4 GHz at ff from
-76 to 66, which changed each start's trajectory; the wander itself is not new (the same loop on
-the earlier cells reached 0.18 to 0.30 UI from the mean as well), and one excursion of 4.5 sigma
-in 30 x 2400 locked words met the edge of the model's eye at ff.
+76 to 66, which changed each start's trajectory (how near the earlier cells' runs came to the eye's
+edge was not looked at: their traces were not kept); one excursion of 4.5 sigma in 30 x 2400
+locked words met the edge of the model's eye at ff.
 
 Attempts (the lock runs of the model bench, skacq.acquire's thirty starts of 3000 words, on the
 parameters that the model bench measured at each corner on the working trees above, cdr_ctrl
