@@ -113,7 +113,8 @@ def channel_leg_nodes(text: str | None = None) -> list[str]:
 
 
 def channel_start_lines(log: str) -> tuple[float, str]:
-    """(pads' level V, .ic lines) for a transient under `uic` from the receiver's own operating point.
+    """(pads' level V, .ic lines) for a transient that starts from the receiver's own operating point
+    (held by the .ic lines through the transient's operating point: pulse_deck, skacq.lane).
 
     log: the `print all` of an operating point of front_end_lines(channel='none'): the receiver
     with its pads open. The channel carries no DC current (the transmitter's coupling capacitors
@@ -121,10 +122,10 @@ def channel_start_lines(log: str) -> tuple[float, str]:
     of a leg, both ends of its lines among them, sits at its pad's level, and the transmitter's
     side of each coupling capacitor at the EMF's 0 V: .ic lines for the receiver's nodes
     (ic_lines), for every inner node of each leg and its transmitter end (tp, tn) at the pads'
-    level, and for txp, txn at 0 V. The legs' lines start at that level through host_channel's
-    vicp and vicn (front_end_lines' channel): an ideal line ignores .ic under `uic`.
-    Why not the operating point of the whole deck: ngspice's solution of the lines' DC is not
-    reliable here (doc/notes/frontend-pulse-vcm.md). FrontEndError when the pads differ (the
+    level, and for txp, txn at 0 V. (host_channel's vicp and vicn, front_end_lines' channel, give
+    the legs' lines that level too; they act only in a transient under `uic`, where an ideal line
+    ignores .ic.) Why not the operating point of the whole deck alone: ngspice's solution of the
+    lines' DC is not reliable here (doc/notes/frontend-pulse-vcm.md). FrontEndError when the pads differ (the
     receiver is symmetric at DC) or are missing."""
     ics = ic_lines(log)
     vals = {n.lower(): float(v) for n, v in _NODE.findall(log) if "#" not in n}
@@ -346,8 +347,11 @@ def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start
     PR_CLOCK_PHASE_S, to the window's end.
 
     start None: the operating point of the receiver alone (channel 'none'), `print all` for
-    channel_start_lines. start (pads' level V, .ic lines) from it: the transient under `uic`, the
-    channel's lines at the pads' level."""
+    channel_start_lines. start (pads' level V, .ic lines) from it: the transient, with no `uic`:
+    the .ic lines hold every net while ngspice solves the transient's own operating point, so that
+    every device's inner nodes start where their terminals are. (Under `uic` those nodes started at
+    0 V, and bias_gen's 25600-fin mirror pulled its reference line 83 mV up at the first step: the
+    CTLE's bias and output level moved over the whole pulse window, doc/notes/lane-start-held.md.)"""
     n = pulse_run_bits()
     t_stop = pulse_window()[1] + 10e-12
     name = f"skacq front-end pulse response at {corner or spice.corner_name()}"
@@ -357,7 +361,7 @@ def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start
                           ".end", ""])
     v_pad, ics = start
     lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S, channel=float(v_pad))
-    return "\n".join([name, *lines, ics.rstrip("\n"), f".tran 0.5p {t_stop:.5g} 0 {max_step} uic", ".control",
+    return "\n".join([name, *lines, ics.rstrip("\n"), f".tran 0.5p {t_stop:.5g} 0 {max_step}", ".control",
                       "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}",
                       "echo skacq_run_complete", ".endc", ".end", ""])
 

@@ -41,10 +41,12 @@ the band select); the transistor slice then runs open-loop at the band and code 
    bits and transmitter delay, measured by skacq.eye over the same windows) against the
    transistors'.
 
-Start: every lane deck starts with `uic` from the operating point of the slice without its
-clocked logic (the logic from 0 V). The channel's lossless T lines ignore `.ic` under `uic`; they
-are started in their state by their own initial condition (the pads' level of that operating
-point, host_channel's vicp and vicn), so that the pads and vcm hold from t = 0. No `.option
+Start: every lane deck starts from the operating point of the slice without its clocked logic,
+every net of it held by `.ic` while ngspice solves the transient's own operating point, and every
+net of the logic held there at 0 V (start_state): the logic starts from 0 V, as at power-on, and
+every device's inner nodes start where its held terminals put them. (Under `uic` they started at
+0 V: bias_gen's 25600-fin mirror then pulled its 20 uA reference line 0.17 V up at the first step,
+and the ring ran 10 % fast, settling over 20 ns; doc/notes/lane-start-held.md.) No `.option
 rshunt`: the deserialiser's outputs are static, and no operating point of the logic is solved.
 
 The lane prints, in the units of the specification:
@@ -183,7 +185,7 @@ PHASE_VECTORS = "v(xs.cki) v(xs.ckib) v(xs.ckq) v(xs.ckqb)"
 PHASE_STOP = 6.5e-9
 """Length of the phase run, s: PHASE_SETTLE, then 2 ns (8 cki periods) measured."""
 PHASE_SETTLE = 4.5e-9
-"""cki's edges of the phase run count from this time, s. After the uic start with the ring kicked
+"""cki's edges of the phase run count from this time, s. After the start (then under `uic`) with the ring kicked
 on stage 2, the three-band ring's slice clock at tt (band 2 code 104) ran 1.6 % slow from 1 to 3 ns,
 0.2 % slow from 3 to 4 ns and within 0.01 % of its own 4.0022 GHz from 4 ns on (the lane run on
 e67c212, doc/notes/lane-phase-settle.md); with the phase run's clock taken from 2.5 ns it was
@@ -239,9 +241,9 @@ def settled_frequency(edges: np.ndarray, tol: float = PHASE_SETTLED) -> float:
 
 LOGIC_CELLS = ("bbpd", "deser", "fd_faster", "fd_slower", "fd_sw")
 """The slice's clocked logic: left out of the operating point, started from 0 V (start_state)."""
-LINE_IC = "vicp={ch_vicp} vicn={ch_vicn}"
-"""The channel's T lines start at the pads' level of the operating point (ch_vicp, ch_vicn: the
-.param line of start_state): under `uic` a T line ignores .ic and would start at 0 V."""
+SLICE_OUTPUTS = tuple(f"{w}{i}" for w in ("data", "up", "dn") for i in range(16)) + ("fd_up", "fd_dn", "clk_word")
+"""The nets of the lane deck's top level that only the slice's logic drives: held at 0 V at the
+start with the logic's own nets (logic_holds)."""
 
 
 def bias_slice() -> str:
@@ -272,13 +274,10 @@ def bias_slice() -> str:
     return "\n".join(out) + "\n"
 
 
-def _bench(band: int, code: int, bits: np.ndarray, delay: float, corner: str | None, top: str,
-           line_ic: bool = False) -> list[str]:
-    """Sources, transmitter, channel and the slice instance (subcircuit top), shared by every lane deck.
-
-    line_ic: start the channel's T lines at ch_vicp, ch_vicn (LINE_IC; a transient under `uic`)."""
+def _bench(band: int, code: int, bits: np.ndarray, delay: float, corner: str | None, top: str) -> list[str]:
+    """Sources, transmitter, channel and the slice instance (subcircuit top), shared by every lane deck."""
     return ["Vdd vdd 0 {vdd}", reference_current(), controls(band, code),
-            tx.netlist(bits, delay), "Xch tp tn padp padn host_channel" + (f" {LINE_IC}" if line_ic else ""),
+            tx.netlist(bits, delay), "Xch tp tn padp padn host_channel",
             f"Xs padp padn iref {_bus('code', 8)} band0 band1 fd_en {_bus('data')} {_bus('up')} {_bus('dn')}"
             f" fd_up fd_dn clk_word vdd 0 {top}"]
 
@@ -297,8 +296,8 @@ solution, and a start elsewhere would be a solver's artefact (doc/notes/frontend
 
 
 def start_state(band: int, code: int, corner: str | None, folder: Path) -> str:
-    """The lane's start: .ic lines for every net of the slice's analog part and of the channel,
-    and the .param line of the channel's lines' initial state.
+    """The lane's start: .ic lines for every net of the slice's analog part and of the channel at
+    their operating point, and for every net of the slice's clocked logic at 0 V (logic_holds).
 
     The operating point of the whole slice does not converge: with the bbpd and the deserialiser
     in, gmin and source stepping and ngspice's transient operating point all fail (every node
@@ -307,15 +306,17 @@ def start_state(band: int, code: int, corner: str | None, folder: Path) -> str:
     reliable: in some decks it leaves vcm 24 to 32 mV off rx_term's divider with a few uA into a
     channel that has no DC path (doc/notes/frontend-pulse-vcm.md). So the receiver's analog part
     (rx_term, bias_gen, ctle, samplers, din_buf, idac, ring, clk_buf, with the ring's start-up kick
-    on stage 2) is solved alone, its pads open (the link is AC-coupled), and the channel is started
-    at the pads' level (skacq.frontend.channel_start_lines: every inner node of each leg and its
+    on stage 2) is solved alone, its pads open (the link is AC-coupled), and the channel is given
+    the pads' level (skacq.frontend.channel_start_lines: every inner node of each leg and its
     transmitter end at the pads' level, the transmitter's side of the coupling capacitors at the
-    EMF's 0 V, and the lines through host_channel's vicp and vicn, line_ic), as the front end's
-    pulse run is. The lane's transients start from that state with `uic`: the clocked logic starts
-    from 0 V, as at power-on, and its first clock edges set it; its first words are start states,
-    which the settling time covers. The transmitter's EMF is 0 V at t = 0 whatever its delay, so one
-    state serves every lane deck at a corner. No `.option rshunt`: the analog part has no floating
-    node. SpiceError when vcm lies more than VCM_TOL_V from rx_term's divider.
+    EMF's 0 V), as the front end's pulse run is. The lane's transients (lane_deck) hold every one
+    of these nets, and every net of the clocked logic at 0 V, while ngspice solves their own
+    operating point, which then has only the devices' inner nodes and the transmitter's sources
+    left to solve; at t = 0 the holds let go. The clocked logic starts from 0 V, as at power-on,
+    and its first clock edges set it; its first words are start states, which the settling time
+    covers. The transmitter's EMF is 0 V at t = 0 whatever its delay, so one state serves every
+    lane deck at a corner. No `.option rshunt`: the analog part has no floating node. SpiceError
+    when vcm lies more than VCM_TOL_V from rx_term's divider.
     """
     from . import frontend
     vdd = spice.corner_vdd(corner)
@@ -337,7 +338,37 @@ def start_state(band: int, code: int, corner: str | None, folder: Path) -> str:
     if abs(vcm - want) > VCM_TOL_V:
         raise spice.SpiceError(f"lane operating point, {folder / 'op.log'}: vcm {vcm:.6g} V, not at rx_term's "
                                f"divider {want:.6g} V")
-    return ics + f".param ch_vicp={vp:.6g} ch_vicn={vp:.6g}\n"
+    return ics + logic_holds(band, code, corner, folder / "nodes", ics)
+
+
+_VOLTAGE = re.compile(r"^\s*(\S+)\s*:\s*voltage\b", re.M | re.I)
+_IC_NODE = re.compile(r"v\(([^)]+)\)", re.I)
+
+
+def held_nets(listing: str, given: str) -> list[str]:
+    """The nets that logic_holds holds at 0 V: of the voltage vectors in ngspice's `display`
+    listing, every one without '#' (a device's inner node) that is not in the .ic lines given and
+    is either inside the slice (xs.*) or one of SLICE_OUTPUTS. SpiceError when the listing names no
+    voltage, or no net of the slice that given leaves out (the logic would float)."""
+    names = [n.lower() for n in _VOLTAGE.findall(listing)]
+    if not names:
+        raise spice.SpiceError("the lane's node listing names no voltage")
+    have = {n.lower() for n in _IC_NODE.findall(given)}
+    out = [n for n in dict.fromkeys(names) if "#" not in n and n not in have
+           and (n.startswith("xs.") or n in SLICE_OUTPUTS)]
+    if not out:
+        raise spice.SpiceError("the lane's node listing has no net of the slice's logic")
+    return out
+
+
+def logic_holds(band: int, code: int, corner: str | None, folder: Path, given: str) -> str:
+    """.ic lines at 0 V for every net of the slice's clocked logic (held_nets): ngspice lists the
+    whole lane deck's nets after a one-step transient (`display`), in folder."""
+    deck = [f"skacq lane: its nets at {corner or spice.corner_name()}", *_models(corner),
+            *_bench(band, code, segment_bits(0, 16), 0.5e-9, corner, "rx_slice"), given,
+            ".control", "tran 0.5p 1p 0 0.5p uic", "display", "echo skacq_run_complete", ".endc", ".end", ""]
+    nets = held_nets(spice.run("\n".join(deck), folder, "nodes"), given)
+    return "".join(".ic " + " ".join(f"v({n})=0" for n in nets[i:i + 8]) + "\n" for i in range(0, len(nets), 8))
 
 
 def run_lane_deck(folder: Path, name: str, **deck) -> str:
@@ -350,10 +381,11 @@ def lane_deck(band: int, code: int, bits: np.ndarray, delay: float, t_stop: floa
               corner: str | None, wave: str, start: str, vectors: str = LANE_VECTORS,
               max_step: str = MAX_STEP) -> str:
     """The whole transistor deck: transmitter, channel, rx_slice, supply, controls, from start
-    (start_state's .ic and .param lines), under `uic`."""
+    (start_state's .ic lines, which hold their nets while ngspice solves the transient's operating
+    point; no `uic`)."""
     out = [f"skacq lane at {corner or spice.corner_name()}", *_models(corner),
-           *_bench(band, code, bits, delay, corner, "rx_slice", line_ic=True), start,
-           f".tran 0.5p {t_stop:.4g} 0 {max_step} uic",
+           *_bench(band, code, bits, delay, corner, "rx_slice"), start,
+           f".tran 0.5p {t_stop:.4g} 0 {max_step}",
            ".control", "set wr_singlescale", "set wr_vecnames", "run",
            f"wrdata {wave} {vectors}",
            "echo skacq_run_complete", ".endc", ".end", ""]

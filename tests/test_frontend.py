@@ -529,12 +529,13 @@ def test_front_end_lines_put_the_channel_in_or_out_as_asked():
         xch(float("nan"))
 
 
-def test_the_pulse_deck_solves_the_receiver_alone_then_starts_the_channel_in_state():
+def test_the_pulse_deck_solves_the_receiver_alone_then_holds_that_state_through_the_transients_own_op():
     op = fe.pulse_deck("tt", "w.txt")
     assert "Xch " not in op and "\nop\n" in op and "uic" not in op
     run = fe.pulse_deck("tt", "w.txt", start=(0.54, ".ic v(vcm)=0.54\n"))
     assert "host_channel vicp=0.54 vicn=0.54" in run and ".ic v(vcm)=0.54" in run
-    assert any(ln.startswith(".tran") and ln.endswith(" uic") for ln in run.splitlines())
+    tran = [ln for ln in run.splitlines() if ln.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0].lower()
 
 
 def test_the_noise_run_takes_the_first_variant_whose_vcm_is_the_dividers(monkeypatch, tmp_path):

@@ -103,6 +103,44 @@ def test_the_logic_free_slice_drops_exactly_the_clocked_logic():
     assert cells.count("sampler") == 4 and cells.count("clk_buf") == 4
 
 
+
+def test_the_held_nets_are_the_slices_logic_and_outputs_that_the_start_leaves_out():
+    from skacq.lane import held_nets
+    listing = """Here are the vectors currently active:
+
+    clk_word            : voltage, real, 3 long
+    data0               : voltage, real, 3 long
+    i(vdd)              : current, real, 3 long
+    n.xs.xpd.n1#di      : voltage, real, 3 long
+    padp                : voltage, real, 3 long
+    txp_emf             : voltage, real, 3 long
+    xs.cki              : voltage, real, 3 long
+    xs.xdes.jx0         : voltage, real, 3 long
+    xs.xpd.a1           : voltage, real, 3 long
+"""
+    given = ".ic v(padp)=0.54 v(xs.cki)=0.0014\n"
+    assert held_nets(listing, given) == ["clk_word", "data0", "xs.xdes.jx0", "xs.xpd.a1"]
+    # a net that the start gives is not held again, whatever its case
+    assert "xs.xpd.a1" not in held_nets(listing, given + ".ic V(XS.XPD.A1)=0\n")
+
+
+def test_the_held_nets_fail_on_a_listing_with_no_voltage_or_no_logic():
+    from skacq.lane import held_nets
+    from skacq.spice import SpiceError
+    with pytest.raises(SpiceError):
+        held_nets("", ".ic v(padp)=0.54\n")
+    with pytest.raises(SpiceError):
+        held_nets("    xs.cki : voltage, real, 3 long\n", ".ic v(xs.cki)=0\n")
+
+
+def test_the_lane_deck_holds_its_start_with_no_uic():
+    from skacq.lane import lane_deck
+    start = ".ic v(xs.vbn)=0.321\n.ic v(xs.xdes.jx0)=0\n"
+    deck = lane_deck(2, 100, segment_bits(0, 64), 0.5e-9, 5e-9, "tt", "w.txt", start)
+    tran = [ln for ln in deck.splitlines() if ln.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0].lower() and start in deck
+
+
 # ---- the figures of the lane runs, through the path that combines them (lane_figures) ----------
 
 from skacq import lane  # noqa: E402

@@ -34,3 +34,8 @@ Since then: the lane decks carry no `.option rshunt` (doc/notes/datapath-rshunt.
 operating point of the slice without its clocked logic converges without it at tt, ss (0 C) and
 ff (100 C) (short lane starts, doc/notes/lane-line-start.md), and the channel's T lines take their
 state from the same operating point.
+
+Later: with bias_gen drawn for matching the inner nodes' jump no longer settles in the first
+steps (its 25600-fin mirror kicks the reference line, about 7 ns to recover), and the lane decks
+no longer run under `uic`: the same .ic lines, with the logic's nets at 0 V, hold through the
+transient's own operating point (doc/notes/lane-start-held.md).
