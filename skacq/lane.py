@@ -183,14 +183,18 @@ LANE_VECTORS = ("v(xs.slp) v(xs.sln) v(padp) v(padn) v(xs.vcm) v(xs.cki) v(clk_w
 """What the lane run writes: slicer input, pads, vcm, cki, the word clock, supply current, the word."""
 PHASE_VECTORS = "v(xs.cki) v(xs.ckib) v(xs.ckq) v(xs.ckqb)"
 PHASE_STOP = 6.5e-9
-"""Length of the phase run, s: PHASE_SETTLE, then 2 ns (8 cki periods) measured."""
-PHASE_SETTLE = 4.5e-9
-"""cki's edges of the phase run count from this time, s. After the start (then under `uic`) with the ring kicked
-on stage 2, the three-band ring's slice clock at tt (band 2 code 104) ran 1.6 % slow from 1 to 3 ns,
-0.2 % slow from 3 to 4 ns and within 0.01 % of its own 4.0022 GHz from 4 ns on (the lane run on
-e67c212, doc/notes/lane-phase-settle.md); with the phase run's clock taken from 2.5 ns it was
-0.56 % slow, and the alignment, which extrapolates it to the compared window's middle, missed the
-eye centre by most of a UI."""
+"""Length of the phase run, s: PHASE_SETTLE, then 4 ns (16 cki periods) measured."""
+PHASE_SETTLE = 2.5e-9
+"""cki's edges of the phase run count from this time, s. From the held start (start_state) the
+slice clock at band 2 is within 0.06 % of its later figure from 1.5 ns on: 1 ns windows read
+4.00199, 4.00188, 4.00104, 4.00103 GHz from 1.5 to 5.5 ns at tt (code 104), 3.99969 to 3.99742 at
+ss (125), 4.00362 to 4.00388 at ff (66, up to 9.5 ns); the halves of the edges from 2.5 ns agree
+within 0.011 % at all three (the signoff run on 42bd477, doc/notes/lane-start-held.md). From 4.5
+ns, as under the earlier start, each half held 4 periods, and their cycle-to-cycle scatter, +-0.06
+ps at ff (data-dependent), read as -0.020 % and -0.028 % at ff, in both runs, on a settled clock.
+(Under `uic` the clock ran 1.6 % slow from 1 to 3 ns at tt, doc/notes/lane-phase-settle.md, and
+taken from 2.5 ns it was 0.56 % slow: the alignment, which extrapolates it to the compared
+window's middle, missed the eye centre by most of a UI.)"""
 PHASE_SETTLED = 2e-4
 """The phase run's clock must have settled: the frequencies of the first and the second half of
 its measured edges agree within this share, or the lane stops (settled_frequency)."""
@@ -198,9 +202,8 @@ its measured edges agree within this share, or the lane stops (settled_frequency
 
 PHASE_LONGER_S = 4e-9
 """A phase run whose clock has not settled is run once more, this much longer, with its edges
-counted this much later (phase_edges): at ss 100 C (band 2 code 82) the 6.5 ns run read 3.99997 GHz
-then 4.00112 GHz over its two halves (+0.029 %; the lane on 4cbdd1a), where tt, ss and ff settle
-within 0.01 %."""
+counted this much later (phase_edges): under the earlier start, at ss 100 C (band 2 code 82) the
+6.5 ns run read 3.99997 GHz then 4.00112 GHz over its two halves (+0.029 %; the lane on 4cbdd1a)."""
 
 
 class NotSettledError(measure.MeasureError):

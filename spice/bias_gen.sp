@@ -38,6 +38,11 @@
 * Matching (linear sensitivities, 5 mV on one device at a time, code 0; a scratch deck on a candidate
 * with NMD at 12.8 x NR, doc/notes/clock-idac-matching.md): the DAC's reference spreads by 0.48 % at ff
 * and 0.45 % at ss, NR's 0.46 % most of it (NMD 0.14 %, the replica under 0.07 %).
+* Start-up: the reference line iref carries about 0.9 pF of gates (NR, NM1, NMD: 27648 fins), which
+* only NR restores, at about 0.13 mS with its 6 kohm: a time constant of about 7 ns. A transient
+* under `uic` (the devices' inner nodes at 0 V) kicked it 0.17 V up at its first step, and the
+* ring ran 10 % fast for 20 ns; the benches hold their start through the transient's own operating
+* point instead (doc/notes/lane-start-held.md).
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt bias_gen iref ib_ctle ib_lim ib_dac vdd vss

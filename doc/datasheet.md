@@ -13,7 +13,7 @@ these FinFET models are slower cold than hot, so the slow corner is cold and the
 
 Ports in the order of each `.subckt` line of spice/; every cell also has `vdd vss` last.
 Transistors: the device lines whose name begins with N (every transistor, the ring stage's six
-MOS capacitors among them) in the flattened netlist of each cell, counted on commit b6fa3cf by a
+MOS capacitors among them) in the flattened netlist of each cell, counted on commit 42bd477 by a
 short script that expands each subcircuit, its nested subcircuits and the cells it instantiates;
 resistors and capacitors beside them, the wire loads (one Cw_ capacitor a local net) left out.
 Figures are tt / ss / ff on transistors (schematic), each with its run; the sections below give
@@ -22,7 +22,7 @@ the rest and the conditions.
 | cell | what it does | ports | transistors |
 |---|---|---|---|
 | rx_term | 50 ohm from each pad to vcm; vcm from an 8 k / 27 k divider (0.771 vdd: 540.00 / 513.00 / 567.00 mV in the front end's pulse run, `python3 -m skacq.frontend` on 1f8440d), decoupled by 2 pF | inp inn vcm | 0 (4 resistors, 1 capacitor) |
-| bias_gen | mirrors of the 20 uA reference for the CTLE (39.96 / 36.97 / 44.41 uA) and the limiter (20.41 / 18.93 / 22.71 uA); the DAC's reference a cascoded, Vds-matched copy of three quarters of it with no resistor in its path, 14.95 / 14.78 / 15.37 uA into idac (bench bias_gen_op on 77a5608) | iref ib_ctle ib_lim ib_dac | 17 |
+| bias_gen | mirrors of the 20 uA reference for the CTLE (39.99 / 37.64 / 43.97 uA) and the limiter (20.43 / 19.28 / 22.48 uA); the DAC's reference a degenerated copy of 25 times it (NMD, 25600 fins of nmos_rvt over 240 ohm, under a cascode held at v(iref) by a replica), 496.7 / 492.8 / 506.0 uA sunk from idac's reference diode (bench bias_gen_op on 42bd477; sigma of the copy about 0.5 % by the specification's law, spice/bias_gen.sp) | iref ib_ctle ib_lim ib_dac | 9 (5 resistors) |
 | ctle | one source-degenerated CML stage, RS 4.8 kohm in parallel with CS 58 fF (zero at 0.57 GHz): 11.33 / 11.15 / 10.08 dB of boost from DC to 4 GHz, bandwidth 17.1 / 13.8 / 21.0 GHz (bench ctle_ac on cf77f1c) | inp inn outp outn ib | 5 (3 resistors, 3 capacitors) |
 | sampler | StrongARM latch (32-fin input pair) and NOR SR latch, deciding on clk's rise: aperture 7.04 / 10.05 / 4.92 ps after the clock's mid-rail crossing (1f8440d), clock to q 30.8-41.0 / 39.3-52.6 / 25.9-34.3 ps (bench datapath_prbs on 909ddb0), offset 6.08 / 5.85 / 6.60 mV rms (the sampler bench, below) | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
@@ -31,11 +31,11 @@ the rest and the conditions.
 | fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq; widest window 113.2 / 111.4 / 115.2 ps at 4 GHz, dead zone 6.5 / 6.4 / 4.7 % (`python3 -m skacq.fdmeas` on 4e9f95e) | din dinb cki ckib ckq ckqb rst up | 130 (2 capacitors) |
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
-| ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor and two switched ones, decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
-| idac | 8-bit current DAC: a base of 12 units and binary-weighted units of 0.47 uA (one code 0.31 / 0.31 / 0.30 % of the mid-scale tail current), every sink cascoded at one drain voltage; the ring's tail 39.4-90.7 uA at tt; vbp from a replica half-stage; monotonic at tt, ss and ff (bench idac_dnl on 77a5608) | ib_dac code0…7 vbn vbp | 47 (1 capacitor) |
+| ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
+| idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 1.3 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 191 LSB), each element steered into vbn's stack or a dump by code-gated switch networks with no logic gates; vbn's stack at 32 ring tails, vbp from a replica half-stage at 16 times its size. Nominal ring tail 39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA from code 0 to 255 (bench idac_dnl on bfb66d5), steps 0.977-1.030 / 0.964-1.051 / 0.975-1.034 LSB; over 50 seeds no step under 0.76 LSB (section "The clock path over seeds"); 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA from vdd (idac_op) | ib_dac code0…7 vbn vbp | 99 (21 resistors) |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
 | ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.560-2.873, 2.355-4.099 and 3.032-5.141 GHz at tt (ring bench on 3dd6bbe) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
-| rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1464 (15 resistors, 17 capacitors) |
+| rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1508 (41 resistors, 16 capacitors) |
 
 | logic (rtl/, SystemVerilog, on clk_word) | what it does |
 |---|---|
@@ -88,7 +88,7 @@ Clock contract (each line from the cells and the run named):
   fd_en is low, fd_rst holds both halves, SW, the requests and the registers cleared (fd_up = fd_dn
   = 0).
 - The reference current, 20 uA, is pushed into iref (by a bench source); bias currents flow out of
-  bias_gen's ib_* into the receiving blocks' diodes (the CTLE's and din_buf's NB, idac's ND0).
+  bias_gen's ib_ctle and ib_lim into the receiving blocks' diodes (the CTLE's and din_buf's NB), and the DAC's reference out of idac's reference diode NPR into bias_gen's ib_dac.
 
 ## Block figures that feed the link model
 
@@ -468,11 +468,14 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
 |---|---|---|
 | frequency | f[n+1] = sat(f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])) | K_F,up = 8 LSB (KF_UP 2048), K_F,dn = 2 LSB (KF_DN 512) |
 | phase, votes | v[n] = sum(up[n]) - sum(dn[n]) (-16 to 16 a word) | |
-| phase, integral | i[n+1] = sat(i[n] + K_I v[n] + K_S s[n] + K_S,fine s_fine[n] - K_B b[n]) (s in SWEEP, s_fine in FINE, b once on a catch or a failed check; the K_I term held in CHECK) | K_I = 1/64 LSB a vote (KI 4); K_S = 1/4 LSB a word (KS 64); K_S,fine = 1/16 LSB a word (KS_FINE 16); K_B = 4 LSB (KB 1024) |
+| phase, integral | i[n+1] = sat(i[n] + K_I v[n] + K_S s[n] + K_S,fine s_fine[n] - K_B b[n]) (s in SWEEP, s_fine in FINE, b once on a catch or a failed check; the K_I term held in CHECK) | K_I = 1/128 LSB a vote (KI 2); K_S = 1/4 LSB a word (KS 64); K_S,fine = 1/16 LSB a word (KS_FINE 16); K_B = 4 LSB (KB 1024) |
 | phase, output | y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n] (probe -1, 0, +1 in CHECK) | K_P = 1 LSB (KP 256), K_P,sweep = 2 LSB in SWEEP (KP_SWEEP 512); K_PR = 0.75 LSB (KPR 192) |
 | code | code[n+1] = sat(floor(y[n+1] + e[n])), e[n+1] = frac(y[n+1] + e[n]): a first-order sigma-delta on clk_word that dithers the LSB | 8 fractional bits (FB) |
 | limits | the fine sweep gives up after FINE_MAX, the lock is lost at an integral drift of M_LOST, the coarse sweep gives up after SWEEP_MAX | FINE_MAX = 12 LSB, M_LOST = 12 LSB, SWEEP_MAX = 255 LSB |
 
+- K_I was halved again, 1/64 to 1/128 LSB a vote, when the DAC drawn for matching and the new band
+  plan moved the code of 4 GHz at ff: one start on the model took a bit error after lock from the
+  locked phase's wander (doc/notes/logic-ki-wander.md, four attempts).
 - The phase loop's gains were halved on b6fa3cf (K_P 2 to 1 LSB, K_P,sweep 4 to 2, K_PR 1.5 to
   0.75, K_I 1/32 to 1/64, K_S 1/2 to 1/4, K_S,fine 1/8 to 1/16, K_B 4 to 2, FINE_MAX and M_LOST
   24 to 12 LSB), so that their ratios hold: with the three-band ring's code step at ff (about 0.2 %

@@ -43,3 +43,14 @@ sample. The pulse deck the same way: iref and the CTLE's level flat from t = 0, 
 
 Not changed: the decks that start a block alone under `uic` without bias_gen (the votes, the
 word-clock delay, the detector's search, datapath_prbs), whose devices are a few fins.
+
+Then, in the signoff run on 42bd477 (with the held start), the lane's phase run at ff stopped:
+"4.00403 GHz then 4.00322 GHz (-0.020 %)" from 4.5 ns, and -0.028 % in its 10.5 ns retry counted
+from 8.5 ns. The clock had settled: 1 ns windows read 4.00362, 4.00411, 4.00328, 4.00397, 4.00322,
+4.00374, 4.00382, 4.00388 GHz from 1.5 to 9.5 ns, and the periods from 4.5 ns scatter by +-0.06 ps
+(249.67 to 249.89 ps) with the data's pattern; each half of the 8 edges from 4.5 ns held 4 periods,
+so that scatter alone could read 0.02 % between them. The held start settles the clock by 1.5 ns
+(tt 4.00199 GHz at 1.5-2.5 ns against 4.00103 at 4.5-5.5 ns; ss 3.99969 against 3.99742), so the
+phase run now counts its edges from 2.5 ns (skacq.lane.PHASE_SETTLE): 16 periods, halves of 8,
+which agreed within 0.011 % at tt, ss and ff on those runs' waveforms; the tolerance (0.02 %) and
+the run's length are unchanged.
