@@ -40,23 +40,33 @@
 *   (doc/notes/fd-faster-junctions.md). The same arming on ckqb (CEQ on dqb1) gives the ckq window.
 *   So cki and ckq themselves reach no device here: the windows are armed from their complements
 *   (the same edges); the ports stay for the slice's contract and cost the clock buffers no load.
-* Figures (schematic, transistors; skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C
-*   --lone-bit [--at temp=T | --at cwire=0.3e-15]` on commit c9c4507, with CEI and CEQ at 0.8 fF,
-*   to be run again with 0.85 fF; the --at points being the
-*   corner's header with its .temp or cwire changed, as signoff's --at; bisection to 0.8 ps; a lone
-*   bit's first din edge at least the start after cki's rising vdd/2 crossing, its second at most
-*   the end after it; '010' and '101' within 0.9 ps of each other). The narrowest lone bit that
-*   this half sees (din's rise to dinb's rise, fdf_lone_bit_min of skacq.frontend.pulse_response,
-*   128 UI of PRBS7 through the channel, at the same point in the same command):
-*                    tt      ss      ff    ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
-*   cki window, ps  21.1-   26.0-   17.7-   26.7-    17.0-  |               23.2-  29.5-  19.1-
-*                   132.8   135.1   131.3   135.1    132.1  |               130.5  132.0  129.8
-*   ckq window, ps  21.1-   26.0-   17.7-   26.7-    17.0-  |               23.2-  29.5-  19.8-
-*                   132.8   134.3   131.3   134.3    131.3  |               130.4  132.0  129.0
-*   widest, ps      111.7   109.1   113.7   108.4    115.1  |               107.2  102.4  110.7
-*   lone bit, ps    120.9   120.6   119.1   120.1    119.5  |               121.3  120.6  118.8
-*   margin, ps        9.2    11.5     5.5    11.7      4.4  |                14.1   18.1    8.2
-*   dead zone, %      7.4     9.2     4.4     9.4      3.5  |                11.2   14.5    6.5
+* Figures with CEI and CEQ at 0.85 fF (schematic, transistors; skacq.fdmeas.windows, bisection to
+*   0.8 ps; a lone bit's first din edge at least the start after cki's rising vdd/2 crossing, its
+*   second at most the end after it; '010' and '101' within 0.9 ps of each other). tt, ss, ff: the
+*   lane bench's block measurements in `.ci/run` on 48a6bbe (blk_fdf_* lines), the narrowest lone
+*   bit that this half sees (din's rise to dinb's rise, fdf_lone_bit_min of
+*   skacq.frontend.pulse_response, 128 UI of PRBS7 through the channel) from the same run, whose
+*   pulse deck holds its start (doc/notes/lane-start-held.md); ss 100 C: the window from
+*   `python3 -m skacq.fdseeds --corner ss --at temp=100 --seeds 1` on 42bd477 (nominal), its lone
+*   bit not run:
+*                    tt      ss      ff    ss 100 C
+*   cki window, ps  21.1-   26.0-   17.7-   26.8-
+*                   133.6   135.9   132.1   135.4
+*   ckq window, ps  21.1-   26.0-   17.7-   27.0-
+*                   132.8   135.1   131.3   134.8
+*   widest, ps      112.5   109.9   114.4   108.6
+*   lone bit, ps    120.9   120.7   119.2     -
+*   margin, ps        8.4    10.9     4.8     -
+*   dead zone, %      6.7     8.7     3.8     -
+*   With 0.8 fF on c9c4507 (the earlier bias_gen; `python3 -m skacq.fdmeas --corner C --lone-bit
+*   [--at temp=T | --at cwire=0.3e-15]`), for the points not run at 0.85 fF:
+*                  ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
+*   widest, ps      108.4    115.1  |               107.2  102.4  110.7
+*   lone bit, ps    120.1    119.5  |               121.3  120.6  118.8
+*   margin, ps       11.7      4.4  |                14.1   18.1    8.2
+*   dead zone, %      9.4      3.5  |                11.2   14.5    6.5
+*   At 0.8 fF on c9c4507 tt / ss / ff read 111.7 / 109.1 / 113.7 ps, against lone bits of 120.9 /
+*   120.6 / 119.1 ps: 0.85 fF widens the window by 0.7 to 0.8 ps.
 *   (With 1.0 fF, on 4e9f95e against the lone bits of 8117fb4: widest 113.2 / 111.4 / 115.2 /
 *   109.9 / 115.9 ps; the signoff run on 6ead29d read lone bits of 120.89 / 120.60 / 119.13 ps and
 *   dead zones of 6.13 / 7.34 / 3.15 % at tt / ss / ff.) So no up comes at lock, and none until the

@@ -87,8 +87,10 @@
 *   0.95 / 1.35 ns, 128 -> 127 2.18 / 2.08 / 2.28, 127 -> 0 1.65 / 1.48 / 1.78, 0 -> 255 2.28 / 2.29 /
 *   2.34, 255 -> 0 1.16 / 1.30 / 0.69 ns (the earlier DAC: 0.54 to 0.96 ns at tt,
 *   doc/notes/clock-idac-settling.md).
-*   The ring (python3 -m skacq.ring, tt): band 0 1.5550-2.8653 GHz, band 1 2.3495-4.0887, band 2
-*   3.0254-5.1287 GHz, overlap 39.36 % (3dd6bbe's cells: 1.560-2.873, 2.355-4.099, 3.032-5.141).
+*   The ring (the ring bench in the signoff run on 42bd477, with ring_stage's present capacitors;
+*   tt): band 0 1.3328-2.4968 GHz, band 1 2.1022-3.6839, band 2 3.0383-5.1207 GHz, overlap 33.9 %;
+*   on bfb66d5, with the earlier capacitors, 1.5550-2.8653, 2.3495-4.0887, 3.0254-5.1287 GHz
+*   (3dd6bbe's cells and the earlier DAC: 1.560-2.873, 2.355-4.099, 3.032-5.141).
 * Cost: 99 transistors (47 before) and 21 resistors. idac draws 3.84 mA at code 0 to 4.23 mA at code
 * 255 at tt (idac_op: 3.73-4.08 ss, 4.11-4.53 ff), against about 0.3 mA before: the reference 0.51 mA,
 * the array's constant 2.95 mA (base and every unit, steered), the replica's 8 tails 0.31-0.72 mA.

@@ -46,32 +46,35 @@
 * every corner and pairing: its bottom is set by ss at 100 C (the slow devices hot, where the MOS
 * capacitance a fin is small and the ring runs fast), held at or under about 1.68 GHz there to leave
 * room for mismatch. Band 1 overlaps both by 20 % or more at every condition.
-* Figures (the ring bench, codes 0 and 255 of each band, the slice's clock loads: `signoff sim
-* signoff/skacq.toml ring -j 1 --corner tt,ss,ff`, which ran every row's point at the three corners,
-* and the same with `--corner ss --at temp=100` and `--corner ff --at temp=0` (the pairings of
-* `make corners-cross`), on commit 243f74c; transistors, schematic; band ends in GHz; limits: fmin
-* at most 3.5 GHz, and 1.75 GHz at tt, ss, ff and ss 100 C, fmax at least 4.5 GHz, overlap at
-* least 10 %):
+* Figures (the ring bench, codes 0 and 255 of each band, the slice's clock loads, with idac and
+* bias_gen drawn for matching: the signoff run on commit 42bd477, which ran every row's point at the
+* three corners, ss at 100 C among them; ff at 0 C from `make corners-cross` on 243f74c, before the
+* DAC was redrawn, whose tail currents it keeps within 0.5 % (idac.sp); transistors, schematic;
+* band ends in GHz; limits: fmin at most 3.5 GHz, and 1.75 GHz at tt, ss, ff and ss 100 C, fmax at
+* least 4.5 GHz, overlap at least 10 %):
 *   condition                   band 0         band 1         band 2         fmin    fmax    overlap
-*   tt 0.70 V 25 C              1.337-2.504    2.108-3.693    3.045-5.133    1.337   5.133   34.0 %
-*   ss 0.665 V 0 C              1.466-2.553    2.157-3.620    2.958-4.823    1.466   4.823   36.4 %
-*   ff 0.735 V 100 C            1.262-2.448    2.120-3.765    3.318-5.468    1.262   5.468   27.2 %
-*   ss, passives 0.85           1.355-2.592    2.179-3.717    3.089-4.985    1.355   4.985   33.3 %
-*   ff, passives 1.15           1.394-2.445    2.190-3.699    3.244-5.324    1.394   5.324   24.2 %
-*   tt, wires 0.3 fF            1.327-2.466    2.067-3.608    2.950-4.968    1.327   4.968   35.0 %
-*   ss, wires 0.3 fF            1.441-2.498    2.095-3.509    2.839-4.627    1.441   4.627   38.2 %
-*   ff, wires 0.3 fF            1.259-2.426    2.101-3.704    3.246-5.334    1.259   5.334   27.8 %
-*   ss 0.665 V 100 C            1.674-2.689    2.433-3.764    3.287-4.940    1.674   4.940   25.2 %
-*   ff 0.735 V 0 C              0.993-2.161    1.680-3.385    2.744-5.019    0.993   5.019   37.6 %
-* Margins: ring_low_third_band_hot 4.3 % (ss 100 C: 1.674 against 1.75 GHz); ring_low_third_band
-* 16.2 % (ss, 1.466 GHz); ring_high 7.2 % (ss, 4.823 GHz), with the wires doubled 2.8 % (ss, 4.627
-* GHz), with the passives against the process 18.3 % (ff, 1.15); the smallest overlap 24.2 % (ff,
-* 1.15, band 0's with band 1; band 1's with band 2 is 27.2 % or more, at ff); ring_low and
-* ring_low_spread over 50 %. The same runs at points no row names: tt 100 C 1.537-2.669,
-* 2.376-3.894, 3.381-5.341 GHz (overlap 25.9 %); ss 100 C with the passives at 0.85, band 0 down to
-* 1.588 GHz, overlap 22.5 %, band 2's bottom 3.436 GHz (14.1 % under 4 GHz); ss 100 C with the
-* wires doubled 1.644 GHz and 27.3 %.
-* Where 4 GHz sits (band 2; the table's code nearest 4 GHz, `SIGNOFF_CORNER=C python3 -m skacq.ring
+*   tt 0.70 V 25 C              1.333-2.497    2.102-3.684    3.038-5.121    1.333   5.121   33.9 %
+*   ss 0.665 V 0 C              1.454-2.538    2.141-3.600    2.937-4.799    1.454   4.799   36.6 %
+*   ff 0.735 V 100 C            1.274-2.465    2.138-3.788    3.339-5.500    1.274   5.500   27.2 %
+*   ss, passives 0.85           1.359-2.594    2.184-3.720    3.095-4.988    1.359   4.988   33.2 %
+*   ff, passives 1.15           1.370-2.413    2.157-3.654    3.198-5.262    1.370   5.262   24.5 %
+*   tt, wires 0.3 fF            1.323-2.460    2.062-3.599    2.944-4.956    1.323   4.956   35.0 %
+*   ss, wires 0.3 fF            1.429-2.483    2.079-3.490    2.819-4.604    1.429   4.604   38.4 %
+*   ff, wires 0.3 fF            1.271-2.442    2.119-3.727    3.266-5.365    1.271   5.365   27.6 %
+*   ss 0.665 V 100 C            1.659-2.673    2.414-3.744    3.262-4.916    1.659   4.916   25.6 %
+*   ff 0.735 V 0 C (243f74c)    0.993-2.161    1.680-3.385    2.744-5.019    0.993   5.019   37.6 %
+* Margins: ring_low_third_band_hot 5.2 % (ss 100 C: 1.659 against 1.75 GHz); ring_low_third_band
+* 16.9 % (ss, 1.454 GHz); ring_high 6.6 % (ss, 4.799 GHz), with the wires doubled 2.3 % (ss, 4.604
+* GHz), with the passives against the process 16.9 % (ff, 1.15); the smallest overlap 24.5 % (ff,
+* 1.15, band 0's with band 1); ring_low and ring_low_spread over 50 %. Over 10 seeds of mismatch
+* (each seed its own bias_gen, idac and ring; the mismatch bench, spice/idac.sp) band 0's bottom
+* at ss reaches 1.594 GHz at worst (seed 9) and band 2's top 4.613 GHz at worst (seed 2), on 7f3e213.
+* On 243f74c, at points no row names: tt 100 C 1.537-2.669, 2.376-3.894, 3.381-5.341 GHz (overlap
+* 25.9 %); ss 100 C with the passives at 0.85, band 0 down to 1.588 GHz, overlap 22.5 %, band 2's
+* bottom 3.436 GHz (14.1 % under 4 GHz); ss 100 C with the wires doubled 1.644 GHz and 27.3 %.
+* Where 4 GHz sits (with the DAC drawn for matching, the code that the model's training locked to in
+* the lane bench of the signoff run on 42bd477: band 2 code 104 at tt, 125 at ss, 66 at ff. Before,
+* on 243f74c: band 2; the table's code nearest 4 GHz, `SIGNOFF_CORNER=C python3 -m skacq.ring
 * --table` on commit 243f74c, at tt, ss and ff; elsewhere the bench's codes 0 and 255 of band 2 and
 * a clock-path run at code 128 (skacq.ring.run_clock, same commit) interpolated by
 * skacq.ring.pchip, within about a code; % under 4 GHz of band 2's bottom and over 4 GHz of its

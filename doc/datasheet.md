@@ -28,13 +28,13 @@ the rest and the conditions.
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
 | deser | 1:16 of the data and of the four vote streams: each bit captured once by a gate opened in its slot of a Johnson counter, retimed once a word; word clock cki / 8; every output driven statically; clk_word rises 22.0 / 28.0 / 18.7 ps after cki (skacq.datapath.clk_word_delay on d1df416); tightest capture setup 68 / 51 / 77 ps, d0's and the even votes' (datapath_prbs on e2f1323) | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
 | din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector: din 36.0 / 32.2, 37.0 / 37.6, 39.7 / 26.4 ps (rising / falling) after the slicer input's zero crossing (the front end's pulse run on 8117fb4) | inp inn ib din dinb | 15 |
-| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq; widest window 113.2 / 111.4 / 115.2 ps at 4 GHz, dead zone 6.5 / 6.4 / 4.7 % (`python3 -m skacq.fdmeas` on 4e9f95e) | din dinb cki ckib ckq ckqb rst up | 130 (2 capacitors) |
+| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq; widest window 112.45 / 109.86 / 114.41 ps at 4 GHz against lone bits of 120.88 / 120.73 / 119.16 ps, dead zone 6.74 / 8.69 / 3.79 % (the lane bench in `.ci/run` on 48a6bbe; CEI, CEQ 0.85 fF) | din dinb cki ckib ckq ckqb rst up | 130 (2 capacitors) |
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
 | ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
 | idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 1.3 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 191 LSB), each element steered into vbn's stack or a dump by code-gated switch networks with no logic gates; vbn's stack at 32 ring tails, vbp from a replica half-stage at 16 times its size. Nominal ring tail 39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA from code 0 to 255 (bench idac_dnl on bfb66d5), steps 0.977-1.030 / 0.964-1.051 / 0.975-1.034 LSB; over 50 seeds no step under 0.76 LSB (section "The clock path over seeds"); 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA from vdd (idac_op) | ib_dac code0…7 vbn vbp | 99 (21 resistors) |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
-| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.560-2.873, 2.355-4.099 and 3.032-5.141 GHz at tt (ring bench on 3dd6bbe) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
+| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.333-2.497, 2.102-3.684 and 3.038-5.121 GHz at tt (the ring bench in the signoff run on 42bd477) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
 | rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1508 (41 resistors, 16 capacitors) |
 
 | logic (rtl/, SystemVerilog, on clk_word) | what it does |
@@ -115,8 +115,7 @@ own benches'.
 
 <!-- blocks:begin -->
 Block figures as the lane bench of `signoff run signoff/skacq.toml` on a clean clone of commit
-`6ead29d` (`.ci/run`, the run of the results table; every figure the same as on 4cbdd1a, whose
-cells it has) measured them at each corner, in its own run
+`48a6bbe` (`.ci/run`, the run of the results table) measured them at each corner, in its own run
 folder (its blk_* lines; transistors, schematic, junction areas on every device), and the ring
 bench's figures of that run. fd_sw's capture: a flag pulse that starts no later than this after a
 rising clk_word edge belongs to the word before it (negative: before the edge); one that starts
@@ -125,28 +124,28 @@ up to the merge end after it, while the word before was flagged by that flag, jo
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| main cursor at the slicer input, mV | 138.66 | 176.72 | 102.90 |
-| fit residual, mV rms (the CTLE is not linear) | 2.78 | 5.67 | 1.49 |
-| din delay after the slicer-input crossing, rising / falling, ps | 36.01 / 32.24 | 36.96 / 37.52 | 39.67 / 26.60 |
-| dinb delay after a data fall (its rise) / a data rise (its fall), ps | 35.99 / 32.26 | 36.95 / 37.52 | 39.64 / 26.60 |
-| narrowest lone bit, din's own / as fd_faster takes it, ps | 117.14 / 120.89 | 119.99 / 120.60 | 106.18 / 119.13 |
-| input-referred noise at the slicer input, mV rms | 1.324 | 1.157 | 1.624 |
+| main cursor at the slicer input, mV | 138.68 | 177.20 | 102.84 |
+| fit residual, mV rms (the CTLE is not linear) | 2.79 | 5.81 | 1.46 |
+| din delay after the slicer-input crossing, rising / falling, ps | 35.98 / 32.24 | 36.66 / 37.48 | 39.93 / 26.49 |
+| dinb delay after a data fall (its rise) / a data rise (its fall), ps | 35.97 / 32.26 | 36.66 / 37.49 | 39.90 / 26.49 |
+| narrowest lone bit, din's own / as fd_faster takes it, ps | 117.16 / 120.88 | 119.85 / 120.73 | 105.85 / 119.16 |
+| input-referred noise at the slicer input, mV rms | 1.323 | 1.153 | 1.626 |
 | sampler aperture after the clock's rising mid-rail crossing, ps | 6.92 | 10.08 | 4.69 |
 | votes: clock late, up / dn of 4 transitions; clock early, up / dn | 4 / 0; 0 / 4 | 4 / 0; 0 / 4 | 4 / 0; 0 / 4 |
-| fd_faster window after cki rises / after ckq rises, ps (at 4 GHz) | 21.13 - 134.37 / 21.11 - 133.59 | 26.00 - 137.42 / 25.98 - 136.64 | 17.70 - 132.89 / 17.65 - 132.11 |
-| widest window, ps | 113.23 | 111.43 | 115.20 |
-| dead zone: no up while the data are faster than the clock by less than, % | 6.13 | 7.34 | 3.15 |
+| fd_faster window after cki rises / after ckq rises, ps (at 4 GHz) | 21.13 - 133.58 / 21.11 - 132.81 | 26.00 - 135.86 / 25.98 - 135.08 | 17.70 - 132.11 / 17.65 - 131.33 |
+| widest window, ps | 112.45 | 109.86 | 114.41 |
+| dead zone: no up while the data are faster than the clock by less than, % | 6.74 | 8.69 | 3.79 |
 | fd_slower: din rises before / falls after the clock pulse by at least, ps | 5.08 / 5.00 | 5.02 / 6.31 | 5.79 / 4.31 |
-| up / dn pulse width (shortest), ps | 106.41 / 109.34 | 99.15 / 112.08 | 101.03 / 111.76 |
+| up / dn pulse width (shortest), ps | 105.43 / 109.34 | 100.96 / 112.08 | 105.98 / 111.76 |
 | fd_sw: capture / merge end after the rising clk_word edge, ps | -36.94 / 57.77 | -48.31 / 70.90 | -30.55 / 49.00 |
-| ring band 0, GHz (code 0 to 255) | 1.5596 - 2.8732 | 1.6862 - 2.9520 | 1.4789 - 2.8149 |
-| ring band 1, GHz (code 0 to 255) | 2.3552 - 4.0992 | 2.3953 - 4.0305 | 2.3995 - 4.1818 |
-| ring band 2, GHz (code 0 to 255) | 3.0322 - 5.1412 | 2.9775 - 4.8881 | 3.2590 - 5.4094 |
-| cki rising to ckq rising, ps | 61.88 | 63.23 | 58.34 |
+| ring band 0, GHz (code 0 to 255) | 1.3328 - 2.4968 | 1.4541 - 2.5376 | 1.2740 - 2.4646 |
+| ring band 1, GHz (code 0 to 255) | 2.1022 - 3.6839 | 2.1408 - 3.5996 | 2.1378 - 3.7882 |
+| ring band 2, GHz (code 0 to 255) | 3.0383 - 5.1207 | 2.9367 - 4.7985 | 3.3391 - 5.4997 |
+| cki rising to ckq rising, ps | 61.89 | 64.24 | 57.10 |
 | word clock's delay after cki, ps | 22.83 | 28.88 | 19.47 |
-| ring bench: fmin / fmax, GHz; smallest overlap | 1.560 / 5.141; 39.4 % | 1.686 / 4.888; 44.0 % | 1.479 / 5.409; 31.1 % |
-| band; code that the logic trained to for 8 Gb/s (lane bench) | 2; 104 | 2; 117 | 2; 76 |
-| block measurements' CPU s (lane bench) | 1255 | 1251 | 1240 |
+| ring bench: fmin / fmax, GHz; smallest overlap | 1.333 / 5.121; 33.9 % | 1.454 / 4.799; 36.6 % | 1.274 / 5.500; 27.2 % |
+| band; code that the logic trained to for 8 Gb/s (lane bench) | 2; 104 | 2; 125 | 2; 66 |
+| block measurements' CPU s (lane bench) | 1390 | 1413 | 1384 |
 <!-- blocks:end -->
 
 The tables below are the present cells' (every transistor with its junction areas; transistors,
@@ -230,6 +229,10 @@ one; fd_sw under bench flag pulses, its boundaries with 80 ps pulses, the merge 
 the shortest pulse to 1.1 ps; the narrowest lone bit from the front end's pulse run on 8117fb4;
 all in ps unless marked):
 
+These are of fd_faster with CEI and CEQ at 1.0 fF (4e9f95e); at 0.85 fF, the present value, the
+windows, lone bits, margins and dead zones at tt, ss and ff are the block table's above, and every
+point of this table is in spice/fd_faster.sp's header (0.85 fF where run, 0.8 fF on c9c4507 where not).
+
 | figure | tt | ss | ff | ss 100 C | ff 0 C | tt, wires 2x | ss, wires 2x | ff, wires 2x |
 |---|---|---|---|---|---|---|---|---|
 | fd_faster window after cki rises | 21.1-134.4 | 26.0-137.4 | 17.7-132.9 | 26.7-136.7 | 17.0-132.9 | 23.2-132.0 | 29.5-134.3 | 19.1-130.5 |
@@ -297,71 +300,65 @@ limitations, at the end).
 
 ![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots on 6ead29d)](plots/fd_rates.png)
 
-Clock (the ring bench on 3dd6bbe: `signoff sim signoff/skacq.toml ring -j 1 --corner tt,ss,ff`,
-which ran every row's point at the three corners, and `make corners-cross` for ss 100 C and ff
-0 C, which CI does not run; codes 0, 128 and 255 of each band, the slice's clock loads; since
-77a5608 the bench runs codes 0 and 255 alone, with the same figures. The code for 4 GHz and its
-step at tt, ss and ff from the ring table, `SIGNOFF_CORNER=C python3 -m skacq.ring --table` on
-77a5608 (codes 0, 100, 180 and 255 of each band, a monotone cubic between them); elsewhere from
-the bench's codes 0, 128 and 255 of band 2 by skacq.ring.pchip, within about a code. Band ends in
-GHz; "passives" sets res_scale and cap_scale together):
+Clock (the ring bench in the signoff run on 42bd477, with idac and bias_gen drawn for matching:
+`signoff run`, which ran every row's point at the three corners, ss at 100 C among them; codes 0
+and 255 of each band, the slice's clock loads. ff at 0 C, which no row names, from `make
+corners-cross` on 243f74c, the same ring with the earlier DAC, whose nominal tail currents the
+present one keeps within 0.5 % (spice/idac.sp). Band ends in GHz; "passives" sets res_scale and
+cap_scale together; the last column is band 2's bottom under and its top over 4 GHz):
 
-| condition | band 0 | band 1 | band 2 | fmin / fmax | overlap | code for 4 GHz (band 2) | step a code there | band 2's bottom under / top over 4 GHz |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.5595-2.8732 | 2.3552-4.0992 | 3.0321-5.1412 | 1.5595 / 5.1412 | 39.4 % | 104 | 0.213 % | 24.2 / 28.5 % |
-| ss | 1.6862-2.9520 | 2.3953-4.0305 | 2.9776-4.8882 | 1.6862 / 4.8882 | 44.0 % | 117 | 0.192 % | 25.6 / 22.2 % |
-| ff | 1.4789-2.8148 | 2.3995-4.1818 | 3.2589-5.4094 | 1.4789 / 5.4094 | 31.1 % | 76 | 0.229 % | 18.5 / 35.2 % |
-| ss, passives 0.85 | 1.6169-3.0114 | 2.4550-4.1481 | 3.1106-5.0532 | 1.6169 / 5.0532 | 39.9 % | 96 | 0.205 % | 22.2 / 26.3 % |
-| ff, passives 1.15 | 1.6045-2.7946 | 2.4341-4.0976 | 3.1916-5.2683 | 1.6045 / 5.2683 | 30.3 % | 89 | 0.214 % | 20.2 / 31.7 % |
-| tt, wires 2x | 1.5431-2.8232 | 2.3025-3.9945 | 2.9388-4.9754 | 1.5431 / 4.9754 | 40.7 % | 119 | 0.201 % | 26.5 / 24.4 % |
-| ss, wires 2x | 1.6505-2.8790 | 2.3184-3.8941 | 2.8581-4.6870 | 1.6505 / 4.6870 | 45.6 % | 140 | 0.171 % | 28.5 / 17.2 % |
-| ff, wires 2x | 1.4739-2.7838 | 2.3713-4.1060 | 3.1909-5.2787 | 1.4739 / 5.2787 | 31.5 % | 87 | 0.218 % | 20.2 / 32.0 % |
-| ss 100 C | 1.9154-3.0882 | 2.6934-4.1732 | 3.3189-5.0198 | 1.9154 / 5.0198 | 33.7 % | 82 | 0.188 % | 17.0 / 25.5 % |
-| ff 0 C | 1.1605-2.4920 | 1.9205-3.7666 | 2.6872-4.9399 | 1.1605 / 4.9399 | 42.9 % | 136 | 0.216 % | 32.8 / 23.5 % |
+| condition | band 0 | band 1 | band 2 | fmin / fmax | overlap | band 2's bottom under / top over 4 GHz |
+|---|---|---|---|---|---|---|
+| tt | 1.3328-2.4968 | 2.1022-3.6839 | 3.0383-5.1207 | 1.3328 / 5.1207 | 33.9 % | 24.0 / 28.0 % |
+| ss | 1.4541-2.5376 | 2.1408-3.5996 | 2.9367-4.7986 | 1.4541 / 4.7986 | 36.6 % | 26.6 / 20.0 % |
+| ff | 1.2740-2.4646 | 2.1378-3.7882 | 3.3391-5.4997 | 1.2740 / 5.4997 | 27.2 % | 16.5 / 37.5 % |
+| ss, passives 0.85 | 1.3588-2.5936 | 2.1842-3.7199 | 3.0949-4.9879 | 1.3588 / 4.9879 | 33.2 % | 22.6 / 24.7 % |
+| ff, passives 1.15 | 1.3695-2.4128 | 2.1567-3.6535 | 3.1983-5.2616 | 1.3695 / 5.2616 | 24.5 % | 20.0 / 31.5 % |
+| tt, wires 2x | 1.3231-2.4597 | 2.0623-3.5989 | 2.9436-4.9558 | 1.3231 / 4.9558 | 35.0 % | 26.4 / 23.9 % |
+| ss, wires 2x | 1.4294-2.4834 | 2.0791-3.4897 | 2.8191-4.6036 | 1.4294 / 4.6036 | 38.4 % | 29.5 / 15.1 % |
+| ff, wires 2x | 1.2708-2.4419 | 2.1185-3.7269 | 3.2664-5.3650 | 1.2708 / 5.3650 | 27.6 % | 18.3 / 34.1 % |
+| ss 100 C | 1.6591-2.6729 | 2.4137-3.7435 | 3.2624-4.9162 | 1.6591 / 4.9162 | 25.6 % | 18.4 / 22.9 % |
+| ff 0 C (243f74c) | 0.993-2.161 | 1.680-3.385 | 2.744-5.019 | 0.993 / 5.019 | 37.6 % | 31.4 / 25.5 % |
 
 - fmin is band 0's bottom and fmax band 2's top; the overlap is the smallest of two neighbouring
-  bands', as a share of the narrower band's range: band 0's with band 1 at every condition (band
-  1's with band 2 is 51.8 % or more). Against the rows: ring_low_third_band (at most 1.75 GHz at
-  tt, ss and ff) 3.7 % of margin (ss, 1.686 GHz); ring_high (at least 4.5 GHz) 8.6 % (ss),
-  ring_high_wires2x 4.2 % (ss, 4.687 GHz), ring_high_spread 17 % (ff, passives 1.15); the smallest
-  overlap 30.3 % (ff, passives 1.15) against 10 %; ring_low and ring_low_spread over 50 %.
+  bands', as a share of the narrower band's range: band 0's with band 1 at every condition.
+  Against the rows: ring_low_third_band (at most 1.75 GHz at tt, ss and ff) 16.9 % of margin (ss,
+  1.454 GHz); ring_low_third_band_hot (ss 100 C) 5.2 % (1.659 GHz); ring_high (at least 4.5 GHz)
+  6.6 % (ss), ring_high_wires2x 2.3 % (ss, 4.604 GHz), ring_high_spread 16.9 % (ff, passives
+  1.15); the smallest overlap 24.5 % (ff, passives 1.15) against 10 %; ring_low and
+  ring_low_spread over 50 %. Over seeds of mismatch: section "The clock path over seeds".
+- The codes of 4 GHz: the model's training in the lane bench of the same run locked at band 2 code
+  104 at tt, 125 at ss and 66 at ff (the ring table of that run, codes 0, 100, 180 and 255 of each
+  band, a monotone cubic between them).
 - The band plan (spice/ring_stage.sp, doc/notes/clock-three-bands.md): band 2 must hold 4 GHz
   with room at every corner and pairing, its bottom at or under 3.45 GHz (the detector's dead
   zone, taken as 10 %, and 3 % more under 4 GHz, so that band_select's up flag comes from band 2's
   bottom) and its top at or over 4.5 GHz (the specification's rows); its bottom is set by the fast
   conditions (ff, ss 100 C), its top by the slow ones (ss with the wires doubled). Band 0 must
-  reach 1.75 GHz at tt, ss and ff (4 Gb/s at half rate with 12.5 % to spare, for the later
-  continuous-rate mode): its bottom is set by ss. Band 1 overlaps both by 30 % or more. Band 2's
-  bottom is at most 3.319 GHz (ss 100 C, 17 % under 4 GHz) at every condition of the table.
+  reach 1.75 GHz at tt, ss, ff and ss 100 C (4 Gb/s at half rate with 12.5 % to spare, for the
+  later continuous-rate mode): its bottom is set by ss 100 C. Band 1 overlaps both by 24 % or more.
+  Band 2's bottom is at most 3.339 GHz (ff, 16.5 % under 4 GHz) at every condition of the table.
 - Why it moves so little with the passives: the ring's current is a copy of the bench's
   external reference with no on-die resistor in its path (bias_gen), and every capacitor of the
   ring is MOS, so res_scale and cap_scale reach the ring only through the wire loads and
   clk_buf's coupling. The two-band ring's current was |Vgs|/R and moved by +23 % and -19 % with
   the passives against the process (doc/notes/clock-sensitivity.md).
-- Not met, and not rows: at ss 100 C band 0 comes down only to 1.915 GHz (2 GHz, 4 Gb/s at half
-  rate, is reached; 1.75 GHz, 12.5 % under it, is not), and at ss 100 C with the passives at 0.85 (a
-  point that no row or pairing names) band 2's bottom is 3.471 GHz, 13.2 % under 4 GHz, just over
-  3.45 GHz.
 - The ring table against runs at other codes: band 2 at tt at eight more codes (3 ns runs on
   77a5608) lies within 0.100 % of the table's cubic, half a code, and within 0.006 % at the code
   for 4 GHz. The slice's own clock at band 2 code 104, tt (`SIGNOFF_CORNER=tt python3 -m skacq.ring
   --slice 2 104` on 77a5608): 4.00223 GHz against the clock path's 4.00287 GHz (-0.016 %, a
   thirteenth of a code), duty 49.86 %, cki to ckq 60.95 ps; the clock loads cki 3.98, ckib 2.91,
   ckq 2.50, ckqb 2.29 fF.
-- The DAC (bench idac_dnl, `python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner C` on
-  77a5608, all 256 codes, one 16-fin ring tail held at 0.22 V), with the present bit switches
-  (NW4 to NW7 at 2, 4, 8 and 16 fins): monotonic at tt, ss and ff; smallest step 0.98 LSB (tt,
-  code 192), 0.98 (ss, code 8), 0.56 (ff, code 240), largest 1.01 / 1.17 / 1.05 LSB; one LSB is
-  0.31 / 0.31 / 0.30 % of the mid-scale tail current; the tail 39.4-90.7 / 38.5-89.4 / 42.3-96.0 uA
-  from code 0 to 255. At code 255 each bit switch drops 2.2 to 15.1 mV at tt, at most 15.2 mV at ss
-  and 18.3 mV at ff; off, NW7 leaks 5.1 nA at ff against a 30 nA LSB (bench idac_op, same commit).
-  ss 100 C and ff 0 C were not run.
+- The DAC: its nominal steps (bench idac_dnl, all 256 codes, one 16-fin ring tail held at 0.22 V,
+  on bfb66d5) 0.977 to 1.030 LSB at tt, 0.964 to 1.051 at ss, 0.975 to 1.034 at ff; the tail
+  39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA from code 0 to 255; one LSB 0.31 / 0.31 / 0.30 % of
+  the mid-scale tail current. Over seeds: section "The clock path over seeds".
 - The ring's phases at 4 GHz (band 2 at the table's codes, 77a5608): stage 1, which the clock
   buffers take, swings 0.260 / 0.294 / 0.212 V a side; vbp 0.324 / 0.258 / 0.400 V. The four
   clk_buf draw 181 / 136 / 300 uA, their cki edges 6.6 / 8.2 / 5.9 ps (20-80 %); ckq and ckqb lead
   their places by 1.1 to 1.7 ps. No supply figure of the whole clock path at 4 GHz is recorded for
   the three-band ring.
-- Cost: the bench's six runs take 172 CPU s at tt (77a5608); the ring table 308 / 380 / 350 CPU s.
+- Cost: the bench's six runs took 268 / 278 / 272 CPU s at tt / ss / ff in the signoff run on 42bd477 (172 at tt on 77a5608, the earlier DAC); the ring table 308 / 380 / 350 CPU s (77a5608).
 
 ## The sampler's offset
 
@@ -416,6 +413,51 @@ the ramps of the cells without junctions and the junction areas on, tt read 6.10
   compared seed by seed (doc/notes/sampler-offset.md).
 - The link model draws its samplers' offsets from the specification's 12 mV, not from these
   figures: its error-rate estimates assume about twice the offset that the bench measures.
+
+## The clock path over seeds
+
+The mismatch bench (`python3 -m skacq.mismatch`, the signoff bench `mismatch`, `make mismatch`)
+gives every transistor of bias_gen, idac and the ring's four ring_stage a threshold offset
+delvtrand = z sigma_vt_fin / sqrt(fins) by the sampler bench's law (sigma_vt_fin = 25 mV, z from
+numpy's default_rng([20261218, k, j]) for seed k and device j); clk_buf is nominal. Each seed
+has its own copy of bias_gen, idac and the ring. The DAC's steps come from DC operating points
+at all 256 codes, the four seeded ring tails held at 0.22 V, one LSB each seed's own (I(255) -
+I(0)) / 255 of the four tails; the ring's band ends from short transients of the clock path at
+the codes and bands that each row needs (band 0 code 0 and band 2 code 255 at ss, all six band
+ends at ff). Transistors, schematic.
+
+| mismatch bench | tt | ss | ff |
+|---|---|---|---|
+| DAC: seeds, codes | 50, 256 | 50, 256 | 50, 256 |
+| smallest step, LSB (idac_dnl_min: at least 0.5) | 0.768 (seed 24, into code 111) | 0.773 (seed 24, code 111) | 0.762 (seed 24, code 111) |
+| largest step, LSB (idac_dnl_max: at most 2) | 1.175 (seed 25, code 63) | 1.180 (seed 40, code 191) | 1.185 (seed 25, code 63) |
+| each seed's smallest step: median / largest | 0.910 / 0.966 | 0.909 / 0.963 | 0.900 / 0.957 |
+| seeds with a falling step | 0 | 0 | 0 |
+| the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 155.1 / 257.0 / 357.6; 7.6 / 6.0 / 5.0 % | 150.0 / 250.2 / 350.3; 7.4 / 5.7 / 4.6 % | 168.9 / - / 384.0; 6.9 / - / 4.7 % (codes 0 and 255, from the seeds' lines) |
+| ring: seeds | not run (no row) | 10 | 10 |
+| band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.5941 (seed 9) / 1.4387 / 5.5 % | |
+| band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.6127 (seed 2) / 4.7698 / 2.4 % | |
+| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | not finished (below) |
+| CPU s (DAC part, ring part) | 1604, 0 | 1557, 866 | 1489, not finished |
+
+Runs: tt and ss in the signoff run on 42bd477 (other benches beside it); ff in `.ci/run` on
+48a6bbe (the same DAC, bias_gen and ring), whose DAC part finished (its seeds' lines) and whose
+ring part did not: the machine ran other benches beside it and the bench passed its 60-minute
+time-out (since 120). ring_overlap_seeds at ff on this design is therefore not recorded here;
+on bfb66d5, with ring_stage's earlier capacitors, it read 24.82 %. A step is DNL + 1 LSB; the worst steps sit at the
+carries into the unary units (code 111 = 0110 1111 into 0111 0000 for seed 24) and at the low
+nibble's carries (63, 191, 223).
+
+- How the sizes set the spread (spice/idac.sp, spice/bias_gen.sp): under degeneration a copy's
+  current sigma is sigma_vt / (V_R + n kT/q); an LSB of 128 fins (2.21 mV) over V_R = 0.14 V gives
+  1.33 % at tt, and a carry of a 16-LSB unit against the low nibble's 15 LSB sqrt(31) of those,
+  0.074 LSB of sigma; the worst of 50 seeds x 15 carries near 3.1 sigma of it, 0.23 LSB, as run.
+- The tails' spread, 5 to 8 %, is mostly ring_stage's own 16-fin tails (25 mV / 4 over a gm/I of
+  about 19); the DAC's vbn stack (512 fins) and reference add about 2 %. It moves band 0's
+  bottom at ss by 5.5 % (sigma) over the ten seeds, against 16.9 % of room at its nominal 1.454
+  GHz; band 2's top by 2.4 % against 6.6 %.
+- Not run over seeds: the ring at ss 100 C and ff 0 C, the DAC's steps at those pairings, and the
+  slice's own loop (the model takes the nominal ring table).
 
 ## The logic
 
@@ -1072,10 +1114,14 @@ holds figures that miss their limits), but a user of the slice needs them:
 - With the wires doubled the detector's dead zone reaches 10.0 / 11.6 / 7.7 % at tt / ss / ff,
   against the 10 % that the band plan takes; band 2's bottom still lies 26.5 / 28.5 / 20.2 % under
   4 GHz there.
-- The ring at ss 100 C: band 0 comes down only to 1.915 GHz (the 1.75 GHz of the continuous-rate
-  mode's reach is a row at tt, ss and ff only), and with the passives at 0.85 as well band 2's
-  bottom is 3.471 GHz, just over the 3.45 GHz of the band plan. The DAC's steps were not run at
-  ss 100 C or ff 0 C.
+- The ring at ss 100 C now reaches 1.659 GHz (ring_low_third_band_hot); with the passives at 0.85
+  as well, a point that no row names, band 2's bottom was 3.436 GHz on 243f74c (the earlier DAC),
+  just under the 3.45 GHz of the band plan; not run on the present DAC. The DAC's steps over seeds
+  were run at tt, ss and ff, not at ss 100 C or ff 0 C; ff 0 C's band ends are from 243f74c.
+- The DAC drawn for matching costs power and pin load: idac draws 3.84 to 4.23 mA at tt (about
+  0.3 mA before), most of the slice's current, and code7's input is 287 / 232 / 351 fF at code 255
+  (tt / ss / ff, bench idac_op), which cdr_ctrl's code outputs drive through the flow's set_load
+  (flow/constraint.sdc).
 - din_buf's tails keep 34 mV over their Vdsat at balance at ss 100 C and 9 mV at the least over
   its DC sweep of the slicer input (bench din_buf_op on 4e9f95e): the tails were not re-sized for
   the junction areas, since the lone bits as the detector takes them moved by under a ps.

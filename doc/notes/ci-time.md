@@ -93,3 +93,13 @@ ngspice took 1109 CPU s at tt (the DAC part alone: no row names a ring figure th
 part 859, the ring's six runs over 10 seeds 1920): 6601 CPU s over the three corners, about a
 quarter more on CI's 26,937, and 23 to 25 minutes of wall time each at ss and ff on two cores
 (doc/notes/mismatch-bench.md). `.ci/run` was not run with it.
+
+With the DAC drawn for matching (1508 transistors) and the lane's held start: `.ci/run` on a
+clean clone of 48a6bbe, with an empty HOME, ran with `make wires2x` (at nice 10 for most of it)
+and the detector's seed runs (nice 19) beside it on the same 8 cores. Its unit tests took 7 min 50
+s (657 tests); the specification's benches 5350 s of wall time (1 h 29 min): the lane at tt, ss
+and ff 4499 / 4404 / 4496 CPU s each, 6.2 to 6.4 CPU s a simulated bit, every figure met; the
+mismatch bench at ff had not finished after its 60 minutes (its DAC part took 1489 CPU s, the
+ring's six band ends over 10 seeds were still running), so that run gave no value for the DAC's
+and the ring's rows at ff. The run was stopped in the faults. The mismatch bench's time-out is
+now 120 minutes, as the lane's. No CI time on this design is recorded alone on the machine.
