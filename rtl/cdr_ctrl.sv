@@ -167,7 +167,9 @@ module cdr_ctrl #(
 ) (
     input  logic        clk,
     input  logic        rst_n,
+    /* verilator lint_off UNUSEDSIGNAL */  // the recovered word: kept on the port for the slice's contract; the loops read the votes and flags only
     input  logic [15:0] data,
+    /* verilator lint_on UNUSEDSIGNAL */
     input  logic [15:0] up,
     input  logic [15:0] dn,
     input  logic        fd_up,
@@ -254,7 +256,7 @@ module cdr_ctrl #(
     assign pl_back       = ((st == S_SWEEP) && catch_now) || ((st == S_CHECK) && ld_check_done && !ld_check_ok);
     assign ld_check_go   = (st == S_SETTLE) && ld_settled;
 
-    band_select #(.N_BAND(N_BAND), .BAND_TOP(BAND_TOP)) u_band (
+    band_select #(.N_BAND(N_BAND), .BAND_TOP(int'(BAND_TOP))) u_band (
         .clk(clk), .rst_n(rst_n), .start(bs_start), .start_warm(bs_start_warm),
         .warm_band(warm_band), .warm_code(warm_code), .fd_up(fd_up), .sat_up(fl_sat_up),
         .sat_dn(fl_sat_dn), .quiet_top(top_move), .wrap(wrap), .band(bs_band), .preset(bs_preset),

@@ -72,7 +72,10 @@ module phase_loop #(
 
     logic [W-1:0]          i;                        // integral path, LSB * 2^FB
     logic [FB-1:0]         e;                        // sigma-delta residue
-    logic signed [SW-1:0]  kv, c, pe, i_sum, i_next, y_mid, y_top, y;
+    logic signed [SW-1:0]  kv, c, pe, i_sum, y_mid, y_top, y;
+    /* verilator lint_off UNUSEDSIGNAL */  // saturated to 0 .. I_MAX below: its top SW - W bits are 0 by construction, and i keeps W
+    logic signed [SW-1:0]  i_next;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic signed [SW-FB-1:0] y_int;
     logic [7:0]            code_next;
 

@@ -437,14 +437,14 @@ ends at ff). Transistors, schematic.
 | ring: seeds | not run (no row) | 10 | 10 |
 | band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.5941 (seed 9) / 1.4387 / 5.5 % | |
 | band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.6127 (seed 2) / 4.7698 / 2.4 % | |
-| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | not finished (below) |
-| CPU s (DAC part, ring part) | 1604, 0 | 1557, 866 | 1489, not finished |
+| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 20.46 % (seed 9) |
+| CPU s (DAC part, ring part) | 1604, 0 | 1557, 866 | 1342, 2169 |
 
 Runs: tt and ss in the signoff run on 42bd477 (other benches beside it); ff in `.ci/run` on
-48a6bbe (the same DAC, bias_gen and ring), whose DAC part finished (its seeds' lines) and whose
-ring part did not: the machine ran other benches beside it and the bench passed its 60-minute
-time-out (since 120). ring_overlap_seeds at ff on this design is therefore not recorded here;
-on bfb66d5, with ring_stage's earlier capacitors, it read 24.82 %. A step is DNL + 1 LSB; the worst steps sit at the
+44bc3dc (the same DAC, bias_gen and ring; its tail figures from the seeds' lines of the run on
+48a6bbe, where the ring part at ff passed the bench's then 60-minute time-out). The ring at ff:
+band 0's bottom 1.1518 to 1.3767 GHz over the ten seeds, the smallest overlap seed 9's (band 0
+1.3767-2.5862 GHz against band 1 2.3338-3.9720 GHz). A step is DNL + 1 LSB; the worst steps sit at the
 carries into the unary units (code 111 = 0110 1111 into 0111 0000 for seed 24) and at the low
 nibble's carries (63, 191, 223).
 

@@ -38,7 +38,7 @@ c9c4507 (0.8 fF); between them the window searches of the control and seeds 4 an
   at both points with the fewest picoseconds of dead zone; 0.6 or 0.7 fF would leave seed 4 more
   room at ff 0 C (about 0.4 ps a 0.1 fF, from the 1.0 -> 0.8 fF step) for 0.3 % more dead zone
   each, and were not run.
-- What is left: ten seeds are the brief run of the specification's kind, not a yield: the worst of
+- What is left: ten seeds are a short run of the specification's kind, not a yield: the worst of
   ten lies near 1.5 sigma of the seeds' spread. At 3 sigma (the seeds' mean 115.70 ps plus 3 x
   0.98 ps, 118.64 ps at ff 0 C) the window would come within 0.9 ps of the lone bit, inside the
   jitter: a yield of that kind needs a larger window deficit than the dead zone now allows, or

@@ -16,8 +16,8 @@ relative. The bench skips it (OP_LADDER).
 
 ## 2. Seeds side by side in one deck cost more, and stopped converging
 
-The first cut put many seeds in one deck sharing the code sources, as the brief for the bench
-had it. Source stepping shares its steps over the whole deck and each step must converge for
+The first cut put many seeds in one deck sharing the code sources, as the bench was first planned:
+source stepping shares its steps over the whole deck and each step must converge for
 every seed, so the iterations of an op grow with the seeds: with the four tails of each seed, one
 seed took 95 Newton iterations an op, five seeds 234, ten seeds 275, about 3.3 times the CPU a
 seed at ten. With each seed's four whole ring stages, five seeds (0 to 4) did not converge at code
