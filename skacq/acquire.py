@@ -6,13 +6,17 @@ Judgement of one acquisition (judge_lock), over a span of words [start, end) of 
     lock_time   t_s[lock_word] - t_s[start] + one word: from the first word that the span runs
                 (the logic's first word after en rose or after the event that starts the span)
                 to the clk_word edge that presents lock = 1, in seconds
-    held        lock stays 1 from lock_word to the end of the span
+    too late    lock_word is in the last JUDGE_WORDS (256) words of the span: too few words are
+                left to judge it, and the start counts as unlocked (held False, not a false lock)
+    held        lock stays 1 from lock_word to the end of the span (so for at least
+                JUDGE_WORDS + 1 words)
     false lock  lock was raised and, in a word from lock_word to the end of the span with lock
                 1, a data bit was in error or a bit slipped (skacq.link.Word.bit_errors,
-                slips), or the cki frequency averaged over the words with lock 1 differs from
-                the data's by more than FREQ_TOL_PPM (a lock at a wrong rate or a harmonic):
-                the logic said lock while the data were wrong
-    locked      lock raised, held, and not a false lock
+                slips), or the cki frequency averaged over the words with lock 1 (at least
+                JUDGE_WORDS + 1 of them when held) differs from the data's by more than
+                FREQ_TOL_PPM (a lock at a wrong rate or a harmonic): the logic said lock while the
+                data were wrong
+    locked      lock raised, not too late, held, and not a false lock
 A trace that can't be judged (a field missing, lengths unequal, a value not finite, an output
 that was X or Z) raises JudgeError: a check that can't run fails.
 
@@ -50,6 +54,11 @@ import numpy as np
 
 from . import ROOT, link
 
+JUDGE_WORDS = 256
+"""Words a lock must be followed by, within its span, to be judged: a lock raised in the last 256
+words of a run is too late to judge and counts as unlocked. 256 words (512 ns) hold 4096 bits for
+the error and slip count and span the false-lock judge's frequency average: a lock 500 ppm off
+slips a bit in 2000 bits, so 256 words show it twice over in slips as well as in the mean."""
 FREQ_TOL_PPM = 500.0
 """Largest mean frequency error of a lock (ppm): a lock at a wrong rate or a harmonic is off by
 percent; the loop's own dither (the sigma-delta and the proportional step) averages out."""
@@ -139,6 +148,10 @@ def judge_lock(trace: dict, start: int = 0, end: int | None = None,
     if not word_s > 0:
         raise JudgeError("t_s does not increase")
     t_lock = float(a["t_s"][k] - a["t_s"][start]) + word_s
+    if k >= end - JUDGE_WORDS:
+        return LockVerdict(k, t_lock, False, False, False, 0, 0, None,
+                           f"lock raised at word {k}, in the last {JUDGE_WORDS} words of the span "
+                           f"(it ends at word {end - 1}): too late to judge")
     held = bool(np.all(a["lock"][k:end] == 1))
     locked_words = a["lock"][k:end] == 1
     errs = int(a["bit_errors"][k:end][locked_words].sum())

@@ -13,7 +13,7 @@ WORD_S = 2e-9
 F_DATA = 4e9
 
 
-def trace(n=100, lock_from=None, lock_until=None, err_words=(), slip_words=(), ppm=0.0, p_err=0.0):
+def trace(n=400, lock_from=None, lock_until=None, err_words=(), slip_words=(), ppm=0.0, p_err=0.0):
     """A trace of n words, 2 ns apart, lock 1 in [lock_from, lock_until), cki at ppm from the data."""
     lock = np.zeros(n, dtype=int)
     if lock_from is not None:
@@ -37,7 +37,7 @@ def test_lock_time_is_from_the_span_start_to_the_word_that_presents_lock():
 
 
 def test_lock_time_of_a_later_span_counts_from_that_span():
-    v = acquire.judge_lock(trace(n=200, lock_from=150), start=100)
+    v = acquire.judge_lock(trace(n=500, lock_from=150), start=100)
     assert v.lock_time_s == pytest.approx(51 * WORD_S)
 
 
@@ -74,9 +74,9 @@ def test_a_lock_at_a_wrong_rate_or_a_harmonic_is_false(ppm, false):
 @pytest.mark.parametrize("bad,match", [
     ({"lock": None}, "not a number|missing"),
     ({"lock": [0, 1]}, "unequal"),
-    ({"p_err": [float("nan")] * 100}, "not finite"),
-    ({"unknown": [0] * 50 + [1] + [0] * 49}, "X or Z at word 50"),
-    ({"lock": [2] * 100}, "other than 0 and 1"),
+    ({"p_err": [float("nan")] * 400}, "not finite"),
+    ({"unknown": [0] * 50 + [1] + [0] * 349}, "X or Z at word 50"),
+    ({"lock": [2] * 400}, "other than 0 and 1"),
 ])
 def test_a_garbled_trace_fails(bad, match):
     t = trace()
@@ -87,6 +87,33 @@ def test_a_garbled_trace_fails(bad, match):
             t[k] = v
     with pytest.raises(JudgeError, match=match):
         acquire.judge_lock(t)
+
+
+def test_a_lock_raised_in_the_last_256_words_is_too_late_to_judge_and_unlocked():
+    n = 1000
+    for k in (n - 1, n - 256):                    # the last word, and 256 words from the end
+        v = acquire.judge_lock(trace(n=n, lock_from=k))
+        assert v.lock_word == k and not v.locked and not v.held and not v.false_lock, v
+        assert "too late" in v.reason
+        assert acquire.lock_figures([v])["unlocked_starts"] == 1
+    v = acquire.judge_lock(trace(n=n, lock_from=n - 257))   # 257 words from the end: judged
+    assert v.locked and v.held and v.reason == "locked"
+    # the same edge at the end of a span inside the trace
+    assert not acquire.judge_lock(trace(n=n, lock_from=500), 0, 756).held
+    assert acquire.judge_lock(trace(n=n, lock_from=500), 0, 757).locked
+
+
+def test_a_false_lock_is_caught_by_the_frequency_average_over_the_judged_span():
+    n = 1000
+    t = trace(n=n, lock_from=n - 257)
+    # 600 ppm fast over the 257 judged words, 0 ppm before the lock: the mean of the locked words
+    t["f_ck_hz"] = [F_DATA] * (n - 257) + [F_DATA * (1 + 600e-6)] * 257
+    v = acquire.judge_lock(t)
+    assert v.false_lock and not v.locked and v.freq_error_ppm == pytest.approx(600.0)
+    # half the judged words 1000 ppm off, half on the rate: a mean of about 500 ppm (just over)
+    t["f_ck_hz"] = [F_DATA] * (n - 257) + [F_DATA * (1 + 1000e-6)] * 129 + [F_DATA] * 128
+    v = acquire.judge_lock(t)
+    assert v.false_lock and v.freq_error_ppm == pytest.approx(1000 * 129 / 257)
 
 
 def test_a_span_that_does_not_fit_fails():
@@ -131,7 +158,7 @@ def test_lock_figures_of_nothing_or_a_locked_start_without_a_time_fail():
 
 
 def test_error_rate_is_the_summed_probability_over_the_bits_compared():
-    t = trace(p_err=1.6e-11)                     # 16 bits a word: 1e-12 a bit
+    t = trace(n=100, p_err=1.6e-11)              # 16 bits a word: 1e-12 a bit
     assert acquire.error_rate(t, 0, 100) == pytest.approx(1e-12)
     t["p_err"] = [0.0] * 90 + [1.6e-10] * 10    # only the last ten words
     assert acquire.error_rate(t, 90, 100) == pytest.approx(1e-11)
@@ -139,11 +166,11 @@ def test_error_rate_is_the_summed_probability_over_the_bits_compared():
 
 
 def test_error_rate_with_no_bit_compared_or_a_negative_probability_fails():
-    t = trace()
+    t = trace(n=100)
     t["bits_compared"] = [0] * 100
     with pytest.raises(JudgeError):
         acquire.error_rate(t, 0, 100)
-    t = trace(p_err=-1e-3)
+    t = trace(n=100, p_err=-1e-3)
     with pytest.raises(JudgeError):
         acquire.error_rate(t, 0, 100)
 
