@@ -328,11 +328,14 @@ class Tx:
     pattern: 'prbs7' (x^7 + x^6 + 1, seed 0x7F unless given) or 'prbs31' (x^31 + x^28 + 1, seed
     0x7FFFFFFF), first bit first; or a 1-D array of 0/1 that is sent once and then repeated.
     Before bit 0 the EMF sits at its mid level (a_{-1} = 0), as the bench transmitter's does.
+    gap_s: (t_start, t_end), s, or None: the data stop for that span, every bit k whose t0_k lies
+    in [t_start, t_end) sent as a zero (a constant low level on the line, no transition), and the
+    pattern goes on after it as if it had been sent all along (a far end whose data path paused).
     """
 
     def __init__(self, pattern: Any = "prbs7", ppm: float = 0.0, sj_uipp: float = 0.0,
                  sj_hz: float = 5e6, seed: int | None = None, phase_ui: float = 0.0,
-                 ui_s: float = UI_S):
+                 ui_s: float = UI_S, gap_s=None):
         for name, x in (("ppm", ppm), ("sj_uipp", sj_uipp), ("sj_hz", sj_hz), ("phase_ui", phase_ui),
                         ("ui_s", ui_s)):
             if not math.isfinite(x):
@@ -340,6 +343,17 @@ class Tx:
         if ui_s <= 0 or sj_uipp < 0 or sj_hz < 0 or ppm <= -1e6:
             raise ValueError("ui_s must be positive, sj_uipp and sj_hz not negative, ppm above -1e6")
         self.ppm, self.sj_uipp, self.sj_hz, self.phase_ui, self.ui_s = ppm, sj_uipp, sj_hz, phase_ui, ui_s
+        self.gap_s, self._gap_bits = None, None
+        if gap_s is not None:
+            try:
+                g0, g1 = (float(x) for x in gap_s)
+            except (TypeError, ValueError) as e:
+                raise ValueError(f"gap_s must be (t_start, t_end) in s, got {gap_s!r}") from e
+            if not (math.isfinite(g0) and math.isfinite(g1) and 0 <= g0 < g1):
+                raise ValueError(f"gap_s must be finite with 0 <= t_start < t_end, got {gap_s!r}")
+            self.gap_s = (g0, g1)
+            # the bits whose t0_k = (k + phase) ui_tx lies in [g0, g1)
+            self._gap_bits = (math.ceil(g0 / self.ui_tx_s - phase_ui), math.ceil(g1 / self.ui_tx_s - phase_ui))
         if isinstance(pattern, str):
             if pattern == "prbs7":
                 self._taps = prbs.PRBS7_TAPS
@@ -364,16 +378,23 @@ class Tx:
         return self.ui_s / (1.0 + self.ppm * 1e-6)
 
     def bits(self, k0: int, k1: int) -> np.ndarray:
-        """Bits k0 .. k1-1 (0/1, uint8) of the pattern, k0 >= 0."""
+        """Bits k0 .. k1-1 (0/1, uint8) as sent, k0 >= 0: the pattern's, zeros in the gap."""
         if k0 < 0 or k1 < k0:
             raise ValueError(f"bits {k0}..{k1}: need 0 <= k0 <= k1")
         if self._fixed is not None:
-            return self._fixed[np.arange(k0, k1) % self._fixed.size]
-        if k1 > self._bits.size:
-            n = max(k1 - self._bits.size, 4096)
-            hist = np.concatenate([self._hist, self._bits])[-self._taps[0]:]
-            self._bits = np.concatenate([self._bits, prbs.lfsr_continue(hist, n, self._taps)])
-        return self._bits[k0:k1]
+            out = self._fixed[np.arange(k0, k1) % self._fixed.size]
+        else:
+            if k1 > self._bits.size:
+                n = max(k1 - self._bits.size, 4096)
+                hist = np.concatenate([self._hist, self._bits])[-self._taps[0]:]
+                self._bits = np.concatenate([self._bits, prbs.lfsr_continue(hist, n, self._taps)])
+            out = self._bits[k0:k1]
+        if self._gap_bits is not None:
+            lo, hi = max(k0, self._gap_bits[0]), min(k1, self._gap_bits[1])
+            if lo < hi:
+                out = out.copy()
+                out[lo - k0:hi - k0] = 0
+        return out
 
     def edge_times(self, k) -> np.ndarray:
         """t_k (s): the start of bit k at the EMF (class docstring), for an array of k."""

@@ -193,6 +193,46 @@ def test_tx_sends_prbs7_and_prbs31_from_their_seeds():
         link.Tx("prbs9")
 
 
+def test_a_gap_sends_zeros_for_the_bits_that_start_inside_it_and_the_pattern_goes_on_after():
+    full = prbs.prbs31(4000)
+    tx = link.Tx("prbs31", ppm=1000.0, phase_ui=0.5, gap_s=(1000 * UI, 2000 * UI))
+    # bits k with t0_k = (k + 0.5) UI / 1.001 in [1000 UI, 2000 UI): k = 1001 .. 2001
+    k0, k1 = 1001, 2002
+    assert (k0 + 0.5) / 1.001 >= 1000 > (k0 - 0.5) / 1.001 and (k1 - 0.5) / 1.001 < 2000 <= (k1 + 0.5) / 1.001
+    b = tx.bits(0, 4000)
+    assert np.array_equal(b[:k0], full[:k0]) and np.array_equal(b[k1:], full[k1:])
+    assert not b[k0:k1].any() and full[k0:k1].any()
+    # asked for in pieces, across the gap's ends, the same bits
+    assert np.array_equal(np.concatenate([tx.bits(0, 1500), tx.bits(1500, 2100), tx.bits(2100, 4000)]), b)
+    # a fixed pattern of ones with a gap: zeros only inside it
+    ones = link.Tx(np.ones(8), gap_s=(10 * UI, 20 * UI)).bits(0, 40)
+    assert ones.tolist() == [1] * 10 + [0] * 10 + [1] * 20
+    # with no gap the pattern's own bits; the cache is not written over by a gap
+    assert np.array_equal(link.Tx("prbs31").bits(0, 4000), full)
+    assert np.array_equal(tx.bits(k0, k1), np.zeros(k1 - k0))
+    assert tx._bits[k0:k1].any()
+
+
+@pytest.mark.parametrize("gap", [(2e-9, 1e-9), (-1e-9, 1e-9), (0.0, float("nan")), (1e-9,), "ab", 5.0])
+def test_a_garbled_gap_fails(gap):
+    with pytest.raises(ValueError):
+        link.Tx("prbs7", gap_s=gap)
+
+
+def test_a_link_sends_no_votes_and_no_flags_in_a_gap_and_both_again_after():
+    p = link.placeholder_params()
+    tx = link.Tx("prbs7", gap_s=(40e-9, 80e-9))
+    lk = link.Link(p, tx, seed=3)
+    band, code = 2, 131                                   # about 4 GHz on the synthetic table
+    words = [lk.word(code, band, True) for _ in range(60)]
+    quiet = [w for w in words if 50e-9 < w.t_s < 80e-9]   # the line settled low (the channel's delay)
+    assert len(quiet) >= 8
+    assert all(w.up == 0 and w.dn == 0 and not w.fd_up and not w.fd_dn and w.data == 0 for w in quiet)
+    before = [w for w in words if w.t_s < 38e-9]
+    after = [w for w in words if w.t_s > 95e-9]
+    assert all(w.up | w.dn for w in before[2:]) and all(w.up | w.dn for w in after)
+
+
 # ---- front end -------------------------------------------------------------------------------
 
 def _one_cursor_params(h=0.05, j=300):
