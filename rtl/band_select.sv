@@ -37,10 +37,21 @@
 // holds the rate).
 // wrap: the phase loop's sweep reached the top of band b < 2 and goes on from band b+1 (no preset:
 // the phase loop starts its own integral again at code 0); ignored in band 2.
+// A warm start from below (warm_above 1 with start_warm: cdr_ctrl's restart after a sweep that
+// topped the band below without a catch, so the data are faster than that band's top, and so
+// than this band's bottom, which overlaps it) makes no move down and never fails on sat_dn:
+// its dn flags at code 0 come from the data's long runs (the detector's SW latch is cleared by
+// the restart and no up has set it yet), not from a clock faster than the data, which sit
+// above the bottom by less than the detector's dead zone (else its up flags would come).
+// from_below shows it; cdr_ctrl hands over to the phase loop there on sat_dn. Without this, a
+// data rate above band b-1's top and within the dead zone above band b's bottom (possible where
+// the two overlap by less than the dead zone) went round for ever: band b-1's sweep topped,
+// band b's bottom pushed down to band b-1's top, whose up flags and sweep topped again.
 //
 // Ports (all sampled and changed on the rising edge of clk):
 //   start     1 for one word: begin a selection (has priority over everything else)
 //   start_warm  1 for one word: take warm_band and warm_code and run (ignored while start is 1)
+//   warm_above  with start_warm: the data are known to be above this band's bottom (from_below)
 //   warm_band[1:0], warm_code[7:0]  band (0 .. 2; 3 is taken as 2) and DAC code (LSB) of a
 //             warm start
 //   fd_up     the frequency detector's up flag of the word (at least one up pulse in the word
@@ -58,10 +69,11 @@
 //   selecting 1 while waiting for the band decision (the frequency loop holds its code)
 //   can_rise  1 while a move up is allowed: running, not failed, below band 2, no move down made
 //   fail      1 once no band can reach the data rate, until the next start
+//   from_below  1 after a warm start with warm_above, until the next start: sat_dn is ignored
 //
 // Parameters: N_BAND words waited at each band's bottom for an up flag; BAND_TOP the top band (2).
 // Reset values (rst_n low, asynchronous): band 2 (BAND_TOP), preset 0, preset_code 0, selecting
-// 0, fail 0, count 0, moved_up 0, moved_dn 0, running 0 (so can_rise 0).
+// 0, fail 0, count 0, moved_up 0, moved_dn 0, running 0 (so can_rise 0), from_below 0.
 module band_select #(
     parameter int N_BAND   = 48,  // words waited at each band's bottom for an up flag (words)
     parameter int BAND_TOP = 2    // the top band (the bands are 0 .. BAND_TOP)
@@ -70,6 +82,7 @@ module band_select #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       start_warm,
+    input  logic       warm_above,
     input  logic [1:0] warm_band,
     input  logic [7:0] warm_code,
     input  logic       fd_up,
@@ -82,7 +95,8 @@ module band_select #(
     output logic [7:0] preset_code,
     output logic       selecting,
     output logic       can_rise,
-    output logic       fail
+    output logic       fail,
+    output logic       from_below
 );
     localparam int CW = $clog2(N_BAND + 1);
     localparam logic [1:0] TOP = 2'(BAND_TOP);
@@ -105,6 +119,7 @@ module band_select #(
             moved_up    <= 1'b0;
             moved_dn    <= 1'b0;
             running     <= 1'b0;
+            from_below  <= 1'b0;
         end else begin
             preset <= 1'b0;
             if (start) begin
@@ -117,6 +132,7 @@ module band_select #(
                 moved_up    <= 1'b0;
                 moved_dn    <= 1'b0;
                 running     <= 1'b0;
+                from_below  <= 1'b0;
             end else if (start_warm) begin
                 band        <= (warm_band > TOP) ? TOP : warm_band;
                 preset      <= 1'b1;
@@ -127,6 +143,7 @@ module band_select #(
                 moved_up    <= 1'b0;
                 moved_dn    <= 1'b0;
                 running     <= 1'b1;
+                from_below  <= warm_above;
             end else if (selecting) begin
                 if (fd_up) begin
                     selecting <= 1'b0;           // data faster than this band's bottom: keep it
@@ -157,7 +174,7 @@ module band_select #(
                     end else if (sat_up) begin
                         fail <= 1'b1;  // band 2's top still too slow, or up after a move down
                     end
-                end else if (sat_dn) begin
+                end else if (sat_dn && !from_below) begin
                     if (band != 2'd0 && !moved_up) begin
                         // the bottom of this band still too fast: the top of the one below
                         band        <= band - 2'd1;

@@ -37,9 +37,13 @@
 //             upwards by K_S a word (coarse). Once the clock passes the data rate the votes
 //             fight the sweep (lock_detect.catch): the integral backs off by K_B -> FINE. At
 //             the top of band 0 or 1 -> CLEAR and the frequency loop again from the next band's
-//             code 0 (warm): the detector's up flags take that band's bottom to within its dead
-//             zone faster than a sweep from there, which would also pass through the slips far
-//             below the data rate where a catch comes by chance; at the top of band 2, or after
+//             code 0 (warm, from below: band_select's from_below): the detector's up flags take
+//             that band's bottom to within its dead zone faster than a sweep from there, which
+//             would also pass through the slips far below the data rate where a catch comes by
+//             chance; with none (the data within the dead zone above that bottom) its dn pushes
+//             at code 0 (N_SAT_DN, the data's long runs) or its frequency lock hand over there,
+//             never a move back down (which went round between two bands that overlap by less
+//             than the dead zone: doc/notes/logic-band-cycle.md); at the top of band 2, or after
 //             SWEEP_MAX LSB without a catch -> CLEAR (acquisition again, cold);
 //             a sweep that reaches the top of band 2 in N_TOPPED acquisitions in a row -> FAIL
 //             (the data are faster than band 2's top by less than the detector's dead zone; one
@@ -47,7 +51,7 @@
 //             taken as a failure).
 //   9 FINE    the same with the fine sweep K_S,fine, from K_B below the coarse catch: it meets
 //             the data rate slowly enough for the loop to hold the phase at once -> SETTLE on
-//             its catch, which reads a 32-word vote average (lock_detect.catch_fine) in place
+//             its catch, which reads the 32-word vote sum (lock_detect.catch_fine) in place
 //             of the coarse catch's 8 words: near the data rate a loop that still slips gives
 //             its votes in runs of a few words, which the 8-word average took for a hold (the
 //             check failed and the restart cost about 400 words); FINE_MAX LSB without a catch
@@ -68,10 +72,27 @@
 //             more in a block of W_REV words (and every N_CHECK words if N_CHECK > 0); lock
 //             stays 1 during a check. lock_detect.lost (integral drift beyond M_LOST, votes
 //             pushing one way for N_LOST words, or two failed checks in a row) -> CLEAR
-//             (acquisition again, cold, lock 0).
+//             (acquisition again, cold, lock 0); lock_detect.dead -> WAIT (lock 0).
 //   8 FAIL    cal_fail 1, lock 0, fd_en 0, code and band held: no band reaches the data rate
-//             (band_select.fail, or the sweep topped band 2 N_TOPPED times); left only through en
-//             low or reset.
+//             (band_select.fail, the sweep topped band 2 N_TOPPED times, or N_RESTART restarts
+//             of one acquisition, below); left only through en low or reset.
+//  10 WAIT    the data have stopped (lock_detect.dead: N_DEAD words in a row with no vote bit
+//             and no frequency flag, in any state from CLEAR to LOCK): lock 0, fd_en 0, band 2
+//             code 0 (the cold start's point); the first word with a vote -> CLEAR and a cold
+//             acquisition. The restart count is cleared: a dead input never walks the logic into
+//             FAIL (every restart takes longer than N_DEAD words: the band selection alone waits
+//             N_BAND words a band, and a sweep with no votes crosses a band in about 1000 words),
+//             and with no votes the logic waits here rather than acquiring for ever.
+// Restarts: each wrap (SWEEP or FINE at the top of band 0 or 1), each sweep that tops band 2 or
+// runs SWEEP_MAX LSB without a catch, and each failed check that restarts the frequency loop
+// counts one; the restart after N_RESTART of them goes to FAIL instead. The count clears when
+// lock rises (a lost lock starts a new acquisition with the count at 0), in WAIT, and with en low
+// or reset. N_RESTART = 8: on the link model with the 30 starts of skacq.acquire.default_starts
+// no start took more than 2 restarts before its lock (tt, ss, ff 0 C and ss 100 C: scratch fits
+// of the block measurements and lock runs on this design, doc/notes/logic-restarts.md), so 8 is
+// four times the most seen; each restart costs about 100 to 1000 words, so 8 bound an acquisition
+// that can't lock to some 10 us before cal_fail, and a cycle the logic has no other guard
+// against ends there.
 // en low in any state -> IDLE.
 //
 // Ports (all on the rising edge of clk = clk_word; inputs read at that edge):
@@ -130,7 +151,7 @@
 // on the synthetic three-band table (skacq.link.synthetic_ring_table: about 0.14 % a code near
 // 4 GHz) and are retuned on the ring's measured one.
 // Reset values (rst_n low): state IDLE, code 0, band 2, fd_en 0, lock 0, cal_fail 0, topped 0,
-// retries 0; every register of the submodules as stated in their headers.
+// retries 0, restarts 0, warm_up 0; every register of the submodules as stated in their headers.
 module cdr_ctrl #(
     parameter int FB        = 8,     // fractional bits of the code registers
     parameter int KF_UP     = 2048,  // K_F,up: 8 LSB a word with fd_up
@@ -151,9 +172,11 @@ module cdr_ctrl #(
     parameter int FINE_MAX  = 12,    // LSB of fine sweep without a catch before the coarse sweep again
     parameter int N_RETRY   = 0,     // failed checks after a hand-over that go back to the fine sweep
     parameter int N_TOPPED  = 3,     // acquisitions in a row whose sweep tops band 2 that are a failure
-    parameter int LK        = 3,     // vote average over 2^LK words
-    parameter int T_CATCH   = 3,     // votes a word against the sweep that are a catch
-    parameter int LKF       = 5,     // the fine sweep's catch: vote average over 2^LKF words ...
+    parameter int N_RESTART = 8,     // restarts of one acquisition allowed; the next one is a failure
+    parameter int N_DEAD    = 64,    // words with no vote and no flag that say the data have stopped
+    parameter int LK        = 3,     // vote sum (a boxcar) over the last 2^LK words
+    parameter int T_CATCH   = 4,     // votes a word against the sweep, on the 8-word mean, that are a catch
+    parameter int LKF       = 5,     // the fine sweep's catch: vote sum over the last 2^LKF words ...
     parameter int T_CATCH_F = 3,     // ... and the votes a word against the sweep that are its catch
     parameter int N_SETTLE  = 32,    // words from the catch to the check
     parameter int W_CHECK   = 32,    // words of each phase of the lock check (a power of two)
@@ -187,8 +210,9 @@ module cdr_ctrl #(
 );
     localparam logic [3:0] S_IDLE = 4'd0, S_CLEAR = 4'd1, S_BAND = 4'd2, S_FREQ = 4'd3,
                            S_SWEEP = 4'd4, S_SETTLE = 4'd5, S_CHECK = 4'd6, S_LOCK = 4'd7,
-                           S_FAIL = 4'd8, S_FINE = 4'd9;
+                           S_FAIL = 4'd8, S_FINE = 4'd9, S_WAIT = 4'd10;
     localparam int CW = $clog2(N_CLR + 1);
+    localparam int RW = $clog2(N_RESTART + 1);
     localparam logic [7:0] KB_CODE = 8'(KB >> FB);   // the back-off in whole LSB
     localparam logic [1:0] BAND_TOP = 2'd2;           // the top band (bands 0, 1, 2; never 3)
 
@@ -196,6 +220,11 @@ module cdr_ctrl #(
     logic [CW-1:0]     clr_count;
     logic [7:0]        sweep_start;  // integral code where the sweep began (or wrapped)
     logic              warm_go;      // this acquisition starts warm (latched when en starts it)
+    logic              warm_up;      // ... from below, after a wrap (band_select's warm_above)
+    logic [RW-1:0]     restarts;     // restarts of this acquisition (wraps, topped or long sweeps, checks)
+    logic              restart_now;  // a restart is due this word ...
+    logic              give_up;      // ... and it is one too many: FAIL
+    logic              live;         // the word has a vote bit or a frequency flag
     logic [1:0]        warm_band;    // init_band and init_code, latched with warm_go
     logic [7:0]        warm_code;
     logic signed [5:0] v;
@@ -216,7 +245,8 @@ module cdr_ctrl #(
     logic [1:0] topped;       // acquisitions in a row whose sweep reached the top of band 2
     logic [1:0] retries;      // failed checks since the frequency loop's last hand-over
     logic [7:0] pl_code, pl_i_code;
-    logic       ld_flock, ld_catch, ld_catch_f, ld_settled, ld_lost, ld_check_go;
+    logic       ld_flock, ld_catch, ld_catch_f, ld_settled, ld_lost, ld_dead, ld_check_go;
+    logic       bs_from_below;
     logic       catch_now;    // the catch of the present sweep: coarse (8 words) or fine (32)
     logic       ld_probe_dn, ld_probe_up, ld_check_busy, ld_check_done, ld_check_ok;
 
@@ -245,8 +275,17 @@ module cdr_ctrl #(
     assign bs_start      = (st == S_CLEAR) && (clr_count == CW'(1)) && !warm_go;
     assign bs_start_warm = (st == S_CLEAR) && (clr_count == CW'(1)) && warm_go;
     assign fl_active     = (st == S_FREQ);
+    assign live          = (up != 16'd0) || (dn != 16'd0) || fd_up || fd_dn;
     assign top_move      = (st == S_FREQ) && ld_flock && !bs_preset && fl_code == 8'd255 && bs_can_rise;
-    assign handover      = (st == S_FREQ) && ld_flock && !bs_preset && !top_move && !bs_fail;
+    assign handover      = (st == S_FREQ) && (ld_flock || (fl_sat_dn && bs_from_below)) && !bs_preset &&
+                           !top_move && !bs_fail;
+    // the restarts that count (state machine below): a wrap, a sweep that tops band 2 or runs
+    // SWEEP_MAX, a failed check that restarts the frequency loop
+    assign restart_now   = ((st == S_SWEEP || st == S_FINE) && !catch_now &&
+                            (wrap || (!((st == S_FINE) && !pl_i_top && swept >= 10'(FINE_MAX)) &&
+                                      (pl_i_top || swept >= 10'(SWEEP_MAX))))) ||
+                           ((st == S_CHECK) && ld_check_done && !ld_check_ok && retries == 2'(N_RETRY));
+    assign give_up       = restart_now && restarts == RW'(N_RESTART);
     assign pl_preset     = handover || wrap;
     assign pl_preset_f   = wrap ? '0 : fl_f;
     assign pl_active     = (st == S_SWEEP) || (st == S_FINE) || (st == S_SETTLE) || (st == S_CHECK) ||
@@ -257,10 +296,11 @@ module cdr_ctrl #(
     assign ld_check_go   = (st == S_SETTLE) && ld_settled;
 
     band_select #(.N_BAND(N_BAND), .BAND_TOP(int'(BAND_TOP))) u_band (
-        .clk(clk), .rst_n(rst_n), .start(bs_start), .start_warm(bs_start_warm),
+        .clk(clk), .rst_n(rst_n), .start(bs_start), .start_warm(bs_start_warm), .warm_above(warm_up),
         .warm_band(warm_band), .warm_code(warm_code), .fd_up(fd_up), .sat_up(fl_sat_up),
         .sat_dn(fl_sat_dn), .quiet_top(top_move), .wrap(wrap), .band(bs_band), .preset(bs_preset),
-        .preset_code(bs_preset_code), .selecting(bs_selecting), .can_rise(bs_can_rise), .fail(bs_fail));
+        .preset_code(bs_preset_code), .selecting(bs_selecting), .can_rise(bs_can_rise), .fail(bs_fail),
+        .from_below(bs_from_below));
 
     freq_loop #(.FB(FB), .KF_UP(KF_UP), .KF_DN(KF_DN), .N_SAT_UP(N_SAT_UP), .N_SAT_DN(N_SAT_DN)) u_freq (
         .clk(clk), .rst_n(rst_n), .preset(bs_preset), .preset_code(bs_preset_code),
@@ -275,14 +315,16 @@ module cdr_ctrl #(
         .probe_dn(ld_probe_dn),
         .probe_up(ld_probe_up), .v(v), .code(pl_code), .i_code(pl_i_code), .i_top(pl_i_top));
 
-    lock_detect #(.N_FLOCK(N_FLOCK), .LK(LK), .T_CATCH(T_CATCH), .LKF(LKF), .T_CATCH_F(T_CATCH_F), .N_SETTLE(N_SETTLE),
+    lock_detect #(.N_FLOCK(N_FLOCK), .LK(LK), .T_CATCH(T_CATCH), .LKF(LKF), .T_CATCH_F(T_CATCH_F), .N_DEAD(N_DEAD),
+                  .N_SETTLE(N_SETTLE),
                   .W_CHECK(W_CHECK), .T_CHECK(T_CHECK), .N_CHECK(N_CHECK), .W_REV(W_REV),
                   .T_REV(T_REV), .M_LOST(M_LOST),
                   .T_LOST(T_LOST), .N_LOST(N_LOST)) u_lock (
         .clk(clk), .rst_n(rst_n), .fd_run((st == S_FREQ) && !bs_preset), .fd_up(fd_up),
-        .fd_dn(fd_dn), .ph_run(pl_active), .v(v), .avg_clear(pl_back), .settle_run(st == S_SETTLE),
+        .fd_dn(fd_dn), .ph_run(pl_active), .v(v), .avg_clear(pl_back),
+        .dead_run(st != S_IDLE && st != S_FAIL && st != S_WAIT), .live(live), .settle_run(st == S_SETTLE),
         .check_go(ld_check_go), .lock_run(st == S_LOCK), .i_code(pl_i_code), .flock(ld_flock),
-        .catch(ld_catch), .catch_fine(ld_catch_f), .settled(ld_settled), .lost(ld_lost),
+        .catch(ld_catch), .catch_fine(ld_catch_f), .settled(ld_settled), .lost(ld_lost), .dead(ld_dead),
         .probe_dn(ld_probe_dn), .probe_up(ld_probe_up), .check_busy(ld_check_busy),
         .check_done(ld_check_done), .check_ok(ld_check_ok));
 
@@ -293,20 +335,36 @@ module cdr_ctrl #(
             clr_count   <= '0;
             sweep_start <= 8'd0;
             warm_go     <= 1'b0;
+            warm_up     <= 1'b0;
             warm_band   <= BAND_TOP;
             warm_code   <= 8'd0;
             topped      <= 2'd0;
             retries     <= 2'd0;
+            restarts    <= '0;
         end else if (!en) begin
-            st      <= S_IDLE;
-            warm_go <= 1'b0;
-            topped  <= 2'd0;
+            st       <= S_IDLE;
+            warm_go  <= 1'b0;
+            warm_up  <= 1'b0;
+            topped   <= 2'd0;
+            restarts <= '0;
+        end else if (ld_dead) begin           // the data have stopped: wait for them
+            st        <= S_WAIT;
+            warm_go   <= 1'b0;
+            warm_up   <= 1'b0;
+            warm_band <= BAND_TOP;
+            warm_code <= 8'd0;
+            topped    <= 2'd0;
+            restarts  <= '0;
+        end else if (give_up) begin           // one restart too many
+            st <= S_FAIL;
         end else begin
+            if (restart_now) restarts <= restarts + 1'b1;
             case (st)
                 S_IDLE: begin
                     st        <= S_CLEAR;
                     clr_count <= CW'(N_CLR);
                     warm_go   <= warm;
+                    warm_up   <= 1'b0;
                     warm_band <= (warm && init_band <= BAND_TOP) ? init_band : BAND_TOP;
                     warm_code <= warm ? init_code : 8'd0;
                 end
@@ -334,6 +392,7 @@ module cdr_ctrl #(
                         st        <= S_CLEAR;
                         clr_count <= CW'(N_CLR);
                         warm_go   <= 1'b1;
+                        warm_up   <= 1'b1;           // from below: no move back down
                         warm_band <= bs_band + 2'd1;
                         warm_code <= 8'd0;
                     end
@@ -344,6 +403,7 @@ module cdr_ctrl #(
                                      S_FAIL : S_CLEAR;
                         clr_count <= CW'(N_CLR);
                         warm_go   <= 1'b0;
+                        warm_up   <= 1'b0;
                         warm_band <= BAND_TOP;
                         warm_code <= 8'd0;
                     end
@@ -356,12 +416,14 @@ module cdr_ctrl #(
                         st        <= S_CLEAR;        // the frequency loop again, from here (warm)
                         clr_count <= CW'(N_CLR);
                         warm_go   <= 1'b1;
+                        warm_up   <= 1'b0;
                         warm_band <= bs_band;
                         warm_code <= pl_i_code;
                     end else if (ld_check_done) begin
                         st          <= ld_check_ok ? S_LOCK : S_FINE;
                         sweep_start <= (pl_i_code > KB_CODE) ? pl_i_code - KB_CODE : 8'd0;
                         retries     <= retries + 2'(!ld_check_ok);
+                        if (ld_check_ok) restarts <= '0;   // lock: this acquisition is done
                     end
                 end
                 S_LOCK: begin
@@ -369,10 +431,16 @@ module cdr_ctrl #(
                         st        <= S_CLEAR;
                         clr_count <= CW'(N_CLR);
                         warm_go   <= 1'b0;
+                        warm_up   <= 1'b0;
                         warm_band <= BAND_TOP;
                         warm_code <= 8'd0;
                     end
                 end
+                S_WAIT:
+                    if (live) begin               // the data are back: a cold acquisition
+                        st        <= S_CLEAR;
+                        clr_count <= CW'(N_CLR);
+                    end
                 default: ;                        // S_FAIL: until en low or reset
             endcase
         end
@@ -385,7 +453,7 @@ module cdr_ctrl #(
         lock     = (st == S_LOCK);
         cal_fail = (st == S_FAIL);
         case (st)
-            S_IDLE, S_CLEAR: begin
+            S_IDLE, S_CLEAR, S_WAIT: begin
                 code = warm_code;
                 band = warm_band;
             end

@@ -12,20 +12,40 @@
 //   gaps of up to some tens of words at 10 to 30 % slow (the link model), so the count is reached
 //   with the clock slow by the dead zone or more: cdr_ctrl's header gives the measured range. 32
 //   words in place of 16 keep the hand-over within about 15 % slow.
-// - Vote average (while ph_run): a[n+1] = a[n] + v[n] - a[n] / 2^LK (arithmetic shift), the mean
-//   of the summed votes v over about 2^LK words, times 2^LK; cleared while ph_run is 0 or by
-//   avg_clear. catch = (a <= -T_CATCH * 2^LK): the votes pull the clock down by T_CATCH votes a
-//   word or more: the loop holds the phase against the upward sweep. Far from the data rate the
+// - Vote sums (while ph_run): true boxcar sums of the summed votes v over the last 2^LK and the
+//   last 2^LKF words (LKF >= LK), from a shift register of the last 2^LKF words' v:
+//       a[n+1]  = a[n]  + v[n] - v[n - 2^LK],    af[n+1] = af[n] + v[n] - v[n - 2^LKF]
+//   so a = 2^LK times the mean of the last 2^LK words' votes exactly, in both signs (the earlier
+//   leak a - a >>> LK rounded towards minus infinity: at a steady -3 votes a word a stalled at -17
+//   and af at -65, short of their thresholds, while +3 would have reached them). Cleared, the
+//   register with them, while ph_run is 0 or by avg_clear (the words before then count as 0).
+//   catch = (a <= -T_CATCH * 2^LK): over the last 2^LK words the votes pulled the clock down by
+//   T_CATCH votes a word or more on the mean (a steady -T_CATCH catches 2^LK words after the
+//   clear, a steady -(T_CATCH + 1) sooner; +T_CATCH never): the loop holds the phase against
+//   the upward sweep. T_CATCH = 4 (cdr_ctrl's, and the default here): with the sums exact, 3
+//   caught by chance on the way up and near the data rate, and the checks that followed failed
+//   (the model's worst start at tt went to 4.02 us); the leak's effective level at a steady pull
+//   had been 4 (doc/notes/logic-vote-sums.md). Far from the data rate the
 //   votes of a slipping loop nearly cancel: on the link model with the clock 3 to 30 % slow they
 //   average 0.5 to 2.4 votes a word down (against the sweep, more at the slow corner hot or with
-//   doubled wires), which is why a catch by chance comes at all. The fine sweep's catch reads a
-//   second, longer average the same way: af[n+1] = af[n] + v[n] - af[n] / 2^LKF, cleared with a,
-//   catch_fine = (af <= -T_CATCH_F * 2^LKF). A loop that holds the phase against the fine sweep
+//   doubled wires), which is why a catch by chance comes at all. The fine sweep's catch reads the
+//   longer sum the same way: catch_fine = (af <= -T_CATCH_F * 2^LKF). A loop that holds the phase
+//   against the fine sweep
 //   must pull its integral down by K_S,fine a word, K_S,fine / K_I = 8 votes a word for as long
 //   as it holds; a loop that slips within about 1 % of the data rate (a slip every 6 to 20 words)
 //   gives its votes in runs of a few words each way: a run against the sweep reaches the 8-word
-//   average's threshold by chance, but over 32 words the runs average to about 1 to 2 votes a
+//   sum's threshold by chance, but over 32 words the runs average to about 1 to 2 votes a
 //   word down, short of T_CATCH_F (doc/notes/logic-fine-catch.md).
+// - Dead input (while dead_run): counts words in a row with no vote bit (no up and no dn in the
+//   word: live 0) and no frequency flag; any of them restarts the count. dead = 1 once the count
+//   reaches N_DEAD: the data have stopped (cdr_ctrl drops lock and waits for them). With data on
+//   the line every transition gives a vote, whatever the clock does (the Alexander detector
+//   votes early or late on each pair of unequal data samples), so the longest word run with no
+//   vote is set by the longest run of equal bits: PRBS7's is 7 bits (under half a word) and
+//   PRBS31's 31 bits, which holds at most two whole words with no transition even with the clock
+//   25 % fast of the data (a word of 16 samples then spans 12.8 bits), so at most three words in
+//   a row with no vote; N_DEAD = 64 words (128 ns) is over 20 times that, and far shorter than
+//   any restart of the acquisition (the band selection alone waits 48 words a band).
 // - Settling (while settle_run): counts words; settled = 1 at N_SETTLE words.
 // - Reversals (while lock_run): r counts the words whose vote sign (of a non-zero v) differs
 //   from that of the last word with a non-zero v, in blocks of W_REV words. A held lock
@@ -49,34 +69,38 @@
 //   check_ok the result.
 // - Lost lock (while lock_run): ref = the integral code at the word lock_run rose; lost = 1 when
 //   the integral code leaves ref +- M_LOST LSB, when |a| stays at or above T_LOST * 2^LK for
-//   N_LOST words in a row (the votes keep pushing one way: the loop does not keep up), or when
+//   N_LOST words in a row (the votes keep pushing one way, the mean of the last 2^LK words at
+//   T_LOST votes a word or more either way: the loop does not keep up), or when
 //   two checks in a row fail in lock (a check started in lock that fails starts another at
 //   once; one that passes clears the strike).
 //
 // Ports (sampled and changed on the rising edge of clk):
 //   fd_run, fd_up, fd_dn   count flag-free words (fd_run 0 clears the count)
-//   ph_run, v              run the vote average (v: votes a word, -16 .. 16)
-//   avg_clear              clear both vote averages (after a back-off of the sweep)
+//   ph_run, v              run the vote sums (v: votes a word, -16 .. 16)
+//   avg_clear              clear both vote sums (after a back-off of the sweep)
+//   dead_run, live         count words with no vote and no flag (live 0; dead_run 0 clears)
 //   settle_run             count settling words (0 clears)
 //   check_go               1 for one word: start a lock check (ignored while one runs)
 //   lock_run, i_code       watch the held lock; i_code the phase loop's integral code (LSB)
-//   flock, catch, catch_fine, settled, lost   as above (levels)
+//   flock, catch, catch_fine, settled, lost, dead   as above (levels)
 //   probe_dn, probe_up     the check's offset of this word (-1: probe_dn, +1: probe_up)
 //   check_busy, check_done, check_ok   a check runs / has just ended / passed
 //
-// Parameters: N_FLOCK words; LK (average over 2^LK words); T_CATCH votes a word; LKF and
-//   T_CATCH_F the same for the fine sweep's catch; N_SETTLE words;
+// Parameters: N_FLOCK words; LK (sum over 2^LK words); T_CATCH votes a word; LKF (>= LK) and
+//   T_CATCH_F the same for the fine sweep's catch; N_DEAD words; N_SETTLE words;
 //   W_CHECK words a phase (a power of two); T_CHECK steps (a sum over one phase); N_CHECK words
 //   (0: no periodic check); N_CHECK words between checks in lock;
 //   W_REV words a block (a power of two); T_REV reversals a block; M_LOST LSB; T_LOST votes a
 //   word; N_LOST words.
-// Reset values (rst_n low, asynchronous): every count 0, a 0, af 0, ref 0; every output 0.
+// Reset values (rst_n low, asynchronous): every count 0, a 0, af 0, the vote register 0, ref 0;
+// every output 0.
 module lock_detect #(
     parameter int N_FLOCK  = 32,
     parameter int LK       = 3,
-    parameter int T_CATCH  = 3,
+    parameter int T_CATCH  = 4,
     parameter int LKF      = 5,
     parameter int T_CATCH_F = 3,
+    parameter int N_DEAD   = 64,
     parameter int N_SETTLE = 32,
     parameter int W_CHECK  = 32,
     parameter int T_CHECK  = 12,
@@ -95,6 +119,8 @@ module lock_detect #(
     input  logic              ph_run,
     input  logic signed [5:0] v,
     input  logic              avg_clear,
+    input  logic              dead_run,
+    input  logic              live,
     input  logic              settle_run,
     input  logic              check_go,
     input  logic              lock_run,
@@ -104,6 +130,7 @@ module lock_detect #(
     output logic              catch_fine,
     output logic              settled,
     output logic              lost,
+    output logic              dead,
     output logic              probe_dn,
     output logic              probe_up,
     output logic              check_busy,
@@ -112,6 +139,8 @@ module lock_detect #(
 );
     localparam int AW  = LK + 7;                          // |a| <= 16 * 2^LK, signed
     localparam int AFW = LKF + 7;                         // |af| <= 16 * 2^LKF, signed
+    localparam int NH  = 1 << LKF;                        // words of v held (the longer sum's)
+    localparam int DW  = $clog2(N_DEAD + 1);
     localparam int FW  = $clog2(N_FLOCK + 1);
     localparam int SCW = $clog2(N_SETTLE + 1);
     localparam int LW  = $clog2(N_LOST + 1);
@@ -127,8 +156,10 @@ module lock_detect #(
     localparam logic signed [9:0]    D_LOST  = 10'(M_LOST);
 
     logic [FW-1:0]        quiet;      // flag-free words in a row
-    logic signed [AW-1:0] a;          // vote average * 2^LK
-    logic signed [AFW-1:0] af;        // the fine sweep's vote average * 2^LKF
+    logic signed [AW-1:0] a;          // vote sum over the last 2^LK words
+    logic signed [AFW-1:0] af;        // the fine sweep's vote sum (2^LKF words)
+    logic signed [5:0]    hist [NH];  // v of the last 2^LKF words, hist[0] the newest
+    logic [DW-1:0]        dcount;     // words in a row with no vote and no flag
     logic [SCW-1:0]       settle;
     logic [LW-1:0]        pushing;    // words in a row with |a| >= T_LOST * 2^LK
     logic [7:0]           ref_code;
@@ -152,6 +183,7 @@ module lock_detect #(
     assign catch   = (a <= -A_CATCH);
     assign catch_fine = (af <= -A_CATCH_F);
     assign settled = (settle == SCW'(N_SETTLE));
+    assign dead    = (dcount == DW'(N_DEAD));
     assign drift   = $signed({2'b00, i_code}) - $signed({2'b00, ref_code});
     assign ph      = k[KW-1:WL];
     assign probe_dn = check_busy && ph == 2'd0;
@@ -165,6 +197,8 @@ module lock_detect #(
             quiet      <= '0;
             a          <= '0;
             af         <= '0;
+            for (int j = 0; j < NH; j++) hist[j] <= '0;
+            dcount     <= '0;
             settle     <= '0;
             pushing    <= '0;
             ref_code   <= 8'd0;
@@ -202,13 +236,19 @@ module lock_detect #(
             // frequency lock: flag-free words in a row
             if (!fd_run || fd_up || fd_dn) quiet <= '0;
             else if (!flock)               quiet <= quiet + 1'b1;
-            // vote average
+            // dead input: words with no vote and no flag
+            if (!dead_run || live) dcount <= '0;
+            else if (!dead)        dcount <= dcount + 1'b1;
+            // vote sums over the last 2^LK and 2^LKF words
             if (!ph_run || avg_clear) begin
                 a  <= '0;
                 af <= '0;
+                for (int j = 0; j < NH; j++) hist[j] <= '0;
             end else begin
-                a  <= a + AW'(v) - (a >>> LK);
-                af <= af + AFW'(v) - (af >>> LKF);
+                a  <= a + AW'(v) - AW'(hist[(1 << LK) - 1]);
+                af <= af + AFW'(v) - AFW'(hist[NH - 1]);
+                hist[0] <= v;
+                for (int j = 1; j < NH; j++) hist[j] <= hist[j - 1];
             end
             // settling
             if (!settle_run)   settle <= '0;

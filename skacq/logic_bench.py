@@ -10,6 +10,9 @@ Icarus reset test and then the cases below in one cocotb run, judges each case o
                       band 3, fails it)
     cases             cases run
     cal_fail_flagged  cases where no band reaches the data rate that end with cal_fail 1 and lock 0
+    dead_input_relocks  cases where the data stop while locked that pass: lock falls, stays low
+                      with no cal_fail while the line is quiet, and the slice locks again when
+                      the data return
     unknown_outputs   output samples that were X or Z in the reset test
 
 A failing case prints its reason and the logic's outputs, the detector's flags and the clock's
@@ -38,6 +41,21 @@ Cases (cases()), all PRBS31 at 8 Gb/s with a rate offset unless stated, one Link
         the end without a false lock
     reset          cold start; rst_n low for RESET_WORDS words at word RESET_AT: lock low in the
         reset, up again within LOCK_LIMIT_S of its release, held, no false lock
+    dead_input     cold start at 0 ppm; the transmitter's data stop (skacq.link.Tx's gap_s: a
+        constant low on the line) from DEAD_AT_S for DEAD_S, then return: locked within
+        LOCK_LIMIT_S before the stop, lock falls within LOSS_LIMIT_S of it, stays low with no
+        cal_fail while the line is quiet, and the slice locks again within LOCK_LIMIT_S of the
+        data's return, held to the end with no false lock (counted in dead_input_relocks)
+    dead_while_acquiring  cold start; the data stop DEAD_ACQ_AT_S after it, during the
+        acquisition, for DEAD_ACQ_S (longer than any few restarts would take): no lock and no
+        cal_fail while the line is quiet, then lock within LOCK_LIMIT_S of the return, held
+    cycle_between_bands  a cold start on a ring table of its own (band_cycle_table: bands 1 and 2
+        overlapping by CYCLE_OVERLAP, under the frequency detector's dead zone, with the data
+        above band 1's top and CYCLE_ABOVE_BOTTOM above band 2's bottom, inside the dead zone):
+        where the logic went round between bands 1 and 2, it must lock within LOCK_LIMIT_S,
+        held, no false lock
+Every judgement of a lock (acquire.judge_lock) counts one raised in the last 256 words of its
+span as too late to judge, and so as no lock.
 """
 from __future__ import annotations
 
@@ -69,6 +87,17 @@ TRACK_AT, TRACK_SJ_UIPP, TRACK_SJ_HZ = 2500, 0.3, 5e6
 LOST_AT, LOST_PPM = 2000, -20000.0
 RESET_AT, RESET_WORDS = 1800, 4
 LOCK_CASE_WORDS = 3000
+DEAD_AT_S, DEAD_S, DEAD_CASE_WORDS = 5e-6, 1e-6, 6200
+"""The dead_input case: the data stop at 5 us (every start locks within 4 us), for 1 us, and the
+case runs 6200 words (about 12.4 us: 6 us and more after the return)."""
+DEAD_ACQ_AT_S, DEAD_ACQ_S, DEAD_ACQ_WORDS = 0.6e-6, 4e-6, 5000
+"""The dead_while_acquiring case: the data stop 0.6 us after the start (the band selection or
+the frequency loop), for 4 us, and the case runs 5000 words."""
+CYCLE_OVERLAP, CYCLE_ABOVE_BOTTOM, CYCLE_WORDS = 0.03, 0.055, 4000
+"""The cycle_between_bands case: bands 1 and 2 overlap by 3 % (f_top(1) / f_bot(2) - 1), the data (8 Gb/s)
+sit 5.5 % above band 2's bottom, both inside the detector's dead zone (about 7 % at tt: the model's
+up flags start between 6 and 7 % slow, skacq.link.fd_flag_rates on the tt fit), so 2.4 % above
+band 1's top; the case runs 4000 words."""
 
 
 @dataclass(frozen=True)
@@ -79,6 +108,19 @@ class CaseResult:
     ok: bool
     word: int | None
     reason: str
+
+
+def band_cycle_table(f_hz) -> np.ndarray:
+    """The cycle_between_bands case's ring table: band 0 as in f_hz, bands 1 and 2 synthetic
+    (skacq.link.synthetic_ring_table's shape), band 2 from 4 GHz / (1 + CYCLE_ABOVE_BOTTOM) to
+    5.0 GHz, band 1 from 2.9 GHz to band 2's bottom times (1 + CYCLE_OVERLAP)."""
+    f_hz = link.check_ring_table(f_hz)
+    f_data = 0.5 / link.UI_S
+    bot2 = f_data / (1.0 + CYCLE_ABOVE_BOTTOM)
+    top1 = bot2 * (1.0 + CYCLE_OVERLAP)
+    t = link.synthetic_ring_table(((float(f_hz[0, 0]), float(f_hz[0, -1])), (2.9e9, top1), (bot2, 5.0e9)))
+    t[0] = f_hz[0]
+    return link.check_ring_table(t)
 
 
 def cases(f_hz) -> list[dict]:
@@ -108,6 +150,15 @@ def cases(f_hz) -> list[dict]:
     out.append(dict(name="reset", words=RESET_AT + 2500, seed=25, tx=dict(pattern="prbs31", ppm=-300.0),
                     events=[{"at": RESET_AT, "do": "reset", "words": RESET_WORDS}],
                     judge=dict(kind="reset", at=RESET_AT)))
+    out.append(dict(name="dead_input", words=DEAD_CASE_WORDS, seed=27,
+                    tx=dict(pattern="prbs31", ppm=0.0, phase_ui=0.6, gap_s=[DEAD_AT_S, DEAD_AT_S + DEAD_S]),
+                    judge=dict(kind="dead", locked_before=True)))
+    out.append(dict(name="dead_while_acquiring", words=DEAD_ACQ_WORDS, seed=28,
+                    tx=dict(pattern="prbs31", ppm=300.0, phase_ui=0.1,
+                            gap_s=[DEAD_ACQ_AT_S, DEAD_ACQ_AT_S + DEAD_ACQ_S]),
+                    judge=dict(kind="dead", locked_before=False)))
+    out.append(dict(name="cycle_between_bands", words=CYCLE_WORDS, seed=29, tx=dict(pattern="prbs31", ppm=0.0, phase_ui=0.8),
+                    f_hz=band_cycle_table(f_hz).tolist(), judge=dict(kind="lock")))
     return out
 
 
@@ -175,7 +226,54 @@ def judge_case(case: dict, trace: dict) -> CaseResult:
             return CaseResult(name, False, _first_bad_word(a, v1.lock_word) if v1.lock_word else n - 1,
                               f"after the reset: {v1.reason}")
         return CaseResult(name, True, None, f"locked again {v1.lock_time_s * 1e6:.2f} us after the reset")
+    if kind == "dead":
+        return _judge_dead(case, a)
     raise acquire.JudgeError(f"case {name}: unknown judgement {kind!r}")
+
+
+def _judge_dead(case: dict, a: dict) -> CaseResult:
+    """The dead-input cases (module docstring): the gap from the case's transmitter (tx gap_s),
+    found in the trace by the words' times."""
+    name = case["name"]
+    n = a["lock"].size
+    try:
+        g0, g1 = (float(x) for x in case["tx"]["gap_s"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise acquire.JudgeError(f"case {name}: a dead-input case needs tx gap_s: {e}") from e
+    t = a["t_s"]
+    ks, kr = int(np.searchsorted(t, g0)), int(np.searchsorted(t, g1))
+    if not 0 < ks < kr < n:
+        raise acquire.JudgeError(f"case {name}: the gap {g0:.3g} to {g1:.3g} s is not inside the run")
+    if case["judge"].get("locked_before", True):
+        v0 = acquire.judge_lock(a, 0, ks)
+        if not v0.locked or v0.lock_time_s > LOCK_LIMIT_S:
+            return CaseResult(name, False, v0.lock_word or ks - 1, f"before the data stopped: {v0.reason}")
+        low = np.flatnonzero(a["lock"][ks:kr] == 0)
+        if low.size == 0 or low[0] > _limit_words(a, LOSS_LIMIT_S):
+            return CaseResult(name, False, min(kr - 1, ks + _limit_words(a, LOSS_LIMIT_S)),
+                              "lock did not fall in time when the data stopped")
+        fall = ks + int(low[0])
+    else:
+        fall = ks
+        if np.any(a["lock"][:ks] == 1):
+            return CaseResult(name, False, int(np.flatnonzero(a["lock"][:ks] == 1)[0]),
+                              "lock raised before the data stopped (the case must stop them during acquisition)")
+    quiet = slice(fall, kr)
+    if np.any(a["lock"][quiet] == 1):
+        return CaseResult(name, False, fall + int(np.flatnonzero(a["lock"][quiet] == 1)[0]),
+                          "lock raised while the data were stopped")
+    if np.any(a["cal_fail"][fall:] == 1):
+        return CaseResult(name, False, fall + int(np.flatnonzero(a["cal_fail"][fall:] == 1)[0]),
+                          "cal_fail raised after the data stopped")
+    v1 = acquire.judge_lock(a, kr, n)
+    if v1.lock_word is None or v1.lock_time_s > LOCK_LIMIT_S or not v1.locked:
+        return CaseResult(name, False, _first_bad_word(a, v1.lock_word) if v1.lock_word else n - 1,
+                          f"after the data returned at word {kr}: {v1.reason}")
+    after = f"rose {v1.lock_time_s * 1e6:.2f} us after they returned"
+    if case["judge"].get("locked_before", True):
+        return CaseResult(name, True, None, f"lock fell {(fall - ks) * _word_s(a) * 1e6:.3f} us after the data "
+                          f"stopped, and {after}")
+    return CaseResult(name, True, None, f"no lock and no cal_fail while the data were stopped; lock {after}")
 
 
 def _first_bad_word(a: dict, lock_word: int | None) -> int:
@@ -222,15 +320,24 @@ def _failure_line(res: CaseResult, trace: dict) -> str:
 def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict:
     """Build, run the reset test and the cases on the model with params, judge them.
 
-    Returns failures, cases, cal_fail_flagged, unknown_outputs, results (CaseResult list) and
-    lines (the failure lines to print)."""
+    Returns failures, cases, cal_fail_flagged, dead_input_relocks, unknown_outputs, results
+    (CaseResult list) and lines (the failure lines to print). A case with its own ring table
+    (f_hz) runs in a cocotb run of its own on params with that table."""
+    import dataclasses
     folder = Path(folder)
     b = loop.build(folder / "build")
     reset = loop.reset_test(b, folder / "reset")
     unknown, band_3 = reset["unknown_outputs"], reset["band_3"]
     case_list = cases(params.f_hz) if case_list is None else case_list
-    traces = loop.run_cases(b, folder / "cases", params, [{k: v for k, v in c.items() if k != "judge"}
-                                                          for c in case_list])
+
+    def loop_case(c):
+        return {k: v for k, v in c.items() if k not in ("judge", "f_hz")}
+
+    traces = loop.run_cases(b, folder / "cases", params, [loop_case(c) for c in case_list if "f_hz" not in c])
+    for c in case_list:
+        if "f_hz" in c:
+            own = dataclasses.replace(params, f_hz=link.check_ring_table(c["f_hz"]))
+            traces.update(loop.run_cases(b, folder / f"cases_{c['name']}", own, [loop_case(c)]))
     results, lines = [], []
     for c in case_list:
         r = judge_case(c, traces[c["name"]])
@@ -242,8 +349,11 @@ def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict
     if band_3:
         lines.append(f"FAIL reset_test: band 3 in {band_3} words")
     flagged = sum(r.ok for c, r in zip(case_list, results) if c["judge"]["kind"] == "cal_fail")
+    relocks = sum(r.ok for c, r in zip(case_list, results)
+                  if c["judge"]["kind"] == "dead" and c["judge"].get("locked_before", True))
     failures = sum(not r.ok for r in results) + (unknown > 0 or band_3 > 0)
     return {"failures": failures, "cases": len(results) + 1, "cal_fail_flagged": flagged,
+            "dead_input_relocks": relocks,
             "unknown_outputs": unknown, "results": results, "lines": lines, "traces": traces}
 
 
@@ -278,6 +388,7 @@ def main(argv=None) -> int:
     print(f"failures = {r['failures']}")
     print(f"cases = {r['cases']}")
     print(f"cal_fail_flagged = {r['cal_fail_flagged']}")
+    print(f"dead_input_relocks = {r['dead_input_relocks']}")
     print(f"unknown_outputs = {r['unknown_outputs']}")
     print(f"bench_cpu_s = {cpu:.0f}")
     print(f"bench_wall_s = {time.time() - t0:.0f}")

@@ -68,17 +68,17 @@ def test_no_band_passes_with_cal_fail_and_no_lock_and_fails_otherwise():
 
 
 def test_long_runs_pass_when_the_code_never_steps_down_after_the_first_up():
-    code = [0] * 20 + [8] * 30 + [16] * 50 + [100] * 400
-    ok = tr(500, lock=[(300, 500)], fd_en=(5, 100), fd_up=(19, 49), code=code, dn_pulses=[1] * 500)
+    code = [0] * 20 + [8] * 30 + [16] * 50 + [100] * 700
+    ok = tr(800, lock=[(300, 800)], fd_en=(5, 100), fd_up=(19, 49), code=code, dn_pulses=[1] * 800)
     c = {"name": "lr", "judge": {"kind": "long_runs"}}
     assert lb.judge_case(c, ok).ok
     down = list(code)
     down[70] = 12                                       # a step down while the detector has control
-    r = lb.judge_case(c, tr(500, lock=[(300, 500)], fd_en=(5, 100), fd_up=(19, 49), code=down,
-                            dn_pulses=[1] * 500))
+    r = lb.judge_case(c, tr(800, lock=[(300, 800)], fd_en=(5, 100), fd_up=(19, 49), code=down,
+                            dn_pulses=[1] * 800))
     assert not r.ok and r.word == 70
-    r = lb.judge_case(c, tr(500, lock=[(300, 500)], fd_en=(5, 100), fd_up=(19, 49), code=code,
-                            dn_pulses=[0] * 500))
+    r = lb.judge_case(c, tr(800, lock=[(300, 800)], fd_en=(5, 100), fd_up=(19, 49), code=code,
+                            dn_pulses=[0] * 800))
     assert not r.ok and "proves nothing" in r.reason
 
 
@@ -105,7 +105,12 @@ def test_the_case_list_has_every_kind_both_edges_of_each_band_and_rates_outside_
     cs = lb.cases(f)
     assert len(cs) >= 6 and len({c["name"] for c in cs}) == len(cs)
     kinds = {c["judge"]["kind"] for c in cs}
-    assert kinds == {"lock", "long_runs", "cal_fail", "relock", "reset"}
+    assert kinds == {"lock", "long_runs", "cal_fail", "relock", "reset", "dead"}
+    dead = {c["name"]: c for c in cs if c["judge"]["kind"] == "dead"}
+    assert dead["dead_input"]["judge"]["locked_before"] and not dead["dead_while_acquiring"]["judge"]["locked_before"]
+    assert dead["dead_input"]["tx"]["gap_s"] == [5e-6, 6e-6]
+    cyc = [c for c in cs if "f_hz" in c]
+    assert [c["name"] for c in cyc] == ["cycle_between_bands"] and not cyc[0].get("warm")
     nb = {c["name"]: c for c in cs if c["judge"]["kind"] == "cal_fail"}
     assert set(nb) == {"no_band_low", "no_band_high"}
     assert nb["no_band_low"]["tx"]["ppm"] == pytest.approx((0.85 * 1.5e9 / 4e9 - 1) * 1e6)    # -681250 ppm
@@ -128,3 +133,55 @@ def test_a_failure_line_names_the_code_and_the_flags_at_its_word():
     r = lb.judge_case(LOCK, t)
     line = lb._failure_line(r, t)
     assert line.startswith("FAIL c:") and "code 77" in line and "fd_up 1" in line and "word 2001" in line
+
+
+DEAD = {"name": "d", "tx": {"gap_s": [5e-6, 6e-6]}, "judge": {"kind": "dead", "locked_before": True}}
+DEAD_ACQ = {"name": "da", "tx": {"gap_s": [0.6e-6, 4.6e-6]}, "judge": {"kind": "dead", "locked_before": False}}
+
+
+def test_a_dead_input_passes_when_lock_falls_stays_low_and_comes_back():
+    # words 2 ns apart: the gap is words 2499 .. 2999 (t_s = 2 ns (k + 1))
+    ok = tr(6200, lock=[(1000, 2600), (3800, 6200)])
+    r = lb.judge_case(DEAD, ok)
+    assert r.ok and "fell 0.202 us" in r.reason and "1.60 us after they returned" in r.reason, r
+    assert lb.run_bench.__doc__ and "dead_input_relocks" in lb.run_bench.__doc__
+
+
+def test_a_dead_input_fails_where_lock_stays_rises_in_the_gap_cal_fails_or_never_returns():
+    r = lb.judge_case(DEAD, tr(6200, lock=[(1000, 3100), (3800, 6200)]))      # lock never fell in the gap
+    assert not r.ok and "did not fall" in r.reason and r.word == 2499 + 500 - 1
+    r = lb.judge_case(DEAD, tr(6200, lock=[(1000, 2600), (2800, 2900), (3800, 6200)]))
+    assert not r.ok and "while the data were stopped" in r.reason and r.word == 2800
+    r = lb.judge_case(DEAD, tr(6200, lock=[(1000, 2600), (3800, 6200)], cal_fail=2700))
+    assert not r.ok and "cal_fail" in r.reason and r.word == 2700
+    r = lb.judge_case(DEAD, tr(6200, lock=[(1000, 2600)]))                    # never again
+    assert not r.ok and "after the data returned" in r.reason
+    r = lb.judge_case(DEAD, tr(6200, lock=[(1000, 2600), (5100, 6200)]))      # 4.2 us after the return
+    assert not r.ok and "after the data returned" in r.reason
+    r = lb.judge_case(DEAD, tr(6200, lock=[(1000, 2600), (6000, 6200)]))      # too late to judge
+    assert not r.ok and "too late" in r.reason
+    r = lb.judge_case(DEAD, tr(6200, lock=[(2300, 2600), (3800, 6200)]))      # raised 56 words before the stop
+    assert not r.ok and "before the data stopped" in r.reason
+
+
+def test_a_dead_input_while_acquiring_must_not_lock_before_nor_fail_and_then_lock():
+    assert lb.judge_case(DEAD_ACQ, tr(5000, lock=[(2900, 5000)])).ok
+    r = lb.judge_case(DEAD_ACQ, tr(5000, lock=[(100, 5000)]))
+    assert not r.ok and "before the data stopped" in r.reason
+    r = lb.judge_case(DEAD_ACQ, tr(5000, lock=[(2900, 5000)], cal_fail=1000))
+    assert not r.ok and "cal_fail" in r.reason
+
+
+def test_a_dead_input_case_without_its_gap_or_with_a_gap_outside_the_run_can_not_be_judged():
+    with pytest.raises(JudgeError):
+        lb.judge_case({"name": "x", "tx": {}, "judge": {"kind": "dead"}}, tr(6200))
+    with pytest.raises(JudgeError):
+        lb.judge_case(DEAD, tr(1000))
+
+
+def test_the_band_cycle_table_overlaps_bands_1_and_2_by_3_pct_with_the_data_5_5_pct_over_band_2s_bottom():
+    f = np.vstack([1.5e9 + 4e6 * np.arange(256), 2.4e9 + 5e6 * np.arange(256), 3.4e9 + 6e6 * np.arange(256)])
+    t = lb.band_cycle_table(f)
+    assert np.array_equal(t[0], f[0])
+    assert 4e9 / t[2, 0] - 1 == pytest.approx(0.055) and t[1, -1] / t[2, 0] - 1 == pytest.approx(0.03)
+    assert t[1, -1] < 4e9 < t[2, -1] and t[1, 0] == pytest.approx(2.9e9)

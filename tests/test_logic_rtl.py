@@ -65,7 +65,7 @@ def _s(handle, bits: int) -> int:
 # ------------------------------------------------------------------------------------------
 # band_select (N_BAND = 5, three bands: 0 the lowest, 2 the top)
 
-BS_IN = dict(start=0, start_warm=0, warm_band=0, warm_code=0, fd_up=0, sat_up=0, sat_dn=0, quiet_top=0, wrap=0)
+BS_IN = dict(start=0, start_warm=0, warm_above=0, warm_band=0, warm_code=0, fd_up=0, sat_up=0, sat_dn=0, quiet_top=0, wrap=0)
 
 
 def _bs(dut):
@@ -240,7 +240,32 @@ async def cocotb_band_select_a_quiet_top_moves_up_while_it_can_and_never_fails(d
     assert int(dut.can_rise.value) == 0
 
 
+@cocotb.test()
+async def cocotb_band_select_a_warm_start_from_below_never_moves_down_nor_fails_on_sat_dn(dut):
+    """A warm start with warm_above (after a wrap) shows from_below; sat_dn there makes no move and
+    no failure, while sat_up still moves up; a warm start without it, or a cold start, clears it,
+    and sat_dn moves down again."""
+    await _start(dut, BS_IN)
+    await _cycle(dut, start_warm=1, warm_above=1, warm_band=1, warm_code=0)
+    assert _bs(dut) == (0, 1, 1, 0, 0) and int(dut.from_below.value) == 1
+    for _ in range(3):
+        await _cycle(dut, start_warm=0, warm_above=0, sat_dn=1)
+        assert _bs(dut)[1] == 1 and _bs(dut)[4] == 0 and int(dut.preset.value) == 0, _bs(dut)
+    await _cycle(dut, sat_dn=0, sat_up=1)
+    assert _bs(dut) == (0, 2, 1, 0, 0) and int(dut.from_below.value) == 1
+    await _cycle(dut, sat_up=0, sat_dn=1)
+    assert _bs(dut)[1] == 2 and _bs(dut)[4] == 0
+    await _cycle(dut, sat_dn=0, start_warm=1, warm_band=2, warm_code=0)
+    assert int(dut.from_below.value) == 0
+    await _cycle(dut, start_warm=0, sat_dn=1)
+    assert _bs(dut) == (0, 1, 1, 255, 0)
+    await _cycle(dut, sat_dn=0, start_warm=1, warm_above=1, warm_band=2, warm_code=0)
+    await _cycle(dut, start_warm=0, warm_above=0, start=1)
+    assert int(dut.from_below.value) == 0
+
+
 @pytest.mark.parametrize("test", [
+    "cocotb_band_select_a_warm_start_from_below_never_moves_down_nor_fails_on_sat_dn",
     "cocotb_band_select_a_quiet_top_moves_up_while_it_can_and_never_fails",
     "cocotb_band_select_up_within_the_window_keeps_band_2_at_code_0",
     "cocotb_band_select_walks_down_the_bottoms_and_keeps_band_0_at_code_0",
@@ -441,7 +466,7 @@ def test_phase_loop(tmp_path, test):
 # lock_detect (N_FLOCK = 6, LK = 2, T_CATCH = 3, LKF = 3, T_CATCH_F = 2, N_SETTLE = 5, W_CHECK = 4,
 # T_CHECK = 3, N_CHECK = 0, W_REV = 8, T_REV = 5, M_LOST = 4, T_LOST = 5, N_LOST = 6)
 
-LD_IN = dict(fd_run=0, fd_up=0, fd_dn=0, ph_run=0, v=0, avg_clear=0, settle_run=0, check_go=0, lock_run=0,
+LD_IN = dict(fd_run=0, fd_up=0, fd_dn=0, ph_run=0, v=0, avg_clear=0, dead_run=0, live=0, settle_run=0, check_go=0, lock_run=0,
              i_code=0)
 LD_PARAMS = {"N_FLOCK": 6, "LK": 2, "T_CATCH": 3, "LKF": 3, "T_CATCH_F": 2, "N_SETTLE": 5, "W_CHECK": 4, "T_CHECK": 3, "N_CHECK": 0,
              "W_REV": 8, "T_REV": 5, "M_LOST": 4, "T_LOST": 5, "N_LOST": 6}
@@ -462,59 +487,141 @@ async def cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag
     assert int(dut.flock.value) == 0
 
 
+def _box(vs, n):
+    """The sum of the last n values of vs (fewer at the start): the boxcar that lock_detect keeps."""
+    return sum(vs[-n:])
+
+
 @cocotb.test()
-async def cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch(dut):
-    """catch follows a = a + v - a/2^LK reaching -T_CATCH 2^LK; avg_clear clears it; votes
-    the other way or too small never catch."""
+async def cocotb_lock_detect_catch_when_the_vote_sum_reaches_minus_t_catch(dut):
+    """catch follows a = the sum of the last 2^LK = 4 words' votes reaching -T_CATCH 2^LK = -12;
+    avg_clear clears it; votes the other way or too small never catch, and a run of votes down
+    leaves the sum 2^LK words later."""
     await _start(dut, LD_IN)
-    a = 0
-    for n in range(12):                     # a = a + v - a/4 with v = -4: a -> -16, catch at -12
+    vs = []
+    for n in range(8):                      # v = -4: a = -4, -8, -12 catches at the third word
         await _cycle(dut, ph_run=1, v=-4)
-        a = a - 4 - (a >> 2)
-        assert int(dut.catch.value) == int(a <= -12), (n, a)
-    assert int(dut.catch.value) == 1
+        vs.append(-4)
+        assert int(dut.catch.value) == int(_box(vs, 4) <= -12), (n, vs)
+    assert [int(_box(vs[:k], 4) <= -12) for k in range(1, 4)] == [0, 0, 1]
     await _cycle(dut, avg_clear=1)
     await _cycle(dut, avg_clear=0, v=0)
     assert int(dut.catch.value) == 0
     for _ in range(12):                     # v = +4: the other way, no catch
         await _cycle(dut, ph_run=1, v=4)
         assert int(dut.catch.value) == 0
-    for _ in range(12):                     # v = -2: average -8 > -12, no catch
+    for _ in range(12):                     # v = -2: sum -8 > -12, no catch
         await _cycle(dut, ph_run=1, v=-2)
+        assert int(dut.catch.value) == 0
+    vs = [-2] * 4
+    for v in (-6, -6, 0, 0, 0, 0, 0):       # a run of two words of -6 on -2s: -16, -20, then out
+        await _cycle(dut, ph_run=1, v=v)
+        vs.append(v)
+        assert int(dut.catch.value) == int(_box(vs, 4) <= -12), vs
     assert int(dut.catch.value) == 0
 
 
 @cocotb.test()
-async def cocotb_lock_detect_fine_catch_reads_its_own_longer_average(dut):
-    """catch_fine follows af = af + v - af/2^LKF reaching -T_CATCH_F 2^LKF (8 words, -16 here),
-    beside the 4-word catch: a short run of votes down catches the short average only, a
-    steady pull catches both; avg_clear clears af; votes up never catch."""
+async def cocotb_lock_detect_fine_catch_reads_its_own_longer_sum(dut):
+    """catch_fine follows af = the sum of the last 2^LKF = 8 words reaching -T_CATCH_F 2^LKF = -16,
+    beside the 4-word catch: a short run of votes down catches the short sum only, a steady pull
+    catches both; avg_clear clears af; votes up never catch."""
     await _start(dut, LD_IN)
-    a = af = 0
-    for n in range(4):                      # -6 a word: a = -6, -10, -13 catches, af = -6, -11, -15, -19 catches
+    vs = []
+    for n in range(4):                      # -6 a word: a = -6, -12 catches; af = -6, -12, -18 catches
         await _cycle(dut, ph_run=1, v=-6)
-        a, af = a - 6 - (a >> 2), af - 6 - (af >> 3)
-        assert int(dut.catch.value) == int(a <= -12), (n, a)
-        assert int(dut.catch_fine.value) == int(af <= -16), (n, af)
+        vs.append(-6)
+        assert int(dut.catch.value) == int(_box(vs, 4) <= -12), (n, vs)
+        assert int(dut.catch_fine.value) == int(_box(vs, 8) <= -16), (n, vs)
     assert (int(dut.catch.value), int(dut.catch_fine.value)) == (1, 1)
     await _cycle(dut, avg_clear=1)
     await _cycle(dut, avg_clear=0, v=0)
     assert (int(dut.catch.value), int(dut.catch_fine.value)) == (0, 0)
-    a = af = 0
-    for n in range(3):                      # a run of three words of -6: a = -13 catches, af = -15 does not
-        await _cycle(dut, ph_run=1, v=-6)
-        a, af = a - 6 - (a >> 2), af - 6 - (af >> 3)
-    assert (a, af) == (-13, -15)
+    vs = []
+    for n in range(2):                      # a run of two words of -7: a = -14 catches, af = -14 does not
+        await _cycle(dut, ph_run=1, v=-7)
+        vs.append(-7)
+    assert (_box(vs, 4), _box(vs, 8)) == (-14, -14)
     assert (int(dut.catch.value), int(dut.catch_fine.value)) == (1, 0)
-    for n in range(12):                     # then -3 a word: af falls to -16 and catches
-        await _cycle(dut, ph_run=1, v=-3)
-        a, af = a - 3 - (a >> 2), af - 3 - (af >> 3)
-        assert int(dut.catch_fine.value) == int(af <= -16), (n, af)
-    assert int(dut.catch_fine.value) == 1
+    for n in range(8):                      # then -1 a word: af reaches -16 at the second word
+        await _cycle(dut, ph_run=1, v=-1)
+        vs.append(-1)
+        assert int(dut.catch_fine.value) == int(_box(vs, 8) <= -16), (n, vs)
+        assert int(dut.catch.value) == int(_box(vs, 4) <= -12), (n, vs)
     await _cycle(dut, ph_run=0)
     for _ in range(16):                     # v = +4: the other way, no catch
         await _cycle(dut, ph_run=1, v=4)
         assert int(dut.catch_fine.value) == 0
+
+
+async def _steady(dut, v: int, words: int) -> dict:
+    """Steady votes v a word from a cleared sum, lock watched (the code held): the first word
+    (counted from 1) at which catch, catch_fine and lost are seen, None for never."""
+    await _cycle(dut, ph_run=0, lock_run=0, v=0, i_code=100)
+    await _cycle(dut, ph_run=1, lock_run=1, v=0, i_code=100)     # the watch takes its reference
+    first = {"catch": None, "catch_fine": None, "lost": None}
+    for n in range(1, words + 1):
+        await _cycle(dut, v=v)
+        for k in first:
+            if first[k] is None and int(getattr(dut, k).value):
+                first[k] = n
+    return first
+
+
+@cocotb.test()
+async def cocotb_lock_detect_known_answers_at_steady_votes_in_both_signs(dut):
+    """At the design's own parameters (2^LK = 8, T_CATCH 4; 2^LKF = 32, T_CATCH_F 3; T_LOST 6,
+    N_LOST 64): steady -3 votes a word never catches (its 8-word sum stays at -24, over -32) and
+    the fine catch comes at word 32 (-96); -4 catches at word 8 (-32) and the fine catch at word
+    24; -6 at words 6 and 16; +3, +4 and +6 never catch; no level of 3 or 4 either way pushes the
+    watch to lost; steady +6 and -6 both lose the lock at word 73 (the 8-word sum reaches 48
+    after 8 words, then 64 words in a row at or above it, read one word late); +5 and -5, whose
+    sums stay at 40, never do."""
+    await _start(dut, LD_IN)
+    got = {v: await _steady(dut, v, 200) for v in (3, -3, 4, -4, 6, -6, 5, -5)}
+    assert got[-3] == {"catch": None, "catch_fine": 32, "lost": None}, got
+    assert got[-4] == {"catch": 8, "catch_fine": 24, "lost": None}, got
+    assert got[3] == {"catch": None, "catch_fine": None, "lost": None}, got
+    assert got[4] == {"catch": None, "catch_fine": None, "lost": None}, got
+    assert got[6] == {"catch": None, "catch_fine": None, "lost": 73}, got
+    assert got[-6] == {"catch": 6, "catch_fine": 16, "lost": 73}, got
+    assert got[5] == {"catch": None, "catch_fine": None, "lost": None}, got
+    assert got[-5]["lost"] is None and got[-5]["catch"] == 7, got
+
+
+def test_lock_detects_defaults_are_the_values_cdr_ctrl_gives_it():
+    """The known answers above run lock_detect at its own defaults: they must be cdr_ctrl's."""
+    import re
+
+    def value(module, name):
+        hits = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)", (RTL / module).read_text(), re.M)
+        assert len(hits) == 1, (module, name, hits)
+        return int(hits[0])
+    for name in ("LK", "T_CATCH", "LKF", "T_CATCH_F", "N_DEAD", "T_LOST", "N_LOST"):
+        assert value("lock_detect.sv", name) == value("cdr_ctrl.sv", name), name
+
+
+@cocotb.test()
+async def cocotb_lock_detect_dead_after_n_dead_words_with_no_vote_and_no_flag(dut):
+    """dead rises after N_DEAD = 64 words in a row with live 0 while dead_run is 1; a live word
+    (a vote bit or a flag) restarts the count, dead_run 0 clears it."""
+    await _start(dut, LD_IN)
+    got = []
+    for n in range(70):
+        await _cycle(dut, dead_run=1, live=int(n == 3))
+        got.append(int(dut.dead.value))
+    assert got.index(1) == 67 and all(got[67:]), got          # 64 quiet words after the live one at 3
+    await _cycle(dut, dead_run=1, live=1)
+    assert int(dut.dead.value) == 0
+    for n in range(30):
+        await _cycle(dut, dead_run=1, live=0)
+    await _cycle(dut, dead_run=0, live=0)
+    assert int(dut.dead.value) == 0
+    for n in range(63):
+        await _cycle(dut, dead_run=1, live=0)
+        assert int(dut.dead.value) == 0
+    await _cycle(dut, dead_run=1, live=0)
+    assert int(dut.dead.value) == 1
 
 
 @cocotb.test()
@@ -618,8 +725,8 @@ async def cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lo
 
 @pytest.mark.parametrize("test", [
     "cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag_restarts",
-    "cocotb_lock_detect_catch_when_the_vote_average_reaches_minus_t_catch",
-    "cocotb_lock_detect_fine_catch_reads_its_own_longer_average",
+    "cocotb_lock_detect_catch_when_the_vote_sum_reaches_minus_t_catch",
+    "cocotb_lock_detect_fine_catch_reads_its_own_longer_sum",
     "cocotb_lock_detect_settled_after_n_settle_words",
     "cocotb_lock_detect_check_passes_only_when_both_offsets_are_answered",
     "cocotb_lock_detect_lost_on_a_drift_beyond_m_lost_either_way",
@@ -629,12 +736,21 @@ def test_lock_detect(tmp_path, test):
     _run(tmp_path, "lock_detect", LD_PARAMS, test)
 
 
+@pytest.mark.parametrize("test", [
+    "cocotb_lock_detect_known_answers_at_steady_votes_in_both_signs",
+    "cocotb_lock_detect_dead_after_n_dead_words_with_no_vote_and_no_flag"])
+def test_lock_detect_at_the_designs_parameters(tmp_path, test):
+    _run(tmp_path, "lock_detect", {}, test)
+
+
 # ------------------------------------------------------------------------------------------
 # cdr_ctrl, the whole logic (N_BAND = 3, N_FLOCK = 4, N_SETTLE = 4, W_CHECK = 4, T_CHECK = 2,
-# N_SAT_DN = 4, N_RETRY = 1): the band walk, band 3, a quiet top, the escape after failed checks
+# N_SAT_DN = 4, N_RETRY = 1, N_RESTART = 3, SWEEP_MAX = 16, N_DEAD 64 as designed): the band walk,
+# band 3, a quiet top, the escape after failed checks, the dead input, the restart count, the wrap
 
 CC_SOURCES = ("cdr_ctrl.sv", "band_select.sv", "freq_loop.sv", "phase_loop.sv", "lock_detect.sv")
-CC_PARAMS = {"N_BAND": 3, "N_FLOCK": 4, "N_SETTLE": 4, "W_CHECK": 4, "T_CHECK": 2, "N_SAT_DN": 4, "N_RETRY": 1}
+CC_PARAMS = {"N_BAND": 3, "N_FLOCK": 4, "N_SETTLE": 4, "W_CHECK": 4, "T_CHECK": 2, "N_SAT_DN": 4, "N_RETRY": 1,
+             "N_RESTART": 3, "SWEEP_MAX": 16}
 CC_IN = dict(data=0, up=0, dn=0, fd_up=0, fd_dn=0, en=0, warm=0, init_band=0, init_code=0)
 
 
@@ -724,7 +840,86 @@ async def cocotb_cdr_ctrl_two_failed_checks_after_a_hand_over_restart_the_freque
     assert abs(code - codes[clear_at - 1]) <= 3, (code, codes[clear_at - 3:clear_at + 1])
 
 
+@cocotb.test()
+async def cocotb_cdr_ctrl_a_dead_input_waits_and_the_datas_return_starts_a_cold_acquisition(dut):
+    """With a vote in every word except a stretch of none: N_DEAD = 64 words with no vote and no
+    flag go to WAIT (state 10: lock 0, fd_en 0, cal_fail 0, band 2 code 0), which holds while the
+    line is quiet (300 words here, longer than any restart); the first word with a vote starts a
+    cold acquisition (CLEAR, then the band selection at band 2 code 0)."""
+    await _start(dut, CC_IN)
+    await _cycle(dut, en=1, warm=1, init_band=1, init_code=100)
+    for _ in range(30):                                       # votes: the data are there
+        await _cycle(dut, warm=0, up=0x0101, dn=0x1010)
+    assert _cc(dut)[0] not in (10, 8), _cc(dut)
+    seen = []
+    for n in range(300):
+        await _cycle(dut, up=0, dn=0)
+        seen.append(_cc(dut))
+    first = next(i for i, x in enumerate(seen) if x[0] == 10)
+    assert first == 64, (first, seen[60:68])                  # 64 quiet words, then WAIT
+    assert all(x == (10, 2, 0, 0, 0, 0) for x in seen[first:]), seen[first:first + 4]
+    await _cycle(dut, up=0x0001, dn=0)                        # a vote: the data are back
+    assert _cc(dut)[0] == 1 and _cc(dut)[1:3] == (2, 0), _cc(dut)
+    states = []
+    for _ in range(4):
+        await _cycle(dut, up=0x0101, dn=0x1010)
+        states.append(_cc(dut)[0])
+    assert 2 in states, states                                # cold: the band selection
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_restarts_end_in_cal_fail_after_n_restart(dut):
+    """Votes that never catch (one up a word: the data there, the sweep never fought) from a warm
+    start at band 2: each sweep runs SWEEP_MAX = 16 LSB and restarts cold; the restart after
+    N_RESTART = 3 of them is FAIL (cal_fail 1, lock 0), held until en falls; en low clears the
+    count."""
+    await _start(dut, CC_IN)
+    await _cycle(dut, en=1, warm=1, init_band=2, init_code=10)
+    states = []
+    for n in range(6000):
+        await _cycle(dut, warm=0, up=0x0001, dn=0)
+        states.append(_cc(dut)[0])
+        if states[-1] == 8:
+            break
+    seq = [states[0]] + [x for i, x in enumerate(states[1:], 1) if x != states[i - 1]]
+    assert seq[-1] == 8 and _cc(dut)[5] == 1 and _cc(dut)[4] == 0, seq
+    restarts = sum(1 for a, b in zip(seq, seq[1:]) if a == 4 and b == 1)
+    assert restarts == 3, seq
+    for _ in range(20):
+        await _cycle(dut, up=0x0001)
+        assert _cc(dut)[0] == 8
+    await _cycle(dut, en=0)
+    await _cycle(dut, en=1, warm=1, init_band=2, init_code=10)
+    for _ in range(40):
+        await _cycle(dut, warm=0, up=0x0001)
+        assert _cc(dut)[0] != 8
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_after_a_wrap_the_band_above_hands_over_at_its_bottom_on_dn_pushes(dut):
+    """A sweep with no catch from band 1 wraps to band 2 (CLEAR, then the frequency loop at band 2
+    code 0); there, dn flags only (the data's runs, no up) push at the bottom: after N_SAT_DN = 4
+    pushes the logic hands over at band 2 code 0 (SWEEP in band 2) and never moves back down to
+    band 1."""
+    await _start(dut, CC_IN)
+    await _cycle(dut, en=1, warm=1, init_band=1, init_code=250)
+    seen = []
+    for n in range(400):
+        st = _cc(dut)[0]
+        fd = st == 3 and _cc(dut)[1] == 2                     # dn flags in band 2's frequency loop
+        await _cycle(dut, warm=0, up=0x0001, dn=0, fd_dn=int(fd), fd_up=0)
+        seen.append(_cc(dut))
+    i_wrap = next(i for i, x in enumerate(seen) if x[0] == 3 and x[1] == 2)
+    after = seen[i_wrap:]
+    i_sweep = next(i for i, x in enumerate(after) if x[0] == 4)
+    assert after[i_sweep][1:3] == (2, 0) and 4 <= i_sweep <= 8, after[:i_sweep + 1]
+    assert all(x[1] == 2 and x[5] == 0 for x in after[:i_sweep + 1]), after[:i_sweep + 1]
+
+
 @pytest.mark.parametrize("test", [
+    "cocotb_cdr_ctrl_a_dead_input_waits_and_the_datas_return_starts_a_cold_acquisition",
+    "cocotb_cdr_ctrl_restarts_end_in_cal_fail_after_n_restart",
+    "cocotb_cdr_ctrl_after_a_wrap_the_band_above_hands_over_at_its_bottom_on_dn_pushes",
     "cocotb_cdr_ctrl_cold_start_tests_each_bands_bottom_from_the_top_down",
     "cocotb_cdr_ctrl_a_warm_start_at_band_3_runs_in_band_2",
     "cocotb_cdr_ctrl_a_quiet_top_of_a_lower_band_moves_up_and_hands_over_there",

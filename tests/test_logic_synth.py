@@ -21,7 +21,7 @@ def test_cdr_ctrl_synthesises_with_no_latch_and_no_multiple_driver():
 
 @pytest.mark.parametrize("old,new", [
     # a latch: code not assigned in IDLE/CLEAR
-    ("            S_IDLE, S_CLEAR: begin\n                code = warm_code;\n", "            S_IDLE, S_CLEAR: begin\n"),
+    ("            S_IDLE, S_CLEAR, S_WAIT: begin\n                code = warm_code;\n", "            S_IDLE, S_CLEAR, S_WAIT: begin\n"),
     # a second driver of one net
     ("    assign pl_sweep      = (st == S_SWEEP) && !catch_now;\n",
      "    assign pl_sweep      = (st == S_SWEEP) && !catch_now;\n    assign pl_sweep      = (st == S_LOCK);\n"),
