@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
-.PHONY: help setup lane model logic logic-synth flow layout-plot test unit signoff pending results plots channel-plots \
+.PHONY: help setup lane model logic logic-synth logic-lint flow layout-plot test unit signoff pending results plots channel-plots \
 	eye-plot model-plots ring mismatch corners-cross frontend fd datapath wires2x margins fd-rates fd-seeds iref-ends
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -32,13 +32,16 @@ logic: setup  ## the logic's self-checking bench and reset test around the model
 logic-synth:  ## synthesis of rtl/ with yosys: fails on a latch or a multiple driver
 	yosys -q -s rtl/synth.ys
 
+logic-lint:  ## verilator --lint-only -Wall on rtl/ (cdr_ctrl the top): fails on any warning (make unit runs it too, tests/test_logic_lint.py)
+	verilator --lint-only -Wall --top-module cdr_ctrl rtl/cdr_ctrl.sv rtl/band_select.sv rtl/freq_loop.sv rtl/phase_loop.sv rtl/lock_detect.sv
+
 flow: setup  ## cdr_ctrl through the stock OpenROAD flow (asap7) and its timing at slow and fast, in build/flow
 	$(PY) -m skacq.flow --cores $(JOBS)
 
 layout-plot:  ## doc/plots/layout.png from the routed cdr_ctrl of the last signoff run (or of make flow)
 	$(PYTHON_EXE) flow/plot_layout.py $$(ls -d build/signoff/skacq/spec/flow/tt/work build/flow/work 2>/dev/null | head -1) doc/plots/layout.png
 
-unit: setup  ## the unit tests of the measurements, model, logic, channel, transmitter, ring search, lane arithmetic and results table
+unit: setup  ## the unit tests (the logic's verilator lint among them) of the measurements, model, logic, channel, transmitter, ring search, lane arithmetic and results table
 	$(PY) -m pytest -q
 
 signoff:  ## signoff run, whole, on every configuration in signoff/ (minutes: run it in the background)
