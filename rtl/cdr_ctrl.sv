@@ -88,7 +88,7 @@
 // counts one; the restart after N_RESTART of them goes to FAIL instead. The count clears when
 // lock rises (a lost lock starts a new acquisition with the count at 0), in WAIT, and with en low
 // or reset. N_RESTART = 8: on the link model with the 30 starts of skacq.acquire.default_starts
-// no start took more than 2 restarts before its lock (tt, ss, ff 0 C and ss 100 C: scratch fits
+// no start took more than 2 restarts before its lock (tt, ss, ff, ff 0 C and ss 100 C: scratch fits
 // of the block measurements and lock runs on this design, doc/notes/logic-restarts.md), so 8 is
 // four times the most seen; each restart costs about 100 to 1000 words, so 8 bound an acquisition
 // that can't lock to some 10 us before cal_fail, and a cycle the logic has no other guard

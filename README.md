@@ -27,7 +27,9 @@ frequency lock); the detector's window is set narrower than the channel's lone b
 lock, so it hands over with the clock 3 to 16 % slow, and the phase loop's integral then
 sweeps up until the votes fight the sweep, sweeps again slowly, and checks that the phase holds
 before it raises lock (a failed check, or a sweep that tops a band, starts the frequency loop
-again from there). The datasheet (doc/datasheet.md) has the states, the loop equations, every
+again from there; the restart after eight of them in one acquisition is a calibration failure).
+When the data stop (64 words with no vote and no flag) lock falls and the logic waits for them,
+then trains cold. The datasheet (doc/datasheet.md) has the states, the loop equations, every
 block figure and the lane at each corner.
 
 What stands in for what in the transistor lane: the lane runs the whole transistor slice

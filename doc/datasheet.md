@@ -467,7 +467,10 @@ ff (the ring table's step at the code nearest 4 GHz, spice/ring_stage.sp's heade
 python3 -m skacq.ring --table` on 77a5608; 0.171 to 0.218 % with the wires doubled, ring bench on
 3dd6bbe); the code registers carry 8 fractional bits. Synthesis (`make logic-synth`: yosys 0.69
 with read_slang, `check -assert` before and after `synth`) passes with no latch and no multiple
-driver, 1765 generic cells (run on commit b6fa3cf).
+driver, 2435 generic cells (run on commit 8053cf5; 1765 on b6fa3cf, before the vote sums' 32-word
+register and the dead-input and restart counts). `verilator --lint-only -Wall` on rtl/ (cdr_ctrl
+the top) gives no warning (`make logic-lint`, and a unit test of make test); its two waivers
+(cdr_ctrl's unread data port, phase_loop's saturated top bits) give their reasons in the source.
 
 States (the state output), as rtl/cdr_ctrl.sv's header gives them:
 
@@ -484,12 +487,13 @@ States (the state output), as rtl/cdr_ctrl.sv's header gives them:
                                       │ N_FLOCK = 32 words with no flag (the paper's frequency lock): the hand-over
                                       ▼
  SWEEP (4; fd_en 0): integral swept up K_S a word, proportional step K_P,sweep; at the top of band 0 or 1 ─► CLEAR and
-           FREQ again from the next band's code 0 (warm); at band 2's top, or SWEEP_MAX = 255 LSB with no catch ─► CLEAR (cold);
+           FREQ again from the next band's code 0 (warm, from below: its dn pushes at code 0 hand over there, no move
+           back down); at band 2's top, or SWEEP_MAX = 255 LSB with no catch ─► CLEAR (cold);
            N_TOPPED = 3 such acquisitions in a row ─► FAIL
-                                      │ catch (the votes' 8-word average pulls down by T_CATCH = 3 votes a word): back off K_B
+                                      │ catch (the sum of the last 8 words' votes is -8 T_CATCH or less, T_CATCH = 4 votes a word): back off K_B
                                       ▼
  FINE (9): sweep K_S,fine a word ── FINE_MAX = 12 LSB with no catch ─► SWEEP
-                                      │ fine catch (the votes' 32-word average pulls down by T_CATCH_F = 3 votes a word)
+                                      │ fine catch (the sum of the last 32 words' votes is -32 T_CATCH_F or less, T_CATCH_F = 3)
                                       ▼
  SETTLE (5): N_SETTLE = 32 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
            passed when each is answered by T_CHECK = 12 proportional steps against it. Failed ─► CLEAR, a warm
@@ -498,9 +502,13 @@ States (the state output), as rtl/cdr_ctrl.sv's header gives them:
                                       │ passed
                                       ▼
  LOCK (7): lock 1; a check again when the votes' sign turns over T_REV = 28 times in W_REV = 64 words.
-           Lost (the integral M_LOST = 12 LSB from the lock code, the votes' average T_LOST = 6 a word one way for
-           N_LOST = 64 words, or two failed checks in a row) ─► CLEAR (cold, lock 0)
+           Lost (the integral M_LOST = 12 LSB from the lock code, the votes' 8-word mean T_LOST = 6 a word either way
+           for N_LOST = 64 words, or two failed checks in a row) ─► CLEAR (cold, lock 0)
 
+ any state from CLEAR to LOCK: N_DEAD = 64 words with no vote bit and no flag (the data have stopped) ─► WAIT (10):
+           lock 0, fd_en 0, band 2 code 0, the restart count cleared; the first word with a vote ─► CLEAR (cold)
+ restarts (each wrap, each sweep that tops band 2 or runs SWEEP_MAX, each failed check's restart): the one after
+           N_RESTART = 8 of them ─► FAIL; the count clears when lock rises, in WAIT, and with en low or reset
  FAIL (8): cal_fail 1, lock 0, fd_en 0, band and code held; left only through en low or reset.
 ```
 
@@ -515,6 +523,34 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
 | code | code[n+1] = sat(floor(y[n+1] + e[n])), e[n+1] = frac(y[n+1] + e[n]): a first-order sigma-delta on clk_word that dithers the LSB | 8 fractional bits (FB) |
 | limits | the fine sweep gives up after FINE_MAX, the lock is lost at an integral drift of M_LOST, the coarse sweep gives up after SWEEP_MAX | FINE_MAX = 12 LSB, M_LOST = 12 LSB, SWEEP_MAX = 255 LSB |
 
+- The data stop: lock_detect counts words with no vote bit (no up and no dn in the word) and no
+  frequency flag; 64 in a row (128 ns) say the line is quiet, in any state, and the logic waits
+  (WAIT) with lock low until a word brings a vote, then acquires cold. With data on the line every
+  transition gives a vote whatever the clock does, and the longest vote-free stretch is set by the
+  longest run of equal bits: PRBS7's 7 bits is under half a word, PRBS31's 31 bits at most two
+  whole words with the clock 25 % fast, so at most three words in a row; 64 is over 20 times that.
+  A dead input while acquiring never walks the logic into FAIL: the wait comes long before a
+  restart (the band selection alone waits 48 words a band), and WAIT clears the restart count.
+  The model carries such a gap (skacq.link.Tx's gap_s: the bits inside it sent as zeros, a constant
+  low on the line).
+- The vote averages are true sums of the last 8 and 32 words' votes (a boxcar from a 32-word
+  register of v), so "the mean is -T or less" is exact in both signs; the earlier leak a - a >>> 3
+  rounded towards minus infinity and stalled at -17 for a steady -3 a word (threshold -24), so its
+  catches fired at 4 a word against the sweep and would have at 3 the other way, and the lost-lock
+  test was skewed the same way. With the sums exact, T_CATCH 3 caught by chance and the worst
+  start at tt came to 4.02 us; T_CATCH 4 (the leak's effective level) gave 2.158 / 3.183 / 2.784 /
+  1.988 / 3.803 us at tt / ss / ff / ff 0 C / ss 100 C (scratch fits of the blocks with the lock runs,
+  four attempts in doc/notes/logic-vote-sums.md; the model bench's own figures below).
+- Every retry ends: each restart of an acquisition (a wrap, a sweep that tops band 2 or runs
+  SWEEP_MAX, a failed check's restart) counts, and the one after N_RESTART = 8 is FAIL. The most
+  that a start of the model took before its lock was 2 (doc/notes/logic-restarts.md).
+- A cycle between two bands: with a data rate above band b-1's top and within the detector's dead
+  zone above band b's bottom (possible only where the two overlap by less than the dead zone; the
+  tables' smallest overlap is 14.7 % against a dead zone of up to 12.6 % with doubled wires), band
+  b-1's sweep topped, the frequency loop at band b's bottom saw no up but dn flags from the long
+  runs, moved down to band b-1's top, and went round for ever. A warm start after a wrap is now
+  from below: no move down, and its dn pushes at code 0 hand over to the sweep there. The logic
+  bench's cycle_between_bands case holds it (doc/notes/logic-band-cycle.md).
 - K_I was halved again, 1/64 to 1/128 LSB a vote, when the DAC drawn for matching and the new band
   plan moved the code of 4 GHz at ff: one start on the model took a bit error after lock from the
   locked phase's wander (doc/notes/logic-ki-wander.md, four attempts).
@@ -616,8 +652,18 @@ frequency: cal_fail 1 and lock 0 at the end, lock never raised); track (cold sta
 0.3 UIpp of 5 MHz jitter from word 2500: lock held, no bit error or slip); lost_lock (at word
 2000 the far end restarts at -2 %: lock must fall within 1 us and rise again within 4 us); and
 reset (rst_n low for 4 words at word 1800: lock low in the reset and again within 4 us of its
-release). It prints failures, cases (13 with the reset test), cal_fail_flagged and
-unknown_outputs, and a failing case's reason with the logic's outputs at the word where it failed.
+release); dead_input (cold start at 0 ppm; the transmitter's data stop at 5 us for 1 us, a
+constant low on the line: lock must fall within 1 us, stay low with no cal_fail while the line is
+quiet, and rise again within 4 us of the data's return, held); dead_while_acquiring (the data stop
+0.6 us after a cold start at +300 ppm, for 4 us: no lock and no cal_fail meanwhile, then lock
+within 4 us of their return); and cycle_between_bands (a cold start on a ring table of its own,
+bands 1 and 2 overlapping by 3 %, the data 5.5 % above band 2's bottom and 2.4 % above band 1's
+top, both inside the dead zone of about 7 % at tt: lock within 4 us, held; it went round between
+the bands for ever before the fix). A lock raised in the last 256 words of a judged span is too
+late to judge and counts as no lock (skacq.acquire.JUDGE_WORDS, in the model bench's starts too).
+It prints failures, cases (16 with the reset test), cal_fail_flagged, dead_input_relocks (the
+dead_input cases that pass) and unknown_outputs, and a failing case's reason with the logic's
+outputs at the word where it failed.
 Recorded runs: on the synthetic three-band table at dead zones of about 2, 5 and 9 %, with the
 earlier gains, 0 failures of 13 cases, cal_fail flagged 2, 0 unknown outputs at each, and 10
 failures of 13 with the planted vote-sign slip at the 5 % dead zone
@@ -1098,8 +1144,9 @@ holds figures that miss their limits), but a user of the slice needs them:
   times a word on the model, a slipping one 0.45 to 0.7, and the check starts at 0.44 (the
   two-band design; why checks in a held lock had failed was not found:
   doc/notes/logic-lock-check-reversals.md).
-- The worst lock time is decided by the sweeps' catches, vote averages against a 3-vote
-  threshold (8 words for the coarse sweep, 32 for the fine one), which a sweep can pass without a
+- The worst lock time is decided by the sweeps' catches, vote sums against a threshold (the mean
+  of the last 8 words at -4 votes a word for the coarse sweep, of the last 32 at -3 for the fine
+  one; exact sums since 8053cf5, leaky averages before), which a sweep can pass without a
   catch and which can fire by chance below the data rate, where the votes of a slipping loop lean
   down by 0.5 to 2.4 votes a word: the worst start is always one of those, and the worst lock
   time moved by about a microsecond between neighbouring designs of the logic

@@ -22,7 +22,7 @@ skacq.acquire.lock_runs with cdr_ctrl's parameters overridden in the build):
    the coarse catch at a mean of exactly -3 comes by chance on the way up, and the fine sweep from
    K_B below it starts too near the rate to settle before its check.
 2. T_CATCH_F 4 (T_CATCH 3): tt 3.140 us. Not taken: 1 better, but the coarse catch as in 1.
-3. T_CATCH 4, T_CATCH_F 3: tt 2.158 us, ss 3.183 us, ff 0 C 1.988 us, ss 100 C 3.803 us, no false
+3. T_CATCH 4, T_CATCH_F 3: tt 2.158 us, ss 3.183 us, ff 2.784 us, ff 0 C 1.988 us, ss 100 C 3.803 us, no false
    lock and no start unlocked at any. Taken: 4 is the level the leak's catch had at a steady
    pull (its stall at -4 a word was -25..-28, under -24).
 4. T_CATCH 4, T_CATCH_F 4: tt (not read), ss 100 C 4.400 us. Not taken.
