@@ -13,6 +13,12 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/cdr_ctrl.sv $(FLOW_DIR)/../rtl/band_se
                        $(FLOW_DIR)/../rtl/freq_loop.sv $(FLOW_DIR)/../rtl/phase_loop.sv \
                        $(FLOW_DIR)/../rtl/lock_detect.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+# No full-adder cells: the platform's adder map (ADDER_MAP_FILE) puts asap7's FAx1 into the vote
+# sums, and the stock post-CTS hold repair then stopped on one of them ("ODB-1200
+# InsertBufferBeforeLoads: Load pin .../SN is not connected to net ...", a known fault of the
+# resizer with that cell's SN pin) once the logic held a 32-word register of the votes: the adders
+# are left to the generic mapping (doc/notes/flow-adder-cells.md).
+export ADDER_MAP_FILE =
 # The SDC's path under a name of the project's: the flow unsets SDC_FILE before POST_CTS_TCL.
 export SKACQ_SDC = $(FLOW_DIR)/constraint.sdc
 
