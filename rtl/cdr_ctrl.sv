@@ -90,9 +90,9 @@
 // or reset. N_RESTART = 8: on the link model with the 30 starts of skacq.acquire.default_starts
 // no start took more than 2 restarts before its lock (tt, ss, ff, ff 0 C and ss 100 C: scratch fits
 // of the block measurements and lock runs on this design, doc/notes/logic-restarts.md), so 8 is
-// four times the most seen; each restart costs about 100 to 1000 words, so 8 bound an acquisition
-// that can't lock to some 10 us before cal_fail, and a cycle the logic has no other guard
-// against ends there.
+// four times the most seen; each restart costs about 100 to 1000 words (a full sweep of a band
+// 1020), so 8 bound an acquisition that can't lock to under about 20 us before cal_fail, and a
+// cycle that the logic has no other guard against ends there.
 // en low in any state -> IDLE.
 //
 // Ports (all on the rising edge of clk = clk_word; inputs read at that edge):

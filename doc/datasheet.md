@@ -701,6 +701,9 @@ Choices, and why:
 - Die: a square core at 40 % utilisation (about 25 by 25 um), which leaves room for the tree
   and the hold buffers. Hold is repaired with a 10 ps margin after the tree, with the SDC read
   again once the tree is built.
+- No full-adder cells (ADDER_MAP_FILE empty): with the platform's adder map, the stock hold
+  repair after the tree stopped on an FAx1's SN pin (ODB-1200, a known fault of the resizer)
+  once the logic held a 32-word register of the votes (doc/notes/flow-adder-cells.md).
 
 <!-- flow:begin -->
 The flow bench of `signoff run signoff/skacq.toml` on a clean clone of commit 6ead29d (the CI
@@ -730,6 +733,13 @@ than that of 4cbdd1a (2,228). The same flow on
 b6fa3cf (the halved gains, the words' -max at 60 ps; `signoff sim signoff/skacq.toml flow`) gave
 +0.1267 / +0.0374 / +0.7207 / +0.0099 ns and 2,292 cells.
 <!-- flow:end -->
+
+The logic of ed7ea21 (the dead-input wait, the exact vote sums with their 32-word register, the
+restart count) with no adder cells, `python3 -m skacq.flow --cores 2` on ed7ea21 with the flow
+configuration of the next commit: routed with 0 violations, 2.000 ns, 5 % derate; worst setup
+slack +0.3618 / +0.6081 ns and hold slack +0.0349 / +0.0073 ns at slow / fast; 3,723 cells,
+440.1 um2, a die of 1073 um2 at 46.95 % of the core; 1.78 / 2.58 mW; 1303 CPU s, 1073 s (2
+threads, beside a model bench). The table above is the CI run's and is not yet of this logic.
 
 ![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on 6ead29d (make layout-plot)](plots/layout.png)
 
@@ -898,16 +908,50 @@ areas on every device), the training, lock and jitter tolerance on the model wit
   lock), which it had missed with the logic before the fine sweep's own catch (5.609 us and one
   false lock on 4cbdd1a: doc/notes/logic-fine-catch.md). The trained codes, and so every lane
   figure, are those of the run on 4cbdd1a at every point; the training's lock times moved.
+  (Those lock rows were of the run on 6ead29d; a later run at the same points on 59e1837 gave
+  4.566 us at ff 0 C and 4.579 us at ss 100 C, against 4 us.)
+
+The model bench on commit ed7ea21 (the logic with the dead-input wait, the exact vote sums with
+T_CATCH 4, the restart count and the wrap from below), one run a point, alone at its corner:
+`signoff sim signoff/skacq.toml model --corner tt` (its tt point), and `python3 -m skacq.lane
+--bench model` with SIGNOFF_CORNER and a header of signoff's form ($SIGNOFF_HEADER: the corner's
+model card, temperature, vdd and parameters) at ss, ff, ff 0 C, ss 100 C and ss with every wire
+load doubled (cwire 0.3 fF); the lane was not rerun:
+
+| | tt | ss | ff | ff 0 C | ss 100 C | ss, wires doubled |
+|---|---|---|---|---|---|---|
+| lock from 30 starting points, worst (start), model | 2.158 us (warm_b0_c0_-300ppm) | 3.183 us (warm_b0_c0_+0ppm) | 2.784 us (warm_b1_c0_+300ppm) | 1.988 us (warm_b2_c0_+300ppm) | 3.803 us (warm_b0_c0_+0ppm) | 3.972 us (warm_b0_c255_+300ppm) |
+| starts / false locks / starts that did not lock, model | 30 / 0 / 0 | 30 / 0 / 0 | 30 / 0 / 0 | 30 / 0 / 0 | 30 / 0 / 0 | 30 / 0 / 0 |
+| first hand-over, the clock slow of the data rate by, model | 6.91 to 16.28 % | 8.71 to 19.06 % | 4.31 to 14.42 % | 4.46 to 11.09 % | 9.92 to 25.65 % | 12.42 to 20.70 % |
+| jitter tolerance at 5 MHz, estimate at 1e-12, model | 1.5 UIpp | 1.2 UIpp | 1.5 UIpp | 1.5 UIpp | 1.2 UIpp | 1.2 UIpp |
+| its assumptions: clock RJ / input-referred noise / proportional step | 0.0100 UI rms / 1.323 mV rms / 2115 ppm | 0.0100 UI rms / 1.153 mV rms / 1833 ppm | 0.0100 UI rms / 1.626 mV rms / 2353 ppm | 0.0100 UI rms / 1.368 mV rms / 2181 ppm | 0.0100 UI rms / 1.379 mV rms / 1777 ppm | 0.0100 UI rms / 1.135 mV rms / 1655 ppm |
+| block measurements' CPU s / bench CPU s | 916 / 992 | 1003 / 1075 | 972 / 1036 | 1023 / 1082 | 714 / 782 | 897 / 962 |
+
+- Every lock row is met at every point, the two pairings that the corners leave out among them
+  (lock_time_ff_cold 1.988 us, lock_time_ss_hot 3.803 us), and with the wires doubled at ss
+  (3.972 us against 4 us: a margin of 0.7 %; 5.626 us on 6ead29d). No start of any point took
+  more than 2 restarts before its lock (doc/notes/logic-restarts.md).
+- The jitter tolerance is 1.5 UIpp at tt, ff and ff 0 C and 1.2 UIpp at ss, ss 100 C and ss
+  with doubled wires: the search's 2.0 UIpp, which passed on 6ead29d, now slips (37 slips and 71
+  bit errors in its 500 words at tt, lock held). The proportional step alone slews about 1 UIpp
+  at 5.4 MHz at tt (the bandwidth bullet of the logic's section); at 2.0 UIpp the loop leans on
+  its integral, and the step at the lock code is a little smaller than on 6ead29d (2115 against
+  2140 ppm at tt, 1833 against 1925 at ss). Why 2.0 passed before and not now was not looked
+  into further.
 - The jitter tolerance is the largest amplitude of the search that passed with every smaller
-  one: every amplitude passed at every point, up to the search's largest, 2.0 UIpp, so the
-  figure is a floor. No amplitude above it was run.
+  one: in the run of the table every amplitude passed at every point, up to the search's largest,
+  2.0 UIpp, so the figure was a floor. No amplitude above it was run.
 - The eye is largest at ss, where the CTLE's gain is highest (main cursor 176.7 mV against 138.7
   at tt and 102.9 at ff), and smallest at ff: 183.2 mVppd, 31 % over the 140 mVppd of
   eye_height_corners.
 - The logic bench (no corner, around the model fitted at tt by its own block measurements, 1002
   CPU s in the same run): 13 cases, 0 failures, cal_fail raised and lock low in the two cases of
   a rate outside the bands, no X or Z output after reset in Icarus. The planted vote-sign slip
-  turned its failures row to a fail (the run's faults check: 10 failures).
+  turned its failures row to a fail (the run's faults check: 10 failures). On ed7ea21 (`signoff
+  sim signoff/skacq.toml logic --corner tt`, 868 CPU s): 16 cases, 0 failures, cal_fail_flagged
+  2, dead_input_relocks 1 (lock fell 0.176 us after the data stopped and rose 1.07 us after they
+  returned), unknown_outputs 0; cycle_between_bands locked in 3.30 us; the rows logic_rate_cases
+  and logic_rate_step are not measured (the continuous-rate cases are not built).
 
 So 0 errors in a few hundred bits says that the lane carries data at the trained code, not that
 its error rate is low: the run is far too short for that, and no error rate is claimed from the

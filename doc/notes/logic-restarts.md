@@ -23,6 +23,8 @@ change (T_CATCH 4):
 | ff 0 C | 1.988 | 1 | 1 |
 | ss 100 C | 3.803 | 18 | 2 |
 
-N_RESTART = 8 is four times the most seen. The model bench's own runs on the commit are in the
-datasheet. The unit test (tests/test_logic_rtl.py, N_RESTART 3, SWEEP_MAX 16) checks that the
+N_RESTART = 8 is four times the most seen. The model bench's own runs on ed7ea21 gave the same
+worst lock times at every point (the same block measurements), and their traces the same counts:
+at most 1 restart at tt and ff 0 C, 2 at ss, ff, ss 100 C and at ss with doubled wires (3.972 us
+there, 15 starts with a restart). The unit test (tests/test_logic_rtl.py, N_RESTART 3, SWEEP_MAX 16) checks that the
 fourth restart is FAIL and that en low clears the count.

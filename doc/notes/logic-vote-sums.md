@@ -27,4 +27,7 @@ skacq.acquire.lock_runs with cdr_ctrl's parameters overridden in the build):
    pull (its stall at -4 a word was -25..-28, under -24).
 4. T_CATCH 4, T_CATCH_F 4: tt (not read), ss 100 C 4.400 us. Not taken.
 
-The model bench's own figures on the commit are in the datasheet.
+The model bench on ed7ea21 (attempt 3 as committed) gave the same figures: 2.158 / 3.183 /
+2.784 / 1.988 / 3.803 us at tt / ss / ff / ff 0 C / ss 100 C and 3.972 us at ss with doubled
+wires, every start locked, no false lock; jitter tolerance 1.5 / 1.2 / 1.5 / 1.5 / 1.2 / 1.2 UIpp
+(the datasheet's model table).
