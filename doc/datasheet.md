@@ -572,8 +572,9 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   went from 3.075 / 2.896 / 3.343 us to 2.845 / 2.323 / 2.776 us at tt / ss / ff, from 3.530 to
   3.632 us at ff 0 C, from 5.609 us with one false lock to 3.471 us at ss 100 C, and with doubled
   wires at ss from 6.102 us with 3 starts unlocked to 5.626 us with all 30 locked (still over the
-  4 us row: signoff/pending); eleven attempts in doc/notes/logic-fine-catch.md. The model bench's
-  own figures are in the results table.
+  4 us row then; 3.972 us with the logic of ed7ea21); eleven attempts in
+  doc/notes/logic-fine-catch.md. The model bench's own figures are in the results table and, for
+  ed7ea21, in the model table of the lane and model section.
 - Fractional bits and a sigma-delta, not a wider DAC: the idac stays 8 bits (its monotonic steps
   were hard enough to hold over the corners). One code held for a word moves the phase by 16 UI x
   0.213 % = 0.034 UI at tt (0.031 at ss, 0.037 at ff), inside the eye; the dither's phase error
@@ -1085,7 +1086,10 @@ loads doubled; each from its own log):
   (warm_b1_c0_-300ppm) misses the 4 us row, with 6 of 30 starts over 4 us: the detector's dead
   zone there is 12.63 % (7.34 % at 1x), the hand-over lands 16 to 20 % slow, and the coarse sweep
   catches by chance on its way up (doc/notes/logic-fine-catch.md; signoff/pending:
-  wires2x-ss-training). signoff sim exited 1 for that row and the stretch row alone.
+  wires2x-ss-training). signoff sim exited 1 for that row and the stretch row alone. With the
+  logic of ed7ea21 the model at ss with doubled wires met it: 3.972 us, every start locked, no
+  false lock, 1.2 UIpp (the model bench at that point alone, in the model section above; the
+  table above is still the run on 6ead29d, and make wires2x was not rerun).
 
 ![Each row's margin at 1x and 2x wire load, worst corner, as a share of its limit (make margins)](plots/margins.png)
 
@@ -1195,8 +1199,9 @@ holds figures that miss their limits), but a user of the slice needs them:
   down by 0.5 to 2.4 votes a word: the worst start is always one of those, and the worst lock
   time moved by about a microsecond between neighbouring designs of the logic
   (doc/notes/logic-ff-false-catch.md, doc/notes/logic-fine-catch.md). With doubled wires at ss it
-  misses the 4 us row (5.626 us, signoff/pending). A catch that reads the votes' run against the
-  sweep, not their average, was not tried.
+  missed the 4 us row on 6ead29d (5.626 us); on ed7ea21 it meets it by 0.7 % (3.972 us, the
+  model bench at ss with cwire 0.3 fF). A catch that reads the votes' run against the sweep, not
+  their mean, was not tried.
 - The frequency detector's flag rates on transistors are one 16 ns sweep a corner: a few pulses
   an offset, and no up at all below +15 %. That is too few for a rate curve. The model's curve
   stands on the measured windows and din's lone bits, and is checked against the transistors by
