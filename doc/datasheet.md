@@ -930,7 +930,10 @@ load doubled (cwire 0.3 fF); the lane was not rerun:
 
 - Every lock row is met at every point, the two pairings that the corners leave out among them
   (lock_time_ff_cold 1.988 us, lock_time_ss_hot 3.803 us), and with the wires doubled at ss
-  (3.972 us against 4 us: a margin of 0.7 %; 5.626 us on 6ead29d). No start of any point took
+  (3.972 us against 4 us: a margin of 0.7 %; 5.626 us on 6ead29d). `signoff sim
+  signoff/skacq.toml model --corner ff --at temp=0` (and `--corner ss --at temp=100`, and the ss
+  point of `--corner ss --at cwire=0.3e-15`) on 02c5b83, the same logic, gave the same figures
+  and held lock_time_ff_cold, lock_time_ss_hot and their false-lock and unlocked rows met. No start of any point took
   more than 2 restarts before its lock (doc/notes/logic-restarts.md).
 - The jitter tolerance is 1.5 UIpp at tt, ff and ff 0 C and 1.2 UIpp at ss, ss 100 C and ss
   with doubled wires: the search's 2.0 UIpp, which passed on 6ead29d, now slips (37 slips and 71
