@@ -54,36 +54,49 @@ doc/notes/mismatch-bench.md). The tails are picked out by the cell's ports, not
 by name: every transistor of ring_stage with its gate on vbn, which must have its source and bulk
 on vss (tail_lines refuses another tail, so a redesign that changes it fails the bench, it is not
 measured wrong). bias_gen and idac are copied whole, whatever devices they hold.
-The codes come from DC operating points in a `.control` loop with `alter` on the code sources (as
-benches/blocks/idac_dnl.sp does), with reltol 1e-5 (idac_dnl's note: ngspice's default 1e-3
-accepts branch currents about 0.1 % off, about an LSB, and read steps of 0.61 to 1.39 LSB where
-1e-5 read 0.81 to 1.01). Seeds may sit side by side in one deck sharing the code sources
-(--seeds-per-deck), but one seed a deck costs least and converges best (SEEDS_PER_DECK), and the
-decks run --jobs side by side. Each op tries the methods of OP_LADDER until one converges and marks
-its code; a code that none converges, or a current that is not finite, fails the bench
-(read_dac_table). A seed whose current falls or is flat over the codes gives its failing DNL
-(dnl), not a crash.
+The codes come from one `.dc` sweep a seed (dac_sweep_deck): a bench source Vcode swept 0 to 255
+by 1, each code line a B source of the bench deck at 0 or vdd (bit i of the code, SWEEP_BIT) behind
+R_CODE_OHM, with reltol 1e-5 (idac_dnl's note: ngspice's default 1e-3 accepts branch currents about
+0.1 % off, about an LSB, and read steps of 0.61 to 1.39 LSB where 1e-5 read 0.81 to 1.01). Each
+point starts from the solution of the code before, where an op from nothing took about 100 Newton
+iterations; at a point whose continuation fails (the large carries) ngspice falls back to its own
+whole op procedure. Against one op a code (dac_deck: a `.control` loop with `alter` on the code
+sources, as benches/blocks/idac_dnl.sp, each op trying OP_LADDER until one converges) the sweep
+read every step of seeds 0, 1, 24 and 40 at ss and of seeds 0, 24, 25 and 40 at tt within 6e-4
+LSB (the tail currents within 1.4e-6 of each other), each DNL end within 3.4e-4 LSB at the same
+code, at 1.6 to 12.5 CPU s a seed against 12.5 to 25.7 (doc/notes/mismatch-bench.md, section 8).
+A deck whose sweep fails (an ngspice error or a table short of codes) runs again one op a code
+(run_dac), and the bench says so on stderr; --dac-method op takes the op loop throughout. Seeds may
+sit side by side in one deck sharing the code sources (--seeds-per-deck), but one seed a deck
+costs least and converges best (SEEDS_PER_DECK), and the decks run --jobs side by side. A code
+that no method converges, or a current that is not finite, fails the bench (read_dac_table). A
+seed whose current falls or is flat over the codes gives its failing DNL (dnl), not a crash. The
+DAC part runs wherever a locked row judges one of its figures (dac_needed): at tt, ss and ff, not
+at the point ss 100 C, where only band 0's bottom is judged.
 
 The ring's band ends (over RING_SEEDS seeds): skacq.ring's clock-path deck (clock_path_deck with
 the seed's copies in place of the cells, measure_clock, band_figures), run only at the codes and
-bands that the locked rows need at the corner (ring_points: read from the locked rows whose
-figure is mismatch.ring_*): ring_fmax_ghz (band 2 code 255) and ring_fmin_ghz (band 0 code 0) at
-ss, ring_overlap_pct (all six runs) at ff; at tt no ring row is named, so the ring part does not
-run there and its figures are not printed. signoff run judges each row at the corners the row
-names only (`signoff sim ... --corner C` is another matter: it holds every row of the bench at C,
-and at tt it listed the four ring rows as not measured; doc/notes/mismatch-bench.md). --ring-runs
+bands that the locked rows judge at this run (figures_at and ring_points, from the locked rows
+whose figure is mismatch.ring_*, at the corners they name and at their `at` point: figures_held):
+ring_fmax_ghz (band 2 code 255) and ring_fmin_ghz (band 0 code 0) at ss, ring_overlap_pct (all six
+runs) at ff, ring_fmin_ghz alone (band 0 code 0) in the run at ss with temp 100
+(ring_low_third_band_seeds_hot); at tt no ring row is named, so the ring part does not run there
+and its figures are not printed. A row with no `at` holds at its corners' own conditions only, one
+with `at` only in the run that signoff makes at that point ($SIGNOFF_TEMP and the other
+$SIGNOFF_<NAME>: run_conditions). signoff run judges each row at its own corners and points
+(`signoff sim ... --corner C` is another matter: it holds every row of the bench at C, and at tt
+it listed the four ring rows as not measured; doc/notes/mismatch-bench.md). --ring-runs
 all runs all six at any corner. A run's length is t_run_s' (the code 0 runs as
 skacq.ring.T_RUN_BAND_S, the code 255 runs shorter: T_RUN_TOP_S' note). A seed whose ring does not
 oscillate at a point (skacq.ring.TooFewEdges after the longer runs), whose clock can't be measured
 there, or whose band has no tuning range gives a figure that fails its row (seed_ring_figures: 0 GHz for its highest band end,
 NO_LOW_END_GHZ for its lowest, 0 % overlap), and the bench says on stderr what it saw.
 
-Cost, the CPU seconds of ngspice, two decks side by side, on the cells of commit 34104e8 (the runs
-on commit 25cceb9; doc/notes/mismatch-bench.md): the DAC part 1109 / 1992 / 859 CPU s at tt / ss /
-ff (17 to 40 CPU s a seed on average; at ss more seeds need gmin stepping, OP_LADDER); the ring
-part 721 CPU s at ss (20 runs) and 1920 at ff (60 runs), none at tt (all six runs there, by
---ring-runs all: 2010 CPU s); 1109 / 2713 / 2779 CPU s in all, and 23 to 25 minutes of wall time at
-ss and ff.
+Cost, the CPU seconds of ngspice, two decks side by side: the DAC part by the sweep 490 CPU s at tt
+(50 seeds, 4 min 19 s of wall time; the op loop took 1269 at tt on 59e1837, 1557 at ss and 1342 at
+ff in the runs on 42bd477 and 44bc3dc), about 2 to 13 CPU s a seed (doc/notes/mismatch-bench.md,
+section 8); the ring part 423 CPU s at ss 100 C (10 runs, band 0 code 0), 866 at ss (20 runs) and
+2169 at ff (60 runs) in those runs, none at tt.
 """
 from __future__ import annotations
 
@@ -150,6 +163,12 @@ more."""
 DC_OPTIONS = ".option reltol=1e-5 abstol=1e-15 itl1=400"
 """The DAC decks' options: reltol 1e-5 for the steps (the module's docstring, as idac_dnl). Which
 methods each op tries is OP_LADDER's (optran sets them, over noopiter, gminsteps and srcsteps)."""
+DC_SWEEP_OPTIONS = ".option reltol=1e-5 abstol=1e-15 itl1=400"
+"""The sweep deck's options: reltol 1e-5 as the op deck's (DC_OPTIONS)."""
+SWEEP_BIT = "(floor((v(vcode)+0.5)/{lo}) - 2*floor((v(vcode)+0.5)/{hi}))"
+"""Bit i of the swept code as a B source's expression (lo = 2^i, hi = 2^(i+1)): 0 or 1, with the sweep's
+value taken to the nearest whole code (the 0.5), so that a sweep value a rounding under a whole code
+gives that code."""
 T_RUN_TOP_S = (3.5e-9, 3e-9, 2.5e-9)
 """Length (s) of a code-255 run in each band: skacq.ring.T_SETTLE_S (1.5 ns) of start-up, then 2.0,
 1.5 and 1.0 ns measured, 4.6 periods or more at the lowest code-255 frequency that each band
@@ -366,6 +385,49 @@ def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[
     return "\n".join(lines)
 
 
+def dac_sweep_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[str]], codes: int = CODES,
+                   table: str = "dac.txt", tail_v: float = TAIL_V) -> str:
+    """One DAC deck as dac_deck's circuit, its codes 0 .. codes - 1 from one `.dc` sweep of a code
+    source in place of one op a code: Vcode steps 0 .. codes - 1 by 1, and each code line is a B
+    source of the bench at 0 or vdd, bit i of round(v(vcode)) (SWEEP_BIT), behind R_CODE_OHM as the op
+    deck's. Each point starts from the last one's solution, so it needs a few Newton iterations
+    where an op from nothing needs about 100 (ngspice falls back to its whole op procedure, gmin and
+    source stepping, at a point whose continuation fails). Writes code, ok (1 for each point that the
+    sweep reached) and itail_s<k> to `table`; a sweep that stops short leaves fewer rows, which
+    read_dac_table refuses."""
+    if not copies or codes < 2 or codes > CODES:
+        raise MismatchError(f"dac_sweep_deck: {len(copies)} seeds, {codes} codes")
+    if not (math.isfinite(tail_v) and tail_v > 0):
+        raise MismatchError(f"dac_sweep_deck: tail voltage {tail_v}")
+    lines = [f"skacq mismatch: the DAC's tail current at every code by one dc sweep, seeds "
+             + " ".join(str(c.k) for c in copies) + f", {corner or spice.corner_name()}",
+             spice.header(corner), spice.netlist_lines(CELLS), *[c.defs for c in copies],
+             DC_SWEEP_OPTIONS, "Vdd vdd 0 {vdd}",
+             "Vcode vcode 0 0   $ the code, swept 0 .. 255; each bit a bench B source on its code line",
+             *(f"Bc{i} cs{i} 0 V = {{vdd}}*{SWEEP_BIT.format(lo=2 ** i, hi=2 ** (i + 1))}\n"
+               f"Rc{i} cs{i} code{i} {R_CODE_OHM:g}" for i in range(BITS))]
+    code_pins = " ".join(f"code{i}" for i in range(BITS))
+    for c in copies:
+        s = f"s{c.k}"
+        lines += [f"* seed {c.k}", *ring.reference_source(f"iref_{s}", f"_{s}"),
+                  f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.names['bias_gen']}",
+                  f"NDc_{s} ibc_{s} ibc_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
+                  f"NDl_{s} ibl_{s} ibl_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
+                  f"Xdac_{s} ibd_{s} {code_pins} vbn_{s} vbp_{s} vdd 0 {c.names['idac']}",
+                  f"Vt_{s} tl_{s} 0 {tail_v:g}   $ the tails' drains, held at the ring's tail voltage"]
+        for i, st in enumerate(c.stages, start=1):
+            lines += tail_lines(bodies["ring_stage"], c.draws[st], f"_{s}_{i}", f"tl_{s}", f"vbn_{s}")
+    lines += [".control",
+              f"dc vcode 0 {codes - 1} 1",
+              "* the table: code (the sweep's value, rounded), ok 1 at each point that the sweep reached",
+              "let code = floor(v(vcode) + 0.5)", "let ok = code*0 + 1",
+              *(f"let itail_s{c.k} = -i(vt_s{c.k})" for c in copies),
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {table} code ok " + " ".join(f"itail_s{c.k}" for c in copies),
+              "echo skacq_run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
 def read_dac_table(path: Path, seeds: list[int], codes: int = CODES) -> tuple[dict[int, np.ndarray], int]:
     """({seed: tail current at each code (A)}, the number of codes whose op needed a second try or
     more) from dac_deck's table. Raises MismatchError unless the table has codes 0 .. codes - 1 in
@@ -471,21 +533,42 @@ def tail_spread(tables: dict[int, np.ndarray], codes=TAIL_CODES) -> dict:
     return out
 
 
+DAC_METHODS = ("sweep", "op")
+"""How the DAC decks solve the codes: one `.dc` sweep a deck (dac_sweep_deck, the bench's), or one op
+a code (dac_deck)."""
+
+
 def run_dac(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[str]], folder: Path, jobs: int,
-            per_deck: int = SEEDS_PER_DECK, tail_v: float = TAIL_V) -> dict[int, np.ndarray]:
+            per_deck: int = SEEDS_PER_DECK, tail_v: float = TAIL_V, method: str = "sweep") -> dict[int, np.ndarray]:
     """The DAC decks: per_deck seeds a deck (SEEDS_PER_DECK), `jobs` decks side by side, each in
-    folder/g<j>. Returns {seed: tail current at every code (A)}."""
+    folder/g<j>. method "sweep": dac_sweep_deck, and a deck whose sweep fails or stops short (an
+    ngspice error, a table with codes missing) runs again as dac_deck's op a code in folder/g<j>/op,
+    which the bench says on stderr; "op": dac_deck alone. Returns {seed: tail current at every code
+    (A)}."""
+    if method not in DAC_METHODS:
+        raise MismatchError(f"run_dac: method {method!r}, not one of {DAC_METHODS}")
     per_deck = max(1, per_deck)
     groups = [copies[j:j + per_deck] for j in range(0, len(copies), per_deck)]
 
-    def one(j):
-        f = Path(folder) / f"g{j}"
+    def op(j, f):
         spice.run(dac_deck(corner, groups[j], bodies, tail_v=tail_v), f, "dac", tolerate=OP_FAILED)
         t, retried = read_dac_table(f / "dac.txt", [c.k for c in groups[j]])
         if retried:
             stage(f"DAC seeds {', '.join(str(c.k) for c in groups[j])}: {retried} of {CODES} codes took a second "
                   f"or third try of OP_LADDER ({f})")
         return t
+
+    def one(j):
+        f = Path(folder) / f"g{j}"
+        if method == "op":
+            return op(j, f)
+        try:
+            spice.run(dac_sweep_deck(corner, groups[j], bodies, tail_v=tail_v), f, "dac")
+            return read_dac_table(f / "dac.txt", [c.k for c in groups[j]])[0]
+        except (spice.SpiceError, MismatchError) as e:
+            stage(f"DAC seeds {', '.join(str(c.k) for c in groups[j])}: the dc sweep failed ({e}); "
+                  f"one op a code in its place ({f / 'op'})")
+            return op(j, f / "op")
     out = {}
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(groups)))) as ex:
         for r in ex.map(one, range(len(groups))):
@@ -497,19 +580,76 @@ def run_dac(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[s
 # The ring part: each seed's band ends
 
 
-def figures_at(corner: str, limits: Path = spice.LIMITS) -> list[str]:
-    """The ring figures (RING_FIGURES' keys) that the locked rows hold at `corner`: the rows whose
-    figure is mismatch.<name>, at the corners they name (every corner of the table when they name
-    none)."""
+def run_conditions(corner: str, names=("temp", "vdd"), env=None) -> dict[str, float]:
+    """The conditions of this run at `corner`, {name: value} for temp (C), vdd (V) and each corner
+    parameter in names: $SIGNOFF_<NAME> where signoff set it (a row's `at` point sets temp or a
+    parameter there), else the corner's own value (the corner table of the locked rows). A name that
+    neither gives is left out. Raises MismatchError on a value that is not a number."""
+    env = os.environ if env is None else env
+    c = spice.corners()[corner]
+    own = {"temp": c.get("temp"), "vdd": c.get("vdd"), **c.get("params", {})}
+    out = {}
+    for n in names:
+        text = env.get(f"SIGNOFF_{n.upper()}")
+        if text is None or str(text).strip() == "":
+            if own.get(n) is not None:
+                out[n] = float(own[n])
+            continue
+        try:
+            out[n] = float(text)
+        except ValueError:
+            raise MismatchError(f"SIGNOFF_{n.upper()} = {text!r} is not a number") from None
+    return out
+
+
+def _same(a: float, b: float) -> bool:
+    return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(a)), abs(float(b)))
+
+
+def row_holds(row: dict, corner: str, all_corners, conditions: dict, own: dict) -> bool:
+    """Whether a locked row is judged at this run: `corner` among the row's corners (all_corners when
+    it names none) and each condition of the run (conditions, {name: value}) at the row's point: a
+    value of the row's `at` for a name it sets, the corner's own value (own) for the others."""
+    if corner not in row.get("corners", all_corners):
+        return False
+    at = {k.lower(): (v if isinstance(v, list) else [v]) for k, v in row.get("at", {}).items()}
+    for n, x in conditions.items():
+        want = at.get(n, [own[n]] if n in own else None)
+        if want is None or not any(_same(x, w) for w in want):
+            return False
+    return all(n in conditions for n in at)
+
+
+def figures_held(corner: str, limits: Path = spice.LIMITS, env=None) -> list[str]:
+    """The figures of this bench (mismatch.<name>) that the locked rows judge at this run: at `corner`
+    and at the run's conditions (run_conditions: a row with `at = { temp = 100 }` holds only in the
+    run that signoff makes at that point, a row with no `at` only at the corner's own conditions)."""
     t = tomllib.loads(Path(limits).read_text())
     all_corners = [c["name"] for c in t.get("corner", [])]
+    rows = [r for r in t.get("spec", []) if r.get("figure", "").partition(".")[0] == "mismatch"]
+    names = ["temp", "vdd", *sorted({k.lower() for r in rows for k in r.get("at", {})} - {"temp", "vdd"})]
+    cond = run_conditions(corner, names, env)
+    own = run_conditions(corner, names, env={})
     out = []
-    for row in t.get("spec", []):
-        bench, _, name = row.get("figure", "").partition(".")
-        if bench == "mismatch" and name in RING_FIGURES and corner in row.get("corners", all_corners) \
-                and name not in out:
+    for r in rows:
+        name = r["figure"].partition(".")[2]
+        if name not in out and row_holds(r, corner, all_corners, cond, own):
             out.append(name)
-    return [n for n in RING_FIGURES if n in out]
+    return out
+
+
+def figures_at(corner: str, limits: Path = spice.LIMITS, env=None) -> list[str]:
+    """The ring figures (RING_FIGURES' keys, in that order) that the locked rows judge at this run
+    (figures_held)."""
+    held = figures_held(corner, limits, env)
+    return [n for n in RING_FIGURES if n in held]
+
+
+def dac_needed(corner: str, limits: Path = spice.LIMITS, env=None) -> bool:
+    """Whether a locked row judges a figure of the DAC part at this run: any figure of this bench
+    that is not the ring part's (RING_FIGURES and ring_seeds). At ss 100 C only band 0's bottom is
+    judged (ring_low_third_band_seeds_hot), so the DAC part does not run there."""
+    return any(n not in RING_FIGURES and n != "ring_seeds" for n in figures_held(corner, limits, env))
 
 
 def ring_points(names) -> list[tuple[int, int]]:
@@ -644,6 +784,8 @@ def main(argv=None) -> int:
                    help="rows: the runs that the locked rows need at the corner; all: all six")
     p.add_argument("--seeds-per-deck", type=int, default=SEEDS_PER_DECK, help="DAC seeds in one deck")
     p.add_argument("--tail-v", type=float, default=TAIL_V, help="the DAC part's hold of the tails' drains (V)")
+    p.add_argument("--dac-method", choices=DAC_METHODS, default="sweep",
+                   help="sweep: one dc sweep of the codes a seed (op a code where it fails); op: one op a code")
     a = p.parse_args(argv)
     name = a.corner or spice.corner_name()
     folder = Path(a.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "mismatch" / name)
@@ -657,20 +799,27 @@ def main(argv=None) -> int:
         stage(f"corner {name}, sigma_vt_fin {sigma * 1e3:g} mV, devices: "
               + ", ".join(f"{c} {len(devices(bodies[c]))}" for c in CELLS)
               + f"; {len(copies[0].stages)} ring stages a seed; runs in {folder}")
-        stage(f"DAC part: {a.seeds} seeds, {CODES} codes, {a.seeds_per_deck} seeds a deck, {a.jobs} decks "
-              f"side by side, the tails held at {a.tail_v:g} V")
-        cpu0 = _cpu()
-        tables = run_dac(a.corner, copies[:a.seeds], bodies, folder / "dac", a.jobs, a.seeds_per_deck, a.tail_v)
-        cpu_dac = _cpu() - cpu0
-        dac = dnl_figures(tables)
-        spread = tail_spread(tables)
-        for k, i in tables.items():
-            d, lsb = dnl(i)
-            print(f"# DAC seed {k}: tail {i[0] * 1e6:.3f} to {i[-1] * 1e6:.3f} uA, LSB {lsb * 1e9:.3f} nA, "
-                  f"DNL {d.min():+.3f} (code {int(np.argmin(d))}) to {d.max():+.3f} LSB (code {int(np.argmax(d))})",
-                  file=sys.stderr)
-        stage(f"DAC part done: {cpu_dac:.0f} CPU s")
         ring_names = [] if a.dac_only else (list(RING_FIGURES) if a.ring_runs == "all" else figures_at(name))
+        run_dac_part = a.dac_only or a.ring_runs == "all" or dac_needed(name) or not ring_names
+        dac, spread, cpu_dac = {}, {}, 0.0
+        if run_dac_part:
+            stage(f"DAC part: {a.seeds} seeds, {CODES} codes, {a.seeds_per_deck} seeds a deck, {a.jobs} decks "
+                  f"side by side, the tails held at {a.tail_v:g} V, by {a.dac_method}")
+            cpu0 = _cpu()
+            tables = run_dac(a.corner, copies[:a.seeds], bodies, folder / "dac", a.jobs, a.seeds_per_deck,
+                             a.tail_v, a.dac_method)
+            cpu_dac = _cpu() - cpu0
+            dac = dnl_figures(tables)
+            spread = tail_spread(tables)
+            for k, i in tables.items():
+                d, lsb = dnl(i)
+                print(f"# DAC seed {k}: tail {i[0] * 1e6:.3f} to {i[-1] * 1e6:.3f} uA, LSB {lsb * 1e9:.3f} nA, "
+                      f"DNL {d.min():+.3f} (code {int(np.argmin(d))}) to {d.max():+.3f} LSB (code {int(np.argmax(d))})",
+                      file=sys.stderr)
+            stage(f"DAC part done: {cpu_dac:.0f} CPU s")
+        else:
+            stage(f"DAC part: no locked row judges a DAC figure of this bench at this run ({name}, "
+                  f"{run_conditions(name)}); not run")
         rfig, cpu_ring = {}, 0.0
         if ring_names:
             pts = ring_points(ring_names)
@@ -688,8 +837,8 @@ def main(argv=None) -> int:
             rfig = worst_ring(per_seed)
             stage(f"ring part done: {cpu_ring:.0f} CPU s")
         elif not a.dac_only:
-            stage(f"ring part: no locked row names a ring figure of this bench at {name}; not run")
-    except (spice.SpiceError, SeedError, ValueError, OSError) as err:
+            stage(f"ring part: no locked row judges a ring figure of this bench at this run ({name}); not run")
+    except (spice.SpiceError, SeedError, ValueError, OSError, KeyError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     print(f"# skacq mismatch bench at {name}, runs in {folder}")

@@ -360,3 +360,131 @@ def test_code_255_runs_are_shorter_and_code_0_runs_as_the_ring_bench():
         assert mm.t_run_s(b, 0) == mm.ring.T_RUN_BAND_S[b]
         assert mm.ring.T_SETTLE_S < mm.t_run_s(b, 255) <= mm.ring.T_RUN_BAND_S[b]
     assert (ROOT / "spice" / "ring.sp").exists()
+
+
+# ---- the DAC part's dc sweep -----------------------------------------------------------------
+
+def _sweep_deck():
+    b = mm.read_bodies()
+    return mm.dac_sweep_deck("tt", [mm.seed_copies(3, b, 0.025)], b)
+
+
+def _bits_of(deck: str, code_v: float, vdd: float = 0.7) -> list[float]:
+    """The code lines' levels that the deck's B sources give at a sweep value code_v (V)."""
+    out = {}
+    for line in deck.splitlines():
+        if line.startswith("Bc"):
+            name, expr = line.split(None, 1)[0], line.split("V =", 1)[1]
+            expr = expr.replace("{vdd}", repr(vdd)).replace("v(vcode)", repr(code_v)).replace("floor", "math.floor")
+            out[int(name[2:])] = eval(expr, {"math": math})
+    assert sorted(out) == list(range(mm.BITS))
+    return [out[i] for i in range(mm.BITS)]
+
+
+def test_the_sweep_deck_s_bits_are_the_code_lsb_first_at_every_code():
+    deck = _sweep_deck()
+    for code in range(mm.CODES):
+        for x in (code, code - 1e-9, code + 1e-9):          # a sweep value a rounding off a whole code
+            v = _bits_of(deck, x)
+            assert all(b in (0.0, 0.7) for b in v)
+            assert sum(2 ** i for i, b in enumerate(v) if b) == code
+    assert _bits_of(deck, 1.0) == [0.7] + [0.0] * 7          # code0 is the LSB
+    assert _bits_of(deck, 128.0) == [0.0] * 7 + [0.7]
+
+
+def test_the_sweep_deck_sweeps_every_code_and_writes_each_seed_s_tail_current():
+    deck = _sweep_deck()
+    assert f"dc vcode 0 {mm.CODES - 1} 1" in deck.splitlines()
+    assert "let itail_s3 = -i(vt_s3)" in deck and "wrdata dac.txt code ok itail_s3" in deck
+    assert "reltol=1e-5" in deck and deck.rstrip().endswith(".end")
+    assert sum(l.startswith("Rc") and f"{mm.R_CODE_OHM:g}" in l for l in deck.splitlines()) == mm.BITS
+    for bad in (dict(codes=1), dict(tail_v=0.0), dict(tail_v=float("nan"))):
+        with pytest.raises(mm.MismatchError):
+            b = mm.read_bodies()
+            mm.dac_sweep_deck("tt", [mm.seed_copies(0, b, 0.025)], b, **bad)
+
+
+def _write_table(path, n=N, cols=("code", "ok", "itail_s0"), drop=None):
+    rows = []
+    for c in range(n):
+        if c == drop:
+            continue
+        vals = {"code": float(c), "ok": 1.0, "itail_s0": 40e-6 + 0.2e-6 * c}
+        rows.append(" ".join(f"{vals[k]:.10e}" for k in cols))
+    path.write_text(" ".join(cols) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_a_sweep_table_short_of_codes_or_garbled_fails(tmp_path):
+    good = tmp_path / "good.txt"
+    _write_table(good)
+    t, retried = mm.read_dac_table(good, [0])
+    assert retried == 0 and mm.dnl(t[0])[1] == pytest.approx(0.2e-6, rel=1e-9)
+    for name, kw in (("short", dict(n=200)), ("gap", dict(drop=17)), ("nocol", dict(cols=("code", "ok")))):
+        p = tmp_path / f"{name}.txt"
+        _write_table(p, **kw)
+        with pytest.raises(mm.MismatchError):
+            mm.read_dac_table(p, [0])
+    (tmp_path / "junk.txt").write_text("code ok itail_s0\n0 1 x\n")
+    with pytest.raises(mm.MismatchError):
+        mm.read_dac_table(tmp_path / "junk.txt", [0])
+    with pytest.raises(mm.MismatchError):
+        mm.read_dac_table(tmp_path / "missing.txt", [0])
+
+
+def test_a_failed_sweep_runs_the_seed_again_one_op_a_code(monkeypatch, tmp_path):
+    b = bodies()
+    copies = [mm.seed_copies(k, b, 0.025) for k in (0, 1)]
+    ran = []
+
+    def fake_run(deck, folder, name, tolerate=None):
+        sweep = "dc vcode" in deck
+        k = int(deck.split("seeds ", 1)[1].split(",")[0])
+        ran.append((k, "sweep" if sweep else "op"))
+        if sweep and k == 1:
+            raise mm.spice.SpiceError("dac: ngspice failed (exit 1, end not reached)")
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = [f"code ok tries itail_s{k}"] + [f"{c} 1 1 {40e-6 + (0.2e-6 + 0.1e-6 * k) * c:.10e}" for c in range(N)]
+        (folder / "dac.txt").write_text("\n".join(lines) + "\n")
+        return ""
+    monkeypatch.setattr(mm.spice, "run", fake_run)
+    monkeypatch.setattr(mm, "dac_sweep_deck", lambda corner, cs, bodies, **kw: f"t seeds {cs[0].k}, tt\ndc vcode 0 255 1")
+    monkeypatch.setattr(mm, "dac_deck", lambda corner, cs, bodies, **kw: f"t seeds {cs[0].k}, tt\nop")
+    t = mm.run_dac("tt", copies, b, tmp_path, jobs=1)
+    assert sorted(ran) == [(0, "sweep"), (1, "op"), (1, "sweep")]
+    assert mm.dnl(t[1])[1] == pytest.approx(0.3e-6, rel=1e-9) and mm.dnl(t[0])[1] == pytest.approx(0.2e-6, rel=1e-9)
+    assert (tmp_path / "g1" / "op" / "dac.txt").exists()
+    ran.clear()
+    mm.run_dac("tt", copies, b, tmp_path / "op", jobs=1, method="op")
+    assert sorted(ran) == [(0, "op"), (1, "op")]
+    with pytest.raises(mm.MismatchError):
+        mm.run_dac("tt", copies, b, tmp_path, jobs=1, method="newton")
+
+
+# ---- what runs at each point of the locked rows ----------------------------------------------
+
+def test_at_ss_100_c_only_band_0_s_bottom_is_judged_and_the_dac_part_does_not_run():
+    hot = {"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "100", "SIGNOFF_VDD": "0.665"}
+    assert mm.figures_held("ss", env=hot) == ["ring_fmin_ghz"]
+    assert mm.figures_at("ss", env=hot) == ["ring_fmin_ghz"]
+    assert mm.ring_points(mm.figures_at("ss", env=hot)) == [(0, 0)]
+    assert not mm.dac_needed("ss", env=hot)
+    cold = {"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "0", "SIGNOFF_VDD": "0.665"}
+    assert mm.figures_at("ss", env=cold) == ["ring_fmax_ghz", "ring_fmin_ghz"] and mm.dac_needed("ss", env=cold)
+    for c in ("tt", "ss", "ff"):
+        assert mm.dac_needed(c, env={})                    # by hand: the corner's own conditions
+    assert mm.figures_held("ff", env={"SIGNOFF_TEMP": "0"}) == []     # no row at ff 0 C
+    with pytest.raises(mm.MismatchError):
+        mm.figures_held("ss", env={"SIGNOFF_TEMP": "hot"})
+
+
+def test_a_row_holds_at_its_own_point_only():
+    own = {"temp": 0.0, "vdd": 0.665}
+    plain = {"name": "a", "figure": "mismatch.x"}
+    at = {"name": "b", "figure": "mismatch.x", "corners": ["ss"], "at": {"temp": [25, 100]}}
+    c = ["tt", "ss", "ff"]
+    assert mm.row_holds(plain, "ss", c, own, own)
+    assert not mm.row_holds(plain, "ss", c, {**own, "temp": 100.0}, own)
+    assert not mm.row_holds(at, "ss", c, own, own)
+    assert mm.row_holds(at, "ss", c, {**own, "temp": 100.0}, own) and mm.row_holds(at, "ss", c, {**own, "temp": 25.0}, own)
+    assert not mm.row_holds(at, "ff", c, {**own, "temp": 100.0}, own)
+    assert not mm.row_holds(at, "ss", c, {"temp": 100.0, "vdd": 0.7}, own)      # another supply than the corner's

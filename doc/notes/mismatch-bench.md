@@ -110,3 +110,63 @@ other runs: the DAC part 1109 / 1992 / 859 at tt / ss / ff; the ring part none a
 (20 runs), 1920 at ff (60 runs); 1109 / 2713 / 2779 CPU s a corner, 6601 over the three. The
 design run's six ring runs at tt took 2010 CPU s. Wall time: 23 min 21 s at ss, 24 min 38 s at ff
 (signoff sim), 26 min 34 s at tt with the ring's six runs, of which the DAC part about 11 minutes.
+
+## 8. One `.dc` sweep a seed in place of one op a code: taken
+
+What was run (on 8824225 with the change, transistors, schematic): the DAC deck of each seed as one
+`.dc` sweep of a bench source Vcode from 0 to 255 by 1, each code line a bench B source at 0 or vdd
+(bit i of the code: floor((v(vcode) + 0.5) / 2^i) - 2 floor((v(vcode) + 0.5) / 2^(i+1))) behind
+the same 1 kohm, reltol 1e-5 as before (skacq.mismatch.dac_sweep_deck), against the op loop
+(dac_deck) on the same seeds, one deck at a time, from a scratch script under build/. Unlike the
+sweep of section 3 (ramps between codes on the code lines), each point here is a whole code, and
+the sweep starts each point from the last one's solution.
+
+| corner, seed | op loop: CPU s | sweep: CPU s | DNL min, op / sweep (code) | DNL max, op / sweep (code) | largest difference of any step |
+|---|---|---|---|---|---|
+| ss, 0 | 12.7 | 1.8 | -0.09044 / -0.09046 (3) | +0.13630 / +0.13607 (223) | 5.9e-4 LSB (code 227) |
+| ss, 1 | 15.5 | 1.9 | -0.11354 / -0.11347 (207) | +0.11708 / +0.11674 (223) | 3.8e-4 LSB (178) |
+| ss, 24 | 18.9 | 1.7 | -0.22687 / -0.22686 (111) | +0.06690 / +0.06676 (143) | 4.9e-4 LSB (232) |
+| ss, 40 | 25.7 | 1.6 | -0.05287 / -0.05287 (3) | +0.18040 / +0.18020 (191) | 5.5e-4 LSB (233) |
+| tt, 0 | 17.3 | 10.6 | -0.08649 / -0.08648 (3) | +0.15085 / +0.15078 (175) | 4.2e-4 LSB (223) |
+| tt, 24 | 16.9 | 7.4 | -0.23207 / -0.23207 (111) | +0.07508 / +0.07508 (143) | 1.8e-4 LSB (203) |
+| tt, 25 | 15.9 | 10.4 | -0.08845 / -0.08846 (247) | +0.17500 / +0.17500 (63) | 3.6e-4 LSB (223) |
+| tt, 40 | 12.5 | 12.5 | -0.04980 / -0.04994 (251) | +0.16246 / +0.16246 (191) | 2.1e-4 LSB (183) |
+
+The tail currents agreed within 1.4e-6 of each other at every code, the LSBs within 1.2e-6, every
+worst code was the same. The stated tolerance is 1e-3 LSB on every step: both methods stop at
+reltol 1e-5 of a current of 150 to 360 uA, a few hundredths of a nA against an LSB of about 0.8
+uA, so either reads a step that far from the other. At tt the sweep falls back to ngspice's whole
+op procedure (dynamic gmin stepping) at 22 to 25 of its points (the large carries), hence its 7 to
+13 CPU s a seed; at ss at none. More iterations a point do not avoid that: itl2 50, 200 and 1000
+took 22 and 25 fallbacks on seeds 0 and 40 at tt alike (6.0 to 29.2 CPU s); with gmin stepping
+off (`gminsteps=0`) seed 40's sweep failed at code 236 (source stepping, "Timestep too small" in the
+transient op on node code0). A deck whose sweep fails runs again one op a code (run_dac), and the
+bench says so on stderr; no seed of the runs below needed it.
+
+The whole bench at tt after the change (`python3 -m skacq.mismatch --corner tt`, two decks side by
+side, 50 seeds): idac_dnl_min_lsb -0.2321 (seed 24, code 111), idac_dnl_max_lsb +0.1750 (seed 25,
+code 63), the same as the op loop's in the signoff run on 42bd477 (steps 0.768 and 1.175 LSB at
+the same seeds and codes); the tails 155.14 / 256.97 / 357.55 uA at codes 0 / 128 / 255, sigma
+7.61 / 6.00 / 4.97 %. Its DAC part took 490 CPU s and 4 min 19 s of wall time, against 1269 CPU s
+for the bench at tt on 59e1837 and 1604 in the signoff run on 42bd477.
+
+## 9. The point ss 100 C: band 0's bottom alone
+
+The row ring_low_third_band_seeds_hot holds band 0's bottom over the ring's seeds at ss with the
+temperature at 100 C (`at = { temp = 100 }`); signoff run judges it only in the run that it makes at
+that point, and judges no other row of the bench there (a row with no `at` holds at its corners'
+own conditions). The bench now reads both from the locked rows ($SIGNOFF_TEMP against the
+corner's own temperature: skacq.mismatch.figures_held): at ss 100 C it runs band 0 code 0 over the
+10 ring seeds and no DAC part; at ss 0 C, as before, the DAC part and band 0 code 0 and band 2
+code 255.
+
+Run once: `SKACQ_SPICE_JOBS=2 signoff sim signoff/skacq.toml mismatch --corner ss --at temp=100
+-j 1 --out build/...` on 8824225 with the change (transistors, schematic): ring_fmin_ghz 1.7682
+GHz, the worst seed 9, against the row's 1.75 GHz: **missed**. Seeds 0 to 9: 1.6583, 1.5973,
+1.5669, 1.6848, 1.6764, 1.5815, 1.6786, 1.6031, 1.6328, 1.7682 GHz (mean 1.6448). 423 CPU s (the
+ring part alone, 10 runs of 5.5 ns), 3 min 37 s of wall time. (signoff sim holds every row of the
+bench at the point it is given, so it also listed the DAC and other ring rows there as not
+measured; signoff run does not judge them there.) Seed 9 is also the worst at ss 0 C (1.5941 GHz)
+and at ff (the overlap): its band 0 bottom sits 6.6 % over the seeds' mean at 100 C, and the
+nominal bottom there, 1.659 GHz, leaves 5.2 % under the limit. The design is not changed here: the
+row stays open with this figure.
