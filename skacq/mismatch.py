@@ -92,11 +92,11 @@ oscillate at a point (skacq.ring.TooFewEdges after the longer runs), whose clock
 there, or whose band has no tuning range gives a figure that fails its row (seed_ring_figures: 0 GHz for its highest band end,
 NO_LOW_END_GHZ for its lowest, 0 % overlap), and the bench says on stderr what it saw.
 
-Cost, the CPU seconds of ngspice, two decks side by side: the DAC part by the sweep 490 CPU s at tt
-(50 seeds, 4 min 19 s of wall time; the op loop took 1269 at tt on 59e1837, 1557 at ss and 1342 at
-ff in the runs on 42bd477 and 44bc3dc), about 2 to 13 CPU s a seed (doc/notes/mismatch-bench.md,
-section 8); the ring part 423 CPU s at ss 100 C (10 runs, band 0 code 0), 866 at ss (20 runs) and
-2169 at ff (60 runs) in those runs, none at tt.
+Cost, the CPU seconds of ngspice, two decks side by side, on a shared machine: the DAC part by the
+sweep 422 / 157 / 318 CPU s at tt / ss / ff (50 seeds; 3 min 37 s of wall time at tt), where the
+op loop took 1269 at tt on 59e1837 and 1557 at ss and 1342 at ff in the runs on 42bd477 and
+44bc3dc (doc/notes/mismatch-bench.md, section 8); the ring part 423 CPU s at ss 100 C (10 runs,
+band 0 code 0), 866 at ss (20 runs) and 2169 at ff (60 runs) in those runs, none at tt.
 """
 from __future__ import annotations
 
@@ -163,8 +163,13 @@ more."""
 DC_OPTIONS = ".option reltol=1e-5 abstol=1e-15 itl1=400"
 """The DAC decks' options: reltol 1e-5 for the steps (the module's docstring, as idac_dnl). Which
 methods each op tries is OP_LADDER's (optran sets them, over noopiter, gminsteps and srcsteps)."""
-DC_SWEEP_OPTIONS = ".option reltol=1e-5 abstol=1e-15 itl1=400"
-"""The sweep deck's options: reltol 1e-5 as the op deck's (DC_OPTIONS)."""
+DC_SWEEP_OPTIONS = ".option reltol=1e-5 abstol=1e-15 itl1=400 noopiter"
+"""The sweep deck's options: reltol 1e-5 as the op deck's (DC_OPTIONS); noopiter: where a point's
+continuation fails (and at code 0), ngspice's op procedure starts with gmin stepping, not with up
+to itl1 direct iterations from the last point that fail there first: at tt it halved the sweep's
+Newton iterations (seed 0 15604 to 7038, seed 40 19910 to 9891; at ss, with one such point, 3352
+to 2951), every step the same within 5e-6 LSB on those seeds and within 5e-5 LSB over the 50 seeds at
+tt (doc/notes/mismatch-bench.md, section 8)."""
 SWEEP_BIT = "(floor((v(vcode)+0.5)/{lo}) - 2*floor((v(vcode)+0.5)/{hi}))"
 """Bit i of the swept code as a B source's expression (lo = 2^i, hi = 2^(i+1)): 0 or 1, with the sweep's
 value taken to the nearest whole code (the 0.5), so that a sweep value a rounding under a whole code

@@ -143,12 +143,29 @@ off (`gminsteps=0`) seed 40's sweep failed at code 236 (source stepping, "Timest
 transient op on node code0). A deck whose sweep fails runs again one op a code (run_dac), and the
 bench says so on stderr; no seed of the runs below needed it.
 
+Then `noopiter` on the sweep deck (skacq.mismatch.DC_SWEEP_OPTIONS): at a point whose continuation
+fails ngspice's op procedure first ran up to itl1 (400) direct iterations from the last point,
+which fail there, before gmin stepping; with noopiter it goes to gmin stepping at once. Newton
+iterations of the whole sweep (ngspice's `rusage all`): tt seed 0 15604 to 7038, seed 40 19910 to
+9891; ss seeds 0 and 40 3352 to 2951 and 3339 to 2938 (one such point, code 0's op); every step
+within 5e-6 LSB of the sweep without it on those seeds, within 5e-5 LSB over the 50 seeds at tt.
+Also tried: itl2 (the sweep's own iteration limit) 200 and 1000, the same fallbacks and more
+iterations; the sweep from 255 down to 0 (17 and 23 fallbacks on seeds 0 and 40 at tt, no less
+CPU); the codes in Gray order (one code line a point; 13 fallbacks each, no less CPU). Dropped.
+
 The whole bench at tt after the change (`python3 -m skacq.mismatch --corner tt`, two decks side by
-side, 50 seeds): idac_dnl_min_lsb -0.2321 (seed 24, code 111), idac_dnl_max_lsb +0.1750 (seed 25,
+side, 50 seeds; the sweep without noopiter, then with it): idac_dnl_min_lsb -0.2321 (seed 24, code 111), idac_dnl_max_lsb +0.1750 (seed 25,
 code 63), the same as the op loop's in the signoff run on 42bd477 (steps 0.768 and 1.175 LSB at
 the same seeds and codes); the tails 155.14 / 256.97 / 357.55 uA at codes 0 / 128 / 255, sigma
-7.61 / 6.00 / 4.97 %. Its DAC part took 490 CPU s and 4 min 19 s of wall time, against 1269 CPU s
-for the bench at tt on 59e1837 and 1604 in the signoff run on 42bd477.
+7.61 / 6.00 / 4.97 %. Its DAC part took 490 CPU s and 4 min 19 s of wall time without noopiter,
+422 CPU s and 3 min 37 s with it (the same figures; every step within 5e-5 LSB), against 1269 CPU
+s for the bench at tt on 59e1837 and 1604 in the signoff run on 42bd477. The DAC part alone at ss
+and ff (`--dac-only`): DNL -0.2269 / +0.1802 LSB at ss and -0.2376 / +0.1847 LSB at ff, the op
+loop's figures of the runs on 42bd477 and 44bc3dc (steps 0.773 / 1.180 and 0.762 / 1.185 LSB);
+182 and 487 CPU s without noopiter, 157 and 318 with it (1557 and 1342 by the op loop in those
+runs). The machine was shared with other runs (a load of 5 to 8 on its 8 cores), which inflates
+CPU seconds by up to about a third from run to run: the iteration counts above are the fair
+comparison.
 
 ## 9. The point ss 100 C: band 0's bottom alone
 
