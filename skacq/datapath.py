@@ -158,16 +158,23 @@ DESER_CLOCK_PIN_F = {"cki": 1.09e-15, "ckib": 0.42e-15}
 """The deserialiser's own clock pins (F): charge over one rising edge over vdd in bench
 datapath_prbs (spice/deser.sp's header: 1.09 / 0.42 fF at tt). clk_word_deck puts the rest of the
 slice's load on each clock (skacq.ring.CLOCK_LOADS_F less these) as a bench capacitor."""
-CW_T_START_S = 2.5e-9
+CW_T_START_S = 1.0e-9
 """clk_word_deck: edges are measured from this time on (s). The clocks' duty settles within
 about 1 ns (skacq.frontend.clock_lines), the word counter folds any start state into its cycle
-within 5 cki periods (spice/deser.sp)."""
-CW_WORDS = 2
-"""Rising clk_word edges that clk_word_deck's run holds after CW_T_START_S (one a 2 ns word)."""
-CW_T_STOP_S = CW_T_START_S + CW_WORDS * 8 / frontend.F_CK + 0.1e-9
-"""End of clk_word_deck's transient (s)."""
+within 5 cki periods (spice/deser.sp). In runs from 0 to 6.6 ns at tt, ss and ff (on 8824225)
+every rising clk_word edge from 0.8 ns on came within 0.02 ps of the last one's delay (the
+model's figure), every falling one from 1.0 ns on within 0.1 ps (doc/notes/ci-time.md); 2.5 ns
+until then."""
+CW_HALF_WORDS = 2
+"""Half words (one clk_word edge each, 4 cki periods apart) that clk_word_deck's run holds after
+CW_T_START_S: a rising and a falling edge whatever the counter's phase, so one word in all."""
+CW_T_STOP_S = CW_T_START_S + CW_HALF_WORDS * 4 / frontend.F_CK + 0.1e-9
+"""End of clk_word_deck's transient (s): 3.1 ns (6.6 ns, two whole words after 2.5 ns, until
+8824225)."""
 CW_PERIOD_TOL = 0.01
-"""clk_word_from_wave: each interval between rising clk_word edges must be 8 cki periods to this share."""
+"""clk_word_from_wave: each interval between clk_word edges of one sense must be 8 cki periods to
+this share (and each between a rise and the next fall, or a fall and the next rise, 4 periods to
+within half a period)."""
 
 
 def clk_word_deck(corner: str | None, start: str | None = None) -> str:
@@ -209,27 +216,39 @@ def clk_word_from_wave(t, cki, clk_word, vdd: float, t_start: float = CW_T_START
     crossing of cki before it (the edge that raises it), and every falling one likewise (clk_word
     is a flip-flop on cki's rising edge: it falls after a rising cki edge too). Returns delay_s
     (mean of the rising pairs), delay_min_s, delay_max_s, fall_delay_s (mean of the falling
-    pairs), edges (rising clk_word edges). Raises
-    measure.MeasureError on a garbled waveform, fewer than two rising clk_word edges, an interval
-    between them that is not 8 cki periods (CW_PERIOD_TOL), or a clk_word edge that comes half a
-    cki period or more after its cki edge (or before any)."""
+    pairs), edges (rising clk_word edges). Raises measure.MeasureError on a garbled waveform, no
+    rising or no falling clk_word edge after t_start, edges of one sense twice in a row, an
+    interval between consecutive edges (a rise and the next fall, a fall and the next rise) that
+    is not 4 cki periods to within half a cki period (each edge comes less than half a period
+    after its cki edge), an interval between edges of one sense that is not 8 cki periods
+    (CW_PERIOD_TOL; so a word of 4 or 16 cki periods fails however few edges the run holds), or a
+    clk_word edge that comes half a cki period or more after its cki edge (or before any)."""
     t, ck = measure.waveform(t, cki, "cki", measure.MeasureError)
     _, cw = measure.waveform(t, clk_word, "clk_word", measure.MeasureError)
     if not (vdd > 0 and f_ck > 0):
         raise measure.MeasureError(f"clk_word delay: vdd {vdd}, f_ck {f_ck}")
     half = 0.5 / f_ck
-    out = {}
+    c_ck = measure.crossings(t, ck, vdd / 2, rising=True)
+    found = {}
     for sense, rising in (("rise", True), ("fall", False)):
         s = 1.0 if rising else -1.0
-        c_ck = measure.crossings(t, ck, vdd / 2, rising=True)
-        c_cw = measure.crossings(t, s * cw, s * vdd / 2, t_start=t_start, rising=True)
-        if c_cw.size < 2:
-            raise measure.MeasureError(f"clk_word: {c_cw.size} {'rising' if rising else 'falling'} edges "
-                                       f"after {t_start * 1e9:.3g} ns")
-        per = np.diff(c_cw)
-        if np.any(np.abs(per * f_ck / 8 - 1) > CW_PERIOD_TOL):
-            raise measure.MeasureError(f"clk_word's period {per.min() * 1e12:.1f} to {per.max() * 1e12:.1f} ps "
-                                       f"is not 8 cki periods ({8e12 / f_ck:.1f} ps)")
+        found[sense] = measure.crossings(t, s * cw, s * vdd / 2, t_start=t_start, rising=True)
+        if found[sense].size < 1:
+            raise measure.MeasureError(f"clk_word: 0 {'rising' if rising else 'falling'} edges after "
+                                       f"{t_start * 1e9:.3g} ns")
+    both = np.sort(np.concatenate([found["rise"], found["fall"]]))
+    is_rise = np.isin(both, found["rise"])
+    halves = np.diff(both) * f_ck
+    words = np.concatenate([np.diff(found["rise"]), np.diff(found["fall"])]) * f_ck
+    if np.any(is_rise[1:] == is_rise[:-1]) or np.any(np.abs(halves - 4) >= 0.5) \
+            or np.any(np.abs(words / 8 - 1) > CW_PERIOD_TOL):
+        span = np.concatenate([halves * 2, words])
+        raise measure.MeasureError(f"clk_word's edges are not a word of 8 cki periods ({8e12 / f_ck:.1f} ps) "
+                                   f"with its rise and fall 4 periods apart: words and twice the half words "
+                                   f"{span.min() / f_ck * 1e12:.1f} to {span.max() / f_ck * 1e12:.1f} ps")
+    out = {}
+    for sense, rising in (("rise", True), ("fall", False)):
+        c_cw = found[sense]
         i = np.searchsorted(c_ck, c_cw) - 1
         if np.any(i < 0):
             raise measure.MeasureError("a clk_word edge before any cki edge")

@@ -5,8 +5,9 @@ Two functions, each running its own ngspice decks in subfolders of the folder it
     windows(corner, folder)                  fd_faster's windows, fd_slower's enclosure, the flag
                                              pulse widths and fd_sw's capture of a flag into a word,
                                              with a search of its word boundary to 0.005 ps that
-                                             reads every pulse it puts (about 370 CPU s at tt, two
-                                             runs side by side, about 5 min)
+                                             reads every pulse it puts (32 decks, about 270 CPU s
+                                             at tt alone, two runs side by side, about 3 min;
+                                             doc/notes/ci-time.md)
     flag_rates(corner, folder, offsets_pct)  flag counts over a sweep of the clock's frequency with
                                              the channel's data (front end, din_buf, both halves,
                                              fd_sw), and din's lone bits (about 410 CPU s at tt)
@@ -325,9 +326,6 @@ CAP_CASES = tuple((f, d) for f, d, _ in CAP_TESTS)
 CAP_RANGE_S = (-75e-12, 5e-12)
 """Start of the boundary searches: (a tau read in the word before, one read in the word from
 the edge), pulse start after the clk_word edge, s."""
-CAP_FIRST_POINTS = 3
-"""Pulses a case in the first round, evenly over CAP_RANGE_S (its ends among them); then one a
-round, at the middle of the bracket."""
 CAP_STEP_S = 0.005e-12
 """The searches stop once each case's bracket (a tau read in the word before to one read in the
 word from the edge) is no wider than this, s: the finest step of the search."""
@@ -514,10 +512,14 @@ def refine(name: str, points, mixed_s: float = CAP_MIXED_S) -> tuple[float, floa
 
 def boundary_search(corner: str | None, folder: Path) -> dict:
     """fd_sw's word boundary for each case of CAP_CASES, by a search that reads every pulse it puts
-    (see windows() for the figures). First round: CAP_FIRST_POINTS pulses a case over CAP_RANGE_S,
-    each in its own fd_sw (the range's ends among them); then one fd_sw a round, with each case's
-    pulse at the middle of its bracket, until every bracket is CAP_STEP_S or less. Every pulse of
-    every round must be read in exactly one word, and the words must change once (refine)."""
+    (see windows() for the figures): one fd_sw a round, each case's pulse at the middle of its
+    bracket, from CAP_RANGE_S (its ends taken as read in the word before and in the word from the
+    edge) until every bracket is CAP_STEP_S or less. Every pulse of every round must be read in
+    exactly one word, and the words must change once (refine); at the end each case must have had
+    pulses read in both words, so a boundary outside CAP_RANGE_S fails. (Until 8824225 the first
+    round put three pulses a case over the range, each in its own fd_sw, its ends among
+    them: three fd_sw cost about 3.5 rounds of one and gave the bracket that the first middle pulse
+    gives; doc/notes/ci-time.md.)"""
     folder = Path(folder)
     vdd = spice.corner_vdd(corner)
     names = {c: f"sw boundary, {c[0]}, request {c[1]}" for c in CAP_CASES}
@@ -526,29 +528,21 @@ def boundary_search(corner: str | None, folder: Path) -> dict:
     corr = {c: [] for c in CAP_CASES}
     table, rounds = [], 0
     while True:
-        if rounds == 0:
-            a, b = CAP_RANGE_S
-            n = CAP_FIRST_POINTS
-            offs = {c: [a + (b - a) * k / (n - 1) for k in range(n)] for c in CAP_CASES}
-            step = (b - a) / (n - 1)
-        else:
-            offs = {c: [0.5 * (lo_hi[c][0] + lo_hi[c][1])] for c in CAP_CASES}
-            step = max(0.5 * abs(lo_hi[c][1] - lo_hi[c][0]) for c in CAP_CASES)
-        rows = [{c: offs[c][j] for c in CAP_CASES} for j in range(len(offs[CAP_CASES[0]]))]
+        offs = {c: 0.5 * (lo_hi[c][0] + lo_hi[c][1]) for c in CAP_CASES}
+        step = max(0.5 * abs(lo_hi[c][1] - lo_hi[c][0]) for c in CAP_CASES)
+        rows = [dict(offs)]
         w = _run(search_deck(corner, rows), folder / f"round{rounds}", "search", "search.dat")
-        for j, row in enumerate(rows):
-            for flag, d, tau, _, word in instance_reads(w, f"c{j}", vdd, CAP_TESTS):
-                c = (flag, d)
-                seen[c].append((row[c], word))
-                corr[c].append(tau - row[c])
-                table.append((flag, d, tau, word))
+        for flag, d, tau, _, word in instance_reads(w, "c0", vdd, CAP_TESTS):
+            c = (flag, d)
+            seen[c].append((offs[c], word))
+            corr[c].append(tau - offs[c])
+            table.append((flag, d, tau, word))
         for c in CAP_CASES:
-            first0, _ = refine(names[c], seen[c])
-            if rounds == 0:      # the first pulse read in the word from the edge and the one before it
-                lo_hi[c] = [max(x for x, wd in seen[c] if wd == -1 and x < first0), first0]
-            else:
-                x, wd = seen[c][-1]
-                lo_hi[c][0 if wd == -1 else 1] = x
+            # the range's ends stand in for the word before and the word from the edge until a
+            # pulse of each has been read
+            refine(names[c], seen[c] + [(CAP_RANGE_S[0], -1), (CAP_RANGE_S[1], 0)])
+            x, wd = seen[c][-1]
+            lo_hi[c][0 if wd == -1 else 1] = x
         rounds += 1
         if all(abs(lo_hi[c][1] - lo_hi[c][0]) <= CAP_STEP_S for c in CAP_CASES):
             break

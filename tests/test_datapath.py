@@ -109,3 +109,22 @@ def test_the_word_clock_deck_clocks_a_real_deser_through_clk_buf_and_loads_clk_w
     netlist = deck[:deck.index(".control")]
     assert not any(l.split()[0][0].upper() in "EGFHB" for l in netlist if l and not l.startswith(("*", ".", "+")))
     assert any(l.startswith(".tran") and l.endswith("uic") for l in deck)
+
+
+def test_one_word_after_the_start_is_enough_and_its_edges_must_be_half_a_word_apart():
+    from skacq import measure
+    t, ck, cw, r = _clocks(17e-12, 25e-12, t_stop=datapath.CW_T_STOP_S)
+    d = datapath.clk_word_from_wave(t, ck, cw, 0.7)                  # the deck's own window: one word
+    assert d["edges"] >= 1 and d["delay_s"] == pytest.approx(17e-12, abs=0.3e-12)
+    assert d["fall_delay_s"] == pytest.approx(25e-12, abs=0.3e-12)
+    # a word whose fall comes two cki periods early (duty a quarter) fails, one edge of each sense or more
+    rises = measure.crossings(t, cw, 0.35, rising=True)
+    short = np.where(np.any([(t >= e + 500e-12) & (t < e + 1000e-12) for e in rises], axis=0), 0.0, cw)
+    with pytest.raises(datapath.measure.MeasureError, match="8 cki periods"):
+        datapath.clk_word_from_wave(t, ck, short, 0.7)
+    # a run that ends before the word's fall: one rise after the start and no fall
+    first = rises[rises > datapath.CW_T_START_S][0]
+    cut = t < first + 0.3e-9
+    held = np.where(t[cut] >= first, 0.7, 0.0)
+    with pytest.raises(datapath.measure.MeasureError, match="0 falling edges"):
+        datapath.clk_word_from_wave(t[cut], ck[cut], held, 0.7)

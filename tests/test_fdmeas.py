@@ -239,9 +239,28 @@ def test_the_boundary_search_finds_each_boundary_to_its_finest_step(monkeypatch,
         assert out[f"sw_boundary_{f}_{d}_s"] == pytest.approx(b + 0.25e-12, abs=F.CAP_STEP_S)
     assert out["sw_resolution_s"] <= F.CAP_STEP_S and out["sw_finest_step_s"] <= F.CAP_STEP_S
     assert out["sw_mixed_s"] == 0.0
-    assert out["sw_search_pulses"] == 4 * (F.CAP_FIRST_POINTS + out["sw_search_rounds"] - 1)
+    assert out["sw_search_pulses"] == 4 * out["sw_search_rounds"]          # one fd_sw a round
+    # the bracket halves from CAP_RANGE_S each round: 80 ps to 0.005 ps in 14 rounds
+    width = F.CAP_RANGE_S[1] - F.CAP_RANGE_S[0]
+    assert out["sw_search_rounds"] == int(np.ceil(np.log2(width / F.CAP_STEP_S)))
     assert out["sw_boundary_rise_s"] == pytest.approx(0.5 * (BOUNDS[("dn", "rise")] + BOUNDS[("up", "rise")]) + 0.25e-12,
                                                       abs=F.CAP_STEP_S)
+
+
+def test_the_boundary_search_finds_a_boundary_near_either_end_of_its_range(monkeypatch, tmp_path):
+    near = {("dn", "rise"): F.CAP_RANGE_S[0] + 0.3e-12, ("dn", "fall"): F.CAP_RANGE_S[1] - 0.3e-12,
+            ("up", "rise"): -50.0e-12, ("up", "fall"): -20.0e-12}
+    fake_fd_sw(monkeypatch, near)
+    out = F.boundary_search("tt", tmp_path)
+    for (f, d), b in near.items():
+        assert out[f"sw_boundary_{f}_{d}_s"] == pytest.approx(b + 0.25e-12, abs=F.CAP_STEP_S)
+
+
+@pytest.mark.parametrize("outside_s", [F.CAP_RANGE_S[0] - 1e-12, F.CAP_RANGE_S[1] + 1e-12])
+def test_a_boundary_outside_the_search_range_fails(monkeypatch, tmp_path, outside_s):
+    fake_fd_sw(monkeypatch, {**BOUNDS, ("up", "fall"): outside_s})
+    with pytest.raises(FdMeasError, match="not inside"):
+        F.boundary_search("tt", tmp_path)
 
 
 @pytest.mark.parametrize("hole_s", [0.012e-12, 0.065e-12, 2e-12])
