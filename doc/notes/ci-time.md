@@ -103,3 +103,93 @@ mismatch bench at ff had not finished after its 60 minutes (its DAC part took 14
 ring's six band ends over 10 seeds were still running), so that run gave no value for the DAC's
 and the ring's rows at ff. The run was stopped in the faults. The mismatch bench's time-out is
 now 120 minutes, as the lane's. No CI time on this design is recorded alone on the machine.
+
+## CI's CPU seconds on a machine of two cores: the mismatch bench and the block measurements
+
+Why: a later machine may have 2 cores, where CI's 120 minutes hold about 14,000 CPU s; the whole
+run's CPU must come down to 26,937 CPU s (fecfd32's, above) or less. On 59e1837 `.ci/run` took
+28,520 CPU s (user 28,252, system 268; 1 h 08 min on 8 cores): the lanes 3,217 to 3,260 CPU s
+each (their block measurements about 1,030), the mismatch bench 1,269 / 1,832 / 2,670 at tt / ss
+/ ff, the model 1,040 to 1,066 a corner, the logic bench 969, the sampler about 230 a corner. The
+locked rows now add three runs: the model bench at ff 0 C and at ss 100 C (about 1,050 CPU s
+each) and the mismatch bench at ss 100 C (ring_low_third_band_seeds_hot). The block measurements
+(skacq.blocks.measure) are made about 13 times a CI run.
+
+What was run (8824225 and the commits after it on the same design; transistors, schematic), on a
+machine shared with other runs, a load of 5 to 9 on its 8 cores: under it the same deck's CPU
+seconds moved by up to twice from run to run, so each before and after below ran side by side in
+the same minutes (the tree of dda513e against the work tree, one ngspice each, SKACQ_SPICE_JOBS=1),
+or is compared by Newton iterations.
+
+### Kept
+
+1. The mismatch bench's DAC part as one `.dc` sweep a seed (bench B sources on the code lines,
+   reltol 1e-5, noopiter), the op loop only where a sweep fails: every step within 6e-4 LSB of one
+   op a code on eight seed-corners (doc/notes/mismatch-bench.md, section 8). `python3 -m
+   skacq.mismatch --corner tt`: DNL -0.2321 (seed 24, code 111) to +0.1750 LSB (seed 25, code 63),
+   as the op loop read; DAC part 422 CPU s against 1,269 on 59e1837. `--dac-only` at ss and ff:
+   157 and 318 CPU s (1,557 and 1,342 by the op loop in the runs on 42bd477 and 44bc3dc).
+2. The mismatch bench runs at each point only what the rows judge there: at ss 100 C band 0 code 0
+   over the 10 ring seeds and no DAC part. `SKACQ_SPICE_JOBS=2 signoff sim signoff/skacq.toml
+   mismatch --corner ss --at temp=100 -j 1`: 423 CPU s, 3 min 37 s (with the DAC part by the op
+   loop and band 2 code 255 as well, as the bench read the rows before: an estimated 1,800 or
+   more);
+   ring_fmin_ghz 1.7682 GHz (seed 9): the row is missed (doc/notes/mismatch-bench.md, section 9).
+3. The word clock's delay (skacq.datapath.clk_word_delay): the transient to 3.1 ns in place of 6.6,
+   its edges from 1.0 ns in place of 2.5 and one word of them (a rise and a fall, checked half a
+   word apart) in place of two. In the 6.6 ns runs at tt, ss and ff every rising clk_word edge from
+   0.8 ns on lay within 0.02 ps of the settled delay, every falling one from 1.0 ns on within 0.1
+   ps (ss's at 1.83 ns: 31.248 against 31.345 ps). At tt, side by side: 97.7 CPU s before, 46.1
+   after (alone: 79.8 before, 37.5 after); clk_word_delay 22.8274 ps before, 22.8275 after
+   (blk_clk_word_delay_ps 22.83 both); the fall delay, which the model does not take, 23.7947 and
+   23.7555 ps.
+4. fd_sw's boundary search (skacq.fdmeas.boundary_search, in windows): one fd_sw a round from the
+   first, each case's pulse at the middle of CAP_RANGE_S, in place of a first round of three fd_sw
+   (the range's ends and its middle). The three cost 34 to 41 s of wall time against 9 to 10 for
+   one, and the ends gave nothing that the bracket needs: the search still reaches 0.005 ps in 14
+   rounds, a boundary outside the range still fails (now at the end of the search: no pulse read
+   in one of the words), and every pulse is still read and checked. windows() at tt, side by side:
+   317.2 CPU s before, 296.2 after (alone: 269.4 before); 32 decks each. Every figure the same
+   but the four boundaries, which moved by 0.0001 to 0.0003 ps (the mean of the pulses' measured
+   offsets, now over 14 pulses a case in place of 16): blk_sw_capture_ps -36.94 both; every other
+   blk_ figure from windows() equal to its last digit.
+5. benches/blocks/idac_dnl.sp (not in CI) as one `.dc` sweep: 6.3 CPU s against 114 at tt side by
+   side; steps 0.977473 to 1.0303 LSB against 0.977475 to 1.03029, tails 39.3109 to 90.3414 uA
+   both.
+
+Tolerances stated for the block figures: blk_clk_word_delay_ps within 0.02 ps, the boundaries
+within their search's 0.005 ps; the figures that feed a margin (fd_faster's windows against the
+lone bit, the dead zone) are untouched: the same decks, steps and bisections.
+
+### Tried and dropped
+
+- The pulse run's window from the first bit in place of 32 UI after it (the bits before the first
+  as the EMF's mid level, a_k = 0, which the fit already takes), fitted on the tt waveform of
+  skacq.frontend.pulse_response: 8 UI earlier kept every din figure and moved the pulse by at most
+  0.085 mV (a 1 ns shorter run, 4 %); 16 UI earlier moved din's narrowest lone bit from 117.160 to
+  115.938 ps and fd_faster's from 120.880 to 119.659 ps (a lone bit seen while the front end still
+  carries the start, which the steady PRBS never shows), and 24 UI did too; 32 UI failed din's
+  pairing (a slicer crossing at 4.09 ns with no din edge of its sense). The lone bit feeds the dead
+  zone: the pulse run is unchanged (56 CPU s at tt alone).
+- The DAC sweep's fallbacks at tt and ff (ngspice's whole op procedure at 22 to 25 of the 256
+  points): itl2 200 and 1000, the sweep downwards, the codes in Gray order; none took fewer
+  (doc/notes/mismatch-bench.md, section 8). Kept: noopiter, which halves what each fallback costs.
+- Not tried, for what they would give against what they risk: a coarser step in fd_sw's decks
+  (every round is step-limited, 1,800 points in 3.3 ns at 2 ps, but 5 ps moved fd_sw's capture
+  times by up to 1 ps: doc/notes/fd-window-benches.md); a coarser last step of the boundary search
+  (a hole of 0.065 ps was found at 0.005 ps: doc/notes/fd-sw-hole-search.md); shorter ring runs
+  of the mismatch bench sized for its own corners (code 0 of bands 1 and 2 at ff, band 0 at ss:
+  about 130 CPU s a CI run, each seed that came out slower run again longer).
+
+### The whole CI run: an estimate from the parts, not a run
+
+59e1837's 28,520 CPU s, plus the three new runs: the model bench at ff 0 C and ss 100 C (about
+2 x 1,050) and the mismatch bench at ss 100 C (423): 31,043. Less the mismatch bench's DAC part at
+tt, ss and ff: 1,269 / about 1,180 / about 1,020 on 59e1837 (its ss and ff runs split as those on
+42bd477 and 44bc3dc split) against 422 / 157 / 318: about 2,570. Less the block measurements: 42
+(the word clock) + 18 (the detector windows) CPU s a measurement at tt, about 60, times about 13:
+about 780. Estimate: about 27,700 CPU s, about 750 over the 26,937. What would close it lies
+outside these parts: the ring table in every block measurement (the biggest piece of them left,
+with fd_sw's fourteen search rounds), the mismatch bench's ring runs (about 650 at ss and 1,650 at
+ff on 59e1837), and the lanes' 4.5 CPU s a simulated bit (signoff/pending, lane-cpu-budget). The
+run itself, `.ci/run` on these commits, was not made here.

@@ -163,9 +163,9 @@ s for the bench at tt on 59e1837 and 1604 in the signoff run on 42bd477. The DAC
 and ff (`--dac-only`): DNL -0.2269 / +0.1802 LSB at ss and -0.2376 / +0.1847 LSB at ff, the op
 loop's figures of the runs on 42bd477 and 44bc3dc (steps 0.773 / 1.180 and 0.762 / 1.185 LSB);
 182 and 487 CPU s without noopiter, 157 and 318 with it (1557 and 1342 by the op loop in those
-runs). The machine was shared with other runs (a load of 5 to 8 on its 8 cores), which inflates
-CPU seconds by up to about a third from run to run: the iteration counts above are the fair
-comparison.
+runs). The machine was shared with other runs (a load of 5 to 8 on its 8 cores), under which the same
+deck's CPU seconds moved by up to twice from run to run (seed 0's sweep at tt: 6.0 and 12.3 CPU s
+in two runs of the same deck): the iteration counts above are the fair comparison.
 
 ## 9. The point ss 100 C: band 0's bottom alone
 
