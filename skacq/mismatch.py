@@ -58,8 +58,8 @@ The codes come from one `.dc` sweep a seed (dac_sweep_deck): a bench source Vcod
 by 1, each code line a B source of the bench deck at 0 or vdd (bit i of the code, SWEEP_BIT) behind
 R_CODE_OHM, with reltol 1e-5 (idac_dnl's note: ngspice's default 1e-3 accepts branch currents about
 0.1 % off, about an LSB, and read steps of 0.61 to 1.39 LSB where 1e-5 read 0.81 to 1.01). Each
-point starts from the solution of the code before, where an op from nothing took about 100 Newton
-iterations; at a point whose continuation fails (the large carries) ngspice falls back to its own
+point starts from the solution of the code before and took about 13 Newton iterations (ss, seeds 0
+and 40: 2951 for the 256 codes), where an op from nothing took about 100; at a point whose continuation fails (the large carries) ngspice falls back to its own
 whole op procedure. Against one op a code (dac_deck: a `.control` loop with `alter` on the code
 sources, as benches/blocks/idac_dnl.sp, each op trying OP_LADDER until one converges) the sweep
 read every step of seeds 0, 1, 24 and 40 at ss and of seeds 0, 24, 25 and 40 at tt within 6e-4
@@ -92,11 +92,11 @@ oscillate at a point (skacq.ring.TooFewEdges after the longer runs), whose clock
 there, or whose band has no tuning range gives a figure that fails its row (seed_ring_figures: 0 GHz for its highest band end,
 NO_LOW_END_GHZ for its lowest, 0 % overlap), and the bench says on stderr what it saw.
 
-Cost, the CPU seconds of ngspice, two decks side by side, on a shared machine: the DAC part by the
-sweep 422 / 157 / 318 CPU s at tt / ss / ff (50 seeds; 3 min 37 s of wall time at tt), where the
-op loop took 1269 at tt on 59e1837 and 1557 at ss and 1342 at ff in the runs on 42bd477 and
-44bc3dc (doc/notes/mismatch-bench.md, section 8); the ring part 423 CPU s at ss 100 C (10 runs,
-band 0 code 0), 866 at ss (20 runs) and 2169 at ff (60 runs) in those runs, none at tt.
+Cost, the CPU seconds of ngspice, two decks side by side, on a shared machine (the runs on
+1716a6a and bac342b, doc/notes/mismatch-bench.md, sections 8 and 9): at tt 422 (the DAC part alone,
+3 min 37 s of wall time), at ss 642 (the DAC part 123, the ring part 519, 20 runs), at ss 100 C
+423 to 450 (the ring part alone, 10 runs), at ff 1767 (the DAC part 259, the ring part 1508, 60
+runs); on 59e1837, with one op a code, 1269 / 1832 / 2670 at tt / ss / ff.
 """
 from __future__ import annotations
 
@@ -395,8 +395,8 @@ def dac_sweep_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str,
     """One DAC deck as dac_deck's circuit, its codes 0 .. codes - 1 from one `.dc` sweep of a code
     source in place of one op a code: Vcode steps 0 .. codes - 1 by 1, and each code line is a B
     source of the bench at 0 or vdd, bit i of round(v(vcode)) (SWEEP_BIT), behind R_CODE_OHM as the op
-    deck's. Each point starts from the last one's solution, so it needs a few Newton iterations
-    where an op from nothing needs about 100 (ngspice falls back to its whole op procedure, gmin and
+    deck's. Each point starts from the last one's solution, so it needs about 13 Newton
+    iterations where an op from nothing needs about 100 (ngspice falls back to its whole op procedure, gmin and
     source stepping, at a point whose continuation fails). Writes code, ok (1 for each point that the
     sweep reached) and itail_s<k> to `table`; a sweep that stops short leaves fewer rows, which
     read_dac_table refuses."""

@@ -171,6 +171,13 @@ lone bit, the dead zone) are untouched: the same decks, steps and bisections.
   carries the start, which the steady PRBS never shows), and 24 UI did too; 32 UI failed din's
   pairing (a slicer crossing at 4.09 ns with no din edge of its sense). The lone bit feeds the dead
   zone: the pulse run is unchanged (56 CPU s at tt alone).
+- A shorter start in the detector's decks: one cki cycle of warm-up in place of two before the
+  window decks' first slot, and fd_sw's first clk_word edge at 250 ps in place of 350 (100 ps after
+  fd_en in place of 250), in a scratch run of windows() at tt beside the work tree's (one ngspice
+  each): 267.0 CPU s against 286.6 (-7 %), but the figures moved: the dn-rise boundary by +0.156
+  ps (the case right after the start; the others by 0.04 to 0.07 ps), the shortest dn pulse by
+  +0.44 ps, the longest up pulse by +1.0 ps, fd_faster's '010' start by -0.03 ps. The start is
+  not settled sooner: dropped.
 - The DAC sweep's fallbacks at tt and ff (ngspice's whole op procedure at 22 to 25 of the 256
   points): itl2 200 and 1000, the sweep downwards, the codes in Gray order; none took fewer
   (doc/notes/mismatch-bench.md, section 8). Kept: noopiter, which halves what each fallback costs.
@@ -183,13 +190,19 @@ lone bit, the dead zone) are untouched: the same decks, steps and bisections.
 
 ### The whole CI run: an estimate from the parts, not a run
 
-59e1837's 28,520 CPU s, plus the three new runs: the model bench at ff 0 C and ss 100 C (about
-2 x 1,050) and the mismatch bench at ss 100 C (423): 31,043. Less the mismatch bench's DAC part at
-tt, ss and ff: 1,269 / about 1,180 / about 1,020 on 59e1837 (its ss and ff runs split as those on
-42bd477 and 44bc3dc split) against 422 / 157 / 318: about 2,570. Less the block measurements: 42
-(the word clock) + 18 (the detector windows) CPU s a measurement at tt, about 60, times about 13:
-about 780. Estimate: about 27,700 CPU s, about 750 over the 26,937. What would close it lies
-outside these parts: the ring table in every block measurement (the biggest piece of them left,
-with fd_sw's fourteen search rounds), the mismatch bench's ring runs (about 650 at ss and 1,650 at
-ff on 59e1837), and the lanes' 4.5 CPU s a simulated bit (signoff/pending, lane-cpu-budget). The
-run itself, `.ci/run` on these commits, was not made here.
+The mismatch bench after the change, each point once through `signoff sim` (section 9 of
+doc/notes/mismatch-bench.md): tt 422 CPU s (`python3 -m skacq.mismatch --corner tt`, the DAC part
+alone), ss 642 (DAC part 123, ring part 519), ss 100 C 423 and 450 in two runs, ff 1767 (DAC part
+259, ring part 1508): about 3,280 in all, where 59e1837's three corners took 5,771 and the new
+point would have added an estimated 1,800 or more.
+
+59e1837's 28,520 CPU s, less its mismatch bench (5,771), plus the mismatch bench now (about
+3,280 with ss 100 C) and the model bench at ff 0 C and ss 100 C (about 2 x 1,050): 28,130. Less
+the block measurements' saving: 42 (the word clock) + 18 (the detector windows) CPU s a
+measurement at tt (about 48 + 18 at ss and ff, where the word clock's run took 90 CPU s alone),
+times about 13 measurements: about 800. Estimate: about 27,300 CPU s, about 400 over the 26,937.
+What would close it lies outside these parts: the ring table in every block measurement (the
+biggest piece of them left, with fd_sw's fourteen search rounds), the mismatch bench's ring runs
+(1508 CPU s at ff, 519 at ss, 450 at ss 100 C: each run 1.5 ns of start-up, skacq.ring.T_SETTLE_S,
+then at least four periods), and the lanes' 4.5 CPU s a simulated bit (signoff/pending,
+lane-cpu-budget). The run itself, `.ci/run` on these commits, was not made here.

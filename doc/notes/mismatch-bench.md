@@ -187,3 +187,22 @@ measured; signoff run does not judge them there.) Seed 9 is also the worst at ss
 and at ff (the overlap): its band 0 bottom sits 6.6 % over the seeds' mean at 100 C, and the
 nominal bottom there, 1.659 GHz, leaves 5.2 % under the limit. The design is not changed here: the
 row stays open with this figure.
+
+Both points once more, through `SKACQ_SPICE_JOBS=2 signoff sim signoff/skacq.toml mismatch
+--corner ss -j 1` (after the noopiter commit, 1716a6a; transistors, schematic), which ran the bench
+at ss and at ss 100 C and judged each row at its own point: at ss idac_dnl_min_lsb -0.2269 (seed
+24, code 111), idac_dnl_max_lsb +0.1802 (seed 40, code 191), ring_fmax_ghz 4.6127 GHz (seed 2),
+ring_fmin_ghz 1.5941 GHz (seed 9), the figures of the op loop's run on 42bd477, every ss row met;
+at ss 100 C ring_fmin_ghz 1.7682 GHz (seed 9) again, ring_low_third_band_seeds_hot missed. CPU s:
+at ss the DAC part 123 and the ring part 519 (642 in all, against 1832 for the bench at ss on
+59e1837), at ss 100 C 450; 9 min 17 s of wall time for both.
+
+And at ff, `SKACQ_SPICE_JOBS=2 signoff sim signoff/skacq.toml mismatch --corner ff -j 1` (on
+bac342b; transistors, schematic): idac_dnl_min_lsb -0.2376 (seed 24, code 111), idac_dnl_max_lsb
++0.1847 (seed 25, code 63), ring_overlap_pct 20.4639 % (seed 9: band 0 1.3767-2.5862 GHz, band 1
+2.3338-3.9720 GHz), the figures of the runs on 44bc3dc and 48a6bbe, every ff row met; the DAC part
+259 CPU s, the ring part 1508 (60 runs), 1767 in all against 2670 for the bench at ff on 59e1837.
+A trap of `signoff sim --corner C`: it holds every row at C, the hot row's `at = { temp = 100 }`
+too, so at ff it also ran the bench at ff with temp 100, which is ff's own temperature, and the
+bench, seeing ff's own conditions, ran the whole ff bench a second time; that second run was
+stopped. signoff run gives that row its own corner, ss, and makes no such run.
