@@ -133,8 +133,8 @@ or is compared by Newton iterations.
    over the 10 ring seeds and no DAC part. `SKACQ_SPICE_JOBS=2 signoff sim signoff/skacq.toml
    mismatch --corner ss --at temp=100 -j 1`: 423 CPU s, 3 min 37 s (with the DAC part by the op
    loop and band 2 code 255 as well, as the bench read the rows before: an estimated 1,800 or
-   more);
-   ring_fmin_ghz 1.7682 GHz (seed 9): the row is missed (doc/notes/mismatch-bench.md, section 9).
+   more); ring_fmin_ghz 1.7682 GHz (seed 9): the row is missed (doc/notes/mismatch-bench.md,
+   section 9).
 3. The word clock's delay (skacq.datapath.clk_word_delay): the transient to 3.1 ns in place of 6.6,
    its edges from 1.0 ns in place of 2.5 and one word of them (a rise and a fall, checked half a
    word apart) in place of two. In the 6.6 ns runs at tt, ss and ff every rising clk_word edge from
