@@ -76,6 +76,28 @@ class JudgeError(ValueError):
     """A trace or a set of results that can't be judged."""
 
 
+class TrainingNoLock(JudgeError):
+    """A training (train) that was run and judged, and did not lock, or locked falsely: the logic
+    found no band and code to hand to the lane. verdict: its LockVerdict; stall: (word, band, code)
+    where the model's clock stopped (a code with no regular clock, skacq.loop), or None."""
+
+    def __init__(self, message: str, verdict: "LockVerdict", stall=None):
+        super().__init__(message)
+        self.verdict, self.stall = verdict, stall
+
+
+def stall_of(trace: dict):
+    """(word, band, code): the first word of a trace recorded after the model's clock stopped (its
+    no_clock field, skacq.loop) and the band and code of the period that had no clock (no_clock_at),
+    or None when it never stopped or the trace has no such field."""
+    nc = trace.get("no_clock")
+    if not nc or not any(nc):
+        return None
+    k = next(i for i, x in enumerate(nc) if x)
+    band, code = trace.get("no_clock_at", (trace["band"][k], trace["code"][k]))
+    return k, int(band), int(code)
+
+
 # --------------------------------------------------------------------------------------------
 # Judgement
 
@@ -371,7 +393,8 @@ def jtol(params, folder: Path, seed: int = 7) -> dict:
     for j, A in enumerate(amps):
         s, e = JTOL_LOCK_WORDS + j * JTOL_WORDS, JTOL_LOCK_WORDS + (j + 1) * JTOL_WORDS
         s_meas = s + 10                      # the switch waits for the sine's zero: under 10 words
-        ber = error_rate(tr, s_meas, e)
+        # words with no bit compared (the model's clock stopped: skacq.loop) have no rate, and fail
+        ber = error_rate(tr, s_meas, e) if a["bits_compared"][s_meas:e].sum() > 0 else float("nan")
         ok = bool(np.all(a["lock"][s:e] == 1) and a["bit_errors"][s:e].sum() == 0
                   and a["slips"][s:e].sum() == 0 and ber <= JTOL_BER)
         passed.append(ok)
@@ -393,7 +416,9 @@ def train(params, folder: Path, seed: int = 1, words: int = LOCK_WORDS, ppm: flo
 
     Returns band, code (the mean code of the last 256 locked words, rounded: a static code for a
     lane run), f_error_ppm (the ring table's frequency at that band and code against the data's),
-    lock_time_us, verdict, cpu_s. JudgeError when the logic does not lock or locks falsely.
+    lock_time_us, verdict, cpu_s. TrainingNoLock (a JudgeError) when the logic does not lock or
+    locks falsely, with the verdict and where the model's clock stopped (stall_of), so that the
+    lane can print its failing figures; JudgeError when the trace can't be judged.
     """
     from . import loop
     folder = Path(folder)
@@ -403,7 +428,10 @@ def train(params, folder: Path, seed: int = 1, words: int = LOCK_WORDS, ppm: flo
     tr = loop.run_cases(b, folder / "run", params, [case])["train"]
     v = judge_lock(tr)
     if not v.locked:
-        raise JudgeError(f"training did not lock: {v.reason}")
+        stall = stall_of(tr)
+        where = "" if stall is None else (f"; the model's clock stopped at word {stall[0]}: band {stall[1]} "
+                                          f"code {stall[2]} has no regular clock")
+        raise TrainingNoLock(f"training did not lock: {v.reason}{where}", v, stall)
     a = check_trace(tr)
     tail = slice(max(v.lock_word, a["code"].size - 256), a["code"].size)
     band = int(round(a["band"][tail].mean()))

@@ -860,11 +860,14 @@ def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERAT
             if hit:
                 r, f = pulses(t, _v(w, "up"), lv, t0, t0 + TCK_S + 40e-12)
                 widths += list(f - r)
+    if not widths:                        # a half that never flags: a circuit, not an unread run
+        print(f"# fd_faster: no up pulse at its output in any of the {iterations} x {len(s)} window tests: "
+              "up_flags = 0", file=sys.stderr, flush=True)
+        return {"up_flags": 0}
     out = {n: b.threshold() + corr[n] for n, b in s.items()}
     out["fdf_resolution_s"] = max(b.resolution() for b in s.values())
-    if not widths:
-        raise FdMeasError("fd_faster: no up pulse at its output in any test")
     out["up_width_s"], out["up_width_max_s"] = float(min(widths)), float(max(widths))
+    out["up_flags"] = 1
     return out
 
 
@@ -900,14 +903,19 @@ def fd_slower_enclosure(corner: str | None, folder: Path, iterations: int = ITER
         if last:
             t0 = _slot_edge(FDS_LONG_SLOT)
             r, f = pulses(t, _v(w, "dn"), lv, t0, t0 + 2 * TCK_S)
-            if r.size == 0:
-                raise FdMeasError("fd_slower: no dn pulse from a '1' over a cki and a ckq pulse")
-            long_w = float(np.max(f - r))
-            n_long = int(r.size)
+            if r.size:
+                long_w, n_long = float(np.max(f - r)), int(r.size)
+    if not widths and long_w is None:     # a half that never flags: a circuit, not an unread run
+        print(f"# fd_slower: no dn pulse at its output in any of the {iterations} x {len(s)} enclosure tests "
+              "nor from the long '1': dn_flags = 0", file=sys.stderr, flush=True)
+        return {"dn_flags": 0}
+    if long_w is None:
+        raise FdMeasError("fd_slower: no dn pulse from a '1' over a cki and a ckq pulse")
     out = {n: b.threshold() + corr[n] for n, b in s.items()}
     out["fds_resolution_s"] = max(b.resolution() for b in s.values())
     if not widths:
         raise FdMeasError("fd_slower: no dn pulse at its output in any test")
+    out["dn_flags"] = 1
     out["dn_width_s"], out["dn_width_one_max_s"] = float(min(widths)), float(max(widths))
     out["dn_width_max_s"], out["dn_long_pulses"] = long_w, n_long
     return out
@@ -1201,9 +1209,15 @@ def windows(corner: str | None, folder) -> dict:
                                 sw_side_resolution_s the bracket of those and the merge searches.
       sw_table                  every capture test: (flag, rise/fall/merge, start after the edge (s),
                                 word 0 or -1), from the searches and the read check.
+      up_flags, dn_flags        1 when fd_faster (fd_slower) gave a pulse in its tests; 0 when it
+                                gave none in any (a detector half that never flags: a circuit that
+                                is bad but possible, said on stderr), and that half's figures above
+                                are then absent (the model gives it no pulse: skacq.blocks).
       cpu_s                     CPU seconds of the simulations.
+    A window that ends before it starts is a figure too (window_figures: a window that closes).
     Fails (FdMeasError) when a run fails, a waveform is missing or garbled, a threshold lies outside
-    its search range, or a flag pulse is lost or read in two words.
+    its search range (in a half that flagged in some tests), or a flag pulse is lost or read in two
+    words.
     """
     folder = Path(folder)
     cpu0 = _cpu()
@@ -1227,7 +1241,9 @@ def combine_windows(r: dict) -> dict:
     in s): per-pattern and per-phase values get an _s, and the interface's values are the widest
     window (the earlier start and the later end of '010' and '101'), the widest and narrowest of
     the four windows, and the larger of the cki and ckq enclosure margins."""
-    out = window_figures(r)
+    out = window_figures(r) if r.get("up_flags", 1) else dict(r)
+    if not r.get("dn_flags", 1):
+        return out
     for side in ("lead", "lag"):
         for ph in "iq":
             out[f"fds_{side}_{ph}_s"] = out.pop(f"fds_{side}_{ph}")
@@ -1244,8 +1260,8 @@ def window_figures(r: dict) -> dict:
     fdf_end_010, ..., fdfq_end_101, in s; other keys are kept as they are): each start and end with
     an _s; fdf_start_s, fdf_end_s (and fdfq_...) the earlier start and the later end of '010' and
     '101'; fdf_width_s and fdf_width_min_s the widest and narrowest of the four windows (end -
-    start of one pattern on one phase). FdMeasError when a start or end is missing or not finite,
-    or a window is not positive."""
+    start of one pattern on one phase; one of 0 or less is a window that closes, said on stderr).
+    FdMeasError when a start or end is missing or not finite."""
     out = dict(r)
     for pre, pat in FDF_WINDOWS:
         for e in ("start", "end"):
@@ -1260,8 +1276,9 @@ def window_figures(r: dict) -> dict:
         out[f"{pre}_start_s"] = min(out[f"{pre}_start_010_s"], out[f"{pre}_start_101_s"])
         out[f"{pre}_end_s"] = max(out[f"{pre}_end_010_s"], out[f"{pre}_end_101_s"])
     widths = [out[f"{p}_end_{pat}_s"] - out[f"{p}_start_{pat}_s"] for p, pat in FDF_WINDOWS]
-    if min(widths) <= 0:
-        raise FdMeasError(f"fd_faster: a window ends before it starts ({min(widths) * 1e12:.2f} ps)")
+    if min(widths) <= 0:                  # a window that closes at the bench's clock: a figure too
+        print(f"# fd_faster: a window ends before it starts ({min(widths) * 1e12:.2f} ps): it catches no lone "
+              "bit at the 4 GHz clock", file=sys.stderr, flush=True)
     out["fdf_width_s"], out["fdf_width_min_s"] = max(widths), min(widths)
     return out
 

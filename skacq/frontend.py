@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import re
 import resource
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -446,7 +447,9 @@ def fit_pulse(t, v, bits, delay_s: float, t_a: float, t_b: float, ui_s: float = 
     there, and dc and p come from one linear least-squares solve.
     Raises FrontEndError on a garbled waveform, a window that the waveform does not cover, a
     rank-deficient system (too few bits) or a fit whose residual exceeds MAX_RESIDUAL_FRACTION of
-    its main cursor, or whose largest sample is negative (a polarity slip).
+    its main cursor. The main cursor is the sample of largest magnitude: a fit whose main cursor is
+    negative (a polarity slip: a circuit that is bad but possible) is returned as it is and said on
+    stderr; the link model refuses its settled step (skacq.blocks.BadCircuit).
     """
     t, v = _finite_time(t, v, "pulse fit")
     b = np.asarray(bits)
@@ -494,10 +497,11 @@ def fit_pulse(t, v, bits, delay_s: float, t_a: float, t_b: float, ui_s: float = 
         p[jr] = pr
         sq += float(np.sum((ar @ pr + dc - yr) ** 2))
     resid = float(np.sqrt(sq / rows.size))
-    jm = int(np.argmax(p))
-    if not p[jm] > -p.min():
-        raise FrontEndError("the fitted pulse's largest sample is negative (a sign or polarity slip)")
-    if resid > MAX_RESIDUAL_FRACTION * p[jm]:
+    jm = int(np.argmax(np.abs(p)))
+    if p[jm] < 0:                          # an inverted front end: a circuit, kept as it was measured
+        print(f"# pulse fit: the pulse's largest sample is negative ({p[jm] * 1e3:.2f} mV): the slicer input is "
+              "inverted against the data (a sign or polarity slip); kept as measured", file=sys.stderr, flush=True)
+    if resid > MAX_RESIDUAL_FRACTION * abs(p[jm]):
         raise FrontEndError(f"the fit does not describe the waveform: residual {resid * 1e3:.2f} mV rms "
                             f"against a main cursor of {p[jm] * 1e3:.2f} mV")
     curs = {n: float(p[jm + n * oversample]) for n in range(-1, 4) if 0 <= jm + n * oversample < m}

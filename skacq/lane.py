@@ -15,7 +15,10 @@ against the transistors' (skacq.fdmeas.flag_rates, with the channel's data). Pri
 lock_time_us (the worst over the starts that lock; none printed when none locks), lock_starts,
 false_locks, unlocked_starts, handover_slowest_pct and handover_fastest_pct, jtol_5mhz_uipp with its assumptions jtol_rj_ui_rms,
 jtol_noise_mv_rms, jtol_kp_step_ppm, and the block figures (blk_*) and with --rates the flag
-rates (fdr_*).
+rates (fdr_*). A start whose logic sets a code where the ring gives no regular clock ends there,
+unlocked (skacq.loop), and is named on stderr; blocks that make no model that can run
+(skacq.blocks.BadCircuit) give unlocked_starts = lock_starts and no other lock figure
+(no_model_lines).
 
 lane: the logic trains on the model at the corner (skacq.acquire.train: a cold acquisition from
 the band select); the transistor slice then runs open-loop at the band and code it found
@@ -69,8 +72,11 @@ model's ring table at that code), f_ck_ghz (cki's frequency in the lane runs, ov
 bits' windows), tx_delay_ps, sample_phase_ui (cki's rising edges within the bits at the slicer
 input, 0.5 = centre), vcm_mv and vcm_span_mv (rx_term's vcm: mean and peak to peak over the
 compared bits' windows), model_eye_height_mv, model_eye_width_ui, segments, bits_simulated,
-lane_cpu_s_per_bit, bench_cpu_s. Exits non-zero when a simulation fails or a measure finds
-nothing.
+lane_cpu_s_per_bit, bench_cpu_s. When the logic finds no band and code (its training on the model
+did not lock, or the blocks make no model) the transistor slice is not run, and the lane prints
+bit_errors = every bit asked for, bits_compared = 0 (no_lane_lines), both failing their rows, and
+says why on stderr. Exits non-zero when a simulation fails, a run can't be read or a measure
+finds nothing.
 """
 from __future__ import annotations
 
@@ -648,11 +654,18 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     with ThreadPoolExecutor(2) as pool:
         meas = pool.submit(blocks.measure, corner, folder / "blocks")
         delays = pool.submit(data_path_delay, folder / "front_end", corner)
-        params, res = meas.result()
+        try:
+            params, res = meas.result()
+        except blocks.BadCircuit as bad:
+            delays.result()
+            return no_lane_lines(words, f"no model to train on: {bad.reason}")
         d_slicer, d_pad_centre = delays.result()
     stage("block measurements and the data-path delay: end")
     stage("training on the model (cdr_ctrl in Icarus): start")
-    tr = acquire.train(params, folder / "train")
+    try:
+        tr = acquire.train(params, folder / "train")
+    except acquire.TrainingNoLock as e:
+        return blocks.figure_lines(params, res) + no_lane_lines(words, str(e))
     band, code = int(tr["band"]), int(tr["code"])
     stage(f"training on the model: end, lock in {tr['lock_time_us']:.3f} us at band {band} code {code}")
     fig = run_lane(band, code, corner, folder, words=words, delays=(d_slicer, d_pad_centre))
@@ -689,6 +702,32 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     return lines
 
 
+def no_lane_lines(words: int, why: str) -> list[str]:
+    """The lane's figures when the logic found no band and code to run the transistor slice at (the
+    model's training did not lock, or the blocks make no model to train on): the slice receives no
+    word, so every bit that the lane asks for (words x 16) is counted an error and none is compared
+    (bit_errors = 16 words, bits_compared = 0: both rows fail); the eye, latency, energy and the
+    model's agreement are not measured (no transistor run), and their rows fail as not measured. why
+    goes to stderr."""
+    print(f"# lane: {why}; the transistor slice is not run: bit_errors counts every one of the "
+          f"{16 * words} bits asked for, bits_compared = 0", file=sys.stderr, flush=True)
+    return [f"# lane: {why}", f"bit_errors = {16 * words}", "bits_compared = 0"]
+
+
+def no_model_lines(why: str) -> list[str]:
+    """The model bench's figures when the blocks make no model that can run (skacq.blocks.BadCircuit:
+    no code of the ring gives a regular clock, or the slicer input has no NRZ eye): no start can be
+    run, so each of the starts (skacq.acquire.default_starts) is counted unlocked (lock_starts =
+    unlocked_starts, its row fails), no lock time and no jitter tolerance are printed (their rows
+    fail as not measured), and false_locks is not printed (nothing ran that could lock falsely; its
+    row fails as not measured too). why goes to stderr."""
+    from . import acquire
+    n = len(acquire.default_starts())
+    print(f"# model: {why}; no start is run: all {n} are counted unlocked", file=sys.stderr, flush=True)
+    return [f"# model: {why}", f"lock_starts = {n}", f"unlocked_starts = {n}",
+            "# lock_time_us, false_locks, jtol_5mhz_uipp: not measured (no model to run)"]
+
+
 def _tag(x: float) -> str:
     """An offset in % as part of a figure's name: -10 -> m10, 3.5 -> p3p5."""
     s = f"{abs(x):g}".replace(".", "p")
@@ -721,7 +760,12 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
     with ThreadPoolExecutor(2) as pool:
         meas = pool.submit(blocks.measure, corner, folder / "blocks")
         fdr = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates") if rates else None
-        params, res = meas.result()
+        try:
+            params, res = meas.result()
+        except blocks.BadCircuit as bad:
+            if fdr is not None:
+                fdr.result()
+            return no_model_lines(bad.reason)
         if fdr is not None:
             res = dict(res, rates=fdr.result())
     stage("block measurements: end")
@@ -739,8 +783,13 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         lines += [f"handover_slowest_pct = {h['slowest_pct']:.2f}", f"handover_fastest_pct = {h['fastest_pct']:.2f}",
                   f"# hand-over: slowest at {h['slowest']}, fastest at {h['fastest']}"]
     for name, v in lk["verdicts"].items():
+        stall = acquire.stall_of(lk["traces"][name])
+        where = "" if stall is None else f"; no clock from word {stall[0]} (band {stall[1]} code {stall[2]})"
+        if stall is not None:
+            print(f"# model: start {name}: the logic set band {stall[1]} code {stall[2]} (word {stall[0]}), where "
+                  "the ring gives no regular clock: the start ends there, unlocked", file=sys.stderr, flush=True)
         lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
-                     f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}")
+                     f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}{where}")
     stage("jitter tolerance at 5 MHz on the model: start")
     try:
         jt = acquire.jtol(params, folder / "jtol")

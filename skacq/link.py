@@ -124,9 +124,22 @@ class LinkParams:
         (its request is still waiting to be acknowledged) and flags no word of its own; without
         it, merge_end_s = capture_s (no merge).
     Clock (skacq.ring.table):
-      f_hz: (3, 256) frequency of cki at (band, code), band 0 the lowest .. 2 the top, rising
-        with the code in each band; iq_s: cki rising to ckq rising;
-      duty: share of the period that cki (and ckq) is high.
+      f_hz: (3, 256) frequency of cki at (band, code), band 0 the lowest .. 2 the top, as the ring
+        gives it (it need not rise with the code: a DAC that is not monotonic is run as it is, and
+        a start that can't reach the data's rate ends unlocked); iq_s: cki rising to ckq rising;
+      f_regular: (3, 256) booleans, whether the ring gives a regular clock at (band, code)
+        (skacq.ring.PERIOD_SPREAD_MAX); None: every code. At a code without one the model has no
+        clock to run (Link.word raises NoClock, and the loop's start ends there unlocked: skacq.loop);
+        f_hz there holds the mean of an irregular clock, or 0 for a band with no clock at all.
+      duty: share of the period that cki (and ckq) is high, 0 to 1; a duty of 0 or 1 is a clock that
+        never toggles: no code has a clock (clock_at).
+    Votes and flags as the transistors give them (skacq.blocks.params_from):
+      vote_sign: +1 when the transistors' up votes mean "clock late" (bbpd's header, the logic's
+        convention), -1 when they mean "clock early": the model then swaps up and dn.
+      up_flags, dn_flags: 1 when fd_faster (fd_slower) flagged in its window tests, 0 when it never
+        did: the model then gives that half no pulse (its window figures are not used). A window
+        that ends before it starts (fdf_end_s <= fdf_start_s) is a window that catches no lone bit
+        at the clock it was measured with (fd_faster).
     Stated assumptions and constants:
       rj_ui_rms: random jitter of each clock edge (UI rms), independent from edge to edge.
       ui_s: the unit interval at which the pulse was measured (125 ps).
@@ -158,10 +171,14 @@ class LinkParams:
     duty: float = 0.5
     clk_word_delay_s: float = CLK_WORD_DELAY_S
     fd_period_s: float = 250e-12
+    f_regular: Any = None
+    vote_sign: float = 1.0
+    up_flags: float = 1.0
+    dn_flags: float = 1.0
 
     def __post_init__(self):
         for f in dataclasses.fields(self):
-            if f.name in ("v", "f_hz", "sw_capture"):
+            if f.name in ("v", "f_hz", "sw_capture", "f_regular"):
                 continue
             x = getattr(self, f.name)
             if isinstance(x, bool) or not isinstance(x, (int, float, np.floating, np.integer)):
@@ -175,7 +192,8 @@ class LinkParams:
         if not np.all(np.isfinite(v)):
             raise LinkParamsError("v holds NaN or infinite values")
         self.v = v
-        self.f_hz = check_ring_table(self.f_hz)
+        self.f_regular = check_regular(self.f_regular)
+        self.f_hz = check_ring_table(self.f_hz, self.f_regular)
         if not isinstance(self.sw_capture, dict) or not (
                 {"capture_s", "clear_end_s"} <= set(self.sw_capture) <= {"capture_s", "clear_end_s", "merge_end_s"}):
             raise LinkParamsError("sw_capture must be a dict with 'capture_s' and 'clear_end_s' and at most "
@@ -187,17 +205,27 @@ class LinkParams:
         if cap["merge_end_s"] < cap["capture_s"]:
             raise LinkParamsError(f"sw_capture's merge end lies before its capture: {cap}")
         self.sw_capture = cap
-        positive = ("dt_s", "ui_s", "up_width_s", "dn_width_s", "fd_period_s")
+        positive = ("dt_s", "ui_s", "fd_period_s") + (("up_width_s",) if self.up_flags else ()) \
+            + (("dn_width_s",) if self.dn_flags else ())
         for name in positive:
             if getattr(self, name) <= 0:
                 raise LinkParamsError(f"{name} must be positive, got {getattr(self, name)!r}")
         for name in ("noise_v_rms", "sampler_sigma_v", "rj_ui_rms"):
             if getattr(self, name) < 0:
                 raise LinkParamsError(f"{name} must not be negative, got {getattr(self, name)!r}")
-        if not self.fdf_end_s > self.fdf_start_s or not self.fdfq_end_s > self.fdfq_start_s:
-            raise LinkParamsError("an fd_faster window ends before it starts")
-        if not 0 < self.duty < 1:
+        if not 0 <= self.duty <= 1:
             raise LinkParamsError(f"duty must lie between 0 and 1, got {self.duty!r}")
+        if self.vote_sign not in (-1.0, 1.0):
+            raise LinkParamsError(f"vote_sign must be +1 or -1, got {self.vote_sign!r}")
+        for name in ("up_flags", "dn_flags"):
+            if getattr(self, name) not in (0.0, 1.0):
+                raise LinkParamsError(f"{name} must be 1 (the half flags) or 0 (it never does), "
+                                      f"got {getattr(self, name)!r}")
+
+    def clock_at(self, band: int, code: int) -> bool:
+        """Whether the ring gives a clock that the model can run at (band, code): a regular clock
+        there (f_regular) and a duty strictly between 0 and 1."""
+        return bool(self.f_regular[band, int(code)]) and 0.0 < self.duty < 1.0
 
     def to_json(self) -> str:
         """The parameters as a JSON text (arrays as lists), for a bench to hand to its cocotb run."""
@@ -205,7 +233,7 @@ class LinkParams:
         for f in dataclasses.fields(self):
             x = getattr(self, f.name)
             d[f.name] = x.tolist() if isinstance(x, np.ndarray) else x
-        return json.dumps(d)
+        return json.dumps(d, allow_nan=False)
 
     @classmethod
     def from_json(cls, text: str) -> "LinkParams":
@@ -226,25 +254,51 @@ class LinkParams:
         return cls(**d)
 
 
-def check_ring_table(f_hz) -> np.ndarray:
-    """The ring table f_hz as a float array of shape (N_BANDS, CODES) = (3, 256), Hz: finite,
-    positive and strictly rising with the code in each band. LinkParamsError otherwise (a table
-    of the two-band ring, (2, 256), is refused). The bands' overlap is the ring bench's row, not
-    the model's: a table that misses it still runs."""
+def check_regular(f_regular) -> np.ndarray:
+    """The table's regularity (LinkParams.f_regular) as a boolean array of shape (N_BANDS, CODES):
+    None gives every code True. LinkParamsError when it is not of that shape or holds values other
+    than booleans (0 and 1 are taken)."""
+    if f_regular is None:
+        return np.ones((N_BANDS, CODES), dtype=bool)
+    try:
+        r = np.asarray(f_regular)
+    except (TypeError, ValueError) as e:
+        raise LinkParamsError(f"f_regular is not a table: {e}") from e
+    if r.shape != (N_BANDS, CODES):
+        raise LinkParamsError(f"f_regular must have shape ({N_BANDS}, {CODES}) (band, code), got {r.shape}")
+    if r.dtype != bool:
+        if r.dtype.kind not in "iu" or not np.all(np.isin(r, (0, 1))):
+            raise LinkParamsError("f_regular must hold booleans")
+        r = r.astype(bool)
+    return r
+
+
+def check_ring_table(f_hz, f_regular=None) -> np.ndarray:
+    """The ring table f_hz as a float array of shape (N_BANDS, CODES) = (3, 256), Hz: finite, and
+    positive at every code that f_regular (check_regular; None: every code) marks regular, not
+    negative at the others (0: a band with no clock). LinkParamsError otherwise (a table of the
+    two-band ring, (2, 256), is refused). The table is taken as it is: a frequency that does not
+    rise with the code (a DAC that is not monotonic) is the ring's, and the model runs on it; the
+    bands' overlap is the ring bench's row, not the model's: a table that misses it still runs."""
     try:
         f = np.asarray(f_hz, dtype=float)
     except (TypeError, ValueError) as e:
         raise LinkParamsError(f"f_hz is not a table of numbers: {e}") from e
     if f.shape != (N_BANDS, CODES):
         raise LinkParamsError(f"f_hz must have shape ({N_BANDS}, {CODES}) (band, code), got {f.shape}")
-    if not np.all(np.isfinite(f)) or not np.all(f > 0):
-        raise LinkParamsError("f_hz must be finite and positive")
-    falls = np.argwhere(np.diff(f, axis=1) <= 0)
-    if falls.size:
-        b, c = (int(x) for x in falls[0])
-        raise LinkParamsError(f"f_hz must rise with the code in each band: band {b} code {c + 1} "
-                              f"({f[b, c + 1]:.6g} Hz) is not above code {c} ({f[b, c]:.6g} Hz)")
+    reg = check_regular(f_regular)
+    if not np.all(np.isfinite(f)) or not np.all(f[reg] > 0) or np.any(f < 0):
+        raise LinkParamsError("f_hz must be finite, positive at every regular code and not negative elsewhere")
     return f
+
+
+class NoClock(RuntimeError):
+    """A period at a band and code where the ring gives no clock the model can run
+    (LinkParams.clock_at): the slice's logic, clocked by the ring's word clock, stops there."""
+
+    def __init__(self, band: int, code: int, reason: str):
+        super().__init__(f"no regular clock at band {band} code {code}: {reason}")
+        self.band, self.code, self.reason = int(band), int(code), reason
 
 
 SYNTHETIC_BANDS_HZ = ((1.60e9, 2.50e9), (2.35e9, 3.55e9), (3.35e9, 4.75e9))
@@ -996,6 +1050,9 @@ class Link:
         band_k, code_k, fd_en_k = self._setting
         f = self.ring.frequency(band_k, code_k)
         self.ring.frequency(band, code)                  # a bad new setting fails now
+        if self.ring.clock_hz is None and not self.p.clock_at(band_k, code_k):
+            raise NoClock(band_k, code_k, "the ring's periods there are irregular or it does not oscillate"
+                          if 0.0 < self.p.duty < 1.0 else f"the clock's duty is {self.p.duty:g}: it never toggles")
         self._setting = (band, code, bool(fd_en))
         p, fe, tx = self.p, self.fe, self.tx
         ck = self.ring.period(f)                         # rows cki, ckib, ckq, ckqb (jittered)
@@ -1026,6 +1083,8 @@ class Link:
                                    ((e0 << 1) | p2) & 0xFF, ((e1 << 1) | p3) & 0xFF, d0, 0xFF)
         self._prev = (d0 >> 7, d1 >> 7, e0 >> 7, e1 >> 7)
         data, up, dn = _SPREAD[d0] | _SPREAD[d1] << 1, _SPREAD[upe] | _SPREAD[upo] << 1, _SPREAD[dne] | _SPREAD[dno] << 1
+        if p.vote_sign < 0:                              # the transistors' votes in the other sense
+            up, dn = dn, up
 
         # ---- frequency detector
         n_up = n_dn = 0
@@ -1038,6 +1097,10 @@ class Link:
             ups = merge_pulses(fd_faster(x, ck_rise + self._fdf_start, ck_fall + self._fdf_end), p.up_width_s)
             dns = merge_pulses(fd_slower(slower_edges(x, xr, p), xr, ck_rise, ck_fall, p.fds_lead_s, p.fds_lag_s),
                                p.dn_width_s)
+            if not p.up_flags:                           # a half that never flagged on transistors
+                ups = []
+            if not p.dn_flags:
+                dns = []
             n_up, n_dn = len(ups), len(dns)
             if self._sw_hold_unset:
                 pass                                     # (flag-rate runs: SW held unset)
@@ -1095,7 +1158,8 @@ class Link:
             pe = [x for x, ok in zip(pe, valid) if ok]
             phase = [x for x, ok in zip(phase, valid) if ok]
         self.n_words += 1
-        t_read = e_word + CKI_PER_WORD / self.ring.frequency(band, code)   # at the next period's rate
+        f_next = self.ring.frequency(band, code)
+        t_read = e_word + CKI_PER_WORD / (f_next if f_next > 0 else f)   # at the next period's rate
         return Word(data=data, up=up, dn=dn, fd_up=bool(fd_up), fd_dn=bool(fd_dn), t_s=e_word, t_read_s=t_read,
                     f_ck_hz=f, band=int(band_k), code=int(code_k), fd_en=bool(fd_en_k), sent=sent,
                     bit_errors=int(errs), bits_compared=n_cmp, slips=int(slips), p_err=math.fsum(pe),

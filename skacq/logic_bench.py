@@ -84,8 +84,11 @@ class CaseResult:
 def cases(f_hz) -> list[dict]:
     """The bench's cases (module docstring) for a ring table f_hz (3, 256), Hz. Each case is a
     loop case (skacq.loop) with a `judge` entry: the judgement and its arguments. ValueError
-    (skacq.link.LinkParamsError) when f_hz is not a ring table."""
+    (skacq.link.LinkParamsError) when f_hz is not a ring table, or a band does not rise with the
+    code (the cases are placed at each band's codes 0 and 255, its ends only in a rising band)."""
     f_hz = link.check_ring_table(f_hz)
+    if np.any(np.diff(f_hz, axis=1) <= 0):
+        raise link.LinkParamsError("the logic bench's cases need a ring table that rises with the code in each band")
     f_data = 0.5 / link.UI_S                    # the cki frequency that 8 Gb/s asks for
     out = []
     for i, ((band, code), ppm) in enumerate(sorted(EDGE_PPM.items())):

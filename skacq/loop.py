@@ -32,6 +32,16 @@ A case is a dict:
         {"at": n, "do": "en", "value": 0 or 1}  the logic's en input
 A trace is a dict of equal-length lists, one entry a word, see TRACE_FIELDS.
 
+A code with no clock: when the logic sets a band and code at which the ring gives no clock the
+model can run (skacq.link.LinkParams.clock_at: an irregular clock, a ring that does not
+oscillate), the model's next word raises skacq.link.NoClock. The slice's logic is clocked by that
+ring's word clock, so it stops there: the case ends its play, and its remaining words are recorded
+by stall_words, with the logic's outputs held, lock 0 (a slice whose clock has stopped has no lock,
+whatever its register holds), no data compared, and no_clock 1; the start is then judged unlocked,
+with no crash. Their t_s count the data's words on (there is no clock edge), and f_ck_hz holds the
+ring table's entry at that code (the mean of an irregular clock; not a clock the slice can use), or
+the data's frequency where the table has 0 (a band with no clock at all).
+
 `reset_test` is the Icarus reset test: every output sampled while rst_n is held low with every
 other input undriven, and for RESET_TEST_WORDS words after its release with the inputs driven
 by a fixed-seed random stream (init_band 3 among them), must be 0 or 1, and band must never be 3;
@@ -64,10 +74,12 @@ TRACE_FIELDS = (
     "fd_up", "fd_dn", "n_up", "n_dn", "n_up_pulses", "n_dn_pulses", "t_s", "f_ck_hz", "f_data_hz",
     "bit_errors", "bits_compared", "slips", "p_err", "phase_ui",
     # the inputs of the cycle
-    "rst_n", "en", "unknown")
+    "rst_n", "en", "unknown", "no_clock")
 """Per-word fields of a trace. f_data_hz: half the transmitter's bit rate (the cki frequency
 that matches the data), from the Tx that sent the word; n_up_pulses, n_dn_pulses: pulses of
-fd_faster and fd_slower in the period (dn before SW's mask); unknown: outputs that were X or Z."""
+fd_faster and fd_slower in the period (dn before SW's mask); unknown: outputs that were X or Z;
+no_clock: 1 in the words after the logic set a band and code at which the ring gives no clock
+(stall_words), 0 otherwise."""
 RESET_TEST_WORDS = 200
 """Words of the reset test after rst_n is released."""
 RESET_HOLD_WORDS = 4
@@ -290,7 +302,13 @@ async def _play(dut, params, case: dict) -> dict:
         code = out["code"] if out["code"] is not None else 0
         band = out["band"] if out["band"] is not None else 2
         fd_en = bool(out["fd_en"]) if out["fd_en"] is not None else False
-        w = lk.word(code, band, fd_en)
+        try:
+            w = lk.word(code, band, fd_en)
+        except _link.NoClock as stop:
+            t_from = last_t if last_t is not None else lk.ring.t_next + params.clk_word_delay_s
+            stall_words(tr, params, stop, out, case["words"] - n, t_from, word_s, 0.5 / tx.ui_tx_s, en,
+                        1 if rst_left == 0 else 0)
+            break
         last_t = w.t_s
         await FallingEdge(dut.clk)
         dut.data.value = w.data
@@ -325,7 +343,36 @@ async def _play(dut, params, case: dict) -> dict:
         tr["rst_n"].append(rst_n)
         tr["en"].append(en)
         tr["unknown"].append(len(set(bad) | set(unknown)))
+        tr["no_clock"].append(0)
     return tr
+
+
+def stall_words(tr: dict, params, stop, out: dict, n: int, t_from: float, word_s: float, f_data_hz: float,
+                en: int, rst_n: int) -> None:
+    """Append n words to trace tr after the model's clock stopped (skacq.link.NoClock stop, at its
+    band and code; the module docstring): the logic's outputs out held, lock 0, no flag, vote, data
+    or error, t_s from t_from on in steps of word_s (s), f_ck_hz the table's entry at that code (or
+    f_data_hz where it is 0), no_clock 1; and tr['no_clock_at'] = [band, code] of the period that had
+    no clock (the trace's band and code hold the logic's outputs, which may be a step further)."""
+    tr["no_clock_at"] = [stop.band, stop.code]
+    f_tab = float(params.f_hz[stop.band, stop.code])
+    held = {k: (-1 if out[k] is None else out[k]) for k in OUTPUTS}
+    held["lock"] = 0
+    for i in range(n):
+        for k in OUTPUTS:
+            tr[k].append(held[k])
+        for k in ("fd_up", "fd_dn", "n_up", "n_dn", "n_up_pulses", "n_dn_pulses", "bit_errors",
+                  "bits_compared", "slips"):
+            tr[k].append(0)
+        tr["t_s"].append(t_from + word_s * (i + 1))
+        tr["f_ck_hz"].append(f_tab if f_tab > 0 else f_data_hz)
+        tr["f_data_hz"].append(f_data_hz)
+        tr["p_err"].append(0.0)
+        tr["phase_ui"].append(-1.0)
+        tr["rst_n"].append(rst_n)
+        tr["en"].append(en)
+        tr["unknown"].append(sum(out[k] is None for k in OUTPUTS))
+        tr["no_clock"].append(1)
 
 
 import cocotb                          # noqa: E402  (the tests below are found by cocotb)

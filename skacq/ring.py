@@ -24,11 +24,17 @@ the top (4 GHz at 8 Gb/s). The logic never drives 3 (ring_stage.sp says what it 
 `table(corner, folder)` is the ring table that the link model takes: f(band, code) at every
 code of the three bands, from runs at TABLE_CODES of each band interpolated by a monotone cubic, and
 cki's duty, the I/Q delay and each clock's duty at the measured point nearest 4 GHz in the band
-that holds 4 GHz.
+that holds 4 GHz. It keeps every code with whether its clock is regular (the spread of cki's
+periods within PERIOD_SPREAD_MAX; a ring that does not oscillate has none): the model can't run at
+a code with no regular clock (skacq.link.NoClock), and a band that does not rise with the code is
+kept as it is (band_clock). A circuit that is bad but possible gives a table and a figure, not an
+error: the ring bench leaves a code with no regular clock out of its band's range
+(clocked_band_figures), and says on stderr what it saw.
 """
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import resource
@@ -119,6 +125,15 @@ LONGER_RUNS = 2
 measured part (after T_SETTLE_S) LONGER_FACTOR times longer: a ring far below its bands (a slip in
 its bias) is measured, not refused, and a ring that does not oscillate still fails."""
 LONGER_FACTOR = 4
+PERIOD_SPREAD_MAX = 0.01
+"""A clock whose cki periods after settling spread by more than this share of their mean
+((longest - shortest) / mean) is irregular (measure_clock's 'regular'). The link model gives each
+(band, code) one period, so it can carry a regular clock only: a period 1 % off moves that period's
+samples by 0.02 UI at 4 GHz (a period is 2 UI), and the model would not show it. A settled ring
+in a simulation with no device noise is far inside it: 0.0027 to 0.0101 % over the nine runs of the
+table that had ended at ff (the model bench at ff on 8824225, before this limit existed); the
+bias slip of tests/faults/bias_dac_mirror.patch made cki toggle with periods of 254 to 797 ps at
+band 0 code 0 at ff (over 100 %)."""
 
 
 def _corner_vdd(corner: str | None) -> float:
@@ -288,6 +303,8 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
     Only crossings after t_settle_s (s) count. Returns:
       f_hz            1 / mean period of cki's rising crossings (Hz)
       period_s        that mean period (s)
+      period_spread   (longest - shortest period) / mean period of cki (a share)
+      regular         period_spread <= PERIOD_SPREAD_MAX: a clock that the link model can carry
       duty            cki's high time / period (fraction), averaged over whole periods
       rise_s          cki's rising crossing times (s), an array
       delay_iq_s      mean delay from each cki rising crossing to the next ckq rising one (s)
@@ -315,8 +332,11 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
     fall = _crossings(t, v, level, False)
     if rise.size < min_edges:
         raise TooFewEdges(f"too few rising edges of cki after {t_settle_s:g} s: {rise.size} < {min_edges}")
-    period = float(np.mean(np.diff(rise)))
-    out = {"f_hz": 1.0 / period, "period_s": period, "rise_s": rise}
+    periods = np.diff(rise)
+    period = float(np.mean(periods))
+    spread = float((periods.max() - periods.min()) / period)
+    out = {"f_hz": 1.0 / period, "period_s": period, "rise_s": rise, "period_spread": spread,
+           "regular": bool(spread <= PERIOD_SPREAD_MAX)}
 
     def duty_of(r, f):
         highs = []
@@ -360,7 +380,7 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
 
 def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
               t_stop_s: float | None = None, loads: dict | None = None,
-              subckts: dict | None = None, defs: str = "") -> dict:
+              subckts: dict | None = None, defs: str = "", no_clock_ok: bool = False) -> dict:
     """Simulate the clock path once in folder (the balanced operating point, then the transient)
     and measure it: measure_clock's dict, plus 'idd_a' (mean supply current of the deck after
     settling, bias_gen's CTLE and limiter mirrors included), 'idd_ring_a' (idac and ring),
@@ -368,7 +388,11 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
     ended while it ran, s: its own two runs when nothing else runs beside it).
     t_stop_s: the transient's length (s); None takes the band's bench length (T_RUN_BAND_S). A run
     with too few edges is run again longer, LONGER_RUNS times at most (LONGER_FACTOR). subckts,
-    defs: the subcircuits that stand in for the cells (clock_path_deck), e.g. a seed's copies."""
+    defs: the subcircuits that stand in for the cells (clock_path_deck), e.g. a seed's copies.
+    no_clock_ok: a ring that still has too few edges after the longer runs (one that does not
+    oscillate: a circuit that is bad but possible) gives no_clock_run's dict (f_hz NaN, regular
+    False, 'no_clock' the reason) and says so on stderr, in place of raising TooFewEdges (the
+    ring table and the ring bench take it so; a caller that needs a frequency keeps the error)."""
     folder = Path(folder)
     if t_stop_s is None:
         if band not in range(BANDS):
@@ -384,7 +408,12 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
             break
         except TooFewEdges as err:
             if attempt == LONGER_RUNS:
-                raise
+                if not no_clock_ok:
+                    raise
+                print(f"# clock path band {band} code {code}: {err} in a run of {t_stop_s * 1e9:g} ns, the "
+                      f"longest: no clock at this code", file=sys.stderr, flush=True)
+                m = no_clock_run(str(err))
+                break
             longer = T_SETTLE_S + LONGER_FACTOR * (t_stop_s - T_SETTLE_S)
             print(f"# clock path band {band} code {code}: {err} in a run of {t_stop_s * 1e9:g} ns; run again "
                   f"for {longer * 1e9:g} ns", file=sys.stderr, flush=True)
@@ -396,6 +425,13 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
     m["cm_v"] = cm
     m["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     return m
+
+
+def no_clock_run(reason: str) -> dict:
+    """The measure of a clock-path run whose ring gave too few edges (run_clock with no_clock_ok):
+    f_hz and period_spread NaN, regular False, no_clock the reason."""
+    return {"f_hz": float("nan"), "period_s": float("nan"), "period_spread": float("nan"),
+            "regular": False, "no_clock": reason}
 
 
 def find_code(corner: str | None = None, f_target: float = 4e9, folder: Path | None = None,
@@ -507,6 +543,27 @@ def band_figures(freqs: dict[int, list[float]]) -> dict[str, float]:
             "overlap_pct": min(overlaps)}
 
 
+def clocked_band_figures(freqs: dict[int, list[float]]) -> dict[str, float]:
+    """The ring bench's figures from the regular clocks of each band (Hz), some bands with fewer
+    than two (a code with no regular clock is left out of its band: main): band_figures when every
+    band has two or more; otherwise fmin_ghz and fmax_ghz over the clocks there are, and overlap_pct
+    0 (a band with one clock or none has no tuning range to overlap), each band with no clock at
+    all said on stderr; with no regular clock at any code, fmax_ghz 0 and no fmin_ghz (its row
+    fails as not measured: a ring with no clock reaches no frequency, and 0 would pass its limit)."""
+    if all(len(freqs.get(b, ())) >= 2 for b in range(BANDS)):
+        return band_figures(freqs)
+    every = [float(f) for b in range(BANDS) for f in freqs.get(b, ())]
+    if any(not math.isfinite(f) or f <= 0 for f in every):
+        raise ValueError(f"band_figures: a frequency is not a positive number: {every}")
+    for b in range(BANDS):
+        if len(freqs.get(b, ())) < 2:
+            print(f"# band {b}: {len(freqs.get(b, ()))} regular clock(s) at its codes: no tuning range, "
+                  f"so overlap_pct = 0", file=sys.stderr, flush=True)
+    if not every:
+        return {"fmax_ghz": 0.0, "overlap_pct": 0.0}
+    return {"fmin_ghz": min(every) / 1e9, "fmax_ghz": max(every) / 1e9, "overlap_pct": 0.0}
+
+
 def pchip(x, y, xi) -> np.ndarray:
     """Monotone piecewise-cubic interpolation (Fritsch and Carlson) of y(x) at xi.
 
@@ -550,34 +607,74 @@ def pchip(x, y, xi) -> np.ndarray:
             + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h[k] * m[k + 1])
 
 
-def band_table(codes, f_hz) -> np.ndarray:
-    """f (Hz) at every code 0..255 of one band from runs at `codes` (which must hold 0 and 255),
-    by pchip. Raises ValueError unless the codes are distinct whole codes in range and the runs
-    rise strictly with the code (a DAC that is not monotonic, or a garbled run, fails here)."""
+def band_table(codes, f_hz, regular=None) -> np.ndarray:
+    """f (Hz) at every code 0..255 of one band: band_clock's table, without the mask."""
+    return band_clock(codes, f_hz, regular)[0]
+
+
+def band_clock(codes, f_hz, regular=None) -> tuple[np.ndarray, np.ndarray]:
+    """One band of the ring table from runs at `codes` (which must hold 0 and 255): (f, ok), f (Hz)
+    and ok (whether the code has a regular clock) at every code 0..255.
+
+    f_hz: each run's mean frequency (Hz), NaN for a run that had no clock (no_clock_run);
+    regular: whether each run's clock was regular (measure_clock; default: every run regular).
+    ok: a code is regular when it is a regular run's code or lies between two neighbouring runs that
+    are both regular; every other code is taken as one with no regular clock (the runs do not tell
+    where between a regular and an irregular run the clock stops being regular).
+    f: a monotone cubic (pchip) through the runs that had a clock, regular or not (an irregular
+    run's mean is what it measured), held flat beyond the first and the last of them; 0 at every
+    code of a band with no clock at any run. The table is taken as the runs give it: a frequency
+    that falls with the code (a DAC that is not monotonic) stays in it, for the model to run on.
+    Raises ValueError when the codes are not distinct whole codes from 0 to 255, a run has neither
+    a positive frequency nor NaN, or a regular run has no positive frequency."""
     codes = np.asarray(codes)
     f = np.asarray(f_hz, dtype=float)
-    if codes.ndim != 1 or codes.shape != f.shape or codes.size < 2:
-        raise ValueError("band_table: one frequency for each code")
-    if not np.all(np.isfinite(f)) or np.any(f <= 0):
-        raise ValueError(f"band_table: a frequency is not a positive number: {f}")
+    reg = np.ones(f.shape, dtype=bool) if regular is None else np.asarray(regular)
+    if codes.ndim != 1 or codes.shape != f.shape or reg.shape != f.shape or codes.size < 2:
+        raise ValueError("band_table: one frequency and one regularity for each code")
+    if reg.dtype != bool:
+        raise ValueError(f"band_table: regularity must be booleans, got {reg!r}")
+    clocked = np.isfinite(f)
+    if np.any(np.isinf(f)) or np.any(f[clocked] <= 0) or np.any(reg & ~clocked):
+        raise ValueError(f"band_table: a frequency is neither a positive number nor a run with no clock: "
+                         f"{f} (regular {reg})")
     order = np.argsort(codes)
-    codes, f = codes[order], f[order]
+    codes, f, reg, clocked = codes[order], f[order], reg[order], clocked[order]
     if codes[0] != 0 or codes[-1] != 2 ** BITS - 1 or np.any(np.diff(codes) <= 0) \
             or np.any(codes != np.round(codes)):
         raise ValueError(f"band_table: codes must be distinct whole codes from 0 to {2 ** BITS - 1}: {codes}")
-    if np.any(np.diff(f) <= 0):
-        raise ValueError(f"band_table: the frequency does not rise with the code: {dict(zip(codes.tolist(), f))}")
-    return pchip(codes, f, np.arange(2 ** BITS))
+    every = np.arange(2 ** BITS)
+    ok = np.zeros(every.size, dtype=bool)
+    ok[codes[reg].astype(int)] = True
+    for a, b, ra, rb in zip(codes[:-1], codes[1:], reg[:-1], reg[1:]):
+        if ra and rb:
+            ok[int(a):int(b) + 1] = True
+    cx, cf = codes[clocked], f[clocked]
+    if cx.size == 0:
+        tab = np.zeros(every.size)
+    elif cx.size == 1:
+        tab = np.full(every.size, float(cf[0]))
+    else:
+        tab = pchip(cx, cf, np.clip(every, cx[0], cx[-1]))
+    return tab, ok
+
+
+class NoRegularClock(ValueError):
+    """A ring table in which no run gave a regular clock: there is no point to take the duty and
+    the I/Q delay from, and the link model has no code to run at."""
 
 
 def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
     """The ring table from clock-path runs {(band, code): run_clock's dict}.
 
-    Returns 'f_hz' (BANDS, 256) (band_table of each band), 'codes' (the codes run in each band,
-    as a tuple), 'f_meas_hz' (BANDS, n), and from the run nearest f_lane_hz in the band that holds
-    it (code_near's band): 'iq_s' (cki rising to the next ckq rising, s), 'duty' ({clock: share of
-    the period high}), 'point' ((band, code)).
-    Raises ValueError unless every band 0..BANDS-1 was run, all at the same codes.
+    Returns 'f_hz' (BANDS, 256) and 'regular' (BANDS, 256) (band_clock of each band: the frequency,
+    and whether the code has a regular clock), 'codes' (the codes run in each band, as a tuple),
+    'f_meas_hz' (BANDS, n; NaN for a run with no clock), 'regular_meas' (BANDS, n), 'spread'
+    (BANDS, n; each run's period_spread), and from the regular run nearest f_lane_hz in the band
+    that holds it (code_near's band, over the regular codes): 'iq_s' (cki rising to the next ckq
+    rising, s), 'duty' ({clock: share of the period high}), 'point' ((band, code)).
+    Raises ValueError unless every band 0..BANDS-1 was run, all at the same codes, and
+    NoRegularClock when no run gave a regular clock.
     """
     bands = sorted({b for b, _ in runs})
     if bands != list(range(BANDS)):
@@ -585,17 +682,30 @@ def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
     codes = [sorted(c for b, c in runs if b == band) for band in range(BANDS)]
     if any(c != codes[0] for c in codes):
         raise ValueError(f"table: the bands were run at different codes: {codes}")
-    f_meas = np.array([[runs[(b, c)]["f_hz"] for c in codes[0]] for b in range(BANDS)])
-    f_tab = np.vstack([band_table(codes[0], f_meas[b]) for b in range(BANDS)])
-    lane_band = code_near(f_tab, f_lane_hz)[0]
-    point = min((bc for bc in runs if bc[0] == lane_band), key=lambda bc: abs(runs[bc]["f_hz"] - f_lane_hz))
+    try:
+        f_meas = np.array([[runs[(b, c)]["f_hz"] for c in codes[0]] for b in range(BANDS)], dtype=float)
+        reg_meas = np.array([[bool(runs[(b, c)].get("regular", True)) for c in codes[0]] for b in range(BANDS)])
+        spread = np.array([[runs[(b, c)].get("period_spread", float("nan")) for c in codes[0]]
+                           for b in range(BANDS)], dtype=float)
+    except (KeyError, TypeError, ValueError) as e:
+        raise ValueError(f"table: a run lacks its frequency: {e}") from e
+    fits = [band_clock(codes[0], f_meas[b], reg_meas[b]) for b in range(BANDS)]
+    f_tab = np.vstack([f for f, _ in fits])
+    ok = np.vstack([k for _, k in fits])
+    if not reg_meas.any():
+        raise NoRegularClock(f"table: no run gave a regular clock (spreads {spread.tolist()}, "
+                             f"frequencies {f_meas.tolist()} Hz)")
+    lane_band = code_near(f_tab, f_lane_hz, ok)[0]
+    point = min((bc for bc in runs if bc[0] == lane_band and runs[bc].get("regular", True)),
+                key=lambda bc: abs(runs[bc]["f_hz"] - f_lane_hz))
     r = runs[point]
     try:
         duty = {"cki": r["duty"], **{n: r[f"duty_{n}"] for n in CLOCKS[1:]}}
         iq = r["delay_iq_s"]
     except KeyError as e:
         raise ValueError(f"table: the run at {point} lacks {e}") from e
-    return {"f_hz": f_tab, "codes": tuple(codes[0]), "f_meas_hz": f_meas, "iq_s": float(iq),
+    return {"f_hz": f_tab, "regular": ok, "codes": tuple(codes[0]), "f_meas_hz": f_meas,
+            "regular_meas": reg_meas, "spread": spread, "iq_s": float(iq),
             "duty": {k: float(v) for k, v in duty.items()}, "point": point}
 
 
@@ -610,12 +720,16 @@ def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runne
     at tt on the three bands (band 2 code 104; doc/notes/clock-three-bands.md; ss and ff not run),
     so the runs are not recalibrated.
     runner(band, code) -> run_clock's dict stands in for the runs in tests.
+    A run whose ring does not oscillate, or whose periods spread by more than PERIOD_SPREAD_MAX,
+    stays in the table as a run with no regular clock (table_from_runs), and a band whose
+    frequency does not rise with the code is taken as it is; each is said on stderr.
     """
     folder = Path(folder)
     points = [(b, c) for b in range(BANDS) for c in codes]
     if runner is None:
         def runner(band, code):
-            return run_clock(band, code, folder / f"b{band}_c{code}", corner, t_stop_s=TABLE_T_RUN_S[band])
+            return run_clock(band, code, folder / f"b{band}_c{code}", corner, t_stop_s=TABLE_T_RUN_S[band],
+                             no_clock_ok=True)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max(1, workers)) as pool:
         got = list(pool.map(lambda bc: runner(*bc), points))
@@ -623,27 +737,46 @@ def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runne
     runs = dict(zip(points, got))
     out = table_from_runs(runs)
     out["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
-    out["idd_a"] = {bc: r["idd_a"] for bc, r in runs.items()}
+    out["idd_a"] = {bc: r.get("idd_a", float("nan")) for bc, r in runs.items()}
+    for (b, c), r in sorted(runs.items()):
+        if not r.get("regular", True):
+            what = r.get("no_clock") or (f"periods spread by {100 * r['period_spread']:.1f} % of their mean "
+                                         f"({r['f_hz'] / 1e9:.4g} GHz mean), more than {100 * PERIOD_SPREAD_MAX:g} %")
+            print(f"# ring table: band {b} code {c} has no regular clock: {what}", file=sys.stderr, flush=True)
+    falls = [b for b in range(BANDS) if np.any(np.diff(out["f_meas_hz"][b][out["regular_meas"][b]]) <= 0)]
+    for b in falls:
+        print(f"# ring table: band {b} does not rise with the code over its regular runs: "
+              + ", ".join(f"code {c} {f / 1e9:.4f} GHz" for c, f in zip(out["codes"], out["f_meas_hz"][b])),
+              file=sys.stderr, flush=True)
     return out
 
 
-def code_near(f_tab: np.ndarray, f_target: float = F_LANE_HZ) -> tuple[int, int, float]:
+def code_near(f_tab: np.ndarray, f_target: float = F_LANE_HZ, regular=None) -> tuple[int, int, float]:
     """(band, code, relative step per code there) of the table entry nearest f_target (Hz), in the
-    band where f_target sits farthest inside the band's range (relative distance to the nearer end),
-    of the BANDS bands. The step is (f[code + 1] - f[code - 1]) / 2 / f[code] (one side at the
-    ends). Raises ValueError on a table of another shape or with a value that is not a positive
-    number."""
+    band where f_target sits farthest inside the band's range (relative distance to the nearer end
+    of [lowest, highest] frequency), of the BANDS bands, over the codes that regular (BANDS, 256)
+    marks (default: every code). The step is (f[code + 1] - f[code - 1]) / 2 / f[code] (one side at
+    the ends). Raises ValueError on a table of another shape, with a value at a regular code that is
+    not a positive number, or with no regular code."""
     f_tab = np.asarray(f_tab, dtype=float)
     if f_tab.shape != (BANDS, 2 ** BITS):
         raise ValueError(f"code_near: a table of shape ({BANDS}, {2 ** BITS}), not {f_tab.shape}")
-    if not np.all(np.isfinite(f_tab)) or np.any(f_tab <= 0):
+    ok = np.ones(f_tab.shape, dtype=bool) if regular is None else np.asarray(regular, dtype=bool)
+    if ok.shape != f_tab.shape:
+        raise ValueError(f"code_near: regular must have the table's shape, not {ok.shape}")
+    if not np.all(np.isfinite(f_tab[ok])) or np.any(f_tab[ok] <= 0):
         raise ValueError("code_near: a table value is not a positive number")
+    if not ok.any():
+        raise ValueError("code_near: no code has a regular clock")
 
     def room(b):
-        lo, hi = f_tab[b, 0], f_tab[b, -1]
+        if not ok[b].any():
+            return -math.inf
+        lo, hi = f_tab[b][ok[b]].min(), f_tab[b][ok[b]].max()
         return min(f_target / lo - 1, 1 - f_target / hi)
     band = max(range(BANDS), key=room)
-    code = int(np.argmin(np.abs(f_tab[band] - f_target)))
+    err = np.where(ok[band], np.abs(f_tab[band] - f_target), np.inf)
+    code = int(np.argmin(err))
     a, b = max(code - 1, 0), min(code + 1, 2 ** BITS - 1)
     return band, code, float((f_tab[band, b] - f_tab[band, a]) / (b - a) / f_tab[band, code])
 
@@ -769,8 +902,10 @@ def table_main(corner: str | None, folder: Path) -> int:
     """`python3 -m skacq.ring --table`: the ring table at the corner, its runs and its cost."""
     t = table(corner, folder)
     for b in range(BANDS):
-        print(f"# band {b}: " + ", ".join(f"code {c} {f / 1e9:.5f} GHz" for c, f in zip(t["codes"], t["f_meas_hz"][b])))
-    band, code, step = code_near(t["f_hz"])
+        print(f"# band {b}: " + ", ".join(
+            f"code {c} {f / 1e9:.5f} GHz (spread {100 * sp:.4f} %{'' if ok else ', no regular clock'})"
+            for c, f, sp, ok in zip(t["codes"], t["f_meas_hz"][b], t["spread"][b], t["regular_meas"][b])))
+    band, code, step = code_near(t["f_hz"], F_LANE_HZ, t["regular"])
     print(f"# nearest 4 GHz: band {band} code {code}, {t['f_hz'][band, code] / 1e9:.5f} GHz, "
           f"{100 * step:.4f} % a code; iq {1e12 * t['iq_s']:.2f} ps, duty "
           + ", ".join(f"{k} {100 * v:.2f} %" for k, v in t["duty"].items())
@@ -812,21 +947,28 @@ def main(argv=None) -> int:
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         with ThreadPoolExecutor(BENCH_WORKERS) as pool:
-            got = list(pool.map(lambda bc: run_clock(*bc, folder / f"b{bc[0]}_c{bc[1]}", corner), points))
+            got = list(pool.map(lambda bc: run_clock(*bc, folder / f"b{bc[0]}_c{bc[1]}", corner, no_clock_ok=True),
+                                points))
         freqs: dict[int, list[float]] = {b: [] for b in range(BANDS)}
         for (band, code), m in zip(points, got):
+            if not m["regular"]:
+                what = m.get("no_clock") or f"periods spread by {100 * m['period_spread']:.1f} % of their mean"
+                print(f"# band {band} code {code:3d}: no regular clock ({what}); left out of the band's range",
+                      file=sys.stderr, flush=True)
+                continue
             freqs[band].append(m["f_hz"])
             print(f"# band {band} code {code:3d}: f = {m['f_hz'] / 1e9:.4f} GHz, "
                   f"duty = {100 * m['duty']:.2f} %, iq = {m.get('iq_deg', float('nan')):.1f} deg, "
                   f"idd = {1e3 * m['idd_a']:.3f} mA (idac and ring {1e6 * m['idd_ring_a']:.0f} uA, "
                   f"clk_buf {1e6 * m['idd_buf_a']:.0f} uA)")
-        figs = band_figures(freqs)
+        figs = clocked_band_figures(freqs)
     except (spice.SpiceError, ValueError, OSError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     for band in range(BANDS):
-        print(f"# band {band}: {min(freqs[band]) / 1e9:.4f} - {max(freqs[band]) / 1e9:.4f} GHz")
+        print(f"# band {band}: " + (f"{min(freqs[band]) / 1e9:.4f} - {max(freqs[band]) / 1e9:.4f} GHz"
+                                   if freqs[band] else "no regular clock at its codes"))
     print(f"# {len(points)} runs ({BENCH_WORKERS} side by side): "
           f"{(cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime):.0f} CPU s of ngspice")
     for k, v in figs.items():

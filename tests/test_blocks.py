@@ -42,10 +42,39 @@ def test_params_take_each_figure_from_its_measurement():
     assert float(lines["blk_dinb_delay_fall_ps"]) == pytest.approx(25.0)
 
 
-def test_params_refuse_votes_of_the_other_sense_and_a_missing_figure():
+def test_votes_of_the_other_sense_are_run_so_and_said_on_stderr(capsys):
     pulse, noise, aperture, votes, windows, table, clk_word = _results()
-    with pytest.raises(blocks.BlockError, match="up = clock late"):
-        blocks.params_from(pulse, noise, aperture, dict(votes, up_means_late=False), windows, table, clk_word)
+    assert blocks.params_from(pulse, noise, aperture, votes, windows, table, clk_word).vote_sign == 1.0
+    other = dict(votes, up_means_late=False, up_late=0, dn_late=4, up_early=4, dn_early=0)
+    p = blocks.params_from(pulse, noise, aperture, other, windows, table, clk_word)
+    assert p.vote_sign == -1.0
+    assert "up votes mean 'clock early'" in capsys.readouterr().err
+
+
+def test_a_detector_half_that_never_flagged_and_codes_with_no_clock_reach_the_model(capsys):
+    pulse, noise, aperture, votes, windows, table, clk_word = _results()
+    w = {k: v for k, v in windows.items() if not k.startswith("fdf") and k != "up_width_s"}
+    reg = np.ones((3, 256), bool)
+    reg[0, :100] = False
+    p = blocks.params_from(pulse, noise, aperture, votes, dict(w, up_flags=0, dn_flags=1), dict(table, regular=reg),
+                           clk_word)
+    assert p.up_flags == 0.0 and p.dn_flags == 1.0 and not p.clock_at(0, 99) and p.clock_at(0, 100)
+    err = capsys.readouterr().err
+    assert "fd_faster never flagged" in err and "band 0 100 of 256" in err
+    lines = dict(l.split(" = ") for l in blocks.figure_lines(p, {"pulse": pulse, "windows": w, "aperture": aperture,
+                                                                  "noise": noise, "votes": votes, "cpu_s": 1.0}))
+    assert lines["blk_fd_up_flags"] == "0" and lines["blk_fd_dn_flags"] == "1"
+    assert "blk_fdf_start_ps" not in lines and "blk_dead_zone_edge_pct" not in lines and "blk_fds_lead_ps" in lines
+    assert lines["blk_ring_irregular_codes"] == "100"
+    assert float(lines["blk_ring_band0_ghz_lo"]) == pytest.approx(PH.f_hz[0, 100] / 1e9, abs=1e-4)
+    with pytest.raises(blocks.BlockError):
+        blocks.params_from(pulse, noise, aperture, votes, dict(windows, up_flags=2), table, clk_word)
+
+
+def test_params_refuse_a_missing_figure():
+    pulse, noise, aperture, votes, windows, table, clk_word = _results()
+    with pytest.raises(blocks.BlockError, match="up_means_late"):
+        blocks.params_from(pulse, noise, aperture, {"up_late": 4}, windows, table, clk_word)
     del pulse["dinb_delay_fall_s"]
     with pytest.raises(blocks.BlockError, match="dinb_delay_fall_s"):
         blocks.params_from(pulse, noise, aperture, votes, windows, table, clk_word)
@@ -58,3 +87,40 @@ def test_params_refuse_a_missing_word_clock_delay():
     pulse, noise, aperture, votes, windows, table, clk_word = _results()
     with pytest.raises(blocks.BlockError, match="clk_word_delay_s"):
         blocks.params_from(pulse, noise, aperture, votes, windows, table, {"cpu_s": 1.0})
+
+
+def _fake_measurements(monkeypatch, pulse=None, table=None):
+    from skacq import datapath, fdmeas, frontend, ring
+    p0, noise, aperture, votes, windows, t0, clk_word = _results()
+    got = {"pulse": pulse or p0, "noise": noise, "aperture": aperture, "votes": votes, "windows": windows,
+           "table": t0, "clk_word": clk_word}
+    for mod, name, key in ((frontend, "pulse_response", "pulse"), (frontend, "noise", "noise"),
+                           (frontend, "aperture", "aperture"), (frontend, "votes", "votes"),
+                           (fdmeas, "windows", "windows"), (datapath, "clk_word_delay", "clk_word")):
+        monkeypatch.setattr(mod, name, lambda corner, folder, _k=key: got[_k])
+    monkeypatch.setattr(ring, "table", table or (lambda corner, folder: got["table"]))
+
+
+def test_measure_gives_a_model_for_good_blocks(monkeypatch, tmp_path):
+    _fake_measurements(monkeypatch)
+    p, res = blocks.measure(None, tmp_path)
+    assert isinstance(p, link.LinkParams) and set(res) >= {"pulse", "table", "votes", "cpu_s"}
+
+
+def test_measure_of_an_inverted_front_end_is_a_bad_circuit_with_its_results(monkeypatch, tmp_path):
+    pulse = _results()[0]
+    _fake_measurements(monkeypatch, pulse=dict(pulse, v=-pulse["v"], main_cursor_v=-0.13))
+    with pytest.raises(blocks.BadCircuit, match="settled step is not positive") as e:
+        blocks.measure(None, tmp_path)
+    assert e.value.results["pulse"]["main_cursor_v"] == -0.13
+
+
+def test_measure_of_a_ring_with_no_regular_clock_is_a_bad_circuit(monkeypatch, tmp_path):
+    from skacq import ring
+
+    def none(corner, folder):
+        raise ring.NoRegularClock("table: no run gave a regular clock")
+    _fake_measurements(monkeypatch, table=none)
+    with pytest.raises(blocks.BadCircuit, match="no code gives a regular clock") as e:
+        blocks.measure(None, tmp_path)
+    assert "pulse" in e.value.results and "table" not in e.value.results

@@ -531,17 +531,44 @@ def test_reads_after_the_edge_take_the_level_then_and_a_read_past_the_end_fails(
         F.reads(t[t < 3.05e-9], flag[t < 3.05e-9], clk[t < 3.05e-9], LV, t_read_s=-60e-12)
 
 
-@pytest.mark.parametrize("bad", ["missing", "nan", "backwards"])
-def test_window_figures_of_a_missing_garbled_or_backward_window_fail(bad):
+@pytest.mark.parametrize("bad", ["missing", "nan"])
+def test_window_figures_of_a_missing_or_garbled_window_fail(bad):
     r = searches()
     if bad == "missing":
         del r["fdfq_end_101"]
-    elif bad == "nan":
-        r["fdf_start_010"] = float("nan")
     else:
-        r["fdf_end_101"] = 10e-12
+        r["fdf_start_010"] = float("nan")
     with pytest.raises(FdMeasError):
         F.window_figures(r)
+
+
+def test_a_window_that_closes_is_a_figure_said_on_stderr(capsys):
+    r = searches()
+    r["fdf_end_101"] = 10e-12                                      # 101 on cki: 15 ps to 10 ps
+    out = F.window_figures(r)
+    assert out["fdf_width_min_s"] == pytest.approx(-5e-12)
+    assert out["fdf_width_s"] > 100e-12                            # the other three stay open
+    assert "ends before it starts (-5.00 ps)" in capsys.readouterr().err
+
+
+def test_a_detector_that_never_flags_gives_flags_0_and_no_window_figures(monkeypatch, tmp_path, capsys):
+    """fd_faster and fd_slower with no pulse at their outputs in any test: up_flags = dn_flags = 0,
+    said on stderr, and combine_windows keeps no window figure of either half."""
+    t = np.arange(0.0, 40e-9, 1e-12)
+    quiet = {"time": t, **{f"v({n})": np.zeros_like(t) for n in ("din", "cki", "ckq", "xf.upi", "xf.upq", "up",
+                                                                    "xs.dni", "xs.dnq", "dn")}}
+    monkeypatch.setattr(F, "fdf_deck", lambda corner, x, cell=None: ("deck", {}))
+    monkeypatch.setattr(F, "fds_deck", lambda corner, x, long_one=False: ("deck", {}))
+    monkeypatch.setattr(F, "_run", lambda deck, folder, name, wave: quiet)
+    monkeypatch.setattr(F, "FDF_SEARCHES", ())
+    monkeypatch.setattr(F, "FDS_SEARCHES", ())
+    up = F.fd_faster_windows("tt", tmp_path, iterations=2)
+    dn = F.fd_slower_enclosure("tt", tmp_path, iterations=2)
+    assert up == {"up_flags": 0} and dn == {"dn_flags": 0}
+    err = capsys.readouterr().err
+    assert "fd_faster: no up pulse" in err and "fd_slower: no dn pulse" in err
+    out = F.combine_windows({**up, **dn})
+    assert out == {"up_flags": 0, "dn_flags": 0}
 
 
 def test_window_figures_give_the_widest_and_narrowest_of_the_four_windows():

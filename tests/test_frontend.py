@@ -68,10 +68,17 @@ def test_pulse_fit_refuses_a_waveform_of_other_bits(run):
         fe.fit_pulse(t, v, np.roll(bits, 5), DELAY, *fe.pulse_window(DELAY))
 
 
-def test_pulse_fit_refuses_an_inverted_waveform(run):
+def test_pulse_fit_keeps_an_inverted_waveform_as_measured_and_says_so(run, capsys):
     bits, t, v = run
-    with pytest.raises(fe.FrontEndError, match="polarity"):
-        fe.fit_pulse(t, -v, bits, DELAY, *fe.pulse_window(DELAY))
+    r = fe.fit_pulse(t, v, bits, DELAY, *fe.pulse_window(DELAY))
+    inv = fe.fit_pulse(t, -v, bits, DELAY, *fe.pulse_window(DELAY))
+    assert inv.main_cursor_v == pytest.approx(-r.main_cursor_v, rel=1e-6) and inv.main_index == r.main_index
+    assert np.allclose(inv.v, -r.v, atol=1e-9)
+    assert "polarity" in capsys.readouterr().err
+    from skacq import link
+    with pytest.raises(link.LinkParamsError, match="settled step"):         # the model refuses it
+        link.FrontEnd(link.LinkParams(**{**vars(link.placeholder_params()), "dt_s": inv.dt_s,
+                                         "t0_s": inv.t0_s, "v": inv.v}))
 
 
 def test_pulse_fit_refuses_garbled_and_short_input(run):

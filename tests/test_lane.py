@@ -3,6 +3,7 @@ import numpy as np
 import pytest
 
 from skacq import eye, link
+from skacq import lane as L
 from skacq.lane import UI, align, bias_slice, error_pct, model_windows, segment_bits
 from skacq.prbs import prbs7
 
@@ -427,3 +428,68 @@ def test_phase_edges_runs_an_unsettled_clock_once_more_longer_and_counts_it_late
         return np.array(out)
     with pytest.raises(lane.NotSettledError):
         lane.phase_edges(drifting)
+
+
+# ---- a circuit that is bad but possible: failing figures, not a crash
+
+
+def _bad_blocks(*a, **k):
+    from skacq import blocks
+    raise blocks.BadCircuit("ring: no code gives a regular clock", {})
+
+
+def test_the_model_bench_on_blocks_that_make_no_model_counts_every_start_unlocked(monkeypatch, tmp_path, capsys):
+    from skacq import acquire, blocks
+    monkeypatch.setattr(blocks, "measure", _bad_blocks)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "model"]) == 0
+    out, err = capsys.readouterr()
+    lines = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
+    n = len(acquire.default_starts())
+    assert lines["lock_starts"] == str(n) and lines["unlocked_starts"] == str(n)
+    assert "lock_time_us" not in lines and "false_locks" not in lines and "jtol_5mhz_uipp" not in lines
+    assert "no code gives a regular clock" in err and f"all {n} are counted unlocked" in err
+
+
+def test_the_lane_bench_whose_training_did_not_lock_prints_failing_bit_counts(monkeypatch, tmp_path, capsys):
+    from skacq import acquire, blocks, link
+    p = link.placeholder_params()
+    monkeypatch.setattr(blocks, "measure", lambda corner, folder: (p, {}))
+    monkeypatch.setattr(blocks, "figure_lines", lambda params, res: ["blk_cpu_s = 1"])
+    monkeypatch.setattr(L, "data_path_delay", lambda folder, corner: (4.4e-9, 4.3e-9))
+
+    def no_lock(params, folder):
+        v = acquire.LockVerdict(None, None, False, False, False, 0, 0, None, "lock never raised")
+        raise acquire.TrainingNoLock("training did not lock: lock never raised", v, (0, 2, 0))
+    monkeypatch.setattr(acquire, "train", no_lock)
+    monkeypatch.setattr(L, "run_lane", lambda *a, **k: pytest.fail("the transistor lane must not run"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "lane"]) == 0
+    out, err = capsys.readouterr()
+    lines = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
+    assert lines["bit_errors"] == str(16 * L.WORDS) and lines["bits_compared"] == "0"
+    assert "eye_height_mv" not in lines and "latency_ui" not in lines
+    assert "training did not lock" in err
+
+
+def test_the_lane_bench_on_blocks_that_make_no_model_prints_failing_bit_counts(monkeypatch, tmp_path, capsys):
+    from skacq import blocks
+    monkeypatch.setattr(blocks, "measure", _bad_blocks)
+    monkeypatch.setattr(L, "data_path_delay", lambda folder, corner: (4.4e-9, 4.3e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "lane", "--words", "20"]) == 0
+    out, err = capsys.readouterr()
+    assert "bit_errors = 320" in out.splitlines() and "bits_compared = 0" in out.splitlines()
+    assert "no model to train on" in err
+
+
+def test_a_garbled_block_measurement_still_fails_the_bench(monkeypatch, tmp_path, capsys):
+    from skacq import blocks
+
+    def garbled(*a, **k):
+        raise blocks.BlockError("a block measurement lacks the figure 'dt_s'")
+    monkeypatch.setattr(blocks, "measure", garbled)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "model"]) == 1
+    out, err = capsys.readouterr()
+    assert "unlocked_starts" not in out and "lacks the figure" in err

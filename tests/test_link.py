@@ -59,8 +59,9 @@ def test_params_round_trip_through_json():
 
 
 @pytest.mark.parametrize("field,value", [("noise_v_rms", float("nan")), ("aperture_s", float("inf")),
-                                         ("dt_s", 0.0), ("noise_v_rms", -1e-3), ("fdf_end_s", 10e-12),
-                                         ("duty", 1.0), ("iq_s", "62p")])
+                                         ("dt_s", 0.0), ("noise_v_rms", -1e-3), ("duty", 1.01),
+                                         ("duty", -0.1), ("iq_s", "62p"), ("vote_sign", 0.0),
+                                         ("up_flags", 0.5), ("f_regular", np.ones((3, 255), bool))])
 def test_garbled_scalar_parameters_fail(field, value):
     with pytest.raises(link.LinkParamsError):
         dataclasses.replace(link.placeholder_params(), **{field: value})
@@ -83,16 +84,77 @@ def test_a_ring_table_of_the_wrong_shape_or_with_nan_fails():
 
 
 @pytest.mark.parametrize("band,code", [(0, 1), (1, 128), (2, 255)])
-def test_a_ring_table_that_does_not_rise_with_the_code_in_a_band_fails(band, code):
+def test_a_ring_table_that_does_not_rise_with_the_code_is_taken_as_it_is(band, code):
     p = link.placeholder_params()
     flat = p.f_hz.copy()
     flat[band, code] = flat[band, code - 1]                  # one flat step
-    with pytest.raises(link.LinkParamsError, match=f"band {band} code {code}"):
-        dataclasses.replace(p, f_hz=flat)
+    assert np.array_equal(dataclasses.replace(p, f_hz=flat).f_hz, flat)
     down = p.f_hz.copy()
     down[band] = down[band][::-1]                            # the band falling with the code
-    with pytest.raises(link.LinkParamsError, match=f"band {band} code 1 "):
-        dataclasses.replace(p, f_hz=down)
+    q = dataclasses.replace(p, f_hz=down)
+    assert q.f_hz[band, 0] == p.f_hz[band, 255]              # the model runs on the falling band
+    ring = link.Ring(q, 0.0, np.random.default_rng(1))
+    assert ring.frequency(band, 0) > ring.frequency(band, 255)
+
+
+def test_a_ring_table_with_codes_of_no_regular_clock_takes_0_there_only():
+    p = link.placeholder_params()
+    reg = np.ones((3, 256), bool)
+    reg[0, :40] = False
+    f = p.f_hz.copy()
+    f[0, :40] = 0.0                                          # no clock at all there
+    q = dataclasses.replace(p, f_hz=f, f_regular=reg)
+    assert not q.clock_at(0, 39) and q.clock_at(0, 40) and q.clock_at(2, 0)
+    assert link.LinkParams.from_json(q.to_json()).f_regular.tolist() == reg.tolist()
+    f[0, 40] = 0.0                                           # a regular code must have a frequency
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, f_hz=f, f_regular=reg)
+    f = p.f_hz.copy()
+    f[1, 3] = -1e9
+    with pytest.raises(link.LinkParamsError):
+        dataclasses.replace(p, f_hz=f, f_regular=~np.zeros((3, 256), bool))
+    assert dataclasses.replace(p, duty=0.0).clock_at(2, 100) is False      # a clock that never toggles
+    assert dataclasses.replace(p, duty=1.0).clock_at(2, 100) is False
+
+
+def test_a_period_at_a_code_with_no_regular_clock_stops_the_model_there():
+    p = link.placeholder_params()
+    reg = np.ones((3, 256), bool)
+    reg[2, 10:20] = False
+    lk = link.Link(dataclasses.replace(p, f_regular=reg), link.Tx(), seed=3)
+    lk.word(9, 2, False)                                     # period 0 at code 9 sets code 9 next
+    lk.word(10, 2, False)                                    # still code 9; code 10 set for the next
+    with pytest.raises(link.NoClock, match="band 2 code 10") as e:
+        lk.word(10, 2, False)
+    assert (e.value.band, e.value.code) == (2, 10)
+    lk0 = link.Link(dataclasses.replace(p, duty=1.0), link.Tx(), seed=3)
+    with pytest.raises(link.NoClock, match="duty is 1"):
+        lk0.word(100, 2, False)
+
+
+def test_votes_of_the_other_sense_swap_up_and_dn_in_the_model():
+    p = link.placeholder_params()
+    a = link.Link(p, link.Tx(), seed=5)
+    b = link.Link(dataclasses.replace(p, vote_sign=-1.0), link.Tx(), seed=5)
+    wa = [a.word(100, 2, False) for _ in range(60)]
+    wb = [b.word(100, 2, False) for _ in range(60)]
+    assert sum(bin(w.up).count("1") + bin(w.dn).count("1") for w in wa) > 0
+    assert [(w.up, w.dn) for w in wa] == [(w.dn, w.up) for w in wb]
+    assert [w.data for w in wa] == [w.data for w in wb]
+
+
+def test_a_window_that_closes_and_a_half_that_never_flags_give_no_pulse():
+    p = link.placeholder_params()
+    x = np.array([100e-12, 220e-12, 300e-12])
+    assert link.fd_faster(x, np.array([90e-12]), np.array([230e-12])).size == 1
+    assert link.fd_faster(x, np.array([90e-12]), np.array([80e-12])).size == 0   # the window closed
+    q = dataclasses.replace(p, fdf_end_s=p.fdf_start_s - 5e-12, fdfq_end_s=p.fdfq_start_s - 5e-12)
+    none = dataclasses.replace(p, up_flags=0.0, dn_flags=0.0, up_width_s=0.0, dn_width_s=0.0)
+    for params in (q, none):
+        lk = link.Link(params, link.Tx(ppm=-80000.0), seed=2)     # data 8 % slow: dn, and up if any
+        words = [lk.word(100, 2, True) for _ in range(200)]
+        assert sum(w.n_up_pulses for w in words) == 0
+    assert sum(w.n_dn_pulses for w in words) == 0
 
 
 def test_the_synthetic_three_band_table_has_its_ends_step_ratio_and_overlaps():

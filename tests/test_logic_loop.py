@@ -85,3 +85,36 @@ def test_a_case_name_given_twice_is_refused(built):
     c = dict(name="x", words=5, tx={}, seed=1)
     with pytest.raises(loop.LoopError, match="repeat"):
         loop.run_cases(b, folder / "twice", link.placeholder_params(), [c, dict(c)])
+
+
+def test_a_start_at_a_code_with_no_regular_clock_ends_there_unlocked_with_no_crash(built):
+    """The logic starts warm at band 2 code 17, under 4 GHz, and steps the code up into codes 20 to
+    39, which have no regular clock: the model stops at the first period there, the rest of the case
+    is recorded with lock 0 and no data, and the start is judged unlocked."""
+    from skacq import acquire
+    b, folder = built
+    reg = np.ones((3, 256), bool)
+    reg[2, 20:40] = False
+    p = link.placeholder_params()
+    p = link.LinkParams(**{**vars(p), "f_regular": reg})
+    case = dict(name="stall", words=400, warm=1, init_band=2, init_code=17, seed=3, tx=dict(pattern="prbs7"))
+    tr = loop.run_cases(b, folder / "stall", p, [case])["stall"]
+    assert all(len(tr[k]) == 400 for k in loop.TRACE_FIELDS)
+    k, band, code = acquire.stall_of(tr)
+    assert k > 0 and band == 2 and 20 <= code < 40
+    assert tr["no_clock"] == [0] * k + [1] * (400 - k)
+    assert sum(tr["bits_compared"][k:]) == 0 and set(tr["lock"][k:]) == {0} and sum(tr["bits_compared"][:k]) > 0
+    assert np.all(np.diff(tr["t_s"]) > 0)
+    v = acquire.judge_lock(tr)
+    assert not v.locked and not v.held and not v.false_lock
+    assert acquire.lock_figures([v])["unlocked_starts"] == 1
+
+
+def test_training_on_a_ring_with_no_clock_where_it_starts_fails_as_no_lock(tmp_path):
+    from skacq import acquire
+    reg = np.ones((3, 256), bool)
+    reg[2] = False                                             # band 2, where the band selection starts
+    p = link.LinkParams(**{**vars(link.placeholder_params()), "f_regular": reg})
+    with pytest.raises(acquire.TrainingNoLock, match="band 2 code 0 has no regular clock") as e:
+        acquire.train(p, tmp_path, words=40)
+    assert e.value.stall == (0, 2, 0) and not e.value.verdict.locked

@@ -247,21 +247,49 @@ def test_pchip_refuses_points_outside_or_unordered():
         pchip([0, 1, 2], [0, np.nan, 2], [1.0])
 
 
-def test_band_table_has_every_code_and_fails_on_a_falling_or_incomplete_band():
+def test_band_table_has_every_code_and_fails_on_an_incomplete_or_garbled_band():
     codes = (0, 64, 160, 255)
     f = [3.7e9, 4.0e9, 4.4e9, 4.8e9]
     tab = band_table(codes, f)
     assert tab.shape == (256,)
     assert tab[[0, 64, 160, 255]] == pytest.approx(f)
     assert np.all(np.diff(tab) > 0)
-    with pytest.raises(ValueError, match="rise"):
-        band_table(codes, [3.7e9, 4.1e9, 4.0e9, 4.8e9])
     with pytest.raises(ValueError):
         band_table((0, 64, 160), f[:3])          # no run at code 255
     with pytest.raises(ValueError):
-        band_table(codes, [3.7e9, 4.0e9, np.nan, 4.8e9])
+        band_table(codes, [3.7e9, 4.0e9, np.nan, 4.8e9])     # no clock at a run called regular
+    with pytest.raises(ValueError):
+        band_table(codes, [3.7e9, 4.0e9, -4.4e9, 4.8e9])
     with pytest.raises(ValueError):
         band_table(codes, f[:3])
+
+
+def test_a_band_that_falls_is_taken_as_it_is():
+    codes = (0, 64, 160, 255)
+    f = [3.7e9, 4.1e9, 4.0e9, 4.8e9]                          # falls from 64 to 160
+    tab, ok = ring.band_clock(codes, f)
+    assert tab[[0, 64, 160, 255]] == pytest.approx(f) and ok.all()
+    assert tab[100] < tab[64] and tab.min() >= 3.7e9 and tab.max() <= 4.8e9
+    down = band_table(codes, f[::-1])                        # a whole band falling with the code
+    assert down[0] == pytest.approx(4.8e9) and down[255] == pytest.approx(3.7e9)
+
+
+def test_a_code_with_no_regular_clock_and_the_codes_beside_it_are_marked():
+    codes = (0, 100, 180, 255)
+    # code 0 irregular (its mean 1.956 GHz above code 100's 0.896: the slip's at ff), 100 to 255 regular
+    tab, ok = ring.band_clock(codes, [1.956e9, 0.896e9, 1.2e9, 1.4e9], [False, True, True, True])
+    assert not ok[:100].any() and ok[100:].all()
+    assert tab[0] == pytest.approx(1.956e9) and tab[100] == pytest.approx(0.896e9)
+    # a run with no clock at all in the middle: the codes between its regular neighbours are marked
+    tab, ok = ring.band_clock(codes, [2e9, np.nan, 3e9, 3.5e9], [True, False, True, True])
+    assert ok[0] and not ok[1:180].any() and ok[180:].all()
+    assert tab[100] == pytest.approx(pchip([0, 180, 255], [2e9, 3e9, 3.5e9], [100])[0])
+    # no clock at any run: 0 at every code
+    tab, ok = ring.band_clock(codes, [np.nan] * 4, [False] * 4)
+    assert not ok.any() and not tab.any()
+    # only the first run regular: its code alone
+    tab, ok = ring.band_clock(codes, [2e9, np.nan, np.nan, np.nan], [True, False, False, False])
+    assert ok.sum() == 1 and ok[0] and np.all(tab == 2e9)
 
 
 def _run(f, duty=0.503, iq=62e-12):
@@ -456,11 +484,35 @@ def test_table_of_a_known_ring_matches_it_at_every_code():
     assert set(t["duty"]) == set(CLOCKS) and t["idd_a"][(0, 0)] == 5e-4
 
 
-def test_table_fails_on_a_band_that_falls():
+def test_table_takes_a_band_that_falls_and_says_so(capsys):
     def runner(band, code):
         return _run(4.0e9 - 1e6 * code if band == 1 else 2.5e9 + band * 1e9 + 1e6 * code)
-    with pytest.raises(ValueError, match="rise"):
-        __import__("skacq.ring", fromlist=["table"]).table(None, "unused", workers=1, runner=runner)
+    t = ring.table(None, "unused", workers=1, runner=runner)
+    assert t["f_hz"][1, 0] == pytest.approx(4.0e9) and t["f_hz"][1, 255] == pytest.approx(3.745e9)
+    assert t["regular"].all()
+    assert "band 1 does not rise with the code" in capsys.readouterr().err
+
+
+def test_table_keeps_a_code_with_no_regular_clock_and_takes_duty_from_a_regular_run(capsys):
+    def runner(band, code):
+        if band == 2 and code == 100:                          # nearest 4 GHz, but irregular
+            return dict(_run(4.0e9, duty=0.3, iq=40e-12), period_spread=0.8, regular=False)
+        if band == 0 and code == 0:                            # a ring that does not oscillate
+            return dict(ring.no_clock_run("too few rising edges"), idd_a=1e-4)
+        return dict(_run(2.0e9 + band * 1e9 + 4e6 * code), period_spread=1e-4, regular=True)
+    t = ring.table(None, "unused", workers=1, runner=runner)
+    assert t["regular"][2, 0] and not t["regular"][2, 1:180].any() and t["regular"][2, 180:].all()
+    assert not t["regular"][0, :100].any() and t["regular"][0, 100:].all()
+    assert t["f_hz"][0, 0] == pytest.approx(t["f_hz"][0, 100])             # held flat to the first clock
+    assert t["point"] != (2, 100) and t["duty"]["cki"] == pytest.approx(0.503)
+    err = capsys.readouterr().err
+    assert "band 2 code 100 has no regular clock: periods spread by 80.0 %" in err
+    assert "band 0 code 0 has no regular clock: too few rising edges" in err
+
+
+def test_table_with_no_regular_clock_anywhere_fails_as_no_regular_clock():
+    with pytest.raises(ring.NoRegularClock):
+        ring.table(None, "unused", workers=1, runner=lambda b, c: dict(_run(2e9), regular=False, period_spread=0.5))
 
 
 def _square(f_hz, t_stop, vdd=0.7, dt=1e-12):
@@ -479,6 +531,35 @@ def test_a_clock_run_with_too_few_edges_is_run_again_longer_until_it_has_them(mo
     m = ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=3e-9)
     assert stops == [pytest.approx(3e-9), pytest.approx(1.5e-9 + 4 * 1.5e-9)]
     assert m["f_hz"] == pytest.approx(0.8e9, rel=1e-3)
+
+
+def test_a_clock_that_never_oscillates_is_a_run_with_no_clock_where_the_caller_takes_one(monkeypatch, tmp_path, capsys):
+    stops = []
+    monkeypatch.setattr(ring, "balanced_cm", lambda *a, **k: 0.4)
+    monkeypatch.setattr(ring, "clock_path_deck", lambda band, code, t_stop, *a, **k: stops.append(t_stop) or "deck")
+    monkeypatch.setattr(ring.spice, "run", lambda *a, **k: "iavg = -1e-4\niring = -2e-4\nibuf = -1e-4\n")
+    monkeypatch.setattr(ring.spice, "read_wrdata",
+                        lambda path: {"time": np.arange(0, stops[-1], 1e-12), "v(cki)": np.zeros(int(round(stops[-1] / 1e-12)))})
+    m = ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=3e-9, no_clock_ok=True)
+    assert m["regular"] is False and np.isnan(m["f_hz"]) and "too few rising edges" in m["no_clock"]
+    assert m["idd_a"] == pytest.approx(4e-4) and len(stops) == ring.LONGER_RUNS + 1
+    assert "no clock at this code" in capsys.readouterr().err
+
+
+def test_an_irregular_clock_is_measured_and_marked_and_a_regular_one_is_not():
+    t = np.arange(0.0, 8e-9, 0.5e-12)
+    rises = np.concatenate([[1.6e-9], 1.6e-9 + np.cumsum([254e-12, 797e-12, 300e-12, 700e-12, 260e-12,
+                                                          790e-12, 280e-12, 650e-12])])
+    v = np.zeros_like(t)
+    for r in rises:
+        v[(t >= r) & (t < r + 120e-12)] = VDD
+    m = ring.measure_clock({"time": t, "v(cki)": v}, vdd=VDD)
+    assert m["regular"] is False and m["period_spread"] > 1.0
+    assert m["f_hz"] == pytest.approx(1 / np.mean(np.diff(rises)), rel=1e-3)
+    tg = np.arange(0.0, 4e-9, 1e-12)
+    good = ring.measure_clock({"time": tg, "v(cki)": VDD / 2 * (1 + np.sin(2 * np.pi * 4e9 * tg))}, vdd=VDD)
+    assert good["regular"] is True and good["period_spread"] < 1e-3
+    assert good["f_hz"] == pytest.approx(4e9, rel=1e-4)
 
 
 def test_a_clock_that_never_oscillates_still_fails_after_the_longer_runs(monkeypatch, tmp_path):
