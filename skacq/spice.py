@@ -36,7 +36,12 @@ def junction(nfin) -> str:
 
 
 class SpiceError(RuntimeError):
-    """A simulation that failed, stopped early or left a measure without its event."""
+    """A simulation that failed, stopped early or left a measure without its event. log: the whole
+    log of the ngspice run that failed, when there was one (run decides its retry on it)."""
+
+    def __init__(self, message: str, log: str | None = None):
+        super().__init__(message)
+        self.log = log
 
 
 def corners() -> dict[str, dict]:
@@ -114,6 +119,16 @@ at this share of the one it asked for (1.5 ps -> 1 ps, 2 ps -> 1.33 ps): ASAP7's
 turn a Newton iterate NaN at one step and not at a finer one (doc/notes/lane-step-nan.md; the votes
 deck at ff 0 C stopped at 2 ps and ran at 1.5 ps)."""
 _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+_TIMESTEP = re.compile(r"Timestep too small", re.I)
+
+
+def stopped_on_step(err: SpiceError) -> bool:
+    """Whether a failed run stopped on "Timestep too small": searched in the run's whole log when the
+    error carries one (its message keeps only the first error lines, and a deck can print several
+    other "Error:" lines before the stop), else in the message."""
+    return bool(_TIMESTEP.search(err.log if err.log is not None else str(err)))
+
+
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
 _TRAN = re.compile(r"^(\s*\.?tran)\s+(.*)$", re.M | re.I)
 
@@ -159,9 +174,9 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
 
     The deck's .control block must `echo skacq_run_complete` as its last step: an aborted ASAP7
     run can exit with code 0, so the mark is the proof that every analysis ran to its end.
-    A run that stops on "Timestep too small" is run once more at a finer step (finer_step, RETRY_STEP
-    of the largest step it asked), in the same folder, and says so on stderr; the first run's log
-    is kept as NAME.coarse.log. A second stop, or any other failure, raises SpiceError.
+    A run that stops on "Timestep too small" (anywhere in its log: stopped_on_step) is run once more
+    at a finer step (finer_step, RETRY_STEP of the largest step it asked), in the same folder, and
+    says so on stderr; the first run's log is kept as NAME.coarse.log. A second stop, or any other failure, raises SpiceError.
     tolerate: a pattern of whole log lines that the deck handles itself (a deck that retries a
     failed operating point another way and marks each result it got); such lines are not errors.
     """
@@ -169,7 +184,7 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
     try:
         return _run_once(deck, folder, name, timeout_s, **kw)
     except SpiceError as err:
-        if "Timestep too small" not in str(err):
+        if not stopped_on_step(err):
             raise
         first = err
     try:
@@ -244,9 +259,10 @@ def _run_now(deck: str, folder: Path, name: str, timeout_s: float | None,
     (folder / f"{name}.log").write_text(log)
     bad = _error_lines(log, tolerate)
     if done.returncode != 0 or bad or END_MARK not in log:
-        lines = bad[:5]
+        lines = bad[:5] + [l for l in bad[5:] if _TIMESTEP.search(l)][:1]
         raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}, "
-                         f"{'end reached' if END_MARK in log else 'end not reached'}): {lines}; log {folder / (name + '.log')}")
+                         f"{'end reached' if END_MARK in log else 'end not reached'}): {lines}; log {folder / (name + '.log')}",
+                         log=log)
     return log
 
 

@@ -112,3 +112,40 @@ def test_a_garbled_spice_jobs_fails(tmp_path, monkeypatch, bad):
 def test_no_spice_jobs_means_no_limit(monkeypatch):
     monkeypatch.delenv(spice.JOBS_ENV, raising=False)
     assert spice.slots() is None
+
+
+def test_the_retry_is_decided_on_the_whole_log_not_the_first_error_lines(tmp_path, monkeypatch, capsys):
+    """Six "Error:" lines before "Timestep too small": the message keeps five error lines, and the
+    run is still retried at the finer step, because the decision reads the whole log."""
+    import subprocess
+    early = "".join(f"Error: unknown parameter x{k} on line {k}, ignored\n" for k in range(6))
+    logs = [early + "doAnalyses: TRAN:  Timestep too small; time = 4.3e-09, timestep = 1.25e-20: trouble\n"
+                    "tran simulation(s) aborted\n", f"{spice.END_MARK}\n"]
+    decks = []
+
+    def fake_ngspice(cmd, cwd, env, capture_output, text, timeout):
+        decks.append((tmp_path / "votes.sp").read_text())
+        return subprocess.CompletedProcess(cmd, 0, stdout=logs[len(decks) - 1], stderr="")
+    monkeypatch.setattr(spice, "_spiceinit", lambda folder: None)
+    monkeypatch.setattr(spice.subprocess, "run", fake_ngspice)
+    monkeypatch.delenv(spice.JOBS_ENV, raising=False)
+    with pytest.raises(spice.SpiceError) as e:                 # the first run alone, as it reports itself
+        spice._run_once("t\n.tran 0.5p 5n 0 2p\n.end\n", tmp_path, "votes", None)
+    assert e.value.log.count("Error:") == 6 and spice.stopped_on_step(e.value)
+    assert str(e.value).count("Error:") == 5 and "Timestep too small" in str(e.value)
+    decks.clear()
+    assert spice.run("t\n.tran 0.5p 5n 0 2p\n.end\n", tmp_path, "votes") == f"{spice.END_MARK}\n"
+    assert len(decks) == 2 and "0 1.333e-12" in decks[1]
+    assert "votes: timestep too small" in capsys.readouterr().err
+    # the same six lines with no stop: no retry, and the error stands
+    logs[0] = early + "tran simulation(s) aborted\n"
+    decks.clear()
+    with pytest.raises(spice.SpiceError) as e:
+        spice.run("t\n.tran 0.5p 5n 0 2p\n.end\n", tmp_path, "votes")
+    assert len(decks) == 1 and not spice.stopped_on_step(e.value)
+
+
+def test_an_error_with_no_log_is_judged_on_its_message():
+    assert spice.stopped_on_step(spice.SpiceError("run: ['Timestep too small; time = 4e-9']"))
+    assert not spice.stopped_on_step(spice.SpiceError("run: ngspice did not finish"))
+    assert not spice.stopped_on_step(spice.SpiceError("run: ['Error: x']", log="Error: x\n"))
