@@ -1009,17 +1009,23 @@ a fail. In the signoff run of the results table (a clean clone of commit 6ead29d
 | fault | the slip | row it must fail | result |
 |---|---|---|---|
 | logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: 10 failures of 13 cases |
-| bias_dac_mirror | bias_gen's NMD, the mirror that copies the reference into the DAC's current, at one fin in place of three: ib_dac is about a third, and the ring runs far below its bands (0.50 to 2.73 GHz over tt and ss) | unlocked_starts (model) | caught at tt and ss (unlocked_starts 30 of 30); at ff not caught: the faulted model bench stopped before it gave a figure (below) |
+| bias_dac_mirror | bias_gen's NMD, the mirror that copies the reference into the DAC's current, at one fin in place of three: ib_dac is about a third, and the ring runs far below its bands (0.50 to 2.73 GHz over tt and ss) | unlocked_starts (model) | caught at tt and ss (unlocked_starts 30 of 30); at ff not caught: the faulted model bench stopped before it gave a figure (below; the model bench at ff on 88418eb with the slip as it is now gives unlocked_starts 30, not yet in a signoff run) |
 | sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 37.2 to 53.4 mV over tt, ss and ff |
 | flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0714 ns at the fast corner (-0.0982 ns at the slow one) |
 
-The DAC mirror's slip at ff: with a third of the DAC's current at 100 C, cki at band 0 code 0
-toggles irregularly (rising edges 254 to 797 ps apart, their mean 1.956 GHz, against 0.896 GHz at
-code 100), so the ring table does not rise with the code, and the link model refuses it
-(skacq.link.band_table); the bench stops with that error. The faulted slice has no regular
-clock there, so the stop is right for the bench, but the sign-off command counts a run with no
-figure as not caught: the fault stands on signoff/pending (skacq:faults:bias_dac_mirror) until
-the ring table can record a code with no regular clock and the model can take it.
+The DAC mirror's slip at ff: in the faults check of the signoff run on 4cbdd1a (the slip's
+earlier form, NMD at one fin of three) cki at band 0 code 0 toggled irregularly at ff (rising edges
+254 to 797 ps apart, their mean 1.956 GHz, against 0.896 GHz at code 100); the ring table did not
+rise with the code, the link model refused it, and the bench stopped with no figure, which the
+sign-off command counts as not caught. The ring table now keeps every code with whether its clock
+is regular (cki's periods within 1 % of each other; the healthy ring reads 0.0027 to 0.0101 % at
+ff), and the model's starts that need a code with no regular clock end there, unlocked
+(doc/notes/model-bad-circuits.md). With the slip as it is now (NMD's resistor at three times its
+value), `signoff sim signoff/skacq.toml model --corner ff -j 1` on a patched copy of 88418eb
+(model): band 0 code 0 irregular at ff (periods spread by 160 % of their mean, 1.688 GHz) and at
+ff 0 C (91 %), codes 0 to 99 of band 0 taken as codes with no clock, the faulted ring at most
+3.545 GHz at ff and 2.810 GHz at ff 0 C, and unlocked_starts 30 of 30 at both (the three warm
+starts at band 0 code 0 stop at word 2; no false lock; jitter tolerance 0).
 
 ## What changed from the 180 nm paper, and why
 
