@@ -1025,7 +1025,9 @@ value), `signoff sim signoff/skacq.toml model --corner ff -j 1` on a patched cop
 (model): band 0 code 0 irregular at ff (periods spread by 160 % of their mean, 1.688 GHz) and at
 ff 0 C (91 %), codes 0 to 99 of band 0 taken as codes with no clock, the faulted ring at most
 3.545 GHz at ff and 2.810 GHz at ff 0 C, and unlocked_starts 30 of 30 at both (the three warm
-starts at band 0 code 0 stop at word 2; no false lock; jitter tolerance 0).
+starts at band 0 code 0 stop at word 2; no false lock; jitter tolerance 0). The same at tt
+(`--corner tt`, the same copy): every code regular, the faulted ring 0.529 to 3.023 GHz at tt,
+unlocked_starts 30 of 30 at tt, tt 0 C and tt 100 C.
 
 ## What changed from the 180 nm paper, and why
 

@@ -103,3 +103,41 @@ mismatch bench at ff had not finished after its 60 minutes (its DAC part took 14
 ring's six band ends over 10 seeds were still running), so that run gave no value for the DAC's
 and the ring's rows at ff. The run was stopped in the faults. The mismatch bench's time-out is
 now 120 minutes, as the lane's. No CI time on this design is recorded alone on the machine.
+
+## The ring table's runs (skacq.ring.table, every block measurement)
+
+What was run: the ring table alone (a scratch script calling skacq.ring.table with three runs side
+by side, SKACQ_SPICE_JOBS=3) at ff 0 C (the corner's header and cells from the model bench at ff
+on 8824225) and at tt, on the code of 88418eb and on the working tree that became the commit
+after it; frequencies, duty and I/Q from the runs, CPU seconds of ngspice (other engineers' runs
+beside it on the machine: a load of 4 to 6 on 8 cores; the same table twice at tt read 340 and
+339 CPU s, the changed one 383 and 329, so the CPU seconds move by about 10 % from run to run).
+Tolerance asked of a change: every frequency of the table within 0.005 % (a fortieth of a code
+step of about 0.2 %), duty within 0.01 percentage points, I/Q within 0.05 ps, the same point.
+
+Before: 12 runs of 5 / 4 / 3 ns in bands 0 / 1 / 2, 48 ns in all; at ff 0 C band 0 code 0 (1.004
+GHz) had 3 rising edges after 1.5 ns and was run again 4 times longer (15.5 ns): 416 CPU s there.
+The faulted slice of tests/faults/bias_dac_mirror.patch ran 7 of 12 runs again so (its model
+bench's block measurements 1097 to 1613 CPU s against 563 to 737 un-faulted).
+
+Taken: each run sized to its code (skacq.ring.table_run_s: 4.6 periods of 0.9 times the lowest
+frequency met at that code, ff 0 C's; 45.1 ns in all), and a run with too few edges run again just
+long enough from the period its edges showed (longer_run_s, 5.5 periods; 7 ns in place of 15.5
+for a 1 GHz clock). At ff 0 C: 281 CPU s against 416, no run repeated; frequencies within
+0.0021 %, duty 0.0014 percentage points, I/Q 0.0015 ps. At tt: no saving that shows (383 and 329
+CPU s against 340 and 339; band 0 code 0 runs 6.6 ns in place of 5), frequencies within 0.0033 %,
+duty 0.0026 percentage points, I/Q 0.0009 ps.
+
+Tried and not taken:
+1. A largest step of 1.5 ps in place of 1 ps (with the sized runs, ff 0 C): 246 CPU s against
+   281, but every frequency lower, by up to 0.0177 % (band 2 code 255), more than the tolerance.
+2. A settling time of 1.0 ns in place of 1.5 (from the runs of the model bench at ff and ff 0 C
+   on 8824225, the crossings after 1.0 ns of the same waveforms): frequencies up to 0.0107 % off
+   (band 0 code 0 at ff, three periods measured), more than the tolerance. Not run as decks.
+3. Three codes a band in place of four (from the same runs: a monotone cubic through the other
+   three at the code left out): 0.15 to 1.0 % off at code 100 or 180, several codes. Not run.
+Found on the way, not changed: the table's fit itself misses runs at codes between its four by up
+to 0.46 % at ff 0 C (band 1 code 50, -0.46 %; band 2 code 50, -0.29 %; codes 140 and 220 within
+0.06 %; runs at codes 50, 140 and 220 of each band on 88418eb), about two codes, where the note on
+the two-band ring read 0.012 %: the four codes no longer follow the segmented DAC's curve below
+code 100.
