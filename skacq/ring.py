@@ -90,32 +90,8 @@ it. On the two-band ring a monotone cubic through four codes (0, 64, 160, 255) m
 other codes of band 1 by at most 0.012 % (a tenth of a code) at tt (doc/notes/clock-table.md);
 for the three bands: doc/notes/clock-three-bands.md."""
 TABLE_T_RUN_S = (5e-9, 4e-9, 3e-9)
-"""Length of a table run (s) in each band at a code other than TABLE_CODES (and of slice_main's
-clock-path run): 1.5 ns of start-up, then 3.5, 2.5 and 1.5 ns measured."""
-TABLE_F_LOW_HZ = ((1.004e9, 1.527e9, 1.880e9, 2.173e9), (1.698e9, 2.484e9, 2.984e9, 3.402e9),
-                  (2.766e9, 3.784e9, 4.466e9, 5.043e9))
-"""The lowest frequency of each band at each of TABLE_CODES met so far over the specification's
-range (Hz): the table's runs at ff 0 C, the coldest fast corner, where the bands sit lowest (the model
-bench at ff on 8824225). ss runs lower at the top of band 2 (the ring bench's 4.888 GHz at ss
-against 5.043 here), hence TABLE_F_LOW_SHARE."""
-TABLE_F_LOW_SHARE = 0.9
-TABLE_PERIODS = 4.6
-"""Each table run measures TABLE_PERIODS periods of TABLE_F_LOW_SHARE times TABLE_F_LOW_HZ after
-T_SETTLE_S (table_run_s): 4 periods hold 4 rising edges at any phase, and 4.6 keep that for a clock
-up to 15 % slower than its TABLE_F_LOW_HZ share; a slower one is run again longer (longer_run_s)."""
-
-
-def table_run_s(band: int, code: int) -> float:
-    """Length (s) of the ring table's run at (band, code): T_SETTLE_S, then TABLE_PERIODS periods of
-    TABLE_F_LOW_SHARE x TABLE_F_LOW_HZ there (interpolated in the code between TABLE_CODES): 6.6,
-    4.9, 4.2, 3.9 ns in band 0 at its four codes, 4.5 to 3.0 in band 1, 3.4 to 2.5 in band 2, 45.1 ns
-    in all (48 ns before, at TABLE_T_RUN_S, and 63.5 at ff 0 C, where band 0 code 0 was run again
-    for 15.5 ns). The table at ff 0 C moved by at most 0.0021 % in frequency, 0.0014 percentage
-    points in duty and 0.0015 ps in I/Q, for 281 CPU s against 416 (doc/notes/ci-time.md)."""
-    if band not in range(BANDS) or not 0 <= code < 2 ** BITS:
-        raise ValueError(f"table_run_s: band {band} code {code} is not in the table")
-    f_low = float(np.interp(code, TABLE_CODES, TABLE_F_LOW_HZ[band])) * TABLE_F_LOW_SHARE
-    return T_SETTLE_S + TABLE_PERIODS / f_low
+"""Length of each table run (s) in each band: 1.5 ns of start-up, then 3.5, 2.5 and 1.5 ns
+measured (4 periods or more at each band's lowest frequency)."""
 F_LANE_HZ = 4e9
 """The lane's clock (Hz): the table's duty and I/Q delay are taken at the measured point nearest it."""
 BITS = 8
@@ -141,29 +117,14 @@ clk_buf inputs start from the balanced operating point: the frequency settles to
 
 class TooFewEdges(ValueError):
     """A clock run that ended with fewer edges than the measurement needs (a ring far slower than
-    the run was sized for, or one that does not oscillate). rise_s: the rising edges it had after
-    settling (s), from which a longer run is sized (longer_run_s)."""
-
-    def __init__(self, message: str, rise_s=()):
-        super().__init__(message)
-        self.rise_s = np.asarray(rise_s, dtype=float)
+    the run was sized for, or one that does not oscillate)."""
 
 
 LONGER_RUNS = 2
-"""A clock-path run with too few edges is run again this many times at most, each longer
-(longer_run_s): a ring far below its bands (a slip in its bias) is measured, not refused, and a
-ring that does not oscillate still fails (or, where the caller takes it, is a run with no clock)."""
+"""A clock-path run with too few edges is run again this many times at most, each time with its
+measured part (after T_SETTLE_S) LONGER_FACTOR times longer: a ring far below its bands (a slip in
+its bias) is measured, not refused, and a ring that does not oscillate still fails."""
 LONGER_FACTOR = 4
-"""The longer run's measured part (after T_SETTLE_S) is this many times the last one's when the
-last run had fewer than two rising edges after settling (no period to size it from), or when the
-run sized from its period (LONGER_PERIODS) had too few edges too."""
-LONGER_PERIODS = 5.5
-"""A run with two or more rising edges after settling but too few is run again with its measured
-part this many of the mean period that those edges showed: 4 rising edges need at most 4 periods
-after the settling time, whatever the clock's phase, so the run has them unless its period is more
-than 37 % longer than its first edges showed (a clock that is not regular: that run then has too
-few edges again and is run LONGER_FACTOR times longer). Before, every longer run was LONGER_FACTOR
-times the last: 15.5 ns for band 0 code 0 at ff 0 C (1.004 GHz) where 7 ns holds 5 periods."""
 PERIOD_SPREAD_MAX = 0.01
 """A clock whose cki periods after settling spread by more than this share of their mean
 ((longest - shortest) / mean) is irregular (measure_clock's 'regular'). The link model gives each
@@ -370,7 +331,7 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
     rise = rise[rise >= t_settle_s]
     fall = _crossings(t, v, level, False)
     if rise.size < min_edges:
-        raise TooFewEdges(f"too few rising edges of cki after {t_settle_s:g} s: {rise.size} < {min_edges}", rise)
+        raise TooFewEdges(f"too few rising edges of cki after {t_settle_s:g} s: {rise.size} < {min_edges}")
     periods = np.diff(rise)
     period = float(np.mean(periods))
     spread = float((periods.max() - periods.min()) / period)
@@ -402,7 +363,7 @@ def measure_clock(wave: dict, vdd: float | None = None, t_settle_s: float = T_SE
         r = _crossings(t, w, level, True)
         r = r[r >= t_settle_s]
         if r.size < 2:
-            raise TooFewEdges(f"too few rising edges of {name}", rise)
+            raise TooFewEdges(f"too few rising edges of {name}")
         out[f"duty_{name}"] = duty_of(r, _crossings(t, w, level, False))
         if name == "ckq":
             d = []
@@ -453,7 +414,7 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
                       f"longest: no clock at this code", file=sys.stderr, flush=True)
                 m = no_clock_run(str(err))
                 break
-            longer = longer_run_s(t_stop_s, err.rise_s, sized=attempt == 0)
+            longer = T_SETTLE_S + LONGER_FACTOR * (t_stop_s - T_SETTLE_S)
             print(f"# clock path band {band} code {code}: {err} in a run of {t_stop_s * 1e9:g} ns; run again "
                   f"for {longer * 1e9:g} ns", file=sys.stderr, flush=True)
             t_stop_s = longer
@@ -464,19 +425,6 @@ def run_clock(band: int, code: int, folder: Path, corner: str | None = None,
     m["cm_v"] = cm
     m["cpu_s"] = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
     return m
-
-
-def longer_run_s(t_stop_s: float, rise_s, sized: bool = True) -> float:
-    """The length (s) of the run after one of t_stop_s with too few edges (run_clock): with two or
-    more rising edges after settling (rise_s, s) and sized, a measured part of LONGER_PERIODS of
-    their mean period, but at least 1.25 times the last one's; otherwise LONGER_FACTOR times the
-    last measured part. Never longer than LONGER_FACTOR times either."""
-    last = t_stop_s - T_SETTLE_S
-    r = np.asarray(rise_s, dtype=float)
-    cap = T_SETTLE_S + LONGER_FACTOR * last
-    if sized and r.size >= 2:
-        return min(T_SETTLE_S + max(LONGER_PERIODS * float(np.mean(np.diff(r))), 1.25 * last), cap)
-    return cap
 
 
 def no_clock_run(reason: str) -> dict:
@@ -764,7 +712,7 @@ def table_from_runs(runs: dict, f_lane_hz: float = F_LANE_HZ) -> dict:
 def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runner=None) -> dict:
     """The ring table for the link model at a corner, from clock-path runs made here.
 
-    Runs run_clock at `codes` of every band (12 runs, each table_run_s long, `workers` side by side, each in its own
+    Runs run_clock at `codes` of every band (12 runs of TABLE_T_RUN_S, `workers` side by side, each in its own
     subfolder of folder) and returns table_from_runs' dict with 'cpu_s' (the CPU seconds of
     those runs) and 'idd_a' ({(band, code): the deck's supply current, A}). The clock-path deck
     has the slice's own clock loads; its frequency agreed with the whole slice's within a third
@@ -780,7 +728,7 @@ def table(corner: str | None, folder, workers: int = 2, codes=TABLE_CODES, runne
     points = [(b, c) for b in range(BANDS) for c in codes]
     if runner is None:
         def runner(band, code):
-            return run_clock(band, code, folder / f"b{band}_c{code}", corner, t_stop_s=table_run_s(band, code),
+            return run_clock(band, code, folder / f"b{band}_c{code}", corner, t_stop_s=TABLE_T_RUN_S[band],
                              no_clock_ok=True)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max(1, workers)) as pool:

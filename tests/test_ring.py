@@ -601,27 +601,6 @@ def test_a_garbled_or_unlikely_reference_scale_fails(monkeypatch, bad):
         ring.reference_source("iref")
 
 
-def test_a_run_with_a_period_to_size_from_is_run_again_just_long_enough(monkeypatch, tmp_path):
-    """1.0 GHz in 5 ns: 3 rising edges after 1.5 ns (2, 3, 4 ns), one period of 1 ns between them, so
-    the longer run is 1.5 + 5.5 x 1 ns = 7 ns (not 1.5 + 4 x 3.5 = 15.5 ns), and it has 5 edges."""
-    stops = []
-    monkeypatch.setattr(ring, "balanced_cm", lambda *a, **k: 0.4)
-    monkeypatch.setattr(ring, "clock_path_deck", lambda band, code, t_stop, *a, **k: stops.append(t_stop) or "deck")
-    monkeypatch.setattr(ring.spice, "run", lambda *a, **k: "iavg = -1e-4\niring = -2e-4\nibuf = -1e-4\n")
-    monkeypatch.setattr(ring.spice, "read_wrdata", lambda path: _square(1.0e9, stops[-1]))
-    m = ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=5e-9)
-    assert stops == [pytest.approx(5e-9), pytest.approx(7e-9)]
-    assert m["f_hz"] == pytest.approx(1.0e9, rel=1e-3) and m["rise_s"].size >= 4
-
-
-def test_the_longer_run_is_sized_from_the_period_but_never_beyond_the_factor():
-    assert ring.longer_run_s(5e-9, [2e-9, 3e-9, 4e-9]) == pytest.approx(7e-9)
-    assert ring.longer_run_s(5e-9, [2e-9, 2.2e-9, 2.4e-9]) == pytest.approx(1.5e-9 + 1.25 * 3.5e-9)   # at least 1.25 x
-    assert ring.longer_run_s(3e-9, [1.6e-9, 4.6e-9]) == pytest.approx(1.5e-9 + 4 * 1.5e-9)       # capped
-    assert ring.longer_run_s(5e-9, [2e-9]) == pytest.approx(15.5e-9)                              # no period
-    assert ring.longer_run_s(5e-9, [2e-9, 3e-9, 4e-9], sized=False) == pytest.approx(15.5e-9)
-
-
 def test_the_ring_bench_leaves_a_code_with_no_clock_out_and_its_band_has_no_overlap(capsys):
     full = {0: [1.7e9, 2.9e9], 1: [2.3e9, 3.96e9], 2: [3.2e9, 5.0e9]}
     assert ring.clocked_band_figures(full) == band_figures(full)
@@ -631,13 +610,3 @@ def test_the_ring_bench_leaves_a_code_with_no_clock_out_and_its_band_has_no_over
     assert ring.clocked_band_figures({0: [], 1: [], 2: []}) == {"fmax_ghz": 0.0, "overlap_pct": 0.0}
     with pytest.raises(ValueError):
         ring.clocked_band_figures({0: [np.nan], 1: [], 2: []})
-
-
-def test_each_table_run_holds_4_6_periods_of_nine_tenths_of_its_lowest_frequency():
-    for b in range(3):
-        for c, f in zip(ring.TABLE_CODES, ring.TABLE_F_LOW_HZ[b]):
-            assert (ring.table_run_s(b, c) - ring.T_SETTLE_S) * 0.9 * f == pytest.approx(4.6)
-    assert ring.table_run_s(0, 0) == pytest.approx(1.5e-9 + 4.6 / (0.9 * 1.004e9))
-    assert ring.table_run_s(0, 50) < ring.table_run_s(0, 0) and ring.table_run_s(2, 255) < ring.table_run_s(0, 255)
-    with pytest.raises(ValueError):
-        ring.table_run_s(3, 0)

@@ -108,9 +108,8 @@ now 120 minutes, as the lane's. No CI time on this design is recorded alone on t
 
 What was run: the ring table alone (a scratch script calling skacq.ring.table with three runs side
 by side, SKACQ_SPICE_JOBS=3) at ff 0 C (the corner's header and cells from the model bench at ff
-on 8824225) and at tt, on the code of 88418eb and on the working tree that became the commit
-after it; frequencies, duty and I/Q from the runs, CPU seconds of ngspice (other engineers' runs
-beside it on the machine: a load of 4 to 6 on 8 cores; the same table twice at tt read 340 and
+on 8824225) and at tt, on the code of 88418eb and on that of 8680a52; frequencies, duty and I/Q
+from the runs, CPU seconds of ngspice (other engineers' runs beside it on the machine: a load of 4 to 6 on 8 cores; the same table twice at tt read 340 and
 339 CPU s, the changed one 383 and 329, so the CPU seconds move by about 10 % from run to run).
 Tolerance asked of a change: every frequency of the table within 0.005 % (a fortieth of a code
 step of about 0.2 %), duty within 0.01 percentage points, I/Q within 0.05 ps, the same point.
@@ -120,13 +119,23 @@ GHz) had 3 rising edges after 1.5 ns and was run again 4 times longer (15.5 ns):
 The faulted slice of tests/faults/bias_dac_mirror.patch ran 7 of 12 runs again so (its model
 bench's block measurements 1097 to 1613 CPU s against 563 to 737 un-faulted).
 
-Taken: each run sized to its code (skacq.ring.table_run_s: 4.6 periods of 0.9 times the lowest
-frequency met at that code, ff 0 C's; 45.1 ns in all), and a run with too few edges run again just
-long enough from the period its edges showed (longer_run_s, 5.5 periods; 7 ns in place of 15.5
-for a 1 GHz clock). At ff 0 C: 281 CPU s against 416, no run repeated; frequencies within
-0.0021 %, duty 0.0014 percentage points, I/Q 0.0015 ps. At tt: no saving that shows (383 and 329
-CPU s against 340 and 339; band 0 code 0 runs 6.6 ns in place of 5), frequencies within 0.0033 %,
-duty 0.0026 percentage points, I/Q 0.0009 ps.
+Tried on commit 8680a52 and taken back: each run sized to its code (4.6 periods of 0.9 times
+the lowest frequency met at that code, ff 0 C's; 45.1 ns in all), and a run with too few edges run
+again just long enough from the period its edges showed (5.5 periods; 7 ns in place of 15.5 for a
+1 GHz clock). The ring table alone at ff 0 C: 281 CPU s against 416, no run repeated; frequencies
+within 0.0021 %, duty 0.0014 percentage points, I/Q 0.0015 ps. At tt: no saving that shows (383
+and 329 CPU s against 340 and 339; band 0 code 0 runs 6.6 ns in place of 5), frequencies within
+0.0033 %, duty 0.0026 percentage points, I/Q 0.0009 ps. But the model bench on 8680a52
+(`signoff sim signoff/skacq.toml model --corner ff -j 1`) moved its lock figures against the same
+bench on 8824225 while its block figures stayed within one in their last digit (the band ends at
+ff 0 C by 0.0001 GHz; at ff none moved): lock_time_us
+2.712 -> 3.292 at ff (handover_slowest_pct -14.42 -> -13.53) and 4.566 -> 3.243 at ff 0 C (-11.09
+-> -12.09), every start locked, no false lock, jitter tolerance 1.5 UIpp in both. The worst lock
+time over the 30 starts moves by 0.6 to 1.3 us with table changes of 0.002 %, far below any
+tolerance a ring table can be held to, so a cheaper table can't be shown to keep the lock rows:
+at ff 0 C it would have turned lock_time_ff_cold (4 us; signoff/pending at 4.566) from a miss to a
+pass by chance. Not taken until the lock time's spread over such perturbations is known (the
+starts' phases and seeds, or the table's last digits); the runs stay as they were.
 
 Tried and not taken:
 1. A largest step of 1.5 ps in place of 1 ps (with the sized runs, ff 0 C): 246 CPU s against

@@ -44,4 +44,19 @@ The fix (what each bench now prints, and why that is the row's honest figure):
 
 What was run: the unit tests (tests/test_ring.py, test_link.py, test_blocks.py, test_lane.py,
 test_logic_loop.py, test_fdmeas.py, test_frontend.py, test_spice_retry.py) with such circuits'
-figures; the model bench with the slip (below); the un-faulted model bench at ff before and after.
+figures (a table that falls, a code with no regular clock, a ring that does not oscillate, a
+window that closes, a detector that never flags, votes of the other sense, an inverted pulse, a
+training with no lock, a log with six "Error:" lines before the stop).
+
+The slip's model bench: `signoff sim signoff/skacq.toml model --corner ff -j 1` and `--corner tt`
+(SKACQ_SPICE_JOBS=3) in a copy of 88418eb with tests/faults/bias_dac_mirror.patch applied (model):
+- ff (100 C): band 0 code 0 irregular (periods spread by 159.6 % of their mean, 1.688 GHz), codes
+  0 to 99 of band 0 taken as codes with no clock; bands at most 3.545 GHz; unlocked_starts 30 of
+  30, false_locks 0, no lock time, jtol_5mhz_uipp 0; the three warm starts at band 0 code 0 stop
+  at word 2 (said on stderr); 1148 CPU s (block measurements 1097).
+- ff 0 C: band 0 code 0 irregular (90.8 %), at most 2.810 GHz; unlocked_starts 30; 1667 CPU s.
+- ff 100 C (the same point as ff): unlocked_starts 30; 1304 CPU s.
+- tt, tt 0 C, tt 100 C: every code regular, tt's ring 0.529 to 3.023 GHz; unlocked_starts 30 at
+  each; 1155 CPU s at tt.
+Every row that the fault names (unlocked_starts, unlocked_starts_ff_cold, unlocked_starts_ss_hot)
+printed a figure and missed it. ss was not run again (caught before).
