@@ -60,3 +60,10 @@ The slip's model bench: `signoff sim signoff/skacq.toml model --corner ff -j 1` 
   each; 1155 CPU s at tt.
 Every row that the fault names (unlocked_starts, unlocked_starts_ff_cold, unlocked_starts_ss_hot)
 printed a figure and missed it. ss was not run again (caught before).
+
+Left as errors, not yet figures (each a circuit that could be bad but possible, not built here):
+a pulse fit whose residual exceeds its share of the main cursor (a front end that the linear
+model can't describe); votes that tell no direction (skacq.frontend.vote_direction); a detector
+half that flagged in some tests but whose threshold lies outside its searched range (the search
+can't bound it); a seed of the detector's mismatch bench that never flags (skacq.fdseeds); the
+logic bench's cases on a table that does not rise (they are placed at each band's codes 0 and 255).
