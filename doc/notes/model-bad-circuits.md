@@ -67,3 +67,12 @@ model can't describe); votes that tell no direction (skacq.frontend.vote_directi
 half that flagged in some tests but whose threshold lies outside its searched range (the search
 can't bound it); a seed of the detector's mismatch bench that never flags (skacq.fdseeds); the
 logic bench's cases on a table that does not rise (they are placed at each band's codes 0 and 255).
+
+The un-faulted model bench at ff, before and after (`signoff sim signoff/skacq.toml model --corner
+ff -j 1`, SKACQ_SPICE_JOBS=3, model): on a copy of 8824225 (before) and on 60156c8 (after, the
+code of this change), every figure the same at ff and at ff 0 C, the block figures to their last
+digit, and three lines more after (blk_fd_up_flags = 1, blk_fd_dn_flags = 1,
+blk_ring_irregular_codes = 0): at ff lock_time_us 2.712, lock_starts 30, false_locks 0,
+unlocked_starts 0, handover -14.42 / -4.31 %, jtol_5mhz_uipp 1.500; at ff 0 C 4.566, 30, 0, 0,
+-11.09 / -4.46 %, 1.500. bench_cpu_s 786 / 938 at ff and 1041 / 1035 at ff 0 C (other runs beside
+them on the machine; the first before run at ff, at 08:00 on a quieter machine, read 708).
