@@ -327,6 +327,25 @@ def tail_lines(body: list[str], draw: dict[str, float], suffix: str, drain: str,
     return out
 
 
+def seed_lines(copies: list[SeedCopy], bodies: dict[str, list[str]], tail_v: float) -> list[str]:
+    """The circuit of each seed in a DAC deck (dac_deck, dac_sweep_deck): its reference, its own
+    bias_gen with the CTLE's and limiter's outputs on 8-fin diodes, its idac on the shared code
+    lines, and its four ring-stage tails with drains held at tail_v by Vt_s<k>."""
+    lines = []
+    code_pins = " ".join(f"code{i}" for i in range(BITS))
+    for c in copies:
+        s = f"s{c.k}"
+        lines += [f"* seed {c.k}", *ring.reference_source(f"iref_{s}", f"_{s}"),
+                  f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.names['bias_gen']}",
+                  f"NDc_{s} ibc_{s} ibc_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
+                  f"NDl_{s} ibl_{s} ibl_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
+                  f"Xdac_{s} ibd_{s} {code_pins} vbn_{s} vbp_{s} vdd 0 {c.names['idac']}",
+                  f"Vt_{s} tl_{s} 0 {tail_v:g}   $ the tails' drains, held at the ring's tail voltage"]
+        for i, st in enumerate(c.stages, start=1):
+            lines += tail_lines(bodies["ring_stage"], c.draws[st], f"_{s}_{i}", f"tl_{s}", f"vbn_{s}")
+    return lines
+
+
 def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[str]], codes: int = CODES,
              table: str = "dac.txt", tail_v: float = TAIL_V) -> str:
     """One DAC deck: the seeds' copies side by side, all sharing the code sources; `codes` codes
@@ -347,17 +366,7 @@ def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[
              spice.header(corner), spice.netlist_lines(CELLS), *[c.defs for c in copies],
              DC_OPTIONS, "Vdd vdd 0 {vdd}",
              *(f"Vc{i} cs{i} 0 0\nRc{i} cs{i} code{i} {R_CODE_OHM:g}" for i in range(BITS))]
-    code_pins = " ".join(f"code{i}" for i in range(BITS))
-    for c in copies:
-        s = f"s{c.k}"
-        lines += [f"* seed {c.k}", *ring.reference_source(f"iref_{s}", f"_{s}"),
-                  f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.names['bias_gen']}",
-                  f"NDc_{s} ibc_{s} ibc_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
-                  f"NDl_{s} ibl_{s} ibl_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
-                  f"Xdac_{s} ibd_{s} {code_pins} vbn_{s} vbp_{s} vdd 0 {c.names['idac']}",
-                  f"Vt_{s} tl_{s} 0 {tail_v:g}   $ the tails' drains, held at the ring's tail voltage"]
-        for i, st in enumerate(c.stages, start=1):
-            lines += tail_lines(bodies["ring_stage"], c.draws[st], f"_{s}_{i}", f"tl_{s}", f"vbn_{s}")
+    lines += seed_lines(copies, bodies, tail_v)
     bits = []
     for i in range(BITS):
         bits += [f"  let b{i} = floor(c/{2 ** i}) - 2*floor(c/{2 ** (i + 1)})", f"  let v{i} = b{i}*vddv",
@@ -411,17 +420,7 @@ def dac_sweep_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str,
              "Vcode vcode 0 0   $ the code, swept 0 .. 255; each bit a bench B source on its code line",
              *(f"Bc{i} cs{i} 0 V = {{vdd}}*{SWEEP_BIT.format(lo=2 ** i, hi=2 ** (i + 1))}\n"
                f"Rc{i} cs{i} code{i} {R_CODE_OHM:g}" for i in range(BITS))]
-    code_pins = " ".join(f"code{i}" for i in range(BITS))
-    for c in copies:
-        s = f"s{c.k}"
-        lines += [f"* seed {c.k}", *ring.reference_source(f"iref_{s}", f"_{s}"),
-                  f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.names['bias_gen']}",
-                  f"NDc_{s} ibc_{s} ibc_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
-                  f"NDl_{s} ibl_{s} ibl_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
-                  f"Xdac_{s} ibd_{s} {code_pins} vbn_{s} vbp_{s} vdd 0 {c.names['idac']}",
-                  f"Vt_{s} tl_{s} 0 {tail_v:g}   $ the tails' drains, held at the ring's tail voltage"]
-        for i, st in enumerate(c.stages, start=1):
-            lines += tail_lines(bodies["ring_stage"], c.draws[st], f"_{s}_{i}", f"tl_{s}", f"vbn_{s}")
+    lines += seed_lines(copies, bodies, tail_v)
     lines += [".control",
               f"dc vcode 0 {codes - 1} 1",
               "* the table: code (the sweep's value, rounded), ok 1 at each point that the sweep reached",
