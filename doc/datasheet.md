@@ -532,7 +532,9 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   A dead input while acquiring never walks the logic into FAIL: the wait comes long before a
   restart (the band selection alone waits 48 words a band), and WAIT clears the restart count.
   The model carries such a gap (skacq.link.Tx's gap_s: the bits inside it sent as zeros, a constant
-  low on the line).
+  low on the line). Not run: a line that goes idle at zero differential (a transmitter squelched to
+  its common mode), where the samplers' own noise and offset could toggle them and give votes that
+  hold the count off; neither the model nor the transistors have been run so.
 - The vote averages are true sums of the last 8 and 32 words' votes (a boxcar from a 32-word
   register of v), so "the mean is -T or less" is exact in both signs; the earlier leak a - a >>> 3
   rounded towards minus infinity and stalled at -17 for a steady -3 a word (threshold -24), so its
