@@ -60,7 +60,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 10:57 UTC, on commit `6ead29d81bff`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 11:53 UTC, on commit `f2e9e480fc50`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -68,47 +68,85 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-20 10:57 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 314.6 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.89 | UI | ss | transistors | met on the schematic |
-| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 183.2 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
-| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.89 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.15 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.133 | pJ/bit | tt | transistors | met on the schematic |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 2.98 | % | ff; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 3.35 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.6862 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8882 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 31.09 | % | ff; tt, ss, ff | transistors | met on the schematic |
-| ring_low_third_band | ring with its current DAC: lowest frequency of its bands, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.6862 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_low_spread | lowest frequency with the passives against the process (ss, res_scale and cap_scale 0.85), transistors | at most 3.5 | 1.6169 | GHz | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
-| ring_overlap_spread_ss | smallest band overlap with the passives against the process (ss, 0.85), transistors | at least 10 | 39.899 | % | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
-| ring_high_spread | highest frequency with the passives against the process (ff, res_scale and cap_scale 1.15), transistors | at least 4.5 | 5.2683 | GHz | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
-| ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 30.29 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
-| ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.687 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
-| ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 31.492 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.5982 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 311.1 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.884 | UI | ss | transistors | met on the schematic |
+| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 177.9 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.884 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.08 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.475 | pJ/bit | tt | transistors | met on the schematic |
+| energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.475 | pJ/bit | tt | transistors | missed on the schematic (stretch) |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 2.15 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 4.24 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | - |  | - | lane4g | not measured (pending) |
+| prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | - | bits | - | lane4g | not measured (pending) |
+| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | - | mVppd | - | lane4g | not measured (pending) |
+| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | - | UI | - | lane4g | not measured (pending) |
+| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | - | UI | - | lane4g | not measured (pending) |
+| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | - | pJ/bit | - | lane4g | not measured (pending) |
+| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | - | % | - | model against transistors | not measured (pending) |
+| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | - | % | - | model against transistors | not measured (pending) |
+| ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.4541 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.7986 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 27.21 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| ring_low_third_band | ring with its current DAC: lowest frequency of its bands, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.4541 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_low_third_band_hot | lowest frequency of the bands at ss and 100 C, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.6591 | GHz | ss temp=100 | transistors | met on the schematic |
+| ring_low_spread | lowest frequency with the passives against the process (ss, res_scale and cap_scale 0.85), transistors | at most 3.5 | 1.3588 | GHz | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_overlap_spread_ss | smallest band overlap with the passives against the process (ss, 0.85), transistors | at least 10 | 33.158 | % | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_high_spread | highest frequency with the passives against the process (ff, res_scale and cap_scale 1.15), transistors | at least 4.5 | 5.2616 | GHz | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 24.55 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.6036 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 27.615 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6227 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
+| idac_dnl_min | ring DAC: smallest step from one code to the next less one mean step, over every code and seed (so every step is at least half an LSB), transistors | at least -0.5 | -0.2376 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
+| idac_dnl_max | ring DAC: largest step from one code to the next less one mean step, over every code and seed (no step above two LSB), transistors | at most 1.0 | 0.1847 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
+| idac_seeds | seeds behind idac_dnl_min and idac_dnl_max | at least 50 | 50 |  | tt; tt, ss, ff | mismatch | met on the schematic |
+| ring_high_seeds | ring with its DAC: highest frequency of its bands, the lowest over seeded mismatch, transistors | at least 4.5 | 4.6127 | GHz | ss | mismatch | met on the schematic |
+| ring_low_third_band_seeds | ring with its DAC: lowest frequency of its bands, the highest over seeded mismatch, transistors | at most 1.75 | 1.5941 | GHz | ss | mismatch | met on the schematic |
+| ring_overlap_seeds | smallest overlap of two neighbouring bands over seeded mismatch, transistors | at least 10 | 20.464 | % | ff | mismatch | met on the schematic |
+| ring_seeds | seeds behind the ring's seeded rows | at least 10 | 10 |  | ss; ss, ff | mismatch | met on the schematic |
+| ring_low_third_band_seeds_hot | ring with its DAC: lowest frequency of its bands at ss and 100 C, the highest over seeded mismatch, transistors | at most 1.75 | 1.7682 | GHz | ss temp=100 | mismatch | missed on the schematic (pending) |
+| bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | - | % | - | mismatch | not measured (pending) |
+| bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | - | % | - | mismatch | not measured (pending) |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.845 | us | tt; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.845 | us | tt; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.183 | us | ss; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.183 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 30 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
-| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 2 | UIpp | tt; tt, ss, ff | model | met on the schematic |
+| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 1.988 | us | ff temp=0 | model | met on the schematic |
+| unlocked_starts_ff_cold | starting points with no lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
+| false_locks_ff_cold | starting points that end in a false or harmonic lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
+| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 3.803 | us | ss temp=100 | model | met on the schematic |
+| unlocked_starts_ss_hot | starting points with no lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
+| false_locks_ss_hot | starting points that end in a false or harmonic lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
+| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.2 | UIpp | ss; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.324 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2140 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.323 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2115 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| cr_rates | data rates of the continuous-rate run, 4.0 to 8.0 Gb/s in steps of 0.5 Gb/s or finer (model) | at least 9 | - |  | - | model | not measured (pending) |
+| cr_rate_min | lowest data rate of the continuous-rate run (model) | at most 4.0 | - | Gb/s | - | model | not measured (pending) |
+| cr_rate_max | highest data rate of the continuous-rate run (model) | at least 8.0 | - | Gb/s | - | model | not measured (pending) |
+| cr_lock_starts | starting points over every rate of the continuous-rate run (model) | at least 45 | - |  | - | model | not measured (pending) |
+| cr_lock_words | word clocks from the start to lock at any rate from 4 to 8 Gb/s, worst start (2000 words: 4 us at 8 Gb/s, 8 us at 4 Gb/s; model) | at most 2000 | - | words | - | model | not measured (pending) |
+| cr_lock_time_stretch | lock within 4 us at every rate from 4 to 8 Gb/s (model, stretch) | at most 4 | - | us | - | model | not measured (stretch) |
+| cr_false_locks | starts at any rate that end in a false or harmonic lock (model) | at most 0 | - |  | - | model | not measured (pending) |
+| cr_unlocked_starts | starts at any rate that end the run with no lock (model) | at most 0 | - |  | - | model | not measured (pending) |
+| cr_jtol_5mhz_4g | jitter tolerance at 5 MHz at 4 Gb/s, an estimate at 1e-12 with the random jitter, noise and proportional step that jtol_5mhz states (model) | at least 0.3 | - | UIpp | - | model | not measured (pending) |
 | logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
-| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 13 |  | tt | logic | met on the schematic |
-| logic_calibration_failure | the case where calibration can't succeed (a data rate outside both bands) ends with cal_fail raised and lock low | at least 1 | 2 |  | tt | logic | met on the schematic |
+| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 16 |  | tt | logic | met on the schematic |
+| logic_calibration_failure | the cases where calibration can't succeed (a data rate under the lowest band and one over the highest) end with cal_fail raised and lock low | at least 2 | 2 |  | tt | logic | met on the schematic |
+| logic_dead_input | cases where the data stop while locked: lock falls, and when the data return the slice trains and locks again | at least 1 | 1 |  | tt | logic | met on the schematic |
+| logic_rate_cases | cases that train around the model at different data rates of the continuous-rate mode, 4, 6 and 8 Gb/s among them | at least 3 | - |  | - | logic | not measured (pending) |
+| logic_rate_step | cases where the data rate steps between 8 and 4 Gb/s while locked: lock falls, and the slice trains and locks at the new rate | at least 1 | - |  | - | logic | not measured (pending) |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.1149 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.02993 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.707 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.00987 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.3618 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03489 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.6081 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.007287 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->
@@ -120,12 +158,17 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler, mismatch; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table (a clean clone of 6ead29d) met every row of the specification
-(lock_time_stretch, a stretch row, is missed and printed) and ended SIGNOFF OPEN: the one item
-that failed is one of its planted faults, the DAC mirror's slip, which is caught at tt and ss,
-but at ff its model bench stops before it gives a figure (signoff/pending:
-skacq:faults:bias_dac_mirror). The rest of signoff/pending is the project's own: the model with
-every wire load doubled at ss (all 30 starts lock, the worst in 5.626 us against 4 us), the lane's cost per simulated bit and CI's time, each with its figure. The configuration also plants four
+prints. The run of the results table (`.ci/run` on a clean clone of f2e9e48, an empty HOME, alone
+on the machine) ended SIGNOFF OPEN: 56 of the specification's 77 items passed, and the 21 that
+failed all stand on signoff/pending: the lane at 4 Gb/s (no lane4g bench yet), the
+continuous-rate rows of the model and the logic bench (not yet built), the front end's bias mirrors
+over seeds (not yet printed by the mismatch bench), and band 0's bottom at ss 100 C over the ring's
+seeds, 1.7682 GHz against at most 1.75 GHz (seed 9), missed. Every 8 Gb/s row of the lane, ring,
+sampler, mismatch, model, logic and flow benches was met; the stretch rows lock_time_stretch and
+energy_stretch are missed and printed. The faults check passed 4 of 4: each planted slip turned its
+row from pass to fail at every corner it runs. The rest of signoff/pending is the project's own: the
+lane's cost per simulated bit, CI's time, the ring table's fit between its codes, and the lock
+time's sensitivity to the table, each with its figure. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), the
 mirror that gives the DAC its reference drawn with three times its resistor (the model's unlocked_starts), one side of the sampler's input pair left at its
@@ -150,6 +193,7 @@ Python packages):
 | ngspice 45 (KLU built in) | yes | yes |
 | the ASAP7 kit under `$PDK_ROOT`: the BSIM-CMG OSDI (`asap7/models/osdi/bsimcmg.osdi`) and the model cards (`asap7/models/ngspice/7nm_TT.pm`, `_SS`, `_FF`) | yes | yes |
 | Icarus Verilog 13 (cocotb's simulator for the logic) | yes | yes |
+| Verilator 5.046 (the logic's lint, `verilator --lint-only -Wall`, a unit test) | | yes |
 | pytest | | yes |
 | `signoff` 1.4 (the project's sign-off command), Yosys 0.69 (with read_slang), OpenROAD-flow-scripts under `$FLOW_HOME` with its OpenROAD | | yes |
 
@@ -163,19 +207,16 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on 6ead29d, beside every other bench,
-that bench took 57 min 57 s and 3602 CPU s (block measurements 1255 CPU s, two lane runs of 215
-simulated bits at 4.86 CPU s a bit); alone on b6fa3cf with two more lane benches beside it, 45
-minutes. `make lane` itself was not timed on the final commit: it runs the same command as that
-bench. `make test` runs every bench at tt, ss and ff side by side, the logic bench and the flow
-once, then the four planted faults. On a clean clone of 6ead29d with an empty HOME, `.ci/run`
-took 1 h 18 min 05 s on 8 cores and 25,636 CPU s (user 25,428, system 208), with `make
-wires2x` beside it for its first 13 minutes (then stopped), and the model plots' command and the
-lane and model benches at ff 0 C and ss 100 C beside it at nice 5:
-the unit tests about 2 minutes, the specification's benches 59 min 18 s, the faults 17 min 14 s
-(signoff/pending: ci-time; doc/notes/ci-time.md). Alone on the machine, on a clean clone of
-fecfd32 (the same design, docs after it), it took 1 h 06 min 08 s and 26,937 CPU s, with the
-same figures and verdict.
+`make lane` runs the lane bench at tt: under `signoff run` on f2e9e48, beside every other bench,
+that bench took 46 min 26 s and 3129 CPU s (block measurements 834 CPU s, two lane runs of 215
+simulated bits at 4.79 CPU s a bit). `make lane` itself was not timed on the final commit: it
+runs the same command as that bench. `make test` runs the unit tests, then every bench at tt, ss
+and ff side by side with the points that rows name, the logic bench and the flow once, then the
+four planted faults. On a clean clone of f2e9e48 with an empty HOME, alone on the 8-core machine,
+`.ci/run` took 1 h 04 min 26 s and 28,100 CPU s (user 27,848, system 252; 726 % of a core): the
+unit tests 65 s (720 tests), the specification's benches 2871 s (47 min 51 s), the faults 915 s
+(15 min 15 s); SIGNOFF OPEN. Its CPU seconds are over the 26,937 of an earlier design and over
+what a 2-core machine holds in 120 minutes (signoff/pending: ci-time; doc/notes/ci-time.md).
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

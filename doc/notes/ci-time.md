@@ -253,3 +253,17 @@ to 0.46 % at ff 0 C (band 1 code 50, -0.46 %; band 2 code 50, -0.29 %; codes 140
 0.06 %; runs at codes 50, 140 and 220 of each band on 88418eb), about two codes, where the note on
 the two-band ring read 0.012 %: the four codes no longer follow the segmented DAC's curve below
 code 100.
+
+## `.ci/run` on f2e9e48 (the logic with the dead-input wait, the mismatch bench's sweep)
+
+What was run: `.ci/run` on a clean clone of f2e9e48 with an empty HOME, alone on the 8-core
+machine, under `/usr/bin/time -v`: 1 h 04 min 26 s and 28,100 CPU s (user 27,848, system 252;
+726 % of a core), exit 0, SIGNOFF OPEN (56 of 77 specification items passed, the 21 others on
+signoff/pending; faults 4 of 4). The unit tests 65 s (720 tests); the specification's benches
+2871 s, the lane the longest path (tt 46 min 26 s, 3129 CPU s: block measurements 834, two runs
+of 215 simulated bits at 4.79 CPU s a bit; ss 3037 and ff 3167 CPU s at 4.54 and 4.90 CPU s a
+bit); the model's block measurements 791 to 974 CPU s at its five points; the mismatch bench's DAC
+part 383 CPU s at tt. The faults 915 s. So the estimate from the parts above (about 27,300 CPU s)
+was 800 CPU s short of the run; the run is 1,163 CPU s over the 26,937 of fecfd32, with the model
+at ff 0 C and ss 100 C and the mismatch bench at ss 100 C that the rows now add (about 2,550 CPU s
+of this run). Still over: signoff/pending, ci-time.
