@@ -1102,15 +1102,15 @@ loads doubled; each from its own log):
 
 Four slips that a designer could make are planted by `signoff run` (its faults check), each a
 patch under tests/faults/ applied to a copy of the project; each must turn a row that passes into
-a fail. In the signoff run of the results table (a clean clone of commit 6ead29d; faults check
-3 of 4 caught, 1034 s; the same three as on 4cbdd1a):
+a fail. In the signoff run of the results table (`.ci/run` on a clean clone of commit f2e9e48;
+faults check 4 of 4 caught, 915 s):
 
 | fault | the slip | row it must fail | result |
 |---|---|---|---|
-| logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: 10 failures of 13 cases |
-| bias_dac_mirror | bias_gen's NMD, the mirror that copies the reference into the DAC's current, at one fin in place of three: ib_dac is about a third, and the ring runs far below its bands (0.50 to 2.73 GHz over tt and ss) | unlocked_starts (model) | caught at tt and ss (unlocked_starts 30 of 30); at ff not caught: the faulted model bench stopped before it gave a figure (below; the model bench at ff on 88418eb with the slip as it is now gives unlocked_starts 30, not yet in a signoff run) |
-| sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 37.2 to 53.4 mV over tt, ss and ff |
-| flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0714 ns at the fast corner (-0.0982 ns at the slow one) |
+| logic_vote_sign | the phase loop's summed votes with the wrong sign (rtl/cdr_ctrl.sv) | logic_failures (logic bench) | caught: 13 failures |
+| bias_dac_mirror | bias_gen's NMD, the degenerated copy of the reference that makes the DAC's current, drawn with three times its resistor: ib_dac about 0.40 of nominal, and no band and code reaches 4 GHz | unlocked_starts (model) | caught at tt, ss and ff: unlocked_starts 30 of 30 at each |
+| sampler_pair_side | one side of the sampler's input pair (N2) left at 12 fins when the pair went to 32 | sampler_offset (sampler bench) | caught: offset_sigma_mv 36.8 to 53.6 mV over tt, ss and ff |
+| flow_hold_repair | the flow's hold repair dropped to save run time: the repair after the clock tree limited to setup (flow/post_cts.tcl) and the global route's incremental repair skipped (flow/config.mk) | flow_hold_fast (flow bench) | caught: hold slack -0.0836 ns at the fast corner |
 
 The DAC mirror's slip at ff: in the faults check of the signoff run on 4cbdd1a (the slip's
 earlier form, NMD at one fin of three) cki at band 0 code 0 toggled irregularly at ff (rising edges
