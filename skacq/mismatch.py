@@ -327,6 +327,20 @@ def tail_lines(body: list[str], draw: dict[str, float], suffix: str, drain: str,
     return out
 
 
+def deck_head(name: str, what: str, corner: str | None, copies: list[SeedCopy], codes: int, tail_v: float,
+              options: str) -> list[str]:
+    """The first lines of a DAC deck (dac_deck, dac_sweep_deck): its title, the corner's header, the
+    cells, each seed's copies, the deck's options and the supply. MismatchError (naming the deck)
+    on no seed, a count of codes outside 2 .. CODES, or a tail voltage that is not positive."""
+    if not copies or codes < 2 or codes > CODES:
+        raise MismatchError(f"{name}: {len(copies)} seeds, {codes} codes")
+    if not (math.isfinite(tail_v) and tail_v > 0):
+        raise MismatchError(f"{name}: tail voltage {tail_v}")
+    return [f"skacq mismatch: {what}, seeds " + " ".join(str(c.k) for c in copies)
+            + f", {corner or spice.corner_name()}",
+            spice.header(corner), spice.netlist_lines(CELLS), *[c.defs for c in copies], options, "Vdd vdd 0 {vdd}"]
+
+
 def seed_lines(copies: list[SeedCopy], bodies: dict[str, list[str]], tail_v: float) -> list[str]:
     """The circuit of each seed in a DAC deck (dac_deck, dac_sweep_deck): its reference, its own
     bias_gen with the CTLE's and limiter's outputs on 8-fin diodes, its idac on the shared code
@@ -357,14 +371,8 @@ def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[
     CTLE and limiter mirrors into bench diodes (as the clock-path deck); ib_dac into idac_s<k>;
     vbn on the tails of the seed's ring stage copies (tail_lines, each stage's own draw), their
     drains held at tail_v by Vt_s<k>, whose current is the DAC's output into the ring's tails."""
-    if not copies or codes < 2 or codes > CODES:
-        raise MismatchError(f"dac_deck: {len(copies)} seeds, {codes} codes")
-    if not (math.isfinite(tail_v) and tail_v > 0):
-        raise MismatchError(f"dac_deck: tail voltage {tail_v}")
-    lines = [f"skacq mismatch: the DAC's tail current at every code, seeds "
-             + " ".join(str(c.k) for c in copies) + f", {corner or spice.corner_name()}",
-             spice.header(corner), spice.netlist_lines(CELLS), *[c.defs for c in copies],
-             DC_OPTIONS, "Vdd vdd 0 {vdd}",
+    lines = [*deck_head("dac_deck", "the DAC's tail current at every code", corner, copies, codes, tail_v,
+                        DC_OPTIONS),
              *(f"Vc{i} cs{i} 0 0\nRc{i} cs{i} code{i} {R_CODE_OHM:g}" for i in range(BITS))]
     lines += seed_lines(copies, bodies, tail_v)
     bits = []
@@ -409,14 +417,8 @@ def dac_sweep_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str,
     source stepping, at a point whose continuation fails). Writes code, ok (1 for each point that the
     sweep reached) and itail_s<k> to `table`; a sweep that stops short leaves fewer rows, which
     read_dac_table refuses."""
-    if not copies or codes < 2 or codes > CODES:
-        raise MismatchError(f"dac_sweep_deck: {len(copies)} seeds, {codes} codes")
-    if not (math.isfinite(tail_v) and tail_v > 0):
-        raise MismatchError(f"dac_sweep_deck: tail voltage {tail_v}")
-    lines = [f"skacq mismatch: the DAC's tail current at every code by one dc sweep, seeds "
-             + " ".join(str(c.k) for c in copies) + f", {corner or spice.corner_name()}",
-             spice.header(corner), spice.netlist_lines(CELLS), *[c.defs for c in copies],
-             DC_SWEEP_OPTIONS, "Vdd vdd 0 {vdd}",
+    lines = [*deck_head("dac_sweep_deck", "the DAC's tail current at every code by one dc sweep", corner, copies,
+                        codes, tail_v, DC_SWEEP_OPTIONS),
              "Vcode vcode 0 0   $ the code, swept 0 .. 255; each bit a bench B source on its code line",
              *(f"Bc{i} cs{i} 0 V = {{vdd}}*{SWEEP_BIT.format(lo=2 ** i, hi=2 ** (i + 1))}\n"
                f"Rc{i} cs{i} code{i} {R_CODE_OHM:g}" for i in range(BITS))]

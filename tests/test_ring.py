@@ -533,13 +533,20 @@ def test_a_clock_run_with_too_few_edges_is_run_again_longer_until_it_has_them(mo
     assert m["f_hz"] == pytest.approx(0.8e9, rel=1e-3)
 
 
-def test_a_clock_that_never_oscillates_is_a_run_with_no_clock_where_the_caller_takes_one(monkeypatch, tmp_path, capsys):
+def _ring_that_never_oscillates(monkeypatch) -> list:
+    """run_clock's simulations stubbed with a cki that stays at 0 V for the whole of each run; returns
+    the list that collects each run's stop time."""
     stops = []
     monkeypatch.setattr(ring, "balanced_cm", lambda *a, **k: 0.4)
     monkeypatch.setattr(ring, "clock_path_deck", lambda band, code, t_stop, *a, **k: stops.append(t_stop) or "deck")
     monkeypatch.setattr(ring.spice, "run", lambda *a, **k: "iavg = -1e-4\niring = -2e-4\nibuf = -1e-4\n")
     monkeypatch.setattr(ring.spice, "read_wrdata",
                         lambda path: {"time": np.arange(0, stops[-1], 1e-12), "v(cki)": np.zeros(int(round(stops[-1] / 1e-12)))})
+    return stops
+
+
+def test_a_clock_that_never_oscillates_is_a_run_with_no_clock_where_the_caller_takes_one(monkeypatch, tmp_path, capsys):
+    stops = _ring_that_never_oscillates(monkeypatch)
     m = ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=3e-9, no_clock_ok=True)
     assert m["regular"] is False and np.isnan(m["f_hz"]) and "too few rising edges" in m["no_clock"]
     assert m["idd_a"] == pytest.approx(4e-4) and len(stops) == ring.LONGER_RUNS + 1
@@ -563,12 +570,7 @@ def test_an_irregular_clock_is_measured_and_marked_and_a_regular_one_is_not():
 
 
 def test_a_clock_that_never_oscillates_still_fails_after_the_longer_runs(monkeypatch, tmp_path):
-    stops = []
-    monkeypatch.setattr(ring, "balanced_cm", lambda *a, **k: 0.4)
-    monkeypatch.setattr(ring, "clock_path_deck", lambda band, code, t_stop, *a, **k: stops.append(t_stop) or "deck")
-    monkeypatch.setattr(ring.spice, "run", lambda *a, **k: "iavg = -1e-4\niring = -2e-4\nibuf = -1e-4\n")
-    monkeypatch.setattr(ring.spice, "read_wrdata",
-                        lambda path: {"time": np.arange(0, stops[-1], 1e-12), "v(cki)": np.zeros(int(round(stops[-1] / 1e-12)))})
+    stops = _ring_that_never_oscillates(monkeypatch)
     with pytest.raises(ring.TooFewEdges):
         ring.run_clock(0, 0, tmp_path, "tt", t_stop_s=3e-9)
     assert len(stops) == ring.LONGER_RUNS + 1

@@ -709,32 +709,30 @@ Choices, and why:
   once the logic held a 32-word register of the votes (doc/notes/flow-adder-cells.md).
 
 <!-- flow:begin -->
-The flow bench of `signoff run signoff/skacq.toml` on a clean clone of commit 6ead29d (the CI
-run of the results table; the logic as committed, routed and extracted at the kit's slow and fast
-corners):
+The flow bench of `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of commit f2e9e48
+(the run of the results table; the logic as committed, with the dead-input wait, the exact vote
+sums and no adder cells, routed and extracted at the kit's slow and fast corners), beside 6ead29d's:
 
-| figure | 6ead29d | row (limit) |
-|---|---|---|
-| routing violations after detailed routing | 0 | flow_violations (at most 0) |
-| clk_word's period as the timer read it | 2.000 ns (500 MHz) | flow_period (at most 2.0 ns) |
-| derate, early and late, cells and nets | 5 % (0.95 / 1.05) | flow_derate (at least 5 %) |
-| worst setup slack, slow corner (SS Liberty alone) | +0.1149 ns | flow_setup_slow (at least 0) |
-| worst hold slack, slow corner | +0.0299 ns | flow_hold_slow (at least 0) |
-| worst setup slack, fast corner (FF Liberty alone) | +0.7070 ns | flow_setup_fast (at least 0) |
-| worst hold slack, fast corner | +0.0099 ns (the hold repair aims at 10 ps) | flow_hold_fast (at least 0) |
-| standard cells (fill aside) / their area | 2,426 / 270.5 um2 | |
-| die / the cells' share of the core | 702.6 um2 (about 26.5 um square) / 45.5 % | |
-| power at 500 MHz, slow / fast corner | 1.71 / 2.59 mW | |
-| the flow's CPU time / wall time | 1190 CPU s / 1348 s (2 threads, beside the other benches) | |
+| figure | f2e9e48 | 6ead29d | row (limit) |
+|---|---|---|---|
+| routing violations after detailed routing | 0 | 0 | flow_violations (at most 0) |
+| clk_word's period as the timer read it | 2.000 ns (500 MHz) | 2.000 ns | flow_period (at most 2.0 ns) |
+| derate, early and late, cells and nets | 5 % (0.95 / 1.05) | 5 % | flow_derate (at least 5 %) |
+| worst setup slack, slow corner (SS Liberty alone) | +0.3618 ns | +0.1149 ns | flow_setup_slow (at least 0) |
+| worst hold slack, slow corner | +0.0349 ns | +0.0299 ns | flow_hold_slow (at least 0) |
+| worst setup slack, fast corner (FF Liberty alone) | +0.6081 ns | +0.7070 ns | flow_setup_fast (at least 0) |
+| worst hold slack, fast corner | +0.0073 ns (the hold repair aims at 10 ps) | +0.0099 ns | flow_hold_fast (at least 0) |
+| standard cells (fill aside) / their area | 3,723 / 440.1 um2 | 2,426 / 270.5 um2 | |
+| die / the cells' share of the core | 1073 um2 / 46.95 % | 702.6 um2 / 45.5 % | |
+| power at 500 MHz, slow / fast corner | 1.78 / 2.58 mW | 1.71 / 2.59 mW | |
+| the flow's CPU time / wall time | 1205 CPU s / 996 s (beside the other benches) | 1190 CPU s / 1348 s | |
 
 The power is the flow's own report_power. It is vectorless: the timer's default activity on every
 input, not the votes and words of a locked lane. So it is an upper estimate for the logic. It is
-not part of the energy row, which counts the transistor slice from pad to word (0.133 pJ/bit at tt
-in the same run). At 8 Gb/s, 1.71 to 2.59 mW would add 0.21 to 0.32 pJ/bit. The logic of 6ead29d,
-with the fine sweep's second vote average (a 12-bit register and its adder), has 198 cells more
-than that of 4cbdd1a (2,228). The same flow on
-b6fa3cf (the halved gains, the words' -max at 60 ps; `signoff sim signoff/skacq.toml flow`) gave
-+0.1267 / +0.0374 / +0.7207 / +0.0099 ns and 2,292 cells.
+not part of the energy row, which counts the transistor slice from pad to word (0.475 pJ/bit at tt
+in the same run). At 8 Gb/s, 1.78 to 2.58 mW would add 0.22 to 0.32 pJ/bit. The logic of f2e9e48
+has 1,297 cells more than that of 6ead29d: the 32-word register of the votes for the exact sums,
+the dead-input and restart counts, and the adders mapped to generic cells.
 <!-- flow:end -->
 
 The logic of ed7ea21 (the dead-input wait, the exact vote sums with their 32-word register, the
@@ -742,7 +740,7 @@ restart count) with no adder cells, `python3 -m skacq.flow --cores 2` on ed7ea21
 configuration of the next commit: routed with 0 violations, 2.000 ns, 5 % derate; worst setup
 slack +0.3618 / +0.6081 ns and hold slack +0.0349 / +0.0073 ns at slow / fast; 3,723 cells,
 440.1 um2, a die of 1073 um2 at 46.95 % of the core; 1.78 / 2.58 mW; 1303 CPU s, 1073 s (2
-threads, beside a model bench). The table above is the CI run's and is not yet of this logic.
+threads, beside a model bench). The same figures came from the flow bench of the CI run on f2e9e48 (the table above).
 
 ![The routed cdr_ctrl, metals M1 (grey) to M7, from the flow's 6_final.gds of the CI run on 6ead29d (make layout-plot)](plots/layout.png)
 
@@ -878,9 +876,35 @@ that lock (none when none locks), unlocked_starts, false_locks and the first han
 lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
+The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
+commit f2e9e48 (finished 2026-12-21 11:53 UTC, the run of the results table; each bench log as
+printed; the lane on transistors, schematic, pre-layout, junction areas on every device; the
+training on the model with the real logic; the lanes at ff 0 C and ss 100 C were not run on this
+design):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band; code that the logic trained to on the model (its lock time, model) | 2; 104 (1.252 us) | 2; 125 (1.321 us) | 2; 66 (1.023 us) |
+| the model's ring table at that code / cki in the lane runs, GHz | 4.00224 / 4.00146 | 3.99862 / 3.99803 | 3.99888 / 4.00367 |
+| bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 |
+| slicer-input eye, transistors, mVppd / UI | 240.3 / 0.912 | 311.1 / 0.884 | 177.9 / 0.906 |
+| the same bits' eye, model, mVppd / UI | 237.7 / 0.916 | 317.8 / 0.921 | 177.7 / 0.918 |
+| model against transistors, height / width | 1.08 % / 0.42 % | 2.15 % / 4.24 % | 0.14 % / 1.26 % |
+| sampling phase in the eye, UI | 0.504 | 0.492 | 0.523 |
+| latency, UI | 32.02 | 32.08 | 32.00 |
+| energy, pJ/bit | 0.475 | 0.431 | 0.545 |
+| vcm over the compared bits, mV | 540.00 | 513.00 | 567.00 |
+| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.79 | 429 / 4.54 | 429 / 4.90 |
+| block measurements' CPU s / bench CPU s, lane | 834 / 3129 | 852 / 3037 | 814 / 3167 |
+
+The model bench's figures of the same run are in the results table and the model table below
+(the same figures as its runs on ed7ea21). The table that follows is of the earlier design
+(6ead29d: the DAC before it was drawn for matching, 0.133 pJ/bit at tt, and the logic before the
+dead-input wait and the exact vote sums):
+
 Figures of the lane and the model at tt, ss and ff from `signoff run signoff/skacq.toml` on a
 clean clone of commit `6ead29d` (`.ci/run`, finished 2026-12-20 10:57 UTC, the run of the results
-table below), and at the two pairings that the corners leave out, ff at 0 C and ss at 100 C, from
+table of that commit), and at the two pairings that the corners leave out, ff at 0 C and ss at 100 C, from
 `signoff sim signoff/skacq.toml lane model --corner ff --at temp=0` (and `--corner ss --at
 temp=100`) on a clean clone of the same commit, at nice 5 beside that run and `make wires2x`;
 each bench log as printed; the lane and the eyes on transistors (schematic, pre-layout, junction
@@ -953,7 +977,8 @@ load doubled (cwire 0.3 fF); the lane was not rerun:
 - The logic bench (no corner, around the model fitted at tt by its own block measurements, 1002
   CPU s in the same run): 13 cases, 0 failures, cal_fail raised and lock low in the two cases of
   a rate outside the bands, no X or Z output after reset in Icarus. The planted vote-sign slip
-  turned its failures row to a fail (the run's faults check: 10 failures). On ed7ea21 (`signoff
+  turned its failures row to a fail (that run's faults check: 10 failures; 13 in the faults check of
+  `.ci/run` on f2e9e48). On ed7ea21 (`signoff
   sim signoff/skacq.toml logic --corner tt`, 868 CPU s): 16 cases, 0 failures, cal_fail_flagged
   2, dead_input_relocks 1 (lock fell 0.176 us after the data stopped and rose 1.07 us after they
   returned), unknown_outputs 0; cycle_between_bands locked in 3.30 us; the rows logic_rate_cases
