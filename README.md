@@ -60,7 +60,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 11:53 UTC, on commit `f2e9e480fc50`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 12:53 UTC, on commit `fbbbcf9106c6`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -158,8 +158,8 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler, mismatch; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table (`.ci/run` on a clean clone of f2e9e48, an empty HOME, alone
-on the machine) ended SIGNOFF OPEN: 56 of the specification's 77 items passed, and the 21 that
+prints. The run of the results table (`.ci/run` on a clean clone of fbbbcf9, an empty HOME, alone
+on the machine; the same figures and verdict as on f2e9e48) ended SIGNOFF OPEN: 56 of the specification's 77 items passed, and the 21 that
 failed all stand on signoff/pending: the lane at 4 Gb/s (no lane4g bench yet), the
 continuous-rate rows of the model and the logic bench (not yet built), the front end's bias mirrors
 over seeds (not yet printed by the mismatch bench), and band 0's bottom at ss 100 C over the ring's
@@ -207,16 +207,18 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on f2e9e48, beside every other bench,
-that bench took 46 min 26 s and 3129 CPU s (block measurements 834 CPU s, two lane runs of 215
-simulated bits at 4.79 CPU s a bit). `make lane` itself was not timed on the final commit: it
+`make lane` runs the lane bench at tt: under `signoff run` on fbbbcf9, beside every other bench,
+that bench took 36 min 53 s and 2500 CPU s (block measurements 719 CPU s, two lane runs of 215
+simulated bits at 3.66 CPU s a bit; on f2e9e48 the same bench took 46 min 26 s and 3129 CPU s). `make lane` itself was not timed on the final commit: it
 runs the same command as that bench. `make test` runs the unit tests, then every bench at tt, ss
 and ff side by side with the points that rows name, the logic bench and the flow once, then the
-four planted faults. On a clean clone of f2e9e48 with an empty HOME, alone on the 8-core machine,
-`.ci/run` took 1 h 04 min 26 s and 28,100 CPU s (user 27,848, system 252; 726 % of a core): the
-unit tests 65 s (720 tests), the specification's benches 2871 s (47 min 51 s), the faults 915 s
-(15 min 15 s); SIGNOFF OPEN. Its CPU seconds are over the 26,937 of an earlier design and over
-what a 2-core machine holds in 120 minutes (signoff/pending: ci-time; doc/notes/ci-time.md).
+four planted faults. On a clean clone of fbbbcf9 with an empty HOME, alone on the 8-core machine,
+`.ci/run` took 53 min 33 s and 22,696 CPU s (user 22,467, system 228): the unit tests 57 s (720
+tests), the specification's benches 2265 s, the faults 866 s; SIGNOFF OPEN. The same run on
+f2e9e48 (the same benches and figures) took 1 h 04 min 26 s and 28,100 CPU s: the machine's CPU
+seconds for the same work moved by a fifth between the two runs. Both are over the 30 minutes that
+CI aims at and over the about 14,000 CPU s that a 2-core machine holds in 120 minutes
+(signoff/pending: ci-time; doc/notes/ci-time.md).
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

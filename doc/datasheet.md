@@ -710,7 +710,7 @@ Choices, and why:
 
 <!-- flow:begin -->
 The flow bench of `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of commit f2e9e48
-(the run of the results table; the logic as committed, with the dead-input wait, the exact vote
+(the same figures on fbbbcf9, the run of the results table, in 926 CPU s and 719 s; the logic as committed, with the dead-input wait, the exact vote
 sums and no adder cells, routed and extracted at the kit's slow and fast corners), beside 6ead29d's:
 
 | figure | f2e9e48 | 6ead29d | row (limit) |
@@ -877,7 +877,8 @@ lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplit
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
 The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
-commit f2e9e48 (finished 2026-12-21 11:53 UTC, the run of the results table; each bench log as
+commit f2e9e48 (finished 2026-12-21 11:53 UTC; the run on fbbbcf9, the run of the results table,
+printed the same figures but for the CPU seconds, given beside them; each bench log as
 printed; the lane on transistors, schematic, pre-layout, junction areas on every device; the
 training on the model with the real logic; the lanes at ff 0 C and ss 100 C were not run on this
 design):
@@ -894,8 +895,8 @@ design):
 | latency, UI | 32.02 | 32.08 | 32.00 |
 | energy, pJ/bit | 0.475 | 0.431 | 0.545 |
 | vcm over the compared bits, mV | 540.00 | 513.00 | 567.00 |
-| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.79 | 429 / 4.54 | 429 / 4.90 |
-| block measurements' CPU s / bench CPU s, lane | 834 / 3129 | 852 / 3037 | 814 / 3167 |
+| bits simulated (two runs) / lane CPU s per simulated bit, f2e9e48; fbbbcf9 | 429 / 4.79; 3.66 | 429 / 4.54; 3.52 | 429 / 4.90; 3.72 |
+| block measurements' CPU s / bench CPU s, lane, f2e9e48; fbbbcf9 | 834 / 3129; 719 / 2500 | 852 / 3037; 715 / 2434 | 814 / 3167; 706 / 2516 |
 
 The model bench's figures of the same run are in the results table and the model table below
 (the same figures as its runs on ed7ea21). The table that follows is of the earlier design
@@ -1128,7 +1129,7 @@ loads doubled; each from its own log):
 Four slips that a designer could make are planted by `signoff run` (its faults check), each a
 patch under tests/faults/ applied to a copy of the project; each must turn a row that passes into
 a fail. In the signoff run of the results table (`.ci/run` on a clean clone of commit f2e9e48;
-faults check 4 of 4 caught, 915 s):
+faults check 4 of 4 caught, 915 s; the same on fbbbcf9, 866 s):
 
 | fault | the slip | row it must fail | result |
 |---|---|---|---|
@@ -1273,7 +1274,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 11:53 UTC, on commit `f2e9e480fc50`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 12:53 UTC, on commit `fbbbcf9106c6`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|

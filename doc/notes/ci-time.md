@@ -267,3 +267,12 @@ part 383 CPU s at tt. The faults 915 s. So the estimate from the parts above (ab
 was 800 CPU s short of the run; the run is 1,163 CPU s over the 26,937 of fecfd32, with the model
 at ff 0 C and ss 100 C and the mismatch bench at ss 100 C that the rows now add (about 2,550 CPU s
 of this run). Still over: signoff/pending, ci-time.
+
+The same `.ci/run` on a clean clone of fbbbcf9 (f2e9e48 with two functions of the mismatch bench
+and a test's stub shared; every bench's figures the same, line for line, but for its CPU seconds),
+alone on the machine again: 53 min 33 s and 22,696 CPU s (user 22,467, system 228), SIGNOFF
+OPEN with the same 21 open items, faults 4 of 4 in 866 s; the lanes 3.52 to 3.72 CPU s a simulated
+bit (4.54 to 4.90 on f2e9e48), the block measurements 639 to 763 CPU s (791 to 974). So the CPU
+seconds of the same work moved by a fifth between two runs an hour apart on this machine: a CPU
+figure here holds to about 20 %, and a saving smaller than that shows only by counting what was
+simulated (steps, decks, codes), not by two runs' CPU seconds.
