@@ -122,11 +122,15 @@ _SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "me
 _TIMESTEP = re.compile(r"Timestep too small", re.I)
 
 
-def stopped_on_step(err: SpiceError) -> bool:
-    """Whether a failed run stopped on "Timestep too small": searched in the run's whole log when the
-    error carries one (its message keeps only the first error lines, and a deck can print several
-    other "Error:" lines before the stop), else in the message."""
-    return bool(_TIMESTEP.search(err.log if err.log is not None else str(err)))
+def stopped_on_step(err: SpiceError, tolerate: re.Pattern | None = None) -> bool:
+    """Whether a failed run stopped on "Timestep too small": searched in every line of the run's whole
+    log when the error carries one (its message keeps only the first error lines, and a deck can
+    print several other "Error:" lines before the stop), less the lines that tolerate matches whole
+    (a deck's own handled failures, such as a retried operating point's "Transient op failed,
+    timestep too small", decide no retry); else in the message."""
+    if err.log is None:
+        return bool(_TIMESTEP.search(str(err)))
+    return any(_TIMESTEP.search(l) for l in _error_lines(err.log, tolerate))
 
 
 _NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*$", re.I)
@@ -177,14 +181,17 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
     A run that stops on "Timestep too small" (anywhere in its log: stopped_on_step) is run once more
     at a finer step (finer_step, RETRY_STEP of the largest step it asked), in the same folder, and
     says so on stderr; the first run's log is kept as NAME.coarse.log. A second stop, or any other failure, raises SpiceError.
-    tolerate: a pattern of whole log lines that the deck handles itself (a deck that retries a
-    failed operating point another way and marks each result it got); such lines are not errors.
+    tolerate: a compiled pattern of whole log lines that the deck handles itself (a deck that retries
+    a failed operating point another way and marks each result it got); such lines are not errors,
+    and decide no retry; anything else given as tolerate raises TypeError before any run.
     """
+    if tolerate is not None and not isinstance(tolerate, re.Pattern):
+        raise TypeError(f"{name}: tolerate must be a compiled pattern (re.compile), not {type(tolerate).__name__}")
     kw = {} if tolerate is None else {"tolerate": tolerate}
     try:
         return _run_once(deck, folder, name, timeout_s, **kw)
     except SpiceError as err:
-        if not stopped_on_step(err):
+        if not stopped_on_step(err, tolerate):
             raise
         first = err
     try:
@@ -200,7 +207,8 @@ def run(deck: str, folder: Path, name: str = "run", timeout_s: float | None = No
 
 
 def _error_lines(log: str, tolerate: re.Pattern | None) -> list[str]:
-    """The log's lines that hold an error (_ERROR), less those that tolerate matches whole."""
+    """The log's lines that hold an error (_ERROR), in their order, less those that tolerate matches
+    whole (re.fullmatch: a line that only contains a tolerated text is still an error)."""
     return [l for l in log.splitlines() if _ERROR.search(l) and not (tolerate and tolerate.fullmatch(l))]
 
 
