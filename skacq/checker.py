@@ -5,17 +5,28 @@ index grows with arrival time). Word j of the stream kept after settling is comp
 sent[p + 16*j + b] for an alignment position p (in bits of `sent`). Every position p of `sent`
 is tried; the one with the fewest errors is the alignment.
 
-Rule for a stream that never aligns (CheckError):
+Rule for a stream that never aligns:
 - the best alignment has more than 10 % of the bits compared in error (MAX_ERROR_FRACTION), or
 - the best alignment is too close to tell from the next one: the fewest errors among alignments
   whose expected bit stream differs from the best one's must exceed the best's errors by at
   least 10 % of the bits compared (MIN_MARGIN_FRACTION). Positions whose expected streams are
   identical (the PRBS repeats every 127 bits) are one alignment, not a tie: they are listed in
   CheckResult.equivalent_positions and the earliest is CheckResult.position.
+By default such a stream raises CheckError. With count_unaligned (the lane's words: a slice that
+samples at a wrong phase, or whose outputs are stuck, is a lane that fails, not a run that can't be
+read), a stream whose best alignment has more than 10 % of its bits in error is returned as a
+CheckResult with aligned False and why set, its bit_errors the best alignment's errors (no
+alignment has fewer) over bits_compared; the best alignment is then taken among the positions whose
+window lies wholly within `sent`. A best alignment within 10 % that is too close to tell from the
+next still raises CheckError either way: the bits sent can't tell their alignments apart, which a
+bench's input, not the lane, must mend (with PRBS7 it can't happen: see below).
 For PRBS7 two distinct alignments of a 32-bit stretch (two words) differ in at least 10 bits
-(31 %), so an error-free stream of two words clears the margin by a wide amount.
-A kept word that runs past the end of `sent` at the best alignment raises CheckError too: its
-bits can't be compared, so the caller must send enough bits.
+(31 %), so an error-free stream of two words clears the margin by a wide amount, and a best
+alignment within the margin of the next has over 10 % of its bits in error (31 % - 2 x best < 10 %
+needs best > 10.5 %).
+Garbled or missing words (no words, a shape other than (n, 16), values other than 0/1, NaN),
+fewer than 2 kept words, and a kept word that runs past the end of `sent` at the best alignment
+always raise CheckError: its bits can't be compared, so the caller must send enough bits.
 """
 from __future__ import annotations
 
@@ -48,6 +59,9 @@ class CheckResult:
     second_best_errors: errors of the best alignment with a different expected stream
         (None when there is no other alignment).
     equivalent_positions: every position whose expected stream equals the best one's.
+    aligned: False for a stream that never aligns, counted (check's count_unaligned); its figures
+        are those of its best alignment, and why says what was seen.
+    why: None when aligned, else the rule that the stream broke, with its counts.
     """
     bit_errors: int
     bits_compared: int
@@ -56,6 +70,8 @@ class CheckResult:
     skip_words: int = 0
     second_best_errors: int | None = None
     equivalent_positions: tuple[int, ...] = ()
+    aligned: bool = True
+    why: str | None = None
 
     @property
     def error_rate(self) -> float:
@@ -89,15 +105,18 @@ def _windows(padded: np.ndarray, n: int, n_pos: int):
         yield p0, view[p0:p0 + step]
 
 
-def check(words, sent, skip_words: int = 0) -> CheckResult:
+def check(words, sent, skip_words: int = 0, count_unaligned: bool = False) -> CheckResult:
     """Compare the lane's words with the bits sent, at the best alignment.
 
     words: (n_words, 16) array of 0/1, one row a word, column 0 = data0 = earliest bit.
     sent: 1-D array of the transmitted bits (0/1), in order of transmission.
     skip_words: words dropped at the start (settling) before the comparison.
+    count_unaligned: a stream that never aligns with over 10 % of its bits in error is returned,
+        counted (aligned False, why set), in place of raising (module doc).
     Returns CheckResult (counts in bits, position in bits of `sent`). Raises CheckError on no
     words, a shape other than (n, 16), values other than 0/1 (NaN included), fewer than 2 kept
-    words, `sent` too short for the best alignment, and a stream that never aligns (module doc).
+    words, `sent` too short for the best alignment, and a stream that never aligns (module doc;
+    with count_unaligned, only one whose best alignment is within 10 % but too close to the next).
     """
     w = _bits(words, "words", 2)
     if w.shape[1] != WORD_BITS:
@@ -121,6 +140,10 @@ def check(words, sent, skip_words: int = 0) -> CheckResult:
         errors[p0:p0 + len(win)] = np.count_nonzero(win != stream, axis=1)
     p = int(np.argmin(errors))
     best = int(errors[p])
+    full = s.size - n + 1                # positions whose window lies wholly within `sent`
+    if p + n > s.size and count_unaligned and best > MAX_ERROR_FRACTION * n and full > 0:
+        p = int(np.argmin(errors[:full]))   # never aligns either way: count it where it can be compared
+        best = int(errors[p])
     if p + n > s.size:
         raise CheckError(f"sent holds {s.size} bits but the best alignment (position {p}) needs "
                          f"{p + n}: send more bits")
@@ -131,14 +154,18 @@ def check(words, sent, skip_words: int = 0) -> CheckResult:
         same[p0:p0 + len(win)] = np.all((win == ref) | (win == 2), axis=1)
     others = errors[~same]
     second = int(others.min()) if others.size else None
+    why = None
     if best > MAX_ERROR_FRACTION * n:
-        raise CheckError(f"stream never aligns: best alignment (position {p}) has {best} errors in "
-                         f"{n} bits, more than {MAX_ERROR_FRACTION:.0%}")
-    if second is not None and second - best < MIN_MARGIN_FRACTION * n:
+        why = (f"stream never aligns: best alignment (position {p}) has {best} errors in "
+               f"{n} bits, more than {MAX_ERROR_FRACTION:.0%}")
+        if not count_unaligned:
+            raise CheckError(why)
+    elif second is not None and second - best < MIN_MARGIN_FRACTION * n:
         raise CheckError(f"stream never aligns: best alignment (position {p}, {best} errors) and the "
                          f"next distinct one ({second} errors) are within {MIN_MARGIN_FRACTION:.0%} "
                          f"of the {n} bits compared")
     word_errors = np.count_nonzero(kept != ref.reshape(-1, WORD_BITS), axis=1)
     return CheckResult(bit_errors=best, bits_compared=n, position=p, word_errors=word_errors,
                        skip_words=skip_words, second_best_errors=second,
-                       equivalent_positions=tuple(int(q) for q in np.flatnonzero(same[:s.size - n + 1])))
+                       equivalent_positions=tuple(int(q) for q in np.flatnonzero(same[:full])),
+                       aligned=why is None, why=why)

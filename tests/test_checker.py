@@ -166,3 +166,102 @@ def test_one_stuck_data_line_counts_exactly_the_bits_it_gets_wrong(level):
     r = check(w, SENT)
     assert r.position == 61
     assert r.bit_errors == int(np.count_nonzero(good[:, 6] != level)) > 0
+
+
+# ---- a stream that never aligns, counted (count_unaligned: the lane's words) -----------------
+
+def _late(offset, n_words, take_next):
+    """Words sampled at the boundary after each bit: bit i of the stream is sent[offset + i], except
+    at the transitions (sent[offset + i] != sent[offset + i + 1]) that take_next(j) picks by their
+    order j, where the sample already holds the next bit. Returns (words, errors at offset, errors
+    at offset + 1), both counted from the construction."""
+    n = 16 * n_words
+    s = SENT[offset:offset + n + 1].astype(np.uint8)
+    stream = s[:n].copy()
+    trans = np.flatnonzero(s[:n] != s[1:n + 1])
+    taken = np.array([take_next(j) for j in range(trans.size)], dtype=bool)
+    stream[trans[taken]] = s[trans[taken] + 1]
+    # at offset the taken transitions are wrong; at offset + 1 the ones not taken are
+    return stream.reshape(n_words, 16), int(taken.sum()), int((~taken).sum())
+
+
+def _fewest(words, sent):
+    """The fewest errors over every position whose window lies within sent, by a plain loop."""
+    x = np.asarray(words).reshape(-1)
+    return min(int(np.count_nonzero(sent[q:q + x.size] != x)) for q in range(sent.size - x.size + 1))
+
+
+def test_a_stream_half_a_ui_late_is_counted_at_its_best_alignment():
+    # every other transition sampled past its boundary: about a quarter of the bits wrong
+    w, at_p, at_p1 = _late(39, 20, lambda j: j % 2 == 0)
+    assert (at_p, at_p1) == (83, 82)                           # 165 transitions in the 321 bits from 39
+    r = check(w, SENT, count_unaligned=True)
+    assert not r.aligned and "never aligns" in r.why and "82 errors in 320 bits" in r.why
+    assert (r.bit_errors, r.bits_compared, r.position) == (82, 320, 40)
+    assert r.word_errors.sum() == r.bit_errors and r.word_errors.size == 20
+    with pytest.raises(CheckError, match="never aligns"):      # strict, as every other caller has it
+        check(w, SENT)
+
+
+@pytest.mark.parametrize("third, position", [(True, 37), (False, 38)])
+def test_the_best_of_two_near_alignments_is_picked_in_either_order(third, position):
+    # a third of the transitions late: offset 37 has a third of them wrong, 38 two thirds; and the
+    # other way round
+    w, at_p, at_p1 = _late(37, 20, (lambda j: j % 3 == 0) if third else (lambda j: j % 3 != 0))
+    r = check(w, SENT, count_unaligned=True)
+    assert r.position == position and r.bit_errors == min(at_p, at_p1) == _fewest(w, SENT)
+    assert r.bit_errors > 0.1 * 320 and not r.aligned
+
+
+def test_an_inverted_stream_is_counted_with_its_fewest_errors():
+    w = 1 - cut(SENT, 29, 20)                                  # 320 errors at 29 itself
+    r = check(w, SENT, count_unaligned=True)
+    assert not r.aligned and r.bits_compared == 320
+    assert r.bit_errors == _fewest(w, SENT) and 0.3 * 320 < r.bit_errors < 320
+    assert r.position != 29
+
+
+@pytest.mark.parametrize("level", [0, 1])
+def test_a_stuck_stream_is_counted_with_the_fewest_bits_it_gets_wrong(level):
+    w = np.full((20, 16), level, dtype=np.uint8)
+    r = check(w, SENT, count_unaligned=True)
+    assert not r.aligned and r.bit_errors == _fewest(w, SENT) and r.bits_compared == 320
+    # PRBS7 has 64 ones and 63 zeros a period: 320 bits hold about 160 of each
+    assert 140 < r.bit_errors < 170
+
+
+def test_a_random_stream_is_counted_and_its_best_lies_within_sent():
+    w = np.random.default_rng(7).integers(0, 2, (20, 16))
+    r = check(w, SENT, count_unaligned=True)
+    assert not r.aligned and r.position + 320 <= SENT.size and r.bit_errors == _fewest(w, SENT)
+
+
+def test_a_stream_that_aligns_is_the_same_either_way():
+    w = cut(SENT, 11, 20)
+    w[7, 3] ^= 1
+    a, b = check(w, SENT), check(w, SENT, count_unaligned=True)
+    assert (a.bit_errors, a.position, a.aligned, a.why) == (b.bit_errors, b.position, True, None) == (1, 11, True, None)
+
+
+def test_alignments_too_close_to_tell_still_fail_when_counted():
+    sent = np.zeros(400, dtype=np.uint8)
+    sent[200] = 1
+    with pytest.raises(CheckError, match="within 10%"):        # 0 errors: a pass it can't vouch for
+        check(np.zeros((3, 16)), sent, count_unaligned=True)
+
+
+@pytest.mark.parametrize("words, why", [
+    (np.zeros((0, 16)), "empty"),
+    (np.zeros((5, 15)), "16 bits"),
+    (np.full((5, 16), np.nan), "NaN"),
+    (np.full((5, 16), 2), "other than 0/1"),
+    (np.zeros((1, 16)), "at least 2"),
+])
+def test_garbled_words_still_fail_when_counted(words, why):
+    with pytest.raises(CheckError, match=why):
+        check(words, SENT, count_unaligned=True)
+
+
+def test_sent_shorter_than_the_words_fails_when_counted():
+    with pytest.raises(CheckError, match="send more bits"):
+        check(np.ones((20, 16)), SENT[:300], count_unaligned=True)
