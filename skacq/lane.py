@@ -29,8 +29,10 @@ the band select); the transistor slice then runs open-loop at the band and code 
 2. Start: the operating point of the slice without its clocked logic gives the start state of
    every lane deck (start_state: the receiver's own operating point, the channel started at its
    pads' level; the whole slice's operating point does not converge), and a 6.5 ns phase run of
-   the whole lane deck gives the phase and frequency of cki's edges from 4.5 ns on, once the
-   clock has settled (settled_frequency).
+   the whole lane deck gives the phase and frequency of cki's edges from 2.5 ns on (PHASE_SETTLE:
+   16 periods), once the clock has settled: the first and the second half of those edges agree
+   within 0.02 % (settled_frequency), else the run is made once more, 4 ns longer, its edges
+   counted from 6.5 ns (phase_edges), and that run's verdict stands.
 3. Alignment: the transmitter is delayed so that the centre of the data eye at the slicer input
    meets the rising edges of cki and ckib at the middle of the compared window (the clock runs
    open-loop, so the phase drifts by (2 f_ck - 8 GHz) / 8 GHz UI a bit; the middle halves the
@@ -75,8 +77,13 @@ compared bits' windows), model_eye_height_mv, model_eye_width_ui, segments, bits
 lane_cpu_s_per_bit, bench_cpu_s. When the logic finds no band and code (its training on the model
 did not lock, or the blocks make no model) the transistor slice is not run, and the lane prints
 bit_errors = every bit asked for, bits_compared = 0 (no_lane_lines), both failing their rows, and
-says why on stderr. Exits non-zero when a simulation fails, a run can't be read or a measure
-finds nothing.
+says why on stderr. When a segment's words never align (over 10 % of its bits wrong at the
+best alignment, as from a slice that samples at a wrong phase: skacq.checker's count_unaligned),
+the lane prints bit_errors and bits_compared as counted at the best alignments, with band, code,
+train_lock_time_us, f_model_ghz, f_phase_ghz, tx_delay_ps, segments, bits_simulated and
+lane_cpu_s_per_bit, and says on stderr what each such segment gave; the eye, latency, energy and
+the model's agreement are not printed (unaligned_lines). Exits non-zero when a simulation fails,
+a run can't be read (garbled or missing words among them) or a measure finds nothing.
 """
 from __future__ import annotations
 
@@ -195,9 +202,10 @@ PHASE_SETTLE = 2.5e-9
 slice clock at band 2 is within 0.06 % of its later figure from 1.5 ns on: 1 ns windows read
 4.00199, 4.00188, 4.00104, 4.00103 GHz from 1.5 to 5.5 ns at tt (code 104), 3.99969 to 3.99742 at
 ss (125), 4.00362 to 4.00388 at ff (66, up to 9.5 ns); the halves of the edges from 2.5 ns agree
-within 0.011 % at all three (the signoff run on 42bd477, doc/notes/lane-start-held.md). From 4.5
-ns, as under the earlier start, each half held 4 periods, and their cycle-to-cycle scatter, +-0.06
-ps at ff (data-dependent), read as -0.020 % and -0.028 % at ff, in both runs, on a settled clock.
+within 0.011 % at all three (the signoff run on 42bd477, doc/notes/lane-start-held.md). The edges
+were counted from 4.5 ns before (under the earlier start), where each half held 4 periods only, and
+their cycle-to-cycle scatter, +-0.06 ps at ff (data-dependent), read as -0.020 % and -0.028 % at ff,
+in both runs, on a settled clock; from 2.5 ns each half holds 8.
 (Under `uic` the clock ran 1.6 % slow from 1 to 3 ns at tt, doc/notes/lane-phase-settle.md, and
 taken from 2.5 ns it was 0.56 % slow: the alignment, which extrapolates it to the compared
 window's middle, missed the eye centre by most of a UI.)"""
@@ -401,15 +409,27 @@ def lane_deck(band: int, code: int, bits: np.ndarray, delay: float, t_stop: floa
     return "\n".join(out)
 
 
+FRONT_END_DAC_CODE = 0
+"""The static code of the idac instance that loads bias_gen's ib_dac in the front-end run: the
+reference that idac's PMOS diode draws from ib_dac does not depend on the code (the code only steers
+the array's current between vbn and the dump), and the run starts beside the block measurements,
+before the logic has found a code."""
+
+
 def front_end_deck(bits: np.ndarray, delay: float, t_stop: float, corner: str | None, wave: str) -> str:
-    """The front end alone, for the data-path delay: tx, channel, rx_term, bias_gen, ctle and its load."""
-    cells = ["rx_term", "bias_gen", "ctle", "sampler", "din_buf"]
+    """The front end alone, for the data-path delay: tx, channel, rx_term, bias_gen, ctle and its load
+    (four samplers and din_buf). bias_gen's ib_dac is loaded by the cell idac itself (its reference
+    diode, at the static code FRONT_END_DAC_CODE, each code pin tied to a rail; vbn and vbp carry
+    idac's own stack and replica, no ring), as in the lane, so that bias_gen's mirrors sit at the
+    slice's operating point whatever idac's reference current is drawn to be."""
+    cells = ["rx_term", "bias_gen", "ctle", "sampler", "din_buf", "idac"]
+    code_pins = " ".join("vdd" if (FRONT_END_DAC_CODE >> i) & 1 else "0" for i in range(8))
     out = [f"skacq front end at {corner or spice.corner_name()}", spice.header(corner),
            spice.netlist_lines(cells), f".include {ROOT / 'benches' / 'channel_line.sp'}",
            "Vdd vdd 0 {vdd}", reference_current(), tx.netlist(bits, delay),
            "Xch tp tn padp padn host_channel",
            "Xterm padp padn vcm vdd 0 rx_term", "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
-           "Rdac vdd ib_dac 1.2k", "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
+           f"Xdac ib_dac {code_pins} vbn vbp vdd 0 idac", "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
            *[f"Xs{k} slp sln 0 q{k} qb{k} vdd 0 sampler" for k in range(4)],
            "Xlim slp sln ib_lim din dinb vdd 0 din_buf",
            f".tran 0.5p {t_stop:.4g} 0 1p", ".control", "set wr_singlescale", "set wr_vecnames", "run",
@@ -463,7 +483,10 @@ def _segment_figures(sent: np.ndarray, w: dict, delay: float, d_slicer: float, d
     words, word_edges = measure.words_from_waveforms(
         t, [w[f"v(data{i})"] for i in range(16)], w["v(clk_word)"], vdd, T_READ, t_start=t_first - 1e-9)
     skip = int(np.searchsorted(word_edges, t_first - 16 * UI))
-    res = checker.check(words, sent, skip_words=skip)
+    res = checker.check(words, sent, skip_words=skip, count_unaligned=True)
+    if not res.aligned:    # a lane that fails: its count stands, the figures taken at the alignment are not made
+        return {"bit_errors": res.bit_errors, "bits_compared": res.bits_compared, "aligned": False,
+                "why": res.why, "position": res.position}
     kept = word_edges[skip:]
     t_r0, t_r1 = kept[0] - 16 * UI, kept[-1]          # the compared words' read window
     t_bit0_pad = delay + 0.5 * UI + d_pad_centre       # centre of sent bit 0 at the pads
@@ -485,7 +508,7 @@ def _segment_figures(sent: np.ndarray, w: dict, delay: float, d_slicer: float, d
     e = measure.energy_pj_per_bit(t, -w["i(vdd)"], vdd, t_r0, t_r1, n)
     return {"bit_errors": res.bit_errors, "bits_compared": n, "latency_ui": lat, "window": window,
             "cki_edges": ck, "f_ck_hz": measure.frequency_hz(ck), "energy_pj": e * n,
-            "vcm_mean_v": float(np.mean(vcm)), "vcm_span_v": float(np.ptp(vcm)), "position": p}
+            "vcm_mean_v": float(np.mean(vcm)), "vcm_span_v": float(np.ptp(vcm)), "position": p, "aligned": True}
 
 
 def lane_figures(runs, delay: float, d_slicer: float, d_pad_centre: float, vdd: float,
@@ -505,18 +528,37 @@ def lane_figures(runs, delay: float, d_slicer: float, d_pad_centre: float, vdd: 
     latency_ui (the worst segment), energy_pj_per_bit (over all compared bits), f_ck_hz (the
     segments' mean), sample_phase_ui (all segments' edges), vcm_mv (mean), vcm_span_mv (the worst
     segment), windows (the eye's eye.Window of each segment, for the model's eye over the same
-    bits). Raises checker.CheckError, measure.MeasureError or eye.EyeError when a figure can't be made.
+    bits), unaligned (an empty list).
+    A segment whose words never align (the checker's count_unaligned: over 10 % of the bits wrong at
+    the best alignment, as from a slice sampling at a wrong phase, or stuck outputs) is a lane that
+    fails, not a run that can't be read: then only bit_errors and bits_compared are returned (summed
+    over the segments, the unaligned ones with their best alignment's errors and bits compared) with
+    unaligned, the list of (segment, the checker's why) of those segments, each said on stderr; the
+    eye, latency, energy, clock and vcm are taken where the compared bits lie, which such words do
+    not tell, so they are not made. Raises checker.CheckError (garbled or missing words),
+    measure.MeasureError or eye.EyeError when a figure can't be made.
     """
     if not runs:
         raise measure.MeasureError("no lane run to measure")
     segs = [_segment_figures(np.asarray(sent), w, delay, d_slicer, d_pad_centre, vdd, t_first)
             for sent, w in runs]
+    counts = {"bit_errors": sum(g["bit_errors"] for g in segs),
+              "bits_compared": sum(g["bits_compared"] for g in segs)}
+    unaligned = [(k, g["why"]) for k, g in enumerate(segs) if not g["aligned"]]
+    if unaligned:
+        for k, why in unaligned:
+            print(f"# lane: segment {k}: {why}; counted as {segs[k]['bit_errors']} bit errors in "
+                  f"{segs[k]['bits_compared']} bits compared", file=sys.stderr, flush=True)
+        print(f"# lane: {len(unaligned)} of {len(segs)} segments never align: bit_errors = {counts['bit_errors']}, "
+              f"bits_compared = {counts['bits_compared']}; the eye, latency, energy and the model's agreement "
+              "are not measured", file=sys.stderr, flush=True)
+        return dict(counts, unaligned=unaligned)
     windows = [g["window"] for g in segs]
     e = eye.eye_of_runs(windows, UI)
     compared = sum(g["bits_compared"] for g in segs)
     return {
-        "bit_errors": sum(g["bit_errors"] for g in segs),
-        "bits_compared": compared,
+        **counts,
+        "unaligned": [],
         "eye": e,
         "eye_height_mv": e.height_v * 1e3,
         "eye_width_ui": e.width_ui,
@@ -669,6 +711,8 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     band, code = int(tr["band"]), int(tr["code"])
     stage(f"training on the model: end, lock in {tr['lock_time_us']:.3f} us at band {band} code {code}")
     fig = run_lane(band, code, corner, folder, words=words, delays=(d_slicer, d_pad_centre))
+    if fig["unaligned"]:
+        return blocks.figure_lines(params, res) + unaligned_lines(band, code, tr, params, fig)
     m_windows = model_windows(params, fig["sent"], fig["tx_delay_s"], fig["windows"])
     model_eye = eye.eye_of_runs(m_windows, UI)
     lines = blocks.figure_lines(params, res) + [
@@ -700,6 +744,23 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
                       f"{fig['bits_compared']} bits, {fig['segments']} lane runs",
                       beside=(m_windows, model_eye, f"the link model at {name}, the same bits"))
     return lines
+
+
+def unaligned_lines(band: int, code: int, tr: dict, params, fig: dict) -> list[str]:
+    """The lane's figures when the words of a segment never align (lane_figures' unaligned): the
+    bit counts (bit_errors: the best alignments' errors, bits_compared: the bits they compared;
+    bit_errors over 10 % of them fails its row), the run's diagnostics that need no alignment, and
+    a line for each such segment; the eye, latency, energy and the model's agreement are not
+    printed (their rows fail as not measured). lane_figures has said on stderr what it saw."""
+    return [f"band = {band}", f"code = {code}", f"train_lock_time_us = {tr['lock_time_us']:.3f}",
+            f"f_model_ghz = {params.f_hz[band, code] / 1e9:.5f}",
+            f"f_phase_ghz = {fig['f_phase_hz'] / 1e9:.5f}",
+            f"tx_delay_ps = {fig['tx_delay_s'] * 1e12:.2f}",
+            *[f"# lane: segment {k}: {why}" for k, why in fig["unaligned"]],
+            "# eye, latency, energy and the model's agreement: not measured (words that never align)",
+            f"bit_errors = {fig['bit_errors']}", f"bits_compared = {fig['bits_compared']}",
+            f"segments = {fig['segments']}", f"bits_simulated = {fig['bits_simulated']:.0f}",
+            f"lane_cpu_s_per_bit = {fig['lane_cpu_s'] / fig['bits_simulated']:.2f}"]
 
 
 def no_lane_lines(words: int, why: str) -> list[str]:

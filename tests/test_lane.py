@@ -182,10 +182,12 @@ def _square(f, n, t0=0.1e-9, ramp=15e-12):
     return np.array(bt), np.array(bv)
 
 
-def _run(seg, latency_ui=31.98, f_ck=4.00121e9, bad=None, vcm_step=0.0, seed=1):
+def _run(seg, latency_ui=31.98, f_ck=4.00121e9, bad=None, vcm_step=0.0, seed=1, late=False):
     """A lane run's waveforms with known answers: words whose data0 is read latency_ui after its
     centre at the pads, the slicer input +-0.1 V on the bits sent (bad = {bit: level} overrides),
-    cki at f_ck, 1.5 mA of supply current, vcm 0.54 V (+ vcm_step from the middle of the run)."""
+    cki at f_ck, 1.5 mA of supply current, vcm 0.54 V (+ vcm_step from the middle of the run).
+    late: the words sampled at the boundary after each bit, where every bit of even index that
+    differs from the next already holds the next one (a slice sampling about half a UI late)."""
     sent = lane.segment_bits(seg, N_BITS)
     t = _grid(T_STOP, seed)
     lv = np.where(sent > 0, 0.1, -0.1)
@@ -199,7 +201,11 @@ def _run(seg, latency_ui=31.98, f_ck=4.00121e9, bad=None, vcm_step=0.0, seed=1):
     edges = DELAY + (k0 + 0.5) * UI + D_PAD + latency_ui * UI
     keep = (edges > 0.3e-9) & (edges < T_STOP - 0.1e-9)
     k0, edges = k0[keep], edges[keep]
-    words = np.array([[sent[k + b] if 0 <= k + b < sent.size else 0 for b in range(16)] for k in k0])
+    got = sent.copy()
+    if late:
+        flip = np.flatnonzero((sent[:-1] != sent[1:]) & (np.arange(sent.size - 1) % 2 == 0))
+        got[flip] = sent[flip + 1]
+    words = np.array([[got[k + b] if 0 <= k + b < sent.size else 0 for b in range(16)] for k in k0])
     w = {"time": t}
     for b in range(16):
         bt, bv = [0.0], [VDD * words[0, b]]
@@ -290,12 +296,38 @@ def test_lane_figures_fail_on_missing_or_garbled_runs():
     del broken["v(xs.vcm)"]
     with pytest.raises(KeyError):
         lane_figures([(sent, broken)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
-    stuck = dict(w, **{f"v(data{b})": np.zeros_like(w["time"]) for b in range(16)})
+    garbled = dict(w, **{"v(data3)": np.full_like(w["time"], np.nan)})
     with pytest.raises(ValueError):
-        lane_figures([(sent, stuck)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+        lane_figures([(sent, garbled)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    no_word = dict(w, **{"v(clk_word)": np.zeros_like(w["time"])})
+    with pytest.raises(ValueError):
+        lane_figures([(sent, no_word)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
     nan = dict(w, **{"v(xs.slp)": np.full_like(w["time"], np.nan)})
     with pytest.raises(ValueError):
         lane_figures([(sent, nan)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+
+
+def test_stuck_outputs_are_a_failing_count_not_a_crash(capsys):
+    sent, w = _run(0)
+    stuck = dict(w, **{f"v(data{b})": np.zeros_like(w["time"]) for b in range(16)})
+    f = lane_figures([(sent, stuck)], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    assert f["bits_compared"] == 144 and 0.3 * 144 < f["bit_errors"] < 0.6 * 144   # about the ones sent
+    assert [k for k, _ in f["unaligned"]] == [0] and "eye_height_mv" not in f and "latency_ui" not in f
+    assert "segment 0: stream never aligns" in capsys.readouterr().err
+
+
+def test_a_lane_sampling_half_a_ui_late_gives_its_count_in_either_order(capsys):
+    good, late = _run(0), _run(1, seed=2, late=True)
+    one = lane_figures([late], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+    assert one["bits_compared"] == 144 and 0.1 * 144 < one["bit_errors"] < 0.4 * 144
+    for runs, k in (([good, late], 1), ([late, good], 0)):
+        f = lane_figures(runs, DELAY, D_SLICER, D_PAD, VDD, T_FIRST)
+        assert (f["bit_errors"], f["bits_compared"]) == (one["bit_errors"], 288)   # the good segment adds 0 of 144
+        assert [j for j, _ in f["unaligned"]] == [k] and "eye" not in f
+    err = capsys.readouterr().err
+    assert f"counted as {one['bit_errors']} bit errors in 144 bits compared" in err
+    assert "the eye, latency, energy and the model's agreement are not measured" in err
+    assert lane_figures([good], DELAY, D_SLICER, D_PAD, VDD, T_FIRST)["unaligned"] == []
 
 
 def test_the_lane_bench_fails_at_import_when_its_plotting_package_is_missing():
@@ -493,3 +525,24 @@ def test_a_garbled_block_measurement_still_fails_the_bench(monkeypatch, tmp_path
     assert L.main(["--bench", "model"]) == 1
     out, err = capsys.readouterr()
     assert "unlocked_starts" not in out and "lacks the figure" in err
+
+
+def test_the_lane_bench_whose_words_never_align_prints_its_counts_and_no_eye(monkeypatch, tmp_path, capsys):
+    from skacq import acquire, blocks, link
+    p = link.placeholder_params()
+    monkeypatch.setattr(blocks, "measure", lambda corner, folder: (p, {}))
+    monkeypatch.setattr(blocks, "figure_lines", lambda params, res: ["blk_cpu_s = 1"])
+    monkeypatch.setattr(L, "data_path_delay", lambda folder, corner: (4.4e-9, 4.3e-9))
+    monkeypatch.setattr(acquire, "train", lambda params, folder: {"band": 2, "code": 100, "lock_time_us": 2.5})
+    why = "stream never aligns: best alignment (position 6) has 33 errors in 144 bits, more than 10%"
+    fig = {"bit_errors": 33, "bits_compared": 288, "unaligned": [(1, why)], "f_phase_hz": 4.001e9,
+           "tx_delay_s": 170e-12, "segments": 2, "bits_simulated": 300, "lane_cpu_s": 1200.0}
+    monkeypatch.setattr(L, "run_lane", lambda *a, **k: fig)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "lane"]) == 0
+    out = capsys.readouterr().out
+    lines = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
+    assert lines["bit_errors"] == "33" and lines["bits_compared"] == "288" and lines["code"] == "100"
+    assert f"# lane: segment 1: {why}" in out.splitlines()
+    for k in ("eye_height_mv", "eye_width_ui", "latency_ui", "energy_pj_per_bit", "eye_height_error_pct"):
+        assert k not in lines
