@@ -357,11 +357,23 @@ def test_freq_loop(tmp_path, test):
 
 # ------------------------------------------------------------------------------------------
 # phase_loop (FB = 8, KP = 512: 2 LSB, KP_SWEEP = 1024: 4 LSB, KPR = 384: 1.5 LSB,
-# KI = 4: 1/64 LSB a vote, KS = 32: 1/8 LSB a word, KS_FINE = 8: 1/32, KB = 1280: 5 LSB)
+# KS = 32: 1/8 LSB a word, KS_FINE = 8: 1/32, KB = 1280: 5 LSB; KI the design's own,
+# KI_DEFAULT = 2: 1/128 LSB a vote, not set here)
 
 PL_IN = dict(preset=0, preset_f=0, active=0, sweep=0, fine=0, coarse=0, back=0, hold=0, probe_dn=0,
              probe_up=0, v=0)
-PL_PARAMS = {"FB": 8, "KP": 512, "KP_SWEEP": 1024, "KPR": 384, "KI": 4, "KS": 32, "KS_FINE": 8, "KB": 1280}
+PL_PARAMS = {"FB": 8, "KP": 512, "KP_SWEEP": 1024, "KPR": 384, "KS": 32, "KS_FINE": 8, "KB": 1280}
+KI_DEFAULT = 2
+"""phase_loop's and cdr_ctrl's default KI (LSB x 2^8 a vote: K_I = 1/128 LSB), on which the known
+answers below are computed; no test of this file sets KI."""
+
+
+def test_the_tests_take_the_designs_integral_gain():
+    from skacq import acquire
+    assert "KI" not in PL_PARAMS and "KI" not in CC_PARAMS
+    assert acquire.rtl_parameter("KI", RTL / "phase_loop.sv") == KI_DEFAULT
+    assert acquire.rtl_parameter("KI", RTL / "cdr_ctrl.sv") == KI_DEFAULT
+    assert acquire.rtl_parameter("FB", RTL / "phase_loop.sv") == PL_PARAMS["FB"] == 8
 
 
 @cocotb.test()
@@ -371,16 +383,18 @@ async def cocotb_phase_loop_integral_moves_ki_a_vote_and_the_step_follows_the_si
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=100 * 256)
     assert int(dut.code.value) == 100 and int(dut.i_code.value) == 100
-    await _cycle(dut, preset=0, active=1, v=8)       # i = 100 + 32/256; y = i + 2
+    await _cycle(dut, preset=0, active=1, v=8)       # i = 100 + 8 x 2/256; y = i + 2
     assert int(dut.code.value) == 102 and int(dut.i_code.value) == 100
     await _cycle(dut, v=-8)                          # i back to 100; y = 98
     assert int(dut.code.value) == 98
     await _cycle(dut, v=0)                           # no vote: no step, i holds
     assert int(dut.code.value) == 100
-    for _ in range(64):                              # 64 words of +16 votes: +16 LSB of integral
+    for _ in range(127):                             # 127 words of +16 votes at 1/128 LSB: +15.875 LSB
         await _cycle(dut, v=16)
+    assert int(dut.i_code.value) == 115 and int(dut.code.value) in (117, 118)
+    await _cycle(dut, v=16)                          # the 128th: +16 LSB (at 1/64 LSB it would be +32)
     assert int(dut.i_code.value) == 116 and int(dut.code.value) == 118
-    for _ in range(32):                              # 32 words of -16: -8 LSB
+    for _ in range(64):                              # 64 words of -16: -8 LSB
         await _cycle(dut, v=-16)
     assert int(dut.i_code.value) == 108 and int(dut.code.value) == 106
 
@@ -391,7 +405,7 @@ async def cocotb_phase_loop_coarse_step_probe_and_hold(dut):
     votes."""
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=100 * 256)
-    await _cycle(dut, preset=0, active=1, coarse=1, v=-1)   # KP_SWEEP: 100 - 1/64 - 4
+    await _cycle(dut, preset=0, active=1, coarse=1, v=-1)   # KP_SWEEP: 100 - 1/128 - 4
     assert int(dut.code.value) == 95 and int(dut.i_code.value) == 99
     await _cycle(dut, coarse=0, v=1)                         # back to 100; KP: + 2
     assert int(dut.code.value) == 102
@@ -445,10 +459,10 @@ async def cocotb_phase_loop_code_is_held_within_0_and_255(dut):
     """The code saturates at 0 and 255 when the step would carry it past them."""
     await _start(dut, PL_IN)
     await _cycle(dut, preset=1, preset_f=1 * 256)
-    await _cycle(dut, preset=0, active=1, v=-16)         # 1 - 0.25 - 2 < 0
+    await _cycle(dut, preset=0, active=1, v=-16)         # 1 - 0.125 - 2 < 0
     assert int(dut.code.value) == 0
     await _cycle(dut, preset=1, preset_f=255 * 256)
-    await _cycle(dut, preset=0, active=1, v=16)          # 255 + 0.25 + 2 > 255
+    await _cycle(dut, preset=0, active=1, v=16)          # 255 + 0.125 + 2 > 255
     assert int(dut.code.value) == 255
 
 
