@@ -840,21 +840,31 @@ transistor slice, rx_slice, at the band and the code the logic found (the mean o
 256 locked words, rounded: the DAC pins are static in the transistor run):
 
 1. the front end alone gives the delays from the transmitter to the slicer input and to the pads
-   (160 bits), side by side with the block measurements;
+   (160 bits), side by side with the block measurements; bias_gen's ib_dac is loaded there by the
+   cell idac itself at a static code 0 (its reference diode; no resistor stands in for it);
 2. the operating point of the receiver alone (its pads open) gives the start state of every
    lane deck (the whole slice's operating point does not converge: doc/notes/lane-operating-point.md,
    frontend-pulse-vcm.md); the channel's lines start at the pads' level of that state, the bench
    fails when vcm is more than 2 mV off rx_term's divider, and no `.option rshunt` is used (the
    deserialiser's outputs are static: doc/notes/datapath-rshunt.md); a 6.5 ns phase run gives the
-   phase and frequency of cki's edges from 4.5 ns on, and fails unless the first and second half
-   of those edges agree within 0.02 % (the clock settles about 4 ns after the start:
+   phase and frequency of cki's edges from 2.5 ns on (16 periods; skacq.lane.PHASE_STOP and
+   PHASE_SETTLE), and its clock must have settled: the first and second half of those edges agree
+   within 0.02 %, else the phase run is made once more, 4 ns longer, with its edges counted from
+   6.5 ns, and the bench stops unless that run's halves agree (from the held start the clock is
+   within 0.06 % of its later figure from 1.5 ns on, and the halves from 2.5 ns agreed within
+   0.011 % at tt, ss and ff on 42bd477: doc/notes/lane-start-held.md; under the earlier `uic` start
+   the clock settled about 4 ns in, and the edges were counted from 4.5 ns:
    doc/notes/lane-phase-settle.md);
 3. the transmitter is delayed so that the eye centre at the slicer input meets cki's and ckib's
    edges at the middle of the compared window: the stand-in for the phase loop, which is closed
    only in the model; the clock runs open-loop at the trained code;
 4. two lane runs side by side send PRBS7 from bit 0 and from bit 64, and every bit of every
    16-bit word read 50 ps before each rising clk_word edge is compared with the bits sent
-   (skacq.checker); each run compares 9 words, 144 bits;
+   (skacq.checker); each run compares 9 words, 144 bits; a run whose words never align (over
+   10 % of its bits wrong at the best alignment, as a slice sampling at a wrong phase gives) is a
+   failing count, not a crash: the lane prints bit_errors and bits_compared from the best
+   alignments, says on stderr what each such run gave, and prints no eye, latency, energy or
+   agreement (their rows fail as not measured); garbled or missing words still stop the bench;
 5. the model's slicer-input eye is taken over the same bits and windows and compared with the
    transistors'.
 
