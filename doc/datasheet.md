@@ -670,8 +670,22 @@ outputs at the word where it failed.
 Recorded runs: on the synthetic three-band table at dead zones of about 2, 5 and 9 %, with the
 earlier gains, 0 failures of 13 cases, cal_fail flagged 2, 0 unknown outputs at each, and 10
 failures of 13 with the planted vote-sign slip at the 5 % dead zone
-(doc/notes/logic-three-bands.md). No run of the logic bench
-with the halved gains is recorded yet.
+(doc/notes/logic-three-bands.md); on ed7ea21, 16 cases and 0 failures (the lane and model section).
+On commit 5ba2b67, with the logic as written, its integral gain K_I = 1/128 LSB a vote (KI 2,
+the default of cdr_ctrl and phase_loop, which the logic's unit tests now take as well), and the
+model fitted at tt by the bench's own block measurements (`signoff sim signoff/skacq.toml logic -j
+1 --out build/logic`, SKACQ_SPICE_JOBS=1; bench_cpu_s 609, 611 s of wall time; the model with the
+real logic in Icarus, block figures from ngspice on the cells' transistors, schematic): failures
+0, cases 16 (the reset test among them), cal_fail_flagged 2, dead_input_relocks 1,
+unknown_outputs 0. Each case as it printed: band0_bottom locked after 2.10 us, band0_top 1.79,
+band1_bottom 2.62, band1_top 1.55, band2_bottom 1.43, band2_top 1.29, track 1.14 and
+cycle_between_bands 3.30 us; long_runs masked 357 dn pulses after the first up and never stepped
+the code down; no_band_low raised cal_fail from word 644, no_band_high from word 169; lost_lock:
+lock fell 0.93 us after the rate's change and rose again 1.05 us later; reset: locked again 2.00
+us after the reset; dead_input: lock fell 0.176 us after the data stopped and rose 1.07 us after
+they returned; dead_while_acquiring: no lock and no cal_fail while the data were stopped, lock
+0.97 us after they returned. The rows logic_rate_cases and logic_rate_step were not measured (the
+continuous-rate cases are not built).
 
 ### The logic through the stock flow
 
@@ -795,7 +809,9 @@ The model bench's figures (skacq.acquire, on the traces of skacq.loop):
   the largest amplitude that passed with every smaller one passing (0 when the run did not lock
   first). jtol_rj_ui_rms and jtol_noise_mv_rms are the model's assumptions, jtol_kp_step_ppm the
   proportional step K_P in ppm at the lock code (the table's slope over the codes within 2 of the
-  mean code of the 200 words before the jitter).
+  mean code of the 200 words before the jitter). The search runs the logic as written: its
+  integral gain is the design's K_I = 1/128 LSB a vote (KI 2), and the tolerance is an estimate
+  of the model at that gain, with the random jitter, noise and step that it prints.
 
 ## Channel and transmitter
 
@@ -977,8 +993,11 @@ load doubled (cwire 0.3 fF); the lane was not rerun:
   bit errors in its 500 words at tt, lock held). The proportional step alone slews about 1 UIpp
   at 5.4 MHz at tt (the bandwidth bullet of the logic's section); at 2.0 UIpp the loop leans on
   its integral, and the step at the lock code is a little smaller than on 6ead29d (2115 against
-  2140 ppm at tt, 1833 against 1925 at ss). Why 2.0 passed before and not now was not looked
-  into further.
+  2140 ppm at tt, 1833 against 1925 at ss). These figures, and the results table's, are at the
+  logic's K_I = 1/128 LSB a vote (KI 2, from eb562e8 on); 6ead29d's 2.0 UIpp was at K_I = 1/64.
+  Between the two the integral gain was halved, and the DAC, the band plan and the logic's
+  acquisition changed too; which of these moved the figure was not run apart, and why 2.0
+  passed before and not now was not looked into further.
 - The jitter tolerance is the largest amplitude of the search that passed with every smaller
   one: in the run of the table every amplitude passed at every point, up to the search's largest,
   2.0 UIpp, so the figure was a floor. No amplitude above it was run.
