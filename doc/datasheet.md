@@ -857,7 +857,10 @@ transistor slice, rx_slice, at the band and the code the logic found (the mean o
 
 1. the front end alone gives the delays from the transmitter to the slicer input and to the pads
    (160 bits), side by side with the block measurements; bias_gen's ib_dac is loaded there by the
-   cell idac itself at a static code 0 (its reference diode; no resistor stands in for it);
+   cell idac itself at a static code 0 (its reference diode; no resistor stands in for it: the
+   delays at tt came out the same as with the 1.2 kohm resistor that it replaced, 4239.455 and
+   4261.750 ps, in 67.5 CPU s against 34.5; data_path_delay by a scratch script on the code of
+   58fc603, transistors, doc/notes/lane-front-end-dac-load.md);
 2. the operating point of the receiver alone (its pads open) gives the start state of every
    lane deck (the whole slice's operating point does not converge: doc/notes/lane-operating-point.md,
    frontend-pulse-vcm.md); the channel's lines start at the pads' level of that state, the bench
