@@ -7,13 +7,20 @@ of skacq.ring with each part on a supply of its own) at each POINTS (band, code)
     sup_b<B>_c<C>_f_ghz           cki's frequency at the corner's vdd (GHz)
     sup_b<B>_c<C>_ppm_mv          the whole clock path's sensitivity: every supply at vdd (1 - 1 %)
                                   and vdd (1 + 1 %), (f+ - f-) / f0 / (v+ - v-), ppm per mV
-    sup_b<B>_c<C>_dac_ppm_mv      through the DAC: bias_gen (with the bench reference, which hangs
-                                  on its supply as in the slice) and idac (with its code levels) at
-                                  vdd (1 + 1 %), the ring and clk_buf at vdd: (f - f0) / f0 / dv
-    sup_b<B>_c<C>_ibdac_ppm_mv    through ib_dac alone: bias_gen (and the reference) moved, idac,
-                                  ring and clk_buf at vdd
-    sup_b<B>_c<C>_ring_ppm_mv     the rest, one-sided: (f(all at +1 %) - f(DAC at +1 %)) / f0 / dv,
-                                  the ring and clk_buf's own share
+    sup_b<B>_c<C>_ibdac_ppm_mv    through ib_dac: bias_gen (with the bench reference, which hangs on
+                                  its supply as in the slice) at vdd (1 + 1 %), idac, the ring and
+                                  clk_buf at vdd: (f - f0) / f0 / dv
+    sup_b<B>_c<C>_rest_ppm_mv     the rest, idac, the ring and clk_buf moved together (as they share
+                                  the slice's supply): (f(all at +1 %) - f(bias_gen at +1 %)) / f0 / dv
+    sup_b<B>_c<C>_dac_ppm_mv      the review's split, "through the DAC": bias_gen and idac (with its
+                                  code levels) at vdd (1 + 1 %), the ring and clk_buf at vdd
+    sup_b<B>_c<C>_ring_ppm_mv     the reverse: the ring (with its band levels) and clk_buf at vdd
+                                  (1 + 1 %), bias_gen and idac at vdd
+                                  These two are not shares of the whole: idac makes vbp, the ring
+                                  loads' gate bias, as a level under its own supply (today's idac:
+                                  a replica half-stage, its header says), so that a supply step between idac and the ring moves
+                                  the loads' Vsg by the step itself; dac + ring - (all at +1 %) is
+                                  that cross term (the printed dac_ring_cross_ppm_mv).
     sup_b<B>_c<C>_lsb_ppm         one DAC LSB there: (f(code + 8) - f(code - 8)) / 16 / f0, ppm
     sup_b<B>_c<C>_mv_per_lsb      the supply step that moves the ring one LSB: lsb_ppm / ppm_mv, mV
 
@@ -52,8 +59,9 @@ CASES = {
     "nom": {},
     "all_hi": {p: +1 for p in PARTS},
     "all_lo": {p: -1 for p in PARTS},
-    "dac_hi": {"bias": +1, "dac": +1},
     "ibdac_hi": {"bias": +1},
+    "dac_hi": {"bias": +1, "dac": +1},
+    "ring_hi": {"ring": +1, "buf": +1},
 }
 """Each run's supplies: the parts moved by +1 or -1 STEP; the rest at the corner's vdd."""
 
@@ -150,8 +158,8 @@ def ppm_per_mv(f_a: float, f_b: float, v_a: float, v_b: float, f_ref: float) -> 
 def figures(f: dict, vdd: float, f_lsb: tuple[float, float] | None, step: float = STEP) -> dict[str, float]:
     """The point's figures from its runs' frequencies f ({case: Hz} of CASES; a missing or
     non-finite one gives NaN to each figure that needs it) at corner supply vdd (V), and f_lsb (the
-    frequencies at code -/+ LSB_SPAN, Hz, or None): f_ghz, ppm_mv, dac_ppm_mv, ibdac_ppm_mv,
-    ring_ppm_mv, lsb_ppm, mv_per_lsb (see the module's docstring)."""
+    frequencies at code -/+ LSB_SPAN, Hz, or None): f_ghz, ppm_mv, ibdac_ppm_mv, rest_ppm_mv,
+    dac_ppm_mv, ring_ppm_mv, dac_ring_cross_ppm_mv, lsb_ppm, mv_per_lsb (the module's docstring)."""
     dv = vdd * step
     nan = float("nan")
 
@@ -162,17 +170,20 @@ def figures(f: dict, vdd: float, f_lsb: tuple[float, float] | None, step: float 
     def ppm(a, b, va, vb, ref):
         return ppm_per_mv(a, b, va, vb, ref)
 
-    out = {k: nan for k in ("f_ghz", "ppm_mv", "dac_ppm_mv", "ibdac_ppm_mv", "ring_ppm_mv", "lsb_ppm", "mv_per_lsb")}
+    keys = ("f_ghz", "ppm_mv", "ibdac_ppm_mv", "rest_ppm_mv", "dac_ppm_mv", "ring_ppm_mv", "dac_ring_cross_ppm_mv",
+            "lsb_ppm", "mv_per_lsb")
+    out = {k: nan for k in keys}
     if (x := get("nom")) is not None:
         out["f_ghz"] = x[0] / 1e9
     if (x := get("nom", "all_lo", "all_hi")) is not None:
         out["ppm_mv"] = ppm(x[1], x[2], vdd - dv, vdd + dv, x[0])
-    if (x := get("nom", "dac_hi")) is not None:
-        out["dac_ppm_mv"] = ppm(x[0], x[1], vdd, vdd + dv, x[0])
-    if (x := get("nom", "ibdac_hi")) is not None:
-        out["ibdac_ppm_mv"] = ppm(x[0], x[1], vdd, vdd + dv, x[0])
-    if (x := get("nom", "dac_hi", "all_hi")) is not None:
-        out["ring_ppm_mv"] = (x[2] - x[1]) / x[0] / (dv * 1e3) * 1e6
+    for key, case in (("ibdac_ppm_mv", "ibdac_hi"), ("dac_ppm_mv", "dac_hi"), ("ring_ppm_mv", "ring_hi")):
+        if (x := get("nom", case)) is not None:
+            out[key] = ppm(x[0], x[1], vdd, vdd + dv, x[0])
+    if (x := get("nom", "ibdac_hi", "all_hi")) is not None:
+        out["rest_ppm_mv"] = (x[2] - x[1]) / x[0] / (dv * 1e3) * 1e6
+    if (x := get("nom", "all_hi")) is not None and math.isfinite(out["dac_ppm_mv"]) and math.isfinite(out["ring_ppm_mv"]):
+        out["dac_ring_cross_ppm_mv"] = out["dac_ppm_mv"] + out["ring_ppm_mv"] - ppm(x[0], x[1], vdd, vdd + dv, x[0])
     if f_lsb is not None and (x := get("nom")) is not None and all(math.isfinite(v) and v > 0 for v in f_lsb):
         out["lsb_ppm"] = (f_lsb[1] - f_lsb[0]) / (2 * LSB_SPAN) / x[0] * 1e6
         if math.isfinite(out["ppm_mv"]) and out["ppm_mv"] != 0:

@@ -26,11 +26,12 @@ def test_ppm_per_mv_refuses_a_garbled_input(args):
         ppm_per_mv(*args)
 
 
-def synthetic(total=292.0, dac=219.0, ibdac=121.0, lsb_ppm=500.0):
+def synthetic(total=292.0, dac=219.0, ibdac=121.0, lsb_ppm=500.0, ring=-1000.0):
     """Frequencies of the bench's runs for known sensitivities (ppm/mV), linear in the supply."""
     dv = 1e3 * VDD * supply.STEP  # mV
     f = {"nom": F0, "all_hi": F0 * (1 + total * 1e-6 * dv), "all_lo": F0 * (1 - total * 1e-6 * dv),
-         "dac_hi": F0 * (1 + dac * 1e-6 * dv), "ibdac_hi": F0 * (1 + ibdac * 1e-6 * dv)}
+         "dac_hi": F0 * (1 + dac * 1e-6 * dv), "ibdac_hi": F0 * (1 + ibdac * 1e-6 * dv),
+         "ring_hi": F0 * (1 + ring * 1e-6 * dv)}
     span = supply.LSB_SPAN
     return f, (F0 * (1 - lsb_ppm * 1e-6 * span), F0 * (1 + lsb_ppm * 1e-6 * span))
 
@@ -42,16 +43,21 @@ def test_figures_split_a_known_sensitivity():
     assert g["ppm_mv"] == pytest.approx(292, rel=1e-9)
     assert g["dac_ppm_mv"] == pytest.approx(219, rel=1e-9)
     assert g["ibdac_ppm_mv"] == pytest.approx(121, rel=1e-9)
-    assert g["ring_ppm_mv"] == pytest.approx(292 - 219, rel=1e-9)
+    assert g["rest_ppm_mv"] == pytest.approx(292 - 121, rel=1e-9)
+    assert g["ring_ppm_mv"] == pytest.approx(-1000, rel=1e-9)
+    assert g["dac_ring_cross_ppm_mv"] == pytest.approx(219 - 1000 - 292, rel=1e-9)
     assert g["lsb_ppm"] == pytest.approx(500, rel=1e-9)
     assert g["mv_per_lsb"] == pytest.approx(500 / 292, rel=1e-9)
 
 
 def test_figures_tell_the_dac_from_the_ring_both_ways():
-    f, lsb = synthetic(total=100.0, dac=-40.0, ibdac=-10.0)
+    f, lsb = synthetic(total=100.0, dac=-40.0, ibdac=-10.0, ring=140.0)
     g = figures(f, VDD, lsb)
     assert g["dac_ppm_mv"] == pytest.approx(-40, rel=1e-9)
+    assert g["ibdac_ppm_mv"] == pytest.approx(-10, rel=1e-9)
+    assert g["rest_ppm_mv"] == pytest.approx(110, rel=1e-9)
     assert g["ring_ppm_mv"] == pytest.approx(140, rel=1e-9)
+    assert g["dac_ring_cross_ppm_mv"] == pytest.approx(0, abs=1e-6)
     assert g["mv_per_lsb"] == pytest.approx(5.0, rel=1e-9)
 
 
