@@ -52,8 +52,11 @@ GROUPS = {
 The DAC's reference current is idac's (bias_gen sinks it from idac's supply: bias_gen.sp)."""
 LANE_POINT = {"tt": (2, 104), "ss": (2, 125), "ff": (2, 66)}
 """(band, code) at each corner: the lane's, from the datasheet's lane table (the signoff run on f2e9e48)."""
-T_STOP_S = 10e-9
-"""Length of the run (s)."""
+T_STOP_S = 11.5e-9
+"""Length of the run (s): two whole words after T_FROM_S (at 10 ns, one: 7.08 to 9.08 ns at tt on 9963670,
+5.43342 mA in all)."""
+MIN_WORDS = 2
+"""The run fails with fewer whole words of clk_word than this to average over."""
 T_FROM_S = 6e-9
 """The words averaged start at the first rising clk_word edge after this time (s): the channel
 delays the pattern by about 4.4 ns behind the transmitter's 0.5 ns, so that the samplers and the
@@ -196,8 +199,8 @@ def run(band: int, code: int, corner: str, folder: Path) -> dict:
     t = w["time"]
     edges = rising(t, w["v(clk_word)"], vdd / 2)
     edges = edges[edges >= T_FROM_S]
-    if edges.size < 2:
-        raise ValueError(f"fewer than two rising clk_word edges after {T_FROM_S:g} s: {edges.size}")
+    if edges.size < MIN_WORDS + 1:
+        raise ValueError(f"{edges.size} rising clk_word edges after {T_FROM_S:g} s: fewer than {MIN_WORDS} whole words")
     t0, t1 = float(edges[0]), float(edges[-1])
     # a V source's current is positive from its + node (vdd) through it: the block's supply current
     cur = {i: mean_over(t, _column(w, n), t0, t1) for i, n in zip(cells, names)}
