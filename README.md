@@ -226,8 +226,11 @@ doubled and `make margins` for its datasheet table and plot, `make fd-rates` for
 flag rates on transistors against the model's, `make fd-seeds` for fd_faster's windows over 10
 seeds of threshold mismatch against the narrowest lone bit at ff and ff 0 C, `make iref-ends` for
 the ring rows with the reference current at both ends of its tolerance (20 uA +/- 5 %), `make
-flow` for the logic's flow alone and `make layout-plot` for its picture; each of corners-cross,
-fd-seeds and iref-ends records its run, commit and figures under build/); `make results` writes
+flow` for the logic's flow alone and `make layout-plot` for its picture, `make supply` for the
+clock path's ppm/mV of supply and its split, `make kick` for the CTLE bias's kick on a DAC code
+step and `make current-by-block` for the slice's current by block and the energy a bit from it,
+each at CORNER; each of corners-cross, fd-seeds, iref-ends, supply, kick and current-by-block
+records its run, commit and figures under build/); `make results` writes
 the results table above
 from the last `signoff run`.
 

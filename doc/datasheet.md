@@ -1218,6 +1218,112 @@ off-chip loop filter.
   flip-flops, since at 0.7 V and 8 Gb/s a latch must regenerate from tens of millivolts.
 - Deserialiser: 1:16 of the data and of the votes for the 500 MHz logic; the paper has none.
 
+## Supply sensitivity, the CTLE bias on a code step, and the current by block
+
+Three measurements on transistors (schematic, pre-layout, junction areas on every device) that no
+row of the specification holds, made by commands outside CI, each run recorded in its folder's
+run.txt with the commit it ran on. They read the cells by their ports only, so that they run
+unchanged on a redrawn cell: rerun them after a cell changes.
+
+### The clock path's supply sensitivity
+
+`make supply CORNER=C` (`python3 -m skacq.supply`, record build/supply/run.txt): the ring bench's
+clock path (the bench reference, 20 uA with 1 Mohm, into bias_gen; idac; the ring; four clk_buf
+with the slice's clock loads) with bias_gen (and the reference), idac (and its code levels), the
+ring (and its band levels) and clk_buf each on a supply of its own, at vdd and at vdd +/- 1 %; cki's
+frequency as the ring bench measures it. ppm/mV is (f(+1 %) - f(-1 %)) / f / 2 % of vdd for all
+supplies together (the slice's one vdd), and one-sided (+1 %) for the splits. One LSB is the
+local DAC gain ((f(code + 8) - f(code - 8)) / 16 / f). At tt on 9963670 (818 CPU s):
+
+| band, code | f, GHz | all supplies, ppm/mV | through ib_dac (bias_gen's supply alone) | idac, ring and clk_buf together | one LSB, ppm | mV of supply for one LSB |
+|---|---|---|---|---|---|---|
+| 0, 128 | 1.99211 | -3.8 | +73.2 | -72.2 | 2211 | none (no first-order sensitivity) |
+| 1, 128 | 2.98496 | +147.5 | +67.3 | +82.0 | 2034 | 13.8 |
+| 2, 128 | 4.19905 | +295.8 | +63.3 | +231.8 | 1919 | 6.5 |
+| 2, 104 (the lane's code at tt) | 4.00195 | +291.6 | +64.4 | +227.4 | 2092 | 7.2 |
+
+At ss and ff: not yet run on this commit.
+
+At the lane's point the ring moves 292 ppm a mV of supply: 7.2 mV move it one DAC LSB, and the
+specification's supply tolerance (5 % either way, 35 mV) about 1 % by the linear figure (not run
+at +/- 5 %; the model bench's ring table is at the corner's vdd alone; the phase loop tracks a slow supply as it tracks any code error, and a
+supply ripple within its bandwidth is a phase error that no bench here has run). The split by
+supply is as the slice has it only when idac and the ring share a supply: idac makes vbp, the ring
+loads' gate bias, under its own supply, so a step between the two moves every load's Vsg by the
+step (with bias_gen and idac 1 % up and the ring fixed, -1202 ppm/mV at band 2 code 104; the
+reverse +1863; their sum misses the whole by +369 ppm/mV; the bench prints these too:
+doc/notes/clock-supply.md). Through bias_gen's DAC reference (ib_dac, +0.076 % for +7 mV) comes
+about a fifth of it at band 2, the rest from idac's array and the ring with vbp tracking.
+
+### The CTLE's bias on a code step
+
+`make kick CORNER=C` (`python3 -m skacq.kick`, record build/kick/run.txt): bias_gen from the bench
+reference, its ib_ctle through a 0 V ammeter into the CTLE's input diode (the CTLE's inputs at
+rx_term's common mode, the pads open) and its ib_lim into din_buf's; idac on ib_dac with the
+oscillating ring (band 2) and its four clk_buf on vbn and vbp; one supply. Each code bit is a bench
+source behind 1 kohm (as the lane's controls) with a 20 ps linear edge, stepped at 3 ns. The peak
+is the signed deviation of largest magnitude from the settled value after the step (the mean of
+the run's last 1 ns); recovered is the last instant more than 0.2 % off it; the shift is the
+settled value after the step against before it. The dither steps the code 127 -> 128 -> 127 ...
+every 2 ns (a word: the sigma-delta's fastest) for 8 words, its figures over the last 4 against
+the static value before it. At tt on 9963670 (294 CPU s; ib_ctle 40.700 uA, v(iref) 333.36 mV
+before the steps; their ripple from the ring before the step under 2e-6 %):
+
+| step | ib_ctle peak | at | v(iref) peak | back within 0.2 % | settled shift |
+|---|---|---|---|---|---|
+| 0 -> 255 | +1.21 % | 0.28 ns | +2.35 mV | 1.28 ns | -0.0014 % |
+| 255 -> 0 | -0.50 % | 0.21 ns | -1.05 mV | 0.35 ns | +0.0038 % |
+| 127 -> 128 | +0.32 % | 0.37 ns | +0.65 mV | 0.52 ns | -0.0016 % |
+| 128 -> 127 | +0.69 % | 0.28 ns | +1.34 mV | 1.04 ns | +0.0034 % |
+| 127 <-> 128 every 2 ns | +0.68 % | | +1.33 mV | (a kick each word) | mean -0.0004 % |
+
+At ss and ff: not yet run on this commit.
+
+The kick comes through the code lines' edges, not through the DAC's current: the settled ib_ctle
+moves by under 0.004 % between codes, and a step whose bits mostly rise kicks it up (0 -> 255,
+128 -> 127: seven bits rise), one whose bits mostly fall kicks it down (255 -> 0). With the code
+moving every word the CTLE's bias takes a kick of up to 0.7 % each word, over within about 1 ns,
+and its mean stays within 0.001 % of the static value. These are under the design review's 2.3 %
+and 4.6 mV (0 -> 255), whose deck is not known. What a 0.7 % kick of the CTLE's tails does to the
+eye was not run: the lane runs static codes.
+
+### The slice's current by block
+
+`make current-by-block CORNER=C` (`python3 -m skacq.blockcurrent`, record
+build/current-by-block/run.txt): the lane bench's own start and deck (skacq.lane.start_state and
+lane_deck: the transmitter sending PRBS7 through the channel to the pads, the whole rx_slice at the
+lane's band and code, one vdd, the bench reference), with each block instance's vdd pin through a
+0 V source of its own (a probe; the slice's wiring otherwise as drawn), averaged over whole words
+of clk_word from its first rising edge after 6 ns; the blocks and the reference add up to the
+deck's whole vdd current within 1e-3 or the bench fails. At tt (band 2 code 104) on d3ee450
+(396 CPU s):
+
+| block | mA | share | pJ/bit at 8 Gb/s | pJ/bit at 4 Gb/s, estimated |
+|---|---|---|---|---|
+| DAC (idac; the DAC's reference, which bias_gen sinks, comes out of idac's supply) | 4.0177 | 73.9 % | 0.3515 | 0.7031 |
+| ring (four ring_stage) | 0.2466 | 4.5 % | 0.0216 | 0.0431 |
+| clock buffers (four clk_buf) | 0.1790 | 3.3 % | 0.0157 | 0.0313 |
+| front end (rx_term, ctle, din_buf, bias_gen) | 0.7630 | 14.0 % | 0.0668 | 0.1335 |
+| samplers (four) | 0.1243 | 2.3 % | 0.0109 | 0.0218 |
+| bbpd | 0.0204 | 0.4 % | 0.0018 | 0.0036 |
+| fd_faster | 0.0132 | 0.2 % | 0.0012 | 0.0023 |
+| fd_slower | 0.0254 | 0.5 % | 0.0022 | 0.0044 |
+| fd_sw | 0.0026 | 0.05 % | 0.0002 | 0.0004 |
+| deser | 0.0242 | 0.4 % | 0.0021 | 0.0042 |
+| bench reference (20 uA and its 1 Mohm) | 0.0204 | 0.4 % | 0.0018 | 0.0036 |
+| total (the deck's vdd) | 5.4367 | 100 % | 0.4757 | 0.9514 |
+
+The split adds up to the total to 1e-11; the total, 5.437 mA and 0.476 pJ/bit, is the lane's energy
+row's (0.475 pJ/bit at tt on f2e9e48, over its own compared words). The first run, on 9963670,
+averaged one word (7.08 to 9.08 ns): 5.4334 mA, the DAC 4.0177 mA.
+
+The energy at 4 Gb/s is an estimate: this current (at 8 Gb/s, band 2) times vdd over 4 Gb/s,
+until the lane runs at 4 Gb/s; at 4 Gb/s the ring runs in another band at half the frequency,
+and the clocked blocks' and the clock buffers' currents fall with the rate, so the estimate is an
+upper one. The DAC draws three quarters of the slice's current: idac's reference diode and its
+array (bias_gen sinks the DAC's reference from idac's supply), against 0.25 mA for the ring's
+four stages.
+
 ## Known limitations and open questions
 
 These have no row of the specification and no limit, so they are not on signoff/pending (which
