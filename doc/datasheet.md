@@ -1246,8 +1246,9 @@ At ss and ff: not yet run on this commit.
 
 At the lane's point the ring moves 292 ppm a mV of supply: 7.2 mV move it one DAC LSB, and the
 specification's supply tolerance (5 % either way, 35 mV) about 1 % by the linear figure (not run
-at +/- 5 %; the model bench's ring table is at the corner's vdd alone; the phase loop tracks a slow supply as it tracks any code error, and a
-supply ripple within its bandwidth is a phase error that no bench here has run). The split by
+at +/- 5 %; the model bench's ring table is at the corner's vdd alone, and no bench here has run
+the loops with the supply moving: a slow supply step is a frequency error like a code error, and a
+ripple is a phase error). The split by
 supply is as the slice has it only when idac and the ring share a supply: idac makes vbp, the ring
 loads' gate bias, under its own supply, so a step between the two moves every load's Vsg by the
 step (with bias_gen and idac 1 % up and the ring fixed, -1202 ppm/mV at band 2 code 104; the
@@ -1266,25 +1267,26 @@ is the signed deviation of largest magnitude from the settled value after the st
 the run's last 1 ns); recovered is the last instant more than 0.2 % off it; the shift is the
 settled value after the step against before it. The dither steps the code 127 -> 128 -> 127 ...
 every 2 ns (a word: the sigma-delta's fastest) for 8 words, its figures over the last 4 against
-the static value before it. At tt on 9963670 (294 CPU s; ib_ctle 40.700 uA, v(iref) 333.36 mV
-before the steps; their ripple from the ring before the step under 2e-6 %):
+the static value before it. At tt on 9963670 (294 CPU s), ss on d3ee450 (281 CPU s) and ff on
+2ce3a98 (308 CPU s; skacq.kick the same on the three); before the steps ib_ctle is 40.700 / 38.176
+/ 44.923 uA and v(iref) 333.36 / 380.97 / 251.75 mV at tt / ss / ff, and their ripple from the
+ring under 3e-6 %:
 
-| step | ib_ctle peak | at | v(iref) peak | back within 0.2 % | settled shift |
-|---|---|---|---|---|---|
-| 0 -> 255 | +1.21 % | 0.28 ns | +2.35 mV | 1.28 ns | -0.0014 % |
-| 255 -> 0 | -0.50 % | 0.21 ns | -1.05 mV | 0.35 ns | +0.0038 % |
-| 127 -> 128 | +0.32 % | 0.37 ns | +0.65 mV | 0.52 ns | -0.0016 % |
-| 128 -> 127 | +0.69 % | 0.28 ns | +1.34 mV | 1.04 ns | +0.0034 % |
-| 127 <-> 128 every 2 ns | +0.68 % | | +1.33 mV | (a kick each word) | mean -0.0004 % |
+| step | ib_ctle peak, tt / ss / ff | v(iref) peak, mV | back within 0.2 %, ns | settled shift, % |
+|---|---|---|---|---|
+| 0 -> 255 | +1.21 % / +2.30 % / +0.81 % | +2.35 / +4.63 / +1.75 | 1.28 / 1.85 / 1.16 | -0.0014 / -0.0179 / +0.0001 |
+| 255 -> 0 | -0.50 % / -0.69 % / -0.48 % | -1.05 / -1.52 / -1.06 | 0.35 / 0.85 / 0.39 | +0.0038 / +0.0326 / +0.0003 |
+| 127 -> 128 | +0.32 % / +0.65 % / +0.24 % | +0.65 / +1.41 / +0.50 | 0.52 / 0.60 / 0.55 | -0.0016 / -0.0115 / -0.0001 |
+| 128 -> 127 | +0.69 % / +1.22 % / +0.44 % | +1.34 / +2.60 / +0.86 | 1.04 / 1.42 / 1.01 | +0.0034 / +0.0193 / +0.0006 |
+| 127 <-> 128 every 2 ns (the dither's last 4 words) | +0.68 % / +1.23 % / +0.43 % | +1.33 / +2.62 / +0.85 | (a kick each word) | mean -0.0004 / -0.0035 / -0.0000 |
 
-At ss and ff: not yet run on this commit.
-
-The kick comes through the code lines' edges, not through the DAC's current: the settled ib_ctle
-moves by under 0.004 % between codes, and a step whose bits mostly rise kicks it up (0 -> 255,
+By its signs the kick follows the code lines' edges, not the DAC's current: the settled ib_ctle
+moves by under 0.04 % between codes, and a step whose bits mostly rise kicks it up (0 -> 255,
 128 -> 127: seven bits rise), one whose bits mostly fall kicks it down (255 -> 0). With the code
-moving every word the CTLE's bias takes a kick of up to 0.7 % each word, over within about 1 ns,
-and its mean stays within 0.001 % of the static value. These are under the design review's 2.3 %
-and 4.6 mV (0 -> 255), whose deck is not known. What a 0.7 % kick of the CTLE's tails does to the
+moving every word (127 <-> 128) the CTLE's bias takes a kick of up to 0.68 / 1.23 / 0.43 % each
+word (the 128 -> 127 step's, which is back within 0.2 % by 1.42 ns at ss), and its mean stays within 0.004 % of the static
+value. The slow corner is the worst: 2.30 % and 4.63 mV from 0 to 255, back within 0.2 % by 1.85
+ns, and 1.22 % from 128 to 127, the design review's figures (2.3 %, 4.6 mV, 1.9 ns; 1.2 %). What a 0.7 % kick of the CTLE's tails does to the
 eye was not run: the lane runs static codes.
 
 ### The slice's current by block
