@@ -1297,27 +1297,30 @@ lane_deck: the transmitter sending PRBS7 through the channel to the pads, the wh
 lane's band and code, one vdd, the bench reference), with each block instance's vdd pin through a
 0 V source of its own (a probe; the slice's wiring otherwise as drawn), averaged over whole words
 of clk_word from its first rising edge after 6 ns; the blocks and the reference add up to the
-deck's whole vdd current within 1e-3 or the bench fails. At tt (band 2 code 104) on d3ee450
-(396 CPU s):
+deck's whole vdd current within 1e-3 or the bench fails. At tt (band 2 code 104) on d3ee450 (396
+CPU s), ss (band 2 code 125) on 2ce3a98 (353 CPU s) and ff (band 2 code 66) on 2ea4407 (380 CPU s;
+skacq.blockcurrent the same on the three), the lane's points; energy = current x the corner's vdd
+over the rate:
 
-| block | mA | share | pJ/bit at 8 Gb/s | pJ/bit at 4 Gb/s, estimated |
-|---|---|---|---|---|
-| DAC (idac; the DAC's reference, which bias_gen sinks, comes out of idac's supply) | 4.0177 | 73.9 % | 0.3515 | 0.7031 |
-| ring (four ring_stage) | 0.2466 | 4.5 % | 0.0216 | 0.0431 |
-| clock buffers (four clk_buf) | 0.1790 | 3.3 % | 0.0157 | 0.0313 |
-| front end (rx_term, ctle, din_buf, bias_gen) | 0.7630 | 14.0 % | 0.0668 | 0.1335 |
-| samplers (four) | 0.1243 | 2.3 % | 0.0109 | 0.0218 |
-| bbpd | 0.0204 | 0.4 % | 0.0018 | 0.0036 |
-| fd_faster | 0.0132 | 0.2 % | 0.0012 | 0.0023 |
-| fd_slower | 0.0254 | 0.5 % | 0.0022 | 0.0044 |
-| fd_sw | 0.0026 | 0.05 % | 0.0002 | 0.0004 |
-| deser | 0.0242 | 0.4 % | 0.0021 | 0.0042 |
-| bench reference (20 uA and its 1 Mohm) | 0.0204 | 0.4 % | 0.0018 | 0.0036 |
-| total (the deck's vdd) | 5.4367 | 100 % | 0.4757 | 0.9514 |
+| block | tt, mA | share at tt | ss, mA | ff, mA | pJ/bit at 8 Gb/s, tt | pJ/bit at 4 Gb/s, estimated, tt / ss / ff |
+|---|---|---|---|---|---|---|
+| DAC (idac; the DAC's reference, which bias_gen sinks, comes out of idac's supply) | 4.0177 | 73.9 % | 3.9229 | 4.2327 | 0.3515 | 0.7031 / 0.6522 / 0.7778 |
+| ring (four ring_stage) | 0.2466 | 4.5 % | 0.2461 | 0.2450 | 0.0216 | 0.0431 / 0.0409 / 0.0450 |
+| clock buffers (four clk_buf) | 0.1790 | 3.3 % | 0.1331 | 0.2996 | 0.0157 | 0.0313 / 0.0221 / 0.0550 |
+| front end (rx_term, ctle, din_buf, bias_gen) | 0.7630 | 14.0 % | 0.6632 | 0.8957 | 0.0668 | 0.1335 / 0.1103 / 0.1646 |
+| samplers (four) | 0.1243 | 2.3 % | 0.1122 | 0.1433 | 0.0109 | 0.0218 / 0.0187 / 0.0263 |
+| bbpd | 0.0204 | 0.4 % | 0.0172 | 0.0243 | 0.0018 | 0.0036 / 0.0029 / 0.0045 |
+| fd_faster | 0.0132 | 0.2 % | 0.0129 | 0.0142 | 0.0012 | 0.0023 / 0.0021 / 0.0026 |
+| fd_slower | 0.0254 | 0.5 % | 0.0253 | 0.0263 | 0.0022 | 0.0044 / 0.0042 / 0.0048 |
+| fd_sw | 0.0026 | 0.05 % | 0.0022 | 0.0034 | 0.0002 | 0.0004 / 0.0004 / 0.0006 |
+| deser | 0.0242 | 0.4 % | 0.0221 | 0.0289 | 0.0021 | 0.0042 / 0.0037 / 0.0053 |
+| bench reference (20 uA and its 1 Mohm) | 0.0204 | 0.4 % | 0.0203 | 0.0205 | 0.0018 | 0.0036 / 0.0034 / 0.0038 |
+| total (the deck's vdd) | 5.4367 | 100.0 % | 5.1775 | 5.9340 | 0.4757 | 0.9514 / 0.8608 / 1.0904 |
 
-The split adds up to the total to 1e-11; the total, 5.437 mA and 0.476 pJ/bit, is the lane's energy
-row's (0.475 pJ/bit at tt on f2e9e48, over its own compared words). The first run, on 9963670,
-averaged one word (7.08 to 9.08 ns): 5.4334 mA, the DAC 4.0177 mA.
+The split adds up to the total to 2e-11 at each corner; the totals, 0.4757 / 0.4304 / 0.5452 pJ/bit
+at 8 Gb/s, are the lane's energy row's (0.475 / 0.431 / 0.545 pJ/bit on f2e9e48, over its own
+compared words). The first run at tt, on 9963670, averaged one word (7.08 to 9.08 ns): 5.4334 mA,
+the DAC 4.0177 mA.
 
 The energy at 4 Gb/s is an estimate: this current (at 8 Gb/s, band 2) times vdd over 4 Gb/s,
 until the lane runs at 4 Gb/s; at 4 Gb/s the ring runs in another band at half the frequency,
