@@ -124,12 +124,14 @@ fd: setup  ## the frequency detector's block measurements at CORNER, with its fl
 datapath: setup  ## the bbpd and deser timing bench at CORNER (datapath_prbs)
 	$(PY) -m skacq.datapath --corner $(CORNER)
 
-# the record of a run of one module at CORNER: build/NAME/run.txt gets the command, the commit, the exit status and every figure line
+# the record of a run of one module at CORNER (with ARGS, e.g. ARGS="--band 2 --code 110" for current-by-block or
+# ARGS="--points 2:128,2:110" for supply): build/NAME/run.txt gets the command, the commit, the exit status and every figure line
+ARGS ?=
 define record
 	@mkdir -p build/$(1)
-	@echo "make $(1) CORNER=$(CORNER), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" >> build/$(1)/run.txt
-	@out=build/$(1)/$(CORNER); status=0; $(PY) -m skacq.$(2) --corner $(CORNER) --folder $$out > $$out.log 2> $$out.err || status=$$?; \
-	  echo "python3 -m skacq.$(2) --corner $(CORNER) --folder $$out: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log, $$out.err)" | tee -a build/$(1)/run.txt; \
+	@echo "make $(1) CORNER=$(CORNER)$(if $(ARGS), ARGS='$(ARGS)'), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" >> build/$(1)/run.txt
+	@out=build/$(1)/$(CORNER); status=0; $(PY) -m skacq.$(2) --corner $(CORNER) --folder $$out $(ARGS) > $$out.log 2> $$out.err || status=$$?; \
+	  echo "python3 -m skacq.$(2) --corner $(CORNER) --folder $$out$(if $(ARGS), $(ARGS)): exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log, $$out.err)" | tee -a build/$(1)/run.txt; \
 	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/$(1)/run.txt; exit $$status
 endef
 
@@ -139,5 +141,5 @@ supply:  ## the clock path's supply sensitivity at CORNER: ppm/mV at each band's
 kick:  ## ib_ctle's and v(iref)'s kick on DAC code steps (0-255, 127-128, both ways) and on a code moving every word, at CORNER; recorded in build/kick/run.txt (not in CI)
 	$(call record,kick,kick)
 
-current-by-block:  ## the slice's supply current by block from one run of the lane's deck at CORNER's lane band and code, and the energy a bit at 8 and (estimated) 4 Gb/s; recorded in build/current-by-block/run.txt (not in CI)
+current-by-block:  ## the slice's supply current by block from one run of the lane's deck at CORNER's lane band and code (or ARGS="--band B --code K"), and the energy a bit at 8 and (estimated) 4 Gb/s; recorded in build/current-by-block/run.txt (not in CI)
 	$(call record,current-by-block,blockcurrent)
