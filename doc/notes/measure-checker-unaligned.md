@@ -27,11 +27,11 @@ tests/test_lane.py (stuck outputs, a segment half a UI late in either order, the
 **Runs after the fix** (transistors, schematic; skacq.lane.run_lane at ff, band 2 code 66, the
 trained code of the lane table, 8 words asked, SKACQ_SPICE_JOBS=1, by a scratch script on the code
 of 4e35ca5 that shifts the bench's alignment; not the lane bench, whose training was not run):
-- the transmitter 0.45 UI early of the alignment (tx_delay 157.3 ps, the sampling phase near the
-  end of the bit): both segments never align, 'best alignment (position 6) has 13 errors in 80
+- the transmitter 0.45 UI early of the alignment (tx_delay 157.3 ps; the sampling phase, not measured
+  when the words do not align, about 0.97 UI by the shift): both segments never align, 'best alignment (position 6) has 13 errors in 80
   bits' and '19 errors in 80 bits', each said on stderr; the lane's figures bit_errors = 32,
   bits_compared = 160, and no eye, latency or energy; 1494 CPU s;
 - the transmitter 0.45 UI late (tx_delay 269.8 ps, the sampling phase 0.073 UI): 0 errors in 160
   bits, aligned, eye 184.8 mVppd; 1490 CPU s. The slice samples error-free 0.07 UI into the bit
-  and not 0.03 UI before its end; why the two ends differ was not looked into.
+  and not about 0.03 UI before its end; why the two ends differ was not looked into.
 The lane bench itself (with its training) was not rerun at a wrong phase.
