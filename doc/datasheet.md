@@ -1242,7 +1242,20 @@ local DAC gain ((f(code + 8) - f(code - 8)) / 16 / f). At tt on 9963670 (818 CPU
 | 2, 128 | 4.19905 | +295.8 | +63.3 | +231.8 | 1919 | 6.5 |
 | 2, 104 (the lane's code at tt) | 4.00195 | +291.6 | +64.4 | +227.4 | 2092 | 7.2 |
 
-At ss and ff: not yet run on this commit.
+At ss (0.665 V, 1 % = 6.65 mV) on 2ea4407 (834 CPU s) and ff (0.735 V, 7.35 mV) on bd0a0ee (763 CPU s;
+skacq.supply the same as on 9963670), at the same codes (the lanes' codes there are 125 and 66):
+
+| band, code | f, GHz, ss / ff | all supplies, ppm/mV | through ib_dac | idac, ring and clk_buf together | one LSB, ppm | mV of supply for one LSB |
+|---|---|---|---|---|---|---|
+| 0, 128 | 2.07218 / 1.95499 | +112.2 / -54.7 | +55.9 / +84.2 | +52.1 / -132.6 | 2030 / 2295 | 18.1 / 42.0 (falling with vdd) |
+| 1, 128 | 2.97792 / 3.07681 | +292.6 / +67.4 | +52.7 / +73.9 | +231.8 / -2.7 | 1915 / 2013 | 6.5 / 29.8 |
+| 2, 128 | 4.02047 / 4.54511 | +475.0 / +215.0 | +49.8 / +66.7 | +412.6 / +149.8 | 1812 / 1818 | 3.8 / 8.5 |
+| 2, 104 | 3.84081 / 4.34302 | +431.5 / +216.2 | +51.3 / +67.1 | +370.8 / +150.8 | 2001 / 1978 | 4.6 / 9.1 |
+
+The slow corner is the most sensitive: 475 ppm/mV at band 2 code 128 (3 LSB from the lane's 125 at ss),
+3.8 mV of supply for one LSB; ff the least, 215 ppm/mV and 8.5 mV. At each corner 50 to 84 ppm/mV
+come through ib_dac; the rest moves with the corner. The review's split (bias_gen and idac against the
+ring) reads -1173 to -1528 and +1309 to +2159 ppm/mV at ss and ff, with cross terms of +164 to +277.
 
 At the lane's point the ring moves 292 ppm a mV of supply: 7.2 mV move it one DAC LSB, and the
 specification's supply tolerance (5 % either way, 35 mV) about 1 % by the linear figure (not run
@@ -1286,7 +1299,7 @@ moves by under 0.04 % between codes, and a step whose bits mostly rise kicks it 
 moving every word (127 <-> 128) the CTLE's bias takes a kick of up to 0.68 / 1.23 / 0.43 % each
 word (the 128 -> 127 step's, which is back within 0.2 % by 1.42 ns at ss), and its mean stays within 0.004 % of the static
 value. The slow corner is the worst: 2.30 % and 4.63 mV from 0 to 255, back within 0.2 % by 1.85
-ns, and 1.22 % from 128 to 127, the design review's figures (2.3 %, 4.6 mV, 1.9 ns; 1.2 %). What a 0.7 % kick of the CTLE's tails does to the
+ns, and 1.22 % from 128 to 127, the design review's figures (2.3 %, 4.6 mV, 1.9 ns; 1.2 %). What a kick of 0.4 to 1.2 % a word in the CTLE's tails does to the
 eye was not run: the lane runs static codes.
 
 ### The slice's current by block

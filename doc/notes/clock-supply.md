@@ -42,6 +42,9 @@ runs were not made; the ring bench's own settling check (T_RUN_BAND_S in skacq.r
 window's frequency within 0.008 %, 80 ppm, of a later window's, i.e. up to about 6 ppm/mV on the
 two-sided figure and 11 ppm/mV on a one-sided one.
 
-Not run: ss and ff on this commit (see the datasheet's section for the runs that were made), and
-any supply step other than 1 %. Nothing here was changed in a cell: the sensitivity at the lane's
+Then `make supply CORNER=ss` on 2ea4407 (834 CPU s) and `CORNER=ff` on bd0a0ee (763 CPU s), the
+module the same: at band 2 code 128, 475 ppm/mV at ss (3.8 mV a LSB) and 215 at ff (8.5 mV);
+through ib_dac 50 and 67 ppm/mV; the review's split again ten times the whole with cross terms of
++164 to +277 ppm/mV (the datasheet's section on supply sensitivity has every point). Not run: any
+supply step other than 1 %, and the loops with the supply moving. Nothing here was changed in a cell: the sensitivity at the lane's
 point stays 292 ppm/mV, about a DAC LSB for 7 mV of supply, which the phase loop must track.
