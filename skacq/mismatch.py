@@ -6,6 +6,8 @@ of bias_gen, of idac and of the ring's four ring_stage, and prints
     idac_dnl_min_lsb   the smallest DNL of the DAC over every code and DAC seed (LSB)
     idac_dnl_max_lsb   the largest (LSB)
     idac_seeds         the DAC seeds behind them (DAC_SEEDS, at least 50)
+    ib_ctle_sigma_pct  the spread (sigma, n - 1) of bias_gen's ib_ctle over the DAC seeds, as % of its mean
+    ib_lim_sigma_pct   the same of ib_lim
     ring_fmax_ghz      the lowest over the ring seeds of each seed's highest band end (band 2 code 255, GHz)
     ring_fmin_ghz      the highest over the ring seeds of each seed's lowest band end (band 0 code 0, GHz)
     ring_overlap_pct   the smallest over the ring seeds of each seed's smallest overlap of neighbouring
@@ -16,9 +18,11 @@ and, for the designer, the worst seed and code of each DNL figure (idac_dnl_min_
 idac_dnl_min_code, idac_dnl_max_seed, idac_dnl_max_code), the seeds whose DAC has a falling step
 (idac_falling_seeds: a DNL under -1 LSB) and that miss either DNL row (idac_failing_seeds), the
 spread of the tail current over the DAC seeds at codes 0, 128 and 255 (idac_tail_cCODE_ua, the
-mean, and idac_tail_cCODE_sigma_pct, its standard deviation as a share of it), the worst ring seed
-of each ring figure (ring_fmax_seed, ring_fmin_seed, ring_overlap_seed), each seed's DNL ends
-and band ends on stderr, and the CPU seconds of the DAC part and of the ring part. Stages go to
+mean, and idac_tail_cCODE_sigma_pct, its standard deviation as a share of it), the bias currents'
+means (ib_ctle_mean_ua, ib_lim_mean_ua), the seed furthest from each mean (ib_ctle_worst_seed,
+ib_lim_worst_seed) and the seeds behind them (bias_seeds), the worst ring seed of each ring figure
+(ring_fmax_seed, ring_fmin_seed, ring_overlap_seed), each seed's DNL ends, bias currents and band
+ends on stderr, and the CPU seconds of the DAC part, of the bias part and of the ring part. Stages go to
 stderr. The cells are $SIGNOFF_NETLIST's under signoff, else spice/*.sp; the ring level is
 spice/ring.sp; the corner is $SIGNOFF_HEADER / $SIGNOFF_CORNER (skacq.spice.header).
 
@@ -31,8 +35,24 @@ seed's draws are reproducible, are independent between cells, and do not depend 
 run or on the other cells' devices. The DAC of ring seed k is DAC seed k's copy, the same draw.
 clk_buf stays nominal: it takes the ring's phases after the frequency is set (its input is
 AC-coupled and self-biased, spice/clk_buf.sp), so its mismatch moves duty and phase, not the band
-ends that the rows hold; and the bench reference and the bench diodes on ib_ctle and ib_lim are
-the bench's, not the IP's.
+ends that the rows hold; and the bench reference is the bench's, not the IP's. The loads of
+ib_ctle and ib_lim are the slice's: the input diodes of ctle and din_buf (NB of each, picked out by
+the port ib, load_lines), each with seed k's draw of its cell (streams 3 and 4), so that the pin
+levels that the mirrors' outputs see move with the diodes' own mismatch as in the slice.
+
+The bias rows (bias_ctle_seeds, bias_lim_seeds: "the spread (sigma) of each mirror's output
+current over the DAC's seeds, as a share of the mean"): in each DAC deck the seed's bias_gen
+sources ib_ctle and ib_lim through 0 V ammeters (Vmc_s<k>, Vml_s<k>) into those diodes; the
+currents are read at code 0 of the DAC table (they share no node with the code lines; read_bias),
+and ib_*_sigma_pct = 100 x std(n - 1) / mean over the seeds (bias_figures). Where a locked row
+judges them and no DAC row does (bias_needed, dac_needed), the bias part runs alone: each seed's
+DAC deck at code 0 only, one op a seed (run_bias), the cheapest run of the same operating points.
+A seed whose op fails there, or whose current is not positive, gives BIAS_FAILED_PCT for the
+figure and the bench says which seed on stderr; in the DAC part a seed whose codes no method
+converges fails the whole bench (read_dac_table), as before. The ring level's instance of a stage
+with a multiplier (m=) is refused (ring_copy), not split into copies: its parallel stages would
+share one draw. A sigma_vt_fin that is not positive fails the bench (skacq.seeds refuses it: at 0
+every copy would be the nominal cell).
 
 The DAC's steps (dac_deck, over DAC_SEEDS seeds): "the DAC's output current into the ring's tails
 at every code; an LSB is that seed's own mean step, (I(255) - I(0)) / 255" (the specification's
@@ -122,8 +142,14 @@ RING_SEEDS = 10
 """Ring seeds of the bench (at least 10): seeds 0 .. RING_SEEDS - 1, each with its DAC seed's copies."""
 CELLS = ("bias_gen", "idac", "ring_stage")
 """The cells that get mismatch; clk_buf stays nominal (the module's docstring says why)."""
-STREAMS = {"bias_gen": 1, "idac": 2}
-"""Stream j of seed k (default_rng([SEED, k, j])) that each cell's copy draws from."""
+LOADS = {"ib_ctle": "ctle", "ib_lim": "din_buf"}
+"""The cell that each of bias_gen's front-end outputs feeds in the slice, whose input diode (the
+devices on its port LOAD_PORT: load_lines) loads that output in the DAC decks, with its own draw."""
+LOAD_PORT = "ib"
+"""The port of ctle and din_buf that takes its bias current."""
+STREAMS = {"bias_gen": 1, "idac": 2, "ctle": 3, "din_buf": 4}
+"""Stream j of seed k (default_rng([SEED, k, j])) that each cell's copy draws from (ctle and din_buf:
+the draw of the whole cell, of which the bench takes the input diode's)."""
 STAGE_STREAM = 10
 """Ring stage i (1 .. 4) of seed k draws stream STAGE_STREAM + i."""
 BITS = ring.BITS
@@ -186,6 +212,11 @@ RING_FIGURES = {"ring_fmax_ghz": [(2, 255)], "ring_fmin_ghz": [(0, 0)],
 """The (band, code) runs that each ring figure needs."""
 TAIL_CODES = (0, 128, 255)
 """Codes at which the bench prints the spread of the tail current over the DAC seeds."""
+BIAS_FIGURES = {"ib_ctle_sigma_pct": "ictle", "ib_lim_sigma_pct": "ilim"}
+"""The bias rows' figures and the DAC table's column (<column>_s<k>, A) that each is read from."""
+BIAS_FAILED_PCT = 1000.0
+"""The bias figure given when a seed's operating point failed or its current is not positive: far
+over any row's limit and finite (signoff reads a figure that is not a finite number as no figure)."""
 
 
 class MismatchError(ValueError):
@@ -214,12 +245,18 @@ def instance_cell(line: str) -> str:
     return words[-1]
 
 
+_MULT = re.compile(r"(?<![\w.])m\s*=", re.I)
+"""An instance's multiplier, m= (any case, spaces allowed around =)."""
+
+
 def ring_copy(body: list[str], new_name: str, stage_names: list[str], cell: str = "ring_stage") -> str:
     """The ring level (subckt_lines(..., instances=True) of spice/ring.sp) as new_name, its
     instances of `cell` renamed in their order to stage_names (one name an instance).
 
     Raises SeedError when the level holds another subcircuit instance or a transistor (either would
-    escape the seed's draws), or when the number of stages is not len(stage_names)."""
+    escape the seed's draws), an instance with a multiplier m= (its m parallel stages would share one
+    copy's draw where each needs its own: refused, not split into m copies), or when the number of
+    stages is not len(stage_names)."""
     head = body[0].split()
     out = [" ".join([head[0], new_name] + head[2:])]
     names = list(stage_names)
@@ -227,6 +264,9 @@ def ring_copy(body: list[str], new_name: str, stage_names: list[str], cell: str 
     for line in body[1:-1]:
         c = line[0].upper()
         if c == "X":
+            if _MULT.search(line):
+                raise SeedError(f"a subcircuit instance with a multiplier, whose parallel copies would share one "
+                                f"draw: {line!r}")
             sub = instance_cell(line)
             if sub.lower() != cell.lower():
                 raise SeedError(f"the ring level instantiates {sub}, not only {cell}: {line!r}")
@@ -252,9 +292,10 @@ def stage_count(body: list[str], cell: str = "ring_stage") -> int:
 
 
 def read_bodies() -> dict[str, list[str]]:
-    """The subcircuits that get mismatch, as subckt_lines: bias_gen, idac and ring_stage from
-    $SIGNOFF_NETLIST (else spice/CELL.sp), and the ring level (spice/ring.sp)."""
-    out = {c: subckt_lines(cell_text(c), c) for c in CELLS}
+    """The subcircuits that get mismatch, as subckt_lines: bias_gen, idac and ring_stage, and ctle
+    and din_buf (whose input diodes load bias_gen's outputs: LOADS), from $SIGNOFF_NETLIST (else
+    spice/CELL.sp), and the ring level (spice/ring.sp)."""
+    out = {c: subckt_lines(cell_text(c), c) for c in (*CELLS, *LOADS.values())}
     path = ROOT / "spice" / "ring.sp"
     if not path.exists():
         raise SeedError(f"the ring level is missing: {path}")
@@ -266,7 +307,9 @@ def read_bodies() -> dict[str, list[str]]:
 class SeedCopy:
     """Seed k's copies: names {part: subcircuit} for bias_gen, idac and ring (skacq.ring's
     clock_path_deck takes them as its subckts), stages (the ring's stage copies in order), defs
-    (the SPICE text of every copy) and draws ({subcircuit: {device: delvtrand, V}})."""
+    (the SPICE text of every copy) and draws ({subcircuit: {device: delvtrand, V}}; also ctle_s<k>
+    and din_buf_s<k>, the draws of the cells whose input diodes the DAC decks take, where the bodies
+    hold them)."""
     k: int
     names: dict
     stages: list
@@ -294,6 +337,9 @@ def seed_copies(k: int, bodies: dict[str, list[str]], sigma: float) -> SeedCopy:
         draws[name] = d
         defs.append(seed_copy(bodies["ring_stage"], name, d))
     defs.append(ring_copy(bodies["ring"], names["ring"], stages))
+    for cell in LOADS.values():
+        if cell in bodies:
+            draws[f"{cell}_s{k}"] = draw_delvtrand(devices(bodies[cell]), sigma, (k, STREAMS[cell]))
     return SeedCopy(k=k, names=names, stages=stages, defs="".join(defs), draws=draws)
 
 
@@ -327,12 +373,40 @@ def tail_lines(body: list[str], draw: dict[str, float], suffix: str, drain: str,
     return out
 
 
+def load_lines(body: list[str], draw: dict[str, float], suffix: str, node: str, port: str = LOAD_PORT) -> list[str]:
+    """The input diode of ctle or din_buf (body, subckt_lines) as device lines of its own: each
+    transistor of the cell with its drain or source on `port`, which must be a diode (drain and gate
+    on port) with source and bulk on the cell's vss, renamed <name><suffix>, its drain and gate on
+    `node`, source and bulk on ground (0), with its delvtrand from the cell's draw ({device: V}).
+    Devices with only their gate on port (the cell's own mirror outputs) draw no current from it
+    and are left out.
+
+    Raises SeedError when the cell has no such port or no device on it, or when a device on it is
+    not a diode to vss (a load that the bench can't hold alone)."""
+    ports = [w.lower() for w in body[0].split()[2:]]
+    if port not in ports or "vss" not in ports:
+        raise SeedError(f"{body[0].split()[1]} has no {port} or vss port: {body[0]!r}")
+    out = []
+    for line in body[1:-1]:
+        w = line.split()
+        if w[0][0] not in "NMnm" or len(w) < 6 or port not in (w[1].lower(), w[3].lower()):
+            continue
+        if w[1].lower() != port or w[2].lower() != port or w[3].lower() != "vss" or w[4].lower() != "vss":
+            raise SeedError(f"a device on {port} that is not a diode to vss: {line!r}")
+        if w[0] not in draw:
+            raise SeedError(f"no draw for {w[0]}")
+        out.append(" ".join([w[0] + suffix, node, node, "0", "0"] + w[5:]) + f" delvtrand={draw[w[0]]:.6e}")
+    if not out:
+        raise SeedError(f"{body[0].split()[1]} has no device on {port}")
+    return out
+
+
 def deck_head(name: str, what: str, corner: str | None, copies: list[SeedCopy], codes: int, tail_v: float,
               options: str) -> list[str]:
     """The first lines of a DAC deck (dac_deck, dac_sweep_deck): its title, the corner's header, the
     cells, each seed's copies, the deck's options and the supply. MismatchError (naming the deck)
     on no seed, a count of codes outside 2 .. CODES, or a tail voltage that is not positive."""
-    if not copies or codes < 2 or codes > CODES:
+    if not copies or codes < 1 or codes > CODES:
         raise MismatchError(f"{name}: {len(copies)} seeds, {codes} codes")
     if not (math.isfinite(tail_v) and tail_v > 0):
         raise MismatchError(f"{name}: tail voltage {tail_v}")
@@ -343,16 +417,20 @@ def deck_head(name: str, what: str, corner: str | None, copies: list[SeedCopy], 
 
 def seed_lines(copies: list[SeedCopy], bodies: dict[str, list[str]], tail_v: float) -> list[str]:
     """The circuit of each seed in a DAC deck (dac_deck, dac_sweep_deck): its reference, its own
-    bias_gen with the CTLE's and limiter's outputs on 8-fin diodes, its idac on the shared code
-    lines, and its four ring-stage tails with drains held at tail_v by Vt_s<k>."""
+    bias_gen, whose ib_ctle and ib_lim feed the input diodes of ctle and din_buf (load_lines, each
+    with that seed's draw of its cell, as in the slice) through the ammeters Vmc_s<k> and Vml_s<k>
+    (0 V: their currents are the bias rows' figures), its idac on the shared code lines, and its
+    four ring-stage tails with drains held at tail_v by Vt_s<k>."""
     lines = []
     code_pins = " ".join(f"code{i}" for i in range(BITS))
     for c in copies:
         s = f"s{c.k}"
         lines += [f"* seed {c.k}", *ring.reference_source(f"iref_{s}", f"_{s}"),
                   f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.names['bias_gen']}",
-                  f"NDc_{s} ibc_{s} ibc_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
-                  f"NDl_{s} ibl_{s} ibl_{s} 0 0 nmos_lvt nfin=8 l=20n {spice.junction(8)}",
+                  f"Vmc_{s} ibc_{s} ibcd_{s} 0   $ ib_ctle into the ctle's input diode",
+                  *load_lines(bodies[LOADS["ib_ctle"]], c.draws[f"{LOADS['ib_ctle']}_s{c.k}"], f"_{s}", f"ibcd_{s}"),
+                  f"Vml_{s} ibl_{s} ibld_{s} 0   $ ib_lim into din_buf's input diode",
+                  *load_lines(bodies[LOADS["ib_lim"]], c.draws[f"{LOADS['ib_lim']}_s{c.k}"], f"_{s}", f"ibld_{s}"),
                   f"Xdac_{s} ibd_{s} {code_pins} vbn_{s} vbp_{s} vdd 0 {c.names['idac']}",
                   f"Vt_{s} tl_{s} 0 {tail_v:g}   $ the tails' drains, held at the ring's tail voltage"]
         for i, st in enumerate(c.stages, start=1):
@@ -365,10 +443,11 @@ def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[
     """One DAC deck: the seeds' copies side by side, all sharing the code sources; `codes` codes
     (0 .. codes - 1; CODES for the bench) from DC operating points in a .control loop with alter,
     each op checked; writes code, ok (1 where the op converged) and itail_s<k> (A, into seed k's
-    four tails) to `table`.
+    four tails), ictle_s<k> and ilim_s<k> (A, bias_gen_s<k>'s ib_ctle and ib_lim) to `table`; codes =
+    1 (code 0 alone) is the bias part's deck (run_bias).
 
     Per seed: the bench reference (skacq.ring.reference_source) into bias_gen_s<k>'s iref; its
-    CTLE and limiter mirrors into bench diodes (as the clock-path deck); ib_dac into idac_s<k>;
+    CTLE and limiter mirrors into the input diodes of ctle and din_buf (seed_lines); ib_dac into idac_s<k>;
     vbn on the tails of the seed's ring stage copies (tail_lines, each stage's own draw), their
     drains held at tail_v by Vt_s<k>, whose current is the DAC's output into the ring's tails."""
     lines = [*deck_head("dac_deck", "the DAC's tail current at every code", corner, copies, codes, tail_v,
@@ -379,8 +458,10 @@ def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[
     for i in range(BITS):
         bits += [f"  let b{i} = floor(c/{2 ** i}) - 2*floor(c/{2 ** (i + 1)})", f"  let v{i} = b{i}*vddv",
                  f"  alter vc{i} dc = $&v{i}"]
-    keep = [f"        let {{$keep}}.itail_s{c.k}[{{$keep}}.c] = -i(vt_s{c.k})" for c in copies]
-    vecs = " ".join(f"itail_s{c.k}" for c in copies)
+    keep = [x for c in copies for x in (f"        let {{$keep}}.itail_s{c.k}[{{$keep}}.c] = -i(vt_s{c.k})",
+                                         f"        let {{$keep}}.ictle_s{c.k}[{{$keep}}.c] = i(vmc_s{c.k})",
+                                         f"        let {{$keep}}.ilim_s{c.k}[{{$keep}}.c] = i(vml_s{c.k})")]
+    vecs = " ".join(f"{v}_s{c.k}" for c in copies for v in ("itail", "ictle", "ilim"))
     lines += [f"Vlevel level 0 {{vdd}}   $ the code lines' high level, read by the loop",
               ".control",
               "* the results live in a plot of their own ($keep); each op's plot is dropped once read.",
@@ -391,7 +472,7 @@ def dac_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[
               "let vddv = @vlevel[dc]", "setplot new", "set keep = $curplot",
               f"let code = vector({codes})   $ the plot's scale: its first vector",
               f"let ok = vector({codes})*0", f"let tries = vector({codes})*0",
-              *(f"let itail_s{c.k} = vector({codes})*0" for c in copies),
+              *(f"let {v}_s{c.k} = vector({codes})*0" for c in copies for v in ("itail", "ictle", "ilim")),
               "let m = 0", "let c = 0", f"while c < {codes}", *bits,
               "  let t = 0", "  let done = 0", "  while t < 3", "    if done = 0",
               "      let g = t", "      if t < 2", "        let g = abs(t - m)", "      end",
@@ -415,8 +496,10 @@ def dac_sweep_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str,
     deck's. Each point starts from the last one's solution, so it needs about 13 Newton
     iterations where an op from nothing needs about 100 (ngspice falls back to its whole op procedure, gmin and
     source stepping, at a point whose continuation fails). Writes code, ok (1 for each point that the
-    sweep reached) and itail_s<k> to `table`; a sweep that stops short leaves fewer rows, which
-    read_dac_table refuses."""
+    sweep reached), itail_s<k>, ictle_s<k> and ilim_s<k> to `table`; a sweep that stops short leaves fewer rows, which
+    read_dac_table refuses. MismatchError on fewer than 2 codes (a sweep needs two points)."""
+    if codes < 2:
+        raise MismatchError(f"dac_sweep_deck: {codes} codes, a sweep needs 2 or more")
     lines = [*deck_head("dac_sweep_deck", "the DAC's tail current at every code by one dc sweep", corner, copies,
                         codes, tail_v, DC_SWEEP_OPTIONS),
              "Vcode vcode 0 0   $ the code, swept 0 .. 255; each bit a bench B source on its code line",
@@ -427,9 +510,10 @@ def dac_sweep_deck(corner: str | None, copies: list[SeedCopy], bodies: dict[str,
               f"dc vcode 0 {codes - 1} 1",
               "* the table: code (the sweep's value, rounded), ok 1 at each point that the sweep reached",
               "let code = floor(v(vcode) + 0.5)", "let ok = code*0 + 1",
-              *(f"let itail_s{c.k} = -i(vt_s{c.k})" for c in copies),
+              *(x for c in copies for x in (f"let itail_s{c.k} = -i(vt_s{c.k})", f"let ictle_s{c.k} = i(vmc_s{c.k})",
+                                            f"let ilim_s{c.k} = i(vml_s{c.k})")),
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {table} code ok " + " ".join(f"itail_s{c.k}" for c in copies),
+              f"wrdata {table} code ok " + " ".join(f"{v}_s{c.k}" for c in copies for v in ("itail", "ictle", "ilim")),
               "echo skacq_run_complete", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -467,6 +551,83 @@ def dac_table(w: dict, seeds: list[int], codes: int = CODES, what: str = "DAC ta
             raise MismatchError(f"{what}: seed {k}'s currents are not {codes} finite values")
         out[k] = i
     return out
+
+
+def read_bias(path: Path, seeds: list[int], codes: int = CODES) -> dict[int, dict | None]:
+    """Each seed's bias currents from a DAC deck's table (dac_deck, dac_sweep_deck): {seed: {column:
+    current at code 0 (A)} for the columns of BIAS_FIGURES (ictle, ilim)}, or None for a seed whose
+    operating point at code 0 failed (ok 0 there: one seed a deck, so the deck's op). The bias
+    currents do not move with the code (they share no node with the code lines); code 0 is the
+    operating point of the bias part's deck (run_bias) too.
+
+    Raises MismatchError when the table is missing or garbled, has not `codes` rows from code 0,
+    lacks a seed's column, or holds a current that is not finite at a code whose op converged."""
+    try:
+        w = spice.read_wrdata(path)
+    except spice.SpiceError as e:
+        raise MismatchError(str(e)) from None
+    cols = [f"{c}_s{k}" for k in seeds for c in BIAS_FIGURES.values()]
+    for key in ["code", "ok", *cols]:
+        if key not in w:
+            raise MismatchError(f"{path}: no column {key}")
+    code = np.asarray(w["code"], dtype=float)
+    if code.shape != (codes,) or not np.array_equal(code, np.arange(codes)):
+        raise MismatchError(f"{path}: codes are not 0 .. {codes - 1} in order (shape {code.shape})")
+    if w["ok"][0] != 1:
+        return {k: None for k in seeds}
+    out = {}
+    for k in seeds:
+        out[k] = {}
+        for c in BIAS_FIGURES.values():
+            x = float(w[f"{c}_s{k}"][0])
+            if not math.isfinite(x):
+                raise MismatchError(f"{path}: seed {k}'s {c} at code 0 is {x}")
+            out[k][c] = x
+    return out
+
+
+def bias_figures(bias: dict[int, dict | None]) -> tuple[dict, list[str]]:
+    """The bias rows' figures over the DAC seeds {seed: {column: current (A)} (read_bias), or None
+    for a seed whose operating point failed}: for each figure of BIAS_FIGURES (ib_ctle_sigma_pct from
+    column ictle, ib_lim_sigma_pct from ilim) the standard deviation over the seeds (n - 1) as % of
+    their mean, and for the designer ib_<name>_mean_ua and ib_<name>_worst_seed (the seed furthest
+    from the mean; the first in order on a tie); bias_seeds, the seeds behind them. Returns the
+    figures and what it saw (a line each).
+
+    A seed with no operating point, or a current that is not positive (a mirror that is off or
+    reversed), gives BIAS_FAILED_PCT for the figure (it fails its row; no mean or worst seed then).
+    Raises MismatchError on fewer than 2 seeds, or a seed whose currents lack a column or are not
+    finite numbers."""
+    if len(bias) < 2:
+        raise MismatchError(f"bias_figures: {len(bias)} seeds, need 2 or more")
+    out, said = {}, []
+    for fig, col in BIAS_FIGURES.items():
+        stem = fig.rsplit("_sigma_pct", 1)[0]
+        vals, bad = {}, []
+        for k, d in bias.items():
+            if d is None:
+                bad.append(f"seed {k}: no operating point")
+                continue
+            if col not in d:
+                raise MismatchError(f"bias_figures: seed {k} has no {col}")
+            x = d[col]
+            if isinstance(x, bool) or not isinstance(x, (int, float, np.floating)) or not math.isfinite(x):
+                raise MismatchError(f"bias_figures: seed {k}'s {col} = {x!r}")
+            if x <= 0:
+                bad.append(f"seed {k}: {col} {x * 1e6:.4g} uA, not positive")
+            vals[k] = float(x)
+        if bad:
+            out[fig] = BIAS_FAILED_PCT
+            said += [f"{fig}: {b}" for b in bad]
+            continue
+        x = np.array(list(vals.values()))
+        mean = float(x.mean())
+        out[fig] = float(100 * x.std(ddof=1) / mean)
+        out[f"{stem}_mean_ua"] = mean * 1e6
+        dev = np.abs(x - mean)
+        out[f"{stem}_worst_seed"] = list(vals)[int(np.argmax(dev))]
+    out["bias_seeds"] = len(bias)
+    return out, said
 
 
 def dnl(i_a) -> tuple[np.ndarray, float]:
@@ -545,16 +706,20 @@ a code (dac_deck)."""
 
 
 def run_dac(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[str]], folder: Path, jobs: int,
-            per_deck: int = SEEDS_PER_DECK, tail_v: float = TAIL_V, method: str = "sweep") -> dict[int, np.ndarray]:
+            per_deck: int = SEEDS_PER_DECK, tail_v: float = TAIL_V, method: str = "sweep", with_bias: bool = False):
     """The DAC decks: per_deck seeds a deck (SEEDS_PER_DECK), `jobs` decks side by side, each in
     folder/g<j>. method "sweep": dac_sweep_deck, and a deck whose sweep fails or stops short (an
     ngspice error, a table with codes missing) runs again as dac_deck's op a code in folder/g<j>/op,
     which the bench says on stderr; "op": dac_deck alone. Returns {seed: tail current at every code
-    (A)}."""
+    (A)}, and with with_bias also {seed: read_bias' currents} from the same tables (the bias rows'
+    operating points are the DAC's at code 0)."""
     if method not in DAC_METHODS:
         raise MismatchError(f"run_dac: method {method!r}, not one of {DAC_METHODS}")
     per_deck = max(1, per_deck)
     groups = [copies[j:j + per_deck] for j in range(0, len(copies), per_deck)]
+
+    def tables(j, f, t):
+        return (t, read_bias(f / "dac.txt", [c.k for c in groups[j]])) if with_bias else (t, {})
 
     def op(j, f):
         spice.run(dac_deck(corner, groups[j], bodies, tail_v=tail_v), f, "dac", tolerate=OP_FAILED)
@@ -562,7 +727,7 @@ def run_dac(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[s
         if retried:
             stage(f"DAC seeds {', '.join(str(c.k) for c in groups[j])}: {retried} of {CODES} codes took a second "
                   f"or third try of OP_LADDER ({f})")
-        return t
+        return tables(j, f, t)
 
     def one(j):
         f = Path(folder) / f"g{j}"
@@ -570,16 +735,40 @@ def run_dac(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[s
             return op(j, f)
         try:
             spice.run(dac_sweep_deck(corner, groups[j], bodies, tail_v=tail_v), f, "dac")
-            return read_dac_table(f / "dac.txt", [c.k for c in groups[j]])[0]
+            return tables(j, f, read_dac_table(f / "dac.txt", [c.k for c in groups[j]])[0])
         except (spice.SpiceError, MismatchError) as e:
             stage(f"DAC seeds {', '.join(str(c.k) for c in groups[j])}: the dc sweep failed ({e}); "
                   f"one op a code in its place ({f / 'op'})")
             return op(j, f / "op")
-    out = {}
+    out, bias = {}, {}
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(groups)))) as ex:
-        for r in ex.map(one, range(len(groups))):
+        for t, b in ex.map(one, range(len(groups))):
+            out.update(t)
+            bias.update(b)
+    t = {c.k: out[c.k] for c in copies}
+    return (t, {c.k: bias[c.k] for c in copies}) if with_bias else t
+
+
+def run_bias(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[str]], folder: Path, jobs: int,
+             tail_v: float = TAIL_V) -> dict[int, dict | None]:
+    """The bias part alone, where the bias rows are judged and no DAC row is: each seed's DAC deck at
+    code 0 alone (dac_deck with codes = 1: one op, tried by OP_LADDER), one seed a deck in
+    folder/s<k>, `jobs` side by side. Returns read_bias' {seed: currents, or None}: a seed whose op
+    failed, or whose simulation failed (SpiceError, said on stderr), is None, which bias_figures
+    turns into a failing figure."""
+    def one(c):
+        f = Path(folder) / f"s{c.k}"
+        try:
+            spice.run(dac_deck(corner, [c], bodies, codes=1, tail_v=tail_v), f, "bias", tolerate=OP_FAILED)
+            return read_bias(f / "dac.txt", [c.k], codes=1)
+        except spice.SpiceError as e:
+            stage(f"bias seed {c.k}: the simulation failed ({e})")
+            return {c.k: None}
+    out = {}
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
+        for r in ex.map(one, copies):
             out.update(r)
-    return {c.k: out[c.k] for c in copies}
+    return out
 
 
 # ---------------------------------------------------------------------------------------------
@@ -652,10 +841,19 @@ def figures_at(corner: str, limits: Path = spice.LIMITS, env=None) -> list[str]:
 
 
 def dac_needed(corner: str, limits: Path = spice.LIMITS, env=None) -> bool:
-    """Whether a locked row judges a figure of the DAC part at this run: any figure of this bench
-    that is not the ring part's (RING_FIGURES and ring_seeds). At ss 100 C only band 0's bottom is
-    judged (ring_low_third_band_seeds_hot), so the DAC part does not run there."""
-    return any(n not in RING_FIGURES and n != "ring_seeds" for n in figures_held(corner, limits, env))
+    """Whether a locked row judges a figure of the DAC's steps at this run: any figure of this bench
+    that is neither the ring part's (RING_FIGURES and ring_seeds) nor the bias part's (BIAS_FIGURES
+    and bias_seeds). At ss 100 C only band 0's bottom is judged (ring_low_third_band_seeds_hot), so
+    the DAC part does not run there."""
+    return any(n not in RING_FIGURES and n != "ring_seeds" and n not in BIAS_FIGURES and n != "bias_seeds"
+               for n in figures_held(corner, limits, env))
+
+
+def bias_needed(corner: str, limits: Path = spice.LIMITS, env=None) -> bool:
+    """Whether a locked row judges a bias figure (BIAS_FIGURES) at this run. Where the DAC part runs,
+    its tables give them (the same operating points, code 0); where it does not, the bias part
+    (run_bias, one op a seed) runs for them alone."""
+    return any(n in BIAS_FIGURES for n in figures_held(corner, limits, env))
 
 
 def ring_points(names) -> list[tuple[int, int]]:
@@ -806,14 +1004,16 @@ def main(argv=None) -> int:
               + ", ".join(f"{c} {len(devices(bodies[c]))}" for c in CELLS)
               + f"; {len(copies[0].stages)} ring stages a seed; runs in {folder}")
         ring_names = [] if a.dac_only else (list(RING_FIGURES) if a.ring_runs == "all" else figures_at(name))
-        run_dac_part = a.dac_only or a.ring_runs == "all" or dac_needed(name) or not ring_names
-        dac, spread, cpu_dac = {}, {}, 0.0
+        want_bias = bias_needed(name)
+        run_dac_part = a.dac_only or a.ring_runs == "all" or dac_needed(name) or not (ring_names or want_bias)
+        dac, spread, cpu_dac, bias, cpu_bias = {}, {}, 0.0, None, 0.0
         if run_dac_part:
             stage(f"DAC part: {a.seeds} seeds, {CODES} codes, {a.seeds_per_deck} seeds a deck, {a.jobs} decks "
-                  f"side by side, the tails held at {a.tail_v:g} V, by {a.dac_method}")
+                  f"side by side, the tails held at {a.tail_v:g} V, by {a.dac_method}; the bias rows' currents "
+                  f"from the same tables at code 0")
             cpu0 = _cpu()
-            tables = run_dac(a.corner, copies[:a.seeds], bodies, folder / "dac", a.jobs, a.seeds_per_deck,
-                             a.tail_v, a.dac_method)
+            tables, bias = run_dac(a.corner, copies[:a.seeds], bodies, folder / "dac", a.jobs, a.seeds_per_deck,
+                                   a.tail_v, a.dac_method, with_bias=True)
             cpu_dac = _cpu() - cpu0
             dac = dnl_figures(tables)
             spread = tail_spread(tables)
@@ -826,6 +1026,21 @@ def main(argv=None) -> int:
         else:
             stage(f"DAC part: no locked row judges a DAC figure of this bench at this run ({name}, "
                   f"{run_conditions(name)}); not run")
+            if want_bias:
+                stage(f"bias part: {a.seeds} seeds, one op a seed at code 0 (the DAC deck's circuit), "
+                      f"{a.jobs} side by side")
+                cpu0 = _cpu()
+                bias = run_bias(a.corner, copies[:a.seeds], bodies, folder / "bias", a.jobs, a.tail_v)
+                cpu_bias = _cpu() - cpu0
+                stage(f"bias part done: {cpu_bias:.0f} CPU s")
+        bfig = {}
+        if bias is not None:
+            bfig, said = bias_figures(bias)
+            for k, d in bias.items():
+                print(f"# bias seed {k}: " + ("no operating point" if d is None else
+                      f"ib_ctle {d['ictle'] * 1e6:.3f} uA, ib_lim {d['ilim'] * 1e6:.3f} uA"), file=sys.stderr)
+            for line in said:
+                stage(f"bias: {line}")
         rfig, cpu_ring = {}, 0.0
         if ring_names:
             pts = ring_points(ring_names)
@@ -850,9 +1065,9 @@ def main(argv=None) -> int:
     print(f"# skacq mismatch bench at {name}, runs in {folder}")
     print(f"# law: delvtrand = z sigma_vt_fin / sqrt(nfin nf m), sigma_vt_fin = {sigma * 1e3:g} mV, z from "
           f"numpy default_rng([{SEED}, k, j]); clk_buf nominal")
-    for k, v in {**dac, **spread, **rfig}.items():
+    for k, v in {**dac, **spread, **bfig, **rfig}.items():
         print(f"{k} = {_fmt(v)}")
-    print(f"# CPU s of simulation: DAC part {cpu_dac:.0f}, ring part {cpu_ring:.0f}")
+    print(f"# CPU s of simulation: DAC part {cpu_dac:.0f}, bias part {cpu_bias:.0f}, ring part {cpu_ring:.0f}")
     return 0
 
 

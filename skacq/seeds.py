@@ -158,9 +158,13 @@ def draw_delvtrand(devs: dict[str, int], sigma_vt_fin: float, k, seed: int = SEE
     """Seed k's threshold shifts (V): z_i sigma_vt_fin / sqrt(fins_i), z from default_rng([seed, k])
     in the order of devs. k is a whole number (one stream a seed, as the sampler bench draws) or a
     tuple of them, (k, j): default_rng([seed, k, j]), stream j of seed k, for a bench that gives
-    several cells of one seed their own independent draws."""
-    if not (math.isfinite(sigma_vt_fin) and sigma_vt_fin >= 0):
-        raise SeedError(f"sigma_vt_fin = {sigma_vt_fin}")
+    several cells of one seed their own independent draws.
+
+    Raises SeedError on a sigma_vt_fin that is not a positive finite number: at 0 every copy would be
+    the nominal cell, and a bench would hold its rows on nominal copies as if they were seeds."""
+    if not (isinstance(sigma_vt_fin, (int, float, np.floating)) and math.isfinite(sigma_vt_fin)
+            and sigma_vt_fin > 0):
+        raise SeedError(f"sigma_vt_fin = {sigma_vt_fin!r}: the law needs a positive threshold sigma")
     key = [seed, *k] if isinstance(k, tuple) else [seed, k]
     if not all(isinstance(x, (int, np.integer)) and x >= 0 for x in key):
         raise SeedError(f"a seed's stream must be whole numbers of at least 0: {k!r}")
@@ -177,10 +181,21 @@ def cell_text(cell: str) -> str:
 
 
 def sigma_vt_fin(corner: str | None) -> float:
-    """The corner's sigma_vt_fin (V): $SIGNOFF_SIGMA_VT_FIN under signoff, else the header's .param."""
+    """The corner's sigma_vt_fin (V): $SIGNOFF_SIGMA_VT_FIN under signoff, else the header's .param.
+
+    Raises SeedError when the header gives it other than once, or when the value read is not a
+    number, not finite, or not positive (a run at 0 would measure nominal copies as seeds)."""
     if corner is None and os.environ.get("SIGNOFF_SIGMA_VT_FIN"):
-        return float(os.environ["SIGNOFF_SIGMA_VT_FIN"])
-    m = re.findall(r"^\s*\.param\s+sigma_vt_fin\s*=\s*([-+0-9.eE]+)\s*$", spice.header(corner), re.M | re.I)
-    if len(m) != 1:
-        raise SeedError(f"the corner's header gives sigma_vt_fin {len(m)} times")
-    return float(m[0])
+        text, where = os.environ["SIGNOFF_SIGMA_VT_FIN"], "$SIGNOFF_SIGMA_VT_FIN"
+    else:
+        m = re.findall(r"^\s*\.param\s+sigma_vt_fin\s*=\s*(\S+)\s*$", spice.header(corner), re.M | re.I)
+        if len(m) != 1:
+            raise SeedError(f"the corner's header gives sigma_vt_fin {len(m)} times")
+        text, where = m[0], "the corner's header"
+    try:
+        v = float(text)
+    except ValueError:
+        raise SeedError(f"{where}: sigma_vt_fin = {text!r} is not a number") from None
+    if not (math.isfinite(v) and v > 0):
+        raise SeedError(f"{where}: sigma_vt_fin = {text!r}: the law needs a positive threshold sigma")
+    return v

@@ -252,7 +252,8 @@ def test_the_project_cells_give_each_seed_its_copies():
     b = mm.read_bodies()
     c = mm.seed_copies(0, b, 0.025)
     assert len(c.stages) == 4
-    assert set(c.draws) == {"bias_gen_s0", "idac_s0", *c.stages}
+    assert set(c.draws) == {"bias_gen_s0", "idac_s0", "ctle_s0", "din_buf_s0", *c.stages}
+    assert set(c.draws["ctle_s0"]) == set(devices(b["ctle"])) and set(c.draws["din_buf_s0"]) == set(devices(b["din_buf"]))
     assert set(c.draws["idac_s0"]) == set(devices(b["idac"]))
     tails = mm.tail_lines(b["ring_stage"], c.draws[c.stages[0]], "_s0_1", "tl", "vbn")
     assert len(tails) >= 1
@@ -488,3 +489,283 @@ def test_a_row_holds_at_its_own_point_only():
     assert mm.row_holds(at, "ss", c, {**own, "temp": 100.0}, own) and mm.row_holds(at, "ss", c, {**own, "temp": 25.0}, own)
     assert not mm.row_holds(at, "ff", c, {**own, "temp": 100.0}, own)
     assert not mm.row_holds(at, "ss", c, {"temp": 100.0, "vdd": 0.7}, own)      # another supply than the corner's
+
+
+# ---- repairs: a multiplied stage, the op deck, the op table ---------------------------------
+
+def test_the_ring_level_copy_refuses_a_stage_with_a_multiplier():
+    # m=2 would make two parallel stages of one copy's draw: refused, whatever the case of m
+    for m in ("m=2", "M=2", "m = 2"):
+        b = subckt_lines(RING.replace("ring_stage   $ stage 1", f"ring_stage {m}"), "ring", instances=True)
+        with pytest.raises(SeedError, match="multiplier"):
+            mm.ring_copy(b, "r", ["a", "b"])
+    # another instance parameter is kept as it is, and the stage still renamed
+    b = subckt_lines(RING.replace("ring_stage   $ stage 1", "ring_stage mult=2"), "ring", instances=True)
+    x = [l for l in mm.ring_copy(b, "r", ["a", "b"]).splitlines() if l.startswith("X1")][0]
+    assert x.split()[-2:] == ["a", "mult=2"]
+
+
+def _op_deck(codes=mm.CODES, **kw):
+    b = mm.read_bodies()
+    return mm.dac_deck("tt", [mm.seed_copies(3, b, 0.025)], b, codes=codes, **kw), b
+
+
+def _loop_bits(deck: str, c: int) -> list[int]:
+    """The bits that the op deck's loop gives code c (its `let b<i> = ...` lines, evaluated)."""
+    out = {}
+    for line in deck.splitlines():
+        line = line.strip()
+        if line.startswith("let b") and "floor" in line:
+            name, expr = line[4:].split(" = ", 1)
+            out[int(name[1:])] = eval(expr.replace("floor", "math.floor").replace("c/", f"{c}/"), {"math": math})
+    assert sorted(out) == list(range(mm.BITS))
+    return [out[i] for i in range(mm.BITS)]
+
+
+def test_the_op_deck_sets_each_code_lsb_first_and_keeps_every_seed_s_currents():
+    deck, b = _op_deck()
+    for c in (0, 1, 2, 127, 128, 200, 255):
+        bits = _loop_bits(deck, c)
+        assert all(x in (0, 1) for x in bits) and sum(x << i for i, x in enumerate(bits)) == c
+    assert _loop_bits(deck, 1) == [1] + [0] * 7 and _loop_bits(deck, 128) == [0] * 7 + [1]
+    lines = deck.splitlines()
+    assert f"while c < {mm.CODES}" in lines and "reltol=1e-5" in deck and deck.rstrip().endswith(".end")
+    assert sum(l.startswith("Vc") for l in lines) == mm.BITS and sum(l.startswith("Rc") for l in lines) == mm.BITS
+    assert all(f"        {o}" in lines for o in mm.OP_LADDER)
+    assert "        let {$keep}.itail_s3[{$keep}.c] = -i(vt_s3)" in lines
+    assert "        let {$keep}.ictle_s3[{$keep}.c] = i(vmc_s3)" in lines
+    assert "        let {$keep}.ilim_s3[{$keep}.c] = i(vml_s3)" in lines
+    assert "wrdata dac.txt ok tries itail_s3 ictle_s3 ilim_s3" in lines
+    # the seed's circuit: its copies, the two input diodes behind their ammeters with their draws
+    c = mm.seed_copies(3, b, 0.025)
+    assert "Xbias_s3 iref_s3 ibc_s3 ibl_s3 ibd_s3 vdd 0 bias_gen_s3" in lines
+    assert any(l.startswith("Vmc_s3 ibc_s3 ibcd_s3 0") for l in lines)
+    assert any(l.startswith("Vml_s3 ibl_s3 ibld_s3 0") for l in lines)
+    nb_c = [l for l in lines if l.startswith("NB_s3 ibcd_s3")]
+    nb_l = [l for l in lines if l.startswith("NB_s3 ibld_s3")]
+    assert len(nb_c) == 1 and nb_c[0].endswith(f"delvtrand={c.draws['ctle_s3']['NB']:.6e}")
+    assert len(nb_l) == 1 and nb_l[0].endswith(f"delvtrand={c.draws['din_buf_s3']['NB']:.6e}")
+    assert c.draws["ctle_s3"]["NB"] != c.draws["din_buf_s3"]["NB"]           # each cell its own stream
+    assert sum(l.startswith("NT") and "_s3_" in l for l in lines) >= 4      # the four stages' tails
+    # code 0 alone is the bias part's deck; no codes, too many, a bad hold or no seed are refused
+    one, _ = _op_deck(codes=1)
+    assert "while c < 1" in one.splitlines()
+    for bad in (dict(codes=0), dict(codes=mm.CODES + 1), dict(tail_v=-0.1), dict(tail_v=float("inf"))):
+        with pytest.raises(mm.MismatchError):
+            _op_deck(**bad)
+    with pytest.raises(mm.MismatchError):
+        mm.dac_deck("tt", [], b)
+
+
+def _write_op_table(path, n=N, tries=None, ok=None, cols=("ok", "tries", "itail_s0", "ictle_s0", "ilim_s0"),
+                    bad=None):
+    rows = []
+    for c in range(n):
+        vals = {"code": float(c), "ok": 1.0 if ok is None else ok[c], "tries": 1.0 if tries is None else tries[c],
+                "itail_s0": 40e-6 + 0.2e-6 * c, "ictle_s0": 40.5e-6, "ilim_s0": 20.25e-6}
+        if bad and c == bad[0]:
+            vals[bad[1]] = "x"
+        rows.append(" ".join([f"{float(c):.10e}"] + [v if isinstance(v, str) else f"{v:.10e}"
+                                                     for v in (vals[k] for k in cols)]))
+    path.write_text("code " + " ".join(cols) + "\n" + "\n".join(rows) + "\n")
+
+
+def test_the_op_table_counts_the_codes_that_took_another_try_and_refuses_a_failed_or_garbled_one(tmp_path):
+    tries = np.ones(N)
+    tries[[5, 77, 200]] = [2, 3, 2]
+    p = tmp_path / "op.txt"
+    _write_op_table(p, tries=tries)
+    t, retried = mm.read_dac_table(p, [0])
+    assert retried == 3 and mm.dnl(t[0])[1] == pytest.approx(0.2e-6, rel=1e-9)
+    assert t[0][255] == pytest.approx(40e-6 + 51e-6, rel=1e-9)
+    for name, kw in (("failed", dict(ok=np.where(np.arange(N) == 9, 0.0, 1.0))),
+                     ("garbled", dict(bad=(30, "itail_s0"))),
+                     ("short", dict(n=255)),
+                     ("nocol", dict(cols=("ok", "tries")))):
+        q = tmp_path / f"{name}.txt"
+        _write_op_table(q, **kw)
+        with pytest.raises(mm.MismatchError):
+            mm.read_dac_table(q, [0])
+    with pytest.raises(mm.MismatchError, match="itail_s1"):
+        mm.read_dac_table(p, [0, 1])
+
+
+# ---- the bias rows: each seed's bias_gen into the ctle's and din_buf's input diodes ----------
+
+FRONT = """.subckt ctle inp inn outp outn ib vdd vss
+NB ib ib vss vss nmos_lvt nfin=8 l=20n
+NT1 sa ib vss vss nmos_lvt nfin=60 l=20n
+NM1 outn inp sa vss nmos_lvt nfin=72 l=20n
+.ends ctle
+"""
+
+
+def test_the_input_diode_comes_out_of_its_cell_with_its_draw_and_the_mirror_outputs_stay_out():
+    body = subckt_lines(FRONT, "ctle")
+    d = {"NB": 1.5e-3, "NT1": -2e-3, "NM1": 4e-3}
+    lines = mm.load_lines(body, d, "_s7", "ibcd_s7")
+    assert lines == ["NB_s7 ibcd_s7 ibcd_s7 0 0 nmos_lvt nfin=8 l=20n delvtrand=1.500000e-03"]
+    for bad, what in ((FRONT.replace("NM1 outn inp sa", "NM1 ib inp sa"), "not a diode"),          # a drain on ib
+                      (FRONT.replace("NB ib ib vss vss", "NB ib ib src vss"), "not a diode"),      # a diode off vss
+                      (FRONT.replace("NB ib ib vss vss", "NB nb ib vss vss"), "no device on ib")):  # no load at all
+        b = subckt_lines(bad, "ctle")
+        with pytest.raises(SeedError, match=what):
+            mm.load_lines(b, {n: 0.0 for n in devices(b)}, "_x", "n")
+    with pytest.raises(SeedError, match="no draw"):
+        mm.load_lines(body, {"NT1": 0.0}, "_x", "n")
+    with pytest.raises(SeedError, match="port"):
+        mm.load_lines(subckt_lines(FRONT.replace(" ib vdd vss", " ibx vdd vss"), "ctle"), d, "_x", "n")
+    # the project's cells: one diode each, on port ib
+    b = mm.read_bodies()
+    for cell in ("ctle", "din_buf"):
+        got = mm.load_lines(b[cell], {n: 0.0 for n in devices(b[cell])}, "_s0", "n0")
+        assert len(got) == 1 and got[0].split()[1:5] == ["n0", "n0", "0", "0"]
+
+
+def _bias(vals_c, vals_l):
+    return {k: {"ictle": c, "ilim": l} for k, (c, l) in enumerate(zip(vals_c, vals_l))}
+
+
+def test_the_bias_spread_is_the_relative_sigma_over_the_seeds():
+    f, said = mm.bias_figures(_bias([38e-6, 42e-6], [20e-6, 20.5e-6]))
+    assert said == [] and f["bias_seeds"] == 2
+    assert f["ib_ctle_sigma_pct"] == pytest.approx(100 * math.sqrt(8) / 40, rel=1e-9)        # 7.07 %
+    assert f["ib_ctle_mean_ua"] == pytest.approx(40.0)
+    assert f["ib_lim_sigma_pct"] == pytest.approx(100 * 0.25 * math.sqrt(2) / 20.25, rel=1e-9)
+    # twice the spread reads twice the sigma; the sigma is sample sigma (n - 1) of five seeds
+    x = np.array([40.0, 41.0, 39.0, 40.5, 39.5]) * 1e-6
+    one = mm.bias_figures(_bias(x, x / 2))[0]
+    two = mm.bias_figures(_bias(40e-6 + 2 * (x - 40e-6), x / 2))[0]
+    assert two["ib_ctle_sigma_pct"] == pytest.approx(2 * one["ib_ctle_sigma_pct"], rel=1e-9)
+    assert one["ib_ctle_sigma_pct"] == pytest.approx(100 * np.std(x, ddof=1) / 40e-6, rel=1e-9)   # 1.98 %
+    assert one["ib_lim_sigma_pct"] == pytest.approx(one["ib_ctle_sigma_pct"], rel=1e-9)
+    # the seed furthest from the mean, in both orders
+    assert mm.bias_figures(_bias([40e-6, 40e-6, 46e-6, 39e-6], [20e-6] * 4))[0]["ib_ctle_worst_seed"] == 2
+    assert mm.bias_figures(_bias([46e-6, 40e-6, 40e-6, 39e-6], [20e-6] * 4))[0]["ib_ctle_worst_seed"] == 0
+
+
+def test_a_seed_with_no_operating_point_or_a_dead_mirror_fails_its_row_and_garbled_currents_fail_the_bench():
+    b = _bias([40e-6, 41e-6, 39e-6], [20e-6, 20e-6, 21e-6])
+    f, said = mm.bias_figures({**b, 1: None})
+    assert f["ib_ctle_sigma_pct"] == f["ib_lim_sigma_pct"] == mm.BIAS_FAILED_PCT > 3
+    assert any("seed 1" in s for s in said)
+    f, said = mm.bias_figures({**b, 2: {"ictle": 40e-6, "ilim": -1e-9}})
+    assert f["ib_lim_sigma_pct"] == mm.BIAS_FAILED_PCT and f["ib_ctle_sigma_pct"] < 3
+    for bad in ({**b, 0: {"ictle": 40e-6}}, {**b, 0: {"ictle": float("nan"), "ilim": 20e-6}},
+                {**b, 0: {"ictle": "40u", "ilim": 20e-6}}, {0: b[0]}, {}):
+        with pytest.raises(mm.MismatchError):
+            mm.bias_figures(bad)
+
+
+def test_the_bias_currents_are_read_at_code_0_of_the_dac_table(tmp_path):
+    p = tmp_path / "op.txt"
+    _write_op_table(p)
+    assert mm.read_bias(p, [0]) == {0: {"ictle": pytest.approx(40.5e-6), "ilim": pytest.approx(20.25e-6)}}
+    q = tmp_path / "one.txt"
+    _write_op_table(q, n=1, ok=[0.0])
+    assert mm.read_bias(q, [0], codes=1) == {0: None}           # the op at code 0 failed: no figure, no crash
+    _write_op_table(q, n=1)
+    assert mm.read_bias(q, [0], codes=1)[0]["ilim"] == pytest.approx(20.25e-6)
+    for name, kw in (("nocol", dict(cols=("ok", "tries", "itail_s0", "ictle_s0"))),
+                     ("garbled", dict(bad=(0, "ictle_s0")))):
+        r = tmp_path / f"{name}.txt"
+        _write_op_table(r, **kw)
+        with pytest.raises(mm.MismatchError):
+            mm.read_bias(r, [0])
+    with pytest.raises(mm.MismatchError):
+        mm.read_bias(p, [0], codes=1)                                # 256 rows where one was asked
+    with pytest.raises(mm.MismatchError):
+        mm.read_bias(tmp_path / "missing.txt", [0])
+    r = tmp_path / "nan.txt"
+    _write_op_table(r, n=1)
+    r.write_text(r.read_text().replace("4.0500000000e-05", "nan"))
+    with pytest.raises(mm.MismatchError, match="not finite|nan"):
+        mm.read_bias(r, [0], codes=1)
+
+
+LIMITS_RING_ONLY = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 0.70
+temp = 25
+params = { sigma_vt_fin = 0.025 }
+
+[[corner]]
+name = "ff"
+process = "ff"
+vdd = 0.735
+temp = 100
+params = { sigma_vt_fin = 0.025 }
+
+[[spec]]
+name = "dnl"
+figure = "mismatch.idac_dnl_min_lsb"
+min = -0.5
+corners = ["tt"]
+
+[[spec]]
+name = "overlap"
+figure = "mismatch.ring_overlap_pct"
+min = 10
+corners = ["ff"]
+
+[[spec]]
+name = "bias_ctle"
+figure = "mismatch.ib_ctle_sigma_pct"
+max = 3
+
+[[spec]]
+name = "bias_lim"
+figure = "mismatch.ib_lim_sigma_pct"
+max = 3
+"""
+
+
+def test_a_corner_with_only_ring_and_bias_rows_runs_the_bias_part_and_not_the_dac_s_steps(tmp_path, monkeypatch):
+    lim = tmp_path / "limits.toml"
+    lim.write_text(LIMITS_RING_ONLY)
+    monkeypatch.setattr(mm.spice, "corners", lambda: {c["name"]: c for c in __import__("tomllib").loads(
+        LIMITS_RING_ONLY)["corner"]})
+    assert mm.bias_needed("ff", lim, env={}) and not mm.dac_needed("ff", lim, env={})
+    assert mm.bias_needed("tt", lim, env={}) and mm.dac_needed("tt", lim, env={})
+    assert not mm.bias_needed("ff", lim, env={"SIGNOFF_TEMP": "0"})         # no `at`: the corner's own point only
+
+
+def test_the_locked_bias_rows_hold_where_the_dac_part_runs():
+    for c in ("tt", "ss", "ff"):
+        assert mm.bias_needed(c, env={}) and mm.dac_needed(c, env={})
+    assert not mm.bias_needed("ss", env={"SIGNOFF_CORNER": "ss", "SIGNOFF_TEMP": "100", "SIGNOFF_VDD": "0.665"})
+
+
+def test_the_bench_at_a_ring_and_bias_corner_prints_the_bias_figures_from_one_op_a_seed(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mm, "figures_held", lambda corner, limits=None, env=None:
+                        ["ring_overlap_pct", "ring_seeds", "ib_ctle_sigma_pct", "ib_lim_sigma_pct"])
+    monkeypatch.setattr(mm, "sigma_vt_fin", lambda corner: 0.025)
+
+    def no_dac(*a, **k):
+        raise AssertionError("the DAC's steps ran where no row judges them")
+    monkeypatch.setattr(mm, "run_dac", no_dac)
+    seen = {}
+
+    def fake_bias(corner, copies, bodies, folder, jobs, tail_v):
+        seen["seeds"] = [c.k for c in copies]
+        return {c.k: (None if c.k == 1 else {"ictle": 40e-6 + 0.1e-6 * c.k, "ilim": 20e-6}) for c in copies}
+    monkeypatch.setattr(mm, "run_bias", fake_bias)
+    freqs = {(b, c): (1.2e9 + b * 1e9 + c * 4e6) for b in range(mm.ring.BANDS) for c in (0, 255)}
+    monkeypatch.setattr(mm, "run_ring", lambda corner, copies, pts, folder, jobs: {c.k: dict(freqs) for c in copies})
+    rc = mm.main(["--corner", "tt", "--folder", str(tmp_path), "--seeds", "4", "--ring-seeds", "2", "--jobs", "1"])
+    out, err = capsys.readouterr()
+    assert rc == 0 and seen["seeds"] == [0, 1, 2, 3]
+    got = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
+    assert float(got["ib_ctle_sigma_pct"]) == mm.BIAS_FAILED_PCT == float(got["ib_lim_sigma_pct"])
+    assert "ring_overlap_pct" in got and "idac_dnl_min_lsb" not in got
+    assert "seed 1: no operating point" in err
+
+
+def test_a_bench_at_a_threshold_sigma_of_zero_fails_and_says_why(tmp_path, monkeypatch, capsys):
+    for v in ("0", "-0.025", "nan", "abc"):
+        monkeypatch.setenv("SIGNOFF_SIGMA_VT_FIN", v)
+        assert mm.main(["--folder", str(tmp_path), "--seeds", "2", "--ring-seeds", "1"]) == 1
+        out, err = capsys.readouterr()
+        assert "sigma_vt_fin" in err and " = " not in out
