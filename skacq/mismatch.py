@@ -418,7 +418,8 @@ def deck_head(name: str, what: str, corner: str | None, copies: list[SeedCopy], 
 def seed_lines(copies: list[SeedCopy], bodies: dict[str, list[str]], tail_v: float) -> list[str]:
     """The circuit of each seed in a DAC deck (dac_deck, dac_sweep_deck): its reference, its own
     bias_gen, whose ib_ctle and ib_lim feed the input diodes of ctle and din_buf (load_lines, each
-    with that seed's draw of its cell, as in the slice) through the ammeters Vmc_s<k> and Vml_s<k>
+    with that seed's draw of its cell, as in the slice; named <device>_ctle_s<k> and <device>_lim_s<k>,
+    since both cells name theirs NB) through the ammeters Vmc_s<k> and Vml_s<k>
     (0 V: their currents are the bias rows' figures), its idac on the shared code lines, and its
     four ring-stage tails with drains held at tail_v by Vt_s<k>."""
     lines = []
@@ -428,9 +429,9 @@ def seed_lines(copies: list[SeedCopy], bodies: dict[str, list[str]], tail_v: flo
         lines += [f"* seed {c.k}", *ring.reference_source(f"iref_{s}", f"_{s}"),
                   f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.names['bias_gen']}",
                   f"Vmc_{s} ibc_{s} ibcd_{s} 0   $ ib_ctle into the ctle's input diode",
-                  *load_lines(bodies[LOADS["ib_ctle"]], c.draws[f"{LOADS['ib_ctle']}_s{c.k}"], f"_{s}", f"ibcd_{s}"),
+                  *load_lines(bodies[LOADS["ib_ctle"]], c.draws[f"{LOADS['ib_ctle']}_s{c.k}"], f"_ctle_{s}", f"ibcd_{s}"),
                   f"Vml_{s} ibl_{s} ibld_{s} 0   $ ib_lim into din_buf's input diode",
-                  *load_lines(bodies[LOADS["ib_lim"]], c.draws[f"{LOADS['ib_lim']}_s{c.k}"], f"_{s}", f"ibld_{s}"),
+                  *load_lines(bodies[LOADS["ib_lim"]], c.draws[f"{LOADS['ib_lim']}_s{c.k}"], f"_lim_{s}", f"ibld_{s}"),
                   f"Xdac_{s} ibd_{s} {code_pins} vbn_{s} vbp_{s} vdd 0 {c.names['idac']}",
                   f"Vt_{s} tl_{s} 0 {tail_v:g}   $ the tails' drains, held at the ring's tail voltage"]
         for i, st in enumerate(c.stages, start=1):

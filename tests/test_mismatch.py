@@ -522,6 +522,35 @@ def _loop_bits(deck: str, c: int) -> list[int]:
     return [out[i] for i in range(mm.BITS)]
 
 
+def _element_names(deck: str) -> list[str]:
+    """The names of a deck's element lines at its top level (outside .subckt and .control)."""
+    out, sub, ctl = [], False, False
+    for line in deck.splitlines():
+        w = line.split()
+        if not w:
+            continue
+        k = w[0].lower()
+        sub = sub or k == ".subckt"
+        ctl = ctl or k == ".control"
+        if not (sub or ctl) and k[0] not in "*.+":
+            out.append(k)
+        if k.startswith(".ends"):
+            sub = False
+        if k == ".endc":
+            ctl = False
+    return out
+
+
+def test_the_dac_decks_name_every_element_once_with_two_seeds():
+    # both cells name their input diode NB: the decks must tell them (and the seeds) apart
+    b = mm.read_bodies()
+    cs = [mm.seed_copies(k, b, 0.025) for k in (0, 1)]
+    for deck in (mm.dac_deck("tt", cs, b), mm.dac_sweep_deck("tt", cs, b)):
+        names = _element_names(deck)
+        assert len(names) > 20 and len(names) == len(set(names)), sorted(n for n in names if names.count(n) > 1)
+    assert _element_names("t\nR1 a 0 1\nR1 b 0 1\n.end").count("r1") == 2        # the helper sees a repeat
+
+
 def test_the_op_deck_sets_each_code_lsb_first_and_keeps_every_seed_s_currents():
     deck, b = _op_deck()
     for c in (0, 1, 2, 127, 128, 200, 255):
@@ -541,8 +570,8 @@ def test_the_op_deck_sets_each_code_lsb_first_and_keeps_every_seed_s_currents():
     assert "Xbias_s3 iref_s3 ibc_s3 ibl_s3 ibd_s3 vdd 0 bias_gen_s3" in lines
     assert any(l.startswith("Vmc_s3 ibc_s3 ibcd_s3 0") for l in lines)
     assert any(l.startswith("Vml_s3 ibl_s3 ibld_s3 0") for l in lines)
-    nb_c = [l for l in lines if l.startswith("NB_s3 ibcd_s3")]
-    nb_l = [l for l in lines if l.startswith("NB_s3 ibld_s3")]
+    nb_c = [l for l in lines if l.startswith("NB_ctle_s3 ibcd_s3")]
+    nb_l = [l for l in lines if l.startswith("NB_lim_s3 ibld_s3")]
     assert len(nb_c) == 1 and nb_c[0].endswith(f"delvtrand={c.draws['ctle_s3']['NB']:.6e}")
     assert len(nb_l) == 1 and nb_l[0].endswith(f"delvtrand={c.draws['din_buf_s3']['NB']:.6e}")
     assert c.draws["ctle_s3"]["NB"] != c.draws["din_buf_s3"]["NB"]           # each cell its own stream
