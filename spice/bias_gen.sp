@@ -2,8 +2,9 @@
 * ring DAC's reference, a degenerated copy of the same external current.
 * Topology: the bench pushes iref into the diode-connected NR (1024 fins of nmos_rvt over RR, 6
 * kohm); NM1, NR's copy at its density over an equal resistor, draws the pg branch's 20 uA out of
-* the diode-connected PMOS NPD; PMOS mirrors NPC and NPL source ib_ctle and ib_lim into the
-* diode-connected NMOS of the CTLE and of din_buf, as before. NMD, 25 times NR (25600 fins over 6
+* the diode-connected PMOS NPD over RPD (7 kohm); its copies NPC (2x, over RPC) and NPL (1x, over
+* RPL), degenerated as it is, source ib_ctle and ib_lim into the diode-connected NMOS of the CTLE
+* and of din_buf (the CTLE's and limiter's path, its paragraph below). NMD, 25 times NR (25600 fins over 6
 * kohm / 25), sinks the DAC's reference from idac's PMOS reference diode through ib_dac (the current
 * now flows into bias_gen) under its cascode NCD, whose gate gx is set by a replica stack (NRR at
 * NR's density over its own resistor, under NCDR at NCD's density, fed 10 uA from vdd by RX) so that
@@ -26,15 +27,42 @@
 * diode is sized for: twice what its gate line's 1.4 pF needs to settle in about a word), each over
 * 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 800 fins, 0.64 uA a fin) leaves NMD its drain where the
 * pin allows, in triode at ss where the pin (0.31 V) sits under v(iref) (0.38 V); NRR and NCDR at 10
-* uA, NR's and NCD's densities; RX 26 kohm. The CTLE's and limiter's path (NPD, NPC, NPL) is as before.
+* uA, NR's and NCD's densities; RX 26 kohm.
 * Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner C,
-* on bfb66d5; its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff): ib_ctle 39.99
-* / 37.64 / 43.97 uA (before, 77a5608: 39.96 / 36.97 / 44.41) and ib_lim 20.43 / 19.28 / 22.48 uA (20.41
-* / 18.93 / 22.71): within 2 %; ib_dac 496.7 / 492.8 / 506.0 uA sunk from idac, the pin at 0.396 /
+* on bfb66d5; its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff; ib_ctle and
+* ib_lim are the CTLE's and limiter's paragraph's): ib_dac 496.7 / 492.8 / 506.0 uA sunk from idac, the pin at 0.396 /
 * 0.317 / 0.515 V, v(iref) 0.330 / 0.378 / 0.248 V; compliance, the pin forced: 491.1 / 489.1 / 497.6
 * uA at 0.25 V and 496.9 / 493.7 / 505.8 uA at 0.45 V. Into idac from the ring bench's reference (20
 * uA with 1 Mohm across the source): 506 / 500 / 518 uA (bench idac_op, same commit). bias_gen's own
-* supply 88.8 / 82.4 / 100.4 uA (the DAC's reference now comes out of idac's supply).
+* supply 88.8 / 82.4 / 100.4 uA (the DAC's reference now comes out of idac's supply; 89.4 / 84.4 /
+* 100.2 uA with the CTLE's and limiter's mirrors degenerated, below).
+* The CTLE's and limiter's path, drawn for matching: NPD (256 fins of pmos_lvt, 78 nA a fin) over
+* RPD, 7 kohm, NPC (512 fins) over RPC, 3.5 kohm, NPL (256) over RPL, 7 kohm, every source 0.14 V
+* under vdd at tt (0.161 V at ss, res_scale 1.15; 0.119 V at ff): ib_ctle = 2 I(NM1), ib_lim =
+* I(NM1), I(NM1) = I(NR) = 20 uA. By the specification's law (delvtrand, 25 mV a fin over
+* sqrt(fins)) a degenerated copy's current sigma is sigma_vt / (V_R + n kT/q): NPD and NPL 1.56 mV,
+* NPC 1.10 mV, over 0.14 + 0.034 V, so ib_ctle's PMOS part sqrt(1.56^2 + 1.10^2) / 174 = 1.1 % and
+* ib_lim's sqrt(2) x 1.56 / 174 = 1.3 %; NR and NM1 (0.78 mV each over 0.12 + 0.034 V, 0.5 %
+* each) add 0.7 % to both: about 1.3 % and 1.5 % in all, against the specification's 3 %. Before
+* (4, 8 and 4 fins at 5 uA a fin, no degeneration, gm/I about 14) the same law gave about 16 % and
+* 19 % (doc/notes/bias-frontend-matching.md). Linear sensitivities (a scratch deck, 5 mV on one
+* device at a time, each output into an 8-fin nmos_lvt diode, reference 20 uA with 1 Mohm): 1.22 /
+* 1.13 / 1.22 % on ib_ctle and 1.36 / 1.27 / 1.37 % on ib_lim at tt / ss / ff (NPD 0.82 %, NPL
+* 0.87 %, NPC 0.61 %, NR and NM1 0.47 % each, at tt). Why these sizes: V_R is what the pins leave
+* at ss, where the CTLE's and din_buf's input diodes hold ib_ctle at 0.363 V and ib_lim at 0.321
+* V: NPC keeps 0.145 V of source-drain voltage there (npc_vsd_v), over 4 kT/q (0.094 V at 0 C), so
+* that a copy is saturated in weak inversion; the fins (a density under 0.1 uA a fin, where gm/I
+* is near 1 / (n kT/q)) bring each PMOS device's share near the 0.5 % of NR's and NM1's, at half
+* the margin to 3 % (a quarter of the fins would double it); pmos_lvt, since NPD's Vsg (its own
+* Vsd, 0.117 V at ff 100 C, 3.6 kT/q) sets pg, and NM1
+* needs pg over its source at ss (0.165 V of Vds there); an rvt diode would take about 0.1 V of it.
+* Operating point (bench bias_gen_op as above, on the cells of this change; tt / ss / ff): ib_ctle
+* 40.52 / 39.20 / 43.82 uA (undegenerated, bfb66d5: 39.99 / 37.64 / 43.97) and ib_lim 20.41 / 19.73
+* / 22.12 uA (20.43 / 19.28 / 22.48), within 2 % of 40 and 20 uA at tt and of the undegenerated
+* figures at ff, 4.1 and 2.3 % over them at ss (the undegenerated PMOS copies sat at a smaller Vsd
+* than their diode there); v(pg) 0.380 / 0.302 / 0.494 V; source-drain voltages NPD 0.180 / 0.204 /
+* 0.117 V, NPC 0.220 / 0.145 / 0.297 V, NPL 0.259 / 0.186 / 0.339 V; NM1's Vds 0.259 / 0.165 / 0.387
+* V; the pins 0.338 / 0.363 / 0.308 V (ib_ctle) and 0.298 / 0.321 / 0.265 V (ib_lim).
 * Matching (linear sensitivities, 5 mV on one device at a time, code 0; a scratch deck on a candidate
 * with NMD at 12.8 x NR, doc/notes/clock-idac-matching.md): the DAC's reference spreads by 0.48 % at ff
 * and 0.45 % at ss, NR's 0.46 % most of it (NMD 0.14 %, the replica under 0.07 %).
@@ -50,9 +78,12 @@ NR iref iref sr vss nmos_rvt nfin=1024 l=20n asej={1024*a_fin} adej={1024*a_fin}
 RR sr vss {6000*res_scale}
 NM1 pg iref sm vss nmos_rvt nfin=1024 l=20n asej={1024*a_fin} adej={1024*a_fin} psej={1024*p_fin} pdej={1024*p_fin}   $ 1:1 copy into the PMOS diode, degenerated as NR
 RM1 sm vss {6000*res_scale}
-NPD pg pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}   $ PMOS diode, 20 uA
-NPC ib_ctle pg vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}   $ 2x: 40 uA to the CTLE
-NPL ib_lim pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}   $ 1x: 20 uA to din_buf
+NPD pg pg spd vdd pmos_lvt nfin=256 l=20n asej={256*a_fin} adej={256*a_fin} psej={256*p_fin} pdej={256*p_fin}   $ PMOS diode, 20 uA at 78 nA a fin, over RPD
+RPD vdd spd {7000*res_scale}   $ degeneration: 20 uA x 7 kohm = 0.14 V
+NPC ib_ctle pg spc vdd pmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ 2 x NPD: 40 uA to the CTLE
+RPC vdd spc {3500*res_scale}   $ 7 kohm / 2: NPD's drop
+NPL ib_lim pg spl vdd pmos_lvt nfin=256 l=20n asej={256*a_fin} adej={256*a_fin} psej={256*p_fin} pdej={256*p_fin}   $ 1 x NPD: 20 uA to din_buf
+RPL vdd spl {7000*res_scale}   $ NPD's drop
 NMD kd iref sd vss nmos_rvt nfin=25600 l=20n asej={25600*a_fin} adej={25600*a_fin} psej={25600*p_fin} pdej={25600*p_fin}   $ 25 x NR: the DAC's reference (about 510 uA), sunk from idac's diode
 RD sd vss {240*res_scale}   $ 6000 / 25: NR's drop
 NCD ib_dac gx kd vss nmos_slvt nfin=800 l=20n asej={800*a_fin} adej={800*a_fin} psej={800*p_fin} pdej={800*p_fin}   $ its cascode: holds kd at v(iref) where the pin leaves room
@@ -63,6 +94,10 @@ RRR sx vss {12000*res_scale}
 Cw_sr sr vss {cwire*cap_scale}                 $ wire load, every local net
 Cw_pg pg vss {cwire*cap_scale}
 Cw_sm sm vss {cwire*cap_scale}
+Cw_spd spd vss {cwire*cap_scale}
+Cw_spc spc vss {cwire*cap_scale}
+Cw_spl spl vss {cwire*cap_scale}
+Cw_iref iref vss {cwire*cap_scale}
 Cw_kd kd vss {cwire*cap_scale}
 Cw_sd sd vss {cwire*cap_scale}
 Cw_gx gx vss {cwire*cap_scale}

@@ -4,7 +4,10 @@ bias_gen_op: bias_gen's output currents into the receiving blocks, and rx_term's
 * and vbp unloaded). rx_term with its pads open (AC-coupled link).
 * Prints (operating point): ib_ctle_ua, ib_lim_ua, ib_dac_ua, v_iref, v_ib_ctle, v_ib_lim,
 * v_ib_dac (ib_dac_ua is the current that bias_gen sinks from idac, which idac's own supply carries),
-* bias_gen_vdd_ua (bias_gen's own supply current), rx_term_vcm_v, rx_term_vdd_ua,
+* bias_gen_vdd_ua (bias_gen's own supply current), the headroom of the CTLE's and limiter's path
+* (npd_vsd_v, npc_vsd_v and npl_vsd_v: each PMOS's source-drain voltage, its source the top of its
+* degeneration resistor; nm1_vds_v: NM1's drain-source voltage, its drain the PMOS diode's gate pg),
+* v_pg, rx_term_vcm_v, rx_term_vdd_ua,
 * ctle_vdd_ma, din_buf_vdd_ua; then the compliance of ib_dac: ib_dac_at_0v25_ua and
 * ib_dac_at_0v45_ua with the pin forced to 0.25 V and 0.45 V (the current sunk from the forcing source).
 Vdd vdd 0 {vdd}
@@ -42,6 +45,11 @@ let v_iref = v(iref)
 let v_ib_ctle = v(ibc)
 let v_ib_lim = v(ibl)
 let v_ib_dac = v(ibd)
+let v_pg = v(xbias.pg)
+let npd_vsd_v = v(xbias.spd) - v(xbias.pg)
+let npc_vsd_v = v(xbias.spc) - v(ibc)
+let npl_vsd_v = v(xbias.spl) - v(ibl)
+let nm1_vds_v = v(xbias.pg) - v(xbias.sm)
 let rx_term_vcm_v = v(vcm)
 let ctle_out_cm_v = (v(outp)+v(outn))/2
 echo "ib_ctle_ua = $&ib_ctle_ua"
@@ -52,6 +60,11 @@ echo "v_iref = $&v_iref"
 echo "v_ib_ctle = $&v_ib_ctle"
 echo "v_ib_lim = $&v_ib_lim"
 echo "v_ib_dac = $&v_ib_dac"
+echo "v_pg = $&v_pg"
+echo "npd_vsd_v = $&npd_vsd_v"
+echo "npc_vsd_v = $&npc_vsd_v"
+echo "npl_vsd_v = $&npl_vsd_v"
+echo "nm1_vds_v = $&nm1_vds_v"
 echo "rx_term_vcm_v = $&rx_term_vcm_v"
 echo "rx_term_vdd_ua = $&rx_term_vdd_ua"
 echo "ctle_vdd_ma = $&ctle_vdd_ma"
