@@ -22,7 +22,7 @@ the rest and the conditions.
 | cell | what it does | ports | transistors |
 |---|---|---|---|
 | rx_term | 50 ohm from each pad to vcm; vcm from an 8 k / 27 k divider (0.771 vdd: 540.00 / 513.00 / 567.00 mV in the front end's pulse run, `python3 -m skacq.frontend` on 1f8440d), decoupled by 2 pF | inp inn vcm | 0 (4 resistors, 1 capacitor) |
-| bias_gen | mirrors of the 20 uA reference for the CTLE (39.99 / 37.64 / 43.97 uA) and the limiter (20.43 / 19.28 / 22.48 uA); the DAC's reference a degenerated copy of 25 times it (NMD, 25600 fins of nmos_rvt over 240 ohm, under a cascode held at v(iref) by a replica), 496.7 / 492.8 / 506.0 uA sunk from idac's reference diode (bench bias_gen_op on 42bd477; sigma of the copy about 0.5 % by the specification's law, spice/bias_gen.sp) | iref ib_ctle ib_lim ib_dac | 9 (5 resistors) |
+| bias_gen | mirrors of the 20 uA reference for the CTLE (40.52 / 39.20 / 43.82 uA) and the limiter (20.41 / 19.73 / 22.12 uA), drawn for matching: NPD, NPC and NPL of 256, 512 and 256 fins of pmos_lvt over 7, 3.5 and 7 kohm (0.14 V at tt; bench bias_gen_op on 8ece636, transistors; sigma about 1.3 and 1.5 % by the specification's law, the mismatch bench's figures in "The clock path over seeds"; before, 4, 8 and 4 fins undegenerated: 39.99 / 37.64 / 43.97 and 20.43 / 19.28 / 22.48 uA on 42bd477, 17.7 and 18.3 % over 50 seeds at tt); the DAC's reference a degenerated copy of 25 times it (NMD, 25600 fins of nmos_rvt over 240 ohm, under a cascode held at v(iref) by a replica), 496.7 / 492.8 / 506.0 uA sunk from idac's reference diode (bench bias_gen_op on 42bd477; sigma of the copy about 0.5 % by the specification's law, spice/bias_gen.sp) | iref ib_ctle ib_lim ib_dac | 9 (8 resistors) |
 | ctle | one source-degenerated CML stage, RS 4.8 kohm in parallel with CS 58 fF (zero at 0.57 GHz): 11.33 / 11.15 / 10.08 dB of boost from DC to 4 GHz, bandwidth 17.1 / 13.8 / 21.0 GHz (bench ctle_ac on cf77f1c) | inp inn outp outn ib | 5 (3 resistors, 3 capacitors) |
 | sampler | StrongARM latch (32-fin input pair) and NOR SR latch, deciding on clk's rise: aperture 7.04 / 10.05 / 4.92 ps after the clock's mid-rail crossing (1f8440d), clock to q 30.8-41.0 / 39.3-52.6 / 25.9-34.3 ps (bench datapath_prbs on 909ddb0), offset 6.08 / 5.85 / 6.60 mV rms (the sampler bench, below) | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
@@ -420,7 +420,8 @@ The mismatch bench (`python3 -m skacq.mismatch`, the signoff bench `mismatch`, `
 gives every transistor of bias_gen, idac and the ring's four ring_stage a threshold offset
 delvtrand = z sigma_vt_fin / sqrt(fins) by the sampler bench's law (sigma_vt_fin = 25 mV, z from
 numpy's default_rng([20261218, k, j]) for seed k and device j); clk_buf is nominal. Each seed
-has its own copy of bias_gen, idac and the ring. The DAC's steps come from DC operating points
+has its own copy of bias_gen, idac and the ring, and its own draw of the CTLE's and din_buf's input
+diodes, which its bias_gen's ib_ctle and ib_lim feed as in the slice. The DAC's steps come from DC operating points
 at all 256 codes, the four seeded ring tails held at 0.22 V, one LSB each seed's own (I(255) -
 I(0)) / 255 of the four tails; the ring's band ends from short transients of the clock path at
 the codes and bands that each row needs (band 0 code 0 and band 2 code 255 at ss, all six band
@@ -434,6 +435,8 @@ ends at ff). Transistors, schematic.
 | each seed's smallest step: median / largest | 0.910 / 0.966 | 0.909 / 0.963 | 0.900 / 0.957 |
 | seeds with a falling step | 0 | 0 | 0 |
 | the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 155.1 / 257.0 / 357.6; 7.6 / 6.0 / 5.0 % | 150.0 / 250.2 / 350.3; 7.4 / 5.7 / 4.6 % | 168.9 / - / 384.0; 6.9 / - / 4.7 % (codes 0 and 255, from the seeds' lines) |
+| bias_gen's ib_ctle into the CTLE's diode: mean, uA, and its spread (sigma) over the 50 DAC seeds (bias_ctle_seeds: at most 3 %) | 41.25; 1.28 % (seed 8 furthest from the mean) | not run on 8ece636 | FF_CTLE |
+| bias_gen's ib_lim into din_buf's diode: mean, uA, and its spread (bias_lim_seeds: at most 3 %) | 20.80; 1.42 % (seed 49) | not run on 8ece636 | FF_LIM |
 | ring: seeds | not run (no row) | 10 | 10 |
 | band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.5941 (seed 9) / 1.4387 / 5.5 % | |
 | band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.6127 (seed 2) / 4.7698 / 2.4 % | |
@@ -446,7 +449,11 @@ Runs: tt and ss in the signoff run on 42bd477 (other benches beside it); ff in `
 band 0's bottom 1.1518 to 1.3767 GHz over the ten seeds, the smallest overlap seed 9's (band 0
 1.3767-2.5862 GHz against band 1 2.3338-3.9720 GHz). A step is DNL + 1 LSB; the worst steps sit at the
 carries into the unary units (code 111 = 0110 1111 into 0111 0000 for seed 24) and at the low
-nibble's carries (63, 191, 223).
+nibble's carries (63, 191, 223). The bias rows: `signoff sim signoff/skacq.toml mismatch --corner tt
+-j 1` and `--corner ff` on 8ece636 with SKACQ_SPICE_JOBS=1 (transistors, schematic), read from the
+DAC decks' operating points at code 0 (the same DAC figures at tt as on 42bd477); at tt 100 C, the
+point that `signoff sim --corner tt` adds, 1.17 and 1.31 %. Before the mirrors were drawn for
+matching (4, 8 and 4 fins, undegenerated; the same bench at tt on e3f1c45): 17.65 and 18.30 %.
 
 - How the sizes set the spread (spice/idac.sp, spice/bias_gen.sp): under degeneration a copy's
   current sigma is sigma_vt / (V_R + n kT/q); an LSB of 128 fins (2.21 mV) over V_R = 0.14 V gives
@@ -456,6 +463,12 @@ nibble's carries (63, 191, 223).
   about 19); the DAC's vbn stack (512 fins) and reference add about 2 %. It moves band 0's
   bottom at ss by 5.5 % (sigma) over the ten seeds, against 16.9 % of room at its nominal 1.454
   GHz; band 2's top by 2.4 % against 6.6 %.
+- bias_gen's CTLE and limiter mirrors (spice/bias_gen.sp): NPD, NPC and NPL at 256, 512 and 256
+  fins over 0.14 V of degeneration, 1.56, 1.10 and 1.56 mV of threshold sigma over 0.174 V: 1.1
+  and 1.3 % from the PMOS copies, 1.3 and 1.5 % with the reference's copy (NR and NM1, 0.5 % each),
+  as the bench reads them at tt. The CTLE's and din_buf's own input mirrors (an 8-fin diode each,
+  undegenerated) spread their tails by more than that, about 12 % for each CTLE tail by a scratch
+  deck's linear sensitivities; no row holds them (doc/notes/bias-frontend-matching.md).
 - Not run over seeds: the ring at ss 100 C and ff 0 C, the DAC's steps at those pairings, and the
   slice's own loop (the model takes the nominal ring table).
 

@@ -206,3 +206,23 @@ A trap of `signoff sim --corner C`: it holds every row at C, the hot row's `at =
 too, so at ff it also ran the bench at ff with temp 100, which is ff's own temperature, and the
 bench, seeing ff's own conditions, ran the whole ff bench a second time; that second run was
 stopped. signoff run gives that row its own corner, ss, and makes no such run.
+
+## 10. The bias rows, and three repairs
+
+The rows bias_ctle_seeds and bias_lim_seeds hold "the spread (sigma) of each mirror's output
+current over the DAC's seeds, as a share of the mean". They come from the DAC decks: each seed's
+bias_gen now feeds the input diodes of ctle and din_buf (NB of each, picked out by the port ib,
+drawn from streams 3 and 4 of the seed) through 0 V ammeters, and the currents at code 0 give
+ib_ctle_sigma_pct and ib_lim_sigma_pct (n - 1 over the 50 seeds); the deck was first written with
+both diodes as NB_s<k>, which ngspice refused ('incomplete or empty netlist'), now NB_ctle_s<k>
+and NB_lim_s<k>. The currents cost nothing more: tt 340 CPU s for the DAC part on 8ece636
+against 324 on the start commit (7fbd7aa), the same DAC figures. Where bias rows hold and no DAC
+row does (no such corner in the locked table today; a test holds it with a table of its own), the
+bench runs one op a seed at code 0 (run_bias) in place of the 256-code sweep. A seed whose op
+fails there gives 1000 % (BIAS_FAILED_PCT), which fails the row.
+
+Repairs: a sigma_vt_fin of zero or less (or not a number) fails the bench with its reason on
+stderr (skacq.seeds.sigma_vt_fin and draw_delvtrand refuse it; at 0 every copy is the nominal cell
+and the DNL rows would be held on nominal copies); the ring level's instance of a stage with a
+multiplier (m=) is refused, since its parallel stages would share one draw; dac_deck's codes and
+the op table's retries have known-answer tests.
