@@ -66,6 +66,18 @@ share 11.3 / 9.8 / 11.1 % and a tail's own 4.3 / 3.6 / 4.3 %; din_buf's supply (
 inverters) by at least 8.0 / 13.5 / 17.2 %, NB's share 6.4 / 10.6 / 13.7 %. These are larger than
 what bias_gen now adds; no row holds them.
 
+## After, over seeds
+
+`signoff sim signoff/skacq.toml mismatch --corner tt -j 1 --out build/mm-tt` and `--corner ff`
+on 8ece636, SKACQ_SPICE_JOBS=1 (50 DAC seeds, transistors, schematic): ib_ctle_sigma_pct 1.2757 /
+1.2757 % (mean 41.25 / 44.75 uA, seed 8 furthest from it) and ib_lim_sigma_pct 1.4197 / 1.4329 %
+(mean 20.80 / 22.62 uA, seed 49) at tt / ff, against the specification's 3 %; at tt 100 C (the
+point that `signoff sim --corner tt` adds) 1.1688 and 1.3096 %. The bench reference is the ring
+bench's (20 uA with 1 Mohm across it from vdd, about 20.4 uA into iref), hence the means over
+bias_gen_op's. Each seed's ib_ctle and ib_lim stayed within 3.3e-8 of their code-0 value over the
+256 codes (seeds 0, 7 and 33 at tt). Every DAC figure, and the ring overlap at ff (20.4639 %, seed
+9), as before. ss not run here.
+
 ## The bench
 
 The mismatch bench prints ib_ctle_sigma_pct and ib_lim_sigma_pct from its DAC decks at code 0,
