@@ -548,7 +548,7 @@ def test_the_dac_decks_name_every_element_once_with_two_seeds():
     for deck in (mm.dac_deck("tt", cs, b), mm.dac_sweep_deck("tt", cs, b)):
         names = _element_names(deck)
         assert len(names) > 20 and len(names) == len(set(names)), sorted(n for n in names if names.count(n) > 1)
-    assert _element_names("t\nR1 a 0 1\nR1 b 0 1\n.end").count("r1") == 2        # the helper sees a repeat
+    assert _element_names("t\nR1 a 0 1\nR1 b 0 1\n.end").count("r1") == 2        # _element_names itself sees a repeat
 
 
 def test_the_op_deck_sets_each_code_lsb_first_and_keeps_every_seed_s_currents():

@@ -1,4 +1,4 @@
-"""Known answers for the mismatch law's helpers (skacq.seeds): the corner's threshold sigma and
+"""Known answers for the mismatch law's functions (skacq.seeds): the corner's threshold sigma and
 the draws' refusal of a sigma that would give nominal copies. No simulation."""
 import math
 
