@@ -435,8 +435,8 @@ ends at ff). Transistors, schematic.
 | each seed's smallest step: median / largest | 0.910 / 0.966 | 0.909 / 0.963 | 0.900 / 0.957 |
 | seeds with a falling step | 0 | 0 | 0 |
 | the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 155.1 / 257.0 / 357.6; 7.6 / 6.0 / 5.0 % | 150.0 / 250.2 / 350.3; 7.4 / 5.7 / 4.6 % | 168.9 / - / 384.0; 6.9 / - / 4.7 % (codes 0 and 255, from the seeds' lines) |
-| bias_gen's ib_ctle into the CTLE's diode: mean, uA, and its spread (sigma) over the 50 DAC seeds (bias_ctle_seeds: at most 3 %) | 41.25; 1.28 % (seed 8 furthest from the mean) | not run on 8ece636 | 44.75; 1.28 % (seed 8) |
-| bias_gen's ib_lim into din_buf's diode: mean, uA, and its spread (bias_lim_seeds: at most 3 %) | 20.80; 1.42 % (seed 49) | not run on 8ece636 | 22.62; 1.43 % (seed 49) |
+| bias_gen's ib_ctle into the CTLE's diode: mean, uA, and its spread (sigma) over the 50 DAC seeds (bias_ctle_seeds: at most 3 %) | 41.25; 1.28 % (seed 8 furthest from the mean) | 39.78; 1.19 % (seed 8) | 44.75; 1.28 % (seed 8) |
+| bias_gen's ib_lim into din_buf's diode: mean, uA, and its spread (bias_lim_seeds: at most 3 %) | 20.80; 1.42 % (seed 49) | 20.05; 1.32 % (seed 49) | 22.62; 1.43 % (seed 49) |
 | ring: seeds | not run (no row) | 10 | 10 |
 | band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.5941 (seed 9) / 1.4387 / 5.5 % | |
 | band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.6127 (seed 2) / 4.7698 / 2.4 % | |
@@ -450,10 +450,10 @@ band 0's bottom 1.1518 to 1.3767 GHz over the ten seeds, the smallest overlap se
 1.3767-2.5862 GHz against band 1 2.3338-3.9720 GHz). A step is DNL + 1 LSB; the worst steps sit at the
 carries into the unary units (code 111 = 0110 1111 into 0111 0000 for seed 24) and at the low
 nibble's carries (63, 191, 223). The bias rows: `signoff sim signoff/skacq.toml mismatch --corner tt
--j 1` and `--corner ff` on 8ece636 with SKACQ_SPICE_JOBS=1 (transistors, schematic), read from the
-DAC decks' operating points at code 0 (the same DAC figures at tt and ff, and the same ring overlap at
-ff, 20.46 % on seed 9, as on 42bd477 and 44bc3dc; CPU s at tt: DAC part 340; at ff: DAC part 249,
-ring part 1225); the bench reference there is 20 uA with 1 Mohm across it from vdd, about 20.4 uA
+-j 1`, `--corner ss` and `--corner ff` on 8ece636 with SKACQ_SPICE_JOBS=1 (transistors, schematic),
+read from the DAC decks' operating points at code 0 (the same DAC figures at every corner, and the
+same ring figures at ss, ss 100 C and ff, as on 42bd477 and 44bc3dc; CPU s at tt: DAC part 340; at
+ss: DAC part 126, ring part 439, and 323 at ss 100 C; at ff: DAC part 249, ring part 1225); the bench reference there is 20 uA with 1 Mohm across it from vdd, about 20.4 uA
 into iref, hence means over bias_gen_op's; at tt 100 C, the
 point that `signoff sim --corner tt` adds, 1.17 and 1.31 %. Before the mirrors were drawn for
 matching (4, 8 and 4 fins, undegenerated; the same bench at tt on e3f1c45): 17.65 and 18.30 %.

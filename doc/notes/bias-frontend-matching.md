@@ -76,7 +76,9 @@ point that `signoff sim --corner tt` adds) 1.1688 and 1.3096 %. The bench refere
 bench's (20 uA with 1 Mohm across it from vdd, about 20.4 uA into iref), hence the means over
 bias_gen_op's. Each seed's ib_ctle and ib_lim stayed within 3.3e-8 of their code-0 value over the
 256 codes (seeds 0, 7 and 33 at tt). Every DAC figure, and the ring overlap at ff (20.4639 %, seed
-9), as before. ss not run here.
+9), as before. At ss (`--corner ss`, same commit): 1.1851 and 1.3192 % (means 39.78 and 20.05
+uA), the DAC and ring figures as before (ring_low_third_band_seeds_hot 1.7682 GHz at ss 100 C,
+still missed; not this change's).
 
 ## The bench
 
