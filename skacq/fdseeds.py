@@ -46,6 +46,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -391,6 +392,9 @@ def main(argv=None) -> int:
           f"{out['sigma_v'] * 1e3:g} mV / sqrt(fins), z from default_rng([{law.SEED}, k]); runs in {folder}")
     for line in figure_lines(out["figures"]):
         print(line)
+    cpu = sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
+                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
+    print(f"# cpu: {cpu:.0f} CPU s (this process and its ngspice runs)")
     return 0
 
 
