@@ -43,12 +43,44 @@
 *   grows by 1.84 from ff to ss, which puts back at ss what the start takes. Over seeds of
 *   threshold mismatch the widest of the four windows moved most by its end, the race of the 2-fin
 *   rf/rr and up latches against the arming's fall (up to 4.5 ps at ss with lvt): the latches
-*   (lat1, lat2) and the arming AOI21 are slvt, whose larger overdrive makes a threshold offset a
+*   (lat1, lat2: a0, a1, rr, rf, up) and the arming AOI21 are slvt, whose larger overdrive makes a threshold offset a
 *   smaller share of each gate's current, at the same gate load on din and dinb. The delay
 *   inverters stay lvt (slvt there narrowed ss by 4.3 ps against 2.1 at ff 0 C).
-* Figures (schematic, transistors): design runs of skacq.fdmeas.fd_faster_windows on the working
-*   state after bd8fd87 (nominal, bisection to 0.4 ps): widest window 111.2 ps at ff, 113.6 ps at
-*   ff 0 C, 109.0 ps at ss; the table over seeds from make fd-seeds follows in the next change.
+* Figures (schematic, transistors): make fd-seeds on ffaf814 (skacq.fdseeds: the flat cell with no
+*   offset and 10 seeds of threshold offset by the sampler bench's law, each copy's four windows by
+*   skacq.fdmeas.fd_faster_windows' bisections to 0.2 ps under bench quadrature clocks at 4 GHz: a
+*   lone bit's first din edge at least the start after cki's (ckq's) rising vdd/2 crossing, its
+*   second at most the end after it; the narrowest lone bit as this half takes it, din's rise to
+*   dinb's rise, from the front end's pulse run at the same point, 128 UI of PRBS7); ss with the
+*   wires doubled from `python3 -m skacq.fdseeds --corner ss --at cwire=3e-16 --seeds 2` on the same
+*   commit (ps, %):
+*                       tt      ss      ff   ss 100 C  ff 0 C | ss, wires 2x
+*   cki window       18.6-   22.1-   16.8-   23.6-   15.6-   | 24.9-
+*                    129.6   131.1   128.2   129.0   129.2   | 127.4
+*   ckq window       18.8-   22.2-   16.9-   23.8-   15.7-   | 25.0-
+*                    129.4   131.1   127.8   128.6   128.9   | 127.6
+*   widest           111.01  109.05  111.40  105.32  113.60  | 102.52
+*   lone bit         120.88  120.73  119.16  120.22  119.58  | 120.69
+*   margin             9.87   11.68    7.76   14.91    5.97  |  18.17
+*   dead zone, %       7.89    9.34    6.21   11.92    4.78  |  14.53
+*   worst seed (k)   113.89  112.90  113.50  108.78  115.63  | (2 seeds)
+*                       (4)     (4)     (4)     (4)     (5)  |
+*   its margin         6.99    7.83    5.66   11.45    3.95  |
+*   seeds' sigma       1.21    1.47    0.94    1.44    0.88  |
+*   largest dead zone over the seeds, %: 8.45 / 9.75 / 6.65 / 12.72 / 5.17.
+*   So no up comes at lock, and none until the data are (lone bit - widest window) / 125 ps fast:
+*   the dead zone (skacq.fdmeas.dead_zone_edge_pct). The worst seed keeps 3 sigma of the window's
+*   1.8 ps rms jitter (5.4 ps) at tt, ss, ff and ss 100 C but not at ff 0 C (3.95 ps, 2.2 sigma),
+*   and the dead zone at ss 100 C is 11.9 %, over the 10 % that the band plan takes at tt, ss and
+*   ff: the slvt gates move with temperature more than lvt did (ff 0 C 2.2 ps wider than ff, ss 100
+*   C 3.7 ps narrower than ss). With CEI, CEQ 0.85 fF and lvt gates (bd8fd87, the same command)
+*   the worst seeds kept 5.04 / 5.73 / 2.44 / 6.32 / 1.97 ps and the dead zones were 6.77 / 8.70 /
+*   4.10 / 9.31 / 3.72 %; doc/notes/fd-faster-seeds-corners.md has both runs and every attempt.
+*   up pulses (at fd_faster's output in the window tests, design runs of the same cell, nominal)
+*   last 109 ps or more at ff, 102 at ss, 107 at ff 0 C; over seeds 4, 5, 0 and 2 down to 81 ps at
+*   ss; fd_sw reads 22 to 31 ps.
+* Flags with the channel's data (skacq.fdmeas.flag_rates) were not run on this cell; on 8117fb4,
+*   with 1.0 fF and lvt gates, a sweep of the clock from -10 to +15 % gave no up at any corner.
 * - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
 * Operating point: logic, rail to rail at 0.7 V; no static current but the devices' leakage, more
 *   with slvt (supply: see fd_sw.sp).
@@ -58,8 +90,8 @@
 *   2 fF). The arming drives 5 latches (20 fins of gates): its pull-up has 7 fins (sets the start)
 *   and its pull-down stack 6 fins (the end: a fast fall leaves less of the end to the latches'
 *   race). The delay inverters have 4 fins so that RDI/RDQ, not their on-resistance, set the delay;
-*   ckib and ckqb each drive 21 fins of gates here (13 with the 2-fin delay inverters and pull-down
-*   before). RDI/RDQ and CEI/CEQ (8 k, 0.8 fF) set the window's width at ff against ss
+*   ckib drives 21 fins of gates here and ckqb 25 (13 and 17 with the 2-fin delay inverters and
+*   pull-down before). RDI/RDQ and CEI/CEQ (8 k, 0.8 fF) set the window's width at ff against ss
 *   (doc/notes/fd-faster-seeds-corners.md has every value tried).
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
 * Devices: 130 transistors, 2 resistors, 2 capacitors.
@@ -73,6 +105,7 @@ NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin
 NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 .ends fd_faster_inv
 
+* delay inverter, 4 fins: RDI/RDQ, not its on-resistance, sets the delay (header: Sizes)
 .subckt fd_faster_invd a y vdd vss
 NP y a vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
 NN y a vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
@@ -87,7 +120,7 @@ NNB y b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fi
 Cw_ya ya vss {cwire*cap_scale}
 .ends fd_faster_nor2
 
-* AOI21: y = NOT(a AND b OR c); window arming with a late end
+* AOI21: y = NOT(a AND b OR c); window arming with a late end; slvt, pull-down 6 fins (header)
 .subckt fd_faster_aoi21 a b c y vdd vss
 NNA y a za vss nmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
 NNB za b vss vss nmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
@@ -111,7 +144,7 @@ Cw_za za vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
 .ends fd_faster_aoi21s
 
-* lat1: q = rn AND (s OR q); qb = NOT q
+* lat1: q = rn AND (s OR q); qb = NOT q; slvt (header)
 .subckt fd_faster_lat1 s rn q vdd vss
 NN1 qb rn x vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
 NN2 x s vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ set
@@ -126,7 +159,7 @@ Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
 .ends fd_faster_lat1
 
-* lat2: q = rn AND ((a AND b) OR q); qb = NOT q
+* lat2: q = rn AND ((a AND b) OR q); qb = NOT q; slvt (header)
 .subckt fd_faster_lat2 a b rn q vdd vss
 NN1 qb rn x vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
 NN2 x a z vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}        $ set: a AND b
@@ -146,10 +179,10 @@ Cw_z z vss {cwire*cap_scale}
 
 * window arming: rni high while cki is high, rnq while ckq is high; the up latches' clears rnui, rnuq
 XDI1 ckib dib1 vdd vss fd_faster_invd       $ ckib delayed by two inverters: the window's late end
-RDI dib1 dibr {8000*res_scale}
+RDI dib1 dibr {8000*res_scale}             $ the end's RC with CEI: 1.84 times longer at ss than at ff (header)
 XDI2 dibr dib vdd vss fd_faster_invd
 XDQ1 ckqb dqb1 vdd vss fd_faster_invd
-RDQ dqb1 dqbr {8000*res_scale}
+RDQ dqb1 dqbr {8000*res_scale}             $ and with CEQ
 XDQ2 dqbr dqb vdd vss fd_faster_invd
 XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising to ckib rising + delay
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
