@@ -252,6 +252,14 @@ read worst-seed margins of 5.04 / 5.73 / 2.44 / 6.32 / 1.97 ps (in the order abo
 make fd-seeds took 3,091 CPU s on ffaf814 (2,991 on bd8fd87), 31 minutes with two points at once.
 fd_faster's up pulses (design runs of the same cell's windows, nominal) last 109 ps or more at ff,
 102 at ss and 107 at ff 0 C, down to 81 ps at ss over seeds 4, 5, 0 and 2.
+On this cell the model bench at ss 100 C (`signoff sim signoff/skacq.toml model --corner ss --at
+temp=100 -j 1` on ffaf814, SKACQ_SPICE_JOBS=2, 671 CPU s, 608 of them its block measurements)
+locked from all 30 starting points, the worst in 3.959 us (warm_b1_c255_-300ppm), with no false
+lock, and estimated a jitter tolerance of 1.200 UIpp at 5 MHz (0.0100 UI rms of random jitter,
+1.379 mV rms of noise, a 1777 ppm proportional step); its block measurements read fd_faster's
+windows 23.92-128.87 ps (cki) and 23.89-128.87 ps (ckq) by bisection to 0.8 ps, widest 104.98 ps,
+against a lone bit of 120.22 ps: a dead zone of 12.20 %, and a shortest up of 103.70 ps. The
+model's figures elsewhere in this datasheet are of the cell before ffaf814.
 
 fd_slower and fd_sw (skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on 4e9f95e, the
 pairings as above and the wires doubled; fd_slower's enclosure by bisection to 0.6 ps: din rises

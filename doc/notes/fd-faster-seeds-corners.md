@@ -49,8 +49,8 @@ Three points of five missed 5.4 ps: tt, ff and ff 0 C.
    The 2-fin din-side input now pulls a 4-fin latch's node: rf set 23 ps after the data edge and
    up 25 ps after that (a transient of the window deck with the inner nodes saved). Dropped.
 2. RC in the end with the original latches (c1a: 6 fins, 4 fins, 6 k, 0.3 fF): 100.9 ps wide at
-   ff (end 120.2 ps): the RC chain without CEI on the first inverter is about 12 ps faster than
-   the old one. Not pursued: attempt 3 changes the latches first.
+   ff (end 120.2 ps): the chain with 0.3 fF behind the resistor, in place of 0.85 fF on the first
+   inverter's output, ends the window about 12 ps earlier than the old one. Not pursued: attempt 3 changes the latches first.
 3. RC in the end, the latches (lat1, lat2) and the arming AOI21 slvt, the arming's pull-down 6
    fins, lvt delay inverters of 4 fins: 6 k / 0.7 fF read 108.9 ps at ff and 104.7 at ss (end
    only 1.0 ps later at ss than at ff); 10 k / 0.9 fF 114.0 and 114.1 ps (the RC's 5.1 ps more at
@@ -107,4 +107,10 @@ same commit (256 CPU s; the control and two seeds only):
   same flavour whose temperature terms cancel (the start is earlier cold by 1.3 ps, the end later
   by 1.1 ps: the end's latch race is the slvt term to move), or a latch race made shorter against
   the arming's fall; neither was run.
-- The model bench at ss 100 C on this cell: below.
+- The model bench at ss 100 C on this cell (`signoff sim signoff/skacq.toml model --corner ss --at
+  temp=100 -j 1` on ffaf814, SKACQ_SPICE_JOBS=2, 671 CPU s): lock_time 3.959 us (the limit 4 us),
+  30 starts, unlocked_starts 0, false_locks 0, jtol 1.200 UIpp; blk_fdf_start / end 23.92 /
+  128.87 ps, blk_fdfq 23.89 / 128.87 ps, blk_fdf_width_max 104.98 ps, blk_fdf_lone_bit_min 120.22
+  ps, blk_dead_zone_edge_pct 12.20, blk_up_width 103.70 ps. The cell was not tuned on it; a lock
+  within 0.04 us of its limit is met by the starts' draw as much as by the design (the lock time's
+  sensitivity to the ring table, an open item).
