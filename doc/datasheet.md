@@ -260,6 +260,13 @@ lock, and estimated a jitter tolerance of 1.200 UIpp at 5 MHz (0.0100 UI rms of 
 windows 23.92-128.87 ps (cki) and 23.89-128.87 ps (ckq) by bisection to 0.8 ps, widest 104.98 ps,
 against a lone bit of 120.22 ps: a dead zone of 12.20 %, and a shortest up of 103.70 ps. The
 model's figures elsewhere in this datasheet are of the cell before ffaf814.
+Two more model benches on the same cell (on a05b776, whose fd_faster is ffaf814's;
+SKACQ_SPICE_JOBS=1, side by side): at ss (`signoff sim signoff/skacq.toml model --corner ss -j 1`,
+its point at temp=0, which is ss's own; the run was stopped before its next two points) every
+one of 30 starts locked, the worst in 2.615 us, no false lock, 1.200 UIpp, widest window 109.41
+ps, dead zone 9.06 % (649 CPU s); at ff 0 C (`--corner ff --at temp=0`) 2.451 us, none unlocked,
+no false lock, 1.500 UIpp, widest window 113.47 ps, dead zone 4.89 % (706 CPU s). tt and ff were
+not run on this cell.
 
 fd_slower and fd_sw (skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on 4e9f95e, the
 pairings as above and the wires doubled; fd_slower's enclosure by bisection to 0.6 ps: din rises

@@ -114,3 +114,8 @@ same commit (256 CPU s; the control and two seeds only):
   ps, blk_dead_zone_edge_pct 12.20, blk_up_width 103.70 ps. The cell was not tuned on it; a lock
   within 0.04 us of its limit is met by the starts' draw as much as by the design (the lock time's
   sensitivity to the ring table, an open item).
+- The model bench at ss (its temp=0 point, ss's own; `signoff sim signoff/skacq.toml model --corner
+  ss -j 1` on a05b776, stopped before its ss and ss 100 C points, which repeat or were run above)
+  and at ff 0 C (`--corner ff --at temp=0`, same commit; the cell is ffaf814's): lock_time 2.615 /
+  2.451 us, 30 starts, none unlocked, no false lock, jtol 1.200 / 1.500 UIpp, blk_fdf_width_max
+  109.41 / 113.47 ps, blk_dead_zone_edge_pct 9.06 / 4.89 (649 / 706 CPU s). tt and ff not run.
