@@ -265,8 +265,11 @@ SKACQ_SPICE_JOBS=1, side by side): at ss (`signoff sim signoff/skacq.toml model 
 its point at temp=0, which is ss's own; the run was stopped before its next two points) every
 one of 30 starts locked, the worst in 2.615 us, no false lock, 1.200 UIpp, widest window 109.41
 ps, dead zone 9.06 % (649 CPU s); at ff 0 C (`--corner ff --at temp=0`) 2.451 us, none unlocked,
-no false lock, 1.500 UIpp, widest window 113.47 ps, dead zone 4.89 % (706 CPU s). tt and ff were
-not run on this cell.
+no false lock, 1.500 UIpp, widest window 113.47 ps, dead zone 4.89 % (706 CPU s); on 5e5a18b (the
+same cell) at tt (`--corner tt`, its tt point, stopped before tt at temp=0) 3.195 us, none
+unlocked, no false lock, 1.500 UIpp, 111.37 ps, 7.61 % (656 CPU s), and at ff (`--corner ff --at
+temp=100`, ff's own point) 3.139 us, none unlocked, no false lock, 1.500 UIpp, 111.23 ps, 6.34 %
+(666 CPU s).
 
 fd_slower and fd_sw (skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on 4e9f95e, the
 pairings as above and the wires doubled; fd_slower's enclosure by bisection to 0.6 ps: din rises

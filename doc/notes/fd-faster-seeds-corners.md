@@ -118,4 +118,7 @@ same commit (256 CPU s; the control and two seeds only):
   ss -j 1` on a05b776, stopped before its ss and ss 100 C points, which repeat or were run above)
   and at ff 0 C (`--corner ff --at temp=0`, same commit; the cell is ffaf814's): lock_time 2.615 /
   2.451 us, 30 starts, none unlocked, no false lock, jtol 1.200 / 1.500 UIpp, blk_fdf_width_max
-  109.41 / 113.47 ps, blk_dead_zone_edge_pct 9.06 / 4.89 (649 / 706 CPU s). tt and ff not run.
+  109.41 / 113.47 ps, blk_dead_zone_edge_pct 9.06 / 4.89 (649 / 706 CPU s). On 5e5a18b at tt
+  (`--corner tt`, its tt point, stopped before tt at temp=0) and ff (`--corner ff --at
+  temp=100`): 3.195 / 3.139 us, none unlocked, no false lock, 1.500 / 1.500 UIpp, 111.37 / 111.23
+  ps, 7.61 / 6.34 % (656 / 666 CPU s).
