@@ -245,7 +245,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
       - the bench transmitter skacq.tx.netlist(bits, delay_s): bit k starts at delay_s + k UI at the
         EMF; 800 mVppd, 20 ps edges, 50 ohm a leg, 100 nF of bench coupling; then
         `Xch tp tn padp padn host_channel`.
-      - rx_term (vcm, with vcm_nodeset for the operating point), bias_gen (ib_ctle, ib_lim; ib_dac sunk from a degenerated PMOS diode, as the DAC's
+      - rx_term (vcm, with vcm_nodeset for the operating point), bias_gen (ib_ctle, ib_lim; ib_dac sunk by idac's own reference diode and resistor, read from the cell by spice.idac_reference_diode, as the DAC's
         reference diode would give it), ctle (slp sln, the slicer input), four samplers
         (d0 on cki, d1 on ckib, e0 on ckq, e1 on ckqb; complements d0b d1b e0b e1b), and din_buf
         (din dinb) with din_load_f on each output.
@@ -286,7 +286,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
     out += ["Vdd vdd 0 {vdd}", *ring.reference_source("iref"), *link,
             "Xterm padp padn vcm vdd 0 rx_term", *([vcm_nodeset(vdd)] if channel == "op" else []),
             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
-            f"NDdac ib_dac ib_dac sdac vdd pmos_lvt nfin=4864 l=20n {spice.junction(4864)}", "Rdac vdd sdac {547.4*res_scale}",
+            *spice.idac_reference_diode("ib_dac"),
             "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
             *[f"Xs_{SAMPLER_OUT[c]} slp sln {c} {SAMPLER_OUT[c]} {SAMPLER_OUT[c]}b vdd 0 sampler"
               for c in CLOCKS],
@@ -889,8 +889,7 @@ def front_end_noise_deck(corner: str | None, option: str = "") -> str:
              f"Ctx_p txp tp {tx.C_AC:g}", f"Ctx_n txn tn {tx.C_AC:g}",
              "Xch tp tn padp padn host_channel", "Xterm padp padn vcm vdd 0 rx_term",
              vcm_nodeset(spice.corner_vdd(corner)), *([option] if option else []),
-             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", f"NDdac ib_dac ib_dac sdac vdd pmos_lvt nfin=4864 l=20n {spice.junction(4864)}",
-             "Rdac vdd sdac {547.4*res_scale}",
+             "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen", *spice.idac_reference_diode("ib_dac"),
              "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
              *[f"Xs_{q} slp sln {c} {q} {q}b vdd 0 sampler" for c, q in SAMPLER_OUT.items()],
              *[f"Vck_{c} {c} 0 0" for c in CLOCKS],

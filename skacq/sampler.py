@@ -346,7 +346,7 @@ def ctle_output_deck(corner: str | None) -> str:
              spice.netlist_lines(("rx_term", "bias_gen", "ctle", "sampler", "din_buf")),
              "Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
              "Xterm padp padn vcm vdd 0 rx_term", "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
-             f"NDdac ib_dac ib_dac sdac vdd pmos_lvt nfin=4864 l=20n {spice.junction(4864)}", "Rdac vdd sdac {547.4*res_scale}",
+             *spice.idac_reference_diode("ib_dac"),
              "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
              "Xlim slp sln ib_lim din dinb vdd 0 din_buf", "Cl_din din 0 2f", "Cl_dinb dinb 0 2f",
              *[f"Xs{k} slp sln ck{k} q{k} qb{k} vdd 0 sampler\nVck{k} ck{k} 0 0" for k in range(3)],

@@ -93,6 +93,34 @@ def netlist_lines(cells=LEAF_CELLS) -> str:
     return "\n".join(out) + "\n"
 
 
+def cell_text(cell: str) -> str:
+    """The text of one leaf cell's subcircuit (.subckt to .ends): from $SIGNOFF_NETLIST under
+    signoff, else from spice/CELL.sp. SpiceError when the file or the subcircuit is missing."""
+    path = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else ROOT / "spice" / f"{cell}.sp"
+    if not path.exists():
+        raise SpiceError(f"cell file missing: {path}")
+    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", path.read_text(), re.M | re.S | re.I)
+    if not m:
+        raise SpiceError(f"no subcircuit {cell} in {path}")
+    return m.group(0)
+
+
+def idac_reference_diode(pin: str, tag: str = "dac") -> list[str]:
+    """idac's reference diode and its resistor (NPR over RR) as the cell draws them, on `pin`: the
+    load that sinks bias_gen's ib_dac in the decks that leave the DAC out (its operating point is
+    the cell's own, whatever its size; read from the cell each run so that it follows the cell).
+    Nodes: the diode's source becomes s<tag>; vdd stays. SpiceError when either line is missing
+    or not of the form NPR <d> <g> <s> vdd ... / RR vdd <s> <value>."""
+    lines = {ln.split()[0].upper(): ln.split("$")[0].split() for ln in cell_text("idac").splitlines()
+             if ln.split() and ln.split()[0].upper() in ("NPR", "RR")}
+    npr, rr = lines.get("NPR"), lines.get("RR")
+    if not npr or not rr or len(npr) < 6 or len(rr) != 4 or npr[1] != npr[2] or npr[4] != "vdd" \
+            or rr[1] != "vdd" or rr[2] != npr[3]:
+        raise SpiceError(f"idac's reference diode not found as NPR <d> <d> <s> vdd ... / RR vdd <s> R: {npr} {rr}")
+    return [" ".join([f"NP{tag}", pin, pin, f"s{tag}", "vdd", *npr[5:]]),
+            " ".join([f"R{tag}", "vdd", f"s{tag}", rr[3]])]
+
+
 def levels(names=LEVELS) -> str:
     """.include lines for the subcircuits above the leaf cells."""
     return "".join(f".include {ROOT / 'spice' / (n + '.sp')}\n" for n in names)

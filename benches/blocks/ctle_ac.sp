@@ -4,8 +4,8 @@ ctle_ac: CTLE small-signal transfer and operating point, with its real load
 * and loaded by four samplers (dummy nmos_lvt gates of 32 fins a side, channel on: the samplers'
 * input pairs, plus 4 x cwire a side) and by din_buf (2 fF on din and dinb). Bias from bias_gen
 * with the project's one bench reference (skacq.ring.reference_source: 20 uA pushed into iref from
-* vdd, 1 Mohm across the source); ib_dac sunk from a PMOS diode
-* as idac's reference diode (4864 fins over 547.4 ohm).
+* vdd, 1 Mohm across the source); ib_dac sunk by idac itself
+* (code 0; its vbn and vbp load only its own stack and replica).
 * Prints (operating point): ctle_out_cm_v, ctle_in_cm_v, ctle_current_ma (from vdd into the
 * CTLE's loads), bias_gen_ctle_ua; (AC, 40 points a decade) ctle_dc_gain_db (at 1 MHz),
 * ctle_gain_1ghz_db, ctle_gain_4ghz_db, ctle_peak_db (the maximum from 0.1 to 40 GHz),
@@ -18,8 +18,7 @@ Iref vdd iref 2e-05
 Rref vdd iref 1e+06
 Xbias iref ibc ibl ibd vdd 0 bias_gen
 Vmc ibc ibc2 0
-NDAC ibd ibd sdac vdd pmos_lvt nfin=4864 l=20n asej={4864*a_fin} adej={4864*a_fin} psej={4864*p_fin} pdej={4864*p_fin}
-Rdac vdd sdac {547.4*res_scale}
+Xdac ibd 0 0 0 0 0 0 0 0 dvbn dvbp vdd 0 idac
 * transmitter: 50 ohm + 100 nF per leg, differential AC of 1 V EMF (0.5 V a leg)
 Vtp tp 0 dc 0 ac 0.5
 Vtn tn 0 dc 0 ac 0.5 180

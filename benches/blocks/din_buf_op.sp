@@ -3,8 +3,8 @@ din_buf_op: din_buf's tails and pairs at their operating point, in the front end
 * bias_gen; rx_term with its pads open behind 150 fF of pad each (the link is AC-coupled), the
 * ctle on the pads, loaded by the four samplers (real cells, clocks held low: precharge, their
 * input pairs' gates on slp/sln) and by din_buf; din_buf's outputs into 2 fF each (the
-* detector's gates; no DC current). ib_dac sunk from a PMOS diode
-* as idac's reference diode (4864 fins over 547.4 ohm).
+* detector's gates; no DC current). ib_dac sunk by idac itself
+* (code 0; its vbn and vbp load only its own stack and replica).
 * Operating point with the pads balanced, then a DC sweep of a differential current Ipad
 * (0 to 2 mA) pushed from padn into padp through the termination's 100 ohm: the slicer input's
 * differential voltage from 0 to the limiter's full switch. The worst headroom of a tail is where
@@ -18,8 +18,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Rref vdd iref 1e6
 Xbias iref ibc ibl ibd vdd 0 bias_gen
-NDAC ibd ibd sdac vdd pmos_lvt nfin=4864 l=20n asej={4864*a_fin} adej={4864*a_fin} psej={4864*p_fin} pdej={4864*p_fin}
-Rdac vdd sdac {547.4*res_scale}
+Xdac ibd 0 0 0 0 0 0 0 0 dvbn dvbp vdd 0 idac
 Cpp padp 0 150f
 Cpn padn 0 150f
 Ipad padn padp dc 0
