@@ -53,10 +53,10 @@ RM1 sm vss {6000*res_scale}
 NPD pg pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}   $ PMOS diode, 20 uA
 NPC ib_ctle pg vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}   $ 2x: 40 uA to the CTLE
 NPL ib_lim pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}   $ 1x: 20 uA to din_buf
-NMD kd iref sd vss nmos_rvt nfin=25600 l=20n asej={25600*a_fin} adej={25600*a_fin} psej={25600*p_fin} pdej={25600*p_fin}   $ 25 x NR: the DAC's reference (about 510 uA), sunk from idac's diode
-RD sd vss {240*res_scale}   $ 6000 / 25: NR's drop
-NCD ib_dac gx kd vss nmos_slvt nfin=800 l=20n asej={800*a_fin} adej={800*a_fin} psej={800*p_fin} pdej={800*p_fin}   $ its cascode: holds kd at v(iref) where the pin leaves room
-RX vdd gx {26000*res_scale}   $ the replica's 10 uA from vdd: a resistor, with no threshold to mismatch
+NMD kd iref sd vss nmos_rvt nfin=20480 l=20n asej={20480*a_fin} adej={20480*a_fin} psej={20480*p_fin} pdej={20480*p_fin}   $ 20 x NR: the DAC's reference (about 400 uA), sunk from idac's diode
+RD sd vss {300*res_scale}   $ 6000 / 20: NR's drop
+NCD ib_dac gx kd vss nmos_slvt nfin=640 l=20n asej={640*a_fin} adej={640*a_fin} psej={640*p_fin} pdej={640*p_fin}   $ its cascode, at NCDR's density (0.63 uA a fin): holds kd near v(iref) where the pin leaves room
+RX vdd gx {22000*res_scale}   $ the replica's 10 uA from vdd (at tt): a resistor, with no threshold to mismatch
 NCDR gx gx r1 vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ NCD's replica at its density: gx = r1 + Vgs(NCD)
 NRR r1 r1 sx vss nmos_rvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ NR's replica at its density (10 uA): r1 = v(iref)
 RRR sx vss {12000*res_scale}

@@ -97,130 +97,133 @@
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss
-NPR ib_dac ib_dac sr vdd pmos_lvt nfin=9728 l=20n asej={9728*a_fin} adej={9728*a_fin} psej={9728*p_fin} pdej={9728*p_fin}   $ reference diode: bias_gen sinks the DAC's reference (about 510 uA) from it
-RR vdd sr {273.7*res_scale}   $ R_U x 2048 / 9728: every PMOS of the array drops the units' V_R
-NB vbn ib_dac sb vdd pmos_lvt nfin=24448 l=20n asej={24448*a_fin} adej={24448*a_fin} psej={24448*p_fin} pdej={24448*p_fin}   $ base, always on: 191 LSB of 128 fins (code 0's current)
-RB vdd sb {108.9*res_scale}   $ R_U x 2048 / 24448
+NPR ib_dac ib_dac sr vdd pmos_lvt nfin=29696 l=20n asej={29696*a_fin} adej={29696*a_fin} psej={29696*p_fin} pdej={29696*p_fin}   $ reference diode: bias_gen sinks the DAC's reference (20 x 20 uA, about 400 uA) from it
+RR vdd sr {349.7*res_scale}   $ R_U x 2048 / 29696: every PMOS of the array drops the units' V_R
+NB vbn ib_dac sb vdd pmos_lvt nfin=21248 l=20n asej={21248*a_fin} adej={21248*a_fin} psej={21248*p_fin} pdej={21248*p_fin}   $ base, always on: 166 LSB of 128 fins (code 0's current)
+RB vdd sb {488.7*res_scale}   $ R_U x 2048 / 21248
 NU1 u1 ib_dac s1 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 1: 16 LSB, 16 x 128 fins, into vbn from code 16
-RU1 vdd s1 {1300*res_scale}   $ R_U: 0.14 V at the unit's 107 uA
+RU1 vdd s1 {5070*res_scale}   $ R_U: 0.14 V at the unit's 27.4 uA
 NU2 u2 ib_dac s2 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU2 vdd s2 {1300*res_scale}
+RU2 vdd s2 {5070*res_scale}
 NU3 u3 ib_dac s3 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU3 vdd s3 {1300*res_scale}
+RU3 vdd s3 {5070*res_scale}
 NU4 u4 ib_dac s4 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU4 vdd s4 {1300*res_scale}
+RU4 vdd s4 {5070*res_scale}
 NU5 u5 ib_dac s5 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU5 vdd s5 {1300*res_scale}
+RU5 vdd s5 {5070*res_scale}
 NU6 u6 ib_dac s6 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU6 vdd s6 {1300*res_scale}
+RU6 vdd s6 {5070*res_scale}
 NU7 u7 ib_dac s7 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU7 vdd s7 {1300*res_scale}
+RU7 vdd s7 {5070*res_scale}
 NU8 u8 ib_dac s8 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 8: 16 LSB, 16 x 128 fins, into vbn from code 128
-RU8 vdd s8 {1300*res_scale}
+RU8 vdd s8 {5070*res_scale}
 NU9 u9 ib_dac s9 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU9 vdd s9 {1300*res_scale}
+RU9 vdd s9 {5070*res_scale}
 NU10 u10 ib_dac s10 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU10 vdd s10 {1300*res_scale}
+RU10 vdd s10 {5070*res_scale}
 NU11 u11 ib_dac s11 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU11 vdd s11 {1300*res_scale}
+RU11 vdd s11 {5070*res_scale}
 NU12 u12 ib_dac s12 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU12 vdd s12 {1300*res_scale}
+RU12 vdd s12 {5070*res_scale}
 NU13 u13 ib_dac s13 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU13 vdd s13 {1300*res_scale}
+RU13 vdd s13 {5070*res_scale}
 NU14 u14 ib_dac s14 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
-RU14 vdd s14 {1300*res_scale}
+RU14 vdd s14 {5070*res_scale}
 NU15 u15 ib_dac s15 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 15: 16 LSB, 16 x 128 fins, into vbn from code 240
-RU15 vdd s15 {1300*res_scale}
+RU15 vdd s15 {5070*res_scale}
 NL0 l0 ib_dac sl0 vdd pmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ low nibble, code0: 1 LSB at the units' density
-RL0 vdd sl0 {20800*res_scale}   $ R_U x 16 / 1
-NS0 l0 code0 vbn vss nmos_slvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}   $ to vbn while the bit is 1
-NQ0 l0 code0 dmp vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ to the dump while the bit is 0
+RL0 vdd sl0 {81120*res_scale}   $ R_U x 16 / 1
+NS0 l0 code0 vbn vss nmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ to vbn while the bit is 1 (3 fins an LSB)
+NQ0 l0 code0 dmp vdd pmos_slvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ to the dump while the bit is 0
 NL1 l1 ib_dac sl1 vdd pmos_lvt nfin=256 l=20n asej={256*a_fin} adej={256*a_fin} psej={256*p_fin} pdej={256*p_fin}   $ low nibble, code1: 2 LSB at the units' density
-RL1 vdd sl1 {10400*res_scale}   $ R_U x 16 / 2
-NS1 l1 code1 vbn vss nmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}
-NQ1 l1 code1 dmp vdd pmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
+RL1 vdd sl1 {40560*res_scale}   $ R_U x 16 / 2
+NS1 l1 code1 vbn vss nmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
+NQ1 l1 code1 dmp vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NL2 l2 ib_dac sl2 vdd pmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ low nibble, code2: 4 LSB at the units' density
-RL2 vdd sl2 {5200*res_scale}   $ R_U x 16 / 4
-NS2 l2 code2 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NQ2 l2 code2 dmp vdd pmos_slvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}
+RL2 vdd sl2 {20280*res_scale}   $ R_U x 16 / 4
+NS2 l2 code2 vbn vss nmos_slvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}
+NQ2 l2 code2 dmp vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}
 NL3 l3 ib_dac sl3 vdd pmos_lvt nfin=1024 l=20n asej={1024*a_fin} adej={1024*a_fin} psej={1024*p_fin} pdej={1024*p_fin}   $ low nibble, code3: 8 LSB at the units' density
-RL3 vdd sl3 {2600*res_scale}   $ R_U x 16 / 8
-NS3 l3 code3 vbn vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NQ3 l3 code3 dmp vdd pmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}
+RL3 vdd sl3 {10140*res_scale}   $ R_U x 16 / 8
+NS3 l3 code3 vbn vss nmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}
+NQ3 l3 code3 dmp vdd pmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
 * the units' NMOS network to vbn (gates on the code bits; on iff code7..4 >= k): units 1..7 each
 * with a code7 bypass; 4 on code6, 5 to 7 behind 4; 1 to 3 on code6 or the code5..4 pair; units 8..15
 * behind 8's code7 switch, as 1..7 are behind vbn
-NW1A u1 code7 vbn vss nmos_slvt nfin=576 l=20n asej={576*a_fin} adej={576*a_fin} psej={576*p_fin} pdej={576*p_fin}   $ code7 bypasses of units 1..7, sized to drop at code 128 what 1..7 dropped at 127
-NW2A u2 code7 vbn vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
-NW3A u3 code7 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW4A u4 code7 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW5A u5 code7 vbn vss nmos_slvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}
-NW6A u6 code7 vbn vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NW7A u7 code7 vbn vss nmos_slvt nfin=64 l=20n asej={64*a_fin} adej={64*a_fin} psej={64*p_fin} pdej={64*p_fin}
-NW4B u4 code6 vbn vss nmos_slvt nfin=1536 l=20n asej={1536*a_fin} adej={1536*a_fin} psej={1536*p_fin} pdej={1536*p_fin}   $ unit 4 on code6; 5..7 reach vbn through 4's node
-NW6B u6 code5 u4 vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
-NW7B u7 code4 u6 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW5B u5 code5 u4 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW5C u5 code4 u4 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW1B u1 code6 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}   $ units 1..3: code6 bypasses
-NW2B u2 code6 vbn vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
-NW3B u3 code6 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW2C u2 code5 vbn vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
-NW3C u3 code4 u2 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW1C u1 code5 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW1D u1 code4 vbn vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW8A u8 code7 vbn vss nmos_slvt nfin=3072 l=20n asej={3072*a_fin} adej={3072*a_fin} psej={3072*p_fin} pdej={3072*p_fin}   $ units 8..15 behind code7 (16 units' size)
-NW12A u12 code6 u8 vss nmos_slvt nfin=1536 l=20n asej={1536*a_fin} adej={1536*a_fin} psej={1536*p_fin} pdej={1536*p_fin}   $ units 12..15 behind code6
-NW14A u14 code5 u12 vss nmos_slvt nfin=768 l=20n asej={768*a_fin} adej={768*a_fin} psej={768*p_fin} pdej={768*p_fin}
-NW15A u15 code4 u14 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW13A u13 code5 u12 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW13B u13 code4 u12 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW9A u9 code6 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}   $ units 9..11: code6 into 8's node
-NW10A u10 code6 u8 vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
-NW11A u11 code6 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW10B u10 code5 u8 vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}
-NW11B u11 code4 u10 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW9B u9 code5 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NW9C u9 code4 u8 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-* the units' PMOS network to the dump (the dual: on iff code7..4 < k), a quarter of the NMOS fins
-NP8A u8 code7 dmp vdd pmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}   $ units 1..8 dump behind 8's node on code7 = 0
-NP4A u4 code6 u8 vdd pmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NP2A u2 code5 u4 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP1A u1 code4 u2 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP3A u3 code5 u4 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP3B u3 code4 u4 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP5A u5 code6 u8 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP6A u6 code6 u8 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP7A u7 code6 u8 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP6B u6 code5 u8 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP5B u5 code4 u6 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP7B u7 code5 u8 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP7C u7 code4 u8 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP9A u9 code7 dmp vdd pmos_slvt nfin=144 l=20n asej={144*a_fin} adej={144*a_fin} psej={144*p_fin} pdej={144*p_fin}   $ units 9..15: code7 = 0 bypasses to the dump
-NP10A u10 code7 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP11A u11 code7 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP12A u12 code7 dmp vdd pmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NP13A u13 code7 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP14A u14 code7 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP15A u15 code7 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP12B u12 code6 dmp vdd pmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}
-NP10B u10 code5 u12 vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP9B u9 code4 u10 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP11B u11 code5 u12 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP11C u11 code4 u12 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP13B u13 code6 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP14B u14 code6 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP15B u15 code6 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP14C u14 code5 dmp vdd pmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
-NP13C u13 code4 u14 vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP15C u15 code5 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NP15D u15 code4 dmp vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-NDD dmp dmp vss vss nmos_lvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}   $ dump diode: holds the dumped units' drains near vbn's level
-NRX vbn vdd m vss nmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ vbn's stack: NRX stands for a ring stage's input device (gate at vdd)
-NDN m vbn vss vss nmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ and NDN for its tail, at 32 x 16 fins: the tail carries 1/32 of the DAC's current
-NRT rt vbn vss vss nmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ replica tail on vbn, 8 x a ring tail's half (8 fins)
-NRM vbp vdd rt vss nmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ replica input device, held on by vdd
-NRP vbp vbp vdd vdd pmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ replica of half of one side's load (3 + 3 fins): 16 x 3 fins of pmos_slvt
+NW1A u1 code7 vbn vss nmos_slvt nfin=144 l=20n asej={144*a_fin} adej={144*a_fin} psej={144*p_fin} pdej={144*p_fin}   $ code7 bypasses of units 1..7, sized to drop at code 128 what 1..7 dropped at 127 (48 fins a unit's current, as every NMOS switch)
+NW2A u2 code7 vbn vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NW3A u3 code7 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW4A u4 code7 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW5A u5 code7 vbn vss nmos_slvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}
+NW6A u6 code7 vbn vss nmos_slvt nfin=24 l=20n asej={24*a_fin} adej={24*a_fin} psej={24*p_fin} pdej={24*p_fin}
+NW7A u7 code7 vbn vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}
+NW4B u4 code6 vbn vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}   $ unit 4 on code6; 5..7 reach vbn through 4's node
+NW6B u6 code5 u4 vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NW7B u7 code4 u6 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW5B u5 code5 u4 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW5C u5 code4 u4 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW1B u1 code6 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ units 1..3: code6 bypasses
+NW2B u2 code6 vbn vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NW3B u3 code6 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW2C u2 code5 vbn vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NW3C u3 code4 u2 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW1C u1 code5 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW1D u1 code4 vbn vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW8A u8 code7 vbn vss nmos_slvt nfin=768 l=20n asej={768*a_fin} adej={768*a_fin} psej={768*p_fin} pdej={768*p_fin}   $ units 8..15 behind code7 (16 units' size: twice its current, as each switch shared by unit 15's deep path)
+NW12A u12 code6 u8 vss nmos_slvt nfin=384 l=20n asej={384*a_fin} adej={384*a_fin} psej={384*p_fin} pdej={384*p_fin}   $ units 12..15 behind code6 (8 units' size, twice its current)
+NW14A u14 code5 u12 vss nmos_slvt nfin=192 l=20n asej={192*a_fin} adej={192*a_fin} psej={192*p_fin} pdej={192*p_fin}   $ units 14, 15 on unit 15's path (four switches deep): twice their current, as NW8A and NW12A
+NW15A u15 code4 u14 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW13A u13 code5 u12 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW13B u13 code4 u12 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW9A u9 code6 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ units 9..11: code6 into 8's node
+NW10A u10 code6 u8 vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NW11A u11 code6 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW10B u10 code5 u8 vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} psej={96*p_fin} pdej={96*p_fin}
+NW11B u11 code4 u10 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW9B u9 code5 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+NW9C u9 code4 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
+* the units' PMOS network to the dump (the dual: on iff code7..4 < k), 2.5 times the NMOS twins' fins
+NP8A u8 code7 dmp vdd pmos_slvt nfin=240 l=20n asej={240*a_fin} adej={240*a_fin} psej={240*p_fin} pdej={240*p_fin}   $ units 1..8 dump behind 8's node on code7 = 0
+NP4A u4 code6 u8 vdd pmos_slvt nfin=120 l=20n asej={120*a_fin} adej={120*a_fin} psej={120*p_fin} pdej={120*p_fin}
+NP2A u2 code5 u4 vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP1A u1 code4 u2 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP3A u3 code5 u4 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP3B u3 code4 u4 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP5A u5 code6 u8 vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP6A u6 code6 u8 vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP7A u7 code6 u8 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP6B u6 code5 u8 vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP5B u5 code4 u6 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP7B u7 code5 u8 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP7C u7 code4 u8 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP9A u9 code7 dmp vdd pmos_slvt nfin=90 l=20n asej={90*a_fin} adej={90*a_fin} psej={90*p_fin} pdej={90*p_fin}   $ units 9..15: code7 = 0 bypasses to the dump
+NP10A u10 code7 dmp vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP11A u11 code7 dmp vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP12A u12 code7 dmp vdd pmos_slvt nfin=120 l=20n asej={120*a_fin} adej={120*a_fin} psej={120*p_fin} pdej={120*p_fin}
+NP13A u13 code7 dmp vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP14A u14 code7 dmp vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP15A u15 code7 dmp vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP12B u12 code6 dmp vdd pmos_slvt nfin=120 l=20n asej={120*a_fin} adej={120*a_fin} psej={120*p_fin} pdej={120*p_fin}
+NP10B u10 code5 u12 vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP9B u9 code4 u10 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP11B u11 code5 u12 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP11C u11 code4 u12 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP13B u13 code6 dmp vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP14B u14 code6 dmp vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP15B u15 code6 dmp vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP14C u14 code5 dmp vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}
+NP13C u13 code4 u14 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP15C u15 code5 dmp vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NP15D u15 code4 dmp vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
+NK dmp ib_dac sk vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ keeper: 16 LSB always into the dump, so that it holds its level at code 255
+RK vdd sk {5070*res_scale}
+Cw_sk sk vss {cwire*cap_scale}
+NDD dmp dmp vss vss nmos_rvt nfin=280 l=20n asej={280*a_fin} adej={280*a_fin} psej={280*p_fin} pdej={280*p_fin}   $ dump diode (nmos_rvt): holds the dumped units' drains near vbn's level at every code (doc/notes/clock-idac-third.md)
+NRX vbn vdd m vss nmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ vbn's stack: NRX stands for a ring stage's input device (gate at vdd)
+NDN m vbn vss vss nmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ and NDN for its tail, at 8 x 16 fins: the tail carries 1/8 of the DAC's current
+NRT rt vbn vss vss nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}   $ replica tail on vbn, 4 x a ring tail's half (8 fins): two tails' current
+NRM vbp vdd rt vss nmos_lvt nfin=32 l=20n asej={32*a_fin} adej={32*a_fin} psej={32*p_fin} pdej={32*p_fin}   $ replica input device, held on by vdd
+NRP vbp vbp vdd vdd pmos_slvt nfin=12 l=20n asej={12*a_fin} adej={12*a_fin} psej={12*p_fin} pdej={12*p_fin}   $ replica of half of one side's load (3 + 3 fins): 4 x 3 fins of pmos_slvt
 Cw_sr sr vss {cwire*cap_scale}                 $ wire load, every local net (ib_dac's is bias_gen's)
 Cw_sb sb vss {cwire*cap_scale}
 Cw_u1 u1 vss {cwire*cap_scale}

@@ -25,5 +25,5 @@ def test_the_dac_mirror_fault_says_it_is_deliberate_and_triples_nmds_resistor_al
     assert _value(after, "RD") == 3 * _value(before, "RD")
     changed = [(a, b) for a, b in zip(before.splitlines(), after.splitlines()) if a != b]
     assert len(changed) == 1 and changed[0][0].startswith("RD ")
-    # the copy it slips on is NMD's: 25 times NR, whose resistor is 25 times RD's
-    assert _value(before, "RR") == 25 * _value(before, "RD")
+    # the copy it slips on is NMD's: 20 times NR, whose resistor is 20 times RD's
+    assert _value(before, "RR") == 20 * _value(before, "RD")
