@@ -1,24 +1,28 @@
 * idac: the ring's 8-bit current DAC, drawn for matching. bias_gen sinks the DAC's reference from
-* ib_dac (25 times the bench's external 20 uA, about 510 uA): idac's PMOS reference diode carries
-* it, a PMOS array of the same density steers 191 + code LSB into vbn's stack, and vbn's stack and a
+* ib_dac (20 times the bench's external 20 uA, about 400 uA): idac's PMOS reference diode carries
+* it, a PMOS array of the same density steers 166 + code LSB into vbn's stack, and vbn's stack and a
 * replica half-stage make of that the ring's tail bias vbn and the loads' bias vbp. The ring's
 * frequency rises with the code on every seed. Code width and ports as before (8 bits, ib_dac
-* code0..code7 vbn vbp); the reference now flows out of idac into bias_gen.
+* code0..code7 vbn vbp); the reference flows out of idac into bias_gen.
 * Why: the earlier DAC was binary-weighted with its units at 0.47 uA a fin in weak inversion and its
 * high nibble down to one fin; by the specification's mismatch law (delvtrand on every device,
 * sigma_vt_fin / sqrt(fins), 25 mV a fin) one unit's current sigma was tens of per cent and its steps
-* fell by tens of LSB at its carries (doc/notes/clock-idac-matching.md).
+* fell by tens of LSB at its carries (doc/notes/clock-idac-matching.md). The first DAC drawn for
+* matching (vbn's stack at 32 ring tails, a 510 uA reference) drew 3.84 to 4.23 mA at tt, three
+* quarters of the slice's supply; this one draws a third of that (doc/notes/clock-idac-third.md).
 * Topology: a 4 + 4 segmented, current-steering array of degenerated pmos_lvt, every gate on ib_dac:
-*   NPR      reference diode, 9728 fins over RR = R_U x 2048/9728, carrying bias_gen's reference
-*   NB       base, 191 LSB (191 x 128 fins over R_U x 2048/24448), always into vbn (code 0)
-*   NU1..15  unary units of 16 LSB (2048 fins over R_U = 1.3 kohm); unit k into vbn while code7..4
+*   NPR      reference diode, 29696 fins over RR = R_U x 2048/29696, carrying bias_gen's reference
+*   NB       base, 166 LSB (166 x 128 fins over R_U x 2048/21248), always into vbn (code 0)
+*   NU1..15  unary units of 16 LSB (2048 fins over R_U = 5.07 kohm); unit k into vbn while code7..4
 *            >= k, into the dump otherwise
 *   NL0..3   the low nibble, 1, 2, 4 and 8 LSB at the units' density (128 to 1024 fins over 16, 8, 4, 2
 *            R_U), each into vbn (NS0..3) while its bit is 1 and into the dump (NQ0..3) while it is 0
-* Every PMOS of the array carries the same current a fin and drops the same V_R across its resistor,
-* so its currents stand in fin and resistor ratios whatever res_scale is (the passives' 15 % spread is
-* common to all): the steps and the base follow the reference, and the reference follows the
-* external current (bias_gen).
+*   NK       the keeper, 16 LSB (2048 fins over R_U), always into the dump
+* Every PMOS of the array carries the same current a fin (13.4 nA at tt) and drops the same V_R
+* across its resistor, so its currents stand in fin and resistor ratios whatever res_scale is (the
+* passives' 15 % spread is common to all): the steps and the base follow the reference, and the
+* reference follows the external current (bias_gen). An LSB is 1.71 uA into vbn's stack, 0.21 uA
+* of a ring tail.
 * Selection without logic gates: each unit's drain reaches vbn through an NMOS network gated by the
 * code bits (NW.., conducting iff code7..4 >= k) and the dump diode NDD through its dual, a PMOS
 * network gated by the same bits (NP.., conducting iff code7..4 < k), so one of the two always
@@ -31,69 +35,78 @@
 * (doc/notes/clock-idac-logic-op.md). Steering keeps each unit's source and drain where they are:
 * with the units switched off instead, an off unit's drain rose to vdd, its channel came to strong
 * inversion, and turning 15 units on pulled the gate line by 94 mV; the tail took 7.4 ns to settle
-* from code 0 to 255 (doc/notes/clock-idac-settling.md). The dump diode NDD (384 fins) holds the
-* dumped drains near vbn's level for the same reason.
-* vbn's stack is the earlier one (NRX, the input device held on by vdd, over NDN, the tail) at 32
-* times a ring tail (512 fins each): the ring's 16-fin tail carries 1/32 of the array's current into
+* from code 0 to 255 (doc/notes/clock-idac-settling.md).
+* vbn's stack is the earlier one (NRX, the input device held on by vdd, over NDN, the tail) at 8
+* times a ring tail (128 fins each): the ring's 16-fin tail carries 1/8 of the array's current into
 * vbn. The replica (NRT on vbn, NRM held on, NRP a pmos_slvt diode of half a side's load) is the
-* earlier half-stage at 16 times its size: vbp is the level at which one side of a stage carries the
-* whole tail.
+* earlier half-stage at 4 times its size, two tails' current: vbp is the level at which one side of
+* a stage carries the whole tail.
 * Sizes, matching: under degeneration a copy's current sigma is sigma_vt / (V_R + n kT/q) in weak
-* inversion (the array runs at 52 nA a fin; n kT/q about 26 / 24 / 33 mV at tt / ss / ff, the
-* devices' weak-inversion gm/I being 38 / 41 / 30 per V). V_R = 107 uA x 1.3 kohm = 0.14 V (0.16 V
-* at ss with res_scale 1.15, 0.12 V at ff with 0.85). One LSB of 128 fins: 25 mV / sqrt(128) = 2.21
-* mV, 2.21 / (140 + 26) = 1.33 % (1.20 % at ss, 1.46 % at ff); a 16-LSB carry, a unit against the low
-* nibble's 15 LSB, has sqrt(16 + 15) of those: 0.074 / 0.067 / 0.081 LSB, and the worst of 50 seeds x
-* 15 carries sits near 3.1 sigma of it, 0.23 / 0.21 / 0.25 LSB. (At 96 fins an LSB the carries read
-* 0.08 to 0.11 LSB of sigma over 30 seeds, and 0.37 LSB at worst: doc/notes/clock-idac-matching.md.)
+* inversion (n kT/q about 26 / 24 / 33 mV at tt / ss / ff). V_R = 27.4 uA x 5.07 kohm = 0.14 V (0.16
+* V at ss with res_scale 1.15, 0.12 V at ff with 0.85), the earlier DAC's at a quarter of its current
+* and four times R_U. One LSB of 128 fins: 25 mV / sqrt(128) = 2.21 mV, 2.21 / (140 + 26) = 1.33 %
+* (1.20 % at ss, 1.46 % at ff); a 16-LSB carry, a unit against the low nibble's 15 LSB, has sqrt(16 +
+* 15) of those: 0.074 / 0.067 / 0.081 LSB, and the worst of 50 seeds x 15 carries sits near 3.1
+* sigma of it, 0.23 / 0.21 / 0.25 LSB. The fins and V_R, not the current, set these: the same
+* arithmetic as the earlier DAC's at 52 nA a fin. (At 96 fins an LSB the carries read 0.08 to 0.11
+* LSB of sigma over 30 seeds, and 0.37 LSB at worst: doc/notes/clock-idac-matching.md.)
+* Sizes, the current against the settling and band 0's spread. The array's current is (166 + 255)
+* LSB at 128 fins an LSB whatever the reference, and the ring tail takes 1/S of it, S the stack's
+* ratio: S = 32 needed 2.95 mA of array for a 90 uA tail, S = 8 needs 0.74 mA. The gate line's
+* time constant is C/g: C its gates, c about 0.03 fF a fin over F_array + F_ref fins (57088 + F_ref;
+* c read off the decay below, 1.3 ns at 2.4 mS over 86784 fins),
+* g the reference diode's I_ref / (V_R + n kT/q); at one density rho = I_ref / F_ref that is
+* tau = c (V_R + n kT/q) / rho x (1 + F_array / F_ref): about 0.37 ns x (1 + 57088 / F_ref) at S = 8
+* (rho 13.4 nA a fin). A reference of 128 uA (F_ref 9728) gives about 2.5 ns; 400 uA (29696 fins,
+* kept) about 1.1 ns (1.3 ns read off the tail's decay after 127 -> 0, idac_settle's deck at tt);
+* 510 uA about 0.95 ns, but 510 uA with the replica at 2 tails would put idac over a third of the
+* earlier DAC's current at code 0. vbn's stack costs matching: NDN at 128 fins (2.21 mV) times the
+* tail's gm/I (about 19 at code 0, tt) spreads the tail current by about 4.2 % (2.1 % at 512 fins),
+* and the replica at 2 tails adds NRT's 4.4 mV (32 fins) at about 0.4 % of the ring a mV and NRP's
+* 7.2 mV (12 fins) at about 0.13 % a mV: by the root of the sum of squares (the frequency taken as
+* the tail current to the power 0.75, the band table's slope), band 0's frequency spread
+* over seeds from about 5.5 % to about 6.4 %; band 0's bottom is drawn lower for it (the base at 166
+* LSB in place of 191, ring_stage.sp's band plan). The array's bias_gen part stays at 0.5 %.
+* Sizes, settling: what disturbs the gate line is its coupling to the array's drains, which move
+* when a code step moves units between the dump and vbn, and when vbn itself moves with the code
+* (0.29 to 0.35 V at tt); the gate line then returns with tau. The dump's level sets those moves: the
+* dump diode NDD (nmos_rvt, 280 fins) holds the dumped drains at code 0 at about vbn's level at code
+* 255 (0.347 against 0.350 V, tt); the keeper NK holds the dump's level at code 255, where no unit is
+* dumped (without it the node sank to 60 mV over 10 ns through the off switches' leakage, and 0 ->
+* 255 took 2.8 ns); the PMOS dump switches at 2.5 times their NMOS twins keep the dumped drains close
+* to the dump's level (the low nibble's NQ0..3 stay at about a quarter of NS0..3: 1, 2, 3 and 6
+* fins, one fin at least). nmos_lvt dump diodes of 88 to 144 fins traded 127 -> 0 against 0 -> 255, no
+* one of them within 2 ns at all three corners (doc/notes/clock-idac-third.md).
 * Sizes, headroom: at ss (0.665 V, 0 C, res_scale 1.15) vbn sits at 0.377 V at code 255 and unit 15's
-* four series switches drop 25 mV, which leaves unit 15 0.108 V of Vsd (Vdsat 0.070 V); V_R is what
-* that allows. The NMOS switches are nmos_slvt (Vgs = vdd less vbn, 0.29 V at ss) at 192 fins a
-* unit's current (a switch carrying several units in proportion: code7's of units 8..15 at 16 units,
-* code6's of 12..15 and of 4..7 at 8), the low nibble's at 12 fins an LSB; the code7 bypasses of
-* units 1..7 are weighted 3, 2, 1, 1, 2/3, 1/2 and 1/3 units, so that at code 128 each of 1..7 drops
-* about what it dropped through its own network at 127. The PMOS dump switches (pmos_slvt) are a
-* quarter of their NMOS twins: they only need to hold the dumped drains, and as links between units'
-* drains they move the steps at the carries less.
-* Sizes, gain over seeds: the ring's tail copies vbn's stack, so NDN's 512 fins (25 / sqrt(512) =
-* 1.10 mV) times the tail's gm/I (about 19 at code 0, tt) set the tail current's spread at a code,
-* about 2 %; the array adds its reference NPR against the whole array (9728 fins, 0.25 mV: 0.15 %) and
-* bias_gen its 0.5 % (bias_gen.sp). 1.5 % would take NDN about 1000 fins and 64 tails' current (5.8
-* mA at code 255 in place of 2.9). The replica's NRT at 128 fins (2.2 mV) moves the ring by about
-* 0.4 % a mV (doc/notes/clock-idac-matching.md), NRP at 48 fins (3.6 mV) by about 0.13 % a mV.
-* Figures (bfb66d5; transistors, schematic):
-*   Steps over seeds (the mismatch bench: python3 -m skacq.mismatch --corner C --dac-only --seeds 50,
-*   all 256 codes, each seed its own bias_gen, idac and ring-tail copies; an LSB each seed's own (I(255)
-*   - I(0)) / 255 of its four tails): DNL -0.232 / +0.175 LSB at tt, -0.227 / +0.180 at ss, -0.238 /
-*   +0.185 at ff, no seed falling; the worst step is seed 24's into code 111 at each corner. The four
-*   seeded tails' current spreads by 7.6 / 6.0 / 5.0 % at codes 0 / 128 / 255 at tt (7.4 / 5.7 / 4.6 at
-*   ss, 6.9 / 5.6 / 4.7 at ff), most of it ring_stage's own 16-fin tails; with a nominal tail, by 1.94
-*   / 1.51 / 1.23 % at ss over 30 seeds (a scratch deck, doc/notes/clock-idac-matching.md).
-*   Nominal steps (bench idac_dnl, python3 -m skacq.bench benches/blocks/idac_dnl.sp --corner C; one
-*   16-fin tail at 0.22 V): tail 39.31 to 90.34 uA at tt, 38.02 to 88.45 at ss, 42.74 to 96.95 at ff
-*   (the earlier DAC: 39.44-90.72, 38.5-89.4, 42.3-96.0); steps 0.977 to 1.030 LSB (tt), 0.964 to 1.051
-*   (ss), 0.975 to 1.034 (ff), the smallest into codes 176 / 240 / 240; an LSB 0.31 / 0.31 / 0.30 % of
-*   the mid-scale tail current.
-*   Operating point (bench idac_op, as idac_dnl, codes 255 and 0; tt / ss / ff): ib_dac 506 / 500 /
-*   518 uA with the pin at 0.393 / 0.314 / 0.512 V; vbn 0.350 / 0.377 / 0.320 V and vbp 0.274 / 0.212 /
-*   0.335 V at code 255; every unit, low-nibble element and the base 123 / 38 / 187 mV or more over
-*   its Vdsat (unit 15's 0.198 / 0.108 / 0.279 V of Vsd against 0.074 / 0.070 / 0.092); the deepest
-*   path (unit 15's) drops 12.6 / 24.6 / 9.7 mV, the low nibble's 5.0 / 9.1 / 3.8 mV; a unit dumped at
-*   code 0 carries within 4 % of what it carries into vbn; the off switches pass 0.08 / 0.006 / 28.8
-*   nA into vbn (an LSB is 6.7 uA there). code7's input is 287 / 232 / 351 fF at code 255 and 164 /
-*   151 / 179 fF at code 0: the logic drives it.
-*   Settling (bench idac_settle: the ring's four tails and eight load halves on vbn and vbp, the code
-*   through 1 kohm with 20 ps edges; within one LSB of the final tail current): 127 -> 128 in 1.05 /
-*   0.95 / 1.35 ns, 128 -> 127 2.18 / 2.08 / 2.28, 127 -> 0 1.65 / 1.48 / 1.78, 0 -> 255 2.28 / 2.29 /
-*   2.34, 255 -> 0 1.16 / 1.30 / 0.69 ns (the earlier DAC: 0.54 to 0.96 ns at tt,
-*   doc/notes/clock-idac-settling.md).
-*   The ring (the ring bench in the signoff run on 42bd477, with ring_stage's present capacitors;
-*   tt): band 0 1.3328-2.4968 GHz, band 1 2.1022-3.6839, band 2 3.0383-5.1207 GHz, overlap 33.9 %;
-*   on bfb66d5, with the earlier capacitors, 1.5550-2.8653, 2.3495-4.0887, 3.0254-5.1287 GHz
-*   (3dd6bbe's cells and the earlier DAC: 1.560-2.873, 2.355-4.099, 3.032-5.141).
-* Cost: 99 transistors (47 before) and 21 resistors. idac draws 3.84 mA at code 0 to 4.23 mA at code
-* 255 at tt (idac_op: 3.73-4.08 ss, 4.11-4.53 ff), against about 0.3 mA before: the reference 0.51 mA,
-* the array's constant 2.95 mA (base and every unit, steered), the replica's 8 tails 0.31-0.72 mA.
+* four series switches drop 26 mV, which leaves unit 15 0.102 V of Vsd (Vdsat 0.067 V); V_R is what
+* that allows. The NMOS switches are nmos_slvt (Vgs = vdd less vbn, 0.29 V at ss) at 48 fins a
+* unit's current (a switch carrying several units in proportion; those shared by unit 15's path,
+* the deepest, at twice their current: code7's NW8A of units 8..15 at 16 units, code6's NW12A of
+* 12..15 and NW4B of 4..7 at 8, code5's NW14A of 14..15 at 4), the low nibble's at 3 fins an LSB; the
+* code7 bypasses of units 1..7 are weighted 3, 2, 1, 1, 2/3, 1/2 and 1/3 units, so that at code 128
+* each of 1..7 drops about what it dropped through its own network at 127.
+* Figures (c4c683a; transistors, schematic; idac_op, idac_dnl and idac_settle at tt / ss / ff by
+* python3 -m skacq.bench benches/blocks/DECK.sp --corner C):
+*   Supply (idac_op): 1.364 / 1.321 / 1.469 mA at code 255 and 1.262 / 1.227 / 1.355 mA at code 0
+*   (the earlier DAC's 4.23 / 4.08 / 4.53 and 3.84 / 3.73 / 4.11: 32 to 33 %); of it at tt the
+*   reference 0.406 mA, the array about 0.75 mA, the keeper 0.03 mA and the replica 0.07 to 0.18 mA.
+*   Nominal steps (idac_dnl, one 16-fin tail at 0.22 V): tail 36.21 to 90.22 uA at tt, 34.91 to
+*   88.12 at ss, 40.18 to 98.73 at ff; steps 0.968 to 1.040 LSB (tt), 0.942 to 1.070 (ss), 0.965 to
+*   1.039 (ff), the smallest into code 240.
+*   Operating point (idac_op, codes 255 and 0): ib_dac 406 / 401 / 416 uA with the pin at 0.425 /
+*   0.343 / 0.550 V; vbn 0.350 / 0.377 / 0.321 V and vbp 0.274 / 0.212 / 0.332 V at code 255; every
+*   unit, low-nibble element and the base 120 / 35 / 180 mV or more over its Vdsat; the deepest path
+*   (unit 15's) drops 13.4 / 26.0 / 10.5 mV, the low nibble's 5.3 / 9.6 / 4.2 mV; the off switches
+*   pass 0.02 / 0.001 / 7.7 nA into vbn (an LSB is 1.71 uA there). code7's input is 81 / 67 / 98 fF
+*   at code 255 and 66 / 60 / 73 fF at code 0 (287 / 232 / 351 and 164 / 151 / 179 before).
+*   Settling (idac_settle: the ring's four tails and eight load halves on vbn and vbp, the code
+*   through 1 kohm with 20 ps edges; within one LSB of the final tail current): 127 -> 128 in 1.34 /
+*   1.18 / 1.54 ns, 128 -> 127 1.57 / 1.49 / 1.75, 127 -> 0 1.71 / 0.71 / 1.84, 0 -> 255 1.49 / 1.30
+*   / 1.35, 255 -> 0 1.07 / 1.34 / 1.18 ns: every step within a 2 ns word (the earlier DAC: up to
+*   2.34 ns).
+*   Steps over seeds and the ring: spice/ring_stage.sp's header and the datasheet's section "The
+*   clock path over seeds" (the mismatch bench).
+* Cost: 100 transistors (99 before: the keeper NK added) and 22 resistors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss
