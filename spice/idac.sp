@@ -73,10 +73,11 @@
 * dump diode NDD (nmos_rvt, 280 fins) holds the dumped drains at code 0 at about vbn's level at code
 * 255 (0.347 against 0.350 V, tt); the keeper NK holds the dump's level at code 255, where no unit is
 * dumped (without it the node sank to 60 mV over 10 ns through the off switches' leakage, and 0 ->
-* 255 took 2.8 ns); the PMOS dump switches at 2.5 times their NMOS twins keep the dumped drains close
-* to the dump's level (the low nibble's NQ0..3 stay at about a quarter of NS0..3: 1, 2, 3 and 6
-* fins, one fin at least). nmos_lvt dump diodes of 88 to 144 fins traded 127 -> 0 against 0 -> 255, no
-* one of them within 2 ns at all three corners (doc/notes/clock-idac-third.md).
+* 255 took 2.8 ns); the PMOS dump switches, at 5/8 of their NMOS twins' fins a unit's current (a
+* quarter before), keep the dumped drains close to the dump's level (the low nibble's NQ0..3 stay
+* at about a quarter of NS0..3: 1, 2, 3 and 6 fins, one fin at least). nmos_lvt dump diodes of 88 to
+* 144 fins traded 127 -> 0 against 0 -> 255, no one of them within 2 ns at all three corners
+* (doc/notes/clock-idac-third.md).
 * Sizes, headroom: at ss (0.665 V, 0 C, res_scale 1.15) vbn sits at 0.377 V at code 255 and unit 15's
 * four series switches drop 26 mV, which leaves unit 15 0.102 V of Vsd (Vdsat 0.067 V); V_R is what
 * that allows. The NMOS switches are nmos_slvt (Vgs = vdd less vbn, 0.29 V at ss) at 48 fins a
@@ -195,7 +196,7 @@ NW10B u10 code5 u8 vss nmos_slvt nfin=96 l=20n asej={96*a_fin} adej={96*a_fin} p
 NW11B u11 code4 u10 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
 NW9B u9 code5 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
 NW9C u9 code4 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
-* the units' PMOS network to the dump (the dual: on iff code7..4 < k), 2.5 times the NMOS twins' fins
+* the units' PMOS network to the dump (the dual: on iff code7..4 < k), 5/8 of the NMOS twins' fins a unit's current
 NP8A u8 code7 dmp vdd pmos_slvt nfin=240 l=20n asej={240*a_fin} adej={240*a_fin} psej={240*p_fin} pdej={240*p_fin}   $ units 1..8 dump behind 8's node on code7 = 0
 NP4A u4 code6 u8 vdd pmos_slvt nfin=120 l=20n asej={120*a_fin} adej={120*a_fin} psej={120*p_fin} pdej={120*p_fin}
 NP2A u2 code5 u4 vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}

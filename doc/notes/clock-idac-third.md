@@ -25,7 +25,7 @@ to 2.34 ns (idac_settle: 128 -> 127 2.18 / 2.08 / 2.28 ns, 0 -> 255 2.28 / 2.29 
 - The base at 166 LSB in place of 191 (code 0's tail 8 % lower, code 255's within 0.2 %): band 0's
   bottom at ss 100 C lower with the other bands' bottoms, the tops where they were.
 - A keeper (NK, 16 LSB) always into the dump; the dump diode NDD in nmos_rvt at 280 fins; the
-  PMOS dump switches at 2.5 times their NMOS twins.
+  PMOS dump switches at 5/8 of their NMOS twins' fins a unit's current (a quarter before; the commit message of c4c683a says 2.5 times: it is 2.5 times the earlier ratio).
 - idac_op on c4c683a: 1.364 / 1.321 / 1.469 mA at code 255 and 1.262 / 1.227 / 1.355 mA at code 0
   (tt / ss / ff), 32 to 33 % of the earlier DAC's; idac_settle: every step within 1.84 ns at the
   three corners (spice/idac.sp's header has each). The seeded band 0 bottom at ss 100 C: 1.3995 to
@@ -44,15 +44,15 @@ to 2.34 ns (idac_settle: 128 -> 127 2.18 / 2.08 / 2.28 ns, 0 -> 255 2.28 / 2.29 
 | reference 20 x, replica 2 tails, NDD 96 | tt | 2.15 2.14 2.60 1.42 1.07 | 1.329 / 1.227 |
 | reference 25 x, replica 2 tails (over the supply) | tt | 1.88 1.89 2.29 1.50 1.02 | 1.428 / 1.326 |
 | 20 x, the base at 4 x the density over a smaller resistor | tt | 2.25 2.24 3.18 2.64 1.95 | 1.329 / 1.228 |
-| 20 x, PMOS dump switches at 2 x their twins | tt | 1.67 1.81 2.02 2.84 1.54 | 1.329 / 1.228 |
+| 20 x, PMOS dump switches at 1/2 of their NMOS twins (a quarter before) | tt | 1.67 1.81 2.02 2.84 1.54 | 1.329 / 1.228 |
 | the same, a 16-LSB keeper into the dump | tt | 1.64 1.78 2.18 1.24 1.17 | 1.358 / 1.256 |
 | the same, the reference diode at 4 x the density over 0.74 x its resistor | tt | 1.61 1.66 1.89 1.97 0.84 | 1.359 / 1.256 |
 | the same | ff | 1.65 1.73 1.95 1.99 0.81 | (ff 1.522 / 1.401) |
-| switches 2.4 x, keeper, NDD 96 lvt | ss | 1.45 1.62 1.81 3.00 1.50 | |
+| switches at 0.6 of their twins, keeper, NDD 96 lvt | ss | 1.45 1.62 1.81 3.00 1.50 | |
 | the same | ff | 1.71 1.89 2.26 1.28 1.20 | |
-| switches 2 to 3 x, keeper, NDD 88 to 104 lvt, with and without 8000 or 16000 fins of gate capacitor (a grid of 11) | tt, ss, ff | worst 2.37 to 3.53 | |
-| switches 2.4 x, keeper, NDD rvt 192 / 256 / 288 / 320 / 384 | tt, ss, ff | worst 2.48 / 1.99 / 1.84 / 2.93 / 3.46 | |
-| kept: switches 2.5 x, keeper, NDD rvt 280 (c4c683a) | tt / ss / ff | 1.34 1.57 1.71 1.49 1.07 / 1.18 1.49 0.71 1.30 1.34 / 1.54 1.75 1.84 1.35 1.18 | 1.364 / 1.262 |
+| switches at 0.5 to 0.75 of their twins, keeper, NDD 88 to 104 lvt, with and without 8000 or 16000 fins of gate capacitor (a grid of 11) | tt, ss, ff | worst 2.37 to 3.53 | |
+| switches at 0.6 of their twins, keeper, NDD rvt 192 / 256 / 288 / 320 / 384 | tt, ss, ff | worst 2.48 / 1.99 / 1.84 / 2.93 / 3.46 | |
+| kept: switches at 5/8 of their twins, keeper, NDD rvt 280 (c4c683a) | tt / ss / ff | 1.34 1.57 1.71 1.49 1.07 / 1.18 1.49 0.71 1.30 1.34 / 1.54 1.75 1.84 1.35 1.18 | 1.364 / 1.262 |
 
 - The gate line is the slow part: after each step the tail current follows the gate line's
   return, with a time constant of about 1.1 to 1.3 ns at a 400 uA reference (the tail's decay after
