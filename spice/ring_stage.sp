@@ -34,45 +34,55 @@
 * Means (doc/notes/clock-three-bands.md, doc/notes/clock-sensitivity.md): every capacitor is MOS,
 * and the current is a copy of the bench's external reference with no on-die resistor in its path
 * (bias_gen), so the passives' 15 % spread reaches the ring only through the wire loads and
-* clk_buf's coupling; the loads are pmos_slvt at 7 to 15 uA a fin (3 + 3 fins, tail 41 to 90 uA),
+* clk_buf's coupling; the loads are pmos_slvt at 6 to 15 uA a fin (3 + 3 fins, tail 36 to 90 uA),
 * nearer the density at which |Vgs| holds over temperature than the earlier 8-fin pmos_lvt loads,
 * so the swing moves less between 0 and 100 C; the stage is drawn at twice the earlier current and
 * capacitance, so one wire load and clk_buf's input are a smaller share of each output's load; and
-* idac's range is 2.33:1 in current (1.70:1 in frequency in band 2).
+* idac's range is 2.49:1 in tail current at tt (1.78:1 in frequency in band 2; 2.33:1 and 1.70:1
+* before c4c683a lowered the DAC's base).
 * Band plan: band 2 must hold 4 GHz with room at every corner and pairing, its bottom at or under
 * 3.45 GHz (the frequency detector's dead zone, taken as 10 %, and 3 % more under 4 GHz) and its
 * top at or over 4.5 GHz (the specification's rows); its bottom is set by the fast conditions (ff,
 * ss at 100 C), its top by the slow ones (ss with the wires doubled). Band 0 must reach 1.75 GHz at
 * every corner and pairing: its bottom is set by ss at 100 C (the slow devices hot, where the MOS
-* capacitance a fin is small and the ring runs fast), held at or under about 1.68 GHz there to leave
-* room for mismatch. Band 1 overlaps both by 20 % or more at every condition.
-* Figures (the ring bench, codes 0 and 255 of each band, the slice's clock loads, with idac and
-* bias_gen drawn for matching: the signoff run on commit 42bd477, which ran every row's point at the
-* three corners, ss at 100 C among them; ff at 0 C from `make corners-cross` on 243f74c, before the
-* DAC was redrawn, whose tail currents it keeps within 0.5 % (idac.sp); transistors, schematic;
-* band ends in GHz; limits: fmin at most 3.5 GHz, and 1.75 GHz at tt, ss, ff and ss 100 C, fmax at
-* least 4.5 GHz, overlap at least 10 %):
+* capacitance a fin is small and the ring runs fast), held at about 1.58 GHz there so that every
+* seed of the mismatch bench stays under 1.75 GHz (band 0's spread there about 5.5 % over ten
+* seeds): by idac's base (code 0's current), which moves every band's bottom and no band's top,
+* not by band 0's capacitor B, which would move band 0's top down against band 1's bottom (the
+* smallest overlaps are band 0's with band 1) and band 2 with B's fringe off. Band 1 overlaps both
+* by 32 % or more at every condition of the table.
+* Figures (the ring bench, codes 0 and 255 of each band, the slice's clock loads: `signoff sim
+* signoff/skacq.toml ring --corner C -j 1` on c4c683a, with idac at a third of its earlier current
+* and its base at 166 LSB, run at tt, ss, ff and ss with temp = 100, each with every ring row's
+* point; ff at 0 C, which no row names, from `make corners-cross` on 243f74c, the earlier DAC, not
+* run again; transistors, schematic; band ends in GHz; limits: fmin at most 3.5 GHz, and 1.75 GHz
+* at tt, ss, ff and ss 100 C, fmax at least 4.5 GHz, overlap at least 10 %):
 *   condition                   band 0         band 1         band 2         fmin    fmax    overlap
-*   tt 0.70 V 25 C              1.333-2.497    2.102-3.684    3.038-5.121    1.333   5.121   33.9 %
-*   ss 0.665 V 0 C              1.454-2.538    2.141-3.600    2.937-4.799    1.454   4.799   36.6 %
-*   ff 0.735 V 100 C            1.274-2.465    2.138-3.788    3.339-5.500    1.274   5.500   27.2 %
-*   ss, passives 0.85           1.359-2.594    2.184-3.720    3.095-4.988    1.359   4.988   33.2 %
-*   ff, passives 1.15           1.370-2.413    2.157-3.654    3.198-5.262    1.370   5.262   24.5 %
-*   tt, wires 0.3 fF            1.323-2.460    2.062-3.599    2.944-4.956    1.323   4.956   35.0 %
-*   ss, wires 0.3 fF            1.429-2.483    2.079-3.490    2.819-4.604    1.429   4.604   38.4 %
-*   ff, wires 0.3 fF            1.271-2.442    2.119-3.727    3.266-5.365    1.271   5.365   27.6 %
-*   ss 0.665 V 100 C            1.659-2.673    2.414-3.744    3.262-4.916    1.659   4.916   25.6 %
+*   tt 0.70 V 25 C              1.232-2.495    1.974-3.681    2.876-5.117    1.232   5.117   41.3 %
+*   ss 0.665 V 0 C              1.362-2.532    2.020-3.593    2.780-4.790    1.362   4.790   43.8 %
+*   ff 0.735 V 100 C            1.197-2.495    2.025-3.832    3.205-5.558    1.197   5.558   34.7 %
+*   ss, passives 0.85           1.234-2.590    2.040-3.715    2.931-4.982    1.234   4.982   40.6 %
+*   ff, passives 1.15           1.300-2.434    2.062-3.684    3.069-5.303    1.300   5.303   32.8 %
+*   tt, wires 0.3 fF            1.225-2.458    1.939-3.596    2.787-4.952    1.225   4.952   42.1 %
+*   ss, wires 0.3 fF            1.341-2.478    1.963-3.483    2.669-4.596    1.341   4.596   45.3 %
+*   ff, wires 0.3 fF            1.195-2.472    2.009-3.769    3.137-5.422    1.195   5.422   35.9 %
+*   ss 0.665 V 100 C            1.584-2.684    2.316-3.758    3.139-4.933    1.584   4.933   33.5 %
 *   ff 0.735 V 0 C (243f74c)    0.993-2.161    1.680-3.385    2.744-5.019    0.993   5.019   37.6 %
-* Margins: ring_low_third_band_hot 5.2 % (ss 100 C: 1.659 against 1.75 GHz); ring_low_third_band
-* 16.9 % (ss, 1.454 GHz); ring_high 6.6 % (ss, 4.799 GHz), with the wires doubled 2.3 % (ss, 4.604
-* GHz), with the passives against the process 16.9 % (ff, 1.15); the smallest overlap 24.5 % (ff,
-* 1.15, band 0's with band 1); ring_low and ring_low_spread over 50 %. Over 10 seeds of mismatch
-* (each seed its own bias_gen, idac and ring; the mismatch bench, spice/idac.sp) band 0's bottom
-* at ss reaches 1.594 GHz at worst (seed 9) and band 2's top 4.613 GHz at worst (seed 2), on 7f3e213.
-* On 243f74c, at points no row names: tt 100 C 1.537-2.669, 2.376-3.894, 3.381-5.341 GHz (overlap
-* 25.9 %); ss 100 C with the passives at 0.85, band 0 down to 1.588 GHz, overlap 22.5 %, band 2's
-* bottom 3.436 GHz (14.1 % under 4 GHz); ss 100 C with the wires doubled 1.644 GHz and 27.3 %.
-* Where 4 GHz sits (with the DAC drawn for matching, the code that the model's training locked to in
+* Margins: ring_low_third_band_hot 9.5 % (ss 100 C: 1.5835 against 1.75 GHz; over the mismatch
+* bench's ten seeds there 1.3995 to 1.6828 GHz, 3.8 % at worst, seed 9, on c4c683a);
+* ring_low_third_band 22.2 % (ss, 1.3623 GHz); ring_high 6.4 % (ss, 4.7902 GHz), with the wires
+* doubled 2.1 % (ss, 4.5956 GHz), with the passives against the process 17.8 % (ff, 1.15, 5.3031
+* GHz); the smallest overlap 32.8 % (ff, 1.15, band 0's with band 1); ring_low and ring_low_spread
+* over 50 %. Band 2's bottom is at most 3.205 GHz (ff, 19.9 % under 4 GHz) in the table. The same
+* runs at points no row names, on c4c683a: tt 100 C 1.448-2.682, 2.265-3.913, 3.242-5.365 GHz
+* (overlap 33.8 %); ss 100 C with the passives at 0.85, band 0 down to 1.503 GHz, overlap 30.2 %,
+* band 2's bottom 3.330 GHz (16.7 % under 4 GHz); ss 100 C with the wires doubled 1.556 GHz and 35.3
+* %. Before c4c683a (the DAC at 32 ring tails, its base at 191 LSB; the signoff run on 42bd477):
+* tt 1.333-2.497, 2.102-3.684, 3.038-5.121; ss 1.454-2.538, 2.141-3.600, 2.937-4.799; ff
+* 1.274-2.465, 2.138-3.788, 3.339-5.500; ss 100 C 1.659-2.673, 2.414-3.744, 3.262-4.916 GHz; band 0's
+* bottom at ss 100 C over the ten seeds 1.5669 to 1.7682 GHz, seed 9 over 1.75 GHz.
+* Where 4 GHz sits (before c4c683a, not run again on its DAC, whose lower bottoms move 4 GHz to
+* higher codes: the code that the model's training locked to in
 * the lane bench of the signoff run on 42bd477: band 2 code 104 at tt, 125 at ss, 66 at ff. Before,
 * on 243f74c: band 2; the table's code nearest 4 GHz, `SIGNOFF_CORNER=C python3 -m skacq.ring
 * --table` on commit 243f74c, at tt, ss and ff; elsewhere the bench's codes 0 and 255 of band 2 and
@@ -87,9 +97,10 @@
 *   the extremes of the pairings with the passives: ss 100 C, 0.85, code 67 (14.1 / 27.5 %); ff
 *   0 C, 1.15, code 141 (32.0 / 22.1 %). 4 GHz lies at codes 67 to 146 over these conditions (61
 *   to 149 with the earlier capacitors).
-* Operating point (idac_dnl's tail, one 16-fin tail at 0.22 V: 39.4-90.7 uA at tt, 38.5-89.4 ss,
-* 42.3-96.0 ff, code 0 to 255, commit 77a5608). At 4 GHz (skacq.ring's clock-path deck with the
-* ring's nodes written out, band 2 at the table's codes, from 1.5 to 3 ns, commit 77a5608, with the
+* Operating point (idac_dnl's tail, one 16-fin tail at 0.22 V: 36.2-90.2 uA at tt, 34.9-88.1 ss,
+* 40.2-98.7 ff, code 0 to 255, commit c4c683a; 39.4-90.7, 38.5-89.4 and 42.3-96.0 on 77a5608). At 4
+* GHz (skacq.ring's clock-path deck with the ring's nodes written out, band 2 at the table's codes,
+* from 1.5 to 3 ns, commit 77a5608, with the
 * earlier capacitors, NC 58 and A and B 49 and 100 fins of nmos_lvt, whose band 2 load the present
 * ones match within 2 % of frequency; not run again): stage 1 (clk_buf's inputs on it) swings
 * 0.372-0.633 V (0.260 V peak to peak a side) at tt, 0.306-0.600 (0.294) at ss, 0.452-0.665
@@ -97,8 +108,9 @@
 * 0.19 / 0.34 V on average. cki to ckq is 88.4 / 88.1 / 88.6 degrees (clk_buf hangs on stages 1
 * and 3 only; the table's run at band 2 code 100 on commit 243f74c: 61.76 / 63.84 / 57.49 ps at
 * 3.976 / 3.834 / 4.280 GHz).
-* Sizes: pair and tail 16 fins: at 41-90 uA (2.6-5.6 uA a fin) the pair switches the whole tail
-* and leaves the tail 0.14-0.36 V of Vds at 4 GHz; loads 3 + 3 fins of pmos_slvt (with 2 + 2 fins
+* Sizes: pair and tail 16 fins: at 36-90 uA (2.3-5.6 uA a fin; 41-90 before c4c683a) the pair switches
+* the whole tail and leaves the tail 0.14-0.36 V of Vds at 4 GHz; loads 3 + 3 fins of pmos_slvt (with
+* 2 + 2 fins
 * the swing at the top codes reached 0.51 V at ss and the tail lost its drain voltage; with 4 + 4
 * at this size ss 100 C ran 8.5 % over tt at one current, with 3 + 3 6.2 %). The capacitors
 * (doc/notes/clock-band0-hot.md has the runs; clock-path runs at one band and code, every other
@@ -122,13 +134,14 @@
 *     rose 0.8 %; with 48, 1.3 % and 1.8 %: band 2's highest bottom stays where it was (3.318 GHz
 *     at ff, against 3.319 at ss 100 C before) and its top with the wires doubled keeps 2.8 % over
 *     4.5 GHz.
-* Cost: the bench's six runs, two side by side, take 231 / 230 / 241 CPU s at tt / ss / ff and
-* 169 to 260 CPU s at the other points (the signoff sim runs on commit 243f74c); the ring table
-* 366 / 357 / 348 CPU s.
+* Cost: the bench's six runs take 171 / 150 / 180 CPU s of ngspice at tt / ss / ff and 110 to 177
+* at the other points (the signoff sim runs on c4c683a, each corner with its rows' points: 656 / 666
+* / 820 CPU s, 344 / 344 / 423 s of wall time; ss 100 C with its points 653 CPU s); on 243f74c 231 /
+* 230 / 241 CPU s; the ring table 366 / 357 / 348 CPU s (243f74c).
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt ring_stage inp inn outp outn vbn vbp band0 band1 vdd vss
-NT1 tail vbn vss vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ tail current source, 2x idac's vbn stack (NDN, 8 fins)
+NT1 tail vbn vss vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ tail current source: idac's vbn stack (NDN, 128 fins) is 8 of it
 NM1 outn inp tail vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ input pair
 NM2 outp inn tail vss nmos_lvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ input pair
 NPD1 outn outn vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ symmetric load: diode half
