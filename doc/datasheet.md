@@ -32,9 +32,9 @@ the rest and the conditions.
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
 | ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
-| idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 1.3 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 191 LSB), each element steered into vbn's stack or a dump by code-gated switch networks with no logic gates; vbn's stack at 32 ring tails, vbp from a replica half-stage at 16 times its size. Nominal ring tail 39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA from code 0 to 255 (bench idac_dnl on bfb66d5), steps 0.977-1.030 / 0.964-1.051 / 0.975-1.034 LSB; over 50 seeds no step under 0.76 LSB (section "The clock path over seeds"); 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA from vdd (idac_op) | ib_dac code0…7 vbn vbp | 99 (21 resistors) |
+| idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 5.07 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 166 LSB), each element steered into vbn's stack or a dump (an nmos_rvt diode, held by a 16-LSB keeper) by code-gated switch networks with no logic gates; vbn's stack at 8 ring tails, vbp from a replica half-stage at 4 times its size (two tails). Nominal ring tail 36.21-90.22 / 34.91-88.12 / 40.18-98.73 uA from code 0 to 255 (bench idac_dnl on c4c683a), steps 0.968-1.040 / 0.942-1.070 / 0.965-1.039 LSB; over 50 seeds: section "The clock path over seeds"; 1.262-1.364 / 1.227-1.321 / 1.355-1.469 mA from vdd (idac_op), a third of the earlier DAC's 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every code step of idac_settle within 1.84 ns | ib_dac code0…7 vbn vbp | 100 (22 resistors) |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
-| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.333-2.497, 2.102-3.684 and 3.038-5.121 GHz at tt (the ring bench in the signoff run on 42bd477) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
+| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.232-2.495, 1.974-3.681 and 2.876-5.117 GHz at tt (the ring bench, signoff sim on c4c683a) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
 | rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1508 (41 resistors, 16 capacitors) |
 
 | logic (rtl/, SystemVerilog, on clk_word) | what it does |
@@ -300,34 +300,39 @@ limitations, at the end).
 
 ![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots on 6ead29d)](plots/fd_rates.png)
 
-Clock (the ring bench in the signoff run on 42bd477, with idac and bias_gen drawn for matching:
-`signoff run`, which ran every row's point at the three corners, ss at 100 C among them; codes 0
-and 255 of each band, the slice's clock loads. ff at 0 C, which no row names, from `make
-corners-cross` on 243f74c, the same ring with the earlier DAC, whose nominal tail currents the
-present one keeps within 0.5 % (spice/idac.sp). Band ends in GHz; "passives" sets res_scale and
-cap_scale together; the last column is band 2's bottom under and its top over 4 GHz):
+Clock (the ring bench, `signoff sim signoff/skacq.toml ring --corner C -j 1` on c4c683a, with idac
+at a third of its earlier current and its base at 166 LSB, at tt, ss, ff and ss with temp = 100,
+each with every ring row's point; codes 0 and 255 of each band, the slice's clock loads. ff at 0 C,
+which no row names, from `make corners-cross` on 243f74c, with the earlier DAC, not run again. Band ends in GHz; "passives" sets res_scale and cap_scale together;
+the last column is band 2's bottom under and its top over 4 GHz; transistors, schematic):
 
 | condition | band 0 | band 1 | band 2 | fmin / fmax | overlap | band 2's bottom under / top over 4 GHz |
 |---|---|---|---|---|---|---|
-| tt | 1.3328-2.4968 | 2.1022-3.6839 | 3.0383-5.1207 | 1.3328 / 5.1207 | 33.9 % | 24.0 / 28.0 % |
-| ss | 1.4541-2.5376 | 2.1408-3.5996 | 2.9367-4.7986 | 1.4541 / 4.7986 | 36.6 % | 26.6 / 20.0 % |
-| ff | 1.2740-2.4646 | 2.1378-3.7882 | 3.3391-5.4997 | 1.2740 / 5.4997 | 27.2 % | 16.5 / 37.5 % |
-| ss, passives 0.85 | 1.3588-2.5936 | 2.1842-3.7199 | 3.0949-4.9879 | 1.3588 / 4.9879 | 33.2 % | 22.6 / 24.7 % |
-| ff, passives 1.15 | 1.3695-2.4128 | 2.1567-3.6535 | 3.1983-5.2616 | 1.3695 / 5.2616 | 24.5 % | 20.0 / 31.5 % |
-| tt, wires 2x | 1.3231-2.4597 | 2.0623-3.5989 | 2.9436-4.9558 | 1.3231 / 4.9558 | 35.0 % | 26.4 / 23.9 % |
-| ss, wires 2x | 1.4294-2.4834 | 2.0791-3.4897 | 2.8191-4.6036 | 1.4294 / 4.6036 | 38.4 % | 29.5 / 15.1 % |
-| ff, wires 2x | 1.2708-2.4419 | 2.1185-3.7269 | 3.2664-5.3650 | 1.2708 / 5.3650 | 27.6 % | 18.3 / 34.1 % |
-| ss 100 C | 1.6591-2.6729 | 2.4137-3.7435 | 3.2624-4.9162 | 1.6591 / 4.9162 | 25.6 % | 18.4 / 22.9 % |
+| tt | 1.2321-2.4946 | 1.9738-3.6809 | 2.8760-5.1168 | 1.2321 / 5.1168 | 41.3 % | 28.1 / 27.9 % |
+| ss | 1.3623-2.5324 | 2.0203-3.5927 | 2.7800-4.7902 | 1.3623 / 4.7902 | 43.8 % | 30.5 / 19.8 % |
+| ff | 1.1973-2.4954 | 2.0248-3.8316 | 3.2047-5.5579 | 1.1973 / 5.5579 | 34.7 % | 19.9 / 38.9 % |
+| ss, passives 0.85 | 1.2338-2.5898 | 2.0398-3.7150 | 2.9307-4.9821 | 1.2338 / 4.9821 | 40.6 % | 26.7 / 24.6 % |
+| ff, passives 1.15 | 1.3001-2.4338 | 2.0615-3.6839 | 3.0693-5.3031 | 1.3001 / 5.3031 | 32.8 % | 23.3 / 32.6 % |
+| tt, wires 2x | 1.2249-2.4576 | 1.9388-3.5959 | 2.7874-4.9519 | 1.2249 / 4.9519 | 42.1 % | 30.3 / 23.8 % |
+| ss, wires 2x | 1.3409-2.4783 | 1.9628-3.4830 | 2.6689-4.5956 | 1.3409 / 4.5956 | 45.3 % | 33.3 / 14.9 % |
+| ff, wires 2x | 1.1948-2.4723 | 2.0092-3.7693 | 3.1370-5.4217 | 1.1948 / 5.4217 | 35.9 % | 21.6 / 35.5 % |
+| ss 100 C | 1.5835-2.6843 | 2.3158-3.7581 | 3.1390-4.9333 | 1.5835 / 4.9333 | 33.5 % | 21.5 / 23.3 % |
 | ff 0 C (243f74c) | 0.993-2.161 | 1.680-3.385 | 2.744-5.019 | 0.993 / 5.019 | 37.6 % | 31.4 / 25.5 % |
 
 - fmin is band 0's bottom and fmax band 2's top; the overlap is the smallest of two neighbouring
   bands', as a share of the narrower band's range: band 0's with band 1 at every condition.
-  Against the rows: ring_low_third_band (at most 1.75 GHz at tt, ss and ff) 16.9 % of margin (ss,
-  1.454 GHz); ring_low_third_band_hot (ss 100 C) 5.2 % (1.659 GHz); ring_high (at least 4.5 GHz)
-  6.6 % (ss), ring_high_wires2x 2.3 % (ss, 4.604 GHz), ring_high_spread 16.9 % (ff, passives
-  1.15); the smallest overlap 24.5 % (ff, passives 1.15) against 10 %; ring_low and
+  Against the rows: ring_low_third_band (at most 1.75 GHz at tt, ss and ff) 22.2 % of margin (ss,
+  1.3623 GHz); ring_low_third_band_hot (ss 100 C) 9.5 % (1.5835 GHz); ring_high (at least 4.5 GHz)
+  6.4 % (ss), ring_high_wires2x 2.1 % (ss, 4.5956 GHz), ring_high_spread 17.8 % (ff, passives
+  1.15); the smallest overlap 32.8 % (ff, passives 1.15) against 10 %; ring_low and
   ring_low_spread over 50 %. Over seeds of mismatch: section "The clock path over seeds".
-- The codes of 4 GHz: the model's training in the lane bench of the same run locked at band 2 code
+- Before c4c683a (the DAC at 32 ring tails with its base at 191 LSB; the signoff run on 42bd477):
+  tt 1.3328-2.4968, 2.1022-3.6839, 3.0383-5.1207 GHz (overlap 33.9 %); ss 1.4541-2.5376,
+  2.1408-3.5996, 2.9367-4.7986 (36.6 %); ff 1.2740-2.4646, 2.1378-3.7882, 3.3391-5.4997 (27.2 %); ss
+  100 C 1.6591-2.6729, 2.4137-3.7435, 3.2624-4.9162 (25.6 %). The lower base moved every band's
+  bottom down by 4.6 to 7.6 % and left the tops within 1.2 %.
+- The codes of 4 GHz (before c4c683a, not run again on its DAC, whose lower bottoms move 4 GHz to
+  higher codes): the model's training in the lane bench of the signoff run on 42bd477 locked at band 2 code
   104 at tt, 125 at ss and 66 at ff (the ring table of that run, codes 0, 100, 180 and 255 of each
   band, a monotone cubic between them).
 - The band plan (spice/ring_stage.sp, doc/notes/clock-three-bands.md): band 2 must hold 4 GHz
@@ -336,8 +341,10 @@ cap_scale together; the last column is band 2's bottom under and its top over 4 
   bottom) and its top at or over 4.5 GHz (the specification's rows); its bottom is set by the fast
   conditions (ff, ss 100 C), its top by the slow ones (ss with the wires doubled). Band 0 must
   reach 1.75 GHz at tt, ss, ff and ss 100 C (4 Gb/s at half rate with 12.5 % to spare, for the
-  later continuous-rate mode): its bottom is set by ss 100 C. Band 1 overlaps both by 24 % or more.
-  Band 2's bottom is at most 3.339 GHz (ff, 16.5 % under 4 GHz) at every condition of the table.
+  later continuous-rate mode): its bottom is set by ss 100 C, and drawn there at about 1.58 GHz
+  by idac's base, so that every seed of the mismatch bench stays under 1.75 GHz. Band 1 overlaps
+  both by 32 % or more. Band 2's bottom is at most 3.205 GHz (ff, 19.9 % under 4 GHz) at every
+  condition of the table.
 - Why it moves so little with the passives: the ring's current is a copy of the bench's
   external reference with no on-die resistor in its path (bias_gen), and every capacitor of the
   ring is MOS, so res_scale and cap_scale reach the ring only through the wire loads and
@@ -350,15 +357,20 @@ cap_scale together; the last column is band 2's bottom under and its top over 4 
   thirteenth of a code), duty 49.86 %, cki to ckq 60.95 ps; the clock loads cki 3.98, ckib 2.91,
   ckq 2.50, ckqb 2.29 fF.
 - The DAC: its nominal steps (bench idac_dnl, all 256 codes, one 16-fin ring tail held at 0.22 V,
-  on bfb66d5) 0.977 to 1.030 LSB at tt, 0.964 to 1.051 at ss, 0.975 to 1.034 at ff; the tail
-  39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA from code 0 to 255; one LSB 0.31 / 0.31 / 0.30 % of
-  the mid-scale tail current. Over seeds: section "The clock path over seeds".
+  on c4c683a) 0.968 to 1.040 LSB at tt, 0.942 to 1.070 at ss, 0.965 to 1.039 at ff; the tail
+  36.21-90.22 / 34.91-88.12 / 40.18-98.73 uA from code 0 to 255 (39.31-90.34 / 38.02-88.45 /
+  42.74-96.95 on bfb66d5, before); idac's supply 1.262-1.364 / 1.227-1.321 / 1.355-1.469 mA
+  (idac_op), 32 to 33 % of the earlier 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every step of
+  idac_settle within 1.34-1.71 / 0.71-1.49 / 1.18-1.84 ns (2.34 ns at worst before). Over seeds:
+  section "The clock path over seeds".
 - The ring's phases at 4 GHz (band 2 at the table's codes, 77a5608): stage 1, which the clock
   buffers take, swings 0.260 / 0.294 / 0.212 V a side; vbp 0.324 / 0.258 / 0.400 V. The four
   clk_buf draw 181 / 136 / 300 uA, their cki edges 6.6 / 8.2 / 5.9 ps (20-80 %); ckq and ckqb lead
   their places by 1.1 to 1.7 ps. No supply figure of the whole clock path at 4 GHz is recorded for
   the three-band ring.
-- Cost: the bench's six runs took 268 / 278 / 272 CPU s at tt / ss / ff in the signoff run on 42bd477 (172 at tt on 77a5608, the earlier DAC); the ring table 308 / 380 / 350 CPU s (77a5608).
+- Cost: the bench's six runs took 171 / 150 / 180 CPU s of ngspice at tt / ss / ff on c4c683a (the
+  whole bench with its rows' points 656 / 666 / 820 CPU s); 268 / 278 / 272 in the signoff run on
+  42bd477; the ring table 308 / 380 / 350 CPU s (77a5608).
 
 ## The sampler's offset
 
@@ -1249,14 +1261,16 @@ holds figures that miss their limits), but a user of the slice needs them:
 - With the wires doubled the detector's dead zone reaches 10.0 / 11.6 / 7.7 % at tt / ss / ff,
   against the 10 % that the band plan takes; band 2's bottom still lies 26.5 / 28.5 / 20.2 % under
   4 GHz there.
-- The ring at ss 100 C now reaches 1.659 GHz (ring_low_third_band_hot); with the passives at 0.85
-  as well, a point that no row names, band 2's bottom was 3.436 GHz on 243f74c (the earlier DAC),
-  just under the 3.45 GHz of the band plan; not run on the present DAC. The DAC's steps over seeds
+- The ring at ss 100 C now reaches 1.5835 GHz (ring_low_third_band_hot, c4c683a); with the passives
+  at 0.85 as well, a point that no row names, band 2's bottom is 3.330 GHz (the ring bench's run at
+  ss 100 C with its rows' points, c4c683a; 3.436 GHz on 243f74c), under the 3.45 GHz of the band
+  plan. The DAC's steps over seeds
   were run at tt, ss and ff, not at ss 100 C or ff 0 C; ff 0 C's band ends are from 243f74c.
-- The DAC drawn for matching costs power and pin load: idac draws 3.84 to 4.23 mA at tt (about
-  0.3 mA before), most of the slice's current, and code7's input is 287 / 232 / 351 fF at code 255
-  (tt / ss / ff, bench idac_op), which cdr_ctrl's code outputs drive through the flow's set_load
-  (flow/constraint.sdc).
+- The DAC drawn for matching costs power and pin load: idac draws 1.26 to 1.36 mA at tt on c4c683a
+  (3.84 to 4.23 mA before it, about 0.3 mA before the DAC was drawn for matching), still the
+  largest block's current, and code7's input is 81 / 67 / 98 fF at code 255 (tt / ss / ff, bench
+  idac_op; 287 / 232 / 351 fF before c4c683a), which cdr_ctrl's code outputs drive through the
+  flow's set_load (flow/constraint.sdc). The lane's energy and supply were not run on c4c683a.
 - din_buf's tails keep 34 mV over their Vdsat at balance at ss 100 C and 9 mV at the least over
   its DC sweep of the slicer input (bench din_buf_op on 4e9f95e): the tails were not re-sized for
   the junction areas, since the lone bits as the detector takes them moved by under a ps.
