@@ -33,3 +33,6 @@ tt`, on candidates of the working tree descended from 34104e8; the earlier DAC r
 - Kept: steering into NDD (384 fins), the reference at 25 x the external 20 uA, dump switches at a
   quarter. 2.28 ns at tt is a little over one 2 ns word, against the earlier DAC's 0.54 to 0.96 ns;
   the figures of the committed cells at tt, ss and ff are in spice/idac.sp's header.
+- Later (c4c683a, the DAC at a third of its current): every step within 1.84 ns at tt, ss and ff,
+  with an nmos_rvt dump diode, a keeper on the dump and the reference at 20 x; the attempts that did
+  not hold within 2 ns are in doc/notes/clock-idac-third.md.
