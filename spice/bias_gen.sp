@@ -59,8 +59,8 @@ RM1 sm vss {6000*res_scale}
 NPD pg pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}   $ PMOS diode, 20 uA
 NPC ib_ctle pg vdd vdd pmos_lvt nfin=8 l=20n asej={8*a_fin} adej={8*a_fin} psej={8*p_fin} pdej={8*p_fin}   $ 2x: 40 uA to the CTLE
 NPL ib_lim pg vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}   $ 1x: 20 uA to din_buf
-NMD kd iref sd vss nmos_rvt nfin=20480 l=20n asej={20480*a_fin} adej={20480*a_fin} psej={20480*p_fin} pdej={20480*p_fin}   $ 20 x NR: the DAC's reference (about 400 uA), sunk from idac's diode
-RD sd vss {300*res_scale}   $ 6000 / 20: NR's drop
+NMD kd iref sd vss nmos_rvt nfin=19968 l=20n asej={19968*a_fin} adej={19968*a_fin} psej={19968*p_fin} pdej={19968*p_fin}   $ 19.5 x NR: the DAC's reference (about 390 uA), sunk from idac's diode
+RD sd vss {307.7*res_scale}   $ 6000 / 19.5: NR's drop
 NCD ib_dac gx kd vss nmos_slvt nfin=640 l=20n asej={640*a_fin} adej={640*a_fin} psej={640*p_fin} pdej={640*p_fin}   $ its cascode, at NCDR's density (0.63 uA a fin): holds kd near v(iref) where the pin leaves room
 RX vdd gx {22000*res_scale}   $ the replica's 10 uA from vdd (at tt): a resistor, with no threshold to mismatch
 NCDR gx gx r1 vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ NCD's replica at its density: gx = r1 + Vgs(NCD)

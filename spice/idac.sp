@@ -111,10 +111,10 @@
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt idac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss
-NPR ib_dac ib_dac sr vdd pmos_lvt nfin=29696 l=20n asej={29696*a_fin} adej={29696*a_fin} psej={29696*p_fin} pdej={29696*p_fin}   $ reference diode: bias_gen sinks the DAC's reference (20 x 20 uA, about 400 uA) from it
-RR vdd sr {349.7*res_scale}   $ R_U x 2048 / 29696: every PMOS of the array drops the units' V_R
-NB vbn ib_dac sb vdd pmos_lvt nfin=21248 l=20n asej={21248*a_fin} adej={21248*a_fin} psej={21248*p_fin} pdej={21248*p_fin}   $ base, always on: 166 LSB of 128 fins (code 0's current)
-RB vdd sb {488.7*res_scale}   $ R_U x 2048 / 21248
+NPR ib_dac ib_dac sr vdd pmos_lvt nfin=27584 l=20n asej={27584*a_fin} adej={27584*a_fin} psej={27584*p_fin} pdej={27584*p_fin}   $ reference diode: bias_gen sinks the DAC's reference (19.5 x 20 uA, about 390 uA) from it
+RR vdd sr {376.4*res_scale}   $ R_U x 2048 / 27584: every PMOS of the array drops the units' V_R
+NB vbn ib_dac sb vdd pmos_lvt nfin=19968 l=20n asej={19968*a_fin} adej={19968*a_fin} psej={19968*p_fin} pdej={19968*p_fin}   $ base, always on: 156 LSB of 128 fins (code 0's current)
+RB vdd sb {520.0*res_scale}   $ R_U x 2048 / 19968
 NU1 u1 ib_dac s1 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 1: 16 LSB, 16 x 128 fins, into vbn from code 16
 RU1 vdd s1 {5070*res_scale}   $ R_U: 0.14 V at the unit's 27.4 uA
 NU2 u2 ib_dac s2 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
@@ -229,8 +229,8 @@ NP14C u14 code5 dmp vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} 
 NP13C u13 code4 u14 vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
 NP15C u15 code5 dmp vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
 NP15D u15 code4 dmp vdd pmos_slvt nfin=30 l=20n asej={30*a_fin} adej={30*a_fin} psej={30*p_fin} pdej={30*p_fin}
-NK dmp ib_dac sk vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ keeper: 16 LSB always into the dump, so that it holds its level at code 255
-RK vdd sk {5070*res_scale}
+NK dmp ib_dac sk vdd pmos_lvt nfin=1536 l=20n asej={1536*a_fin} adej={1536*a_fin} psej={1536*p_fin} pdej={1536*p_fin}   $ keeper: 12 LSB always into the dump, so that it holds its level at code 255
+RK vdd sk {6760*res_scale}   $ R_U x 16 / 12
 Cw_sk sk vss {cwire*cap_scale}
 NDD dmp dmp vss vss nmos_rvt nfin=280 l=20n asej={280*a_fin} adej={280*a_fin} psej={280*p_fin} pdej={280*p_fin}   $ dump diode (nmos_rvt): holds the dumped units' drains near vbn's level at every code (doc/notes/clock-idac-third.md)
 NRX vbn vdd m vss nmos_lvt nfin=128 l=20n asej={128*a_fin} adej={128*a_fin} psej={128*p_fin} pdej={128*p_fin}   $ vbn's stack: NRX stands for a ring stage's input device (gate at vdd)

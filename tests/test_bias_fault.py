@@ -4,6 +4,8 @@ import re
 import shutil
 import subprocess
 
+import pytest
+
 from skacq import ROOT
 
 PATCH = ROOT / "tests" / "faults" / "bias_dac_mirror.patch"
@@ -22,8 +24,8 @@ def test_the_dac_mirror_fault_says_it_is_deliberate_and_triples_nmds_resistor_al
     assert done.returncode == 0, done.stdout + done.stderr
     before = (ROOT / "spice" / "bias_gen.sp").read_text()
     after = (tmp_path / "spice" / "bias_gen.sp").read_text()
-    assert _value(after, "RD") == 3 * _value(before, "RD")
+    assert _value(after, "RD") == pytest.approx(3 * _value(before, "RD"), rel=1e-9)
     changed = [(a, b) for a, b in zip(before.splitlines(), after.splitlines()) if a != b]
     assert len(changed) == 1 and changed[0][0].startswith("RD ")
-    # the copy it slips on is NMD's: 20 times NR, whose resistor is 20 times RD's
-    assert _value(before, "RR") == 20 * _value(before, "RD")
+    # the copy it slips on is NMD's: 19.5 times NR, whose resistor is 19.5 times RD's (RD to 4 digits)
+    assert _value(before, "RR") == pytest.approx(19.5 * _value(before, "RD"), rel=1e-4)

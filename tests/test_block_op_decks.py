@@ -73,20 +73,20 @@ def test_idac_op_margins_drops_and_currents_hold_together(tmp_path):
     assert v["idac_path15_drop_mv"] > 2 * v["idac_path8_drop_mv"] > 0
     low = [v[f"{n}_drop_mv"] for n in lows]
     assert max(low) / min(low) < 1.2
-    # the reference: 20 x the bench's 20 uA (ib_dac), and code 0 carries the base alone, 166 LSB
-    # against 166 + 255 at code 255 (0.39)
-    assert 360 < v["idac_ib_dac_ua"] < 440
+    # the reference: 19.5 x the bench's 20 uA (ib_dac), and code 0 carries the base alone, 156 LSB
+    # against 156 + 255 at code 255 (0.38)
+    assert 350 < v["idac_ib_dac_ua"] < 430
     assert 0.34 < v["idac_tail_code0_ua"] / v["idac_tail_ua"] < 0.45
     # idac's supply: the reference, then 8 ring tails' worth into vbn's stack, 2 into the replica and
-    # the keeper's 16 LSB (about 0.3 of a tail at code 255)
+    # the keeper's 12 LSB (about 0.2 of a tail at code 255)
     assert 9 < (v["idac_vdd_ua"] - v["idac_ib_dac_ua"]) / v["idac_tail_ua"] < 11.5
     # steering: a unit dumped at code 0 carries what it carries into vbn at code 255 (within 3 %),
-    # the dump diode takes the 15 units, the low nibble's 15 LSB and the keeper's 16 (271 / 240 of the
-    # units), and what the off switches leak into vbn is under 1.5 % of an LSB (1.7 uA into vbn's stack)
+    # the dump diode takes the 15 units, the low nibble's 15 LSB and the keeper's 12 (267 / 240 of the
+    # units), and what the off switches leak into vbn is under 1.5 % of an LSB (1.8 uA into vbn's stack)
     for k in range(1, 16):
         assert v[f"idac_unit{k}_dump_ua"] == pytest.approx(v[f"idac_unit{k}_ua"], rel=0.03)
     dumped = sum(v[f"idac_unit{k}_dump_ua"] for k in range(1, 16))
-    assert v["idac_dump_ua"] == pytest.approx(dumped * 271 / 240, rel=0.01)
+    assert v["idac_dump_ua"] == pytest.approx(dumped * 267 / 240, rel=0.01)
     assert abs(v["idac_leak_na"]) < 26
     # code7's gates: more in strong inversion (code 255) than off (code 0)
     assert v["idac_code7_cin_ff"] > v["idac_code7_cin_code0_ff"] > 10
