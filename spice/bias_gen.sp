@@ -3,20 +3,20 @@
 * Topology: the bench pushes iref into the diode-connected NR (1024 fins of nmos_rvt over RR, 6
 * kohm); NM1, NR's copy at its density over an equal resistor, draws the pg branch's 20 uA out of
 * the diode-connected PMOS NPD; PMOS mirrors NPC and NPL source ib_ctle and ib_lim into the
-* diode-connected NMOS of the CTLE and of din_buf, as before. NMD, 20 times NR (20480 fins over 6
-* kohm / 20), sinks the DAC's reference from idac's PMOS reference diode through ib_dac (the current
+* diode-connected NMOS of the CTLE and of din_buf, as before. NMD, 19.5 times NR (19968 fins over 6
+* kohm / 19.5), sinks the DAC's reference from idac's PMOS reference diode through ib_dac (the current
 * now flows into bias_gen) under its cascode NCD, whose gate gx is set by a replica stack (NRR at
 * NR's density over its own resistor, under NCDR at NCD's density, fed about 10 uA from vdd by RX)
 * so that NMD's drain kd sits near v(iref), NR's drain, where the pin leaves NCD the room: kd 0.314 /
-* 0.292 / 0.325 V against v(iref) 0.333 / 0.381 / 0.252 V at tt / ss / ff (idac_op's deck at code
-* 255 with the nodes printed, on c4c683a), RX carrying 9.2 / 6.3 / 14.7 uA (its resistor and gx
-* follow the corner); at ss the pin (0.343 V) holds kd under v(iref).
+* 0.290 / 0.326 V against v(iref) 0.333 / 0.381 / 0.252 V at tt / ss / ff (idac_op's deck at code
+* 255 with the nodes printed, on 38889bf), RX carrying 9.2 / 6.3 / 14.7 uA (its resistor and gx
+* follow the corner); at ss the pin (0.334 V) holds kd under v(iref).
 * Why degenerated: a copy's current sigma is sigma_vt / (V_R + n kT/q) under degeneration against
 * sigma_vt x gm/I without it. The earlier NR and NMD (4 and 3 fins at 5 uA a fin, gm/I about 14)
 * gave the DAC's reference a sigma of about 27 % by the specification's law (delvtrand, 25 mV a fin
 * over sqrt(fins)); the DAC and the ring follow the reference, so its sigma is theirs
 * (doc/notes/clock-idac-matching.md). With V_R = 0.12 V and NR at 1024 fins (0.78 mV) the copy's
-* sigma is about 0.78 / (120 + 26) = 0.5 %, NMD's 20480 fins adding 0.17 mV.
+* sigma is about 0.78 / (120 + 26) = 0.5 %, NMD's 19968 fins adding 0.18 mV.
 * Why nmos_rvt: NR, NM1, NMD and NRR run at 20 nA a fin, where an lvt device's Vgs (NR's own Vds)
 * is 0.086 V at ff (100 C): under 3 kT/q, so that NMD's current followed its drain's level, and the
 * replica's current (then a 1-fin PMOS copy of pg, 25 mV of sigma) moved the DAC by 1.6 % of sigma
@@ -25,25 +25,26 @@
 * Why the DAC's reference is a sink: idac's reference diode is a PMOS, so that its array sources
 * into vbn's stack with no second mirror; a PMOS copy of NMD's current in bias_gen (as before) would
 * add a mirror, and its drain would leave NMD no room at ss.
-* Sizes: NR, NM1 at 1024 fins and NMD at 20480 (20 x 20 uA = 0.4 mA, the current that idac's reference
+* Sizes: NR, NM1 at 1024 fins and NMD at 19968 (19.5 x 20 uA = 0.39 mA, the current that idac's reference
 * diode is sized for: its gate line's time constant against idac's supply, spice/idac.sp), each over
-* 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 640 fins, 0.63 uA a fin, NCDR's density at 10 uA)
-* leaves NMD its drain where the pin allows; NRR and NCDR at 10 uA, NR's and NCD's densities; RX 22
-* kohm (10 uA at tt with gx at 0.48 V; it carried 8.4 uA at 26 kohm). The CTLE's and limiter's path (NPD, NPC, NPL) is as before.
+* 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 640 fins, 0.61 uA a fin, about NCDR's density at 10
+* uA) leaves NMD its drain where the pin allows; NRR and NCDR at 10 uA, NR's and NCD's densities; RX
+* 22 kohm (9.2 uA at tt, gx at 0.50 V; 8.4 uA at 26 kohm before c4c683a).
+* The CTLE's and limiter's path (NPD, NPC, NPL) is as before.
 * Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner C,
 * on bfb66d5; its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff): ib_ctle 39.99
 * / 37.64 / 43.97 uA (before, 77a5608: 39.96 / 36.97 / 44.41) and ib_lim 20.43 / 19.28 / 22.48 uA (20.41
-* / 18.93 / 22.71): within 2 %; ib_dac (on c4c683a, the DAC's reference at 20 x) 398.4 / 395.2 /
-* 406.5 uA sunk from idac, the pin at 0.428 / 0.346 / 0.553 V, v(iref) 0.330 / 0.378 / 0.248 V (on
-* bfb66d5); compliance, the pin forced: 393.1 / 391.5 / 398.4 uA at 0.25 V and 398.4 / 395.6 / 406.2
-* uA at 0.45 V. Into idac from the ring bench's reference (20 uA with 1 Mohm across the source): 406 /
-* 401 / 416 uA (bench idac_op, c4c683a); before c4c683a, at 25 x: ib_dac 496.7 / 492.8 / 506.0 uA.
-* bias_gen's own supply 89.6 / 82.9 / 101.8 uA on c4c683a (88.8 / 82.4 / 100.4 on bfb66d5, RX at 26
+* / 18.93 / 22.71): within 2 %; ib_dac (on 38889bf, the DAC's reference at 19.5 x) 388.5 / 385.2 /
+* 396.4 uA sunk from idac, the pin at 0.420 / 0.337 / 0.546 V, v(iref) 0.330 / 0.378 / 0.248 V;
+* compliance, the pin forced: 383.3 / 381.7 / 388.5 uA at 0.25 V and 388.5 / 385.7 / 396.0 uA at
+* 0.45 V. Into idac from the ring bench's reference (20 uA with 1 Mohm across the source): 396 / 391
+* / 406 uA (bench idac_op, 38889bf); before c4c683a, at 25 x: ib_dac 496.7 / 492.8 / 506.0 uA.
+* bias_gen's own supply 89.6 / 82.9 / 101.8 uA on 38889bf (88.8 / 82.4 / 100.4 on bfb66d5, RX at 26
 * kohm; the DAC's reference comes out of idac's supply).
 * Matching (linear sensitivities, 5 mV on one device at a time, code 0; a scratch deck on a candidate
 * with NMD at 12.8 x NR, doc/notes/clock-idac-matching.md): the DAC's reference spreads by 0.48 % at ff
 * and 0.45 % at ss, NR's 0.46 % most of it (NMD 0.14 %, the replica under 0.07 %).
-* Start-up: the reference line iref carries about 0.75 pF of gates (NR, NM1, NMD: 22528 fins), which
+* Start-up: the reference line iref carries about 0.75 pF of gates (NR, NM1, NMD: 22016 fins), which
 * only NR restores, at about 0.13 mS with its 6 kohm: a time constant of about 6 ns (0.9 pF and 7 ns
 * with NMD at 25600 fins, when the kick below was seen). A transient
 * under `uic` (the devices' inner nodes at 0 V) kicked it 0.17 V up at its first step, and the

@@ -1,6 +1,6 @@
 * idac: the ring's 8-bit current DAC, drawn for matching. bias_gen sinks the DAC's reference from
-* ib_dac (20 times the bench's external 20 uA, about 400 uA): idac's PMOS reference diode carries
-* it, a PMOS array of the same density steers 166 + code LSB into vbn's stack, and vbn's stack and a
+* ib_dac (19.5 times the bench's external 20 uA, about 390 uA): idac's PMOS reference diode carries
+* it, a PMOS array of the same density steers 156 + code LSB into vbn's stack, and vbn's stack and a
 * replica half-stage make of that the ring's tail bias vbn and the loads' bias vbp. The ring's
 * frequency rises with the code on every seed. Code width and ports as before (8 bits, ib_dac
 * code0..code7 vbn vbp); the reference flows out of idac into bias_gen.
@@ -11,17 +11,17 @@
 * matching (vbn's stack at 32 ring tails, a 510 uA reference) drew 3.84 to 4.23 mA at tt, three
 * quarters of the slice's supply; this one draws a third of that (doc/notes/clock-idac-third.md).
 * Topology: a 4 + 4 segmented, current-steering array of degenerated pmos_lvt, every gate on ib_dac:
-*   NPR      reference diode, 29696 fins over RR = R_U x 2048/29696, carrying bias_gen's reference
-*   NB       base, 166 LSB (166 x 128 fins over R_U x 2048/21248), always into vbn (code 0)
+*   NPR      reference diode, 27584 fins over RR = R_U x 2048/27584, carrying bias_gen's reference
+*   NB       base, 156 LSB (156 x 128 fins over R_U x 2048/19968), always into vbn (code 0)
 *   NU1..15  unary units of 16 LSB (2048 fins over R_U = 5.07 kohm); unit k into vbn while code7..4
 *            >= k, into the dump otherwise
 *   NL0..3   the low nibble, 1, 2, 4 and 8 LSB at the units' density (128 to 1024 fins over 16, 8, 4, 2
 *            R_U), each into vbn (NS0..3) while its bit is 1 and into the dump (NQ0..3) while it is 0
-*   NK       the keeper, 16 LSB (2048 fins over R_U), always into the dump
-* Every PMOS of the array carries the same current a fin (13.4 nA at tt) and drops the same V_R
+*   NK       the keeper, 12 LSB (1536 fins over R_U x 16/12), always into the dump
+* Every PMOS of the array carries the same current a fin (14.0 nA at tt) and drops the same V_R
 * across its resistor, so its currents stand in fin and resistor ratios whatever res_scale is (the
 * passives' 15 % spread is common to all): the steps and the base follow the reference, and the
-* reference follows the external current (bias_gen). An LSB is 1.71 uA into vbn's stack, 0.21 uA
+* reference follows the external current (bias_gen). An LSB is 1.80 uA into vbn's stack, 0.22 uA
 * of a ring tail.
 * Selection without logic gates: each unit's drain reaches vbn through an NMOS network gated by the
 * code bits (NW.., conducting iff code7..4 >= k) and the dump diode NDD through its dual, a PMOS
@@ -42,30 +42,30 @@
 * earlier half-stage at 4 times its size, two tails' current: vbp is the level at which one side of
 * a stage carries the whole tail.
 * Sizes, matching: under degeneration a copy's current sigma is sigma_vt / (V_R + n kT/q) in weak
-* inversion (n kT/q about 26 / 24 / 33 mV at tt / ss / ff). V_R = 27.4 uA x 5.07 kohm = 0.14 V (0.16
-* V at ss with res_scale 1.15, 0.12 V at ff with 0.85), the earlier DAC's at a quarter of its current
-* and four times R_U. One LSB of 128 fins: 25 mV / sqrt(128) = 2.21 mV, 2.21 / (140 + 26) = 1.33 %
-* (1.20 % at ss, 1.46 % at ff); a 16-LSB carry, a unit against the low nibble's 15 LSB, has sqrt(16 +
-* 15) of those: 0.074 / 0.067 / 0.081 LSB, and the worst of 50 seeds x 15 carries sits near 3.1
-* sigma of it, 0.23 / 0.21 / 0.25 LSB. The fins and V_R, not the current, set these: the same
+* inversion (n kT/q about 26 / 24 / 33 mV at tt / ss / ff). V_R = 28.7 uA x 5.07 kohm = 0.146 V (0.17
+* V at ss with res_scale 1.15, 0.124 V at ff with 0.85), about the earlier DAC's 0.14 V at a quarter
+* of its current and four times R_U. One LSB of 128 fins: 25 mV / sqrt(128) = 2.21 mV, 2.21 / (146 +
+* 26) = 1.28 % (1.15 % at ss, 1.41 % at ff; 1.33 / 1.20 / 1.46 % before); a 16-LSB carry, a unit
+* against the low nibble's 15 LSB, has sqrt(16 + 15) of those: 0.071 / 0.064 / 0.078 LSB, and the
+* worst of 50 seeds x 15 carries sits near 3.1 sigma of it, 0.22 / 0.20 / 0.24 LSB. The fins and V_R, not the current, set these: the same
 * arithmetic as the earlier DAC's at 52 nA a fin. (At 96 fins an LSB the carries read 0.08 to 0.11
 * LSB of sigma over 30 seeds, and 0.37 LSB at worst: doc/notes/clock-idac-matching.md.)
-* Sizes, the current against the settling and band 0's spread. The array's current is (166 + 255)
+* Sizes, the current against the settling and band 0's spread. The array's current is (156 + 255)
 * LSB at 128 fins an LSB whatever the reference, and the ring tail takes 1/S of it, S the stack's
-* ratio: S = 32 needed 2.95 mA of array for a 90 uA tail, S = 8 needs 0.74 mA. The gate line's
-* time constant is C/g: C its gates, c about 0.03 fF a fin over F_array + F_ref fins (57088 + F_ref;
-* c read off the decay below, 1.3 ns at 2.4 mS over 86784 fins),
+* ratio: S = 32 needed 2.95 mA of array for a 90 uA tail, S = 8 needs 0.74 mA (0.76 mA with the keeper). The gate line's
+* time constant is C/g: C its gates, c about 0.03 fF a fin over F_array + F_ref fins (54144 + F_ref;
+* c read off the tail's decay on c4c683a, 1.3 ns at 2.4 mS over 85632 fins),
 * g the reference diode's I_ref / (V_R + n kT/q); at one density rho = I_ref / F_ref that is
-* tau = c (V_R + n kT/q) / rho x (1 + F_array / F_ref): about 0.37 ns x (1 + 57088 / F_ref) at S = 8
-* (rho 13.4 nA a fin). A reference of 128 uA (F_ref 9728) gives about 2.5 ns; 400 uA (29696 fins,
-* kept) about 1.1 ns (1.3 ns read off the tail's decay after 127 -> 0, idac_settle's deck at tt);
-* 510 uA about 0.95 ns, but 510 uA with the replica at 2 tails would put idac over a third of the
-* earlier DAC's current at code 0. vbn's stack costs matching: NDN at 128 fins (2.21 mV) times the
+* tau = c (V_R + n kT/q) / rho x (1 + F_array / F_ref): about 0.37 ns x (1 + 54144 / F_ref) at S = 8
+* (rho 14.0 nA a fin). A reference of 128 uA (F_ref 9143) gives about 2.5 ns; 390 uA (27584 fins,
+* kept) about 1.1 ns (1.3 ns read off the tail's decay after 127 -> 0, idac_settle's deck at tt on
+* c4c683a, 400 uA); 510 uA about 0.9 ns, but 510 uA with the replica at 2 tails would put idac over
+* a third of the earlier DAC's current at code 0. vbn's stack costs matching: NDN at 128 fins (2.21 mV) times the
 * tail's gm/I (about 19 at code 0, tt) spreads the tail current by about 4.2 % (2.1 % at 512 fins),
 * and the replica at 2 tails adds NRT's 4.4 mV (32 fins) at about 0.4 % of the ring a mV and NRP's
 * 7.2 mV (12 fins) at about 0.13 % a mV: by the root of the sum of squares (the frequency taken as
 * the tail current to the power 0.75, the band table's slope), band 0's frequency spread
-* over seeds from about 5.5 % to about 6.4 %; band 0's bottom is drawn lower for it (the base at 166
+* over seeds from about 5.5 % to about 6.4 %; band 0's bottom is drawn lower for it (the base at 156
 * LSB in place of 191, ring_stage.sp's band plan). The array's bias_gen part stays at 0.5 %.
 * Sizes, settling: what disturbs the gate line is its coupling to the array's drains, which move
 * when a code step moves units between the dump and vbn, and when vbn itself moves with the code
@@ -73,40 +73,43 @@
 * dump diode NDD (nmos_rvt, 280 fins) holds the dumped drains at code 0 at about vbn's level at code
 * 255 (0.347 against 0.350 V, tt); the keeper NK holds the dump's level at code 255, where no unit is
 * dumped (without it the node sank to 60 mV over 10 ns through the off switches' leakage, and 0 ->
-* 255 took 2.8 ns); the PMOS dump switches, at 5/8 of their NMOS twins' fins a unit's current (a
+* 255 took 2.8 ns; the keeper at 8 LSB gave 2.49 to 2.81 ns at ss); the PMOS dump switches, at 5/8 of their NMOS twins' fins a unit's current (a
 * quarter before), keep the dumped drains close to the dump's level (the low nibble's NQ0..3 stay
 * at about a quarter of NS0..3: 1, 2, 3 and 6 fins, one fin at least). nmos_lvt dump diodes of 88 to
 * 144 fins traded 127 -> 0 against 0 -> 255, no one of them within 2 ns at all three corners
 * (doc/notes/clock-idac-third.md).
 * Sizes, headroom: at ss (0.665 V, 0 C, res_scale 1.15) vbn sits at 0.377 V at code 255 and unit 15's
-* four series switches drop 26 mV, which leaves unit 15 0.102 V of Vsd (Vdsat 0.067 V); V_R is what
+* four series switches drop 28 mV, which leaves unit 15 0.091 V of Vsd (Vdsat 0.067 V); V_R is what
 * that allows. The NMOS switches are nmos_slvt (Vgs = vdd less vbn, 0.29 V at ss) at 48 fins a
 * unit's current (a switch carrying several units in proportion; those shared by unit 15's path,
 * the deepest, at twice their current: code7's NW8A of units 8..15 at 16 units, code6's NW12A of
 * 12..15 and NW4B of 4..7 at 8, code5's NW14A of 14..15 at 4), the low nibble's at 3 fins an LSB; the
 * code7 bypasses of units 1..7 are weighted 3, 2, 1, 1, 2/3, 1/2 and 1/3 units, so that at code 128
 * each of 1..7 drops about what it dropped through its own network at 127.
-* Figures (c4c683a; transistors, schematic; idac_op, idac_dnl and idac_settle at tt / ss / ff by
+* Figures (38889bf; transistors, schematic; idac_op, idac_dnl and idac_settle at tt / ss / ff by
 * python3 -m skacq.bench benches/blocks/DECK.sp --corner C):
-*   Supply (idac_op): 1.364 / 1.321 / 1.469 mA at code 255 and 1.262 / 1.227 / 1.355 mA at code 0
+*   Supply (idac_op): 1.368 / 1.325 / 1.470 mA at code 255 and 1.261 / 1.227 / 1.352 mA at code 0
 *   (the earlier DAC's 4.23 / 4.08 / 4.53 and 3.84 / 3.73 / 4.11: 32 to 33 %); of it at tt the
-*   reference 0.406 mA, the array about 0.75 mA, the keeper 0.03 mA and the replica 0.07 to 0.18 mA.
-*   Nominal steps (idac_dnl, one 16-fin tail at 0.22 V): tail 36.21 to 90.22 uA at tt, 34.91 to
-*   88.12 at ss, 40.18 to 98.73 at ff; steps 0.968 to 1.040 LSB (tt), 0.942 to 1.070 (ss), 0.965 to
+*   reference 0.396 mA, the array about 0.76 mA, the keeper 0.02 mA and the replica 0.07 to 0.18 mA.
+*   Nominal steps (idac_dnl, one 16-fin tail at 0.22 V): tail 35.63 to 92.20 uA at tt, 34.38 to
+*   90.14 at ss, 39.42 to 100.53 at ff; steps 0.968 to 1.041 LSB (tt), 0.933 to 1.074 (ss), 0.964 to
 *   1.039 (ff), the smallest into code 240.
-*   Operating point (idac_op, codes 255 and 0): ib_dac 406 / 401 / 416 uA with the pin at 0.425 /
-*   0.343 / 0.550 V; vbn 0.350 / 0.377 / 0.321 V and vbp 0.274 / 0.212 / 0.332 V at code 255; every
-*   unit, low-nibble element and the base 120 / 35 / 180 mV or more over its Vdsat; the deepest path
-*   (unit 15's) drops 13.4 / 26.0 / 10.5 mV, the low nibble's 5.3 / 9.6 / 4.2 mV; the off switches
-*   pass 0.02 / 0.001 / 7.7 nA into vbn (an LSB is 1.71 uA there). code7's input is 81 / 67 / 98 fF
+*   Operating point (idac_op, codes 255 and 0): ib_dac 396 / 391 / 406 uA with the pin at 0.417 /
+*   0.334 / 0.542 V; vbn 0.352 / 0.379 / 0.323 V and vbp 0.271 / 0.210 / 0.329 V at code 255; every
+*   unit, low-nibble element and the base 111 / 24 / 172 mV or more over its Vdsat; the deepest path
+*   (unit 15's) drops 14.1 / 28.1 / 11.0 mV, the low nibble's 5.6 / 10.3 / 4.4 mV; the off switches
+*   pass 0.02 / 0.001 / 8.0 nA into vbn (an LSB is 1.80 uA there). code7's input is 81 / 67 / 98 fF
 *   at code 255 and 66 / 60 / 73 fF at code 0 (287 / 232 / 351 and 164 / 151 / 179 before).
 *   Settling (idac_settle: the ring's four tails and eight load halves on vbn and vbp, the code
-*   through 1 kohm with 20 ps edges; within one LSB of the final tail current): 127 -> 128 in 1.34 /
-*   1.18 / 1.54 ns, 128 -> 127 1.57 / 1.49 / 1.75, 127 -> 0 1.71 / 0.71 / 1.84, 0 -> 255 1.49 / 1.30
-*   / 1.35, 255 -> 0 1.07 / 1.34 / 1.18 ns: every step within a 2 ns word (the earlier DAC: up to
+*   through 1 kohm with 20 ps edges; within one LSB of the final tail current): 127 -> 128 in 1.30 /
+*   1.11 / 1.51 ns, 128 -> 127 1.54 / 1.45 / 1.73, 127 -> 0 1.68 / 0.68 / 1.82, 0 -> 255 1.44 / 1.28
+*   / 1.30, 255 -> 0 1.03 / 1.27 / 1.15 ns: every step within a 2 ns word (the earlier DAC: up to
 *   2.34 ns).
+*   On c4c683a (base 166 LSB, keeper 16, reference 20 x) the same benches read 1.364 / 1.321 / 1.469
+*   and 1.262 / 1.227 / 1.355 mA, settling within 1.84 ns; its seeded band 2 top at ss read 4.4598 GHz
+*   (seed 7, under the specification's 4.5), so the top was raised 3 % (doc/notes/clock-idac-third.md).
 *   Steps over seeds and the ring: spice/ring_stage.sp's header and the datasheet's section "The
-*   clock path over seeds" (the mismatch bench).
+*   clock path over seeds".
 * Cost: 100 transistors (99 before: the keeper NK added) and 22 resistors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
@@ -116,7 +119,7 @@ RR vdd sr {376.4*res_scale}   $ R_U x 2048 / 27584: every PMOS of the array drop
 NB vbn ib_dac sb vdd pmos_lvt nfin=19968 l=20n asej={19968*a_fin} adej={19968*a_fin} psej={19968*p_fin} pdej={19968*p_fin}   $ base, always on: 156 LSB of 128 fins (code 0's current)
 RB vdd sb {520.0*res_scale}   $ R_U x 2048 / 19968
 NU1 u1 ib_dac s1 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}   $ unit 1: 16 LSB, 16 x 128 fins, into vbn from code 16
-RU1 vdd s1 {5070*res_scale}   $ R_U: 0.14 V at the unit's 27.4 uA
+RU1 vdd s1 {5070*res_scale}   $ R_U: 0.146 V at the unit's 28.7 uA
 NU2 u2 ib_dac s2 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
 RU2 vdd s2 {5070*res_scale}
 NU3 u3 ib_dac s3 vdd pmos_lvt nfin=2048 l=20n asej={2048*a_fin} adej={2048*a_fin} psej={2048*p_fin} pdej={2048*p_fin}
