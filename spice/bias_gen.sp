@@ -25,11 +25,11 @@
 * Why the DAC's reference is a sink: idac's reference diode is a PMOS, so that its array sources
 * into vbn's stack with no second mirror; a PMOS copy of NMD's current in bias_gen (as before) would
 * add a mirror, and its drain would leave NMD no room at ss.
-* Sizes: NR, NM1 at 1024 fins and NMD at 19968 (19.5 x 20 uA = 0.39 mA, the current that idac's reference
-* diode is sized for: its gate line's time constant against idac's supply, spice/idac.sp), each over
-* 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 640 fins, 0.61 uA a fin, about NCDR's density at 10
-* uA) leaves NMD its drain where the pin allows; NRR and NCDR at 10 uA, NR's and NCD's densities; RX
-* 22 kohm (9.2 uA at tt, gx at 0.50 V; 8.4 uA at 26 kohm before c4c683a).
+* Sizes: NR, NM1 at 1024 fins and NMD at 19968 (19.5 x 20 uA = 0.39 mA, the current that idac's
+* reference diode is sized for: its gate line's time constant against idac's supply, spice/idac.sp),
+* each over 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 640 fins, 0.61 uA a fin, about NCDR's
+* density at 10 uA) leaves NMD its drain where the pin allows; NRR and NCDR at 10 uA, NR's and NCD's
+* densities; RX 22 kohm (9.2 uA at tt, gx at 0.50 V; 8.4 uA at 26 kohm before c4c683a).
 * The CTLE's and limiter's path (NPD, NPC, NPL) is as before.
 * Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner C,
 * on bfb66d5; its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff): ib_ctle 39.99

@@ -47,21 +47,24 @@
 * of its current and four times R_U. One LSB of 128 fins: 25 mV / sqrt(128) = 2.21 mV, 2.21 / (146 +
 * 26) = 1.28 % (1.15 % at ss, 1.41 % at ff; 1.33 / 1.20 / 1.46 % before); a 16-LSB carry, a unit
 * against the low nibble's 15 LSB, has sqrt(16 + 15) of those: 0.071 / 0.064 / 0.078 LSB, and the
-* worst of 50 seeds x 15 carries sits near 3.1 sigma of it, 0.22 / 0.20 / 0.24 LSB. The fins and V_R, not the current, set these: the same
-* arithmetic as the earlier DAC's at 52 nA a fin. (At 96 fins an LSB the carries read 0.08 to 0.11
+* worst of 50 seeds x 15 carries sits near 3.1 sigma of it, 0.22 / 0.20 / 0.24 LSB. The fins and V_R,
+* not the current, set these: the same arithmetic as the earlier DAC's at 52 nA a fin. (At 96 fins an
+* LSB the carries read 0.08 to 0.11
 * LSB of sigma over 30 seeds, and 0.37 LSB at worst: doc/notes/clock-idac-matching.md.)
 * Sizes, the current against the settling and band 0's spread. The array's current is (156 + 255)
 * LSB at 128 fins an LSB whatever the reference, and the ring tail takes 1/S of it, S the stack's
-* ratio: S = 32 needed 2.95 mA of array for a 90 uA tail, S = 8 needs 0.74 mA (0.76 mA with the keeper). The gate line's
-* time constant is C/g: C its gates, c about 0.03 fF a fin over F_array + F_ref fins (54144 + F_ref;
+* ratio: S = 32 needed 2.95 mA of array for a 90 uA tail, S = 8 needs 0.74 mA (0.76 mA with the
+* keeper). The gate line's time constant is C/g: C its gates, c about 0.03 fF a fin over F_array +
+* F_ref fins (54144 + F_ref;
 * c read off the tail's decay on c4c683a, 1.3 ns at 2.4 mS over 85632 fins),
 * g the reference diode's I_ref / (V_R + n kT/q); at one density rho = I_ref / F_ref that is
 * tau = c (V_R + n kT/q) / rho x (1 + F_array / F_ref): about 0.37 ns x (1 + 54144 / F_ref) at S = 8
 * (rho 14.0 nA a fin). A reference of 128 uA (F_ref 9143) gives about 2.5 ns; 390 uA (27584 fins,
 * kept) about 1.1 ns (1.3 ns read off the tail's decay after 127 -> 0, idac_settle's deck at tt on
 * c4c683a, 400 uA); 510 uA about 0.9 ns, but 510 uA with the replica at 2 tails would put idac over
-* a third of the earlier DAC's current at code 0. vbn's stack costs matching: NDN at 128 fins (2.21 mV) times the
-* tail's gm/I (about 19 at code 0, tt) spreads the tail current by about 4.2 % (2.1 % at 512 fins),
+* a third of the earlier DAC's current at code 0. vbn's stack costs matching: NDN at 128 fins (2.21
+* mV) times the tail's gm/I (about 19 at code 0, tt) spreads the tail current by about 4.2 % (2.1 % at
+* 512 fins),
 * and the replica at 2 tails adds NRT's 4.4 mV (32 fins) at about 0.4 % of the ring a mV and NRP's
 * 7.2 mV (12 fins) at about 0.13 % a mV: by the root of the sum of squares (the frequency taken as
 * the tail current to the power 0.75, the band table's slope), band 0's frequency spread
@@ -73,8 +76,9 @@
 * dump diode NDD (nmos_rvt, 280 fins) holds the dumped drains at code 0 at about vbn's level at code
 * 255 (0.347 against 0.350 V, tt); the keeper NK holds the dump's level at code 255, where no unit is
 * dumped (without it the node sank to 60 mV over 10 ns through the off switches' leakage, and 0 ->
-* 255 took 2.8 ns; the keeper at 8 LSB gave 2.49 to 2.81 ns at ss); the PMOS dump switches, at 5/8 of their NMOS twins' fins a unit's current (a
-* quarter before), keep the dumped drains close to the dump's level (the low nibble's NQ0..3 stay
+* 255 took 2.8 ns; the keeper at 8 LSB gave 2.49 to 2.81 ns at ss); the PMOS dump switches, at 5/8 of
+* their NMOS twins' fins a unit's current (a quarter before), keep the dumped drains close to the
+* dump's level (the low nibble's NQ0..3 stay
 * at about a quarter of NS0..3: 1, 2, 3 and 6 fins, one fin at least). nmos_lvt dump diodes of 88 to
 * 144 fins traded 127 -> 0 against 0 -> 255, no one of them within 2 ns at all three corners
 * (doc/notes/clock-idac-third.md).
