@@ -70,7 +70,7 @@ to 2.34 ns (idac_settle: 128 -> 127 2.18 / 2.08 / 2.28 ns, 0 -> 255 2.28 / 2.29 
   larger fins move its level less between 128 and 255 dumped LSB (127 -> 0).
 - Without the keeper the dump node, empty at code 255, sank to 60 mV over 10 ns through the off
   switches' leakage, and the next step (255 -> 0) and the leakage's drift (0 -> 255: 2.84 ns) came
-  slow. The keeper costs 27 uA (2 % of idac's supply).
+  slow. The keeper costs 27 uA at 16 LSB (2 % of idac's supply), 21.5 uA at 12 LSB (38889bf).
 - The reference diode at four times the density (its resistor at 0.74 x, the same gate voltage at
   tt) lowered the line's time constant by about 40 % but made the array's current follow the
   temperature (n kT/q ln 4 moves 36 to 46 mV between 25 and 100 C): +7 % at ff 100 C (idac over a
@@ -80,12 +80,33 @@ to 2.34 ns (idac_settle: 128 -> 127 2.18 / 2.08 / 2.28 ns, 0 -> 255 2.28 / 2.29 
   of Vdsat), a buffer on the gate line, complementary code bits for an NMOS dump network (the
   static gates' operating-point trouble, doc/notes/clock-idac-logic-op.md).
 
+## A second failure: band 2's top over seeds at ss (c4c683a)
+
+- What failed: the mismatch bench at ss on c4c683a (`signoff sim signoff/skacq.toml mismatch
+  --corner ss --at temp=0 -j 1`) read ring_high_seeds 4.4598 GHz (seed 7), under the
+  specification's 4.5 GHz; on 42bd477 the worst seed read 4.6127 GHz (seed 2). The DNL rows held
+  (-0.2275 / +0.1893 LSB at ss, -0.2324 / +0.1819 at ff over 50 seeds), and so did band 0's bottom
+  (1.4766 GHz at ss, 1.6828 at ss 100 C) and the smallest overlap at ff (28.43 %, seed 9).
+- Why: the seeds' spread grew with vbn's stack at 128 fins and the replica at 2 tails (the four
+  seeded tails' current spread at code 255 at ss 5.07 %, against 4.6 % before), and seed 7's
+  copies sit low (its four tails at code 255 at ss 312.7 uA against a mean of 348.6, -10 %); the
+  nominal top at ss was 4.7902 GHz, 6.4 % over 4.5.
+- Fix (38889bf): the top raised 3 % with code 0 kept: the reference diode at 27584 fins (the array's
+  density up 5 %) and the base at 156 LSB (code 0's current within 0.3 %); the keeper at 12 LSB and
+  bias_gen's ratio at 19.5 x (NMD 19968 fins) to keep idac's supply within a third (1.261 / 1.227 /
+  1.352 mA at code 0, tt / ss / ff). Settling within 1.82 ns (idac_settle at tt, ss, ff on 38889bf).
+- Tried first: the keeper at 8 LSB with the same top: 0 -> 255 at ss took 2.49 ns (2.81 with a dump
+  diode of 294 fins); the keeper at 12 LSB at a 20 x reference read 1.276 / 1.241 / 1.367 mA at code
+  0, within 0.2 to 0.3 % of a third. Not tried for lack of time: band 2's own capacitance (NC fewer
+  fins, A more), which would raise band 2's bottom with its top (3.33 GHz at ss 100 C with the
+  passives at 0.85, against the band plan's 3.45).
+
 ## Costs
 
 - Band 0's frequency spread over seeds grows from about 5.5 % to about 6.4 % by the root of the
   sum of squares (NDN at 128 fins, the replica at 2 tails; spice/idac.sp); the seeds' band 0 bottom
-  at ss 100 C reads 1.3995 to 1.6828 GHz with the base at 166 LSB.
+  at ss 100 C read 1.3995 to 1.6828 GHz with the base at 166 LSB (c4c683a).
 - The settling margin: 0.16 ns at worst (ff, 127 -> 0), and the dump diode's size is narrow: 256
   and 320 fins of nmos_rvt gave 1.99 and 2.93 ns at worst.
-- The DAC's range is 2.54 : 1 in current (2.33 : 1 before): the bands' bottoms move down with code
-  0's current, their tops stay.
+- The DAC's range is 2.63 : 1 in LSB (411 / 156; 2.33 : 1 before): the bands' bottoms moved down
+  with code 0's current, their tops up by about 2 %.
