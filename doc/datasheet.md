@@ -32,7 +32,7 @@ the rest and the conditions.
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
 | ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
-| idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 5.07 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 166 LSB), each element steered into vbn's stack or a dump (an nmos_rvt diode, held by a 16-LSB keeper) by code-gated switch networks with no logic gates; vbn's stack at 8 ring tails, vbp from a replica half-stage at 4 times its size (two tails). Nominal ring tail 36.21-90.22 / 34.91-88.12 / 40.18-98.73 uA from code 0 to 255 (bench idac_dnl on c4c683a), steps 0.968-1.040 / 0.942-1.070 / 0.965-1.039 LSB; over 50 seeds: section "The clock path over seeds"; 1.262-1.364 / 1.227-1.321 / 1.355-1.469 mA from vdd (idac_op), a third of the earlier DAC's 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every code step of idac_settle within 1.84 ns | ib_dac code0…7 vbn vbp | 100 (22 resistors) |
+| idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 5.07 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 156 LSB), each element steered into vbn's stack or a dump (an nmos_rvt diode, held by a 12-LSB keeper) by code-gated switch networks with no logic gates; vbn's stack at 8 ring tails, vbp from a replica half-stage at 4 times its size (two tails). Nominal ring tail 35.63-92.20 / 34.38-90.14 / 39.42-100.53 uA from code 0 to 255 (bench idac_dnl on 38889bf), steps 0.968-1.041 / 0.933-1.074 / 0.964-1.039 LSB; over 50 seeds: section "The clock path over seeds"; 1.261-1.368 / 1.227-1.325 / 1.352-1.470 mA from vdd (idac_op), a third of the earlier DAC's 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every code step of idac_settle within 1.82 ns | ib_dac code0…7 vbn vbp | 100 (22 resistors) |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
 | ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.232-2.495, 1.974-3.681 and 2.876-5.117 GHz at tt (the ring bench, signoff sim on c4c683a) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
 | rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1508 (41 resistors, 16 capacitors) |
@@ -357,11 +357,11 @@ the last column is band 2's bottom under and its top over 4 GHz; transistors, sc
   thirteenth of a code), duty 49.86 %, cki to ckq 60.95 ps; the clock loads cki 3.98, ckib 2.91,
   ckq 2.50, ckqb 2.29 fF.
 - The DAC: its nominal steps (bench idac_dnl, all 256 codes, one 16-fin ring tail held at 0.22 V,
-  on c4c683a) 0.968 to 1.040 LSB at tt, 0.942 to 1.070 at ss, 0.965 to 1.039 at ff; the tail
-  36.21-90.22 / 34.91-88.12 / 40.18-98.73 uA from code 0 to 255 (39.31-90.34 / 38.02-88.45 /
-  42.74-96.95 on bfb66d5, before); idac's supply 1.262-1.364 / 1.227-1.321 / 1.355-1.469 mA
+  on 38889bf) 0.968 to 1.041 LSB at tt, 0.933 to 1.074 at ss, 0.964 to 1.039 at ff; the tail
+  35.63-92.20 / 34.38-90.14 / 39.42-100.53 uA from code 0 to 255 (39.31-90.34 / 38.02-88.45 /
+  42.74-96.95 on bfb66d5, before); idac's supply 1.261-1.368 / 1.227-1.325 / 1.352-1.470 mA
   (idac_op), 32 to 33 % of the earlier 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every step of
-  idac_settle within 1.34-1.71 / 0.71-1.49 / 1.18-1.84 ns (2.34 ns at worst before). Over seeds:
+  idac_settle within 1.03-1.68 / 0.68-1.45 / 1.15-1.82 ns (2.34 ns at worst before). Over seeds:
   section "The clock path over seeds".
 - The ring's phases at 4 GHz (band 2 at the table's codes, 77a5608): stage 1, which the clock
   buffers take, swings 0.260 / 0.294 / 0.212 V a side; vbp 0.324 / 0.258 / 0.400 V. The four
@@ -438,37 +438,48 @@ I(0)) / 255 of the four tails; the ring's band ends from short transients of the
 the codes and bands that each row needs (band 0 code 0 and band 2 code 255 at ss, all six band
 ends at ff). Transistors, schematic.
 
-| mismatch bench | tt | ss | ff |
+| mismatch bench (38889bf; ff on c4c683a) | tt | ss | ff |
 |---|---|---|---|
 | DAC: seeds, codes | 50, 256 | 50, 256 | 50, 256 |
-| smallest step, LSB (idac_dnl_min: at least 0.5) | 0.768 (seed 24, into code 111) | 0.773 (seed 24, code 111) | 0.762 (seed 24, code 111) |
-| largest step, LSB (idac_dnl_max: at most 2) | 1.175 (seed 25, code 63) | 1.180 (seed 40, code 191) | 1.185 (seed 25, code 63) |
-| each seed's smallest step: median / largest | 0.910 / 0.966 | 0.909 / 0.963 | 0.900 / 0.957 |
+| smallest step, LSB (idac_dnl_min: DNL at least -0.5) | 0.777 (seed 24, into code 111) | 0.779 (seed 24, code 111) | 0.768 (seed 24, code 111) |
+| largest step, LSB (idac_dnl_max: DNL at most 1) | 1.167 (seed 25, code 63) | 1.189 (seed 40, code 191) | 1.182 (seed 16, code 15) |
+| each seed's smallest step: median / largest | 0.907 / 0.973 | 0.902 / 0.963 | 0.903 / 0.962 |
 | seeds with a falling step | 0 | 0 | 0 |
-| the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 155.1 / 257.0 / 357.6; 7.6 / 6.0 / 5.0 % | 150.0 / 250.2 / 350.3; 7.4 / 5.7 / 4.6 % | 168.9 / - / 384.0; 6.9 / - / 4.7 % (codes 0 and 255, from the seeds' lines) |
+| the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 140.5 / 253.3 / 364.6; 8.6 / 6.6 / 5.4 % | 135.5 / 246.1 / 356.6; 8.5 / 6.3 / 5.0 % | 158.6 / 276.0 / 390.7; 7.6 / 6.1 / 5.1 % |
 | ring: seeds | not run (no row) | 10 | 10 |
-| band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.5941 (seed 9) / 1.4387 / 5.5 % | |
-| band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.6127 (seed 2) / 4.7698 / 2.4 % | |
-| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 20.46 % (seed 9) |
-| CPU s (DAC part, ring part) | 1604, 0 | 1557, 866 | 1342, 2169 |
+| band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.4615 (seed 4) / 1.3246 / 8.1 % | |
+| band 0's bottom at ss 100 C, GHz: worst (ring_low_third_band_seeds_hot: at most 1.75) / mean / sigma | | 1.6657 (seed 9) / 1.5493 / 5.6 % | |
+| band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.5168 (seed 7) / 4.8087 / 3.2 % | |
+| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 28.43 % (seed 9) |
+| CPU s (DAC part, ring part) | 134, 0 | 107, 344; ss 100 C 0, 263 | 77, 1383 |
 
-Runs: tt and ss in the signoff run on 42bd477 (other benches beside it); ff in `.ci/run` on
-44bc3dc (the same DAC, bias_gen and ring; its tail figures from the seeds' lines of the run on
-48a6bbe, where the ring part at ff passed the bench's then 60-minute time-out). The ring at ff:
-band 0's bottom 1.1518 to 1.3767 GHz over the ten seeds, the smallest overlap seed 9's (band 0
-1.3767-2.5862 GHz against band 1 2.3338-3.9720 GHz). A step is DNL + 1 LSB; the worst steps sit at the
-carries into the unary units (code 111 = 0110 1111 into 0111 0000 for seed 24) and at the low
-nibble's carries (63, 191, 223).
+Runs: `signoff sim signoff/skacq.toml mismatch --corner C --at temp=T -j 1` (T the corner's own
+temperature, so that the run makes the corner's point alone; ss also at temp = 100) with
+SKACQ_SPICE_JOBS=3, on 38889bf at tt, ss and ss 100 C; ff on c4c683a (the same cells but idac's
+reference diode, base and keeper, and bias_gen's NMD: its DAC figures and overlap are those of
+the DAC before the top was raised 3 %). On c4c683a the same bench read at ss DNL -0.2275 /
++0.1893 LSB, band 0's bottom 1.4766 GHz and band 2's top 4.4598 GHz (seed 7: under the
+specification's 4.5 GHz, the failure that 38889bf mends, doc/notes/clock-idac-third.md); at ss 100
+C 1.3995 to 1.6828 GHz; at tt DNL -0.2305 / +0.1723. The ring at ff on c4c683a: band 0's bottom
+0.9921 to 1.3221 GHz over the ten seeds, band 2's bottom 2.7640 to 3.4799 GHz, the smallest
+overlap seed 9's (band 0 1.2686-2.5991 GHz against band 1 2.1879-3.9931 GHz). Before c4c683a (the
+DAC at 32 ring tails; tt and ss in the signoff run on 42bd477, ff in `.ci/run` on 44bc3dc): steps
+0.768 to 1.185 LSB, band 0's bottom at ss 1.5941 GHz at worst, band 2's top 4.6127 GHz at worst,
+the smallest overlap 20.46 %, band 0's bottom at ss 100 C 1.5669 to 1.7682 GHz. A step is DNL + 1
+LSB; the worst steps sit at the carries into the unary units (code 111 = 0110 1111 into 0111 0000
+for seed 24) and at the low nibble's carries (15, 63, 191).
 
 - How the sizes set the spread (spice/idac.sp, spice/bias_gen.sp): under degeneration a copy's
-  current sigma is sigma_vt / (V_R + n kT/q); an LSB of 128 fins (2.21 mV) over V_R = 0.14 V gives
-  1.33 % at tt, and a carry of a 16-LSB unit against the low nibble's 15 LSB sqrt(31) of those,
-  0.074 LSB of sigma; the worst of 50 seeds x 15 carries near 3.1 sigma of it, 0.23 LSB, as run.
-- The tails' spread, 5 to 8 %, is mostly ring_stage's own 16-fin tails (25 mV / 4 over a gm/I of
-  about 19); the DAC's vbn stack (512 fins) and reference add about 2 %. It moves band 0's
-  bottom at ss by 5.5 % (sigma) over the ten seeds, against 16.9 % of room at its nominal 1.454
-  GHz; band 2's top by 2.4 % against 6.6 %.
-- Not run over seeds: the ring at ss 100 C and ff 0 C, the DAC's steps at those pairings, and the
+  current sigma is sigma_vt / (V_R + n kT/q); an LSB of 128 fins (2.21 mV) over V_R = 0.146 V
+  gives 1.28 % at tt, and a carry of a 16-LSB unit against the low nibble's 15 LSB sqrt(31) of
+  those, 0.071 LSB of sigma; the worst of 50 seeds x 15 carries near 3.1 sigma of it, 0.22 LSB,
+  as run (-0.2229 at tt).
+- The tails' spread, 5 to 9 %, is mostly ring_stage's own 16-fin tails (25 mV / 4 over a gm/I of
+  about 19); the DAC's vbn stack (128 fins since c4c683a, 512 before: about 4 % in place of 2 %)
+  and its replica at 2 tails add to it. It moves band 0's bottom at ss by 8.1 % (sigma) over the
+  ten seeds, against 23 % of room at its nominal 1.3460 GHz (38889bf); band 2's top by 3.2 %
+  against 7.6 % (4.8407 GHz): seed 7 keeps 0.4 % over 4.5 GHz.
+- Not run over seeds: the ring at ff 0 C, the DAC's steps at ss 100 C and ff 0 C, and the
   slice's own loop (the model takes the nominal ring table).
 
 ## The logic
@@ -1266,11 +1277,11 @@ holds figures that miss their limits), but a user of the slice needs them:
   ss 100 C with its rows' points, c4c683a; 3.436 GHz on 243f74c), under the 3.45 GHz of the band
   plan. The DAC's steps over seeds
   were run at tt, ss and ff, not at ss 100 C or ff 0 C; ff 0 C's band ends are from 243f74c.
-- The DAC drawn for matching costs power and pin load: idac draws 1.26 to 1.36 mA at tt on c4c683a
+- The DAC drawn for matching costs power and pin load: idac draws 1.26 to 1.37 mA at tt on 38889bf
   (3.84 to 4.23 mA before it, about 0.3 mA before the DAC was drawn for matching), still the
   largest block's current, and code7's input is 81 / 67 / 98 fF at code 255 (tt / ss / ff, bench
   idac_op; 287 / 232 / 351 fF before c4c683a), which cdr_ctrl's code outputs drive through the
-  flow's set_load (flow/constraint.sdc). The lane's energy and supply were not run on c4c683a.
+  flow's set_load (flow/constraint.sdc). The lane's energy and supply were not run on it.
 - din_buf's tails keep 34 mV over their Vdsat at balance at ss 100 C and 9 mV at the least over
   its DC sweep of the slicer input (bench din_buf_op on 4e9f95e): the tails were not re-sized for
   the junction areas, since the lone bits as the detector takes them moved by under a ps.
