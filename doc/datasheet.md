@@ -451,7 +451,7 @@ ends at ff). Transistors, schematic.
 | band 0's bottom at ss 100 C, GHz: worst (ring_low_third_band_seeds_hot: at most 1.75) / mean / sigma | | 1.6657 (seed 9) / 1.5493 / 5.6 % | |
 | band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.5168 (seed 7) / 4.8087 / 3.2 % | |
 | smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 28.43 % (seed 9) |
-| CPU s (DAC part, ring part) | 134, 0 | 107, 344; ss 100 C 0, 263 | 77, 1383 |
+| CPU s (DAC part, ring part) | 132, 0 | 107, 344; ss 100 C 0, 262 | 77, 1383 |
 
 Runs: `signoff sim signoff/skacq.toml mismatch --corner C --at temp=T -j 1` (T the corner's own
 temperature, so that the run makes the corner's point alone; ss also at temp = 100) with
