@@ -38,47 +38,51 @@
 * nearer the density at which |Vgs| holds over temperature than the earlier 8-fin pmos_lvt loads,
 * so the swing moves less between 0 and 100 C; the stage is drawn at twice the earlier current and
 * capacitance, so one wire load and clk_buf's input are a smaller share of each output's load; and
-* idac's range is 2.49:1 in tail current at tt (1.78:1 in frequency in band 2; 2.33:1 and 1.70:1
-* before c4c683a lowered the DAC's base).
+* idac's range is 2.59:1 in tail current at tt (1.82:1 in frequency in band 2; 2.33:1 and 1.70:1
+* before c4c683a lowered the DAC's base and 38889bf raised its top).
 * Band plan: band 2 must hold 4 GHz with room at every corner and pairing, its bottom at or under
 * 3.45 GHz (the frequency detector's dead zone, taken as 10 %, and 3 % more under 4 GHz) and its
 * top at or over 4.5 GHz (the specification's rows); its bottom is set by the fast conditions (ff,
 * ss at 100 C), its top by the slow ones (ss with the wires doubled). Band 0 must reach 1.75 GHz at
 * every corner and pairing: its bottom is set by ss at 100 C (the slow devices hot, where the MOS
-* capacitance a fin is small and the ring runs fast), held at about 1.58 GHz there so that every
-* seed of the mismatch bench stays under 1.75 GHz (band 0's spread there about 5.5 % over ten
+* capacitance a fin is small and the ring runs fast), held at about 1.57 GHz there so that every
+* seed of the mismatch bench stays under 1.75 GHz (band 0's spread there about 5.6 % over ten
 * seeds): by idac's base (code 0's current), which moves every band's bottom and no band's top,
 * not by band 0's capacitor B, which would move band 0's top down against band 1's bottom (the
 * smallest overlaps are band 0's with band 1) and band 2 with B's fringe off. Band 1 overlaps both
-* by 32 % or more at every condition of the table.
+* by 36 % or more at every condition of the table.
 * Figures (the ring bench, codes 0 and 255 of each band, the slice's clock loads: `signoff sim
-* signoff/skacq.toml ring --corner C -j 1` on c4c683a, with idac at a third of its earlier current
-* and its base at 166 LSB, run at tt, ss, ff and ss with temp = 100, each with every ring row's
-* point; ff at 0 C, which no row names, from `make corners-cross` on 243f74c, the earlier DAC, not
-* run again; transistors, schematic; band ends in GHz; limits: fmin at most 3.5 GHz, and 1.75 GHz
+* signoff/skacq.toml ring --corner C -j 1` on 38889bf, with idac at a third of its earlier current,
+* its base at 156 LSB and its top 3 % over c4c683a's, run at tt, ss and ff, each with every ring
+* row's point (ss with temp = 100 among them); ff at 0 C, which no row names, from `make
+* corners-cross` on 243f74c, the earlier DAC, not run again; transistors, schematic; band ends in GHz;
+* limits: fmin at most 3.5 GHz, and 1.75 GHz
 * at tt, ss, ff and ss 100 C, fmax at least 4.5 GHz, overlap at least 10 %):
 *   condition                   band 0         band 1         band 2         fmin    fmax    overlap
-*   tt 0.70 V 25 C              1.232-2.495    1.974-3.681    2.876-5.117    1.232   5.117   41.3 %
-*   ss 0.665 V 0 C              1.362-2.532    2.020-3.593    2.780-4.790    1.362   4.790   43.8 %
-*   ff 0.735 V 100 C            1.197-2.495    2.025-3.832    3.205-5.558    1.197   5.558   34.7 %
-*   ss, passives 0.85           1.234-2.590    2.040-3.715    2.931-4.982    1.234   4.982   40.6 %
-*   ff, passives 1.15           1.300-2.434    2.062-3.684    3.069-5.303    1.300   5.303   32.8 %
-*   tt, wires 0.3 fF            1.225-2.458    1.939-3.596    2.787-4.952    1.225   4.952   42.1 %
-*   ss, wires 0.3 fF            1.341-2.478    1.963-3.483    2.669-4.596    1.341   4.596   45.3 %
-*   ff, wires 0.3 fF            1.195-2.472    2.009-3.769    3.137-5.422    1.195   5.422   35.9 %
-*   ss 0.665 V 100 C            1.584-2.684    2.316-3.758    3.139-4.933    1.584   4.933   33.5 %
+*   tt 0.70 V 25 C              1.213-2.530    1.949-3.730    2.845-5.181    1.213   5.181   44.1 %
+*   ss 0.665 V 0 C              1.346-2.564    1.999-3.634    2.752-4.841    1.346   4.841   46.4 %
+*   ff 0.735 V 100 C            1.174-2.526    1.990-3.875    3.163-5.616    1.174   5.616   37.7 %
+*   ss, passives 0.85           1.211-2.623    2.013-3.757    2.901-5.032    1.211   5.032   43.2 %
+*   ff, passives 1.15           1.281-2.464    2.036-3.728    3.035-5.363    1.281   5.363   36.2 %
+*   tt, wires 0.3 fF            1.206-2.493    1.915-3.644    2.758-5.014    1.206   5.014   44.9 %
+*   ss, wires 0.3 fF            1.325-2.509    1.942-3.523    2.643-4.644    1.325   4.644   47.9 %
+*   ff, wires 0.3 fF            1.172-2.503    1.975-3.812    3.098-5.479    1.172   5.479   38.9 %
+*   ss 0.665 V 100 C            1.566-2.710    2.294-3.791    3.111-4.972    1.566   4.972   36.4 %
 *   ff 0.735 V 0 C (243f74c)    0.993-2.161    1.680-3.385    2.744-5.019    0.993   5.019   37.6 %
-* Margins: ring_low_third_band_hot 9.5 % (ss 100 C: 1.5835 against 1.75 GHz; over the mismatch
-* bench's ten seeds there 1.3995 to 1.6828 GHz, 3.8 % at worst, seed 9, on c4c683a);
-* ring_low_third_band 22.2 % (ss, 1.3623 GHz); ring_high 6.4 % (ss, 4.7902 GHz), with the wires
-* doubled 2.1 % (ss, 4.5956 GHz), with the passives against the process 17.8 % (ff, 1.15, 5.3031
-* GHz); the smallest overlap 32.8 % (ff, 1.15, band 0's with band 1); ring_low and ring_low_spread
-* over 50 %. Band 2's bottom is at most 3.205 GHz (ff, 19.9 % under 4 GHz) in the table. The same
-* runs at points no row names, on c4c683a: tt 100 C 1.448-2.682, 2.265-3.913, 3.242-5.365 GHz
-* (overlap 33.8 %); ss 100 C with the passives at 0.85, band 0 down to 1.503 GHz, overlap 30.2 %,
+* Margins: ring_low_third_band_hot 10.5 % (ss 100 C: 1.5661 against 1.75 GHz; over the mismatch
+* bench's ten seeds there 1.3816 to 1.6657 GHz, 4.8 % at worst, seed 9, on 38889bf);
+* ring_low_third_band 23.1 % (ss, 1.3460 GHz); ring_high 7.6 % (ss, 4.8407 GHz), with the wires
+* doubled 3.2 % (ss, 4.6439 GHz), with the passives against the process 19.2 % (ff, 1.15, 5.3628
+* GHz); over the seeds at ss band 2's top 4.5168 GHz at worst (seed 7, 0.4 %); the smallest overlap
+* 36.2 % (ff, 1.15, band 0's with band 1); ring_low and ring_low_spread over 50 %. Band 2's bottom
+* is at most 3.163 GHz (ff, 20.9 % under 4 GHz) in the table. The same runs at a point no row names,
+* on 38889bf: tt 100 C 1.427-2.714, 2.238-3.955, 3.210-5.419 GHz (overlap 37.0 %); on c4c683a (its
+* top 3 % lower), ss 100 C with the passives at 0.85, band 0 down to 1.503 GHz, overlap 30.2 %,
 * band 2's bottom 3.330 GHz (16.7 % under 4 GHz); ss 100 C with the wires doubled 1.556 GHz and 35.3
-* %. Before c4c683a (the DAC at 32 ring tails, its base at 191 LSB; the signoff run on 42bd477):
-* tt 1.333-2.497, 2.102-3.684, 3.038-5.121; ss 1.454-2.538, 2.141-3.600, 2.937-4.799; ff
+* %. On c4c683a the table's rows read fmin 1.232 / 1.362 / 1.197 GHz at tt / ss / ff and 1.584 at
+* ss 100 C, fmax 5.117 / 4.790 / 5.558 (ss with the wires doubled 4.596), the smallest overlap
+* 32.8 % (ff, 1.15). Before c4c683a (the DAC at 32 ring tails, its base at 191 LSB; the signoff run on
+* 42bd477): tt 1.333-2.497, 2.102-3.684, 3.038-5.121; ss 1.454-2.538, 2.141-3.600, 2.937-4.799; ff
 * 1.274-2.465, 2.138-3.788, 3.339-5.500; ss 100 C 1.659-2.673, 2.414-3.744, 3.262-4.916 GHz; band 0's
 * bottom at ss 100 C over the ten seeds 1.5669 to 1.7682 GHz, seed 9 over 1.75 GHz.
 * Where 4 GHz sits (before c4c683a, not run again on its DAC, whose lower bottoms move 4 GHz to
