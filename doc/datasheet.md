@@ -34,7 +34,7 @@ the rest and the conditions.
 | ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
 | idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 5.07 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 156 LSB), each element steered into vbn's stack or a dump (an nmos_rvt diode, held by a 12-LSB keeper) by code-gated switch networks with no logic gates; vbn's stack at 8 ring tails, vbp from a replica half-stage at 4 times its size (two tails). Nominal ring tail 35.63-92.20 / 34.38-90.14 / 39.42-100.53 uA from code 0 to 255 (bench idac_dnl on 38889bf), steps 0.968-1.041 / 0.933-1.074 / 0.964-1.039 LSB; over 50 seeds: section "The clock path over seeds"; 1.261-1.368 / 1.227-1.325 / 1.352-1.470 mA from vdd (idac_op), a third of the earlier DAC's 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every code step of idac_settle within 1.82 ns | ib_dac code0…7 vbn vbp | 100 (22 resistors) |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
-| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.232-2.495, 1.974-3.681 and 2.876-5.117 GHz at tt (the ring bench, signoff sim on c4c683a) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
+| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.213-2.530, 1.949-3.730 and 2.845-5.181 GHz at tt (the ring bench, signoff sim on 38889bf) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
 | rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1508 (41 resistors, 16 capacitors) |
 
 | logic (rtl/, SystemVerilog, on clk_word) | what it does |
@@ -300,37 +300,39 @@ limitations, at the end).
 
 ![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots on 6ead29d)](plots/fd_rates.png)
 
-Clock (the ring bench, `signoff sim signoff/skacq.toml ring --corner C -j 1` on c4c683a, with idac
-at a third of its earlier current and its base at 166 LSB, at tt, ss, ff and ss with temp = 100,
-each with every ring row's point; codes 0 and 255 of each band, the slice's clock loads. ff at 0 C,
+Clock (the ring bench, `signoff sim signoff/skacq.toml ring --corner C -j 1` on 38889bf, with idac
+at a third of its earlier current, its base at 156 LSB and its top 3 % over c4c683a's, at tt, ss and
+ff, each with every ring row's point (ss with temp = 100 among them); codes 0 and 255 of each band, the slice's clock loads. ff at 0 C,
 which no row names, from `make corners-cross` on 243f74c, with the earlier DAC, not run again. Band ends in GHz; "passives" sets res_scale and cap_scale together;
 the last column is band 2's bottom under and its top over 4 GHz; transistors, schematic):
 
 | condition | band 0 | band 1 | band 2 | fmin / fmax | overlap | band 2's bottom under / top over 4 GHz |
 |---|---|---|---|---|---|---|
-| tt | 1.2321-2.4946 | 1.9738-3.6809 | 2.8760-5.1168 | 1.2321 / 5.1168 | 41.3 % | 28.1 / 27.9 % |
-| ss | 1.3623-2.5324 | 2.0203-3.5927 | 2.7800-4.7902 | 1.3623 / 4.7902 | 43.8 % | 30.5 / 19.8 % |
-| ff | 1.1973-2.4954 | 2.0248-3.8316 | 3.2047-5.5579 | 1.1973 / 5.5579 | 34.7 % | 19.9 / 38.9 % |
-| ss, passives 0.85 | 1.2338-2.5898 | 2.0398-3.7150 | 2.9307-4.9821 | 1.2338 / 4.9821 | 40.6 % | 26.7 / 24.6 % |
-| ff, passives 1.15 | 1.3001-2.4338 | 2.0615-3.6839 | 3.0693-5.3031 | 1.3001 / 5.3031 | 32.8 % | 23.3 / 32.6 % |
-| tt, wires 2x | 1.2249-2.4576 | 1.9388-3.5959 | 2.7874-4.9519 | 1.2249 / 4.9519 | 42.1 % | 30.3 / 23.8 % |
-| ss, wires 2x | 1.3409-2.4783 | 1.9628-3.4830 | 2.6689-4.5956 | 1.3409 / 4.5956 | 45.3 % | 33.3 / 14.9 % |
-| ff, wires 2x | 1.1948-2.4723 | 2.0092-3.7693 | 3.1370-5.4217 | 1.1948 / 5.4217 | 35.9 % | 21.6 / 35.5 % |
-| ss 100 C | 1.5835-2.6843 | 2.3158-3.7581 | 3.1390-4.9333 | 1.5835 / 4.9333 | 33.5 % | 21.5 / 23.3 % |
+| tt | 1.2126-2.5304 | 1.9491-3.7303 | 2.8452-5.1812 | 1.2126 / 5.1812 | 44.1 % | 28.9 / 29.5 % |
+| ss | 1.3460-2.5641 | 1.9991-3.6341 | 2.7525-4.8407 | 1.3460 / 4.8407 | 46.4 % | 31.2 / 21.0 % |
+| ff | 1.1743-2.5263 | 1.9897-3.8751 | 3.1635-5.6163 | 1.1743 / 5.6163 | 37.7 % | 20.9 / 40.4 % |
+| ss, passives 0.85 | 1.2109-2.6225 | 2.0128-3.7568 | 2.9010-5.0324 | 1.2109 / 5.0324 | 43.2 % | 27.5 / 25.8 % |
+| ff, passives 1.15 | 1.2814-2.4641 | 2.0361-3.7276 | 3.0350-5.3628 | 1.2814 / 5.3628 | 36.2 % | 24.1 / 34.1 % |
+| tt, wires 2x | 1.2058-2.4926 | 1.9150-3.6441 | 2.7578-5.0142 | 1.2058 / 5.0142 | 44.9 % | 31.1 / 25.4 % |
+| ss, wires 2x | 1.3251-2.5092 | 1.9424-3.5230 | 2.6426-4.6439 | 1.3251 / 4.6439 | 47.9 % | 33.9 / 16.1 % |
+| ff, wires 2x | 1.1719-2.5027 | 1.9753-3.8120 | 3.0975-5.4786 | 1.1719 / 5.4786 | 38.9 % | 22.6 / 37.0 % |
+| ss 100 C | 1.5661-2.7099 | 2.2936-3.7907 | 3.1108-4.9718 | 1.5661 / 4.9718 | 36.4 % | 22.2 / 24.3 % |
 | ff 0 C (243f74c) | 0.993-2.161 | 1.680-3.385 | 2.744-5.019 | 0.993 / 5.019 | 37.6 % | 31.4 / 25.5 % |
 
 - fmin is band 0's bottom and fmax band 2's top; the overlap is the smallest of two neighbouring
   bands', as a share of the narrower band's range: band 0's with band 1 at every condition.
-  Against the rows: ring_low_third_band (at most 1.75 GHz at tt, ss and ff) 22.2 % of margin (ss,
-  1.3623 GHz); ring_low_third_band_hot (ss 100 C) 9.5 % (1.5835 GHz); ring_high (at least 4.5 GHz)
-  6.4 % (ss), ring_high_wires2x 2.1 % (ss, 4.5956 GHz), ring_high_spread 17.8 % (ff, passives
-  1.15); the smallest overlap 32.8 % (ff, passives 1.15) against 10 %; ring_low and
-  ring_low_spread over 50 %. Over seeds of mismatch: section "The clock path over seeds".
+  Against the rows: ring_low_third_band (at most 1.75 GHz at tt, ss and ff) 23.1 % of margin (ss,
+  1.3460 GHz); ring_low_third_band_hot (ss 100 C) 10.5 % (1.5661 GHz); ring_high (at least 4.5 GHz)
+  7.6 % (ss), ring_high_wires2x 3.2 % (ss, 4.6439 GHz), ring_high_spread 19.2 % (ff, passives
+  1.15); the smallest overlap 36.2 % (ff, passives 1.15) against 10 %; ring_low and
+  ring_low_spread over 50 %. On c4c683a (the top 3 % lower): fmin 1.2321 / 1.3623 / 1.1973 GHz,
+  ss 100 C 1.5835; fmax 5.1168 / 4.7902 / 5.5579, ss with the wires doubled 4.5956; the smallest
+  overlap 32.8 %. Over seeds of mismatch: section "The clock path over seeds".
 - Before c4c683a (the DAC at 32 ring tails with its base at 191 LSB; the signoff run on 42bd477):
   tt 1.3328-2.4968, 2.1022-3.6839, 3.0383-5.1207 GHz (overlap 33.9 %); ss 1.4541-2.5376,
   2.1408-3.5996, 2.9367-4.7986 (36.6 %); ff 1.2740-2.4646, 2.1378-3.7882, 3.3391-5.4997 (27.2 %); ss
-  100 C 1.6591-2.6729, 2.4137-3.7435, 3.2624-4.9162 (25.6 %). The lower base moved every band's
-  bottom down by 4.6 to 7.6 % and left the tops within 1.2 %.
+  100 C 1.6591-2.6729, 2.4137-3.7435, 3.2624-4.9162 (25.6 %). On 38889bf every band's bottom sits
+  4.6 to 9.0 % under those and every top 0.9 to 2.5 % over them.
 - The codes of 4 GHz (before c4c683a, not run again on its DAC, whose lower bottoms move 4 GHz to
   higher codes): the model's training in the lane bench of the signoff run on 42bd477 locked at band 2 code
   104 at tt, 125 at ss and 66 at ff (the ring table of that run, codes 0, 100, 180 and 255 of each
@@ -343,7 +345,7 @@ the last column is band 2's bottom under and its top over 4 GHz; transistors, sc
   reach 1.75 GHz at tt, ss, ff and ss 100 C (4 Gb/s at half rate with 12.5 % to spare, for the
   later continuous-rate mode): its bottom is set by ss 100 C, and drawn there at about 1.58 GHz
   by idac's base, so that every seed of the mismatch bench stays under 1.75 GHz. Band 1 overlaps
-  both by 32 % or more. Band 2's bottom is at most 3.205 GHz (ff, 19.9 % under 4 GHz) at every
+  both by 36 % or more. Band 2's bottom is at most 3.163 GHz (ff, 20.9 % under 4 GHz) at every
   condition of the table.
 - Why it moves so little with the passives: the ring's current is a copy of the bench's
   external reference with no on-die resistor in its path (bias_gen), and every capacitor of the
@@ -369,7 +371,7 @@ the last column is band 2's bottom under and its top over 4 GHz; transistors, sc
   their places by 1.1 to 1.7 ps. No supply figure of the whole clock path at 4 GHz is recorded for
   the three-band ring.
 - Cost: the bench's six runs took 171 / 150 / 180 CPU s of ngspice at tt / ss / ff on c4c683a (the
-  whole bench with its rows' points 656 / 666 / 820 CPU s); 268 / 278 / 272 in the signoff run on
+  whole bench with its rows' points 656 / 666 / 820 CPU s; 599 / 674 / 790 on 38889bf); 268 / 278 / 272 in the signoff run on
   42bd477; the ring table 308 / 380 / 350 CPU s (77a5608).
 
 ## The sampler's offset
@@ -1272,7 +1274,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 - With the wires doubled the detector's dead zone reaches 10.0 / 11.6 / 7.7 % at tt / ss / ff,
   against the 10 % that the band plan takes; band 2's bottom still lies 26.5 / 28.5 / 20.2 % under
   4 GHz there.
-- The ring at ss 100 C now reaches 1.5835 GHz (ring_low_third_band_hot, c4c683a); with the passives
+- The ring at ss 100 C now reaches 1.5661 GHz (ring_low_third_band_hot, 38889bf; 1.5835 on c4c683a); with the passives
   at 0.85 as well, a point that no row names, band 2's bottom is 3.330 GHz (the ring bench's run at
   ss 100 C with its rows' points, c4c683a; 3.436 GHz on 243f74c), under the 3.45 GHz of the band
   plan. The DAC's steps over seeds
