@@ -95,6 +95,12 @@ to 2.34 ns (idac_settle: 128 -> 127 2.18 / 2.08 / 2.28 ns, 0 -> 255 2.28 / 2.29 
   density up 5 %) and the base at 156 LSB (code 0's current within 0.3 %); the keeper at 12 LSB and
   bias_gen's ratio at 19.5 x (NMD 19968 fins) to keep idac's supply within a third (1.261 / 1.227 /
   1.352 mA at code 0, tt / ss / ff). Settling within 1.82 ns (idac_settle at tt, ss, ff on 38889bf).
+  On 38889bf the mismatch bench at ss read band 2's top 4.5168 GHz at worst (seed 7, 0.4 % over
+  4.5), DNL -0.2214 / +0.1894 LSB, band 0's bottom 1.4615 GHz; at ss 100 C 1.3816 to 1.6657 GHz;
+  at tt DNL -0.2229 / +0.1669; the ring bench at tt, ss and ff with every row's point: fmin 1.2126
+  / 1.3460 / 1.1743 GHz and 1.5661 at ss 100 C, fmax 5.1812 / 4.8407 / 5.6163 (4.6439 at ss with
+  the wires doubled), the smallest overlap 36.2 % (ff, passives 1.15). The 0.4 % of seed 7 is thin:
+  the top rose 1.3 % for seed 7 against 2.3 % expected.
 - Tried first: the keeper at 8 LSB with the same top: 0 -> 255 at ss took 2.49 ns (2.81 with a dump
   diode of 294 fins); the keeper at 12 LSB at a 20 x reference read 1.276 / 1.241 / 1.367 mA at code
   0, within 0.2 to 0.3 % of a third. Not tried for lack of time: band 2's own capacitance (NC fewer
