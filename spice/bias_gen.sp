@@ -4,17 +4,20 @@
 * kohm); NM1, NR's copy at its density over an equal resistor, draws the pg branch's 20 uA out of
 * the diode-connected PMOS NPD over RPD (7 kohm); its copies NPC (2x, over RPC) and NPL (1x, over
 * RPL), degenerated as it is, source ib_ctle and ib_lim into the diode-connected NMOS of the CTLE
-* and of din_buf (the CTLE's and limiter's path, its paragraph below). NMD, 25 times NR (25600 fins over 6
-* kohm / 25), sinks the DAC's reference from idac's PMOS reference diode through ib_dac (the current
+* and of din_buf (the CTLE's and limiter's path, its paragraph below). NMD, 19.5 times NR (19968 fins over 6
+* kohm / 19.5), sinks the DAC's reference from idac's PMOS reference diode through ib_dac (the current
 * now flows into bias_gen) under its cascode NCD, whose gate gx is set by a replica stack (NRR at
-* NR's density over its own resistor, under NCDR at NCD's density, fed 10 uA from vdd by RX) so that
-* NMD's drain kd sits at v(iref), NR's drain, where the pin leaves NCD the room.
+* NR's density over its own resistor, under NCDR at NCD's density, fed about 10 uA from vdd by RX)
+* so that NMD's drain kd sits near v(iref), NR's drain, where the pin leaves NCD the room: kd 0.314 /
+* 0.290 / 0.326 V against v(iref) 0.333 / 0.381 / 0.252 V at tt / ss / ff (idac_op's deck at code
+* 255 with the nodes printed, on 38889bf), RX carrying 9.2 / 6.3 / 14.7 uA (its resistor and gx
+* follow the corner); at ss the pin (0.334 V) holds kd under v(iref).
 * Why degenerated: a copy's current sigma is sigma_vt / (V_R + n kT/q) under degeneration against
 * sigma_vt x gm/I without it. The earlier NR and NMD (4 and 3 fins at 5 uA a fin, gm/I about 14)
 * gave the DAC's reference a sigma of about 27 % by the specification's law (delvtrand, 25 mV a fin
 * over sqrt(fins)); the DAC and the ring follow the reference, so its sigma is theirs
 * (doc/notes/clock-idac-matching.md). With V_R = 0.12 V and NR at 1024 fins (0.78 mV) the copy's
-* sigma is about 0.78 / (120 + 26) = 0.5 %, NMD's 25600 fins adding 0.16 mV.
+* sigma is about 0.78 / (120 + 26) = 0.5 %, NMD's 19968 fins adding 0.18 mV.
 * Why nmos_rvt: NR, NM1, NMD and NRR run at 20 nA a fin, where an lvt device's Vgs (NR's own Vds)
 * is 0.086 V at ff (100 C): under 3 kT/q, so that NMD's current followed its drain's level, and the
 * replica's current (then a 1-fin PMOS copy of pg, 25 mV of sigma) moved the DAC by 1.6 % of sigma
@@ -23,19 +26,21 @@
 * Why the DAC's reference is a sink: idac's reference diode is a PMOS, so that its array sources
 * into vbn's stack with no second mirror; a PMOS copy of NMD's current in bias_gen (as before) would
 * add a mirror, and its drain would leave NMD no room at ss.
-* Sizes: NR, NM1 at 1024 fins and NMD at 25600 (25 x 20 uA = 0.5 mA, the current that idac's reference
-* diode is sized for: twice what its gate line's 1.4 pF needs to settle in about a word), each over
-* 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 800 fins, 0.64 uA a fin) leaves NMD its drain where the
-* pin allows, in triode at ss where the pin (0.31 V) sits under v(iref) (0.38 V); NRR and NCDR at 10
-* uA, NR's and NCD's densities; RX 26 kohm.
+* Sizes: NR, NM1 at 1024 fins and NMD at 19968 (19.5 x 20 uA = 0.39 mA, the current that idac's
+* reference diode is sized for: its gate line's time constant against idac's supply, spice/idac.sp),
+* each over 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 640 fins, 0.61 uA a fin, about NCDR's
+* density at 10 uA) leaves NMD its drain where the pin allows; NRR and NCDR at 10 uA, NR's and NCD's
+* densities; RX 22 kohm (9.2 uA at tt, gx at 0.50 V; 8.4 uA at 26 kohm before c4c683a).
 * Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner C,
 * on bfb66d5; its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff; ib_ctle and
-* ib_lim are the CTLE's and limiter's paragraph's): ib_dac 496.7 / 492.8 / 506.0 uA sunk from idac, the pin at 0.396 /
-* 0.317 / 0.515 V, v(iref) 0.330 / 0.378 / 0.248 V; compliance, the pin forced: 491.1 / 489.1 / 497.6
-* uA at 0.25 V and 496.9 / 493.7 / 505.8 uA at 0.45 V. Into idac from the ring bench's reference (20
-* uA with 1 Mohm across the source): 506 / 500 / 518 uA (bench idac_op, same commit). bias_gen's own
-* supply 88.8 / 82.4 / 100.4 uA (the DAC's reference now comes out of idac's supply; 89.4 / 84.4 /
-* 100.2 uA with the CTLE's and limiter's mirrors degenerated, below).
+* ib_lim are the CTLE's and limiter's paragraph's, below): ib_dac (on 38889bf, the DAC's reference at 19.5 x) 388.5 / 385.2 /
+* 396.4 uA sunk from idac, the pin at 0.420 / 0.337 / 0.546 V, v(iref) 0.330 / 0.378 / 0.248 V;
+* compliance, the pin forced: 383.3 / 381.7 / 388.5 uA at 0.25 V and 388.5 / 385.7 / 396.0 uA at
+* 0.45 V. Into idac from the ring bench's reference (20 uA with 1 Mohm across the source): 396 / 391
+* / 406 uA (bench idac_op, 38889bf); before c4c683a, at 25 x: ib_dac 496.7 / 492.8 / 506.0 uA.
+* bias_gen's own supply 89.6 / 82.9 / 101.8 uA on 38889bf (88.8 / 82.4 / 100.4 on bfb66d5, RX at 26
+* kohm; the DAC's reference comes out of idac's supply; the CTLE's and limiter's mirrors degenerated
+* as below add under 1 uA: 89.4 / 84.4 / 100.2 uA on 8ece636 with the DAC's reference at 25 x).
 * The CTLE's and limiter's path, drawn for matching: NPD (256 fins of pmos_lvt, 78 nA a fin) over
 * RPD, 7 kohm, NPC (512 fins) over RPC, 3.5 kohm, NPL (256) over RPL, 7 kohm, every source 0.14 V
 * under vdd at tt (0.161 V at ss, res_scale 1.15; 0.119 V at ff): ib_ctle = 2 I(NM1), ib_lim =
@@ -66,8 +71,9 @@
 * Matching (linear sensitivities, 5 mV on one device at a time, code 0; a scratch deck on a candidate
 * with NMD at 12.8 x NR, doc/notes/clock-idac-matching.md): the DAC's reference spreads by 0.48 % at ff
 * and 0.45 % at ss, NR's 0.46 % most of it (NMD 0.14 %, the replica under 0.07 %).
-* Start-up: the reference line iref carries about 0.9 pF of gates (NR, NM1, NMD: 27648 fins), which
-* only NR restores, at about 0.13 mS with its 6 kohm: a time constant of about 7 ns. A transient
+* Start-up: the reference line iref carries about 0.75 pF of gates (NR, NM1, NMD: 22016 fins), which
+* only NR restores, at about 0.13 mS with its 6 kohm: a time constant of about 6 ns (0.9 pF and 7 ns
+* with NMD at 25600 fins, when the kick below was seen). A transient
 * under `uic` (the devices' inner nodes at 0 V) kicked it 0.17 V up at its first step, and the
 * ring ran 10 % fast for 20 ns; the benches hold their start through the transient's own operating
 * point instead (doc/notes/lane-start-held.md).
@@ -84,10 +90,10 @@ NPC ib_ctle pg spc vdd pmos_lvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin}
 RPC vdd spc {3500*res_scale}   $ 7 kohm / 2: NPD's drop
 NPL ib_lim pg spl vdd pmos_lvt nfin=256 l=20n asej={256*a_fin} adej={256*a_fin} psej={256*p_fin} pdej={256*p_fin}   $ 1 x NPD: 20 uA to din_buf
 RPL vdd spl {7000*res_scale}   $ NPD's drop
-NMD kd iref sd vss nmos_rvt nfin=25600 l=20n asej={25600*a_fin} adej={25600*a_fin} psej={25600*p_fin} pdej={25600*p_fin}   $ 25 x NR: the DAC's reference (about 510 uA), sunk from idac's diode
-RD sd vss {240*res_scale}   $ 6000 / 25: NR's drop
-NCD ib_dac gx kd vss nmos_slvt nfin=800 l=20n asej={800*a_fin} adej={800*a_fin} psej={800*p_fin} pdej={800*p_fin}   $ its cascode: holds kd at v(iref) where the pin leaves room
-RX vdd gx {26000*res_scale}   $ the replica's 10 uA from vdd: a resistor, with no threshold to mismatch
+NMD kd iref sd vss nmos_rvt nfin=19968 l=20n asej={19968*a_fin} adej={19968*a_fin} psej={19968*p_fin} pdej={19968*p_fin}   $ 19.5 x NR: the DAC's reference (about 390 uA), sunk from idac's diode
+RD sd vss {307.7*res_scale}   $ 6000 / 19.5: NR's drop
+NCD ib_dac gx kd vss nmos_slvt nfin=640 l=20n asej={640*a_fin} adej={640*a_fin} psej={640*p_fin} pdej={640*p_fin}   $ its cascode, at NCDR's density (0.63 uA a fin): holds kd near v(iref) where the pin leaves room
+RX vdd gx {22000*res_scale}   $ the replica's 10 uA from vdd (at tt): a resistor, with no threshold to mismatch
 NCDR gx gx r1 vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ NCD's replica at its density: gx = r1 + Vgs(NCD)
 NRR r1 r1 sx vss nmos_rvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ NR's replica at its density (10 uA): r1 = v(iref)
 RRR sx vss {12000*res_scale}

@@ -32,9 +32,9 @@ the rest and the conditions.
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
 | ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
-| idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 1.3 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 191 LSB), each element steered into vbn's stack or a dump by code-gated switch networks with no logic gates; vbn's stack at 32 ring tails, vbp from a replica half-stage at 16 times its size. Nominal ring tail 39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA from code 0 to 255 (bench idac_dnl on bfb66d5), steps 0.977-1.030 / 0.964-1.051 / 0.975-1.034 LSB; over 50 seeds no step under 0.76 LSB (section "The clock path over seeds"); 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA from vdd (idac_op) | ib_dac code0…7 vbn vbp | 99 (21 resistors) |
+| idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 5.07 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 156 LSB), each element steered into vbn's stack or a dump (an nmos_rvt diode, held by a 12-LSB keeper) by code-gated switch networks with no logic gates; vbn's stack at 8 ring tails, vbp from a replica half-stage at 4 times its size (two tails). Nominal ring tail 35.63-92.20 / 34.38-90.14 / 39.42-100.53 uA from code 0 to 255 (bench idac_dnl on 38889bf), steps 0.968-1.041 / 0.933-1.074 / 0.964-1.039 LSB; over 50 seeds: section "The clock path over seeds"; 1.261-1.368 / 1.227-1.325 / 1.352-1.470 mA from vdd (idac_op), a third of the earlier DAC's 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every code step of idac_settle within 1.82 ns | ib_dac code0…7 vbn vbp | 100 (22 resistors) |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
-| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.333-2.497, 2.102-3.684 and 3.038-5.121 GHz at tt (the ring bench in the signoff run on 42bd477) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
+| ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.213-2.530, 1.949-3.730 and 2.845-5.181 GHz at tt (the ring bench, signoff sim on 38889bf) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
 | rx_slice (level above) | the whole slice: wiring of all the above, four samplers and four clk_buf | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1508 (41 resistors, 16 capacitors) |
 
 | logic (rtl/, SystemVerilog, on clk_word) | what it does |
@@ -344,34 +344,41 @@ limitations, at the end).
 
 ![Flag rates against offset, transistors (one sweep) and model, tt (make model-plots on 6ead29d)](plots/fd_rates.png)
 
-Clock (the ring bench in the signoff run on 42bd477, with idac and bias_gen drawn for matching:
-`signoff run`, which ran every row's point at the three corners, ss at 100 C among them; codes 0
-and 255 of each band, the slice's clock loads. ff at 0 C, which no row names, from `make
-corners-cross` on 243f74c, the same ring with the earlier DAC, whose nominal tail currents the
-present one keeps within 0.5 % (spice/idac.sp). Band ends in GHz; "passives" sets res_scale and
-cap_scale together; the last column is band 2's bottom under and its top over 4 GHz):
+Clock (the ring bench, `signoff sim signoff/skacq.toml ring --corner C -j 1` on 38889bf, with idac
+at a third of its earlier current, its base at 156 LSB and its top 3 % over c4c683a's, at tt, ss and
+ff, each with every ring row's point (ss with temp = 100 among them); codes 0 and 255 of each band, the slice's clock loads. ff at 0 C,
+which no row names, from `make corners-cross` on 243f74c, with the earlier DAC, not run again. Band ends in GHz; "passives" sets res_scale and cap_scale together;
+the last column is band 2's bottom under and its top over 4 GHz; transistors, schematic):
 
 | condition | band 0 | band 1 | band 2 | fmin / fmax | overlap | band 2's bottom under / top over 4 GHz |
 |---|---|---|---|---|---|---|
-| tt | 1.3328-2.4968 | 2.1022-3.6839 | 3.0383-5.1207 | 1.3328 / 5.1207 | 33.9 % | 24.0 / 28.0 % |
-| ss | 1.4541-2.5376 | 2.1408-3.5996 | 2.9367-4.7986 | 1.4541 / 4.7986 | 36.6 % | 26.6 / 20.0 % |
-| ff | 1.2740-2.4646 | 2.1378-3.7882 | 3.3391-5.4997 | 1.2740 / 5.4997 | 27.2 % | 16.5 / 37.5 % |
-| ss, passives 0.85 | 1.3588-2.5936 | 2.1842-3.7199 | 3.0949-4.9879 | 1.3588 / 4.9879 | 33.2 % | 22.6 / 24.7 % |
-| ff, passives 1.15 | 1.3695-2.4128 | 2.1567-3.6535 | 3.1983-5.2616 | 1.3695 / 5.2616 | 24.5 % | 20.0 / 31.5 % |
-| tt, wires 2x | 1.3231-2.4597 | 2.0623-3.5989 | 2.9436-4.9558 | 1.3231 / 4.9558 | 35.0 % | 26.4 / 23.9 % |
-| ss, wires 2x | 1.4294-2.4834 | 2.0791-3.4897 | 2.8191-4.6036 | 1.4294 / 4.6036 | 38.4 % | 29.5 / 15.1 % |
-| ff, wires 2x | 1.2708-2.4419 | 2.1185-3.7269 | 3.2664-5.3650 | 1.2708 / 5.3650 | 27.6 % | 18.3 / 34.1 % |
-| ss 100 C | 1.6591-2.6729 | 2.4137-3.7435 | 3.2624-4.9162 | 1.6591 / 4.9162 | 25.6 % | 18.4 / 22.9 % |
+| tt | 1.2126-2.5304 | 1.9491-3.7303 | 2.8452-5.1812 | 1.2126 / 5.1812 | 44.1 % | 28.9 / 29.5 % |
+| ss | 1.3460-2.5641 | 1.9991-3.6341 | 2.7525-4.8407 | 1.3460 / 4.8407 | 46.4 % | 31.2 / 21.0 % |
+| ff | 1.1743-2.5263 | 1.9897-3.8751 | 3.1635-5.6163 | 1.1743 / 5.6163 | 37.7 % | 20.9 / 40.4 % |
+| ss, passives 0.85 | 1.2109-2.6225 | 2.0128-3.7568 | 2.9010-5.0324 | 1.2109 / 5.0324 | 43.2 % | 27.5 / 25.8 % |
+| ff, passives 1.15 | 1.2814-2.4641 | 2.0361-3.7276 | 3.0350-5.3628 | 1.2814 / 5.3628 | 36.2 % | 24.1 / 34.1 % |
+| tt, wires 2x | 1.2058-2.4926 | 1.9150-3.6441 | 2.7578-5.0142 | 1.2058 / 5.0142 | 44.9 % | 31.1 / 25.4 % |
+| ss, wires 2x | 1.3251-2.5092 | 1.9424-3.5230 | 2.6426-4.6439 | 1.3251 / 4.6439 | 47.9 % | 33.9 / 16.1 % |
+| ff, wires 2x | 1.1719-2.5027 | 1.9753-3.8120 | 3.0975-5.4786 | 1.1719 / 5.4786 | 38.9 % | 22.6 / 37.0 % |
+| ss 100 C | 1.5661-2.7099 | 2.2936-3.7907 | 3.1108-4.9718 | 1.5661 / 4.9718 | 36.4 % | 22.2 / 24.3 % |
 | ff 0 C (243f74c) | 0.993-2.161 | 1.680-3.385 | 2.744-5.019 | 0.993 / 5.019 | 37.6 % | 31.4 / 25.5 % |
 
 - fmin is band 0's bottom and fmax band 2's top; the overlap is the smallest of two neighbouring
   bands', as a share of the narrower band's range: band 0's with band 1 at every condition.
-  Against the rows: ring_low_third_band (at most 1.75 GHz at tt, ss and ff) 16.9 % of margin (ss,
-  1.454 GHz); ring_low_third_band_hot (ss 100 C) 5.2 % (1.659 GHz); ring_high (at least 4.5 GHz)
-  6.6 % (ss), ring_high_wires2x 2.3 % (ss, 4.604 GHz), ring_high_spread 16.9 % (ff, passives
-  1.15); the smallest overlap 24.5 % (ff, passives 1.15) against 10 %; ring_low and
-  ring_low_spread over 50 %. Over seeds of mismatch: section "The clock path over seeds".
-- The codes of 4 GHz: the model's training in the lane bench of the same run locked at band 2 code
+  Against the rows: ring_low_third_band (at most 1.75 GHz at tt, ss and ff) 23.1 % of margin (ss,
+  1.3460 GHz); ring_low_third_band_hot (ss 100 C) 10.5 % (1.5661 GHz); ring_high (at least 4.5 GHz)
+  7.6 % (ss), ring_high_wires2x 3.2 % (ss, 4.6439 GHz), ring_high_spread 19.2 % (ff, passives
+  1.15); the smallest overlap 36.2 % (ff, passives 1.15) against 10 %; ring_low and
+  ring_low_spread over 50 %. On c4c683a (the top 3 % lower): fmin 1.2321 / 1.3623 / 1.1973 GHz,
+  ss 100 C 1.5835; fmax 5.1168 / 4.7902 / 5.5579, ss with the wires doubled 4.5956; the smallest
+  overlap 32.8 %. Over seeds of mismatch: section "The clock path over seeds".
+- Before c4c683a (the DAC at 32 ring tails with its base at 191 LSB; the signoff run on 42bd477):
+  tt 1.3328-2.4968, 2.1022-3.6839, 3.0383-5.1207 GHz (overlap 33.9 %); ss 1.4541-2.5376,
+  2.1408-3.5996, 2.9367-4.7986 (36.6 %); ff 1.2740-2.4646, 2.1378-3.7882, 3.3391-5.4997 (27.2 %); ss
+  100 C 1.6591-2.6729, 2.4137-3.7435, 3.2624-4.9162 (25.6 %). On 38889bf every band's bottom sits
+  4.6 to 9.0 % under those and every top 0.9 to 2.5 % over them.
+- The codes of 4 GHz (before c4c683a, not run again on its DAC, whose lower bottoms move 4 GHz to
+  higher codes): the model's training in the lane bench of the signoff run on 42bd477 locked at band 2 code
   104 at tt, 125 at ss and 66 at ff (the ring table of that run, codes 0, 100, 180 and 255 of each
   band, a monotone cubic between them).
 - The band plan (spice/ring_stage.sp, doc/notes/clock-three-bands.md): band 2 must hold 4 GHz
@@ -380,8 +387,10 @@ cap_scale together; the last column is band 2's bottom under and its top over 4 
   bottom) and its top at or over 4.5 GHz (the specification's rows); its bottom is set by the fast
   conditions (ff, ss 100 C), its top by the slow ones (ss with the wires doubled). Band 0 must
   reach 1.75 GHz at tt, ss, ff and ss 100 C (4 Gb/s at half rate with 12.5 % to spare, for the
-  later continuous-rate mode): its bottom is set by ss 100 C. Band 1 overlaps both by 24 % or more.
-  Band 2's bottom is at most 3.339 GHz (ff, 16.5 % under 4 GHz) at every condition of the table.
+  later continuous-rate mode): its bottom is set by ss 100 C, and drawn there at about 1.58 GHz
+  by idac's base, so that every seed of the mismatch bench stays under 1.75 GHz. Band 1 overlaps
+  both by 36 % or more. Band 2's bottom is at most 3.163 GHz (ff, 20.9 % under 4 GHz) at every
+  condition of the table.
 - Why it moves so little with the passives: the ring's current is a copy of the bench's
   external reference with no on-die resistor in its path (bias_gen), and every capacitor of the
   ring is MOS, so res_scale and cap_scale reach the ring only through the wire loads and
@@ -394,15 +403,20 @@ cap_scale together; the last column is band 2's bottom under and its top over 4 
   thirteenth of a code), duty 49.86 %, cki to ckq 60.95 ps; the clock loads cki 3.98, ckib 2.91,
   ckq 2.50, ckqb 2.29 fF.
 - The DAC: its nominal steps (bench idac_dnl, all 256 codes, one 16-fin ring tail held at 0.22 V,
-  on bfb66d5) 0.977 to 1.030 LSB at tt, 0.964 to 1.051 at ss, 0.975 to 1.034 at ff; the tail
-  39.31-90.34 / 38.02-88.45 / 42.74-96.95 uA from code 0 to 255; one LSB 0.31 / 0.31 / 0.30 % of
-  the mid-scale tail current. Over seeds: section "The clock path over seeds".
+  on 38889bf) 0.968 to 1.041 LSB at tt, 0.933 to 1.074 at ss, 0.964 to 1.039 at ff; the tail
+  35.63-92.20 / 34.38-90.14 / 39.42-100.53 uA from code 0 to 255 (39.31-90.34 / 38.02-88.45 /
+  42.74-96.95 on bfb66d5, before); idac's supply 1.261-1.368 / 1.227-1.325 / 1.352-1.470 mA
+  (idac_op), 32 to 33 % of the earlier 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every step of
+  idac_settle within 1.03-1.68 / 0.68-1.45 / 1.15-1.82 ns (2.34 ns at worst before). Over seeds:
+  section "The clock path over seeds".
 - The ring's phases at 4 GHz (band 2 at the table's codes, 77a5608): stage 1, which the clock
   buffers take, swings 0.260 / 0.294 / 0.212 V a side; vbp 0.324 / 0.258 / 0.400 V. The four
   clk_buf draw 181 / 136 / 300 uA, their cki edges 6.6 / 8.2 / 5.9 ps (20-80 %); ckq and ckqb lead
   their places by 1.1 to 1.7 ps. No supply figure of the whole clock path at 4 GHz is recorded for
   the three-band ring.
-- Cost: the bench's six runs took 268 / 278 / 272 CPU s at tt / ss / ff in the signoff run on 42bd477 (172 at tt on 77a5608, the earlier DAC); the ring table 308 / 380 / 350 CPU s (77a5608).
+- Cost: the bench's six runs took 171 / 150 / 180 CPU s of ngspice at tt / ss / ff on c4c683a (the
+  whole bench with its rows' points 656 / 666 / 820 CPU s; 599 / 674 / 790 on 38889bf); 268 / 278 / 272 in the signoff run on
+  42bd477; the ring table 308 / 380 / 350 CPU s (77a5608).
 
 ## The sampler's offset
 
@@ -471,31 +485,40 @@ I(0)) / 255 of the four tails; the ring's band ends from short transients of the
 the codes and bands that each row needs (band 0 code 0 and band 2 code 255 at ss, all six band
 ends at ff). Transistors, schematic.
 
-| mismatch bench | tt | ss | ff |
+| mismatch bench (38889bf; ff on c4c683a) | tt | ss | ff |
 |---|---|---|---|
 | DAC: seeds, codes | 50, 256 | 50, 256 | 50, 256 |
-| smallest step, LSB (idac_dnl_min: at least 0.5) | 0.768 (seed 24, into code 111) | 0.773 (seed 24, code 111) | 0.762 (seed 24, code 111) |
-| largest step, LSB (idac_dnl_max: at most 2) | 1.175 (seed 25, code 63) | 1.180 (seed 40, code 191) | 1.185 (seed 25, code 63) |
-| each seed's smallest step: median / largest | 0.910 / 0.966 | 0.909 / 0.963 | 0.900 / 0.957 |
+| smallest step, LSB (idac_dnl_min: DNL at least -0.5) | 0.777 (seed 24, into code 111) | 0.779 (seed 24, code 111) | 0.768 (seed 24, code 111) |
+| largest step, LSB (idac_dnl_max: DNL at most 1) | 1.167 (seed 25, code 63) | 1.189 (seed 40, code 191) | 1.182 (seed 16, code 15) |
+| each seed's smallest step: median / largest | 0.907 / 0.973 | 0.902 / 0.963 | 0.903 / 0.962 |
 | seeds with a falling step | 0 | 0 | 0 |
-| the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 155.1 / 257.0 / 357.6; 7.6 / 6.0 / 5.0 % | 150.0 / 250.2 / 350.3; 7.4 / 5.7 / 4.6 % | 168.9 / - / 384.0; 6.9 / - / 4.7 % (codes 0 and 255, from the seeds' lines) |
+| the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 140.5 / 253.3 / 364.6; 8.6 / 6.6 / 5.4 % | 135.5 / 246.1 / 356.6; 8.5 / 6.3 / 5.0 % | 158.6 / 276.0 / 390.7; 7.6 / 6.1 / 5.1 % |
 | bias_gen's ib_ctle into the CTLE's diode: mean, uA, and its spread (sigma) over the 50 DAC seeds (bias_ctle_seeds: at most 3 %) | 41.25; 1.28 % (seed 8 furthest from the mean) | 39.78; 1.19 % (seed 8) | 44.75; 1.28 % (seed 8) |
 | bias_gen's ib_lim into din_buf's diode: mean, uA, and its spread (bias_lim_seeds: at most 3 %) | 20.80; 1.42 % (seed 49) | 20.05; 1.32 % (seed 49) | 22.62; 1.43 % (seed 49) |
 | ring: seeds | not run (no row) | 10 | 10 |
-| band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.5941 (seed 9) / 1.4387 / 5.5 % | |
-| band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.6127 (seed 2) / 4.7698 / 2.4 % | |
-| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 20.46 % (seed 9) |
-| CPU s (DAC part, ring part) | 1604, 0 | 1557, 866 | 1342, 2169 |
+| band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.4615 (seed 4) / 1.3246 / 8.1 % | |
+| band 0's bottom at ss 100 C, GHz: worst (ring_low_third_band_seeds_hot: at most 1.75) / mean / sigma | | 1.6657 (seed 9) / 1.5493 / 5.6 % | |
+| band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.5168 (seed 7) / 4.8087 / 3.2 % | |
+| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 28.43 % (seed 9) |
+| CPU s (DAC part, ring part) | 132, 0 | 107, 344; ss 100 C 0, 262 | 77, 1383 |
 
-Runs: tt and ss in the signoff run on 42bd477 (other benches beside it); ff in `.ci/run` on
-44bc3dc (the same DAC, bias_gen and ring; its tail figures from the seeds' lines of the run on
-48a6bbe, where the ring part at ff passed the bench's then 60-minute time-out). The ring at ff:
-band 0's bottom 1.1518 to 1.3767 GHz over the ten seeds, the smallest overlap seed 9's (band 0
-1.3767-2.5862 GHz against band 1 2.3338-3.9720 GHz). A step is DNL + 1 LSB; the worst steps sit at the
-carries into the unary units (code 111 = 0110 1111 into 0111 0000 for seed 24) and at the low
-nibble's carries (63, 191, 223). The bias rows: `signoff sim signoff/skacq.toml mismatch --corner tt
+Runs: `signoff sim signoff/skacq.toml mismatch --corner C --at temp=T -j 1` (T the corner's own
+temperature, so that the run makes the corner's point alone; ss also at temp = 100) with
+SKACQ_SPICE_JOBS=3, on 38889bf at tt, ss and ss 100 C; ff on c4c683a (the same cells but idac's
+reference diode, base and keeper, and bias_gen's NMD: its DAC figures and overlap are those of
+the DAC before the top was raised 3 %). On c4c683a the same bench read at ss DNL -0.2275 /
++0.1893 LSB, band 0's bottom 1.4766 GHz and band 2's top 4.4598 GHz (seed 7: under the
+specification's 4.5 GHz, the failure that 38889bf mends, doc/notes/clock-idac-third.md); at ss 100
+C 1.3995 to 1.6828 GHz; at tt DNL -0.2305 / +0.1723. The ring at ff on c4c683a: band 0's bottom
+0.9921 to 1.3221 GHz over the ten seeds, band 2's bottom 2.7640 to 3.4799 GHz, the smallest
+overlap seed 9's (band 0 1.2686-2.5991 GHz against band 1 2.1879-3.9931 GHz). Before c4c683a (the
+DAC at 32 ring tails; tt and ss in the signoff run on 42bd477, ff in `.ci/run` on 44bc3dc): steps
+0.768 to 1.185 LSB, band 0's bottom at ss 1.5941 GHz at worst, band 2's top 4.6127 GHz at worst,
+the smallest overlap 20.46 %, band 0's bottom at ss 100 C 1.5669 to 1.7682 GHz. A step is DNL + 1
+LSB; the worst steps sit at the carries into the unary units (code 111 = 0110 1111 into 0111 0000
+for seed 24) and at the low nibble's carries (15, 63, 191). The bias rows: `signoff sim signoff/skacq.toml mismatch --corner tt
 -j 1`, `--corner ss` and `--corner ff` on 8ece636 with SKACQ_SPICE_JOBS=1 (transistors, schematic),
-read from the DAC decks' operating points at code 0 (the same DAC figures at every corner, and the
+read from the DAC decks' operating points at code 0 (with the DAC before c4c683a: the same DAC figures at every corner, and the
 same ring figures at ss, ss 100 C and ff, as on 42bd477 and 44bc3dc; CPU s at tt: DAC part 340; at
 ss: DAC part 126, ring part 439, and 323 at ss 100 C; at ff: DAC part 249, ring part 1225); the bench reference there is 20 uA with 1 Mohm across it from vdd, about 20.4 uA
 into iref, hence means over bias_gen_op's; at tt 100 C, the
@@ -503,20 +526,22 @@ point that `signoff sim --corner tt` adds, 1.17 and 1.31 %. Before the mirrors w
 matching (4, 8 and 4 fins, undegenerated; the same bench at tt on e3f1c45): 17.65 and 18.30 %.
 
 - How the sizes set the spread (spice/idac.sp, spice/bias_gen.sp): under degeneration a copy's
-  current sigma is sigma_vt / (V_R + n kT/q); an LSB of 128 fins (2.21 mV) over V_R = 0.14 V gives
-  1.33 % at tt, and a carry of a 16-LSB unit against the low nibble's 15 LSB sqrt(31) of those,
-  0.074 LSB of sigma; the worst of 50 seeds x 15 carries near 3.1 sigma of it, 0.23 LSB, as run.
-- The tails' spread, 5 to 8 %, is mostly ring_stage's own 16-fin tails (25 mV / 4 over a gm/I of
-  about 19); the DAC's vbn stack (512 fins) and reference add about 2 %. It moves band 0's
-  bottom at ss by 5.5 % (sigma) over the ten seeds, against 16.9 % of room at its nominal 1.454
-  GHz; band 2's top by 2.4 % against 6.6 %.
+  current sigma is sigma_vt / (V_R + n kT/q); an LSB of 128 fins (2.21 mV) over V_R = 0.146 V
+  gives 1.28 % at tt, and a carry of a 16-LSB unit against the low nibble's 15 LSB sqrt(31) of
+  those, 0.071 LSB of sigma; the worst of 50 seeds x 15 carries near 3.1 sigma of it, 0.22 LSB,
+  as run (-0.2229 at tt).
+- The tails' spread, 5 to 9 %, is mostly ring_stage's own 16-fin tails (25 mV / 4 over a gm/I of
+  about 19); the DAC's vbn stack (128 fins since c4c683a, 512 before: about 4 % in place of 2 %)
+  and its replica at 2 tails add to it. It moves band 0's bottom at ss by 8.1 % (sigma) over the
+  ten seeds, against 23 % of room at its nominal 1.3460 GHz (38889bf); band 2's top by 3.2 %
+  against 7.6 % (4.8407 GHz): seed 7 keeps 0.4 % over 4.5 GHz.
 - bias_gen's CTLE and limiter mirrors (spice/bias_gen.sp): NPD, NPC and NPL at 256, 512 and 256
   fins over 0.14 V of degeneration, 1.56, 1.10 and 1.56 mV of threshold sigma over 0.174 V: 1.1
   and 1.3 % from the PMOS copies, 1.3 and 1.5 % with the reference's copy (NR and NM1, 0.5 % each),
   as the bench reads them at tt. The CTLE's and din_buf's own input mirrors (an 8-fin diode each,
   undegenerated) spread their tails by more than that, about 12 % for each CTLE tail by a scratch
   deck's linear sensitivities; no row holds them (doc/notes/bias-frontend-matching.md).
-- Not run over seeds: the ring at ss 100 C and ff 0 C, the DAC's steps at those pairings, and the
+- Not run over seeds: the ring at ff 0 C, the DAC's steps at ss 100 C and ff 0 C, and the
   slice's own loop (the model takes the nominal ring table).
 
 ## The logic
@@ -1469,14 +1494,16 @@ holds figures that miss their limits), but a user of the slice needs them:
 - With the wires doubled the detector's dead zone at ss exceeds the 10 % that the band plan takes
   (its dead-zone table, the one run of it on the present cell); band 2's bottom still lies 26.5 /
   28.5 / 20.2 % under 4 GHz there.
-- The ring at ss 100 C now reaches 1.659 GHz (ring_low_third_band_hot); with the passives at 0.85
-  as well, a point that no row names, band 2's bottom was 3.436 GHz on 243f74c (the earlier DAC),
-  just under the 3.45 GHz of the band plan; not run on the present DAC. The DAC's steps over seeds
+- The ring at ss 100 C now reaches 1.5661 GHz (ring_low_third_band_hot, 38889bf; 1.5835 on c4c683a); with the passives
+  at 0.85 as well, a point that no row names, band 2's bottom is 3.330 GHz (the ring bench's run at
+  ss 100 C with its rows' points, c4c683a; 3.436 GHz on 243f74c), under the 3.45 GHz of the band
+  plan. The DAC's steps over seeds
   were run at tt, ss and ff, not at ss 100 C or ff 0 C; ff 0 C's band ends are from 243f74c.
-- The DAC drawn for matching costs power and pin load: idac draws 3.84 to 4.23 mA at tt (about
-  0.3 mA before), most of the slice's current, and code7's input is 287 / 232 / 351 fF at code 255
-  (tt / ss / ff, bench idac_op), which cdr_ctrl's code outputs drive through the flow's set_load
-  (flow/constraint.sdc).
+- The DAC drawn for matching costs power and pin load: idac draws 1.26 to 1.37 mA at tt on 38889bf
+  (3.84 to 4.23 mA before it, about 0.3 mA before the DAC was drawn for matching), still the
+  largest block's current, and code7's input is 81 / 67 / 98 fF at code 255 (tt / ss / ff, bench
+  idac_op; 287 / 232 / 351 fF before c4c683a), which cdr_ctrl's code outputs drive through the
+  flow's set_load (flow/constraint.sdc). The lane's energy and supply were not run on it.
 - din_buf's tails keep 34 mV over their Vdsat at balance at ss 100 C and 9 mV at the least over
   its DC sweep of the slicer input (bench din_buf_op on 4e9f95e): the tails were not re-sized for
   the junction areas, since the lone bits as the detector takes them moved by under a ps.
