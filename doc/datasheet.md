@@ -22,7 +22,7 @@ the rest and the conditions.
 | cell | what it does | ports | transistors |
 |---|---|---|---|
 | rx_term | 50 ohm from each pad to vcm; vcm from an 8 k / 27 k divider (0.771 vdd: 540.00 / 513.00 / 567.00 mV in the front end's pulse run, `python3 -m skacq.frontend` on 1f8440d), decoupled by 2 pF | inp inn vcm | 0 (4 resistors, 1 capacitor) |
-| bias_gen | mirrors of the 20 uA reference for the CTLE (40.52 / 39.20 / 43.82 uA) and the limiter (20.41 / 19.73 / 22.12 uA), drawn for matching: NPD, NPC and NPL of 256, 512 and 256 fins of pmos_lvt over 7, 3.5 and 7 kohm (0.14 V at tt; bench bias_gen_op on 8ece636, transistors; sigma about 1.3 and 1.5 % by the specification's law, the mismatch bench's figures in "The clock path over seeds"; before, 4, 8 and 4 fins undegenerated: 39.99 / 37.64 / 43.97 and 20.43 / 19.28 / 22.48 uA on 42bd477, 17.7 and 18.3 % over 50 seeds at tt); the DAC's reference a degenerated copy of 25 times it (NMD, 25600 fins of nmos_rvt over 240 ohm, under a cascode held at v(iref) by a replica), 496.7 / 492.8 / 506.0 uA sunk from idac's reference diode (bench bias_gen_op on 42bd477; sigma of the copy about 0.5 % by the specification's law, spice/bias_gen.sp) | iref ib_ctle ib_lim ib_dac | 9 (8 resistors) |
+| bias_gen | mirrors of the 20 uA reference for the CTLE (40.52 / 39.20 / 43.82 uA) and the limiter (20.41 / 19.73 / 22.12 uA), drawn for matching: NPD, NPC and NPL of 256, 512 and 256 fins of pmos_lvt over 7, 3.5 and 7 kohm (0.14 V at tt; bench bias_gen_op on 8ece636, transistors; sigma about 1.3 and 1.5 % by the specification's law, the mismatch bench's figures in "The clock path over seeds"; before, 4, 8 and 4 fins undegenerated: 39.99 / 37.64 / 43.97 and 20.43 / 19.28 / 22.48 uA on 42bd477, 17.7 and 18.3 % over 50 seeds at tt); the DAC's reference a degenerated copy of 19.5 times it (NMD, 19968 fins of nmos_rvt over 307.7 ohm, under a cascode held near v(iref) by a replica), 388.5 / 385.2 / 396.4 uA sunk from idac's reference diode (bench bias_gen_op on 38889bf, before the CTLE's and limiter's mirrors were merged beside it; at 25 times, 496.7 / 492.8 / 506.0 uA on 42bd477; sigma of the copy about 0.5 % by the specification's law, spice/bias_gen.sp) | iref ib_ctle ib_lim ib_dac | 9 (8 resistors) |
 | ctle | one source-degenerated CML stage, RS 4.8 kohm in parallel with CS 58 fF (zero at 0.57 GHz): 11.33 / 11.15 / 10.08 dB of boost from DC to 4 GHz, bandwidth 17.1 / 13.8 / 21.0 GHz (bench ctle_ac on cf77f1c) | inp inn outp outn ib | 5 (3 resistors, 3 capacitors) |
 | sampler | StrongARM latch (32-fin input pair) and NOR SR latch, deciding on clk's rise: aperture 7.04 / 10.05 / 4.92 ps after the clock's mid-rail crossing (1f8440d), clock to q 30.8-41.0 / 39.3-52.6 / 25.9-34.3 ps (bench datapath_prbs on 909ddb0), offset 6.08 / 5.85 / 6.60 mV rms (the sampler bench, below) | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
