@@ -440,29 +440,27 @@ I(0)) / 255 of the four tails; the ring's band ends from short transients of the
 the codes and bands that each row needs (band 0 code 0 and band 2 code 255 at ss, all six band
 ends at ff). Transistors, schematic.
 
-| mismatch bench (38889bf; ff on c4c683a) | tt | ss | ff |
+| mismatch bench (38889bf) | tt | ss | ff |
 |---|---|---|---|
 | DAC: seeds, codes | 50, 256 | 50, 256 | 50, 256 |
-| smallest step, LSB (idac_dnl_min: DNL at least -0.5) | 0.777 (seed 24, into code 111) | 0.779 (seed 24, code 111) | 0.768 (seed 24, code 111) |
-| largest step, LSB (idac_dnl_max: DNL at most 1) | 1.167 (seed 25, code 63) | 1.189 (seed 40, code 191) | 1.182 (seed 16, code 15) |
-| each seed's smallest step: median / largest | 0.907 / 0.973 | 0.902 / 0.963 | 0.903 / 0.962 |
+| smallest step, LSB (idac_dnl_min: DNL at least -0.5) | 0.777 (seed 24, into code 111) | 0.779 (seed 24, code 111) | 0.775 (seed 24, code 111) |
+| largest step, LSB (idac_dnl_max: DNL at most 1) | 1.167 (seed 25, code 63) | 1.189 (seed 40, code 191) | 1.177 (seed 16, code 15) |
+| each seed's smallest step: median / largest | 0.907 / 0.973 | 0.902 / 0.963 | 0.907 / 0.965 |
 | seeds with a falling step | 0 | 0 | 0 |
-| the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 140.5 / 253.3 / 364.6; 8.6 / 6.6 / 5.4 % | 135.5 / 246.1 / 356.6; 8.5 / 6.3 / 5.0 % | 158.6 / 276.0 / 390.7; 7.6 / 6.1 / 5.1 % |
+| the four tails' current at code 0 / 128 / 255, uA, and its spread (sigma) over seeds | 140.5 / 253.3 / 364.6; 8.6 / 6.6 / 5.4 % | 135.5 / 246.1 / 356.6; 8.5 / 6.3 / 5.0 % | 155.6 / 278.2 / 397.9; 7.7 / 6.1 / 5.0 % |
 | ring: seeds | not run (no row) | 10 | 10 |
 | band 0's bottom, GHz: worst (ring_low_third_band_seeds: at most 1.75) / mean / sigma | | 1.4615 (seed 4) / 1.3246 / 8.1 % | |
 | band 0's bottom at ss 100 C, GHz: worst (ring_low_third_band_seeds_hot: at most 1.75) / mean / sigma | | 1.6657 (seed 9) / 1.5493 / 5.6 % | |
 | band 2's top, GHz: worst (ring_high_seeds: at least 4.5) / mean / sigma | | 4.5168 (seed 7) / 4.8087 / 3.2 % | |
-| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 28.43 % (seed 9) |
-| CPU s (DAC part, ring part) | 132, 0 | 107, 344; ss 100 C 0, 262 | 77, 1383 |
+| smallest band overlap (ring_overlap_seeds: at least 10 %) | | | 31.59 % (seed 9) |
+| CPU s (DAC part, ring part) | 132, 0 | 107, 344; ss 100 C 0, 262 | 72, 1033 |
 
 Runs: `signoff sim signoff/skacq.toml mismatch --corner C --at temp=T -j 1` (T the corner's own
 temperature, so that the run makes the corner's point alone; ss also at temp = 100) with
-SKACQ_SPICE_JOBS=3, on 38889bf at tt, ss and ss 100 C; ff on c4c683a (the same cells but idac's
-reference diode, base and keeper, and bias_gen's NMD: its DAC figures and overlap are those of
-the DAC before the top was raised 3 %). On c4c683a the same bench read at ss DNL -0.2275 /
+SKACQ_SPICE_JOBS=3, on 38889bf at tt, ss, ss 100 C and ff (ff at temp = 100, its own point). On c4c683a the same bench read at ss DNL -0.2275 /
 +0.1893 LSB, band 0's bottom 1.4766 GHz and band 2's top 4.4598 GHz (seed 7: under the
 specification's 4.5 GHz, the failure that 38889bf mends, doc/notes/clock-idac-third.md); at ss 100
-C 1.3995 to 1.6828 GHz; at tt DNL -0.2305 / +0.1723. The ring at ff on c4c683a: band 0's bottom
+C 1.3995 to 1.6828 GHz; at tt DNL -0.2305 / +0.1723; at ff DNL -0.2324 / +0.1819 and the smallest overlap 28.43 %. The ring at ff on c4c683a: band 0's bottom
 0.9921 to 1.3221 GHz over the ten seeds, band 2's bottom 2.7640 to 3.4799 GHz, the smallest
 overlap seed 9's (band 0 1.2686-2.5991 GHz against band 1 2.1879-3.9931 GHz). Before c4c683a (the
 DAC at 32 ring tails; tt and ss in the signoff run on 42bd477, ff in `.ci/run` on 44bc3dc): steps
