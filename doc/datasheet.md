@@ -1388,6 +1388,21 @@ reverse +1863; their sum misses the whole by +369 ppm/mV; the bench prints these
 doc/notes/clock-supply.md). Through bias_gen's DAC reference (ib_dac, +0.076 % for +7 mV) comes
 about a fifth of it at band 2, the rest from idac's array and the ring with vbp tracking.
 
+On the DAC at a third of its current (`make supply CORNER=tt ARGS="--points 0:128,1:128,2:128,2:111"`
+on ec01631, the cells of this datasheet's final sign-off run; 4.0 GHz now falls near band 2 code
+111 at tt; transistors, schematic), the figures above hold within the bench's resolution:
+
+| band, code | f, GHz | all supplies, ppm/mV | through ib_dac | idac, ring and clk_buf together | one LSB, ppm | mV of supply for one LSB |
+|---|---|---|---|---|---|---|
+| 0, 128 | 1.97284 | -9.1 | +75.0 | -79.1 | 2497 | none (no first-order sensitivity) |
+| 1, 128 | 2.95841 | +143.2 | +68.3 | +76.8 | 2294 | 16.0 |
+| 2, 128 | 4.16382 | +291.2 | +64.1 | +226.6 | 2163 | 7.4 |
+| 2, 111 (near the lane's code at tt) | 4.00849 | +288.0 | +64.7 | +223.3 | 2311 | 8.0 |
+
+The DAC's current does not set the supply sensitivity: the array's and the ring's Vsg and swing
+do, and those kept their levels. ss and ff were not rerun on the redrawn DAC (their table above is
+the earlier DAC's).
+
 ### The CTLE's bias on a code step
 
 `make kick CORNER=C` (`python3 -m skacq.kick`, record build/kick/run.txt): bias_gen from the bench
@@ -1420,6 +1435,21 @@ word (the 128 -> 127 step's, which is back within 0.2 % by 1.42 ns at ss), and i
 value. The slow corner is the worst: 2.30 % and 4.63 mV from 0 to 255, back within 0.2 % by 1.85
 ns, and 1.22 % from 128 to 127, the design review's figures (2.3 %, 4.6 mV, 1.9 ns; 1.2 %). What a kick of 0.4 to 1.2 % a word in the CTLE's tails does to the
 eye was not run: the lane runs static codes.
+
+On the DAC at a third of its current (`make kick CORNER=C` on ec01631 at tt, ss and ff, 309 CPU s at
+tt; transistors, schematic) the kick is a fifth to a tenth of the above: bias_gen's DAC reference
+is 19.5 in place of 25 times the reference, and idac's gate line and switches carry a quarter of
+their earlier current and charge:
+
+| step | ib_ctle peak, tt / ss / ff | v(iref) peak, mV | back within 0.2 %, ns | settled shift, % |
+|---|---|---|---|---|
+| 0 -> 255 | +0.146 % / +0.309 % / +0.128 % | +0.65 / +1.24 / +0.58 | never out / 0.92 / never out | -0.0040 / -0.0335 / -0.0014 |
+| 255 -> 0 | -0.130 % / -0.288 % / -0.120 % | -0.56 / -1.10 / -0.54 | never out / 0.95 / never out | +0.0047 / +0.0358 / +0.0016 |
+| 127 -> 128 | -0.024 % / +0.042 % / -0.027 % | -0.15 / -0.20 / -0.17 | never out | -0.0021 / -0.0067 / -0.0011 |
+| 128 -> 127 | +0.040 % / +0.061 % / +0.037 % | +0.23 / +0.36 / +0.21 | never out | +0.0023 / +0.0071 / +0.0013 |
+| 127 <-> 128 every 2 ns (the dither's last 4 words) | +0.045 % / +0.084 % / +0.038 % | +0.22 / +0.39 / +0.21 | (a kick each word) | mean -0.0001 / -0.0009 / -0.0000 |
+
+("never out": the bench's recovery time is 0, ib_ctle never left 0.2 % of its settled value.)
 
 ### The slice's current by block
 
@@ -1460,6 +1490,32 @@ and the clocked blocks' and the clock buffers' currents fall with the rate, so t
 upper one. The DAC draws three quarters of the slice's current: idac's reference diode and its
 array (bias_gen sinks the DAC's reference from idac's supply), against 0.25 mA for the ring's
 four stages.
+
+On the DAC at a third of its current (`make current-by-block CORNER=C ARGS="--band 2 --code K"` on
+ec01631, K near the code that 4.0 GHz takes in the model bench's ring table there: 111 at tt, 132
+at ss; transistors, schematic; 313 CPU s at tt):
+
+| block | tt, mA | share at tt | ss, mA | pJ/bit at 8 Gb/s, tt / ss | pJ/bit at 4 Gb/s, estimated, tt / ss |
+|---|---|---|---|---|---|
+| DAC (idac, with the DAC's reference) | 1.3116 | 47.7 % | 1.2825 | 0.1148 / 0.1066 | 0.2295 / 0.2132 |
+| ring (four ring_stage) | 0.2472 | 9.0 % | 0.2479 | 0.0216 / 0.0206 | 0.0433 / 0.0412 |
+| clock buffers (four clk_buf) | 0.1816 | 6.6 % | 0.1356 | 0.0159 / 0.0113 | 0.0318 / 0.0225 |
+| front end (rx_term, ctle, din_buf, bias_gen) | 0.7713 | 28.1 % | 0.6921 | 0.0675 / 0.0575 | 0.1350 / 0.1151 |
+| samplers (four) | 0.1242 | 4.5 % | 0.1111 | 0.0109 / 0.0092 | 0.0217 / 0.0185 |
+| bbpd | 0.0204 | 0.7 % | 0.0195 | 0.0018 / 0.0016 | 0.0036 / 0.0032 |
+| fd_faster | 0.0195 | 0.7 % | 0.0181 | 0.0017 / 0.0015 | 0.0034 / 0.0030 |
+| fd_slower | 0.0254 | 0.9 % | 0.0255 | 0.0022 / 0.0021 | 0.0044 / 0.0042 |
+| fd_sw | 0.0026 | 0.1 % | 0.0022 | 0.0002 / 0.0002 | 0.0004 / 0.0004 |
+| deser | 0.0242 | 0.9 % | 0.0223 | 0.0021 / 0.0018 | 0.0042 / 0.0037 |
+| bench reference | 0.0204 | 0.7 % | 0.0203 | 0.0018 / 0.0017 | 0.0036 / 0.0034 |
+| total | 2.7484 | 100.0 % | 2.5770 | 0.2405 / 0.2142 | 0.4810 / 0.4284 |
+
+The DAC now draws under half of the slice's current (1.31 mA at tt against 4.02 before), and the
+slice 2.75 mA against 5.44: 0.240 pJ/bit at 8 Gb/s at tt by this operating point (the lane bench's
+own energy row, over its compared words, is in the results table). fd_faster draws 0.0195 mA in
+place of 0.0132 (its slvt latches). The run at ff (band 2 code 75) failed: the bench found only 2
+rising clk_word edges after 6 ns, fewer than the two whole words it averages over, and printed
+nan (exit 1); not retried, so ff stands at the earlier DAC's figures above.
 
 ## Known limitations and open questions
 
