@@ -80,26 +80,16 @@ corners-cross:  ## the ring bench at the pairings that the corners leave out, ss
 	  echo $$status > $$out.status; echo "ring at $$corner, $$temp C: signoff sim exited $$status ($$out.log)" | tee -a build/corners-cross/run.txt; \
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 
-FD_SEEDS_POINTS ?= tt ss ff ss:temp=100 ff:temp=0
-FD_SEEDS_JOBS ?= 1
-fd-seeds: SHELL := /bin/bash
-fd-seeds:  ## fd_faster's windows over 10 seeds of threshold mismatch against the narrowest lone bit at every point of FD_SEEDS_POINTS (tt ss ff, ss at temp=100, ff at temp=0), FD_SEEDS_JOBS points at once (1, one ngspice process each); recorded in build/fd-seeds/run.txt (not in CI)
+FD_SEEDS_AT ?= $(if $(filter ff,$(CORNER)),temp=0,$(if $(filter ss,$(CORNER)),temp=100,))
+fd-seeds: CORNER = ff
+fd-seeds:  ## fd_faster's windows over 10 seeds of threshold mismatch against the narrowest lone bit, at CORNER (ff) and CORNER at FD_SEEDS_AT (ff: temp=0); recorded in build/fd-seeds/run.txt (not in CI)
 	@mkdir -p build/fd-seeds
-	@echo "make fd-seeds FD_SEEDS_POINTS='$(FD_SEEDS_POINTS)' FD_SEEDS_JOBS=$(FD_SEEDS_JOBS), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/fd-seeds/run.txt
-	@for point in $(FD_SEEDS_POINTS); do \
-	  corner=$${point%%:*}; at=$${point#$$corner}; at=$${at#:}; \
-	  if [ -z "$$at" ]; then args=""; out=build/fd-seeds/$$corner; else args="--at $$at"; out=build/fd-seeds/$${corner}_$$at; fi; \
-	  rm -f $$out.status; \
-	  while [ $$(jobs -rp | wc -l) -ge $(FD_SEEDS_JOBS) ]; do wait -n; done; \
-	  ( status=0; $(PY) -m skacq.fdseeds --corner $$corner $$args --folder $$out > $$out.log 2>&1 || status=$$?; \
-	    echo "$$status $$(date -u '+%Y-%m-%d %H:%M')" > $$out.status ) & \
-	done; wait; \
-	worst=0; for point in $(FD_SEEDS_POINTS); do \
-	  corner=$${point%%:*}; at=$${point#$$corner}; at=$${at#:}; \
-	  if [ -z "$$at" ]; then args=""; out=build/fd-seeds/$$corner; else args="--at $$at"; out=build/fd-seeds/$${corner}_$$at; fi; \
-	  read status when < $$out.status || { status=1; when="(no status: the run did not finish)"; }; \
-	  echo "python3 -m skacq.fdseeds --corner $$corner$${args:+ $$args}: exited $$status at $$when UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
-	  grep -E '^[a-z_0-9]+ = |^# |^error' $$out.log | tee -a build/fd-seeds/run.txt; \
+	@echo "make fd-seeds CORNER=$(CORNER) FD_SEEDS_AT='$(FD_SEEDS_AT)', started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/fd-seeds/run.txt
+	@worst=0; for at in - $(FD_SEEDS_AT); do \
+	  if [ "$$at" = - ]; then args=""; out=build/fd-seeds/$(CORNER); else args="--at $$at"; out=build/fd-seeds/$(CORNER)_$$at; fi; \
+	  status=0; $(PY) -m skacq.fdseeds --corner $(CORNER) $$args --folder $$out > $$out.log 2>&1 || status=$$?; \
+	  echo "python3 -m skacq.fdseeds --corner $(CORNER)$${args:+ $$args}: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
+	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/fd-seeds/run.txt; \
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 
 IREF_TOL_PCT ?= 5

@@ -37,10 +37,8 @@ signoff's `--at` sets a point: the corner's header with its .temp or .param line
 (header_at), given to every deck as $SIGNOFF_HEADER with $SIGNOFF_CORNER and $SIGNOFF_VDD, as the
 window figures at ss 100 C and ff 0 C in fd_faster's header were made.
 
-Cost: ITERATIONS window runs a copy and the pulse run, one ngspice process at a time: 534 to 726
-CPU s a point for 10 seeds and the control, 2,991 CPU s for make fd-seeds' five points (tt, ss,
-ff, ss 100 C, ff 0 C) on bd8fd87, as the `# cpu:` line that the command prints last counts them
-(this process and its ngspice runs).
+Cost: ITERATIONS window runs a copy (about 8 CPU s each at ff) and the pulse run, one ngspice
+process at a time: about 15 CPU minutes a point for 10 seeds and the control.
 """
 from __future__ import annotations
 
@@ -48,7 +46,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -394,9 +391,6 @@ def main(argv=None) -> int:
           f"{out['sigma_v'] * 1e3:g} mV / sqrt(fins), z from default_rng([{law.SEED}, k]); runs in {folder}")
     for line in figure_lines(out["figures"]):
         print(line)
-    cpu = sum(r.ru_utime + r.ru_stime for r in (resource.getrusage(resource.RUSAGE_SELF),
-                                                 resource.getrusage(resource.RUSAGE_CHILDREN)))
-    print(f"# cpu: {cpu:.0f} CPU s (this process and its ngspice runs)")
     return 0
 
 

@@ -20,81 +20,104 @@
 *   bit lay in it, whatever the order, so UP1 = rr AND rf (one lat2 a phase, not two).
 * - UP1/UP2 are not cleared at the end of their own window (the paper's UP lasts from the second
 *   data edge to the window end: 0 to 11 ps at 8.8 Gb/s, too short for a reader on a 500 MHz word
-*   clock) but at the next pulse of the clock: upi (window of cki) while cki (dib1: ckib through one
-*   inverter) is high and ckq low, upq (window of ckq) while both are high (AOI21 gates rnui, rnuq). Cleared
+*   clock) but at the next pulse of the clock: upi (window of cki) while cki, delayed (dib1), is
+*   high and ckq low, upq (window of ckq) while both are high (AOI21 gates rnui, rnuq). Cleared
 *   at ckqb's rise, a quarter period earlier, the shortest up came to 31 ps at tt once the window's
 *   end had moved later (doc/notes/fd-faster-junctions.md). This clear spans the first quarter
 *   period of the next window of its clock, harmless while a bit is longer than 62.5 ps (any rate
 *   below 16 Gb/s).
-* - The window: a bit is taken only after the arming has released and a0/a1 have set (the start),
-*   and only if its second edge sets rf (rr) and the up latch before the arming falls and resets
-*   rf (the end). The arming is an AOI21, rni = NOT(ckib AND dib OR rst): it releases on ckib
-*   falling and falls only on dib, ckib delayed by an inverter (dib1), an RC (RDI 8 k, CEI 0.8 fF,
-*   node dibr) and a second inverter. The same arming on ckqb (dqb1, RDQ, CEQ, dqbr) gives the ckq
-*   window. The window is a high half period less the start delay plus the end delay, so it widens
-*   as the clock slows (that is how it measures frequency). cki and ckq themselves reach no device:
-*   the windows are armed from their complements (the same edges); the ports stay for the slice's
-*   contract.
-* - Why an RC, and why slvt (doc/notes/fd-faster-seeds-corners.md): the window must be narrower
-*   than the narrowest lone bit by the window's jitter and mismatch at the fast corner (ff, ff 0 C)
-*   and no narrower than the band plan's 10 % dead zone allows at ss. Every gate delay of the start
-*   is about 1.45 times longer at ss than at ff, so a window whose end is gates too narrows at ss
-*   by about 4 ps against ff. The end's RC (res_scale and cap_scale, 1.15 at ss and 0.85 at ff)
-*   grows by 1.84 from ff to ss, which puts back at ss what the start takes. Over seeds of
-*   threshold mismatch the widest of the four windows moved most by its end, the race of the 2-fin
-*   rf/rr and up latches against the arming's fall (up to 4.5 ps at ss with lvt): the latches
-*   (lat1, lat2: a0, a1, rr, rf, up) and the arming AOI21 are slvt, whose larger overdrive makes a threshold offset a
-*   smaller share of each gate's current, at the same gate load on din and dinb. The delay
-*   inverters stay lvt (slvt there narrowed ss by 4.3 ps against 2.1 at ff 0 C).
-* Figures (schematic, transistors): make fd-seeds on ffaf814 (skacq.fdseeds: the flat cell with no
-*   offset and 10 seeds of threshold offset by the sampler bench's law, each copy's four windows by
-*   skacq.fdmeas.fd_faster_windows' bisections to 0.2 ps under bench quadrature clocks at 4 GHz: a
-*   lone bit's first din edge at least the start after cki's (ckq's) rising vdd/2 crossing, its
-*   second at most the end after it; the narrowest lone bit as this half takes it, din's rise to
-*   dinb's rise, from the front end's pulse run at the same point, 128 UI of PRBS7); ss with the
-*   wires doubled from `python3 -m skacq.fdseeds --corner ss --at cwire=3e-16 --seeds 2` on the same
-*   commit (ps, %):
-*                       tt      ss      ff   ss 100 C  ff 0 C | ss, wires 2x
-*   cki window       18.6-   22.1-   16.8-   23.6-   15.6-   | 24.9-
-*                    129.6   131.1   128.2   129.0   129.2   | 127.4
-*   ckq window       18.8-   22.2-   16.9-   23.8-   15.7-   | 25.0-
-*                    129.4   131.1   127.8   128.6   128.9   | 127.6
-*   widest           111.01  109.05  111.40  105.32  113.60  | 102.52
-*   lone bit         120.88  120.73  119.16  120.22  119.58  | 120.69
-*   margin             9.87   11.68    7.76   14.91    5.97  |  18.17
-*   dead zone, %       7.89    9.34    6.21   11.92    4.78  |  14.53
-*   worst seed (k)   113.89  112.90  113.50  108.78  115.63  | (2 seeds)
-*                       (4)     (4)     (4)     (4)     (5)  |
-*   its margin         6.99    7.83    5.66   11.45    3.95  |
-*   seeds' sigma       1.21    1.47    0.94    1.44    0.88  |
-*   largest dead zone over the seeds, %: 8.45 / 9.75 / 6.65 / 12.72 / 5.17.
-*   So no up comes at lock, and none until the data are (lone bit - widest window) / 125 ps fast:
-*   the dead zone (skacq.fdmeas.dead_zone_edge_pct). The worst seed keeps 3 sigma of the window's
-*   1.8 ps rms jitter (5.4 ps) at tt, ss, ff and ss 100 C but not at ff 0 C (3.95 ps, 2.2 sigma),
-*   and the dead zone at ss 100 C is 11.9 %, over the 10 % that the band plan takes at tt, ss and
-*   ff: the slvt gates move with temperature more than lvt did (ff 0 C 2.2 ps wider than ff, ss 100
-*   C 3.7 ps narrower than ss). With CEI, CEQ 0.85 fF and lvt gates (bd8fd87, the same command)
-*   the worst seeds kept 5.04 / 5.73 / 2.44 / 6.32 / 1.97 ps and the dead zones were 6.77 / 8.70 /
-*   4.10 / 9.31 / 3.72 %; doc/notes/fd-faster-seeds-corners.md has both runs and every attempt.
-*   up pulses (at fd_faster's output in the window tests, design runs of the same cell, nominal)
-*   last 109 ps or more at ff, 102 at ss, 107 at ff 0 C; over seeds 4, 5, 0 and 2 down to 81 ps at
-*   ss; fd_sw reads 22 to 31 ps.
-* Flags with the channel's data (skacq.fdmeas.flag_rates) were not run on this cell; on 8117fb4,
-*   with 1.0 fF and lvt gates, a sweep of the clock from -10 to +15 % gave no up at any corner.
+* - The window: at 0.7 V a bit is taken only after the arming has released and a0/a1 have set
+*   (2 gate delays), and only if its second edge sets rf and the up latch (4 gate delays) before
+*   the arming falls: armed by a plain NOR(ckib, rst) with 2-fin PMOS the window came out 108 ps
+*   wide (doc/notes/fd-faster-window.md). The arming is an AOI21, rni = NOT(ckib AND dib OR rst),
+*   dib being ckib delayed by two inverters with 0.85 fF (CEI) on the node between them: it
+*   releases on ckib falling through 7-fin PMOS and falls only on the delayed ckib. The window is
+*   a high half period less the start delay plus the end delay, so it widens as the clock slows
+*   (that is how it measures frequency). With junction areas on every device and no capacitor the
+*   start came 4.9 ps later and the end 2.3 ps earlier than without them at tt (105.4 ps wide);
+*   the capacitor's delay grows at ss (cap_scale 1.15, weaker gates) and shrinks at ff, against
+*   the start's gate delays, so the windows now spread by 7 ps over the corners and pairings
+*   (doc/notes/fd-faster-junctions.md). The same arming on ckqb (CEQ on dqb1) gives the ckq window.
+*   So cki and ckq themselves reach no device here: the windows are armed from their complements
+*   (the same edges); the ports stay for the slice's contract and cost the clock buffers no load.
+* Figures with CEI and CEQ at 0.85 fF (schematic, transistors; skacq.fdmeas.windows, bisection to
+*   0.8 ps; a lone bit's first din edge at least the start after cki's rising vdd/2 crossing, its
+*   second at most the end after it; '010' and '101' within 0.9 ps of each other). tt, ss, ff: the
+*   lane bench's block measurements in `.ci/run` on 48a6bbe (blk_fdf_* lines), the narrowest lone
+*   bit that this half sees (din's rise to dinb's rise, fdf_lone_bit_min of
+*   skacq.frontend.pulse_response, 128 UI of PRBS7 through the channel) from the same run, whose
+*   pulse deck holds its start (doc/notes/lane-start-held.md); ss 100 C: the window from
+*   `python3 -m skacq.fdseeds --corner ss --at temp=100 --seeds 1` on 42bd477 (nominal), its lone
+*   bit not run:
+*                    tt      ss      ff    ss 100 C
+*   cki window, ps  21.1-   26.0-   17.7-   26.8-
+*                   133.6   135.9   132.1   135.4
+*   ckq window, ps  21.1-   26.0-   17.7-   27.0-
+*                   132.8   135.1   131.3   134.8
+*   widest, ps      112.5   109.9   114.4   108.6
+*   lone bit, ps    120.9   120.7   119.2     -
+*   margin, ps        8.4    10.9     4.8     -
+*   dead zone, %      6.7     8.7     3.8     -
+*   With 0.8 fF on c9c4507 (the earlier bias_gen; `python3 -m skacq.fdmeas --corner C --lone-bit
+*   [--at temp=T | --at cwire=0.3e-15]`), for the points not run at 0.85 fF:
+*                  ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
+*   widest, ps      108.4    115.1  |               107.2  102.4  110.7
+*   lone bit, ps    120.1    119.5  |               121.3  120.6  118.8
+*   margin, ps       11.7      4.4  |                14.1   18.1    8.2
+*   dead zone, %      9.4      3.5  |                11.2   14.5    6.5
+*   At 0.8 fF on c9c4507 tt / ss / ff read 111.7 / 109.1 / 113.7 ps, against lone bits of 120.9 /
+*   120.6 / 119.1 ps: 0.85 fF widens the window by 0.7 to 0.8 ps.
+*   (With 1.0 fF, on 4e9f95e against the lone bits of 8117fb4: widest 113.2 / 111.4 / 115.2 /
+*   109.9 / 115.9 ps; the signoff run on 6ead29d read lone bits of 120.89 / 120.60 / 119.13 ps and
+*   dead zones of 6.13 / 7.34 / 3.15 % at tt / ss / ff.) So no up comes at lock, and none until the
+*   data are (lone bit - widest window) / 125 ps fast: the dead zone
+*   (skacq.fdmeas.dead_zone_edge_pct). With the wire loads doubled the start comes 1.4 to 3.5 ps
+*   later and the end 1.6 to 3.1 ps earlier. The start lies 17 to 27 ps after the clock's edge: at
+*   lock, where the data's edges sit near ckq's and ckqb's, the windows are shifted against the
+*   data, which changes no width.
+*   Over 10 seeds of threshold mismatch (skacq.fdseeds: the cell flattened, delvtrand = z
+*   sigma_vt_fin / sqrt(fins) on every device by the sampler bench's law and draws; each copy's
+*   widest window by the same searches to 0.2 ps; make fd-seeds on c9c4507):
+*                   seed 0     1     2     3     4     5     6     7     8     9 | none | lone bit
+*   ff      widest  115.5 114.3 115.1 114.3 116.5 116.2 115.2 114.3 113.5 113.6 | 113.8 | 119.13
+*           margin    3.6   4.9   4.0   4.8   2.6   2.9   4.0   4.8   5.7   5.5 |   5.3 |
+*   ff 0 C  widest  116.2 115.0 116.2 115.0 117.2 117.0 116.3 115.0 114.6 114.6 | 114.7 | 119.54
+*           margin    3.3   4.6   3.4   4.5   2.3   2.6   3.3   4.5   5.0   5.0 |   4.8 |
+*   (ps). The seeds' widest windows spread by 1.03 / 0.98 ps (standard deviation) at ff / ff 0 C;
+*   the worst, seed 4, leaves 2.61 / 2.32 ps (dead zone 2.09 / 1.85 %), more than the window's
+*   1.8 ps rms jitter. With 1.0 fF seed 4 left 1.63 / 1.34 ps (make fd-seeds on d0b6b70).
+*   up pulses (at fd_faster's output in the window tests) last 86 to 162 ps at tt, 104 to 163 at
+*   ss, 108 to 161 at ff, 81 to 165 at ss 100 C, 110 to 161 at ff 0 C (94 to 162 ps with the wire
+*   loads doubled): the shortest from a bit that ends at the window's end; the 86 ps at tt and 81
+*   ps at ss 100 C from bits that end just inside it (0.4 ps at tt), whose up latch resolves slowly
+*   (88 ps after that edge at tt; every other up pulse there lasted 109 ps or more), against the
+*   22 to 31 ps that fd_sw reads.
 * - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
-* Operating point: logic, rail to rail at 0.7 V; no static current but the devices' leakage, more
-*   with slvt (supply: see fd_sw.sp).
-* Sizes: nfin=2 for the latches, the up clears and the output gates: each net carries cwire (0.15
-*   fF) plus at most two gates, and 2 fins charge it in a few ps; more fins on the latches' set
-*   inputs would load din and dinb (the front end's lone bits are measured with din_buf loaded by
-*   2 fF). The arming drives 5 latches (20 fins of gates): its pull-up has 7 fins (sets the start)
-*   and its pull-down stack 6 fins (the end: a fast fall leaves less of the end to the latches'
-*   race). The delay inverters have 4 fins so that RDI/RDQ, not their on-resistance, set the delay;
-*   ckib drives 21 fins of gates here and ckqb 25 (13 and 17 with the 2-fin delay inverters and
-*   pull-down before). RDI/RDQ and CEI/CEQ (8 k, 0.8 fF) set the window's width at ff against ss
-*   (doc/notes/fd-faster-seeds-corners.md has every value tried).
+* Flags with the channel's data (skacq.fdmeas.flag_rates: one sweep of the clock over offsets from
+*   -10 to +15 % in 16 ns, 168 bits at din, on 8117fb4, with 1.0 fF and so a wider window): no up
+*   at any corner; see fd_sw.sp; the counts are a few pulses a bin, not rates
+*   (doc/notes/fd-rates-cost.md). The narrowest lone bit of that sweep was 120.0 / 118.7 / 120.5 ps
+*   at tt / ss / ff (not run on c9c4507).
+* Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
+* Sizes: nfin=2 for every device but the arming's PMOS: each net carries cwire (0.15 fF) plus at
+*   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
+*   would only load din, dinb and the clocks. The arming drives 5 latches (20 fins of gates), so
+*   its pull-up has 7 fins, which sets the window's start. CEI, CEQ set the end: with 1.0 / 1.2 /
+*   1.4 fF the widest window at tt was 113.2 / 114.0 / 115.6 ps (4e9f95e), and 1.0 fF kept at
+*   least 5.7 ps of margin at every corner and pairing against the lone bits of 8117fb4
+*   (doc/notes/fd-faster-junctions.md). With threshold mismatch (the sampler bench's law, 10 fixed
+*   seeds, skacq.fdseeds: make fd-seeds on d0b6b70) 1.0 fF let the widest window of seed 4 reach
+*   118.20 ps at ff 0 C against a narrowest lone bit of 119.54 ps (1.34 ps, under the window's
+*   1.8 ps rms jitter; seed 5: 1.78 ps; at ff 117.50 against 119.13 ps, 1.63 ps). Less capacitor
+*   ends every window earlier, most at ss, where the capacitor's delay is longest, and a wider
+*   dead zone at ss slows the model's lock there: with 0.8 fF seed 4 left 2.32 ps at ff 0 C, but
+*   the ss window narrowed by 2.4 ps (dead zone 9.2 %) and the model bench's lock_time at ss came
+*   to 4.801 us against 4 us (signoff sim model --corner ss on c9c4507); with 0.9 fF seed 4 left
+*   1.73 ps at ff 0 C. 0.85 fF: seed 4 1.93 ps at ff 0 C and 2.42 ps at ff, the ss dead zone 8.6 %
+*   and lock_time 3.334 us at ss (design runs on the working state after 4f7d08a);
+*   doc/notes/fd-faster-seeds.md has every attempt.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
-* Devices: 130 transistors, 2 resistors, 2 capacitors.
+* Devices: 130 transistors, 2 capacitors.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt fd_faster din dinb cki ckib ckq ckqb rst up vdd vss
@@ -105,12 +128,6 @@ NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin
 NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 .ends fd_faster_inv
 
-* delay inverter, 4 fins: RDI/RDQ, not its on-resistance, sets the delay (header: Sizes)
-.subckt fd_faster_invd a y vdd vss
-NP y a vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
-NN y a vss vss nmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}
-.ends fd_faster_invd
-
 * NOR2: window arming and output OR
 .subckt fd_faster_nor2 a b y vdd vss
 NPA ya a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ series pull-up: slow release of rn
@@ -120,14 +137,14 @@ NNB y b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fi
 Cw_ya ya vss {cwire*cap_scale}
 .ends fd_faster_nor2
 
-* AOI21: y = NOT(a AND b OR c); window arming with a late end; slvt, pull-down 6 fins (header)
+* AOI21: y = NOT(a AND b OR c); window arming with a late end
 .subckt fd_faster_aoi21 a b c y vdd vss
-NNA y a za vss nmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
-NNB za b vss vss nmos_slvt nfin=6 l=20n asej={6*a_fin} adej={6*a_fin} psej={6*p_fin} pdej={6*p_fin}
-NNC y c vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPC wc c vdd vdd pmos_slvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}     $ rst side, always on in use
-NPA y a wc vdd pmos_slvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}       $ 7 fins: sets the window's start (header)
-NPB y b wc vdd pmos_slvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}
+NNA y a za vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNB za b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NNC y c vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPC wc c vdd vdd pmos_lvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}     $ rst side, always on in use
+NPA y a wc vdd pmos_lvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}       $ 7 fins: sets the window's start (header)
+NPB y b wc vdd pmos_lvt nfin=7 l=20n asej={7*a_fin} adej={7*a_fin} psej={7*p_fin} pdej={7*p_fin}
 Cw_za za vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
 .ends fd_faster_aoi21
@@ -144,33 +161,33 @@ Cw_za za vss {cwire*cap_scale}
 Cw_wc wc vss {cwire*cap_scale}
 .ends fd_faster_aoi21s
 
-* lat1: q = rn AND (s OR q); qb = NOT q; slvt (header)
+* lat1: q = rn AND (s OR q); qb = NOT q
 .subckt fd_faster_lat1 s rn q vdd vss
-NN1 qb rn x vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
-NN2 x s vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ set
-NN3 x q vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
-NP1 qb rn vdd vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
-NP2 qb s y vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP3 y q vdd vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPO q qb vdd vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
-NNO q qb vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
+NN2 x s vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ set
+NN3 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb s y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_qb qb vss {cwire*cap_scale}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
 .ends fd_faster_lat1
 
-* lat2: q = rn AND ((a AND b) OR q); qb = NOT q; slvt (header)
+* lat2: q = rn AND ((a AND b) OR q); qb = NOT q
 .subckt fd_faster_lat2 a b rn q vdd vss
-NN1 qb rn x vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
-NN2 x a z vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}        $ set: a AND b
-NN3 z b vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NN4 x q vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
-NP1 qb rn vdd vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
-NP2 qb a y vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP3 qb b y vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NP4 y q vdd vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
-NPO q qb vdd vdd pmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
-NNO q qb vss vss nmos_slvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN1 qb rn x vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ reset (rn low) opens the pull-down
+NN2 x a z vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}        $ set: a AND b
+NN3 z b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NN4 x q vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}      $ hold
+NP1 qb rn vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}    $ reset pull-up, dominant
+NP2 qb a y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP3 qb b y vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NP4 y q vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+NPO q qb vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ output inverter
+NNO q qb vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 Cw_qb qb vss {cwire*cap_scale}
 Cw_x x vss {cwire*cap_scale}
 Cw_y y vss {cwire*cap_scale}
@@ -178,18 +195,16 @@ Cw_z z vss {cwire*cap_scale}
 .ends fd_faster_lat2
 
 * window arming: rni high while cki is high, rnq while ckq is high; the up latches' clears rnui, rnuq
-XDI1 ckib dib1 vdd vss fd_faster_invd       $ ckib delayed by two inverters: the window's late end
-RDI dib1 dibr {8000*res_scale}             $ the end's RC with CEI: 1.84 times longer at ss than at ff (header)
-XDI2 dibr dib vdd vss fd_faster_invd
-XDQ1 ckqb dqb1 vdd vss fd_faster_invd
-RDQ dqb1 dqbr {8000*res_scale}             $ and with CEQ
-XDQ2 dqbr dqb vdd vss fd_faster_invd
+XDI1 ckib dib1 vdd vss fd_faster_inv       $ ckib delayed by two inverters: the window's late end
+XDI2 dib1 dib vdd vss fd_faster_inv
+XDQ1 ckqb dqb1 vdd vss fd_faster_inv
+XDQ2 dqb1 dqb vdd vss fd_faster_inv
 XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising to ckib rising + delay
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
 XRNUI dib1 ckqb rst rnui vdd vss fd_faster_aoi21s $ clears upi while cki (delayed, dib1) is high and ckq low
 XRNUQ dib1 dqb1 rst rnuq vdd vss fd_faster_aoi21s $ clears upq while cki and ckq (delayed) are high
-CEI dibr vss {0.8e-15*cap_scale}           $ the end delay of the cki window (header)
-CEQ dqbr vss {0.8e-15*cap_scale}           $ and of the ckq window
+CEI dib1 vss {0.85e-15*cap_scale}           $ the end delay of the cki window (header)
+CEQ dqb1 vss {0.85e-15*cap_scale}           $ and of the ckq window
 
 * phase CKI (paper D-FF3/D-FF4 -> UP1)
 XA0I dinb rni a0i vdd vss fd_faster_lat1   $ din seen low in the window
@@ -211,8 +226,6 @@ XOUT upn up vdd vss fd_faster_inv
 
 Cw_rni rni vss {cwire*cap_scale}
 Cw_dib1 dib1 vss {cwire*cap_scale}
-Cw_dibr dibr vss {cwire*cap_scale}
-Cw_dqbr dqbr vss {cwire*cap_scale}
 Cw_dib dib vss {cwire*cap_scale}
 Cw_dqb1 dqb1 vss {cwire*cap_scale}
 Cw_dqb dqb vss {cwire*cap_scale}

@@ -26,20 +26,16 @@ def test_a_two_level_cell_flattens_to_its_devices_with_instance_names_and_nets()
     assert sampler.devices(body) == {"NP_B_1": 2, "NN_B_1": 3, "NP_B_2": 2, "NN_B_2": 3, "NK": 1}
 
 
-def test_fd_faster_flattens_to_the_headers_130_transistors_2_resistors_and_2_capacitors():
+def test_fd_faster_flattens_to_the_headers_130_transistors_and_2_capacitors():
     body = S.flatten(sampler.cell_text("fd_faster"))
     devs = sampler.devices(body)
     assert len(devs) == 130
     caps = [l.split()[0] for l in body[1:-1] if l[0] in "Cc"]
     assert sorted(c for c in caps if not c.startswith("Cw_")) == ["CEI", "CEQ"]
-    assert sorted(l.split()[0] for l in body[1:-1] if l[0] in "Rr") == ["RDI", "RDQ"]
-    # the arming AOI21s (7-fin pull-up of 3, 6-fin pull-down pair), the 4-fin delay inverters, every other device 2 fins
-    assert sorted(f for f in devs.values() if f != 2) == [4] * 8 + [6] * 4 + [7] * 6
-    # the latches and the arming are slvt, the delay inverters lvt
-    flavour = {l.split()[0]: l.split()[5] for l in body[1:-1] if l[0] in "Nn"}
-    assert flavour["NN2_RRI"] == "nmos_slvt" and flavour["NPA_RNI"] == "pmos_slvt" and flavour["NN_DI1"] == "nmos_lvt"
-    # every net of an instance keeps its wire load: za and wc of each AOI21, and the RC's node
-    assert {"Cw_za_RNI", "Cw_wc_RNI", "Cw_za_RNUQ", "Cw_qb_UPQ", "Cw_dibr", "Cw_dqbr"} <= set(caps)
+    # the 7-fin arming PMOS of both AOI21 (3 each) and every other device 2 fins
+    assert sorted(f for f in devs.values() if f != 2) == [7] * 6
+    # every net of an instance keeps its wire load: za and wc of each AOI21
+    assert {"Cw_za_RNI", "Cw_wc_RNI", "Cw_za_RNUQ", "Cw_qb_UPQ"} <= set(caps)
 
 
 @pytest.mark.parametrize("text, what", [

@@ -28,7 +28,7 @@ the rest and the conditions.
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
 | deser | 1:16 of the data and of the four vote streams: each bit captured once by a gate opened in its slot of a Johnson counter, retimed once a word; word clock cki / 8; every output driven statically; clk_word rises 22.0 / 28.0 / 18.7 ps after cki (skacq.datapath.clk_word_delay on d1df416); tightest capture setup 68 / 51 / 77 ps, d0's and the even votes' (datapath_prbs on e2f1323) | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
 | din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector: din 36.0 / 32.2, 37.0 / 37.6, 39.7 / 26.4 ps (rising / falling) after the slicer input's zero crossing (the front end's pulse run on 8117fb4) | inp inn ib din dinb | 15 |
-| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq, ended through an RC (8 k, 0.8 fF) after ckib (ckqb); slvt latches; widest window 111.01 / 109.05 / 111.40 ps at 4 GHz against lone bits of 120.88 / 120.73 / 119.16 ps, dead zone 7.89 / 9.34 / 6.21 % (make fd-seeds on ffaf814; every point and the seeds in the detector's dead-zone table) | din dinb cki ckib ckq ckqb rst up | 130 (2 resistors, 2 capacitors) |
+| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq; widest window 112.45 / 109.86 / 114.41 ps at 4 GHz against lone bits of 120.88 / 120.73 / 119.16 ps, dead zone 6.74 / 8.69 / 3.79 % (the lane bench in `.ci/run` on 48a6bbe; CEI, CEQ 0.85 fF) | din dinb cki ckib ckq ckqb rst up | 130 (2 capacitors) |
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
 | ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
@@ -219,67 +219,29 @@ the devices' operating point in a transient of the real sampler and gamma from `
 left out. The model draws its samplers' offsets from the specification's limit, 12 mV sigma, with
 a fixed seed: about twice what the sampler bench measures.
 
-Frequency detector, fd_faster's dead zone (make fd-seeds on ffaf814: skacq.fdseeds at each point,
-the cell flattened, with no offset (nominal) and with 10 fixed seeds of threshold offset by the
-sampler bench's law; each copy's windows by bisection to 0.2 ps of lone '010' and '101' bits under
-bench quadrature clocks at 4 GHz: a lone bit's first din edge at least the start after cki's
-(ckq's) rising mid-rail crossing and its second at most the end after it; the widest of the four
-windows against the narrowest lone bit as fd_faster takes it, din's rise to dinb's rise, from the
-front end's pulse run at the same point; the dead zone is that margin over 125 ps. The column with
-the wires doubled (cwire 0.3 fF) is `python3 -m skacq.fdseeds --corner ss --at cwire=3e-16 --seeds
-2` on ffaf814, the control and two seeds; transistors, schematic; ps unless marked):
+Frequency detector (skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on 4e9f95e, the
+pairings and the doubled wires as above; fd_faster's windows by bisection to 0.8 ps of lone '010'
+and '101' bits under bench quadrature clocks at 4 GHz: a lone bit's first din edge at least the
+start after cki's (ckq's) rising mid-rail crossing and its second at most the end after it, the
+two patterns within 0.9 ps of each other; fd_slower's enclosure by bisection to 0.6 ps: din rises
+at least its lead (fds_lead) before the clock's rising crossing and falls at least the lag after its falling
+one; fd_sw under bench flag pulses, its boundaries with 80 ps pulses, the merge ends to 4.4 ps,
+the shortest pulse to 1.1 ps; the narrowest lone bit from the front end's pulse run on 8117fb4;
+all in ps unless marked):
 
-| figure | tt | ss | ff | ss 100 C | ff 0 C | ss, wires 2x |
-|---|---|---|---|---|---|---|
-| fd_faster window (nominal) after cki rises | 18.6-129.6 | 22.1-131.1 | 16.8-128.2 | 23.6-129.0 | 15.6-129.2 | 24.9-127.4 |
-| fd_faster window (nominal) after ckq rises | 18.8-129.4 | 22.2-131.1 | 16.9-127.8 | 23.8-128.6 | 15.7-128.9 | 25.0-127.6 |
-| nominal widest window | 111.01 | 109.05 | 111.40 | 105.32 | 113.60 | 102.52 |
-| narrowest lone bit as fd_faster takes it | 120.88 | 120.73 | 119.16 | 120.22 | 119.58 | 120.69 |
-| nominal margin at lock | 9.87 | 11.68 | 7.76 | 14.91 | 5.97 | 18.17 |
-| nominal dead zone, % | 7.89 | 9.34 | 6.21 | 11.92 | 4.78 | 14.53 |
-| worst seed's widest window (seed) | 113.89 (4) | 112.90 (4) | 113.50 (4) | 108.78 (4) | 115.63 (5) | 105.50 (0) |
-| worst seed's margin at lock | 6.99 | 7.83 | 5.66 | 11.45 | 3.95 | 15.19 |
-| worst seed's dead zone, % | 5.59 | 6.26 | 4.53 | 9.16 | 3.16 | 12.15 |
-| largest dead zone over the seeds, % | 8.45 | 9.75 | 6.65 | 12.72 | 5.17 | 14.63 |
-| seeds' mean / sigma of the widest window | 111.91 / 1.21 | 110.42 / 1.47 | 111.97 / 0.94 | 106.43 / 1.44 | 114.26 / 0.88 | 103.95 / 2.19 |
-| seeds (and the control) | 10 | 10 | 10 | 10 | 10 | 2 |
-
-The worst seed keeps 3 sigma of the window's 1.8 ps rms jitter (5.4 ps) at tt, ss, ff and ss
-100 C, not at ff 0 C (3.95 ps, 2.2 sigma); the nominal dead zone is under the band plan's 10 % at
-tt, ss and ff and 11.92 % at ss 100 C. The same run on bd8fd87 (CEI, CEQ 0.85 fF on lvt gates)
-read worst-seed margins of 5.04 / 5.73 / 2.44 / 6.32 / 1.97 ps (in the order above) and nominal dead zones of 6.77 /
-8.70 / 4.10 / 9.31 / 3.72 % (doc/notes/fd-faster-seeds-corners.md, with every attempt between).
-make fd-seeds took 3,091 CPU s on ffaf814 (2,991 on bd8fd87), 31 minutes with two points at once.
-fd_faster's up pulses (design runs of the same cell's windows, nominal) last 109 ps or more at ff,
-102 at ss and 107 at ff 0 C, down to 81 ps at ss over seeds 4, 5, 0 and 2.
-On this cell the model bench at ss 100 C (`signoff sim signoff/skacq.toml model --corner ss --at
-temp=100 -j 1` on ffaf814, SKACQ_SPICE_JOBS=2, 671 CPU s, 608 of them its block measurements)
-locked from all 30 starting points, the worst in 3.959 us (warm_b1_c255_-300ppm), with no false
-lock, and estimated a jitter tolerance of 1.200 UIpp at 5 MHz (0.0100 UI rms of random jitter,
-1.379 mV rms of noise, a 1777 ppm proportional step); its block measurements read fd_faster's
-windows 23.92-128.87 ps (cki) and 23.89-128.87 ps (ckq) by bisection to 0.8 ps, widest 104.98 ps,
-against a lone bit of 120.22 ps: a dead zone of 12.20 %, and a shortest up of 103.70 ps. The
-model's figures elsewhere in this datasheet are of the cell before ffaf814.
-Two more model benches on the same cell (on a05b776, whose fd_faster is ffaf814's;
-SKACQ_SPICE_JOBS=1, side by side): at ss (`signoff sim signoff/skacq.toml model --corner ss -j 1`,
-its point at temp=0, which is ss's own; the run was stopped before its next two points) every
-one of 30 starts locked, the worst in 2.615 us, no false lock, 1.200 UIpp, widest window 109.41
-ps, dead zone 9.06 % (649 CPU s); at ff 0 C (`--corner ff --at temp=0`) 2.451 us, none unlocked,
-no false lock, 1.500 UIpp, widest window 113.47 ps, dead zone 4.89 % (706 CPU s); on 5e5a18b (the
-same cell) at tt (`--corner tt`, its tt point, stopped before tt at temp=0) 3.195 us, none
-unlocked, no false lock, 1.500 UIpp, 111.37 ps, 7.61 % (656 CPU s), and at ff (`--corner ff --at
-temp=100`, ff's own point) 3.139 us, none unlocked, no false lock, 1.500 UIpp, 111.23 ps, 6.34 %
-(666 CPU s).
-
-fd_slower and fd_sw (skacq.fdmeas.windows, `python3 -m skacq.fdmeas --corner C` on 4e9f95e, the
-pairings as above and the wires doubled; fd_slower's enclosure by bisection to 0.6 ps: din rises
-at least its lead (fds_lead) before the clock's rising crossing and falls at least the lag after
-its falling one; fd_sw under bench flag pulses, its boundaries with 80 ps pulses, the merge ends
-to 4.4 ps, the shortest pulse to 1.1 ps; neither cell's devices have changed since, only their
-comments, and neither contains fd_faster; ps):
+These are of fd_faster with CEI and CEQ at 1.0 fF (4e9f95e); at 0.85 fF, the present value, the
+windows, lone bits, margins and dead zones at tt, ss and ff are the block table's above, and every
+point of this table is in spice/fd_faster.sp's header (0.85 fF where run, 0.8 fF on c9c4507 where not).
 
 | figure | tt | ss | ff | ss 100 C | ff 0 C | tt, wires 2x | ss, wires 2x | ff, wires 2x |
 |---|---|---|---|---|---|---|---|---|
+| fd_faster window after cki rises | 21.1-134.4 | 26.0-137.4 | 17.7-132.9 | 26.7-136.7 | 17.0-132.9 | 23.2-132.0 | 29.5-134.3 | 19.1-130.5 |
+| fd_faster window after ckq rises | 21.1-133.6 | 26.0-136.6 | 17.7-132.1 | 26.7-136.6 | 17.0-132.1 | 23.2-131.3 | 29.5-133.5 | 19.8-129.8 |
+| widest window | 113.2 | 111.4 | 115.2 | 109.9 | 115.9 | 108.8 | 104.8 | 111.4 |
+| narrowest lone bit as fd_faster takes it | 121.3 | 119.4 | 121.1 | 119.4 | 121.6 | 121.3 | 119.3 | 121.1 |
+| margin at lock | 8.1 | 8.0 | 5.9 | 9.5 | 5.7 | 12.5 | 14.5 | 9.6 |
+| dead zone: no up while the data are faster than the clock by less than, % | 6.5 | 6.4 | 4.7 | 7.6 | 4.6 | 10.0 | 11.6 | 7.7 |
+| up pulse width | 106-163 | 99-165 | 101-162 | 104-167 | 109-162 | 93-164 over the three | | |
 | fd_slower lead, cki (ckq) | 5.1 (5.0) | 5.0 (4.9) | 5.8 (5.1) | 5.0 (5.6) | 5.2 (5.1) | 7.0 (6.9) | 7.5 (8.1) | 7.0 (6.9) |
 | fd_slower lag, cki (ckq) | 2.4 (5.0) | 3.7 (6.3) | 1.7 (4.3) | 4.4 (6.9) | 1.7 (3.7) | 4.3 (6.9) | 5.6 (8.2) | 3.6 (6.2) |
 | the shortest '1' that fd_slower flags | 132.5 | 133.8 | 132.5 | 134.4 | 131.9 | 136.3 | 138.1 | 135.7 |
@@ -290,27 +252,21 @@ comments, and neither contains fd_faster; ps):
 | merge end, up / dn | 57.8 / 57.7 | 70.9 / 70.9 | 49.0 / 48.9 | 75.3 / 75.2 | 44.6 / 44.6 | 66.5 / 62.1 | 84.0 / 84.0 | 53.4 / 53.3 |
 | shortest flag pulse that fd_sw reads | 22.0 | 25.2 | 19.8 | 30.7 | 18.7 | 24.2 | 30.7 | 20.9 |
 
-- The window starts 15.6 to 23.8 ps after the clock's rising edge (nominal, the table above: the
-  arming's release and a latch) and ends on ckib (ckqb) delayed through an inverter, an RC and an
-  inverter, so at a clock of period T it is T/2 less a fixed deficit: it widens as the clock
-  slows, which is how the detector measures frequency. The model takes it so. The RC's delay
-  grows from ff to ss by res_scale times cap_scale, as the start's gate delays do, which keeps the
-  window's width within 2.4 ps over tt, ss and ff.
-- The dead zone is set against real data: the nominal widest window is narrower than the
-  narrowest lone bit that the channel's data give at lock by 5.97 ps or more at every corner and
-  pairing (ff 0 C the least), and the worst of 10 seeds by 3.95 ps or more (ff 0 C; 5.66 ps or
-  more elsewhere), so no up comes at lock, and the detector hands over with the clock slow by more
-  than the dead zone (its up flags come seldom and in bursts near it; the logic's hand-over,
-  below). The dead zone at each point, nominal and over the seeds, and at ss with the wires
-  doubled, is the table above's; it stays under the 10 % that the band plan takes (below) at tt,
-  ss and ff, not at ss 100 C or with the wires doubled. With the wires doubled band 2's bottom
-  lies 26.5 / 28.5 / 20.2 % under 4 GHz.
+- The window starts 17 to 27 ps after the clock's rising edge (the arming's release and a latch)
+  and ends on the delayed ckib (ckqb) rise, so at a clock of period T it is T/2 less a fixed
+  deficit: it widens as the clock slows, which is how the detector measures frequency. The model
+  takes it so.
+- The dead zone is set against real data: the widest window is narrower than the narrowest lone
+  bit that the channel's data give at lock, by 5.7 ps or more at every corner and pairing, so no
+  up comes at lock, and the detector hands over with the clock slow by more than the dead zone
+  (its up flags come seldom and in bursts near it; the logic's hand-over, below). With the wires
+  doubled the dead zone grows to 10.0 / 11.6 / 7.7 %, against the 10 % that the band plan takes
+  (below); band 2's bottom then lies 26.5 / 28.5 / 20.2 % under 4 GHz.
 - dn comes at any rate, at lock too, from PRBS's '11' runs (fd_slower flags a whole clock pulse
   inside a '1'), until the first up sets SW: as in the paper's Fig. 5, dn means something only
   before the first up. fd_slower's shortest dn is 84 to 101 ps longer than the shortest pulse
-  that fd_sw reads; fd_faster's shortest up (81 ps at ss over seeds 4, 5, 0 and 2 in design runs
-  of ffaf814's cell; not run with the wires doubled) and fd_slower's shortest dn (94 ps at ss with
-  the wires doubled, 109 ps with single wires, 4e9f95e) are at least three times what fd_sw reads
+  that fd_sw reads; fd_faster's and fd_slower's shortest flags (93 ps up and 94 ps dn at ss with
+  the wires doubled, 99 and 109 ps with single wires) are at least three times what fd_sw reads
   there.
 - fd_sw reads each flag pulse in exactly one word: a request register toggled by the flag, an
   acknowledge register that takes it at each rising clk_word edge, and the word's flag, the
@@ -631,8 +587,7 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   that a start of the model took before its lock was 2 (doc/notes/logic-restarts.md).
 - A cycle between two bands: with a data rate above band b-1's top and within the detector's dead
   zone above band b's bottom (possible only where the two overlap by less than the dead zone; the
-  tables' smallest overlap is 14.7 %, wider than the detector's dead zone at every point of
-  its dead-zone table), band
+  tables' smallest overlap is 14.7 % against a dead zone of up to 12.6 % with doubled wires), band
   b-1's sweep topped, the frequency loop at band b's bottom saw no up but dn flags from the long
   runs, moved down to band b-1's top, and went round for ever. A warm start after a wrap is now
   from below: no move down, and its dn pushes at code 0 hand over to the sweep there. The logic
@@ -1230,8 +1185,8 @@ loads doubled; each from its own log):
 - sampler_offset 6.06 / 5.84 / 6.56 mV at tt / ss / ff (6.08 / 5.85 / 6.60 at 1x), 50 seeds;
 - the model: lock_time 2.779 / 5.626 / 2.671 us at tt / ss / ff, every start locked at every
   corner, no false lock, jitter tolerance 2.0 / 1.5 / 2.0 UIpp. At ss the worst start
-  (warm_b1_c0_-300ppm) misses the 4 us row, with 6 of 30 starts over 4 us: the detector's dead zone in that run (the cell of
-  6ead29d, CEI 1.0 fF: its blk_dead_zone_edge_pct) was 12.63 % (7.34 % at 1x), the hand-over lands 16 to 20 % slow, and the coarse sweep
+  (warm_b1_c0_-300ppm) misses the 4 us row, with 6 of 30 starts over 4 us: the detector's dead
+  zone there is 12.63 % (7.34 % at 1x), the hand-over lands 16 to 20 % slow, and the coarse sweep
   catches by chance on its way up (doc/notes/logic-fine-catch.md; signoff/pending:
   wires2x-ss-training). signoff sim exited 1 for that row and the stretch row alone. With the
   logic of ed7ea21 the model at ss with doubled wires met it: 3.972 us, every start locked, no
@@ -1299,16 +1254,13 @@ off-chip loop filter.
 - Frequency detector, faster half (section 2.1, Fig. 3): the paper's edge-clocked D-FFs with
   D = VDD are built as their function with static set/reset latches, because PRBS7's runs of up
   to 875 ps would have to be held on leaky dynamic nodes; '010' and '101' share the last stage;
-  the UP pulse is held until the next pulse of its clock (102 ps or more at ss, nominal, in design
-  runs of ffaf814's cell) so that a reader on a 2 ns word clock can catch it. The window is set
-  against the channel's data: narrower than the narrowest lone bit at lock at every corner and
-  pairing (105.3 to 113.6 ps at 4 GHz, nominal, and 108.8 to 115.6 ps for the worst of 10 seeds
-  of threshold mismatch, against 119.2 to 120.9 ps), so no up comes at lock; the price is a dead
-  zone (the detector's dead-zone table) that the logic's sweep acquires. To hold that over the
-  corners and the seeds at 0.7 V the window's end runs through an RC, whose delay spreads over the
-  corners as the start's gates do, and the latches are slvt (spice/fd_faster.sp). The paper's
-  window is the whole half period; at 8 Gb/s after 14 dB of channel a lone bit as this half takes
-  it is 4.1 to 5.8 ps narrower than a bit, and that window would flag at lock.
+  the UP pulse is held until the next pulse of its clock (106 to 163 ps at tt) so that a reader
+  on a 2 ns word clock can catch it. The window is set against the channel's data: narrower than
+  the narrowest lone bit at lock at every corner and pairing (109.9 to 115.9 ps at 4 GHz against
+  119.4 to 121.6 ps), so no up comes at lock; the price is a dead zone of 4.6 to 7.6 % (10.0 to
+  11.6 % at tt and ss with the wires doubled) that the logic's sweep acquires. The paper's window
+  is the whole half period; at 8 Gb/s after 14 dB of channel a lone bit as this half takes it is
+  3.4 to 5.6 ps narrower than a bit, and that window would flag at lock.
 - Frequency detector, slower half (Fig. 4): the same latch style, for the same reason (a '1' can
   last 7 bits). DN is cleared by the next pulse of the clock, not by the data's fall (the paper's
   DN would last 0 to 14 ps here); the start side of the enclosed pulse sees the clock through a
@@ -1545,9 +1497,9 @@ holds figures that miss their limits), but a user of the slice needs them:
   stands on the measured windows and din's lone bits, and is checked against the transistors by
   these counts only, in `make fd-rates` and `make model-plots`, not in CI
   (doc/notes/fd-rates-cost.md).
-- With the wires doubled the detector's dead zone at ss exceeds the 10 % that the band plan takes
-  (its dead-zone table, the one run of it on the present cell); band 2's bottom still lies 26.5 /
-  28.5 / 20.2 % under 4 GHz there.
+- With the wires doubled the detector's dead zone reaches 10.0 / 11.6 / 7.7 % at tt / ss / ff,
+  against the 10 % that the band plan takes; band 2's bottom still lies 26.5 / 28.5 / 20.2 % under
+  4 GHz there.
 - The ring at ss 100 C now reaches 1.5661 GHz (ring_low_third_band_hot, 38889bf; 1.5835 on c4c683a); with the passives
   at 0.85 as well, a point that no row names, band 2's bottom is 3.330 GHz (the ring bench's run at
   ss 100 C with its rows' points, c4c683a; 3.436 GHz on 243f74c), under the 3.45 GHz of the band

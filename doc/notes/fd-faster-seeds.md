@@ -45,7 +45,3 @@ c9c4507 (0.8 fF); between them the window searches of the control and seeds 4 an
   larger devices on the window's ends. The front end, din_buf and the clock
   buffers carry no mismatch here, and the lone bits are the pulse run's (at lock the samplers'
   kickback moves them by up to 0.5 ps).
-
-Later: at 0.85 fF seed 4 kept 1.97 ps at ff 0 C; make fd-seeds at every corner and pairing, and the
-cell with an RC end and slvt latches that keeps 5.4 ps at four of the five points, are in
-doc/notes/fd-faster-seeds-corners.md.
