@@ -252,16 +252,41 @@ point of this table is in spice/fd_faster.sp's header (0.85 fF where run, 0.8 fF
 | merge end, up / dn | 57.8 / 57.7 | 70.9 / 70.9 | 49.0 / 48.9 | 75.3 / 75.2 | 44.6 / 44.6 | 66.5 / 62.1 | 84.0 / 84.0 | 53.4 / 53.3 |
 | shortest flag pulse that fd_sw reads | 22.0 | 25.2 | 19.8 | 30.7 | 18.7 | 24.2 | 30.7 | 20.9 |
 
+The present cell (CEI and CEQ at 0.85 fF) over 10 seeds of threshold mismatch at every corner and
+pairing (`make fd-seeds` with its five points on bd8fd87, the cell of this datasheet's final
+sign-off run, 2,991 CPU s; skacq.fdseeds: the cell flattened, delvtrand = z 25 mV / sqrt(fins) on
+every device, z from numpy's default_rng([20261218, k]); windows by bisection to 0.2 ps; the
+narrowest lone bit from the front end's pulse run without mismatch; transistors, schematic):
+
+| figure, ps unless marked | tt | ss | ff | ss 100 C | ff 0 C |
+|---|---|---|---|---|---|
+| widest window, no mismatch | 112.42 | 109.85 | 114.03 | 108.59 | 114.93 |
+| narrowest lone bit as fd_faster takes it | 120.88 | 120.73 | 119.16 | 120.22 | 119.58 |
+| margin at lock, no mismatch | 8.46 | 10.88 | 5.13 | 11.63 | 4.65 |
+| dead zone, no mismatch, % | 6.77 | 8.70 | 4.10 | 9.31 | 3.72 |
+| widest window over the seeds (seed) | 115.84 (5) | 115.00 (5) | 116.71 (4) | 113.90 (5) | 117.61 (4) |
+| the worst seed's margin (3 sigma of the 1.8 ps rms window jitter: 5.4 ps) | 5.04 | 5.73 | 2.44 | 6.32 | 1.97 |
+| the seeds' windows, standard deviation | 1.38 | 1.91 | 1.03 | 2.13 | 1.02 |
+
+The worst seed keeps 3 sigma of the window's jitter at ss and ss 100 C only; at ff 0 C seed 4's
+window comes within 1.97 ps (1.1 sigma) of the narrowest lone bit (signoff/pending: fd-faster-seeds,
+with the attempts; a resize that met it at four points of five widened the dead zone at tt and was
+taken back). With every wire load doubled the present cell's dead zone has no finished run: `python3 -m
+skacq.fdseeds --corner ss --at cwire=3e-16 --seeds 2` on ad886db was started beside the sign-off run
+at the lowest priority and had not finished when this was written (its nominal widest window 103.42
+ps, against about 120 ps of lone bit: near 14 %); the 1.0 fF table above reads 11.6 % there (4e9f95e).
+
 - The window starts 17 to 27 ps after the clock's rising edge (the arming's release and a latch)
   and ends on the delayed ckib (ckqb) rise, so at a clock of period T it is T/2 less a fixed
   deficit: it widens as the clock slows, which is how the detector measures frequency. The model
   takes it so.
 - The dead zone is set against real data: the widest window is narrower than the narrowest lone
-  bit that the channel's data give at lock, by 5.7 ps or more at every corner and pairing, so no
+  bit that the channel's data give at lock, by 4.65 ps or more at every corner and pairing with no
+  mismatch (the present cell's table above; 1.97 ps for the worst of 10 seeds at ff 0 C), so no
   up comes at lock, and the detector hands over with the clock slow by more than the dead zone
   (its up flags come seldom and in bursts near it; the logic's hand-over, below). With the wires
-  doubled the dead zone grows to 10.0 / 11.6 / 7.7 %, against the 10 % that the band plan takes
-  (below); band 2's bottom then lies 26.5 / 28.5 / 20.2 % under 4 GHz.
+  doubled the dead zone at ss is near 14 % (the table's note; no finished run on this cell), against the 10 % that the band plan
+  takes (below); band 2's bottom lay 26.5 / 28.5 / 20.2 % under 4 GHz there on 6ead29d.
 - dn comes at any rate, at lock too, from PRBS's '11' runs (fd_slower flags a whole clock pulse
   inside a '1'), until the first up sets SW: as in the paper's Fig. 5, dn means something only
   before the first up. fd_slower's shortest dn is 84 to 101 ps longer than the shortest pulse
@@ -587,7 +612,8 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   that a start of the model took before its lock was 2 (doc/notes/logic-restarts.md).
 - A cycle between two bands: with a data rate above band b-1's top and within the detector's dead
   zone above band b's bottom (possible only where the two overlap by less than the dead zone; the
-  tables' smallest overlap is 14.7 % against a dead zone of up to 12.6 % with doubled wires), band
+  tables' smallest overlap is 14.7 % against a dead zone near 14 % at ss with doubled wires, the
+  detector's table), band
   b-1's sweep topped, the frequency loop at band b's bottom saw no up but dn flags from the long
   runs, moved down to band b-1's top, and went round for ever. A warm start after a wrap is now
   from below: no move down, and its dn pushes at code 0 hand over to the sweep there. The logic
@@ -1257,8 +1283,8 @@ off-chip loop filter.
   the UP pulse is held until the next pulse of its clock (106 to 163 ps at tt) so that a reader
   on a 2 ns word clock can catch it. The window is set against the channel's data: narrower than
   the narrowest lone bit at lock at every corner and pairing (109.9 to 115.9 ps at 4 GHz against
-  119.4 to 121.6 ps), so no up comes at lock; the price is a dead zone of 4.6 to 7.6 % (10.0 to
-  11.6 % at tt and ss with the wires doubled) that the logic's sweep acquires. The paper's window
+  119.4 to 121.6 ps), so no up comes at lock; the price is a dead zone of 4.6 to 7.6 % (near 14 % at ss
+  with the wires doubled, no finished run on this cell) that the logic's sweep acquires. The paper's window
   is the whole half period; at 8 Gb/s after 14 dB of channel a lone bit as this half takes it is
   3.4 to 5.6 ps narrower than a bit, and that window would flag at lock.
 - Frequency detector, slower half (Fig. 4): the same latch style, for the same reason (a '1' can
@@ -1341,7 +1367,7 @@ doc/notes/clock-supply.md). Through bias_gen's DAC reference (ib_dac, +0.076 % f
 about a fifth of it at band 2, the rest from idac's array and the ring with vbp tracking.
 
 On the DAC at a third of its current (`make supply CORNER=tt ARGS="--points 0:128,1:128,2:128,2:111"`
-on ec01631, the cells of this datasheet's final sign-off run; 4.0 GHz now falls near band 2 code
+on ec01631, the final sign-off run's cells but for fd_faster, which this deck does not hold; 4.0 GHz now falls near band 2 code
 111 at tt; transistors, schematic), the figures above hold within the bench's resolution:
 
 | band, code | f, GHz | all supplies, ppm/mV | through ib_dac | idac, ring and clk_buf together | one LSB, ppm | mV of supply for one LSB |
@@ -1388,7 +1414,8 @@ value. The slow corner is the worst: 2.30 % and 4.63 mV from 0 to 255, back with
 ns, and 1.22 % from 128 to 127, the design review's figures (2.3 %, 4.6 mV, 1.9 ns; 1.2 %). What a kick of 0.4 to 1.2 % a word in the CTLE's tails does to the
 eye was not run: the lane runs static codes.
 
-On the DAC at a third of its current (`make kick CORNER=C` on ec01631 at tt, ss and ff, 309 CPU s at
+On the DAC at a third of its current (`make kick CORNER=C` on ec01631 at tt, ss and ff, the final cells but for fd_faster, which the deck
+does not hold; 309 CPU s at
 tt; transistors, schematic) the kick is a fifth to a tenth of the above: bias_gen's DAC reference
 is 19.5 in place of 25 times the reference, and idac's gate line and switches carry a quarter of
 their earlier current and charge:
@@ -1464,8 +1491,11 @@ at ss; transistors, schematic; 313 CPU s at tt):
 
 The DAC now draws under half of the slice's current (1.31 mA at tt against 4.02 before), and the
 slice 2.75 mA against 5.44: 0.240 pJ/bit at 8 Gb/s at tt by this operating point (the lane bench's
-own energy row, over its compared words, is in the results table). fd_faster draws 0.0195 mA in
-place of 0.0132 (its slvt latches). The run at ff (band 2 code 75) failed: the bench found only 2
+own energy, over its compared words, in `.ci/run` on a clean clone of e1e68fa: 0.240 / 0.213 / 0.284
+pJ/bit at tt / ss / ff, 0 errors in 288 bits at each, against 0.475 / 0.431 / 0.545 on fbbbcf9; the
+specification's 1.5 pJ/bit met, and its stretch of 0.25 pJ/bit at tt met). ec01631 carried a resized fd_faster (slvt latches) that was
+taken back after it: it draws 0.0195 mA there against 0.0132 mA for the present cell (the table
+above, d3ee450), so the present slice draws about 6 uA less than this table's total. The run at ff (band 2 code 75) failed: the bench found only 2
 rising clk_word edges after 6 ns, fewer than the two whole words it averages over, and printed
 nan (exit 1); not retried, so ff stands at the earlier DAC's figures above.
 
@@ -1497,7 +1527,7 @@ holds figures that miss their limits), but a user of the slice needs them:
   stands on the measured windows and din's lone bits, and is checked against the transistors by
   these counts only, in `make fd-rates` and `make model-plots`, not in CI
   (doc/notes/fd-rates-cost.md).
-- With the wires doubled the detector's dead zone reaches 10.0 / 11.6 / 7.7 % at tt / ss / ff,
+- With the wires doubled the detector's dead zone at ss reaches near 14 % (the detector's table; no finished run on this cell),
   against the 10 % that the band plan takes; band 2's bottom still lies 26.5 / 28.5 / 20.2 % under
   4 GHz there.
 - The ring at ss 100 C now reaches 1.5661 GHz (ring_low_third_band_hot, 38889bf; 1.5835 on c4c683a); with the passives
