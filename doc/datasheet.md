@@ -1557,7 +1557,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 12:53 UTC, on commit `fbbbcf9106c6`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 18:57 UTC, on commit `e1e68fafb29d`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -1565,15 +1565,15 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 12:53 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 311.1 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.884 | UI | ss | transistors | met on the schematic |
-| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 177.9 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
-| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.884 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| latency | pad-to-word latency, transistors | at most 48 | 32.08 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.475 | pJ/bit | tt | transistors | met on the schematic |
-| energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.475 | pJ/bit | tt | transistors | missed on the schematic (stretch) |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 2.15 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 4.24 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 316.9 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.872 | UI | ss | transistors | met on the schematic |
+| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 179.1 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.872 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| latency | pad-to-word latency, transistors | at most 48 | 32.13 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.24 | pJ/bit | tt | transistors | met on the schematic |
+| energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.24 | pJ/bit | tt | transistors | met on the schematic (stretch) |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.64 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 5.65 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
 | prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | - |  | - | lane4g | not measured (pending) |
 | prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | - | bits | - | lane4g | not measured (pending) |
 | eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | - | mVppd | - | lane4g | not measured (pending) |
@@ -1582,45 +1582,45 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 12:53 U
 | energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | - | pJ/bit | - | lane4g | not measured (pending) |
 | agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | - | % | - | model against transistors | not measured (pending) |
 | agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | - | % | - | model against transistors | not measured (pending) |
-| ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.4541 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.7986 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 27.21 | % | ff; tt, ss, ff | transistors | met on the schematic |
-| ring_low_third_band | ring with its current DAC: lowest frequency of its bands, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.4541 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
-| ring_low_third_band_hot | lowest frequency of the bands at ss and 100 C, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.6591 | GHz | ss temp=100 | transistors | met on the schematic |
-| ring_low_spread | lowest frequency with the passives against the process (ss, res_scale and cap_scale 0.85), transistors | at most 3.5 | 1.3588 | GHz | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
-| ring_overlap_spread_ss | smallest band overlap with the passives against the process (ss, 0.85), transistors | at least 10 | 33.158 | % | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
-| ring_high_spread | highest frequency with the passives against the process (ff, res_scale and cap_scale 1.15), transistors | at least 4.5 | 5.2616 | GHz | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
-| ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 24.55 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
-| ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.6036 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
-| ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 27.615 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6227 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.346 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8407 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 37.739 | % | ff; tt, ss, ff | transistors | met on the schematic |
+| ring_low_third_band | ring with its current DAC: lowest frequency of its bands, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.346 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
+| ring_low_third_band_hot | lowest frequency of the bands at ss and 100 C, reaching 4 Gb/s at half rate with 12.5 % to spare, transistors | at most 1.75 | 1.5661 | GHz | ss temp=100 | transistors | met on the schematic |
+| ring_low_spread | lowest frequency with the passives against the process (ss, res_scale and cap_scale 0.85), transistors | at most 3.5 | 1.2109 | GHz | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_overlap_spread_ss | smallest band overlap with the passives against the process (ss, 0.85), transistors | at least 10 | 43.19 | % | ss cap_scale=0.85 res_scale=0.85 | transistors | met on the schematic |
+| ring_high_spread | highest frequency with the passives against the process (ff, res_scale and cap_scale 1.15), transistors | at least 4.5 | 5.3628 | GHz | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 36.188 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
+| ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.6439 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 38.9 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6251 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
-| idac_dnl_min | ring DAC: smallest step from one code to the next less one mean step, over every code and seed (so every step is at least half an LSB), transistors | at least -0.5 | -0.2376 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
-| idac_dnl_max | ring DAC: largest step from one code to the next less one mean step, over every code and seed (no step above two LSB), transistors | at most 1.0 | 0.1847 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
+| idac_dnl_min | ring DAC: smallest step from one code to the next less one mean step, over every code and seed (so every step is at least half an LSB), transistors | at least -0.5 | -0.2255 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
+| idac_dnl_max | ring DAC: largest step from one code to the next less one mean step, over every code and seed (no step above two LSB), transistors | at most 1.0 | 0.1894 | LSB | ss; tt, ss, ff | mismatch | met on the schematic |
 | idac_seeds | seeds behind idac_dnl_min and idac_dnl_max | at least 50 | 50 |  | tt; tt, ss, ff | mismatch | met on the schematic |
-| ring_high_seeds | ring with its DAC: highest frequency of its bands, the lowest over seeded mismatch, transistors | at least 4.5 | 4.6127 | GHz | ss | mismatch | met on the schematic |
-| ring_low_third_band_seeds | ring with its DAC: lowest frequency of its bands, the highest over seeded mismatch, transistors | at most 1.75 | 1.5941 | GHz | ss | mismatch | met on the schematic |
-| ring_overlap_seeds | smallest overlap of two neighbouring bands over seeded mismatch, transistors | at least 10 | 20.464 | % | ff | mismatch | met on the schematic |
+| ring_high_seeds | ring with its DAC: highest frequency of its bands, the lowest over seeded mismatch, transistors | at least 4.5 | 4.5168 | GHz | ss | mismatch | met on the schematic |
+| ring_low_third_band_seeds | ring with its DAC: lowest frequency of its bands, the highest over seeded mismatch, transistors | at most 1.75 | 1.4615 | GHz | ss | mismatch | met on the schematic |
+| ring_overlap_seeds | smallest overlap of two neighbouring bands over seeded mismatch, transistors | at least 10 | 31.593 | % | ff | mismatch | met on the schematic |
 | ring_seeds | seeds behind the ring's seeded rows | at least 10 | 10 |  | ss; ss, ff | mismatch | met on the schematic |
-| ring_low_third_band_seeds_hot | ring with its DAC: lowest frequency of its bands at ss and 100 C, the highest over seeded mismatch, transistors | at most 1.75 | 1.7682 | GHz | ss temp=100 | mismatch | missed on the schematic (pending) |
-| bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | - | % | - | mismatch | not measured (pending) |
-| bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | - | % | - | mismatch | not measured (pending) |
+| ring_low_third_band_seeds_hot | ring with its DAC: lowest frequency of its bands at ss and 100 C, the highest over seeded mismatch, transistors | at most 1.75 | 1.6657 | GHz | ss temp=100 | mismatch | met on the schematic |
+| bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.2757 | % | tt; tt, ss, ff | mismatch | met on the schematic |
+| bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.4329 | % | ff; tt, ss, ff | mismatch | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.183 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.183 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.062 | us | ss; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.062 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 30 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
-| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 1.988 | us | ff temp=0 | model | met on the schematic |
+| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 1.841 | us | ff temp=0 | model | met on the schematic |
 | unlocked_starts_ff_cold | starting points with no lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
 | false_locks_ff_cold | starting points that end in a false or harmonic lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
-| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 3.803 | us | ss temp=100 | model | met on the schematic |
+| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 3.615 | us | ss temp=100 | model | met on the schematic |
 | unlocked_starts_ss_hot | starting points with no lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
 | false_locks_ss_hot | starting points that end in a false or harmonic lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
-| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.2 | UIpp | ss; tt, ss, ff | model | met on the schematic |
+| jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.323 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2115 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.32 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2338 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | cr_rates | data rates of the continuous-rate run, 4.0 to 8.0 Gb/s in steps of 0.5 Gb/s or finer (model) | at least 9 | - |  | - | model | not measured (pending) |
 | cr_rate_min | lowest data rate of the continuous-rate run (model) | at most 4.0 | - | Gb/s | - | model | not measured (pending) |
 | cr_rate_max | highest data rate of the continuous-rate run (model) | at least 8.0 | - | Gb/s | - | model | not measured (pending) |
