@@ -28,7 +28,6 @@ from __future__ import annotations
 import argparse
 import math
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -52,9 +51,11 @@ GROUPS = {
 The DAC's reference current is idac's (bias_gen sinks it from idac's supply: bias_gen.sp)."""
 LANE_POINT = {"tt": (2, 104), "ss": (2, 125), "ff": (2, 66)}
 """(band, code) at each corner: the lane's, from the datasheet's lane table (the signoff run on f2e9e48)."""
-T_STOP_S = 11.5e-9
-"""Length of the run (s): two whole words after T_FROM_S (at 10 ns, one: 7.08 to 9.08 ns at tt on 9963670,
-5.43342 mA in all)."""
+T_STOP_S = 12.5e-9
+"""Length of the run (s): two whole words after the first rising clk_word edge after T_FROM_S at any
+phase of the word clock (T_FROM_S + 3 words of 2 ns, and 0.5 ns to spare). At 10 ns one word (7.08 to
+9.08 ns at tt on 9963670, 5.43342 mA in all); at 11.5 ns the run at ff, band 2 code 75 on ec01631
+found its first edge too late for two (a failure, recorded in the datasheet)."""
 MIN_WORDS = 2
 """The run fails with fewer whole words of clk_word than this to average over."""
 T_FROM_S = 6e-9
@@ -249,8 +250,7 @@ def main(argv=None) -> int:
         print(f"# no split: {err}", file=sys.stderr, flush=True)
         lines = [f"cur_{g}_ma = nan" for g in (*GROUPS, "reference", "total")]
         lines += ["cur_split_error_pct = nan", "cur_energy_8g_pj = nan", "cur_energy_4g_pj = nan"]
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines.append(f"# {r.ru_utime + r.ru_stime:.0f} CPU s of simulation at {a.corner}")
+    lines.append(spice.cpu_line(a.corner))
     print("\n".join(lines), flush=True)
     return 0 if ok else 1
 

@@ -29,7 +29,6 @@ doc/notes/ci-time.md).
 from __future__ import annotations
 
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -64,8 +63,7 @@ def say(text: str) -> None:
 
 
 def _child_cpu() -> float:
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+    return spice.child_cpu_s()
 
 
 def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, table: dict,

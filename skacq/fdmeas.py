@@ -33,7 +33,6 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -72,8 +71,7 @@ class FdMeasError(RuntimeError):
 
 def _cpu() -> float:
     """CPU seconds (user + system) of the simulations this process has waited for."""
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+    return spice.child_cpu_s()
 
 
 # --------------------------------------------------------------------------------------------

@@ -6,7 +6,7 @@ STEPS and once with the code moving every word (DITHER), and prints
     kick_<a>_<b>_ib_pct       the peak deviation of ib_ctle after the step from code a to b (%,
                               signed: + when it rose), against its settled value after the step
     kick_<a>_<b>_iref_mv      the peak deviation of v(iref) after the step (mV, signed), likewise
-    kick_<a>_<b>_recover_ns   the time from the step's start to the last instant at which ib_ctle
+    kick_<a>_<b>_recover_ns   the time from the step's start to the last sample at which ib_ctle
                               lies more than RECOVER_TOL (0.2 %) off that settled value (ns)
     kick_<a>_<b>_shift_pct    the settled ib_ctle after the step against before it (%): the static
                               move, which the recovery is not measured against
@@ -37,7 +37,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -155,7 +154,7 @@ def kick_figures(t, x, t_step: float, base_s: float = BASE_S, settled_s: float =
       peak       the signed deviation x - after of largest magnitude from t_step on (x's unit)
       peak_rel   peak / after
       t_peak     its time after t_step (s)
-      recover_s  the time after t_step of the last sample with |x / after - 1| > tol, 0 if none
+      recover_s  the time after t_step of the last sample with |x / after - 1| > tol, 0 if none, NaN if that sample lies in the settled window (no recovery seen)
       shift_rel  after / before - 1
       ripple_rel the largest |x / before - 1| over the base window
     ValueError on a malformed waveform, a step outside it, or windows that overlap the step."""
@@ -174,6 +173,8 @@ def kick_figures(t, x, t_step: float, base_s: float = BASE_S, settled_s: float =
            "t_peak": float(t[post][k] - t_step), "shift_rel": after / before - 1}
     off = np.nonzero(np.abs(x[post] / after - 1) > tol)[0]
     out["recover_s"] = float(t[post][off[-1]] - t_step) if off.size else 0.0
+    if off.size and t[post][off[-1]] >= t[-1] - settled_s:
+        out["recover_s"] = float("nan")   # still off inside the settled window: no recovery measured
     base = (t >= t_step - base_s) & (t < t_step)
     out["ripple_rel"] = float(np.max(np.abs(x[base] / before - 1))) if base.any() else float("nan")
     return out
@@ -256,8 +257,7 @@ def main(argv=None) -> int:
         print(f"unknown corner {a.corner!r}", file=sys.stderr)
         return 2
     lines, ok = bench(a.corner, a.folder or ROOT / "build" / "kick" / a.corner)
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines.append(f"# {r.ru_utime + r.ru_stime:.0f} CPU s of simulation at {a.corner}")
+    lines.append(spice.cpu_line(a.corner))
     print("\n".join(lines), flush=True)
     return 0 if ok else 1
 

@@ -90,7 +90,6 @@ from __future__ import annotations
 import argparse
 import os
 import re
-import resource
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -160,8 +159,7 @@ def stage(what: str) -> None:
 
 def _child_cpu() -> float:
     """CPU seconds (user + system) of the simulations this process has run and waited for."""
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
+    return spice.child_cpu_s()
 
 
 def _bus(name: str, n: int = 16) -> str:

@@ -405,7 +405,7 @@ def deck_head(name: str, what: str, corner: str | None, copies: list[SeedCopy], 
               options: str) -> list[str]:
     """The first lines of a DAC deck (dac_deck, dac_sweep_deck): its title, the corner's header, the
     cells, each seed's copies, the deck's options and the supply. MismatchError (naming the deck)
-    on no seed, a count of codes outside 2 .. CODES, or a tail voltage that is not positive."""
+    on no seed, a count of codes outside 1 .. CODES, or a tail voltage that is not positive."""
     if not copies or codes < 1 or codes > CODES:
         raise MismatchError(f"{name}: {len(copies)} seeds, {codes} codes")
     if not (math.isfinite(tail_v) and tail_v > 0):
@@ -422,6 +422,9 @@ def seed_lines(copies: list[SeedCopy], bodies: dict[str, list[str]], tail_v: flo
     since both cells name theirs NB) through the ammeters Vmc_s<k> and Vml_s<k>
     (0 V: their currents are the bias rows' figures), its idac on the shared code lines, and its
     four ring-stage tails with drains held at tail_v by Vt_s<k>."""
+    missing = [cell for cell in LOADS.values() if cell not in bodies]
+    if missing:
+        raise SeedError(f"the DAC decks need the input diodes of {', '.join(missing)}: no such cell read")
     lines = []
     code_pins = " ".join(f"code{i}" for i in range(BITS))
     for c in copies:
@@ -736,11 +739,12 @@ def run_dac(corner: str | None, copies: list[SeedCopy], bodies: dict[str, list[s
             return op(j, f)
         try:
             spice.run(dac_sweep_deck(corner, groups[j], bodies, tail_v=tail_v), f, "dac")
-            return tables(j, f, read_dac_table(f / "dac.txt", [c.k for c in groups[j]])[0])
+            t = read_dac_table(f / "dac.txt", [c.k for c in groups[j]])[0]
         except (spice.SpiceError, MismatchError) as e:
             stage(f"DAC seeds {', '.join(str(c.k) for c in groups[j])}: the dc sweep failed ({e}); "
                   f"one op a code in its place ({f / 'op'})")
             return op(j, f / "op")
+        return tables(j, f, t)   # a garbled bias column of a good sweep is an error, not a reason to rerun
     out, bias = {}, {}
     with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(groups)))) as ex:
         for t, b in ex.map(one, range(len(groups))):

@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import threading
@@ -93,29 +94,40 @@ def netlist_lines(cells=LEAF_CELLS) -> str:
     return "\n".join(out) + "\n"
 
 
-def cell_text(cell: str) -> str:
-    """The text of one leaf cell's subcircuit (.subckt to .ends): from $SIGNOFF_NETLIST under
-    signoff, else from spice/CELL.sp. SpiceError when the file or the subcircuit is missing."""
-    path = Path(os.environ["SIGNOFF_NETLIST"]) if os.environ.get("SIGNOFF_NETLIST") else ROOT / "spice" / f"{cell}.sp"
-    if not path.exists():
-        raise SpiceError(f"cell file missing: {path}")
-    m = re.search(rf"^\.subckt\s+{re.escape(cell)}\b.*?^\.ends\b", path.read_text(), re.M | re.S | re.I)
-    if not m:
-        raise SpiceError(f"no subcircuit {cell} in {path}")
-    return m.group(0)
+def child_cpu_s() -> float:
+    """CPU seconds (user + system) of this process's finished children: the simulators it ran."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def cpu_line(corner: str) -> str:
+    """The comment line a bench prints last: its simulators' CPU seconds at the corner."""
+    return f"# {child_cpu_s():.0f} CPU s of simulation at {corner}"
 
 
 def idac_reference_diode(pin: str, tag: str = "dac") -> list[str]:
     """idac's reference diode and its resistor (NPR over RR) as the cell draws them, on `pin`: the
     load that sinks bias_gen's ib_dac in the decks that leave the DAC out (its operating point is
     the cell's own, whatever its size; read from the cell each run so that it follows the cell).
-    Nodes: the diode's source becomes s<tag>; vdd stays. SpiceError when either line is missing
-    or not of the form NPR <d> <g> <s> vdd ... / RR vdd <s> <value>."""
-    lines = {ln.split()[0].upper(): ln.split("$")[0].split() for ln in cell_text("idac").splitlines()
-             if ln.split() and ln.split()[0].upper() in ("NPR", "RR")}
-    npr, rr = lines.get("NPR"), lines.get("RR")
-    if not npr or not rr or len(npr) < 6 or len(rr) != 4 or npr[1] != npr[2] or npr[4] != "vdd" \
-            or rr[1] != "vdd" or rr[2] != npr[3]:
+    The cell is read as the mismatch benches read theirs (skacq.seeds.cell_text and subckt_lines:
+    $SIGNOFF_NETLIST under signoff, continuations joined, the subcircuit found exactly once).
+    Nodes: the diode's source becomes s<tag>; vdd stays. SpiceError when the cell is missing or
+    doubled, or NPR or RR is missing, doubled or not of the form NPR <d> <d> <s> vdd ... / RR vdd <s> R."""
+    from .seeds import SeedError, cell_text, subckt_lines   # seeds imports this module
+    try:
+        body = subckt_lines(cell_text("idac"), "idac")
+    except SeedError as err:
+        raise SpiceError(f"idac's reference diode: {err}") from err
+    found: dict[str, list[list[str]]] = {}
+    for ln in body:
+        w = ln.split()
+        if w and w[0].upper() in ("NPR", "RR"):
+            found.setdefault(w[0].upper(), []).append(w)
+    npr, rr = found.get("NPR", []), found.get("RR", [])
+    if len(npr) != 1 or len(rr) != 1:
+        raise SpiceError(f"idac's reference diode: {len(npr)} NPR and {len(rr)} RR lines in the cell")
+    npr, rr = npr[0], rr[0]
+    if len(npr) < 6 or len(rr) != 4 or npr[1] != npr[2] or npr[4] != "vdd" or rr[1] != "vdd" or rr[2] != npr[3]:
         raise SpiceError(f"idac's reference diode not found as NPR <d> <d> <s> vdd ... / RR vdd <s> R: {npr} {rr}")
     return [" ".join([f"NP{tag}", pin, pin, f"s{tag}", "vdd", *npr[5:]]),
             " ".join([f"R{tag}", "vdd", f"s{tag}", rr[3]])]

@@ -39,7 +39,6 @@ from __future__ import annotations
 
 import argparse
 import math
-import resource
 import sys
 from pathlib import Path
 
@@ -155,10 +154,12 @@ def ppm_per_mv(f_a: float, f_b: float, v_a: float, v_b: float, f_ref: float) -> 
     return (f_b - f_a) / f_ref / ((v_b - v_a) * 1e3) * 1e6
 
 
-def figures(f: dict, vdd: float, f_lsb: tuple[float, float] | None, step: float = STEP) -> dict[str, float]:
+def figures(f: dict, vdd: float, f_lsb: tuple[float, float] | None, step: float = STEP,
+            lsb_codes: int = 2 * LSB_SPAN) -> dict[str, float]:
     """The point's figures from its runs' frequencies f ({case: Hz} of CASES; a missing or
     non-finite one gives NaN to each figure that needs it) at corner supply vdd (V), and f_lsb (the
-    frequencies at code -/+ LSB_SPAN, Hz, or None): f_ghz, ppm_mv, ibdac_ppm_mv, rest_ppm_mv,
+    frequencies at code -/+ LSB_SPAN, Hz, or None; lsb_codes the codes between them, less than
+    2 LSB_SPAN where a code at an end of the DAC is clamped): f_ghz, ppm_mv, ibdac_ppm_mv, rest_ppm_mv,
     dac_ppm_mv, ring_ppm_mv, dac_ring_cross_ppm_mv, lsb_ppm, mv_per_lsb (the module's docstring)."""
     dv = vdd * step
     nan = float("nan")
@@ -185,7 +186,9 @@ def figures(f: dict, vdd: float, f_lsb: tuple[float, float] | None, step: float 
     if (x := get("nom", "all_hi")) is not None and math.isfinite(out["dac_ppm_mv"]) and math.isfinite(out["ring_ppm_mv"]):
         out["dac_ring_cross_ppm_mv"] = out["dac_ppm_mv"] + out["ring_ppm_mv"] - ppm(x[0], x[1], vdd, vdd + dv, x[0])
     if f_lsb is not None and (x := get("nom")) is not None and all(math.isfinite(v) and v > 0 for v in f_lsb):
-        out["lsb_ppm"] = (f_lsb[1] - f_lsb[0]) / (2 * LSB_SPAN) / x[0] * 1e6
+        if lsb_codes <= 0:
+            raise ValueError(f"figures: {lsb_codes} codes between the LSB runs")
+        out["lsb_ppm"] = (f_lsb[1] - f_lsb[0]) / lsb_codes / x[0] * 1e6
         if math.isfinite(out["ppm_mv"]) and out["ppm_mv"] != 0:
             out["mv_per_lsb"] = out["lsb_ppm"] / out["ppm_mv"]
     return out
@@ -211,15 +214,15 @@ def bench(corner: str, folder: Path, points=POINTS) -> tuple[list[str], bool]:
                 ok = False
                 print(f"# {tag} {case}: no clock measured: {err}", file=sys.stderr, flush=True)
         f_lsb = []
-        for c in (code - LSB_SPAN, code + LSB_SPAN):
-            c = min(max(c, 0), 2 ** ring.BITS - 1)
+        lsb_codes = [min(max(c, 0), 2 ** ring.BITS - 1) for c in (code - LSB_SPAN, code + LSB_SPAN)]
+        for c in lsb_codes:
             try:
                 f_lsb.append(run_point(band, c, supplies(vdd, {}), folder / tag / f"code{c}", corner)["f_hz"])
             except (spice.SpiceError, ValueError) as err:
                 ok = False
                 f_lsb.append(float("nan"))
                 print(f"# {tag} code {c}: no clock measured: {err}", file=sys.stderr, flush=True)
-        fig = figures(f, vdd, tuple(f_lsb))
+        fig = figures(f, vdd, tuple(f_lsb), lsb_codes=lsb_codes[1] - lsb_codes[0])
         for k, v in fig.items():
             lines.append(f"{tag}_{k} = {v:.6g}")
         if "nom" in ib and "ibdac_hi" in ib:
@@ -248,8 +251,7 @@ def main(argv=None) -> int:
             return 2
     folder = a.folder or ROOT / "build" / "supply" / a.corner
     lines, ok = bench(a.corner, folder, points)
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lines.append(f"# {r.ru_utime + r.ru_stime:.0f} CPU s of simulation at {a.corner}")
+    lines.append(spice.cpu_line(a.corner))
     print("\n".join(lines), flush=True)
     return 0 if ok else 1
 

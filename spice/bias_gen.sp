@@ -7,8 +7,9 @@
 * and of din_buf (the CTLE's and limiter's path, its paragraph below). NMD, 19.5 times NR (19968 fins over 6
 * kohm / 19.5), sinks the DAC's reference from idac's PMOS reference diode through ib_dac (the current
 * now flows into bias_gen) under its cascode NCD, whose gate gx is set by a replica stack (NRR at
-* NR's density over its own resistor, under NCDR at NCD's density, fed about 10 uA from vdd by RX)
-* so that NMD's drain kd sits near v(iref), NR's drain, where the pin leaves NCD the room: kd 0.314 /
+* NR's density over its own resistor, under NCDR at NCD's density, fed 9.2 uA at tt from vdd by RX)
+* so that NMD's drain kd sits near v(iref), NR's drain, where the pin leaves NCD the room (within
+* 0.02 V at tt and ss; 74 mV over it at ff, where RX's 14.7 uA runs NRR at 1.5 times NR's density): kd 0.314 /
 * 0.290 / 0.326 V against v(iref) 0.333 / 0.381 / 0.252 V at tt / ss / ff (idac_op's deck at code
 * 255 with the nodes printed, on 38889bf), RX carrying 9.2 / 6.3 / 14.7 uA (its resistor and gx
 * follow the corner); at ss the pin (0.334 V) holds kd under v(iref).
@@ -29,10 +30,12 @@
 * Sizes: NR, NM1 at 1024 fins and NMD at 19968 (19.5 x 20 uA = 0.39 mA, the current that idac's
 * reference diode is sized for: its gate line's time constant against idac's supply, spice/idac.sp),
 * each over 6 kohm / its ratio (0.12 V); NCD (nmos_slvt, 640 fins, 0.61 uA a fin, about NCDR's
-* density at 10 uA) leaves NMD its drain where the pin allows; NRR and NCDR at 10 uA, NR's and NCD's
+* density at 9.2 uA, 0.58 uA a fin) leaves NMD its drain where the pin allows; NRR and NCDR at RX's 9.2 uA at tt, near NR's and NCD's
 * densities; RX 22 kohm (9.2 uA at tt, gx at 0.50 V; 8.4 uA at 26 kohm before c4c683a).
 * Operating point (bench bias_gen_op: python3 -m skacq.bench benches/blocks/bias_gen_op.sp --corner C,
-* on bfb66d5; its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff; ib_ctle and
+* on 575201a, the present cell: ib_dac 388.5 / 385.2 / 396.4 uA, the pin 0.420 / 0.337 / 0.546 V,
+* v(iref) 0.330 / 0.378 / 0.248 V, compliance 383.3 / 381.7 / 388.5 uA at 0.25 V and 388.5 / 385.7 /
+* 396.0 uA at 0.45 V, bias_gen's supply 90.2 / 85.0 / 101.5 uA; the figures that follow, as first run: its reference 20 uA with 10 Mohm to ground; idac at code 0; tt / ss / ff; ib_ctle and
 * ib_lim are the CTLE's and limiter's paragraph's, below): ib_dac (on 38889bf, the DAC's reference at 19.5 x) 388.5 / 385.2 /
 * 396.4 uA sunk from idac, the pin at 0.420 / 0.337 / 0.546 V, v(iref) 0.330 / 0.378 / 0.248 V;
 * compliance, the pin forced: 383.3 / 381.7 / 388.5 uA at 0.25 V and 388.5 / 385.7 / 396.0 uA at
@@ -61,16 +64,18 @@
 * the margin to 3 % (a quarter of the fins would double it); pmos_lvt, since NPD's Vsg (its own
 * Vsd, 0.117 V at ff 100 C, 3.6 kT/q) sets pg, and NM1
 * needs pg over its source at ss (0.165 V of Vds there); an rvt diode would take about 0.1 V of it.
-* Operating point (bench bias_gen_op as above, on the cells of this change; tt / ss / ff): ib_ctle
+* Operating point (bench bias_gen_op as above, on 8ece636 with the DAC's reference then at 25 x; the
+* same ib_ctle, ib_lim, pg, Vsd and pin figures on 575201a to the digits given; tt / ss / ff): ib_ctle
 * 40.52 / 39.20 / 43.82 uA (undegenerated, bfb66d5: 39.99 / 37.64 / 43.97) and ib_lim 20.41 / 19.73
-* / 22.12 uA (20.43 / 19.28 / 22.48), within 2 % of 40 and 20 uA at tt and of the undegenerated
+* / 22.12 uA (20.43 / 19.28 / 22.48), within 1.3 and 2.1 % of 40 and 20 uA at tt and of the undegenerated
 * figures at ff, 4.1 and 2.3 % over them at ss (the undegenerated PMOS copies sat at a smaller Vsd
 * than their diode there); v(pg) 0.380 / 0.302 / 0.494 V; source-drain voltages NPD 0.180 / 0.204 /
 * 0.117 V, NPC 0.220 / 0.145 / 0.297 V, NPL 0.259 / 0.186 / 0.339 V; NM1's Vds 0.259 / 0.165 / 0.387
 * V; the pins 0.338 / 0.363 / 0.308 V (ib_ctle) and 0.298 / 0.321 / 0.265 V (ib_lim).
 * Matching (linear sensitivities, 5 mV on one device at a time, code 0; a scratch deck on a candidate
 * with NMD at 12.8 x NR, doc/notes/clock-idac-matching.md): the DAC's reference spreads by 0.48 % at ff
-* and 0.45 % at ss, NR's 0.46 % most of it (NMD 0.14 %, the replica under 0.07 %).
+* and 0.45 % at ss, NR's 0.46 % most of it (NMD 0.14 %, the replica under 0.07 %). Not rerun at 19.5 x: NR's share,
+* most of it, does not depend on NMD's ratio, and NMD's own share falls little (0.18 mV of sigma).
 * Start-up: the reference line iref carries about 0.75 pF of gates (NR, NM1, NMD: 22016 fins), which
 * only NR restores, at about 0.13 mS with its 6 kohm: a time constant of about 6 ns (0.9 pF and 7 ns
 * with NMD at 25600 fins, when the kick below was seen). A transient
@@ -92,10 +97,10 @@ NPL ib_lim pg spl vdd pmos_lvt nfin=256 l=20n asej={256*a_fin} adej={256*a_fin} 
 RPL vdd spl {7000*res_scale}   $ NPD's drop
 NMD kd iref sd vss nmos_rvt nfin=19968 l=20n asej={19968*a_fin} adej={19968*a_fin} psej={19968*p_fin} pdej={19968*p_fin}   $ 19.5 x NR: the DAC's reference (about 390 uA), sunk from idac's diode
 RD sd vss {307.7*res_scale}   $ 6000 / 19.5: NR's drop
-NCD ib_dac gx kd vss nmos_slvt nfin=640 l=20n asej={640*a_fin} adej={640*a_fin} psej={640*p_fin} pdej={640*p_fin}   $ its cascode, at NCDR's density (0.63 uA a fin): holds kd near v(iref) where the pin leaves room
-RX vdd gx {22000*res_scale}   $ the replica's 10 uA from vdd (at tt): a resistor, with no threshold to mismatch
+NCD ib_dac gx kd vss nmos_slvt nfin=640 l=20n asej={640*a_fin} adej={640*a_fin} psej={640*p_fin} pdej={640*p_fin}   $ its cascode, near NCDR's density (0.61 against 0.58 uA a fin at tt): holds kd near v(iref) where the pin leaves room
+RX vdd gx {22000*res_scale}   $ the replica's 9.2 uA from vdd at tt: a resistor, with no threshold to mismatch
 NCDR gx gx r1 vss nmos_slvt nfin=16 l=20n asej={16*a_fin} adej={16*a_fin} psej={16*p_fin} pdej={16*p_fin}   $ NCD's replica at its density: gx = r1 + Vgs(NCD)
-NRR r1 r1 sx vss nmos_rvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ NR's replica at its density (10 uA): r1 = v(iref)
+NRR r1 r1 sx vss nmos_rvt nfin=512 l=20n asej={512*a_fin} adej={512*a_fin} psej={512*p_fin} pdej={512*p_fin}   $ NR's replica near its density (9.2 uA at tt): r1 near v(iref)
 RRR sx vss {12000*res_scale}
 Cw_sr sr vss {cwire*cap_scale}                 $ wire load, every local net
 Cw_pg pg vss {cwire*cap_scale}

@@ -77,15 +77,18 @@
 *   data, which changes no width.
 *   Over 10 seeds of threshold mismatch (skacq.fdseeds: the cell flattened, delvtrand = z
 *   sigma_vt_fin / sqrt(fins) on every device by the sampler bench's law and draws; each copy's
-*   widest window by the same searches to 0.2 ps; make fd-seeds on c9c4507):
+*   widest window by the same searches to 0.2 ps; make fd-seeds on c9c4507, with CEI and CEQ at 0.8 fF):
 *                   seed 0     1     2     3     4     5     6     7     8     9 | none | lone bit
 *   ff      widest  115.5 114.3 115.1 114.3 116.5 116.2 115.2 114.3 113.5 113.6 | 113.8 | 119.13
 *           margin    3.6   4.9   4.0   4.8   2.6   2.9   4.0   4.8   5.7   5.5 |   5.3 |
 *   ff 0 C  widest  116.2 115.0 116.2 115.0 117.2 117.0 116.3 115.0 114.6 114.6 | 114.7 | 119.54
 *           margin    3.3   4.6   3.4   4.5   2.3   2.6   3.3   4.5   5.0   5.0 |   4.8 |
 *   (ps). The seeds' widest windows spread by 1.03 / 0.98 ps (standard deviation) at ff / ff 0 C;
-*   the worst, seed 4, leaves 2.61 / 2.32 ps (dead zone 2.09 / 1.85 %), more than the window's
-*   1.8 ps rms jitter. With 1.0 fF seed 4 left 1.63 / 1.34 ps (make fd-seeds on d0b6b70).
+*   the worst, seed 4, leaves 2.61 / 2.32 ps at 0.8 fF (dead zone 2.09 / 1.85 %), more than the
+*   window's 1.8 ps rms jitter. At the present 0.85 fF, make fd-seeds at tt, ss, ff, ss 100 C and
+*   ff 0 C on bd8fd87 (this cell) gave worst seeds of 5.04 / 5.73 / 2.44 / 6.32 / 1.97 ps (seeds 5, 5,
+*   4, 5, 4), under the 5.4 ps (3 sigma of the jitter) aimed at, at tt, ff and ff 0 C
+*   (doc/notes/fd-faster-seeds-corners.md). With 1.0 fF seed 4 left 1.63 / 1.34 ps (make fd-seeds on d0b6b70).
 *   up pulses (at fd_faster's output in the window tests) last 86 to 162 ps at tt, 104 to 163 at
 *   ss, 108 to 161 at ff, 81 to 165 at ss 100 C, 110 to 161 at ff 0 C (94 to 162 ps with the wire
 *   loads doubled): the shortest from a bit that ends at the window's end; the 86 ps at tt and 81
@@ -101,8 +104,8 @@
 * Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
 * Sizes: nfin=2 for every device but the arming's PMOS: each net carries cwire (0.15 fF) plus at
 *   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
-*   would only load din, dinb and the clocks. The arming drives 5 latches (20 fins of gates), so
-*   its pull-up has 7 fins, which sets the window's start. CEI, CEQ set the end: with 1.0 / 1.2 /
+*   would only load din, dinb and the clocks. Each arming line drives 4 latches (16 fins of gates: rni
+*   the a0, a1 and the two reset latches, rnq the four of ckq), so its pull-up has 7 fins, which sets the window's start. CEI, CEQ set the end: with 1.0 / 1.2 /
 *   1.4 fF the widest window at tt was 113.2 / 114.0 / 115.6 ps (4e9f95e), and 1.0 fF kept at
 *   least 5.7 ps of margin at every corner and pairing against the lone bits of 8117fb4
 *   (doc/notes/fd-faster-junctions.md). With threshold mismatch (the sampler bench's law, 10 fixed
@@ -128,9 +131,9 @@ NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin
 NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 .ends fd_faster_inv
 
-* NOR2: window arming and output OR
+* NOR2: the output OR of the two windows' up flags (upn); the arming is the AOI21s
 .subckt fd_faster_nor2 a b y vdd vss
-NPA ya a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ series pull-up: slow release of rn
+NPA ya a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}     $ series pull-up
 NPB y b ya vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NNA y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NNB y b vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
@@ -200,7 +203,7 @@ XDI2 dib1 dib vdd vss fd_faster_inv
 XDQ1 ckqb dqb1 vdd vss fd_faster_inv
 XDQ2 dqb1 dqb vdd vss fd_faster_inv
 XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising to ckib rising + delay
-XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq; also clears upi while ckqb is high
+XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq (upi is cleared by rnui, below)
 XRNUI dib1 ckqb rst rnui vdd vss fd_faster_aoi21s $ clears upi while cki (delayed, dib1) is high and ckq low
 XRNUQ dib1 dqb1 rst rnuq vdd vss fd_faster_aoi21s $ clears upq while cki and ckq (delayed) are high
 CEI dib1 vss {0.85e-15*cap_scale}           $ the end delay of the cki window (header)

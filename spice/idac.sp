@@ -18,7 +18,7 @@
 *   NL0..3   the low nibble, 1, 2, 4 and 8 LSB at the units' density (128 to 1024 fins over 16, 8, 4, 2
 *            R_U), each into vbn (NS0..3) while its bit is 1 and into the dump (NQ0..3) while it is 0
 *   NK       the keeper, 12 LSB (1536 fins over R_U x 16/12), always into the dump
-* Every PMOS of the array carries the same current a fin (14.0 nA at tt) and drops the same V_R
+* Every PMOS of the array carries the same current a fin (14.1 nA at tt: 390 uA over 27584 fins) and drops the same V_R
 * across its resistor, so its currents stand in fin and resistor ratios whatever res_scale is (the
 * passives' 15 % spread is common to all): the steps and the base follow the reference, and the
 * reference follows the external current (bias_gen). An LSB is 1.80 uA into vbn's stack, 0.22 uA
@@ -53,13 +53,13 @@
 * LSB of sigma over 30 seeds, and 0.37 LSB at worst: doc/notes/clock-idac-matching.md.)
 * Sizes, the current against the settling and band 0's spread. The array's current is (156 + 255)
 * LSB at 128 fins an LSB whatever the reference, and the ring tail takes 1/S of it, S the stack's
-* ratio: S = 32 needed 2.95 mA of array for a 90 uA tail, S = 8 needs 0.74 mA (0.76 mA with the
-* keeper). The gate line's time constant is C/g: C its gates, c about 0.03 fF a fin over F_array +
+* ratio: S = 32 needed 2.95 mA of array for a 90 uA tail, S = 8 needs 0.74 mA of array (idac_op's 0.76 mA at tt counts
+* the keeper's 0.02 mA apart). The gate line's time constant is C/g: C its gates, c about 0.03 fF a fin over F_array +
 * F_ref fins (54144 + F_ref;
 * c read off the tail's decay on c4c683a, 1.3 ns at 2.4 mS over 85632 fins),
 * g the reference diode's I_ref / (V_R + n kT/q); at one density rho = I_ref / F_ref that is
 * tau = c (V_R + n kT/q) / rho x (1 + F_array / F_ref): about 0.37 ns x (1 + 54144 / F_ref) at S = 8
-* (rho 14.0 nA a fin). A reference of 128 uA (F_ref 9143) gives about 2.5 ns; 390 uA (27584 fins,
+* (rho 14.1 nA a fin). A reference of 128 uA (F_ref 9143) gives about 2.5 ns; 390 uA (27584 fins,
 * kept) about 1.1 ns (1.3 ns read off the tail's decay after 127 -> 0, idac_settle's deck at tt on
 * c4c683a, 400 uA); 510 uA about 0.9 ns, but 510 uA with the replica at 2 tails would put idac over
 * a third of the earlier DAC's current at code 0. vbn's stack costs matching: NDN at 128 fins (2.21
@@ -74,7 +74,8 @@
 * when a code step moves units between the dump and vbn, and when vbn itself moves with the code
 * (0.29 to 0.35 V at tt); the gate line then returns with tau. The dump's level sets those moves: the
 * dump diode NDD (nmos_rvt, 280 fins) holds the dumped drains at code 0 at about vbn's level at code
-* 255 (0.347 against 0.350 V, tt); the keeper NK holds the dump's level at code 255, where no unit is
+* 255 (0.347 against 0.350 V at tt on c4c683a, a design run of idac_op with the dump printed; 0.352 on
+* 38889bf); the keeper NK holds the dump's level at code 255, where no unit is
 * dumped (without it the node sank to 60 mV over 10 ns through the off switches' leakage, and 0 ->
 * 255 took 2.8 ns; the keeper at 8 LSB gave 2.49 to 2.81 ns at ss); the PMOS dump switches, at 5/8 of
 * their NMOS twins' fins a unit's current (a quarter before), keep the dumped drains close to the
@@ -82,12 +83,13 @@
 * at about a quarter of NS0..3: 1, 2, 3 and 6 fins, one fin at least). nmos_lvt dump diodes of 88 to
 * 144 fins traded 127 -> 0 against 0 -> 255, no one of them within 2 ns at all three corners
 * (doc/notes/clock-idac-third.md).
-* Sizes, headroom: at ss (0.665 V, 0 C, res_scale 1.15) vbn sits at 0.377 V at code 255 and unit 15's
+* Sizes, headroom: at ss (0.665 V, 0 C, res_scale 1.15) vbn sits at 0.379 V at code 255 (idac_op on 38889bf) and unit 15's
 * four series switches drop 28 mV, which leaves unit 15 0.091 V of Vsd (Vdsat 0.067 V); V_R is what
 * that allows. The NMOS switches are nmos_slvt (Vgs = vdd less vbn, 0.29 V at ss) at 48 fins a
-* unit's current (a switch carrying several units in proportion; those shared by unit 15's path,
-* the deepest, at twice their current: code7's NW8A of units 8..15 at 16 units, code6's NW12A of
-* 12..15 and NW4B of 4..7 at 8, code5's NW14A of 14..15 at 4), the low nibble's at 3 fins an LSB; the
+* unit's current (a switch carrying several units in proportion; those on unit 15's path, the
+* deepest (NW15A, NW14A, NW12A, NW8A), at twice their current: code7's NW8A of units 8..15 at 16
+* units, code6's NW12A of 12..15 at 8, code5's NW14A of 14..15 at 4; NW4B of 4..7, on unit 7's
+* path, at 8 units as NW12A is at 12..15, so that the two halves drop alike), the low nibble's at 3 fins an LSB; the
 * code7 bypasses of units 1..7 are weighted 3, 2, 1, 1, 2/3, 1/2 and 1/3 units, so that at code 128
 * each of 1..7 drops about what it dropped through its own network at 127.
 * Figures (38889bf; transistors, schematic; idac_op, idac_dnl and idac_settle at tt / ss / ff by
@@ -204,6 +206,8 @@ NW11B u11 code4 u10 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} 
 NW9B u9 code5 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
 NW9C u9 code4 u8 vss nmos_slvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}
 * the units' PMOS network to the dump (the dual: on iff code7..4 < k), 5/8 of the NMOS twins' fins a unit's current
+* (the paths with no NMOS twin, NP9A..NP15A and NP12B..NP15D, are the earlier DAC's dump network
+* (7fbd7aa) scaled by the same 5/8 of a unit's current: 144 -> 90 fins for NP9A; not re-derived)
 NP8A u8 code7 dmp vdd pmos_slvt nfin=240 l=20n asej={240*a_fin} adej={240*a_fin} psej={240*p_fin} pdej={240*p_fin}   $ units 1..8 dump behind 8's node on code7 = 0
 NP4A u4 code6 u8 vdd pmos_slvt nfin=120 l=20n asej={120*a_fin} adej={120*a_fin} psej={120*p_fin} pdej={120*p_fin}
 NP2A u2 code5 u4 vdd pmos_slvt nfin=60 l=20n asej={60*a_fin} adej={60*a_fin} psej={60*p_fin} pdej={60*p_fin}

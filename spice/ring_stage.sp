@@ -34,7 +34,7 @@
 * Means (doc/notes/clock-three-bands.md, doc/notes/clock-sensitivity.md): every capacitor is MOS,
 * and the current is a copy of the bench's external reference with no on-die resistor in its path
 * (bias_gen), so the passives' 15 % spread reaches the ring only through the wire loads and
-* clk_buf's coupling; the loads are pmos_slvt at 6 to 15 uA a fin (3 + 3 fins, tail 36 to 90 uA),
+* clk_buf's coupling; the loads are pmos_slvt at 6 to 15 uA a fin (3 + 3 fins, tail 36 to 92 uA at tt, idac_dnl on 38889bf),
 * nearer the density at which |Vgs| holds over temperature than the earlier 8-fin pmos_lvt loads,
 * so the swing moves less between 0 and 100 C; the stage is drawn at twice the earlier current and
 * capacitance, so one wire load and clk_buf's input are a smaller share of each output's load; and
@@ -101,8 +101,8 @@
 *   the extremes of the pairings with the passives: ss 100 C, 0.85, code 67 (14.1 / 27.5 %); ff
 *   0 C, 1.15, code 141 (32.0 / 22.1 %). 4 GHz lies at codes 67 to 146 over these conditions (61
 *   to 149 with the earlier capacitors).
-* Operating point (idac_dnl's tail, one 16-fin tail at 0.22 V: 36.2-90.2 uA at tt, 34.9-88.1 ss,
-* 40.2-98.7 ff, code 0 to 255, commit c4c683a; 39.4-90.7, 38.5-89.4 and 42.3-96.0 on 77a5608). At 4
+* Operating point (idac_dnl's tail, one 16-fin tail at 0.22 V: 35.63-92.20 uA at tt, 34.38-90.14 ss,
+* 39.42-100.53 ff, code 0 to 255, commit 38889bf; 36.2-90.2, 34.9-88.1 and 40.2-98.7 on c4c683a; 39.4-90.7, 38.5-89.4 and 42.3-96.0 on 77a5608). At 4
 * GHz (skacq.ring's clock-path deck with the ring's nodes written out, band 2 at the table's codes,
 * from 1.5 to 3 ns, commit 77a5608, with the
 * earlier capacitors, NC 58 and A and B 49 and 100 fins of nmos_lvt, whose band 2 load the present
@@ -112,8 +112,9 @@
 * 0.19 / 0.34 V on average. cki to ckq is 88.4 / 88.1 / 88.6 degrees (clk_buf hangs on stages 1
 * and 3 only; the table's run at band 2 code 100 on commit 243f74c: 61.76 / 63.84 / 57.49 ps at
 * 3.976 / 3.834 / 4.280 GHz).
-* Sizes: pair and tail 16 fins: at 36-90 uA (2.3-5.6 uA a fin; 41-90 before c4c683a) the pair switches
-* the whole tail and leaves the tail 0.14-0.36 V of Vds at 4 GHz; loads 3 + 3 fins of pmos_slvt (with
+* Sizes: pair and tail 16 fins: at 36-92 uA (2.2-5.8 uA a fin; 41-90 before c4c683a) the pair switches
+* the whole tail and leaves the tail 0.14-0.36 V of Vds at 4 GHz (77a5608, the earlier DAC's 39-91 uA;
+* not run again); loads 3 + 3 fins of pmos_slvt (with
 * 2 + 2 fins
 * the swing at the top codes reached 0.51 V at ss and the tail lost its drain voltage; with 4 + 4
 * at this size ss 100 C ran 8.5 % over tt at one current, with 3 + 3 6.2 %). The capacitors
@@ -132,12 +133,13 @@
 *     levels): 2.5 % off band 0's bottom there at no cost in band 2 (1.6754 against 1.6331 GHz,
 *     band 2 the same to 0.01 %), which takes 36 added fins in place of 46;
 *   - A 70 (+21) and B 115 (+15): A, on in band 1 too, brings band 1 down with band 0, so that
-*     their overlap stays at 24 % or more (ff, passives 1.15), while band 1's overlap with band 2
-*     stays at 27 % or more (ff);
+*     their overlap stayed at 24 % or more (ff, passives 1.15), while band 1's overlap with band 2
+*     stayed at 27 % or more (ff) (the ring bench on 34104e8, the earlier DAC; on 38889bf the
+*     smallest overlap is 36.2 %, the table above);
 *   - NC 48 (-10): with 49, band 2's top at ss with doubled wires fell 1.9 % and its bottom at ff
-*     rose 0.8 %; with 48, 1.3 % and 1.8 %: band 2's highest bottom stays where it was (3.318 GHz
-*     at ff, against 3.319 at ss 100 C before) and its top with the wires doubled keeps 2.8 % over
-*     4.5 GHz.
+*     rose 0.8 %; with 48, 1.3 % and 1.8 %: band 2's highest bottom stayed where it was (3.318 GHz
+*     at ff, against 3.319 at ss 100 C before) and its top with the wires doubled kept 2.8 % over
+*     4.5 GHz (34104e8; on 38889bf 3.163 GHz and 3.2 %, the table above).
 * Cost: the bench's six runs take 171 / 150 / 180 CPU s of ngspice at tt / ss / ff and 110 to 177
 * at the other points (the signoff sim runs on c4c683a, each corner with its rows' points: 656 / 666
 * / 820 CPU s, 344 / 344 / 423 s of wall time; ss 100 C with its points 653 CPU s); on 243f74c 231 /

@@ -73,3 +73,24 @@ def test_word_edges_and_the_mean_over_whole_words():
         mean_over(t, i, 2e-9, 11e-9)
     with pytest.raises(ValueError):
         mean_over(t[:2], i[:2], 0, 1e-9)
+
+
+def test_the_split_error_has_a_sign():
+    groups = {"a": ["Xa"], "b": ["Xb"]}
+    hi = split({"Xa": 1e-3, "Xb": 2e-3}, groups, 3.0e-3 + 20e-6 - 3e-6, 20e-6, tol=1e-2)   # total 3 uA short
+    assert hi["error"] == pytest.approx(3e-6 / 3.017e-3, rel=1e-9)
+    lo = split({"Xa": 1e-3, "Xb": 2e-3}, groups, 3.0e-3 + 20e-6 + 3e-6, 20e-6, tol=1e-2)   # 3 uA over
+    assert lo["error"] == pytest.approx(-3e-6 / 3.023e-3, rel=1e-9)
+
+
+def test_printed_lines_in_ma_and_the_energies_at_8_and_4_gbps():
+    by = {g: 0.0 for g in blockcurrent.GROUPS}
+    by[next(iter(blockcurrent.GROUPS))] = 1.0e-3
+    by.update(reference=20e-6, error=0.0)
+    lines = blockcurrent.lines_of({"by": by, "total": 2.0e-3, "vdd": 0.7, "words": 2,
+                                   "window_s": (7e-9, 11e-9), "reference_expected": 20e-6})
+    val = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in lines if " = " in ln and not ln.startswith("#")}
+    assert val[f"cur_{next(iter(blockcurrent.GROUPS))}_ma"] == pytest.approx(1.0)
+    assert val["cur_total_ma"] == pytest.approx(2.0)
+    assert val["cur_energy_8g_pj"] == pytest.approx(2e-3 * 0.7 / 8e9 * 1e12)   # 0.175 pJ
+    assert val["cur_energy_4g_pj"] == pytest.approx(0.35)

@@ -93,3 +93,28 @@ def test_code_lines_step_each_bit_of_127_to_128():
         code_source(0, [(1e-9, 0)], 0.7)
     with pytest.raises(ValueError):
         kick.kick_deck([(0.0, 0), (TS, 256)], 9e-9, "tt", 0.5)
+
+
+@pytest.mark.parametrize("first,second", [(+0.004, -0.012), (-0.004, +0.012), (+0.012, -0.004), (-0.012, +0.004)])
+def test_the_peak_is_the_largest_excursion_in_either_order_and_sign(first, second):
+    # two bumps after the step: the peak is the larger in magnitude, with its sign, wherever it falls
+    t = np.linspace(0, 9e-9, 90001)
+    after = 40e-6
+    x = np.where(t <= TS, after, after * (1 + first * np.exp(-((t - TS - 0.3e-9) / 0.05e-9) ** 2)
+                                          + second * np.exp(-((t - TS - 1.0e-9) / 0.05e-9) ** 2)))
+    k = kick_figures(t, x, TS)
+    big = first if abs(first) > abs(second) else second
+    assert k["peak_rel"] == pytest.approx(big, rel=1e-3)
+    assert k["t_peak"] == pytest.approx(0.3e-9 if big == first else 1.0e-9, abs=2e-12)
+
+
+def test_a_kick_that_never_settles_has_no_recovery_time():
+    t, x = pulse(amp=0.5, tau=20e-9)     # still 0.5 exp(-6/20) = 37 % off at the run's end
+    assert math.isnan(kick_figures(t, x, TS)["recover_s"])
+
+
+def test_dither_peak_keeps_its_sign_below_the_static_value():
+    t = np.linspace(0, 4e-9, 4001)
+    x = 1.0 + 0.01 * np.sign(np.sin(2 * np.pi * t / 2e-9 + 0.1)) - 0.002
+    d = dither_figures(t, x, 0.0, 4e-9, 1.0)
+    assert d["peak"] == pytest.approx(-0.012, rel=1e-6)

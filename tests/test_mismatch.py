@@ -397,6 +397,12 @@ def test_the_sweep_deck_sweeps_every_code_and_writes_each_seed_s_tail_current():
     deck = _sweep_deck()
     assert f"dc vcode 0 {mm.CODES - 1} 1" in deck.splitlines()
     assert "let itail_s3 = -i(vt_s3)" in deck and "wrdata dac.txt code ok itail_s3" in deck
+    # the bias columns: ib_ctle through Vmc (into the ctle's diode), ib_lim through Vml (din_buf's)
+    assert "let ictle_s3 = i(vmc_s3)" in deck and "let ilim_s3 = i(vml_s3)" in deck
+    assert any(ln.startswith("Vmc_s3 ibc_s3 ") for ln in deck.splitlines())
+    assert any(ln.startswith("Vml_s3 ibl_s3 ") for ln in deck.splitlines())
+    wr = next(ln for ln in deck.splitlines() if ln.startswith("wrdata dac.txt"))
+    assert "ictle_s3" in wr and "ilim_s3" in wr
     assert "reltol=1e-5" in deck and deck.rstrip().endswith(".end")
     assert sum(l.startswith("Rc") and f"{mm.R_CODE_OHM:g}" in l for l in deck.splitlines()) == mm.BITS
     for bad in (dict(codes=1), dict(tail_v=0.0), dict(tail_v=float("nan"))):
@@ -798,3 +804,12 @@ def test_a_bench_at_a_threshold_sigma_of_zero_fails_and_says_why(tmp_path, monke
         assert mm.main(["--folder", str(tmp_path), "--seeds", "2", "--ring-seeds", "1"]) == 1
         out, err = capsys.readouterr()
         assert "sigma_vt_fin" in err and " = " not in out
+
+
+
+def test_seed_lines_name_a_missing_input_diode_cell():
+    b = mm.read_bodies()
+    c = mm.seed_copies(3, b, 0.025)
+    del b["din_buf"]
+    with pytest.raises(mm.SeedError, match="din_buf"):
+        mm.seed_lines([c], b, 0.2)

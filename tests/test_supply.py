@@ -98,3 +98,13 @@ def test_the_deck_puts_each_part_and_its_levels_on_its_own_supply(monkeypatch):
         supply.supply_deck(3, 0, vs, 3.5e-9, "tt")
     with pytest.raises(ValueError):
         supply.supply_deck(2, 0, {"bias": 0.7}, 3.5e-9, "tt")
+
+
+def test_lsb_at_a_clamped_end_code_uses_the_codes_run():
+    # at code 0 the runs are codes 0 and 8: 8 codes apart, not 16
+    f, _ = synthetic()
+    lsb = (F0, F0 * (1 + 500e-6 * 8))
+    g = figures(f, VDD, lsb, lsb_codes=8)
+    assert g["lsb_ppm"] == pytest.approx(500, rel=1e-9)
+    with pytest.raises(ValueError):
+        figures(f, VDD, lsb, lsb_codes=0)

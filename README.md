@@ -207,9 +207,10 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on fbbbcf9, beside every other bench,
-that bench took 36 min 53 s and 2500 CPU s (block measurements 719 CPU s, two lane runs of 215
-simulated bits at 3.66 CPU s a bit; on f2e9e48 the same bench took 46 min 26 s and 3129 CPU s). `make lane` itself was not timed on the final commit: it
+`make lane` runs the lane bench at tt: under `signoff run` on e1e68fa, beside every other bench,
+that bench took about 44 min (17:58 to 18:42 UTC in its log) and 3013 CPU s (block measurements 946
+CPU s, two lane runs of 215 simulated bits at 4.21 CPU s a bit; on fbbbcf9 36 min 53 s and 2500 CPU
+s). `make lane` itself was not timed on the final commit: it
 runs the same command as that bench. `make test` runs the unit tests, then every bench at tt, ss
 and ff side by side with the points that rows name, the logic bench and the flow once, then the
 four planted faults. On a clean clone of e1e68fa with an empty HOME, on the 8-core machine (one

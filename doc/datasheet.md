@@ -971,6 +971,27 @@ lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplit
 lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
 
 The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
+commit e1e68fa (finished 2026-12-21 18:57 UTC; the DAC at a third of its current; each bench log as
+printed; the lane on transistors, schematic, pre-layout, junction areas on every device; the
+training on the model with the real logic):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band; code that the logic trained to on the model (its lock time, model) | 2; 110 (1.190 us) | 2; 130 (2.220 us) | 2; 72 (1.052 us) |
+| cki in the lane runs, GHz | 3.99871 | 4.00074 | 4.00212 |
+| bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 |
+| slicer-input eye, transistors, mVppd / UI | 235.0 / 0.912 | 316.9 / 0.872 | 179.1 / 0.906 |
+| the same bits' eye, model, mVppd / UI | 238.8 / 0.916 | 320.0 / 0.922 | 177.6 / 0.918 |
+| model against transistors, height / width | 1.64 % / 0.39 % | 0.97 % / 5.65 % | 0.84 % / 1.28 % |
+| latency, UI | 31.98 | 32.13 | 31.97 |
+| energy, pJ/bit | 0.240 | 0.213 | 0.284 |
+| vcm over the compared bits, mV | 540.00 | 513.00 | 567.00 |
+| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 4.21 | 429 / 4.07 | 429 / 4.26 |
+| block measurements' CPU s / bench CPU s | 946 / 3013 | 945 / 2937 | 934 / 3015 |
+
+The earlier table, of the DAC before it was redrawn:
+
+The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
 commit f2e9e48 (finished 2026-12-21 11:53 UTC; the run on fbbbcf9, the run of the results table,
 printed the same figures but for the CPU seconds, given beside them; each bench log as
 printed; the lane on transistors, schematic, pre-layout, junction areas on every device; the
