@@ -1458,7 +1458,7 @@ build/current-by-block/run.txt): the lane bench's own start and deck (skacq.lane
 lane_deck: the transmitter sending PRBS7 through the channel to the pads, the whole rx_slice at the
 lane's band and code, one vdd, the bench reference), with each block instance's vdd pin through a
 0 V source of its own (a probe; the slice's wiring otherwise as drawn), averaged over whole words
-of clk_word from its first rising edge after 6 ns; the blocks and the reference add up to the
+of clk_word from its first rising edge after 6 ns (a run of 12.5 ns since be4592d, 11.5 before); the blocks and the reference add up to the
 deck's whole vdd current within 1e-3 or the bench fails. At tt (band 2 code 104) on d3ee450 (396
 CPU s), ss (band 2 code 125) on 2ce3a98 (353 CPU s) and ff (band 2 code 66) on 2ea4407 (380 CPU s;
 skacq.blockcurrent the same on the three), the lane's points; energy = current x the corner's vdd
@@ -1515,10 +1515,31 @@ slice 2.75 mA against 5.44: 0.240 pJ/bit at 8 Gb/s at tt by this operating point
 own energy, over its compared words, in `.ci/run` on a clean clone of e1e68fa: 0.240 / 0.213 / 0.284
 pJ/bit at tt / ss / ff, 0 errors in 288 bits at each, against 0.475 / 0.431 / 0.545 on fbbbcf9; the
 specification's 1.5 pJ/bit met, and its stretch of 0.25 pJ/bit at tt met). ec01631 carried a resized fd_faster (slvt latches) that was
-taken back after it: it draws 0.0195 mA there against 0.0132 mA for the present cell (the table
-above, d3ee450), so the present slice draws about 6 uA less than this table's total. The run at ff (band 2 code 75) failed: the bench found only 2
-rising clk_word edges after 6 ns, fewer than the two whole words it averages over, and printed
-nan (exit 1); not retried, so ff stands at the earlier DAC's figures above.
+taken back after it: it draws 0.0195 mA there against 0.0132 mA for the present cell. The run at ff
+there (band 2 code 75) failed: it found its first clk_word edge too late for two whole words in
+11.5 ns and printed nan (exit 1); the run is now 12.5 ns long, two words at any phase of the word
+clock.
+
+On the present cells (`make current-by-block` on be4592d, at the lane's trained codes of `.ci/run`
+on e1e68fa: band 2 code 110 at tt, 72 at ff; 346 CPU s at ff; transistors, schematic):
+
+| block | tt, mA | ff, mA |
+|---|---|---|
+| DAC (idac, with the DAC's reference) | 1.3112 | 1.3892 |
+| ring (four ring_stage) | 0.2463 | 0.2449 |
+| clock buffers (four clk_buf) | 0.1789 | 0.2995 |
+| front end (rx_term, ctle, din_buf, bias_gen) | 0.7712 | 0.8932 |
+| samplers (four) | 0.1240 | 0.1433 |
+| bbpd | 0.0204 | 0.0243 |
+| fd_faster | 0.0132 | 0.0142 |
+| fd_slower | 0.0254 | 0.0263 |
+| fd_sw | 0.0026 | 0.0034 |
+| deser | 0.0241 | 0.0289 |
+| bench reference | 0.0204 | 0.0205 |
+| total | 2.7376 | 3.0879 |
+| energy at 8 Gb/s / at 4 Gb/s estimated, pJ/bit | 0.2395 / 0.4791 | 0.2837 / 0.5674 |
+
+The totals agree with the lane bench's own energy in that CI run (0.240 and 0.284 pJ/bit).
 
 ## Known limitations and open questions
 
