@@ -19,7 +19,9 @@ Signal path, one function or class per block, in this order:
     Link          the loop of the above, driven word by word: link.word(code, band, fd_en)
     slicer_waveform, fd_flag_rates   the model's figures beside the transistors' (eye, flag rates)
 
-Units: s, V, Hz throughout; UI = 125 ps (8 Gb/s). Every figure the model takes is a field of
+Units: s, V, Hz throughout; UI = 125 ps at 8 Gb/s (the rate of the measured pulse, LinkParams.ui_s);
+the data's rate is the transmitter's (Tx's ui_s, any rate of the continuous-rate range: ui_of_rate),
+and the clock's random jitter is stated in UI of that rate. Every figure the model takes is a field of
 LinkParams, measured by the benches at the corner (skacq.blocks.measure) except the stated
 assumptions rj_ui_rms and sampler_sigma_v (the specification's 12 mV until the sampler's own bench
 measures it). placeholder_params() is for tests only.
@@ -61,7 +63,10 @@ import numpy as np
 from . import prbs
 
 UI_S = 125e-12
-"""Unit interval at 8 Gb/s, s."""
+"""Unit interval at 8 Gb/s, s: the rate at which the block measurements take the pulse."""
+RATE_MIN_GBPS = 4.0
+RATE_MAX_GBPS = 8.0
+"""The continuous-rate mode's range of data rates, Gb/s (the specification's 4 to 8 Gb/s)."""
 WORD_BITS = 16
 CKI_PER_WORD = 8
 RJ_UI_RMS_ASSUMED = 0.01
@@ -77,6 +82,19 @@ CLK_WORD_DELAY_S = 22e-12
 """clk_word rises this long after the cki edge that raises it: the placeholder's figure (tt,
 skacq.datapath.clk_word_delay, deser.sp's header: 22.0 ps; 28.0 ss, 18.7 ff). The benches take
 the one measured at their corner (skacq.blocks.measure)."""
+
+
+def ui_of_rate(rate_gbps: float) -> float:
+    """The unit interval (s) of a data rate in Gb/s; ValueError for a rate that is not a finite
+    number within the continuous-rate range RATE_MIN_GBPS .. RATE_MAX_GBPS."""
+    try:
+        r = float(rate_gbps)
+    except (TypeError, ValueError) as e:
+        raise ValueError(f"a data rate must be a number of Gb/s, got {rate_gbps!r}") from e
+    if not math.isfinite(r) or not RATE_MIN_GBPS - 1e-9 <= r <= RATE_MAX_GBPS + 1e-9:
+        raise ValueError(f"data rate {rate_gbps!r} Gb/s is outside the slice's range, "
+                         f"{RATE_MIN_GBPS:g} to {RATE_MAX_GBPS:g} Gb/s")
+    return 1e-9 / r
 
 
 class LinkParamsError(ValueError):
@@ -878,12 +896,13 @@ class Ring:
     """
 
     def __init__(self, params: LinkParams, t_first_s: float, rng: np.random.Generator,
-                 clock_hz: float | None = None):
+                 clock_hz: float | None = None, ui_s: float | None = None):
         self.p = params
         self.t_next = float(t_first_s)
         self.rng = rng
         self.clock_hz = clock_hz
-        self.sigma_t = params.rj_ui_rms * params.ui_s
+        # rj_ui_rms is in UI of the data's rate (ui_s; the measurement's UI when not given)
+        self.sigma_t = params.rj_ui_rms * (params.ui_s if ui_s is None else ui_s)
         self._j, self._j_i = np.empty((0, 4, CKI_PER_WORD)), 0
 
     def frequency(self, band: int, code: int) -> float:
@@ -985,9 +1004,9 @@ class Link:
         self.offsets_v = np.random.default_rng([seed, 0]).normal(0.0, params.sampler_sigma_v, 4)
         self.rng_n = np.random.default_rng([seed, 1])
         if t_first_s is None:
-            t_first_s = float(tx.edge_times(0)) + self.fe.tau_end + 2 * params.ui_s
-        self.ring = Ring(params, t_first_s, np.random.default_rng([seed, 2]), clock_hz)
-        self.sigma_t = params.rj_ui_rms * params.ui_s
+            t_first_s = float(tx.edge_times(0)) + self.fe.tau_end + 2 * tx.ui_s
+        self.ring = Ring(params, t_first_s, np.random.default_rng([seed, 2]), clock_hz, ui_s=tx.ui_s)
+        self.sigma_t = params.rj_ui_rms * tx.ui_s
         self._sj_bits = int(math.ceil(tx.sj_uipp / 2)) + 2
         self._off16 = np.empty(WORD_BITS)
         self._off16[0::2], self._off16[1::2] = self.offsets_v[0], self.offsets_v[1]
@@ -1266,11 +1285,12 @@ def _q_margins(m: np.ndarray, sigma: np.ndarray) -> np.ndarray:
 # Model figures beside the transistors'
 
 
-def slicer_waveform(params: LinkParams, bits, t_tx_s, t) -> np.ndarray:
+def slicer_waveform(params: LinkParams, bits, t_tx_s, t, ui_s: float | None = None) -> np.ndarray:
     """The model's noise-free slicer-input waveform v(t) (V) on the instants t (s).
 
     bits: the bits sent (0/1), bit 0 first, from the mid level; t_tx_s: the start of bit 0 at the
-    transmitter's EMF (s; the bits follow every UI) or an array of every bit's start (s). The same
+    transmitter's EMF (s; the bits follow every ui_s, the measurement's UI when not given) or an
+    array of every bit's start (s). The same
     FrontEnd as Link (the step response of the measured pulse), for the model-against-transistor
     eye: measure it with skacq.eye as the lane's waveform is measured.
     """
@@ -1281,14 +1301,17 @@ def slicer_waveform(params: LinkParams, bits, t_tx_s, t) -> np.ndarray:
     if t.ndim != 1 or not np.all(np.isfinite(t)):
         raise ValueError("t must be a 1-D array of finite times")
     fe = FrontEnd(params)
+    ui = params.ui_s if ui_s is None else float(ui_s)
+    if not (math.isfinite(ui) and ui > 0):
+        raise ValueError(f"ui_s must be positive and finite, got {ui_s!r}")
     t_e = np.asarray(t_tx_s, dtype=float)
     if t_e.ndim == 0:
-        t_e = float(t_e) + params.ui_s * np.arange(b.size)
+        t_e = float(t_e) + ui * np.arange(b.size)
     if t_e.shape != b.shape or not np.all(np.isfinite(t_e)) or not np.all(np.diff(t_e) > 0):
         raise ValueError("t_tx_s must be one start time or one increasing start time a bit")
     a = 2.0 * b - 1.0
     # a virtual bit past the last, held, so that every instant sees the pattern end settled
-    t_e = np.append(t_e, max(t_e[-1] + params.ui_s, t.max() - fe.t0 + params.ui_s if t.size else 0.0))
+    t_e = np.append(t_e, max(t_e[-1] + ui, t.max() - fe.t0 + ui if t.size else 0.0))
     a = np.append(a, a[-1])
     da = half_steps(a, True)
     out = np.empty(t.size)

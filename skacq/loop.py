@@ -278,7 +278,7 @@ async def _play(dut, params, case: dict) -> dict:
     events = sorted(case.get("events", ()), key=lambda e: e["at"])
     pending_swap = None
     rst_left = 0
-    word_s = _link.CKI_PER_WORD * 2 * params.ui_s
+    word_s = _link.CKI_PER_WORD * 2 * tx.ui_s       # the data's rate (the transmitter's UI)
     last_t = None
     for n in range(case["words"]):
         for ev in [e for e in events if e["at"] == n]:
@@ -295,6 +295,7 @@ async def _play(dut, params, case: dict) -> dict:
             if not at_zero or sj_zero_within(float(pending_swap.get("sj_hz", 5e6)), last_t, word_s):
                 tx_kw = pending_swap
                 lk, tx = _new_link(params, tx_kw, case["seed"], last_t - params.clk_word_delay_s)
+                word_s = _link.CKI_PER_WORD * 2 * tx.ui_s   # a swap may change the data's rate
                 pending_swap = None
             else:
                 pending_swap["_at_zero"] = True
