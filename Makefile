@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
 .PHONY: help setup lane model logic logic-synth logic-lint flow layout-plot test unit signoff pending results plots channel-plots \
-	eye-plot model-plots ring mismatch corners-cross frontend fd datapath wires2x margins fd-rates fd-seeds iref-ends supply kick current-by-block
+	eye-plot model-plots cr-plot ring mismatch corners-cross frontend fd datapath wires2x margins fd-rates fd-seeds iref-ends supply kick current-by-block
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
@@ -17,11 +17,15 @@ setup:  ## install the Python package and its test dependencies
 lane: setup  ## the lane bench at CORNER (tt): blocks, training on the model, the transistor lane; results and plots in build/lane/CORNER
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench lane
 
-model: setup  ## the model bench at CORNER: blocks, lock from every start, jitter tolerance, flag rates
-	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model
+model: setup  ## the model bench at CORNER: blocks, lock from every start at 8 Gb/s and at every rate of 4 to 8 Gb/s, jitter tolerance at 8 and 4 Gb/s (CR_RATES=4:8:0.5 sets the rates)
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model $(if $(CR_RATES),--cr-rates $(CR_RATES))
 
 fd-rates: setup  ## the model bench at CORNER with the detector's flag rates on transistors against the model's (fdr_* lines; not in CI)
-	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model --rates
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model --fd-rates
+
+CR_LOGS ?= $(foreach c,tt ss ff,$(c)=build/model/$(c).log)
+cr-plot: setup  ## doc/plots/cr_lock.png: the continuous-rate run's worst lock (words, us) against rate at tt, ss, ff from the model bench's printed output (CR_LOGS: CORNER=LOG ..., default build/model/CORNER.log, e.g. `make model CORNER=tt > build/model/tt.log`)
+	$(PY) -m skacq.plot_model --cr $(CR_LOGS) --out doc/plots/cr_lock.png
 
 model-plots: setup  ## doc/plots/training.png, jtol.png and fd_rates.png from the model bench at tt
 	SIGNOFF_CORNER=tt $(PY) -m skacq.lane --bench model --plots doc/plots

@@ -319,14 +319,21 @@ def handover_range(errors_pct) -> dict:
 # Starting points and runs
 
 
-def default_starts(ppm=(-300.0, 0.0, 300.0)) -> list[dict]:
-    """The starting points of lock_runs, 30 with the default offsets:
+DEFAULT_PPM = tuple(-2000.0 + 500.0 * k for k in range(9))
+"""Rate offsets of the 8 Gb/s starts (ppm): -2000 to +2000 in steps of 500."""
+COLD_SEEDS_AT = (-2000.0, 0.0, 2000.0)
+"""Offsets at which the cold start runs with three seeds of the transmitter's PRBS31 (one elsewhere)."""
+
+
+def default_starts(ppm=DEFAULT_PPM, cold_seeds_at=COLD_SEEDS_AT) -> list[dict]:
+    """The starting points of the 8 Gb/s lock runs, 72 with the defaults:
     - both ends of each band as warm starts (cdr_ctrl's warm start at codes 0 and 255 of bands 0,
-      1 and 2) at each rate offset: 6 x 3, PRBS31;
-    - the cold start (the band selection from band 2 code 0) at each rate offset with three
-      seeds of the transmitter's PRBS31: 3 x 3;
+      1 and 2) at each rate offset of ppm (-2000 to +2000 in steps of 500): 6 x 9, PRBS31;
+    - the cold start (the band selection from band 2 code 0) with three seeds of the transmitter's
+      PRBS31 at each offset of cold_seeds_at (-2000, 0, +2000 ppm) and one seed at each other
+      offset: 3 x 3 + 6;
     - a mid-band warm start in each band (code 128) at 0 ppm: 3, PRBS7 (the lane's pattern).
-    Each gets its own Link seed and transmitter phase (fixed)."""
+    Each gets its own Link seed and transmitter phase (fixed: start i at phase 0.37 i mod 1 UI)."""
     starts = []
     i = 0
     for p in ppm:
@@ -336,7 +343,7 @@ def default_starts(ppm=(-300.0, 0.0, 300.0)) -> list[dict]:
                 starts.append(dict(name=f"warm_b{band}_c{code}_{p:+.0f}ppm", warm=1, init_band=band,
                                    init_code=code, tx=dict(pattern="prbs31", ppm=p, phase_ui=(0.37 * i) % 1),
                                    seed=100 + i))
-        for s in range(3):
+        for s in range(3 if p in cold_seeds_at else 1):
             i += 1
             starts.append(dict(name=f"cold_s{s}_{p:+.0f}ppm", warm=0, tx=dict(pattern="prbs31", ppm=p,
                                phase_ui=(0.37 * i) % 1, seed=0x1000 + 7919 * i), seed=100 + i))
@@ -347,61 +354,81 @@ def default_starts(ppm=(-300.0, 0.0, 300.0)) -> list[dict]:
     return starts
 
 
-def lock_runs(params, folder: Path, starts: list[dict] | None = None, words: int = LOCK_WORDS) -> dict:
-    """Run each starting point for `words` words on the model with `params` and judge it.
+def lock_cases(starts: list[dict], words: int = LOCK_WORDS) -> list[dict]:
+    """The loop's cases (skacq.loop) of a list of starts, each run for `words` words."""
+    return [dict(s, words=words) for s in starts]
 
-    Returns lock_time_us (None when no start locked), lock_starts, false_locks, unlocked_starts,
-    worst_start (its name, None with lock_time_us), verdicts (name: LockVerdict), handover_pct
-    (name: the error of the start's first hand-over, %, None for a start that never handed over),
-    handover (handover_range of those that did, None when none did), traces, cpu_s. The cocotb
-    run is one Icarus build and one simulator process.
-    """
+
+def judge_runs(starts: list[dict], traces: dict, f_hz) -> dict:
+    """Judge each start's trace (judge_lock over the whole trace) and its first hand-over.
+
+    Returns lock_figures' lock_time_us, lock_starts, false_locks, unlocked_starts, worst_start
+    (the start's name, None with lock_time_us), verdicts (name: LockVerdict), handover_pct (name:
+    the error of the start's first hand-over against the data's rate at that word, %, None for a
+    start that never handed over) and handover (handover_range of those that did, None when none
+    did). JudgeError when a start has no trace or a trace can't be judged."""
+    names = [s["name"] for s in starts]
+    missing = [n for n in names if n not in traces]
+    if missing:
+        raise JudgeError(f"starts without a trace: {missing}")
+    verdicts = {n: judge_lock(traces[n]) for n in names}
+    figs = lock_figures([verdicts[n] for n in names])
+    figs["worst_start"] = None if figs["worst_start"] is None else names[figs["worst_start"]]
+    figs["verdicts"] = verdicts
+    first = {n: handovers(traces[n], f_hz) for n in names}
+    figs["handover_pct"] = {n: (h[0]["error_pct"] if h else None) for n, h in first.items()}
+    done = {n: e for n, e in figs["handover_pct"].items() if e is not None}
+    figs["handover"] = handover_range(done) if done else None
+    return figs
+
+
+def lock_runs(params, folder: Path, starts: list[dict] | None = None, words: int = LOCK_WORDS) -> dict:
+    """Run each starting point for `words` words on the model with `params` and judge it
+    (judge_runs), in one Icarus build and one simulator process. Returns judge_runs' figures and
+    traces, cpu_s."""
     from . import loop
     folder = Path(folder)
     starts = default_starts() if starts is None else starts
     t0 = time.process_time()
     b = loop.build(folder / "build")
-    cases = [dict(s, words=words) for s in starts]
-    traces = loop.run_cases(b, folder / "run", params, cases)
-    verdicts = {c["name"]: judge_lock(traces[c["name"]]) for c in cases}
-    names = [c["name"] for c in cases]
-    figs = lock_figures([verdicts[n] for n in names])
-    figs["worst_start"] = None if figs["worst_start"] is None else names[figs["worst_start"]]
-    figs["verdicts"] = verdicts
-    first = {n: handovers(traces[n], params.f_hz) for n in names}
-    figs["handover_pct"] = {n: (h[0]["error_pct"] if h else None) for n, h in first.items()}
-    done = {n: e for n, e in figs["handover_pct"].items() if e is not None}
-    figs["handover"] = handover_range(done) if done else None
-    figs["cpu_s"] = time.process_time() - t0 + sum(float(traces[n].get("cpu_s", 0.0)) for n in names)
+    traces = loop.run_cases(b, folder / "run", params, lock_cases(starts, words))
+    figs = judge_runs(starts, traces, params.f_hz)
+    figs["cpu_s"] = time.process_time() - t0 + sum(float(traces[s["name"]].get("cpu_s", 0.0)) for s in starts)
     figs["traces"] = traces
     return figs
 
 
-def jtol(params, folder: Path, seed: int = 7) -> dict:
-    """The jitter tolerance at JTOL_SJ_HZ on the model (module docstring).
-
-    Returns jtol_5mhz_uipp, the assumptions jtol_rj_ui_rms (the model's clock random jitter),
-    jtol_noise_mv_rms (its input-referred noise), jtol_kp_step_ppm (the proportional step K_P at
-    the lock code), and amplitudes, passed, rates (estimated error rate at each amplitude run),
-    lock_word, cpu_s. JudgeError when the run never locks.
-    """
-    from . import loop
-    folder = Path(folder)
-    t0 = time.process_time()
-    b = loop.build(folder / "build")
-    amps = list(JTOL_AMPLITUDES_UIPP)
-    events = []
-    at = JTOL_LOCK_WORDS
-    for A in amps:
+def jtol_case(rate_gbps: float = link.RATE_MAX_GBPS, seed: int = 7, name: str = "jtol") -> dict:
+    """The loop's case of the jitter-tolerance search (module docstring) at a data rate (Gb/s, within
+    the continuous-rate range: link.ui_of_rate): JTOL_LOCK_WORDS words at JTOL_PPM, PRBS31, then
+    each amplitude of JTOL_AMPLITUDES_UIPP at JTOL_SJ_HZ for JTOL_WORDS words, each switched on at
+    a zero of the sine; every transmitter of it at the rate's UI."""
+    ui = link.ui_of_rate(rate_gbps)
+    events, at = [], JTOL_LOCK_WORDS
+    for A in JTOL_AMPLITUDES_UIPP:
         events.append({"at": at, "do": "tx_sj_at_zero",
-                       "tx": dict(pattern="prbs31", ppm=JTOL_PPM, sj_uipp=A, sj_hz=JTOL_SJ_HZ)})
+                       "tx": dict(pattern="prbs31", ppm=JTOL_PPM, sj_uipp=A, sj_hz=JTOL_SJ_HZ, ui_s=ui)})
         at += JTOL_WORDS
-    case = dict(name="jtol", words=at, tx=dict(pattern="prbs31", ppm=JTOL_PPM), seed=seed, events=events)
-    tr = loop.run_cases(b, folder / "run", params, [case])["jtol"]
+    return dict(name=name, words=at, tx=dict(pattern="prbs31", ppm=JTOL_PPM, ui_s=ui), seed=seed,
+                events=events, rate_gbps=float(rate_gbps))
+
+
+def judge_jtol(tr: dict, params) -> dict:
+    """The jitter tolerance of a jtol_case's trace (module docstring).
+
+    Returns jtol_5mhz_uipp, the assumptions jtol_rj_ui_rms (the model's clock random jitter, in UI
+    of the data's rate), jtol_noise_mv_rms (its input-referred noise), jtol_kp_step_ppm (the
+    proportional step K_P at the lock code), and amplitudes, passed, rates (estimated error rate at
+    each amplitude run), lock_word, locked_before, cpu_s (the case's own), trace. JudgeError when the
+    trace can't be judged or is not a whole search."""
+    amps = list(JTOL_AMPLITUDES_UIPP)
+    a = check_trace(tr)
+    if a["lock"].size != JTOL_LOCK_WORDS + len(amps) * JTOL_WORDS:
+        raise JudgeError(f"a jitter-tolerance trace of {a['lock'].size} words, not "
+                         f"{JTOL_LOCK_WORDS + len(amps) * JTOL_WORDS}")
     # A run that did not lock before the jitter is judged as any other: every amplitude needs lock
     # held through its words, so none passes and the tolerance is 0 (below the smallest run).
     v = judge_lock(tr, 0, JTOL_LOCK_WORDS)
-    a = check_trace(tr)
     passed, rates = [], []
     for j, A in enumerate(amps):
         s, e = JTOL_LOCK_WORDS + j * JTOL_WORDS, JTOL_LOCK_WORDS + (j + 1) * JTOL_WORDS
@@ -420,8 +447,317 @@ def jtol(params, folder: Path, seed: int = 7) -> dict:
             "jtol_noise_mv_rms": float(params.noise_v_rms) * 1e3,
             "jtol_kp_step_ppm": kp_step_ppm(params.f_hz, band, code, kp_lsb),
             "amplitudes": amps, "passed": passed, "rates": rates, "lock_word": v.lock_word,
-            "locked_before": v.locked,
-            "cpu_s": time.process_time() - t0 + float(tr.get("cpu_s", 0.0)), "trace": tr}
+            "locked_before": v.locked, "cpu_s": float(tr.get("cpu_s", 0.0)), "trace": tr}
+
+
+def jtol(params, folder: Path, seed: int = 7, rate_gbps: float = link.RATE_MAX_GBPS) -> dict:
+    """The jitter tolerance at JTOL_SJ_HZ on the model at a data rate (jtol_case, judge_jtol), in
+    its own Icarus build and simulator process; cpu_s counts both."""
+    from . import loop
+    folder = Path(folder)
+    t0 = time.process_time()
+    b = loop.build(folder / "build")
+    case = jtol_case(rate_gbps, seed)
+    out = judge_jtol(loop.run_cases(b, folder / "run", params, [case])[case["name"]], params)
+    out["cpu_s"] += time.process_time() - t0
+    return out
+
+
+# --------------------------------------------------------------------------------------------
+# The continuous-rate run
+
+CR_RATES_GBPS = tuple(link.RATE_MIN_GBPS + 0.5 * k for k in range(9))
+"""The continuous-rate run's data rates by default (Gb/s): 4.0 to 8.0 in steps of 0.5."""
+CR_JTOL_RATE_GBPS = link.RATE_MIN_GBPS
+"""The rate of the continuous-rate jitter-tolerance search (cr_jtol_5mhz_4g_uipp), Gb/s."""
+RATE_EPS = 1e-9
+"""Rates (Gb/s) closer than this are one rate."""
+
+
+class RateListError(ValueError):
+    """A list of data rates that can't be run: empty, garbled, or a rate outside 4 to 8 Gb/s."""
+
+
+def parse_rates(text: str) -> tuple[float, ...]:
+    """The data rates (Gb/s) of `start:stop:step` (start, start + step, ... up to stop, stop
+    included when it falls on a step within RATE_EPS) or of a comma list (`4,5.5,8`), in rising
+    order. RateListError on an empty or garbled text, a step that is not positive, a stop below the
+    start, a repeated rate, or a rate outside the continuous-rate range (link.ui_of_rate)."""
+    if not isinstance(text, str) or not text.strip():
+        raise RateListError("an empty list of data rates")
+
+    def num(x: str) -> float:
+        try:
+            v = float(x)
+        except ValueError:
+            raise RateListError(f"{x.strip()!r} in {text!r} is not a number of Gb/s") from None
+        if not math.isfinite(v):
+            raise RateListError(f"{x.strip()!r} in {text!r} is not a finite number of Gb/s")
+        return v
+
+    t = text.strip()
+    if ":" in t:
+        parts = t.split(":")
+        if len(parts) != 3:
+            raise RateListError(f"{text!r}: a range is start:stop:step")
+        start, stop, step = (num(x) for x in parts)
+        if not step > 0:
+            raise RateListError(f"{text!r}: the step must be positive")
+        if stop < start:
+            raise RateListError(f"{text!r}: the stop is below the start")
+        n = int(math.floor((stop - start) / step + RATE_EPS))
+        rates = [round(start + k * step, 9) for k in range(n + 1)]
+    else:
+        rates = [num(x) for x in t.split(",")]
+    for r in rates:
+        try:
+            link.ui_of_rate(r)
+        except ValueError as e:
+            raise RateListError(str(e)) from None
+    rates = sorted(rates)
+    if any(b - a < RATE_EPS for a, b in zip(rates, rates[1:])):
+        raise RateListError(f"{text!r}: a rate is given twice")
+    return tuple(float(r) for r in rates)
+
+
+def nearest_code(f_hz, band: int, target_hz: float) -> int:
+    """The code of `band` whose frequency in the ring table f_hz (3, 256, Hz) is nearest target_hz
+    (the lowest such code on a tie)."""
+    return int(np.argmin(np.abs(np.asarray(f_hz, dtype=float)[band] - target_hz)))
+
+
+def cr_starts(rates=CR_RATES_GBPS, f_hz=None) -> list[dict]:
+    """The starting points of the continuous-rate run, 67 with the default rates:
+    - at each rate (Gb/s, within 4 to 8: link.ui_of_rate), the warm start at both ends of every band
+      (codes 0 and 255 of bands 0, 1 and 2: 6) and the cold start (the band selection from band 2
+      code 0: 1), all PRBS31 at 0 ppm;
+    - at 4 Gb/s also the warm start at the harmonic clock, twice the rate's half (4 GHz): the code of
+      band 2 and the code of band 1 whose ring-table frequency is nearest 4 GHz (2);
+    - at 8 Gb/s also the warm start at half the rate's half (2 GHz): the code of band 0 and of band 1
+      nearest 2 GHz (2).
+    f_hz: the ring table of the run (3, 256, Hz), which the harmonic codes are picked from. Each
+    start gets its own Link seed and transmitter phase (start i at 0.37 i mod 1 UI; the cold starts
+    each its own PRBS31 seed), the transmitter's UI of its rate, and rate_gbps and kind ('edge',
+    'cold' or 'harmonic') for the judgement. RateListError on an empty list, a repeated rate or one
+    outside the range; JudgeError when f_hz is not a ring table."""
+    rates = [float(r) for r in rates]
+    if not rates:
+        raise RateListError("an empty list of data rates")
+    for r in rates:
+        try:
+            link.ui_of_rate(r)
+        except ValueError as e:
+            raise RateListError(str(e)) from None
+    if len({round(r, 9) for r in rates}) != len(rates):
+        raise RateListError(f"a rate is given twice: {rates}")
+    try:
+        f_hz = link.check_ring_table(f_hz)
+    except link.LinkParamsError as e:
+        raise JudgeError(f"not a ring table: {e}") from e
+    starts = []
+    i = 0
+
+    def add(rate, kind, warm, band=2, code=0):
+        nonlocal i
+        i += 1
+        ui = link.ui_of_rate(rate)
+        tag = f"cr_{rate:.2f}g"
+        name = f"{tag}_cold" if not warm else f"{tag}_{'warm' if kind == 'edge' else 'harm'}_b{band}_c{code}"
+        tx = dict(pattern="prbs31", ppm=0.0, phase_ui=(0.37 * i) % 1, ui_s=ui)
+        if not warm:
+            tx["seed"] = 0x2000 + 7919 * i
+        s = dict(name=name, warm=warm, tx=tx, seed=1000 + i, rate_gbps=rate, kind=kind)
+        if warm:
+            s.update(init_band=band, init_code=code)
+        starts.append(s)
+
+    for r in rates:
+        for band in range(link.N_BANDS):
+            for code in (0, 255):
+                add(r, "edge", 1, band, code)
+        add(r, "cold", 0)
+        f_half = r * 1e9 / 2                               # the cki that the rate asks for
+        if abs(r - link.RATE_MIN_GBPS) < RATE_EPS:         # the clock at twice it: a harmonic
+            for band in (2, 1):
+                add(r, "harmonic", 1, band, nearest_code(f_hz, band, 2 * f_half))
+        if abs(r - link.RATE_MAX_GBPS) < RATE_EPS:         # the clock at half of it
+            for band in (0, 1):
+                add(r, "harmonic", 1, band, nearest_code(f_hz, band, f_half / 2))
+    return starts
+
+
+def cr_start_count(rates=CR_RATES_GBPS) -> int:
+    """The number of cr_starts at these rates (it does not depend on the ring table)."""
+    return len(cr_starts(rates, link.synthetic_ring_table()))
+
+
+def cr_figures(starts: list[dict], verdicts: dict, handover_pct: dict | None = None) -> dict:
+    """The continuous-rate run's figures from each start's verdict (judge_lock) and first hand-over:
+        cr_rates            the number of rates run; cr_rate_min_gbps, cr_rate_max_gbps
+        cr_lock_starts      the starts judged
+        cr_lock_words       the worst (largest) lock word + 1 of the starts that locked, at any
+                            rate: the word clocks from the start to the one that presents lock,
+                            as lock_time counts them (None when none locked)
+        cr_lock_time_us     the worst lock time of the starts that locked, us (None with it)
+        cr_false_locks      starts judged a false lock (a lock at a clock off the rate's half, a
+                            harmonic among them, or with bits in error or slips after it)
+        cr_unlocked_starts  starts that end with no lock (never raised, or not held to the end)
+        worst_words, worst_us   the names of the starts that gave the two worst figures (None)
+        per_rate            {rate: {'starts', 'locked', 'false', 'unlocked', 'words', 'us', 'worst',
+                            'handover'}}: each rate's worst lock in words and us (None when none
+                            locked there), the start of its worst words, and handover_range of its
+                            starts' first hand-overs (None when none handed over)
+    starts: each with name and rate_gbps; verdicts and handover_pct keyed by name. JudgeError on no
+    start, a start without a verdict or a rate, or a locked start without a lock word and a
+    positive, finite lock time."""
+    if not starts:
+        raise JudgeError("need at least one start")
+    handover_pct = handover_pct or {}
+    try:
+        names = [s["name"] for s in starts]
+        rate = {s["name"]: float(s["rate_gbps"]) for s in starts}
+    except (KeyError, TypeError, ValueError) as e:
+        raise JudgeError(f"a start without a name or a rate: {e}") from e
+    missing = [n for n in names if n not in verdicts]
+    if missing:
+        raise JudgeError(f"starts without a verdict: {missing}")
+    words, us = {}, {}
+    for n in names:
+        v = verdicts[n]
+        if v.locked:
+            if v.lock_word is None or v.lock_time_s is None or not (math.isfinite(v.lock_time_s)
+                                                                    and v.lock_time_s > 0):
+                raise JudgeError(f"start {n}: locked without a lock word and a positive lock time")
+            words[n], us[n] = int(v.lock_word) + 1, float(v.lock_time_s) * 1e6
+    worst_w = max(words, key=words.get) if words else None     # the first such start on a tie
+    worst_u = max(us, key=us.get) if us else None
+    rates = sorted(set(rate.values()))
+    per = {}
+    for r in rates:
+        at = [n for n in names if rate[n] == r]
+        w = {n: words[n] for n in at if n in words}
+        ww = max(w, key=w.get) if w else None
+        ho = {n: handover_pct[n] for n in at if handover_pct.get(n) is not None}
+        per[r] = {"starts": len(at), "locked": len(w), "false": sum(verdicts[n].false_lock for n in at),
+                  "unlocked": sum(not verdicts[n].held for n in at),
+                  "words": w[ww] if w else None, "us": max(us[n] for n in w) if w else None,
+                  "worst": ww, "handover": handover_range(ho) if ho else None}
+    return {"cr_rates": len(rates), "cr_rate_min_gbps": rates[0], "cr_rate_max_gbps": rates[-1],
+            "cr_lock_starts": len(names),
+            "cr_lock_words": words[worst_w] if words else None,
+            "cr_lock_time_us": us[worst_u] if us else None,
+            "cr_false_locks": sum(verdicts[n].false_lock for n in names),
+            "cr_unlocked_starts": sum(not verdicts[n].held for n in names),
+            "worst_words": worst_w, "worst_us": worst_u, "per_rate": per}
+
+
+# --------------------------------------------------------------------------------------------
+# The model bench's runs, split over simulator processes side by side
+
+LOOP_PROCESSES = 3
+"""cocotb processes run side by side by the model bench when $SKACQ_SPICE_JOBS is not set; with it
+set, that many (the bench's share of the machine's cores)."""
+
+
+def loop_processes() -> int:
+    """The number of cocotb processes of the model bench: $SKACQ_SPICE_JOBS when set (a whole number
+    of at least 1, skacq.spice.slots' rule), else LOOP_PROCESSES."""
+    import os
+    text = os.environ.get("SKACQ_SPICE_JOBS", "").strip()
+    if not text:
+        return LOOP_PROCESSES
+    try:
+        n = int(text)
+    except ValueError:
+        n = 0
+    if n < 1:
+        raise ValueError(f"SKACQ_SPICE_JOBS = {text!r}: need a whole number of processes, at least 1")
+    return n
+
+
+def split_cases(cases: list[dict], processes: int) -> list[list[dict]]:
+    """The cases dealt to at most `processes` groups of about equal words: longest first, each to
+    the group with the fewest words so far (the lowest group on a tie); each group keeps the cases'
+    own order. Empty groups are left out. ValueError when processes < 1 or a name repeats."""
+    if processes < 1:
+        raise ValueError("need at least one process")
+    names = [c["name"] for c in cases]
+    if len(set(names)) != len(names):
+        raise ValueError(f"case names repeat: {names}")
+    load, groups = [0] * processes, [[] for _ in range(processes)]
+    for i in sorted(range(len(cases)), key=lambda i: (-int(cases[i]["words"]), i)):
+        g = min(range(processes), key=lambda g: (load[g], g))
+        groups[g].append(i)
+        load[g] += int(cases[i]["words"])
+    return [[cases[i] for i in sorted(g)] for g in groups if g]
+
+
+def merge_traces(cases: list[dict], parts: list[dict]) -> dict:
+    """One {name: trace} of the groups' results; JudgeError when a case's trace is missing or a
+    name comes back from two groups (or was never asked for)."""
+    out = {}
+    for part in parts:
+        twice = set(out) & set(part)
+        if twice:
+            raise JudgeError(f"traces returned by two runs: {sorted(twice)}")
+        out.update(part)
+    asked = [c["name"] for c in cases]
+    missing = [n for n in asked if n not in out]
+    extra = sorted(set(out) - set(asked))
+    if missing or extra:
+        raise JudgeError(f"split runs: traces missing {missing}, not asked for {extra}")
+    return out
+
+
+def run_split(build_dir: Path, folder: Path, params, cases: list[dict], processes: int,
+              run=None) -> dict:
+    """Run the cases in up to `processes` cocotb processes side by side from one build (split_cases),
+    each in its own run folder folder/runK; their traces merged (merge_traces). run: the function
+    that runs one group (default skacq.loop.run_cases: run(build_dir, folder, params, cases))."""
+    from concurrent.futures import ThreadPoolExecutor
+    from . import loop
+    run = loop.run_cases if run is None else run
+    groups = split_cases(cases, processes)
+    folder = Path(folder)
+    with ThreadPoolExecutor(len(groups)) as pool:
+        parts = list(pool.map(lambda kg: run(build_dir, folder / f"run{kg[0]}", params, kg[1]),
+                              enumerate(groups)))
+    return merge_traces(cases, parts)
+
+
+def model_runs(params, folder: Path, cr_rates=CR_RATES_GBPS, processes: int | None = None,
+               starts: list[dict] | None = None) -> dict:
+    """Every run of the model bench on the model with `params`: the 8 Gb/s starts (default_starts,
+    LOCK_WORDS words each), the jitter-tolerance search at 8 Gb/s, the continuous-rate starts at
+    cr_rates (cr_starts, LOCK_WORDS words each) and the search at CR_JTOL_RATE_GBPS, from one
+    Icarus build in up to `processes` cocotb processes side by side (loop_processes() by default).
+
+    Returns lock (judge_runs of the 8 Gb/s starts, with traces), jtol (judge_jtol at 8 Gb/s), cr
+    (cr_figures of the continuous-rate starts, with verdicts, handover_pct, starts and traces),
+    cr_jtol (judge_jtol at CR_JTOL_RATE_GBPS), processes, cases, wall_s (the cocotb runs' wall
+    time) and cpu_s (the cases' own CPU in the simulators)."""
+    from . import loop
+    folder = Path(folder)
+    starts = default_starts() if starts is None else starts
+    crs = cr_starts(cr_rates, params.f_hz)
+    processes = loop_processes() if processes is None else processes
+    j8 = jtol_case(link.RATE_MAX_GBPS, name="jtol")
+    j4 = jtol_case(CR_JTOL_RATE_GBPS, name="cr_jtol_4g")
+    cases = lock_cases(starts) + [j8] + lock_cases(crs) + [j4]
+    b = loop.build(folder / "build")
+    t0 = time.monotonic()
+    traces = run_split(b, folder, params, cases, processes)
+    wall = time.monotonic() - t0
+    lk = judge_runs(starts, traces, params.f_hz)
+    lk["traces"] = {s["name"]: traces[s["name"]] for s in starts}
+    cj = judge_runs(crs, traces, params.f_hz)
+    cr = cr_figures(crs, cj["verdicts"], cj["handover_pct"])
+    cr.update(verdicts=cj["verdicts"], handover_pct=cj["handover_pct"], starts=crs,
+              traces={s["name"]: traces[s["name"]] for s in crs})
+    return {"lock": lk, "cr": cr, "jtol": judge_jtol(traces["jtol"], params),
+            "cr_jtol": judge_jtol(traces["cr_jtol_4g"], params), "processes": processes,
+            "cases": len(cases), "wall_s": wall,
+            "cpu_s": sum(float(t.get("cpu_s", 0.0)) for t in traces.values())}
 
 
 def train(params, folder: Path, seed: int = 1, words: int = LOCK_WORDS, ppm: float = 0.0) -> dict:

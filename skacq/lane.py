@@ -8,17 +8,30 @@ aperture, the votes' sign, the frequency detector's windows and capture, the rin
 on the slice's own clock), made here, and fit the link model (skacq.link) with them.
 
 model: the model with the real logic (cdr_ctrl in Icarus, driven word by word by cocotb:
-skacq.loop, skacq.acquire) from every starting point (both band edges among them, data at 8 Gb/s
-and 300 ppm either side), then the jitter-tolerance search at 5 MHz; with --rates (make fd-rates
+skacq.loop, skacq.acquire) from every starting point at 8 Gb/s (skacq.acquire.default_starts, 72:
+both band edges at -2000 to +2000 ppm in steps of 500, the cold start, the mid-band codes), the
+jitter-tolerance search at 5 MHz at 8 Gb/s, the continuous-rate run (skacq.acquire.cr_starts: at
+each rate of --cr-rates, 4.0 to 8.0 Gb/s in steps of 0.5 by default, both ends of every band and
+the cold start, and at 4 and 8 Gb/s the warm starts at the harmonic clocks; 67 by default) and the
+search at 4 Gb/s; all from one Icarus build, in skacq.acquire.loop_processes() cocotb processes
+side by side ($SKACQ_SPICE_JOBS, else 3; skacq.acquire.model_runs). With --fd-rates (make fd-rates
 and make model-plots, not CI: about 450 CPU s a corner), also the model's frequency detector
 against the transistors' (skacq.fdmeas.flag_rates, with the channel's data). Prints
-lock_time_us (the worst over the starts that lock; none printed when none locks), lock_starts,
-false_locks, unlocked_starts, handover_slowest_pct and handover_fastest_pct, jtol_5mhz_uipp with its assumptions jtol_rj_ui_rms,
-jtol_noise_mv_rms, jtol_kp_step_ppm, and the block figures (blk_*) and with --rates the flag
-rates (fdr_*). A start whose logic sets a code where the ring gives no regular clock ends there,
-unlocked (skacq.loop), and is named on stderr; blocks that make no model that can run
-(skacq.blocks.BadCircuit) give unlocked_starts = lock_starts and no other lock figure
-(no_model_lines).
+lock_time_us (the worst over the 8 Gb/s starts that lock; none printed when none locks),
+lock_starts, false_locks, unlocked_starts, handover_slowest_pct and handover_fastest_pct,
+jtol_5mhz_uipp with its assumptions jtol_rj_ui_rms, jtol_noise_mv_rms, jtol_kp_step_ppm; the
+continuous-rate figures (cr_lines): cr_rates, cr_rate_min_gbps, cr_rate_max_gbps, cr_lock_starts,
+cr_lock_words (the worst start's word clocks from its start to the one that presents lock, at any
+rate; none printed when none locks), cr_lock_time_us (the worst lock time at any rate; likewise),
+cr_false_locks, cr_unlocked_starts, and cr_jtol_5mhz_4g_uipp with its assumptions
+cr_jtol_4g_rj_ui_rms, cr_jtol_4g_noise_mv_rms, cr_jtol_4g_kp_step_ppm; comment lines `# cr RATE
+Gb/s: ...` with each rate's worst lock (words, us) and hand-over range; the block figures (blk_*)
+and with --fd-rates the flag rates (fdr_*); and the cocotb runs' wall time as a comment. A start
+whose logic sets a code where the ring gives no regular clock ends there, unlocked (skacq.loop),
+and is named on stderr; blocks that make no model that can run (skacq.blocks.BadCircuit) give
+unlocked_starts = lock_starts, cr_unlocked_starts = cr_lock_starts and no other lock figure
+(no_model_lines). A --cr-rates list that is empty, garbled or holds a rate outside 4 to 8 Gb/s is
+refused (exit 2) before anything runs.
 
 lane: the logic trains on the model at the corner (skacq.acquire.train: a cold acquisition from
 the band select); the transistor slice then runs open-loop at the band and code it found
@@ -773,18 +786,81 @@ def no_lane_lines(words: int, why: str) -> list[str]:
     return [f"# lane: {why}", f"bit_errors = {16 * words}", "bits_compared = 0"]
 
 
-def no_model_lines(why: str) -> list[str]:
+def no_model_lines(why: str, cr_rates=None) -> list[str]:
     """The model bench's figures when the blocks make no model that can run (skacq.blocks.BadCircuit:
     no code of the ring gives a regular clock, or the slicer input has no NRZ eye): no start can be
-    run, so each of the starts (skacq.acquire.default_starts) is counted unlocked (lock_starts =
-    unlocked_starts, its row fails), no lock time and no jitter tolerance are printed (their rows
-    fail as not measured), and false_locks is not printed (nothing ran that could lock falsely; its
-    row fails as not measured too). why goes to stderr."""
+    run, so each of the 8 Gb/s starts (skacq.acquire.default_starts) and of the continuous-rate
+    starts (skacq.acquire.cr_starts at cr_rates) is counted unlocked (lock_starts = unlocked_starts,
+    cr_lock_starts = cr_unlocked_starts; their rows fail), no lock time, lock words and no jitter
+    tolerance are printed (their rows fail as not measured), and neither false_locks, cr_false_locks
+    nor the rates run are printed (nothing ran; their rows fail as not measured too). why goes to
+    stderr."""
     from . import acquire
     n = len(acquire.default_starts())
-    print(f"# model: {why}; no start is run: all {n} are counted unlocked", file=sys.stderr, flush=True)
+    n_cr = acquire.cr_start_count(acquire.CR_RATES_GBPS if cr_rates is None else cr_rates)
+    print(f"# model: {why}; no start is run: all {n} (and the {n_cr} of the continuous-rate run) are "
+          "counted unlocked", file=sys.stderr, flush=True)
     return [f"# model: {why}", f"lock_starts = {n}", f"unlocked_starts = {n}",
-            "# lock_time_us, false_locks, jtol_5mhz_uipp: not measured (no model to run)"]
+            f"cr_lock_starts = {n_cr}", f"cr_unlocked_starts = {n_cr}",
+            "# lock_time_us, false_locks, jtol_5mhz_uipp, cr_*: not measured (no model to run)"]
+
+
+def cr_lines(cr: dict, jt: dict) -> list[str]:
+    """The continuous-rate run's lines from skacq.acquire.cr_figures (cr) and judge_jtol at 4 Gb/s
+    (jt): the figures, with no cr_lock_words or cr_lock_time_us when no start locked (their rows
+    fail), the worst starts, and a comment line for each rate:
+    `# cr R Gb/s: worst lock W words, T us (START); hand-over LO % (START) to HI % (START); S starts,
+    L locked, F false, U unlocked` (`no start locked` in place of the lock when none did, `no
+    hand-over` when none handed over), which plot_model.cr_rate_lines reads back."""
+    lines = [f"cr_rates = {cr['cr_rates']}", f"cr_rate_min_gbps = {cr['cr_rate_min_gbps']:.2f}",
+             f"cr_rate_max_gbps = {cr['cr_rate_max_gbps']:.2f}", f"cr_lock_starts = {cr['cr_lock_starts']}"]
+    if cr["cr_lock_words"] is None:
+        lines.append("# cr_lock_words, cr_lock_time_us: no start locked at any rate, so no lock figure")
+    else:
+        lines += [f"cr_lock_words = {cr['cr_lock_words']}", f"cr_lock_time_us = {cr['cr_lock_time_us']:.3f}"]
+    lines += [f"cr_false_locks = {cr['cr_false_locks']}", f"cr_unlocked_starts = {cr['cr_unlocked_starts']}"]
+    by_name = {s["name"]: s for s in cr.get("starts", ())}
+    for key, what in (("worst_words", "lock words"), ("worst_us", "lock time")):
+        n = cr[key]
+        if n is None:
+            continue
+        s, v = by_name.get(n, {}), cr["verdicts"][n]
+        where = (f"band {s['init_band']} code {s['init_code']}" if s.get("warm") else "cold (band select)") if s else "?"
+        lines.append(f"# cr worst {what}: {n} ({s.get('rate_gbps', float('nan')):.2f} Gb/s, {where}, "
+                     f"{s.get('kind', '?')}): {v.lock_word + 1} words, {v.lock_time_s * 1e6:.3f} us")
+    for r, d in cr["per_rate"].items():
+        lock = ("no start locked" if d["words"] is None
+                else f"worst lock {d['words']} words, {d['us']:.3f} us ({d['worst']})")
+        h = d["handover"]
+        ho = ("no hand-over" if h is None else
+              f"hand-over {h['slowest_pct']:+.2f} % ({h['slowest']}) to {h['fastest_pct']:+.2f} % ({h['fastest']})")
+        lines.append(f"# cr {r:.2f} Gb/s: {lock}; {ho}; {d['starts']} starts, {d['locked']} locked, "
+                     f"{d['false']} false, {d['unlocked']} unlocked")
+    lines += [f"cr_jtol_5mhz_4g_uipp = {jt['jtol_5mhz_uipp']:.3f}",
+              f"cr_jtol_4g_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
+              f"cr_jtol_4g_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
+              f"cr_jtol_4g_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}"]
+    if not jt["locked_before"]:
+        lines.append("# cr jtol at 4 Gb/s: no lock before the jitter, so no amplitude passed")
+    for A, ok, ber in zip(jt["amplitudes"], jt["passed"], jt["rates"]):
+        lines.append(f"# cr jtol 4 Gb/s {A:.2f} UIpp: {'pass' if ok else 'fail'}, estimated error rate {ber:.3g}")
+    return lines
+
+
+def start_lines(verdicts: dict, traces: dict) -> list[str]:
+    """A comment line for each start (lock or NO LOCK, its lock time, the verdict's reason, where the
+    model's clock stopped), and the stall said on stderr."""
+    from . import acquire
+    lines = []
+    for name, v in verdicts.items():
+        stall = acquire.stall_of(traces[name])
+        where = "" if stall is None else f"; no clock from word {stall[0]} (band {stall[1]} code {stall[2]})"
+        if stall is not None:
+            print(f"# model: start {name}: the logic set band {stall[1]} code {stall[2]} (word {stall[0]}), where "
+                  "the ring gives no regular clock: the start ends there, unlocked", file=sys.stderr, flush=True)
+        lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
+                     f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}{where}")
+    return lines
 
 
 def _tag(x: float) -> str:
@@ -809,11 +885,14 @@ def fd_rate_lines(params, rates: dict) -> list[str]:
     return lines
 
 
-def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rates: bool = False) -> list[str]:
+def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rates: bool = False,
+                cr_rates=None) -> list[str]:
     """The model bench (module docstring): its `name = number` lines. rates: also the detector's
     flag rates on transistors against the model's (fd_rate_lines; about 450 CPU s a corner, so a
-    make target's, not CI's); plots needs them."""
+    make target's, not CI's); plots needs them. cr_rates: the continuous-rate run's rates (Gb/s;
+    skacq.acquire.CR_RATES_GBPS by default)."""
     from . import acquire, blocks, fdmeas
+    cr_rates = acquire.CR_RATES_GBPS if cr_rates is None else cr_rates
     rates = rates or plots is not None
     stage(f"block measurements{' and the flag rates on transistors' if rates else ''}: start (in {folder})")
     with ThreadPoolExecutor(2) as pool:
@@ -824,14 +903,21 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         except blocks.BadCircuit as bad:
             if fdr is not None:
                 fdr.result()
-            return no_model_lines(bad.reason)
+            return no_model_lines(bad.reason, cr_rates)
         if fdr is not None:
             res = dict(res, rates=fdr.result())
     stage("block measurements: end")
     lines = blocks.figure_lines(params, res) + (fd_rate_lines(params, res["rates"]) if rates else [])
-    stage("lock from every starting point on the model: start")
-    lk = acquire.lock_runs(params, folder / "lock")
-    stage("lock from every starting point: end")
+    n_proc = acquire.loop_processes()
+    stage(f"lock from every starting point at 8 Gb/s and at every rate, jitter tolerance at 8 and 4 Gb/s, "
+          f"on the model in {n_proc} cocotb processes: start")
+    try:
+        runs = acquire.model_runs(params, folder / "lock", cr_rates, n_proc)
+    except acquire.JudgeError:
+        print("\n".join(lines), flush=True)   # the block figures stand; the bench still fails
+        raise
+    stage("lock runs: end")
+    lk, jt = runs["lock"], runs["jtol"]
     # lock_time_us holds over the starts that locked; with none, no lock time is printed (its row fails)
     lines += ([f"lock_time_us = {lk['lock_time_us']:.3f}"] if lk["lock_time_us"] is not None
               else ["# lock_time_us: no start locked, so no lock time"])
@@ -841,21 +927,7 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         h = lk["handover"]
         lines += [f"handover_slowest_pct = {h['slowest_pct']:.2f}", f"handover_fastest_pct = {h['fastest_pct']:.2f}",
                   f"# hand-over: slowest at {h['slowest']}, fastest at {h['fastest']}"]
-    for name, v in lk["verdicts"].items():
-        stall = acquire.stall_of(lk["traces"][name])
-        where = "" if stall is None else f"; no clock from word {stall[0]} (band {stall[1]} code {stall[2]})"
-        if stall is not None:
-            print(f"# model: start {name}: the logic set band {stall[1]} code {stall[2]} (word {stall[0]}), where "
-                  "the ring gives no regular clock: the start ends there, unlocked", file=sys.stderr, flush=True)
-        lines.append(f"# start {name}: {'lock' if v.locked else 'NO LOCK'} "
-                     f"{v.lock_time_s * 1e6 if v.lock_time_s is not None else float('nan'):.3f} us; {v.reason}{where}")
-    stage("jitter tolerance at 5 MHz on the model: start")
-    try:
-        jt = acquire.jtol(params, folder / "jtol")
-    except acquire.JudgeError:
-        print("\n".join(lines), flush=True)   # the lock figures stand; the bench still fails
-        raise
-    stage("jitter tolerance: end")
+    lines += start_lines(lk["verdicts"], lk["traces"])
     lines += [f"jtol_5mhz_uipp = {jt['jtol_5mhz_uipp']:.3f}",
               f"jtol_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
               f"jtol_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
@@ -864,6 +936,10 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         lines.append("# jtol: no lock before the jitter, so no amplitude passed")
     for A, ok, ber in zip(jt["amplitudes"], jt["passed"], jt["rates"]):
         lines.append(f"# jtol {A:.2f} UIpp: {'pass' if ok else 'fail'}, estimated error rate {ber:.3g}")
+    lines += cr_lines(runs["cr"], runs["cr_jtol"])
+    lines += start_lines(runs["cr"]["verdicts"], runs["cr"]["traces"])
+    lines.append(f"# lock runs: {runs['cases']} cases in {runs['processes']} cocotb processes side by side, "
+                 f"{runs['wall_s']:.0f} s of wall time, {runs['cpu_s']:.0f} CPU s in the cases")
     if plots is not None:
         from . import plot_model
         plot_model.training_trace(lk["traces"], params, plots / "training.png", spice.corner_name())
@@ -878,8 +954,19 @@ def main(argv=None) -> int:
     p.add_argument("--words", type=int, default=WORDS, help="lane: 16-bit words compared in all, over the segments")
     p.add_argument("--plot", type=Path, help="lane: also write the slicer-input eye to this PNG (always eye.png in the run's folder)")
     p.add_argument("--plots", type=Path, help="model: write the training trace, jitter tolerance and flag-rate plots into this folder")
-    p.add_argument("--rates", action="store_true", help="model: also the detector's flag rates on transistors against the model's")
+    p.add_argument("--fd-rates", action="store_true", help="model: also the detector's flag rates on transistors against the model's")
+    p.add_argument("--cr-rates", default=None, metavar="START:STOP:STEP or R1,R2,...",
+                   help="model: the continuous-rate run's data rates in Gb/s, within 4 to 8 (default 4:8:0.5)")
     a = p.parse_args(argv)
+    from . import acquire
+    try:
+        cr_rates = acquire.CR_RATES_GBPS if a.cr_rates is None else acquire.parse_rates(a.cr_rates)
+        if a.bench == "model":
+            acquire.loop_processes()                 # a garbled $SKACQ_SPICE_JOBS fails before any run
+    except ValueError as err:
+        print(f"error: --cr-rates {a.cr_rates!r}: {err}" if isinstance(err, acquire.RateListError)
+              else f"error: {err}", file=sys.stderr)
+        return 2
     corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spice.corner_name())
     folder.mkdir(parents=True, exist_ok=True)
@@ -887,7 +974,7 @@ def main(argv=None) -> int:
         if a.bench == "lane":
             lines = lane_bench(corner, folder, a.words, a.plot)
         else:
-            lines = model_bench(corner, folder, a.plots, a.rates)
+            lines = model_bench(corner, folder, a.plots, a.fd_rates, cr_rates)
     except Exception as err:  # a check that can't run fails: nothing is printed as a figure
         print(f"error: {type(err).__name__}: {err}", file=sys.stderr)
         return 1

@@ -1,10 +1,18 @@
-"""Plots of the model bench: a training trace, the jitter-tolerance search, the detector's flag rates.
+"""Plots of the model bench: a training trace, the jitter-tolerance search, the detector's flag
+rates, and the continuous-rate run's lock time against the data rate.
 
-Each is a small PNG written by `python3 -m skacq.lane --bench model --plots DIR` (make
+The first three are small PNGs written by `python3 -m skacq.lane --bench model --plots DIR` (make
 model-plots), from the run it plots; the caption names the corner and says that it is the model.
+The lock time against rate (cr_lock_plot) is drawn from the model bench's printed lines at tt, ss
+and ff (its `# cr R Gb/s: ...` comment lines, skacq.lane.cr_lines, read back by cr_rate_lines):
+`python3 -m skacq.plot_model --cr tt=LOG ss=LOG ff=LOG --out OUT.png` (make cr-plot), each LOG a model
+bench's output (its stdout, or a log that holds it).
 """
 from __future__ import annotations
 
+import argparse
+import re
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -89,3 +97,91 @@ def flag_rates(rates: dict, params, path: Path, corner: str) -> None:
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+CR_LINE = re.compile(r"^# cr (?P<rate>\d+(?:\.\d+)?) Gb/s: (?:worst lock (?P<words>\d+) words, "
+                     r"(?P<us>\d+(?:\.\d+)?) us \([^)]*\)|(?P<none>no start locked));")
+"""A per-rate comment line of the model bench (skacq.lane.cr_lines)."""
+
+
+class CrLinesError(ValueError):
+    """A model bench's output with no per-rate line, a garbled one, or a rate given twice."""
+
+
+def cr_rate_lines(text: str) -> list[tuple[float, int | None, float | None]]:
+    """(rate Gb/s, worst lock in words, worst lock in us) of each `# cr R Gb/s: ...` line of a model
+    bench's output, in rising rate; words and us None where no start locked at that rate.
+    CrLinesError when the text holds no such line, a line that starts `# cr ` followed by a rate and
+    `Gb/s:` does not parse, or a rate comes twice."""
+    out = {}
+    for line in text.splitlines():
+        if not re.match(r"^# cr \d+(?:\.\d+)? Gb/s:", line):
+            continue
+        m = CR_LINE.match(line)
+        if m is None:
+            raise CrLinesError(f"a per-rate line that does not parse: {line!r}")
+        r = float(m["rate"])
+        if r in out:
+            raise CrLinesError(f"rate {r:g} Gb/s given twice")
+        out[r] = (None, None) if m["none"] else (int(m["words"]), float(m["us"]))
+    if not out:
+        raise CrLinesError("no per-rate line (# cr R Gb/s: ...) in the model bench's output")
+    return [(r, *out[r]) for r in sorted(out)]
+
+
+def cr_lock_plot(per_corner: dict, path: Path, caption: str, words_limit: int = 2000) -> None:
+    """The worst lock against the data rate at each corner (model): words (left) and us (right).
+
+    per_corner: {corner: [(rate Gb/s, words or None, us or None), ...]} (cr_rate_lines); a rate
+    where no start locked is marked with an x at the top of the axes. words_limit is drawn as the
+    specification's line (cr_lock_words). ValueError when per_corner is empty."""
+    if not per_corner:
+        raise ValueError("cr_lock_plot: no corner to draw")
+    fig, (ax_w, ax_u) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
+    for corner, rows in per_corner.items():
+        r = np.asarray([x[0] for x in rows], dtype=float)
+        w = np.asarray([np.nan if x[1] is None else x[1] for x in rows], dtype=float)
+        u = np.asarray([np.nan if x[2] is None else x[2] for x in rows], dtype=float)
+        line, = ax_w.plot(r, w, "o-", ms=3, lw=0.8, label=corner)
+        ax_u.plot(r, u, "o-", ms=3, lw=0.8, color=line.get_color(), label=corner)
+        miss = np.isnan(w)
+        for ax in (ax_w, ax_u):
+            ax.plot(r[miss], np.zeros(miss.sum()), "x", color=line.get_color(), transform=ax.get_xaxis_transform(),
+                    clip_on=False)
+    ax_w.axhline(words_limit, color="k", lw=0.5, ls=":")
+    ax_w.set_ylabel("worst lock (words)")
+    ax_u.set_ylabel("worst lock (us)")
+    for ax in (ax_w, ax_u):
+        ax.set_xlabel("data rate (Gb/s)")
+        ax.set_ylim(bottom=0)
+        ax.legend(fontsize=7)
+    fig.suptitle(caption, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def main(argv=None) -> int:
+    p = argparse.ArgumentParser(description="plots of the model bench from its printed output")
+    p.add_argument("--cr", nargs="+", metavar="CORNER=LOG", required=True,
+                   help="the model bench's output at each corner")
+    p.add_argument("--out", type=Path, required=True, help="the PNG to write")
+    p.add_argument("--caption", default="continuous-rate run, worst lock against the data rate, model "
+                   "(x: no start locked at that rate)")
+    a = p.parse_args(argv)
+    per = {}
+    try:
+        for item in a.cr:
+            corner, sep, log = item.partition("=")
+            if not sep or not corner or not log:
+                raise CrLinesError(f"{item!r}: give CORNER=LOG")
+            per[corner] = cr_rate_lines(Path(log).read_text())
+    except (OSError, CrLinesError) as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 1
+    cr_lock_plot(per, a.out, a.caption)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

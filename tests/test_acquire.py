@@ -216,23 +216,224 @@ def test_kp_step_is_the_code_step_times_the_local_slope_over_f():
         acquire.kp_step_ppm(f, 3, 100, 2.0)
 
 
-def test_default_starts_hold_both_ends_of_each_band_at_three_rates_and_are_twenty_or_more():
+def test_default_starts_hold_both_ends_of_each_band_at_nine_rates_and_are_seventy_two():
     s = acquire.default_starts()
-    assert len(s) == 30 and len(s) >= 20 and len({x["name"] for x in s}) == len(s)
-    ends = {(x["init_band"], x["init_code"], x["tx"]["ppm"]) for x in s if x["warm"]}
+    ppms = [-2000.0, -1500.0, -1000.0, -500.0, 0.0, 500.0, 1000.0, 1500.0, 2000.0]
+    assert len(s) == 72 and len({x["name"] for x in s}) == len(s)
+    warm = [(x["init_band"], x["init_code"], x["tx"]["ppm"]) for x in s if x["warm"]]
+    assert len(warm) == 57 and len(set(warm)) == 57
     for band in (0, 1, 2):
         for code in (0, 255):
-            for ppm in (-300.0, 0.0, 300.0):
-                assert (band, code, ppm) in ends
-        assert (band, 128, 0.0) in ends                                   # mid-band
+            for ppm in ppms:
+                assert (band, code, ppm) in warm
+        assert (band, 128, 0.0) in warm                                   # mid-band
     cold = [x for x in s if not x["warm"]]
-    assert len(cold) == 9 and {x["tx"]["ppm"] for x in cold} == {-300.0, 0.0, 300.0}
-    assert len({x["tx"]["seed"] for x in cold}) == 9                      # three seeds an offset
-    assert all(math.isfinite(x["tx"]["ppm"]) for x in s)
+    assert len(cold) == 15
+    per = {p: sum(x["tx"]["ppm"] == p for x in cold) for p in ppms}
+    assert per == {p: (3 if p in (-2000.0, 0.0, 2000.0) else 1) for p in ppms}
+    assert len({x["tx"]["seed"] for x in cold}) == 15                     # each cold start its own seed
     prbs7 = {x["name"] for x in s if x["tx"]["pattern"] == "prbs7"}
     assert prbs7 == {"warm_b0_c128_+0ppm", "warm_b1_c128_+0ppm", "warm_b2_c128_+0ppm"}
     assert all(x["tx"]["pattern"] == "prbs31" for x in s if x["name"] not in prbs7)
     assert len({x["seed"] for x in s}) == len(s)
+    assert len({round(x["tx"]["phase_ui"], 9) for x in s}) > 60           # phases spread
+    assert all("ui_s" not in x["tx"] for x in s)                          # 8 Gb/s: the Tx's own UI
+
+
+# ---- the continuous-rate run
+
+
+def test_cr_starts_are_sixty_seven_by_default_with_the_harmonic_codes_of_the_table():
+    from skacq import link
+    f = link.synthetic_ring_table()        # bands 1.60-2.50, 2.35-3.55, 3.35-4.75 GHz
+    s = acquire.cr_starts(acquire.CR_RATES_GBPS, f)
+    assert len(s) == 67 and acquire.cr_start_count() == 67
+    assert len({x["name"] for x in s}) == 67 and len({x["seed"] for x in s}) == 67
+    assert acquire.CR_RATES_GBPS == (4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)
+    for r in acquire.CR_RATES_GBPS:
+        at = [x for x in s if x["rate_gbps"] == r]
+        edges = {(x["init_band"], x["init_code"]) for x in at if x["kind"] == "edge"}
+        assert edges == {(b, c) for b in (0, 1, 2) for c in (0, 255)}
+        assert sum(x["kind"] == "cold" and not x["warm"] for x in at) == 1
+        assert all(x["tx"]["ui_s"] == pytest.approx(1e-9 / r) for x in at)
+        assert len(at) == (9 if r in (4.0, 8.0) else 7)
+    harm = {(x["rate_gbps"], x["init_band"]): x["init_code"] for x in s if x["kind"] == "harmonic"}
+    assert set(harm) == {(4.0, 2), (4.0, 1), (8.0, 0), (8.0, 1)}
+    # nearest codes, from the table's own formula: band 2 reaches 4 GHz near code 135, band 1 tops
+    # out at 3.55 GHz (code 255), band 0 passes 2 GHz near code 127, band 1 starts at 2.35 (code 0)
+    for (r, band), code in harm.items():
+        target = 4e9 if r == 4.0 else 2e9
+        err = np.abs(f[band] - target)
+        assert err[code] == err.min()
+    assert harm[(4.0, 1)] == 255 and harm[(8.0, 1)] == 0
+    assert 120 < harm[(4.0, 2)] < 150 and 110 < harm[(8.0, 0)] < 145
+    assert abs(f[2, harm[(4.0, 2)]] - 4e9) < 6e6 and abs(f[0, harm[(8.0, 0)]] - 2e9) < 4e6
+
+
+def test_cr_starts_without_the_ends_of_the_range_have_no_harmonic_start():
+    from skacq import link
+    s = acquire.cr_starts((5.0, 6.25), link.synthetic_ring_table())
+    assert len(s) == 14 and not any(x["kind"] == "harmonic" for x in s)
+    assert acquire.cr_start_count((4.0,)) == 9 and acquire.cr_start_count((8.0, 4.0)) == 18
+
+
+@pytest.mark.parametrize("rates", [(), (3.9,), (8.01,), (4.0, 4.0), (float("nan"),)])
+def test_cr_starts_refuse_an_empty_repeated_or_out_of_range_list(rates):
+    from skacq import link
+    with pytest.raises(acquire.RateListError):
+        acquire.cr_starts(rates, link.synthetic_ring_table())
+
+
+def test_cr_starts_refuse_a_table_that_is_not_a_ring_table():
+    from skacq import link
+    with pytest.raises(JudgeError):
+        acquire.cr_starts((4.0,), link.synthetic_ring_table()[:2])
+
+
+@pytest.mark.parametrize("text, rates", [
+    ("4:8:0.5", (4.0, 4.5, 5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)),
+    ("4:8:0.25", tuple(4.0 + 0.25 * k for k in range(17))),
+    ("4:7.9:1", (4.0, 5.0, 6.0, 7.0)),
+    (" 8, 4,5.5 ", (4.0, 5.5, 8.0)),
+    ("6", (6.0,)),
+    ("4:4:1", (4.0,)),
+])
+def test_parse_rates_reads_a_range_or_a_list(text, rates):
+    assert acquire.parse_rates(text) == pytest.approx(rates)
+
+
+@pytest.mark.parametrize("text", ["", "  ", "3.5:8:0.5", "4:8.5:0.5", "4:8:0", "4:8:-0.5", "8:4:0.5",
+                                  "4:8", "4:8:0.5:1", "four", "4,,8", "4;8", "4,9", "nan", "inf",
+                                  "4,4.0", "0"])
+def test_parse_rates_refuses_empty_garbled_or_out_of_range(text):
+    with pytest.raises(acquire.RateListError):
+        acquire.parse_rates(text)
+
+
+def _lv(word, word_s=2e-9):
+    """A locked verdict whose lock word is `word` (lock time (word + 1) words of word_s)."""
+    return LockVerdict(word, (word + 1) * word_s, True, False, True, 0, 0, 0.0, "locked")
+
+
+def _st(name, rate):
+    return {"name": name, "rate_gbps": rate}
+
+
+def test_cr_figures_take_the_worst_start_in_either_order_in_words_and_in_us():
+    # at 4 Gb/s a word is 4 ns: 999 words there (4.0 us) beat 1499 words at 8 Gb/s in us only
+    starts = [_st("a", 8.0), _st("b", 4.0), _st("c", 8.0)]
+    v = {"a": _lv(1499), "b": _lv(999, 4e-9), "c": _lv(10)}
+    for order in (starts, starts[::-1]):
+        f = acquire.cr_figures(order, v)
+        assert f["cr_lock_words"] == 1500 and f["worst_words"] == "a"
+        assert f["cr_lock_time_us"] == pytest.approx(4.0) and f["worst_us"] == "b"
+        assert f["cr_rates"] == 2 and f["cr_rate_min_gbps"] == 4.0 and f["cr_rate_max_gbps"] == 8.0
+        assert f["cr_lock_starts"] == 3 and f["cr_false_locks"] == 0 and f["cr_unlocked_starts"] == 0
+        assert f["per_rate"][8.0]["words"] == 1500 and f["per_rate"][8.0]["worst"] == "a"
+        assert f["per_rate"][8.0]["us"] == pytest.approx(3.0)
+        assert f["per_rate"][4.0]["words"] == 1000 and f["per_rate"][4.0]["us"] == pytest.approx(4.0)
+        assert list(f["per_rate"]) == [4.0, 8.0]
+
+
+def test_cr_figures_count_a_false_lock_and_an_unlocked_start_and_leave_them_out_of_the_worst():
+    starts = [_st("ok", 6.0), _st("false", 6.0), _st("never", 5.0), _st("dropped", 5.0)]
+    v = {"ok": _lv(300), "false": FALSE, "never": NEVER, "dropped": DROPPED}
+    f = acquire.cr_figures(starts, v, {"ok": -1.5, "false": 2.5, "never": None})
+    assert f["cr_false_locks"] == 1 and f["cr_unlocked_starts"] == 2 and f["cr_lock_starts"] == 4
+    assert f["cr_lock_words"] == 301 and f["worst_words"] == "ok"
+    assert f["per_rate"][5.0]["words"] is None and f["per_rate"][5.0]["handover"] is None
+    assert f["per_rate"][5.0]["unlocked"] == 2 and f["per_rate"][6.0]["false"] == 1
+    h = f["per_rate"][6.0]["handover"]
+    assert (h["slowest_pct"], h["slowest"], h["fastest_pct"], h["fastest"]) == (-1.5, "ok", 2.5, "false")
+
+
+def test_cr_figures_with_no_start_locked_give_no_lock_figure():
+    f = acquire.cr_figures([_st("n", 4.0), _st("d", 8.0)], {"n": NEVER, "d": DROPPED})
+    assert f["cr_lock_words"] is None and f["cr_lock_time_us"] is None
+    assert f["worst_words"] is None and f["worst_us"] is None
+    assert f["cr_unlocked_starts"] == 2 and f["cr_rates"] == 2
+
+
+def test_cr_figures_of_garbled_input_fail():
+    with pytest.raises(JudgeError):
+        acquire.cr_figures([], {})
+    with pytest.raises(JudgeError):
+        acquire.cr_figures([_st("a", 4.0)], {})                            # no verdict
+    with pytest.raises(JudgeError):
+        acquire.cr_figures([{"name": "a"}], {"a": _lv(3)})                 # no rate
+    with pytest.raises(JudgeError):
+        acquire.cr_figures([_st("a", 4.0)], {"a": LockVerdict(None, None, True, False, True, 0, 0, 0.0, "")})
+
+
+# ---- the split runs
+
+
+def _case(name, words):
+    return {"name": name, "words": words, "tx": {}, "seed": 1}
+
+
+def test_split_cases_deal_by_words_and_keep_every_case_once():
+    cases = [_case("a", 3000), _case("j", 8000), _case("b", 3000), _case("c", 3000), _case("d", 3000)]
+    g = acquire.split_cases(cases, 2)
+    assert [[c["name"] for c in x] for x in g] == [["j", "d"], ["a", "b", "c"]]
+    g3 = acquire.split_cases(cases, 3)
+    assert sorted(c["name"] for x in g3 for c in x) == ["a", "b", "c", "d", "j"]
+    assert [sum(c["words"] for c in x) for x in g3] == [8000, 6000, 6000]
+    assert len(acquire.split_cases(cases[:2], 5)) == 2                     # no empty group
+    with pytest.raises(ValueError):
+        acquire.split_cases(cases, 0)
+    with pytest.raises(ValueError):
+        acquire.split_cases(cases + [_case("a", 1)], 2)
+
+
+def test_run_split_merges_each_groups_traces_from_its_own_folder(tmp_path):
+    cases = [_case(n, w) for n, w in (("a", 5), ("b", 4), ("c", 3), ("d", 2))]
+    seen = []
+
+    def fake(build_dir, folder, params, group):
+        seen.append((folder.name, [c["name"] for c in group]))
+        return {c["name"]: {"from": folder.name} for c in group}
+    got = acquire.run_split(tmp_path / "b", tmp_path, None, cases, 2, run=fake)
+    assert set(got) == {"a", "b", "c", "d"}
+    assert sorted(seen) == [("run0", ["a", "d"]), ("run1", ["b", "c"])]
+    assert got["a"]["from"] == "run0" and got["c"]["from"] == "run1"
+
+
+def test_merge_traces_fails_on_a_missing_doubled_or_stray_trace():
+    cases = [_case("a", 1), _case("b", 1)]
+    assert set(acquire.merge_traces(cases, [{"a": {}}, {"b": {}}])) == {"a", "b"}
+    with pytest.raises(JudgeError):
+        acquire.merge_traces(cases, [{"a": {}}])
+    with pytest.raises(JudgeError):
+        acquire.merge_traces(cases, [{"a": {}, "b": {}}, {"b": {}}])
+    with pytest.raises(JudgeError):
+        acquire.merge_traces(cases, [{"a": {}, "b": {}, "x": {}}])
+
+
+def test_loop_processes_come_from_the_jobs_variable_or_three(monkeypatch):
+    monkeypatch.delenv("SKACQ_SPICE_JOBS", raising=False)
+    assert acquire.loop_processes() == 3
+    monkeypatch.setenv("SKACQ_SPICE_JOBS", "2")
+    assert acquire.loop_processes() == 2
+    for bad in ("0", "two", "-1"):
+        monkeypatch.setenv("SKACQ_SPICE_JOBS", bad)
+        with pytest.raises(ValueError):
+            acquire.loop_processes()
+
+
+def test_the_jitter_case_at_4_gbps_keeps_the_rate_through_every_amplitude():
+    c = acquire.jtol_case(4.0, name="j4")
+    assert c["tx"]["ui_s"] == pytest.approx(250e-12) and c["name"] == "j4"
+    assert [e["tx"]["sj_uipp"] for e in c["events"]] == list(acquire.JTOL_AMPLITUDES_UIPP)
+    assert all(e["tx"]["ui_s"] == pytest.approx(250e-12) for e in c["events"])
+    assert c["words"] == acquire.JTOL_LOCK_WORDS + len(acquire.JTOL_AMPLITUDES_UIPP) * acquire.JTOL_WORDS
+    with pytest.raises(ValueError):
+        acquire.jtol_case(3.0)
+
+
+def test_judge_jtol_refuses_a_trace_that_is_not_a_whole_search():
+    with pytest.raises(JudgeError):
+        acquire.judge_jtol(trace(n=400), None)
 
 
 def _handover_trace(states, band, code, f_data=4e9):

@@ -478,9 +478,11 @@ def test_the_model_bench_on_blocks_that_make_no_model_counts_every_start_unlocke
     out, err = capsys.readouterr()
     lines = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
     n = len(acquire.default_starts())
-    assert lines["lock_starts"] == str(n) and lines["unlocked_starts"] == str(n)
+    assert n == 72 and lines["lock_starts"] == str(n) and lines["unlocked_starts"] == str(n)
+    assert lines["cr_lock_starts"] == "67" and lines["cr_unlocked_starts"] == "67"
     assert "lock_time_us" not in lines and "false_locks" not in lines and "jtol_5mhz_uipp" not in lines
-    assert "no code gives a regular clock" in err and f"all {n} are counted unlocked" in err
+    assert not {"cr_rates", "cr_lock_words", "cr_lock_time_us", "cr_false_locks", "cr_jtol_5mhz_4g_uipp"} & set(lines)
+    assert "no code gives a regular clock" in err and f"all {n} (and the 67 of the continuous-rate run) are counted unlocked" in err
 
 
 def test_the_lane_bench_whose_training_did_not_lock_prints_failing_bit_counts(monkeypatch, tmp_path, capsys):
@@ -546,3 +548,71 @@ def test_the_lane_bench_whose_words_never_align_prints_its_counts_and_no_eye(mon
     assert f"# lane: segment 1: {why}" in out.splitlines()
     for k in ("eye_height_mv", "eye_width_ui", "latency_ui", "energy_pj_per_bit", "eye_height_error_pct"):
         assert k not in lines
+
+
+# ---- the continuous-rate run's lines and flags
+
+
+@pytest.mark.parametrize("flag", ["", "3:8:0.5", "4:8:0", "4,x", "4,8.5", "8:4:1", "4,4"])
+def test_the_model_bench_refuses_a_bad_rate_list_before_anything_runs(monkeypatch, tmp_path, capsys, flag):
+    from skacq import blocks
+    monkeypatch.setattr(blocks, "measure", lambda *a, **k: pytest.fail("nothing may run"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "model", "--cr-rates", flag]) == 2
+    out, err = capsys.readouterr()
+    assert out == "" and "--cr-rates" in err and "error" in err
+
+
+def test_the_old_rates_flag_is_gone_and_fd_rates_takes_its_place():
+    with pytest.raises(SystemExit):
+        L.main(["--bench", "model", "--rates"])
+
+
+def _verdict(word, word_s=2e-9, locked=True, false=False):
+    from skacq import acquire
+    if word is None:
+        return acquire.LockVerdict(None, None, False, False, False, 0, 0, None, "lock never raised")
+    return acquire.LockVerdict(word, (word + 1) * word_s, locked or false, false, locked and not false,
+                               3 if false else 0, 0, 0.0, "9 bit errors after lock" if false else "locked")
+
+
+def _jt():
+    return {"jtol_5mhz_uipp": 0.5, "jtol_rj_ui_rms": 0.01, "jtol_noise_mv_rms": 2.4, "jtol_kp_step_ppm": 260.0,
+            "amplitudes": [0.2, 0.3], "passed": [True, True], "rates": [0.0, 0.0], "locked_before": True}
+
+
+def _cr(verdicts, starts, handover=None):
+    from skacq import acquire
+    f = acquire.cr_figures(starts, verdicts, handover)
+    f.update(verdicts=verdicts, starts=starts, traces={n: {} for n in verdicts})
+    return f
+
+
+def test_cr_lines_print_the_worst_and_one_comment_line_a_rate():
+    starts = [dict(name="cr_4.00g_warm_b0_c255", rate_gbps=4.0, warm=1, init_band=0, init_code=255, kind="edge"),
+              dict(name="cr_8.00g_cold", rate_gbps=8.0, warm=0, kind="cold")]
+    v = {"cr_4.00g_warm_b0_c255": _verdict(1199, 4e-9), "cr_8.00g_cold": _verdict(1499)}
+    lines = L.cr_lines(_cr(v, starts, {"cr_8.00g_cold": -2.5}), _jt())
+    figs = dict(l.split(" = ") for l in lines if " = " in l and not l.startswith("#"))
+    assert figs["cr_lock_words"] == "1500" and figs["cr_lock_time_us"] == "4.800"
+    assert figs["cr_rates"] == "2" and figs["cr_rate_min_gbps"] == "4.00" and figs["cr_rate_max_gbps"] == "8.00"
+    assert figs["cr_false_locks"] == "0" and figs["cr_unlocked_starts"] == "0" and figs["cr_lock_starts"] == "2"
+    assert figs["cr_jtol_5mhz_4g_uipp"] == "0.500" and figs["cr_jtol_4g_kp_step_ppm"] == "260"
+    assert "# cr worst lock words: cr_8.00g_cold (8.00 Gb/s, cold (band select), cold): 1500 words, 3.000 us" in lines
+    assert ("# cr worst lock time: cr_4.00g_warm_b0_c255 (4.00 Gb/s, band 0 code 255, edge): 1200 words, "
+            "4.800 us") in lines
+    assert ("# cr 8.00 Gb/s: worst lock 1500 words, 3.000 us (cr_8.00g_cold); hand-over -2.50 % (cr_8.00g_cold) "
+            "to -2.50 % (cr_8.00g_cold); 1 starts, 1 locked, 0 false, 0 unlocked") in lines
+    from skacq import plot_model
+    assert plot_model.cr_rate_lines("\n".join(lines)) == [(4.0, 1200, 4.8), (8.0, 1500, 3.0)]
+
+
+def test_cr_lines_with_no_start_locked_print_no_lock_figure_and_count_the_false_lock():
+    starts = [dict(name="a", rate_gbps=4.0, warm=0, kind="cold"), dict(name="b", rate_gbps=4.0, warm=0, kind="cold")]
+    v = {"a": _verdict(None), "b": _verdict(100, false=True)}
+    lines = L.cr_lines(_cr(v, starts), dict(_jt(), locked_before=False))
+    figs = dict(l.split(" = ") for l in lines if " = " in l and not l.startswith("#"))
+    assert "cr_lock_words" not in figs and "cr_lock_time_us" not in figs
+    assert figs["cr_false_locks"] == "1" and figs["cr_unlocked_starts"] == "1"
+    assert "# cr 4.00 Gb/s: no start locked; no hand-over; 2 starts, 0 locked, 1 false, 1 unlocked" in lines
+    assert "# cr jtol at 4 Gb/s: no lock before the jitter, so no amplitude passed" in lines

@@ -118,3 +118,25 @@ def test_training_on_a_ring_with_no_clock_where_it_starts_fails_as_no_lock(tmp_p
     with pytest.raises(acquire.TrainingNoLock, match="band 2 code 0 has no regular clock") as e:
         acquire.train(p, tmp_path, words=40)
     assert e.value.stall == (0, 2, 0) and not e.value.verdict.locked
+
+
+def test_cases_split_over_processes_give_the_traces_of_one_process(built):
+    """Each case resets the logic and has its own seeds, so a case's trace does not depend on the
+    cases run before it in its process: the split run (skacq.acquire.run_split) must give the one
+    run's traces, a start at another rate among them."""
+    from skacq import acquire
+    b, folder = built
+    p = link.placeholder_params()
+    cases = [dict(name="w8", words=120, warm=1, init_band=2, init_code=40, seed=5,
+                  tx=dict(pattern="prbs31", ppm=300.0, phase_ui=0.3)),
+             dict(name="c4", words=90, warm=0, seed=6, tx=dict(pattern="prbs31", ui_s=link.ui_of_rate(4.0), seed=77)),
+             dict(name="w6", words=100, warm=1, init_band=1, init_code=200, seed=7,
+                  tx=dict(pattern="prbs7", ui_s=link.ui_of_rate(6.0), phase_ui=0.6))]
+    one = loop.run_cases(b, folder / "one", p, cases)
+    split = acquire.run_split(b, folder / "split", p, cases, 3)
+    assert (folder / "split" / "run2" / "traces.json").exists()
+    for c in cases:
+        a, s = dict(one[c["name"]]), dict(split[c["name"]])
+        a.pop("cpu_s"), s.pop("cpu_s")
+        assert a == s, c["name"]
+    assert split["c4"]["f_data_hz"][0] == pytest.approx(2e9) and split["w6"]["f_data_hz"][0] == pytest.approx(3e9)
