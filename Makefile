@@ -23,8 +23,8 @@ model: setup  ## the model bench at CORNER: blocks, lock from every start at 8 G
 fd-rates: setup  ## the model bench at CORNER with the detector's flag rates on transistors against the model's (fdr_* lines; not in CI)
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model --fd-rates
 
-CR_LOGS ?= $(foreach c,tt ss ff,$(c)=build/model/$(c).log)
-cr-plot: setup  ## doc/plots/cr_lock.png: the continuous-rate run's worst lock (words, us) against rate at tt, ss, ff from the model bench's printed output (CR_LOGS: CORNER=LOG ..., default build/model/CORNER.log, e.g. `make model CORNER=tt > build/model/tt.log`)
+CR_LOGS ?= $(foreach c,tt ss ff,$(c)=build/signoff/skacq/spec/model/$(c)/command.log)
+cr-plot: setup  ## doc/plots/cr_lock.png: the continuous-rate run's worst lock (words, us) against rate at tt, ss, ff from the model bench's printed output (CR_LOGS: CORNER=LOG ..., default the model benches' logs of the last signoff run)
 	$(PY) -m skacq.plot_model --cr $(CR_LOGS) --out doc/plots/cr_lock.png
 
 model-plots: setup  ## doc/plots/training.png, jtol.png and fd_rates.png from the model bench at tt

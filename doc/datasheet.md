@@ -98,7 +98,7 @@ in their own run folder, through skacq.blocks.measure: the front end's pulse res
 and dinb's delays and lone bits (skacq.frontend.pulse_response), its input-referred noise, the
 sampler's aperture and the votes' sign (skacq.frontend), the detector's windows, enclosure, flag
 widths and fd_sw's capture (skacq.fdmeas.windows), the ring table (skacq.ring.table) and the word
-clock's delay after cki (skacq.datapath.clk_word_delay); the model bench with --rates also runs
+clock's delay after cki (skacq.datapath.clk_word_delay); the model bench with --fd-rates also runs
 the detector's flag rates. A planted fault or a changed wire load is so measured in the run that
 has it. The lane and model benches print the figures as blk_* lines (skacq.blocks.figure_lines):
 blk_pulse_main_mv, blk_pulse_residual_mv_rms, blk_din_delay_rise_ps, blk_din_delay_fall_ps,
@@ -318,7 +318,7 @@ pulses at tt (19 ss, 22 ff), fd_dn read in each of the 6 words and fd_up in none
 the pulses say. The narrowest lone bit of that sweep was 120.0 / 118.7 / 120.5 ps (dead zones
 5.4 / 5.8 / 4.2 %), and fd_faster, fd_slower and fd_sw drew 109 / 101 / 123 uA together. The
 model's curve (skacq.link.fd_flag_rates from the measured windows) is printed beside the
-transistors' by `make fd-rates` (the model bench with --rates, about 450 CPU s a corner, which CI
+transistors' by `make fd-rates` (the model bench with --fd-rates, about 450 CPU s a corner, which CI
 does not run; fdr_* lines) and plotted below. The transistor counts are samples, not rates: a rate
 curve near the dead zone (a few hundredths of a pulse a ns) needs microseconds a point (known
 limitations, at the end).
@@ -851,11 +851,12 @@ at the corner), and the noiseless transistor runs behind the pulse; an error rat
 is an estimate at those.
 
 The model bench's figures (skacq.acquire, on the traces of skacq.loop):
-- Starting points (skacq.acquire.default_starts), 30, each run for 3000 words (6 us) with its own
-  Link seed and transmitter phase: for each of -300, 0 and +300 ppm, warm starts at codes 0 and 255
-  of bands 0, 1 and 2 with PRBS31 (18 in all) and the cold start (the band selection from band 2
-  code 0) with three seeds of the transmitter's PRBS31 (9); and warm starts at code 128 of each
-  band at 0 ppm with PRBS7, the lane's pattern (3).
+- Starting points (skacq.acquire.default_starts), 72, each run for 3000 words (6 us) with its own
+  Link seed and transmitter phase: at each of -2000, -1500, ..., +2000 ppm (nine offsets), warm
+  starts at codes 0 and 255 of bands 0, 1 and 2 with PRBS31 (54 in all) and the cold start (the
+  band selection from band 2 code 0) with PRBS31, three seeds of the transmitter at -2000, 0 and
+  +2000 ppm and one at each other offset (15); and warm starts at code 128 of each band at 0 ppm
+  with PRBS7, the lane's pattern (3). (Before 370e503: 30 starts, at -300, 0 and +300 ppm.)
 - lock_time_us: the worst lock time over the starts that lock (from the logic's first word to the
   clk_word edge that presents lock 1); when none locks no lock time is printed and its row fails.
   lock_starts: the starts judged. false_locks: the starts whose lock was raised while a data bit
@@ -912,6 +913,47 @@ input is: the receiver cannot rely on the host's common mode and sets its own (r
 0.540 V at tt, bench bias_gen_op, transistors). The EMF starts at its mid level, so the coupling capacitors hold the pattern's
 average from t = 0; their 10 us time constant droops by about 0.01 % over PRBS7's longest run.
 
+## The continuous-rate run, 4 to 8 Gb/s (model)
+
+In the continuous-rate mode the data may come at any rate from 4 to 8 Gb/s: cki at half the rate
+(2 to 4 GHz), the word clock at the rate over 16. The model bench trains the real logic on the
+model at each rate of a list (`--cr-rates START:STOP:STEP` or a comma list, in Gb/s; default
+4.0 to 8.0 in steps of 0.5, nine rates; a rate outside 4 to 8 Gb/s, an empty or a garbled list is
+refused before anything runs), the transmitter at that rate's UI (skacq.link.ui_of_rate), PRBS31 at
+0 ppm, 3000 words a start. The starts (skacq.acquire.cr_starts, 67 by default):
+- at every rate, warm starts at codes 0 and 255 of bands 0, 1 and 2 (6) and the cold start (1);
+- at 4 Gb/s, warm starts at the harmonic clock, twice the rate's half: the code of band 2 and the
+  code of band 1 whose frequency in the corner's ring table is nearest 4 GHz (2);
+- at 8 Gb/s, warm starts at the clock near half the rate's half: the code of band 0 and of band 1
+  nearest 2 GHz (2).
+Each start has its own Link seed, transmitter phase and (cold) PRBS31 seed. Each is judged by
+skacq.acquire.judge_lock, as the 8 Gb/s starts are: a lock whose clock averages more than 500 ppm
+off the rate's half over the locked words (a harmonic among them), or with a bit in error or a
+slip after it, is a false lock; a lock raised in the last 256 words, or not held to the end, is
+no lock. The figures (skacq.acquire.cr_figures):
+- cr_rates, cr_rate_min_gbps, cr_rate_max_gbps: the rates run, the lowest and the highest;
+- cr_lock_starts: the starts judged; cr_false_locks, cr_unlocked_starts: those judged a false lock
+  and those that end with no lock;
+- cr_lock_words: the worst start's word clocks from its first word to the clk_word edge that
+  presents lock 1, at any rate (judge_lock's lock word plus one, as lock_time counts it; a word is
+  16 UI, 2 ns at 8 Gb/s and 4 ns at 4 Gb/s); cr_lock_time_us: the worst lock time in us at any
+  rate (often another start: at 4 Gb/s a word takes twice as long); neither is printed when no
+  start locks, so their rows fail;
+- cr_jtol_5mhz_4g_uipp: the jitter-tolerance search above at 4 Gb/s, with the same stated random
+  jitter in UI of the data's rate (the model scales it so), the corner's noise, and the
+  proportional step at its lock code, printed beside it (cr_jtol_4g_rj_ui_rms,
+  cr_jtol_4g_noise_mv_rms, cr_jtol_4g_kp_step_ppm).
+For the designer the bench prints comment lines: the worst start's rate, band, code and kind with
+its lock time in words and us (`# cr worst lock words: ...`, `# cr worst lock time: ...`), and at
+each rate its worst lock in words and us, its first hand-overs' slowest and fastest error against
+that rate's half (skacq.acquire.handovers) and its counts (`# cr R Gb/s: ...`), and a line a start.
+`make cr-plot` draws doc/plots/cr_lock.png, the worst lock in words and us against the rate at tt,
+ss and ff, from those lines of the model bench's output at each corner (skacq.plot_model; by
+default the model benches' logs of the last signoff run, or CR_LOGS="tt=LOG ss=LOG ff=LOG"). The tables and the plot of lock time against rate at the three corners
+are to be made from the bench's output on the logic that trains at every rate; none is given yet.
+These figures are from the model: a lock time is the model's, with the noise and the clock jitter
+that it states.
+
 ## The lane and the model at each corner
 
 The lane bench (`python3 -m skacq.lane --bench lane`, the `lane` bench of signoff; skacq/lane.py)
@@ -961,14 +1003,23 @@ figures (blk_*).
 
 The model bench (`python3 -m skacq.lane --bench model`) makes the same block measurements at its
 corner in its own run folder (no bench reads another's), then runs the model with the real logic
-from 30 starting points (skacq.acquire.default_starts: warm starts at codes 0 and 255 of each of
-the three bands and the paper's cold start from band 2 code 0 with three seeds, each at -300, 0
-and +300 ppm, all sending PRBS31; and a warm start at code 128 of each band at 0 ppm sending
-PRBS7, the lane's pattern; 3000 words each). It prints lock_time_us, the worst over the starts
-that lock (none when none locks), unlocked_starts, false_locks and the first hand-over's error
-(handover_slowest_pct, handover_fastest_pct), then the jitter-tolerance search (after a
-lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude passes when
-lock holds, no bit is wrong or slips, and the estimated error rate stays at or below 1e-12).
+from 72 starting points at 8 Gb/s (skacq.acquire.default_starts: warm starts at codes 0 and 255 of
+each of the three bands at nine offsets from -2000 to +2000 ppm and the paper's cold start from
+band 2 code 0 at the same offsets, all sending PRBS31; and a warm start at code 128 of each band at
+0 ppm sending PRBS7, the lane's pattern; 3000 words each). It prints lock_time_us, the worst over
+the starts that lock (none when none locks), unlocked_starts, false_locks and the first
+hand-over's error (handover_slowest_pct, handover_fastest_pct), then the jitter-tolerance search
+(after a lock, 5 MHz sinusoidal jitter stepped 0.2 to 2.0 UIpp, 500 words each; an amplitude
+passes when lock holds, no bit is wrong or slips, and the estimated error rate stays at or below
+1e-12), then the continuous-rate run and its search at 4 Gb/s (the continuous-rate run, above). Every case of
+these runs is played from one Icarus build in a few cocotb processes side by side
+(skacq.acquire.model_runs: $SKACQ_SPICE_JOBS of them when it is set, else 3; the cases dealt to
+them by words, each process in its own run folder), and their CPU seconds count in bench_cpu_s.
+Each case resets the logic and has its own seeds, so a case's trace does not depend on which
+process plays it (tests/test_logic_loop.py holds the split run to the one run's traces). Every
+case runs its whole 3000 words: a case stopped once its lock had been held for JUDGE_WORDS + 1
+words would not always get judge_lock's verdict on the whole run (a lock that falls, or a bit in
+error, later in the run makes it unlocked or false), so no case is cut short.
 
 The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
 commit e1e68fa (finished 2026-12-21 18:57 UTC; the DAC at a third of its current; each bench log as

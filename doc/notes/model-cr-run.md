@@ -1,0 +1,29 @@
+# model: the continuous-rate run and the widened 8 Gb/s starts
+
+**What was built.** The model bench runs, besides its 8 Gb/s starts (now 72: both band edges at
+nine offsets from -2000 to +2000 ppm, 15 cold starts, 3 mid-band) and the 8 Gb/s jitter search,
+the continuous-rate run (skacq.acquire.cr_starts: 67 starts over 4.0 to 8.0 Gb/s in steps of 0.5,
+the harmonic clocks at 4 and 8 Gb/s among them) and the jitter search at 4 Gb/s: 141 cases of
+3000 to 8000 words, where the bench ran 31 before.
+
+**Cost, and the split.** In one cocotb process the 30 starts took about 2.5 minutes of wall time;
+141 cases in one process would take about 10. skacq.acquire.model_runs builds cdr_ctrl once and
+deals the cases by words to $SKACQ_SPICE_JOBS cocotb processes (else 3), each in its own run
+folder; bench_cpu_s counts them (they are the bench's waited-for children). A scratch run of
+model_runs on the tt model fitted by .ci/run on e1e68fa (the code of 370e503, 2 processes; not a
+bench run) took 113 s of wall time and 221 CPU s for the 141 cases, about 0.5 ms of CPU a word.
+
+**Not taken: stopping a case once its lock is judged.** A case could stop after JUDGE_WORDS + 1
+words of lock, but judge_lock's verdict on the whole run also asks that lock hold to the end and
+that no bit be in error or slip after it: a lock that falls or errs later (the logic's lost-lock
+and restart paths) would be judged locked on the shortened trace. No rule gives the whole run's
+verdict on every trace, so every case runs its 3000 words; the split keeps the wall time down.
+
+**The present logic at other rates (the failure the run shows, not tuned here).** The same
+scratch run at tt: every 8 Gb/s start locked (worst 2.675 us, warm_b0_c255_+2000ppm; no false
+lock); of the 67 continuous-rate starts 35 locked and 32 did not (lock never raised), none
+falsely: at 4.0, 4.5, 5.0 Gb/s one start of 9, 7, 7 locked, at 5.5 Gb/s none, at 6.0 two, and
+from 6.5 to 8.0 Gb/s all. cr_lock_words came out 2475 (cr_6.50g_cold) and cr_lock_time_us 7.223
+(cr_4.00g_warm_b0_c255, 1740 words of 4 ns); the search at 4 Gb/s gave 0 UIpp (no lock before the
+jitter). The logic's sweeps and its frequency detector's windows are set for a cki near 4 GHz;
+the logic is being redrawn to train at every rate, and the run's rows fail until it is.
