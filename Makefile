@@ -60,7 +60,7 @@ results:  ## the results table of README.md and doc/datasheet.md from the last s
 test: unit  ## the unit tests, then signoff run whole, then the open items (printed whatever the verdict)
 	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-plots: channel-plots eye-plot model-plots  ## every plot of doc/plots
+plots: channel-plots eye-plot model-plots cr-plot  ## every plot of doc/plots
 
 channel-plots: setup  ## doc/plots/channel_loss.png and channel_pulse.png from the channel model and its SPICE ladder
 	$(PY) -m skacq.plot_channel doc/plots

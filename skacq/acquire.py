@@ -40,7 +40,24 @@ sum of the samples' estimated error probabilities over the bits compared, from t
 margins, its input-referred noise and its clock jitter) stays at or below JTOL_BER. The tolerance
 is largest_passing() of the amplitudes run: the largest amplitude that passed with every smaller
 one passing. It is an estimate from the model, at the noise and random jitter that the model's
-parameters state.
+parameters state. jtol_case runs it at any rate of the continuous-rate range (the model's random
+jitter is in UI of the data's rate); the model bench runs it at 8 and at 4 Gb/s.
+
+Starting points: default_starts, at 8 Gb/s (72); cr_starts, the continuous-rate run (67 over 4.0
+to 8.0 Gb/s in steps of 0.5: at each rate both ends of every band and the cold start, and at 4 and
+8 Gb/s the warm starts at the harmonic clocks, picked from the run's ring table). Figures of the
+continuous-rate run (cr_figures): the rates run, the worst lock in words (judge_lock's lock word
+plus one, as lock_time counts it) and in us at any rate (none when no start locked), the false and
+the unlocked starts, and each rate's worst lock and hand-over range.
+
+Runs (model_runs): every case of the model bench (the 8 Gb/s starts, the continuous-rate starts,
+the two searches) from one Icarus build, dealt by words to a few cocotb processes side by side
+(split_cases, run_split: $SKACQ_SPICE_JOBS of them, else LOOP_PROCESSES), each in its own run
+folder, their traces merged (merge_traces; a trace missing, doubled or not asked for is an error).
+Each case resets the logic and has its own seeds, so its trace does not depend on the process
+that plays it. Every case runs its whole length: judge_lock's verdict needs the lock held, and no
+bit in error, to the end of the run, so a case cut short once its lock is judged could be given
+another verdict.
 """
 from __future__ import annotations
 

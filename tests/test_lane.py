@@ -616,3 +616,36 @@ def test_cr_lines_with_no_start_locked_print_no_lock_figure_and_count_the_false_
     assert figs["cr_false_locks"] == "1" and figs["cr_unlocked_starts"] == "1"
     assert "# cr 4.00 Gb/s: no start locked; no hand-over; 2 starts, 0 locked, 1 false, 1 unlocked" in lines
     assert "# cr jtol at 4 Gb/s: no lock before the jitter, so no amplitude passed" in lines
+
+
+def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_by_side(monkeypatch, tmp_path, capsys):
+    from skacq import acquire, blocks
+    p = link.placeholder_params()
+    monkeypatch.setattr(blocks, "measure", lambda corner, folder: (p, {}))
+    monkeypatch.setattr(blocks, "figure_lines", lambda params, res: ["blk_cpu_s = 1"])
+    monkeypatch.setenv("SKACQ_SPICE_JOBS", "2")
+    seen = {}
+
+    def fake_runs(params, folder, cr_rates, processes):
+        seen.update(rates=cr_rates, processes=processes)
+        v8 = {"warm_b0_c0_+0ppm": _verdict(900), "cold_s0_+0ppm": _verdict(None)}
+        lk = acquire.lock_figures(list(v8.values()))
+        lk.update(worst_start="warm_b0_c0_+0ppm", verdicts=v8, handover=None, traces={n: {} for n in v8})
+        starts = [dict(name="cr_5.00g_cold", rate_gbps=5.0, warm=0, kind="cold"),
+                  dict(name="cr_6.00g_warm_b1_c0", rate_gbps=6.0, warm=1, init_band=1, init_code=0, kind="edge")]
+        vc = {"cr_5.00g_cold": _verdict(None), "cr_6.00g_warm_b1_c0": _verdict(700, 16 / 6e9)}
+        return {"lock": lk, "jtol": _jt(), "cr": _cr(vc, starts), "cr_jtol": dict(_jt(), jtol_5mhz_uipp=0.0),
+                "processes": processes, "cases": 6, "wall_s": 12.0, "cpu_s": 20.0}
+    monkeypatch.setattr(acquire, "model_runs", fake_runs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "model", "--cr-rates", "5,6"]) == 0
+    out, err = capsys.readouterr()
+    assert seen == {"rates": (5.0, 6.0), "processes": 2}
+    figs = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
+    assert figs["lock_time_us"] == "1.802" and figs["lock_starts"] == "2" and figs["unlocked_starts"] == "1"
+    assert figs["jtol_5mhz_uipp"] == "0.500" and figs["cr_jtol_5mhz_4g_uipp"] == "0.000"
+    assert figs["cr_rates"] == "2" and figs["cr_lock_words"] == "701" and figs["cr_unlocked_starts"] == "1"
+    assert figs["cr_lock_time_us"] == f"{701 * 16 / 6e9 * 1e6:.3f}"
+    assert "# start cr_5.00g_cold: NO LOCK nan us; lock never raised" in out
+    assert "# lock runs: 6 cases in 2 cocotb processes side by side, 12 s of wall time, 20 CPU s in the cases" in out
+    assert "bench_cpu_s" in figs
