@@ -100,7 +100,8 @@ def flag_rates(rates: dict, params, path: Path, corner: str) -> None:
 
 
 CR_LINE = re.compile(r"^# cr (?P<rate>\d+(?:\.\d+)?) Gb/s: (?:worst lock (?P<words>\d+) words, "
-                     r"(?P<us>\d+(?:\.\d+)?) us \([^)]*\)|(?P<none>no start locked));")
+                     r"(?P<us>\d+(?:\.\d+)?) us \([^)]*\)|(?P<none>no start locked)); .*; "
+                     r"(?P<starts>\d+) starts, (?P<locked>\d+) locked, \d+ false, \d+ unlocked$")
 """A per-rate comment line of the model bench (skacq.lane.cr_lines)."""
 
 
@@ -108,9 +109,10 @@ class CrLinesError(ValueError):
     """A model bench's output with no per-rate line, a garbled one, or a rate given twice."""
 
 
-def cr_rate_lines(text: str) -> list[tuple[float, int | None, float | None]]:
-    """(rate Gb/s, worst lock in words, worst lock in us) of each `# cr R Gb/s: ...` line of a model
-    bench's output, in rising rate; words and us None where no start locked at that rate.
+def cr_rate_lines(text: str) -> list[tuple[float, int | None, float | None, int, int]]:
+    """(rate Gb/s, worst lock in words, worst lock in us, starts, starts locked) of each `# cr R
+    Gb/s: ...` line of a model bench's output, in rising rate; words and us None where no start
+    locked at that rate.
     CrLinesError when the text holds no such line, a line that starts `# cr ` followed by a rate and
     `Gb/s:` does not parse, or a rate comes twice."""
     out = {}
@@ -123,7 +125,8 @@ def cr_rate_lines(text: str) -> list[tuple[float, int | None, float | None]]:
         r = float(m["rate"])
         if r in out:
             raise CrLinesError(f"rate {r:g} Gb/s given twice")
-        out[r] = (None, None) if m["none"] else (int(m["words"]), float(m["us"]))
+        lock = (None, None) if m["none"] else (int(m["words"]), float(m["us"]))
+        out[r] = (*lock, int(m["starts"]), int(m["locked"]))
     if not out:
         raise CrLinesError("no per-rate line (# cr R Gb/s: ...) in the model bench's output")
     return [(r, *out[r]) for r in sorted(out)]
@@ -132,9 +135,10 @@ def cr_rate_lines(text: str) -> list[tuple[float, int | None, float | None]]:
 def cr_lock_plot(per_corner: dict, path: Path, caption: str, words_limit: int = 2000) -> None:
     """The worst lock against the data rate at each corner (model): words (left) and us (right).
 
-    per_corner: {corner: [(rate Gb/s, words or None, us or None), ...]} (cr_rate_lines); a rate
-    where no start locked is marked with an x at the top of the axes. words_limit is drawn as the
-    specification's line (cr_lock_words). ValueError when per_corner is empty."""
+    per_corner: {corner: [(rate Gb/s, words or None, us or None, starts, locked), ...]}
+    (cr_rate_lines). A filled marker: every start at that rate locked; an open one: the worst of
+    those that locked, some did not; an x at the foot of the axes: none locked. words_limit is drawn
+    as the specification's line (cr_lock_words). ValueError when per_corner is empty."""
     if not per_corner:
         raise ValueError("cr_lock_plot: no corner to draw")
     fig, (ax_w, ax_u) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=100)
@@ -142,11 +146,15 @@ def cr_lock_plot(per_corner: dict, path: Path, caption: str, words_limit: int = 
         r = np.asarray([x[0] for x in rows], dtype=float)
         w = np.asarray([np.nan if x[1] is None else x[1] for x in rows], dtype=float)
         u = np.asarray([np.nan if x[2] is None else x[2] for x in rows], dtype=float)
-        line, = ax_w.plot(r, w, "o-", ms=3, lw=0.8, label=corner)
-        ax_u.plot(r, u, "o-", ms=3, lw=0.8, color=line.get_color(), label=corner)
+        every = np.asarray([x[4] == x[3] for x in rows], dtype=bool)
+        line, = ax_w.plot(r, w, "-", lw=0.8, label=corner)
+        col = line.get_color()
+        ax_u.plot(r, u, "-", lw=0.8, color=col, label=corner)
         miss = np.isnan(w)
-        for ax in (ax_w, ax_u):
-            ax.plot(r[miss], np.zeros(miss.sum()), "x", color=line.get_color(), transform=ax.get_xaxis_transform(),
+        for ax, y in ((ax_w, w), (ax_u, u)):
+            ax.plot(r[every], y[every], "o", ms=4, color=col)
+            ax.plot(r[~every & ~miss], y[~every & ~miss], "o", ms=4, mfc="none", color=col)
+            ax.plot(r[miss], np.zeros(miss.sum()), "x", color=col, transform=ax.get_xaxis_transform(),
                     clip_on=False)
     ax_w.axhline(words_limit, color="k", lw=0.5, ls=":")
     ax_w.set_ylabel("worst lock (words)")
@@ -167,7 +175,7 @@ def main(argv=None) -> int:
                    help="the model bench's output at each corner")
     p.add_argument("--out", type=Path, required=True, help="the PNG to write")
     p.add_argument("--caption", default="continuous-rate run, worst lock against the data rate, model "
-                   "(x: no start locked at that rate)")
+                   "(filled: every start locked; open: some did not; x: none locked)")
     a = p.parse_args(argv)
     per = {}
     try:

@@ -604,7 +604,7 @@ def test_cr_lines_print_the_worst_and_one_comment_line_a_rate():
     assert ("# cr 8.00 Gb/s: worst lock 1500 words, 3.000 us (cr_8.00g_cold); hand-over -2.50 % (cr_8.00g_cold) "
             "to -2.50 % (cr_8.00g_cold); 1 starts, 1 locked, 0 false, 0 unlocked") in lines
     from skacq import plot_model
-    assert plot_model.cr_rate_lines("\n".join(lines)) == [(4.0, 1200, 4.8), (8.0, 1500, 3.0)]
+    assert plot_model.cr_rate_lines("\n".join(lines)) == [(4.0, 1200, 4.8, 1, 1), (8.0, 1500, 3.0, 1, 1)]
 
 
 def test_cr_lines_with_no_start_locked_print_no_lock_figure_and_count_the_false_lock():

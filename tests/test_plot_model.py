@@ -14,11 +14,12 @@ bench_cpu_s = 1000
 
 
 def test_cr_rate_lines_read_each_rate_in_rising_order_with_none_where_no_start_locked():
-    assert plot_model.cr_rate_lines(LOG) == [(4.0, None, None), (6.0, 900, 2.4), (8.0, 1500, 3.0)]
+    assert plot_model.cr_rate_lines(LOG) == [(4.0, None, None, 9, 0), (6.0, 900, 2.4, 7, 6), (8.0, 1500, 3.0, 7, 7)]
 
 
 @pytest.mark.parametrize("text", ["", "cr_rates = 3\n",
                                   "# cr 4.00 Gb/s: worst lock many words\n",
+                                  "# cr 4.00 Gb/s: worst lock 10 words, 0.040 us (a); no hand-over; 7 starts\n",
                                   LOG + "# cr 6.00 Gb/s: no start locked; no hand-over; 7 starts\n"])
 def test_cr_rate_lines_of_no_line_a_garbled_line_or_a_rate_twice_fail(text):
     with pytest.raises(plot_model.CrLinesError):

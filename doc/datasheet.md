@@ -948,7 +948,8 @@ its lock time in words and us (`# cr worst lock words: ...`, `# cr worst lock ti
 each rate its worst lock in words and us, its first hand-overs' slowest and fastest error against
 that rate's half (skacq.acquire.handovers) and its counts (`# cr R Gb/s: ...`), and a line a start.
 `make cr-plot` draws doc/plots/cr_lock.png, the worst lock in words and us against the rate at tt,
-ss and ff, from those lines of the model bench's output at each corner (skacq.plot_model; by
+ss and ff (a filled marker where every start at that rate locked, an open one where some did not, an
+x where none did), from those lines of the model bench's output at each corner (skacq.plot_model; by
 default the model benches' logs of the last signoff run, or CR_LOGS="tt=LOG ss=LOG ff=LOG"). The tables and the plot of lock time against rate at the three corners
 are to be made from the bench's output on the logic that trains at every rate; none is given yet.
 These figures are from the model: a lock time is the model's, with the noise and the clock jitter
