@@ -19,11 +19,16 @@ that no bit be in error or slip after it: a lock that falls or errs later (the l
 and restart paths) would be judged locked on the shortened trace. No rule gives the whole run's
 verdict on every trace, so every case runs its 3000 words; the split keeps the wall time down.
 
-**The present logic at other rates (the failure the run shows, not tuned here).** The same
-scratch run at tt: every 8 Gb/s start locked (worst 2.675 us, warm_b0_c255_+2000ppm; no false
-lock); of the 67 continuous-rate starts 35 locked and 32 did not (lock never raised), none
-falsely: at 4.0, 4.5, 5.0 Gb/s one start of 9, 7, 7 locked, at 5.5 Gb/s none, at 6.0 two, and
-from 6.5 to 8.0 Gb/s all. cr_lock_words came out 2475 (cr_6.50g_cold) and cr_lock_time_us 7.223
-(cr_4.00g_warm_b0_c255, 1740 words of 4 ns); the search at 4 Gb/s gave 0 UIpp (no lock before the
-jitter). The logic's sweeps and its frequency detector's windows are set for a cki near 4 GHz;
-the logic is being redrawn to train at every rate, and the run's rows fail until it is.
+**The present logic at other rates (the failure the run shows, not tuned here).** `signoff sim
+signoff/skacq.toml model --corner tt --at temp=25 -j 1` with SKACQ_SPICE_JOBS=2, on 041ce21 (the
+model, fitted by the bench's own block measurements; the same figures from the same command on
+370e503's code): every 8 Gb/s start locked (lock_time_us 2.675, warm_b0_c255_+2000ppm; no false
+lock; jtol_5mhz_uipp 1.5); of the 67 continuous-rate starts 35 locked and 32 did not (lock never
+raised), none falsely: at 4.0, 4.5 and 5.0 Gb/s one start of 9, 7 and 7 locked, at 5.5 Gb/s none,
+at 6.0 two of 7, and from 6.5 to 8.0 Gb/s all (the harmonic starts at 8 Gb/s among them).
+cr_lock_words 2475 (cr_6.50g_cold, 6.276 us) against 2000, cr_lock_time_us 7.223
+(cr_4.00g_warm_b0_c255, 1740 words of 4 ns), cr_unlocked_starts 32, cr_jtol_5mhz_4g_uipp 0 (no
+lock at 4 Gb/s before the jitter). bench_cpu_s 697 (the block measurements 517), the lock runs 93 s
+of wall time and 176 CPU s in the cases, the whole bench 6 minutes. The logic's sweeps and its
+frequency detector's windows are set for a cki near 4 GHz; the logic is being redrawn to train at
+every rate, and the run's rows fail until it is.
