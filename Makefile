@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
 .PHONY: help setup lane model logic logic-synth logic-lint flow layout-plot test unit signoff pending results plots channel-plots \
-	eye-plot model-plots ring mismatch corners-cross frontend fd datapath wires2x margins fd-rates fd-seeds iref-ends supply kick current-by-block
+	eye-plot model-plots ring mismatch corners-cross frontend fd datapath wires2x margins fd-rates fd-seeds iref-ends supply kick current-by-block rate-blocks
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
 
@@ -91,6 +91,13 @@ fd-seeds:  ## fd_faster's windows over 10 seeds of threshold mismatch against th
 	  echo "python3 -m skacq.fdseeds --corner $(CORNER)$${args:+ $$args}: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
 	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/fd-seeds/run.txt; \
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
+
+rate-blocks:  ## the block figures at 4, 6 and 8 Gb/s (cki at 2, 3, 4 GHz) on transistors at CORNER against the model's laws from the 8 Gb/s ones (skacq.rateblocks; SKACQ_SPICE_JOBS, 3 unless set, ngspice at once); lines and run.txt in build/rate-blocks/CORNER (not in CI)
+	@out=build/rate-blocks/$(CORNER); rm -rf $$out; mkdir -p $$out; \
+	  echo "make rate-blocks CORNER=$(CORNER), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff Makefile || echo ' with uncommitted changes')" > $$out/run.txt; \
+	  status=0; SKACQ_SPICE_JOBS=$${SKACQ_SPICE_JOBS:-3} $(PY) -m skacq.rateblocks --corner $(CORNER) --folder $$out/sim > $$out/lines.txt 2> $$out/stderr.txt || status=$$?; \
+	  echo "python3 -m skacq.rateblocks --corner $(CORNER) --folder $$out/sim: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out/lines.txt, $$out/stderr.txt)" | tee -a $$out/run.txt; \
+	  grep -E '^[a-z_0-9]+ = |^# ' $$out/lines.txt | tee -a $$out/run.txt; exit $$status
 
 IREF_TOL_PCT ?= 5
 iref-ends:  ## the ring bench (every ring row, at tt ss ff and the rows' own points) with the reference current at both ends of its tolerance, 20 uA -/+ IREF_TOL_PCT % (5), JOBS ngspice at once; recorded in build/iref-ends/run.txt (not in CI)

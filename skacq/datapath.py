@@ -40,6 +40,7 @@ clk_word_cpu_s.
 from __future__ import annotations
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -171,15 +172,36 @@ CW_T_START_S: a rising and a falling edge whatever the counter's phase, so one w
 CW_T_STOP_S = CW_T_START_S + CW_HALF_WORDS * 4 / frontend.F_CK + 0.1e-9
 """End of clk_word_deck's transient (s): 3.1 ns (6.6 ns, two whole words after 2.5 ns, until
 8824225)."""
+CW_F_MIN_HZ, CW_F_MAX_HZ = 1.9e9, 4.1e9
+"""The cki frequencies that clk_word_deck takes, Hz: the continuous-rate mode's 2 GHz (4 Gb/s) to
+4 GHz (8 Gb/s), a little either side."""
+
+
+def cw_times(f_ck_hz: float = frontend.F_CK) -> tuple[float, float]:
+    """(t_start, t_stop) of clk_word_deck's measure and run with cki at f_ck_hz, s: CW_T_START_S and
+    CW_T_STOP_S at 4 GHz; at a lower clock the start scales with the cki period (the word counter
+    folds its start state into its cycle in cki periods), and the run holds CW_HALF_WORDS half words
+    (4 cki periods each) after it, and 0.1 ns. ValueError for a clock outside CW_F_MIN_HZ ..
+    CW_F_MAX_HZ."""
+    f = float(f_ck_hz)
+    if not (math.isfinite(f) and CW_F_MIN_HZ <= f <= CW_F_MAX_HZ):
+        raise ValueError(f"cki at {f_ck_hz!r} Hz is outside {CW_F_MIN_HZ / 1e9:g} to {CW_F_MAX_HZ / 1e9:g} GHz")
+    if f == frontend.F_CK:
+        return CW_T_START_S, CW_T_STOP_S
+    t0 = CW_T_START_S * frontend.F_CK / f
+    return t0, t0 + CW_HALF_WORDS * 4 / f + 0.1e-9
+
+
 CW_PERIOD_TOL = 0.01
 """clk_word_from_wave: each interval between clk_word edges of one sense must be 8 cki periods to
 this share (and each between a rise and the next fall, or a fall and the next rise, 4 periods to
 within half a period)."""
 
 
-def clk_word_deck(corner: str | None, start: str | None = None) -> str:
+def clk_word_deck(corner: str | None, start: str | None = None, f_ck_hz: float = frontend.F_CK) -> str:
     """The deserialiser on cki and ckib from two real clk_buf (skacq.frontend.clock_lines: the bench
-    ring phase p1 behind its resistors, at 4 GHz, as the slice's ring drives them), each clock with
+    ring phase p1 behind its resistors, at f_ck_hz, 4 GHz unless given, as the slice's ring drives
+    them; cw_times gives the run's length), each clock with
     the rest of the slice's load (CLOCK_LOADS_F less DESER_CLOCK_PIN_F); its data and vote inputs
     held low (their streams do not reach the counter and the word clock); clk_word loaded by the
     real fd_sw (fd_en low, no flag: its clk_word pin is gates only) and its wire, as in rx_slice.
@@ -189,10 +211,12 @@ def clk_word_deck(corner: str | None, start: str | None = None) -> str:
     skacq.frontend.ic_lines. start (.ic lines): the transient to CW_T_STOP_S under `uic`, the
     logic from 0 V as at power-on; writes clk_word.txt (cki, ckib, clk_word)."""
     vdd = spice.corner_vdd(corner)
+    _, t_stop = cw_times(f_ck_hz)
     extra = {c: max(ring.CLOCK_LOADS_F[c] - DESER_CLOCK_PIN_F[c], 0.0) for c in ("cki", "ckib")}
-    lines = [f"skacq word clock delay at {corner or spice.corner_name()}", spice.header(corner),
+    tag = "" if f_ck_hz == frontend.F_CK else f", cki at {f_ck_hz / 1e9:.4g} GHz"
+    lines = [f"skacq word clock delay at {corner or spice.corner_name()}{tag}", spice.header(corner),
              spice.netlist_lines(("deser", "fd_sw", "clk_buf")), "Vdd vdd 0 {vdd}",
-             *frontend.clock_lines(vdd, 0.0, clocks=("cki", "ckib"), extra_f=extra, corner=corner)]
+             *frontend.clock_lines(vdd, 0.0, f_ck_hz, clocks=("cki", "ckib"), extra_f=extra, corner=corner)]
     if start is None:
         return "\n".join(lines + [".control", "op", "print all", "echo skacq_run_complete", ".endc",
                                    ".end", ""])
@@ -202,7 +226,7 @@ def clk_word_deck(corner: str | None, start: str | None = None) -> str:
               "* clk_word's load in the slice: fd_sw (fd_en low, no flag)",
               "Xfsw 0 0 0 clk_word fd_up fd_dn fd_rst vdd 0 fd_sw",
               start.rstrip("\n"),
-              f".tran 0.5p {CW_T_STOP_S:.6g} 0 2p uic", ".control", "set wr_singlescale", "set wr_vecnames",
+              f".tran 0.5p {t_stop:.6g} 0 2p uic", ".control", "set wr_singlescale", "set wr_vecnames",
               "run", "wrdata clk_word.txt v(cki) v(ckib) v(clk_word)", "echo skacq_run_complete",
               ".endc", ".end", ""]
     return "\n".join(lines)
@@ -270,21 +294,23 @@ def _child_cpu() -> float:
     return r.ru_utime + r.ru_stime
 
 
-def clk_word_delay(corner: str | None, folder) -> dict:
+def clk_word_delay(corner: str | None, folder, f_ck_hz: float = frontend.F_CK) -> dict:
     """The word clock's delay after the cki edge that raises it, on transistors at the corner (the
-    link model's clk_word_delay_s): clk_word_deck's operating point, then its transient, measured
-    by clk_word_from_wave. Returns clk_word_delay_s (mean), clk_word_delay_min_s,
+    link model's clk_word_delay_s), with cki at f_ck_hz (4 GHz, the model's figure, unless given):
+    clk_word_deck's operating point, then its transient, measured by clk_word_from_wave from
+    cw_times' start. Returns clk_word_delay_s (mean), clk_word_delay_min_s,
     clk_word_delay_max_s, clk_word_fall_delay_s, clk_word_edges, cpu_s (the CPU seconds of the two
     runs, as the process's children; exact when nothing else runs in the process)."""
     folder = Path(folder)
     cpu0 = _child_cpu()
-    start = frontend.ic_lines(spice.run(clk_word_deck(corner), folder, "clk_word_op"))
-    spice.run(clk_word_deck(corner, start), folder, "clk_word")
+    t_start, _ = cw_times(f_ck_hz)
+    start = frontend.ic_lines(spice.run(clk_word_deck(corner, f_ck_hz=f_ck_hz), folder, "clk_word_op"))
+    spice.run(clk_word_deck(corner, start, f_ck_hz), folder, "clk_word")
     w = frontend.read_wave(folder / "clk_word.txt")
     for k in ("v(cki)", "v(clk_word)"):
         if k not in w:
             raise measure.MeasureError(f"the word clock run did not write {k}: {folder}")
-    d = clk_word_from_wave(w["time"], w["v(cki)"], w["v(clk_word)"], spice.corner_vdd(corner))
+    d = clk_word_from_wave(w["time"], w["v(cki)"], w["v(clk_word)"], spice.corner_vdd(corner), t_start, f_ck_hz)
     return {"clk_word_delay_s": d["delay_s"], "clk_word_delay_min_s": d["delay_min_s"],
             "clk_word_delay_max_s": d["delay_max_s"], "clk_word_fall_delay_s": d["fall_delay_s"],
             "clk_word_edges": d["edges"], "cpu_s": _child_cpu() - cpu0}

@@ -48,6 +48,8 @@ UI_S = 125e-12
 """Bit time at 8 Gb/s, s."""
 TW_S = 2e-9
 """Period of clk_word (cki / 8, 500 MHz), s."""
+CKI_PER_WORD = 8
+"""cki periods a word: clk_word is cki / 8 at every rate."""
 R_SRC_OHM = 500.0
 """Source resistance of every bench source (clocks, din, dinb, clk_word, fd_en, bench flags), ohm."""
 T_RAMP_S = 20e-12
@@ -236,13 +238,31 @@ def pulse_source(name: str, node: str, t_rise: float, period: float, high: float
             f"R{name} s_{name} {node} {r_ohm:g}"]
 
 
-def clock_sources(t_cki: float, suffix: str = "") -> list[str]:
-    """Bench quadrature clocks at 4 GHz: cki rising at t_cki + k TCK, ckq a quarter period later,
-    ckib and ckqb their complements (rising half a period later); nets cki{suffix} ... ."""
+def clock_sources(t_cki: float, suffix: str = "", tck_s: float = TCK_S) -> list[str]:
+    """Bench quadrature clocks of period tck_s (TCK_S: 4 GHz): cki rising at t_cki + k tck_s, ckq a
+    quarter period later, ckib and ckqb their complements (rising half a period later), each high
+    for half the period; nets cki{suffix} ... ."""
+    tck_s = check_period(tck_s)
     out = []
-    for nm, dt in (("cki", 0.0), ("ckq", TCK_S / 4), ("ckib", TCK_S / 2), ("ckqb", 3 * TCK_S / 4)):
-        out += pulse_source(f"{nm}{suffix}", f"{nm}{suffix}", t_cki + dt, TCK_S, TCK_S / 2)
+    for nm, dt in (("cki", 0.0), ("ckq", tck_s / 4), ("ckib", tck_s / 2), ("ckqb", 3 * tck_s / 4)):
+        out += pulse_source(f"{nm}{suffix}", f"{nm}{suffix}", t_cki + dt, tck_s, tck_s / 2)
     return out
+
+
+TCK_MIN_S, TCK_MAX_S = 240e-12, 520e-12
+"""The clock periods that the window decks take, s: the continuous-rate mode's 250 ps (8 Gb/s) to
+500 ps (4 Gb/s), a little either side."""
+
+
+def check_period(tck_s: float) -> float:
+    """tck_s as a float; FdMeasError unless it is a finite period within TCK_MIN_S .. TCK_MAX_S."""
+    try:
+        t = float(tck_s)
+    except (TypeError, ValueError):
+        raise FdMeasError(f"the clock period must be a number of seconds, got {tck_s!r}") from None
+    if not (math.isfinite(t) and TCK_MIN_S <= t <= TCK_MAX_S):
+        raise FdMeasError(f"clock period {tck_s!r} s is outside {TCK_MIN_S * 1e12:g} to {TCK_MAX_S * 1e12:g} ps")
+    return t
 
 
 def sw_input_load(node: str, fins: int, tag: str) -> list[str]:
@@ -359,14 +379,14 @@ READ_SIDE_S = 5e-12
 """The read check puts its pulses this far either side of the boundaries found, s."""
 
 
-def _sw_instance(k: str, up_changes, dn_changes, clk) -> list[str]:
+def _sw_instance(k: str, up_changes, dn_changes, clk, tw_s: float = TW_S) -> list[str]:
     """One fd_sw with its own bench sources: fd_en (rising at CAP_EN_S), clk_word (clk: a float e0 for
-    rising edges at e0 + n TW_S, or a list of (t, level) changes), up, dn (lists of (t, level), or
-    (list, ramp) for a ramp other than T_RAMP_S)."""
+    rising edges at e0 + n tw_s, high for half of it, or a list of (t, level) changes), up, dn
+    (lists of (t, level), or (list, ramp) for a ramp other than T_RAMP_S)."""
     out = [f"* fd_sw instance {k}"]
     out += pwl_source(f"en_{k}", f"en_{k}", 0, [(CAP_EN_S, 1)])
     if isinstance(clk, (int, float)):
-        out += pulse_source(f"ck_{k}", f"ck_{k}", clk, TW_S, TW_S / 2)
+        out += pulse_source(f"ck_{k}", f"ck_{k}", clk, tw_s, tw_s / 2)
     else:
         out += pwl_source(f"ck_{k}", f"ck_{k}", 0, clk)
     for pin, ch in (("up", up_changes), ("dn", dn_changes)):
@@ -613,43 +633,62 @@ def capture(corner: str | None, folder: Path) -> dict:
     return capture_figures(bound, side, read_check(corner, folder / "reads", bound))
 
 
-def read_check_deck(corner: str | None, pulses_up, pulses_dn, last_edge: int) -> str:
-    """fd_sw read at 500 MHz: one fd_sw, clk_word rising at READ_E0_S + n TW_S; pulses_* are lists
+TW_MIN_S, TW_MAX_S = 1.9e-9, 4.1e-9
+"""The word periods that the read check takes, s: the continuous-rate mode's 2 ns (8 Gb/s) to
+4 ns (4 Gb/s), a little either side."""
+
+
+def check_word(tw_s: float) -> float:
+    """tw_s as a float; FdMeasError unless it is a finite word period within TW_MIN_S .. TW_MAX_S."""
+    try:
+        t = float(tw_s)
+    except (TypeError, ValueError):
+        raise FdMeasError(f"the word period must be a number of seconds, got {tw_s!r}") from None
+    if not (math.isfinite(t) and TW_MIN_S <= t <= TW_MAX_S):
+        raise FdMeasError(f"word period {tw_s!r} s is outside {TW_MIN_S * 1e9:g} to {TW_MAX_S * 1e9:g} ns")
+    return t
+
+
+def read_check_deck(corner: str | None, pulses_up, pulses_dn, last_edge: int, tw_s: float = TW_S) -> str:
+    """fd_sw read at the word clock of period tw_s (TW_S: 500 MHz, the word clock at 8 Gb/s): one
+    fd_sw, clk_word rising at READ_E0_S + n tw_s and high for half of it; pulses_* are lists
     of (m, tau, width): a pulse starting tau after the m-th rising edge (m >= 1). The run ends just
     after edge last_edge, which must lie past every word that a pulse can be read in."""
+    tw_s = check_word(tw_s)
     m_max = max(m for m, _, _ in list(pulses_up) + list(pulses_dn))
     if last_edge <= m_max:
         raise FdMeasError(f"read check: the run ends at edge {last_edge}, before the reads of edge {m_max}")
-    t_stop = READ_E0_S + last_edge * TW_S + 20e-12
+    t_stop = READ_E0_S + last_edge * tw_s + 20e-12
 
     def changes(slots):
         ch = []
         for m, tau, wd in sorted(slots):
-            ch += _pulse(READ_E0_S + m * TW_S + tau, wd)
+            ch += _pulse(READ_E0_S + m * tw_s + tau, wd)
         return ch
-    body = _sw_instance("v", changes(pulses_up), changes(pulses_dn), READ_E0_S)
+    body = _sw_instance("v", changes(pulses_up), changes(pulses_dn), READ_E0_S, tw_s)
     vec = ["ck_v", "up_v", "dn_v", "fu_v", "fdn_v"]
-    return _deck(f"fd_sw read check at {corner or spice.corner_name()}", corner, ["fd_sw"], body, t_stop,
+    tag = "" if tw_s == TW_S else f", word period {tw_s * 1e9:.4f} ns"
+    return _deck(f"fd_sw read check at {corner or spice.corner_name()}{tag}", corner, ["fd_sw"], body, t_stop,
                  "reads.dat", vec, uic=True)
 
 
-def word_of_pulse(tau: float, boundary: float) -> int:
+def word_of_pulse(tau: float, boundary: float, tw_s: float = TW_S) -> int:
     """The word in which fd_sw counts a flag pulse starting tau (s) after a rising clk_word edge E_m:
     0 (the word from E_m + boundary to E_m+1 + boundary, read 50 ps before E_m+2) when tau >= boundary,
-    -1 (the word before, read before E_m+1) when tau < boundary. |tau| under half a word."""
-    if not abs(tau) < TW_S / 2 or not math.isfinite(boundary):
+    -1 (the word before, read before E_m+1) when tau < boundary. |tau| under half a word (tw_s)."""
+    if not abs(tau) < tw_s / 2 or not math.isfinite(boundary):
         raise FdMeasError(f"tau {tau!r} s is not within half a word of the edge, or the boundary is not finite")
     return 0 if tau >= boundary else -1
 
 
-def check_reads(bits, pulse_slots) -> list[str]:
+def check_reads(bits, pulse_slots, tw_s: float = TW_S) -> list[str]:
     """Faults in a read check: bits[n-1] is the flag read before the n-th rising clk_word edge
     (n = 1, 2, ...); pulse_slots the (m, tau, boundary) of the pulses that must be counted (a pulse
     starting tau after edge m, s). Each must be read exactly once, in the word that word_of_pulse
     gives, and no other read may show a flag. Returns the faults (empty when each was read once)."""
     want = np.zeros(len(bits), dtype=int)
     for m, tau, boundary in pulse_slots:
-        n = m + 2 + word_of_pulse(tau, boundary)          # read before E_n
+        n = m + 2 + word_of_pulse(tau, boundary, tw_s)    # read before E_n
         if not 1 <= n <= len(bits):
             raise FdMeasError(f"pulse at edge {m} is read before edge {n}, outside the {len(bits)} reads")
         want[n - 1] += 1
@@ -662,9 +701,9 @@ def check_reads(bits, pulse_slots) -> list[str]:
     return faults
 
 
-def read_check(corner: str | None, folder: Path, found: dict) -> dict:
-    """The boundaries that the searches found (found: capture()'s sw_boundary_* figures), read at
-    500 MHz on one fd_sw: dn pulses READ_SIDE_S (plus the searches' resolution) before the boundary
+def read_check(corner: str | None, folder: Path, found: dict, tw_s: float = TW_S) -> dict:
+    """The boundaries that the searches found (found: capture()'s sw_boundary_* figures), read with
+    a word clock of period tw_s (TW_S: 500 MHz) on one fd_sw: dn pulses READ_SIDE_S (plus the searches' resolution) before the boundary
     at edge 1 (the request rising; read before edge 2) and after it at edge 2 (falling, 250 ps long;
     before edge 4); up pulses before the boundary at edge 3 (rising; before edge 4) and at edge 4
     (falling, 250 ps; before edge 5); a 250 ps dn mid-word after edge 3, SW being set by then
@@ -678,7 +717,7 @@ def read_check(corner: str | None, folder: Path, found: dict) -> dict:
     bnd = {("dn", 1): b[("dn", "rise")], ("dn", 2): b[("dn", "fall")],
            ("up", 3): b[("up", "rise")], ("up", 4): b[("up", "fall")]}
     change = {("dn", 1): "rise", ("dn", 2): "fall", ("up", 3): "rise", ("up", 4): "fall"}
-    w = _run(read_check_deck(corner, p_up, p_dn, 5), folder, "reads", "reads.dat")
+    w = _run(read_check_deck(corner, p_up, p_dn, 5, tw_s), folder, "reads", "reads.dat")
     t = w["time"]
     lv = spice.corner_vdd(corner) / 2
     ck = edges(t, _v(w, "ck_v"), lv, True)
@@ -696,9 +735,9 @@ def read_check(corner: str | None, folder: Path, found: dict) -> dict:
             if flag == "dn" and tr > r_up[0]:
                 continue                           # SW is set: masked, must not be read
             counted.append((m, tau, bnd[(flag, m)]))
-            table.append((flag, change[(flag, m)], tau, word_of_pulse(tau, bnd[(flag, m)])))
+            table.append((flag, change[(flag, m)], tau, word_of_pulse(tau, bnd[(flag, m)], tw_s)))
         bits, _ = reads(t, _v(w, out_pin), _v(w, "ck_v"), lv, t_start=ck[0] + 1e-12)
-        faults += [f"{flag}: {f}" for f in check_reads(bits, counted)]
+        faults += [f"{flag}: {f}" for f in check_reads(bits, counted, tw_s)]
     if faults:
         raise FdMeasError("fd_sw read check: " + "; ".join(faults))
     return {"_table": table}
@@ -737,17 +776,28 @@ FDS_LONG_SLOT = 2
 dn in turn, for the longest dn pulse."""
 
 
-def _slot_edge(j: int) -> float:
-    return WIN_T0_S + (2 + 2 * j) * TCK_S
+def _slot_edge(j: int, tck_s: float = TCK_S) -> float:
+    return WIN_T0_S + (2 + 2 * j) * tck_s
 
 
-def _ref(j: int, cycle: int, phase: str) -> float:
-    """Nominal rising edge (s) of the tested clock (cki, or ckq a quarter period later) in a slot's cycle."""
-    return _slot_edge(j) + cycle * TCK_S + (TCK_S / 4 if phase == "q" else 0.0)
+def _ref(j: int, cycle: int, phase: str, tck_s: float = TCK_S) -> float:
+    """Nominal rising edge (s) of the tested clock (cki, or ckq a quarter period later) in a slot's
+    cycle, with a clock of period tck_s."""
+    return _slot_edge(j, tck_s) + cycle * tck_s + (tck_s / 4 if phase == "q" else 0.0)
 
 
-def _win_body(din_level0: int, din_changes, cell: str, stop: float, subckt: str = "fd_faster") -> list[str]:
-    body = clock_sources(WIN_T0_S)
+def fdf_end_range(tck_s: float = TCK_S) -> tuple[float, float]:
+    """fd_faster's end search range with a clock of period tck_s: FDF_END_RANGE_S moved by the
+    window's law (its end follows the clock's fall, half the period after its rise: (tck_s -
+    TCK_S) / 2), so that the search has the same resolution at every period and a law that fails
+    by more than half the range (25 ps) fails the search."""
+    d = 0.5 * (check_period(tck_s) - TCK_S)
+    return FDF_END_RANGE_S[0] + d, FDF_END_RANGE_S[1] + d
+
+
+def _win_body(din_level0: int, din_changes, cell: str, stop: float, subckt: str = "fd_faster",
+              tck_s: float = TCK_S) -> list[str]:
+    body = clock_sources(WIN_T0_S, tck_s=tck_s)
     body += pwl_source("din", "din", din_level0, din_changes)
     body += pwl_source("dinb", "dinb", 1 - din_level0, [(t, 1 - v) for t, v in din_changes])
     body += ["Vrst s_rst 0 0", f"Rrst s_rst rst {R_SRC_OHM:g}"]
@@ -767,52 +817,61 @@ def copy_name(cell: str) -> str:
     return head[1]
 
 
-def fdf_deck(corner: str | None, x: dict, cell: str | None = None) -> tuple[str, dict]:
-    """One step of fd_faster's eight window searches (FDF_SEARCHES), x the tested value of each.
+def fdf_deck(corner: str | None, x: dict, cell: str | None = None, tck_s: float = TCK_S) -> tuple[str, dict]:
+    """One step of fd_faster's eight window searches (FDF_SEARCHES), x the tested value of each,
+    under bench clocks of period tck_s (TCK_S: the model's 4 GHz).
     cell: the text of a subcircuit with fd_faster's ports (a copy of it, say with threshold
     offsets: skacq.fdseeds), defined in the deck and tested in fd_faster's place; None: fd_faster.
     Returns the deck and, for each search, its nominal (first edge, second edge) times (s)."""
+    tck_s = check_period(tck_s)
     tests, changes = {}, []
     for name, ph, pat, which, j, c in FDF_SEARCHES:
-        ref = _ref(j, c, ph)
+        ref = _ref(j, c, ph, tck_s)
         a, b = (ref + x[name], ref + FDF_SECOND_IN_S) if which == "start" else (ref + FDF_FIRST_IN_S, ref + x[name])
         lone = 1 if pat == "010" else 0
         tests[name] = (a, b)
         changes.append((j, c, [(a, lone), (b, 1 - lone)]))
-    changes.append((FDF_TRANSITION_SLOT, 0, [(_slot_edge(FDF_TRANSITION_SLOT) + 100e-12, 1)]))
+    changes.append((FDF_TRANSITION_SLOT, 0, [(_slot_edge(FDF_TRANSITION_SLOT, tck_s) + 100e-12, 1)]))
     ch = [e for _, _, evs in sorted(changes, key=lambda z: (z[0], z[1])) for e in evs]
-    stop = _slot_edge(max(j for *_, j, _ in FDF_SEARCHES) + 1) + 40e-12
-    body = _win_body(0, ch, "fd_faster", stop, "fd_faster" if cell is None else copy_name(cell))
+    stop = _slot_edge(max(j for *_, j, _ in FDF_SEARCHES) + 1, tck_s) + 40e-12
+    body = _win_body(0, ch, "fd_faster", stop, "fd_faster" if cell is None else copy_name(cell), tck_s)
     if cell is not None:
         body = [cell.rstrip("\n"), *body]
     vec = ["cki", "ckq", "din", "up", "xf.upi", "xf.upq"]
-    return _deck(f"fd_faster windows at {corner or spice.corner_name()}", corner, ["fd_faster"], body, stop,
+    return _deck(f"fd_faster windows at {corner or spice.corner_name()}{_period_tag(tck_s)}", corner, ["fd_faster"], body, stop,
                  "win.dat", vec), tests
 
 
-def fds_deck(corner: str | None, x: dict, long_one: bool = False) -> tuple[str, dict]:
-    """One step of fd_slower's four enclosure searches (FDS_SEARCHES), x the tested value of each;
-    long_one adds a '1' over a cki and the next ckq pulse (FDS_LONG_SLOT). Returns the deck and, for
-    each search, its nominal (din rise, din fall, clock rise) times (s)."""
+def fds_deck(corner: str | None, x: dict, long_one: bool = False, tck_s: float = TCK_S) -> tuple[str, dict]:
+    """One step of fd_slower's four enclosure searches (FDS_SEARCHES), x the tested value of each,
+    under bench clocks of period tck_s; long_one adds a '1' over a cki and the next ckq pulse
+    (FDS_LONG_SLOT). Returns the deck and, for each search, its nominal (din rise, din fall, clock
+    rise) times (s)."""
+    tck_s = check_period(tck_s)
     tests, changes = {}, []
     safe = FDS_RANGE_S[0]
     for name, ph, which, j, c in FDS_SEARCHES:
-        ref = _ref(j, c, ph)
+        ref = _ref(j, c, ph, tck_s)
         lead, lag = (x[name], safe) if which == "lead" else (safe, x[name])
-        r, f = ref - lead, ref + TCK_S / 2 + lag
+        r, f = ref - lead, ref + tck_s / 2 + lag
         tests[name] = (r, f, ref)
         changes.append((j, c, [(r, 1), (f, 0)]))
     last = max(j for *_, j, _ in FDS_SEARCHES)
     if long_one:
-        t = _slot_edge(FDS_LONG_SLOT)
-        changes.append((FDS_LONG_SLOT, 0, [(t - 40e-12, 1), (t + TCK_S / 4 + TCK_S / 2 + 40e-12, 0)]))
+        t = _slot_edge(FDS_LONG_SLOT, tck_s)
+        changes.append((FDS_LONG_SLOT, 0, [(t - 40e-12, 1), (t + tck_s / 4 + tck_s / 2 + 40e-12, 0)]))
         last = FDS_LONG_SLOT
     ch = [e for _, _, evs in sorted(changes, key=lambda z: (z[0], z[1])) for e in evs]
-    stop = _slot_edge(last + 1) + 40e-12
-    body = _win_body(0, ch, "fd_slower", stop)
+    stop = _slot_edge(last + 1, tck_s) + 40e-12
+    body = _win_body(0, ch, "fd_slower", stop, tck_s=tck_s)
     vec = ["cki", "ckq", "din", "dn", "xs.dni", "xs.dnq"]
-    return _deck(f"fd_slower enclosure at {corner or spice.corner_name()}", corner, ["fd_slower"], body, stop,
+    return _deck(f"fd_slower enclosure at {corner or spice.corner_name()}{_period_tag(tck_s)}", corner, ["fd_slower"], body, stop,
                  "win.dat", vec), tests
+
+
+def _period_tag(tck_s: float) -> str:
+    """The decks' title names a clock other than TCK_S (at TCK_S the title is as it always was)."""
+    return "" if tck_s == TCK_S else f", clock period {tck_s * 1e12:.3f} ps"
 
 
 def _near(times: np.ndarray, t: float, what: str, tol: float = 15e-12) -> float:
@@ -822,35 +881,38 @@ def _near(times: np.ndarray, t: float, what: str, tol: float = 15e-12) -> float:
     return float(k[0])
 
 
-def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERATIONS, cell: str | None = None) -> dict:
+def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERATIONS, cell: str | None = None,
+                      tck_s: float = TCK_S) -> dict:
     """fd_faster's windows (see windows()): the searches' results, keys fdf_start_010 ... (s, no
     _s: window_figures names them), fdf_resolution_s, up_width_s, up_width_max_s. cell: a copy of
-    fd_faster to search in its place (fdf_deck)."""
+    fd_faster to search in its place (fdf_deck). tck_s: the bench clocks' period (TCK_S, the
+    model's 4 GHz, unless given); the end searches' range follows it (fdf_end_range)."""
     folder = Path(folder)
+    tck_s = check_period(tck_s)
     lv = spice.corner_vdd(corner) / 2
-    s = {n: Bisection(n, *(FDF_START_RANGE_S if w == "start" else FDF_END_RANGE_S))
+    s = {n: Bisection(n, *(FDF_START_RANGE_S if w == "start" else fdf_end_range(tck_s)))
          for n, _, _, w, _, _ in FDF_SEARCHES}
     corr, widths = {}, []
     for it in range(iterations):
         x = {n: b.next() for n, b in s.items()}
-        deck, tests = fdf_deck(corner, x, cell)
+        deck, tests = fdf_deck(corner, x, cell, tck_s)
         w = _run(deck, folder / f"step{it}", "win", "win.dat")
         t = w["time"]
         din_r, din_f = edges(t, _v(w, "din"), lv, True), edges(t, _v(w, "din"), lv, False)
         ck = {p: edges(t, _v(w, "cki" if p == "i" else "ckq"), lv, True) for p in "iq"}
         for name, ph, pat, which, j, c in FDF_SEARCHES:
             a, b = tests[name]
-            ref = _ref(j, c, ph)
+            ref = _ref(j, c, ph, tck_s)
             t_ck = _near(ck[ph], ref, f"{name}: clock")
             first = _near(din_r if pat == "010" else din_f, a, f"{name}: first din edge")
             second = _near(din_f if pat == "010" else din_r, b, f"{name}: second din edge")
-            t0 = _slot_edge(j) + c * TCK_S
-            hit = first_rise(t, _v(w, "xf.up" + ph), lv, t0, t0 + TCK_S + 40e-12) is not None
+            t0 = _slot_edge(j, tck_s) + c * tck_s
+            hit = first_rise(t, _v(w, "xf.up" + ph), lv, t0, t0 + tck_s + 40e-12) is not None
             tested = (first if which == "start" else second) - t_ck
             corr[name] = tested - x[name]
             s[name].record(x[name], hit)
             if hit:
-                r, f = pulses(t, _v(w, "up"), lv, t0, t0 + TCK_S + 40e-12)
+                r, f = pulses(t, _v(w, "up"), lv, t0, t0 + tck_s + 40e-12)
                 widths += list(f - r)
     if not widths:                        # a half that never flags: a circuit, not an unread run
         print(f"# fd_faster: no up pulse at its output in any of the {iterations} x {len(s)} window tests: "
@@ -863,16 +925,17 @@ def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERAT
     return out
 
 
-def fd_slower_enclosure(corner: str | None, folder: Path, iterations: int = ITERATIONS) -> dict:
-    """fd_slower's enclosure margins (see windows())."""
+def fd_slower_enclosure(corner: str | None, folder: Path, iterations: int = ITERATIONS, tck_s: float = TCK_S) -> dict:
+    """fd_slower's enclosure margins (see windows()), under bench clocks of period tck_s."""
     folder = Path(folder)
+    tck_s = check_period(tck_s)
     lv = spice.corner_vdd(corner) / 2
     s = {n: Bisection(n, *FDS_RANGE_S) for n, *_ in FDS_SEARCHES}
     corr, widths, long_w = {}, [], None
     for it in range(iterations):
         last = it == iterations - 1
         x = {n: b.next() for n, b in s.items()}
-        deck, tests = fds_deck(corner, x, long_one=last)
+        deck, tests = fds_deck(corner, x, long_one=last, tck_s=tck_s)
         w = _run(deck, folder / f"step{it}", "win", "win.dat")
         t = w["time"]
         din_r, din_f = edges(t, _v(w, "din"), lv, True), edges(t, _v(w, "din"), lv, False)
@@ -883,18 +946,18 @@ def fd_slower_enclosure(corner: str | None, folder: Path, iterations: int = ITER
             rise = _near(din_r, r_nom, f"{name}: din rise")
             fall = _near(din_f, f_nom, f"{name}: din fall")
             c_r = _near(ckr[ph], ref, f"{name}: clock rise")
-            c_f = _near(ckf[ph], ref + TCK_S / 2, f"{name}: clock fall")
-            t0 = _slot_edge(j) + c * TCK_S
-            hit = first_rise(t, _v(w, "xs.dn" + ph), lv, t0, t0 + TCK_S + 40e-12) is not None
+            c_f = _near(ckf[ph], ref + tck_s / 2, f"{name}: clock fall")
+            t0 = _slot_edge(j, tck_s) + c * tck_s
+            hit = first_rise(t, _v(w, "xs.dn" + ph), lv, t0, t0 + tck_s + 40e-12) is not None
             tested = (c_r - rise) if which == "lead" else (fall - c_f)
             corr[name] = tested - x[name]
             s[name].record(x[name], hit)
             if hit:
-                r, f = pulses(t, _v(w, "dn"), lv, t0, t0 + TCK_S + 40e-12)
+                r, f = pulses(t, _v(w, "dn"), lv, t0, t0 + tck_s + 40e-12)
                 widths += list(f - r)
         if last:
-            t0 = _slot_edge(FDS_LONG_SLOT)
-            r, f = pulses(t, _v(w, "dn"), lv, t0, t0 + 2 * TCK_S)
+            t0 = _slot_edge(FDS_LONG_SLOT, tck_s)
+            r, f = pulses(t, _v(w, "dn"), lv, t0, t0 + 2 * tck_s)
             if r.size:
                 long_w, n_long = float(np.max(f - r)), int(r.size)
     if not widths and long_w is None:     # a half that never flags: a circuit, not an unread run
@@ -1151,8 +1214,11 @@ def segment_counts(t, w: dict, timing: dict, vdd: float) -> list[dict]:
 # The two functions the link model's block measurements call
 
 
-def windows(corner: str | None, folder) -> dict:
-    """fd_faster's windows, fd_slower's enclosure, the flag widths and fd_sw's capture, at a corner.
+def windows(corner: str | None, folder, tck_s: float = TCK_S) -> dict:
+    """fd_faster's windows, fd_slower's enclosure, the flag widths and fd_sw's capture, at a corner,
+    with the halves under bench clocks of period tck_s (TCK_S, 4 GHz: the model's figures) and the
+    read check at the word clock of that clock, 8 tck_s (fd_sw's searches hold no cki: their decks
+    are the same at every period).
 
     Decks (two runs side by side): fd_faster alone (its up loaded with fd_sw's input gates) under
     bench quadrature clocks and din/dinb, and fd_slower alone likewise (dn loaded), each a
@@ -1212,17 +1278,20 @@ def windows(corner: str | None, folder) -> dict:
     words.
     """
     folder = Path(folder)
+    tck_s = check_period(tck_s)
     cpu0 = _cpu()
 
     def halves_then_side():
-        r = {**fd_faster_windows(corner, folder / "fd_faster"), **fd_slower_enclosure(corner, folder / "fd_slower")}
+        r = {**fd_faster_windows(corner, folder / "fd_faster", tck_s=tck_s),
+             **fd_slower_enclosure(corner, folder / "fd_slower", tck_s=tck_s)}
         return r, side_search(corner, folder / "fd_sw" / "side")
 
     with ThreadPoolExecutor(MAX_WORKERS) as pool:
         j1 = pool.submit(halves_then_side)
         j2 = pool.submit(boundary_search, corner, folder / "fd_sw")
         (halves, side), bound = j1.result(), j2.result()
-    sw = capture_figures(bound, side, read_check(corner, folder / "fd_sw" / "reads", bound))
+    sw = capture_figures(bound, side, read_check(corner, folder / "fd_sw" / "reads", bound,
+                                                 tw_s=TW_S if tck_s == TCK_S else CKI_PER_WORD * tck_s))
     out = combine_windows({**halves, **sw})
     out["cpu_s"] = _cpu() - cpu0
     return out

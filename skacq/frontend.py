@@ -21,6 +21,7 @@ process of its own). `python3 -m skacq.frontend --corner tt` runs all four and p
 """
 from __future__ import annotations
 
+import math
 import re
 import resource
 import sys
@@ -228,7 +229,7 @@ def sampler_load_lines(kind: str = "gates") -> list[str]:
 def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: float = 0.0,
                     f_ck_hz: float = F_CK, sampler_load: str = "gates", din_load_f: float = DIN_LOAD_F,
                     clock_extra_f: float | dict | None = None, models: bool = True, cells=(),
-                    rj_rms_s: float = 0.0, seed: int = 1, channel: str = "op") -> list[str]:
+                    rj_rms_s: float = 0.0, seed: int = 1, channel: str = "op", ui_s: float = UI) -> list[str]:
     """SPICE lines of the front end behind the bench transmitter and the channel, clocked as in the slice.
 
     channel: 'op' (the transmitter and the channel in the deck, solved by its operating point, with
@@ -242,8 +243,8 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
         the frequency detector passes its cells), by spice.netlist_lines, and the channel
         (benches/channel_line.sp); models=False leaves them to the caller.
       - Vdd vdd 0 {vdd}; the bench reference current into iref (skacq.ring.reference_source).
-      - the bench transmitter skacq.tx.netlist(bits, delay_s): bit k starts at delay_s + k UI at the
-        EMF; 800 mVppd, 20 ps edges, 50 ohm a leg, 100 nF of bench coupling; then
+      - the bench transmitter skacq.tx.netlist(bits, delay_s, ui_s): bit k starts at delay_s + k ui_s
+        at the EMF (ui_s: 125 ps, 8 Gb/s, unless given); 800 mVppd, 20 ps edges, 50 ohm a leg, 100 nF of bench coupling; then
         `Xch tp tn padp padn host_channel`.
       - rx_term (vcm, with vcm_nodeset for the operating point), bias_gen (ib_ctle, ib_lim; ib_dac sunk by idac's own reference diode and resistor, read from the cell by spice.idac_reference_diode, as the DAC's
         reference diode would give it), ctle (slp sln, the slicer input), four samplers
@@ -274,12 +275,12 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
         out += [spice.header(corner), spice.netlist_lines([c for c in spice.LEAF_CELLS if c in need]),
                 f".include {CHANNEL}"]
     if channel == "op":
-        link = [tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
+        link = [tx.netlist(bits, delay_s, ui_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
                 "Xch tp tn padp padn host_channel"]
     elif channel == "none":
         link = []
     elif isinstance(channel, float) and np.isfinite(channel):
-        link = [tx.netlist(bits, delay_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
+        link = [tx.netlist(bits, delay_s, ui_s, rj_rms_s=rj_rms_s, seed=seed).rstrip("\n"),
                 f"Xch tp tn padp padn host_channel vicp={channel:.6g} vicn={channel:.6g}"]
     else:
         raise ValueError(f"channel must be 'op', 'none' or the pads' level in V, not {channel!r}")
@@ -332,20 +333,38 @@ a UI (cki then on the odd bits, ckib on the even ones), so that the sines start 
 a period."""
 
 
-def pulse_window(delay_s: float = PR_DELAY_S) -> tuple[float, float]:
-    """The fitted window [t_a, t_b] of the pulse-response run, s."""
+def pulse_window(delay_s: float = PR_DELAY_S, ui_s: float = UI) -> tuple[float, float]:
+    """The fitted window [t_a, t_b] of the pulse-response run, s: from once every cursor of the
+    fitted span (PULSE_T0_S and PULSE_SPAN_UI of the 8 Gb/s UI: a time, the front end's own
+    settling) sees a sent bit, PR_WINDOW_UI bits of ui_s long (the run at another rate,
+    slicer_run: one PRBS7 period and one bit at that rate)."""
     t_a = delay_s + PULSE_T0_S + PULSE_SPAN_UI * UI
-    return t_a, t_a + PR_WINDOW_UI * UI
+    return t_a, t_a + PR_WINDOW_UI * ui_s
 
 
-def pulse_run_bits(delay_s: float = PR_DELAY_S) -> int:
+def pulse_run_bits(delay_s: float = PR_DELAY_S, ui_s: float = UI) -> int:
     """Bits the pulse-response run sends: every bit that starts before the window ends."""
-    return int(np.ceil((pulse_window(delay_s)[1] - delay_s) / UI)) + 1
+    return int(np.ceil((pulse_window(delay_s, ui_s)[1] - delay_s) / ui_s)) + 1
 
 
-def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start: tuple | None = None) -> str:
+def check_ui(ui_s: float) -> float:
+    """ui_s as a float; FrontEndError unless it is the UI of a rate of the continuous-rate range
+    (4 to 8 Gb/s: skacq.link.ui_of_rate)."""
+    from . import link
+    try:
+        u = float(ui_s)
+        link.ui_of_rate(1e-9 / u)
+    except (TypeError, ValueError, ZeroDivisionError) as e:
+        raise FrontEndError(f"not a UI of the continuous-rate range: {ui_s!r} ({e})") from None
+    return u
+
+
+def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start: tuple | None = None,
+               ui_s: float = UI, clock_phase_s: float = PR_CLOCK_PHASE_S) -> str:
     """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S and the clocks at
-    PR_CLOCK_PHASE_S, to the window's end.
+    PR_CLOCK_PHASE_S, to the window's end. ui_s, clock_phase_s: the data's UI and the clocks' phase
+    (the defaults: 8 Gb/s, the pulse response's run; slicer_run gives another rate, cki at half
+    of it, and the phase of that rate's eye centres).
 
     start None: the operating point of the receiver alone (channel 'none'), `print all` for
     channel_start_lines. start (pads' level V, .ic lines) from it: the transient, with no `uic`:
@@ -353,15 +372,18 @@ def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start
     every device's inner nodes start where their terminals are. (Under `uic` those nodes started at
     0 V, and bias_gen's 25600-fin mirror pulled its reference line 83 mV up at the first step: the
     CTLE's bias and output level moved over the whole pulse window, doc/notes/lane-start-held.md.)"""
-    n = pulse_run_bits()
-    t_stop = pulse_window()[1] + 10e-12
-    name = f"skacq front-end pulse response at {corner or spice.corner_name()}"
+    ui_s = check_ui(ui_s)
+    n = pulse_run_bits(ui_s=ui_s)
+    t_stop = pulse_window(ui_s=ui_s)[1] + 10e-12
+    tag = "" if ui_s == UI else f", {1e-9 / ui_s:.4g} Gb/s"
+    name = f"skacq front-end pulse response at {corner or spice.corner_name()}{tag}"
+    kw = {} if ui_s == UI else {"f_ck_hz": 0.5 / ui_s, "ui_s": ui_s}
     if start is None:
-        lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S, channel="none")
+        lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel="none", **kw)
         return "\n".join([name, *lines, ".control", "op", "print all", "echo skacq_run_complete", ".endc",
                           ".end", ""])
     v_pad, ics = start
-    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=PR_CLOCK_PHASE_S, channel=float(v_pad))
+    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel=float(v_pad), **kw)
     return "\n".join([name, *lines, ics.rstrip("\n"), f".tran 0.5p {t_stop:.5g} 0 {max_step}", ".control",
                       "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}",
                       "echo skacq_run_complete", ".endc", ".end", ""])
@@ -1349,6 +1371,58 @@ def check_vcm(t, vcm, vdd: float, t_a: float, t_b: float) -> float:
         raise FrontEndError(f"vcm is {dev * 1e3:.2f} mV from rx_term's divider ({want * 1e3:.2f} mV): "
                             "the operating point is not the circuit's, or the bench draws current from vcm")
     return float(np.mean(v[m]))
+
+
+def rate_clock_phase(ui_s: float, t_cross_s: float) -> float:
+    """The bench clocks' phase (clock_lines' phase_s, s, in [0, ui_s)) that puts cki's and ckib's
+    rising crossings where PR_CLOCK_PHASE_S puts them at 8 Gb/s, on the slicer input's eye
+    centres, at a data rate of UI ui_s: bit k's transition reaches the slicer at t_cross_s + k ui_s
+    (t_cross_s: bit 0's, the pulse run's PR_DELAY_S plus its step's crossing, skacq.link.FrontEnd's
+    tau_x, from the 8 Gb/s pulse) and its centre half a UI later; cki rises d after p1p, d taken
+    from the 8 Gb/s placement, d = (t_cross_s + UI / 2 - PR_CLOCK_PHASE_S) mod UI (clk_buf's delay
+    and the sampler's aperture, modulo a UI). So rate_clock_phase(UI, t) = PR_CLOCK_PHASE_S, and at
+    ui_s the phase is (t_cross_s + ui_s / 2 - d) mod ui_s (modulo a UI: cki then on one parity of
+    the bits, ckib on the other, as PR_CLOCK_PHASE_S is taken)."""
+    ui_s = check_ui(ui_s)
+    if not (isinstance(t_cross_s, (int, float)) and math.isfinite(t_cross_s)):
+        raise FrontEndError(f"need a finite crossing time, got {t_cross_s!r}")
+    d = (t_cross_s + UI / 2 - PR_CLOCK_PHASE_S) % UI
+    return float((t_cross_s + 0.5 * ui_s - d) % ui_s)
+
+
+def slicer_run(corner: str | None, folder: Path, ui_s: float, clock_phase_s: float) -> dict:
+    """The pulse run's deck at another rate (pulse_deck with ui_s, cki at half the rate, the clocks
+    at clock_phase_s: rate_clock_phase): PRBS7 through the channel and the front end, on
+    transistors. Returns t (s), v (V, slp - sln), din, dinb (V), bits (the bits sent), t_a, t_b
+    (the window: pulse_window at ui_s, one PRBS7 period and one bit), ui_s, vcm_v (check_vcm), and
+    the lone bits at din within the window (measure.lone_bits at ui_s): din_lone_bit_min_s (din's
+    own crossings), fdf_lone_bit_min_s (as fd_faster takes them: din's rise to dinb's rise and back),
+    fdf_lone_bits (how many), cpu_s. FrontEndError on a failed run, a garbled waveform or no lone
+    bit."""
+    folder = Path(folder)
+    ui_s = check_ui(ui_s)
+    cpu0 = _child_cpu()
+    vdd = spice.corner_vdd(corner)
+    start = channel_start_lines(spice.run(pulse_deck(corner, "slicer.txt", ui_s=ui_s, clock_phase_s=clock_phase_s),
+                                          folder, "slicer_op"))
+    spice.run(pulse_deck(corner, "slicer.txt", start=start, ui_s=ui_s, clock_phase_s=clock_phase_s), folder, "slicer")
+    w = read_wave(folder / "slicer.txt")
+    for k in ("v(slp)", "v(sln)", "v(din)", "v(dinb)", "v(vcm)"):
+        if k not in w:
+            raise FrontEndError(f"the slicer run did not write {k}: {folder}")
+    t, v = _finite_time(w["time"], w["v(slp)"] - w["v(sln)"], "slicer input")
+    t_a, t_b = pulse_window(ui_s=ui_s)
+    if not t[0] <= t_a < t_b <= t[-1]:
+        raise FrontEndError(f"the slicer run's waveform [{t[0]:.4g}, {t[-1]:.4g}] s does not hold its window")
+    hi, lo = measure.lone_bits(t, w["v(din)"], vdd / 2, ui_s, t_a, w["v(dinb)"], FrontEndError)
+    dh, dl = measure.lone_bits(t, w["v(din)"], vdd / 2, ui_s, t_a, None, FrontEndError)
+    if hi.size + lo.size == 0 or dh.size + dl.size == 0:
+        raise FrontEndError(f"no lone bit at din in the slicer run at {1e-9 / ui_s:.4g} Gb/s")
+    return {"t": t, "v": v, "din": w["v(din)"], "dinb": w["v(dinb)"], "bits": tx.bits(pulse_run_bits(ui_s=ui_s)),
+            "t_a": t_a, "t_b": t_b, "ui_s": ui_s, "vcm_v": check_vcm(t, w["v(vcm)"], vdd, t_a, t_b),
+            "din_lone_bit_min_s": float(np.concatenate([dh, dl]).min()),
+            "fdf_lone_bit_min_s": float(np.concatenate([hi, lo]).min()), "fdf_lone_bits": int(hi.size + lo.size),
+            "cpu_s": _child_cpu() - cpu0}
 
 
 def _job(name: str, corner: str | None, folder: str):

@@ -576,8 +576,8 @@ def test_a_detector_that_never_flags_gives_flags_0_and_no_window_figures(monkeyp
     t = np.arange(0.0, 40e-9, 1e-12)
     quiet = {"time": t, **{f"v({n})": np.zeros_like(t) for n in ("din", "cki", "ckq", "xf.upi", "xf.upq", "up",
                                                                     "xs.dni", "xs.dnq", "dn")}}
-    monkeypatch.setattr(F, "fdf_deck", lambda corner, x, cell=None: ("deck", {}))
-    monkeypatch.setattr(F, "fds_deck", lambda corner, x, long_one=False: ("deck", {}))
+    monkeypatch.setattr(F, "fdf_deck", lambda corner, x, cell=None, tck_s=F.TCK_S: ("deck", {}))
+    monkeypatch.setattr(F, "fds_deck", lambda corner, x, long_one=False, tck_s=F.TCK_S: ("deck", {}))
     monkeypatch.setattr(F, "_run", lambda deck, folder, name, wave: quiet)
     monkeypatch.setattr(F, "FDF_SEARCHES", ())
     monkeypatch.setattr(F, "FDS_SEARCHES", ())
