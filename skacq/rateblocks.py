@@ -57,6 +57,11 @@ RATES_GBPS = (4.0, 6.0, 8.0)
 """The rates of the check, Gb/s: the continuous-rate range's ends and its middle."""
 REF_RATE_GBPS = 8.0
 """The rate of the model's block measurements (cki at 4 GHz)."""
+RATE_ITERATIONS = 10
+"""Bisection steps of the window and enclosure searches at every rate of the check: brackets of
+50 ps / 2**10 = 0.05 ps (fd_faster's ends) and 40 ps / 2**10 = 0.04 ps (fd_slower), where the
+model bench's 6 steps leave 0.78 and 0.63 ps, as wide as the laws' errors to be seen. The first 6
+steps at 8 Gb/s are the model bench's own decks."""
 MODEL_STEP_S = 0.5e-12
 """Grid of the model's slicer waveform for its eye, s (skacq.eye interpolates the crossings)."""
 
@@ -166,30 +171,44 @@ def step_crossing(pr) -> float:
         raise RateBlocksError(f"the pulse gives no step: {e}") from None
 
 
-def model_lone_bits(t, v_model, ui_s: float, t_a: float, t_b: float, din_rise_s: float, dinb_rise_s: float) -> dict:
-    """The model's narrowest lone bit as fd_faster takes it: the model's slicer waveform's zero
-    crossings within [t_a, t_b], a rising one delayed by din_rise_s (din's rise: where fd_faster
-    takes a data rise), a falling one by dinb_rise_s (dinb's rise: a data fall), as skacq.link's
-    din_edges; a lone bit is an interval between consecutive edges that rounds to one UI (ui_s).
-    Returns lone_bit_min_s and lone_bits (how many). RateBlocksError on garbled input, edges of
-    one sense twice in a row, or no lone bit."""
+def model_lone_bits(t, v_model, bits, t_tx_s: float, ui_s: float, tau_x_s: float, t_a: float, t_b: float,
+                    din_rise_s: float, dinb_rise_s: float) -> dict:
+    """The model's narrowest lone bit as fd_faster takes it, as skacq.link's din_edges makes din:
+    each transition of the bits sent (bit m from t_tx_s + m ui_s at the transmitter) crosses zero
+    at the slicer at the crossing of its own direction nearest t_m + tau_x_s within half a UI (one
+    crossing a transition, however the waveform wanders near zero), a rising one delayed by
+    din_rise_s (din's rise: where fd_faster takes a data rise), a falling one by dinb_rise_s
+    (dinb's rise: a data fall); a lone bit is an interval between consecutive edges that rounds to
+    one UI, between transitions whose crossings lie within [t_a, t_b]. Returns lone_bit_min_s and
+    lone_bits (how many). RateBlocksError on garbled input, a transition with no crossing in its
+    half UI (an eye closed at the crossing) or no lone bit."""
     t, v = measure.waveform(t, v_model, "model's waveform", RateBlocksError)
-    for x in (ui_s, din_rise_s, dinb_rise_s):
+    for x in (t_tx_s, ui_s, tau_x_s, din_rise_s, dinb_rise_s):
         if not (isinstance(x, (int, float)) and math.isfinite(x)):
-            raise RateBlocksError(f"need finite times, got {ui_s!r}, {din_rise_s!r}, {dinb_rise_s!r}")
+            raise RateBlocksError(f"need finite times, got {(t_tx_s, ui_s, tau_x_s, din_rise_s, dinb_rise_s)!r}")
     if not ui_s > 0:
         raise RateBlocksError(f"ui_s must be positive, got {ui_s!r}")
-    c = measure.crossings(t, v, 0.0, t_start=t_a, t_stop=t_b)
-    if c.size < 3:
-        raise RateBlocksError(f"{c.size} crossings of the model's waveform in the window")
-    up = np.interp(c + 1e-15, t, v) > 0
-    e = np.where(up, c + din_rise_s, c + dinb_rise_s)
-    o = np.argsort(e, kind="stable")
-    e, up = e[o], up[o]
-    if np.any(up[1:] == up[:-1]):
-        raise RateBlocksError("two data edges of one sense in a row in the model's waveform")
+    b = np.asarray(bits)
+    if b.ndim != 1 or b.size < 3 or not np.isin(b, (0, 1)).all():
+        raise RateBlocksError("bits must be a sequence of 0 and 1, at least three")
+    rises = measure.crossings(t, v, 0.0, rising=True)
+    falls = measure.crossings(t, -v, 0.0, rising=True)
+    m = np.flatnonzero(np.diff(b)) + 1                      # bits that start a transition
+    x0 = t_tx_s + m * ui_s + tau_x_s
+    keep = (x0 >= t_a) & (x0 <= t_b)
+    m, x0 = m[keep], x0[keep]
+    if m.size < 3:
+        raise RateBlocksError(f"{m.size} transitions in the window")
+    edges, up = [], b[m] == 1
+    for xm, u in zip(x0, up):
+        c = rises if u else falls
+        c = c[np.abs(c - xm) <= ui_s / 2]
+        if c.size == 0:
+            raise RateBlocksError(f"the transition expected at {xm * 1e9:.4f} ns has no crossing within half a UI")
+        edges.append(float(c[np.argmin(np.abs(c - xm))]) + (din_rise_s if u else dinb_rise_s))
+    e = np.array(edges)
     gaps = np.diff(e)
-    lone = np.round(gaps / ui_s) == 1
+    lone = (np.round(gaps / ui_s) == 1) & (np.diff(m) == 1)
     if not lone.any():
         raise RateBlocksError("no lone bit in the model's waveform")
     return {"lone_bit_min_s": float(gaps[lone].min()), "lone_bits": int(lone.sum())}
@@ -221,9 +240,52 @@ def front_end_check(pr, run: dict) -> dict:
     vg = link.slicer_waveform(fe, bits, frontend.PR_DELAY_S, tg, ui_s=ui)
     out["eye_tr_v"] = eye_height(t, v, ui, t_a, t_b, bits, t_x)
     out["eye_model_v"] = eye_height(tg, vg, ui, t_a, t_b, bits, t_x)
-    ml = model_lone_bits(tg, vg, ui, t_a, t_b, _time(d, "din_delay_rise_s", "the pulse"),
-                         _time(d, "dinb_delay_rise_s", "the pulse"))
+    ml = model_lone_bits(tg, vg, bits, frontend.PR_DELAY_S, ui, t_x - frontend.PR_DELAY_S, t_a, t_b,
+                         _time(d, "din_delay_rise_s", "the pulse"), _time(d, "dinb_delay_rise_s", "the pulse"))
     out["model_fdf_lone_bit_min_s"] = ml["lone_bit_min_s"]
+    return out
+
+
+def step_ripple(pr) -> float:
+    """The settled step's spread over the phases of a UI (V): s(tau) = sum_j 2 p(tau - j UI) past the
+    pulse's span is 2 sum_j p at each of the pulse's phases (its samples a UI apart); a linear front
+    end's settled step is flat, so the spread (max - min over the phases) is what the fit left in
+    the pulse's areas phase by phase. RateBlocksError unless the pulse's grid divides the 8 Gb/s UI."""
+    fe = pulse_model(pr)
+    n = int(round(link.UI_S / fe.dt_s))
+    if n < 1 or abs(n * fe.dt_s - link.UI_S) > 1e-6 * link.UI_S or fe.v.size % n:
+        raise RateBlocksError(f"the pulse's grid ({fe.dt_s!r} s, {fe.v.size} points) is not whole UIs")
+    sums = 2.0 * fe.v.reshape(-1, n).sum(axis=0)
+    return float(np.ptp(sums))
+
+
+def rate_fit_check(run: dict, pr) -> dict:
+    """The remedy's figures at a rate: a pulse fitted to that rate's own slicer run (frontend.fit_pulse
+    with its UI, the 8 Gb/s fit's span and grid in UI of that rate), and the superposition of its
+    steps against the same run: residual_v (the fit's rms residual), rms_v, peak_v, eye_model_v, and
+    the model's lone bit from it (model_fdf_lone_bit_min_s, din's and dinb's delays from pr, the
+    8 Gb/s pulse run)."""
+    try:
+        t, v, bits, t_a, t_b, ui = run["t"], run["v"], run["bits"], run["t_a"], run["t_b"], float(run["ui_s"])
+    except KeyError as e:
+        raise RateBlocksError(f"the slicer run lacks {e}") from None
+    try:
+        f = frontend.fit_pulse(t, v, bits, frontend.PR_DELAY_S, t_a, t_b, ui_s=ui)
+    except frontend.FrontEndError as e:
+        raise RateBlocksError(f"the fit at {1e-9 / ui:.4g} Gb/s: {e}") from None
+    fe = SimpleNamespace(dt_s=f.dt_s, t0_s=f.t0_s, v=f.v, dc_v=f.dc_v, ui_s=ui)
+    out = superposition(t, v, link.slicer_waveform(fe, bits, frontend.PR_DELAY_S, np.asarray(t, float), ui_s=ui),
+                        t_a, t_b)
+    tg = np.arange(t_a - ui, t_b + ui, MODEL_STEP_S)
+    t_x = frontend.PR_DELAY_S + float(link.FrontEnd(fe).tau_x)
+    out["eye_model_v"] = eye_height(tg, link.slicer_waveform(fe, bits, frontend.PR_DELAY_S, tg, ui_s=ui), ui,
+                                    t_a, t_b, bits, t_x)
+    out["residual_v"] = float(f.residual_v_rms)
+    d = pr if isinstance(pr, dict) else vars(pr)
+    out["model_fdf_lone_bit_min_s"] = model_lone_bits(
+        tg, link.slicer_waveform(fe, bits, frontend.PR_DELAY_S, tg, ui_s=ui), bits, frontend.PR_DELAY_S, ui,
+        t_x - frontend.PR_DELAY_S, t_a, t_b, _time(d, "din_delay_rise_s", "the pulse"),
+        _time(d, "dinb_delay_rise_s", "the pulse"))["lone_bit_min_s"]
     return out
 
 
@@ -287,7 +349,7 @@ def measure_rates(corner: str | None, folder, rates=RATES_GBPS) -> dict:
     def halves():
         out = {}
         for r in rates:
-            kw = {} if r == REF_RATE_GBPS else {"tck_s": tck[r]}
+            kw = {"iterations": RATE_ITERATIONS, **({} if r == REF_RATE_GBPS else {"tck_s": tck[r]})}
             out[r] = {**fdmeas.fd_faster_windows(corner, sub[r] / "fd_faster", **kw),
                       **fdmeas.fd_slower_enclosure(corner, sub[r] / "fd_slower", **kw)}
             if r == REF_RATE_GBPS:
@@ -363,6 +425,14 @@ def figure_lines(m: dict) -> list[str]:
                       f"{p}model_fdf_lone_bit_min_ps = {fe['model_fdf_lone_bit_min_s'] * 1e12:.3f}",
                       f"{p}model_dead_zone_pct = "
                       f"{fdmeas.dead_zone_edge_pct(fe['model_fdf_lone_bit_min_s'], width_law, tck):.3f}"]
+            if r == ref:
+                lines += [f"{p}step_ripple_mv = {step_ripple(pr) * 1e3:.3f}"]
+            else:
+                fit = rate_fit_check(run, pr)
+                lines += [f"{p}fit_residual_mv = {fit['residual_v'] * 1e3:.3f}",
+                          f"{p}fit_rms_mv = {fit['rms_v'] * 1e3:.3f}", f"{p}fit_peak_mv = {fit['peak_v'] * 1e3:.3f}",
+                          f"{p}eye_fit_mv = {fit['eye_model_v'] * 1e3:.2f}",
+                          f"{p}fit_fdf_lone_bit_min_ps = {fit['model_fdf_lone_bit_min_s'] * 1e12:.3f}"]
     lines.append(f"rb_cpu_s = {m['cpu_s']:.0f}")
     for line in lines:
         if not math.isfinite(float(line.split("=")[1])):

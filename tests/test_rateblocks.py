@@ -136,16 +136,19 @@ def test_the_models_lone_bit_takes_dins_rise_and_dinbs_rise(swap):
     t = np.linspace(0, len(bits) * ui, 20000)
     v = square_bits(bits, ui, t)
     rise, fall = (36 * PS, 32 * PS) if not swap else (32 * PS, 36 * PS)
-    out = RB.model_lone_bits(t, v, ui, 0.0, t[-1], rise, fall)
+    out = RB.model_lone_bits(t, v, bits, 0.0, ui, 0.0, 0.0, t[-1], rise, fall)
     # a lone '1' lasts from a rise to a fall: ui + fall - rise; a lone '0' ui + rise - fall
     assert out["lone_bit_min_s"] == pytest.approx(ui - 4 * PS, abs=0.01 * PS)
     assert out["lone_bits"] == 4        # the 1 at 2, the 0 at 7, the 1 at 13, the 0 at 14
+    # a wander through zero near a crossing is one transition, not three
+    wob = v + np.where(np.abs(t - 2 * ui) < 3 * PS, 0.2 * np.sin((t - 2 * ui) / (3 * PS) * np.pi), 0.0)
+    assert RB.model_lone_bits(t, wob, bits, 0.0, ui, 0.0, 0.0, t[-1], rise, fall)["lone_bits"] == 4
+    with pytest.raises(RateBlocksError):                        # the bits say a transition where none is
+        RB.model_lone_bits(t, v, [1 - b for b in bits[:3]] + bits[3:], 0.0, ui, 0.0, 0.0, t[-1], rise, fall)
     with pytest.raises(RateBlocksError):
-        RB.model_lone_bits(t, v, ui, 0.0, t[-1], rise, fall + 300 * PS)   # edges out of order
+        RB.model_lone_bits(t, np.full_like(t, 0.1), bits, 0.0, ui, 0.0, 0.0, t[-1], rise, fall)   # no crossing
     with pytest.raises(RateBlocksError):
-        RB.model_lone_bits(t, np.full_like(t, 0.1), ui, 0.0, t[-1], rise, fall)   # no crossing
-    with pytest.raises(RateBlocksError):
-        RB.model_lone_bits(t, v, ui, 0.0, t[-1], math.nan, fall)
+        RB.model_lone_bits(t, v, bits, 0.0, ui, 0.0, 0.0, t[-1], math.nan, fall)
 
 
 def pulse_of(main=0.14, ui=link.UI_S, dt=link.UI_S / 32, t0=4.0e-9):
@@ -364,3 +367,33 @@ def test_the_pulse_deck_at_4_gbps_sends_its_bits_at_250_ps_with_cki_at_2_ghz():
     assert "UI 125 ps" in plain and " 4e+09 " in plain
     with pytest.raises(frontend.FrontEndError):
         frontend.pulse_deck("tt", "p.txt", ui_s=100 * PS)
+
+
+def test_the_step_ripple_of_a_pulse_with_one_phase_heavier_is_twice_the_extra_area():
+    pr = pulse_of()
+    assert RB.step_ripple(pr) == pytest.approx(0.0, abs=1e-12)
+    heavy = dict(pr, v=pr["v"].copy())
+    heavy["v"][32 * 10 + 5] += 3e-3                               # phase 5 of the UI, 10 UI into the tail
+    assert RB.step_ripple(heavy) == pytest.approx(6e-3)
+    light = dict(pr, v=pr["v"].copy())
+    light["v"][32 * 10 + 5] -= 3e-3                               # the other sign: the same spread
+    assert RB.step_ripple(light) == pytest.approx(6e-3)
+    with pytest.raises(RateBlocksError):
+        RB.step_ripple(dict(pr, v=pr["v"][:-3]))                  # not whole UIs
+
+
+def test_a_pulse_fitted_at_the_runs_own_rate_leaves_no_difference_on_a_linear_waveform():
+    pr = pulse_of()
+    ui = link.ui_of_rate(6)
+    t_a, t_b = frontend.pulse_window(ui_s=ui)
+    bits = tx.bits(frontend.pulse_run_bits(ui_s=ui))
+    t = np.arange(2e-9, t_b + 0.2e-9, 1.1 * PS)
+    vm = link.slicer_waveform(RB.pulse_model(pr), bits, frontend.PR_DELAY_S, t, ui_s=ui)
+    run = {"t": t, "v": vm, "bits": bits, "t_a": t_a, "t_b": t_b, "ui_s": ui}
+    fit = RB.rate_fit_check(run, pr)
+    assert fit["residual_v"] < 0.05e-3 and fit["rms_v"] < 0.05e-3
+    assert fit["model_fdf_lone_bit_min_s"] == pytest.approx(ui - 4 * PS, abs=0.2 * PS)
+    with pytest.raises(RateBlocksError):
+        RB.rate_fit_check({**run, "v": vm[::-1].copy() * 0 + np.random.default_rng(1).normal(0, 0.1, t.size)}, pr)
+    with pytest.raises(RateBlocksError):
+        RB.rate_fit_check({k: v for k, v in run.items() if k != "t_a"}, pr)
