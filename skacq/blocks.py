@@ -21,6 +21,31 @@ that never flags, a window that closes and codes of the ring with no regular clo
 (params_from), and blocks on which the model can't run at all raise BadCircuit, whose benches print
 failing figures (skacq.lane); BlockError stays for a measurement that could not be read.
 
+Rate: every figure is measured with the 4 GHz clock and 8 Gb/s data (FD_PERIOD_S), and the model
+(skacq.link) carries them to any rate of the continuous-rate mode, 4 to 8 Gb/s, as follows. Measured
+once, with no law of the rate: the ring table (f at each band and code: the rate picks the code),
+its I/Q and duty, the votes' sign, the sampler's aperture and the noise (not checked at other
+rates). Carried by a law, each checked on transistors at 4, 6 and 8 Gb/s at tt, ss and ff by
+`make rate-blocks` (skacq.rateblocks, on 26fd2d7; the datasheet's section on the block figures at
+the continuous-rate mode's rates has every figure):
+    fd_faster's window     start fixed after the clock's rise, end following its fall (fdf_end_s -
+                           duty fd_period_s + duty T): the ends come up to 0.97 ps earlier than the
+                           law at 4 Gb/s and within 0.48 ps at 6 (the eight starts and ends within
+                           1.31 ps), against the search's 0.05 ps: it fails by up to 1.3 ps.
+    fd_slower's lead, lag  fixed: the lead within 0.08 ps; the lag 0.23 to 0.94 ps longer at 6 and 4 Gb/s.
+    fd_sw's capture        fixed after clk_word's rising edge (fd_sw sees no cki): held, the read check at
+                           each rate's word clock read every pulse as the 8 Gb/s boundaries say.
+    clk_word's delay       fixed after its cki edge: held within 0.009 ps at 2, 3 and 4 GHz.
+    the front end          the superposition of the 8 Gb/s pulse's steps (link.FrontEnd): fails, 14 to
+                           28 mV rms from the transistors at 6 Gb/s and 2.8 to 9.2 at 4 (1.4 to 6.1 at
+                           8, the fit's residual), the narrowest lone bit at 4 Gb/s 5.9 to 11.0 ps too
+                           wide; a pulse fitted at the rate's own run meets it to its residual. The
+                           bench keeps the 8 Gb/s pulse: a pulse at each rate is proposed
+                           (doc/notes/model-rate-front-end.md).
+    din's lone bits and the dead zone are not carried (the model makes din from its own slicer
+    input); on transistors the dead zone is negative at 4 Gb/s at every corner
+    (doc/notes/fd-faster-4g-lone-bit.md).
+
 Every figure comes from a simulation at the corner (corner None: the one signoff set, with its
 header and netlist), made by the bench that asks, in its own run folder: benches share no results
 and nothing keeps them, so the lane, model and logic benches each make their own (what this costs:

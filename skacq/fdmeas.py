@@ -2,12 +2,14 @@
 
 Two functions, each running its own ngspice decks in subfolders of the folder it is given:
 
-    windows(corner, folder)                  fd_faster's windows, fd_slower's enclosure, the flag
+    windows(corner, folder[, tck_s])         fd_faster's windows, fd_slower's enclosure, the flag
                                              pulse widths and fd_sw's capture of a flag into a word,
                                              with a search of its word boundary to 0.005 ps that
                                              reads every pulse it puts (32 decks, about 270 CPU s
                                              at tt alone, two runs side by side, about 3 min;
-                                             doc/notes/ci-time.md)
+                                             doc/notes/ci-time.md); tck_s, the bench clocks' period
+                                             (TCK_S, 4 GHz, the model's, unless given: the
+                                             continuous-rate mode's checks, skacq.rateblocks)
     flag_rates(corner, folder, offsets_pct)  flag counts over a sweep of the clock's frequency with
                                              the channel's data (front end, din_buf, both halves,
                                              fd_sw), and din's lone bits (about 410 CPU s at tt)

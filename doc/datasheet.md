@@ -399,6 +399,99 @@ the last column is band 2's bottom under and its top over 4 GHz; transistors, sc
   whole bench with its rows' points 656 / 666 / 820 CPU s; 599 / 674 / 790 on 38889bf); 268 / 278 / 272 in the signoff run on
   42bd477; the ring table 308 / 380 / 350 CPU s (77a5608).
 
+## Block figures at the continuous-rate mode's rates
+
+The link model runs at any rate from 4 to 8 Gb/s (skacq.link.ui_of_rate) but takes every block
+figure from the block measurements above, made with a 4 GHz clock and 8 Gb/s data. What it does
+with each at another rate (skacq.blocks' header says the same):
+
+| figure | at another rate the model takes | the check (`make rate-blocks`) | held? |
+|---|---|---|---|
+| ring table, I/Q, duty | measured once: the rate picks a code | none needed | - |
+| votes' sign, aperture, noise | measured once | not checked | - |
+| fd_faster's window | start fixed after the clock's rise, end following its fall: fdf_end - duty fd_period + duty T | windows at 500, 333, 250 ps | within 0.29 to 1.31 ps (the ends come earlier than the law, the most at 4 Gb/s and ss), against a bracket of 0.05 ps: fails by more than the search's spread, by at most 1.3 ps |
+| fd_slower's lead and lag | fixed | the same decks' enclosure | lead within 0.08 ps; lag 0.23 to 0.94 ps longer at 6 and 4 Gb/s |
+| fd_sw's capture and merge end | fixed after clk_word's rising edge (fd_sw sees no cki: its searches' decks are the same at every rate) | the read check at each rate's word clock (4, 2.667, 2 ns) of the 8 Gb/s boundaries, pulses 5 ps and the search's resolution either side | held at every rate and corner |
+| clk_word's delay after its cki edge | fixed | cki at 2, 3, 4 GHz | within 0.009 ps |
+| the slicer input (the front end) | the superposition of the 8 Gb/s pulse's steps (link.FrontEnd) | the front end's run at 4 and 6 Gb/s against the model at the same bits | fails: 14 to 28 mV rms at 6 Gb/s, 2.8 to 9.2 at 4 (8 Gb/s: 1.4 to 6.1, the fit's residual); the model's lone bit at 4 Gb/s 5.9 to 11.0 ps too wide |
+| din's and dinb's delays | fixed (from the 8 Gb/s pulse run) | not printed by the check | - |
+| the narrowest lone bit, the dead zone | not carried: the model makes din from its own slicer input | measured at each rate on transistors | the dead zone is negative at 4 Gb/s at every corner |
+
+Detector, word clock and lone bits against rate (`make rate-blocks CORNER=C` at tt, ss and ff on
+commit `26fd2d7`, transistors, schematic, junction areas on every device; 781 / 702 / 619 CPU s of
+ngspice at tt / ss / ff, 5 min 47 s / 4 min 58 s / 4 min 30 s with three ngspice at once; its lines
+in build/rate-blocks/C/). The windows by 10-step bisection (brackets 0.05 ps for fd_faster,
+0.04 ps for fd_slower: the model bench's 6 steps leave 0.78 and 0.63 ps) under bench quadrature
+clocks of the rate's cki period (their duty 1/2), as skacq.fdmeas.windows makes them at 250 ps;
+the law's figures from the 8 Gb/s column; the lone bits from the front end's run with the
+channel's PRBS7 at each rate (one PRBS7 period and one bit, cki at half the rate on the eye
+centres); the dead zone by skacq.fdmeas.dead_zone_edge_pct with the rate's cki period; the model's
+lone bit from link.slicer_waveform of the 8 Gb/s pulse, a crossing a transition plus din's and
+dinb's 8 Gb/s delays, and its dead zone against the law's widest window; ps unless marked:
+
+| figure | tt 4 | tt 6 | tt 8 | ss 4 | ss 6 | ss 8 | ff 4 | ff 6 | ff 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| cki period, ps | 500.0 | 333.3 | 250.0 | 500.0 | 333.3 | 250.0 | 500.0 | 333.3 | 250.0 |
+| window after cki rises, ps | 20.89-257.98 | 20.89-175.03 | 20.89-133.27 | 25.84-260.20 | 25.84-177.41 | 25.84-135.84 | 17.76-256.55 | 17.76-173.51 | 17.76-131.84 |
+| window after ckq rises, ps | 21.00-257.15 | 21.00-174.21 | 21.04-132.88 | 25.91-259.18 | 25.91-176.34 | 25.91-135.15 | 17.85-255.92 | 17.85-172.88 | 17.89-131.45 |
+| the law's ends (cki / ckq), ps | 258.27 / 257.88 | 174.93 / 174.54 | 133.27 / 132.88 | 260.84 / 260.15 | 177.50 / 176.82 | 135.84 / 135.15 | 256.84 / 256.45 | 173.51 / 173.12 | 131.84 / 131.45 |
+| ends less the law (cki / ckq), ps | -0.29 / -0.73 | +0.10 / -0.34 | +0.00 / +0.00 | -0.63 / -0.97 | -0.10 / -0.48 | +0.00 / +0.00 | -0.29 / -0.54 | +0.00 / -0.24 | +0.00 / +0.00 |
+| largest error of the eight starts and ends, ps | 0.88 | 0.39 | 0.00 | 1.31 | 0.67 | 0.00 | 0.68 | 0.29 | 0.00 |
+| widest window (the law's), ps | 237.08 (237.37) | 154.14 (154.04) | 112.37 (112.37) | 234.36 (234.99) | 151.56 (151.66) | 109.99 (109.99) | 238.79 (239.08) | 155.75 (155.75) | 114.08 (114.08) |
+| fd_slower lead / lag, ps | 4.98 / 5.38 | 4.98 / 5.06 | 4.90 / 4.75 | 4.96 / 6.95 | 4.92 / 6.44 | 4.88 / 6.01 | 5.54 / 4.53 | 5.54 / 4.29 | 5.54 / 4.06 |
+| the same less 8 Gb/s's, ps | +0.08 / +0.62 | +0.08 / +0.31 | +0.00 / +0.00 | +0.08 / +0.94 | +0.04 / +0.43 | +0.00 / +0.00 | +0.00 / +0.47 | -0.00 / +0.23 | +0.00 / +0.00 |
+| fd_sw: word, ns; read check of the 8 Gb/s capture | 4.000; held | 2.667; held | 2.000; held | 4.000; held | 2.667; held | 2.000; held | 4.000; held | 2.667; held | 2.000; held |
+| narrowest lone bit, as fd_faster takes it / at din, ps | 236.66 / 233.12 | 161.22 / 157.61 | 120.79 / 117.16 | 231.12 / 232.12 | 157.58 / 157.05 | 120.95 / 119.75 | 235.60 / 221.95 | 158.17 / 144.53 | 119.16 / 105.39 |
+| margin: that lone bit less the widest window, ps | -0.42 | +7.08 | +8.42 | -3.24 | +6.01 | +10.96 | -3.19 | +2.42 | +5.08 |
+| dead zone, % | -0.17 | +4.25 | +6.73 | -1.29 | +3.61 | +8.76 | -1.28 | +1.45 | +4.06 |
+| the model's narrowest lone bit (8 Gb/s pulse), ps | 244.42 | 158.59 | 120.81 | 242.13 | 153.37 | 120.00 | 241.54 | 152.74 | 119.12 |
+| the model's dead zone (its lone bit, the law's window), % | +2.82 | +2.73 | +6.75 | +2.85 | +1.02 | +8.00 | +0.98 | -1.81 | +4.03 |
+| the model's lone bit from a pulse fitted at the rate, ps | 238.38 | 161.31 | - | 234.26 | 159.92 | - | 238.99 | 159.77 | - |
+| clk_word after its cki edge, ps (less 4 GHz's) | 22.834 (+0.006) | 22.826 (-0.001) | 22.827 (+0.000) | 28.870 (-0.007) | 28.874 (-0.003) | 28.877 (+0.000) | 19.468 (+0.002) | 19.458 (-0.009) | 19.466 (+0.000) |
+
+- The window's law holds to a ps, not to the search's 0.05 ps: at 4 Gb/s the ends come 0.29 to
+  0.97 ps before the law (the largest error of the eight starts and ends 1.31 ps, at ss), at
+  6 Gb/s within 0.48 ps (of the eight, 0.67 ps). The law's widest window is 0.29 to 0.63 ps wider
+  than the transistors' at 4 Gb/s, so the model would see more up flags near the dead zone there,
+  not fewer, and within 0.10 ps of it at 6 Gb/s.
+- At 4 Gb/s the widest window is wider than the narrowest lone bit at every corner (margins
+  -0.42 / -3.24 / -3.19 ps), so fd_faster can flag up at lock there; at 6 Gb/s the margin at ff is
+  2.42 ps, under 3 sigma of the window's jitter (doc/notes/fd-faster-4g-lone-bit.md). Not fixed.
+- The model with the 8 Gb/s pulse misplaces those lone bits: +7.8 / +11.0 / +5.9 ps at 4 Gb/s and
+  -2.6 / -4.2 / -5.4 ps at 6 Gb/s, so its dead zone at 4 Gb/s is +2.8 / +2.9 / +1.0 % where the
+  transistors' is -0.2 / -1.3 / -1.3 %.
+
+The front end's superposition (the same runs): the model's slicer input from the 8 Gb/s pulse at
+the bits and rate of each run against the transistors' over the run's window, time-weighted rms
+and peak of the difference; the eye height of each (skacq.eye, the centres classed by the bits
+sent from the step's crossing); beside them a pulse fitted to the rate's own run (the remedy
+proposed, doc/notes/model-rate-front-end.md); at 8 Gb/s the run is the pulse run itself:
+
+| figure | tt 4 | tt 6 | tt 8 | ss 4 | ss 6 | ss 8 | ff 4 | ff 6 | ff 8 |
+|---|---|---|---|---|---|---|---|---|---|
+| model (8 Gb/s pulse) less transistors: rms / peak, mV | 5.1 / 25.0 | 19.0 / 94.1 | 2.9 / 13.3 | 9.2 / 41.7 | 28.4 / 123.6 | 6.1 / 24.5 | 2.8 / 12.3 | 14.0 / 68.3 | 1.4 / 7.0 |
+| eye height, transistors / model, mVppd | 229.1 / 237.0 | 240.1 / 226.9 | 239.1 / 239.2 | 323.5 / 325.7 | 331.7 / 268.0 | 315.3 / 322.8 | 180.8 / 173.8 | 181.3 / 166.3 | 178.3 / 178.6 |
+| a pulse fitted at the rate: residual / rms against the run, mV | 2.37 / 2.38 | 2.78 / 2.79 | - | 4.36 / 4.37 | 5.60 / 5.60 | - | 1.08 / 1.11 | 1.32 / 1.35 | - |
+| its model eye, mVppd | 235.1 | 241.2 | - | 333.8 | 337.6 | - | 182.2 | 180.7 | - |
+| the 8 Gb/s pulse's settled step, spread over a UI's phases, mV | - | - | 23.4 | - | - | 27.1 | - | - | 20.0 |
+| bench clocks' phase (p1p), ps | 20.5 | 145.5 | 83.0 | 20.5 | 145.5 | 83.0 | 20.5 | 145.5 | 83.0 |
+
+- The law fails at 6 Gb/s by far more than the few mV of the fit's residual (the model's eye
+  64 mVppd under the transistors' at ss), and at 4 Gb/s by a few mV but with the lone bits above.
+  The cause is the fitted pulse, not the CTLE: its phases are fitted on their own, and its settled
+  step spreads by 20 to 27 mV over a UI's phases, which a step at another spacing of phases does
+  not cancel; a pulse fitted at the rate meets its run to its residual (2.4 / 4.4 / 1.1 mV rms at
+  4 Gb/s, 2.8 / 5.6 / 1.3 at 6 Gb/s).
+- Proposed, not made: the model bench measures the pulse at each rate it runs, one front-end run
+  and its fit a rate, 48 to 70 s of one ngspice a rate in these runs (so about 120 CPU s a corner
+  for 4 and 6 Gb/s, a ninth of the model bench's 1,045 CPU s at tt). The window's law also fails
+  by more than its search's spread (0.3 to 1.3 ps at 4 Gb/s); measuring fd_faster's and
+  fd_slower's searches at 4 and 6 Gb/s with the model bench's 6 steps would cost about 90 s a rate
+  more (the 6-step searches of the first run of the check at tt: 69 + 19 s at 4 Gb/s, 64 + 24 s at
+  6), about 180 CPU s a corner, which with the pulses' 120 s and the lock runs' 350 s tops the
+  half that the bench may grow by; the capture and the word clock keep their laws. The lone bits
+  and the dead zone at 4 Gb/s are the detector's to fix.
+
 ## The sampler's offset
 
 The sampler bench (`python3 -m skacq.sampler`, the signoff bench `sampler`, at tt, ss and ff)
