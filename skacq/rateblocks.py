@@ -24,6 +24,8 @@ law's prediction from the 8 Gb/s measurement:
                           at that rate (fdmeas.dead_zone_edge_pct at T); beside them the model's
                           lone bit (its slicer waveform's crossings plus din's and dinb's delays
                           from the 8 Gb/s pulse run) and the dead zone that the model takes.
+  din's and dinb's delays law: fixed after the slicer input's crossing (the model's din edges:
+                          skacq.link.din_edges). Measured: frontend.din_timing on each rate's run.
   clk_word's delay        law: fixed after the cki edge that raises it. Measured:
                           datapath.clk_word_delay with cki at 2, 3 and 4 GHz.
   the front end           law: the slicer input at any rate is the superposition of the steps
@@ -289,6 +291,21 @@ def rate_fit_check(run: dict, pr) -> dict:
     return out
 
 
+def din_delays(run: dict, vdd: float) -> dict:
+    """din's rise after a rising slicer-input zero crossing and dinb's rise after a falling one, the
+    edges that fd_faster takes (frontend.din_timing over the run's window; means, s): rise_s,
+    dinb_rise_s. RateBlocksError when the run lacks a waveform or din_timing fails."""
+    try:
+        t, v, din, dinb = run["t"], run["v"], run["din"], run["dinb"]
+        d = frontend.din_timing(t, v, din, vdd, run["t_a"], run["t_b"], ui_s=float(run["ui_s"]))
+        db = frontend.din_timing(t, -np.asarray(v), dinb, vdd, run["t_a"], run["t_b"], ui_s=float(run["ui_s"]))
+    except KeyError as e:
+        raise RateBlocksError(f"the slicer run lacks {e}") from None
+    except (frontend.FrontEndError, measure.MeasureError) as e:
+        raise RateBlocksError(f"din's timing: {e}") from None
+    return {"rise_s": d["delay_rise_s"], "dinb_rise_s": db["delay_rise_s"]}
+
+
 def read_check_at(corner, folder, bound: dict, tw_s: float) -> dict:
     """fdmeas.read_check of the 8 Gb/s boundaries at the word period tw_s: {'ok': 1, 'faults': ''}
     when every pulse was read in the word its boundary gives, {'ok': 0, 'faults': what was read}
@@ -366,7 +383,7 @@ def measure_rates(corner: str | None, folder, rates=RATES_GBPS) -> dict:
     sw = fdmeas.capture_figures(bound, side, {"_table": []})
     win = {r: fdmeas.combine_windows(hv[r]) for r in rates}
     return {"rates": rates, "tck": tck, "pulse": pr, "runs": runs, "bound": bound, "sw": sw, "reads": reads,
-            "cw": cw, "windows": win, "cpu_s": spice.child_cpu_s() - cpu0}
+            "cw": cw, "windows": win, "vdd": spice.corner_vdd(corner), "cpu_s": spice.child_cpu_s() - cpu0}
 
 
 def figure_lines(m: dict) -> list[str]:
@@ -413,6 +430,8 @@ def figure_lines(m: dict) -> list[str]:
                   f"{p}clk_word_delay_err_ps = {(cw['clk_word_delay_s'] - m['cw'][ref]['clk_word_delay_s']) * 1e12:.3f}",
                   f"{p}clk_word_delay_spread_ps = {(cw['clk_word_delay_max_s'] - cw['clk_word_delay_min_s']) * 1e12:.3f}"]
         if r == ref:
+            lines += [f"{p}din_delay_rise_ps = {prd['din_delay_rise_s'] * 1e12:.3f}",
+                      f"{p}dinb_delay_rise_ps = {prd['dinb_delay_rise_s'] * 1e12:.3f}"]
             run = _pulse_run_of(m)
         else:
             run = m["runs"][r]
@@ -428,6 +447,11 @@ def figure_lines(m: dict) -> list[str]:
             if r == ref:
                 lines += [f"{p}step_ripple_mv = {step_ripple(pr) * 1e3:.3f}"]
             else:
+                dd = din_delays(run, m["vdd"])
+                lines += [f"{p}din_delay_rise_ps = {dd['rise_s'] * 1e12:.3f}",
+                          f"{p}din_delay_rise_err_ps = {(dd['rise_s'] - prd['din_delay_rise_s']) * 1e12:.3f}",
+                          f"{p}dinb_delay_rise_ps = {dd['dinb_rise_s'] * 1e12:.3f}",
+                          f"{p}dinb_delay_rise_err_ps = {(dd['dinb_rise_s'] - prd['dinb_delay_rise_s']) * 1e12:.3f}"]
                 fit = rate_fit_check(run, pr)
                 lines += [f"{p}fit_residual_mv = {fit['residual_v'] * 1e3:.3f}",
                           f"{p}fit_rms_mv = {fit['rms_v'] * 1e3:.3f}", f"{p}fit_peak_mv = {fit['peak_v'] * 1e3:.3f}",

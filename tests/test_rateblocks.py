@@ -227,15 +227,17 @@ def fake_measurements():
     bits = tx.bits(frontend.pulse_run_bits(ui_s=ui))
     t = np.arange(t_a - 0.2e-9, t_b + 0.2e-9, 1.1 * PS)
     vm = link.slicer_waveform(RB.pulse_model(pr), bits, frontend.PR_DELAY_S, t, ui_s=ui)
+    din = 0.35 + 0.35 * np.tanh(np.interp(t - 37 * PS, t, vm) / 0.01)     # din 37 ps after the slicer
+    dinb = 0.35 - 0.35 * np.tanh(np.interp(t - 30 * PS, t, vm) / 0.01)    # dinb 30 ps after it
     run4 = {"t": t, "v": vm, "bits": bits, "t_a": t_a, "t_b": t_b, "ui_s": ui, "fdf_lone_bit_min_s": 244 * PS,
-            "din_lone_bit_min_s": 240 * PS, "clock_phase_s": 20.5 * PS}
+            "din_lone_bit_min_s": 240 * PS, "clock_phase_s": 20.5 * PS, "din": din, "dinb": dinb}
     cw = {8.0: 22.8 * PS, 4.0: 23.2 * PS}
     return {"rates": [8.0, 4.0], "tck": {8.0: 250 * PS, 4.0: 500 * PS}, "pulse": pr, "runs": {4.0: run4},
             "sw": {"sw_capture": {"capture_s": -36.9 * PS}, "sw_merge_end_up_s": 57.8 * PS, "sw_merge_end_dn_s": 57.7 * PS},
             "reads": {8.0: {"ok": 1}, 4.0: {"ok": 1}},
             "cw": {r: {"clk_word_delay_s": d, "clk_word_delay_min_s": d - 0.01 * PS, "clk_word_delay_max_s": d + 0.01 * PS}
                    for r, d in cw.items()},
-            "windows": {8.0: win(0.0, 5 * PS), 4.0: win(125 * PS + 0.5 * PS, 6 * PS)}, "cpu_s": 12.0}
+            "windows": {8.0: win(0.0, 5 * PS), 4.0: win(125 * PS + 0.5 * PS, 6 * PS)}, "vdd": 0.7, "cpu_s": 12.0}
 
 
 def test_the_figure_lines_give_each_laws_error_and_the_dead_zone_at_each_rate():
@@ -256,12 +258,21 @@ def test_the_figure_lines_give_each_laws_error_and_the_dead_zone_at_each_rate():
     assert d["rb4_fe_rms_mv"] < 1e-6 and "rb8_fe_rms_mv" not in d     # no pulse folder: no 8 Gb/s check
     assert d["rb4_model_fdf_lone_bit_min_ps"] == pytest.approx(246.0, abs=0.1)
     assert d["rb4_model_dead_zone_pct"] == pytest.approx((246.0 - 236.0) / 250 * 100, abs=0.05)
+    # din's delays: 37 and 30 ps at 4 Gb/s against the pulse's 36 and 32 (a swapped edge would give -6 / +5)
+    assert d["rb4_din_delay_rise_ps"] == pytest.approx(37.0, abs=0.1)
+    assert d["rb4_din_delay_rise_err_ps"] == pytest.approx(1.0, abs=0.1)
+    assert d["rb4_dinb_delay_rise_err_ps"] == pytest.approx(-2.0, abs=0.1)
+    assert d["rb8_din_delay_rise_ps"] == pytest.approx(36.0)
     assert d["rb_cpu_s"] == 12
 
 
-def test_the_figure_lines_fail_on_a_missing_window():
+def test_the_figure_lines_fail_on_a_missing_window_or_waveform():
     m = fake_measurements()
     del m["windows"][4.0]["fdf_end_010_s"]
+    with pytest.raises(RateBlocksError):
+        RB.figure_lines(m)
+    m = fake_measurements()
+    del m["runs"][4.0]["dinb"]
     with pytest.raises(RateBlocksError):
         RB.figure_lines(m)
 
