@@ -92,7 +92,7 @@ fd-seeds:  ## fd_faster's windows over 10 seeds of threshold mismatch against th
 	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/fd-seeds/run.txt; \
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 
-rate-blocks:  ## the block figures at 4, 6 and 8 Gb/s (cki at 2, 3, 4 GHz) on transistors at CORNER against the model's laws from the 8 Gb/s ones (skacq.rateblocks; SKACQ_SPICE_JOBS, 3 unless set, ngspice at once); lines and run.txt in build/rate-blocks/CORNER (not in CI)
+rate-blocks:  ## the block figures at 4, 6 and 8 Gb/s (cki at 2, 3, 4 GHz) on transistors at CORNER against the model's laws from the 8 Gb/s ones (skacq.rateblocks, about 600 CPU s; SKACQ_SPICE_JOBS, 3 unless set, ngspice at once); lines and run.txt in build/rate-blocks/CORNER (not in CI)
 	@out=build/rate-blocks/$(CORNER); rm -rf $$out; mkdir -p $$out; \
 	  echo "make rate-blocks CORNER=$(CORNER), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff Makefile || echo ' with uncommitted changes')" > $$out/run.txt; \
 	  status=0; SKACQ_SPICE_JOBS=$${SKACQ_SPICE_JOBS:-3} $(PY) -m skacq.rateblocks --corner $(CORNER) --folder $$out/sim > $$out/lines.txt 2> $$out/stderr.txt || status=$$?; \

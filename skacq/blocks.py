@@ -26,7 +26,7 @@ Rate: every figure is measured with the 4 GHz clock and 8 Gb/s data (FD_PERIOD_S
 once, with no law of the rate: the ring table (f at each band and code: the rate picks the code),
 its I/Q and duty, the votes' sign, the sampler's aperture and the noise (not checked at other
 rates). Carried by a law, each checked on transistors at 4, 6 and 8 Gb/s at tt, ss and ff by
-`make rate-blocks` (skacq.rateblocks, on 26fd2d7; the datasheet's section on the block figures at
+`make rate-blocks` (skacq.rateblocks, on 48ecf07; the datasheet's section on the block figures at
 the continuous-rate mode's rates has every figure):
     fd_faster's window     start fixed after the clock's rise, end following its fall (fdf_end_s -
                            duty fd_period_s + duty T): the ends come up to 0.97 ps earlier than the
@@ -36,6 +36,7 @@ the continuous-rate mode's rates has every figure):
     fd_sw's capture        fixed after clk_word's rising edge (fd_sw sees no cki): held, the read check at
                            each rate's word clock read every pulse as the 8 Gb/s boundaries say.
     clk_word's delay       fixed after its cki edge: held within 0.009 ps at 2, 3 and 4 GHz.
+    din's and dinb's delays  fixed after the slicer input's crossing: held within 0.35 ps.
     the front end          the superposition of the 8 Gb/s pulse's steps (link.FrontEnd): fails, 14 to
                            28 mV rms from the transistors at 6 Gb/s and 2.8 to 9.2 at 4 (1.4 to 6.1 at
                            8, the fit's residual), the narrowest lone bit at 4 Gb/s 5.9 to 11.0 ps too

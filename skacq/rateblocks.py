@@ -39,7 +39,9 @@ pulse and word clock), so those figures are the model's.
 
 Prints `name = number` lines, rbR_... for rate R in Gb/s (ps, mV, %), and the CPU seconds of its
 simulations; exits 1 when a simulation fails or a measure finds nothing. A law that fails its check
-is a figure (and a line on stderr), not a failure of the run.
+is a figure (and a line on stderr), not a failure of the run. Cost: 549 / 607 / 565 CPU s of ngspice
+at tt / ss / ff on 48ecf07 (about 4.5 minutes with three ngspice at once); what its figures showed
+is in the datasheet's section on the block figures at the continuous-rate mode's rates.
 """
 from __future__ import annotations
 

@@ -414,13 +414,14 @@ with each at another rate (skacq.blocks' header says the same):
 | fd_sw's capture and merge end | fixed after clk_word's rising edge (fd_sw sees no cki: its searches' decks are the same at every rate) | the read check at each rate's word clock (4, 2.667, 2 ns) of the 8 Gb/s boundaries, pulses 5 ps and the search's resolution either side | held at every rate and corner |
 | clk_word's delay after its cki edge | fixed | cki at 2, 3, 4 GHz | within 0.009 ps |
 | the slicer input (the front end) | the superposition of the 8 Gb/s pulse's steps (link.FrontEnd) | the front end's run at 4 and 6 Gb/s against the model at the same bits | fails: 14 to 28 mV rms at 6 Gb/s, 2.8 to 9.2 at 4 (8 Gb/s: 1.4 to 6.1, the fit's residual); the model's lone bit at 4 Gb/s 5.9 to 11.0 ps too wide |
-| din's and dinb's delays | fixed (from the 8 Gb/s pulse run) | not printed by the check | - |
+| din's and dinb's delays | fixed (from the 8 Gb/s pulse run) | frontend.din_timing on each rate's run | within 0.35 ps |
 | the narrowest lone bit, the dead zone | not carried: the model makes din from its own slicer input | measured at each rate on transistors | the dead zone is negative at 4 Gb/s at every corner |
 
 Detector, word clock and lone bits against rate (`make rate-blocks CORNER=C` at tt, ss and ff on
-commit `26fd2d7`, transistors, schematic, junction areas on every device; 781 / 702 / 619 CPU s of
-ngspice at tt / ss / ff, 5 min 47 s / 4 min 58 s / 4 min 30 s with three ngspice at once; its lines
-in build/rate-blocks/C/). The windows by 10-step bisection (brackets 0.05 ps for fd_faster,
+commit `48ecf07`, transistors, schematic, junction areas on every device; 549 / 607 / 565 CPU s of
+ngspice at tt / ss / ff, 4 min 01 s / 4 min 28 s / 4 min 27 s with three ngspice at once; its lines
+in build/rate-blocks/C/; the same figures to the last digit as a run on 26fd2d7, which took 781 /
+702 / 619 CPU s on a busier machine). The windows by 10-step bisection (brackets 0.05 ps for fd_faster,
 0.04 ps for fd_slower: the model bench's 6 steps leave 0.78 and 0.63 ps) under bench quadrature
 clocks of the rate's cki period (their duty 1/2), as skacq.fdmeas.windows makes them at 250 ps;
 the law's figures from the 8 Gb/s column; the lone bits from the front end's run with the
@@ -448,6 +449,7 @@ dinb's 8 Gb/s delays, and its dead zone against the law's widest window; ps unle
 | the model's dead zone (its lone bit, the law's window), % | +2.82 | +2.73 | +6.75 | +2.85 | +1.02 | +8.00 | +0.98 | -1.81 | +4.03 |
 | the model's lone bit from a pulse fitted at the rate, ps | 238.38 | 161.31 | - | 234.26 | 159.92 | - | 238.99 | 159.77 | - |
 | clk_word after its cki edge, ps (less 4 GHz's) | 22.834 (+0.006) | 22.826 (-0.001) | 22.827 (+0.000) | 28.870 (-0.007) | 28.874 (-0.003) | 28.877 (+0.000) | 19.468 (+0.002) | 19.458 (-0.009) | 19.466 (+0.000) |
+| din's rise after a rising crossing / dinb's after a falling one, ps | 35.65 / 35.65 | 35.76 / 35.74 | 35.88 / 35.86 | 36.08 / 36.06 | 36.13 / 36.13 | 36.23 / 36.22 | 40.28 / 40.26 | 39.90 / 39.89 | 40.25 / 40.23 |
 
 - The window's law holds to a ps, not to the search's 0.05 ps: at 4 Gb/s the ends come 0.29 to
   0.97 ps before the law (the largest error of the eight starts and ends 1.31 ps, at ss), at
@@ -483,14 +485,14 @@ proposed, doc/notes/model-rate-front-end.md); at 8 Gb/s the run is the pulse run
   not cancel; a pulse fitted at the rate meets its run to its residual (2.4 / 4.4 / 1.1 mV rms at
   4 Gb/s, 2.8 / 5.6 / 1.3 at 6 Gb/s).
 - Proposed, not made: the model bench measures the pulse at each rate it runs, one front-end run
-  and its fit a rate, 48 to 70 s of one ngspice a rate in these runs (so about 120 CPU s a corner
-  for 4 and 6 Gb/s, a ninth of the model bench's 1,045 CPU s at tt). The window's law also fails
-  by more than its search's spread (0.3 to 1.3 ps at 4 Gb/s); measuring fd_faster's and
-  fd_slower's searches at 4 and 6 Gb/s with the model bench's 6 steps would cost about 90 s a rate
-  more (the 6-step searches of the first run of the check at tt: 69 + 19 s at 4 Gb/s, 64 + 24 s at
-  6), about 180 CPU s a corner, which with the pulses' 120 s and the lock runs' 350 s tops the
-  half that the bench may grow by; the capture and the word clock keep their laws. The lone bits
-  and the dead zone at 4 Gb/s are the detector's to fix.
+  and its fit a rate, 41 to 54 s of one ngspice a rate in these runs (operating point and
+  transient, the run's wall time on one thread), so about 100 CPU s a corner for 4 and 6 Gb/s, a
+  tenth of the model bench's 1,045 CPU s at tt. The window's law also fails by more than its
+  search's spread (0.3 to 1.3 ps at 4 Gb/s); measuring fd_faster's and fd_slower's searches at 4
+  and 6 Gb/s with the model bench's 6 steps would cost 47 to 62 s a rate more (the first 6 steps
+  of these runs), about 100 to 110 CPU s a corner, which with the pulses' 100 s and the lock runs'
+  350 s just tops the half (522 s) that the bench may grow by; the capture, the word clock and
+  din's delays keep their laws. The lone bits and the dead zone at 4 Gb/s are the detector's to fix.
 
 ## The sampler's offset
 

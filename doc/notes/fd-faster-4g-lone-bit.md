@@ -1,6 +1,6 @@
 # fd_faster at 4 Gb/s: the window is wider than the narrowest lone bit at lock
 
-What was run: `make rate-blocks CORNER=C` at tt, ss and ff on 26fd2d7 (skacq.rateblocks:
+What was run: `make rate-blocks CORNER=C` at tt, ss and ff on 48ecf07 (skacq.rateblocks:
 fd_faster's windows by 10-step bisection under bench clocks of 500, 333 and 250 ps, fdmeas's
 window decks; the narrowest lone bit as fd_faster takes it, din's rise to dinb's rise and back,
 from the front end's run with the channel's PRBS7 at 4, 6 and 8 Gb/s, frontend.slicer_run and

@@ -1,6 +1,6 @@
 # Model: the 8 Gb/s pulse's steps do not make the slicer input at 6 Gb/s
 
-What was run: `make rate-blocks CORNER=C` at tt, ss and ff on 26fd2d7 (skacq.rateblocks: the
+What was run: `make rate-blocks CORNER=C` at tt, ss and ff on 48ecf07 (skacq.rateblocks: the
 front end's pulse run at 8 Gb/s, skacq.frontend.pulse_response, and the same deck at 6 and 4 Gb/s
 with cki at half the rate, frontend.slicer_run: PRBS7 through the channel, one PRBS7 period and one
 bit fitted or compared; transistors, schematic, junction areas on every device). The model's slicer
@@ -28,13 +28,14 @@ superposition of the steps s(tau) = sum_j 2 p(tau - j UI) at the transitions (li
   phase, each step settles to its own level, and the errors add up over the bits that are still
   summed one by one (FrontEnd sums the bits before the last settled one at that bit's phase, which
   keeps the error from growing without end: summing every step one by one gave 42 mV rms at tt).
-- Attempts (scratch analyses of the tt run's waveforms, not committed code): (1) equal areas,
+- Attempts (scratch analyses of the same decks' waveforms at tt, from a first run of the check, not
+  committed code): (1) equal areas,
   each phase's excess taken evenly off its 32 samples: 9.0 mV rms at 6 Gb/s, 5.1 at 4, 2.9 at 8
   (eyes 243.8 / 238.9 / 237.6 against 240.1 / 229.1 / 239.1); (2) the excess taken off the last 8
   UI of each phase: 16.6 / 5.3 / 3.0 mV rms. Neither meets the few mV of the fit's residual.
 - Fix, proposed and not made: the model bench measures the pulse at each rate it runs (one slicer
-  run and its fit: 53 / 53 / 48 s at 6 Gb/s and 70 / 66 / 63 s at 4 Gb/s of one ngspice, operating
-  point and transient, at tt / ss / ff in these runs), and the model takes a rate's own pulse.
+  run and its fit: 42 / 46 / 41 s at 6 Gb/s and 52 / 54 / 53 s at 4 Gb/s of one ngspice, operating
+  point and transient, at tt / ss / ff in these runs: about 100 CPU s a corner), and the model takes a rate's own pulse.
   Until then the model bench keeps the 8 Gb/s pulse, and the model's slicer input at another rate
   is an estimate with the errors above.
 - The clock phase of those runs: rate_clock_phase puts cki where PR_CLOCK_PHASE_S puts it at
