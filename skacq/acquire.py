@@ -727,27 +727,61 @@ def merge_traces(cases: list[dict], parts: list[dict]) -> dict:
 
 
 def run_split(build_dir: Path, folder: Path, params, cases: list[dict], processes: int,
-              run=None) -> dict:
+              run=None, rate_params: dict | None = None) -> dict:
     """Run the cases in up to `processes` cocotb processes side by side from one build (split_cases),
     each in its own run folder folder/runK; their traces merged (merge_traces). run: the function
-    that runs one group (default skacq.loop.run_cases: run(build_dir, folder, params, cases))."""
+    that runs one group (default skacq.loop.run_cases: run(build_dir, folder, params, cases), and
+    rate_params=rate_params when given: the parameters that cases name, skacq.loop.run_cases)."""
     from concurrent.futures import ThreadPoolExecutor
     from . import loop
     run = loop.run_cases if run is None else run
+    kw = {} if rate_params is None else {"rate_params": rate_params}
     groups = split_cases(cases, processes)
     folder = Path(folder)
     with ThreadPoolExecutor(len(groups)) as pool:
-        parts = list(pool.map(lambda kg: run(build_dir, folder / f"run{kg[0]}", params, kg[1]),
+        parts = list(pool.map(lambda kg: run(build_dir, folder / f"run{kg[0]}", params, kg[1], **kw),
                               enumerate(groups)))
     return merge_traces(cases, parts)
 
 
+def params_key(rate_gbps: float) -> str:
+    """The name under which a case names its rate's parameters (skacq.loop.run_cases' rate_params):
+    the rate in Gb/s to 1e-6 (skacq.blocks.rate_key), as text."""
+    return f"{round(float(rate_gbps), 6):g}"
+
+
+def no_model_verdict(rate_gbps: float, why: str) -> LockVerdict:
+    """The verdict of a start that was not run because its rate's pulse makes no model (no NRZ eye at
+    that rate: skacq.blocks.rate_models): unlocked, with the reason."""
+    return LockVerdict(None, None, False, False, False, 0, 0, None,
+                       f"not run: the pulse at {rate_gbps:g} Gb/s makes no model ({why})")
+
+
+def no_model_jtol(params, rate_gbps: float, why: str) -> dict:
+    """judge_jtol's figures for a search that was not run because its rate has no model: no lock
+    before the jitter, no amplitude passed (tolerance 0), no error rate; its assumptions as stated."""
+    amps = list(JTOL_AMPLITUDES_UIPP)
+    return {"jtol_5mhz_uipp": 0.0, "jtol_rj_ui_rms": float(params.rj_ui_rms),
+            "jtol_noise_mv_rms": float(params.noise_v_rms) * 1e3, "jtol_kp_step_ppm": float("nan"),
+            "amplitudes": amps, "passed": [False] * len(amps), "rates": [float("nan")] * len(amps),
+            "lock_word": None, "locked_before": False, "cpu_s": 0.0, "trace": {},
+            "not_run": f"not run: the pulse at {rate_gbps:g} Gb/s makes no model ({why})"}
+
+
 def model_runs(params, folder: Path, cr_rates=CR_RATES_GBPS, processes: int | None = None,
-               starts: list[dict] | None = None) -> dict:
+               starts: list[dict] | None = None, rate_params: dict | None = None,
+               bad_rates: dict | None = None) -> dict:
     """Every run of the model bench on the model with `params`: the 8 Gb/s starts (default_starts,
     LOCK_WORDS words each), the jitter-tolerance search at 8 Gb/s, the continuous-rate starts at
     cr_rates (cr_starts, LOCK_WORDS words each) and the search at CR_JTOL_RATE_GBPS, from one
     Icarus build in up to `processes` cocotb processes side by side (loop_processes() by default).
+
+    rate_params: {rate (Gb/s): LinkParams at that rate} (skacq.blocks.rate_models: the rate's own
+    pulse, every other figure params'); when given, every start of the continuous-rate run and the
+    search at a rate other than 8 Gb/s runs on its rate's parameters (the case names them:
+    params_key), and a rate with none there is refused (JudgeError) unless it is in bad_rates
+    ({rate: why}: its pulse makes no model), whose starts are not run and are judged unlocked
+    (no_model_verdict; the search, no_model_jtol). None: every run on params (the 8 Gb/s pulse).
 
     Returns lock (judge_runs of the 8 Gb/s starts, with traces), jtol (judge_jtol at 8 Gb/s), cr
     (cr_figures of the continuous-rate starts, with verdicts, handover_pct, starts and traces),
@@ -758,22 +792,47 @@ def model_runs(params, folder: Path, cr_rates=CR_RATES_GBPS, processes: int | No
     starts = default_starts() if starts is None else starts
     crs = cr_starts(cr_rates, params.f_hz)
     processes = loop_processes() if processes is None else processes
+    bad = {params_key(r): (float(r), why) for r, why in (bad_rates or {}).items()}
+    by_key = None if rate_params is None else {params_key(r): p for r, p in rate_params.items()}
+
+    def named(case: dict) -> dict | None:
+        """The case with its rate's parameters named, or None when its rate has no model."""
+        r = float(case["rate_gbps"])
+        if by_key is None or abs(r - link.RATE_MAX_GBPS) <= RATE_EPS:
+            return case
+        k = params_key(r)
+        if k in bad:
+            return None
+        if k not in by_key:
+            raise JudgeError(f"no parameters at {r:g} Gb/s for {case['name']} (given at: {sorted(by_key)})")
+        return dict(case, params=k)
     j8 = jtol_case(link.RATE_MAX_GBPS, name="jtol")
-    j4 = jtol_case(CR_JTOL_RATE_GBPS, name="cr_jtol_4g")
-    cases = lock_cases(starts) + [j8] + lock_cases(crs) + [j4]
+    j4 = named(jtol_case(CR_JTOL_RATE_GBPS, name="cr_jtol_4g"))
+    cr_cases = [(c, named(c)) for c in lock_cases(crs)]
+    run_cr = [n for _, n in cr_cases if n is not None]
+    skipped = {c["name"]: no_model_verdict(c["rate_gbps"], bad[params_key(c["rate_gbps"])][1])
+               for c, n in cr_cases if n is None}
+    cases = lock_cases(starts) + [j8] + run_cr + ([j4] if j4 is not None else [])
     b = loop.build(folder / "build")
     t0 = time.monotonic()
-    traces = run_split(b, folder, params, cases, processes)
+    traces = run_split(b, folder, params, cases, processes,
+                       rate_params=None if not by_key else {k: by_key[k] for k in sorted(by_key)})
     wall = time.monotonic() - t0
     lk = judge_runs(starts, traces, params.f_hz)
     lk["traces"] = {s["name"]: traces[s["name"]] for s in starts}
-    cj = judge_runs(crs, traces, params.f_hz)
-    cr = cr_figures(crs, cj["verdicts"], cj["handover_pct"])
-    cr.update(verdicts=cj["verdicts"], handover_pct=cj["handover_pct"], starts=crs,
-              traces={s["name"]: traces[s["name"]] for s in crs})
+    ran = [s for s in crs if s["name"] not in skipped]
+    cj = judge_runs(ran, traces, params.f_hz) if ran else {"verdicts": {}, "handover_pct": {}}
+    verdicts = {s["name"]: cj["verdicts"].get(s["name"], skipped.get(s["name"])) for s in crs}
+    handover = {s["name"]: cj["handover_pct"].get(s["name"]) for s in crs}
+    cr = cr_figures(crs, verdicts, handover)
+    cr.update(verdicts=verdicts, handover_pct=handover, starts=crs,
+              traces={s["name"]: traces.get(s["name"], {}) for s in crs})
+    r4 = params_key(CR_JTOL_RATE_GBPS)
+    cr_jtol = (no_model_jtol(params, CR_JTOL_RATE_GBPS, bad[r4][1]) if j4 is None
+               else judge_jtol(traces["cr_jtol_4g"], params))
     return {"lock": lk, "cr": cr, "jtol": judge_jtol(traces["jtol"], params),
-            "cr_jtol": judge_jtol(traces["cr_jtol_4g"], params), "processes": processes,
-            "cases": len(cases), "wall_s": wall,
+            "cr_jtol": cr_jtol, "processes": processes,
+            "cases": len(cases), "wall_s": wall, "skipped": len(skipped) + (j4 is None),
             "cpu_s": sum(float(t.get("cpu_s", 0.0)) for t in traces.values())}
 
 

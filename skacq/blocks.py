@@ -54,10 +54,12 @@ doc/notes/ci-time.md).
 """
 from __future__ import annotations
 
+import dataclasses
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -156,14 +158,103 @@ def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, 
     return p
 
 
-def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3) -> tuple[link.LinkParams, dict]:
+def rate_key(rate_gbps: float) -> float:
+    """A data rate (Gb/s) as the key of the pulses measured at each rate (rounded to 1e-6 Gb/s)."""
+    return round(float(rate_gbps), 6)
+
+
+def pulse_rates(rates) -> list[float]:
+    """The rates (Gb/s) whose own pulse the model needs: each rate of the list but 8 Gb/s (the
+    pulse response's own rate, link.RATE_MAX_GBPS), once each, rising. ValueError on a rate
+    outside the continuous-rate range (link.ui_of_rate)."""
+    out = set()
+    for r in rates:
+        link.ui_of_rate(float(r))
+        if abs(float(r) - link.RATE_MAX_GBPS) > 1e-9:
+            out.add(rate_key(r))
+    return sorted(out)
+
+
+def rate_pulse(corner: str | None, folder, rate_gbps: float, pulse) -> frontend.PulseResponse:
+    """The slicer-input pulse at a rate (Gb/s) from its own short run (frontend.rate_pulse), the
+    clocks at that rate's eye centres as the 8 Gb/s pulse run puts them (frontend.rate_clock_phase
+    of the 8 Gb/s pulse's step crossing). BlockError when the 8 Gb/s pulse gives no step crossing
+    (no NRZ eye: measure then raises BadCircuit for it) or the run or its fit fails."""
+    ui = link.ui_of_rate(rate_gbps)
+    pr = pulse if isinstance(pulse, dict) else vars(pulse)
+    ns = SimpleNamespace(dt_s=pr["dt_s"], t0_s=pr["t0_s"], v=np.asarray(pr["v"], dtype=float), dc_v=pr["dc_v"],
+                         ui_s=link.UI_S)
+    try:
+        t_x = frontend.PR_DELAY_S + link.FrontEnd(ns).tau_x
+    except link.LinkParamsError as e:
+        raise BlockError(f"the pulse at {rate_gbps:g} Gb/s: the 8 Gb/s pulse gives no clock phase ({e})") from e
+    try:
+        return frontend.rate_pulse(corner, folder, ui, frontend.rate_clock_phase(ui, t_x))
+    except (frontend.FrontEndError, spice.SpiceError) as e:
+        raise BlockError(f"the pulse at {rate_gbps:g} Gb/s could not be measured: {e}") from e
+
+
+PULSE_FIELDS = ("dt_s", "t0_s", "v", "dc_v", "ui_s")
+"""The fields of LinkParams that a rate's own pulse replaces (params_at_rate)."""
+
+
+def params_at_rate(params: link.LinkParams, rate_pulses: dict, rate_gbps: float) -> link.LinkParams:
+    """The model's parameters at a data rate (Gb/s): at 8 Gb/s params itself; at any other rate a copy
+    (dataclasses.replace) with the pulse's fields (PULSE_FIELDS) from that rate's own pulse,
+    rate_pulses[rate_key(rate)] (a frontend.PulseResponse or its dict), and every other figure as
+    measured once. BlockError when the rate has no pulse, or its pulse makes no LinkParams;
+    link.LinkParamsError passes from a pulse that LinkParams takes but whose settled step is not
+    positive only when the model is run on it (FrontEnd), as at 8 Gb/s."""
+    link.ui_of_rate(float(rate_gbps))
+    if abs(float(rate_gbps) - link.RATE_MAX_GBPS) <= 1e-9:
+        return params
+    key = rate_key(rate_gbps)
+    if key not in rate_pulses:
+        raise BlockError(f"no pulse was measured at {rate_gbps:g} Gb/s (measured at: "
+                         f"{', '.join(f'{r:g}' for r in sorted(rate_pulses)) or 'none'})")
+    pr = rate_pulses[key]
+    pr = pr if isinstance(pr, dict) else vars(pr)
+    try:
+        new = {k: pr[k] for k in PULSE_FIELDS}
+        new["v"] = np.asarray(new["v"], dtype=float)
+        if abs(float(new["ui_s"]) - link.ui_of_rate(rate_gbps)) > 1e-9 * float(new["ui_s"]):
+            raise BlockError(f"the pulse given for {rate_gbps:g} Gb/s was fitted at a UI of {new['ui_s']!r} s")
+        return dataclasses.replace(params, **new)
+    except KeyError as e:
+        raise BlockError(f"the pulse at {rate_gbps:g} Gb/s lacks {e}") from e
+    except (TypeError, ValueError) as e:
+        raise BlockError(f"the pulse at {rate_gbps:g} Gb/s makes no model: {e}") from e
+
+
+def rate_models(params: link.LinkParams, rate_pulses: dict) -> tuple[dict, dict]:
+    """Each measured rate's parameters (params_at_rate) and, apart, the rates whose pulse gives no NRZ
+    eye (link.FrontEnd refuses its settled step: LinkParamsError), with the reason, said on stderr:
+    ({rate: LinkParams}, {rate: reason})."""
+    good, bad = {}, {}
+    for r in sorted(rate_pulses):
+        p = params_at_rate(params, rate_pulses, r)
+        try:
+            link.FrontEnd(p)
+        except link.LinkParamsError as e:
+            bad[r] = str(e)
+            say(f"front end at {r:g} Gb/s: {e}: that rate's starts are counted unlocked")
+            continue
+        good[r] = p
+    return good, bad
+
+
+def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3,
+            rates=()) -> tuple[link.LinkParams, dict]:
     """Every block measurement at the corner, `workers` side by side; returns (params, results).
 
     results holds each measurement's own dict under its name ('pulse', 'noise', 'aperture',
-    'votes', 'windows', 'table' and, with fd_rates, 'rates'), and 'cpu_s': the CPU seconds of all
-    the simulations that made them.
+    'votes', 'windows', 'table' and, with fd_rates, 'rates'), 'rate_pulses' ({rate: the slicer-input
+    pulse at that rate, rate_pulse}, for every rate of `rates` but 8 Gb/s: pulse_rates; each waits
+    for the 8 Gb/s pulse, whose step crossing sets its clock phase), and 'cpu_s': the CPU seconds
+    of all the simulations that made them. A rate whose pulse can't be measured raises BlockError.
     """
     folder = Path(folder)
+    at_rates = pulse_rates(rates)
     cpu0 = _child_cpu()
     jobs = {"table": (ring.table, folder / "ring"),
             "clk_word": (datapath.clk_word_delay, folder / "clk_word"),
@@ -177,12 +268,22 @@ def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3
     no_clock = None
     with ThreadPoolExecutor(max(1, workers)) as pool:
         futs = {k: pool.submit(fn, corner, sub) for k, (fn, sub) in jobs.items()}
+        # after every other job (so each that waits finds the 8 Gb/s pulse running or done)
+        rfuts = {r: pool.submit(lambda r: rate_pulse(corner, folder / f"pulse_{r:g}g", r, futs["pulse"].result()),
+                                r) for r in at_rates}
         res = {}
         for k, f in futs.items():
             try:
                 res[k] = f.result()
             except ring.NoRegularClock as e:    # a ring with no regular clock at any code: no model
                 no_clock = e
+        try:
+            res["rate_pulses"] = {r: f.result() for r, f in rfuts.items()}
+        except BlockError:
+            if not _pulse_has_step(res.get("pulse")):   # the 8 Gb/s pulse's own failure stands first
+                res["rate_pulses"] = {}
+            else:
+                raise
     res["cpu_s"] = _child_cpu() - cpu0
     if no_clock is not None:
         raise BadCircuit(f"ring: no code gives a regular clock, so the link model has none to run ({no_clock})", res)
@@ -193,6 +294,18 @@ def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3
     except link.LinkParamsError as e:       # the pulse's settled step is not positive: no NRZ eye
         raise BadCircuit(f"front end: {e} (main cursor {1e3 * _pulse(res)['main_cursor_v']:.2f} mV)", res) from e
     return params, res
+
+
+def _pulse_has_step(pulse) -> bool:
+    if pulse is None:
+        return True
+    pr = pulse if isinstance(pulse, dict) else vars(pulse)
+    try:
+        link.FrontEnd(SimpleNamespace(dt_s=pr["dt_s"], t0_s=pr["t0_s"], v=np.asarray(pr["v"], dtype=float),
+                                      dc_v=pr["dc_v"], ui_s=link.UI_S))
+    except link.LinkParamsError:
+        return False
+    return True
 
 
 def _pulse(res: dict) -> dict:
@@ -249,5 +362,37 @@ def figure_lines(params: link.LinkParams, res: dict) -> list[str]:
     ]
     for line in lines:
         if not math.isfinite(float(line.split("=")[1])):
+            raise BlockError(f"a block figure is not finite: {line}")
+    return lines
+
+
+def rate_tag(rate_gbps: float) -> str:
+    """A rate as part of a figure's name: 4 -> 4g, 4.5 -> 4p5g."""
+    return f"{float(rate_gbps):g}".replace(".", "p") + "g"
+
+
+def rate_pulse_lines(res: dict, bad: dict | None = None) -> list[str]:
+    """The figures of the pulse measured at each rate (res['rate_pulses'], measure's): at each rate R,
+    blk_pulse_RG_main_mv (the main cursor), blk_pulse_RG_residual_mv_rms (the fit's residual) and
+    blk_pulse_RG_model_eye_mv (the model's slicer-input eye height at that rate from that pulse:
+    frontend.pulse_eye, PRBS7, centres classed by the bits sent); a rate in bad (no NRZ eye) prints a
+    comment in place of its eye. BlockError when a figure is not finite."""
+    bad = bad or {}
+    lines = []
+    for r, pr in sorted(res.get("rate_pulses", {}).items()):
+        d = pr if isinstance(pr, dict) else vars(pr)
+        tag = rate_tag(r)
+        lines += [f"blk_pulse_{tag}_main_mv = {1e3 * d['main_cursor_v']:.2f}",
+                  f"blk_pulse_{tag}_residual_mv_rms = {1e3 * d['residual_v_rms']:.2f}"]
+        if r in bad:
+            lines.append(f"# blk_pulse_{tag}: no NRZ eye ({bad[r]}): the starts at {r:g} Gb/s are counted unlocked")
+            continue
+        try:
+            e = frontend.pulse_eye(d)
+        except frontend.FrontEndError as err:
+            raise BlockError(f"the model's eye at {r:g} Gb/s: {err}") from err
+        lines.append(f"blk_pulse_{tag}_model_eye_mv = {1e3 * e['height_v']:.1f}")
+    for line in lines:
+        if not line.startswith("#") and not math.isfinite(float(line.split("=")[1])):
             raise BlockError(f"a block figure is not finite: {line}")
     return lines

@@ -360,7 +360,7 @@ def check_ui(ui_s: float) -> float:
 
 
 def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start: tuple | None = None,
-               ui_s: float = UI, clock_phase_s: float = PR_CLOCK_PHASE_S) -> str:
+               ui_s: float = UI, clock_phase_s: float = PR_CLOCK_PHASE_S, plan: dict | None = None) -> str:
     """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S and the clocks at
     PR_CLOCK_PHASE_S, to the window's end. ui_s, clock_phase_s: the data's UI and the clocks' phase
     (the defaults: 8 Gb/s, the pulse response's run; slicer_run gives another rate, cki at half
@@ -371,21 +371,31 @@ def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start
     the .ic lines hold every net while ngspice solves the transient's own operating point, so that
     every device's inner nodes start where their terminals are. (Under `uic` those nodes started at
     0 V, and bias_gen's 25600-fin mirror pulled its reference line 83 mV up at the first step: the
-    CTLE's bias and output level moved over the whole pulse window, doc/notes/lane-start-held.md.)"""
+    CTLE's bias and output level moved over the whole pulse window, doc/notes/lane-start-held.md.)
+    plan: rate_pulse_plan's dict (the short run of the pulse at a rate of the continuous-rate run:
+    its bits, stop time, output step and vectors, with a `.save` of those vectors alone); None, the
+    pulse run's own (PRBS7 to the window's end, a 0.5 ps output step, PR_VECTORS)."""
     ui_s = check_ui(ui_s)
-    n = pulse_run_bits(ui_s=ui_s)
-    t_stop = pulse_window(ui_s=ui_s)[1] + 10e-12
+    if plan is None:
+        bits = tx.bits(pulse_run_bits(ui_s=ui_s))
+        t_stop, tstep, vectors, save = pulse_window(ui_s=ui_s)[1] + 10e-12, "0.5p", PR_VECTORS, []
+    else:
+        if abs(float(plan["ui_s"]) - ui_s) > 1e-9 * ui_s:
+            raise FrontEndError(f"the plan is for a UI of {plan['ui_s']!r} s, not {ui_s!r}")
+        bits, t_stop, tstep, vectors = plan["bits"], plan["t_stop_s"], plan["tstep"], plan["vectors"]
+        save = [f".save {vectors}"]
     tag = "" if ui_s == UI else f", {1e-9 / ui_s:.4g} Gb/s"
-    name = f"skacq front-end pulse response at {corner or spice.corner_name()}{tag}"
+    what = "pulse response" if plan is None else f"pulse at a rate (PRBS{plan['taps'][0]}, short run)"
+    name = f"skacq front-end {what} at {corner or spice.corner_name()}{tag}"
     kw = {} if ui_s == UI else {"f_ck_hz": 0.5 / ui_s, "ui_s": ui_s}
     if start is None:
-        lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel="none", **kw)
+        lines = front_end_lines(bits, PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel="none", **kw)
         return "\n".join([name, *lines, ".control", "op", "print all", "echo skacq_run_complete", ".endc",
                           ".end", ""])
     v_pad, ics = start
-    lines = front_end_lines(tx.bits(n), PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel=float(v_pad), **kw)
-    return "\n".join([name, *lines, ics.rstrip("\n"), f".tran 0.5p {t_stop:.5g} 0 {max_step}", ".control",
-                      "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {wave} {PR_VECTORS}",
+    lines = front_end_lines(bits, PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel=float(v_pad), **kw)
+    return "\n".join([name, *lines, ics.rstrip("\n"), *save, f".tran {tstep} {t_stop:.5g} 0 {max_step}",
+                      ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {wave} {vectors}",
                       "echo skacq_run_complete", ".endc", ".end", ""])
 
 
@@ -417,6 +427,7 @@ class PulseResponse:
     dinb's rise to din's rise: measure.lone_bits with dinb).
     vcm_v: rx_term's common mode over the fitted window (V; check_vcm).
     cpu_s: CPU seconds of the simulations.
+    ui_s: the UI of the data the pulse was fitted at (s; 125 ps, 8 Gb/s, but for rate_pulse's).
     """
     dt_s: float
     t0_s: float
@@ -441,6 +452,7 @@ class PulseResponse:
     fdf_lone_bit_min_s: float = float("nan")
     vcm_v: float = float("nan")
     cpu_s: float = 0.0
+    ui_s: float = UI
 
     def __getitem__(self, key: str):
         return getattr(self, key)
@@ -1425,6 +1437,103 @@ def slicer_run(corner: str | None, folder: Path, ui_s: float, clock_phase_s: flo
             "cpu_s": _child_cpu() - cpu0}
 
 
+# ---------------------------------------------------------------------------------------------
+# The pulse at a rate of the continuous-rate run: a short run and its fit (skacq.blocks.measure)
+
+RATE_PULSE_TAPS = (5, 3)
+"""The short run's pattern: PRBS5, x^5 + x^3 + 1 (skacq.prbs.prbs7 with these taps), seed 0x1F.
+Its period, 31 bits, spans the fitted pulse at every rate of the range (RATE_PULSE_SPAN_S: 16 UI at
+4 Gb/s, 30 at 7.5), and the window begins with the first bit (rate_pulse_plan), so every phase's
+columns are independent whatever the pattern (its rows begin as a triangle of the first bits)."""
+RATE_PULSE_SEED = 0x1F
+RATE_PULSE_SPAN_S = PULSE_SPAN_UI * UI
+"""The fitted pulse's length at any rate, s: the 8 Gb/s pulse's 32 UI (4 ns; its tail is 0.2 to
+0.7 mV from 15 to 28 UI at tt), as a whole number of UI of the rate, rounded up."""
+RATE_PULSE_EXTRA_UI = 32
+"""Bits of the window past the pulse's span: the rows each phase of the fit has beyond its columns
+(the window is span + RATE_PULSE_EXTRA_UI UI long)."""
+RATE_PULSE_TSTEP = "2p"
+"""The short run's output step (.tran's first argument; the largest step stays PR_MAX_STEP)."""
+RATE_PULSE_VECTORS = "v(slp) v(sln) v(vcm)"
+"""What the short run saves and writes: the slicer input the fit reads and vcm (check_vcm)."""
+
+
+def rate_pulse_plan(ui_s: float, taps: tuple = RATE_PULSE_TAPS, extra_ui: int = RATE_PULSE_EXTRA_UI,
+                    span_s: float = RATE_PULSE_SPAN_S, tstep: str = RATE_PULSE_TSTEP,
+                    vectors: str = RATE_PULSE_VECTORS) -> dict:
+    """The short run of the pulse at a data rate of UI ui_s (s), and its fit's window:
+        span_ui      ceil(span_s / ui_s): the pulse's length in UI of the rate (from PULSE_T0_S)
+        t_a, t_b     the fitted window, s: from PR_DELAY_S + PULSE_T0_S (the pulse's first grid
+                     point after the first bit's start: the rows before every cursor sees a bit hold
+                     the bits not yet sent at 0, the transmitter's mid level, as fit_pulse's model
+                     says), span_ui + extra_ui UI of the rate long
+        bits         the bits sent: PRBS of `taps` from RATE_PULSE_SEED, every bit that starts
+                     before t_b, and one more
+        t_stop_s     t_b + 10 ps, the transient's stop time
+        taps, ui_s, tstep, vectors   as given
+    FrontEndError on a UI outside the continuous-rate range, a PRBS whose period is shorter than the
+    span, or extra_ui < 1."""
+    ui_s = check_ui(ui_s)
+    from . import prbs
+    try:
+        a, b = (int(x) for x in taps)
+    except (TypeError, ValueError):
+        raise FrontEndError(f"taps must be two whole numbers, not {taps!r}") from None
+    if not 0 < b < a:
+        raise FrontEndError(f"taps {taps!r}: need a > b > 0")
+    span_ui = int(math.ceil(span_s / ui_s - 1e-9))
+    if (1 << a) - 1 < span_ui:
+        raise FrontEndError(f"PRBS{a}'s period ({(1 << a) - 1} bits) is shorter than the pulse's span ({span_ui} UI)")
+    if not (isinstance(extra_ui, int) and extra_ui >= 1):
+        raise FrontEndError(f"extra_ui must be a whole number of at least 1, not {extra_ui!r}")
+    t_a = PR_DELAY_S + PULSE_T0_S
+    t_b = t_a + (span_ui + extra_ui) * ui_s
+    n = int(np.ceil((t_b - PR_DELAY_S) / ui_s)) + 1
+    return {"ui_s": ui_s, "span_ui": span_ui, "t_a": t_a, "t_b": t_b, "t_stop_s": t_b + 10e-12,
+            "bits": prbs.prbs7(n, seed=RATE_PULSE_SEED & ((1 << a) - 1), taps=(a, b)), "taps": (a, b),
+            "tstep": str(tstep), "vectors": str(vectors)}
+
+
+def rate_pulse(corner: str | None, folder: Path, ui_s: float, clock_phase_s: float, plan: dict | None = None
+               ) -> PulseResponse:
+    """The slicer-input pulse at a data rate of UI ui_s, from its own short transistor run: the pulse
+    run's deck (pulse_deck: the operating point of the receiver alone, then the transient from it,
+    cki at half the rate, the clocks at clock_phase_s, rate_clock_phase) with the bits, stop time,
+    output step and vectors of rate_pulse_plan(ui_s) (or plan), and fit_pulse at ui_s over the plan's
+    window with its span (the grid UI / OVERSAMPLE, from PULSE_T0_S). Returns the PulseResponse
+    (dt_s, t0_s, v, dc_v, residual, cursors; ui_s; vcm_v by check_vcm; cpu_s); its din fields stay
+    NaN (din's delays are the 8 Gb/s run's: skacq.blocks' header). FrontEndError on a failed run, a
+    missing or garbled output or a fit that does not describe the waveform."""
+    folder = Path(folder)
+    ui_s = check_ui(ui_s)
+    plan = rate_pulse_plan(ui_s) if plan is None else plan
+    cpu0 = _child_cpu()
+    vdd = spice.corner_vdd(corner)
+    deck = dict(ui_s=ui_s, clock_phase_s=clock_phase_s, plan=plan)
+    start = channel_start_lines(spice.run(pulse_deck(corner, "rate_pulse.txt", **deck), folder, "rate_pulse_op"))
+    spice.run(pulse_deck(corner, "rate_pulse.txt", start=start, **deck), folder, "rate_pulse")
+    pr = rate_pulse_fit(read_wave(folder / "rate_pulse.txt"), plan, vdd)
+    pr.cpu_s = _child_cpu() - cpu0
+    return pr
+
+
+def rate_pulse_fit(w: dict, plan: dict, vdd: float) -> PulseResponse:
+    """rate_pulse's fit of a run's waveforms w (read_wave's dict: time, v(slp), v(sln), v(vcm)) by
+    its plan. FrontEndError when a vector is missing, garbled or does not hold the window."""
+    for k in ("time", "v(slp)", "v(sln)", "v(vcm)"):
+        if k not in w:
+            raise FrontEndError(f"the pulse run at {1e-9 / plan['ui_s']:.4g} Gb/s did not write {k}")
+    t, v = _finite_time(w["time"], np.asarray(w["v(slp)"]) - np.asarray(w["v(sln)"]), "slicer input")
+    if not t[0] <= plan["t_a"] < plan["t_b"] <= t[-1]:
+        raise FrontEndError(f"the pulse run's waveform [{t[0]:.4g}, {t[-1]:.4g}] s does not hold its window "
+                            f"[{plan['t_a']:.4g}, {plan['t_b']:.4g}] s")
+    pr = fit_pulse(t, v, plan["bits"], PR_DELAY_S, plan["t_a"], plan["t_b"], ui_s=plan["ui_s"],
+                   span_ui=plan["span_ui"])
+    pr.ui_s = plan["ui_s"]
+    pr.vcm_v = check_vcm(t, w["v(vcm)"], vdd, plan["t_a"], plan["t_b"])
+    return pr
+
+
 def _job(name: str, corner: str | None, folder: str):
     """One measurement by name, for a worker process (its CPU count then holds its own runs only)."""
     fn = {"pulse": pulse_response, "noise": noise, "aperture": aperture, "votes": votes}[name]
@@ -1441,7 +1550,8 @@ EYE_STEP_S = 0.5e-12
 
 
 def pulse_eye(pr, bits: int = EYE_BITS) -> dict:
-    """The link model's slicer-input eye from a pulse response, as the lane bench takes the model's:
+    """The link model's slicer-input eye from a pulse response, at the rate the pulse was fitted at
+    (its ui_s; 8 Gb/s for a pulse without one), as the lane bench takes the model's:
     skacq.link.slicer_waveform of the pulse (its front end alone: dt_s, t0_s, v, dc_v) over PRBS7
     from the transmitter (seed 0x7F), measured by skacq.eye over `bits` bits after EYE_SETTLE_UI,
     at the centre of the crossings, each centre classed by the bit sent (bit k at the slicer from
@@ -1453,20 +1563,21 @@ def pulse_eye(pr, bits: int = EYE_BITS) -> dict:
     pd = pr if isinstance(pr, dict) else vars(pr)
     try:
         v = np.asarray(pd["v"], dtype=float)
-        fe = SimpleNamespace(dt_s=float(pd["dt_s"]), t0_s=float(pd["t0_s"]), v=v, dc_v=float(pd["dc_v"]), ui_s=UI)
+        ui = float(pd.get("ui_s", UI))
+        fe = SimpleNamespace(dt_s=float(pd["dt_s"]), t0_s=float(pd["t0_s"]), v=v, dc_v=float(pd["dc_v"]), ui_s=ui)
     except (KeyError, TypeError, ValueError) as e:
         raise FrontEndError(f"pulse_eye: not a pulse response ({e})") from None
-    if v.ndim != 1 or v.size < 4 or not np.all(np.isfinite(v)) or not fe.dt_s > 0:
-        raise FrontEndError("pulse_eye: the pulse must be a finite 1-D array on a positive step")
+    if v.ndim != 1 or v.size < 4 or not np.all(np.isfinite(v)) or not fe.dt_s > 0 or not ui > 0:
+        raise FrontEndError("pulse_eye: the pulse must be a finite 1-D array on a positive step, at a positive UI")
     n = EYE_SETTLE_UI + bits + 8
     b = tx.bits(n)
-    t_a = EYE_SETTLE_UI * UI + fe.t0_s
-    t_b = t_a + bits * UI
-    t = np.arange(t_a - 2 * UI, t_b + 2 * UI, EYE_STEP_S)
+    t_a = EYE_SETTLE_UI * ui + fe.t0_s
+    t_b = t_a + bits * ui
+    t = np.arange(t_a - 2 * ui, t_b + 2 * ui, EYE_STEP_S)
     try:
         w = link.slicer_waveform(fe, b, 0.0, t)
         t_main = fe.t0_s + fe.dt_s * int(np.argmax(v))
-        e = eye.eye(t, w, UI, t_a, t_b, bits=b, t_bit0=t_main - UI / 2)
+        e = eye.eye(t, w, ui, t_a, t_b, bits=b, t_bit0=t_main - ui / 2)
     except (ValueError, eye.EyeError) as err:
         raise FrontEndError(f"pulse_eye: {err}") from None
     if not e.open:

@@ -838,8 +838,11 @@ def cr_lines(cr: dict, jt: dict) -> list[str]:
                      f"{d['false']} false, {d['unlocked']} unlocked")
     lines += [f"cr_jtol_5mhz_4g_uipp = {jt['jtol_5mhz_uipp']:.3f}",
               f"cr_jtol_4g_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
-              f"cr_jtol_4g_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
-              f"cr_jtol_4g_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}"]
+              f"cr_jtol_4g_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}"]
+    if jt.get("not_run"):                      # no model at 4 Gb/s: no lock code, so no K_P step
+        lines.append(f"# cr jtol at 4 Gb/s: {jt['not_run']}; no amplitude passed")
+    else:
+        lines.append(f"cr_jtol_4g_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}")
     if not jt["locked_before"]:
         lines.append("# cr jtol at 4 Gb/s: no lock before the jitter, so no amplitude passed")
     for A, ok, ber in zip(jt["amplitudes"], jt["passed"], jt["rates"]):
@@ -895,8 +898,9 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
     cr_rates = acquire.CR_RATES_GBPS if cr_rates is None else cr_rates
     rates = rates or plots is not None
     stage(f"block measurements{' and the flag rates on transistors' if rates else ''}: start (in {folder})")
+    pulse_at = tuple(cr_rates) + (acquire.CR_JTOL_RATE_GBPS,)     # each rate's own pulse (not 8 Gb/s's)
     with ThreadPoolExecutor(2) as pool:
-        meas = pool.submit(blocks.measure, corner, folder / "blocks")
+        meas = pool.submit(blocks.measure, corner, folder / "blocks", rates=pulse_at)
         fdr = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates") if rates else None
         try:
             params, res = meas.result()
@@ -907,12 +911,15 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         if fdr is not None:
             res = dict(res, rates=fdr.result())
     stage("block measurements: end")
-    lines = blocks.figure_lines(params, res) + (fd_rate_lines(params, res["rates"]) if rates else [])
+    rate_params, bad_rates = blocks.rate_models(params, res.get("rate_pulses", {}))
+    lines = (blocks.figure_lines(params, res) + blocks.rate_pulse_lines(res, bad_rates)
+             + (fd_rate_lines(params, res["rates"]) if rates else []))
     n_proc = acquire.loop_processes()
     stage(f"lock from every starting point at 8 Gb/s and at every rate, jitter tolerance at 8 and 4 Gb/s, "
           f"on the model in {n_proc} cocotb processes: start")
     try:
-        runs = acquire.model_runs(params, folder / "lock", cr_rates, n_proc)
+        runs = acquire.model_runs(params, folder / "lock", cr_rates, n_proc, rate_params=rate_params,
+                                  bad_rates=bad_rates)
     except acquire.JudgeError:
         print("\n".join(lines), flush=True)   # the block figures stand; the bench still fails
         raise

@@ -19,6 +19,8 @@ A case is a dict:
     words     clk_word cycles run after the reset
     tx        keyword arguments of skacq.link.Tx (pattern, ppm, sj_uipp, sj_hz, seed, phase_ui)
     seed      the Link's seed
+    params    (optional) the name of the parameters the case runs on, among run_cases'
+              rate_params (its rate's own pulse); without it, run_cases' params
     warm, init_band, init_code   the logic's starting point (cdr_ctrl's ports; warm 0 = cold;
               init_band 0, 1 or 2, band 0 the lowest)
     events    list of dicts, each at word `at` (the cycle index, 0 = first after reset):
@@ -143,18 +145,31 @@ def _run(build_dir: Path, folder: Path, test: str) -> None:
         raise LoopError(f"cocotb test {test} failed; log {folder / (test + '.log')}")
 
 
-def run_cases(build_dir: Path, folder: Path, params, cases: list[dict]) -> dict[str, dict]:
+def run_cases(build_dir: Path, folder: Path, params, cases: list[dict],
+              rate_params: dict | None = None) -> dict[str, dict]:
     """Run the cases in one cocotb run of the build; return {case name: trace}.
 
-    params: skacq.link.LinkParams (handed over as params.json); cases: as in the module
-    docstring (checked by check_case). Raises LoopError when the run fails or a trace is missing.
+    params: skacq.link.LinkParams (handed over as params.json), the parameters of every case that
+    names none; rate_params: {name: LinkParams} (rate_params.json), the parameters that a case
+    names by its `params` key (the model bench: each rate's own pulse, skacq.acquire.model_runs);
+    cases: as in the module docstring (checked by check_case). Raises LoopError when a case names
+    parameters that are not given, the run fails or a trace is missing.
     """
     folder = Path(folder).absolute()
     folder.mkdir(parents=True, exist_ok=True)
     names = [check_case(c)["name"] for c in cases]
     if len(set(names)) != len(names):
         raise LoopError(f"case names repeat: {names}")
+    given = dict(rate_params or {})
+    unknown = sorted({str(c["params"]) for c in cases if "params" in c} - set(given))
+    if unknown:
+        raise LoopError(f"cases name parameters that are not given: {unknown} (given: {sorted(given)})")
     (folder / "params.json").write_text(params.to_json())
+    rp = folder / "rate_params.json"
+    if given:
+        rp.write_text(json.dumps({k: json.loads(p.to_json()) for k, p in given.items()}))
+    elif rp.exists():
+        rp.unlink()
     (folder / "cases.json").write_text(json.dumps(cases))
     out = folder / "traces.json"
     if out.exists():
@@ -386,12 +401,15 @@ async def run_cases_test(dut):
     from . import link
     folder = Path(os.environ[ENV_DIR])
     params = link.LinkParams.from_json((folder / "params.json").read_text())
+    rp = folder / "rate_params.json"
+    named = ({k: link.LinkParams.from_json(json.dumps(d)) for k, d in json.loads(rp.read_text()).items()}
+             if rp.exists() else {})
     cases = json.loads((folder / "cases.json").read_text())
     Clock(dut.clk, CLOCK_NS, unit="ns").start()
     traces = {}
     for case in cases:
         t0 = time.process_time()
-        traces[case["name"]] = await _play(dut, params, case)
+        traces[case["name"]] = await _play(dut, named[case["params"]] if "params" in case else params, case)
         traces[case["name"]]["cpu_s"] = time.process_time() - t0
     (folder / "traces.json").write_text(json.dumps(traces))
 

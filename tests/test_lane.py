@@ -621,13 +621,22 @@ def test_cr_lines_with_no_start_locked_print_no_lock_figure_and_count_the_false_
 def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_by_side(monkeypatch, tmp_path, capsys):
     from skacq import acquire, blocks
     p = link.placeholder_params()
-    monkeypatch.setattr(blocks, "measure", lambda corner, folder: (p, {}))
+    asked = {}
+
+    def fake_measure(corner, folder, rates=()):
+        asked["rates"] = tuple(rates)
+        pulses = {r: dict(dt_s=p.dt_s, t0_s=p.t0_s, v=p.v, dc_v=p.dc_v, ui_s=link.ui_of_rate(r),
+                          main_cursor_v=0.15, residual_v_rms=0.002) for r in blocks.pulse_rates(rates)}
+        return p, {"rate_pulses": pulses}
+    monkeypatch.setattr(blocks, "measure", fake_measure)
     monkeypatch.setattr(blocks, "figure_lines", lambda params, res: ["blk_cpu_s = 1"])
     monkeypatch.setenv("SKACQ_SPICE_JOBS", "2")
     seen = {}
 
-    def fake_runs(params, folder, cr_rates, processes):
+    def fake_runs(params, folder, cr_rates, processes, rate_params=None, bad_rates=None):
         seen.update(rates=cr_rates, processes=processes)
+        seen["rate_params"] = {r: q.ui_s for r, q in rate_params.items()}
+        seen["bad"] = bad_rates
         v8 = {"warm_b0_c0_+0ppm": _verdict(900), "cold_s0_+0ppm": _verdict(None)}
         lk = acquire.lock_figures(list(v8.values()))
         lk.update(worst_start="warm_b0_c0_+0ppm", verdicts=v8, handover=None, traces={n: {} for n in v8})
@@ -640,7 +649,9 @@ def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert L.main(["--bench", "model", "--cr-rates", "5,6"]) == 0
     out, err = capsys.readouterr()
-    assert seen == {"rates": (5.0, 6.0), "processes": 2}
+    assert asked == {"rates": (5.0, 6.0, 4.0)}           # the run's rates and the jitter's 4 Gb/s
+    assert seen == {"rates": (5.0, 6.0), "processes": 2, "bad": {},
+                    "rate_params": {4.0: 250e-12, 5.0: 200e-12, 6.0: link.ui_of_rate(6.0)}}
     figs = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
     assert figs["lock_time_us"] == "1.802" and figs["lock_starts"] == "2" and figs["unlocked_starts"] == "1"
     assert figs["jtol_5mhz_uipp"] == "0.500" and figs["cr_jtol_5mhz_4g_uipp"] == "0.000"
@@ -649,3 +660,5 @@ def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_
     assert "# start cr_5.00g_cold: NO LOCK nan us; lock never raised" in out
     assert "# lock runs: 6 cases in 2 cocotb processes side by side, 12 s of wall time, 20 CPU s in the cases" in out
     assert "bench_cpu_s" in figs
+    assert figs["blk_pulse_5g_main_mv"] == "150.00" and figs["blk_pulse_4g_residual_mv_rms"] == "2.00"
+    assert "blk_pulse_6g_model_eye_mv" in figs and "blk_pulse_8g_main_mv" not in figs

@@ -140,3 +140,23 @@ def test_cases_split_over_processes_give_the_traces_of_one_process(built):
         a.pop("cpu_s"), s.pop("cpu_s")
         assert a == s, c["name"]
     assert split["c4"]["f_data_hz"][0] == pytest.approx(2e9) and split["w6"]["f_data_hz"][0] == pytest.approx(3e9)
+
+
+def test_a_case_runs_on_the_parameters_it_names_and_an_unnamed_one_on_the_bench_params(built):
+    """The model bench's rates: a case that names parameters (its rate's own pulse) runs on them; the
+    ring table is told apart here (1 % up), so each word's f_ck_hz shows which parameters ran."""
+    import dataclasses
+    b, folder = built
+    p = link.placeholder_params()
+    q = dataclasses.replace(p, f_hz=p.f_hz * 1.01)
+    base = dict(words=20, warm=1, init_band=2, init_code=17, seed=3, tx=dict(pattern="prbs7", ppm=0.0))
+    got = loop.run_cases(b, folder / "named", p, [dict(base, name="plain"), dict(base, name="named", params="5")],
+                         rate_params={"5": q})
+    for name, table in (("plain", p.f_hz), ("named", q.f_hz)):
+        tr = got[name]
+        for k in range(2, 20):
+            assert tr["f_ck_hz"][k] == pytest.approx(table[tr["band"][k - 2], tr["code"][k - 2]], rel=1e-9)
+    with pytest.raises(loop.LoopError, match="not given"):
+        loop.run_cases(b, folder / "unnamed", p, [dict(base, name="x", params="6")], rate_params={"5": q})
+    with pytest.raises(loop.LoopError, match="not given"):
+        loop.run_cases(b, folder / "none", p, [dict(base, name="x", params="5")])
