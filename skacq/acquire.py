@@ -55,7 +55,11 @@ the two searches) from one Icarus build, dealt by words to a few cocotb processe
 (split_cases, run_split: $SKACQ_SPICE_JOBS of them, else LOOP_PROCESSES), each in its own run
 folder, their traces merged (merge_traces; a trace missing, doubled or not asked for is an error).
 Each case resets the logic and has its own seeds, so its trace does not depend on the process
-that plays it. Every case runs its whole length: judge_lock's verdict needs the lock held, and no
+that plays it. With the model bench's rate_params, every case at a rate other than 8 Gb/s (the
+continuous-rate starts there and the 4 Gb/s search) runs on its rate's parameters, the slicer-input
+pulse measured at that rate (skacq.blocks.params_at_rate), and the 8 Gb/s cases on the 8 Gb/s
+pulse; the starts at a rate whose pulse makes no NRZ eye are not run and are judged unlocked
+(no_model_verdict, no_model_jtol). Every case runs its whole length: judge_lock's verdict needs the lock held, and no
 bit in error, to the end of the run, so a case cut short once its lock is judged could be given
 another verdict.
 """

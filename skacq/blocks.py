@@ -13,16 +13,23 @@ figures each measurement printed:
                                     fd_sw's capture
     skacq.ring.table                f(band, code) of the ring on the slice's own clock, I/Q, duty
     skacq.datapath.clk_word_delay   the word clock's delay after the cki edge that raises it
+    skacq.frontend.rate_pulse       with rates (the model bench: the rates of its continuous-rate
+                                    run and of the 4 Gb/s jitter search), the slicer-input pulse at
+                                    each of them but 8 Gb/s, from a short run of its own at that rate
+                                    (each after the 8 Gb/s pulse, which sets its clock phase)
 and, with fd_rates=True (the model bench), skacq.fdmeas.flag_rates: the transistors' flag rates
 against frequency offset with the channel's data, for the check of the model's detector.
+params_at_rate gives the model's parameters at a rate: the 8 Gb/s ones with the pulse's fields
+(dt_s, t0_s, v, dc_v, ui_s) replaced by that rate's pulse, every other figure as measured once.
 
 A circuit that is bad but possible is measured as it is: votes of the other sense, a detector half
 that never flags, a window that closes and codes of the ring with no regular clock reach the model
 (params_from), and blocks on which the model can't run at all raise BadCircuit, whose benches print
 failing figures (skacq.lane); BlockError stays for a measurement that could not be read.
 
-Rate: every figure is measured with the 4 GHz clock and 8 Gb/s data (FD_PERIOD_S), and the model
-(skacq.link) carries them to any rate of the continuous-rate mode, 4 to 8 Gb/s, as follows. Measured
+Rate: every figure but the slicer-input pulse is measured with the 4 GHz clock and 8 Gb/s data
+(FD_PERIOD_S), and the model (skacq.link) carries them to any rate of the continuous-rate mode, 4 to
+8 Gb/s, as follows; the pulse is measured at each rate the model bench runs. Measured
 once, with no law of the rate: the ring table (f at each band and code: the rate picks the code),
 its I/Q and duty, the votes' sign, the sampler's aperture and the noise (not checked at other
 rates). Carried by a law, each checked on transistors at 4, 6 and 8 Gb/s at tt, ss and ff by
@@ -40,9 +47,13 @@ the continuous-rate mode's rates has every figure):
     the front end          the superposition of the 8 Gb/s pulse's steps (link.FrontEnd): fails, 14 to
                            28 mV rms from the transistors at 6 Gb/s and 2.8 to 9.2 at 4 (1.4 to 6.1 at
                            8, the fit's residual), the narrowest lone bit at 4 Gb/s 5.9 to 11.0 ps too
-                           wide; a pulse fitted at the rate's own run meets it to its residual. The
-                           bench keeps the 8 Gb/s pulse: a pulse at each rate is proposed
-                           (doc/notes/model-rate-front-end.md).
+                           wide; a pulse fitted at the rate's own run meets it to its residual. So
+                           the model bench measures the pulse at each rate of its run (rate_pulse:
+                           frontend.rate_pulse's short run, PRBS5 from the first bit, a 4 ns span;
+                           at tt and ss it predicts the full PRBS7 run's slicer input within 3.1 to
+                           7.5 mV rms, the full fit's residual 2.4 to 5.6, and the model's lone bit
+                           within 0.5 to 1.4 ps of the full fit's: doc/notes/model-rate-front-end.md)
+                           and the model takes it (params_at_rate); 8 Gb/s keeps its pulse.
     din's lone bits and the dead zone are not carried (the model makes din from its own slicer
     input); on transistors the dead zone is negative at 4 Gb/s at every corner
     (doc/notes/fd-faster-4g-lone-bit.md).

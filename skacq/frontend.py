@@ -14,6 +14,10 @@ Measurements, each simulating what it needs at the corner in its own folder (SI 
   aperture(corner, folder) -> dict                  the sampler's effective sampling instant after
                                                     the clock's rising vdd/2 crossing, its width
   votes(corner, folder) -> dict                     Alexander votes with the clock early and late
+  rate_pulse(corner, folder, ui_s, clock_phase_s)   the slicer-input pulse at another data rate, from
+                    -> PulseResponse                a short run of its own (rate_pulse_plan: PRBS5
+                                                    from the first bit, a 4 ns span), for the model
+                                                    at that rate (skacq.blocks.measure's rates)
 Each returns cpu_s, the CPU seconds of the simulations it waited for (getrusage of the process's
 children: exact when the measurements of a process run one at a time, as main runs each in a
 process of its own). `python3 -m skacq.frontend --corner tt` runs all four and prints

@@ -5,7 +5,16 @@ the corner that signoff set ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER;
 $SIGNOFF_DIR (build/lane/CORNER or build/model/CORNER by hand). Both start with the block
 measurements of the corner (skacq.blocks.measure: the front end's pulse response, noise and
 aperture, the votes' sign, the frequency detector's windows and capture, the ring's f(band, code)
-on the slice's own clock), made here, and fit the link model (skacq.link) with them.
+on the slice's own clock), made here, and fit the link model (skacq.link) with them. The model
+bench also measures the slicer-input pulse at each rate of its continuous-rate run and at the
+4 Gb/s jitter search, but 8 Gb/s (skacq.frontend.rate_pulse, a short run a rate beside the other
+measurements), and runs every start at a rate on that rate's pulse (skacq.blocks.params_at_rate;
+every other figure as measured once): the 8 Gb/s pulse's steps superposed at another rate missed
+the transistors' slicer input by 14 to 28 mV rms at 6 Gb/s and put the 4 Gb/s lone bits 5.9 to
+11 ps too wide (make rate-blocks on 48ecf07; doc/notes/model-rate-front-end.md). It prints each
+rate's blk_pulse_RG_main_mv, blk_pulse_RG_residual_mv_rms and blk_pulse_RG_model_eye_mv (R the
+rate: 4g, 4p5g, ...); a rate whose pulse can't be measured fails the bench, and one whose pulse
+makes no NRZ eye has its starts (and the 4 Gb/s search) counted unlocked, not run, said on stderr.
 
 model: the model with the real logic (cdr_ctrl in Icarus, driven word by word by cocotb:
 skacq.loop, skacq.acquire) from every starting point at 8 Gb/s (skacq.acquire.default_starts, 72:

@@ -108,6 +108,11 @@ blk_votes_up_when_early, blk_votes_dn_when_early, blk_fdf_start_ps, blk_fdf_end_
 blk_fdfq_start_ps, blk_fdfq_end_ps, blk_fdf_width_max_ps, blk_fds_lead_ps, blk_fds_lag_ps,
 blk_up_width_ps, blk_dn_width_ps, blk_sw_capture_ps, blk_sw_merge_end_ps, blk_dead_zone_edge_pct,
 blk_ring_band0_ghz_lo and _hi (and band1, band2), blk_iq_ps, blk_clk_word_delay_ps and blk_cpu_s.
+The model bench also measures the slicer-input pulse at each rate of its continuous-rate run but
+8 Gb/s (skacq.frontend.rate_pulse, one short run a rate: the section on the block figures at the
+continuous-rate mode's rates) and prints, at each rate R (4g, 4p5g, ... 7p5g),
+blk_pulse_R_main_mv, blk_pulse_R_residual_mv_rms and blk_pulse_R_model_eye_mv (the model's
+slicer-input eye at that rate from that pulse, PRBS7); blk_cpu_s counts those runs too.
 The table between the markers below is from the signoff run of the results table; the model and
 logic benches of that run measured the same blocks again in their own folders, with the same
 figures at the same corner (the model bench's blk_* lines). The tables after it are each cell's
@@ -401,9 +406,10 @@ the last column is band 2's bottom under and its top over 4 GHz; transistors, sc
 
 ## Block figures at the continuous-rate mode's rates
 
-The link model runs at any rate from 4 to 8 Gb/s (skacq.link.ui_of_rate) but takes every block
-figure from the block measurements above, made with a 4 GHz clock and 8 Gb/s data. What it does
-with each at another rate (skacq.blocks' header says the same):
+The link model runs at any rate from 4 to 8 Gb/s (skacq.link.ui_of_rate) and takes every block
+figure but the slicer-input pulse from the block measurements above, made with a 4 GHz clock and
+8 Gb/s data; the pulse it takes at each rate of the model bench's run is measured at that rate
+(below). What it does with each at another rate (skacq.blocks' header says the same):
 
 | figure | at another rate the model takes | the check (`make rate-blocks`) | held? |
 |---|---|---|---|
@@ -413,7 +419,7 @@ with each at another rate (skacq.blocks' header says the same):
 | fd_slower's lead and lag | fixed | the same decks' enclosure | lead within 0.08 ps; lag 0.23 to 0.94 ps longer at 6 and 4 Gb/s |
 | fd_sw's capture and merge end | fixed after clk_word's rising edge (fd_sw sees no cki: its searches' decks are the same at every rate) | the read check at each rate's word clock (4, 2.667, 2 ns) of the 8 Gb/s boundaries, pulses 5 ps and the search's resolution either side | held at every rate and corner |
 | clk_word's delay after its cki edge | fixed | cki at 2, 3, 4 GHz | within 0.009 ps |
-| the slicer input (the front end) | the superposition of the 8 Gb/s pulse's steps (link.FrontEnd) | the front end's run at 4 and 6 Gb/s against the model at the same bits | fails: 14 to 28 mV rms at 6 Gb/s, 2.8 to 9.2 at 4 (8 Gb/s: 1.4 to 6.1, the fit's residual); the model's lone bit at 4 Gb/s 5.9 to 11.0 ps too wide |
+| the slicer input (the front end) | was the superposition of the 8 Gb/s pulse's steps (link.FrontEnd); now the superposition of the steps of a pulse measured at that rate (skacq.frontend.rate_pulse, skacq.blocks.params_at_rate) | the front end's run at 4 and 6 Gb/s against the model at the same bits | the 8 Gb/s pulse fails: 14 to 28 mV rms at 6 Gb/s, 2.8 to 9.2 at 4 (8 Gb/s: 1.4 to 6.1, the fit's residual); the model's lone bit at 4 Gb/s 5.9 to 11.0 ps too wide. The rate's own short-run pulse: 3.1 to 7.5 mV rms, lone bits within 0.5 to 1.4 ps of a full-run fit's (tt and ss, 4 and 6 Gb/s; below) |
 | din's and dinb's delays | fixed (from the 8 Gb/s pulse run) | frontend.din_timing on each rate's run | within 0.35 ps |
 | the narrowest lone bit, the dead zone | not carried: the model makes din from its own slicer input | measured at each rate on transistors | the dead zone is negative at 4 Gb/s at every corner |
 
@@ -484,15 +490,43 @@ proposed, doc/notes/model-rate-front-end.md); at 8 Gb/s the run is the pulse run
   step spreads by 20 to 27 mV over a UI's phases, which a step at another spacing of phases does
   not cancel; a pulse fitted at the rate meets its run to its residual (2.4 / 4.4 / 1.1 mV rms at
   4 Gb/s, 2.8 / 5.6 / 1.3 at 6 Gb/s).
-- Proposed, not made: the model bench measures the pulse at each rate it runs, one front-end run
-  and its fit a rate, 41 to 54 s of one ngspice a rate in these runs (operating point and
-  transient, the run's wall time on one thread), so about 100 CPU s a corner for 4 and 6 Gb/s, a
-  tenth of the model bench's 1,045 CPU s at tt. The window's law also fails by more than its
+- Made: the model bench measures the pulse at each rate it runs but 8 Gb/s, each rate from a short
+  run of its own and the model at that rate takes it (next paragraph). The window's law also fails by more than its
   search's spread (0.3 to 1.3 ps at 4 Gb/s); measuring fd_faster's and fd_slower's searches at 4
   and 6 Gb/s with the model bench's 6 steps would cost 47 to 62 s a rate more (the first 6 steps
   of these runs), about 100 to 110 CPU s a corner, which with the pulses' 100 s and the lock runs'
   350 s just tops the half (522 s) that the bench may grow by; the capture, the word clock and
   din's delays keep their laws. The lone bits and the dead zone at 4 Gb/s are the detector's to fix.
+
+The pulse at each rate (skacq.frontend.rate_pulse_plan and rate_pulse, called by skacq.blocks.measure
+with the model bench's rates, beside the other block measurements and after the 8 Gb/s pulse, whose
+step crossing sets the rate's clock phase by frontend.rate_clock_phase): the pulse run's deck at the
+rate, cki at half of it on the eye centres, with PRBS5 (31 bits, longer than the pulse at every rate
+of the range) from the first bit, the window from the pulse grid's start (no settling beyond the
+channel's delay; the bits not yet sent are the mid level at which the run starts), a span of 4 ns
+(16 UI at 4 Gb/s, 24 at 6), 32 rows a phase past the span, a 2 ps output step and slp, sln and vcm
+alone saved: 16.1 ns of transient at 4 Gb/s, 13.4 at 6 and 12.4 at 7.5, against 40.1 and 29.4 for
+the full run. A scratch study at tt and ss (doc/notes/model-rate-front-end.md has its method and
+attempts; transistors) set it beside the full run above:
+
+| figure | tt 4 | tt 6 | ss 4 | ss 6 |
+|---|---|---|---|---|
+| full run's fit: residual, mV rms | 2.37 | 2.78 | 4.36 | 5.60 |
+| short run's pulse against the full run's slicer input: rms / peak, mV | 3.09 / 13.1 | 3.72 / 17.1 | 5.42 / 20.4 | 7.46 / 29.7 |
+| model's lone bit from the short / the full fit's pulse, ps | 239.80 / 238.37 | 161.83 / 161.31 | 235.67 / 234.27 | 160.74 / 159.92 |
+| CPU of the short run alone, s | 21.6 | 18.9 | 21.2 | 18.3 |
+
+- The short run's pulse meets the full run within 0.7 to 1.9 mV rms of the full fit's own residual
+  (not within it) and puts the model's lone bit 0.5 to 1.4 ps wider than the full fit's, where the
+  8 Gb/s pulse missed by 5 to 28 mV rms and 2.6 to 11 ps; more rows (48, 64) or a longer span (5 to
+  7 ns) did not bring it closer, so the shortest that holds is taken.
+- Its cost: about 155 CPU s a corner for the eight rates at tt, over the 140 CPU s that the model
+  bench's bound (1.5 times its CPU before the continuous-rate run, about 560 s) leaves beside the
+  continuous-rate lock runs; the bench's own figure is in the continuous-rate section.
+- A rate whose pulse can't be measured (a failed run, a garbled output, a fit that does not
+  describe its waveform) fails the model bench; a pulse that makes no NRZ eye (its settled step not
+  positive) gives that rate's starts, and the 4 Gb/s search if it is that rate, unlocked, not run,
+  said on stderr.
 
 ## The sampler's offset
 
@@ -1021,7 +1055,13 @@ refused before anything runs), the transmitter at that rate's UI (skacq.link.ui_
   code of band 1 whose frequency in the corner's ring table is nearest 4 GHz (2);
 - at 8 Gb/s, warm starts at the clock near half the rate's half: the code of band 0 and of band 1
   nearest 2 GHz (2).
-Each start has its own Link seed, transmitter phase and (cold) PRBS31 seed. Each is judged by
+Each start has its own Link seed, transmitter phase and (cold) PRBS31 seed, and runs on the model
+at its rate: the corner's block figures with the slicer-input pulse measured at that rate
+(skacq.blocks.params_at_rate; 8 Gb/s on the 8 Gb/s pulse), since the 8 Gb/s pulse's steps missed
+the transistors' slicer input at 6 Gb/s by 14 to 28 mV rms and put the 4 Gb/s lone bits 5.9 to
+11 ps too wide (make rate-blocks on 48ecf07: the section on the block figures at the continuous-rate
+mode's rates); the jitter search at 4 Gb/s runs on the 4 Gb/s pulse. A rate whose pulse makes no
+NRZ eye has its starts counted unlocked without a run. Each is judged by
 skacq.acquire.judge_lock, as the 8 Gb/s starts are: a lock whose clock averages more than 500 ppm
 off the rate's half over the locked words (a harmonic among them), or with a bit in error or a
 slip after it, is a false lock; a lock raised in the last 256 words, or not held to the end, is

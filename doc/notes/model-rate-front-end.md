@@ -1,4 +1,4 @@
-# Model: the 8 Gb/s pulse's steps do not make the slicer input at 6 Gb/s
+# Model: the 8 Gb/s pulse's steps do not make the slicer input at 6 Gb/s (fixed: a pulse at each rate)
 
 What was run: `make rate-blocks CORNER=C` at tt, ss and ff on 48ecf07 (skacq.rateblocks: the
 front end's pulse run at 8 Gb/s, skacq.frontend.pulse_response, and the same deck at 6 and 4 Gb/s
@@ -33,11 +33,53 @@ superposition of the steps s(tau) = sum_j 2 p(tau - j UI) at the transitions (li
   each phase's excess taken evenly off its 32 samples: 9.0 mV rms at 6 Gb/s, 5.1 at 4, 2.9 at 8
   (eyes 243.8 / 238.9 / 237.6 against 240.1 / 229.1 / 239.1); (2) the excess taken off the last 8
   UI of each phase: 16.6 / 5.3 / 3.0 mV rms. Neither meets the few mV of the fit's residual.
-- Fix, proposed and not made: the model bench measures the pulse at each rate it runs (one slicer
-  run and its fit: 42 / 46 / 41 s at 6 Gb/s and 52 / 54 / 53 s at 4 Gb/s of one ngspice, operating
-  point and transient, at tt / ss / ff in these runs: about 100 CPU s a corner), and the model takes a rate's own pulse.
-  Until then the model bench keeps the 8 Gb/s pulse, and the model's slicer input at another rate
-  is an estimate with the errors above.
+- Fix, made: the model bench measures the pulse at each rate of its continuous-rate run and of the
+  4 Gb/s jitter search but 8 Gb/s (skacq.blocks.measure with rates, skacq.frontend.rate_pulse), and
+  every start at a rate runs on that rate's pulse (skacq.blocks.params_at_rate: the pulse's fields
+  dt_s, t0_s, v, dc_v and ui_s replaced, every other figure as measured once); 8 Gb/s keeps its
+  pulse. The full run above costs 41 to 54 s a rate, eight rates about 400 CPU s a corner, more than
+  the bench's bound leaves (about 140 CPU s over 697), so each rate has a short run of its own
+  (frontend.rate_pulse_plan): PRBS5 (x^5 + x^3 + 1, 31 bits, which spans the pulse at every rate of
+  the range), the window from the pulse grid's start after the first bit (PR_DELAY_S + PULSE_T0_S:
+  no settling beyond the channel's delay; the rows before every cursor sees a bit hold the unsent
+  bits at 0, the mid level at which the operating point starts the transmitter), a span of 4 ns (16
+  UI at 4 Gb/s, 24 at 6: the 8 Gb/s pulse's 32 UI), 32 rows a phase past the span, a 2 ps output
+  step and only slp, sln and vcm saved (`.save`): 16.1 ns of transient at 4 Gb/s against 40.1, 13.4
+  at 6 against 29.4.
+- The short run against the full one (a scratch study in build/, not committed: the full runs are
+  frontend.slicer_run as rateblocks runs it, the short ones frontend.rate_pulse of c841810, each with
+  the clock phase from the 8 Gb/s pulse and din's delays of a corner's model fitted by an earlier
+  model bench and saved to a scratch file; transistors, schematic). "Predicts": the model's slicer
+  input from the short run's pulse at the full run's PRBS7 bits against the full run's transistor
+  waveform, over its window, time-weighted rms; the lone bit is the model's, as rateblocks takes it:
+
+  | figure | tt 4 | tt 6 | ss 4 | ss 6 |
+  |---|---|---|---|---|
+  | full run's own fit: residual / rms against its run, mV | 2.37 / 2.38 | 2.78 / 2.79 | 4.36 / 4.37 | 5.60 / 5.60 |
+  | short run's fit: residual, mV | 2.03 | 2.17 | 3.92 | 4.58 |
+  | short run's pulse against the full run: rms / peak, mV | 3.09 / 13.1 | 3.72 / 17.1 | 5.42 / 20.4 | 7.46 / 29.7 |
+  | the 8 Gb/s pulse against the full run (above): rms, mV | 5.1 | 19.0 | 9.2 | 28.4 |
+  | eye height: transistors / full fit / short fit, mVppd | 229.1 / 235.1 / 237.7 | 240.1 / 241.2 / 246.6 | 323.5 / 333.8 / 341.2 | 331.7 / 337.6 / 346.0 |
+  | model's narrowest lone bit: full fit / short fit (less), ps | 238.37 / 239.80 (+1.43) | 161.31 / 161.83 (+0.52) | 234.27 / 235.67 (+1.40) | 159.92 / 160.74 (+0.82) |
+  | transistors' lone bit; the 8 Gb/s pulse's model, ps | 236.66; 244.42 | 161.22; 158.59 | 231.12; 242.13 | 157.58; 153.37 |
+  | CPU of the short run, op and transient, one ngspice alone, s | 21.6 | 18.9 | 21.2 | 18.3 |
+
+  The short run's pulse meets the full run within 0.7 to 1.9 mV rms of the full fit's own residual
+  (a few mV), not within it, and puts the lone bit 0.5 to 1.4 ps wider than the full fit does, where
+  the 8 Gb/s pulse put it 2.6 to 11 ps off; its eye is 2.6 to 8.4 mVppd over the full fit's.
+- Attempts of the study (the same waveforms, sub-windows of one short run of 64 rows past the span,
+  and fits of the full runs): more rows do not help: 16 / 24 / 32 / 48 / 64 rows a phase past the
+  span predict the full run at tt 4 Gb/s within 3.72 / 3.05 / 3.09 / 3.07 / 3.08 mV rms, lone bits
+  +1.32 / +1.87 / +1.43 / +1.30 / +1.34 ps (tt 6: 6.15 / 3.88 / 3.72 / 3.81 / 3.72 mV, +2.73 /
+  +0.61 / +0.52 / +1.01 / +0.92 ps), so 16 rows are too few and 32 hold. A longer span does not
+  help the short run (5, 6, 7 ns: 3.13, 3.50, 3.56 mV rms at tt 4; lone bits +1.06 / +0.73 / +1.02
+  ps); on the full run a 4 ns span itself moves the lone bit by +0.8 ps at tt 4 and -0.9 at tt 6
+  against the 32-UI span's, so about 1 ps is what the span alone moves. PRBS7 from the first bit
+  with 32 rows past the span did worse than PRBS5 (4.23 mV rms at tt 4, 5.69 at tt 6; with 64 rows
+  3.06 and 3.39), as 48 to 56 bits of PRBS7 are not a period of it.
+- Cost on the bench: eight short runs a corner, about 155 CPU s at tt from the figures above (21.6
+  at 4 Gb/s down to about 17.6 at 7.5), against the 140 CPU s the bench's bound leaves; the bench's
+  own figure is in the datasheet's continuous-rate section.
 - The clock phase of those runs: rate_clock_phase puts cki where PR_CLOCK_PHASE_S puts it at
   8 Gb/s, on the eye centres (20.5 ps at 4 Gb/s, 145.5 ps at 6 Gb/s, at every corner).
 - A first run of the check (6-step window searches, on a commit before 26fd2d7) found the window
