@@ -222,3 +222,25 @@ def test_the_starts_at_a_rate_with_no_model_are_not_run_and_counted_unlocked(mon
     figs = dict(l.split(" = ") for l in lines if not l.startswith("#"))
     assert figs["cr_jtol_5mhz_4g_uipp"] == "0.000" and "cr_jtol_4g_kp_step_ppm" not in figs
     assert any("not run" in l for l in lines)
+
+
+def test_a_rate_whose_pulse_can_not_be_measured_is_a_clear_error(monkeypatch, tmp_path):
+    p = link.placeholder_params()
+    pulse = dict(dt_s=p.dt_s, t0_s=p.t0_s, v=p.v, dc_v=p.dc_v)
+
+    def fails(corner, folder, ui_s, clock_phase_s):
+        raise frontend.FrontEndError("the pulse run at 5 Gb/s did not write v(vcm)")
+    monkeypatch.setattr(frontend, "rate_pulse", fails)
+    with pytest.raises(blocks.BlockError, match="the pulse at 5 Gb/s could not be measured: .*v\\(vcm\\)"):
+        blocks.rate_pulse("tt", tmp_path, 5.0, pulse)
+    seen = {}
+
+    def ok(corner, folder, ui_s, clock_phase_s):
+        seen.update(ui=ui_s, phase=clock_phase_s)
+        return "pulse"
+    monkeypatch.setattr(frontend, "rate_pulse", ok)
+    assert blocks.rate_pulse("tt", tmp_path, 5.0, pulse) == "pulse" and seen["ui"] == 200e-12
+    t_x = frontend.PR_DELAY_S + link.FrontEnd(p).tau_x
+    assert seen["phase"] == pytest.approx(frontend.rate_clock_phase(200e-12, t_x))
+    with pytest.raises(blocks.BlockError, match="no clock phase"):
+        blocks.rate_pulse("tt", tmp_path, 5.0, dict(pulse, v=-np.asarray(p.v)))
