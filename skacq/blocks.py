@@ -50,8 +50,8 @@ the continuous-rate mode's rates has every figure):
                            wide; a pulse fitted at the rate's own run meets it to its residual. So
                            the model bench measures the pulse at each rate of its run (rate_pulse:
                            frontend.rate_pulse's short run, PRBS5 from the first bit, a 4 ns span;
-                           at tt and ss it predicts the full PRBS7 run's slicer input within 3.1 to
-                           7.5 mV rms, the full fit's residual 2.4 to 5.6, and the model's lone bit
+                           at tt, ss and ff it predicts the full PRBS7 run's slicer input within 1.6
+                           to 7.5 mV rms, the full fit's residual 1.1 to 5.6, and the model's lone bit
                            within 0.5 to 1.4 ps of the full fit's: doc/notes/model-rate-front-end.md)
                            and the model takes it (params_at_rate); 8 Gb/s keeps its pulse.
     din's lone bits and the dead zone are not carried (the model makes din from its own slicer

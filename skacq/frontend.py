@@ -377,7 +377,8 @@ def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start
     0 V, and bias_gen's 25600-fin mirror pulled its reference line 83 mV up at the first step: the
     CTLE's bias and output level moved over the whole pulse window, doc/notes/lane-start-held.md.)
     plan: rate_pulse_plan's dict (the short run of the pulse at a rate of the continuous-rate run:
-    its bits, stop time, output step and vectors, with a `.save` of those vectors alone); None, the
+    its bits, stop time, output step and vectors, with a `.save` of those vectors alone; its largest
+    step is max_step's, which rate_pulse sets from the plan); None, the
     pulse run's own (PRBS7 to the window's end, a 0.5 ps output step, PR_VECTORS)."""
     ui_s = check_ui(ui_s)
     if plan is None:
@@ -1458,13 +1459,19 @@ RATE_PULSE_EXTRA_UI = 32
 (the window is span + RATE_PULSE_EXTRA_UI UI long)."""
 RATE_PULSE_TSTEP = "2p"
 """The short run's output step (.tran's first argument; the largest step stays PR_MAX_STEP)."""
+RATE_PULSE_MAX_STEP = "4p"
+"""The short run's largest time step: 4 ps gave the same pulse as 2 ps (PR_MAX_STEP) to 0.01 mV rms
+of its prediction and 0.03 ps of the model's lone bit at tt 4 and 6 Gb/s and ss 4 and 6 Gb/s, for
+13.4 against 21.6 CPU s at tt 4 Gb/s; it ran with no retry at tt, ss, ff, ff 0 C and ss 100 C at
+4 Gb/s; 6 ps stopped on "Timestep too small" at tt 4 Gb/s (skacq.spice.run then runs it once more at
+a finer step). A scratch study of rate_pulse's run (doc/notes/model-rate-front-end.md)."""
 RATE_PULSE_VECTORS = "v(slp) v(sln) v(vcm)"
 """What the short run saves and writes: the slicer input the fit reads and vcm (check_vcm)."""
 
 
 def rate_pulse_plan(ui_s: float, taps: tuple = RATE_PULSE_TAPS, extra_ui: int = RATE_PULSE_EXTRA_UI,
                     span_s: float = RATE_PULSE_SPAN_S, tstep: str = RATE_PULSE_TSTEP,
-                    vectors: str = RATE_PULSE_VECTORS) -> dict:
+                    vectors: str = RATE_PULSE_VECTORS, max_step: str = RATE_PULSE_MAX_STEP) -> dict:
     """The short run of the pulse at a data rate of UI ui_s (s), and its fit's window:
         span_ui      ceil(span_s / ui_s): the pulse's length in UI of the rate (from PULSE_T0_S)
         t_a, t_b     the fitted window, s: from PR_DELAY_S + PULSE_T0_S (the pulse's first grid
@@ -1474,7 +1481,7 @@ def rate_pulse_plan(ui_s: float, taps: tuple = RATE_PULSE_TAPS, extra_ui: int = 
         bits         the bits sent: PRBS of `taps` from RATE_PULSE_SEED, every bit that starts
                      before t_b, and one more
         t_stop_s     t_b + 10 ps, the transient's stop time
-        taps, ui_s, tstep, vectors   as given
+        taps, ui_s, tstep, vectors, max_step   as given
     FrontEndError on a UI outside the continuous-rate range, a PRBS whose period is shorter than the
     span, or extra_ui < 1."""
     ui_s = check_ui(ui_s)
@@ -1495,7 +1502,7 @@ def rate_pulse_plan(ui_s: float, taps: tuple = RATE_PULSE_TAPS, extra_ui: int = 
     n = int(np.ceil((t_b - PR_DELAY_S) / ui_s)) + 1
     return {"ui_s": ui_s, "span_ui": span_ui, "t_a": t_a, "t_b": t_b, "t_stop_s": t_b + 10e-12,
             "bits": prbs.prbs7(n, seed=RATE_PULSE_SEED & ((1 << a) - 1), taps=(a, b)), "taps": (a, b),
-            "tstep": str(tstep), "vectors": str(vectors)}
+            "tstep": str(tstep), "vectors": str(vectors), "max_step": str(max_step)}
 
 
 def rate_pulse(corner: str | None, folder: Path, ui_s: float, clock_phase_s: float, plan: dict | None = None
@@ -1503,7 +1510,7 @@ def rate_pulse(corner: str | None, folder: Path, ui_s: float, clock_phase_s: flo
     """The slicer-input pulse at a data rate of UI ui_s, from its own short transistor run: the pulse
     run's deck (pulse_deck: the operating point of the receiver alone, then the transient from it,
     cki at half the rate, the clocks at clock_phase_s, rate_clock_phase) with the bits, stop time,
-    output step and vectors of rate_pulse_plan(ui_s) (or plan), and fit_pulse at ui_s over the plan's
+    output step, largest step and vectors of rate_pulse_plan(ui_s) (or plan), and fit_pulse at ui_s over the plan's
     window with its span (the grid UI / OVERSAMPLE, from PULSE_T0_S). Returns the PulseResponse
     (dt_s, t0_s, v, dc_v, residual, cursors; ui_s; vcm_v by check_vcm; cpu_s); its din fields stay
     NaN (din's delays are the 8 Gb/s run's: skacq.blocks' header). FrontEndError on a failed run, a
@@ -1513,7 +1520,7 @@ def rate_pulse(corner: str | None, folder: Path, ui_s: float, clock_phase_s: flo
     plan = rate_pulse_plan(ui_s) if plan is None else plan
     cpu0 = _child_cpu()
     vdd = spice.corner_vdd(corner)
-    deck = dict(ui_s=ui_s, clock_phase_s=clock_phase_s, plan=plan)
+    deck = dict(ui_s=ui_s, clock_phase_s=clock_phase_s, plan=plan, max_step=plan["max_step"])
     start = channel_start_lines(spice.run(pulse_deck(corner, "rate_pulse.txt", **deck), folder, "rate_pulse_op"))
     spice.run(pulse_deck(corner, "rate_pulse.txt", start=start, **deck), folder, "rate_pulse")
     pr = rate_pulse_fit(read_wave(folder / "rate_pulse.txt"), plan, vdd)

@@ -39,7 +39,11 @@ def test_the_short_runs_deck_sends_the_plans_bits_to_its_stop_and_saves_only_wha
     ui = 250 * PS
     plan = frontend.rate_pulse_plan(ui)
     deck = frontend.pulse_deck("tt", "r.txt", ui_s=ui, clock_phase_s=20.5 * PS, plan=plan, start=(0.5, ".ic v(x)=0\n"))
-    assert ".save v(slp) v(sln) v(vcm)" in deck and ".tran 2p 1.6085e-08 0 2p" in deck
+    assert ".save v(slp) v(sln) v(vcm)" in deck and ".tran 2p 1.6085e-08 0 2p" in deck   # max_step as given
+    assert plan["max_step"] == "4p"
+    deck4 = frontend.pulse_deck("tt", "r.txt", ui_s=ui, clock_phase_s=20.5 * PS, plan=plan, max_step=plan["max_step"],
+                                start=(0.5, ".ic v(x)=0\n"))
+    assert ".tran 2p 1.6085e-08 0 4p" in deck4
     assert "wrdata r.txt v(slp) v(sln) v(vcm)" in deck
     plain = frontend.pulse_deck("tt", "r.txt", ui_s=ui, clock_phase_s=20.5 * PS, start=(0.5, ".ic v(x)=0\n"))
     assert ".save" not in plain and "v(din)" in plain                       # the full run's deck as it was

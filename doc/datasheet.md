@@ -419,7 +419,7 @@ figure but the slicer-input pulse from the block measurements above, made with a
 | fd_slower's lead and lag | fixed | the same decks' enclosure | lead within 0.08 ps; lag 0.23 to 0.94 ps longer at 6 and 4 Gb/s |
 | fd_sw's capture and merge end | fixed after clk_word's rising edge (fd_sw sees no cki: its searches' decks are the same at every rate) | the read check at each rate's word clock (4, 2.667, 2 ns) of the 8 Gb/s boundaries, pulses 5 ps and the search's resolution either side | held at every rate and corner |
 | clk_word's delay after its cki edge | fixed | cki at 2, 3, 4 GHz | within 0.009 ps |
-| the slicer input (the front end) | was the superposition of the 8 Gb/s pulse's steps (link.FrontEnd); now the superposition of the steps of a pulse measured at that rate (skacq.frontend.rate_pulse, skacq.blocks.params_at_rate) | the front end's run at 4 and 6 Gb/s against the model at the same bits | the 8 Gb/s pulse fails: 14 to 28 mV rms at 6 Gb/s, 2.8 to 9.2 at 4 (8 Gb/s: 1.4 to 6.1, the fit's residual); the model's lone bit at 4 Gb/s 5.9 to 11.0 ps too wide. The rate's own short-run pulse: 3.1 to 7.5 mV rms, lone bits within 0.5 to 1.4 ps of a full-run fit's (tt and ss, 4 and 6 Gb/s; below) |
+| the slicer input (the front end) | was the superposition of the 8 Gb/s pulse's steps (link.FrontEnd); now the superposition of the steps of a pulse measured at that rate (skacq.frontend.rate_pulse, skacq.blocks.params_at_rate) | the front end's run at 4 and 6 Gb/s against the model at the same bits | the 8 Gb/s pulse fails: 14 to 28 mV rms at 6 Gb/s, 2.8 to 9.2 at 4 (8 Gb/s: 1.4 to 6.1, the fit's residual); the model's lone bit at 4 Gb/s 5.9 to 11.0 ps too wide. The rate's own short-run pulse: 1.6 to 7.5 mV rms, lone bits within 0.5 to 1.4 ps of a full-run fit's (tt and ss at 4 and 6 Gb/s, ff at 4; below) |
 | din's and dinb's delays | fixed (from the 8 Gb/s pulse run) | frontend.din_timing on each rate's run | within 0.35 ps |
 | the narrowest lone bit, the dead zone | not carried: the model makes din from its own slicer input | measured at each rate on transistors | the dead zone is negative at 4 Gb/s at every corner |
 
@@ -504,25 +504,24 @@ step crossing sets the rate's clock phase by frontend.rate_clock_phase): the pul
 rate, cki at half of it on the eye centres, with PRBS5 (31 bits, longer than the pulse at every rate
 of the range) from the first bit, the window from the pulse grid's start (no settling beyond the
 channel's delay; the bits not yet sent are the mid level at which the run starts), a span of 4 ns
-(16 UI at 4 Gb/s, 24 at 6), 32 rows a phase past the span, a 2 ps output step and slp, sln and vcm
-alone saved: 16.1 ns of transient at 4 Gb/s, 13.4 at 6 and 12.4 at 7.5, against 40.1 and 29.4 for
-the full run. A scratch study at tt and ss (doc/notes/model-rate-front-end.md has its method and
-attempts; transistors) set it beside the full run above:
+(16 UI at 4 Gb/s, 24 at 6), 32 rows a phase past the span, a 2 ps output step, a largest step of
+4 ps and slp, sln and vcm alone saved: 16.1 ns of transient at 4 Gb/s, 13.4 at 6 and 12.4 at 7.5,
+against 40.1 and 29.4 for the full run. A scratch study at tt, ss and ff (doc/notes/model-rate-front-end.md
+has its method and attempts; transistors) set it beside the full run above:
 
-| figure | tt 4 | tt 6 | ss 4 | ss 6 |
-|---|---|---|---|---|
-| full run's fit: residual, mV rms | 2.37 | 2.78 | 4.36 | 5.60 |
-| short run's pulse against the full run's slicer input: rms / peak, mV | 3.09 / 13.1 | 3.72 / 17.1 | 5.42 / 20.4 | 7.46 / 29.7 |
-| model's lone bit from the short / the full fit's pulse, ps | 239.80 / 238.37 | 161.83 / 161.31 | 235.67 / 234.27 | 160.74 / 159.92 |
-| CPU of the short run alone, s | 21.6 | 18.9 | 21.2 | 18.3 |
+| figure | tt 4 | tt 6 | ss 4 | ss 6 | ff 4 |
+|---|---|---|---|---|---|
+| full run's fit: residual, mV rms | 2.37 | 2.78 | 4.36 | 5.60 | 1.08 |
+| short run's pulse against the full run's slicer input: rms / peak, mV | 3.09 / 13.0 | 3.72 / 16.9 | 5.42 / 20.1 | 7.45 / 29.5 | 1.60 / 6.9 |
+| model's lone bit from the short / the full fit's pulse, ps | 239.81 / 238.37 | 161.85 / 161.31 | 235.64 / 234.27 | 160.74 / 159.92 | 240.20 / 238.99 |
+| CPU of the short run alone (largest step 4 ps; 2 ps), s | 13.4 (21.6) | 12.9 (18.9) | 17.3 (21.2) | 11.2 (18.3) | 12.6 (-) |
 
-- The short run's pulse meets the full run within 0.7 to 1.9 mV rms of the full fit's own residual
+- The short run's pulse meets the full run within 0.5 to 1.9 mV rms of the full fit's own residual
   (not within it) and puts the model's lone bit 0.5 to 1.4 ps wider than the full fit's, where the
-  8 Gb/s pulse missed by 5 to 28 mV rms and 2.6 to 11 ps; more rows (48, 64) or a longer span (5 to
-  7 ns) did not bring it closer, so the shortest that holds is taken.
-- Its cost: about 155 CPU s a corner for the eight rates at tt, over the 140 CPU s that the model
-  bench's bound (1.5 times its CPU before the continuous-rate run, about 560 s) leaves beside the
-  continuous-rate lock runs; the bench's own figure is in the continuous-rate section.
+  8 Gb/s pulse missed by 2.8 to 28 mV rms and 2.6 to 11 ps; more rows (48, 64) or a longer span (5
+  to 7 ns) did not bring it closer, so the shortest that holds is taken. A largest step of 4 ps
+  gives the 2 ps run's pulse to 0.01 mV and 0.03 ps (6 ps stopped on "Timestep too small").
+- Its cost on the bench: the continuous-rate section has the bench's own figures.
 - A rate whose pulse can't be measured (a failed run, a garbled output, a fit that does not
   describe its waveform) fails the model bench; a pulse that makes no NRZ eye (its settled step not
   positive) gives that rate's starts, and the 4 Gb/s search if it is that rate, unlocked, not run,

@@ -44,29 +44,35 @@ superposition of the steps s(tau) = sum_j 2 p(tau - j UI) at the transitions (li
   no settling beyond the channel's delay; the rows before every cursor sees a bit hold the unsent
   bits at 0, the mid level at which the operating point starts the transmitter), a span of 4 ns (16
   UI at 4 Gb/s, 24 at 6: the 8 Gb/s pulse's 32 UI), 32 rows a phase past the span, a 2 ps output
-  step and only slp, sln and vcm saved (`.save`): 16.1 ns of transient at 4 Gb/s against 40.1, 13.4
-  at 6 against 29.4.
+  step, a largest step of 4 ps (2 ps in the full run) and only slp, sln and vcm saved (`.save`):
+  16.1 ns of transient at 4 Gb/s against 40.1, 13.4 at 6 against 29.4.
 - The short run against the full one (a scratch study in build/, not committed: the full runs are
-  frontend.slicer_run as rateblocks runs it, the short ones frontend.rate_pulse of c841810, each with
+  frontend.slicer_run as rateblocks runs it, the short ones frontend.rate_pulse of c841810 (and its deck at a largest step of 4 ps), each with
   the clock phase from the 8 Gb/s pulse and din's delays of a corner's model fitted by an earlier
   model bench and saved to a scratch file; transistors, schematic). "Predicts": the model's slicer
   input from the short run's pulse at the full run's PRBS7 bits against the full run's transistor
   waveform, over its window, time-weighted rms; the lone bit is the model's, as rateblocks takes it:
 
-  | figure | tt 4 | tt 6 | ss 4 | ss 6 |
-  |---|---|---|---|---|
-  | full run's own fit: residual / rms against its run, mV | 2.37 / 2.38 | 2.78 / 2.79 | 4.36 / 4.37 | 5.60 / 5.60 |
-  | short run's fit: residual, mV | 2.03 | 2.17 | 3.92 | 4.58 |
-  | short run's pulse against the full run: rms / peak, mV | 3.09 / 13.1 | 3.72 / 17.1 | 5.42 / 20.4 | 7.46 / 29.7 |
-  | the 8 Gb/s pulse against the full run (above): rms, mV | 5.1 | 19.0 | 9.2 | 28.4 |
-  | eye height: transistors / full fit / short fit, mVppd | 229.1 / 235.1 / 237.7 | 240.1 / 241.2 / 246.6 | 323.5 / 333.8 / 341.2 | 331.7 / 337.6 / 346.0 |
-  | model's narrowest lone bit: full fit / short fit (less), ps | 238.37 / 239.80 (+1.43) | 161.31 / 161.83 (+0.52) | 234.27 / 235.67 (+1.40) | 159.92 / 160.74 (+0.82) |
-  | transistors' lone bit; the 8 Gb/s pulse's model, ps | 236.66; 244.42 | 161.22; 158.59 | 231.12; 242.13 | 157.58; 153.37 |
-  | CPU of the short run, op and transient, one ngspice alone, s | 21.6 | 18.9 | 21.2 | 18.3 |
+  | figure | tt 4 | tt 6 | ss 4 | ss 6 | ff 4 |
+  |---|---|---|---|---|---|
+  | full run's own fit: residual / rms against its run, mV | 2.37 / 2.38 | 2.78 / 2.79 | 4.36 / 4.37 | 5.60 / 5.60 | 1.08 / 1.11 |
+  | short run's fit: residual, mV | 2.03 | 2.17 | 3.92 | 4.58 | 0.95 |
+  | short run's pulse against the full run: rms / peak, mV | 3.09 / 13.1 | 3.72 / 17.1 | 5.42 / 20.4 | 7.46 / 29.7 | 1.59 / 7.2 |
+  | the 8 Gb/s pulse against the full run (above): rms, mV | 5.1 | 19.0 | 9.2 | 28.4 | 2.8 |
+  | eye height: transistors / full fit / short fit, mVppd | 229.1 / 235.1 / 237.7 | 240.1 / 241.2 / 246.6 | 323.5 / 333.8 / 341.2 | 331.7 / 337.6 / 346.0 | 180.8 / 182.2 / 182.3 |
+  | model's narrowest lone bit: full fit / short fit (less), ps | 238.37 / 239.80 (+1.43) | 161.31 / 161.83 (+0.52) | 234.27 / 235.67 (+1.40) | 159.92 / 160.74 (+0.82) | 238.99 / 240.22 (+1.22) |
+  | transistors' lone bit; the 8 Gb/s pulse's model, ps | 236.66; 244.42 | 161.22; 158.59 | 231.12; 242.13 | 157.58; 153.37 | 235.60; 241.54 |
+  | CPU of the short run, op and transient, one ngspice alone, largest step 2 ps / 4 ps, s | 21.6 / 13.4 | 18.9 / 12.9 | 21.2 / 17.3 | 18.3 / 11.2 | - / 12.6 |
+  | the same with a largest step of 4 ps: rms against the full run, mV; lone bit, ps | 3.09; 239.81 | 3.72; 161.85 | 5.42; 235.64 | 7.45; 160.74 | 1.60; 240.20 |
 
-  The short run's pulse meets the full run within 0.7 to 1.9 mV rms of the full fit's own residual
+  The short run's pulse meets the full run within 0.5 to 1.9 mV rms of the full fit's own residual
   (a few mV), not within it, and puts the lone bit 0.5 to 1.4 ps wider than the full fit does, where
-  the 8 Gb/s pulse put it 2.6 to 11 ps off; its eye is 2.6 to 8.4 mVppd over the full fit's.
+  the 8 Gb/s pulse put it 2.6 to 11 ps off; its eye is 0.1 to 8.4 mVppd over the full fit's. The
+  short run's largest step is 4 ps (frontend.RATE_PULSE_MAX_STEP): the same figures as 2 ps to
+  0.01 mV and 0.03 ps, for two thirds of the CPU or less; it also ran with no retry at ff 0 C and
+  ss 100 C at 4 Gb/s (12.7 to 13.4 CPU s) and at tt 7.5 Gb/s (10.7 s); 3 ps gave 16.7 / 15.8 s at tt
+  4 / 6 Gb/s, and 6 ps stopped on "Timestep too small" at tt 4 Gb/s (run again at 4 ps, 17.4 s in
+  all).
 - Attempts of the study (the same waveforms, sub-windows of one short run of 64 rows past the span,
   and fits of the full runs): more rows do not help: 16 / 24 / 32 / 48 / 64 rows a phase past the
   span predict the full run at tt 4 Gb/s within 3.72 / 3.05 / 3.09 / 3.07 / 3.08 mV rms, lone bits
@@ -77,9 +83,10 @@ superposition of the steps s(tau) = sum_j 2 p(tau - j UI) at the transitions (li
   against the 32-UI span's, so about 1 ps is what the span alone moves. PRBS7 from the first bit
   with 32 rows past the span did worse than PRBS5 (4.23 mV rms at tt 4, 5.69 at tt 6; with 64 rows
   3.06 and 3.39), as 48 to 56 bits of PRBS7 are not a period of it.
-- Cost on the bench: eight short runs a corner, about 155 CPU s at tt from the figures above (21.6
-  at 4 Gb/s down to about 17.6 at 7.5), against the 140 CPU s the bench's bound leaves; the bench's
-  own figure is in the datasheet's continuous-rate section.
+- Cost on the bench: the first bench run of the short runs (on c841810, a largest step of 2 ps) took
+  17.8 to 21.1 s of one ngspice a rate, about 160 CPU s for the eight at tt, over the 140 CPU s the
+  bench's bound leaves; with 4 ps, about 100 (13.4 at 4 Gb/s down to 10.7 at 7.5 at tt); the
+  bench's own figures are in the datasheet's continuous-rate section.
 - The clock phase of those runs: rate_clock_phase puts cki where PR_CLOCK_PHASE_S puts it at
   8 Gb/s, on the eye centres (20.5 ps at 4 Gb/s, 145.5 ps at 6 Gb/s, at every corner).
 - A first run of the check (6-step window searches, on a commit before 26fd2d7) found the window
