@@ -1090,22 +1090,28 @@ These figures are from the model: a lock time is the model's, with the noise and
 that it states.
 
 With the pulse at each rate (`signoff sim signoff/skacq.toml model --corner tt --at temp=25 -j 1`,
-SKACQ_SPICE_JOBS=3, on c841810, the present logic; model, fitted by the bench's own block
+SKACQ_SPICE_JOBS=3, on 1f8e8df, the present logic; model, fitted by the bench's own block
 measurements on transistors): the 8 Gb/s figures as before (lock_time_us 2.675, 72 starts, none
-unlocked or false, jtol_5mhz_uipp 1.5); of the 67 continuous-rate starts 33 locked, 29 did not and
-5 locked falsely: at 4.0 Gb/s none of 9 locked (5 locked with bits in error after lock, the cold
-start with 4 slips too; 4 never raised lock), at 4.5 and 5.0 none of 7, at 5.5 one, at 6.0 two, and
-from 6.5 to 8.0 Gb/s all; cr_lock_words 2743 (cr_6.00g_warm_b1_c255, 7.558 us), cr_lock_time_us
-7.558, cr_false_locks 5, cr_unlocked_starts 29, cr_jtol_5mhz_4g_uipp 0 (no lock at 4 Gb/s before
-the jitter). On the 8 Gb/s pulse (041ce21, the same command) they were 35 locked, 32 unlocked, none
-false, cr_lock_words 2475: on the 4 Gb/s pulse the present logic's misses at 4 Gb/s are false
-locks where they were no lock (why is not examined: doc/notes/model-cr-run.md). The eight pulses
-took 17.8 to 21.1 s each of one ngspice (their runs' wall times), about 160 CPU s; blk_cpu_s 557,
-bench_cpu_s 730 against 697 without them (041ce21), 1.30 times the bench's 560 CPU s before the
-continuous-rate run (the bound is 1.5); the lock runs 59 s of wall time, 169 CPU s in the cases.
-The rate's pulse figures of that run: main cursor 148.3 / 148.0 / 147.6 / 147.1 / 145.9 / 144.8 /
-143.1 / 141.1 mV at 4.0 / 4.5 / ... / 7.5 Gb/s (8 Gb/s: 138.9), fit residual 2.03 to 1.38 mV rms,
-the model's eye 237.7 / 237.9 / 242.3 / 246.2 / 246.6 / 240.7 / 241.1 / 240.1 mVppd.
+unlocked or false, jtol_5mhz_uipp 1.5); of the 67 continuous-rate starts 34 locked, 27 did not and
+6 locked falsely: at 4.0 Gb/s one of 9 locked (6 locked with 1 to 16 bits in error after lock, two
+of them with slips too; 2 never raised lock), at 4.5, 5.0 and 5.5 none of 7, at 6.0 three, and from
+6.5 to 8.0 Gb/s all; cr_lock_words 2251 (cr_6.50g_warm_b0_c0, 5.929 us), cr_lock_time_us 6.798
+(cr_4.00g_warm_b0_c0, 1624 words of 4 ns), cr_false_locks 6, cr_unlocked_starts 27,
+cr_jtol_5mhz_4g_uipp 0 (no lock at 4 Gb/s before the jitter). On the 8 Gb/s pulse (041ce21, the
+same command) they were 35 locked, 32 unlocked, none false, cr_lock_words 2475: on the 4 Gb/s
+pulse the present logic's misses at 4 Gb/s are false locks where they were no lock (why is not
+examined: doc/notes/model-cr-run.md). The eight pulses took 10.5 to 12.4 s each of one ngspice
+(their runs' wall times; about 95 CPU s), blk_cpu_s 489, bench_cpu_s 663 against 697 without them
+on 041ce21 (the other block measurements ran cheaper on this run's machine), 1.18 times the bench's
+560 CPU s before the continuous-rate run (the bound is 1.5); the lock runs 59 s of wall time, 170
+CPU s in the cases, the whole bench 3 min 48 s. A first run on c841810, the short runs at a largest
+step of 2 ps, took 17.8 to 21.1 s a pulse (about 160 CPU s), bench_cpu_s 730, and its lock figures
+differ from these by the pulses' last digits (cr_lock_words 2743, cr_false_locks 5,
+cr_unlocked_starts 29): the lock figures move by that much with the block figures' last digits, as
+at 8 Gb/s (the open item on the lock time's sensitivity). The rate's pulse figures of the 1f8e8df
+run: main cursor 148.4 / 148.1 / 147.5 / 147.0 / 145.9 / 144.7 / 143.0 / 140.8 mV at 4.0 / 4.5 /
+... / 7.5 Gb/s (8 Gb/s: 138.9), fit residual 2.03 to 1.38 mV rms, the model's eye 238.1 / 238.6 /
+242.0 / 245.7 / 247.0 / 241.2 / 241.5 / 239.7 mVppd.
 
 ## The lane and the model at each corner
 

@@ -33,13 +33,16 @@ of wall time and 176 CPU s in the cases, the whole bench 6 minutes. The logic's 
 frequency detector's windows are set for a cki near 4 GHz; the logic is being redrawn to train at
 every rate, and the run's rows fail until it is.
 
-**On each rate's own pulse.** The same command with SKACQ_SPICE_JOBS=3 on c841810, where each
+**On each rate's own pulse.** The same command with SKACQ_SPICE_JOBS=3 on 1f8e8df, where each
 start at a rate runs on the slicer-input pulse measured at that rate (skacq.blocks.params_at_rate;
 doc/notes/model-rate-front-end.md): the 8 Gb/s figures unchanged (lock_time_us 2.675, jtol 1.5); of
-the 67 continuous-rate starts 33 locked, 29 did not, 5 locked falsely, all five at 4.0 Gb/s (4 to
-12 bits in error after lock, the cold start with 4 slips too; the other four there never raised
-lock), where on the 8 Gb/s pulse one of the nine locked and none falsely; 4.5 and 5.0 Gb/s now lock
-none of 7 (one each before), 5.5 one (none before), 6.0 two, 6.5 to 8.0 all. cr_lock_words 2743
-(cr_6.00g_warm_b1_c255, 7.558 us), cr_false_locks 5, cr_unlocked_starts 29, cr_jtol_5mhz_4g_uipp 0.
-bench_cpu_s 730 (blk_cpu_s 557, of which about 160 the eight pulses), the lock runs 59 s of wall
-time, 169 CPU s in the cases. Not tuned: the logic is being redrawn to train at every rate.
+the 67 continuous-rate starts 34 locked, 27 did not, 6 locked falsely, all six at 4.0 Gb/s (1 to 16
+bits in error after lock, two with slips too; one start there locked, two never raised lock), where
+on the 8 Gb/s pulse one of the nine locked and none falsely; 4.5, 5.0 and 5.5 Gb/s lock none of 7
+(one each at 4.5 and 5.0 before), 6.0 three, 6.5 to 8.0 all. cr_lock_words 2251
+(cr_6.50g_warm_b0_c0, 5.929 us), cr_lock_time_us 6.798, cr_false_locks 6, cr_unlocked_starts 27,
+cr_jtol_5mhz_4g_uipp 0. bench_cpu_s 663 (blk_cpu_s 489, of which about 95 the eight pulses), the
+lock runs 59 s of wall time, 170 CPU s in the cases. A first run on c841810 (the pulses' runs at a
+largest step of 2 ps, the same pulses to their last digits or so) gave 33 locked, 29 unlocked, 5
+false, cr_lock_words 2743: the counts move by a few starts with the block figures' last digits. Not
+tuned: the logic is being redrawn to train at every rate.

@@ -85,8 +85,10 @@ superposition of the steps s(tau) = sum_j 2 p(tau - j UI) at the transitions (li
   3.06 and 3.39), as 48 to 56 bits of PRBS7 are not a period of it.
 - Cost on the bench: the first bench run of the short runs (on c841810, a largest step of 2 ps) took
   17.8 to 21.1 s of one ngspice a rate, about 160 CPU s for the eight at tt, over the 140 CPU s the
-  bench's bound leaves; with 4 ps, about 100 (13.4 at 4 Gb/s down to 10.7 at 7.5 at tt); the
-  bench's own figures are in the datasheet's continuous-rate section.
+  bench's bound leaves; with 4 ps (1f8e8df, `signoff sim signoff/skacq.toml model --corner tt --at
+  temp=25 -j 1`, SKACQ_SPICE_JOBS=3) 10.5 to 12.4 s a pulse, about 95 CPU s for the eight, within
+  it: bench_cpu_s 663 (blk_cpu_s 489), 1.18 times the bench's 560 CPU s before the continuous-rate
+  run; the datasheet's continuous-rate section has the run's lock figures.
 - The clock phase of those runs: rate_clock_phase puts cki where PR_CLOCK_PHASE_S puts it at
   8 Gb/s, on the eye centres (20.5 ps at 4 Gb/s, 145.5 ps at 6 Gb/s, at every corner).
 - A first run of the check (6-step window searches, on a commit before 26fd2d7) found the window
