@@ -5,7 +5,16 @@ the corner that signoff set ($SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_CORNER;
 $SIGNOFF_DIR (build/lane/CORNER or build/model/CORNER by hand). Both start with the block
 measurements of the corner (skacq.blocks.measure: the front end's pulse response, noise and
 aperture, the votes' sign, the frequency detector's windows and capture, the ring's f(band, code)
-on the slice's own clock), made here, and fit the link model (skacq.link) with them.
+on the slice's own clock), made here, and fit the link model (skacq.link) with them. The model
+bench also measures the slicer-input pulse at each rate of its continuous-rate run and at the
+4 Gb/s jitter search, but 8 Gb/s (skacq.frontend.rate_pulse, a short run a rate beside the other
+measurements), and runs every start at a rate on that rate's pulse (skacq.blocks.params_at_rate;
+every other figure as measured once): the 8 Gb/s pulse's steps superposed at another rate missed
+the transistors' slicer input by 14 to 28 mV rms at 6 Gb/s and put the 4 Gb/s lone bits 5.9 to
+11 ps too wide (make rate-blocks on 48ecf07; doc/notes/model-rate-front-end.md). It prints each
+rate's blk_pulse_RG_main_mv, blk_pulse_RG_residual_mv_rms and blk_pulse_RG_model_eye_mv (R the
+rate: 4g, 4p5g, ...); a rate whose pulse can't be measured fails the bench, and one whose pulse
+makes no NRZ eye has its starts (and the 4 Gb/s search) counted unlocked, not run, said on stderr.
 
 model: the model with the real logic (cdr_ctrl in Icarus, driven word by word by cocotb:
 skacq.loop, skacq.acquire) from every starting point at 8 Gb/s (skacq.acquire.default_starts, 72:
@@ -838,8 +847,11 @@ def cr_lines(cr: dict, jt: dict) -> list[str]:
                      f"{d['false']} false, {d['unlocked']} unlocked")
     lines += [f"cr_jtol_5mhz_4g_uipp = {jt['jtol_5mhz_uipp']:.3f}",
               f"cr_jtol_4g_rj_ui_rms = {jt['jtol_rj_ui_rms']:.4f}",
-              f"cr_jtol_4g_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}",
-              f"cr_jtol_4g_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}"]
+              f"cr_jtol_4g_noise_mv_rms = {jt['jtol_noise_mv_rms']:.3f}"]
+    if jt.get("not_run"):                      # no model at 4 Gb/s: no lock code, so no K_P step
+        lines.append(f"# cr jtol at 4 Gb/s: {jt['not_run']}; no amplitude passed")
+    else:
+        lines.append(f"cr_jtol_4g_kp_step_ppm = {jt['jtol_kp_step_ppm']:.0f}")
     if not jt["locked_before"]:
         lines.append("# cr jtol at 4 Gb/s: no lock before the jitter, so no amplitude passed")
     for A, ok, ber in zip(jt["amplitudes"], jt["passed"], jt["rates"]):
@@ -895,8 +907,9 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
     cr_rates = acquire.CR_RATES_GBPS if cr_rates is None else cr_rates
     rates = rates or plots is not None
     stage(f"block measurements{' and the flag rates on transistors' if rates else ''}: start (in {folder})")
+    pulse_at = tuple(cr_rates) + (acquire.CR_JTOL_RATE_GBPS,)     # each rate's own pulse (not 8 Gb/s's)
     with ThreadPoolExecutor(2) as pool:
-        meas = pool.submit(blocks.measure, corner, folder / "blocks")
+        meas = pool.submit(blocks.measure, corner, folder / "blocks", rates=pulse_at)
         fdr = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates") if rates else None
         try:
             params, res = meas.result()
@@ -907,12 +920,15 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         if fdr is not None:
             res = dict(res, rates=fdr.result())
     stage("block measurements: end")
-    lines = blocks.figure_lines(params, res) + (fd_rate_lines(params, res["rates"]) if rates else [])
+    rate_params, bad_rates = blocks.rate_models(params, res.get("rate_pulses", {}))
+    lines = (blocks.figure_lines(params, res) + blocks.rate_pulse_lines(res, bad_rates)
+             + (fd_rate_lines(params, res["rates"]) if rates else []))
     n_proc = acquire.loop_processes()
     stage(f"lock from every starting point at 8 Gb/s and at every rate, jitter tolerance at 8 and 4 Gb/s, "
           f"on the model in {n_proc} cocotb processes: start")
     try:
-        runs = acquire.model_runs(params, folder / "lock", cr_rates, n_proc)
+        runs = acquire.model_runs(params, folder / "lock", cr_rates, n_proc, rate_params=rate_params,
+                                  bad_rates=bad_rates)
     except acquire.JudgeError:
         print("\n".join(lines), flush=True)   # the block figures stand; the bench still fails
         raise
