@@ -77,7 +77,8 @@ def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, 
     it); a detector half that never flagged (windows' up_flags or dn_flags 0, skacq.fdmeas.windows)
     gives the model no pulse from that half (its window figures, absent, are taken as 0 and not
     used); the ring's codes with no regular clock (table's 'regular') are codes the model can't run
-    at. Each is said on stderr.
+    at. Each is said on stderr. iq_s: the table's quadrature delay (cki rising to ckq rising) at its
+    point (band, code), restated at a cki of skacq.link.IQ_AT_HZ: delay * f_hz[point] / IQ_AT_HZ.
     Raises BlockError when a figure is missing or not finite, or up_means_late is not a bool
     (LinkParams checks the rest).
     """
@@ -106,6 +107,13 @@ def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, 
         say("ring: codes with no regular clock, which the model can't run at: "
             + ", ".join(f"band {b} {int((~r[b]).sum())} of {r.shape[1]}" for b in range(r.shape[0]) if not r[b].all()))
     pr = pulse if isinstance(pulse, dict) else vars(pulse)
+    # the ring's quadrature delay at the table's point (the run nearest 4 GHz), stated at IQ_AT_HZ
+    # (skacq.link: a share of the period)
+    try:
+        b_iq, c_iq = table["point"]
+        iq_at_4g = float(table["iq_s"]) * float(np.asarray(table["f_hz"], dtype=float)[b_iq, c_iq]) / link.IQ_AT_HZ
+    except (KeyError, TypeError, ValueError, IndexError) as e:
+        raise BlockError(f"the ring table lacks its quadrature point or delay: {e!r}") from e
     try:
         p = link.LinkParams(
             dt_s=pr["dt_s"], t0_s=pr["t0_s"], v=np.asarray(pr["v"], dtype=float), dc_v=pr["dc_v"],
@@ -118,7 +126,7 @@ def params_from(pulse, noise: dict, aperture: dict, votes: dict, windows: dict, 
             up_width_s=windows["up_width_s"], dn_width_s=windows["dn_width_s"],
             sw_capture=dict(windows["sw_capture"],
                             merge_end_s=max(windows["sw_merge_end_up_s"], windows["sw_merge_end_dn_s"])),
-            f_hz=np.asarray(table["f_hz"], dtype=float), iq_s=table["iq_s"],
+            f_hz=np.asarray(table["f_hz"], dtype=float), iq_s=iq_at_4g,
             duty=float(np.mean(list(table["duty"].values()))) if isinstance(table["duty"], dict) else table["duty"],
             clk_word_delay_s=clk_word["clk_word_delay_s"], fd_period_s=FD_PERIOD_S,
             f_regular=regular, vote_sign=vote_sign, up_flags=float(flags["up_flags"]),

@@ -63,6 +63,12 @@ import numpy as np
 from . import prbs
 
 UI_S = 125e-12
+IQ_AT_HZ = 4e9
+"""The cki frequency at which LinkParams.iq_s (cki rising to ckq rising) is stated: the model's ckq
+lies iq_s * IQ_AT_HZ periods after cki at any frequency. A fixed delay (the model before the
+continuous-rate mode) put ckq at 0.125 of a period at 2 GHz in place of the ring's quarter, and at
+4 Gb/s the edge samplers a quarter of a UI from the data samplers: a slipping loop then voted 4
+votes a word down of about 7.5 (the logic's catch by chance below the data rate)."""
 """Unit interval at 8 Gb/s, s: the rate at which the block measurements take the pulse."""
 RATE_MIN_GBPS = 4.0
 RATE_MAX_GBPS = 8.0
@@ -144,7 +150,9 @@ class LinkParams:
     Clock (skacq.ring.table):
       f_hz: (3, 256) frequency of cki at (band, code), band 0 the lowest .. 2 the top, as the ring
         gives it (it need not rise with the code: a DAC that is not monotonic is run as it is, and
-        a start that can't reach the data's rate ends unlocked); iq_s: cki rising to ckq rising;
+        a start that can't reach the data's rate ends unlocked); iq_s: cki rising to ckq rising at
+        a cki of IQ_AT_HZ (4 GHz; the ring's quadrature is a share of its period, and the model
+        scales it with the period: Ring);
       f_regular: (3, 256) booleans, whether the ring gives a regular clock at (band, code)
         (skacq.ring.PERIOD_SPREAD_MAX); None: every code. At a code without one the model has no
         clock to run (Link.word raises NoClock, and the loop's start ends there unlocked: skacq.loop);
@@ -891,8 +899,10 @@ class Ring:
     clock edge that the slice uses then takes its own Gaussian draw of rj_ui_rms * UI
     (independent from edge to edge and from clock to clock, a stated random jitter, not measured):
         cki   = c_n + j,   ckib = c_n + T/2 + j',   ckq = c_n + iq + j'',   ckqb = c_n + iq + T/2 + j''',
-    T = 1/f of the period; cki and ckq fall duty * T after their rising edges (same draw as the
-    rise). clock_hz (if given) fixes f and ignores band and code.
+    T = 1/f of the period, iq = iq_s * IQ_AT_HZ * T: ckq is two of the ring's eight stage delays
+    after cki, a fixed share of the period at any code (iq_s is that delay at a 4 GHz cki); cki and
+    ckq fall duty * T after their rising edges (same draw as the rise). clock_hz (if given) fixes f
+    and ignores band and code.
     """
 
     def __init__(self, params: LinkParams, t_first_s: float, rng: np.random.Generator,
@@ -923,7 +933,8 @@ class Ring:
         T = 1.0 / f_hz
         c_nom = self.t_next + T * _ARANGE9
         self.t_next = float(c_nom[-1])
-        edges = c_nom[:-1] + np.array([[0.0], [T / 2], [self.p.iq_s], [self.p.iq_s + T / 2]])
+        iq = self.p.iq_s * IQ_AT_HZ * T                  # the quadrature: a share of the period
+        edges = c_nom[:-1] + np.array([[0.0], [T / 2], [iq], [iq + T / 2]])
         if self.sigma_t > 0:
             if self._j_i >= len(self._j):
                 self._j = self.rng.normal(0.0, self.sigma_t, (RNG_BLOCK, 4, CKI_PER_WORD))

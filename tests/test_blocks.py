@@ -19,7 +19,7 @@ def _results():
                "fds_lead_s": 5.6e-12, "fds_lag_s": 2.6e-12, "up_width_s": 50e-12, "dn_width_s": 55e-12,
                "sw_capture": {"capture_s": -37e-12, "clear_end_s": -37e-12}, "fdf_width_s": 112.7e-12,
                "sw_merge_end_up_s": 57.7e-12, "sw_merge_end_dn_s": 55.1e-12}
-    table = {"f_hz": PH.f_hz, "iq_s": 61e-12, "duty": {"cki": 0.498, "ckib": 0.502, "ckq": 0.5, "ckqb": 0.5}}
+    table = {"f_hz": PH.f_hz, "iq_s": 61e-12, "point": (2, 128), "duty": {"cki": 0.498, "ckib": 0.502, "ckq": 0.5, "ckqb": 0.5}}
     clk_word = {"clk_word_delay_s": 22e-12, "cpu_s": 90.0}
     return pulse, noise, aperture, votes, windows, table, clk_word
 
@@ -31,7 +31,7 @@ def test_params_take_each_figure_from_its_measurement():
     assert (p.noise_v_rms, p.aperture_s, p.dc_v) == (2.5e-3, 1.9e-12, 1e-3)
     assert (p.fdf_start_s, p.fdf_end_s, p.fdfq_start_s, p.fdfq_end_s) == (16e-12, 129e-12, 17e-12, 128e-12)
     assert (p.fds_lead_s, p.fds_lag_s, p.up_width_s, p.dn_width_s) == (5.6e-12, 2.6e-12, 50e-12, 55e-12)
-    assert p.iq_s == 61e-12 and p.duty == pytest.approx(0.5) and p.fd_period_s == 250e-12
+    assert p.iq_s == pytest.approx(61e-12 * PH.f_hz[2, 128] / 4e9) and p.duty == pytest.approx(0.5) and p.fd_period_s == 250e-12
     assert p.clk_word_delay_s == 22e-12                  # measured at the corner, not tt's constant
     # fd_sw's merge end: the later of the two flags'
     assert p.sw_capture == {"capture_s": -37e-12, "clear_end_s": -37e-12, "merge_end_s": 57.7e-12}
@@ -124,3 +124,16 @@ def test_measure_of_a_ring_with_no_regular_clock_is_a_bad_circuit(monkeypatch, t
     with pytest.raises(blocks.BadCircuit, match="no code gives a regular clock") as e:
         blocks.measure(None, tmp_path)
     assert "pulse" in e.value.results and "table" not in e.value.results
+
+
+def test_the_quadrature_delay_is_restated_at_4_ghz_and_a_table_without_its_point_fails():
+    pulse, noise, aperture, votes, windows, table, clk_word = _results()
+    f = np.array(PH.f_hz, dtype=float)
+    f[1, 100] = 2e9                       # the delay measured at a 2 GHz point: 125 ps is a quarter
+    p = blocks.params_from(pulse, noise, aperture, votes, windows,
+                           dict(table, f_hz=f, iq_s=125e-12, point=(1, 100)), clk_word)
+    assert p.iq_s == pytest.approx(62.5e-12, rel=1e-9)
+    for bad in ({k: v for k, v in table.items() if k != "point"}, dict(table, point=(7, 0)),
+                dict(table, point="b2")):
+        with pytest.raises(blocks.BlockError):
+            blocks.params_from(pulse, noise, aperture, votes, windows, bad, clk_word)

@@ -518,6 +518,16 @@ def test_the_clock_edges_carry_the_stated_random_jitter():
     assert np.corrcoef(dev[:, 0, :].ravel(), dev[:, 1, :].ravel())[0, 1] == pytest.approx(0.0, abs=0.1)
 
 
+def test_ckq_lies_a_fixed_share_of_the_period_after_cki_at_any_frequency():
+    p = _clean(rj_ui_rms=0.0)
+    for f, iq in ((4e9, p.iq_s), (2e9, 2 * p.iq_s), (3e9, p.iq_s * 4 / 3)):
+        ck = link.Ring(p, 0.0, np.random.default_rng(1)).period(f)
+        T = 1 / f
+        assert ck["edges"][2] - ck["edges"][0] == pytest.approx(np.full(8, iq), abs=1e-18)
+        assert ck["edges"][3] - ck["edges"][2] == pytest.approx(np.full(8, T / 2), abs=1e-18)
+    assert p.iq_s == pytest.approx(62.5e-12)            # a quarter of 250 ps: at 2 GHz, 125 ps
+
+
 # ---- frequency detector ----------------------------------------------------------------------
 
 def test_fd_faster_flags_a_lone_bit_inside_the_window_and_not_one_1_ps_too_wide():
