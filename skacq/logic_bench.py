@@ -14,6 +14,11 @@ Icarus reset test and then the cases below in one cocotb run, judges each case o
                       with no cal_fail while the line is quiet, and the slice locks again when
                       the data return
     unknown_outputs   output samples that were X or Z in the reset test
+    rate_cases        rate cases (below) that pass: the logic trains around the model at a data
+                      rate of the continuous-rate mode, 4 to 8 Gb/s, and locks within
+                      RATE_LOCK_WORDS words
+    rate_step_relocks rate steps (below) that pass: the data rate steps between 8 and 4 Gb/s while
+                      locked, lock falls, and the slice trains and locks at the new rate
 
 A failing case prints its reason and the logic's outputs, the detector's flags and the clock's
 frequency error at the word where it failed. Exit status 0 when every figure could be made (the
@@ -54,6 +59,19 @@ Cases (cases()), all PRBS31 at 8 Gb/s with a rate offset unless stated, one Link
         above band 1's top and CYCLE_ABOVE_BOTTOM above band 2's bottom, inside the dead zone):
         where the logic went round between bands 1 and 2, it must lock within LOCK_LIMIT_S,
         held, no false lock
+    rate_cold_4g, rate_cold_5g, rate_cold_6g, rate_cold_7g, rate_cold_8g   cold starts at 4, 5, 6,
+        7 and 8 Gb/s (the transmitter's ui_s from skacq.link.ui_of_rate), 0 ppm: lock within
+        RATE_LOCK_WORDS words (the specification's cr_lock_words: 2000 word clocks, 8 us at 4 Gb/s),
+        held to the end, no false lock; each counts in rate_cases
+    rate_harmonic_4g  warm start at 4 Gb/s from band 2's code whose table frequency is nearest
+        4 GHz (twice the cki frequency that the data ask for): the same judgement (a lock at the
+        harmonic is false: judge_lock's frequency test); counts in rate_cases
+    rate_subharmonic_8g  warm start at 8 Gb/s from band 0's code nearest 2 GHz (half the cki
+        frequency): the same; counts in rate_cases
+    rate_step_down, rate_step_up   cold start at 8 (4) Gb/s; at word RATE_STEP_AT the far end
+        restarts at 4 (8) Gb/s: lock within RATE_LOCK_WORDS words before the step, lock falls after
+        it, and lock rises again within RATE_LOCK_WORDS words of the step at the new rate, held to
+        the end with no false lock; each counts in rate_step_relocks
 Every judgement of a lock (acquire.judge_lock) counts one raised in the last 256 words of its
 span as too late to judge, and so as no lock.
 """
@@ -87,6 +105,14 @@ TRACK_AT, TRACK_SJ_UIPP, TRACK_SJ_HZ = 2500, 0.3, 5e6
 LOST_AT, LOST_PPM = 2000, -20000.0
 RESET_AT, RESET_WORDS = 1800, 4
 LOCK_CASE_WORDS = 3000
+RATE_LOCK_WORDS = 2000
+"""The specification's cr_lock_words: word clocks from the start to lock at any rate of the
+continuous-rate mode (4 us at 8 Gb/s, 8 us at 4 Gb/s)."""
+RATE_GBPS = (4.0, 5.0, 6.0, 7.0, 8.0)
+"""The rates of the cold rate cases (Gb/s)."""
+RATE_STEP_AT = 2200
+"""The word at which the rate steps (every rate case locks within 2000 words); the step cases run
+RATE_STEP_AT + RATE_LOCK_WORDS + 300 words (the judgement's 256 words after the last lock allowed)."""
 DEAD_AT_S, DEAD_S, DEAD_CASE_WORDS = 5e-6, 1e-6, 6200
 """The dead_input case: the data stop at 5 us (every start locks within 4 us), for 1 us, and the
 case runs 6200 words (about 12.4 us: 6 us and more after the return)."""
@@ -160,8 +186,31 @@ def cases(f_hz) -> list[dict]:
                     tx=dict(pattern="prbs31", ppm=300.0, phase_ui=0.1,
                             gap_s=[DEAD_ACQ_AT_S, DEAD_ACQ_AT_S + DEAD_ACQ_S]),
                     judge=dict(kind="dead", locked_before=False)))
+    out.extend(rate_cases(f_hz))
     out.append(dict(name="cycle_between_bands", words=CYCLE_WORDS, seed=29, tx=dict(pattern="prbs31", ppm=0.0, phase_ui=0.8),
                     f_hz=band_cycle_table(f_hz).tolist(), judge=dict(kind="lock")))
+    return out
+
+
+def rate_cases(f_hz) -> list[dict]:
+    """The rate cases and the rate steps (module docstring) for a ring table f_hz (3, 256), Hz."""
+    f_hz = link.check_ring_table(f_hz)
+    out = []
+    lock = dict(kind="lock", limit_words=RATE_LOCK_WORDS, rate=True)
+    for j, r in enumerate(RATE_GBPS):
+        out.append(dict(name=f"rate_cold_{r:g}g", words=LOCK_CASE_WORDS, seed=40 + j,
+                        tx=dict(pattern="prbs31", ppm=0.0, phase_ui=(0.29 * j) % 1, ui_s=link.ui_of_rate(r)),
+                        judge=lock))
+    for name, band, f_ck, r, seed in (("rate_harmonic_4g", 2, 4e9, 4.0, 46), ("rate_subharmonic_8g", 0, 2e9, 8.0, 47)):
+        code = int(np.argmin(np.abs(f_hz[band] - f_ck)))
+        out.append(dict(name=name, words=LOCK_CASE_WORDS, warm=1, init_band=band, init_code=code, seed=seed,
+                        tx=dict(pattern="prbs31", ppm=0.0, phase_ui=0.55, ui_s=link.ui_of_rate(r)), judge=lock))
+    for name, r0, r1, seed in (("rate_step_down", 8.0, 4.0, 48), ("rate_step_up", 4.0, 8.0, 49)):
+        out.append(dict(name=name, words=RATE_STEP_AT + RATE_LOCK_WORDS + 300, seed=seed,
+                        tx=dict(pattern="prbs31", ppm=0.0, ui_s=link.ui_of_rate(r0)),
+                        events=[{"at": RATE_STEP_AT, "do": "tx",
+                                 "tx": dict(pattern="prbs31", ppm=0.0, phase_ui=0.3, ui_s=link.ui_of_rate(r1))}],
+                        judge=dict(kind="rate_step", at=RATE_STEP_AT, limit_words=RATE_LOCK_WORDS)))
     return out
 
 
@@ -182,15 +231,21 @@ def judge_case(case: dict, trace: dict) -> CaseResult:
     n = a["lock"].size
     if kind in ("lock", "long_runs"):
         v = acquire.judge_lock(trace)
+        limit_words = case["judge"].get("limit_words")
         if v.lock_word is None:
-            return CaseResult(name, False, _limit_words(a, LOCK_LIMIT_S) - 1, v.reason)
-        if v.lock_time_s > LOCK_LIMIT_S:
+            return CaseResult(name, False, (limit_words or _limit_words(a, LOCK_LIMIT_S)) - 1, v.reason)
+        if limit_words is not None:
+            if v.lock_word + 1 > int(limit_words):
+                return CaseResult(name, False, v.lock_word, f"lock after {v.lock_word + 1} words")
+        elif v.lock_time_s > LOCK_LIMIT_S:
             return CaseResult(name, False, v.lock_word, f"lock after {v.lock_time_s * 1e6:.2f} us")
         if not v.locked:
             return CaseResult(name, False, _first_bad_word(a, v.lock_word), v.reason)
         if kind == "long_runs":
             return _judge_long_runs(name, trace, a)
-        return CaseResult(name, True, None, f"locked after {v.lock_time_s * 1e6:.2f} us")
+        return CaseResult(name, True, None, f"locked after {v.lock_time_s * 1e6:.2f} us ({v.lock_word + 1} words)")
+    if kind == "rate_step":
+        return _judge_rate_step(case, trace, a)
     if kind == "cal_fail":
         if np.any(a["lock"] == 1):
             return CaseResult(name, False, int(np.flatnonzero(a["lock"] == 1)[0]), "lock raised")
@@ -232,6 +287,35 @@ def judge_case(case: dict, trace: dict) -> CaseResult:
     if kind == "dead":
         return _judge_dead(case, a)
     raise acquire.JudgeError(f"case {name}: unknown judgement {kind!r}")
+
+
+def _judge_rate_step(case: dict, trace: dict, a: dict) -> CaseResult:
+    """A rate step (module docstring), counted in words of the trace: locked within limit_words
+    before the step at word `at`, lock 0 in some word after it, and the first lock after that fall
+    raised within limit_words of the step, held to the end with no false lock."""
+    name, n = case["name"], a["lock"].size
+    try:
+        at, limit = int(case["judge"]["at"]), int(case["judge"]["limit_words"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise acquire.JudgeError(f"case {name}: a rate step needs its word and limit: {e}") from e
+    if not 0 < at < n - 1:
+        raise acquire.JudgeError(f"case {name}: the step at word {at} is not inside the run of {n} words")
+    v0 = acquire.judge_lock(trace, 0, at)
+    if not v0.locked or v0.lock_word + 1 > limit:
+        return CaseResult(name, False, v0.lock_word or at - 1, f"before the rate step: {v0.reason}"
+                          + ("" if v0.lock_word is None else f" (lock after {v0.lock_word + 1} words)"))
+    low = np.flatnonzero(a["lock"][at:] == 0)
+    if low.size == 0:
+        return CaseResult(name, False, n - 1, "lock never fell after the rate step")
+    fall = at + int(low[0])
+    v1 = acquire.judge_lock(trace, fall, n)
+    if v1.lock_word is None or not v1.locked:
+        return CaseResult(name, False, _first_bad_word(a, v1.lock_word) if v1.lock_word else n - 1,
+                          f"after the fall at word {fall}: {v1.reason}")
+    if v1.lock_word - at + 1 > limit:
+        return CaseResult(name, False, v1.lock_word, f"lock again {v1.lock_word - at + 1} words after the step")
+    return CaseResult(name, True, None, f"lock fell {fall - at} words after the step, rose again "
+                      f"{v1.lock_word - at + 1} words after it")
 
 
 def _judge_dead(case: dict, a: dict) -> CaseResult:
@@ -323,7 +407,8 @@ def _failure_line(res: CaseResult, trace: dict) -> str:
 def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict:
     """Build, run the reset test and the cases on the model with params, judge them.
 
-    Returns failures, cases, cal_fail_flagged, dead_input_relocks, unknown_outputs, results
+    Returns failures, cases, cal_fail_flagged, dead_input_relocks, rate_cases, rate_step_relocks,
+    unknown_outputs, results
     (CaseResult list) and lines (the failure lines to print). A case with its own ring table
     (f_hz) runs in a cocotb run of its own on params with that table."""
     import dataclasses
@@ -354,9 +439,11 @@ def run_bench(params, folder: Path, case_list: list[dict] | None = None) -> dict
     flagged = sum(r.ok for c, r in zip(case_list, results) if c["judge"]["kind"] == "cal_fail")
     relocks = sum(r.ok for c, r in zip(case_list, results)
                   if c["judge"]["kind"] == "dead" and c["judge"].get("locked_before", True))
+    rate_ok = sum(r.ok for c, r in zip(case_list, results) if c["judge"].get("rate"))
+    steps = sum(r.ok for c, r in zip(case_list, results) if c["judge"]["kind"] == "rate_step")
     failures = sum(not r.ok for r in results) + (unknown > 0 or band_3 > 0)
     return {"failures": failures, "cases": len(results) + 1, "cal_fail_flagged": flagged,
-            "dead_input_relocks": relocks,
+            "dead_input_relocks": relocks, "rate_cases": rate_ok, "rate_step_relocks": steps,
             "unknown_outputs": unknown, "results": results, "lines": lines, "traces": traces}
 
 
@@ -392,6 +479,8 @@ def main(argv=None) -> int:
     print(f"cases = {r['cases']}")
     print(f"cal_fail_flagged = {r['cal_fail_flagged']}")
     print(f"dead_input_relocks = {r['dead_input_relocks']}")
+    print(f"rate_cases = {r['rate_cases']}")
+    print(f"rate_step_relocks = {r['rate_step_relocks']}")
     print(f"unknown_outputs = {r['unknown_outputs']}")
     print(f"bench_cpu_s = {cpu:.0f}")
     print(f"bench_wall_s = {time.time() - t0:.0f}")

@@ -105,7 +105,7 @@ def test_the_case_list_has_every_kind_both_edges_of_each_band_and_rates_outside_
     cs = lb.cases(f)
     assert len(cs) >= 6 and len({c["name"] for c in cs}) == len(cs)
     kinds = {c["judge"]["kind"] for c in cs}
-    assert kinds == {"lock", "long_runs", "cal_fail", "relock", "reset", "dead"}
+    assert kinds == {"lock", "long_runs", "cal_fail", "relock", "reset", "dead", "rate_step"}
     dead = {c["name"]: c for c in cs if c["judge"]["kind"] == "dead"}
     assert dead["dead_input"]["judge"]["locked_before"] and not dead["dead_while_acquiring"]["judge"]["locked_before"]
     assert dead["dead_input"]["tx"]["gap_s"] == [5e-6, 6e-6]
@@ -185,3 +185,55 @@ def test_the_band_cycle_table_overlaps_bands_1_and_2_by_3_pct_with_the_data_5_5_
     assert np.array_equal(t[0], f[0])
     assert 4e9 / t[2, 0] - 1 == pytest.approx(0.055) and t[1, -1] / t[2, 0] - 1 == pytest.approx(0.03)
     assert t[1, -1] < 4e9 < t[2, -1] and t[1, 0] == pytest.approx(2.9e9)
+
+
+RATE = {"name": "r", "judge": {"kind": "lock", "limit_words": 2000, "rate": True}}
+
+
+def test_a_rate_case_is_judged_in_words_2000_passes_and_2001_fails():
+    t = tr(3000, lock=[(1999, 3000)])            # lock presented at the 2000th word
+    for k in range(3000):
+        t["t_s"][k] = 4e-9 * (k + 1)             # 4 Gb/s: 4 ns a word, so 8 us; the 4 us limit is not used
+    assert lb.judge_case(RATE, t).ok
+    t["lock"][1999] = 0
+    r = lb.judge_case(RATE, t)
+    assert not r.ok and r.word == 2000 and "2001 words" in r.reason
+
+
+def _step_case(at=1500, limit=2000):
+    return {"name": "s", "judge": {"kind": "rate_step", "at": at, "limit_words": limit}}
+
+
+def test_a_rate_step_passes_when_lock_falls_and_rises_within_2000_words_of_the_step():
+    r = lb.judge_case(_step_case(), tr(4000, lock=[(600, 1520), (3000, 4000)]))
+    assert r.ok and "20 words after the step" in r.reason and "1501 words after it" in r.reason
+
+
+def test_a_rate_step_fails_late_unfallen_or_unlocked_before_and_both_orders_of_its_words():
+    late = lb.judge_case(_step_case(), tr(4000, lock=[(600, 1520), (3500, 4000)]))
+    assert not late.ok and late.word == 3500 and "2001 words after the step" in late.reason
+    stuck = lb.judge_case(_step_case(), tr(4000, lock=[(600, 4000)]))
+    assert not stuck.ok and "never fell" in stuck.reason
+    before = lb.judge_case(_step_case(), tr(4000, lock=[(1000, 1100), (3000, 4000)]))
+    assert not before.ok and "before the rate step" in before.reason
+    slow_first = lb.judge_case(_step_case(), tr(4000, lock=[(2000, 4000)]))   # locked after the step only
+    assert not slow_first.ok
+
+
+def test_a_rate_step_case_without_its_word_or_with_a_step_outside_the_run_can_not_be_judged():
+    with pytest.raises(JudgeError):
+        lb.judge_case({"name": "s", "judge": {"kind": "rate_step", "limit_words": 2000}}, tr(4000))
+    with pytest.raises(JudgeError):
+        lb.judge_case(_step_case(at=5000), tr(4000))
+
+
+def test_the_rate_cases_run_at_4_5_6_7_8_gbps_and_step_both_ways():
+    f = np.vstack([1.5e9 + 4e6 * np.arange(256), 2.4e9 + 5e6 * np.arange(256), 3.4e9 + 6e6 * np.arange(256)])
+    cs = {c["name"]: c for c in lb.rate_cases(f)}
+    ui = {n: c["tx"]["ui_s"] for n, c in cs.items()}
+    assert [ui[f"rate_cold_{r}g"] for r in (4, 5, 6, 7, 8)] == pytest.approx([250e-12, 200e-12, 1e-9 / 6, 1e-9 / 7, 125e-12])
+    assert cs["rate_harmonic_4g"]["init_band"] == 2 and cs["rate_harmonic_4g"]["init_code"] == 100   # 3.4 + 0.6 GHz
+    assert cs["rate_subharmonic_8g"]["init_code"] == 125                                                # 1.5 + 0.5 GHz
+    down, up = cs["rate_step_down"], cs["rate_step_up"]
+    assert (down["tx"]["ui_s"], down["events"][0]["tx"]["ui_s"]) == pytest.approx((125e-12, 250e-12))
+    assert (up["tx"]["ui_s"], up["events"][0]["tx"]["ui_s"]) == pytest.approx((250e-12, 125e-12))
