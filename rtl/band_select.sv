@@ -10,10 +10,15 @@
 // The paper's selection, extended: the paper puts its VCO at the bottom of the upper band and
 // keeps that band on an UP of the frequency detector, else takes the lower band. Here the same
 // test is made on each band's bottom in turn, from the top down:
-//   1. start: band 2 code 0; wait up to N_BAND words for an up flag.
-//   2. an up flag (the data are faster than band 2's bottom by at least the detector's dead
-//      zone): band 2 is kept, and the frequency loop runs from code 0 (its up flags push it up).
-//   3. none in N_BAND words: band 1 code 0, and the same wait: an up keeps band 1.
+//   1. start: band 2 code 0; wait up to N_BAND words for N_UP_BAND up flags.
+//   2. N_UP_BAND up flags (the data are faster than band 2's bottom by at least the detector's
+//      dead zone): band 2 is kept, and the frequency loop runs from code 0 (its up flags push it
+//      up). N_UP_BAND = 2: on the link model at ss 100 C a single up came at band 2's bottom with
+//      the clock 3.7 % fast of 6 Gb/s's (the data under band 2), band 2 was kept, the sweep from
+//      its bottom topped it without a catch, and a cold start went the same way twice (1300
+//      words each; a third would have been cal_fail); a data rate in the band gives its ups in
+//      bursts (doc/notes/logic-any-rate.md).
+//   3. fewer in N_BAND words: band 1 code 0, and the same wait: N_UP_BAND ups keep band 1.
 //   4. none again: band 0 code 0, kept whatever comes (there is no band below to try); the
 //      frequency loop runs from there, and if no up ever comes its dn pushes saturate the bottom
 //      and the selection fails (below).
@@ -71,12 +76,14 @@
 //   fail      1 once no band can reach the data rate, until the next start
 //   from_below  1 after a warm start with warm_above, until the next start: sat_dn is ignored
 //
-// Parameters: N_BAND words waited at each band's bottom for an up flag; BAND_TOP the top band (2).
+// Parameters: N_BAND words waited at each band's bottom for N_UP_BAND up flags (1 to 3); BAND_TOP
+// the top band (2).
 // Reset values (rst_n low, asynchronous): band 2 (BAND_TOP), preset 0, preset_code 0, selecting
-// 0, fail 0, count 0, moved_up 0, moved_dn 0, running 0 (so can_rise 0), from_below 0.
+// 0, fail 0, count 0, moved_up 0, moved_dn 0, running 0 (so can_rise 0), from_below 0, ups 0.
 module band_select #(
     parameter int N_BAND   = 48,  // words waited at each band's bottom for an up flag (words)
-    parameter int BAND_TOP = 2    // the top band (the bands are 0 .. BAND_TOP)
+    parameter int BAND_TOP = 2,   // the top band (the bands are 0 .. BAND_TOP)
+    parameter int N_UP_BAND = 2   // up flags within a band's window that keep the band
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -105,6 +112,7 @@ module band_select #(
     logic          moved_up;  // a saturation move up has been made in this acquisition
     logic          moved_dn;  // a saturation move down has been made
     logic          running;   // a band is chosen and the frequency loop runs
+    logic [1:0]    ups;       // up flags seen in this band's window
 
     assign can_rise = running && !fail && band != TOP && !moved_dn;
 
@@ -120,6 +128,7 @@ module band_select #(
             moved_dn    <= 1'b0;
             running     <= 1'b0;
             from_below  <= 1'b0;
+            ups         <= 2'd0;
         end else begin
             preset <= 1'b0;
             if (start) begin
@@ -133,6 +142,7 @@ module band_select #(
                 moved_dn    <= 1'b0;
                 running     <= 1'b0;
                 from_below  <= 1'b0;
+                ups         <= 2'd0;
             end else if (start_warm) begin
                 band        <= (warm_band > TOP) ? TOP : warm_band;
                 preset      <= 1'b1;
@@ -145,13 +155,14 @@ module band_select #(
                 running     <= 1'b1;
                 from_below  <= warm_above;
             end else if (selecting) begin
-                if (fd_up) begin
+                if (fd_up && ups == 2'(N_UP_BAND - 1)) begin
                     selecting <= 1'b0;           // data faster than this band's bottom: keep it
                     running   <= 1'b1;
                 end else if (count == CW'(1)) begin
-                    band        <= band - 2'd1;  // no up: the bottom of the band below
+                    band        <= band - 2'd1;  // too few ups: the bottom of the band below
                     preset      <= 1'b1;
                     preset_code <= 8'd0;
+                    ups         <= 2'd0;
                     if (band == 2'd1) begin
                         selecting <= 1'b0;       // band 0, the lowest: kept whatever comes
                         running   <= 1'b1;
@@ -160,6 +171,7 @@ module band_select #(
                     end
                 end else begin
                     count <= count - 1'b1;
+                    if (fd_up) ups <= ups + 2'd1;
                 end
             end else if (running && !fail) begin
                 if (wrap) begin

@@ -13,8 +13,8 @@
 //             warm restart below): the detector's SW latch and both halves are cleared, so every
 //             acquisition starts from a known detector.
 //   2 BAND    fd_en 1, the band selection (band_select, the paper's section 2.2 extended to three
-//             bands): band 2 code 0; an up flag within N_BAND words keeps band 2; none: band 1
-//             code 0 and the same wait, an up keeps band 1; none again: band 0 code 0. A warm
+//             bands): band 2 code 0; two up flags within N_BAND words keep band 2; fewer: band 1
+//             code 0 and the same wait, two ups keep band 1; fewer again: band 0 code 0. A warm
 //             start skips it.
 //   3 FREQ    fd_en 1, freq_loop: +K_F,up a word with fd_up, -K_F,dn a word with fd_dn (which
 //             the detector masks once an up has come). A code that saturates with the flags
@@ -32,7 +32,21 @@
 //             4cbdd1a, handover_fastest_pct and handover_slowest_pct; with 16
 //             words in place of 32, 2.6 to 32 % slow on the synthetic table:
 //             doc/notes/logic-three-bands.md). The upward sweep acquires the rest, at about 50
-//             words (100 ns) of lock time for each % of the hand-over's error.
+//             words (100 ns) of lock time for each % of the hand-over's error. After an up flag in
+//             this run of the frequency loop (up_seen) the phase loop starts K_F,up below the
+//             frequency loop's code (at the code before its last up step): an up says that the
+//             data were faster than the clock before that step, but the step itself (8 LSB, 3 to
+//             6 % at a band's bottom, where the ring's code step is 0.4 to 0.7 %) can carry the
+//             clock past the data where the detector's dead zone is smaller than a step (4 to 5
+//             Gb/s: the model's up flags come from about 3 % slow at a 2 GHz cki), and the upward
+//             sweep from a clock 1 to 3 % fast never met the rate (it topped the band, wrapped
+//             and, in band 2, swept on to twice the data's rate: doc/notes/logic-any-rate.md).
+//             Without an up (a descent on the dn flags alone) the clock is already below.
+//             K_F,dn is 4 LSB (it was 2): until an up sets the detector's SW latch its dn flags
+//             come in about 95 % of words at any clock error (skacq.link.fd_flag_rates on the tt
+//             fit: 0.91 to 0.97 a word from -10 to +10 % at 2 and at 4 GHz), so the loop descends
+//             by K_F,dn a word until the first up; at 2 LSB a descent from band 2's top to 4 or
+//             4.5 Gb/s took 1300 to 1500 words at ff and ss 100 C.
 //   4 SWEEP   fd_en 0 (the detector is cleared), phase loop with its integral swept
 //             upwards by K_S a word (coarse). Once the clock passes the data rate the votes
 //             fight the sweep (lock_detect.catch): the integral backs off by K_B -> FINE. At
@@ -62,8 +76,17 @@
 //   6 CHECK   phase loop, and lock_detect's lock check: an offset of -K_PR and then
 //             +K_PR on the code, each W_CHECK words, must each be answered by T_CHECK
 //             proportional steps summed over it, against the offset.
+//             The check also counts its words whose votes all sit at even or all at odd bit
+//             positions of the word (one_side): with the clock at twice the data's rate each bit
+//             is sampled twice and every transition, so every vote, falls at one parity, while at
+//             the data's rate a PRBS word has votes at both in all but about 2 % of words; 2 T_HARM
+//             such words of the check's 4 W_CHECK fail it (a harmonic lock holds the phase and
+//             would pass the offsets' test: the model saw one at 4 Gb/s from band 1's bottom).
 //             Passed -> LOCK; failed (the loop slips, a catch by chance) -> back-off by K_B
-//             and FINE, N_RETRY times after a hand-over (none as set); the next failure -> CLEAR
+//             and FINE, N_RETRY times after a hand-over (none as set; one retry was tried for the
+//             continuous-rate mode and left the worst start at ss 100 C at 8 Gb/s 280 words later,
+//             a chance catch 33 % below the rate retried by fine sweeps in place of the detector's
+//             up flags: doc/notes/logic-any-rate.md); the next failure -> CLEAR
 //             and the frequency loop again from the band and the integral's code (a warm restart: a
 //             catch by chance far below the data rate, where the votes of a slipping loop can
 //             pull down for many words, is left by the detector's up flags, not by more fine
@@ -71,7 +94,8 @@
 //   7 LOCK    lock 1, phase loop; the check again when the votes turn over T_REV times or
 //             more in a block of W_REV words (and every N_CHECK words if N_CHECK > 0); lock
 //             stays 1 during a check. lock_detect.lost (integral drift beyond M_LOST, votes
-//             pushing one way for N_LOST words, or two failed checks in a row) -> CLEAR
+//             pushing one way for N_LOST words, T_HARM one-sided words in a block of W_REV words:
+//             the data's rate halved under a held lock, or two failed checks in a row) -> CLEAR
 //             (acquisition again, cold, lock 0); lock_detect.dead -> WAIT (lock 0).
 //   8 FAIL    cal_fail 1, lock 0, fd_en 0, code and band held: no band reaches the data rate
 //             (band_select.fail, the sweep topped band 2 N_TOPPED times, or N_RESTART restarts
@@ -83,6 +107,34 @@
 //             FAIL (every restart takes longer than N_DEAD words: the band selection alone waits
 //             N_BAND words a band, and a sweep with no votes crosses a band in about 1000 words),
 //             and with no votes the logic waits here rather than acquiring for ever.
+// Any rate of the continuous-rate mode (4 to 8 Gb/s: cki 2 to 4 GHz, clk_word 250 to 500 MHz; every
+// count below is in words of clk_word, so the same at any rate). The bands, on the five fits of the
+// link model (tt, ss, ff, ff 0 C, ss 100 C): 2 GHz lies in band 0 (and within the detector's dead
+// zone above band 1's bottom at tt, ss and ff), 2.25 to 3.5 GHz in band 1 (3 GHz also at band 2's
+// bottom at tt, ss, ff 0 C), 4 GHz in band 2. A cold start tries band 2's bottom, then band 1's,
+// then takes band 0: N_CLR + N_BAND = 50 words before the frequency loop runs at a rate in band
+// 2, 98 at one in band 1 and 98 in band 0 (each band's window is N_BAND words, ended early by
+// the second up). So trying band 2 first costs a rate in band 0 96 words of the 2000, under 5 %;
+// the order is kept for the 8 Gb/s rows. Then the frequency loop climbs 8 LSB an up (ups come in
+// bursts, every few words far below the rate) or descends 4 LSB a word on dn flags (about 95 % of
+// words until the first up), with N_SAT_DN = 256 words at a band's bottom before a move down and
+// 2 up pushes at a top before a move up; it hands over 0 to 35 % slow (up to 33 % at band 1's
+// bottom at ss 100 C, where the ups thinned out), the coarse sweep climbs about 0.06 % a word (K_S
+// at mid-band; the same in % at half K_S in the steep quarter), and the catch, the fine sweep (to
+// FINE_MAX: 192 words), SETTLE (32) and CHECK (128) add 200 to 400 words; a failed check restarts
+// the frequency loop warm (300 to 700 words). The worst start is therefore the one that needs the
+// most band moves and the longest sweep: at 8 Gb/s a warm start at the bottom or top of band 1
+// (ups to band 1's top or a hand-over deep below the rate, a sweep through band 1 and a wrap to
+// band 2: 1451 / 1529 / 1935 / 1607 / 1957 words at tt / ss / ff / ff 0 C / ss 100 C over the 72
+// starts at -2000 to +2000 ppm), and at 4 to 4.5 Gb/s a warm start at band 2's top (a descent
+// through two bands with a wait of N_SAT_DN at each bottom: 1100 to 1800 words). Over the 67 rate
+// starts (4.0 to 8.0 Gb/s in steps of 0.5, warm from both ends of every band, cold, and at the
+// harmonic and the subharmonic clock) the worst was 1684 / 1274 / 1380 / 1345 / 2105 words, no
+// harmonic lock; at 6 Gb/s, at ff one start and at ss 100 C five lock with the clock right and the
+// model's data path giving 1 or 2 bit errors after lock (its eye at 6 Gb/s: false locks to the
+// judge), and one at ss 100 C (warm at band 2's bottom, the data 3.7 % under it: a single up there
+// kept the clock in band 2 and its sweep topped it) needed 2105 words (doc/notes/logic-any-rate.md:
+// the scratch driver on scratch fits of the block measurements, the logic as written here).
 // Restarts: each wrap (SWEEP or FINE at the top of band 0 or 1), each sweep that tops band 2 or
 // runs SWEEP_MAX LSB without a catch, and each failed check that restarts the frequency loop
 // counts one; the restart after N_RESTART of them goes to FAIL instead. The count clears when
@@ -132,6 +184,12 @@
 // Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,
 // KS and KS_FINE a word).
 // Every output is decoded from registers only (no path from an input to an output).
+// Gain schedule: with the integral's code under CODE_STEEP (64, the lower quarter of a band) the
+// phase loop runs at half of every gain (phase_loop's steep). The ring's code step there is 0.4
+// to 0.7 % (0.2 to 0.3 % at mid-band, 0.1 to 0.2 % at the top; the five fits), so K_P,sweep of
+// 2 LSB was about 1 % at band 1's bottom at ff: with the two words from a vote to the clock the
+// coarse sweep ran a limit cycle of 4 to 5 LSB from word to word, its votes alternated +8 and -8,
+// and it passed the data rate at 4.5 Gb/s without a catch (doc/notes/logic-any-rate.md).
 // The phase loop's gains (K_P, K_P,sweep, K_PR, K_I, K_S, K_S,fine, K_B, with FINE_MAX and
 // M_LOST in LSB) are half of what they were on the two-band ring: with the three-band ring's
 // code step at ff (about 0.2 % a code near 4 GHz) a 4 LSB sweep step and its two words of
@@ -151,11 +209,11 @@
 // on the synthetic three-band table (skacq.link.synthetic_ring_table: about 0.14 % a code near
 // 4 GHz) and are retuned on the ring's measured one.
 // Reset values (rst_n low): state IDLE, code 0, band 2, fd_en 0, lock 0, cal_fail 0, topped 0,
-// retries 0, restarts 0, warm_up 0; every register of the submodules as stated in their headers.
+// retries 0, restarts 0, warm_up 0, up_seen 0; every register of the submodules as stated in their headers.
 module cdr_ctrl #(
     parameter int FB        = 8,     // fractional bits of the code registers
     parameter int KF_UP     = 2048,  // K_F,up: 8 LSB a word with fd_up
-    parameter int KF_DN     = 512,   // K_F,dn: 2 LSB a word with fd_dn
+    parameter int KF_DN     = 1024,  // K_F,dn: 4 LSB a word with fd_dn
     parameter int KP        = 256,   // K_P: proportional step, 1 LSB
     parameter int KP_SWEEP  = 512,   // K_P,sweep: proportional step of the coarse sweep, 2 LSB
     parameter int KPR       = 192,   // K_PR: the lock check's offset, 0.75 LSB
@@ -166,7 +224,7 @@ module cdr_ctrl #(
     parameter int N_CLR     = 2,     // words of fd_en low before each acquisition
     parameter int N_BAND    = 48,    // words waited for an up flag at each band's bottom
     parameter int N_SAT_UP  = 2,     // up pushes at the top of a band before a band move or failure
-    parameter int N_SAT_DN  = 512,   // dn pushes at the bottom of a band before a band move or failure
+    parameter int N_SAT_DN  = 256,   // dn pushes at the bottom of a band before a band move or failure
     parameter int N_FLOCK   = 32,    // flag-free words for frequency lock
     parameter int SWEEP_MAX = 255,   // LSB swept without a catch before acquiring again
     parameter int FINE_MAX  = 12,    // LSB of fine sweep without a catch before the coarse sweep again
@@ -175,7 +233,7 @@ module cdr_ctrl #(
     parameter int N_RESTART = 8,     // restarts of one acquisition allowed; the next one is a failure
     parameter int N_DEAD    = 64,    // words with no vote and no flag that say the data have stopped
     parameter int LK        = 3,     // vote sum (a boxcar) over the last 2^LK words
-    parameter int T_CATCH   = 4,     // votes a word against the sweep, on the 8-word mean, that are a catch
+    parameter int T_CATCH   = 3,     // votes a word against the sweep, on the 8-word mean, that are a catch
     parameter int LKF       = 5,     // the fine sweep's catch: vote sum over the last 2^LKF words ...
     parameter int T_CATCH_F = 3,     // ... and the votes a word against the sweep that are its catch
     parameter int N_SETTLE  = 32,    // words from the catch to the check
@@ -186,7 +244,9 @@ module cdr_ctrl #(
     parameter int T_REV     = 28,    // vote sign reversals in a block that start a check
     parameter int M_LOST    = 12,    // LSB of integral drift from the lock code that is lost lock
     parameter int T_LOST    = 6,     // votes a word, one way ...
-    parameter int N_LOST    = 64     // ... for this many words in a row, that is lost lock
+    parameter int N_LOST    = 64,    // ... for this many words in a row, that is lost lock
+    parameter int T_HARM    = 16,    // one-sided words in a block of W_REV (2 T_HARM in a check): a harmonic
+    parameter int CODE_STEEP = 64    // integral codes under this run the phase loop at half its gains
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -225,12 +285,15 @@ module cdr_ctrl #(
     logic              restart_now;  // a restart is due this word ...
     logic              give_up;      // ... and it is one too many: FAIL
     logic              live;         // the word has a vote bit or a frequency flag
+    logic              one_side;     // the word's votes all sit at even or all at odd bit positions
     logic [1:0]        warm_band;    // init_band and init_code, latched with warm_go
     logic [7:0]        warm_code;
     logic signed [5:0] v;
     logic [4:0]        n_up, n_dn;
     logic              wrap;         // the sweep goes on from the band above, code 0
     logic signed [9:0] swept;        // integral code above sweep_start (LSB)
+    logic              steep;        // the integral's code is under CODE_STEEP: half gains (phase_loop)
+    logic signed [9:0] fine_max;     // FINE_MAX, halved with the gains where steep
 
     // submodule wires
     logic       bs_start, bs_start_warm, bs_preset, bs_selecting, bs_fail, bs_can_rise;
@@ -247,6 +310,8 @@ module cdr_ctrl #(
     logic [7:0] pl_code, pl_i_code;
     logic       ld_flock, ld_catch, ld_catch_f, ld_settled, ld_lost, ld_dead, ld_check_go;
     logic       bs_from_below;
+    logic       up_seen;      // an up flag came in this run of the frequency loop (since its preset)
+    logic [8+FB-1:0] ho_f;    // the hand-over's code: K_F,up under the frequency loop's after an up
     logic       catch_now;    // the catch of the present sweep: coarse (8 words) or fine (32)
     logic       ld_probe_dn, ld_probe_up, ld_check_busy, ld_check_done, ld_check_ok;
 
@@ -270,24 +335,28 @@ module cdr_ctrl #(
     end
 
     assign catch_now     = (st == S_FINE) ? ld_catch_f : ld_catch;
+    assign steep         = pl_i_code < 8'(CODE_STEEP);
+    assign fine_max      = steep ? 10'(FINE_MAX / 2) : 10'(FINE_MAX);
     assign swept         = $signed({2'b00, pl_i_code}) - $signed({2'b00, sweep_start});
     assign wrap          = (st == S_SWEEP || st == S_FINE) && pl_i_top && !catch_now && bs_band != BAND_TOP;
     assign bs_start      = (st == S_CLEAR) && (clr_count == CW'(1)) && !warm_go;
     assign bs_start_warm = (st == S_CLEAR) && (clr_count == CW'(1)) && warm_go;
     assign fl_active     = (st == S_FREQ);
     assign live          = (up != 16'd0) || (dn != 16'd0) || fd_up || fd_dn;
+    assign one_side      = (((up | dn) & 16'h5555) != 16'd0) != (((up | dn) & 16'hAAAA) != 16'd0);
     assign top_move      = (st == S_FREQ) && ld_flock && !bs_preset && fl_code == 8'd255 && bs_can_rise;
     assign handover      = (st == S_FREQ) && (ld_flock || (fl_sat_dn && bs_from_below)) && !bs_preset &&
                            !top_move && !bs_fail;
     // the restarts that count (state machine below): a wrap, a sweep that tops band 2 or runs
     // SWEEP_MAX, a failed check that restarts the frequency loop
     assign restart_now   = ((st == S_SWEEP || st == S_FINE) && !catch_now &&
-                            (wrap || (!((st == S_FINE) && !pl_i_top && swept >= 10'(FINE_MAX)) &&
+                            (wrap || (!((st == S_FINE) && !pl_i_top && swept >= fine_max) &&
                                       (pl_i_top || swept >= 10'(SWEEP_MAX))))) ||
                            ((st == S_CHECK) && ld_check_done && !ld_check_ok && retries == 2'(N_RETRY));
     assign give_up       = restart_now && restarts == RW'(N_RESTART);
     assign pl_preset     = handover || wrap;
-    assign pl_preset_f   = wrap ? '0 : fl_f;
+    assign ho_f          = !up_seen ? fl_f : (fl_f > (8+FB)'(KF_UP)) ? fl_f - (8+FB)'(KF_UP) : '0;
+    assign pl_preset_f   = wrap ? '0 : ho_f;
     assign pl_active     = (st == S_SWEEP) || (st == S_FINE) || (st == S_SETTLE) || (st == S_CHECK) ||
                            (st == S_LOCK);
     assign pl_sweep      = (st == S_SWEEP) && !catch_now;
@@ -313,17 +382,18 @@ module cdr_ctrl #(
         .active(pl_active), .sweep(pl_sweep), .fine(pl_fine), .coarse(st == S_SWEEP), .back(pl_back),
         .hold(ld_check_busy),
         .probe_dn(ld_probe_dn),
-        .probe_up(ld_probe_up), .v(v), .code(pl_code), .i_code(pl_i_code), .i_top(pl_i_top));
+        .probe_up(ld_probe_up), .steep(steep), .v(v), .code(pl_code), .i_code(pl_i_code),
+        .i_top(pl_i_top));
 
     lock_detect #(.N_FLOCK(N_FLOCK), .LK(LK), .T_CATCH(T_CATCH), .LKF(LKF), .T_CATCH_F(T_CATCH_F), .N_DEAD(N_DEAD),
                   .N_SETTLE(N_SETTLE),
                   .W_CHECK(W_CHECK), .T_CHECK(T_CHECK), .N_CHECK(N_CHECK), .W_REV(W_REV),
                   .T_REV(T_REV), .M_LOST(M_LOST),
-                  .T_LOST(T_LOST), .N_LOST(N_LOST)) u_lock (
+                  .T_LOST(T_LOST), .N_LOST(N_LOST), .T_HARM(T_HARM)) u_lock (
         .clk(clk), .rst_n(rst_n), .fd_run((st == S_FREQ) && !bs_preset), .fd_up(fd_up),
         .fd_dn(fd_dn), .ph_run(pl_active), .v(v), .avg_clear(pl_back),
         .dead_run(st != S_IDLE && st != S_FAIL && st != S_WAIT), .live(live), .settle_run(st == S_SETTLE),
-        .check_go(ld_check_go), .lock_run(st == S_LOCK), .i_code(pl_i_code), .flock(ld_flock),
+        .check_go(ld_check_go), .lock_run(st == S_LOCK), .i_code(pl_i_code), .one_side(one_side), .flock(ld_flock),
         .catch(ld_catch), .catch_fine(ld_catch_f), .settled(ld_settled), .lost(ld_lost), .dead(ld_dead),
         .probe_dn(ld_probe_dn), .probe_up(ld_probe_up), .check_busy(ld_check_busy),
         .check_done(ld_check_done), .check_ok(ld_check_ok));
@@ -341,6 +411,7 @@ module cdr_ctrl #(
             topped      <= 2'd0;
             retries     <= 2'd0;
             restarts    <= '0;
+            up_seen     <= 1'b0;
         end else if (!en) begin
             st       <= S_IDLE;
             warm_go  <= 1'b0;
@@ -359,6 +430,8 @@ module cdr_ctrl #(
             st <= S_FAIL;
         end else begin
             if (restart_now) restarts <= restarts + 1'b1;
+            if (bs_preset)                     up_seen <= 1'b0;
+            else if (st == S_FREQ && fd_up)    up_seen <= 1'b1;
             case (st)
                 S_IDLE: begin
                     st        <= S_CLEAR;
@@ -378,7 +451,7 @@ module cdr_ctrl #(
                     if (bs_fail) st <= S_FAIL;
                     else if (handover) begin
                         st          <= S_SWEEP;
-                        sweep_start <= fl_code;
+                        sweep_start <= ho_f[8+FB-1:FB];
                         retries     <= 2'd0;
                     end
                 end
@@ -396,7 +469,7 @@ module cdr_ctrl #(
                         warm_band <= bs_band + 2'd1;
                         warm_code <= 8'd0;
                     end
-                    else if ((st == S_FINE) && !pl_i_top && swept >= 10'(FINE_MAX)) st <= S_SWEEP;
+                    else if ((st == S_FINE) && !pl_i_top && swept >= fine_max) st <= S_SWEEP;
                     else if (pl_i_top || swept >= 10'(SWEEP_MAX)) begin
                         topped    <= (pl_i_top && bs_band == BAND_TOP) ? topped + 2'd1 : 2'd0;
                         st        <= (pl_i_top && bs_band == BAND_TOP && topped == 2'(N_TOPPED - 1)) ?

@@ -18,7 +18,9 @@
 // near a simple ratio to the data: the two-band ring's band 0 bottom at ff was 3.1995 GHz, 2.5004
 // bits a clock period, so the lone bits drift past fd_faster's windows by 1 UI in about 400 words,
 // and the model saw no up in the first 100 words from there at -300 ppm; 512 words let the drift
-// cover more than a UI.
+// cover more than a UI. cdr_ctrl sets 256 (its header): a descent from band 2's top to a rate in
+// band 0 waits at two bottoms, and 512 words at each cost 4 Gb/s the 2000 words; 256 is still
+// more than twice the 100 words seen.
 //
 // Ports (sampled and changed on the rising edge of clk):
 //   preset, preset_code  load f = preset_code (LSB) with zero fraction; clears the push counts

@@ -22,13 +22,15 @@
 //   catch = (a <= -T_CATCH * 2^LK): over the last 2^LK words the votes pulled the clock down by
 //   T_CATCH votes a word or more on the mean (a steady -T_CATCH catches 2^LK words after the
 //   clear, a steady -(T_CATCH + 1) sooner; +T_CATCH never): the loop holds the phase against
-//   the upward sweep. T_CATCH = 4 (cdr_ctrl's, and the default here): with the sums exact, 3
-//   caught by chance on the way up and near the data rate, and the checks that followed failed
-//   (the model's worst start at tt went to 4.02 us); the leak's effective level at a steady pull
-//   had been 4 (doc/notes/logic-vote-sums.md). Far from the data rate the
-//   votes of a slipping loop nearly cancel: on the link model with the clock 3 to 30 % slow they
-//   average 0.5 to 2.4 votes a word down (against the sweep, more at the slow corner hot or with
-//   doubled wires), which is why a catch by chance comes at all. The fine sweep's catch reads the
+//   the upward sweep. T_CATCH = 3 (cdr_ctrl's, and the default here). It was 4 while the link
+//   model put ckq a fixed 63 ps after cki at any clock: with the clock slow the edge samplers
+//   then sat short of the middle between the data samplers and a slipping loop's votes leaned
+//   down, 0.5 to 2.4 votes a word at 8 Gb/s and 4 of about 7.5 at 4 Gb/s, so that 3 caught by
+//   chance on the way up (doc/notes/logic-vote-sums.md). With ckq a quarter period after cki (the
+//   ring's own quadrature), a slipping loop's votes cancel, and a pass of the data rate holds the
+//   phase for only about K_P,sweep / K_S = 8 words, over which the votes average about 3.5 down:
+//   4 missed that pass at 5 to 7 Gb/s (the sweep topped its band), 3 catches it
+//   (doc/notes/logic-any-rate.md). The fine sweep's catch reads the
 //   longer sum the same way: catch_fine = (af <= -T_CATCH_F * 2^LKF). A loop that holds the phase
 //   against the fine sweep
 //   must pull its integral down by K_S,fine a word, K_S,fine / K_I = 8 votes a word for as long
@@ -70,9 +72,18 @@
 // - Lost lock (while lock_run): ref = the integral code at the word lock_run rose; lost = 1 when
 //   the integral code leaves ref +- M_LOST LSB, when |a| stays at or above T_LOST * 2^LK for
 //   N_LOST words in a row (the votes keep pushing one way, the mean of the last 2^LK words at
-//   T_LOST votes a word or more either way: the loop does not keep up), or when
+//   T_LOST votes a word or more either way: the loop does not keep up), when a block of W_REV
+//   words (the reversals' blocks) holds T_HARM words or more with one_side (below), or when
 //   two checks in a row fail in lock (a check started in lock that fails starts another at
 //   once; one that passes clears the strike).
+//
+// - Harmonic (one_side: the word's votes all at even or all at odd bit positions, cdr_ctrl):
+//   with the clock at twice the data's rate each bit is sampled twice and every transition falls
+//   between the same two of a pair of samples, so every word with votes is one-sided; at the
+//   data's rate a word of PRBS with n transitions is one-sided with probability 2^(1-n), about
+//   2 % of words. A lock check with 2 T_HARM one-sided words or more of its 4 W_CHECK fails,
+//   whatever its offsets' answers, and a block of W_REV words of lock with T_HARM or more is
+//   lost lock. T_HARM = 16 of 64 (a quarter; about 1.3 expected at the data's rate).
 //
 // Ports (sampled and changed on the rising edge of clk):
 //   fd_run, fd_up, fd_dn   count flag-free words (fd_run 0 clears the count)
@@ -82,6 +93,7 @@
 //   settle_run             count settling words (0 clears)
 //   check_go               1 for one word: start a lock check (ignored while one runs)
 //   lock_run, i_code       watch the held lock; i_code the phase loop's integral code (LSB)
+//   one_side               the word's votes sit at one parity of bit positions only (harmonic)
 //   flock, catch, catch_fine, settled, lost, dead   as above (levels)
 //   probe_dn, probe_up     the check's offset of this word (-1: probe_dn, +1: probe_up)
 //   check_busy, check_done, check_ok   a check runs / has just ended / passed
@@ -91,13 +103,14 @@
 //   W_CHECK words a phase (a power of two); T_CHECK steps (a sum over one phase); N_CHECK words
 //   (0: no periodic check); N_CHECK words between checks in lock;
 //   W_REV words a block (a power of two); T_REV reversals a block; M_LOST LSB; T_LOST votes a
-//   word; N_LOST words.
-// Reset values (rst_n low, asynchronous): every count 0, a 0, af 0, the vote register 0, ref 0;
+//   word; N_LOST words; T_HARM one-sided words a block (2 T_HARM a check).
+// Reset values (rst_n low, asynchronous): every count 0 (the one-sided counts too), harm 0, a 0,
+// af 0, the vote register 0, ref 0;
 // every output 0.
 module lock_detect #(
     parameter int N_FLOCK  = 32,
     parameter int LK       = 3,
-    parameter int T_CATCH  = 4,
+    parameter int T_CATCH  = 3,
     parameter int LKF      = 5,
     parameter int T_CATCH_F = 3,
     parameter int N_DEAD   = 64,
@@ -109,7 +122,8 @@ module lock_detect #(
     parameter int T_REV    = 28,
     parameter int M_LOST   = 12,
     parameter int T_LOST   = 6,
-    parameter int N_LOST   = 64
+    parameter int N_LOST   = 64,
+    parameter int T_HARM   = 16
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -125,6 +139,7 @@ module lock_detect #(
     input  logic              check_go,
     input  logic              lock_run,
     input  logic [7:0]        i_code,
+    input  logic              one_side,
     output logic              flock,
     output logic              catch,
     output logic              catch_fine,
@@ -177,6 +192,9 @@ module lock_detect #(
     logic                 rev_go;     // the block just ended with T_REV reversals or more
     logic                 strike;     // the last check in lock failed
     logic                 recheck;    // start the second check
+    logic [KW-1:0]        h_chk;      // one-sided words of the running check
+    logic [RL:0]          h_blk;      // one-sided words of the present reversal block
+    logic                 harm;       // the last block held T_HARM one-sided words or more
 
     assign sg      = (v > 0) ? 2'sd1 : (v < 0) ? -2'sd1 : 2'sd0;
     assign flock   = (quiet == FW'(N_FLOCK));
@@ -217,19 +235,27 @@ module lock_detect #(
             rev_go     <= 1'b0;
             strike     <= 1'b0;
             recheck    <= 1'b0;
+            h_chk      <= '0;
+            h_blk      <= '0;
+            harm       <= 1'b0;
         end else begin
             // reversals of the vote sign, in blocks of W_REV words
             rev_go <= 1'b0;
+            harm   <= 1'b0;
             if (!lock_run) begin
-                rw <= '0;
-                r  <= '0;
+                rw    <= '0;
+                r     <= '0;
+                h_blk <= '0;
             end else begin
                 rw <= rw + 1'b1;
                 if (rw == {RL{1'b1}}) begin
                     rev_go <= (r >= (RL + 1)'(T_REV));
+                    harm   <= (h_blk >= (RL + 1)'(T_HARM));
                     r      <= '0;
-                end else if (v != 0 && (v > 0) != last_pos) begin
-                    r <= r + 1'b1;
+                    h_blk  <= '0;
+                end else begin
+                    if (v != 0 && (v > 0) != last_pos) r <= r + 1'b1;
+                    if (one_side) h_blk <= h_blk + 1'b1;
                 end
             end
             if (v != 0) last_pos <= (v > 0);
@@ -263,13 +289,15 @@ module lock_detect #(
                 k          <= '0;
                 s_dn       <= '0;
                 s_up       <= '0;
+                h_chk      <= '0;
             end else if (check_busy) begin
                 if (ph == 2'd0) s_dn <= s_dn + SUW'(sg);
                 if (ph == 2'd2) s_up <= s_up + SUW'(sg);
+                if (one_side && h_chk != {KW{1'b1}}) h_chk <= h_chk + 1'b1;
                 if (k == {KW{1'b1}}) begin
                     check_busy <= 1'b0;
                     check_done <= 1'b1;
-                    check_ok   <= (s_dn >= S_CHECK) && (s_up <= -S_CHECK);
+                    check_ok   <= (s_dn >= S_CHECK) && (s_up <= -S_CHECK) && (h_chk < KW'(2 * T_HARM));
                 end else begin
                     k <= k + 1'b1;
                 end
@@ -298,7 +326,7 @@ module lock_detect #(
                     strike  <= !check_ok;
                     recheck <= !check_ok && !strike;
                 end
-                if (drift > D_LOST || drift < -D_LOST || pushing == LW'(N_LOST) ||
+                if (drift > D_LOST || drift < -D_LOST || pushing == LW'(N_LOST) || harm ||
                     (check_done && !check_ok && strike))
                     lost <= 1'b1;
             end

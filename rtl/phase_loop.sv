@@ -29,6 +29,9 @@
 //   back     subtract KB from i once (the back-off after a coarse catch)
 //   hold     the integral holds (no K_I term): the lock check, whose offset only the
 //            proportional path must answer
+//   steep    every gain halved (K_I, K_S, K_S,fine, K_B, K_P, K_P,sweep, K_PR; each as the
+//            integer half of its parameter): cdr_ctrl's gain schedule, the integral's code in the
+//            lower quarter of a band, where the ring's code step is about twice the mid-band's
 //   v        summed votes of the word (votes a word, two's complement, -16 .. 16)
 //   code     DAC code (LSB) while the phase loop has control
 //   i_code   floor(i), the integral path's code (LSB)
@@ -61,6 +64,7 @@ module phase_loop #(
     input  logic              hold,
     input  logic              probe_dn,
     input  logic              probe_up,
+    input  logic              steep,
     input  logic signed [5:0] v,
     output logic [7:0]        code,
     output logic [7:0]        i_code,
@@ -85,13 +89,14 @@ module phase_loop #(
     // (no saturation), pe (i_sum under 0) and I_MAX + pe (i_sum over I_MAX), which are the same
     // values as saturating i_sum first and adding pe after.
     always_comb begin
-        kv = (active && !hold) ? SW'(KI) * SW'(v) : '0;
-        c  = (sweep ? SW'(KS) : '0) + (fine ? SW'(KS_FINE) : '0) - (back ? SW'(KB) : '0);
-        if (active && v > 0)      pe = coarse ? SW'(KP_SWEEP) : SW'(KP);
-        else if (active && v < 0) pe = coarse ? -SW'(KP_SWEEP) : -SW'(KP);
+        kv = (active && !hold) ? SW'(steep ? KI / 2 : KI) * SW'(v) : '0;
+        c  = (sweep ? SW'(steep ? KS / 2 : KS) : '0) + (fine ? SW'(steep ? KS_FINE / 2 : KS_FINE) : '0) -
+             (back ? SW'(steep ? KB / 2 : KB) : '0);
+        if (active && v > 0)      pe = coarse ? SW'(steep ? KP_SWEEP / 2 : KP_SWEEP) : SW'(steep ? KP / 2 : KP);
+        else if (active && v < 0) pe = coarse ? -SW'(steep ? KP_SWEEP / 2 : KP_SWEEP) : -SW'(steep ? KP / 2 : KP);
         else                      pe = '0;
-        if (active && probe_dn)      pe = pe - SW'(KPR);
-        else if (active && probe_up) pe = pe + SW'(KPR);
+        if (active && probe_dn)      pe = pe - SW'(steep ? KPR / 2 : KPR);
+        else if (active && probe_up) pe = pe + SW'(steep ? KPR / 2 : KPR);
         pe    = pe + $signed({{(SW-FB){1'b0}}, e});
         i_sum = $signed({{(SW-W){1'b0}}, i}) + kv + c;
         y_mid = $signed({{(SW-W){1'b0}}, i}) + kv + c + pe;

@@ -76,8 +76,8 @@ def _bs(dut):
 
 @cocotb.test()
 async def cocotb_band_select_up_within_the_window_keeps_band_2_at_code_0(dut):
-    """Reset shows band 2; a start presets band 2 code 0 and selects; an up in the window keeps
-    band 2 with no further preset."""
+    """Reset shows band 2; a start presets band 2 code 0 and selects; a second up in the window
+    (N_UP_BAND = 2) keeps band 2 with no further preset, the first alone does not."""
     await _start(dut, BS_IN)
     assert int(dut.band.value) == 2 and int(dut.fail.value) == 0 and int(dut.selecting.value) == 0
     await _cycle(dut, start=1)
@@ -87,6 +87,8 @@ async def cocotb_band_select_up_within_the_window_keeps_band_2_at_code_0(dut):
     for _ in range(2):
         await _cycle(dut)
         assert int(dut.selecting.value) == 1
+    await _cycle(dut, fd_up=1)
+    assert _bs(dut)[:3] == (1, 2, 0)
     await _cycle(dut, fd_up=1)
     assert _bs(dut)[:3] == (0, 2, 0)
     for _ in range(12):
@@ -116,13 +118,18 @@ async def cocotb_band_select_walks_down_the_bottoms_and_keeps_band_0_at_code_0(d
 
 @cocotb.test()
 async def cocotb_band_select_an_up_at_band_1s_bottom_keeps_band_1(dut):
-    """No up at band 2's bottom, an up at band 1's: band 1 is kept, band 0 never shown."""
+    """One up at band 2's bottom (too few: it moves on to band 1 at the window's end), two at
+    band 1's: band 1 is kept, band 0 never shown."""
     await _start(dut, BS_IN)
     await _cycle(dut, start=1)
     await _cycle(dut, start=0)
-    for _ in range(4):
-        await _cycle(dut)
+    await _cycle(dut, fd_up=1)
+    for _ in range(3):
+        await _cycle(dut, fd_up=0)
     assert _bs(dut)[:3] == (1, 1, 1)
+    await _cycle(dut, fd_up=1)
+    assert _bs(dut)[:3] == (1, 1, 0)
+    await _cycle(dut, fd_up=0)
     await _cycle(dut, fd_up=1)
     assert _bs(dut)[:3] == (0, 1, 0)
     for _ in range(12):
@@ -361,7 +368,7 @@ def test_freq_loop(tmp_path, test):
 # KI_DEFAULT = 2: 1/128 LSB a vote, not set here)
 
 PL_IN = dict(preset=0, preset_f=0, active=0, sweep=0, fine=0, coarse=0, back=0, hold=0, probe_dn=0,
-             probe_up=0, v=0)
+             probe_up=0, v=0, steep=0)
 PL_PARAMS = {"FB": 8, "KP": 512, "KP_SWEEP": 1024, "KPR": 384, "KS": 32, "KS_FINE": 8, "KB": 1280}
 KI_DEFAULT = 2
 """phase_loop's and cdr_ctrl's default KI (LSB x 2^8 a vote: K_I = 1/128 LSB), on which the known
@@ -466,7 +473,41 @@ async def cocotb_phase_loop_code_is_held_within_0_and_255(dut):
     assert int(dut.code.value) == 255
 
 
+@cocotb.test()
+async def cocotb_phase_loop_steep_halves_every_gain(dut):
+    """steep (the gain schedule of a band's lower codes) halves K_P, K_P,sweep, K_PR, K_I, K_S,
+    K_S,fine and K_B; steep 0 keeps them."""
+    await _start(dut, PL_IN)
+    await _cycle(dut, preset=1, preset_f=100 * 256)
+    await _cycle(dut, preset=0, active=1, steep=1, v=16)    # i + 16 x 1/256; y = i + 1 (KP / 2)
+    assert int(dut.code.value) == 101 and int(dut.i_code.value) == 100
+    await _cycle(dut, steep=1, coarse=1, v=-1)              # KP_SWEEP / 2: 100 + 15/256 - 2
+    assert int(dut.code.value) == 98
+    await _cycle(dut, preset=1, preset_f=100 * 256, coarse=0, v=0)
+    for _ in range(256):                                     # 256 words of 16 votes at 1/256 LSB: +16 LSB
+        await _cycle(dut, preset=0, steep=1, v=16)
+    assert int(dut.i_code.value) == 116
+    await _cycle(dut, preset=1, preset_f=100 * 256, v=0)
+    for _ in range(80):                                      # 80 words of 1/16 LSB: +5 LSB
+        await _cycle(dut, preset=0, active=0, steep=1, sweep=1)
+    assert int(dut.i_code.value) == 105
+    for _ in range(64):                                      # 64 of 1/64: +1 LSB
+        await _cycle(dut, sweep=0, fine=1)
+    assert int(dut.i_code.value) == 106
+    await _cycle(dut, fine=0, back=1)                        # -2.5 LSB once (KB / 2)
+    await _cycle(dut, back=0)
+    assert int(dut.i_code.value) == 103
+    for _ in range(80):                                      # steep 0: 1/8 LSB a word again, +10
+        await _cycle(dut, steep=0, sweep=1)
+    assert int(dut.i_code.value) == 113
+    await _cycle(dut, preset=1, preset_f=100 * 256, sweep=0)
+    await _cycle(dut, preset=0, active=1, steep=1, hold=1, probe_up=1, v=0)   # +0.75 (KPR / 2)
+    await _cycle(dut, probe_up=1)
+    assert int(dut.code.value) == 101 and int(dut.i_code.value) == 100
+
+
 @pytest.mark.parametrize("test", [
+    "cocotb_phase_loop_steep_halves_every_gain",
     "cocotb_phase_loop_integral_moves_ki_a_vote_and_the_step_follows_the_sign",
     "cocotb_phase_loop_coarse_step_probe_and_hold",
     "cocotb_phase_loop_sigma_delta_mean_is_the_fraction",
@@ -478,12 +519,12 @@ def test_phase_loop(tmp_path, test):
 
 # ------------------------------------------------------------------------------------------
 # lock_detect (N_FLOCK = 6, LK = 2, T_CATCH = 3, LKF = 3, T_CATCH_F = 2, N_SETTLE = 5, W_CHECK = 4,
-# T_CHECK = 3, N_CHECK = 0, W_REV = 8, T_REV = 5, M_LOST = 4, T_LOST = 5, N_LOST = 6)
+# T_CHECK = 3, N_CHECK = 0, W_REV = 8, T_REV = 5, M_LOST = 4, T_LOST = 5, N_LOST = 6, T_HARM = 2)
 
 LD_IN = dict(fd_run=0, fd_up=0, fd_dn=0, ph_run=0, v=0, avg_clear=0, dead_run=0, live=0, settle_run=0, check_go=0, lock_run=0,
-             i_code=0)
+             i_code=0, one_side=0)
 LD_PARAMS = {"N_FLOCK": 6, "LK": 2, "T_CATCH": 3, "LKF": 3, "T_CATCH_F": 2, "N_SETTLE": 5, "W_CHECK": 4, "T_CHECK": 3, "N_CHECK": 0,
-             "W_REV": 8, "T_REV": 5, "M_LOST": 4, "T_LOST": 5, "N_LOST": 6}
+             "W_REV": 8, "T_REV": 5, "M_LOST": 4, "T_LOST": 5, "N_LOST": 6, "T_HARM": 2}
 
 
 @cocotb.test()
@@ -584,23 +625,25 @@ async def _steady(dut, v: int, words: int) -> dict:
 
 @cocotb.test()
 async def cocotb_lock_detect_known_answers_at_steady_votes_in_both_signs(dut):
-    """At the design's own parameters (2^LK = 8, T_CATCH 4; 2^LKF = 32, T_CATCH_F 3; T_LOST 6,
-    N_LOST 64): steady -3 votes a word never catches (its 8-word sum stays at -24, over -32) and
-    the fine catch comes at word 32 (-96); -4 catches at word 8 (-32) and the fine catch at word
-    24; -6 at words 6 and 16; +3, +4 and +6 never catch; no level of 3 or 4 either way pushes the
-    watch to lost; steady +6 and -6 both lose the lock at word 73 (the 8-word sum reaches 48
-    after 8 words, then 64 words in a row at or above it, read one word late); +5 and -5, whose
-    sums stay at 40, never do."""
+    """At the design's own parameters (2^LK = 8, T_CATCH 3; 2^LKF = 32, T_CATCH_F 3; T_LOST 6,
+    N_LOST 64): steady -2 votes a word never catches (its 8-word sum stays at -16, over -24) nor
+    catches fine (-64 over -96); -3 catches at word 8 (-24) and the fine catch comes at word 32
+    (-96); -4 at words 6 (-24) and 24; -6 at words 4 and 16; +2, +3, +4 and +6 never catch; no
+    level of 3 or 4 either way pushes the watch to lost; steady +6 and -6 both lose the lock at
+    word 73 (the 8-word sum reaches 48 after 8 words, then 64 words in a row at or above it, read
+    one word late); +5 and -5, whose sums stay at 40, never do."""
     await _start(dut, LD_IN)
-    got = {v: await _steady(dut, v, 200) for v in (3, -3, 4, -4, 6, -6, 5, -5)}
-    assert got[-3] == {"catch": None, "catch_fine": 32, "lost": None}, got
-    assert got[-4] == {"catch": 8, "catch_fine": 24, "lost": None}, got
+    got = {v: await _steady(dut, v, 200) for v in (2, -2, 3, -3, 4, -4, 6, -6, 5, -5)}
+    assert got[-2] == {"catch": None, "catch_fine": None, "lost": None}, got
+    assert got[2] == {"catch": None, "catch_fine": None, "lost": None}, got
+    assert got[-3] == {"catch": 8, "catch_fine": 32, "lost": None}, got
+    assert got[-4] == {"catch": 6, "catch_fine": 24, "lost": None}, got
     assert got[3] == {"catch": None, "catch_fine": None, "lost": None}, got
     assert got[4] == {"catch": None, "catch_fine": None, "lost": None}, got
     assert got[6] == {"catch": None, "catch_fine": None, "lost": 73}, got
-    assert got[-6] == {"catch": 6, "catch_fine": 16, "lost": 73}, got
+    assert got[-6] == {"catch": 4, "catch_fine": 16, "lost": 73}, got
     assert got[5] == {"catch": None, "catch_fine": None, "lost": None}, got
-    assert got[-5]["lost"] is None and got[-5]["catch"] == 7, got
+    assert got[-5]["lost"] is None and got[-5]["catch"] == 5, got
 
 
 def test_lock_detects_defaults_are_the_values_cdr_ctrl_gives_it():
@@ -611,7 +654,7 @@ def test_lock_detects_defaults_are_the_values_cdr_ctrl_gives_it():
         hits = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)", (RTL / module).read_text(), re.M)
         assert len(hits) == 1, (module, name, hits)
         return int(hits[0])
-    for name in ("LK", "T_CATCH", "LKF", "T_CATCH_F", "N_DEAD", "T_LOST", "N_LOST"):
+    for name in ("LK", "T_CATCH", "LKF", "T_CATCH_F", "N_DEAD", "T_LOST", "N_LOST", "T_HARM"):
         assert value("lock_detect.sv", name) == value("cdr_ctrl.sv", name), name
 
 
@@ -737,7 +780,33 @@ async def cocotb_lock_detect_reversals_start_checks_and_two_failures_lose_the_lo
         assert int(dut.check_busy.value) == 0 and int(dut.lost.value) == 0
 
 
+@cocotb.test()
+async def cocotb_lock_detect_one_sided_votes_fail_the_check_and_lose_the_lock(dut):
+    """A harmonic: words whose votes sit at one parity of bit positions only (one_side). A check
+    of 4 W_CHECK = 16 words fails with 2 T_HARM = 4 of them, whatever its answers, and passes with
+    3; in lock, a block of W_REV = 8 words with T_HARM = 2 of them loses the lock at its end, one
+    does not."""
+    await _start(dut, LD_IN)
+
+    async def check(n_one_sided):
+        await _cycle(dut, ph_run=1, check_go=1, v=0, one_side=0)
+        for k in range(16):
+            ph = k // 4
+            await _cycle(dut, check_go=0, v=2 if ph == 0 else -2 if ph == 2 else 0, one_side=int(k < n_one_sided))
+        assert int(dut.check_done.value) == 1
+        return int(dut.check_ok.value)
+    assert [await check(n) for n in (0, 3, 4, 16)] == [1, 1, 0, 0]
+    await _cycle(dut, ph_run=0, one_side=0)
+    await _cycle(dut, lock_run=1, ph_run=1, i_code=100, v=0)
+    lost = []
+    for k in range(24):                                # block 1: one; block 2: two
+        await _cycle(dut, v=1 if k % 4 < 2 else -1, one_side=int(k in (3, 9, 13)))
+        lost.append(int(dut.lost.value))
+    assert 1 not in lost[:10] and lost[-1] == 1, lost
+
+
 @pytest.mark.parametrize("test", [
+    "cocotb_lock_detect_one_sided_votes_fail_the_check_and_lose_the_lock",
     "cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag_restarts",
     "cocotb_lock_detect_catch_when_the_vote_sum_reaches_minus_t_catch",
     "cocotb_lock_detect_fine_catch_reads_its_own_longer_sum",

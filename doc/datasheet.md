@@ -542,32 +542,35 @@ States (the state output), as rtl/cdr_ctrl.sv's header gives them:
  reset / en low ─► IDLE (0) ─en─► CLEAR (1; fd_en 0 for N_CLR = 2 words, at band 2 code 0 or a warm start's band and code)
                                       │
                                       ▼
- BAND (2; fd_en 1): band 2 code 0, N_BAND = 48 words ── up? keep band 2 : band 1 code 0, 48 words ── up? keep band 1 : band 0 code 0
+ BAND (2; fd_en 1): band 2 code 0, N_BAND = 48 words ── two ups? keep band 2 : band 1 code 0, 48 words ── two ups? keep band 1 : band 0 code 0
                                       │ (a warm start skips BAND)
                                       ▼
  FREQ (3): +K_F,up a word with fd_up, -K_F,dn with fd_dn alone. A code saturated with the flags still pushing
-           (N_SAT_UP = 2 up pushes at a top, N_SAT_DN = 512 dn pushes at a bottom) moves to the next band that way,
+           (N_SAT_UP = 2 up pushes at a top, N_SAT_DN = 256 dn pushes at a bottom) moves to the next band that way,
            one way only, or ─► FAIL; a quiet code 255 of band 0 or 1 (no move down made) moves up to the next band's code 0
-                                      │ N_FLOCK = 32 words with no flag (the paper's frequency lock): the hand-over
+                                      │ N_FLOCK = 32 words with no flag (the paper's frequency lock): the hand-over,
+                                      │ K_F,up under the frequency loop's code if an up came in this run (the code before its last up step)
                                       ▼
  SWEEP (4; fd_en 0): integral swept up K_S a word, proportional step K_P,sweep; at the top of band 0 or 1 ─► CLEAR and
            FREQ again from the next band's code 0 (warm, from below: its dn pushes at code 0 hand over there, no move
            back down); at band 2's top, or SWEEP_MAX = 255 LSB with no catch ─► CLEAR (cold);
            N_TOPPED = 3 such acquisitions in a row ─► FAIL
-                                      │ catch (the sum of the last 8 words' votes is -8 T_CATCH or less, T_CATCH = 4 votes a word): back off K_B
+                                      │ catch (the sum of the last 8 words' votes is -8 T_CATCH or less, T_CATCH = 3 votes a word): back off K_B
                                       ▼
  FINE (9): sweep K_S,fine a word ── FINE_MAX = 12 LSB with no catch ─► SWEEP
                                       │ fine catch (the sum of the last 32 words' votes is -32 T_CATCH_F or less, T_CATCH_F = 3)
                                       ▼
  SETTLE (5): N_SETTLE = 32 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
-           passed when each is answered by T_CHECK = 12 proportional steps against it. Failed ─► CLEAR, a warm
-           restart of the frequency loop from the band and the integral's code (N_RETRY = 0: no fine sweep
+           passed when each is answered by T_CHECK = 12 proportional steps against it and fewer than 2 T_HARM = 32
+           of its 128 words have their votes at one parity of bit positions only (a harmonic). Failed ─► CLEAR, a
+           warm restart of the frequency loop from the band and the integral's code (N_RETRY = 0: no fine sweep
            again first)
                                       │ passed
                                       ▼
  LOCK (7): lock 1; a check again when the votes' sign turns over T_REV = 28 times in W_REV = 64 words.
            Lost (the integral M_LOST = 12 LSB from the lock code, the votes' 8-word mean T_LOST = 6 a word either way
-           for N_LOST = 64 words, or two failed checks in a row) ─► CLEAR (cold, lock 0)
+           for N_LOST = 64 words, T_HARM = 16 one-sided words in a block of 64, or two failed checks in a row)
+           ─► CLEAR (cold, lock 0)
 
  any state from CLEAR to LOCK: N_DEAD = 64 words with no vote bit and no flag (the data have stopped) ─► WAIT (10):
            lock 0, fd_en 0, band 2 code 0, the restart count cleared; the first word with a vote ─► CLEAR (cold)
@@ -580,11 +583,12 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
 
 | loop | equation | gains |
 |---|---|---|
-| frequency | f[n+1] = sat(f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])) | K_F,up = 8 LSB (KF_UP 2048), K_F,dn = 2 LSB (KF_DN 512) |
+| frequency | f[n+1] = sat(f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])) | K_F,up = 8 LSB (KF_UP 2048), K_F,dn = 4 LSB (KF_DN 1024) |
 | phase, votes | v[n] = sum(up[n]) - sum(dn[n]) (-16 to 16 a word) | |
 | phase, integral | i[n+1] = sat(i[n] + K_I v[n] + K_S s[n] + K_S,fine s_fine[n] - K_B b[n]) (s in SWEEP, s_fine in FINE, b once on a catch or a failed check; the K_I term held in CHECK) | K_I = 1/128 LSB a vote (KI 2); K_S = 1/4 LSB a word (KS 64); K_S,fine = 1/16 LSB a word (KS_FINE 16); K_B = 4 LSB (KB 1024) |
 | phase, output | y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n] (probe -1, 0, +1 in CHECK) | K_P = 1 LSB (KP 256), K_P,sweep = 2 LSB in SWEEP (KP_SWEEP 512); K_PR = 0.75 LSB (KPR 192) |
 | code | code[n+1] = sat(floor(y[n+1] + e[n])), e[n+1] = frac(y[n+1] + e[n]): a first-order sigma-delta on clk_word that dithers the LSB | 8 fractional bits (FB) |
+| gain schedule | with the integral's code under CODE_STEEP every phase-loop gain above is halved (the ring's code step in a band's lower quarter is about twice the mid-band's) | CODE_STEEP = 64 |
 | limits | the fine sweep gives up after FINE_MAX, the lock is lost at an integral drift of M_LOST, the coarse sweep gives up after SWEEP_MAX | FINE_MAX = 12 LSB, M_LOST = 12 LSB, SWEEP_MAX = 255 LSB |
 
 - The data stop: lock_detect counts words with no vote bit (no up and no dn in the word) and no
@@ -606,7 +610,10 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
   test was skewed the same way. With the sums exact, T_CATCH 3 caught by chance and the worst
   start at tt came to 4.02 us; T_CATCH 4 (the leak's effective level) gave 2.158 / 3.183 / 2.784 /
   1.988 / 3.803 us at tt / ss / ff / ff 0 C / ss 100 C (scratch fits of the blocks with the lock runs,
-  four attempts in doc/notes/logic-vote-sums.md; the model bench's own figures below).
+  four attempts in doc/notes/logic-vote-sums.md). Those chance catches came from the model's
+  quadrature, a fixed 63 ps from cki to ckq at any clock, which leaned a slipping loop's votes
+  down; with ckq a quarter period after cki (the ring's own) T_CATCH is 3 again, for the
+  continuous-rate mode (doc/notes/logic-any-rate.md).
 - Every retry ends: each restart of an acquisition (a wrap, a sweep that tops band 2 or runs
   SWEEP_MAX, a failed check's restart) counts, and the one after N_RESTART = 8 is FAIL. The most
   that a start of the model took before its lock was 2 (doc/notes/logic-restarts.md).
