@@ -120,21 +120,23 @@
 // words until the first up), with N_SAT_DN = 256 words at a band's bottom before a move down and
 // 2 up pushes at a top before a move up; it hands over 0 to 35 % slow (up to 33 % at band 1's
 // bottom at ss 100 C, where the ups thinned out), the coarse sweep climbs about 0.06 % a word (K_S
-// at mid-band; the same in % at half K_S in the steep quarter), and the catch, the fine sweep (to
+// at mid-band; the same in % at half K_S in the steep eighth), and the catch, the fine sweep (to
 // FINE_MAX: 192 words), SETTLE (32) and CHECK (128) add 200 to 400 words; a failed check restarts
 // the frequency loop warm (300 to 700 words). The worst start is therefore the one that needs the
-// most band moves and the longest sweep: at 8 Gb/s a warm start at the bottom or top of band 1
-// (ups to band 1's top or a hand-over deep below the rate, a sweep through band 1 and a wrap to
-// band 2: 1451 / 1529 / 1935 / 1607 / 1957 words at tt / ss / ff / ff 0 C / ss 100 C over the 72
-// starts at -2000 to +2000 ppm), and at 4 to 4.5 Gb/s a warm start at band 2's top (a descent
+// most band moves and the longest sweep: at 8 Gb/s a warm start below band 2 or at its bottom
+// (ups through band 0 or 1, a hand-over deep below the rate, a sweep and a wrap to band 2, or a
+// failed check's restart: 1718 / 1529 / 1605 / 1607 / 1869 words at tt / ss / ff / ff 0 C / ss
+// 100 C over the 72 starts at -2000 to +2000 ppm, from band 2's code 0, band 0's code 0 and band
+// 1's code 255 at ff, ff 0 C and ss 100 C), and at 4 to 4.5 Gb/s a warm start at band 2's top (a descent
 // through two bands with a wait of N_SAT_DN at each bottom: 1100 to 1800 words). Over the 67 rate
 // starts (4.0 to 8.0 Gb/s in steps of 0.5, warm from both ends of every band, cold, and at the
-// harmonic and the subharmonic clock) the worst was 1684 / 1274 / 1380 / 1345 / 2105 words, no
-// harmonic lock; at 6 Gb/s, at ff one start and at ss 100 C five lock with the clock right and the
-// model's data path giving 1 or 2 bit errors after lock (its eye at 6 Gb/s: false locks to the
-// judge), and one at ss 100 C (warm at band 2's bottom, the data 3.7 % under it: a single up there
-// kept the clock in band 2 and its sweep topped it) needed 2105 words (doc/notes/logic-any-rate.md:
-// the scratch driver on scratch fits of the block measurements, the logic as written here).
+// harmonic and the subharmonic clock) the worst was 1684 / 1274 / 1380 / 1652 / 1888 words, no
+// harmonic lock, every start locked; at 6 Gb/s one start at ff and three at ss 100 C lock with the
+// clock right and the model's data path giving 1 or 2 bit errors after lock (its eye at 6 Gb/s:
+// false locks to the judge); the slowest at ss 100 C (warm at band 2's bottom at 6 Gb/s, the data
+// 3.7 % under it: a single up there kept the clock in band 2 and its sweep topped it) needed 1888
+// words (doc/notes/logic-any-rate.md: the scratch driver on scratch fits of the block
+// measurements, the logic as written here).
 // Restarts: each wrap (SWEEP or FINE at the top of band 0 or 1), each sweep that tops band 2 or
 // runs SWEEP_MAX LSB without a catch, and each failed check that restarts the frequency loop
 // counts one; the restart after N_RESTART of them goes to FAIL instead. The count clears when
@@ -184,12 +186,16 @@
 // Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,
 // KS and KS_FINE a word).
 // Every output is decoded from registers only (no path from an input to an output).
-// Gain schedule: with the integral's code under CODE_STEEP (64, the lower quarter of a band) the
-// phase loop runs at half of every gain (phase_loop's steep). The ring's code step there is 0.4
-// to 0.7 % (0.2 to 0.3 % at mid-band, 0.1 to 0.2 % at the top; the five fits), so K_P,sweep of
-// 2 LSB was about 1 % at band 1's bottom at ff: with the two words from a vote to the clock the
-// coarse sweep ran a limit cycle of 4 to 5 LSB from word to word, its votes alternated +8 and -8,
-// and it passed the data rate at 4.5 Gb/s without a catch (doc/notes/logic-any-rate.md).
+// Gain schedule: with the integral's code under CODE_STEEP (32, the lowest eighth of a band) the
+// phase loop runs at half of every gain and FINE_MAX is halved (phase_loop's steep). The ring's
+// code step there is 0.4 to 0.7 % (0.2 to 0.3 % at mid-band, 0.1 to 0.2 % at the top; the five
+// fits), so K_P,sweep of 2 LSB was about 1 % at band 1's bottom at ff: with the two words from a
+// vote to the clock the coarse sweep ran a limit cycle of 4 to 5 LSB from word to word, its votes
+// alternated +8 and -8, and it passed the data rate at 4.5 Gb/s without a catch. 64 was tried
+// first: it held the same on the five fits but failed the logic bench's cycle_between_bands case,
+// whose synthetic band 2 has an even code step (a check failed with the clock at the rate at code
+// 52, at half gains: 3 of 8 seeds of that case over 4 us, against 1 of 8 at 32 and at the logic of
+// 1f815e7; doc/notes/logic-any-rate.md).
 // The phase loop's gains (K_P, K_P,sweep, K_PR, K_I, K_S, K_S,fine, K_B, with FINE_MAX and
 // M_LOST in LSB) are half of what they were on the two-band ring: with the three-band ring's
 // code step at ff (about 0.2 % a code near 4 GHz) a 4 LSB sweep step and its two words of
@@ -246,7 +252,7 @@ module cdr_ctrl #(
     parameter int T_LOST    = 6,     // votes a word, one way ...
     parameter int N_LOST    = 64,    // ... for this many words in a row, that is lost lock
     parameter int T_HARM    = 16,    // one-sided words in a block of W_REV (2 T_HARM in a check): a harmonic
-    parameter int CODE_STEEP = 64    // integral codes under this run the phase loop at half its gains
+    parameter int CODE_STEEP = 32    // integral codes under this run the phase loop at half its gains
 ) (
     input  logic        clk,
     input  logic        rst_n,

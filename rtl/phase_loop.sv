@@ -31,7 +31,7 @@
 //            proportional path must answer
 //   steep    every gain halved (K_I, K_S, K_S,fine, K_B, K_P, K_P,sweep, K_PR; each as the
 //            integer half of its parameter): cdr_ctrl's gain schedule, the integral's code in the
-//            lower quarter of a band, where the ring's code step is about twice the mid-band's
+//            lowest eighth of a band, where the ring's code step is about twice the mid-band's
 //   v        summed votes of the word (votes a word, two's complement, -16 .. 16)
 //   code     DAC code (LSB) while the phase loop has control
 //   i_code   floor(i), the integral path's code (LSB)

@@ -21,7 +21,7 @@ Icarus) for training and long runs.
 ```
 
 How the slice trains: the band selector tries the bottom of each band, from the top band (band 2
-code 0) down, for an up flag of the frequency detector, and keeps the first band that gives one;
+code 0) down, for two up flags of the frequency detector, and keeps the first band that gives them;
 the frequency loop steps the code on the flags until 32 words pass with none (the paper's
 frequency lock); the detector's window is set narrower than the channel's lone bits at
 lock, so it hands over with the clock 3 to 16 % slow, and the phase loop's integral then

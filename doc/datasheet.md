@@ -588,7 +588,7 @@ Loop equations (gains as the parameters of rtl/cdr_ctrl.sv, in LSB x 2^8 there):
 | phase, integral | i[n+1] = sat(i[n] + K_I v[n] + K_S s[n] + K_S,fine s_fine[n] - K_B b[n]) (s in SWEEP, s_fine in FINE, b once on a catch or a failed check; the K_I term held in CHECK) | K_I = 1/128 LSB a vote (KI 2); K_S = 1/4 LSB a word (KS 64); K_S,fine = 1/16 LSB a word (KS_FINE 16); K_B = 4 LSB (KB 1024) |
 | phase, output | y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n] (probe -1, 0, +1 in CHECK) | K_P = 1 LSB (KP 256), K_P,sweep = 2 LSB in SWEEP (KP_SWEEP 512); K_PR = 0.75 LSB (KPR 192) |
 | code | code[n+1] = sat(floor(y[n+1] + e[n])), e[n+1] = frac(y[n+1] + e[n]): a first-order sigma-delta on clk_word that dithers the LSB | 8 fractional bits (FB) |
-| gain schedule | with the integral's code under CODE_STEEP every phase-loop gain above is halved (the ring's code step in a band's lower quarter is about twice the mid-band's) | CODE_STEEP = 64 |
+| gain schedule | with the integral's code under CODE_STEEP every phase-loop gain above and FINE_MAX are halved (the ring's code step in a band's lowest eighth is about twice the mid-band's) | CODE_STEEP = 32 |
 | limits | the fine sweep gives up after FINE_MAX, the lock is lost at an integral drift of M_LOST, the coarse sweep gives up after SWEEP_MAX | FINE_MAX = 12 LSB, M_LOST = 12 LSB, SWEEP_MAX = 255 LSB |
 
 - The data stop: lock_detect counts words with no vote bit (no up and no dn in the word) and no
