@@ -130,7 +130,7 @@
 // 1's code 255 at ff, ff 0 C and ss 100 C), and at 4 to 4.5 Gb/s a warm start at band 2's top (a descent
 // through two bands with a wait of N_SAT_DN at each bottom: 1100 to 1800 words). Over the 67 rate
 // starts (4.0 to 8.0 Gb/s in steps of 0.5, warm from both ends of every band, cold, and at the
-// harmonic and the subharmonic clock) the worst was 1684 / 1274 / 1380 / 1652 / 1888 words, no
+// harmonic and the subharmonic clock) the worst was 1684 / 1274 / 1525 / 1652 / 1888 words, no
 // harmonic lock, every start locked; at 6 Gb/s one start at ff and three at ss 100 C lock with the
 // clock right and the model's data path giving 1 or 2 bit errors after lock (its eye at 6 Gb/s:
 // false locks to the judge); the slowest at ss 100 C (warm at band 2's bottom at 6 Gb/s, the data
