@@ -72,7 +72,13 @@
 //             (the coarse catch came by chance below the data rate) -> SWEEP, on from there.
 //             K_B is 4 LSB: the coarse catch comes some words after the sweep has passed the
 //             data rate, and from 2 LSB below it the fine sweep could start above the rate.
-//   5 SETTLE  phase loop alone for N_SETTLE words -> CHECK.
+//   5 SETTLE  phase loop alone for N_SETTLE words -> CHECK. N_SETTLE = 64 (it was 32): on the tt
+//             fit of this design's block measurements (ckq's delay restated at 4 GHz, 61.4 ps
+//             in place of 62.9) the logic bench's dead_input case failed its checks four times
+//             in a row with the clock at the rate after the data returned: the -K_PR phase was
+//             answered by 9 to 12 steps (T_CHECK 12) and the +K_PR phase by 28 to 32, the
+//             integral still about 0.4 LSB above the rate after 32 words; with 64 the case
+//             locks 1.25 us after the data's return (doc/notes/logic-any-rate.md).
 //   6 CHECK   phase loop, and lock_detect's lock check: an offset of -K_PR and then
 //             +K_PR on the code, each W_CHECK words, must each be answered by T_CHECK
 //             proportional steps summed over it, against the offset.
@@ -121,7 +127,7 @@
 // 2 up pushes at a top before a move up; it hands over 0 to 35 % slow (up to 33 % at band 1's
 // bottom at ss 100 C, where the ups thinned out), the coarse sweep climbs about 0.06 % a word (K_S
 // at mid-band; the same in % at half K_S in the steep eighth), and the catch, the fine sweep (to
-// FINE_MAX: 192 words), SETTLE (32) and CHECK (128) add 200 to 400 words; a failed check restarts
+// FINE_MAX: 192 words), SETTLE (64) and CHECK (128) add 250 to 450 words; a failed check restarts
 // the frequency loop warm (300 to 700 words). The worst start is therefore the one that needs the
 // most band moves and the longest sweep: at 8 Gb/s a warm start below band 2 or at its bottom
 // (ups through band 0 or 1, a hand-over deep below the rate, a sweep and a wrap to band 2, or a
@@ -242,7 +248,7 @@ module cdr_ctrl #(
     parameter int T_CATCH   = 3,     // votes a word against the sweep, on the 8-word mean, that are a catch
     parameter int LKF       = 5,     // the fine sweep's catch: vote sum over the last 2^LKF words ...
     parameter int T_CATCH_F = 3,     // ... and the votes a word against the sweep that are its catch
-    parameter int N_SETTLE  = 32,    // words from the catch to the check
+    parameter int N_SETTLE  = 64,    // words from the catch to the check
     parameter int W_CHECK   = 32,    // words of each phase of the lock check (a power of two)
     parameter int T_CHECK   = 12,    // proportional steps summed over a check's phase that answer it
     parameter int N_CHECK   = 0,     // words of lock between periodic checks (0: none)

@@ -560,7 +560,7 @@ States (the state output), as rtl/cdr_ctrl.sv's header gives them:
  FINE (9): sweep K_S,fine a word ── FINE_MAX = 12 LSB with no catch ─► SWEEP
                                       │ fine catch (the sum of the last 32 words' votes is -32 T_CATCH_F or less, T_CATCH_F = 3)
                                       ▼
- SETTLE (5): N_SETTLE = 32 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
+ SETTLE (5): N_SETTLE = 64 words ─► CHECK (6): offsets -K_PR, then +K_PR, W_CHECK = 32 words each, integral held;
            passed when each is answered by T_CHECK = 12 proportional steps against it and fewer than 2 T_HARM = 32
            of its 128 words have their votes at one parity of bit positions only (a harmonic). Failed ─► CLEAR, a
            warm restart of the frequency loop from the band and the integral's code (N_RETRY = 0: no fine sweep
