@@ -131,16 +131,17 @@
 // the frequency loop warm (300 to 700 words). The worst start is therefore the one that needs the
 // most band moves and the longest sweep: at 8 Gb/s a warm start below band 2 or at its bottom
 // (ups through band 0 or 1, a hand-over deep below the rate, a sweep and a wrap to band 2, or a
-// failed check's restart: 1718 / 1529 / 1605 / 1607 / 1869 words at tt / ss / ff / ff 0 C / ss
-// 100 C over the 72 starts at -2000 to +2000 ppm, from band 2's code 0, band 0's code 0 and band
-// 1's code 255 at ff, ff 0 C and ss 100 C), and at 4 to 4.5 Gb/s a warm start at band 2's top (a descent
+// failed check's restart: 1001 / 1109 / 1855 / 734 / 1791 words at tt / ss / ff / ff 0 C / ss
+// 100 C over the 72 starts at -2000 to +2000 ppm, from band 0's code 0 at tt and ff, band 1's
+// code 255 at ss and code 0 at ss 100 C, band 2's code 0 at ff 0 C), and at 4 to 4.5 Gb/s a warm
+// start at band 2's top (a descent
 // through two bands with a wait of N_SAT_DN at each bottom: 1100 to 1800 words). Over the 67 rate
 // starts (4.0 to 8.0 Gb/s in steps of 0.5, warm from both ends of every band, cold, and at the
-// harmonic and the subharmonic clock) the worst was 1684 / 1274 / 1525 / 1652 / 1888 words, no
-// harmonic lock, every start locked; at 6 Gb/s one start at ff and three at ss 100 C lock with the
-// clock right and the model's data path giving 1 or 2 bit errors after lock (its eye at 6 Gb/s:
+// harmonic and the subharmonic clock) the worst was 1353 / 1233 / 1413 / 942 / 1920 words, no
+// harmonic lock, every start locked; at 6 Gb/s one start at ff 0 C and three at ss 100 C lock with
+// the clock right and the model's data path giving 1 or 2 bit errors after lock (its eye at 6 Gb/s:
 // false locks to the judge); the slowest at ss 100 C (warm at band 2's bottom at 6 Gb/s, the data
-// 3.7 % under it: a single up there kept the clock in band 2 and its sweep topped it) needed 1888
+// 3.7 % under it: a single up there kept the clock in band 2 and its sweep topped it) needed 1920
 // words (doc/notes/logic-any-rate.md: the scratch driver on scratch fits of the block
 // measurements, the logic as written here).
 // Restarts: each wrap (SWEEP or FINE at the top of band 0 or 1), each sweep that tops band 2 or
