@@ -103,7 +103,9 @@
 //   W_CHECK words a phase (a power of two); T_CHECK steps (a sum over one phase); N_CHECK words
 //   (0: no periodic check); N_CHECK words between checks in lock;
 //   W_REV words a block (a power of two); T_REV reversals a block; M_LOST LSB; T_LOST votes a
-//   word; N_LOST words; T_HARM one-sided words a block (2 T_HARM a check).
+//   word; N_LOST words; T_HARM one-sided words a block (2 T_HARM a check; 2 T_HARM must be under
+//   4 W_CHECK and T_HARM under W_REV, the widths of their counts: T_HARM = 64 with W_CHECK = 32
+//   wraps 2 T_HARM to 0 and fails every check).
 // Reset values (rst_n low, asynchronous): every count 0 (the one-sided counts too), harm 0, a 0,
 // af 0, the vote register 0, ref 0;
 // every output 0.

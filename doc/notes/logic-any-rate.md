@@ -115,6 +115,12 @@ Left, not mended (figures of the taken design above):
 - A coarse sweep that passes the rate without a catch, then wraps and sweeps band 2 to twice the
   rate, was seen once in about 1100 sweeps before the gain schedule; the harmonic guard refuses the
   lock there, but the start then takes over 2000 words.
+- What the harmonic guard was seen to do: with the logic of d1eb4b1 less the hand-over's back-off
+  (so that the 4 Gb/s warm start at band 1's code 0 takes the path of attempt 1 again), at tt
+  the sweep reached twice the rate and both checks there failed (no lock in 4000 words), where
+  attempt 1 had locked at word 2752 at +100 %; in the taken design no start reached a harmonic,
+  and with the guard made inert (T_HARM 63) the bench's harmonic and rate-step cases on the tt
+  fit still passed, the step from 8 to 4 Gb/s losing lock 189 words after the step in place of 61.
 - Not measured: how often the harmonic guard fails a check at the data's rate (its expected share
   of one-sided words there is about 2 %, against the 25 % that fail a check).
 
