@@ -154,8 +154,9 @@ def cr_lock_plot(per_corner: dict, path: Path, caption: str, words_limit: int = 
         for ax, y in ((ax_w, w), (ax_u, u)):
             ax.plot(r[every], y[every], "o", ms=4, color=col)
             ax.plot(r[~every & ~miss], y[~every & ~miss], "o", ms=4, mfc="none", color=col)
-            ax.plot(r[miss], np.zeros(miss.sum()), "x", color=col, transform=ax.get_xaxis_transform(),
-                    clip_on=False)
+            if miss.any():           # an empty line on the axis transform upsets tight_layout
+                ax.plot(r[miss], np.zeros(miss.sum()), "x", color=col, transform=ax.get_xaxis_transform(),
+                        clip_on=False)
     ax_w.axhline(words_limit, color="k", lw=0.5, ls=":")
     ax_w.set_ylabel("worst lock (words)")
     ax_u.set_ylabel("worst lock (us)")

@@ -1091,13 +1091,58 @@ that rate's half (skacq.acquire.handovers) and its counts (`# cr R Gb/s: ...`), 
 `make cr-plot` draws doc/plots/cr_lock.png, the worst lock in words and us against the rate at tt,
 ss and ff (a filled marker where every start at that rate locked, an open one where some did not, an
 x where none did), from those lines of the model bench's output at each corner (skacq.plot_model; by
-default the model benches' logs of the last signoff run, or CR_LOGS="tt=LOG ss=LOG ff=LOG"). The tables and the plot of lock time against rate at the three corners
-are to be made from the bench's output on the logic that trains at every rate; none is given yet.
+default the model benches' logs of the last signoff run, or CR_LOGS="tt=LOG ss=LOG ff=LOG").
 These figures are from the model: a lock time is the model's, with the noise and the clock jitter
 that it states.
 
+Lock time against rate, on the logic that trains at every rate (`signoff sim signoff/skacq.toml
+model --corner C --at temp=T -j 1`, SKACQ_SPICE_JOBS=2, at tt 25 C, ss 0 C and ff 100 C on 8afca37;
+model, fitted by each run's own block measurements on transistors, each rate on its own pulse;
+every start locked, none falsely, at every rate and corner). Each cell: the worst start's word
+clocks to lock / its lock time in us; the slowest and the fastest first hand-over of the rate's
+starts against the rate's half (%):
+
+| rate, Gb/s | tt | ss | ff | hand-over tt | hand-over ss | hand-over ff |
+|---|---|---|---|---|---|---|
+| 4.0 | 1182 / 4.303 | 1250 / 4.468 | 1299 / 4.533 | -7.38 to -2.55 | -8.59 to -3.19 | -7.43 to -2.22 |
+| 4.5 | 1520 / 5.080 | 962 / 3.220 | 1003 / 3.123 | -10.20 to -4.00 | -8.79 to -5.20 | -8.02 to -4.35 |
+| 5.0 | 836 / 2.452 | 853 / 2.568 | 830 / 2.340 | -9.86 to -4.57 | -9.50 to -5.53 | -7.96 to -2.45 |
+| 5.5 | 837 / 2.359 | 922 / 2.635 | 794 / 2.205 | -10.88 to -6.32 | -10.94 to -6.62 | -10.99 to -2.50 |
+| 6.0 | 839 / 2.237 | 821 / 2.212 | 901 / 2.306 | -19.13 to -5.16 | -10.81 to -8.25 | -10.62 to -4.98 |
+| 6.5 | 721 / 1.916 | 852 / 2.241 | 887 / 2.167 | -12.54 to -6.82 | -20.31 to -9.22 | -10.40 to -5.05 |
+| 7.0 | 761 / 1.948 | 863 / 2.092 | 882 / 2.244 | -13.47 to -8.39 | -15.71 to -8.79 | -10.46 to -6.80 |
+| 7.5 | 1394 / 3.430 | 1065 / 2.449 | 866 / 1.989 | -34.21 to -8.90 | -13.82 to -10.20 | -13.41 to -5.37 |
+| 8.0 | 1003 / 2.287 | 1091 / 2.449 | 998 / 2.168 | -15.52 to -8.80 | -17.96 to -10.80 | -17.04 to -6.70 |
+
+The worst start in words: at tt cr_4.50g_warm_b2_c255 (1520 words, 5.080 us), at ss
+cr_4.00g_warm_b2_c255 (1250, 4.468 us), at ff cr_4.00g_warm_b2_c255 (1299, 4.533 us), against the
+specification's 2000 words (cr_lock_words, met at each corner); the stretch row of 4 us at every
+rate (cr_lock_time_stretch) is missed at 4.0 and 4.5 Gb/s, where a word lasts 3.6 to 4 ns (a clock
+slow by the hand-over's error runs the word clock slower still). The plot (make cr-plot from the
+same three logs):
+
+![lock time against rate](plots/cr_lock.png)
+
+Jitter tolerance at 5 MHz at 8 and 4 Gb/s, the same runs (model; an estimate at an error rate of
+1e-12 with the random jitter of 0.01 UI rms of the data's rate, that is 1.25 ps at 8 Gb/s and
+2.5 ps at 4 Gb/s, the corner's input-referred noise, and the proportional step K_P at the lock
+code, which the bench prints):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| jtol_5mhz_uipp, 8 Gb/s | 1.5 | 1.5 | 1.5 |
+| cr_jtol_5mhz_4g_uipp, 4 Gb/s | 0.7 | 0.7 | 0.7 |
+| noise, mV rms | 1.320 | 1.145 | 1.627 |
+| K_P step at 8 / 4 Gb/s, ppm | 2338 / 2417 | 2034 / 2413 | 2676 / 2464 |
+
+At 4 Gb/s the loop runs on a word clock of half the frequency, so the same 5 MHz of jitter is
+twice the share of the loop's bandwidth, and its tolerance falls to 0.7 UIpp (the specification's
+0.3). The point at ss 100 C and ff 0 C of the same design (signoff sim model at those points on
+the sources of 8afca37 but a comment of lock_detect's header: the logic of 1c61d68): every continuous-rate start locked, none falsely,
+cr_lock_words 1315 / 1187, cr_jtol_5mhz_4g 0.7 / 1.0 UIpp.
+
 With the pulse at each rate (`signoff sim signoff/skacq.toml model --corner tt --at temp=25 -j 1`,
-SKACQ_SPICE_JOBS=3, on 1f8e8df, the present logic; model, fitted by the bench's own block
+SKACQ_SPICE_JOBS=3, on 1f8e8df, the logic before it was redrawn for the mode (that of 1f815e7); model, fitted by the bench's own block
 measurements on transistors): the 8 Gb/s figures as before (lock_time_us 2.675, 72 starts, none
 unlocked or false, jtol_5mhz_uipp 1.5); of the 67 continuous-rate starts 34 locked, 27 did not and
 6 locked falsely: at 4.0 Gb/s one of 9 locked (6 locked with 1 to 16 bits in error after lock, two
@@ -1106,7 +1151,7 @@ of them with slips too; 2 never raised lock), at 4.5, 5.0 and 5.5 none of 7, at 
 (cr_4.00g_warm_b0_c0, 1624 words of 4 ns), cr_false_locks 6, cr_unlocked_starts 27,
 cr_jtol_5mhz_4g_uipp 0 (no lock at 4 Gb/s before the jitter). On the 8 Gb/s pulse (041ce21, the
 same command) they were 35 locked, 32 unlocked, none false, cr_lock_words 2475: on the 4 Gb/s
-pulse the present logic's misses at 4 Gb/s are false locks where they were no lock (why is not
+pulse that logic's misses at 4 Gb/s are false locks where they were no lock (why is not
 examined: doc/notes/model-cr-run.md). The eight pulses took 10.5 to 12.4 s each of one ngspice
 (their runs' wall times; about 95 CPU s), blk_cpu_s 489, bench_cpu_s 663 against 697 without them
 on 041ce21 (the other block measurements ran cheaper on this run's machine), 1.18 times the bench's
