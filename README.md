@@ -60,7 +60,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 18:57 UTC, on commit `e1e68fafb29d`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:09 UTC, on commit `897fe6c7632f`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -109,44 +109,44 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 18:57 U
 | bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.2757 | % | tt; tt, ss, ff | mismatch | met on the schematic |
 | bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.4329 | % | ff; tt, ss, ff | mismatch | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.062 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.062 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
-| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 30 |  | tt; tt, ss, ff | model | met on the schematic |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.661 | us | ss; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.661 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 72 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
-| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 1.841 | us | ff temp=0 | model | met on the schematic |
+| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 2.462 | us | ff temp=0 | model | met on the schematic |
 | unlocked_starts_ff_cold | starting points with no lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
 | false_locks_ff_cold | starting points that end in a false or harmonic lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
-| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 3.615 | us | ss temp=100 | model | met on the schematic |
+| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 4.266 | us | ss temp=100 | model | missed on the schematic (pending) |
 | unlocked_starts_ss_hot | starting points with no lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
 | false_locks_ss_hot | starting points that end in a false or harmonic lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
 | jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.32 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2338 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
-| cr_rates | data rates of the continuous-rate run, 4.0 to 8.0 Gb/s in steps of 0.5 Gb/s or finer (model) | at least 9 | - |  | - | model | not measured (pending) |
-| cr_rate_min | lowest data rate of the continuous-rate run (model) | at most 4.0 | - | Gb/s | - | model | not measured (pending) |
-| cr_rate_max | highest data rate of the continuous-rate run (model) | at least 8.0 | - | Gb/s | - | model | not measured (pending) |
-| cr_lock_starts | starting points over every rate of the continuous-rate run (model) | at least 45 | - |  | - | model | not measured (pending) |
-| cr_lock_words | word clocks from the start to lock at any rate from 4 to 8 Gb/s, worst start (2000 words: 4 us at 8 Gb/s, 8 us at 4 Gb/s; model) | at most 2000 | - | words | - | model | not measured (pending) |
-| cr_lock_time_stretch | lock within 4 us at every rate from 4 to 8 Gb/s (model, stretch) | at most 4 | - | us | - | model | not measured (stretch) |
-| cr_false_locks | starts at any rate that end in a false or harmonic lock (model) | at most 0 | - |  | - | model | not measured (pending) |
-| cr_unlocked_starts | starts at any rate that end the run with no lock (model) | at most 0 | - |  | - | model | not measured (pending) |
-| cr_jtol_5mhz_4g | jitter tolerance at 5 MHz at 4 Gb/s, an estimate at 1e-12 with the random jitter, noise and proportional step that jtol_5mhz states (model) | at least 0.3 | - | UIpp | - | model | not measured (pending) |
+| cr_rates | data rates of the continuous-rate run, 4.0 to 8.0 Gb/s in steps of 0.5 Gb/s or finer (model) | at least 9 | 9 |  | tt; tt, ss, ff | model | met on the schematic |
+| cr_rate_min | lowest data rate of the continuous-rate run (model) | at most 4.0 | 4 | Gb/s | tt; tt, ss, ff | model | met on the schematic |
+| cr_rate_max | highest data rate of the continuous-rate run (model) | at least 8.0 | 8 | Gb/s | tt; tt, ss, ff | model | met on the schematic |
+| cr_lock_starts | starting points over every rate of the continuous-rate run (model) | at least 45 | 67 |  | tt; tt, ss, ff | model | met on the schematic |
+| cr_lock_words | word clocks from the start to lock at any rate from 4 to 8 Gb/s, worst start (2000 words: 4 us at 8 Gb/s, 8 us at 4 Gb/s; model) | at most 2000 | 1520 | words | tt; tt, ss, ff | model | met on the schematic |
+| cr_lock_time_stretch | lock within 4 us at every rate from 4 to 8 Gb/s (model, stretch) | at most 4 | 5.08 | us | tt; tt, ss, ff | model | missed on the schematic (stretch) |
+| cr_false_locks | starts at any rate that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
+| cr_unlocked_starts | starts at any rate that end the run with no lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
+| cr_jtol_5mhz_4g | jitter tolerance at 5 MHz at 4 Gb/s, an estimate at 1e-12 with the random jitter, noise and proportional step that jtol_5mhz states (model) | at least 0.3 | 0.7 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | logic_failures | failed cases of the self-checking bench that closes the loops around the model | at most 0 | 0 |  | tt | logic | met on the schematic |
-| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 16 |  | tt | logic | met on the schematic |
+| logic_cases | cases run: lock from each band edge, a rate that calibration can't reach, long runs, tracking, reset | at least 6 | 25 |  | tt | logic | met on the schematic |
 | logic_calibration_failure | the cases where calibration can't succeed (a data rate under the lowest band and one over the highest) end with cal_fail raised and lock low | at least 2 | 2 |  | tt | logic | met on the schematic |
 | logic_dead_input | cases where the data stop while locked: lock falls, and when the data return the slice trains and locks again | at least 1 | 1 |  | tt | logic | met on the schematic |
-| logic_rate_cases | cases that train around the model at different data rates of the continuous-rate mode, 4, 6 and 8 Gb/s among them | at least 3 | - |  | - | logic | not measured (pending) |
-| logic_rate_step | cases where the data rate steps between 8 and 4 Gb/s while locked: lock falls, and the slice trains and locks at the new rate | at least 1 | - |  | - | logic | not measured (pending) |
+| logic_rate_cases | cases that train around the model at different data rates of the continuous-rate mode, 4, 6 and 8 Gb/s among them | at least 3 | 7 |  | tt | logic | met on the schematic |
+| logic_rate_step | cases where the data rate steps between 8 and 4 Gb/s while locked: lock falls, and the slice trains and locks at the new rate | at least 1 | 2 |  | tt | logic | met on the schematic |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.3618 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03489 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.6081 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.007287 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.3033 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03662 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.5931 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009076 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->
@@ -158,17 +158,20 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler, mismatch; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table (`.ci/run` on a clean clone of fbbbcf9, an empty HOME, alone
-on the machine; the same figures and verdict as on f2e9e48) ended SIGNOFF OPEN: 56 of the specification's 77 items passed, and the 21 that
-failed all stand on signoff/pending: the lane at 4 Gb/s (no lane4g bench yet), the
-continuous-rate rows of the model and the logic bench (not yet built), the front end's bias mirrors
-over seeds (not yet printed by the mismatch bench), and band 0's bottom at ss 100 C over the ring's
-seeds, 1.7682 GHz against at most 1.75 GHz (seed 9), missed. Every 8 Gb/s row of the lane, ring,
-sampler, mismatch, model, logic and flow benches was met; the stretch rows lock_time_stretch and
-energy_stretch are missed and printed. The faults check passed 4 of 4: each planted slip turned its
-row from pass to fail at every corner it runs. The rest of signoff/pending is the project's own: the
-lane's cost per simulated bit, CI's time, the ring table's fit between its codes, and the lock
-time's sensitivity to the table, each with its figure. The configuration also plants four
+prints. The run of the results table (`.ci/run` on a clean clone of 897fe6c, an empty HOME, alone
+on the 8-core machine) ended SIGNOFF OPEN: 68 of the specification's 77 items passed, and the 9 that
+failed all stand on signoff/pending: the lane at 4 Gb/s (8 rows: no lane4g bench yet) and
+lock_time_ss_hot, 4.266 us against at most 4 us at ss and 100 C, one of the model bench's 72 starts
+at 8 Gb/s (warm from band 1's code 0 at -1500 ppm), missed. Every other row of the lane, ring,
+sampler, mismatch, model, logic and flow benches was met, the continuous-rate rows of the model
+(9 rates from 4 to 8 Gb/s, 67 starts, every one locked, none falsely, within 1520 word clocks;
+jitter tolerance 0.7 UIpp at 4 Gb/s) and of the logic bench (7 rate cases, 2 rate steps) among
+them; the stretch rows lock_time_stretch, cr_lock_time_stretch and energy_stretch are missed and
+printed. The faults check passed 4 of 4: each planted slip turned its row from pass to fail at
+every corner it runs. The rest of signoff/pending is the project's own: the lane's cost per
+simulated bit, CI's time, the ring table's fit between its codes, the lock time's sensitivity to
+the table, fd_faster over seeds, the CTLE's own mirrors, and fd_faster's window at 4 Gb/s on
+transistors, each with its figure. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), the
 mirror that gives the DAC its reference drawn with three times its resistor (the model's unlocked_starts), one side of the sampler's input pair left at its
@@ -207,19 +210,20 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on e1e68fa, beside every other bench,
-that bench took about 44 min (17:58 to 18:42 UTC in its log) and 3013 CPU s (block measurements 946
-CPU s, two lane runs of 215 simulated bits at 4.21 CPU s a bit; on fbbbcf9 36 min 53 s and 2500 CPU
-s). `make lane` itself was not timed on the final commit: it
-runs the same command as that bench. `make test` runs the unit tests, then every bench at tt, ss
-and ff side by side with the points that rows name, the logic bench and the flow once, then the
-four planted faults. On a clean clone of e1e68fa with an empty HOME, on the 8-core machine (one
-single-thread run beside it at the lowest priority), `.ci/run` took 1 h 00 min 58 s and 26,295 CPU s
-(user 26,046, system 249): the specification's benches 2706 s, the faults 859 s; exit 0, SIGNOFF
-OPEN (spec 59 of 77, every miss on signoff/pending; faults 4 of 4). On fbbbcf9 the run took 53 min
-33 s and 22,696 CPU s, on f2e9e48 1 h 04 min 26 s and 28,100 CPU s. All are over the 30 minutes that
-CI aims at and over the about 14,000 CPU s that a 2-core machine holds in 120 minutes
-(signoff/pending: ci-time; doc/notes/ci-time.md).
+`make lane` runs the lane bench at tt: under `signoff run` on 897fe6c, beside every other bench,
+that bench took 26 min 22 s (22:31:16 to 22:57:38 UTC in its log) and 1671 CPU s (block
+measurements 521 CPU s, two lane runs of 215 simulated bits at 2.38 CPU s a bit; on e1e68fa about
+44 min and 3013 CPU s at 4.21 CPU s a bit, on a machine with more beside it). `make lane` itself
+was not timed on the final commit: it runs the same command as that bench. `make test` runs the
+unit tests, then every bench at tt, ss and ff side by side with the points that rows name, the
+logic bench and the flow once, then the four planted faults. On a clean clone of 897fe6c with an
+empty HOME, alone on the 8-core machine, `.ci/run` took 39 min 22 s and 16,699 CPU s (user 16,515,
+system 184): the specification's benches 1723 s, the faults 581 s; exit 0, SIGNOFF OPEN (spec 68 of
+77, every miss on signoff/pending; faults 4 of 4). On e1e68fa the run took 1 h 00 min 58 s and
+26,295 CPU s with one single-thread run beside it, on fbbbcf9 53 min 33 s and 22,696 CPU s: the
+same benches' CPU seconds move by up to a half between runs on this machine with what else runs
+on it. All are over the 30 minutes that CI aims at and over the about 14,000 CPU s that a 2-core
+machine holds in 120 minutes (signoff/pending: ci-time; doc/notes/ci-time.md).
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads
