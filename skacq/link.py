@@ -63,13 +63,13 @@ import numpy as np
 from . import prbs
 
 UI_S = 125e-12
+"""Unit interval at 8 Gb/s, s: the rate at which the block measurements take the pulse."""
 IQ_AT_HZ = 4e9
 """The cki frequency at which LinkParams.iq_s (cki rising to ckq rising) is stated: the model's ckq
 lies iq_s * IQ_AT_HZ periods after cki at any frequency. A fixed delay (the model before the
 continuous-rate mode) put ckq at 0.125 of a period at 2 GHz in place of the ring's quarter, and at
 4 Gb/s the edge samplers a quarter of a UI from the data samplers: a slipping loop then voted 4
 votes a word down of about 7.5 (the logic's catch by chance below the data rate)."""
-"""Unit interval at 8 Gb/s, s: the rate at which the block measurements take the pulse."""
 RATE_MIN_GBPS = 4.0
 RATE_MAX_GBPS = 8.0
 """The continuous-rate mode's range of data rates, Gb/s (the specification's 4 to 8 Gb/s)."""

@@ -143,3 +143,12 @@ The benches on the commit of N_SETTLE 64 (1c61d68), run once each:
   cells, 471.1 um2; 685 CPU s of the flow's tools, 443 s.
 - The planted fault (tests/faults/logic_vote_sign.patch) on a copy, around a scratch fit of the
   same block measurements: 22 failures of 25.
+
+On the model bench itself (the logic as written, each rate on its own pulse measured by the bench:
+`.ci/run` on a clean clone of 897fe6c, the model bench at its five points): the 8 Gb/s worst lock
+over the 72 starts 2.529 / 2.661 / 2.602 / 2.462 / 4.266 us at tt / ss / ff / ff 0 C / ss 100 C,
+the last over the 4 us row (warm from band 1's code 0 at -1500 ppm, 1773 words:
+doc/notes/lock-ss-hot-widened.md); over the 67 rate starts 1520 / 1250 / 1299 / 1187 / 1315 words,
+every start locked and none falsely: the bit errors after lock at 6 Gb/s that the scratch fits gave
+(above, and in cdr_ctrl's header) came from the 8 Gb/s pulse's eye at 6 Gb/s
+(doc/notes/model-rate-front-end.md) and are gone on each rate's own pulse.
