@@ -683,17 +683,12 @@ set, that many (the bench's share of the machine's cores)."""
 def loop_processes() -> int:
     """The number of cocotb processes of the model bench: $SKACQ_SPICE_JOBS when set (a whole number
     of at least 1, skacq.spice.slots' rule), else LOOP_PROCESSES."""
-    import os
-    text = os.environ.get("SKACQ_SPICE_JOBS", "").strip()
-    if not text:
-        return LOOP_PROCESSES
+    from . import spice
     try:
-        n = int(text)
-    except ValueError:
-        n = 0
-    if n < 1:
-        raise ValueError(f"SKACQ_SPICE_JOBS = {text!r}: need a whole number of processes, at least 1")
-    return n
+        n = spice.jobs()
+    except spice.SpiceError as e:
+        raise ValueError(str(e)) from None
+    return LOOP_PROCESSES if n is None else n
 
 
 def split_cases(cases: list[dict], processes: int) -> list[list[dict]]:

@@ -39,7 +39,8 @@ the continuous-rate mode's rates has every figure):
                            duty fd_period_s + duty T): the ends come up to 0.97 ps earlier than the
                            law at 4 Gb/s and within 0.48 ps at 6 (the eight starts and ends within
                            1.31 ps), against the search's 0.05 ps: it fails by up to 1.3 ps.
-    fd_slower's lead, lag  fixed: the lead within 0.08 ps; the lag 0.23 to 0.94 ps longer at 6 and 4 Gb/s.
+    fd_slower's enclosure  fixed (fds_lead_s, fds_lag_s): the rise's margin before the clock's edge
+                           within 0.08 ps; the fall's after it 0.23 to 0.94 ps longer at 6 and 4 Gb/s.
     fd_sw's capture        fixed after clk_word's rising edge (fd_sw sees no cki): held, the read check at
                            each rate's word clock read every pulse as the 8 Gb/s boundaries say.
     clk_word's delay       fixed after its cki edge: held within 0.009 ps at 2, 3 and 4 GHz.

@@ -262,9 +262,9 @@ _SLOTS: dict[int, threading.BoundedSemaphore] = {}
 _SLOTS_LOCK = threading.Lock()
 
 
-def slots() -> threading.BoundedSemaphore | None:
-    """The semaphore of $SKACQ_SPICE_JOBS (one for each count, shared by the threads of this process),
-    or None when it is unset. SpiceError when it is not a whole number of at least 1."""
+def jobs() -> int | None:
+    """$SKACQ_SPICE_JOBS as a count, or None when it is unset (or blank). SpiceError when it is not a
+    whole number of at least 1."""
     text = os.environ.get(JOBS_ENV, "").strip()
     if not text:
         return None
@@ -273,7 +273,16 @@ def slots() -> threading.BoundedSemaphore | None:
     except ValueError:
         n = 0
     if n < 1:
-        raise SpiceError(f"{JOBS_ENV} = {text!r}: need a whole number of ngspice processes, at least 1")
+        raise SpiceError(f"{JOBS_ENV} = {text!r}: need a whole number of processes, at least 1")
+    return n
+
+
+def slots() -> threading.BoundedSemaphore | None:
+    """The semaphore of $SKACQ_SPICE_JOBS (one for each count, shared by the threads of this process),
+    or None when it is unset. SpiceError when it is not a whole number of at least 1 (jobs)."""
+    n = jobs()
+    if n is None:
+        return None
     with _SLOTS_LOCK:
         return _SLOTS.setdefault(n, threading.BoundedSemaphore(n))
 

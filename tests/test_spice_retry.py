@@ -270,3 +270,15 @@ def test_a_tolerate_that_is_no_compiled_pattern_fails_before_any_run(tmp_path, m
     with pytest.raises(TypeError, match="compiled pattern"):
         spice.run(DECK, tmp_path, "dac", tolerate=bad)
     assert decks == []
+
+
+def test_jobs_reads_the_count_and_refuses_a_garbled_one(monkeypatch):
+    from skacq import spice
+    monkeypatch.delenv("SKACQ_SPICE_JOBS", raising=False)
+    assert spice.jobs() is None
+    monkeypatch.setenv("SKACQ_SPICE_JOBS", " 5 ")
+    assert spice.jobs() == 5
+    for bad in ("0", "-2", "three", "2.5"):
+        monkeypatch.setenv("SKACQ_SPICE_JOBS", bad)
+        with pytest.raises(spice.SpiceError):
+            spice.jobs()
