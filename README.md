@@ -60,7 +60,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:09 UTC, on commit `897fe6c7632f`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 UTC, on commit `2f81c1e7f26b`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -158,8 +158,8 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler, mismatch; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table (`.ci/run` on a clean clone of 897fe6c, an empty HOME, alone
-on the 8-core machine) ended SIGNOFF OPEN: 68 of the specification's 77 items passed, and the 9 that
+prints. The run of the results table (`.ci/run` on a clean clone of 2f81c1e, an empty HOME, alone
+on the 8-core machine; the same figures as on 897fe6c) ended SIGNOFF OPEN: 68 of the specification's 77 items passed, and the 9 that
 failed all stand on signoff/pending: the lane at 4 Gb/s (8 rows: no lane4g bench yet) and
 lock_time_ss_hot, 4.266 us against at most 4 us at ss and 100 C, one of the model bench's 72 starts
 at 8 Gb/s (warm from band 1's code 0 at -1500 ppm), missed. Every other row of the lane, ring,
@@ -210,16 +210,16 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on 897fe6c, beside every other bench,
-that bench took 26 min 22 s (22:31:16 to 22:57:38 UTC in its log) and 1671 CPU s (block
-measurements 521 CPU s, two lane runs of 215 simulated bits at 2.38 CPU s a bit; on e1e68fa about
+`make lane` runs the lane bench at tt: under `signoff run` on 2f81c1e, beside every other bench,
+that bench took 24 min 15 s (23:15:24 to 23:39:39 UTC in its log) and 1528 CPU s (block
+measurements 458 CPU s, two lane runs of 215 simulated bits at 2.21 CPU s a bit; on e1e68fa about
 44 min and 3013 CPU s at 4.21 CPU s a bit, on a machine with more beside it). `make lane` itself
 was not timed on the final commit: it runs the same command as that bench. `make test` runs the
 unit tests, then every bench at tt, ss and ff side by side with the points that rows name, the
-logic bench and the flow once, then the four planted faults. On a clean clone of 897fe6c with an
-empty HOME, alone on the 8-core machine, `.ci/run` took 39 min 22 s and 16,699 CPU s (user 16,515,
-system 184): the specification's benches 1723 s, the faults 581 s; exit 0, SIGNOFF OPEN (spec 68 of
-77, every miss on signoff/pending; faults 4 of 4). On e1e68fa the run took 1 h 00 min 58 s and
+logic bench and the flow once, then the four planted faults. On a clean clone of 2f81c1e with an
+empty HOME, alone on the 8-core machine, `.ci/run` took 37 min 11 s and 15,608 CPU s (user 15,438,
+system 170): the specification's benches 1598 s, the faults 578 s; exit 0, SIGNOFF OPEN (spec 68 of
+77, every miss on signoff/pending; faults 4 of 4); on 897fe6c 39 min 22 s and 16,699 CPU s. On e1e68fa the run took 1 h 00 min 58 s and
 26,295 CPU s with one single-thread run beside it, on fbbbcf9 53 min 33 s and 22,696 CPU s: the
 same benches' CPU seconds move by up to a half between runs on this machine with what else runs
 on it. All are over the 30 minutes that CI aims at and over the about 14,000 CPU s that a 2-core

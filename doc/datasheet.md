@@ -1239,7 +1239,9 @@ junction areas on every device; the training on the model with the real logic): 
 code and transistor figures as on e1e68fa (below), the training's lock time on the model
 1.505 / 1.571 / 1.074 us at tt / ss / ff (the redrawn logic), and the CPU on a machine with nothing
 else beside it: block measurements 521 / 514 / 508 CPU s, bench 1671 / 1638 / 1710 CPU s, the lane
-2.38 / 2.32 / 2.49 CPU s a simulated bit (429 bits in two runs a corner).
+2.38 / 2.32 / 2.49 CPU s a simulated bit (429 bits in two runs a corner); on 2f81c1e (the results
+table's run) the same figures, in 458 / 456 / 452, 1528 / 1487 / 1546 CPU s and 2.21 / 2.12 / 2.26
+CPU s a bit.
 
 The same from `.ci/run` on a clean clone of
 commit e1e68fa (finished 2026-12-21 18:57 UTC; the DAC at a third of its current; each bench log as
@@ -1870,7 +1872,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:09 UTC, on commit `897fe6c7632f`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 UTC, on commit `2f81c1e7f26b`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
