@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 export MPLBACKEND := Agg
 
-.PHONY: help setup lane model logic logic-synth logic-lint flow layout-plot test unit signoff pending results plots channel-plots \
+.PHONY: help setup lane lane-rates phase-scan model logic logic-synth logic-lint flow layout-plot test unit signoff pending results plots channel-plots \
 	eye-plot model-plots cr-plot ring mismatch corners-cross frontend fd datapath wires2x margins fd-rates fd-seeds iref-ends supply kick current-by-block rate-blocks
 help:  ## list the targets
 	@grep -E '^[a-z0-9_-]+:.*## ' $(MAKEFILE_LIST) | sed -E 's/:.*## /\t/' | expand -t 16
@@ -14,14 +14,38 @@ help:  ## list the targets
 setup:  ## install the Python package and its test dependencies
 	$(PY) -m pip install --no-cache-dir --quiet -e '.[test]'
 
-lane: setup  ## the lane bench at CORNER (tt): blocks, training on the model, the transistor lane; results and plots in build/lane/CORNER
-	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench lane
+RATE ?=
+lane: setup  ## the lane bench at CORNER (tt) and RATE (Gb/s, 4 to 8; 8 unless set): blocks, training on the model, the transistor lane; results and plots in build/lane/CORNER (build/lane4g/CORNER at RATE=4)
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench lane $(if $(RATE),--rate $(RATE))
+
+LANE_RATE_POINTS ?= 4:ss 4:ff 6:tt
+lane-rates: setup  ## the lane at other rates and corners than CI's (RATE:CORNER in LANE_RATE_POINTS: 4 Gb/s at ss and ff, 6 Gb/s at tt), one after another; recorded, failures too, in build/lane-rates/run.txt (not in CI)
+	@mkdir -p build/lane-rates
+	@echo "make lane-rates LANE_RATE_POINTS='$(LANE_RATE_POINTS)', started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff Makefile || echo ' with uncommitted changes')" >> build/lane-rates/run.txt
+	@worst=0; for point in $(LANE_RATE_POINTS); do rate=$${point%%:*}; corner=$${point##*:}; out=build/lane-rates/$${rate}g_$$corner; \
+	  rm -rf $$out; mkdir -p $$out; status=0; \
+	  SIGNOFF_CORNER=$$corner SIGNOFF_DIR=$$out $(PY) -m skacq.lane --bench lane --rate $$rate > $$out.log 2> $$out.err || status=$$?; \
+	  echo "python3 -m skacq.lane --bench lane --rate $$rate at $$corner: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log, $$out.err)" | tee -a build/lane-rates/run.txt; \
+	  grep -E '^(rate_gbps|band|code|bit_errors|bits_compared|eye_height_mv|eye_width_ui|model_eye_height_mv|model_eye_width_ui|eye_height_error_pct|eye_width_error_pct|latency_ui|energy_pj_per_bit|sample_phase_ui|f_ck_ghz|segments|bits_simulated|lane_cpu_s_per_bit|bench_cpu_s) = |^# ' $$out.log | tee -a build/lane-rates/run.txt; \
+	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
+
+SCAN_RATES ?= 8 4
+phase-scan: setup  ## the sampling-phase margin scan on transistors at CORNER (tt) at each rate of SCAN_RATES (8 and 4 Gb/s): each edge of the clean window by bisection to 0.025 UI, one lane segment a point; then doc/plots/bathtub.png beside the model's; recorded, failures too, in build/phase-scan/run.txt (not in CI)
+	@mkdir -p build/phase-scan
+	@echo "make phase-scan CORNER=$(CORNER) SCAN_RATES='$(SCAN_RATES)', started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff Makefile || echo ' with uncommitted changes')" >> build/phase-scan/run.txt
+	@worst=0; for rate in $(SCAN_RATES); do out=build/phase-scan/$${rate}g; status=0; \
+	  $(PY) -m skacq.phase_scan --corner $(CORNER) --rate $$rate --folder $$out > $$out.log 2> $$out.err || status=$$?; \
+	  echo "python3 -m skacq.phase_scan --corner $(CORNER) --rate $$rate --folder $$out: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log, $$out.err)" | tee -a build/phase-scan/run.txt; \
+	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/phase-scan/run.txt; \
+	  [ $$status -eq 0 ] || worst=$$status; done; \
+	  [ $$worst -eq 0 ] && $(PY) -m skacq.phase_scan --plot doc/plots/bathtub.png --from $(foreach r,$(SCAN_RATES),build/phase-scan/$(r)g.log); exit $$worst
 
 model: setup  ## the model bench at CORNER: blocks, lock from every start at 8 Gb/s and at every rate of 4 to 8 Gb/s, jitter tolerance at 8 and 4 Gb/s (CR_RATES=4:8:0.5 sets the rates)
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model $(if $(CR_RATES),--cr-rates $(CR_RATES))
 
-fd-rates: setup  ## the model bench at CORNER with the detector's flag rates on transistors against the model's (fdr_* lines; not in CI)
-	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model --fd-rates
+FD_RATE ?=
+fd-rates: setup  ## the model bench at CORNER with the detector's flag rates on transistors against the model's, with the data at FD_RATE Gb/s (8 unless set; FD_RATE=4: the model at 4 Gb/s beside); fdr_* lines (not in CI)
+	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.lane --bench model --fd-rates $(if $(FD_RATE),--fd-rate $(FD_RATE))
 
 CR_LOGS ?= $(foreach c,tt ss ff,$(c)=build/signoff/skacq/spec/model/$(c)/command.log)
 cr-plot: setup  ## doc/plots/cr_lock.png: the continuous-rate run's worst lock (words, us) against rate at tt, ss, ff from the model bench's printed output (CR_LOGS: CORNER=LOG ..., default the model benches' logs of the last signoff run)
@@ -67,8 +91,9 @@ channel-plots: setup  ## doc/plots/channel_loss.png and channel_pulse.png from t
 
 eyes: eye-plot  ## copy the eyes of the last signoff run into doc/plots (the same as eye-plot)
 
-eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png (transistors, the model beside) copied from the lanes of the last signoff run
+eye-plot:  ## doc/plots/eye_tt.png, eye_ss.png, eye_ff.png and eye_4g_tt.png (transistors, the model beside) copied from the lanes (8 Gb/s) and lane4g (4 Gb/s) of the last signoff run
 	for c in tt ss ff; do cp build/signoff/skacq/spec/lane/$$c/eye.png doc/plots/eye_$$c.png || exit 1; done
+	cp build/signoff/skacq/spec/lane4g/tt/eye.png doc/plots/eye_4g_tt.png
 
 ring: setup  ## the ring bench at CORNER: the three bands' lowest and highest frequency and the smallest overlap of neighbouring bands
 	SIGNOFF_CORNER=$(CORNER) $(PY) -m skacq.ring

@@ -835,8 +835,13 @@ def model_runs(params, folder: Path, cr_rates=CR_RATES_GBPS, processes: int | No
             "cpu_s": sum(float(t.get("cpu_s", 0.0)) for t in traces.values())}
 
 
-def train(params, folder: Path, seed: int = 1, words: int = LOCK_WORDS, ppm: float = 0.0) -> dict:
+def train(params, folder: Path, seed: int = 1, words: int = LOCK_WORDS, ppm: float = 0.0,
+          rate_gbps: float = link.RATE_MAX_GBPS) -> dict:
     """A cold acquisition on the model; the band and code that the logic found, for the lane.
+
+    rate_gbps: the data's rate (4 to 8 Gb/s: link.ui_of_rate, ValueError otherwise), the
+    transmitter at its UI; params must be the model at that rate (skacq.blocks.params_at_rate: its
+    pulse fitted at the rate), which this can't tell and does not check.
 
     Returns band, code (the mean code of the last 256 locked words, rounded: a static code for a
     lane run), f_error_ppm (the ring table's frequency at that band and code against the data's),
@@ -848,7 +853,11 @@ def train(params, folder: Path, seed: int = 1, words: int = LOCK_WORDS, ppm: flo
     folder = Path(folder)
     t0 = time.process_time()
     b = loop.build(folder / "build")
-    case = dict(name="train", words=words, tx=dict(pattern="prbs31", ppm=ppm), seed=seed)
+    ui = link.ui_of_rate(rate_gbps)
+    txd = dict(pattern="prbs31", ppm=ppm)
+    if abs(float(rate_gbps) - link.RATE_MAX_GBPS) > RATE_EPS:
+        txd["ui_s"] = ui                  # 8 Gb/s keeps the transmitter's own default, as before
+    case = dict(name="train", words=words, tx=txd, seed=seed)
     tr = loop.run_cases(b, folder / "run", params, [case])["train"]
     v = judge_lock(tr)
     if not v.locked:

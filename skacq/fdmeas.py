@@ -10,20 +10,28 @@ Two functions, each running its own ngspice decks in subfolders of the folder it
                                              doc/notes/ci-time.md); tck_s, the bench clocks' period
                                              (TCK_S, 4 GHz, the model's, unless given: the
                                              continuous-rate mode's checks, skacq.rateblocks)
-    flag_rates(corner, folder, offsets_pct)  flag counts over a sweep of the clock's frequency with
+    flag_rates(corner, folder, offsets_pct[, sweep_s, rate_gbps])
+                                             flag counts over a sweep of the clock's frequency with
                                              the channel's data (front end, din_buf, both halves,
-                                             fd_sw), and din's lone bits (about 410 CPU s at tt)
+                                             fd_sw), and din's lone bits (214 CPU s at tt at
+                                             8 Gb/s, 402 at 4 Gb/s: doc/notes/fd-rates-4g.md);
+                                             rate_gbps, the data rate (8 Gb/s unless given, 4 to
+                                             8: the continuous-rate mode's), the clock swept
+                                             around its half
 
 and dead_zone_edge_pct(lone_bit_min_s, window_s), the offset below which fd_faster can flag no up.
-`python3 -m skacq.fdmeas --corner tt [--rates] [--lone-bit] [--at temp=0]` prints their figures as
-`name = number` lines (seconds as ps, rates per ns), at the corner that signoff set when --corner is
-not given; --lone-bit adds the front end's pulse run (the narrowest lone bit that fd_faster takes,
-skacq.frontend.pulse_response) and the dead zone against it; --at sets a point of the corner as
-signoff's --at does (skacq.fdseeds.set_point: the corner's header with its .temp or .param changed).
+`python3 -m skacq.fdmeas --corner tt [--rates] [--rate-gbps R] [--lone-bit] [--at temp=0]` prints
+their figures as `name = number` lines (seconds as ps, rates per ns), at the corner that signoff set
+when --corner is not given; --rate-gbps runs the windows under the clock of that rate (half the rate)
+and the rates run with the data at that rate (8 Gb/s unless given); --lone-bit adds the front end's
+pulse run (the narrowest lone bit that fd_faster takes, skacq.frontend.pulse_response, at 8 Gb/s
+only) and the dead zone against it; --at sets a point of the corner as signoff's --at does
+(skacq.fdseeds.set_point: the corner's header with its .temp or .param changed).
 
 Conventions (spice/fd_faster.sp, fd_slower.sp, fd_sw.sp): every time is taken at vdd/2 at the
 cells' pins and interpolated between ngspice's points. An offset x (%) means the data faster than
-the clock by x: the clock at 4 GHz / (1 + x / 100), the data at 8 Gb/s. In the window and
+the clock by x: the clock at 4 GHz / (1 + x / 100), the data at 8 Gb/s (at another rate R of the
+rates run: the clock at R / 2 / (1 + x / 100), the data at R). In the window and
 capture decks every clock, din, dinb, clk_word, fd_en and bench flag is a PWL or PULSE source
 with linear 20 ps (0-100 %) edges behind R_SRC_OHM (5 ps for the shortest-pulse searches), the halves' rst is held low, their outputs are
 loaded with fd_sw's input gates (sw_input_load) and fd_up, fd_dn with LOGIC_LOAD_F each (the
@@ -983,16 +991,21 @@ def fd_slower_enclosure(corner: str | None, folder: Path, iterations: int = ITER
 
 RATE_OFFSETS_PCT = (-10.0, -5.0, 0.0, 5.0, 10.0, 15.0)
 """Default offsets (%): the data faster than the clock by this much (clock frequency
-4 GHz / (1 + offset / 100), the data at exactly 8 Gb/s). The sweep ends at 15 % so that it shows
-up flags beyond the dead zone (3.9 to 8.3 %) and SW set."""
+4 GHz / (1 + offset / 100), the data at exactly 8 Gb/s; at another rate R the clock at
+R / 2 / (1 + offset / 100), the data at exactly R). The sweep ends at 15 % so that it shows
+up flags beyond the dead zone (3.9 to 8.3 % at 8 Gb/s) and SW set."""
+RATE_GBPS = 8.0
+"""The rates run's data rate unless given, Gb/s (the model's, UI_S and TCK_S)."""
 RATE_TX_DELAY_S = 0.2e-9
 """First bit at the transmitter's EMF, s."""
 RATE_T_START_S = 5.2e-9
 """The counted sweep starts here, s: the channel's delay is about 4.4 ns, din carries data from
 about 4.7 ns, and the bench clocks have settled; fd_en rises RATE_EN_LEAD_S before."""
-RATE_SWEEP_S = 16e-9
-"""Length of the counted sweep, s: one period of PRBS7 (15.9 ns), so that din shows every lone
-bit of the pattern once."""
+RATE_SWEEP_BITS = 128
+"""Length of the counted sweep unless given, in bits of the data rate: one period of PRBS7 (127
+bits) and one more, so that din shows every lone bit of the pattern once."""
+RATE_SWEEP_S = RATE_SWEEP_BITS * UI_S
+"""That length at 8 Gb/s, s: 16 ns (32 ns at 4 Gb/s)."""
 RATE_EN_LEAD_S = 0.1e-9
 RATE_MAX_STEP = "1.5p"
 """Largest time step of the rates run (the lane's: doc/notes/lane-cost.md)."""
@@ -1011,12 +1024,29 @@ and this after an edge, while one of its flag from the word before waits to be r
 that one."""
 
 
-def clock_freqs(offsets_pct) -> np.ndarray:
-    """The clock frequency (Hz) of each offset: 4 GHz / (1 + offset / 100)."""
+def rate_timing(rate_gbps: float = RATE_GBPS) -> tuple[float, float]:
+    """(ui_s, f_ck_hz) of a data rate in Gb/s: its bit time (s, skacq.link.ui_of_rate) and the
+    half-rate clock's frequency at lock (Hz, rate / 2: 4 GHz at 8 Gb/s, 2 GHz at 4). ValueError for
+    a rate that is not a finite number within the continuous-rate mode's 4 to 8 Gb/s."""
+    from . import link
+    if isinstance(rate_gbps, bool):
+        raise ValueError(f"a data rate must be a number of Gb/s, got {rate_gbps!r}")
+    ui = link.ui_of_rate(rate_gbps)           # ValueError outside 4 .. 8 Gb/s
+    r = float(rate_gbps)
+    if r == RATE_GBPS:
+        return UI_S, 4e9                        # the model's, to the last bit
+    return ui, 0.5e9 * r
+
+
+def clock_freqs(offsets_pct, f_ck_hz: float = 4e9) -> np.ndarray:
+    """The clock frequency (Hz) of each offset: f_ck_hz / (1 + offset / 100), f_ck_hz the clock at
+    lock (half the data rate: 4 GHz at 8 Gb/s)."""
     x = np.asarray(offsets_pct, dtype=float)
     if x.ndim != 1 or x.size == 0 or not np.all(np.isfinite(x)) or np.any(x <= -50) or np.any(x >= 100):
         raise FdMeasError(f"offsets must be a list of finite percentages in (-50, 100), got {offsets_pct!r}")
-    return 4e9 / (1 + x / 100)
+    if not (math.isfinite(f_ck_hz) and f_ck_hz > 0):
+        raise FdMeasError(f"the clock at lock must be a positive frequency, got {f_ck_hz!r} Hz")
+    return f_ck_hz / (1 + x / 100)
 
 
 @dataclass
@@ -1024,14 +1054,17 @@ class Sweep:
     """The rates run's clock: a frequency-modulated sine (ngspice SFFM), its frequency
     f(t) = fc + dev cos(2 pi fm t + theta), falling from f_first at t_a to f_last at t_end
     (fm = 1 / (2 (t_end - t_a)), theta = -2 pi fm t_a), and rising towards f_first before t_a.
-    Its phase in cycles: fc t + dev / (2 pi fm) (sin(2 pi fm t + theta) - sin(theta)), 0 at t = 0."""
+    Its phase in cycles: fc t + dev / (2 pi fm) (sin(2 pi fm t + theta) - sin(theta)), 0 at t = 0.
+    f_lock: the clock at lock, Hz (half the data rate: 4 GHz at 8 Gb/s); the offset at t is
+    100 (f_lock / f(t) - 1) %."""
     f_first: float
     f_last: float
     t_a: float
     t_end: float
+    f_lock: float = 4e9
 
     def __post_init__(self):
-        if not (self.f_first > self.f_last > 0 and self.t_end > self.t_a > 0):
+        if not (self.f_first > self.f_last > 0 and self.t_end > self.t_a > 0 and self.f_lock > 0):
             raise FdMeasError(f"sweep must fall in frequency over a positive span: {self!r}")
         self.fm = 1.0 / (2 * (self.t_end - self.t_a))
         self.theta = -2 * np.pi * self.fm * self.t_a
@@ -1047,11 +1080,11 @@ class Sweep:
         return self.fc * t + self.mdi / (2 * np.pi) * (np.sin(2 * np.pi * self.fm * t + self.theta) - np.sin(self.theta))
 
     def offset_pct(self, t):
-        return 100.0 * (4e9 / self.freq(t) - 1.0)
+        return 100.0 * (self.f_lock / self.freq(t) - 1.0)
 
     def time_of_offset(self, x_pct: float) -> float:
         """When (s, within [t_a, t_end]) the sweep passes the offset x_pct."""
-        f = 4e9 / (1 + x_pct / 100)
+        f = self.f_lock / (1 + x_pct / 100)
         c = (f - self.fc) / self.dev
         if not -1 - 1e-12 <= c <= 1 + 1e-12:
             raise FdMeasError(f"offset {x_pct} % is outside the sweep")
@@ -1104,23 +1137,33 @@ def word_clock_changes(t_stop: float, cycles) -> list[tuple[float, int]]:
     return out
 
 
-def rates_deck(corner: str | None, offsets_pct, sweep_s: float = RATE_SWEEP_S) -> tuple[str, dict]:
+def rates_deck(corner: str | None, offsets_pct, sweep_s: float | None = None,
+               rate_gbps: float = RATE_GBPS) -> tuple[str, dict]:
     """The rates run: front end (frontend.front_end_lines: transmitter, channel, rx_term, bias_gen,
     ctle, four samplers, din_buf, four clk_buf from bench ring phases) with fd_faster, fd_slower and
     fd_sw wired as in rx_slice, fd_up and fd_dn loaded with LOGIC_LOAD_F. The data at exactly
-    8 Gb/s; the clock's frequency sweeps (Sweep) from the first offset of offsets_pct at
-    RATE_T_START_S to the last at RATE_T_START_S + sweep_s. Returns the deck and its timing."""
+    rate_gbps (8 Gb/s unless given; 4 to 8, else ValueError: rate_timing), the transmitter at that
+    rate's UI; the clock's frequency sweeps (Sweep) around half the rate, from the first offset of
+    offsets_pct at RATE_T_START_S to the last at RATE_T_START_S + sweep_s (None: RATE_SWEEP_BITS
+    bits of the rate, 16 ns at 8 Gb/s and 32 ns at 4); clk_word rises every eighth clock period
+    (500 MHz at 8 Gb/s, 250 MHz at 4). At 8 Gb/s the deck is the one this function wrote before it
+    took a rate, text for text. Returns the deck and its timing."""
     from . import frontend
     from .prbs import prbs7
+    ui, f_lock = rate_timing(rate_gbps)
+    if sweep_s is None:
+        sweep_s = RATE_SWEEP_BITS * ui
+    if not (math.isfinite(sweep_s) and sweep_s > 0):
+        raise FdMeasError(f"the sweep must last a positive time, got {sweep_s!r} s")
     x = np.asarray(offsets_pct, dtype=float)
     if x.size < 2 or np.any(np.diff(x) <= 0):
         raise FdMeasError(f"offsets must rise, at least two: {offsets_pct!r}")
-    f = clock_freqs(x)
+    f = clock_freqs(x, f_lock)
     t_end = RATE_T_START_S + sweep_s
-    sw = Sweep(float(f[0]), float(f[-1]), RATE_T_START_S, t_end)
+    sw = Sweep(float(f[0]), float(f[-1]), RATE_T_START_S, t_end, f_lock)
     vdd = spice.corner_vdd(corner)
-    nbits = int(math.ceil((t_end - RATE_TX_DELAY_S) / UI_S)) + 2
-    lines = frontend.front_end_lines(prbs7(nbits), RATE_TX_DELAY_S, corner, f_ck_hz=4e9,
+    nbits = int(math.ceil((t_end - RATE_TX_DELAY_S) / ui)) + 2
+    lines = frontend.front_end_lines(prbs7(nbits), RATE_TX_DELAY_S, corner, f_ck_hz=f_lock, ui_s=ui,
                                      din_load_f=0.0, cells=("fd_faster", "fd_slower", "fd_sw"))
     lines = swept_clock_lines(lines, vdd, sw, corner)
     t_en = RATE_T_START_S - RATE_EN_LEAD_S
@@ -1134,13 +1177,16 @@ def rates_deck(corner: str | None, offsets_pct, sweep_s: float = RATE_SWEEP_S) -
               *pwl_source("clkw", "clk_word", 0, word_clock_changes(t_end, sw.cycles))]
     vec = "v(din) v(dinb) v(cki) v(ckq) v(clk_word) v(fd_upr) v(fd_dnr) v(fd_up) v(fd_dn) v(xfsw.sw) i(vddfd)"
     title = f"fd flag rates at {corner or spice.corner_name()}: clock swept over {list(map(float, x))} %"
+    if ui != UI_S:                              # the 8 Gb/s title as it always was
+        title += f", data at {float(rate_gbps):g} Gb/s"
     deck = "\n".join([title, *lines, ".control", "set wr_singlescale", "set wr_vecnames",
                       f"tran 0.5p {t_end * 1e12:.1f}p 0 {RATE_MAX_STEP}",
                       f"wrdata rates.dat {vec}", "echo skacq_run_complete", ".endc", ".end", ""])
     edges_pct = np.concatenate([[x[0]], 0.5 * (x[1:] + x[:-1]), [x[-1]]])
     bins_t = np.array([sw.time_of_offset(e) for e in edges_pct])
     return deck, {"sweep": sw, "bin_edges_pct": edges_pct, "seg_starts_s": bins_t[:-1],
-                  "seg_ends_s": bins_t[1:], "t_en_s": t_en, "offsets_pct": x}
+                  "seg_ends_s": bins_t[1:], "t_en_s": t_en, "offsets_pct": x, "rate_gbps": float(rate_gbps),
+                  "ui_s": ui, "f_lock_hz": f_lock, "tw_s": CKI_PER_WORD / f_lock, "sweep_s": float(sweep_s)}
 
 
 def lone_bits(t, din, level: float, ui_s: float = UI_S, t_start: float | None = None, dinb=None):
@@ -1151,8 +1197,10 @@ def lone_bits(t, din, level: float, ui_s: float = UI_S, t_start: float | None = 
 
 def segment_counts(t, w: dict, timing: dict, vdd: float) -> list[dict]:
     """Per bin of the rates run (timing["seg_starts_s"], ["seg_ends_s"]): flag pulses at the
-    halves' outputs and words read (see flag_rates for each figure)."""
+    halves' outputs and words read (see flag_rates for each figure); timing["tw_s"], the word
+    period (TW_S, 8 Gb/s's, when absent)."""
     lv = vdd / 2
+    tw_s = timing.get("tw_s", TW_S)
     up_r = edges(t, _v(w, "fd_upr"), lv, True)
     dn_r = edges(t, _v(w, "fd_dnr"), lv, True)
     sw = _v(w, "xfsw.sw")
@@ -1188,7 +1236,7 @@ def segment_counts(t, w: dict, timing: dict, vdd: float) -> list[dict]:
                     in_sure &= pulses_r >= w0 + NOMINAL_MERGE_END_S + AMBIGUOUS_S
                 sure = np.sum(in_sure)
                 may = np.sum((pulses_r >= lo_may) & (pulses_r < hi_may) & live)
-                if masked and w0 > t_sw + 2 * TW_S:
+                if masked and w0 > t_sw + 2 * tw_s:
                     sure = may = 0                      # SW set: every dn masked
                 if got and not may:
                     if masked:
@@ -1360,18 +1408,27 @@ def dead_zone_edge_pct(lone_bit_min_s: float, window_s: float, tck_s: float = TC
     return 100.0 * (lone_bit_min_s - window_s) / (tck_s / 2)
 
 
-def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s: float = RATE_SWEEP_S) -> dict:
+def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s: float | None = None,
+               rate_gbps: float = RATE_GBPS) -> dict:
     """Flag rates against frequency offset on transistors, with the channel's data, at a corner.
 
-    One run (rates_deck): the bench transmitter's PRBS7 at exactly 8 Gb/s through the channel and
-    the front end (frontend.front_end_lines) into din_buf, fd_faster, fd_slower and fd_sw wired as in
-    rx_slice, fd_en rising just before the sweep. The clock (the bench ring phases, then four
-    clk_buf) sweeps in frequency, smoothly (Sweep), from the first offset of offsets_pct (rising,
-    the data slower than the clock first: SW, once set by the first up, stays set, as in an
-    acquisition from a fast clock) to the last, over sweep_s. The clock is offset, not the data: in
-    acquisition the data rate is fixed and the ring is off, so the channel's ISI and din's lone bits
-    are those of 8 Gb/s at every offset. The sweep is split into bins around each offset (edges
-    half-way between them); each bin's figures hold over its span.
+    One run (rates_deck): the bench transmitter's PRBS7 at exactly rate_gbps (8 Gb/s unless given;
+    4 to 8 Gb/s, the continuous-rate mode's, else ValueError before any run) through the channel
+    and the front end (frontend.front_end_lines) into din_buf, fd_faster, fd_slower and fd_sw wired
+    as in rx_slice, fd_en rising just before the sweep. The clock (the bench ring phases, then four
+    clk_buf) sweeps in frequency, smoothly (Sweep), around half the rate (4 GHz at 8 Gb/s, 2 GHz
+    at 4), from the first offset of offsets_pct (rising, the data slower than the clock first: SW,
+    once set by the first up, stays set, as in an acquisition from a fast clock) to the last, over
+    sweep_s (None: RATE_SWEEP_BITS = 128 bits of the rate, one PRBS7 period and one bit: 16 ns at
+    8 Gb/s, 32 ns at 4 Gb/s, so at 4 Gb/s the run is twice as long in time and costs about twice
+    the CPU). clk_word is an eighth of the clock (500 MHz at 8 Gb/s, 250 MHz at 4), so a bin holds
+    as many words at every rate. The clock is offset, not the data: in acquisition the data rate is
+    fixed and the ring is off, so the channel's ISI and din's lone bits are those of the rate at
+    every offset. The sweep is split into bins around each offset (edges half-way between them);
+    each bin's figures hold over its span. What does not scale with the rate is a time of the
+    circuit or of the channel: the sweep's start RATE_T_START_S (the channel's delay), fd_en's lead,
+    clk_word's lag after p1p, the logic's read 50 ps before clk_word's edge, fd_sw's nominal
+    boundary and merge end (fd_sw sees no cki), the edges and the time step.
     Figures, each an array over offsets_pct:
       offsets_pct, offset_lo_pct, offset_hi_pct, span_s   the bin: its offset, its range, its time
       up_pulses, up_per_ns             rising crossings of fd_faster's up (net fd_upr) at vdd/2
@@ -1389,15 +1446,17 @@ def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s
     (narrowest lone '1', '0' and either, with the edges that fd_faster takes: din's and dinb's rising
     crossings of vdd/2, lone_bits), din_lone_bits (how many), up_times_s and
     dn_times_s (every flag pulse's start) with up_offset_pct and dn_offset_pct (the sweep's offset
-    then), t_first_up_s (inf if none), bits (simulated), i_fd_a (mean supply current of fd_faster,
-    fd_slower and fd_sw over the sweep, A), cpu_s.
-    The counts are those of one sweep of about 16 ns, a few words a bin: at the rates of this
-    detector (tenths of a pulse per ns near the dead zone) they are samples, not rates, and say so
-    with their counts; the bit-level model takes its curve from windows() and din's lone bits.
+    then), t_first_up_s (inf if none), bits (simulated, at the rate's UI), i_fd_a (mean supply
+    current of fd_faster, fd_slower and fd_sw over the sweep, A), rate_gbps, sweep_s (s), cpu_s.
+    The counts are those of one sweep of 128 bits (16 ns at 8 Gb/s), a few words a bin: at the
+    rates of this detector (tenths of a pulse per ns near the dead zone) they are samples, not
+    rates, and say so with their counts; the bit-level model takes its curve from windows() and
+    din's lone bits.
     """
     folder = Path(folder)
     cpu0 = _cpu()
-    deck, timing = rates_deck(corner, offsets_pct, sweep_s)
+    deck, timing = rates_deck(corner, offsets_pct, sweep_s, rate_gbps)
+    ui = timing["ui_s"]
     w = _run(deck, folder, "rates", "rates.dat")
     vdd = spice.corner_vdd(corner)
     t = w["time"]
@@ -1407,7 +1466,7 @@ def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s
         if key != "offset_pct":
             out[key] = np.array([s[key] for s in segs])
     t_a, t_b = timing["seg_starts_s"][0], timing["seg_ends_s"][-1]
-    hi, lo = lone_bits(t, _v(w, "din"), vdd / 2, t_start=t_a, dinb=_v(w, "dinb"))
+    hi, lo = lone_bits(t, _v(w, "din"), vdd / 2, ui_s=ui, t_start=t_a, dinb=_v(w, "dinb"))
     if hi.size == 0 or lo.size == 0:
         raise FdMeasError("din: no lone '1' or no lone '0' in the sweep")
     out["din_lone_high_min_s"], out["din_lone_low_min_s"] = float(hi.min()), float(lo.min())
@@ -1421,11 +1480,12 @@ def flag_rates(corner: str | None, folder, offsets_pct=RATE_OFFSETS_PCT, sweep_s
     ups = edges(t, _v(w, "fd_upr"), vdd / 2, True)
     ups = ups[ups >= timing["t_en_s"]]
     out["t_first_up_s"] = float(ups[0]) if ups.size else math.inf
-    out["bits"] = int(round((t_b - RATE_TX_DELAY_S) / UI_S))
+    out["bits"] = int(round((t_b - RATE_TX_DELAY_S) / ui))
     if "i(vddfd)" not in w:
         raise FdMeasError("waveform lacks i(vddfd)")
     keep = (t >= t_a) & (t <= t_b)
     out["i_fd_a"] = float(-np.trapezoid(w["i(vddfd)"][keep], t[keep]) / (t[keep][-1] - t[keep][0]))
+    out["rate_gbps"], out["sweep_s"] = timing["rate_gbps"], timing["sweep_s"]
     out["cpu_s"] = _cpu() - cpu0
     return out
 
@@ -1455,7 +1515,11 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(description="The frequency detector's block measurements at a corner.")
     p.add_argument("--corner", default=None, choices=sorted(spice.corners()),
                    help="a corner by name (default: the one that signoff set, else tt)")
-    p.add_argument("--rates", action="store_true", help="also run flag_rates (about 400 CPU s)")
+    p.add_argument("--rates", action="store_true",
+                   help="also run flag_rates (about 210 CPU s at 8 Gb/s at tt, 400 at 4 Gb/s)")
+    p.add_argument("--rate-gbps", type=float, default=RATE_GBPS, metavar="R",
+                   help="the data rate, 4 to 8 Gb/s (default 8): the windows under a clock of R / 2 and the "
+                        "rates run's data at R, the clock swept around R / 2")
     p.add_argument("--lone-bit", action="store_true",
                    help="also the front end's pulse run (skacq.frontend.pulse_response, about 150 CPU s): the narrowest "
                         "lone bit that fd_faster takes, the margin and the dead zone of the widest window against it")
@@ -1467,6 +1531,14 @@ def main(argv=None) -> int:
     name = a.corner or spice.corner_name()
     corner = a.corner
     try:
+        ui, _ = rate_timing(a.rate_gbps)
+        tck = 2 * ui                            # TCK_S at 8 Gb/s
+        at_rate = {} if ui == UI_S else {"tck_s": tck}
+        if at_rate:
+            name += f"_{a.rate_gbps:g}g"
+            if a.lone_bit:
+                raise ValueError("--lone-bit takes the front end's pulse run at 8 Gb/s only; the rates run "
+                                 "gives the lone bits at its own rate")
         if a.at:
             from . import fdseeds
             at = fdseeds.parse_at(a.at)
@@ -1479,7 +1551,7 @@ def main(argv=None) -> int:
         print(f"error: {e}", file=sys.stderr)
         return 1
     try:
-        win = windows(corner, folder / "windows")
+        win = windows(corner, folder / "windows", **at_rate)
         _print(win)
         if a.lone_bit:
             from . import frontend
@@ -1488,7 +1560,8 @@ def main(argv=None) -> int:
             print(f"lone_bit_margin_ps = {(lone - win['fdf_width_s']) * 1e12:.2f}")
             print(f"dead_zone_pulse_pct = {dead_zone_edge_pct(lone, win['fdf_width_s']):.3f}")
         if a.rates:
-            r = flag_rates(a.corner, folder / "rates")
+            # corner, not a.corner: with --at it is None, the point's header (set_point), as for windows
+            r = flag_rates(corner, folder / "rates", **({} if not at_rate else {"rate_gbps": a.rate_gbps}))
             for k, off in enumerate(r["offsets_pct"]):
                 tag = f"{'m' if off < 0 else 'p'}{abs(off):g}".replace(".", "_")
                 for key in ("up_per_ns", "dn_per_ns", "fd_up_per_word", "fd_dn_per_word", "up_pulses",
@@ -1497,7 +1570,7 @@ def main(argv=None) -> int:
                     print(f"{key}_{tag} = {r[key][k]:.6g}")
             _print({k: v for k, v in r.items() if not isinstance(v, np.ndarray)}, "rates_")
             for key, wnd in (("dead_zone_edge_pct", win["fdf_width_s"]),):
-                print(f"{key} = {dead_zone_edge_pct(r['din_lone_bit_min_s'], wnd):.3f}")
+                print(f"{key} = {dead_zone_edge_pct(r['din_lone_bit_min_s'], wnd, tck):.3f}")
     except (FdMeasError, spice.SpiceError, OSError, ValueError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 1

@@ -44,7 +44,16 @@ refused (exit 2) before anything runs.
 
 lane: the logic trains on the model at the corner (skacq.acquire.train: a cold acquisition from
 the band select); the transistor slice then runs open-loop at the band and code it found
-(run_lane), each step a simulation of its own at that corner:
+(run_lane), each step a simulation of its own at that corner. `--rate GBPS` (4 to 8; 8 by
+default) runs the whole lane at another rate of the continuous-rate mode, and the bench lane4g is
+this script at 4.0: the block measurements add the slicer-input pulse at that rate, the logic
+trains on the model at that rate (skacq.blocks.params_at_rate) with the transmitter at its UI, the
+transistor slice runs with the transmitter at the rate, and the model's eye at that rate is set
+against the transistors'. What follows the rate (lane_plan): the UI, the settling time and
+pipeline (scaled with the UI), the runs side by side (SEGMENTS at 8 Gb/s, 4 at 4 Gb/s: a bit
+costs about twice the time points at half the rate, and each run stays about as long as an
+8 Gb/s one), their places in the pattern, and the phase run (16 cki periods of the rate after
+PHASE_SETTLE). In the steps below 8 Gb/s, 4 GHz, 2 ns and two runs are the 8 Gb/s figures:
 1. Delays: a short run of the front end (transmitter, channel, rx_term, bias_gen, ctle, with the
    four samplers and the limiter as its load) gives the delays from the transmitter to the slicer
    input and to the pads (data_path_delay), side by side with the block measurements.
@@ -91,7 +100,7 @@ The lane prints, in the units of the specification:
                                      read window, times vdd, divided by the bits (all segments)
   eye_height_error_pct,              100 |model - transistors| / transistors, the model's eye
   eye_width_error_pct                over the same bits and windows
-and diagnostics: band, code (from the logic on the model), train_lock_time_us, f_model_ghz (the
+and diagnostics: rate_gbps, band, code (from the logic on the model), train_lock_time_us, f_model_ghz (the
 model's ring table at that code), f_ck_ghz (cki's frequency in the lane runs, over the compared
 bits' windows), tx_delay_ps, sample_phase_ui (cki's rising edges within the bits at the slicer
 input, 0.5 = centre), vcm_mv and vcm_span_mv (rx_term's vcm: mean and peak to peak over the
@@ -110,12 +119,14 @@ a run can't be read (garbled or missing words among them) or a measure finds not
 from __future__ import annotations
 
 import argparse
+import math
 import os
 import re
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import matplotlib
 import numpy as np
@@ -126,12 +137,22 @@ from .plot_eye import plot_eye_runs
 matplotlib.use("Agg")  # imported here so that a missing plotting package fails before any run
 
 UI = 125e-12
-"""Bit time of the transmitter, s (exactly 8 Gb/s)."""
+"""Bit time of the transmitter at the lane's default rate, s (exactly 8 Gb/s)."""
+RATE_GBPS = 8.0
+"""The lane's data rate unless --rate gives another of the continuous-rate mode's (4 to 8 Gb/s):
+the specification's 8 Gb/s. The bench lane4g is this script at 4.0 (lane_plan says what follows
+the rate)."""
 SETTLE = 6e-9
-"""Least settling time, s: ring start-up (~1.5 ns) and the deserialiser's first words."""
+"""Least settling time at 8 Gb/s, s: ring start-up (~1.5 ns) and the deserialiser's first words
+(three words). At another rate it scales with the UI (lane_times): 12 ns at 4 Gb/s, where each of
+the deserialiser's first words, which hold start states, lasts 4 ns."""
 PIPELINE = 5e-9
-"""Time from the first bit at the slicer input to the first word that is compared, s: a bit
-waits up to a word (2 ns) in the deserialiser and is presented a word later; the rest is margin."""
+"""Time from the first bit at the slicer input to the first word that is compared at 8 Gb/s, s: a
+bit waits up to a word (2 ns) in the deserialiser and is presented a word later; the rest is
+margin. At another rate it scales with the UI (40 UI, two and a half words): 10 ns at 4 Gb/s."""
+READ_LEAD_UI = 8
+"""Words are read from this many UI (half a word; 1 ns at 8 Gb/s) before the settling time
+(lane_times), so that per + 1 words fit in a run whatever clk_word's phase."""
 T_READ = 50e-12
 """A word is read this long before each rising edge of clk_word, s."""
 WORD_SLOW = 0.005
@@ -144,11 +165,15 @@ FRONT_END_SETTLE = 5.5e-9
 """Crossings of the front-end run before this time after the first bit are not used, s: the
 channel delays the pattern by about 4.4 ns."""
 SEGMENTS = 2
-"""The compared words are split over this many lane runs side by side, each from the same start
-state and clock, each sending PRBS7 from its own place in the pattern (segment_bits)."""
+"""The compared words are split over this many lane runs side by side at 8 Gb/s, each from the
+same start state and clock, each sending PRBS7 from its own place in the pattern (segment_bits).
+At a lower rate a bit lasts longer and costs more time points, so the runs are more:
+ceil(SEGMENTS x 8 Gb/s / rate), 4 at 4 Gb/s (lane_plan), each as long in time as an 8 Gb/s one
+within its settling time, so that the lane's wall time stays about that of 8 Gb/s."""
 SEGMENT_OFFSET = 64
-"""Segment s sends PRBS7 from bit 64 s: half the pattern's period (127) apart, so that the two
-segments meet the clock's drift with other bits."""
+"""Segment s sends PRBS7 from bit 64 s at 8 Gb/s: half the pattern's period (127) apart, so that
+the two segments meet the clock's drift with other bits; with n segments, round(128 / n) apart
+(32 with 4: lane_plan)."""
 MAX_STEP = "1.5p"
 """Largest time step of the lane's transients. A larger one stops on "Timestep too small": a
 Newton iterate turns NaN, and ngspice evaluates the OSDI transistors at that iterate again at
@@ -238,6 +263,37 @@ PHASE_LONGER_S = 4e-9
 """A phase run whose clock has not settled is run once more, this much longer, with its edges
 counted this much later (phase_edges): under the earlier start, at ss 100 C (band 2 code 82) the
 6.5 ns run read 3.99997 GHz then 4.00112 GHz over its two halves (+0.029 %; the lane on 4cbdd1a)."""
+PHASE_PERIODS = 16
+"""cki periods of the rate that the phase run measures after PHASE_SETTLE, and that a run once
+more adds: 4 ns (PHASE_STOP - PHASE_SETTLE, PHASE_LONGER_S) at 8 Gb/s, 8 ns at 4 Gb/s, so that
+each half of the edges holds 8 periods at any rate and the data-dependent scatter of a period
+weighs the same (lane_plan). The start's settling (PHASE_SETTLE) is the held start's, in time."""
+
+
+class LanePlan(NamedTuple):
+    """What follows the lane's data rate (lane_plan)."""
+    rate_gbps: float
+    ui: float            # s
+    segments: int
+    segment_offset: int  # bits of PRBS7 between segments
+    phase_stop: float    # s
+    phase_longer: float  # s
+
+
+def lane_plan(rate_gbps: float = RATE_GBPS) -> LanePlan:
+    """The lane's plan at a data rate (Gb/s, 4 to 8: skacq.link.ui_of_rate, ValueError otherwise):
+    the UI (exactly UI at 8 Gb/s), the segments (ceil(SEGMENTS x UI_rate / UI), 2 at 8 Gb/s, 3 at 6,
+    4 at 4), their offset in the pattern (round(2 SEGMENT_OFFSET / segments): 64, 43, 32), and the
+    phase run's length and its once-more lengthening (PHASE_SETTLE + PHASE_PERIODS cki periods of
+    the rate, PHASE_PERIODS periods: 6.5 and 4 ns at 8 Gb/s, 10.5 and 8 ns at 4 Gb/s)."""
+    from . import link
+    ui = link.ui_of_rate(rate_gbps)
+    if abs(float(rate_gbps) - RATE_GBPS) < 1e-9:
+        ui = UI
+    segments = max(SEGMENTS, math.ceil(SEGMENTS * ui / UI - 1e-9))
+    t_ck = 2 * ui
+    return LanePlan(float(rate_gbps), ui, segments, int(round(2 * SEGMENT_OFFSET / segments)),
+                    PHASE_SETTLE + PHASE_PERIODS * t_ck, PHASE_PERIODS * t_ck)
 
 
 class NotSettledError(measure.MeasureError):
@@ -311,10 +367,12 @@ def bias_slice() -> str:
     return "\n".join(out) + "\n"
 
 
-def _bench(band: int, code: int, bits: np.ndarray, delay: float, corner: str | None, top: str) -> list[str]:
-    """Sources, transmitter, channel and the slice instance (subcircuit top), shared by every lane deck."""
+def _bench(band: int, code: int, bits: np.ndarray, delay: float, corner: str | None, top: str,
+           ui: float = UI) -> list[str]:
+    """Sources, transmitter (bit time ui, s), channel and the slice instance (subcircuit top),
+    shared by every lane deck."""
     return ["Vdd vdd 0 {vdd}", reference_current(), controls(band, code),
-            tx.netlist(bits, delay), "Xch tp tn padp padn host_channel",
+            tx.netlist(bits, delay, ui), "Xch tp tn padp padn host_channel",
             f"Xs padp padn iref {_bus('code', 8)} band0 band1 fd_en {_bus('data')} {_bus('up')} {_bus('dn')}"
             f" fd_up fd_dn clk_word vdd 0 {top}"]
 
@@ -416,12 +474,12 @@ def run_lane_deck(folder: Path, name: str, **deck) -> str:
 
 def lane_deck(band: int, code: int, bits: np.ndarray, delay: float, t_stop: float,
               corner: str | None, wave: str, start: str, vectors: str = LANE_VECTORS,
-              max_step: str = MAX_STEP) -> str:
-    """The whole transistor deck: transmitter, channel, rx_slice, supply, controls, from start
-    (start_state's .ic lines, which hold their nets while ngspice solves the transient's operating
-    point; no `uic`)."""
+              max_step: str = MAX_STEP, ui: float = UI) -> str:
+    """The whole transistor deck: transmitter (bit time ui, s), channel, rx_slice, supply, controls,
+    from start (start_state's .ic lines, which hold their nets while ngspice solves the transient's
+    operating point; no `uic`)."""
     out = [f"skacq lane at {corner or spice.corner_name()}", *_models(corner),
-           *_bench(band, code, bits, delay, corner, "rx_slice"), start,
+           *_bench(band, code, bits, delay, corner, "rx_slice", ui), start,
            f".tran 0.5p {t_stop:.4g} 0 {max_step}",
            ".control", "set wr_singlescale", "set wr_vecnames", "run",
            f"wrdata {wave} {vectors}",
@@ -436,7 +494,8 @@ the array's current between vbn and the dump), and the run starts beside the blo
 before the logic has found a code."""
 
 
-def front_end_deck(bits: np.ndarray, delay: float, t_stop: float, corner: str | None, wave: str) -> str:
+def front_end_deck(bits: np.ndarray, delay: float, t_stop: float, corner: str | None, wave: str,
+                   ui: float = UI) -> str:
     """The front end alone, for the data-path delay: tx, channel, rx_term, bias_gen, ctle and its load
     (four samplers and din_buf). bias_gen's ib_dac is loaded by the cell idac itself (its reference
     diode, at the static code FRONT_END_DAC_CODE, each code pin tied to a rail; vbn and vbp carry
@@ -446,7 +505,7 @@ def front_end_deck(bits: np.ndarray, delay: float, t_stop: float, corner: str | 
     code_pins = " ".join("vdd" if (FRONT_END_DAC_CODE >> i) & 1 else "0" for i in range(8))
     out = [f"skacq front end at {corner or spice.corner_name()}", spice.header(corner),
            spice.netlist_lines(cells), f".include {ROOT / 'benches' / 'channel_line.sp'}",
-           "Vdd vdd 0 {vdd}", reference_current(), tx.netlist(bits, delay),
+           "Vdd vdd 0 {vdd}", reference_current(), tx.netlist(bits, delay, ui),
            "Xch tp tn padp padn host_channel",
            "Xterm padp padn vcm vdd 0 rx_term", "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
            f"Xdac ib_dac {code_pins} vbn vbp vdd 0 idac", "Xctle padp padn slp sln ib_ctle vdd 0 ctle",
@@ -457,65 +516,68 @@ def front_end_deck(bits: np.ndarray, delay: float, t_stop: float, corner: str | 
     return "\n".join(out)
 
 
-def data_path_delay(folder: Path, corner: str | None) -> tuple[float, float]:
+def data_path_delay(folder: Path, corner: str | None, ui: float = UI) -> tuple[float, float]:
     """(d_slicer, d_pad_centre): delays from the transmitter to the slicer input and to the pads, s.
 
     d_slicer: from the slicer input's zero crossings, whose eye is open (measure.transition_delay:
     boundary to boundary, so bit k occupies [delay + k UI + d_slicer, delay + (k+1) UI + d_slicer)
     there). d_pad_centre: the channel closes the eye at the pads, so the main cursor of the
     pattern is taken (measure.cursor_delay: centre to centre, so bit k's centre is at the pads at
-    delay + (k + 1/2) UI + d_pad_centre). Both from one run of the front end, 160 bits.
+    delay + (k + 1/2) UI + d_pad_centre). Both from one run of the front end, 160 bits of the
+    transmitter's bit time ui (s).
     """
     n = 160
     bits = prbs.prbs7(n)
     delay = 0.2e-9
     wave = folder / "front_end.txt"
-    spice.run(front_end_deck(bits, delay, delay + n * UI, corner, wave.name), folder, "front_end")
+    spice.run(front_end_deck(bits, delay, delay + n * ui, corner, wave.name, ui), folder, "front_end")
     w = spice.read_wrdata(wave)
     t = w["time"]
     after = delay + FRONT_END_SETTLE
     slicer = measure.crossings(t, w["v(slp)"] - w["v(sln)"], 0.0, t_start=after)
-    d_slicer = measure.transition_delay(bits, delay, UI, slicer, MAX_DELAY)
-    d_pad_centre = measure.cursor_delay(t, w["v(padp)"] - w["v(padn)"], bits, delay, UI, after, MAX_DELAY)
+    d_slicer = measure.transition_delay(bits, delay, ui, slicer, MAX_DELAY)
+    d_pad_centre = measure.cursor_delay(t, w["v(padp)"] - w["v(padn)"], bits, delay, ui, after, MAX_DELAY)
     return d_slicer, d_pad_centre
 
 
-def align(edges: np.ndarray, f_ck: float, d_slicer: float, t_mid: float) -> float:
+def align(edges: np.ndarray, f_ck: float, d_slicer: float, t_mid: float, ui: float = UI) -> float:
     """Transmitter delay, s, that puts the slicer-input eye centre on a cki rising edge near t_mid.
 
     Bit k starts at delay + k UI and is at the slicer input from delay + k UI + d_slicer, so its
     centre is there at delay + (k + 1/2) UI + d_slicer; a cki rising edge nearest t_mid, extrapolated
-    at f_ck from the measured edges, must meet it.
+    at f_ck from the measured edges, must meet it. ui: the bit time (s); the delay is in [ui, 2 ui).
     """
     t_ck = edges[-1] + round((t_mid - edges[-1]) * f_ck) / f_ck
-    return float((t_ck - 0.5 * UI - d_slicer) % UI + UI)
+    return float((t_ck - 0.5 * ui - d_slicer) % ui + ui)
 
 
-def segment_bits(segment: int, n: int) -> np.ndarray:
-    """The n bits that segment sends: PRBS7 from bit SEGMENT_OFFSET * segment of the pattern."""
-    return prbs.prbs7(n + SEGMENT_OFFSET * segment)[SEGMENT_OFFSET * segment:]
+def segment_bits(segment: int, n: int, offset: int = SEGMENT_OFFSET) -> np.ndarray:
+    """The n bits that segment sends: PRBS7 from bit offset * segment of the pattern."""
+    return prbs.prbs7(n + offset * segment)[offset * segment:]
 
 
 def _segment_figures(sent: np.ndarray, w: dict, delay: float, d_slicer: float, d_pad_centre: float,
-                     vdd: float, t_first: float) -> dict:
-    """The figures of one lane run (lane_figures), from its waveforms w (read_wrdata's dict)."""
+                     vdd: float, t_first: float, ui: float = UI) -> dict:
+    """The figures of one lane run (lane_figures), from its waveforms w (read_wrdata's dict); ui: the
+    bit time (s)."""
     t = w["time"]
     words, word_edges = measure.words_from_waveforms(
-        t, [w[f"v(data{i})"] for i in range(16)], w["v(clk_word)"], vdd, T_READ, t_start=t_first - 1e-9)
-    skip = int(np.searchsorted(word_edges, t_first - 16 * UI))
+        t, [w[f"v(data{i})"] for i in range(16)], w["v(clk_word)"], vdd, T_READ,
+        t_start=t_first - READ_LEAD_UI * ui)
+    skip = int(np.searchsorted(word_edges, t_first - 16 * ui))
     res = checker.check(words, sent, skip_words=skip, count_unaligned=True)
     if not res.aligned:    # a lane that fails: its count stands, the figures taken at the alignment are not made
         return {"bit_errors": res.bit_errors, "bits_compared": res.bits_compared, "aligned": False,
                 "why": res.why, "position": res.position}
     kept = word_edges[skip:]
-    t_r0, t_r1 = kept[0] - 16 * UI, kept[-1]          # the compared words' read window
-    t_bit0_pad = delay + 0.5 * UI + d_pad_centre       # centre of sent bit 0 at the pads
-    p = measure.causal_position(res.equivalent_positions, skip, word_edges, t_bit0_pad, UI)
+    t_r0, t_r1 = kept[0] - 16 * ui, kept[-1]          # the compared words' read window
+    t_bit0_pad = delay + 0.5 * ui + d_pad_centre       # centre of sent bit 0 at the pads
+    p = measure.causal_position(res.equivalent_positions, skip, word_edges, t_bit0_pad, ui)
     n = res.bits_compared
-    lat = measure.latency_ui(t_bit0_pad + p * UI, measure.present_edge(p, skip, word_edges, p), UI)
+    lat = measure.latency_ui(t_bit0_pad + p * ui, measure.present_edge(p, skip, word_edges, p), ui)
     # the compared bits' own window at the slicer input: bit p starts there at t_b0
-    t_b0 = delay + d_slicer + p * UI
-    t_b1 = t_b0 + n * UI
+    t_b0 = delay + d_slicer + p * ui
+    t_b1 = t_b0 + n * ui
     if t_b1 > t[-1]:
         raise measure.MeasureError(f"the compared bits pass the slicer until {t_b1:.6g} s, after the run's "
                                    f"end {t[-1]:.6g} s")
@@ -532,13 +594,13 @@ def _segment_figures(sent: np.ndarray, w: dict, delay: float, d_slicer: float, d
 
 
 def lane_figures(runs, delay: float, d_slicer: float, d_pad_centre: float, vdd: float,
-                 t_first: float) -> dict:
+                 t_first: float, ui: float = UI) -> dict:
     """The lane's figures from its runs: runs = [(sent bits, waveforms), ...], one a segment.
 
     waveforms: read_wrdata's dict of a lane deck (LANE_VECTORS). delay: the transmitter's delay
     (s): sent bit k starts at the EMF at delay + k UI. d_slicer, d_pad_centre: data_path_delay's
-    (s). vdd (V). t_first (s): the words presented by clk_word edges from t_first - 2 ns on are
-    compared. For each segment: the words read 50 ps before each rising clk_word edge, the
+    (s). vdd (V). t_first (s): the words presented by clk_word edges from t_first - 16 UI on are
+    compared. ui: the bit time (s), UI at 8 Gb/s. For each segment: the words read 50 ps before each rising clk_word edge, the
     checker's alignment and count; latency from the centre of data0 of the first compared word at
     the pads (delay + (p + 1/2) UI + d_pad_centre, p the causal position) to the clk_word edge
     at which that word is read; the eye window of the compared bits at the slicer input, from
@@ -560,7 +622,7 @@ def lane_figures(runs, delay: float, d_slicer: float, d_pad_centre: float, vdd: 
     """
     if not runs:
         raise measure.MeasureError("no lane run to measure")
-    segs = [_segment_figures(np.asarray(sent), w, delay, d_slicer, d_pad_centre, vdd, t_first)
+    segs = [_segment_figures(np.asarray(sent), w, delay, d_slicer, d_pad_centre, vdd, t_first, ui)
             for sent, w in runs]
     counts = {"bit_errors": sum(g["bit_errors"] for g in segs),
               "bits_compared": sum(g["bits_compared"] for g in segs)}
@@ -574,7 +636,7 @@ def lane_figures(runs, delay: float, d_slicer: float, d_pad_centre: float, vdd: 
               "are not measured", file=sys.stderr, flush=True)
         return dict(counts, unaligned=unaligned)
     windows = [g["window"] for g in segs]
-    e = eye.eye_of_runs(windows, UI)
+    e = eye.eye_of_runs(windows, ui)
     compared = sum(g["bits_compared"] for g in segs)
     return {
         **counts,
@@ -586,118 +648,130 @@ def lane_figures(runs, delay: float, d_slicer: float, d_pad_centre: float, vdd: 
         "energy_pj_per_bit": sum(g["energy_pj"] for g in segs) / compared,
         "f_ck_hz": float(np.mean([g["f_ck_hz"] for g in segs])),
         "sample_phase_ui": measure.sample_phase_ui(np.concatenate([g["cki_edges"] for g in segs]),
-                                                   delay + d_slicer, UI),
+                                                   delay + d_slicer, ui),
         "vcm_mv": 1e3 * float(np.mean([g["vcm_mean_v"] for g in segs])),
         "vcm_span_mv": 1e3 * max(g["vcm_span_v"] for g in segs),
         "windows": windows,
     }
 
 
-def lane_times(d_slicer: float, words: int, segments: int | None = None) -> tuple[float, float, int]:
+def lane_times(d_slicer: float, words: int, segments: int | None = None, ui: float = UI) -> tuple[float, float, int]:
     """(t_first, t_stop, per): the settling time and the end of each lane run (s), and the words
     asked of each of the `segments` runs (SEGMENTS when None), per = ceil(words / segments).
 
-    t_first = max(SETTLE, 0.5 ns + d_slicer + PIPELINE), d_slicer (s) the delay from the
-    transmitter to the slicer input (data_path_delay): lane_figures reads the words at the
-    clk_word edges from t_first - 1 ns to the run's end. t_stop = t_first + (per + 1/2) 16 UI +
-    (per + 1) 16 UI WORD_SLOW, so that per + 1 word periods of a word clock up to WORD_SLOW slow
-    fit between t_first - 1 ns and t_stop: each run reads at least per + 1 words (16 (per + 1)
-    bits) whatever clk_word's phase. Without the WORD_SLOW term a clock 0.02 % slow left one
-    phase in 600 with a word fewer. Raises ValueError on a d_slicer that is not a finite
-    positive time, or words or segments under 1.
+    t_first = max(SETTLE, 0.5 ns + d_slicer + PIPELINE), SETTLE and PIPELINE scaled by ui / UI,
+    d_slicer (s) the delay from the transmitter to the
+    slicer input (data_path_delay), ui the bit time (s; UI at 8 Gb/s): lane_figures reads the words
+    at the clk_word edges from t_first - READ_LEAD_UI UI (half a word) to the run's end. t_stop =
+    t_first + (per + 1/2) 16 UI + (per + 1) 16 UI WORD_SLOW, so that per + 1 word periods of a word
+    clock up to WORD_SLOW slow fit between t_first - 8 UI and t_stop: each run reads at least
+    per + 1 words (16 (per + 1) bits) whatever clk_word's phase. Without the WORD_SLOW term a clock
+    0.02 % slow left one phase in 600 with a word fewer. Raises ValueError on a d_slicer that is
+    not a finite positive time, words or segments under 1, or a ui that is not a positive time.
     """
     n_seg = SEGMENTS if segments is None else segments
     if not (np.isfinite(d_slicer) and 0 < d_slicer < MAX_DELAY):
         raise ValueError(f"d_slicer must be a delay in (0, {MAX_DELAY:g}) s, got {d_slicer!r}")
     if int(words) != words or int(n_seg) != n_seg or words < 1 or n_seg < 1:
         raise ValueError(f"words and segments must be whole numbers of at least 1, got {words!r}, {n_seg!r}")
-    t_first = max(SETTLE, 0.5e-9 + d_slicer + PIPELINE)
+    if not (np.isfinite(ui) and 0 < ui < 1e-9):
+        raise ValueError(f"ui must be a bit time in (0, 1 ns), got {ui!r}")
+    t_first = max(SETTLE * ui / UI, 0.5e-9 + d_slicer + PIPELINE * ui / UI)
     per = -(-int(words) // int(n_seg))
-    t_stop = t_first + (per + 0.5) * 16 * UI + (per + 1) * 16 * UI * WORD_SLOW
+    t_stop = t_first + (per + 0.5) * 16 * ui + (per + 1) * 16 * ui * WORD_SLOW
     return t_first, t_stop, per
 
 
 def run_lane(band: int, code: int, corner: str | None, folder: Path, *, words: int = WORDS,
              delays: tuple[float, float] | None = None, start: str | None = None,
-             phase: tuple[float, np.ndarray] | None = None) -> dict:
-    """The lane at a given band and DAC code: alignment, SEGMENTS lane runs, their figures.
+             phase: tuple[float, np.ndarray] | None = None, plan: LanePlan | None = None,
+             segments: int | None = None, tx_offset_ui: float = 0.0) -> dict:
+    """The lane at a given band and DAC code: alignment, the plan's lane runs, their figures.
 
-    band (0 or 1) and code (0..255): the static control inputs, as given (by the logic on the
-    link model). corner: a corner name, or None for the one signoff
-    set. folder: where every simulation of the lane runs, each in its own subfolder. words: 16-bit
-    words asked for in all. The rest is what this lane would otherwise simulate itself, passed
-    when the caller has just made it at the same corner and code: delays (data_path_delay),
-    start (start_state) and phase (f_ck in Hz and cki's rising edges in s, of a phase run from
-    that start). Returns lane_figures' dict plus band, code, tx_delay_s, f_phase_hz (the phase
-    run's clock, which sets the alignment only), segments, sent (each segment's bits, from bit 0
-    at tx_delay_s), bits_simulated and lane_cpu_s (the
-    CPU seconds of the lane runs). f_ck_hz is the lane runs' own clock.
+    band (0, 1 or 2) and code (0..255): the static control inputs, as given (by the logic on the
+    link model). corner: a corner name, or None for the one signoff set. folder: where every
+    simulation of the lane runs, each in its own subfolder. words: 16-bit words asked for in all.
+    plan: the rate's (lane_plan; 8 Gb/s when None): the transmitter's bit time, the segments and
+    the phase run's length. segments: the runs side by side, the plan's unless given (a margin
+    scan runs one). tx_offset_ui: the transmitter is delayed this many UI past the alignment (the
+    sampling phase moves that much earlier in the bits; 0 for the lane). The rest is what this lane
+    would otherwise simulate itself, passed when the caller has just made it at the same corner,
+    rate and code: delays (data_path_delay), start (start_state) and phase (f_ck in Hz and cki's
+    rising edges in s, of a phase run from that start). Returns lane_figures' dict plus band, code,
+    rate_gbps, ui_s, tx_delay_s, f_phase_hz (the phase run's clock, which sets the alignment only),
+    segments, sent (each segment's bits, from bit 0 at tx_delay_s), bits_simulated, lane_cpu_s (the
+    CPU seconds of the lane runs), and delays, start and phase as used (for a caller that runs the
+    same lane again). f_ck_hz is the lane runs' own clock.
     """
     folder = Path(folder)
+    plan = lane_plan() if plan is None else plan
+    ui = plan.ui
+    n_seg = plan.segments if segments is None else int(segments)
     vdd = spice.corner_vdd(corner)
     if delays is None:
-        delays = data_path_delay(folder / "front_end", corner)
+        delays = data_path_delay(folder / "front_end", corner, ui)
     d_slicer, d_pad_centre = delays
-    t_first, t_stop, per = lane_times(d_slicer, words)
-    n_bits = int(t_stop / UI) + 16
+    t_first, t_stop, per = lane_times(d_slicer, words, n_seg, ui)
+    n_bits = int(t_stop / ui) + 16
     if start is None:
         stage("the lane's start state (operating point of the slice's analog part): start")
         start = start_state(band, code, corner, folder / "op")
         stage("the lane's start state: end")
     if phase is None:
-        stage(f"phase run of the whole slice, {PHASE_STOP * 1e9:g} ns simulated: start")
+        stage(f"phase run of the whole slice, {plan.phase_stop * 1e9:g} ns simulated: start")
         def attempt(t_stop: float, t_settle: float) -> np.ndarray:
-            ph = folder / ("phase" if t_stop == PHASE_STOP else "phase_longer")
+            ph = folder / ("phase" if t_stop == plan.phase_stop else "phase_longer")
             run_lane_deck(ph, "phase", band=band, code=code, bits=segment_bits(0, n_bits), delay=0.5e-9,
-                          t_stop=t_stop, corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS)
+                          t_stop=t_stop, corner=corner, wave="phase.txt", start=start, vectors=PHASE_VECTORS,
+                          ui=ui)
             w = {k.replace("xs.", ""): v for k, v in spice.read_wrdata(ph / "phase.txt").items()}
             return ring.measure_clock(w, vdd=vdd, t_settle_s=t_settle)["rise_s"]
-        f_ck, rise, _ = phase_edges(attempt)
+        f_ck, rise, _ = phase_edges(attempt, plan.phase_stop, PHASE_SETTLE, plan.phase_longer)
         phase = (f_ck, rise)
         stage(f"phase run: end, cki at {f_ck / 1e9:.5f} GHz")
     f_phase, edges = phase
-    t_mid = 0.5 * (t_first - 16 * UI + t_stop)
-    delay = align(np.asarray(edges), f_phase, d_slicer, t_mid)
+    t_mid = 0.5 * (t_first - 16 * ui + t_stop)
+    delay = align(np.asarray(edges), f_phase, d_slicer, t_mid, ui) + float(tx_offset_ui) * ui
 
     def lane_run(seg: int):
-        sent = segment_bits(seg, n_bits)
+        sent = segment_bits(seg, n_bits, plan.segment_offset)
         sub = folder / f"segment{seg}"
-        stage(f"lane segment {seg} of {SEGMENTS}, {t_stop * 1e9:.3f} ns simulated ({t_stop / UI:.0f} bits): start")
+        stage(f"lane segment {seg} of {n_seg}, {t_stop * 1e9:.3f} ns simulated ({t_stop / ui:.0f} bits): start")
         run_lane_deck(sub, "lane", band=band, code=code, bits=sent, delay=delay, t_stop=t_stop,
-                      corner=corner, wave="lane.txt", start=start)
+                      corner=corner, wave="lane.txt", start=start, ui=ui)
         stage(f"lane segment {seg}: end")
         return sent, spice.read_wrdata(sub / "lane.txt")
 
     cpu0 = _child_cpu()
-    with ThreadPoolExecutor(SEGMENTS) as pool:
-        runs = list(pool.map(lane_run, range(SEGMENTS)))
+    with ThreadPoolExecutor(n_seg) as pool:
+        runs = list(pool.map(lane_run, range(n_seg)))
     lane_cpu = _child_cpu() - cpu0
-    fig = lane_figures(runs, delay, d_slicer, d_pad_centre, vdd, t_first)
-    fig.update(band=band, code=code, tx_delay_s=delay, f_phase_hz=f_phase, segments=SEGMENTS,
-               sent=[r[0] for r in runs],
-               bits_simulated=SEGMENTS * t_stop / UI, lane_cpu_s=lane_cpu)
+    fig = lane_figures(runs, delay, d_slicer, d_pad_centre, vdd, t_first, ui)
+    fig.update(band=band, code=code, rate_gbps=plan.rate_gbps, ui_s=ui, tx_delay_s=delay, f_phase_hz=f_phase,
+               segments=n_seg, sent=[r[0] for r in runs], bits_simulated=n_seg * t_stop / ui,
+               lane_cpu_s=lane_cpu, delays=delays, start=start, phase=phase)
     return fig
-
 
 
 MODEL_EYE_STEP_S = 0.5e-12
 """Time step of the model's slicer-input waveform for its eye, s (the eye interpolates crossings)."""
 
 
-def model_windows(params, sent, delay: float, windows) -> list:
+def model_windows(params, sent, delay: float, windows, ui: float = UI) -> list:
     """The model's slicer-input waveform over each lane window, as eye.Window with the same bits.
 
     sent[i]: the bits of segment i from bit 0, which starts at the transmitter's EMF at delay (s);
     windows[i]: the lane's eye.Window of that segment. The model's waveform
-    (link.slicer_waveform) is taken on a uniform grid of MODEL_EYE_STEP_S over the window.
+    (link.slicer_waveform, with params at the lane's rate: their pulse's own bit time) is taken on
+    a uniform grid of MODEL_EYE_STEP_S over the window and 2 ui (the bit time, s) either side.
     """
     from . import link
     if len(sent) != len(windows) or not windows:
         raise eye.EyeError(f"model eye: {len(sent)} segments of bits against {len(windows)} windows")
     out = []
     for bits, w in zip(sent, windows):
-        t = np.arange(w.t_start - 2 * UI, w.t_stop + 2 * UI, MODEL_EYE_STEP_S)
-        v = link.slicer_waveform(params, np.asarray(bits), delay, t)
+        t = np.arange(w.t_start - 2 * ui, w.t_stop + 2 * ui, MODEL_EYE_STEP_S)
+        v = link.slicer_waveform(params, np.asarray(bits), delay, t, ui_s=ui)
         out.append(eye.Window(t, v, w.t_start, w.t_stop, w.bits, w.t_bit0))
     return out
 
@@ -709,13 +783,25 @@ def error_pct(model: float, transistors: float) -> float:
     return 100.0 * abs(model - transistors) / transistors
 
 
-def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path | None = None) -> list[str]:
-    """The lane bench (module docstring): its `name = number` lines."""
+def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path | None = None,
+               rate_gbps: float = RATE_GBPS) -> list[str]:
+    """The lane bench (module docstring) at a data rate (Gb/s): its `name = number` lines.
+
+    At a rate other than 8 Gb/s (the bench lane4g: 4.0) the block measurements add the slicer-input
+    pulse at that rate (skacq.blocks.measure's rates), and the model at that rate
+    (skacq.blocks.params_at_rate: that pulse, every other figure as measured once) is the one the
+    logic trains on, with the transmitter at the rate, and the one whose eye is set against the
+    transistors'; the transistor lane runs at the rate's plan (lane_plan)."""
     from . import acquire, blocks
-    stage(f"block measurements and the data-path delay: start (in {folder})")
+    plan = lane_plan(rate_gbps)
+    at_rate = abs(plan.rate_gbps - RATE_GBPS) > 1e-9
+    stage(f"block measurements and the data-path delay at {plan.rate_gbps:g} Gb/s: start (in {folder})")
     with ThreadPoolExecutor(2) as pool:
-        meas = pool.submit(blocks.measure, corner, folder / "blocks")
-        delays = pool.submit(data_path_delay, folder / "front_end", corner)
+        # at 8 Gb/s the calls of before, argument for argument
+        meas = (pool.submit(blocks.measure, corner, folder / "blocks", rates=(plan.rate_gbps,)) if at_rate
+                else pool.submit(blocks.measure, corner, folder / "blocks"))
+        delays = (pool.submit(data_path_delay, folder / "front_end", corner, plan.ui) if at_rate
+                  else pool.submit(data_path_delay, folder / "front_end", corner))
         try:
             params, res = meas.result()
         except blocks.BadCircuit as bad:
@@ -723,19 +809,31 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
             return no_lane_lines(words, f"no model to train on: {bad.reason}")
         d_slicer, d_pad_centre = delays.result()
     stage("block measurements and the data-path delay: end")
-    stage("training on the model (cdr_ctrl in Icarus): start")
+    blk = blocks.figure_lines(params, res)
+    if at_rate:
+        rate_params, bad_rates = blocks.rate_models(params, res.get("rate_pulses", {}))
+        blk += blocks.rate_pulse_lines(res, bad_rates)
+        if blocks.rate_key(plan.rate_gbps) in bad_rates:
+            return blk + no_lane_lines(words, f"no model to train on at {plan.rate_gbps:g} Gb/s: "
+                                       f"{bad_rates[blocks.rate_key(plan.rate_gbps)]}")
+        params_r = rate_params[blocks.rate_key(plan.rate_gbps)]
+    else:
+        params_r = params
+    stage(f"training on the model at {plan.rate_gbps:g} Gb/s (cdr_ctrl in Icarus): start")
     try:
-        tr = acquire.train(params, folder / "train")
+        tr = (acquire.train(params_r, folder / "train", rate_gbps=plan.rate_gbps) if at_rate
+              else acquire.train(params_r, folder / "train"))
     except acquire.TrainingNoLock as e:
-        return blocks.figure_lines(params, res) + no_lane_lines(words, str(e))
+        return blk + no_lane_lines(words, str(e))
     band, code = int(tr["band"]), int(tr["code"])
     stage(f"training on the model: end, lock in {tr['lock_time_us']:.3f} us at band {band} code {code}")
-    fig = run_lane(band, code, corner, folder, words=words, delays=(d_slicer, d_pad_centre))
+    fig = run_lane(band, code, corner, folder, words=words, delays=(d_slicer, d_pad_centre), plan=plan)
     if fig["unaligned"]:
-        return blocks.figure_lines(params, res) + unaligned_lines(band, code, tr, params, fig)
-    m_windows = model_windows(params, fig["sent"], fig["tx_delay_s"], fig["windows"])
-    model_eye = eye.eye_of_runs(m_windows, UI)
-    lines = blocks.figure_lines(params, res) + [
+        return blk + [f"rate_gbps = {plan.rate_gbps:g}"] + unaligned_lines(band, code, tr, params, fig)
+    m_windows = model_windows(params_r, fig["sent"], fig["tx_delay_s"], fig["windows"], plan.ui)
+    model_eye = eye.eye_of_runs(m_windows, plan.ui)
+    lines = blk + [
+        f"rate_gbps = {plan.rate_gbps:g}",
         f"band = {band}", f"code = {code}", f"train_lock_time_us = {tr['lock_time_us']:.3f}",
         f"f_model_ghz = {params.f_hz[band, code] / 1e9:.5f}",
         f"f_ck_ghz = {fig['f_ck_hz'] / 1e9:.5f}",
@@ -760,9 +858,9 @@ def lane_bench(corner: str | None, folder: Path, words: int = WORDS, plot: Path 
     ]
     name = spice.corner_name()
     for png in [folder / "eye.png"] + ([plot] if plot else []):
-        plot_eye_runs(fig["windows"], UI, fig["eye"], png, f"slicer-input eye, transistors, {name}, "
-                      f"{fig['bits_compared']} bits, {fig['segments']} lane runs",
-                      beside=(m_windows, model_eye, f"the link model at {name}, the same bits"))
+        plot_eye_runs(fig["windows"], plan.ui, fig["eye"], png, f"slicer-input eye, transistors, {name}, "
+                      f"{plan.rate_gbps:g} Gb/s, {fig['bits_compared']} bits, {fig['segments']} lane runs",
+                      beside=(m_windows, model_eye, f"the link model at {name}, {plan.rate_gbps:g} Gb/s, the same bits"))
     return lines
 
 
@@ -881,14 +979,16 @@ def _tag(x: float) -> str:
     return ("m" if x < 0 else "p") + s
 
 
-def fd_rate_lines(params, rates: dict) -> list[str]:
+def fd_rate_lines(params, rates: dict, rate_gbps: float = RATE_GBPS) -> list[str]:
     """The frequency detector's flag rates against offset: transistors (skacq.fdmeas.flag_rates,
-    the clock swept with the data at 8 Gb/s) and the model (skacq.link.fd_flag_rates with the same
-    parameters, the clock at 4 GHz / (1 + x) against 8 Gb/s data, as on the transistors)."""
+    the clock swept with the data at rate_gbps, 8 Gb/s unless given) and the model
+    (skacq.link.fd_flag_rates with params, which must be the model at that rate, the clock at
+    rate / 2 / (1 + x) against the data, as on the transistors)."""
     from . import link
     lines = []
+    f_half = float(rate_gbps) * 1e9 / 2
     for i, x in enumerate(np.asarray(rates["offsets_pct"], dtype=float)):
-        f_ck = 4e9 / (1 + x / 100)
+        f_ck = f_half / (1 + x / 100)
         m = link.fd_flag_rates(params, [x], bits=8000, clock_hz=f_ck, phases=2)
         lines += [f"fdr_up_per_ns_tr_{_tag(x)} = {float(rates['up_per_ns'][i]):.4f}",
                   f"fdr_up_per_ns_model_{_tag(x)} = {float(m['up_per_ns'][0]):.4f}",
@@ -898,19 +998,26 @@ def fd_rate_lines(params, rates: dict) -> list[str]:
 
 
 def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rates: bool = False,
-                cr_rates=None) -> list[str]:
+                cr_rates=None, fd_rate_gbps: float = RATE_GBPS) -> list[str]:
     """The model bench (module docstring): its `name = number` lines. rates: also the detector's
     flag rates on transistors against the model's (fd_rate_lines; about 450 CPU s a corner, so a
     make target's, not CI's); plots needs them. cr_rates: the continuous-rate run's rates (Gb/s;
-    skacq.acquire.CR_RATES_GBPS by default)."""
+    skacq.acquire.CR_RATES_GBPS by default). fd_rate_gbps: the data rate of the flag rates (8 Gb/s
+    unless given: make fd-rates FD_RATE=4), the model's at that rate (its own pulse, measured with the
+    continuous-rate run's) beside the transistors'; the plots stay 8 Gb/s's."""
     from . import acquire, blocks, fdmeas
     cr_rates = acquire.CR_RATES_GBPS if cr_rates is None else cr_rates
     rates = rates or plots is not None
     stage(f"block measurements{' and the flag rates on transistors' if rates else ''}: start (in {folder})")
-    pulse_at = tuple(cr_rates) + (acquire.CR_JTOL_RATE_GBPS,)     # each rate's own pulse (not 8 Gb/s's)
+    at_fd = rates and abs(float(fd_rate_gbps) - RATE_GBPS) > 1e-9
+    if plots is not None and at_fd:
+        raise ValueError("the model bench's plots are 8 Gb/s's: no --plots with --fd-rate")
+    pulse_at = tuple(cr_rates) + (acquire.CR_JTOL_RATE_GBPS,) + ((float(fd_rate_gbps),) if at_fd else ())
     with ThreadPoolExecutor(2) as pool:
         meas = pool.submit(blocks.measure, corner, folder / "blocks", rates=pulse_at)
-        fdr = pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates") if rates else None
+        fdr = (None if not rates else
+               pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates", rate_gbps=float(fd_rate_gbps)) if at_fd
+               else pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates"))
         try:
             params, res = meas.result()
         except blocks.BadCircuit as bad:
@@ -922,7 +1029,9 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
     stage("block measurements: end")
     rate_params, bad_rates = blocks.rate_models(params, res.get("rate_pulses", {}))
     lines = (blocks.figure_lines(params, res) + blocks.rate_pulse_lines(res, bad_rates)
-             + (fd_rate_lines(params, res["rates"]) if rates else []))
+             + ([] if not rates else
+                fd_rate_lines(rate_params[blocks.rate_key(fd_rate_gbps)], res["rates"], fd_rate_gbps) if at_fd
+                else fd_rate_lines(params, res["rates"])))
     n_proc = acquire.loop_processes()
     stage(f"lock from every starting point at 8 Gb/s and at every rate, jitter tolerance at 8 and 4 Gb/s, "
           f"on the model in {n_proc} cocotb processes: start")
@@ -968,9 +1077,13 @@ def main(argv=None) -> int:
     p = argparse.ArgumentParser(description="the lane and model benches of the slice")
     p.add_argument("--bench", choices=("lane", "model"), default="lane")
     p.add_argument("--words", type=int, default=WORDS, help="lane: 16-bit words compared in all, over the segments")
+    p.add_argument("--rate", default=None, metavar="GBPS",
+                   help="lane: the data rate in Gb/s, 4 to 8 (default 8; the bench lane4g runs 4.0)")
     p.add_argument("--plot", type=Path, help="lane: also write the slicer-input eye to this PNG (always eye.png in the run's folder)")
     p.add_argument("--plots", type=Path, help="model: write the training trace, jitter tolerance and flag-rate plots into this folder")
     p.add_argument("--fd-rates", action="store_true", help="model: also the detector's flag rates on transistors against the model's")
+    p.add_argument("--fd-rate", default=None, metavar="GBPS",
+                   help="model: the data rate of --fd-rates, 4 to 8 Gb/s (default 8)")
     p.add_argument("--cr-rates", default=None, metavar="START:STOP:STEP or R1,R2,...",
                    help="model: the continuous-rate run's data rates in Gb/s, within 4 to 8 (default 4:8:0.5)")
     a = p.parse_args(argv)
@@ -979,18 +1092,29 @@ def main(argv=None) -> int:
         cr_rates = acquire.CR_RATES_GBPS if a.cr_rates is None else acquire.parse_rates(a.cr_rates)
         if a.bench == "model":
             acquire.loop_processes()                 # a garbled $SKACQ_SPICE_JOBS fails before any run
+        rate = RATE_GBPS if a.rate is None else lane_plan(float(a.rate)).rate_gbps
+        fd_rate = RATE_GBPS if a.fd_rate is None else lane_plan(float(a.fd_rate)).rate_gbps
+        if a.fd_rate is not None and not (a.bench == "model" and a.fd_rates):
+            raise ValueError("--fd-rate is the model bench's, with --fd-rates")
+        if a.plots is not None and abs(fd_rate - RATE_GBPS) > 1e-9:
+            raise ValueError("the model bench's plots are 8 Gb/s's: no --plots with --fd-rate")
     except ValueError as err:
         print(f"error: --cr-rates {a.cr_rates!r}: {err}" if isinstance(err, acquire.RateListError)
               else f"error: {err}", file=sys.stderr)
         return 2
+    if a.rate is not None and a.bench != "lane":
+        print("error: --rate is the lane's (the model bench runs every rate of --cr-rates)", file=sys.stderr)
+        return 2
     corner = None if os.environ.get("SIGNOFF_HEADER") else spice.corner_name()
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / a.bench / spice.corner_name())
+    sub = a.bench if abs(rate - RATE_GBPS) < 1e-9 else f"{a.bench}{rate:g}g".replace(".", "p")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / sub / spice.corner_name())
     folder.mkdir(parents=True, exist_ok=True)
     try:
         if a.bench == "lane":
-            lines = lane_bench(corner, folder, a.words, a.plot)
+            lines = lane_bench(corner, folder, a.words, a.plot, rate)
         else:
-            lines = model_bench(corner, folder, a.plots, a.fd_rates, cr_rates)
+            lines = (model_bench(corner, folder, a.plots, a.fd_rates, cr_rates, fd_rate) if a.fd_rate is not None
+                     else model_bench(corner, folder, a.plots, a.fd_rates, cr_rates))
     except Exception as err:  # a check that can't run fails: nothing is printed as a figure
         print(f"error: {type(err).__name__}: {err}", file=sys.stderr)
         return 1

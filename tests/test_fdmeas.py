@@ -632,3 +632,132 @@ def test_the_command_gives_the_dead_zone_against_the_pulse_runs_lone_bit_and_tak
     assert F.main(["--corner", "ff", "--at", "temp=cold", "--folder", str(tmp_path)]) == 1
     monkeypatch.setattr(frontend, "pulse_response", lambda corner, folder: SimpleNamespace(fdf_lone_bit_min_s=float("nan")))
     assert F.main(["--corner", "ff", "--lone-bit", "--folder", str(tmp_path)]) == 1
+
+
+# ---- the rates run at another data rate
+
+
+def _rates_deck(monkeypatch, **kw):
+    monkeypatch.setattr(F.spice, "header", lambda corner=None: "* header\n")
+    return F.rates_deck("tt", F.RATE_OFFSETS_PCT, **kw)
+
+
+def _tx_edges(deck: str) -> np.ndarray:
+    """Mid times (s) of the changes of the bench transmitter's p EMF (Vtx_p's PWL)."""
+    lines = deck.splitlines()
+    i = next(k for k, l in enumerate(lines) if l.startswith("Vtx_p "))
+    text = lines[i].split("pwl(", 1)[1]
+    for l in lines[i + 1:]:
+        if not l.startswith("+"):
+            break
+        text += " " + l[1:]
+    nums = [float(v) for v in text.replace("(", " ").replace(")", " ").split()]
+    t, v = np.array(nums[0::2]), np.array(nums[1::2])
+    k = np.flatnonzero(np.diff(v) != 0)
+    return 0.5 * (t[k] + t[k + 1])
+
+
+def _sffm(deck: str) -> list[float]:
+    line = next(l for l in deck.splitlines() if l.startswith("Vsp1p "))
+    return [float(v) for v in line.split("sffm(", 1)[1].rstrip(")").split()]
+
+
+def test_the_rates_deck_at_4_gbps_sends_250_ps_bits_and_sweeps_the_clock_around_2_ghz(monkeypatch):
+    from skacq.prbs import prbs7
+    deck, tm = _rates_deck(monkeypatch, rate_gbps=4.0)
+    assert "* bench transmitter (skacq/tx.py): 150 bits, UI 250 ps, first bit at 200 ps," in deck
+    bits = np.asarray(prbs7(150))
+    # the EMF leaves 0 V at the first bit, then changes where the bits do, each on a 250 ps bit edge
+    want = F.RATE_TX_DELAY_S + 250e-12 * np.concatenate([[0], 1 + np.flatnonzero(np.diff(bits))])
+    assert _tx_edges(deck) == pytest.approx(want, abs=0.01e-12)
+    assert want[:3] == pytest.approx([0.2e-9, 1.7e-9, 1.95e-9])        # 0.95 and 1.075 ns at 8 Gb/s
+    vo, va, fm, mdi, fc, *_ = _sffm(deck)
+    f0, f1 = 2e9 / 0.90, 2e9 / 1.15                                      # -10 % and +15 % around 2 GHz
+    assert fc == pytest.approx(0.5 * (f0 + f1), rel=1e-8) and mdi * fm == pytest.approx(0.5 * (f0 - f1), rel=1e-6)
+    assert fm == pytest.approx(1 / (2 * 32e-9), rel=1e-9)                # 128 bits of 250 ps
+    assert "tran 0.5p 37200.0p 0 1.5p" in deck.splitlines()
+    sw = tm["sweep"]
+    assert sw.freq(sw.time_of_offset(0.0)) == pytest.approx(2e9, rel=1e-9)
+    assert sw.offset_pct([tm["seg_starts_s"][0], tm["seg_ends_s"][-1]]) == pytest.approx([-10.0, 15.0])
+    assert tm["ui_s"] == 250e-12 and tm["tw_s"] == pytest.approx(4e-9) and tm["sweep_s"] == pytest.approx(32e-9)
+    rises = [t for t, lv in F.word_clock_changes(tm["seg_ends_s"][-1], sw.cycles) if lv == 1]
+    t0 = sw.time_of_offset(0.0)
+    k = int(np.searchsorted(rises, t0))
+    assert rises[k] - rises[k - 1] == pytest.approx(4e-9, rel=0.01)      # clk_word at 250 MHz at lock
+    assert deck.splitlines()[0].endswith(", data at 4 Gb/s")
+
+
+def test_the_rates_deck_at_8_gbps_is_the_one_it_was(monkeypatch):
+    deck, tm = _rates_deck(monkeypatch)
+    assert deck == _rates_deck(monkeypatch, rate_gbps=8.0)[0] == _rates_deck(monkeypatch, sweep_s=16e-9)[0]
+    lines = deck.splitlines()
+    assert lines[0] == "fd flag rates at tt: clock swept over [-10.0, -5.0, 0.0, 5.0, 10.0, 15.0] %"
+    assert "* bench transmitter (skacq/tx.py): 170 bits, UI 125 ps, first bit at 200 ps," in lines
+    assert _tx_edges(deck)[:3] == pytest.approx([0.2e-9, 0.95e-9, 1.075e-9], abs=0.01e-12)
+    assert _sffm(deck)[2:5] == [31250000.0, 15.4589372, 3.96135266e9]  # as written before the rate argument
+    assert "tran 0.5p 21200.0p 0 1.5p" in lines
+    assert tm["ui_s"] == F.UI_S and tm["tw_s"] == F.TW_S and tm["sweep"].f_lock == 4e9
+
+
+@pytest.mark.parametrize("rate", [3.9, 8.1, 2.0, 16.0, float("nan"), "fast", True])
+def test_a_rate_outside_4_to_8_gbps_is_refused_before_any_run(monkeypatch, tmp_path, rate):
+    def no_run(*a, **k):
+        raise AssertionError("a run was started")
+    monkeypatch.setattr(F, "_run", no_run)
+    monkeypatch.setattr(F.spice, "header", lambda corner=None: "* header\n")
+    with pytest.raises(ValueError):
+        F.flag_rates("tt", tmp_path, rate_gbps=rate)
+    with pytest.raises(ValueError):
+        F.rates_deck("tt", F.RATE_OFFSETS_PCT, rate_gbps=rate)
+
+
+def test_the_rate_timing_of_the_ends_of_the_range():
+    assert F.rate_timing(8.0) == (125e-12, 4e9) and F.rate_timing() == (F.UI_S, 4e9)
+    assert F.rate_timing(4) == (250e-12, 2e9)
+    ui, f = F.rate_timing(6.0)
+    assert ui == pytest.approx(1e-9 / 6) and f == pytest.approx(3e9)
+
+
+def fake_rates(lone_s=240e-12):
+    arr = {k: np.zeros(2) for k in ("up_per_ns", "dn_per_ns", "fd_up_per_word", "fd_dn_per_word", "up_pulses",
+                                     "dn_pulses", "words", "up_words_missed", "up_words_extra",
+                                     "dn_words_missed", "dn_words_extra")}
+    return {"offsets_pct": np.array([-5.0, 5.0]), **arr, "din_lone_bit_min_s": lone_s, "bits": 128, "cpu_s": 1.0}
+
+
+def test_the_command_at_4_gbps_runs_the_windows_at_500_ps_and_the_rates_at_4_gbps(monkeypatch, capsys, tmp_path):
+    fake = F.combine_windows(searches())                           # widest window 114 ps
+    fake.update({"sw_capture": {"capture_s": 48e-12, "clear_end_s": 48e-12}, "cpu_s": 1.0, "sw_table": []})
+    seen = {}
+
+    def windows(corner, folder, **kw):
+        seen["windows"] = (corner, kw)
+        return dict(fake, fdf_width_s=235e-12)
+
+    def flag_rates(corner, folder, **kw):
+        seen["rates"] = (corner, kw)
+        return fake_rates(240e-12)
+    monkeypatch.setattr(F, "windows", windows)
+    monkeypatch.setattr(F, "flag_rates", flag_rates)
+    assert F.main(["--corner", "tt", "--rates", "--rate-gbps", "4", "--folder", str(tmp_path)]) == 0
+    assert seen["windows"] == ("tt", {"tck_s": 500e-12}) and seen["rates"] == ("tt", {"rate_gbps": 4.0})
+    lines = capsys.readouterr().out.splitlines()
+    assert "dead_zone_edge_pct = 2.000" in lines                   # 5 ps over half of 500 ps
+    assert "up_per_ns_m5 = 0" in lines and "rates_bits = 128" in lines
+    assert F.main(["--corner", "tt", "--rates", "--folder", str(tmp_path)]) == 0
+    assert seen["windows"] == ("tt", {}) and seen["rates"] == ("tt", {})
+    assert "dead_zone_edge_pct = 4.000" in capsys.readouterr().out.splitlines()   # 5 ps over half of 250 ps
+    assert F.main(["--corner", "tt", "--rates", "--rate-gbps", "9", "--folder", str(tmp_path)]) == 1
+    assert F.main(["--corner", "tt", "--lone-bit", "--rate-gbps", "4", "--folder", str(tmp_path)]) == 1
+
+
+def test_the_command_runs_the_rates_at_the_point_that_at_sets(monkeypatch, capsys, tmp_path):
+    from skacq import fdseeds
+    fake = F.combine_windows(searches())
+    fake.update({"sw_capture": {"capture_s": 48e-12, "clear_end_s": 48e-12}, "cpu_s": 1.0, "sw_table": []})
+    seen = {}
+    monkeypatch.setattr(F, "windows", lambda corner, folder, **kw: seen.update(windows=corner) or fake)
+    monkeypatch.setattr(F, "flag_rates", lambda corner, folder, **kw: seen.update(rates=corner) or fake_rates())
+    monkeypatch.setattr(fdseeds, "set_point", lambda corner, at, folder: None)
+    assert F.main(["--corner", "ff", "--at", "temp=0", "--rates", "--folder", str(tmp_path)]) == 0
+    assert seen == {"windows": None, "rates": None}               # both at the point's header

@@ -662,3 +662,165 @@ def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_
     assert "bench_cpu_s" in figs
     assert figs["blk_pulse_5g_main_mv"] == "150.00" and figs["blk_pulse_4g_residual_mv_rms"] == "2.00"
     assert "blk_pulse_6g_model_eye_mv" in figs and "blk_pulse_8g_main_mv" not in figs
+
+
+# ---- the lane at a rate of the continuous-rate mode (lane_plan; the bench lane4g at 4.0 Gb/s)
+
+def test_the_plan_at_8_gbps_is_the_lane_of_before_and_at_4_gbps_twice_the_ui_in_twice_the_runs():
+    p8, p4, p6 = L.lane_plan(8.0), L.lane_plan(4.0), L.lane_plan(6.0)
+    assert p8.ui == UI and p8.segments == L.SEGMENTS == 2 and p8.segment_offset == L.SEGMENT_OFFSET == 64
+    assert p8.phase_stop == pytest.approx(L.PHASE_STOP, abs=1e-18)
+    assert p8.phase_longer == pytest.approx(L.PHASE_LONGER_S, abs=1e-18)
+    assert p4.ui == pytest.approx(2 * UI, rel=1e-12) and p4.segments == 4 and p4.segment_offset == 32
+    assert p4.phase_stop == pytest.approx(L.PHASE_SETTLE + 16 * 500e-12, rel=1e-12)    # 16 periods of 2 GHz
+    assert p4.phase_longer == pytest.approx(8e-9, rel=1e-12)
+    assert p6.segments == 3 and p6.segment_offset == 43
+
+
+def test_the_plan_refuses_a_rate_outside_the_mode():
+    for bad in (3.99, 8.01, 0.0, -4.0, float("nan"), "fast"):
+        with pytest.raises(ValueError):
+            L.lane_plan(bad)
+
+
+def test_lane_times_at_4_gbps_scale_the_pipeline_and_words_with_the_ui():
+    """d_slicer 4.6 ns at 4 Gb/s: t_first = 0.5 ns + d_slicer + 40 UI (10 ns), 4 words a run of four and
+    half a word more, each 4 ns; at 8 Gb/s the same delay gives 5 ns of pipeline and 2 ns words."""
+    t_first, t_stop, per = lane_times(4.6e-9, 16, 4, 250e-12)
+    assert per == 4
+    assert t_first == pytest.approx(15.1e-9, abs=1e-15)
+    assert t_stop == pytest.approx(15.1e-9 + 4.5 * 4e-9 + 5 * 4e-9 * L.WORD_SLOW, abs=1e-15)
+    assert lane_times(0.2e-9, 16, 4, 250e-12)[0] == pytest.approx(2 * L.SETTLE, rel=1e-12)
+    assert lane_times(4.6e-9, 16, 4)[0] == pytest.approx(10.1e-9, abs=1e-15)
+    for bad in (0.0, -1e-12, float("nan"), 2e-9):
+        with pytest.raises(ValueError):
+            lane_times(4.6e-9, 16, 4, bad)
+
+
+def test_each_run_at_4_gbps_reads_a_word_more_than_asked_at_every_phase():
+    ui = 250e-12
+    t_first, t_stop, per = lane_times(4.6e-9, 16, 4, ui)
+    for slow in (0.0, 2e-4, L.WORD_SLOW):
+        p = 16 * ui * (1 + slow)
+        counts = []
+        for ph in np.linspace(0, p, 1000, endpoint=False):
+            e = t_first - L.READ_LEAD_UI * ui + ph + p * np.arange(40)
+            counts.append(int(np.sum(e <= t_stop)))
+        assert min(counts) == per + 1
+
+
+def test_segments_at_another_offset_start_from_their_own_place():
+    b = segment_bits(3, 100, 32)
+    assert np.array_equal(b, prbs7(196)[96:])
+    assert not np.array_equal(b, segment_bits(3, 100))
+
+
+def test_align_at_4_gbps_puts_the_eye_centre_on_a_2_ghz_edge():
+    ui, f_ck = 250e-12, 2.004e9
+    edges = 1e-9 + np.arange(8) / f_ck
+    d_slicer = 4.6e-9
+    delay = align(edges, f_ck, d_slicer, 25e-9, ui)
+    assert ui <= delay < 2 * ui
+    t_ck = edges[-1] + round((25e-9 - edges[-1]) * f_ck) / f_ck
+    x = (t_ck - (delay + 0.5 * ui + d_slicer)) / ui
+    assert abs(x - round(x)) < 1e-6
+    # at 8 Gb/s's UI the same edges put the centre elsewhere (a quarter UI of 4 Gb/s or more off)
+    x8 = (t_ck - (align(edges, f_ck, d_slicer, 25e-9) + 0.5 * ui + d_slicer)) / ui
+    assert abs(x8 - round(x8)) > 0.2
+
+
+def test_the_lane_refuses_a_rate_outside_the_mode_and_a_rate_for_the_model_bench(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(L, "lane_bench", lambda *a, **k: pytest.fail("nothing may run"))
+    assert L.main(["--bench", "lane", "--rate", "3.5"]) == 2
+    assert L.main(["--bench", "lane", "--rate", "four"]) == 2
+    assert L.main(["--bench", "model", "--rate", "4"]) == 2
+    err = capsys.readouterr().err
+    assert "outside the slice's range" in err and "--rate is the lane's" in err
+
+
+def test_the_lane_at_4_gbps_trains_and_compares_on_the_model_at_4_gbps(monkeypatch, tmp_path, capsys):
+    """The block measurements are asked for the 4 Gb/s pulse, the training gets the model at 4 Gb/s
+    and the rate, the transistor lane the 4 Gb/s plan, and the model's eye is taken at 4 Gb/s's UI."""
+    from skacq import acquire, blocks, link
+    p8 = link.placeholder_params()
+    p4 = link.placeholder_params()
+    seen = {}
+
+    def measure(corner, folder, rates=()):
+        seen["rates"] = tuple(rates)
+        return p8, {"rate_pulses": {4.0: "pulse4"}}
+    monkeypatch.setattr(blocks, "measure", measure)
+    monkeypatch.setattr(blocks, "figure_lines", lambda params, res: ["blk_cpu_s = 1"])
+    monkeypatch.setattr(blocks, "rate_models", lambda params, rp: ({4.0: p4}, {}))
+    monkeypatch.setattr(blocks, "rate_pulse_lines", lambda res, bad: ["blk_pulse_4g_main_mv = 150.00"])
+    monkeypatch.setattr(L, "data_path_delay", lambda folder, corner, ui: seen.setdefault("ui_delay", ui) and (4.6e-9, 4.5e-9))
+
+    def train(params, folder, rate_gbps):
+        seen["train"] = (params, rate_gbps)
+        v = acquire.LockVerdict(100, 4e-7, True, False, False, 0, 0, None, "locked")
+        return {"band": 0, "code": 120, "lock_time_us": 4.2, "verdict": v}
+    monkeypatch.setattr(acquire, "train", train)
+
+    def run_lane(band, code, corner, folder, **kw):
+        seen["plan"] = kw["plan"]
+        return {"unaligned": [(0, "never aligns")], "bit_errors": 80, "bits_compared": 80, "f_phase_hz": 2e9,
+                "tx_delay_s": 3e-10, "segments": 4, "bits_simulated": 532, "lane_cpu_s": 1000.0}
+    monkeypatch.setattr(L, "run_lane", run_lane)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "lane", "--rate", "4.0"]) == 0
+    out = capsys.readouterr().out
+    assert seen["rates"] == (4.0,) and seen["ui_delay"] == pytest.approx(250e-12)
+    assert seen["train"][0] is p4 and seen["train"][1] == 4.0
+    assert seen["plan"].ui == pytest.approx(250e-12) and seen["plan"].segments == 4
+    assert "rate_gbps = 4" in out.splitlines() and "blk_pulse_4g_main_mv = 150.00" in out.splitlines()
+    assert "bit_errors = 80" in out.splitlines()
+
+
+def test_the_model_eye_at_4_gbps_is_taken_on_the_4_gbps_bits():
+    """A clean pulse one 4 Gb/s UI wide (A = 0.1 V, 10 ps ramps) superposed at 4 Gb/s over the lane's
+    4 Gb/s window: height 2A and width one UI less a ramp, as at 8 Gb/s; taken at 8 Gb/s's UI
+    instead, the same bits no longer meet their labels and the eye closes."""
+    ui = 250e-12
+    dt, t0, a_v, d = 1e-12, 0.8e-9, 0.1, 1e-9
+    tau = t0 + dt * np.arange(900)
+    ramp = lambda x: np.clip(x / 10e-12, 0.0, 1.0)
+    v = a_v * (ramp(tau - d) - ramp(tau - d - ui))
+    base = dict(dt_s=dt, t0_s=t0, v=v, dc_v=0.0, noise_v_rms=0.0, sampler_sigma_v=0.0, rj_ui_rms=0.0, ui_s=ui)
+    p4 = link.LinkParams(**{**vars(link.placeholder_params()), **base})
+    bits = prbs7(200)
+    delay = 0.3e-9
+    t_b0 = delay + d + 20 * ui
+    lane_w = eye.Window(np.array([0.0, 1.0]), np.array([0.0, 0.0]), t_b0, t_b0 + 64 * ui, bits[20:84], t_b0)
+    ws = model_windows(p4, [bits], delay, [lane_w], ui)
+    assert ws[0].t[0] == pytest.approx(t_b0 - 2 * ui)
+    e = eye.eye_of_runs(ws, ui)
+    assert e.height_v == pytest.approx(2 * a_v, rel=0.02)
+    assert 0.9 < e.width_ui <= 1.0
+    with pytest.raises(eye.EyeError):
+        eye.eye_of_runs(model_windows(p4, [bits], delay, [lane_w], UI), ui)
+
+
+def test_the_flag_rates_at_4_gbps_set_the_model_clock_at_the_rates_half(monkeypatch):
+    """fd_rate_lines at 4 Gb/s runs the model's detector with cki at 2 GHz / (1 + x), not 4 GHz."""
+    from skacq import link
+    seen = []
+    monkeypatch.setattr(link, "fd_flag_rates", lambda params, offs, bits, clock_hz, phases:
+                        seen.append(clock_hz) or {"up_per_ns": [0.1], "dn_per_ns": [0.2]})
+    rates = {"offsets_pct": [-10.0, 20.0], "up_per_ns": [0.0, 0.3], "dn_per_ns": [0.4, 0.0]}
+    lines = L.fd_rate_lines(link.placeholder_params(), rates, 4.0)
+    assert seen == [pytest.approx(2e9 / 0.9), pytest.approx(2e9 / 1.2)]
+    assert "fdr_up_per_ns_tr_p20 = 0.3000" in lines and "fdr_dn_per_ns_model_m10 = 0.2000" in lines
+    seen.clear()
+    L.fd_rate_lines(link.placeholder_params(), rates)
+    assert seen == [pytest.approx(4e9 / 0.9), pytest.approx(4e9 / 1.2)]
+
+
+def test_the_flag_rate_option_is_the_model_benchs_with_its_flag_rates(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(L, "model_bench", lambda *a, **k: pytest.fail("nothing may run"))
+    assert L.main(["--bench", "model", "--fd-rate", "4"]) == 2
+    assert L.main(["--bench", "model", "--fd-rates", "--fd-rate", "9"]) == 2
+    assert L.main(["--bench", "model", "--fd-rates", "--fd-rate", "4", "--plots", str(tmp_path)]) == 2
+    err = capsys.readouterr().err
+    assert "--fd-rate is the model bench's" in err and "outside the slice's range" in err

@@ -236,8 +236,13 @@ flow` for the logic's flow alone and `make layout-plot` for its picture, `make s
 clock path's ppm/mV of supply and its split, `make kick` for the CTLE bias's kick on a DAC code
 step, `make current-by-block` for the slice's current by block and the energy a bit from it and
 `make rate-blocks` for the block figures at 4, 6 and 8 Gb/s against the model's laws, each at
-CORNER; each of corners-cross, fd-seeds, iref-ends, supply, kick, current-by-block and rate-blocks
-records its run, commit and figures under build/); `make results` writes
+CORNER; `make lane RATE=4` for the lane at another rate of the continuous-rate mode (the bench
+lane4g is the lane at 4.0 Gb/s), `make lane-rates` for the lane at 4 Gb/s at ss and ff and at
+6 Gb/s at tt, `make phase-scan` for the sampling-phase margin scan on transistors at 8 and 4 Gb/s
+with the model's bathtub beside it (doc/plots/bathtub.png), and `make fd-rates FD_RATE=4` for the
+detector's flag rates at 4 Gb/s; each of corners-cross, fd-seeds, iref-ends, supply, kick,
+current-by-block, rate-blocks, lane-rates and phase-scan records its run, commit and figures
+under build/); `make results` writes
 the results table above
 from the last `signoff run`.
 
