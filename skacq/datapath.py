@@ -13,19 +13,29 @@ number` lines:
   inner_high_min_v,         the same for the dynamic inner nodes of the retime latches in INNER
   inner_low_max_v
   capture_high_min_v,       the capture nodes in CAPTURES at the instants p falls (the end of their
-  capture_low_max_v         hold, up to 1.6 ns after their window closed)
+  capture_low_max_v         hold, up to 1.75 ns after their window closed at 8 Gb/s)
+  word_held_high_min_v,     the clocked-inverter nodes held a word (WORD_HELD: retime latches' r_<out>,
+  word_held_low_max_v       bit-0 latches' c1_<word>0), worst over each hold, from p's fall to its
+                            next rise (held_extremes: coupling from p's edges and leakage both in)
+  ff_high_min_v,            the flip-flops' C2MOS nodes in FF_NODES (masters m and slave outputs),
+  ff_low_max_v              worst over each half period that they are held (held_extremes)
   word_change_min_ps,       the first and the last change of any output after each rising clk_word
   word_change_max_ps        edge (50 % crossings), over the compared words
   setup_<path>_ps,          the worst setup and hold slack of each path of PATHS (skacq.measure.
   hold_<path>_ps            setup_hold: data node's 50 % crossings around its clock's capturing
-                            edges, after the start states)
+                            edges, after the start states); capture_node_slot0 times the slot-0
+                            capture nodes themselves (their gate's delay included) against w0's fall
   counter_delay_ps,         the counter's last change after the cki fall that closes a window, and
   counter_settled_ps        how long before the next rising cki edge it is settled
   sampler_clk_to_q_min_ps,  each sampler output's change after the latest rising edge of its clock
   sampler_clk_to_q_max_ps   (d0 cki, d1 ckib, e0 ckq, e1 ckqb)
 
-Options --rshunt R (adds `.option rshunt=R`) and --stop T (a shorter transient, s) make the
-comparison runs of doc/notes/datapath-operating-point.md. Exits non-zero when ngspice fails, a
+--rate R (Gb/s, 4 to 8; 8 unless given) runs the deck at another rate of the continuous-rate
+mode: deck_at_rate writes the same bench with the data at R and the four clocks at R/2 (the same
+sources, edges and source resistors, every period scaled), and figures takes its start-up in cki
+periods; at 8 Gb/s the committed deck runs as it is. Options --rshunt R (adds `.option rshunt=R`)
+and --stop T (a shorter transient, s) make the comparison runs of
+doc/notes/datapath-operating-point.md. Exits non-zero when ngspice fails, a
 waveform is missing or a measure finds nothing.
 
 `clk_word_delay(corner, folder) -> dict` is the word clock's delay for the link model: clk_word's
@@ -41,6 +51,7 @@ from __future__ import annotations
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -58,14 +69,49 @@ T_STARTUP = 4.5e-9
 clock edges before it."""
 OUTPUTS = [f"{w}{i}" for w in ("data", "up", "dn") for i in range(16)]
 INNER = ["xd.r_data0", "xd.r_data2", "xd.r_data15", "xd.r_up2", "xd.r_dn3"]
-"""Inner (dynamic) nodes of retime latches that the deck writes: each held for a word."""
-CAPTURES = ["xd.c_data0", "xd.c_data2", "xd.c_data3", "xd.c_up2", "xd.c_up3"]
-"""Capture nodes that the deck writes (c_data2, c_up2 in slot 0: the longest held, 1.6 ns)."""
+"""Inner (dynamic) nodes of retime latches read at the read instants (inner_*): each held for a word."""
+CAPTURES = ["xd.c_data0", "xd.c_data2", "xd.c_data3", "xd.c_up2", "xd.c_up3",
+            "xd.c_data1", "xd.c_up0", "xd.c_up1", "xd.c_dn0", "xd.c_dn1", "xd.c_dn2"]
+"""Capture nodes that the deck writes: the six of slot 0 (c_data1, c_data2, c_up1, c_up2, c_dn1,
+c_dn2: the longest held, from the slot-0 window's close to p's, seven cki periods), the three bit-0
+captures (slots 1, 3, 5) and two of slot 1."""
+WORD_HELD = INNER + ["xd.r_data1", "xd.r_up0", "xd.r_up15", "xd.r_dn0", "xd.r_dn2", "xd.r_dn15",
+                     "xd.c1_data0", "xd.c1_up0", "xd.c1_dn0"]
+"""Clocked-inverter outputs on p that the deck writes, each held from p's fall to its next rise (a
+word less half a cki period): retime latches' inner nodes and the bit-0 latches' nodes."""
+FF_NODES = {
+    # node: (clock, edge of it that leaves the node floating; the other edge drives it again)
+    "xd.xf_d1.m": ("cki", "rise"), "xd.d1f": ("cki", "fall"),
+    "xd.xcw.m": ("cki", "rise"), "xd.cws": ("cki", "fall"),
+    **{f"xd.xj{i}.m": ("ckib", "rise") for i in range(4)},
+    **{f"xd.js{i}": ("ckib", "fall") for i in range(4)},
+}
+"""The deserialiser's flip-flops' C2MOS nodes that the deck writes: each master's m is held while
+its clock is high, each slave's output while it is low (d1's flip-flop and the word clock's on
+cki, the counter's four on ckib)."""
+
+RATE_GBPS = 8.0
+"""The committed deck's rate, Gb/s (cki at 4 GHz)."""
+RATE_MIN_GBPS, RATE_MAX_GBPS = 4.0, 8.0
+"""The rates that --rate takes: the continuous-rate mode's range."""
+T_CK0_S = 200e-12
+"""The clock sources' first edge starts here (PULSE delay), s; the deck's other instants are this
+far in cki periods at every rate (deck_at_rate)."""
+T_EDGE_CK_S = 15e-12
+"""The clock sources' 0-100 % edges, s."""
+T_BIT0_S = 213.0e-12
+"""The centre of bit 0 at the data sources, s: the first rising cki source crossing (207.5 ps) and
+5.5 ps, as the deck's 8 Gb/s PWL has it; bit i is centred T_BIT0_S + i UI at every rate."""
+T_EDGE_DATA_S = 30e-12
+"""The data sources' 0-100 % transitions, s, centred on the bit boundaries."""
+V_DATA = (0.395, 0.545)
+"""The data sources' low and high (V): 150 mVppd around 0.47 V; inp high for a 1, inn its complement."""
 
 PATHS = {
     # name: (data nodes, clock node, capturing edge: 'rise' or 'fall')
     "capture_d0_upe_dne": (["xd.d0s", "xd.upes", "xd.dnes"], ["xd.w0", "xd.w1", "xd.w6"], "fall"),
     "capture_d1_upo_dno": (["xd.d1f", "xd.upos", "xd.dnos"], ["xd.w0", "xd.w1", "xd.w6"], "fall"),
+    "capture_node_slot0": (["xd.c_data1", "xd.c_data2", "xd.c_up1", "xd.c_up2"], ["xd.w0"], "fall"),
     "deser_d1_ff": (["xd.d1s"], ["cki"], "rise"),
     "retime_captured": (["xd.c_data0", "xd.c_data2", "xd.c_data3", "xd.c_up2", "xd.c_up3"], ["xd.p"], "fall"),
     "retime_slot7": (["xd.d1f", "xd.upos", "xd.dnos"], ["xd.p"], "fall"),
@@ -81,20 +127,79 @@ PATHS = {
 """Each path: the data nodes, the clock (or window) nodes whose edges capture them, and the edge."""
 
 
-def _edges(t, v, vdd, direction):
-    """Rising or falling 50 % crossings (s) of v after T_STARTUP."""
+def check_rate(rate_gbps) -> float:
+    """rate_gbps as a float; ValueError unless it is a finite rate within RATE_MIN_GBPS .. RATE_MAX_GBPS."""
+    try:
+        r = float(rate_gbps)
+    except (TypeError, ValueError):
+        raise ValueError(f"the rate must be a number of Gb/s, got {rate_gbps!r}") from None
+    if not (math.isfinite(r) and RATE_MIN_GBPS <= r <= RATE_MAX_GBPS):
+        raise ValueError(f"rate {rate_gbps!r} Gb/s is outside {RATE_MIN_GBPS:g} to {RATE_MAX_GBPS:g} Gb/s")
+    return r
+
+
+def t_startup(rate_gbps: float = RATE_GBPS) -> float:
+    """T_STARTUP at a rate (s): the same 18 cki periods (two words and two periods) at every rate."""
+    return T_STARTUP * RATE_GBPS / check_rate(rate_gbps)
+
+
+def _edges(t, v, vdd, direction, t_start=T_STARTUP):
+    """Rising or falling 50 % crossings (s) of v after t_start (T_STARTUP unless given)."""
     if direction == "rise":
-        return measure.crossings(t, v, vdd / 2, t_start=T_STARTUP, rising=True)
-    return measure.crossings(t, -v, -vdd / 2, t_start=T_STARTUP, rising=True)
+        return measure.crossings(t, v, vdd / 2, t_start=t_start, rising=True)
+    return measure.crossings(t, -v, -vdd / 2, t_start=t_start, rising=True)
 
 
-def figures(w: dict, vdd: float) -> dict:
-    """The bench's figures (module doc) from the deck's wrdata waveforms w (read_wrdata's dict)."""
+def held_extremes(t, v, t_close, t_open, vdd: float, name: str = "node") -> tuple[float, float]:
+    """(lowest high, highest low), V, of a dynamic node v (V, on the time points t, s) over its holds.
+
+    A hold runs from a closing instant (t_close, s: the edge that leaves the node floating) to the
+    first opening instant after it (t_open, s: the edge that drives it again); a hold that the
+    waveform does not hold whole is left out. A hold whose level at its closing instant is above
+    vdd/2 is a high, and its extreme is the lowest value within it (both ends interpolated);
+    else a low, and the highest. Either is NaN when no hold was of that sense. Raises
+    measure.MeasureError on garbled input, a non-positive vdd, or no whole hold in the waveform."""
+    t, v = measure.waveform(t, v, name)
+    if vdd is None or not np.isfinite(vdd) or vdd <= 0:
+        raise measure.MeasureError(f"vdd must be a positive voltage, got {vdd!r}")
+    c = np.asarray(t_close, dtype=float)
+    o = np.sort(np.asarray(t_open, dtype=float))
+    for nm, x in (("t_close", c), ("t_open", o)):
+        if x.ndim != 1 or not np.all(np.isfinite(x)):
+            raise measure.MeasureError(f"{name}: {nm} must be a finite 1-D array")
+    highs, lows = [], []
+    for c0 in c:
+        j = np.searchsorted(o, c0, side="right")
+        if c0 < t[0] or j >= o.size or o[j] > t[-1]:
+            continue
+        o0 = o[j]
+        inside = (t > c0) & (t < o0)
+        ends = np.interp([c0, o0], t, v)
+        vals = np.concatenate([ends, v[inside]])
+        (highs if ends[0] > vdd / 2 else lows).append(vals.min() if ends[0] > vdd / 2 else vals.max())
+    if not highs and not lows:
+        raise measure.MeasureError(f"{name}: no whole hold (a closing instant and the opening after it) "
+                                   f"inside the waveform")
+    return (float(min(highs)) if highs else float("nan"), float(max(lows)) if lows else float("nan"))
+
+
+def _worst(pairs) -> tuple[float, float]:
+    """(lowest high, highest low) of (high, low) pairs, NaN kept only where every one is NaN."""
+    pairs = list(pairs)
+    hi = [h for h, _ in pairs if not math.isnan(h)]
+    lo = [l for _, l in pairs if not math.isnan(l)]
+    return (min(hi) if hi else float("nan"), max(lo) if lo else float("nan"))
+
+
+def figures(w: dict, vdd: float, rate_gbps: float = RATE_GBPS) -> dict:
+    """The bench's figures (module doc) from the deck's wrdata waveforms w (read_wrdata's dict), the
+    deck run at rate_gbps (its start-up: t_startup)."""
+    t0 = t_startup(rate_gbps)
     t = w["time"]
     v = {k[2:-1] if k.startswith("v(") else k: x for k, x in w.items()}
-    # the words read from T_STARTUP on: the two before it hold start states
+    # the words read from the start-up on: the two before it hold start states
     words, edges = measure.words_from_waveforms(t, [v[f"data{i}"] for i in range(16)], v["clk_word"], vdd,
-                                                T_READ, t_start=T_STARTUP)
+                                                T_READ, t_start=t0)
     res = checker.check(words, prbs.prbs7(BITS))
     reads = edges - T_READ
     hi, lo = measure.held_levels(t, [v[o] for o in OUTPUTS], reads, vdd)
@@ -103,9 +208,18 @@ def figures(w: dict, vdd: float) -> dict:
     # the dynamic nodes that remain: the retime latches' inner nodes at the same read instants,
     # and the capture nodes when p closes on them (the end of their hold)
     out["inner_high_min_v"], out["inner_low_max_v"] = measure.held_levels(t, [v[n] for n in INNER], reads, vdd)
-    p_fall = _edges(t, v["xd.p"], vdd, "fall")
+    p_fall = _edges(t, v["xd.p"], vdd, "fall", t0)
     out["capture_high_min_v"], out["capture_low_max_v"] = measure.held_levels(
         t, [v[n] for n in CAPTURES], p_fall, vdd)
+    # the nodes held a word (p's fall to its next rise) and the flip-flops' (half a cki period),
+    # worst over each hold
+    p_rise = _edges(t, v["xd.p"], vdd, "rise", t0)
+    out["word_held_high_min_v"], out["word_held_low_max_v"] = _worst(
+        held_extremes(t, v[n], p_fall, p_rise, vdd, n) for n in WORD_HELD)
+    clk = {(c, e): _edges(t, v[c], vdd, e, t0) for c in ("cki", "ckib") for e in ("rise", "fall")}
+    out["ff_high_min_v"], out["ff_low_max_v"] = _worst(
+        held_extremes(t, v[n], clk[c, e], clk[c, "fall" if e == "rise" else "rise"], vdd, n)
+        for n, (c, e) in FF_NODES.items())
     changes = np.sort(np.concatenate([measure.crossings(t, v[o], vdd / 2) for o in OUTPUTS]))
     after = []
     for e0, e1 in zip(edges[:-1], edges[1:]):
@@ -117,7 +231,7 @@ def figures(w: dict, vdd: float) -> dict:
     out["word_change_min_ps"] = 1e12 * min(a for a, _ in after)
     out["word_change_max_ps"] = 1e12 * max(b for _, b in after)
     for name, (data, clocks, direction) in PATHS.items():
-        ck = np.sort(np.concatenate([_edges(t, v[c], vdd, direction) for c in clocks]))
+        ck = np.sort(np.concatenate([_edges(t, v[c], vdd, direction, t0) for c in clocks]))
         su, ho = zip(*(measure.setup_hold(ck, measure.crossings(t, v[d], vdd / 2)) for d in data))
         if np.all(np.isnan(su)) or np.all(np.isnan(ho)):
             raise measure.MeasureError(f"path {name}: no data change around its clock edges")
@@ -125,8 +239,8 @@ def figures(w: dict, vdd: float) -> dict:
         out[f"hold_{name}_ps"] = 1e12 * float(np.nanmin(ho))
     cq = []
     for q, ck in (("d0", "cki"), ("d1", "ckib"), ("e0", "ckq"), ("e1", "ckqb")):
-        edges_q = _edges(t, v[ck], vdd, "rise")
-        ch = measure.crossings(t, v[q], vdd / 2, t_start=T_STARTUP)
+        edges_q = _edges(t, v[ck], vdd, "rise", t0)
+        ch = measure.crossings(t, v[q], vdd / 2, t_start=t0)
         i = np.searchsorted(edges_q, ch) - 1
         cq.append(ch[i >= 0] - edges_q[i[i >= 0]])
     cq = np.concatenate(cq)
@@ -134,9 +248,9 @@ def figures(w: dict, vdd: float) -> dict:
         raise measure.MeasureError("no sampler output changed after a clock edge")
     out["sampler_clk_to_q_min_ps"] = 1e12 * float(cq.min())
     out["sampler_clk_to_q_max_ps"] = 1e12 * float(cq.max())
-    cki_fall = _edges(t, v["cki"], vdd, "fall")
-    cki_rise = _edges(t, v["cki"], vdd, "rise")
-    jx = np.sort(np.concatenate([measure.crossings(t, v[f"xd.jx{i}"], vdd / 2, t_start=T_STARTUP)
+    cki_fall = _edges(t, v["cki"], vdd, "fall", t0)
+    cki_rise = _edges(t, v["cki"], vdd, "rise", t0)
+    jx = np.sort(np.concatenate([measure.crossings(t, v[f"xd.jx{i}"], vdd / 2, t_start=t0)
                                  for i in range(4)]))
     delay, settled = [], []
     for f in cki_fall:
@@ -316,16 +430,131 @@ def clk_word_delay(corner: str | None, folder, f_ck_hz: float = frontend.F_CK) -
             "clk_word_edges": d["edges"], "cpu_s": _child_cpu() - cpu0}
 
 
-def deck(corner: str, rshunt: float | None = None, stop_s: float | None = None) -> str:
-    """The composed deck at corner; with `.option rshunt` and a shorter stop when asked."""
-    text = DECK.read_text()
+T_STOP_S = 20450e-12
+"""The committed deck's transient stop, s (deck_at_rate keeps it in cki periods after T_CK0_S)."""
+_TRAN_LINE = re.compile(r"^\.tran 1p (\d+)p 0 1p uic$", re.M)
+
+
+def clock_source_lines(rate_gbps: float = RATE_GBPS) -> list[str]:
+    """The deck's four clock sources at a rate (cki at half of it): PULSE sources from T_CK0_S with
+    T_EDGE_CK_S edges, high half a period at their 50 % points; ckq and ckqb a quarter period
+    later, ckib and ckqb the complements. At 8 Gb/s these are the committed deck's lines."""
+    tck = 2e-9 / check_rate(rate_gbps)
+    pw = tck / 2 - T_EDGE_CK_S
+    edge = f"{T_EDGE_CK_S * 1e12:g}p {T_EDGE_CK_S * 1e12:g}p {pw * 1e12:.6g}p {tck * 1e12:.6g}p"
+    i0, q0 = f"{T_CK0_S * 1e12:.2f}p", f"{(T_CK0_S + tck / 4) * 1e12:.2f}p"
+    return [f"Vcki  si  0 PULSE(0 {{vdd}} {i0} {edge})",
+            f"Vckib sib 0 PULSE({{vdd}} 0 {i0} {edge})",
+            f"Vckq  sq  0 PULSE(0 {{vdd}} {q0} {edge})",
+            f"Vckqb sqb 0 PULSE({{vdd}} 0 {q0} {edge})"]
+
+
+def data_points(bits, rate_gbps: float = RATE_GBPS, invert: bool = False) -> list[tuple[float, float]]:
+    """The data source's PWL points (s, V): bit i centred at T_BIT0_S + i UI, V_DATA's high for a 1
+    (its low when invert: the inn leg), a T_EDGE_DATA_S ramp centred on each boundary between
+    unequal bits, the first bit's level from 0 s."""
+    ui = 1e-9 / check_rate(rate_gbps)
+    b = np.asarray(bits, dtype=int)
+    if b.ndim != 1 or b.size < 2 or not np.all((b == 0) | (b == 1)):
+        raise ValueError("bits: need a 1-D array of at least 2 bits of 0 and 1")
+    lv = [V_DATA[int(x) ^ int(invert)] for x in b]
+    pts = [(0.0, lv[0])]
+    for i in range(1, b.size):
+        if b[i] != b[i - 1]:
+            tb = T_BIT0_S + (i - 0.5) * ui
+            pts += [(tb - T_EDGE_DATA_S / 2, lv[i - 1]), (tb + T_EDGE_DATA_S / 2, lv[i])]
+    return pts
+
+
+def _pwl_lines(head: str, pts) -> list[str]:
+    """A PWL source line and its continuations, about 90 characters each."""
+    words = [f"{t * 1e12:.2f}p {x:.4f}" for t, x in pts]
+    lines, cur = [], f"{head} PWL("
+    for w in words:
+        if len(cur) > 90:
+            lines.append(cur)
+            cur = "+"
+        cur += " " + w
+    return lines + [cur + ")"]
+
+
+def data_source_lines(rate_gbps: float = RATE_GBPS) -> list[str]:
+    """The deck's two data sources (Vip on inp0, Vin on inn0) at a rate: BITS of PRBS7 (data_points)."""
+    bits = prbs.prbs7(BITS)
+    return (_pwl_lines("Vip inp0 0", data_points(bits, rate_gbps))
+            + _pwl_lines("Vin inn0 0", data_points(bits, rate_gbps, invert=True)))
+
+
+def _at(t_s: float, rate_gbps: float) -> float:
+    """An instant of the committed deck (s) at another rate: as many cki periods after T_CK0_S."""
+    return T_CK0_S + (t_s - T_CK0_S) * RATE_GBPS / rate_gbps
+
+
+def deck_at_rate(text: str, rate_gbps: float) -> str:
+    """The deck text (the committed datapath_prbs) with its data at rate_gbps and its clocks at half
+    of it: the title line, the four clock sources (clock_source_lines), the two data sources
+    (data_source_lines), the transient's stop and the currents' averaging window (_at: the same
+    cki periods), and the clock-charge windows (around the first rising cki edge after 1 ns and
+    the ckib edge half a period after it). The committed deck at 8 Gb/s. SpiceError when a line
+    to rewrite is not found exactly once."""
+    r = check_rate(rate_gbps)
+    if r == RATE_GBPS:
+        return text
+    tck = 2e-9 / r
+    lines = text.split("\n")
+    out, found = [], {k: 0 for k in ("Vcki ", "Vckib ", "Vckq ", "Vckqb ", "Vip ", "Vin ")}
+    clocks = dict(zip(("Vcki ", "Vckib ", "Vckq ", "Vckqb "), clock_source_lines(r)))
+    data = data_source_lines(r)
+    k_in = next(i for i, l in enumerate(data) if l.startswith("Vin "))
+    data = {"Vip ": data[:k_in], "Vin ": data[k_in:]}
+    skipping = False
+    for i, line in enumerate(lines):
+        if skipping and line.startswith("+"):
+            continue
+        skipping = False
+        key = next((k for k in found if line.startswith(k)), None)
+        if key is None:
+            out.append(line)
+            continue
+        found[key] += 1
+        if key in clocks:
+            out.append(clocks[key])
+        else:
+            out += data[key]
+            skipping = True
+    bad = [k.strip() for k, n in found.items() if n != 1]
+    if bad:
+        raise spice.SpiceError(f"{DECK}: the sources {bad} are not each found once")
+    text = "\n".join(out)
+    title, _, body = text.partition("\n")
+    text = (f"* datapath_prbs at {r:g} Gb/s, {r / 2:g} GHz quadrature clocks (skacq.datapath.deck_at_rate: "
+            f"the 8 Gb/s deck's sources, stop and windows rewritten)\n{body}")
+    t_ck = T_CK0_S + T_EDGE_CK_S / 2 + math.ceil(1e-9 / tck) * tck       # a rising cki edge after 1 ns
+    swaps = [(".tran 1p 20450p 0 1p uic", f".tran 1p {_at(T_STOP_S, r) * 1e12:.0f}p 0 1p uic"),
+             ("from=1190p to=1290p", f"from={(t_ck - 17.5e-12) * 1e12:.1f}p to={(t_ck + 82.5e-12) * 1e12:.1f}p"),
+             ("from=1315p to=1415p", f"from={(t_ck + tck / 2 - 17.5e-12) * 1e12:.1f}p "
+                                     f"to={(t_ck + tck / 2 + 82.5e-12) * 1e12:.1f}p"),
+             ("from=2000p to=20350p", f"from={_at(2000e-12, r) * 1e12:.0f}p to={_at(20350e-12, r) * 1e12:.0f}p")]
+    counts = {".tran 1p 20450p 0 1p uic": 1, "from=1190p to=1290p": 3, "from=1315p to=1415p": 2,
+              "from=2000p to=20350p": 3}
+    for old, new in swaps:
+        if text.count(old) != counts[old]:
+            raise spice.SpiceError(f"{DECK}: '{old}' found {text.count(old)} times, not {counts[old]}")
+        text = text.replace(old, new)
+    return text
+
+
+def deck(corner: str, rshunt: float | None = None, stop_s: float | None = None,
+         rate_gbps: float = RATE_GBPS) -> str:
+    """The composed deck at corner and rate_gbps (deck_at_rate; the committed deck at 8 Gb/s); with
+    `.option rshunt` and a shorter stop when asked."""
+    text = deck_at_rate(DECK.read_text(), rate_gbps)
     if rshunt is not None:
         text = text.replace("\nVdd vdd 0 {vdd}\n", f"\n.option rshunt={rshunt:g}\nVdd vdd 0 {{vdd}}\n", 1)
     if stop_s is not None:
-        old = ".tran 1p 20450p 0 1p uic"
-        if old not in text:
-            raise spice.SpiceError(f"{DECK}: no line '{old}' to shorten")
-        text = text.replace(old, f".tran 1p {stop_s * 1e12:.0f}p 0 1p uic")
+        if len(_TRAN_LINE.findall(text)) != 1:
+            raise spice.SpiceError(f"{DECK}: no single line '.tran 1p ...p 0 1p uic' to shorten")
+        text = _TRAN_LINE.sub(f".tran 1p {stop_s * 1e12:.0f}p 0 1p uic", text)
     return bench.compose(text, corner)
 
 
@@ -336,11 +565,19 @@ def main(argv=None) -> int:
     p.add_argument("--stop", type=float, help="stop the transient at this time (s)")
     p.add_argument("--folder", type=Path)
     p.add_argument("--clk-word", action="store_true", help="measure the word clock's delay alone")
+    p.add_argument("--rate", type=float, default=RATE_GBPS,
+                   help=f"data rate, Gb/s ({RATE_MIN_GBPS:g} to {RATE_MAX_GBPS:g}; cki at half of it)")
     a = p.parse_args(argv)
-    folder = a.folder or ROOT / "build" / "datapath" / a.corner
+    try:
+        rate = check_rate(a.rate)
+    except ValueError as err:
+        print(f"error: {err}", file=sys.stderr)
+        return 2
+    tag = "" if rate == RATE_GBPS else f"_{rate:g}g"
+    folder = a.folder or ROOT / "build" / "datapath" / (a.corner + tag)
     if a.clk_word:
         try:
-            r = clk_word_delay(a.corner, folder / "clk_word")
+            r = clk_word_delay(a.corner, folder / "clk_word", rate * 1e9 / 2)
         except (spice.SpiceError, measure.MeasureError, frontend.FrontEndError, OSError, KeyError) as err:
             print(f"error: {err}", file=sys.stderr)
             return 1
@@ -350,13 +587,13 @@ def main(argv=None) -> int:
         print(f"clk_word_cpu_s = {r['cpu_s']:.1f}")
         return 0
     try:
-        log = spice.run(deck(a.corner, a.rshunt, a.stop), folder, "datapath_prbs")
+        log = spice.run(deck(a.corner, a.rshunt, a.stop, rate), folder, "datapath_prbs")
         vals = spice.values(log)
-        fig = figures(spice.read_wrdata(folder / "datapath.txt"), spice.corner_vdd(a.corner))
+        fig = figures(spice.read_wrdata(folder / "datapath.txt"), spice.corner_vdd(a.corner), rate)
     except (spice.SpiceError, checker.CheckError, measure.MeasureError, OSError, KeyError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
-    for k, x in {**vals, **fig}.items():
+    for k, x in {"rate_gbps": rate, **vals, **fig}.items():
         print(f"{k} = {x:.6g}")
     return 0
 

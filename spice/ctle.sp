@@ -19,6 +19,15 @@
 * RS 6.8 kohm and CS 55 fF read 12.87 / 12.40 / 11.72 dB with the junction areas and 12.77 /
 * 12.41 / 11.52 dB without them). That bench's dummies are gates with their channel on, the
 * samplers' largest capacitance, so it reads the load heavier than the clocked samplers are.
+* At 4 Gb/s (the continuous-rate mode's lowest rate; the same bench on the work tree of 50b1fcb,
+* bias_gen as it stands there): the boost from DC to 2 GHz, 4 Gb/s's Nyquist, is 7.76 / 7.88 / 6.31
+* dB against the channel's 8.31 dB there (skacq.channel's equations, 50 ohm ports), as the 11.28 /
+* 10.75 / 10.10 dB to 4 GHz (same run) stand against its 14.25: the stage is no stronger against
+* the channel at 4 Gb/s's Nyquist than at 8 Gb/s's. What it gives the 4 Gb/s data beyond the
+* channel is its boost above 2 GHz (the peak at 6.80 / 5.56 / 8.26 GHz), seen in the lane's eye at
+* 4 Gb/s as an overshoot after each transition that does not reach the eye's centre: the lane4g
+* bench at tt reads 230.8 mVppd and 0.938 UI at the slicer input (transistors; the model at 4 Gb/s
+* on the same bits 238.0 mVppd, 0.951 UI). Not redrawn for the mode.
 * Slicer input (skacq.frontend's pulse response: python3 -m skacq.frontend --corner C, commit
 * 1f8440d; PRBS7 of 800 mVppd from the bench transmitter through the channel into the front end
 * with its four clocked samplers, cki on the eye centres, and din_buf, a least-squares fit over

@@ -1,5 +1,6 @@
 * deser: 1:16 deserialiser of the data (d0, d1) and of the votes (upe/upo, dne/dno), with the
-* divide-by-8 word clock clk_word (500 MHz).
+* divide-by-8 word clock clk_word (500 MHz at 8 Gb/s; 250 MHz at 4 Gb/s, cki 2 GHz, in the
+* continuous-rate mode).
 * Topology: no shift registers. A 4-bit Johnson counter on ckib (self-correcting feedback) names
 * the eight cki periods of a word (slots 0..7); its state changes 16 to 40 ps after cki falls, so
 * each slot's window is its state gated with cki: w<k> is high in the high half of cki period k.
@@ -24,42 +25,80 @@
 * word lags the data word by ONE cki period (the old shift-register cell: two).
 * Word clock: bit x2 of the counter's next state on a flip-flop on cki, inverted: clk_word is high
 * in slots 7, 0, 1, 2 (duty 0.50) and rises with the cki edge that starts slot 7, and
-* p = cki and x3 and clk_word, so p can't open before clk_word rises. clk_word rises 22.0 / 28.0 /
-* 18.7 ps after the rising vdd/2 crossing of cki (at this cell's pin) that raises it, and falls
-* 23.2 / 30.7 / 19.1 ps after the one that lowers it (tt / ss / ff; skacq.datapath.clk_word_delay:
+* p = cki and x3 and clk_word, so p can't open before clk_word rises. clk_word rises 22.83 / 28.88 /
+* 19.47 ps after the rising vdd/2 crossing of cki (at this cell's pin) that raises it, and falls
+* 23.76 / 31.25 / 19.72 ps after the one that lowers it (tt / ss / ff; skacq.datapath.clk_word_delay:
 * python3 -m skacq.datapath --clk-word --corner C, this cell on two real clk_buf with the slice's
-* other clock loads, clk_word loaded by the real fd_sw, commit d1df416; the link model's
-* clk_word_delay_s); 17.3 ps rising at ff 0 C and 29.9 ps at ss 100 C (the same function with
-* the header's temperature changed). About 80 to 115 CPU s a corner.
+* other clock loads, clk_word loaded by the real fd_sw, uncommitted work tree on 870130d; the cell
+* of 870130d, before the sram flavour below, gave the same to 0.001 ps; the link model's
+* clk_word_delay_s); on d1df416 it read 22.0 / 28.0 / 18.7 ps rising, 17.3 ps at ff 0 C and 29.9 ps
+* at ss 100 C (the same function with the header's temperature changed; not run since). About 25
+* to 30 CPU s a corner.
 * Figures from here on: junction areas on every device, bench datapath_prbs (python3 -m
-* skacq.datapath --corner C, commit e2f1323), tt / ss / ff, unless marked otherwise. The words
-* change 42.5 to 52.4 ps after each rising edge of clk_word at tt (55.1 to 67.7 ss, 34.9 to 43.5
-* ff) and hold rail to rail for the rest of the 2 ns word: at the read instant (50 ps before the
-* next edge) highs are within 0.03 mV of vdd and lows within 0.02 mV of 0 V at every corner.
-* Dynamic nodes that remain: the capture nodes (held up to 1.6 ns, from the slot-0 window to p),
-* the retime latches' inner nodes r_<out> (held a word, each before one inverter) and the C2MOS
-* nodes of the flip-flops (a half period). Held by device leakage alone, a capture's high sits at
-* most 15 / 12 / 45 mV under vdd (leakage grows hot; a vote captured late in its window charges
-* the node less) and its low at most -3 / -4 / +27 mV from 0 V when p closes on it; the inner
-* nodes stay between -5 mV and 0.745 V, lows under 21 mV at ff (the edges of p couple onto
-* them) (no shunt).
+* skacq.datapath --corner C, and --rate 4 for 4 Gb/s; uncommitted work tree on 870130d), tt / ss /
+* ff, unless marked otherwise. The words change 49.9 to 54.8 ps after each rising edge of clk_word
+* at tt (66.2 to 71.6 ss, 40.8 to 45.3 ff; the same to 0.2 ps at 4 Gb/s; 42.5 to 52.4 / 55.1 to
+* 67.7 / 34.9 to 43.5 with every device lvt, commit e2f1323) and hold rail to rail for the rest of
+* the word: at the read instant (50 ps before the next edge) highs are within 0.02 mV of vdd and
+* lows within 0.01 mV of 0 V at every corner and both rates; every word read right at both rates
+* (0 errors in 128 bits a run).
+* Held levels. Dynamic nodes: the capture nodes (held seven cki periods, from the slot-0 window's
+* close to p's: 1.75 ns at 8 Gb/s, 3.5 ns at 4 Gb/s), the p latches' nodes r_<out> and
+* c1_<word>0 (from p's fall to its next rise: 1.875 / 3.75 ns) and the flip-flops' C2MOS nodes
+* (half a cki period: 125 / 250 ps). Their readers, a 1-fin inverter or clocked inverter, switch
+* at 0.338 / 0.324 / 0.354 V and 0.336 / 0.324 / 0.351 V (DC, input = output). Rule: a held level
+* stays at least vdd/4 (184 mV at ff) from its reader's threshold at ff 100 C and 4 Gb/s, on a
+* data pattern that holds each slot-0 capture against the opposite level of its stream for the
+* whole hold, with the one device of its leak path at 4 sigma of the specification's mismatch law
+* (1 fin: |Vt| 100 mV lower, its leak x11). vdd/4 holds the coupling that the kit's cards leave
+* out (no overlap or fringe capacitance; the bench's own, up to 45 mV past the rails from the
+* edges of p and the windows, is in the levels), 5 % of supply and the reader's own offset; 4
+* sigma because 186 single 1-fin devices (84 in the capture gates, 102 latch clocks) each decide
+* a level: about one part in five has one beyond 3 sigma, one in about 170 beyond 4.
+* With every device lvt (the cell of 870130d) one 4-sigma device lost the bit: on that pattern at
+* ff a capture's high fell to 0.301 V and a low rose to 0.722 V at 4 Gb/s; at 8 Gb/s a low rose
+* to 0.453 V and an r_ low to 0.364 V (an lvt fin leaks 2.9 / 5.4 nA n / p at ff 100 C with vdd
+* across it, and nothing else holds a 0.3 fF node). Hence the sram flavour (0.035 / 0.21 nA) on
+* both devices of each capture gate and on the clock devices of each p latch (deser_tg,
+* deser_cinv): on that pattern at 4 Gb/s ff with the 4-sigma devices (and a 4-sigma clock PMOS in
+* two flip-flops, which stay lvt) the worst levels are 0.691 / 0.055 V (captures), 0.729 / 0.047 V
+* (r_), 0.718 / 0.055 V (flip-flops): 296 mV or more from the threshold; 0.708 / 0.015, 0.728 /
+* 0.025, 0.716 / 0.027 V at 8 Gb/s (scratch runs of this bench with that pattern in place of
+* PRBS7 and delvtrand on the named devices: doc/notes/datapath-deser-4g.md). A keeper on every
+* node would have added 456 devices; this adds none.
+* Held levels on PRBS7 (worst high / worst low, V; captures when p closes on them, r_ and c1_ over
+* each word, flip-flops over each half period; tt / ss / ff, vdd 0.70 / 0.665 / 0.735 V):
+*   captures    8 Gb/s  0.693 / -0.008   0.652 / -0.007   0.725 / -0.007
+*               4 Gb/s  0.692 / -0.007   0.659 / -0.006   0.722 / -0.005
+*   r_, c1_     8 Gb/s  0.693 /  0.006   0.655 /  0.014   0.728 /  0.005
+*               4 Gb/s  0.694 /  0.003   0.659 /  0.004   0.729 /  0.005
+*   flip-flops  8 Gb/s  0.687 /  0.019   0.641 /  0.022   0.719 /  0.024
+*               4 Gb/s  0.688 /  0.019   0.654 /  0.017   0.718 /  0.024
+* The flip-flops' worst (the d1 flip-flop's master at tt and ss) is charge shared within the C2MOS
+* stage, the same at both rates. With every device lvt (e2f1323, and 870130d at 4 Gb/s) the
+* captures read 0.685 / 0.653 / 0.688 V high and -0.002 / -0.004 / 0.033 V low at 8 Gb/s, 0.668 /
+* 0.061 V at 4 Gb/s ff (no shunt).
 * Start-up: no reset port. The counter's feedback x0 <- not((x2 and not x0) or x3) equals
 * not x3 on the 8-state cycle and brings each of the 8 other states into it within 5 cki periods,
 * so clk_word starts by itself from any state; every capture and retime latch is rewritten once
 * a word. No .ic and no `.option rshunt`: decks start it with `uic` from 0 V (its operating point
 * with static clocks does not converge: doc/notes/datapath-operating-point.md). The two words read
-* in the first 4.5 ns hold start states (bench datapath_prbs, every corner).
+* in the first 4.5 ns (9 ns at 4 Gb/s) hold start states (bench datapath_prbs, every corner).
 * Timing at 4 GHz, slack at the 50 % crossings (tt / ss / ff, ps):
-*   captures (window closes on the cki fall) d0, upe, dne    setup  68 /  51 /  77, hold 152 / 161 / 148
-*   captures of d1 (flip-flop), upo, dno                     setup  71 /  54 /  81, hold 118 / 116 / 119
+*   captures (window closes on the cki fall) d0, upe, dne    setup  67 /  50 /  77, hold 153 / 161 / 148
+*   captures of d1 (flip-flop), upo, dno                     setup  71 /  53 /  80, hold 119 / 117 / 119
+*   slot-0 capture nodes themselves (their gate's delay in)   setup  61 /  41 /  72 (65 / 47 / 75 lvt)
 *   d1 flip-flop on cki                                       setup  71 /  55 /  81, hold 170 / 184 / 162
-*   retime on p, captured bits (slot 0 reopens after p)     hold 134 / 139 / 130 (setup > 1.5 ns)
-*   retime on p, slot-7 bits straight from the streams      setup  90 /  78 /  96, hold 117 / 116 / 118
+*   retime on p, captured bits (slot 0 reopens after p)     hold 143 / 152 / 138 (setup > 1.5 ns)
+*   retime on p, slot-7 bits straight from the streams      setup  89 /  77 /  96, hold 118 / 117 / 118
 *   bit-0 latch on p (d0, upe, dne)                           setup  73 /  56 /  83, hold 153 / 161 / 148
 *   counter state after the cki fall that closes a window      33 /  44 /  27, settled  91 /  80 /  97 before cki rises
-* At ss 100 C (the header's temperature changed) the captures' setups read 44 / 45 ps and every
-* output is at its rail at the read instant; at ss with every wire load doubled (cwire 0.3 fF, a
-* copy of these cells, commit 940947f with the vote buffers of e2f1323) 34 / 35 ps, the bit-0
+* At 2 GHz (4 Gb/s) each grows by about 125 ps (the half period is 125 ps longer): capture
+* setups 192 / 176 / 202, the slot-0 capture nodes 186 / 166 / 197, counter settled 216 / 205 / 222.
+* The figures below, to the end of this paragraph, are of the cell with every device lvt, not run
+* again: at ss 100 C (the header's temperature changed) the captures' setups read 44 / 45 ps and
+* every output is at its rail at the read instant; at ss with every wire load doubled (cwire
+* 0.3 fF, a copy of these cells, commit 940947f with the vote buffers of e2f1323) 34 / 35 ps, the bit-0
 * latch 34 ps, every output at its rail, the lowest capture high 0.511 V. Without junction areas
 * the captures' setups read 84 / 72 / 90 and 88 / 77 / 94 ps; with them and the stream buffers at 1
 * fin, 60 / 40 / 72 and 64 / 43 / 75 ps, and a vote's capture at ss reached only 0.549 V (same
@@ -70,7 +109,11 @@
 * slot) and is removed where it is not: the slot-0 window is also held shut by pb while p is
 * high, and p needs clk_word, which rises only with the cki edge that starts slot 7.
 * Sizes: transmission gates 1 fin: a capture node is one 1-fin gate pair and its wire (about
-* 0.3 fF), charged within the 125 ps window from its stream. Stream buffers: for d0 and d1 a
+* 0.3 fF), charged within the 125 ps window from its stream. Flavours: every device lvt but the
+* capture gates' two devices and the p latches' clock devices, sram (held levels, above): an sram
+* fin has 66 to 70 % of lvt's on current at ff and 55 to 63 % at ss, and the gate still settles
+* its node within a few ps of its stream (slot-0 capture nodes' setup 41 ps at ss, above).
+* Stream buffers: for d0 and d1 a
 * 1-fin first inverter, so the samplers see one 1-fin gate pair as before, then 2 fins for d0
 * (it drives seven capture gates, whose junctions load it, and the bit-0 latch) and 1 fin for d1
 * (its flip-flop only); for the four votes 2 fins, then 4 fins: a vote is launched by the rising
@@ -84,9 +127,10 @@
 * drives them. Window gates and counter 1 fin: each drives at most seven 1-fin gates. clk_word
 * inverter 4 fins for the slice's word-clock net and the p gate.
 * Clock input capacitance on cki/ckib 1.09/0.42 fF tt, 0.96/0.37 fF ss, 1.28/0.48 fF ff (charge over one rising edge /
-* vdd); supply current 24.2 uA tt, 22.3 uA ss, 28.0 uA ff (16.5 / 15.3 / 19.2 uA without junction
-* areas). 560 transistors: 452 before the output inverters (96) and the stream buffers' second
-* inverters (12).
+* vdd; at 4 Gb/s 0.03 to 0.06 fF more); supply current 23.3 uA tt, 21.4 uA ss, 27.0 uA ff at 8 Gb/s,
+* 11.7 / 10.8 / 13.8 uA at 4 Gb/s (24.2 / 22.3 / 28.0 at 8 Gb/s with every device lvt; 16.5 / 15.3
+* / 19.2 uA without junction areas). 560 transistors: 452 before the output inverters (96) and the
+* stream buffers' second inverters (12); 186 of them sram.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt deser d0 d1 upe dne upo dno cki ckib
@@ -98,19 +142,22 @@
 NP y a vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ nf fins a side
 NN y a vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}
 .ends deser_inv
-* clocked inverter (C2MOS latch stage): y = not a while en is high (enb low), held on y otherwise
+* clocked inverter (C2MOS latch stage): y = not a while en is high (enb low), held on y otherwise;
+* the clock devices (the only off device between y and a rail while a's device is on) in the
+* kit's sram flavour, its lowest-leakage one: y is held a word (header, 'Held levels')
 .subckt deser_cinv a en enb y vdd vss nf=1
 NP1 n1 a   vdd vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ data
-NP2 y  enb n1  vdd pmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ clock, next to the output
-NN2 y  en  n2  vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ clock, next to the output
+NP2 y  enb n1  vdd pmos_sram nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ clock, next to the output; sram: y's hold leakage
+NN2 y  en  n2  vss nmos_sram nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ clock, next to the output; sram: y's hold leakage
 NN1 n2 a   vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej={nf*p_fin} pdej={nf*p_fin}   $ data
 Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_n2 n2 vss {cwire*cap_scale}
 .ends deser_cinv
-* transmission gate: a and b joined while en is high (enb low)
+* transmission gate: a and b joined while en is high (enb low); both devices in the sram flavour,
+* the kit's lowest-leakage one: the capture node b is held up to seven cki periods (header, 'Held levels')
 .subckt deser_tg a b en enb vdd vss
-NN a en  b vss nmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
-NP a enb b vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NN a en  b vss nmos_sram nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ sram: b's hold leakage
+NP a enb b vdd pmos_sram nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ sram: b's hold leakage
 .ends deser_tg
 * C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master transparent
 * while ck is low, slave while ck is high; s = d, driven while ck is high, held while ck is low.

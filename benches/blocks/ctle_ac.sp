@@ -8,10 +8,11 @@ ctle_ac: CTLE small-signal transfer and operating point, with its real load
 * (code 0; its vbn and vbp load only its own stack and replica).
 * Prints (operating point): ctle_out_cm_v, ctle_in_cm_v, ctle_current_ma (from vdd into the
 * CTLE's loads), bias_gen_ctle_ua; (AC, 40 points a decade) ctle_dc_gain_db (at 1 MHz),
-* ctle_gain_1ghz_db, ctle_gain_4ghz_db, ctle_peak_db (the maximum from 0.1 to 40 GHz),
+* ctle_gain_1ghz_db, ctle_gain_2ghz_db (4 Gb/s's Nyquist), ctle_gain_4ghz_db, ctle_peak_db (the maximum from 0.1 to 40 GHz),
 * ctle_peak_ghz (geometric middle of the two crossings 0.1 dB under the maximum, f_lo f_hi),
 * ctle_peaking_db (maximum minus DC), ctle_boost_4ghz_db (gain at 4 GHz minus DC: the datasheet's
-* block table), ctle_bw_3db_ghz (where the gain falls 3 dB under its maximum, above the peak),
+* block table), ctle_boost_2ghz_db (gain at 2 GHz minus DC: the continuous-rate mode's lowest
+* rate, against the channel's loss there), ctle_bw_3db_ghz (where the gain falls 3 dB under its maximum, above the peak),
 * pad_4ghz_db (pads from the 1 V EMF: -6 dB is the matched half).
 Vdd vdd 0 {vdd}
 Iref vdd iref 2e-05
@@ -63,6 +64,7 @@ meas ac ctle_dc_gain_db find hdb at=1e6
 meas ac ctle_peak_gain_db max hdb from=1e8 to=40e9
 meas ac ctle_gain_4ghz_db find hdb at=4e9
 meas ac ctle_gain_1ghz_db find hdb at=1e9
+meas ac ctle_gain_2ghz_db find hdb at=2e9
 * the peak's frequency: midway (geometric) between the two crossings 0.1 dB below the peak
 let kmax = ctle_peak_gain_db - 0.1
 meas ac f_lo when hdb=kmax rise=1
@@ -71,6 +73,8 @@ let peakghz = sqrt(f_lo*f_hi)/1e9
 let peaking = ctle_peak_gain_db - ctle_dc_gain_db
 let boost4 = ctle_gain_4ghz_db - ctle_dc_gain_db
 echo "ctle_boost_4ghz_db = $&boost4"
+let boost2 = ctle_gain_2ghz_db - ctle_dc_gain_db
+echo "ctle_boost_2ghz_db = $&boost2"
 let ctle_peak_db = ctle_peak_gain_db
 echo "ctle_peak_db = $&ctle_peak_db"
 echo "ctle_peak_ghz = $&peakghz"

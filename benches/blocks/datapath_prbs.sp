@@ -15,9 +15,15 @@
 * and the operating point does not converge without a shunt to ground on every node:
 * doc/notes/datapath-operating-point.md). No .option rshunt: the deser's outputs are static.
 * Writes datapath.txt (wrdata: clocks, sampler outputs, votes, words, and of the deser its stream
-* buffers d0s d1s upes dnes upos dnos, the d1 flip-flop d1f, retime inner nodes r_data0 r_data2
-* r_data15 r_up2 r_dn3, capture nodes c_data0 c_data2 c_data3 c_up2 c_up3, the bit-0 latch
-* c1_data0 / c1b_data0, counter bits jx0..jx3, windows w0 wb0 w1 w6 and the retime pulse p pb).
+* buffers d0s d1s upes dnes upos dnos, the d1 flip-flop d1f, retime inner nodes r_data0 r_data1
+* r_data2 r_data15 r_up0 r_up2 r_up15 r_dn0 r_dn2 r_dn3 r_dn15, capture nodes c_data0..3, c_up0..3,
+* c_dn0..2 (every slot-0 capture), the bit-0 latches c1_data0 / c1b_data0, c1_up0, c1_dn0, the
+* flip-flops' C2MOS nodes (masters xf_d1.m, xcw.m, xj0.m..xj3.m; slave outputs d1f, cws, js0..js3),
+* counter bits jx0..jx3, windows w0 wb0 w1 w6 and the retime pulse p pb).
+* Rate: this deck is the 8 Gb/s bench. `python3 -m skacq.datapath --rate R` (4 to 8 Gb/s) runs the
+* same deck with its four clock sources at R/2 (same edges and resistors, periods scaled), its two
+* data sources at R (bit i centred 213 ps + i UI, as here), and its stop and averaging windows at
+* the same cki periods after 200 ps (skacq.datapath.deck_at_rate); nothing else changes.
 * `python3 -m skacq.datapath --corner CORNER` runs this deck and measures datapath.txt: the words
 * (each read 50 ps before each rising edge of clk_word; the two read in the first 4.5 ns hold
 * start states) against the bits sent, the held levels at the read instant, and the setup and
@@ -152,7 +158,7 @@ let ideser_ua = -ix*1e6
 print tck_dly_ps cclk_sampler_ff cclk_bbpd_cki_ff cclk_bbpd_ckib_ff cclk_deser_cki_ff cclk_deser_ckib_ff isamplers_ua ibbpd_ua ideser_ua
 set wr_singlescale
 set wr_vecnames
-wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0s) v(xd.d1s) v(xd.d1f) v(xd.upes) v(xd.dnes) v(xd.upos) v(xd.dnos) v(xd.r_data0) v(xd.r_data2) v(xd.r_data15) v(xd.r_up2) v(xd.r_dn3) v(xd.c_data0) v(xd.c_data2) v(xd.c_data3) v(xd.c_up2) v(xd.c_up3) v(xd.c1_data0) v(xd.c1b_data0) v(xd.jx0) v(xd.jx1) v(xd.jx2) v(xd.jx3) v(xd.w0) v(xd.wb0) v(xd.w1) v(xd.w6) v(xd.p) v(xd.pb)
+wrdata datapath.txt v(cki) v(ckib) v(ckq) v(ckqb) v(inp) v(inn) v(d0) v(d1) v(e0) v(e1) v(upe) v(dne) v(upo) v(dno) v(clk_word) v(data0) v(data1) v(data2) v(data3) v(data4) v(data5) v(data6) v(data7) v(data8) v(data9) v(data10) v(data11) v(data12) v(data13) v(data14) v(data15) v(up0) v(up1) v(up2) v(up3) v(up4) v(up5) v(up6) v(up7) v(up8) v(up9) v(up10) v(up11) v(up12) v(up13) v(up14) v(up15) v(dn0) v(dn1) v(dn2) v(dn3) v(dn4) v(dn5) v(dn6) v(dn7) v(dn8) v(dn9) v(dn10) v(dn11) v(dn12) v(dn13) v(dn14) v(dn15) v(xb.a_d0) v(xb.a_e0) v(xb.a_d1) v(xb.a_e1) v(xb.b_d0) v(xd.d0s) v(xd.d1s) v(xd.d1f) v(xd.upes) v(xd.dnes) v(xd.upos) v(xd.dnos) v(xd.r_data0) v(xd.r_data2) v(xd.r_data15) v(xd.r_up2) v(xd.r_dn3) v(xd.c_data0) v(xd.c_data2) v(xd.c_data3) v(xd.c_up2) v(xd.c_up3) v(xd.c_data1) v(xd.c_up0) v(xd.c_up1) v(xd.c_dn0) v(xd.c_dn1) v(xd.c_dn2) v(xd.r_data1) v(xd.r_up0) v(xd.r_up15) v(xd.r_dn0) v(xd.r_dn2) v(xd.r_dn15) v(xd.c1_data0) v(xd.c1b_data0) v(xd.c1_up0) v(xd.c1_dn0) v(xd.xf_d1.m) v(xd.xcw.m) v(xd.cws) v(xd.xj0.m) v(xd.xj1.m) v(xd.xj2.m) v(xd.xj3.m) v(xd.js0) v(xd.js1) v(xd.js2) v(xd.js3) v(xd.jx0) v(xd.jx1) v(xd.jx2) v(xd.jx3) v(xd.w0) v(xd.wb0) v(xd.w1) v(xd.w6) v(xd.p) v(xd.pb)
 rusage all
 echo skacq_run_complete
 .endc
