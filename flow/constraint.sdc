@@ -13,10 +13,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# The deserialiser's words change 34.9 to 67.7 ps after the rising edge of clk_word at its pins
-# (34.9 to 43.5 ff, 42.5 to 52.4 tt, 55.1 to 67.7 ss, with junction areas: the deserialiser's
-# header), rail to rail for the rest of the word; the latest is taken as 80 ps, about 12 ps for the
-# cross pairings and the doubled wires, which that bench has not run.
+# The deserialiser's words change 40.8 to 71.6 ps after the rising edge of clk_word at its pins
+# (40.8 to 45.3 ff, 49.9 to 54.8 tt, 66.2 to 71.6 ss, with junction areas, at 8 and 4 Gb/s: the
+# deserialiser's header), rail to rail for the rest of the word; the latest is taken as 80 ps,
+# about 8 ps for the cross pairings, which that bench has not run. With every wire load doubled
+# the latest is 99.2 ps at ss, past it (an open item).
 set words [get_ports {data[*] up[*] dn[*]}]
 set_input_delay -clock clk_word -max 80 $words
 set_input_delay -clock clk_word -min 25 $words

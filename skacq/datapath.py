@@ -92,8 +92,7 @@ cki, the counter's four on ckib)."""
 
 RATE_GBPS = 8.0
 """The committed deck's rate, Gb/s (cki at 4 GHz)."""
-RATE_MIN_GBPS, RATE_MAX_GBPS = 4.0, 8.0
-"""The rates that --rate takes: the continuous-rate mode's range."""
+from .link import RATE_MAX_GBPS, RATE_MIN_GBPS  # noqa: E402  (the rates that --rate takes)
 T_CK0_S = 200e-12
 """The clock sources' first edge starts here (PULSE delay), s; the deck's other instants are this
 far in cki periods at every rate (deck_at_rate)."""
@@ -128,14 +127,11 @@ PATHS = {
 
 
 def check_rate(rate_gbps) -> float:
-    """rate_gbps as a float; ValueError unless it is a finite rate within RATE_MIN_GBPS .. RATE_MAX_GBPS."""
-    try:
-        r = float(rate_gbps)
-    except (TypeError, ValueError):
-        raise ValueError(f"the rate must be a number of Gb/s, got {rate_gbps!r}") from None
-    if not (math.isfinite(r) and RATE_MIN_GBPS <= r <= RATE_MAX_GBPS):
-        raise ValueError(f"rate {rate_gbps!r} Gb/s is outside {RATE_MIN_GBPS:g} to {RATE_MAX_GBPS:g} Gb/s")
-    return r
+    """rate_gbps as a float; ValueError unless it is a rate of the continuous-rate mode, RATE_MIN_GBPS
+    .. RATE_MAX_GBPS (skacq.link.ui_of_rate's check)."""
+    from . import link
+    link.ui_of_rate(rate_gbps)
+    return float(rate_gbps)
 
 
 def t_startup(rate_gbps: float = RATE_GBPS) -> float:

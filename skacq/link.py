@@ -35,7 +35,7 @@ Timing of one call (one clk_word period, the k-th call, k = 0, 1, ...):
     data(2j+1) = d1 at the ckib edge half a period later (deser's header); data0 is the oldest.
     The word stands on the outputs from just after the clk_word edge E_{k+1} = c_{8k+8} +
     clk_word_delay_s (Word.t_s; c_{8k+8} is the cki edge that raises clk_word, deser's header:
-    22.0 ps at tt, measured at each corner: clk_word_delay_s), and the logic reads it 50 ps before E_{k+2} (Word.t_read_s, the edge from which
+    22.83 ps at tt, measured at each corner: clk_word_delay_s), and the logic reads it 50 ps before E_{k+2} (Word.t_read_s, the edge from which
     the lane counts its latency). The vote word beside it holds the votes of cki periods 8k-1 .. 8k+6 (one period
     behind: deser's header): up(2j) = upe(8k-1+j), up(2j+1) = upo(8k-1+j), and likewise dn.
     fd_up, fd_dn of the word: at least one flag pulse that started after E_k + clear_end and no
@@ -86,7 +86,7 @@ CODES = 256
 """DAC codes of each band (8 bits)."""
 CLK_WORD_DELAY_S = 22e-12
 """clk_word rises this long after the cki edge that raises it: the placeholder's figure (tt,
-skacq.datapath.clk_word_delay, deser.sp's header: 22.0 ps; 28.0 ss, 18.7 ff). The benches take
+skacq.datapath.clk_word_delay, deser.sp's header: 22.83 ps; 28.88 ss, 19.47 ff). The benches take
 the one measured at their corner (skacq.blocks.measure)."""
 
 

@@ -29,13 +29,13 @@
 * 19.47 ps after the rising vdd/2 crossing of cki (at this cell's pin) that raises it, and falls
 * 23.76 / 31.25 / 19.72 ps after the one that lowers it (tt / ss / ff; skacq.datapath.clk_word_delay:
 * python3 -m skacq.datapath --clk-word --corner C, this cell on two real clk_buf with the slice's
-* other clock loads, clk_word loaded by the real fd_sw, uncommitted work tree on 870130d; the cell
-* of 870130d, before the sram flavour below, gave the same to 0.001 ps; the link model's
+* other clock loads, clk_word loaded by the real fd_sw, uncommitted work tree on e035f78; the cell
+* of 870130d, before the flavours below, gave the same to 0.001 ps; the link model's
 * clk_word_delay_s); on d1df416 it read 22.0 / 28.0 / 18.7 ps rising, 17.3 ps at ff 0 C and 29.9 ps
 * at ss 100 C (the same function with the header's temperature changed; not run since). About 25
 * to 30 CPU s a corner.
 * Figures from here on: junction areas on every device, bench datapath_prbs (python3 -m
-* skacq.datapath --corner C, and --rate 4 for 4 Gb/s; uncommitted work tree on 870130d), tt / ss /
+* skacq.datapath --corner C, and --rate 4 for 4 Gb/s; uncommitted work tree on e035f78), tt / ss /
 * ff, unless marked otherwise. The words change 49.9 to 54.8 ps after each rising edge of clk_word
 * at tt (66.2 to 71.6 ss, 40.8 to 45.3 ff; the same to 0.2 ps at 4 Gb/s; 42.5 to 52.4 / 55.1 to
 * 67.7 / 34.9 to 43.5 with every device lvt, commit e2f1323) and hold rail to rail for the rest of
@@ -53,31 +53,37 @@
 * (1 fin: |Vt| 100 mV lower, its leak x11). vdd/4 holds the coupling that the kit's cards leave
 * out (no overlap or fringe capacitance; the bench's own, up to 45 mV past the rails from the
 * edges of p and the windows, is in the levels), 5 % of supply and the reader's own offset; 4
-* sigma because 186 single 1-fin devices (84 in the capture gates, 102 latch clocks) each decide
-* a level: about one part in five has one beyond 3 sigma, one in about 170 beyond 4.
+* sigma because 192 single 1-fin devices (90 in the 45 capture gates, 102 the clock devices of the
+* 51 p latches) each decide a level: one part in four or five has one beyond 3 sigma, one in
+* about 165 beyond 4.
 * With every device lvt (the cell of 870130d) one 4-sigma device lost the bit: on that pattern at
 * ff a capture's high fell to 0.301 V and a low rose to 0.722 V at 4 Gb/s; at 8 Gb/s a low rose
 * to 0.453 V and an r_ low to 0.364 V (an lvt fin leaks 2.9 / 5.4 nA n / p at ff 100 C with vdd
-* across it, and nothing else holds a 0.3 fF node). Hence the sram flavour (0.035 / 0.21 nA) on
-* both devices of each capture gate and on the clock devices of each p latch (deser_tg,
-* deser_cinv): on that pattern at 4 Gb/s ff with the 4-sigma devices (and a 4-sigma clock PMOS in
-* two flip-flops, which stay lvt) the worst levels are 0.691 / 0.055 V (captures), 0.729 / 0.047 V
-* (r_), 0.718 / 0.055 V (flip-flops): 296 mV or more from the threshold; 0.708 / 0.015, 0.728 /
-* 0.025, 0.716 / 0.027 V at 8 Gb/s (scratch runs of this bench with that pattern in place of
-* PRBS7 and delvtrand on the named devices: doc/notes/datapath-deser-4g.md). A keeper on every
-* node would have added 456 devices; this adds none.
+* across it, and nothing else holds a 0.3 fF node). Hence the flavours: the data captures' gates
+* (deser_tg) and the p latches' clock devices (deser_cinv) sram (0.035 / 0.21 nA), the vote
+* captures' gates (deser_tgv) rvt (0.38 / 0.85 nA). On that pattern at 4 Gb/s ff with the 4-sigma
+* devices the worst levels are 0.691 / 0.055 V for an sram capture, 0.729 / 0.047 V for r_, 0.718
+* / 0.055 V for the flip-flops (a 4-sigma clock PMOS in two of them; they stay lvt, a half period
+* being short): 296 mV or more from the threshold; 0.708 / 0.015, 0.728 / 0.025, 0.716 / 0.027 V
+* at 8 Gb/s. An rvt capture gate there read 0.650 / 0.059 V with its NMOS at 4 sigma, and a low
+* of 0.221 V with its PMOS at 4 sigma: the bit kept but 130 mV from the threshold, the rule met
+* only to about 3.5 sigma. The votes take rvt for their timing: a vote reaches its stream late in
+* its half-period window, and at ss with every wire load doubled the lowest vote capture reached
+* 0.33 V through an sram gate (0.41 V rvt, 0.51 V lvt). These are scratch runs of this bench with
+* that pattern in place of PRBS7 and delvtrand on the named devices (doc/notes/datapath-deser-4g.md).
+* A keeper on every held node would have added 474 devices and loaded each node; this adds none.
 * Held levels on PRBS7 (worst high / worst low, V; captures when p closes on them, r_ and c1_ over
 * each word, flip-flops over each half period; tt / ss / ff, vdd 0.70 / 0.665 / 0.735 V):
-*   captures    8 Gb/s  0.693 / -0.008   0.652 / -0.007   0.725 / -0.007
-*               4 Gb/s  0.692 / -0.007   0.659 / -0.006   0.722 / -0.005
+*   captures    8 Gb/s  0.691 / -0.008   0.656 / -0.007   0.718 / -0.003
+*               4 Gb/s  0.690 / -0.007   0.658 / -0.006   0.712 /  0.004
 *   r_, c1_     8 Gb/s  0.693 /  0.006   0.655 /  0.014   0.728 /  0.005
 *               4 Gb/s  0.694 /  0.003   0.659 /  0.004   0.729 /  0.005
 *   flip-flops  8 Gb/s  0.687 /  0.019   0.641 /  0.022   0.719 /  0.024
 *               4 Gb/s  0.688 /  0.019   0.654 /  0.017   0.718 /  0.024
-* The flip-flops' worst (the d1 flip-flop's master at tt and ss) is charge shared within the C2MOS
-* stage, the same at both rates. With every device lvt (e2f1323, and 870130d at 4 Gb/s) the
-* captures read 0.685 / 0.653 / 0.688 V high and -0.002 / -0.004 / 0.033 V low at 8 Gb/s, 0.668 /
-* 0.061 V at 4 Gb/s ff (no shunt).
+* The lowest capture high is a vote's (rvt) at every corner and rate. The flip-flops' worst (the
+* d1 flip-flop's master at tt and ss) is charge shared within the C2MOS stage, the same at both
+* rates. With every device lvt (e2f1323, and 870130d at 4 Gb/s) the captures read 0.685 / 0.653 /
+* 0.688 V high and -0.002 / -0.004 / 0.033 V low at 8 Gb/s, 0.668 / 0.061 V at 4 Gb/s ff (no shunt).
 * Start-up: no reset port. The counter's feedback x0 <- not((x2 and not x0) or x3) equals
 * not x3 on the 8-state cycle and brings each of the 8 other states into it within 5 cki periods,
 * so clk_word starts by itself from any state; every capture and retime latch is rewritten once
@@ -85,21 +91,26 @@
 * with static clocks does not converge: doc/notes/datapath-operating-point.md). The two words read
 * in the first 4.5 ns (9 ns at 4 Gb/s) hold start states (bench datapath_prbs, every corner).
 * Timing at 4 GHz, slack at the 50 % crossings (tt / ss / ff, ps):
-*   captures (window closes on the cki fall) d0, upe, dne    setup  67 /  50 /  77, hold 153 / 161 / 148
-*   captures of d1 (flip-flop), upo, dno                     setup  71 /  53 /  80, hold 119 / 117 / 119
-*   slot-0 capture nodes themselves (their gate's delay in)   setup  61 /  41 /  72 (65 / 47 / 75 lvt)
+*   captures (window closes on the cki fall) d0, upe, dne    setup  68 /  51 /  77, hold 153 / 161 / 148
+*   captures of d1 (flip-flop), upo, dno                     setup  71 /  54 /  80, hold 118 / 116 / 119
+*   slot-0 capture nodes themselves (their gate's delay in)   setup  63 /  44 /  74 (65 / 47 / 75 lvt)
 *   d1 flip-flop on cki                                       setup  71 /  55 /  81, hold 170 / 184 / 162
-*   retime on p, captured bits (slot 0 reopens after p)     hold 143 / 152 / 138 (setup > 1.5 ns)
+*   retime on p, captured bits (slot 0 reopens after p)     hold 139 / 146 / 134 (setup > 1.5 ns)
 *   retime on p, slot-7 bits straight from the streams      setup  89 /  77 /  96, hold 118 / 117 / 118
-*   bit-0 latch on p (d0, upe, dne)                           setup  73 /  56 /  83, hold 153 / 161 / 148
+*   bit-0 latch on p (d0, upe, dne)                           setup  73 /  56 /  83, hold 153 / 162 / 148
 *   counter state after the cki fall that closes a window      33 /  44 /  27, settled  91 /  80 /  97 before cki rises
 * At 2 GHz (4 Gb/s) each grows by about 125 ps (the half period is 125 ps longer): capture
-* setups 192 / 176 / 202, the slot-0 capture nodes 186 / 166 / 197, counter settled 216 / 205 / 222.
-* The figures below, to the end of this paragraph, are of the cell with every device lvt, not run
-* again: at ss 100 C (the header's temperature changed) the captures' setups read 44 / 45 ps and
-* every output is at its rail at the read instant; at ss with every wire load doubled (cwire
-* 0.3 fF, a copy of these cells, commit 940947f with the vote buffers of e2f1323) 34 / 35 ps, the bit-0
-* latch 34 ps, every output at its rail, the lowest capture high 0.511 V. Without junction areas
+* setups 193 / 176 / 202, the slot-0 capture nodes 188 / 170 / 199, counter settled 216 / 205 / 222.
+* At ss with every wire load doubled (cwire 0.3 fF in the bench's header) the captures' setups
+* read 34.0 / 34.2 ps, the slot-0 capture nodes 24.9 ps, the bit-0 latch 33.8 ps, every output is
+* at its rail at the read instant and every word right, the lowest capture high 0.413 V (a vote's),
+* the words change 83.7 to 99.2 ps after clk_word (34.4 / 34.6, 28.3, 34.4 ps, 0.511 V and 70.2 to
+* 84.9 ps with every device lvt, the cell of 870130d). The figures below, to the end of this
+* paragraph, are of the cell with every device lvt, not run again: at ss 100 C (the header's
+* temperature changed) the captures' setups read 44 / 45 ps and every output is at its rail at
+* the read instant; at ss with doubled wires on a copy of these cells (commit 940947f with the
+* vote buffers of e2f1323) 34 / 35 ps, the bit-0 latch 34 ps, every output at its rail, the
+* lowest capture high 0.511 V. Without junction areas
 * the captures' setups read 84 / 72 / 90 and 88 / 77 / 94 ps; with them and the stream buffers at 1
 * fin, 60 / 40 / 72 and 64 / 43 / 75 ps, and a vote's capture at ss reached only 0.549 V (same
 * bench, commit 2b761d2): the seven capture gates on each stream add their junctions to its
@@ -110,9 +121,10 @@
 * high, and p needs clk_word, which rises only with the cki edge that starts slot 7.
 * Sizes: transmission gates 1 fin: a capture node is one 1-fin gate pair and its wire (about
 * 0.3 fF), charged within the 125 ps window from its stream. Flavours: every device lvt but the
-* capture gates' two devices and the p latches' clock devices, sram (held levels, above): an sram
-* fin has 66 to 70 % of lvt's on current at ff and 55 to 63 % at ss, and the gate still settles
-* its node within a few ps of its stream (slot-0 capture nodes' setup 41 ps at ss, above).
+* data captures' gates and the p latches' clock devices, sram, and the vote captures' gates, rvt
+* (held levels, above): an sram fin has 66 to 70 % of lvt's on current at ff and 55 to 63 % at
+* ss, an rvt fin 80 to 85 %; the gates still settle their nodes within a few ps of their streams
+* (slot-0 capture nodes' setup 44 ps at ss, above).
 * Stream buffers: for d0 and d1 a
 * 1-fin first inverter, so the samplers see one 1-fin gate pair as before, then 2 fins for d0
 * (it drives seven capture gates, whose junctions load it, and the bit-0 latch) and 1 fin for d1
@@ -127,10 +139,10 @@
 * drives them. Window gates and counter 1 fin: each drives at most seven 1-fin gates. clk_word
 * inverter 4 fins for the slice's word-clock net and the p gate.
 * Clock input capacitance on cki/ckib 1.09/0.42 fF tt, 0.96/0.37 fF ss, 1.28/0.48 fF ff (charge over one rising edge /
-* vdd; at 4 Gb/s 0.03 to 0.06 fF more); supply current 23.3 uA tt, 21.4 uA ss, 27.0 uA ff at 8 Gb/s,
-* 11.7 / 10.8 / 13.8 uA at 4 Gb/s (24.2 / 22.3 / 28.0 at 8 Gb/s with every device lvt; 16.5 / 15.3
+* vdd; at 4 Gb/s 0.03 to 0.06 fF more); supply current 23.5 uA tt, 21.5 uA ss, 27.1 uA ff at 8 Gb/s,
+* 11.8 / 10.9 / 13.9 uA at 4 Gb/s (24.2 / 22.3 / 28.0 at 8 Gb/s with every device lvt; 16.5 / 15.3
 * / 19.2 uA without junction areas). 560 transistors: 452 before the output inverters (96) and the
-* stream buffers' second inverters (12); 186 of them sram.
+* stream buffers' second inverters (12); 132 of them sram, 60 rvt.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt deser d0 d1 upe dne upo dno cki ckib
@@ -153,12 +165,20 @@ NN1 n2 a   vss vss nmos_lvt nfin={nf} l=20n asej={nf*a_fin} adej={nf*a_fin} psej
 Cw_n1 n1 vss {cwire*cap_scale}   $ wire load, every local net
 Cw_n2 n2 vss {cwire*cap_scale}
 .ends deser_cinv
-* transmission gate: a and b joined while en is high (enb low); both devices in the sram flavour,
-* the kit's lowest-leakage one: the capture node b is held up to seven cki periods (header, 'Held levels')
+* transmission gate of a data capture: a and b joined while en is high (enb low); both devices in
+* the sram flavour, the kit's lowest-leakage one: the capture node b is held up to seven cki
+* periods (header, 'Held levels')
 .subckt deser_tg a b en enb vdd vss
 NN a en  b vss nmos_sram nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ sram: b's hold leakage
 NP a enb b vdd pmos_sram nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ sram: b's hold leakage
 .ends deser_tg
+* transmission gate of a vote capture: as deser_tg, both devices rvt: a vote reaches its stream
+* late in its half-period window, and an sram gate was too slow for it at ss with every wire load
+* doubled (header, 'Held levels')
+.subckt deser_tgv a b en enb vdd vss
+NN a en  b vss nmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ rvt: b's hold leakage against the vote's timing
+NP a enb b vdd pmos_rvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}   $ rvt: b's hold leakage against the vote's timing
+.ends deser_tgv
 * C2MOS master-slave D flip-flop, rising edge of ck (ckb its complement): master transparent
 * while ck is low, slave while ck is high; s = d, driven while ck is high, held while ck is low.
 .subckt deser_ff d ck ckb s vdd vss nf=1
@@ -326,21 +346,21 @@ XO_data15 r_data15 data15 vdd vss deser_inv nf=1
 * word up: even bits from upes, odd bits from upos
 XC1_up0 upes p pb c1_up0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
 XC1I_up0 c1_up0 c1b_up0 vdd vss deser_inv nf=1
-XT_up0 c1b_up0 c_up0 w3 wb3 vdd vss deser_tg       $ slot 3
-XT_up2 upes c_up2 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_up4 upes c_up4 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_up6 upes c_up6 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_up8 upes c_up8 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_up10 upes c_up10 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_up12 upes c_up12 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_up14 upes c_up14 w6 wb6 vdd vss deser_tg   $ slot 6
-XT_up1 upos c_up1 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_up3 upos c_up3 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_up5 upos c_up5 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_up7 upos c_up7 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_up9 upos c_up9 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_up11 upos c_up11 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_up13 upos c_up13 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_up0 c1b_up0 c_up0 w3 wb3 vdd vss deser_tgv       $ slot 3
+XT_up2 upes c_up2 w0 wb0 vdd vss deser_tgv   $ slot 0
+XT_up4 upes c_up4 w1 wb1 vdd vss deser_tgv   $ slot 1
+XT_up6 upes c_up6 w2 wb2 vdd vss deser_tgv   $ slot 2
+XT_up8 upes c_up8 w3 wb3 vdd vss deser_tgv   $ slot 3
+XT_up10 upes c_up10 w4 wb4 vdd vss deser_tgv   $ slot 4
+XT_up12 upes c_up12 w5 wb5 vdd vss deser_tgv   $ slot 5
+XT_up14 upes c_up14 w6 wb6 vdd vss deser_tgv   $ slot 6
+XT_up1 upos c_up1 w0 wb0 vdd vss deser_tgv   $ slot 0
+XT_up3 upos c_up3 w1 wb1 vdd vss deser_tgv   $ slot 1
+XT_up5 upos c_up5 w2 wb2 vdd vss deser_tgv   $ slot 2
+XT_up7 upos c_up7 w3 wb3 vdd vss deser_tgv   $ slot 3
+XT_up9 upos c_up9 w4 wb4 vdd vss deser_tgv   $ slot 4
+XT_up11 upos c_up11 w5 wb5 vdd vss deser_tgv   $ slot 5
+XT_up13 upos c_up13 w6 wb6 vdd vss deser_tgv   $ slot 6
 XR_up0 c_up0 p pb r_up0 vdd vss deser_cinv nf=1
 XO_up0 r_up0 up0 vdd vss deser_inv nf=1
 XR_up1 c_up1 p pb r_up1 vdd vss deser_cinv nf=1
@@ -376,21 +396,21 @@ XO_up15 r_up15 up15 vdd vss deser_inv nf=1
 * word dn: even bits from dnes, odd bits from dnos
 XC1_dn0 dnes p pb c1_dn0 vdd vss deser_cinv nf=1   $ period 7 of the previous word
 XC1I_dn0 c1_dn0 c1b_dn0 vdd vss deser_inv nf=1
-XT_dn0 c1b_dn0 c_dn0 w5 wb5 vdd vss deser_tg       $ slot 5
-XT_dn2 dnes c_dn2 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_dn4 dnes c_dn4 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_dn6 dnes c_dn6 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_dn8 dnes c_dn8 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_dn10 dnes c_dn10 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_dn12 dnes c_dn12 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_dn14 dnes c_dn14 w6 wb6 vdd vss deser_tg   $ slot 6
-XT_dn1 dnos c_dn1 w0 wb0 vdd vss deser_tg   $ slot 0
-XT_dn3 dnos c_dn3 w1 wb1 vdd vss deser_tg   $ slot 1
-XT_dn5 dnos c_dn5 w2 wb2 vdd vss deser_tg   $ slot 2
-XT_dn7 dnos c_dn7 w3 wb3 vdd vss deser_tg   $ slot 3
-XT_dn9 dnos c_dn9 w4 wb4 vdd vss deser_tg   $ slot 4
-XT_dn11 dnos c_dn11 w5 wb5 vdd vss deser_tg   $ slot 5
-XT_dn13 dnos c_dn13 w6 wb6 vdd vss deser_tg   $ slot 6
+XT_dn0 c1b_dn0 c_dn0 w5 wb5 vdd vss deser_tgv       $ slot 5
+XT_dn2 dnes c_dn2 w0 wb0 vdd vss deser_tgv   $ slot 0
+XT_dn4 dnes c_dn4 w1 wb1 vdd vss deser_tgv   $ slot 1
+XT_dn6 dnes c_dn6 w2 wb2 vdd vss deser_tgv   $ slot 2
+XT_dn8 dnes c_dn8 w3 wb3 vdd vss deser_tgv   $ slot 3
+XT_dn10 dnes c_dn10 w4 wb4 vdd vss deser_tgv   $ slot 4
+XT_dn12 dnes c_dn12 w5 wb5 vdd vss deser_tgv   $ slot 5
+XT_dn14 dnes c_dn14 w6 wb6 vdd vss deser_tgv   $ slot 6
+XT_dn1 dnos c_dn1 w0 wb0 vdd vss deser_tgv   $ slot 0
+XT_dn3 dnos c_dn3 w1 wb1 vdd vss deser_tgv   $ slot 1
+XT_dn5 dnos c_dn5 w2 wb2 vdd vss deser_tgv   $ slot 2
+XT_dn7 dnos c_dn7 w3 wb3 vdd vss deser_tgv   $ slot 3
+XT_dn9 dnos c_dn9 w4 wb4 vdd vss deser_tgv   $ slot 4
+XT_dn11 dnos c_dn11 w5 wb5 vdd vss deser_tgv   $ slot 5
+XT_dn13 dnos c_dn13 w6 wb6 vdd vss deser_tgv   $ slot 6
 XR_dn0 c_dn0 p pb r_dn0 vdd vss deser_cinv nf=1
 XO_dn0 r_dn0 dn0 vdd vss deser_inv nf=1
 XR_dn1 c_dn1 p pb r_dn1 vdd vss deser_cinv nf=1

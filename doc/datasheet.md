@@ -26,7 +26,7 @@ the rest and the conditions.
 | ctle | one source-degenerated CML stage, RS 4.8 kohm in parallel with CS 58 fF (zero at 0.57 GHz): 11.33 / 11.15 / 10.08 dB of boost from DC to 4 GHz, bandwidth 17.1 / 13.8 / 21.0 GHz (bench ctle_ac on cf77f1c) | inp inn outp outn ib | 5 (3 resistors, 3 capacitors) |
 | sampler | StrongARM latch (32-fin input pair) and NOR SR latch, deciding on clk's rise: aperture 7.04 / 10.05 / 4.92 ps after the clock's mid-rail crossing (1f8440d), clock to q 30.8-41.0 / 39.3-52.6 / 25.9-34.3 ps (bench datapath_prbs on 909ddb0), offset 6.08 / 5.85 / 6.60 mV rms (the sampler bench, below) | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
-| deser | 1:16 of the data and of the four vote streams: each bit captured once by a gate opened in its slot of a Johnson counter, retimed once a word; word clock cki / 8; every output driven statically; clk_word rises 22.0 / 28.0 / 18.7 ps after cki (skacq.datapath.clk_word_delay on d1df416); tightest capture setup 68 / 51 / 77 ps, d0's and the even votes' (datapath_prbs on e2f1323) | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
+| deser | 1:16 of the data and of the four vote streams: each bit captured once by a gate opened in its slot of a Johnson counter, retimed once a word; word clock cki / 8; every output driven statically; the data captures' gates and the p latches' clock devices in the sram flavour, the vote captures' in rvt (held levels at 4 Gb/s, ff 100 C: the section on the lane at other rates); clk_word rises 22.83 / 28.88 / 19.47 ps after cki (skacq.datapath.clk_word_delay on the cell as built); tightest setup at 8 Gb/s the slot-0 capture nodes' own, 63 / 44 / 74 ps (datapath_prbs; doc/notes/datapath-deser-4g.md) | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
 | din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector: din 36.0 / 32.2, 37.0 / 37.6, 39.7 / 26.4 ps (rising / falling) after the slicer input's zero crossing (the front end's pulse run on 8117fb4) | inp inn ib din dinb | 15 |
 | fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq; widest window 112.45 / 109.86 / 114.41 ps at 4 GHz against lone bits of 120.88 / 120.73 / 119.16 ps, dead zone 6.74 / 8.69 / 3.79 % (the lane bench in `.ci/run` on 48a6bbe; CEI, CEQ 0.85 fF) | din dinb cki ckib ckq ckqb rst up | 130 (2 capacitors) |
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
@@ -1399,6 +1399,168 @@ transistors with junction areas, in the run of the table with other benches besi
 doc/notes/lane-cost.md), against a budget of about one CPU second a bit; the excess stands in
 signoff/pending (lane-cpu-budget).
 
+## The lane at 4 Gb/s and at other rates (transistors)
+
+The bench lane4g is the lane's script at 4.0 Gb/s (`python3 -m skacq.lane --bench lane --rate
+4.0`; `make lane RATE=4` by hand), the continuous-rate mode's lowest rate: the block measurements
+at the corner with the slicer-input pulse measured at 4 Gb/s beside them (skacq.blocks.measure's
+rates), the logic trained on the model at 4 Gb/s (skacq.blocks.params_at_rate: that pulse, every
+other figure as measured once; PRBS31 with the transmitter at 250 ps a bit, a cold acquisition from
+the band selection), and the whole transistor slice at the band and code it found, the
+transmitter at 4 Gb/s through the channel, PRBS7, the words compared with the bits sent; the
+model's eye at 4 Gb/s is set against the transistors' on the same bits. What follows the rate
+(skacq.lane.lane_plan), and why:
+- the settling time and the pipeline before the first compared word scale with the UI (12 ns and
+  10 ns at 4 Gb/s, 6 and 5 at 8): a word lasts 4 ns, and the deserialiser's first words hold start
+  states;
+- the compared words run in four runs side by side, each from the same start state and clock, each
+  sending PRBS7 from its own place (bits 0, 32, 64 and 96 of the pattern): a bit at half the rate
+  costs about twice the time points (the largest step stays 1.5 ps), so four runs of 32.8 ns in
+  place of two of 49 keep the lane's wall time near the 8 Gb/s lane's (two runs of 27.2 ns); each
+  run reads at least 5 words, 320 bits in all against the specification's 254;
+- the phase run measures 16 cki periods of the rate after the held start's 2.5 ns (10.5 ns at
+  4 Gb/s, 6.5 at 8), so that each half of its edges holds 8 periods at any rate; a clock that has
+  not settled is run 16 periods longer.
+The rows of lane4g sit at tt; the slow and fast corners at 4 Gb/s and the lane at 6 Gb/s are the
+make target `make lane-rates` (below).
+
+The lane at 4 Gb/s at tt, `signoff sim signoff/skacq.toml lane4g --corner tt -j 1` on the work
+tree of 50b1fcb (its lane as committed; SKACQ_SPICE_JOBS=3, beside three helpers' runs on the
+machine, so its CPU seconds are high); transistors, schematic, pre-layout, junction areas on every
+device; the training on the model with the real logic:
+
+| | 4 Gb/s, tt |
+|---|---|
+| band; code that the logic trained to on the model at 4 Gb/s (its lock time, model) | 0; 133 (2.219 us) |
+| the model's ring table at that code / cki in the lane runs, GHz | 1.99895 / 1.99716 |
+| bit errors / bits compared (transistors) | 0 / 320 |
+| slicer-input eye, transistors, mVppd / UI | 230.8 / 0.938 |
+| the same bits' eye, model at 4 Gb/s, mVppd / UI | 238.0 / 0.951 |
+| model against transistors, height / width | 3.14 % / 1.32 % |
+| sampling phase in the eye, UI | 0.464 |
+| latency, UI | 31.77 |
+| energy, pJ/bit | 0.453 |
+| vcm over the compared bits, mV | 540.00 |
+| the 4 Gb/s pulse's main cursor / the model's eye from it (blk_pulse_4g_*) | 148.37 mV / 238.1 mVppd |
+
+Every row of lane4g is met at tt. The four runs took 32.8 ns each (131 bits), 525 bits simulated
+in all, 7.41 CPU s a simulated bit on that loaded machine (with SKACQ_SPICE_JOBS=3 the fourth run
+waited for a slot of the first three); the block measurements 674 CPU s, the phase run about 300,
+the bench 4873. The figures of the CI run are in the results table.
+
+The CTLE at 4 Gb/s (bench ctle_ac, `python3 -m skacq.bench benches/blocks/ctle_ac.sp --corner C`
+on the work tree of 50b1fcb, transistors; the channel from skacq.channel's equations, 50 ohm ports):
+
+| | tt | ss | ff | channel's loss |
+|---|---|---|---|---|
+| boost over DC at 2 GHz, 4 Gb/s's Nyquist, dB | 7.76 | 7.88 | 6.31 | 8.31 |
+| boost over DC at 4 GHz, 8 Gb/s's Nyquist, dB | 11.28 | 10.75 | 10.10 | 14.25 |
+| peak, GHz | 6.80 | 5.56 | 8.26 | |
+| the model's slicer-input eye at 4 Gb/s from the 4 Gb/s pulse (blk_pulse_4g_model_eye_mv), mVppd | 238.1 | 340.5 | 182.4 | |
+| the lane's eye at 4 Gb/s, transistors, mVppd / UI | 230.8 / 0.938 | 319.8 / 0.914 | 172.2 / 0.936 | |
+
+The stage is no stronger against the channel at 2 GHz than at 4 GHz: it falls 0.4 to 2.0 dB short of
+the channel's loss at 4 Gb/s's Nyquist, as it falls 3.0 to 4.2 dB short at 8 Gb/s's. What it
+gives the 4 Gb/s data beyond the channel is its boost above 2 GHz, up to its peak, which the
+transistor eye at tt shows as an overshoot after each transition (doc/plots/eye_4g_tt.png) that
+does not reach the eye's centre; the eyes at 4 Gb/s are as large as at 8 (the 8 Gb/s lane's:
+235.0 / 316.9 / 179.1 mVppd at tt / ss / ff) and wider. The CTLE was not redrawn for the mode.
+
+![Slicer-input eye at 4 Gb/s, tt, 320 bits over four lane runs: transistors, and the link model at 4 Gb/s beside them on the same bits (make eye-plot)](plots/eye_4g_tt.png)
+
+The lane at the other rates and corners (`make lane-rates`: the lane's script with `--rate`, each
+point by the command of `make lane`, SIGNOFF_CORNER at its corner; run as three make runs side by
+side, one point each, with SKACQ_SPICE_JOBS=3 and nice 5, on a clean work tree of e035f78 (the
+deserialiser's data captures and latch clocks in the sram flavour, its vote captures too: the
+cell of the results table has its vote captures in rvt, the data path as here), started 05:42 UTC
+and ended 06:15 to 06:30 UTC, beside other runs on the machine; each log as printed in
+build/lane-rates/run.txt; transistors, schematic, pre-layout; the training on the model with the
+real logic at each rate). The same three on 50b1fcb (every deserialiser device lvt; SKACQ_SPICE_JOBS=2,
+04:17 to 05:19 UTC) printed the same figures to the last digit but the energy at ff (0.546 pJ/bit)
+and the CPU:
+
+| | 4 Gb/s, ss | 4 Gb/s, ff | 6 Gb/s, tt |
+|---|---|---|---|
+| band; code from the logic on the model at the rate (its lock time, model) | 0; 117 (2.063 us) | 0; 136 (2.448 us) | 1; 134 (1.832 us) |
+| the model's ring table at that code / cki in the lane runs, GHz | 1.99992 / 1.99908 | 2.00031 / 1.99921 | 3.00031 / 2.99852 |
+| bit errors / bits compared (transistors) | 0 / 320 | 0 / 320 | 0 / 336 |
+| slicer-input eye, transistors, mVppd / UI | 319.8 / 0.914 | 172.2 / 0.936 | 234.9 / 0.919 |
+| the same bits' eye, model at the rate, mVppd / UI | 340.6 / 0.932 | 182.3 / 0.954 | 247.0 / 0.944 |
+| model against transistors, height / width | 6.50 % / 1.88 % | 5.84 % / 1.96 % | 5.16 % / 2.73 % |
+| sampling phase in the eye, UI | 0.489 | 0.493 | 0.490 |
+| latency, UI | 31.88 | 31.78 | 31.89 |
+| energy, pJ/bit | 0.395 | 0.545 | 0.312 |
+| runs side by side; bits simulated / lane CPU s a simulated bit (loaded machine) | 4; 526 / 6.13 | 4; 525 / 6.19 | 3; 519 / 4.32 |
+| bench CPU s (on 50b1fcb) | 4152 (4938) | 4150 (4998) | 3062 (3661) |
+
+At every point the rows that lane4g holds at tt would be met (these points gate nothing). The
+eye at ff 4 Gb/s is the smallest, 172.2 mVppd, 23 % over 140 mVppd. As at 8 Gb/s, 0 errors in a
+few hundred bits says that the lane carries data at the trained code, not that its error rate is
+low; the transistor lane has no noise, offsets or jitter.
+
+The detector's flag rates at 4 Gb/s: `make fd-rates FD_RATE=4` at tt on a clean work tree of
+50b1fcb (the model bench with the transistors' flag rates, the data at 4 Gb/s and the clock swept
+around 2 GHz over 128 bits, 32 ns; the model's at 4 Gb/s beside it, 16,000 clock bit slots an
+offset; bench 1511 CPU s, the model bench's every figure as in CI's): per ns, transistors / model,
+
+| offset (data faster by) | -10 % | -5 % | 0 % | +5 % | +10 % | +15 % |
+|---|---|---|---|---|---|---|
+| up, transistors / model | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0.0093 | 0 / 0.0609 | 0 / 0.0917 |
+| dn, transistors / model | 0.409 / 0.756 | 0.710 / 0.698 | 0.469 / 0.805 | 0.985 / 0.920 | 0.824 / 0.861 | 0.685 / 0.802 |
+
+The transistor figures are counts of one sweep (2 to 5 dn pulses a bin, none up), so a bin's rate
+spreads by 45 to 70 %: every bin lies within the count that the model's rate predicts (21 dn
+pulses over the sweep against 25.5), and the model expects 0.87 up pulses in the whole sweep, so
+none is what one sweep shows with probability 0.42: the up rate at 4 Gb/s rests on the model
+alone. On this run the narrowest lone bit (237.30 ps) clears the widest window at a 500 ps clock
+(236.67 ps) by 0.63 ps, under the window's jitter and its spread over seeds; make rate-blocks on
+48ecf07 had found it 0.42 ps inside (signoff/pending: fd-faster-4g). doc/notes/fd-rates-4g.md has
+the 8 Gb/s sweep beside it and the counts.
+
+Energy a bit against rate at tt (transistors: all supply current of the slice over the compared
+words, times vdd, over the bits; the 8 Gb/s figure from the lane of the results table, 4 Gb/s from
+lane4g above, 6 Gb/s from make lane-rates; 5 and 7 Gb/s are not run: their power is the straight
+line through the three points, 1.81 mW at 4 Gb/s to 1.92 at 8, over the rate):
+
+| rate, Gb/s | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|
+| energy, pJ/bit | 0.453 | 0.368 (line) | 0.312 | 0.270 (line) | 0.240 |
+| the slice's power, mW | 1.81 | 1.84 (line) | 1.87 | 1.89 (line) | 1.92 |
+
+The slice's power hardly moves with the rate (6 % from 4 to 8 Gb/s): most of it is static (the
+DAC, the CTLE and limiter tails, the ring's CML stages: the section on the current by block), so
+at half the rate a bit costs nearly twice the energy, 0.453 pJ/bit at 4 Gb/s against the
+specification's 1.5.
+
+What changed in each block for the continuous-rate mode, and why (the circuits as in the results
+table's run; each block's header has its figures):
+
+| block | change for the mode | why |
+|---|---|---|
+| ring_stage | a third band: a second switched MOS capacitor, band 0 down to 1.21 / 1.35 / 1.17 GHz at tt / ss / ff (the ring bench) | cki at half of 4 Gb/s is 2 GHz; band 0 reaches 1.75 GHz with 12.5 % to spare (rows ring_low_third_band and its seeded and hot rows); at 4 Gb/s the logic trains to band 0 (codes 117 to 136 at ss, tt, ff), at 6 Gb/s to band 1 |
+| idac, bias_gen | no change for the mode (the DAC at a third of its former current, for the energy a bit at any rate) | the DAC's static 1.26 to 1.37 mA costs twice the energy a bit at half the rate |
+| deser | the data capture gates' two devices and the p latches' clock devices in the sram flavour, the vote capture gates' in rvt, no device added | at 4 Gb/s each dynamic node is held twice as long (the captures 3.5 ns, the p latches 3.75 ns); with every device lvt the held levels met a quarter-vdd margin at ff 100 C with nominal devices (0.658 / 0.091 V worst on a worst-case hold pattern), but one 4-sigma device of a hold path lost the bit, at 4 Gb/s and at 8 Gb/s too; the sram flavour leaks 25 to 80 times less, keeping 296 mV from the reader's threshold there (doc/notes/datapath-deser-4g.md, bench datapath_prbs --rate 4); the vote captures in sram were too slow at ss with the wire loads doubled (a capture reached 0.325 V against 0.511 with lvt), so they are rvt (0.413 V there), which keeps a 4-sigma bit 130 mV from the threshold, under the quarter-vdd rule (signoff/pending: deser-vote-hold); the slot-0 captures' own setup at 8 Gb/s went from 65 / 47 / 75 to 63 / 44 / 74 ps |
+| ctle | none | its boost falls short of the channel's loss at 2 GHz by as much as at 4 GHz (the table above); the eye at 4 Gb/s is as large as at 8 and wider |
+| sampler, bbpd, din_buf, clk_buf, rx_term | none | their timing has more room at a longer UI; din's delays hold within 0.35 ps from 4 to 8 Gb/s (make rate-blocks) |
+| fd_faster, fd_slower, fd_sw | none | fd_faster's window grows with the clock's period while the narrowest lone bit at 4 Gb/s falls 13 to 19 ps short of its UI, so its dead zone at 4 Gb/s is about zero on transistors (+0.63 ps on this run, -0.42 ps on make rate-blocks at tt): not redrawn, signoff/pending fd-faster-4g |
+| cdr_ctrl (logic) | trains at any rate (the section on the logic): the hand-over under the last up, the harmonic guard, the gain schedule, two ups keep a band | the model bench's continuous-rate run over 4 to 8 Gb/s |
+| link model | the slicer-input pulse measured at each rate; ckq a share of the period | the 8 Gb/s pulse superposed at 4 Gb/s misplaced the lone bits by 6 to 11 ps; a fixed ckq delay put the edge samplers a quarter UI off at 4 Gb/s |
+
+The deserialiser's held levels at ff 100 C, before (every device lvt, the cell of 870130d) and
+after (the sram capture gates and latch clocks), worst high / worst low in V (vdd 0.735 V; the
+readers switch at 0.354 V): bench datapath_prbs (`python3 -m skacq.datapath --corner ff [--rate 4]`,
+PRBS7, 128 bits a run, every word read right in every run) and, for the last two rows, scratch runs
+of the same bench with a worst-case hold pattern and one device of each hold path at 4 sigma of the
+specification's mismatch law (doc/notes/datapath-deser-4g.md; transistors, schematic):
+
+| nodes, run | 8 Gb/s before | 8 Gb/s after | 4 Gb/s before | 4 Gb/s after |
+|---|---|---|---|---|
+| captures, when p closes on them, PRBS7 | 0.688 / 0.033 | 0.725 / -0.007 | 0.668 / 0.061 | 0.722 / -0.005 |
+| p latches (r_, c1_), over each word, PRBS7 | 0.702 / 0.036 | 0.728 / 0.005 | 0.689 / 0.056 | 0.729 / 0.005 |
+| flip-flops' C2MOS nodes, over each half period, PRBS7 | 0.719 / 0.024 | 0.719 / 0.024 | 0.718 / 0.024 | 0.718 / 0.024 |
+| captures, worst-case pattern, nominal devices | not run | not run | 0.658 / 0.091 | not run |
+| captures, worst-case pattern, a 4-sigma device | 0.483 / 0.453 (a bit unresolved) | 0.708 / 0.015 | 0.301 / 0.722 (bits read wrong) | 0.691 / 0.055 |
+
 ## Margins with the wire loads doubled
 
 On ASAP7 no analog block is drawn, so a layout's effect is estimated by doubling the wire load
@@ -1554,9 +1716,11 @@ for a two-band four-stage ring VCO, a frequency lock detector and two charge pum
 off-chip loop filter.
 
 - Rate and supply: 8 Gb/s at 0.7 V in place of 0.2 to 3.2 Gb/s at 1.8 V. The clock is half rate
-  (4 GHz), as in the paper. One rate is built and signed off; the ring's third band already
-  reaches 1.75 GHz at tt, ss and ff (4 Gb/s at half rate with 12.5 % to spare) for the later
-  continuous-rate mode from 4 to 8 Gb/s, whose logic and detector at other rates are later work.
+  (4 GHz), as in the paper. The continuous-rate mode takes any rate from 4 to 8 Gb/s on the same
+  slice (the paper's range is wide too, 16:1 over its two bands; this one is 2:1 over three): the
+  ring's third band reaches 1.75 GHz at tt, ss and ff (4 Gb/s at half rate with 12.5 % to spare),
+  the logic trains at any rate, and the lane runs on transistors at 4 Gb/s (the section on the
+  lane at other rates); what changed in each block for the mode is in that section.
 - Junction areas: the paper's circuits are silicon; this kit's models give a transistor no
   junction capacitance unless its areas and perimeters are given, and the kit gives none. Every
   transistor here carries them from one per-fin rule (spice/junction.spice: the fin 6.5 nm wide,
