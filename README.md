@@ -60,7 +60,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 UTC, on commit `2f81c1e7f26b`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 UTC, on commit `ffdbd2830c06`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -77,14 +77,14 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.24 | pJ/bit | tt | transistors | met on the schematic (stretch) |
 | agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.64 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
 | agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 5.65 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | - |  | - | lane4g | not measured (pending) |
-| prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | - | bits | - | lane4g | not measured (pending) |
-| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | - | mVppd | - | lane4g | not measured (pending) |
-| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | - | UI | - | lane4g | not measured (pending) |
-| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | - | UI | - | lane4g | not measured (pending) |
-| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | - | pJ/bit | - | lane4g | not measured (pending) |
-| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | - | % | - | model against transistors | not measured (pending) |
-| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | - | % | - | model against transistors | not measured (pending) |
+| prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | 0 |  | tt | lane4g | met on the schematic |
+| prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | 320 | bits | tt | lane4g | met on the schematic |
+| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | 230.8 | mVppd | tt | lane4g | met on the schematic |
+| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | 0.938 | UI | tt | lane4g | met on the schematic |
+| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | 31.77 | UI | tt | lane4g | met on the schematic |
+| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.453 | pJ/bit | tt | lane4g | met on the schematic |
+| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | 3.14 | % | tt | model against transistors | met on the schematic |
+| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | 1.32 | % | tt | model against transistors | met on the schematic |
 | ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.346 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8407 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 37.739 | % | ff; tt, ss, ff | transistors | met on the schematic |
@@ -96,6 +96,7 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 36.188 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
 | ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.6439 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
 | ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 38.9 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| idac_carry_kick | ring DAC: the clock's excess phase after a one-LSB code step across the DAC's largest carry and the two unit carries beside it, in both directions, against an ideal step of the same size, band 2, the largest over those steps, transistors | at most 5 | - | ps | - | transistors | not measured (pending) |
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6251 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | idac_dnl_min | ring DAC: smallest step from one code to the next less one mean step, over every code and seed (so every step is at least half an LSB), transistors | at least -0.5 | -0.2255 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
@@ -108,6 +109,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | ring_low_third_band_seeds_hot | ring with its DAC: lowest frequency of its bands at ss and 100 C, the highest over seeded mismatch, transistors | at most 1.75 | 1.6657 | GHz | ss temp=100 | mismatch | met on the schematic |
 | bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.2757 | % | tt; tt, ss, ff | mismatch | met on the schematic |
 | bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.4329 | % | ff; tt, ss, ff | mismatch | met on the schematic |
+| ctle_vcm_seeds | CTLE: spread (sigma) of its output common mode over seeds of its own bias mirror and tails and of bias_gen's, transistors | at most 8 | - | mV | - | mismatch | not measured (pending) |
+| din_skew_seeds | frequency detector's input buffer: spread (sigma) of the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise) over seeds of din_buf and its bias, on the channel's slicer-input waveform, transistors | at most 3 | - | ps | - | mismatch | not measured (pending) |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
 | lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.661 | us | ss; tt, ss, ff | model | met on the schematic |
 | lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.661 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
@@ -120,6 +123,7 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 4.266 | us | ss temp=100 | model | missed on the schematic (pending) |
 | unlocked_starts_ss_hot | starting points with no lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
 | false_locks_ss_hot | starting points that end in a false or harmonic lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
+| fd_dead_zone_rates | frequency detector: the smallest dead zone of its faster half (the narrowest lone bit less the widest window, as a share of the UI) over 4, 6 and 8 Gb/s with the clock at each rate's half, transistors | at least 2 | - | % | - | model | not measured (pending) |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
 | jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.32 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
@@ -139,6 +143,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | logic_dead_input | cases where the data stop while locked: lock falls, and when the data return the slice trains and locks again | at least 1 | 1 |  | tt | logic | met on the schematic |
 | logic_rate_cases | cases that train around the model at different data rates of the continuous-rate mode, 4, 6 and 8 Gb/s among them | at least 3 | 7 |  | tt | logic | met on the schematic |
 | logic_rate_step | cases where the data rate steps between 8 and 4 Gb/s while locked: lock falls, and the slice trains and locks at the new rate | at least 1 | 2 |  | tt | logic | met on the schematic |
+| logic_rate_step_drop | word clocks that lock stays high after a step of the data rate while locked, the most over the bench's rate steps (ratios other than 2:1 among them) | at most 256 | - | words | - | logic | not measured (pending) |
+| logic_rate_step_misses | rate steps after which lock does not fall within 256 words or the slice does not lock again at the new rate within 2000 words of the step | at most 0 | - |  | - | logic | not measured (pending) |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
@@ -158,20 +164,23 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler, mismatch; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table (`.ci/run` on a clean clone of 2f81c1e, an empty HOME, alone
-on the 8-core machine; the same figures as on 897fe6c) ended SIGNOFF OPEN: 68 of the specification's 77 items passed, and the 9 that
-failed all stand on signoff/pending: the lane at 4 Gb/s (8 rows: no lane4g bench yet) and
-lock_time_ss_hot, 4.266 us against at most 4 us at ss and 100 C, one of the model bench's 72 starts
-at 8 Gb/s (warm from band 1's code 0 at -1500 ppm), missed. Every other row of the lane, ring,
-sampler, mismatch, model, logic and flow benches was met, the continuous-rate rows of the model
-(9 rates from 4 to 8 Gb/s, 67 starts, every one locked, none falsely, within 1520 word clocks;
-jitter tolerance 0.7 UIpp at 4 Gb/s) and of the logic bench (7 rate cases, 2 rate steps) among
-them; the stretch rows lock_time_stretch, cr_lock_time_stretch and energy_stretch are missed and
-printed. The faults check passed 4 of 4: each planted slip turned its row from pass to fail at
-every corner it runs. The rest of signoff/pending is the project's own: the lane's cost per
-simulated bit, CI's time, the ring table's fit between its codes, the lock time's sensitivity to
-the table, fd_faster over seeds, the CTLE's own mirrors, and fd_faster's window at 4 Gb/s on
-transistors, each with its figure. The configuration also plants four
+prints. The run of the results table (`.ci/run` on a clean clone of ffdbd28, an empty HOME, on the
+8-core machine with one scan beside it) ended SIGNOFF OPEN: 76 of the specification's 83 items
+passed, and the 7 that failed all stand on signoff/pending: six rows of the locked file not yet
+built (the DAC's carry kick on the clock, the CTLE's common mode and din_buf's skew over seeds,
+fd_faster's dead zone over 4, 6 and 8 Gb/s in the model bench, and the logic bench's rate steps of
+other ratios) and lock_time_ss_hot, 4.266 us against at most 4 us at ss and 100 C, one of the
+model bench's 72 starts at 8 Gb/s (warm from band 1's code 0 at -1500 ppm), missed. Every other row
+of the lane, lane4g, ring, sampler, mismatch, model, logic and flow benches was met: the lane at
+4 Gb/s at tt among them (0 errors in 320 bits, eye 230.8 mVppd and 0.938 UI, latency 31.77 UI,
+0.453 pJ/bit, the model within 3.14 % and 1.32 %), and the continuous-rate rows of the model (9
+rates from 4 to 8 Gb/s, 67 starts, every one locked, none falsely, within 1520 word clocks; jitter
+tolerance 0.7 UIpp at 4 Gb/s) and of the logic bench; the stretch rows lock_time_stretch and
+cr_lock_time_stretch are missed and printed, energy_stretch met. The faults check passed 4 of 4: each planted slip turned its row from pass to fail at every corner it runs. The rest of
+signoff/pending is the project's own: the lane's cost per simulated bit, CI's time, the ring
+table's fit between its codes, the lock time's sensitivity to the table, fd_faster over seeds,
+the CTLE's own mirrors, fd_faster's window at 4 Gb/s, the deserialiser's vote captures' hold
+margin, and the flow's input delay with doubled wires, each with its figure. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), the
 mirror that gives the DAC its reference drawn with three times its resistor (the model's unlocked_starts), one side of the sampler's input pair left at its
@@ -210,20 +219,20 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on 2f81c1e, beside every other bench,
-that bench took 24 min 15 s (23:15:24 to 23:39:39 UTC in its log) and 1528 CPU s (block
-measurements 458 CPU s, two lane runs of 215 simulated bits at 2.21 CPU s a bit; on e1e68fa about
-44 min and 3013 CPU s at 4.21 CPU s a bit, on a machine with more beside it). `make lane` itself
-was not timed on the final commit: it runs the same command as that bench. `make test` runs the
-unit tests, then every bench at tt, ss and ff side by side with the points that rows name, the
-logic bench and the flow once, then the four planted faults. On a clean clone of 2f81c1e with an
-empty HOME, alone on the 8-core machine, `.ci/run` took 37 min 11 s and 15,608 CPU s (user 15,438,
-system 170): the specification's benches 1598 s, the faults 578 s; exit 0, SIGNOFF OPEN (spec 68 of
-77, every miss on signoff/pending; faults 4 of 4); on 897fe6c 39 min 22 s and 16,699 CPU s. On e1e68fa the run took 1 h 00 min 58 s and
-26,295 CPU s with one single-thread run beside it, on fbbbcf9 53 min 33 s and 22,696 CPU s: the
-same benches' CPU seconds move by up to a half between runs on this machine with what else runs
-on it. All are over the 30 minutes that CI aims at and over the about 14,000 CPU s that a 2-core
-machine holds in 120 minutes (signoff/pending: ci-time; doc/notes/ci-time.md).
+`make lane` runs the lane bench at tt: under `signoff run` on ffdbd28, beside every other bench
+and one scan, that bench took 50 minutes and 2136 CPU s (block measurements 509 CPU s, two lane
+runs of 215 simulated bits at 3.42 CPU s a bit; on 2f81c1e, with less beside it, 24 min 15 s and
+1528 CPU s at 2.21 CPU s a bit), and lane4g (`make lane RATE=4`) 53 minutes and 4152 CPU s (four
+runs of 131 bits at 6.35 CPU s a bit). `make lane` itself was not timed on the final commit: it
+runs the same command as that bench. `make test` runs the unit tests, then every bench at tt, ss
+and ff side by side with the points that rows name, lane4g at tt, the logic bench and the flow
+once, then the four planted faults. On a clean clone of ffdbd28 with an empty HOME, on the 8-core
+machine with a two-process scan beside it at nice 10, `.ci/run` took 1 h 09 min 37 s and 24,645 CPU s
+(user 24,395, system 250), exit 0: the specification's benches 3298 s, the faults 811 s. On 2f81c1e, without lane4g and alone on the machine, 37 min 11 s
+and 15,608 CPU s; on e1e68fa 1 h 00 min 58 s and 26,295 CPU s with one single-thread run beside
+it: the same benches' CPU seconds move by up to a half between runs on this machine with what
+else runs on it. All are over the 30 minutes that CI aims at and over the about 14,000 CPU s that
+a 2-core machine holds in 120 minutes (signoff/pending: ci-time; doc/notes/ci-time.md).
 `.ci/run` installs what the project uses and runs `make test`. `make` alone lists every
 target (the model and logic benches, the block measurements, the plots, `make corners-cross` for
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads

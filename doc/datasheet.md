@@ -1233,6 +1233,14 @@ words would not always get judge_lock's verdict on the whole run (a lock that fa
 error, later in the run makes it unlocked or false), so no case is cut short.
 
 The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
+commit ffdbd28 (finished 2026-12-22 08:04 UTC; the results table's run; the deserialiser redrawn with
+its data captures and latch clocks in the sram flavour and its vote captures in rvt, with lane4g and
+a two-process scan beside it): the same band, code and transistor figures as on 897fe6c and
+e1e68fa (below) to the last digit, the training's lock times as on 897fe6c; block measurements
+509 / 507 / 502 CPU s, bench 2136 / 2064 / 2155 CPU s, 3.42 / 3.26 / 3.47 CPU s a simulated bit on a
+machine at a load of 18 to 25 (doc/notes/ci-time.md).
+
+The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
 commit 897fe6c (finished 2026-12-21 23:09 UTC; the logic redrawn for the continuous-rate mode, the
 circuits as on e1e68fa; each bench log as printed; the lane on transistors, schematic, pre-layout,
 junction areas on every device; the training on the model with the real logic): the same band,
@@ -1424,10 +1432,11 @@ model's eye at 4 Gb/s is set against the transistors' on the same bits. What fol
 The rows of lane4g sit at tt; the slow and fast corners at 4 Gb/s and the lane at 6 Gb/s are the
 make target `make lane-rates` (below).
 
-The lane at 4 Gb/s at tt, `signoff sim signoff/skacq.toml lane4g --corner tt -j 1` on the work
-tree of 50b1fcb (its lane as committed; SKACQ_SPICE_JOBS=3, beside three helpers' runs on the
-machine, so its CPU seconds are high); transistors, schematic, pre-layout, junction areas on every
-device; the training on the model with the real logic:
+The lane at 4 Gb/s at tt from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
+ffdbd28 (the results table's run, with a sampling-phase scan at nice 10 beside it on the machine);
+transistors, schematic, pre-layout, junction areas on every device; the training on the model with
+the real logic. `signoff sim signoff/skacq.toml lane4g --corner tt -j 1` on the work tree of
+50b1fcb (every deserialiser device lvt) printed the same figures to the last digit:
 
 | | 4 Gb/s, tt |
 |---|---|
@@ -1444,9 +1453,10 @@ device; the training on the model with the real logic:
 | the 4 Gb/s pulse's main cursor / the model's eye from it (blk_pulse_4g_*) | 148.37 mV / 238.1 mVppd |
 
 Every row of lane4g is met at tt. The four runs took 32.8 ns each (131 bits), 525 bits simulated
-in all, 7.41 CPU s a simulated bit on that loaded machine (with SKACQ_SPICE_JOBS=3 the fourth run
-waited for a slot of the first three); the block measurements 674 CPU s, the phase run about 300,
-the bench 4873. The figures of the CI run are in the results table.
+in all, 6.35 CPU s a simulated bit in that CI run (the 8 Gb/s lanes beside it 3.26 to 3.47, 429
+bits each in two runs), its block measurements 569 CPU s, the bench 4152 (the 8 Gb/s lanes 2064 to
+2155). On 50b1fcb under signoff sim, with SKACQ_SPICE_JOBS=3 and three other runs on the machine:
+7.41 CPU s a bit, blocks 674, the phase run about 300, the bench 4873.
 
 The CTLE at 4 Gb/s (bench ctle_ac, `python3 -m skacq.bench benches/blocks/ctle_ac.sp --corner C`
 on the work tree of 50b1fcb, transistors; the channel from skacq.channel's equations, 50 ohm ports):
@@ -1456,8 +1466,8 @@ on the work tree of 50b1fcb, transistors; the channel from skacq.channel's equat
 | boost over DC at 2 GHz, 4 Gb/s's Nyquist, dB | 7.76 | 7.88 | 6.31 | 8.31 |
 | boost over DC at 4 GHz, 8 Gb/s's Nyquist, dB | 11.28 | 10.75 | 10.10 | 14.25 |
 | peak, GHz | 6.80 | 5.56 | 8.26 | |
-| the model's slicer-input eye at 4 Gb/s from the 4 Gb/s pulse (blk_pulse_4g_model_eye_mv), mVppd | 238.1 | 340.5 | 182.4 | |
-| the lane's eye at 4 Gb/s, transistors, mVppd / UI | 230.8 / 0.938 | 319.8 / 0.914 | 172.2 / 0.936 | |
+| the model's slicer-input eye at 4 Gb/s from the 4 Gb/s pulse (blk_pulse_4g_model_eye_mv, the model benches of the results table's run; 308.7 at ss 100 C, 191.6 at ff 0 C) , mVppd | 238.1 | 340.5 | 182.4 | |
+| the lane's eye at 4 Gb/s, transistors, mVppd / UI (tt: lane4g; ss, ff: make lane-rates, below) | 230.8 / 0.938 | 319.8 / 0.914 | 172.2 / 0.936 | |
 
 The stage is no stronger against the channel at 2 GHz than at 4 GHz: it falls 0.4 to 2.0 dB short of
 the channel's loss at 4 Gb/s's Nyquist, as it falls 3.0 to 4.2 dB short at 8 Gb/s's. What it
@@ -1497,6 +1507,34 @@ At every point the rows that lane4g holds at tt would be met (these points gate 
 eye at ff 4 Gb/s is the smallest, 172.2 mVppd, 23 % over 140 mVppd. As at 8 Gb/s, 0 errors in a
 few hundred bits says that the lane carries data at the trained code, not that its error rate is
 low; the transistor lane has no noise, offsets or jitter.
+
+The sampling-phase margin scan (`make phase-scan`, skacq.phase_scan): one set of block measurements
+and one training on the model at the rate, one data-path delay run, start state and phase run, then
+the transistor lane at the band and code found with the transmitter moved off the lane's alignment
+by an offset, one lane run a point (8 words asked, 144 bits compared at 8 Gb/s); each edge of the
+clean window (no bit error) found by bisection to 0.025 UI from a bracket of 0 to 0.5 UI of offset,
+the two edges side by side; each point's sampling phase is the one measured in its run (cki's
+rising edges in the bits at the slicer input, their mean over the compared bits). The model's
+bathtub beside it is its estimated error rate against sampling phase (Gaussian, with its stated
+noise of 1.320 mV rms and random jitter of 0.0100 UI rms, sampler offsets 0), on the model at the
+rate. At 8 Gb/s at tt (`python3 -m skacq.phase_scan --corner tt --rate 8`, on a clone of e035f78,
+whose deserialiser differs from the results table's only in its vote captures' flavour, which no
+word of data passes; 06:05 to 07:25 UTC, SKACQ_SPICE_JOBS=2 at nice 10 beside other runs; 13
+points, 8,656 CPU s, 8,118 of them in the points' lane runs):
+
+| | early edge | late edge | window |
+|---|---|---|---|
+| transistors (schematic), last clean point's sampling phase, UI (144 bits a point) | 0.0168 (0.0011: 3 errors in 144) | 0.8768 (0.8922: 1 in 144) | 0.860 UI |
+| model, where its estimate stays under one error in 144 bits, UI | -0.013 | 0.891 | 0.904 UI |
+
+The lane's own sampling phase is 0.485 UI (the scan's offset 0), 0.47 UI from the early edge and
+0.39 from the late one; the clock runs open-loop 0.038 % slow, so the sampling phase moves by
+0.054 UI over a point's 144 bits. 144 bits a point proves no low error rate; the model's curve is
+an estimate with its stated noise and jitter. The scan at 4 Gb/s was started on the same clone and
+not finished in this run of the work (a scan costs 13 points of about 600 to 800 CPU s); the
+bathtub holds 8 Gb/s alone:
+
+![Sampling-phase bathtub at 8 Gb/s, tt: transistor lane points (0 errors drawn at the floor; errors / 144 bits) and the model's estimated error rate (make phase-scan)](plots/bathtub.png)
 
 The detector's flag rates at 4 Gb/s: `make fd-rates FD_RATE=4` at tt on a clean work tree of
 50b1fcb (the model bench with the transistors' flag rates, the data at 4 Gb/s and the clock swept
@@ -2036,7 +2074,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 UTC, on commit `2f81c1e7f26b`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 UTC, on commit `ffdbd2830c06`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -2053,14 +2091,14 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.24 | pJ/bit | tt | transistors | met on the schematic (stretch) |
 | agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.64 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
 | agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 5.65 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
-| prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | - |  | - | lane4g | not measured (pending) |
-| prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | - | bits | - | lane4g | not measured (pending) |
-| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | - | mVppd | - | lane4g | not measured (pending) |
-| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | - | UI | - | lane4g | not measured (pending) |
-| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | - | UI | - | lane4g | not measured (pending) |
-| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | - | pJ/bit | - | lane4g | not measured (pending) |
-| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | - | % | - | model against transistors | not measured (pending) |
-| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | - | % | - | model against transistors | not measured (pending) |
+| prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | 0 |  | tt | lane4g | met on the schematic |
+| prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | 320 | bits | tt | lane4g | met on the schematic |
+| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | 230.8 | mVppd | tt | lane4g | met on the schematic |
+| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | 0.938 | UI | tt | lane4g | met on the schematic |
+| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | 31.77 | UI | tt | lane4g | met on the schematic |
+| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.453 | pJ/bit | tt | lane4g | met on the schematic |
+| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | 3.14 | % | tt | model against transistors | met on the schematic |
+| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | 1.32 | % | tt | model against transistors | met on the schematic |
 | ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.346 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8407 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 37.739 | % | ff; tt, ss, ff | transistors | met on the schematic |
@@ -2072,6 +2110,7 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | ring_overlap_spread_ff | smallest band overlap with the passives against the process (ff, 1.15), transistors | at least 10 | 36.188 | % | ff cap_scale=1.15 res_scale=1.15 | transistors | met on the schematic |
 | ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.6439 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
 | ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 38.9 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
+| idac_carry_kick | ring DAC: the clock's excess phase after a one-LSB code step across the DAC's largest carry and the two unit carries beside it, in both directions, against an ideal step of the same size, band 2, the largest over those steps, transistors | at most 5 | - | ps | - | transistors | not measured (pending) |
 | sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6251 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | idac_dnl_min | ring DAC: smallest step from one code to the next less one mean step, over every code and seed (so every step is at least half an LSB), transistors | at least -0.5 | -0.2255 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
@@ -2084,6 +2123,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | ring_low_third_band_seeds_hot | ring with its DAC: lowest frequency of its bands at ss and 100 C, the highest over seeded mismatch, transistors | at most 1.75 | 1.6657 | GHz | ss temp=100 | mismatch | met on the schematic |
 | bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.2757 | % | tt; tt, ss, ff | mismatch | met on the schematic |
 | bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.4329 | % | ff; tt, ss, ff | mismatch | met on the schematic |
+| ctle_vcm_seeds | CTLE: spread (sigma) of its output common mode over seeds of its own bias mirror and tails and of bias_gen's, transistors | at most 8 | - | mV | - | mismatch | not measured (pending) |
+| din_skew_seeds | frequency detector's input buffer: spread (sigma) of the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise) over seeds of din_buf and its bias, on the channel's slicer-input waveform, transistors | at most 3 | - | ps | - | mismatch | not measured (pending) |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
 | lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.661 | us | ss; tt, ss, ff | model | met on the schematic |
 | lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.661 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
@@ -2096,6 +2137,7 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 4.266 | us | ss temp=100 | model | missed on the schematic (pending) |
 | unlocked_starts_ss_hot | starting points with no lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
 | false_locks_ss_hot | starting points that end in a false or harmonic lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
+| fd_dead_zone_rates | frequency detector: the smallest dead zone of its faster half (the narrowest lone bit less the widest window, as a share of the UI) over 4, 6 and 8 Gb/s with the clock at each rate's half, transistors | at least 2 | - | % | - | model | not measured (pending) |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
 | jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.32 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
@@ -2115,6 +2157,8 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-21 23:51 U
 | logic_dead_input | cases where the data stop while locked: lock falls, and when the data return the slice trains and locks again | at least 1 | 1 |  | tt | logic | met on the schematic |
 | logic_rate_cases | cases that train around the model at different data rates of the continuous-rate mode, 4, 6 and 8 Gb/s among them | at least 3 | 7 |  | tt | logic | met on the schematic |
 | logic_rate_step | cases where the data rate steps between 8 and 4 Gb/s while locked: lock falls, and the slice trains and locks at the new rate | at least 1 | 2 |  | tt | logic | met on the schematic |
+| logic_rate_step_drop | word clocks that lock stays high after a step of the data rate while locked, the most over the bench's rate steps (ratios other than 2:1 among them) | at most 256 | - | words | - | logic | not measured (pending) |
+| logic_rate_step_misses | rate steps after which lock does not fall within 256 words or the slice does not lock again at the new rate within 2000 words of the step | at most 0 | - |  | - | logic | not measured (pending) |
 | logic_unknowns | outputs unknown after reset, in Icarus | at most 0 | 0 |  | tt | logic | met on the schematic |
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |

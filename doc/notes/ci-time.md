@@ -1,4 +1,59 @@
-# CI: `.ci/run` takes 1 h 06 min on 8 cores alone, against the 30 minutes that CI aims at
+# CI: `.ci/run` on 8 cores, against the 30 minutes that CI aims at and the CPU that a 2-core machine holds
+
+## With the lane at 4 Gb/s (lane4g) and the continuous-rate model in it (ffdbd28)
+
+What was run: `.ci/run` on a clean clone of ffdbd28 with an empty HOME and CI=true, under
+`/usr/bin/time -v`, started 06:53 UTC, on the 8-core machine with one sampling-phase scan beside it
+(`python3 -m skacq.phase_scan`, two ngspice at nice 10, for its whole run): 1 h 09 min 37 s and 24,645 CPU s (user 24,395, system 250), exit 0, SIGNOFF OPEN, the unit tests 1021 passed, the specification's benches 3298 s, the faults 4 of 4 in 811 s. The
+specification's benches took 3298 s (55 min) of wall time, 76 of 83 items passed and the 7 that
+failed all stand on signoff/pending (six locked rows not yet built, and lock_time_ss_hot).
+
+Each bench's CPU seconds as it prints them (bench_cpu_s: every simulation it ran and waited for,
+the cocotb runs among them; flow_cpu_s for the flow), and its wall time from its command file to
+the end of its log, in this run (load 18 to 25 on 8 cores for most of it), against the run on
+2f81c1e (alone on the machine; the figures that its records keep):
+
+| bench, point | CPU s, ffdbd28 | wall, ffdbd28 | CPU s, 2f81c1e |
+|---|---|---|---|
+| lane, tt / ss / ff | 2136 / 2064 / 2155 | 50 / 49 / 50 min | 1528 / 1487 / 1546 |
+| lane4g, tt (new) | 4152 | 53 min | - |
+| model, tt / ss / ff / ff 0 C / ss 100 C | 880 / 854 / 906 / 1032 / 995 | 12 / 14 / 16 / 16 / 14 min | 661 to 747 a point |
+| logic | 633 | 9 min | 440 |
+| flow | 819 | 13 min | not kept |
+| mismatch, tt / ss / ss 100 C / ff | not printed | 1 / 10 / 5 / 35 min | not kept |
+| ring, nine points | not printed | 1 to 4 min each | not kept |
+| sampler, tt / ss / ff | not printed | 1 min each | not kept |
+
+The lanes' block measurements 509 / 507 / 502 CPU s (458 / 456 / 452 on 2f81c1e), lane4g's 569;
+the lanes 3.42 / 3.26 / 3.47 CPU s a simulated bit (2.21 / 2.12 / 2.26), lane4g 6.35 over its 525
+bits in four runs. The same decks cost about half as much again as on 2f81c1e: the machine ran
+three times its cores for most of the run (the lanes' eight and lane4g's four runs side by side,
+beside the model, mismatch and ring benches and the scan), as the earlier runs here showed (the
+same benches' CPU seconds move by up to a half with the load). The ring, sampler and mismatch
+benches print no CPU figure, so only their wall time is recorded.
+
+lane4g's wall time, 53 minutes, against the 8 Gb/s lanes' 49 to 50 in the same run: its four runs
+of 32.8 ns side by side (skacq.lane.lane_plan), in place of two of 49 ns, keep it within about
+7 % of them; its phase run is 10.5 ns (16 cki periods of 2 GHz after the held start's 2.5 ns),
+about 300 CPU s on one thread before its four runs start. The 8 Gb/s phase run stays 6.5 ns: its
+2.5 ns of settling is the held start's (the clock within 0.06 % from 1.5 ns on) and its 16
+periods are what the settled test needs against the period's data-dependent scatter
+(doc/notes/lane-start-held.md); it was not shortened.
+
+Against the budget: 24,645 CPU s is under the 26,937 of fecfd32 with lane4g and the
+continuous-rate model in it (the run on 2f81c1e, without lane4g: 15,608), but 1 h 09 min 37 s is
+over the hour on 8 cores (with the scan beside it; the run was not repeated alone), over the 30
+minutes that CI aims at, and over the about 14,000 CPU s that a 2-core machine holds in its 120
+minutes: ci-time stays on signoff/pending. lane4g adds 4152 CPU s and, with four runs side by side
+in a machine already running three times its cores, lengthens every bench beside it: the 8 Gb/s
+lanes took 50 minutes here against 24 on 2f81c1e.
+
+Not done in this work: the block measurements shorter, coarser or in fewer decks (the ring
+table's runs moved the lock rows when they were made cheaper: lock-time-sensitivity on
+signoff/pending); the DAC's steps were already one `.dc` sweep a seed (below). So CI's CPU
+is the earlier run's plus lane4g's, at this machine's load.
+
+## Before (fecfd32 and earlier)
 
 What was run: `.ci/run` on a clean clone with an empty HOME, on the 8-core machine, under
 `/usr/bin/time -v`; each bench's time from its run folder (its command file to the end of its
