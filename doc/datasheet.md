@@ -2021,6 +2021,11 @@ The totals agree with the lane bench's own energy in that CI run (0.240 and 0.28
 These have no row of the specification and no limit, so they are not on signoff/pending (which
 holds figures that miss their limits), but a user of the slice needs them:
 
+- The transistor lane has run at 4, 6 and 8 Gb/s only (4 Gb/s at tt in CI and at ss and ff by
+  make lane-rates, 6 Gb/s at tt); 5 and 7 Gb/s rest on the model, and their energy a bit on a line
+  through the measured powers. The lane runs open-loop at the trained code at every rate.
+- The sampling-phase margin on transistors is measured at 8 Gb/s, tt, only (0.860 UI clean over
+  144 bits a point); at 4 Gb/s and at the other corners it is not measured.
 - A step of the far end's rate under about 1 % is not seen as a lost lock: the phase loop pulls
   itself in, with up to about 200 words of wrong data while lock stays high. That is from the
   two-band design with the earlier gains (doc/notes/logic-lost-lock.md) and was not rerun on the
