@@ -24,7 +24,8 @@ Sampling phase: a positive offset delays the data, so cki samples earlier in the
 given at its measured phase: the lane's sample_phase_ui (cki's rising vdd/2 crossings within the
 bits at the slicer input, 0.5 = the bit centre, over the compared bits' window); a point whose
 words never align (over 10 % of its bits wrong) has no such figure from the lane, and its phase is
-taken here the same way from its own run's cki over the whole read window (phase_of_run). The
+taken here the same way from its own run's cki over the compared window of the point at offset 0
+(phase_of_run: every point has the same start and clock, so its edges fall at the same times). The
 measured phase lies in [0, 1); it is unwrapped to the turn nearest phase(0) - offset (unwrap), so
 that a scan widened past half a UI reads on one axis.
 
@@ -519,18 +520,28 @@ def _wrap(text: str, width: int) -> list[str]:
 # The scan on transistors
 
 
-def phase_of_run(folder: Path, fig: dict, words: int, ui: float, vdd: float) -> float:
+def phase_of_run(folder: Path, fig: dict, window_s: tuple[float, float], ui: float, vdd: float) -> float:
     """The sampling phase (UI, [0, 1)) of a lane run whose figures have none (its words never
-    aligned): cki's rising vdd/2 crossings over the run's read window (from the settling time less
-    one word to its end; skacq.lane.lane_times, one segment) within the bits at the slicer input,
-    which start at the transmitter's delay plus the data-path delay (skacq.measure.sample_phase_ui,
-    as the lane takes it over its compared window)."""
-    from . import lane
+    aligned): cki's rising vdd/2 crossings within window_s (s: the compared bits' window at the
+    slicer input of the scan's point at offset 0, which every point shares: one start, one clock)
+    within the bits at the slicer input, which start at the run's transmitter delay plus the
+    data-path delay (skacq.measure.sample_phase_ui, as the lane takes it over its own compared
+    window). The clock runs open-loop, so the phase moves over a run: the window must be the one
+    the lane measures its points over, or the phase comes out shifted by that drift (at 4 Gb/s
+    about 0.0014 UI a bit). MeasureError when the window holds no edge."""
     d_slicer = float(fig["delays"][0])
-    t_first, t_stop, _ = lane.lane_times(d_slicer, words, 1, ui)
     w = spice.read_wrdata(Path(folder) / "segment0" / "lane.txt")
-    ck = measure.crossings(w["time"], w["v(xs.cki)"], vdd / 2, t_start=t_first - 16 * ui, t_stop=t_stop, rising=True)
+    t0, t1 = (float(x) for x in window_s)
+    ck = measure.crossings(w["time"], w["v(xs.cki)"], vdd / 2, t_start=t0, t_stop=t1, rising=True)
     return measure.sample_phase_ui(ck, float(fig["tx_delay_s"]) + d_slicer, ui)
+
+
+def _read_window(fig: dict, words: int, ui: float) -> tuple[float, float]:
+    """The read window of a one-segment lane run (s): from its settling time less a word to its end
+    (skacq.lane.lane_times)."""
+    from . import lane
+    t_first, t_stop, _ = lane.lane_times(float(fig["delays"][0]), words, 1, ui)
+    return t_first - 16 * ui, t_stop
 
 
 def circuit_digest(root: Path = ROOT) -> dict[str, str]:
@@ -637,7 +648,11 @@ def scan(corner: str, rate_gbps: float, folder: Path, words: int, run_text: str 
         kw = dict(delays=delays) if shared is None else dict(delays=shared["delays"], start=shared["start"],
                                                               phase=shared["phase"])
         fig = lane.run_lane(band, code, corner, sub, words=words, plan=plan, segments=1, tx_offset_ui=x, **kw)
-        phase = None if "sample_phase_ui" in fig else phase_of_run(sub, fig, words, plan.ui, vdd)
+        if "sample_phase_ui" in fig:
+            phase = None
+        else:               # the centre's compared window; the centre's own read window if it has none
+            win_s = centre_window.get("s") or _read_window(fig, words, plan.ui)
+            phase = phase_of_run(sub, fig, win_s, plan.ui, vdd)
         p = point_of_run(x, fig, expected, phase)
         same_circuit(f"during the point at offset {x:+.4f} UI")
         with done_lock:
@@ -645,7 +660,10 @@ def scan(corner: str, rate_gbps: float, folder: Path, words: int, run_text: str 
         _stage(point_line(p)[2:])
         return p, fig
 
+    centre_window: dict = {}
     centre, fig0 = lane_point(0.0, None, 0.5)
+    if fig0.get("windows"):
+        centre_window["s"] = (float(fig0["windows"][0].t_start), float(fig0["windows"][0].t_stop))
     shared = {k: fig0[k] for k in ("delays", "start", "phase")}
     f_phase = float(fig0["phase"][0])
     head = [f"# run: {run_text}" if run_text else "# run: skacq.phase_scan", f"# scan corner {corner}",
@@ -689,8 +707,8 @@ def scan(corner: str, rate_gbps: float, folder: Path, words: int, run_text: str 
         f"start state, phase run, the points); scan_lane_cpu_s: the points' lane runs, both sides, "
         f"{lane_cpu / max(len(points), 1):.0f} CPU s a point on average",
         f"# clock: cki at {f_phase / 1e9:.5f} GHz in the phase run, open-loop: the sampling phase moves "
-        f"{(2 * f_phase * plan.ui - 1) * n_bits:+.4f} UI over a point's {n_bits} bits compared (each point's "
-        "phase is their mean)",
+        f"{(1 / (2 * f_phase * plan.ui) - 1) * n_bits:+.4f} UI over a point's {n_bits} bits compared (later in "
+        "the bit as time goes on when the clock is slow; each point's phase is their mean)",
         f"# model window: where the model's estimate stays below one error in {n_bits} bits "
         f"({1.0 / n_bits:.3g}), on its {MODEL_GRID_UI:g} UI grid, sampler offsets 0"]
     for name, s in (("early", early), ("late", late)):

@@ -269,7 +269,7 @@ def test_the_driver_puts_positive_offsets_on_the_early_side(monkeypatch, tmp_pat
             fig["sample_phase_ui"] = ph % 1.0
         return fig
 
-    monkeypatch.setattr(ps, "phase_of_run", lambda folder, fig, words, ui, vdd: (0.47 - asked[-1][0]) % 1.0)
+    monkeypatch.setattr(ps, "phase_of_run", lambda folder, fig, window_s, ui, vdd: (0.47 - asked[-1][0]) % 1.0)
     assert _driver(monkeypatch, tmp_path, run_lane) == 0
     assert asked[0][:3] == (0.0, True, True)                     # the centre makes the start and phase run
     assert all(not s and not p for _, s, p, _, _ in asked[1:])   # every later point takes them back
@@ -339,3 +339,21 @@ def test_the_driver_fails_when_the_circuit_changes_during_the_scan(monkeypatch, 
     monkeypatch.setattr(ps, "circuit_digest", digest)
     assert _driver(monkeypatch, tmp_path, run_lane) == 1
     assert "spice/deser.sp" in capsys.readouterr().err
+
+
+def test_phase_of_run_reads_a_known_phase_over_the_window_given(tmp_path):
+    # cki at 4 GHz, rising at 10 ps + k 250 ps; bits at the slicer input start at 1.2 ns + 0.4 ns + k 125 ps
+    ui = 125e-12
+    t = np.arange(0.0, 20e-9, 1e-12)
+    edge = 10e-12
+    cki = 0.7 * (((t - edge) % 250e-12) < 125e-12)
+    (tmp_path / "segment0").mkdir()
+    with open(tmp_path / "segment0" / "lane.txt", "w") as f:
+        f.write(" time v(xs.cki)\n")
+        np.savetxt(f, np.column_stack([t, cki]))
+    fig = {"delays": (0.4e-9, 0.5e-9), "tx_delay_s": 1.2e-9}
+    # an edge at 10 ps + k 250 ps against bits from 1.6 ns (= 12.8 UI): (0.01 - 1.6) / 0.125 mod 1 = 0.28
+    got = ps.phase_of_run(tmp_path, fig, (5e-9, 15e-9), ui, 0.7)
+    assert got == pytest.approx(0.28, abs=0.01)
+    with pytest.raises(Exception):
+        ps.phase_of_run(tmp_path, fig, (25e-9, 30e-9), ui, 0.7)     # no edge in the window
