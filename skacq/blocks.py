@@ -18,7 +18,17 @@ figures each measurement printed:
                                     each of them but 8 Gb/s, from a short run of its own at that rate
                                     (each after the 8 Gb/s pulse, which sets its clock phase)
 and, with fd_rates=True (the model bench), skacq.fdmeas.flag_rates: the transistors' flag rates
-against frequency offset with the channel's data, for the check of the model's detector.
+against frequency offset with the channel's data, for the check of the model's detector; and, with
+dead_zone_rates (the model bench: DEAD_ZONE_RATES_GBPS), fd_faster's dead zone at each of those
+rates, for its own row (not a figure the model takes):
+    skacq.fdmeas.fd_faster_windows  fd_faster's windows with the bench clocks at the rate's half
+                                    (period 2 UI), at every rate but 8 Gb/s (fdf_window_at)
+    skacq.frontend.slicer_run       the narrowest lone bit as fd_faster takes it, from the front
+                                    end's run with the channel's PRBS7 at the rate, at every rate
+                                    but 8 Gb/s (lone_bit_at; each after the 8 Gb/s pulse, which sets
+                                    its clock phase)
+    at 8 Gb/s the model's own windows (fdmeas.windows) and pulse run (fdf_lone_bit_min_s);
+    dead_zones and dead_zone_lines make the figures from them.
 params_at_rate gives the model's parameters at a rate: the 8 Gb/s ones with the pulse's fields
 (dt_s, t0_s, v, dc_v, ui_s) replaced by that rate's pulse, every other figure as measured once.
 
@@ -195,11 +205,12 @@ def pulse_rates(rates) -> list[float]:
     return sorted(out)
 
 
-def rate_pulse(corner: str | None, folder, rate_gbps: float, pulse) -> frontend.PulseResponse:
-    """The slicer-input pulse at a rate (Gb/s) from its own short run (frontend.rate_pulse), the
-    clocks at that rate's eye centres as the 8 Gb/s pulse run puts them (frontend.rate_clock_phase
-    of the 8 Gb/s pulse's step crossing). BlockError when the 8 Gb/s pulse gives no step crossing
-    (no NRZ eye: measure then raises BadCircuit for it) or the run or its fit fails."""
+def rate_phase(rate_gbps: float, pulse, what: str = "the pulse") -> float:
+    """The bench clocks' phase (s) at a rate (Gb/s) that puts cki's and ckib's rising edges on the
+    slicer input's eye centres as the 8 Gb/s pulse run puts them: frontend.rate_clock_phase of the
+    8 Gb/s pulse's step crossing (PR_DELAY_S plus link.FrontEnd's tau_x). BlockError, naming `what`
+    at the rate, when the 8 Gb/s pulse gives no step crossing (no NRZ eye: measure then raises
+    BadCircuit for it)."""
     ui = link.ui_of_rate(rate_gbps)
     pr = pulse if isinstance(pulse, dict) else vars(pulse)
     ns = SimpleNamespace(dt_s=pr["dt_s"], t0_s=pr["t0_s"], v=np.asarray(pr["v"], dtype=float), dc_v=pr["dc_v"],
@@ -207,11 +218,168 @@ def rate_pulse(corner: str | None, folder, rate_gbps: float, pulse) -> frontend.
     try:
         t_x = frontend.PR_DELAY_S + link.FrontEnd(ns).tau_x
     except link.LinkParamsError as e:
-        raise BlockError(f"the pulse at {rate_gbps:g} Gb/s: the 8 Gb/s pulse gives no clock phase ({e})") from e
+        raise BlockError(f"{what} at {rate_gbps:g} Gb/s: the 8 Gb/s pulse gives no clock phase ({e})") from e
+    return frontend.rate_clock_phase(ui, t_x)
+
+
+def rate_pulse(corner: str | None, folder, rate_gbps: float, pulse) -> frontend.PulseResponse:
+    """The slicer-input pulse at a rate (Gb/s) from its own short run (frontend.rate_pulse), the
+    clocks at that rate's eye centres as the 8 Gb/s pulse run puts them (rate_phase). BlockError
+    when the 8 Gb/s pulse gives no step crossing (no NRZ eye: measure then raises BadCircuit for
+    it) or the run or its fit fails."""
+    ui = link.ui_of_rate(rate_gbps)
+    phase = rate_phase(rate_gbps, pulse)
     try:
-        return frontend.rate_pulse(corner, folder, ui, frontend.rate_clock_phase(ui, t_x))
+        return frontend.rate_pulse(corner, folder, ui, phase)
     except (frontend.FrontEndError, spice.SpiceError) as e:
         raise BlockError(f"the pulse at {rate_gbps:g} Gb/s could not be measured: {e}") from e
+
+
+# --------------------------------------------------------------------------------------------
+# fd_faster's dead zone at the rates of the continuous-rate mode (the model bench's own row)
+
+DEAD_ZONE_RATES_GBPS = (4.0, 6.0, 8.0)
+"""The rates (Gb/s) at which the model bench measures fd_faster's dead zone: the continuous-rate
+range's ends and its middle (as skacq.rateblocks checks the laws there)."""
+
+
+def fdf_window_at(corner: str | None, folder, rate_gbps: float) -> dict:
+    """fd_faster's windows at a rate (Gb/s) with the bench clocks at its half (tck_s = 2 UI):
+    fdmeas.fd_faster_windows with fdmeas.ITERATIONS steps, as fdmeas.windows makes the 8 Gb/s ones
+    for the model, named by fdmeas.window_figures (fdf_width_s the widest of the four windows,
+    fdf_resolution_s the widest bracket left); tck_s added. A half that never flagged comes back as
+    measured ({'up_flags': 0, 'tck_s': ...}): dead_zones refuses it."""
+    tck = 2.0 * link.ui_of_rate(rate_gbps)
+    r = fdmeas.fd_faster_windows(corner, Path(folder), fdmeas.ITERATIONS, None, tck)
+    out = fdmeas.window_figures(r) if r.get("up_flags", 1) else dict(r)
+    out["tck_s"] = tck
+    return out
+
+
+LONE_BIT_KEYS = ("fdf_lone_bit_min_s", "fdf_lone_bits", "din_lone_bit_min_s", "vcm_v")
+"""What lone_bit_at keeps of a slicer run (frontend.slicer_run; its waveforms are not kept)."""
+
+
+def lone_bit_at(corner: str | None, folder, rate_gbps: float, pulse) -> dict:
+    """The narrowest lone bit as fd_faster takes it (din's rise to dinb's rise and back) at a rate
+    (Gb/s): frontend.slicer_run, the front end's run with the channel's PRBS7 at the rate (one
+    PRBS7 period and one bit in its window), cki at half the rate, the clocks at the eye centres
+    as the 8 Gb/s pulse run puts them (rate_phase). Returns LONE_BIT_KEYS of the run, rate_gbps and
+    clock_phase_s. BlockError when the 8 Gb/s pulse gives no clock phase or the run fails or finds
+    no lone bit."""
+    ui = link.ui_of_rate(rate_gbps)
+    phase = rate_phase(rate_gbps, pulse, "the lone bit")
+    try:
+        run = frontend.slicer_run(corner, Path(folder), ui, phase)
+        out = {k: run[k] for k in LONE_BIT_KEYS}
+    except (frontend.FrontEndError, spice.SpiceError) as e:
+        raise BlockError(f"the lone bit at {rate_gbps:g} Gb/s could not be measured: {e}") from e
+    except KeyError as e:
+        raise BlockError(f"the slicer run at {rate_gbps:g} Gb/s lacks {e}") from e
+    return {**out, "rate_gbps": float(rate_gbps), "clock_phase_s": phase}
+
+
+def _finite(d: dict, key: str, what: str) -> float:
+    try:
+        v = float(d[key])
+    except (KeyError, AttributeError, IndexError):
+        raise BlockError(f"{what} lacks {key}") from None
+    except (TypeError, ValueError):
+        raise BlockError(f"{what}'s {key} is {d[key]!r}, not a number") from None
+    if not math.isfinite(v):
+        raise BlockError(f"{what}'s {key} is {v!r}, not a finite number")
+    return v
+
+
+def dead_zone_at(lone_bit_s: float, window_s: float, ui_s: float) -> float:
+    """fd_faster's dead zone (%) at a rate of UI ui_s: (the narrowest lone bit less the widest
+    window) over the UI, 100 (lone_bit_s - window_s) / ui_s, by fdmeas.dead_zone_edge_pct with the
+    clock's period 2 ui_s (the clock at the rate's half). Negative: the window holds the narrowest
+    lone bit with the clock at the data's rate, so up can come at lock. BlockError when a width or
+    the UI is not positive and finite (a window that closes among them)."""
+    if not (isinstance(ui_s, (int, float)) and math.isfinite(ui_s) and ui_s > 0):
+        raise BlockError(f"the UI must be positive and finite, not {ui_s!r}")
+    try:
+        return fdmeas.dead_zone_edge_pct(lone_bit_s, window_s, 2.0 * ui_s)
+    except fdmeas.FdMeasError as e:
+        raise BlockError(f"no dead zone: {e}") from None
+
+
+def dead_zones(res: dict, rates=DEAD_ZONE_RATES_GBPS) -> dict:
+    """fd_faster's dead zone at each rate (Gb/s) from measure's results: at 8 Gb/s the model's own
+    figures (res['windows']['fdf_width_s'] and fdf_resolution_s, fdmeas.windows at its 4 GHz clock;
+    res['pulse']['fdf_lone_bit_min_s'], the 8 Gb/s pulse run's), at every other rate
+    res['dead_zone_windows'][rate] (fdf_window_at) and res['dead_zone_runs'][rate] (lone_bit_at).
+    Returns {'rates': {rate: {'ui_s', 'tck_s', 'window_s', 'lone_bit_s', 'margin_s', 'pct',
+    'resolution_s'}}, 'min_pct', 'min_rate'}: margin_s = lone_bit_s - window_s, pct = dead_zone_at,
+    resolution_s the window search's widest bracket (NaN when not given), and the smallest pct
+    over the rates with its rate (the lower rate where two are equal). BlockError when a rate's
+    window or lone bit is missing or garbled, fd_faster never flagged at a rate, a window closes,
+    or no rate is asked for."""
+    rs = sorted({float(r) for r in rates})
+    if not rs:
+        raise BlockError("no rate at which to take fd_faster's dead zone")
+    out = {}
+    for r in rs:
+        ui = link.ui_of_rate(r)
+        if abs(r - link.RATE_MAX_GBPS) <= 1e-9:
+            w, what = res.get("windows"), "fd_faster's windows at 8 Gb/s (the model's)"
+            lone = res.get("pulse")
+            lone_what = "the 8 Gb/s pulse run"
+            tck = fdmeas.TCK_S
+        else:
+            key = rate_key(r)
+            w = (res.get("dead_zone_windows") or {}).get(key)
+            lone = (res.get("dead_zone_runs") or {}).get(key)
+            what, lone_what, tck = f"fd_faster's windows at {r:g} Gb/s", f"the slicer run at {r:g} Gb/s", 2.0 * ui
+        if w is None:
+            raise BlockError(f"{what} were not measured: no dead zone at {r:g} Gb/s")
+        if lone is None:
+            raise BlockError(f"{lone_what} was not made: no lone bit, so no dead zone at {r:g} Gb/s")
+        if isinstance(w, dict) and not w.get("up_flags", 1):
+            raise BlockError(f"fd_faster never flagged in its window tests at {r:g} Gb/s: no window, so no dead zone")
+        if abs(tck - 2.0 * ui) > 1e-6 * ui:
+            raise BlockError(f"the clock at {r:g} Gb/s is {tck!r} s, not twice the UI")
+        if isinstance(w, dict) and "tck_s" in w and abs(_finite(w, "tck_s", what) - tck) > 1e-6 * tck:
+            raise BlockError(f"{what} were measured with a clock of {w['tck_s']!r} s, not {tck!r} s")
+        width = _finite(w, "fdf_width_s", what)
+        lone_bit = _finite(lone if isinstance(lone, dict) else vars(lone), "fdf_lone_bit_min_s", lone_what)
+        res_s = w.get("fdf_resolution_s", float("nan")) if isinstance(w, dict) else float("nan")
+        out[r] = {"ui_s": ui, "tck_s": tck, "window_s": width, "lone_bit_s": lone_bit, "margin_s": lone_bit - width,
+                  "pct": dead_zone_at(lone_bit, width, ui), "resolution_s": float(res_s)}
+    r_min = rs[0]
+    for r in rs[1:]:
+        if out[r]["pct"] < out[r_min]["pct"]:
+            r_min = r
+    return {"rates": out, "min_pct": out[r_min]["pct"], "min_rate": r_min}
+
+
+def dead_zone_lines(dz: dict) -> list[str]:
+    """dead_zones' figures as `name = number` lines: fd_dead_zone_min_pct (the smallest dead zone,
+    %), fd_dead_zone_min_rate_gbps (the rate where it lies), and at each rate R (4g, 6g, 8g: rate_tag)
+    fd_dead_zone_RG_pct, fd_dead_zone_RG_lone_bit_ps (the narrowest lone bit as fd_faster takes it),
+    fd_dead_zone_RG_window_ps (fd_faster's widest window), fd_dead_zone_RG_margin_ps (the one less
+    the other), fd_dead_zone_RG_tck_ps (the bench clocks' period), fd_dead_zone_RG_resolution_ps (the
+    window search's widest bracket, when given); and a comment line naming where the minimum lies.
+    BlockError when a figure is not finite."""
+    lines = [f"fd_dead_zone_min_pct = {dz['min_pct']:.3f}", f"fd_dead_zone_min_rate_gbps = {dz['min_rate']:g}"]
+    for r, d in sorted(dz["rates"].items()):
+        tag = rate_tag(r)
+        lines += [f"fd_dead_zone_{tag}_pct = {d['pct']:.3f}",
+                  f"fd_dead_zone_{tag}_lone_bit_ps = {1e12 * d['lone_bit_s']:.2f}",
+                  f"fd_dead_zone_{tag}_window_ps = {1e12 * d['window_s']:.2f}",
+                  f"fd_dead_zone_{tag}_margin_ps = {1e12 * d['margin_s']:.2f}",
+                  f"fd_dead_zone_{tag}_tck_ps = {1e12 * d['tck_s']:.2f}"]
+        if math.isfinite(d.get("resolution_s", float("nan"))):
+            lines.append(f"fd_dead_zone_{tag}_resolution_ps = {1e12 * d['resolution_s']:.2f}")
+    for line in lines:
+        if not math.isfinite(float(line.split("=")[1])):
+            raise BlockError(f"a dead-zone figure is not finite: {line}")
+    lines.append(f"# fd_dead_zone: smallest at {dz['min_rate']:g} Gb/s, "
+                 + "; ".join(f"{r:g} Gb/s {d['pct']:+.3f} % ({1e12 * d['lone_bit_s']:.2f} ps lone bit, "
+                             f"{1e12 * d['window_s']:.2f} ps window)" for r, d in sorted(dz["rates"].items()))
+                 + " (transistors; the clock at each rate's half)")
+    return lines
 
 
 PULSE_FIELDS = ("dt_s", "t0_s", "v", "dc_v", "ui_s")
@@ -264,17 +432,24 @@ def rate_models(params: link.LinkParams, rate_pulses: dict) -> tuple[dict, dict]
 
 
 def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3,
-            rates=()) -> tuple[link.LinkParams, dict]:
+            rates=(), dead_zone_rates=()) -> tuple[link.LinkParams, dict]:
     """Every block measurement at the corner, `workers` side by side; returns (params, results).
 
     results holds each measurement's own dict under its name ('pulse', 'noise', 'aperture',
     'votes', 'windows', 'table' and, with fd_rates, 'rates'), 'rate_pulses' ({rate: the slicer-input
     pulse at that rate, rate_pulse}, for every rate of `rates` but 8 Gb/s: pulse_rates; each waits
-    for the 8 Gb/s pulse, whose step crossing sets its clock phase), and 'cpu_s': the CPU seconds
-    of all the simulations that made them. A rate whose pulse can't be measured raises BlockError.
+    for the 8 Gb/s pulse, whose step crossing sets its clock phase), 'dead_zone_windows' and
+    'dead_zone_runs' ({rate: fdf_window_at}, {rate: lone_bit_at}, for every rate of
+    `dead_zone_rates` but 8 Gb/s, whose figures are the model's own 'windows' and 'pulse'; the lone
+    bits' runs wait for the 8 Gb/s pulse as the rates' pulses do), and 'cpu_s': the CPU seconds of
+    all the simulations that made them. A rate whose pulse or lone bit can't be measured raises
+    BlockError, and a window search that fails its FdMeasError (unless the 8 Gb/s pulse gives no
+    step, whose BadCircuit stands first: its results then hold no rate's pulse or lone bit).
+    dead_zones makes the dead zones from the results.
     """
     folder = Path(folder)
     at_rates = pulse_rates(rates)
+    dz_rates = pulse_rates(dead_zone_rates)
     cpu0 = _child_cpu()
     jobs = {"table": (ring.table, folder / "ring"),
             "clk_word": (datapath.clk_word_delay, folder / "clk_word"),
@@ -288,7 +463,12 @@ def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3
     no_clock = None
     with ThreadPoolExecutor(max(1, workers)) as pool:
         futs = {k: pool.submit(fn, corner, sub) for k, (fn, sub) in jobs.items()}
-        # after every other job (so each that waits finds the 8 Gb/s pulse running or done)
+        # fd_faster's windows at the dead zone's rates: chains of short decks, none waits
+        wfuts = {r: pool.submit(fdf_window_at, corner, folder / f"fd_faster_{rate_tag(r)}", r) for r in dz_rates}
+        # after every other job (so each that waits finds the 8 Gb/s pulse running or done); the
+        # lone bits' runs, the longer, first
+        lfuts = {r: pool.submit(lambda r: lone_bit_at(corner, folder / f"lone_bit_{rate_tag(r)}", r,
+                                                      futs["pulse"].result()), r) for r in dz_rates}
         rfuts = {r: pool.submit(lambda r: rate_pulse(corner, folder / f"pulse_{r:g}g", r, futs["pulse"].result()),
                                 r) for r in at_rates}
         res = {}
@@ -297,13 +477,15 @@ def measure(corner: str | None, folder, fd_rates: bool = False, workers: int = 3
                 res[k] = f.result()
             except ring.NoRegularClock as e:    # a ring with no regular clock at any code: no model
                 no_clock = e
-        try:
-            res["rate_pulses"] = {r: f.result() for r, f in rfuts.items()}
-        except BlockError:
-            if not _pulse_has_step(res.get("pulse")):   # the 8 Gb/s pulse's own failure stands first
-                res["rate_pulses"] = {}
-            else:
-                raise
+        res["dead_zone_windows"] = {r: f.result() for r, f in wfuts.items()}
+        for key, fs in (("rate_pulses", rfuts), ("dead_zone_runs", lfuts)):
+            try:
+                res[key] = {r: f.result() for r, f in fs.items()}
+            except BlockError:
+                if not _pulse_has_step(res.get("pulse")):   # the 8 Gb/s pulse's own failure stands first
+                    res[key] = {}
+                else:
+                    raise
     res["cpu_s"] = _child_cpu() - cpu0
     if no_clock is not None:
         raise BadCircuit(f"ring: no code gives a regular clock, so the link model has none to run ({no_clock})", res)

@@ -15,6 +15,15 @@ the transistors' slicer input by 14 to 28 mV rms at 6 Gb/s and put the 4 Gb/s lo
 rate's blk_pulse_RG_main_mv, blk_pulse_RG_residual_mv_rms and blk_pulse_RG_model_eye_mv (R the
 rate: 4g, 4p5g, ...); a rate whose pulse can't be measured fails the bench, and one whose pulse
 makes no NRZ eye has its starts (and the 4 Gb/s search) counted unlocked, not run, said on stderr.
+It also measures fd_faster's dead zone at 4, 6 and 8 Gb/s on transistors (skacq.blocks.dead_zones:
+the narrowest lone bit as fd_faster takes it less its widest window, over the UI, with the bench
+clocks at each rate's half; at 4 and 6 Gb/s fdmeas.fd_faster_windows at that clock and the front
+end's run with the channel's PRBS7 at that rate, frontend.slicer_run, beside the other
+measurements; at 8 Gb/s the block measurements' own windows and pulse run) and prints
+fd_dead_zone_min_pct (the smallest), fd_dead_zone_min_rate_gbps (where it lies) and at each rate
+fd_dead_zone_RG_pct, _lone_bit_ps, _window_ps, _margin_ps, _tck_ps and _resolution_ps (R: 4g, 6g,
+8g), with a comment line `# fd_dead_zone: smallest at R Gb/s, ...`; a rate whose window or lone bit
+is missing fails the bench (exit 1, after the lines made so far), even on blocks that make no model.
 
 model: the model with the real logic (cdr_ctrl in Icarus, driven word by word by cocotb:
 skacq.loop, skacq.acquire) from every starting point at 8 Gb/s (skacq.acquire.default_starts, 72:
@@ -997,6 +1006,20 @@ def fd_rate_lines(params, rates: dict, rate_gbps: float = RATE_GBPS) -> list[str
     return lines
 
 
+def dead_zone_lines(res: dict, lines: list[str]) -> list[str]:
+    """fd_faster's dead zone at 4, 6 and 8 Gb/s from the block measurements' results (skacq.blocks:
+    dead_zones at DEAD_ZONE_RATES_GBPS, dead_zone_lines): fd_dead_zone_min_pct, the rate where it
+    lies, and each rate's lone bit, window and dead zone. When a rate's window or lone bit is missing
+    (a run not made, a half that never flagged, a window that closes) the check can't run: the
+    lines made so far are printed (they stand) and the BlockError passes, so the bench fails."""
+    from . import blocks
+    try:
+        return blocks.dead_zone_lines(blocks.dead_zones(res, blocks.DEAD_ZONE_RATES_GBPS))
+    except blocks.BlockError:
+        print("\n".join(lines), flush=True)
+        raise
+
+
 def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rates: bool = False,
                 cr_rates=None, fd_rate_gbps: float = RATE_GBPS) -> list[str]:
     """The model bench (module docstring): its `name = number` lines. rates: also the detector's
@@ -1014,7 +1037,8 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         raise ValueError("the model bench's plots are 8 Gb/s's: no --plots with --fd-rate")
     pulse_at = tuple(cr_rates) + (acquire.CR_JTOL_RATE_GBPS,) + ((float(fd_rate_gbps),) if at_fd else ())
     with ThreadPoolExecutor(2) as pool:
-        meas = pool.submit(blocks.measure, corner, folder / "blocks", rates=pulse_at)
+        meas = pool.submit(blocks.measure, corner, folder / "blocks", rates=pulse_at,
+                           dead_zone_rates=blocks.DEAD_ZONE_RATES_GBPS)
         fdr = (None if not rates else
                pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates", rate_gbps=float(fd_rate_gbps)) if at_fd
                else pool.submit(fdmeas.flag_rates, corner, folder / "fd_rates"))
@@ -1023,7 +1047,8 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
         except blocks.BadCircuit as bad:
             if fdr is not None:
                 fdr.result()
-            return no_model_lines(bad.reason, cr_rates)
+            lines = no_model_lines(bad.reason, cr_rates)
+            return lines + dead_zone_lines(bad.results, lines)
         if fdr is not None:
             res = dict(res, rates=fdr.result())
     stage("block measurements: end")
@@ -1032,6 +1057,7 @@ def model_bench(corner: str | None, folder: Path, plots: Path | None = None, rat
              + ([] if not rates else
                 fd_rate_lines(rate_params[blocks.rate_key(fd_rate_gbps)], res["rates"], fd_rate_gbps) if at_fd
                 else fd_rate_lines(params, res["rates"])))
+    lines += dead_zone_lines(res, lines)
     n_proc = acquire.loop_processes()
     stage(f"lock from every starting point at 8 Gb/s and at every rate, jitter tolerance at 8 and 4 Gb/s, "
           f"on the model in {n_proc} cocotb processes: start")

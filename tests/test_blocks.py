@@ -137,3 +137,65 @@ def test_the_quadrature_delay_is_restated_at_4_ghz_and_a_table_without_its_point
                 dict(table, point="b2")):
         with pytest.raises(blocks.BlockError):
             blocks.params_from(pulse, noise, aperture, votes, windows, bad, clk_word)
+
+
+# ---- whether the 8 Gb/s pulse has a step (the rates' runs stand behind its own failure)
+
+def _step_pulse(scale=1.0):
+    p = link.placeholder_params()
+    return {"dt_s": p.dt_s, "t0_s": p.t0_s, "v": scale * np.asarray(p.v), "dc_v": p.dc_v}
+
+
+def test_a_pulse_has_a_step_when_its_settled_step_is_positive_and_none_when_inverted_or_flat():
+    from skacq import frontend
+    assert blocks._pulse_has_step(_step_pulse())
+    assert blocks._pulse_has_step(None)                   # no pulse yet: its own failure stands elsewhere
+    pr = frontend.PulseResponse(residual_v_rms=1e-3, **_step_pulse())
+    assert blocks._pulse_has_step(pr)                     # the measurement's own object, read by field
+    assert not blocks._pulse_has_step(_step_pulse(-1.0))  # a polarity slip
+    assert not blocks._pulse_has_step(_step_pulse(0.0))   # no gain
+    assert blocks._pulse_has_step(_step_pulse(0.01))      # a small step is still a step
+
+
+def test_whether_a_pulse_has_a_step_fails_on_a_missing_field():
+    bad = _step_pulse()
+    del bad["dc_v"]
+    with pytest.raises(KeyError):
+        blocks._pulse_has_step(bad)
+
+
+# ---- the pulse at a rate: what blocks.rate_pulse asks of frontend.rate_pulse, and its refusals
+
+def test_the_pulse_at_a_rate_runs_in_its_folder_at_that_rates_ui_and_the_8_gbps_pulses_phase(monkeypatch, tmp_path):
+    from skacq import frontend
+    seen = []
+
+    def run(corner, folder, ui_s, clock_phase_s):
+        seen.append((corner, folder, ui_s, clock_phase_s))
+        return {"ui_s": ui_s}
+    monkeypatch.setattr(frontend, "rate_pulse", run)
+    pr = frontend.PulseResponse(residual_v_rms=1e-3, **_step_pulse())
+    t_x = frontend.PR_DELAY_S + link.FrontEnd(link.placeholder_params()).tau_x
+    for rate, ui in ((4.0, 250e-12), (6.0, link.ui_of_rate(6.0)), (7.5, link.ui_of_rate(7.5))):
+        assert blocks.rate_pulse("ss", tmp_path / f"r{rate:g}", rate, pr) == {"ui_s": ui}
+        corner, folder, u, ph = seen[-1]
+        assert (corner, folder) == ("ss", tmp_path / f"r{rate:g}") and u == pytest.approx(ui)
+        assert ph == pytest.approx(frontend.rate_clock_phase(ui, t_x)) and 0 <= ph < ui
+    assert blocks.rate_phase(4.0, pr) == pytest.approx(seen[0][3])
+
+
+def test_the_pulse_at_a_rate_refuses_a_rate_outside_the_mode_and_wraps_a_failed_run(monkeypatch, tmp_path):
+    from skacq import frontend, spice
+    asked = []
+    monkeypatch.setattr(frontend, "rate_pulse", lambda *a: asked.append(a))
+    with pytest.raises(ValueError):
+        blocks.rate_pulse("tt", tmp_path, 9.0, _step_pulse())
+    with pytest.raises(blocks.BlockError, match="no clock phase"):
+        blocks.rate_pulse("tt", tmp_path, 4.0, _step_pulse(0.0))
+    assert asked == []                                     # neither reached a run
+
+    def stops(corner, folder, ui_s, clock_phase_s):
+        raise spice.SpiceError("rate_pulse: ngspice stopped ('Timestep too small')")
+    monkeypatch.setattr(frontend, "rate_pulse", stops)
+    with pytest.raises(blocks.BlockError, match="the pulse at 4 Gb/s could not be measured: .*Timestep"):
+        blocks.rate_pulse("tt", tmp_path, 4.0, _step_pulse())

@@ -1,4 +1,5 @@
 """Known answers for the front end's and samplers' measurements (skacq.frontend), no simulation."""
+import math
 import re
 from pathlib import Path
 
@@ -597,3 +598,169 @@ def test_the_model_eye_refuses_a_garbled_pulse_and_reports_a_closed_one():
     assert closed["height_v"] <= 0 and closed["width_ui"] == 0.0
     with pytest.raises(fe.FrontEndError, match="settled step"):
         fe.pulse_eye(_bump_pulse(0.1, post=-0.12))                     # a step that settles negative
+
+
+# ---- the runs at a rate of the continuous-rate mode, with the simulation replaced:
+# frontend.slicer_run and frontend.rate_pulse (their plan, their refusals and their read-back)
+
+PS = 1e-12
+
+
+def slicer_waves(ui, rise=37 * PS, fall=24 * PS, dinb_rise=30 * PS, dinb_fall=28 * PS, vdd=0.7, delay=4.4e-9,
+                 t_stop=None):
+    """What the slicer run's wrdata holds for the pulse run's bits at a UI: the slicer input slp - sln
+    (+-0.1 V, a 40 ps ramp centred on each transition at PR_DELAY_S + delay + k UI), din rising `rise`
+    after each rising crossing and falling `fall` after each falling one, dinb rising `dinb_rise` after
+    each falling crossing and falling `dinb_fall` after each rising one (0 to vdd, 10 ps ramps), vcm
+    at rx_term's divider and cki a plain square."""
+    bits = tx.bits(fe.pulse_run_bits(ui_s=ui))
+    t_stop = t_stop or fe.pulse_window(ui_s=ui)[1] + 30 * PS
+    change = np.flatnonzero(np.diff(bits)) + 1
+    times = fe.PR_DELAY_S + delay + change * ui
+    keep = times < t_stop - 200 * PS
+    times, up = times[keep], bits[change][keep] == 1
+    v0 = 0.2 * bits[0] - 0.1
+    t, vs = pwl_wave(times, np.where(up, 0.1, -0.1), v0, 40 * PS, t_stop)
+    _, din = pwl_wave(times + np.where(up, rise, fall), np.where(up, vdd, 0.0), vdd * bits[0], 10 * PS, t_stop)
+    _, dinb = pwl_wave(times + np.where(up, dinb_fall, dinb_rise), np.where(up, 0.0, vdd), vdd * (1 - bits[0]),
+                       10 * PS, t_stop)
+    return {"time": t, "v(slp)": 0.45 + vs / 2, "v(sln)": 0.45 - vs / 2, "v(din)": din, "v(dinb)": dinb,
+            "v(cki)": np.where(np.sin(2 * np.pi * t / (2 * ui)) > 0, vdd, 0.0),
+            "v(vcm)": np.full(t.size, fe.VCM_SHARE * vdd)}, times, up
+
+
+def fake_spice(monkeypatch, waves, file, pads=(0.52, 0.52), fail_at=None):
+    """spice.run replaced: an operating point's deck (name *_op) gets a `print all` log of the pads,
+    vcm and a node; a transient's writes `waves` as wrdata into `file` in its folder. Every call is
+    recorded (name, deck); fail_at: a run name that raises SpiceError."""
+    calls = []
+
+    def run(deck, folder, name="run", timeout_s=None, tolerate=None):
+        calls.append((name, deck))
+        if name == fail_at:
+            raise fe.spice.SpiceError(f"{name}: ngspice stopped ('Timestep too small')")
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        if name.endswith("_op"):
+            return f"padp = {pads[0]}\npadn = {pads[1]}\nvcm = 0.54\nxctle.sa = 0.21\nskacq_run_complete\n"
+        names = list(waves)
+        np.savetxt(folder / file, np.column_stack([np.asarray(waves[k]) for k in names]), header=" ".join(names),
+                   comments="", fmt="%.12e")
+        return "skacq_run_complete\n"
+    monkeypatch.setattr(fe.spice, "run", run)
+    return calls
+
+
+def test_the_slicer_run_at_4_gbps_solves_the_receiver_then_runs_the_channels_prbs7_from_that_state(monkeypatch, tmp_path):
+    ui = 250 * PS
+    w, _, _ = slicer_waves(ui)
+    calls = fake_spice(monkeypatch, w, "slicer.txt")
+    out = fe.slicer_run("tt", tmp_path, ui, 20.5 * PS)
+    assert [n for n, _ in calls] == ["slicer_op", "slicer"]
+    op, tran = calls[0][1], calls[1][1]
+    assert "\nop\n" in op and ".tran" not in op and "Xch " not in op
+    assert "4 Gb/s" in tran.splitlines()[0] and "UI 250 ps" in tran and "0.13 2e+09 2.050000e-11)" in tran
+    assert ".ic v(padp)=0.52" in tran and "host_channel vicp=0.52 vicn=0.52" in tran
+    assert f"wrdata slicer.txt {fe.PR_VECTORS}" in tran and ".tran 0.5p" in tran and " 0 2p" in tran
+    assert (out["t_a"], out["t_b"]) == pytest.approx(fe.pulse_window(ui_s=ui)) and out["ui_s"] == ui
+    assert np.array_equal(out["bits"], tx.bits(fe.pulse_run_bits(ui_s=ui)))
+    assert out["vcm_v"] == pytest.approx(fe.VCM_SHARE * 0.7)
+
+
+def test_the_slicer_runs_lone_bits_are_fd_fasters_edges_and_dins_own_known_answers(monkeypatch, tmp_path):
+    """din rises 37 ps and falls 24 ps after the slicer's crossings, dinb rises 30 ps after a falling
+    one: fd_faster's lone '1' (din's rise to dinb's rise) is UI - 7 ps, its lone '0' UI + 7; din's own
+    lone '1' UI - 13. A swapped edge (din's fall for dinb's rise) would give UI - 13 for fd_faster."""
+    ui = 250 * PS
+    w, times, up = slicer_waves(ui)
+    fake_spice(monkeypatch, w, "slicer.txt")
+    out = fe.slicer_run("tt", tmp_path, ui, 20.5 * PS)
+    assert out["fdf_lone_bit_min_s"] == pytest.approx(ui - 7 * PS, abs=0.05 * PS)
+    assert out["din_lone_bit_min_s"] == pytest.approx(ui - 13 * PS, abs=0.05 * PS)
+    edges = times + np.where(up, 37 * PS, 30 * PS)
+    edges = edges[edges >= out["t_a"]]
+    assert out["fdf_lone_bits"] == int(np.sum(np.round(np.diff(edges) / ui) == 1)) > 10
+    # the other skew: din late on a fall, so fd_faster's lone '0' is the narrow one
+    w2, _, _ = slicer_waves(ui, rise=25 * PS, dinb_rise=33 * PS)
+    fake_spice(monkeypatch, w2, "slicer.txt")
+    assert fe.slicer_run("tt", tmp_path / "b", ui, 20.5 * PS)["fdf_lone_bit_min_s"] == pytest.approx(ui - 8 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("spoil", ["no_dinb", "short", "stuck_din", "vcm_off", "pads_differ", "run_fails"])
+def test_the_slicer_run_refuses_a_missing_or_garbled_output_and_a_failed_run(monkeypatch, tmp_path, spoil):
+    ui = 250 * PS
+    w, _, _ = slicer_waves(ui)
+    pads, fail_at = (0.52, 0.52), None
+    if spoil == "no_dinb":
+        del w["v(dinb)"]
+    elif spoil == "short":
+        w = {k: v[: v.size // 2] for k, v in w.items()}
+    elif spoil == "stuck_din":
+        w["v(din)"] = np.full(w["time"].size, 0.7)
+    elif spoil == "vcm_off":
+        w["v(vcm)"] = w["v(vcm)"] + 0.01
+    elif spoil == "pads_differ":
+        pads = (0.52, 0.50)
+    else:
+        fail_at = "slicer"
+    calls = fake_spice(monkeypatch, w, "slicer.txt", pads=pads, fail_at=fail_at)
+    with pytest.raises((fe.FrontEndError, fe.spice.SpiceError)):
+        fe.slicer_run("tt", tmp_path, ui, 20.5 * PS)
+    if spoil == "pads_differ":
+        assert [n for n, _ in calls] == ["slicer_op"]          # no transient from a spurious start
+
+
+def test_a_run_at_a_ui_outside_the_mode_is_refused_before_any_simulation(monkeypatch, tmp_path):
+    calls = fake_spice(monkeypatch, {}, "x.txt")
+    with pytest.raises(fe.FrontEndError):
+        fe.slicer_run("tt", tmp_path, 100 * PS, 0.0)
+    with pytest.raises(fe.FrontEndError):
+        fe.rate_pulse("tt", tmp_path, 300 * PS, 0.0)
+    with pytest.raises(fe.FrontEndError, match="plan"):           # a plan made for another UI
+        fe.rate_pulse("tt", tmp_path, 250 * PS, 0.0, plan=fe.rate_pulse_plan(200 * PS))
+    assert calls == []
+
+
+def _short_run_waves(plan):
+    from test_rate_pulses import _known_pulse, _wave
+    p = _known_pulse(plan)
+    w, vdd = _wave(plan, p)
+    return w, p
+
+
+def test_the_pulse_at_4_gbps_runs_its_plan_and_fits_the_waveform_it_reads_back(monkeypatch, tmp_path):
+    ui = 250 * PS
+    plan = fe.rate_pulse_plan(ui)
+    w, p = _short_run_waves(plan)
+    calls = fake_spice(monkeypatch, w, "rate_pulse.txt")
+    pr = fe.rate_pulse("tt", tmp_path, ui, 20.5 * PS)
+    assert [n for n, _ in calls] == ["rate_pulse_op", "rate_pulse"]
+    op, tran = calls[0][1], calls[1][1]
+    assert "\nop\n" in op and ".tran" not in op
+    assert f".tran 2p {plan['t_stop_s']:.5g} 0 4p" in tran and ".save v(slp) v(sln) v(vcm)" in tran
+    assert "wrdata rate_pulse.txt v(slp) v(sln) v(vcm)" in tran and "PRBS5" in tran.splitlines()[0]
+    assert ".ic v(padp)=0.52" in tran and "0.13 2e+09 2.050000e-11)" in tran
+    assert pr.ui_s == ui and pr.v.size == p.size and np.max(np.abs(pr.v - p)) < 1e-3
+    assert pr.main_cursor_v == pytest.approx(p.max(), rel=0.01) and pr.dc_v == pytest.approx(0.01, abs=2e-4)
+    assert pr.vcm_v == pytest.approx(fe.VCM_SHARE * 0.7) and math.isnan(pr.din_delay_rise_s)
+    # a plan given: its largest step and its pattern are the run's
+    plan2 = fe.rate_pulse_plan(ui, max_step="3p", taps=(6, 5))
+    w2, _ = _short_run_waves(plan2)
+    calls2 = fake_spice(monkeypatch, w2, "rate_pulse.txt")
+    fe.rate_pulse("tt", tmp_path / "b", ui, 20.5 * PS, plan=plan2)
+    assert f".tran 2p {plan2['t_stop_s']:.5g} 0 3p" in calls2[1][1] and "PRBS6" in calls2[1][1].splitlines()[0]
+
+
+@pytest.mark.parametrize("spoil", ["no_vcm", "other_bits", "run_fails"])
+def test_the_pulse_at_a_rate_refuses_a_missing_or_wrong_read_back_and_a_failed_run(monkeypatch, tmp_path, spoil):
+    ui = 250 * PS
+    plan = fe.rate_pulse_plan(ui)
+    w, _ = _short_run_waves(plan)
+    if spoil == "no_vcm":
+        del w["v(vcm)"]
+    elif spoil == "other_bits":                   # a waveform of other bits: the fit does not describe it
+        rng = np.random.default_rng(5)
+        w["v(slp)"] = 0.4 + 0.1 * np.sign(rng.normal(size=w["time"].size))
+    fake_spice(monkeypatch, w, "rate_pulse.txt", fail_at="rate_pulse" if spoil == "run_fails" else None)
+    with pytest.raises((fe.FrontEndError, fe.spice.SpiceError)):
+        fe.rate_pulse("tt", tmp_path, ui, 20.5 * PS)

@@ -470,9 +470,19 @@ def _bad_blocks(*a, **k):
     raise blocks.BadCircuit("ring: no code gives a regular clock", {})
 
 
+def _dead_zone_results(**kw):
+    from test_dead_zone import _results
+    return _results(**kw)
+
+
 def test_the_model_bench_on_blocks_that_make_no_model_counts_every_start_unlocked(monkeypatch, tmp_path, capsys):
+    """The ring gives no regular clock: every start is counted unlocked, and fd_faster's dead zone,
+    which needs no ring, is printed from the results that were made."""
     from skacq import acquire, blocks
-    monkeypatch.setattr(blocks, "measure", _bad_blocks)
+
+    def no_ring(*a, **k):
+        raise blocks.BadCircuit("ring: no code gives a regular clock", _dead_zone_results())
+    monkeypatch.setattr(blocks, "measure", no_ring)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert L.main(["--bench", "model"]) == 0
     out, err = capsys.readouterr()
@@ -483,6 +493,41 @@ def test_the_model_bench_on_blocks_that_make_no_model_counts_every_start_unlocke
     assert "lock_time_us" not in lines and "false_locks" not in lines and "jtol_5mhz_uipp" not in lines
     assert not {"cr_rates", "cr_lock_words", "cr_lock_time_us", "cr_false_locks", "cr_jtol_5mhz_4g_uipp"} & set(lines)
     assert "no code gives a regular clock" in err and f"all {n} (and the 67 of the continuous-rate run) are counted unlocked" in err
+    assert lines["fd_dead_zone_min_pct"] == "3.000" and lines["fd_dead_zone_min_rate_gbps"] == "4"
+
+
+def test_the_model_bench_on_blocks_that_make_no_model_and_no_lone_bit_fails(monkeypatch, tmp_path, capsys):
+    """No NRZ eye: no clock phase for the slicer runs, so no lone bit at 4 or 6 Gb/s and no dead zone;
+    the starts' lines stand, and the bench fails (a check that can't run)."""
+    from skacq import blocks
+    res = dict(_dead_zone_results(), dead_zone_runs={})
+
+    def no_eye(*a, **k):
+        raise blocks.BadCircuit("front end: the settled step is not positive", res)
+    monkeypatch.setattr(blocks, "measure", no_eye)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "model"]) == 1
+    out, err = capsys.readouterr()
+    assert "unlocked_starts = 72" in out.splitlines() and "fd_dead_zone_min_pct" not in out
+    assert "no lone bit" in err and "4 Gb/s" in err
+
+
+def test_the_model_bench_with_a_window_missing_at_a_rate_fails_before_the_lock_runs(monkeypatch, tmp_path, capsys):
+    from skacq import acquire, blocks, link
+    res = _dead_zone_results()
+    del res["dead_zone_windows"][6.0]
+    monkeypatch.setattr(blocks, "measure", lambda corner, folder, rates=(), dead_zone_rates=(): (link.placeholder_params(),
+                                                                                               dict(res, rate_pulses={})))
+    monkeypatch.setattr(blocks, "figure_lines", lambda params, res: ["blk_cpu_s = 1"])
+
+    def no_runs(*a, **k):
+        raise AssertionError("the lock runs ran")
+    monkeypatch.setattr(acquire, "model_runs", no_runs)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert L.main(["--bench", "model"]) == 1
+    out, err = capsys.readouterr()
+    assert "blk_cpu_s = 1" in out.splitlines() and "fd_dead_zone" not in out
+    assert "fd_faster's windows at 6 Gb/s were not measured" in err
 
 
 def test_the_lane_bench_whose_training_did_not_lock_prints_failing_bit_counts(monkeypatch, tmp_path, capsys):
@@ -623,11 +668,12 @@ def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_
     p = link.placeholder_params()
     asked = {}
 
-    def fake_measure(corner, folder, rates=()):
+    def fake_measure(corner, folder, rates=(), dead_zone_rates=()):
         asked["rates"] = tuple(rates)
+        asked["dead_zone_rates"] = tuple(dead_zone_rates)
         pulses = {r: dict(dt_s=p.dt_s, t0_s=p.t0_s, v=p.v, dc_v=p.dc_v, ui_s=link.ui_of_rate(r),
                           main_cursor_v=0.15, residual_v_rms=0.002) for r in blocks.pulse_rates(rates)}
-        return p, {"rate_pulses": pulses}
+        return p, {"rate_pulses": pulses, **_dead_zone_results(lone={8.0: 113e-12})}
     monkeypatch.setattr(blocks, "measure", fake_measure)
     monkeypatch.setattr(blocks, "figure_lines", lambda params, res: ["blk_cpu_s = 1"])
     monkeypatch.setenv("SKACQ_SPICE_JOBS", "2")
@@ -649,7 +695,8 @@ def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert L.main(["--bench", "model", "--cr-rates", "5,6"]) == 0
     out, err = capsys.readouterr()
-    assert asked == {"rates": (5.0, 6.0, 4.0)}           # the run's rates and the jitter's 4 Gb/s
+    assert asked == {"rates": (5.0, 6.0, 4.0),           # the run's rates and the jitter's 4 Gb/s
+                     "dead_zone_rates": (4.0, 6.0, 8.0)}  # the dead zone's, whatever the run's
     assert seen == {"rates": (5.0, 6.0), "processes": 2, "bad": {},
                     "rate_params": {4.0: 250e-12, 5.0: 200e-12, 6.0: link.ui_of_rate(6.0)}}
     figs = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
@@ -662,6 +709,10 @@ def test_the_model_bench_prints_the_8_gbps_and_the_continuous_rate_figures_side_
     assert "bench_cpu_s" in figs
     assert figs["blk_pulse_5g_main_mv"] == "150.00" and figs["blk_pulse_4g_residual_mv_rms"] == "2.00"
     assert "blk_pulse_6g_model_eye_mv" in figs and "blk_pulse_8g_main_mv" not in figs
+    # fd_faster's dead zone: 3 / 6 / 1.6 % at 4 / 6 / 8 Gb/s, smallest at 8
+    assert figs["fd_dead_zone_min_pct"] == "1.600" and figs["fd_dead_zone_min_rate_gbps"] == "8"
+    assert figs["fd_dead_zone_4g_pct"] == "3.000" and figs["fd_dead_zone_8g_lone_bit_ps"] == "113.00"
+    assert "# fd_dead_zone: smallest at 8 Gb/s" in out
 
 
 # ---- the lane at a rate of the continuous-rate mode (lane_plan; the bench lane4g at 4.0 Gb/s)

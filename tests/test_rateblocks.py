@@ -2,6 +2,7 @@
 (skacq.rateblocks) and the rate arguments of the measurements they run (skacq.fdmeas,
 skacq.datapath, skacq.frontend)."""
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -408,3 +409,148 @@ def test_a_pulse_fitted_at_the_runs_own_rate_leaves_no_difference_on_a_linear_wa
         RB.rate_fit_check({**run, "v": vm[::-1].copy() * 0 + np.random.default_rng(1).normal(0, 0.1, t.size)}, pr)
     with pytest.raises(RateBlocksError):
         RB.rate_fit_check({k: v for k, v in run.items() if k != "t_a"}, pr)
+
+
+# ---- din's and dinb's delays at a rate (din_delays): known answers on waveforms written here
+
+def _din_run(ui=250 * PS, **kw):
+    from test_frontend import slicer_waves
+    w, _, _ = slicer_waves(ui, **kw)
+    t_a, t_b = frontend.pulse_window(ui_s=ui)
+    return {"t": w["time"], "v": w["v(slp)"] - w["v(sln)"], "din": w["v(din)"], "dinb": w["v(dinb)"],
+            "t_a": t_a, "t_b": t_b, "ui_s": ui}
+
+
+@pytest.mark.parametrize("ui", [250 * PS, link.ui_of_rate(6.0)])
+def test_din_delays_take_dins_rise_after_a_rise_and_dinbs_rise_after_a_fall(ui):
+    """din rises 37 ps after a rising crossing and falls 24 ps after a falling one; dinb rises 30 ps
+    after a falling crossing and falls 28 ps after a rising one: rise_s is 37 (not din's fall, 24),
+    dinb_rise_s 30 (not dinb's fall, 28)."""
+    d = RB.din_delays(_din_run(ui), 0.7)
+    assert d["rise_s"] == pytest.approx(37 * PS, abs=0.05 * PS)
+    assert d["dinb_rise_s"] == pytest.approx(30 * PS, abs=0.05 * PS)
+    d2 = RB.din_delays(_din_run(ui, rise=21 * PS, fall=40 * PS, dinb_rise=45 * PS, dinb_fall=19 * PS), 0.7)
+    assert d2["rise_s"] == pytest.approx(21 * PS, abs=0.05 * PS)
+    assert d2["dinb_rise_s"] == pytest.approx(45 * PS, abs=0.05 * PS)
+
+
+@pytest.mark.parametrize("spoil", ["swapped", "no_dinb", "no_window", "late_din", "nan"])
+def test_din_delays_of_swapped_missing_late_or_garbled_waveforms_fail(spoil):
+    run = _din_run()
+    if spoil == "swapped":                      # dinb read as din: its edges have the other sense
+        run["din"], run["dinb"] = run["dinb"], run["din"]
+    elif spoil == "no_dinb":
+        del run["dinb"]
+    elif spoil == "no_window":
+        del run["t_b"]
+    elif spoil == "late_din":                   # din a UI late: past half a UI, no partner in time
+        run["din"] = np.interp(run["t"] - run["ui_s"], run["t"], run["din"])
+    else:
+        run["v"] = run["v"].copy()
+        run["v"][2000] = np.nan
+    with pytest.raises(RateBlocksError):
+        RB.din_delays(run, 0.7)
+
+
+# ---- measure_rates: its runs replaced, what it asks of each and how it puts the figures together
+
+def _fake_runs(monkeypatch, fm=None, windows=None, slicer=None):
+    """Every run of measure_rates replaced by one that records what it was asked and answers with
+    fake_measurements' figures (8 and 4 Gb/s); windows / slicer: other answers by rate."""
+    fm = fm or fake_measurements()
+    seen = {"fdf": {}, "fds": {}, "slicer": {}, "reads": [], "cw": {}, "pulse": [], "side": [], "bound": []}
+    bound = {f"sw_boundary_{f}_{d}_s": -36.9 * PS for f, d in fdmeas.CAP_CASES}
+    bound["_table"] = [("up", "rise", -36.9 * PS, 0)]
+    side = {"sw_min_width_up_s": 20 * PS, "sw_min_width_dn_s": 21 * PS, "sw_merge_end_up_s": 57.8 * PS,
+            "sw_merge_end_dn_s": 57.7 * PS, "sw_side_resolution_s": 0.4 * PS, "_table": []}
+
+    def rate_of_tck(tck):
+        return round(1e-9 / (tck / 2), 6)
+
+    def fdf(corner, folder, iterations=fdmeas.ITERATIONS, tck_s=fdmeas.TCK_S):
+        r = rate_of_tck(tck_s)
+        seen["fdf"][r] = (iterations, tck_s, Path(folder).name)
+        if windows and r in windows:
+            return windows[r]
+        w = fm["windows"][r]
+        return {**{k[:-2]: w[k] for k in RB.WINDOW_KEYS}, "fdf_resolution_s": 0.05 * PS, "up_flags": 1}
+
+    def fds(corner, folder, iterations=fdmeas.ITERATIONS, tck_s=fdmeas.TCK_S):
+        r = rate_of_tck(tck_s)
+        seen["fds"][r] = (iterations, tck_s)
+        w = fm["windows"][r]
+        return {**{f"fds_{s}_{p}": w[f"fds_{s}_{p}_s"] for s in ("lead", "lag") for p in "iq"}, "dn_flags": 1}
+
+    def run(corner, folder, ui_s, clock_phase_s):
+        r = round(1e-9 / ui_s, 6)
+        seen["slicer"][r] = clock_phase_s
+        if slicer is not None:
+            return slicer(r)
+        return {k: v for k, v in fm["runs"][r].items() if k != "clock_phase_s"}
+
+    def cw(corner, folder, f_ck_hz=4e9):
+        r = round(2 * f_ck_hz / 1e9, 6)
+        seen["cw"][r] = f_ck_hz
+        return fm["cw"][r]
+    monkeypatch.setattr(frontend, "pulse_response", lambda corner, folder: seen["pulse"].append(folder) or fm["pulse"])
+    monkeypatch.setattr(frontend, "slicer_run", run)
+    monkeypatch.setattr(fdmeas, "fd_faster_windows", fdf)
+    monkeypatch.setattr(fdmeas, "fd_slower_enclosure", fds)
+    monkeypatch.setattr(fdmeas, "boundary_search", lambda corner, folder: seen["bound"].append(folder) or bound)
+    monkeypatch.setattr(fdmeas, "side_search", lambda corner, folder: seen["side"].append(folder) or side)
+    monkeypatch.setattr(fdmeas, "read_check",
+                        lambda corner, folder, found, tw_s: seen["reads"].append((tw_s, found is bound)) or {"_table": []})
+    monkeypatch.setattr(datapath, "clk_word_delay", cw)
+    return seen, fm
+
+
+def test_measure_rates_asks_each_run_at_its_rate_and_puts_the_figures_together(monkeypatch, tmp_path):
+    seen, fm = _fake_runs(monkeypatch)
+    m = RB.measure_rates("tt", tmp_path, rates=(4.0,))
+    assert m["rates"] == [8.0, 4.0] and m["tck"] == {8.0: fdmeas.TCK_S, 4.0: pytest.approx(500 * PS)}
+    # the halves: RATE_ITERATIONS steps at every rate, the clock of each rate's half
+    assert seen["fdf"][8.0][:2] == (RB.RATE_ITERATIONS, fdmeas.TCK_S)
+    assert seen["fdf"][4.0][:2] == (RB.RATE_ITERATIONS, pytest.approx(500 * PS))
+    assert seen["fds"][4.0] == (RB.RATE_ITERATIONS, pytest.approx(500 * PS))
+    # the front end: the 8 Gb/s pulse, then the 4 Gb/s slicer run at the phase that pulse gives
+    t_x = frontend.PR_DELAY_S + RB.step_crossing(fm["pulse"])
+    assert seen["slicer"] == {4.0: pytest.approx(frontend.rate_clock_phase(250 * PS, t_x))}
+    assert m["runs"][4.0]["clock_phase_s"] == pytest.approx(seen["slicer"][4.0]) and 8.0 not in m["runs"]
+    # fd_sw: one boundary search, read at each rate's word (2 ns, 8 cki of 500 ps), one side search
+    assert len(seen["bound"]) == 1 and len(seen["side"]) == 1
+    assert sorted(seen["reads"]) == [(fdmeas.TW_S, True), (pytest.approx(4e-9), True)]
+    assert m["sw"]["sw_capture"]["capture_s"] == pytest.approx(-36.9 * PS)
+    assert m["reads"] == {8.0: {"ok": 1, "faults": ""}, 4.0: {"ok": 1, "faults": ""}}
+    # the word clock: 4 GHz by default at 8 Gb/s, 2 GHz at 4
+    assert seen["cw"] == {8.0: 4e9, 4.0: pytest.approx(2e9)}
+    assert m["windows"][4.0]["fdf_width_s"] == pytest.approx(fm["windows"][4.0]["fdf_width_s"])
+    assert m["vdd"] == pytest.approx(0.7) and m["pulse"] is fm["pulse"]
+    # and the figure lines from them are fake_measurements' own
+    d = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in RB.figure_lines(m)}
+    assert d["rb8_dead_zone_pct"] == pytest.approx(8.0) and d["rb4_dead_zone_pct"] == pytest.approx(3.0)
+    assert d["rb4_fdf_end_err_ps"] == pytest.approx(0.5) and d["rb4_clk_word_delay_err_ps"] == pytest.approx(0.4)
+
+
+def test_measure_rates_always_adds_8_gbps_and_refuses_a_rate_outside_the_mode(monkeypatch, tmp_path):
+    seen, _ = _fake_runs(monkeypatch)
+    m = RB.measure_rates("tt", tmp_path, rates=(8.0,))
+    assert m["rates"] == [8.0] and m["runs"] == {} and seen["slicer"] == {}
+    with pytest.raises(ValueError):
+        RB.measure_rates("tt", tmp_path, rates=(4.0, 9.0))
+
+
+@pytest.mark.parametrize("spoil", ["never_flagged", "missing_end", "no_lone_bit"])
+def test_measure_rates_fails_on_a_half_that_never_flags_a_missing_window_or_a_failed_run(monkeypatch, tmp_path, spoil):
+    fm = fake_measurements()
+    windows, slicer = None, None
+    if spoil == "never_flagged":
+        windows = {4.0: {"up_flags": 0}}
+    elif spoil == "missing_end":
+        w = fm["windows"][4.0]
+        windows = {4.0: {**{k[:-2]: w[k] for k in RB.WINDOW_KEYS if k != "fdf_end_010_s"}, "up_flags": 1}}
+    else:
+        def slicer(r):
+            raise frontend.FrontEndError(f"no lone bit at din in the slicer run at {r:g} Gb/s")
+    _fake_runs(monkeypatch, fm, windows=windows, slicer=slicer)
+    with pytest.raises((fdmeas.FdMeasError, frontend.FrontEndError), match="never flagged|fdf_end_010|no lone bit"):
+        RB.measure_rates("tt", tmp_path, rates=(4.0,))
