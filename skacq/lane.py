@@ -979,17 +979,53 @@ def _tag(x: float) -> str:
     return ("m" if x < 0 else "p") + s
 
 
+FD_RATE_PHASES_MIN = 5
+"""Fewest clock phases of each model flag rate (fd_rate_lines, fd_rate_phases)."""
+FD_RATE_BITS = 8000
+"""Bit slots of each phase's run in fd_rate_lines (500 words: 0.7 to 1.3 us at -30 to +30 %)."""
+
+
+def fd_rate_phases(offset_pct: float, n_min: int = FD_RATE_PHASES_MIN) -> int:
+    """The clock phases over which fd_rate_lines runs the model at an offset x (%): the smallest
+    n >= n_min that shares no factor with a, where the clock's period in UI is
+
+        T / UI = 2 (1 + x / 100) = a / b   (lowest terms; x taken to 1e-6 %).
+
+    The data's edges lie on whole UI, so against a fixed clock they meet a phases of it only,
+    T / a apart (PRBS7 at exactly +20 %: T = 12/5 UI, 12 phases 25 ps apart at 8 Gb/s). n runs,
+    the first cki edge of run k moved by k T / n (skacq.link.fd_flag_rates' phases), meet a n / d
+    phases, d = gcd(a, n): two runs (or half a period) at +20 % stay on the 12 (d = 2), where one
+    lattice point more or less inside a window's few ps decides the rate (0.0008 up flags a ns
+    against 0.110 over 47 phases on the ss fit of `.ci/run` on ffdbd28); with d = 1 the n lattices
+    interleave, T / (a n) apart (5 ps at +20 %). ValueError for an offset that is not finite or
+    not above -100 %, or n_min below 1."""
+    from fractions import Fraction
+    x = float(offset_pct)
+    if not math.isfinite(x) or x <= -100:
+        raise ValueError(f"an offset must be a finite percentage above -100, got {offset_pct!r}")
+    if isinstance(n_min, bool) or int(n_min) != n_min or n_min < 1:
+        raise ValueError(f"n_min must be a positive integer, got {n_min!r}")
+    a = (2 * (1 + Fraction(x).limit_denominator(10 ** 6) / 100)).numerator
+    n = int(n_min)
+    while math.gcd(a, n) != 1:
+        n += 1
+    return n
+
+
 def fd_rate_lines(params, rates: dict, rate_gbps: float = RATE_GBPS) -> list[str]:
     """The frequency detector's flag rates against offset: transistors (skacq.fdmeas.flag_rates,
     the clock swept with the data at rate_gbps, 8 Gb/s unless given) and the model
     (skacq.link.fd_flag_rates with params, which must be the model at that rate, the clock at
-    rate / 2 / (1 + x) against the data, as on the transistors)."""
+    rate / 2 / (1 + x) against the data, as on the transistors). The transistors' clock sweeps, so
+    it meets the data at every phase; the model's clock is fixed at each offset, so each offset
+    runs over fd_rate_phases(x) phases of it (FD_RATE_BITS bit slots each) chosen off the lattice
+    of phases that the data's edges meet at that offset."""
     from . import link
     lines = []
     f_half = float(rate_gbps) * 1e9 / 2
     for i, x in enumerate(np.asarray(rates["offsets_pct"], dtype=float)):
         f_ck = f_half / (1 + x / 100)
-        m = link.fd_flag_rates(params, [x], bits=8000, clock_hz=f_ck, phases=2)
+        m = link.fd_flag_rates(params, [x], bits=FD_RATE_BITS, clock_hz=f_ck, phases=fd_rate_phases(x))
         lines += [f"fdr_up_per_ns_tr_{_tag(x)} = {float(rates['up_per_ns'][i]):.4f}",
                   f"fdr_up_per_ns_model_{_tag(x)} = {float(m['up_per_ns'][0]):.4f}",
                   f"fdr_dn_per_ns_tr_{_tag(x)} = {float(rates['dn_per_ns'][i]):.4f}",
