@@ -33,3 +33,9 @@ Not mended: the items open are (1) a hand-over that tells a detector that has go
 the rate (the dn pulses that SW masks, which the logic never sees) from one at the rate, and (2) a
 sweep that crosses a band in fewer words without passing its catch. The row stays open with this
 figure (signoff/pending).
+
+Later finding (doc/notes/fd-reach.md): the paragraph above on the detector's reach is wrong. The up
+flags did not cease because the clock was a third slow: the detector flags from its dead zone to
+45 % slow on the model and on transistors at ss 100 C. At code 48 the cki period lay 152 ppm short
+of exactly 3 UI, so the data's edges stood still against the clock at a phase where no lone bit
+fits either window of fd_faster; the 32 quiet words were a parked clock, not the dead zone.
