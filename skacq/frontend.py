@@ -364,7 +364,8 @@ def check_ui(ui_s: float) -> float:
 
 
 def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start: tuple | None = None,
-               ui_s: float = UI, clock_phase_s: float = PR_CLOCK_PHASE_S, plan: dict | None = None) -> str:
+               ui_s: float = UI, clock_phase_s: float = PR_CLOCK_PHASE_S, plan: dict | None = None,
+               din_load_f: float = DIN_LOAD_F, din_load: tuple = ()) -> str:
     """The pulse-response deck: front_end_lines with PRBS7 from PR_DELAY_S and the clocks at
     PR_CLOCK_PHASE_S, to the window's end. ui_s, clock_phase_s: the data's UI and the clocks' phase
     (the defaults: 8 Gb/s, the pulse response's run; slicer_run gives another rate, cki at half
@@ -379,7 +380,10 @@ def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start
     plan: rate_pulse_plan's dict (the short run of the pulse at a rate of the continuous-rate run:
     its bits, stop time, output step and vectors, with a `.save` of those vectors alone; its largest
     step is max_step's, which rate_pulse sets from the plan); None, the
-    pulse run's own (PRBS7 to the window's end, a 0.5 ps output step, PR_VECTORS)."""
+    pulse run's own (PRBS7 to the window's end, a 0.5 ps output step, PR_VECTORS).
+    din_load_f, din_load: the load on din and dinb, front_end_lines' bench capacitor (DIN_LOAD_F
+    unless given) and SPICE lines added to the deck (the mismatch bench's run passes 0 F and the
+    frequency detector's input gates, skacq.mismatch.fd_input_load)."""
     ui_s = check_ui(ui_s)
     if plan is None:
         bits = tx.bits(pulse_run_bits(ui_s=ui_s))
@@ -393,13 +397,14 @@ def pulse_deck(corner: str | None, wave: str, max_step: str = PR_MAX_STEP, start
     what = "pulse response" if plan is None else f"pulse at a rate (PRBS{plan['taps'][0]}, short run)"
     name = f"skacq front-end {what} at {corner or spice.corner_name()}{tag}"
     kw = {} if ui_s == UI else {"f_ck_hz": 0.5 / ui_s, "ui_s": ui_s}
+    kw["din_load_f"] = din_load_f
     if start is None:
         lines = front_end_lines(bits, PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel="none", **kw)
-        return "\n".join([name, *lines, ".control", "op", "print all", "echo skacq_run_complete", ".endc",
+        return "\n".join([name, *lines, *din_load, ".control", "op", "print all", "echo skacq_run_complete", ".endc",
                           ".end", ""])
     v_pad, ics = start
     lines = front_end_lines(bits, PR_DELAY_S, corner, clock_phase_s=clock_phase_s, channel=float(v_pad), **kw)
-    return "\n".join([name, *lines, ics.rstrip("\n"), *save, f".tran {tstep} {t_stop:.5g} 0 {max_step}",
+    return "\n".join([name, *lines, *din_load, ics.rstrip("\n"), *save, f".tran {tstep} {t_stop:.5g} 0 {max_step}",
                       ".control", "set wr_singlescale", "set wr_vecnames", "run", f"wrdata {wave} {vectors}",
                       "echo skacq_run_complete", ".endc", ".end", ""])
 

@@ -13,6 +13,10 @@ of bias_gen, of idac and of the ring's four ring_stage, and prints
     ring_overlap_pct   the smallest over the ring seeds of each seed's smallest overlap of neighbouring
                        bands (skacq.ring.band_figures' definition, from all six runs, %)
     ring_seeds         the ring seeds behind them (RING_SEEDS, at least 10)
+    din_skew_sigma_ps  the spread (sigma, n - 1) over DIN_SEEDS seeds of din_buf and its bias_gen of the
+                       narrowest lone bit as fd_faster takes it (din's rise to dinb's rise for a lone
+                       '1', dinb's rise to din's rise for a lone '0'), on the channel's slicer-input
+                       waveform (ps; the din part, below)
 
 and, for the designer, the worst seed and code of each DNL figure (idac_dnl_min_seed,
 idac_dnl_min_code, idac_dnl_max_seed, idac_dnl_max_code), the seeds whose DAC has a falling step
@@ -112,6 +116,37 @@ oscillate at a point (skacq.ring.TooFewEdges after the longer runs), whose clock
 there, or whose band has no tuning range gives a figure that fails its row (seed_ring_figures: 0 GHz for its highest band end,
 NO_LOW_END_GHZ for its lowest, 0 % overlap), and the bench says on stderr what it saw.
 
+The din part (the row din_skew_seeds; --din-only runs it alone): the spread over seeds of din_buf and
+of bias_gen's limiter mirror (the devices that set ib_lim) of the narrowest lone bit as fd_faster
+takes it. First the front end's pulse run at the corner (skacq.frontend.pulse_deck: the bench
+transmitter's PRBS7 through the channel, rx_term, bias_gen, the ctle loaded by its four clocked
+samplers and a nominal din_buf, whose din and dinb carry the frequency detector's input gates,
+fd_input_load, in place of the 2 fF that the front-end benches put there; slicer_wave). Its slicer
+input, slp and sln, is replayed (pwl_points: straight segments within DIN_PWL_TOL_V of the run's own
+points, from DIN_LEAD_S before the fitted window to its end) into each copy's din_buf through
+DIN_SOURCE_R_OHM a side (the ctle's RL): the control (the cells themselves, din_buf on a supply of
+its own, whose mean current over the window is din_supply_on_data_ua) and DIN_SEEDS seeds, seed k's
+bias_gen and din_buf drawn from streams STREAMS['bias_gen'] and STREAMS['din_buf'] of seed k (the
+draws that the bias part's seed k has), each copy with its own bench reference, ib_ctle into the
+ctle's input diode (seed k's draw) and ib_dac into idac's reference diode, as the slice loads them,
+and the detector's input gates on its din and dinb (fd_input_load: fd_faster's latch inputs and
+fd_slower's data-side NOR, summed by port, model and rail). The copies run side by side, --jobs
+decks (run_din_copies: each copy switches at the same instants, so a deck's time steps serve them
+all). Each copy's lone bits (lone_bit_widths) are counted over the front-end run's window, its ends
+moved to the middle of a gap between data edges (quiet_bounds) so that no copy's edge crosses them,
+and each copy must show the front-end run's number of lone '1's and lone '0's: a copy with a missed
+or merged edge, no lone bit or a failed run fails the bench (no figure). din_skew_figures: the
+figure, the nominal (the control's) and front-end run's narrowest lone bit (din_lone_bit_nominal_ps,
+din_lone_bit_frontend_ps: 0.04 / 0.12 / 0.21 ps apart at tt / ss / ff, the replay's source resistor), the mean, the
+narrowest seed (din_lone_bit_min_ps, din_skew_worst_seed, din_skew_worst_shift_ps), and the spread of
+each kind's narrowest apart (din_lone_high_sigma_ps, din_lone_low_sigma_ps): the narrowest of the two
+kinds folds a seed's skew (a lone '1' narrows as the lone '0's widen), so its spread is smaller than
+each kind's. --din-sens runs the control and one copy a device of din_buf and of SENS_BIAS at +1
+sigma in place of the seeds (sens_copies), and prints each device's shift of the three widths and
+their root sum square (the shares in spice/din_buf.sp's header). Cost on the present cell, two
+decks side by side (SKACQ_SPICE_JOBS=2): 180 / 190 / 221 CPU s at tt / ss / ff, the front-end run
+39 / 36 / 45 of them (doc/notes/din-buf-matching.md); the first din_buf, 254 / 246 / 243.
+
 Cost, the CPU seconds of ngspice, two decks side by side, on a shared machine (the runs on
 1716a6a and bac342b, doc/notes/mismatch-bench.md, sections 8 and 9): at tt 422 (the DAC part alone,
 3 min 37 s of wall time), at ss 642 (the DAC part 123, the ring part 519, 20 runs), at ss 100 C
@@ -133,8 +168,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, ring, spice
-from .seeds import SEED, SeedError, cell_text, devices, draw_delvtrand, seed_copy, sigma_vt_fin, subckt_lines
+from . import ROOT, measure, ring, spice
+from .seeds import (SEED, SeedError, cell_text, device_fins, devices, draw_delvtrand, seed_copy, sigma_vt_fin,
+                    subckt_lines)
 
 DAC_SEEDS = 50
 """DAC seeds of the bench (the specification's rows ask at least 50)."""
@@ -848,10 +884,10 @@ def figures_at(corner: str, limits: Path = spice.LIMITS, env=None) -> list[str]:
 def dac_needed(corner: str, limits: Path = spice.LIMITS, env=None) -> bool:
     """Whether a locked row judges a figure of the DAC's steps at this run: any figure of this bench
     that is neither the ring part's (RING_FIGURES and ring_seeds) nor the bias part's (BIAS_FIGURES
-    and bias_seeds). At ss 100 C only band 0's bottom is judged (ring_low_third_band_seeds_hot), so
+    and bias_seeds) nor the din part's (DIN_FIGURES). At ss 100 C only band 0's bottom is judged (ring_low_third_band_seeds_hot), so
     the DAC part does not run there."""
     return any(n not in RING_FIGURES and n != "ring_seeds" and n not in BIAS_FIGURES and n != "bias_seeds"
-               for n in figures_held(corner, limits, env))
+               and n not in DIN_FIGURES for n in figures_held(corner, limits, env))
 
 
 def bias_needed(corner: str, limits: Path = spice.LIMITS, env=None) -> bool:
@@ -973,6 +1009,478 @@ def run_ring(corner: str | None, copies: list[SeedCopy], points, folder: Path, j
 
 
 # ---------------------------------------------------------------------------------------------
+# The din part: din_buf's lone bit over seeds of din_buf and its bias, on the slicer-input waveform
+
+
+DIN_SEEDS = 20
+"""din_buf seeds of the bench (the locked row's comment asks at least 20): seeds 0 .. DIN_SEEDS - 1,
+each din_buf copy drawn from stream STREAMS['din_buf'] of its seed and its bias_gen from
+STREAMS['bias_gen'], the draws of the bias part's seed of the same number."""
+DIN_FIGURES = ("din_skew_sigma_ps",)
+"""The din part's figures that a locked row judges (din_needed)."""
+DIN_SOURCE_R_OHM = 760.0
+"""Source resistance (ohm) of each copy's input from the replayed slicer-input waveform: the ctle's
+load resistor RL (spice/ctle.sp), its output resistance, as skacq.frontend's sampler benches take it
+(SAMPLER_R_OHM). The waveform is the ctle's output as loaded in the slice (nominal din_buf and all),
+so the resistor adds each copy's own input charge once more: a delay of about R x C_in, under a ps,
+common to din and dinb (the control copy's lone bit against the front-end run's shows it)."""
+DIN_PWL_TOL_V = 0.1e-3
+"""Largest error (V) of the replayed waveform's straight segments against the front-end run's own
+points (pwl_points): 0.03 ps at the channel's 3.4 mV/ps slope at a crossing."""
+DIN_LEAD_S = 0.5e-9
+"""The replay starts this long (s) before the front-end run's fitted window (frontend.pulse_window),
+so that each copy has settled from its operating point before the first counted edge."""
+DIN_MAX_STEP = "2p"
+"""Largest time step of the seeds' decks: the pulse run's (frontend.PR_MAX_STEP)."""
+FD_LOAD_CELLS = ("fd_faster", "fd_slower")
+"""The cells whose gates din and dinb drive in the slice (rx_slice): fd_faster's latches (four set
+inputs a net, 2-fin NMOS and PMOS each) and fd_slower's data-side NOR on dinb; fd_input_load stands
+their gates on each copy's outputs."""
+DIN_STREAMS = ("bias_gen", "din_buf", "ctle")
+"""The cells of a din seed's copy that draw: bias_gen (its limiter mirror sets ib_lim), din_buf, and
+the ctle, whose input diode loads ib_ctle as in the bias part (the seed's draw of it)."""
+
+
+@dataclass
+class DinCopy:
+    """One copy in a seeds' deck: tag (s<k>, the seed; nom, the control; d<j>, a sensitivity copy),
+    the names of its bias_gen and din_buf subcircuits, the SPICE text that defines them (empty for the
+    control, which takes the cells), the delvtrand of the ctle's input diode ({device: V}), and
+    own_supply: din_buf on a supply source of its own (Vdl_<tag>), whose current the deck writes (the
+    control's: din_buf's supply on the data)."""
+    tag: str
+    bias: str
+    lim: str
+    defs: str = ""
+    ctle_draw: dict = field(default_factory=dict)
+    own_supply: bool = False
+
+
+def din_copy(k: int, bodies: dict[str, list[str]], sigma: float) -> DinCopy:
+    """Seed k's copy for the din part: bias_gen and din_buf as bias_gen_s<k> and din_buf_s<k>, drawn
+    from stream STREAMS[cell] of seed k (the draws that seed_copies gives seed k), and the ctle's
+    draw for its input diode."""
+    if not (isinstance(k, (int, np.integer)) and k >= 0):
+        raise SeedError(f"seed {k!r} is not a whole number of at least 0")
+    d = {c: draw_delvtrand(devices(bodies[c]), sigma, (k, STREAMS[c])) for c in DIN_STREAMS}
+    bias, lim = f"bias_gen_s{k}", f"din_buf_s{k}"
+    defs = seed_copy(bodies["bias_gen"], bias, d["bias_gen"]) + seed_copy(bodies["din_buf"], lim, d["din_buf"])
+    return DinCopy(tag=f"s{k}", bias=bias, lim=lim, defs=defs, ctle_draw=d["ctle"])
+
+
+def nominal_copy(bodies: dict[str, list[str]]) -> DinCopy:
+    """The control: the cells bias_gen and din_buf themselves, no draw."""
+    return DinCopy(tag="nom", bias="bias_gen", lim="din_buf", defs="",
+                   ctle_draw={n: 0.0 for n in devices(bodies["ctle"])}, own_supply=True)
+
+
+SENS_BIAS = ("NR", "NM1", "NPD", "NPL")
+"""bias_gen's devices that set ib_lim (the reference's copy, the PMOS diode and the limiter's copy),
+shifted one at a time by the sensitivity run (sens_copies)."""
+
+
+def sens_copies(bodies: dict[str, list[str]], sigma: float, z: float = 1.0) -> list[tuple[str, DinCopy]]:
+    """The sensitivity run's copies: one a device of din_buf and of SENS_BIAS, that device at z sigma
+    (delvtrand = z sigma_vt_fin / sqrt(fins): a positive value lowers its threshold's magnitude),
+    every other device nominal. Returns [(device, copy)], devices named 'din_buf.X' or 'bias_gen.X'."""
+    out = []
+    lim_devs, bias_devs = devices(bodies["din_buf"]), devices(bodies["bias_gen"])
+    zero_ctle = {n: 0.0 for n in devices(bodies["ctle"])}
+    missing = [n for n in SENS_BIAS if n not in bias_devs]
+    if missing:
+        raise SeedError(f"bias_gen has no {', '.join(missing)}")
+    j = 0
+    for cell, devs, pick in (("din_buf", lim_devs, list(lim_devs)), ("bias_gen", bias_devs, list(SENS_BIAS))):
+        for name in pick:
+            lim_d = {n: 0.0 for n in lim_devs}
+            bias_d = {n: 0.0 for n in bias_devs}
+            (lim_d if cell == "din_buf" else bias_d)[name] = z * sigma / math.sqrt(devs[name])
+            tag = f"d{j}"
+            defs = seed_copy(bodies["bias_gen"], f"bias_gen_{tag}", bias_d) + seed_copy(bodies["din_buf"], f"din_buf_{tag}", lim_d)
+            out.append((f"{cell}.{name}", DinCopy(tag=tag, bias=f"bias_gen_{tag}", lim=f"din_buf_{tag}", defs=defs,
+                                                  ctle_draw=zero_ctle)))
+            j += 1
+    return out
+
+
+def fd_input_load(texts: dict[str, str], nodes: dict[str, str], tag: str) -> list[str]:
+    """The gates that din and dinb drive in the slice, as device lines on nodes {port: net} ('din',
+    'dinb' -> this copy's nets): every transistor of the cells of FD_LOAD_CELLS (texts: {cell: netlist
+    text that holds it}, flattened by skacq.fdseeds.flatten) whose gate is the cell's din or dinb
+    port, summed by port, model and rail into one device of that many fins, with its drain, source and
+    bulk on its bulk's rail (vdd, or ground for vss): the gate's own capacitance to the channel, on
+    or off as the gate's level sets it, with the junction rule's areas. Named NL<tag>_<port>_<i>.
+
+    Why one device a port and model: the gate charge depends on the fins and the gate's level, not
+    on how the fins are split; in the cells the drains sit on the latches' inner nodes, here on the
+    rail (no Miller charge from them: those nodes move after the latch decides). Raises SeedError
+    when a cell is missing, has no din or dinb port, or no device on either, or a device on one is
+    not of the form N<name> d g s b model ... with bulk on vdd or vss."""
+    from .fdseeds import FdSeedsError, flatten
+    groups: dict[tuple, int] = {}
+    for cell in FD_LOAD_CELLS:
+        if cell not in texts:
+            raise SeedError(f"fd_input_load: no netlist for {cell}")
+        try:
+            flat = flatten(texts[cell], cell)
+        except FdSeedsError as e:
+            raise SeedError(f"fd_input_load: {e}") from None
+        ports = [w.lower() for w in flat[0].split()[2:]]
+        for p in nodes:
+            if p not in ports:
+                raise SeedError(f"fd_input_load: {cell} has no port {p}")
+        for line in flat[1:-1]:
+            w = line.split()
+            if w[0][0] not in "NMnm" or w[2].lower() not in nodes:
+                continue
+            name, fins = device_fins(line)
+            bulk = w[4].lower()
+            if bulk not in ("vdd", "vss"):
+                raise SeedError(f"fd_input_load: {cell}'s {name} has its bulk on {w[4]}, not a rail")
+            params = {k.lower(): v for k, v in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+            key = (w[2].lower(), w[5], bulk, params.get("l", "20n"))
+            groups[key] = groups.get(key, 0) + fins
+    for p in nodes:
+        if not any(k[0] == p for k in groups):
+            raise SeedError(f"fd_input_load: no gate on {p} in {', '.join(FD_LOAD_CELLS)}")
+    out = []
+    for i, ((port, model, bulk, l), fins) in enumerate(sorted(groups.items())):
+        rail = "vdd" if bulk == "vdd" else "0"
+        out.append(f"NL{tag}_{port}_{i} {rail} {nodes[port]} {rail} {rail} {model} nfin={fins} l={l} "
+                   f"{spice.junction(fins)}")
+    return out
+
+
+def fd_texts() -> dict[str, str]:
+    """The netlist text that holds each cell of FD_LOAD_CELLS (skacq.seeds.cell_text)."""
+    return {c: cell_text(c) for c in FD_LOAD_CELLS}
+
+
+def pwl_points(t, v, t0: float, t1: float, tol_v: float = DIN_PWL_TOL_V) -> tuple[np.ndarray, np.ndarray]:
+    """The corners (s, V) of a piecewise-linear waveform through the waveform's own points (t, v)
+    within [t0, t1] that stays within tol_v of every one of them: greedy, each segment as long as the
+    points it spans lie within tol_v of its chord; the first and last corners are v at t0 and t1 (by
+    linear interpolation). Raises MismatchError on garbled input, a window the waveform does not
+    cover, or a tolerance that is not positive."""
+    t, v = measure.waveform(t, v, "pwl waveform", MismatchError)
+    if not (math.isfinite(tol_v) and tol_v > 0):
+        raise MismatchError(f"pwl_points: tolerance {tol_v!r}")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MismatchError(f"pwl_points: window [{t0:.4g}, {t1:.4g}] s is not inside the waveform "
+                            f"[{t[0]:.4g}, {t[-1]:.4g}] s")
+    inside = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[inside], [t1]])
+    vv = np.concatenate([[np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]])
+    n = tt.size
+
+    def fits(i: int, j: int) -> bool:
+        """Whether every point strictly between i and j lies within tol_v of the chord i-j."""
+        if j - i < 2:
+            return True
+        s = slice(i + 1, j)
+        chord = vv[i] + (vv[j] - vv[i]) * (tt[s] - tt[i]) / (tt[j] - tt[i])
+        return bool(np.max(np.abs(vv[s] - chord)) <= tol_v)
+
+    keep, i = [0], 0
+    while i < n - 1:
+        # the segment's end: doubling steps while it fits, then halving back to the last that fits
+        j, step = i + 1, 1
+        while j + step < n and fits(i, j + step):
+            j += step
+            step *= 2
+        while step > 1:
+            step //= 2
+            if j + step < n and fits(i, j + step):
+                j += step
+        keep.append(j)
+        i = j
+    k = np.array(keep)
+    return tt[k], vv[k]
+
+
+def pwl_source(name: str, node: str, t, v, shift_s: float = 0.0) -> str:
+    """An ngspice PWL voltage source from node to ground through the corners (t - shift_s, v), a few
+    corners a continuation line."""
+    t = np.asarray(t, dtype=float) - shift_s
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2 or not np.all(np.diff(t) > 0) or t[0] < 0:
+        raise MismatchError(f"pwl_source {name}: corners not increasing from 0 s")
+    pts = [f"{a:.6e} {b:.6e}" for a, b in zip(t, v)]
+    lines = [f"V{name} {node} 0 PWL("]
+    lines += ["+ " + " ".join(pts[i:i + 6]) for i in range(0, len(pts), 6)]
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def din_copy_lines(c: DinCopy, bodies: dict[str, list[str]], texts: dict[str, str]) -> list[str]:
+    """One copy in a seeds' deck: its bench reference into its bias_gen, ib_ctle into the ctle's
+    input diode (load_lines, the copy's draw) and ib_dac into idac's reference diode (as the slice
+    loads them), ib_lim into its din_buf, whose inputs take the replayed slicer input (nodes slp,
+    sln) through DIN_SOURCE_R_OHM each, and whose din and dinb carry the detector's gates
+    (fd_input_load). Nets: din_<tag>, dinb_<tag>."""
+    s = c.tag
+    supply = f"vdl_{s}" if c.own_supply else "vdd"
+    return [f"* copy {s}", *ring.reference_source(f"iref_{s}", f"_{s}"),
+            *([f"Vdl_{s} vdl_{s} 0 {{vdd}}   $ din_buf's own supply, for its current on the data"] if c.own_supply else []),
+            f"Xbias_{s} iref_{s} ibc_{s} ibl_{s} ibd_{s} vdd 0 {c.bias}",
+            *load_lines(bodies["ctle"], c.ctle_draw, f"_ctle_{s}", f"ibc_{s}"),
+            *spice.idac_reference_diode(f"ibd_{s}", f"dac_{s}"),
+            f"Rinp_{s} slp inp_{s} {DIN_SOURCE_R_OHM:g}", f"Rinn_{s} sln inn_{s} {DIN_SOURCE_R_OHM:g}",
+            f"Xlim_{s} inp_{s} inn_{s} ibl_{s} din_{s} dinb_{s} {supply} 0 {c.lim}",
+            *fd_input_load(texts, {"din": f"din_{s}", "dinb": f"dinb_{s}"}, s)]
+
+
+def din_deck(corner: str | None, copies: list[DinCopy], bodies: dict[str, list[str]], texts: dict[str, str],
+             sources: list[str], t_stop_s: float, wave: str = "din.txt", max_step: str = DIN_MAX_STEP) -> str:
+    """A seeds' deck: the copies side by side on one replayed slicer input (sources: the PWL lines of
+    slp and sln), a transient to t_stop_s from its operating point, writing din and dinb of each
+    copy (din_<tag>, dinb_<tag>), and the supply current of each copy with its own (i(vdl_<tag>)), to
+    `wave`."""
+    if not copies:
+        raise MismatchError("din_deck: no copy")
+    tags = [c.tag for c in copies]
+    if len(set(tags)) != len(tags):
+        raise MismatchError(f"din_deck: copies named twice: {tags}")
+    vecs = " ".join(f"v(din_{c.tag}) v(dinb_{c.tag})" for c in copies)
+    vecs += "".join(f" i(vdl_{c.tag})" for c in copies if c.own_supply)
+    lines = [f"skacq mismatch: din_buf's lone bits on the replayed slicer input, copies {' '.join(tags)}, "
+             f"{corner or spice.corner_name()}",
+             spice.header(corner), spice.netlist_lines(("bias_gen", "din_buf")), *[c.defs for c in copies if c.defs],
+             "Vdd vdd 0 {vdd}", *sources]
+    for c in copies:
+        lines += din_copy_lines(c, bodies, texts)
+    lines += [f".save {vecs}", f".tran 0.5p {t_stop_s:.6g} 0 {max_step}", ".control", "set wr_singlescale",
+              "set wr_vecnames", "run", f"wrdata {wave} {vecs}", "echo skacq_run_complete", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def lone_bit_widths(t, din, dinb, level: float, ui_s: float, t_start: float, t_stop: float) -> dict:
+    """The lone bits as fd_faster takes them (skacq.measure.lone_bits with dinb: a lone '1' from din's
+    rise through level to dinb's rise, a lone '0' from dinb's rise to din's rise) whose first edge lies
+    in [t_start, t_stop] and whose second edge comes by t_stop (s): min_s, the narrowest of either kind,
+    high_min_s and low_min_s (NaN where there is none of a kind), n_high, n_low.
+
+    Raises MismatchError on garbled input (unequal, non-finite, time not increasing), a window that
+    the waveform does not cover, two data edges of one sense in a row (a missed or extra edge: a
+    swapped or dead output), or no lone bit."""
+    t, d = measure.waveform(t, din, "din", MismatchError)
+    _, db = measure.waveform(t, dinb, "dinb", MismatchError)
+    if not (math.isfinite(level) and math.isfinite(ui_s) and ui_s > 0):
+        raise MismatchError(f"lone_bit_widths: level {level!r}, UI {ui_s!r}")
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise MismatchError(f"lone_bit_widths: window [{t_start:.4g}, {t_stop:.4g}] s is not inside the "
+                            f"waveform [{t[0]:.4g}, {t[-1]:.4g}] s")
+    m = t <= t_stop
+    hi, lo = measure.lone_bits(t[m], d[m], level, ui_s, t_start, db[m], MismatchError)
+    if hi.size + lo.size == 0:
+        raise MismatchError("no lone bit in the window")
+    return {"min_s": float(np.concatenate([hi, lo]).min()),
+            "high_min_s": float(hi.min()) if hi.size else float("nan"),
+            "low_min_s": float(lo.min()) if lo.size else float("nan"),
+            "n_high": int(hi.size), "n_low": int(lo.size)}
+
+
+def quiet_bounds(edges, t_a: float, t_b: float) -> tuple[float, float]:
+    """A window for counting lone bits that no copy's edge can straddle: from the midpoint of the
+    first gap between consecutive data edges (s, sorted) that starts at or after t_a, to the midpoint
+    of the last gap that ends at or before t_b. Each bound then lies half a gap (62 ps or more at 8
+    Gb/s) from the nearest nominal edge, where a seed's few ps of skew can't move an edge across it.
+    Raises MismatchError on fewer than 4 edges in [t_a, t_b]."""
+    e = np.sort(np.asarray(edges, dtype=float))
+    e = e[(e >= t_a) & (e <= t_b)]
+    if e.size < 4 or not np.all(np.isfinite(e)):
+        raise MismatchError(f"quiet_bounds: {e.size} edges in the window")
+    return float(0.5 * (e[0] + e[1])), float(0.5 * (e[-2] + e[-1]))
+
+
+def data_edges(t, din, dinb, level: float) -> np.ndarray:
+    """The data edges as fd_faster takes them (s, sorted): din's rises and dinb's rises through level."""
+    r = measure.crossings(t, din, level, rising=True)
+    f = measure.crossings(t, dinb, level, rising=True)
+    return np.sort(np.concatenate([r, f]))
+
+
+def din_skew_figures(per_seed: dict, nominal: dict) -> dict:
+    """The din part's figures from each seed's lone bits {seed: lone_bit_widths' dict} and the
+    control's (nominal, the same dict): din_skew_sigma_ps, the standard deviation over the seeds
+    (n - 1) of each seed's narrowest lone bit (min_s) in ps; din_skew_seeds; din_lone_bit_nominal_ps
+    (the control's narrowest), din_lone_bit_mean_ps, din_lone_bit_min_ps (the narrowest over the
+    seeds) and din_skew_worst_seed (its seed; the first in order on a tie), din_skew_worst_shift_ps
+    (its narrowest less the control's); din_lone_high_sigma_ps and din_lone_low_sigma_ps (the spread
+    of each kind's narrowest, lone '1's and lone '0's apart), din_lone_high_nominal_ps,
+    din_lone_low_nominal_ps. Raises MismatchError on fewer than 2 seeds or a value that is not a
+    finite positive number."""
+    if len(per_seed) < 2:
+        raise MismatchError(f"din_skew_figures: {len(per_seed)} seeds, need 2 or more")
+    for k, d in [*per_seed.items(), ("nominal", nominal)]:
+        x = d.get("min_s") if isinstance(d, dict) else None
+        if isinstance(x, bool) or not isinstance(x, (int, float, np.floating)) or not (math.isfinite(x) and x > 0):
+            raise MismatchError(f"din_skew_figures: seed {k}'s narrowest lone bit is {x!r}")
+    mins = {k: float(d["min_s"]) for k, d in per_seed.items()}
+    x = np.array(list(mins.values()))
+    worst = min(mins.values())
+    k_worst = next(k for k, v in mins.items() if v == worst)
+    out = {"din_skew_sigma_ps": float(x.std(ddof=1) * 1e12), "din_skew_seeds": len(per_seed),
+           "din_lone_bit_nominal_ps": float(nominal["min_s"] * 1e12), "din_lone_bit_mean_ps": float(x.mean() * 1e12),
+           "din_lone_bit_min_ps": worst * 1e12, "din_skew_worst_seed": k_worst,
+           "din_skew_worst_shift_ps": (worst - float(nominal["min_s"])) * 1e12}
+    for kind in ("high", "low"):
+        v = np.array([d[f"{kind}_min_s"] for d in per_seed.values()], dtype=float)
+        out[f"din_lone_{kind}_sigma_ps"] = float(v.std(ddof=1) * 1e12) if np.all(np.isfinite(v)) else float("nan")
+        out[f"din_lone_{kind}_nominal_ps"] = float(nominal[f"{kind}_min_s"] * 1e12)
+    return out
+
+
+@dataclass
+class SlicerWave:
+    """The front-end run's slicer input for the replay: t (s), slp, sln (V), the fitted window
+    [t_a, t_b] (s), its own din_buf's lone bits (lone_bit_widths' dict, nominal cells), the counting
+    window [t_start, t_stop] (quiet_bounds, s) and cpu_s."""
+    t: np.ndarray
+    slp: np.ndarray
+    sln: np.ndarray
+    t_a: float
+    t_b: float
+    lone: dict
+    t_start: float
+    t_stop: float
+    cpu_s: float = 0.0
+
+
+def slicer_wave(corner: str | None, folder: Path, texts: dict[str, str]) -> SlicerWave:
+    """The front end's pulse run (skacq.frontend.pulse_deck: PRBS7 of the bench transmitter through
+    the channel, rx_term, bias_gen, the ctle loaded by the four clocked samplers and a nominal din_buf,
+    whose din and dinb carry the detector's gates, fd_input_load, in place of the 2 fF), its
+    operating point first (channel_start_lines), in folder. Returns the slicer input over the run and
+    the lone bits of its own din_buf. MismatchError (or FrontEndError, SpiceError) on a failed run, a
+    garbled waveform, vcm off its divider or no lone bit."""
+    from . import frontend as fe
+    folder = Path(folder)
+    cpu0 = _cpu()
+    vdd = spice.corner_vdd(corner)
+    load = fd_input_load(texts, {"din": "din", "dinb": "dinb"}, "fe")
+    kw = {"din_load_f": 0.0, "din_load": tuple(load)}
+    start = fe.channel_start_lines(spice.run(fe.pulse_deck(corner, "fe.txt", **kw), folder, "fe_op"))
+    spice.run(fe.pulse_deck(corner, "fe.txt", start=start, **kw), folder, "fe")
+    w = fe.read_wave(folder / "fe.txt")
+    for key in ("v(slp)", "v(sln)", "v(din)", "v(dinb)", "v(vcm)"):
+        if key not in w:
+            raise MismatchError(f"the front-end run did not write {key}: {folder}")
+    t = w["time"]
+    t_a, t_b = fe.pulse_window()
+    fe.check_vcm(t, w["v(vcm)"], vdd, t_a, t_b)
+    t_start, t_stop = quiet_bounds(data_edges(t, w["v(din)"], w["v(dinb)"], vdd / 2), t_a, t_b)
+    lone = lone_bit_widths(t, w["v(din)"], w["v(dinb)"], vdd / 2, fe.UI, t_start, t_stop)
+    return SlicerWave(t=t, slp=w["v(slp)"], sln=w["v(sln)"], t_a=t_a, t_b=t_b, lone=lone, t_start=t_start,
+                      t_stop=t_stop, cpu_s=_cpu() - cpu0)
+
+
+def replay_sources(sw: SlicerWave) -> tuple[list[str], float, float]:
+    """The PWL sources of slp and sln for the seeds' decks (pwl_points over [t_a - DIN_LEAD_S, t_b],
+    the times shifted to start at 0) and the shift and stop time (s) of the replay."""
+    t0 = sw.t_a - DIN_LEAD_S
+    ta, va = pwl_points(sw.t, sw.slp, t0, sw.t_b)
+    tb, vb = pwl_points(sw.t, sw.sln, t0, sw.t_b)
+    return [pwl_source("slp", "slp", ta, va, t0), pwl_source("sln", "sln", tb, vb, t0)], t0, sw.t_b - t0
+
+
+def run_din_copies(corner: str | None, copies: list[DinCopy], bodies: dict[str, list[str]], texts: dict[str, str],
+                   sw: SlicerWave, folder: Path, jobs: int) -> dict[str, dict]:
+    """The copies on the replayed slicer input, in `jobs` decks side by side (folder/g<j>, the copies
+    dealt in turn), and each copy's lone bits over the front-end run's counting window: {tag:
+    lone_bit_widths' dict}. Raises MismatchError (SpiceError) when a deck fails, a copy's waveform is
+    missing or garbled, a copy has no lone bit or not the front-end run's count of each kind (a lone
+    bit it can't be found in: a missed or merged edge)."""
+    from . import frontend as fe
+    sources, shift, t_stop = replay_sources(sw)
+    vdd = spice.corner_vdd(corner)
+    n = max(1, min(jobs, len(copies)))
+    groups = [copies[j::n] for j in range(n)]
+
+    def one(j):
+        f = Path(folder) / f"g{j}"
+        spice.run(din_deck(corner, groups[j], bodies, texts, sources, t_stop), f, "din")
+        w = fe.read_wave(f / "din.txt")
+        out = {}
+        for c in groups[j]:
+            keys = (f"v(din_{c.tag})", f"v(dinb_{c.tag})")
+            if any(k not in w for k in keys):
+                raise MismatchError(f"copy {c.tag}: no waveform in {f / 'din.txt'}")
+            try:
+                d = lone_bit_widths(w["time"], w[keys[0]], w[keys[1]], vdd / 2, fe.UI, sw.t_start - shift,
+                                    sw.t_stop - shift)
+            except MismatchError as e:
+                raise MismatchError(f"copy {c.tag}: {e}") from None
+            if c.own_supply:
+                d["supply_a"] = mean_supply(w["time"], w.get(f"i(vdl_{c.tag})"), sw.t_start - shift, sw.t_stop - shift)
+            if (d["n_high"], d["n_low"]) != (sw.lone["n_high"], sw.lone["n_low"]):
+                raise MismatchError(f"copy {c.tag}: {d['n_high']} lone '1's and {d['n_low']} lone '0's against the "
+                                    f"front-end run's {sw.lone['n_high']} and {sw.lone['n_low']}")
+            out[c.tag] = d
+        return out
+    res = {}
+    with ThreadPoolExecutor(max_workers=n) as ex:
+        for r in ex.map(one, range(n)):
+            res.update(r)
+    return res
+
+
+def mean_supply(t, i_source, t0: float, t1: float) -> float:
+    """The mean current (A) that a supply source delivers over [t0, t1] (s): minus the time average of
+    ngspice's branch current i(V) (positive into the source's + node), by the trapezoid rule on the
+    waveform's own points. MismatchError on a missing or garbled current or a window outside it."""
+    if i_source is None:
+        raise MismatchError("no supply current in the waveform")
+    t, i = measure.waveform(t, i_source, "supply current", MismatchError)
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise MismatchError(f"mean_supply: window [{t0:.4g}, {t1:.4g}] s outside the waveform")
+    m = (t > t0) & (t < t1)
+    tt = np.concatenate([[t0], t[m], [t1]])
+    ii = np.concatenate([[np.interp(t0, t, i)], i[m], [np.interp(t1, t, i)]])
+    return float(-np.sum(0.5 * (ii[1:] + ii[:-1]) * np.diff(tt)) / (t1 - t0))
+
+
+def din_needed(corner: str, limits: Path = spice.LIMITS, env=None) -> bool:
+    """Whether a locked row judges a figure of the din part (DIN_FIGURES) at this run."""
+    return any(n in DIN_FIGURES for n in figures_held(corner, limits, env))
+
+
+def run_din(corner: str | None, bodies: dict[str, list[str]], sigma: float, seeds: int, folder: Path,
+            jobs: int, sens: bool = False) -> tuple[dict, dict]:
+    """The din part: the front-end run (slicer_wave), then the control and `seeds` seeds (or, with
+    sens, the control and one copy a device at +1 sigma: sens_copies) on its replayed slicer input.
+    Returns (figures, {tag: lone bits}) with, besides din_skew_figures' figures (not with sens),
+    din_lone_bit_frontend_ps (the front-end run's own din_buf), din_cpu_frontend_s and din_cpu_seeds_s."""
+    texts = fd_texts()
+    stage(f"din part: the front-end run at {corner or spice.corner_name()} (PRBS7 through the channel and the "
+          f"front end, the detector's gates on din and dinb)")
+    sw = slicer_wave(corner, Path(folder) / "frontend", texts)
+    stage(f"din part: front-end run done, {sw.cpu_s:.0f} CPU s; its narrowest lone bit "
+          f"{sw.lone['min_s'] * 1e12:.3f} ps ({sw.lone['n_high']} lone '1's, {sw.lone['n_low']} lone '0's)")
+    nom = nominal_copy(bodies)
+    if sens:
+        pairs = sens_copies(bodies, sigma)
+        copies = [nom] + [c for _, c in pairs]
+    else:
+        copies = [nom] + [din_copy(k, bodies, sigma) for k in range(seeds)]
+    cpu0 = _cpu()
+    lone = run_din_copies(corner, copies, bodies, texts, sw, Path(folder) / ("sens" if sens else "seeds"), jobs)
+    cpu_seeds = _cpu() - cpu0
+    figs = {"din_lone_bit_frontend_ps": sw.lone["min_s"] * 1e12, "din_supply_on_data_ua": lone["nom"]["supply_a"] * 1e6}
+    if sens:
+        base = lone["nom"]
+        for dev, c in pairs:
+            d = lone[c.tag]
+            figs[f"sens_{dev}"] = {k: (d[k] - base[k]) * 1e12 for k in ("min_s", "high_min_s", "low_min_s")}
+        figs["din_lone_bit_nominal_ps"] = base["min_s"] * 1e12
+    else:
+        figs.update(din_skew_figures({int(c.tag[1:]): lone[c.tag] for c in copies[1:]}, lone["nom"]))
+    figs["din_cpu_frontend_s"] = sw.cpu_s
+    figs["din_cpu_seeds_s"] = cpu_seeds
+    return figs, lone
+
+
+# ---------------------------------------------------------------------------------------------
 # The bench
 
 
@@ -995,22 +1503,31 @@ def main(argv=None) -> int:
     p.add_argument("--tail-v", type=float, default=TAIL_V, help="the DAC part's hold of the tails' drains (V)")
     p.add_argument("--dac-method", choices=DAC_METHODS, default="sweep",
                    help="sweep: one dc sweep of the codes a seed (op a code where it fails); op: one op a code")
+    p.add_argument("--din-only", action="store_true", help="the din part alone (din_buf's lone bit over seeds)")
+    p.add_argument("--din-seeds", type=int, default=DIN_SEEDS, help="din_buf seeds (0 .. N-1)")
+    p.add_argument("--din-sens", action="store_true",
+                   help="the din part's sensitivities alone: one copy a device at +1 sigma, in place of the seeds")
     a = p.parse_args(argv)
     name = a.corner or spice.corner_name()
     folder = Path(a.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "mismatch" / name)
     try:
-        if a.seeds < 2 or a.ring_seeds < 1 or a.jobs < 1:
-            raise MismatchError("at least 2 DAC seeds, 1 ring seed and 1 job")
+        if a.seeds < 2 or a.ring_seeds < 1 or a.jobs < 1 or a.din_seeds < 2:
+            raise MismatchError("at least 2 DAC seeds, 1 ring seed, 2 din seeds and 1 job")
+        din_alone = a.din_only or a.din_sens
+        if din_alone and a.dac_only:
+            raise MismatchError("--dac-only and the din part alone (--din-only, --din-sens) exclude each other")
         bodies = read_bodies()
         sigma = sigma_vt_fin(a.corner)
-        n_copies = max(a.seeds, 0 if a.dac_only else a.ring_seeds)
+        n_copies = 0 if din_alone else max(a.seeds, 0 if a.dac_only else a.ring_seeds)
         copies = [seed_copies(k, bodies, sigma) for k in range(n_copies)]
         stage(f"corner {name}, sigma_vt_fin {sigma * 1e3:g} mV, devices: "
-              + ", ".join(f"{c} {len(devices(bodies[c]))}" for c in CELLS)
-              + f"; {len(copies[0].stages)} ring stages a seed; runs in {folder}")
-        ring_names = [] if a.dac_only else (list(RING_FIGURES) if a.ring_runs == "all" else figures_at(name))
-        want_bias = bias_needed(name)
-        run_dac_part = a.dac_only or a.ring_runs == "all" or dac_needed(name) or not (ring_names or want_bias)
+              + ", ".join(f"{c} {len(devices(bodies[c]))}" for c in (*CELLS, "din_buf"))
+              + (f"; {len(copies[0].stages)} ring stages a seed" if copies else "") + f"; runs in {folder}")
+        ring_names = [] if a.dac_only or din_alone else (list(RING_FIGURES) if a.ring_runs == "all" else figures_at(name))
+        want_bias = not din_alone and bias_needed(name)
+        want_din = din_alone or (not a.dac_only and din_needed(name))
+        run_dac_part = not din_alone and (a.dac_only or a.ring_runs == "all" or dac_needed(name)
+                                          or not (ring_names or want_bias or want_din))
         dac, spread, cpu_dac, bias, cpu_bias = {}, {}, 0.0, None, 0.0
         if run_dac_part:
             stage(f"DAC part: {a.seeds} seeds, {CODES} codes, {a.seeds_per_deck} seeds a deck, {a.jobs} decks "
@@ -1062,17 +1579,41 @@ def main(argv=None) -> int:
                       + ("; " + "; ".join(said) if said else ""), file=sys.stderr)
             rfig = worst_ring(per_seed)
             stage(f"ring part done: {cpu_ring:.0f} CPU s")
-        elif not a.dac_only:
+        elif not a.dac_only and not din_alone:
             stage(f"ring part: no locked row judges a ring figure of this bench at this run ({name}); not run")
+        dfig, cpu_din, sens = {}, 0.0, {}
+        if want_din:
+            what = "one copy a device at +1 sigma" if a.din_sens else f"{a.din_seeds} seeds"
+            stage(f"din part: the control and {what} of din_buf and its bias_gen on the replayed slicer input, "
+                  f"{a.jobs} decks side by side")
+            cpu0 = _cpu()
+            dfig, lone = run_din(a.corner, bodies, sigma, a.din_seeds, folder / "din", a.jobs, sens=a.din_sens)
+            cpu_din = _cpu() - cpu0
+            for tag, d in lone.items():
+                print(f"# din copy {tag}: narrowest lone bit {d['min_s'] * 1e12:.3f} ps (lone '1' "
+                      f"{d['high_min_s'] * 1e12:.3f}, lone '0' {d['low_min_s'] * 1e12:.3f} ps; {d['n_high']} and "
+                      f"{d['n_low']})", file=sys.stderr)
+            sens = {k: dfig.pop(k) for k in list(dfig) if k.startswith("sens_")}
+            stage(f"din part done: {cpu_din:.0f} CPU s (front-end run {dfig['din_cpu_frontend_s']:.0f}, "
+                  f"copies {dfig['din_cpu_seeds_s']:.0f})")
+        elif not a.dac_only:
+            stage(f"din part: no locked row judges a din figure of this bench at this run ({name}); not run")
     except (spice.SpiceError, SeedError, ValueError, OSError, KeyError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     print(f"# skacq mismatch bench at {name}, runs in {folder}")
     print(f"# law: delvtrand = z sigma_vt_fin / sqrt(nfin nf m), sigma_vt_fin = {sigma * 1e3:g} mV, z from "
           f"numpy default_rng([{SEED}, k, j]); clk_buf nominal")
-    for k, v in {**dac, **spread, **bfig, **rfig}.items():
+    for k, v in {**dac, **spread, **bfig, **rfig, **dfig}.items():
         print(f"{k} = {_fmt(v)}")
-    print(f"# CPU s of simulation: DAC part {cpu_dac:.0f}, bias part {cpu_bias:.0f}, ring part {cpu_ring:.0f}")
+    if sens:
+        rss = {q: math.sqrt(sum(d[q] ** 2 for d in sens.values())) for q in ("min_s", "high_min_s", "low_min_s")}
+        print("# din sensitivities, +1 sigma on one device (ps): narrowest lone bit, narrowest lone '1', lone '0'")
+        for dev, d in sens.items():
+            print(f"# {dev.removeprefix('sens_'):16s} {d['min_s']:+8.3f} {d['high_min_s']:+8.3f} {d['low_min_s']:+8.3f}")
+        print(f"# {'root sum square':16s} {rss['min_s']:8.3f} {rss['high_min_s']:8.3f} {rss['low_min_s']:8.3f}")
+    print(f"# CPU s of simulation: DAC part {cpu_dac:.0f}, bias part {cpu_bias:.0f}, ring part {cpu_ring:.0f}, "
+          f"din part {cpu_din:.0f}")
     return 0
 
 

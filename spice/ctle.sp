@@ -3,7 +3,9 @@
 * ib_ctle); RS || CS between the sources sets a zero, the degeneration pole sits at
 * (1 + gm RS/2) times the zero; resistive loads RL1/RL2 to vdd, with CLP/CLN, the samplers'
 * gates and the wires, set the output pole. Load (in the benches): four samplers' input pairs of
-* 32 fins a side, din_buf's two 4-fin pairs a side, and the wires.
+* 32 fins a side, din_buf's input pair of 128 fins a side (2 x 4 fins a side before din_buf was
+* redrawn for matching; the figures below are from before it, but ctle_ac's on the redrawn cell
+* are in spice/din_buf.sp's header), and the wires.
 * Corners as run: tt 0.70 V 25 C, ss 0.665 V 0 C, ff 0.735 V 100 C; figures below are tt / ss / ff,
 * transistors (schematic), every device with its junction areas (spice/junction.spice).
 * Operating point (bench ctle_ac: python3 -m skacq.bench benches/blocks/ctle_ac.sp --corner C,

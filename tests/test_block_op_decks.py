@@ -30,7 +30,7 @@ def test_every_device_the_deck_reads_is_a_device_of_its_cell(deck):
 
 
 def test_the_check_sees_a_renamed_device():
-    text = (ROOT / "benches" / "blocks" / "din_buf_op.sp").read_text().replace("@n.xlim.nta[", "@n.xlim.nt9[")
+    text = (ROOT / "benches" / "blocks" / "din_buf_op.sp").read_text().replace("@n.xlim.nt[", "@n.xlim.nt9[")
     bad = [(i, d) for i, d in reads(text) if d not in devices(DECKS["din_buf_op"][i])]
     assert bad == [("xlim", "nt9")]
 
@@ -41,19 +41,21 @@ def _run(tmp_path, text):
 
 def test_din_buf_op_margins_are_vds_less_vdsat_and_the_sweep_ends_where_asked(tmp_path):
     v = _run(tmp_path, (ROOT / "benches" / "blocks" / "din_buf_op.sp").read_text())
-    a = v["dinbuf_tail_a_vds_v"] - v["dinbuf_tail_a_vdsat_v"]
-    b = v["dinbuf_tail_b_vds_v"] - v["dinbuf_tail_b_vdsat_v"]
-    assert v["dinbuf_tail_margin_v"] == pytest.approx(min(a, b), abs=1e-5)
-    # the sweep starts at the balanced point, so its least margin is no more than the balanced one
+    a = v["dinbuf_tail_vds_v"] - v["dinbuf_tail_vdsat_v"]
+    assert v["dinbuf_tail_margin_v"] == pytest.approx(a, abs=1e-5)
+    # the sweep starts at the balanced point, so its least margins are no more than the balanced ones
     assert v["dinbuf_tail_margin_min_v"] <= a + 1e-5
+    assert v["dinbuf_pair_vds_min_v"] <= v["dinbuf_pair_vds_v"] + 1e-5
+    # the pair's drain sits under the outputs' common mode, the balanced pair's Vds their difference
+    assert v["dinbuf_pair_vds_v"] == pytest.approx(v["dinbuf_out_cm_v"] - v["dinbuf_tail_vds_v"], abs=1e-5)
     # the tail sits under the pair: its Vds is the input common mode less a pair Vgs of 0.2-0.4 V
-    assert 0.2 < v["dinbuf_in_cm_v"] - v["dinbuf_tail_a_vds_v"] < 0.4
+    assert 0.2 < v["dinbuf_in_cm_v"] - v["dinbuf_tail_vds_v"] < 0.4
     # 2 mA through the 100 ohm termination is 0.2 V at the pads, about a third of it at the slicer
     assert 0.03 < v["dinbuf_sweep_vd_max_mv"] / 1e3 < 0.1
 
 
 def test_a_deck_that_reads_a_missing_device_fails(tmp_path):
-    text = (ROOT / "benches" / "blocks" / "din_buf_op.sp").read_text().replace("@n.xlim.nta[", "@n.xlim.nt9[")
+    text = (ROOT / "benches" / "blocks" / "din_buf_op.sp").read_text().replace("@n.xlim.nt[", "@n.xlim.nt9[")
     with pytest.raises(spice.SpiceError):
         _run(tmp_path, text)
 

@@ -482,6 +482,17 @@ def test_the_pulse_run_puts_cki_on_the_eye_centres():
     assert "v(vcm)" in fe.PR_VECTORS and "v(cki)" in fe.PR_VECTORS
 
 
+def test_the_pulse_deck_takes_another_load_on_din_and_dinb():
+    plain = fe.pulse_deck("tt", "pulse.txt").splitlines()
+    assert "Cl_din din 0 2e-15" in plain and "Cl_dinb dinb 0 2e-15" in plain
+    load = ("NLx_din_0 0 din 0 0 nmos_lvt nfin=8 l=20n", "NLx_dinb_1 0 dinb 0 0 nmos_lvt nfin=10 l=20n")
+    for start in (None, (0.54, ".ic v(vcm)=0.54\n")):
+        deck = fe.pulse_deck("tt", "pulse.txt", start=start, din_load_f=0.0, din_load=load).splitlines()
+        assert not any(ln.startswith("Cl_din") for ln in deck)
+        assert all(ln in deck for ln in load)
+        assert deck.index(load[0]) < deck.index(".control")
+
+
 LEG = """* a leg
 .subckt host_channel_leg a b vic=0
 Cpad_a a 0 1.5e-13

@@ -813,3 +813,301 @@ def test_seed_lines_name_a_missing_input_diode_cell():
     del b["din_buf"]
     with pytest.raises(mm.SeedError, match="din_buf"):
         mm.seed_lines([c], b, 0.2)
+
+
+# ---- the din part: din_buf's lone bit as fd_faster takes it, over seeds ----------------------
+
+UI_S = 125e-12
+VDD = 0.7
+
+
+def _logic(t, edges, level0, t_ramp=10e-12):
+    """A rail-to-rail waveform (V) on t: level0 (0 or 1) before the first edge, each edge a linear
+    ramp of t_ramp centred on its time (so it crosses vdd/2 there)."""
+    v = np.full(t.size, float(level0))
+    lev = level0
+    for e in sorted(edges):
+        lev = 1 - lev
+        ramp = np.clip((t - (e - t_ramp / 2)) / t_ramp, 0, 1)
+        v = v + (ramp if lev == 1 else -ramp)
+    return VDD * v
+
+
+BITS_DIN = [0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 0]
+
+
+def _din_pair(bits=BITS_DIN, d_rise=30e-12, d_fall=28e-12, b_rise=33e-12, b_fall=29e-12, narrow=None, t0=1e-9):
+    """din and dinb (V) on a 0.1 ps grid for data bits starting at t0: din rises d_rise after a data
+    rise and falls d_fall after a fall; dinb rises b_rise after a fall and falls b_fall after a rise.
+    narrow = (bit index, s): that bit's closing data edge comes s early at dinb's rise and din's fall."""
+    rises, falls = [], []
+    for i in range(1, len(bits)):
+        if bits[i] != bits[i - 1]:
+            (rises if bits[i] else falls).append((i, t0 + i * UI_S))
+    t = np.arange(0, t0 + (len(bits) + 2) * UI_S, 0.1e-12)
+    early = {narrow[0] + 1: narrow[1]} if narrow else {}
+    din = _logic(t, [x + d_rise for _, x in rises] + [x + d_fall - early.get(i, 0) for i, x in falls], bits[0])
+    dinb = _logic(t, [x + b_rise - early.get(i, 0) for i, x in falls] + [x + b_fall for _, x in rises], 1 - bits[0])
+    return t, din, dinb
+
+
+def test_lone_bits_of_a_known_pair_are_the_ui_plus_dinb_s_rise_delay_less_din_s():
+    t, din, dinb = _din_pair()
+    d = mm.lone_bit_widths(t, din, dinb, VDD / 2, UI_S, 1.0e-9, t[-1] - 60e-12)
+    # a lone '1' runs from din's rise (data rise + 30 ps) to dinb's rise (data fall + 33 ps)
+    assert d["high_min_s"] == pytest.approx(UI_S + 3e-12, abs=1e-15)
+    assert d["low_min_s"] == pytest.approx(UI_S - 3e-12, abs=1e-15)
+    assert d["min_s"] == d["low_min_s"]
+    lone1 = sum(1 for i in range(1, len(BITS_DIN) - 1) if BITS_DIN[i - 1:i + 2] == [0, 1, 0])
+    lone0 = sum(1 for i in range(1, len(BITS_DIN) - 1) if BITS_DIN[i - 1:i + 2] == [1, 0, 1])
+    assert (d["n_high"], d["n_low"]) == (lone1, lone0) == (3, 3)
+
+
+def test_the_narrowest_lone_bit_is_the_one_made_narrow_and_din_s_own_fall_does_not_count():
+    t, din, dinb = _din_pair(narrow=(16, 7e-12))      # bit 16: a '1' between zeros, its fall 7 ps early
+    assert BITS_DIN[15:18] == [0, 1, 0]
+    d = mm.lone_bit_widths(t, din, dinb, VDD / 2, UI_S, 1.0e-9, t[-1] - 60e-12)
+    assert d["high_min_s"] == pytest.approx(UI_S + 3e-12 - 7e-12, abs=1e-15)
+    assert d["min_s"] == d["high_min_s"]
+    # the same early edge on din's fall alone changes nothing: fd_faster takes the fall on dinb's rise
+    t, din2, _ = _din_pair(narrow=(16, 7e-12))
+    _, _, dinb2 = _din_pair()
+    d2 = mm.lone_bit_widths(t, din2, dinb2, VDD / 2, UI_S, 1.0e-9, t[-1] - 60e-12)
+    assert d2["high_min_s"] == pytest.approx(UI_S + 3e-12, abs=1e-15)
+
+
+def test_swapped_outputs_give_the_other_kind_or_fail():
+    t, din, dinb = _din_pair(b_rise=40e-12)
+    d = mm.lone_bit_widths(t, din, dinb, VDD / 2, UI_S, 1.0e-9, t[-1] - 60e-12)
+    assert d["high_min_s"] == pytest.approx(UI_S + 10e-12, abs=1e-15)
+    assert d["low_min_s"] == pytest.approx(UI_S - 10e-12, abs=1e-15)
+    # din and dinb swapped: a data rise is read where dinb rises, so the kinds trade places
+    s = mm.lone_bit_widths(t, dinb, din, VDD / 2, UI_S, 1.0e-9, t[-1] - 60e-12)
+    assert (s["n_high"], s["n_low"]) == (d["n_low"], d["n_high"])
+    # a '1' read from dinb's rise (data fall + 40 ps) to din's rise (data rise + 30 ps): the lone '0's
+    assert s["high_min_s"] == pytest.approx(UI_S - 10e-12, abs=1e-15) == d["low_min_s"]
+    assert s["low_min_s"] == pytest.approx(UI_S + 10e-12, abs=1e-15) == d["high_min_s"]
+    # dinb taken inverted (its fall read as its rise): both edges of each data rise come a ps apart,
+    # and no interval is a lone bit
+    with pytest.raises(mm.MismatchError, match="no lone bit"):
+        mm.lone_bit_widths(t, din, VDD - dinb, VDD / 2, UI_S, 1.0e-9, t[-1] - 60e-12)
+    # din twice (dinb's edges lost): each data rise read twice at one instant, and no fall
+    with pytest.raises(mm.MismatchError, match="two data edges|no lone bit"):
+        mm.lone_bit_widths(t, din, din, VDD / 2, UI_S, 1.0e-9, t[-1] - 60e-12)
+
+
+def test_a_missing_or_garbled_output_fails():
+    t, din, dinb = _din_pair()
+    w = (1.0e-9, t[-1] - 60e-12)
+    for bad in (np.zeros_like(dinb), np.full_like(dinb, VDD)):          # a dead dinb
+        with pytest.raises(mm.MismatchError):
+            mm.lone_bit_widths(t, din, bad, VDD / 2, UI_S, *w)
+    g = din.copy()
+    g[5000] = np.nan
+    with pytest.raises(mm.MismatchError, match="NaN"):
+        mm.lone_bit_widths(t, g, dinb, VDD / 2, UI_S, *w)
+    with pytest.raises(mm.MismatchError):
+        mm.lone_bit_widths(t, din[:-1], dinb, VDD / 2, UI_S, *w)
+    with pytest.raises(mm.MismatchError, match="window"):
+        mm.lone_bit_widths(t, din, dinb, VDD / 2, UI_S, 0.5e-9, t[-1] + 1e-9)
+    # runs of two bits only: no lone bit
+    t2, a, b = _din_pair(bits=[0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
+    with pytest.raises(mm.MismatchError, match="no lone bit"):
+        mm.lone_bit_widths(t2, a, b, VDD / 2, UI_S, 1.0e-9, t2[-1] - 60e-12)
+
+
+def test_quiet_bounds_sit_midway_between_edges_inside_the_window():
+    e = np.array([1.0, 1.25, 1.5, 2.0, 2.125, 2.5, 3.0]) * 1e-9
+    assert mm.quiet_bounds(e, 1.1e-9, 2.9e-9) == pytest.approx((1.375e-9, 2.3125e-9))
+    assert mm.quiet_bounds(e[::-1], 1.1e-9, 2.9e-9) == pytest.approx((1.375e-9, 2.3125e-9))
+    with pytest.raises(mm.MismatchError):
+        mm.quiet_bounds(e, 1.1e-9, 1.6e-9)
+
+
+def _lone(m_ps, hi_ps=None, lo_ps=None):
+    hi = m_ps if hi_ps is None else hi_ps
+    lo = m_ps + 2 if lo_ps is None else lo_ps
+    return {"min_s": m_ps * 1e-12, "high_min_s": hi * 1e-12, "low_min_s": lo * 1e-12, "n_high": 15, "n_low": 16}
+
+
+def test_din_skew_figures_pick_the_narrowest_seed_in_both_orders_and_the_spread_is_n_minus_1():
+    vals = {0: 120.0, 1: 114.0, 2: 123.0, 3: 118.0}
+    for order in (list(vals), list(vals)[::-1]):
+        f = mm.din_skew_figures({k: _lone(vals[k]) for k in order}, _lone(121.0, 121.0, 122.0))
+        x = np.array(list(vals.values()))
+        assert f["din_skew_sigma_ps"] == pytest.approx(x.std(ddof=1), rel=1e-9)
+        assert f["din_skew_sigma_ps"] == pytest.approx(3.7749, abs=1e-4)      # sqrt(42.75 / 3)
+        assert f["din_skew_worst_seed"] == 1 and f["din_lone_bit_min_ps"] == pytest.approx(114.0)
+        assert f["din_skew_worst_shift_ps"] == pytest.approx(-7.0)
+        assert f["din_lone_bit_nominal_ps"] == pytest.approx(121.0) and f["din_skew_seeds"] == 4
+        assert f["din_lone_bit_mean_ps"] == pytest.approx(118.75)
+        assert f["din_lone_low_sigma_ps"] == pytest.approx(x.std(ddof=1), rel=1e-9)
+    # a tie goes to the first seed in order
+    f = mm.din_skew_figures({5: _lone(110.0), 2: _lone(110.0), 7: _lone(119.0)}, _lone(120.0))
+    assert f["din_skew_worst_seed"] == 5
+
+
+def test_din_skew_figures_refuse_too_few_seeds_or_a_garbled_width():
+    with pytest.raises(mm.MismatchError):
+        mm.din_skew_figures({0: _lone(120.0)}, _lone(120.0))
+    for bad in (float("nan"), 0.0, -1e-12, None, True):
+        d = _lone(118.0)
+        d["min_s"] = bad
+        with pytest.raises(mm.MismatchError):
+            mm.din_skew_figures({0: _lone(120.0), 1: d}, _lone(120.0))
+    with pytest.raises(mm.MismatchError):
+        mm.din_skew_figures({0: _lone(120.0), 1: _lone(119.0)}, {"min_s": float("inf")})
+
+
+def test_pwl_points_keep_a_piecewise_linear_wave_s_corners_and_hold_a_sine_within_tolerance():
+    t = np.linspace(0, 1e-9, 2001)
+    corners_t = np.array([0, 0.2e-9, 0.5e-9, 0.55e-9, 1e-9])
+    corners_v = np.array([0.1, 0.1, -0.2, 0.3, 0.0])
+    v = np.interp(t, corners_t, corners_v)
+    pt, pv = mm.pwl_points(t, v, 0.0, 1e-9, tol_v=1e-6)
+    assert pt.size == corners_t.size
+    assert np.allclose(pt, corners_t, atol=1e-18) and np.allclose(pv, corners_v, atol=1e-12)
+    s = 0.1 * np.sin(2 * np.pi * 8e9 * t)
+    pt, pv = mm.pwl_points(t, s, 0.1e-9, 0.9e-9, tol_v=0.1e-3)
+    m = (t >= 0.1e-9) & (t <= 0.9e-9)
+    assert np.max(np.abs(np.interp(t[m], pt, pv) - s[m])) <= 0.1e-3 + 1e-12
+    assert pt[0] == 0.1e-9 and pt[-1] == 0.9e-9 and pt.size < m.sum() / 4
+    for bad in (dict(t0=-1e-9, t1=0.5e-9), dict(t0=0.5e-9, t1=0.4e-9), dict(t0=0.0, t1=0.5e-9, tol_v=0.0)):
+        with pytest.raises(mm.MismatchError):
+            mm.pwl_points(t, s, **bad)
+    with pytest.raises(mm.MismatchError):
+        mm.pwl_points(t[::-1], s, 0.0, 0.5e-9)
+
+
+def test_the_detector_s_input_load_sums_each_port_s_gates_from_the_cells():
+    texts = mm.fd_texts()
+    lines = mm.fd_input_load(texts, {"din": "din_s4", "dinb": "dinb_s4"}, "s4")
+    got = {}
+    for l in lines:
+        w = l.split()
+        assert w[1] == w[3] == w[4] and w[1] in ("vdd", "0") and "asej=" in l
+        got[(w[2], w[5])] = got.get((w[2], w[5]), 0) + int(w[6].split("=")[1])
+    # fd_faster: two lat1 set inputs and two lat2 inputs on each of din and dinb (2-fin NMOS and PMOS)
+    assert got[("din_s4", "nmos_lvt")] == 8 and got[("din_s4", "pmos_lvt")] == 8
+    # dinb also drives fd_slower's data-side NOR
+    assert got[("dinb_s4", "nmos_lvt")] > 8 and got[("dinb_s4", "pmos_lvt")] > 8
+    names = [l.split()[0] for l in lines]
+    assert len(set(names)) == len(names) and all(n.startswith("NLs4_") for n in names)
+    t2 = dict(texts)
+    t2["fd_slower"] = texts["fd_slower"].replace(".subckt fd_slower din dinb", ".subckt fd_slower dix dinb")
+    with pytest.raises(mm.SeedError, match="no port din"):
+        mm.fd_input_load(t2, {"din": "a", "dinb": "b"}, "x")
+    with pytest.raises(mm.SeedError):
+        mm.fd_input_load({"fd_faster": texts["fd_faster"]}, {"din": "a", "dinb": "b"}, "x")
+
+
+def test_a_din_seed_draws_what_the_bias_part_s_seed_of_that_number_draws():
+    b = mm.read_bodies()
+    c = mm.din_copy(6, b, 0.025)
+    s = mm.seed_copies(6, b, 0.025)
+    lim = mm.subckt_lines(c.defs, "din_buf_s6")
+    bias = mm.subckt_lines(c.defs, "bias_gen_s6")
+    for body, want in ((lim, s.draws["din_buf_s6"]), (bias, s.draws["bias_gen_s6"])):
+        for line in body[1:-1]:
+            if line[0] == "N":
+                assert line.endswith(f"delvtrand={want[line.split()[0]]:.6e}")
+    assert c.ctle_draw == s.draws["ctle_s6"]
+    assert mm.din_copy(7, b, 0.025).defs != c.defs
+
+
+def test_sensitivity_copies_shift_one_device_by_one_sigma_of_its_fins():
+    b = mm.read_bodies()
+    pairs = mm.sens_copies(b, 0.025)
+    lim, bias = devices(b["din_buf"]), devices(b["bias_gen"])
+    assert [d for d, _ in pairs] == [f"din_buf.{n}" for n in lim] + [f"bias_gen.{n}" for n in mm.SENS_BIAS]
+    for dev, c in pairs:
+        cell, name = dev.split(".")
+        shifted = []
+        for sub, devs in ((c.lim, lim), (c.bias, bias)):
+            for line in mm.subckt_lines(c.defs, sub)[1:-1]:
+                if line[0] == "N":
+                    v = float(line.split("delvtrand=")[1])
+                    if v != 0:
+                        shifted.append((line.split()[0], v))
+        assert len(shifted) == 1 and shifted[0][0] == name
+        fins = (lim if cell == "din_buf" else bias)[name]
+        assert shifted[0][1] == pytest.approx(0.025 / math.sqrt(fins), rel=1e-6)
+
+
+def test_a_din_deck_names_every_element_once_and_writes_every_copy():
+    b = mm.read_bodies()
+    texts = mm.fd_texts()
+    copies = [mm.nominal_copy(b), mm.din_copy(0, b, 0.025), mm.din_copy(1, b, 0.025)]
+    src = [mm.pwl_source("slp", "slp", [0, 1e-9], [0.48, 0.49]), mm.pwl_source("sln", "sln", [0, 1e-9], [0.48, 0.47])]
+    deck = mm.din_deck("tt", copies, b, texts, src, 1e-9)
+    after = [l.split()[0].lower() for l in deck.split(".ends")[-1].splitlines() if l and l[0] not in "*+."]
+    names = [n for n in after if n[0] in "nrcvxi"]
+    assert len(set(names)) == len(names)
+    for c in ("s0", "s1"):
+        assert f"Xlim_{c} inp_{c} inn_{c} ibl_{c} din_{c} dinb_{c} vdd 0 " in deck
+    for c in ("nom", "s0", "s1"):
+        assert f"v(din_{c}) v(dinb_{c})" in deck
+    # the control's din_buf on a supply of its own, whose current the deck writes
+    assert "Xlim_nom inp_nom inn_nom ibl_nom din_nom dinb_nom vdl_nom 0 din_buf" in deck
+    assert any(l.startswith("Vdl_nom vdl_nom 0 {vdd}") for l in deck.splitlines()) and " i(vdl_nom)" in deck
+    assert "i(vdl_s0)" not in deck
+    assert "Xlim_s0 inp_s0 inn_s0 ibl_s0 din_s0 dinb_s0 vdd 0 din_buf_s0" in deck
+    assert deck.count("Vslp slp 0 PWL(") == 1 and "echo skacq_run_complete" in deck
+    with pytest.raises(mm.MismatchError):
+        mm.din_deck("tt", [copies[1], copies[1]], b, texts, src, 1e-9)
+    with pytest.raises(mm.MismatchError):
+        mm.din_deck("tt", [], b, texts, src, 1e-9)
+    with pytest.raises(mm.MismatchError):
+        mm.pwl_source("x", "x", [1e-9, 0.5e-9], [0, 0])
+
+
+def test_the_din_figure_is_judged_at_each_corner_and_asks_no_dac_part_itself():
+    assert all(mm.din_needed(c) for c in ("tt", "ss", "ff"))
+    rows = lambda corner, limits=None, env=None: ["din_skew_sigma_ps"]
+    import skacq.mismatch as m2
+    old = m2.figures_held
+    try:
+        m2.figures_held = rows
+        assert m2.din_needed("tt") and not m2.dac_needed("tt") and not m2.bias_needed("tt")
+    finally:
+        m2.figures_held = old
+
+
+def test_the_din_part_alone_prints_its_figures_and_fails_on_a_failed_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(mm, "sigma_vt_fin", lambda corner: 0.025)
+    seen = {}
+
+    def fake_din(corner, bodies, sigma, seeds, folder, jobs, sens=False):
+        seen["seeds"], seen["sens"] = seeds, sens
+        lone = {"nom": _lone(120.0), **{f"s{k}": _lone(120.0 - k) for k in range(seeds)}}
+        f = mm.din_skew_figures({k: lone[f"s{k}"] for k in range(seeds)}, lone["nom"])
+        return {"din_lone_bit_frontend_ps": 120.0, **f, "din_cpu_frontend_s": 1.0, "din_cpu_seeds_s": 2.0}, lone
+    monkeypatch.setattr(mm, "run_din", fake_din)
+    monkeypatch.setattr(mm, "run_dac", lambda *a, **k: pytest.fail("the DAC part ran"))
+    monkeypatch.setattr(mm, "run_ring", lambda *a, **k: pytest.fail("the ring part ran"))
+    rc = mm.main(["--corner", "tt", "--folder", str(tmp_path), "--din-only", "--din-seeds", "5", "--jobs", "1"])
+    out, err = capsys.readouterr()
+    got = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
+    assert rc == 0 and seen == {"seeds": 5, "sens": False}
+    assert float(got["din_skew_sigma_ps"]) == pytest.approx(np.std([120, 119, 118, 117, 116], ddof=1), abs=1e-4)
+    assert got["din_skew_worst_seed"] == "4" and "idac_dnl_min_lsb" not in got
+
+    def failing(*a, **k):
+        raise mm.MismatchError("copy s3: no lone bit in the window")
+    monkeypatch.setattr(mm, "run_din", failing)
+    rc = mm.main(["--corner", "tt", "--folder", str(tmp_path), "--din-only", "--jobs", "1"])
+    out, err = capsys.readouterr()
+    assert rc == 1 and "din_skew_sigma_ps" not in out and "no lone bit" in err
+    assert mm.main(["--corner", "tt", "--folder", str(tmp_path), "--din-only", "--dac-only"]) == 1
+    assert mm.main(["--corner", "tt", "--folder", str(tmp_path), "--din-only", "--din-seeds", "1"]) == 1
+
+
+def test_mean_supply_is_the_time_average_of_the_source_s_delivered_current():
+    t = np.linspace(0, 2e-9, 2001)
+    i = -(100e-6 + 50e-6 * (t > 1e-9))             # ngspice: a source delivering I reads -I
+    assert mm.mean_supply(t, i, 0.5e-9, 1.5e-9) == pytest.approx(125e-6, rel=1e-3)
+    assert mm.mean_supply(t, i, 0.0, 0.9e-9) == pytest.approx(100e-6, rel=1e-9)
+    with pytest.raises(mm.MismatchError):
+        mm.mean_supply(t, None, 0.0, 1e-9)
+    with pytest.raises(mm.MismatchError):
+        mm.mean_supply(t, i, 1e-9, 3e-9)

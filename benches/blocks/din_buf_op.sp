@@ -7,13 +7,17 @@ din_buf_op: din_buf's tails and pairs at their operating point, in the front end
 * (code 0; its vbn and vbp load only its own stack and replica).
 * Operating point with the pads balanced, then a DC sweep of a differential current Ipad
 * (0 to 2 mA) pushed from padn into padp through the termination's 100 ohm: the slicer input's
-* differential voltage from 0 to the limiter's full switch. The worst headroom of a tail is where
-* Vds - Vdsat is least over the sweep (the tail of amplifier B is the mirror image at -Ipad).
-* Prints (op): dinbuf_in_cm_v (slp, sln mean), dinbuf_tail_a_vds_v / _vdsat_v / _ua, the same for
-* tail B, dinbuf_tail_margin_v (Vds - Vdsat, the lesser of A and B), dinbuf_pair_vds_v (NA2's),
-* dinbuf_pair_vdsat_v, dinbuf_ya_v (amplifier A's output at balance), din_v, dinb_v;
-* (DC sweep) dinbuf_tail_margin_min_v (the least Vds - Vdsat of tail A over the sweep, either
-* sign of Ipad), dinbuf_sweep_vd_max_mv (the slicer input's differential at the sweep's end).
+* differential voltage from 0 to the limiter's full switch. The worst headroom of the tail is where
+* its Vds - Vdsat is least over the sweep; the pair is symmetric, so the sweep's one sign serves both
+* sides (the pair device whose drain falls is the one nearest triode: the lesser of o1p and o1n).
+* Prints (op): dinbuf_in_cm_v (slp, sln mean), dinbuf_tail_vds_v / _vdsat_v / _ua (NT),
+* dinbuf_tail_margin_v (its Vds - Vdsat), dinbuf_pair_vds_v (NI2's), dinbuf_pair_vdsat_v,
+* dinbuf_out_cm_v (the stage's outputs o1p, o1n at balance, mean), din_v, dinb_v,
+* dinbuf_supply_ua (din_buf's own supply, inputs balanced: the first inverters sit at their trip
+* there, so this is more than on data); (DC sweep) dinbuf_tail_margin_min_v (the least
+* Vds - Vdsat of NT over the sweep), dinbuf_pair_vds_min_v (the least drain-source voltage of a
+* pair device over the sweep), dinbuf_sweep_vd_max_mv (the slicer input's differential at the
+* sweep's end).
 Vdd vdd 0 {vdd}
 Iref vdd iref 20u
 Rref vdd iref 1e6
@@ -36,45 +40,41 @@ Cdl2 dinb 0 2f
 .control
 op
 let dinbuf_in_cm_v = (v(slp)+v(sln))/2
-let dinbuf_tail_a_vds_v = v(xlim.sta)
-let dinbuf_tail_a_vdsat_v = @n.xlim.nta[vdssat]
-let dinbuf_tail_a_ua = @n.xlim.nta[ids]*1e6
-let dinbuf_tail_b_vds_v = v(xlim.stb)
-let dinbuf_tail_b_vdsat_v = @n.xlim.ntb[vdssat]
-let dinbuf_tail_b_ua = @n.xlim.ntb[ids]*1e6
-let ma = dinbuf_tail_a_vds_v - dinbuf_tail_a_vdsat_v
-let mb = dinbuf_tail_b_vds_v - dinbuf_tail_b_vdsat_v
-let dinbuf_tail_margin_v = ma
-if mb < ma
-  let dinbuf_tail_margin_v = mb
-end
-let dinbuf_pair_vds_v = v(xlim.ya) - v(xlim.sta)
-let dinbuf_pair_vdsat_v = @n.xlim.na2[vdssat]
-let dinbuf_ya_v = v(xlim.ya)
+let dinbuf_tail_vds_v = v(xlim.s1)
+let dinbuf_tail_vdsat_v = @n.xlim.nt[vdssat]
+let dinbuf_tail_ua = @n.xlim.nt[ids]*1e6
+let dinbuf_tail_margin_v = dinbuf_tail_vds_v - dinbuf_tail_vdsat_v
+let dinbuf_pair_vds_v = v(xlim.o1p) - v(xlim.s1)
+let dinbuf_pair_vdsat_v = @n.xlim.ni2[vdssat]
+let dinbuf_out_cm_v = (v(xlim.o1p)+v(xlim.o1n))/2
 let din_v = v(din)
 let dinb_v = v(dinb)
 let dinbuf_supply_ua = -i(vdl)*1e6
 echo "dinbuf_in_cm_v = $&dinbuf_in_cm_v"
-echo "dinbuf_tail_a_vds_v = $&dinbuf_tail_a_vds_v"
-echo "dinbuf_tail_a_vdsat_v = $&dinbuf_tail_a_vdsat_v"
-echo "dinbuf_tail_a_ua = $&dinbuf_tail_a_ua"
-echo "dinbuf_tail_b_vds_v = $&dinbuf_tail_b_vds_v"
-echo "dinbuf_tail_b_vdsat_v = $&dinbuf_tail_b_vdsat_v"
-echo "dinbuf_tail_b_ua = $&dinbuf_tail_b_ua"
+echo "dinbuf_tail_vds_v = $&dinbuf_tail_vds_v"
+echo "dinbuf_tail_vdsat_v = $&dinbuf_tail_vdsat_v"
+echo "dinbuf_tail_ua = $&dinbuf_tail_ua"
 echo "dinbuf_tail_margin_v = $&dinbuf_tail_margin_v"
 echo "dinbuf_pair_vds_v = $&dinbuf_pair_vds_v"
 echo "dinbuf_pair_vdsat_v = $&dinbuf_pair_vdsat_v"
-echo "dinbuf_ya_v = $&dinbuf_ya_v"
+echo "dinbuf_out_cm_v = $&dinbuf_out_cm_v"
 echo "din_v = $&din_v"
 echo "dinb_v = $&dinb_v"
 echo "dinbuf_supply_ua = $&dinbuf_supply_ua"
-save all @n.xlim.nta[vdssat] @n.xlim.ntb[vdssat]
+save all @n.xlim.nt[vdssat]
 dc Ipad 0 2m 50u
-let m = v(xlim.sta) - @n.xlim.nta[vdssat]
+let m = v(xlim.s1) - @n.xlim.nt[vdssat]
 let dinbuf_tail_margin_min_v = vecmin(m)
+let pn = v(xlim.o1n) - v(xlim.s1)
+let pp = v(xlim.o1p) - v(xlim.s1)
+let dinbuf_pair_vds_min_v = vecmin(pn)
+if vecmin(pp) < dinbuf_pair_vds_min_v
+  let dinbuf_pair_vds_min_v = vecmin(pp)
+end
 let vd = v(slp) - v(sln)
 let dinbuf_sweep_vd_max_mv = vd[length(vd)-1]*1e3
 echo "dinbuf_tail_margin_min_v = $&dinbuf_tail_margin_min_v"
+echo "dinbuf_pair_vds_min_v = $&dinbuf_pair_vds_min_v"
 echo "dinbuf_sweep_vd_max_mv = $&dinbuf_sweep_vd_max_mv"
 echo skacq_run_complete
 .endc
