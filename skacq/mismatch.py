@@ -137,15 +137,17 @@ moved to the middle of a gap between data edges (quiet_bounds) so that no copy's
 and each copy must show the front-end run's number of lone '1's and lone '0's: a copy with a missed
 or merged edge, no lone bit or a failed run fails the bench (no figure). din_skew_figures: the
 figure, the nominal (the control's) and front-end run's narrowest lone bit (din_lone_bit_nominal_ps,
-din_lone_bit_frontend_ps: 0.04 / 0.12 / 0.21 ps apart at tt / ss / ff, the replay's source resistor), the mean, the
+din_lone_bit_frontend_ps: 0.01 / 0.04 / 0.09 ps apart at tt / ss / ff, 0.04 / 0.12 / 0.21 on the 128-fin
+pair before, the replay's source resistor), the mean, the
 narrowest seed (din_lone_bit_min_ps, din_skew_worst_seed, din_skew_worst_shift_ps), and the spread of
 each kind's narrowest apart (din_lone_high_sigma_ps, din_lone_low_sigma_ps): the narrowest of the two
 kinds folds a seed's skew (a lone '1' narrows as the lone '0's widen), so its spread is smaller than
 each kind's. --din-sens runs the control and one copy a device of din_buf and of SENS_BIAS at +1
 sigma in place of the seeds (sens_copies), and prints each device's shift of the three widths and
 their root sum square (the shares in spice/din_buf.sp's header). Cost on the present cell, two
-decks side by side (SKACQ_SPICE_JOBS=2): 180 / 190 / 221 CPU s at tt / ss / ff, the front-end run
-39 / 36 / 45 of them (doc/notes/din-buf-matching.md); the first din_buf, 254 / 246 / 243.
+decks side by side (SKACQ_SPICE_JOBS=2): 172 / 171 / 174 CPU s at tt / ss / ff, the front-end run
+34 / 34 / 37 of them, --din-sens 148 at tt (doc/notes/din-buf-matching.md); the 128-fin pair
+before, 180 / 190 / 221; the first din_buf, 254 / 246 / 243.
 
 Cost, the CPU seconds of ngspice, two decks side by side, on a shared machine (the runs on
 1716a6a and bac342b, doc/notes/mismatch-bench.md, sections 8 and 9): at tt 422 (the DAC part alone,
