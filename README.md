@@ -23,8 +23,10 @@ Icarus) for training and long runs.
 How the slice trains: the band selector tries the bottom of each band, from the top band (band 2
 code 0) down, for two up flags of the frequency detector, and keeps the first band that gives them;
 the frequency loop steps the code on the flags until 32 words pass with none (the paper's
-frequency lock); the detector's window is set narrower than the channel's lone bits at
-lock, so it hands over with the clock 3 to 16 % slow, and the phase loop's integral then
+frequency lock); at 8 and 6 Gb/s the detector's window is narrower than the channel's lone bits
+at lock, so it hands over with the clock slow by its dead zone or more (at 4 Gb/s the widest
+window is as wide as the narrowest lone bit, so an up can come at lock: signoff/pending,
+fd-faster-4g and fd_dead_zone_rates), and the phase loop's integral then
 sweeps up until the votes fight the sweep, sweeps again slowly, and checks that the phase holds
 before it raises lock (a failed check, or a sweep that tops a band, starts the frequency loop
 again from there; the restart after eight of them in one acquisition is a calibration failure).

@@ -27,7 +27,7 @@ the rest and the conditions.
 | sampler | StrongARM latch (32-fin input pair) and NOR SR latch, deciding on clk's rise: aperture 7.04 / 10.05 / 4.92 ps after the clock's mid-rail crossing (1f8440d), clock to q 30.8-41.0 / 39.3-52.6 / 25.9-34.3 ps (bench datapath_prbs on 909ddb0), offset 6.08 / 5.85 / 6.60 mV rms (the sampler bench, below) | inp inn clk q qb | 23 |
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
 | deser | 1:16 of the data and of the four vote streams: each bit captured once by a gate opened in its slot of a Johnson counter, retimed once a word; word clock cki / 8; every output driven statically; the data captures' gates and the p latches' clock devices in the sram flavour, the vote captures' in rvt (held levels at 4 Gb/s, ff 100 C: the section on the lane at other rates); clk_word rises 22.83 / 28.88 / 19.47 ps after cki (skacq.datapath.clk_word_delay on the cell as built); tightest setup at 8 Gb/s the slot-0 capture nodes' own, 63 / 44 / 74 ps (datapath_prbs; doc/notes/datapath-deser-4g.md) | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
-| din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector: din 36.0 / 32.2, 37.0 / 37.6, 39.7 / 26.4 ps (rising / falling) after the slicer input's zero crossing (the front end's pulse run on 8117fb4) | inp inn ib din dinb | 15 |
+| din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector, drawn for matching (one resistor-loaded pair): din 35.3 / 32.3, 43.9 / 32.4, 31.8 / 31.5 ps (rising / falling) after the slicer input's zero crossing at tt / ss / ff (the mismatch bench's front-end run on ea6b9a3) | inp inn ib din dinb | 12 |
 | fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq; widest window 112.45 / 109.86 / 114.41 ps at 4 GHz against lone bits of 120.88 / 120.73 / 119.16 ps, dead zone 6.74 / 8.69 / 3.79 % (the lane bench in `.ci/run` on 48a6bbe; CEI, CEQ 0.85 fF) | din dinb cki ckib ckq ckqb rst up | 130 (2 capacitors) |
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
@@ -192,6 +192,32 @@ dinb; din_buf_op on 4e9f95e; bias_gen_op on 77a5608):
 | din_buf: supply with the inputs balanced, uA | 112.1 | 77.2 | 158.7 |
 | bias_gen: ib_ctle / ib_lim / ib_dac, uA (all from vdd, uA) | 39.96 / 20.41 / 14.95 (119.5) | 36.97 / 18.93 / 14.78 (113.2) | 44.41 / 22.71 / 15.37 (128.5) |
 
+The table's ctle, din and din_buf rows are the first din_buf's (two mirror-image 5-transistor
+amplifiers on 4-fin pairs). din_buf is now redrawn for matching (spice/din_buf.sp on ea6b9a3: one
+resistor-loaded nmos_lvt pair of 77 fins a side on a 115 uA tail, 4.15 kohm loads, two inverters a
+side; doc/notes/din-buf-matching.md has the ten attempts). Its figures, from the mismatch bench's
+din part (`python3 -m skacq.mismatch --corner C --din-only`: the front end's own run with the
+channel's PRBS7, its slicer input replayed into 20 seeded copies of din_buf and bias_gen, din and
+dinb loaded by the detector's input gates), ctle_ac and the pulse run (skacq.frontend.pulse_response
+and pulse_eye), all on ea6b9a3's cell, transistors, schematic:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| din_skew_sigma_ps: narrowest lone bit as fd_faster takes it over 20 seeds, sigma, ps (first cell) | 1.94 (5.27) | 1.60 (4.39) | 2.55 (8.50) |
+| lone '1' / lone '0' alone over the seeds, sigma, ps | 3.17 / 3.19 | 2.88 / 2.88 | 4.40 / 4.31 |
+| narrowest seed, ps | 114.55 | 114.84 | 111.27 |
+| din after the slicer-input crossing, rising / falling, ps | 35.3 / 32.3 | 43.9 / 32.4 | 31.8 / 31.5 |
+| din_buf's supply on data, uA (first cell) | 129.9 (82.9) | 115.3 (70.7) | 178.6 (110.0) |
+| ctle: peak over DC, dB (at GHz) | +3.42 (6.45) | +3.79 (5.26) | +2.23 (7.90) |
+| ctle: boost from DC to 4 GHz, dB | 10.77 | 10.07 | 9.69 |
+| the model's eye from the pulse, mVppd / UI | 234.7 / 0.922 | 307.1 / 0.930 | 176.6 / 0.923 |
+
+At ss 100 C din's latest rise comes 57.0 ps after the slicer input's crossing (the front end's
+UI/2 check is 62.5 ps) and the narrowest lone bit as fd_faster takes it is 117.44 ps. The pair
+loads each CTLE output with 77 fins next to the four samplers' 128. Not run on this cell: ff 0 C,
+the wires doubled, the din part at ss 100 C; the lanes, the model and the results table come from
+the run that the results table names.
+
 At the pairings and with the wires doubled (same commands): the model's eye 285.5 mVppd and
 0.932 UI at ss 100 C, 193.0 mVppd and 0.925 UI at ff 0 C, 185.6 mVppd and 0.922 UI at ff with the
 wires doubled (1f8440d); din's delays 39.3 / 40.8 ps at ss 100 C, 36.5 / 26.6 ps at ff 0 C, and
@@ -285,13 +311,19 @@ ps, against about 120 ps of lone bit: near 14 %); the 1.0 fF table above reads 1
   and ends on the delayed ckib (ckqb) rise, so at a clock of period T it is T/2 less a fixed
   deficit: it widens as the clock slows, which is how the detector measures frequency. The model
   takes it so.
-- The dead zone is set against real data: the widest window is narrower than the narrowest lone
-  bit that the channel's data give at lock, by 4.65 ps or more at every corner and pairing with no
-  mismatch (the present cell's table above; 1.97 ps for the worst of 10 seeds at ff 0 C), so no
+- The dead zone is set against real data: at 8 Gb/s the widest window is narrower than the
+  narrowest lone bit that the channel's data give at lock, by 4.65 ps or more at every corner and
+  pairing with no mismatch (the present cell's table above; 1.97 ps for the worst of 10 seeds at ff 0 C), so no
   up comes at lock, and the detector hands over with the clock slow by more than the dead zone
   (its up flags come seldom and in bursts near it; the logic's hand-over, below). With the wires
   doubled the dead zone at ss is near 14 % (the table's note; no finished run on this cell), against the 10 % that the band plan
   takes (below); band 2's bottom lay 26.5 / 28.5 / 20.2 % under 4 GHz there on 6ead29d.
+  At 4 Gb/s it is not: the window is the high half period less a fixed deficit, so it grows with
+  the period, while the narrowest lone bit falls 13 to 19 ps short of its 250 ps UI; the model
+  bench's fd_dead_zone_min_pct (the smallest over 4, 6 and 8 Gb/s) lies at 4 Gb/s, at or under
+  zero (the results table; signoff/pending fd_dead_zone_rates and fd-faster-4g), so an up can
+  come at lock there. A redraw whose window follows the period is an attempt recorded in
+  doc/notes/fd-faster-window-follows-clock.md, not in this cell.
 - dn comes at any rate, at lock too, from PRBS's '11' runs (fd_slower flags a whole clock pulse
   inside a '1'), until the first up sets SW: as in the paper's Fig. 5, dn means something only
   before the first up. fd_slower's shortest dn is 84 to 101 ps longer than the shortest pulse
@@ -1777,9 +1809,11 @@ off-chip loop filter.
   D = VDD are built as their function with static set/reset latches, because PRBS7's runs of up
   to 875 ps would have to be held on leaky dynamic nodes; '010' and '101' share the last stage;
   the UP pulse is held until the next pulse of its clock (106 to 163 ps at tt) so that a reader
-  on a 2 ns word clock can catch it. The window is set against the channel's data: narrower than
-  the narrowest lone bit at lock at every corner and pairing (109.9 to 115.9 ps at 4 GHz against
-  119.4 to 121.6 ps), so no up comes at lock; the price is a dead zone of 4.6 to 7.6 % (near 14 % at ss
+  on a 2 ns word clock can catch it. The window is set against the channel's data: at 8 Gb/s
+  narrower than the narrowest lone bit at lock at every corner and pairing (109.9 to 115.9 ps at
+  4 GHz against 119.4 to 121.6 ps), so no up comes at lock there (at 4 Gb/s not: the window grows
+  with the period, the lone bit falls 13 to 19 ps short of the UI; signoff/pending fd-faster-4g);
+  the price is a dead zone of 4.6 to 7.6 % (near 14 % at ss
   with the wires doubled, no finished run on this cell) that the logic's sweep acquires. The paper's window
   is the whole half period; at 8 Gb/s after 14 dB of channel a lone bit as this half takes it is
   3.4 to 5.6 ps narrower than a bit, and that window would flag at lock.
