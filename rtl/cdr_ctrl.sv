@@ -23,7 +23,20 @@
 //             flag; at N_FLOCK (the paper's frequency lock, section 2.3) the code goes to the
 //             phase loop (the hand-over), except at code 255 of band 0 or 1 with no move down
 //             made, where a quiet top moves up to the next band's code 0 instead (the phase loop
-//             would only sweep past that top). fd_faster gives no up until the data are faster
+//             would only sweep past that top). The nudge: after an up in this run (up_seen),
+//             N_NUDGE = 16 quiet words show the code K_F,nudge = 2 LSB higher (lock_detect's
+//             nudge, freq_loop's code; f, and so the hand-over's code, unchanged) and the count
+//             goes on there to N_FLOCK: a clock parked at a silent period far below the rate (a
+//             fixed clock meets the data's edges at a few phases only, and at some no lone bit
+//             fits fd_faster's windows: at 3 UI, a third slow, and at 9/4 to 8/3 UI; 2 LSB, 1772
+//             ppm or more, exceed the 1743 ppm that a clock quiet for 16 words must move at 3 UI
+//             to leave its period for the 13 words that answer the nudge) flags within a few
+//             words of the nudge and the frequency loop climbs on, while a clock within the dead
+//             zone stays quiet and hands over after the same N_FLOCK words at the same code as
+//             without the nudge (the equation and why: lock_detect's header). It was added for the
+//             start at ss 100 C that handed over with the clock 33 % slow at band 1's code 48, 152
+//             ppm short of 3 UI, and locked after 1773 words (doc/notes/fd-reach.md,
+//             doc/notes/lock-quiet-nudge.md). fd_faster gives no up until the data are faster
 //             than the clock by its dead zone, and its up flags come seldom and in bursts near
 //             the dead zone, so the hand-over lands with the clock slow by about the dead zone
 //             or more: on the link model with the ring's measured table, from every start of
@@ -125,7 +138,9 @@
 // bursts, every few words far below the rate) or descends 4 LSB a word on dn flags (about 95 % of
 // words until the first up), with N_SAT_DN = 256 words at a band's bottom before a move down and
 // 2 up pushes at a top before a move up; it hands over 0 to 35 % slow (up to 33 % at band 1's
-// bottom at ss 100 C, where the ups thinned out), the coarse sweep climbs about 0.06 % a word (K_S
+// bottom at ss 100 C without the nudge, the clock parked at 3 UI; with it the model bench's 72
+// starts at 8 Gb/s handed over 8.8 to 22.9 % slow at tt and 8.7 to 22.1 % at ss 100 C, the slowest
+// at a band's bottom), the coarse sweep climbs about 0.06 % a word (K_S
 // at mid-band; the same in % at half K_S in the steep eighth), and the catch, the fine sweep (to
 // FINE_MAX: 192 words), SETTLE (64) and CHECK (128) add 250 to 450 words; a failed check restarts
 // the frequency loop warm (300 to 700 words). The worst start is therefore the one that needs the
@@ -133,7 +148,10 @@
 // (ups through band 0 or 1, a hand-over deep below the rate, a sweep and a wrap to band 2, or a
 // failed check's restart: 1001 / 1109 / 1855 / 734 / 1791 words at tt / ss / ff / ff 0 C / ss
 // 100 C over the 72 starts at -2000 to +2000 ppm, from band 0's code 0 at tt and ff, band 1's
-// code 255 at ss and code 0 at ss 100 C, band 2's code 0 at ff 0 C), and at 4 to 4.5 Gb/s a warm
+// code 255 at ss and code 0 at ss 100 C, band 2's code 0 at ff 0 C; with the nudge, on the model
+// bench, 1112 words at tt and 1353 at ss 100 C, 2.456 and 2.969 us, both from band 1's code 255,
+// a hand-over in band 1 below a rate above that band's top and a sweep across the rest of it:
+// doc/notes/lock-quiet-nudge.md), and at 4 to 4.5 Gb/s a warm
 // start at band 2's top (a descent
 // through two bands with a wait of N_SAT_DN at each bottom: 1100 to 1800 words). Over the 67 rate
 // starts (4.0 to 8.0 Gb/s in steps of 0.5, warm from both ends of every band, cold, and at the
@@ -143,7 +161,13 @@
 // false locks to the judge); the slowest at ss 100 C (warm at band 2's bottom at 6 Gb/s, the data
 // 3.7 % under it: a single up there kept the clock in band 2 and its sweep topped it) needed 1920
 // words (doc/notes/logic-any-rate.md: the scratch driver on scratch fits of the block
-// measurements, the logic as written here).
+// measurements, the logic before the nudge). With the nudge, on the model bench: 1756 words at tt
+// (cr_8.00g_warm_b1_c0) and one start of 67 unlocked (4.5 Gb/s warm from band 1's code 255: its
+// coarse sweep from 7 % slow in band 1's steep eighth passed the rate without a catch, topped band
+// 1 and wrapped to band 2, whose bottom lies 26 % above the rate, and had not locked in 3000 words;
+// the hand-over's word and code were those without the nudge, the clock's phase not), 1238 words
+// at ss 100 C with every start locked. Such a miss and wrap comes without the nudge too (3 of 64
+// starts at 4 and 4.5 Gb/s with other seeds at ff 0 C, as with it): doc/notes/lock-quiet-nudge.md.
 // Restarts: each wrap (SWEEP or FINE at the top of band 0 or 1), each sweep that tops band 2 or
 // runs SWEEP_MAX LSB without a catch, and each failed check that restarts the frequency loop
 // counts one; the restart after N_RESTART of them goes to FAIL instead. The count clears when
@@ -181,6 +205,8 @@
 //
 // Loop equations (datasheet gains; FB fractional bits, 1 LSB = one DAC code):
 //   frequency loop  f[n+1] = f[n] + K_F,up fd_up[n] - K_F,dn fd_dn[n] (1 - fd_up[n])
+//                   code[n] = floor(f[n] + K_F,nudge nudge[n])   (held at 255)
+//                   nudge[n] = up_seen[n] (q[n] >= N_NUDGE)   (q: flag-free words in a row)
 //   phase loop      v[n] = sum(up[n]) - sum(dn[n])   (votes a word, -16 .. 16)
 //                   i[n+1] = i[n] + K_I v[n] + K_S sweep[n]   (K_S,fine in FINE; K_I held in a check)
 //                   y[n+1] = i[n+1] + K_P sign(v[n]) + K_PR probe[n]   (K_P,sweep in SWEEP)
@@ -190,8 +216,10 @@
 // idac cell stays 8 bits; a held code LSB for one 2 ns word moves the phase by about 0.03 UI).
 // Latency: the votes of the word read at an edge set the code presented after that edge; in the
 // slice (and the model) that code acts from the second period after the one whose votes it took.
-// Parameters KF_UP, KF_DN, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a vote,
-// KS and KS_FINE a word).
+// Parameters KF_UP, KF_DN, KF_NUDGE, KP, KP_SWEEP, KPR, KI, KS, KS_FINE, KB are in LSB * 2^FB (KI a
+// vote, KS and KS_FINE a word). Range checks (elaboration errors, in freq_loop and lock_detect):
+// KF_NUDGE 1 .. KF_UP; N_NUDGE 0 (no nudge) or 1 .. N_FLOCK - 4 (the nudged code reaches the ring
+// two words after it is shown and its flags a word later, so at least one word must remain).
 // Every output is decoded from registers only (no path from an input to an output).
 // Gain schedule: with the integral's code under CODE_STEEP (32, the lowest eighth of a band) the
 // phase loop runs at half of every gain and FINE_MAX is halved (phase_loop's steep). The ring's
@@ -218,9 +246,10 @@
 // at 1/128 the wander is 0.060 UI rms and 0.18 UI at worst, and every start locks at tt, ss and
 // ff (doc/notes/logic-ki-wander.md).
 // Parameters that depend on the ring's table (its code step in ppm, its bands' reach) are the
-// gains above and N_BAND, N_SAT_UP, N_SAT_DN, N_FLOCK, SWEEP_MAX, FINE_MAX, M_LOST; they were set
-// on the synthetic three-band table (skacq.link.synthetic_ring_table: about 0.14 % a code near
-// 4 GHz) and are retuned on the ring's measured one.
+// gains above and N_BAND, N_SAT_UP, N_SAT_DN, N_FLOCK, N_NUDGE, KF_NUDGE, SWEEP_MAX, FINE_MAX,
+// M_LOST; they were set on the synthetic three-band table (skacq.link.synthetic_ring_table: about
+// 0.14 % a code near 4 GHz) and are retuned on the ring's measured one (N_NUDGE and KF_NUDGE were
+// set on the measured one: the nudge must exceed a silent span, lock_detect's header).
 // Reset values (rst_n low): state IDLE, code 0, band 2, fd_en 0, lock 0, cal_fail 0, topped 0,
 // retries 0, restarts 0, warm_up 0, up_seen 0; every register of the submodules as stated in their headers.
 module cdr_ctrl #(
@@ -239,6 +268,8 @@ module cdr_ctrl #(
     parameter int N_SAT_UP  = 2,     // up pushes at the top of a band before a band move or failure
     parameter int N_SAT_DN  = 256,   // dn pushes at the bottom of a band before a band move or failure
     parameter int N_FLOCK   = 32,    // flag-free words for frequency lock
+    parameter int N_NUDGE   = 16,    // flag-free words after an up before the nudge (0: none)
+    parameter int KF_NUDGE  = 512,   // K_F,nudge: the nudge, 2 LSB
     parameter int SWEEP_MAX = 255,   // LSB swept without a catch before acquiring again
     parameter int FINE_MAX  = 12,    // LSB of fine sweep without a catch before the coarse sweep again
     parameter int N_RETRY   = 0,     // failed checks after a hand-over that go back to the fine sweep
@@ -322,6 +353,7 @@ module cdr_ctrl #(
     logic [1:0] retries;      // failed checks since the frequency loop's last hand-over
     logic [7:0] pl_code, pl_i_code;
     logic       ld_flock, ld_catch, ld_catch_f, ld_settled, ld_lost, ld_dead, ld_check_go;
+    logic       ld_nudge;     // the quiet clock's nudge: K_F,nudge on the frequency loop's code
     logic       bs_from_below;
     logic       up_seen;      // an up flag came in this run of the frequency loop (since its preset)
     logic [8+FB-1:0] ho_f;    // the hand-over's code: K_F,up under the frequency loop's after an up
@@ -357,7 +389,7 @@ module cdr_ctrl #(
     assign fl_active     = (st == S_FREQ);
     assign live          = (up != 16'd0) || (dn != 16'd0) || fd_up || fd_dn;
     assign one_side      = (((up | dn) & 16'h5555) != 16'd0) != (((up | dn) & 16'hAAAA) != 16'd0);
-    assign top_move      = (st == S_FREQ) && ld_flock && !bs_preset && fl_code == 8'd255 && bs_can_rise;
+    assign top_move      = (st == S_FREQ) && ld_flock && !bs_preset && fl_f[8+FB-1:FB] == 8'd255 && bs_can_rise;
     assign handover      = (st == S_FREQ) && (ld_flock || (fl_sat_dn && bs_from_below)) && !bs_preset &&
                            !top_move && !bs_fail;
     // the restarts that count (state machine below): a wrap, a sweep that tops band 2 or runs
@@ -384,9 +416,10 @@ module cdr_ctrl #(
         .preset_code(bs_preset_code), .selecting(bs_selecting), .can_rise(bs_can_rise), .fail(bs_fail),
         .from_below(bs_from_below));
 
-    freq_loop #(.FB(FB), .KF_UP(KF_UP), .KF_DN(KF_DN), .N_SAT_UP(N_SAT_UP), .N_SAT_DN(N_SAT_DN)) u_freq (
+    freq_loop #(.FB(FB), .KF_UP(KF_UP), .KF_DN(KF_DN), .N_SAT_UP(N_SAT_UP), .N_SAT_DN(N_SAT_DN),
+                .KF_NUDGE(KF_NUDGE)) u_freq (
         .clk(clk), .rst_n(rst_n), .preset(bs_preset), .preset_code(bs_preset_code),
-        .active(fl_active), .fd_up(fd_up), .fd_dn(fd_dn), .code(fl_code), .f(fl_f),
+        .active(fl_active), .fd_up(fd_up), .fd_dn(fd_dn), .nudge(ld_nudge), .code(fl_code), .f(fl_f),
         .sat_up(fl_sat_up), .sat_dn(fl_sat_dn));
 
     phase_loop #(.FB(FB), .KP(KP), .KP_SWEEP(KP_SWEEP), .KPR(KPR), .KI(KI), .KS(KS), .KS_FINE(KS_FINE),
@@ -398,15 +431,16 @@ module cdr_ctrl #(
         .probe_up(ld_probe_up), .steep(steep), .v(v), .code(pl_code), .i_code(pl_i_code),
         .i_top(pl_i_top));
 
-    lock_detect #(.N_FLOCK(N_FLOCK), .LK(LK), .T_CATCH(T_CATCH), .LKF(LKF), .T_CATCH_F(T_CATCH_F), .N_DEAD(N_DEAD),
+    lock_detect #(.N_FLOCK(N_FLOCK), .N_NUDGE(N_NUDGE), .LK(LK), .T_CATCH(T_CATCH), .LKF(LKF), .T_CATCH_F(T_CATCH_F), .N_DEAD(N_DEAD),
                   .N_SETTLE(N_SETTLE),
                   .W_CHECK(W_CHECK), .T_CHECK(T_CHECK), .N_CHECK(N_CHECK), .W_REV(W_REV),
                   .T_REV(T_REV), .M_LOST(M_LOST),
                   .T_LOST(T_LOST), .N_LOST(N_LOST), .T_HARM(T_HARM)) u_lock (
         .clk(clk), .rst_n(rst_n), .fd_run((st == S_FREQ) && !bs_preset), .fd_up(fd_up),
-        .fd_dn(fd_dn), .ph_run(pl_active), .v(v), .avg_clear(pl_back),
+        .fd_dn(fd_dn), .armed(up_seen), .ph_run(pl_active), .v(v), .avg_clear(pl_back),
         .dead_run(st != S_IDLE && st != S_FAIL && st != S_WAIT), .live(live), .settle_run(st == S_SETTLE),
         .check_go(ld_check_go), .lock_run(st == S_LOCK), .i_code(pl_i_code), .one_side(one_side), .flock(ld_flock),
+        .nudge(ld_nudge),
         .catch(ld_catch), .catch_fine(ld_catch_f), .settled(ld_settled), .lost(ld_lost), .dead(ld_dead),
         .probe_dn(ld_probe_dn), .probe_up(ld_probe_up), .check_busy(ld_check_busy),
         .check_done(ld_check_done), .check_ok(ld_check_ok));

@@ -12,6 +12,39 @@
 //   gaps of up to some tens of words at 10 to 30 % slow (the link model), so the count is reached
 //   with the clock slow by the dead zone or more: cdr_ctrl's header gives the measured range. 32
 //   words in place of 16 keep the hand-over within about 15 % slow.
+// - Nudge (while fd_run, once armed: an up has come in this run of the frequency loop): the quiet
+//   count cannot tell a clock in the detector's dead zone from one parked at a silent period far
+//   below the rate, so part-way it moves the clock and asks again:
+//       nudge[n] = armed[n] * (q[n] >= N_NUDGE),   q the flag-free words in a row (above),
+//   and freq_loop shows its code K_F,nudge (2 LSB) above f while nudge is 1; a flag ends the
+//   quiet run and the nudge with it, and the count goes on to N_FLOCK at the nudged code, so a
+//   clock that stays quiet hands over after the same N_FLOCK words, with f as the flags left it.
+//   Why: with a fixed clock of period T = (p/q) UI the data's edges fall against the clock's on a
+//   lattice of spacing UI/q, and at some of its points no lone bit fits either of fd_faster's
+//   windows: such a period is silent (doc/notes/fd-reach.md: 9/4, 7/3, 12/5, 5/2, 8/3 and 3 UI,
+//   17 to 65 % of phases silent for 32 words at 8 Gb/s, the model at ss 100 C). A clock off the
+//   period by a fraction d moves the edges against it by 8 d T a word (8 cki periods a word), so
+//   it stays silent for N words only while 8 N |d| T is under the silent part s of the spacing:
+//   |d| < s / (8 N T), about +-400 ppm for 32 words at 3 UI (s about 0.3 UI). A clock quiet for
+//   N1 = N_NUDGE words lies within s / (8 N1 T) of such a period; nudged by D it stays silent for
+//   the N2 = N_FLOCK - N_NUDGE - 3 words that the nudged code answers (2 words of the loop's
+//   latency, 1 of the flags') only if it still lies within s / (8 N2 T), so the nudge moves every
+//   parked clock off its period when
+//       D > (s / (8 T)) (1 / N1 + 1 / N2),
+//   1743 ppm at 3 UI (s 0.3 UI, N1 16, N2 13), 1460 at 5/2 UI (s about 0.21 UI), 1260 at 9/4 and
+//   1140 at 7/3. One LSB is 886 to 3940 ppm at ss 100 C and 886 to 7154 ppm over the five
+//   points (tt, ss, ff, ff 0 C, ss 100 C; the ring tables of the model bench in .ci/run on
+//   ffdbd28; the smallest at code 254 of each band): too small in the upper part of a band; two
+//   LSB are 1772 ppm or more at every code of every point. The silent periods lie 2.9 %
+//   apart or more, and 2 LSB are at most 1.4 %, so the nudge does not land on the next one. A
+//   parked clock so flags within a few words of the nudge (the model: 4 to 8 words after a +-1
+//   LSB move at 3 UI, 2726 ppm). A clock within the dead zone takes no lone bit at any phase; the
+//   nudge takes it towards the rate (the last up said the data were faster), deeper into the zone
+//   or past the rate, where the dn flags stay masked by SW: it stays quiet and hands over as
+//   without the nudge. The rule so reads no window: a wider dead zone (a redrawn window) only
+//   makes a clock within it quieter, and the silent part s enters only through the bound above
+//   (2 LSB hold it at 3 UI for s up to 0.41 UI at 1772 ppm). N_NUDGE = 16, about half of
+//   N_FLOCK less the latency: 1 / N1 + 1 / N2 is least with N1 and N2 equal. 0 turns the nudge off.
 // - Vote sums (while ph_run): true boxcar sums of the summed votes v over the last 2^LK and the
 //   last 2^LKF words (LKF >= LK), from a shift register of the last 2^LKF words' v:
 //       a[n+1]  = a[n]  + v[n] - v[n - 2^LK],    af[n+1] = af[n] + v[n] - v[n - 2^LKF]
@@ -87,6 +120,8 @@
 //
 // Ports (sampled and changed on the rising edge of clk):
 //   fd_run, fd_up, fd_dn   count flag-free words (fd_run 0 clears the count)
+//   armed                  an up has come in this run of the frequency loop (cdr_ctrl's up_seen)
+//   nudge                  N_NUDGE flag-free words in a row or more while armed (a level; above)
 //   ph_run, v              run the vote sums (v: votes a word, -16 .. 16)
 //   avg_clear              clear both vote sums (after a back-off of the sweep)
 //   dead_run, live         count words with no vote and no flag (live 0; dead_run 0 clears)
@@ -98,7 +133,8 @@
 //   probe_dn, probe_up     the check's offset of this word (-1: probe_dn, +1: probe_up)
 //   check_busy, check_done, check_ok   a check runs / has just ended / passed
 //
-// Parameters: N_FLOCK words; LK (sum over 2^LK words); T_CATCH votes a word; LKF (>= LK) and
+// Parameters: N_FLOCK words; N_NUDGE words (0: no nudge; else 1 .. N_FLOCK - 4, so that at
+//   least one word of the nudged code's answer comes before the count ends); LK (sum over 2^LK words); T_CATCH votes a word; LKF (>= LK) and
 //   T_CATCH_F the same for the fine sweep's catch; N_DEAD words; N_SETTLE words;
 //   W_CHECK words a phase (a power of two); T_CHECK steps (a sum over one phase); N_CHECK words
 //   (0: no periodic check); N_CHECK words between checks in lock;
@@ -106,11 +142,13 @@
 //   word; N_LOST words; T_HARM one-sided words a block (2 T_HARM a check; 2 T_HARM must be under
 //   4 W_CHECK and T_HARM under W_REV, the widths of their counts: T_HARM = 64 with W_CHECK = 32
 //   wraps 2 T_HARM to 0 and fails every check).
+// Range checks (elaboration errors): N_FLOCK at least 1; N_NUDGE 0 or 1 .. N_FLOCK - 4.
 // Reset values (rst_n low, asynchronous): every count 0 (the one-sided counts too), harm 0, a 0,
 // af 0, the vote register 0, ref 0;
 // every output 0.
 module lock_detect #(
     parameter int N_FLOCK  = 32,
+    parameter int N_NUDGE  = 16,
     parameter int LK       = 3,
     parameter int T_CATCH  = 3,
     parameter int LKF      = 5,
@@ -132,6 +170,7 @@ module lock_detect #(
     input  logic              fd_run,
     input  logic              fd_up,
     input  logic              fd_dn,
+    input  logic              armed,
     input  logic              ph_run,
     input  logic signed [5:0] v,
     input  logic              avg_clear,
@@ -143,6 +182,7 @@ module lock_detect #(
     input  logic [7:0]        i_code,
     input  logic              one_side,
     output logic              flock,
+    output logic              nudge,
     output logic              catch,
     output logic              catch_fine,
     output logic              settled,
@@ -198,8 +238,16 @@ module lock_detect #(
     logic [RL:0]          h_blk;      // one-sided words of the present reversal block
     logic                 harm;       // the last block held T_HARM one-sided words or more
 
+    if (N_FLOCK < 1) begin : g_bad_flock
+        $error("lock_detect: N_FLOCK must be at least 1");
+    end
+    if (N_NUDGE != 0 && (N_NUDGE < 1 || N_NUDGE > N_FLOCK - 4)) begin : g_bad_nudge
+        $error("lock_detect: N_NUDGE must be 0 (no nudge) or lie in 1 .. N_FLOCK - 4");
+    end
+
     assign sg      = (v > 0) ? 2'sd1 : (v < 0) ? -2'sd1 : 2'sd0;
     assign flock   = (quiet == FW'(N_FLOCK));
+    assign nudge   = (N_NUDGE > 0) && armed && (quiet >= FW'(N_NUDGE));
     assign catch   = (a <= -A_CATCH);
     assign catch_fine = (af <= -A_CATCH_F);
     assign settled = (settle == SCW'(N_SETTLE));

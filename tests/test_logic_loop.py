@@ -160,3 +160,56 @@ def test_a_case_runs_on_the_parameters_it_names_and_an_unnamed_one_on_the_bench_
         loop.run_cases(b, folder / "unnamed", p, [dict(base, name="x", params="6")], rate_params={"5": q})
     with pytest.raises(loop.LoopError, match="not given"):
         loop.run_cases(b, folder / "none", p, [dict(base, name="x", params="5")])
+
+
+def _parking_table():
+    """placeholder_params with band 1 drawn for a parked clock: codes 0 to 47 at a cki period 1 %
+    longer than 3 UI of 8 Gb/s (the up flags come at once), code 48 at exactly 3 UI (the data's
+    edges stand still against the clock), codes 49 to 255 from 2700 ppm above that (one LSB, as at
+    band 1's code 48 at ss 100 C) to the band's top."""
+    p = link.placeholder_params()
+    f = p.f_hz.copy()
+    f_park = 4e9 / 1.5
+    f[1, :48] = f_park * 0.99
+    f[1, 48] = f_park
+    f[1, 49:] = np.linspace(f_park * 1.0027, 3.55e9, 207)
+    return link.LinkParams(**{**vars(p), "f_hz": f})
+
+
+PARK_CASE = dict(name="park", words=100, warm=1, init_band=1, init_code=0, seed=42,
+                 tx=dict(pattern="prbs7", ppm=-300.0))
+"""A start whose up flags take the code to 48 and whose clock then stands at a phase where no lone
+bit fits fd_faster's windows (found among 96 seeds and ppm of this table with the nudge off; the
+model's detector gives no up there for as long as the code stays)."""
+
+
+def test_a_clock_parked_at_3_ui_is_nudged_and_its_up_flags_resume(built, tmp_path):
+    """On the model, the design as written: the up flags take band 1 to code 48 (exactly 3 UI) and
+    stop; after N_NUDGE = 16 quiet words the code shows 48 + K_F,nudge, the flags come again within 8
+    words and
+    the frequency loop climbs on past 56 with no hand-over at 48. Negative control, the same start
+    with the nudge off (N_NUDGE = 0): the 32 quiet words at 48 hand over there, the phase loop
+    starting at 40 (K_F,up under 48), the clock a third slow."""
+    b, folder = built
+    p = _parking_table()
+    off = loop.build(tmp_path / "off", parameters={"N_NUDGE": 0})
+    for name, build in (("on", b), ("off", off)):
+        tr = loop.run_cases(build, folder / f"park_{name}", p, [PARK_CASE])["park"]
+        st, code = tr["state"], tr["code"]
+        at48 = [k for k in range(100) if st[k] == 3 and code[k] == 48]
+        assert len(at48) >= 16, (name, list(zip(st, code)))            # parked at 48
+        sweep = next((k for k in range(100) if st[k] == 4), None)
+        if name == "off":
+            assert sweep is not None and code[sweep] == 40, (name, list(zip(st, code)))
+            assert all(c <= 48 for s, c in zip(st[:sweep], code[:sweep]) if s == 3), list(zip(st, code))
+            assert sweep - at48[-1] == 1 and len(at48) >= 32, (sweep, at48)
+        else:
+            from skacq import acquire
+            nudge = acquire.rtl_parameter("KF_NUDGE") // 2 ** acquire.rtl_parameter("FB")
+            k49 = next(k for k in range(100) if st[k] == 3 and code[k] == 48 + nudge)
+            assert k49 - at48[0] == 16, (k49, at48)                     # the nudge after 16 quiet words
+            k_up = next(k for k in range(k49, 100) if tr["fd_up"][k])
+            assert k_up - k49 <= 8, (k49, k_up)                         # the flags answer it
+            first_sweep = sweep if sweep is not None else 100
+            assert max(c for s, c in zip(st[:first_sweep], code[:first_sweep]) if s == 3) >= 56
+            assert sweep is None or code[sweep] > 48, (sweep, list(zip(st, code)))

@@ -13,7 +13,7 @@ import pytest
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge
 
-from skacq import ROOT
+from skacq import ROOT, acquire
 
 RTL = ROOT / "rtl"
 HERE = Path(__file__).resolve().parent
@@ -287,10 +287,11 @@ def test_band_select(tmp_path, test):
 
 
 # ------------------------------------------------------------------------------------------
-# freq_loop (FB = 8, KF_UP = 384: 1.5 LSB, KF_DN = 256: 1 LSB, N_SAT_UP = 3, N_SAT_DN = 4)
+# freq_loop (FB = 8, KF_UP = 384: 1.5 LSB, KF_DN = 256: 1 LSB, N_SAT_UP = 3, N_SAT_DN = 4,
+# KF_NUDGE = 384: 1.5 LSB, so that floor(f + K_F,nudge) differs from floor(f) + 1 at a half LSB)
 
-FL_IN = dict(preset=0, preset_code=0, active=0, fd_up=0, fd_dn=0)
-FL_PARAMS = {"FB": 8, "KF_UP": 384, "KF_DN": 256, "N_SAT_UP": 3, "N_SAT_DN": 4}
+FL_IN = dict(preset=0, preset_code=0, active=0, fd_up=0, fd_dn=0, nudge=0)
+FL_PARAMS = {"FB": 8, "KF_UP": 384, "KF_DN": 256, "N_SAT_UP": 3, "N_SAT_DN": 4, "KF_NUDGE": 384}
 
 
 @cocotb.test()
@@ -354,7 +355,32 @@ async def cocotb_freq_loop_a_flag_the_other_way_restarts_the_push_count(dut):
     assert int(dut.sat_up.value) == 0
 
 
+@cocotb.test()
+async def cocotb_freq_loop_a_nudge_shows_the_code_kf_nudge_above_f_and_leaves_f_alone(dut):
+    """nudge shows floor(f + KF_NUDGE) (1.5 LSB here) with f unchanged; an up under the nudge steps f
+    by KF_UP as any up; the shown code is held at 255; with nudge 0 the code is floor(f) again."""
+    await _start(dut, FL_IN)
+    await _cycle(dut, preset=1, preset_code=100)
+    await _cycle(dut, preset=0, nudge=1)
+    assert int(dut.f.value) == 100 * 256 and int(dut.code.value) == 101          # floor(101.5)
+    await _cycle(dut, active=1, fd_up=1)                                         # f = 101.5
+    assert int(dut.f.value) == 100 * 256 + 384 and int(dut.code.value) == 103    # floor(103.0), not 102
+    await _cycle(dut, fd_up=0, fd_dn=1)                                          # f = 100.5
+    assert int(dut.f.value) == 100 * 256 + 128 and int(dut.code.value) == 102    # floor(102.0), not 101
+    await _cycle(dut, fd_dn=0, nudge=0)
+    assert int(dut.f.value) == 100 * 256 + 128 and int(dut.code.value) == 100
+    await _cycle(dut, preset=1, preset_code=254, nudge=1)                         # 254 + 1.5: held at 255
+    await _cycle(dut, preset=0, active=0)
+    assert int(dut.code.value) == 255 and int(dut.f.value) == 254 * 256
+    await _cycle(dut, preset=1, preset_code=255)
+    await _cycle(dut, preset=0)
+    assert int(dut.code.value) == 255 and int(dut.f.value) == 255 * 256          # no wrap to 0
+    await _cycle(dut, nudge=0)
+    assert int(dut.code.value) == 255 and int(dut.sat_up.value) == 0
+
+
 @pytest.mark.parametrize("test", [
+    "cocotb_freq_loop_a_nudge_shows_the_code_kf_nudge_above_f_and_leaves_f_alone",
     "cocotb_freq_loop_steps_kf_up_on_up_and_kf_dn_down_on_dn_only",
     "cocotb_freq_loop_saturates_and_pulses_after_n_sat_up_pushes_at_the_top",
     "cocotb_freq_loop_a_flag_the_other_way_restarts_the_push_count"])
@@ -518,12 +544,12 @@ def test_phase_loop(tmp_path, test):
 
 
 # ------------------------------------------------------------------------------------------
-# lock_detect (N_FLOCK = 6, LK = 2, T_CATCH = 3, LKF = 3, T_CATCH_F = 2, N_SETTLE = 5, W_CHECK = 4,
+# lock_detect (N_FLOCK = 6, N_NUDGE = 2, LK = 2, T_CATCH = 3, LKF = 3, T_CATCH_F = 2, N_SETTLE = 5, W_CHECK = 4,
 # T_CHECK = 3, N_CHECK = 0, W_REV = 8, T_REV = 5, M_LOST = 4, T_LOST = 5, N_LOST = 6, T_HARM = 2)
 
-LD_IN = dict(fd_run=0, fd_up=0, fd_dn=0, ph_run=0, v=0, avg_clear=0, dead_run=0, live=0, settle_run=0, check_go=0, lock_run=0,
+LD_IN = dict(fd_run=0, fd_up=0, fd_dn=0, armed=0, ph_run=0, v=0, avg_clear=0, dead_run=0, live=0, settle_run=0, check_go=0, lock_run=0,
              i_code=0, one_side=0)
-LD_PARAMS = {"N_FLOCK": 6, "LK": 2, "T_CATCH": 3, "LKF": 3, "T_CATCH_F": 2, "N_SETTLE": 5, "W_CHECK": 4, "T_CHECK": 3, "N_CHECK": 0,
+LD_PARAMS = {"N_FLOCK": 6, "N_NUDGE": 2, "LK": 2, "T_CATCH": 3, "LKF": 3, "T_CATCH_F": 2, "N_SETTLE": 5, "W_CHECK": 4, "T_CHECK": 3, "N_CHECK": 0,
              "W_REV": 8, "T_REV": 5, "M_LOST": 4, "T_LOST": 5, "N_LOST": 6, "T_HARM": 2}
 
 
@@ -540,6 +566,65 @@ async def cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag
     assert got == [0] * 11 + [1, 1, 1], got
     await _cycle(dut, fd_run=0)
     assert int(dut.flock.value) == 0
+
+
+@cocotb.test()
+async def cocotb_lock_detect_the_nudge_comes_at_n_nudge_quiet_words_once_armed(dut):
+    """nudge: 0 while not armed, whatever the quiet count; armed, 0 after N_NUDGE - 1 = 1 quiet word
+    and 1 from the N_NUDGE-th (2) until the count ends at flock (N_FLOCK = 6), the count going on
+    under it; a flag drops it and starts the count again; fd_run 0 or armed 0 drops it."""
+    await _start(dut, LD_IN)
+    got = []
+    for n in range(8):                                 # quiet, not armed: flock, never a nudge
+        await _cycle(dut, fd_run=1)
+        got.append((int(dut.nudge.value), int(dut.flock.value)))
+    assert got == [(0, 0)] * 5 + [(0, 1)] * 3, got
+    await _cycle(dut, fd_run=0)
+    await _cycle(dut, fd_run=1, armed=1, fd_up=1)      # the up that arms it: count 0
+    assert (int(dut.nudge.value), int(dut.flock.value)) == (0, 0)
+    got = []
+    for n in range(8):
+        await _cycle(dut, fd_up=0)
+        got.append((int(dut.nudge.value), int(dut.flock.value)))
+    assert got == [(0, 0), (1, 0), (1, 0), (1, 0), (1, 0), (1, 1), (1, 1), (1, 1)], got
+    await _cycle(dut, fd_up=1)                         # a flag: the quiet run and the nudge end
+    assert int(dut.nudge.value) == 0
+    got = []
+    for n in range(3):
+        await _cycle(dut, fd_up=0, fd_dn=int(n == 1))  # quiet, a dn (a flag too), quiet
+        got.append(int(dut.nudge.value))
+    assert got == [0, 0, 0], got
+    await _cycle(dut)
+    assert int(dut.nudge.value) == 1                   # two quiet words after the dn
+    await _cycle(dut, armed=0)
+    assert int(dut.nudge.value) == 0                   # not armed (a new run of the loop)
+    await _cycle(dut, armed=1)
+    assert int(dut.nudge.value) == 1
+    await _cycle(dut, fd_run=0)
+    assert int(dut.nudge.value) == 0 and int(dut.flock.value) == 0
+
+
+@cocotb.test()
+async def cocotb_lock_detect_the_nudge_at_the_designs_16_of_32_quiet_words(dut):
+    """At the design's parameters (N_NUDGE 16, N_FLOCK 32), armed: no nudge after 15 quiet words, the
+    nudge after the 16th; no flock after 31, flock after the 32nd, the nudge held to it; a flag at the
+    16th word puts both 16 words later."""
+    await _start(dut, LD_IN)
+    await _cycle(dut, fd_run=1, armed=1, fd_up=1)
+    nudge, flock = [], []
+    for n in range(34):
+        await _cycle(dut, fd_up=0)
+        nudge.append(int(dut.nudge.value))
+        flock.append(int(dut.flock.value))
+    assert nudge.index(1) == 15 and all(nudge[15:]), nudge        # after the 16th quiet word
+    assert flock.index(1) == 31 and all(flock[31:]), flock        # after the 32nd
+    await _cycle(dut, fd_run=0)
+    await _cycle(dut, fd_run=1, fd_up=1)
+    nudge = []
+    for n in range(40):
+        await _cycle(dut, fd_up=int(n == 15))                     # an up as the 16th word
+        nudge.append(int(dut.nudge.value))
+    assert nudge.index(1) == 31, nudge                            # 16 quiet words after it
 
 
 def _box(vs, n):
@@ -654,7 +739,7 @@ def test_lock_detects_defaults_are_the_values_cdr_ctrl_gives_it():
         hits = re.findall(rf"^\s*parameter\s+int\s+{name}\s*=\s*(\d+)", (RTL / module).read_text(), re.M)
         assert len(hits) == 1, (module, name, hits)
         return int(hits[0])
-    for name in ("LK", "T_CATCH", "LKF", "T_CATCH_F", "N_DEAD", "T_LOST", "N_LOST", "T_HARM"):
+    for name in ("N_FLOCK", "N_NUDGE", "LK", "T_CATCH", "LKF", "T_CATCH_F", "N_DEAD", "T_LOST", "N_LOST", "T_HARM"):
         assert value("lock_detect.sv", name) == value("cdr_ctrl.sv", name), name
 
 
@@ -806,6 +891,7 @@ async def cocotb_lock_detect_one_sided_votes_fail_the_check_and_lose_the_lock(du
 
 
 @pytest.mark.parametrize("test", [
+    "cocotb_lock_detect_the_nudge_comes_at_n_nudge_quiet_words_once_armed",
     "cocotb_lock_detect_one_sided_votes_fail_the_check_and_lose_the_lock",
     "cocotb_lock_detect_frequency_lock_after_n_flock_quiet_words_and_a_flag_restarts",
     "cocotb_lock_detect_catch_when_the_vote_sum_reaches_minus_t_catch",
@@ -820,6 +906,7 @@ def test_lock_detect(tmp_path, test):
 
 
 @pytest.mark.parametrize("test", [
+    "cocotb_lock_detect_the_nudge_at_the_designs_16_of_32_quiet_words",
     "cocotb_lock_detect_known_answers_at_steady_votes_in_both_signs",
     "cocotb_lock_detect_dead_after_n_dead_words_with_no_vote_and_no_flag"])
 def test_lock_detect_at_the_designs_parameters(tmp_path, test):
@@ -827,12 +914,14 @@ def test_lock_detect_at_the_designs_parameters(tmp_path, test):
 
 
 # ------------------------------------------------------------------------------------------
-# cdr_ctrl, the whole logic (N_BAND = 3, N_FLOCK = 4, N_SETTLE = 4, W_CHECK = 4, T_CHECK = 2,
-# N_SAT_DN = 4, N_RETRY = 1, N_RESTART = 3, SWEEP_MAX = 16, N_DEAD 64 as designed): the band walk,
-# band 3, a quiet top, the escape after failed checks, the dead input, the restart count, the wrap
+# cdr_ctrl, the whole logic (N_BAND = 3, N_FLOCK = 4, N_NUDGE = 0, N_SETTLE = 4, W_CHECK = 4,
+# T_CHECK = 2, N_SAT_DN = 4, N_RETRY = 1, N_RESTART = 3, SWEEP_MAX = 16, N_DEAD 64 as designed): the
+# band walk, band 3, a quiet top, the escape after failed checks, the dead input, the restart count,
+# the wrap. No up comes in those cases, so the nudge (off there: N_FLOCK = 4 leaves it no room) would
+# never come; the nudge's own cases run with N_FLOCK = 8 and N_NUDGE = 4 (CCN_PARAMS).
 
 CC_SOURCES = ("cdr_ctrl.sv", "band_select.sv", "freq_loop.sv", "phase_loop.sv", "lock_detect.sv")
-CC_PARAMS = {"N_BAND": 3, "N_FLOCK": 4, "N_SETTLE": 4, "W_CHECK": 4, "T_CHECK": 2, "N_SAT_DN": 4, "N_RETRY": 1,
+CC_PARAMS = {"N_BAND": 3, "N_FLOCK": 4, "N_NUDGE": 0, "N_SETTLE": 4, "W_CHECK": 4, "T_CHECK": 2, "N_SAT_DN": 4, "N_RETRY": 1,
              "N_RESTART": 3, "SWEEP_MAX": 16}
 CC_IN = dict(data=0, up=0, dn=0, fd_up=0, fd_dn=0, en=0, warm=0, init_band=0, init_code=0)
 
@@ -1009,3 +1098,140 @@ async def cocotb_cdr_ctrl_after_a_wrap_the_band_above_hands_over_at_its_bottom_o
     "cocotb_cdr_ctrl_two_failed_checks_after_a_hand_over_restart_the_frequency_loop_warm"])
 def test_cdr_ctrl(tmp_path, test):
     _run(tmp_path, "cdr_ctrl", CC_PARAMS, test, sources=CC_SOURCES)
+
+
+# cdr_ctrl's nudge (CC_PARAMS with N_FLOCK = 8, N_NUDGE = 4; K_F,up 8 LSB and K_F,nudge as
+# designed, NUDGE LSB): a clock that goes quiet after an up is shown NUDGE LSB higher after N_NUDGE
+# quiet words
+
+CCN_PARAMS = {**CC_PARAMS, "N_FLOCK": 8, "N_NUDGE": 4}
+NUDGE = acquire.rtl_parameter("KF_NUDGE") // 2 ** acquire.rtl_parameter("FB")
+"""cdr_ctrl's K_F,nudge in whole LSB, as written (the known answers below follow it)."""
+VOTES = dict(up=0x0101, dn=0x1010)     # balanced votes: the data are there, v = 0 (no catch)
+
+
+def test_the_nudge_tests_take_the_designs_nudge():
+    assert NUDGE >= 1 and "KF_NUDGE" not in CCN_PARAMS and "FB" not in CCN_PARAMS
+
+
+async def _warm_freq(dut, band: int, code: int) -> None:
+    """A warm start at band and code, cycled until the frequency loop runs (FREQ, its preset over)."""
+    await _start(dut, CC_IN)
+    await _cycle(dut, en=1, warm=1, init_band=band, init_code=code, **VOTES)
+    for _ in range(8):
+        await _cycle(dut, warm=0, **VOTES)
+        if int(dut.state.value) == 3:
+            break
+    assert _cc(dut)[:3] == (3, band, code), _cc(dut)
+    await _cycle(dut, **VOTES)                  # the preset's word: the loop runs from the next
+
+
+async def _quiet(dut, words: int) -> list:
+    """(state, code) after each of `words` words with no flag."""
+    seen = []
+    for _ in range(words):
+        await _cycle(dut, fd_up=0, fd_dn=0, **VOTES)
+        seen.append(tuple(_cc(dut)[i] for i in (0, 2)))
+    return seen
+
+
+async def _dead_zone_hand_over(dut, nudge_lsb: int) -> None:
+    await _warm_freq(dut, 2, 100)
+    await _cycle(dut, fd_up=1, **VOTES)                     # an up: code 108, the nudge armed
+    assert _cc(dut)[:3] == (3, 2, 108), _cc(dut)
+    seen = await _quiet(dut, 12)
+    # quiet words 1 .. 3 at 108, 4 .. 8 at 108 + the nudge, the hand-over after the 8th (N_FLOCK)
+    assert seen[:3] == [(3, 108)] * 3, seen
+    assert seen[3:8] == [(3, 108 + nudge_lsb)] * 5, seen
+    assert seen[8][0] == 4, seen                             # SWEEP: handed over after N_FLOCK words
+    assert seen[8][1] == 100, seen                           # at K_F,up under f: the nudge not in it
+    assert all(st == 4 and 100 <= c <= 102 for st, c in seen[8:]), seen
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_a_quiet_clock_after_an_up_is_nudged_and_hands_over_as_before(dut):
+    """A clock within the dead zone: after an up (code 108) no flag comes; the code shows 108 + NUDGE
+    from the N_NUDGE-th (4th) quiet word, not the 3rd, and the logic hands over after the N_FLOCK-th
+    (8th), not the 7th, to the phase loop at 100 (K_F,up under f, as without the nudge)."""
+    await _dead_zone_hand_over(dut, NUDGE)
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_with_the_nudge_off_the_same_clock_hands_over_at_the_same_word_and_code(dut):
+    """N_NUDGE = 0: the same case shows 108 throughout and hands over at the same word, at 100."""
+    await _dead_zone_hand_over(dut, 0)
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_a_parked_clock_answers_its_nudge_and_the_frequency_loop_resumes(dut):
+    """A clock parked at a silent period: quiet after the up at 108; the nudge shows 108 + NUDGE after
+    the 4th quiet word, and the detector answers there (an up): f steps by K_F,up to 116 and the
+    frequency loop runs on (no hand-over); a flag as the 4th quiet word puts the nudge 4 words
+    later; quiet again after the next up (124), it hands over at 116 after N_FLOCK quiet words."""
+    await _warm_freq(dut, 2, 100)
+    await _cycle(dut, fd_up=1, **VOTES)
+    seen = await _quiet(dut, 4)
+    assert seen == [(3, 108)] * 3 + [(3, 108 + NUDGE)], seen
+    await _cycle(dut, fd_up=1, **VOTES)                      # the answer at the nudged code
+    assert _cc(dut)[:3] == (3, 2, 116), _cc(dut)
+    seen = await _quiet(dut, 3)
+    await _cycle(dut, fd_up=1, **VOTES)                      # an up as the 4th quiet word: no nudge
+    seen.append(tuple(_cc(dut)[i] for i in (0, 2)))
+    assert seen == [(3, 116)] * 3 + [(3, 124)], seen
+    seen = await _quiet(dut, 10)
+    assert seen[:3] == [(3, 124)] * 3 and seen[3:8] == [(3, 124 + NUDGE)] * 5, seen
+    assert seen[8] == (4, 116), seen                         # handed over at K_F,up under f
+
+
+@cocotb.test()
+async def cocotb_cdr_ctrl_with_no_up_in_the_run_a_quiet_clock_gets_no_nudge(dut):
+    """No up since the frequency loop's preset (warm at band 2 code 100, no flag): the code stays at
+    100 for N_FLOCK quiet words and hands over there (no up: at f itself)."""
+    await _warm_freq(dut, 2, 100)
+    seen = await _quiet(dut, 10)
+    assert seen[:7] == [(3, 100)] * 7 and seen[8][0] == 4 and seen[8][1] == 100, seen
+
+
+@pytest.mark.parametrize("test", [
+    "cocotb_cdr_ctrl_a_quiet_clock_after_an_up_is_nudged_and_hands_over_as_before",
+    "cocotb_cdr_ctrl_a_parked_clock_answers_its_nudge_and_the_frequency_loop_resumes",
+    "cocotb_cdr_ctrl_with_no_up_in_the_run_a_quiet_clock_gets_no_nudge"])
+def test_cdr_ctrl_nudge(tmp_path, test):
+    _run(tmp_path, "cdr_ctrl", CCN_PARAMS, test, sources=CC_SOURCES)
+
+
+def test_cdr_ctrl_nudge_off(tmp_path):
+    _run(tmp_path, "cdr_ctrl", {**CCN_PARAMS, "N_NUDGE": 0},
+         "cocotb_cdr_ctrl_with_the_nudge_off_the_same_clock_hands_over_at_the_same_word_and_code",
+         sources=CC_SOURCES)
+
+
+@pytest.mark.parametrize("module,sources,params,ok", [
+    ("lock_detect", None, {"N_FLOCK": 8, "N_NUDGE": 4}, True),             # N_FLOCK - 4: the last allowed
+    ("lock_detect", None, {"N_FLOCK": 8, "N_NUDGE": 5}, False),
+    ("lock_detect", None, {"N_FLOCK": 8, "N_NUDGE": 0}, True),             # no nudge
+    ("lock_detect", None, {"N_FLOCK": 8, "N_NUDGE": -1}, False),
+    ("lock_detect", None, {"N_FLOCK": 0, "N_NUDGE": 0}, False),
+    ("freq_loop", None, {"KF_UP": 2048, "KF_NUDGE": 2048}, True),          # an up's step: the largest
+    ("freq_loop", None, {"KF_UP": 2048, "KF_NUDGE": 2049}, False),
+    ("freq_loop", None, {"KF_NUDGE": 0}, False),
+    ("cdr_ctrl", CC_SOURCES, {"N_FLOCK": 32, "N_NUDGE": 29}, False),       # through the top's parameters
+    ("cdr_ctrl", CC_SOURCES, {"N_FLOCK": 32, "N_NUDGE": 28}, True),
+])
+def test_a_nudge_parameter_out_of_its_range_stops_the_build(tmp_path, module, sources, params, ok):
+    """The range checks are elaboration errors in Icarus (and in Verilator and yosys, the lint and the
+    synthesis check): a value out of range builds nothing, the bounds themselves build."""
+    from cocotb_tools.runner import get_runner
+    runner = get_runner("icarus")
+    srcs = [RTL / f for f in sources] if sources else [RTL / f"{module}.sv"]
+
+    def build():
+        runner.build(sources=srcs, hdl_toplevel=module, build_dir=tmp_path / "sim_build", build_args=["-g2012"],
+                     timescale=("1ns", "1ps"), parameters=params, always=True, log_file=tmp_path / "build.log")
+    if ok:
+        build()
+    else:
+        with pytest.raises(BaseException):
+            build()
+        log = (tmp_path / "build.log").read_text()
+        assert any(f"{name} must" in log for name in ("N_NUDGE", "KF_NUDGE", "N_FLOCK")), log[-2000:]
