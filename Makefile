@@ -110,14 +110,15 @@ corners-cross:  ## the ring bench at the pairings that the corners leave out, ss
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 
 FD_SEEDS_AT ?= $(if $(filter ff,$(CORNER)),temp=0,$(if $(filter ss,$(CORNER)),temp=100,))
+FD_SEEDS_RATE ?= 8
 fd-seeds: CORNER = ff
-fd-seeds:  ## fd_faster's windows over 10 seeds of threshold mismatch against the narrowest lone bit, at CORNER (ff) and CORNER at FD_SEEDS_AT (ff: temp=0); recorded in build/fd-seeds/run.txt (not in CI)
+fd-seeds:  ## fd_faster and din_buf over 10 seeds of threshold mismatch, paired: seed k's widest window against seed k's narrowest lone bit, at CORNER (ff) and CORNER at FD_SEEDS_AT (ff: temp=0), at FD_SEEDS_RATE Gb/s (8); recorded in build/fd-seeds/run.txt (not in CI)
 	@mkdir -p build/fd-seeds
-	@echo "make fd-seeds CORNER=$(CORNER) FD_SEEDS_AT='$(FD_SEEDS_AT)', started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/fd-seeds/run.txt
-	@worst=0; for at in - $(FD_SEEDS_AT); do \
-	  if [ "$$at" = - ]; then args=""; out=build/fd-seeds/$(CORNER); else args="--at $$at"; out=build/fd-seeds/$(CORNER)_$$at; fi; \
-	  status=0; $(PY) -m skacq.fdseeds --corner $(CORNER) $$args --folder $$out > $$out.log 2>&1 || status=$$?; \
-	  echo "python3 -m skacq.fdseeds --corner $(CORNER)$${args:+ $$args}: exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
+	@echo "make fd-seeds CORNER=$(CORNER) FD_SEEDS_AT='$(FD_SEEDS_AT)' FD_SEEDS_RATE=$(FD_SEEDS_RATE), started $$(date -u '+%Y-%m-%d %H:%M') UTC on commit $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- spice skacq signoff || echo ' with uncommitted changes')" > build/fd-seeds/run.txt
+	@worst=0; rate=$$(awk 'BEGIN { r = $(FD_SEEDS_RATE) + 0; print (r == 8 ? "" : "_" r "g") }'); for at in - $(FD_SEEDS_AT); do \
+	  if [ "$$at" = - ]; then args=""; out=build/fd-seeds/$(CORNER)$$rate; else args="--at $$at"; out=build/fd-seeds/$(CORNER)_$$at$$rate; fi; \
+	  status=0; $(PY) -m skacq.fdseeds --corner $(CORNER) $$args --rate $(FD_SEEDS_RATE) --folder $$out > $$out.log 2>&1 || status=$$?; \
+	  echo "python3 -m skacq.fdseeds --corner $(CORNER)$${args:+ $$args} --rate $(FD_SEEDS_RATE): exited $$status at $$(date -u '+%Y-%m-%d %H:%M') UTC ($$out.log)" | tee -a build/fd-seeds/run.txt; \
 	  grep -E '^[a-z_0-9]+ = |^# ' $$out.log | tee -a build/fd-seeds/run.txt; \
 	  [ $$status -eq 0 ] || worst=$$status; done; exit $$worst
 

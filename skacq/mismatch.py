@@ -144,7 +144,9 @@ each kind's narrowest apart (din_lone_high_sigma_ps, din_lone_low_sigma_ps): the
 kinds folds a seed's skew (a lone '1' narrows as the lone '0's widen), so its spread is smaller than
 each kind's. --din-sens runs the control and one copy a device of din_buf and of SENS_BIAS at +1
 sigma in place of the seeds (sens_copies), and prints each device's shift of the three widths and
-their root sum square (the shares in spice/din_buf.sp's header). Cost on the present cell, two
+their root sum square (the shares in spice/din_buf.sp's header). The bench runs the din part at 8
+Gb/s; slicer_wave and run_din also take another rate of the continuous-rate range (ui_s, and the
+clocks' phase at that rate), which skacq.fdseeds --rate uses. Cost on the present cell, two
 decks side by side (SKACQ_SPICE_JOBS=2): 172 / 171 / 174 CPU s at tt / ss / ff, the front-end run
 34 / 34 / 37 of them, --din-sens 148 at tt (doc/notes/din-buf-matching.md); the 128-fin pair
 before, 180 / 190 / 221; the first din_buf, 254 / 246 / 243.
@@ -170,7 +172,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, measure, ring, spice
+from . import ROOT, measure, ring, spice, tx
 from .seeds import (SEED, SeedError, cell_text, device_fins, devices, draw_delvtrand, seed_copy, sigma_vt_fin,
                     subckt_lines)
 
@@ -1337,7 +1339,8 @@ def din_skew_figures(per_seed: dict, nominal: dict) -> dict:
 class SlicerWave:
     """The front-end run's slicer input for the replay: t (s), slp, sln (V), the fitted window
     [t_a, t_b] (s), its own din_buf's lone bits (lone_bit_widths' dict, nominal cells), the counting
-    window [t_start, t_stop] (quiet_bounds, s) and cpu_s."""
+    window [t_start, t_stop] (quiet_bounds, s), cpu_s, and ui_s, the data's UI (s; 8 Gb/s unless the
+    run was made at another rate)."""
     t: np.ndarray
     slp: np.ndarray
     sln: np.ndarray
@@ -1347,21 +1350,30 @@ class SlicerWave:
     t_start: float
     t_stop: float
     cpu_s: float = 0.0
+    ui_s: float = tx.UI
 
 
-def slicer_wave(corner: str | None, folder: Path, texts: dict[str, str]) -> SlicerWave:
+def slicer_wave(corner: str | None, folder: Path, texts: dict[str, str], ui_s: float = tx.UI,
+                clock_phase_s: float | None = None) -> SlicerWave:
     """The front end's pulse run (skacq.frontend.pulse_deck: PRBS7 of the bench transmitter through
     the channel, rx_term, bias_gen, the ctle loaded by the four clocked samplers and a nominal din_buf,
     whose din and dinb carry the detector's gates, fd_input_load, in place of the 2 fF), its
     operating point first (channel_start_lines), in folder. Returns the slicer input over the run and
-    the lone bits of its own din_buf. MismatchError (or FrontEndError, SpiceError) on a failed run, a
-    garbled waveform, vcm off its divider or no lone bit."""
+    the lone bits of its own din_buf. ui_s, clock_phase_s: the data's UI (8 Gb/s unless given; the
+    continuous-rate range, frontend.check_ui) and the bench clocks' phase (None: the pulse run's
+    PR_CLOCK_PHASE_S; at another rate give that rate's, skacq.blocks.rate_phase), cki at half the
+    rate, as frontend.slicer_run runs it; the window is pulse_window's at ui_s. MismatchError (or
+    FrontEndError, SpiceError) on a failed run, a garbled waveform, vcm off its divider or no lone
+    bit."""
     from . import frontend as fe
     folder = Path(folder)
+    ui_s = fe.check_ui(ui_s)
     cpu0 = _cpu()
     vdd = spice.corner_vdd(corner)
     load = fd_input_load(texts, {"din": "din", "dinb": "dinb"}, "fe")
-    kw = {"din_load_f": 0.0, "din_load": tuple(load)}
+    kw = {"din_load_f": 0.0, "din_load": tuple(load), "ui_s": ui_s}
+    if clock_phase_s is not None:
+        kw["clock_phase_s"] = clock_phase_s
     start = fe.channel_start_lines(spice.run(fe.pulse_deck(corner, "fe.txt", **kw), folder, "fe_op"))
     spice.run(fe.pulse_deck(corner, "fe.txt", start=start, **kw), folder, "fe")
     w = fe.read_wave(folder / "fe.txt")
@@ -1369,12 +1381,12 @@ def slicer_wave(corner: str | None, folder: Path, texts: dict[str, str]) -> Slic
         if key not in w:
             raise MismatchError(f"the front-end run did not write {key}: {folder}")
     t = w["time"]
-    t_a, t_b = fe.pulse_window()
+    t_a, t_b = fe.pulse_window(ui_s=ui_s)
     fe.check_vcm(t, w["v(vcm)"], vdd, t_a, t_b)
     t_start, t_stop = quiet_bounds(data_edges(t, w["v(din)"], w["v(dinb)"], vdd / 2), t_a, t_b)
-    lone = lone_bit_widths(t, w["v(din)"], w["v(dinb)"], vdd / 2, fe.UI, t_start, t_stop)
+    lone = lone_bit_widths(t, w["v(din)"], w["v(dinb)"], vdd / 2, ui_s, t_start, t_stop)
     return SlicerWave(t=t, slp=w["v(slp)"], sln=w["v(sln)"], t_a=t_a, t_b=t_b, lone=lone, t_start=t_start,
-                      t_stop=t_stop, cpu_s=_cpu() - cpu0)
+                      t_stop=t_stop, cpu_s=_cpu() - cpu0, ui_s=ui_s)
 
 
 def replay_sources(sw: SlicerWave) -> tuple[list[str], float, float]:
@@ -1409,7 +1421,7 @@ def run_din_copies(corner: str | None, copies: list[DinCopy], bodies: dict[str, 
             if any(k not in w for k in keys):
                 raise MismatchError(f"copy {c.tag}: no waveform in {f / 'din.txt'}")
             try:
-                d = lone_bit_widths(w["time"], w[keys[0]], w[keys[1]], vdd / 2, fe.UI, sw.t_start - shift,
+                d = lone_bit_widths(w["time"], w[keys[0]], w[keys[1]], vdd / 2, sw.ui_s, sw.t_start - shift,
                                     sw.t_stop - shift)
             except MismatchError as e:
                 raise MismatchError(f"copy {c.tag}: {e}") from None
@@ -1448,15 +1460,19 @@ def din_needed(corner: str, limits: Path = spice.LIMITS, env=None) -> bool:
 
 
 def run_din(corner: str | None, bodies: dict[str, list[str]], sigma: float, seeds: int, folder: Path,
-            jobs: int, sens: bool = False) -> tuple[dict, dict]:
-    """The din part: the front-end run (slicer_wave), then the control and `seeds` seeds (or, with
-    sens, the control and one copy a device at +1 sigma: sens_copies) on its replayed slicer input.
-    Returns (figures, {tag: lone bits}) with, besides din_skew_figures' figures (not with sens),
-    din_lone_bit_frontend_ps (the front-end run's own din_buf), din_cpu_frontend_s and din_cpu_seeds_s."""
+            jobs: int, sens: bool = False, ui_s: float = tx.UI, clock_phase_s: float | None = None
+            ) -> tuple[dict, dict]:
+    """The din part: the front-end run (slicer_wave, at the data's UI ui_s and the clocks' phase
+    clock_phase_s: 8 Gb/s and the pulse run's phase unless given), then the control and `seeds` seeds
+    (or, with sens, the control and one copy a device at +1 sigma: sens_copies) on its replayed
+    slicer input. Returns (figures, {tag: lone bits}) with, besides din_skew_figures' figures (not
+    with sens), din_lone_bit_frontend_ps (the front-end run's own din_buf), din_cpu_frontend_s and
+    din_cpu_seeds_s."""
     texts = fd_texts()
-    stage(f"din part: the front-end run at {corner or spice.corner_name()} (PRBS7 through the channel and the "
-          f"front end, the detector's gates on din and dinb)")
-    sw = slicer_wave(corner, Path(folder) / "frontend", texts)
+    rate = "" if ui_s == tx.UI else f" at {1e-9 / ui_s:.4g} Gb/s"
+    stage(f"din part: the front-end run at {corner or spice.corner_name()}{rate} (PRBS7 through the channel and "
+          f"the front end, the detector's gates on din and dinb)")
+    sw = slicer_wave(corner, Path(folder) / "frontend", texts, ui_s, clock_phase_s)
     stage(f"din part: front-end run done, {sw.cpu_s:.0f} CPU s; its narrowest lone bit "
           f"{sw.lone['min_s'] * 1e12:.3f} ps ({sw.lone['n_high']} lone '1's, {sw.lone['n_low']} lone '0's)")
     nom = nominal_copy(bodies)

@@ -1,4 +1,4 @@
-"""Known answers and garbled inputs for fd_faster's windows over seeds (skacq.fdseeds), no simulation."""
+"""Known answers and garbled inputs for fd_faster and din_buf over seeds, paired (skacq.fdseeds), no simulation."""
 import math
 from pathlib import Path
 
@@ -113,63 +113,214 @@ def test_at_a_parameter_the_corner_lacks_or_gives_twice_fails():
         S.header_vdd(".temp 0\n")
 
 
-# ---- figures
+# ---- the draws: fd_faster and din_buf of one seed are independent streams
 
 
-def widths(**kw):
-    w = {"nominal": 115.2e-12, "s0": 116.0e-12, "s1": 114.0e-12, "s2": 117.5e-12}
+def test_fd_fasters_draw_is_stream_0_of_the_seed_which_no_din_cell_draws():
+    devs = {f"N{i}": 2 for i in range(6)}
+    for k in (0, 7):
+        assert sampler.draw_delvtrand(devs, 0.025, k) == sampler.draw_delvtrand(devs, 0.025, (k, S.FD_STREAM))
+        # din_buf's and bias_gen's streams of the same seed draw other offsets
+        for cell in ("din_buf", "bias_gen", "ctle"):
+            other = sampler.draw_delvtrand(devs, 0.025, (k, S.mm.STREAMS[cell]))
+            assert all(abs(other[n] - v) > 1e-9 for n, v in sampler.draw_delvtrand(devs, 0.025, k).items())
+    used = set(S.mm.STREAMS.values()) | {S.mm.STAGE_STREAM + i for i in range(1, 5)}
+    assert S.FD_STREAM not in used
+
+
+# ---- figures: seed k's lone bit against seed k's window
+
+
+PS = 1e-12
+
+
+def windows(**kw):
+    w = {"nominal": 115.0 * PS, "s0": 116.0 * PS, "s1": 114.0 * PS, "s2": 117.5 * PS}
     w.update(kw)
     return w
 
 
-def test_each_seeds_margin_and_dead_zone_against_the_narrowest_lone_bit():
-    f = S.seed_figures(widths(), 119.0e-12)
-    assert f["per"]["s1"]["margin_s"] == pytest.approx(5.0e-12)
-    assert f["per"]["s1"]["dead_zone_pct"] == pytest.approx(4.0)        # 5 ps over half of 250 ps
-    assert f["per"]["nominal"]["margin_s"] == pytest.approx(3.8e-12)
-    assert f["worst_seed"] == 2 and f["window_max_s"] == pytest.approx(117.5e-12)
-    assert f["margin_min_s"] == pytest.approx(1.5e-12) and f["dead_zone_min_pct"] == pytest.approx(1.2)
-    assert f["window_mean_s"] == pytest.approx(115.8333e-12, rel=1e-5)
-    assert f["window_sigma_s"] == pytest.approx(np.std([116.0, 114.0, 117.5], ddof=1) * 1e-12)
+def lones(**kw):
+    d = {"nominal": 120.0 * PS, "s0": 119.0 * PS, "s1": 121.5 * PS, "s2": 118.0 * PS}
+    d.update(kw)
+    return d
+
+
+def test_each_seeds_margin_is_its_own_lone_bit_less_its_own_window():
+    f = S.pair_figures(windows(), lones(), frontend_lone_s=119.5 * PS)
+    # 119.0 - 116.0, 121.5 - 114.0, 118.0 - 117.5: a swapped pairing (s0 with s2: 119.0 - 117.5) or a
+    # swapped sign (-3.0) reads otherwise
+    for k, want in (("s0", 3.0), ("s1", 7.5), ("s2", 0.5), ("nominal", 5.0)):
+        assert f["per"][k]["margin_s"] == pytest.approx(want * PS, abs=1e-16)
+        assert f["per"][k]["lone_s"] == pytest.approx(lones()[k]) and f["per"][k]["window_s"] == pytest.approx(windows()[k])
+    assert f["per"]["s1"]["dead_zone_pct"] == pytest.approx(6.0)          # 7.5 ps over half of 250 ps
+    assert f["per"]["nominal"]["dead_zone_pct"] == pytest.approx(4.0)
+    # the window against the front end's one lone bit: fd_faster's seeds alone
+    assert f["per"]["s2"]["window_margin_s"] == pytest.approx(2.0 * PS, abs=1e-16)
+    assert f["window_margin_min_s"] == pytest.approx(2.0 * PS, abs=1e-16)
+    assert f["margin_min_s"] == pytest.approx(0.5 * PS, abs=1e-16) and f["worst_seed"] == 2
+    assert f["dead_zone_min_pct"] == pytest.approx(0.4)
+    assert f["lone_min_s"] == pytest.approx(118.0 * PS) and f["lone_max_s"] == pytest.approx(121.5 * PS)
+    assert f["window_sigma_s"] == pytest.approx(np.std([116.0, 114.0, 117.5], ddof=1) * PS)
+    assert f["lone_sigma_s"] == pytest.approx(np.std([119.0, 121.5, 118.0], ddof=1) * PS)
     assert f["seeds"] == 3 and f["seeds_within_jitter"] == 1 and f["seeds_overlapping"] == 0
+    assert f["jitter_s"] == pytest.approx(1.8 * PS)
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_the_worst_seed_is_the_widest_window_in_either_order(order):
-    a, b = (113e-12, 118e-12) if order == 0 else (118e-12, 113e-12)
-    f = S.seed_figures({"nominal": 115e-12, "s0": a, "s1": b, "s2": 115.5e-12}, 117e-12)
-    assert f["worst_seed"] == (1 if order == 0 else 0)
-    assert f["margin_min_s"] == pytest.approx(-1e-12) and f["seeds_overlapping"] == 1
-    assert f["dead_zone_min_pct"] < 0 and f["seeds_within_jitter"] == 2     # s2: 1.5 ps, under 1.8
+def test_the_worst_seed_is_the_least_margin_not_the_widest_window_nor_the_narrowest_bit(order):
+    # s1 has the widest window, a the narrowest lone bit, b the least margin (2.0 ps)
+    a, b = ("s0", "s2") if order == 0 else ("s2", "s0")
+    w = {"nominal": 115 * PS, a: 113.0 * PS, "s1": 118.5 * PS, b: 116.0 * PS}
+    lb = {"nominal": 120 * PS, a: 117.0 * PS, "s1": 121.0 * PS, b: 118.0 * PS}
+    f = S.pair_figures(w, lb)
+    assert f["worst_seed"] == int(b[1:]) and f["margin_min_s"] == pytest.approx(2.0 * PS, abs=1e-16)
+    assert f["worst_lone_s"] == pytest.approx(118.0 * PS) and f["worst_window_s"] == pytest.approx(116.0 * PS)
+    assert f["window_max_seed"] == 1 and f["window_max_s"] == pytest.approx(118.5 * PS)
+    assert f["lone_min_seed"] == int(a[1:]) and f["lone_min_s"] == pytest.approx(117.0 * PS)
 
 
-@pytest.mark.parametrize("bad", [{"s1": float("nan")}, {"s1": -1e-12}, {"nominal": None}, {"x3": 115e-12}])
-def test_garbled_widths_fail(bad):
-    w = widths(**bad)
-    if bad.get("nominal", 1) is None:
-        del w["nominal"]
+def test_a_seed_whose_window_takes_its_lone_bit_counts_as_overlapping_and_the_dead_zone_goes_negative():
+    f = S.pair_figures(windows(s2=118.5 * PS), lones())
+    assert f["worst_seed"] == 2 and f["margin_min_s"] == pytest.approx(-0.5 * PS, abs=1e-16)
+    assert f["seeds_overlapping"] == 1 and f["dead_zone_min_pct"] == pytest.approx(-0.4)
+
+
+def test_at_4_gbps_the_dead_zone_and_the_jitter_follow_the_clock():
+    f = S.pair_figures(windows(), lones(), tck_s=500 * PS)
+    assert f["per"]["s1"]["dead_zone_pct"] == pytest.approx(3.0)          # 7.5 ps over half of 500 ps
+    assert f["jitter_s"] == pytest.approx(3.6 * PS) and f["tck_s"] == pytest.approx(500 * PS)
+
+
+@pytest.mark.parametrize("w, lb, what", [
+    (windows(), {k: v for k, v in lones().items() if k != "s1"}, "do not pair"),     # a seed missing on the din side
+    ({k: v for k, v in windows().items() if k != "s0"}, lones(), "do not pair"),     # on the detector's side
+    (windows(s3=116 * PS), lones(), "do not pair"),
+    (windows(s1=float("nan")), lones(), "window"),
+    (windows(), lones(s2=float("nan")), "lone bit"),
+    (windows(), lones(nominal=float("nan")), "control"),
+    (windows(s0=-1 * PS), lones(), "window"),
+    (windows(s0=None), lones(), "window"),
+    (windows(), lones(s0=True), "lone bit"),
+    (windows(x3=116 * PS), lones(x3=119 * PS), "not seeds"),
+    ({k: v for k, v in windows().items() if k != "nominal"}, lones(), "no control"),
+    (windows(), {k: v for k, v in lones().items() if k != "nominal"}, "no control"),
+])
+def test_a_missing_or_garbled_copy_on_either_side_fails(w, lb, what):
+    with pytest.raises(FdSeedsError, match=what):
+        S.pair_figures(w, lb)
+
+
+def test_one_seed_a_bad_clock_or_a_bad_front_end_lone_bit_fails():
+    with pytest.raises(FdSeedsError, match="at least 2"):
+        S.pair_figures({"nominal": 115 * PS, "s0": 116 * PS}, {"nominal": 120 * PS, "s0": 119 * PS})
     with pytest.raises(FdSeedsError):
-        S.seed_figures(w, 119e-12)
+        S.pair_figures(windows(), lones(), tck_s=float("nan"))
+    with pytest.raises(FdSeedsError):
+        S.pair_figures(windows(), lones(), frontend_lone_s=float("nan"))
+    with pytest.raises(FdSeedsError):
+        S.pair_figures(windows(), lones(), jitter_s=-1.0)
 
 
-def test_one_seed_or_a_bad_lone_bit_fails():
+# ---- the run: each seed's window paired with the same seed's lone bit
+
+
+def _fake_searches(width_s):
+    """fd_faster_windows' result with every window 20 ps to 20 ps + width_s."""
+    r = {"fdf_resolution_s": 0.2 * PS, "up_flags": 1}
+    for pre, pat in fdmeas.FDF_WINDOWS:
+        r[f"{pre}_start_{pat}"] = 20 * PS
+        r[f"{pre}_end_{pat}"] = 20 * PS + width_s
+    return r
+
+
+@pytest.mark.parametrize("rate", [8.0, 4.0])
+def test_run_pairs_seed_k_of_the_detector_with_seed_k_of_the_din_part(monkeypatch, tmp_path, rate):
+    import re as _re
+    from types import SimpleNamespace
+    from skacq import blocks, frontend
+    seen = {"tck": set()}
+    win = {"nominal": 115.0, "s0": 116.0, "s1": 114.0, "s2": 117.5}
+    lone = {"nom": 120.0, "s0": 119.0, "s1": 121.5, "s2": 118.0}
+
+    def fd_faster_windows(corner, folder, iterations, cell, tck_s):
+        seen["tck"].add(tck_s)
+        key = _re.match(r"\.subckt fd_faster_(\w+)", cell).group(1)
+        return _fake_searches(win[key] * PS)
+
+    def run_din(corner, bodies, sigma, seeds, folder, jobs, ui_s, clock_phase_s):
+        seen.update(seeds=seeds, ui=ui_s, phase=clock_phase_s, sigma=sigma)
+        d = {t: {"min_s": v * PS, "high_min_s": v * PS, "low_min_s": v * PS, "n_high": 5, "n_low": 6}
+             for t, v in lone.items()}
+        return {"din_lone_bit_frontend_ps": 119.5}, d
+
+    monkeypatch.setattr(S.law, "sigma_vt_fin", lambda corner: 0.025)
+    monkeypatch.setattr(S.fdmeas, "fd_faster_windows", fd_faster_windows)
+    monkeypatch.setattr(S.mm, "run_din", run_din)
+    monkeypatch.setattr(S.mm, "read_bodies", lambda: {})
+    monkeypatch.setattr(frontend, "pulse_response", lambda corner, folder: seen.update(pulse=True) or "pr")
+    monkeypatch.setattr(blocks, "rate_phase", lambda r, pr, what="": 42 * PS if pr == "pr" else None)
+    out = S.run(tmp_path, 3, rate, 2)
+    f = out["figures"]
+    for k, want in (("s0", 3.0), ("s1", 7.5), ("s2", 0.5), ("nominal", 5.0)):
+        assert f["per"][k]["margin_s"] == pytest.approx(want * PS, abs=1e-15)
+    assert f["worst_seed"] == 2 and seen["seeds"] == 3 and seen["sigma"] == 0.025
+    ui = 1e-9 / rate
+    assert len(seen["tck"]) == 1 and seen["tck"].pop() == pytest.approx(2 * ui) and seen["ui"] == pytest.approx(ui)
+    if rate == 8.0:
+        assert seen["phase"] is None and "pulse" not in seen
+    else:
+        assert seen["phase"] == pytest.approx(42 * PS) and seen["pulse"]
+        assert f["per"]["s1"]["dead_zone_pct"] == pytest.approx(3.0)
+
+
+def test_run_fails_when_the_din_part_lacks_a_seed(monkeypatch, tmp_path):
+    monkeypatch.setattr(S.law, "sigma_vt_fin", lambda corner: 0.025)
+    monkeypatch.setattr(S.fdmeas, "fd_faster_windows", lambda corner, folder, iterations, cell, tck_s: _fake_searches(115 * PS))
+    monkeypatch.setattr(S.mm, "read_bodies", lambda: {})
+    d = {"min_s": 119 * PS, "high_min_s": 119 * PS, "low_min_s": 119 * PS, "n_high": 5, "n_low": 6}
+    monkeypatch.setattr(S.mm, "run_din", lambda *a, **kw: ({"din_lone_bit_frontend_ps": 119.5}, {"nom": d, "s0": d, "s2": d}))
+    with pytest.raises(FdSeedsError, match="do not pair"):
+        S.run(tmp_path, 3)
     with pytest.raises(FdSeedsError):
-        S.seed_figures({"nominal": 115e-12, "s0": 116e-12}, 119e-12)
-    with pytest.raises(FdSeedsError):
-        S.seed_figures(widths(), float("nan"))
+        S.run(tmp_path, 3, 3.0)                                           # under the continuous-rate range
+    with pytest.raises(FdSeedsError, match="at least 2"):
+        S.run(tmp_path, 1)                                                # refused before any run
 
 
 def test_the_command_prints_name_number_lines_and_fails_when_a_run_fails(monkeypatch, capsys, tmp_path):
-    figs = S.seed_figures(widths(), 119.0e-12)
+    figs = S.pair_figures(windows(), lones(), frontend_lone_s=119.5 * PS)
+    seen = {}
     monkeypatch.setattr(S, "set_point", lambda corner, at, folder: None)
-    monkeypatch.setattr(S, "run", lambda folder, seeds: {"figures": figs, "windows": {}, "devices": 130, "sigma_v": 0.025})
+
+    def fake(folder, seeds, rate, jobs):
+        seen.update(rate=rate, jobs=jobs)
+        return {"figures": figs, "windows": {}, "din": {}, "devices": 130, "sigma_v": 0.025, "rate_gbps": rate,
+                "cpu_windows_s": 700.0, "cpu_din_s": 120.0}
+    monkeypatch.setattr(S, "run", fake)
     assert S.main(["--corner", "ff", "--at", "temp=0", "--folder", str(tmp_path)]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert "seed_2_margin_ps = 1.50" in lines and "worst_seed = 2" in lines and "nominal_window_ps = 115.20" in lines
+    for want in ("seed_2_margin_ps = 0.50", "seed_2_lone_bit_ps = 118.00", "seed_2_window_ps = 117.50",
+                 "worst_seed = 2", "margin_min_ps = 0.50", "nominal_margin_ps = 5.00", "window_max_ps = 117.50",
+                 "din_lone_bit_min_ps = 118.00", "din_lone_bit_max_ps = 121.50", "window_margin_min_ps = 2.00",
+                 "seed_1_dead_zone_pct = 6.00", "cpu_s = 820", "rate_gbps = 8"):
+        assert want in lines
     assert all(" = " in l or l.startswith("#") for l in lines)
+    assert seen == {"rate": 8.0, "jobs": 2}
+    assert S.main(["--corner", "tt", "--rate", "4", "--jobs", "1", "--folder", str(tmp_path)]) == 0
+    assert seen == {"rate": 4.0, "jobs": 1}
+    assert S.main(["--corner", "tt", "--rate", "9", "--folder", str(tmp_path)]) == 1
 
-    def broken(folder, seeds):
+    def broken(folder, seeds, rate, jobs):
         raise fdmeas.FdMeasError("fd_faster start 010: never flagged")
     monkeypatch.setattr(S, "run", broken)
     assert S.main(["--corner", "ff", "--folder", str(tmp_path)]) == 1
     assert S.main(["--corner", "ff", "--at", "temp", "--folder", str(tmp_path)]) == 1
+
+
+def test_on_a_tie_the_worst_seed_is_the_first_in_seed_order_whatever_the_keys_order():
+    w = {"s3": 116 * PS, "nominal": 115 * PS, "s1": 117 * PS, "s10": 114 * PS}
+    lb = {"s10": 120 * PS, "s1": 119 * PS, "s3": 118 * PS, "nominal": 120 * PS}
+    f = S.pair_figures(w, lb)                                             # s1 and s3 both 2 ps
+    assert f["worst_seed"] == 1 and f["margin_min_s"] == pytest.approx(2 * PS, abs=1e-16)
+    assert list(f["per"]) == ["nominal", "s1", "s3", "s10"]

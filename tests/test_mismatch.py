@@ -836,15 +836,17 @@ def _logic(t, edges, level0, t_ramp=10e-12):
 BITS_DIN = [0, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 1, 1, 0, 0]
 
 
-def _din_pair(bits=BITS_DIN, d_rise=30e-12, d_fall=28e-12, b_rise=33e-12, b_fall=29e-12, narrow=None, t0=1e-9):
-    """din and dinb (V) on a 0.1 ps grid for data bits starting at t0: din rises d_rise after a data
-    rise and falls d_fall after a fall; dinb rises b_rise after a fall and falls b_fall after a rise.
-    narrow = (bit index, s): that bit's closing data edge comes s early at dinb's rise and din's fall."""
+def _din_pair(bits=BITS_DIN, d_rise=30e-12, d_fall=28e-12, b_rise=33e-12, b_fall=29e-12, narrow=None, t0=1e-9,
+              ui=UI_S):
+    """din and dinb (V) on a 0.1 ps grid for data bits of ui (s) starting at t0: din rises d_rise after
+    a data rise and falls d_fall after a fall; dinb rises b_rise after a fall and falls b_fall after a
+    rise. narrow = (bit index, s): that bit's closing data edge comes s early at dinb's rise and din's
+    fall."""
     rises, falls = [], []
     for i in range(1, len(bits)):
         if bits[i] != bits[i - 1]:
-            (rises if bits[i] else falls).append((i, t0 + i * UI_S))
-    t = np.arange(0, t0 + (len(bits) + 2) * UI_S, 0.1e-12)
+            (rises if bits[i] else falls).append((i, t0 + i * ui))
+    t = np.arange(0, t0 + (len(bits) + 2) * ui, 0.1e-12)
     early = {narrow[0] + 1: narrow[1]} if narrow else {}
     din = _logic(t, [x + d_rise for _, x in rises] + [x + d_fall - early.get(i, 0) for i, x in falls], bits[0])
     dinb = _logic(t, [x + b_rise - early.get(i, 0) for i, x in falls] + [x + b_fall for _, x in rises], 1 - bits[0])
@@ -914,6 +916,42 @@ def test_a_missing_or_garbled_output_fails():
     t2, a, b = _din_pair(bits=[0, 0, 1, 1, 0, 0, 1, 1, 0, 0, 1, 1, 0, 0])
     with pytest.raises(mm.MismatchError, match="no lone bit"):
         mm.lone_bit_widths(t2, a, b, VDD / 2, UI_S, 1.0e-9, t2[-1] - 60e-12)
+
+
+def test_the_front_end_run_at_4_gbps_runs_the_deck_at_that_ui_and_counts_lone_bits_of_that_ui(monkeypatch, tmp_path):
+    from skacq import frontend as fe
+    ui = 250e-12
+    t, din, dinb = _din_pair(ui=ui)
+    w = {"time": t, "v(slp)": din - dinb, "v(sln)": dinb - din, "v(din)": din, "v(dinb)": dinb,
+         "v(vcm)": np.full(t.size, 0.35)}
+    seen = {"decks": [], "windows": []}
+    monkeypatch.setattr(fe, "pulse_deck", lambda corner, wave, **kw: seen["decks"].append(kw) or "deck")
+    monkeypatch.setattr(mm.spice, "run", lambda deck, folder, name, *a, **kw: "")
+    monkeypatch.setattr(mm.spice, "corner_vdd", lambda corner=None: VDD)
+    monkeypatch.setattr(fe, "channel_start_lines", lambda out: (0.35, ""))
+    monkeypatch.setattr(fe, "read_wave", lambda path: w)
+    monkeypatch.setattr(fe, "check_vcm", lambda *a: 0.35)
+    monkeypatch.setattr(fe, "pulse_window", lambda delay_s=0.2e-9, ui_s=UI_S: seen["windows"].append(ui_s)
+                        or (1.0e-9, t[-1] - 60e-12))
+    sw = mm.slicer_wave("tt", tmp_path, mm.fd_texts(), ui, 77e-12)
+    assert [d["ui_s"] for d in seen["decks"]] == [ui, ui] and all(d["clock_phase_s"] == 77e-12 for d in seen["decks"])
+    assert seen["windows"] == [ui] and sw.ui_s == ui
+    # the lone bits of 250 ps: dinb's rise 3 ps after din's for a lone '1', 3 ps before for a lone '0'
+    assert sw.lone["high_min_s"] == pytest.approx(ui + 3e-12, abs=1e-15)
+    assert sw.lone["min_s"] == pytest.approx(ui - 3e-12, abs=1e-15)
+    # counted from the middle of the first gap between edges (quiet_bounds): bit 2's lone '1' opens
+    # the data and is left out; at the 8 Gb/s UI these 250 ps bits would be two bits, none lone
+    assert (sw.lone["n_high"], sw.lone["n_low"]) == (2, 3)
+    # at 8 Gb/s no phase is passed (the pulse run's own) and the UI is the 8 Gb/s one
+    seen["decks"].clear()
+    t8, din8, dinb8 = _din_pair()
+    w.update({"time": t8, "v(slp)": din8 - dinb8, "v(sln)": dinb8 - din8, "v(din)": din8, "v(dinb)": dinb8,
+              "v(vcm)": np.full(t8.size, 0.35)})
+    monkeypatch.setattr(fe, "pulse_window", lambda delay_s=0.2e-9, ui_s=UI_S: (1.0e-9, t8[-1] - 60e-12))
+    sw8 = mm.slicer_wave("tt", tmp_path, mm.fd_texts())
+    assert all(d["ui_s"] == UI_S and "clock_phase_s" not in d for d in seen["decks"]) and sw8.ui_s == UI_S
+    with pytest.raises(fe.FrontEndError):
+        mm.slicer_wave("tt", tmp_path, mm.fd_texts(), 1e-9)                 # 1 Gb/s: outside the range
 
 
 def test_quiet_bounds_sit_midway_between_edges_inside_the_window():

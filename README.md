@@ -240,8 +240,9 @@ target (the model and logic benches, the block measurements, the plots, `make co
 the ring at ss 100 C and ff 0 C, `make wires2x` for every transistor bench with the wire loads
 doubled and `make margins` for its datasheet table and plot, `make fd-rates` for the detector's
 flag rates on transistors against the model's, `make cr-plot` for the continuous-rate run's
-worst lock against the data rate at tt, ss and ff from the model benches' logs, `make fd-seeds` for fd_faster's windows over 10
-seeds of threshold mismatch against the narrowest lone bit at ff and ff 0 C, `make iref-ends` for
+worst lock against the data rate at tt, ss and ff from the model benches' logs, `make fd-seeds` for fd_faster and din_buf over 10
+seeds of threshold mismatch, paired (each seed's widest window against the same seed's narrowest lone
+bit), at ff and ff 0 C (`FD_SEEDS_RATE=4` at 4 Gb/s), `make iref-ends` for
 the ring rows with the reference current at both ends of its tolerance (20 uA +/- 5 %), `make
 flow` for the logic's flow alone and `make layout-plot` for its picture, `make supply` for the
 clock path's ppm/mV of supply and its split, `make kick` for the CTLE bias's kick on a DAC code
