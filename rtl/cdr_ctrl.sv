@@ -139,8 +139,8 @@
 // words until the first up), with N_SAT_DN = 256 words at a band's bottom before a move down and
 // 2 up pushes at a top before a move up; it hands over 0 to 35 % slow (up to 33 % at band 1's
 // bottom at ss 100 C without the nudge, the clock parked at 3 UI; with it the model bench's 72
-// starts at 8 Gb/s handed over 8.8 to 22.9 % slow at tt and 8.7 to 22.1 % at ss 100 C, the slowest
-// at a band's bottom), the coarse sweep climbs about 0.06 % a word (K_S
+// starts at 8 Gb/s handed over 9.1 to 22.1 % slow at tt and 10.1 to 22.4 % at ss 100 C on 9b2ce8d,
+// the slowest at a band's bottom), the coarse sweep climbs about 0.06 % a word (K_S
 // at mid-band; the same in % at half K_S in the steep eighth), and the catch, the fine sweep (to
 // FINE_MAX: 192 words), SETTLE (64) and CHECK (128) add 250 to 450 words; a failed check restarts
 // the frequency loop warm (300 to 700 words). The worst start is therefore the one that needs the
@@ -148,10 +148,11 @@
 // (ups through band 0 or 1, a hand-over deep below the rate, a sweep and a wrap to band 2, or a
 // failed check's restart: 1001 / 1109 / 1855 / 734 / 1791 words at tt / ss / ff / ff 0 C / ss
 // 100 C over the 72 starts at -2000 to +2000 ppm, from band 0's code 0 at tt and ff, band 1's
-// code 255 at ss and code 0 at ss 100 C, band 2's code 0 at ff 0 C; with the nudge, on the model
-// bench, 1112 words at tt and 1353 at ss 100 C, 2.456 and 2.969 us, both from band 1's code 255,
-// a hand-over in band 1 below a rate above that band's top and a sweep across the rest of it:
-// doc/notes/lock-quiet-nudge.md), and at 4 to 4.5 Gb/s a warm
+// code 255 at ss and code 0 at ss 100 C, band 2's code 0 at ff 0 C, before the nudge; with the
+// nudge and the input buffer drawn for matching, on the model bench (signoff sim model at each
+// point alone on 9b2ce8d's logic and cells): 2.942 / 2.783 / 3.065 / 1.982 / 2.850 us, from a cold
+// start at -2000 ppm at tt, band 0's code 0 at +500 ppm at ss and at -500 ppm at ff and ff 0 C,
+// band 0's code 255 at -1500 ppm at ss 100 C; doc/notes/lock-quiet-nudge.md), and at 4 to 4.5 Gb/s a warm
 // start at band 2's top (a descent
 // through two bands with a wait of N_SAT_DN at each bottom: 1100 to 1800 words). Over the 67 rate
 // starts (4.0 to 8.0 Gb/s in steps of 0.5, warm from both ends of every band, cold, and at the
@@ -161,13 +162,17 @@
 // false locks to the judge); the slowest at ss 100 C (warm at band 2's bottom at 6 Gb/s, the data
 // 3.7 % under it: a single up there kept the clock in band 2 and its sweep topped it) needed 1920
 // words (doc/notes/logic-any-rate.md: the scratch driver on scratch fits of the block
-// measurements, the logic before the nudge). With the nudge, on the model bench: 1756 words at tt
-// (cr_8.00g_warm_b1_c0) and one start of 67 unlocked (4.5 Gb/s warm from band 1's code 255: its
-// coarse sweep from 7 % slow in band 1's steep eighth passed the rate without a catch, topped band
-// 1 and wrapped to band 2, whose bottom lies 26 % above the rate, and had not locked in 3000 words;
-// the hand-over's word and code were those without the nudge, the clock's phase not), 1238 words
-// at ss 100 C with every start locked. Such a miss and wrap comes without the nudge too (3 of 64
-// starts at 4 and 4.5 Gb/s with other seeds at ff 0 C, as with it): doc/notes/lock-quiet-nudge.md.
+// measurements, the logic before the nudge). With the nudge, on the model bench with the first
+// input buffer: 1756 words at tt (cr_8.00g_warm_b1_c0) and one start of 67 unlocked (4.5 Gb/s warm
+// from band 1's code 255: its coarse sweep from 7 % slow in band 1's steep eighth passed the rate
+// without a catch, topped band 1 and wrapped to band 2, whose bottom lies 26 % above the rate, and
+// had not locked in 3000 words), 1238 words at ss 100 C with every start locked. With the nudge and
+// the input buffer drawn for matching (the same runs as above, 9b2ce8d): 1254 / 1251 / 1184 / 980
+// / 1822 words at tt / ss / ff / ff 0 C / ss 100 C (cr_8.00g_warm_b1_c255, cr_7.50g_warm_b0_c0,
+// cr_4.00g_warm_b2_c255, cr_7.00g_warm_b1_c255, cr_7.50g_warm_b1_c0), no false lock, every start
+// locked but one at ff 0 C (4 Gb/s warm from band 1's code 0: lock at word 2907, past the 2000).
+// Such a miss and wrap comes without the nudge too (3 of 64 starts at 4 and 4.5 Gb/s with other
+// seeds at ff 0 C, as with it): doc/notes/lock-quiet-nudge.md.
 // Restarts: each wrap (SWEEP or FINE at the top of band 0 or 1), each sweep that tops band 2 or
 // runs SWEEP_MAX LSB without a catch, and each failed check that restarts the frequency loop
 // counts one; the restart after N_RESTART of them goes to FAIL instead. The count clears when

@@ -307,6 +307,22 @@ skacq.fdseeds --corner ss --at cwire=3e-16 --seeds 2` on ad886db was started bes
 at the lowest priority and had not finished when this was written (its nominal widest window 103.42
 ps, against about 120 ps of lone bit: near 14 %); the 1.0 fF table above reads 11.6 % there (4e9f95e).
 
+The same cell with its input buffer seeded too (`make fd-seeds` pairs seed k of fd_faster with seed k
+of din_buf and bias_gen's limiter mirror, the narrowest lone bit of each seed's own din_buf on the
+channel's replayed slicer input, the mismatch bench's din part; 10 seeds, on e959269 with the pairing,
+transistors, schematic; doc/notes/fd-seeds-paired.md has the commands and the 20-seed runs):
+
+| figure, ps | tt | ss | ff | ss 100 C | ff 0 C | tt, 4 Gb/s | ff 0 C, 4 Gb/s |
+|---|---|---|---|---|---|---|---|
+| margin, no offset on either | 7.89 | 9.87 | 6.04 | 9.42 | 5.76 | 0.77 | -0.24 |
+| the worst pair's margin (seed) | 1.78 (4) | 1.95 (4) | -2.93 (4) | 0.21 (4) | -2.50 (4) | -3.85 (2) | -5.72 (4) |
+| the seeds' narrowest lone bit, min / max | 117.47 / 120.97 | 116.22 / 119.94 | 113.79 / 119.86 | 113.61 / 118.22 | 115.11 / 120.63 | 235.06 / 238.72 | 236.12 / 240.47 |
+| pairs overlapping (margin at or under 0) | 0 | 0 | 1 | 0 | 1 | 5 | 9 |
+
+With both cells' offsets, a slice can flag up at lock at ff and ff 0 C and, more often, at 4 Gb/s;
+over 20 seeds four pairs overlap at ff. At ff 0 C one din_buf seed of 20 (seed 11) does not switch
+(signoff/pending: fd-faster-seeds, din-buf-seed-ff-cold).
+
 - The window starts 17 to 27 ps after the clock's rising edge (the arming's release and a latch)
   and ends on the delayed ckib (ckqb) rise, so at a clock of period T it is T/2 less a fixed
   deficit: it widens as the clock slows, which is how the detector measures frequency. The model
@@ -558,6 +574,69 @@ has its method and attempts; transistors) set it beside the full run above:
   describe its waveform) fails the model bench; a pulse that makes no NRZ eye (its settled step not
   positive) gives that rate's starts, and the 4 Gb/s search if it is that rate, unlocked, not run,
   said on stderr.
+
+### The detector's reach and the paper's equations
+
+Up flags against the clock's error with the clock below the rate, data at 8 and 4 Gb/s, ss 100 C
+(on 023569f, with the first din_buf: the model is skacq.link.fd_flag_rates at a fixed clock over 5
+or more phases off the data's lattice (skacq.lane.fd_rate_phases), PRBS7, on the fits of `.ci/run`
+on ffdbd28; the transistors are skacq.fdmeas.flag_rates with the clock swept, one run a range,
+schematic; doc/notes/fd-reach.md has the method and every bin):
+
+| clock error | -10 % | -15 % | -20 % | -25 % | -30 % | -33 % | -40 % | -42 % |
+|---|---|---|---|---|---|---|---|---|
+| up a ns, 8 Gb/s, model | 0.001 | 0.065 | 0.161 | 0.297 | 0.411 | 0.482 | 0.640 | 0.685 |
+| up a ns, 4 Gb/s, model | 0.050 | 0.104 | 0.159 | 0.210 | 0.259 | 0.290 | 0.357 | 0.381 |
+
+On transistors, at 8 Gb/s: 42 up pulses from 10 to 45 % slow (128 ns, two sweeps) against the
+model's 49.3 over the same sweeps (14 from 10 to 30 % against 12.1); at 4 Gb/s: 17 from 10 to 45 %
+(96 ns) against 22.2. At tt and 8 Gb/s, data faster: 0.146 a ns at +18 to +22 % (7 pulses in
+48 ns; model 0.126) and 0.229 at +28 to +32 % (11; model 0.271). The reach runs to 45 % slow on
+both: nothing in the detector ends it at a third slow. What stopped the frequency loop at ss 100 C
+in the run that missed lock_time_ss_hot was a clock parked near a period of 3 UI (152 ppm from it),
+where the data's edges stand still against the clock at a phase where no lone bit fits either
+window: the share of clock phases with no up in 32 words (model, 48 phases) is 27 % at 3 UI, 17 %
+at 8/3 UI, 42 % at 5/2 UI and 65 % at 9/4 UI at 8 Gb/s, and falls to none about 500 ppm away from
+each such period (transistors at 3 UI: one of four data phases gave no pulse in 16 ns). The logic's
+frequency loop nudges the code after its quiet words so that a parked clock moves off such a
+period before the hand-over (rtl/cdr_ctrl.sv; doc/notes/lock-quiet-nudge.md).
+
+Against the analysis of Tho, Son, Kang, "A 200Mb/s ~ 3.2Gb/s Referenceless Clock and Data Recovery
+Circuit With Bidirectional Frequency Detector" (IEICE Electronics Express, 2017), section 2.4, at tt
+and 8 Gb/s (T = 250 ps (1 + x) for data faster by x; W the port's window at T by the model's law;
+transistors: one sweep from -30 to +30 % and two narrower ones at +20 and +30 %; model at the offset
+itself; on 023569f, per ns):
+
+| data faster by | -30 % | -20 % | -10 % | 0 % | +10 % | +20 % | +30 % |
+|---|---|---|---|---|---|---|---|
+| W, ps | 75.1 | 87.5 | 100.0 | 112.4 | 124.9 | 137.4 | 149.8 |
+| up: transistors (pulses) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0 (0) | 0.146 (7) | 0.229 (11) |
+| up: model | 0 | 0 | 0 | 0 | 0.004 | 0.126 | 0.271 |
+| up: eq. (7) x 4 as printed (T/2) | 0 | 0 | 0 | 0 | 0.364 | 0.667 | 0.923 |
+| up: eq. (7) x 4 with W for T/2 | 0 | 0 | 0 | 0 | 0 | 0.360 | 0.663 |
+| up: 4 (W - Tb)/T | 0 | 0 | 0 | 0 | 0 | 0.165 | 0.306 |
+| dn: transistors (pulses) | 2.140 (34) | 1.951 (22) | 1.557 (12) | 1.382 (9) | 1.431 (9) | 0.958 (46) | 0.875 (42) |
+| dn: model | 2.242 | 1.805 | 1.467 | 1.220 | 1.084 | 0.973 | 0.877 |
+| dn: eq. (2), one phase | 1.650 | 1.600 | 1.550 | 1.500 | 1.450 | 1.400 | 1.350 |
+
+- Up: a lone bit's first edge lands anywhere in the clock's period, so it fits one phase's window
+  of width W with a probability of (W - Tb)/T, not (W - Tb)/W; with the port's window that form
+  gives 1.13 and 1.34 times the transistors' rate at +20 and +30 %, eq. (7) x 4 (eq. (9)'s factor)
+  with W in place of T/2 2.5 and 2.9 times, and as printed 4.6 and 4.0 times. The paper's form has
+  no dead zone past lock (0.364 a ns at +10 %, where the port's 124.9 ps window takes no bit of
+  125 ps). Eq. (9)'s factor 4 holds: two patterns, and two phases whose spans of fit do not overlap
+  while W - Tb is under T/4.
+- Dn: eq. (2) is nearly flat in the clock, while the port's dn count rises with the clock's
+  frequency (each dn is cleared by the next pulse of its clock, so a long run gives one dn for each
+  clock pulse that it encloses). Eq. (2) lies within 30 % of the transistors from -30 to +10 %
+  and of the model from -30 to 0 %, where the data are slower than the clock and it applies; at
+  +20 and +30 % it lies 44 to 54 % above both. Twice eq. (2), as eq. (4) counts two phases, is 1.5
+  to 3.1 times the port: the two phases' pulses merge into one at the OR when they follow each
+  other.
+
+The hand-over's error at each rate (the continuous-rate section's lock-against-rate table) is that of
+the present cell: fd_faster was not redrawn (the redraw whose window follows the period is an attempt
+recorded in doc/notes/fd-faster-window-follows-clock.md, not in this design).
 
 ## The sampler's offset
 
@@ -1154,6 +1233,32 @@ slow by the hand-over's error runs the word clock slower still). The plot (make 
 same three logs):
 
 ![lock time against rate](plots/cr_lock.png)
+
+The same after the quiet clock's nudge in the frequency loop and the input buffer drawn for matching
+(`signoff sim signoff/skacq.toml model --corner C -j 1`, SKACQ_SPICE_JOBS=2, at each corner alone on
+e959269, whose logic and cells are 9b2ce8d's; model, fitted by each run's own block measurements on
+transistors; every start locked, none falsely, at every rate at tt, ss and ff); the table above is the
+hand-over's error before, this one after:
+
+| rate, Gb/s | tt | ss | ff | hand-over tt | hand-over ss | hand-over ff |
+|---|---|---|---|---|---|---|
+| 4.00 | 874 / 3.043 | 1232 / 4.401 | 1184 / 4.158 | -8.72 to -2.55 | -7.28 to -0.05 | -7.43 to +26.32 |
+| 4.50 | 869 / 2.844 | 1035 / 3.496 | 925 / 2.938 | -13.37 to -1.35 | -11.15 to -2.30 | -8.02 to -4.52 |
+| 5.00 | 851 / 2.574 | 817 / 2.778 | 777 / 2.164 | -13.60 to -5.88 | -12.07 to -5.53 | -9.85 to -3.90 |
+| 5.50 | 922 / 2.606 | 960 / 2.760 | 970 / 2.751 | -12.07 to -7.45 | -10.94 to -8.76 | -11.66 to -5.88 |
+| 6.00 | 1043 / 2.819 | 771 / 2.064 | 904 / 2.388 | -12.85 to -8.12 | -9.88 to -8.25 | -9.24 to -4.20 |
+| 6.50 | 783 / 2.014 | 782 / 2.068 | 932 / 2.290 | -12.54 to -6.82 | -15.11 to -9.93 | -8.56 to -6.78 |
+| 7.00 | 809 / 1.990 | 825 / 2.012 | 726 / 1.777 | -13.47 to -8.39 | -16.36 to -9.18 | -11.83 to -6.66 |
+| 7.50 | 1178 / 2.804 | 1251 / 3.030 | 838 / 1.917 | -14.14 to -9.88 | -20.15 to -10.18 | -12.02 to -7.88 |
+| 8.00 | 1254 / 2.726 | 993 / 2.220 | 980 / 2.150 | -22.05 to -9.27 | -16.77 to -10.85 | -16.03 to -8.31 |
+
+The worst start in words: at tt cr_8.00g_warm_b1_c255 (1254 words), at ss cr_7.50g_warm_b0_c0 (1251),
+at ff cr_4.00g_warm_b2_c255 (1184), against 2000 (cr_lock_words); at ss 100 C cr_7.50g_warm_b1_c0
+(1822 words, 4.100 us) and at ff 0 C cr_7.00g_warm_b1_c255 (980), with one start at ff 0 C locking
+only at word 2907 (cr_4.00g_warm_b1_c0: signoff/pending cr-lock-ff-cold). At ff and 4 Gb/s the
+fastest first hand-over, +26.32 %, is the start at the harmonic clock (cr_4.00g_harm_b1_c255), which
+then locked at the rate. cr_lock_time_stretch (4 us) is missed at 4 Gb/s at ss and ff (4.401 and
+4.158 us) and met at tt (3.043 us).
 
 Jitter tolerance at 5 MHz at 8 and 4 Gb/s, the same runs (model; an estimate at an error rate of
 1e-12 with the random jitter of 0.01 UI rms of the data's rate, that is 1.25 ps at 8 Gb/s and
@@ -2098,7 +2203,9 @@ holds figures that miss their limits), but a user of the slice needs them:
   flow's set_load (flow/constraint.sdc). The lane's energy and supply were not run on it.
 - din_buf's tails keep 34 mV over their Vdsat at balance at ss 100 C and 9 mV at the least over
   its DC sweep of the slicer input (bench din_buf_op on 4e9f95e): the tails were not re-sized for
-  the junction areas, since the lone bits as the detector takes them moved by under a ps.
+  the junction areas, since the lone bits as the detector takes them moved by under a ps. That was
+  the first din_buf; the present one's tail keeps 65 mV over its Vdsat at ss 0 C (its header's
+  din_buf_op figures).
 - The votes' half-period path into the deserialiser is the data path's tightest: 34 ps of setup
   at ss with the wires doubled (datapath_prbs on e2f1323); the doubled wires at tt and ff, and ff
   0 C, were not run (doc/notes/datapath-junctions.md).
