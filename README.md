@@ -62,7 +62,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 UTC, on commit `ffdbd2830c06`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 15:32 UTC, on commit `4427e21a807f`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -70,23 +70,23 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 316.9 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.872 | UI | ss | transistors | met on the schematic |
-| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 179.1 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
-| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.872 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 301 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.871 | UI | ss | transistors | met on the schematic |
+| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 176.5 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.871 | UI | ss; tt, ss, ff | transistors | met on the schematic |
 | latency | pad-to-word latency, transistors | at most 48 | 32.13 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.24 | pJ/bit | tt | transistors | met on the schematic |
-| energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.24 | pJ/bit | tt | transistors | met on the schematic (stretch) |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.64 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 5.65 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.244 | pJ/bit | tt | transistors | met on the schematic |
+| energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.244 | pJ/bit | tt | transistors | met on the schematic (stretch) |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.09 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 5.96 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
 | prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | 0 |  | tt | lane4g | met on the schematic |
 | prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | 320 | bits | tt | lane4g | met on the schematic |
-| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | 230.8 | mVppd | tt | lane4g | met on the schematic |
-| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | 0.938 | UI | tt | lane4g | met on the schematic |
-| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | 31.77 | UI | tt | lane4g | met on the schematic |
-| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.453 | pJ/bit | tt | lane4g | met on the schematic |
-| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | 3.14 | % | tt | model against transistors | met on the schematic |
-| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | 1.32 | % | tt | model against transistors | met on the schematic |
+| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | 230.1 | mVppd | tt | lane4g | met on the schematic |
+| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | 0.939 | UI | tt | lane4g | met on the schematic |
+| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | 31.78 | UI | tt | lane4g | met on the schematic |
+| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.46 | pJ/bit | tt | lane4g | met on the schematic |
+| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | 4.57 | % | tt | model against transistors | met on the schematic |
+| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | 1.23 | % | tt | model against transistors | met on the schematic |
 | ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.346 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8407 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 37.739 | % | ff; tt, ss, ff | transistors | met on the schematic |
@@ -99,7 +99,7 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.6439 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
 | ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 38.9 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
 | idac_carry_kick | ring DAC: the clock's excess phase after a one-LSB code step across the DAC's largest carry and the two unit carries beside it, in both directions, against an ideal step of the same size, band 2, the largest over those steps, transistors | at most 5 | - | ps | - | transistors | not measured (pending) |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6251 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6252 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | idac_dnl_min | ring DAC: smallest step from one code to the next less one mean step, over every code and seed (so every step is at least half an LSB), transistors | at least -0.5 | -0.2255 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
 | idac_dnl_max | ring DAC: largest step from one code to the next less one mean step, over every code and seed (no step above two LSB), transistors | at most 1.0 | 0.1894 | LSB | ss; tt, ss, ff | mismatch | met on the schematic |
@@ -112,30 +112,30 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.2757 | % | tt; tt, ss, ff | mismatch | met on the schematic |
 | bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.4329 | % | ff; tt, ss, ff | mismatch | met on the schematic |
 | ctle_vcm_seeds | CTLE: spread (sigma) of its output common mode over seeds of its own bias mirror and tails and of bias_gen's, transistors | at most 8 | - | mV | - | mismatch | not measured (pending) |
-| din_skew_seeds | frequency detector's input buffer: spread (sigma) of the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise) over seeds of din_buf and its bias, on the channel's slicer-input waveform, transistors | at most 3 | - | ps | - | mismatch | not measured (pending) |
+| din_skew_seeds | frequency detector's input buffer: spread (sigma) of the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise) over seeds of din_buf and its bias, on the channel's slicer-input waveform, transistors | at most 3 | 2.5547 | ps | ff; tt, ss, ff | mismatch | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.661 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.661 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.065 | us | ff; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.065 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 72 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
-| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 2.462 | us | ff temp=0 | model | met on the schematic |
+| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 1.982 | us | ff temp=0 | model | met on the schematic |
 | unlocked_starts_ff_cold | starting points with no lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
 | false_locks_ff_cold | starting points that end in a false or harmonic lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
-| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 4.266 | us | ss temp=100 | model | missed on the schematic (pending) |
+| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 2.85 | us | ss temp=100 | model | met on the schematic |
 | unlocked_starts_ss_hot | starting points with no lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
 | false_locks_ss_hot | starting points that end in a false or harmonic lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
-| fd_dead_zone_rates | frequency detector: the smallest dead zone of its faster half (the narrowest lone bit less the widest window, as a share of the UI) over 4, 6 and 8 Gb/s with the clock at each rate's half, transistors | at least 2 | - | % | - | model | not measured (pending) |
+| fd_dead_zone_rates | frequency detector: the smallest dead zone of its faster half (the narrowest lone bit less the widest window, as a share of the UI) over 4, 6 and 8 Gb/s with the clock at each rate's half, transistors | at least 2 | -1.283 | % | ss; tt, ss, ff | model | missed on the schematic (pending) |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.32 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.271 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2338 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | cr_rates | data rates of the continuous-rate run, 4.0 to 8.0 Gb/s in steps of 0.5 Gb/s or finer (model) | at least 9 | 9 |  | tt; tt, ss, ff | model | met on the schematic |
 | cr_rate_min | lowest data rate of the continuous-rate run (model) | at most 4.0 | 4 | Gb/s | tt; tt, ss, ff | model | met on the schematic |
 | cr_rate_max | highest data rate of the continuous-rate run (model) | at least 8.0 | 8 | Gb/s | tt; tt, ss, ff | model | met on the schematic |
 | cr_lock_starts | starting points over every rate of the continuous-rate run (model) | at least 45 | 67 |  | tt; tt, ss, ff | model | met on the schematic |
-| cr_lock_words | word clocks from the start to lock at any rate from 4 to 8 Gb/s, worst start (2000 words: 4 us at 8 Gb/s, 8 us at 4 Gb/s; model) | at most 2000 | 1520 | words | tt; tt, ss, ff | model | met on the schematic |
-| cr_lock_time_stretch | lock within 4 us at every rate from 4 to 8 Gb/s (model, stretch) | at most 4 | 5.08 | us | tt; tt, ss, ff | model | missed on the schematic (stretch) |
+| cr_lock_words | word clocks from the start to lock at any rate from 4 to 8 Gb/s, worst start (2000 words: 4 us at 8 Gb/s, 8 us at 4 Gb/s; model) | at most 2000 | 1254 | words | tt; tt, ss, ff | model | met on the schematic |
+| cr_lock_time_stretch | lock within 4 us at every rate from 4 to 8 Gb/s (model, stretch) | at most 4 | 4.401 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
 | cr_false_locks | starts at any rate that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | cr_unlocked_starts | starts at any rate that end the run with no lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | cr_jtol_5mhz_4g | jitter tolerance at 5 MHz at 4 Gb/s, an estimate at 1e-12 with the random jitter, noise and proportional step that jtol_5mhz states (model) | at least 0.3 | 0.7 | UIpp | tt; tt, ss, ff | model | met on the schematic |
@@ -151,10 +151,10 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.3033 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03662 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.5931 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009076 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.3568 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03498 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.6093 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.007735 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->
@@ -166,23 +166,27 @@ help`). `signoff run signoff/skacq.toml` runs every bench of the specification a
 slow and fast corners (lane, model, ring, sampler, mismatch; channel at tt; the logic bench and the flow once) and holds
 each figure to its row; its last line is the verdict. Only **SIGNOFF PASS** is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items, `signoff/pending`, which CI
-prints. The run of the results table (`.ci/run` on a clean clone of ffdbd28, an empty HOME, on the
-8-core machine with one scan beside it) ended SIGNOFF OPEN: 76 of the specification's 83 items
-passed, and the 7 that failed all stand on signoff/pending: six rows of the locked file not yet
-built (the DAC's carry kick on the clock, the CTLE's common mode and din_buf's skew over seeds,
-fd_faster's dead zone over 4, 6 and 8 Gb/s in the model bench, and the logic bench's rate steps of
-other ratios) and lock_time_ss_hot, 4.266 us against at most 4 us at ss and 100 C, one of the
-model bench's 72 starts at 8 Gb/s (warm from band 1's code 0 at -1500 ppm), missed. Every other row
-of the lane, lane4g, ring, sampler, mismatch, model, logic and flow benches was met: the lane at
-4 Gb/s at tt among them (0 errors in 320 bits, eye 230.8 mVppd and 0.938 UI, latency 31.77 UI,
-0.453 pJ/bit, the model within 3.14 % and 1.32 %), and the continuous-rate rows of the model (9
-rates from 4 to 8 Gb/s, 67 starts, every one locked, none falsely, within 1520 word clocks; jitter
-tolerance 0.7 UIpp at 4 Gb/s) and of the logic bench; the stretch rows lock_time_stretch and
-cr_lock_time_stretch are missed and printed, energy_stretch met. The faults check passed 4 of 4: each planted slip turned its row from pass to fail at every corner it runs. The rest of
+prints. The run of the results table (`.ci/run` on a clean clone of 4427e21, an empty HOME, alone on the
+8-core machine) ended SIGNOFF OPEN: 78 of the specification's 83 items passed, and the 5 that
+failed all stand on signoff/pending: four rows of the locked file not yet built (the DAC's carry
+kick on the clock, the CTLE's common mode over seeds, and the logic bench's rate steps of other
+ratios) and fd_dead_zone_rates, fd_faster's smallest dead zone over 4, 6 and 8 Gb/s, -1.283 % at
+ss against at least 2 % (at 4 Gb/s at every corner: 0.057 / -1.283 / -1.082 % at tt / ss / ff),
+missed. din_skew_seeds (1.94 / 1.60 / 2.55 ps at tt / ss / ff, at most 3) and lock_time_ss_hot
+(2.85 us at ss and 100 C, at most 4) are met. Every other row of the lane, lane4g, ring, sampler,
+mismatch, model, logic and flow benches was met: the lane at 4 Gb/s at tt among them (0 errors in
+320 bits, eye 230.1 mVppd and 0.939 UI, latency 31.78 UI, 0.46 pJ/bit, the model within 4.57 % and
+1.23 %), and the continuous-rate rows of the model (9 rates from 4 to 8 Gb/s, 67 starts, every one
+locked, none falsely, within 1254 word clocks; jitter tolerance 0.7 UIpp at 4 Gb/s) and of the
+logic bench; the stretch rows lock_time_stretch and cr_lock_time_stretch are missed and printed,
+energy_stretch met (0.244 pJ/bit). The faults check passed 4 of 4: each planted slip turned its row
+from pass to fail at every corner it runs. The rest of
 signoff/pending is the project's own: the lane's cost per simulated bit, CI's time, the ring
-table's fit between its codes, the lock time's sensitivity to the table, fd_faster over seeds,
-the CTLE's own mirrors, fd_faster's window at 4 Gb/s, the deserialiser's vote captures' hold
-margin, and the flow's input delay with doubled wires, each with its figure. The configuration also plants four
+table's fit between its codes, the lock time's sensitivity to the table, fd_faster and din_buf over
+seeds (paired), a din_buf seed that does not switch at ff 0 C, the CTLE's own mirrors, fd_faster's
+window at 4 Gb/s, the deserialiser's vote captures' hold margin, the flow's input delay with
+doubled wires, a late lock at ff 0 C, the model bench's start phase and PRBS31 start, and the decks
+that Python still writes, each with its figure. The configuration also plants four
 slips, each a patch under tests/faults/ applied to a copy, each of which must turn a row from pass
 to fail: the phase loop's votes with the wrong sign (the logic bench's failures row), the
 mirror that gives the DAC its reference drawn with three times its resistor (the model's unlocked_starts), one side of the sampler's input pair left at its
@@ -221,16 +225,16 @@ time point, time first, in seconds and volts or amperes). `make lane` writes the
 signoff run into doc/plots). `signoff run` leaves `build/signoff/skacq/report.json` and its
 table in `spec/table.md`.
 
-`make lane` runs the lane bench at tt: under `signoff run` on ffdbd28, beside every other bench
-and one scan, that bench took 50 minutes and 2136 CPU s (block measurements 509 CPU s, two lane
-runs of 215 simulated bits at 3.42 CPU s a bit; on 2f81c1e, with less beside it, 24 min 15 s and
-1528 CPU s at 2.21 CPU s a bit), and lane4g (`make lane RATE=4`) 53 minutes and 4152 CPU s (four
-runs of 131 bits at 6.35 CPU s a bit). `make lane` itself was not timed on the final commit: it
+`make lane` runs the lane bench at tt: under `signoff run` on 4427e21, beside every other bench,
+that bench took 42 minutes and 2143 CPU s (two lane runs at 3.15 CPU s a simulated bit), and
+lane4g (`make lane RATE=4`) 45 minutes and 4008 CPU s (5.80 CPU s a bit); on 2f81c1e, with less
+beside it, the lane took 24 min 15 s and 1528 CPU s at 2.21 CPU s a bit. `make lane` itself was not timed on the final commit: it
 runs the same command as that bench. `make test` runs the unit tests, then every bench at tt, ss
 and ff side by side with the points that rows name, lane4g at tt, the logic bench and the flow
-once, then the four planted faults. On a clean clone of ffdbd28 with an empty HOME, on the 8-core
-machine with a two-process scan beside it at nice 10, `.ci/run` took 1 h 09 min 37 s and 24,645 CPU s
-(user 24,395, system 250), exit 0: the specification's benches 3298 s, the faults 811 s. On 2f81c1e, without lane4g and alone on the machine, 37 min 11 s
+once, then the four planted faults. On a clean clone of 4427e21 with an empty HOME, alone on the 8-core
+machine, `.ci/run` took 1 h 04 min 22 s and 26,711 CPU s (user 26,432, system 279), exit 0: the
+specification's benches 3046 s, the faults 719 s (on ffdbd28, with a two-process scan beside it, 1 h
+09 min 37 s and 24,645 CPU s). On 2f81c1e, without lane4g and alone on the machine, 37 min 11 s
 and 15,608 CPU s; on e1e68fa 1 h 00 min 58 s and 26,295 CPU s with one single-thread run beside
 it: the same benches' CPU seconds move by up to a half between runs on this machine with what
 else runs on it. All are over the 30 minutes that CI aims at and over the about 14,000 CPU s that

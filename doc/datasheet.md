@@ -1230,14 +1230,14 @@ cr_4.00g_warm_b2_c255 (1250, 4.468 us), at ff cr_4.00g_warm_b2_c255 (1299, 4.533
 specification's 2000 words (cr_lock_words, met at each corner); the stretch row of 4 us at every
 rate (cr_lock_time_stretch) is missed at 4.0 and 4.5 Gb/s, where a word lasts 3.6 to 4 ns (a clock
 slow by the hand-over's error runs the word clock slower still). The plot (make cr-plot from the
-same three logs):
+model benches' logs of the results table's run, `.ci/run` on 4427e21: the table after it):
 
 ![lock time against rate](plots/cr_lock.png)
 
 The same after the quiet clock's nudge in the frequency loop and the input buffer drawn for matching
 (`signoff sim signoff/skacq.toml model --corner C -j 1`, SKACQ_SPICE_JOBS=2, at each corner alone on
-e959269, whose logic and cells are 9b2ce8d's; model, fitted by each run's own block measurements on
-transistors; every start locked, none falsely, at every rate at tt, ss and ff); the table above is the
+e959269, whose logic and cells are 9b2ce8d's, and the same to the last digit in the results table's
+run, `.ci/run` on 4427e21; model, fitted by each run's own block measurements on transistors; every start locked, none falsely, at every rate at tt, ss and ff); the table above is the
 hand-over's error before, this one after:
 
 | rate, Gb/s | tt | ss | ff | hand-over tt | hand-over ss | hand-over ff |
@@ -1368,6 +1368,30 @@ process plays it (tests/test_logic_loop.py holds the split run to the one run's 
 case runs its whole 3000 words: a case stopped once its lock had been held for JUDGE_WORDS + 1
 words would not always get judge_lock's verdict on the whole run (a lock that falls, or a bit in
 error, later in the run makes it unlocked or false), so no case is cut short.
+
+The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
+commit 4427e21 (finished 2026-12-22 15:32 UTC; the results table's run, alone on the machine; the
+input buffer drawn for matching, whose 77-fin pair loads each CTLE output beside the samplers, and
+the frequency loop's nudge; the lane on transistors, schematic, pre-layout, junction areas on every
+device; the training on the model with the real logic; each bench log as printed):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| band; code that the logic trained to on the model (its lock time, model) | 2; 110 (1.469 us) | 2; 130 (1.420 us) | 2; 72 (1.319 us) |
+| cki in the lane runs, GHz | 3.99871 | 4.00073 | 4.00212 |
+| bit errors / bits compared (transistors) | 0 / 288 | 0 / 288 | 0 / 288 |
+| slicer-input eye, transistors, mVppd / UI | 235.3 / 0.912 | 301.0 / 0.871 | 176.5 / 0.905 |
+| the same bits' eye, model, mVppd / UI | 234.4 / 0.917 | 304.3 / 0.923 | 175.5 / 0.916 |
+| model against transistors, height / width | 0.38 % / 0.51 % | 1.09 % / 5.96 % | 0.56 % / 1.17 % |
+| latency, UI | 32.00 | 32.13 | 31.99 |
+| energy, pJ/bit | 0.244 | 0.216 | 0.290 |
+| vcm over the compared bits, mV | 540.00 | 513.00 | 567.00 |
+| bits simulated (two runs) / lane CPU s per simulated bit | 429 / 3.15 | 429 / 3.08 | 429 / 3.21 |
+| bench CPU s | 2143 | 2103 | 2158 |
+
+Against ffdbd28 (below): the same band and code at each corner; the eye at ss 15.9 mVppd lower
+(301.0 against 316.9) and at ff 2.6 lower, at tt 0.3 higher, from the input buffer's load on the CTLE;
+energy 0.244 / 0.216 / 0.290 pJ/bit against 0.240 / 0.213 / 0.284, the buffer's larger current.
 
 The lane at tt, ss and ff from `signoff run signoff/skacq.toml` in `.ci/run` on a clean clone of
 commit ffdbd28 (finished 2026-12-22 08:04 UTC; the results table's run; the deserialiser redrawn with
@@ -2220,7 +2244,7 @@ holds figures that miss their limits), but a user of the slice needs them:
 ## Results
 
 <!-- results:begin -->
-From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 UTC, on commit `ffdbd2830c06`; its last line: **SIGNOFF OPEN**.
+From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 15:32 UTC, on commit `4427e21a807f`; its last line: **SIGNOFF OPEN**.
 
 | Row | What | Limit | Value (worst) | Unit | Corner (worst; all run) | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -2228,23 +2252,23 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | prbs_typical_bits | bits compared with those sent, transistors, typical corner | at least 254 | 288 | bits | tt | transistors | met on the schematic |
 | prbs_corners | PRBS7 bit errors at the word output, transistors, every corner | at most 0 | 0 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | prbs_corners_bits | bits compared with those sent, transistors, every corner | at least 254 | 288 | bits | tt; tt, ss, ff | transistors | met on the schematic |
-| eye_height | slicer-input eye height, transistors | at least 140 | 316.9 | mVppd | ss | transistors | met on the schematic |
-| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.872 | UI | ss | transistors | met on the schematic |
-| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 179.1 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
-| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.872 | UI | ss; tt, ss, ff | transistors | met on the schematic |
+| eye_height | slicer-input eye height, transistors | at least 140 | 301 | mVppd | ss | transistors | met on the schematic |
+| eye_width | slicer-input eye width, transistors | at least 0.55 | 0.871 | UI | ss | transistors | met on the schematic |
+| eye_height_corners | slicer-input eye height, transistors, every corner (the smallest eye need not be at the slow corner) | at least 140 | 176.5 | mVppd | ff; tt, ss, ff | transistors | met on the schematic |
+| eye_width_corners | slicer-input eye width, transistors, every corner | at least 0.55 | 0.871 | UI | ss; tt, ss, ff | transistors | met on the schematic |
 | latency | pad-to-word latency, transistors | at most 48 | 32.13 | UI | ss; tt, ss, ff | transistors | met on the schematic |
-| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.24 | pJ/bit | tt | transistors | met on the schematic |
-| energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.24 | pJ/bit | tt | transistors | met on the schematic (stretch) |
-| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.64 | % | tt; tt, ss, ff | model against transistors | met on the schematic |
-| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 5.65 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| energy | energy per bit, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.244 | pJ/bit | tt | transistors | met on the schematic |
+| energy_stretch | energy per bit within 0.25 pJ/bit at the typical corner, transistors (stretch) | at most 0.25 | 0.244 | pJ/bit | tt | transistors | met on the schematic (stretch) |
+| agree_height | model against transistors: slicer-input eye height, at the same corner | at most 20 | 1.09 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
+| agree_width | model against transistors: slicer-input eye width, at the same corner | at most 20 | 5.96 | % | ss; tt, ss, ff | model against transistors | met on the schematic |
 | prbs_4g | PRBS7 bit errors at the word output at 4 Gb/s, transistors | at most 0 | 0 |  | tt | lane4g | met on the schematic |
 | prbs_4g_bits | bits compared with those sent at 4 Gb/s, transistors | at least 254 | 320 | bits | tt | lane4g | met on the schematic |
-| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | 230.8 | mVppd | tt | lane4g | met on the schematic |
-| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | 0.938 | UI | tt | lane4g | met on the schematic |
-| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | 31.77 | UI | tt | lane4g | met on the schematic |
-| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.453 | pJ/bit | tt | lane4g | met on the schematic |
-| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | 3.14 | % | tt | model against transistors | met on the schematic |
-| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | 1.32 | % | tt | model against transistors | met on the schematic |
+| eye_height_4g | slicer-input eye height at 4 Gb/s, transistors | at least 140 | 230.1 | mVppd | tt | lane4g | met on the schematic |
+| eye_width_4g | slicer-input eye width at 4 Gb/s, transistors | at least 0.55 | 0.939 | UI | tt | lane4g | met on the schematic |
+| latency_4g | pad-to-word latency at 4 Gb/s, transistors | at most 48 | 31.78 | UI | tt | lane4g | met on the schematic |
+| energy_4g | energy per bit at 4 Gb/s, pad to word, with ring, DAC and clock buffers, transistors | at most 1.5 | 0.46 | pJ/bit | tt | lane4g | met on the schematic |
+| agree_height_4g | model against transistors at 4 Gb/s: slicer-input eye height | at most 20 | 4.57 | % | tt | model against transistors | met on the schematic |
+| agree_width_4g | model against transistors at 4 Gb/s: slicer-input eye width | at most 20 | 1.23 | % | tt | model against transistors | met on the schematic |
 | ring_low | ring with its current DAC: lowest frequency of its bands, transistors | at most 3.5 | 1.346 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_high | ring with its current DAC: highest frequency of its bands, transistors | at least 4.5 | 4.8407 | GHz | ss; tt, ss, ff | transistors | met on the schematic |
 | ring_overlap | smallest overlap of two neighbouring bands, as a share of the narrower band's tuning range, transistors | at least 10 | 37.739 | % | ff; tt, ss, ff | transistors | met on the schematic |
@@ -2257,7 +2281,7 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | ring_high_wires2x | highest frequency with every wire load doubled (0.3 fF), which stands in for layout, transistors | at least 4.5 | 4.6439 | GHz | ss cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
 | ring_overlap_wires2x | smallest band overlap with every wire load doubled (0.3 fF), transistors | at least 10 | 38.9 | % | ff cwire=3e-16; tt cwire=3e-16, ss cwire=3e-16, ff cwire=3e-16 | transistors | met on the schematic |
 | idac_carry_kick | ring DAC: the clock's excess phase after a one-LSB code step across the DAC's largest carry and the two unit carries beside it, in both directions, against an ideal step of the same size, band 2, the largest over those steps, transistors | at most 5 | - | ps | - | transistors | not measured (pending) |
-| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6251 | mV | ff; tt, ss, ff | transistors | met on the schematic |
+| sampler_offset | StrongARM sampler input offset, untrimmed, sigma over seeded threshold offsets, transistors | at most 12 | 6.6252 | mV | ff; tt, ss, ff | transistors | met on the schematic |
 | sampler_seeds | seeds behind sampler_offset | at least 50 | 50 |  | tt; tt, ss, ff | transistors | met on the schematic |
 | idac_dnl_min | ring DAC: smallest step from one code to the next less one mean step, over every code and seed (so every step is at least half an LSB), transistors | at least -0.5 | -0.2255 | LSB | ff; tt, ss, ff | mismatch | met on the schematic |
 | idac_dnl_max | ring DAC: largest step from one code to the next less one mean step, over every code and seed (no step above two LSB), transistors | at most 1.0 | 0.1894 | LSB | ss; tt, ss, ff | mismatch | met on the schematic |
@@ -2270,30 +2294,30 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | bias_ctle_seeds | bias mirror of the CTLE: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.2757 | % | tt; tt, ss, ff | mismatch | met on the schematic |
 | bias_lim_seeds | bias mirror of the limiter: spread (sigma) of its output current over the DAC's seeds, as a share of the mean, transistors | at most 3 | 1.4329 | % | ff; tt, ss, ff | mismatch | met on the schematic |
 | ctle_vcm_seeds | CTLE: spread (sigma) of its output common mode over seeds of its own bias mirror and tails and of bias_gen's, transistors | at most 8 | - | mV | - | mismatch | not measured (pending) |
-| din_skew_seeds | frequency detector's input buffer: spread (sigma) of the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise) over seeds of din_buf and its bias, on the channel's slicer-input waveform, transistors | at most 3 | - | ps | - | mismatch | not measured (pending) |
+| din_skew_seeds | frequency detector's input buffer: spread (sigma) of the narrowest lone bit as fd_faster takes it (din's rise to dinb's rise) over seeds of din_buf and its bias, on the channel's slicer-input waveform, transistors | at most 3 | 2.5547 | ps | ff; tt, ss, ff | mismatch | met on the schematic |
 | channel_loss | channel insertion loss at 4 GHz, 50 ohm ports, with 150 fF of pad and ESD capacitance at each end | 14.0 to 14.5 | 14.244 | dB | tt | RLGC ladder | met |
-| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 2.661 | us | ss; tt, ss, ff | model | met on the schematic |
-| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 2.661 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
+| lock_time | frequency lock, worst of every starting point, both band edges among them (model) | at most 4 | 3.065 | us | ff; tt, ss, ff | model | met on the schematic |
+| lock_time_stretch | frequency lock within 2 us (model, stretch) | at most 2 | 3.065 | us | ff; tt, ss, ff | model | missed on the schematic (stretch) |
 | lock_starts | starting points run for lock_time and false_locks (model) | at least 20 | 72 |  | tt; tt, ss, ff | model | met on the schematic |
 | false_locks | starting points that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | unlocked_starts | starting points that end the run with no lock at all; lock_time holds only over starts that lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
-| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 2.462 | us | ff temp=0 | model | met on the schematic |
+| lock_time_ff_cold | frequency lock at ff and 0 C, worst of every starting point (model) | at most 4 | 1.982 | us | ff temp=0 | model | met on the schematic |
 | unlocked_starts_ff_cold | starting points with no lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
 | false_locks_ff_cold | starting points that end in a false or harmonic lock at ff and 0 C (model) | at most 0 | 0 |  | ff temp=0 | model | met on the schematic |
-| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 4.266 | us | ss temp=100 | model | missed on the schematic (pending) |
+| lock_time_ss_hot | frequency lock at ss and 100 C, worst of every starting point (model) | at most 4 | 2.85 | us | ss temp=100 | model | met on the schematic |
 | unlocked_starts_ss_hot | starting points with no lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
 | false_locks_ss_hot | starting points that end in a false or harmonic lock at ss and 100 C (model) | at most 0 | 0 |  | ss temp=100 | model | met on the schematic |
-| fd_dead_zone_rates | frequency detector: the smallest dead zone of its faster half (the narrowest lone bit less the widest window, as a share of the UI) over 4, 6 and 8 Gb/s with the clock at each rate's half, transistors | at least 2 | - | % | - | model | not measured (pending) |
+| fd_dead_zone_rates | frequency detector: the smallest dead zone of its faster half (the narrowest lone bit less the widest window, as a share of the UI) over 4, 6 and 8 Gb/s with the clock at each rate's half, transistors | at least 2 | -1.283 | % | ss; tt, ss, ff | model | missed on the schematic (pending) |
 | jtol_5mhz | jitter tolerance at 5 MHz, an estimate at a bit error rate of 1e-12 (model) | at least 0.3 | 1.5 | UIpp | tt; tt, ss, ff | model | met on the schematic |
 | jtol_assumed_rj | random jitter that jtol_5mhz assumes (model) | none (printed) | 0.01 | UI rms | tt; tt, ss, ff | model (assumed) | measured on the schematic (stretch) |
-| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.32 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
+| jtol_assumed_noise | input-referred noise that jtol_5mhz assumes, from .noise at the corner (model) | none (printed) | 1.271 | mV rms | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | jtol_assumed_step | proportional-path frequency step that jtol_5mhz assumes (model) | none (printed) | 2338 | ppm | tt; tt, ss, ff | model | measured on the schematic (stretch) |
 | cr_rates | data rates of the continuous-rate run, 4.0 to 8.0 Gb/s in steps of 0.5 Gb/s or finer (model) | at least 9 | 9 |  | tt; tt, ss, ff | model | met on the schematic |
 | cr_rate_min | lowest data rate of the continuous-rate run (model) | at most 4.0 | 4 | Gb/s | tt; tt, ss, ff | model | met on the schematic |
 | cr_rate_max | highest data rate of the continuous-rate run (model) | at least 8.0 | 8 | Gb/s | tt; tt, ss, ff | model | met on the schematic |
 | cr_lock_starts | starting points over every rate of the continuous-rate run (model) | at least 45 | 67 |  | tt; tt, ss, ff | model | met on the schematic |
-| cr_lock_words | word clocks from the start to lock at any rate from 4 to 8 Gb/s, worst start (2000 words: 4 us at 8 Gb/s, 8 us at 4 Gb/s; model) | at most 2000 | 1520 | words | tt; tt, ss, ff | model | met on the schematic |
-| cr_lock_time_stretch | lock within 4 us at every rate from 4 to 8 Gb/s (model, stretch) | at most 4 | 5.08 | us | tt; tt, ss, ff | model | missed on the schematic (stretch) |
+| cr_lock_words | word clocks from the start to lock at any rate from 4 to 8 Gb/s, worst start (2000 words: 4 us at 8 Gb/s, 8 us at 4 Gb/s; model) | at most 2000 | 1254 | words | tt; tt, ss, ff | model | met on the schematic |
+| cr_lock_time_stretch | lock within 4 us at every rate from 4 to 8 Gb/s (model, stretch) | at most 4 | 4.401 | us | ss; tt, ss, ff | model | missed on the schematic (stretch) |
 | cr_false_locks | starts at any rate that end in a false or harmonic lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | cr_unlocked_starts | starts at any rate that end the run with no lock (model) | at most 0 | 0 |  | tt; tt, ss, ff | model | met on the schematic |
 | cr_jtol_5mhz_4g | jitter tolerance at 5 MHz at 4 Gb/s, an estimate at 1e-12 with the random jitter, noise and proportional step that jtol_5mhz states (model) | at least 0.3 | 0.7 | UIpp | tt; tt, ss, ff | model | met on the schematic |
@@ -2309,10 +2333,10 @@ From `signoff run signoff/skacq.toml` (signoff 1.4), finished 2026-12-22 08:04 U
 | flow_violations | routing violations after the kit's stock OpenROAD flow | at most 0 | 0 |  | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_period | word clock period that the flow closes (500 MHz) | at most 2.0 | 2 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 | flow_derate | on-chip variation derate, early and late, in the flow's timing | at least 5 | 5 | % | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.3033 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03662 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.5931 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
-| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.009076 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_slow | worst setup slack at the kit's slow corner | at least 0 | 0.3568 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_slow | worst hold slack at the kit's slow corner | at least 0 | 0.03498 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_setup_fast | worst setup slack at the kit's fast corner | at least 0 | 0.6093 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
+| flow_hold_fast | worst hold slack at the kit's fast corner | at least 0 | 0.007735 | ns | the kit's slow and fast (the flow's own) | layout (flow) | met |
 
 Sources: transistors = ngspice on the cells' transistor netlists (schematic, pre-layout); RLGC ladder = ngspice on the channel's SPICE model; model = the link model; model (assumed) = an assumption that the model states, not a measurement; logic = the logic's own bench on the model fitted at tt; layout (flow) = cdr_ctrl routed by the stock OpenROAD flow, timed on its extracted parasitics at the kit's slow and fast corners. Value is the worst over the corners listed.
 <!-- results:end -->

@@ -1,5 +1,33 @@
 # CI: `.ci/run` on 8 cores, against the 30 minutes that CI aims at and the CPU that a 2-core machine holds
 
+## With the input buffer's seeds in the mismatch bench and the quiet clock's nudge (4427e21)
+
+What was run: `.ci/run` on a clean clone of 4427e21 with an empty HOME and CI=true, under
+`/usr/bin/time -v`, started 14:24 UTC, alone on the 8-core machine (nothing else ran beside it): 1 h
+04 min 22 s and 26,711 CPU s (user 26,432, system 279), exit 0, SIGNOFF OPEN, the unit tests 1161
+passed, the specification's benches 3046 s of wall time with 78 of 83 items passed (the 5 that
+failed all on signoff/pending: four locked rows not yet built and fd_dead_zone_rates), the faults
+4 of 4 in 719 s.
+
+| bench, point | CPU s, 4427e21 | wall, 4427e21 | CPU s, ffdbd28 |
+|---|---|---|---|
+| lane, tt / ss / ff | 2143 / 2103 / 2158 | 42 / 41 / 42 min | 2136 / 2064 / 2155 |
+| lane4g, tt | 4008 | 45 min | 4152 |
+| model, tt / ss / ff / ff 0 C / ss 100 C | 1149 / 1143 / 1012 / 1105 / 999 | 14 / 14 / 13 / 14 / 12 min | 880 / 854 / 906 / 1032 / 995 |
+| logic | 510 | 5 min | 633 |
+| flow | 867 | 9 min | 819 |
+| mismatch, tt / ss / ss 100 C / ff | not printed (the din part: 47 + 172 CPU s of ngspice at ff) | 5 / 14 / 3 / 32 min | not printed; 1 / 10 / 5 / 35 min |
+| ring, nine points | not printed | 1 to 4 min each | not printed |
+| sampler, tt / ss / ff | not printed | 1 min each | not printed |
+
+The lanes 3.15 / 3.08 / 3.21 CPU s a simulated bit, lane4g 5.80. The model bench grew by the
+dead zones at 4 and 6 Gb/s (about 205 CPU s a point: fd_faster's windows at each rate and each rate's
+slicer-input run) and the mismatch bench by the din part at tt, ss and ff (the front end's run and
+20 seeded copies of din_buf and bias_gen: 219 CPU s of ngspice at ff). Against ffdbd28's run with
+a scan beside it, the whole run is 5 minutes shorter and 2,066 CPU s more: still over the 30
+minutes that CI aims at and the about 14,000 CPU s that a 2-core machine holds in 120 minutes;
+ci-time stays on signoff/pending. Not tried in this work: any cut of the benches' cost.
+
 ## With the lane at 4 Gb/s (lane4g) and the continuous-rate model in it (ffdbd28)
 
 What was run: `.ci/run` on a clean clone of ffdbd28 with an empty HOME and CI=true, under
