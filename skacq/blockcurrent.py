@@ -39,6 +39,7 @@ GROUPS = {
     "dac": ("idac",),
     "ring": ("ring",),
     "clk_buf": ("clk_buf",),
+    "clk_mix": ("clk_mix",),
     "front_end": ("rx_term", "ctle", "din_buf", "bias_gen"),
     "samplers": ("sampler",),
     "bbpd": ("bbpd",),

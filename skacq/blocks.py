@@ -35,10 +35,13 @@ its I/Q and duty, the votes' sign, the sampler's aperture and the noise (not che
 rates). Carried by a law, each checked on transistors at 4, 6 and 8 Gb/s at tt, ss and ff by
 `make rate-blocks` (skacq.rateblocks, on 48ecf07; the datasheet's section on the block figures at
 the continuous-rate mode's rates has every figure):
-    fd_faster's window     start fixed after the clock's rise, end following its fall (fdf_end_s -
-                           duty fd_period_s + duty T): the ends come up to 0.97 ps earlier than the
-                           law at 4 Gb/s and within 0.48 ps at 6 (the eight starts and ends within
-                           1.31 ps), against the search's 0.05 ps: it fails by up to 1.3 ps.
+    fd_faster's window     start fixed after the clock's rise, end following its fall less the
+                           share phi = LinkParams.fdf_end_phase of the period by which ckeb leads ckib
+                           (fdf_end_s - (duty - phi) fd_period_s + (duty - phi) T): with the ends on
+                           ckeb, the eight starts and ends within 1.94 / 3.97 / 1.14 ps of the law
+                           at tt / ss / ff over 4 and 6 Gb/s, the ends later (`python3 -m
+                           skacq.rateblocks` on the working state after 023569f); with the cell
+                           before (ends on ckib, phi = 0) up to 0.97 ps earlier at 4 Gb/s on 48ecf07.
     fd_slower's enclosure  fixed (fds_lead_s, fds_lag_s): the rise's margin before the clock's edge
                            within 0.08 ps; the fall's after it 0.23 to 0.94 ps longer at 6 and 4 Gb/s.
     fd_sw's capture        fixed after clk_word's rising edge (fd_sw sees no cki): held, the read check at

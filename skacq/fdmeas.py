@@ -31,12 +31,18 @@ only) and the dead zone against it; --at sets a point of the corner as signoff's
 Conventions (spice/fd_faster.sp, fd_slower.sp, fd_sw.sp): every time is taken at vdd/2 at the
 cells' pins and interpolated between ngspice's points. An offset x (%) means the data faster than
 the clock by x: the clock at 4 GHz / (1 + x / 100), the data at 8 Gb/s (at another rate R of the
-rates run: the clock at R / 2 / (1 + x / 100), the data at R). In the window and
-capture decks every clock, din, dinb, clk_word, fd_en and bench flag is a PWL or PULSE source
+rates run: the clock at R / 2 / (1 + x / 100), the data at R). fd_faster's window decks take the
+slice's clock path: the eight ring phases as bench sines 45 degrees apart behind
+frontend.RING_R_OHM into the four clk_buf and the four clk_mix of rx_slice (fdf_clock_lines), each
+clk_buf clock loaded with the slice's load of it, placed by a first clock-only run
+(fdf_clock_delay) so that cki rises through vdd/2 at FDF_T0_S + k T; fd_faster's ends take ckeb
+and ckqeb, which no bench source can stand for. In fd_slower's window decks and the capture decks
+every clock, din, dinb, clk_word, fd_en and bench flag is a PWL or PULSE source
 with linear 20 ps (0-100 %) edges behind R_SRC_OHM (5 ps for the shortest-pulse searches), the halves' rst is held low, their outputs are
 loaded with fd_sw's input gates (sw_input_load) and fd_up, fd_dn with LOGIC_LOAD_F each (the
-logic's input). In the rates run the clocks come from four clk_buf (frontend.front_end_lines) and
-din, dinb from din_buf.
+logic's input); din and dinb are PWL sources in both window decks. In the rates run the clocks
+come from four clk_buf and four clk_mix on eight bench ring phases (frontend.front_end_lines with
+mix) and din, dinb from din_buf.
 """
 from __future__ import annotations
 
@@ -786,33 +792,63 @@ FDS_LONG_SLOT = 2
 dn in turn, for the longest dn pulse."""
 
 
-def _slot_edge(j: int, tck_s: float = TCK_S) -> float:
-    return WIN_T0_S + (2 + 2 * j) * tck_s
+FDF_T0_S = 1.1e-9
+"""First nominal cki rising edge (vdd/2) of fd_faster's window decks, s: their clocks come from the
+slice's clock buffers (fdf_clock_lines), whose coupling and duty settle within about 1 ns of the
+bench ring phases' start, so the tests start two periods after this (slot j at FDF_T0_S +
+(2 + 2 j) T)."""
+FDF_CKI_DELAY_S = 40e-12
+"""cki's rising vdd/2 crossing after p1p's rising mid crossing, s, where no clock run has measured
+it (fdf_deck's default; clk_buf's delay at tt, about 40 ps at 4 GHz): fd_faster_windows measures it
+first at the corner and period (fdf_clock_delay) and places the clocks by it."""
 
 
-def _ref(j: int, cycle: int, phase: str, tck_s: float = TCK_S) -> float:
+def _slot_edge(j: int, tck_s: float = TCK_S, t0: float = WIN_T0_S) -> float:
+    return t0 + (2 + 2 * j) * tck_s
+
+
+def _ref(j: int, cycle: int, phase: str, tck_s: float = TCK_S, t0: float = WIN_T0_S) -> float:
     """Nominal rising edge (s) of the tested clock (cki, or ckq a quarter period later) in a slot's
-    cycle, with a clock of period tck_s."""
-    return _slot_edge(j, tck_s) + cycle * tck_s + (tck_s / 4 if phase == "q" else 0.0)
+    cycle, with a clock of period tck_s and the first cki edge at t0 (WIN_T0_S: the bench pulse
+    clocks of fd_slower's decks; FDF_T0_S: fd_faster's)."""
+    return _slot_edge(j, tck_s, t0) + cycle * tck_s + (tck_s / 4 if phase == "q" else 0.0)
 
 
 def fdf_end_range(tck_s: float = TCK_S) -> tuple[float, float]:
     """fd_faster's end search range with a clock of period tck_s: FDF_END_RANGE_S moved by the
-    window's law (its end follows the clock's fall, half the period after its rise: (tck_s -
-    TCK_S) / 2), so that the search has the same resolution at every period and a law that fails
-    by more than half the range (25 ps) fails the search."""
-    d = 0.5 * (check_period(tck_s) - TCK_S)
+    window's law (its end follows the clock's fall less the share phi of the period by which ckeb
+    leads ckib: (1/2 - phi) (tck_s - TCK_S), phi = skacq.link.LinkParams.fdf_end_phase), so that
+    the search has the same resolution at every period and a law that fails by more than half the
+    range (25 ps) fails the search."""
+    from . import link
+    d = (0.5 - link.LinkParams.fdf_end_phase) * (check_period(tck_s) - TCK_S)
     return FDF_END_RANGE_S[0] + d, FDF_END_RANGE_S[1] + d
 
 
+def fdf_clock_lines(corner: str | None, tck_s: float, p1p_rise_s: float) -> list[str]:
+    """fd_faster's bench clocks as the slice makes them: the eight ring phases as bench sines 45
+    degrees apart at the corner's ring-phase levels behind skacq.frontend.RING_R_OHM (p1p rising
+    through its mid level at p1p_rise_s modulo tck_s), into the four clk_buf (cki, ckib, ckq, ckqb)
+    and the four clk_mix of rx_slice (ckeb, ckqeb and the two dummies): frontend.clock_lines with
+    mix. Each clk_buf clock carries the slice's whole load of that clock (skacq.ring.CLOCK_LOADS_F,
+    as a bench capacitor: fd_faster's own pins, in the deck, are counted in it twice, a few tenths
+    of a fF); ckeb and ckqeb carry fd_faster's end chains alone, as in the slice."""
+    from . import frontend, ring
+    return frontend.clock_lines(spice.corner_vdd(corner), p1p_rise_s, 1.0 / check_period(tck_s),
+                                extra_f=dict(ring.CLOCK_LOADS_F), corner=corner, mix=True)
+
+
 def _win_body(din_level0: int, din_changes, cell: str, stop: float, subckt: str = "fd_faster",
-              tck_s: float = TCK_S) -> list[str]:
-    body = clock_sources(WIN_T0_S, tck_s=tck_s)
+              tck_s: float = TCK_S, corner: str | None = None, cki_delay_s: float = FDF_CKI_DELAY_S) -> list[str]:
+    if cell == "fd_faster":
+        body = fdf_clock_lines(corner, tck_s, (FDF_T0_S - cki_delay_s) % tck_s)
+    else:
+        body = clock_sources(WIN_T0_S, tck_s=tck_s)
     body += pwl_source("din", "din", din_level0, din_changes)
     body += pwl_source("dinb", "dinb", 1 - din_level0, [(t, 1 - v) for t, v in din_changes])
     body += ["Vrst s_rst 0 0", f"Rrst s_rst rst {R_SRC_OHM:g}"]
     if cell == "fd_faster":
-        body += [f"XF din dinb cki ckib ckq ckqb rst up vdd 0 {subckt}", *sw_input_load("up", UP_LOAD_FINS, "u")]
+        body += [f"XF din dinb cki ckib ckq ckqb ckeb ckqeb rst up vdd 0 {subckt}", *sw_input_load("up", UP_LOAD_FINS, "u")]
     else:
         body += ["XS din dinb cki ckq rst dn vdd 0 fd_slower", *sw_input_load("dn", DN_LOAD_FINS, "d")]
     return body
@@ -827,29 +863,105 @@ def copy_name(cell: str) -> str:
     return head[1]
 
 
-def fdf_deck(corner: str | None, x: dict, cell: str | None = None, tck_s: float = TCK_S) -> tuple[str, dict]:
+def fdf_deck(corner: str | None, x: dict, cell: str | None = None, tck_s: float = TCK_S,
+             cki_delay_s: float = FDF_CKI_DELAY_S, din_changes: bool = True) -> tuple[str, dict]:
     """One step of fd_faster's eight window searches (FDF_SEARCHES), x the tested value of each,
-    under bench clocks of period tck_s (TCK_S: the model's 4 GHz).
+    under the slice's clocks of period tck_s (TCK_S: the model's 4 GHz) from bench ring phases
+    (fdf_clock_lines), placed so that cki rises through vdd/2 at FDF_T0_S + k tck_s when its delay
+    after p1p is cki_delay_s (fdf_clock_delay measures it; FDF_CKI_DELAY_S unless given). Each
+    test's data edges are placed after the nominal clock edge; fd_faster_windows measures each
+    against the clock's own crossing in the run.
     cell: the text of a subcircuit with fd_faster's ports (a copy of it, say with threshold
     offsets: skacq.fdseeds), defined in the deck and tested in fd_faster's place; None: fd_faster.
+    din_changes False: din and dinb at rest throughout (the clock run of fdf_clock_delay).
     Returns the deck and, for each search, its nominal (first edge, second edge) times (s)."""
     tck_s = check_period(tck_s)
+    if not (isinstance(cki_delay_s, (int, float)) and math.isfinite(cki_delay_s) and abs(cki_delay_s) < tck_s):
+        raise FdMeasError(f"cki's delay after p1p must be a time within a period, got {cki_delay_s!r}")
     tests, changes = {}, []
     for name, ph, pat, which, j, c in FDF_SEARCHES:
-        ref = _ref(j, c, ph, tck_s)
+        ref = _ref(j, c, ph, tck_s, FDF_T0_S)
         a, b = (ref + x[name], ref + FDF_SECOND_IN_S) if which == "start" else (ref + FDF_FIRST_IN_S, ref + x[name])
         lone = 1 if pat == "010" else 0
         tests[name] = (a, b)
         changes.append((j, c, [(a, lone), (b, 1 - lone)]))
-    changes.append((FDF_TRANSITION_SLOT, 0, [(_slot_edge(FDF_TRANSITION_SLOT, tck_s) + 100e-12, 1)]))
-    ch = [e for _, _, evs in sorted(changes, key=lambda z: (z[0], z[1])) for e in evs]
-    stop = _slot_edge(max(j for *_, j, _ in FDF_SEARCHES) + 1, tck_s) + 40e-12
-    body = _win_body(0, ch, "fd_faster", stop, "fd_faster" if cell is None else copy_name(cell), tck_s)
+    changes.append((FDF_TRANSITION_SLOT, 0, [(_slot_edge(FDF_TRANSITION_SLOT, tck_s, FDF_T0_S) + 100e-12, 1)]))
+    ch = [e for _, _, evs in sorted(changes, key=lambda z: (z[0], z[1])) for e in evs] if din_changes else []
+    stop = _slot_edge(max(j for *_, j, _ in FDF_SEARCHES) + 1, tck_s, FDF_T0_S) + 40e-12
+    if not din_changes:
+        stop = FDF_T0_S + 4 * tck_s
+    body = _win_body(0, ch, "fd_faster", stop, "fd_faster" if cell is None else copy_name(cell), tck_s,
+                     corner, cki_delay_s)
     if cell is not None:
         body = [cell.rstrip("\n"), *body]
-    vec = ["cki", "ckq", "din", "up", "xf.upi", "xf.upq"]
-    return _deck(f"fd_faster windows at {corner or spice.corner_name()}{_period_tag(tck_s)}", corner, ["fd_faster"], body, stop,
-                 "win.dat", vec), tests
+    vec = ["cki", "ckq", "din", "up", "xf.upi", "xf.upq", "ckib", "ckqb", "ckeb", "ckqeb", "p1p", "xf.dib", "xf.dqb"]
+    return _deck(f"fd_faster windows at {corner or spice.corner_name()}{_period_tag(tck_s)}", corner,
+                 ["fd_faster", "clk_buf", "clk_mix"], body, stop, "win.dat", vec), tests
+
+
+def clock_leads(t, w: dict, lv: float, tck_s: float, t_from: float) -> dict:
+    """The end clocks' leads in a window run (s): ckeb's rising vdd/2 crossings before ckib's and
+    ckqeb's before ckqb's, each paired with the nearest within a quarter period, after t_from:
+    end_lead_i_s, end_lead_q_s (means), and end_lead_i_fall_s, end_lead_q_fall_s (the falling
+    crossings'). FdMeasError when a clock has no edge to pair."""
+    out = {}
+    for ph, ref, early in (("i", "ckib", "ckeb"), ("q", "ckqb", "ckqeb")):
+        for rising, tag in ((True, ""), (False, "_fall")):
+            a = edges(t, _v(w, ref), lv, rising)
+            b = edges(t, _v(w, early), lv, rising)
+            a = a[a >= t_from]
+            d = [float(x - b[np.argmin(np.abs(b - x))]) for x in a if b.size and np.min(np.abs(b - x)) < tck_s / 4]
+            if not d:
+                raise FdMeasError(f"no {early} edge within a quarter period of a {ref} edge after {t_from * 1e12:.1f} ps")
+            out[f"end_lead_{ph}{tag}_s"] = float(np.mean(d))
+    return out
+
+
+def arming_margins(t, w: dict, lv: float, tck_s: float, t_from: float) -> dict:
+    """How far each window's end chain stays behind its arming clock (s), the condition of fd_faster's
+    AOI21 arming rni = NOT(ckib AND dib OR rst): dib (ckeb delayed) must rise after ckib rises, or
+    the window's end saturates at ckib's rise, and fall after ckib falls, or the window opens on
+    dib's fall before cki's rise. From a run's vdd/2 crossings after t_from, each dib edge paired
+    with the nearest ckib edge of its direction within a quarter period: arm_rise_i_s, arm_fall_i_s
+    (the smallest dib - ckib over the run; positive: the condition holds), and arm_rise_q_s,
+    arm_fall_q_s for dqb against ckqb. FdMeasError when an edge has no partner."""
+    out = {}
+    for ph, ref, late in (("i", "ckib", "xf.dib"), ("q", "ckqb", "xf.dqb")):
+        for rising, tag in ((True, "rise"), (False, "fall")):
+            a = edges(t, _v(w, ref), lv, rising)
+            b = edges(t, _v(w, late), lv, rising)
+            a = a[a >= t_from]
+            d = [float(b[np.argmin(np.abs(b - x))] - x) for x in a if b.size and np.min(np.abs(b - x)) < tck_s / 4]
+            if not d:
+                raise FdMeasError(f"no {late} edge within a quarter period of a {ref} edge after {t_from * 1e12:.1f} ps")
+            out[f"arm_{tag}_{ph}_s"] = float(min(d))
+    return out
+
+
+def fdf_clock_delay(corner: str | None, folder: Path, tck_s: float = TCK_S, cell: str | None = None) -> dict:
+    """cki's rising vdd/2 crossing after p1p's rising mid crossing (s) with fd_faster's bench clocks
+    (fdf_clock_lines) at period tck_s: one run of fdf_deck with din at rest and the clocks placed
+    for FDF_CKI_DELAY_S, cki's crossings after FDF_T0_S - half a period taken against the sine's own
+    mid crossings (p1p at the source); with the end clocks' leads (clock_leads) of that run.
+    Returns cki_delay_s (mean, modulo the period), cki_delay_spread_s (max - min), clock_leads' and
+    arming_margins' keys. FdMeasError when the run fails or cki has no edge."""
+    tck_s = check_period(tck_s)
+    x = {n: (FDF_START_RANGE_S[0] if w == "start" else fdf_end_range(tck_s)[0]) for n, _, _, w, _, _ in FDF_SEARCHES}
+    deck, _ = fdf_deck(corner, x, cell, tck_s, din_changes=False)
+    w = _run(deck, folder, "clock", "win.dat")
+    t = w["time"]
+    lv = spice.corner_vdd(corner) / 2
+    t_from = FDF_T0_S - tck_s / 2          # the clocks have settled (their first ns is start-up)
+    r = edges(t, _v(w, "cki"), lv, True)
+    r = r[r >= t_from]
+    if r.size < 2:
+        raise FdMeasError(f"cki: {r.size} rising edges after {t_from * 1e12:.1f} ps in the clock run")
+    p1 = (FDF_T0_S - FDF_CKI_DELAY_S) % tck_s
+    d = (r - p1 + tck_s / 2) % tck_s - tck_s / 2      # within half a period either side of p1p's crossing
+    out = {"cki_delay_s": float(np.mean(d)), "cki_delay_spread_s": float(np.ptp(d))}
+    out.update(clock_leads(t, w, lv, tck_s, t_from))
+    out.update(arming_margins(t, w, lv, tck_s, t_from))
+    return out
 
 
 def fds_deck(corner: str | None, x: dict, long_one: bool = False, tck_s: float = TCK_S) -> tuple[str, dict]:
@@ -894,29 +1006,36 @@ def _near(times: np.ndarray, t: float, what: str, tol: float = 15e-12) -> float:
 def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERATIONS, cell: str | None = None,
                       tck_s: float = TCK_S) -> dict:
     """fd_faster's windows (see windows()): the searches' results, keys fdf_start_010 ... (s, no
-    _s: window_figures names them), fdf_resolution_s, up_width_s, up_width_max_s. cell: a copy of
-    fd_faster to search in its place (fdf_deck). tck_s: the bench clocks' period (TCK_S, the
-    model's 4 GHz, unless given); the end searches' range follows it (fdf_end_range)."""
+    _s: window_figures names them), fdf_resolution_s, up_width_s, up_width_max_s; and of the clocks:
+    fdf_cki_delay_s (cki after p1p, fdf_clock_delay's run), fdf_end_lead_i_s, fdf_end_lead_q_s
+    (ckeb's rising crossing before ckib's, ckqeb's before ckqb's: the end clocks' lead, means over
+    the search steps' runs, clock_leads) and fdf_end_lead_i_fall_s, fdf_end_lead_q_fall_s (the
+    falling crossings'); fdf_arm_rise_i_s, fdf_arm_fall_i_s, fdf_arm_rise_q_s, fdf_arm_fall_q_s
+    (the clock run's arming_margins: positive while the arming's condition holds). cell: a copy of fd_faster to search in its place (fdf_deck; the clock run
+    takes it too). tck_s: the clocks' period (TCK_S, the model's 4 GHz, unless given); the end
+    searches' range follows it (fdf_end_range). One clock run, then `iterations` search runs."""
     folder = Path(folder)
     tck_s = check_period(tck_s)
     lv = spice.corner_vdd(corner) / 2
+    clk = fdf_clock_delay(corner, folder / "clock", tck_s, cell)
     s = {n: Bisection(n, *(FDF_START_RANGE_S if w == "start" else fdf_end_range(tck_s)))
          for n, _, _, w, _, _ in FDF_SEARCHES}
-    corr, widths = {}, []
+    corr, widths, leads = {}, [], []
     for it in range(iterations):
         x = {n: b.next() for n, b in s.items()}
-        deck, tests = fdf_deck(corner, x, cell, tck_s)
+        deck, tests = fdf_deck(corner, x, cell, tck_s, cki_delay_s=clk["cki_delay_s"])
         w = _run(deck, folder / f"step{it}", "win", "win.dat")
         t = w["time"]
+        leads.append(clock_leads(t, w, lv, tck_s, FDF_T0_S))
         din_r, din_f = edges(t, _v(w, "din"), lv, True), edges(t, _v(w, "din"), lv, False)
         ck = {p: edges(t, _v(w, "cki" if p == "i" else "ckq"), lv, True) for p in "iq"}
         for name, ph, pat, which, j, c in FDF_SEARCHES:
             a, b = tests[name]
-            ref = _ref(j, c, ph, tck_s)
+            ref = _ref(j, c, ph, tck_s, FDF_T0_S)
             t_ck = _near(ck[ph], ref, f"{name}: clock")
             first = _near(din_r if pat == "010" else din_f, a, f"{name}: first din edge")
             second = _near(din_f if pat == "010" else din_r, b, f"{name}: second din edge")
-            t0 = _slot_edge(j, tck_s) + c * tck_s
+            t0 = _slot_edge(j, tck_s, FDF_T0_S) + c * tck_s
             hit = first_rise(t, _v(w, "xf.up" + ph), lv, t0, t0 + tck_s + 40e-12) is not None
             tested = (first if which == "start" else second) - t_ck
             corr[name] = tested - x[name]
@@ -932,6 +1051,12 @@ def fd_faster_windows(corner: str | None, folder: Path, iterations: int = ITERAT
     out["fdf_resolution_s"] = max(b.resolution() for b in s.values())
     out["up_width_s"], out["up_width_max_s"] = float(min(widths)), float(max(widths))
     out["up_flags"] = 1
+    out["fdf_cki_delay_s"] = clk["cki_delay_s"]
+    for k in ("arm_rise_i_s", "arm_fall_i_s", "arm_rise_q_s", "arm_fall_q_s"):
+        if k in clk:
+            out[f"fdf_{k}"] = clk[k]
+    for k in ("end_lead_i_s", "end_lead_q_s", "end_lead_i_fall_s", "end_lead_q_fall_s"):
+        out[f"fdf_{k}"] = float(np.mean([d[k] for d in leads]))
     return out
 
 
@@ -1090,10 +1215,12 @@ class Sweep:
             raise FdMeasError(f"offset {x_pct} % is outside the sweep")
         return self.t_a + float(np.arccos(np.clip(c, -1, 1))) / (2 * np.pi * self.fm)
 
-    def source(self, name: str, node: str, mid: float, amp: float, quarter_late: bool) -> str:
+    def source(self, name: str, node: str, mid: float, amp: float, quarter_late: bool | float) -> str:
         """The SFFM line: ngspice's SFFM(VO VA FM MDI FC TD PHASEM PHASEC), phases in degrees; the
-        carrier phase starts p1 at its mid level, and p3 (quarter_late) a quarter cycle behind."""
-        pc = -np.degrees(self.mdi * np.sin(self.theta)) - (90.0 if quarter_late else 0.0)
+        carrier phase starts p1 at its mid level, and p3 (quarter_late True) a quarter cycle
+        behind; a float is the lag in cycles (p2 1/8, p4 3/8)."""
+        lag = (0.25 if quarter_late else 0.0) if isinstance(quarter_late, bool) else float(quarter_late)
+        pc = -np.degrees(self.mdi * np.sin(self.theta)) - 360.0 * lag
         return (f"{name} {node} 0 sffm({mid:.5f} {amp:g} {self.fm:.9g} {self.mdi:.9g} {self.fc:.9g} 0 "
                 f"{np.degrees(self.theta):.9g} {pc:.9g})")
 
@@ -1105,7 +1232,9 @@ def swept_clock_lines(lines: list[str], vdd: float, sweep: Sweep, corner: str | 
     from . import frontend
     drop, a = frontend.ring_phase(corner)
     mid = vdd - drop
-    want = {"Vsp1p": (a, False), "Vsp1n": (-a, False), "Vsp3p": (a, True), "Vsp3n": (-a, True)}
+    want = {"Vsp1p": (a, 0.0), "Vsp1n": (-a, 0.0), "Vsp3p": (a, 0.25), "Vsp3n": (-a, 0.25)}
+    if any(ln.split()[:1] == ["Vsp2p"] for ln in lines):      # the slice's clk_mix on all eight phases
+        want.update({"Vsp2p": (a, 0.125), "Vsp2n": (-a, 0.125), "Vsp4p": (a, 0.375), "Vsp4n": (-a, 0.375)})
     out, found = [], set()
     for line in lines:
         tok = line.split()
@@ -1164,12 +1293,12 @@ def rates_deck(corner: str | None, offsets_pct, sweep_s: float | None = None,
     vdd = spice.corner_vdd(corner)
     nbits = int(math.ceil((t_end - RATE_TX_DELAY_S) / ui)) + 2
     lines = frontend.front_end_lines(prbs7(nbits), RATE_TX_DELAY_S, corner, f_ck_hz=f_lock, ui_s=ui,
-                                     din_load_f=0.0, cells=("fd_faster", "fd_slower", "fd_sw"))
+                                     din_load_f=0.0, cells=("fd_faster", "fd_slower", "fd_sw", "clk_mix"), mix=True)
     lines = swept_clock_lines(lines, vdd, sw, corner)
     t_en = RATE_T_START_S - RATE_EN_LEAD_S
     lines += ["* the frequency detector, wired as in rx_slice",
               "Vddfd vddfd 0 {vdd}   $ the detector's own supply, for its current",
-              "Xfdf din dinb cki ckib ckq ckqb fd_rst fd_upr vddfd 0 fd_faster",
+              "Xfdf din dinb cki ckib ckq ckqb ckeb ckqeb fd_rst fd_upr vddfd 0 fd_faster",
               "Xfds din dinb cki ckq fd_rst fd_dnr vddfd 0 fd_slower",
               "Xfsw fd_upr fd_dnr fd_en clk_word fd_up fd_dn fd_rst vddfd 0 fd_sw",
               f"Cfu fd_up 0 {{{LOGIC_LOAD_F:g}*cap_scale}}", f"Cfd fd_dn 0 {{{LOGIC_LOAD_F:g}*cap_scale}}",
@@ -1271,7 +1400,9 @@ def windows(corner: str | None, folder, tck_s: float = TCK_S) -> dict:
     are the same at every period).
 
     Decks (two runs side by side): fd_faster alone (its up loaded with fd_sw's input gates) under
-    bench quadrature clocks and din/dinb, and fd_slower alone likewise (dn loaded), each a
+    the slice's clock path from eight bench ring phases (fdf_clock_lines: four clk_buf, four
+    clk_mix for ckeb and ckqeb, after one clock-only run that places them) and bench din/dinb,
+    and fd_slower alone under bench quadrature clocks (dn loaded), each a
     bisection of ITERATIONS steps, then fd_sw's side searches (shortest pulses, merge boundaries:
     side_search); beside them fd_sw's boundary search (boundary_search); then fd_sw's read check at
     500 MHz of the boundaries found (read_check).

@@ -152,8 +152,13 @@ SAMPLER_OUT = {"cki": "d0", "ckib": "d1", "ckq": "e0", "ckqb": "e1"}
 """Sampler output on each clock, as in rx_slice: data on cki and ckib, edges on ckq and ckqb."""
 
 
+MIX_LINES = ring.MIX_LINES
+"""The four clk_mix of rx_slice (skacq.ring.MIX_LINES)."""
+
+
 def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
-                extra_f: float | dict | None = None, clocks=CLOCKS, corner: str | None = None) -> list[str]:
+                extra_f: float | dict | None = None, clocks=CLOCKS, corner: str | None = None,
+                mix: bool = False) -> list[str]:
     """Bench clocks cki, ckib, ckq, ckqb made by four real clk_buf cells from bench ring phases.
 
     The ring's two phases that the slice buffers (p1 for cki/ckib, p3 for ckq/ckqb) are bench
@@ -171,7 +176,14 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     inverters and their cross-coupling; seen at tt), so they run from t = 0. extra_f: bench
     capacitor on each clock (F: the same on each, or a dict by clock; None: CLOCK_EXTRA_F).
     clocks: the clocks to make (a subset of CLOCKS; the phase sources that they need only).
+    mix: also the ring's other two phases p2 and p4 (sines an eighth and three eighths of a period
+    behind p1, at the same levels and source resistance) and the four clk_mix of rx_slice on the
+    eight phases (MIX_LINES: ckeb and ckqeb, which fd_faster's window ends take, and the two
+    dummies), with every clock of CLOCKS; ckeb and ckqeb carry no bench capacitor (fd_faster's end
+    chains, in the deck, are their only load).
     """
+    if mix and set(clocks) != set(CLOCKS):
+        raise ValueError("mix takes every clock of CLOCKS: the clk_mix cells sit on all eight ring phases")
     if not set(clocks) <= set(CLOCKS) or not clocks:
         raise ValueError(f"clocks must be a subset of {CLOCKS}")
     if not f_hz > 0:
@@ -189,8 +201,9 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     out = [f"* bench clocks: ring phases p1, p3 as sines of {a:g} V a side about {mid:.3f} V behind "
            f"{RING_R_OHM:g} ohm, {f_hz / 1e9:g} GHz, p1p rising at {td1 * 1e12:.3f} ps, into clk_buf"]
     phases = [ph for ph, cks in (("p1", ("cki", "ckib")), ("p3", ("ckq", "ckqb")))
-              if set(cks) & set(clocks)]
-    for ph, td in (("p1", td1), ("p3", td3)):
+              if set(cks) & set(clocks)] + (["p2", "p4"] if mix else [])
+    tds = (("p1", td1), ("p3", td3)) + ((("p2", td1 + period / 8), ("p4", td1 + 3 * period / 8)) if mix else ())
+    for ph, td in tds:
         if ph not in phases:
             continue
         out += [f"Vs{ph}p {ph}p_s 0 sin({mid:.4f} {a:g} {f_hz:.9g} {td:.6e})",
@@ -200,6 +213,8 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
                "ckq": "Xbq p3p p3n ckq vdd 0 clk_buf", "ckqb": "Xbqb p3n p3p ckqb vdd 0 clk_buf"}
     out += [buffers[c] for c in CLOCKS if c in clocks]
     out += [f"Cl_{c} {c} 0 {extra[c]:g}" for c in CLOCKS if c in clocks and extra[c] > 0]
+    if mix:
+        out += ["* the slice's four clk_mix on the eight ring phases (ckeb, ckqeb and two dummies)", *MIX_LINES]
     return out
 
 
@@ -233,7 +248,8 @@ def sampler_load_lines(kind: str = "gates") -> list[str]:
 def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: float = 0.0,
                     f_ck_hz: float = F_CK, sampler_load: str = "gates", din_load_f: float = DIN_LOAD_F,
                     clock_extra_f: float | dict | None = None, models: bool = True, cells=(),
-                    rj_rms_s: float = 0.0, seed: int = 1, channel: str = "op", ui_s: float = UI) -> list[str]:
+                    rj_rms_s: float = 0.0, seed: int = 1, channel: str = "op", ui_s: float = UI,
+                    mix: bool = False) -> list[str]:
     """SPICE lines of the front end behind the bench transmitter and the channel, clocked as in the slice.
 
     channel: 'op' (the transmitter and the channel in the deck, solved by its operating point, with
@@ -258,6 +274,8 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
         clk_buf cells driven by bench sines in place of the ring's phases (so the samplers'
         kickback on slp/sln and on the clocks is as in the lane), free-running at f_ck_hz.
       - the samplers' next stage, sampler_load_lines(sampler_load): gates, bbpd or open.
+      - mix=True: the ring's other phases p2, p4 and the slice's four clk_mix (clock_lines' mix;
+        ckeb, ckqeb for a deck that adds fd_faster; the caller passes clk_mix in cells).
     What is left out: the ring, idac and the code (the clock is open-loop, its phase fixed by
     clock_phase_s), the deserialiser (its input gates only, as inverters), the frequency
     detector (din_load_f in its place), and the analysis: the caller adds `.tran` and a
@@ -298,7 +316,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
             "Xlim slp sln ib_lim din dinb vdd 0 din_buf"]
     if din_load_f > 0:
         out += [f"Cl_din din 0 {din_load_f:g}", f"Cl_dinb dinb 0 {din_load_f:g}"]
-    out += clock_lines(vdd, clock_phase_s, f_ck_hz, clock_extra_f, corner=corner)
+    out += clock_lines(vdd, clock_phase_s, f_ck_hz, clock_extra_f, corner=corner, mix=mix)
     out += sampler_load_lines(sampler_load)
     return out
 

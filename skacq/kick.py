@@ -102,7 +102,7 @@ def kick_deck(levels: list[tuple[float, int]], t_stop_s: float, corner: str | No
     loads = ring.CLOCK_LOADS_F
     lines = [f"CTLE bias on code steps: " + ", ".join(f"{c} from {t * 1e9:g} ns" for t, c in levels),
              spice.header(corner),
-             spice.netlist_lines(["rx_term", "bias_gen", "ctle", "din_buf", "idac", "ring_stage", "clk_buf"]),
+             spice.netlist_lines(["rx_term", "bias_gen", "ctle", "din_buf", "idac", "ring_stage", "clk_buf", "clk_mix"]),
              spice.levels(["ring"]), "Vdd vdd 0 {vdd}", *ring.reference_source("iref"),
              "Xbias iref ib_ctle ib_lim ib_dac vdd 0 bias_gen",
              "Vmctle ib_ctle ib_ctle_c 0 $ ammeter: ib_ctle, bias_gen into the CTLE's input diode",
@@ -115,7 +115,8 @@ def kick_deck(levels: list[tuple[float, int]], t_stop_s: float, corner: str | No
              "Xring vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n vdd 0 ring",
              "Xbi p1p p1n cki vdd 0 clk_buf", "Xbib p1n p1p ckib vdd 0 clk_buf",
              "Xbq p3p p3n ckq vdd 0 clk_buf", "Xbqb p3n p3p ckqb vdd 0 clk_buf",
-             *(f"CL{n} {n} 0 {loads[n]:g}" for n in ring.CLOCKS)]
+             *(f"CL{n} {n} 0 {loads[n]:g}" for n in ring.CLOCKS),
+             *ring.MIX_LINES, f"CLe ckeb 0 {ring.MIX_LOAD_F:g}", f"CLqe ckqeb 0 {ring.MIX_LOAD_F:g}"]
     if t_stop_s == 0:
         return "\n".join(lines + [".control", "op", "print v(p1p)", "echo skacq_run_complete", ".endc", ".end", ""])
     lines += ["* start-up kick on stage 2, stages 1 and 3 held balanced (skacq.ring.start_ic)",

@@ -130,9 +130,15 @@ class LinkParams:
       fdf_start_s, fdf_end_s: fd_faster's window after cki rising (both din edges of a lone bit
         inside it flag up); fdfq_start_s, fdfq_end_s: the same after ckq rising; all four measured
         with a clock of period fd_period_s. The cell arms its window on ckib's fall (cki's rise)
-        and ends it on a delayed ckib rise (cki's fall), so the model starts a window at
-        c + fdf_start and ends it at c + duty T + (fdf_end - duty fd_period): the window is the
-        clock's high half less a fixed deficit, and widens as the clock slows.
+        and ends it on a delayed ckeb rise, ckeb being ckib interpolated a share fdf_end_phase of
+        the period earlier from the ring's taps (spice/clk_mix.sp, spice/fd_faster.sp), so the
+        model starts a window at c + fdf_start and ends it at
+        c + (duty - fdf_end_phase) T + (fdf_end - (duty - fdf_end_phase) fd_period): the window is
+        the clock's high half less a deficit that grows with the period, fdf_end_phase of it, and
+        still widens as the clock slows, by (duty - fdf_end_phase) of each ps the period grows.
+      fdf_end_phase: that share, 0 to under 1/2 (0: a window end on ckib itself, a fixed deficit);
+        0.043, the slope of ckeb's lead over ckib between 4 and 2 GHz at tt (skacq.fdmeas's
+        clock runs; 0.039 at ss, 0.049 at ff: skacq.rateblocks holds the law against each corner).
       fds_lead_s, fds_lag_s: fd_slower flags dn when din rises at least fds_lead before a cki
         (ckq) rising edge and falls at least fds_lag after that clock's falling edge.
       up_width_s, dn_width_s: widths of the up and dn pulses.
@@ -197,6 +203,7 @@ class LinkParams:
     duty: float = 0.5
     clk_word_delay_s: float = CLK_WORD_DELAY_S
     fd_period_s: float = 250e-12
+    fdf_end_phase: float = 0.043
     f_regular: Any = None
     vote_sign: float = 1.0
     up_flags: float = 1.0
@@ -241,6 +248,8 @@ class LinkParams:
                 raise LinkParamsError(f"{name} must not be negative, got {getattr(self, name)!r}")
         if not 0 <= self.duty <= 1:
             raise LinkParamsError(f"duty must lie between 0 and 1, got {self.duty!r}")
+        if not (isinstance(self.fdf_end_phase, (int, float)) and 0 <= self.fdf_end_phase < 0.5):
+            raise LinkParamsError(f"fdf_end_phase must lie from 0 to under a half period, got {self.fdf_end_phase!r}")
         if self.vote_sign not in (-1.0, 1.0):
             raise LinkParamsError(f"vote_sign must be +1 or -1, got {self.vote_sign!r}")
         for name in ("up_flags", "dn_flags"):
@@ -748,7 +757,8 @@ def fd_faster(x: np.ndarray, win_start: np.ndarray, win_end: np.ndarray) -> np.n
     """fd_faster: up when a whole lone din bit lies inside a window.
 
     x: din's edge times (sorted, alternating direction); windows [win_start, win_end] (s), one
-    per cki (and ckq) rising edge c: [c + fdf_start, c + duty T + fdf_end - duty fd_period] (and
+    per cki (and ckq) rising edge c: [c + fdf_start, c + (duty - phi) T + fdf_end - (duty - phi) fd_period],
+    phi = fdf_end_phase (and
     the same from ckq's edge q with fdfq_*): the end follows the clock's fall (LinkParams).
     A window flags when two consecutive din edges x_i, x_{i+1} both lie in it
     (win_start <= x_i and x_{i+1} <= win_end); the up pulse starts at x_{i+1}, the edge that
@@ -1023,9 +1033,10 @@ class Link:
         self._off16[0::2], self._off16[1::2] = self.offsets_v[0], self.offsets_v[1]
         self._off32 = np.repeat(self.offsets_v, CKI_PER_WORD)
         self._fdf_start = np.repeat([params.fdf_start_s, params.fdfq_start_s], CKI_PER_WORD)
-        # the windows' ends, counted from the clock's fall: fixed delays after the delayed ckib rise
+        # the windows' ends, counted from the clock's rise plus (duty - fdf_end_phase) T: fixed
+        # delays after the delayed ckeb rise, ckeb a share fdf_end_phase of the period before ckib
         self._fdf_end = np.repeat([params.fdf_end_s, params.fdfq_end_s], CKI_PER_WORD) \
-            - params.duty * params.fd_period_s
+            - (params.duty - params.fdf_end_phase) * params.fd_period_s
         # bit buffer: bits lo .. lo + len - 1 (start times, levels, half steps)
         self._lo = 0
         self._t = np.empty(0)
@@ -1145,7 +1156,8 @@ class Link:
             x, xr = self._x, self._xr
             ck_rise = ck["edges"][0::2].reshape(-1)     # cki then ckq rising edges
             ck_fall = ck_rise + p.duty * T
-            ups = merge_pulses(fd_faster(x, ck_rise + self._fdf_start, ck_fall + self._fdf_end), p.up_width_s)
+            ups = merge_pulses(fd_faster(x, ck_rise + self._fdf_start,
+                                         ck_rise + (p.duty - p.fdf_end_phase) * T + self._fdf_end), p.up_width_s)
             dns = merge_pulses(fd_slower(slower_edges(x, xr, p), xr, ck_rise, ck_fall, p.fds_lead_s, p.fds_lag_s),
                                p.dn_width_s)
             if not p.up_flags:                           # a half that never flagged on transistors

@@ -8,9 +8,12 @@ the model carries it by a law; this module measures each such figure at 4, 6 and
 law's prediction from the 8 Gb/s measurement:
 
   fd_faster's windows     law: the start is fixed after the clock's rise, the end follows the
-                          clock's fall: end(T) = end(T8) + (T - T8) / 2 with the bench clocks'
-                          duty of 1/2 (skacq.link: c + duty T + fdf_end - duty fd_period).
-                          Measured: skacq.fdmeas.fd_faster_windows with bench clocks of period T.
+                          clock's fall less the share phi of the period by which ckeb leads ckib:
+                          end(T) = end(T8) + (T - T8) (1/2 - phi) with the clocks' duty of 1/2
+                          (skacq.link: c + (duty - phi) T + fdf_end - (duty - phi) fd_period,
+                          phi = LinkParams.fdf_end_phase). Measured: skacq.fdmeas.fd_faster_windows
+                          with the slice's clocks from bench ring phases of period T; beside it
+                          ckeb's and ckqeb's measured leads over ckib and ckqb at each period.
   fd_slower's lead, lag   law: fixed. Measured: fdmeas.fd_slower_enclosure at T.
   fd_sw's capture         law: fixed after clk_word's rising edge. fd_sw sees no cki, and its
                           boundary and side searches' decks are the same at every rate (made once,
@@ -39,8 +42,9 @@ pulse and word clock), so those figures are the model's.
 
 Prints `name = number` lines, rbR_... for rate R in Gb/s (ps, mV, %), and the CPU seconds of its
 simulations; exits 1 when a simulation fails or a measure finds nothing. A law that fails its check
-is a figure (and a line on stderr), not a failure of the run. Cost: 549 / 607 / 565 CPU s of ngspice
-at tt / ss / ff on 48ecf07 (about 4.5 minutes with three ngspice at once); what its figures showed
+is a figure (and a line on stderr), not a failure of the run. Cost: 1047 / 928 / 840 CPU s of
+ngspice at tt / ss / ff with the slice's clock path in fd_faster's window decks (about 10 minutes
+with two ngspice at once; 549 / 607 / 565 on 48ecf07 with bench PWL clocks); what its figures showed
 is in the datasheet's section on the block figures at the continuous-rate mode's rates.
 """
 from __future__ import annotations
@@ -104,20 +108,25 @@ def _time(d: dict, k: str, what: str) -> float:
     return v
 
 
-def window_law(ref: dict, tck_ref_s: float, tck_s: float, duty: float = 0.5) -> dict:
+def window_law(ref: dict, tck_ref_s: float, tck_s: float, duty: float = 0.5,
+               phase: float = link.LinkParams.fdf_end_phase) -> dict:
     """fd_faster's windows at a clock of period tck_s by the model's law from those measured at
     tck_ref_s (ref: window_figures' keys, WINDOW_KEYS): each start as measured; each end moved by
-    duty (tck_s - tck_ref_s), the clock's fall (skacq.link: c + duty T + fdf_end - duty fd_period).
-    RateBlocksError on a missing or garbled figure or period."""
+    (duty - phase) (tck_s - tck_ref_s): the clock's fall less the share `phase` of the period by
+    which ckeb (ckqeb) leads ckib (ckqb) (skacq.link: c + (duty - phi) T + fdf_end -
+    (duty - phi) fd_period, phi = LinkParams.fdf_end_phase unless given). RateBlocksError on a
+    missing or garbled figure, period or share."""
     for x in (tck_ref_s, tck_s):
         if not (isinstance(x, (int, float)) and math.isfinite(x) and x > 0):
             raise RateBlocksError(f"clock periods must be positive and finite, got {tck_ref_s!r} and {tck_s!r}")
     if not 0 < duty < 1:
         raise RateBlocksError(f"duty must lie strictly between 0 and 1, got {duty!r}")
+    if not (isinstance(phase, (int, float)) and math.isfinite(phase) and 0 <= phase < duty):
+        raise RateBlocksError(f"the end's share of the period must lie from 0 to under the duty, got {phase!r}")
     out = {}
     for k in WINDOW_KEYS:
         v = _time(ref, k, "the reference windows")
-        out[k] = v + (duty * (tck_s - tck_ref_s) if "_end_" in k else 0.0)
+        out[k] = v + ((duty - phase) * (tck_s - tck_ref_s) if "_end_" in k else 0.0)
     return out
 
 
@@ -407,6 +416,14 @@ def figure_lines(m: dict) -> list[str]:
                 pred = (min if e == "start" else max)(law[x] for x in lk)
                 lines += [f"{p}{pre}_{e}_ps = {w[k] * 1e12:.3f}", f"{p}{pre}_{e}_law_ps = {pred * 1e12:.3f}",
                           f"{p}{pre}_{e}_err_ps = {(w[k] - pred) * 1e12:.3f}"]
+        for ph in "iq":
+            k = f"fdf_end_lead_{ph}_s"
+            if k in w:
+                lines += [f"{p}end_lead_{ph}_ps = {w[k] * 1e12:.3f}",
+                          f"{p}end_lead_{ph}_pct = {100 * w[k] / tck:.3f}"]
+        arm = [w[f"fdf_arm_{e}_{ph}_s"] for e in ("rise", "fall") for ph in "iq" if f"fdf_arm_{e}_{ph}_s" in w]
+        if arm:
+            lines += [f"{p}arm_margin_min_ps = {min(arm) * 1e12:.3f}"]
         lines += [f"{p}window_law_err_max_ps = {err['max_abs_s'] * 1e12:.3f}",
                   f"{p}fdf_width_ps = {w['fdf_width_s'] * 1e12:.3f}",
                   f"{p}fdf_resolution_ps = {w['fdf_resolution_s'] * 1e12:.3f}"]

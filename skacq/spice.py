@@ -22,7 +22,7 @@ from . import ROOT
 
 LIMITS = ROOT / "signoff" / "skacq.limits.toml"
 LEAF_CELLS = ("rx_term", "bias_gen", "ctle", "sampler", "bbpd", "deser", "din_buf",
-              "fd_faster", "fd_slower", "fd_sw", "ring_stage", "idac", "clk_buf")
+              "fd_faster", "fd_slower", "fd_sw", "ring_stage", "idac", "clk_buf", "clk_mix")
 LEVELS = ("ring", "rx_slice")
 """Subcircuits above the leaf cells: .included by the decks, never listed as cells."""
 JUNCTION = ROOT / "spice" / "junction.spice"

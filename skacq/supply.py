@@ -94,7 +94,7 @@ def supply_deck(band: int, code: int, vs: dict, t_stop_s: float, corner: str | N
     loads = ring.CLOCK_LOADS_F
     lines = [f"clock path on four supplies, band {band} code {code}: "
              + ", ".join(f"{p} {v:.5f} V" for p, v in vs.items()),
-             spice.header(corner), spice.netlist_lines(["bias_gen", "idac", "ring_stage", "clk_buf"]),
+             spice.header(corner), spice.netlist_lines(["bias_gen", "idac", "ring_stage", "clk_buf", "clk_mix"]),
              spice.levels(["ring"]),
              f"Vdd vdd 0 {vs['bias']:.6g}", f"Vdda vdda 0 {vs['dac']:.6g}",
              f"Vddr vddr 0 {vs['ring']:.6g}", f"Vddb vddb 0 {vs['buf']:.6g}",
@@ -110,7 +110,10 @@ def supply_deck(band: int, code: int, vs: dict, t_stop_s: float, corner: str | N
              "Xring vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n vddr 0 ring",
              "Xbi p1p p1n cki vddb 0 clk_buf", "Xbib p1n p1p ckib vddb 0 clk_buf",
              "Xbq p3p p3n ckq vddb 0 clk_buf", "Xbqb p3n p3p ckqb vddb 0 clk_buf",
-             *(f"CL{n} {n} 0 {loads[n]:g}" for n in ring.CLOCKS)]
+             *(f"CL{n} {n} 0 {loads[n]:g}" for n in ring.CLOCKS),
+             "* the slice's four clk_mix on the eight phases (skacq.ring.MIX_LINES), on the buffers' supply",
+             *(ln.replace(" vdd 0 clk_mix", " vddb 0 clk_mix") for ln in ring.MIX_LINES),
+             f"CLe ckeb 0 {ring.MIX_LOAD_F:g}", f"CLqe ckqeb 0 {ring.MIX_LOAD_F:g}"]
     if t_stop_s == 0:
         return "\n".join(lines + [".control", "op", "print v(p1p)", "echo skacq_run_complete", ".endc", ".end", ""])
     if t_stop_s <= ring.T_SETTLE_S:

@@ -28,108 +28,111 @@
 *   below 16 Gb/s).
 * - The window: at 0.7 V a bit is taken only after the arming has released and a0/a1 have set
 *   (2 gate delays), and only if its second edge sets rf and the up latch (4 gate delays) before
-*   the arming falls: armed by a plain NOR(ckib, rst) with 2-fin PMOS the window came out 108 ps
-*   wide (doc/notes/fd-faster-window.md). The arming is an AOI21, rni = NOT(ckib AND dib OR rst),
-*   dib being ckib delayed by two inverters with 0.85 fF (CEI) on the node between them: it
-*   releases on ckib falling through 7-fin PMOS and falls only on the delayed ckib. The window is
-*   a high half period less the start delay plus the end delay, so it widens as the clock slows
-*   (that is how it measures frequency). With junction areas on every device and no capacitor the
-*   start came 4.9 ps later and the end 2.3 ps earlier than without them at tt (105.4 ps wide);
-*   the capacitor's delay grows at ss (cap_scale 1.15, weaker gates) and shrinks at ff, against
-*   the start's gate delays, so the windows now spread by 7 ps over the corners and pairings
-*   (doc/notes/fd-faster-junctions.md). The same arming on ckqb (CEQ on dqb1) gives the ckq window.
-*   So cki and ckq themselves reach no device here: the windows are armed from their complements
-*   (the same edges); the ports stay for the slice's contract and cost the clock buffers no load.
-* Figures with CEI and CEQ at 0.85 fF (schematic, transistors; skacq.fdmeas.windows, bisection to
-*   0.8 ps; a lone bit's first din edge at least the start after cki's rising vdd/2 crossing, its
-*   second at most the end after it; '010' and '101' within 0.9 ps of each other). tt, ss, ff: the
-*   lane bench's block measurements in `.ci/run` on 48a6bbe (blk_fdf_* lines), the narrowest lone
-*   bit that this half sees (din's rise to dinb's rise, fdf_lone_bit_min of
-*   skacq.frontend.pulse_response, 128 UI of PRBS7 through the channel) from the same run, whose
-*   pulse deck holds its start (doc/notes/lane-start-held.md); ss 100 C: the window from
-*   `python3 -m skacq.fdseeds --corner ss --at temp=100 --seeds 1` on 42bd477 (nominal), its lone
-*   bit not run:
-*                    tt      ss      ff    ss 100 C
-*   cki window, ps  21.1-   26.0-   17.7-   26.8-
-*                   133.6   135.9   132.1   135.4
-*   ckq window, ps  21.1-   26.0-   17.7-   27.0-
-*                   132.8   135.1   131.3   134.8
-*   widest, ps      112.5   109.9   114.4   108.6
-*   lone bit, ps    120.9   120.7   119.2     -
-*   margin, ps        8.4    10.9     4.8     -
-*   dead zone, %      6.7     8.7     3.8     -
-*   With 0.8 fF on c9c4507 (the earlier bias_gen; `python3 -m skacq.fdmeas --corner C --lone-bit
-*   [--at temp=T | --at cwire=0.3e-15]`), for the points not run at 0.85 fF:
-*                  ss 100 C  ff 0 C | cwire doubled: tt     ss     ff
-*   widest, ps      108.4    115.1  |               107.2  102.4  110.7
-*   lone bit, ps    120.1    119.5  |               121.3  120.6  118.8
-*   margin, ps       11.7      4.4  |                14.1   18.1    8.2
-*   dead zone, %      9.4      3.5  |                11.2   14.5    6.5
-*   At 0.8 fF on c9c4507 tt / ss / ff read 111.7 / 109.1 / 113.7 ps, against lone bits of 120.9 /
-*   120.6 / 119.1 ps: 0.85 fF widens the window by 0.7 to 0.8 ps.
-*   (With 1.0 fF, on 4e9f95e against the lone bits of 8117fb4: widest 113.2 / 111.4 / 115.2 /
-*   109.9 / 115.9 ps; the signoff run on 6ead29d read lone bits of 120.89 / 120.60 / 119.13 ps and
-*   dead zones of 6.13 / 7.34 / 3.15 % at tt / ss / ff.) So no up comes at lock, and none until the
-*   data are (lone bit - widest window) / 125 ps fast: the dead zone
-*   (skacq.fdmeas.dead_zone_edge_pct). With the wire loads doubled the start comes 1.4 to 3.5 ps
-*   later and the end 1.6 to 3.1 ps earlier. The start lies 17 to 27 ps after the clock's edge: at
-*   lock, where the data's edges sit near ckq's and ckqb's, the windows are shifted against the
-*   data, which changes no width.
-*   Over 10 seeds of threshold mismatch (skacq.fdseeds: the cell flattened, delvtrand = z
-*   sigma_vt_fin / sqrt(fins) on every device by the sampler bench's law and draws; each copy's
-*   widest window by the same searches to 0.2 ps; make fd-seeds on c9c4507, with CEI and CEQ at 0.8 fF):
-*                   seed 0     1     2     3     4     5     6     7     8     9 | none | lone bit
-*   ff      widest  115.5 114.3 115.1 114.3 116.5 116.2 115.2 114.3 113.5 113.6 | 113.8 | 119.13
-*           margin    3.6   4.9   4.0   4.8   2.6   2.9   4.0   4.8   5.7   5.5 |   5.3 |
-*   ff 0 C  widest  116.2 115.0 116.2 115.0 117.2 117.0 116.3 115.0 114.6 114.6 | 114.7 | 119.54
-*           margin    3.3   4.6   3.4   4.5   2.3   2.6   3.3   4.5   5.0   5.0 |   4.8 |
-*   (ps). The seeds' widest windows spread by 1.03 / 0.98 ps (standard deviation) at ff / ff 0 C;
-*   the worst, seed 4, leaves 2.61 / 2.32 ps at 0.8 fF (dead zone 2.09 / 1.85 %), more than the
-*   window's 1.8 ps rms jitter. At the present 0.85 fF, make fd-seeds at tt, ss, ff, ss 100 C and
-*   ff 0 C on bd8fd87 (this cell) gave worst seeds of 5.04 / 5.73 / 2.44 / 6.32 / 1.97 ps (seeds 5, 5,
-*   4, 5, 4), under the 5.4 ps (3 sigma of the jitter) aimed at, at tt, ff and ff 0 C
-*   (doc/notes/fd-faster-seeds-corners.md). With 1.0 fF seed 4 left 1.63 / 1.34 ps (make fd-seeds on d0b6b70).
-*   up pulses (at fd_faster's output in the window tests) last 86 to 162 ps at tt, 104 to 163 at
-*   ss, 108 to 161 at ff, 81 to 165 at ss 100 C, 110 to 161 at ff 0 C (94 to 162 ps with the wire
-*   loads doubled): the shortest from a bit that ends at the window's end; the 86 ps at tt and 81
-*   ps at ss 100 C from bits that end just inside it (0.4 ps at tt), whose up latch resolves slowly
-*   (88 ps after that edge at tt; every other up pulse there lasted 109 ps or more), against the
-*   22 to 31 ps that fd_sw reads.
+*   the arming falls (doc/notes/fd-faster-window.md). The arming is an AOI21,
+*   rni = NOT(ckib AND dib OR rst): it releases on ckib falling (cki's rise) through 7-fin PMOS,
+*   and falls on dib rising, dib being ckeb delayed by two inverters with a MOS capacitor on the
+*   node between them. ckeb (port, from clk_mix in rx_slice) is ckib interpolated from the ring's
+*   taps p1n and p4p, so it leads ckib by a share phi of the period plus a fixed part (clk_mix's
+*   smaller output pair): the window is T/2 - phi T - (a fixed deficit) wide, and its deficit grows
+*   with the period. Before this, dib was ckib itself delayed, and the window, T/2 less a fixed
+*   deficit, grew by half of every ps that the period grew: at 4 Gb/s it was wider than the
+*   narrowest lone bit, whose shortfall from its UI grows from 4-6 ps at 8 Gb/s to 13-19 ps at
+*   4 Gb/s (doc/notes/fd-faster-4g-lone-bit.md, doc/notes/fd-faster-window-follows-clock.md). The
+*   same arming on ckqb with ckqeb (clk_mix of p3n and p2n) gives the ckq window. cki and ckq
+*   reach no device: the windows are armed from their complements.
+*   The AOI's condition: dib must rise after ckib rises (else the end is held at ckib's rise and no
+*   longer follows ckeb) and fall after ckib falls (else the window opens on dib's fall, before
+*   cki's rise); the lead grows with the period, so both are tightest at 4 Gb/s. The end chain's
+*   first inverter has a 1-fin PMOS, so dib1 rises slowly into the MOS capacitor and dib falls
+*   12 ps or more after ckib at every corner and rate; the rise is set by the NMOS side and the
+*   capacitor. The smallest of the four margins (table below): 16.2 / 20.4 / 12.5 ps at 8 Gb/s and
+*   5.3 / 12.5 / 1.4 ps at 4 Gb/s at tt / ss / ff: at ff 4 Gb/s the end is 1.4 ps from saturating.
+*   The clears rnui, rnuq take dib1 and dqb1 as before (upi while dib1 and ckqb are high, the
+*   first quarter period of the next cki window; upq while dib1 and dqb1 are high): dib1 now rises
+*   at ckeb's fall plus the slow inverter, near cki's rise, so they clear as before.
+* Figures (schematic, transistors; skacq.fdmeas.fd_faster_windows under the slice's clocks: eight
+*   bench ring phases as sines at the corner's levels behind 1 kohm into four clk_buf loaded with
+*   the slice's clock loads and four clk_mix, 10-step bisections to 0.05 ps, run by
+*   `python3 -m skacq.rateblocks --corner C` (SKACQ_SPICE_JOBS=2) on the working state after
+*   023569f with this cell; the narrowest lone bit as this half takes it, din's rise to dinb's rise,
+*   from the same command's front-end runs with the channel's PRBS7 at each rate, which this
+*   change does not touch; dead zone = (lone bit - widest window) / (T / 2),
+*   skacq.fdmeas.dead_zone_edge_pct):
+*                   tt: 8      6      4 | ss: 8      6      4 | ff: 8      6      4  Gb/s
+*   cki start, ps     17.5   17.6   17.7 |   22.5   22.6   22.7 |   14.9   15.0   15.1
+*   cki end, ps      128.3  167.9  244.3 |  128.8  169.8  246.9 |  126.8  165.8  241.6
+*   ckq start, ps     18.2   18.2   18.3 |   23.2   23.3   23.4 |   15.5   15.6   15.7
+*   ckq end, ps      129.4  168.5  244.6 |  130.6  170.7  247.4 |  127.7  166.3  241.9
+*   widest, ps       111.2  150.3  226.6 |  107.4  147.4  224.2 |  112.2  150.8  226.5
+*   lone bit, ps     120.8  161.2  236.7 |  120.9  157.6  231.1 |  119.2  158.2  235.6
+*   margin, ps        9.62  10.94  10.09 |  13.58  10.18   6.91 |   6.97   7.39   9.08
+*   dead zone, %      7.70   6.57   4.04 |  10.86   6.11   2.76 |   5.57   4.43   3.63
+*   ckeb lead, ps     15.4   18.9   26.1 |   15.1   18.3   24.8 |   16.7   20.6   29.1
+*   arming, ps       16.16  14.06   5.26 |  20.39  19.22  12.53 |  12.51   9.84   1.40
+*   law error, ps     0.00   1.89   1.94 |   0.00   3.06   3.97 |   0.00   1.14   0.70
+*   (start and end: the earlier start and the later end of the '010' and '101' windows, after the
+*   clock's rising vdd/2 crossing; widest: the widest of the four windows; ckeb lead: ckeb's rising
+*   crossing before ckib's, ckqeb's before ckqb's within 0.4 ps of it; arming: the smallest of dib
+*   after ckib and dqb after ckqb, rising and falling, in the clock run; law error: the largest
+*   difference of the eight starts and ends from end(T) = end(T8) + (T - T8) (1/2 - 0.043) and a
+*   fixed start.) The smallest dead zone over the three rates: 4.04 / 2.76 / 3.63 % at tt / ss /
+*   ff, all at 4 Gb/s, against the specification's at least 2 %; at 8 Gb/s 7.70 / 10.86 / 5.57 %
+*   (6.7 / 8.7 / 3.8 % with the cell before, under bench PWL clocks: on this bench the clocks' own
+*   edges, about 6 to 8 ps from 20 to 80 %, move the start earlier). ss's 8 Gb/s dead zone is
+*   over the 10 % aimed at; its effect on the model's lock at ss is not yet run.
+*   Not run with this cell: ss 100 C, ff 0 C, the wire loads doubled, the seeds of threshold
+*   mismatch (skacq.fdseeds, make fd-seeds), the flag rates with the channel's data
+*   (skacq.fdmeas.flag_rates) and the model bench; the figures below them in earlier versions of this
+*   header were the cell before (ckib's end chain, CEI/CEQ 0.85 fF) under bench PWL clocks of 20 ps
+*   ramps, and are in doc/notes/fd-faster-seeds-corners.md and doc/notes/fd-faster-junctions.md.
+*   The window's spread over 10 threshold seeds was about 1 ps (standard deviation) at ff on that
+*   cell: ss's margin at 4 Gb/s over the 2 % (6.91 ps against 5.00) holds about 2 sigma of it, and
+*   ff's arming margin at 4 Gb/s (1.4 ps) about 1.4 sigma; neither has been run over seeds.
 * - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
-* Flags with the channel's data (skacq.fdmeas.flag_rates: one sweep of the clock over offsets from
+* - Ports ckeb, ckqeb (added to the slice's contract): the window ends' clocks from clk_mix.
+* Flags with the channel's data, with the cell before (skacq.fdmeas.flag_rates: one sweep of the clock over offsets from
 *   -10 to +15 % in 16 ns, 168 bits at din, on 8117fb4, with 1.0 fF and so a wider window): no up
 *   at any corner; see fd_sw.sp; the counts are a few pulses a bin, not rates
 *   (doc/notes/fd-rates-cost.md). The narrowest lone bit of that sweep was 120.0 / 118.7 / 120.5 ps
 *   at tt / ss / ff (not run on c9c4507).
 * Operating point: logic, rail to rail at 0.7 V, no static current (supply: see fd_sw.sp).
-* Sizes: nfin=2 for every device but the arming's PMOS: each net carries cwire (0.15 fF) plus at
-*   most two gates, and 2 fins charge it in a few ps through a three-high NMOS stack; more fins
-*   would only load din, dinb and the clocks. Each arming line drives 4 latches (16 fins of gates: rni
-*   the a0, a1 and the two reset latches, rnq the four of ckq), so its pull-up has 7 fins, which sets the window's start. CEI, CEQ set the end: with 1.0 / 1.2 /
-*   1.4 fF the widest window at tt was 113.2 / 114.0 / 115.6 ps (4e9f95e), and 1.0 fF kept at
-*   least 5.7 ps of margin at every corner and pairing against the lone bits of 8117fb4
-*   (doc/notes/fd-faster-junctions.md). With threshold mismatch (the sampler bench's law, 10 fixed
-*   seeds, skacq.fdseeds: make fd-seeds on d0b6b70) 1.0 fF let the widest window of seed 4 reach
-*   118.20 ps at ff 0 C against a narrowest lone bit of 119.54 ps (1.34 ps, under the window's
-*   1.8 ps rms jitter; seed 5: 1.78 ps; at ff 117.50 against 119.13 ps, 1.63 ps). Less capacitor
-*   ends every window earlier, most at ss, where the capacitor's delay is longest, and a wider
-*   dead zone at ss slows the model's lock there: with 0.8 fF seed 4 left 2.32 ps at ff 0 C, but
-*   the ss window narrowed by 2.4 ps (dead zone 9.2 %) and the model bench's lock_time at ss came
-*   to 4.801 us against 4 us (signoff sim model --corner ss on c9c4507); with 0.9 fF seed 4 left
-*   1.73 ps at ff 0 C. 0.85 fF: seed 4 1.93 ps at ff 0 C and 2.42 ps at ff, the ss dead zone 8.6 %
-*   and lock_time 3.334 us at ss (design runs on the working state after 4f7d08a);
-*   doc/notes/fd-faster-seeds.md has every attempt.
+* Sizes: nfin=2 for every device but the arming's PMOS and the end chains: each net carries cwire
+*   (0.15 fF) plus at most two gates, and 2 fins charge it in a few ps through a three-high NMOS
+*   stack; more fins would only load din, dinb and the clocks. Each arming line drives 4 latches
+*   (16 fins of gates: rni the a0, a1 and the two reset latches, rnq the four of ckq), so its
+*   pull-up has 7 fins, which sets the window's start. The end chains (XDI1/XDQ1 1P/2N, XDI2/XDQ2
+*   2P/2N, NCEI/NCEQ 66-fin nmos_lvt MOS capacitors on dib1/dqb1) set the end: the delay from
+*   ckeb's rise to dib's rise is the lead at 8 Gb/s plus what the cell before had from ckib
+*   (14.7 to 24.4 ps over the corners), so the 8 Gb/s dead zone stays near where it was. A MOS
+*   capacitor, not a fixed one: its capacitance falls at ss (slow, cold) and rises at ff, against
+*   the inverter's drive, so the chain's delay spreads less over the corners (ss / ff about 1.3
+*   against 1.7 for gates or a fixed capacitor, scratch chain runs at 2 and 4 GHz), and the corner
+*   spread of a longer chain is what sets ss's 4 Gb/s margin against ff's arming condition
+*   (doc/notes/fd-faster-window-follows-clock.md: 60 fins left ff's arming at 0.2 ps at 4 Gb/s;
+*   66 fins trade about 2 ps of ss's 4 Gb/s margin for about 2 ps there). The 1-fin PMOS of
+*   XDI1/XDQ1 keeps dib's fall behind ckib's (the AOI's condition above); it does not fully charge
+*   the capacitor within a half period at 8 Gb/s, so the end chain's delay grows a little with the
+*   period (the law's error below).
+*   The history of the end's size (CEI/CEQ of 0.8 to 1.4 fF on ckib's chain, their seeds and the
+*   model's lock at ss) is in doc/notes/fd-faster-junctions.md and doc/notes/fd-faster-seeds.md.
 * No .nodeset/.ic needed: every stage is static and rst holds them cleared until fd_en rises.
-* Devices: 130 transistors, 2 capacitors.
+* Devices: 132 transistors (two of them MOS capacitors), no capacitor.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
-.subckt fd_faster din dinb cki ckib ckq ckqb rst up vdd vss
+.subckt fd_faster din dinb cki ckib ckq ckqb ckeb ckqeb rst up vdd vss
 
 * inverter
 .subckt fd_faster_inv a y vdd vss
 NP y a vdd vdd pmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 .ends fd_faster_inv
+
+* the end chain's first inverter: a 1-fin PMOS, so that dib1 rises slowly into its MOS capacitor
+* and dib falls late (after ckib's fall at 4 Gb/s: header)
+.subckt fd_faster_invd a y vdd vss
+NP y a vdd vdd pmos_lvt nfin=1 l=20n asej={1*a_fin} adej={1*a_fin} psej={1*p_fin} pdej={1*p_fin}
+NN y a vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
+.ends fd_faster_invd
 
 * NOR2: the output OR of the two windows' up flags (upn); the arming is the AOI21s
 .subckt fd_faster_nor2 a b y vdd vss
@@ -198,16 +201,16 @@ Cw_z z vss {cwire*cap_scale}
 .ends fd_faster_lat2
 
 * window arming: rni high while cki is high, rnq while ckq is high; the up latches' clears rnui, rnuq
-XDI1 ckib dib1 vdd vss fd_faster_inv       $ ckib delayed by two inverters: the window's late end
+XDI1 ckeb dib1 vdd vss fd_faster_invd      $ ckeb (ckib, earlier by a share of the period) delayed: the window's end
 XDI2 dib1 dib vdd vss fd_faster_inv
-XDQ1 ckqb dqb1 vdd vss fd_faster_inv
+XDQ1 ckqeb dqb1 vdd vss fd_faster_invd     $ ckqeb (ckqb, earlier by the same share) delayed
 XDQ2 dqb1 dqb vdd vss fd_faster_inv
 XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising to ckib rising + delay
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq (upi is cleared by rnui, below)
 XRNUI dib1 ckqb rst rnui vdd vss fd_faster_aoi21s $ clears upi while cki (delayed, dib1) is high and ckq low
 XRNUQ dib1 dqb1 rst rnuq vdd vss fd_faster_aoi21s $ clears upq while cki and ckq (delayed) are high
-CEI dib1 vss {0.85e-15*cap_scale}           $ the end delay of the cki window (header)
-CEQ dqb1 vss {0.85e-15*cap_scale}           $ and of the ckq window
+NCEI vss dib1 vss vss nmos_lvt nfin=66 l=20n asej={66*a_fin} adej={66*a_fin} psej={66*p_fin} pdej={66*p_fin}   $ MOS capacitor: the end delay of the cki window (header)
+NCEQ vss dqb1 vss vss nmos_lvt nfin=66 l=20n asej={66*a_fin} adej={66*a_fin} psej={66*p_fin} pdej={66*p_fin}   $ and of the ckq window
 
 * phase CKI (paper D-FF3/D-FF4 -> UP1)
 XA0I dinb rni a0i vdd vss fd_faster_lat1   $ din seen low in the window

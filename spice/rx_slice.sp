@@ -9,6 +9,7 @@
 *   iref -> bias_gen -> ib_ctle, ib_lim, ib_dac -> idac (code0..7) -> vbn, vbp
 *        -> ring (four ring_stage, three bands on band0 band1) -> p1 (cki phase), p3 (ckq phase)
 *        -> four clk_buf -> cki ckib ckq ckqb
+*        -> four clk_mix on the eight phases -> ckeb, ckqeb (fd_faster's window ends) and two dummies
 * The control inputs code0..7, band0 band1 (the band, band0 its LSB) and fd_en are static levels
 * in the first lane; the logic (cdr_ctrl on clk_word) drives them later.
 * Inner nets named here are probed by the lane bench: slp sln (slicer input), cki ckib ckq ckqb.
@@ -31,7 +32,7 @@ Xdes d0 d1 upe dne upo dno cki ckib
 + dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15
 + clk_word vdd vss deser
 Xlim slp sln ib_lim din dinb vdd vss din_buf
-Xfdf din dinb cki ckib ckq ckqb fd_rst fd_upr vdd vss fd_faster
+Xfdf din dinb cki ckib ckq ckqb ckeb ckqeb fd_rst fd_upr vdd vss fd_faster
 Xfds din dinb cki ckq fd_rst fd_dnr vdd vss fd_slower
 Xfsw fd_upr fd_dnr fd_en clk_word fd_up fd_dn fd_rst vdd vss fd_sw
 Xdac ib_dac code0 code1 code2 code3 code4 code5 code6 code7 vbn vbp vdd vss idac
@@ -40,4 +41,11 @@ Xbi p1p p1n cki vdd vss clk_buf
 Xbib p1n p1p ckib vdd vss clk_buf
 Xbq p3p p3n ckq vdd vss clk_buf
 Xbqb p3n p3p ckqb vdd vss clk_buf
+* clk_mix: ckeb = ckib pulled toward p4p and ckqeb = ckqb pulled toward p2n (fd_faster's window
+* ends); ckd2, ckd4 dummies on stages 2 and 4, outputs open, so that every ring tap carries one
+* clk_mix input of weight 0.75 and one of weight 0.25 (spice/clk_mix.sp)
+Xbe p1n p4p p1p p4n ckeb vdd vss clk_mix
+Xbqe p3n p2n p3p p2p ckqeb vdd vss clk_mix
+Xbd2 p2n p1n p2p p1p ckd2 vdd vss clk_mix
+Xbd4 p4n p3n p4p p3p ckd4 vdd vss clk_mix
 .ends rx_slice

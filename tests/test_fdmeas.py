@@ -576,7 +576,9 @@ def test_a_detector_that_never_flags_gives_flags_0_and_no_window_figures(monkeyp
     t = np.arange(0.0, 40e-9, 1e-12)
     quiet = {"time": t, **{f"v({n})": np.zeros_like(t) for n in ("din", "cki", "ckq", "xf.upi", "xf.upq", "up",
                                                                     "xs.dni", "xs.dnq", "dn")}}
-    monkeypatch.setattr(F, "fdf_deck", lambda corner, x, cell=None, tck_s=F.TCK_S: ("deck", {}))
+    monkeypatch.setattr(F, "fdf_deck", lambda corner, x, cell=None, tck_s=F.TCK_S, **kw: ("deck", {}))
+    monkeypatch.setattr(F, "fdf_clock_delay", lambda corner, folder, tck_s=F.TCK_S, cell=None: {"cki_delay_s": 40e-12})
+    monkeypatch.setattr(F, "clock_leads", lambda t, w, lv, tck_s, t_from: {})
     monkeypatch.setattr(F, "fds_deck", lambda corner, x, long_one=False, tck_s=F.TCK_S: ("deck", {}))
     monkeypatch.setattr(F, "_run", lambda deck, folder, name, wave: quiet)
     monkeypatch.setattr(F, "FDF_SEARCHES", ())
@@ -601,12 +603,12 @@ def test_a_copy_of_fd_faster_is_defined_in_the_window_deck_and_tested_in_its_pla
     monkeypatch.setattr(F.spice, "header", lambda corner=None: "* header\n")
     x = {n: 0.5 * (a + b) for n, _, _, w, _, _ in F.FDF_SEARCHES
          for a, b in [F.FDF_START_RANGE_S if w == "start" else F.FDF_END_RANGE_S]}
-    copy = ".subckt fd_faster_s3 din dinb cki ckib ckq ckqb rst up vdd vss\nR1 up 0 1k\n.ends fd_faster_s3\n"
+    copy = ".subckt fd_faster_s3 din dinb cki ckib ckq ckqb ckeb ckqeb rst up vdd vss\nR1 up 0 1k\n.ends fd_faster_s3\n"
     deck, _ = F.fdf_deck("tt", x, copy)
     assert ".subckt fd_faster_s3 din dinb" in deck
-    assert "XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster_s3" in deck.splitlines()
+    assert "XF din dinb cki ckib ckq ckqb ckeb ckqeb rst up vdd 0 fd_faster_s3" in deck.splitlines()
     plain, _ = F.fdf_deck("tt", x)
-    assert "XF din dinb cki ckib ckq ckqb rst up vdd 0 fd_faster" in plain.splitlines() and "fd_faster_s3" not in plain
+    assert "XF din dinb cki ckib ckq ckqb ckeb ckqeb rst up vdd 0 fd_faster" in plain.splitlines() and "fd_faster_s3" not in plain
     with pytest.raises(FdMeasError):
         F.fdf_deck("tt", x, "R1 up 0 1k\n")
 
@@ -761,3 +763,125 @@ def test_the_command_runs_the_rates_at_the_point_that_at_sets(monkeypatch, capsy
     monkeypatch.setattr(fdseeds, "set_point", lambda corner, at, folder: None)
     assert F.main(["--corner", "ff", "--at", "temp=0", "--rates", "--folder", str(tmp_path)]) == 0
     assert seen == {"windows": None, "rates": None}               # both at the point's header
+
+
+# ---- fd_faster's window ends on the slice's clocks (ckeb, ckqeb from clk_mix)
+
+
+def clock_wave(t, t_rise, period, level0=0):
+    """A 50 % clock rising through LV at t_rise + k period (20 ps ramps)."""
+    ch, k = [], 0
+    while t_rise + k * period < t[-1]:
+        ch += [(t_rise + k * period, 1), (t_rise + (k + 0.5) * period, 0)]
+        k += 1
+    return wave(t, [c for c in ch if c[0] > 10e-12], level0)
+
+
+def test_the_end_clocks_lead_is_measured_against_the_nearest_edge_both_ways():
+    t = grid(3e-9)
+    T = 250e-12
+    w = {"v(ckib)": clock_wave(t, 225e-12, T), "v(ckeb)": clock_wave(t, 211e-12, T),      # ckeb 14 ps early
+         "v(ckqb)": clock_wave(t, 287.5e-12, T), "v(ckqeb)": clock_wave(t, 279.5e-12, T)}  # ckqeb 8 ps early
+    out = F.clock_leads(t, w, LV, T, 0.5e-9)
+    assert out["end_lead_i_s"] == pytest.approx(14e-12, abs=0.05e-12)
+    assert out["end_lead_q_s"] == pytest.approx(8e-12, abs=0.05e-12)
+    assert out["end_lead_i_fall_s"] == pytest.approx(14e-12, abs=0.05e-12)
+    # swapped: a clock that lags reads a negative lead, not its distance to the edge before
+    w2 = {**w, "v(ckeb)": w["v(ckib)"], "v(ckib)": w["v(ckeb)"]}
+    assert F.clock_leads(t, w2, LV, T, 0.5e-9)["end_lead_i_s"] == pytest.approx(-14e-12, abs=0.05e-12)
+    with pytest.raises(FdMeasError):
+        F.clock_leads(t, {k: v for k, v in w.items() if k != "v(ckqeb)"}, LV, T, 0.5e-9)
+    with pytest.raises(FdMeasError):                 # an end clock with no edge near ckib's
+        F.clock_leads(t, {**w, "v(ckeb)": np.zeros_like(t)}, LV, T, 0.5e-9)
+
+
+def test_the_clock_run_gives_ckis_delay_after_p1p_and_the_windows_are_placed_by_it(monkeypatch, tmp_path):
+    T = 250e-12
+    p1 = (F.FDF_T0_S - F.FDF_CKI_DELAY_S) % T              # the clock run's p1p crossing
+    t = grid(F.FDF_T0_S + 4 * T)
+    w = {"time": t, "v(cki)": clock_wave(t, p1 + 43e-12, T), "v(ckib)": clock_wave(t, p1 + 43e-12 + T / 2, T),
+         "v(xf.dib)": clock_wave(t, p1 + 50e-12 + T / 2, T), "v(xf.dqb)": clock_wave(t, p1 + 50e-12 + 0.75 * T, T),
+         "v(ckeb)": clock_wave(t, p1 + 30e-12 + T / 2, T), "v(ckqb)": clock_wave(t, p1 + 43e-12 + 0.75 * T, T),
+         "v(ckqeb)": clock_wave(t, p1 + 32e-12 + 0.75 * T, T)}
+    seen = {}
+
+    def run(deck, folder, name, wave_):
+        seen["deck"] = deck
+        return w
+    monkeypatch.setattr(F, "_run", run)
+    out = F.fdf_clock_delay("tt", tmp_path, T)
+    assert out["cki_delay_s"] == pytest.approx(43e-12, abs=0.05e-12)
+    assert out["end_lead_i_s"] == pytest.approx(13e-12, abs=0.05e-12)
+    assert out["end_lead_q_s"] == pytest.approx(11e-12, abs=0.05e-12)
+    assert out["arm_rise_i_s"] == pytest.approx(7e-12, abs=0.05e-12) and out["arm_fall_q_s"] == pytest.approx(7e-12, abs=0.05e-12)
+    assert "Vdin" in seen["deck"] and "pwl(0.0000p 0)" in seen["deck"]     # din at rest in the clock run
+    with pytest.raises(FdMeasError):
+        monkeypatch.setattr(F, "_run", lambda *a: {**w, "v(cki)": np.zeros_like(t)})
+        F.fdf_clock_delay("tt", tmp_path, T)
+
+
+def test_the_window_deck_takes_the_slices_clock_path_on_eight_bench_ring_phases(monkeypatch):
+    monkeypatch.setattr(F.spice, "header", lambda corner=None: "* header\n")
+    T = 500e-12
+    x = {n: 0.5 * (a + b) for n, _, _, w, _, _ in F.FDF_SEARCHES
+         for a, b in [F.FDF_START_RANGE_S if w == "start" else F.fdf_end_range(T)]}
+    deck, tests = F.fdf_deck("tt", x, tck_s=T, cki_delay_s=31e-12)
+    lines = deck.splitlines()
+    src = {l.split()[0]: l for l in lines if l.startswith("Vsp")}
+    assert sorted(src) == [f"Vsp{k}{s}" for k in "1234" for s in "np"]
+    td = {k: float(v.split("sin(")[1].split()[3].rstrip(")")) for k, v in src.items()}
+    p1 = (F.FDF_T0_S - 31e-12) % T                         # cki placed at FDF_T0_S + k T
+    assert td["Vsp1p"] == pytest.approx(p1, abs=1e-15) and td["Vsp1n"] == td["Vsp1p"]
+    for k, lag in (("2", T / 8), ("3", T / 4), ("4", 3 * T / 8)):   # each tap 45 degrees behind the one before
+        assert td[f"Vsp{k}p"] == pytest.approx(p1 + lag, abs=1e-15)
+    for inst in ("Xbe p1n p4p p1p p4n ckeb", "Xbqe p3n p2n p3p p2p ckqeb", "Xbd2 p2n p1n p2p p1p ckd2",
+                 "Xbd4 p4n p3n p4p p3p ckd4", "Xbib p1n p1p ckib"):
+        assert any(l.startswith(inst) for l in lines), inst
+    assert "XF din dinb cki ckib ckq ckqb ckeb ckqeb rst up vdd 0 fd_faster" in lines
+    assert not any(l.startswith("Vcki") for l in lines)     # no ideal clock source
+    a, b = tests["fdf_end_010"]
+    assert a == pytest.approx(F._ref(1, 0, "i", T, F.FDF_T0_S) + F.FDF_FIRST_IN_S)
+    with pytest.raises(FdMeasError):
+        F.fdf_deck("tt", x, tck_s=T, cki_delay_s=math.nan)
+
+
+def test_the_swept_ring_phases_take_all_eight_when_the_slices_clk_mix_are_in():
+    mid = "0.53"
+    lines = [f"Vsp{k}{s} p{k}{s}_s 0 sin({mid} {'-' if s == 'n' else ''}0.15 4e9 0)" for k in "1234" for s in "pn"]
+    sw = F.Sweep(4e9 / 0.9, 4e9 / 1.1, 5e-9, 21e-9)
+    out = F.swept_clock_lines(lines, VDD, sw)
+    assert sum(" sffm(" in l for l in out) == 8
+    pc = {l.split()[0]: float(l.split()[-1].rstrip(")")) for l in out}
+    # p2 an eighth and p4 three eighths of a cycle behind p1, p1n on p1p's carrier
+    assert pc["Vsp2p"] - pc["Vsp1p"] == pytest.approx(-45.0) and pc["Vsp4n"] - pc["Vsp1n"] == pytest.approx(-135.0)
+    assert pc["Vsp3p"] - pc["Vsp1p"] == pytest.approx(-90.0)
+
+
+def test_the_arming_margins_are_the_end_chains_delay_behind_ckib_both_ways():
+    t = grid(3e-9)
+    T = 500e-12
+    ckib, ckqb = clock_wave(t, 350e-12, T), clock_wave(t, 475e-12, T)
+    # dib rises 6 ps after ckib and falls 11 ps after it; dqb rises 2 ps before ckqb (saturated end)
+    dib = wave(t, [c for k in range(6) for c in ((350e-12 + 6e-12 + k * T, 1), (600e-12 + 11e-12 + k * T, 0))])
+    dqb = wave(t, [c for k in range(6) for c in ((475e-12 - 2e-12 + k * T, 1), (725e-12 + 4e-12 + k * T, 0))])
+    w = {"v(ckib)": ckib, "v(ckqb)": ckqb, "v(xf.dib)": dib, "v(xf.dqb)": dqb}
+    m = F.arming_margins(t, w, LV, T, 0.3e-9)
+    assert m["arm_rise_i_s"] == pytest.approx(6e-12, abs=0.05e-12)
+    assert m["arm_fall_i_s"] == pytest.approx(11e-12, abs=0.05e-12)
+    assert m["arm_rise_q_s"] == pytest.approx(-2e-12, abs=0.05e-12)      # a negative margin: the end saturates
+    assert m["arm_fall_q_s"] == pytest.approx(4e-12, abs=0.05e-12)
+    with pytest.raises(FdMeasError):
+        F.arming_margins(t, {k: v for k, v in w.items() if k != "v(xf.dqb)"}, LV, T, 0.3e-9)
+
+
+def test_the_rates_deck_sweeps_all_eight_ring_phases_into_the_slices_clk_mix(monkeypatch):
+    monkeypatch.setattr(F.spice, "header", lambda corner=None: "* header\n")
+    deck, timing = F.rates_deck("tt", (-5.0, 0.0, 5.0), sweep_s=2e-9)
+    lines = deck.splitlines()
+    sffm = [l for l in lines if " sffm(" in l]
+    assert sorted(l.split()[0] for l in sffm) == sorted(f"Vsp{k}{s}" for k in "1234" for s in "pn")
+    assert not any(" sin(" in l and l.startswith("Vsp") for l in lines)     # every phase swept
+    assert "Xfdf din dinb cki ckib ckq ckqb ckeb ckqeb fd_rst fd_upr vddfd 0 fd_faster" in lines
+    for inst in ("Xbe p1n p4p p1p p4n ckeb", "Xbqe p3n p2n p3p p2p ckqeb", "Xbd2 ", "Xbd4 "):
+        assert any(l.startswith(inst) for l in lines), inst
+    assert any(l.endswith("clk_mix.sp") for l in lines)                   # the cell is included

@@ -26,14 +26,16 @@ def test_a_two_level_cell_flattens_to_its_devices_with_instance_names_and_nets()
     assert sampler.devices(body) == {"NP_B_1": 2, "NN_B_1": 3, "NP_B_2": 2, "NN_B_2": 3, "NK": 1}
 
 
-def test_fd_faster_flattens_to_the_headers_130_transistors_and_2_capacitors():
+def test_fd_faster_flattens_to_the_headers_132_transistors_and_no_capacitor():
     body = S.flatten(sampler.cell_text("fd_faster"))
     devs = sampler.devices(body)
-    assert len(devs) == 130
+    assert len(devs) == 132
     caps = [l.split()[0] for l in body[1:-1] if l[0] in "Cc"]
-    assert sorted(c for c in caps if not c.startswith("Cw_")) == ["CEI", "CEQ"]
-    # the 7-fin arming PMOS of both AOI21 (3 each) and every other device 2 fins
-    assert sorted(f for f in devs.values() if f != 2) == [7] * 6
+    assert sorted(c for c in caps if not c.startswith("Cw_")) == []
+    # the 1-fin PMOS of the two end chains' first inverters, the 7-fin arming PMOS of both AOI21
+    # (3 each), the two 60-fin MOS capacitors of the ends, and every other device 2 fins
+    assert sorted(f for f in devs.values() if f != 2) == [1, 1] + [7] * 6 + [66, 66]
+    assert devs["NCEI"] == devs["NCEQ"] == 66
     # every net of an instance keeps its wire load: za and wc of each AOI21
     assert {"Cw_za_RNI", "Cw_wc_RNI", "Cw_za_RNUQ", "Cw_qb_UPQ"} <= set(caps)
 

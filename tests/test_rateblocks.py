@@ -36,15 +36,23 @@ def test_the_clock_period_is_two_ui_of_the_rate_and_a_rate_outside_the_range_fai
 # ---- the window's law
 
 
-def test_the_windows_end_moves_by_half_the_period_and_its_start_stays():
+def test_the_windows_end_moves_by_half_the_period_less_the_end_clocks_share_and_its_start_stays():
     ref = ref_windows()
-    law = RB.window_law(ref, 250 * PS, 500 * PS)
+    law = RB.window_law(ref, 250 * PS, 500 * PS, phase=0.04)
     assert law["fdf_start_010_s"] == pytest.approx(20 * PS) and law["fdfq_start_101_s"] == pytest.approx(20 * PS)
-    assert law["fdf_end_010_s"] == pytest.approx(255 * PS)        # 130 + (500 - 250) / 2
-    assert law["fdfq_end_101_s"] == pytest.approx(256 * PS)
-    back = RB.window_law(law, 500 * PS, 250 * PS)                  # and back again
+    assert law["fdf_end_010_s"] == pytest.approx(245 * PS)        # 130 + (500 - 250) (1/2 - 0.04)
+    assert law["fdfq_end_101_s"] == pytest.approx(246 * PS)
+    back = RB.window_law(law, 500 * PS, 250 * PS, phase=0.04)     # and back again
     assert back["fdf_end_101_s"] == pytest.approx(130 * PS)
-    assert RB.window_law(ref, 250 * PS, 500 * PS, duty=0.4)["fdf_end_010_s"] == pytest.approx(230 * PS)
+    assert RB.window_law(ref, 250 * PS, 500 * PS, duty=0.4, phase=0.04)["fdf_end_010_s"] == pytest.approx(220 * PS)
+    # a share of 0: the end follows the clock's fall (the cell before the end clocks)
+    assert RB.window_law(ref, 250 * PS, 500 * PS, phase=0.0)["fdf_end_010_s"] == pytest.approx(255 * PS)
+    # unless given, the model's share (skacq.link.LinkParams.fdf_end_phase)
+    phi = link.LinkParams.fdf_end_phase
+    assert RB.window_law(ref, 250 * PS, 500 * PS)["fdf_end_010_s"] == pytest.approx((130 + 250 * (0.5 - phi)) * PS)
+    for bad in (-0.01, 0.5, math.nan):
+        with pytest.raises(RateBlocksError):
+            RB.window_law(ref, 250 * PS, 500 * PS, phase=bad)
 
 
 @pytest.mark.parametrize("bad", ["missing", "nan", "text", "period", "duty"])
@@ -237,27 +245,35 @@ def fake_measurements():
             "reads": {8.0: {"ok": 1}, 4.0: {"ok": 1}},
             "cw": {r: {"clk_word_delay_s": d, "clk_word_delay_min_s": d - 0.01 * PS, "clk_word_delay_max_s": d + 0.01 * PS}
                    for r, d in cw.items()},
-            "windows": {8.0: win(0.0, 5 * PS), 4.0: win(125 * PS + 0.5 * PS, 6 * PS)}, "vdd": 0.7, "cpu_s": 12.0}
+            "windows": {8.0: win(0.0, 5 * PS), 4.0: {**win(D4 * PS + 0.5 * PS, 6 * PS), "fdf_end_lead_i_s": 25 * PS}},
+            "vdd": 0.7, "cpu_s": 12.0}
+
+
+D4 = 250 * (0.5 - link.LinkParams.fdf_end_phase)
+"""The law's move of each window end from 8 to 4 Gb/s, ps."""
 
 
 def test_the_figure_lines_give_each_laws_error_and_the_dead_zone_at_each_rate():
     lines = RB.figure_lines(fake_measurements())
     d = {ln.split(" = ")[0]: float(ln.split(" = ")[1]) for ln in lines}
     assert d["rb4_tck_ps"] == pytest.approx(500.0)
-    assert d["rb4_fdf_end_ps"] == pytest.approx(255.5) and d["rb4_fdf_end_law_ps"] == pytest.approx(255.0)
+    assert d["rb4_fdf_end_ps"] == pytest.approx(130.5 + D4) and d["rb4_fdf_end_law_ps"] == pytest.approx(130 + D4)
     assert d["rb4_fdf_end_err_ps"] == pytest.approx(0.5) and d["rb4_fdf_start_err_ps"] == pytest.approx(0.0)
-    assert d["rb4_fdfq_end_ps"] == pytest.approx(256.5)          # the later of '010' and '101'
+    assert d["rb4_fdfq_end_ps"] == pytest.approx(131.5 + D4)      # the later of '010' and '101'
     assert d["rb4_window_law_err_max_ps"] == pytest.approx(0.5) and d["rb8_window_law_err_max_ps"] == 0.0
-    assert d["rb4_fdf_width_ps"] == pytest.approx(236.5)          # 20 to 256.5 on ckq
+    assert d["rb4_fdf_width_ps"] == pytest.approx(111.5 + D4)     # 20 to 131.5 + D4 on ckq
+    assert d["rb4_end_lead_i_ps"] == pytest.approx(25.0) and d["rb4_end_lead_i_pct"] == pytest.approx(5.0)
+    assert "rb8_end_lead_i_ps" not in d                           # a run that gave no lead prints none
     assert d["rb4_fds_lead_ps"] == pytest.approx(6.0) and d["rb4_fds_lead_err_ps"] == pytest.approx(1.0)
     assert d["rb4_clk_word_delay_err_ps"] == pytest.approx(0.4)
     assert d["rb4_sw_word_ns"] == pytest.approx(4.0) and d["rb8_sw_word_ns"] == pytest.approx(2.0)
-    # dead zones: 8 Gb/s (121 - 111) / 125 = 8 %; 4 Gb/s (244 - 236.5) / 250 = 3 %
-    assert d["rb8_dead_zone_pct"] == pytest.approx(8.0) and d["rb4_dead_zone_pct"] == pytest.approx(3.0)
-    assert d["rb4_lone_bit_margin_ps"] == pytest.approx(7.5)
+    # dead zones: 8 Gb/s (121 - 111) / 125 = 8 %; 4 Gb/s (244 - (111.5 + D4)) / 250
+    assert d["rb8_dead_zone_pct"] == pytest.approx(8.0)
+    assert d["rb4_dead_zone_pct"] == pytest.approx((244 - 111.5 - D4) / 250 * 100)
+    assert d["rb4_lone_bit_margin_ps"] == pytest.approx(244 - 111.5 - D4)
     assert d["rb4_fe_rms_mv"] < 1e-6 and "rb8_fe_rms_mv" not in d     # no pulse folder: no 8 Gb/s check
     assert d["rb4_model_fdf_lone_bit_min_ps"] == pytest.approx(246.0, abs=0.1)
-    assert d["rb4_model_dead_zone_pct"] == pytest.approx((246.0 - 236.0) / 250 * 100, abs=0.05)
+    assert d["rb4_model_dead_zone_pct"] == pytest.approx((246.0 - 111.0 - D4) / 250 * 100, abs=0.05)
     # din's delays: 37 and 30 ps at 4 Gb/s against the pulse's 36 and 32 (a swapped edge would give -6 / +5)
     assert d["rb4_din_delay_rise_ps"] == pytest.approx(37.0, abs=0.1)
     assert d["rb4_din_delay_rise_err_ps"] == pytest.approx(1.0, abs=0.1)
@@ -290,14 +306,15 @@ def test_the_command_fails_when_a_measure_finds_nothing(monkeypatch, tmp_path, c
 
 def test_the_window_decks_take_a_clock_period_and_keep_their_tests_in_place():
     tck = 500 * PS
-    assert fdmeas.fdf_end_range(tck) == pytest.approx((225 * PS, 275 * PS))
+    d4 = 250 * PS * (0.5 - link.LinkParams.fdf_end_phase)            # the law's move of the end
+    assert fdmeas.fdf_end_range(tck) == pytest.approx((100 * PS + d4, 150 * PS + d4))
     assert fdmeas.fdf_end_range() == fdmeas.FDF_END_RANGE_S
     src = fdmeas.clock_sources(100 * PS, tck_s=tck)
     assert "500.0000p)" in src[0] and "230.0000p" in src[0]       # period and high time (less the ramp)
     x = {n: (22 * PS if w == "start" else 250 * PS) for n, _, _, w, _, _ in fdmeas.FDF_SEARCHES}
     deck, tests = fdmeas.fdf_deck("tt", x, tck_s=tck)
     a, b = tests["fdfq_end_101"]
-    assert b - fdmeas._ref(4, 1, "q", tck) == pytest.approx(250 * PS)
+    assert b - fdmeas._ref(4, 1, "q", tck, fdmeas.FDF_T0_S) == pytest.approx(250 * PS)
     assert "clock period 500.000 ps" in deck.splitlines()[0]
     y = {n: 3 * PS for n, *_ in fdmeas.FDS_SEARCHES}
     _, t2 = fdmeas.fds_deck("tt", y, tck_s=tck)
