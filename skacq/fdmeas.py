@@ -33,7 +33,7 @@ cells' pins and interpolated between ngspice's points. An offset x (%) means the
 the clock by x: the clock at 4 GHz / (1 + x / 100), the data at 8 Gb/s (at another rate R of the
 rates run: the clock at R / 2 / (1 + x / 100), the data at R). fd_faster's window decks take the
 slice's clock path: the eight ring phases as bench sines 45 degrees apart behind
-frontend.RING_R_OHM into the four clk_buf and the four clk_mix of rx_slice (fdf_clock_lines), each
+frontend.RING_R_OHM into the four clk_buf and the two clk_mix of rx_slice (fdf_clock_lines), each
 clk_buf clock loaded with the slice's load of it, placed by a first clock-only run
 (fdf_clock_delay) so that cki rises through vdd/2 at FDF_T0_S + k T; fd_faster's ends take ckeb
 and ckqeb, which no bench source can stand for. In fd_slower's window decks and the capture decks
@@ -41,7 +41,7 @@ every clock, din, dinb, clk_word, fd_en and bench flag is a PWL or PULSE source
 with linear 20 ps (0-100 %) edges behind R_SRC_OHM (5 ps for the shortest-pulse searches), the halves' rst is held low, their outputs are
 loaded with fd_sw's input gates (sw_input_load) and fd_up, fd_dn with LOGIC_LOAD_F each (the
 logic's input); din and dinb are PWL sources in both window decks. In the rates run the clocks
-come from four clk_buf and four clk_mix on eight bench ring phases (frontend.front_end_lines with
+come from four clk_buf and two clk_mix on eight bench ring phases (frontend.front_end_lines with
 mix) and din, dinb from din_buf.
 """
 from __future__ import annotations
@@ -829,7 +829,7 @@ def fdf_clock_lines(corner: str | None, tck_s: float, p1p_rise_s: float) -> list
     """fd_faster's bench clocks as the slice makes them: the eight ring phases as bench sines 45
     degrees apart at the corner's ring-phase levels behind skacq.frontend.RING_R_OHM (p1p rising
     through its mid level at p1p_rise_s modulo tck_s), into the four clk_buf (cki, ckib, ckq, ckqb)
-    and the four clk_mix of rx_slice (ckeb, ckqeb and the two dummies): frontend.clock_lines with
+    and the two clk_mix of rx_slice (ckeb, ckqeb): frontend.clock_lines with
     mix. Each clk_buf clock carries the slice's whole load of that clock (skacq.ring.CLOCK_LOADS_F,
     as a bench capacitor: fd_faster's own pins, in the deck, are counted in it twice, a few tenths
     of a fF); ckeb and ckqeb carry fd_faster's end chains alone, as in the slice."""

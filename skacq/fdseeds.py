@@ -2,7 +2,7 @@
 
 What it measures: fd_faster's four windows (the cki and ckq windows of '010' and '101' bits,
 skacq.fdmeas.fd_faster_windows' bisections under the slice's clocks at 4 GHz: four clk_buf and
-four clk_mix, nominal, on eight bench ring phases; only fd_faster's copy carries the seed) for SEEDS fixed
+two clk_mix, nominal, on eight bench ring phases; only fd_faster's copy carries the seed) for SEEDS fixed
 seeds of threshold offset on every transistor of the cell, and for the same cell with no offset
 (the control), each seed's widest window against the narrowest lone bit that fd_faster takes at
 the same point (skacq.frontend.pulse_response's fdf_lone_bit_min, the front end's pulse run: 128 UI

@@ -153,7 +153,7 @@ SAMPLER_OUT = {"cki": "d0", "ckib": "d1", "ckq": "e0", "ckqb": "e1"}
 
 
 MIX_LINES = ring.MIX_LINES
-"""The four clk_mix of rx_slice (skacq.ring.MIX_LINES)."""
+"""The two clk_mix of rx_slice (skacq.ring.MIX_LINES)."""
 
 
 def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
@@ -177,9 +177,9 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     capacitor on each clock (F: the same on each, or a dict by clock; None: CLOCK_EXTRA_F).
     clocks: the clocks to make (a subset of CLOCKS; the phase sources that they need only).
     mix: also the ring's other two phases p2 and p4 (sines an eighth and three eighths of a period
-    behind p1, at the same levels and source resistance) and the four clk_mix of rx_slice on the
-    eight phases (MIX_LINES: ckeb and ckqeb, which fd_faster's window ends take, and the two
-    dummies), with every clock of CLOCKS; ckeb and ckqeb carry no bench capacitor (fd_faster's end
+    behind p1, at the same levels and source resistance) and the two clk_mix of rx_slice on the
+    eight phases (MIX_LINES: ckeb and ckqeb, which fd_faster's window ends take), with every clock
+    of CLOCKS; ckeb and ckqeb carry no bench capacitor (fd_faster's end
     chains, in the deck, are their only load).
     """
     if mix and set(clocks) != set(CLOCKS):
@@ -214,7 +214,7 @@ def clock_lines(vdd: float, phase_s: float = 0.0, f_hz: float = F_CK,
     out += [buffers[c] for c in CLOCKS if c in clocks]
     out += [f"Cl_{c} {c} 0 {extra[c]:g}" for c in CLOCKS if c in clocks and extra[c] > 0]
     if mix:
-        out += ["* the slice's four clk_mix on the eight ring phases (ckeb, ckqeb and two dummies)", *MIX_LINES]
+        out += ["* the slice's two clk_mix on the eight ring phases (ckeb, ckqeb)", *MIX_LINES]
     return out
 
 
@@ -274,7 +274,7 @@ def front_end_lines(bits, delay_s: float, corner: str | None, *, clock_phase_s: 
         clk_buf cells driven by bench sines in place of the ring's phases (so the samplers'
         kickback on slp/sln and on the clocks is as in the lane), free-running at f_ck_hz.
       - the samplers' next stage, sampler_load_lines(sampler_load): gates, bbpd or open.
-      - mix=True: the ring's other phases p2, p4 and the slice's four clk_mix (clock_lines' mix;
+      - mix=True: the ring's other phases p2, p4 and the slice's two clk_mix (clock_lines' mix;
         ckeb, ckqeb for a deck that adds fd_faster; the caller passes clk_mix in cells).
     What is left out: the ring, idac and the code (the clock is open-loop, its phase fixed by
     clock_phase_s), the deserialiser (its input gates only, as inverters), the frequency

@@ -137,8 +137,9 @@ class LinkParams:
         the clock's high half less a deficit that grows with the period, fdf_end_phase of it, and
         still widens as the clock slows, by (duty - fdf_end_phase) of each ps the period grows.
       fdf_end_phase: that share, 0 to under 1/2 (0: a window end on ckib itself, a fixed deficit);
-        0.043, the slope of ckeb's lead over ckib between 4 and 2 GHz at tt (skacq.fdmeas's
-        clock runs; 0.039 at ss, 0.049 at ff: skacq.rateblocks holds the law against each corner).
+        0.036, the slope of ckeb's lead over ckib between 4 and 2 GHz at tt (skacq.fdmeas's
+        clock runs, clk_mix of 1.875 / 0.625 fF; 0.034 at ss, 0.038 at ff: skacq.rateblocks holds
+        the law against each corner).
       fds_lead_s, fds_lag_s: fd_slower flags dn when din rises at least fds_lead before a cki
         (ckq) rising edge and falls at least fds_lag after that clock's falling edge.
       up_width_s, dn_width_s: widths of the up and dn pulses.
@@ -203,7 +204,7 @@ class LinkParams:
     duty: float = 0.5
     clk_word_delay_s: float = CLK_WORD_DELAY_S
     fd_period_s: float = 250e-12
-    fdf_end_phase: float = 0.043
+    fdf_end_phase: float = 0.036
     f_regular: Any = None
     vote_sign: float = 1.0
     up_flags: float = 1.0

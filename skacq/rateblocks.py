@@ -42,9 +42,10 @@ pulse and word clock), so those figures are the model's.
 
 Prints `name = number` lines, rbR_... for rate R in Gb/s (ps, mV, %), and the CPU seconds of its
 simulations; exits 1 when a simulation fails or a measure finds nothing. A law that fails its check
-is a figure (and a line on stderr), not a failure of the run. Cost: 1047 / 928 / 840 CPU s of
-ngspice at tt / ss / ff with the slice's clock path in fd_faster's window decks (about 10 minutes
-with two ngspice at once; 549 / 607 / 565 on 48ecf07 with bench PWL clocks); what its figures showed
+is a figure (and a line on stderr), not a failure of the run. Cost: 796 / 732 / 776 CPU s of
+ngspice at tt / ss / ff with the slice's clock path in fd_faster's window decks and two clk_mix
+(about 12 minutes with two ngspice at once; 1047 / 928 / 840 with four clk_mix of twice the
+coupling, 549 / 607 / 565 on 48ecf07 with bench PWL clocks); what its figures showed
 is in the datasheet's section on the block figures at the continuous-rate mode's rates.
 """
 from __future__ import annotations

@@ -1,4 +1,4 @@
-"""The clock path on transistors: bias_gen, idac, four-stage ring, four clk_buf and four clk_mix, their decks and measures.
+"""The clock path on transistors: bias_gen, idac, four-stage ring, four clk_buf and two clk_mix, their decks and measures.
 
 `python3 -m skacq.ring` is the ring bench: it sweeps the three bands over a few DAC codes at the
 corner that $SIGNOFF_CORNER names (tt when unset) and prints
@@ -12,8 +12,8 @@ Each frequency is measured on cki (clk_buf of ring stage 1) from interpolated ri
 of vdd/2 after the ring has settled (see measure_clock). The deck is clock_path_deck: the bench
 reference current (20 uA with 1 Mohm output resistance; IREF_A times $SIGNOFF_IREF_SCALE, which
 `--at iref_scale=X` sets, for a run at an end of its tolerance) into bias_gen's iref; idac; ring; four
-clk_buf, each loaded with the slice's own load of that clock (CLOCK_LOADS_F), and the slice's four
-clk_mix on the eight phases (MIX_LINES: every phase carries their inputs, as in rx_slice); the ring started
+clk_buf, each loaded with the slice's own load of that clock (CLOCK_LOADS_F), and the slice's two
+clk_mix on the eight phases (MIX_LINES: every phase carries one of their inputs, as in rx_slice); the ring started
 from its balanced operating point by a kick on stage 2 with stages 1 and 3 held balanced
 (start_ic). Six runs a corner (three bands at CODES, T_RUN_BAND_S long), each after an operating
 point for the kick, BENCH_WORKERS side by side.
@@ -69,11 +69,11 @@ move by 0.1-0.2 fF with the data's phase against the clock). cki carries a sampl
 flip-flops, the deserialiser and both detector halves; ckqb only a sampler and fd_faster. The
 ring's frequency does not depend on them (clk_buf isolates it: 5, 15 and 30 fF on each clock read
 the same frequency to 0.001 % on the two-band ring), its duty and I/Q delay do a little."""
-MIX_LINES = ("Xbe p1n p4p p1p p4n ckeb vdd 0 clk_mix", "Xbqe p3n p2n p3p p2p ckqeb vdd 0 clk_mix",
-             "Xbd2 p2n p1n p2p p1p ckd2 vdd 0 clk_mix", "Xbd4 p4n p3n p4p p3p ckd4 vdd 0 clk_mix")
-"""The four clk_mix of rx_slice on the ring's eight phases, wired as there: ckeb (ckib pulled toward
-p4p) and ckqeb (ckqb pulled toward p2n), which end fd_faster's windows, and the dummies on stages 2
-and 4 (outputs open) that give every ring phase the same added load (spice/clk_mix.sp)."""
+MIX_LINES = ("Xbe p1n p4p p1p p4n ckeb vdd 0 clk_mix", "Xbqe p3n p2n p3p p2p ckqeb vdd 0 clk_mix")
+"""The two clk_mix of rx_slice on the ring's eight phases, wired as there: ckeb (ckib pulled toward
+p4p) and ckqeb (ckqb pulled toward p2n), which end fd_faster's windows. Every phase carries one
+input: p1 and p3 a main one, p2 and p4 an earlier one; no dummies (stages 1 and 3 stay alike, and
+2 and 4, so cki and ckq stay a quarter period apart; spice/clk_mix.sp)."""
 MIX_LOAD_F = 0.35e-15
 """Load on ckeb and on ckqeb in the clock-path deck (F): fd_faster's end-chain inverter (1 + 2
 fins of gate) and its wire, estimated (fd_faster is not in this deck)."""
@@ -227,7 +227,7 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
     sub.update(subckts or {})
     bits = [f"Vc{i} code{i} 0 {{{'vdd' if (code >> i) & 1 else 0}}}" for i in range(BITS)]
     lines = [
-        f"clock path: bias_gen, idac, ring and four clk_buf, band {band} code {code}"
+        f"clock path: bias_gen, idac, ring, four clk_buf and two clk_mix, band {band} code {code}"
         + ("" if sub["ring"] == "ring" else f" ({', '.join(sub.values())})"),
         spice.header(corner), spice.netlist_lines(cells), spice.levels(["ring"]), *([defs] if defs else []),
         "Vdd vdd 0 {vdd}", "Vddr vddr 0 {vdd}", "Vddb vddb 0 {vdd}",
@@ -241,7 +241,7 @@ def clock_path_deck(band: int, code: int, t_stop_s: float = T_RUN_S, corner: str
         f"Xbi p1p p1n cki vddb 0 {sub['clk_buf']}", f"Xbib p1n p1p ckib vddb 0 {sub['clk_buf']}",
         f"Xbq p3p p3n ckq vddb 0 {sub['clk_buf']}", f"Xbqb p3n p3p ckqb vddb 0 {sub['clk_buf']}",
         *(f"CL{n} {n} 0 {loads[n]:g}" for n in CLOCKS),
-        "* the slice's four clk_mix on the eight phases (rx_slice: ckeb, ckqeb, two dummies), ckeb and",
+        "* the slice's two clk_mix on the eight phases (rx_slice: ckeb, ckqeb), ckeb and",
         "* ckqeb loaded with fd_faster's end-chain inverters (MIX_LOAD_F)",
         *(ln.replace(" vdd 0 clk_mix", " vddb 0 clk_mix") for ln in MIX_LINES),
         f"CLe ckeb 0 {MIX_LOAD_F:g}", f"CLqe ckqeb 0 {MIX_LOAD_F:g}"]

@@ -111,7 +111,7 @@ def supply_deck(band: int, code: int, vs: dict, t_stop_s: float, corner: str | N
              "Xbi p1p p1n cki vddb 0 clk_buf", "Xbib p1n p1p ckib vddb 0 clk_buf",
              "Xbq p3p p3n ckq vddb 0 clk_buf", "Xbqb p3n p3p ckqb vddb 0 clk_buf",
              *(f"CL{n} {n} 0 {loads[n]:g}" for n in ring.CLOCKS),
-             "* the slice's four clk_mix on the eight phases (skacq.ring.MIX_LINES), on the buffers' supply",
+             "* the slice's two clk_mix on the eight phases (skacq.ring.MIX_LINES), on the buffers' supply",
              *(ln.replace(" vdd 0 clk_mix", " vddb 0 clk_mix") for ln in ring.MIX_LINES),
              f"CLe ckeb 0 {ring.MIX_LOAD_F:g}", f"CLqe ckqeb 0 {ring.MIX_LOAD_F:g}"]
     if t_stop_s == 0:

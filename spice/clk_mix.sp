@@ -1,73 +1,86 @@
 * clk_mix: a rail-to-rail clock at a phase between two neighbouring ring taps, for fd_faster's
-* window ends. Two of them end the windows: ckeb = clk_mix(p1n, p4p, p1p, p4n), ckib pulled toward
-* p4p, and ckqeb = clk_mix(p3n, p2n, p3p, p2p), ckqb pulled toward p2n; two more (rx_slice: ckd2 on
-* stage 2, ckd4 on stage 4, outputs open) are dummies that give every tap the same load.
+* window ends. Two instances (rx_slice): ckeb = clk_mix(p1n, p4p, p1p, p4n), ckib pulled toward
+* p4p, and ckqeb = clk_mix(p3n, p2n, p3p, p2p), ckqb pulled toward p2n.
 * Why: fd_faster's window was the clock's high half less a fixed deficit, so it grew by half of
 * every ps that the period grew, while the narrowest lone bit at 4 Gb/s falls 13 to 19 ps short of
 * its UI (doc/notes/fd-faster-4g-lone-bit.md). A clock that leads ckib by a share of the period,
 * taken from the ring's own taps, ends the window earlier by that share at every rate
 * (doc/notes/fd-faster-window-follows-clock.md).
-* Topology: clk_buf's (spice/clk_buf.sp), with each 5 fF coupling capacitor split between the main
-* tap (inp, inn: CC1, CC2, 3.75 fF, weight 1 - alpha = 0.75) and the tap 45 degrees earlier (inpa,
-* inna: CC1A, CC2A, 1.25 fF, alpha = 0.25). The capacitors sum the two near-sinusoidal taps at a1
+* Topology: clk_buf's (spice/clk_buf.sp), with its coupling halved and split between the main tap
+* (inp, inn: CC1, CC2, 1.875 fF, weight 1 - alpha = 0.75) and the tap 45 degrees earlier (inpa,
+* inna: CC1A, CC2A, 0.625 fF, alpha = 0.25). The capacitors sum the two near-sinusoidal taps at a1
 * (a2): a phase interpolation, atan(alpha sin 45 / (1 - alpha + alpha cos 45)) = 10.8 degrees
-* earlier than the main tap for pure sines (11.9 / 11.7 / 12.8 degrees measured at a1 against
-* clk_buf's a1 at 4 GHz, tt / ss / ff; 12.7 / 11.9 / 14.2 at 2 GHz: the self-bias resistor feeds
-* back the inverter's square output, a little more against the 7 % smaller sum), at 0.95 of the
-* main tap's amplitude. Then clk_buf's self-biased inverters NA1/NA2 (RF1/RF2, 150 kohm), its weak
-* cross-coupling NX1/NX2 (the two halves cross together: duty near 50 %) and an output pair, b2
-* (in phase with the inp sum) driving NB2 then NB3; NDP/NDN a dummy of NB2 on b1.
-* Sizes: the input half (capacitors' sum 5 fF, NA 4P/2N, NX 1/1, RF 150 kohm) is clk_buf's, so
-* that its tap load, its high-pass and its input delay are clk_buf's, and so the interpolated
-* phase, not a difference of two buffers' inputs, sets the lead. The output pair is small: it
-* drives fd_faster's end-chain inverter alone (1 + 2 fins of gate and a wire, about 0.35 fF), so
-* NB2 2P/1N and NB3 4P/2N (clk_buf's 6P/3N and 18P/12N drive 2.3 to 4 fF). From a1 to its output
-* it is 6.1 ps faster than clk_buf at tt at 4 GHz and 7.4 ps at 2 GHz (scratch clock runs, 0.3 fF
-* on ckeb): a nearly fixed part of the lead, which fd_faster's end chain takes up.
+* earlier than the main tap for pure sines. Then clk_buf's self-biased inverters NA1/NA2 (RF1/RF2,
+* 300 kohm), its weak cross-coupling NX1/NX2 (the two halves cross together: duty near 50 %) and
+* an output pair, b2 (in phase with the inp sum) driving NB2 then NB3; NDP/NDN a dummy of NB2 on b1.
+* Sizes:
+* - Coupling 2.5 fF a side (half of clk_buf's 5 fF): each coupling capacitor is a load on a ring
+*   tap and, through a1, a capacitor from a stage's output tap to its input tap. With clk_buf's 5 fF
+*   (3.75 / 1.25 fF) and two dummy instances on stages 2 and 4, band 2's top at ss fell from 4.841
+*   to 4.473 GHz (under the specification's 4.5 GHz; doc/notes/fd-faster-window-follows-clock.md,
+*   attempt 4). Half the capacitors and no dummies carry a quarter of that coupling in all.
+* - RF 300 kohm (twice clk_buf's 150): the input's high-pass time constant, RF / (1 + A) x CC, stays
+*   clk_buf's with half the CC, so the start-up offset decays as in clk_buf and the corner stays far
+*   below 2 GHz.
+* - The input inverters NA 4P/2N and NX 1/1 are clk_buf's, so the trip point and the input's
+*   delay are clk_buf's; with half the CC a1 takes about 82 % of the tap's swing in place of about
+*   90 % (2.5 fF against the inverter's ~0.4 fF of gate and the wire; estimated, not measured).
+* - The output pair is small: it drives fd_faster's end-chain inverter alone (1 + 2 fins of gate
+*   and a wire, about 0.35 fF), so NB2 2P/1N and NB3 4P/2N (clk_buf's 6P/3N and 18P/12N drive 2.3
+*   to 4 fF).
+* No dummies: every ring tap carries one clk_mix input (p1p, p1n: ckeb's main, 1.875 fF; p4p, p4n:
+*   ckeb's earlier, 0.625 fF; p3p, p3n: ckqeb's main; p2p, p2n: ckqeb's earlier), and stages 1 and
+*   3 each couple their output tap to their input tap through a1 (1.875 fF in series with 0.625 fF,
+*   0.47 fF). Stages 1 and 3 are alike and stages 2 and 4 are alike (clk_buf's inputs, two 5 fF,
+*   already sit on p1 and p3 alone), so cki and ckq stay a quarter period apart (the ring bench's
+*   iq, 87.6 to 89.3 degrees at tt and ss); the taps are not exactly 45 degrees apart in
+*   the ring, while fd_faster's window decks take bench phases exactly 45 degrees apart (the lead
+*   on the ring itself: below).
 * The lead of ckeb's rising vdd/2 crossing over ckib's, with the slice's clock loads on the
 * clk_buf (fd_faster's window decks, skacq.fdmeas.fd_faster_windows: fdf_end_lead_i; bench ring
 * phases as sines at the corner's ring-phase levels behind 1 kohm):
 *   corner   4 GHz (8 Gb/s)   3 GHz            2 GHz (4 Gb/s)   slope, 4 to 2 GHz
-*   tt       15.40 ps 6.16 %  18.88 ps 5.66 %  26.09 ps 5.22 %  0.0428 of the period
-*   ss       15.07 ps 6.03 %  18.27 ps 5.48 %  24.84 ps 4.97 %  0.0391
-*   ff       16.70 ps 6.68 %  20.64 ps 6.19 %  29.07 ps 5.81 %  0.0495
-*   (`python3 -m skacq.rateblocks --corner C`, fdf_end_lead_i, on the working state after 023569f;
-*   ckqeb's lead over ckqb within 0.4 ps of these). The slope is the share phi of the period that
-*   the window's end loses (0.043 in the model, skacq.link.LinkParams.fdf_end_phase); the rest,
-*   4.3 to 5.3 ps, is fixed, and moves with ckeb's load (scratch runs at tt, 4 GHz, with 0.3 fF in
-*   place of fd_faster: 14.3 ps; with four end chains on it: 13.6 ps).
-* Tap loads: each of the eight taps carries one coupling capacitor of 3.75 fF (as a main tap) and
-* one of 1.25 fF (as the earlier tap of the next stage's cell), through the four instances:
-*   p1p, p1n: ckeb's main (inn, inp), ckd2's earlier (inna, inpa)
-*   p2p, p2n: ckd2's main, ckqeb's earlier
-*   p3p, p3n: ckqeb's main, ckd4's earlier
-*   p4p, p4n: ckd4's main, ckeb's earlier
-* so the four stages carry the same load and the same coupling from their input to their output
-* (3.75 fF in series with 1.25 fF, 0.94 fF, between a stage's output tap and its input tap, through
-* the a1 node), and the eight phases stay 45 degrees apart. clk_buf's inputs (two 5 fF on each of
-* p1p, p1n, p3p, p3n, none on p2 and p4) are as before.
-* Current: the four clk_mix draw about 100 to 125 uA at tt (the ring bench's clock-path runs, the
-*   buffers' supply with and without them: 98 uA at 1.09 GHz, 124 uA at 3.02 GHz, 101 uA at 4.91
-*   GHz; `signoff sim` of the ring bench at tt with clk_mix among its cells, against the same on
-*   023569f without it), about 0.01 pJ a bit at 8 Gb/s, most of it the self-biased inverters'
-*   standing current.
-* The ring with these loads (the same runs): at tt band 0 1.094-2.510, band 1 2.034-3.633, band 2
-*   3.019-4.907 GHz, overlap 33.6 %, against 1.213-2.530, 1.949-3.730, 2.845-5.181 GHz and 44.1 %
-*   without them: band 2's top 5.3 % lower, the bottoms of bands 1 and 2 higher (the coupling from
-*   each stage's input tap to its output tap through a1 speeds a slow stage and loads a fast one).
-*   At ss (`--corner ss`): 1.393-2.507, 2.091-3.462, 2.811-4.473 GHz, against 2.752-4.841 GHz for band
-*   2 on 38889bf: band 2's top under the specification's 4.5 GHz (4.247 GHz with the wires
-*   doubled). These loads are not yet paid for in the ring: its top band's capacitance, or half
-*   these capacitors and input inverters, is the open choice (doc/notes/fd-faster-window-follows-clock.md).
+*   tt       14.11 ps 5.64 %  17.08 ps 5.12 %  23.13 ps 4.63 %  0.0361 of the period
+*   ss       13.92 ps 5.57 %  16.73 ps 5.02 %  22.44 ps 4.49 %  0.0341
+*   ff       14.85 ps 5.94 %  17.99 ps 5.40 %  24.46 ps 4.89 %  0.0384
+*   (`python3 -m skacq.rateblocks --corner C`, SKACQ_SPICE_JOBS=2, on the working state after
+*   023569f; ckqeb's lead over ckqb within 0.4 ps of these). The slope is the share phi of the
+*   period that the window's end loses (0.036 in the model, skacq.link.LinkParams.fdf_end_phase);
+*   the rest, about 5 ps, is fixed. With 5 fF (3.75 / 1.25) the leads were 15.4 / 18.9 / 26.1 ps at
+*   tt and the slope 0.043: the smaller sum at a1 moves less of the phase.
+* On the ring itself (scratch clock-path runs: the ring bench's deck, skacq.ring.run_clock, with the
+*   two clk_mix on their own supply and ckeb written out, ring_stage's NC at 43 fins) the taps are
+*   not 45 degrees apart: p4p's zero crossing leads p1n's by 27.95 ps at 3.993 GHz (40.2 degrees,
+*   tt, band 2 code 100), 51.5 ps at 1.995 GHz (37.0 degrees, band 1 code 0), 50.9 ps at ss at
+*   2.049 GHz (37.6 degrees), 55.5 ps at ff at 2.008 GHz (40.1 degrees); ckeb's lead over ckib
+*   there is 11.9 ps at 4 GHz and 17.8 ps at 2 GHz at tt (16.8 ps at 2.19 GHz in band 0 code 170),
+*   17.7 ps at ss and 18.8 ps at ff at about 2 GHz: 2.2 ps (4 GHz) and 4.7 to 5.7 ps (2 GHz) under
+*   the bench phases' figures above, a slope of 0.024 of the period at tt. fd_faster's window
+*   decks do not yet take these phases (doc/notes/fd-faster-window-follows-clock.md, attempt 5).
+* Current (the same scratch runs, clk_mix's supply alone, both instances): 54.2 uA at 3.993 GHz,
+*   56.7 uA at 5.248 GHz, 47.9 uA at 1.995 GHz at tt (0.0047 pJ a bit at 8 Gb/s: 0.7 V x 54.2 uA
+*   / 8e9); 26.5 uA at ss (2.049 GHz), 103.6 to 110.9 uA at ff (2.008 and 3.304 GHz); most of it
+*   the self-biased inverters' standing current. The four instances of 5 fF drew 98 to 124 uA at tt.
+* The ring with these loads (the ring bench, `signoff sim` of a copy of signoff/skacq.toml with
+*   clk_mix listed as a cell and among the ring bench's cells, -j 1, each corner with its rows'
+*   points): with ring_stage's NC at 48 fins, tt 1.178-2.505, 1.927-3.671, 2.825-5.056 GHz
+*   (overlap 43.5 %), ss 1.337-2.530, 1.991-3.557, 2.724-4.694 GHz (45.2 %), ss with the wires
+*   doubled band 2's top 4.483 GHz (ring_high_wires2x missed); with NC at 43 fins (ring_stage.sp),
+*   tt 1.208-2.553, 1.995-3.773, 2.951-5.248 GHz (41.5 %), ss 1.367-2.576, 2.049-3.647,
+*   2.828-4.850 GHz (43.6 %), ss with the wires doubled 4.626 GHz, ff 1.146 to 5.737 GHz (32.8 %,
+*   band 2's bottom 3.304 GHz): every ring row of the ring bench at tt, ss and ff met but
+*   idac_carry_kick (not yet built). With the 5 fF cell and its two dummies band 2's top at ss was
+*   4.473 GHz; without clk_mix 4.841 GHz (38889bf). Not run: the mismatch bench's ring seeds
+*   (ring_high_seeds) and ff 0 C with these loads.
 * the per-fin junction rule (a_fin, p_fin) that every device line reads: spice/junction.spice
 .include junction.spice
 .subckt clk_mix inp inpa inn inna out vdd vss
-CC1 inp a1 {3.75e-15*cap_scale}                 $ main tap into a1, weight 1 - alpha = 0.75
-CC1A inpa a1 {1.25e-15*cap_scale}               $ the tap 45 degrees earlier into a1, weight alpha = 0.25
-CC2 inn a2 {3.75e-15*cap_scale}                 $ main tap into a2
-CC2A inna a2 {1.25e-15*cap_scale}               $ the earlier tap into a2
-RF1 a1 b1 {150e3*res_scale}                     $ self-bias of NA1 at its trip point
-RF2 a2 b2 {150e3*res_scale}                     $ self-bias of NA2 at its trip point
+CC1 inp a1 {1.875e-15*cap_scale}                $ main tap into a1, weight 1 - alpha = 0.75 (half of clk_buf's 5 fF in all: header)
+CC1A inpa a1 {0.625e-15*cap_scale}              $ the tap 45 degrees earlier into a1, weight alpha = 0.25
+CC2 inn a2 {1.875e-15*cap_scale}                $ main tap into a2
+CC2A inna a2 {0.625e-15*cap_scale}              $ the earlier tap into a2
+RF1 a1 b1 {300e3*res_scale}                     $ self-bias of NA1 at its trip point (300 kohm: clk_buf's time constant with half the CC)
+RF2 a2 b2 {300e3*res_scale}                     $ self-bias of NA2 at its trip point
 NA1P b1 a1 vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ input inverter on the inp sum
 NA1N b1 a1 vss vss nmos_lvt nfin=2 l=20n asej={2*a_fin} adej={2*a_fin} psej={2*p_fin} pdej={2*p_fin}
 NA2P b2 a2 vdd vdd pmos_lvt nfin=4 l=20n asej={4*a_fin} adej={4*a_fin} psej={4*p_fin} pdej={4*p_fin}        $ input inverter on the inn sum

@@ -44,15 +44,17 @@
 *   longer follows ckeb) and fall after ckib falls (else the window opens on dib's fall, before
 *   cki's rise); the lead grows with the period, so both are tightest at 4 Gb/s. The end chain's
 *   first inverter has a 1-fin PMOS, so dib1 rises slowly into the MOS capacitor and dib falls
-*   12 ps or more after ckib at every corner and rate; the rise is set by the NMOS side and the
-*   capacitor. The smallest of the four margins (table below): 16.2 / 20.4 / 12.5 ps at 8 Gb/s and
-*   5.3 / 12.5 / 1.4 ps at 4 Gb/s at tt / ss / ff: at ff 4 Gb/s the end is 1.4 ps from saturating.
+*   12 ps or more after ckib at every corner and rate (with 66 fins; the 56-fin runs print only the
+*   smallest of rise and fall); the rise is set by the NMOS side and the capacitor. The smallest of the four margins (table below): 15.3 / 19.5 / 12.2 ps at 8 Gb/s and
+*   6.8 / 11.9 / 3.4 ps at 4 Gb/s at tt / ss / ff: at ff 4 Gb/s the end is 3.4 ps from saturating. These are on bench ring phases 45 degrees apart;
+*   on the ring's own phases ckeb leads by 2 to 6 ps less (spice/clk_mix.sp), so dib rises later
+*   after ckib and the windows end later by as much (not run).
 *   The clears rnui, rnuq take dib1 and dqb1 as before (upi while dib1 and ckqb are high, the
 *   first quarter period of the next cki window; upq while dib1 and dqb1 are high): dib1 now rises
 *   at ckeb's fall plus the slow inverter, near cki's rise, so they clear as before.
 * Figures (schematic, transistors; skacq.fdmeas.fd_faster_windows under the slice's clocks: eight
 *   bench ring phases as sines at the corner's levels behind 1 kohm into four clk_buf loaded with
-*   the slice's clock loads and four clk_mix, 10-step bisections to 0.05 ps, run by
+*   the slice's clock loads and the slice's two clk_mix, 10-step bisections to 0.05 ps, run by
 *   `python3 -m skacq.rateblocks --corner C` (SKACQ_SPICE_JOBS=2) on the working state after
 *   023569f with this cell; the narrowest lone bit as this half takes it, din's rise to dinb's rise,
 *   from the same command's front-end runs with the channel's PRBS7 at each rate, which this
@@ -60,34 +62,42 @@
 *   skacq.fdmeas.dead_zone_edge_pct):
 *                   tt: 8      6      4 | ss: 8      6      4 | ff: 8      6      4  Gb/s
 *   cki start, ps     17.5   17.6   17.7 |   22.5   22.6   22.7 |   14.9   15.0   15.1
-*   cki end, ps      128.3  167.9  244.3 |  128.8  169.8  246.9 |  126.8  165.8  241.6
-*   ckq start, ps     18.2   18.2   18.3 |   23.2   23.3   23.4 |   15.5   15.6   15.7
-*   ckq end, ps      129.4  168.5  244.6 |  130.6  170.7  247.4 |  127.7  166.3  241.9
-*   widest, ps       111.2  150.3  226.6 |  107.4  147.4  224.2 |  112.2  150.8  226.5
+*   cki end, ps      127.4  166.9  244.1 |  128.0  168.3  245.8 |  126.6  165.8  243.0
+*   ckq start, ps     18.2   18.2   18.3 |   23.3   23.3   23.4 |   15.5   15.6   15.7
+*   ckq end, ps      128.4  167.4  244.3 |  129.6  169.1  246.3 |  127.3  166.3  243.2
+*   widest, ps       110.3  149.2  226.4 |  106.3  145.7  223.1 |  111.8  150.8  227.8
 *   lone bit, ps     120.8  161.2  236.7 |  120.9  157.6  231.1 |  119.2  158.2  235.6
-*   margin, ps        9.62  10.94  10.09 |  13.58  10.18   6.91 |   6.97   7.39   9.08
-*   dead zone, %      7.70   6.57   4.04 |  10.86   6.11   2.76 |   5.57   4.43   3.63
-*   ckeb lead, ps     15.4   18.9   26.1 |   15.1   18.3   24.8 |   16.7   20.6   29.1
-*   arming, ps       16.16  14.06   5.26 |  20.39  19.22  12.53 |  12.51   9.84   1.40
-*   law error, ps     0.00   1.89   1.94 |   0.00   3.06   3.97 |   0.00   1.14   0.70
+*   margin, ps       10.53  11.98  10.28 |  14.67  11.83   8.03 |   7.36   7.39   7.76
+*   dead zone, %      8.42   7.19   4.11 |  11.73   7.10   3.21 |   5.89   4.44   3.10
+*   ckeb lead, ps     14.1   17.1   23.1 |   13.9   16.7   22.4 |   14.9   18.0   24.5
+*   arming, ps       15.29  13.07   6.76 |  19.52  17.87  11.90 |  12.25   9.78   3.38
+*   law error, ps     0.00   1.75   2.58 |   0.00   2.58   3.83 |   0.00   1.43   2.25
 *   (start and end: the earlier start and the later end of the '010' and '101' windows, after the
 *   clock's rising vdd/2 crossing; widest: the widest of the four windows; ckeb lead: ckeb's rising
 *   crossing before ckib's, ckqeb's before ckqb's within 0.4 ps of it; arming: the smallest of dib
 *   after ckib and dqb after ckqb, rising and falling, in the clock run; law error: the largest
 *   difference of the eight starts and ends from end(T) = end(T8) + (T - T8) (1/2 - 0.043) and a
-*   fixed start.) The smallest dead zone over the three rates: 4.04 / 2.76 / 3.63 % at tt / ss /
-*   ff, all at 4 Gb/s, against the specification's at least 2 %; at 8 Gb/s 7.70 / 10.86 / 5.57 %
-*   (6.7 / 8.7 / 3.8 % with the cell before, under bench PWL clocks: on this bench the clocks' own
-*   edges, about 6 to 8 ps from 20 to 80 %, move the start earlier). ss's 8 Gb/s dead zone is
-*   over the 10 % aimed at; its effect on the model's lock at ss is not yet run.
+*   fixed start, the share the model took when these runs were made; with the model's present
+*   0.036, tt's slope, the law's ends move later by 0.58 ps at 6 Gb/s and 1.75 ps at 4 Gb/s, and
+*   the errors of the later ends above (cki, ckq) come to 0.82, 0.28 ps at 6 Gb/s and 0.72, -0.11
+*   at 4 Gb/s at tt, 1.60, 0.85 and 1.79, 0.70 at ss, 0.50, 0.28 and 0.35, -0.17 at ff: worked
+*   from the printed figures; the largest over the eight windows with 0.036 is not run.) The
+*   smallest dead zone over the three rates: 4.11 / 3.21 / 3.10 % at tt / ss / ff, all at 4 Gb/s,
+*   against the specification's at least 2 %; at 8 Gb/s 8.42 / 11.73 / 5.89 % (6.7 / 8.7 / 3.8 %
+*   with the cell before, under bench PWL clocks: on this bench the clocks' own edges, about 6 to
+*   8 ps from 20 to 80 %, move the start earlier). ss's 8 Gb/s dead zone is over the 10 % aimed at;
+*   its effect on the model's lock at ss is not yet run. On the ring's own phases, whose taps are
+*   37 to 41 degrees apart, ckeb's lead near 2 GHz is 4.7 to 5.7 ps shorter (spice/clk_mix.sp): the
+*   4 Gb/s dead zone would be about 2.0 / 1.4 / 0.8 % (estimated from the leads; the windows were
+*   not run on those phases), under the 2 % at ss and ff.
 *   Not run with this cell: ss 100 C, ff 0 C, the wire loads doubled, the seeds of threshold
 *   mismatch (skacq.fdseeds, make fd-seeds), the flag rates with the channel's data
 *   (skacq.fdmeas.flag_rates) and the model bench; the figures below them in earlier versions of this
 *   header were the cell before (ckib's end chain, CEI/CEQ 0.85 fF) under bench PWL clocks of 20 ps
 *   ramps, and are in doc/notes/fd-faster-seeds-corners.md and doc/notes/fd-faster-junctions.md.
 *   The window's spread over 10 threshold seeds was about 1 ps (standard deviation) at ff on that
-*   cell: ss's margin at 4 Gb/s over the 2 % (6.91 ps against 5.00) holds about 2 sigma of it, and
-*   ff's arming margin at 4 Gb/s (1.4 ps) about 1.4 sigma; neither has been run over seeds.
+*   cell: ss's margin at 4 Gb/s over the 2 % (8.03 ps against 5.00) holds about 3 sigma of it, and
+*   ff's arming margin at 4 Gb/s (3.4 ps) about 3.4 sigma; neither has been run over seeds.
 * - rst (active high) clears every stage through the arming gates; fd_sw's fd_rst drives it.
 * - Ports ckeb, ckqeb (added to the slice's contract): the window ends' clocks from clk_mix.
 * Flags with the channel's data, with the cell before (skacq.fdmeas.flag_rates: one sweep of the clock over offsets from
@@ -101,7 +111,7 @@
 *   stack; more fins would only load din, dinb and the clocks. Each arming line drives 4 latches
 *   (16 fins of gates: rni the a0, a1 and the two reset latches, rnq the four of ckq), so its
 *   pull-up has 7 fins, which sets the window's start. The end chains (XDI1/XDQ1 1P/2N, XDI2/XDQ2
-*   2P/2N, NCEI/NCEQ 66-fin nmos_lvt MOS capacitors on dib1/dqb1) set the end: the delay from
+*   2P/2N, NCEI/NCEQ 56-fin nmos_lvt MOS capacitors on dib1/dqb1) set the end: the delay from
 *   ckeb's rise to dib's rise is the lead at 8 Gb/s plus what the cell before had from ckib
 *   (14.7 to 24.4 ps over the corners), so the 8 Gb/s dead zone stays near where it was. A MOS
 *   capacitor, not a fixed one: its capacitance falls at ss (slow, cold) and rises at ff, against
@@ -109,7 +119,12 @@
 *   against 1.7 for gates or a fixed capacitor, scratch chain runs at 2 and 4 GHz), and the corner
 *   spread of a longer chain is what sets ss's 4 Gb/s margin against ff's arming condition
 *   (doc/notes/fd-faster-window-follows-clock.md: 60 fins left ff's arming at 0.2 ps at 4 Gb/s;
-*   66 fins trade about 2 ps of ss's 4 Gb/s margin for about 2 ps there). The 1-fin PMOS of
+*   66 fins traded about 2 ps of ss's 4 Gb/s margin for about 2 ps there). With clk_mix's coupling
+*   halved (spice/clk_mix.sp) the lead is 1.3 ps shorter at 8 Gb/s and 3.0 ps at 4 Gb/s (tt), and
+*   its slope 0.036 in place of 0.043; 56 fins shorten the chain so that the ends stay within 1 ps
+*   of the 66-fin cell's at 8 Gb/s (127.4 against 128.3 ps at tt) and 2 ps at 4 Gb/s, and ff's
+*   arming margin at 4 Gb/s rises from 1.4 to 3.4 ps (table above; 66 fins on the halved clk_mix
+*   not run). The 1-fin PMOS of
 *   XDI1/XDQ1 keeps dib's fall behind ckib's (the AOI's condition above); it does not fully charge
 *   the capacitor within a half period at 8 Gb/s, so the end chain's delay grows a little with the
 *   period (the law's error below).
@@ -209,8 +224,8 @@ XRNI ckib dib rst rni vdd vss fd_faster_aoi21 $ window of cki: from cki rising t
 XRNQ ckqb dqb rst rnq vdd vss fd_faster_aoi21 $ window of ckq (upi is cleared by rnui, below)
 XRNUI dib1 ckqb rst rnui vdd vss fd_faster_aoi21s $ clears upi while cki (delayed, dib1) is high and ckq low
 XRNUQ dib1 dqb1 rst rnuq vdd vss fd_faster_aoi21s $ clears upq while cki and ckq (delayed) are high
-NCEI vss dib1 vss vss nmos_lvt nfin=66 l=20n asej={66*a_fin} adej={66*a_fin} psej={66*p_fin} pdej={66*p_fin}   $ MOS capacitor: the end delay of the cki window (header)
-NCEQ vss dqb1 vss vss nmos_lvt nfin=66 l=20n asej={66*a_fin} adej={66*a_fin} psej={66*p_fin} pdej={66*p_fin}   $ and of the ckq window
+NCEI vss dib1 vss vss nmos_lvt nfin=56 l=20n asej={56*a_fin} adej={56*a_fin} psej={56*p_fin} pdej={56*p_fin}   $ MOS capacitor: the end delay of the cki window (header)
+NCEQ vss dqb1 vss vss nmos_lvt nfin=56 l=20n asej={56*a_fin} adej={56*a_fin} psej={56*p_fin} pdej={56*p_fin}   $ and of the ckq window
 
 * phase CKI (paper D-FF3/D-FF4 -> UP1)
 XA0I dinb rni a0i vdd vss fd_faster_lat1   $ din seen low in the window

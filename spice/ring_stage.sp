@@ -11,7 +11,7 @@
 * current, so the low level of each output is vbp and the swing vdd - vbp tracks the current: the
 * delay goes as C * swing / I and the frequency rises with the tail current.
 * Bands: a two-bit code band1 band0 (band0 the LSB). Each output carries a fixed MOS capacitor
-* (NC, 48 fins of nmos_lvt) and two switched MOS capacitors of nmos_slvt: A (NCA, 70 fins) on in
+* (NC, 43 fins of nmos_lvt) and two switched MOS capacitors of nmos_slvt: A (NCA, 70 fins) on in
 * bands 0 and 1, B (NCB, 115 fins) on in band 0 alone. A switched capacitor is on when its channel
 * (can, cbn, ...) is pulled to vss by its NMOS switch (NSA, NSB: half its fins, 35 and 58; about
 * 180 and 110 ohm on at ss, 0 C, scaled by the fins from the 260 and 125 ohm of the earlier 24- and
@@ -140,6 +140,16 @@
 *     rose 0.8 %; with 48, 1.3 % and 1.8 %: band 2's highest bottom stayed where it was (3.318 GHz
 *     at ff, against 3.319 at ss 100 C before) and its top with the wires doubled kept 2.8 % over
 *     4.5 GHz (34104e8; on 38889bf 3.163 GHz and 3.2 %, the table above).
+*   - NC 43 (-5), for clk_mix's tap loads (spice/clk_mix.sp: 1.875 fF on p1 and p3, 0.625 fF on
+*     p2 and p4, and stages 1 and 3 coupled from output to input through its a1): with NC 48 and
+*     clk_mix, band 2's top at ss was 4.694 GHz and with the wires doubled 4.483 GHz, under 4.5;
+*     with 43, 4.850 and 4.626 GHz, band 2's bottom at ff 3.304 GHz, band 0's bottom at ss 100 C
+*     1.595 GHz (1.562 with 48), the smallest overlap 32.8 % (ff); tt 1.208-2.553, 1.995-3.773,
+*     2.951-5.248 GHz (the ring bench with clk_mix among its cells, `signoff sim` at tt, ss and ff
+*     on a copy of the configuration, on the working state after 023569f). The table above and the
+*     margins are 38889bf's (NC 48, no clk_mix); not run with 43: ss 100 C's band 0 bottom and band
+*     2's top at ss over the mismatch bench's seeds (ring_low_third_band_seeds_hot, ring_high_seeds,
+*     at worst 4.5168 GHz on 38889bf, 0.4 % over), ff 0 C.
 * Cost: the bench's six runs take 171 / 150 / 180 CPU s of ngspice at tt / ss / ff and 110 to 177
 * at the other points (the signoff sim runs on c4c683a, each corner with its rows' points: 656 / 666
 * / 820 CPU s, 344 / 344 / 423 s of wall time; ss 100 C with its points 653 CPU s); on 243f74c 231 /
@@ -154,8 +164,8 @@ NPD1 outn outn vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej
 NPB1 outn vbp vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ symmetric load: biased half
 NPD2 outp outp vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ symmetric load: diode half
 NPB2 outp vbp vdd vdd pmos_slvt nfin=3 l=20n asej={3*a_fin} adej={3*a_fin} psej={3*p_fin} pdej={3*p_fin}   $ symmetric load: biased half
-NC1 vss outn vss vss nmos_lvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ fixed MOS load capacitor
-NC2 vss outp vss vss nmos_lvt nfin=48 l=20n asej={48*a_fin} adej={48*a_fin} psej={48*p_fin} pdej={48*p_fin}   $ fixed MOS load capacitor
+NC1 vss outn vss vss nmos_lvt nfin=43 l=20n asej={43*a_fin} adej={43*a_fin} psej={43*p_fin} pdej={43*p_fin}   $ fixed MOS load capacitor
+NC2 vss outp vss vss nmos_lvt nfin=43 l=20n asej={43*a_fin} adej={43*a_fin} psej={43*p_fin} pdej={43*p_fin}   $ fixed MOS load capacitor
 NCA1 can outn can vss nmos_slvt nfin=70 l=20n asej={70*a_fin} adej={70*a_fin} psej={70*p_fin} pdej={70*p_fin}   $ capacitor A (bands 0 and 1): on with can at vss, off with can at vdd
 NCA2 cap outp cap vss nmos_slvt nfin=70 l=20n asej={70*a_fin} adej={70*a_fin} psej={70*p_fin} pdej={70*p_fin}   $ capacitor A
 NSA1 can b1b vss vss nmos_lvt nfin=35 l=20n asej={35*a_fin} adej={35*a_fin} psej={35*p_fin} pdej={35*p_fin}   $ A's switch to vss (band1 low)

@@ -9,7 +9,7 @@
 *   iref -> bias_gen -> ib_ctle, ib_lim, ib_dac -> idac (code0..7) -> vbn, vbp
 *        -> ring (four ring_stage, three bands on band0 band1) -> p1 (cki phase), p3 (ckq phase)
 *        -> four clk_buf -> cki ckib ckq ckqb
-*        -> four clk_mix on the eight phases -> ckeb, ckqeb (fd_faster's window ends) and two dummies
+*        -> two clk_mix on the eight phases -> ckeb, ckqeb (fd_faster's window ends)
 * The control inputs code0..7, band0 band1 (the band, band0 its LSB) and fd_en are static levels
 * in the first lane; the logic (cdr_ctrl on clk_word) drives them later.
 * Inner nets named here are probed by the lane bench: slp sln (slicer input), cki ckib ckq ckqb.
@@ -42,10 +42,9 @@ Xbib p1n p1p ckib vdd vss clk_buf
 Xbq p3p p3n ckq vdd vss clk_buf
 Xbqb p3n p3p ckqb vdd vss clk_buf
 * clk_mix: ckeb = ckib pulled toward p4p and ckqeb = ckqb pulled toward p2n (fd_faster's window
-* ends); ckd2, ckd4 dummies on stages 2 and 4, outputs open, so that every ring tap carries one
-* clk_mix input of weight 0.75 and one of weight 0.25 (spice/clk_mix.sp)
+* ends). Every ring tap carries one clk_mix input: p1 and p3 a main one (weight 0.75), p2 and p4
+* an earlier one (weight 0.25); no dummies: stages 1 and 3 stay alike, and 2 and 4, so cki and
+* ckq stay a quarter period apart (spice/clk_mix.sp)
 Xbe p1n p4p p1p p4n ckeb vdd vss clk_mix
 Xbqe p3n p2n p3p p2p ckqeb vdd vss clk_mix
-Xbd2 p2n p1n p2p p1p ckd2 vdd vss clk_mix
-Xbd4 p4n p3n p4p p3p ckd4 vdd vss clk_mix
 .ends rx_slice

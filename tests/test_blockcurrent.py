@@ -12,17 +12,17 @@ SLICE = (ROOT / "spice" / "rx_slice.sp").read_text()
 
 def test_every_instance_of_the_slice_gets_its_own_ammeter():
     text, cells = probe_slice(SLICE)
-    assert len(cells) == 23
+    assert len(cells) == 21
     for inst in cells:
         assert f"\nVp_{inst} vdd vdd_{inst} 0\n" in text
         assert text.count(f" vdd_{inst} vss ") == 1
     assert ".subckt rx_slice_probe " in text and ".ends rx_slice_probe" in text
     by = group_of(cells)
     assert sorted(by["clk_buf"]) == ["xbi", "xbib", "xbq", "xbqb"]
-    assert sorted(by["clk_mix"]) == ["xbd2", "xbd4", "xbe", "xbqe"]
+    assert sorted(by["clk_mix"]) == ["xbe", "xbqe"]
     assert sorted(by["front_end"]) == ["xbias", "xctle", "xlim", "xterm"]
     assert by["dac"] == ["xdac"] and by["deser"] == ["xdes"]
-    assert sum(len(v) for v in by.values()) == 23
+    assert sum(len(v) for v in by.values()) == 21
 
 
 def test_a_garbled_slice_is_refused():

@@ -834,9 +834,9 @@ def test_the_window_deck_takes_the_slices_clock_path_on_eight_bench_ring_phases(
     assert td["Vsp1p"] == pytest.approx(p1, abs=1e-15) and td["Vsp1n"] == td["Vsp1p"]
     for k, lag in (("2", T / 8), ("3", T / 4), ("4", 3 * T / 8)):   # each tap 45 degrees behind the one before
         assert td[f"Vsp{k}p"] == pytest.approx(p1 + lag, abs=1e-15)
-    for inst in ("Xbe p1n p4p p1p p4n ckeb", "Xbqe p3n p2n p3p p2p ckqeb", "Xbd2 p2n p1n p2p p1p ckd2",
-                 "Xbd4 p4n p3n p4p p3p ckd4", "Xbib p1n p1p ckib"):
+    for inst in ("Xbe p1n p4p p1p p4n ckeb", "Xbqe p3n p2n p3p p2p ckqeb", "Xbib p1n p1p ckib"):
         assert any(l.startswith(inst) for l in lines), inst
+    assert sum(l.endswith(" clk_mix") for l in lines) == 2                 # the slice's two, no dummies
     assert "XF din dinb cki ckib ckq ckqb ckeb ckqeb rst up vdd 0 fd_faster" in lines
     assert not any(l.startswith("Vcki") for l in lines)     # no ideal clock source
     a, b = tests["fdf_end_010"]
@@ -882,6 +882,7 @@ def test_the_rates_deck_sweeps_all_eight_ring_phases_into_the_slices_clk_mix(mon
     assert sorted(l.split()[0] for l in sffm) == sorted(f"Vsp{k}{s}" for k in "1234" for s in "pn")
     assert not any(" sin(" in l and l.startswith("Vsp") for l in lines)     # every phase swept
     assert "Xfdf din dinb cki ckib ckq ckqb ckeb ckqeb fd_rst fd_upr vddfd 0 fd_faster" in lines
-    for inst in ("Xbe p1n p4p p1p p4n ckeb", "Xbqe p3n p2n p3p p2p ckqeb", "Xbd2 ", "Xbd4 "):
+    for inst in ("Xbe p1n p4p p1p p4n ckeb", "Xbqe p3n p2n p3p p2p ckqeb"):
         assert any(l.startswith(inst) for l in lines), inst
+    assert sum(l.endswith(" clk_mix") for l in lines) == 2                 # the slice's two, no dummies
     assert any(l.endswith("clk_mix.sp") for l in lines)                   # the cell is included

@@ -33,9 +33,9 @@ def test_fd_faster_flattens_to_the_headers_132_transistors_and_no_capacitor():
     caps = [l.split()[0] for l in body[1:-1] if l[0] in "Cc"]
     assert sorted(c for c in caps if not c.startswith("Cw_")) == []
     # the 1-fin PMOS of the two end chains' first inverters, the 7-fin arming PMOS of both AOI21
-    # (3 each), the two 60-fin MOS capacitors of the ends, and every other device 2 fins
-    assert sorted(f for f in devs.values() if f != 2) == [1, 1] + [7] * 6 + [66, 66]
-    assert devs["NCEI"] == devs["NCEQ"] == 66
+    # (3 each), the two 56-fin MOS capacitors of the ends, and every other device 2 fins
+    assert sorted(f for f in devs.values() if f != 2) == [1, 1] + [7] * 6 + [56, 56]
+    assert devs["NCEI"] == devs["NCEQ"] == 56
     # every net of an instance keeps its wire load: za and wc of each AOI21
     assert {"Cw_za_RNI", "Cw_wc_RNI", "Cw_za_RNUQ", "Cw_qb_UPQ"} <= set(caps)
 

@@ -54,7 +54,7 @@ closed only in the model). Training, tracking, jitter tolerance and long runs ar
 | ring_stage | inp inn outp outn vbn vbp band0 band1 (the band, two bits: 0 the lowest, 1 the middle, 2 the top) |
 | idac | ib_dac code0…7 vbn vbp |
 | clk_buf | inp inn out |
-| clk_mix | inp inpa inn inna out (added cell: clk_buf with each coupling capacitor split 0.75 / 0.25 between a tap and the tap 45 degrees earlier; ckeb, ckqeb for fd_faster and two dummies, so that every ring tap carries the same load) |
+| clk_mix | inp inpa inn inna out (added cell: clk_buf with half its coupling, split 0.75 / 0.25 between a tap and the tap 45 degrees earlier; two instances, ckeb and ckqeb for fd_faster, each ring tap carrying one input) |
 | ring, rx_slice (levels above) | vbn vbp band0 band1 p1p…p4n; padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word |
 | cdr_ctrl (rtl/) | in: clk rst_n en data[15:0] up[15:0] dn[15:0] fd_up fd_dn, and warm init_band init_code[7:0] (added: an acquisition from a given band and code); out: code[7:0] band[1:0] fd_en lock cal_fail, and state[3:0] (added: the acquisition state) |
 

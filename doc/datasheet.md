@@ -28,15 +28,15 @@ the rest and the conditions.
 | bbpd | half-rate Alexander votes retimed to cki: seven C2MOS flip-flops, four vote gates; the votes change 29.1-58.0 / 37.4-73.6 / 24.3-49.1 ps after cki rises (bench datapath_prbs on e2f1323) | d0 d1 e0 e1 cki ckib upe dne upo dno | 132 |
 | deser | 1:16 of the data and of the four vote streams: each bit captured once by a gate opened in its slot of a Johnson counter, retimed once a word; word clock cki / 8; every output driven statically; the data captures' gates and the p latches' clock devices in the sram flavour, the vote captures' in rvt (held levels at 4 Gb/s, ff 100 C: the section on the lane at other rates); clk_word rises 22.83 / 28.88 / 19.47 ps after cki (skacq.datapath.clk_word_delay on the cell as built); tightest setup at 8 Gb/s the slot-0 capture nodes' own, 63 / 44 / 74 ps (datapath_prbs; doc/notes/datapath-deser-4g.md) | d0 d1 upe dne upo dno cki ckib data0…15 up0…15 dn0…15 clk_word | 560 |
 | din_buf | continuous-time limiter, CML to rail-to-rail din/dinb for the frequency detector: din 36.0 / 32.2, 37.0 / 37.6, 39.7 / 26.4 ps (rising / falling) after the slicer input's zero crossing (the front end's pulse run on 8117fb4) | inp inn ib din dinb | 15 |
-| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq, each window armed on ckib's (ckqb's) fall and ended on ckeb's (ckqeb's) delayed rise, so that it is T/2 less 0.043 T less a fixed deficit; widest window 111.17 / 107.37 / 112.19 ps at 4 GHz, 226.58 / 224.22 / 226.52 ps at 2 GHz, against lone bits of 120.79 / 120.95 / 119.16 and 236.67 / 231.13 / 235.60 ps: dead zone 7.70 / 10.86 / 5.57 % at 8 Gb/s, 6.57 / 6.11 / 4.43 % at 6, 4.04 / 2.76 / 3.63 % at 4 (`python3 -m skacq.rateblocks --corner C` on the working state after 023569f, the slice's clocks from bench ring phases; doc/notes/fd-faster-window-follows-clock.md) | din dinb cki ckib ckq ckqb ckeb ckqeb rst up | 132 (2 of them MOS capacitors) |
+| fd_faster | flags data faster than the clock: a whole lone bit inside a window of cki or ckq, each window armed on ckib's (ckqb's) fall and ended on ckeb's (ckqeb's) delayed rise, so that it is T/2 less 0.036 T less a fixed deficit; widest window 110.26 / 106.28 / 111.80 ps at 4 GHz, 226.38 / 223.09 / 227.84 ps at 2 GHz, against lone bits of 120.79 / 120.95 / 119.16 and 236.67 / 231.13 / 235.60 ps: dead zone 8.42 / 11.73 / 5.89 % at 8 Gb/s, 7.19 / 7.10 / 4.44 % at 6, 4.11 / 3.21 / 3.10 % at 4 (`python3 -m skacq.rateblocks --corner C` on the working state after 023569f, the slice's clocks from bench ring phases; doc/notes/fd-faster-window-follows-clock.md) | din dinb cki ckib ckq ckqb ckeb ckqeb rst up | 132 (2 of them MOS capacitors) |
 | fd_slower | flags data slower than the clock: a whole clock pulse inside a data '1'; the shortest '1' flagged 132.5 / 133.8 / 132.5 ps (4e9f95e) | din dinb cki ckq rst dn | 90 (2 capacitors) |
 | fd_sw | the SW latch (masks dn after the first up); each flag pulse read in exactly one word through a request/acknowledge handshake, the flags registered at clk_word's fall; the clear of both halves (fd_rst). A pulse that starts later than 36.9 / 48.3 / 30.6 ps before a rising clk_word edge is read in the word from that edge; the shortest pulse read 22.0 / 25.2 / 19.8 ps (4e9f95e) | up dn fd_en clk_word fd_up fd_dn fd_rst | 212 |
-| ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (48 fins of nmos_lvt) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
+| ring_stage | differential delay cell: NMOS pair on a 16-fin tail (vbn), symmetric 3 + 3-fin pmos_slvt loads (vbp), a fixed MOS capacitor (43 fins of nmos_lvt, for clk_mix's tap loads) and two switched ones (70 and 115 fins of nmos_slvt), decoded from band0 band1 in the cell (three bands; band 3 runs as band 2) | inp inn outp outn vbn vbp band0 band1 | 27 (6 of them MOS capacitors) |
 | idac | 8-bit current DAC drawn for matching: a 4 + 4 segmented current-steering array of degenerated pmos_lvt on ib_dac (15 unary units of 16 LSB at 2048 fins over 5.07 kohm, a binary low nibble of 1 to 8 LSB at the units' density, a base of 156 LSB), each element steered into vbn's stack or a dump (an nmos_rvt diode, held by a 12-LSB keeper) by code-gated switch networks with no logic gates; vbn's stack at 8 ring tails, vbp from a replica half-stage at 4 times its size (two tails). Nominal ring tail 35.63-92.20 / 34.38-90.14 / 39.42-100.53 uA from code 0 to 255 (bench idac_dnl on 38889bf), steps 0.968-1.041 / 0.933-1.074 / 0.964-1.039 LSB; over 50 seeds: section "The clock path over seeds"; 1.261-1.368 / 1.227-1.325 / 1.352-1.470 mA from vdd (idac_op), a third of the earlier DAC's 3.84-4.23 / 3.73-4.08 / 4.11-4.53 mA; every code step of idac_settle within 1.82 ns | ib_dac code0…7 vbn vbp | 100 (22 resistors) |
 | clk_buf | one ring phase (CML) to a rail-to-rail clock, AC-coupled (5 fF) into self-biased inverters (150 kohm); cki's 20-80 % edges 6.6 / 8.2 / 5.9 ps, duty 49.82-49.94 % over the four clocks (the ring table's runs on 77a5608) | inp inn out | 14 (2 resistors, 2 capacitors) |
-| clk_mix | clk_buf with each 5 fF coupling capacitor split 0.75 / 0.25 between a ring tap and the tap 45 degrees earlier: a phase interpolation; ckeb (p1n toward p4p) and ckqeb (p3n toward p2n) lead ckib and ckqb by 15.4 / 15.1 / 16.7 ps at 4 GHz and 26.1 / 24.8 / 29.1 ps at 2 GHz (0.043 / 0.039 / 0.049 of the period between the two), two more are dummies so that every tap carries the same load; output pair 2P/1N, 4P/2N into fd_faster's end chain | inp inpa inn inna out | 14 (2 resistors, 4 capacitors) |
+| clk_mix | clk_buf with half its coupling (2.5 fF a side, self-bias 300 kohm) split 0.75 / 0.25 between a ring tap and the tap 45 degrees earlier: a phase interpolation; ckeb (p1n toward p4p) and ckqeb (p3n toward p2n) lead ckib and ckqb by 14.1 / 13.9 / 14.9 ps at 4 GHz and 23.1 / 22.4 / 24.5 ps at 2 GHz (0.036 / 0.034 / 0.038 of the period between the two; bench ring phases); two instances, no dummies; output pair 2P/1N, 4P/2N into fd_faster's end chain | inp inpa inn inna out | 14 (2 resistors, 4 capacitors) |
 | ring (level above) | four ring_stage in a loop, the last pair crossed; three bands, 1.213-2.530, 1.949-3.730 and 2.845-5.181 GHz at tt (the ring bench, signoff sim on 38889bf) | vbn vbp band0 band1 p1p p1n p2p p2n p3p p3n p4p p4n | 108 (4 x 27) |
-| rx_slice (level above) | the whole slice: wiring of all the above, four samplers, four clk_buf and four clk_mix | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1566 (49 resistors, 30 capacitors) |
+| rx_slice (level above) | the whole slice: wiring of all the above, four samplers, four clk_buf and two clk_mix | padp padn iref code0…7 band0 band1 fd_en data0…15 up0…15 dn0…15 fd_up fd_dn clk_word | 1538 (45 resistors, 22 capacitors) |
 
 | logic (rtl/, SystemVerilog, on clk_word) | what it does |
 |---|---|
