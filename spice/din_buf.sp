@@ -49,7 +49,12 @@
 * bit as fd_faster takes it 117.44 ps (D5 116.97; 119.4 ps for the first cell: the slow rise of o1
 * costs 2 ps there, and fd_faster's window at ss 100 C, 108.6 ps, keeps 8.8 ps of margin). The same
 * pulse run at the corners' own temperatures: din's latest rise 38.7 / 48.4 / 34.4 ps at tt / ss /
-* ff. Not run: ff 0 C, the doubled wire loads, the lane.
+* ff. At ff 0 C (the din part called by python3 -m skacq.fdseeds --corner ff --at temp=0 --seeds 20,
+* on 9b2ce8d) the control's o1 sits 46.3 mV above the first inverters' trip, so a tail under 0.63 to
+* 0.66 of the control's 122.7 uA leaves o1 above the trip on the lone bits: seed 11 of 20 (NB +18.4
+* mV, NT -2.9 mV, its tail 74.7 uA) does not switch (doc/notes/din-buf-seed-ff-cold.md; open on
+* signoff/pending, din-buf-seed-ff-cold: the tail mirror is not degenerated). The lane at tt, ss
+* and ff runs this cell (the results table's run). Not run: the doubled wire loads.
 * Matching (the mismatch bench's din part, 20 seeds of this cell and of bias_gen, each seed's own
 * copy on the front-end run's replayed slicer input; python3 -m skacq.mismatch --corner C
 * --din-only, SKACQ_SPICE_JOBS=2 --jobs 2): din_skew_sigma_ps 1.94 / 1.60 / 2.55 ps against the

@@ -336,8 +336,9 @@ over 20 seeds four pairs overlap at ff. At ff 0 C one din_buf seed of 20 (seed 1
   takes (below); band 2's bottom lay 26.5 / 28.5 / 20.2 % under 4 GHz there on 6ead29d.
   At 4 Gb/s it is not: the window is the high half period less a fixed deficit, so it grows with
   the period, while the narrowest lone bit falls 13 to 19 ps short of its 250 ps UI; the model
-  bench's fd_dead_zone_min_pct (the smallest over 4, 6 and 8 Gb/s) lies at 4 Gb/s, at or under
-  zero (the results table; signoff/pending fd_dead_zone_rates and fd-faster-4g), so an up can
+  bench's fd_dead_zone_min_pct (the smallest over 4, 6 and 8 Gb/s, transistors) lies at 4 Gb/s:
+  0.057 / -1.283 / -1.082 % at tt / ss / ff in the results table's run on 4427e21 (-0.537 % at ff
+  0 C, -1.183 % at ss 100 C; signoff/pending fd_dead_zone_rates and fd-faster-4g), so an up can
   come at lock there. A redraw whose window follows the period is an attempt recorded in
   doc/notes/fd-faster-window-follows-clock.md, not in this cell.
 - dn comes at any rate, at lock too, from PRBS's '11' runs (fd_slower flags a whole clock pulse

@@ -25,7 +25,7 @@ the ring bench at tt and ss with clk_mix listed, and at tt on a copy of 023569f.
   cki's rise, its end on ckib delayed by two inverters and CEI), so it grew by half of every ps
   that the period grew, while the narrowest lone bit falls 4-6 ps short of its UI at 8 Gb/s and
   13-19 ps short at 4 Gb/s.
-- Fix: the end is taken from a clock that leads ckib by a share of the period. clk_mix
+- Fix: the end is taken from a clock that runs ahead of ckib by a share of the period. clk_mix
   (spice/clk_mix.sp) is clk_buf with each 5 fF coupling capacitor split 0.75 / 0.25 between a ring
   tap and the tap 45 degrees earlier: the capacitive sum of the near-sinusoidal taps is a phase
   interpolation (10.8 degrees for pure sines). ckeb = clk_mix(p1n, p4p, p1p, p4n) and ckqeb =
@@ -37,12 +37,12 @@ the ring bench at tt and ss with clk_mix listed, and at tt on a copy of 023569f.
   NMOS), a MOS capacitor of 66 fins of nmos_lvt on dib1 (in place of CEI, 0.85 fF) and XDI2.
   (Attempt 4's cell; attempt 5, below, halves clk_mix's coupling, drops the dummies and takes
   56 fins.)
-- The lead measured (ckeb's rising vdd/2 crossing before ckib's, fd_faster's window decks):
+- The advance measured (ckeb's rising vdd/2 crossing before ckib's, fd_faster's window decks):
   15.40 / 18.88 / 26.09 ps at 8 / 6 / 4 Gb/s at tt, 15.07 / 18.27 / 24.84 at ss, 16.70 / 20.64 /
   29.07 at ff.
   Its slope between 4 and 2 GHz is 0.043 of the period at tt (0.039 at ss, 0.049 at ff), which was
   (0.036 with attempt 5's clk_mix) the law's phi in the model (skacq.link.LinkParams.fdf_end_phase) and in skacq.rateblocks:
-  end(T) = end(T8) + (T - T8) (1/2 - phi). The rest of the lead is fixed: clk_mix's output pair
+  end(T) = end(T8) + (T - T8) (1/2 - phi). The rest of the advance is fixed: clk_mix's output pair
   is smaller and lighter loaded than clk_buf's.
 - The bench: fd_faster's window decks now take the slice's clock path (skacq.fdmeas.fdf_clock_lines:
   eight bench ring phases as sines at the corner's levels behind 1 kohm into four clk_buf, each
@@ -58,9 +58,9 @@ the ring bench at tt and ss with clk_mix listed, and at tt on a copy of 023569f.
 
 1. The first design, with plain delays after ckeb (scratch end chains at 2 and 4 GHz, tt / ss /
    ff; margins projected from the 48ecf07 windows): two inverters and 3.0 fF, four and 1.2 fF, or
-   six and 0.4 fF. The delay from ckeb to dib must be the lead at 8 Gb/s plus what ckib's chain
+   six and 0.4 fF. The delay from ckeb to dib must be the advance at 8 Gb/s plus what ckib's chain
    had (so the 8 Gb/s end stays), and a chain of gates or a fixed capacitor that long spreads
-   1.7 : 1 between ss and ff, while the lead is larger at ff: with any of them either ss's 4 Gb/s
+   1.7 : 1 between ss and ff, while the advance is larger at ff: with any of them either ss's 4 Gb/s
    dead zone came out between -0.1 and +1.8 %, or ff's dib rose before ckib at 4 Gb/s (by up to
    3.9 ps: the end saturated at ckib's rise). Missed.
 2. A MOS capacitor on dib1 (its capacitance lower at ss and higher at ff, against the drive):
@@ -79,7 +79,7 @@ the ring bench at tt and ss with clk_mix listed, and at tt on a copy of 023569f.
 5. clk_mix with half the coupling (1.875 / 0.625 fF, 300 kohm), no dummies, 56 fins, and
    ring_stage's fixed capacitor at 43 fins (6854bfd on that branch; section "Attempt 5"
    below): dead zone 4.11 / 3.21 / 3.10 % at 4 Gb/s on the window bench, every ring row at tt, ss
-   and ff met, clk_mix 54 uA at tt (0.0047 pJ/bit); but on the ring itself ckeb leads ckib by
+   and ff met, clk_mix 54 uA at tt (0.0047 pJ/bit); but on the ring itself ckeb runs ahead of ckib by
    2.2 ps less at 4 GHz and 4.7 to 5.7 ps less at 2 GHz than on the bench's phases, which would
    take about that much off the 4 Gb/s margins (an estimate: the windows were not run on the
    ring's phases). Met on the bench; not yet shown on the slice's phases.
@@ -99,7 +99,7 @@ state after 023569f (attempt 4, committed as 4aa8c75), transistors, schematic:
     lone bit, ps     120.8  161.2  236.7 |  120.9  157.6  231.1 |  119.2  158.2  235.6
     margin, ps        9.62  10.94  10.09 |  13.58  10.18   6.91 |   6.97   7.39   9.08
     dead zone, %      7.70   6.57   4.04 |  10.86   6.11   2.76 |   5.57   4.43   3.63
-    ckeb lead, ps     15.4   18.9   26.1 |   15.1   18.3   24.8 |   16.7   20.6   29.1
+    ckeb advance, ps  15.4   18.9   26.1 |   15.1   18.3   24.8 |   16.7   20.6   29.1
     arming, ps       16.16  14.06   5.26 |  20.39  19.22  12.53 |  12.51   9.84   1.40
     law error, ps     0.00   1.89   1.94 |   0.00   3.06   3.97 |   0.00   1.14   0.70
 ```
@@ -125,7 +125,7 @@ stage's output tap now couples to its input tap through a clk_mix's a1 (3.75 fF 
 1.25 fF), on top of the input loads: a slow stage (code 0) is sped up, a fast one slowed. Not
 mended here: the ring's top band needs its capacitance trimmed for the taps' new load (ring_stage's
 fixed capacitor), or clk_mix a smaller coupling (half the capacitors and input inverters, about
-half the load, the same phase); either moves the lead and the windows, which would be run again.
+half the load, the same phase); either moves the advance and the windows, which would be run again.
 
 ## Attempt 5: half the coupling, no dummies, 56 fins; the ring's fixed capacitor trimmed
 
@@ -166,13 +166,13 @@ bench ring phases as sines exactly 45 degrees apart into four clk_buf and the tw
     lone bit, ps     120.8  161.2  236.7 |  120.9  157.6  231.1 |  119.2  158.2  235.6
     margin, ps       10.53  11.98  10.28 |  14.67  11.83   8.03 |   7.36   7.39   7.76
     dead zone, %      8.42   7.19   4.11 |  11.73   7.10   3.21 |   5.89   4.44   3.10
-    ckeb lead, ps     14.1   17.1   23.1 |   13.9   16.7   22.4 |   14.9   18.0   24.5
+    ckeb advance, ps  14.1   17.1   23.1 |   13.9   16.7   22.4 |   14.9   18.0   24.5
     arming, ps       15.29  13.07   6.76 |  19.52  17.87  11.90 |  12.25   9.78   3.38
     law error, ps     0.00   1.75   2.58 |   0.00   2.58   3.83 |   0.00   1.43   2.25
 ```
 
 (as in attempt 4's table; the law error with phi = 0.043, the model's share when the runs were
-made.) The lead's slope between 4 and 2 GHz fell to 0.0361 of the period at tt (0.0341 at ss,
+made.) The advance's slope between 4 and 2 GHz fell to 0.0361 of the period at tt (0.0341 at ss,
 0.0384 at ff; 0.043 / 0.039 / 0.049 in attempt 4): the smaller coupled sum at a1 moves less of the
 phase. skacq.link.LinkParams.fdf_end_phase is now 0.036, which rateblocks' window_law takes as its
 default. With 0.036 the law's ends move later by 0.58 ps at 6 Gb/s and 1.75 ps at 4 Gb/s, so the
@@ -211,12 +211,12 @@ NC 48 -> 43 (about 0.65 % of band 2's period a fin at ss, ring_stage's header), 
 GHz (3.163 on 38889bf; the band plan wants it at or under 3.45), ss 100 C's band 0 bottom 1.595 GHz
 (1.566 on 38889bf, against 1.75), the smallest overlap 32.8 % at ff (37.7 %).
 
-clk_mix's current and the lead on the ring itself: scratch runs of the ring bench's clock-path deck
+clk_mix's current and the advance on the ring itself: scratch runs of the ring bench's clock-path deck
 (`PYTHONPATH=. python3 build/signoff-fd/mixrun.py DIR CORNER BAND,CODE ...`: skacq.ring.run_clock
 with the two clk_mix moved to a supply of their own, vddm, measured as ibuf is, and ckeb, ckqeb and
 the eight taps written out; NC 43; tt unless said):
 
-| point | f, GHz | clk_mix, uA (two) | pJ/bit at 8 Gb/s | p4p before p1n, ps (degrees) | ckeb lead, ps (bench phases) |
+| point | f, GHz | clk_mix, uA (two) | pJ/bit at 8 Gb/s | p4p before p1n, ps (degrees) | ckeb advance, ps (bench phases) |
 |---|---|---|---|---|---|
 | band 2 code 100 | 3.993 | 54.2 | 0.0047 | 27.95 (40.2) | 11.9 (14.1) |
 | band 2 code 255 | 5.248 | 56.7 | 0.0050 | | 10.1 |
@@ -227,7 +227,7 @@ the eight taps written out; NC 43; tt unless said):
 | ff band 1 code 0 | 2.008 | 103.6 | | 55.5 (40.1) | 18.8 (24.5) |
 | ff band 2 code 0 | 3.304 | 110.9 | | 31.5 (37.4) | 13.7 |
 
-(pJ/bit = 0.7 V x I / 8e9; p2n before p3n the same as p4p before p1n to 0.01 ps, and ckqeb's lead
+(pJ/bit = 0.7 V x I / 8e9; p2n before p3n the same as p4p before p1n to 0.01 ps, and ckqeb's advance
 0.4 to 0.6 ps under ckeb's.) clk_mix draws 54 uA at tt near 4 GHz, 0.0047 pJ/bit at 8 Gb/s,
 half of attempt 4's four instances (98 to 124 uA): on a slice at 0.2437 pJ/bit at tt without
 clk_mix that makes 0.2484 against the energy_stretch row's at most 0.25 (the lane's energy with
@@ -235,13 +235,13 @@ clk_mix was not run: skacq.blockcurrent, the lane bench). At ff it is about twic
 
 What the table shows: the ring's taps are not 45 degrees apart (37 to 41 degrees from p4p to p1n:
 stage 1, which carries clk_buf's inputs and clk_mix's main input and its output-to-input
-coupling, runs faster than an eighth of the period), so ckeb's lead over ckib on the ring is
+coupling, runs faster than an eighth of the period), so ckeb's advance over ckib on the ring is
 2.2 ps under the bench's at 4 GHz and 4.7 to 5.7 ps under it near 2 GHz (tt, ss, ff), a slope of
 about 0.024 of the period at tt in place of 0.036. fd_faster's window decks take bench phases
 exactly 45 degrees apart (skacq.fdmeas.fdf_clock_lines), so in the slice each window end comes
 about that much later: the 4 Gb/s margins of 10.28 / 8.03 / 7.76 ps would fall to about 5 / 3.4 /
 2.1 ps, dead zones of about 2.0 / 1.4 / 0.8 %, under the 2 % at ss and ff, and the arming margins
-would grow by as much. This is an estimate from the leads alone (the end chain's delay from
+would grow by as much. This is an estimate from the advances alone (the end chain's delay from
 ckeb's rise taken as on the bench), not a run of the windows on the ring's phases. The same holds
 for attempt 4, whose bench was the same; not run on its cell.
 
@@ -255,13 +255,13 @@ rateblocks with phi = 0.036.
 ## What is left
 
 - The windows on the ring's own phases. fd_faster's window decks drive clk_buf and clk_mix from
-  bench sines exactly 45 degrees apart, while the ring's p4p leads p1n by 37 to 41 degrees (attempt
-  5's scratch runs), so ckeb's lead in the slice is 2.2 ps (4 GHz) to about 5 ps (2 GHz) shorter
+  bench sines exactly 45 degrees apart, while the ring's p4p runs ahead of p1n by 37 to 41 degrees (attempt
+  5's scratch runs), so ckeb's advance in the slice is 2.2 ps (4 GHz) to about 5 ps (2 GHz) shorter
   than on the bench and the 4 Gb/s dead zone would be about 2.0 / 1.4 / 0.8 % at tt / ss / ff, not
-  4.11 / 3.21 / 3.10 % (estimated from the leads, not run). The window bench must take the phases
+  4.11 / 3.21 / 3.10 % (estimated from the advances, not run). The window bench must take the phases
   that the ring makes (the ring's tap delays at each period, or the clock-path deck's taps), and
   the end chain be sized again on it; a larger interpolation weight (alpha over 0.25) could buy
-  the lead back (not tried). Until then the dead-zone row stands on the bench's
+  the advance back (not tried). Until then the dead-zone row stands on the bench's
   ideal phases alone.
 - ss's 8 Gb/s dead zone, 11.73 % on the bench (10 % aimed at): its effect on the model's lock at ss
   (the lock_time row at ss) is not run; the law's phi is now 0.036 (tt's slope; ss 0.034, ff
